@@ -1,0 +1,2 @@
+//! skaff_dfr_1: static D flip-flop, rising edge, asynchronous active-low reset.
+pub mod circuit;

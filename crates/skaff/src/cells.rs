@@ -1,0 +1,18 @@
+//! The cells of the library: each lives in cells/<name>/ with every view beside it.
+//! This is the one list of them that the tool knows.
+
+use crate::error::{Error, Result};
+use crate::netlist::Circuit;
+
+#[path = "../../../cells/dfr_1/mod.rs"]
+pub mod dfr_1;
+
+/// Cells the tool can size, draw and characterize (the CLI name, without the prefix).
+pub const CELLS: &[&str] = &["dfr_1"];
+
+pub fn circuit(cell: &str) -> Result<Circuit> {
+    match cell {
+        "dfr_1" => Ok(dfr_1::circuit::circuit()),
+        _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
+    }
+}

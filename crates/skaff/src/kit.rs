@@ -1,0 +1,60 @@
+//! Where the process kit lives, and the check that it is there. Only processes under
+//! PDK_ROOT are used; nothing of the kit is copied into the repository.
+
+use crate::error::{Error, Result};
+use crate::spec::Spec;
+use std::path::PathBuf;
+
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub root: PathBuf,
+    /// $PDK_ROOT/ihp-sg13g2
+    pub dir: PathBuf,
+}
+
+impl Kit {
+    /// Finds the kit named in the spec under PDK_ROOT, or reports nokit naming what is missing.
+    pub fn find(spec: &Spec) -> Result<Kit> {
+        let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or_else(|| Error::NoKit("PDK_ROOT is not set".into()))?;
+        let dir = root.join(&spec.kit.name);
+        let kit = Kit { root, dir };
+        for p in [kit.models_dir().join("cornerMOSlv.lib"), kit.spiceinit(), kit.stdcell_gds(), kit.drc_script(), kit.lvs_script()] {
+            if !p.exists() {
+                return Err(Error::NoKit(format!("{} is missing", p.display())));
+            }
+        }
+        Ok(kit)
+    }
+    pub fn models_dir(&self) -> PathBuf {
+        self.dir.join("libs.tech/ngspice/models")
+    }
+    pub fn spiceinit(&self) -> PathBuf {
+        self.dir.join("libs.tech/ngspice/.spiceinit")
+    }
+    pub fn stdcell(&self) -> PathBuf {
+        self.dir.join("libs.ref/sg13g2_stdcell")
+    }
+    pub fn stdcell_gds(&self) -> PathBuf {
+        self.stdcell().join("gds/sg13g2_stdcell.gds")
+    }
+    pub fn stdcell_cdl(&self) -> PathBuf {
+        self.stdcell().join("cdl/sg13g2_stdcell.cdl")
+    }
+    pub fn stdcell_spice(&self) -> PathBuf {
+        self.stdcell().join("spice/sg13g2_stdcell.spice")
+    }
+    pub fn drc_script(&self) -> PathBuf {
+        self.dir.join("libs.tech/klayout/tech/drc/run_drc.py")
+    }
+    pub fn lvs_script(&self) -> PathBuf {
+        self.dir.join("libs.tech/klayout/tech/lvs/run_lvs.py")
+    }
+    pub fn magicrc(&self) -> PathBuf {
+        self.dir.join("libs.tech/magic/ihp-sg13g2.magicrc")
+    }
+    /// True when the MOS library has a mismatch section (mos_tt_mismatch and its parameters).
+    pub fn has_mismatch(&self, section: &str) -> bool {
+        let lib = std::fs::read_to_string(self.models_dir().join("cornerMOSlv.lib")).unwrap_or_default();
+        lib.contains(&format!(".LIB {section}")) && self.models_dir().join("sg13g2_moslv_mod_mismatch.lib").exists()
+    }
+}

@@ -1,0 +1,9 @@
+//! SKAFF: a subthreshold flip-flop library for IHP SG13G2.
+//! The modules follow the flow: sizing, layout, views, characterization, sign-off.
+
+pub mod cells;
+pub mod error;
+pub mod kit;
+pub mod netlist;
+pub mod spec;
+pub mod spice;
