@@ -18,6 +18,11 @@
 
 use crate::netlist::{nmos, pmos, Circuit, VDD, VSS};
 
+/// Width of a single (unstacked) NMOS of unit strength, um. Every other width follows from
+/// it by the sizing method: P by current matching at the profile's VDD, stacks by their factor.
+/// 0.38 um keeps the reset-stack NMOS (x 2.78 at 0.3 V) inside one row's NMOS strip (1.08 um).
+pub const UNIT_NMOS_UM: f64 = 0.38;
+
 pub fn circuit() -> Circuit {
     Circuit {
         name: "dfr_1".into(),
