@@ -43,6 +43,13 @@ impl Kit {
     pub fn stdcell_spice(&self) -> PathBuf {
         self.stdcell().join("spice/sg13g2_stdcell.spice")
     }
+    /// The kit cells' Verilog models and the UDPs they use.
+    pub fn stdcell_verilog(&self) -> PathBuf {
+        self.stdcell().join("verilog/sg13g2_stdcell.v")
+    }
+    pub fn stdcell_udp(&self) -> PathBuf {
+        self.stdcell().join("verilog/sg13g2_udp.v")
+    }
     pub fn drc_script(&self) -> PathBuf {
         self.dir.join("libs.tech/klayout/tech/drc/run_drc.py")
     }

@@ -7,3 +7,4 @@ pub mod kit;
 pub mod netlist;
 pub mod spec;
 pub mod spice;
+pub mod signoff;
