@@ -4,6 +4,7 @@
 pub mod cells;
 pub mod error;
 pub mod kit;
+pub mod mc;
 pub mod netlist;
 pub mod spec;
 pub mod spice;

@@ -8,7 +8,7 @@ const USAGE: &str = "usage:
   skaff size CELL --profile PROFILE
   skaff draw CELL|all --profile PROFILE -o DIR
   skaff views CELL --profile PROFILE
-  skaff mc CELL --vdd V --runs N --seed S";
+  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]";
 
 /// `--name value` options after the positional arguments.
 pub struct Args {
@@ -53,8 +53,75 @@ fn run(argv: &[String]) -> Result<()> {
     let args = Args::parse(argv)?;
     let cmd = args.positional.first().map(|s| s.as_str()).unwrap_or("");
     match cmd {
+        "mc" => mc(&args),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
+}
+
+/// `skaff mc`: Monte Carlo of the extracted cell (or of its kit peer with --peer) under mismatch.
+fn mc(args: &Args) -> Result<()> {
+    use skaff::signoff::{extract, function::VerilogModel};
+    use skaff::{kit::Kit, mc, spec};
+    let spec = spec::Spec::load()?;
+    let cell = args.cell()?;
+    spec.cell(cell)?;
+    let vdd = args.f64("vdd")?;
+    let count = |name: &str, default: u64| -> Result<u64> {
+        match args.opt(name) {
+            None => Ok(default),
+            Some(v) => v.parse().map_err(|_| Error::Input(format!("--{name} {v}: not a whole number"))),
+        }
+    };
+    let workers_default = std::env::var("SKAFF_WORKERS").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
+    let opts = mc::McOptions {
+        runs: count("runs", spec.mc.runs as u64)? as usize,
+        seed: count("seed", spec.mc.seed)?,
+        workers: count("workers", workers_default)? as usize,
+        plant: None,
+    };
+    let profile = spec
+        .profiles
+        .iter()
+        .find(|(_, p)| (p.vdd - vdd).abs() < 1e-9)
+        .map(|(name, _)| name.clone())
+        .ok_or_else(|| Error::Input(format!("--vdd {vdd}: no profile at this supply")))?;
+    let kit = Kit::find(&spec)?;
+    let root = spec::repo_root();
+    let (top, gds) = match args.opt("peer") {
+        Some(peer) => {
+            if !spec.cell(cell)?.kit_peer.iter().any(|p| p == peer) {
+                return Err(Error::Input(format!("--peer {peer}: not a kit peer of {cell}")));
+            }
+            (peer.to_string(), kit.stdcell_gds())
+        }
+        None => {
+            let top = spec.cell_name(cell);
+            let gds = args.opt("gds").map(std::path::PathBuf::from).unwrap_or_else(|| root.join("build/gds").join(format!("{top}.gds")));
+            if !gds.exists() {
+                return Err(Error::Input(format!("{}: no layout; run skaff draw {cell} --profile {profile} -o build/gds", gds.display())));
+            }
+            (top, gds)
+        }
+    };
+    let dir = root.join("build/mc").join(&top);
+    let extracted = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), true)?;
+    let model = if args.opt("peer").is_some() {
+        VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
+    } else {
+        VerilogModel::cell_view(&spec, cell, &profile, &dir.join("verilog"))?
+    };
+    let corner = mc::corner(&spec, vdd);
+    let result = match mc::run(&kit, &extracted, &model, &corner, &opts, &dir.join("runs")) {
+        Err(Error::NoKitMismatch(s)) if std::env::var("CI").as_deref() != Ok("true") => {
+            println!("nokit-mismatch: {s}");
+            return Ok(());
+        }
+        r => r?,
+    };
+    println!("{}", result.summary());
+    result.gate(spec.mc.failures_allowed)?;
+    println!("  gate: {} failures, {} allowed: pass", result.failures(), spec.mc.failures_allowed);
+    Ok(())
 }
 
 fn main() -> ExitCode {

@@ -56,9 +56,11 @@ pub fn run(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
     let all = format!("{stdout}\n{stderr}");
+    // A measurement that finds no crossing is not a failed run: it is left unset, and
+    // RunOutput::get names it.
+    let failed_measure = |l: &str| l.trim_start().starts_with("Error: measure");
     for bad in ["Timestep too small", "singular matrix", "Could not find library file", "Error on line", "no such vector", "simulation(s) aborted", "doAnalyses: TRAN:  Timestep", "Error: "] {
-        if all.contains(bad) {
-            let line = all.lines().find(|l| l.contains(bad)).unwrap_or(bad);
+        if let Some(line) = all.lines().find(|l| l.contains(bad) && !failed_measure(l)) {
             return Err(Error::Tool(format!("ngspice {} failed: {}", path.display(), line.trim())));
         }
     }

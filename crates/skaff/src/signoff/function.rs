@@ -551,6 +551,29 @@ impl VerilogModel {
         Ok(VerilogModel { files: vec![path, kit.stdcell_udp()], module: cell.to_string() })
     }
 
+    /// A cell's committed Verilog view, cells/<cell>/<profile>/<prefix><cell>.v. While the view
+    /// is not written yet, a behavioural model of the same function in `dir` stands in for it.
+    pub fn cell_view(spec: &Spec, cell: &str, profile: &str, dir: &Path) -> Result<VerilogModel> {
+        let module = spec.cell_name(cell);
+        let view = crate::spec::repo_root().join("cells").join(cell).join(profile).join(format!("{module}.v"));
+        if view.exists() {
+            return Ok(VerilogModel { files: vec![view], module });
+        }
+        if cell != "dfr_1" {
+            return Err(Error::Input(format!("no Verilog view {}", view.display())));
+        }
+        std::fs::create_dir_all(dir)?;
+        let path = dir.join(format!("{module}_behavioural.v"));
+        std::fs::write(
+            &path,
+            format!(
+                "`timescale 1ns/1ps\n// Stand-in for {}: rising edge, async active-low reset.\nmodule {module} (Q, CLK, D, RESET_B);\n  output reg Q;\n  input CLK, D, RESET_B;\n  always @(posedge CLK or negedge RESET_B)\n    if (!RESET_B) Q <= 1'b0;\n    else Q <= D;\nendmodule\n",
+                view.display()
+            ),
+        )?;
+        Ok(VerilogModel { files: vec![path], module })
+    }
+
     /// Runs the stimulus through the model in Icarus (iverilog -g2012, zero delay: the specify
     /// block is not compiled) and returns Q at each slot's sample time.
     pub fn reference(&self, stim: &Stimulus, period_ns: f64, dir: &Path) -> Result<Vec<Option<bool>>> {
@@ -606,9 +629,10 @@ fn testbench(module: &str, stim: &Stimulus, period_ns: f64) -> String {
         steps.push((Stimulus::sample_ns(s, period_ns), 1, format!("$display(\"SAMPLE {s} %b\", Q);")));
     }
     steps.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
-    let mut v = String::from("`timescale 1ns/1ps\nmodule skaff_function_tb;\n  reg CLK = 1'b0, D = 1'b0, RESET_B = 1'b0;\n  wire Q;\n");
+    // The inputs go from x to 0 at time 0, so that the reset edge reaches edge-triggered models.
+    let mut v = String::from("`timescale 1ns/1ps\nmodule skaff_function_tb;\n  reg CLK, D, RESET_B;\n  wire Q;\n");
     let _ = writeln!(v, "  {module} dut (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));");
-    v.push_str("  initial begin\n");
+    v.push_str("  initial begin\n    CLK = 1'b0; D = 1'b0; RESET_B = 1'b0;\n");
     let mut now = 0.0;
     for (t, _, stmt) in steps {
         if t > now {

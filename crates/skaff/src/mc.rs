@@ -1,0 +1,271 @@
+//! Monte Carlo of an extracted cell under the kit's MOS mismatch (spec [mc]): per run the
+//! clk-to-Q rise and fall, a failed capture (Q wrong after a clock edge) and lost state (Q
+//! moving while it must hold), on the bench of the extracted-function check.
+//!
+//! Run i draws with its own seed, derived from the base seed and i (`.option seed=N` fixes the
+//! draws; `set rndseed` does not). Runs are split over workers, one run folder and one ngspice
+//! thread each; a run's deck does not depend on the worker, so neither do the results.
+
+use crate::error::{Error, Result};
+use crate::kit::Kit;
+use crate::signoff::extract::Extracted;
+use crate::signoff::function::{self, BenchCorner, Failure, Stimulus, VerilogModel};
+use crate::spec::Spec;
+use crate::spice;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+/// A run deliberately given a clock period too short to capture: the planted failure that
+/// proves the gate can fail.
+#[derive(Clone, Copy, Debug)]
+pub struct PlantedShortPeriod {
+    pub run: usize,
+    pub period_us: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct McOptions {
+    pub runs: usize,
+    pub seed: u64,
+    pub workers: usize,
+    pub plant: Option<PlantedShortPeriod>,
+}
+
+/// The outcome of one run.
+#[derive(Clone, Debug, PartialEq)]
+pub struct McRun {
+    pub index: usize,
+    pub seed: u64,
+    pub tcq_rise_ns: Option<f64>,
+    pub tcq_fall_ns: Option<f64>,
+    /// How the run failed, by its first wrong Q; None when Q was right everywhere.
+    pub failure: Option<Failure>,
+    pub first_mismatch: Option<String>,
+    pub deck: PathBuf,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Stats {
+    pub n: usize,
+    pub mean: f64,
+    /// Sample standard deviation (n - 1).
+    pub sigma: f64,
+}
+
+impl Stats {
+    pub fn of(values: &[f64]) -> Stats {
+        let n = values.len();
+        let mean = if n > 0 { values.iter().sum::<f64>() / n as f64 } else { f64::NAN };
+        let sigma = if n > 1 { (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1) as f64).sqrt() } else { f64::NAN };
+        Stats { n, mean, sigma }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct McResult {
+    pub cell: String,
+    pub corner: BenchCorner,
+    pub seed: u64,
+    pub workers: usize,
+    pub runs: Vec<McRun>,
+}
+
+impl McResult {
+    fn count(&self, f: Failure) -> usize {
+        self.runs.iter().filter(|r| r.failure == Some(f)).count()
+    }
+    pub fn failed_captures(&self) -> usize {
+        self.count(Failure::FailedCapture)
+    }
+    pub fn lost_states(&self) -> usize {
+        self.count(Failure::LostState)
+    }
+    pub fn failed_resets(&self) -> usize {
+        self.count(Failure::FailedReset)
+    }
+    /// Runs with any wrong Q: the number the gate limits.
+    pub fn failures(&self) -> usize {
+        self.runs.iter().filter(|r| r.failure.is_some()).count()
+    }
+    /// clk-to-Q rise over the runs that captured right, ns.
+    pub fn rise(&self) -> Stats {
+        Stats::of(&self.runs.iter().filter_map(|r| r.tcq_rise_ns).collect::<Vec<_>>())
+    }
+    pub fn fall(&self) -> Stats {
+        Stats::of(&self.runs.iter().filter_map(|r| r.tcq_fall_ns).collect::<Vec<_>>())
+    }
+
+    pub fn summary(&self) -> String {
+        let (r, f) = (self.rise(), self.fall());
+        let mut s = format!(
+            "mc {} ({}, {} {} V {} C, T = {} us): {} runs, seed {}, {} workers\n",
+            self.cell,
+            self.corner.name,
+            self.corner.models,
+            self.corner.vdd,
+            self.corner.temp_c,
+            self.corner.period_us,
+            self.runs.len(),
+            self.seed,
+            self.workers
+        );
+        s += &format!("  clk-to-Q rise: mean {:.1} ns, sigma {:.1} ns ({} runs)\n", r.mean, r.sigma, r.n);
+        s += &format!("  clk-to-Q fall: mean {:.1} ns, sigma {:.1} ns ({} runs)\n", f.mean, f.sigma, f.n);
+        s += &format!(
+            "  failed captures {}, lost states {}, failed resets {}: failures {}",
+            self.failed_captures(),
+            self.lost_states(),
+            self.failed_resets(),
+            self.failures()
+        );
+        for r in self.runs.iter().filter(|r| r.failure.is_some()) {
+            s += &format!("\n  run {} (seed {}): {}", r.index, r.seed, r.first_mismatch.as_deref().unwrap_or(""));
+        }
+        s
+    }
+
+    /// The gate: failed captures plus lost states (plus failed resets) within `allowed`.
+    pub fn gate(&self, allowed: u32) -> Result<()> {
+        if self.failures() > allowed as usize {
+            return Err(Error::Tool(format!(
+                "mc {}: {} failing runs of {} (allowed {allowed}): failed captures {}, lost states {}, failed resets {}",
+                self.cell,
+                self.failures(),
+                self.runs.len(),
+                self.failed_captures(),
+                self.lost_states(),
+                self.failed_resets()
+            )));
+        }
+        Ok(())
+    }
+}
+
+/// The seed of run `i`: a splitmix64 step of the base seed and i, kept to a positive 31-bit int
+/// (ngspice reads it as an int).
+pub fn run_seed(seed: u64, i: usize) -> u64 {
+    let mut z = seed.wrapping_mul(0x9E37_79B9_7F4A_7C15).wrapping_add(i as u64 + 1).wrapping_add(0x9E37_79B9_7F4A_7C15);
+    z = (z ^ (z >> 30)).wrapping_mul(0xBF58_476D_1CE4_E5B9);
+    z = (z ^ (z >> 27)).wrapping_mul(0x94D0_49BB_1331_11EB);
+    z ^= z >> 31;
+    (z & 0x7FFF_FFFF).max(1)
+}
+
+/// The Monte Carlo corner of the spec at `vdd`: [mc] models, temperature and period.
+pub fn corner(spec: &Spec, vdd: f64) -> BenchCorner {
+    BenchCorner {
+        name: format!("mc_{}V_{}C", vdd, spec.mc.temp_c),
+        models: spec.mc.models.clone(),
+        vdd,
+        temp_c: spec.mc.temp_c,
+        period_us: spec.mc.period_us,
+    }
+}
+
+/// Runs the Monte Carlo of an extracted cell in `dir` (one folder a worker). Errors with
+/// nokit-mismatch when the kit has no mismatch section for the corner's models.
+pub fn run(kit: &Kit, cell: &Extracted, model: &VerilogModel, corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<McResult> {
+    if !kit.has_mismatch(&corner.models) {
+        return Err(Error::NoKitMismatch(format!(
+            "{} has no section {} with mismatch parameters; Monte Carlo of {} skipped",
+            kit.models_dir().join("cornerMOSlv.lib").display(),
+            corner.models,
+            cell.cell
+        )));
+    }
+    cell.require_pins(&function::bench_pins())?;
+    if opts.runs == 0 || opts.workers == 0 {
+        return Err(Error::Input(format!("mc {}: runs and workers must be at least 1", cell.cell)));
+    }
+    let stim = Stimulus::monte_carlo();
+    // The model's trace is in slots, the same for every period.
+    let reference = model.reference(&stim, corner.period_us * 1e3, &dir.join("icarus"))?;
+
+    let next = AtomicUsize::new(0);
+    let stop = AtomicBool::new(false);
+    let results: Mutex<Vec<Option<McRun>>> = Mutex::new(vec![None; opts.runs]);
+    let first_error: Mutex<Option<Error>> = Mutex::new(None);
+    let workers = opts.workers.min(opts.runs);
+    std::thread::scope(|scope| {
+        for w in 0..workers {
+            let (next, stop, results, first_error, stim, reference) = (&next, &stop, &results, &first_error, &stim, &reference);
+            scope.spawn(move || {
+                let folder = dir.join(format!("w{w}"));
+                let work = || -> Result<()> {
+                    spice::prepare(kit, &folder)?;
+                    loop {
+                        let i = next.fetch_add(1, Ordering::SeqCst);
+                        if i >= opts.runs || stop.load(Ordering::SeqCst) {
+                            return Ok(());
+                        }
+                        let r = one_run(kit, cell, corner, opts, stim, reference, i, &folder)?;
+                        results.lock().unwrap()[i] = Some(r);
+                    }
+                };
+                if let Err(e) = work() {
+                    stop.store(true, Ordering::SeqCst);
+                    first_error.lock().unwrap().get_or_insert(e);
+                }
+            });
+        }
+    });
+    if let Some(e) = first_error.into_inner().unwrap() {
+        return Err(e);
+    }
+    let runs = results.into_inner().unwrap().into_iter().map(|r| r.expect("every run done")).collect();
+    Ok(McResult { cell: cell.cell.clone(), corner: corner.clone(), seed: opts.seed, workers, runs })
+}
+
+#[allow(clippy::too_many_arguments)]
+fn one_run(
+    kit: &Kit,
+    cell: &Extracted,
+    corner: &BenchCorner,
+    opts: &McOptions,
+    stim: &Stimulus,
+    reference: &[Option<bool>],
+    i: usize,
+    folder: &Path,
+) -> Result<McRun> {
+    let seed = run_seed(opts.seed, i);
+    let mut c = corner.clone();
+    if let Some(p) = opts.plant.filter(|p| p.run == i) {
+        c.period_us = p.period_us;
+    }
+    let name = format!("mc_{}_run{i}.sp", cell.cell);
+    let out = spice::run(kit, folder, &name, &function::deck(cell, stim, &c, Some(seed)))?;
+    let e = function::evaluate(stim, reference, &out, c.vdd)?;
+    let first = e.mismatches.iter().min_by_key(|m| m.slot);
+    Ok(McRun {
+        index: i,
+        seed,
+        tcq_rise_ns: e.tcq_rise_ns,
+        tcq_fall_ns: e.tcq_fall_ns,
+        failure: e.first_failure(),
+        first_mismatch: first.map(|m| m.what.clone()),
+        deck: out.deck,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn seeds_are_fixed_distinct_and_positive() {
+        let a: Vec<u64> = (0..200).map(|i| run_seed(7, i)).collect();
+        assert_eq!(a, (0..200).map(|i| run_seed(7, i)).collect::<Vec<_>>());
+        let set: std::collections::BTreeSet<_> = a.iter().collect();
+        assert_eq!(set.len(), 200);
+        assert!(a.iter().all(|&s| s >= 1 && s <= 0x7FFF_FFFF));
+        assert_ne!(run_seed(7, 0), run_seed(8, 0));
+    }
+
+    #[test]
+    fn stats_use_n_minus_1() {
+        let s = Stats::of(&[1.0, 2.0, 3.0, 4.0]);
+        assert!((s.mean - 2.5).abs() < 1e-12);
+        assert!((s.sigma - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
+    }
+}

@@ -1,0 +1,205 @@
+//! Monte Carlo (issue 2, item 10): the gate at 200 runs, a planted failing run that must fail
+//! the gate, results independent of the number of workers, mean and sigma against a
+//! hand-written bench (tests/cases/mc/dfr_tcq.sp) on the same draws, nokit-mismatch, and the
+//! kit peer's figures for the report.
+
+use skaff::error::Error;
+use skaff::kit::Kit;
+use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, Stats};
+use skaff::signoff::extract::{self, Extracted};
+use skaff::signoff::function::VerilogModel;
+use skaff::spec::{repo_root, Spec};
+use skaff::spice;
+use std::path::PathBuf;
+use std::sync::{Mutex, OnceLock};
+
+/// Tests of this file take turns: each already runs its ngspice in parallel workers.
+static HEAVY: Mutex<()> = Mutex::new(());
+
+fn workers() -> usize {
+    std::env::var("SKAFF_WORKERS").ok().and_then(|v| v.parse().ok()).unwrap_or(3)
+}
+
+/// The spec and the kit, or None after printing nokit (a failure when CI=true).
+fn kit() -> Option<(Spec, Kit)> {
+    let spec = Spec::load().expect("spec");
+    match Kit::find(&spec) {
+        Ok(kit) => Some((spec, kit)),
+        Err(e) => {
+            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit in CI: {e}");
+            println!("nokit: {e}");
+            None
+        }
+    }
+}
+
+fn build(dir: &str) -> PathBuf {
+    repo_root().join("build/mc-tests").join(dir)
+}
+
+/// The extracted (RC) kit peer of dfr_1 and its Verilog model, extracted once for all tests.
+fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
+    static PEER: OnceLock<(Extracted, VerilogModel)> = OnceLock::new();
+    PEER.get_or_init(|| {
+        let peer = &spec.cell("dfr_1").unwrap().kit_peer[0];
+        let dir = build(peer);
+        let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir.join("extract"), true).unwrap();
+        let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
+        (ex, model)
+    })
+    .clone()
+}
+
+/// The cell under test: dfr_1 of sensor-0v3, extracted.
+fn dut(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
+    kit_peer(spec, kit)
+}
+
+fn run(spec: &Spec, kit: &Kit, cell: &(Extracted, VerilogModel), opts: &McOptions, dir: &str) -> Result<McResult, Error> {
+    mc::run(kit, &cell.0, &cell.1, &mc::corner(spec, spec.mc.vdd), opts, &build(dir))
+}
+
+fn opts(spec: &Spec, runs: usize) -> McOptions {
+    McOptions { runs, seed: spec.mc.seed, workers: workers(), plant: None }
+}
+
+/// A result, or None after printing nokit-mismatch (a failure when CI=true).
+fn or_skip(r: Result<McResult, Error>) -> Option<McResult> {
+    match r {
+        Err(Error::NoKitMismatch(s)) => {
+            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit-mismatch in CI: {s}");
+            println!("nokit-mismatch: {s}");
+            None
+        }
+        r => Some(r.unwrap()),
+    }
+}
+
+#[test]
+fn gate_passes_at_the_spec_runs() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cell = dut(&spec, &kit);
+    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, spec.mc.runs as usize), "gate")) else { return };
+    println!("{}", r.summary());
+    assert_eq!(r.runs.len(), spec.mc.runs as usize);
+    r.gate(spec.mc.failures_allowed).unwrap();
+    assert_eq!(r.rise().n, r.runs.len(), "every run measured a rise");
+    assert_eq!(r.fall().n, r.runs.len(), "every run measured a fall");
+}
+
+/// One run given a clock period far too short to capture: one failure, and the gate fails.
+#[test]
+fn one_planted_failure_fails_the_gate() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cell = dut(&spec, &kit);
+    let mut o = opts(&spec, 4);
+    o.plant = Some(PlantedShortPeriod { run: 2, period_us: spec.mc.period_us / 50.0 });
+    let Some(r) = or_skip(run(&spec, &kit, &cell, &o, "planted")) else { return };
+    println!("{}", r.summary());
+    assert_eq!(r.failures(), 1);
+    assert_eq!(r.failed_captures(), 1);
+    assert!(r.runs[2].failure.is_some());
+    let e = r.gate(spec.mc.failures_allowed).unwrap_err().to_string();
+    assert!(e.contains("1 failing runs"), "{e}");
+    // The same runs without the plant pass.
+    let Some(clean) = or_skip(run(&spec, &kit, &cell, &opts(&spec, 4), "planted-clean")) else { return };
+    clean.gate(spec.mc.failures_allowed).unwrap();
+}
+
+#[test]
+fn workers_do_not_change_the_results() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cell = dut(&spec, &kit);
+    let mut one = opts(&spec, 3);
+    one.workers = 1;
+    let mut three = opts(&spec, 3);
+    three.workers = 3;
+    let (Some(a), Some(b)) = (or_skip(run(&spec, &kit, &cell, &one, "workers1")), or_skip(run(&spec, &kit, &cell, &three, "workers3"))) else { return };
+    for (x, y) in a.runs.iter().zip(&b.runs) {
+        assert_eq!((x.seed, x.tcq_rise_ns, x.tcq_fall_ns, x.failure), (y.seed, y.tcq_rise_ns, y.tcq_fall_ns, y.failure));
+    }
+    // Different seeds draw different devices.
+    assert_ne!(a.runs[0].tcq_rise_ns, a.runs[1].tcq_rise_ns);
+}
+
+/// The hand-written bench on the draws of the first runs: per run within 2%, mean within 2%,
+/// sigma within 10%. Rise and fall differ by far more than that, so a swap is caught too.
+#[test]
+fn mean_and_sigma_match_the_hand_bench() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cell = dut(&spec, &kit);
+    let runs = 5;
+    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, runs), "hand")) else { return };
+
+    let deck = std::fs::read_to_string(repo_root().join("tests/cases/mc/dfr_tcq.sp")).unwrap();
+    let dir = build("hand/bench");
+    spice::prepare(&kit, &dir).unwrap();
+    std::fs::write(dir.join("dut.inc"), dut_include(&cell.0)).unwrap();
+    let (mut rise, mut fall) = (vec![], vec![]);
+    for run in &r.runs {
+        std::fs::write(dir.join("seed.inc"), format!(".option seed={}\n", run.seed)).unwrap();
+        let out = spice::run(&kit, &dir, "dfr_tcq.sp", &deck).unwrap();
+        let (hr, hf) = (out.get("hand_rise").unwrap() * 1e9, out.get("hand_fall").unwrap() * 1e9);
+        let (q0, q1, q2) = (out.get("hand_q0").unwrap(), out.get("hand_q1").unwrap(), out.get("hand_q2").unwrap());
+        assert!(q0 < 0.06 && q1 > 0.24 && q2 < 0.06, "hand bench seed {}: Q {q0} {q1} {q2}", run.seed);
+        let (mr, mf) = (run.tcq_rise_ns.unwrap(), run.tcq_fall_ns.unwrap());
+        println!("seed {}: rise {mr:.1} (hand {hr:.1}) ns, fall {mf:.1} (hand {hf:.1}) ns", run.seed);
+        assert!((mr / hr - 1.0).abs() < 0.02, "seed {}: rise {mr} against hand {hr}", run.seed);
+        assert!((mf / hf - 1.0).abs() < 0.02, "seed {}: fall {mf} against hand {hf}", run.seed);
+        rise.push(hr);
+        fall.push(hf);
+    }
+    let (hr, hf) = (Stats::of(&rise), Stats::of(&fall));
+    let (mr, mf) = (r.rise(), r.fall());
+    println!("mc rise {:.1} +- {:.1}, hand {:.1} +- {:.1}; mc fall {:.1} +- {:.1}, hand {:.1} +- {:.1} ns", mr.mean, mr.sigma, hr.mean, hr.sigma, mf.mean, mf.sigma, hf.mean, hf.sigma);
+    assert!((mr.mean / hr.mean - 1.0).abs() < 0.02 && (mf.mean / hf.mean - 1.0).abs() < 0.02);
+    assert!((mr.sigma / hr.sigma - 1.0).abs() < 0.10 && (mf.sigma / hf.sigma - 1.0).abs() < 0.10);
+    // The comparison can tell rise from fall.
+    assert!((hr.mean / hf.mean - 1.0).abs() > 0.05, "rise and fall too close to catch a swap: {} {}", hr.mean, hf.mean);
+}
+
+/// dut.inc for the hand bench: the extracted netlist and a wrapper with the bench's pin order,
+/// read from the .subckt line here (not through the tool's instance code).
+fn dut_include(ex: &Extracted) -> String {
+    let text = std::fs::read_to_string(&ex.spice).unwrap();
+    let header = text.lines().find(|l| l.starts_with(&format!(".subckt {} ", ex.cell))).unwrap();
+    let pins: Vec<String> = header
+        .split_whitespace()
+        .skip(2)
+        .map(|p| match p {
+            "D" | "CLK" | "Q" | "VDD" | "VSS" => p.to_lowercase(),
+            "RESET_B" => "rb".into(),
+            other => format!("open_{other}"),
+        })
+        .collect();
+    format!(".include {}\n.subckt dut d clk rb q vdd vss\nXcell {} {}\n.ends\n", ex.spice.display(), pins.join(" "), ex.cell)
+}
+
+#[test]
+fn a_kit_without_mismatch_reports_nokit_mismatch() {
+    let Some((spec, kit)) = kit() else { return };
+    // A kit tree whose MOS library has no mismatch section.
+    let root = build("nomismatch/pdk");
+    let fake = Kit { root: root.clone(), dir: root.join(&spec.kit.name) };
+    std::fs::create_dir_all(fake.models_dir()).unwrap();
+    std::fs::write(fake.models_dir().join("cornerMOSlv.lib"), "* no mismatch here\n.LIB mos_tt\n.ENDL mos_tt\n").unwrap();
+    let cell = kit_peer(&spec, &kit);
+    let e = run(&spec, &fake, &cell, &opts(&spec, 2), "nomismatch").unwrap_err();
+    assert!(matches!(e, Error::NoKitMismatch(_)), "{e}");
+    assert!(e.to_string().starts_with("nokit-mismatch"), "{e}");
+}
+
+/// The kit peer on the same bench, for reports/dfr_1.md.
+#[test]
+fn kit_peer_figures() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cell = kit_peer(&spec, &kit);
+    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, 30), "peer")) else { return };
+    println!("{}", r.summary());
+    assert_eq!(r.rise().n + r.fall().n, 60);
+}
