@@ -16,3 +16,11 @@ pub fn circuit(cell: &str) -> Result<Circuit> {
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }
+
+/// Width of a single NMOS of unit strength, um (each cell's circuit.rs sets it).
+pub fn unit_nmos_um(cell: &str) -> Result<f64> {
+    match cell {
+        "dfr_1" => Ok(dfr_1::circuit::UNIT_NMOS_UM),
+        _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
+    }
+}

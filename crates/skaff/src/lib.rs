@@ -5,5 +5,7 @@ pub mod cells;
 pub mod error;
 pub mod kit;
 pub mod netlist;
+pub mod sizing;
 pub mod spec;
 pub mod spice;
+pub mod views;

@@ -53,8 +53,48 @@ fn run(argv: &[String]) -> Result<()> {
     let args = Args::parse(argv)?;
     let cmd = args.positional.first().map(|s| s.as_str()).unwrap_or("");
     match cmd {
+        "alpha" => cmd_alpha(&args),
+        "size" => cmd_size(&args),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
+}
+
+/// `skaff alpha --device D --vdd V [--corner tt|ss|ff]`: stack factor alpha, fitted and closed form.
+fn cmd_alpha(args: &Args) -> Result<()> {
+    use skaff::sizing::{alpha, bench::Bias};
+    let spec = skaff::spec::Spec::load()?;
+    let device = args.req("device")?;
+    let mos = alpha::device_mos(&spec, device)?;
+    let vdd = args.f64("vdd")?;
+    let corner = args.opt("corner").unwrap_or("tt");
+    let bias = Bias { vdd, models: alpha::corner_models(corner)?, temp_c: 25.0 };
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let dir = skaff::spec::repo_root().join(format!("build/sizing/alpha/{device}_{vdd}_{corner}"));
+    let report = alpha::alpha(&spec, &kit, mos, &bias, &dir)?;
+    print!("{}", report.table());
+    Ok(())
+}
+
+/// `skaff size CELL --profile P [--cdl FILE]`: the widths, one row a stack with its simulated
+/// equivalent width; --cdl also writes the CDL of the sizing model.
+fn cmd_size(args: &Args) -> Result<()> {
+    let spec = skaff::spec::Spec::load()?;
+    let cell = args.cell()?;
+    let profile = args.req("profile")?;
+    // Bad names are reported before the kit is looked for.
+    spec.profile(profile)?;
+    let circuit = skaff::cells::circuit(cell)?;
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let dir = skaff::spec::repo_root().join(format!("build/sizing/{cell}/{profile}"));
+    let sizing = skaff::sizing::size(&spec, &kit, cell, profile, &dir)?;
+    let measures = skaff::sizing::measure(&spec, &kit, &sizing, &dir.join("measure"))?;
+    print!("{}", sizing.table(&measures));
+    if let Some(path) = args.opt("cdl") {
+        let text = skaff::views::cdl::write_cdl(&spec, &circuit, &sizing);
+        skaff::views::write_atomic(std::path::Path::new(path), &text)?;
+        println!("wrote {path}");
+    }
+    Ok(())
 }
 
 fn main() -> ExitCode {

@@ -1,0 +1,84 @@
+//! CDL of a cell, written from its topology and the sizing model (never from layout), in the
+//! kit's CDL style (libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl); and the same netlist as an
+//! ngspice subcircuit of X calls to the kit's MOS models, for simulation benches.
+
+use crate::netlist::{Circuit, Mos, VDD, VSS};
+use crate::sizing::Sizing;
+use crate::spec::Spec;
+use crate::spice;
+
+fn model(spec: &Spec, mos: Mos) -> &str {
+    match mos {
+        Mos::N => &spec.kit.nmos,
+        Mos::P => &spec.kit.pmos,
+    }
+}
+
+fn bulk(mos: Mos) -> &'static str {
+    match mos {
+        Mos::N => VSS,
+        Mos::P => VDD,
+    }
+}
+
+/// A length in the kit's CDL style: nanometres with two decimals below 1 um, else micrometres.
+fn cdl_length(um: f64) -> String {
+    if um < 1.0 - 1e-9 { format!("{:.2}n", um * 1000.0) } else { format!("{:.3}u", um) }
+}
+
+fn width(sizing: &Sizing, device: &str) -> f64 {
+    // A device missing from the sizing is a programming error: size() sizes every device.
+    sizing.device(device).map(|d| d.w_um).unwrap_or_else(|| panic!("device {device} has no width in the sizing"))
+}
+
+/// The cell's CDL: .SUBCKT with the pins in the kit's order, *.PININFO, one M line a device.
+pub fn write_cdl(spec: &Spec, circuit: &Circuit, sizing: &Sizing) -> String {
+    let name = spec.cell_name(&circuit.name);
+    let mut s = String::new();
+    s += "************************************************************************\n";
+    s += &format!("* Library Name: {}\n", spec.library.name);
+    s += &format!("* Cell Name:    {name}\n");
+    s += "* View Name:    schematic\n";
+    s += &format!(
+        "* Written by skaff from the sizing model: profile {}, VDD {:.2} V, alpha N {:.4} P {:.4}\n",
+        sizing.profile, sizing.vdd, sizing.alpha_n, sizing.alpha_p
+    );
+    s += "************************************************************************\n\n";
+    s += &format!(".SUBCKT {name} {}\n", circuit.pins().join(" "));
+    let mut info: Vec<String> = circuit.inputs.iter().map(|p| format!("{p}:I")).collect();
+    info.extend(circuit.outputs.iter().map(|p| format!("{p}:O")));
+    info.push(format!("{VDD}:B"));
+    info.push(format!("{VSS}:B"));
+    s += &format!("*.PININFO {}\n", info.join(" "));
+    for d in &circuit.devices {
+        s += &format!(
+            "{} {} {} {} {} {} m=1 w={} l={} ng=1\n",
+            d.name,
+            d.d,
+            d.g,
+            d.s,
+            bulk(d.mos),
+            model(spec, d.mos),
+            cdl_length(width(sizing, &d.name)),
+            cdl_length(spec.kit.l_um)
+        );
+    }
+    s += ".ENDS\n";
+    s
+}
+
+/// The same netlist as an ngspice subcircuit (X calls to sg13_lv_nmos / sg13_lv_pmos); the deck
+/// that uses it loads the kit's models (.lib cornerMOSlv.lib mos_tt ...).
+pub fn write_spice_subckt(spec: &Spec, circuit: &Circuit, sizing: &Sizing) -> String {
+    let name = spec.cell_name(&circuit.name);
+    let mut s = format!(
+        "* {name}: profile {}, written by skaff from the sizing model\n.subckt {name} {}\n",
+        sizing.profile,
+        circuit.pins().join(" ")
+    );
+    for d in &circuit.devices {
+        s += &spice::mos(&d.name, model(spec, d.mos), &d.d, &d.g, &d.s, bulk(d.mos), width(sizing, &d.name), spec.kit.l_um);
+    }
+    s += &format!(".ends {name}\n");
+    s
+}
