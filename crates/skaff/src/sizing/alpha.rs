@@ -57,6 +57,7 @@ pub struct AlphaReport {
     /// Current gain of that ratio over 1:1 at equal total width: closed form, simulated (fractions).
     pub gain_closed: f64,
     pub gain_sim: f64,
+    pub l_um: f64,
     /// Currents of the 1:1 and the sqrt(alpha) 2-stack at total width 2 um, A.
     pub i_equal: f64,
     pub i_ratio: f64,
@@ -84,17 +85,9 @@ pub fn closed_form_gain(alpha: f64) -> f64 {
 }
 
 /// The comparison gate of a fitted alpha against a reference (an independent bench): relative
-/// difference at most `rel_tol`.
+/// difference at most `rel_tol` (the tests use 3%).
 pub fn compare_alpha(what: &str, alpha: f64, reference: f64, rel_tol: f64) -> Result<()> {
-    let rel = alpha / reference - 1.0;
-    if !(rel.abs() <= rel_tol) {
-        return Err(Error::Input(format!(
-            "{what}: alpha {alpha:.4} differs from the reference {reference:.4} by {:+.2}% (limit {:.2}%)",
-            rel * 100.0,
-            rel_tol * 100.0
-        )));
-    }
-    Ok(())
+    super::within_rel(&format!("{what}: alpha"), alpha, reference, rel_tol)
 }
 
 /// The model section of a corner name: tt, ss, ff.
@@ -229,6 +222,7 @@ pub fn alpha(spec: &Spec, kit: &Kit, mos: Mos, bias: &Bias, dir: &Path) -> Resul
         gain_sim: cur[1] / cur[0] - 1.0,
         i_equal: cur[0],
         i_ratio: cur[1],
+        l_um: spec.kit.l_um,
     })
 }
 
@@ -240,7 +234,7 @@ impl AlphaReport {
         let mut s = String::new();
         s += &format!(
             "alpha of {} at VDD {:.3} V, {} {} C (W {} um, L {} um, gates and drain at VDD)\n",
-            self.device, b.vdd, b.models, b.temp_c, BENCH_W_UM, 0.13
+            self.device, b.vdd, b.models, b.temp_c, BENCH_W_UM, self.l_um
         );
         s += &format!("  {:<34} {}\n", "I single", na(self.i_single));
         s += &format!("  {:<4} {:>14} {:>10} {:>22}\n", "n", "I stack", "F_n sim", "1+(n-1)alpha_fit");

@@ -105,6 +105,19 @@ impl Sizing {
     }
 }
 
+/// A figure against its reference: relative difference at most `rel_tol`, else an error naming both.
+pub fn within_rel(what: &str, value: f64, reference: f64, rel_tol: f64) -> Result<()> {
+    let rel = value / reference - 1.0;
+    if !(rel.abs() <= rel_tol) {
+        return Err(Error::Input(format!(
+            "{what}: {value:.5} differs from the reference {reference:.5} by {:+.2}% (limit {:.2}%)",
+            rel * 100.0,
+            rel_tol * 100.0
+        )));
+    }
+    Ok(())
+}
+
 /// Snaps a width to the kit grid (nearest step) and raises it to the minimum width.
 pub fn snap_width(w_um: f64, w_min_um: f64) -> f64 {
     let step_nm = (WIDTH_GRID_UM * 1000.0).round() as i64;

@@ -82,3 +82,47 @@ pub fn write_spice_subckt(spec: &Spec, circuit: &Circuit, sizing: &Sizing) -> St
     s += &format!(".ends {name}\n");
     s
 }
+
+/// Reads a CDL length: 380.00n, 1.055u, 1e-6 (metres when no suffix).
+pub fn parse_cdl_length_um(text: &str) -> Option<f64> {
+    let t = text.trim().to_ascii_lowercase();
+    let (num, scale) = if let Some(v) = t.strip_suffix('u') {
+        (v, 1.0)
+    } else if let Some(v) = t.strip_suffix('n') {
+        (v, 1e-3)
+    } else {
+        (t.as_str(), 1e6)
+    };
+    num.parse::<f64>().ok().map(|v| v * scale)
+}
+
+/// The width of every M device of subcircuit `cell` in a CDL text, (device, um), in file order;
+/// w is multiplied by m (parallel copies). For the sizing audit.
+pub fn read_cdl_widths(text: &str, cell: &str) -> crate::error::Result<Vec<(String, f64)>> {
+    use crate::error::Error;
+    let mut inside = false;
+    let mut found = false;
+    let mut v = Vec::new();
+    for line in text.lines() {
+        let toks: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = toks.first() else { continue };
+        let up = first.to_ascii_uppercase();
+        if up == ".SUBCKT" {
+            inside = toks.get(1) == Some(&cell);
+            found |= inside;
+        } else if up == ".ENDS" {
+            inside = false;
+        } else if inside && up.starts_with('M') {
+            let param = |k: &str| toks.iter().find_map(|t| t.to_ascii_lowercase().strip_prefix(&format!("{k}=")).map(|s| s.to_string()));
+            let w = param("w")
+                .and_then(|s| parse_cdl_length_um(&s))
+                .ok_or_else(|| Error::Input(format!("CDL {cell}: device {first} has no readable w=")))?;
+            let m = param("m").map(|s| s.parse::<f64>()).transpose().map_err(|_| Error::Input(format!("CDL {cell}: device {first}: bad m=")))?;
+            v.push((first.to_string(), w * m.unwrap_or(1.0)));
+        }
+    }
+    if !found {
+        return Err(Error::Input(format!("CDL: no .SUBCKT {cell}")));
+    }
+    Ok(v)
+}
