@@ -151,6 +151,17 @@ fn vgs_at(vgs: &[f64], id: &[f64], target: f64) -> Option<f64> {
     None
 }
 
+/// A current with its SI prefix, 5 significant digits.
+pub fn amps(i: f64) -> String {
+    let (scale, unit) = [(1e-3, "mA"), (1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA")]
+        .into_iter()
+        .find(|(s, _)| i.abs() >= *s)
+        .unwrap_or((1e-15, "fA"));
+    let v = i / scale;
+    let decimals = if v.abs() >= 100.0 { 2 } else if v.abs() >= 10.0 { 3 } else { 4 };
+    format!("{v:.decimals$} {unit}")
+}
+
 /// Runs the alpha benches for one device type at `bias` in `dir` (two ngspice runs).
 pub fn alpha(spec: &Spec, kit: &Kit, mos: Mos, bias: &Bias, dir: &Path) -> Result<AlphaReport> {
     if !(bias.vdd > 2.0 * VDS_LOW && bias.vdd <= 2.0) {
@@ -230,29 +241,32 @@ impl AlphaReport {
     /// The table `skaff alpha` prints.
     pub fn table(&self) -> String {
         let b = &self.bias;
-        let na = |i: f64| format!("{:.4} nA", i * 1e9);
+        let na = amps;
         let mut s = String::new();
         s += &format!(
             "alpha of {} at VDD {:.3} V, {} {} C (W {} um, L {} um, gates and drain at VDD)\n",
             self.device, b.vdd, b.models, b.temp_c, BENCH_W_UM, self.l_um
         );
-        s += &format!("  {:<34} {}\n", "I single", na(self.i_single));
+        s += &format!("  {:<38} {}\n", "I single", na(self.i_single));
         s += &format!("  {:<4} {:>14} {:>10} {:>22}\n", "n", "I stack", "F_n sim", "1+(n-1)alpha_fit");
         for (n, i, f) in [(2usize, self.i_stack2, self.f2), (3, self.i_stack3, self.f3)] {
             s += &format!("  {:<4} {:>14} {:>10.4} {:>22.4}\n", n, na(i), f, 1.0 + (n as f64 - 1.0) * self.alpha_fit);
         }
-        s += &format!("  {:<34} {:.4}\n", "alpha fit (least squares, n=2,3)", self.alpha_fit);
-        s += &format!("  {:<34} {:.4}  (subthreshold slope {:.1} mV/dec, Vgs {}-{} V, Vds {} V)\n", "slope factor m", self.m, self.m * self.vt * 10f64.ln() * 1e3, SLOPE_WINDOW.0, SLOPE_WINDOW.1, VDS_LOW);
-        s += &format!("  {:<34} {:.4} V/V  (Vgs shift at {:.4} nA, Vds {} V -> {:.3} V)\n", "DIBL eta", self.eta, self.i_ref * 1e9, VDS_LOW, b.vdd);
+        s += &format!("  {:<38} {:.4}\n", "alpha fit (least squares, n=2,3)", self.alpha_fit);
+        s += &format!("  {:<38} {:.4}  (subthreshold slope {:.1} mV/dec, Vgs {}-{} V, Vds {} V)\n", "slope factor m", self.m, self.m * self.vt * 10f64.ln() * 1e3, SLOPE_WINDOW.0, SLOPE_WINDOW.1, VDS_LOW);
+        s += &format!("  {:<38} {:.4} V/V  (Vgs shift at {} (Vgs {} V at Vds {} V), Vds {} V -> {:.3} V)\n", "DIBL eta", self.eta, amps(self.i_ref), DIBL_VGS_REF, VDS_LOW, VDS_LOW, b.vdd);
         s += &format!(
-            "  {:<34} {:.4}  ({:+.1}% against the fit)\n",
+            "  {:<38} {:.4}  ({:+.1}% against the fit)\n",
             "alpha closed form exp(eta VDD/(m VT))",
             self.alpha_closed,
             (self.alpha_closed / self.alpha_fit - 1.0) * 100.0
         );
-        s += &format!("  {:<34} {:.4}  (closed-form alpha: {:.4})\n", "optimal 2-stack W_rail/W_top", self.ratio_opt, self.alpha_closed.sqrt());
+        if b.vdd > 0.4 {
+            s += "  (the closed form assumes weak inversion: at this VDD the stacks are above threshold)\n";
+        }
+        s += &format!("  {:<38} {:.4}  (closed-form alpha: {:.4})\n", "optimal 2-stack W_rail/W_top", self.ratio_opt, self.alpha_closed.sqrt());
         s += &format!(
-            "  {:<34} closed form {:+.2}%, simulated {:+.2}%  ({} -> {} at 2 um total)\n",
+            "  {:<38} closed form {:+.2}%, simulated {:+.2}%  ({} -> {} at 2 um total)\n",
             "gain of that ratio over 1:1",
             self.gain_closed * 100.0,
             self.gain_sim * 100.0,
