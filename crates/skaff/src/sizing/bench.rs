@@ -48,7 +48,8 @@ pub fn polarity(mos: Mos) -> f64 {
     }
 }
 
-pub fn model<'a>(spec: &'a Spec, mos: Mos) -> &'a str {
+/// The kit's model name of a device type.
+pub fn model(spec: &Spec, mos: Mos) -> &str {
     match mos {
         Mos::N => &spec.kit.nmos,
         Mos::P => &spec.kit.pmos,
@@ -114,6 +115,7 @@ pub fn chain_currents(spec: &Spec, kit: &Kit, dir: &Path, name: &str, bias: &Bia
 /// Solves, for every target current, the width of ONE device of type `mos` that carries it, by a
 /// fixed number of secant steps on ln(I) against ln(W) (I is nearly proportional to W, so the
 /// first step assumes slope 1). All targets share each step's run. Starts from `guesses_um`.
+#[allow(clippy::too_many_arguments)]
 pub fn solve_widths(
     spec: &Spec,
     kit: &Kit,

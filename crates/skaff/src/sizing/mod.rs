@@ -108,6 +108,8 @@ impl Sizing {
 /// A figure against its reference: relative difference at most `rel_tol`, else an error naming both.
 pub fn within_rel(what: &str, value: f64, reference: f64, rel_tol: f64) -> Result<()> {
     let rel = value / reference - 1.0;
+    // Written so that a NaN fails.
+    #[allow(clippy::neg_cmp_op_on_partial_ord)]
     if !(rel.abs() <= rel_tol) {
         return Err(Error::Input(format!(
             "{what}: {value:.5} differs from the reference {reference:.5} by {:+.2}% (limit {:.2}%)",

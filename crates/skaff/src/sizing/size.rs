@@ -134,6 +134,8 @@ pub fn audit(sizing: &Sizing, drawn: &[(String, f64)]) -> Result<()> {
         match drawn.iter().find(|(n, _)| *n == d.name) {
             None => faults.push(format!("{} is not drawn", d.name)),
             Some((_, w)) => {
+                // Written so that a NaN width fails.
+                #[allow(clippy::neg_cmp_op_on_partial_ord)]
                 if !((w - d.w_um).abs() < WIDTH_GRID_UM / 2.0) {
                     faults.push(format!("{} drawn {w:.3} um, the method gives {:.3} um (n {}, factor {:.3})", d.name, d.w_um, d.stack_n, d.factor));
                 }

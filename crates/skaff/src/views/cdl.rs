@@ -2,24 +2,12 @@
 //! kit's CDL style (libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl); and the same netlist as an
 //! ngspice subcircuit of X calls to the kit's MOS models, for simulation benches.
 
-use crate::netlist::{Circuit, Mos, VDD, VSS};
+use crate::netlist::{Circuit, VDD, VSS};
+use crate::sizing::bench::model;
+use crate::sizing::stacks::rail as bulk;
 use crate::sizing::Sizing;
 use crate::spec::Spec;
 use crate::spice;
-
-fn model(spec: &Spec, mos: Mos) -> &str {
-    match mos {
-        Mos::N => &spec.kit.nmos,
-        Mos::P => &spec.kit.pmos,
-    }
-}
-
-fn bulk(mos: Mos) -> &'static str {
-    match mos {
-        Mos::N => VSS,
-        Mos::P => VDD,
-    }
-}
 
 /// A length in the kit's CDL style: nanometres with two decimals below 1 um, else micrometres.
 fn cdl_length(um: f64) -> String {
