@@ -275,6 +275,58 @@ fn spice_subckt_has_every_device() {
     assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), c.devices.len());
 }
 
+/// Runs the capture bench on a subcircuit text; the Q samples that miss their expected value.
+fn capture_misses(kit: &Kit, subckt: &str, dir: &str) -> Vec<String> {
+    let run = run_dir(dir);
+    spice::prepare(kit, &run).unwrap();
+    std::fs::write(run.join("skaff_dfr_1.sp"), subckt).unwrap();
+    let out = run_case(kit, "sizing/dfr_1_capture.sp", dir);
+    let expect = [
+        ("q_reset", 0),
+        ("q_e5", 0),
+        ("q_h14", 0),
+        ("q_e15", 1),
+        ("q_e25", 1),
+        ("q_h34", 1),
+        ("q_e35", 0),
+        ("q_e45", 0),
+        ("q_h54", 0),
+        ("q_e55", 1),
+        ("q_cleared", 0),
+    ];
+    let mut misses = Vec::new();
+    for (k, bit) in expect {
+        let v = out.get(k).unwrap();
+        // A logic level: within 10% of its rail.
+        let ok = if bit == 1 { v > 0.27 } else { v < 0.03 };
+        if !ok {
+            misses.push(format!("{k} = {v:.4} V, expected {bit}"));
+        }
+    }
+    misses
+}
+
+/// The ngspice subcircuit written from the sizing model captures and clears at 0.3 V; planted:
+/// the slave transmission gate's clocks swapped, which must miss.
+#[test]
+fn spice_subckt_captures_and_clears() {
+    let spec = spec();
+    let Some(kit) = kit(&spec) else { return };
+    let s = sensor_sizing(&spec, &kit);
+    let c = cells::circuit("dfr_1").unwrap();
+    let _g = spice_lock();
+    let misses = capture_misses(&kit, &cdl::write_spice_subckt(&spec, &c, &s), "capture");
+    assert!(misses.is_empty(), "skaff_dfr_1 subcircuit: {}", misses.join("; "));
+
+    let mut planted = c.clone();
+    for d in planted.devices.iter_mut().filter(|d| d.name == "MN_TG2" || d.name == "MP_TG2") {
+        d.g = if d.g == "clkp" { "clkn".into() } else { "clkp".into() };
+    }
+    let misses = capture_misses(&kit, &cdl::write_spice_subckt(&spec, &planted, &s), "capture_planted");
+    println!("planted slave clocks swapped: {}", misses.join("; "));
+    assert!(!misses.is_empty(), "the planted clock swap was not caught");
+}
+
 fn skaff(args: &[&str]) -> (bool, String) {
     let out = std::process::Command::new(env!("CARGO_BIN_EXE_skaff")).args(args).output().unwrap();
     (out.status.success(), String::from_utf8_lossy(&out.stderr).to_string())

@@ -50,6 +50,11 @@ pub struct AlphaReport {
     pub i_ref: f64,
     /// The thermal voltage kT/q, V.
     pub vt: f64,
+    /// The same shift without the drain factor (1 - exp(-Vds/VT)) of the subthreshold current,
+    /// which the paper's current equations carry apart from DIBL: at Vds = 0.05 V it lowers the
+    /// current by 14%, which the raw shift counts as DIBL.
+    pub eta_drain_corrected: f64,
+    pub alpha_closed_corrected: f64,
     /// exp(eta VDD / (m VT)).
     pub alpha_closed: f64,
     /// Optimal W_rail / W_top inside a 2-stack, sqrt(alpha_fit).
@@ -206,6 +211,9 @@ pub fn alpha(spec: &Spec, kit: &Kit, mos: Mos, bias: &Bias, dir: &Path) -> Resul
         .ok_or_else(|| Error::Tool(format!("{}: the Vds = VDD sweep never reaches {i_ref:.3e} A", sweep_file.display())))?;
     let eta = (DIBL_VGS_REF - v_hi) / (bias.vdd - VDS_LOW);
     let alpha_closed = (eta * bias.vdd / (m * vt)).exp();
+    let drain_factor = |vds: f64| 1.0 - (-vds / vt).exp();
+    let eta_drain_corrected = eta - m * vt * (drain_factor(bias.vdd) / drain_factor(VDS_LOW)).ln() / (bias.vdd - VDS_LOW);
+    let alpha_closed_corrected = (eta_drain_corrected * bias.vdd / (m * vt)).exp();
 
     // The sqrt(alpha) 2-stack against 1:1 at total width 2 um.
     let r = alpha_fit.sqrt();
@@ -225,6 +233,8 @@ pub fn alpha(spec: &Spec, kit: &Kit, mos: Mos, bias: &Bias, dir: &Path) -> Resul
         alpha_fit,
         m,
         eta,
+        eta_drain_corrected,
+        alpha_closed_corrected,
         i_ref,
         vt,
         alpha_closed,
@@ -260,6 +270,13 @@ impl AlphaReport {
             "alpha closed form exp(eta VDD/(m VT))",
             self.alpha_closed,
             (self.alpha_closed / self.alpha_fit - 1.0) * 100.0
+        );
+        s += &format!(
+            "  {:<38} {:.4} V/V -> alpha {:.4} ({:+.1}% against the fit)\n",
+            "eta without drain factor 1-exp(-Vds/VT)",
+            self.eta_drain_corrected,
+            self.alpha_closed_corrected,
+            (self.alpha_closed_corrected / self.alpha_fit - 1.0) * 100.0
         );
         if b.vdd > 0.4 {
             s += "  (the closed form assumes weak inversion: at this VDD the stacks are above threshold)\n";
