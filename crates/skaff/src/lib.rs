@@ -6,6 +6,8 @@ pub mod error;
 pub mod kit;
 pub mod mc;
 pub mod netlist;
+pub mod sizing;
 pub mod spec;
 pub mod spice;
 pub mod signoff;
+pub mod views;
