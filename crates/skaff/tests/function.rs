@@ -45,3 +45,73 @@ fn kit_peer_function_at_both_corners() {
         assert!(r.passed(), "{}", r.summary());
     }
 }
+
+/// Distinct nets on MOS terminals (drain, gate, source) of a C-only extracted netlist.
+fn device_nets(ex: &Extracted) -> std::collections::BTreeSet<String> {
+    let text = std::fs::read_to_string(&ex.spice).unwrap();
+    text.lines().filter(|l| l.starts_with('X') && l.contains("sg13_lv_")).flat_map(|l| l.split_whitespace().skip(1).take(3).map(String::from).collect::<Vec<_>>()).collect()
+}
+
+/// A damaged copy of the layout (tests/cases/function/cut_layer.py with the box of
+/// tests/cases/function/<cell>.cut) must split one inner net, and the function check must fail.
+#[test]
+fn an_inner_node_cut_fails_the_function_check() {
+    let Some((spec, kit)) = kit() else { return };
+    let (cell, gds, model) = {
+        let peer = spec.cell("dfr_1").unwrap().kit_peer[0].clone();
+        let dir = build(&format!("{peer}_cut"));
+        let model = VerilogModel::kit_cell(&kit, &peer, &dir.join("verilog")).unwrap();
+        (peer, kit.stdcell_gds(), model)
+    };
+    let dir = build(&format!("{cell}_cut"));
+    std::fs::create_dir_all(&dir).unwrap();
+    let cut = std::fs::read_to_string(repo_root().join(format!("tests/cases/function/{cell}.cut"))).unwrap();
+    let args: Vec<&str> = cut.lines().find(|l| !l.trim().is_empty() && !l.starts_with('#')).unwrap().split_whitespace().collect();
+    let damaged = dir.join(format!("{cell}_cut.gds"));
+    let py = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let out = std::process::Command::new(py)
+        .arg(repo_root().join("tests/cases/function/cut_layer.py"))
+        .arg(&gds)
+        .arg(&cell)
+        .arg(&damaged)
+        .args(&args)
+        .output()
+        .unwrap();
+    assert!(out.status.success(), "cut_layer.py: {}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+
+    // The cut splits exactly one net: one more net on device terminals, same devices.
+    let whole = extract::extract(&spec, &kit, &gds, &cell, &dir.join("whole"), false).unwrap();
+    let cut_c = extract::extract(&spec, &kit, &damaged, &cell, &dir.join("damaged"), false).unwrap();
+    assert_eq!(whole.devices, cut_c.devices);
+    assert_eq!(device_nets(&cut_c).len(), device_nets(&whole).len() + 1, "the cut in tests/cases/function/{cell}.cut must split one inner net");
+
+    let cut_rc = extract::extract(&spec, &kit, &damaged, &cell, &dir.join("damaged"), true).unwrap();
+    let corner = &function::functional_corners(&spec, "sensor-0v3").unwrap()[0];
+    let r = function::check(&kit, &cut_rc, &model, corner, &dir.join("run")).unwrap();
+    println!("{}", r.summary());
+    for m in r.evaluation.mismatches.iter().take(5) {
+        println!("  {}", m.what);
+    }
+    assert!(!r.passed(), "the damaged layout passed the function check");
+}
+
+/// A run that fails in ngspice is an error naming the deck.
+#[test]
+fn a_failed_ngspice_run_names_the_deck() {
+    let Some((spec, kit)) = kit() else { return };
+    let (ex, model) = {
+        let peer = spec.cell("dfr_1").unwrap().kit_peer[0].clone();
+        let dir = build(&format!("{peer}_broken"));
+        let ex = extract::extract(&spec, &kit, &kit.stdcell_gds(), &peer, &dir.join("extract"), false).unwrap();
+        (ex, VerilogModel::kit_cell(&kit, &peer, &dir.join("verilog")).unwrap())
+    };
+    // The netlist calls a device model that does not exist.
+    let dir = build(&format!("{}_broken", ex.cell));
+    let broken_netlist = dir.join("broken.spice");
+    std::fs::write(&broken_netlist, std::fs::read_to_string(&ex.spice).unwrap().replace(" sg13_lv_nmos ", " sg13_lv_nmos_missing ")).unwrap();
+    let broken = Extracted { spice: broken_netlist, ..ex };
+    let corner = &function::functional_corners(&spec, "sensor-0v3").unwrap()[0];
+    let e = function::check(&kit, &broken, &model, corner, &dir.join("run")).unwrap_err().to_string();
+    println!("{e}");
+    assert!(e.contains(&format!("function_{}_{}.sp", broken.cell, corner.name)), "{e}");
+}
