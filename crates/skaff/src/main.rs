@@ -144,7 +144,7 @@ fn mc(args: &Args) -> Result<()> {
         }
     };
     let dir = root.join("build/mc").join(&top);
-    let extracted = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), true)?;
+    let extracted = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC)?;
     let model = if args.opt("peer").is_some() {
         VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
     } else {

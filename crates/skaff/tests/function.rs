@@ -27,7 +27,7 @@ fn build(dir: &str) -> PathBuf {
 fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
     let peer = &spec.cell("dfr_1").unwrap().kit_peer[0];
     let dir = build(peer);
-    let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir, true).unwrap();
+    let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir, extract::BENCH_RC).unwrap();
     let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
     (ex, model)
 }
@@ -85,9 +85,8 @@ fn an_inner_node_cut_fails_the_function_check() {
     assert_eq!(whole.devices, cut_c.devices);
     assert_eq!(device_nets(&cut_c).len(), device_nets(&whole).len() + 1, "the cut in tests/cases/function/{cell}.cut must split one inner net");
 
-    let cut_rc = extract::extract(&spec, &kit, &damaged, &cell, &dir.join("damaged"), true).unwrap();
     let corner = &function::functional_corners(&spec, "sensor-0v3").unwrap()[0];
-    let r = function::check(&kit, &cut_rc, &model, corner, &dir.join("run")).unwrap();
+    let r = function::check(&kit, &cut_c, &model, corner, &dir.join("run")).unwrap();
     println!("{}", r.summary());
     for m in r.evaluation.mismatches.iter().take(5) {
         println!("  {}", m.what);

@@ -43,7 +43,7 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
     PEER.get_or_init(|| {
         let peer = &spec.cell("dfr_1").unwrap().kit_peer[0];
         let dir = build(peer);
-        let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir.join("extract"), true).unwrap();
+        let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir.join("extract"), extract::BENCH_RC).unwrap();
         let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
         (ex, model)
     })

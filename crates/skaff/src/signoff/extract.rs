@@ -11,6 +11,14 @@ use std::process::Command;
 /// The committed Magic script; the run folder gets a copy with the variables set in front.
 const EXTRACT_TCL: &str = include_str!("magic/extract.tcl");
 
+/// Which netlist the benches (extracted function, Monte Carlo) simulate: the C-only one.
+/// Why: Magic 8.3's extresist drops the substrate capacitance of every net it splits and grounds
+/// that net's coupling capacitances instead (kit dfrbp_1: node a_324_432 has 1.52 fF to substrate
+/// and 2.89 fF coupling; the RC netlist has 2.89 fF to VSS), so its total (26.2 fF) double counts
+/// coupling and its per-net loads are off. Wire resistance (tens of ohms a contact) is nothing
+/// beside a subthreshold device (GOhm); the C-only netlist keeps every capacitance.
+pub const BENCH_RC: bool = false;
+
 /// An extracted cell netlist.
 #[derive(Debug, Clone)]
 pub struct Extracted {
@@ -40,6 +48,30 @@ impl Extracted {
     pub fn instance(&self, name: &str, net: impl Fn(&str) -> String) -> String {
         let nets: Vec<String> = self.pins.iter().map(|p| net(p)).collect();
         format!("X{name} {} {}\n", nets.join(" "), self.cell)
+    }
+
+    /// The capacitance touching each net (subnodes of the RC netlist, "net.t3", "net.n0", merged
+    /// into their net), fF: the figure to compare between the C-only and the RC netlist.
+    pub fn net_caps(&self) -> Result<std::collections::BTreeMap<String, f64>> {
+        let text = std::fs::read_to_string(&self.spice)?;
+        let net = |n: &str| -> String {
+            let n = n.trim_end_matches('#');
+            match n.rsplit_once('.') {
+                Some((base, sub)) if sub.len() > 1 && (sub.starts_with('t') || sub.starts_with('n')) && sub[1..].chars().all(|c| c.is_ascii_digit()) => base.to_string(),
+                _ => n.to_string(),
+            }
+        };
+        let mut caps = std::collections::BTreeMap::new();
+        for l in text.lines().filter(|l| l.starts_with('C')) {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            let Some(v) = w.get(3).and_then(|v| spice_number(v)) else { continue };
+            let (a, b) = (net(w[1]), net(w[2]));
+            *caps.entry(a.clone()).or_insert(0.0) += v * 1e15;
+            if b != a {
+                *caps.entry(b).or_insert(0.0) += v * 1e15;
+            }
+        }
+        Ok(caps)
     }
 
     /// Errors unless every pin named is on the .subckt line.

@@ -1,0 +1,64 @@
+//! Magic extraction (issue 2, item 7): totals checked before the netlists are trusted, the
+//! pin order read from the netlist, and errors that name the cell and the step.
+
+use skaff::kit::Kit;
+use skaff::signoff::extract;
+use skaff::spec::{repo_root, Spec};
+use std::path::PathBuf;
+
+fn kit() -> Option<(Spec, Kit)> {
+    let spec = Spec::load().expect("spec");
+    match Kit::find(&spec) {
+        Ok(kit) => Some((spec, kit)),
+        Err(e) => {
+            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit in CI: {e}");
+            println!("nokit: {e}");
+            None
+        }
+    }
+}
+
+fn build(dir: &str) -> PathBuf {
+    repo_root().join("build/extract-tests").join(dir)
+}
+
+/// The kit's sg13g2_dfrbp_1: C-only 16.6 fF and RC 26.2 fF in total (measured, kit-signoff.md);
+/// the RC total is higher because extresist grounds the coupling of the nets it splits and drops
+/// their substrate capacitance: per net, the RC figure of a split inner net equals its C-only
+/// coupling, so the benches simulate the C-only netlist (extract::BENCH_RC).
+#[test]
+fn kit_peer_totals_and_pins() {
+    let Some((spec, kit)) = kit() else { return };
+    let peer = &spec.cell("dfr_1").unwrap().kit_peer[0];
+    let c = extract::extract(&spec, &kit, &kit.stdcell_gds(), peer, &build(peer), false).unwrap();
+    let rc = extract::extract(&spec, &kit, &kit.stdcell_gds(), peer, &build(peer), true).unwrap();
+    println!("{peer}: C-only {:.2} fF ({} capacitors), RC {:.2} fF ({} capacitors, {} resistors), {} devices", c.total_cap_ff, c.capacitors, rc.total_cap_ff, rc.capacitors, rc.resistors, c.devices);
+    assert!((c.total_cap_ff / 16.59 - 1.0).abs() < 0.01, "C-only total {}", c.total_cap_ff);
+    assert!((rc.total_cap_ff / 26.22 - 1.0).abs() < 0.01, "RC total {}", rc.total_cap_ff);
+    assert_eq!(c.devices, 34);
+    assert_eq!(rc.devices, 34);
+    assert!(rc.resistors > 0 && c.resistors == 0);
+    let mut pins = c.pins.clone();
+    pins.sort();
+    assert_eq!(pins, ["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS"]);
+    // The C-only capacitance of the master latch node, split into substrate and coupling, and
+    // what the RC netlist keeps of it.
+    let (cn, rn) = (c.net_caps().unwrap(), rc.net_caps().unwrap());
+    let node = "a_324_432";
+    println!("{node}: C-only {:.3} fF, RC {:.3} fF", cn[node], rn[node]);
+    assert!(rn[node] < 0.8 * cn[node]);
+    // An instance line connects by name whatever Magic's order.
+    let line = c.instance("dut", |p| format!("n_{p}"));
+    assert_eq!(line, format!("Xdut {} {peer}\n", c.pins.iter().map(|p| format!("n_{p}")).collect::<Vec<_>>().join(" ")));
+}
+
+#[test]
+fn errors_name_the_cell_and_the_step() {
+    let Some((spec, kit)) = kit() else { return };
+    let e = extract::extract(&spec, &kit, &kit.stdcell_gds(), "no_such_cell", &build("missing"), false).unwrap_err().to_string();
+    assert!(e.contains("extract no_such_cell (C)") && e.contains("not in"), "{e}");
+    let e = extract::extract(&spec, &kit, &build("none.gds"), "skaff_dfr_1", &build("missing"), true).unwrap_err().to_string();
+    assert!(e.contains("extract skaff_dfr_1 (RC)") && e.contains("none.gds"), "{e}");
+    // No half-written netlist is left behind.
+    assert!(!build("missing/c/no_such_cell.spice").exists());
+}
