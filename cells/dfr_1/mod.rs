@@ -1,2 +1,3 @@
 //! skaff_dfr_1: static D flip-flop, rising edge, asynchronous active-low reset.
 pub mod circuit;
+pub mod layout;

@@ -4,6 +4,7 @@
 pub mod cells;
 pub mod error;
 pub mod kit;
+pub mod layout;
 pub mod netlist;
 pub mod sizing;
 pub mod spec;

@@ -55,6 +55,7 @@ fn run(argv: &[String]) -> Result<()> {
     match cmd {
         "alpha" => cmd_alpha(&args),
         "size" => cmd_size(&args),
+        "draw" => cmd_draw(&args),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }
@@ -93,6 +94,27 @@ fn cmd_size(args: &Args) -> Result<()> {
         let text = skaff::views::cdl::write_cdl(&spec, &circuit, &sizing);
         skaff::views::write_atomic(std::path::Path::new(path), &text)?;
         println!("wrote {path}");
+    }
+    Ok(())
+}
+
+/// `skaff draw CELL|all --profile P -o DIR`: the GDS of each cell from its layout source.
+fn cmd_draw(args: &Args) -> Result<()> {
+    let spec = skaff::spec::Spec::load()?;
+    let which = args.cell()?;
+    let profile = args.req("profile")?;
+    spec.profile(profile)?;
+    let cells: Vec<&str> = if which == "all" { skaff::cells::CELLS.to_vec() } else { vec![which] };
+    for c in &cells {
+        skaff::cells::circuit(c)?;
+    }
+    let out = std::path::PathBuf::from(args.req("o")?);
+    let kit = skaff::kit::Kit::find(&spec)?;
+    for c in cells {
+        let dir = skaff::spec::repo_root().join(format!("build/sizing/{c}/{profile}"));
+        let drawn = skaff::layout::draw_cell(&spec, &kit, c, profile, &dir)?;
+        let path = skaff::layout::write_gds(&spec, &drawn, &out)?;
+        println!("wrote {}", path.display());
     }
     Ok(())
 }
