@@ -97,9 +97,7 @@ const R1_N4: Nm = 2000; // row 1: n4
 const R1_N35: Nm = 2450; // row 1: n3 and n5
 const M3_RB_Y: Nm = 500; // cell y of the RESET_B Metal3 run along row 0
 
-pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str) -> Result<Drawn> {
-    let t = Template::load()?;
-    let l = Layers::load()?;
+pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
     let width = SITES * t.site.width;
     let mut cell = Cell::new(name);
     let w = |d: &str| -> Result<Nm> {
@@ -110,12 +108,12 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str) -> Re
 
     // The P gates at k7 and k9 cross under the VDD rail: cut the NWell tie there.
     let gap = POLY_W / 2 + 70; // Gat.d
-    template::draw(&mut cell, &t, &l, width, &[(x(7) - gap, x(7) + gap), (x(9) - gap, x(9) + gap)]);
+    template::draw(&mut cell, t, &l, width, &[(x(7) - gap, x(7) + gap), (x(9) - gap, x(9) + gap)]);
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let mut top_of = BTreeMap::new(); // (row, mos, k) -> Activ edge towards the middle
     for ch in CHAINS {
-        let mut c = Canvas::new(&mut cell, &t, l, ch.row);
+        let mut c = Canvas::new(&mut cell, t, l, ch.row);
         let n = ch.devices.len() as Nm;
         for (i, dname) in ch.devices.iter().enumerate() {
             let dev = circuit.device(dname).ok_or_else(|| Error::Input(format!("dfr_1 layout: {dname} not in circuit")))?;
@@ -182,7 +180,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str) -> Re
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     {
         // ---------------- Row 0 ----------------
-        let mut c = Canvas::new(&mut cell, &t, l, 0);
+        let mut c = Canvas::new(&mut cell, t, l, 0);
         let full = |c: &mut Canvas, k: Nm, y: Nm| {
             c.poly_v(x(k), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
             c.poly_pad(x(k), y);
@@ -240,7 +238,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str) -> Re
     }
     {
         // ---------------- Row 1 (mirrored) ----------------
-        let mut c = Canvas::new(&mut cell, &t, l, 1);
+        let mut c = Canvas::new(&mut cell, t, l, 1);
         let full = |c: &mut Canvas, k: Nm, y: Nm| {
             c.poly_v(x(k), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
             c.poly_pad(x(k), y);

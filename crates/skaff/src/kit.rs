@@ -52,6 +52,10 @@ impl Kit {
     pub fn magicrc(&self) -> PathBuf {
         self.dir.join("libs.tech/magic/ihp-sg13g2.magicrc")
     }
+    /// The Python that has the klayout module, for the kit's run_drc.py and run_lvs.py.
+    pub fn python(&self) -> PathBuf {
+        std::env::var_os("PYTHON_EXE").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("python3"))
+    }
     /// True when the MOS library has a mismatch section (mos_tt_mismatch and its parameters).
     pub fn has_mismatch(&self, section: &str) -> bool {
         let lib = std::fs::read_to_string(self.models_dir().join("cornerMOSlv.lib")).unwrap_or_default();

@@ -6,6 +6,7 @@ pub mod error;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod signoff;
 pub mod sizing;
 pub mod spec;
 pub mod spice;

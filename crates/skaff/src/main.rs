@@ -56,6 +56,7 @@ fn run(argv: &[String]) -> Result<()> {
         "alpha" => cmd_alpha(&args),
         "size" => cmd_size(&args),
         "draw" => cmd_draw(&args),
+        "views" => cmd_views(&args),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }
@@ -115,6 +116,21 @@ fn cmd_draw(args: &Args) -> Result<()> {
         let drawn = skaff::layout::draw_cell(&spec, &kit, c, profile, &dir)?;
         let path = skaff::layout::write_gds(&spec, &drawn, &out)?;
         println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+/// `skaff views CELL --profile P [-o DIR]`: the cell's views into cells/<cell>/<profile>/.
+fn cmd_views(args: &Args) -> Result<()> {
+    let spec = skaff::spec::Spec::load()?;
+    let cell = args.cell()?;
+    let profile = args.req("profile")?;
+    spec.profile(profile)?;
+    skaff::cells::circuit(cell)?;
+    let out = args.opt("o").map(std::path::PathBuf::from).unwrap_or_else(|| skaff::views::view_dir(cell, profile));
+    let kit = skaff::kit::Kit::find(&spec)?;
+    for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
+        println!("wrote {}", p.display());
     }
     Ok(())
 }

@@ -29,9 +29,21 @@ pub fn draw_cell(spec: &Spec, kit: &Kit, cell: &str, profile: &str, run_dir: &Pa
 
 /// Draws a cell with the given device widths (um): the layout source alone, no simulation.
 pub fn draw_with_widths(spec: &Spec, cell: &str, circuit: &crate::netlist::Circuit, widths: &BTreeMap<String, f64>) -> Result<Drawn> {
+    draw_with_template(spec, cell, circuit, widths, &template::Template::load()?)
+}
+
+/// The same with a given template (the fault tests draw with a damaged one).
+pub fn draw_with_template(
+    spec: &Spec,
+    cell: &str,
+    circuit: &crate::netlist::Circuit,
+    widths: &BTreeMap<String, f64>,
+    t: &template::Template,
+) -> Result<Drawn> {
     let name = spec.cell_name(cell);
+    let l = template::Layers::load()?;
     match cell {
-        "dfr_1" => crate::cells::dfr_1::layout::draw(circuit, widths, &name),
+        "dfr_1" => crate::cells::dfr_1::layout::draw(circuit, widths, &name, t, l),
         _ => Err(Error::Input(format!("unknown cell '{cell}': no layout source"))),
     }
 }

@@ -1,0 +1,185 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE skaff_dh_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 7.56 ;
+END skaff_dh_site
+
+MACRO skaff_dfr_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN skaff_dfr_1 0 0 ;
+  SIZE 7.68 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE skaff_dh_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.795 1.385 1.005 1.815 ;
+        RECT 0.795 1.385 1.065 1.815 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.920 0.500 3.080 0.760 ;
+        RECT 2.920 3.020 3.080 3.280 ;
+        RECT 2.920 0.640 3.080 3.140 ;
+        RECT 2.775 1.350 3.080 1.800 ;
+    END
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.635 5.585 1.845 6.015 ;
+        RECT 1.635 5.655 1.845 5.945 ;
+        RECT 1.635 5.585 2.025 6.015 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.120 6.800 7.280 7.060 ;
+        RECT 7.120 4.280 7.280 4.540 ;
+        RECT 7.120 4.420 7.280 6.920 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 7.680 4.000 ;
+        RECT 1.240 3.020 1.400 3.280 ;
+        RECT 1.240 3.020 1.400 3.780 ;
+        RECT 5.440 3.020 5.600 3.280 ;
+        RECT 5.440 3.020 5.600 3.780 ;
+        RECT 7.120 3.020 7.280 3.280 ;
+        RECT 7.120 3.020 7.280 3.780 ;
+        RECT 2.080 4.280 2.240 4.540 ;
+        RECT 2.080 3.780 2.240 4.540 ;
+        RECT 6.280 4.280 6.440 4.540 ;
+        RECT 6.280 3.780 6.440 4.540 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.680 0.220 ;
+        RECT 0.000 7.340 7.680 7.780 ;
+        RECT 1.240 0.500 1.400 0.760 ;
+        RECT 1.240 0.000 1.400 0.760 ;
+        RECT 5.440 0.500 5.600 1.440 ;
+        RECT 5.440 0.000 5.600 1.440 ;
+        RECT 1.240 6.120 1.400 7.060 ;
+        RECT 1.240 6.120 1.400 7.560 ;
+        RECT 6.280 6.800 6.440 7.060 ;
+        RECT 6.280 6.800 6.440 7.560 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.400 0.500 0.560 0.760 ;
+        RECT 2.080 0.500 2.240 0.760 ;
+        RECT 3.760 0.500 3.920 0.760 ;
+        RECT 7.120 0.500 7.280 1.440 ;
+        RECT 7.120 0.500 7.280 2.220 ;
+        RECT 7.095 2.075 7.305 2.365 ;
+        RECT 0.400 3.020 0.560 3.280 ;
+        RECT 2.080 3.020 2.240 3.280 ;
+        RECT 3.760 3.020 3.920 3.280 ;
+        RECT 6.280 3.020 6.440 3.280 ;
+        RECT 6.280 2.220 6.440 3.280 ;
+        RECT 6.255 2.075 6.465 2.365 ;
+        RECT 2.920 6.800 3.080 7.060 ;
+        RECT 3.760 6.800 3.920 7.060 ;
+        RECT 4.600 6.800 4.760 7.060 ;
+        RECT 5.440 6.800 5.600 7.060 ;
+        RECT 1.240 4.280 1.400 4.540 ;
+        RECT 1.240 4.280 1.400 5.110 ;
+        RECT 1.215 4.965 1.425 5.255 ;
+        RECT 2.920 4.280 3.080 4.540 ;
+        RECT 3.760 4.280 3.920 4.540 ;
+        RECT 4.600 4.280 4.760 4.540 ;
+        RECT 5.440 4.280 5.600 4.540 ;
+        RECT 0.400 0.640 0.560 3.140 ;
+        RECT 2.080 0.640 2.240 3.140 ;
+        RECT 3.760 0.640 3.920 3.140 ;
+        RECT 1.635 0.885 1.845 1.315 ;
+        RECT 3.315 0.885 3.525 1.315 ;
+        RECT 3.315 1.545 3.525 1.975 ;
+        RECT 4.155 1.545 4.365 1.975 ;
+        RECT 4.575 2.185 4.785 2.615 ;
+        RECT 4.600 1.100 4.760 2.400 ;
+        RECT 4.995 1.660 5.205 2.090 ;
+        RECT 4.995 1.875 5.205 2.365 ;
+        RECT 5.835 1.545 6.045 1.975 ;
+        RECT 6.675 2.425 6.885 2.855 ;
+        RECT 0.375 0.955 0.585 1.245 ;
+        RECT 1.635 0.955 1.845 1.245 ;
+        RECT 3.315 0.955 3.525 1.245 ;
+        RECT 4.575 0.955 4.785 1.245 ;
+        RECT 2.055 1.615 2.265 1.905 ;
+        RECT 3.315 1.615 3.525 1.905 ;
+        RECT 4.155 1.615 4.365 1.905 ;
+        RECT 4.995 2.075 5.205 2.365 ;
+        RECT 3.735 2.495 3.945 2.785 ;
+        RECT 6.675 2.495 6.885 2.785 ;
+        RECT 5.835 1.615 6.045 1.905 ;
+        RECT 2.920 4.420 3.080 6.920 ;
+        RECT 3.760 4.420 3.920 6.920 ;
+        RECT 4.600 4.420 4.760 6.920 ;
+        RECT 5.440 4.420 5.600 6.920 ;
+        RECT 2.475 5.345 2.685 5.775 ;
+        RECT 3.315 6.245 3.525 6.675 ;
+        RECT 4.155 6.245 4.365 6.675 ;
+        RECT 5.835 4.895 6.045 5.325 ;
+        RECT 6.675 4.895 6.885 5.325 ;
+        RECT 3.315 6.315 3.525 6.605 ;
+        RECT 4.155 6.315 4.365 6.605 ;
+        RECT 4.575 6.315 4.785 6.605 ;
+        RECT 2.475 5.415 2.685 5.705 ;
+        RECT 5.415 5.415 5.625 5.705 ;
+        RECT 2.895 4.965 3.105 5.255 ;
+        RECT 3.735 4.965 3.945 5.255 ;
+        RECT 5.835 4.965 6.045 5.255 ;
+        RECT 6.675 4.965 6.885 5.255 ;
+      LAYER Metal2 ;
+        RECT 0.335 1.000 4.825 1.200 ;
+        RECT 2.015 1.660 4.405 1.860 ;
+        RECT 4.535 2.120 7.345 2.320 ;
+        RECT 3.695 2.540 6.925 2.740 ;
+        RECT 5.690 1.615 6.190 1.905 ;
+        RECT 1.175 5.010 3.145 5.210 ;
+        RECT 2.435 5.460 5.665 5.660 ;
+        RECT 3.695 5.010 6.925 5.210 ;
+        RECT 3.320 6.100 3.520 6.820 ;
+        RECT 4.160 6.100 4.360 6.820 ;
+        RECT 4.580 6.100 4.780 6.820 ;
+        RECT 1.490 5.655 1.990 5.945 ;
+      LAYER Metal3 ;
+        RECT 3.320 0.955 3.520 6.605 ;
+        RECT 4.160 1.615 4.360 6.605 ;
+        RECT 4.580 2.075 4.780 6.605 ;
+        RECT 5.840 0.400 6.040 1.905 ;
+        RECT 1.640 0.400 6.040 0.600 ;
+        RECT 1.640 0.400 1.840 5.945 ;
+  END
+END skaff_dfr_1
+
+END LIBRARY

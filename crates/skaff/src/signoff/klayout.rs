@@ -1,0 +1,88 @@
+//! Runs the KLayout scripts of signoff/ (drc.py, lvs.py, xor.py, abut.py) and reads their output.
+
+use crate::error::{Error, Result};
+use crate::kit::Kit;
+use crate::spec::repo_root;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// What a script printed and how it exited.
+pub struct ScriptRun {
+    pub stdout: String,
+    pub code: i32,
+}
+
+fn script(kit: &Kit, name: &str, args: &[&str]) -> Result<ScriptRun> {
+    let path = repo_root().join("signoff").join(name);
+    let out = Command::new(kit.python())
+        .arg(&path)
+        .args(args)
+        .env("PDK_ROOT", &kit.root)
+        .output()
+        .map_err(|e| Error::Tool(format!("cannot run {}: {e}", path.display())))?;
+    let stdout = String::from_utf8_lossy(&out.stdout).to_string();
+    let code = out.status.code().unwrap_or(-1);
+    if code == 2 || code < 0 || code > 2 {
+        let err = String::from_utf8_lossy(&out.stderr);
+        return Err(Error::Tool(format!("{name} {}: failed ({code}): {} {}", args.join(" "), stdout.trim(), err.lines().last().unwrap_or(""))));
+    }
+    Ok(ScriptRun { stdout, code })
+}
+
+fn s(p: &Path) -> String {
+    p.display().to_string()
+}
+
+/// The kit's full DRC (--no_density): markers de-duplicated, one line each.
+pub struct Drc {
+    pub errors: usize,
+    pub markers: Vec<String>,
+}
+
+pub fn drc(kit: &Kit, gds: &Path, top: &str, run_dir: &Path) -> Result<Drc> {
+    let r = script(kit, "drc.py", &[&s(gds), top, &s(run_dir)])?;
+    let markers: Vec<String> = r.stdout.lines().filter_map(|l| l.strip_prefix("marker ")).map(String::from).collect();
+    let errors = r
+        .stdout
+        .lines()
+        .find_map(|l| l.strip_prefix("drc_errors ").and_then(|v| v.trim().parse().ok()))
+        .ok_or_else(|| Error::Tool(format!("drc.py on {top}: no count")))?;
+    Ok(Drc { errors, markers })
+}
+
+/// The kit's LVS read strictly, with the layout width and length of each schematic device.
+pub struct Lvs {
+    pub matched: bool,
+    pub report: String,
+    pub devices: Vec<(String, f64, f64)>,
+}
+
+pub fn lvs(kit: &Kit, gds: &Path, cdl: &Path, top: &str, run_dir: &Path) -> Result<Lvs> {
+    let r = script(kit, "lvs.py", &[&s(gds), &s(cdl), top, &s(run_dir)])?;
+    let devices = r
+        .stdout
+        .lines()
+        .filter_map(|l| l.strip_prefix("device "))
+        .filter_map(|l| {
+            let v: Vec<&str> = l.split_whitespace().collect();
+            Some((v.first()?.to_string(), v.get(1)?.parse().ok()?, v.get(2)?.parse().ok()?))
+        })
+        .collect();
+    let report = r.stdout.lines().filter(|l| l.starts_with("lvs ")).collect::<Vec<_>>().join("\n");
+    Ok(Lvs { matched: r.code == 0 && report.contains("lvs match"), report, devices })
+}
+
+/// Kit cells whose Activ, GatPoly and Metal1 equal our cell's.
+pub fn xor_equal_kit_cells(kit: &Kit, gds: &Path, top: &str) -> Result<Vec<String>> {
+    let r = script(kit, "xor.py", &[&s(gds), top, &s(&kit.stdcell_gds())])?;
+    if !r.stdout.contains("xor_equal ") {
+        return Err(Error::Tool(format!("xor.py on {top}: no result")));
+    }
+    Ok(r.stdout.lines().filter_map(|l| l.strip_prefix("xor equal ")).map(String::from).collect())
+}
+
+/// Builds the abutment array around our cell (with an optional planted gap, nm).
+pub fn abutment_array(kit: &Kit, gds: &Path, top: &str, out: &Path, gap_nm: i64) -> Result<PathBuf> {
+    script(kit, "abut.py", &[&s(gds), top, &s(&kit.stdcell_gds()), &s(out), &gap_nm.to_string()])?;
+    Ok(out.to_path_buf())
+}

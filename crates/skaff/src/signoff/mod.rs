@@ -1,0 +1,4 @@
+//! Sign-off: the kit's DRC and LVS, the XOR against kit cells and the abutment array, each a
+//! KLayout script in signoff/ run with the kit's Python, read here so that a miss is an error.
+
+pub mod klayout;
