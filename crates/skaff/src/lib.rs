@@ -4,10 +4,11 @@
 pub mod cells;
 pub mod error;
 pub mod kit;
+pub mod layout;
 pub mod mc;
 pub mod netlist;
+pub mod signoff;
 pub mod sizing;
 pub mod spec;
 pub mod spice;
-pub mod signoff;
 pub mod views;
