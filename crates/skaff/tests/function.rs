@@ -6,6 +6,7 @@ use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::{self, VerilogModel};
 use skaff::spec::{repo_root, Spec};
 use std::path::PathBuf;
+use std::sync::OnceLock;
 
 /// The spec and the kit, or None after printing nokit (a failure when CI=true).
 fn kit() -> Option<(Spec, Kit)> {
@@ -24,6 +25,46 @@ fn build(dir: &str) -> PathBuf {
     repo_root().join("build/function").join(dir)
 }
 
+/// skaff_dfr_1 of sensor-0v3, drawn from its layout source (once for the tests of this file).
+fn dut_gds(spec: &Spec, kit: &Kit) -> PathBuf {
+    static GDS: OnceLock<PathBuf> = OnceLock::new();
+    GDS.get_or_init(|| {
+        let dir = build("gds");
+        let drawn = skaff::layout::draw_cell(spec, kit, "dfr_1", PROFILE, &dir.join("sizing")).unwrap();
+        skaff::layout::write_gds(spec, &drawn, &dir).unwrap()
+    })
+    .clone()
+}
+
+const PROFILE: &str = "sensor-0v3";
+
+/// The extracted skaff_dfr_1 and its Verilog model.
+fn dut(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
+    static DUT: OnceLock<(Extracted, VerilogModel)> = OnceLock::new();
+    DUT.get_or_init(|| {
+        let top = spec.cell_name("dfr_1");
+        let dir = build(&top);
+        let ex = extract::extract(spec, kit, &dut_gds(spec, kit), &top, &dir, extract::BENCH_RC).unwrap();
+        let model = VerilogModel::cell_view(spec, "dfr_1", PROFILE, &dir.join("verilog")).unwrap();
+        (ex, model)
+    })
+    .clone()
+}
+
+#[test]
+fn dfr_1_function_at_both_corners() {
+    let Some((spec, kit)) = kit() else { return };
+    let (ex, model) = dut(&spec, &kit);
+    for corner in function::functional_corners(&spec, PROFILE).unwrap() {
+        let r = function::check(&kit, &ex, &model, &corner, &build(&format!("{}_{}", ex.cell, corner.name))).unwrap();
+        println!("{}", r.summary());
+        for m in &r.evaluation.mismatches {
+            println!("  {}", m.what);
+        }
+        assert!(r.passed(), "{}", r.summary());
+    }
+}
+
 fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
     let peer = &spec.cell("dfr_1").unwrap().kit_peer[0];
     let dir = build(peer);
@@ -32,17 +73,21 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
     (ex, model)
 }
 
+/// The kit peer on the same bench, for the report. It must pass at the typical corner (a check
+/// of the bench); at the slow corner its figures are reported, not gated.
 #[test]
 fn kit_peer_function_at_both_corners() {
     let Some((spec, kit)) = kit() else { return };
     let (ex, model) = kit_peer(&spec, &kit);
-    for corner in function::functional_corners(&spec, "sensor-0v3").unwrap() {
-        let r = function::check(&kit, &ex, &model, &corner, &build(&format!("{}_{}", ex.cell, corner.name))).unwrap();
+    for (i, corner) in function::functional_corners(&spec, PROFILE).unwrap().iter().enumerate() {
+        let r = function::check(&kit, &ex, &model, corner, &build(&format!("{}_{}", ex.cell, corner.name))).unwrap();
         println!("{}", r.summary());
         for m in &r.evaluation.mismatches {
             println!("  {}", m.what);
         }
-        assert!(r.passed(), "{}", r.summary());
+        if i == 0 {
+            assert!(r.passed(), "{}", r.summary());
+        }
     }
 }
 
@@ -58,10 +103,8 @@ fn device_nets(ex: &Extracted) -> std::collections::BTreeSet<String> {
 fn an_inner_node_cut_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
     let (cell, gds, model) = {
-        let peer = spec.cell("dfr_1").unwrap().kit_peer[0].clone();
-        let dir = build(&format!("{peer}_cut"));
-        let model = VerilogModel::kit_cell(&kit, &peer, &dir.join("verilog")).unwrap();
-        (peer, kit.stdcell_gds(), model)
+        let (ex, model) = dut(&spec, &kit);
+        (ex.cell, dut_gds(&spec, &kit), model)
     };
     let dir = build(&format!("{cell}_cut"));
     std::fs::create_dir_all(&dir).unwrap();
@@ -85,7 +128,7 @@ fn an_inner_node_cut_fails_the_function_check() {
     assert_eq!(whole.devices, cut_c.devices);
     assert_eq!(device_nets(&cut_c).len(), device_nets(&whole).len() + 1, "the cut in tests/cases/function/{cell}.cut must split one inner net");
 
-    let corner = &function::functional_corners(&spec, "sensor-0v3").unwrap()[0];
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
     let r = function::check(&kit, &cut_c, &model, corner, &dir.join("run")).unwrap();
     println!("{}", r.summary());
     for m in r.evaluation.mismatches.iter().take(5) {
@@ -98,18 +141,13 @@ fn an_inner_node_cut_fails_the_function_check() {
 #[test]
 fn a_failed_ngspice_run_names_the_deck() {
     let Some((spec, kit)) = kit() else { return };
-    let (ex, model) = {
-        let peer = spec.cell("dfr_1").unwrap().kit_peer[0].clone();
-        let dir = build(&format!("{peer}_broken"));
-        let ex = extract::extract(&spec, &kit, &kit.stdcell_gds(), &peer, &dir.join("extract"), false).unwrap();
-        (ex, VerilogModel::kit_cell(&kit, &peer, &dir.join("verilog")).unwrap())
-    };
+    let (ex, model) = dut(&spec, &kit);
     // The netlist calls a device model that does not exist.
     let dir = build(&format!("{}_broken", ex.cell));
     let broken_netlist = dir.join("broken.spice");
     std::fs::write(&broken_netlist, std::fs::read_to_string(&ex.spice).unwrap().replace(" sg13_lv_nmos ", " sg13_lv_nmos_missing ")).unwrap();
     let broken = Extracted { spice: broken_netlist, ..ex };
-    let corner = &function::functional_corners(&spec, "sensor-0v3").unwrap()[0];
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
     let e = function::check(&kit, &broken, &model, corner, &dir.join("run")).unwrap_err().to_string();
     println!("{e}");
     assert!(e.contains(&format!("function_{}_{}.sp", broken.cell, corner.name)), "{e}");

@@ -144,12 +144,17 @@ impl Builder {
                 SlotKind::Data
             }
             Act::Reset(assert) => {
+                // The phase is stretched to a full period so that the reset event sits half a
+                // period from the clock edges on both sides: everything gets half a period to
+                // settle, as in the running clock.
+                self.s.kinds.push(SlotKind::Idle);
                 self.event(Pin::ResetB, !assert);
                 self.reset = assert;
                 if assert {
                     self.q = false;
                 }
-                SlotKind::Reset
+                self.s.kinds.push(SlotKind::Reset);
+                SlotKind::Idle
             }
         };
         self.s.kinds.push(kind);
@@ -283,6 +288,21 @@ impl Stimulus {
         b.finish()
     }
 
+    /// The slots after which Q is compared: the last one before each clock or reset event, and
+    /// the last slot. Q has until the next clock or reset event to settle; D changes between
+    /// them are stimulus, not checkpoints.
+    pub fn compared_slots(&self) -> Vec<usize> {
+        (0..self.slots())
+            .filter(|&s| s + 1 == self.slots() || self.events.iter().any(|e| e.slot == s + 1 && e.pin != Pin::D))
+            .collect()
+    }
+
+    /// The latest slot at or before `slot` with a clock or reset event (0 when none): what a
+    /// wrong Q at `slot` is blamed on.
+    pub fn cause(&self, slot: usize) -> usize {
+        (0..=slot).rev().find(|&s| self.events.iter().any(|e| e.slot == s && e.pin != Pin::D)).unwrap_or(0)
+    }
+
     /// Start of slot `slot` in ns for a clock period `period_ns` (slot 0 starts at 0).
     pub fn t_ns(slot: usize, period_ns: f64) -> f64 {
         slot as f64 * period_ns / 4.0
@@ -404,7 +424,7 @@ pub fn deck(cell: &Extracted, stim: &Stimulus, corner: &BenchCorner, seed: Optio
     d.push_str(&cell.instance("dut", bench_net));
     let _ = writeln!(d, "Cload q 0 {LOAD_FF}f");
     let _ = writeln!(d, ".tran {:.6}n {:.6}n 0 {:.6}n", period_ns * MAX_STEP_OF_PERIOD, stop, period_ns * MAX_STEP_OF_PERIOD);
-    for s in 0..stim.slots() {
+    for s in stim.compared_slots() {
         let _ = writeln!(d, ".meas tran q_{s} find v(q) at={:.6}n", Stimulus::sample_ns(s, period_ns));
     }
     for (i, &(from, to)) in stim.holds.iter().enumerate() {
@@ -480,16 +500,17 @@ pub fn evaluate(stim: &Stimulus, reference: &[Option<bool>], out: &spice::RunOut
         return Err(Error::Tool(format!("reference has {} samples, the stimulus {} slots", reference.len(), stim.slots())));
     }
     let mut mismatches = vec![];
-    for s in 0..stim.slots() {
+    for s in stim.compared_slots() {
         let v = out.get(&format!("q_{s}"))?;
         let expected = reference[s];
         if expected.is_none() || level(v, vdd) != expected {
-            let failure = match stim.kinds[s] {
+            let cause = stim.cause(s);
+            let failure = match stim.kinds[cause] {
                 SlotKind::Rise => Failure::FailedCapture,
                 SlotKind::Reset => Failure::FailedReset,
                 _ => Failure::LostState,
             };
-            let what = format!("slot {s} ({:?}): Q = {v:.4} V, model {}", stim.kinds[s], show(expected));
+            let what = format!("slot {s} (after {:?} at slot {cause}): Q = {v:.4} V, model {}", stim.kinds[cause], show(expected));
             mismatches.push(Mismatch { slot: s, failure, expected, q_volts: v, what });
         }
     }
@@ -514,7 +535,7 @@ pub fn evaluate(stim: &Stimulus, reference: &[Option<bool>], out: &spice::RunOut
         tcq_rise_ns: ns(stim.first_rise_capture, "tcq_rise"),
         tcq_fall_ns: ns(stim.first_fall_capture, "tcq_fall"),
         mismatches,
-        samples: stim.slots(),
+        samples: stim.compared_slots().len(),
         hold_windows: stim.holds.len(),
     })
 }
@@ -740,11 +761,19 @@ mod tests {
             .collect();
         assert_eq!(holds.len(), 4, "holds of 0 and 1 with CLK stopped high and low: {holds:?}");
         assert!(s.first_rise_capture.is_some() && s.first_fall_capture.is_some());
-        // D and RESET_B never change in the slot of a clock edge.
+        // D and RESET_B never change in the slot of a clock edge; a reset event sits half a
+        // period (two slots) from the clock edges before and after it.
         for e in &s.events {
             if e.pin != Pin::Clk {
                 assert!(!s.events.iter().any(|c| c.pin == Pin::Clk && c.slot == e.slot));
             }
+            if e.pin == Pin::ResetB {
+                assert!(!s.events.iter().any(|c| c.pin == Pin::Clk && c.slot.abs_diff(e.slot) < 2), "reset at slot {}", e.slot);
+            }
+        }
+        // Every compared slot gives Q at least half a period after its cause.
+        for c in s.compared_slots() {
+            assert!(c + 1 - s.cause(c) >= 2, "slot {c}");
         }
     }
 
