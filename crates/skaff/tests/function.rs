@@ -145,6 +145,7 @@ fn a_failed_ngspice_run_names_the_deck() {
     // The netlist calls a device model that does not exist.
     let dir = build(&format!("{}_broken", ex.cell));
     let broken_netlist = dir.join("broken.spice");
+    std::fs::create_dir_all(&dir).unwrap();
     std::fs::write(&broken_netlist, std::fs::read_to_string(&ex.spice).unwrap().replace(" sg13_lv_nmos ", " sg13_lv_nmos_missing ")).unwrap();
     let broken = Extracted { spice: broken_netlist, ..ex };
     let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
