@@ -174,10 +174,15 @@ fn mc(args: &Args) -> Result<()> {
         }
         None => {
             let top = spec.cell_name(cell);
-            let gds = args.opt("gds").map(std::path::PathBuf::from).unwrap_or_else(|| root.join("build/gds").join(format!("{top}.gds")));
-            if !gds.exists() {
-                return Err(Error::Input(format!("{}: no layout; run skaff draw {cell} --profile {profile} -o build/gds", gds.display())));
-            }
+            let gds = match args.opt("gds") {
+                Some(g) => std::path::PathBuf::from(g),
+                // The layout as its source draws it now.
+                None => {
+                    let dir = root.join("build/mc").join(&top);
+                    let drawn = skaff::layout::draw_cell(&spec, &kit, cell, &profile, &dir.join("sizing"))?;
+                    skaff::layout::write_gds(&spec, &drawn, &dir.join("gds"))?
+                }
+            };
             (top, gds)
         }
     };

@@ -50,9 +50,20 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
     .clone()
 }
 
-/// The cell under test: dfr_1 of sensor-0v3, extracted.
+/// The cell under test: skaff_dfr_1 of sensor-0v3, drawn from its layout source and extracted,
+/// once for all tests.
 fn dut(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
-    kit_peer(spec, kit)
+    static DUT: OnceLock<(Extracted, VerilogModel)> = OnceLock::new();
+    DUT.get_or_init(|| {
+        let dir = build("skaff_dfr_1");
+        let profile = "sensor-0v3";
+        let drawn = skaff::layout::draw_cell(spec, kit, "dfr_1", profile, &dir.join("sizing")).unwrap();
+        let gds = skaff::layout::write_gds(spec, &drawn, &dir.join("gds")).unwrap();
+        let ex = extract::extract(spec, kit, &gds, &spec.cell_name("dfr_1"), &dir.join("extract"), extract::BENCH_RC).unwrap();
+        let model = VerilogModel::cell_view(spec, "dfr_1", profile, &dir.join("verilog")).unwrap();
+        (ex, model)
+    })
+    .clone()
 }
 
 fn run(spec: &Spec, kit: &Kit, cell: &(Extracted, VerilogModel), opts: &McOptions, dir: &str) -> Result<McResult, Error> {

@@ -9,6 +9,7 @@
 .include dut.inc
 .include seed.inc
 .temp 25
+.option reltol=1e-4
 
 Vvdd vdd 0 0.3
 Vvss vss 0 0

@@ -414,6 +414,8 @@ pub fn deck(cell: &Extracted, stim: &Stimulus, corner: &BenchCorner, seed: Optio
     d.push('\n');
     let _ = writeln!(d, ".include {}", cell.spice.display());
     let _ = writeln!(d, ".temp {}", corner.temp_c);
+    // With the default reltol (1e-3) one Monte Carlo draw in 200 stopped on "Timestep too small".
+    d.push_str(".option reltol=1e-4\n");
     if let Some(seed) = seed {
         let _ = writeln!(d, ".option seed={seed}");
     }
