@@ -153,3 +153,16 @@ fn a_failed_ngspice_run_names_the_deck() {
     println!("{e}");
     assert!(e.contains(&format!("function_{}_{}.sp", broken.cell, corner.name)), "{e}");
 }
+
+/// Figures for reports/dfr_1.md: the cell and its kit peer on the same bench at 1.2 V (typical
+/// corner, the spec's 1.2 V period); both must also pass the function check there.
+#[test]
+fn figures_at_1v2_beside_the_kit_peer() {
+    let Some((spec, kit)) = kit() else { return };
+    let corner = function::BenchCorner::typical_at(&spec, "tt_1p20V_25C").unwrap();
+    for (ex, model) in [dut(&spec, &kit), kit_peer(&spec, &kit)] {
+        let r = function::check(&kit, &ex, &model, &corner, &build(&format!("{}_{}", ex.cell, corner.name))).unwrap();
+        println!("{}", r.summary());
+        assert!(r.passed(), "{}", r.summary());
+    }
+}

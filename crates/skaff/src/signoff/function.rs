@@ -365,6 +365,16 @@ pub struct BenchCorner {
     pub period_us: f64,
 }
 
+impl BenchCorner {
+    /// A corner of the spec's [corners] table with the [functional] typical period at its VDD.
+    pub fn typical_at(spec: &Spec, corner: &str) -> Result<BenchCorner> {
+        let c = spec.corner(corner)?;
+        let key = format!("{}", c.vdd);
+        let period_us = *spec.functional.period_typ_us.get(&key).ok_or_else(|| Error::Input(format!("spec [functional] period_typ_us has no entry \"{key}\"")))?;
+        Ok(BenchCorner { name: corner.to_string(), models: c.models.clone(), vdd: c.vdd, temp_c: c.temp_c, period_us })
+    }
+}
+
 /// The two corners of the spec's [functional] check for a profile: typical (the home corner with
 /// the typical models at the profile's VDD) and slow ("ss_m40C": ss models, -40 C, VDD x 0.9).
 pub fn functional_corners(spec: &Spec, profile: &str) -> Result<Vec<BenchCorner>> {
@@ -684,7 +694,7 @@ impl FunctionReport {
     /// One line for logs and reports.
     pub fn summary(&self) -> String {
         let e = &self.evaluation;
-        let t = |v: Option<f64>| v.map(|x| format!("{x:.1} ns")).unwrap_or_else(|| "-".into());
+        let t = |v: Option<f64>| v.map(|x| if x < 10.0 { format!("{x:.4} ns") } else { format!("{x:.1} ns") }).unwrap_or_else(|| "-".into());
         format!(
             "{} {} ({} {} V {} C, T = {} us): {} samples and {} hold windows, {} mismatches; clk-to-Q rise {} fall {}",
             self.cell,
