@@ -258,7 +258,7 @@ mod tests {
         assert_eq!(a, (0..200).map(|i| run_seed(7, i)).collect::<Vec<_>>());
         let set: std::collections::BTreeSet<_> = a.iter().collect();
         assert_eq!(set.len(), 200);
-        assert!(a.iter().all(|&s| s >= 1 && s <= 0x7FFF_FFFF));
+        assert!(a.iter().all(|s| (1..=0x7FFF_FFFF).contains(s)));
         assert_ne!(run_seed(7, 0), run_seed(8, 0));
     }
 

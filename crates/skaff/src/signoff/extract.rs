@@ -129,7 +129,7 @@ pub fn extract(spec: &Spec, kit: &Kit, gds: &Path, top: &str, out_dir: &Path, rc
         return Err(Error::Tool(step(line.trim_start_matches("SKAFF-ERROR:").trim())));
     }
     if !log.contains("SKAFF-DONE") || !dir.join(&tmp_name).exists() {
-        let last = log.lines().filter(|l| !l.trim().is_empty()).last().unwrap_or("");
+        let last = log.lines().rfind(|l| !l.trim().is_empty()).unwrap_or("");
         return Err(Error::Tool(step(&format!(
             "magic ended without a netlist ({}; last line: {last}); log {}",
             out.status,
@@ -152,12 +152,10 @@ pub fn read(path: &Path, top: &str, rc: bool, spec: &Spec) -> Result<Extracted> 
     // Join continuation lines first.
     let mut lines: Vec<String> = Vec::new();
     for l in text.lines() {
-        if let Some(rest) = l.strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.push(' ');
-                last.push_str(rest.trim());
-                continue;
-            }
+        if let (Some(rest), Some(last)) = (l.strip_prefix('+'), lines.last_mut()) {
+            last.push(' ');
+            last.push_str(rest.trim());
+            continue;
         }
         lines.push(l.trim().to_string());
     }

@@ -313,12 +313,6 @@ impl Stimulus {
         Self::t_ns(slot + 1, period_ns) - period_ns * SAMPLE_BEFORE_OF_PERIOD
     }
 
-    /// The captures (rising edges with the reset released) and which transition of Q each makes,
-    /// from `reference`.
-    pub fn capture_kinds(&self, reference: &[Option<bool>]) -> Vec<(Option<bool>, Option<bool>)> {
-        (1..self.slots()).filter(|&s| self.kinds[s] == SlotKind::Rise).map(|s| (reference[s - 1], reference[s])).collect()
-    }
-
     /// A PWL source for `pin`: starts low, each event ramps over EDGE_OF_PERIOD of the period.
     fn pwl(&self, pin: Pin, period_ns: f64, vdd: f64) -> String {
         let edge = period_ns * EDGE_OF_PERIOD;
@@ -767,7 +761,7 @@ mod tests {
             .holds
             .iter()
             .map(|&(from, _)| {
-                let clk_high = s.events.iter().filter(|e| e.pin == Pin::Clk && e.slot < from).last().is_some_and(|e| e.high);
+                let clk_high = s.events.iter().rfind(|e| e.pin == Pin::Clk && e.slot < from).is_some_and(|e| e.high);
                 (clk_high, q[from])
             })
             .collect();
