@@ -274,6 +274,10 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
         pins.entry("Q".into()).or_default().push(Rect::new(x(16) - M1_W / 2, c.y(pt - CONT), x(16) + M1_W / 2, c.y(nb + CONT)));
+        // Q strap widened where a router's Via1 lands on the 7.20 um grid line.
+        let qa = Rect::new(x(16) - M1_VIA_W / 2, c.y(1750), x(16) + M1_VIA_W / 2, c.y(1300));
+        c.cell.rect(l.metal1, qa);
+        pins.entry("Q".into()).or_default().push(qa);
     }
 
     // The clock P gates cross from row 0 to the far edge of row 1's PMOS.

@@ -53,6 +53,7 @@ MACRO skaff_dfr_1
         RECT 7.120 6.800 7.280 7.060 ;
         RECT 7.120 4.280 7.280 4.540 ;
         RECT 7.120 4.420 7.280 6.920 ;
+        RECT 7.095 5.810 7.305 6.260 ;
     END
   END Q
   PIN VDD

@@ -1,0 +1,107 @@
+"""LEF against GDS: the macro SIZE equals the GDS boundary (prBoundary), every PIN rectangle
+lies on the GDS Metal1 and touches the GDS pin shape labelled with its name, every signal pin
+offers an access point on the 0.48 um grid, and every OBS rectangle lies on its GDS layer.
+
+usage: $PYTHON_EXE signoff/lef_vs_gds.py LEF GDS TOPCELL
+Exit: 0 consistent, 1 a mismatch (each printed).
+"""
+import re
+import sys
+
+import klayout.db as db
+from layers import layers
+
+GRID = 480  # nm, the pin access grid of the spec (template.pin_grid_x_um)
+VIA_HALF_W = 105  # Via1 190 + 2 x 10 enclosure
+VIA_HALF_H = 145  # Via1 190 + 2 x 50 endcap
+
+
+def nm(v):
+    return int(round(float(v) * 1000))
+
+
+def parse_lef(path, macro):
+    text = open(path).read()
+    m = re.search(rf"MACRO {macro}\b(.*?)END {macro}\b", text, re.S)
+    if not m:
+        raise SystemExit(f"error: {path} has no MACRO {macro}")
+    body = m.group(1)
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
+    pins = {}
+    for pm in re.finditer(r"PIN (\S+)(.*?)END \1\b", body, re.S):
+        use = re.search(r"USE (\w+)", pm.group(2))
+        pins[pm.group(1)] = (use.group(1) if use else "SIGNAL", rects(pm.group(2)))
+    obs = {}
+    om = re.search(r"OBS(.*?)\n  END", body, re.S)
+    if om:
+        layer = None
+        for line in om.group(1).splitlines():
+            lm = re.match(r"\s*LAYER (\S+)", line)
+            if lm:
+                layer = lm.group(1)
+            rm = re.match(r"\s*RECT ([\d.\-]+) ([\d.\-]+) ([\d.\-]+) ([\d.\-]+)", line)
+            if rm and layer:
+                obs.setdefault(layer, []).append(db.Box(*[nm(v) for v in rm.groups()]))
+    return (nm(size.group(1)), nm(size.group(2))), pins, obs
+
+
+def rects(block):
+    return [db.Box(*[nm(v) for v in r]) for r in re.findall(r"RECT ([\d.\-]+) ([\d.\-]+) ([\d.\-]+) ([\d.\-]+)", block)]
+
+
+def main():
+    lef, gds, top = sys.argv[1:4]
+    lm = layers()
+    ly = db.Layout()
+    ly.read(gds)
+    cell = ly.cell(top)
+    reg = lambda name: db.Region(cell.begin_shapes_rec(ly.find_layer(*lm[name]))).merged()
+    m1 = reg("Metal1")
+    pin_shapes = db.Region(cell.begin_shapes_rec(ly.find_layer(*lm["Metal1_pin"])))
+    labels = {}
+    for s in cell.shapes(ly.find_layer(*lm["Metal1_text"])).each():
+        if s.is_text():
+            labels.setdefault(s.text.string, []).append(db.Point(s.text.x, s.text.y))
+    bnd = cell.bbox_per_layer(ly.find_layer(*lm["prBoundary"]))
+    (w, h), pins, obs = parse_lef(lef, top)
+    problems = []
+    if (w, h) != (bnd.width(), bnd.height()):
+        problems.append(f"SIZE {w / 1000} BY {h / 1000} but the GDS boundary is {bnd.width() / 1000} x {bnd.height() / 1000}")
+    for name, (use, boxes) in pins.items():
+        if not boxes:
+            problems.append(f"pin {name} has no shape")
+            continue
+        lef_region = db.Region()
+        for b in boxes:
+            lef_region.insert(b)
+        off = lef_region - m1
+        if not off.is_empty():
+            problems.append(f"pin {name}: {off.bbox()} is not on the GDS Metal1")
+        # The GDS pin shape that carries this name's label must touch the LEF pin.
+        named = db.Region([ps for ps in pin_shapes.each() if any(ps.inside(p) or ps.bbox().contains(p) for p in labels.get(name, []))])
+        if named.is_empty():
+            problems.append(f"pin {name}: no GDS pin shape labelled {name}")
+        elif (named & lef_region.merged()).is_empty():
+            problems.append(f"pin {name}: LEF shape does not touch the GDS pin labelled {name}")
+        if use == "SIGNAL":
+            ok = any(
+                any(b.left + VIA_HALF_W <= x <= b.right - VIA_HALF_W for x in range(0, b.right + GRID, GRID)) and b.height() >= 2 * VIA_HALF_H
+                for b in boxes
+            )
+            if not ok:
+                problems.append(f"pin {name}: no access point on the {GRID / 1000} um grid")
+    for layer, boxes in obs.items():
+        if layer not in lm:
+            problems.append(f"OBS on unknown layer {layer}")
+            continue
+        off = db.Region(boxes) - reg(layer)
+        if not off.is_empty():
+            problems.append(f"OBS {layer}: {off.bbox()} is not on the GDS {layer}")
+    for p in problems:
+        print(f"mismatch {p}")
+    print(f"lef_vs_gds problems {len(problems)}")
+    sys.exit(1 if problems else 0)
+
+
+if __name__ == "__main__":
+    main()
