@@ -126,10 +126,12 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
             if ch.mos == Mos::N && y1 > t.devices.nmos_top_max || ch.mos == Mos::P && y0 < t.devices.pmos_bottom_min {
                 return Err(Error::Input(format!("dfr_1 layout: {dname} width {wd} nm does not fit its strip")));
             }
-            // Activ from the contact column left to the one right; chain ends reach past the contact.
+            // Activ from the contact column left to the one right. Chain ends, and the wider of
+            // two neighbours, reach past the column so that its contacts sit inside one device.
             let ext = CONT / 2 + ACTIV_ENC_CONT;
-            let xl = if i == 0 { x(k - 1) - ext } else { x(k - 1) };
-            let xr = if i as Nm == n - 1 { x(k + 1) + ext } else { x(k + 1) };
+            let wider_than = |j: usize| -> Result<bool> { Ok(wd > w(ch.devices[j])?) };
+            let xl = if i == 0 || wider_than(i - 1)? { x(k - 1) - ext } else { x(k - 1) };
+            let xr = if i as Nm == n - 1 || wider_than(i + 1)? { x(k + 1) + ext } else { x(k + 1) };
             c.activ(xl, xr, y0, y1);
             top_of.insert((ch.row, ch.mos, k), if ch.mos == Mos::N { y1 } else { y0 });
         }
@@ -148,10 +150,10 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
             let left = if j > 0 { Some(devs[j as usize - 1]) } else { None };
             let right = if j < n { Some(devs[j as usize]) } else { None };
             let net = ch.nets[j as usize];
-            // Contacts fit the narrower neighbour.
+            // Contacts fill the wider neighbour, whose Activ covers the whole column.
             let ws: Vec<Nm> = [left, right].iter().flatten().map(|d| w(&d.name)).collect::<Result<_>>()?;
-            let wmin = *ws.iter().min().unwrap();
-            let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wmin) } else { (pt - wmin, pt) };
+            let wmax = *ws.iter().max().unwrap();
+            let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wmax) } else { (pt - wmax, pt) };
             let xd = x(kd);
             match diff_role(ch.row, ch.mos, kd, net) {
                 Diff::Internal => {}

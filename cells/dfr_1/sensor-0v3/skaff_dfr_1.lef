@@ -65,8 +65,8 @@ MACRO skaff_dfr_1
         RECT 0.000 3.560 7.680 4.000 ;
         RECT 1.240 3.020 1.400 3.280 ;
         RECT 1.240 3.020 1.400 3.780 ;
-        RECT 5.440 3.020 5.600 3.280 ;
-        RECT 5.440 3.020 5.600 3.780 ;
+        RECT 5.440 2.680 5.600 3.280 ;
+        RECT 5.440 2.680 5.600 3.780 ;
         RECT 7.120 3.020 7.280 3.280 ;
         RECT 7.120 3.020 7.280 3.780 ;
         RECT 2.080 4.280 2.240 4.540 ;
@@ -97,17 +97,17 @@ MACRO skaff_dfr_1
       LAYER Metal1 ;
         RECT 0.400 0.500 0.560 0.760 ;
         RECT 2.080 0.500 2.240 0.760 ;
-        RECT 3.760 0.500 3.920 0.760 ;
+        RECT 3.760 0.500 3.920 1.440 ;
         RECT 7.120 0.500 7.280 1.440 ;
         RECT 7.120 0.500 7.280 2.220 ;
         RECT 7.095 2.075 7.305 2.365 ;
         RECT 0.400 3.020 0.560 3.280 ;
         RECT 2.080 3.020 2.240 3.280 ;
-        RECT 3.760 3.020 3.920 3.280 ;
+        RECT 3.760 2.680 3.920 3.280 ;
         RECT 6.280 3.020 6.440 3.280 ;
         RECT 6.280 2.220 6.440 3.280 ;
         RECT 6.255 2.075 6.465 2.365 ;
-        RECT 2.920 6.800 3.080 7.060 ;
+        RECT 2.920 6.120 3.080 7.060 ;
         RECT 3.760 6.800 3.920 7.060 ;
         RECT 4.600 6.800 4.760 7.060 ;
         RECT 5.440 6.800 5.600 7.060 ;

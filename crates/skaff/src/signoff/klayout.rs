@@ -83,6 +83,9 @@ pub fn xor_equal_kit_cells(kit: &Kit, gds: &Path, top: &str) -> Result<Vec<Strin
 
 /// Builds the abutment array around our cell (with an optional planted gap, nm).
 pub fn abutment_array(kit: &Kit, gds: &Path, top: &str, out: &Path, gap_nm: i64) -> Result<PathBuf> {
+    if let Some(d) = out.parent() {
+        std::fs::create_dir_all(d)?;
+    }
     script(kit, "abut.py", &[&s(gds), top, &s(&kit.stdcell_gds()), &s(out), &gap_nm.to_string()])?;
     Ok(out.to_path_buf())
 }

@@ -1,0 +1,29 @@
+# SKAFF: the flow's steps as targets. `make all` sets up and runs the main job on the default
+# profile (sensor-0v3); `make test` runs the tests in CI's order and stops at the first miss.
+PROFILE ?= sensor-0v3
+CELLS   ?= dfr_1
+SKAFF   := target/release/skaff
+
+.PHONY: all build gds views test block clean
+
+all: views
+
+build:
+	cargo build --release
+
+gds: build
+	$(SKAFF) draw all --profile $(PROFILE) -o build/gds
+
+views: gds
+	for c in $(CELLS); do $(SKAFF) views $$c --profile $(PROFILE) || exit 1; done
+
+# CI's order: the central cell's sign-off (and the routed block), then its Liberty arcs,
+# then the rest. Each step is one test binary; make stops at the first that fails.
+TEST_ORDER = spec sizing cell_signoff
+
+test:
+	cargo test -p geom -p gds
+	for t in $(TEST_ORDER); do cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; done
+
+clean:
+	rm -rf build target

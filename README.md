@@ -1,3 +1,32 @@
-# SKAFF
+# SKAFF: subthreshold flip-flops for IHP SG13G2
 
-Subthreshold flip-flop library for IHP SG13G2 (work in progress; see issues).
+Flip-flops sized for the always-on domain of a battery sensor node that runs from 0.3 V, where
+the kit's cells (sized for 1.2 V) are slow and fragile. `skaff` (Rust) ports Keane et al.'s
+subthreshold stack sizing to double-height cells (7.56 um, own site `skaff_dh_site`, VSS on
+both outer rails, VDD in the middle), draws them, writes their views, and signs them off with
+the kit's own DRC, LVS, ngspice models and OpenROAD flow.
+
+## On a fresh machine
+
+    make all     # builds skaff, sizes and draws dfr_1 (sensor-0v3), writes its views
+    make test    # the tests, in CI's order (.ci/run calls this)
+
+Needs PDK_ROOT (the kit at $PDK_ROOT/ihp-sg13g2), PYTHON_EXE (a Python with klayout),
+ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLOW_HOME).
+`.ci/run` sets the defaults of this machine, installs what is missing and runs `make test`.
+
+## The flow, and where it lives
+
+| step | command | code |
+|---|---|---|
+| sizing | `skaff alpha --device sg13_lv_nmos --vdd 0.3`, `skaff size dfr_1 --profile sensor-0v3` | crates/skaff/src/sizing/ |
+| layout | `skaff draw dfr_1 --profile sensor-0v3 -o build/gds` | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
+| views | `skaff views dfr_1 --profile sensor-0v3` | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
+| sign-off | tests (kit DRC, LVS, XOR, abutment, LEF against GDS) | signoff/*.py, crates/skaff/src/signoff/ |
+| geometry, GDS | | crates/geom, crates/gds |
+
+Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs)
+and one folder of views per profile. spec/skaff.toml is the project's copy of the shared
+spec; template/ holds the site, rails, ties, well edges and the layer map.
+
+Figures the library does not meet yet are listed in FIGURES.md.
