@@ -1,10 +1,13 @@
 //! Extracted function: ngspice runs the extracted cell netlist with the same stimulus as the
-//! cell's Verilog model run in Icarus, and Q is compared after every event (sampled just before
-//! the next one) and over every hold window, at the typical and the slow corner of the spec.
+//! cell's Verilog model run in Icarus (zero delay), and Q is compared at every clock and reset
+//! event (sampled just before it, and at the end) and over every hold window, at the typical and
+//! the slow corner of the spec, with the spec's periods.
 //!
 //! The stimulus lives on a grid of slots, a quarter clock period each, so that one sequence
 //! serves every period: a cycle is [low-phase action, CLK rises, high-phase action, CLK falls].
-//! D and RESET_B only change in the middle of a clock phase, never at a clock edge.
+//! D changes in the middle of a clock phase, never at an edge. A reset event stretches its phase
+//! to a full period, so that it sits half a period from the clock edges on both sides: every
+//! clock or reset event leaves Q half a period to settle before the next one is compared.
 //! The same bench (stimulus, deck, sampling) serves the Monte Carlo (crate::mc).
 
 use crate::error::{Error, Result};
@@ -67,7 +70,7 @@ pub struct Event {
     pub high: bool,
 }
 
-/// What happens in a slot; a wrong Q is classified by it.
+/// What happens in a slot; a wrong Q is blamed on the latest clock or reset event.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum SlotKind {
     /// Nothing changes (the first slot: reset held from t = 0).
