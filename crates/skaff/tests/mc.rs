@@ -214,3 +214,23 @@ fn kit_peer_figures() {
     println!("{}", r.summary());
     assert_eq!(r.rise().n + r.fall().n, 60);
 }
+
+/// The command line: `skaff mc` prints the figures and the gate; bad input names the input.
+#[test]
+fn skaff_mc_command() {
+    let Some((_spec, _kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let skaff = env!("CARGO_BIN_EXE_skaff");
+    let out = std::process::Command::new(skaff).args(["mc", "dfr_1", "--vdd", "0.3", "--runs", "3", "--seed", "7", "--workers", "3"]).output().unwrap();
+    let text = String::from_utf8_lossy(&out.stdout);
+    println!("{text}{}", String::from_utf8_lossy(&out.stderr));
+    assert!(out.status.success());
+    for want in ["mc skaff_dfr_1", "clk-to-Q rise: mean", "clk-to-Q fall: mean", "failed captures 0, lost states 0", "gate: 0 failures, 0 allowed: pass"] {
+        assert!(text.contains(want), "missing '{want}'");
+    }
+    for (args, want) in [(vec!["mc", "dfr_9", "--vdd", "0.3"], "unknown cell 'dfr_9'"), (vec!["mc", "dfr_1", "--vdd", "0.5"], "--vdd 0.5: no profile"), (vec!["mc", "dfr_1", "--vdd", "0.3", "--peer", "sg13g2_inv_1"], "not a kit peer")] {
+        let out = std::process::Command::new(skaff).args(&args).output().unwrap();
+        let err = String::from_utf8_lossy(&out.stderr);
+        assert!(!out.status.success() && err.contains(want), "{args:?}: {err}");
+    }
+}
