@@ -29,11 +29,12 @@ pub fn circuit() -> Circuit {
         inputs: vec!["CLK".into(), "D".into(), "RESET_B".into()],
         outputs: vec!["Q".into()],
         devices: vec![
-            // Clock inverters.
-            nmos("MN_CK0", "clkn", "CLK", VSS),
-            pmos("MP_CK0", "clkn", "CLK", VDD),
-            nmos("MN_CK1", "clkp", "clkn", VSS),
-            pmos("MP_CK1", "clkp", "clkn", VDD),
+            // Clock inverters, twice the unit: each clock phase drives four gates across both
+            // rows (about 3.5 fF after extraction).
+            nmos("MN_CK0", "clkn", "CLK", VSS).x(2.0),
+            pmos("MP_CK0", "clkn", "CLK", VDD).x(2.0),
+            nmos("MN_CK1", "clkp", "clkn", VSS).x(2.0),
+            pmos("MP_CK1", "clkp", "clkn", VDD).x(2.0),
             // Master input transmission gate.
             nmos("MN_TG1", "n1", "clkn", "D"),
             pmos("MP_TG1", "n1", "clkp", "D"),
@@ -48,8 +49,8 @@ pub fn circuit() -> Circuit {
             pmos("MP_FB0", "n1", "clkn", "fbp"),
             pmos("MP_FB1", "fbp", "n2", VDD),
             // Slave input transmission gate.
-            nmos("MN_TG2", "n3", "clkp", "n2"),
-            pmos("MP_TG2", "n3", "clkn", "n2"),
+            nmos("MN_TG2", "n3", "clkp", "n2").x(2.0),
+            pmos("MP_TG2", "n3", "clkn", "n2").x(2.0),
             // Slave inverter.
             nmos("MN_SL", "n4", "n3", VSS),
             pmos("MP_SL", "n4", "n3", VDD),
@@ -61,9 +62,10 @@ pub fn circuit() -> Circuit {
             // Slave feedback transmission gate.
             nmos("MN_TG3", "n3", "clkn", "n5"),
             pmos("MP_TG3", "n3", "clkp", "n5"),
-            // Output inverter.
-            nmos("MN_Q", "Q", "n3", VSS),
-            pmos("MP_Q", "Q", "n3", VDD),
+            // Output inverter, twice the unit: the cell's drive (the kit's dfrbp_1 output is
+            // 0.74/1.12 um).
+            nmos("MN_Q", "Q", "n3", VSS).x(2.0),
+            pmos("MP_Q", "Q", "n3", VDD).x(2.0),
         ],
     }
 }

@@ -50,7 +50,7 @@ MACRO skaff_dfr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.120 6.800 7.280 7.060 ;
+        RECT 7.120 6.460 7.280 7.060 ;
         RECT 7.120 4.280 7.280 4.540 ;
         RECT 7.120 4.420 7.280 6.920 ;
         RECT 7.095 5.810 7.305 6.260 ;
@@ -83,20 +83,20 @@ MACRO skaff_dfr_1
       LAYER Metal1 ;
         RECT 0.000 -0.220 7.680 0.220 ;
         RECT 0.000 7.340 7.680 7.780 ;
-        RECT 1.240 0.500 1.400 0.760 ;
-        RECT 1.240 0.000 1.400 0.760 ;
+        RECT 1.240 0.500 1.400 1.100 ;
+        RECT 1.240 0.000 1.400 1.100 ;
         RECT 5.440 0.500 5.600 1.440 ;
         RECT 5.440 0.000 5.600 1.440 ;
         RECT 1.240 6.120 1.400 7.060 ;
         RECT 1.240 6.120 1.400 7.560 ;
-        RECT 6.280 6.800 6.440 7.060 ;
-        RECT 6.280 6.800 6.440 7.560 ;
+        RECT 6.280 6.460 6.440 7.060 ;
+        RECT 6.280 6.460 6.440 7.560 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.400 0.500 0.560 0.760 ;
-        RECT 2.080 0.500 2.240 0.760 ;
+        RECT 0.400 0.500 0.560 1.100 ;
+        RECT 2.080 0.500 2.240 1.100 ;
         RECT 3.760 0.500 3.920 1.440 ;
         RECT 7.120 0.500 7.280 1.440 ;
         RECT 7.120 0.500 7.280 2.220 ;
@@ -108,8 +108,8 @@ MACRO skaff_dfr_1
         RECT 6.280 2.220 6.440 3.280 ;
         RECT 6.255 2.075 6.465 2.365 ;
         RECT 2.920 6.120 3.080 7.060 ;
-        RECT 3.760 6.800 3.920 7.060 ;
-        RECT 4.600 6.800 4.760 7.060 ;
+        RECT 3.760 6.460 3.920 7.060 ;
+        RECT 4.600 6.460 4.760 7.060 ;
         RECT 5.440 6.800 5.600 7.060 ;
         RECT 1.240 4.280 1.400 4.540 ;
         RECT 1.240 4.280 1.400 5.110 ;
@@ -121,7 +121,7 @@ MACRO skaff_dfr_1
         RECT 0.400 0.640 0.560 3.140 ;
         RECT 2.080 0.640 2.240 3.140 ;
         RECT 3.760 0.640 3.920 3.140 ;
-        RECT 1.635 0.885 1.845 1.315 ;
+        RECT 1.635 1.245 1.845 1.675 ;
         RECT 3.315 0.885 3.525 1.315 ;
         RECT 3.315 1.545 3.525 1.975 ;
         RECT 4.155 1.545 4.365 1.975 ;
@@ -148,7 +148,7 @@ MACRO skaff_dfr_1
         RECT 5.440 4.420 5.600 6.920 ;
         RECT 2.475 5.345 2.685 5.775 ;
         RECT 3.315 6.245 3.525 6.675 ;
-        RECT 4.155 6.245 4.365 6.675 ;
+        RECT 4.155 5.885 4.365 6.315 ;
         RECT 5.835 4.895 6.045 5.325 ;
         RECT 6.675 4.895 6.885 5.325 ;
         RECT 3.315 6.315 3.525 6.605 ;

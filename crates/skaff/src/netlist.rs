@@ -40,6 +40,14 @@ pub fn pmos(name: &str, d: &str, g: &str, s: &str) -> Device {
     Device { name: name.into(), mos: Mos::P, d: d.into(), g: g.into(), s: s.into(), strength: 1.0 }
 }
 
+impl Device {
+    /// The same device at `strength` times the unit width.
+    pub fn x(mut self, strength: f64) -> Device {
+        self.strength = strength;
+        self
+    }
+}
+
 impl Circuit {
     /// Pins in CDL order: outputs, inputs, VDD, VSS (as the kit's CDL orders them).
     pub fn pins(&self) -> Vec<String> {

@@ -209,9 +209,11 @@ fn sensor_widths_follow_the_method() {
     // The notes' probe: 2-stack factor N 2.78, P 2.27 at 0.3 V.
     sizing::within_rel("2-stack factor N", 1.0 + s.alpha_n, 2.782, 0.01).unwrap();
     sizing::within_rel("2-stack factor P", 1.0 + s.alpha_p, 2.266, 0.01).unwrap();
+    let circuit = cells::circuit("dfr_1").unwrap();
     for d in &s.devices {
         let unit = if d.mos == Mos::N { s.wn_unit_um } else { s.wp_unit_um };
-        let expect = sizing::snap_width(unit * (1.0 + (d.stack_n as f64 - 1.0) * s.alpha(d.mos)), spec.kit.w_min_um);
+        let strength = circuit.device(&d.name).unwrap().strength;
+        let expect = sizing::snap_width(unit * strength * (1.0 + (d.stack_n as f64 - 1.0) * s.alpha(d.mos)), spec.kit.w_min_um);
         assert_eq!(d.w_um, expect, "{}", d.name);
         let grid_steps = d.w_um / sizing::WIDTH_GRID_UM;
         assert!((grid_steps - grid_steps.round()).abs() < 1e-6 && d.w_um >= spec.kit.w_min_um, "{} {}", d.name, d.w_um);
