@@ -1,5 +1,5 @@
 """An abutment array for the kit's DRC: copies of our double-height cell side by side (as
-placed and mirrored about y, as a placer flips them), beside kit cells, with kit rows above and
+placed and mirrored about y, as a placer flips them), with kit cells against both edges of each, and kit rows above and
 below flipped as placement flips them (the row below mirrored about x, its VSS rail shared
 with ours). Columns of two kit cells (the upper one flipped) stand beside our cell.
 
@@ -40,20 +40,22 @@ def main():
         arr.insert(db.CellInstArray(c.cell_index(), t))
         return w
 
-    # Middle band (y 0 .. 7560): kit column | ours | ours | ours mirrored | kit column.
-    x = 0
-    for kc in ["sg13g2_inv_1", "sg13g2_nand2_1"]:
-        place(kc, x, 0)
-        place(kc, x, 2 * ROW, mirror_x=True)
-        x += width(kc)
+    # Middle band (y 0 .. 7560): kit cells on both sides of ours as placed and of ours
+    # mirrored, and ours beside ours: kit | ours | ours | kit | ours mirrored | kit.
+    def kit_column(x, cells):
+        for kc in cells:
+            place(kc, x, 0)
+            place(kc, x, 2 * ROW, mirror_x=True)
+            x += width(kc)
+        return x
+
+    x = kit_column(0, ["sg13g2_inv_1", "sg13g2_nand2_1"])
     x += gap
     x += place(ours, x, 0)
     x += place(ours, x, 0)
+    x = kit_column(x, ["sg13g2_inv_1"])
     x += place(ours, x, 0, mirror_y=True)
-    for kc in ["sg13g2_dfrbp_1"]:
-        place(kc, x, 0)
-        place(kc, x, 2 * ROW, mirror_x=True)
-        x += width(kc)
+    x = kit_column(x, ["sg13g2_dfrbp_1"])
     total = x
     # Rows above (as placed, VSS at the bottom, shared with our top rail) and below (flipped).
     fill = ["sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_fill_2", "sg13g2_fill_1"]

@@ -11,7 +11,10 @@
 //! The P gates at k7 (clkp) and k9 (clkn) are the same net in both rows, so one poly line
 //! crosses under the VDD rail (the NWell tie is cut there). Wiring: Metal1 vertical (straps,
 //! stubs, pads), Metal2 horizontal tracks in each row, Metal3 for the nets that cross rows
-//! (clkn, clkp, n2, RESET_B). Pins on Metal1: CLK, D (row 0), RESET_B, Q (row 1).
+//! (clkn, clkp, n2, RESET_B). Pins on Metal1: CLK, D, RESET_B (row 0), Q (row 1), each with
+//! Metal2 free above its access point so that a router's Via1 lands there.
+//! The right edge keeps one spare site: the wide NMOS at k15 stays 0.31 um (NW.d) from the
+//! NWell that a kit cell beside it reaches 0.24 um past its own edge.
 
 use crate::error::{Error, Result};
 use crate::layout::canvas::*;
@@ -22,7 +25,7 @@ use geom::{nm, Cell, Nm, Point, Rect};
 use std::collections::BTreeMap;
 
 /// Cell width in sites of 480 nm.
-pub const SITES: Nm = 16;
+pub const SITES: Nm = 17;
 const X0: Nm = 480;
 const PITCH: Nm = 420;
 
@@ -92,7 +95,8 @@ const D_N2: Nm = 2220; // row 0: n2
 const C_N1: Nm = 2640; // row 0: n1
 const RB_R0: Nm = 1760; // row 0: RESET_B via stack
 const R1_LAND: Nm = 1100; // row 1: landings of clkn, clkp, n2
-const R1_RB: Nm = 1760; // row 1: RESET_B pad (the pin)
+const R1_RB: Nm = 1760; // row 1: RESET_B pad
+const RB_PIN: (Nm, Nm) = (1000, 1450); // row 0: RESET_B pin below its via stack, free of Metal2
 const R1_N4: Nm = 2000; // row 1: n4
 const R1_N35: Nm = 2450; // row 1: n3 and n5
 const M3_RB_Y: Nm = 500; // cell y of the RESET_B Metal3 run along row 0
@@ -226,6 +230,12 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.m2_track(D_N2, x(10), x(16));
         c.m2_track(C_N1, x(8), x(15));
         c.m2_pad(x(13), rb0, 500, 290);
+        // RESET_B pin: the k13 pad stretched down and a tab to the 6.24 um grid line, below
+        // the Metal2 of its via stack.
+        c.m1(x(13) - M1_VIA_W / 2, RB_PIN.0, x(13) + M1_VIA_W / 2, rb0);
+        let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345, RB_PIN.1);
+        c.cell.rect(l.metal1, rb);
+        pins.entry("RESET_B".into()).or_default().push(rb);
         for (k, y) in [(7, A_CLKN), (9, n9), (10, D_N2), (13, rb0)] {
             c.via2(x(k), y);
         }
@@ -271,10 +281,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         }
         c.m2_pad(x(3), rb1, 500, 290);
         c.via2(x(3), rb1);
-        // Pins: RESET_B pad widened to the 1.92 um grid line; Q strap at 7.20 um.
-        let rb = Rect::new(x(3) - M1_VIA_W / 2, c.y(rb1 + M1_PAD_H / 2), 2025, c.y(rb1 - M1_PAD_H / 2));
-        c.cell.rect(l.metal1, rb);
-        pins.entry("RESET_B".into()).or_default().push(rb);
+        // Pin: the Q strap at 7.20 um.
         pins.entry("Q".into()).or_default().push(Rect::new(x(16) - M1_W / 2, c.y(pt - CONT), x(16) + M1_W / 2, c.y(nb + CONT)));
         // Q strap widened where a router's Via1 lands on the 7.20 um grid line.
         let qa = Rect::new(x(16) - M1_VIA_W / 2, c.y(1750), x(16) + M1_VIA_W / 2, c.y(1300));

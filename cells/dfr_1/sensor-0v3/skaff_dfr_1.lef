@@ -12,7 +12,7 @@ MACRO skaff_dfr_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skaff_dfr_1 0 0 ;
-  SIZE 7.68 BY 7.56 ;
+  SIZE 8.16 BY 7.56 ;
   SYMMETRY X Y ;
   SITE skaff_dh_site ;
   PIN CLK
@@ -40,9 +40,10 @@ MACRO skaff_dfr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.635 5.585 1.845 6.015 ;
-        RECT 1.635 5.655 1.845 5.945 ;
-        RECT 1.635 5.585 2.025 6.015 ;
+        RECT 5.835 1.545 6.045 1.975 ;
+        RECT 5.835 1.615 6.045 1.905 ;
+        RECT 5.835 1.000 6.045 1.760 ;
+        RECT 5.835 1.000 6.345 1.450 ;
     END
   END RESET_B
   PIN Q
@@ -62,7 +63,7 @@ MACRO skaff_dfr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 7.680 4.000 ;
+        RECT 0.000 3.560 8.160 4.000 ;
         RECT 1.240 3.020 1.400 3.280 ;
         RECT 1.240 3.020 1.400 3.780 ;
         RECT 5.440 2.680 5.600 3.280 ;
@@ -81,8 +82,8 @@ MACRO skaff_dfr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 7.680 0.220 ;
-        RECT 0.000 7.340 7.680 7.780 ;
+        RECT 0.000 -0.220 8.160 0.220 ;
+        RECT 0.000 7.340 8.160 7.780 ;
         RECT 1.240 0.500 1.400 1.100 ;
         RECT 1.240 0.000 1.400 1.100 ;
         RECT 5.440 0.500 5.600 1.440 ;
@@ -129,7 +130,6 @@ MACRO skaff_dfr_1
         RECT 4.600 1.100 4.760 2.400 ;
         RECT 4.995 1.660 5.205 2.090 ;
         RECT 4.995 1.875 5.205 2.365 ;
-        RECT 5.835 1.545 6.045 1.975 ;
         RECT 6.675 2.425 6.885 2.855 ;
         RECT 0.375 0.955 0.585 1.245 ;
         RECT 1.635 0.955 1.845 1.245 ;
@@ -141,11 +141,11 @@ MACRO skaff_dfr_1
         RECT 4.995 2.075 5.205 2.365 ;
         RECT 3.735 2.495 3.945 2.785 ;
         RECT 6.675 2.495 6.885 2.785 ;
-        RECT 5.835 1.615 6.045 1.905 ;
         RECT 2.920 4.420 3.080 6.920 ;
         RECT 3.760 4.420 3.920 6.920 ;
         RECT 4.600 4.420 4.760 6.920 ;
         RECT 5.440 4.420 5.600 6.920 ;
+        RECT 1.635 5.585 1.845 6.015 ;
         RECT 2.475 5.345 2.685 5.775 ;
         RECT 3.315 6.245 3.525 6.675 ;
         RECT 4.155 5.885 4.365 6.315 ;
@@ -154,6 +154,7 @@ MACRO skaff_dfr_1
         RECT 3.315 6.315 3.525 6.605 ;
         RECT 4.155 6.315 4.365 6.605 ;
         RECT 4.575 6.315 4.785 6.605 ;
+        RECT 1.635 5.655 1.845 5.945 ;
         RECT 2.475 5.415 2.685 5.705 ;
         RECT 5.415 5.415 5.625 5.705 ;
         RECT 2.895 4.965 3.105 5.255 ;

@@ -239,14 +239,21 @@ fn lef_is_regenerated_equal_and_matches_the_gds() {
     let (ok, s) = lef_check(&f.kit, &lef, &f.gds, &name);
     assert!(ok, "{s}");
     let text = std::fs::read_to_string(&lef).unwrap();
-    // Planted: a pin moved off its shape (CLK one site to the right).
-    let moved = text.replacen("RECT 0.795 1.385 1.065 1.815", "RECT 1.275 1.385 1.545 1.815", 1);
+    // Planted: a pin moved off its shape (CLK's first rectangle one site to the right).
+    let clk = text.split("PIN CLK").nth(1).unwrap();
+    let rect = clk.lines().find(|l| l.trim_start().starts_with("RECT")).unwrap().trim().to_string();
+    let v: Vec<f64> = rect.trim_start_matches("RECT").trim_end_matches(';').split_whitespace().map(|x| x.parse().unwrap()).collect();
+    let shifted = format!("RECT {:.3} {:.3} {:.3} {:.3} ;", v[0] + 0.48, v[1], v[2] + 0.48, v[3]);
+    let moved = text.replacen(&rect, &shifted, 1);
     assert_ne!(moved, text);
     let bad = dir("lef_bad").join("moved.lef");
     skaff::views::write_atomic(&bad, &moved).unwrap();
     assert!(!lef_check(&f.kit, &bad, &f.gds, &name).0, "a LEF pin off its shape passed");
     // Planted: the macro one grid step wider than the GDS.
-    let wide = text.replacen("SIZE 7.68 BY 7.56", "SIZE 8.16 BY 7.56", 1);
+    let macro_text = text.split("MACRO").nth(1).unwrap();
+    let size = macro_text.lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap().trim().to_string();
+    let w: f64 = size.split_whitespace().nth(1).unwrap().parse().unwrap();
+    let wide = text.replacen(&size, &format!("SIZE {:.2} BY 7.56 ;", w + 0.48), 1);
     assert_ne!(wide, text);
     let bad = dir("lef_bad").join("wide.lef");
     skaff::views::write_atomic(&bad, &wide).unwrap();
