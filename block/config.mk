@@ -1,0 +1,37 @@
+# ORFS configuration of the block (run by Makefile: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this>).
+# FLOP selects the flip-flop: skaff (skaff_dfr_1, double height) or kit (sg13g2_dfrbp_1, single height).
+BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+REPO_DIR := $(abspath $(BLOCK_DIR)/..)
+FLOP ?= skaff
+
+export DESIGN_NAME = skaff_shift4
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(BLOCK_DIR)/src/skaff_shift4.v
+export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+# Platform RC times the corner's scale (spec [block] corner_rc).
+export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/rc_corners.tcl
+
+ifeq ($(FLOP),kit)
+  export VERILOG_DEFINES = -DFLOP_CELL=sg13g2_dfrbp_1
+else ifeq ($(FLOP),skaff)
+  # The SKAFF cell on its own double-height site (SYMMETRY Y); PLACE_SITE stays CoreSite.
+  SKAFF_CELL_DIR ?= $(REPO_DIR)/cells/dfr_1/sensor-0v3
+  SKAFF_GDS_DIR ?= $(REPO_DIR)/build/gds
+  export VERILOG_DEFINES = -DFLOP_CELL=skaff_dfr_1
+  export ADDITIONAL_SITES = skaff_dh_site
+  export ADDITIONAL_LEFS = $(SKAFF_CELL_DIR)/skaff_dfr_1.lef
+  export ADDITIONAL_TYP_LIBS = $(SKAFF_CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
+  export ADDITIONAL_GDS = $(SKAFF_GDS_DIR)/skaff_dfr_1.gds
+else
+  $(error FLOP must be skaff or kit, not '$(FLOP)')
+endif
+
+# Fill cells only: the kit's decaps break M1.b beside other cells.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# The platform PDN needs a core at least 54 um wide and high for its TopMetal straps; the core
+# is sixteen 3.78 um rows (eight double rows) high, inside the 17.5 um margin for the rings.
+export DIE_AREA = 0 0 94.08 98.28
+export CORE_AREA = 18.24 18.9 75.84 79.38
+export PLACE_DENSITY = 0.60
