@@ -1,6 +1,7 @@
 //! SKAFF: a subthreshold flip-flop library for IHP SG13G2.
 //! The modules follow the flow: sizing, layout, views, characterization, sign-off.
 
+pub mod block;
 pub mod cells;
 pub mod error;
 pub mod kit;

@@ -8,7 +8,8 @@ const USAGE: &str = "usage:
   skaff size CELL --profile PROFILE
   skaff draw CELL|all --profile PROFILE -o DIR
   skaff views CELL --profile PROFILE
-  skaff mc CELL --vdd V --runs N --seed S";
+  skaff mc CELL --vdd V --runs N --seed S
+  skaff block check-spec|cdl|check-sta|shift ...";
 
 /// `--name value` options after the positional arguments.
 pub struct Args {
@@ -53,6 +54,7 @@ fn run(argv: &[String]) -> Result<()> {
     let args = Args::parse(argv)?;
     let cmd = args.positional.first().map(|s| s.as_str()).unwrap_or("");
     match cmd {
+        "block" => skaff::block::cli(&argv[1..]),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }

@@ -199,3 +199,47 @@ impl Spec {
         }
     }
 }
+
+/// The extracted block's shift run in ngspice ([block.shift_0v3]).
+#[derive(Debug, Clone, Deserialize)]
+pub struct BlockShift {
+    pub vdd: f64,
+    pub models: String,
+    pub temp_c: f64,
+    pub clock_hz: f64,
+    pub pattern: String,
+}
+
+impl Spec {
+    /// A text value of [block] (clock_port, name ...).
+    pub fn block_str(&self, key: &str) -> Result<String> {
+        match self.block.get(key) {
+            Some(toml::Value::String(s)) => Ok(s.clone()),
+            _ => Err(Error::Input(format!("spec: block.{key} missing or not text"))),
+        }
+    }
+
+    /// [block] corner_rc: each timing corner with its scale of the platform RC.
+    pub fn block_corner_rc(&self) -> Result<BTreeMap<String, f64>> {
+        let Some(toml::Value::Table(t)) = self.block.get("corner_rc") else {
+            return Err(Error::Input("spec: block.corner_rc missing or not a table".into()));
+        };
+        let mut m = BTreeMap::new();
+        for (corner, v) in t {
+            let scale = match v {
+                toml::Value::Float(f) => *f,
+                toml::Value::Integer(i) => *i as f64,
+                _ => return Err(Error::Input(format!("spec: block.corner_rc.{corner} not a number"))),
+            };
+            self.corner(corner)?;
+            m.insert(corner.clone(), scale);
+        }
+        Ok(m)
+    }
+
+    /// [block.shift_0v3]: the extracted block's shift at 0.3 V.
+    pub fn block_shift(&self, name: &str) -> Result<BlockShift> {
+        let v = self.block.get(name).ok_or_else(|| Error::Input(format!("spec: block.{name} missing")))?;
+        v.clone().try_into().map_err(|e| Error::Input(format!("spec: block.{name} malformed: {e}")))
+    }
+}
