@@ -25,5 +25,9 @@ test:
 	cargo test -p geom -p gds
 	for t in $(TEST_ORDER); do cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; done
 
+# The routed block (block/Makefile): ORFS, STA, DRC, LVS, extraction, the 0.3 V shift.
+block: build
+	$(MAKE) -C block SKAFF=$(abspath $(SKAFF))
+
 clean:
 	rm -rf build target

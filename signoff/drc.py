@@ -2,7 +2,8 @@
 then the markers counted from its report, de-duplicated in top-cell coordinates (deep mode can
 report one violation twice, in a variant cell). Prints one line a marker and 'drc_errors N'.
 
-usage: $PYTHON_EXE signoff/drc.py GDS TOPCELL RUN_DIR
+usage: $PYTHON_EXE signoff/drc.py GDS TOPCELL RUN_DIR [--flat]
+--flat: the kit's flat mode (no duplicates to remove; twice as fast as deep on a routed block).
 Exit: 0 clean, 1 violations, 2 the run itself failed (no report).
 """
 import glob
@@ -21,6 +22,8 @@ def main():
         os.remove(old)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     cmd = [sys.executable, kit, f"--path={gds}", f"--topcell={top}", "--no_density", f"--run_dir={run_dir}"]
+    if "--flat" in sys.argv[4:]:
+        cmd.append("--run_mode=flat")
     run = subprocess.run(cmd, capture_output=True, text=True)
     with open(os.path.join(run_dir, "run_drc.out"), "w") as f:
         f.write(run.stdout + run.stderr)

@@ -1,0 +1,100 @@
+# The block: a 4-bit shift register of four flops and kit glue, from Verilog to an extracted
+# netlist that shifts the spec's pattern at 0.3 V. `make -C block` (top Makefile: `make block`)
+# runs every step; each step is a target of its own and stops make on a miss:
+#   spec     the SDC and corner-RC copies equal spec/skaff.toml ([block])
+#   flow     ORFS: synthesis, floorplan, placement, CTS, routing, merged GDS (at 1.2 V)
+#   sta      OpenSTA on the routed netlist and its SPEF at tt 1.2 V: no violation
+#   drc      the kit's DRC of the merged GDS (full rule set, --no_density): zero markers
+#   lvs      the kit's LVS of the merged GDS against the routed Verilog written as CDL
+#   extract  Magic: the merged GDS (kit cells as transistors) with parasitic C
+#   shift    ngspice at 0.3 V, tt, 25 C: the pattern in and out, every bit checked
+# FLOP=skaff (default) builds with skaff_dfr_1 on its double-height site; FLOP=kit with the
+# kit's sg13g2_dfrbp_1 (single height), the stand-in used while the SKAFF cell was drawn.
+FLOP ?= skaff
+REPO := $(abspath ..)
+BLOCK := $(abspath .)
+RUN := $(BLOCK)/run/$(FLOP)
+TOP := skaff_shift4
+SKAFF ?= $(REPO)/target/release/skaff
+PYTHON_EXE ?= python3
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+NUM_CORES ?= $(shell nproc)
+KIT := $(PDK_ROOT)/ihp-sg13g2
+STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
+RESULTS := $(RUN)/results/ihp-sg13g2/$(TOP)/base
+
+ifeq ($(FLOP),kit)
+  FLOP_LIBS :=
+  FLOP_CDL :=
+  FLOP_VIEWS :=
+else ifeq ($(FLOP),skaff)
+  CELL_DIR := $(REPO)/cells/dfr_1/sensor-0v3
+  FLOP_LIBS := $(CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
+  FLOP_CDL := $(CELL_DIR)/skaff_dfr_1.cdl
+  FLOP_GDS := $(REPO)/build/gds/skaff_dfr_1.gds
+  FLOP_VIEWS := $(FLOP_LIBS) $(CELL_DIR)/skaff_dfr_1.lef $(FLOP_GDS)
+else
+  $(error FLOP must be skaff or kit, not '$(FLOP)')
+endif
+
+# Timing sign-off Liberty: the kit's own typ corner (not the platform's copy) and ours.
+STA_LIBS := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(FLOP_LIBS)
+CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDL)
+FLOW_INPUTS := config.mk src/$(TOP).v constraint.sdc rc_corners.tcl $(FLOP_VIEWS)
+
+.PHONY: all spec flow sta drc lvs extract shift clean
+all: spec sta drc lvs shift
+
+spec:
+	$(SKAFF) block check-spec --dir $(BLOCK)
+
+$(REPO)/build/gds/skaff_dfr_1.gds: $(REPO)/cells/dfr_1/layout.rs
+	$(SKAFF) draw dfr_1 --profile sensor-0v3 -o $(REPO)/build/gds
+
+# ORFS from a clean run folder: its own make does not notice a changed config.
+flow: $(RUN)/flow.ok
+$(RUN)/flow.ok: $(FLOW_INPUTS)
+	rm -rf $(RUN)/results $(RUN)/logs $(RUN)/objects $(RUN)/reports $@
+	mkdir -p $(RUN)/xdg
+	cd $(RUN) && XDG_RUNTIME_DIR=$(RUN)/xdg $(MAKE) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(BLOCK)/config.mk FLOP=$(FLOP) NUM_CORES=$(NUM_CORES) > $(RUN)/flow.out 2>&1 \
+	  || { tail -30 $(RUN)/flow.out; echo "error: ORFS failed, see $(RUN)/flow.out"; exit 1; }
+	ln -sf $(RESULTS)/6_final.gds $(RUN)/$(TOP).gds
+	touch $@
+
+sta: $(RUN)/flow.ok
+	mkdir -p $(RUN)/sta
+	STA_LIBS="$(STA_LIBS)" STA_NETLIST=$(RESULTS)/6_final.v STA_SDC=$(BLOCK)/constraint.sdc \
+	  STA_SPEF=$(RESULTS)/6_final.spef STA_TOP=$(TOP) \
+	  sta -no_init -exit $(BLOCK)/scripts/sta.tcl > $(RUN)/sta/report.txt 2>&1
+	$(SKAFF) block check-sta $(RUN)/sta/report.txt
+
+drc: $(RUN)/flow.ok
+	$(PYTHON_EXE) $(REPO)/signoff/drc.py $(RUN)/$(TOP).gds $(TOP) $(RUN)/drc --flat > $(RUN)/drc.out; \
+	  rc=$$?; tail -1 $(RUN)/drc.out; exit $$rc
+
+lvs: $(RUN)/flow.ok
+	mkdir -p $(RUN)/lvs
+	$(SKAFF) block cdl --verilog $(RESULTS)/6_final.v --masters $(subst $(space),$(comma),$(strip $(CDL_MASTERS))) -o $(RUN)/lvs/$(TOP).cdl
+	$(PYTHON_EXE) $(REPO)/signoff/lvs.py $(RUN)/$(TOP).gds $(RUN)/lvs/$(TOP).cdl $(TOP) $(RUN)/lvs > $(RUN)/lvs.out; \
+	  rc=$$?; grep -v '^device ' $(RUN)/lvs.out; exit $$rc
+
+extract: $(RUN)/extract/$(TOP).spice
+$(RUN)/extract/$(TOP).spice: $(RUN)/flow.ok $(BLOCK)/scripts/extract.tcl
+	rm -rf $(RUN)/extract && mkdir -p $(RUN)/extract
+	$(PYTHON_EXE) $(BLOCK)/scripts/strip_fill.py $(RUN)/$(TOP).gds $(RUN)/extract/$(TOP)_nofill.gds
+	cd $(RUN)/extract && SKAFF_GDS=$(TOP)_nofill.gds SKAFF_TOP=$(TOP) \
+	  magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $(BLOCK)/scripts/extract.tcl \
+	  < /dev/null > magic.out 2>&1 || { tail -20 magic.out; exit 1; }
+	test -s $@
+
+shift: $(RUN)/extract/$(TOP).spice
+	$(SKAFF) block shift --netlist $(RUN)/extract/$(TOP).spice --dir $(RUN)/shift
+
+clean:
+	rm -rf $(BLOCK)/run
+
+empty :=
+space := $(empty) $(empty)
+comma := ,
