@@ -30,10 +30,12 @@ ifeq ($(FLOP),kit)
   FLOP_VIEWS :=
 else ifeq ($(FLOP),skaff)
   CELL_DIR := $(REPO)/cells/dfr_1/sensor-0v3
-  FLOP_LIBS := $(CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
+  SKAFF_LIB ?= $(CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
+  FLOP_LIBS := $(SKAFF_LIB)
   FLOP_CDL := $(CELL_DIR)/skaff_dfr_1.cdl
   FLOP_GDS := $(REPO)/build/gds/skaff_dfr_1.gds
-  FLOP_VIEWS := $(FLOP_LIBS) $(CELL_DIR)/skaff_dfr_1.lef $(FLOP_GDS)
+  SKAFF_LEF ?= $(CELL_DIR)/skaff_dfr_1.lef
+  FLOP_VIEWS := $(FLOP_LIBS) $(SKAFF_LEF) $(FLOP_GDS)
 else
   $(error FLOP must be skaff or kit, not '$(FLOP)')
 endif

@@ -18,10 +18,12 @@ else ifeq ($(FLOP),skaff)
   # The SKAFF cell on its own double-height site (SYMMETRY Y); PLACE_SITE stays CoreSite.
   SKAFF_CELL_DIR ?= $(REPO_DIR)/cells/dfr_1/sensor-0v3
   SKAFF_GDS_DIR ?= $(REPO_DIR)/build/gds
+  SKAFF_LIB ?= $(SKAFF_CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
+  SKAFF_LEF ?= $(SKAFF_CELL_DIR)/skaff_dfr_1.lef
   export VERILOG_DEFINES = -DFLOP_CELL=skaff_dfr_1
   export ADDITIONAL_SITES = skaff_dh_site
-  export ADDITIONAL_LEFS = $(SKAFF_CELL_DIR)/skaff_dfr_1.lef
-  export ADDITIONAL_TYP_LIBS = $(SKAFF_CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
+  export ADDITIONAL_LEFS = $(SKAFF_LEF)
+  export ADDITIONAL_TYP_LIBS = $(SKAFF_LIB)
   export ADDITIONAL_GDS = $(SKAFF_GDS_DIR)/skaff_dfr_1.gds
 else
   $(error FLOP must be skaff or kit, not '$(FLOP)')

@@ -310,20 +310,33 @@ pub fn judge(bench: &Bench, measured: &dyn Fn(&str) -> Result<f64>, vdd: f64, fl
     Ok(ShiftResult { samples: bench.expect.len(), so_bits_checked: so_bits, failures })
 }
 
-/// Runs the shift on an extracted netlist in `dir`, through the spice runner.
-pub fn run(kit: &Kit, shift: &BlockShift, netlist_path: &Path, top: &str, bits: usize, dir: &Path, flip_expected_bit: Option<usize>) -> Result<ShiftResult> {
+/// Builds the bench for an extracted netlist (the same bench for every run of that netlist).
+pub fn bench_for(shift: &BlockShift, netlist_path: &Path, top: &str, bits: usize) -> Result<Bench> {
     let netlist = std::fs::read_to_string(netlist_path).map_err(|e| Error::Input(format!("{}: {e}", netlist_path.display())))?;
     let ports = subckt_ports(&netlist, top)?;
     let netlist_path = netlist_path.canonicalize()?;
-    let b = bench(shift, &netlist_path, &ports, top, bits)?;
-    spice::prepare(kit, dir)?;
-    let out = spice::run(kit, dir, "shift.sp", &b.deck)?;
-    let result = judge(&b, &|name| out.get(name), shift.vdd, flip_expected_bit)?;
-    let n = shift.pattern.len();
-    if result.so_bits_checked.len() != n {
-        return Err(Error::Tool(format!("shift bench checks {} of the {n} pattern bits at so", result.so_bits_checked.len())));
+    bench(shift, &netlist_path, &ports, top, bits)
+}
+
+/// Judges ngspice's printed output of a bench (its .meas lines).
+pub fn judge_output(bench: &Bench, stdout: &str, vdd: f64, n_bits: usize, flip_expected_bit: Option<usize>) -> Result<ShiftResult> {
+    let m = spice::parse_measures(stdout);
+    let get = |name: &str| m.get(&name.to_lowercase()).copied().ok_or_else(|| Error::Tool(format!("shift bench: measurement {name} missing")));
+    let result = judge(bench, &get, vdd, flip_expected_bit)?;
+    if result.so_bits_checked.len() != n_bits {
+        return Err(Error::Tool(format!("shift bench checks {} of the {n_bits} pattern bits at so", result.so_bits_checked.len())));
     }
     Ok(result)
+}
+
+/// Runs the shift on an extracted netlist in `dir` through the spice runner; ngspice's output
+/// is kept as dir/shift.out so that the result can be judged again.
+pub fn run(kit: &Kit, shift: &BlockShift, netlist_path: &Path, top: &str, bits: usize, dir: &Path, flip_expected_bit: Option<usize>) -> Result<ShiftResult> {
+    let b = bench_for(shift, netlist_path, top, bits)?;
+    spice::prepare(kit, dir)?;
+    let out = spice::run(kit, dir, "shift.sp", &b.deck)?;
+    std::fs::write(dir.join("shift.out"), &out.stdout)?;
+    judge_output(&b, &out.stdout, shift.vdd, shift.pattern.len(), flip_expected_bit)
 }
 
 #[cfg(test)]

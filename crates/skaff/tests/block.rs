@@ -1,0 +1,305 @@
+//! The routed block (block/, `make block`): a 4-bit shift register of skaff_dfr_1 and kit glue,
+//! built by ORFS at 1.2 V, timed by OpenSTA, checked by the kit's DRC and LVS, extracted by
+//! Magic and shifted at 0.3 V in ngspice. Each step is checked here, and each gate has a planted
+//! case that must fail. The constraint copies are compared with the spec first (no tools).
+//! Without the kit a test prints `nokit`, and fails when CI=true.
+//! SKAFF_BLOCK_FLOP=kit runs the same steps with the kit's sg13g2_dfrbp_1 (the stand-in).
+
+use skaff::block::{constraints, shift, sta, BITS, TOP};
+use skaff::kit::Kit;
+use skaff::spec::{repo_root, Spec};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+fn kit(spec: &Spec) -> Option<Kit> {
+    match Kit::find(spec) {
+        Ok(k) => Some(k),
+        Err(e) => {
+            println!("nokit: {e}");
+            if std::env::var("CI").as_deref() == Ok("true") {
+                panic!("nokit in CI: {e}");
+            }
+            None
+        }
+    }
+}
+
+fn flop() -> String {
+    std::env::var("SKAFF_BLOCK_FLOP").unwrap_or_else(|_| "skaff".into())
+}
+
+fn block_dir() -> PathBuf {
+    repo_root().join("block")
+}
+
+/// The block's run folder (block/run/<flop>, git-ignored).
+fn run_dir() -> PathBuf {
+    block_dir().join("run").join(flop())
+}
+
+fn planted_dir(name: &str) -> PathBuf {
+    let d = run_dir().join("planted").join(name);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// `make -C block <target>` with this build's skaff; returns (success, stdout + stderr).
+fn make(target: &str) -> (bool, String) {
+    let out = Command::new("make")
+        .arg("-C")
+        .arg(block_dir())
+        .arg(target)
+        .arg(format!("FLOP={}", flop()))
+        .arg(format!("SKAFF={}", env!("CARGO_BIN_EXE_skaff")))
+        .output()
+        .expect("cannot run make");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    (out.status.success(), text)
+}
+
+/// ORFS once for this test binary (the other steps read its results); None without the kit.
+fn flow() -> Option<&'static Kit> {
+    static FLOW: OnceLock<Option<Kit>> = OnceLock::new();
+    FLOW.get_or_init(|| {
+        let spec = Spec::load().expect("spec");
+        let kit = kit(&spec)?;
+        let t = std::time::Instant::now();
+        let (ok, text) = make("flow");
+        assert!(ok, "make flow failed:\n{text}");
+        println!("ORFS flow ({}): {:.0} s", flop(), t.elapsed().as_secs_f64());
+        Some(kit)
+    })
+    .as_ref()
+}
+
+fn results() -> PathBuf {
+    run_dir().join("results/ihp-sg13g2").join(TOP).join("base")
+}
+
+fn read(p: &Path) -> String {
+    std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+}
+
+// ---- 1. The SDC and the corner-RC pairs carry the spec's values --------------------------------
+
+#[test]
+fn sdc_and_corner_rc_equal_the_spec() {
+    let spec = Spec::load().unwrap();
+    let sdc = read(&block_dir().join("constraint.sdc"));
+    let rc = read(&block_dir().join("rc_corners.tcl"));
+    let diffs = constraints::compare(&spec, &sdc, &rc).unwrap();
+    assert!(diffs.is_empty(), "block files differ from the spec: {diffs:?}");
+    let values = constraints::sdc_values(&sdc).unwrap();
+    assert_eq!(values.len(), constraints::SDC_KEYS.len(), "{values:?}");
+
+    // Planted: each must be caught.
+    let period = sdc.replace("set clk_period 10.0", "set clk_period 10.1");
+    assert_ne!(period, sdc);
+    let d = constraints::compare(&spec, &period, &rc).unwrap();
+    assert!(d.len() == 1 && d[0].contains("period_ns"), "{d:?}");
+
+    let swapped = sdc.replace("-late 1.05", "-late X").replace("-early 0.95", "-early 1.05").replace("-late X", "-late 0.95");
+    assert_ne!(swapped, sdc);
+    let d = constraints::compare(&spec, &swapped, &rc).unwrap();
+    assert!(d.len() == 2 && d.iter().any(|x| x.contains("derate_late")) && d.iter().any(|x| x.contains("derate_early")), "{d:?}");
+
+    for (from, to, key) in [
+        ("set_clock_uncertainty 0.10", "set_clock_uncertainty 0.11", "clock_uncertainty_ns"),
+        ("set_clock_transition 0.15", "set_clock_transition 0.16", "clock_transition_ns"),
+        ("set_input_delay 2.0", "set_input_delay 2.1", "input_delay_ns"),
+        ("set_output_delay 2.0", "set_output_delay 1.9", "output_delay_ns"),
+        ("set_input_transition 0.15", "set_input_transition 0.14", "input_transition_ns"),
+        ("set_load 0.005", "set_load 0.0051", "output_load_pf"),
+        ("set_max_transition 2.5074", "set_max_transition 2.5", "max_transition_ns"),
+        ("set_max_capacitance 0.3", "set_max_capacitance 0.31", "max_capacitance_pf"),
+        ("set_max_fanout 8", "set_max_fanout 9", "max_fanout"),
+        ("set clk_port_name clk", "set clk_port_name clock", "clock_port"),
+    ] {
+        let bad = sdc.replace(from, to);
+        assert_ne!(bad, sdc, "{from}");
+        let d = constraints::compare(&spec, &bad, &rc).unwrap();
+        assert!(d.len() == 1 && d[0].contains(key), "{to}: {d:?}");
+    }
+    let missing = sdc.lines().filter(|l| !l.starts_with("set_max_fanout")).collect::<Vec<_>>().join("\n");
+    let d = constraints::compare(&spec, &missing, &rc).unwrap();
+    assert!(d.len() == 1 && d[0].contains("lacks max_fanout"), "{d:?}");
+    let twice = format!("{sdc}\nset_timing_derate -late 1.10\n");
+    assert!(constraints::compare(&spec, &twice, &rc).is_err(), "a value set twice must be refused");
+
+    for (from, to) in [("ss_1p08V_125C 1.10", "ss_1p08V_125C 1.11"), ("ff_1p32V_m40C 0.90", "ff_1p32V_m40C 0.89"), ("tt_1p20V_25C  1.00", "tt_1p20V_25C  1.01")] {
+        let bad = rc.replace(from, to);
+        assert_ne!(bad, rc, "{from}");
+        let d = constraints::compare(&spec, &sdc, &bad).unwrap();
+        assert!(d.len() == 1 && d[0].contains(from.split_whitespace().next().unwrap()), "{to}: {d:?}");
+    }
+    let swapped_rc = rc.replace("ss_1p08V_125C 1.10", "ss_1p08V_125C 0.90").replace("ff_1p32V_m40C 0.90", "ff_1p32V_m40C 1.10");
+    assert_eq!(constraints::compare(&spec, &sdc, &swapped_rc).unwrap().len(), 2);
+}
+
+// ---- 2. OpenSTA on the routed netlist at tt 1.2 V -----------------------------------------------
+
+/// Runs block/scripts/sta.tcl on the routed block with `sdc`; returns the summary.
+fn sta_with(kit: &Kit, sdc: &Path, name: &str) -> sta::StaSummary {
+    let mut libs = vec![kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib")];
+    if flop() == "skaff" {
+        libs.push(repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib"));
+    }
+    let libs: Vec<String> = libs.iter().map(|p| p.display().to_string()).collect();
+    let out = Command::new("sta")
+        .args(["-no_init", "-exit"])
+        .arg(block_dir().join("scripts/sta.tcl"))
+        .env("STA_LIBS", libs.join(" "))
+        .env("STA_NETLIST", results().join("6_final.v"))
+        .env("STA_SDC", sdc)
+        .env("STA_SPEF", results().join("6_final.spef"))
+        .env("STA_TOP", TOP)
+        .output()
+        .expect("cannot run sta");
+    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    std::fs::write(planted_dir("sta").join(format!("{name}.txt")), &text).unwrap();
+    sta::parse(&text).unwrap_or_else(|e| panic!("{name}: {e}\n{text}"))
+}
+
+#[test]
+fn routed_block_meets_timing_at_tt_1v2() {
+    let Some(kit) = flow() else { return };
+    let (ok, text) = make("sta");
+    assert!(ok, "make sta failed:\n{text}");
+    let report = read(&run_dir().join("sta/report.txt"));
+    let s = sta::parse(&report).unwrap();
+    assert!(sta::violations(&s).is_empty(), "{:?}", sta::violations(&s));
+    println!("STA tt 1.2 V: setup WNS {:.4} ns, hold WNS {:.4} ns, {} endpoints", s.setup_wns_ns, s.hold_wns_ns, s.endpoints);
+
+    // Planted, at the limit: the period cut so that the worst setup slack is 10 ps below zero
+    // must fail; 10 ps above zero must pass.
+    let sdc = read(&block_dir().join("constraint.sdc"));
+    for (name, period, must_pass) in [("short", 10.0 - s.setup_wns_ns - 0.01, false), ("just_enough", 10.0 - s.setup_wns_ns + 0.01, true)] {
+        let planted = sdc.replace("set clk_period 10.0", &format!("set clk_period {period:.4}"));
+        assert_ne!(planted, sdc);
+        let path = planted_dir("sta").join(format!("{name}.sdc"));
+        std::fs::write(&path, planted).unwrap();
+        let p = sta_with(kit, &path, name);
+        let v = sta::violations(&p);
+        assert_eq!(v.is_empty(), must_pass, "period {period:.4} ns: setup WNS {:.4} ns, {v:?}", p.setup_wns_ns);
+    }
+}
+
+// ---- 3. The kit's DRC of the merged GDS ---------------------------------------------------------
+
+fn drc_errors(text: &str) -> usize {
+    text.lines()
+        .find_map(|l| l.strip_prefix("drc_errors ").and_then(|v| v.trim().parse().ok()))
+        .unwrap_or_else(|| panic!("no drc_errors line in:\n{text}"))
+}
+
+#[test]
+fn merged_gds_passes_kit_drc() {
+    let Some(kit) = flow() else { return };
+    let (ok, text) = make("drc");
+    let errors = drc_errors(&read(&run_dir().join("drc.out")));
+    assert!(ok && errors == 0, "kit DRC of the block: {errors} marker(s)\n{text}\n{}", read(&run_dir().join("drc.out")));
+
+    // Planted: two Metal1 squares 0.17 um apart (M1.b 0.18 um): exactly one marker.
+    let d = planted_dir("drc");
+    let gds = d.join(format!("{TOP}.gds"));
+    let st = Command::new(kit.python()).arg(block_dir().join("scripts/plant_drc.py")).arg(run_dir().join(format!("{TOP}.gds"))).arg(&gds).status().unwrap();
+    assert!(st.success());
+    let out = Command::new(kit.python())
+        .arg(repo_root().join("signoff/drc.py"))
+        .args([gds.display().to_string(), TOP.to_string(), d.join("run").display().to_string(), "--flat".into()])
+        .env("PDK_ROOT", &kit.root)
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert_eq!(out.status.code(), Some(1), "planted DRC must fail:\n{text}");
+    assert_eq!(drc_errors(&text), 1, "{text}");
+    assert!(text.contains("marker M1.b"), "{text}");
+}
+
+// ---- 4. The kit's LVS against the routed Verilog written as CDL ---------------------------------
+
+fn lvs(kit: &Kit, cdl: &Path, run: &Path) -> (bool, String) {
+    let out = Command::new(kit.python())
+        .arg(repo_root().join("signoff/lvs.py"))
+        .arg(run_dir().join(format!("{TOP}.gds")))
+        .arg(cdl)
+        .arg(TOP)
+        .arg(run)
+        .env("PDK_ROOT", &kit.root)
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&out.stdout).lines().filter(|l| !l.starts_with("device ")).collect::<Vec<_>>().join("\n");
+    (out.status.code() == Some(0) && text.contains("lvs match"), text)
+}
+
+#[test]
+fn merged_gds_matches_the_routed_verilog_in_kit_lvs() {
+    let Some(kit) = flow() else { return };
+    let (ok, text) = make("lvs");
+    assert!(ok, "make lvs failed:\n{text}");
+    let lvs_out = read(&run_dir().join("lvs.out"));
+    assert!(lvs_out.contains("lvs match") && !lvs_out.contains("mismatch"), "{lvs_out}");
+
+    // The schematic holds every instance of the routed Verilog.
+    let cdl_path = run_dir().join(format!("lvs/{TOP}.cdl"));
+    let cdl = read(&cdl_path);
+    let verilog = skaff::block::schematic::parse_verilog(&read(&results().join("6_final.v"))).unwrap();
+    let flops = verilog.instances.iter().filter(|i| i.cell.contains("df")).count();
+    assert_eq!(flops, BITS, "flops in the routed Verilog");
+    for i in &verilog.instances {
+        assert!(cdl.contains(&format!("\nX{} ", i.name)), "instance {} missing from the schematic", i.name);
+    }
+
+    // Planted: one flop's D taken off its net in the schematic must fail.
+    let line = cdl.lines().find(|l| l.starts_with("Xff1 ")).expect("Xff1 in the schematic").to_string();
+    let cell = line.split_whitespace().last().unwrap();
+    let pins = skaff::block::schematic::cdl_subckts(&cdl)[cell].0.clone();
+    let at = pins.iter().position(|p| p == "D").unwrap();
+    let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
+    words[1 + at] = "planted_cut".into();
+    let planted = cdl.replace(&line, &words.join(" "));
+    let d = planted_dir("lvs");
+    let path = d.join(format!("{TOP}.cdl"));
+    std::fs::write(&path, planted).unwrap();
+    let (ok, text) = lvs(kit, &path, &d.join("run"));
+    assert!(!ok && text.contains("lvs mismatch"), "planted schematic must not match:\n{text}");
+}
+
+// ---- 5. Magic extraction and the 0.3 V shift in ngspice -----------------------------------------
+
+#[test]
+fn extracted_block_shifts_the_pattern_at_0v3() {
+    let Some(kit) = flow() else { return };
+    let spec = Spec::load().unwrap();
+    let sh = spec.block_shift("shift_0v3").unwrap();
+    let t = std::time::Instant::now();
+    let (ok, text) = make("shift");
+    assert!(ok, "make shift failed:\n{text}");
+    println!("extract + shift: {:.0} s\n{}", t.elapsed().as_secs_f64(), text.lines().filter(|l| l.starts_with("shift")).collect::<Vec<_>>().join("\n"));
+
+    // The same run judged again: all 16 bits seen at so, and each bit's expectation inverted
+    // in turn must fail at exactly the samples that show that bit (two for the held bit).
+    let netlist = run_dir().join(format!("extract/{TOP}.spice"));
+    let bench = shift::bench_for(&sh, &netlist, TOP, BITS).unwrap();
+    let out = read(&run_dir().join("shift/shift.out"));
+    let r = shift::judge_output(&bench, &out, sh.vdd, sh.pattern.len(), None).unwrap();
+    assert!(r.failures.is_empty(), "{:?}", r.failures);
+    assert_eq!(r.so_bits_checked.len(), 16);
+    assert!(bench.expect.iter().any(|e| e.what.contains("hold")) && bench.expect.iter().any(|e| e.what.contains("reset asserted")));
+    for bit in 0..sh.pattern.len() {
+        let r = shift::judge_output(&bench, &out, sh.vdd, sh.pattern.len(), Some(bit)).unwrap();
+        let showing = bench.expect.iter().filter(|e| e.so_bit == Some(bit)).count();
+        assert!(showing >= 1 && r.failures.len() == showing, "expectation of bit {bit} inverted: {:?}", r.failures);
+    }
+
+    // Planted: one flop's D cut from its net in the extracted netlist must fail.
+    let cell = if flop() == "skaff" { "skaff_dfr_1" } else { "sg13g2_dfrbp_1" };
+    let d = planted_dir("shift_cut");
+    let cut = shift::cut_instance_pin(&read(&netlist), TOP, cell, "D", 1).unwrap();
+    let cut_path = d.join(format!("{TOP}_cut.spice"));
+    std::fs::write(&cut_path, cut).unwrap();
+    let r = shift::run(kit, &sh, &cut_path, TOP, BITS, &d, None).unwrap();
+    assert!(!r.failures.is_empty(), "the shift with a cut D must fail");
+    println!("cut D: {} wrong output samples", r.failures.len());
+}
