@@ -27,3 +27,11 @@ puts "skaff_sta hold_wns [sta::worst_slack_cmd min]"
 puts "skaff_sta max_slew_violations [sta::max_slew_violation_count]"
 puts "skaff_sta max_capacitance_violations [sta::max_capacitance_violation_count]"
 puts "skaff_sta max_fanout_violations [sta::max_fanout_violation_count]"
+# The worst pin of each limit check (slack and the limit there, in the report's units: ns, pF),
+# from which the tests plant limits just past the design's worst value.
+puts "skaff_sta max_slew_slack [sta::max_slew_check_slack]"
+puts "skaff_sta max_slew_limit [sta::max_slew_check_limit]"
+puts "skaff_sta max_capacitance_slack [sta::max_capacitance_check_slack]"
+puts "skaff_sta max_capacitance_limit [sta::max_capacitance_check_limit]"
+puts "skaff_sta max_fanout_slack [sta::max_fanout_check_slack]"
+puts "skaff_sta max_fanout_limit [sta::max_fanout_check_limit]"

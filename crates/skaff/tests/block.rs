@@ -164,6 +164,7 @@ fn sta_with(kit: &Kit, sdc: &Path, name: &str) -> sta::StaSummary {
 #[test]
 fn routed_block_meets_timing_at_tt_1v2() {
     let Some(kit) = flow() else { return };
+    let spec = Spec::load().unwrap();
     let (ok, text) = make("sta");
     assert!(ok, "make sta failed:\n{text}");
     let report = read(&run_dir().join("sta/report.txt"));
@@ -171,17 +172,37 @@ fn routed_block_meets_timing_at_tt_1v2() {
     assert!(sta::violations(&s).is_empty(), "{:?}", sta::violations(&s));
     println!("STA tt 1.2 V: setup WNS {:.4} ns, hold WNS {:.4} ns, {} endpoints", s.setup_wns_ns, s.hold_wns_ns, s.endpoints);
 
-    // Planted, at the limit: the period cut so that the worst setup slack is 10 ps below zero
-    // must fail; 10 ps above zero must pass.
+    // Planted, each just past its limit and just inside it (the SDC copy with one change):
+    // the period cut so that the worst setup slack is 10 ps below / above zero; a hold
+    // uncertainty 10 ps more / less than the hold slack allows; max transition, capacitance
+    // and fanout just below / at the design's worst value.
     let sdc = read(&block_dir().join("constraint.sdc"));
-    for (name, period, must_pass) in [("short", 10.0 - s.setup_wns_ns - 0.01, false), ("just_enough", 10.0 - s.setup_wns_ns + 0.01, true)] {
-        let planted = sdc.replace("set clk_period 10.0", &format!("set clk_period {period:.4}"));
-        assert_ne!(planted, sdc);
+    let unc = spec.block_f64("clock_uncertainty_ns").unwrap();
+    let period = spec.block_f64("period_ns").unwrap();
+    let set = |from: &str, to: String| {
+        let p = sdc.replace(from, &to);
+        assert_ne!(p, sdc, "{from}");
+        p
+    };
+    let append = |line: String| format!("{sdc}\n{line}\n");
+    let cases: Vec<(&str, String, bool)> = vec![
+        ("setup_short", set("set clk_period 10.0", format!("set clk_period {:.4}", period - s.setup_wns_ns - 0.01)), false),
+        ("setup_enough", set("set clk_period 10.0", format!("set clk_period {:.4}", period - s.setup_wns_ns + 0.01)), true),
+        ("hold_short", append(format!("set_clock_uncertainty -hold {:.4} [get_clocks clk]", unc + s.hold_wns_ns + 0.01)), false),
+        ("hold_enough", append(format!("set_clock_uncertainty -hold {:.4} [get_clocks clk]", unc + s.hold_wns_ns - 0.01)), true),
+        ("slew_short", set("set_max_transition 2.5074", format!("set_max_transition {:.4}", s.worst_slew_ns * 0.99)), false),
+        ("slew_enough", set("set_max_transition 2.5074", format!("set_max_transition {:.4}", s.worst_slew_ns * 1.01)), true),
+        ("cap_short", set("set_max_capacitance 0.3", format!("set_max_capacitance {:.5}", s.worst_capacitance_pf * 0.99)), false),
+        ("cap_enough", set("set_max_capacitance 0.3", format!("set_max_capacitance {:.5}", s.worst_capacitance_pf * 1.01)), true),
+        ("fanout_short", set("set_max_fanout 8", format!("set_max_fanout {}", s.worst_fanout - 1.0)), false),
+        ("fanout_enough", set("set_max_fanout 8", format!("set_max_fanout {}", s.worst_fanout)), true),
+    ];
+    for (name, planted, must_pass) in cases {
         let path = planted_dir("sta").join(format!("{name}.sdc"));
         std::fs::write(&path, planted).unwrap();
         let p = sta_with(kit, &path, name);
         let v = sta::violations(&p);
-        assert_eq!(v.is_empty(), must_pass, "period {period:.4} ns: setup WNS {:.4} ns, {v:?}", p.setup_wns_ns);
+        assert_eq!(v.is_empty(), must_pass, "{name}: setup {:.4} ns, hold {:.4} ns, {v:?}", p.setup_wns_ns, p.hold_wns_ns);
     }
 }
 

@@ -15,6 +15,14 @@ pub struct StaSummary {
     pub max_slew_violations: u64,
     pub max_capacitance_violations: u64,
     pub max_fanout_violations: u64,
+    /// Slack of the worst pin of each limit check (ns, pF, fanout).
+    pub max_slew_slack: f64,
+    pub max_capacitance_slack: f64,
+    pub max_fanout_slack: f64,
+    /// The design's worst transition (ns), load (pF) and fanout: limit minus slack at the worst pin.
+    pub worst_slew_ns: f64,
+    pub worst_capacitance_pf: f64,
+    pub worst_fanout: f64,
 }
 
 /// Reads the summary lines of the STA output.
@@ -48,6 +56,12 @@ pub fn parse(report: &str) -> Result<StaSummary> {
         max_slew_violations: count("max_slew_violations")?,
         max_capacitance_violations: count("max_capacitance_violations")?,
         max_fanout_violations: count("max_fanout_violations")?,
+        max_slew_slack: num("max_slew_slack")?,
+        max_capacitance_slack: num("max_capacitance_slack")?,
+        max_fanout_slack: num("max_fanout_slack")?,
+        worst_slew_ns: num("max_slew_limit")? - num("max_slew_slack")?,
+        worst_capacitance_pf: num("max_capacitance_limit")? - num("max_capacitance_slack")?,
+        worst_fanout: num("max_fanout_limit")? - num("max_fanout_slack")?,
     })
 }
 
@@ -68,13 +82,15 @@ pub fn violations(s: &StaSummary) -> Vec<String> {
             v.push(format!("{name} slack {slack:.4} ns < 0"));
         }
     }
-    for (name, n) in [
-        ("max transition", s.max_slew_violations),
-        ("max capacitance", s.max_capacitance_violations),
-        ("max fanout", s.max_fanout_violations),
+    // The violation counts of OpenSTA pass a pin a hair over its limit (seen: slack -0.3 fF,
+    // count 0), so the worst slack of each check is read as well.
+    for (name, n, slack) in [
+        ("max transition", s.max_slew_violations, s.max_slew_slack),
+        ("max capacitance", s.max_capacitance_violations, s.max_capacitance_slack),
+        ("max fanout", s.max_fanout_violations, s.max_fanout_slack),
     ] {
-        if n > 0 {
-            v.push(format!("{n} {name} violation(s)"));
+        if n > 0 || slack < 0.0 {
+            v.push(format!("{name}: {n} violation(s), worst slack {slack}"));
         }
     }
     v
@@ -83,12 +99,13 @@ pub fn violations(s: &StaSummary) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    const OK: &str = "x\nskaff_sta clocks 1\nskaff_sta setup_endpoints 17\nskaff_sta setup_wns 7.35e-9\nskaff_sta hold_wns 2.1e-10\nskaff_sta max_slew_violations 0\nskaff_sta max_capacitance_violations 0\nskaff_sta max_fanout_violations 0\n";
+    const OK: &str = "x\nskaff_sta clocks 1\nskaff_sta setup_endpoints 17\nskaff_sta setup_wns 7.35e-9\nskaff_sta hold_wns 2.1e-10\nskaff_sta max_slew_violations 0\nskaff_sta max_capacitance_violations 0\nskaff_sta max_fanout_violations 0\nskaff_sta max_slew_slack 2.357\nskaff_sta max_slew_limit 2.5074\nskaff_sta max_capacitance_slack 0.27\nskaff_sta max_capacitance_limit 0.3\nskaff_sta max_fanout_slack 4.0\nskaff_sta max_fanout_limit 8.0\n";
 
     #[test]
     fn clean_report_passes_and_each_miss_fails() {
         let s = parse(OK).unwrap();
         assert!((s.setup_wns_ns - 7.35).abs() < 1e-9);
+        assert!((s.worst_slew_ns - 0.1504).abs() < 1e-9 && (s.worst_capacitance_pf - 0.03).abs() < 1e-9 && s.worst_fanout == 4.0);
         assert!(violations(&s).is_empty());
         for (from, to) in [
             ("setup_wns 7.35e-9", "setup_wns -1e-12"),
@@ -98,6 +115,9 @@ mod tests {
             ("max_fanout_violations 0", "max_fanout_violations 1"),
             ("setup_endpoints 17", "setup_endpoints 0"),
             ("setup_wns 7.35e-9", "setup_wns 1e+30"),
+            ("max_slew_slack 2.357", "max_slew_slack -0.001"),
+            ("max_capacitance_slack 0.27", "max_capacitance_slack -0.0003"),
+            ("max_fanout_slack 4.0", "max_fanout_slack -1"),
         ] {
             let s = parse(&OK.replace(from, to)).unwrap();
             assert_eq!(violations(&s).len(), 1, "{to}");
