@@ -137,13 +137,45 @@ fn sdc_and_corner_rc_equal_the_spec() {
     assert_eq!(constraints::compare(&spec, &sdc, &swapped_rc).unwrap().len(), 2);
 }
 
+#[test]
+fn flops_sit_on_double_rows_with_vss_at_both_edges() {
+    let Some(_) = flow() else { return };
+    let spec = Spec::load().unwrap();
+    let def = read(&results().join("6_final.def"));
+    let dbu: f64 = def.lines().find_map(|l| l.strip_prefix("UNITS DISTANCE MICRONS ")).and_then(|v| v.trim_end_matches(';').trim().parse().ok()).expect("DEF units");
+    // Rows alternate N (VSS at the bottom) and FS from the lowest one: a double-height cell
+    // must start on an even row, whatever its orientation, or VDD meets VSS.
+    let row0 = def
+        .lines()
+        .filter(|l| l.starts_with("ROW "))
+        .filter_map(|l| l.split_whitespace().nth(4).and_then(|y| y.parse::<f64>().ok()))
+        .fold(f64::INFINITY, f64::min);
+    let row_h = spec.template.row_height_um * dbu;
+    let cell = if flop() == "skaff" { spec.cell_name("dfr_1") } else { "sg13g2_dfrbp_1".to_string() };
+    let mut flops = 0;
+    for l in def.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() >= 9 && w[0] == "-" && w[2] == cell && w[4] == "PLACED" {
+            let y: f64 = w[7].parse().unwrap();
+            let rows = (y - row0) / row_h;
+            assert!((rows - rows.round()).abs() < 1e-6, "{}: y {y} off the rows", w[1]);
+            if flop() == "skaff" {
+                assert_eq!(rows.round() as i64 % 2, 0, "{} sits on odd row {rows}", w[1]);
+            }
+            flops += 1;
+        }
+    }
+    assert_eq!(flops, BITS, "{cell} instances in the DEF");
+}
+
 // ---- 2. OpenSTA on the routed netlist at tt 1.2 V -----------------------------------------------
 
 /// Runs block/scripts/sta.tcl on the routed block with `sdc`; returns the summary.
 fn sta_with(kit: &Kit, sdc: &Path, name: &str) -> sta::StaSummary {
     let mut libs = vec![kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib")];
     if flop() == "skaff" {
-        libs.push(repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib"));
+        // As block/Makefile: SKAFF_LIB, or the committed Liberty.
+        libs.push(std::env::var_os("SKAFF_LIB").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib")));
     }
     let libs: Vec<String> = libs.iter().map(|p| p.display().to_string()).collect();
     let out = Command::new("sta")
