@@ -37,3 +37,9 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export DIE_AREA = 0 0 94.08 98.28
 export CORE_AREA = 18.24 18.9 75.84 79.38
 export PLACE_DENSITY = 0.60
+# Twenty cells in a core sized by the PDN: Nesterov global placement took 21-36 s of a 79 s
+# flow for nothing; the initial placement alone, legalized by detailed placement, serves
+# (timing is repaired after placement and signed off by STA).
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export GLOBAL_PLACEMENT_ARGS = -skip_nesterov_place
