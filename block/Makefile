@@ -10,6 +10,8 @@
 #   shift    ngspice at 0.3 V, tt, 25 C: the pattern in and out, every bit checked
 # FLOP=skaff (default) builds with skaff_dfr_1 on its double-height site; FLOP=kit with the
 # kit's sg13g2_dfrbp_1 (single height), the stand-in used while the SKAFF cell was drawn.
+# SKAFF_LIB and SKAFF_LEF (make variables or environment) replace the committed Liberty and
+# LEF of skaff_dfr_1, e.g. with views under work.
 FLOP ?= skaff
 REPO := $(abspath ..)
 BLOCK := $(abspath .)
@@ -51,8 +53,13 @@ all: spec sta drc lvs shift
 spec:
 	$(SKAFF) block check-spec --dir $(BLOCK)
 
-$(REPO)/build/gds/skaff_dfr_1.gds: $(REPO)/cells/dfr_1/layout.rs
-	$(SKAFF) draw dfr_1 --profile sensor-0v3 -o $(REPO)/build/gds
+# The cell's GDS as `skaff draw` writes it now (the drawing depends on more than one source
+# file); build/gds is touched only when the drawing changed, so the flow reruns only then.
+$(REPO)/build/gds/skaff_dfr_1.gds: FORCE
+	mkdir -p $(RUN)/draw $(dir $@)
+	$(SKAFF) draw dfr_1 --profile sensor-0v3 -o $(RUN)/draw
+	cmp -s $(RUN)/draw/skaff_dfr_1.gds $@ || cp $(RUN)/draw/skaff_dfr_1.gds $@
+FORCE:
 
 # ORFS from a clean run folder: its own make does not notice a changed config.
 flow: $(RUN)/flow.ok
