@@ -168,6 +168,54 @@ fn flops_sit_on_double_rows_with_vss_at_both_edges() {
     assert_eq!(flops, BITS, "{cell} instances in the DEF");
 }
 
+/// The Tcl that ORFS sources scales every platform setRC value by the corner's scale.
+#[test]
+fn corner_rc_tcl_scales_every_platform_rc_value() {
+    let spec = Spec::load().unwrap();
+    if kit(&spec).is_none() {
+        return;
+    }
+    let flow_home = PathBuf::from(std::env::var("FLOW_HOME").unwrap_or_else(|_| "/opt/orfs/flow".into()));
+    let setrc = flow_home.join("platforms/ihp-sg13g2/setRC.tcl");
+    let platform: Vec<Vec<String>> = read(&setrc)
+        .lines()
+        .map(str::trim)
+        .filter(|l| l.starts_with("set_layer_rc") || l.starts_with("set_wire_rc"))
+        .map(|l| l.split_whitespace().map(String::from).collect())
+        .collect();
+    assert!(platform.len() >= 10, "platform setRC.tcl: {} commands", platform.len());
+    let d = planted_dir("rc");
+    for (corner, scale) in spec.block_corner_rc().unwrap() {
+        let script = d.join(format!("{corner}.tcl"));
+        std::fs::write(
+            &script,
+            format!(
+                "source {}\nforeach c [skaff_scaled_rc_commands {} [dict get $::skaff_corner_rc {corner}] {corner}] {{ puts \"rc: $c\" }}\n",
+                block_dir().join("rc_corners.tcl").display(),
+                setrc.display()
+            ),
+        )
+        .unwrap();
+        let out = Command::new("sta").args(["-no_init", "-exit"]).arg(&script).output().expect("cannot run sta");
+        let text = String::from_utf8_lossy(&out.stdout);
+        let scaled: Vec<Vec<String>> = text.lines().filter_map(|l| l.strip_prefix("rc: ")).map(|l| l.split_whitespace().map(String::from).collect()).collect();
+        assert_eq!(scaled.len(), platform.len(), "{corner}: {text}");
+        for (p, q) in platform.iter().zip(&scaled) {
+            assert_eq!(&q[q.len() - 2..], &["-corner".to_string(), corner.clone()], "{q:?}");
+            assert_eq!(p.len() + 2, q.len(), "{p:?} / {q:?}");
+            for (i, w) in p.iter().enumerate() {
+                let scaled_value = i > 0 && (p[i - 1] == "-resistance" || p[i - 1] == "-capacitance");
+                if scaled_value {
+                    let (a, b): (f64, f64) = (w.parse().unwrap(), q[i].parse().unwrap());
+                    assert!((b - a * scale).abs() <= 1e-9 * (a * scale).abs(), "{corner}: {p:?} -> {q:?}");
+                } else {
+                    assert_eq!(w, &q[i], "{p:?} / {q:?}");
+                }
+            }
+        }
+    }
+}
+
 // ---- 2. OpenSTA on the routed netlist at tt 1.2 V -----------------------------------------------
 
 /// Runs block/scripts/sta.tcl on the routed block with `sdc`; returns the summary.
