@@ -94,7 +94,7 @@ pub fn rc_corner_values(tcl: &str) -> Result<(BTreeMap<String, f64>, String)> {
     let body = &tcl[start + "skaff_corner_rc [dict create".len()..];
     let end = body.find(']').ok_or_else(|| Error::Input("rc_corners.tcl: dict create not closed".into()))?;
     let words: Vec<&str> = body[..end].split_whitespace().filter(|w| *w != "\\").collect();
-    if words.len() % 2 != 0 {
+    if !words.len().is_multiple_of(2) {
         return Err(Error::Input("rc_corners.tcl: odd number of words in the corner dict".into()));
     }
     let mut m = BTreeMap::new();

@@ -284,10 +284,10 @@ pub fn judge(bench: &Bench, measured: &dyn Fn(&str) -> Result<f64>, vdd: f64, fl
     let mut failures = Vec::new();
     let mut so_bits = Vec::new();
     for (s, e) in bench.expect.iter().enumerate() {
-        if let Some(b) = e.so_bit {
-            if !so_bits.contains(&b) {
-                so_bits.push(b);
-            }
+        if let Some(b) = e.so_bit
+            && !so_bits.contains(&b)
+        {
+            so_bits.push(b);
         }
         for (j, o) in bench.outputs.iter().enumerate() {
             let v = measured(&format!("v_{s}_{}", o.replace(['[', ']'], "")))?;

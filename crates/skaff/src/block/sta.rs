@@ -30,10 +30,10 @@ pub fn parse(report: &str) -> Result<StaSummary> {
     let mut v: BTreeMap<&str, &str> = BTreeMap::new();
     for line in report.lines() {
         let mut w = line.split_whitespace();
-        if w.next() == Some("skaff_sta") {
-            if let (Some(k), Some(x)) = (w.next(), w.next()) {
-                v.insert(k, x);
-            }
+        if w.next() == Some("skaff_sta")
+            && let (Some(k), Some(x)) = (w.next(), w.next())
+        {
+            v.insert(k, x);
         }
     }
     let num = |k: &str| -> Result<f64> {
