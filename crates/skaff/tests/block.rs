@@ -59,18 +59,24 @@ fn make(target: &str) -> (bool, String) {
 }
 
 /// ORFS once for this test binary (the other steps read its results); None without the kit.
+/// A failed flow is kept as the error so that every test reports it without running it again.
 fn flow() -> Option<&'static Kit> {
-    static FLOW: OnceLock<Option<Kit>> = OnceLock::new();
-    FLOW.get_or_init(|| {
-        let spec = Spec::load().expect("spec");
-        let kit = kit(&spec)?;
+    static FLOW: OnceLock<Result<Option<Kit>, String>> = OnceLock::new();
+    let r = FLOW.get_or_init(|| {
+        let spec = Spec::load().map_err(|e| e.to_string())?;
+        let Some(kit) = kit(&spec) else { return Ok(None) };
         let t = std::time::Instant::now();
         let (ok, text) = make("flow");
-        assert!(ok, "make flow failed:\n{text}");
+        if !ok {
+            return Err(format!("make flow failed:\n{text}"));
+        }
         println!("ORFS flow ({}): {:.0} s", flop(), t.elapsed().as_secs_f64());
-        Some(kit)
-    })
-    .as_ref()
+        Ok(Some(kit))
+    });
+    match r {
+        Ok(k) => k.as_ref(),
+        Err(e) => panic!("{e}"),
+    }
 }
 
 fn results() -> PathBuf {
