@@ -47,22 +47,28 @@ STA_LIBS := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(FLOP_LIBS)
 CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDL)
 FLOW_INPUTS := config.mk src/$(TOP).v constraint.sdc rc_corners.tcl $(FLOP_VIEWS)
 
-.PHONY: all spec flow sta drc lvs extract shift clean
-all: spec sta drc lvs shift
+.PHONY: all spec draw flow sta drc lvs extract shift clean
+all: spec flow sta drc lvs shift
 
 spec:
 	$(SKAFF) block check-spec --dir $(BLOCK)
 
 # The cell's GDS as `skaff draw` writes it now (the drawing depends on more than one source
 # file); build/gds is touched only when the drawing changed, so the flow reruns only then.
-$(REPO)/build/gds/skaff_dfr_1.gds: FORCE
-	mkdir -p $(RUN)/draw $(dir $@)
-	$(SKAFF) draw dfr_1 --profile sensor-0v3 -o $(RUN)/draw
-	cmp -s $(RUN)/draw/skaff_dfr_1.gds $@ || cp $(RUN)/draw/skaff_dfr_1.gds $@
-FORCE:
+# Only `flow` draws: `skaff draw` sizes in fixed folders, so two draws must not run side by side
+# (the later steps, which the tests run side by side, take the GDS as it is).
+draw:
+ifeq ($(FLOP),skaff)
+	mkdir -p $(RUN)/draw $(dir $(FLOP_GDS))
+	$(SKAFF) draw dfr_1 --profile sensor-0v3 -o $(RUN)/draw > /dev/null
+	cmp -s $(RUN)/draw/skaff_dfr_1.gds $(FLOP_GDS) || cp $(RUN)/draw/skaff_dfr_1.gds $(FLOP_GDS)
+$(FLOP_GDS):
+	$(MAKE) --no-print-directory draw
+endif
 
 # ORFS from a clean run folder: its own make does not notice a changed config.
-flow: $(RUN)/flow.ok
+flow: draw
+	$(MAKE) --no-print-directory $(RUN)/flow.ok
 $(RUN)/flow.ok: $(FLOW_INPUTS)
 	rm -rf $(RUN)/results $(RUN)/logs $(RUN)/objects $(RUN)/reports $@
 	mkdir -p $(RUN)/xdg
