@@ -6,6 +6,7 @@ pub mod cells;
 pub mod error;
 pub mod kit;
 pub mod layout;
+pub mod mc;
 pub mod netlist;
 pub mod signoff;
 pub mod sizing;
