@@ -67,9 +67,16 @@ $(FLOP_GDS):
 endif
 
 # ORFS from a clean run folder: its own make does not notice a changed config.
+# flow.vars holds the variables that choose the inputs, so that a change of them reruns the flow.
+FLOW_VARS = FLOP=$(FLOP) SKAFF_LIB=$(SKAFF_LIB) SKAFF_LEF=$(SKAFF_LEF)
 flow: draw
+	mkdir -p $(RUN)
+	echo '$(FLOW_VARS)' | cmp -s - $(RUN)/flow.vars || echo '$(FLOW_VARS)' > $(RUN)/flow.vars
 	$(MAKE) --no-print-directory $(RUN)/flow.ok
-$(RUN)/flow.ok: $(FLOW_INPUTS)
+$(RUN)/flow.vars:
+	mkdir -p $(RUN)
+	echo '$(FLOW_VARS)' > $@
+$(RUN)/flow.ok: $(FLOW_INPUTS) $(RUN)/flow.vars
 	rm -rf $(RUN)/results $(RUN)/logs $(RUN)/objects $(RUN)/reports $@
 	mkdir -p $(RUN)/xdg
 	cd $(RUN) && XDG_RUNTIME_DIR=$(RUN)/xdg $(MAKE) -f $(FLOW_HOME)/Makefile \
