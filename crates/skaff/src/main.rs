@@ -8,7 +8,8 @@ const USAGE: &str = "usage:
   skaff size CELL --profile PROFILE
   skaff draw CELL|all --profile PROFILE -o DIR
   skaff views CELL --profile PROFILE
-  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]";
+  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]
+  skaff block check-spec|cdl|check-sta|shift ...";
 
 /// `--name value` options after the positional arguments.
 pub struct Args {
@@ -58,6 +59,7 @@ fn run(argv: &[String]) -> Result<()> {
         "draw" => cmd_draw(&args),
         "views" => cmd_views(&args),
         "mc" => mc(&args),
+        "block" => skaff::block::cli(&argv[1..]),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }
