@@ -16,3 +16,11 @@ pub fn circuit(cell: &str) -> Result<Circuit> {
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }
+
+/// The cell's width in um (its layout's, once drawn).
+pub fn width_um(cell: &str) -> Result<f64> {
+    match cell {
+        "dfr_1" => Ok(dfr_1::WIDTH_UM),
+        _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
+    }
+}

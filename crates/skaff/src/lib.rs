@@ -2,8 +2,10 @@
 //! The modules follow the flow: sizing, layout, views, characterization, sign-off.
 
 pub mod cells;
+pub mod characterization;
 pub mod error;
 pub mod kit;
 pub mod netlist;
 pub mod spec;
 pub mod spice;
+pub mod views;

@@ -42,6 +42,16 @@ impl RunOutput {
 
 /// Writes deck `name` in `dir` and runs it in batch mode. The folder must be prepared.
 pub fn run(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
+    run_deck(kit, dir, name, deck, false)
+}
+
+/// As `run`, but a .meas that finds no crossing is not an error: it is left out of `measures`.
+/// Searches (setup, hold ...) ask "did Q switch?", and a missing crossing is the answer "no".
+pub fn run_searching(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
+    run_deck(kit, dir, name, deck, true)
+}
+
+fn run_deck(kit: &Kit, dir: &Path, name: &str, deck: &str, failed_measures_allowed: bool) -> Result<RunOutput> {
     let path = dir.join(name);
     std::fs::write(&path, deck)?;
     let out = Command::new("ngspice")
@@ -56,6 +66,11 @@ pub fn run(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
     let all = format!("{stdout}\n{stderr}");
+    let all: String = if failed_measures_allowed {
+        all.lines().filter(|l| !l.starts_with("Error: measure")).collect::<Vec<_>>().join("\n")
+    } else {
+        all
+    };
     for bad in ["Timestep too small", "singular matrix", "Could not find library file", "Error on line", "no such vector", "simulation(s) aborted", "doAnalyses: TRAN:  Timestep", "Error: "] {
         if all.contains(bad) {
             let line = all.lines().find(|l| l.contains(bad)).unwrap_or(bad);

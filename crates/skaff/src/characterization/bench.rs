@@ -1,0 +1,139 @@
+//! One ngspice transient of the cell: piecewise-linear ramps on the inputs, a load on Q,
+//! the corner's models, supply and temperature, and .meas lines. Times in seconds here;
+//! the Liberty writer converts to its units.
+
+use super::netlist_source::CellNetlist;
+use crate::error::{Error, Result};
+use std::collections::BTreeMap;
+
+/// The corner-level settings every bench of one characterization shares.
+#[derive(Debug, Clone)]
+pub struct Setting {
+    pub models: String,
+    pub vdd: f64,
+    pub temp_c: f64,
+    /// Full ramp time over the 20-80% slew (1/0.6 for the spec's thresholds).
+    pub ramp_per_slew: f64,
+    pub netlist: CellNetlist,
+}
+
+impl Setting {
+    /// 0-100% time of a ramp whose lower-upper slew is `slew` (s).
+    pub fn ramp(&self, slew: f64) -> f64 {
+        slew * self.ramp_per_slew
+    }
+}
+
+/// A piecewise-linear source that only moves by ramps placed at their 50% time.
+#[derive(Debug, Clone)]
+pub struct Pwl {
+    points: Vec<(f64, f64)>,
+}
+
+impl Pwl {
+    pub fn new(v0: f64) -> Pwl {
+        Pwl { points: vec![(0.0, v0)] }
+    }
+    pub fn level(&self) -> f64 {
+        self.points.last().map(|p| p.1).unwrap_or(0.0)
+    }
+    /// Ramps to `to` over `full` seconds, centred on `t50`.
+    pub fn ramp(&mut self, t50: f64, to: f64, full: f64) -> Result<()> {
+        let (t0, t1) = (t50 - full / 2.0, t50 + full / 2.0);
+        let last = self.points.last().map(|p| p.0).unwrap_or(0.0);
+        if t0 < last || t0 < 0.0 {
+            return Err(Error::Tool(format!("bench: ramp at {t50:e} s starts before the previous one ends ({last:e} s)")));
+        }
+        let from = self.level();
+        self.points.push((t0, from));
+        self.points.push((t1, to));
+        Ok(())
+    }
+    fn spice(&self) -> String {
+        let mut s = String::from("PWL(");
+        for (i, (t, v)) in self.points.iter().enumerate() {
+            if i > 0 {
+                s.push(' ');
+            }
+            s.push_str(&format!("{t:e} {v:e}"));
+        }
+        s.push(')');
+        s
+    }
+}
+
+/// One transient: sources on the named input pins, a capacitive load on the output.
+#[derive(Debug, Clone)]
+pub struct Bench {
+    pub title: String,
+    pub inputs: BTreeMap<String, Pwl>,
+    pub output: String,
+    pub load_f: f64,
+    pub tstop: f64,
+    pub tmax: f64,
+    pub meas: Vec<String>,
+}
+
+impl Bench {
+    pub fn new(title: &str, output: &str, load_f: f64) -> Bench {
+        Bench { title: title.into(), inputs: BTreeMap::new(), output: output.into(), load_f, tstop: 0.0, tmax: 0.0, meas: Vec::new() }
+    }
+    pub fn input(&mut self, pin: &str, v0: f64) {
+        self.inputs.insert(pin.into(), Pwl::new(v0));
+    }
+    pub fn ramp(&mut self, pin: &str, t50: f64, to: f64, full: f64) -> Result<()> {
+        self.inputs.get_mut(pin).ok_or_else(|| Error::Tool(format!("bench: no input {pin}")))?.ramp(t50, to, full)
+    }
+    /// Time at which the output crosses `v` in direction `rise` (first crossing after `after`).
+    pub fn meas_cross(&mut self, name: &str, v: f64, rise: bool, after: f64) {
+        let dir = if rise { "rise" } else { "fall" };
+        self.meas.push(format!(".meas tran {name} when v(out)={v:e} {dir}=1 td={after:e}"));
+    }
+    pub fn meas_at(&mut self, name: &str, node: &str, t: f64) {
+        self.meas.push(format!(".meas tran {name} find {node} at={t:e}"));
+    }
+    pub fn meas_max(&mut self, name: &str, node: &str, from: f64, to: f64) {
+        self.meas.push(format!(".meas tran {name} max {node} from={from:e} to={to:e}"));
+    }
+    pub fn meas_integ(&mut self, name: &str, node: &str, from: f64, to: f64) {
+        self.meas.push(format!(".meas tran {name} integ {node} from={from:e} to={to:e}"));
+    }
+    pub fn meas_avg(&mut self, name: &str, node: &str, from: f64, to: f64) {
+        self.meas.push(format!(".meas tran {name} avg {node} from={from:e} to={to:e}"));
+    }
+
+    /// The deck: sources named V<pin> on nets in<pin> (lower case), the supply VVDD, load on `out`.
+    pub fn deck(&self, s: &Setting) -> Result<String> {
+        let mut d = format!("* {}\n", self.title);
+        d.push_str(&format!("{}\n", crate::spice::models_line(&s.models)));
+        d.push_str(&format!(".include {}\n", s.netlist.path.display()));
+        d.push_str(&format!(".temp {}\n", s.temp_c));
+        // Accuracy: reltol 1e-4 (1.2 V was 14% off with the default); the step is bounded by tmax.
+        d.push_str(".option reltol=1e-4\n");
+        d.push_str(&format!("VVDD vdd 0 {:e}\nVVSS vss 0 0\n", s.vdd));
+        let mut conns = Vec::new();
+        for pin in &s.netlist.pins {
+            let net = match pin.as_str() {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "vss".to_string(),
+                p if p == self.output => "out".to_string(),
+                p if self.inputs.contains_key(p) => format!("in{}", p.to_lowercase()),
+                p => return Err(Error::Tool(format!("bench {}: pin {p} of {} has no source", self.title, s.netlist.subckt))),
+            };
+            conns.push(net);
+        }
+        for (pin, w) in &self.inputs {
+            d.push_str(&format!("V{} in{} 0 {}\n", pin.to_lowercase(), pin.to_lowercase(), w.spice()));
+        }
+        d.push_str(&format!("XDUT {} {}\n", conns.join(" "), s.netlist.subckt));
+        d.push_str(&format!("CLOAD out 0 {:e}\n", self.load_f));
+        // A little past tstop, so that a measurement at tstop lies inside the run.
+        d.push_str(&format!(".tran {:e} {:e} 0 {:e}\n", self.tmax, self.tstop + self.tmax, self.tmax));
+        for m in &self.meas {
+            d.push_str(m);
+            d.push('\n');
+        }
+        d.push_str(".end\n");
+        Ok(d)
+    }
+}

@@ -1,0 +1,799 @@
+//! Characterization of a flip-flop cell at one corner with ngspice: the CLK->Q and clear
+//! arcs on the delay axes, setup/hold/recovery/removal by bisection on the constraint axes,
+//! minimum pulse widths, pin capacitances, leakage per state and internal energy.
+//!
+//! Cost is a design goal: one delay transient measures every arc of one (slew, load) point
+//! (Q rise and fall, clock energy, the clear arc with CLK low and high); constraint searches
+//! simulate only the window around one edge; runs go to parallel workers, each with its
+//! own folder and one ngspice thread. Every limit is a count (bisection steps), never a time.
+//! The same inputs give the same numbers: no run depends on which worker ran it.
+
+pub mod bench;
+pub mod netlist_source;
+pub mod pool;
+
+use crate::error::{Error, Result};
+use crate::kit::Kit;
+use crate::spec::Spec;
+use bench::{Bench, Setting};
+use netlist_source::CellNetlist;
+use pool::Pool;
+use std::path::{Path, PathBuf};
+
+/// Pin roles of a D flip-flop with asynchronous active-low clear.
+#[derive(Debug, Clone)]
+pub struct FlopPins {
+    pub d: String,
+    pub clk: String,
+    pub reset_b: String,
+    pub q: String,
+}
+
+impl FlopPins {
+    pub fn dfr() -> FlopPins {
+        FlopPins { d: "D".into(), clk: "CLK".into(), reset_b: "RESET_B".into(), q: "Q".into() }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Options {
+    /// Parallel ngspice runs (one thread each).
+    pub workers: usize,
+    /// Folder of the run folders (build/characterization/<cell>/<corner>).
+    pub run_dir: PathBuf,
+}
+
+/// Number of workers: SKAFF_WORKERS, else the machine's cores.
+pub fn default_workers() -> usize {
+    std::env::var("SKAFF_WORKERS")
+        .ok()
+        .and_then(|v| v.parse().ok())
+        .filter(|n: &usize| *n > 0)
+        .unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+}
+
+/// values[i][j] at index_1[i], index_2[j]; SI units (s, F, J).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    fn filled(index_1: &[f64], index_2: &[f64], f: impl Fn(usize, usize) -> f64) -> Table {
+        let values = (0..index_1.len()).map(|i| (0..index_2.len()).map(|j| f(i, j)).collect()).collect();
+        Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
+    }
+}
+
+/// Everything the Liberty of one cell at one corner says, in SI units.
+#[derive(Debug, Clone)]
+pub struct Characterization {
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temp_c: f64,
+    pub netlist_origin: String,
+    pub pins: FlopPins,
+    /// CLK -> Q, rising_edge: index_1 CLK slew, index_2 load.
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    /// Internal energy of the CLK edge that makes Q rise / fall (J), load energy excluded.
+    pub rise_energy: Table,
+    pub fall_energy: Table,
+    /// RESET_B -> Q clear (worst of CLK low and CLK high): index_1 RESET_B slew, index_2 load.
+    pub clear_fall: Table,
+    pub clear_fall_transition: Table,
+    /// Internal energy of a CLK edge that leaves Q as it is, by CLK slew (J).
+    pub clk_rise_energy: Vec<f64>,
+    pub clk_fall_energy: Vec<f64>,
+    /// Constraints: index_1 CLK slew, index_2 constrained pin slew (s).
+    pub setup_rise: Table,
+    pub setup_fall: Table,
+    pub hold_rise: Table,
+    pub hold_fall: Table,
+    pub recovery_rise: Table,
+    pub removal_rise: Table,
+    /// Minimum pulse widths by the pin's own slew (s).
+    pub mpw_clk_high: Vec<f64>,
+    pub mpw_clk_low: Vec<f64>,
+    pub mpw_reset_low: Vec<f64>,
+    pub constraint_slews: Vec<f64>,
+    /// (pin, rise capacitance, fall capacitance) in F.
+    pub pin_caps: Vec<(String, f64, f64)>,
+    /// (Liberty `when`, leakage power in W).
+    pub leakage: Vec<(String, f64)>,
+    /// The load the constraint searches drive (F).
+    pub constraint_load: f64,
+    /// ngspice transients run.
+    pub simulations: usize,
+}
+
+impl Characterization {
+    pub fn cell_leakage(&self) -> f64 {
+        self.leakage.iter().map(|l| l.1).sum::<f64>() / self.leakage.len().max(1) as f64
+    }
+}
+
+/// The corner's settings, axes and time scale shared by every bench.
+struct Ctx<'a> {
+    kit: &'a Kit,
+    set: Setting,
+    pins: FlopPins,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    cslews: Vec<f64>,
+    pushout: f64,
+    steps: u32,
+    vlo: f64,
+    vhi: f64,
+    scale: Scale,
+}
+
+/// Time scale of the cell at the corner from three probes: a linear model of (CLK->Q delay
+/// plus output transition) in input slew and load, used only to size windows and steps.
+#[derive(Debug, Clone, Copy)]
+struct Scale {
+    s0: f64,
+    c0: f64,
+    d00: f64,
+    per_s: f64,
+    per_c: f64,
+}
+
+impl Scale {
+    fn est(&self, s: f64, c: f64) -> f64 {
+        (self.d00 + self.per_s * (s - self.s0) + self.per_c * (c - self.c0)).max(self.d00)
+    }
+}
+
+/// A small lead so a ramp never starts exactly at a slot boundary.
+const LEAD: f64 = 0.02;
+/// Slots are this many estimated delays long beyond their ramp: the output settles inside.
+const SLOT_DELAYS: f64 = 3.0;
+/// Time points a slot: the step is bounded by slot/STEPS_PER_SLOT (T/100).
+const STEPS_PER_SLOT: f64 = 100.0;
+
+impl<'a> Ctx<'a> {
+    fn ramp(&self, s: f64) -> f64 {
+        self.set.ramp(s)
+    }
+    fn fast(&self) -> f64 {
+        self.slews[0]
+    }
+    fn slot(&self, s: f64, c: f64) -> f64 {
+        self.ramp(s) + SLOT_DELAYS * self.scale.est(s, c)
+    }
+    fn vdd(&self) -> f64 {
+        self.set.vdd
+    }
+    fn run(&self, dir: &Path, name: &str, b: &Bench, searching: bool) -> Result<crate::spice::RunOutput> {
+        let deck = b.deck(&self.set)?;
+        if searching {
+            crate::spice::run_searching(self.kit, dir, name, &deck)
+        } else {
+            crate::spice::run(self.kit, dir, name, &deck)
+        }
+    }
+    fn new_bench(&self, title: &str, load: f64) -> Bench {
+        Bench::new(title, &self.pins.q, load)
+    }
+}
+
+/// Characterizes `netlist` (a cell with FlopPins roles) at `corner`.
+pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, corner: &str, opts: &Options) -> Result<Characterization> {
+    let c = spec.corner(corner)?;
+    let axes = spec.corner_axes(corner)?;
+    let lib = &spec.liberty;
+    let ns = 1e-9;
+    let pf = 1e-12;
+    let set = Setting {
+        models: c.models.clone(),
+        vdd: c.vdd,
+        temp_c: c.temp_c,
+        ramp_per_slew: 100.0 / (lib.slew_upper_pct - lib.slew_lower_pct),
+        netlist: netlist.clone(),
+    };
+    let pins = FlopPins::dfr();
+    for p in [&pins.d, &pins.clk, &pins.reset_b, &pins.q] {
+        if !netlist.pins.contains(p) {
+            return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p}", netlist.path.display(), netlist.subckt)));
+        }
+    }
+    let mut ctx = Ctx {
+        kit,
+        set,
+        pins,
+        slews: axes.delay_slew_ns.iter().map(|v| v * ns).collect(),
+        loads: axes.delay_load_pf.iter().map(|v| v * pf).collect(),
+        cslews: axes.constraint_slew_ns.iter().map(|v| v * ns).collect(),
+        pushout: lib.constraint_pushout,
+        steps: lib.bisection_steps,
+        vlo: c.vdd * lib.slew_lower_pct / 100.0,
+        vhi: c.vdd * lib.slew_upper_pct / 100.0,
+        scale: Scale { s0: 0.0, c0: 0.0, d00: 0.0, per_s: 0.0, per_c: 0.0 },
+    };
+    let pool = Pool::new(kit, &opts.run_dir, opts.workers)?;
+    let mut sims = 0usize;
+
+    // 1. Probes: the time scale.
+    let (s0, smax) = (ctx.slews[0], *ctx.slews.last().unwrap());
+    let (c0, cmax) = (ctx.loads[0], *ctx.loads.last().unwrap());
+    let probes = pool.run(&[(s0, c0), (smax, c0), (s0, cmax)], |dir, &(s, l)| probe(&ctx, dir, s, l))?;
+    sims += probes.len();
+    ctx.scale = Scale {
+        s0,
+        c0,
+        d00: probes[0],
+        per_s: ((probes[1] - probes[0]) / (smax - s0)).max(0.0),
+        per_c: ((probes[2] - probes[0]) / (cmax - c0)).max(0.0),
+    };
+
+    // 2. Delay points, constraint references and the leakage/capacitance walk.
+    #[derive(Clone, Copy)]
+    enum Job {
+        Delay(usize, usize),
+        Reference(usize),
+        Leakage,
+    }
+    enum Out {
+        Delay(DelayPoint),
+        Reference(f64, f64),
+        Leakage(Vec<(String, f64)>, Vec<(String, f64, f64)>),
+    }
+    let mut jobs = vec![Job::Leakage];
+    // Slowest first, so that the pool ends together.
+    for i in (0..ctx.slews.len()).rev() {
+        for j in (0..ctx.loads.len()).rev() {
+            jobs.push(Job::Delay(i, j));
+        }
+    }
+    for k in 0..ctx.cslews.len() {
+        jobs.push(Job::Reference(k));
+    }
+    let outs = pool.run(&jobs, |dir, job| match *job {
+        Job::Delay(i, j) => delay_point(&ctx, dir, i, j).map(Out::Delay),
+        Job::Reference(k) => reference(&ctx, dir, ctx.cslews[k]).map(|(r, f)| Out::Reference(r, f)),
+        Job::Leakage => leakage_walk(&ctx, dir).map(|(l, c)| Out::Leakage(l, c)),
+    })?;
+    sims += outs.len();
+    let n = ctx.slews.len();
+    let m = ctx.loads.len();
+    let mut points = vec![vec![None; m]; n];
+    let mut refs = vec![(0.0, 0.0); ctx.cslews.len()];
+    let mut leakage = Vec::new();
+    let mut pin_caps = Vec::new();
+    for (job, out) in jobs.iter().zip(outs) {
+        match (job, out) {
+            (Job::Delay(i, j), Out::Delay(p)) => points[*i][*j] = Some(p),
+            (Job::Reference(k), Out::Reference(r, f)) => refs[*k] = (r, f),
+            (Job::Leakage, Out::Leakage(l, c)) => {
+                leakage = l;
+                pin_caps = c;
+            }
+            _ => unreachable!(),
+        }
+    }
+    let pt = |i: usize, j: usize| points[i][j].clone().unwrap();
+
+    // 3. Constraint searches.
+    let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall, Kind::Recovery, Kind::Removal];
+    let cn = ctx.cslews.len();
+    let mut searches = Vec::new();
+    for kind in kinds {
+        for a in 0..cn {
+            for b in 0..cn {
+                searches.push(Search { kind, rel: a, con: b });
+            }
+        }
+    }
+    for kind in [Kind::MpwClkHigh, Kind::MpwClkLow, Kind::MpwResetLowClk0, Kind::MpwResetLowClk1] {
+        for a in 0..cn {
+            searches.push(Search { kind, rel: a, con: a });
+        }
+    }
+    let results = pool.run(&searches, |dir, s| search(&ctx, dir, s, refs[s.rel]))?;
+    sims += searches.len() * ctx.steps as usize;
+    let found = |kind: Kind, a: usize, b: usize| -> f64 {
+        searches.iter().zip(&results).find(|(s, _)| s.kind == kind && s.rel == a && s.con == b).map(|(_, r)| *r).unwrap()
+    };
+    let ctab = |kind: Kind| Table::filled(&ctx.cslews, &ctx.cslews, |a, b| found(kind, a, b));
+    let cvec = |kind: Kind| (0..cn).map(|a| found(kind, a, a)).collect::<Vec<f64>>();
+
+    let slews = ctx.slews.clone();
+    let loads = ctx.loads.clone();
+    let mpw_reset_low = cvec(Kind::MpwResetLowClk0).iter().zip(cvec(Kind::MpwResetLowClk1)).map(|(a, b)| a.max(b)).collect();
+    Ok(Characterization {
+        cell: spec.cell_name(cell),
+        corner: corner.into(),
+        vdd: c.vdd,
+        temp_c: c.temp_c,
+        netlist_origin: netlist.origin.clone(),
+        pins: ctx.pins.clone(),
+        cell_rise: Table::filled(&slews, &loads, |i, j| pt(i, j).rise),
+        cell_fall: Table::filled(&slews, &loads, |i, j| pt(i, j).fall),
+        rise_transition: Table::filled(&slews, &loads, |i, j| pt(i, j).rise_tr),
+        fall_transition: Table::filled(&slews, &loads, |i, j| pt(i, j).fall_tr),
+        rise_energy: Table::filled(&slews, &loads, |i, j| pt(i, j).rise_energy),
+        fall_energy: Table::filled(&slews, &loads, |i, j| pt(i, j).fall_energy),
+        clear_fall: Table::filled(&slews, &loads, |i, j| pt(i, j).clear),
+        clear_fall_transition: Table::filled(&slews, &loads, |i, j| pt(i, j).clear_tr),
+        clk_rise_energy: (0..n).map(|i| pt(i, 0).clk_rise_energy).collect(),
+        clk_fall_energy: (0..n).map(|i| pt(i, 0).clk_fall_energy).collect(),
+        setup_rise: ctab(Kind::SetupRise),
+        setup_fall: ctab(Kind::SetupFall),
+        hold_rise: ctab(Kind::HoldRise),
+        hold_fall: ctab(Kind::HoldFall),
+        recovery_rise: ctab(Kind::Recovery),
+        removal_rise: ctab(Kind::Removal),
+        mpw_clk_high: cvec(Kind::MpwClkHigh),
+        mpw_clk_low: cvec(Kind::MpwClkLow),
+        mpw_reset_low,
+        constraint_slews: ctx.cslews.clone(),
+        pin_caps,
+        leakage,
+        constraint_load: ctx.loads[0],
+        simulations: sims,
+    })
+}
+
+/// Probe: Q rises then falls at one (slew, load) with slots long enough for any cell the
+/// corner's axes were made for (ten times the last slew). Returns max(delay + transition).
+fn probe(ctx: &Ctx, dir: &Path, s: f64, load: f64) -> Result<f64> {
+    let t = ctx.ramp(s) + 10.0 * ctx.slews.last().unwrap();
+    let mut b = ctx.new_bench("probe", load);
+    let p = ctx.pins.clone();
+    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
+    let v = ctx.vdd();
+    b.input(&p.reset_b, 0.0);
+    b.input(&p.clk, 0.0);
+    b.input(&p.d, v);
+    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
+    let e1 = t + LEAD * t + f / 2.0;
+    b.ramp(&p.clk, e1, v, f)?;
+    b.ramp(&p.clk, 2.0 * t + LEAD * t + f / 2.0, 0.0, f)?;
+    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
+    let e3 = 3.0 * t + LEAD * t + f / 2.0;
+    b.ramp(&p.clk, e3, v, f)?;
+    b.meas_cross("dr", v / 2.0, true, t);
+    b.meas_cross("hr", ctx.vhi, true, t);
+    b.meas_cross("df", v / 2.0, false, 3.0 * t);
+    b.meas_cross("lf", ctx.vlo, false, 3.0 * t);
+    b.tstop = 4.0 * t;
+    b.tmax = t / STEPS_PER_SLOT;
+    let o = ctx.run(dir, &format!("probe_{}.sp", (load * 1e18).round()), &b, true)?;
+    let (Some(hr), Some(lf)) = (o.measures.get("hr"), o.measures.get("lf")) else {
+        return Err(Error::Tool(format!(
+            "{}: Q did not switch within {t:e} s at slew {s:e} s, load {load:e} F: the cell is slower than the corner's axes assume",
+            o.deck.display()
+        )));
+    };
+    Ok((hr - e1).max(lf - e3))
+}
+
+#[derive(Debug, Clone)]
+struct DelayPoint {
+    rise: f64,
+    fall: f64,
+    rise_tr: f64,
+    fall_tr: f64,
+    rise_energy: f64,
+    fall_energy: f64,
+    clear: f64,
+    clear_tr: f64,
+    clk_rise_energy: f64,
+    clk_fall_energy: f64,
+}
+
+/// One transient for delay point (slew i, load j). Slots of length T, each one event:
+///  0 RESET_B up (fast) | 1 CLK up, Q rises | 2 CLK down, D down at mid | 3 CLK up, Q falls
+///  4 CLK down (clock energy, Q=0) | 5 CLK up, Q stays 0 (clock energy) | 6 CLK down, D up at mid
+///  7 CLK up, Q rises | 8 CLK down (clock energy, Q=1) | 9 RESET_B down with CLK low: clear
+///  10 RESET_B up (fast) | 11 CLK up, Q rises | 12 RESET_B down with CLK high: clear.
+fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize) -> Result<DelayPoint> {
+    let (s, load) = (ctx.slews[i], ctx.loads[j]);
+    let t = ctx.slot(s, load);
+    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
+    let v = ctx.vdd();
+    let p = ctx.pins.clone();
+    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let mut b = ctx.new_bench(&format!("delay point slew {s:e} load {load:e}"), load);
+    b.input(&p.reset_b, 0.0);
+    b.input(&p.clk, 0.0);
+    b.input(&p.d, v);
+    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
+    b.ramp(&p.clk, ev(1.0), v, f)?;
+    b.ramp(&p.clk, ev(2.0), 0.0, f)?;
+    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
+    b.ramp(&p.clk, ev(3.0), v, f)?;
+    b.ramp(&p.clk, ev(4.0), 0.0, f)?;
+    b.ramp(&p.clk, ev(5.0), v, f)?;
+    b.ramp(&p.clk, ev(6.0), 0.0, f)?;
+    b.ramp(&p.d, 6.5 * t, v, ff)?;
+    b.ramp(&p.clk, ev(7.0), v, f)?;
+    b.ramp(&p.clk, ev(8.0), 0.0, f)?;
+    b.ramp(&p.reset_b, ev(9.0), 0.0, f)?;
+    b.ramp(&p.reset_b, 10.0 * t + LEAD * t + ff / 2.0, v, ff)?;
+    b.ramp(&p.clk, ev(11.0), v, f)?;
+    b.ramp(&p.reset_b, ev(12.0), 0.0, f)?;
+    for (k, rise) in [(1, true), (3, false), (9, false), (12, false)] {
+        let from = k as f64 * t;
+        b.meas_cross(&format!("d{k}"), v / 2.0, rise, from);
+        b.meas_cross(&format!("lo{k}"), ctx.vlo, rise, from);
+        b.meas_cross(&format!("hi{k}"), ctx.vhi, rise, from);
+        b.meas_at(&format!("end{k}"), "v(out)", from + t);
+    }
+    for k in [1, 3, 4, 5, 8] {
+        let from = k as f64 * t;
+        b.meas_integ(&format!("q{k}"), "i(vvdd)", from, from + t);
+        b.meas_at(&format!("ia{k}"), "i(vvdd)", from);
+        b.meas_at(&format!("ib{k}"), "i(vvdd)", from + t);
+    }
+    b.tstop = 13.0 * t;
+    b.tmax = t / STEPS_PER_SLOT;
+    let o = ctx.run(dir, &format!("delay_{i}_{j}.sp"), &b, false)?;
+    // Every slot must end settled, or the slot was too short and the figures are wrong.
+    for (k, high) in [(1, true), (3, false), (9, false), (12, false)] {
+        let e = o.get(&format!("end{k}"))?;
+        if (high && e < 0.95 * v) || (!high && e > 0.05 * v) {
+            return Err(Error::Tool(format!("{}: Q not settled at the end of slot {k} ({e} V)", o.deck.display())));
+        }
+    }
+    let delay = |k: usize| -> Result<f64> { Ok(o.get(&format!("d{k}"))? - ev(k as f64)) };
+    let tran = |k: usize, rise: bool| -> Result<f64> {
+        let (lo, hi) = (o.get(&format!("lo{k}"))?, o.get(&format!("hi{k}"))?);
+        Ok(if rise { hi - lo } else { lo - hi })
+    };
+    // Internal energy of slot k: supply energy less the leakage over the slot (mean of
+    // its ends) and less the energy the load took from the supply (C V^2 on a rising Q).
+    let energy = |k: usize, load_charged: bool| -> Result<f64> {
+        let q = -o.get(&format!("q{k}"))?;
+        let leak = -(o.get(&format!("ia{k}"))? + o.get(&format!("ib{k}"))?) / 2.0 * t;
+        Ok(v * (q - leak) - if load_charged { load * v * v } else { 0.0 })
+    };
+    let (ca, cb) = (delay(9)?, delay(12)?);
+    Ok(DelayPoint {
+        rise: delay(1)?,
+        fall: delay(3)?,
+        rise_tr: tran(1, true)?,
+        fall_tr: tran(3, false)?,
+        rise_energy: energy(1, true)?,
+        fall_energy: energy(3, false)?,
+        clear: ca.max(cb),
+        clear_tr: tran(9, false)?.max(tran(12, false)?),
+        clk_rise_energy: energy(5, false)?,
+        clk_fall_energy: (energy(4, false)? + energy(8, false)?) / 2.0,
+    })
+}
+
+/// CLK->Q rise and fall at the constraint load with D settled long before: the figures the
+/// constraint searches push out by `constraint_pushout`.
+fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
+    let load = ctx.loads[0];
+    let t = ctx.slot(s, load);
+    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
+    let v = ctx.vdd();
+    let p = ctx.pins.clone();
+    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let mut b = ctx.new_bench(&format!("constraint reference slew {s:e}"), load);
+    b.input(&p.reset_b, 0.0);
+    b.input(&p.clk, 0.0);
+    b.input(&p.d, v);
+    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
+    b.ramp(&p.clk, ev(1.0), v, f)?;
+    b.ramp(&p.clk, ev(2.0), 0.0, f)?;
+    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
+    b.ramp(&p.clk, ev(3.0), v, f)?;
+    b.meas_cross("dr", v / 2.0, true, t);
+    b.meas_cross("df", v / 2.0, false, 3.0 * t);
+    b.tstop = 4.0 * t;
+    b.tmax = t / STEPS_PER_SLOT;
+    let o = ctx.run(dir, &format!("reference_{}.sp", (s * 1e15).round()), &b, false)?;
+    Ok((o.get("dr")? - ev(1.0), o.get("df")? - ev(3.0)))
+}
+
+/// Walks the twelve states (RESET_B, CLK, D, Q) and measures the supply current at the end
+/// of each, and the charge each input transition draws from its source.
+fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64)>, Vec<(String, f64, f64)>)> {
+    let p = ctx.pins.clone();
+    let s = ctx.fast();
+    let load = ctx.loads[0];
+    // Long slots: subthreshold nodes settle slowly after a transition.
+    let t = 3.0 * ctx.slot(s, load);
+    let f = ctx.ramp(s);
+    let v = ctx.vdd();
+    // (pin to move, to level) per slot; slot 0 moves nothing.
+    let (r, c, d) = (p.reset_b.as_str(), p.clk.as_str(), p.d.as_str());
+    let walk: [(&str, bool); 16] = [
+        ("", false),
+        (d, true),
+        (c, true),
+        (d, false),
+        (c, false),
+        (r, true),
+        (d, true),
+        (d, false),
+        (c, true),
+        (d, true),
+        (c, false),
+        (c, true),
+        (d, false),
+        (c, false),
+        (d, true),
+        (r, false),
+    ];
+    let mut b = ctx.new_bench("leakage and pin capacitance walk", load);
+    for pin in [r, c, d] {
+        b.input(pin, 0.0);
+    }
+    let (mut lr, mut lc, mut ld, mut lq) = (false, false, false, false);
+    let mut seen: Vec<(bool, bool, bool, bool)> = Vec::new();
+    let mut states = Vec::new();
+    let mut charges: Vec<(String, bool, usize)> = Vec::new();
+    for (k, (pin, to)) in walk.iter().enumerate() {
+        let t0 = k as f64 * t;
+        if !pin.is_empty() {
+            b.ramp(pin, t0 + LEAD * t + f / 2.0, if *to { v } else { 0.0 }, f)?;
+            b.meas_integ(&format!("c{k}"), &format!("i(v{})", pin.to_lowercase()), t0, t0 + t);
+            charges.push((pin.to_string(), *to, k));
+            // The flop's own logic: the state after this slot.
+            match *pin {
+                x if x == r => lr = *to,
+                x if x == c => {
+                    if *to && lr {
+                        lq = ld;
+                    }
+                    lc = *to
+                }
+                _ => ld = *to,
+            }
+            if !lr {
+                lq = false;
+            }
+        }
+        let state = (lr, lc, ld, lq);
+        if !seen.contains(&state) {
+            seen.push(state);
+            b.meas_avg(&format!("l{k}"), "i(vvdd)", t0 + 0.75 * t, t0 + t);
+            b.meas_at(&format!("q{k}"), "v(out)", t0 + t);
+            states.push((k, state));
+        }
+    }
+    b.tstop = walk.len() as f64 * t;
+    b.tmax = t / STEPS_PER_SLOT;
+    let o = ctx.run(dir, "leakage.sp", &b, false)?;
+    let mut leak = Vec::new();
+    for (k, (lr, lc, ld, lq)) in &states {
+        let qv = o.get(&format!("q{k}"))?;
+        if (*lq && qv < 0.9 * v) || (!*lq && qv > 0.1 * v) {
+            return Err(Error::Tool(format!("{}: Q is {qv} V in state slot {k}, expected {}", o.deck.display(), *lq as u8)));
+        }
+        let bang = |b: bool, n: &str| if b { n.to_string() } else { format!("!{n}") };
+        let when = [bang(*lc, &p.clk), bang(*ld, &p.d), bang(*lr, &p.reset_b), bang(*lq, &p.q)].join("&");
+        leak.push((when, -o.get(&format!("l{k}"))? * v));
+    }
+    let mut caps = Vec::new();
+    for pin in [d, c, r] {
+        let mean = |rise: bool| -> Result<f64> {
+            let ks: Vec<usize> = charges.iter().filter(|x| x.0 == pin && x.1 == rise).map(|x| x.2).collect();
+            let mut sum = 0.0;
+            for k in &ks {
+                sum += o.get(&format!("c{k}"))?.abs() / v;
+            }
+            Ok(sum / ks.len() as f64)
+        };
+        caps.push((pin.to_string(), mean(true)?, mean(false)?));
+    }
+    Ok((leak, caps))
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Kind {
+    SetupRise,
+    SetupFall,
+    HoldRise,
+    HoldFall,
+    Recovery,
+    Removal,
+    MpwClkHigh,
+    MpwClkLow,
+    MpwResetLowClk0,
+    MpwResetLowClk1,
+}
+
+/// One constraint search: `rel` indexes the CLK slew, `con` the constrained pin's slew.
+#[derive(Debug, Clone, Copy)]
+struct Search {
+    kind: Kind,
+    rel: usize,
+    con: usize,
+}
+
+/// How one search step is judged.
+enum Judge {
+    /// Q must cross 50% in direction `rise` within (1+pushout) x reference after `t_clk`
+    /// and end on that side.
+    Capture { rise: bool, t_clk: f64, limit: f64 },
+    /// Q must stay below pushout x VDD (the edge is not taken).
+    StaysLow { from: f64 },
+    /// Q must end low.
+    EndsLow,
+}
+
+/// Bisection on the offset (larger always passes) with exactly `steps` simulations; the
+/// result is the smallest passing offset seen. A search that never passes, or never fails
+/// where the range allows a failure, did not bracket the constraint: an error.
+fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Result<f64> {
+    let (srel, scon) = (ctx.cslews[s.rel], ctx.cslews[s.con]);
+    let (fc, fd) = (ctx.ramp(srel), ctx.ramp(scon));
+    let r = reference.0.max(reference.1);
+    let (lo, hi, lo_may_pass) = match s.kind {
+        Kind::SetupRise | Kind::SetupFall | Kind::Recovery => (-(fc + fd) / 2.0 - r, (fc + fd) / 2.0 + 2.0 * r, false),
+        Kind::HoldRise | Kind::HoldFall | Kind::Removal => (-(fc + fd) / 2.0 - 2.0 * r, (fc + fd) / 2.0 + r, false),
+        // A pulse cannot be shorter than its own ramps: there the search may end passing.
+        Kind::MpwClkHigh | Kind::MpwClkLow | Kind::MpwResetLowClk0 | Kind::MpwResetLowClk1 => (fd, fd + 3.0 * r, true),
+    };
+    let (mut fail, mut pass) = (lo, hi);
+    let (mut passed, mut failed) = (false, false);
+    for step in 0..ctx.steps {
+        let x = (fail + pass) / 2.0;
+        if step_passes(ctx, dir, s, x, (lo, hi), reference, step)? {
+            pass = x;
+            passed = true;
+        } else {
+            fail = x;
+            failed = true;
+        }
+    }
+    if !passed || (!failed && !lo_may_pass) {
+        return Err(Error::Tool(format!(
+            "{:?} search (CLK slew {srel:e} s, pin slew {scon:e} s) did not bracket the constraint in [{lo:e}, {hi:e}] s (run folder {})",
+            s.kind,
+            dir.display()
+        )));
+    }
+    Ok(pass)
+}
+
+/// Builds and runs one step of a search at offset `x`.
+fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), reference: (f64, f64), step: u32) -> Result<bool> {
+    let p = ctx.pins.clone();
+    let v = ctx.vdd();
+    let load = ctx.loads[0];
+    let (srel, scon) = (ctx.cslews[s.rel], ctx.cslews[s.con]);
+    let (fc, fd, ff) = (ctx.ramp(srel), ctx.ramp(scon), ctx.ramp(ctx.fast()));
+    let r = reference.0.max(reference.1);
+    let tp = ctx.slot(ctx.fast(), load);
+    let te = ctx.ramp(srel.max(scon)) + SLOT_DELAYS * ctx.scale.est(srel, load);
+    let (lo, hi) = range;
+    let mut b = ctx.new_bench(&format!("{:?} step {step} offset {x:e}", s.kind), load);
+    let limit_r = (1.0 + ctx.pushout) * reference.0;
+    let limit_f = (1.0 + ctx.pushout) * reference.1;
+    let lead = LEAD * tp;
+    // Initial levels (DC with RESET_B low: a defined state) and the precondition slots.
+    let (d0, c0) = match s.kind {
+        Kind::SetupRise => (0.0, 0.0),
+        Kind::MpwClkLow => (v, v),
+        _ => (v, 0.0),
+    };
+    b.input(&p.reset_b, 0.0);
+    b.input(&p.clk, c0);
+    b.input(&p.d, d0);
+    let release_reset = |b: &mut Bench| b.ramp(&p.reset_b, lead + ff / 2.0, v, ff);
+    // Q = 1 by one fast clock edge, then CLK low again; returns the time the slots end.
+    let capture_one = |b: &mut Bench, clk_low_after: bool| -> Result<f64> {
+        b.ramp(&p.clk, tp + lead + ff / 2.0, v, ff)?;
+        if clk_low_after {
+            b.ramp(&p.clk, 2.0 * tp + lead + ff / 2.0, 0.0, ff)?;
+            Ok(3.0 * tp)
+        } else {
+            Ok(2.0 * tp)
+        }
+    };
+    let judge;
+    let tstop;
+    match s.kind {
+        Kind::SetupRise | Kind::SetupFall | Kind::Recovery => {
+            let rise = s.kind != Kind::SetupFall;
+            let base = match s.kind {
+                Kind::SetupRise => {
+                    release_reset(&mut b)?;
+                    tp
+                }
+                Kind::SetupFall => {
+                    release_reset(&mut b)?;
+                    capture_one(&mut b, true)?
+                }
+                _ => 0.0,
+            };
+            let t_clk = base + lead + hi + (fc + fd) / 2.0;
+            let (pin, to) = match s.kind {
+                Kind::Recovery => (&p.reset_b, v),
+                Kind::SetupRise => (&p.d, v),
+                _ => (&p.d, 0.0),
+            };
+            b.ramp(pin, t_clk - x, to, fd)?;
+            b.ramp(&p.clk, t_clk, v, fc)?;
+            judge = Judge::Capture { rise, t_clk, limit: if rise { limit_r } else { limit_f } };
+            tstop = t_clk + fc / 2.0 + SLOT_DELAYS * r;
+        }
+        Kind::HoldRise | Kind::HoldFall | Kind::Removal => {
+            release_reset_if(&mut b, s.kind != Kind::Removal, &p.reset_b, lead + ff / 2.0, v, ff)?;
+            let base = match s.kind {
+                Kind::HoldRise => {
+                    // Q = 1, then D = 0 long before the edge that captures it.
+                    let end = capture_one(&mut b, true)?;
+                    b.ramp(&p.d, 2.5 * tp, 0.0, ff)?;
+                    end
+                }
+                Kind::HoldFall => tp,
+                _ => 0.0,
+            };
+            let t_clk = base + lead + (-lo).max(0.0) + (fc + fd) / 2.0;
+            b.ramp(&p.clk, t_clk, v, fc)?;
+            let (pin, to) = match s.kind {
+                Kind::Removal => (&p.reset_b, v),
+                Kind::HoldRise => (&p.d, v),
+                _ => (&p.d, 0.0),
+            };
+            b.ramp(pin, t_clk + x, to, fd)?;
+            judge = match s.kind {
+                Kind::HoldRise => Judge::Capture { rise: false, t_clk, limit: limit_f },
+                Kind::HoldFall => Judge::Capture { rise: true, t_clk, limit: limit_r },
+                _ => Judge::StaysLow { from: t_clk - fc / 2.0 },
+            };
+            tstop = t_clk + (x + fd / 2.0).max(fc / 2.0) + SLOT_DELAYS * r;
+        }
+        Kind::MpwClkHigh | Kind::MpwClkLow => {
+            release_reset(&mut b)?;
+            let t1 = tp + lead + fc / 2.0;
+            let high = s.kind == Kind::MpwClkHigh;
+            b.ramp(&p.clk, t1, if high { v } else { 0.0 }, fc)?;
+            b.ramp(&p.clk, t1 + x, if high { 0.0 } else { v }, fc)?;
+            let t_clk = if high { t1 } else { t1 + x };
+            judge = Judge::Capture { rise: true, t_clk, limit: limit_r };
+            tstop = t1 + x + fc / 2.0 + SLOT_DELAYS * r;
+        }
+        Kind::MpwResetLowClk0 | Kind::MpwResetLowClk1 => {
+            release_reset(&mut b)?;
+            let base = capture_one(&mut b, s.kind == Kind::MpwResetLowClk0)?;
+            let t1 = base + lead + fd / 2.0;
+            b.ramp(&p.reset_b, t1, 0.0, fd)?;
+            b.ramp(&p.reset_b, t1 + x, v, fd)?;
+            judge = Judge::EndsLow;
+            tstop = t1 + x + fd / 2.0 + SLOT_DELAYS * r;
+        }
+    }
+    b.tstop = tstop;
+    b.tmax = te / STEPS_PER_SLOT;
+    match &judge {
+        Judge::Capture { rise, t_clk, .. } => {
+            b.meas_cross("tq", v / 2.0, *rise, t_clk - fc / 2.0);
+            b.meas_at("qend", "v(out)", tstop);
+        }
+        Judge::StaysLow { from } => b.meas_max("qmax", "v(out)", *from, tstop),
+        Judge::EndsLow => b.meas_at("qend", "v(out)", tstop),
+    }
+    let _ = hi;
+    let name = format!("{:?}_{}_{}.sp", s.kind, s.rel, s.con).to_lowercase();
+    let o = ctx.run(dir, &name, &b, true)?;
+    Ok(match judge {
+        Judge::Capture { rise, t_clk, limit } => {
+            let end_ok = o.measures.get("qend").map(|&q| if rise { q > 0.5 * v } else { q < 0.5 * v }).unwrap_or(false);
+            let in_time = o.measures.get("tq").map(|&tq| tq - t_clk <= limit).unwrap_or(false);
+            end_ok && in_time
+        }
+        Judge::StaysLow { .. } => o.get("qmax")? < ctx.pushout * v,
+        Judge::EndsLow => o.get("qend")? < 0.5 * v,
+    })
+}
+
+fn release_reset_if(b: &mut Bench, yes: bool, pin: &str, t50: f64, v: f64, full: f64) -> Result<()> {
+    if yes {
+        b.ramp(pin, t50, v, full)?;
+    }
+    Ok(())
+}

@@ -1,0 +1,469 @@
+//! Liberty: one file a cell and corner (skaff_dfr_1__tt_0p30V_25C.lib), library
+//! skaff_sg13g2_<corner>, units and thresholds from the spec. Also a small Liberty reader,
+//! so that tests can compare committed and regenerated files figure by figure.
+
+use crate::characterization::{Characterization, Table};
+use crate::error::{Error, Result};
+use crate::spec::Spec;
+use std::fmt::Write;
+
+const NS: f64 = 1e-9;
+const PF: f64 = 1e-12;
+/// Energy unit of internal power: capacitive_load_unit x voltage_unit^2 = pF V^2 = pJ.
+const PJ: f64 = 1e-12;
+const PW: f64 = 1e-12;
+
+pub fn file_name(ch: &Characterization) -> String {
+    format!("{}__{}.lib", ch.cell, ch.corner)
+}
+
+pub fn library_name(spec: &Spec, corner: &str) -> String {
+    format!("{}_{corner}", spec.library.name)
+}
+
+/// Six significant digits, no exponent, trailing zeros dropped: the same figure always
+/// prints the same way.
+pub fn num(x: f64) -> String {
+    if x == 0.0 || !x.is_finite() {
+        return "0".into();
+    }
+    let mag = x.abs().log10().floor() as i32;
+    let decimals = (5 - mag).clamp(0, 15) as usize;
+    let mut s = format!("{x:.decimals$}");
+    if s.contains('.') {
+        while s.ends_with('0') {
+            s.pop();
+        }
+        if s.ends_with('.') {
+            s.pop();
+        }
+    }
+    if s == "-0" {
+        s = "0".into();
+    }
+    s
+}
+
+fn list(v: &[f64], unit: f64) -> String {
+    v.iter().map(|x| num(x / unit)).collect::<Vec<_>>().join(", ")
+}
+
+fn table(out: &mut String, ind: &str, name: &str, template: &str, t: &Table, iu1: f64, iu2: f64, vu: f64) {
+    let _ = writeln!(out, "{ind}{name} ({template}) {{");
+    let _ = writeln!(out, "{ind}  index_1 (\"{}\");", list(&t.index_1, iu1));
+    let _ = writeln!(out, "{ind}  index_2 (\"{}\");", list(&t.index_2, iu2));
+    let _ = writeln!(out, "{ind}  values ( \\");
+    for (i, row) in t.values.iter().enumerate() {
+        let sep = if i + 1 < t.values.len() { ", \\" } else { " \\" };
+        let _ = writeln!(out, "{ind}    \"{}\"{sep}", list(row, vu));
+    }
+    let _ = writeln!(out, "{ind}  );");
+    let _ = writeln!(out, "{ind}}}");
+}
+
+fn vector(out: &mut String, ind: &str, name: &str, template: &str, index: &[f64], iu: f64, v: &[f64], vu: f64) {
+    let _ = writeln!(out, "{ind}{name} ({template}) {{");
+    let _ = writeln!(out, "{ind}  index_1 (\"{}\");", list(index, iu));
+    let _ = writeln!(out, "{ind}  values (\"{}\");", list(v, vu));
+    let _ = writeln!(out, "{ind}}}");
+}
+
+/// The Liberty text of one characterization.
+pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
+    let lib = &spec.liberty;
+    let corner = spec.corner(&ch.corner)?;
+    let axes = spec.corner_axes(&ch.corner)?;
+    let cell_short = ch.cell.strip_prefix(&spec.library.cell_prefix).unwrap_or(&ch.cell);
+    let area = spec.template.cell_height_um * crate::cells::width_um(cell_short)?;
+    let name = library_name(spec, &ch.corner);
+    if lib.time_unit != "1ns" || lib.cap_unit != "1pf" || lib.leakage_unit != "1pW" {
+        return Err(Error::Input(format!("spec [liberty]: units {} {} {} are not the writer's 1ns 1pf 1pW", lib.time_unit, lib.cap_unit, lib.leakage_unit)));
+    }
+    let max_tran = *axes.delay_slew_ns.last().unwrap();
+    let max_cap = *axes.delay_load_pf.last().unwrap();
+    let p = &ch.pins;
+    let mut o = String::new();
+    let _ = writeln!(o, "/* {} at {}: characterized by skaff with ngspice ({}, {} V, {} C), netlist: {}. */", ch.cell, ch.corner, corner.models, num(ch.vdd), num(ch.temp_c), ch.netlist_origin);
+    let _ = writeln!(o, "library ({name}) {{");
+    let _ = writeln!(o, "  comment : \"SKAFF subthreshold flip-flop library for IHP SG13G2\";");
+    let _ = writeln!(o, "  delay_model : table_lookup;");
+    let _ = writeln!(o, "  time_unit : \"{}\";", lib.time_unit);
+    let _ = writeln!(o, "  voltage_unit : \"1V\";");
+    let _ = writeln!(o, "  current_unit : \"1uA\";");
+    let _ = writeln!(o, "  pulling_resistance_unit : \"1kohm\";");
+    let _ = writeln!(o, "  leakage_power_unit : \"{}\";", lib.leakage_unit);
+    let _ = writeln!(o, "  capacitive_load_unit (1,pf);");
+    for dir in ["rise", "fall"] {
+        let _ = writeln!(o, "  input_threshold_pct_{dir} : {};", num(lib.delay_threshold_pct));
+        let _ = writeln!(o, "  output_threshold_pct_{dir} : {};", num(lib.delay_threshold_pct));
+        let _ = writeln!(o, "  slew_lower_threshold_pct_{dir} : {};", num(lib.slew_lower_pct));
+        let _ = writeln!(o, "  slew_upper_threshold_pct_{dir} : {};", num(lib.slew_upper_pct));
+    }
+    let _ = writeln!(o, "  slew_derate_from_library : 1;");
+    let _ = writeln!(o, "  nom_process : 1;");
+    let _ = writeln!(o, "  nom_temperature : {};", num(ch.temp_c));
+    let _ = writeln!(o, "  nom_voltage : {};", num(ch.vdd));
+    let _ = writeln!(o, "  operating_conditions ({}) {{", ch.corner);
+    let _ = writeln!(o, "    process : 1;");
+    let _ = writeln!(o, "    temperature : {};", num(ch.temp_c));
+    let _ = writeln!(o, "    voltage : {};", num(ch.vdd));
+    let _ = writeln!(o, "  }}");
+    let _ = writeln!(o, "  default_operating_conditions : {};", ch.corner);
+    let _ = writeln!(o, "  default_max_transition : {};", num(max_tran));
+    let _ = writeln!(o, "  default_max_capacitance : {};", num(max_cap));
+    let _ = writeln!(o, "  default_fanout_load : 1;");
+    let _ = writeln!(o, "  default_cell_leakage_power : 0;");
+    let _ = writeln!(o, "  default_leakage_power_density : 0;");
+    let _ = writeln!(o, "  default_input_pin_cap : 0;");
+    let _ = writeln!(o, "  default_output_pin_cap : 0;");
+    let _ = writeln!(o, "  default_inout_pin_cap : 0;");
+    let ds = list(&axes.delay_slew_ns, 1.0);
+    let dl = list(&axes.delay_load_pf, 1.0);
+    let cs = list(&axes.constraint_slew_ns, 1.0);
+    let _ = writeln!(o, "  lu_table_template (delay_7x7) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{ds}\");\n    index_2 (\"{dl}\");\n  }}");
+    let _ = writeln!(o, "  power_lut_template (power_7x7) {{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{ds}\");\n    index_2 (\"{dl}\");\n  }}");
+    let _ = writeln!(o, "  power_lut_template (passive_power_7) {{\n    variable_1 : input_transition_time;\n    index_1 (\"{ds}\");\n  }}");
+    let _ = writeln!(o, "  lu_table_template (constraint_4x4) {{\n    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;\n    index_1 (\"{cs}\");\n    index_2 (\"{cs}\");\n  }}");
+    let _ = writeln!(o, "  lu_table_template (mpw_4) {{\n    variable_1 : constrained_pin_transition;\n    index_1 (\"{cs}\");\n  }}");
+    let _ = writeln!(o, "  cell ({}) {{", ch.cell);
+    let _ = writeln!(o, "    area : {};", num(area));
+    let _ = writeln!(o, "    cell_leakage_power : {};", num(ch.cell_leakage() / PW));
+    for (when, w) in &ch.leakage {
+        let _ = writeln!(o, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n    }}", num(w / PW));
+    }
+    let _ = writeln!(o, "    ff (IQ,IQN) {{\n      next_state : \"{}\";\n      clocked_on : \"{}\";\n      clear : \"!{}\";\n    }}", p.d, p.clk, p.reset_b);
+    // Q
+    let i6 = "        ";
+    let _ = writeln!(o, "    pin ({}) {{\n      direction : output;\n      function : \"IQ\";\n      max_capacitance : {};", p.q, num(max_cap));
+    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;", p.clk);
+    table(&mut o, i6, "cell_rise", "delay_7x7", &ch.cell_rise, NS, PF, NS);
+    table(&mut o, i6, "rise_transition", "delay_7x7", &ch.rise_transition, NS, PF, NS);
+    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.cell_fall, NS, PF, NS);
+    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.fall_transition, NS, PF, NS);
+    let _ = writeln!(o, "      }}");
+    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : positive_unate;\n        timing_type : clear;", p.reset_b);
+    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.clear_fall, NS, PF, NS);
+    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.clear_fall_transition, NS, PF, NS);
+    let _ = writeln!(o, "      }}");
+    let _ = writeln!(o, "      internal_power () {{\n        related_pin : \"{}\";", p.clk);
+    table(&mut o, i6, "rise_power", "power_7x7", &ch.rise_energy, NS, PF, PJ);
+    table(&mut o, i6, "fall_power", "power_7x7", &ch.fall_energy, NS, PF, PJ);
+    let _ = writeln!(o, "      }}\n    }}");
+    // Inputs.
+    let cap = |pin: &str| ch.pin_caps.iter().find(|c| c.0 == pin).map(|c| (c.1, c.2)).unwrap_or((0.0, 0.0));
+    let input_head = |o: &mut String, pin: &str, extra: &str| {
+        let (r, f) = cap(pin);
+        let _ = writeln!(
+            o,
+            "    pin ({pin}) {{\n      direction : input;\n{extra}      capacitance : {};\n      rise_capacitance : {};\n      fall_capacitance : {};\n      max_transition : {};",
+            num((r + f) / 2.0 / PF),
+            num(r / PF),
+            num(f / PF),
+            num(max_tran)
+        );
+    };
+    let cslews = &ch.constraint_slews;
+    input_head(&mut o, &p.clk, "      clock : true;\n");
+    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", p.clk);
+    vector(&mut o, i6, "rise_constraint", "mpw_4", cslews, NS, &ch.mpw_clk_high, NS);
+    vector(&mut o, i6, "fall_constraint", "mpw_4", cslews, NS, &ch.mpw_clk_low, NS);
+    let _ = writeln!(o, "      }}");
+    let slews = &ch.cell_rise.index_1;
+    let _ = writeln!(o, "      internal_power () {{");
+    vector(&mut o, i6, "rise_power", "passive_power_7", slews, NS, &ch.clk_rise_energy, PJ);
+    vector(&mut o, i6, "fall_power", "passive_power_7", slews, NS, &ch.clk_fall_energy, PJ);
+    let _ = writeln!(o, "      }}\n    }}");
+    input_head(&mut o, &p.d, "      nextstate_type : data;\n");
+    for (ty, r, f) in [("setup_rising", &ch.setup_rise, &ch.setup_fall), ("hold_rising", &ch.hold_rise, &ch.hold_fall)] {
+        let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {ty};", p.clk);
+        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, NS, NS, NS);
+        table(&mut o, i6, "fall_constraint", "constraint_4x4", f, NS, NS, NS);
+        let _ = writeln!(o, "      }}");
+    }
+    let _ = writeln!(o, "    }}");
+    input_head(&mut o, &p.reset_b, "");
+    for (ty, r) in [("recovery_rising", &ch.recovery_rise), ("removal_rising", &ch.removal_rise)] {
+        let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {ty};", p.clk);
+        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, NS, NS, NS);
+        let _ = writeln!(o, "      }}");
+    }
+    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", p.reset_b);
+    vector(&mut o, i6, "fall_constraint", "mpw_4", cslews, NS, &ch.mpw_reset_low, NS);
+    let _ = writeln!(o, "      }}\n    }}");
+    let _ = writeln!(o, "  }}\n}}");
+    Ok(o)
+}
+
+// ---------------------------------------------------------------------------------------
+// Reader
+
+/// A Liberty group: `kind (args) { attributes and groups }`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Group {
+    pub kind: String,
+    pub args: Vec<String>,
+    /// Simple (`name : value;`) and complex (`name (a, b);`) attributes in order.
+    pub attrs: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+}
+
+impl Group {
+    pub fn attr(&self, name: &str) -> Option<&str> {
+        self.attrs.iter().find(|a| a.0 == name).and_then(|a| a.1.first()).map(|s| s.as_str())
+    }
+    pub fn attr_f64(&self, name: &str) -> Option<f64> {
+        self.attr(name).and_then(|s| s.parse().ok())
+    }
+    pub fn group(&self, kind: &str, arg: &str) -> Option<&Group> {
+        self.groups.iter().find(|g| g.kind == kind && g.args.first().map(|a| a.as_str()) == Some(arg))
+    }
+    pub fn groups_of<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |g| g.kind == kind)
+    }
+    /// Numbers of a complex attribute such as index_1 or values, flattened.
+    pub fn numbers(&self, name: &str) -> Option<Vec<f64>> {
+        let a = self.attrs.iter().find(|a| a.0 == name)?;
+        let mut v = Vec::new();
+        for s in &a.1 {
+            for part in s.split(',') {
+                let part = part.trim();
+                if !part.is_empty() {
+                    v.push(part.parse().ok()?);
+                }
+            }
+        }
+        Some(v)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Tok {
+    Word(String),
+    Str(String),
+    Sym(char),
+}
+
+fn tokens(text: &str) -> Result<Vec<Tok>> {
+    let mut v = Vec::new();
+    let c: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    while i < c.len() {
+        let ch = c[i];
+        if ch.is_whitespace() || ch == '\\' {
+            i += 1;
+        } else if ch == '/' && c.get(i + 1) == Some(&'*') {
+            let mut j = i + 2;
+            while j + 1 < c.len() && !(c[j] == '*' && c[j + 1] == '/') {
+                j += 1;
+            }
+            if j + 1 >= c.len() {
+                return Err(Error::Input("liberty: unclosed comment".into()));
+            }
+            i = j + 2;
+        } else if ch == '"' {
+            let mut s = String::new();
+            i += 1;
+            while i < c.len() && c[i] != '"' {
+                if c[i] != '\\' {
+                    s.push(c[i]);
+                }
+                i += 1;
+            }
+            if i >= c.len() {
+                return Err(Error::Input("liberty: unclosed string".into()));
+            }
+            i += 1;
+            v.push(Tok::Str(s));
+        } else if "(){}:;,".contains(ch) {
+            v.push(Tok::Sym(ch));
+            i += 1;
+        } else {
+            let mut s = String::new();
+            while i < c.len() && !c[i].is_whitespace() && !"(){}:;,\"".contains(c[i]) {
+                s.push(c[i]);
+                i += 1;
+            }
+            v.push(Tok::Word(s));
+        }
+    }
+    Ok(v)
+}
+
+/// Parses Liberty text into its top group (the library).
+pub fn parse(text: &str) -> Result<Group> {
+    let toks = tokens(text)?;
+    let mut pos = 0;
+    let g = parse_group(&toks, &mut pos)?;
+    Ok(g)
+}
+
+fn word(t: &Tok) -> Option<String> {
+    match t {
+        Tok::Word(s) | Tok::Str(s) => Some(s.clone()),
+        _ => None,
+    }
+}
+
+fn expect(toks: &[Tok], pos: &mut usize, c: char) -> Result<()> {
+    match toks.get(*pos) {
+        Some(Tok::Sym(x)) if *x == c => {
+            *pos += 1;
+            Ok(())
+        }
+        other => Err(Error::Input(format!("liberty: expected '{c}' at token {}, found {other:?}", *pos))),
+    }
+}
+
+/// `name ( args )` then `{` (group) or `;` (complex attribute); or `name : value ;`.
+fn parse_group(toks: &[Tok], pos: &mut usize) -> Result<Group> {
+    let kind = toks.get(*pos).and_then(word).ok_or_else(|| Error::Input("liberty: expected a group name".into()))?;
+    *pos += 1;
+    let args = parse_args(toks, pos)?;
+    expect(toks, pos, '{')?;
+    let mut g = Group { kind, args, attrs: Vec::new(), groups: Vec::new() };
+    loop {
+        match toks.get(*pos) {
+            Some(Tok::Sym('}')) => {
+                *pos += 1;
+                // Optional ';' after a group.
+                if let Some(Tok::Sym(';')) = toks.get(*pos) {
+                    *pos += 1;
+                }
+                return Ok(g);
+            }
+            Some(t) => {
+                let name = word(t).ok_or_else(|| Error::Input(format!("liberty: unexpected {t:?} in group {}", g.kind)))?;
+                match toks.get(*pos + 1) {
+                    Some(Tok::Sym(':')) => {
+                        *pos += 2;
+                        let mut val = Vec::new();
+                        while let Some(t) = toks.get(*pos) {
+                            match t {
+                                Tok::Sym(';') => break,
+                                Tok::Sym('}') => break,
+                                _ => {
+                                    val.push(word(t).unwrap_or_default());
+                                    *pos += 1;
+                                }
+                            }
+                        }
+                        if let Some(Tok::Sym(';')) = toks.get(*pos) {
+                            *pos += 1;
+                        }
+                        g.attrs.push((name, vec![val.join(" ")]));
+                    }
+                    Some(Tok::Sym('(')) => {
+                        // Look past the argument list: '{' means a group.
+                        let mut q = *pos + 1;
+                        let mut depth = 0;
+                        while let Some(t) = toks.get(q) {
+                            match t {
+                                Tok::Sym('(') => depth += 1,
+                                Tok::Sym(')') => {
+                                    depth -= 1;
+                                    if depth == 0 {
+                                        break;
+                                    }
+                                }
+                                _ => {}
+                            }
+                            q += 1;
+                        }
+                        if let Some(Tok::Sym('{')) = toks.get(q + 1) {
+                            g.groups.push(parse_group(toks, pos)?);
+                        } else {
+                            *pos += 1;
+                            let args = parse_args(toks, pos)?;
+                            if let Some(Tok::Sym(';')) = toks.get(*pos) {
+                                *pos += 1;
+                            }
+                            g.attrs.push((name, args));
+                        }
+                    }
+                    other => return Err(Error::Input(format!("liberty: after '{name}' expected ':' or '(', found {other:?}"))),
+                }
+            }
+            None => return Err(Error::Input(format!("liberty: group {} not closed", g.kind))),
+        }
+    }
+}
+
+fn parse_args(toks: &[Tok], pos: &mut usize) -> Result<Vec<String>> {
+    expect(toks, pos, '(')?;
+    let mut args = Vec::new();
+    loop {
+        match toks.get(*pos) {
+            Some(Tok::Sym(')')) => {
+                *pos += 1;
+                return Ok(args);
+            }
+            Some(Tok::Sym(',')) => *pos += 1,
+            Some(t) => {
+                args.push(word(t).ok_or_else(|| Error::Input(format!("liberty: unexpected {t:?} in arguments")))?);
+                *pos += 1;
+            }
+            None => return Err(Error::Input("liberty: unclosed '('".into())),
+        }
+    }
+}
+
+/// Every number of a Liberty file with a path naming where it is:
+/// `cell(skaff_dfr_1)/pin(Q)/timing(CLK,rising_edge)/cell_rise/values[12]`.
+pub fn figures(g: &Group) -> Vec<(String, f64)> {
+    let mut out = Vec::new();
+    collect(g, "", &mut out);
+    out
+}
+
+fn collect(g: &Group, prefix: &str, out: &mut Vec<(String, f64)>) {
+    let id = match g.kind.as_str() {
+        "timing" | "internal_power" => {
+            format!("{}({},{},{})", g.kind, g.attr("related_pin").unwrap_or(""), g.attr("timing_type").unwrap_or(""), g.attr("when").unwrap_or(""))
+        }
+        "leakage_power" => format!("leakage_power({})", g.attr("when").unwrap_or("")),
+        _ => format!("{}({})", g.kind, g.args.join(",")),
+    };
+    let path = if prefix.is_empty() { id } else { format!("{prefix}/{id}") };
+    for (name, vals) in &g.attrs {
+        let mut k = 0;
+        for s in vals {
+            for part in s.split(',') {
+                if let Ok(x) = part.trim().parse::<f64>() {
+                    out.push((format!("{path}/{name}[{k}]"), x));
+                    k += 1;
+                }
+            }
+        }
+    }
+    for sub in &g.groups {
+        collect(sub, &path, out);
+    }
+}
+
+/// Compares every figure of `new` with `old`: same paths, and each pair within `rel`
+/// (relative) or, for times inside timing groups (ns), within `abs_ns`. Returns the misses.
+pub fn compare(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
+    let a = figures(old);
+    let b = figures(new);
+    let mut miss = Vec::new();
+    let bmap: std::collections::BTreeMap<&str, f64> = b.iter().map(|(p, x)| (p.as_str(), *x)).collect();
+    let amap: std::collections::BTreeMap<&str, f64> = a.iter().map(|(p, x)| (p.as_str(), *x)).collect();
+    for (p, x) in &a {
+        match bmap.get(p.as_str()) {
+            None => miss.push(format!("{p}: missing in the new file")),
+            Some(y) => {
+                let d = (x - y).abs();
+                let abs = if p.contains("/timing(") { abs_ns } else { 0.0 };
+                if d > abs && d > rel * x.abs() {
+                    miss.push(format!("{p}: committed {x}, regenerated {y} ({:+.3}%)", 100.0 * (y - x) / x.abs().max(1e-300)));
+                }
+            }
+        }
+    }
+    for (p, _) in &b {
+        if !amap.contains_key(p.as_str()) {
+            miss.push(format!("{p}: not in the committed file"));
+        }
+    }
+    miss
+}
