@@ -126,7 +126,8 @@ impl Bench {
             d.push_str(&format!("V{} in{} 0 {}\n", pin.to_lowercase(), pin.to_lowercase(), w.spice()));
         }
         d.push_str(&format!("XDUT {} {}\n", conns.join(" "), s.netlist.subckt));
-        d.push_str(&format!("CLOAD out 0 {:e}\n", self.load_f));
+        // The load hangs on a 0 V source, so that the charge it takes can be measured (i(vload)).
+        d.push_str(&format!("VLOAD out outl 0\nCLOAD outl 0 {:e}\n", self.load_f));
         // A little past tstop, so that a measurement at tstop lies inside the run.
         d.push_str(&format!(".tran {:e} {:e} 0 {:e}\n", self.tmax, self.tstop + self.tmax, self.tmax));
         for m in &self.meas {

@@ -154,6 +154,8 @@ impl Scale {
 const LEAD: f64 = 0.02;
 /// Slots are this many estimated delays long beyond their ramp: the output settles inside.
 const SLOT_DELAYS: f64 = 3.0;
+/// Slots of the leakage walk, in slots of the fastest delay point.
+const WALK_SLOT_DELAYS: f64 = 25.0;
 /// Time points a slot: the step is bounded by slot/STEPS_PER_SLOT (T/100).
 const STEPS_PER_SLOT: f64 = 100.0;
 
@@ -232,54 +234,32 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         per_c: ((probes[2] - probes[0]) / (cmax - c0)).max(0.0),
     };
 
-    // 2. Delay points, constraint references and the leakage/capacitance walk.
-    #[derive(Clone, Copy)]
-    enum Job {
-        Delay(usize, usize),
-        Reference(usize),
-        Leakage,
-    }
-    enum Out {
-        Delay(DelayPoint),
+    // 2. The leakage/capacitance walk (its state currents are subtracted from the
+    //    energies) and the constraint references.
+    let walk_and_refs: Vec<usize> = (0..=ctx.cslews.len()).collect();
+    enum Out2 {
+        Walk(Walk),
         Reference(f64, f64),
-        Leakage(Vec<(String, f64)>, Vec<(String, f64, f64)>),
     }
-    let mut jobs = vec![Job::Leakage];
-    // Slowest first, so that the pool ends together.
-    for i in (0..ctx.slews.len()).rev() {
-        for j in (0..ctx.loads.len()).rev() {
-            jobs.push(Job::Delay(i, j));
+    let outs = pool.run(&walk_and_refs, |dir, &k| {
+        if k == 0 {
+            leakage_walk(&ctx, dir).map(Out2::Walk)
+        } else {
+            reference(&ctx, dir, ctx.cslews[k - 1]).map(|(r, f)| Out2::Reference(r, f))
         }
-    }
-    for k in 0..ctx.cslews.len() {
-        jobs.push(Job::Reference(k));
-    }
-    let outs = pool.run(&jobs, |dir, job| match *job {
-        Job::Delay(i, j) => delay_point(&ctx, dir, i, j).map(Out::Delay),
-        Job::Reference(k) => reference(&ctx, dir, ctx.cslews[k]).map(|(r, f)| Out::Reference(r, f)),
-        Job::Leakage => leakage_walk(&ctx, dir).map(|(l, c)| Out::Leakage(l, c)),
     })?;
     sims += outs.len();
-    let n = ctx.slews.len();
-    let m = ctx.loads.len();
-    let mut points = vec![vec![None; m]; n];
-    let mut refs = vec![(0.0, 0.0); ctx.cslews.len()];
-    let mut leakage = Vec::new();
-    let mut pin_caps = Vec::new();
-    for (job, out) in jobs.iter().zip(outs) {
-        match (job, out) {
-            (Job::Delay(i, j), Out::Delay(p)) => points[*i][*j] = Some(p),
-            (Job::Reference(k), Out::Reference(r, f)) => refs[*k] = (r, f),
-            (Job::Leakage, Out::Leakage(l, c)) => {
-                leakage = l;
-                pin_caps = c;
-            }
-            _ => unreachable!(),
+    let mut refs = Vec::new();
+    let mut walk = None;
+    for o in outs {
+        match o {
+            Out2::Walk(w) => walk = Some(w),
+            Out2::Reference(r, f) => refs.push((r, f)),
         }
     }
-    let pt = |i: usize, j: usize| points[i][j].clone().unwrap();
+    let walk = walk.unwrap();
 
-    // 3. Constraint searches.
+    // 3. Constraint searches and delay points in one pool, searches (the longer jobs) first.
     let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall, Kind::Recovery, Kind::Removal];
     let cn = ctx.cslews.len();
     let mut searches = Vec::new();
@@ -295,8 +275,38 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             searches.push(Search { kind, rel: a, con: a });
         }
     }
-    let results = pool.run(&searches, |dir, s| search(&ctx, dir, s, refs[s.rel]))?;
-    sims += searches.len() * ctx.steps as usize;
+    #[derive(Clone, Copy)]
+    enum Job {
+        Search(usize),
+        Delay(usize, usize),
+    }
+    enum Out {
+        Search(f64),
+        Delay(DelayPoint),
+    }
+    let mut jobs: Vec<Job> = (0..searches.len()).map(Job::Search).collect();
+    for i in (0..ctx.slews.len()).rev() {
+        for j in (0..ctx.loads.len()).rev() {
+            jobs.push(Job::Delay(i, j));
+        }
+    }
+    let outs = pool.run(&jobs, |dir, job| match *job {
+        Job::Search(k) => search(&ctx, dir, &searches[k], refs[searches[k].rel]).map(Out::Search),
+        Job::Delay(i, j) => delay_point(&ctx, dir, i, j, &walk).map(Out::Delay),
+    })?;
+    sims += searches.len() * ctx.steps as usize + ctx.slews.len() * ctx.loads.len();
+    let n = ctx.slews.len();
+    let m = ctx.loads.len();
+    let mut points = vec![vec![None; m]; n];
+    let mut results = vec![0.0; searches.len()];
+    for (job, out) in jobs.iter().zip(outs) {
+        match (job, out) {
+            (Job::Delay(i, j), Out::Delay(p)) => points[*i][*j] = Some(p),
+            (Job::Search(k), Out::Search(x)) => results[*k] = x,
+            _ => unreachable!(),
+        }
+    }
+    let pt = |i: usize, j: usize| points[i][j].clone().unwrap();
     let found = |kind: Kind, a: usize, b: usize| -> f64 {
         searches.iter().zip(&results).find(|(s, _)| s.kind == kind && s.rel == a && s.con == b).map(|(_, r)| *r).unwrap()
     };
@@ -333,8 +343,8 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         mpw_clk_low: cvec(Kind::MpwClkLow),
         mpw_reset_low,
         constraint_slews: ctx.cslews.clone(),
-        pin_caps,
-        leakage,
+        pin_caps: walk.caps.clone(),
+        leakage: walk.leakage.clone(),
         constraint_load: ctx.loads[0],
         simulations: sims,
     })
@@ -393,7 +403,7 @@ struct DelayPoint {
 ///  4 CLK down (clock energy, Q=0) | 5 CLK up, Q stays 0 (clock energy) | 6 CLK down, D up at mid
 ///  7 CLK up, Q rises | 8 CLK down (clock energy, Q=1) | 9 RESET_B down with CLK low: clear
 ///  10 RESET_B up (fast) | 11 CLK up, Q rises | 12 RESET_B down with CLK high: clear.
-fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize) -> Result<DelayPoint> {
+fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, walk: &Walk) -> Result<DelayPoint> {
     let (s, load) = (ctx.slews[i], ctx.loads[j]);
     let t = ctx.slot(s, load);
     let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
@@ -429,8 +439,7 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize) -> Result<DelayPoint> 
     for k in [1, 3, 4, 5, 8] {
         let from = k as f64 * t;
         b.meas_integ(&format!("q{k}"), "i(vvdd)", from, from + t);
-        b.meas_at(&format!("ia{k}"), "i(vvdd)", from);
-        b.meas_at(&format!("ib{k}"), "i(vvdd)", from + t);
+        b.meas_integ(&format!("ql{k}"), "i(vload)", from, from + t);
     }
     b.tstop = 13.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
@@ -447,25 +456,31 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize) -> Result<DelayPoint> 
         let (lo, hi) = (o.get(&format!("lo{k}"))?, o.get(&format!("hi{k}"))?);
         Ok(if rise { hi - lo } else { lo - hi })
     };
-    // Internal energy of slot k: supply energy less the leakage over the slot (mean of
-    // its ends) and less the energy the load took from the supply (C V^2 on a rising Q).
-    let energy = |k: usize, load_charged: bool| -> Result<f64> {
+    // Internal energy of slot k: supply energy less the leakage over the slot (the mean of
+    // the settled leakage of the states before and after, from the walk) and less the charge
+    // the load took from the supply on a rising Q (measured in the same run, so that
+    // integration errors cancel: at 1.2 V and 0.3 pF, C V^2 is thirty times the internal energy).
+    let energy = |k: usize, before: State, after: State, load_charged: bool| -> Result<f64> {
         let q = -o.get(&format!("q{k}"))?;
-        let leak = -(o.get(&format!("ia{k}"))? + o.get(&format!("ib{k}"))?) / 2.0 * t;
-        Ok(v * (q - leak) - if load_charged { load * v * v } else { 0.0 })
+        let leak = (walk.current(before)? + walk.current(after)?) / 2.0 * t;
+        let ql = if load_charged { o.get(&format!("ql{k}"))? } else { 0.0 };
+        Ok(v * (q - leak - ql))
     };
+    // States (RESET_B, CLK, D, Q) around the measured slots.
+    let st = |r: bool, c: bool, d: bool, q: bool| State { r, c, d, q };
+    let (t_, f_) = (true, false);
     let (ca, cb) = (delay(9)?, delay(12)?);
     Ok(DelayPoint {
         rise: delay(1)?,
         fall: delay(3)?,
         rise_tr: tran(1, true)?,
         fall_tr: tran(3, false)?,
-        rise_energy: energy(1, true)?,
-        fall_energy: energy(3, false)?,
+        rise_energy: energy(1, st(t_, f_, t_, f_), st(t_, t_, t_, t_), true)?,
+        fall_energy: energy(3, st(t_, f_, f_, t_), st(t_, t_, f_, f_), false)?,
         clear: ca.max(cb),
         clear_tr: tran(9, false)?.max(tran(12, false)?),
-        clk_rise_energy: energy(5, false)?,
-        clk_fall_energy: (energy(4, false)? + energy(8, false)?) / 2.0,
+        clk_rise_energy: energy(5, st(t_, f_, f_, f_), st(t_, t_, f_, f_), false)?,
+        clk_fall_energy: (energy(4, st(t_, t_, f_, f_), st(t_, f_, f_, f_), false)? + energy(8, st(t_, t_, t_, t_), st(t_, f_, t_, t_), false)?) / 2.0,
     })
 }
 
@@ -497,12 +512,15 @@ fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
 
 /// Walks the twelve states (RESET_B, CLK, D, Q) and measures the supply current at the end
 /// of each, and the charge each input transition draws from its source.
-fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64)>, Vec<(String, f64, f64)>)> {
+fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
     let p = ctx.pins.clone();
     let s = ctx.fast();
     let load = ctx.loads[0];
-    // Long slots: subthreshold nodes settle slowly after a transition.
-    let t = 3.0 * ctx.slot(s, load);
+    // Long slots: subthreshold nodes settle slowly after a transition (at 0.3 V the supply
+    // current is still 20% high three clk-to-Q after an edge, within 1% after thirty). The
+    // step stays that of a short slot, so that the input charges are integrated finely.
+    let short = 3.0 * ctx.slot(s, load);
+    let t = WALK_SLOT_DELAYS / 3.0 * short;
     let f = ctx.ramp(s);
     let v = ctx.vdd();
     // (pin to move, to level) per slot; slot 0 moves nothing.
@@ -557,15 +575,16 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64)>, Vec<(Strin
         let state = (lr, lc, ld, lq);
         if !seen.contains(&state) {
             seen.push(state);
-            b.meas_avg(&format!("l{k}"), "i(vvdd)", t0 + 0.75 * t, t0 + t);
+            b.meas_avg(&format!("l{k}"), "i(vvdd)", t0 + 0.9 * t, t0 + t);
             b.meas_at(&format!("q{k}"), "v(out)", t0 + t);
             states.push((k, state));
         }
     }
     b.tstop = walk.len() as f64 * t;
-    b.tmax = t / STEPS_PER_SLOT;
+    b.tmax = short / STEPS_PER_SLOT;
     let o = ctx.run(dir, "leakage.sp", &b, false)?;
     let mut leak = Vec::new();
+    let mut currents = Vec::new();
     for (k, (lr, lc, ld, lq)) in &states {
         let qv = o.get(&format!("q{k}"))?;
         if (*lq && qv < 0.9 * v) || (!*lq && qv > 0.1 * v) {
@@ -573,7 +592,9 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64)>, Vec<(Strin
         }
         let bang = |b: bool, n: &str| if b { n.to_string() } else { format!("!{n}") };
         let when = [bang(*lc, &p.clk), bang(*ld, &p.d), bang(*lr, &p.reset_b), bang(*lq, &p.q)].join("&");
-        leak.push((when, -o.get(&format!("l{k}"))? * v));
+        let i = -o.get(&format!("l{k}"))?;
+        leak.push((when, i * v));
+        currents.push((State { r: *lr, c: *lc, d: *ld, q: *lq }, i));
     }
     let mut caps = Vec::new();
     for pin in [d, c, r] {
@@ -587,7 +608,30 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64)>, Vec<(Strin
         };
         caps.push((pin.to_string(), mean(true)?, mean(false)?));
     }
-    Ok((leak, caps))
+    Ok(Walk { leakage: leak, caps, currents })
+}
+
+/// A static state of the flop: RESET_B, CLK, D, Q.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+struct State {
+    r: bool,
+    c: bool,
+    d: bool,
+    q: bool,
+}
+
+/// What the leakage walk found: Liberty leakage by state, pin capacitances, supply currents.
+#[derive(Debug, Clone)]
+struct Walk {
+    leakage: Vec<(String, f64)>,
+    caps: Vec<(String, f64, f64)>,
+    currents: Vec<(State, f64)>,
+}
+
+impl Walk {
+    fn current(&self, s: State) -> Result<f64> {
+        self.currents.iter().find(|c| c.0 == s).map(|c| c.1).ok_or_else(|| Error::Tool(format!("leakage walk: state {s:?} not visited")))
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

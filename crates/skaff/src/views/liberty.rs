@@ -467,3 +467,72 @@ pub fn compare(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
     }
     miss
 }
+
+/// Changes the figure at `path` (as `figures` names it) to `f(old)`; false when no such figure.
+/// Tests use it to plant damaged copies.
+pub fn map_figure(g: &mut Group, path: &str, f: &dyn Fn(f64) -> f64) -> bool {
+    map_in(g, "", path, f)
+}
+
+fn map_in(g: &mut Group, prefix: &str, target: &str, f: &dyn Fn(f64) -> f64) -> bool {
+    let id = match g.kind.as_str() {
+        "timing" | "internal_power" => {
+            format!("{}({},{},{})", g.kind, g.attr("related_pin").unwrap_or(""), g.attr("timing_type").unwrap_or(""), g.attr("when").unwrap_or(""))
+        }
+        "leakage_power" => format!("leakage_power({})", g.attr("when").unwrap_or("")),
+        _ => format!("{}({})", g.kind, g.args.join(",")),
+    };
+    let path = if prefix.is_empty() { id } else { format!("{prefix}/{id}") };
+    if !target.starts_with(&path) {
+        return false;
+    }
+    for (name, vals) in g.attrs.iter_mut() {
+        let mut k = 0;
+        for s in vals.iter_mut() {
+            let mut parts: Vec<String> = s.split(',').map(|p| p.to_string()).collect();
+            let mut hit = false;
+            for part in parts.iter_mut() {
+                if let Ok(x) = part.trim().parse::<f64>() {
+                    if format!("{path}/{name}[{k}]") == target {
+                        *part = format!("{}", f(x));
+                        hit = true;
+                    }
+                    k += 1;
+                }
+            }
+            if hit {
+                *s = parts.join(",");
+                return true;
+            }
+        }
+    }
+    g.groups.iter_mut().any(|sub| map_in(sub, &path, target, f))
+}
+
+/// Liberty text of a group tree (the reader's inverse, for planted copies).
+pub fn to_text(g: &Group) -> String {
+    let mut o = String::new();
+    emit(g, 0, &mut o);
+    o
+}
+
+fn emit(g: &Group, depth: usize, o: &mut String) {
+    let ind = "  ".repeat(depth);
+    let _ = writeln!(o, "{ind}{} ({}) {{", g.kind, g.args.join(","));
+    for (name, vals) in &g.attrs {
+        let simple = vals.len() == 1 && !["index_1", "index_2", "values", "capacitive_load_unit"].contains(&name.as_str());
+        if simple {
+            let v = &vals[0];
+            let keyword = ["direction", "timing_type", "timing_sense", "delay_model", "variable_1", "variable_2", "nextstate_type", "clock", "default_operating_conditions"];
+            let q = if v.parse::<f64>().is_ok() || keyword.contains(&name.as_str()) { v.clone() } else { format!("\"{v}\"") };
+            let _ = writeln!(o, "{ind}  {name} : {q};");
+        } else {
+            let args: Vec<String> = vals.iter().map(|v| if v.parse::<f64>().is_ok() || name == "capacitive_load_unit" { v.clone() } else { format!("\"{v}\"") }).collect();
+            let _ = writeln!(o, "{ind}  {name} ({});", args.join(", "));
+        }
+    }
+    for sub in &g.groups {
+        emit(sub, depth + 1, o);
+    }
+    let _ = writeln!(o, "{ind}}}");
+}

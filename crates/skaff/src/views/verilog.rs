@@ -51,6 +51,8 @@ pub fn write(spec: &Spec, cell: &str, profile: &str, chars: &[Characterization])
     let _ = writeln!(o, "  reg IQ;");
     let _ = writeln!(o, "  // Reset wins while low and holds Q at 0; a clock edge then does nothing.");
     let _ = writeln!(o, "  always @(posedge {clk} or negedge {r})\n    if (!{r}) IQ <= 1'b0;\n    else IQ <= {d};", clk = p.clk, r = p.reset_b, d = p.d);
+    let _ = writeln!(o, "  // Reset is a level: one already low when the simulation starts clears Q as well.");
+    let _ = writeln!(o, "  initial #0 if ({r} === 1'b0) IQ = 1'b0;", r = p.reset_b);
     let _ = writeln!(o, "  buf ({}, IQ);", p.q);
     let _ = writeln!(o, "  specify");
     let _ = writeln!(o, "    (posedge {} => ({} +: {})) = ({}, {});", p.clk, p.q, p.d, ns(rise), ns(fall));

@@ -1,0 +1,39 @@
+* Independent bench: leakage at 0.3 V tt 25 C. Four flops, each with its own supply, are brought
+* into one state and held 40 us (the supply current settles slowly in subthreshold); leakage is
+* 0.3 V x the mean supply current over the last 4 us.
+*   XA !CLK&!D&!RESET_B&!Q  (inputs low from the start)
+*   XB CLK&!D&RESET_B&!Q    (RESET_B up at 0.5 us, CLK up at 1 us with D = 0)
+*   XC CLK&D&RESET_B&Q      (D = 1, RESET_B up at 0.5 us, CLK up at 1 us)
+*   XD !CLK&!D&RESET_B&Q    (as XC, then CLK down at 2 us and D down at 3 us)
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.option reltol=1e-4
+.include dut.spice
+VDDA vdda 0 0.3
+VDDB vddb 0 0.3
+VDDC vddc 0 0.3
+VDDD vddd 0 0.3
+VZERO zero 0 0
+VONE one 0 0.3
+VRB rb 0 PWL(0 0 0.5u 0 0.51u 0.3)
+VCK ck 0 PWL(0 0 1u 0 1.01u 0.3)
+VCKD ckd 0 PWL(0 0 1u 0 1.01u 0.3 2u 0.3 2.01u 0)
+VDD dd 0 PWL(0 0.3 3u 0.3 3.01u 0)
+XA qa zero zero zero vdda 0 dut
+XB qb ck zero rb vddb 0 dut
+XC qc ck one rb vddc 0 dut
+XD qd ckd dd rb vddd 0 dut
+CA qa 0 1f
+CB qb 0 1f
+CC qc 0 1f
+CD qd 0 1f
+.tran 20n 40u
+.meas tran ia avg i(vdda) from=36u to=40u
+.meas tran ib avg i(vddb) from=36u to=40u
+.meas tran ic avg i(vddc) from=36u to=40u
+.meas tran id avg i(vddd) from=36u to=40u
+.meas tran q_end_a find v(qa) at=40u
+.meas tran q_end_b find v(qb) at=40u
+.meas tran q_end_c find v(qc) at=40u
+.meas tran q_end_d find v(qd) at=40u
+.end

@@ -1,0 +1,21 @@
+# Independent SPICE benches for the Liberty views (hand-written; not the characterizer's code)
+
+Each deck includes `dut.spice`, which the test writes: `.subckt dut Q CLK D RESET_B VDD VSS`
+around the characterized netlist (the same single netlist input as the characterizer), and
+where a deck needs offsets taken from the Liberty, `params.spice` with `.param` lines.
+Thresholds: 50% delay, 20/80% slew; a slew s is a linear ramp of s/0.6 from 0 to 100%.
+Constraint benches use 1 fF on Q (the first delay load, as the Liberty states) and judge an
+offset as the characterizer's definition says: it passes when clk-to-Q is at most 1.1x the
+reference instance's clk-to-Q and Q ends right; removal passes when Q stays below 10% of VDD.
+
+| deck | checks |
+|---|---|
+| clk_q_0p30.sp, clk_q_1p20.sp | CLK->Q cell_rise, cell_fall, transitions at table point (3,3); the re-simulation gate; non_unate |
+| clear_0p30.sp | RESET_B->Q clear with CLK low and high (Liberty holds the worse), fall transition, positive_unate |
+| setup_rise_0p30.sp ... removal_0p30.sp | setup, hold (rise and fall), recovery, removal at point (1,1): Liberty +- margin pass / fail |
+| mpw_0p30.sp | min_pulse_width CLK high, CLK low, RESET_B low (both CLK levels) at slew index 1 |
+| walk_0p30.sp | pin capacitances (rise, fall) and leakage of four states |
+| power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 |
+| peer_0p30.sp, peer_1p20.sp | skaff_dfr_1 beside the kit's sg13g2_dfrbp_1 on the same bench (report figures) |
+| path.v, sta.tcl | OpenSTA times a register-to-register path through skaff_dfr_1 |
+| tb_dfr_1.v | Icarus run of the Verilog model |
