@@ -17,10 +17,18 @@ pub fn circuit(cell: &str) -> Result<Circuit> {
     }
 }
 
-/// The cell's width in um (its layout's, once drawn).
-pub fn width_um(cell: &str) -> Result<f64> {
+/// Width of a single NMOS of unit strength, um (each cell's circuit.rs sets it).
+pub fn unit_nmos_um(cell: &str) -> Result<f64> {
     match cell {
-        "dfr_1" => Ok(dfr_1::WIDTH_UM),
+        "dfr_1" => Ok(dfr_1::circuit::UNIT_NMOS_UM),
+        _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
+    }
+}
+
+/// The cell's width in sites, as its layout source draws it (area = sites x site width x height).
+pub fn width_sites(cell: &str) -> Result<i64> {
+    match cell {
+        "dfr_1" => Ok(dfr_1::layout::SITES as i64),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }

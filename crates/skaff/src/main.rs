@@ -7,8 +7,8 @@ const USAGE: &str = "usage:
   skaff alpha --device sg13_lv_nmos|sg13_lv_pmos --vdd V [--corner tt]
   skaff size CELL --profile PROFILE
   skaff draw CELL|all --profile PROFILE -o DIR
-  skaff views CELL --profile PROFILE [--workers N] [-o DIR]
-  skaff characterize CELL --corner CORNER [--workers N]   (prints the Liberty)
+  skaff views CELL --profile PROFILE [--only layout|timing] [--workers N] [-o DIR]
+  skaff characterize CELL --corner CORNER [--profile P] [--workers N]   (prints the Liberty)
   skaff mc CELL --vdd V --runs N --seed S";
 
 /// `--name value` options after the positional arguments.
@@ -54,8 +54,11 @@ fn run(argv: &[String]) -> Result<()> {
     let args = Args::parse(argv)?;
     let cmd = args.positional.first().map(|s| s.as_str()).unwrap_or("");
     match cmd {
-        "views" => views(&args),
-        "characterize" => characterize(&args),
+        "alpha" => cmd_alpha(&args),
+        "size" => cmd_size(&args),
+        "draw" => cmd_draw(&args),
+        "views" => cmd_views(&args),
+        "characterize" => cmd_characterize(&args),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }
@@ -67,28 +70,96 @@ fn workers(args: &Args) -> Result<usize> {
     }
 }
 
-/// `skaff views CELL --profile P`: Liberty per corner and the Verilog model.
-fn views(args: &Args) -> Result<()> {
+/// `skaff alpha --device D --vdd V [--corner tt|ss|ff]`: stack factor alpha, fitted and closed form.
+fn cmd_alpha(args: &Args) -> Result<()> {
+    use skaff::sizing::{alpha, bench::Bias};
+    let spec = skaff::spec::Spec::load()?;
+    let device = args.req("device")?;
+    let mos = alpha::device_mos(&spec, device)?;
+    let vdd = args.f64("vdd")?;
+    let corner = args.opt("corner").unwrap_or("tt");
+    let bias = Bias { vdd, models: alpha::corner_models(corner)?, temp_c: 25.0 };
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let dir = skaff::spec::repo_root().join(format!("build/sizing/alpha/{device}_{vdd}_{corner}"));
+    let report = alpha::alpha(&spec, &kit, mos, &bias, &dir)?;
+    print!("{}", report.table());
+    Ok(())
+}
+
+/// `skaff size CELL --profile P [--cdl FILE]`: the widths, one row a stack with its simulated
+/// equivalent width; --cdl also writes the CDL of the sizing model.
+fn cmd_size(args: &Args) -> Result<()> {
     let spec = skaff::spec::Spec::load()?;
     let cell = args.cell()?;
     let profile = args.req("profile")?;
-    spec.cell(cell)?;
+    // Bad names are reported before the kit is looked for.
     spec.profile(profile)?;
+    let circuit = skaff::cells::circuit(cell)?;
     let kit = skaff::kit::Kit::find(&spec)?;
-    let dir = match args.opt("o") {
-        Some(d) => std::path::PathBuf::from(d),
-        None => skaff::views::view_dir(cell, profile),
-    };
+    let dir = skaff::spec::repo_root().join(format!("build/sizing/{cell}/{profile}"));
+    let sizing = skaff::sizing::size(&spec, &kit, cell, profile, &dir)?;
+    let measures = skaff::sizing::measure(&spec, &kit, &sizing, &dir.join("measure"))?;
+    print!("{}", sizing.table(&measures));
+    if let Some(path) = args.opt("cdl") {
+        let text = skaff::views::cdl::write_cdl(&spec, &circuit, &sizing);
+        skaff::views::write_atomic(std::path::Path::new(path), &text)?;
+        println!("wrote {path}");
+    }
+    Ok(())
+}
+
+/// `skaff draw CELL|all --profile P -o DIR`: the GDS of each cell from its layout source.
+fn cmd_draw(args: &Args) -> Result<()> {
+    let spec = skaff::spec::Spec::load()?;
+    let which = args.cell()?;
+    let profile = args.req("profile")?;
+    spec.profile(profile)?;
+    let cells: Vec<&str> = if which == "all" { skaff::cells::CELLS.to_vec() } else { vec![which] };
+    for c in &cells {
+        skaff::cells::circuit(c)?;
+    }
+    let out = std::path::PathBuf::from(args.req("o")?);
+    let kit = skaff::kit::Kit::find(&spec)?;
+    for c in cells {
+        let dir = skaff::spec::repo_root().join(format!("build/sizing/{c}/{profile}"));
+        let drawn = skaff::layout::draw_cell(&spec, &kit, c, profile, &dir)?;
+        let path = skaff::layout::write_gds(&spec, &drawn, &out)?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+/// `skaff views CELL --profile P [-o DIR]`: the cell's views into cells/<cell>/<profile>/.
+fn cmd_views(args: &Args) -> Result<()> {
+    let spec = skaff::spec::Spec::load()?;
+    let cell = args.cell()?;
+    let profile = args.req("profile")?;
+    spec.profile(profile)?;
+    skaff::cells::circuit(cell)?;
+    let out = args.opt("o").map(std::path::PathBuf::from).unwrap_or_else(|| skaff::views::view_dir(cell, profile));
+    let kit = skaff::kit::Kit::find(&spec)?;
+    // --only layout (CDL, LEF) or --only timing (Liberty, Verilog: characterization, minutes).
+    let only = args.opt("only").unwrap_or("all");
+    if !["all", "layout", "timing"].contains(&only) {
+        return Err(Error::Input(format!("--only {only}: expected layout or timing")));
+    }
     let t0 = std::time::Instant::now();
-    for f in skaff::views::write_views(&spec, &kit, cell, profile, workers(args)?, &dir)? {
-        println!("wrote {}", f.display());
+    if only != "timing" {
+        for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
+            println!("wrote {}", p.display());
+        }
+    }
+    if only != "layout" {
+        for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers(args)?, &out)? {
+            println!("wrote {}", p.display());
+        }
     }
     println!("views of {cell} ({profile}) in {:.1} s", t0.elapsed().as_secs_f64());
     Ok(())
 }
 
 /// `skaff characterize CELL --corner C`: one corner, the Liberty text on stdout.
-fn characterize(args: &Args) -> Result<()> {
+fn cmd_characterize(args: &Args) -> Result<()> {
     let spec = skaff::spec::Spec::load()?;
     let cell = args.cell()?;
     let corner = args.req("corner")?;
@@ -96,7 +167,9 @@ fn characterize(args: &Args) -> Result<()> {
     spec.corner(corner)?;
     let kit = skaff::kit::Kit::find(&spec)?;
     let root = skaff::spec::repo_root().join("build/characterization");
-    let netlist = skaff::characterization::netlist_source::for_cell(&spec, cell, &root.join(cell))?;
+    let profile = args.opt("profile").unwrap_or("sensor-0v3");
+    spec.profile(profile)?;
+    let netlist = skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?;
     let opts = skaff::characterization::Options { workers: workers(args)?, run_dir: root.join(cell).join(corner) };
     let t0 = std::time::Instant::now();
     let ch = skaff::characterization::characterize(&spec, &kit, cell, &netlist, corner, &opts)?;

@@ -91,7 +91,10 @@ fn planted(lib: &Group, path: &str, f: &dyn Fn(f64) -> f64) -> Group {
 
 fn netlist() -> &'static netlist_source::CellNetlist {
     static N: OnceLock<netlist_source::CellNetlist> = OnceLock::new();
-    N.get_or_init(|| netlist_source::for_cell(&spec(), CELL, &repo_root().join("build/tests/liberty/netlist")).expect("netlist"))
+    N.get_or_init(|| {
+        let kit = Kit::find(&spec()).expect("kit");
+        netlist_source::for_cell(&spec(), &kit, CELL, PROFILE, &repo_root().join("build/tests/liberty/netlist")).expect("netlist")
+    })
 }
 
 /// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper and
@@ -120,6 +123,24 @@ fn m(o: &RunOutput, name: &str) -> f64 {
 /// Relative closeness: |a - b| <= rel * |b|.
 fn close(a: f64, b: f64, rel: f64) -> bool {
     (a - b).abs() <= rel * b.abs()
+}
+
+/// Runs `f` on every item with at most `default_workers()` (SKAFF_WORKERS) at a time.
+fn parallel<I: Sync, T: Send>(items: &[I], f: impl Fn(&I) -> T + Sync) -> Vec<T> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let out: Vec<std::sync::Mutex<Option<T>>> = items.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    std::thread::scope(|s| {
+        for _ in 0..characterization::default_workers().min(items.len()) {
+            s.spawn(|| loop {
+                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                if i >= items.len() {
+                    break;
+                }
+                *out[i].lock().unwrap() = Some(f(&items[i]));
+            });
+        }
+    });
+    out.into_iter().map(|m| m.into_inner().unwrap().unwrap()).collect()
 }
 
 // ---------------------------------------------------------------------------------------
@@ -452,9 +473,9 @@ fn constraints_match_independent_benches() {
     let lib = committed(LOW);
     let vdd = 0.3;
     let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
-    // Margin: a quarter of the figure plus 2% of clk-to-Q: a factor of 2 either way, or the
-    // other direction's figure, lies outside it.
-    let margin = |l: f64| 0.25 * l.abs() + 0.02 * tcq;
+    // Margin: a quarter of the figure plus 1% of clk-to-Q (numerical differences between the
+    // benches): a factor of 2 either way, or the other direction's figure, lies outside it.
+    let margin = |l: f64| 0.25 * l.abs() + 0.01 * tcq;
     let cases = [
         ("setup_rise_0p30.sp", "D", "setup_rising", "rise_constraint", "fall_constraint"),
         ("setup_fall_0p30.sp", "D", "setup_rising", "fall_constraint", "rise_constraint"),
@@ -463,12 +484,9 @@ fn constraints_match_independent_benches() {
         ("recovery_0p30.sp", "RESET_B", "recovery_rising", "rise_constraint", ""),
         ("removal_0p30.sp", "RESET_B", "removal_rising", "rise_constraint", ""),
     ];
-    let results: Vec<Vec<String>> = std::thread::scope(|s| {
-        let hs: Vec<_> = cases
-            .iter()
-            .map(|&(deck, p, ty, table, other)| {
+    let results: Vec<Vec<String>> = parallel(&cases, |&(deck, p, ty, table, other)| {
                 let (kit, lib) = (&kit, &lib);
-                s.spawn(move || {
+                {
                     let t = timing(lib, p, "CLK", ty);
                     let l = value(t, table, 1, 1);
                     let mut out = Vec::new();
@@ -493,10 +511,7 @@ fn constraints_match_independent_benches() {
                     }
                     println!("{deck}: Liberty {l} ns at (1,1), margin {} ns", margin(l));
                     out
-                })
-            })
-            .collect();
-        hs.into_iter().map(|h| h.join().unwrap()).collect()
+                }
     });
     let miss: Vec<String> = results.concat();
     assert!(miss.is_empty(), "{}", miss.join("\n"));

@@ -3,7 +3,7 @@
 //! change of the single function `for_cell`.
 
 use crate::error::{Error, Result};
-use crate::netlist::{Circuit, Mos};
+use crate::kit::Kit;
 use crate::spec::Spec;
 use std::path::{Path, PathBuf};
 
@@ -43,50 +43,20 @@ impl CellNetlist {
     }
 }
 
-/// The netlist characterized for `cell` (CLI name): THE line to switch to the extracted cell.
-pub fn for_cell(spec: &Spec, cell: &str, build_dir: &Path) -> Result<CellNetlist> {
-    write_provisional(spec, &crate::cells::circuit(cell)?, build_dir)
+/// The netlist characterized for `cell` (CLI name) in `profile`: THE place to switch to the
+/// extracted cell once extraction lands (draw, extract with RC, then `CellNetlist::from_file`
+/// on the extracted .spice with its own pin order).
+pub fn for_cell(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &Path) -> Result<CellNetlist> {
+    sized_schematic(spec, kit, cell, profile, build_dir)
 }
 
-/// Provisional widths until the sizing model lands (um): unit and stacked devices.
-pub const PROVISIONAL_NMOS_UM: f64 = 0.38;
-pub const PROVISIONAL_PMOS_UM: f64 = 0.31;
-pub const PROVISIONAL_STACKED_NMOS_UM: f64 = 1.055;
-pub const PROVISIONAL_STACKED_PMOS_UM: f64 = 0.70;
-
-/// A device is in a series stack when one of its channel nets joins only channels of its own
-/// type (two of them) and drives no gate: nax, fbn, fbp, nbx in dfr_1.
-fn stacked(c: &Circuit, i: usize) -> bool {
-    let d = &c.devices[i];
-    let pins = c.pins();
-    [&d.d, &d.s].iter().any(|net| {
-        if pins.contains(net) {
-            return false;
-        }
-        let channels = c.devices.iter().filter(|o| o.mos == d.mos && (&o.d == *net || &o.s == *net)).count();
-        let others = c.devices.iter().filter(|o| o.mos != d.mos && (&o.d == *net || &o.s == *net)).count();
-        let gates = c.devices.iter().filter(|o| &o.g == *net).count();
-        channels == 2 && others == 0 && gates == 0
-    })
-}
-
-/// Writes the provisional schematic netlist of a circuit (kit X-call devices) into `dir`.
-pub fn write_provisional(spec: &Spec, c: &Circuit, dir: &Path) -> Result<CellNetlist> {
-    std::fs::create_dir_all(dir)?;
-    let name = spec.cell_name(&c.name);
-    let pins = c.pins();
-    let mut s = format!("* {name}: provisional schematic widths (not sized, not extracted)\n.subckt {name} {}\n", pins.join(" "));
-    for (i, d) in c.devices.iter().enumerate() {
-        let (model, bulk, w) = match (d.mos, stacked(c, i)) {
-            (Mos::N, false) => (&spec.kit.nmos, "VSS", PROVISIONAL_NMOS_UM),
-            (Mos::N, true) => (&spec.kit.nmos, "VSS", PROVISIONAL_STACKED_NMOS_UM),
-            (Mos::P, false) => (&spec.kit.pmos, "VDD", PROVISIONAL_PMOS_UM),
-            (Mos::P, true) => (&spec.kit.pmos, "VDD", PROVISIONAL_STACKED_PMOS_UM),
-        };
-        s.push_str(&crate::spice::mos(&d.name, model, &d.d, &d.g, &d.s, bulk, w * d.strength, spec.kit.l_um));
-    }
-    s.push_str(".ends\n");
-    let path = dir.join(format!("{name}.provisional.spice"));
-    crate::views::write_atomic(&path, s.as_bytes())?;
-    Ok(CellNetlist { path, subckt: name, pins, origin: "provisional schematic widths".into() })
+/// The schematic with the sizing model's widths (the netlist the CDL describes).
+pub fn sized_schematic(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &Path) -> Result<CellNetlist> {
+    let circuit = crate::cells::circuit(cell)?;
+    let sizing = crate::sizing::size(spec, kit, cell, profile, &crate::spec::repo_root().join(format!("build/sizing/{cell}/{profile}")))?;
+    let text = crate::views::cdl::write_spice_subckt(spec, &circuit, &sizing);
+    let name = spec.cell_name(cell);
+    let path = build_dir.join(format!("{name}.{profile}.sized.spice"));
+    crate::views::write_atomic(&path, &text)?;
+    Ok(CellNetlist { path, subckt: name, pins: circuit.pins(), origin: format!("schematic sized for {profile} (not extracted)") })
 }

@@ -1,6 +1,9 @@
-//! A cell's views, committed under cells/<cell>/<profile>/. Each view is one function call
-//! that writes its files through temporary names: an error leaves no half-written file.
-
+//! A cell's views, committed under cells/<cell>/<profile>/, each written from the model that
+//! owns it: CDL from the sizing model, LEF from the layout, Liberty and Verilog from
+//! characterization. Each view is one function call; files are written through temporary
+//! names, so an error leaves no half-written file.
+pub mod cdl;
+pub mod lef;
 pub mod liberty;
 pub mod verilog;
 
@@ -10,21 +13,38 @@ use crate::kit::Kit;
 use crate::spec::{repo_root, Spec};
 use std::path::{Path, PathBuf};
 
-/// Writes `bytes` to `path` via `path.tmp` and a rename.
-pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
-    if let Some(dir) = path.parent() {
+/// Writes a file whole or not at all: a temporary name beside it, then a rename.
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    if let Some(dir) = path.parent().filter(|d| !d.as_os_str().is_empty()) {
         std::fs::create_dir_all(dir)?;
     }
-    let mut tmp = path.as_os_str().to_owned();
-    tmp.push(".tmp");
-    let tmp = PathBuf::from(tmp);
-    std::fs::write(&tmp, bytes).map_err(|e| Error::Input(format!("cannot write {}: {e}", tmp.display())))?;
-    std::fs::rename(&tmp, path).map_err(|e| Error::Input(format!("cannot rename {} to {}: {e}", tmp.display(), path.display())))
+    let tmp = path.with_extension(format!("{}.tmp", path.extension().and_then(|e| e.to_str()).unwrap_or("")));
+    std::fs::write(&tmp, text)?;
+    std::fs::rename(&tmp, path)?;
+    Ok(())
 }
 
-/// cells/<cell>/<profile>/
-pub fn view_dir(cell: &str, profile: &str) -> PathBuf {
-    repo_root().join("cells").join(cell).join(profile)
+/// The folder of a cell's views for a profile: cells/<cell>/<profile>/.
+pub fn view_dir(cell: &str, profile: &str) -> std::path::PathBuf {
+    crate::spec::repo_root().join("cells").join(cell).join(profile)
+}
+
+/// Writes the views that come from the sizing model and the layout: CDL and LEF. Returns
+/// the files written. Liberty and Verilog come from characterization.
+pub fn write_layout_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, out: &Path) -> Result<Vec<std::path::PathBuf>> {
+    let circuit = crate::cells::circuit(cell)?;
+    let run = crate::spec::repo_root().join(format!("build/sizing/{cell}/{profile}"));
+    let sizing = crate::sizing::size(spec, kit, cell, profile, &run)?;
+    let widths: std::collections::BTreeMap<String, f64> = sizing.widths().into_iter().collect();
+    let drawn = crate::layout::draw_with_widths(spec, cell, &circuit, &widths)?;
+    let t = crate::layout::template::Template::load()?;
+    let l = crate::layout::template::Layers::load()?;
+    let name = spec.cell_name(cell);
+    let cdl = out.join(format!("{name}.cdl"));
+    write_atomic(&cdl, &cdl::write_cdl(spec, &circuit, &sizing))?;
+    let lef = out.join(format!("{name}.lef"));
+    write_atomic(&lef, &lef::write_lef(spec, &t, &l, &drawn, &circuit.inputs, &circuit.outputs))?;
+    Ok(vec![cdl, lef])
 }
 
 /// The corners a profile's Liberty files are made for in this release.
@@ -44,7 +64,7 @@ pub fn liberty_corners(spec: &Spec, profile: &str) -> Result<Vec<String>> {
 /// Characterizes `cell` at every Liberty corner of `profile` (build/characterization/...).
 pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path) -> Result<Vec<Characterization>> {
     spec.cell(cell)?;
-    let netlist = characterization::netlist_source::for_cell(spec, cell, &out_root.join(cell))?;
+    let netlist = characterization::netlist_source::for_cell(spec, kit, cell, profile, &out_root.join(cell))?;
     let mut chars = Vec::new();
     for corner in liberty_corners(spec, profile)? {
         let opts = Options { workers, run_dir: out_root.join(cell).join(&corner) };
@@ -53,9 +73,9 @@ pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, worke
     Ok(chars)
 }
 
-/// `skaff views CELL --profile P`: the Liberty files and the Verilog model, written into
-/// `dir` (cells/<cell>/<profile>/ by default). Everything is computed before the first write.
-pub fn write_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path) -> Result<Vec<PathBuf>> {
+/// The Liberty files (one a corner) and the Verilog model, written into `dir`. Everything is
+/// characterized before the first write.
+pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path) -> Result<Vec<PathBuf>> {
     let chars = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"))?;
     let mut files: Vec<(PathBuf, String)> = Vec::new();
     for ch in &chars {
@@ -64,7 +84,7 @@ pub fn write_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: u
     files.push((dir.join(format!("{}.v", spec.cell_name(cell))), verilog::write(spec, cell, profile, &chars)?));
     let mut written = Vec::new();
     for (path, text) in files {
-        write_atomic(&path, text.as_bytes())?;
+        write_atomic(&path, &text)?;
         written.push(path);
     }
     Ok(written)
