@@ -17,15 +17,15 @@ module skaff_dfr_1 (Q, CLK, D, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (675.116, 608.356);
-    (negedge RESET_B => (Q +: 1'b0)) = (664.962, 664.962);
-    $setup(D, posedge CLK, 252.275);
-    $hold(posedge CLK, D, 145.438);
+    (posedge CLK => (Q +: D)) = (681.005, 613.415);
+    (negedge RESET_B => (Q +: 1'b0)) = (679.158, 679.158);
+    $setup(D, posedge CLK, 257.622);
+    $hold(posedge CLK, D, 144.576);
     $recovery(posedge RESET_B, posedge CLK, 0.000);
-    $removal(posedge RESET_B, posedge CLK, 180.818);
-    $width(posedge CLK, 287.179);
-    $width(negedge CLK, 310.967);
-    $width(negedge RESET_B, 327.801);
+    $removal(posedge RESET_B, posedge CLK, 182.103);
+    $width(posedge CLK, 284.936);
+    $width(negedge CLK, 316.517);
+    $width(negedge RESET_B, 335.613);
   endspecify
 endmodule
 `endcelldefine

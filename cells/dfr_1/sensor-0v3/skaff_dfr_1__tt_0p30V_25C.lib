@@ -1,4 +1,4 @@
-/* skaff_dfr_1 at tt_0p30V_25C: characterized by skaff with ngspice (mos_tt, 0.3 V, 25 C), netlist: provisional schematic widths. */
+/* skaff_dfr_1 at tt_0p30V_25C: characterized by skaff with ngspice (mos_tt, 0.3 V, 25 C), netlist: schematic sized for sensor-0v3 (not extracted). */
 library (skaff_sg13g2_tt_0p30V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;
@@ -62,54 +62,54 @@ library (skaff_sg13g2_tt_0p30V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 58.0608;
-    cell_leakage_power : 14.7471;
+    cell_leakage_power : 13.925;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
-      value : 10.8691;
+      value : 10.5738;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 13.2251;
+      value : 10.2583;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 12.6923;
+      value : 11.952;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 11.9646;
+      value : 12.5281;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 13.0028;
+      value : 14.1452;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 16.3455;
+      value : 15.8351;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 17.2444;
+      value : 16.1307;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 16.5509;
+      value : 16.1246;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 17.3378;
+      value : 14.6221;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 18.4559;
+      value : 17.3279;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 16.9034;
+      value : 15.6547;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 12.3731;
+      value : 11.9471;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "473.392, 500.763, 545.996, 618.392, 748.342, 1000.54, 1504.31", \
-            "481.332, 508.933, 553.976, 623.321, 755.332, 1008.16, 1512.24", \
-            "499.671, 526.212, 572.205, 642.551, 772.131, 1025.29, 1527.19", \
-            "530.897, 558.448, 603.121, 675.116, 804.967, 1052.88, 1555.18", \
-            "593.668, 621.029, 666.242, 738.387, 868.168, 1118.73, 1618.94", \
-            "719.409, 746.851, 791.864, 864.619, 994.57, 1246.34, 1746.7", \
-            "967.173, 994.385, 1039.54, 1112.63, 1241.92, 1493.75, 1995.23" \
+            "475.092, 502.975, 549.331, 624.192, 759.854, 1023.89, 1551.48", \
+            "483.07, 511.173, 557.269, 629.18, 766.942, 1031.62, 1559.5", \
+            "501.376, 528.479, 575.564, 648.436, 783.598, 1048.74, 1574.38", \
+            "532.645, 560.738, 606.434, 681.005, 816.578, 1076.42, 1602.27", \
+            "595.355, 623.307, 669.603, 744.314, 879.727, 1142.36, 1667.72", \
+            "721.183, 749.136, 795.251, 870.513, 1006.09, 1269.84, 1793.46", \
+            "968.579, 996.512, 1042.57, 1118.13, 1253.16, 1516.98, 2041.74" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "78.32, 100.56, 139.66, 213.57, 368, 695.62, 1360", \
-            "77.93, 101.03, 139.68, 213.51, 368.24, 695.71, 1360.27", \
-            "78.27, 100.91, 139.46, 213.33, 367.98, 695.56, 1360.12", \
-            "78.75, 101.35, 139.85, 213.78, 367.88, 695.79, 1360.11", \
-            "78.92, 101.66, 140.1, 213.98, 368.17, 695.74, 1360.48", \
-            "79.49, 102.53, 140.97, 213.83, 368.43, 696.02, 1360.3", \
-            "85.27, 104.58, 141.16, 215.75, 369.53, 695.56, 1360.5" \
+            "78.85, 102.03, 142.75, 220.72, 383.62, 727.1, 1422.8", \
+            "78.43, 102.35, 142.66, 220.75, 383.53, 727.02, 1423.07", \
+            "78.78, 102.33, 142.52, 220.75, 383.69, 727.08, 1422.85", \
+            "79.25, 102.71, 142.99, 220.73, 383.59, 727.12, 1422.91", \
+            "79.34, 102.92, 143.11, 220.85, 383.73, 726.92, 1423.27", \
+            "79.98, 103.81, 143.9, 221.51, 384.32, 727.08, 1423.2", \
+            "85.98, 105.6, 143.68, 222.67, 384.64, 727.78, 1423.5" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "393.615, 423.462, 472.716, 552.683, 697.047, 978.925, 1544.04", \
-            "401.343, 431.42, 480.513, 557.58, 704.054, 984.582, 1551.9", \
-            "419.208, 448.174, 498.318, 576.285, 720.689, 1003.5, 1565.81", \
-            "449.729, 479.796, 528.639, 608.356, 753.28, 1030.49, 1594.4", \
-            "511.751, 541.888, 591.292, 671.519, 816.363, 1096.97, 1659.99", \
-            "637.277, 667.433, 716.947, 797.774, 943.028, 1225.24, 1788.25", \
-            "882.407, 913.163, 962.677, 1043.7, 1188.76, 1473.37, 2037.78" \
+            "396.996, 427.363, 477.259, 557.67, 702.172, 983.875, 1549.22", \
+            "404.76, 435.338, 485.043, 562.624, 709.236, 990.95, 1557.1", \
+            "422.579, 452.117, 502.892, 581.343, 725.775, 1008.7, 1571.15", \
+            "453.101, 483.768, 533.164, 613.415, 758.457, 1035.78, 1599.53", \
+            "515.184, 545.832, 595.867, 676.578, 821.62, 1102.34, 1665.29", \
+            "640.68, 671.338, 721.553, 802.784, 948.246, 1230.37, 1792.72", \
+            "885.233, 916.39, 966.706, 1048.24, 1193.6, 1478.02, 2042.37" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "90.52, 116.84, 164.09, 255.57, 445.57, 845.8, 1654.9", \
-            "90.53, 117.01, 164.01, 255.47, 445.89, 845.9, 1654.9", \
-            "90.84, 117.02, 163.8, 255.66, 445.8, 845.9, 1654.9", \
-            "90.55, 116.95, 164.17, 255.43, 445.8, 845.6, 1654.8", \
-            "91.49, 117.46, 164.37, 255.87, 446, 845.9, 1655.2", \
-            "91.83, 118.6, 164.9, 255.7, 445.9, 845.8, 1655.2", \
-            "96.8, 122.1, 166.4, 257.4, 446.5, 845.5, 1654.8" \
+            "91.98, 118.76, 165.8, 256.84, 446.4, 846.3, 1655.3", \
+            "92.08, 118.58, 165.59, 256.83, 446.51, 846.2, 1655.3", \
+            "92.33, 118.84, 165.58, 256.91, 446.4, 846.3, 1655.2", \
+            "92.03, 118.84, 165.66, 256.87, 446.6, 846.1, 1655.1", \
+            "92.91, 118.88, 165.96, 257.16, 446.5, 846.2, 1655.6", \
+            "93.85, 120.5, 166.4, 256.8, 446.6, 846.1, 1655.5", \
+            "98.2, 123.8, 168, 258.5, 447.1, 846, 1655.1" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "448.025, 480.777, 531.779, 610.783, 754.391, 1038.81, 1605.54", \
-            "455.233, 488.084, 538.786, 614.99, 760.698, 1045.51, 1612.35", \
-            "472.747, 504.598, 556.2, 634.904, 776.213, 1061.43, 1625.36", \
-            "502.804, 535.555, 585.957, 664.962, 807.87, 1089.79, 1652.22", \
-            "563.019, 595.77, 646.772, 725.376, 868.384, 1151.2, 1714.83", \
-            "683.848, 716.499, 767.401, 846.505, 989.314, 1272.63, 1836.46", \
-            "924.807, 957.358, 1008.36, 1087.86, 1230.77, 1514.29, 2081.32" \
+            "462.036, 495.201, 546.23, 625.49, 769.209, 1053.65, 1620.32", \
+            "469.215, 502.58, 553.309, 629.769, 775.488, 1060.43, 1627.2", \
+            "486.573, 519.438, 570.768, 649.027, 790.946, 1076.08, 1640.16", \
+            "516.604, 549.869, 600.398, 679.158, 822.477, 1104.01, 1666.99", \
+            "576.865, 610.13, 661.06, 739.919, 882.938, 1165.88, 1729.55", \
+            "697.588, 730.653, 781.982, 860.942, 1003.96, 1287.2, 1851.17", \
+            "938.533, 971.698, 1023.33, 1102.79, 1245.71, 1529.24, 2095.62" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "98.1, 129.2, 177.1, 258.8, 439.1, 839.1, 1648.9", \
-            "97.8, 129.4, 177.1, 258.7, 439, 839.1, 1649.1", \
-            "98.1, 129.2, 177, 258.9, 438.7, 839.1, 1649.1", \
-            "98.5, 129.5, 177.3, 258.7, 438.9, 839, 1649.1", \
-            "98.7, 129.5, 177.6, 259.2, 438.9, 839.1, 1649.2", \
-            "99.8, 129.8, 178.2, 259.5, 439.7, 839.2, 1649", \
-            "103.1, 132.7, 179.9, 261.7, 441.4, 839.5, 1649" \
+            "99.6, 131.8, 179.2, 260.1, 439.4, 839.1, 1649", \
+            "99.9, 131.7, 179.3, 260.2, 439.5, 839.3, 1649.2", \
+            "100.1, 131.7, 179.4, 260.1, 439.7, 839, 1649", \
+            "100.2, 131.8, 179.5, 260.4, 439.8, 839.4, 1649.2", \
+            "100.6, 131.8, 179.8, 260.6, 440, 839, 1649.1", \
+            "101.6, 132.6, 180.5, 261.2, 440.8, 839.2, 1649", \
+            "104.5, 135, 181.3, 262.2, 442.3, 839.2, 1649" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00086985, 0.000871294, 0.000873353, 0.000875131, 0.000877111, 0.000873632, 0.000871048", \
-            "0.000867905, 0.000869917, 0.000870556, 0.000872976, 0.000873912, 0.000874669, 0.000867126", \
-            "0.000864202, 0.000865763, 0.000868682, 0.000870202, 0.000866467, 0.000873305, 0.000859492", \
-            "0.000862003, 0.000864209, 0.000865214, 0.000866698, 0.000866497, 0.000872777, 0.000860329", \
-            "0.00085758, 0.000861165, 0.000859057, 0.000861654, 0.000868654, 0.000861023, 0.000859152", \
-            "0.000859425, 0.00085955, 0.000856822, 0.000859112, 0.00086286, 0.000860827, 0.00084579", \
-            "0.000852637, 0.000855911, 0.000860795, 0.000855196, 0.00084569, 0.000865304, 0.000881854" \
+            "0.000861086, 0.000862575, 0.000864854, 0.000867159, 0.000869839, 0.000868561, 0.000868852", \
+            "0.000859209, 0.000861332, 0.000862166, 0.000865178, 0.000866818, 0.000869347, 0.000864894", \
+            "0.000855718, 0.000858594, 0.000860452, 0.000862267, 0.000859566, 0.000868278, 0.000857159", \
+            "0.00085374, 0.000856093, 0.00085737, 0.000859123, 0.000859877, 0.00086828, 0.000857978", \
+            "0.000850024, 0.000853271, 0.000851729, 0.000852681, 0.000862519, 0.000855835, 0.000856735", \
+            "0.000852378, 0.000852747, 0.000850242, 0.000852946, 0.000857231, 0.000858074, 0.000846719", \
+            "0.000847258, 0.000850452, 0.000856076, 0.00085131, 0.000841672, 0.000864346, 0.000881557" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.000845005, 0.000847783, 0.00084967, 0.000851261, 0.000851168, 0.000848769, 0.000847796", \
-            "0.000843921, 0.000845841, 0.000848157, 0.000849558, 0.000850393, 0.000852449, 0.000849006", \
-            "0.000840252, 0.000841653, 0.000845185, 0.000847759, 0.000848314, 0.00085067, 0.000856903", \
-            "0.00083833, 0.00083956, 0.000840931, 0.000846098, 0.000839447, 0.000844527, 0.000860546", \
-            "0.000833676, 0.000834942, 0.000837921, 0.000840216, 0.000845965, 0.000845678, 0.000854115", \
-            "0.000828789, 0.000829032, 0.000836016, 0.000830731, 0.000835663, 0.000827036, 0.000796675", \
-            "0.000821776, 0.00081514, 0.000822793, 0.000818014, 0.000824954, 0.000808346, 0.000833797" \
+            "0.000836994, 0.000839719, 0.00084193, 0.000843827, 0.000843855, 0.000849136, 0.000843635", \
+            "0.000835752, 0.000837761, 0.000840094, 0.000842622, 0.000842727, 0.000847867, 0.000844578", \
+            "0.000832174, 0.000834899, 0.000837536, 0.00084045, 0.000841729, 0.000845738, 0.000851823", \
+            "0.000830556, 0.000831955, 0.000834133, 0.000838263, 0.000833226, 0.00084724, 0.000854661", \
+            "0.000825458, 0.000827877, 0.00083057, 0.000832876, 0.000840625, 0.000839048, 0.000850951", \
+            "0.00082282, 0.00082235, 0.000828695, 0.000824898, 0.000830245, 0.000823553, 0.000795822", \
+            "0.000813525, 0.000816392, 0.000819787, 0.000813402, 0.000818739, 0.000807496, 0.000829467" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00119787;
-      rise_capacitance : 0.00120252;
-      fall_capacitance : 0.00119321;
+      capacitance : 0.00118876;
+      rise_capacitance : 0.00118984;
+      fall_capacitance : 0.00118767;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("285.018, 287.179, 414.644, 1334.04");
+          values ("282.88, 284.936, 413.131, 1334.04");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("319.344, 310.967, 382.902, 1334.04");
+          values ("324.984, 316.517, 387.404, 1334.04");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000350553, 0.000348975, 0.000345826, 0.000344377, 0.000341404, 0.000342271, 0.000339209");
+          values ("0.000346115, 0.000344533, 0.00034143, 0.000339943, 0.000337256, 0.000337231, 0.000334224");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000339321, 0.000338856, 0.000335572, 0.000334735, 0.000331826, 0.000325361, 0.000322001");
+          values ("0.000335691, 0.000335209, 0.000332031, 0.000331339, 0.00032845, 0.000322612, 0.000319572");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00327794;
-      rise_capacitance : 0.0041811;
-      fall_capacitance : 0.00237478;
+      capacitance : 0.00394337;
+      rise_capacitance : 0.00495597;
+      fall_capacitance : 0.00293077;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "47.6193, 62.1107, 144.217, 496.293", \
-            "0.126756, 20.4792, 113.736, 469.081", \
-            "-87.1745, -74.4522, 12.9854, 370.063", \
-            "-380.382, -368.243, -314.954, 6.43005" \
+            "49.9104, 64.5938, 146.093, 498.974", \
+            "2.12428, 22.6669, 115.632, 471.744", \
+            "-85.1687, -72.3126, 14.4396, 373.543", \
+            "-377.427, -365.206, -311.639, 10.8529" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "273.529, 284.679, 364.877, 734.988", \
-            "241.292, 252.275, 332.618, 702.563", \
-            "180.232, 191.672, 268.15, 621.736", \
-            "177.986, 177.856, 199.19, 464.555" \
+            "278.734, 289.765, 369.981, 739.46", \
+            "246.402, 257.622, 337.912, 707.062", \
+            "183.395, 194.962, 272.527, 626.429", \
+            "183.57, 184.592, 205.212, 470.685" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "142.861, 120.226, 132.362, 483.433", \
-            "168.417, 145.438, 155.189, 499.016", \
-            "258.709, 235.951, 229.63, 562.558", \
-            "606.216, 584.363, 513.474, 652.889" \
+            "141.95, 119.099, 132.58, 486.615", \
+            "167.351, 144.576, 156.355, 501.616", \
+            "257.631, 235.259, 230.474, 565.505", \
+            "604.523, 583.648, 512.575, 657.128" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-66.5621, -77.9821, -157.981, -447.071", \
-            "-56.4374, -66.0252, -137.589, -427.795", \
-            "-53.784, -55.3906, -91.8654, -364.171", \
-            "62.3507, 57.2409, 12.7129, -215.781" \
+            "-68.5684, -79.7781, -159.897, -453.714", \
+            "-57.8368, -67.9448, -139.079, -433.951", \
+            "-56.6453, -58.367, -94.6803, -370.171", \
+            "55.9686, 50.7345, 5.77031, -224.444" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00398328;
-      rise_capacitance : 0.00368253;
-      fall_capacitance : 0.00428403;
+      capacitance : 0.00389233;
+      rise_capacitance : 0.00352997;
+      fall_capacitance : 0.0042547;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-83.9276, -58.9549, 31.9506, 352.672", \
-            "-111.718, -86.4724, 3.82782, 323.866", \
-            "-211.55, -186.053, -96.3709, 221.079", \
-            "-594.821, -569.604, -481.13, -177.092" \
+            "-84.9198, -59.8429, 30.9138, 350.359", \
+            "-112.807, -87.4684, 2.61661, 321.283", \
+            "-212.957, -186.859, -96.9392, 218.44", \
+            "-595.19, -569.93, -481.318, -179.61" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "188.464, 154.183, 73.0029, -191.519", \
-            "215.019, 180.818, 99.0651, -166.551", \
-            "308.977, 276.191, 193.776, -72.0956", \
-            "680.803, 647.618, 562.546, 299.44" \
+            "189.475, 155.393, 73.9122, -189.584", \
+            "216.051, 182.103, 99.6132, -165.118", \
+            "310.097, 277.743, 194.545, -70.0803", \
+            "681.258, 648.02, 562.809, 300.69" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("293.339, 327.801, 483.345, 1334.04");
+          values ("301.67, 335.613, 490.748, 1334.04");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* skaff_dfr_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: provisional schematic widths. */
+/* skaff_dfr_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: schematic sized for sensor-0v3 (not extracted). */
 library (skaff_sg13g2_tt_1p20V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;
@@ -62,54 +62,54 @@ library (skaff_sg13g2_tt_1p20V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 58.0608;
-    cell_leakage_power : 14831.5;
+    cell_leakage_power : 1702.87;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
-      value : 186.581;
+      value : 182.79;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 53776.3;
+      value : 5222.39;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 22519.6;
+      value : 2173.63;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 9325.3;
+      value : 1136.36;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 223.384;
+      value : 211.739;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 166.356;
+      value : 194.655;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 21335.6;
+      value : 2207.37;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 9204.04;
+      value : 1178.5;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 38199.3;
+      value : 3585.84;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 15605.8;
+      value : 1846.57;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 7288.69;
+      value : 2309.69;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 147.414;
+      value : 184.936;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.159339, 0.385619, 0.538615, 0.789095, 1.20823, 1.90659, 3.0703", \
-            "0.193629, 0.420614, 0.57196, 0.82197, 1.24034, 1.93757, 3.09988", \
-            "0.221903, 0.449358, 0.601465, 0.853604, 1.27741, 1.97458, 3.12709", \
-            "0.263153, 0.490768, 0.643414, 0.895393, 1.31633, 2.01557, 3.17868", \
-            "0.319272, 0.546817, 0.698654, 0.951063, 1.36983, 2.06321, 3.21392", \
-            "0.389041, 0.614836, 0.767562, 1.01798, 1.43492, 2.12833, 3.29364", \
-            "0.465028, 0.685243, 0.835969, 1.08508, 1.50436, 2.19397, 3.35758" \
+            "0.160074, 0.392828, 0.550664, 0.808644, 1.24067, 1.96045, 3.15957", \
+            "0.194298, 0.427701, 0.583486, 0.840927, 1.2711, 1.99162, 3.19074", \
+            "0.222388, 0.4564, 0.613176, 0.873186, 1.30719, 2.02293, 3.21775", \
+            "0.26324, 0.497552, 0.654437, 0.914948, 1.34898, 2.06521, 3.27373", \
+            "0.318706, 0.553158, 0.710414, 0.968584, 1.40253, 2.11294, 3.30586", \
+            "0.387486, 0.620248, 0.775924, 1.0342, 1.46506, 2.18053, 3.37885", \
+            "0.461056, 0.688188, 0.843893, 1.09969, 1.53094, 2.24661, 3.45043" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031228, 0.3343, 0.54854, 0.90403, 1.49924, 2.4918, 4.1455", \
-            "0.03136, 0.33428, 0.54849, 0.90406, 1.49911, 2.4916, 4.1453", \
-            "0.03165, 0.3344, 0.54843, 0.9038, 1.4995, 2.4915, 4.1458", \
-            "0.032, 0.33429, 0.5487, 0.90401, 1.49956, 2.4919, 4.1454", \
-            "0.03399, 0.33452, 0.54864, 0.90434, 1.49958, 2.4918, 4.1461", \
-            "0.0428, 0.33537, 0.54868, 0.90419, 1.4999, 2.4924, 4.1454", \
-            "0.05287, 0.33703, 0.55, 0.9049, 1.5, 2.4929, 4.1467" \
+            "0.031646, 0.34395, 0.56461, 0.93056, 1.54334, 2.5655, 4.2685", \
+            "0.03177, 0.34397, 0.5646, 0.93062, 1.54341, 2.5652, 4.2677", \
+            "0.03193, 0.34407, 0.56456, 0.93055, 1.54358, 2.5651, 4.2684", \
+            "0.03239, 0.34413, 0.56462, 0.93071, 1.54366, 2.5654, 4.2682", \
+            "0.03385, 0.34437, 0.5648, 0.93094, 1.5438, 2.5655, 4.2684", \
+            "0.04297, 0.34501, 0.56487, 0.93111, 1.5436, 2.566, 4.2681", \
+            "0.05315, 0.3467, 0.5662, 0.9315, 1.5447, 2.565, 4.2689" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.144974, 0.290831, 0.363927, 0.47989, 0.670568, 0.987931, 1.5166", \
-            "0.178118, 0.324565, 0.39654, 0.511134, 0.698011, 1.01727, 1.54405", \
-            "0.205291, 0.352558, 0.425594, 0.542647, 0.733425, 1.04999, 1.57386", \
-            "0.245468, 0.392405, 0.465551, 0.581104, 0.772282, 1.08664, 1.61352", \
-            "0.300772, 0.44767, 0.520895, 0.636948, 0.827426, 1.14069, 1.66456", \
-            "0.371251, 0.518328, 0.591253, 0.706607, 0.897284, 1.21045, 1.73962", \
-            "0.444668, 0.597945, 0.67057, 0.785924, 0.976401, 1.29396, 1.81794" \
+            "0.145436, 0.291965, 0.365325, 0.481229, 0.671945, 0.989603, 1.51807", \
+            "0.17852, 0.325749, 0.397409, 0.512253, 0.699468, 1.01893, 1.54739", \
+            "0.205507, 0.353506, 0.426536, 0.54424, 0.735955, 1.05191, 1.57418", \
+            "0.245357, 0.393167, 0.466376, 0.582651, 0.773066, 1.09022, 1.61479", \
+            "0.300096, 0.447615, 0.521135, 0.637109, 0.828524, 1.14148, 1.66365", \
+            "0.369406, 0.517095, 0.590115, 0.705889, 0.895904, 1.21096, 1.74043", \
+            "0.440666, 0.594555, 0.667674, 0.782449, 0.973564, 1.28772, 1.81569" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03557, 0.17035, 0.25753, 0.4072, 0.6638, 1.0968, 1.8208", \
-            "0.03549, 0.17037, 0.25749, 0.407, 0.6641, 1.0973, 1.8209", \
-            "0.03562, 0.17067, 0.25728, 0.4072, 0.6642, 1.0975, 1.8203", \
-            "0.03597, 0.17037, 0.2575, 0.4067, 0.6636, 1.0976, 1.8209", \
-            "0.03776, 0.171, 0.2584, 0.4075, 0.6646, 1.0966, 1.8203", \
-            "0.0426, 0.173, 0.2595, 0.409, 0.6644, 1.0982, 1.8223", \
-            "0.0548, 0.1734, 0.2618, 0.4099, 0.6657, 1.0972, 1.8205" \
+            "0.03577, 0.17084, 0.25818, 0.4077, 0.6643, 1.0978, 1.8203", \
+            "0.0358, 0.17107, 0.25819, 0.4073, 0.6645, 1.0978, 1.8206", \
+            "0.0359, 0.17124, 0.25802, 0.4073, 0.6647, 1.0963, 1.8216", \
+            "0.03604, 0.17067, 0.2583, 0.4076, 0.6647, 1.0974, 1.8218", \
+            "0.03775, 0.1711, 0.2586, 0.4083, 0.665, 1.0983, 1.8199", \
+            "0.0426, 0.1741, 0.26, 0.4077, 0.6649, 1.0985, 1.8221", \
+            "0.0554, 0.1752, 0.2624, 0.4118, 0.6668, 1.0994, 1.8233" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.237434, 0.373732, 0.443923, 0.557724, 0.747777, 1.0637, 1.5924", \
-            "0.270697, 0.407185, 0.476876, 0.590077, 0.77833, 1.09595, 1.62465", \
-            "0.305645, 0.442443, 0.512134, 0.625535, 0.816288, 1.13131, 1.66001", \
-            "0.376456, 0.513554, 0.583745, 0.697546, 0.887499, 1.20192, 1.72962", \
-            "0.506972, 0.64487, 0.714862, 0.825863, 1.02172, 1.33304, 1.86674", \
-            "0.703311, 0.848009, 0.9179, 1.0282, 1.22795, 1.53638, 2.04908", \
-            "0.989388, 1.14099, 1.21928, 1.33638, 1.51263, 1.81605, 2.32876" \
+            "0.241316, 0.378238, 0.4486, 0.563456, 0.751497, 1.0693, 1.59747", \
+            "0.274492, 0.411594, 0.481356, 0.594712, 0.781053, 1.10005, 1.62922", \
+            "0.309637, 0.446929, 0.516691, 0.630047, 0.819388, 1.13689, 1.66606", \
+            "0.380428, 0.518419, 0.588381, 0.701838, 0.892279, 1.20648, 1.73465", \
+            "0.511631, 0.650923, 0.721385, 0.834441, 1.02028, 1.33858, 1.85475", \
+            "0.709416, 0.856907, 0.924469, 1.03523, 1.22397, 1.54887, 2.07104", \
+            "0.997086, 1.15838, 1.23244, 1.3392, 1.54054, 1.84244, 2.35861" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04698, 0.1601, 0.2486, 0.4015, 0.6613, 1.095, 1.819", \
-            "0.0472, 0.1604, 0.2485, 0.4013, 0.6613, 1.095, 1.817", \
-            "0.0475, 0.1608, 0.2485, 0.4013, 0.661, 1.096, 1.818", \
-            "0.0489, 0.161, 0.2492, 0.4018, 0.6615, 1.0942, 1.819", \
-            "0.0561, 0.1621, 0.2494, 0.4021, 0.6616, 1.096, 1.819", \
-            "0.0746, 0.1671, 0.253, 0.4029, 0.6625, 1.097, 1.82", \
-            "0.0991, 0.1757, 0.2558, 0.403, 0.664, 1.097, 1.821" \
+            "0.04766, 0.1605, 0.2487, 0.4014, 0.6609, 1.0953, 1.819", \
+            "0.04783, 0.1606, 0.2489, 0.4013, 0.6614, 1.0957, 1.819", \
+            "0.0479, 0.1612, 0.2489, 0.4018, 0.6611, 1.096, 1.82", \
+            "0.0489, 0.1614, 0.2493, 0.4016, 0.6613, 1.096, 1.82", \
+            "0.0575, 0.1629, 0.2495, 0.402, 0.6619, 1.096, 1.819", \
+            "0.0758, 0.166, 0.251, 0.4037, 0.663, 1.097, 1.82", \
+            "0.1044, 0.1758, 0.2565, 0.4058, 0.663, 1.098, 1.821" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015004, 0.0151627, 0.015285, 0.0153878, 0.0153036, 0.0152887, 0.0151548", \
-            "0.0148684, 0.0150745, 0.015458, 0.015098, 0.0156509, 0.0152665, 0.0151602", \
-            "0.0148845, 0.0152164, 0.0151899, 0.0152216, 0.0150827, 0.0154231, 0.015138", \
-            "0.0150804, 0.015279, 0.01529, 0.0154812, 0.0150179, 0.0151206, 0.0149879", \
-            "0.0155143, 0.0155509, 0.0155557, 0.015938, 0.0151942, 0.0151674, 0.0150118", \
-            "0.0163408, 0.0162588, 0.016428, 0.0165331, 0.0160832, 0.0164116, 0.016388", \
-            "0.0179096, 0.0179271, 0.0179078, 0.0178654, 0.0176849, 0.0172272, 0.0169769" \
+            "0.0148342, 0.0150285, 0.0152379, 0.015373, 0.0152232, 0.0155698, 0.0153164", \
+            "0.0147017, 0.0149037, 0.0152141, 0.0149555, 0.0153597, 0.0151399, 0.0151505", \
+            "0.014722, 0.0150611, 0.0151067, 0.0151159, 0.015051, 0.0154384, 0.015335", \
+            "0.0149215, 0.0152153, 0.0150802, 0.0154996, 0.015096, 0.0149938, 0.0154892", \
+            "0.015344, 0.0153594, 0.0154918, 0.0155823, 0.0155112, 0.0146902, 0.0151028", \
+            "0.016166, 0.0162675, 0.0163077, 0.0163061, 0.016182, 0.0155591, 0.01646", \
+            "0.0177549, 0.0177125, 0.0182068, 0.0178304, 0.0176353, 0.0176171, 0.01844" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0142253, 0.0144252, 0.0145161, 0.014361, 0.0143779, 0.0143516, 0.0142859", \
-            "0.0140308, 0.0142065, 0.0143532, 0.0143597, 0.0145216, 0.0141777, 0.0141123", \
-            "0.0139785, 0.0141295, 0.0140347, 0.0141819, 0.0141436, 0.0146626, 0.0140954", \
-            "0.0140058, 0.0142114, 0.0141804, 0.0144117, 0.0138192, 0.0142492, 0.0142555", \
-            "0.0142173, 0.0143196, 0.0145465, 0.0143747, 0.0142339, 0.0140687, 0.0140687", \
-            "0.0148022, 0.0151418, 0.0151804, 0.0148742, 0.0151006, 0.0147456, 0.0153329", \
-            "0.0167661, 0.0166781, 0.0166717, 0.0165377, 0.0164492, 0.0165048, 0.016249" \
+            "0.014078, 0.0142869, 0.0143853, 0.0142522, 0.0142943, 0.0143008, 0.0142119", \
+            "0.013886, 0.0140882, 0.0141213, 0.0142595, 0.0143625, 0.014095, 0.0147246", \
+            "0.0138358, 0.014012, 0.0137879, 0.0141786, 0.0140685, 0.0145452, 0.0140624", \
+            "0.0138821, 0.013981, 0.0141227, 0.0143274, 0.0143265, 0.0144124, 0.0142452", \
+            "0.014078, 0.0140168, 0.0143918, 0.0146481, 0.0138926, 0.0141761, 0.0143292", \
+            "0.0146618, 0.0150375, 0.0149368, 0.0150661, 0.01452, 0.0147622, 0.0152068", \
+            "0.0165981, 0.0161239, 0.0163398, 0.0166241, 0.0166029, 0.015898, 0.0162487" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00141571;
-      rise_capacitance : 0.00141199;
-      fall_capacitance : 0.00141943;
+      capacitance : 0.00140558;
+      rise_capacitance : 0.00139365;
+      fall_capacitance : 0.00141751;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.0761642, 0.86082, 2.10528, 4.17934");
+          values ("0.0760208, 0.860819, 2.10528, 4.17934");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.132649, 0.86082, 2.10528, 4.17934");
+          values ("0.134055, 0.860819, 2.10528, 4.17934");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00600917, 0.00586194, 0.00583928, 0.00589746, 0.00611877, 0.00679379, 0.00831249");
+          values ("0.00595254, 0.0058089, 0.00578662, 0.00584567, 0.00606621, 0.00673797, 0.00824664");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00596725, 0.00582617, 0.00578609, 0.00585036, 0.00607591, 0.00672329, 0.00817868");
+          values ("0.00590025, 0.00576311, 0.00572593, 0.00579032, 0.00601887, 0.0066692, 0.00814078");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00329068;
-      rise_capacitance : 0.00421632;
-      fall_capacitance : 0.00236504;
+      capacitance : 0.00327698;
+      rise_capacitance : 0.00419883;
+      fall_capacitance : 0.00235514;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00834401, 0.15758, 0.200925, 0.189545", \
-            "-0.11026, 0.0462947, 0.101827, 0.0716527", \
-            "-0.181274, -0.0143354, 0.075058, 0.0599054", \
-            "-0.0356982, -0.0643991, 0.0562848, 0.082503" \
+            "0.00855265, 0.157738, 0.199479, 0.178513", \
+            "-0.108972, 0.0474401, 0.100721, 0.0685916", \
+            "-0.1783, -0.0108459, 0.078319, 0.0573942", \
+            "-0.0234588, -0.0579949, 0.0620598, 0.0854567" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.123045, 0.346838, 0.610642, 0.989575", \
-            "0.0235644, 0.230579, 0.476469, 0.769118", \
-            "0.012268, 0.211673, 0.446573, 0.745714", \
-            "0.0272495, 0.237227, 0.478109, 0.792078" \
+            "0.125708, 0.350315, 0.615289, 0.998386", \
+            "0.0252116, 0.233569, 0.481865, 0.778981", \
+            "0.0157744, 0.215915, 0.453447, 0.7555", \
+            "0.0325275, 0.243072, 0.485102, 0.803678" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0287031, 0.175127, 0.411097, 0.859994", \
-            "0.147434, 0.13223, 0.239787, 0.408307", \
-            "0.21837, 0.149537, 0.191435, 0.314834", \
-            "0.275173, 0.183793, 0.176187, 0.312764" \
+            "0.0283809, 0.17584, 0.411143, 0.884115", \
+            "0.14656, 0.132932, 0.24363, 0.408384", \
+            "0.216148, 0.14791, 0.198436, 0.322564", \
+            "0.271983, 0.181872, 0.175667, 0.309327" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0258787, -0.174299, -0.29793, -0.465378", \
-            "0.00136372, -0.155073, -0.291507, -0.484911", \
-            "-0.000171646, -0.180395, -0.334987, -0.538334", \
-            "-0.0231443, -0.219946, -0.410618, -0.625399" \
+            "-0.026159, -0.175488, -0.301036, -0.469362", \
+            "-0.000298094, -0.156815, -0.294123, -0.490476", \
+            "-0.00288977, -0.183665, -0.339334, -0.546432", \
+            "-0.0297965, -0.225824, -0.417714, -0.634824" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00493298;
-      rise_capacitance : 0.0046522;
-      fall_capacitance : 0.00521377;
+      capacitance : 0.0049638;
+      rise_capacitance : 0.00471144;
+      fall_capacitance : 0.00521616;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0321309, 0.0699725, 0.172207, 0.463089", \
-            "-0.184607, -0.0912783, -0.0151902, 0.0803529", \
-            "-0.27482, -0.18586, -0.11792, -0.0492419", \
-            "-0.344963, -0.262341, -0.204309, -0.143704" \
+            "-0.0322199, 0.0693196, 0.172014, 0.465927", \
+            "-0.184149, -0.0913569, -0.0162641, 0.0801898", \
+            "-0.272519, -0.184192, -0.118426, -0.0516848", \
+            "-0.341625, -0.258706, -0.200002, -0.140474" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0612676, -0.00844674, -0.0228708, 0.0107488", \
-            "0.200351, 0.127111, 0.109559, 0.141502", \
-            "0.28611, 0.211084, 0.191435, 0.220239", \
-            "0.354542, 0.27648, 0.260552, 0.286571" \
+            "0.0617403, -0.00769482, -0.0212742, 0.0150041", \
+            "0.199447, 0.127175, 0.110607, 0.144525", \
+            "0.283793, 0.209388, 0.190566, 0.222575", \
+            "0.349818, 0.272819, 0.258029, 0.287923" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.166493, 0.86082, 2.10528, 4.17934");
+          values ("0.169228, 0.860819, 2.10528, 4.17934");
         }
       }
     }

@@ -824,9 +824,16 @@ fn peer_comparison_figures() {
     let Some(kit) = kit() else { return };
     println!("| corner | cell | clk-to-Q rise | clk-to-Q fall | leakage | energy/clock (D=0) | energy/clock (Q toggles) |");
     println!("|---|---|---|---|---|---|---|");
+    // The kit's cell as the kit's schematic netlist gives it (extracted, once the cell's own
+    // netlist is the extracted one), wrapped with ports Q Q_N CLK D RESET_B VDD VSS.
+    let peer = spec().cells[CELL].kit_peer[0].clone();
+    let peer_text = format!(".include {}\n.subckt peer Q Q_N CLK D RESET_B VDD VSS\nX1 Q Q_N CLK D RESET_B VDD VSS {peer}\n.ends\n", kit.stdcell_spice().display());
     for (deck, vdd, unit, scale) in [("peer_0p30.sp", 0.3, "ns", 1e9), ("peer_1p20.sp", 1.2, "ps", 1e12)] {
-        let o = run_case(&kit, deck, deck.trim_end_matches(".sp"), &[]);
-        for (c, name) in [("a", "skaff_dfr_1"), ("b", "sg13g2_dfrbp_1")] {
+        let run = deck.trim_end_matches(".sp");
+        std::fs::create_dir_all(repo_root().join("build/tests/liberty").join(run)).unwrap();
+        std::fs::write(repo_root().join("build/tests/liberty").join(run).join("peer.spice"), &peer_text).unwrap();
+        let o = run_case(&kit, deck, run, &[]);
+        for (c, name) in [("a", format!("skaff_{CELL}")), ("b", peer.clone())] {
             let g = |n: &str| m(&o, &format!("{n}_{c}"));
             let leak_pw = -(g("i_q0") + g("i_q1")) / 2.0 * vdd * 1e12;
             let e_idle = -g("q_idle") * vdd / 2.0 * 1e15;
