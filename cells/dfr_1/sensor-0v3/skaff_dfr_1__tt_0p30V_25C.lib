@@ -241,9 +241,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00118876;
-      rise_capacitance : 0.00118984;
-      fall_capacitance : 0.00118767;
+      capacitance : 0.0011812;
+      rise_capacitance : 0.00118545;
+      fall_capacitance : 0.00117695;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00394337;
-      rise_capacitance : 0.00495597;
-      fall_capacitance : 0.00293077;
+      capacitance : 0.00312722;
+      rise_capacitance : 0.00400753;
+      fall_capacitance : 0.00224691;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00389233;
-      rise_capacitance : 0.00352997;
-      fall_capacitance : 0.0042547;
+      capacitance : 0.00388943;
+      rise_capacitance : 0.00352904;
+      fall_capacitance : 0.00424982;
       max_transition : 800;
       timing () {
         related_pin : "CLK";

@@ -241,9 +241,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00140558;
-      rise_capacitance : 0.00139365;
-      fall_capacitance : 0.00141751;
+      capacitance : 0.00140616;
+      rise_capacitance : 0.00139395;
+      fall_capacitance : 0.00141837;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00327698;
-      rise_capacitance : 0.00419883;
-      fall_capacitance : 0.00235514;
+      capacitance : 0.00326143;
+      rise_capacitance : 0.00417833;
+      fall_capacitance : 0.00234453;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0049638;
-      rise_capacitance : 0.00471144;
-      fall_capacitance : 0.00521616;
+      capacitance : 0.00494181;
+      rise_capacitance : 0.00471224;
+      fall_capacitance : 0.00517137;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -28,7 +28,7 @@ pub fn unit_nmos_um(cell: &str) -> Result<f64> {
 /// The cell's width in sites, as its layout source draws it (area = sites x site width x height).
 pub fn width_sites(cell: &str) -> Result<i64> {
     match cell {
-        "dfr_1" => Ok(dfr_1::layout::SITES as i64),
+        "dfr_1" => Ok(dfr_1::layout::SITES),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }

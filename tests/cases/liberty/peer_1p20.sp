@@ -17,7 +17,7 @@ X1 qa clk d rb vdda 0 dut
 X2 qb qnb clk d rb vddb 0 peer
 CA qa 0 5f
 CB qb 0 5f
-.tran 2p 120n
+.tran 5p 120n
 .meas tran cq_rise_a trig v(clk) val=0.6 rise=1 targ v(qa) val=0.6 rise=1
 .meas tran cq_fall_a trig v(clk) val=0.6 rise=2 targ v(qa) val=0.6 fall=1
 .meas tran i_q0_a avg i(vdda) from=6n to=9n

@@ -555,7 +555,12 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
         let t0 = k as f64 * t;
         if !pin.is_empty() {
             b.ramp(pin, t0 + LEAD * t + f / 2.0, if *to { v } else { 0.0 }, f)?;
-            b.meas_integ(&format!("c{k}"), &format!("i(v{})", pin.to_lowercase()), t0, t0 + t);
+            // The charge of the transition: over a short window, less the source's settled
+            // (leakage) current over that window: a pin that drives a transparent latch
+            // carries a steady current that is not capacitance.
+            let src = format!("i(v{})", pin.to_lowercase());
+            b.meas_integ(&format!("c{k}"), &src, t0, t0 + short);
+            b.meas_avg(&format!("cl{k}"), &src, t0 + 0.9 * t, t0 + t);
             charges.push((pin.to_string(), *to, k));
             // The flop's own logic: the state after this slot.
             match *pin {
@@ -602,7 +607,7 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
             let ks: Vec<usize> = charges.iter().filter(|x| x.0 == pin && x.1 == rise).map(|x| x.2).collect();
             let mut sum = 0.0;
             for k in &ks {
-                sum += o.get(&format!("c{k}"))?.abs() / v;
+                sum += (o.get(&format!("c{k}"))? - o.get(&format!("cl{k}"))? * short).abs() / v;
             }
             Ok(sum / ks.len() as f64)
         };

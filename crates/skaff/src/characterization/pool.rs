@@ -51,11 +51,8 @@ impl Pool {
         for s in slots {
             match s.into_inner().unwrap() {
                 Some(Ok(t)) => out.push(t),
-                Some(Err(e)) => {
-                    if first_err.is_none() {
-                        first_err = Some(e)
-                    }
-                }
+                Some(Err(e)) if first_err.is_none() => first_err = Some(e),
+                Some(Err(_)) => {}
                 None => {}
             }
         }

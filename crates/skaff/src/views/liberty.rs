@@ -48,7 +48,9 @@ fn list(v: &[f64], unit: f64) -> String {
     v.iter().map(|x| num(x / unit)).collect::<Vec<_>>().join(", ")
 }
 
-fn table(out: &mut String, ind: &str, name: &str, template: &str, t: &Table, iu1: f64, iu2: f64, vu: f64) {
+/// A 2-D table; `units` divide index_1, index_2 and the values into the file's units.
+fn table(out: &mut String, ind: &str, name: &str, template: &str, t: &Table, units: [f64; 3]) {
+    let [iu1, iu2, vu] = units;
     let _ = writeln!(out, "{ind}{name} ({template}) {{");
     let _ = writeln!(out, "{ind}  index_1 (\"{}\");", list(&t.index_1, iu1));
     let _ = writeln!(out, "{ind}  index_2 (\"{}\");", list(&t.index_2, iu2));
@@ -61,7 +63,9 @@ fn table(out: &mut String, ind: &str, name: &str, template: &str, t: &Table, iu1
     let _ = writeln!(out, "{ind}}}");
 }
 
-fn vector(out: &mut String, ind: &str, name: &str, template: &str, index: &[f64], iu: f64, v: &[f64], vu: f64) {
+/// A 1-D table: (index, its unit) and (values, their unit).
+fn vector(out: &mut String, ind: &str, name: &str, template: &str, index: (&[f64], f64), v: (&[f64], f64)) {
+    let ((index, iu), (v, vu)) = (index, v);
     let _ = writeln!(out, "{ind}{name} ({template}) {{");
     let _ = writeln!(out, "{ind}  index_1 (\"{}\");", list(index, iu));
     let _ = writeln!(out, "{ind}  values (\"{}\");", list(v, vu));
@@ -137,18 +141,18 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     let i6 = "        ";
     let _ = writeln!(o, "    pin ({}) {{\n      direction : output;\n      function : \"IQ\";\n      max_capacitance : {};", p.q, num(max_cap));
     let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;", p.clk);
-    table(&mut o, i6, "cell_rise", "delay_7x7", &ch.cell_rise, NS, PF, NS);
-    table(&mut o, i6, "rise_transition", "delay_7x7", &ch.rise_transition, NS, PF, NS);
-    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.cell_fall, NS, PF, NS);
-    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.fall_transition, NS, PF, NS);
+    table(&mut o, i6, "cell_rise", "delay_7x7", &ch.cell_rise, [NS, PF, NS]);
+    table(&mut o, i6, "rise_transition", "delay_7x7", &ch.rise_transition, [NS, PF, NS]);
+    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.cell_fall, [NS, PF, NS]);
+    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.fall_transition, [NS, PF, NS]);
     let _ = writeln!(o, "      }}");
     let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : positive_unate;\n        timing_type : clear;", p.reset_b);
-    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.clear_fall, NS, PF, NS);
-    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.clear_fall_transition, NS, PF, NS);
+    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.clear_fall, [NS, PF, NS]);
+    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.clear_fall_transition, [NS, PF, NS]);
     let _ = writeln!(o, "      }}");
     let _ = writeln!(o, "      internal_power () {{\n        related_pin : \"{}\";", p.clk);
-    table(&mut o, i6, "rise_power", "power_7x7", &ch.rise_energy, NS, PF, PJ);
-    table(&mut o, i6, "fall_power", "power_7x7", &ch.fall_energy, NS, PF, PJ);
+    table(&mut o, i6, "rise_power", "power_7x7", &ch.rise_energy, [NS, PF, PJ]);
+    table(&mut o, i6, "fall_power", "power_7x7", &ch.fall_energy, [NS, PF, PJ]);
     let _ = writeln!(o, "      }}\n    }}");
     // Inputs.
     let cap = |pin: &str| ch.pin_caps.iter().find(|c| c.0 == pin).map(|c| (c.1, c.2)).unwrap_or((0.0, 0.0));
@@ -166,30 +170,30 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     let cslews = &ch.constraint_slews;
     input_head(&mut o, &p.clk, "      clock : true;\n");
     let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", p.clk);
-    vector(&mut o, i6, "rise_constraint", "mpw_4", cslews, NS, &ch.mpw_clk_high, NS);
-    vector(&mut o, i6, "fall_constraint", "mpw_4", cslews, NS, &ch.mpw_clk_low, NS);
+    vector(&mut o, i6, "rise_constraint", "mpw_4", (cslews, NS), (&ch.mpw_clk_high, NS));
+    vector(&mut o, i6, "fall_constraint", "mpw_4", (cslews, NS), (&ch.mpw_clk_low, NS));
     let _ = writeln!(o, "      }}");
     let slews = &ch.cell_rise.index_1;
     let _ = writeln!(o, "      internal_power () {{");
-    vector(&mut o, i6, "rise_power", "passive_power_7", slews, NS, &ch.clk_rise_energy, PJ);
-    vector(&mut o, i6, "fall_power", "passive_power_7", slews, NS, &ch.clk_fall_energy, PJ);
+    vector(&mut o, i6, "rise_power", "passive_power_7", (slews, NS), (&ch.clk_rise_energy, PJ));
+    vector(&mut o, i6, "fall_power", "passive_power_7", (slews, NS), (&ch.clk_fall_energy, PJ));
     let _ = writeln!(o, "      }}\n    }}");
     input_head(&mut o, &p.d, "      nextstate_type : data;\n");
     for (ty, r, f) in [("setup_rising", &ch.setup_rise, &ch.setup_fall), ("hold_rising", &ch.hold_rise, &ch.hold_fall)] {
         let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {ty};", p.clk);
-        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, NS, NS, NS);
-        table(&mut o, i6, "fall_constraint", "constraint_4x4", f, NS, NS, NS);
+        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, [NS, NS, NS]);
+        table(&mut o, i6, "fall_constraint", "constraint_4x4", f, [NS, NS, NS]);
         let _ = writeln!(o, "      }}");
     }
     let _ = writeln!(o, "    }}");
     input_head(&mut o, &p.reset_b, "");
     for (ty, r) in [("recovery_rising", &ch.recovery_rise), ("removal_rising", &ch.removal_rise)] {
         let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {ty};", p.clk);
-        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, NS, NS, NS);
+        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, [NS, NS, NS]);
         let _ = writeln!(o, "      }}");
     }
     let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", p.reset_b);
-    vector(&mut o, i6, "fall_constraint", "mpw_4", cslews, NS, &ch.mpw_reset_low, NS);
+    vector(&mut o, i6, "fall_constraint", "mpw_4", (cslews, NS), (&ch.mpw_reset_low, NS));
     let _ = writeln!(o, "      }}\n    }}");
     let _ = writeln!(o, "  }}\n}}");
     Ok(o)
@@ -441,8 +445,9 @@ fn collect(g: &Group, prefix: &str, out: &mut Vec<(String, f64)>) {
     }
 }
 
-/// Compares every figure of `new` with `old`: same paths, and each pair within `rel`
-/// (relative) or, for times inside timing groups (ns), within `abs_ns`. Returns the misses.
+/// Compares every figure of `new` with `old`: same paths, and each pair within `rel` of the
+/// smaller of the two (so 1.01% off either way fails, whichever file is the reference) or, for
+/// times inside timing groups (ns), within `abs_ns`. Returns the misses.
 pub fn compare(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
     let a = figures(old);
     let b = figures(new);
@@ -455,7 +460,7 @@ pub fn compare(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
             Some(y) => {
                 let d = (x - y).abs();
                 let abs = if p.contains("/timing(") { abs_ns } else { 0.0 };
-                if d > abs && d > rel * x.abs() {
+                if d > abs && d > rel * x.abs().min(y.abs()) {
                     miss.push(format!("{p}: committed {x}, regenerated {y} ({:+.3}%)", 100.0 * (y - x) / x.abs().max(1e-300)));
                 }
             }
