@@ -137,12 +137,13 @@ fn cmd_views(args: &Args) -> Result<()> {
     spec.profile(profile)?;
     skaff::cells::circuit(cell)?;
     let out = args.opt("o").map(std::path::PathBuf::from).unwrap_or_else(|| skaff::views::view_dir(cell, profile));
-    let kit = skaff::kit::Kit::find(&spec)?;
     // --only layout (CDL, LEF) or --only timing (Liberty, Verilog: characterization, minutes).
     let only = args.opt("only").unwrap_or("all");
     if !["all", "layout", "timing"].contains(&only) {
         return Err(Error::Input(format!("--only {only}: expected layout or timing")));
     }
+    let workers = workers(args)?;
+    let kit = skaff::kit::Kit::find(&spec)?;
     let t0 = std::time::Instant::now();
     if only != "timing" {
         for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
@@ -150,7 +151,7 @@ fn cmd_views(args: &Args) -> Result<()> {
         }
     }
     if only != "layout" {
-        for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers(args)?, &out)? {
+        for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out)? {
             println!("wrote {}", p.display());
         }
     }

@@ -833,9 +833,16 @@ fn peer_comparison_figures() {
         std::fs::create_dir_all(repo_root().join("build/tests/liberty").join(run)).unwrap();
         std::fs::write(repo_root().join("build/tests/liberty").join(run).join("peer.spice"), &peer_text).unwrap();
         let o = run_case(&kit, deck, run, &[]);
+        let leak_deck = deck.replace("peer_", "peer_leak_");
+        let leak_run = format!("{run}_leak");
+        std::fs::create_dir_all(repo_root().join("build/tests/liberty").join(&leak_run)).unwrap();
+        std::fs::write(repo_root().join("build/tests/liberty").join(&leak_run).join("peer.spice"), &peer_text).unwrap();
+        let ol = run_case(&kit, &leak_deck, &leak_run, &[]);
         for (c, name) in [("a", format!("skaff_{CELL}")), ("b", peer.clone())] {
             let g = |n: &str| m(&o, &format!("{n}_{c}"));
-            let leak_pw = -(g("i_q0") + g("i_q1")) / 2.0 * vdd * 1e12;
+            let gl = |n: &str| m(&ol, &format!("{n}_{c}"));
+            assert!(gl("q_end0") < 0.1 * vdd && gl("q_end1") > 0.9 * vdd, "{leak_deck}: {name} not in its states");
+            let leak_pw = -(gl("i_q0") + gl("i_q1")) / 2.0 * vdd * 1e12;
             let e_idle = -g("q_idle") * vdd / 2.0 * 1e15;
             let e_tog = -g("q_toggle") * vdd / 2.0 * 1e15;
             assert!(g("q_end") < 0.1 * vdd, "{deck}: {name} Q did not end low");
@@ -849,4 +856,28 @@ fn peer_comparison_figures() {
             );
         }
     }
+}
+
+// ---------------------------------------------------------------------------------------
+// 8. `skaff views` / `skaff characterize`: bad input is an error naming it, nothing written
+
+#[test]
+fn views_command_rejects_bad_input_and_writes_nothing() {
+    let out_dir = repo_root().join("build/tests/liberty/bad_input");
+    let _ = std::fs::remove_dir_all(&out_dir);
+    let o = out_dir.to_str().unwrap();
+    for (args, named) in [
+        (vec!["views", "no_such_cell", "--profile", PROFILE, "-o", o], "no_such_cell"),
+        (vec!["views", CELL, "--profile", "no_such_profile", "-o", o], "no_such_profile"),
+        (vec!["views", CELL, "--profile", PROFILE, "--only", "nonsense", "-o", o], "nonsense"),
+        (vec!["views", CELL, "--profile", PROFILE, "--only", "timing", "--workers", "0", "-o", o], "--workers"),
+        (vec!["characterize", CELL, "--corner", "no_such_corner"], "no_such_corner"),
+    ] {
+        let r = Command::new(env!("CARGO_BIN_EXE_skaff")).args(&args).output().unwrap();
+        let err = String::from_utf8_lossy(&r.stderr);
+        assert!(!r.status.success(), "{args:?} succeeded");
+        assert!(err.contains(named), "{args:?}: the error does not name '{named}': {err}");
+    }
+    let written = std::fs::read_dir(&out_dir).map(|d| d.count()).unwrap_or(0);
+    assert_eq!(written, 0, "bad input left files in {}", out_dir.display());
 }

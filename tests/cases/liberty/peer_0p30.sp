@@ -1,8 +1,7 @@
 * Peer bench: skaff_dfr_1 (X1 of dut.spice, supply VDDA) beside the kit's sg13g2_dfrbp_1 (X2 of peer.spice, VDDB) on
 * the same stimulus at 0.3 V tt 25 C: clock period 10u, CLK slew 100 ns (mid of the delay axis), 5 fF on Q.
 * Edge 1 (5u): Q rises; edge 2 (15u): Q falls; edges 3-4: D = 0, Q stays (energy per clock, activity 0);
-* edges 5-6 with D = 1 then 0: Q toggles each cycle (energy per clock, activity 1). Leakage: the mean
-* supply current of the quiet states Q = 0 (before edge 1) and Q = 1 (before edge 2), times VDD.
+* edges 5-6 with D = 1 then 0: Q toggles each cycle (energy per clock, activity 1).
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option reltol=1e-4
@@ -20,15 +19,11 @@ CB qb 0 5f
 .tran 5n 60u
 .meas tran cq_rise_a trig v(clk) val=0.15 rise=1 targ v(qa) val=0.15 rise=1
 .meas tran cq_fall_a trig v(clk) val=0.15 rise=2 targ v(qa) val=0.15 fall=1
-.meas tran i_q0_a avg i(vdda) from=3u to=4.5u
-.meas tran i_q1_a avg i(vdda) from=13u to=14.5u
 .meas tran q_idle_a integ i(vdda) from=20u to=40u
 .meas tran q_toggle_a integ i(vdda) from=40u to=60u
 .meas tran q_end_a find v(qa) at=59u
 .meas tran cq_rise_b trig v(clk) val=0.15 rise=1 targ v(qb) val=0.15 rise=1
 .meas tran cq_fall_b trig v(clk) val=0.15 rise=2 targ v(qb) val=0.15 fall=1
-.meas tran i_q0_b avg i(vddb) from=3u to=4.5u
-.meas tran i_q1_b avg i(vddb) from=13u to=14.5u
 .meas tran q_idle_b integ i(vddb) from=20u to=40u
 .meas tran q_toggle_b integ i(vddb) from=40u to=60u
 .meas tran q_end_b find v(qb) at=59u

@@ -1,8 +1,7 @@
 * Peer bench: skaff_dfr_1 (X1 of dut.spice, supply VDDA) beside the kit's sg13g2_dfrbp_1 (X2 of peer.spice, VDDB) on
 * the same stimulus at 1.2 V tt 25 C: clock period 20n, CLK slew 0.3294 ns (mid of the delay axis), 5 fF on Q.
 * Edge 1 (10n): Q rises; edge 2 (30n): Q falls; edges 3-4: D = 0, Q stays (energy per clock, activity 0);
-* edges 5-6 with D = 1 then 0: Q toggles each cycle (energy per clock, activity 1). Leakage: the mean
-* supply current of the quiet states Q = 0 (before edge 1) and Q = 1 (before edge 2), times VDD.
+* edges 5-6 with D = 1 then 0: Q toggles each cycle (energy per clock, activity 1).
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option reltol=1e-4
@@ -20,15 +19,11 @@ CB qb 0 5f
 .tran 5p 120n
 .meas tran cq_rise_a trig v(clk) val=0.6 rise=1 targ v(qa) val=0.6 rise=1
 .meas tran cq_fall_a trig v(clk) val=0.6 rise=2 targ v(qa) val=0.6 fall=1
-.meas tran i_q0_a avg i(vdda) from=6n to=9n
-.meas tran i_q1_a avg i(vdda) from=26n to=29n
 .meas tran q_idle_a integ i(vdda) from=40n to=80n
 .meas tran q_toggle_a integ i(vdda) from=80n to=120n
 .meas tran q_end_a find v(qa) at=118n
 .meas tran cq_rise_b trig v(clk) val=0.6 rise=1 targ v(qb) val=0.6 rise=1
 .meas tran cq_fall_b trig v(clk) val=0.6 rise=2 targ v(qb) val=0.6 fall=1
-.meas tran i_q0_b avg i(vddb) from=6n to=9n
-.meas tran i_q1_b avg i(vddb) from=26n to=29n
 .meas tran q_idle_b integ i(vddb) from=40n to=80n
 .meas tran q_toggle_b integ i(vddb) from=80n to=120n
 .meas tran q_end_b find v(qb) at=118n
