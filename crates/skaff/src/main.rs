@@ -9,7 +9,7 @@ const USAGE: &str = "usage:
   skaff draw CELL|all --profile PROFILE -o DIR
   skaff views CELL --profile PROFILE [--only layout|timing] [--workers N] [-o DIR]
   skaff characterize CELL --corner CORNER [--profile P] [--workers N]   (prints the Liberty)
-  skaff mc CELL --vdd V --runs N --seed S";
+  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]";
 
 /// `--name value` options after the positional arguments.
 pub struct Args {
@@ -59,6 +59,7 @@ fn run(argv: &[String]) -> Result<()> {
         "draw" => cmd_draw(&args),
         "views" => cmd_views(&args),
         "characterize" => cmd_characterize(&args),
+        "mc" => mc(&args),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }
@@ -176,6 +177,77 @@ fn cmd_characterize(args: &Args) -> Result<()> {
     let ch = skaff::characterization::characterize(&spec, &kit, cell, &netlist, corner, &opts)?;
     print!("{}", skaff::views::liberty::write(&spec, &ch)?);
     eprintln!("{cell} at {corner}: {} simulations in {:.1} s on {} workers", ch.simulations, t0.elapsed().as_secs_f64(), opts.workers);
+    Ok(())
+}
+
+/// `skaff mc`: Monte Carlo of the extracted cell (or of its kit peer with --peer) under mismatch.
+fn mc(args: &Args) -> Result<()> {
+    use skaff::signoff::{extract, function::VerilogModel};
+    use skaff::{kit::Kit, mc, spec};
+    let spec = spec::Spec::load()?;
+    let cell = args.cell()?;
+    spec.cell(cell)?;
+    let vdd = args.f64("vdd")?;
+    let count = |name: &str, default: u64| -> Result<u64> {
+        match args.opt(name) {
+            None => Ok(default),
+            Some(v) => v.parse().map_err(|_| Error::Input(format!("--{name} {v}: not a whole number"))),
+        }
+    };
+    let workers_default = std::env::var("SKAFF_WORKERS").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
+    let opts = mc::McOptions {
+        runs: count("runs", spec.mc.runs as u64)? as usize,
+        seed: count("seed", spec.mc.seed)?,
+        workers: count("workers", workers_default)? as usize,
+        plant: None,
+    };
+    let profile = spec
+        .profiles
+        .iter()
+        .find(|(_, p)| (p.vdd - vdd).abs() < 1e-9)
+        .map(|(name, _)| name.clone())
+        .ok_or_else(|| Error::Input(format!("--vdd {vdd}: no profile at this supply")))?;
+    let kit = Kit::find(&spec)?;
+    let root = spec::repo_root();
+    let (top, gds) = match args.opt("peer") {
+        Some(peer) => {
+            if !spec.cell(cell)?.kit_peer.iter().any(|p| p == peer) {
+                return Err(Error::Input(format!("--peer {peer}: not a kit peer of {cell}")));
+            }
+            (peer.to_string(), kit.stdcell_gds())
+        }
+        None => {
+            let top = spec.cell_name(cell);
+            let gds = match args.opt("gds") {
+                Some(g) => std::path::PathBuf::from(g),
+                // The layout as its source draws it now.
+                None => {
+                    let dir = root.join("build/mc").join(&top);
+                    let drawn = skaff::layout::draw_cell(&spec, &kit, cell, &profile, &dir.join("sizing"))?;
+                    skaff::layout::write_gds(&spec, &drawn, &dir.join("gds"))?
+                }
+            };
+            (top, gds)
+        }
+    };
+    let dir = root.join("build/mc").join(&top);
+    let extracted = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC)?;
+    let model = if args.opt("peer").is_some() {
+        VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
+    } else {
+        VerilogModel::cell_view(&spec, cell, &profile, &dir.join("verilog"))?
+    };
+    let corner = mc::corner(&spec, vdd);
+    let result = match mc::run(&kit, &extracted, &model, &corner, &opts, &dir.join("runs")) {
+        Err(Error::NoKitMismatch(s)) if std::env::var("CI").as_deref() != Ok("true") => {
+            println!("nokit-mismatch: {s}");
+            return Ok(());
+        }
+        r => r?,
+    };
+    println!("{}", result.summary());
+    result.gate(spec.mc.failures_allowed)?;
+    println!("  gate: {} failures, {} allowed: pass", result.failures(), spec.mc.failures_allowed);
     Ok(())
 }
 

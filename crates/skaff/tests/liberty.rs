@@ -113,7 +113,7 @@ fn run_case(kit: &Kit, deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutp
     let p: String = params.iter().map(|(k, v)| format!(".param {k}={v:e}\n")).collect();
     std::fs::write(dir.join("params.spice"), p).unwrap();
     let text = std::fs::read_to_string(repo_root().join("tests/cases/liberty").join(deck)).unwrap();
-    spice::run_searching(kit, &dir, deck, &text).unwrap_or_else(|e| panic!("{deck}: {e}"))
+    spice::run(kit, &dir, deck, &text).unwrap_or_else(|e| panic!("{deck}: {e}"))
 }
 
 fn m(o: &RunOutput, name: &str) -> f64 {
@@ -824,10 +824,12 @@ fn peer_comparison_figures() {
     let Some(kit) = kit() else { return };
     println!("| corner | cell | clk-to-Q rise | clk-to-Q fall | leakage | energy/clock (D=0) | energy/clock (Q toggles) |");
     println!("|---|---|---|---|---|---|---|");
-    // The kit's cell as the kit's schematic netlist gives it (extracted, once the cell's own
-    // netlist is the extracted one), wrapped with ports Q Q_N CLK D RESET_B VDD VSS.
+    // The kit's cell extracted from the kit's GDS as our cell is from its own (the same Magic
+    // run, the same capacitances), wrapped with ports Q Q_N CLK D RESET_B VDD VSS.
     let peer = spec().cells[CELL].kit_peer[0].clone();
-    let peer_text = format!(".include {}\n.subckt peer Q Q_N CLK D RESET_B VDD VSS\nX1 Q Q_N CLK D RESET_B VDD VSS {peer}\n.ends\n", kit.stdcell_spice().display());
+    let px = netlist_source::kit_cell_extracted(&spec(), &kit, &peer, &repo_root().join("build/tests/liberty/peer_netlist")).unwrap();
+    let peer_text = format!(".include {}\n.subckt peer Q Q_N CLK D RESET_B VDD VSS\nX1 {} {}\n.ends\n", px.path.display(), px.pins.join(" "), px.subckt);
+    println!("skaff_{CELL}: {}; {peer}: {}", netlist().origin, px.origin);
     for (deck, vdd, unit, scale) in [("peer_0p30.sp", 0.3, "ns", 1e9), ("peer_1p20.sp", 1.2, "ps", 1e12)] {
         let run = deck.trim_end_matches(".sp");
         std::fs::create_dir_all(repo_root().join("build/tests/liberty").join(run)).unwrap();

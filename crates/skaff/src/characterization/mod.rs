@@ -172,13 +172,10 @@ impl<'a> Ctx<'a> {
     fn vdd(&self) -> f64 {
         self.set.vdd
     }
-    fn run(&self, dir: &Path, name: &str, b: &Bench, searching: bool) -> Result<crate::spice::RunOutput> {
-        let deck = b.deck(&self.set)?;
-        if searching {
-            crate::spice::run_searching(self.kit, dir, name, &deck)
-        } else {
-            crate::spice::run(self.kit, dir, name, &deck)
-        }
+    /// Runs a bench; a .meas that finds no crossing is left unset (searches ask "did Q
+    /// switch?"), and RunOutput::get names it where a figure needs it.
+    fn run(&self, dir: &Path, name: &str, b: &Bench) -> Result<crate::spice::RunOutput> {
+        crate::spice::run(self.kit, dir, name, &b.deck(&self.set)?)
     }
     fn new_bench(&self, title: &str, load: f64) -> Bench {
         Bench::new(title, &self.pins.q, load)
@@ -374,7 +371,7 @@ fn probe(ctx: &Ctx, dir: &Path, s: f64, load: f64) -> Result<f64> {
     b.meas_cross("lf", ctx.vlo, false, 3.0 * t);
     b.tstop = 4.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
-    let o = ctx.run(dir, &format!("probe_{}.sp", (load * 1e18).round()), &b, true)?;
+    let o = ctx.run(dir, &format!("probe_{}.sp", (load * 1e18).round()), &b)?;
     let (Some(hr), Some(lf)) = (o.measures.get("hr"), o.measures.get("lf")) else {
         return Err(Error::Tool(format!(
             "{}: Q did not switch within {t:e} s at slew {s:e} s, load {load:e} F: the cell is slower than the corner's axes assume",
@@ -443,7 +440,7 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, walk: &Walk) -> Result
     }
     b.tstop = 13.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
-    let o = ctx.run(dir, &format!("delay_{i}_{j}.sp"), &b, false)?;
+    let o = ctx.run(dir, &format!("delay_{i}_{j}.sp"), &b)?;
     // Every slot must end settled, or the slot was too short and the figures are wrong.
     for (k, high) in [(1, true), (3, false), (9, false), (12, false)] {
         let e = o.get(&format!("end{k}"))?;
@@ -506,7 +503,7 @@ fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
     b.meas_cross("df", v / 2.0, false, 3.0 * t);
     b.tstop = 4.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
-    let o = ctx.run(dir, &format!("reference_{}.sp", (s * 1e15).round()), &b, false)?;
+    let o = ctx.run(dir, &format!("reference_{}.sp", (s * 1e15).round()), &b)?;
     Ok((o.get("dr")? - ev(1.0), o.get("df")? - ev(3.0)))
 }
 
@@ -587,7 +584,7 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
     }
     b.tstop = walk.len() as f64 * t;
     b.tmax = short / STEPS_PER_SLOT;
-    let o = ctx.run(dir, "leakage.sp", &b, false)?;
+    let o = ctx.run(dir, "leakage.sp", &b)?;
     let mut leak = Vec::new();
     let mut currents = Vec::new();
     for (k, (lr, lc, ld, lq)) in &states {
@@ -828,7 +825,7 @@ fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), ref
     }
     let _ = hi;
     let name = format!("{:?}_{}_{}.sp", s.kind, s.rel, s.con).to_lowercase();
-    let o = ctx.run(dir, &name, &b, true)?;
+    let o = ctx.run(dir, &name, &b)?;
     Ok(match judge {
         Judge::Capture { rise, t_clk, limit } => {
             let end_ok = o.measures.get("qend").map(|&q| if rise { q > 0.5 * v } else { q < 0.5 * v }).unwrap_or(false);

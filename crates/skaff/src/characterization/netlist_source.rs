@@ -43,11 +43,31 @@ impl CellNetlist {
     }
 }
 
-/// The netlist characterized for `cell` (CLI name) in `profile`: THE place to switch to the
-/// extracted cell once extraction lands (draw, extract with RC, then `CellNetlist::from_file`
-/// on the extracted .spice with its own pin order).
+/// The netlist characterized for `cell` (CLI name) in `profile`: THE one place that says what
+/// the Liberty describes. It is the cell after extraction.
 pub fn for_cell(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &Path) -> Result<CellNetlist> {
-    sized_schematic(spec, kit, cell, profile, build_dir)
+    extracted(spec, kit, cell, profile, build_dir)
+}
+
+/// The drawn cell (layout source with the sizing model's widths) extracted by Magic, with the
+/// capacitances the benches of the project use (signoff::extract::BENCH_RC says which and why).
+pub fn extracted(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &Path) -> Result<CellNetlist> {
+    use crate::signoff::extract;
+    let top = spec.cell_name(cell);
+    let drawn = crate::layout::draw_cell(spec, kit, cell, profile, &build_dir.join("sizing"))?;
+    let gds = crate::layout::write_gds(spec, &drawn, &build_dir.join("gds"))?;
+    let ex = extract::extract(spec, kit, &gds, &top, &build_dir.join("extract"), extract::BENCH_RC)?;
+    ex.require_pins(&crate::cells::circuit(cell)?.pins())?;
+    let origin = format!("Magic extraction ({}) of the drawn cell, sized for {profile}", if ex.rc { "RC" } else { "C" });
+    Ok(CellNetlist { path: ex.spice, subckt: ex.cell, pins: ex.pins, origin })
+}
+
+/// A kit cell (the peer of a cell in the spec) extracted from the kit's GDS the same way.
+pub fn kit_cell_extracted(spec: &Spec, kit: &Kit, kit_cell: &str, build_dir: &Path) -> Result<CellNetlist> {
+    use crate::signoff::extract;
+    let ex = extract::extract(spec, kit, &kit.stdcell_gds(), kit_cell, &build_dir.join("extract"), extract::BENCH_RC)?;
+    let origin = format!("Magic extraction ({}) of the kit's {kit_cell}", if ex.rc { "RC" } else { "C" });
+    Ok(CellNetlist { path: ex.spice, subckt: ex.cell, pins: ex.pins, origin })
 }
 
 /// The schematic with the sizing model's widths (the netlist the CDL describes).
