@@ -17,15 +17,15 @@ module skaff_dfr_1 (Q, CLK, D, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (681.005, 613.415);
-    (negedge RESET_B => (Q +: 1'b0)) = (679.158, 679.158);
-    $setup(D, posedge CLK, 257.622);
-    $hold(posedge CLK, D, 144.576);
+    (posedge CLK => (Q +: D)) = (1118.405, 866.762);
+    (negedge RESET_B => (Q +: 1'b0)) = (957.058, 957.058);
+    $setup(D, posedge CLK, 435.838);
+    $hold(posedge CLK, D, 307.874);
     $recovery(posedge RESET_B, posedge CLK, 0.000);
-    $removal(posedge RESET_B, posedge CLK, 182.103);
-    $width(posedge CLK, 284.936);
-    $width(negedge CLK, 316.517);
-    $width(negedge RESET_B, 335.613);
+    $removal(posedge RESET_B, posedge CLK, 438.993);
+    $width(posedge CLK, 559.601);
+    $width(negedge CLK, 564.251);
+    $width(negedge RESET_B, 473.248);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-/* skaff_dfr_1 at tt_0p30V_25C: characterized by skaff with ngspice (mos_tt, 0.3 V, 25 C), netlist: schematic sized for sensor-0v3 (not extracted). */
+/* skaff_dfr_1 at tt_0p30V_25C: characterized by skaff with ngspice (mos_tt, 0.3 V, 25 C), netlist: Magic extraction (C) of the drawn cell, sized for sensor-0v3. */
 library (skaff_sg13g2_tt_0p30V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;
@@ -62,22 +62,22 @@ library (skaff_sg13g2_tt_0p30V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 58.0608;
-    cell_leakage_power : 13.925;
+    cell_leakage_power : 13.9686;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 10.5738;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 10.2583;
+      value : 10.2529;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 11.952;
+      value : 12.4569;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 12.5281;
+      value : 12.5562;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
@@ -85,7 +85,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 15.8351;
+      value : 15.835;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
@@ -97,7 +97,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 14.6221;
+      value : 14.6184;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
@@ -105,11 +105,11 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 15.6547;
+      value : 15.6546;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 11.9471;
+      value : 11.947;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "475.092, 502.975, 549.331, 624.192, 759.854, 1023.89, 1551.48", \
-            "483.07, 511.173, 557.269, 629.18, 766.942, 1031.62, 1559.5", \
-            "501.376, 528.479, 575.564, 648.436, 783.598, 1048.74, 1574.38", \
-            "532.645, 560.738, 606.434, 681.005, 816.578, 1076.42, 1602.27", \
-            "595.355, 623.307, 669.603, 744.314, 879.727, 1142.36, 1667.72", \
-            "721.183, 749.136, 795.251, 870.513, 1006.09, 1269.84, 1793.46", \
-            "968.579, 996.512, 1042.57, 1118.13, 1253.16, 1516.98, 2041.74" \
+            "881.764, 914.358, 970.235, 1063.57, 1206.93, 1473.68, 2000.59", \
+            "888.577, 921.441, 977.658, 1071.55, 1214.86, 1481.56, 2008.48", \
+            "906.923, 938.817, 992.324, 1084.39, 1231.77, 1490.31, 2024.37", \
+            "938.34, 971.124, 1026.7, 1118.4, 1261.57, 1527.5, 2053.64", \
+            "1001.09, 1033.8, 1089.36, 1182.71, 1325.49, 1589.88, 2113.6", \
+            "1126.37, 1158.76, 1214.68, 1307.41, 1451.22, 1716.83, 2243", \
+            "1377.69, 1409.95, 1465.61, 1558.35, 1703.06, 1969.19, 2496.02" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "78.85, 102.03, 142.75, 220.72, 383.62, 727.1, 1422.8", \
-            "78.43, 102.35, 142.66, 220.75, 383.53, 727.02, 1423.07", \
-            "78.78, 102.33, 142.52, 220.75, 383.69, 727.08, 1422.85", \
-            "79.25, 102.71, 142.99, 220.73, 383.59, 727.12, 1422.91", \
-            "79.34, 102.92, 143.11, 220.85, 383.73, 726.92, 1423.27", \
-            "79.98, 103.81, 143.9, 221.51, 384.32, 727.08, 1423.2", \
-            "85.98, 105.6, 143.68, 222.67, 384.64, 727.78, 1423.5" \
+            "117.17, 143.04, 193.25, 269.24, 418.39, 745.24, 1437.24", \
+            "117.01, 144.25, 192.98, 269.59, 419.03, 745.27, 1436.97", \
+            "117.15, 143.59, 193.57, 269.4, 418.69, 744.92, 1437.4", \
+            "117.64, 144.2, 193.01, 269.24, 419.09, 744.98, 1437.3", \
+            "118.38, 145.16, 193.69, 269.58, 419, 745.58, 1437.5", \
+            "120.41, 145.61, 194.11, 270.64, 419.57, 745.65, 1437.3", \
+            "120.06, 147.56, 195.57, 271.8, 421.26, 745.8, 1437.6" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "396.996, 427.363, 477.259, 557.67, 702.172, 983.875, 1549.22", \
-            "404.76, 435.338, 485.043, 562.624, 709.236, 990.95, 1557.1", \
-            "422.579, 452.117, 502.892, 581.343, 725.775, 1008.7, 1571.15", \
-            "453.101, 483.768, 533.164, 613.415, 758.457, 1035.78, 1599.53", \
-            "515.184, 545.832, 595.867, 676.578, 821.62, 1102.34, 1665.29", \
-            "640.68, 671.338, 721.553, 802.784, 948.246, 1230.37, 1792.72", \
-            "885.233, 916.39, 966.706, 1048.24, 1193.6, 1478.02, 2042.37" \
+            "619.867, 653.198, 711.88, 812.822, 968.408, 1252.58, 1817.12", \
+            "626.488, 660.099, 719.08, 820.423, 976.009, 1260.38, 1824.92", \
+            "644.67, 677.261, 733.582, 834.725, 992.911, 1269.28, 1840.52", \
+            "675.787, 709.198, 767.519, 866.762, 1023.35, 1306.42, 1869.86", \
+            "738.16, 771.671, 829.892, 930.935, 1086.42, 1368.39, 1930.33", \
+            "864.206, 897.417, 955.838, 1056.58, 1213.17, 1496.74, 2060.98", \
+            "1117.7, 1150.71, 1209.33, 1310.27, 1467.26, 1752.43, 2316.77" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "91.98, 118.76, 165.8, 256.84, 446.4, 846.3, 1655.3", \
-            "92.08, 118.58, 165.59, 256.83, 446.51, 846.2, 1655.3", \
-            "92.33, 118.84, 165.58, 256.91, 446.4, 846.3, 1655.2", \
-            "92.03, 118.84, 165.66, 256.87, 446.6, 846.1, 1655.1", \
-            "92.91, 118.88, 165.96, 257.16, 446.5, 846.2, 1655.6", \
-            "93.85, 120.5, 166.4, 256.8, 446.6, 846.1, 1655.5", \
-            "98.2, 123.8, 168, 258.5, 447.1, 846, 1655.1" \
+            "123, 156.39, 217.36, 312.3, 489.2, 866.1, 1672.4", \
+            "122.79, 156.07, 217.8, 312.1, 489, 866.5, 1672.6", \
+            "123.48, 156.58, 217.7, 312.1, 489.2, 866.7, 1672.4", \
+            "122.7, 156.1, 217.6, 312.1, 489, 866.8, 1672.3", \
+            "123.1, 156.3, 217.2, 312.3, 489.3, 867, 1672.8", \
+            "125.3, 157.6, 217.2, 312.7, 489.1, 867.2, 1672.3", \
+            "128.5, 160.8, 218.7, 314, 490.7, 867.6, 1672.7" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "462.036, 495.201, 546.23, 625.49, 769.209, 1053.65, 1620.32", \
-            "469.215, 502.58, 553.309, 629.769, 775.488, 1060.43, 1627.2", \
-            "486.573, 519.438, 570.768, 649.027, 790.946, 1076.08, 1640.16", \
-            "516.604, 549.869, 600.398, 679.158, 822.477, 1104.01, 1666.99", \
-            "576.865, 610.13, 661.06, 739.919, 882.938, 1165.88, 1729.55", \
-            "697.588, 730.653, 781.982, 860.942, 1003.96, 1287.2, 1851.17", \
-            "938.533, 971.698, 1023.33, 1102.79, 1245.71, 1529.24, 2095.62" \
+            "711.907, 750.755, 810.651, 905.842, 1061.02, 1346.09, 1913.02", \
+            "717.894, 756.542, 817.138, 912.629, 1067.71, 1352.88, 1919.91", \
+            "734.667, 772.815, 830.611, 926.102, 1083.48, 1360.45, 1933.68", \
+            "764.923, 803.571, 863.566, 957.058, 1111.84, 1395.91, 1961.64", \
+            "825.034, 863.881, 923.877, 1018.87, 1173.35, 1455.72, 2018.55", \
+            "945.955, 984.203, 1044.8, 1139.79, 1294.47, 1577.94, 2142.37", \
+            "1186.5, 1225.55, 1286.24, 1381.73, 1536.62, 1821.08, 2386.01" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "99.6, 131.8, 179.2, 260.1, 439.4, 839.1, 1649", \
-            "99.9, 131.7, 179.3, 260.2, 439.5, 839.3, 1649.2", \
-            "100.1, 131.7, 179.4, 260.1, 439.7, 839, 1649", \
-            "100.2, 131.8, 179.5, 260.4, 439.8, 839.4, 1649.2", \
-            "100.6, 131.8, 179.8, 260.6, 440, 839, 1649.1", \
-            "101.6, 132.6, 180.5, 261.2, 440.8, 839.2, 1649", \
-            "104.5, 135, 181.3, 262.2, 442.3, 839.2, 1649" \
+            "149, 173.9, 237.7, 331.2, 496.3, 861.1, 1664", \
+            "149.2, 174.3, 237.8, 330.9, 496.1, 861, 1665", \
+            "148.7, 173.9, 237.9, 331.3, 496.2, 861.2, 1665", \
+            "149.5, 174.2, 238, 331.3, 496.4, 861.2, 1664", \
+            "149.6, 174.3, 238.2, 331.6, 496.2, 861.5, 1665", \
+            "150.5, 176.8, 238.6, 331.9, 497.3, 862, 1665", \
+            "152.6, 180, 240, 334.4, 498.2, 862.9, 1664" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.000861086, 0.000862575, 0.000864854, 0.000867159, 0.000869839, 0.000868561, 0.000868852", \
-            "0.000859209, 0.000861332, 0.000862166, 0.000865178, 0.000866818, 0.000869347, 0.000864894", \
-            "0.000855718, 0.000858594, 0.000860452, 0.000862267, 0.000859566, 0.000868278, 0.000857159", \
-            "0.00085374, 0.000856093, 0.00085737, 0.000859123, 0.000859877, 0.00086828, 0.000857978", \
-            "0.000850024, 0.000853271, 0.000851729, 0.000852681, 0.000862519, 0.000855835, 0.000856735", \
-            "0.000852378, 0.000852747, 0.000850242, 0.000852946, 0.000857231, 0.000858074, 0.000846719", \
-            "0.000847258, 0.000850452, 0.000856076, 0.00085131, 0.000841672, 0.000864346, 0.000881557" \
+            "0.00161573, 0.00161641, 0.00161792, 0.00162199, 0.00162064, 0.00162264, 0.00159717", \
+            "0.0016143, 0.00161748, 0.00161839, 0.00162196, 0.00162222, 0.00162055, 0.00159645", \
+            "0.00161315, 0.00161338, 0.0016149, 0.00161486, 0.00161927, 0.00162104, 0.00160686", \
+            "0.00161119, 0.00160988, 0.00161345, 0.0016164, 0.00161351, 0.00161859, 0.00163813", \
+            "0.00160357, 0.00160617, 0.00160828, 0.0016115, 0.00160696, 0.00160809, 0.00163161", \
+            "0.00159462, 0.00159936, 0.00160275, 0.00160066, 0.00160462, 0.00161551, 0.00158994", \
+            "0.00159269, 0.00159283, 0.0015926, 0.00160674, 0.00159419, 0.00158928, 0.00160152" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.000836994, 0.000839719, 0.00084193, 0.000843827, 0.000843855, 0.000849136, 0.000843635", \
-            "0.000835752, 0.000837761, 0.000840094, 0.000842622, 0.000842727, 0.000847867, 0.000844578", \
-            "0.000832174, 0.000834899, 0.000837536, 0.00084045, 0.000841729, 0.000845738, 0.000851823", \
-            "0.000830556, 0.000831955, 0.000834133, 0.000838263, 0.000833226, 0.00084724, 0.000854661", \
-            "0.000825458, 0.000827877, 0.00083057, 0.000832876, 0.000840625, 0.000839048, 0.000850951", \
-            "0.00082282, 0.00082235, 0.000828695, 0.000824898, 0.000830245, 0.000823553, 0.000795822", \
-            "0.000813525, 0.000816392, 0.000819787, 0.000813402, 0.000818739, 0.000807496, 0.000829467" \
+            "0.00144004, 0.00144225, 0.00144434, 0.00144651, 0.00145126, 0.00144762, 0.00143833", \
+            "0.00143884, 0.00144199, 0.0014435, 0.00144633, 0.00144857, 0.00144531, 0.00143535", \
+            "0.00143769, 0.00143863, 0.00144236, 0.00144483, 0.00144501, 0.00144138, 0.00143181", \
+            "0.0014348, 0.00143628, 0.00143758, 0.00144122, 0.00144619, 0.00144523, 0.00144695", \
+            "0.00143092, 0.00143092, 0.00143459, 0.00143367, 0.00143525, 0.0014413, 0.00145613", \
+            "0.0014237, 0.00142616, 0.00142272, 0.0014304, 0.0014331, 0.00143428, 0.00145104", \
+            "0.00141476, 0.00141366, 0.00141483, 0.00142523, 0.00142761, 0.00143035, 0.00143941" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0011812;
-      rise_capacitance : 0.00118545;
-      fall_capacitance : 0.00117695;
+      capacitance : 0.00174561;
+      rise_capacitance : 0.00175087;
+      fall_capacitance : 0.00174035;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("282.88, 284.936, 413.131, 1334.04");
+          values ("550.825, 559.601, 640.554, 1375.71");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("324.984, 316.517, 387.404, 1334.04");
+          values ("562.45, 564.251, 626.622, 1334.34");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000346115, 0.000344533, 0.00034143, 0.000339943, 0.000337256, 0.000337231, 0.000334224");
+          values ("0.000669413, 0.00066855, 0.000666662, 0.000663934, 0.000661119, 0.000655065, 0.000651094");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000335691, 0.000335209, 0.000332031, 0.000331339, 0.00032845, 0.000322612, 0.000319572");
+          values ("0.000775885, 0.000775303, 0.00077456, 0.000771386, 0.000768893, 0.000760991, 0.000750607");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00312722;
-      rise_capacitance : 0.00400753;
-      fall_capacitance : 0.00224691;
+      capacitance : 0.00492149;
+      rise_capacitance : 0.00617597;
+      fall_capacitance : 0.003667;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "49.9104, 64.5938, 146.093, 498.974", \
-            "2.12428, 22.6669, 115.632, 471.744", \
-            "-85.1687, -72.3126, 14.4396, 373.543", \
-            "-377.427, -365.206, -311.639, 10.8529" \
+            "-23.1411, -20.8461, 31.0503, 367.879", \
+            "-49.1515, -49.161, 3.8339, 341.339", \
+            "-142.964, -138.189, -101.554, 242.879", \
+            "-478.011, -473.672, -435.42, -134.561" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "278.734, 289.765, 369.981, 739.46", \
-            "246.402, 257.622, 337.912, 707.062", \
-            "183.395, 194.962, 272.527, 626.429", \
-            "183.57, 184.592, 205.212, 470.685" \
+            "457.779, 465.606, 537.871, 900.317", \
+            "428.743, 435.838, 507.846, 870.64", \
+            "321.703, 326.878, 401.989, 766.196", \
+            "235.735, 234.947, 266.89, 534.454" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "141.95, 119.099, 132.58, 486.615", \
-            "167.351, 144.576, 156.355, 501.616", \
-            "257.631, 235.259, 230.474, 565.505", \
-            "604.523, 583.648, 512.575, 657.128" \
+            "303.895, 284.118, 216.161, 492.588", \
+            "327.237, 307.874, 234.385, 514.23", \
+            "415.721, 397.857, 328.238, 582.571", \
+            "770.727, 752.785, 674.715, 772.035" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-68.5684, -79.7781, -159.897, -453.714", \
-            "-57.8368, -67.9448, -139.079, -433.951", \
-            "-56.6453, -58.367, -94.6803, -370.171", \
-            "55.9686, 50.7345, 5.77031, -224.444" \
+            "-113.986, -121.481, -194.4, -541.14", \
+            "-97.1007, -105.926, -173.115, -518.109", \
+            "-87.3282, -88.0824, -123.338, -444.681", \
+            "89.0598, 87.5223, 30.4589, -230.658" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00388943;
-      rise_capacitance : 0.00352904;
-      fall_capacitance : 0.00424982;
+      capacitance : 0.00583088;
+      rise_capacitance : 0.00531628;
+      fall_capacitance : 0.00634549;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-84.9198, -59.8429, 30.9138, 350.359", \
-            "-112.807, -87.4684, 2.61661, 321.283", \
-            "-212.957, -186.859, -96.9392, 218.44", \
-            "-595.19, -569.93, -481.318, -179.61" \
+            "-246.054, -221.975, -136.674, 196.564", \
+            "-273.68, -249.364, -163.915, 168.609", \
+            "-374.889, -351.935, -265.519, 65.0195", \
+            "-770.727, -748.72, -663.388, -342.072" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "189.475, 155.393, 73.9122, -189.584", \
-            "216.051, 182.103, 99.6132, -165.118", \
-            "310.097, 277.743, 194.545, -70.0803", \
-            "681.258, 648.02, 562.809, 300.69" \
+            "448.171, 413.749, 310.233, 14.6592", \
+            "473.489, 438.993, 332.429, 40.4853", \
+            "567.615, 535.624, 429.484, 134.502", \
+            "944.485, 916.729, 809.23, 513.061" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("301.67, 335.613, 490.748, 1334.04");
+          values ("445.556, 473.248, 621.49, 1334.34");
         }
       }
     }

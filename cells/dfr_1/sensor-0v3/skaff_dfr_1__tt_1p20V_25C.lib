@@ -1,4 +1,4 @@
-/* skaff_dfr_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: schematic sized for sensor-0v3 (not extracted). */
+/* skaff_dfr_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: Magic extraction (C) of the drawn cell, sized for sensor-0v3. */
 library (skaff_sg13g2_tt_1p20V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;
@@ -62,54 +62,54 @@ library (skaff_sg13g2_tt_1p20V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 58.0608;
-    cell_leakage_power : 1702.87;
+    cell_leakage_power : 1076.61;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 182.79;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 5222.39;
+      value : 3091.34;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 2173.63;
+      value : 1341.28;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 1136.36;
+      value : 744.493;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 211.739;
+      value : 212.084;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 194.655;
+      value : 163.806;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 2207.37;
+      value : 1376.81;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 1178.5;
+      value : 786.111;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 3585.84;
+      value : 2232.24;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 1846.57;
+      value : 1208.11;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 2309.69;
+      value : 1424.62;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 184.936;
+      value : 155.676;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.160074, 0.392828, 0.550664, 0.808644, 1.24067, 1.96045, 3.15957", \
-            "0.194298, 0.427701, 0.583486, 0.840927, 1.2711, 1.99162, 3.19074", \
-            "0.222388, 0.4564, 0.613176, 0.873186, 1.30719, 2.02293, 3.21775", \
-            "0.26324, 0.497552, 0.654437, 0.914948, 1.34898, 2.06521, 3.27373", \
-            "0.318706, 0.553158, 0.710414, 0.968584, 1.40253, 2.11294, 3.30586", \
-            "0.387486, 0.620248, 0.775924, 1.0342, 1.46506, 2.18053, 3.37885", \
-            "0.461056, 0.688188, 0.843893, 1.09969, 1.53094, 2.24661, 3.45043" \
+            "0.285186, 0.524537, 0.682685, 0.941277, 1.3725, 2.09295, 3.29247", \
+            "0.32016, 0.560491, 0.717149, 0.975362, 1.40623, 2.12552, 3.32395", \
+            "0.353372, 0.593383, 0.750291, 1.00766, 1.43881, 2.15787, 3.35639", \
+            "0.409738, 0.650469, 0.807817, 1.067, 1.49828, 2.21738, 3.4173", \
+            "0.492093, 0.732564, 0.889802, 1.14816, 1.58283, 2.30655, 3.48767", \
+            "0.60408, 0.842951, 0.999139, 1.25816, 1.69163, 2.41374, 3.60607", \
+            "0.738864, 0.978405, 1.13457, 1.39333, 1.82232, 2.54314, 3.73576" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031646, 0.34395, 0.56461, 0.93056, 1.54334, 2.5655, 4.2685", \
-            "0.03177, 0.34397, 0.5646, 0.93062, 1.54341, 2.5652, 4.2677", \
-            "0.03193, 0.34407, 0.56456, 0.93055, 1.54358, 2.5651, 4.2684", \
-            "0.03239, 0.34413, 0.56462, 0.93071, 1.54366, 2.5654, 4.2682", \
-            "0.03385, 0.34437, 0.5648, 0.93094, 1.5438, 2.5655, 4.2684", \
-            "0.04297, 0.34501, 0.56487, 0.93111, 1.5436, 2.566, 4.2681", \
-            "0.05315, 0.3467, 0.5662, 0.9315, 1.5447, 2.565, 4.2689" \
+            "0.04533, 0.3534, 0.57308, 0.93804, 1.551, 2.5725, 4.2757", \
+            "0.04555, 0.3533, 0.57318, 0.93797, 1.55102, 2.5722, 4.2759", \
+            "0.04616, 0.35345, 0.57327, 0.93791, 1.55105, 2.5728, 4.276", \
+            "0.04637, 0.35347, 0.57335, 0.9382, 1.55104, 2.5726, 4.2758", \
+            "0.05001, 0.35362, 0.57309, 0.93836, 1.55121, 2.5726, 4.276", \
+            "0.05584, 0.35381, 0.57364, 0.93875, 1.5516, 2.5733, 4.2752", \
+            "0.06884, 0.3564, 0.5744, 0.9384, 1.5525, 2.5736, 4.2768" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.145436, 0.291965, 0.365325, 0.481229, 0.671945, 0.989603, 1.51807", \
-            "0.17852, 0.325749, 0.397409, 0.512253, 0.699468, 1.01893, 1.54739", \
-            "0.205507, 0.353506, 0.426536, 0.54424, 0.735955, 1.05191, 1.57418", \
-            "0.245357, 0.393167, 0.466376, 0.582651, 0.773066, 1.09022, 1.61479", \
-            "0.300096, 0.447615, 0.521135, 0.637109, 0.828524, 1.14148, 1.66365", \
-            "0.369406, 0.517095, 0.590115, 0.705889, 0.895904, 1.21096, 1.74043", \
-            "0.440666, 0.594555, 0.667674, 0.782449, 0.973564, 1.28772, 1.81569" \
+            "0.212856, 0.377362, 0.455421, 0.574975, 0.76775, 1.08551, 1.61427", \
+            "0.247829, 0.412465, 0.489354, 0.606968, 0.798543, 1.1169, 1.64406", \
+            "0.28074, 0.445306, 0.522395, 0.640709, 0.831284, 1.14734, 1.67451", \
+            "0.336253, 0.501219, 0.578928, 0.699143, 0.890218, 1.20808, 1.73714", \
+            "0.416893, 0.581649, 0.659348, 0.778662, 0.972637, 1.2936, 1.80656", \
+            "0.52616, 0.691336, 0.769135, 0.888749, 1.08082, 1.39948, 1.92355", \
+            "0.658634, 0.828509, 0.906609, 1.02652, 1.2191, 1.53656, 2.05942" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03577, 0.17084, 0.25818, 0.4077, 0.6643, 1.0978, 1.8203", \
-            "0.0358, 0.17107, 0.25819, 0.4073, 0.6645, 1.0978, 1.8206", \
-            "0.0359, 0.17124, 0.25802, 0.4073, 0.6647, 1.0963, 1.8216", \
-            "0.03604, 0.17067, 0.2583, 0.4076, 0.6647, 1.0974, 1.8218", \
-            "0.03775, 0.1711, 0.2586, 0.4083, 0.665, 1.0983, 1.8199", \
-            "0.0426, 0.1741, 0.26, 0.4077, 0.6649, 1.0985, 1.8221", \
-            "0.0554, 0.1752, 0.2624, 0.4118, 0.6668, 1.0994, 1.8233" \
+            "0.04582, 0.19067, 0.27489, 0.4209, 0.6735, 1.1038, 1.8239", \
+            "0.04618, 0.19103, 0.275, 0.4206, 0.6737, 1.1033, 1.8259", \
+            "0.04637, 0.1909, 0.2751, 0.4213, 0.6732, 1.1039, 1.824", \
+            "0.04734, 0.19111, 0.2755, 0.4217, 0.6742, 1.1043, 1.824", \
+            "0.04906, 0.1921, 0.2758, 0.4214, 0.6739, 1.1046, 1.825", \
+            "0.0562, 0.194, 0.2787, 0.4214, 0.6754, 1.1053, 1.825", \
+            "0.0749, 0.194, 0.2793, 0.4244, 0.6765, 1.1031, 1.8273" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.241316, 0.378238, 0.4486, 0.563456, 0.751497, 1.0693, 1.59747", \
-            "0.274492, 0.411594, 0.481356, 0.594712, 0.781053, 1.10005, 1.62922", \
-            "0.309637, 0.446929, 0.516691, 0.630047, 0.819388, 1.13689, 1.66606", \
-            "0.380428, 0.518419, 0.588381, 0.701838, 0.892279, 1.20648, 1.73465", \
-            "0.511631, 0.650923, 0.721385, 0.834441, 1.02028, 1.33858, 1.85475", \
-            "0.709416, 0.856907, 0.924469, 1.03523, 1.22397, 1.54887, 2.07104", \
-            "0.997086, 1.15838, 1.23244, 1.3392, 1.54054, 1.84244, 2.35861" \
+            "0.346286, 0.512664, 0.586804, 0.702351, 0.893216, 1.20882, 1.73767", \
+            "0.379312, 0.54539, 0.618431, 0.732478, 0.923143, 1.24045, 1.7693", \
+            "0.413949, 0.580427, 0.653667, 0.768615, 0.95768, 1.27569, 1.80254", \
+            "0.485212, 0.65199, 0.725831, 0.840378, 1.03164, 1.34555, 1.8744", \
+            "0.625628, 0.793706, 0.867746, 0.982693, 1.17296, 1.48767, 2.01551", \
+            "0.86327, 1.03675, 1.11099, 1.22554, 1.4084, 1.74151, 2.25636", \
+            "1.20365, 1.39463, 1.47077, 1.57882, 1.76708, 2.09319, 2.59504" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04766, 0.1605, 0.2487, 0.4014, 0.6609, 1.0953, 1.819", \
-            "0.04783, 0.1606, 0.2489, 0.4013, 0.6614, 1.0957, 1.819", \
-            "0.0479, 0.1612, 0.2489, 0.4018, 0.6611, 1.096, 1.82", \
-            "0.0489, 0.1614, 0.2493, 0.4016, 0.6613, 1.096, 1.82", \
-            "0.0575, 0.1629, 0.2495, 0.402, 0.6619, 1.096, 1.819", \
-            "0.0758, 0.166, 0.251, 0.4037, 0.663, 1.097, 1.82", \
-            "0.1044, 0.1758, 0.2565, 0.4058, 0.663, 1.098, 1.821" \
+            "0.0737, 0.1877, 0.2651, 0.4108, 0.6663, 1.1, 1.823", \
+            "0.0738, 0.1879, 0.2653, 0.4113, 0.667, 1.1, 1.824", \
+            "0.0741, 0.1881, 0.2653, 0.411, 0.6672, 1.1, 1.824", \
+            "0.0752, 0.1888, 0.2658, 0.4116, 0.6675, 1.101, 1.824", \
+            "0.0794, 0.1896, 0.267, 0.4119, 0.6676, 1.099, 1.824", \
+            "0.0986, 0.1986, 0.2704, 0.4129, 0.669, 1.101, 1.825", \
+            "0.1391, 0.2139, 0.2832, 0.4212, 0.67, 1.103, 1.827" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0148342, 0.0150285, 0.0152379, 0.015373, 0.0152232, 0.0155698, 0.0153164", \
-            "0.0147017, 0.0149037, 0.0152141, 0.0149555, 0.0153597, 0.0151399, 0.0151505", \
-            "0.014722, 0.0150611, 0.0151067, 0.0151159, 0.015051, 0.0154384, 0.015335", \
-            "0.0149215, 0.0152153, 0.0150802, 0.0154996, 0.015096, 0.0149938, 0.0154892", \
-            "0.015344, 0.0153594, 0.0154918, 0.0155823, 0.0155112, 0.0146902, 0.0151028", \
-            "0.016166, 0.0162675, 0.0163077, 0.0163061, 0.016182, 0.0155591, 0.01646", \
-            "0.0177549, 0.0177125, 0.0182068, 0.0178304, 0.0176353, 0.0176171, 0.01844" \
+            "0.0263911, 0.0266023, 0.0267983, 0.0265949, 0.0267039, 0.0268984, 0.0268883", \
+            "0.0261879, 0.0263694, 0.026595, 0.0265543, 0.0269305, 0.0267242, 0.02672", \
+            "0.0260757, 0.0261554, 0.026541, 0.0265818, 0.0265139, 0.0269928, 0.0265134", \
+            "0.0260737, 0.0261754, 0.0263731, 0.0265111, 0.0258246, 0.0255728, 0.0261218", \
+            "0.0263223, 0.0265885, 0.0265435, 0.0267765, 0.0266026, 0.0263952, 0.0256014", \
+            "0.0271612, 0.0272323, 0.0274544, 0.0276073, 0.0276485, 0.0268903, 0.0260689", \
+            "0.0287161, 0.0288358, 0.0290221, 0.0288818, 0.0292472, 0.0282742, 0.0288076" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014078, 0.0142869, 0.0143853, 0.0142522, 0.0142943, 0.0143008, 0.0142119", \
-            "0.013886, 0.0140882, 0.0141213, 0.0142595, 0.0143625, 0.014095, 0.0147246", \
-            "0.0138358, 0.014012, 0.0137879, 0.0141786, 0.0140685, 0.0145452, 0.0140624", \
-            "0.0138821, 0.013981, 0.0141227, 0.0143274, 0.0143265, 0.0144124, 0.0142452", \
-            "0.014078, 0.0140168, 0.0143918, 0.0146481, 0.0138926, 0.0141761, 0.0143292", \
-            "0.0146618, 0.0150375, 0.0149368, 0.0150661, 0.01452, 0.0147622, 0.0152068", \
-            "0.0165981, 0.0161239, 0.0163398, 0.0166241, 0.0166029, 0.015898, 0.0162487" \
+            "0.0234292, 0.0236945, 0.0238098, 0.0235506, 0.0235431, 0.0235245, 0.0235205", \
+            "0.0232103, 0.0234197, 0.0233884, 0.0235637, 0.0236741, 0.0233505, 0.023636", \
+            "0.0230501, 0.0231487, 0.0232408, 0.0229912, 0.0231468, 0.0236772, 0.0236593", \
+            "0.0229614, 0.023155, 0.0230909, 0.023152, 0.022772, 0.0223506, 0.0230701", \
+            "0.0230096, 0.0231131, 0.0234071, 0.0233066, 0.0232863, 0.0230451, 0.0225361", \
+            "0.0235153, 0.023604, 0.0235901, 0.0240619, 0.0239122, 0.0239959, 0.0239217", \
+            "0.0249939, 0.0248524, 0.0250122, 0.0250799, 0.0249593, 0.0250953, 0.0251657" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00140616;
-      rise_capacitance : 0.00139395;
-      fall_capacitance : 0.00141837;
+      capacitance : 0.00197679;
+      rise_capacitance : 0.00197427;
+      fall_capacitance : 0.00197932;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.0760208, 0.860819, 2.10528, 4.17934");
+          values ("0.15549, 0.860938, 2.10544, 4.17954");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.134055, 0.860819, 2.10528, 4.17934");
+          values ("0.225882, 0.860938, 2.10544, 4.17954");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00595254, 0.0058089, 0.00578662, 0.00584567, 0.00606621, 0.00673797, 0.00824664");
+          values ("0.0109262, 0.0107335, 0.0105964, 0.010558, 0.0106583, 0.0111145, 0.0124714");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00590025, 0.00576311, 0.00572593, 0.00579032, 0.00601887, 0.0066692, 0.00814078");
+          values ("0.0129077, 0.0127224, 0.012644, 0.0125753, 0.0126979, 0.0131718, 0.0144599");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00326143;
-      rise_capacitance : 0.00417833;
-      fall_capacitance : 0.00234453;
+      capacitance : 0.00507798;
+      rise_capacitance : 0.00641254;
+      fall_capacitance : 0.00374343;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00855265, 0.157738, 0.199479, 0.178513", \
-            "-0.108972, 0.0474401, 0.100721, 0.0685916", \
-            "-0.1783, -0.0108459, 0.078319, 0.0573942", \
-            "-0.0234588, -0.0579949, 0.0620598, 0.0854567" \
+            "0.00101667, 0.172025, 0.273328, 0.297182", \
+            "-0.163797, 0.00643742, 0.130043, 0.158806", \
+            "-0.282099, -0.109722, 0.0447421, 0.102401", \
+            "-0.38996, -0.215173, -0.0373348, 0.0673744" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.125708, 0.350315, 0.615289, 0.998386", \
-            "0.0252116, 0.233569, 0.481865, 0.778981", \
-            "0.0157744, 0.215915, 0.453447, 0.7555", \
-            "0.0325275, 0.243072, 0.485102, 0.803678" \
+            "0.202629, 0.421985, 0.749523, 1.16906", \
+            "0.0319166, 0.254482, 0.571982, 0.952569", \
+            "-0.0199113, 0.194725, 0.493175, 0.873283", \
+            "-0.0385061, 0.185193, 0.4815, 0.862534" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0283809, 0.17584, 0.411143, 0.884115", \
-            "0.14656, 0.132932, 0.24363, 0.408384", \
-            "0.216148, 0.14791, 0.198436, 0.322564", \
-            "0.271983, 0.181872, 0.175667, 0.309327" \
+            "0.0529705, 0.135093, 0.36866, 0.778755", \
+            "0.214394, 0.168786, 0.261965, 0.478086", \
+            "0.332223, 0.240366, 0.259604, 0.41745", \
+            "0.440168, 0.323237, 0.300903, 0.415401" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.026159, -0.175488, -0.301036, -0.469362", \
-            "-0.000298094, -0.156815, -0.294123, -0.490476", \
-            "-0.00288977, -0.183665, -0.339334, -0.546432", \
-            "-0.0297965, -0.225824, -0.417714, -0.634824" \
+            "-0.0386509, -0.224918, -0.40041, -0.617489", \
+            "0.028688, -0.157388, -0.334015, -0.568238", \
+            "0.0565404, -0.148067, -0.346148, -0.592603", \
+            "0.0667479, -0.151533, -0.392261, -0.653417" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00494181;
-      rise_capacitance : 0.00471224;
-      fall_capacitance : 0.00517137;
+      capacitance : 0.00692463;
+      rise_capacitance : 0.00646724;
+      fall_capacitance : 0.00738201;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0322199, 0.0693196, 0.172014, 0.465927", \
-            "-0.184149, -0.0913569, -0.0162641, 0.0801898", \
-            "-0.272519, -0.184192, -0.118426, -0.0516848", \
-            "-0.341625, -0.258706, -0.200002, -0.140474" \
+            "-0.0581228, 0.0423532, 0.148436, 0.277394", \
+            "-0.290011, -0.171821, -0.0696793, 0.0348791", \
+            "-0.440183, -0.33135, -0.23314, -0.140723", \
+            "-0.573532, -0.472045, -0.371464, -0.283735" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0617403, -0.00769482, -0.0212742, 0.0150041", \
-            "0.199447, 0.127175, 0.110607, 0.144525", \
-            "0.283793, 0.209388, 0.190566, 0.222575", \
-            "0.349818, 0.272819, 0.258029, 0.287923" \
+            "0.145936, 0.0553272, 0.00347917, -0.0139753", \
+            "0.322259, 0.231746, 0.175915, 0.15964", \
+            "0.459461, 0.369844, 0.311064, 0.290946", \
+            "0.589222, 0.503933, 0.446177, 0.417983" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.169228, 0.860819, 2.10528, 4.17934");
+          values ("0.237579, 0.860938, 2.10544, 4.17954");
         }
       }
     }
