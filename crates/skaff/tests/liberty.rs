@@ -649,7 +649,7 @@ fn internal_power_matches_an_independent_bench() {
         (supply - leak - if load { c_load * vdd * vdd } else { 0.0 }) / 1e-12
     };
     let rise = e("qs1", i("i_pre1"), i("i_end1"), true);
-    let fall = e("qs3", i("i_end2"), i("i_end3"), false);
+    let fall = e("qs3", i("i_pre3"), i("i_end3"), false);
     let clk_fall = (e("qs2", i("i_end1"), i("i_end2"), false) + e("qs4", i("i_end3"), i("i_end4"), false)) / 2.0;
     let clk_rise = e("qs5", i("i_end4"), i("i_end5"), false);
     println!("bench internal energy (pJ): Q rise {rise}, Q fall {fall}, CLK rise {clk_rise}, CLK fall {clk_fall}");

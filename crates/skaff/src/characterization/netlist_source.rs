@@ -59,7 +59,40 @@ pub fn extracted(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &
     let ex = extract::extract(spec, kit, &gds, &top, &build_dir.join("extract"), extract::BENCH_RC)?;
     ex.require_pins(&crate::cells::circuit(cell)?.pins())?;
     let origin = format!("Magic extraction ({}) of the drawn cell, sized for {profile}", if ex.rc { "RC" } else { "C" });
-    Ok(CellNetlist { path: ex.spice, subckt: ex.cell, pins: ex.pins, origin })
+    let path = canonical(&ex.spice, &build_dir.join(format!("{top}.extracted.spice")))?;
+    Ok(CellNetlist { path, subckt: ex.cell, pins: ex.pins, origin })
+}
+
+/// A copy of an extracted netlist with its devices and capacitors each in a fixed order (sorted
+/// by their nodes and values, renumbered). Magic writes them in an order that changes from run
+/// to run, and ngspice's sums follow the element order in the last digits: the same cell must
+/// give the same Liberty, byte for byte.
+pub fn canonical(src: &Path, dst: &Path) -> Result<PathBuf> {
+    let text = std::fs::read_to_string(src).map_err(|e| Error::Input(format!("netlist {}: {e}", src.display())))?;
+    let lines: Vec<&str> = text.lines().collect();
+    let element = |l: &str, kind: char| l.starts_with(kind) && l.split_whitespace().count() >= 4;
+    let mut out = String::new();
+    let mut placed = Vec::new();
+    for l in &lines {
+        match ['X', 'C'].into_iter().find(|k| element(l, *k)) {
+            Some(kind) => {
+                if !placed.contains(&kind) {
+                    let mut body: Vec<Vec<&str>> = lines.iter().filter(|x| element(x, kind)).map(|x| x.split_whitespace().skip(1).collect()).collect();
+                    body.sort();
+                    for (k, b) in body.iter().enumerate() {
+                        out.push_str(&format!("{kind}{k} {}\n", b.join(" ")));
+                    }
+                    placed.push(kind);
+                }
+            }
+            None => {
+                out.push_str(l);
+                out.push('\n');
+            }
+        }
+    }
+    crate::views::write_atomic(dst, &out)?;
+    Ok(dst.to_path_buf())
 }
 
 /// A kit cell (the peer of a cell in the spec) extracted from the kit's GDS the same way.
@@ -67,7 +100,8 @@ pub fn kit_cell_extracted(spec: &Spec, kit: &Kit, kit_cell: &str, build_dir: &Pa
     use crate::signoff::extract;
     let ex = extract::extract(spec, kit, &kit.stdcell_gds(), kit_cell, &build_dir.join("extract"), extract::BENCH_RC)?;
     let origin = format!("Magic extraction ({}) of the kit's {kit_cell}", if ex.rc { "RC" } else { "C" });
-    Ok(CellNetlist { path: ex.spice, subckt: ex.cell, pins: ex.pins, origin })
+    let path = canonical(&ex.spice, &build_dir.join(format!("{kit_cell}.extracted.spice")))?;
+    Ok(CellNetlist { path, subckt: ex.cell, pins: ex.pins, origin })
 }
 
 /// The schematic with the sizing model's widths (the netlist the CDL describes).

@@ -12,8 +12,11 @@ pub const DELAY_POINT: (usize, usize) = (3, 3);
 /// Constraint-table point of the timing checks: (CLK slew index, pin slew index).
 pub const CONSTRAINT_POINT: (usize, usize) = (1, 1);
 
+/// A time as the Liberty prints it (its six digits), in ns with three decimals: the model
+/// carries the Liberty's figure, not a more precise one.
 fn ns(x: f64) -> String {
-    format!("{:.3}", x * 1e9)
+    let lib: f64 = super::liberty::num(x * 1e9).parse().unwrap_or(x * 1e9);
+    format!("{lib:.3}")
 }
 
 /// Timing-check limits must not be negative in $setup/$hold/$recovery/$removal.
