@@ -17,7 +17,7 @@ module skaff_dfr_1 (Q, CLK, D, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (1118.405, 866.762);
+    (posedge CLK => (Q +: D)) = (1118.400, 866.762);
     (negedge RESET_B => (Q +: 1'b0)) = (957.058, 957.058);
     $setup(D, posedge CLK, 435.838);
     $hold(posedge CLK, D, 307.874);

@@ -214,10 +214,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263911, 0.0266023, 0.0267983, 0.0265949, 0.0267039, 0.0268984, 0.0268883", \
-            "0.0261879, 0.0263694, 0.026595, 0.0265543, 0.0269305, 0.0267242, 0.02672", \
+            "0.0263911, 0.0266023, 0.0267983, 0.0265949, 0.0267039, 0.0268984, 0.0267059", \
+            "0.0261879, 0.0263694, 0.026595, 0.0265543, 0.0269305, 0.0268214, 0.02672", \
             "0.0260757, 0.0261554, 0.026541, 0.0265818, 0.0265139, 0.0269928, 0.0265134", \
-            "0.0260737, 0.0261754, 0.0263731, 0.0265111, 0.0258246, 0.0255728, 0.0261218", \
+            "0.0260737, 0.0261754, 0.0263731, 0.0264903, 0.0258246, 0.0255944, 0.026117", \
             "0.0263223, 0.0265885, 0.0265435, 0.0267765, 0.0266026, 0.0263952, 0.0256014", \
             "0.0271612, 0.0272323, 0.0274544, 0.0276073, 0.0276485, 0.0268903, 0.0260689", \
             "0.0287161, 0.0288358, 0.0290221, 0.0288818, 0.0292472, 0.0282742, 0.0288076" \
@@ -227,11 +227,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0234292, 0.0236945, 0.0238098, 0.0235506, 0.0235431, 0.0235245, 0.0235205", \
-            "0.0232103, 0.0234197, 0.0233884, 0.0235637, 0.0236741, 0.0233505, 0.023636", \
+            "0.0234292, 0.0236945, 0.0238098, 0.0235506, 0.0235431, 0.0235245, 0.0235191", \
+            "0.0232103, 0.0234197, 0.0233884, 0.0235637, 0.0236741, 0.0233505, 0.0236003", \
             "0.0230501, 0.0231487, 0.0232408, 0.0229912, 0.0231468, 0.0236772, 0.0236593", \
             "0.0229614, 0.023155, 0.0230909, 0.023152, 0.022772, 0.0223506, 0.0230701", \
-            "0.0230096, 0.0231131, 0.0234071, 0.0233066, 0.0232863, 0.0230451, 0.0225361", \
+            "0.0230096, 0.0231131, 0.0234066, 0.0233066, 0.0232863, 0.0230451, 0.0225477", \
             "0.0235153, 0.023604, 0.0235901, 0.0240619, 0.0239122, 0.0239959, 0.0239217", \
             "0.0249939, 0.0248524, 0.0250122, 0.0250799, 0.0249593, 0.0250953, 0.0251657" \
           );

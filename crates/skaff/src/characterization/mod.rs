@@ -7,6 +7,23 @@
 //! simulate only the window around one edge; runs go to parallel workers, each with its
 //! own folder and one ngspice thread. Every limit is a count (bisection steps), never a time.
 //! The same inputs give the same numbers: no run depends on which worker ran it.
+//!
+//! Definitions (the independent benches in tests/cases/liberty/ follow them):
+//! - Inputs are linear ramps; a slew s (lower-upper threshold) is a 0-100% ramp of s/0.6.
+//!   Delays 50% to 50%, transitions 20-80%.
+//! - Clear (RESET_B->Q): the worse of CLK low and CLK high.
+//! - Setup, hold, recovery: the offset at which clk-to-Q (1 fF, the first delay load) grows by
+//!   `constraint_pushout` over the reference with the input settled long before; Q must also
+//!   end on the captured value. Removal: the offset beyond which the edge is not taken, Q
+//!   staying below `constraint_pushout` x VDD. Minimum pulse widths: the narrowest pulse that
+//!   still captures within the pushout (CLK), or still leaves Q low (RESET_B, both CLK levels).
+//!   Each is a bisection of exactly `bisection_steps` runs; the smallest passing offset is kept.
+//! - Pin capacitance: charge drawn from the input's source over its transition, less its
+//!   settled current, over VDD; the mean over the walk's transitions of that direction.
+//! - Leakage: VDD x the settled supply current in each of the twelve states (RESET_B, CLK,
+//!   D, Q); cell_leakage_power is their mean.
+//! - Internal energy: VDD x supply charge over the event's slot, less the settled leakage of
+//!   the states before and after, less the load's charge on a rising Q (C V^2).
 
 pub mod bench;
 pub mod netlist_source;
