@@ -3,6 +3,7 @@
 
 pub mod block;
 pub mod cells;
+pub mod characterization;
 pub mod error;
 pub mod kit;
 pub mod layout;

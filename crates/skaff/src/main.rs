@@ -7,7 +7,8 @@ const USAGE: &str = "usage:
   skaff alpha --device sg13_lv_nmos|sg13_lv_pmos --vdd V [--corner tt]
   skaff size CELL --profile PROFILE
   skaff draw CELL|all --profile PROFILE -o DIR
-  skaff views CELL --profile PROFILE
+  skaff views CELL --profile PROFILE [--only layout|timing] [--workers N] [-o DIR]
+  skaff characterize CELL --corner CORNER [--profile P] [--workers N]   (prints the Liberty)
   skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]
   skaff block check-spec|cdl|check-sta|shift ...";
 
@@ -58,9 +59,17 @@ fn run(argv: &[String]) -> Result<()> {
         "size" => cmd_size(&args),
         "draw" => cmd_draw(&args),
         "views" => cmd_views(&args),
+        "characterize" => cmd_characterize(&args),
         "mc" => mc(&args),
         "block" => skaff::block::cli(&argv[1..]),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
+    }
+}
+
+fn workers(args: &Args) -> Result<usize> {
+    match args.opt("workers") {
+        Some(v) => v.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| Error::Input(format!("--workers {v}: not a positive count"))),
+        None => Ok(skaff::characterization::default_workers()),
     }
 }
 
@@ -131,10 +140,45 @@ fn cmd_views(args: &Args) -> Result<()> {
     spec.profile(profile)?;
     skaff::cells::circuit(cell)?;
     let out = args.opt("o").map(std::path::PathBuf::from).unwrap_or_else(|| skaff::views::view_dir(cell, profile));
-    let kit = skaff::kit::Kit::find(&spec)?;
-    for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
-        println!("wrote {}", p.display());
+    // --only layout (CDL, LEF) or --only timing (Liberty, Verilog: characterization, minutes).
+    let only = args.opt("only").unwrap_or("all");
+    if !["all", "layout", "timing"].contains(&only) {
+        return Err(Error::Input(format!("--only {only}: expected layout or timing")));
     }
+    let workers = workers(args)?;
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let t0 = std::time::Instant::now();
+    if only != "timing" {
+        for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
+            println!("wrote {}", p.display());
+        }
+    }
+    if only != "layout" {
+        for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out)? {
+            println!("wrote {}", p.display());
+        }
+    }
+    println!("views of {cell} ({profile}) in {:.1} s", t0.elapsed().as_secs_f64());
+    Ok(())
+}
+
+/// `skaff characterize CELL --corner C`: one corner, the Liberty text on stdout.
+fn cmd_characterize(args: &Args) -> Result<()> {
+    let spec = skaff::spec::Spec::load()?;
+    let cell = args.cell()?;
+    let corner = args.req("corner")?;
+    spec.cell(cell)?;
+    spec.corner(corner)?;
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let root = skaff::spec::repo_root().join("build/characterization");
+    let profile = args.opt("profile").unwrap_or("sensor-0v3");
+    spec.profile(profile)?;
+    let netlist = skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?;
+    let opts = skaff::characterization::Options { workers: workers(args)?, run_dir: root.join(cell).join(corner) };
+    let t0 = std::time::Instant::now();
+    let ch = skaff::characterization::characterize(&spec, &kit, cell, &netlist, corner, &opts)?;
+    print!("{}", skaff::views::liberty::write(&spec, &ch)?);
+    eprintln!("{cell} at {corner}: {} simulations in {:.1} s on {} workers", ch.simulations, t0.elapsed().as_secs_f64(), opts.workers);
     Ok(())
 }
 

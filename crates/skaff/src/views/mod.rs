@@ -1,9 +1,17 @@
-//! A cell's views, each written from the model that owns it (the CDL from the sizing model).
+//! A cell's views, committed under cells/<cell>/<profile>/, each written from the model that
+//! owns it: CDL from the sizing model, LEF from the layout, Liberty and Verilog from
+//! characterization. Each view is one function call; files are written through temporary
+//! names, so an error leaves no half-written file.
 pub mod cdl;
 pub mod lef;
+pub mod liberty;
+pub mod verilog;
 
-use crate::error::Result;
-use std::path::Path;
+use crate::characterization::{self, Characterization, Options};
+use crate::error::{Error, Result};
+use crate::kit::Kit;
+use crate::spec::{repo_root, Spec};
+use std::path::{Path, PathBuf};
 
 /// Writes a file whole or not at all: a temporary name beside it, then a rename.
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
@@ -23,7 +31,7 @@ pub fn view_dir(cell: &str, profile: &str) -> std::path::PathBuf {
 
 /// Writes the views that come from the sizing model and the layout: CDL and LEF. Returns
 /// the files written. Liberty and Verilog come from characterization.
-pub fn write_layout_views(spec: &crate::spec::Spec, kit: &crate::kit::Kit, cell: &str, profile: &str, out: &Path) -> Result<Vec<std::path::PathBuf>> {
+pub fn write_layout_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, out: &Path) -> Result<Vec<std::path::PathBuf>> {
     let circuit = crate::cells::circuit(cell)?;
     let run = crate::spec::repo_root().join(format!("build/sizing/{cell}/{profile}"));
     let sizing = crate::sizing::size(spec, kit, cell, profile, &run)?;
@@ -37,4 +45,47 @@ pub fn write_layout_views(spec: &crate::spec::Spec, kit: &crate::kit::Kit, cell:
     let lef = out.join(format!("{name}.lef"));
     write_atomic(&lef, &lef::write_lef(spec, &t, &l, &drawn, &circuit.inputs, &circuit.outputs))?;
     Ok(vec![cdl, lef])
+}
+
+/// The corners a profile's Liberty files are made for in this release.
+pub fn liberty_corners(spec: &Spec, profile: &str) -> Result<Vec<String>> {
+    let p = spec.profile(profile)?;
+    // The profile's typical corner and the 1.2 V typical corner (kit glue is timed there).
+    let mut v = vec![p.home_corners.first().cloned().ok_or_else(|| Error::Input(format!("profile {profile}: no home corner")))?];
+    if !v.contains(&"tt_1p20V_25C".to_string()) {
+        v.push("tt_1p20V_25C".into());
+    }
+    for c in &v {
+        spec.corner(c)?;
+    }
+    Ok(v)
+}
+
+/// Characterizes `cell` at every Liberty corner of `profile` (build/characterization/...).
+pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path) -> Result<Vec<Characterization>> {
+    spec.cell(cell)?;
+    let netlist = characterization::netlist_source::for_cell(spec, kit, cell, profile, &out_root.join(cell))?;
+    let mut chars = Vec::new();
+    for corner in liberty_corners(spec, profile)? {
+        let opts = Options { workers, run_dir: out_root.join(cell).join(&corner) };
+        chars.push(characterization::characterize(spec, kit, cell, &netlist, &corner, &opts)?);
+    }
+    Ok(chars)
+}
+
+/// The Liberty files (one a corner) and the Verilog model, written into `dir`. Everything is
+/// characterized before the first write.
+pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path) -> Result<Vec<PathBuf>> {
+    let chars = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"))?;
+    let mut files: Vec<(PathBuf, String)> = Vec::new();
+    for ch in &chars {
+        files.push((dir.join(liberty::file_name(ch)), liberty::write(spec, ch)?));
+    }
+    files.push((dir.join(format!("{}.v", spec.cell_name(cell))), verilog::write(spec, cell, profile, &chars)?));
+    let mut written = Vec::new();
+    for (path, text) in files {
+        write_atomic(&path, &text)?;
+        written.push(path);
+    }
+    Ok(written)
 }
