@@ -17,15 +17,15 @@ module skaff_dfr_1 (Q, CLK, D, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (1118.400, 866.762);
-    (negedge RESET_B => (Q +: 1'b0)) = (957.058, 957.058);
-    $setup(D, posedge CLK, 435.838);
-    $hold(posedge CLK, D, 307.874);
-    $recovery(posedge RESET_B, posedge CLK, 0.000);
-    $removal(posedge RESET_B, posedge CLK, 438.993);
-    $width(posedge CLK, 559.601);
-    $width(negedge CLK, 564.251);
-    $width(negedge RESET_B, 473.248);
+    (posedge CLK => (Q +: D)) = (727.784, 567.868);
+    (negedge RESET_B => (Q +: 1'b0)) = (854.368, 854.368);
+    $setup(D, posedge CLK, 515.674);
+    $hold(posedge CLK, D, 172.034);
+    $recovery(posedge RESET_B, posedge CLK, 6.760);
+    $removal(posedge RESET_B, posedge CLK, 173.962);
+    $width(posedge CLK, 380.726);
+    $width(negedge CLK, 467.649);
+    $width(negedge RESET_B, 549.278);
   endspecify
 endmodule
 `endcelldefine

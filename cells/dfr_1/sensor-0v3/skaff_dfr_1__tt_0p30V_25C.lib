@@ -61,55 +61,55 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     index_1 ("5, 50, 200, 800");
   }
   cell (skaff_dfr_1) {
-    area : 58.0608;
-    cell_leakage_power : 13.9686;
+    area : 61.6896;
+    cell_leakage_power : 18.889;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
-      value : 10.5738;
+      value : 15.2697;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 10.2529;
+      value : 14.9509;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 12.4569;
+      value : 16.8018;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 12.5562;
+      value : 17.254;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 14.1452;
+      value : 18.8427;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 15.835;
+      value : 23.3989;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 16.1307;
+      value : 20.8396;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 16.1246;
+      value : 20.8335;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 14.6184;
+      value : 18.6268;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 17.3279;
+      value : 21.3347;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 15.6546;
+      value : 22.5358;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 11.947;
+      value : 15.9796;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "881.764, 914.358, 970.235, 1063.57, 1206.93, 1473.68, 2000.59", \
-            "888.577, 921.441, 977.658, 1071.55, 1214.86, 1481.56, 2008.48", \
-            "906.923, 938.817, 992.324, 1084.39, 1231.77, 1490.31, 2024.37", \
-            "938.34, 971.124, 1026.7, 1118.4, 1261.57, 1527.5, 2053.64", \
-            "1001.09, 1033.8, 1089.36, 1182.71, 1325.49, 1589.88, 2113.6", \
-            "1126.37, 1158.76, 1214.68, 1307.41, 1451.22, 1716.83, 2243", \
-            "1377.69, 1409.95, 1465.61, 1558.35, 1703.06, 1969.19, 2496.02" \
+            "576.301, 593.88, 623.127, 671.042, 750.852, 876.963, 1102.29", \
+            "584.138, 601.707, 630.215, 675.81, 756.23, 884.26, 1109.95", \
+            "602.434, 620.102, 649.07, 695.745, 776.025, 899.275, 1127.16", \
+            "633.162, 650.871, 680.338, 727.784, 807.604, 933.194, 1155.42", \
+            "695.759, 713.198, 742.436, 790.291, 869.851, 996.061, 1220.61", \
+            "820.554, 838.103, 867.4, 915.506, 995.306, 1121.93, 1347.42", \
+            "1068.72, 1085.84, 1115.13, 1163.21, 1242.79, 1369.66, 1594.76" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "117.17, 143.04, 193.25, 269.24, 418.39, 745.24, 1437.24", \
-            "117.01, 144.25, 192.98, 269.59, 419.03, 745.27, 1436.97", \
-            "117.15, 143.59, 193.57, 269.4, 418.69, 744.92, 1437.4", \
-            "117.64, 144.2, 193.01, 269.24, 419.09, 744.98, 1437.3", \
-            "118.38, 145.16, 193.69, 269.58, 419, 745.58, 1437.5", \
-            "120.41, 145.61, 194.11, 270.64, 419.57, 745.65, 1437.3", \
-            "120.06, 147.56, 195.57, 271.8, 421.26, 745.8, 1437.6" \
+            "90.34, 101.45, 123.63, 165, 235.02, 363.3, 636.54", \
+            "89.94, 101.8, 123.4, 165.21, 235.13, 363.46, 636.42", \
+            "90.19, 102.04, 123.85, 165, 235.15, 363.59, 636.2", \
+            "89.64, 101.85, 123.89, 165.34, 235.15, 363.48, 636.34", \
+            "90.71, 102.4, 123.9, 165.68, 235.38, 363.73, 636.82", \
+            "92.46, 102.26, 125.72, 166.18, 236.15, 363.44, 636.36", \
+            "92.03, 107.35, 126.75, 167.73, 236.83, 364.36, 637.63" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "619.867, 653.198, 711.88, 812.822, 968.408, 1252.58, 1817.12", \
-            "626.488, 660.099, 719.08, 820.423, 976.009, 1260.38, 1824.92", \
-            "644.67, 677.261, 733.582, 834.725, 992.911, 1269.28, 1840.52", \
-            "675.787, 709.198, 767.519, 866.762, 1023.35, 1306.42, 1869.86", \
-            "738.16, 771.671, 829.892, 930.935, 1086.42, 1368.39, 1930.33", \
-            "864.206, 897.417, 955.838, 1056.58, 1213.17, 1496.74, 2060.98", \
-            "1117.7, 1150.71, 1209.33, 1310.27, 1467.26, 1752.43, 2316.77" \
+            "403.834, 423.105, 456.246, 511.289, 602.224, 746.245, 996.167", \
+            "411.752, 430.813, 463.394, 516.367, 608.022, 753.653, 1004.07", \
+            "429.957, 449.078, 482.059, 536.392, 627.308, 768.868, 1017.99", \
+            "460.653, 479.924, 512.975, 567.868, 659.154, 802.994, 1049.52", \
+            "524.065, 543.036, 576.167, 631.2, 722.135, 866.746, 1115.97", \
+            "650.829, 670.13, 703.231, 758.634, 850.139, 995.25, 1245.77", \
+            "898.937, 917.337, 950.739, 1006.04, 1097.35, 1243.16, 1494.38" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "123, 156.39, 217.36, 312.3, 489.2, 866.1, 1672.4", \
-            "122.79, 156.07, 217.8, 312.1, 489, 866.5, 1672.6", \
-            "123.48, 156.58, 217.7, 312.1, 489.2, 866.7, 1672.4", \
-            "122.7, 156.1, 217.6, 312.1, 489, 866.8, 1672.3", \
-            "123.1, 156.3, 217.2, 312.3, 489.3, 867, 1672.8", \
-            "125.3, 157.6, 217.2, 312.7, 489.1, 867.2, 1672.3", \
-            "128.5, 160.8, 218.7, 314, 490.7, 867.6, 1672.7" \
+            "98.11, 115.98, 147.8, 203.25, 292.46, 450.88, 786", \
+            "98.13, 116.04, 147.71, 203.18, 292.31, 450.8, 786.3", \
+            "97.54, 115.62, 147.69, 203.21, 292.39, 450.7, 786.1", \
+            "97.74, 115.75, 147.33, 202.88, 292.38, 450.9, 786.4", \
+            "98.32, 115.84, 147.66, 203.35, 292.4, 450.9, 786.4", \
+            "99.3, 116.9, 148.1, 204.1, 293, 451.5, 786.4", \
+            "102.1, 117.8, 148.7, 205.3, 294.4, 451.7, 787" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "711.907, 750.755, 810.651, 905.842, 1061.02, 1346.09, 1913.02", \
-            "717.894, 756.542, 817.138, 912.629, 1067.71, 1352.88, 1919.91", \
-            "734.667, 772.815, 830.611, 926.102, 1083.48, 1360.45, 1933.68", \
-            "764.923, 803.571, 863.566, 957.058, 1111.84, 1395.91, 1961.64", \
-            "825.034, 863.881, 923.877, 1018.87, 1173.35, 1455.72, 2018.55", \
-            "945.955, 984.203, 1044.8, 1139.79, 1294.47, 1577.94, 2142.37", \
-            "1186.5, 1225.55, 1286.24, 1381.73, 1536.62, 1821.08, 2386.01" \
+            "669.454, 693.673, 734.412, 800.589, 896.743, 1036.45, 1286.67", \
+            "676.388, 700.407, 740.645, 804.522, 901.576, 1042.98, 1293.4", \
+            "693.855, 718.074, 758.613, 823.49, 920.144, 1056.95, 1309.27", \
+            "723.534, 747.853, 788.791, 854.368, 950.622, 1089.63, 1335.95", \
+            "783.991, 808.111, 848.849, 914.726, 1010.58, 1150.19, 1398.2", \
+            "904.706, 928.926, 969.564, 1035.44, 1132, 1271.4, 1520.02", \
+            "1146.94, 1171.36, 1211.79, 1277.47, 1374.23, 1514.13, 1762.95" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "149, 173.9, 237.7, 331.2, 496.3, 861.1, 1664", \
-            "149.2, 174.3, 237.8, 330.9, 496.1, 861, 1665", \
-            "148.7, 173.9, 237.9, 331.3, 496.2, 861.2, 1665", \
-            "149.5, 174.2, 238, 331.3, 496.4, 861.2, 1664", \
-            "149.6, 174.3, 238.2, 331.6, 496.2, 861.5, 1665", \
-            "150.5, 176.8, 238.6, 331.9, 497.3, 862, 1665", \
-            "152.6, 180, 240, 334.4, 498.2, 862.9, 1664" \
+            "135.1, 151.7, 183.5, 243.1, 333.5, 476.3, 791.3", \
+            "135.5, 151.9, 183.1, 242.7, 333.5, 476.5, 791.5", \
+            "135.5, 151.9, 183.5, 243, 333.6, 476.6, 791.2", \
+            "135.8, 152.2, 183.3, 243, 333.7, 476.6, 790.9", \
+            "136, 152, 183.9, 243.3, 333.8, 476.8, 791.7", \
+            "137.3, 153.5, 184.3, 244, 334.2, 477.1, 792.6", \
+            "139.7, 155.1, 187.3, 243.9, 335.7, 478.6, 793.8" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00161573, 0.00161641, 0.00161792, 0.00162199, 0.00162064, 0.00162264, 0.00159717", \
-            "0.0016143, 0.00161748, 0.00161839, 0.00162196, 0.00162222, 0.00162055, 0.00159645", \
-            "0.00161315, 0.00161338, 0.0016149, 0.00161486, 0.00161927, 0.00162104, 0.00160686", \
-            "0.00161119, 0.00160988, 0.00161345, 0.0016164, 0.00161351, 0.00161859, 0.00163813", \
-            "0.00160357, 0.00160617, 0.00160828, 0.0016115, 0.00160696, 0.00160809, 0.00163161", \
-            "0.00159462, 0.00159936, 0.00160275, 0.00160066, 0.00160462, 0.00161551, 0.00158994", \
-            "0.00159269, 0.00159283, 0.0015926, 0.00160674, 0.00159419, 0.00158928, 0.00160152" \
+            "0.00187775, 0.00187845, 0.0018811, 0.00188375, 0.00188742, 0.00188728, 0.00188807", \
+            "0.00187334, 0.00187547, 0.00187741, 0.00188142, 0.00188079, 0.00188602, 0.00188857", \
+            "0.00186797, 0.00186912, 0.00186951, 0.00186986, 0.00188018, 0.00188081, 0.00188264", \
+            "0.00186231, 0.00186308, 0.00186475, 0.00186671, 0.00187099, 0.00187071, 0.00188022", \
+            "0.00185046, 0.00185205, 0.00185597, 0.00185849, 0.0018622, 0.00186498, 0.00186506", \
+            "0.00184597, 0.00184879, 0.00185057, 0.00185417, 0.00186145, 0.00185628, 0.0018565", \
+            "0.00185663, 0.00185429, 0.00185214, 0.00185713, 0.00185196, 0.00185773, 0.00183886" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00144004, 0.00144225, 0.00144434, 0.00144651, 0.00145126, 0.00144762, 0.00143833", \
-            "0.00143884, 0.00144199, 0.0014435, 0.00144633, 0.00144857, 0.00144531, 0.00143535", \
-            "0.00143769, 0.00143863, 0.00144236, 0.00144483, 0.00144501, 0.00144138, 0.00143181", \
-            "0.0014348, 0.00143628, 0.00143758, 0.00144122, 0.00144619, 0.00144523, 0.00144695", \
-            "0.00143092, 0.00143092, 0.00143459, 0.00143367, 0.00143525, 0.0014413, 0.00145613", \
-            "0.0014237, 0.00142616, 0.00142272, 0.0014304, 0.0014331, 0.00143428, 0.00145104", \
-            "0.00141476, 0.00141366, 0.00141483, 0.00142523, 0.00142761, 0.00143035, 0.00143941" \
+            "0.00170128, 0.00170362, 0.00170737, 0.00171202, 0.00171585, 0.00171704, 0.0017194", \
+            "0.00169756, 0.00170008, 0.00170404, 0.00170987, 0.00171314, 0.00171448, 0.00171792", \
+            "0.00169189, 0.00169436, 0.00169667, 0.0016984, 0.00170981, 0.00171213, 0.00170947", \
+            "0.00168496, 0.00168762, 0.00168948, 0.00169469, 0.00169973, 0.0016997, 0.00170242", \
+            "0.00167272, 0.00167521, 0.00167992, 0.00168634, 0.00168985, 0.00168998, 0.00170405", \
+            "0.00166146, 0.00166456, 0.00166669, 0.00167733, 0.0016858, 0.00168265, 0.00168558", \
+            "0.00165155, 0.00165146, 0.00165634, 0.00166004, 0.00166678, 0.00166193, 0.00163568" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00174561;
-      rise_capacitance : 0.00175087;
-      fall_capacitance : 0.00174035;
+      capacitance : 0.00288305;
+      rise_capacitance : 0.00289602;
+      fall_capacitance : 0.00287007;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("550.825, 559.601, 640.554, 1375.71");
+          values ("375.134, 380.726, 457.673, 1334.12");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("562.45, 564.251, 626.622, 1334.34");
+          values ("471.794, 467.649, 475.509, 1334.12");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000669413, 0.00066855, 0.000666662, 0.000663934, 0.000661119, 0.000655065, 0.000651094");
+          values ("0.000801197, 0.000797216, 0.000791813, 0.0007833, 0.000775481, 0.000768762, 0.000770815");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000775885, 0.000775303, 0.00077456, 0.000771386, 0.000768893, 0.000760991, 0.000750607");
+          values ("0.00102349, 0.00102245, 0.00101589, 0.00100814, 0.00100237, 0.000988585, 0.000982121");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00492149;
-      rise_capacitance : 0.00617597;
-      fall_capacitance : 0.003667;
+      capacitance : 0.00500664;
+      rise_capacitance : 0.00631238;
+      fall_capacitance : 0.00370089;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-23.1411, -20.8461, 31.0503, 367.879", \
-            "-49.1515, -49.161, 3.8339, 341.339", \
-            "-142.964, -138.189, -101.554, 242.879", \
-            "-478.011, -473.672, -435.42, -134.561" \
+            "172.234, 184.588, 259.842, 611.25", \
+            "142.66, 154.711, 230.089, 579.064", \
+            "28.2505, 39.1658, 120.625, 475.272", \
+            "-329.461, -318.877, -254.381, 81.2815" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "457.779, 465.606, 537.871, 900.317", \
-            "428.743, 435.838, 507.846, 870.64", \
-            "321.703, 326.878, 401.989, 766.196", \
-            "235.735, 234.947, 266.89, 534.454" \
+            "537.03, 547.279, 623.809, 989.074", \
+            "504.28, 515.674, 590.072, 952.937", \
+            "398.285, 408.4, 485.039, 849.2", \
+            "251.232, 254.463, 295.241, 613.221" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "303.895, 284.118, 216.161, 492.588", \
-            "327.237, 307.874, 234.385, 514.23", \
-            "415.721, 397.857, 328.238, 582.571", \
-            "770.727, 752.785, 674.715, 772.035" \
+            "168.272, 146.546, 146.588, 524.471", \
+            "193.46, 172.034, 170.073, 524.453", \
+            "282.484, 261.601, 245.133, 600.688", \
+            "632.576, 612.319, 538.709, 698.705" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-113.986, -121.481, -194.4, -541.14", \
-            "-97.1007, -105.926, -173.115, -518.109", \
-            "-87.3282, -88.0824, -123.338, -444.681", \
-            "89.0598, 87.5223, 30.4589, -230.658" \
+            "-61.8571, -72.5801, -150.652, -387.854", \
+            "-46.2285, -54.4709, -129.098, -389.372", \
+            "-9.86736, -17.1585, -70.8716, -317.636", \
+            "134.046, 130.397, 75.9326, -167.309" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00583088;
-      rise_capacitance : 0.00531628;
-      fall_capacitance : 0.00634549;
+      capacitance : 0.0059873;
+      rise_capacitance : 0.0054423;
+      fall_capacitance : 0.0065323;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-246.054, -221.975, -136.674, 196.564", \
-            "-273.68, -249.364, -163.915, 168.609", \
-            "-374.889, -351.935, -265.519, 65.0195", \
-            "-770.727, -748.72, -663.388, -342.072" \
+            "8.5866, 37.0221, 126.893, 462.069", \
+            "-20.0685, 6.76022, 96.5206, 430.301", \
+            "-125.931, -100.214, -9.13805, 326.8", \
+            "-528.207, -505.099, -416.175, -79.3039" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "448.171, 413.749, 310.233, 14.6592", \
-            "473.489, 438.993, 332.429, 40.4853", \
-            "567.615, 535.624, 429.484, 134.502", \
-            "944.485, 916.729, 809.23, 513.061" \
+            "174.664, 146.99, 73.7948, -248.419", \
+            "201.342, 173.962, 101.117, -226.442", \
+            "294.937, 268.326, 195.379, -127.922", \
+            "665.885, 640.534, 562.502, 244.191" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("445.556, 473.248, 621.49, 1334.34");
+          values ("516.958, 549.278, 697.18, 1386.56");
         }
       }
     }

@@ -61,55 +61,55 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (skaff_dfr_1) {
-    area : 58.0608;
-    cell_leakage_power : 1076.61;
+    area : 61.6896;
+    cell_leakage_power : 1530.46;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
-      value : 182.79;
+      value : 267.768;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 3091.34;
+      value : 4544.33;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 1341.28;
+      value : 1931.33;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 744.493;
+      value : 1061.87;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 212.084;
+      value : 297.019;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 163.806;
+      value : 260.356;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 1376.81;
+      value : 1960.27;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 786.111;
+      value : 1101.91;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 2232.24;
+      value : 3207.77;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 1208.11;
+      value : 1703.25;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 1424.62;
+      value : 1822.88;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 155.676;
+      value : 206.821;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.285186, 0.524537, 0.682685, 0.941277, 1.3725, 2.09295, 3.29247", \
-            "0.32016, 0.560491, 0.717149, 0.975362, 1.40623, 2.12552, 3.32395", \
-            "0.353372, 0.593383, 0.750291, 1.00766, 1.43881, 2.15787, 3.35639", \
-            "0.409738, 0.650469, 0.807817, 1.067, 1.49828, 2.21738, 3.4173", \
-            "0.492093, 0.732564, 0.889802, 1.14816, 1.58283, 2.30655, 3.48767", \
-            "0.60408, 0.842951, 0.999139, 1.25816, 1.69163, 2.41374, 3.60607", \
-            "0.738864, 0.978405, 1.13457, 1.39333, 1.82232, 2.54314, 3.73576" \
+            "0.193651, 0.322678, 0.40397, 0.536908, 0.75733, 1.12426, 1.73606", \
+            "0.227656, 0.356882, 0.438414, 0.570602, 0.789765, 1.15634, 1.76954", \
+            "0.256931, 0.386527, 0.46829, 0.600968, 0.82032, 1.18603, 1.79829", \
+            "0.300571, 0.430067, 0.511589, 0.644057, 0.865319, 1.2338, 1.84101", \
+            "0.361259, 0.491035, 0.572367, 0.704925, 0.926217, 1.29436, 1.90311", \
+            "0.440746, 0.567262, 0.648714, 0.781262, 1.00179, 1.36859, 1.97907", \
+            "0.52382, 0.650936, 0.731678, 0.863986, 1.08452, 1.44891, 2.06258" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04533, 0.3534, 0.57308, 0.93804, 1.551, 2.5725, 4.2757", \
-            "0.04555, 0.3533, 0.57318, 0.93797, 1.55102, 2.5722, 4.2759", \
-            "0.04616, 0.35345, 0.57327, 0.93791, 1.55105, 2.5728, 4.276", \
-            "0.04637, 0.35347, 0.57335, 0.9382, 1.55104, 2.5726, 4.2758", \
-            "0.05001, 0.35362, 0.57309, 0.93836, 1.55121, 2.5726, 4.276", \
-            "0.05584, 0.35381, 0.57364, 0.93875, 1.5516, 2.5733, 4.2752", \
-            "0.06884, 0.3564, 0.5744, 0.9384, 1.5525, 2.5736, 4.2768" \
+            "0.034138, 0.19349, 0.30577, 0.49404, 0.81005, 1.33893, 2.2205", \
+            "0.03438, 0.19367, 0.30577, 0.49398, 0.80986, 1.33883, 2.2206", \
+            "0.03433, 0.1936, 0.30592, 0.4941, 0.81011, 1.33879, 2.2206", \
+            "0.03482, 0.19358, 0.30596, 0.49403, 0.81007, 1.33894, 2.2205", \
+            "0.03757, 0.19367, 0.30635, 0.49439, 0.81001, 1.33898, 2.2208", \
+            "0.04416, 0.19524, 0.30636, 0.49413, 0.81019, 1.3396, 2.2213", \
+            "0.05926, 0.19733, 0.30878, 0.4965, 0.8116, 1.3398, 2.2216" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.212856, 0.377362, 0.455421, 0.574975, 0.76775, 1.08551, 1.61427", \
-            "0.247829, 0.412465, 0.489354, 0.606968, 0.798543, 1.1169, 1.64406", \
-            "0.28074, 0.445306, 0.522395, 0.640709, 0.831284, 1.14734, 1.67451", \
-            "0.336253, 0.501219, 0.578928, 0.699143, 0.890218, 1.20808, 1.73714", \
-            "0.416893, 0.581649, 0.659348, 0.778662, 0.972637, 1.2936, 1.80656", \
-            "0.52616, 0.691336, 0.769135, 0.888749, 1.08082, 1.39948, 1.92355", \
-            "0.658634, 0.828509, 0.906609, 1.02652, 1.2191, 1.53656, 2.05942" \
+            "0.158962, 0.261384, 0.309399, 0.378075, 0.479464, 0.637961, 0.895156", \
+            "0.190903, 0.294815, 0.34295, 0.410176, 0.510745, 0.668142, 0.925837", \
+            "0.219027, 0.323069, 0.371514, 0.43955, 0.540359, 0.697356, 0.953351", \
+            "0.261572, 0.365075, 0.413409, 0.481395, 0.583354, 0.743051, 0.993046", \
+            "0.320629, 0.423421, 0.471776, 0.539752, 0.64161, 0.801108, 1.0566", \
+            "0.396866, 0.498918, 0.547223, 0.615299, 0.716957, 0.876055, 1.13115", \
+            "0.47756, 0.585912, 0.634416, 0.703293, 0.803451, 0.961248, 1.21944" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04582, 0.19067, 0.27489, 0.4209, 0.6735, 1.1038, 1.8239", \
-            "0.04618, 0.19103, 0.275, 0.4206, 0.6737, 1.1033, 1.8259", \
-            "0.04637, 0.1909, 0.2751, 0.4213, 0.6732, 1.1039, 1.824", \
-            "0.04734, 0.19111, 0.2755, 0.4217, 0.6742, 1.1043, 1.824", \
-            "0.04906, 0.1921, 0.2758, 0.4214, 0.6739, 1.1046, 1.825", \
-            "0.0562, 0.194, 0.2787, 0.4214, 0.6754, 1.1053, 1.825", \
-            "0.0749, 0.194, 0.2793, 0.4244, 0.6765, 1.1031, 1.8273" \
+            "0.03598, 0.12772, 0.17191, 0.23954, 0.3541, 0.5511, 0.8895", \
+            "0.03586, 0.12768, 0.17195, 0.23963, 0.3536, 0.5508, 0.8895", \
+            "0.03599, 0.12752, 0.17182, 0.23956, 0.3538, 0.5511, 0.8896", \
+            "0.03571, 0.12758, 0.17169, 0.2392, 0.3539, 0.5512, 0.8884", \
+            "0.03904, 0.1277, 0.1709, 0.2393, 0.3545, 0.5506, 0.889", \
+            "0.0471, 0.1279, 0.1722, 0.2399, 0.3553, 0.5505, 0.8907", \
+            "0.058, 0.1301, 0.1735, 0.2411, 0.3585, 0.5546, 0.8919" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.346286, 0.512664, 0.586804, 0.702351, 0.893216, 1.20882, 1.73767", \
-            "0.379312, 0.54539, 0.618431, 0.732478, 0.923143, 1.24045, 1.7693", \
-            "0.413949, 0.580427, 0.653667, 0.768615, 0.95768, 1.27569, 1.80254", \
-            "0.485212, 0.65199, 0.725831, 0.840378, 1.03164, 1.34555, 1.8744", \
-            "0.625628, 0.793706, 0.867746, 0.982693, 1.17296, 1.48767, 2.01551", \
-            "0.86327, 1.03675, 1.11099, 1.22554, 1.4084, 1.74151, 2.25636", \
-            "1.20365, 1.39463, 1.47077, 1.57882, 1.76708, 2.09319, 2.59504" \
+            "0.339832, 0.460718, 0.505078, 0.567218, 0.662743, 0.817885, 1.07016", \
+            "0.372338, 0.494384, 0.538043, 0.599484, 0.694309, 0.847451, 1.09852", \
+            "0.406962, 0.529009, 0.572768, 0.634408, 0.729433, 0.882176, 1.13325", \
+            "0.477952, 0.600199, 0.644058, 0.705898, 0.800924, 0.954566, 1.20934", \
+            "0.620374, 0.74262, 0.78678, 0.84892, 0.944145, 1.09809, 1.35216", \
+            "0.864676, 0.998122, 1.04338, 1.10532, 1.20035, 1.35709, 1.60116", \
+            "1.22138, 1.37553, 1.42319, 1.48713, 1.58305, 1.73009, 1.99816" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0737, 0.1877, 0.2651, 0.4108, 0.6663, 1.1, 1.823", \
-            "0.0738, 0.1879, 0.2653, 0.4113, 0.667, 1.1, 1.824", \
-            "0.0741, 0.1881, 0.2653, 0.411, 0.6672, 1.1, 1.824", \
-            "0.0752, 0.1888, 0.2658, 0.4116, 0.6675, 1.101, 1.824", \
-            "0.0794, 0.1896, 0.267, 0.4119, 0.6676, 1.099, 1.824", \
-            "0.0986, 0.1986, 0.2704, 0.4129, 0.669, 1.101, 1.825", \
-            "0.1391, 0.2139, 0.2832, 0.4212, 0.67, 1.103, 1.827" \
+            "0.0858, 0.1494, 0.1792, 0.234, 0.3437, 0.5422, 0.8836", \
+            "0.0859, 0.1496, 0.1792, 0.2343, 0.3442, 0.5421, 0.8842", \
+            "0.0858, 0.1499, 0.1795, 0.2348, 0.3442, 0.5422, 0.8846", \
+            "0.0861, 0.1501, 0.18, 0.2352, 0.3447, 0.5422, 0.8836", \
+            "0.088, 0.1517, 0.1809, 0.2361, 0.3453, 0.5419, 0.8845", \
+            "0.1144, 0.1656, 0.1904, 0.2429, 0.3466, 0.5445, 0.886", \
+            "0.1605, 0.1893, 0.209, 0.2552, 0.3597, 0.55, 0.885" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263911, 0.0266023, 0.0267983, 0.0265949, 0.0267039, 0.0268984, 0.0267059", \
-            "0.0261879, 0.0263694, 0.026595, 0.0265543, 0.0269305, 0.0268214, 0.02672", \
-            "0.0260757, 0.0261554, 0.026541, 0.0265818, 0.0265139, 0.0269928, 0.0265134", \
-            "0.0260737, 0.0261754, 0.0263731, 0.0264903, 0.0258246, 0.0255944, 0.026117", \
-            "0.0263223, 0.0265885, 0.0265435, 0.0267765, 0.0266026, 0.0263952, 0.0256014", \
-            "0.0271612, 0.0272323, 0.0274544, 0.0276073, 0.0276485, 0.0268903, 0.0260689", \
-            "0.0287161, 0.0288358, 0.0290221, 0.0288818, 0.0292472, 0.0282742, 0.0288076" \
+            "0.0306424, 0.0309663, 0.0310453, 0.0310383, 0.0311504, 0.0311997, 0.0313031", \
+            "0.0302666, 0.0304527, 0.0306244, 0.0307596, 0.0306977, 0.0309726, 0.0313592", \
+            "0.0302256, 0.0304916, 0.0306068, 0.0304905, 0.0301815, 0.0300148, 0.0308862", \
+            "0.0304059, 0.0306771, 0.0307943, 0.0307686, 0.0307785, 0.0309418, 0.0302712", \
+            "0.0311, 0.0312981, 0.0315682, 0.0316065, 0.0318358, 0.0311159, 0.0305341", \
+            "0.0328737, 0.0330027, 0.0331498, 0.0332213, 0.03324, 0.0331849, 0.0332271", \
+            "0.0364132, 0.0365907, 0.0367731, 0.0367449, 0.0367167, 0.0367288, 0.036879" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0234292, 0.0236945, 0.0238098, 0.0235506, 0.0235431, 0.0235245, 0.0235191", \
-            "0.0232103, 0.0234197, 0.0233884, 0.0235637, 0.0236741, 0.0233505, 0.0236003", \
-            "0.0230501, 0.0231487, 0.0232408, 0.0229912, 0.0231468, 0.0236772, 0.0236593", \
-            "0.0229614, 0.023155, 0.0230909, 0.023152, 0.022772, 0.0223506, 0.0230701", \
-            "0.0230096, 0.0231131, 0.0234066, 0.0233066, 0.0232863, 0.0230451, 0.0225477", \
-            "0.0235153, 0.023604, 0.0235901, 0.0240619, 0.0239122, 0.0239959, 0.0239217", \
-            "0.0249939, 0.0248524, 0.0250122, 0.0250799, 0.0249593, 0.0250953, 0.0251657" \
+            "0.0280768, 0.0281543, 0.0281786, 0.0281926, 0.0280687, 0.0283414, 0.0283668", \
+            "0.0273532, 0.0275878, 0.0276363, 0.0278259, 0.0273758, 0.0280803, 0.028271", \
+            "0.02715, 0.0274944, 0.0275638, 0.0274331, 0.0270647, 0.0268883, 0.027627", \
+            "0.0271283, 0.0274753, 0.0276583, 0.027609, 0.0273883, 0.0274657, 0.0268431", \
+            "0.0276065, 0.0278473, 0.0279655, 0.0279138, 0.0282387, 0.027619, 0.027811", \
+            "0.0289593, 0.0292885, 0.0293378, 0.0285387, 0.029306, 0.0294113, 0.0295738", \
+            "0.0322378, 0.0323442, 0.0327399, 0.0332067, 0.0327851, 0.0328559, 0.0332476" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00197679;
-      rise_capacitance : 0.00197427;
-      fall_capacitance : 0.00197932;
+      capacitance : 0.00327431;
+      rise_capacitance : 0.00326056;
+      fall_capacitance : 0.00328806;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.15549, 0.860938, 2.10544, 4.17954");
+          values ("0.102201, 0.860849, 2.10532, 4.17938");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.225882, 0.860938, 2.10544, 4.17954");
+          values ("0.204605, 0.860849, 2.10532, 4.17938");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0109262, 0.0107335, 0.0105964, 0.010558, 0.0106583, 0.0111145, 0.0124714");
+          values ("0.0130221, 0.0126384, 0.0125349, 0.0125875, 0.0130582, 0.0143787, 0.0176163");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0129077, 0.0127224, 0.012644, 0.0125753, 0.0126979, 0.0131718, 0.0144599");
+          values ("0.017001, 0.0166677, 0.016551, 0.0166028, 0.0171201, 0.018524, 0.0218323");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00507798;
-      rise_capacitance : 0.00641254;
-      fall_capacitance : 0.00374343;
+      capacitance : 0.00510442;
+      rise_capacitance : 0.00642395;
+      fall_capacitance : 0.00378489;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00101667, 0.172025, 0.273328, 0.297182", \
-            "-0.163797, 0.00643742, 0.130043, 0.158806", \
-            "-0.282099, -0.109722, 0.0447421, 0.102401", \
-            "-0.38996, -0.215173, -0.0373348, 0.0673744" \
+            "0.0522458, 0.23308, 0.360163, 0.451234", \
+            "-0.088064, 0.096475, 0.218769, 0.279596", \
+            "-0.169692, 0.0214742, 0.167698, 0.224087", \
+            "-0.229288, -0.0382994, 0.13725, 0.223123" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.202629, 0.421985, 0.749523, 1.16906", \
-            "0.0319166, 0.254482, 0.571982, 0.952569", \
-            "-0.0199113, 0.194725, 0.493175, 0.873283", \
-            "-0.0385061, 0.185193, 0.4815, 0.862534" \
+            "0.24171, 0.461369, 0.792647, 1.23725", \
+            "0.0940108, 0.318715, 0.647953, 1.03417", \
+            "0.0481365, 0.271668, 0.593151, 0.981739", \
+            "0.0530094, 0.284506, 0.601367, 1.00613" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0529705, 0.135093, 0.36866, 0.778755", \
-            "0.214394, 0.168786, 0.261965, 0.478086", \
-            "0.332223, 0.240366, 0.259604, 0.41745", \
-            "0.440168, 0.323237, 0.300903, 0.415401" \
+            "0.0273385, 0.137935, 0.368161, 0.866979", \
+            "0.148289, 0.111038, 0.228906, 0.445386", \
+            "0.224571, 0.135551, 0.18347, 0.357151", \
+            "0.282925, 0.177106, 0.206042, 0.375651" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0386509, -0.224918, -0.40041, -0.617489", \
-            "0.028688, -0.157388, -0.334015, -0.568238", \
-            "0.0565404, -0.148067, -0.346148, -0.592603", \
-            "0.0667479, -0.151533, -0.392261, -0.653417" \
+            "-0.0288571, -0.183467, -0.306434, -0.452404", \
+            "0.0114992, -0.165423, -0.31609, -0.516324", \
+            "0.0168743, -0.187921, -0.370294, -0.593628", \
+            "0.000627147, -0.219945, -0.449858, -0.695839" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00692463;
-      rise_capacitance : 0.00646724;
-      fall_capacitance : 0.00738201;
+      capacitance : 0.00700284;
+      rise_capacitance : 0.00655385;
+      fall_capacitance : 0.00745183;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0581228, 0.0423532, 0.148436, 0.277394", \
-            "-0.290011, -0.171821, -0.0696793, 0.0348791", \
-            "-0.440183, -0.33135, -0.23314, -0.140723", \
-            "-0.573532, -0.472045, -0.371464, -0.283735" \
+            "-0.00771715, 0.110846, 0.254695, 0.664114", \
+            "-0.181436, -0.0588252, 0.0591633, 0.223373", \
+            "-0.287893, -0.165909, -0.0578597, 0.0569576", \
+            "-0.371849, -0.249737, -0.137, -0.0241439" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.145936, 0.0553272, 0.00347917, -0.0139753", \
-            "0.322259, 0.231746, 0.175915, 0.15964", \
-            "0.459461, 0.369844, 0.311064, 0.290946", \
-            "0.589222, 0.503933, 0.446177, 0.417983" \
+            "0.0706625, -0.0313947, -0.091519, -0.11554", \
+            "0.215983, 0.111708, 0.0478894, 0.0251923", \
+            "0.313222, 0.206736, 0.138898, 0.112029", \
+            "0.393021, 0.290088, 0.221385, 0.191413" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.237579, 0.860938, 2.10544, 4.17954");
+          values ("0.273111, 0.860849, 2.10532, 4.17938");
         }
       }
     }

@@ -476,19 +476,21 @@ fn constraints_match_independent_benches() {
     // Margin: a quarter of the figure plus 1% of clk-to-Q (numerical differences between the
     // benches): a factor of 2 either way, or the other direction's figure, lies outside it.
     let margin = |l: f64| 0.25 * l.abs() + 0.01 * tcq;
+    // Each bench at one table point (CLK slew index, constrained pin slew index): (1,1) but
+    // recovery at (1,2), where the figure is large enough to tell a factor of 2.
     let cases = [
-        ("setup_rise_0p30.sp", "D", "setup_rising", "rise_constraint", "fall_constraint"),
-        ("setup_fall_0p30.sp", "D", "setup_rising", "fall_constraint", "rise_constraint"),
-        ("hold_rise_0p30.sp", "D", "hold_rising", "rise_constraint", "fall_constraint"),
-        ("hold_fall_0p30.sp", "D", "hold_rising", "fall_constraint", "rise_constraint"),
-        ("recovery_0p30.sp", "RESET_B", "recovery_rising", "rise_constraint", ""),
-        ("removal_0p30.sp", "RESET_B", "removal_rising", "rise_constraint", ""),
+        ("setup_rise_0p30.sp", "D", "setup_rising", "rise_constraint", "fall_constraint", 1),
+        ("setup_fall_0p30.sp", "D", "setup_rising", "fall_constraint", "rise_constraint", 1),
+        ("hold_rise_0p30.sp", "D", "hold_rising", "rise_constraint", "fall_constraint", 1),
+        ("hold_fall_0p30.sp", "D", "hold_rising", "fall_constraint", "rise_constraint", 1),
+        ("recovery_0p30.sp", "RESET_B", "recovery_rising", "rise_constraint", "", 2),
+        ("removal_0p30.sp", "RESET_B", "removal_rising", "rise_constraint", "", 1),
     ];
-    let results: Vec<Vec<String>> = parallel(&cases, |&(deck, p, ty, table, other)| {
+    let results: Vec<Vec<String>> = parallel(&cases, |&(deck, p, ty, table, other, j)| {
                 let (kit, lib) = (&kit, &lib);
                 {
                     let t = timing(lib, p, "CLK", ty);
-                    let l = value(t, table, 1, 1);
+                    let l = value(t, table, 1, j);
                     let mut out = Vec::new();
                     let stem = deck.trim_end_matches(".sp");
                     if let Some(e) = constraint_check(kit, deck, stem, l, margin(l), vdd) {
@@ -497,7 +499,7 @@ fn constraints_match_independent_benches() {
                     // Planted: x2, x0.5 and the other direction's figure must fail.
                     let mut planted = vec![(2.0 * l, "x2"), (0.5 * l, "x0.5")];
                     if !other.is_empty() {
-                        let o = value(t, other, 1, 1);
+                        let o = value(t, other, 1, j);
                         if (o - l).abs() > 2.0 * margin(l) {
                             planted.push((o, "rise/fall swapped"));
                         } else {
@@ -509,7 +511,7 @@ fn constraints_match_independent_benches() {
                             out.push(format!("planted {what} ({x} ns) passed {deck}"));
                         }
                     }
-                    println!("{deck}: Liberty {l} ns at (1,1), margin {} ns", margin(l));
+                    println!("{deck}: Liberty {l} ns at (1,{j}), margin {} ns", margin(l));
                     out
                 }
     });
