@@ -227,7 +227,9 @@ pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &st
     d.push_str(&spice::models_line(&shift.models));
     d.push('\n');
     d.push_str(&format!(".include {}\n", netlist_path.display()));
-    d.push_str(&format!(".temp {}\n.option reltol=1e-4\n", shift.temp_c));
+    // Gear integration: with the trapezoidal rule the routed block stopped on "Timestep too
+    // small" at an output while en and the clock switched together (measured 2026-12-16).
+    d.push_str(&format!(".temp {}\n.option reltol=1e-4 method=gear\n", shift.temp_c));
     d.push_str(&format!("Vdd VDD 0 {vdd}\n"));
     let call: Vec<String> = ports.iter().map(|p| node(p)).collect();
     d.push_str(&format!("Xblock {} {top}\n", call.join(" ")));
