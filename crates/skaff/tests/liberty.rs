@@ -569,22 +569,47 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let o = run_case(&kit, "walk_0p30.sp", "walk", &[]);
     let ol = run_case(&kit, "leakage_0p30.sp", "leakage", &[]);
     let vdd = 0.3;
+    let high = committed(HIGH);
+    let oh = run_case(&kit, "leakage_1p20.sp", "leakage_1p20", &[]);
     let cap = |names: &[&str]| names.iter().map(|n| m(&o, n).abs() / vdd).sum::<f64>() / names.len() as f64 / 1e-12;
     let bench = [
         ("D", cap(&["qd1", "qd6", "qd9", "qd14"]), cap(&["qd3", "qd7", "qd12"])),
         ("CLK", cap(&["qclk2", "qclk8", "qclk11"]), cap(&["qclk4", "qclk10", "qclk13"])),
         ("RESET_B", cap(&["qrb5"]), cap(&["qrb15"])),
     ];
-    let leak = [
-        ("!CLK&!D&!RESET_B&!Q", -m(&ol, "ia") * vdd / 1e-12),
-        ("CLK&!D&RESET_B&!Q", -m(&ol, "ib") * vdd / 1e-12),
-        ("CLK&D&RESET_B&Q", -m(&ol, "ic") * vdd / 1e-12),
-        ("!CLK&!D&RESET_B&Q", -m(&ol, "id") * vdd / 1e-12),
-    ];
-    for (k, high) in [("a", false), ("b", false), ("c", true), ("d", true)] {
-        let q = m(&ol, &format!("q_end_{k}"));
-        assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "leakage bench: flop {k} not in its state (Q = {q} V)");
-    }
+    let states = ["!CLK&!D&!RESET_B&!Q", "CLK&!D&RESET_B&!Q", "CLK&D&RESET_B&Q", "!CLK&!D&RESET_B&Q"];
+    let bench_leak = |o: &RunOutput, vdd: f64| -> Vec<(&str, f64)> {
+        for (k, high) in [("a", false), ("b", false), ("c", true), ("d", true)] {
+            let q = m(o, &format!("q_end_{k}"));
+            assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "leakage bench {}: flop {k} not in its state (Q = {q} V)", o.deck.display());
+        }
+        states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
+    };
+    let leak = bench_leak(&ol, vdd);
+    let leak_high = bench_leak(&oh, 1.2);
+    println!("bench leakage at 1.2 V (pW): {leak_high:?}");
+    let leak_misses = |lib: &Group, leak: &[(&str, f64)], corner: &str| -> Vec<String> {
+        let c = cell(lib);
+        let entries: Vec<(String, f64)> = c.groups_of("leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap())).collect();
+        let mut miss = Vec::new();
+        for (when, b) in leak {
+            match entries.iter().find(|e| e.0 == *when) {
+                Some((_, l)) if close(*l, *b, 0.05) => {}
+                e => miss.push(format!("{corner} leakage {when}: Liberty {e:?}, bench {b}")),
+            }
+        }
+        if entries.len() != 12 {
+            miss.push(format!("{corner}: {} leakage states, the flop has 12", entries.len()));
+        }
+        let mean = entries.iter().map(|e| e.1).sum::<f64>() / entries.len() as f64;
+        let cl = c.attr_f64("cell_leakage_power").unwrap();
+        if !close(cl, mean, 1e-3) {
+            miss.push(format!("{corner} cell_leakage_power {cl}, mean of the states {mean}"));
+        }
+        miss
+    };
+    let miss = leak_misses(&high, &leak_high, HIGH);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
     println!("bench pin caps (pF, rise/fall): {bench:?}; leakage (pW): {leak:?}");
     let misses = |lib: &Group| -> Vec<String> {
         let mut miss = Vec::new();
@@ -601,22 +626,7 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
                 miss.push(format!("{p} capacitance: Liberty {c}, bench mean {}", (r + f) / 2.0));
             }
         }
-        let c = cell(lib);
-        let entries: Vec<(String, f64)> = c.groups_of("leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap())).collect();
-        for (when, b) in &leak {
-            match entries.iter().find(|e| e.0 == *when) {
-                Some((_, l)) if close(*l, *b, 0.05) => {}
-                e => miss.push(format!("leakage {when}: Liberty {e:?}, bench {b}")),
-            }
-        }
-        if entries.len() != 12 {
-            miss.push(format!("{} leakage states, the flop has 12", entries.len()));
-        }
-        let mean = entries.iter().map(|e| e.1).sum::<f64>() / entries.len() as f64;
-        let cl = c.attr_f64("cell_leakage_power").unwrap();
-        if !close(cl, mean, 1e-3) {
-            miss.push(format!("cell_leakage_power {cl}, mean of the states {mean}"));
-        }
+        miss.extend(leak_misses(lib, &leak, LOW));
         miss
     };
     let miss = misses(&lib);

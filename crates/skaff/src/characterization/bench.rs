@@ -49,7 +49,7 @@ impl Pwl {
         self.points.push((t1, to));
         Ok(())
     }
-    fn spice(&self) -> String {
+    pub fn spice(&self) -> String {
         let mut s = String::from("PWL(");
         for (i, (t, v)) in self.points.iter().enumerate() {
             if i > 0 {
@@ -102,14 +102,20 @@ impl Bench {
         self.meas.push(format!(".meas tran {name} avg {node} from={from:e} to={to:e}"));
     }
 
-    /// The deck: sources named V<pin> on nets in<pin> (lower case), the supply VVDD, load on `out`.
-    pub fn deck(&self, s: &Setting) -> Result<String> {
-        let mut d = format!("* {}\n", self.title);
+    /// The deck's head: models, the cell's netlist, temperature, accuracy.
+    pub fn head(s: &Setting, title: &str) -> String {
+        let mut d = format!("* {title}\n");
         d.push_str(&format!("{}\n", crate::spice::models_line(&s.models)));
         d.push_str(&format!(".include {}\n", s.netlist.path.display()));
         d.push_str(&format!(".temp {}\n", s.temp_c));
         // Accuracy: reltol 1e-4 (1.2 V was 14% off with the default); the step is bounded by tmax.
         d.push_str(".option reltol=1e-4\n");
+        d
+    }
+
+    /// The deck: sources named V<pin> on nets in<pin> (lower case), the supply VVDD, load on `out`.
+    pub fn deck(&self, s: &Setting) -> Result<String> {
+        let mut d = Bench::head(s, &self.title);
         d.push_str(&format!("VVDD vdd 0 {:e}\nVVSS vss 0 0\n", s.vdd));
         let mut conns = Vec::new();
         for pin in &s.netlist.pins {

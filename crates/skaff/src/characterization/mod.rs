@@ -248,30 +248,36 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         per_c: ((probes[2] - probes[0]) / (cmax - c0)).max(0.0),
     };
 
-    // 2. The leakage/capacitance walk (its state currents are subtracted from the
-    //    energies) and the constraint references.
+    // 2. The capacitance walk and the constraint references, then the leakage of the states
+    //    the walk visited (its currents are subtracted from the energies).
     let walk_and_refs: Vec<usize> = (0..=ctx.cslews.len()).collect();
     enum Out2 {
-        Walk(Walk),
+        Walk(Vec<(String, f64, f64)>, Vec<State>),
         Reference(f64, f64),
     }
     let outs = pool.run(&walk_and_refs, |dir, &k| {
         if k == 0 {
-            leakage_walk(&ctx, dir).map(Out2::Walk)
+            capacitance_walk(&ctx, dir).map(|(c, s)| Out2::Walk(c, s))
         } else {
             reference(&ctx, dir, ctx.cslews[k - 1]).map(|(r, f)| Out2::Reference(r, f))
         }
     })?;
     sims += outs.len();
     let mut refs = Vec::new();
-    let mut walk = None;
+    let mut caps = Vec::new();
+    let mut states = Vec::new();
     for o in outs {
         match o {
-            Out2::Walk(w) => walk = Some(w),
+            Out2::Walk(c, s) => {
+                caps = c;
+                states = s;
+            }
             Out2::Reference(r, f) => refs.push((r, f)),
         }
     }
-    let walk = walk.unwrap();
+    let mut walk = pool.run(&[()], |dir, _| held_leakage(&ctx, dir, &states))?.remove(0);
+    walk.caps = caps;
+    sims += 1;
 
     // 3. Constraint searches and delay points in one pool, searches (the longer jobs) first.
     let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall, Kind::Recovery, Kind::Removal];
@@ -524,9 +530,10 @@ fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
     Ok((o.get("dr")? - ev(1.0), o.get("df")? - ev(3.0)))
 }
 
-/// Walks the twelve states (RESET_B, CLK, D, Q) and measures the supply current at the end
-/// of each, and the charge each input transition draws from its source.
-fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
+/// Walks the twelve states (RESET_B, CLK, D, Q), measuring the charge each input transition
+/// draws from its source; returns the capacitances and the states in the order visited.
+#[allow(clippy::type_complexity)]
+fn capacitance_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64, f64)>, Vec<State>)> {
     let p = ctx.pins.clone();
     let s = ctx.fast();
     let load = ctx.loads[0];
@@ -594,26 +601,20 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
         let state = (lr, lc, ld, lq);
         if !seen.contains(&state) {
             seen.push(state);
-            b.meas_avg(&format!("l{k}"), "i(vvdd)", t0 + 0.9 * t, t0 + t);
             b.meas_at(&format!("q{k}"), "v(out)", t0 + t);
             states.push((k, state));
         }
     }
     b.tstop = walk.len() as f64 * t;
     b.tmax = short / STEPS_PER_SLOT;
-    let o = ctx.run(dir, "leakage.sp", &b)?;
-    let mut leak = Vec::new();
-    let mut currents = Vec::new();
+    let o = ctx.run(dir, "walk.sp", &b)?;
+    let mut visited = Vec::new();
     for (k, (lr, lc, ld, lq)) in &states {
         let qv = o.get(&format!("q{k}"))?;
         if (*lq && qv < 0.9 * v) || (!*lq && qv > 0.1 * v) {
             return Err(Error::Tool(format!("{}: Q is {qv} V in state slot {k}, expected {}", o.deck.display(), *lq as u8)));
         }
-        let bang = |b: bool, n: &str| if b { n.to_string() } else { format!("!{n}") };
-        let when = [bang(*lc, &p.clk), bang(*ld, &p.d), bang(*lr, &p.reset_b), bang(*lq, &p.q)].join("&");
-        let i = -o.get(&format!("l{k}"))?;
-        leak.push((when, i * v));
-        currents.push((State { r: *lr, c: *lc, d: *ld, q: *lq }, i));
+        visited.push(State { r: *lr, c: *lc, d: *ld, q: *lq });
     }
     let mut caps = Vec::new();
     for pin in [d, c, r] {
@@ -627,7 +628,85 @@ fn leakage_walk(ctx: &Ctx, dir: &Path) -> Result<Walk> {
         };
         caps.push((pin.to_string(), mean(true)?, mean(false)?));
     }
-    Ok(Walk { leakage: leak, caps, currents })
+    Ok((caps, visited))
+}
+
+/// Hold slots of the leakage run, in slots of the fastest delay point. The supply current
+/// settles slowly after an edge, and not in proportion to the delays: within 1% some thirty
+/// clk-to-Q after it at 0.3 V, but only after about a thousand at 1.2 V (a floating node
+/// inside a stack discharges through off devices). The step grows with the hold, so the
+/// cost does not.
+const HOLD_SLOTS: f64 = 2000.0;
+
+/// Leakage of each state: one flop per state, each with its own supply, brought into its
+/// state by a few edges and held; the settled supply current over the last tenth.
+fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
+    let p = ctx.pins.clone();
+    let v = ctx.vdd();
+    let load = ctx.loads[0];
+    let slot = ctx.slot(ctx.fast(), load);
+    let f = ctx.ramp(ctx.fast());
+    let ev = |k: f64| k * slot + LEAD * slot + f / 2.0;
+    let t_end = HOLD_SLOTS * slot;
+    let mut d = Bench::head(&ctx.set, "leakage of the held states");
+    d.push_str("VVSS vss 0 0\n");
+    for (k, st) in states.iter().enumerate() {
+        // Reset low from the start sets Q = 0 in the DC solution; Q = 1 needs one capture
+        // of D = 1, then CLK and D go to the state's levels.
+        let capture = st.r && st.q;
+        let level = |b: bool| if b { v } else { 0.0 };
+        let (mut r, mut c, mut dd) = (bench::Pwl::new(0.0), bench::Pwl::new(level(st.c && !capture)), bench::Pwl::new(level(st.d || capture)));
+        if st.r {
+            r.ramp(ev(0.0), v, f)?;
+        }
+        if capture {
+            c.ramp(ev(1.0), v, f)?;
+            if !st.c {
+                c.ramp(ev(2.0), 0.0, f)?;
+            }
+            if !st.d {
+                dd.ramp(ev(3.0), 0.0, f)?;
+            }
+        }
+        d.push_str(&format!("VVDD{k} vdd{k} 0 {v:e}\nVR{k} r{k} 0 {}\nVC{k} c{k} 0 {}\nVD{k} d{k} 0 {}\n", r.spice(), c.spice(), dd.spice()));
+        let nets: Vec<String> = ctx
+            .set
+            .netlist
+            .pins
+            .iter()
+            .map(|pin| match pin.as_str() {
+                "VDD" => format!("vdd{k}"),
+                "VSS" => "vss".to_string(),
+                x if x == p.q => format!("q{k}"),
+                x if x == p.clk => format!("c{k}"),
+                x if x == p.d => format!("d{k}"),
+                x if x == p.reset_b => format!("r{k}"),
+                x => format!("unconnected_{x}_{k}"),
+            })
+            .collect();
+        d.push_str(&format!("X{k} {} {}\nCL{k} q{k} 0 {load:e}\n", nets.join(" "), ctx.set.netlist.subckt));
+    }
+    let tmax = t_end / STEPS_PER_SLOT / 2.0;
+    d.push_str(&format!(".tran {tmax:e} {:e} 0 {tmax:e}\n", t_end + tmax));
+    for k in 0..states.len() {
+        d.push_str(&format!(".meas tran l{k} avg i(vvdd{k}) from={:e} to={t_end:e}\n.meas tran q{k} find v(q{k}) at={t_end:e}\n", 0.9 * t_end));
+    }
+    d.push_str(".end\n");
+    let o = crate::spice::run(ctx.kit, dir, "leakage.sp", &d)?;
+    let mut leak = Vec::new();
+    let mut currents = Vec::new();
+    for (k, st) in states.iter().enumerate() {
+        let qv = o.get(&format!("q{k}"))?;
+        if (st.q && qv < 0.9 * v) || (!st.q && qv > 0.1 * v) {
+            return Err(Error::Tool(format!("{}: flop {k} did not reach its state (Q {qv} V)", o.deck.display())));
+        }
+        let bang = |b: bool, n: &str| if b { n.to_string() } else { format!("!{n}") };
+        let when = [bang(st.c, &p.clk), bang(st.d, &p.d), bang(st.r, &p.reset_b), bang(st.q, &p.q)].join("&");
+        let i = -o.get(&format!("l{k}"))?;
+        leak.push((when, i * v));
+        currents.push((*st, i));
+    }
+    Ok(Walk { leakage: leak, caps: Vec::new(), currents })
 }
 
 /// A static state of the flop: RESET_B, CLK, D, Q.

@@ -64,7 +64,7 @@ pub fn extracted(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &
 }
 
 /// A copy of an extracted netlist with its devices and capacitors each in a fixed order (sorted
-/// by their nodes and values, renumbered). Magic writes them in an order that changes from run
+/// by their nodes and values, renumbered; a capacitor's two nodes in name order). Magic writes them in an order that changes from run
 /// to run, and ngspice's sums follow the element order in the last digits: the same cell must
 /// give the same Liberty, byte for byte.
 pub fn canonical(src: &Path, dst: &Path) -> Result<PathBuf> {
@@ -78,6 +78,14 @@ pub fn canonical(src: &Path, dst: &Path) -> Result<PathBuf> {
             Some(kind) => {
                 if !placed.contains(&kind) {
                     let mut body: Vec<Vec<&str>> = lines.iter().filter(|x| element(x, kind)).map(|x| x.split_whitespace().skip(1).collect()).collect();
+                    if kind == 'C' {
+                        // A capacitor has no direction: Magic writes its nodes either way round.
+                        for b in body.iter_mut() {
+                            if b[0] > b[1] {
+                                b.swap(0, 1);
+                            }
+                        }
+                    }
                     body.sort();
                     for (k, b) in body.iter().enumerate() {
                         out.push_str(&format!("{kind}{k} {}\n", b.join(" ")));
