@@ -62,7 +62,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 58.0608;
-    cell_leakage_power : 13.9686;
+    cell_leakage_power : 13.9758;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 10.5738;
@@ -73,11 +73,11 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 12.4569;
+      value : 12.5484;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 12.5562;
+      value : 12.5564;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
@@ -85,7 +85,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 15.835;
+      value : 15.8351;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
@@ -105,7 +105,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 15.6546;
+      value : 15.6494;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
@@ -227,13 +227,13 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00144004, 0.00144225, 0.00144434, 0.00144651, 0.00145126, 0.00144762, 0.00143833", \
-            "0.00143884, 0.00144199, 0.0014435, 0.00144633, 0.00144857, 0.00144531, 0.00143535", \
-            "0.00143769, 0.00143863, 0.00144236, 0.00144483, 0.00144501, 0.00144138, 0.00143181", \
-            "0.0014348, 0.00143628, 0.00143758, 0.00144122, 0.00144619, 0.00144523, 0.00144695", \
-            "0.00143092, 0.00143092, 0.00143459, 0.00143367, 0.00143525, 0.0014413, 0.00145613", \
-            "0.0014237, 0.00142616, 0.00142272, 0.0014304, 0.0014331, 0.00143428, 0.00145104", \
-            "0.00141476, 0.00141366, 0.00141483, 0.00142523, 0.00142761, 0.00143035, 0.00143941" \
+            "0.00144005, 0.00144226, 0.00144435, 0.00144652, 0.00145127, 0.00144764, 0.00143835", \
+            "0.00143885, 0.00144199, 0.0014435, 0.00144634, 0.00144858, 0.00144533, 0.00143537", \
+            "0.0014377, 0.00143863, 0.00144237, 0.00144484, 0.00144502, 0.00144139, 0.00143183", \
+            "0.00143481, 0.00143629, 0.00143759, 0.00144123, 0.0014462, 0.00144524, 0.00144697", \
+            "0.00143093, 0.00143093, 0.00143459, 0.00143368, 0.00143526, 0.00144132, 0.00145615", \
+            "0.00142371, 0.00142617, 0.00142274, 0.00143042, 0.00143312, 0.0014343, 0.00145107", \
+            "0.00141477, 0.00141368, 0.00141484, 0.00142525, 0.00142763, 0.00143038, 0.00143944" \
           );
         }
       }

@@ -62,54 +62,54 @@ library (skaff_sg13g2_tt_1p20V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 58.0608;
-    cell_leakage_power : 1076.61;
+    cell_leakage_power : 232.036;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 182.79;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 3091.34;
+      value : 178.528;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 1341.28;
+      value : 222.154;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 744.493;
+      value : 222.491;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 212.084;
+      value : 221.437;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 163.806;
+      value : 195.358;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 1376.81;
+      value : 261.118;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 786.111;
+      value : 260.781;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 2232.24;
+      value : 268.487;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 1208.11;
+      value : 292.318;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 1424.62;
+      value : 292.781;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 155.676;
+      value : 186.189;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263911, 0.0266023, 0.0267983, 0.0265949, 0.0267039, 0.0268984, 0.0267059", \
-            "0.0261879, 0.0263694, 0.026595, 0.0265543, 0.0269305, 0.0268214, 0.02672", \
-            "0.0260757, 0.0261554, 0.026541, 0.0265818, 0.0265139, 0.0269928, 0.0265134", \
-            "0.0260737, 0.0261754, 0.0263731, 0.0264903, 0.0258246, 0.0255944, 0.026117", \
-            "0.0263223, 0.0265885, 0.0265435, 0.0267765, 0.0266026, 0.0263952, 0.0256014", \
-            "0.0271612, 0.0272323, 0.0274544, 0.0276073, 0.0276485, 0.0268903, 0.0260689", \
-            "0.0287161, 0.0288358, 0.0290221, 0.0288818, 0.0292472, 0.0282742, 0.0288076" \
+            "0.0263921, 0.0266044, 0.0268013, 0.0265497, 0.0267104, 0.0270227, 0.0267224", \
+            "0.026189, 0.0263717, 0.0265981, 0.0265588, 0.0269372, 0.0267347, 0.0268664", \
+            "0.026077, 0.0261578, 0.0265443, 0.0265864, 0.0265207, 0.0270034, 0.0265303", \
+            "0.0260753, 0.0261782, 0.0263767, 0.026516, 0.0258319, 0.0256054, 0.0261343", \
+            "0.0263246, 0.026592, 0.0265478, 0.0267822, 0.0266105, 0.0264068, 0.0256193", \
+            "0.0271649, 0.0272372, 0.02746, 0.0276143, 0.0276578, 0.0269033, 0.026087", \
+            "0.0287225, 0.0288433, 0.0290304, 0.0288915, 0.0292591, 0.0282898, 0.0288295" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0234292, 0.0236945, 0.0238098, 0.0235506, 0.0235431, 0.0235245, 0.0235191", \
-            "0.0232103, 0.0234197, 0.0233884, 0.0235637, 0.0236741, 0.0233505, 0.0236003", \
-            "0.0230501, 0.0231487, 0.0232408, 0.0229912, 0.0231468, 0.0236772, 0.0236593", \
-            "0.0229614, 0.023155, 0.0230909, 0.023152, 0.022772, 0.0223506, 0.0230701", \
-            "0.0230096, 0.0231131, 0.0234066, 0.0233066, 0.0232863, 0.0230451, 0.0225477", \
-            "0.0235153, 0.023604, 0.0235901, 0.0240619, 0.0239122, 0.0239959, 0.0239217", \
-            "0.0249939, 0.0248524, 0.0250122, 0.0250799, 0.0249593, 0.0250953, 0.0251657" \
+            "0.0234303, 0.023697, 0.0238133, 0.0235556, 0.0235508, 0.0235365, 0.0235384", \
+            "0.0232116, 0.0234224, 0.023392, 0.0235689, 0.0236819, 0.0233627, 0.0236197", \
+            "0.0230516, 0.0231516, 0.0232446, 0.0229966, 0.0231548, 0.0236896, 0.0237384", \
+            "0.0229633, 0.0231582, 0.0230951, 0.0231577, 0.0227804, 0.0223634, 0.0230901", \
+            "0.0230123, 0.0231171, 0.0234121, 0.0233132, 0.0232955, 0.0230586, 0.0225569", \
+            "0.0235196, 0.0236096, 0.0235966, 0.02407, 0.023923, 0.024011, 0.0239441", \
+            "0.0250013, 0.0248611, 0.0250219, 0.0250911, 0.0249731, 0.0251131, 0.0251912" \
           );
         }
       }
@@ -260,11 +260,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0109262, 0.0107335, 0.0105964, 0.010558, 0.0106583, 0.0111145, 0.0124714");
+          values ("0.0109268, 0.0107342, 0.0105971, 0.0105589, 0.0106596, 0.0111166, 0.0124751");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0129077, 0.0127224, 0.012644, 0.0125753, 0.0126979, 0.0131718, 0.0144599");
+          values ("0.0129085, 0.0127233, 0.012645, 0.0125766, 0.0126997, 0.0131746, 0.0144649");
         }
       }
     }
