@@ -19,11 +19,15 @@ views: gds
 
 # CI's order: the central cell's sign-off (and the routed block), then its Liberty arcs,
 # then the rest. Each step is one test binary; make stops at the first that fails.
-TEST_ORDER = spec sizing cell_signoff extract function liberty mc
+TEST_ORDER = spec sizing cell_signoff extract function block liberty mc
 
 test:
 	cargo test -p geom -p gds
 	for t in $(TEST_ORDER); do cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; done
+
+# The routed block (block/Makefile): ORFS, STA, DRC, LVS, extraction, the 0.3 V shift.
+block: build
+	$(MAKE) -C block SKAFF=$(abspath $(SKAFF))
 
 clean:
 	rm -rf build target

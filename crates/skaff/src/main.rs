@@ -9,7 +9,8 @@ const USAGE: &str = "usage:
   skaff draw CELL|all --profile PROFILE -o DIR
   skaff views CELL --profile PROFILE [--only layout|timing] [--workers N] [-o DIR]
   skaff characterize CELL --corner CORNER [--profile P] [--workers N]   (prints the Liberty)
-  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]";
+  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]
+  skaff block check-spec|cdl|check-sta|shift ...";
 
 /// `--name value` options after the positional arguments.
 pub struct Args {
@@ -60,6 +61,7 @@ fn run(argv: &[String]) -> Result<()> {
         "views" => cmd_views(&args),
         "characterize" => cmd_characterize(&args),
         "mc" => mc(&args),
+        "block" => skaff::block::cli(&argv[1..]),
         _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
     }
 }
