@@ -62,22 +62,22 @@ library (skaff_sg13g2_tt_0p30V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 61.6896;
-    cell_leakage_power : 18.889;
+    cell_leakage_power : 18.9278;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 15.2697;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 14.9509;
+      value : 14.9488;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 16.8018;
+      value : 17.2558;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 17.254;
+      value : 17.2638;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
@@ -85,7 +85,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 23.3989;
+      value : 23.3993;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
@@ -97,7 +97,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 18.6268;
+      value : 18.6253;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
@@ -105,11 +105,11 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 22.5358;
+      value : 22.5402;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 15.9796;
+      value : 15.98;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00187775, 0.00187845, 0.0018811, 0.00188375, 0.00188742, 0.00188728, 0.00188807", \
-            "0.00187334, 0.00187547, 0.00187741, 0.00188142, 0.00188079, 0.00188602, 0.00188857", \
-            "0.00186797, 0.00186912, 0.00186951, 0.00186986, 0.00188018, 0.00188081, 0.00188264", \
+            "0.00187775, 0.00187846, 0.0018811, 0.00188375, 0.00188742, 0.00188729, 0.00188808", \
+            "0.00187334, 0.00187548, 0.00187741, 0.00188143, 0.00188079, 0.00188602, 0.00188858", \
+            "0.00186797, 0.00186912, 0.00186952, 0.00186986, 0.00188019, 0.00188081, 0.00188264", \
             "0.00186231, 0.00186308, 0.00186475, 0.00186671, 0.00187099, 0.00187071, 0.00188022", \
-            "0.00185046, 0.00185205, 0.00185597, 0.00185849, 0.0018622, 0.00186498, 0.00186506", \
+            "0.00185046, 0.00185205, 0.00185597, 0.00185849, 0.00186221, 0.00186498, 0.00186507", \
             "0.00184597, 0.00184879, 0.00185057, 0.00185417, 0.00186145, 0.00185628, 0.0018565", \
-            "0.00185663, 0.00185429, 0.00185214, 0.00185713, 0.00185196, 0.00185773, 0.00183886" \
+            "0.00185663, 0.0018543, 0.00185214, 0.00185713, 0.00185197, 0.00185773, 0.00183887" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00170128, 0.00170362, 0.00170737, 0.00171202, 0.00171585, 0.00171704, 0.0017194", \
-            "0.00169756, 0.00170008, 0.00170404, 0.00170987, 0.00171314, 0.00171448, 0.00171792", \
-            "0.00169189, 0.00169436, 0.00169667, 0.0016984, 0.00170981, 0.00171213, 0.00170947", \
-            "0.00168496, 0.00168762, 0.00168948, 0.00169469, 0.00169973, 0.0016997, 0.00170242", \
-            "0.00167272, 0.00167521, 0.00167992, 0.00168634, 0.00168985, 0.00168998, 0.00170405", \
-            "0.00166146, 0.00166456, 0.00166669, 0.00167733, 0.0016858, 0.00168265, 0.00168558", \
-            "0.00165155, 0.00165146, 0.00165634, 0.00166004, 0.00166678, 0.00166193, 0.00163568" \
+            "0.00170127, 0.00170361, 0.00170737, 0.00171201, 0.00171585, 0.00171703, 0.00171939", \
+            "0.00169756, 0.00170008, 0.00170404, 0.00170986, 0.00171313, 0.00171447, 0.00171791", \
+            "0.00169188, 0.00169435, 0.00169667, 0.0016984, 0.0017098, 0.00171212, 0.00170946", \
+            "0.00168496, 0.00168762, 0.00168947, 0.00169469, 0.00169972, 0.00169969, 0.00170241", \
+            "0.00167272, 0.0016752, 0.00167992, 0.00168633, 0.00168984, 0.00168997, 0.00170404", \
+            "0.00166145, 0.00166455, 0.00166668, 0.00167732, 0.00168579, 0.00168264, 0.00168556", \
+            "0.00165154, 0.00165145, 0.00165633, 0.00166003, 0.00166677, 0.00166192, 0.00163567" \
           );
         }
       }
@@ -264,7 +264,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.00102349, 0.00102245, 0.00101589, 0.00100814, 0.00100237, 0.000988585, 0.000982121");
+          values ("0.00102349, 0.00102245, 0.00101589, 0.00100814, 0.00100237, 0.000988586, 0.000982123");
         }
       }
     }

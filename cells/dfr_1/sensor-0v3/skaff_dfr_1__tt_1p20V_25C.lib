@@ -62,54 +62,54 @@ library (skaff_sg13g2_tt_1p20V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 61.6896;
-    cell_leakage_power : 1530.46;
+    cell_leakage_power : 309.804;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 267.768;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 4544.33;
+      value : 263.505;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 1931.33;
+      value : 296.408;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 1061.87;
+      value : 296.745;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 297.019;
+      value : 306.448;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 260.356;
+      value : 308.252;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 1960.27;
+      value : 335.472;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 1101.91;
+      value : 335.135;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 3207.77;
+      value : 347.085;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 1703.25;
+      value : 370.859;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 1822.88;
+      value : 333.872;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 206.821;
+      value : 256.096;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0306424, 0.0309663, 0.0310453, 0.0310383, 0.0311504, 0.0311997, 0.0313031", \
-            "0.0302666, 0.0304527, 0.0306244, 0.0307596, 0.0306977, 0.0309726, 0.0313592", \
-            "0.0302256, 0.0304916, 0.0306068, 0.0304905, 0.0301815, 0.0300148, 0.0308862", \
-            "0.0304059, 0.0306771, 0.0307943, 0.0307686, 0.0307785, 0.0309418, 0.0302712", \
-            "0.0311, 0.0312981, 0.0315682, 0.0316065, 0.0318358, 0.0311159, 0.0305341", \
-            "0.0328737, 0.0330027, 0.0331498, 0.0332213, 0.03324, 0.0331849, 0.0332271", \
-            "0.0364132, 0.0365907, 0.0367731, 0.0367449, 0.0367167, 0.0367288, 0.036879" \
+            "0.0306433, 0.0309682, 0.0310477, 0.0310439, 0.0311556, 0.0311957, 0.0313158", \
+            "0.0302678, 0.0304548, 0.0306271, 0.0307635, 0.0307031, 0.0309809, 0.0313722", \
+            "0.030227, 0.0304939, 0.0306098, 0.0305043, 0.0301931, 0.0300232, 0.0308993", \
+            "0.0304078, 0.0306799, 0.0307977, 0.030773, 0.0307846, 0.0309507, 0.0302848", \
+            "0.0311028, 0.0313017, 0.0315724, 0.0316118, 0.0318428, 0.0311257, 0.0305486", \
+            "0.0328783, 0.0330082, 0.0331559, 0.0332284, 0.0332488, 0.0331965, 0.0332434", \
+            "0.0364214, 0.0365998, 0.0367828, 0.0367555, 0.0367291, 0.0367441, 0.036899" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0280768, 0.0281543, 0.0281786, 0.0281926, 0.0280687, 0.0283414, 0.0283668", \
-            "0.0273532, 0.0275878, 0.0276363, 0.0278259, 0.0273758, 0.0280803, 0.028271", \
-            "0.02715, 0.0274944, 0.0275638, 0.0274331, 0.0270647, 0.0268883, 0.027627", \
-            "0.0271283, 0.0274753, 0.0276583, 0.027609, 0.0273883, 0.0274657, 0.0268431", \
-            "0.0276065, 0.0278473, 0.0279655, 0.0279138, 0.0282387, 0.027619, 0.027811", \
-            "0.0289593, 0.0292885, 0.0293378, 0.0285387, 0.029306, 0.0294113, 0.0295738", \
-            "0.0322378, 0.0323442, 0.0327399, 0.0332067, 0.0327851, 0.0328559, 0.0332476" \
+            "0.0280778, 0.0281564, 0.0281813, 0.0281964, 0.0280744, 0.0283503, 0.0283809", \
+            "0.0273546, 0.0275901, 0.0276393, 0.02783, 0.0273818, 0.0280894, 0.0282893", \
+            "0.0271516, 0.027497, 0.027567, 0.0274374, 0.0270709, 0.0268977, 0.0276247", \
+            "0.0271304, 0.0274784, 0.0276621, 0.0276138, 0.0273949, 0.0274756, 0.0268582", \
+            "0.0276095, 0.0278514, 0.0279703, 0.0279196, 0.0282465, 0.0276298, 0.0278271", \
+            "0.0289644, 0.0292945, 0.0293446, 0.0285466, 0.0293157, 0.029424, 0.0295918", \
+            "0.0322469, 0.0323543, 0.0327506, 0.0332185, 0.0327988, 0.0328728, 0.0332697" \
           );
         }
       }
@@ -260,11 +260,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0130221, 0.0126384, 0.0125349, 0.0125875, 0.0130582, 0.0143787, 0.0176163");
+          values ("0.0130227, 0.0126391, 0.0125357, 0.0125885, 0.0130598, 0.0143813, 0.017621");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.017001, 0.0166677, 0.016551, 0.0166028, 0.0171201, 0.018524, 0.0218323");
+          values ("0.0170018, 0.0166686, 0.0165521, 0.0166043, 0.0171223, 0.0185276, 0.0218388");
         }
       }
     }
