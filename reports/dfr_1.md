@@ -1,0 +1,36 @@
+# skaff_dfr_1 (sensor-0v3) beside the kit's sg13g2_dfrbp_1
+
+Both cells extracted by Magic (parasitic C) and run on the same benches, tt, 25 C, Q loaded
+with 5 fF. Measured 2026-12-16 on the cell as committed.
+
+| figure | skaff_dfr_1 | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| area | 8.16 x 7.56 = 61.7 um2 (17 sites, double height) | 13.92 x 3.78 = 52.6 um2 (also has Q_N) | 1.17 |
+| clk-to-Q rise / fall, 0.3 V | 693.5 / 522.5 ns | 560.6 / 794.6 ns | 1.24 / 0.66 |
+| clk-to-Q rise / fall, 1.2 V | 327.8 / 286.5 ps | 327.6 / 317.9 ps | 1.00 / 0.90 |
+| leakage, 0.3 V (mean of held states) | 17.4 pW | 33.5 pW | 0.52 |
+| leakage, 1.2 V | 281 pW | 491 pW | 0.57 |
+| energy per clock, 0.3 V, D = 0 / Q toggling | 2.06 / 3.70 fJ | 1.89 / 4.48 fJ | 1.09 / 0.83 |
+| energy per clock, 1.2 V, D = 0 / Q toggling | 30.2 / 56.7 fJ | 26.9 / 68.3 fJ | 1.13 / 0.83 |
+| Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 670.2 +- 86.2 ns (200 runs) | 563.0 +- 92.8 ns (30 runs) | |
+| Monte Carlo 0.3 V: clk-to-Q fall | 499.8 +- 79.9 ns | 824.9 +- 107.4 ns | |
+| Monte Carlo 0.3 V: failed captures + lost states | 0 of 200 | 0 of 30 | gate: 0 |
+| function, ss 0.27 V -40 C (T = 2 ms) | pass, 327 / 253 us | pass, 263 / 401 us | |
+
+Delay and energy: `cargo test -p skaff --test liberty peer_comparison -- --nocapture`
+(50 ns input edges at 0.3 V); Monte Carlo: `skaff mc dfr_1 --vdd 0.3 --runs 200 --seed 7`
+(and `--peer sg13g2_dfrbp_1`); function: `cargo test -p skaff --test function -- --nocapture`.
+
+## What it shows
+- At 0.3 V the fall is a third faster than the kit's and the rise a quarter slower: Q rises
+  when the slave node n3 falls, which waits for clkp (two inverters) to open the NMOS of the
+  slave gate, since a PMOS passes a low poorly in subthreshold; Q falls through the PMOS,
+  opened by clkn after one inverter. Sizing the slave gate, the clock inverters and the output
+  at twice the unit took the extracted rise from 1009 to 651 ns (function bench).
+- Leakage is half the kit's: 26 devices against 34, no Q_N stage, no keepers fighting.
+- The stacks drawn by the method carry more current than the unit device they should match
+  (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and
+  current per um grows with width at 0.3 V.
+- No Monte Carlo run failed; sigma/mean is 13% (rise) and 16% (fall), the kit's 16% / 13%.
+- The routed 4-bit block (four skaff_dfr_1, kit glue) meets timing at 1.2 V, is clean in the
+  kit's DRC and LVS, and shifts the spec's 16-bit pattern at 0.3 V after extraction.
