@@ -5,6 +5,8 @@
 //! Without the kit a test prints `nokit`, and fails when CI=true.
 //! SKAFF_BLOCK_FLOP=kit runs the same steps with the kit's sg13g2_dfrbp_1 (the stand-in).
 
+mod common;
+
 use skaff::block::{constraints, shift, sta, BITS, TOP};
 use skaff::kit::Kit;
 use skaff::spec::{repo_root, Spec};
@@ -13,16 +15,7 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 fn kit(spec: &Spec) -> Option<Kit> {
-    match Kit::find(spec) {
-        Ok(k) => Some(k),
-        Err(e) => {
-            println!("nokit: {e}");
-            if std::env::var("CI").as_deref() == Ok("true") {
-                panic!("nokit in CI: {e}");
-            }
-            None
-        }
-    }
+    common::kit_or_nokit(spec)
 }
 
 fn flop() -> String {

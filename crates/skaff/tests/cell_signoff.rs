@@ -4,6 +4,8 @@
 //! against the GDS. Every gate has a planted case that must fail. Without the kit a test
 //! prints `nokit`, and fails when CI=true.
 
+mod common;
+
 use geom::{Cell, Rect};
 use skaff::kit::Kit;
 use skaff::layout::{self, template::Template, Drawn};
@@ -18,16 +20,7 @@ const CELL: &str = "dfr_1";
 const PROFILE: &str = "sensor-0v3";
 
 fn kit(spec: &Spec) -> Option<Kit> {
-    match Kit::find(spec) {
-        Ok(k) => Some(k),
-        Err(e) => {
-            println!("nokit: {e}");
-            if std::env::var("CI").as_deref() == Ok("true") {
-                panic!("nokit in CI: {e}");
-            }
-            None
-        }
-    }
+    common::kit_or_nokit(spec)
 }
 
 fn dir(name: &str) -> PathBuf {

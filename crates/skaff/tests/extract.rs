@@ -1,21 +1,15 @@
 //! Magic extraction (issue 2, item 7): totals checked before the netlists are trusted, the
 //! pin order read from the netlist, and errors that name the cell and the step.
 
+mod common;
+
 use skaff::kit::Kit;
 use skaff::signoff::extract;
 use skaff::spec::{repo_root, Spec};
 use std::path::PathBuf;
 
 fn kit() -> Option<(Spec, Kit)> {
-    let spec = Spec::load().expect("spec");
-    match Kit::find(&spec) {
-        Ok(kit) => Some((spec, kit)),
-        Err(e) => {
-            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit in CI: {e}");
-            println!("nokit: {e}");
-            None
-        }
-    }
+    common::spec_and_kit()
 }
 
 fn build(dir: &str) -> PathBuf {

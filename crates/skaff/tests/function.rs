@@ -1,6 +1,8 @@
 //! Extracted function (issue 2, item 7): the Magic-extracted cell in ngspice against its Verilog
 //! model in Icarus, at the typical and the slow corner, and a damaged layout that must fail.
 
+mod common;
+
 use skaff::kit::Kit;
 use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::{self, VerilogModel};
@@ -10,15 +12,7 @@ use std::sync::OnceLock;
 
 /// The spec and the kit, or None after printing nokit (a failure when CI=true).
 fn kit() -> Option<(Spec, Kit)> {
-    let spec = Spec::load().expect("spec");
-    match Kit::find(&spec) {
-        Ok(kit) => Some((spec, kit)),
-        Err(e) => {
-            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit in CI: {e}");
-            println!("nokit: {e}");
-            None
-        }
-    }
+    common::spec_and_kit()
 }
 
 fn build(dir: &str) -> PathBuf {

@@ -3,6 +3,8 @@
 //! (tests/cases/liberty/), read by OpenSTA, and the Verilog model run in Icarus. Every gate
 //! has planted cases just past its limit that must fail.
 
+mod common;
+
 use skaff::characterization::{self, netlist_source};
 use skaff::kit::Kit;
 use skaff::spec::{repo_root, Spec};
@@ -24,14 +26,7 @@ fn spec() -> Spec {
 
 /// The kit, or None after printing `nokit` (a failure in CI).
 fn kit() -> Option<Kit> {
-    match Kit::find(&spec()) {
-        Ok(k) => Some(k),
-        Err(e) => {
-            println!("nokit: {e}");
-            assert_ne!(std::env::var("CI").as_deref(), Ok("true"), "nokit in CI: {e}");
-            None
-        }
-    }
+    common::kit_or_nokit(&spec())
 }
 
 fn committed_path(corner: &str) -> PathBuf {

@@ -3,6 +3,8 @@
 //! hand-written bench (tests/cases/mc/dfr_tcq.sp) on the same draws, nokit-mismatch, and the
 //! kit peer's figures for the report.
 
+mod common;
+
 use skaff::error::Error;
 use skaff::kit::Kit;
 use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, Stats};
@@ -22,15 +24,7 @@ fn workers() -> usize {
 
 /// The spec and the kit, or None after printing nokit (a failure when CI=true).
 fn kit() -> Option<(Spec, Kit)> {
-    let spec = Spec::load().expect("spec");
-    match Kit::find(&spec) {
-        Ok(kit) => Some((spec, kit)),
-        Err(e) => {
-            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit in CI: {e}");
-            println!("nokit: {e}");
-            None
-        }
-    }
+    common::spec_and_kit()
 }
 
 fn build(dir: &str) -> PathBuf {

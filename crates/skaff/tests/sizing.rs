@@ -2,6 +2,8 @@
 //! bench, the sizing audit with its planted faults, the committed CDL, the stack finder, and the
 //! CLI's errors. Without the kit a test prints `nokit`, and fails when CI=true.
 
+mod common;
+
 use skaff::cells;
 use skaff::kit::Kit;
 use skaff::netlist::{nmos, pmos, Circuit, Mos, VDD, VSS};
@@ -25,16 +27,7 @@ fn spec() -> Spec {
 
 /// The kit, or `nokit` (a failure when CI=true).
 fn kit(spec: &Spec) -> Option<Kit> {
-    match Kit::find(spec) {
-        Ok(k) => Some(k),
-        Err(e) => {
-            println!("nokit: {e}");
-            if std::env::var("CI").as_deref() == Ok("true") {
-                panic!("nokit in CI: {e}");
-            }
-            None
-        }
-    }
+    common::kit_or_nokit(spec)
 }
 
 fn run_dir(name: &str) -> PathBuf {
