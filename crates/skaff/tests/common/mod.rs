@@ -1,7 +1,8 @@
 //! What every test binary shares: the kit, or `nokit` (a failure when CI=true, where the kit
+//! must be present).
+
 // Each test binary uses part of this module.
 #![allow(dead_code)]
-//! must be present).
 
 use skaff::kit::Kit;
 use skaff::spec::Spec;
