@@ -21,12 +21,18 @@ ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLO
 |---|---|---|
 | sizing | `skaff alpha --device sg13_lv_nmos --vdd 0.3`, `skaff size dfr_1 --profile sensor-0v3` | crates/skaff/src/sizing/ |
 | layout | `skaff draw dfr_1 --profile sensor-0v3 -o build/gds` | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
-| views | `skaff views dfr_1 --profile sensor-0v3` | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
-| sign-off | tests (kit DRC, LVS, XOR, abutment, LEF against GDS) | signoff/*.py, crates/skaff/src/signoff/ |
+| views | `skaff views dfr_1 --profile sensor-0v3` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
+| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C` | crates/skaff/src/characterization/ |
+| sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS; Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
+| Monte Carlo | `skaff mc dfr_1 --vdd 0.3 --runs 200 --seed 7` | crates/skaff/src/mc.rs |
+| block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
 Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs)
 and one folder of views per profile. spec/skaff.toml is the project's copy of the shared
 spec; template/ holds the site, rails, ties, well edges and the layer map.
 
-Figures the library does not meet yet are listed in FIGURES.md.
+Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
+order); hand-written SPICE benches and other inputs the project writes in tests/cases/.
+reports/ compares each cell with its kit peer. Figures the library does not meet yet are
+listed in FIGURES.md.
