@@ -1,7 +1,7 @@
 //! SKAFF GDS-II writer. Writes a geom::Library with a 1 nm database unit
 //! (1e-3 user units of 1 um). Dates are fixed so that the same layout gives the same bytes.
 
-use geom::{Cell, Layer, Library, Path, Point, Polygon, Rect, Transform};
+use geom::{Cell, Layer, Library, Path, Point, Rect, Transform};
 use std::io::{self, Write};
 
 // Record types (high byte) and data types (low byte), GDS-II stream format release 6.
@@ -201,15 +201,6 @@ fn strans<W: Write>(s: &mut Stream<W>, t: &Transform) -> io::Result<()> {
         s.reals(ANGLE, &[90.0 * (t.quarter_turns % 4) as f64])?;
     }
     Ok(())
-}
-
-/// Convenience for callers that hold polygons and want them closed-checked.
-pub fn is_closed_manhattan(p: &Polygon) -> bool {
-    let n = p.points.len();
-    n >= 4 && (0..n).all(|i| {
-        let (a, b) = (p.points[i], p.points[(i + 1) % n]);
-        a.x == b.x || a.y == b.y
-    })
 }
 
 #[cfg(test)]

@@ -277,20 +277,6 @@ impl Library {
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|c| c.name == name)
     }
-    /// Every rectangle of a layer in a cell and below it, in the cell's coordinates.
-    pub fn flat_rects(&self, cell: &str, layer: Layer) -> Vec<Rect> {
-        let mut out = Vec::new();
-        self.collect(cell, layer, &Transform::default(), &mut out);
-        out
-    }
-    fn collect(&self, cell: &str, layer: Layer, t: &Transform, out: &mut Vec<Rect>) {
-        let Some(c) = self.cell(cell) else { return };
-        out.extend(c.layer_rects(layer).iter().map(|r| r.transformed(t)));
-        out.extend(c.polygons.get(&layer).into_iter().flatten().map(|p| p.transformed(t).bbox()));
-        for i in &c.instances {
-            self.collect(&i.cell, layer, &t.compose(&i.transform), out);
-        }
-    }
 }
 
 #[cfg(test)]

@@ -4,7 +4,6 @@
 
 use crate::layout::template::{Layers, Template};
 use crate::layout::Drawn;
-use crate::spec::Spec;
 use geom::{um, Rect};
 use std::fmt::Write;
 
@@ -28,7 +27,7 @@ fn connected(rects: &[Rect], seeds: &[Rect]) -> (Vec<Rect>, Vec<Rect>) {
     (a.into_iter().map(|(r, _)| *r).collect(), b.into_iter().map(|(r, _)| *r).collect())
 }
 
-pub fn write_lef(spec: &Spec, t: &Template, l: &Layers, drawn: &Drawn, inputs: &[String], outputs: &[String]) -> String {
+pub fn write_lef(t: &Template, l: &Layers, drawn: &Drawn, inputs: &[String], outputs: &[String]) -> String {
     let c = &drawn.cell;
     let (w, h) = (drawn.width, t.site.height);
     let mut m1 = c.layer_rects(l.metal1);
@@ -92,6 +91,5 @@ pub fn write_lef(spec: &Spec, t: &Template, l: &Layers, drawn: &Drawn, inputs: &
     }
     out.push_str("  END\n");
     let _ = write!(out, "END {}\n\nEND LIBRARY\n", c.name);
-    let _ = spec;
     out
 }

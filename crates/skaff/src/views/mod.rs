@@ -43,7 +43,7 @@ pub fn write_layout_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, out
     let cdl = out.join(format!("{name}.cdl"));
     write_atomic(&cdl, &cdl::write_cdl(spec, &circuit, &sizing))?;
     let lef = out.join(format!("{name}.lef"));
-    write_atomic(&lef, &lef::write_lef(spec, &t, &l, &drawn, &circuit.inputs, &circuit.outputs))?;
+    write_atomic(&lef, &lef::write_lef(&t, &l, &drawn, &circuit.inputs, &circuit.outputs))?;
     Ok(vec![cdl, lef])
 }
 
