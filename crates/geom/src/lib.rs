@@ -260,7 +260,7 @@ impl Cell {
     }
 }
 
-/// A library of cells in dependency order is not required: the writer orders nothing.
+/// A library: the cells of one GDS file, written in the order given.
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Library {
     pub name: String,
