@@ -1,6 +1,6 @@
 * Independent bench: leakage at 1.2 V tt 25 C. Four flops, each with its own supply, are brought
-* into one state and held 4 us (the supply current takes about 2 us to settle after an edge); leakage is
-* 1.2 V x the mean supply current over the last 0.4 us.
+* into one state and held 40 us (the supply current settles slowly: 13% high 2 us after an edge,
+* within 0.1% after 40 us); leakage is 1.2 V x the mean supply current over the last 4 us.
 *   XA !CLK&!D&!RESET_B&!Q  (inputs low from the start)
 *   XB CLK&!D&RESET_B&!Q    (RESET_B up at 0.5 ns, CLK up at 1 ns with D = 0)
 *   XC CLK&D&RESET_B&Q      (D = 1, RESET_B up at 0.5 ns, CLK up at 1 ns)
@@ -27,13 +27,13 @@ CA qa 0 1f
 CB qb 0 1f
 CC qc 0 1f
 CD qd 0 1f
-.tran 2n 4u
-.meas tran ia avg i(vdda) from=3.6u to=4u
-.meas tran ib avg i(vddb) from=3.6u to=4u
-.meas tran ic avg i(vddc) from=3.6u to=4u
-.meas tran id avg i(vddd) from=3.6u to=4u
-.meas tran q_end_a find v(qa) at=4u
-.meas tran q_end_b find v(qb) at=4u
-.meas tran q_end_c find v(qc) at=4u
-.meas tran q_end_d find v(qd) at=4u
+.tran 20n 40u
+.meas tran ia avg i(vdda) from=36u to=40u
+.meas tran ib avg i(vddb) from=36u to=40u
+.meas tran ic avg i(vddc) from=36u to=40u
+.meas tran id avg i(vddd) from=36u to=40u
+.meas tran q_end_a find v(qa) at=40u
+.meas tran q_end_b find v(qb) at=40u
+.meas tran q_end_c find v(qc) at=40u
+.meas tran q_end_d find v(qd) at=40u
 .end

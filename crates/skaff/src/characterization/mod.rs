@@ -631,17 +631,29 @@ fn capacitance_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64, f64)>, V
     Ok((caps, visited))
 }
 
-/// Hold slots of the leakage run, in slots of the fastest delay point. The supply current
-/// settles slowly after an edge, and not in proportion to the delays: within 1% some thirty
-/// clk-to-Q after it at 0.3 V, but only after about a thousand at 1.2 V (a floating node
-/// inside a stack discharges through off devices). The step grows with the hold, so the
-/// cost does not.
-const HOLD_SLOTS: f64 = 2000.0;
+/// Slots of the leakage run that bring each flop into its state (a few edges, then quiet).
+const HOLD_SLOTS: f64 = 30.0;
 
 /// Leakage of each state: one flop per state, each with its own supply, brought into its
-/// state by a few edges and held; the settled supply current over the last tenth.
+/// state by a few edges in a transient; then a DC operating point from the transient's last
+/// node voltages (.nodeset on every node of the cell) with the inputs at the state's levels.
+/// Why DC: after an edge the supply current settles slowly and not in proportion to the delays
+/// (at 1.2 V still 13% high 2 us after it, within 0.1% of DC only after 40 us), and a long
+/// transient's last digits follow its step; the DC point is the settled state itself.
 fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
     let p = ctx.pins.clone();
+    // Flop k's nets: its own supply and inputs, a shared VSS.
+    let net_of = |pin: &str, k: usize| -> String {
+        match pin {
+            "VDD" => format!("vdd{k}"),
+            "VSS" => "vss".to_string(),
+            x if x == p.q => format!("q{k}"),
+            x if x == p.clk => format!("c{k}"),
+            x if x == p.d => format!("d{k}"),
+            x if x == p.reset_b => format!("r{k}"),
+            x => format!("unconnected_{x}_{k}"),
+        }
+    };
     let v = ctx.vdd();
     let load = ctx.loads[0];
     let slot = ctx.slot(ctx.fast(), load);
@@ -669,30 +681,40 @@ fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
             }
         }
         d.push_str(&format!("VVDD{k} vdd{k} 0 {v:e}\nVR{k} r{k} 0 {}\nVC{k} c{k} 0 {}\nVD{k} d{k} 0 {}\n", r.spice(), c.spice(), dd.spice()));
-        let nets: Vec<String> = ctx
-            .set
-            .netlist
-            .pins
-            .iter()
-            .map(|pin| match pin.as_str() {
-                "VDD" => format!("vdd{k}"),
-                "VSS" => "vss".to_string(),
-                x if x == p.q => format!("q{k}"),
-                x if x == p.clk => format!("c{k}"),
-                x if x == p.d => format!("d{k}"),
-                x if x == p.reset_b => format!("r{k}"),
-                x => format!("unconnected_{x}_{k}"),
-            })
-            .collect();
+        let nets: Vec<String> = ctx.set.netlist.pins.iter().map(|pin| net_of(pin, k)).collect();
         d.push_str(&format!("X{k} {} {}\nCL{k} q{k} 0 {load:e}\n", nets.join(" "), ctx.set.netlist.subckt));
     }
-    let tmax = t_end / STEPS_PER_SLOT / 2.0;
+    let tmax = slot / STEPS_PER_SLOT;
     d.push_str(&format!(".tran {tmax:e} {:e} 0 {tmax:e}\n", t_end + tmax));
+    let inner = inner_nodes(&ctx.set.netlist)?;
     for k in 0..states.len() {
-        d.push_str(&format!(".meas tran l{k} avg i(vvdd{k}) from={:e} to={t_end:e}\n.meas tran q{k} find v(q{k}) at={t_end:e}\n", 0.9 * t_end));
+        d.push_str(&format!(".meas tran q{k} find v(q{k}) at={t_end:e}\n"));
+        for (j, n) in inner.iter().enumerate() {
+            d.push_str(&format!(".meas tran n{k}_{j} find v(x{k}.{n}) at={t_end:e}\n"));
+        }
     }
     d.push_str(".end\n");
-    let o = crate::spice::run(ctx.kit, dir, "leakage.sp", &d)?;
+    let o = crate::spice::run(ctx.kit, dir, "leakage_reach.sp", &d)?;
+    // The DC deck: the same flops, inputs at their final levels, every node set to where the
+    // transient left it.
+    let mut dc = Bench::head(&ctx.set, "leakage of the held states: DC from the reached states");
+    dc.push_str("VVSS vss 0 0\n");
+    let level = |b: bool| if b { v } else { 0.0 };
+    for (k, st) in states.iter().enumerate() {
+        dc.push_str(&format!("VVDD{k} vdd{k} 0 {v:e}\nVR{k} r{k} 0 {:e}\nVC{k} c{k} 0 {:e}\nVD{k} d{k} 0 {:e}\n", level(st.r), level(st.c), level(st.d)));
+        let nets: Vec<String> = ctx.set.netlist.pins.iter().map(|pin| net_of(pin, k)).collect();
+        dc.push_str(&format!("X{k} {} {}\nCL{k} q{k} 0 {load:e}\n", nets.join(" "), ctx.set.netlist.subckt));
+        dc.push_str(&format!(".nodeset v(q{k})={:e}\n", o.get(&format!("q{k}"))?));
+        for (j, n) in inner.iter().enumerate() {
+            dc.push_str(&format!(".nodeset v(x{k}.{n})={:e}\n", o.get(&format!("n{k}_{j}"))?));
+        }
+    }
+    dc.push_str(".control\nop\n");
+    for k in 0..states.len() {
+        dc.push_str(&format!("let l{k} = i(vvdd{k})\nlet q{k} = v(q{k})\nprint l{k} q{k}\n"));
+    }
+    dc.push_str(".endc\n.end\n");
+    let o = crate::spice::run(ctx.kit, dir, "leakage_dc.sp", &dc)?;
     let mut leak = Vec::new();
     let mut currents = Vec::new();
     for (k, st) in states.iter().enumerate() {
@@ -707,6 +729,48 @@ fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
         currents.push((*st, i));
     }
     Ok(Walk { leakage: leak, caps: Vec::new(), currents })
+}
+
+/// The nodes inside a flat subckt (not its pins): from the element lines of its body.
+fn inner_nodes(n: &CellNetlist) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(&n.path).map_err(|e| Error::Input(format!("netlist {}: {e}", n.path.display())))?;
+    let mut inside = false;
+    let mut nodes: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = w.first() else { continue };
+        let lower = first.to_lowercase();
+        if lower == ".subckt" {
+            inside = w.get(1) == Some(&n.subckt.as_str());
+            continue;
+        }
+        if lower == ".ends" {
+            inside = false;
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        let terminals: Vec<&str> = match lower.chars().next() {
+            // X call: nodes up to the model name (the last word before the first parameter).
+            Some('x') => {
+                let k = w.iter().position(|t| t.contains('=')).unwrap_or(w.len());
+                w[1..k.saturating_sub(1)].to_vec()
+            }
+            Some('c') | Some('r') => w.get(1..3).map(|s| s.to_vec()).unwrap_or_default(),
+            Some('m') => w.get(1..5).map(|s| s.to_vec()).unwrap_or_default(),
+            _ => Vec::new(),
+        };
+        for t in terminals {
+            if t != "0" && !n.pins.iter().any(|p| p == t) && !nodes.iter().any(|x| x == t) {
+                nodes.push(t.to_string());
+            }
+        }
+    }
+    if nodes.is_empty() {
+        return Err(Error::Input(format!("netlist {}: no inner nodes found in .subckt {}", n.path.display(), n.subckt)));
+    }
+    Ok(nodes)
 }
 
 /// A static state of the flop: RESET_B, CLK, D, Q.
