@@ -21,7 +21,7 @@
 //! - Pin capacitance: charge drawn from the input's source over its transition, less its
 //!   settled current, over VDD; the mean over the walk's transitions of that direction.
 //! - Leakage: VDD x the settled supply current in each of the twelve states (RESET_B, CLK,
-//!   D, Q); cell_leakage_power is their mean.
+//!   D, Q): a DC point from the state a transient reached; cell_leakage_power is their mean.
 //! - Internal energy: VDD x supply charge over the event's slot, less the settled leakage of
 //!   the states before and after, less the load's charge on a rising Q (C V^2).
 
