@@ -62,14 +62,14 @@ library (skaff_sg13g2_tt_0p30V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 61.6896;
-    cell_leakage_power : 18.9278;
+    cell_leakage_power : 18.9274;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 15.2697;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 14.9488;
+      value : 14.9489;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
@@ -77,7 +77,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 17.2638;
+      value : 17.2637;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
@@ -105,7 +105,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 22.5402;
+      value : 22.5358;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
@@ -227,13 +227,13 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00170127, 0.00170361, 0.00170737, 0.00171201, 0.00171585, 0.00171703, 0.00171939", \
-            "0.00169756, 0.00170008, 0.00170404, 0.00170986, 0.00171313, 0.00171447, 0.00171791", \
-            "0.00169188, 0.00169435, 0.00169667, 0.0016984, 0.0017098, 0.00171212, 0.00170946", \
-            "0.00168496, 0.00168762, 0.00168947, 0.00169469, 0.00169972, 0.00169969, 0.00170241", \
-            "0.00167272, 0.0016752, 0.00167992, 0.00168633, 0.00168984, 0.00168997, 0.00170404", \
-            "0.00166145, 0.00166455, 0.00166668, 0.00167732, 0.00168579, 0.00168264, 0.00168556", \
-            "0.00165154, 0.00165145, 0.00165633, 0.00166003, 0.00166677, 0.00166192, 0.00163567" \
+            "0.00170128, 0.00170362, 0.00170737, 0.00171202, 0.00171585, 0.00171704, 0.0017194", \
+            "0.00169756, 0.00170008, 0.00170404, 0.00170987, 0.00171314, 0.00171448, 0.00171792", \
+            "0.00169189, 0.00169436, 0.00169667, 0.0016984, 0.00170981, 0.00171213, 0.00170947", \
+            "0.00168496, 0.00168762, 0.00168948, 0.00169469, 0.00169973, 0.0016997, 0.00170242", \
+            "0.00167272, 0.00167521, 0.00167992, 0.00168634, 0.00168985, 0.00168998, 0.00170405", \
+            "0.00166146, 0.00166456, 0.00166669, 0.00167733, 0.0016858, 0.00168265, 0.00168558", \
+            "0.00165155, 0.00165146, 0.00165634, 0.00166004, 0.00166678, 0.00166193, 0.00163568" \
           );
         }
       }

@@ -62,14 +62,14 @@ library (skaff_sg13g2_tt_1p20V_25C) {
   }
   cell (skaff_dfr_1) {
     area : 61.6896;
-    cell_leakage_power : 309.804;
+    cell_leakage_power : 307.602;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 267.768;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 263.505;
+      value : 263.506;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
@@ -77,39 +77,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 296.745;
+      value : 296.746;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 306.448;
+      value : 306.236;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 308.252;
+      value : 309.038;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 335.472;
+      value : 335.213;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 335.135;
+      value : 334.877;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 347.085;
+      value : 322.565;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 370.859;
+      value : 346.375;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 333.872;
+      value : 356.6;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 256.096;
+      value : 255.89;
     }
     ff (IQ,IQN) {
       next_state : "D";
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0306433, 0.0309682, 0.0310477, 0.0310439, 0.0311556, 0.0311957, 0.0313158", \
-            "0.0302678, 0.0304548, 0.0306271, 0.0307635, 0.0307031, 0.0309809, 0.0313722", \
-            "0.030227, 0.0304939, 0.0306098, 0.0305043, 0.0301931, 0.0300232, 0.0308993", \
-            "0.0304078, 0.0306799, 0.0307977, 0.030773, 0.0307846, 0.0309507, 0.0302848", \
-            "0.0311028, 0.0313017, 0.0315724, 0.0316118, 0.0318428, 0.0311257, 0.0305486", \
-            "0.0328783, 0.0330082, 0.0331559, 0.0332284, 0.0332488, 0.0331965, 0.0332434", \
-            "0.0364214, 0.0365998, 0.0367828, 0.0367555, 0.0367291, 0.0367441, 0.036899" \
+            "0.0306433, 0.0309682, 0.0310478, 0.0310439, 0.0311556, 0.0311958, 0.0313159", \
+            "0.0302678, 0.0304548, 0.0306271, 0.0307636, 0.0307032, 0.030981, 0.0313723", \
+            "0.030227, 0.0304939, 0.0306098, 0.0305043, 0.0301931, 0.0300233, 0.0308994", \
+            "0.0304078, 0.0306799, 0.0307977, 0.030773, 0.0307846, 0.0309508, 0.0302849", \
+            "0.0311028, 0.0313018, 0.0315725, 0.0316119, 0.0318428, 0.0311258, 0.0305487", \
+            "0.0328783, 0.0330083, 0.033156, 0.0332284, 0.0332488, 0.0331966, 0.0332435", \
+            "0.0364214, 0.0365999, 0.0367829, 0.0367556, 0.0367292, 0.0367442, 0.0368991" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0280778, 0.0281564, 0.0281813, 0.0281964, 0.0280744, 0.0283503, 0.0283809", \
-            "0.0273546, 0.0275901, 0.0276393, 0.02783, 0.0273818, 0.0280894, 0.0282893", \
-            "0.0271516, 0.027497, 0.027567, 0.0274374, 0.0270709, 0.0268977, 0.0276247", \
-            "0.0271304, 0.0274784, 0.0276621, 0.0276138, 0.0273949, 0.0274756, 0.0268582", \
-            "0.0276095, 0.0278514, 0.0279703, 0.0279196, 0.0282465, 0.0276298, 0.0278271", \
-            "0.0289644, 0.0292945, 0.0293446, 0.0285466, 0.0293157, 0.029424, 0.0295918", \
-            "0.0322469, 0.0323543, 0.0327506, 0.0332185, 0.0327988, 0.0328728, 0.0332697" \
+            "0.0280778, 0.0281563, 0.0281813, 0.0281964, 0.0280744, 0.0283502, 0.0283808", \
+            "0.0273545, 0.0275901, 0.0276393, 0.02783, 0.0273817, 0.0280894, 0.0282892", \
+            "0.0271516, 0.027497, 0.027567, 0.0274374, 0.0270709, 0.0268976, 0.0276246", \
+            "0.0271303, 0.0274784, 0.0276621, 0.0276138, 0.0273949, 0.0274755, 0.026858", \
+            "0.0276095, 0.0278513, 0.0279702, 0.0279196, 0.0282464, 0.0276297, 0.0278269", \
+            "0.0289644, 0.0292945, 0.0293445, 0.0285465, 0.0293156, 0.0294239, 0.0295917", \
+            "0.0322468, 0.0323542, 0.0327505, 0.0332184, 0.0327987, 0.0328727, 0.0332695" \
           );
         }
       }
@@ -264,7 +264,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0170018, 0.0166686, 0.0165521, 0.0166043, 0.0171223, 0.0185276, 0.0218388");
+          values ("0.0170018, 0.0166686, 0.0165521, 0.0166043, 0.0171223, 0.0185277, 0.0218388");
         }
       }
     }
