@@ -418,6 +418,24 @@ struct DelayPoint {
     clk_fall_energy: f64,
 }
 
+/// The opening of the delay and reference benches: RESET_B released in slot 0, Q captures 1
+/// at the clock edge of slot 1 and, with D lowered at 2.5 slots, 0 at slot 3. Slots are t
+/// long; f and ff are the full ramps of the slew under test and of a fast edge.
+fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -> Result<Bench> {
+    let (v, p) = (ctx.vdd(), &ctx.pins);
+    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let mut b = ctx.new_bench(title, load);
+    b.input(&p.reset_b, 0.0);
+    b.input(&p.clk, 0.0);
+    b.input(&p.d, v);
+    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
+    b.ramp(&p.clk, ev(1.0), v, f)?;
+    b.ramp(&p.clk, ev(2.0), 0.0, f)?;
+    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
+    b.ramp(&p.clk, ev(3.0), v, f)?;
+    Ok(b)
+}
+
 /// One transient for delay point (slew i, load j). Slots of length T, each one event:
 ///  0 RESET_B up (fast) | 1 CLK up, Q rises | 2 CLK down, D down at mid | 3 CLK up, Q falls
 ///  4 CLK down (clock energy, Q=0) | 5 CLK up, Q stays 0 (clock energy) | 6 CLK down, D up at mid
@@ -430,15 +448,7 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, walk: &Walk) -> Result
     let v = ctx.vdd();
     let p = ctx.pins.clone();
     let ev = |k: f64| k * t + LEAD * t + f / 2.0;
-    let mut b = ctx.new_bench(&format!("delay point slew {s:e} load {load:e}"), load);
-    b.input(&p.reset_b, 0.0);
-    b.input(&p.clk, 0.0);
-    b.input(&p.d, v);
-    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
-    b.ramp(&p.clk, ev(1.0), v, f)?;
-    b.ramp(&p.clk, ev(2.0), 0.0, f)?;
-    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
-    b.ramp(&p.clk, ev(3.0), v, f)?;
+    let mut b = capture_opening(ctx, &format!("delay point slew {s:e} load {load:e}"), load, t, f, ff)?;
     b.ramp(&p.clk, ev(4.0), 0.0, f)?;
     b.ramp(&p.clk, ev(5.0), v, f)?;
     b.ramp(&p.clk, ev(6.0), 0.0, f)?;
@@ -511,17 +521,8 @@ fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
     let t = ctx.slot(s, load);
     let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
     let v = ctx.vdd();
-    let p = ctx.pins.clone();
     let ev = |k: f64| k * t + LEAD * t + f / 2.0;
-    let mut b = ctx.new_bench(&format!("constraint reference slew {s:e}"), load);
-    b.input(&p.reset_b, 0.0);
-    b.input(&p.clk, 0.0);
-    b.input(&p.d, v);
-    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
-    b.ramp(&p.clk, ev(1.0), v, f)?;
-    b.ramp(&p.clk, ev(2.0), 0.0, f)?;
-    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
-    b.ramp(&p.clk, ev(3.0), v, f)?;
+    let mut b = capture_opening(ctx, &format!("constraint reference slew {s:e}"), load, t, f, ff)?;
     b.meas_cross("dr", v / 2.0, true, t);
     b.meas_cross("df", v / 2.0, false, 3.0 * t);
     b.tstop = 4.0 * t;

@@ -420,15 +420,20 @@ pub fn figures(g: &Group) -> Vec<(String, f64)> {
     out
 }
 
-fn collect(g: &Group, prefix: &str, out: &mut Vec<(String, f64)>) {
-    let id = match g.kind.as_str() {
+/// A group's name in a figure path: timing and power groups by related pin, type and
+/// condition (they carry no name of their own), the rest by their arguments.
+fn group_id(g: &Group) -> String {
+    match g.kind.as_str() {
         "timing" | "internal_power" => {
             format!("{}({},{},{})", g.kind, g.attr("related_pin").unwrap_or(""), g.attr("timing_type").unwrap_or(""), g.attr("when").unwrap_or(""))
         }
         "leakage_power" => format!("leakage_power({})", g.attr("when").unwrap_or("")),
         _ => format!("{}({})", g.kind, g.args.join(",")),
-    };
-    let path = if prefix.is_empty() { id } else { format!("{prefix}/{id}") };
+    }
+}
+
+fn collect(g: &Group, prefix: &str, out: &mut Vec<(String, f64)>) {
+    let path = if prefix.is_empty() { group_id(g) } else { format!("{prefix}/{}", group_id(g)) };
     for (name, vals) in &g.attrs {
         let mut k = 0;
         for s in vals {
@@ -481,14 +486,7 @@ pub fn map_figure(g: &mut Group, path: &str, f: &dyn Fn(f64) -> f64) -> bool {
 }
 
 fn map_in(g: &mut Group, prefix: &str, target: &str, f: &dyn Fn(f64) -> f64) -> bool {
-    let id = match g.kind.as_str() {
-        "timing" | "internal_power" => {
-            format!("{}({},{},{})", g.kind, g.attr("related_pin").unwrap_or(""), g.attr("timing_type").unwrap_or(""), g.attr("when").unwrap_or(""))
-        }
-        "leakage_power" => format!("leakage_power({})", g.attr("when").unwrap_or("")),
-        _ => format!("{}({})", g.kind, g.args.join(",")),
-    };
-    let path = if prefix.is_empty() { id } else { format!("{prefix}/{id}") };
+    let path = if prefix.is_empty() { group_id(g) } else { format!("{prefix}/{}", group_id(g)) };
     if !target.starts_with(&path) {
         return false;
     }
