@@ -99,13 +99,10 @@ impl McResult {
     pub fn summary(&self) -> String {
         let (r, f) = (self.rise(), self.fall());
         let mut s = format!(
-            "mc {} ({}, {} {} V {} C, T = {} us): {} runs, seed {}, {} workers\n",
+            "mc {} ({}, {}): {} runs, seed {}, {} workers\n",
             self.cell,
             self.corner.name,
-            self.corner.models,
-            self.corner.vdd,
-            self.corner.temp_c,
-            self.corner.period_us,
+            self.corner.conditions(),
             self.runs.len(),
             self.seed,
             self.workers

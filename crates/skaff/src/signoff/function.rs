@@ -363,6 +363,10 @@ pub struct BenchCorner {
 }
 
 impl BenchCorner {
+    /// "models vdd V temp C, T = period us", as the summaries print a bench corner.
+    pub fn conditions(&self) -> String {
+        format!("{} {} V {} C, T = {} us", self.models, self.vdd, self.temp_c, self.period_us)
+    }
     /// A corner of the spec's [corners] table with the [functional] typical period at its VDD.
     pub fn typical_at(spec: &Spec, corner: &str) -> Result<BenchCorner> {
         let c = spec.corner(corner)?;
@@ -693,13 +697,10 @@ impl FunctionReport {
         let e = &self.evaluation;
         let t = |v: Option<f64>| v.map(|x| if x < 10.0 { format!("{x:.4} ns") } else { format!("{x:.1} ns") }).unwrap_or_else(|| "-".into());
         format!(
-            "{} {} ({} {} V {} C, T = {} us): {} samples and {} hold windows, {} mismatches; clk-to-Q rise {} fall {}",
+            "{} {} ({}): {} samples and {} hold windows, {} mismatches; clk-to-Q rise {} fall {}",
             self.cell,
             self.corner.name,
-            self.corner.models,
-            self.corner.vdd,
-            self.corner.temp_c,
-            self.corner.period_us,
+            self.corner.conditions(),
             e.samples,
             e.hold_windows,
             e.mismatches.len(),
