@@ -3,6 +3,8 @@
 # runs every step; each step is a target of its own and stops make on a miss:
 #   spec     the SDC and corner-RC copies equal spec/skaff.toml ([block])
 #   flow     ORFS: synthesis, floorplan, placement, CTS, routing, merged GDS (at 1.2 V)
+#   stripes  the routed DEF has a flop under a TopMetal1 stripe of the grid (issue 5; the flow
+#            places one under VDD and one under VSS, scripts/flops_under_stripes.tcl)
 #   sta      OpenSTA on the routed netlist and its SPEF at tt 1.2 V: no violation
 #   drc      the kit's DRC of the merged GDS (full rule set, --no_density): zero markers
 #   lvs      the kit's LVS of the merged GDS against the routed Verilog written as CDL
@@ -27,6 +29,8 @@ STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 RESULTS := $(RUN)/results/ihp-sg13g2/$(TOP)/base
 
 ifeq ($(FLOP),kit)
+  FLOP_CELL := sg13g2_dfrbp_1
+  FLOP_LEF := $(STDCELL)/lef/sg13g2_stdcell.lef
   FLOP_LIBS :=
   FLOP_CDL :=
   FLOP_VIEWS :=
@@ -37,6 +41,8 @@ else ifeq ($(FLOP),skaff)
   FLOP_CDL := $(CELL_DIR)/skaff_dfr_1.cdl
   FLOP_GDS := $(REPO)/build/gds/skaff_dfr_1.gds
   SKAFF_LEF ?= $(CELL_DIR)/skaff_dfr_1.lef
+  FLOP_CELL := skaff_dfr_1
+  FLOP_LEF := $(SKAFF_LEF)
   FLOP_VIEWS := $(FLOP_LIBS) $(SKAFF_LEF) $(FLOP_GDS)
 else
   $(error FLOP must be skaff or kit, not '$(FLOP)')
@@ -45,10 +51,10 @@ endif
 # Timing sign-off Liberty: the kit's own typ corner (not the platform's copy) and ours.
 STA_LIBS := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(FLOP_LIBS)
 CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDL)
-FLOW_INPUTS := config.mk src/$(TOP).v constraint.sdc rc_corners.tcl $(FLOP_VIEWS)
+FLOW_INPUTS := config.mk src/$(TOP).v constraint.sdc rc_corners.tcl scripts/flops_under_stripes.tcl $(FLOP_VIEWS)
 
-.PHONY: all spec draw flow sta drc lvs extract shift clean
-all: spec flow sta drc lvs shift
+.PHONY: all spec draw flow stripes sta drc lvs extract shift clean
+all: spec flow stripes sta drc lvs shift
 
 spec:
 	$(SKAFF) block check-spec --dir $(BLOCK)
@@ -84,6 +90,9 @@ $(RUN)/flow.ok: $(FLOW_INPUTS) $(RUN)/flow.vars
 	  || { tail -30 $(RUN)/flow.out; echo "error: ORFS failed, see $(RUN)/flow.out"; exit 1; }
 	ln -sf $(RESULTS)/6_final.gds $(RUN)/$(TOP).gds
 	touch $@
+
+stripes: $(RUN)/flow.ok
+	$(SKAFF) block under-stripe --def $(RESULTS)/6_final.def --lef $(FLOP_LEF) --cell $(FLOP_CELL)
 
 sta: $(RUN)/flow.ok
 	mkdir -p $(RUN)/sta

@@ -14,6 +14,7 @@ export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/rc_corners.tcl
 
 ifeq ($(FLOP),kit)
   export VERILOG_DEFINES = -DFLOP_CELL=sg13g2_dfrbp_1
+  export SKAFF_FLOP_CELL = sg13g2_dfrbp_1
 else ifeq ($(FLOP),skaff)
   # The SKAFF cell on its own double-height site (SYMMETRY Y); PLACE_SITE stays CoreSite.
   SKAFF_CELL_DIR ?= $(REPO_DIR)/cells/dfr_1/sensor-0v3
@@ -21,6 +22,7 @@ else ifeq ($(FLOP),skaff)
   SKAFF_LIB ?= $(SKAFF_CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
   SKAFF_LEF ?= $(SKAFF_CELL_DIR)/skaff_dfr_1.lef
   export VERILOG_DEFINES = -DFLOP_CELL=skaff_dfr_1
+  export SKAFF_FLOP_CELL = skaff_dfr_1
   export ADDITIONAL_SITES = skaff_dh_site
   export ADDITIONAL_LEFS = $(SKAFF_LEF)
   export ADDITIONAL_TYP_LIBS = $(SKAFF_LIB)
@@ -28,6 +30,10 @@ else ifeq ($(FLOP),skaff)
 else
   $(error FLOP must be skaff or kit, not '$(FLOP)')
 endif
+
+# One flop under a TopMetal1 stripe of VDD and one under VSS, placed from the grid after PDN and
+# kept FIRM by every placer (issue 5: the grid's via stacks land on the rails under the stripes).
+export POST_PDN_TCL = $(BLOCK_DIR)/scripts/flops_under_stripes.tcl
 
 # Fill cells only: the kit's decaps break M1.b beside other cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -7,7 +7,7 @@
 
 mod common;
 
-use skaff::block::{constraints, shift, sta, BITS, TOP};
+use skaff::block::{constraints, shift, sta, stripes, BITS, TOP};
 use skaff::kit::Kit;
 use skaff::spec::{repo_root, Spec};
 use std::path::{Path, PathBuf};
@@ -154,7 +154,8 @@ fn flops_sit_on_double_rows_with_vss_at_both_edges() {
     let mut flops = 0;
     for l in def.lines() {
         let w: Vec<&str> = l.split_whitespace().collect();
-        if w.len() >= 9 && w[0] == "-" && w[2] == cell && w[4] == "PLACED" {
+        // FIXED: the flops that the flow puts under the grid's stripes (scripts/flops_under_stripes.tcl).
+        if w.len() >= 9 && w[0] == "-" && w[2] == cell && (w[4] == "PLACED" || w[4] == "FIXED") {
             let y: f64 = w[7].parse().unwrap();
             let rows = (y - row0) / row_h;
             assert!((rows - rows.round()).abs() < 1e-6, "{}: y {y} off the rows", w[1]);
@@ -165,6 +166,69 @@ fn flops_sit_on_double_rows_with_vss_at_both_edges() {
         }
     }
     assert_eq!(flops, BITS, "{cell} instances in the DEF");
+}
+
+// ---- 1b. Flops under the grid's TopMetal1 stripes (issue 5) --------------------------------------
+
+/// The flop's master and its LEF, as block/Makefile chooses them.
+fn flop_cell_and_lef(kit: &Kit) -> (String, PathBuf) {
+    if flop() == "skaff" {
+        let lef = std::env::var_os("SKAFF_LEF").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.lef"));
+        ("skaff_dfr_1".into(), lef)
+    } else {
+        ("sg13g2_dfrbp_1".into(), kit.stdcell().join("lef/sg13g2_stdcell.lef"))
+    }
+}
+
+/// The routed block has a flop under a TopMetal1 stripe of VDD and one under VSS: the flow puts
+/// them there (POST_PDN_TCL), and this reads where they ended up in 6_final.def.
+#[test]
+fn a_flop_sits_under_a_power_stripe() {
+    let Some(kit) = flow() else { return };
+    let (ok, text) = make("stripes");
+    assert!(ok, "make stripes failed:\n{text}");
+    let (cell, lef) = flop_cell_and_lef(kit);
+    let size = stripes::macro_size_um(&read(&lef), &cell).unwrap();
+    let check = stripes::check_def(&read(&results().join("6_final.def")), &cell, size).unwrap();
+    println!("{}", check.summary());
+    println!("flops under stripes: {} under VDD, {} under VSS", check.flops_under("VDD"), check.flops_under("VSS"));
+    assert_eq!(check.flops.len(), BITS, "{cell} instances in the DEF");
+    check.require_flop_under_stripe().unwrap();
+    assert!(check.flops_under("VDD") >= 1 && check.flops_under("VSS") >= 1, "the flow places a flop under each supply's stripe:\n{}", check.summary());
+}
+
+/// Planted DEFs (tests/cases/block): every flop just beside a stripe must fail; the same with
+/// one flop moved one site under the VDD stripe must pass, with that flop alone.
+#[test]
+fn planted_def_flop_beside_a_stripe_fails_and_one_site_under_passes() {
+    let cases = repo_root().join("tests/cases/block");
+    let size = stripes::macro_size_um(&read(&cases.join("skaff_dfr_1_size.lef")), "skaff_dfr_1").unwrap();
+    let beside = read(&cases.join("flop_beside_stripe.def.txt"));
+    let one_site = read(&cases.join("flop_one_site_under_stripe.def.txt"));
+    // The two cases differ in ff0's x alone, by one 0.48 um site.
+    let diff: Vec<(&str, &str)> = beside.lines().zip(one_site.lines()).filter(|(a, b)| a != b).collect();
+    assert_eq!(diff.len(), 1, "{diff:?}");
+    assert!(diff[0].0.contains("ff0") && diff[0].0.replace("60380", "60860") == diff[0].1, "{diff:?}");
+
+    let none = stripes::check_def(&beside, "skaff_dfr_1", size).unwrap();
+    assert_eq!((none.flops.len(), none.stripes.len()), (4, 3), "{}", none.summary());
+    assert!(none.under.is_empty(), "{}", none.summary());
+    let e = none.require_flop_under_stripe().unwrap_err().to_string();
+    assert!(e.contains("no skaff_dfr_1 sits under a TopMetal1 stripe"), "{e}");
+
+    let one = stripes::check_def(&one_site, "skaff_dfr_1", size).unwrap();
+    println!("planted one site under:\n{}", one.summary());
+    assert_eq!(one.under.len(), 1, "{}", one.summary());
+    let u = &one.under[0];
+    assert_eq!((u.flop.as_str(), u.net.as_str()), ("ff0", "VDD"));
+    assert!((u.overlap_um - 0.48).abs() < 1e-9 && u.stripe_x_um == (68.54, 70.74), "{u:?}");
+    assert_eq!((one.flops_under("VDD"), one.flops_under("VSS")), (1, 0));
+    one.require_flop_under_stripe().unwrap();
+
+    // Bad input names the thing: no such flop, no DEF units.
+    let e = stripes::check_def(&beside, "nokit_dff", size).unwrap_err().to_string();
+    assert!(e.contains("no instance of nokit_dff"), "{e}");
+    assert!(stripes::check_def(&beside.replace("UNITS DISTANCE MICRONS 1000 ;", ""), "skaff_dfr_1", size).unwrap_err().to_string().contains("UNITS"));
 }
 
 /// The Tcl that ORFS sources scales every platform setRC value by the corner's scale.

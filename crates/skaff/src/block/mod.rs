@@ -1,12 +1,14 @@
 //! The block: a small shift register of SKAFF flops and kit glue, built by ORFS (block/), timed,
 //! checked by the kit's DRC and LVS, extracted and run in ngspice. This module holds what the
 //! block's Makefile and tests ask of Rust: the spec comparison of the block's constraint files,
-//! the LVS schematic, the STA verdict and the extracted shift bench.
+//! the LVS schematic, the STA verdict, the flops under the grid's stripes and the extracted
+//! shift bench.
 
 pub mod constraints;
 pub mod schematic;
 pub mod shift;
 pub mod sta;
+pub mod stripes;
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
@@ -22,6 +24,7 @@ const USAGE: &str = "usage:
   skaff block check-spec [--dir block]
   skaff block cdl --verilog V --masters A.cdl,B.cdl -o OUT.cdl
   skaff block check-sta REPORT
+  skaff block under-stripe --def 6_final.def --lef CELL.lef --cell CELL
   skaff block shift --netlist X.spice --dir RUN [--cut-d-of CELL] [--flip-expected-bit N]";
 
 fn opt<'a>(args: &'a [String], name: &str) -> Option<&'a str> {
@@ -78,6 +81,16 @@ pub fn cli(args: &[String]) -> Result<()> {
                 return Err(Error::Tool(format!("STA {path}: {}", v.join("; "))));
             }
             Ok(())
+        }
+        "under-stripe" => {
+            let read = |name: &str| -> Result<String> {
+                let path = req(args, name)?;
+                std::fs::read_to_string(path).map_err(|e| Error::Input(format!("{path}: {e}")))
+            };
+            let cell = req(args, "cell")?;
+            let check = stripes::check_def(&read("def")?, cell, stripes::macro_size_um(&read("lef")?, cell)?)?;
+            println!("{}", check.summary());
+            check.require_flop_under_stripe()
         }
         "shift" => {
             let kit = Kit::find(&spec)?;
