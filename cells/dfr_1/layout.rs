@@ -8,20 +8,26 @@
 //! Row 1 (top, mirrored, slave):  NB1 NB0 TG3 TG2 | SL Q
 //!   N: VSS|RB|nbx|n4|n5|clkn|n3|clkp|n2   n4|n3|VSS|n3|Q
 //!   P: n5 |RB|VDD|n4|n5|clkp|n3|clkn|n2   n4|n3|VDD|n3|Q
-//! The P gates at k7 (clkp) and k9 (clkn) are the same net in both rows, so one poly line
-//! crosses under the VDD rail (the NWell tie is cut there). Wiring: Metal1 vertical (straps,
-//! stubs, pads), Metal2 horizontal tracks in each row, Metal3 for the nets that cross rows
-//! (clkn, clkp, n2, RESET_B). Pins on Metal1: CLK, D, RESET_B (row 0), Q (row 1), each with
-//! Metal2 free above its access point so that a router's Via1 lands there.
-//! The right edge keeps one spare site: the wide NMOS at k15 stays 0.31 um (NW.d) from the
-//! NWell that a kit cell beside it reaches 0.24 um past its own edge.
+//! Grid-safe: the platform's power grid lands a via stack (Metal2..Metal5) on every rail under
+//! every stripe, so no Metal2 or above goes near a rail (template [grid_band]). Every net that
+//! joins the rows crosses under the VDD rail in GatPoly, where the NWell tie is cut:
+//!   k7  clkp: the P gates of TG1 (row 0) and TG3 (row 1);
+//!   k9  clkn: the P gates of FB0 and TG2, then a poly jog to the N gate of TG3 at k7;
+//!   k11 n2:   the gate of FB1, on to a pad beside TG2's n2 strap at k10;
+//!   k17 RESET_B, in the spare column at the right edge, Metal2 to NA1 (k13) and NB1 (k3).
+//! Row 1's clkp reaches the N gate of TG2 (k9) over a short Metal2 jumper from k7.
+//! Wiring: Metal1 vertical (straps, stubs, pads), Metal2 horizontal tracks inside each row.
+//! Pins on Metal1: CLK, D, RESET_B (row 0), Q (row 1), each with Metal2 free above its access
+//! point so that a router's Via1 lands there. The spare site on the right also keeps the wide
+//! NMOS at k15 0.31 um (NW.d) from the NWell that a kit cell beside it reaches 0.24 um past
+//! its own edge.
 
 use crate::error::{Error, Result};
 use crate::layout::canvas::*;
 use crate::layout::template::{self, Layers, Template};
 use crate::layout::Drawn;
 use crate::netlist::{Circuit, Mos};
-use geom::{nm, Cell, Nm, Point, Rect};
+use geom::{nm, Cell, Nm, Rect};
 use std::collections::BTreeMap;
 
 /// Cell width in sites of 480 nm.
@@ -88,18 +94,24 @@ enum Diff {
     Internal,
 }
 
-// Metal2 track heights (row-local y).
+// Metal2 track heights and pad positions (row-local y).
 const A_CLKN: Nm = 1100; // row 0: clkn
 const B_CLKP: Nm = 1760; // row 0: clkp
 const D_N2: Nm = 2220; // row 0: n2
 const C_N1: Nm = 2640; // row 0: n1
-const RB_R0: Nm = 1760; // row 0: RESET_B via stack
-const R1_LAND: Nm = 1100; // row 1: landings of clkn, clkp, n2
-const R1_RB: Nm = 1760; // row 1: RESET_B pad
-const RB_PIN: (Nm, Nm) = (1000, 1450); // row 0: RESET_B pin below its via stack, free of Metal2
+const RB_R0: Nm = 1760; // row 0: RESET_B, NA1's gate (k13) to the crossing at k17
+const RB_PIN: (Nm, Nm) = (1000, 1450); // row 0: RESET_B pin below its track, free of Metal2
+const R1_RB: Nm = 1760; // row 1: pad of NB1's gate (k3)
+const R1_RB_TRACK: Nm = 1100; // row 1: RESET_B, k3 to the crossing at k17
 const R1_N4: Nm = 2000; // row 1: n4
 const R1_N35: Nm = 2450; // row 1: n3 and n5
-const M3_RB_Y: Nm = 500; // cell y of the RESET_B Metal3 run along row 0
+const R1_CLKP_TRACK: Nm = 2870; // row 1: clkp jumper, k7 to k9
+const R1_CLKP_PAD: Nm = 2400; // row 1: pad on the clkp P gate at k7
+const R1_CLKN_JOG: Nm = 1900; // row 1: clkn poly jog from k9 to TG3's N gate at k7
+const R1_N2_PAD: Nm = 1700; // row 1: pad on the n2 crossing at k11
+const Q_ACCESS: (Nm, Nm) = (1600, 2050); // row 1: Q strap widened where a router's Via1 lands
+/// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
+const CROSSINGS: [Nm; 4] = [7, 9, 11, 17];
 
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
     let width = SITES * t.site.width;
@@ -110,9 +122,27 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
 
-    // The P gates at k7 and k9 cross under the VDD rail: cut the NWell tie there.
+    // Every device must fit its strip before anything is drawn.
+    for ch in CHAINS {
+        for dname in ch.devices {
+            let wd = w(dname)?;
+            let (room, strip) = if ch.mos == Mos::N {
+                (t.devices.nmos_top_max - nb, format!("NMOS strip {nb}..{} nm", t.devices.nmos_top_max))
+            } else {
+                (pt - t.devices.pmos_bottom_min, format!("PMOS strip {}..{pt} nm", t.devices.pmos_bottom_min))
+            };
+            if wd > room {
+                return Err(Error::Input(format!("dfr_1 layout: {dname} is {wd} nm wide and does not fit its {strip} (room {room} nm)")));
+            }
+        }
+    }
+
+    // Poly crosses under the VDD rail at the crossing columns: cut the NWell tie there.
     let gap = POLY_W / 2 + 70; // Gat.d
-    template::draw(&mut cell, t, &l, width, &[(x(7) - gap, x(7) + gap), (x(9) - gap, x(9) + gap)]);
+    // The k17 cut runs on to the right edge: the 405 nm of tie beyond it would be under the
+    // minimum Activ area (Act.d 0.122 um2), and a neighbour's tie continues from the edge.
+    let gaps: Vec<(Nm, Nm)> = CROSSINGS.iter().map(|&k| (x(k) - gap, if k == 17 { width } else { x(k) + gap })).collect();
+    template::draw(&mut cell, t, &l, width, &gaps);
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let mut top_of = BTreeMap::new(); // (row, mos, k) -> Activ edge towards the middle
@@ -127,9 +157,6 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
             let k = ch.k0 + 1 + 2 * i as Nm;
             let wd = w(dname)?;
             let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wd) } else { (pt - wd, pt) };
-            if ch.mos == Mos::N && y1 > t.devices.nmos_top_max || ch.mos == Mos::P && y0 < t.devices.pmos_bottom_min {
-                return Err(Error::Input(format!("dfr_1 layout: {dname} width {wd} nm does not fit its strip")));
-            }
             // Activ from the contact column left to the one right. Chain ends, and the wider of
             // two neighbours, reach past the column so that its contacts sit inside one device.
             let ext = CONT / 2 + ACTIV_ENC_CONT;
@@ -162,15 +189,15 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
             match diff_role(ch.row, ch.mos, kd, net) {
                 Diff::Internal => {}
                 Diff::Rail => {
-                    let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P);
+                    let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
                     let rail = if ch.mos == Mos::N { 0 } else { t.site.row_height };
                     if ch.mos == Mos::N { c.m1_v(xd, rail, tp) } else { c.m1_v(xd, b, rail) }
                 }
                 Diff::Strap => {
-                    c.diff_contacts(xd, y0, y1, ch.mos == Mos::P);
+                    c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
                 }
                 Diff::Stub(ty) => {
-                    let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P);
+                    let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
                     if ch.mos == Mos::N { c.m1_v(xd, b, ty) } else { c.m1_v(xd, ty, tp) }
                     c.via1(xd, ty);
                 }
@@ -183,6 +210,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     let above_n = |row, k| top(row, Mos::N, k) + 140 + CONT / 2;
     let below_p = |row, k| top(row, Mos::P, k) - 140 - CONT / 2;
 
+    // Row-0 pads that the crossings start from: RESET_B (k13, k17) and n2 (k11).
+    let rb0 = RB_R0.max(above_n(0, 13));
+    let n11 = above_n(0, 11) + 120;
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     {
         // ---------------- Row 0 ----------------
@@ -214,31 +244,28 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.poly_pad(x(10), p10);
         c.m1_v(x(10), A_CLKN, p10);
         // k11: n2 gate, pad low (clear of the k10 pad) with Metal1 up to track D.
-        let n11 = above_n(0, 11) + 120;
         full(&mut c, 11, n11);
         c.m1(x(11) - M1_VIA_W / 2, n11, x(11) + M1_VIA_W / 2, D_N2 + VIA / 2 + VIA_ENDCAP);
-        // k13: RESET_B, via stack to Metal3; k15: n1.
-        let rb0 = RB_R0.max(above_n(0, 13));
+        // k13: RESET_B, on its track to the crossing at k17; k15: n1.
         full(&mut c, 13, rb0);
         full(&mut c, 15, C_N1);
+        // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
+        c.poly_pad(x(17), rb0);
         // Vias onto the tracks.
-        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, p7), (9, n9), (11, D_N2), (8, C_N1), (15, C_N1), (13, rb0)] {
+        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, p7), (9, n9), (11, D_N2), (8, C_N1), (15, C_N1), (13, rb0), (17, rb0)] {
             c.via1(x(k), y);
         }
         c.m2_track(A_CLKN, x(0), x(10));
         c.m2_track(B_CLKP, x(4), x(9));
-        c.m2_track(D_N2, x(10), x(16));
+        c.m2_track(D_N2, x(11), x(16));
         c.m2_track(C_N1, x(8), x(15));
-        c.m2_pad(x(13), rb0, 500, 290);
+        c.m2_track(rb0, x(13), x(17));
         // RESET_B pin: the k13 pad stretched down and a tab to the 6.24 um grid line, below
-        // the Metal2 of its via stack.
+        // its Metal2 track.
         c.m1(x(13) - M1_VIA_W / 2, RB_PIN.0, x(13) + M1_VIA_W / 2, rb0);
         let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345, RB_PIN.1);
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
-        for (k, y) in [(7, A_CLKN), (9, n9), (10, D_N2), (13, rb0)] {
-            c.via2(x(k), y);
-        }
         // Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um.
         let clk = Rect::new(795, clk_y - M1_PAD_H / 2, 1065, clk_y + M1_PAD_H / 2);
         c.cell.rect(l.metal1, clk);
@@ -258,52 +285,68 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         for k in [6, 8, 10, 12, 16] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
+        // k3: NB1's RESET_B pad, Metal1 down to the RESET_B track.
         let rb1 = R1_RB.max(above_n(1, 3));
         full(&mut c, 3, rb1);
+        c.m1(x(3) - M1_VIA_W / 2, R1_RB_TRACK, x(3) + M1_VIA_W / 2, rb1);
         full(&mut c, 5, R1_N4.max(above_n(1, 5)));
-        // TG N gates: clkn at k7, clkp at k9, each landing from Metal3.
-        for k in [7, 9] {
-            let y = R1_LAND.max(above_n(1, k));
-            c.poly_v(x(k), nb - GATE_ENDCAP, y);
-            c.poly_pad(x(k), y);
-        }
+        // k7, k9: the TG N gates. TG3's (clkn, k7) rises to the poly jog from the clkn P gate at
+        // k9; TG2's (clkp, k9) has a pad, and Metal1 up to the jumper from the clkp pad at k7.
+        c.poly_v(x(7), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
+        c.poly(x(7) - POLY_W / 2, R1_CLKN_JOG - POLY_W / 2, x(9) + POLY_W / 2, R1_CLKN_JOG + POLY_W / 2);
+        let n9 = above_n(1, 9);
+        c.poly_v(x(9), nb - GATE_ENDCAP, n9);
+        c.poly_pad(x(9), n9);
+        // Metal1 at via width, so that no notch opens between pad and via (M1.b).
+        c.m1(x(9) - M1_VIA_W / 2, n9, x(9) + M1_VIA_W / 2, R1_CLKP_TRACK);
+        c.poly_pad(x(7), R1_CLKP_PAD);
+        c.m1(x(7) - M1_VIA_W / 2, R1_CLKP_PAD, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
+        // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10.
+        c.poly_pad(x(11), R1_N2_PAD);
+        c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
+        // k17: the RESET_B crossing's pad, on the track to k3.
+        c.poly_pad(x(17), R1_RB_TRACK);
         full(&mut c, 13, R1_N35);
         full(&mut c, 15, R1_N35);
-        for (k, y) in [(7, R1_LAND), (9, R1_LAND), (10, R1_LAND), (3, rb1), (5, R1_N4), (12, R1_N4), (6, R1_N35), (8, R1_N35), (13, R1_N35), (15, R1_N35)] {
+        for (k, y) in [
+            (3, R1_RB_TRACK),
+            (17, R1_RB_TRACK),
+            (7, R1_CLKP_TRACK),
+            (9, R1_CLKP_TRACK),
+            (5, R1_N4),
+            (12, R1_N4),
+            (6, R1_N35),
+            (8, R1_N35),
+            (13, R1_N35),
+            (15, R1_N35),
+        ] {
             c.via1(x(k), y);
         }
+        c.m2_track(R1_RB_TRACK, x(3), x(17));
+        c.m2_track(R1_CLKP_TRACK, x(7), x(9));
         c.m2_track(R1_N35, x(2), x(6));
         c.m2_track(R1_N4, x(5), x(12));
         c.m2_track(R1_N35, x(8), x(15));
-        for k in [7, 9, 10] {
-            c.m2_pad(x(k), R1_LAND, MX_W, 720);
-            c.via2(x(k), R1_LAND);
-        }
-        c.m2_pad(x(3), rb1, 500, 290);
-        c.via2(x(3), rb1);
         // Pin: the Q strap at 7.20 um.
         pins.entry("Q".into()).or_default().push(Rect::new(x(16) - M1_W / 2, c.y(pt - CONT), x(16) + M1_W / 2, c.y(nb + CONT)));
         // Q strap widened where a router's Via1 lands on the 7.20 um grid line.
-        let qa = Rect::new(x(16) - M1_VIA_W / 2, c.y(1750), x(16) + M1_VIA_W / 2, c.y(1300));
+        let qa = Rect::new(x(16) - M1_VIA_W / 2, c.y(Q_ACCESS.1), x(16) + M1_VIA_W / 2, c.y(Q_ACCESS.0));
         c.cell.rect(l.metal1, qa);
         pins.entry("Q".into()).or_default().push(qa);
     }
 
-    // The clock P gates cross from row 0 to the far edge of row 1's PMOS.
+    // Poly under the VDD rail (cell y), each line from its row-0 end to its row-1 end:
+    // k7 clkp from its row-0 pad to the row-1 pad; k9 clkn from below row 0's PMOS to the jog;
+    // k11 n2 from FB1's pad; k17 RESET_B between its two pads.
     let h = t.site.height;
-    for k in [7, 9] {
-        let from = if k == 7 { B_CLKP } else { below_p(0, 9).min(below_p(0, 11)) + 20 };
-        let to = h - top(1, Mos::P, k) + GATE_ENDCAP;
+    for (k, from, to) in [
+        (7, B_CLKP, h - R1_CLKP_PAD),
+        (9, below_p(0, 9).min(below_p(0, 11)) + 20, h - R1_CLKN_JOG + POLY_W / 2),
+        (11, n11, h - R1_N2_PAD),
+        (17, rb0, h - R1_RB_TRACK),
+    ] {
         cell.rect(l.gatpoly, Rect::new(x(k) - POLY_W / 2, from, x(k) + POLY_W / 2, to));
     }
-    // Metal3: clkn (k7), clkp (k9), n2 (k10) straight up; RESET_B along the bottom of row 0.
-    let n9 = B_CLKP.max(above_n(0, 9));
-    m3_wire(&mut cell, &l, &[Point::new(x(7), A_CLKN), Point::new(x(7), h - R1_LAND)]);
-    m3_wire(&mut cell, &l, &[Point::new(x(9), n9), Point::new(x(9), h - R1_LAND)]);
-    m3_wire(&mut cell, &l, &[Point::new(x(10), D_N2), Point::new(x(10), h - R1_LAND)]);
-    let rb0 = RB_R0.max(above_n(0, 13));
-    let rb1 = R1_RB.max(above_n(1, 3));
-    m3_wire(&mut cell, &l, &[Point::new(x(13), rb0), Point::new(x(13), M3_RB_Y), Point::new(x(3), M3_RB_Y), Point::new(x(3), h - rb1)]);
 
     // Pin shapes on the pin layer and their labels, as the kit labels pins.
     for (name, rects) in &pins {

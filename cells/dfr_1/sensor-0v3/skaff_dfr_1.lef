@@ -54,7 +54,7 @@ MACRO skaff_dfr_1
         RECT 7.120 6.460 7.280 7.060 ;
         RECT 7.120 4.280 7.280 4.540 ;
         RECT 7.120 4.420 7.280 6.920 ;
-        RECT 7.095 5.810 7.305 6.260 ;
+        RECT 7.095 5.510 7.305 5.960 ;
     END
   END Q
   PIN VDD
@@ -131,6 +131,7 @@ MACRO skaff_dfr_1
         RECT 4.995 1.660 5.205 2.090 ;
         RECT 4.995 1.875 5.205 2.365 ;
         RECT 6.675 2.425 6.885 2.855 ;
+        RECT 7.515 1.545 7.725 1.975 ;
         RECT 0.375 0.955 0.585 1.245 ;
         RECT 1.635 0.955 1.845 1.245 ;
         RECT 3.315 0.955 3.525 1.245 ;
@@ -141,20 +142,27 @@ MACRO skaff_dfr_1
         RECT 4.995 2.075 5.205 2.365 ;
         RECT 3.735 2.495 3.945 2.785 ;
         RECT 6.675 2.495 6.885 2.785 ;
+        RECT 7.515 1.615 7.725 1.905 ;
         RECT 2.920 4.420 3.080 6.920 ;
         RECT 3.760 4.420 3.920 6.920 ;
         RECT 4.600 4.420 4.760 6.920 ;
         RECT 5.440 4.420 5.600 6.920 ;
         RECT 1.635 5.585 1.845 6.015 ;
+        RECT 1.635 5.800 1.845 6.460 ;
         RECT 2.475 5.345 2.685 5.775 ;
-        RECT 3.315 6.245 3.525 6.675 ;
         RECT 4.155 5.885 4.365 6.315 ;
+        RECT 4.155 4.690 4.365 6.100 ;
+        RECT 3.315 4.945 3.525 5.375 ;
+        RECT 3.315 4.690 3.525 5.160 ;
+        RECT 4.995 5.645 5.205 6.075 ;
+        RECT 4.600 5.780 5.100 5.940 ;
+        RECT 7.515 6.245 7.725 6.675 ;
         RECT 5.835 4.895 6.045 5.325 ;
         RECT 6.675 4.895 6.885 5.325 ;
-        RECT 3.315 6.315 3.525 6.605 ;
-        RECT 4.155 6.315 4.365 6.605 ;
-        RECT 4.575 6.315 4.785 6.605 ;
-        RECT 1.635 5.655 1.845 5.945 ;
+        RECT 1.635 6.315 1.845 6.605 ;
+        RECT 7.515 6.315 7.725 6.605 ;
+        RECT 3.315 4.545 3.525 4.835 ;
+        RECT 4.155 4.545 4.365 4.835 ;
         RECT 2.475 5.415 2.685 5.705 ;
         RECT 5.415 5.415 5.625 5.705 ;
         RECT 2.895 4.965 3.105 5.255 ;
@@ -164,23 +172,14 @@ MACRO skaff_dfr_1
       LAYER Metal2 ;
         RECT 0.335 1.000 4.825 1.200 ;
         RECT 2.015 1.660 4.405 1.860 ;
-        RECT 4.535 2.120 7.345 2.320 ;
+        RECT 4.955 2.120 7.345 2.320 ;
         RECT 3.695 2.540 6.925 2.740 ;
-        RECT 5.690 1.615 6.190 1.905 ;
+        RECT 5.795 1.660 7.765 1.860 ;
+        RECT 1.595 6.360 7.765 6.560 ;
+        RECT 3.275 4.590 4.405 4.790 ;
         RECT 1.175 5.010 3.145 5.210 ;
         RECT 2.435 5.460 5.665 5.660 ;
         RECT 3.695 5.010 6.925 5.210 ;
-        RECT 3.320 6.100 3.520 6.820 ;
-        RECT 4.160 6.100 4.360 6.820 ;
-        RECT 4.580 6.100 4.780 6.820 ;
-        RECT 1.490 5.655 1.990 5.945 ;
-      LAYER Metal3 ;
-        RECT 3.320 0.955 3.520 6.605 ;
-        RECT 4.160 1.615 4.360 6.605 ;
-        RECT 4.580 2.075 4.780 6.605 ;
-        RECT 5.840 0.400 6.040 1.905 ;
-        RECT 1.640 0.400 6.040 0.600 ;
-        RECT 1.640 0.400 1.840 5.945 ;
   END
 END skaff_dfr_1
 

@@ -3,7 +3,8 @@
 //! where a helper builds a fixed structure (contact, via, poly pad). Numbers in nm.
 
 use super::template::{Layers, Template};
-use geom::{Cell, Layer, Nm, Point, Rect};
+use crate::error::{Error, Result};
+use geom::{Cell, Layer, Nm, Rect};
 
 // SG13G2 rule values the helpers draw to (kit DRC deck sg13g2_tech_default.json).
 pub const POLY_W: Nm = 130; // Gat.a
@@ -14,10 +15,10 @@ pub const ACTIV_ENC_CONT: Nm = 70; // Cnt.c
 pub const POLY_ENC_CONT: Nm = 70; // Cnt.d
 pub const M1_ENDCAP_CONT: Nm = 50; // M1.c1
 pub const M1_W: Nm = 160; // M1.a
-pub const VIA: Nm = 190; // V1.a, V2.a
+pub const VIA: Nm = 190; // V1.a
 pub const M1_VIA_W: Nm = 210; // Via1 + 2 x V1.c (10)
-pub const VIA_ENDCAP: Nm = 50; // V1.c1, M2.c1, M3.c1
-pub const MX_W: Nm = 200; // M2.a, M3.a
+pub const VIA_ENDCAP: Nm = 50; // V1.c1, M2.c1
+pub const MX_W: Nm = 200; // M2.a
 pub const M1_PAD_H: Nm = 430; // 210 x 430 >= M1.d 0.09 um2
 
 /// A row of a cell being drawn.
@@ -69,9 +70,11 @@ impl<'a> Canvas<'a> {
     }
     /// Contacts stacked in a diffusion column between y0 and y1 (the Activ edges), from the
     /// `from_top` end; Metal1 over them. Returns the Metal1 extent (bottom, top).
-    pub fn diff_contacts(&mut self, x: Nm, y0: Nm, y1: Nm, from_top: bool) -> (Nm, Nm) {
+    pub fn diff_contacts(&mut self, x: Nm, y0: Nm, y1: Nm, from_top: bool) -> Result<(Nm, Nm)> {
         let room = y1 - y0 - 2 * ACTIV_ENC_CONT;
-        assert!(room >= CONT, "diffusion at x = {x} too narrow for a contact ({} nm)", y1 - y0);
+        if room < CONT {
+            return Err(Error::Input(format!("diffusion at x = {x} nm, row {}: {} nm is too narrow for a contact", self.row, y1 - y0)));
+        }
         let n = (room + CONT_SPACE) / (CONT + CONT_SPACE);
         let span = n * CONT + (n - 1) * CONT_SPACE;
         let first = if from_top { y1 - ACTIV_ENC_CONT - span } else { y0 + ACTIV_ENC_CONT };
@@ -80,17 +83,13 @@ impl<'a> Canvas<'a> {
         }
         let (b, t) = (first - M1_ENDCAP_CONT, first + span + M1_ENDCAP_CONT);
         self.m1_v(x, b, t);
-        (b, t)
+        Ok((b, t))
     }
     /// Via1 with its Metal1 enclosure (210 wide, endcaps up and down). The Metal2 is the caller's.
     pub fn via1(&mut self, x: Nm, y: Nm) {
         self.rect(self.l.via1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2);
         let h = VIA / 2 + VIA_ENDCAP;
         self.m1(x - M1_VIA_W / 2, y - h, x + M1_VIA_W / 2, y + h);
-    }
-    /// Via2 (Metal2 to Metal3). The Metal2 and Metal3 around it are the caller's.
-    pub fn via2(&mut self, x: Nm, y: Nm) {
-        self.rect(self.l.via2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2);
     }
     /// A horizontal Metal2 track from x0 to x1 (via centres), with via endcaps at both ends.
     pub fn m2_track(&mut self, y: Nm, x0: Nm, x1: Nm) {
@@ -100,23 +99,5 @@ impl<'a> Canvas<'a> {
     /// A Metal2 pad of w x h centred on a via (area >= M2.d 0.144 um2 is the caller's choice).
     pub fn m2_pad(&mut self, x: Nm, y: Nm, w: Nm, h: Nm) {
         self.rect(self.l.metal2, x - w / 2, y - h / 2, x + w / 2, y + h / 2);
-    }
-}
-
-/// A Metal3 wire through cell-coordinate points (Manhattan), 200 wide, with via endcaps at
-/// both ends.
-pub fn m3_wire(cell: &mut Cell, l: &Layers, pts: &[Point]) {
-    let e = VIA / 2 + VIA_ENDCAP;
-    for (i, s) in pts.windows(2).enumerate() {
-        let (a, b) = (s[0], s[1]);
-        let mut r = Rect::new(a.x, a.y, b.x, b.y).grow(MX_W / 2);
-        // The wire's own ends carry a via: stretch them to the endcap.
-        if i == 0 {
-            r = r.union(&Rect::centred(a.x, a.y, if a.x == b.x { MX_W } else { 2 * e }, if a.x == b.x { 2 * e } else { MX_W }));
-        }
-        if i + 2 == pts.len() {
-            r = r.union(&Rect::centred(b.x, b.y, if a.x == b.x { MX_W } else { 2 * e }, if a.x == b.x { 2 * e } else { MX_W }));
-        }
-        cell.rect(l.metal3, r);
     }
 }
