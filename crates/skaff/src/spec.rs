@@ -179,6 +179,25 @@ impl Spec {
         format!("{}{}", self.library.cell_prefix, cell)
     }
 
+    /// The corners a profile is characterized at: its home corners, then the three 1.2 V corners
+    /// (the home corners of the profile at 1.2 V), where every profile is timed with kit glue.
+    pub fn profile_corners(&self, profile: &str) -> Result<Vec<String>> {
+        let mut corners = self.profile(profile)?.home_corners.clone();
+        let at_1v2: Vec<&Profile> = self.profiles.values().filter(|p| (p.vdd - 1.2).abs() < 1e-9).collect();
+        if at_1v2.is_empty() {
+            return Err(Error::Input("spec: no profile at 1.2 V, so no 1.2 V corners".into()));
+        }
+        for c in at_1v2.iter().flat_map(|p| &p.home_corners) {
+            if !corners.contains(c) {
+                corners.push(c.clone());
+            }
+        }
+        if let Some(c) = corners.iter().find(|c| !self.corners.contains_key(*c)) {
+            return Err(Error::Input(format!("profile {profile}: corner '{c}' is not in [corners]")));
+        }
+        Ok(corners)
+    }
+
     pub fn corner_axes(&self, corner: &str) -> Result<CornerAxes> {
         let c = self.corner(corner)?;
         let a = self.axes.get(&c.axes).ok_or_else(|| Error::Input(format!("corner {corner}: unknown axes '{}'", c.axes)))?;

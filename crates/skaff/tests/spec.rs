@@ -69,3 +69,116 @@ fn committed_cdl_names_the_spec_pins() {
         }
     }
 }
+
+// FIGURES.md's "Not built yet" table against the spec and cells/ (skaff::figures).
+
+fn figures_text() -> String {
+    std::fs::read_to_string(repo_root().join("FIGURES.md")).expect("FIGURES.md")
+}
+
+fn figures_misses(text: &str) -> Vec<String> {
+    skaff::figures::unlisted(&Spec::load().unwrap(), &repo_root().join("cells"), text).unwrap()
+}
+
+/// The text with the one "Not built yet" row whose first column is `item` taken out.
+fn without_row(text: &str, item: &str) -> String {
+    let is_row = |l: &&str| l.starts_with('|') && l.trim_start_matches('|').split('|').next().map(str::trim) == Some(item);
+    assert_eq!(text.lines().filter(is_row).count(), 1, "FIGURES.md has not exactly one row '{item}'");
+    text.lines().filter(|l| !is_row(l)).map(|l| format!("{l}\n")).collect()
+}
+
+/// The text with one more row at the end of the "Not built yet" table (the file's last table).
+fn with_row(text: &str, row: &str) -> String {
+    format!("{}\n{row}\n", text.trim_end())
+}
+
+#[test]
+fn figures_lists_every_unbuilt_cell_profile_and_corner() {
+    let text = figures_text();
+    let rows = skaff::figures::table(&text, skaff::figures::NOT_BUILT).unwrap();
+    println!("FIGURES.md: {} rows not built yet", rows.len());
+    let misses = figures_misses(&text);
+    assert!(misses.is_empty(), "FIGURES.md disagrees with spec/skaff.toml and cells/:\n{}", misses.join("\n"));
+}
+
+#[test]
+fn figures_without_a_cell_row_fails_naming_the_cell() {
+    // Planted: the dfrs_1 row removed; dfrs_1 is in the spec and not built.
+    let misses = figures_misses(&without_row(&figures_text(), "dfrs_1"));
+    println!("planted, dfrs_1 row removed: {misses:?}");
+    assert!(misses.len() == 1 && misses[0].contains("cell dfrs_1") && misses[0].contains("not built"), "{misses:?}");
+}
+
+#[test]
+fn figures_without_a_corner_row_fails_naming_the_corner() {
+    // Planted: the ss_0p27V_m40C row removed; dfr_1 (sensor-0v3) has no Liberty there.
+    let misses = figures_misses(&without_row(&figures_text(), "ss_0p27V_m40C"));
+    println!("planted, ss_0p27V_m40C row removed: {misses:?}");
+    assert!(misses.len() == 1 && misses[0].contains("corner ss_0p27V_m40C") && misses[0].contains("dfr_1"), "{misses:?}");
+    // The 1.2 V corners belong to every profile: the ss_1p08V_125C row removed fails as well.
+    let misses = figures_misses(&without_row(&figures_text(), "ss_1p08V_125C"));
+    assert!(misses.len() == 1 && misses[0].contains("corner ss_1p08V_125C") && misses[0].contains("sensor-0v3"), "{misses:?}");
+    // The corner row must name the cell: the same row naming another cell does not count.
+    let other = figures_text().replace("| ss_0p27V_m40C | Liberty of dfr_1 (sensor-0v3) |", "| ss_0p27V_m40C | Liberty of dfre_1 (sensor-0v3) |");
+    assert_ne!(other, figures_text());
+    let misses = figures_misses(&other);
+    assert!(misses.len() == 1 && misses[0].contains("corner ss_0p27V_m40C"), "{misses:?}");
+}
+
+#[test]
+fn figures_without_a_profile_row_fails_naming_the_profile() {
+    // Planted: the deep-0v2 row removed; no cell is built for deep-0v2.
+    let misses = figures_misses(&without_row(&figures_text(), "deep-0v2"));
+    assert!(misses.len() == 1 && misses[0].contains("profile deep-0v2"), "{misses:?}");
+}
+
+#[test]
+fn figures_listing_what_is_built_fails() {
+    // Planted: rows for what exists: dfr_1, sensor-0v3, and dfr_1's Liberty at tt_0p30V_25C.
+    let text = figures_text();
+    for (row, want) in [
+        ("| dfr_1 | planted | 5 |", "cell dfr_1: listed as not built"),
+        ("| skaff_dfr_1 | planted | 5 |", "cell dfr_1: listed as not built"),
+        ("| sensor-0v3 | planted | 5 |", "profile sensor-0v3: listed as not built"),
+        ("| tt_0p30V_25C | Liberty of dfr_1 (sensor-0v3) | 5 |", "corner tt_0p30V_25C: its row names dfr_1"),
+    ] {
+        let misses = figures_misses(&with_row(&text, row));
+        assert!(misses.len() == 1 && misses[0].contains(want), "{row}: {misses:?}");
+    }
+}
+
+#[test]
+fn figures_unreadable_table_is_an_error() {
+    let text = figures_text();
+    let spec = Spec::load().unwrap();
+    let cells = repo_root().join("cells");
+    let e = skaff::figures::unlisted(&spec, &cells, &text.replace("# Not built yet", "# Not built")).unwrap_err().to_string();
+    assert!(e.contains("Not built yet"), "{e}");
+    let e = skaff::figures::unlisted(&spec, &cells, &with_row(&text, "| dfr_9 | two columns |")).unwrap_err().to_string();
+    assert!(e.contains("dfr_9") && e.contains("2 columns"), "{e}");
+}
+
+#[test]
+fn figures_a_cell_without_its_lef_is_not_built() {
+    // Planted: a copy of cells/dfr_1 without its LEF is not built, and dfr_1 is not listed.
+    let spec = Spec::load().unwrap();
+    let cells = repo_root().join("build/tests/figures/cells");
+    let _ = std::fs::remove_dir_all(&cells);
+    let (from, to) = (repo_root().join("cells/dfr_1"), cells.join("dfr_1"));
+    std::fs::create_dir_all(to.join("sensor-0v3")).unwrap();
+    for f in ["circuit.rs", "layout.rs"] {
+        std::fs::copy(from.join(f), to.join(f)).unwrap();
+    }
+    for e in std::fs::read_dir(from.join("sensor-0v3")).unwrap() {
+        let p = e.unwrap().path();
+        std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
+    }
+    let text = figures_text();
+    // Just inside: the whole copy passes.
+    let misses = skaff::figures::unlisted(&spec, &cells, &text).unwrap();
+    assert!(misses.is_empty(), "{misses:?}");
+    std::fs::remove_file(to.join("sensor-0v3/skaff_dfr_1.lef")).unwrap();
+    let misses = skaff::figures::unlisted(&spec, &cells, &text).unwrap();
+    println!("planted, no LEF: {misses:?}");
+    assert!(misses.iter().any(|m| m.contains("cell dfr_1: not built") && m.contains("skaff_dfr_1.lef")), "{misses:?}");
+}

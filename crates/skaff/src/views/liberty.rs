@@ -14,7 +14,12 @@ const PJ: f64 = 1e-12;
 const PW: f64 = 1e-12;
 
 pub fn file_name(ch: &Characterization) -> String {
-    format!("{}__{}.lib", ch.cell, ch.corner)
+    liberty_file(&ch.cell, &ch.corner)
+}
+
+/// skaff_dfr_1__tt_0p30V_25C.lib for skaff_dfr_1 at tt_0p30V_25C.
+pub fn liberty_file(cell_name: &str, corner: &str) -> String {
+    format!("{cell_name}__{corner}.lib")
 }
 
 pub fn library_name(spec: &Spec, corner: &str) -> String {

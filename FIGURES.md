@@ -8,3 +8,42 @@ short. No release is cut while this table holds a row.
 | stack equivalent width of skaff_dfr_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size dfr_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stack 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn devices are 0.38-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
 | clk-to-Q rise of skaff_dfr_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 on the same bench (extracted, 5 fF) | `cargo test -p skaff --test liberty peer_comparison -- --nocapture` | no slower than the kit's 560.6 ns | 693.5 ns (+24%) | Q rises when the slave node falls, which waits for clkp (two inverters) to open the NMOS of the slave gate; a larger clkp driver or slave gate would close it at some area. |
 | energy per clock of skaff_dfr_1 at 0.3 V with D = 0, same bench | same | no more than the kit's 1.89 fJ | 2.06 fJ (+9%) | the clock inverters at twice the unit (which took 30% off the clk-to-Q rise) charge more gate and wire capacitance each edge. |
+
+# Not built yet
+
+One row a cell, profile, corner, view, block feature, report or planted fault of the spec, the
+brief or an open issue that does not exist in the repository yet; "issue" names the open issue
+that builds it (none: no issue filed). `cargo test -p skaff --test spec` fails when a cell,
+profile or corner of spec/skaff.toml is neither built nor listed here (by its name in the first
+column; a corner row names each cell and profile that lacks its Liberty), or is listed but built.
+
+| item | what is missing | issue |
+|---|---|---|
+| dfrs_1 | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout, views, gates; reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
+| dfre_1 | skaff_dfre_1 (D, DE, CLK, RESET_B, Q), release 1: the same; reports/dfre_1.md beside sg13g2_dfrbp_1 and sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 7 |
+| sdfr_1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: the same; reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
+| core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
+| drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
+| nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/) | none |
+| deep-0v2 | 0.2 V: no layout or views of any cell, no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
+| ss_0p27V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
+| ff_0p33V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
+| ss_1p08V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
+| ff_1p32V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
+| datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | none |
+| skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits, dfr_1, kit muxes) | 10 |
+| block scan chain | scan input SI and scan enable SE through sdfr_1; skaff_shift4 has no scan | 10 |
+| block enable and async reset | in skaff_shift16 through the release cells (dfre_1 enable, dfrs_1 preset bit); skaff_shift4 has them with kit muxes and dfr_1 | 10 |
+| block three-corner STA | OpenSTA of the routed block at ss_1p08V_125C and ff_1p32V_m40C with their RC pairs; today tt_1p20V_25C only | 10 |
+| block 0.3 V scan shift | the spec's pattern through the scan input of the extracted skaff_shift16 and out; skaff_shift4 shifts it through its serial input | 10 |
+| reports/block.md | area, WNS/TNS per corner, 0.3 V shift, beside the same block with kit flops | 10 |
+| MC setup/hold spread | mean and sigma of the setup and hold push-out point on D, 50 runs or more, each release cell | 9 |
+| D/SE swap fault | sdfr_1 with D and SE swapped (circuit, CDL, layout) must fail a named gate | 9 |
+| Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | none |
+| MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
+| like-for-like peer of dfr_1 | sg13g2_dfrbpq_1 (Q only) beside sg13g2_dfrbp_1 in reports/dfr_1.md | 7 |
+| function statement | one a cell, driving the Verilog, Liberty arcs, extracted-function and MC benches (which name dfr_1's pins today) | 7 |
+| CLK minimum pulse width | worst of capturing a 1 and a 0 (the search judges Q rising only; issue 6 finds the committed widths too small) | 6 |
+| figures from CI | every figure of reports/*.md and FIGURES.md printed by a CI command and compared with the committed text | 6 |
+| converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
+| characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

@@ -35,4 +35,4 @@ spec; template/ holds the site, rails, ties, well edges and the layer map.
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
 order); hand-written SPICE benches and other inputs the project writes in tests/cases/.
 reports/ compares each cell with its kit peer. Figures the library does not meet yet are
-listed in FIGURES.md.
+listed in FIGURES.md, with everything of the spec not built yet.
