@@ -17,15 +17,15 @@ module skaff_dfr_1 (Q, CLK, D, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (727.784, 567.868);
-    (negedge RESET_B => (Q +: 1'b0)) = (854.368, 854.368);
-    $setup(D, posedge CLK, 515.674);
-    $hold(posedge CLK, D, 172.034);
-    $recovery(posedge RESET_B, posedge CLK, 6.760);
-    $removal(posedge RESET_B, posedge CLK, 173.962);
-    $width(posedge CLK, 380.726);
-    $width(negedge CLK, 467.649);
-    $width(negedge RESET_B, 549.278);
+    (posedge CLK => (Q +: D)) = (715.407, 580.497);
+    (negedge RESET_B => (Q +: 1'b0)) = (853.317, 853.317);
+    $setup(D, posedge CLK, 484.988);
+    $hold(posedge CLK, D, 156.048);
+    $recovery(posedge RESET_B, posedge CLK, 5.629);
+    $removal(posedge RESET_B, posedge CLK, 149.902);
+    $width(posedge CLK, 368.487);
+    $width(negedge CLK, 443.664);
+    $width(negedge RESET_B, 557.725);
   endspecify
 endmodule
 `endcelldefine

@@ -77,7 +77,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 17.2637;
+      value : 17.2638;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "576.301, 593.88, 623.127, 671.042, 750.852, 876.963, 1102.29", \
-            "584.138, 601.707, 630.215, 675.81, 756.23, 884.26, 1109.95", \
-            "602.434, 620.102, 649.07, 695.745, 776.025, 899.275, 1127.16", \
-            "633.162, 650.871, 680.338, 727.784, 807.604, 933.194, 1155.42", \
-            "695.759, 713.198, 742.436, 790.291, 869.851, 996.061, 1220.61", \
-            "820.554, 838.103, 867.4, 915.506, 995.306, 1121.93, 1347.42", \
-            "1068.72, 1085.84, 1115.13, 1163.21, 1242.79, 1369.66, 1594.76" \
+            "563.729, 581.431, 610.746, 658.487, 738.087, 865.089, 1090.78", \
+            "571.914, 589.426, 618.201, 664.152, 743.572, 872.294, 1098.51", \
+            "589.893, 607.526, 636.751, 683.671, 763.092, 887.703, 1115.72", \
+            "620.789, 638.372, 667.807, 715.407, 794.888, 921.339, 1143.87", \
+            "683.251, 700.854, 729.999, 777.879, 857.26, 984.321, 1209.36", \
+            "808.385, 825.878, 855.513, 903.243, 982.814, 1110.33, 1336.17", \
+            "1054.7, 1072.99, 1101.68, 1149.89, 1229.49, 1357.21, 1582.92" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "90.34, 101.45, 123.63, 165, 235.02, 363.3, 636.54", \
-            "89.94, 101.8, 123.4, 165.21, 235.13, 363.46, 636.42", \
-            "90.19, 102.04, 123.85, 165, 235.15, 363.59, 636.2", \
-            "89.64, 101.85, 123.89, 165.34, 235.15, 363.48, 636.34", \
-            "90.71, 102.4, 123.9, 165.68, 235.38, 363.73, 636.82", \
-            "92.46, 102.26, 125.72, 166.18, 236.15, 363.44, 636.36", \
-            "92.03, 107.35, 126.75, 167.73, 236.83, 364.36, 637.63" \
+            "92.18, 103.49, 124.8, 165.78, 236.42, 365.54, 637.97", \
+            "92.24, 103.51, 125.02, 166.12, 236.39, 365.36, 638.13", \
+            "92.39, 103.68, 125.28, 165.92, 236.53, 365.48, 638.2", \
+            "92.21, 103.96, 125.13, 166.27, 236.64, 365.7, 638.38", \
+            "92.56, 104.03, 125.17, 166.37, 236.87, 365.54, 638.19", \
+            "95.08, 104.36, 125.67, 166.55, 237.31, 365.69, 638.72", \
+            "97.5, 107.91, 127.94, 168.61, 238.72, 366.68, 638.4" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "403.834, 423.105, 456.246, 511.289, 602.224, 746.245, 996.167", \
-            "411.752, 430.813, 463.394, 516.367, 608.022, 753.653, 1004.07", \
-            "429.957, 449.078, 482.059, 536.392, 627.308, 768.868, 1017.99", \
-            "460.653, 479.924, 512.975, 567.868, 659.154, 802.994, 1049.52", \
-            "524.065, 543.036, 576.167, 631.2, 722.135, 866.746, 1115.97", \
-            "650.829, 670.13, 703.231, 758.634, 850.139, 995.25, 1245.77", \
-            "898.937, 917.337, 950.739, 1006.04, 1097.35, 1243.16, 1494.38" \
+            "412.222, 433.141, 467.81, 523.638, 614.623, 759.294, 1009.63", \
+            "420.177, 440.996, 475.335, 529.633, 620.348, 766.508, 1017.35", \
+            "437.896, 458.945, 493.634, 548.692, 639.487, 782.238, 1034.58", \
+            "469.011, 489.621, 524.61, 580.497, 671.642, 816.153, 1062.89", \
+            "532.312, 553.211, 587.8, 643.948, 735.113, 880.284, 1129.92", \
+            "659.134, 680.263, 715.122, 771.339, 862.975, 1008.55, 1259.49", \
+            "903.957, 924.886, 959.645, 1016.06, 1108.3, 1255.07, 1507.11" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "98.11, 115.98, 147.8, 203.25, 292.46, 450.88, 786", \
-            "98.13, 116.04, 147.71, 203.18, 292.31, 450.8, 786.3", \
-            "97.54, 115.62, 147.69, 203.21, 292.39, 450.7, 786.1", \
-            "97.74, 115.75, 147.33, 202.88, 292.38, 450.9, 786.4", \
-            "98.32, 115.84, 147.66, 203.35, 292.4, 450.9, 786.4", \
-            "99.3, 116.9, 148.1, 204.1, 293, 451.5, 786.4", \
-            "102.1, 117.8, 148.7, 205.3, 294.4, 451.7, 787" \
+            "112.18, 128.34, 157.02, 208.59, 295.56, 453.29, 788.2", \
+            "112.1, 128.16, 156.98, 208.61, 295.37, 453.48, 788.2", \
+            "112.11, 128.06, 156.83, 208.53, 295.47, 453.5, 788.4", \
+            "112.04, 128.12, 156.79, 208.43, 295.5, 453.4, 788.3", \
+            "112.4, 127.84, 157.3, 208.71, 295.6, 453.6, 788.6", \
+            "113.7, 128.5, 158.1, 208.7, 296.2, 453.8, 788.9", \
+            "114.7, 132.4, 159.8, 211.3, 296.9, 454.7, 789.4" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "669.454, 693.673, 734.412, 800.589, 896.743, 1036.45, 1286.67", \
-            "676.388, 700.407, 740.645, 804.522, 901.576, 1042.98, 1293.4", \
-            "693.855, 718.074, 758.613, 823.49, 920.144, 1056.95, 1309.27", \
-            "723.534, 747.853, 788.791, 854.368, 950.622, 1089.63, 1335.95", \
-            "783.991, 808.111, 848.849, 914.726, 1010.58, 1150.19, 1398.2", \
-            "904.706, 928.926, 969.564, 1035.44, 1132, 1271.4, 1520.02", \
-            "1146.94, 1171.36, 1211.79, 1277.47, 1374.23, 1514.13, 1762.95" \
+            "672.512, 696.317, 736.127, 799.948, 892.189, 1031.27, 1281.33", \
+            "679.481, 703.186, 742.596, 804.617, 896.758, 1037.54, 1287.9", \
+            "696.418, 720.223, 760.034, 823.054, 914.995, 1051.58, 1303.54", \
+            "725.981, 749.486, 789.596, 853.317, 945.358, 1083.64, 1329.5", \
+            "785.806, 809.411, 849.121, 912.942, 1004.88, 1143.66, 1391.53", \
+            "905.656, 929.361, 969.172, 1032.79, 1125.23, 1264.01, 1512.38", \
+            "1147.06, 1170.96, 1210.67, 1273.99, 1366.83, 1505.82, 1754.88" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "135.1, 151.7, 183.5, 243.1, 333.5, 476.3, 791.3", \
-            "135.5, 151.9, 183.1, 242.7, 333.5, 476.5, 791.5", \
-            "135.5, 151.9, 183.5, 243, 333.6, 476.6, 791.2", \
-            "135.8, 152.2, 183.3, 243, 333.7, 476.6, 790.9", \
-            "136, 152, 183.9, 243.3, 333.8, 476.8, 791.7", \
-            "137.3, 153.5, 184.3, 244, 334.2, 477.1, 792.6", \
-            "139.7, 155.1, 187.3, 243.9, 335.7, 478.6, 793.8" \
+            "139.5, 155.4, 186.5, 244.9, 335.8, 479.1, 793.7", \
+            "139.5, 155.8, 186.4, 245, 335.8, 479.1, 793.9", \
+            "139.7, 155.8, 186.4, 245.1, 335.7, 479.2, 794", \
+            "139.7, 156, 186.9, 245.2, 335.7, 479.2, 794.3", \
+            "140.2, 155.8, 187.3, 245.5, 336.2, 479.4, 794.4", \
+            "141, 157.5, 187.3, 246, 336.7, 480, 794.6", \
+            "143.9, 159.2, 188.3, 247.8, 337.8, 481.3, 795.4" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00187775, 0.00187846, 0.0018811, 0.00188375, 0.00188742, 0.00188729, 0.00188808", \
-            "0.00187334, 0.00187548, 0.00187741, 0.00188143, 0.00188079, 0.00188602, 0.00188858", \
-            "0.00186797, 0.00186912, 0.00186952, 0.00186986, 0.00188019, 0.00188081, 0.00188264", \
-            "0.00186231, 0.00186308, 0.00186475, 0.00186671, 0.00187099, 0.00187071, 0.00188022", \
-            "0.00185046, 0.00185205, 0.00185597, 0.00185849, 0.00186221, 0.00186498, 0.00186507", \
-            "0.00184597, 0.00184879, 0.00185057, 0.00185417, 0.00186145, 0.00185628, 0.0018565", \
-            "0.00185663, 0.0018543, 0.00185214, 0.00185713, 0.00185197, 0.00185773, 0.00183887" \
+            "0.0018147, 0.00181653, 0.00181917, 0.00182144, 0.00182547, 0.00182773, 0.00183256", \
+            "0.0018112, 0.00181284, 0.00181418, 0.00181654, 0.00182101, 0.00182597, 0.00183149", \
+            "0.00180443, 0.0018052, 0.00180723, 0.0018091, 0.00181525, 0.00181363, 0.00182682", \
+            "0.00179804, 0.0017986, 0.0018021, 0.00180217, 0.00180956, 0.00180413, 0.00180999", \
+            "0.00178836, 0.00179112, 0.00179273, 0.00179704, 0.00179527, 0.00181056, 0.00179637", \
+            "0.0017879, 0.00179034, 0.00179341, 0.00179139, 0.00179266, 0.0017904, 0.00180253", \
+            "0.00178671, 0.00178685, 0.00178424, 0.00178738, 0.00178214, 0.00177533, 0.00177948" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00170128, 0.00170362, 0.00170737, 0.00171202, 0.00171585, 0.00171704, 0.0017194", \
-            "0.00169756, 0.00170008, 0.00170404, 0.00170987, 0.00171314, 0.00171448, 0.00171792", \
-            "0.00169189, 0.00169436, 0.00169667, 0.0016984, 0.00170981, 0.00171213, 0.00170947", \
-            "0.00168496, 0.00168762, 0.00168948, 0.00169469, 0.00169973, 0.0016997, 0.00170242", \
-            "0.00167272, 0.00167521, 0.00167992, 0.00168634, 0.00168985, 0.00168998, 0.00170405", \
-            "0.00166146, 0.00166456, 0.00166669, 0.00167733, 0.0016858, 0.00168265, 0.00168558", \
-            "0.00165155, 0.00165146, 0.00165634, 0.00166004, 0.00166678, 0.00166193, 0.00163568" \
+            "0.00162483, 0.00162756, 0.00163132, 0.00163465, 0.00163981, 0.00164523, 0.00165194", \
+            "0.00162132, 0.00162339, 0.00162646, 0.00163126, 0.00163635, 0.0016415, 0.00164746", \
+            "0.00161451, 0.00161653, 0.00162039, 0.00162331, 0.00162938, 0.0016293, 0.00163863", \
+            "0.00160764, 0.00160979, 0.00161392, 0.00161745, 0.00162481, 0.00161699, 0.00161649", \
+            "0.00159794, 0.0016005, 0.00160447, 0.00160821, 0.00160793, 0.00162449, 0.00161438", \
+            "0.00159287, 0.00159409, 0.00159701, 0.00160193, 0.00159972, 0.00159944, 0.00162124", \
+            "0.00156727, 0.00156782, 0.00157082, 0.00156947, 0.00157778, 0.00156311, 0.00155914" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00288305;
-      rise_capacitance : 0.00289602;
-      fall_capacitance : 0.00287007;
+      capacitance : 0.00287288;
+      rise_capacitance : 0.00288581;
+      fall_capacitance : 0.00285995;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("375.134, 380.726, 457.673, 1334.12");
+          values ("365.481, 368.487, 437.923, 1334.11");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("471.794, 467.649, 475.509, 1334.12");
+          values ("447.232, 443.664, 450.434, 1334.11");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000801197, 0.000797216, 0.000791813, 0.0007833, 0.000775481, 0.000768762, 0.000770815");
+          values ("0.000724925, 0.000721556, 0.000714945, 0.000708454, 0.00070057, 0.000698478, 0.00068777");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.00102349, 0.00102245, 0.00101589, 0.00100814, 0.00100237, 0.000988586, 0.000982123");
+          values ("0.000926347, 0.000925197, 0.000918763, 0.000911124, 0.000905857, 0.000892829, 0.000887539");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00500664;
-      rise_capacitance : 0.00631238;
-      fall_capacitance : 0.00370089;
+      capacitance : 0.00486456;
+      rise_capacitance : 0.00612964;
+      fall_capacitance : 0.00359948;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "172.234, 184.588, 259.842, 611.25", \
-            "142.66, 154.711, 230.089, 579.064", \
-            "28.2505, 39.1658, 120.625, 475.272", \
-            "-329.461, -318.877, -254.381, 81.2815" \
+            "160.113, 171.742, 248.612, 603.216", \
+            "130.443, 142.724, 219.15, 572.663", \
+            "16.4251, 27.9037, 112.162, 470.466", \
+            "-320.782, -309.177, -243.969, 94.5987" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "537.03, 547.279, 623.809, 989.074", \
-            "504.28, 515.674, 590.072, 952.937", \
-            "398.285, 408.4, 485.039, 849.2", \
-            "251.232, 254.463, 295.241, 613.221" \
+            "505.77, 516.473, 593.046, 959.369", \
+            "473.992, 484.988, 561.301, 925.837", \
+            "369.066, 379.561, 457.02, 822.51", \
+            "250.141, 253.355, 292.653, 608.493" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "168.272, 146.546, 146.588, 524.471", \
-            "193.46, 172.034, 170.073, 524.453", \
-            "282.484, 261.601, 245.133, 600.688", \
-            "632.576, 612.319, 538.709, 698.705" \
+            "153.438, 131.639, 148.429, 542.248", \
+            "179.024, 156.048, 172.107, 550.649", \
+            "269.074, 247.883, 245.959, 622.865", \
+            "617.793, 597.712, 527.022, 733.895" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-61.8571, -72.5801, -150.652, -387.854", \
-            "-46.2285, -54.4709, -129.098, -389.372", \
-            "-9.86736, -17.1585, -70.8716, -317.636", \
-            "134.046, 130.397, 75.9326, -167.309" \
+            "-62.9623, -73.3716, -151.337, -395.893", \
+            "-46.8277, -55.267, -130.544, -391.408", \
+            "-15.2575, -21.8822, -74.3606, -324.386", \
+            "118.374, 112.347, 61.1634, -181.434" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0059873;
-      rise_capacitance : 0.0054423;
-      fall_capacitance : 0.0065323;
+      capacitance : 0.00687437;
+      rise_capacitance : 0.00630558;
+      fall_capacitance : 0.00744316;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "8.5866, 37.0221, 126.893, 462.069", \
-            "-20.0685, 6.76022, 96.5206, 430.301", \
-            "-125.931, -100.214, -9.13805, 326.8", \
-            "-528.207, -505.099, -416.175, -79.3039" \
+            "7.09019, 35.5034, 124.537, 457.349", \
+            "-22.7001, 5.62924, 94.7806, 427.192", \
+            "-125.449, -99.7528, -8.53795, 324.386", \
+            "-516.589, -493.705, -405.545, -73.3778" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "174.664, 146.99, 73.7948, -248.419", \
-            "201.342, 173.962, 101.117, -226.442", \
-            "294.937, 268.326, 195.379, -127.922", \
-            "665.885, 640.534, 562.502, 244.191" \
+            "149.685, 123.804, 50.1617, -265.575", \
+            "176.752, 149.902, 76.0277, -242.826", \
+            "270.242, 245.474, 171.019, -145.642", \
+            "638.694, 613.369, 535.278, 222.848" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("516.958, 549.278, 697.18, 1386.56");
+          values ("530.636, 557.725, 698.646, 1371.96");
         }
       }
     }

@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.193651, 0.322678, 0.40397, 0.536908, 0.75733, 1.12426, 1.73606", \
-            "0.227656, 0.356882, 0.438414, 0.570602, 0.789765, 1.15634, 1.76954", \
-            "0.256931, 0.386527, 0.46829, 0.600968, 0.82032, 1.18603, 1.79829", \
-            "0.300571, 0.430067, 0.511589, 0.644057, 0.865319, 1.2338, 1.84101", \
-            "0.361259, 0.491035, 0.572367, 0.704925, 0.926217, 1.29436, 1.90311", \
-            "0.440746, 0.567262, 0.648714, 0.781262, 1.00179, 1.36859, 1.97907", \
-            "0.52382, 0.650936, 0.731678, 0.863986, 1.08452, 1.44891, 2.06258" \
+            "0.189626, 0.318745, 0.400117, 0.532837, 0.75347, 1.12041, 1.73244", \
+            "0.223494, 0.352595, 0.434317, 0.566587, 0.78595, 1.15228, 1.76459", \
+            "0.251786, 0.381326, 0.463248, 0.596018, 0.815751, 1.18222, 1.79859", \
+            "0.293347, 0.422888, 0.50454, 0.63729, 0.858463, 1.22668, 1.83354", \
+            "0.350619, 0.48034, 0.562062, 0.694621, 0.916015, 1.28437, 1.89449", \
+            "0.422884, 0.551614, 0.633226, 0.765626, 0.98635, 1.35316, 1.96245", \
+            "0.500834, 0.628364, 0.709486, 0.841956, 1.06111, 1.42677, 2.03956" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.034138, 0.19349, 0.30577, 0.49404, 0.81005, 1.33893, 2.2205", \
-            "0.03438, 0.19367, 0.30577, 0.49398, 0.80986, 1.33883, 2.2206", \
-            "0.03433, 0.1936, 0.30592, 0.4941, 0.81011, 1.33879, 2.2206", \
-            "0.03482, 0.19358, 0.30596, 0.49403, 0.81007, 1.33894, 2.2205", \
-            "0.03757, 0.19367, 0.30635, 0.49439, 0.81001, 1.33898, 2.2208", \
-            "0.04416, 0.19524, 0.30636, 0.49413, 0.81019, 1.3396, 2.2213", \
-            "0.05926, 0.19733, 0.30878, 0.4965, 0.8116, 1.3398, 2.2216" \
+            "0.034498, 0.19408, 0.30645, 0.49469, 0.81054, 1.33937, 2.2212", \
+            "0.03517, 0.19428, 0.30641, 0.49461, 0.81067, 1.33921, 2.2213", \
+            "0.03516, 0.1943, 0.30657, 0.49476, 0.81061, 1.33949, 2.221", \
+            "0.03574, 0.19446, 0.30673, 0.49475, 0.81087, 1.33944, 2.2211", \
+            "0.03841, 0.19481, 0.3067, 0.49494, 0.8106, 1.33961, 2.2212", \
+            "0.04596, 0.19468, 0.30729, 0.49493, 0.81098, 1.3401, 2.2216", \
+            "0.05887, 0.19768, 0.30754, 0.4969, 0.8125, 1.3403, 2.2216" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.158962, 0.261384, 0.309399, 0.378075, 0.479464, 0.637961, 0.895156", \
-            "0.190903, 0.294815, 0.34295, 0.410176, 0.510745, 0.668142, 0.925837", \
-            "0.219027, 0.323069, 0.371514, 0.43955, 0.540359, 0.697356, 0.953351", \
-            "0.261572, 0.365075, 0.413409, 0.481395, 0.583354, 0.743051, 0.993046", \
-            "0.320629, 0.423421, 0.471776, 0.539752, 0.64161, 0.801108, 1.0566", \
-            "0.396866, 0.498918, 0.547223, 0.615299, 0.716957, 0.876055, 1.13115", \
-            "0.47756, 0.585912, 0.634416, 0.703293, 0.803451, 0.961248, 1.21944" \
+            "0.158264, 0.268636, 0.318317, 0.387744, 0.489537, 0.648325, 0.905438", \
+            "0.190453, 0.301665, 0.351186, 0.419823, 0.520866, 0.678154, 0.936167", \
+            "0.217576, 0.329008, 0.379019, 0.448296, 0.549799, 0.707287, 0.9624", \
+            "0.257919, 0.36852, 0.418491, 0.487549, 0.589861, 0.749949, 0.999463", \
+            "0.313479, 0.422891, 0.473001, 0.542069, 0.644382, 0.80387, 1.06008", \
+            "0.384914, 0.492306, 0.542446, 0.611414, 0.713827, 0.872614, 1.12843", \
+            "0.458704, 0.570795, 0.621036, 0.690204, 0.791816, 0.950004, 1.20722" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03598, 0.12772, 0.17191, 0.23954, 0.3541, 0.5511, 0.8895", \
-            "0.03586, 0.12768, 0.17195, 0.23963, 0.3536, 0.5508, 0.8895", \
-            "0.03599, 0.12752, 0.17182, 0.23956, 0.3538, 0.5511, 0.8896", \
-            "0.03571, 0.12758, 0.17169, 0.2392, 0.3539, 0.5512, 0.8884", \
-            "0.03904, 0.1277, 0.1709, 0.2393, 0.3545, 0.5506, 0.889", \
-            "0.0471, 0.1279, 0.1722, 0.2399, 0.3553, 0.5505, 0.8907", \
-            "0.058, 0.1301, 0.1735, 0.2411, 0.3585, 0.5546, 0.8919" \
+            "0.03991, 0.13422, 0.17691, 0.24336, 0.3557, 0.5523, 0.89", \
+            "0.03971, 0.13417, 0.1771, 0.24301, 0.3562, 0.5521, 0.89", \
+            "0.03982, 0.13419, 0.17698, 0.24299, 0.3564, 0.5514, 0.8897", \
+            "0.03958, 0.1341, 0.17704, 0.2436, 0.3561, 0.5526, 0.8889", \
+            "0.04105, 0.13341, 0.1766, 0.2428, 0.3572, 0.5514, 0.89", \
+            "0.0478, 0.1342, 0.1775, 0.245, 0.3578, 0.5521, 0.8909", \
+            "0.0632, 0.1356, 0.1783, 0.2453, 0.3608, 0.5535, 0.8918" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.339832, 0.460718, 0.505078, 0.567218, 0.662743, 0.817885, 1.07016", \
-            "0.372338, 0.494384, 0.538043, 0.599484, 0.694309, 0.847451, 1.09852", \
-            "0.406962, 0.529009, 0.572768, 0.634408, 0.729433, 0.882176, 1.13325", \
-            "0.477952, 0.600199, 0.644058, 0.705898, 0.800924, 0.954566, 1.20934", \
-            "0.620374, 0.74262, 0.78678, 0.84892, 0.944145, 1.09809, 1.35216", \
-            "0.864676, 0.998122, 1.04338, 1.10532, 1.20035, 1.35709, 1.60116", \
-            "1.22138, 1.37553, 1.42319, 1.48713, 1.58305, 1.73009, 1.99816" \
+            "0.342134, 0.457921, 0.502621, 0.564517, 0.659347, 0.815231, 1.06664", \
+            "0.373307, 0.490205, 0.533905, 0.595301, 0.690231, 0.843315, 1.09692", \
+            "0.407335, 0.524332, 0.568232, 0.629728, 0.724958, 0.876942, 1.12845", \
+            "0.478246, 0.595243, 0.639043, 0.700939, 0.796069, 0.949453, 1.20426", \
+            "0.620324, 0.737621, 0.781721, 0.843917, 0.938747, 1.09313, 1.34664", \
+            "0.862724, 0.990221, 1.03552, 1.09802, 1.19295, 1.34733, 1.59364", \
+            "1.21652, 1.36212, 1.40972, 1.47472, 1.56995, 1.71633, 1.96264" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0858, 0.1494, 0.1792, 0.234, 0.3437, 0.5422, 0.8836", \
-            "0.0859, 0.1496, 0.1792, 0.2343, 0.3442, 0.5421, 0.8842", \
-            "0.0858, 0.1499, 0.1795, 0.2348, 0.3442, 0.5422, 0.8846", \
-            "0.0861, 0.1501, 0.18, 0.2352, 0.3447, 0.5422, 0.8836", \
-            "0.088, 0.1517, 0.1809, 0.2361, 0.3453, 0.5419, 0.8845", \
-            "0.1144, 0.1656, 0.1904, 0.2429, 0.3466, 0.5445, 0.886", \
-            "0.1605, 0.1893, 0.209, 0.2552, 0.3597, 0.55, 0.885" \
+            "0.0809, 0.1515, 0.1815, 0.2366, 0.345, 0.543, 0.8843", \
+            "0.081, 0.1516, 0.1818, 0.237, 0.3451, 0.5434, 0.8849", \
+            "0.081, 0.1516, 0.1821, 0.237, 0.3453, 0.5425, 0.8846", \
+            "0.0814, 0.1523, 0.1821, 0.2371, 0.3461, 0.5438, 0.884", \
+            "0.0837, 0.154, 0.184, 0.2382, 0.3465, 0.5438, 0.8852", \
+            "0.1109, 0.1673, 0.1933, 0.243, 0.3509, 0.5463, 0.886", \
+            "0.1485, 0.192, 0.2076, 0.2559, 0.3571, 0.548, 0.888" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0306433, 0.0309682, 0.0310478, 0.0310439, 0.0311556, 0.0311958, 0.0313159", \
-            "0.0302678, 0.0304548, 0.0306271, 0.0307636, 0.0307032, 0.030981, 0.0313723", \
-            "0.030227, 0.0304939, 0.0306098, 0.0305043, 0.0301931, 0.0300233, 0.0308994", \
-            "0.0304078, 0.0306799, 0.0307977, 0.030773, 0.0307846, 0.0309508, 0.0302849", \
-            "0.0311028, 0.0313018, 0.0315725, 0.0316119, 0.0318428, 0.0311258, 0.0305487", \
-            "0.0328783, 0.0330083, 0.033156, 0.0332284, 0.0332488, 0.0331966, 0.0332435", \
-            "0.0364214, 0.0365999, 0.0367829, 0.0367556, 0.0367292, 0.0367442, 0.0368991" \
+            "0.0298556, 0.0301761, 0.0302627, 0.0301827, 0.030426, 0.0304386, 0.0304795", \
+            "0.0294707, 0.02967, 0.0298465, 0.0299549, 0.02991, 0.0302118, 0.0305131", \
+            "0.0294476, 0.0297487, 0.0298983, 0.029774, 0.0294671, 0.0292721, 0.0307194", \
+            "0.0296427, 0.0299239, 0.0300886, 0.0302955, 0.029929, 0.0301888, 0.0293573", \
+            "0.0303225, 0.0307356, 0.0307732, 0.0308902, 0.0311312, 0.0303386, 0.0299259", \
+            "0.0324549, 0.0322671, 0.0324064, 0.0325679, 0.0325888, 0.0322738, 0.0325775", \
+            "0.0355084, 0.0359019, 0.0360838, 0.0360557, 0.0360872, 0.0363074, 0.0359859" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0280778, 0.0281563, 0.0281813, 0.0281964, 0.0280744, 0.0283502, 0.0283808", \
-            "0.0273545, 0.0275901, 0.0276393, 0.02783, 0.0273817, 0.0280894, 0.0282892", \
-            "0.0271516, 0.027497, 0.027567, 0.0274374, 0.0270709, 0.0268976, 0.0276246", \
-            "0.0271303, 0.0274784, 0.0276621, 0.0276138, 0.0273949, 0.0274755, 0.026858", \
-            "0.0276095, 0.0278513, 0.0279702, 0.0279196, 0.0282464, 0.0276297, 0.0278269", \
-            "0.0289644, 0.0292945, 0.0293445, 0.0285465, 0.0293156, 0.0294239, 0.0295917", \
-            "0.0322468, 0.0323542, 0.0327505, 0.0332184, 0.0327987, 0.0328727, 0.0332695" \
+            "0.0267793, 0.0269973, 0.0270329, 0.0269775, 0.0268719, 0.0272235, 0.0272694", \
+            "0.0261874, 0.0264444, 0.0265622, 0.0266527, 0.0262642, 0.0269217, 0.0271107", \
+            "0.0260527, 0.0263873, 0.0264637, 0.0263713, 0.025739, 0.0258415, 0.0266921", \
+            "0.0260969, 0.0264072, 0.0264835, 0.0265843, 0.0264663, 0.0263643, 0.0256343", \
+            "0.0265982, 0.0268531, 0.0269724, 0.0269291, 0.0272571, 0.0267259, 0.0268284", \
+            "0.0279994, 0.0283778, 0.0286941, 0.0276725, 0.0283775, 0.0280466, 0.0284007", \
+            "0.0313739, 0.031574, 0.0320261, 0.0315185, 0.0318633, 0.0319362, 0.0321897" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00327431;
-      rise_capacitance : 0.00326056;
-      fall_capacitance : 0.00328806;
+      capacitance : 0.00332863;
+      rise_capacitance : 0.00331951;
+      fall_capacitance : 0.00333774;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.102201, 0.860849, 2.10532, 4.17938");
+          values ("0.0987765, 0.860842, 2.10531, 4.17937");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.204605, 0.860849, 2.10532, 4.17938");
+          values ("0.190303, 0.860842, 2.10531, 4.17937");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0130227, 0.0126391, 0.0125357, 0.0125885, 0.0130598, 0.0143813, 0.017621");
+          values ("0.0118922, 0.011505, 0.0114258, 0.0115086, 0.0120127, 0.0133746, 0.0166277");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0170018, 0.0166686, 0.0165521, 0.0166043, 0.0171223, 0.0185277, 0.0218388");
+          values ("0.0154535, 0.0151262, 0.0150392, 0.0151318, 0.0156953, 0.0170562, 0.0204081");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00510442;
-      rise_capacitance : 0.00642395;
-      fall_capacitance : 0.00378489;
+      capacitance : 0.00494227;
+      rise_capacitance : 0.00622713;
+      fall_capacitance : 0.00365741;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0522458, 0.23308, 0.360163, 0.451234", \
-            "-0.088064, 0.096475, 0.218769, 0.279596", \
-            "-0.169692, 0.0214742, 0.167698, 0.224087", \
-            "-0.229288, -0.0382994, 0.13725, 0.223123" \
+            "0.0458337, 0.226384, 0.342452, 0.415661", \
+            "-0.083897, 0.0991576, 0.210826, 0.25966", \
+            "-0.157617, 0.0336364, 0.16864, 0.213286", \
+            "-0.211214, -0.0179116, 0.147763, 0.221529" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.24171, 0.461369, 0.792647, 1.23725", \
-            "0.0940108, 0.318715, 0.647953, 1.03417", \
-            "0.0481365, 0.271668, 0.593151, 0.981739", \
-            "0.0530094, 0.284506, 0.601367, 1.00613" \
+            "0.228351, 0.448166, 0.778957, 1.2067", \
+            "0.0876733, 0.313812, 0.636974, 1.01514", \
+            "0.048524, 0.2714, 0.587297, 0.971132", \
+            "0.0621386, 0.290347, 0.5983, 0.99188" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0273385, 0.137935, 0.368161, 0.866979", \
-            "0.148289, 0.111038, 0.228906, 0.445386", \
-            "0.224571, 0.135551, 0.18347, 0.357151", \
-            "0.282925, 0.177106, 0.206042, 0.375651" \
+            "0.0270192, 0.17974, 0.447351, 0.929566", \
+            "0.140474, 0.127422, 0.272335, 0.50171", \
+            "0.208321, 0.131764, 0.201865, 0.411799", \
+            "0.260026, 0.163256, 0.20012, 0.380309" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0288571, -0.183467, -0.306434, -0.452404", \
-            "0.0114992, -0.165423, -0.31609, -0.516324", \
-            "0.0168743, -0.187921, -0.370294, -0.593628", \
-            "0.000627147, -0.219945, -0.449858, -0.695839" \
+            "-0.0282751, -0.179675, -0.300188, -0.456496", \
+            "0.00662134, -0.166734, -0.31229, -0.504123", \
+            "0.00799852, -0.192834, -0.367937, -0.583912", \
+            "-0.0133257, -0.229653, -0.451923, -0.690962" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00700284;
-      rise_capacitance : 0.00655385;
-      fall_capacitance : 0.00745183;
+      capacitance : 0.00789809;
+      rise_capacitance : 0.00741463;
+      fall_capacitance : 0.00838155;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.00771715, 0.110846, 0.254695, 0.664114", \
-            "-0.181436, -0.0588252, 0.0591633, 0.223373", \
-            "-0.287893, -0.165909, -0.0578597, 0.0569576", \
-            "-0.371849, -0.249737, -0.137, -0.0241439" \
+            "-0.0156215, 0.10444, 0.253962, 0.617503", \
+            "-0.174052, -0.0565329, 0.0571809, 0.274386", \
+            "-0.269, -0.152439, -0.0493826, 0.0786804", \
+            "-0.3451, -0.231935, -0.125981, -0.0216136" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0706625, -0.0313947, -0.091519, -0.11554", \
-            "0.215983, 0.111708, 0.0478894, 0.0251923", \
-            "0.313222, 0.206736, 0.138898, 0.112029", \
-            "0.393021, 0.290088, 0.221385, 0.191413" \
+            "0.0605962, -0.0356237, -0.0868886, -0.100647", \
+            "0.20027, 0.100921, 0.0471818, 0.0334014", \
+            "0.288949, 0.187587, 0.130974, 0.116774", \
+            "0.361836, 0.260685, 0.202021, 0.185313" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.273111, 0.860849, 2.10532, 4.17938");
+          values ("0.271829, 0.860842, 2.10531, 4.17937");
         }
       }
     }
