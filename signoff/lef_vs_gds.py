@@ -1,6 +1,7 @@
 """LEF against GDS: the macro SIZE equals the GDS boundary (prBoundary), every PIN rectangle
 lies on the GDS Metal1 and touches the GDS pin shape labelled with its name, every signal pin
-offers an access point on the 0.48 um grid, and every OBS rectangle lies on its GDS layer.
+offers an access point on the 0.48 um grid, every OBS rectangle lies on its GDS layer, and the
+OBS cover every GDS shape of every routing layer above Metal1 (the router sees nothing else there).
 
 usage: $PYTHON_EXE signoff/lef_vs_gds.py LEF GDS TOPCELL
 Exit: 0 consistent, 1 a mismatch (each printed).
@@ -11,6 +12,7 @@ import sys
 import klayout.db as db
 from layers import layers
 
+ABOVE_METAL1 = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 GRID = 480  # nm, the pin access grid of the spec (template.pin_grid_x_um)
 VIA_HALF_W = 105  # Via1 190 + 2 x 10 enclosure
 VIA_HALF_H = 145  # Via1 190 + 2 x 50 endcap
@@ -55,7 +57,10 @@ def main():
     ly = db.Layout()
     ly.read(gds)
     cell = ly.cell(top)
-    reg = lambda name: db.Region(cell.begin_shapes_rec(ly.find_layer(*lm[name]))).merged()
+    def reg(name):
+        li = ly.find_layer(*lm[name])
+        return db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
     m1 = reg("Metal1")
     pin_shapes = db.Region(cell.begin_shapes_rec(ly.find_layer(*lm["Metal1_pin"])))
     labels = {}
@@ -97,6 +102,10 @@ def main():
         off = db.Region(boxes) - reg(layer)
         if not off.is_empty():
             problems.append(f"OBS {layer}: {off.bbox()} is not on the GDS {layer}")
+    for layer in ABOVE_METAL1:
+        bare = reg(layer) - db.Region(obs.get(layer, []))
+        if not bare.is_empty():
+            problems.append(f"GDS {layer} {bare.bbox()} is not covered by the LEF OBS ({bare.count()} pieces)")
     for p in problems:
         print(f"mismatch {p}")
     print(f"lef_vs_gds problems {len(problems)}")

@@ -4,7 +4,9 @@ the netlists differ, and a lost port can leave the circuit pair 'Match' in the .
 
 usage: $PYTHON_EXE signoff/lvs.py GDS CDL TOPCELL RUN_DIR
 Prints 'lvs match' or 'lvs mismatch: ...' and, per matched device, 'device SCHEMATIC_NAME W L'
-(from the layout), which the sizing audit reads. Exit: 0 match, 1 mismatch, 2 run failed.
+(from the layout), which the sizing audit reads. Before a mismatch it prints 'lvs joined RAIL:
+...' for each net inside a cell that the layout joins to a rail in the cell above (a power-grid
+via stack on a cell's metal, say). Exit: 0 match, 1 mismatch, 2 run failed.
 """
 import glob
 import os
@@ -12,6 +14,34 @@ import subprocess
 import sys
 
 import klayout.db as db
+
+RAILS = ("VDD", "VSS")  # the supply nets of SKAFF cells and of the kit's cells
+
+
+def joined_to_rails(lvs):
+    """One line for each (rail, cell, net): a net inside a cell (named as the schematic names it
+    where LVS paired it) that reaches a rail of the circuit above through a pin of the cell."""
+    xref = lvs.xref()
+    found = {}
+    for circuit in lvs.netlist().each_circuit():
+        for net in circuit.each_net():
+            rails = [r for r in RAILS if r in net.expanded_name().split(",")]
+            if not rails:
+                continue
+            for ref in net.each_subcircuit_pin():
+                sc = ref.subcircuit()
+                inner = sc.circuit_ref().net_for_pin(ref.pin_id())
+                if inner is None or inner.expanded_name() in RAILS:
+                    continue
+                other = xref.other_net_for(inner) if xref else None
+                name = other.expanded_name() if other is not None else inner.expanded_name()
+                key = (rails[0], sc.circuit_ref().name, name)
+                found.setdefault(key, []).append((sc.trans.disp.x, sc.trans.disp.y))
+    lines = []
+    for (rail, cell, net), at in sorted(found.items()):
+        where = " ".join(f"{x:.2f},{y:.2f}" for x, y in sorted(at)[:4]) + (" ..." if len(at) > 4 else "")
+        lines.append(f"lvs joined {rail}: {cell} net {net} in {len(at)} instance(s), at {where}")
+    return lines
 
 
 def main():
@@ -46,7 +76,9 @@ def main():
         for pp in xref.each_pin_pair(cp):
             if pp.first() is None or pp.second() is None:
                 pin = pp.first() or pp.second()
-                problems.append(f"circuit {name}: pin {pin.name()} has no partner")
+                # A pin made by the extraction has no name: name it by its net.
+                side = cp.first() if pp.first() is not None else cp.second()
+                problems.append(f"circuit {name}: pin {pin.name() or side.net_for_pin(pin).expanded_name()} has no partner")
         for np_ in xref.each_net_pair(cp):
             if np_.first() is None or np_.second() is None:
                 net = np_.first() or np_.second()
@@ -62,6 +94,8 @@ def main():
     for n, w, l in sorted(devices):
         print(f"device {n} {w:.4f} {l:.4f}")
     if problems:
+        for line in joined_to_rails(lvs):
+            print(line)
         print("lvs mismatch: " + "; ".join(problems[:20]))
         sys.exit(1)
     print("lvs match")

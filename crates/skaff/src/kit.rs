@@ -3,6 +3,8 @@
 
 use crate::error::{Error, Result};
 use crate::spec::Spec;
+use geom::Nm;
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 #[derive(Debug, Clone)]
@@ -56,6 +58,18 @@ impl Kit {
     pub fn lvs_script(&self) -> PathBuf {
         self.dir.join("libs.tech/klayout/tech/lvs/run_lvs.py")
     }
+    /// The rule values of the kit's DRC deck (um, by rule name: Mn_b, TM1_a ...). The deck
+    /// (ihp-sg13g2.drc, get_drc_values) merges the pycell tech json under this file, and this
+    /// file's values win, so these are the values run_drc.py checks.
+    pub fn drc_rules_file(&self) -> PathBuf {
+        self.dir.join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+    }
+    /// Reads the kit's DRC rule values: the one reader of the kit's rule file.
+    pub fn drc_rules(&self) -> Result<KitRules> {
+        let path = self.drc_rules_file();
+        let text = std::fs::read_to_string(&path).map_err(|e| Error::NoKit(format!("DRC rule values {}: {e}", path.display())))?;
+        KitRules::parse(&text).map_err(|e| Error::NoKit(format!("DRC rule values {}: {e}", path.display())))
+    }
     pub fn magicrc(&self) -> PathBuf {
         self.dir.join("libs.tech/magic/ihp-sg13g2.magicrc")
     }
@@ -67,5 +81,36 @@ impl Kit {
     pub fn has_mismatch(&self, section: &str) -> bool {
         let lib = std::fs::read_to_string(self.models_dir().join("cornerMOSlv.lib")).unwrap_or_default();
         lib.contains(&format!(".LIB {section}")) && self.models_dir().join("sg13g2_moslv_mod_mismatch.lib").exists()
+    }
+}
+
+/// The kit's DRC rule values, as its rule file gives them (um; counts such as V1_b1_nr as they are).
+#[derive(Debug, Clone)]
+pub struct KitRules {
+    values: BTreeMap<String, f64>,
+}
+
+impl KitRules {
+    /// Parses a rule file: `{"drc_rules": {"NAME": number, ...}}`.
+    pub fn parse(text: &str) -> std::result::Result<KitRules, String> {
+        #[derive(serde::Deserialize)]
+        struct File {
+            drc_rules: BTreeMap<String, serde_json::Value>,
+        }
+        let f: File = serde_json::from_str(text).map_err(|e| format!("malformed: {e}"))?;
+        // Keep the numbers; the file also holds a few flags and texts that no check reads.
+        let values = f.drc_rules.into_iter().filter_map(|(k, v)| v.as_f64().map(|x| (k, x))).collect();
+        Ok(KitRules { values })
+    }
+    /// Rules given by hand (the band check's own tests).
+    pub fn from_values(values: &[(&str, f64)]) -> KitRules {
+        KitRules { values: values.iter().map(|(k, v)| (k.to_string(), *v)).collect() }
+    }
+    /// A length rule in nm (the file gives um).
+    pub fn nm(&self, rule: &str) -> Result<Nm> {
+        self.values
+            .get(rule)
+            .map(|v| geom::nm(*v))
+            .ok_or_else(|| Error::NoKit(format!("the kit's DRC rule values have no rule '{rule}'")))
     }
 }

@@ -1,14 +1,16 @@
 //! Cell sign-off of skaff_dfr_1 (sensor-0v3): the kit's DRC (full rule set, --no_density),
 //! the abutment array, the kit's LVS against the CDL of the sizing model, the sizing audit
-//! on the devices that LVS extracts from the GDS, the XOR against every kit cell, and the LEF
-//! against the GDS. Every gate has a planted case that must fail. Without the kit a test
+//! on the devices that LVS extracts from the GDS, the XOR against every kit cell, the LEF
+//! against the GDS (its OBS covering every layer above Metal1), and the power grid: the band
+//! rule on every drawn cell (layout/grid_band.rs) and the grid array (signoff/grid.py) through
+//! the kit's DRC and LVS. Every gate has a planted case that must fail. Without the kit a test
 //! prints `nokit`, and fails when CI=true.
 
 mod common;
 
 use geom::{Cell, Rect};
 use skaff::kit::Kit;
-use skaff::layout::{self, template::Template, Drawn};
+use skaff::layout::{self, grid_band, template::Template, Drawn};
 use skaff::signoff::klayout as ko;
 use skaff::sizing::{self, Method, Sizing};
 use skaff::spec::{repo_root, Spec};
@@ -251,4 +253,126 @@ fn lef_is_regenerated_equal_and_matches_the_gds() {
     let bad = dir("lef_bad").join("wide.lef");
     skaff::views::write_atomic(&bad, &wide).unwrap();
     assert!(!lef_check(&f.kit, &bad, &f.gds, &name).0, "a LEF one grid step off passed");
+}
+
+/// The band of the power grid on one layer (landing half-height plus the kit's spacing), nm.
+fn band_half(f: &Fixture, layer: &str) -> i64 {
+    let b = grid_band::bands(&Template::load().unwrap(), &f.kit.drc_rules().unwrap()).unwrap();
+    b.iter().find(|b| b.layer == layer).unwrap_or_else(|| panic!("no band for {layer}")).half
+}
+
+#[test]
+fn grid_bands_are_the_landings_plus_the_kit_spacing() {
+    let Some(f) = fixture() else { return };
+    // Landings 290/200/290/620 nm (the routed block's via stack) with M2.b..M4.b 210 nm and, on
+    // the wide Metal5 landing, M5.e 240 nm (the kit's sg13g2_tech_default.json).
+    let got: Vec<(&str, i64)> = ["Metal2", "Metal3", "Metal4", "Metal5"].into_iter().map(|l| (l, band_half(f, l))).collect();
+    assert_eq!(got, [("Metal2", 355), ("Metal3", 310), ("Metal4", 355), ("Metal5", 550)]);
+}
+
+#[test]
+fn grid_band_holds_on_every_drawn_cell() {
+    let Some(f) = fixture() else { return };
+    let (t, l, rules) = (Template::load().unwrap(), layers(), f.kit.drc_rules().unwrap());
+    let mut bad = Vec::new();
+    for cell in skaff::cells::CELLS {
+        let d = layout::draw_cell(&f.spec, &f.kit, cell, PROFILE, &dir("band").join(cell)).expect("draw");
+        for v in grid_band::check(&t, &l, &rules, &d.cell).unwrap() {
+            bad.push(format!("{}: {v}", d.cell.name));
+        }
+    }
+    assert!(bad.is_empty(), "shapes where the power grid's via stacks land (they short to the rail):\n{}", bad.join("\n"));
+}
+
+#[test]
+fn grid_band_catches_metal2_5nm_inside_and_passes_it_5nm_outside() {
+    let Some(f) = fixture() else { return };
+    let (t, l, rules) = (Template::load().unwrap(), layers(), f.kit.drc_rules().unwrap());
+    // The lower edge of the VDD rail's Metal2 band; a 200 nm Metal2 line ends 5 nm in or out.
+    let edge = t.site.row_height - band_half(f, "Metal2");
+    for (top_y, inside) in [(edge + 5, true), (edge - 5, false)] {
+        let shape = Rect::new(1000, top_y - 400, 1200, top_y);
+        let mut d = draw(&f.spec, &f.widths, None);
+        d.cell.rect(l.metal2, shape);
+        let v = grid_band::check(&t, &l, &rules, &d.cell).unwrap();
+        let named = v.iter().any(|v| v.layer == "Metal2" && v.shape == shape && v.rail.as_ref().is_some_and(|r| r.0 == "VDD"));
+        assert_eq!(named, inside, "Metal2 ending at y {top_y} (VDD band from {edge}): {v:#?}");
+    }
+}
+
+#[test]
+fn lef_obs_covers_every_layer_above_metal1() {
+    let Some(f) = fixture() else { return };
+    let (t, l) = (Template::load().unwrap(), layers());
+    let circuit = skaff::cells::circuit(CELL).unwrap();
+    let mut d = draw(&f.spec, &f.widths, None);
+    let before = skaff::views::lef::write_lef(&t, &l, &d, &circuit.inputs, &circuit.outputs);
+    // A shape on each routing layer above Metal3 (where no cell draws yet).
+    for layer in [l.metal4, l.metal5, l.top_metal1, l.top_metal2] {
+        d.cell.rect(layer, Rect::new(2000, 2000, 4000, 3000));
+    }
+    let gds = layout::write_gds(&f.spec, &d, &dir("lef_obs")).unwrap();
+    let lef = skaff::views::lef::write_lef(&t, &l, &d, &circuit.inputs, &circuit.outputs);
+    for name in ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"] {
+        assert!(lef.contains(&format!("LAYER {name} ;")), "no OBS on {name}");
+    }
+    let path = dir("lef_obs").join("obs.lef");
+    skaff::views::write_atomic(&path, &lef).unwrap();
+    let (ok, s) = lef_check(&f.kit, &path, &gds, &top(f));
+    assert!(ok, "{s}");
+    // Planted: the LEF of the cell without those shapes, against the GDS with them.
+    let path = dir("lef_obs").join("bare.lef");
+    skaff::views::write_atomic(&path, &before).unwrap();
+    let (ok, s) = lef_check(&f.kit, &path, &gds, &top(f));
+    assert!(!ok && s.contains("GDS Metal4") && s.contains("not covered by the LEF OBS"), "Metal4 without OBS passed: {s}");
+}
+
+#[test]
+fn grid_array_passes_the_kit_drc_and_lvs() {
+    let Some(f) = fixture() else { return };
+    let g = ko::grid_array(&f.kit, &Template::load().unwrap(), &f.gds, &top(f), &cdl(), &dir("grid")).unwrap();
+    let lvs = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_lvs")).unwrap();
+    let drc = ko::drc(&f.kit, &g.gds, &g.top, &dir("grid_drc")).unwrap();
+    assert!(lvs.matched, "grid LVS: the power grid's via stacks join cell nets to a rail ('lvs joined'):\n{}", lvs.report);
+    assert_eq!(drc.errors, 0, "grid DRC markers: {:#?}", drc.markers);
+}
+
+#[test]
+fn grid_lvs_catches_metal2_from_q_into_the_vdd_band() {
+    let Some(f) = fixture() else { return };
+    let (t, l) = (Template::load().unwrap(), layers());
+    // Planted: a Via1 on Q's pin and a 200 nm Metal2 line from it to the VDD rail's centre line,
+    // where every copy's stack lands Metal2 somewhere along the cell.
+    let gds = damaged(f, "grid_plant", |c| {
+        let q = c.texts[&l.metal1_text].iter().find(|x| x.text == "Q").expect("Q label").at;
+        let mid = t.site.row_height;
+        let line = Rect::new(q.x - 100, q.y.min(mid), q.x + 100, q.y.max(mid));
+        let via = Rect::centred(q.x, q.y, 190, 190);
+        let others: Vec<Rect> = [l.metal2, l.via1, l.via2].into_iter().flat_map(|x| c.layer_rects(x)).filter(|r| r.touches(&line)).collect();
+        assert!(others.is_empty(), "the planted line would touch the cell's own Metal2 or vias at {others:?}: move it");
+        c.rect(l.via1, via);
+        c.rect(l.metal2, line);
+    });
+    let g = ko::grid_array(&f.kit, &t, &gds, &top(f), &cdl(), &dir("grid_plant")).unwrap();
+    let r = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_plant_lvs")).unwrap();
+    assert!(
+        !r.matched && r.report.contains(&format!("lvs joined VDD: {} net Q ", top(f))),
+        "Q's Metal2 in the VDD band, under the grid's stacks, was not seen as Q joined to VDD: {}",
+        r.report
+    );
+}
+
+#[test]
+fn grid_array_names_a_missing_cell_and_a_stack_unlike_the_template() {
+    let Some(f) = fixture() else { return };
+    let t = Template::load().unwrap();
+    let out = dir("grid_bad");
+    let e = ko::grid_array(&f.kit, &t, &f.gds, "nokit_cell", &cdl(), &out).err().expect("a missing cell passed").to_string();
+    assert!(e.contains("no cell nokit_cell"), "{e}");
+    assert!(!out.join("skaff_grid.gds").exists(), "a grid was written for a missing cell");
+    // Planted: the template's Metal5 landing 20 nm lower than the stack that grid.py builds.
+    let mut low = t.clone();
+    *low.grid_band.landing_height.get_mut("Metal5").unwrap() -= 20;
+    let e = ko::grid_array(&f.kit, &low, &f.gds, &top(f), &cdl(), &out).err().expect("template and stack disagree, and passed").to_string();
+    assert!(e.contains("Metal5") && e.contains("[grid_band]"), "{e}");
 }

@@ -2,6 +2,7 @@
 //! which takes every device width from the sizing model.
 
 pub mod canvas;
+pub mod grid_band;
 pub mod template;
 
 use crate::error::{Error, Result};

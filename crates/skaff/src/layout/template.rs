@@ -1,10 +1,12 @@
-//! The one reader of template/skaff_dh.toml (site, rails, ties, NWell and pSD edges) and
-//! template/layers.toml (the kit's layer numbers), and the drawing of the template into a cell.
+//! The one reader of template/skaff_dh.toml (site, rails, ties, NWell and pSD edges, the power
+//! grid's band) and template/layers.toml (the kit's layer numbers), and the drawing of the
+//! template into a cell.
 
 use crate::error::{Error, Result};
 use crate::spec::repo_root;
 use geom::{Cell, Layer, Nm, Point, Rect};
 use serde::Deserialize;
+use std::collections::BTreeMap;
 
 #[derive(Debug, Clone, Deserialize)]
 pub struct Template {
@@ -16,6 +18,7 @@ pub struct Template {
     pub nwell: NWell,
     pub psd: PSd,
     pub devices: Devices,
+    pub grid_band: GridBand,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -65,6 +68,19 @@ pub struct Devices {
     pub pmos_bottom_min: Nm,
 }
 
+/// Where the power grid's via stack lands on every rail (layout/grid_band.rs checks cells against it).
+#[derive(Debug, Clone, Deserialize)]
+pub struct GridBand {
+    /// Landing height (nm) of the stack on each layer, by the layer's kit name.
+    pub landing_height: BTreeMap<String, Nm>,
+    /// Names of the kit's DRC rules: the layers' spacing, and the spacing and width of wide lines.
+    pub spacing_rule: String,
+    pub wide_spacing_rule: String,
+    pub wide_width_rule: String,
+    /// Layers no cell may draw.
+    pub forbidden: Vec<String>,
+}
+
 /// The kit's layers that SKAFF draws, by their kit names.
 #[derive(Debug, Clone, Copy)]
 pub struct Layers {
@@ -79,6 +95,14 @@ pub struct Layers {
     pub via1: Layer,
     pub metal3: Layer,
     pub via2: Layer,
+    pub via3: Layer,
+    pub metal4: Layer,
+    pub via4: Layer,
+    pub metal5: Layer,
+    pub top_via1: Layer,
+    pub top_metal1: Layer,
+    pub top_via2: Layer,
+    pub top_metal2: Layer,
     pub nwell: Layer,
     pub pr_boundary: Layer,
 }
@@ -97,6 +121,14 @@ struct LayerFile {
     Via1: [i16; 2],
     Metal3: [i16; 2],
     Via2: [i16; 2],
+    Via3: [i16; 2],
+    Metal4: [i16; 2],
+    Via4: [i16; 2],
+    Metal5: [i16; 2],
+    TopVia1: [i16; 2],
+    TopMetal1: [i16; 2],
+    TopVia2: [i16; 2],
+    TopMetal2: [i16; 2],
     NWell: [i16; 2],
     prBoundary: [i16; 2],
 }
@@ -133,9 +165,33 @@ impl Layers {
             via1: l(f.Via1),
             metal3: l(f.Metal3),
             via2: l(f.Via2),
+            via3: l(f.Via3),
+            metal4: l(f.Metal4),
+            via4: l(f.Via4),
+            metal5: l(f.Metal5),
+            top_via1: l(f.TopVia1),
+            top_metal1: l(f.TopMetal1),
+            top_via2: l(f.TopVia2),
+            top_metal2: l(f.TopMetal2),
             nwell: l(f.NWell),
             pr_boundary: l(f.prBoundary),
         })
+    }
+    /// The routing layers above Metal1, bottom up, with their kit (and LEF) names.
+    pub fn metals_above_metal1(&self) -> [(&'static str, Layer); 6] {
+        [
+            ("Metal2", self.metal2),
+            ("Metal3", self.metal3),
+            ("Metal4", self.metal4),
+            ("Metal5", self.metal5),
+            ("TopMetal1", self.top_metal1),
+            ("TopMetal2", self.top_metal2),
+        ]
+    }
+    /// The layers above Metal1 (metals and vias), for names that the template gives.
+    pub fn above_metal1_by_name(&self, name: &str) -> Option<Layer> {
+        let vias = [("Via1", self.via1), ("Via2", self.via2), ("Via3", self.via3), ("Via4", self.via4), ("TopVia1", self.top_via1), ("TopVia2", self.top_via2)];
+        self.metals_above_metal1().into_iter().chain(vias).find(|(n, _)| *n == name).map(|(_, l)| l)
     }
 }
 

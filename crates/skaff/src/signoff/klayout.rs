@@ -1,7 +1,8 @@
-//! Runs the KLayout scripts of signoff/ (drc.py, lvs.py, xor.py, abut.py) and reads their output.
+//! Runs the KLayout scripts of signoff/ (drc.py, lvs.py, xor.py, abut.py, grid.py) and reads their output.
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
+use crate::layout::template::Template;
 use crate::spec::repo_root;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -88,4 +89,36 @@ pub fn abutment_array(kit: &Kit, gds: &Path, top: &str, out: &Path, gap_nm: i64)
     }
     script(kit, "abut.py", &[&s(gds), top, &s(&kit.stdcell_gds()), &s(out), &gap_nm.to_string()])?;
     Ok(out.to_path_buf())
+}
+
+/// The power-grid array of signoff/grid.py: its GDS, the CDL to compare it with, its top cell.
+pub struct GridArray {
+    pub gds: PathBuf,
+    pub cdl: PathBuf,
+    pub top: String,
+}
+
+/// Builds the power-grid array around our cell in `out_dir`: one copy a 0.48 um offset across the
+/// cell, each with the platform's via stack on every rail at that offset, and the CDL that
+/// instantiates `cdl` once a copy. The stack grid.py builds must land what the template's
+/// [grid_band] records, or the band rule and this test would speak of different grids.
+pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, out_dir: &Path) -> Result<GridArray> {
+    let r = script(kit, "grid.py", &[&s(gds), top, &s(cdl), &s(out_dir)])?;
+    if r.code != 0 {
+        return Err(Error::Tool(format!("grid.py on {top}: {}", r.stdout.trim())));
+    }
+    for (layer, &h) in &t.grid_band.landing_height {
+        let built = r.stdout.lines().filter_map(|l| l.strip_prefix("landing ")).find_map(|l| {
+            let v: Vec<&str> = l.split_whitespace().collect();
+            (v.first() == Some(&layer.as_str())).then(|| v.get(2).and_then(|x| x.parse::<i64>().ok())).flatten()
+        });
+        if built != Some(h) {
+            return Err(Error::Input(format!(
+                "signoff/grid.py lands {layer} {} nm high, template/skaff_dh.toml [grid_band] says {h} nm",
+                built.map(|b| b.to_string()).unwrap_or_else(|| "nothing".into())
+            )));
+        }
+    }
+    let top = "skaff_grid".to_string();
+    Ok(GridArray { gds: out_dir.join(format!("{top}.gds")), cdl: out_dir.join(format!("{top}.cdl")), top })
 }

@@ -1,6 +1,6 @@
 //! LEF of a drawn cell: the double-height site, the macro on it, signal pins (every Metal1
 //! shape connected to a labelled pin shape), power pins (the rails and what touches them), and
-//! OBS for the rest of Metal1 and all of Metal2 and Metal3.
+//! OBS for the rest of Metal1 and all of every routing layer above it that the cell draws.
 
 use crate::layout::template::{Layers, Template};
 use crate::layout::Drawn;
@@ -80,7 +80,8 @@ pub fn write_lef(t: &Template, l: &Layers, drawn: &Drawn, inputs: &[String], out
         let _ = write!(out, "    END\n  END {net}\n");
     }
     out.push_str("  OBS\n");
-    for (name, rects) in [("Metal1", m1), ("Metal2", c.layer_rects(l.metal2)), ("Metal3", c.layer_rects(l.metal3))] {
+    let above = l.metals_above_metal1().map(|(name, layer)| (name, c.layer_rects(layer)));
+    for (name, rects) in std::iter::once(("Metal1", m1)).chain(above) {
         if rects.is_empty() {
             continue;
         }

@@ -23,7 +23,7 @@ ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLO
 | layout | `skaff draw dfr_1 --profile sensor-0v3 -o build/gds` | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
 | views | `skaff views dfr_1 --profile sensor-0v3` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C` | crates/skaff/src/characterization/ |
-| sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS; Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
+| sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 --vdd 0.3 --runs 200 --seed 7` | crates/skaff/src/mc.rs |
 | block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
