@@ -307,8 +307,8 @@ fn lef_obs_covers_every_layer_above_metal1() {
     let circuit = skaff::cells::circuit(CELL).unwrap();
     let mut d = draw(&f.spec, &f.widths, None);
     let before = skaff::views::lef::write_lef(&t, &l, &d, &circuit.inputs, &circuit.outputs);
-    // A shape on each routing layer above Metal3 (where no cell draws yet).
-    for layer in [l.metal4, l.metal5, l.top_metal1, l.top_metal2] {
+    // A shape on each routing layer above Metal1, whatever the cell draws there itself.
+    for (_, layer) in l.metals_above_metal1() {
         d.cell.rect(layer, Rect::new(2000, 2000, 4000, 3000));
     }
     let gds = layout::write_gds(&f.spec, &d, &dir("lef_obs")).unwrap();
@@ -375,4 +375,5 @@ fn grid_array_names_a_missing_cell_and_a_stack_unlike_the_template() {
     *low.grid_band.landing_height.get_mut("Metal5").unwrap() -= 20;
     let e = ko::grid_array(&f.kit, &low, &f.gds, &top(f), &cdl(), &out).err().expect("template and stack disagree, and passed").to_string();
     assert!(e.contains("Metal5") && e.contains("[grid_band]"), "{e}");
+    assert!(!out.join("skaff_grid.gds").exists(), "a grid was left behind for a stack unlike the template");
 }

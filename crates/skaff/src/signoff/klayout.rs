@@ -103,6 +103,14 @@ pub struct GridArray {
 /// instantiates `cdl` once a copy. The stack grid.py builds must land what the template's
 /// [grid_band] records, or the band rule and this test would speak of different grids.
 pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, out_dir: &Path) -> Result<GridArray> {
+    let top_name = "skaff_grid".to_string();
+    let (out_gds, out_cdl) = (out_dir.join(format!("{top_name}.gds")), out_dir.join(format!("{top_name}.cdl")));
+    // No grid of an earlier run may stand in for this one, and a refused one is not left behind.
+    let remove = || {
+        let _ = std::fs::remove_file(&out_gds);
+        let _ = std::fs::remove_file(&out_cdl);
+    };
+    remove();
     let r = script(kit, "grid.py", &[&s(gds), top, &s(cdl), &s(out_dir)])?;
     if r.code != 0 {
         return Err(Error::Tool(format!("grid.py on {top}: {}", r.stdout.trim())));
@@ -113,12 +121,12 @@ pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, ou
             (v.first() == Some(&layer.as_str())).then(|| v.get(2).and_then(|x| x.parse::<i64>().ok())).flatten()
         });
         if built != Some(h) {
+            remove();
             return Err(Error::Input(format!(
                 "signoff/grid.py lands {layer} {} nm high, template/skaff_dh.toml [grid_band] says {h} nm",
                 built.map(|b| b.to_string()).unwrap_or_else(|| "nothing".into())
             )));
         }
     }
-    let top = "skaff_grid".to_string();
-    Ok(GridArray { gds: out_dir.join(format!("{top}.gds")), cdl: out_dir.join(format!("{top}.cdl")), top })
+    Ok(GridArray { gds: out_gds, cdl: out_cdl, top: top_name })
 }
