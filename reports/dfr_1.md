@@ -6,16 +6,16 @@ with 5 fF. Measured 2026-12-16 on the cell as committed.
 | figure | skaff_dfr_1 | sg13g2_dfrbp_1 | ratio |
 |---|---|---|---|
 | area | 8.16 x 7.56 = 61.7 um2 (17 sites, double height) | 13.92 x 3.78 = 52.6 um2 (also has Q_N) | 1.17 |
-| clk-to-Q rise / fall, 0.3 V | 693.5 / 522.5 ns | 560.6 / 794.6 ns | 1.24 / 0.66 |
-| clk-to-Q rise / fall, 1.2 V | 327.8 / 286.5 ps | 327.6 / 317.9 ps | 1.00 / 0.90 |
+| clk-to-Q rise / fall, 0.3 V | 681.0 / 533.4 ns | 560.6 / 794.6 ns | 1.21 / 0.67 |
+| clk-to-Q rise / fall, 1.2 V | 320.6 / 285.0 ps | 327.6 / 317.9 ps | 0.98 / 0.90 |
 | leakage, 0.3 V (mean of held states) | 17.4 pW | 33.5 pW | 0.52 |
 | leakage, 1.2 V | 281 pW | 491 pW | 0.57 |
-| energy per clock, 0.3 V, D = 0 / Q toggling | 2.06 / 3.70 fJ | 1.89 / 4.48 fJ | 1.09 / 0.83 |
-| energy per clock, 1.2 V, D = 0 / Q toggling | 30.2 / 56.7 fJ | 26.9 / 68.3 fJ | 1.13 / 0.83 |
-| Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 670.2 +- 86.2 ns (200 runs) | 563.0 +- 92.8 ns (30 runs) | |
-| Monte Carlo 0.3 V: clk-to-Q fall | 499.8 +- 79.9 ns | 824.9 +- 107.4 ns | |
+| energy per clock, 0.3 V, D = 0 / Q toggling | 1.87 / 3.49 fJ | 1.89 / 4.48 fJ | 0.99 / 0.78 |
+| energy per clock, 1.2 V, D = 0 / Q toggling | 27.5 / 53.6 fJ | 26.9 / 68.3 fJ | 1.02 / 0.79 |
+| Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 656.6 +- 82.1 ns (200 runs) | 563.0 +- 92.8 ns (30 runs) | |
+| Monte Carlo 0.3 V: clk-to-Q fall | 509.4 +- 77.8 ns | 824.9 +- 107.4 ns | |
 | Monte Carlo 0.3 V: failed captures + lost states | 0 of 200 | 0 of 30 | gate: 0 |
-| function, ss 0.27 V -40 C (T = 2 ms) | pass, 327 / 253 us | pass, 263 / 401 us | |
+| function, ss 0.27 V -40 C (T = 2 ms) | pass, 320 / 262 us | pass, 263 / 401 us | |
 
 Delay and energy: `cargo test -p skaff --test liberty peer_comparison -- --nocapture`
 (50 ns input edges at 0.3 V); Monte Carlo: `skaff mc dfr_1 --vdd 0.3 --runs 200 --seed 7`
@@ -31,6 +31,10 @@ Delay and energy: `cargo test -p skaff --test liberty peer_comparison -- --nocap
 - The stacks drawn by the method carry more current than the unit device they should match
   (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and
   current per um grows with width at 0.3 V.
-- No Monte Carlo run failed; sigma/mean is 13% (rise) and 16% (fall), the kit's 16% / 13%.
+- No Monte Carlo run failed; sigma/mean is 13% (rise) and 15% (fall), the kit's 16% / 13%.
+- Grid-safe: no Metal2 or above within the power grid's band around any rail (template
+  [grid_band]); clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD rail.
+  An array with the platform's via stack at each of the 17 site offsets is clean in the kit's
+  DRC and LVS, and the routed block puts one flop under a VDD stripe and one under a VSS stripe.
 - The routed 4-bit block (four skaff_dfr_1, kit glue) meets timing at 1.2 V, is clean in the
   kit's DRC and LVS, and shifts the spec's 16-bit pattern at 0.3 V after extraction.
