@@ -19,7 +19,7 @@ views: gds
 
 # CI's order: the central cell's sign-off (and the routed block), then its Liberty arcs,
 # then the rest. Each step is one test binary; make stops at the first that fails.
-TEST_ORDER = spec sizing cell_signoff extract function block liberty mc
+TEST_ORDER = spec sizing cli cell_signoff extract function block liberty mc
 
 test:
 	cargo test -p geom -p gds

@@ -9,6 +9,7 @@ pub mod kit;
 pub mod layout;
 pub mod mc;
 pub mod netlist;
+pub mod progress;
 pub mod signoff;
 pub mod sizing;
 pub mod spec;

@@ -1,86 +1,205 @@
 //! The skaff command line. Each subcommand is one step of the flow.
+//!
+//! Exit codes: 0 done; 1 an error (bad input, a tool failed); 2 a wrong option or a missing
+//! argument (clap); 3 the kit is missing (nokit).
 
+use clap::{Args, Parser, Subcommand, ValueEnum};
 use skaff::error::{Error, Result};
+use skaff::spec::Spec;
+use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage:
-  skaff alpha --device sg13_lv_nmos|sg13_lv_pmos --vdd V [--corner tt]
-  skaff size CELL --profile PROFILE
-  skaff draw CELL|all --profile PROFILE -o DIR
-  skaff views CELL --profile PROFILE [--only layout|timing] [--workers N] [-o DIR]
-  skaff characterize CELL --corner CORNER [--profile P] [--workers N]   (prints the Liberty)
-  skaff mc CELL --vdd V --runs N --seed S [--workers W] [--peer KIT_CELL] [--gds FILE]
-  skaff block check-spec|cdl|check-sta|shift ...";
+/// The profile of every command that takes --profile and is given none.
+const DEFAULT_PROFILE: &str = "sensor-0v3";
 
-/// `--name value` options after the positional arguments.
-pub struct Args {
-    pub positional: Vec<String>,
-    pub options: Vec<(String, String)>,
+#[derive(Parser)]
+#[command(name = "skaff", version, about = "SKAFF: subthreshold flip-flops for IHP SG13G2. Each command is one step of the flow.")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
 }
 
-impl Args {
-    fn parse(args: &[String]) -> Result<Args> {
-        let mut positional = Vec::new();
-        let mut options = Vec::new();
-        let mut i = 0;
-        while i < args.len() {
-            let a = &args[i];
-            if let Some(name) = a.strip_prefix("--").or_else(|| a.strip_prefix('-')) {
-                let v = args.get(i + 1).ok_or_else(|| Error::Input(format!("option {a} needs a value")))?;
-                options.push((name.to_string(), v.clone()));
-                i += 2;
-            } else {
-                positional.push(a.clone());
-                i += 1;
-            }
+#[derive(Subcommand)]
+enum Command {
+    /// Stack factor alpha of a kit device, fitted on simulated stacks and by the closed form.
+    Alpha(AlphaArgs),
+    /// The cell's widths: one row a stack, with its simulated equivalent width.
+    Size(SizeArgs),
+    /// The GDS of a cell (or of all) from its layout source.
+    Draw(DrawArgs),
+    /// The cell's views (CDL, LEF, Liberty, Verilog) into cells/<cell>/<profile>/.
+    Views(ViewsArgs),
+    /// One corner of the cell: the Liberty on stdout.
+    Characterize(CharacterizeArgs),
+    /// Monte Carlo of the extracted cell (or of its kit peer) under mismatch, and its gate.
+    Mc(McArgs),
+    /// The routed block's steps (block/Makefile).
+    Block {
+        #[command(subcommand)]
+        step: skaff::block::Step,
+    },
+}
+
+#[derive(Args)]
+struct AlphaArgs {
+    /// Kit device: sg13_lv_nmos or sg13_lv_pmos.
+    #[arg(long)]
+    device: String,
+    /// Supply in V [default: the profile's vdd].
+    #[arg(long, value_name = "V")]
+    vdd: Option<f64>,
+    /// Profile whose vdd is used [default: sensor-0v3].
+    #[arg(long, conflicts_with = "vdd")]
+    profile: Option<String>,
+    /// Model corner: tt, ss or ff.
+    #[arg(long, default_value = "tt")]
+    corner: String,
+}
+
+#[derive(Args)]
+struct SizeArgs {
+    /// Cell, as dfr_1.
+    cell: String,
+    /// Profile of spec/skaff.toml (its supply and sizing method).
+    #[arg(long, default_value = DEFAULT_PROFILE)]
+    profile: String,
+    /// Also write the CDL of the sizing model to this file.
+    #[arg(long, value_name = "FILE")]
+    cdl: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct DrawArgs {
+    /// Cell, as dfr_1, or all.
+    #[arg(value_name = "CELL|all")]
+    cell: String,
+    /// Profile of spec/skaff.toml (its supply and sizing method).
+    #[arg(long, default_value = DEFAULT_PROFILE)]
+    profile: String,
+    /// Folder of the GDS files.
+    #[arg(short = 'o', value_name = "DIR")]
+    out: PathBuf,
+}
+
+#[derive(Clone, Copy, PartialEq, ValueEnum)]
+enum Only {
+    All,
+    /// CDL and LEF.
+    Layout,
+    /// Liberty and Verilog (characterization, minutes).
+    Timing,
+}
+
+#[derive(Args)]
+struct ViewsArgs {
+    /// Cell, as dfr_1.
+    cell: String,
+    /// Profile of spec/skaff.toml (its supply and sizing method).
+    #[arg(long, default_value = DEFAULT_PROFILE)]
+    profile: String,
+    #[arg(long, value_enum, default_value_t = Only::All)]
+    only: Only,
+    /// Parallel ngspice runs [default: SKAFF_WORKERS, else the machine's cores].
+    #[arg(long, value_name = "N", value_parser = positive_count)]
+    workers: Option<usize>,
+    /// Folder of the views [default: cells/<cell>/<profile>].
+    #[arg(short = 'o', value_name = "DIR")]
+    out: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct CharacterizeArgs {
+    /// Cell, as dfr_1.
+    cell: String,
+    /// Corner of spec/skaff.toml, as tt_0p30V_25C.
+    #[arg(long)]
+    corner: String,
+    /// Profile whose drawn cell is characterized.
+    #[arg(long, default_value = DEFAULT_PROFILE)]
+    profile: String,
+    /// Parallel ngspice runs [default: SKAFF_WORKERS, else the machine's cores].
+    #[arg(long, value_name = "N", value_parser = positive_count)]
+    workers: Option<usize>,
+}
+
+#[derive(Args)]
+struct McArgs {
+    /// Cell, as dfr_1.
+    cell: String,
+    /// Supply in V; picks the profile at this supply [default: the profile's vdd].
+    #[arg(long, value_name = "V")]
+    vdd: Option<f64>,
+    /// Profile whose cell and vdd are used [default: sensor-0v3].
+    #[arg(long, conflicts_with = "vdd")]
+    profile: Option<String>,
+    /// Runs [default: spec [mc] runs].
+    #[arg(long, value_name = "N", value_parser = positive_count)]
+    runs: Option<usize>,
+    /// Base seed; run i draws with a seed derived from it [default: spec [mc] seed].
+    #[arg(long, value_name = "S")]
+    seed: Option<u64>,
+    /// Parallel ngspice runs [default: SKAFF_WORKERS, else 2].
+    #[arg(long, value_name = "W", value_parser = positive_count)]
+    workers: Option<usize>,
+    /// Run the kit peer instead of the cell.
+    #[arg(long, value_name = "KIT_CELL")]
+    peer: Option<String>,
+    /// The cell's GDS [default: drawn now from its layout source].
+    #[arg(long, value_name = "FILE")]
+    gds: Option<PathBuf>,
+}
+
+/// A count of at least 1 (workers, runs).
+fn positive_count(s: &str) -> std::result::Result<usize, String> {
+    s.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| "not a positive count".to_string())
+}
+
+/// The profile and supply of a command that takes --profile or --vdd (clap lets only one
+/// through): --vdd alone picks the profile at that supply, --profile (or the default) gives its vdd.
+fn profile_and_vdd(spec: &Spec, profile: Option<&str>, vdd: Option<f64>) -> Result<(String, f64)> {
+    match vdd {
+        Some(v) => {
+            let (name, _) = spec.profiles.iter().find(|(_, p)| (p.vdd - v).abs() < 1e-9).ok_or_else(|| {
+                let known: Vec<String> = spec.profiles.iter().map(|(n, p)| format!("{n} {} V", p.vdd)).collect();
+                Error::Input(format!("--vdd {v}: no profile at this supply (profiles: {})", known.join(", ")))
+            })?;
+            Ok((name.clone(), v))
         }
-        Ok(Args { positional, options })
-    }
-    fn opt(&self, name: &str) -> Option<&str> {
-        self.options.iter().rev().find(|(k, _)| k == name).map(|(_, v)| v.as_str())
-    }
-    fn req(&self, name: &str) -> Result<&str> {
-        self.opt(name).ok_or_else(|| Error::Input(format!("missing --{name}\n{USAGE}")))
-    }
-    fn f64(&self, name: &str) -> Result<f64> {
-        let v = self.req(name)?;
-        v.parse().map_err(|_| Error::Input(format!("--{name} {v}: not a number")))
-    }
-    fn cell(&self) -> Result<&str> {
-        self.positional.get(1).map(|s| s.as_str()).ok_or_else(|| Error::Input(format!("missing cell\n{USAGE}")))
+        None => {
+            let name = profile.unwrap_or(DEFAULT_PROFILE);
+            Ok((name.to_string(), spec.profile(name)?.vdd))
+        }
     }
 }
 
-fn run(argv: &[String]) -> Result<()> {
-    let args = Args::parse(argv)?;
-    let cmd = args.positional.first().map(|s| s.as_str()).unwrap_or("");
-    match cmd {
-        "alpha" => cmd_alpha(&args),
-        "size" => cmd_size(&args),
-        "draw" => cmd_draw(&args),
-        "views" => cmd_views(&args),
-        "characterize" => cmd_characterize(&args),
-        "mc" => mc(&args),
-        "block" => skaff::block::cli(&argv[1..]),
-        _ => Err(Error::Input(format!("unknown command '{cmd}'\n{USAGE}"))),
+fn workers_or_default(workers: Option<usize>) -> usize {
+    workers.unwrap_or_else(skaff::characterization::default_workers)
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Alpha(a) => cmd_alpha(&a),
+        Command::Size(a) => cmd_size(&a),
+        Command::Draw(a) => cmd_draw(&a),
+        Command::Views(a) => cmd_views(&a),
+        Command::Characterize(a) => cmd_characterize(&a),
+        Command::Mc(a) => cmd_mc(&a),
+        Command::Block { step } => skaff::block::cli(&step),
     }
 }
 
-fn workers(args: &Args) -> Result<usize> {
-    match args.opt("workers") {
-        Some(v) => v.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| Error::Input(format!("--workers {v}: not a positive count"))),
-        None => Ok(skaff::characterization::default_workers()),
-    }
-}
-
-/// `skaff alpha --device D --vdd V [--corner tt|ss|ff]`: stack factor alpha, fitted and closed form.
-fn cmd_alpha(args: &Args) -> Result<()> {
+/// `skaff alpha`: stack factor alpha, fitted and closed form.
+fn cmd_alpha(args: &AlphaArgs) -> Result<()> {
     use skaff::sizing::{alpha, bench::Bias};
-    let spec = skaff::spec::Spec::load()?;
-    let device = args.req("device")?;
+    let spec = Spec::load()?;
+    let device = args.device.as_str();
     let mos = alpha::device_mos(&spec, device)?;
-    let vdd = args.f64("vdd")?;
-    let corner = args.opt("corner").unwrap_or("tt");
+    // Any supply is allowed here: --vdd need not be a profile's.
+    let vdd = match args.vdd {
+        Some(v) => v,
+        None => profile_and_vdd(&spec, args.profile.as_deref(), None)?.1,
+    };
+    let corner = args.corner.as_str();
     let bias = Bias { vdd, models: alpha::corner_models(corner)?, temp_c: 25.0 };
     let kit = skaff::kit::Kit::find(&spec)?;
     let dir = skaff::spec::repo_root().join(format!("build/sizing/alpha/{device}_{vdd}_{corner}"));
@@ -89,71 +208,61 @@ fn cmd_alpha(args: &Args) -> Result<()> {
     Ok(())
 }
 
-/// `skaff size CELL --profile P [--cdl FILE]`: the widths, one row a stack with its simulated
-/// equivalent width; --cdl also writes the CDL of the sizing model.
-fn cmd_size(args: &Args) -> Result<()> {
-    let spec = skaff::spec::Spec::load()?;
-    let cell = args.cell()?;
-    let profile = args.req("profile")?;
-    // Bad names are reported before the kit is looked for.
-    spec.profile(profile)?;
+/// `skaff size`: the widths; --cdl also writes the CDL of the sizing model.
+fn cmd_size(args: &SizeArgs) -> Result<()> {
+    let spec = Spec::load()?;
+    let (cell, profile) = (args.cell.as_str(), args.profile.as_str());
+    // Bad names are reported before the kit is looked for: the cell, then the profile.
     let circuit = skaff::cells::circuit(cell)?;
+    spec.profile(profile)?;
     let kit = skaff::kit::Kit::find(&spec)?;
     let dir = skaff::spec::repo_root().join(format!("build/sizing/{cell}/{profile}"));
     let sizing = skaff::sizing::size(&spec, &kit, cell, profile, &dir)?;
     let measures = skaff::sizing::measure(&spec, &kit, &sizing, &dir.join("measure"))?;
     print!("{}", sizing.table(&measures));
-    if let Some(path) = args.opt("cdl") {
+    if let Some(path) = &args.cdl {
         let text = skaff::views::cdl::write_cdl(&spec, &circuit, &sizing);
-        skaff::views::write_atomic(std::path::Path::new(path), &text)?;
-        println!("wrote {path}");
-    }
-    Ok(())
-}
-
-/// `skaff draw CELL|all --profile P -o DIR`: the GDS of each cell from its layout source.
-fn cmd_draw(args: &Args) -> Result<()> {
-    let spec = skaff::spec::Spec::load()?;
-    let which = args.cell()?;
-    let profile = args.req("profile")?;
-    spec.profile(profile)?;
-    let cells: Vec<&str> = if which == "all" { skaff::cells::CELLS.to_vec() } else { vec![which] };
-    for c in &cells {
-        skaff::cells::circuit(c)?;
-    }
-    let out = std::path::PathBuf::from(args.req("o")?);
-    let kit = skaff::kit::Kit::find(&spec)?;
-    for c in cells {
-        let dir = skaff::spec::repo_root().join(format!("build/sizing/{c}/{profile}"));
-        let drawn = skaff::layout::draw_cell(&spec, &kit, c, profile, &dir)?;
-        let path = skaff::layout::write_gds(&spec, &drawn, &out)?;
+        skaff::views::write_atomic(path, &text)?;
         println!("wrote {}", path.display());
     }
     Ok(())
 }
 
-/// `skaff views CELL --profile P [-o DIR]`: the cell's views into cells/<cell>/<profile>/.
-fn cmd_views(args: &Args) -> Result<()> {
-    let spec = skaff::spec::Spec::load()?;
-    let cell = args.cell()?;
-    let profile = args.req("profile")?;
-    spec.profile(profile)?;
-    skaff::cells::circuit(cell)?;
-    let out = args.opt("o").map(std::path::PathBuf::from).unwrap_or_else(|| skaff::views::view_dir(cell, profile));
-    // --only layout (CDL, LEF) or --only timing (Liberty, Verilog: characterization, minutes).
-    let only = args.opt("only").unwrap_or("all");
-    if !["all", "layout", "timing"].contains(&only) {
-        return Err(Error::Input(format!("--only {only}: expected layout or timing")));
+/// `skaff draw`: the GDS of each cell from its layout source.
+fn cmd_draw(args: &DrawArgs) -> Result<()> {
+    let spec = Spec::load()?;
+    let profile = args.profile.as_str();
+    let cells: Vec<&str> = if args.cell == "all" { skaff::cells::CELLS.to_vec() } else { vec![args.cell.as_str()] };
+    for c in &cells {
+        skaff::cells::circuit(c)?;
     }
-    let workers = workers(args)?;
+    spec.profile(profile)?;
+    let kit = skaff::kit::Kit::find(&spec)?;
+    for c in cells {
+        let dir = skaff::spec::repo_root().join(format!("build/sizing/{c}/{profile}"));
+        let drawn = skaff::layout::draw_cell(&spec, &kit, c, profile, &dir)?;
+        let path = skaff::layout::write_gds(&spec, &drawn, &args.out)?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+/// `skaff views`: the cell's views into cells/<cell>/<profile>/ (or -o).
+fn cmd_views(args: &ViewsArgs) -> Result<()> {
+    let spec = Spec::load()?;
+    let (cell, profile) = (args.cell.as_str(), args.profile.as_str());
+    skaff::cells::circuit(cell)?;
+    spec.profile(profile)?;
+    let out = args.out.clone().unwrap_or_else(|| skaff::views::view_dir(cell, profile));
+    let workers = workers_or_default(args.workers);
     let kit = skaff::kit::Kit::find(&spec)?;
     let t0 = std::time::Instant::now();
-    if only != "timing" {
+    if args.only != Only::Timing {
         for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
             println!("wrote {}", p.display());
         }
     }
-    if only != "layout" {
+    if args.only != Only::Layout {
         for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out)? {
             println!("wrote {}", p.display());
         }
@@ -162,19 +271,17 @@ fn cmd_views(args: &Args) -> Result<()> {
     Ok(())
 }
 
-/// `skaff characterize CELL --corner C`: one corner, the Liberty text on stdout.
-fn cmd_characterize(args: &Args) -> Result<()> {
-    let spec = skaff::spec::Spec::load()?;
-    let cell = args.cell()?;
-    let corner = args.req("corner")?;
+/// `skaff characterize`: one corner, the Liberty text on stdout.
+fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
+    let spec = Spec::load()?;
+    let (cell, corner, profile) = (args.cell.as_str(), args.corner.as_str(), args.profile.as_str());
     spec.cell(cell)?;
     spec.corner(corner)?;
+    spec.profile(profile)?;
     let kit = skaff::kit::Kit::find(&spec)?;
     let root = skaff::spec::repo_root().join("build/characterization");
-    let profile = args.opt("profile").unwrap_or("sensor-0v3");
-    spec.profile(profile)?;
     let netlist = skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?;
-    let opts = skaff::characterization::Options { workers: workers(args)?, run_dir: root.join(cell).join(corner) };
+    let opts = skaff::characterization::Options { workers: workers_or_default(args.workers), run_dir: root.join(cell).join(corner) };
     let t0 = std::time::Instant::now();
     let ch = skaff::characterization::characterize(&spec, &kit, cell, &netlist, corner, &opts)?;
     print!("{}", skaff::views::liberty::write(&spec, &ch)?);
@@ -183,45 +290,33 @@ fn cmd_characterize(args: &Args) -> Result<()> {
 }
 
 /// `skaff mc`: Monte Carlo of the extracted cell (or of its kit peer with --peer) under mismatch.
-fn mc(args: &Args) -> Result<()> {
+fn cmd_mc(args: &McArgs) -> Result<()> {
     use skaff::signoff::{extract, function::VerilogModel};
     use skaff::{kit::Kit, mc, spec};
-    let spec = spec::Spec::load()?;
-    let cell = args.cell()?;
+    let spec = Spec::load()?;
+    let cell = args.cell.as_str();
     spec.cell(cell)?;
-    let vdd = args.f64("vdd")?;
-    let count = |name: &str, default: u64| -> Result<u64> {
-        match args.opt(name) {
-            None => Ok(default),
-            Some(v) => v.parse().map_err(|_| Error::Input(format!("--{name} {v}: not a whole number"))),
-        }
-    };
+    let (profile, vdd) = profile_and_vdd(&spec, args.profile.as_deref(), args.vdd)?;
+    if let Some(peer) = &args.peer
+        && !spec.cell(cell)?.kit_peer.iter().any(|p| p == peer)
+    {
+        return Err(Error::Input(format!("--peer {peer}: not a kit peer of {cell}")));
+    }
     let workers_default = std::env::var("SKAFF_WORKERS").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
     let opts = mc::McOptions {
-        runs: count("runs", spec.mc.runs as u64)? as usize,
-        seed: count("seed", spec.mc.seed)?,
-        workers: count("workers", workers_default)? as usize,
+        runs: args.runs.unwrap_or(spec.mc.runs as usize),
+        seed: args.seed.unwrap_or(spec.mc.seed),
+        workers: args.workers.unwrap_or(workers_default),
         plant: None,
     };
-    let profile = spec
-        .profiles
-        .iter()
-        .find(|(_, p)| (p.vdd - vdd).abs() < 1e-9)
-        .map(|(name, _)| name.clone())
-        .ok_or_else(|| Error::Input(format!("--vdd {vdd}: no profile at this supply")))?;
     let kit = Kit::find(&spec)?;
     let root = spec::repo_root();
-    let (top, gds) = match args.opt("peer") {
-        Some(peer) => {
-            if !spec.cell(cell)?.kit_peer.iter().any(|p| p == peer) {
-                return Err(Error::Input(format!("--peer {peer}: not a kit peer of {cell}")));
-            }
-            (peer.to_string(), kit.stdcell_gds())
-        }
+    let (top, gds) = match &args.peer {
+        Some(peer) => (peer.clone(), kit.stdcell_gds()),
         None => {
             let top = spec.cell_name(cell);
-            let gds = match args.opt("gds") {
-                Some(g) => std::path::PathBuf::from(g),
+            let gds = match &args.gds {
+                Some(g) => g.clone(),
                 // The layout as its source draws it now.
                 None => {
                     let dir = root.join("build/mc").join(&top);
@@ -234,7 +329,7 @@ fn mc(args: &Args) -> Result<()> {
     };
     let dir = root.join("build/mc").join(&top);
     let extracted = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC)?;
-    let model = if args.opt("peer").is_some() {
+    let model = if args.peer.is_some() {
         VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
     } else {
         VerilogModel::cell_view(&spec, cell, &profile, &dir.join("verilog"))?
@@ -254,8 +349,9 @@ fn mc(args: &Args) -> Result<()> {
 }
 
 fn main() -> ExitCode {
-    let argv: Vec<String> = std::env::args().skip(1).collect();
-    match run(&argv) {
+    // clap prints help (exit 0) or its own error (exit 2) and exits here.
+    let cli = Cli::parse();
+    match run(cli) {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
             eprintln!("{e}");

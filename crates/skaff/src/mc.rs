@@ -8,6 +8,7 @@
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
+use crate::progress::Progress;
 use crate::signoff::extract::Extracted;
 use crate::signoff::function::{self, BenchCorner, Failure, Stimulus, VerilogModel};
 use crate::spec::Spec;
@@ -184,9 +185,10 @@ pub fn run(kit: &Kit, cell: &Extracted, model: &VerilogModel, corner: &BenchCorn
     let results: Mutex<Vec<Option<McRun>>> = Mutex::new(vec![None; opts.runs]);
     let first_error: Mutex<Option<Error>> = Mutex::new(None);
     let workers = opts.workers.min(opts.runs);
+    let progress = Progress::start(format!("mc {}", cell.cell), opts.runs);
     std::thread::scope(|scope| {
         for w in 0..workers {
-            let (next, stop, results, first_error, stim, reference) = (&next, &stop, &results, &first_error, &stim, &reference);
+            let (next, stop, results, first_error, stim, reference, progress) = (&next, &stop, &results, &first_error, &stim, &reference, &progress);
             scope.spawn(move || {
                 let folder = dir.join(format!("w{w}"));
                 let work = || -> Result<()> {
@@ -198,6 +200,7 @@ pub fn run(kit: &Kit, cell: &Extracted, model: &VerilogModel, corner: &BenchCorn
                         }
                         let r = one_run(kit, cell, corner, opts, stim, reference, i, &folder)?;
                         results.lock().unwrap()[i] = Some(r);
+                        progress.advance(1);
                     }
                 };
                 if let Err(e) = work() {

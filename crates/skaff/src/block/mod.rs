@@ -18,18 +18,47 @@ pub const BITS: usize = 4;
 /// The block's top module.
 pub const TOP: &str = "skaff_shift4";
 
-const USAGE: &str = "usage:
-  skaff block check-spec [--dir block]
-  skaff block cdl --verilog V --masters A.cdl,B.cdl -o OUT.cdl
-  skaff block check-sta REPORT
-  skaff block shift --netlist X.spice --dir RUN [--cut-d-of CELL] [--flip-expected-bit N]";
-
-fn opt<'a>(args: &'a [String], name: &str) -> Option<&'a str> {
-    args.windows(2).rev().find(|w| w[0] == format!("--{name}") || w[0] == format!("-{name}")).map(|w| w[1].as_str())
-}
-
-fn req<'a>(args: &'a [String], name: &str) -> Result<&'a str> {
-    opt(args, name).ok_or_else(|| Error::Input(format!("missing --{name}\n{USAGE}")))
+/// `skaff block <step>`: what block/Makefile asks of Rust.
+#[derive(clap::Subcommand, Debug)]
+pub enum Step {
+    /// The block's SDC and corner-RC copies against spec/skaff.toml ([block]).
+    CheckSpec {
+        /// The block's folder [default: block/ of the repository]
+        #[arg(long, value_name = "DIR")]
+        dir: Option<PathBuf>,
+    },
+    /// The block's LVS schematic: its routed Verilog with the masters' CDL.
+    Cdl {
+        /// The routed netlist (ORFS 6_final.v).
+        #[arg(long, value_name = "V")]
+        verilog: PathBuf,
+        /// CDL files of the cells the block uses, comma-separated.
+        #[arg(long, value_name = "A.cdl,B.cdl", value_delimiter = ',', required = true)]
+        masters: Vec<PathBuf>,
+        /// The CDL written.
+        #[arg(short = 'o', value_name = "OUT.cdl")]
+        out: PathBuf,
+    },
+    /// The STA verdict of an OpenSTA report: WNS and slew, capacitance, fanout violations.
+    CheckSta {
+        /// The report (report_checks, report_check_types) to read.
+        report: PathBuf,
+    },
+    /// The extracted block shifting its pattern in ngspice at 0.3 V ([block.shift_0v3]).
+    Shift {
+        /// The extracted block netlist.
+        #[arg(long, value_name = "X.spice")]
+        netlist: PathBuf,
+        /// The run folder.
+        #[arg(long, value_name = "RUN")]
+        dir: PathBuf,
+        /// Planted fault: cut the D input of this instance (the check must then fail).
+        #[arg(long, value_name = "CELL")]
+        cut_d_of: Option<String>,
+        /// Planted fault: expect bit N of the pattern flipped (the check must then fail).
+        #[arg(long, value_name = "N")]
+        flip_expected_bit: Option<usize>,
+    },
 }
 
 /// Writes `text` to `path` through a temporary name, so that no half-written file is left.
@@ -40,13 +69,12 @@ fn write_atomic(path: &Path, text: &str) -> Result<()> {
     Ok(())
 }
 
-/// `skaff block <step> ...`: `args` starts after "block".
-pub fn cli(args: &[String]) -> Result<()> {
-    let step = args.first().map(String::as_str).unwrap_or("");
+/// `skaff block <step>`.
+pub fn cli(step: &Step) -> Result<()> {
     let spec = Spec::load()?;
     match step {
-        "check-spec" => {
-            let dir = opt(args, "dir").map(PathBuf::from).unwrap_or_else(|| crate::spec::repo_root().join("block"));
+        Step::CheckSpec { dir } => {
+            let dir = dir.clone().unwrap_or_else(|| crate::spec::repo_root().join("block"));
             let diffs = constraints::compare_dir(&spec, &dir)?;
             if !diffs.is_empty() {
                 return Err(Error::Input(format!("block files differ from the spec:\n  {}", diffs.join("\n  "))));
@@ -54,22 +82,20 @@ pub fn cli(args: &[String]) -> Result<()> {
             println!("block constraints equal the spec: {} SDC values, corner-RC pairs", constraints::SDC_KEYS.len());
             Ok(())
         }
-        "cdl" => {
-            let vpath = req(args, "verilog")?;
-            let verilog = std::fs::read_to_string(vpath).map_err(|e| Error::Input(format!("{vpath}: {e}")))?;
+        Step::Cdl { verilog: vpath, masters: master_paths, out } => {
+            let verilog = read(vpath)?;
             let module = schematic::parse_verilog(&verilog)?;
             let mut masters = Vec::new();
-            for m in req(args, "masters")?.split(',').filter(|s| !s.is_empty()) {
-                masters.push(std::fs::read_to_string(m).map_err(|e| Error::Input(format!("{m}: {e}")))?);
+            for m in master_paths.iter().filter(|m| !m.as_os_str().is_empty()) {
+                masters.push(read(m)?);
             }
-            let out = req(args, "o")?;
-            write_atomic(Path::new(out), &schematic::to_cdl(&module, &masters)?)?;
-            println!("{out}: {} instances", module.instances.len());
+            write_atomic(out, &schematic::to_cdl(&module, &masters)?)?;
+            println!("{}: {} instances", out.display(), module.instances.len());
             Ok(())
         }
-        "check-sta" => {
-            let path = args.get(1).ok_or_else(|| Error::Input(format!("missing REPORT\n{USAGE}")))?;
-            let text = std::fs::read_to_string(path).map_err(|e| Error::Input(format!("{path}: {e}")))?;
+        Step::CheckSta { report } => {
+            let path = report.display();
+            let text = read(report)?;
             let s = sta::parse(&text)?;
             println!("STA: setup WNS {:.4} ns, hold WNS {:.4} ns, {} endpoints; violations: slew {}, cap {}, fanout {}",
                 s.setup_wns_ns, s.hold_wns_ns, s.endpoints, s.max_slew_violations, s.max_capacitance_violations, s.max_fanout_violations);
@@ -79,23 +105,18 @@ pub fn cli(args: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        "shift" => {
+        Step::Shift { netlist, dir, cut_d_of, flip_expected_bit } => {
             let kit = Kit::find(&spec)?;
             let shift = spec.block_shift("shift_0v3")?;
-            let mut netlist = PathBuf::from(req(args, "netlist")?);
-            let dir = PathBuf::from(req(args, "dir")?);
-            std::fs::create_dir_all(&dir)?;
-            if let Some(cell) = opt(args, "cut-d-of") {
-                let text = std::fs::read_to_string(&netlist).map_err(|e| Error::Input(format!("{}: {e}", netlist.display())))?;
+            let mut netlist = netlist.clone();
+            std::fs::create_dir_all(dir)?;
+            if let Some(cell) = cut_d_of {
+                let text = read(&netlist)?;
                 let cut = shift::cut_instance_pin(&text, TOP, cell, "D", 1)?;
                 netlist = dir.join(format!("{TOP}_cut.spice"));
                 write_atomic(&netlist, &cut)?;
             }
-            let flip = match opt(args, "flip-expected-bit") {
-                Some(v) => Some(v.parse::<usize>().map_err(|_| Error::Input(format!("--flip-expected-bit {v}: not a bit index")))?),
-                None => None,
-            };
-            let r = shift::run(&kit, &shift, &netlist, TOP, BITS, &dir, flip)?;
+            let r = shift::run(&kit, &shift, &netlist, TOP, BITS, dir, *flip_expected_bit)?;
             println!("shift at {} V: {} samples, {} pattern bits checked at so, {} failures", shift.vdd, r.samples, r.so_bits_checked.len(), r.failures.len());
             for f in &r.failures {
                 println!("  {f}");
@@ -105,6 +126,10 @@ pub fn cli(args: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        _ => Err(Error::Input(format!("unknown block step '{step}'\n{USAGE}"))),
     }
+}
+
+/// A file the step reads; the error names it.
+fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).map_err(|e| Error::Input(format!("{}: {e}", path.display())))
 }

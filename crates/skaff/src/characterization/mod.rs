@@ -31,6 +31,7 @@ pub mod pool;
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
+use crate::progress::Progress;
 use crate::spec::Spec;
 use bench::{Bench, Setting};
 use netlist_source::CellNetlist;
@@ -125,7 +126,7 @@ pub struct Characterization {
     pub leakage: Vec<(String, f64)>,
     /// The load the constraint searches drive (F).
     pub constraint_load: f64,
-    /// ngspice transients run.
+    /// ngspice runs (transients and the leakage's DC point).
     pub simulations: usize,
 }
 
@@ -148,6 +149,8 @@ struct Ctx<'a> {
     vlo: f64,
     vhi: f64,
     scale: Scale,
+    /// Counts every ngspice run of the corner (progress on stderr, `simulations`).
+    progress: Progress,
 }
 
 /// Time scale of the cell at the corner from three probes: a linear model of (CLK->Q delay
@@ -192,7 +195,13 @@ impl<'a> Ctx<'a> {
     /// Runs a bench; a .meas that finds no crossing is left unset (searches ask "did Q
     /// switch?"), and RunOutput::get names it where a figure needs it.
     fn run(&self, dir: &Path, name: &str, b: &Bench) -> Result<crate::spice::RunOutput> {
-        crate::spice::run(self.kit, dir, name, &b.deck(&self.set)?)
+        self.spice(dir, name, &b.deck(&self.set)?)
+    }
+    /// Every ngspice run of a corner goes through here, to be counted.
+    fn spice(&self, dir: &Path, name: &str, deck: &str) -> Result<crate::spice::RunOutput> {
+        let out = crate::spice::run(self.kit, dir, name, deck);
+        self.progress.advance(1);
+        out
     }
     fn new_bench(&self, title: &str, load: f64) -> Bench {
         Bench::new(title, &self.pins.q, load)
@@ -219,6 +228,25 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p}", netlist.path.display(), netlist.subckt)));
         }
     }
+    // The searches of step 3, listed first: with them the runs of the corner are known.
+    let cn = axes.constraint_slew_ns.len();
+    let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall, Kind::Recovery, Kind::Removal];
+    let mut searches = Vec::new();
+    for kind in kinds {
+        for a in 0..cn {
+            for b in 0..cn {
+                searches.push(Search { kind, rel: a, con: b });
+            }
+        }
+    }
+    for kind in [Kind::MpwClkHigh, Kind::MpwClkLow, Kind::MpwResetLowClk0, Kind::MpwResetLowClk1] {
+        for a in 0..cn {
+            searches.push(Search { kind, rel: a, con: a });
+        }
+    }
+    // 3 probes; the capacitance walk and one reference a constraint slew; the leakage's
+    // transient and DC point; each search's bisection steps; each delay point.
+    let runs = 3 + 1 + cn + 2 + searches.len() * lib.bisection_steps as usize + axes.delay_slew_ns.len() * axes.delay_load_pf.len();
     let mut ctx = Ctx {
         kit,
         set,
@@ -231,15 +259,14 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         vlo: c.vdd * lib.slew_lower_pct / 100.0,
         vhi: c.vdd * lib.slew_upper_pct / 100.0,
         scale: Scale { s0: 0.0, c0: 0.0, d00: 0.0, per_s: 0.0, per_c: 0.0 },
+        progress: Progress::start(format!("characterize {cell} {corner}"), runs),
     };
     let pool = Pool::new(kit, &opts.run_dir, opts.workers)?;
-    let mut sims = 0usize;
 
     // 1. Probes: the time scale.
     let (s0, smax) = (ctx.slews[0], *ctx.slews.last().unwrap());
     let (c0, cmax) = (ctx.loads[0], *ctx.loads.last().unwrap());
     let probes = pool.run(&[(s0, c0), (smax, c0), (s0, cmax)], |dir, &(s, l)| probe(&ctx, dir, s, l))?;
-    sims += probes.len();
     ctx.scale = Scale {
         s0,
         c0,
@@ -262,7 +289,6 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             reference(&ctx, dir, ctx.cslews[k - 1]).map(|(r, f)| Out2::Reference(r, f))
         }
     })?;
-    sims += outs.len();
     let mut refs = Vec::new();
     let mut caps = Vec::new();
     let mut states = Vec::new();
@@ -277,24 +303,8 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
     }
     let mut walk = pool.run(&[()], |dir, _| held_leakage(&ctx, dir, &states))?.remove(0);
     walk.caps = caps;
-    sims += 1;
 
     // 3. Constraint searches and delay points in one pool, searches (the longer jobs) first.
-    let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall, Kind::Recovery, Kind::Removal];
-    let cn = ctx.cslews.len();
-    let mut searches = Vec::new();
-    for kind in kinds {
-        for a in 0..cn {
-            for b in 0..cn {
-                searches.push(Search { kind, rel: a, con: b });
-            }
-        }
-    }
-    for kind in [Kind::MpwClkHigh, Kind::MpwClkLow, Kind::MpwResetLowClk0, Kind::MpwResetLowClk1] {
-        for a in 0..cn {
-            searches.push(Search { kind, rel: a, con: a });
-        }
-    }
     #[derive(Clone, Copy)]
     enum Job {
         Search(usize),
@@ -314,7 +324,6 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         Job::Search(k) => search(&ctx, dir, &searches[k], refs[searches[k].rel]).map(Out::Search),
         Job::Delay(i, j) => delay_point(&ctx, dir, i, j, &walk).map(Out::Delay),
     })?;
-    sims += searches.len() * ctx.steps as usize + ctx.slews.len() * ctx.loads.len();
     let n = ctx.slews.len();
     let m = ctx.loads.len();
     let mut points = vec![vec![None; m]; n];
@@ -366,7 +375,7 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         pin_caps: walk.caps.clone(),
         leakage: walk.leakage.clone(),
         constraint_load: ctx.loads[0],
-        simulations: sims,
+        simulations: ctx.progress.done(),
     })
 }
 
@@ -695,7 +704,7 @@ fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
         }
     }
     d.push_str(".end\n");
-    let o = crate::spice::run(ctx.kit, dir, "leakage_reach.sp", &d)?;
+    let o = ctx.spice(dir, "leakage_reach.sp", &d)?;
     // The DC deck: the same flops, inputs at their final levels, every node set to where the
     // transient left it.
     let mut dc = Bench::head(&ctx.set, "leakage of the held states: DC from the reached states");
@@ -715,7 +724,7 @@ fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
         dc.push_str(&format!("let l{k} = i(vvdd{k})\nlet q{k} = v(q{k})\nprint l{k} q{k}\n"));
     }
     dc.push_str(".endc\n.end\n");
-    let o = crate::spice::run(ctx.kit, dir, "leakage_dc.sp", &dc)?;
+    let o = ctx.spice(dir, "leakage_dc.sp", &dc)?;
     let mut leak = Vec::new();
     let mut currents = Vec::new();
     for (k, st) in states.iter().enumerate() {

@@ -19,14 +19,21 @@ ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLO
 
 | step | command | code |
 |---|---|---|
-| sizing | `skaff alpha --device sg13_lv_nmos --vdd 0.3`, `skaff size dfr_1 --profile sensor-0v3` | crates/skaff/src/sizing/ |
-| layout | `skaff draw dfr_1 --profile sensor-0v3 -o build/gds` | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
-| views | `skaff views dfr_1 --profile sensor-0v3` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
-| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C` | crates/skaff/src/characterization/ |
+| sizing | `skaff alpha --device sg13_lv_nmos [--vdd V or --profile P] [--corner tt]`, `skaff size dfr_1 [--profile P] [--cdl FILE]` | crates/skaff/src/sizing/ |
+| layout | `skaff draw dfr_1 [--profile P] -o build/gds` (or `draw all`) | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
+| views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [-o DIR]` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
+| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N]` (the Liberty on stdout) | crates/skaff/src/characterization/ |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS; Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
-| Monte Carlo | `skaff mc dfr_1 --vdd 0.3 --runs 200 --seed 7` | crates/skaff/src/mc.rs |
-| block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift | block/, crates/skaff/src/block/ |
+| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_CELL] [--gds FILE]` | crates/skaff/src/mc.rs |
+| block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `shift` | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
+
+`skaff --help` and `skaff <command> --help` show every option. --profile is one of the spec's
+profiles (nominal, sensor-0v3, deep-0v2) and defaults to sensor-0v3; `mc` and `alpha` take
+--vdd instead where a supply is meant. Exit codes: 0 done, 1 an error (it names the cell,
+profile, corner or file at fault), 2 a wrong option or missing argument, 3 the kit is missing
+(nokit). views, characterize and mc print their progress on stderr as runs done of runs to do
+("characterize dfr_1 tt_0p30V_25C: 213/1403 runs"), a line every 5% of the runs.
 
 Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs)
 and one folder of views per profile. spec/skaff.toml is the project's copy of the shared
