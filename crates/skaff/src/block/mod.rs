@@ -32,9 +32,9 @@ pub enum Step {
         /// The routed netlist (ORFS 6_final.v).
         #[arg(long, value_name = "V")]
         verilog: PathBuf,
-        /// CDL files of the cells the block uses, comma-separated.
-        #[arg(long, value_name = "A.cdl,B.cdl", value_delimiter = ',', required = true)]
-        masters: Vec<PathBuf>,
+        /// CDL files of the cells the block uses, comma-separated (empty names are skipped).
+        #[arg(long, value_name = "A.cdl,B.cdl")]
+        masters: String,
         /// The CDL written.
         #[arg(short = 'o', value_name = "OUT.cdl")]
         out: PathBuf,
@@ -86,8 +86,8 @@ pub fn cli(step: &Step) -> Result<()> {
             let verilog = read(vpath)?;
             let module = schematic::parse_verilog(&verilog)?;
             let mut masters = Vec::new();
-            for m in master_paths.iter().filter(|m| !m.as_os_str().is_empty()) {
-                masters.push(read(m)?);
+            for m in master_paths.split(',').filter(|m| !m.is_empty()) {
+                masters.push(read(Path::new(m))?);
             }
             write_atomic(out, &schematic::to_cdl(&module, &masters)?)?;
             println!("{}: {} instances", out.display(), module.instances.len());
