@@ -135,6 +135,26 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
                 return Err(Error::Input(format!("dfr_1 layout: {dname} is {wd} nm wide and does not fit its {strip} (room {room} nm)")));
             }
         }
+        // A contacted diffusion column takes its contacts in the wider neighbour, which must hold
+        // one (Cnt.a plus Cnt.c on both sides).
+        let need = CONT + 2 * ACTIV_ENC_CONT;
+        for j in 0..=ch.devices.len() {
+            let kd = ch.k0 + 2 * j as Nm;
+            if diff_role(ch.row, ch.mos, kd, ch.nets[j]) == Diff::Internal {
+                continue;
+            }
+            let around: Vec<&str> = [j.checked_sub(1), Some(j).filter(|&i| i < ch.devices.len())].into_iter().flatten().map(|i| ch.devices[i]).collect();
+            let widest = around.iter().map(|d| w(d)).collect::<Result<Vec<Nm>>>()?.into_iter().max().unwrap_or(0);
+            if widest < need {
+                return Err(Error::Input(format!(
+                    "dfr_1 layout: {} {} nm wide, too narrow for the contact of net {} in row {} (needs {need} nm)",
+                    around.join(" and "),
+                    widest,
+                    ch.nets[j],
+                    ch.row
+                )));
+            }
+        }
     }
 
     // Poly crosses under the VDD rail at the crossing columns: cut the NWell tie there.

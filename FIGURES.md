@@ -23,8 +23,8 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | sdfr_1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: the same; reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
-| nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/) | none |
-| deep-0v2 | 0.2 V: no layout or views of any cell, no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
+| nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); dfr_1 does not fit its floorplan (MP_CK0 1370 nm in a 1090 nm PMOS strip) | none |
+| deep-0v2 | 0.2 V: no layout or views of any cell (dfr_1's 240 nm PMOS are under the 300 nm a contacted diffusion needs), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | ss_0p27V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
 | ff_0p33V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
 | ss_1p08V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
