@@ -17,6 +17,16 @@ pub fn circuit(cell: &str) -> Result<Circuit> {
     }
 }
 
+/// The cell's function statement (cells/<name>/function.rs), checked.
+pub fn function(cell: &str) -> Result<crate::ff::Function> {
+    let f = match cell {
+        "dfr_1" => dfr_1::function::function(),
+        _ => return Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
+    };
+    f.check(cell)?;
+    Ok(f)
+}
+
 /// Width of a single NMOS of unit strength, um (each cell's circuit.rs sets it).
 pub fn unit_nmos_um(cell: &str) -> Result<f64> {
     match cell {

@@ -5,6 +5,7 @@ pub mod block;
 pub mod cells;
 pub mod characterization;
 pub mod error;
+pub mod ff;
 pub mod figures;
 pub mod kit;
 pub mod layout;
