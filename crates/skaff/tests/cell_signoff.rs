@@ -1,6 +1,7 @@
 //! Cell sign-off of skaff_dfr_1 (sensor-0v3): the kit's DRC (full rule set, --no_density),
 //! the abutment array, the kit's LVS against the CDL of the sizing model, the sizing audit
-//! on the devices that LVS extracts from the GDS, the XOR against every kit cell, the LEF
+//! on the devices that LVS extracts from the GDS (its plants drawn and LVS'd against a CDL of the
+//! planted widths, so that LVS matches and only the audit fails), the XOR against every kit cell, the LEF
 //! against the GDS (its OBS covering every layer above Metal1), and the power grid: the band
 //! rule on every drawn cell (layout/grid_band.rs) and the grid array (signoff/grid.py) through
 //! the kit's DRC and LVS. Every gate has a planted case that must fail. Without the kit a test
@@ -159,12 +160,47 @@ fn lvs_catches_the_middle_rail_renamed_vss() {
     assert!(!r.matched, "LVS passed with the middle rail named VSS");
 }
 
-/// Draws with changed widths and returns what LVS extracts from the GDS, for the audit.
-fn extracted_widths(f: &Fixture, name: &str, widths: &BTreeMap<String, f64>) -> Vec<(String, f64)> {
+/// Draws the cell with planted widths and runs the kit's LVS against the CDL of those same
+/// widths, written by the sizing model's CDL writer: LVS must match (the plant is no netlist
+/// fault) and read back every planted width. Returns what LVS extracts from the GDS, for the audit.
+fn drawn_with_matching_lvs(f: &Fixture, name: &str, widths: &BTreeMap<String, f64>) -> Vec<(String, f64)> {
     let d = draw(&f.spec, widths, None);
     let gds = layout::write_gds(&f.spec, &d, &dir(name)).unwrap();
-    let r = ko::lvs(&f.kit, &gds, &cdl(), &top(f), &dir(name)).unwrap();
+    let mut planted = f.sizing.clone();
+    for dev in &mut planted.devices {
+        dev.w_um = widths[&dev.name];
+    }
+    let circuit = skaff::cells::circuit(CELL).unwrap();
+    let cdl_path = dir(name).join(format!("{}_planted.cdl", top(f)));
+    skaff::views::write_atomic(&cdl_path, &skaff::views::cdl::write_cdl(&f.spec, &circuit, &planted)).unwrap();
+    let r = ko::lvs(&f.kit, &gds, &cdl_path, &top(f), &dir(name)).unwrap();
+    assert!(r.matched, "{name}: LVS against the CDL of the planted widths ({}) must match: {}", cdl_path.display(), r.report);
+    assert_eq!(r.devices.len(), widths.len(), "{name}: devices paired by LVS");
+    for (dev, w, _) in &r.devices {
+        assert!((w - widths[dev]).abs() < 0.0005, "{name}: LVS reads {dev} at {w} um, planted {} um", widths[dev]);
+    }
     r.devices.iter().map(|(n, w, _)| (n.clone(), *w)).collect()
+}
+
+/// The audit's error for planted widths: exactly the devices whose width differs, each as
+/// `DEVICE: drawn W um, expected W um`, and no other fault.
+fn assert_audit_names_the_widths(f: &Fixture, plant: &str, planted: &BTreeMap<String, f64>, drawn: &[(String, f64)]) {
+    let e = sizing::audit(&f.sizing, drawn).expect_err(&format!("{plant} passed the audit")).to_string();
+    println!("{plant}: {e}");
+    let mut differing = 0;
+    for d in &f.sizing.devices {
+        let w = planted[&d.name];
+        let line = format!("{}: drawn {w:.3} um, expected {:.3} um", d.name, d.w_um);
+        if (w - d.w_um).abs() > 1e-9 {
+            differing += 1;
+            assert!(e.contains(&line), "{plant}: the audit does not report '{line}': {e}");
+        } else {
+            assert!(!e.contains(&format!("{}:", d.name)), "{plant}: the audit reports {} drawn at its own width: {e}", d.name);
+        }
+    }
+    assert!(differing > 0, "{plant} plants no width");
+    assert_eq!(e.matches(" um, expected ").count(), differing, "{plant}: {e}");
+    assert!(!e.contains("not drawn") && !e.contains("not in the circuit"), "{plant}: {e}");
 }
 
 #[test]
@@ -172,9 +208,8 @@ fn audit_catches_the_reset_stack_nmos_at_minimum_width() {
     let Some(f) = fixture() else { return };
     let mut w = f.widths.clone();
     w.insert("MN_NA1".into(), f.spec.kit.w_min_um);
-    let drawn = extracted_widths(f, "audit_min", &w);
-    let e = sizing::audit(&f.sizing, &drawn).expect_err("reset-stack NMOS at minimum width passed the audit").to_string();
-    assert!(e.contains("MN_NA1"), "{e}");
+    let drawn = drawn_with_matching_lvs(f, "audit_min", &w);
+    assert_audit_names_the_widths(f, "reset-stack NMOS MN_NA1 at minimum width", &w, &drawn);
 }
 
 #[test]
@@ -184,9 +219,13 @@ fn audit_catches_sensor_sized_with_the_strong_inversion_factor() {
     let circuit = skaff::cells::circuit(CELL).unwrap();
     let strong = sizing::widths_from(&f.spec, &circuit, PROFILE, s.vdd, Method::StrongInversion, s.alpha_n, s.alpha_p, s.wn_unit_um, s.wp_unit_um).unwrap();
     let w: BTreeMap<String, f64> = strong.widths().into_iter().collect();
-    let drawn = extracted_widths(f, "audit_strong", &w);
-    let e = sizing::audit(&f.sizing, &drawn).expect_err("strong-inversion stack factor passed the audit").to_string();
-    assert!(e.contains("MN_NA1") && e.contains("MP_FB0"), "{e}");
+    let drawn = drawn_with_matching_lvs(f, "audit_strong", &w);
+    assert_audit_names_the_widths(f, "sensor-0v3 sized with the strong-inversion factor", &w, &drawn);
+    // The plant moves every stacked device (the eight of the reset NANDs and the master
+    // feedback) and only those: single devices carry factor 1 either way.
+    let differing: Vec<&str> = s.devices.iter().filter(|d| (w[&d.name] - d.w_um).abs() > 1e-9).map(|d| d.name.as_str()).collect();
+    let stacked: Vec<&str> = s.devices.iter().filter(|d| d.stack_n > 1).map(|d| d.name.as_str()).collect();
+    assert_eq!((differing.len(), &differing), (8, &stacked));
 }
 
 #[test]

@@ -128,6 +128,7 @@ pub fn measure(spec: &Spec, kit: &Kit, sizing: &Sizing, run_dir: &Path) -> Resul
 
 /// Fails when any drawn width differs from the sizing by half a grid step or more (i.e. it is
 /// not the same grid point), or when a device is missing or unknown. `drawn`: (device, um).
+/// A width fault reads `DEVICE: drawn W um, expected W um (n N, factor F)`.
 pub fn audit(sizing: &Sizing, drawn: &[(String, f64)]) -> Result<()> {
     let mut faults = Vec::new();
     for d in &sizing.devices {
@@ -137,7 +138,7 @@ pub fn audit(sizing: &Sizing, drawn: &[(String, f64)]) -> Result<()> {
                 // Written so that a NaN width fails.
                 #[allow(clippy::neg_cmp_op_on_partial_ord)]
                 if !((w - d.w_um).abs() < WIDTH_GRID_UM / 2.0) {
-                    faults.push(format!("{} drawn {w:.3} um, the method gives {:.3} um (n {}, factor {:.3})", d.name, d.w_um, d.stack_n, d.factor));
+                    faults.push(format!("{}: drawn {w:.3} um, expected {:.3} um (n {}, factor {:.4})", d.name, d.w_um, d.stack_n, d.factor));
                 }
             }
         }
