@@ -1,6 +1,8 @@
-//! Sizing tests: alpha against independent benches, equivalent widths against an independent
-//! bench, the sizing audit with its planted faults, the committed CDL, the stack finder, and the
-//! CLI's errors. Without the kit a test prints `nokit`, and fails when CI=true.
+//! Sizing tests: every figure `skaff alpha` prints (alpha, m, eta, closed-form alpha, the
+//! sqrt(alpha) ratio and its gain) and the Weq column of `skaff size` against hand decks measured
+//! their own way (tests/cases/sizing/hand_figures.py: own ngspice run, own bias points, .meas and
+//! numpy fits), the sizing audit with its planted faults, the committed CDL, the stack finder,
+//! and the CLI's errors. Without the kit a test prints `nokit`, and fails when CI=true.
 
 mod common;
 
@@ -57,78 +59,225 @@ fn run_case(kit: &Kit, deck: &str, dir: &str) -> spice::RunOutput {
     spice::run(kit, &dir, &name, &text).unwrap_or_else(|e| panic!("{e}"))
 }
 
-/// The alpha gate: within 3%; planted 3.1% high, 3.1% low and a factor 2 must fail.
-fn alpha_against_bench(mos: Mos, deck: &str) {
+const PROFILE: &str = "sensor-0v3";
+
+/// What `skaff ARGS` prints on stdout; the command must succeed. Holds the ngspice lock.
+fn skaff_prints(args: &[&str]) -> String {
+    let _g = spice_lock();
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_skaff")).args(args).output().unwrap();
+    assert!(out.status.success(), "skaff {}: {}", args.join(" "), String::from_utf8_lossy(&out.stderr));
+    String::from_utf8_lossy(&out.stdout).to_string()
+}
+
+/// Runs a hand deck through tests/cases/sizing/hand_figures.py with $PYTHON_EXE: its own ngspice
+/// run and its own numpy fits, none of the tool's runner, bench, sweep, fit or solver.
+fn hand_figures(kit: &Kit, kind: &str, deck: &str, dir: &str) -> String {
+    let _g = spice_lock();
+    let run = run_dir(dir);
+    let out = std::process::Command::new(kit.python())
+        .arg(case("sizing/hand_figures.py"))
+        .arg(kind)
+        .arg(case(deck))
+        .arg(&run)
+        .env("PDK_ROOT", &kit.root)
+        .env("PDK", kit.dir.file_name().unwrap())
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&out.stdout).to_string();
+    assert!(out.status.success(), "hand_figures.py {kind} {deck}: {text} {}", String::from_utf8_lossy(&out.stderr));
+    text
+}
+
+/// The `hand NAME VALUE` lines of hand_figures.py.
+fn hand_values(text: &str) -> std::collections::BTreeMap<String, f64> {
+    text.lines()
+        .filter_map(|l| l.strip_prefix("hand "))
+        .map(|l| {
+            let (k, v) = l.split_once(' ').unwrap();
+            (k.to_string(), v.trim().parse().unwrap_or_else(|_| panic!("hand figure {l}")))
+        })
+        .collect()
+}
+
+/// The number right after `label` on the line of `table` that starts with it (a trailing %
+/// is read as a percentage: the fraction is returned).
+fn printed_after(table: &str, label: &str) -> f64 {
+    let line = table.lines().map(str::trim_start).find(|l| l.starts_with(label)).unwrap_or_else(|| panic!("no line '{label}' in:\n{table}"));
+    number_after(line, label)
+}
+
+fn number_after(text: &str, label: &str) -> f64 {
+    let rest = &text[text.find(label).unwrap_or_else(|| panic!("no '{label}' in '{text}'")) + label.len()..];
+    let token = rest.split_whitespace().next().unwrap_or("").trim_end_matches(',');
+    match token.strip_suffix('%') {
+        Some(pct) => pct.parse::<f64>().map(|x| x / 100.0),
+        None => token.parse::<f64>(),
+    }
+    .unwrap_or_else(|_| panic!("'{label}' is followed by '{token}', not a number: {text}"))
+}
+
+/// The figures `skaff alpha` prints, by the hand figure they are compared with, with each
+/// gate's relative limit: 1% where the table prints 4 decimals; 3% for the gains, printed as
+/// percent with 2 decimals (P's 0.34% is only known to 1.5%).
+fn alpha_printed(table: &str) -> Vec<(&'static str, f64, f64)> {
+    let gain = table.lines().find(|l| l.trim_start().starts_with("gain of that ratio over 1:1")).expect("gain line");
+    vec![
+        ("alpha_bench", printed_after(table, "alpha fit (least squares, n=2,3)"), 0.01),
+        ("m", printed_after(table, "slope factor m"), 0.01),
+        ("eta", printed_after(table, "DIBL eta"), 0.01),
+        ("alpha_closed", printed_after(table, "alpha closed form exp(eta VDD/(m VT))"), 0.01),
+        ("ratio_sqrt_alpha", printed_after(table, "optimal 2-stack W_rail/W_top"), 0.01),
+        ("gain_closed", number_after(gain, "closed form"), 0.03),
+        ("gain_sim", number_after(gain, "simulated"), 0.03),
+    ]
+}
+
+/// Every figure `skaff alpha` prints for N and P at the profile's VDD against the hand decks
+/// tests/cases/alpha/{nmos,pmos}_0v3.sp (their own bias points and .meas, a numpy fit of a ratio
+/// ladder). Planted, each must fail: the figure x2 and x0.5, the other device's hand figure (N/P
+/// swapped), and the reference just past the limit (just inside passes).
+#[test]
+fn alpha_figures_match_hand_decks() {
     let spec = spec();
     let Some(kit) = kit(&spec) else { return };
-    let _g = spice_lock();
-    let name = if mos == Mos::N { "alpha_n" } else { "alpha_p" };
-    let fit = alpha::alpha(&spec, &kit, mos, &Bias::typical(0.3), &run_dir(name)).unwrap();
-    let bench = run_case(&kit, deck, &format!("{name}_bench")).get("alpha_bench").unwrap();
-    println!("{name} at 0.3 V: fitted {:.4}, independent bench {bench:.4}", fit.alpha_fit);
-    alpha::compare_alpha(name, fit.alpha_fit, bench, 0.03).unwrap();
-    for planted in [1.031, 0.969, 2.0, 0.5] {
-        assert!(
-            alpha::compare_alpha(name, fit.alpha_fit * planted, bench, 0.03).is_err(),
-            "planted alpha x {planted} passed the 3% gate"
-        );
-    }
-    // The gate's edge: just inside passes.
-    alpha::compare_alpha(name, bench * 1.029, bench, 0.03).unwrap();
-    alpha::compare_alpha(name, bench * 0.971, bench, 0.03).unwrap();
-}
-
-#[test]
-fn alpha_nmos_0v3_matches_independent_bench() {
-    alpha_against_bench(Mos::N, "alpha/nmos_0v3.sp");
-}
-
-#[test]
-fn alpha_pmos_0v3_matches_independent_bench() {
-    alpha_against_bench(Mos::P, "alpha/pmos_0v3.sp");
-}
-
-/// Width where a stack's current falls between two single devices (log interpolation).
-fn interpolate_width(i: f64, (w_lo, i_lo): (f64, f64), (w_hi, i_hi): (f64, f64)) -> f64 {
-    assert!(i_lo < i && i < i_hi, "bench: the stack current {i:.4e} lies outside its bracket {i_lo:.4e} .. {i_hi:.4e}");
-    (w_lo.ln() + (i / i_lo).ln() / (i_hi / i_lo).ln() * (w_hi / w_lo).ln()).exp()
-}
-
-/// Measured equivalent widths of the reset stack (and the feedback pull-up) against the bench:
-/// within 1%; planted 1.1% high, 1.1% low, x2 and x0.5 must fail.
-#[test]
-fn equivalent_width_matches_independent_bench() {
-    let spec = spec();
-    let Some(kit) = kit(&spec) else { return };
-    let s = sensor_sizing(&spec, &kit);
-    let _g = spice_lock();
-    // The bench deck holds the drawn widths as fixed numbers.
-    for (dev, w) in [("MN_NA0", 1.055), ("MN_NA1", 1.055), ("MP_FB0", 0.68), ("MP_FB1", 0.68)] {
-        let drawn = s.device(dev).unwrap().w_um;
-        assert!((drawn - w).abs() < 1e-9, "sizing draws {dev} at {drawn} um but tests/cases/sizing/dfr_1_reset_stack_weq.sp holds {w} um: update the bench");
-    }
-    let measures = sizing::measure(&spec, &kit, &s, &run_dir("measure_sensor-0v3")).unwrap();
-    let out = run_case(&kit, "sizing/dfr_1_reset_stack_weq.sp", "weq_bench");
-    let g = |k: &str| out.get(k).unwrap();
-    let bench_n = interpolate_width(g("in_stack"), (0.46, g("in_lo")), (0.48, g("in_hi")));
-    let bench_p = interpolate_width(g("ip_stack"), (0.34, g("ip_lo")), (0.35, g("ip_hi")));
-    for (first, bench) in [("MN_NA1", bench_n), ("MP_FB1", bench_p)] {
-        let k = s.stacks.iter().position(|st| st.devices[0] == first).unwrap_or_else(|| panic!("no stack starts at {first}"));
-        let m = &measures[k];
+    let vdd = spec.profile(PROFILE).unwrap().vdd;
+    let mut tool = Vec::new();
+    let mut hand = Vec::new();
+    for (device, deck) in [(&spec.kit.nmos, "alpha/nmos_0v3.sp"), (&spec.kit.pmos, "alpha/pmos_0v3.sp")] {
+        let table = skaff_prints(&["alpha", "--device", device, "--profile", PROFILE]);
+        assert!(table.contains(&format!("alpha of {device} at VDD {vdd:.3} V, mos_tt 25 C")), "not at {PROFILE}'s VDD: {table}");
+        let h = hand_values(&hand_figures(&kit, "alpha", deck, &format!("hand_{device}")));
+        assert_eq!(h["vdd_deck"], vdd, "{deck} holds VDD {} V, {PROFILE} is at {vdd} V: update the deck", h["vdd_deck"]);
         println!(
-            "{}: predicted {:.4} um, measured {:.4} um ({:+.2}%), bench {bench:.4} um",
-            s.stacks[k].devices.join(","),
-            s.stacks[k].predicted_weq_um,
-            m.measured_weq_um,
-            m.diff_pct
+            "{device}: simulated best W_rail/W_top {:.4} (printed optimum sqrt(alpha) {:.4})",
+            h["ratio_sim_best"],
+            h["ratio_sqrt_alpha"]
         );
-        sizing::within_rel(first, m.measured_weq_um, bench, 0.01).unwrap();
-        for planted in [1.011, 0.989, 2.0, 0.5] {
-            assert!(sizing::within_rel(first, m.measured_weq_um * planted, bench, 0.01).is_err(), "planted weq x {planted} passed");
+        tool.push(alpha_printed(&table));
+        hand.push(h);
+    }
+    for k in 0..2 {
+        let (device, other) = if k == 0 { ("N", 1) } else { ("P", 0) };
+        for &(name, value, limit) in &tool[k] {
+            let reference = hand[k][name];
+            let what = format!("{device} {name}");
+            println!("{what}: skaff alpha {value:.5}, hand deck {reference:.5} ({:+.3}%)", (value / reference - 1.0) * 100.0);
+            sizing::within_rel(&what, value, reference, limit).unwrap();
+            for planted in [2.0, 0.5] {
+                assert!(sizing::within_rel(&what, value * planted, reference, limit).is_err(), "{what} x {planted} passed");
+            }
+            assert!(sizing::within_rel(&what, value, hand[other][name], limit).is_err(), "{what} against the other device's hand figure passed");
+            for side in [1.0, -1.0] {
+                assert!(sizing::within_rel(&what, reference * (1.0 + side * limit * 1.01), reference, limit).is_err());
+                sizing::within_rel(&what, reference * (1.0 + side * limit * 0.99), reference, limit).unwrap();
+            }
         }
-        // The printed difference is measured against predicted.
-        let diff = (m.measured_weq_um / s.stacks[k].predicted_weq_um - 1.0) * 100.0;
-        assert!((diff - m.diff_pct).abs() < 1e-9);
+    }
+}
+
+/// A row of the `skaff size` table: devices, type (N, P, N tg, P tg), n, W, Weq sim.
+struct SizeRow {
+    devices: String,
+    mos: char,
+    n: usize,
+    w_um: f64,
+    weq_sim_um: f64,
+}
+
+fn size_rows(table: &str) -> Vec<SizeRow> {
+    table
+        .lines()
+        .skip(2)
+        .filter(|l| !l.trim().is_empty())
+        .map(|l| {
+            let t: Vec<&str> = l.split_whitespace().collect();
+            let num = |k: usize| t[t.len() - k].parse::<f64>().unwrap_or_else(|_| panic!("size row '{l}'"));
+            SizeRow {
+                devices: t[0].to_string(),
+                mos: t[1].chars().next().unwrap(),
+                n: num(6) as usize,
+                w_um: num(4),
+                weq_sim_um: num(2),
+            }
+        })
+        .collect()
+}
+
+/// The hand deck's equivalent widths by (type, n, drawn width in nm).
+fn hand_weq(text: &str) -> std::collections::BTreeMap<(char, usize, i64), f64> {
+    text.lines()
+        .filter_map(|l| l.strip_prefix("weq "))
+        .map(|l| {
+            let v: Vec<&str> = l.split_whitespace().collect();
+            let w: f64 = v[2].parse().unwrap();
+            ((v[0].chars().next().unwrap(), v[1].parse().unwrap(), (w * 1000.0).round() as i64), v[3].parse().unwrap())
+        })
+        .collect()
+}
+
+/// The Weq column of `skaff size dfr_1` against the hand deck tests/cases/sizing/dfr_1_weq_0v3.sp
+/// (its own ngspice run and a numpy least-squares fit of a width ladder per row), every row within
+/// 1%. Planted, each must fail: the figure x2 and x0.5; the hand figure of the other device type;
+/// the tool's own measurement with every stack one device deeper or shallower (wrong depth) and,
+/// for the 2-stacks, with the other device type (a single device's Weq is its width either way).
+#[test]
+fn size_weq_column_matches_hand_deck() {
+    let spec = spec();
+    let Some(kit) = kit(&spec) else { return };
+    let vdd = spec.profile(PROFILE).unwrap().vdd;
+    let table = skaff_prints(&["size", "dfr_1", "--profile", PROFILE]);
+    assert!(table.starts_with(&format!("size dfr_1 profile {PROFILE} VDD {vdd:.3} V")), "{table}");
+    let rows = size_rows(&table);
+    let text = hand_figures(&kit, "weq", "sizing/dfr_1_weq_0v3.sp", "hand_weq");
+    assert_eq!(hand_values(&text)["vdd_deck"], vdd, "dfr_1_weq_0v3.sp is not at {PROFILE}'s VDD: update the deck");
+    let hand = hand_weq(&text);
+    let s = sensor_sizing(&spec, &kit);
+    assert_eq!(rows.len(), s.stacks.len(), "rows of skaff size");
+    let key = |r: &SizeRow| (r.mos, r.n, (r.w_um * 1000.0).round() as i64);
+    let reference = |r: &SizeRow| -> f64 {
+        *hand.get(&key(r)).unwrap_or_else(|| {
+            panic!("skaff size row {} ({} n {} W {} um) has no stack in tests/cases/sizing/dfr_1_weq_0v3.sp: add it", r.devices, r.mos, r.n, r.w_um)
+        })
+    };
+    const LIMIT: f64 = 0.01;
+    for r in &rows {
+        let h = reference(r);
+        let what = format!("Weq of {}", r.devices);
+        println!("{what} ({} n {} W {:.3}): skaff size {:.4} um, hand deck {h:.5} um ({:+.3}%)", r.mos, r.n, r.w_um, r.weq_sim_um, (r.weq_sim_um / h - 1.0) * 100.0);
+        sizing::within_rel(&what, r.weq_sim_um, h, LIMIT).unwrap();
+        for planted in [2.0, 0.5] {
+            assert!(sizing::within_rel(&what, r.weq_sim_um * planted, h, LIMIT).is_err(), "{what} x {planted} passed");
+        }
+        for (&(t, n, w), &other) in hand.iter().filter(|((t, _, _), _)| *t != r.mos) {
+            assert!(sizing::within_rel(&what, r.weq_sim_um, other, LIMIT).is_err(), "{what} passed against the hand figure of {t} n {n} W {w} nm");
+        }
+    }
+    // The tool's measurement, planted (one run of the bench for both plants): each stack one
+    // device deeper (singles) or shallower (2-stacks), and the 2-stacks with the other type.
+    let mut planted = s.clone();
+    let mut plants = Vec::new();
+    planted.stacks.clear();
+    for st in &s.stacks {
+        let mut depth = st.clone();
+        depth.n = if st.n == 1 { 2 } else { st.n - 1 };
+        planted.stacks.push(depth);
+        plants.push("wrong stack depth");
+        if st.n > 1 {
+            let mut swapped = st.clone();
+            swapped.mos = if st.mos == Mos::N { Mos::P } else { Mos::N };
+            planted.stacks.push(swapped);
+            plants.push("N/P swapped");
+        }
+    }
+    let measured = {
+        let _g = spice_lock();
+        sizing::measure(&spec, &kit, &planted, &run_dir("weq_plants")).unwrap()
+    };
+    for ((st, m), plant) in planted.stacks.iter().zip(&measured).zip(plants) {
+        let row = rows.iter().find(|r| r.devices == st.devices.join(",")).unwrap();
+        let h = reference(row);
+        println!("planted {plant}: {} measured {:.4} um, hand deck {h:.4} um", row.devices, m.measured_weq_um);
+        assert!(sizing::within_rel(&row.devices, m.measured_weq_um, h, LIMIT).is_err(), "planted {plant} of {} passed", row.devices);
     }
 }
 
@@ -169,7 +318,7 @@ fn sizing_audit_catches_planted_faults() {
     };
     let na1 = s.device("MN_NA1").unwrap().w_um;
     let e = sizing::audit(&s, &with("MN_NA1", spec.kit.w_min_um)).unwrap_err().to_string();
-    assert!(e.contains("MN_NA1"), "{e}");
+    assert!(e.contains(&format!("MN_NA1: drawn {:.3} um, expected {na1:.3} um", spec.kit.w_min_um)), "{e}");
     for off in [0.005, -0.005, 0.0026, -0.0026] {
         assert!(sizing::audit(&s, &with("MN_NA1", na1 + off)).is_err(), "MN_NA1 off by {off} um passed");
     }
