@@ -5,7 +5,8 @@ with ours). Columns of two kit cells (the upper one flipped) stand beside our ce
 
 usage: $PYTHON_EXE signoff/abut.py CELL_GDS TOPCELL KIT_GDS OUT_GDS [GAP_NM]
 GAP_NM (default 0) leaves a gap between our first copy and its left neighbour: a planted
-case, off the 0.48 um grid, that the DRC must reject.
+case, off the 0.48 um grid, that the DRC must reject (one 5 nm grid step is enough).
+Prints 'gap_x X' (nm): where our first copy's left edge starts, GAP_NM right of its neighbour.
 """
 import sys
 
@@ -50,6 +51,7 @@ def main():
         return x
 
     x = kit_column(0, ["sg13g2_inv_1", "sg13g2_nand2_1"])
+    print(f"gap_x {x}")
     x += gap
     x += place(ours, x, 0)
     x += place(ours, x, 0)

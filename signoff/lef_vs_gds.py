@@ -1,7 +1,8 @@
-"""LEF against GDS: the macro SIZE equals the GDS boundary (prBoundary), every PIN rectangle
-lies on the GDS Metal1 and touches the GDS pin shape labelled with its name, every signal pin
-offers an access point on the 0.48 um grid, every OBS rectangle lies on its GDS layer, and the
-OBS cover every GDS shape of every routing layer above Metal1 (the router sees nothing else there).
+"""LEF against GDS, exact to the nm: the macro SIZE equals the GDS boundary (prBoundary); each
+PIN's rectangles together are exactly the GDS Metal1 connected to the pin shape labelled with
+its name (nothing more, nothing less); every signal pin offers an access point on the 0.48 um
+grid; the Metal1 OBS is exactly the GDS Metal1 outside the pins, and the OBS of every routing
+layer above Metal1 is exactly that layer's GDS shapes (the router sees nothing else there).
 
 usage: $PYTHON_EXE signoff/lef_vs_gds.py LEF GDS TOPCELL
 Exit: 0 consistent, 1 a mismatch (each printed).
@@ -51,6 +52,16 @@ def rects(block):
     return [db.Box(*[nm(v) for v in r]) for r in re.findall(r"RECT ([\d.\-]+) ([\d.\-]+) ([\d.\-]+) ([\d.\-]+)", block)]
 
 
+def differences(what, lef, gds, gds_what):
+    """`lef` against `gds` (both merged regions, nm): one problem for each side that has area
+    the other lacks."""
+    out = []
+    for only, where in [(lef - gds, f"is in the LEF only, not in the {gds_what}"), (gds - lef, f"is in the {gds_what} only, not in the LEF")]:
+        if not only.is_empty():
+            out.append(f"{what}: {only.area()} nm2 in {only.count()} pieces at {only.bbox()} {where}")
+    return out
+
+
 def main():
     lef, gds, top = sys.argv[1:4]
     lm = layers()
@@ -70,24 +81,21 @@ def main():
     bnd = cell.bbox_per_layer(ly.find_layer(*lm["prBoundary"]))
     (w, h), pins, obs = parse_lef(lef, top)
     problems = []
+    in_pins = db.Region()
     if (w, h) != (bnd.width(), bnd.height()):
         problems.append(f"SIZE {w / 1000} BY {h / 1000} but the GDS boundary is {bnd.width() / 1000} x {bnd.height() / 1000}")
     for name, (use, boxes) in pins.items():
         if not boxes:
             problems.append(f"pin {name} has no shape")
             continue
-        lef_region = db.Region()
-        for b in boxes:
-            lef_region.insert(b)
-        off = lef_region - m1
-        if not off.is_empty():
-            problems.append(f"pin {name}: {off.bbox()} is not on the GDS Metal1")
-        # The GDS pin shape that carries this name's label must touch the LEF pin.
+        lef_region = db.Region(boxes).merged()
+        in_pins += lef_region
+        # The GDS Metal1 of this pin: every merged Metal1 shape touching a pin shape labelled with its name.
         named = db.Region([ps for ps in pin_shapes.each() if any(ps.inside(p) or ps.bbox().contains(p) for p in labels.get(name, []))])
         if named.is_empty():
             problems.append(f"pin {name}: no GDS pin shape labelled {name}")
-        elif (named & lef_region.merged()).is_empty():
-            problems.append(f"pin {name}: LEF shape does not touch the GDS pin labelled {name}")
+        else:
+            problems += differences(f"pin {name}", lef_region, m1.interacting(named), f"GDS Metal1 of the pin labelled {name}")
         if use == "SIGNAL":
             ok = any(
                 any(b.left + VIA_HALF_W <= x <= b.right - VIA_HALF_W for x in range(0, b.right + GRID, GRID)) and b.height() >= 2 * VIA_HALF_H
@@ -95,17 +103,12 @@ def main():
             )
             if not ok:
                 problems.append(f"pin {name}: no access point on the {GRID / 1000} um grid")
-    for layer, boxes in obs.items():
-        if layer not in lm:
-            problems.append(f"OBS on unknown layer {layer}")
-            continue
-        off = db.Region(boxes) - reg(layer)
-        if not off.is_empty():
-            problems.append(f"OBS {layer}: {off.bbox()} is not on the GDS {layer}")
+    for layer in obs:
+        if layer not in ["Metal1"] + ABOVE_METAL1:
+            problems.append(f"OBS on layer {layer}, which is no routing layer")
+    problems += differences("OBS Metal1", db.Region(obs.get("Metal1", [])).merged(), m1 - in_pins, "GDS Metal1 outside the pins")
     for layer in ABOVE_METAL1:
-        bare = reg(layer) - db.Region(obs.get(layer, []))
-        if not bare.is_empty():
-            problems.append(f"GDS {layer} {bare.bbox()} is not covered by the LEF OBS ({bare.count()} pieces)")
+        problems += differences(f"OBS {layer}", db.Region(obs.get(layer, [])).merged(), reg(layer), f"GDS {layer}")
     for p in problems:
         print(f"mismatch {p}")
     print(f"lef_vs_gds problems {len(problems)}")

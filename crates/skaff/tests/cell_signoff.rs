@@ -97,30 +97,52 @@ fn drc_clean_with_the_full_rule_set() {
     assert_eq!(r.errors as u32, f.spec.gates.drc_errors, "DRC markers: {:#?}", r.markers);
 }
 
-#[test]
-fn drc_catches_a_spacing_cut_below_its_rule() {
-    let Some(f) = fixture() else { return };
-    // The CLK pin pad stretched 80 nm towards the clkn strap: Metal1 space 155 nm < M1.b 180 nm.
-    let gds = damaged(f, "drc_spacing", |c| {
+/// The CLK pin pad stretched to the left until it is `space` nm from the Metal1 strap beside it
+/// (the nearest Metal1 on the left that faces it), drawn and run through the kit's DRC.
+fn clk_pad_at_space(f: &Fixture, name: &str, space: i64) -> ko::Drc {
+    let gds = damaged(f, name, |c| {
         let m1 = layers().metal1;
         let v = c.rects.get_mut(&m1).unwrap();
         let i = v.iter().position(|r| *r == Rect::new(795, 1385, 1065, 1815)).expect("CLK pin pad");
-        v[i] = Rect::new(v[i].x0 - 80, v[i].y0, v[i].x1, v[i].y1);
+        let pad = v[i];
+        let facing = v.iter().filter(|r| r.x1 <= pad.x0 && r.y0 < pad.y1 && r.y1 > pad.y0).map(|r| r.x1).max().expect("Metal1 left of the CLK pad");
+        v[i].x0 = facing + space;
+        assert!(v[i].x0 < pad.x0, "the pad is {} nm from its neighbour: not stretched", pad.x0 - facing);
     });
-    let r = ko::drc(&f.kit, &gds, &top(f), &dir("drc_spacing")).unwrap();
-    assert!(r.errors >= 1 && r.markers.iter().any(|m| m.starts_with("M1.b")), "spacing cut not caught: {:?}", r.markers);
+    ko::drc(&f.kit, &gds, &top(f), &dir(name)).unwrap()
 }
+
+#[test]
+fn drc_catches_a_spacing_cut_below_its_rule() {
+    let Some(f) = fixture() else { return };
+    let rule = f.kit.drc_rules().unwrap().nm("M1_b").unwrap();
+    assert_eq!(rule, 180, "the kit's M1.b");
+    // Planted: Metal1 space 5 nm under M1.b: only M1.b markers, at least one.
+    let r = clk_pad_at_space(f, "drc_space_under", rule - 5);
+    println!("planted, Metal1 space {} nm: {:?}", rule - 5, r.markers);
+    assert!(r.errors >= 1 && r.markers.iter().all(|m| m.starts_with("M1.b ")), "a Metal1 space of {} nm: {:?}", rule - 5, r.markers);
+    // Just inside: exactly the rule passes with no marker.
+    let r = clk_pad_at_space(f, "drc_space_at", rule);
+    assert_eq!(r.errors, 0, "a Metal1 space of exactly {rule} nm: {:?}", r.markers);
+}
+
+/// The kit's manufacturing grid, nm: the smallest step a shape or a placement can be off by.
+const GRID_STEP: i64 = 5;
 
 #[test]
 fn abutment_array_is_clean_and_a_gap_is_caught() {
     let Some(f) = fixture() else { return };
     let arr = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut").join("abut.gds"), 0).unwrap();
-    let r = ko::drc(&f.kit, &arr, "skaff_abut", &dir("abut_drc")).unwrap();
+    let r = ko::drc(&f.kit, &arr.gds, "skaff_abut", &dir("abut_drc")).unwrap();
     assert_eq!(r.errors, 0, "abutment markers: {:#?}", r.markers);
-    // Planted: a 100 nm gap, off the 0.48 um grid, beside the kit cells.
-    let arr = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut_gap").join("abut.gds"), 100).unwrap();
-    let r = ko::drc(&f.kit, &arr, "skaff_abut", &dir("abut_gap_drc")).unwrap();
-    assert!(r.errors >= 1, "a 100 nm gap passed the abutment DRC");
+    // Planted: one grid step between our first copy and the kit cell on its left. Their middle
+    // rails then stand 5 nm apart: an M1.b marker whose two edges are the two sides of the gap.
+    let arr = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut_gap").join("abut.gds"), GRID_STEP).unwrap();
+    let r = ko::drc(&f.kit, &arr.gds, "skaff_abut", &dir("abut_gap_drc")).unwrap();
+    let sides = [arr.gap_x, arr.gap_x + GRID_STEP].map(|x| format!("({},", x as f64 / 1000.0));
+    let at_gap: Vec<&String> = r.markers.iter().filter(|m| m.starts_with("M1.b ") && sides.iter().all(|s| m.contains(s.as_str()))).collect();
+    println!("planted, {GRID_STEP} nm gap at x {} nm: {} markers, M1.b at the gap: {at_gap:?}", arr.gap_x, r.errors);
+    assert!(!at_gap.is_empty(), "a {GRID_STEP} nm gap at x {} nm gave no M1.b marker across it: {:?}", arr.gap_x, r.markers);
 }
 
 #[test]
@@ -189,22 +211,44 @@ fn audit_catches_sensor_sized_with_the_strong_inversion_factor() {
     assert!(e.contains("MN_NA1") && e.contains("MP_FB0"), "{e}");
 }
 
+/// Writes the kit's sg13g2_dfrbp_1 under our name into `gds`: mirrored about y and moved by
+/// (1.23, 0.48) um, and with one Activ shape moved `nudge_nm` to the right when not zero.
+fn kit_copy(f: &Fixture, gds: &Path, nudge_nm: i64) {
+    std::fs::create_dir_all(gds.parent().unwrap()).unwrap();
+    let script = "import klayout.db as db, sys
+kit = db.Layout(); kit.read(sys.argv[1])
+ly = db.Layout(); ly.dbu = kit.dbu
+c = ly.create_cell(sys.argv[3]); c.copy_tree(kit.cell('sg13g2_dfrbp_1')); c.flatten(True)
+c.transform(db.Trans(db.Trans.M90, 1230, 480))
+nudge = int(sys.argv[4])
+if nudge:
+    shapes = c.shapes(ly.find_layer(1, 0))
+    shapes.transform(next(iter(shapes.each())), db.Trans(nudge, 0))
+ly.write(sys.argv[2])";
+    let st = std::process::Command::new(f.kit.python())
+        .args(["-c", script, &f.kit.stdcell_gds().display().to_string(), &gds.display().to_string(), &top(f), &nudge_nm.to_string()])
+        .status()
+        .unwrap();
+    assert!(st.success(), "writing the planted kit copy {}", gds.display());
+}
+
 #[test]
 fn xor_finds_no_kit_cell_equal_and_a_copy_is_caught() {
     let Some(f) = fixture() else { return };
     let equal = ko::xor_equal_kit_cells(&f.kit, &f.gds, &top(f)).unwrap();
     assert!(equal.is_empty(), "equal to kit cells: {equal:?}");
-    // Planted: the kit's sg13g2_dfrbp_1 under our name must be found equal to itself.
+    // Planted: the kit's sg13g2_dfrbp_1 under our name, moved by (1.23, 0.48) um and mirrored,
+    // must be found equal to sg13g2_dfrbp_1 (ours mirrored back).
     let copy = dir("xor_copy").join("copy.gds");
-    std::fs::create_dir_all(copy.parent().unwrap()).unwrap();
-    let script = "import klayout.db as db, sys\nly = db.Layout(); ly.read(sys.argv[1])\nc = ly.cell('sg13g2_dfrbp_1'); c.name = sys.argv[3]\nly.write(sys.argv[2])";
-    let st = std::process::Command::new(f.kit.python())
-        .args(["-c", script, &f.kit.stdcell_gds().display().to_string(), &copy.display().to_string(), &top(f)])
-        .status()
-        .unwrap();
-    assert!(st.success());
+    kit_copy(f, &copy, 0);
     let equal = ko::xor_equal_kit_cells(&f.kit, &copy, &top(f)).unwrap();
-    assert!(!equal.is_empty(), "a renamed kit cell was not caught");
+    println!("planted, moved and mirrored copy: {equal:?}");
+    assert!(equal.iter().any(|(cell, o)| cell == "sg13g2_dfrbp_1" && o == "M90"), "a moved, mirrored kit cell was not caught: {equal:?}");
+    // Just inside: the same copy with one Activ shape 5 nm off is equal to no kit cell.
+    let near = dir("xor_near").join("near.gds");
+    kit_copy(f, &near, 5);
+    let equal = ko::xor_equal_kit_cells(&f.kit, &near, &top(f)).unwrap();
+    assert!(equal.is_empty(), "a copy with one Activ shape 5 nm off was found equal: {equal:?}");
 }
 
 fn lef_check(kit: &Kit, lef: &Path, gds: &Path, top: &str) -> (bool, String) {
@@ -234,25 +278,56 @@ fn lef_is_regenerated_equal_and_matches_the_gds() {
     let (ok, s) = lef_check(&f.kit, &lef, &f.gds, &name);
     assert!(ok, "{s}");
     let text = std::fs::read_to_string(&lef).unwrap();
-    // Planted: a pin moved off its shape (CLK's first rectangle one site to the right).
-    let clk = text.split("PIN CLK").nth(1).unwrap();
-    let rect = clk.lines().find(|l| l.trim_start().starts_with("RECT")).unwrap().trim().to_string();
-    let v: Vec<f64> = rect.trim_start_matches("RECT").trim_end_matches(';').split_whitespace().map(|x| x.parse().unwrap()).collect();
-    let shifted = format!("RECT {:.3} {:.3} {:.3} {:.3} ;", v[0] + 0.48, v[1], v[2] + 0.48, v[3]);
-    let moved = text.replacen(&rect, &shifted, 1);
-    assert_ne!(moved, text);
-    let bad = dir("lef_bad").join("moved.lef");
-    skaff::views::write_atomic(&bad, &moved).unwrap();
-    assert!(!lef_check(&f.kit, &bad, &f.gds, &name).0, "a LEF pin off its shape passed");
-    // Planted: the macro one grid step wider than the GDS.
+    let planted = |file: &str, lef_text: &str| -> (bool, String) {
+        assert_ne!(lef_text, text, "{file}: nothing planted");
+        let bad = dir("lef_bad").join(file);
+        skaff::views::write_atomic(&bad, lef_text).unwrap();
+        lef_check(&f.kit, &bad, &f.gds, &name)
+    };
+    // Planted: the whole CLK pin moved 5 nm to the right, off its Metal1.
+    let (ok, s) = planted("moved.lef", &with_pin_rects(&text, "CLK", |r| [r[0] + GRID_STEP, r[1], r[2] + GRID_STEP, r[3]]));
+    println!("planted, CLK moved {GRID_STEP} nm:\n{s}");
+    assert!(!ok && s.contains("mismatch pin CLK: ") && s.contains("in the LEF only"), "CLK moved {GRID_STEP} nm: {s}");
+    // Planted: Q's pin 5 nm short of its Metal1 at the top (the LEF lies on the metal, but misses some).
+    let top_y = pin_rects(&text, "Q").iter().map(|r| r[3]).max().unwrap();
+    let (ok, s) = planted("short.lef", &with_pin_rects(&text, "Q", |r| if r[3] == top_y { [r[0], r[1], r[2], r[3] - GRID_STEP] } else { r }));
+    assert!(!ok && s.contains("mismatch pin Q: ") && s.contains("only, not in the LEF"), "Q {GRID_STEP} nm short: {s}");
+    // Planted: the macro one site wider than the GDS.
     let macro_text = text.split("MACRO").nth(1).unwrap();
     let size = macro_text.lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap().trim().to_string();
     let w: f64 = size.split_whitespace().nth(1).unwrap().parse().unwrap();
     let wide = text.replacen(&size, &format!("SIZE {:.2} BY 7.56 ;", w + 0.48), 1);
-    assert_ne!(wide, text);
-    let bad = dir("lef_bad").join("wide.lef");
-    skaff::views::write_atomic(&bad, &wide).unwrap();
-    assert!(!lef_check(&f.kit, &bad, &f.gds, &name).0, "a LEF one grid step off passed");
+    let (ok, s) = planted("wide.lef", &wide);
+    assert!(!ok && s.contains("mismatch SIZE "), "a LEF one site wider than the GDS: {s}");
+}
+
+/// The RECTs of one PIN of a LEF, nm.
+fn pin_rects(lef: &str, pin: &str) -> Vec<[i64; 4]> {
+    let body = lef.split(&format!("  PIN {pin}\n")).nth(1).and_then(|b| b.split(&format!("  END {pin}\n")).next()).unwrap_or_else(|| panic!("no PIN {pin}"));
+    body.lines().filter_map(rect_nm).collect()
+}
+
+fn rect_nm(line: &str) -> Option<[i64; 4]> {
+    let v: Vec<i64> = line.trim().strip_prefix("RECT")?.trim_end_matches(';').split_whitespace().map(|x| geom::nm(x.parse().unwrap())).collect();
+    Some([v[0], v[1], v[2], v[3]])
+}
+
+/// The LEF with every RECT of one PIN changed by `change` (nm).
+fn with_pin_rects(lef: &str, pin: &str, change: impl Fn([i64; 4]) -> [i64; 4]) -> String {
+    let (start, end) = (format!("  PIN {pin}\n"), format!("  END {pin}\n"));
+    let a = lef.find(&start).unwrap_or_else(|| panic!("no PIN {pin}"));
+    let b = a + lef[a..].find(&end).unwrap();
+    let body: String = lef[a..b]
+        .lines()
+        .map(|l| match rect_nm(l) {
+            Some(r) => {
+                let r = change(r);
+                format!("        RECT {:.3} {:.3} {:.3} {:.3} ;\n", geom::um(r[0]), geom::um(r[1]), geom::um(r[2]), geom::um(r[3]))
+            }
+            None => format!("{l}\n"),
+        })
+        .collect();
+    format!("{}{body}{}", &lef[..a], &lef[b..])
 }
 
 /// The band of the power grid on one layer (landing half-height plus the kit's spacing), nm.

@@ -73,22 +73,40 @@ pub fn lvs(kit: &Kit, gds: &Path, cdl: &Path, top: &str, run_dir: &Path) -> Resu
     Ok(Lvs { matched: r.code == 0 && report.contains("lvs match"), report, devices })
 }
 
-/// Kit cells whose Activ, GatPoly and Metal1 equal our cell's.
-pub fn xor_equal_kit_cells(kit: &Kit, gds: &Path, top: &str) -> Result<Vec<String>> {
+/// Kit cells whose Activ, GatPoly and Metal1 equal our cell's in some orientation, wherever each
+/// cell's shapes sit: (kit cell, orientation of ours that matched it, e.g. "M90").
+pub fn xor_equal_kit_cells(kit: &Kit, gds: &Path, top: &str) -> Result<Vec<(String, String)>> {
     let r = script(kit, "xor.py", &[&s(gds), top, &s(&kit.stdcell_gds())])?;
     if !r.stdout.contains("xor_equal ") {
         return Err(Error::Tool(format!("xor.py on {top}: no result")));
     }
-    Ok(r.stdout.lines().filter_map(|l| l.strip_prefix("xor equal ")).map(String::from).collect())
+    Ok(r.stdout
+        .lines()
+        .filter_map(|l| l.strip_prefix("xor equal "))
+        .filter_map(|l| l.split_once(' '))
+        .map(|(cell, orientation)| (cell.to_string(), orientation.to_string()))
+        .collect())
+}
+
+/// The abutment array of signoff/abut.py: its GDS, and where the planted gap opens (nm): the
+/// right edge of the kit cell left of our first copy.
+pub struct Abutment {
+    pub gds: PathBuf,
+    pub gap_x: i64,
 }
 
 /// Builds the abutment array around our cell (with an optional planted gap, nm).
-pub fn abutment_array(kit: &Kit, gds: &Path, top: &str, out: &Path, gap_nm: i64) -> Result<PathBuf> {
+pub fn abutment_array(kit: &Kit, gds: &Path, top: &str, out: &Path, gap_nm: i64) -> Result<Abutment> {
     if let Some(d) = out.parent() {
         std::fs::create_dir_all(d)?;
     }
-    script(kit, "abut.py", &[&s(gds), top, &s(&kit.stdcell_gds()), &s(out), &gap_nm.to_string()])?;
-    Ok(out.to_path_buf())
+    let r = script(kit, "abut.py", &[&s(gds), top, &s(&kit.stdcell_gds()), &s(out), &gap_nm.to_string()])?;
+    let gap_x = r
+        .stdout
+        .lines()
+        .find_map(|l| l.strip_prefix("gap_x ").and_then(|v| v.trim().parse().ok()))
+        .ok_or_else(|| Error::Tool(format!("abut.py on {top}: no gap_x")))?;
+    Ok(Abutment { gds: out.to_path_buf(), gap_x })
 }
 
 /// The power-grid array of signoff/grid.py: its GDS, the CDL to compare it with, its top cell.
