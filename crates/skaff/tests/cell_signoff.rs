@@ -399,7 +399,7 @@ fn lef_obs_covers_every_layer_above_metal1() {
     let path = dir("lef_obs").join("bare.lef");
     skaff::views::write_atomic(&path, &before).unwrap();
     let (ok, s) = lef_check(&f.kit, &path, &gds, &top(f));
-    assert!(!ok && s.contains("GDS Metal4") && s.contains("not covered by the LEF OBS"), "Metal4 without OBS passed: {s}");
+    assert!(!ok && s.contains("mismatch OBS Metal4: ") && s.contains("is in the GDS Metal4 only, not in the LEF"), "Metal4 without OBS passed: {s}");
 }
 
 #[test]
