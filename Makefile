@@ -17,11 +17,13 @@ gds: build
 views: gds
 	for c in $(CELLS); do $(SKAFF) views $$c --profile $(PROFILE) || exit 1; done
 
-# CI's order: the central cell's sign-off (and the routed block), then its Liberty arcs,
-# then the rest. Each step is one test binary; make stops at the first that fails.
+# CI's order: the unit tests of every crate and of the binaries, then the central cell's
+# sign-off (and the routed block), then its Liberty arcs, then the rest. Each step is one
+# test binary; make stops at the first that fails.
 TEST_ORDER = spec sizing cli cell_signoff extract function block liberty mc
 
 test:
+	cargo test --workspace --lib --bins -- --test-threads=4
 	cargo test -p geom -p gds
 	for t in $(TEST_ORDER); do cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; done
 

@@ -13,10 +13,11 @@
 # FLOP=skaff (default) builds with skaff_dfr_1 on its double-height site; FLOP=kit with the
 # kit's sg13g2_dfrbp_1 (single height), the stand-in used while the SKAFF cell was drawn.
 # SKAFF_LIB and SKAFF_LEF (make variables or environment) replace the committed Liberty and
-# LEF of skaff_dfr_1, e.g. with views under work.
+# LEF of skaff_dfr_1, e.g. with views under work; with CI=true they stop make (switches.mk).
 FLOP ?= skaff
 REPO := $(abspath ..)
 BLOCK := $(abspath .)
+include $(BLOCK)/switches.mk
 RUN := $(BLOCK)/run/$(FLOP)
 TOP := skaff_shift4
 SKAFF ?= $(REPO)/target/release/skaff

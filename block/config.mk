@@ -3,6 +3,7 @@
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 REPO_DIR := $(abspath $(BLOCK_DIR)/..)
 FLOP ?= skaff
+include $(BLOCK_DIR)/switches.mk
 
 export DESIGN_NAME = skaff_shift4
 export PLATFORM = ihp-sg13g2

@@ -15,4 +15,5 @@ pub mod signoff;
 pub mod sizing;
 pub mod spec;
 pub mod spice;
+pub mod switches;
 pub mod views;

@@ -138,17 +138,24 @@ pub struct CornerAxes {
     pub constraint_slew_ns: Vec<f64>,
 }
 
-/// The repository's top folder: SKAFF_ROOT, or the folder this crate was built in.
-pub fn repo_root() -> PathBuf {
-    match std::env::var_os("SKAFF_ROOT") {
+/// The repository's top folder: SKAFF_ROOT (an input switch: an error in CI), or the folder
+/// this crate was built in.
+pub fn root() -> Result<PathBuf> {
+    Ok(match crate::switches::input_switch("SKAFF_ROOT")? {
         Some(p) => PathBuf::from(p),
         None => Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap_or_else(|_| PathBuf::from(".")),
-    }
+    })
+}
+
+/// `root()` for code that runs after `Spec::load`, which has returned root()'s error already
+/// (every command loads the spec first); a test that skips the spec fails here, naming SKAFF_ROOT.
+pub fn repo_root() -> PathBuf {
+    root().unwrap_or_else(|e| panic!("{e}"))
 }
 
 impl Spec {
     pub fn load() -> Result<Spec> {
-        Spec::from_file(&repo_root().join("spec/skaff.toml"))
+        Spec::from_file(&root()?.join("spec/skaff.toml"))
     }
 
     pub fn from_file(path: &Path) -> Result<Spec> {

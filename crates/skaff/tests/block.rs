@@ -18,8 +18,13 @@ fn kit(spec: &Spec) -> Option<Kit> {
     common::kit_or_nokit(spec)
 }
 
+/// An input switch (skaff::switches): its value outside CI, a failure naming it in CI.
+fn switch(name: &str) -> Option<String> {
+    skaff::switches::input_switch(name).unwrap_or_else(|e| panic!("{e}"))
+}
+
 fn flop() -> String {
-    std::env::var("SKAFF_BLOCK_FLOP").unwrap_or_else(|_| "skaff".into())
+    switch("SKAFF_BLOCK_FLOP").unwrap_or_else(|| "skaff".into())
 }
 
 fn block_dir() -> PathBuf {
@@ -49,6 +54,54 @@ fn make(target: &str) -> (bool, String) {
         .expect("cannot run make");
     let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     (out.status.success(), text)
+}
+
+#[test]
+fn flop_is_skaff_or_kit() {
+    let f = flop();
+    assert!(f == "skaff" || f == "kit", "SKAFF_BLOCK_FLOP={f}: skaff or kit");
+}
+
+/// block/Makefile parsed (`make -n spec`: nothing runs) with CI=true when `ci`, no input switch
+/// in the environment but `env`, and `args` on the command line.
+fn make_parse(ci: bool, env: &[(&str, &str)], args: &[&str]) -> (bool, String) {
+    let mut c = Command::new("make");
+    c.arg("-C").arg(block_dir()).args(["-n", "spec", "FLOP=skaff"]).arg(format!("SKAFF={}", env!("CARGO_BIN_EXE_skaff"))).args(args);
+    for name in skaff::switches::INPUT_SWITCHES {
+        c.env_remove(name);
+    }
+    if ci {
+        c.env("CI", "true");
+    } else {
+        c.env_remove("CI");
+    }
+    let out = c.envs(env.iter().copied()).output().expect("cannot run make");
+    (out.status.success(), format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)))
+}
+
+/// The block's input switches: with CI=true each one set fails naming it (SKAFF_BLOCK_FLOP in
+/// this binary, SKAFF_LIB and SKAFF_LEF in block/Makefile from the environment or make's command
+/// line); unset in CI, or set outside CI, they pass.
+#[test]
+fn input_switches_are_refused_in_ci() {
+    let (ok, text) = common::rerun_test("flop_is_skaff_or_kit", true, &[("SKAFF_BLOCK_FLOP", "kit")]);
+    assert!(!ok && text.contains("SKAFF_BLOCK_FLOP=kit is set with CI=true"), "{text}");
+    let (ok, text) = common::rerun_test("flop_is_skaff_or_kit", false, &[("SKAFF_BLOCK_FLOP", "kit")]);
+    assert!(ok, "{text}");
+
+    let (ok, text) = make_parse(true, &[], &[]);
+    assert!(ok, "make -n spec in CI without a switch: {text}");
+    let lib = repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib").display().to_string();
+    let lef = repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.lef").display().to_string();
+    for (var, value) in [("SKAFF_LIB", &lib), ("SKAFF_LEF", &lef)] {
+        let refused = format!("{var}={value} is set with CI=true");
+        let (ok, text) = make_parse(true, &[(var, value)], &[]);
+        assert!(!ok && text.contains(&refused), "{var} in the environment: {text}");
+        let (ok, text) = make_parse(true, &[], &[&format!("{var}={value}")]);
+        assert!(!ok && text.contains(&refused), "{var} on the command line: {text}");
+        let (ok, text) = make_parse(false, &[(var, value)], &[]);
+        assert!(ok, "{var} outside CI: {text}");
+    }
 }
 
 /// ORFS once for this test binary (the other steps read its results); None without the kit.
@@ -173,7 +226,7 @@ fn flops_sit_on_double_rows_with_vss_at_both_edges() {
 /// The flop's master and its LEF, as block/Makefile chooses them.
 fn flop_cell_and_lef(kit: &Kit) -> (String, PathBuf) {
     if flop() == "skaff" {
-        let lef = std::env::var_os("SKAFF_LEF").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.lef"));
+        let lef = switch("SKAFF_LEF").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.lef"));
         ("skaff_dfr_1".into(), lef)
     } else {
         ("sg13g2_dfrbp_1".into(), kit.stdcell().join("lef/sg13g2_stdcell.lef"))
@@ -286,7 +339,7 @@ fn sta_with(kit: &Kit, sdc: &Path, name: &str) -> sta::StaSummary {
     let mut libs = vec![kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib")];
     if flop() == "skaff" {
         // As block/Makefile: SKAFF_LIB, or the committed Liberty.
-        libs.push(std::env::var_os("SKAFF_LIB").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib")));
+        libs.push(switch("SKAFF_LIB").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib")));
     }
     let libs: Vec<String> = libs.iter().map(|p| p.display().to_string()).collect();
     let out = Command::new("sta")

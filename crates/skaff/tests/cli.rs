@@ -6,7 +6,7 @@
 mod common;
 
 use skaff::spec::{repo_root, Spec};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const COMMANDS: &[&str] = &["alpha", "size", "draw", "views", "characterize", "mc"];
@@ -29,14 +29,37 @@ impl Run {
         let text = format!("{}{}", self.stdout, self.stderr);
         assert!(named.iter().any(|n| text.contains(n)), "{:?}: the output names none of {named:?}:\n{text}", self.args);
     }
+    /// Exit 3 with a `nokit: ` error that names a missing file under `pdk_root` (the folder's
+    /// own name, nokit, does not count).
+    fn expect_nokit(&self, pdk_root: &Path) {
+        assert_eq!(self.code, 3, "{:?}: exit {}, not 3\n{}{}", self.args, self.code, self.stdout, self.stderr);
+        let under = format!("{}/", pdk_root.display());
+        assert!(
+            self.stderr.lines().any(|l| l.starts_with("nokit: ") && l.contains(&under) && l.ends_with(" is missing")),
+            "{:?}: no `nokit: <file under {under}> is missing` error:\n{}",
+            self.args,
+            self.stderr
+        );
+    }
 }
 
 /// Runs skaff; PDK_ROOT replaced when `pdk_root` is given. Checks what every run must hold.
 fn skaff_with(args: &[String], pdk_root: Option<&PathBuf>) -> Run {
+    match pdk_root {
+        Some(p) => skaff_env(args, &[("PDK_ROOT", p.to_str())]),
+        None => skaff_env(args, &[]),
+    }
+}
+
+/// Runs skaff with `env` changed (None: removed). Checks what every run must hold.
+fn skaff_env(args: &[String], env: &[(&str, Option<&str>)]) -> Run {
     let mut c = Command::new(env!("CARGO_BIN_EXE_skaff"));
     c.args(args).env("SKAFF_WORKERS", "2");
-    if let Some(p) = pdk_root {
-        c.env("PDK_ROOT", p);
+    for (k, v) in env {
+        match v {
+            Some(v) => c.env(k, v),
+            None => c.env_remove(k),
+        };
     }
     let out = c.output().expect("run skaff");
     let r = Run {
@@ -126,10 +149,13 @@ fn help_of_every_command_and_usage_errors() {
 
 /// Without the kit every command stops at the kit (nokit, exit 3) whatever the profile, once
 /// its own arguments are right; an unknown profile is named first (exit 1). Nothing is written.
+/// PDK_ROOT points at a folder that exists and holds no kit.
 #[test]
 fn every_command_and_profile_without_a_kit() {
     let spec = Spec::load().unwrap();
     let nokit = repo_root().join("build/tests/cli/nokit");
+    std::fs::create_dir_all(&nokit).unwrap();
+    assert!(!nokit.join(&spec.kit.name).exists(), "{} holds a kit", nokit.display());
     let out = out_dir("nokit_out");
     let o = out.to_str().unwrap();
     for cmd in COMMANDS {
@@ -138,17 +164,30 @@ fn every_command_and_profile_without_a_kit() {
             let r = skaff_with(&args, Some(&nokit));
             match p.as_deref() {
                 Some("sensor-0v4") => r.expect(1, "unknown profile 'sensor-0v4'"),
-                _ => r.expect(3, "nokit"),
-            }
-            if r.code == 3 {
-                // The error names the kit file that is missing.
-                r.expect(3, &nokit.display().to_string());
+                _ => r.expect_nokit(&nokit),
             }
         }
     }
     let r = skaff_with(&strings(&["block", "shift", "--netlist", "x.spice", "--dir", o]), Some(&nokit));
-    r.expect(3, "nokit");
+    r.expect_nokit(&nokit);
     assert_eq!(files_in(&out), 0, "without a kit, files were left in {o}");
+}
+
+/// SKAFF_ROOT replaces the repository: with CI=true every command fails (exit 1) naming it, and
+/// writes nothing; outside CI it is followed (here to this clone itself).
+#[test]
+fn skaff_root_is_refused_in_ci() {
+    let clone = repo_root().display().to_string();
+    let out = out_dir("skaff_root");
+    let o = out.to_str().unwrap();
+    let refused = format!("SKAFF_ROOT={clone} is set with CI=true");
+    let in_ci = [("CI", Some("true")), ("SKAFF_ROOT", Some(clone.as_str()))];
+    for cmd in COMMANDS {
+        skaff_env(&args_of(cmd, "dfr_1", o), &in_ci).expect(1, &refused);
+    }
+    skaff_env(&strings(&["block", "check-spec"]), &in_ci).expect(1, &refused);
+    assert_eq!(files_in(&out), 0, "a refused SKAFF_ROOT left files in {o}");
+    skaff_env(&strings(&["block", "check-spec"]), &[("CI", None), ("SKAFF_ROOT", Some(clone.as_str()))]).expect(0, "block constraints equal the spec");
 }
 
 /// Bad cells, corners, devices and peers are named, for every profile; nothing is simulated.

@@ -3,13 +3,16 @@
 //! The block's SDC, derates, limits and corner-RC pairs, and the Liberty axes, are compared
 //! in block.rs and liberty.rs.
 
+mod common;
+
 use skaff::layout::template::{Layers, Template};
 use skaff::spec::{repo_root, Spec};
 use std::path::PathBuf;
 
-/// The shared spec beside the clone (CI lays shared/ beside it); SKAFF_SHARED overrides.
+/// The shared spec beside the clone (CI lays shared/ beside it); SKAFF_SHARED overrides outside CI.
 fn shared_spec() -> Option<PathBuf> {
-    let p = std::env::var_os("SKAFF_SHARED").map(PathBuf::from).unwrap_or_else(|| repo_root().join("../shared")).join("spec/skaff.toml");
+    let shared = skaff::switches::input_switch("SKAFF_SHARED").unwrap_or_else(|e| panic!("{e}"));
+    let p = shared.map(PathBuf::from).unwrap_or_else(|| repo_root().join("../shared")).join("spec/skaff.toml");
     if p.exists() {
         return Some(p);
     }
@@ -26,6 +29,17 @@ fn spec_copy_equals_the_shared_spec() {
     assert_eq!(ours, theirs, "spec/skaff.toml differs from {}", shared.display());
     // And the copy parses into the tool's structures.
     Spec::load().unwrap();
+}
+
+/// SKAFF_SHARED replaces the shared spec: with CI=true the comparison fails naming it; outside
+/// CI it is followed (here to this clone, whose spec equals itself).
+#[test]
+fn shared_spec_switch_is_refused_in_ci() {
+    let clone = repo_root().display().to_string();
+    let (ok, text) = common::rerun_test("spec_copy_equals_the_shared_spec", true, &[("SKAFF_SHARED", &clone)]);
+    assert!(!ok && text.contains(&format!("SKAFF_SHARED={clone} is set with CI=true")), "{text}");
+    let (ok, text) = common::rerun_test("spec_copy_equals_the_shared_spec", false, &[("SKAFF_SHARED", &clone)]);
+    assert!(ok, "{text}");
 }
 
 #[test]

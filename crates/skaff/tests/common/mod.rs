@@ -24,3 +24,24 @@ pub fn spec_and_kit() -> Option<(Spec, Kit)> {
     let kit = kit_or_nokit(&spec)?;
     Some((spec, kit))
 }
+
+/// Runs one test of this test binary again, alone in a process of its own, with CI=true when
+/// `ci` (CI removed otherwise), no input switch but those in `env`, and `env` set: whether it
+/// passed, and its output. For what a process reads from its environment (skaff::switches).
+pub fn rerun_test(test: &str, ci: bool, env: &[(&str, &str)]) -> (bool, String) {
+    let mut c = std::process::Command::new(std::env::current_exe().expect("this test binary"));
+    c.args(["--exact", test, "--nocapture", "--test-threads=1"]);
+    for name in skaff::switches::INPUT_SWITCHES {
+        c.env_remove(name);
+    }
+    if ci {
+        c.env("CI", "true");
+    } else {
+        c.env_remove("CI");
+    }
+    c.envs(env.iter().copied());
+    let out = c.output().expect("run this test binary again");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    assert!(text.contains("running 1 test"), "{test} is not one test of this binary:\n{text}");
+    (out.status.success(), text)
+}

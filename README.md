@@ -13,7 +13,10 @@ the kit's own DRC, LVS, ngspice models and OpenROAD flow.
 
 Needs PDK_ROOT (the kit at $PDK_ROOT/ihp-sg13g2), PYTHON_EXE (a Python with klayout),
 ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLOW_HOME).
-`.ci/run` sets the defaults of this machine, installs what is missing and runs `make test`.
+`.ci/run` sets the defaults of this machine, installs what is missing and runs `make test`
+with CI=true: then a missing kit fails every test that needs it, and the switches that replace a
+committed input for work by hand (SKAFF_LIB, SKAFF_LEF, SKAFF_BLOCK_FLOP, SKAFF_SHARED,
+SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming themselves.
 
 ## The flow, and where it lives
 
@@ -40,6 +43,6 @@ and one folder of views per profile. spec/skaff.toml is the project's copy of th
 spec; template/ holds the site, rails, ties, well edges and the layer map.
 
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
-order); hand-written SPICE benches and other inputs the project writes in tests/cases/.
+order, after the unit tests of every crate and binary); hand-written SPICE benches and other inputs the project writes in tests/cases/.
 reports/ compares each cell with its kit peer. Figures the library does not meet yet are
 listed in FIGURES.md, with everything of the spec not built yet.
