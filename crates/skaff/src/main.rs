@@ -332,7 +332,7 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
     let model = if args.peer.is_some() {
         VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
     } else {
-        VerilogModel::cell_view(&spec, cell, &profile, &dir.join("verilog"))?
+        VerilogModel::cell_view(&spec, cell, &profile)?
     };
     let corner = mc::corner(&spec, vdd);
     let result = match mc::run(&kit, &extracted, &model, &corner, &opts, &dir.join("runs")) {

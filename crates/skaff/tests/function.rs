@@ -39,10 +39,25 @@ fn dut(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
         let top = spec.cell_name("dfr_1");
         let dir = build(&top);
         let ex = extract::extract(spec, kit, &dut_gds(spec, kit), &top, &dir, extract::BENCH_RC).unwrap();
-        let model = VerilogModel::cell_view(spec, "dfr_1", PROFILE, &dir.join("verilog")).unwrap();
+        let model = VerilogModel::cell_view(spec, "dfr_1", PROFILE).unwrap();
         (ex, model)
     })
     .clone()
+}
+
+/// The Verilog model is the committed view or nothing: a profile with no view is an error naming
+/// the file it looked for (no behavioural model stands in).
+#[test]
+fn a_missing_verilog_view_is_an_error_naming_the_file() {
+    let spec = Spec::load().unwrap();
+    let view = repo_root().join("cells/dfr_1").join(PROFILE).join("skaff_dfr_1.v");
+    let model = VerilogModel::cell_view(&spec, "dfr_1", PROFILE).unwrap();
+    assert_eq!((model.files, model.module.as_str()), (vec![view], "skaff_dfr_1"));
+    // Planted: deep-0v2, for which no view is committed.
+    let missing = repo_root().join("cells/dfr_1/deep-0v2/skaff_dfr_1.v");
+    assert!(!missing.exists());
+    let e = VerilogModel::cell_view(&spec, "dfr_1", "deep-0v2").unwrap_err().to_string();
+    assert!(e.contains(&missing.display().to_string()), "{e}");
 }
 
 #[test]

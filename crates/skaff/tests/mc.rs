@@ -54,7 +54,7 @@ fn dut(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
         let drawn = skaff::layout::draw_cell(spec, kit, "dfr_1", profile, &dir.join("sizing")).unwrap();
         let gds = skaff::layout::write_gds(spec, &drawn, &dir.join("gds")).unwrap();
         let ex = extract::extract(spec, kit, &gds, &spec.cell_name("dfr_1"), &dir.join("extract"), extract::BENCH_RC).unwrap();
-        let model = VerilogModel::cell_view(spec, "dfr_1", profile, &dir.join("verilog")).unwrap();
+        let model = VerilogModel::cell_view(spec, "dfr_1", profile).unwrap();
         (ex, model)
     })
     .clone()

@@ -585,27 +585,17 @@ impl VerilogModel {
         Ok(VerilogModel { files: vec![path, kit.stdcell_udp()], module: cell.to_string() })
     }
 
-    /// A cell's committed Verilog view, cells/<cell>/<profile>/<prefix><cell>.v. While the view
-    /// is not written yet, a behavioural model of the same function in `dir` stands in for it.
-    pub fn cell_view(spec: &Spec, cell: &str, profile: &str, dir: &Path) -> Result<VerilogModel> {
+    /// A cell's committed Verilog view, cells/<cell>/<profile>/<prefix><cell>.v. A view that is
+    /// missing, or that does not declare its module, is an error naming the file: no model
+    /// stands in for it.
+    pub fn cell_view(spec: &Spec, cell: &str, profile: &str) -> Result<VerilogModel> {
         let module = spec.cell_name(cell);
-        let view = crate::spec::repo_root().join("cells").join(cell).join(profile).join(format!("{module}.v"));
-        if view.exists() {
-            return Ok(VerilogModel { files: vec![view], module });
+        let view = crate::views::view_dir(cell, profile).join(format!("{module}.v"));
+        let text = std::fs::read_to_string(&view).map_err(|e| Error::Input(format!("Verilog view of {cell} ({profile}) {}: {e}", view.display())))?;
+        if !text.contains(&format!("module {module} ")) && !text.contains(&format!("module {module}(")) {
+            return Err(Error::Input(format!("Verilog view {}: no module {module}", view.display())));
         }
-        if cell != "dfr_1" {
-            return Err(Error::Input(format!("no Verilog view {}", view.display())));
-        }
-        std::fs::create_dir_all(dir)?;
-        let path = dir.join(format!("{module}_behavioural.v"));
-        std::fs::write(
-            &path,
-            format!(
-                "`timescale 1ns/1ps\n// Stand-in for {}: rising edge, async active-low reset.\nmodule {module} (Q, CLK, D, RESET_B);\n  output reg Q;\n  input CLK, D, RESET_B;\n  always @(posedge CLK or negedge RESET_B)\n    if (!RESET_B) Q <= 1'b0;\n    else Q <= D;\nendmodule\n",
-                view.display()
-            ),
-        )?;
-        Ok(VerilogModel { files: vec![path], module })
+        Ok(VerilogModel { files: vec![view], module })
     }
 
     /// Runs the stimulus through the model in Icarus (iverilog -g2012, zero delay: the specify
