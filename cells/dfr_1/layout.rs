@@ -22,12 +22,12 @@
 //! NMOS at k15 0.31 um (NW.d) from the NWell that a kit cell beside it reaches 0.24 um past
 //! its own edge.
 
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::layout::canvas::*;
 use crate::layout::template::{self, Layers, Template};
 use crate::layout::Drawn;
 use crate::netlist::{Circuit, Mos};
-use geom::{nm, Cell, Nm, Rect};
+use geom::{Cell, Nm, Rect};
 use std::collections::BTreeMap;
 
 /// Cell width in sites of 480 nm.
@@ -37,16 +37,6 @@ const PITCH: Nm = 420;
 
 fn x(k: Nm) -> Nm {
     X0 + PITCH * k
-}
-
-/// One diffusion strip: devices at gates k0+1, k0+3, ... and the net of each diffusion
-/// column k0, k0+2, ... between them (checked against the circuit when drawn).
-struct Chain {
-    row: usize,
-    mos: Mos,
-    k0: Nm,
-    devices: &'static [&'static str],
-    nets: &'static [&'static str],
 }
 
 const CHAINS: &[Chain] = &[
@@ -84,16 +74,6 @@ const CHAINS: &[Chain] = &[
     Chain { row: 1, mos: Mos::P, k0: 12, devices: &["MP_SL", "MP_Q"], nets: &["n4", "VDD", "Q"] },
 ];
 
-/// Where a diffusion column is wired to: a rail, a Metal1 strap joining N and P of the same
-/// net, or a stub to a Metal2 track; None = internal stack node, no contact.
-#[derive(Clone, Copy, PartialEq)]
-enum Diff {
-    Rail,
-    Strap,
-    Stub(Nm),
-    Internal,
-}
-
 // Metal2 track heights and pad positions (row-local y).
 const A_CLKN: Nm = 1100; // row 0: clkn
 const B_CLKP: Nm = 1760; // row 0: clkp
@@ -116,46 +96,10 @@ const CROSSINGS: [Nm; 4] = [7, 9, 11, 17];
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
     let width = SITES * t.site.width;
     let mut cell = Cell::new(name);
-    let w = |d: &str| -> Result<Nm> {
-        widths.get(d).map(|v| nm(*v)).ok_or_else(|| Error::Input(format!("dfr_1 layout: no width for {d}")))
-    };
+    let strips = Strips { cell: "dfr_1", x, role: diff_role, chains: CHAINS };
+    strips.check(widths, t)?;
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
-
-    // Every device must fit its strip before anything is drawn.
-    for ch in CHAINS {
-        for dname in ch.devices {
-            let wd = w(dname)?;
-            let (room, strip) = if ch.mos == Mos::N {
-                (t.devices.nmos_top_max - nb, format!("NMOS strip {nb}..{} nm", t.devices.nmos_top_max))
-            } else {
-                (pt - t.devices.pmos_bottom_min, format!("PMOS strip {}..{pt} nm", t.devices.pmos_bottom_min))
-            };
-            if wd > room {
-                return Err(Error::Input(format!("dfr_1 layout: {dname} is {wd} nm wide and does not fit its {strip} (room {room} nm)")));
-            }
-        }
-        // A contacted diffusion column takes its contacts in the wider neighbour, which must hold
-        // one (Cnt.a plus Cnt.c on both sides).
-        let need = CONT + 2 * ACTIV_ENC_CONT;
-        for j in 0..=ch.devices.len() {
-            let kd = ch.k0 + 2 * j as Nm;
-            if diff_role(ch.row, ch.mos, kd, ch.nets[j]) == Diff::Internal {
-                continue;
-            }
-            let around: Vec<&str> = [j.checked_sub(1), Some(j).filter(|&i| i < ch.devices.len())].into_iter().flatten().map(|i| ch.devices[i]).collect();
-            let widest = around.iter().map(|d| w(d)).collect::<Result<Vec<Nm>>>()?.into_iter().max().unwrap_or(0);
-            if widest < need {
-                return Err(Error::Input(format!(
-                    "dfr_1 layout: {} {} nm wide, too narrow for the contact of net {} in row {} (needs {need} nm)",
-                    around.join(" and "),
-                    widest,
-                    ch.nets[j],
-                    ch.row
-                )));
-            }
-        }
-    }
 
     // Poly crosses under the VDD rail at the crossing columns: cut the NWell tie there.
     let gap = POLY_W / 2 + 70; // Gat.d
@@ -165,70 +109,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     template::draw(&mut cell, t, &l, width, &gaps);
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
-    let mut top_of = BTreeMap::new(); // (row, mos, k) -> Activ edge towards the middle
-    for ch in CHAINS {
-        let mut c = Canvas::new(&mut cell, t, l, ch.row);
-        let n = ch.devices.len() as Nm;
-        for (i, dname) in ch.devices.iter().enumerate() {
-            let dev = circuit.device(dname).ok_or_else(|| Error::Input(format!("dfr_1 layout: {dname} not in circuit")))?;
-            if dev.mos != ch.mos {
-                return Err(Error::Input(format!("dfr_1 layout: {dname} in the wrong strip")));
-            }
-            let k = ch.k0 + 1 + 2 * i as Nm;
-            let wd = w(dname)?;
-            let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wd) } else { (pt - wd, pt) };
-            // Activ from the contact column left to the one right. Chain ends, and the wider of
-            // two neighbours, reach past the column so that its contacts sit inside one device.
-            let ext = CONT / 2 + ACTIV_ENC_CONT;
-            let wider_than = |j: usize| -> Result<bool> { Ok(wd > w(ch.devices[j])?) };
-            let xl = if i == 0 || wider_than(i - 1)? { x(k - 1) - ext } else { x(k - 1) };
-            let xr = if i as Nm == n - 1 || wider_than(i + 1)? { x(k + 1) + ext } else { x(k + 1) };
-            c.activ(xl, xr, y0, y1);
-            top_of.insert((ch.row, ch.mos, k), if ch.mos == Mos::N { y1 } else { y0 });
-        }
-        // Each device must sit between the two nets of its source and drain.
-        for (i, dname) in ch.devices.iter().enumerate() {
-            let d = circuit.device(dname).unwrap();
-            let (a, b) = (ch.nets[i], ch.nets[i + 1]);
-            if !(d.d == a && d.s == b || d.d == b && d.s == a) {
-                return Err(Error::Input(format!("dfr_1 layout: {dname} drawn between {a} and {b}, circuit has {} and {}", d.d, d.s)));
-            }
-        }
-        // Diffusion columns: contacts and their wiring.
-        for j in 0..=n {
-            let kd = ch.k0 + 2 * j;
-            let devs: Vec<&crate::netlist::Device> = ch.devices.iter().filter_map(|d| circuit.device(d)).collect();
-            let left = if j > 0 { Some(devs[j as usize - 1]) } else { None };
-            let right = if j < n { Some(devs[j as usize]) } else { None };
-            let net = ch.nets[j as usize];
-            // Contacts fill the wider neighbour, whose Activ covers the whole column.
-            let ws: Vec<Nm> = [left, right].iter().flatten().map(|d| w(&d.name)).collect::<Result<_>>()?;
-            let wmax = *ws.iter().max().unwrap();
-            let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wmax) } else { (pt - wmax, pt) };
-            let xd = x(kd);
-            match diff_role(ch.row, ch.mos, kd, net) {
-                Diff::Internal => {}
-                Diff::Rail => {
-                    let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
-                    let rail = if ch.mos == Mos::N { 0 } else { t.site.row_height };
-                    if ch.mos == Mos::N { c.m1_v(xd, rail, tp) } else { c.m1_v(xd, b, rail) }
-                }
-                Diff::Strap => {
-                    c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
-                }
-                Diff::Stub(ty) => {
-                    let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
-                    if ch.mos == Mos::N { c.m1_v(xd, b, ty) } else { c.m1_v(xd, ty, tp) }
-                    c.via1(xd, ty);
-                }
-            }
-        }
-    }
-
-    let top = |row: usize, mos: Mos, k: Nm| -> Nm { top_of[&(row, mos, k)] };
-    // Lowest poly-contact centre above an NMOS, highest below a PMOS (Cnt.e 140 from Activ).
-    let above_n = |row, k| top(row, Mos::N, k) + 140 + CONT / 2;
-    let below_p = |row, k| top(row, Mos::P, k) - 140 - CONT / 2;
+    let edges = strips.draw(&mut cell, t, l, circuit, widths)?;
+    let above_n = |row, k| edges.above_n(row, k);
+    let below_p = |row, k| edges.below_p(row, k);
 
     // Row-0 pads that the crossings start from: RESET_B (k13, k17) and n2 (k11).
     let rb0 = RB_R0.max(above_n(0, 13));
@@ -237,10 +120,6 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     {
         // ---------------- Row 0 ----------------
         let mut c = Canvas::new(&mut cell, t, l, 0);
-        let full = |c: &mut Canvas, k: Nm, y: Nm| {
-            c.poly_v(x(k), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
-            c.poly_pad(x(k), y);
-        };
         // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1).
         for k in [0, 4, 6, 8] {
             let (yn, yp) = (nb + CONT, pt - CONT);
@@ -248,8 +127,8 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         }
         // CLK pad (pin) and clkn pad of CK1.
         let clk_y = 1600;
-        full(&mut c, 1, clk_y);
-        full(&mut c, 3, A_CLKN.max(above_n(0, 3)));
+        c.gate_with_pad(x(1), clk_y);
+        c.gate_with_pad(x(3), A_CLKN.max(above_n(0, 3)));
         // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1).
         c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
         c.poly_pad(x(7), A_CLKN.max(above_n(0, 7)));
@@ -264,11 +143,11 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.poly_pad(x(10), p10);
         c.m1_v(x(10), A_CLKN, p10);
         // k11: n2 gate, pad low (clear of the k10 pad) with Metal1 up to track D.
-        full(&mut c, 11, n11);
+        c.gate_with_pad(x(11), n11);
         c.m1(x(11) - M1_VIA_W / 2, n11, x(11) + M1_VIA_W / 2, D_N2 + VIA / 2 + VIA_ENDCAP);
         // k13: RESET_B, on its track to the crossing at k17; k15: n1.
-        full(&mut c, 13, rb0);
-        full(&mut c, 15, C_N1);
+        c.gate_with_pad(x(13), rb0);
+        c.gate_with_pad(x(15), C_N1);
         // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
         c.poly_pad(x(17), rb0);
         // Vias onto the tracks.
@@ -298,18 +177,14 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     {
         // ---------------- Row 1 (mirrored) ----------------
         let mut c = Canvas::new(&mut cell, t, l, 1);
-        let full = |c: &mut Canvas, k: Nm, y: Nm| {
-            c.poly_v(x(k), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
-            c.poly_pad(x(k), y);
-        };
         for k in [6, 8, 10, 12, 16] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
         // k3: NB1's RESET_B pad, Metal1 down to the RESET_B track.
         let rb1 = R1_RB.max(above_n(1, 3));
-        full(&mut c, 3, rb1);
+        c.gate_with_pad(x(3), rb1);
         c.m1(x(3) - M1_VIA_W / 2, R1_RB_TRACK, x(3) + M1_VIA_W / 2, rb1);
-        full(&mut c, 5, R1_N4.max(above_n(1, 5)));
+        c.gate_with_pad(x(5), R1_N4.max(above_n(1, 5)));
         // k7, k9: the TG N gates. TG3's (clkn, k7) rises to the poly jog from the clkn P gate at
         // k9; TG2's (clkp, k9) has a pad, and Metal1 up to the jumper from the clkp pad at k7.
         c.poly_v(x(7), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
@@ -326,8 +201,8 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
         // k17: the RESET_B crossing's pad, on the track to k3.
         c.poly_pad(x(17), R1_RB_TRACK);
-        full(&mut c, 13, R1_N35);
-        full(&mut c, 15, R1_N35);
+        c.gate_with_pad(x(13), R1_N35);
+        c.gate_with_pad(x(15), R1_N35);
         for (k, y) in [
             (3, R1_RB_TRACK),
             (17, R1_RB_TRACK),
@@ -369,13 +244,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     }
 
     // Pin shapes on the pin layer and their labels, as the kit labels pins.
-    for (name, rects) in &pins {
-        for r in rects {
-            cell.rect(l.metal1_pin, *r);
-        }
-        let r = rects[0];
-        cell.text(l.metal1_text, r.centre(), name);
-    }
+    draw_pins(&mut cell, l, &pins);
     Ok(Drawn { cell, width, pins })
 }
 
