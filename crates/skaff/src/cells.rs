@@ -6,13 +6,16 @@ use crate::netlist::Circuit;
 
 #[path = "../../../cells/dfr_1/mod.rs"]
 pub mod dfr_1;
+#[path = "../../../cells/dfre_1/mod.rs"]
+pub mod dfre_1;
 
 /// Cells the tool can size, draw and characterize (the CLI name, without the prefix).
-pub const CELLS: &[&str] = &["dfr_1"];
+pub const CELLS: &[&str] = &["dfr_1", "dfre_1"];
 
 pub fn circuit(cell: &str) -> Result<Circuit> {
     match cell {
         "dfr_1" => Ok(dfr_1::circuit::circuit()),
+        "dfre_1" => Ok(dfre_1::circuit::circuit()),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }
@@ -21,6 +24,7 @@ pub fn circuit(cell: &str) -> Result<Circuit> {
 pub fn function(cell: &str) -> Result<crate::ff::Function> {
     let f = match cell {
         "dfr_1" => dfr_1::function::function(),
+        "dfre_1" => dfre_1::function::function(),
         _ => return Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     };
     f.check(cell)?;
@@ -31,6 +35,7 @@ pub fn function(cell: &str) -> Result<crate::ff::Function> {
 pub fn unit_nmos_um(cell: &str) -> Result<f64> {
     match cell {
         "dfr_1" => Ok(dfr_1::circuit::UNIT_NMOS_UM),
+        "dfre_1" => Ok(dfre_1::circuit::UNIT_NMOS_UM),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }
@@ -39,6 +44,7 @@ pub fn unit_nmos_um(cell: &str) -> Result<f64> {
 pub fn width_sites(cell: &str) -> Result<i64> {
     match cell {
         "dfr_1" => Ok(dfr_1::layout::SITES),
+        "dfre_1" => Ok(dfre_1::layout::SITES),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }

@@ -45,6 +45,7 @@ pub fn draw_with_template(
     let l = template::Layers::load()?;
     match cell {
         "dfr_1" => crate::cells::dfr_1::layout::draw(circuit, widths, &name, t, l),
+        "dfre_1" => crate::cells::dfre_1::layout::draw(circuit, widths, &name, t, l),
         _ => Err(Error::Input(format!("unknown cell '{cell}': no layout source"))),
     }
 }

@@ -1,0 +1,73 @@
+//! skaff_dfre_1 topology: skaff_dfr_1's master-slave flip-flop (cells/dfr_1/circuit.rs, same
+//! device names for the shared part) with a transmission-gate mux in front of the master's
+//! input gate TG1, which selects D when DE = 1 and the flop's own state when DE = 0.
+//!
+//! Why transmission gates for the mux: as in dfr_1, no node is ever written against a fighting
+//! keeper at 0.3 V. The mux drives node m through exactly one conducting gate at a time; m has no
+//! keeper of its own and is only read through TG1.
+//!
+//!   DE -> inv -> den
+//!   TGa (n: DE, p: den):  D  --> m     (DE = 1: capture D)
+//!   TGb (n: den, p: DE):  n4 --> m     (DE = 0: n4 equals Q, so the master reloads the state)
+//!   master, slave and reset as dfr_1, with TG1 passing m (not D) to n1.
+//! n4 is the slave node INV(n3), equal to Q, so holding takes no extra inverter and does not load Q.
+
+use crate::netlist::{nmos, pmos, Circuit, VDD, VSS};
+
+/// Width of a single (unstacked) NMOS of unit strength, um: as dfr_1, whose reset-stack NMOS
+/// (x 2.78 at 0.3 V) stays inside one row's NMOS strip (1.08 um).
+pub const UNIT_NMOS_UM: f64 = 0.38;
+
+pub fn circuit() -> Circuit {
+    Circuit {
+        name: "dfre_1".into(),
+        inputs: vec!["CLK".into(), "D".into(), "DE".into(), "RESET_B".into()],
+        outputs: vec!["Q".into()],
+        devices: vec![
+            // Clock inverters, twice the unit, as dfr_1.
+            nmos("MN_CK0", "clkn", "CLK", VSS).x(2.0),
+            pmos("MP_CK0", "clkn", "CLK", VDD).x(2.0),
+            nmos("MN_CK1", "clkp", "clkn", VSS).x(2.0),
+            pmos("MP_CK1", "clkp", "clkn", VDD).x(2.0),
+            // Enable inverter, unit: den drives two transmission-gate gates in one row.
+            nmos("MN_DE", "den", "DE", VSS),
+            pmos("MP_DE", "den", "DE", VDD),
+            // Mux: TGa passes D while DE = 1, TGb passes n4 (= Q) while DE = 0. Unit strength:
+            // in series with TG1 they only slow the write of n1, which nothing fights.
+            nmos("MN_TGA", "m", "DE", "D"),
+            pmos("MP_TGA", "m", "den", "D"),
+            nmos("MN_TGB", "m", "den", "n4"),
+            pmos("MP_TGB", "m", "DE", "n4"),
+            // Master input transmission gate, now from the mux.
+            nmos("MN_TG1", "n1", "clkn", "m"),
+            pmos("MP_TG1", "n1", "clkp", "m"),
+            // Master NAND with reset; MN_NA1 is the reset-stack NMOS at the rail.
+            nmos("MN_NA0", "n2", "n1", "nax"),
+            nmos("MN_NA1", "nax", "RESET_B", VSS),
+            pmos("MP_NA0", "n2", "n1", VDD),
+            pmos("MP_NA1", "n2", "RESET_B", VDD),
+            // Master clocked feedback inverter.
+            nmos("MN_FB0", "n1", "clkp", "fbn"),
+            nmos("MN_FB1", "fbn", "n2", VSS),
+            pmos("MP_FB0", "n1", "clkn", "fbp"),
+            pmos("MP_FB1", "fbp", "n2", VDD),
+            // Slave input transmission gate.
+            nmos("MN_TG2", "n3", "clkp", "n2").x(2.0),
+            pmos("MP_TG2", "n3", "clkn", "n2").x(2.0),
+            // Slave inverter: n4 also feeds TGb.
+            nmos("MN_SL", "n4", "n3", VSS),
+            pmos("MP_SL", "n4", "n3", VDD),
+            // Slave NAND with reset.
+            nmos("MN_NB0", "n5", "n4", "nbx"),
+            nmos("MN_NB1", "nbx", "RESET_B", VSS),
+            pmos("MP_NB0", "n5", "n4", VDD),
+            pmos("MP_NB1", "n5", "RESET_B", VDD),
+            // Slave feedback transmission gate.
+            nmos("MN_TG3", "n3", "clkn", "n5"),
+            pmos("MP_TG3", "n3", "clkp", "n5"),
+            // Output inverter, twice the unit: the cell's drive, as dfr_1.
+            nmos("MN_Q", "Q", "n3", VSS).x(2.0),
+            pmos("MP_Q", "Q", "n3", VDD).x(2.0),
+        ],
+    }
+}

@@ -1,0 +1,322 @@
+//! skaff_dfre_1 layout source. Widths come from the sizing model; this file fixes where each
+//! device sits and how the nets are wired. It follows skaff_dfr_1's (cells/dfr_1/layout.rs):
+//! the same master and slave strips, four columns to the right, with the enable and the mux in
+//! front of the master and the clock inverters moved to the slave's row.
+//!
+//! Floorplan (x index k: x = 480 + 420 k nm; gates at odd k, diffusion contacts at even k).
+//! Row 0 (bottom, master):  DE | TGA TGB | TG1 FB0 FB1 NA1 NA0
+//!   N: VSS|DE|den  D|DE|m|den|n4   m|clkn|n1|clkp|fbn|n2|VSS|RB|nax|n1|n2
+//!   P: VDD|DE|den  D|den|m|DE|n4   m|clkp|n1|clkn|fbp|n2|VDD|RB|n2 |n1|VDD
+//! Row 1 (top, mirrored, slave):  CK0 CK1 | NB1 NB0 TG3 TG2 | SL Q
+//!   N: clkn|CLK|VSS|clkn|clkp   VSS|RB|nbx|n4|n5|clkn|n3|clkp|n2   n4|n3|VSS|n3|Q
+//!   P: clkn|CLK|VDD|clkn|clkp   n5 |RB|VDD|n4|n5|clkp|n3|clkn|n2   n4|n3|VDD|n3|Q
+//! Grid-safe as dfr_1: no Metal2 or above near a rail (template [grid_band]), no Metal3. Every
+//! net that joins the rows crosses under the VDD rail in GatPoly, where the NWell tie is cut:
+//!   k9  n4:   the gate of NB0 (row 1), down to a pad beside the mux's n4 strap at k8;
+//!   k11 clkp: the P gates of TG1 (row 0) and TG3 (row 1);
+//!   k13 clkn: the P gates of FB0 and TG2, each end on a poly jog to the N gate at k11;
+//!   k15 n2:   the gate of FB1, on to a pad beside TG2's n2 strap at k14;
+//!   k21 RESET_B, in the column at the right edge, Metal2 to NA1 (k17) and NB1 (k7).
+//! Both rows swap the clock nets between k11 and k13 (N gates clkn, clkp; P gates clkp, clkn):
+//! clkn by the poly jog, clkp by a short Metal2 jumper. Row 1's clock inverters feed clkn to
+//! TG3's N gate (k11) and clkp to its jumper; row 0 takes both clocks from the crossings.
+//! The mux swaps DE and den between k5 (N gate DE, P gate den) and k7 (N den, P DE) the same
+//! way: den on a poly line from its pad at k3 through k5's P gate to k7's N gate, DE on a poly
+//! line from the enable inverter's gate (k1) to k5's N gate and a Metal2 jumper to k7's P gate.
+//! Wiring: Metal1 vertical (straps, stubs, pads), Metal2 horizontal tracks inside each row.
+//! Pins on Metal1: DE, D, RESET_B (row 0), CLK, Q (row 1), each with Metal2 free above its access
+//! point so that a router's Via1 lands there.
+//! Width: 20 sites (dfr_1's 17 and three more gate columns). The column k21 at the right edge
+//! holds the RESET_B crossing and keeps NA0's wide NMOS (k19) 0.33 um from the NWell that a kit
+//! cell beside it reaches 0.24 um past its own edge (NW.d 0.31 um).
+
+use crate::error::Result;
+use crate::layout::canvas::*;
+use crate::layout::template::{self, Layers, Template};
+use crate::layout::Drawn;
+use crate::netlist::{Circuit, Mos};
+use geom::{Cell, Nm, Rect};
+use std::collections::BTreeMap;
+
+/// Cell width in sites of 480 nm.
+pub const SITES: Nm = 20;
+const X0: Nm = 480;
+const PITCH: Nm = 420;
+
+fn x(k: Nm) -> Nm {
+    X0 + PITCH * k
+}
+
+const CHAINS: &[Chain] = &[
+    Chain { row: 0, mos: Mos::N, k0: 0, devices: &["MN_DE"], nets: &["VSS", "den"] },
+    Chain { row: 0, mos: Mos::N, k0: 4, devices: &["MN_TGA", "MN_TGB"], nets: &["D", "m", "n4"] },
+    Chain {
+        row: 0,
+        mos: Mos::N,
+        k0: 10,
+        devices: &["MN_TG1", "MN_FB0", "MN_FB1", "MN_NA1", "MN_NA0"],
+        nets: &["m", "n1", "fbn", "VSS", "nax", "n2"],
+    },
+    Chain { row: 0, mos: Mos::P, k0: 0, devices: &["MP_DE"], nets: &["VDD", "den"] },
+    Chain { row: 0, mos: Mos::P, k0: 4, devices: &["MP_TGA", "MP_TGB"], nets: &["D", "m", "n4"] },
+    Chain {
+        row: 0,
+        mos: Mos::P,
+        k0: 10,
+        devices: &["MP_TG1", "MP_FB0", "MP_FB1", "MP_NA1", "MP_NA0"],
+        nets: &["m", "n1", "fbp", "VDD", "n2", "VDD"],
+    },
+    Chain { row: 1, mos: Mos::N, k0: 0, devices: &["MN_CK0", "MN_CK1"], nets: &["clkn", "VSS", "clkp"] },
+    Chain {
+        row: 1,
+        mos: Mos::N,
+        k0: 6,
+        devices: &["MN_NB1", "MN_NB0", "MN_TG3", "MN_TG2"],
+        nets: &["VSS", "nbx", "n5", "n3", "n2"],
+    },
+    Chain { row: 1, mos: Mos::N, k0: 16, devices: &["MN_SL", "MN_Q"], nets: &["n4", "VSS", "Q"] },
+    Chain { row: 1, mos: Mos::P, k0: 0, devices: &["MP_CK0", "MP_CK1"], nets: &["clkn", "VDD", "clkp"] },
+    Chain {
+        row: 1,
+        mos: Mos::P,
+        k0: 6,
+        devices: &["MP_NB1", "MP_NB0", "MP_TG3", "MP_TG2"],
+        nets: &["n5", "VDD", "n5", "n3", "n2"],
+    },
+    Chain { row: 1, mos: Mos::P, k0: 16, devices: &["MP_SL", "MP_Q"], nets: &["n4", "VDD", "Q"] },
+];
+
+// Row 0: Metal2 tracks, poly lines and pads (row-local y).
+const DE_PIN: Nm = 1600; // the enable inverter's gate pad (k1), the DE pin
+const DE_LINE: Nm = 1100; // DE: poly line k1 to k5's N gate, its pad, Metal2 jumper k5 to k7
+const DEN_LINE: Nm = 1900; // den: pad at k3, poly line through k5's P gate to k7's N gate
+const D_TAB: (Nm, Nm) = (1600, 2000); // D pin: tab from the k4 strap to the 2.40 um grid line
+const M_TRACK: Nm = 2640; // m: mux output (k6) to TG1 (k10)
+const N4_PAD: Nm = 2200; // n4 crossing's pad at k9, Metal1 to the k8 strap
+const CLKP_JUMPER: Nm = 1755; // clkp: k11's P gate pad to FB0's N gate (k13)
+const CLKN_JOG: Nm = 2250; // clkn: poly jog from FB0's P gate (k13) to TG1's N gate (k11)
+const N2_TRACK: Nm = 2220; // n2: FB1's gate (k15), NA's P (k18) and N (k20)
+const N1_TRACK: Nm = 2640; // n1: k12 strap to NA0's gate (k19)
+const RB_TRACK: Nm = 1760; // RESET_B: NA1's gate (k17) to the crossing at k21
+const RB_PIN: (Nm, Nm) = (1000, 1450); // RESET_B pin below its track, free of Metal2
+const RB_GRID: Nm = 7680; // the grid line the RESET_B pin reaches
+// Row 1.
+const CLK_PIN: Nm = 1600; // CK0's gate pad (k1), the CLK pin
+const R1_CLKN: Nm = 1100; // clkn: CK0 (k0), CK1's gate (k3), TG3's N gate pad (k11)
+const R1_CLKP: Nm = 2870; // clkp: CK1 (k4), TG3's P gate pad (k11), TG2's N gate (k13)
+const R1_CLKP_PAD: Nm = 2400; // pad on the clkp P gate at k11
+const R1_CLKN_JOG: Nm = 1900; // clkn poly jog from k13's P gate to TG3's N gate at k11
+const R1_RB: Nm = 1760; // pad of NB1's gate (k7)
+const R1_RB_TRACK: Nm = 1520; // RESET_B, k7 to the crossing at k21
+const R1_N4: Nm = 2000; // n4: NB0's gate (k9) to SL's output (k16)
+const R1_N35: Nm = 2450; // n5 (k6 to k10) and n3 (k12 to the gates at k17, k19)
+const R1_N2_PAD: Nm = 1700; // pad on the n2 crossing at k15
+const Q_TAB: (Nm, Nm) = (2100, 2500); // Q pin: tab from the k20 strap to the 9.12 um grid line
+const Q_GRID: Nm = 9120;
+/// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
+const CROSSINGS: [Nm; 5] = [9, 11, 13, 15, 21];
+/// The last crossing, whose tie cut runs on to the right edge.
+const EDGE_CROSSING: Nm = 21;
+
+pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
+    let width = SITES * t.site.width;
+    let mut cell = Cell::new(name);
+    let strips = Strips { cell: "dfre_1", x, role: diff_role, chains: CHAINS };
+    strips.check(widths, t)?;
+    let nb = t.devices.nmos_bottom;
+    let pt = t.devices.pmos_top;
+
+    // Poly crosses under the VDD rail at the crossing columns: cut the NWell tie there. The k21
+    // cut runs on to the right edge: the tie beyond it would be under the minimum Activ area
+    // (Act.d 0.122 um2), and a neighbour's tie continues from the edge.
+    let gap = POLY_W / 2 + 70; // Gat.d
+    let gaps: Vec<(Nm, Nm)> = CROSSINGS.iter().map(|&k| (x(k) - gap, if k == EDGE_CROSSING { width } else { x(k) + gap })).collect();
+    template::draw(&mut cell, t, &l, width, &gaps);
+
+    // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
+    let edges = strips.draw(&mut cell, t, l, circuit, widths)?;
+    let (above_n, below_p) = (|row, k| edges.above_n(row, k), |row, k| edges.below_p(row, k));
+
+    // Row-0 pads that the crossings start from.
+    let p11 = below_p(0, 11); // clkp, TG1's P gate
+    let n15 = above_n(0, 15); // n2, FB1's gate
+    let rb0 = RB_TRACK.max(above_n(0, 17)); // RESET_B, NA1's gate and the k21 crossing
+    let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    {
+        // ---------------- Row 0 ----------------
+        let mut c = Canvas::new(&mut cell, t, l, 0);
+        // Straps joining N and P of the same net (den, D, m, n4, m, n1).
+        for k in [2, 4, 6, 8, 10, 12] {
+            c.m1_v(x(k), nb + CONT, pt - CONT);
+        }
+        // k1: the enable inverter's gate, pad and DE pin; a poly line on to k5's N gate.
+        c.gate_with_pad(x(1), DE_PIN);
+        c.poly(x(1) - POLY_W / 2, DE_LINE - POLY_W / 2, x(5), DE_LINE + POLY_W / 2);
+        // k3: den's pad (Metal1 from the k2 strap) on a poly line through k5 to k7.
+        c.poly_pad(x(3), DEN_LINE);
+        c.m1(x(2) - M1_W / 2, DEN_LINE - M1_W / 2, x(3), DEN_LINE + M1_W / 2);
+        c.poly(x(3), DEN_LINE - POLY_W / 2, x(7) + POLY_W / 2, DEN_LINE + POLY_W / 2);
+        // k5: N gate DE with its pad; P gate den down to the den line.
+        c.poly_v(x(5), nb - GATE_ENDCAP, DE_LINE);
+        c.poly_pad(x(5), DE_LINE.max(above_n(0, 5)));
+        c.poly_v(x(5), DEN_LINE, pt + GATE_ENDCAP);
+        // k7: N gate den up to the den line; P gate DE with a pad and Metal1 down to the jumper.
+        c.poly_v(x(7), nb - GATE_ENDCAP, DEN_LINE);
+        let p7 = below_p(0, 7);
+        c.poly_v(x(7), p7, pt + GATE_ENDCAP);
+        c.poly_pad(x(7), p7);
+        c.m1(x(7) - M1_VIA_W / 2, DE_LINE, x(7) + M1_VIA_W / 2, p7);
+        // k9: the n4 crossing's pad, Metal1 across to the mux's n4 strap at k8.
+        c.poly_pad(x(9), N4_PAD);
+        c.m1(x(8) - M1_W / 2, N4_PAD - M1_W / 2, x(9), N4_PAD + M1_W / 2);
+        // k11, k13: the clock swap. TG1's N gate (clkn, k11) rises to the jog from FB0's P gate
+        // (k13); FB0's N gate (clkp) has a pad on the jumper from the pad of TG1's P gate.
+        c.poly_v(x(11), nb - GATE_ENDCAP, CLKN_JOG + POLY_W / 2);
+        c.poly(x(11) - POLY_W / 2, CLKN_JOG - POLY_W / 2, x(13) + POLY_W / 2, CLKN_JOG + POLY_W / 2);
+        c.poly_pad(x(11), p11);
+        c.m1(x(11) - M1_VIA_W / 2, CLKP_JUMPER, x(11) + M1_VIA_W / 2, p11);
+        let n13 = CLKP_JUMPER.max(above_n(0, 13));
+        c.poly_v(x(13), nb - GATE_ENDCAP, n13);
+        c.poly_pad(x(13), n13);
+        // k15: n2 gate, Metal1 up to its track. k17: RESET_B, on its track to the crossing at k21.
+        c.gate_with_pad(x(15), n15);
+        c.m1(x(15) - M1_VIA_W / 2, n15, x(15) + M1_VIA_W / 2, N2_TRACK + VIA / 2 + VIA_ENDCAP);
+        c.gate_with_pad(x(17), rb0);
+        c.gate_with_pad(x(19), N1_TRACK);
+        c.poly_pad(x(21), rb0);
+        // Vias onto the tracks.
+        for (k, y) in [
+            (5, DE_LINE),
+            (7, DE_LINE),
+            (6, M_TRACK),
+            (10, M_TRACK),
+            (11, CLKP_JUMPER),
+            (13, CLKP_JUMPER),
+            (15, N2_TRACK),
+            (12, N1_TRACK),
+            (19, N1_TRACK),
+            (17, rb0),
+            (21, rb0),
+        ] {
+            c.via1(x(k), y);
+        }
+        c.m2_track(DE_LINE, x(5), x(7));
+        c.m2_track(M_TRACK, x(6), x(10));
+        c.m2_track(CLKP_JUMPER, x(11), x(13));
+        c.m2_track(N2_TRACK, x(15), x(20));
+        c.m2_track(N1_TRACK, x(12), x(19));
+        c.m2_track(rb0, x(17), x(21));
+        // Pins. DE: the k1 pad with a tab to the 0.48 um grid line over the rail column k0.
+        let de = Rect::new(X0 - M1_VIA_W / 2, DE_PIN - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, DE_PIN + M1_PAD_H / 2);
+        c.cell.rect(l.metal1, de);
+        pins.entry("DE".into()).or_default().push(de);
+        // D: the k4 strap with a tab to the 2.40 um grid line.
+        let dtab = Rect::new(x(4) - M1_W / 2, D_TAB.0, 2400 + M1_VIA_W / 2, D_TAB.1);
+        c.cell.rect(l.metal1, dtab);
+        pins.entry("D".into()).or_default().push(dtab);
+        pins.entry("D".into()).or_default().push(Rect::new(x(4) - M1_W / 2, nb + CONT, x(4) + M1_W / 2, pt - CONT));
+        // RESET_B: the k17 pad stretched down and a tab to its grid line, below the track.
+        c.m1(x(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, rb0);
+        let rb = Rect::new(x(17) - M1_VIA_W / 2, RB_PIN.0, RB_GRID + M1_VIA_W / 2, RB_PIN.1);
+        c.cell.rect(l.metal1, rb);
+        pins.entry("RESET_B".into()).or_default().push(rb);
+    }
+    {
+        // ---------------- Row 1 (mirrored) ----------------
+        let mut c = Canvas::new(&mut cell, t, l, 1);
+        // Straps (clkn, clkp, n5, n3, n2, n4, Q).
+        for k in [0, 4, 10, 12, 14, 16, 20] {
+            c.m1_v(x(k), nb + CONT, pt - CONT);
+        }
+        // k1: CLK pad (pin); k3: clkn pad of CK1.
+        c.gate_with_pad(x(1), CLK_PIN);
+        c.gate_with_pad(x(3), R1_CLKN.max(above_n(1, 3)));
+        // k7: NB1's RESET_B pad, Metal1 down to the RESET_B track. k9: NB0's n4 pad.
+        let rb1 = R1_RB.max(above_n(1, 7));
+        c.gate_with_pad(x(7), rb1);
+        c.m1(x(7) - M1_VIA_W / 2, R1_RB_TRACK, x(7) + M1_VIA_W / 2, rb1);
+        c.gate_with_pad(x(9), R1_N4.max(above_n(1, 9)));
+        // k11, k13: the clock swap as in row 0, fed from the clock inverters: TG3's N gate
+        // (clkn) has a pad on the clkn track below the jog; the pads of the clkp P gate (k11)
+        // and of TG2's N gate (k13) reach the clkp track in Metal1.
+        c.poly_v(x(11), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
+        c.poly(x(11) - POLY_W / 2, R1_CLKN_JOG - POLY_W / 2, x(13) + POLY_W / 2, R1_CLKN_JOG + POLY_W / 2);
+        c.poly_pad(x(11), R1_CLKN.max(above_n(1, 11)));
+        c.poly_pad(x(11), R1_CLKP_PAD);
+        c.m1(x(11) - M1_VIA_W / 2, R1_CLKP_PAD, x(11) + M1_VIA_W / 2, R1_CLKP);
+        let n13 = above_n(1, 13);
+        c.poly_v(x(13), nb - GATE_ENDCAP, n13);
+        c.poly_pad(x(13), n13);
+        // Metal1 at via width, so that no notch opens between pad and via (M1.b).
+        c.m1(x(13) - M1_VIA_W / 2, n13, x(13) + M1_VIA_W / 2, R1_CLKP);
+        // k15: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k14.
+        c.poly_pad(x(15), R1_N2_PAD);
+        c.m1(x(14) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(15), R1_N2_PAD + M1_W / 2);
+        // k17, k19: the n3 gates of SL and Q. k21: the RESET_B crossing's pad.
+        c.gate_with_pad(x(17), R1_N35);
+        c.gate_with_pad(x(19), R1_N35);
+        c.poly_pad(x(21), R1_RB_TRACK);
+        for (k, y) in [
+            (0, R1_CLKN),
+            (3, R1_CLKN),
+            (11, R1_CLKN),
+            (4, R1_CLKP),
+            (11, R1_CLKP),
+            (13, R1_CLKP),
+            (7, R1_RB_TRACK),
+            (21, R1_RB_TRACK),
+            (9, R1_N4),
+            (16, R1_N4),
+            (10, R1_N35),
+            (12, R1_N35),
+            (17, R1_N35),
+            (19, R1_N35),
+        ] {
+            c.via1(x(k), y);
+        }
+        c.m2_track(R1_CLKN, x(0), x(11));
+        c.m2_track(R1_CLKP, x(4), x(13));
+        c.m2_track(R1_RB_TRACK, x(7), x(21));
+        c.m2_track(R1_N4, x(9), x(16));
+        c.m2_track(R1_N35, x(6), x(10));
+        c.m2_track(R1_N35, x(12), x(19));
+        // Pins. CLK: the pad widened to the 0.96 um grid line.
+        let clk = Rect::new(x(1) - M1_VIA_W / 2, c.y(CLK_PIN + M1_PAD_H / 2), 960 + M1_VIA_W / 2, c.y(CLK_PIN - M1_PAD_H / 2));
+        c.cell.rect(l.metal1, clk);
+        pins.entry("CLK".into()).or_default().push(clk);
+        // Q: the k20 strap with a tab to its grid line.
+        pins.entry("Q".into()).or_default().push(Rect::new(x(20) - M1_W / 2, c.y(pt - CONT), x(20) + M1_W / 2, c.y(nb + CONT)));
+        let qtab = Rect::new(x(20) - M1_W / 2, c.y(Q_TAB.1), Q_GRID + M1_VIA_W / 2, c.y(Q_TAB.0));
+        c.cell.rect(l.metal1, qtab);
+        pins.entry("Q".into()).or_default().push(qtab);
+    }
+
+    // Poly under the VDD rail (cell y), each line from its row-0 end to its row-1 end.
+    let h = t.site.height;
+    for (k, from, to) in [
+        (9, N4_PAD, h - R1_N4),
+        (11, p11, h - R1_CLKP_PAD),
+        (13, CLKN_JOG - POLY_W / 2, h - R1_CLKN_JOG + POLY_W / 2),
+        (15, n15, h - R1_N2_PAD),
+        (21, rb0, h - R1_RB_TRACK),
+    ] {
+        cell.rect(l.gatpoly, Rect::new(x(k) - POLY_W / 2, from, x(k) + POLY_W / 2, to));
+    }
+
+    draw_pins(&mut cell, l, &pins);
+    Ok(Drawn { cell, width, pins })
+}
+
+/// How each diffusion column is wired (see the floorplan at the top).
+fn diff_role(row: usize, mos: Mos, k: Nm, net: &str) -> Diff {
+    if net == "VSS" || net == "VDD" {
+        return Diff::Rail;
+    }
+    match (row, mos, k) {
+        (0, Mos::P, 18) => Diff::Stub(N2_TRACK),
+        (0, Mos::N, 20) => Diff::Stub(N2_TRACK),
+        (1, Mos::P, 6) => Diff::Stub(R1_N35),
+        (_, _, k) if k % 2 == 0 && matches!(net, "fbn" | "fbp" | "nax" | "nbx") => Diff::Internal,
+        _ => Diff::Strap,
+    }
+}
