@@ -18,8 +18,9 @@ views: gds
 	for c in $(CELLS); do $(SKAFF) views $$c --profile $(PROFILE) || exit 1; done
 
 # CI's order: the central cell's sign-off (and the routed block), then its Liberty arcs,
-# then the rest. Each step is one test binary; make stops at the first that fails.
-TEST_ORDER = spec sizing cli cell_signoff extract function block liberty mc
+# then the rest; last the reports' figures against a fresh run (with the Monte Carlo gate).
+# Each step is one test binary; make stops at the first that fails.
+TEST_ORDER = spec sizing cli cell_signoff extract function block liberty mc report
 
 test:
 	cargo test -p geom -p gds

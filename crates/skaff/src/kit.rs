@@ -39,6 +39,9 @@ impl Kit {
     pub fn stdcell_gds(&self) -> PathBuf {
         self.stdcell().join("gds/sg13g2_stdcell.gds")
     }
+    pub fn stdcell_lef(&self) -> PathBuf {
+        self.stdcell().join("lef/sg13g2_stdcell.lef")
+    }
     pub fn stdcell_cdl(&self) -> PathBuf {
         self.stdcell().join("cdl/sg13g2_stdcell.cdl")
     }

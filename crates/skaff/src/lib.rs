@@ -11,6 +11,7 @@ pub mod layout;
 pub mod mc;
 pub mod netlist;
 pub mod progress;
+pub mod report;
 pub mod signoff;
 pub mod sizing;
 pub mod spec;

@@ -33,6 +33,8 @@ enum Command {
     Characterize(CharacterizeArgs),
     /// Monte Carlo of the extracted cell (or of its kit peer) under mismatch, and its gate.
     Mc(McArgs),
+    /// reports/<cell>.md (or the cell's rows of FIGURES.md's figures not met), measured now.
+    Report(ReportArgs),
     /// The routed block's steps (block/Makefile).
     Block {
         #[command(subcommand)]
@@ -149,6 +151,21 @@ struct McArgs {
     gds: Option<PathBuf>,
 }
 
+#[derive(Args)]
+struct ReportArgs {
+    /// Cell, as dfr_1.
+    cell: String,
+    /// Profile whose cell is reported (the report's benches run at its vdd and at 1.2 V).
+    #[arg(long, default_value = DEFAULT_PROFILE)]
+    profile: String,
+    /// Print the cell's rows of FIGURES.md's "Figures not yet met" instead of the report.
+    #[arg(long)]
+    not_met: bool,
+    /// Parallel ngspice runs of the Monte Carlo [default: SKAFF_WORKERS, else the machine's cores].
+    #[arg(long, value_name = "N", value_parser = positive_count)]
+    workers: Option<usize>,
+}
+
 /// A count of at least 1 (workers, runs).
 fn positive_count(s: &str) -> std::result::Result<usize, String> {
     s.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| "not a positive count".to_string())
@@ -184,6 +201,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Views(a) => cmd_views(&a),
         Command::Characterize(a) => cmd_characterize(&a),
         Command::Mc(a) => cmd_mc(&a),
+        Command::Report(a) => cmd_report(&a),
         Command::Block { step } => skaff::block::cli(&step),
     }
 }
@@ -328,7 +346,7 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
         }
     };
     let dir = root.join("build/mc").join(&top);
-    let extracted = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC)?;
+    let extracted = extract::extract_for_bench(&spec, &kit, &gds, &top, &dir.join("extract"))?;
     let model = if args.peer.is_some() {
         VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
     } else {
@@ -345,6 +363,25 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
     println!("{}", result.summary());
     result.gate(spec.mc.failures_allowed)?;
     println!("  gate: {} failures, {} allowed: pass", result.failures(), spec.mc.failures_allowed);
+    Ok(())
+}
+
+/// `skaff report`: every figure of reports/<cell>.md measured now, the report on stdout (or
+/// the cell's rows of FIGURES.md's "Figures not yet met" with --not-met).
+fn cmd_report(args: &ReportArgs) -> Result<()> {
+    let spec = Spec::load()?;
+    let (cell, profile) = (args.cell.as_str(), args.profile.as_str());
+    skaff::cells::circuit(cell)?;
+    spec.cell(cell)?;
+    spec.profile(profile)?;
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let dir = skaff::spec::repo_root().join("build/report").join(cell);
+    let m = skaff::report::measure(&spec, &kit, cell, profile, workers_or_default(args.workers), &dir)?;
+    if args.not_met {
+        print!("{}", skaff::report::rows_text(&skaff::report::not_met(&m)).render());
+    } else {
+        print!("{}", skaff::report::report(&spec, &m).render());
+    }
     Ok(())
 }
 

@@ -4,7 +4,8 @@
 //!
 //! Run i draws with its own seed, derived from the base seed and i (`.option seed=N` fixes the
 //! draws; `set rndseed` does not). Runs are split over workers, one run folder and one ngspice
-//! thread each; a run's deck does not depend on the worker, so neither do the results.
+//! thread each; a run's deck does not depend on the worker, so neither do the results. Each
+//! run leaves its deck and its ngspice output (.out) in its worker's folder.
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
@@ -235,6 +236,8 @@ fn one_run(
     }
     let name = format!("mc_{}_run{i}.sp", cell.cell);
     let out = spice::run(kit, folder, &name, &function::deck(cell, stim, &c, Some(seed)))?;
+    // The raw output beside the deck: what an independent check of the figures reads.
+    std::fs::write(out.deck.with_extension("out"), &out.stdout)?;
     let e = function::evaluate(stim, reference, &out, c.vdd)?;
     let first = e.mismatches.iter().min_by_key(|m| m.slot);
     Ok(McRun {

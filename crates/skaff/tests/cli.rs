@@ -9,7 +9,7 @@ use skaff::spec::{repo_root, Spec};
 use std::path::PathBuf;
 use std::process::Command;
 
-const COMMANDS: &[&str] = &["alpha", "size", "draw", "views", "characterize", "mc"];
+const COMMANDS: &[&str] = &["alpha", "size", "draw", "views", "characterize", "mc", "report"];
 const BLOCK_STEPS: &[&str] = &["check-spec", "cdl", "check-sta", "shift"];
 
 struct Run {
@@ -77,6 +77,7 @@ fn args_of(cmd: &str, cell: &str, out: &str) -> Vec<String> {
         "views" => vec!["views", cell, "-o", out],
         "characterize" => vec!["characterize", cell, "--corner", "tt_1p20V_25C"],
         "mc" => vec!["mc", cell, "--runs", "1"],
+        "report" => vec!["report", cell],
         _ => unreachable!(),
     })
 }

@@ -67,22 +67,19 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
     (ex, model)
 }
 
-/// The kit peer on the same bench, for the report. It must pass at the typical corner (a check
-/// of the bench); at the slow corner its figures are reported, not gated.
+/// The kit peer passes at the typical corner: a check of the bench on a cell known to work.
+/// (Its figures at the slow corner are reports/dfr_1.md's, measured by `skaff report`.)
 #[test]
-fn kit_peer_function_at_both_corners() {
+fn kit_peer_passes_at_the_typical_corner() {
     let Some((spec, kit)) = kit() else { return };
     let (ex, model) = kit_peer(&spec, &kit);
-    for (i, corner) in function::functional_corners(&spec, PROFILE).unwrap().iter().enumerate() {
-        let r = function::check(&kit, &ex, &model, corner, &build(&format!("{}_{}", ex.cell, corner.name))).unwrap();
-        println!("{}", r.summary());
-        for m in &r.evaluation.mismatches {
-            println!("  {}", m.what);
-        }
-        if i == 0 {
-            assert!(r.passed(), "{}", r.summary());
-        }
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    let r = function::check(&kit, &ex, &model, corner, &build(&format!("{}_{}", ex.cell, corner.name))).unwrap();
+    println!("{}", r.summary());
+    for m in &r.evaluation.mismatches {
+        println!("  {}", m.what);
     }
+    assert!(r.passed(), "{}", r.summary());
 }
 
 /// Distinct nets on MOS terminals (drain, gate, source) of a C-only extracted netlist.
@@ -148,10 +145,10 @@ fn a_failed_ngspice_run_names_the_deck() {
     assert!(e.contains(&format!("function_{}_{}.sp", broken.cell, corner.name)), "{e}");
 }
 
-/// Figures for reports/dfr_1.md: the cell and its kit peer on the same bench at 1.2 V (typical
-/// corner, the spec's 1.2 V period); both must also pass the function check there.
+/// The function check at 1.2 V (typical corner, the spec's 1.2 V period): the cell and, as a
+/// check of the bench, its kit peer must pass.
 #[test]
-fn figures_at_1v2_beside_the_kit_peer() {
+fn function_at_1v2_beside_the_kit_peer() {
     let Some((spec, kit)) = kit() else { return };
     let corner = function::BenchCorner::typical_at(&spec, "tt_1p20V_25C").unwrap();
     for (ex, model) in [dut(&spec, &kit), kit_peer(&spec, &kit)] {

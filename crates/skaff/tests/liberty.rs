@@ -824,50 +824,6 @@ fn verilog_model_takes_its_delays_from_the_liberty_and_runs_in_icarus() {
 }
 
 // ---------------------------------------------------------------------------------------
-// 7. Figures for the report: skaff_dfr_1 beside the kit's sg13g2_dfrbp_1, same bench
-
-#[test]
-fn peer_comparison_figures() {
-    let Some(kit) = kit() else { return };
-    println!("| corner | cell | clk-to-Q rise | clk-to-Q fall | leakage | energy/clock (D=0) | energy/clock (Q toggles) |");
-    println!("|---|---|---|---|---|---|---|");
-    // The kit's cell extracted from the kit's GDS as our cell is from its own (the same Magic
-    // run, the same capacitances), wrapped with ports Q Q_N CLK D RESET_B VDD VSS.
-    let peer = spec().cells[CELL].kit_peer[0].clone();
-    let px = netlist_source::kit_cell_extracted(&spec(), &kit, &peer, &repo_root().join("build/tests/liberty/peer_netlist")).unwrap();
-    let peer_text = format!(".include {}\n.subckt peer Q Q_N CLK D RESET_B VDD VSS\nX1 {} {}\n.ends\n", px.path.display(), px.pins.join(" "), px.subckt);
-    println!("skaff_{CELL}: {}; {peer}: {}", netlist().origin, px.origin);
-    for (deck, vdd, unit, scale) in [("peer_0p30.sp", 0.3, "ns", 1e9), ("peer_1p20.sp", 1.2, "ps", 1e12)] {
-        let run = deck.trim_end_matches(".sp");
-        std::fs::create_dir_all(repo_root().join("build/tests/liberty").join(run)).unwrap();
-        std::fs::write(repo_root().join("build/tests/liberty").join(run).join("peer.spice"), &peer_text).unwrap();
-        let o = run_case(&kit, deck, run, &[]);
-        let leak_deck = deck.replace("peer_", "peer_leak_");
-        let leak_run = format!("{run}_leak");
-        std::fs::create_dir_all(repo_root().join("build/tests/liberty").join(&leak_run)).unwrap();
-        std::fs::write(repo_root().join("build/tests/liberty").join(&leak_run).join("peer.spice"), &peer_text).unwrap();
-        let ol = run_case(&kit, &leak_deck, &leak_run, &[]);
-        for (c, name) in [("a", format!("skaff_{CELL}")), ("b", peer.clone())] {
-            let g = |n: &str| m(&o, &format!("{n}_{c}"));
-            let gl = |n: &str| m(&ol, &format!("{n}_{c}"));
-            assert!(gl("q_end0") < 0.1 * vdd && gl("q_end1") > 0.9 * vdd, "{leak_deck}: {name} not in its states");
-            let leak_pw = -(gl("i_q0") + gl("i_q1")) / 2.0 * vdd * 1e12;
-            let e_idle = -g("q_idle") * vdd / 2.0 * 1e15;
-            let e_tog = -g("q_toggle") * vdd / 2.0 * 1e15;
-            assert!(g("q_end") < 0.1 * vdd, "{deck}: {name} Q did not end low");
-            println!(
-                "| {vdd} V tt | {name} | {:.1} {unit} | {:.1} {unit} | {:.1} pW | {:.3} fJ | {:.3} fJ |",
-                g("cq_rise") * scale,
-                g("cq_fall") * scale,
-                leak_pw,
-                e_idle,
-                e_tog
-            );
-        }
-    }
-}
-
-// ---------------------------------------------------------------------------------------
 // 8. `skaff views` / `skaff characterize`: bad input is an error naming it, nothing written
 
 #[test]

@@ -1,7 +1,8 @@
-//! Monte Carlo (issue 2, item 10): the gate at 200 runs, a planted failing run that must fail
-//! the gate, results independent of the number of workers, mean and sigma against a
-//! hand-written bench (tests/cases/mc/dfr_tcq.sp) on the same draws, nokit-mismatch, and the
-//! kit peer's figures for the report.
+//! Monte Carlo (issue 2, item 10): a planted failing run that must fail the gate, results
+//! independent of the number of workers, mean and sigma against a hand-written bench
+//! (tests/cases/mc/dfr_tcq.sp) on the same draws, nokit-mismatch, and the command line. The gate
+//! at the spec's 200 runs and the kit peer's 30 runs are the runs of reports/dfr_1.md, judged in
+//! tests/report.rs.
 
 mod common;
 
@@ -78,19 +79,6 @@ fn or_skip(r: Result<McResult, Error>) -> Option<McResult> {
         }
         r => Some(r.unwrap()),
     }
-}
-
-#[test]
-fn gate_passes_at_the_spec_runs() {
-    let Some((spec, kit)) = kit() else { return };
-    let _turn = HEAVY.lock();
-    let cell = dut(&spec, &kit);
-    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, spec.mc.runs as usize), "gate")) else { return };
-    println!("{}", r.summary());
-    assert_eq!(r.runs.len(), spec.mc.runs as usize);
-    r.gate(spec.mc.failures_allowed).unwrap();
-    assert_eq!(r.rise().n, r.runs.len(), "every run measured a rise");
-    assert_eq!(r.fall().n, r.runs.len(), "every run measured a fall");
 }
 
 /// One run given a clock period far too short to capture: one failure, and the gate fails.
@@ -196,17 +184,6 @@ fn a_kit_without_mismatch_reports_nokit_mismatch() {
     let e = run(&spec, &fake, &cell, &opts(&spec, 2), "nomismatch").unwrap_err();
     assert!(matches!(e, Error::NoKitMismatch(_)), "{e}");
     assert!(e.to_string().starts_with("nokit-mismatch"), "{e}");
-}
-
-/// The kit peer on the same bench, for reports/dfr_1.md.
-#[test]
-fn kit_peer_figures() {
-    let Some((spec, kit)) = kit() else { return };
-    let _turn = HEAVY.lock();
-    let cell = kit_peer(&spec, &kit);
-    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, 30), "peer")) else { return };
-    println!("{}", r.summary());
-    assert_eq!(r.rise().n + r.fall().n, 60);
 }
 
 /// The command line: `skaff mc` prints the figures and the gate; bad input names the input.

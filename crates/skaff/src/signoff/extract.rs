@@ -145,6 +145,16 @@ pub fn extract(spec: &Spec, kit: &Kit, gds: &Path, top: &str, out_dir: &Path, rc
     Ok(ex)
 }
 
+/// The netlist the benches simulate (function, Monte Carlo, the report's): `extract` with
+/// BENCH_RC, copied with its elements in a fixed order (characterization::netlist_source::
+/// canonical) into `out_dir`. Magic's order may change from run to run, and the Monte Carlo
+/// draws one value a device in the netlist's order: the order decides the sample.
+pub fn extract_for_bench(spec: &Spec, kit: &Kit, gds: &Path, top: &str, out_dir: &Path) -> Result<Extracted> {
+    let ex = extract(spec, kit, gds, top, out_dir, BENCH_RC)?;
+    let spice = crate::characterization::netlist_source::canonical(&ex.spice, &out_dir.join(format!("{top}.bench.spice")))?;
+    Ok(Extracted { spice, ..ex })
+}
+
 /// Reads an extracted netlist and checks that it is usable: a .subckt named `top`, MOS devices
 /// of the kit, capacitances, and resistors when `rc`.
 pub fn read(path: &Path, top: &str, rc: bool, spec: &Spec) -> Result<Extracted> {

@@ -1,0 +1,161 @@
+//! reports/*.md and the rows of FIGURES.md's "Figures not yet met" against a fresh run of
+//! `skaff report` (in-process: skaff::report::measure, then the texts it prints): every figure
+//! within the Liberty gate (spec [gates] liberty_rel; twice that for a ratio), every count
+//! exact, every other word as printed. The same run is CI's Monte Carlo gate at the spec's runs,
+//! and its mean and sigma are compared with numpy on the raw output of each run
+//! (tests/cases/report/mc_stats.py). Each comparison has plants just past its limit that must
+//! fail, and just inside it that must pass.
+
+mod common;
+
+use skaff::error::Error;
+use skaff::report::text::{Kind, Text};
+use skaff::report::{self, Measured, Side};
+use skaff::spec::{repo_root, Spec};
+use std::collections::BTreeMap;
+
+/// The profile `skaff report` reports when given none.
+const PROFILE: &str = "sensor-0v3";
+
+/// Runs of a Monte Carlo whose mean and sigma are checked against numpy: at least this many.
+const MIN_CHECKED_RUNS: usize = 30;
+
+fn read(rel_path: &str) -> String {
+    let p = repo_root().join(rel_path);
+    std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+}
+
+/// The cells with a report: reports/<cell>.md, each a cell of the spec.
+fn reported_cells(spec: &Spec) -> Vec<String> {
+    let mut cells: Vec<String> = std::fs::read_dir(repo_root().join("reports"))
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|p| p.extension().is_some_and(|x| x == "md"))
+        .map(|p| p.file_stem().unwrap().to_string_lossy().to_string())
+        .collect();
+    cells.sort();
+    for c in &cells {
+        assert!(spec.cells.contains_key(c), "reports/{c}.md: no cell {c} in spec/skaff.toml, so no command prints it");
+    }
+    assert!(!cells.is_empty(), "no reports/*.md");
+    cells
+}
+
+#[test]
+fn committed_figures_match_a_fresh_run() {
+    let Some((spec, kit)) = common::spec_and_kit() else { return };
+    let rel = spec.gates.liberty_rel;
+    let workers = skaff::characterization::default_workers();
+    let mut rows = Vec::new();
+    for cell in reported_cells(&spec) {
+        let dir = repo_root().join("build/tests/report").join(&cell);
+        let m = match report::measure(&spec, &kit, &cell, PROFILE, workers, &dir) {
+            Err(Error::NoKitMismatch(s)) => {
+                assert_ne!(std::env::var("CI").as_deref(), Ok("true"), "nokit-mismatch in CI: {s}");
+                println!("nokit-mismatch: {s}");
+                return;
+            }
+            r => r.unwrap_or_else(|e| panic!("skaff report {cell}: {e}")),
+        };
+        monte_carlo_gate(&spec, &m);
+        let fresh = report::report(&spec, &m);
+        println!("{}", fresh.render());
+        let path = format!("reports/{cell}.md");
+        committed_text_within_the_gate(&fresh, &read(&path), rel, &path);
+        mean_and_sigma_match_numpy(&m, &fresh);
+        rows.extend(report::not_met(&m));
+    }
+    let fresh = report::rows_text(&rows);
+    println!("{}", fresh.render());
+    let committed = report::committed_rows(&read("FIGURES.md")).unwrap();
+    committed_text_within_the_gate(&fresh, &committed, rel, &format!("FIGURES.md, '# {}'", report::NOT_MET));
+}
+
+/// The Monte Carlo gate on the report's own run of the cell: the spec's runs, every run
+/// measured, failures within the spec's allowance.
+fn monte_carlo_gate(spec: &Spec, m: &Measured) {
+    let r = &m.ours.mc;
+    println!("{}", r.summary());
+    assert_eq!(r.runs.len(), spec.mc.runs as usize);
+    r.gate(spec.mc.failures_allowed).unwrap();
+    assert_eq!(r.rise().n, r.runs.len(), "every run measured a rise");
+    assert_eq!(r.fall().n, r.runs.len(), "every run measured a fall");
+}
+
+/// The committed text passes; each figure of it moved just past its gate fails naming that
+/// figure (a count moved by one), and moved just inside it passes.
+fn committed_text_within_the_gate(fresh: &Text, committed: &str, rel: f64, what: &str) {
+    let misses = fresh.misses(committed, rel, what);
+    assert!(misses.is_empty(), "{}\n(`skaff report <cell>` prints the report, `--not-met` the rows)", misses.join("\n"));
+    let found = fresh.read(committed, what).unwrap();
+    assert!(!found.is_empty(), "{what}: no figure");
+    for f in &found {
+        let fig = &f.figure;
+        let planted = |v: f64, decimals: usize| format!("{}{:.*}{}", &committed[..f.span.start], decimals, v, &committed[f.span.end..]);
+        let fails = |v: f64, decimals: usize, why: &str| {
+            let e = fresh.misses(&planted(v, decimals), rel, what);
+            assert!(e.len() == 1 && e[0].contains(&fig.name), "{what}: {} {why} did not fail alone: {e:?}", fig.name);
+        };
+        if fig.kind == Kind::Count {
+            fails(fig.value + 1.0, 0, "one more");
+            continue;
+        }
+        let d = fig.allowed(rel);
+        assert!(d > 0.0, "{what}: {} allows nothing", fig.name);
+        // Three more digits than printed: their rounding is far inside the 1% step.
+        let digits = fig.decimals + 3;
+        fails(fig.value + 1.01 * d, digits, "moved 1.01 x its gate up");
+        fails(fig.value - 1.01 * d, digits, "moved 1.01 x its gate down");
+        for v in [fig.value + 0.9 * d, fig.value - 0.9 * d] {
+            let e = fresh.misses(&planted(v, digits), rel, what);
+            assert!(e.is_empty(), "{what}: {} moved 0.9 x its gate failed: {e:?}", fig.name);
+        }
+    }
+    println!("{what}: {} figures within the gate; each fails at 1.01 x its gate, passes at 0.9 x", found.len());
+}
+
+/// numpy's figures of one Monte Carlo, from the runs' raw outputs: name -> (runs, mean,
+/// sample sigma, population sigma), ns.
+fn numpy_stats(side: &Side) -> BTreeMap<String, (usize, f64, f64, f64)> {
+    let py = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let script = repo_root().join("tests/cases/report/mc_stats.py");
+    let out = std::process::Command::new(&py).arg(&script).arg(&side.mc_dir).arg(&side.name).arg(side.mc.runs.len().to_string()).output().unwrap();
+    assert!(out.status.success(), "{}: {}", script.display(), String::from_utf8_lossy(&out.stderr));
+    String::from_utf8_lossy(&out.stdout)
+        .lines()
+        .map(|l| {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            let x = |i: usize| w[i].parse::<f64>().unwrap_or_else(|_| panic!("mc_stats.py: bad line '{l}'"));
+            (w[0].to_string(), (w[1].parse().unwrap(), x(2), x(3), x(4)))
+        })
+        .collect()
+}
+
+/// The printed mean and sigma of each Monte Carlo against numpy on the raw per-run values, to
+/// half a unit of the printed digit. Plants: the population sigma and a mean moved by
+/// 3 sigma / sqrt(n) must not pass as the printed figures.
+fn mean_and_sigma_match_numpy(m: &Measured, fresh: &Text) {
+    let printed = |name: &str| {
+        let f = fresh.figures().find(|f| f.name == name).unwrap_or_else(|| panic!("no figure '{name}' in the report"));
+        (f.printed().parse::<f64>().unwrap(), 0.5 * 10f64.powi(-(f.decimals as i32)) + 1e-9)
+    };
+    let agrees = |name: &str, v: f64| {
+        let (p, half_unit) = printed(name);
+        (p - v).abs() <= half_unit
+    };
+    for side in [&m.ours, &m.peer] {
+        let runs = side.mc.runs.len();
+        assert!(runs >= MIN_CHECKED_RUNS, "{}: {runs} Monte Carlo runs, at least {MIN_CHECKED_RUNS} checked", side.name);
+        let stats = numpy_stats(side);
+        for edge in ["rise", "fall"] {
+            let (n, mean, sample, population) = stats[&format!("tcq_{edge}")];
+            assert_eq!(n, runs, "{}: numpy read {n} runs of {runs}", side.name);
+            let (mean_name, sigma_name) = report::mc_figure_names(edge, &side.name);
+            println!("{}: numpy {edge} mean {mean:.3} ns, sigma {sample:.3} ns (population {population:.3}); printed {} +- {}", side.name, printed(&mean_name).0, printed(&sigma_name).0);
+            assert!(agrees(&mean_name, mean), "{mean_name}: printed {}, numpy {mean}", printed(&mean_name).0);
+            assert!(agrees(&sigma_name, sample), "{sigma_name}: printed {}, numpy {sample}", printed(&sigma_name).0);
+            assert!(!agrees(&sigma_name, population), "{sigma_name}: the population sigma {population} passes as the printed sample sigma");
+            assert!(!agrees(&mean_name, mean + 3.0 * sample / (n as f64).sqrt()), "{mean_name}: a mean 3 sigma/sqrt(n) off passes");
+        }
+    }
+}

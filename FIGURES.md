@@ -1,12 +1,13 @@
 # Figures not yet met
 
 One row a figure of the spec or the issue that the library does not meet yet, with what is
-short. No release is cut while this table holds a row.
+short. No release is cut while this table holds a row. The rows are printed by
+`skaff report <cell> --not-met`; tests/report.rs compares them with a fresh run in CI.
 
 | figure | where | target | measured | what is short |
 |---|---|---|---|---|
-| stack equivalent width of skaff_dfr_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size dfr_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stack 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn devices are 0.38-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
-| clk-to-Q rise of skaff_dfr_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 on the same bench (extracted, 5 fF) | `cargo test -p skaff --test liberty peer_comparison -- --nocapture` | no slower than the kit's 560.6 ns | 681.0 ns (+21%) | Q rises when the slave node falls, which waits for clkp (two inverters) to open the NMOS of the slave gate; a larger clkp driver or slave gate would close it at some area. |
+| stack equivalent width of skaff_dfr_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size dfr_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stack 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn NMOS are 0.380-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
+| clk-to-Q rise of skaff_dfr_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 on the same bench (extracted, 5 fF) | `skaff report dfr_1` | no slower than the kit's 560.6 ns | 681.0 ns (+21%) | Q rises when the slave node falls, which waits for clkp (two inverters) to open the NMOS of the slave gate; a larger clkp driver or slave gate would close it at some area. |
 
 # Not built yet
 
@@ -43,6 +44,5 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | like-for-like peer of dfr_1 | sg13g2_dfrbpq_1 (Q only) beside sg13g2_dfrbp_1 in reports/dfr_1.md | 7 |
 | function statement | one a cell, driving the Verilog, Liberty arcs, extracted-function and MC benches (which name dfr_1's pins today) | 7 |
 | CLK minimum pulse width | worst of capturing a 1 and a 0 (the search judges Q rising only; issue 6 finds the committed widths too small) | 6 |
-| figures from CI | every figure of reports/*.md and FIGURES.md printed by a CI command and compared with the committed text | 6 |
 | converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
 | characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

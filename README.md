@@ -25,6 +25,7 @@ ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLO
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N]` (the Liberty on stdout) | crates/skaff/src/characterization/ |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_CELL] [--gds FILE]` | crates/skaff/src/mc.rs |
+| reports | `skaff report dfr_1 [--not-met] [--workers N]`: reports/dfr_1.md on stdout, every figure measured now (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
 | block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
@@ -42,4 +43,6 @@ spec; template/ holds the site, rails, ties, well edges and the layer map.
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
 order); hand-written SPICE benches and other inputs the project writes in tests/cases/.
 reports/ compares each cell with its kit peer. Figures the library does not meet yet are
-listed in FIGURES.md, with everything of the spec not built yet.
+listed in FIGURES.md, with everything of the spec not built yet. `skaff report` prints both
+(the report, and FIGURES.md's rows of figures not met); tests/report.rs compares the committed
+text with a fresh run in CI, each figure within the Liberty gate.

@@ -1,7 +1,9 @@
 # skaff_dfr_1 (sensor-0v3) beside the kit's sg13g2_dfrbp_1
 
-Both cells extracted by Magic (parasitic C) and run on the same benches, tt, 25 C, Q loaded
-with 5 fF. Measured 2026-12-16 on the cell as committed.
+Printed by `skaff report dfr_1`; tests/report.rs runs it in CI and fails when a figure here is more
+than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,
+or any other word. Both cells extracted by Magic (parasitic C) and run on the same benches, tt,
+25 C, Q loaded with 5 fF.
 
 | figure | skaff_dfr_1 | sg13g2_dfrbp_1 | ratio |
 |---|---|---|---|
@@ -11,30 +13,30 @@ with 5 fF. Measured 2026-12-16 on the cell as committed.
 | leakage, 0.3 V (mean of held states) | 17.4 pW | 33.5 pW | 0.52 |
 | leakage, 1.2 V | 281 pW | 491 pW | 0.57 |
 | energy per clock, 0.3 V, D = 0 / Q toggling | 1.87 / 3.49 fJ | 1.89 / 4.48 fJ | 0.99 / 0.78 |
-| energy per clock, 1.2 V, D = 0 / Q toggling | 27.5 / 53.6 fJ | 26.9 / 68.3 fJ | 1.02 / 0.79 |
-| Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 656.6 +- 82.1 ns (200 runs) | 563.0 +- 92.8 ns (30 runs) | |
-| Monte Carlo 0.3 V: clk-to-Q fall | 509.4 +- 77.8 ns | 824.9 +- 107.4 ns | |
-| Monte Carlo 0.3 V: failed captures + lost states | 0 of 200 | 0 of 30 | gate: 0 |
+| energy per clock, 1.2 V, D = 0 / Q toggling | 27.5 / 53.6 fJ | 26.9 / 68.3 fJ | 1.02 / 0.78 |
+| Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 669.1 +- 77.8 ns (200 runs) | 537.1 +- 69.8 ns (30 runs) | |
+| Monte Carlo 0.3 V: clk-to-Q fall | 507.5 +- 78.9 ns | 806.1 +- 119.4 ns | |
+| Monte Carlo 0.3 V: failing runs (failed captures, lost states, failed resets) | 0 of 200 | 0 of 30 | gate: 0 |
 | function, ss 0.27 V -40 C (T = 2 ms) | pass, 320 / 262 us | pass, 263 / 401 us | |
 
-Delay and energy: `cargo test -p skaff --test liberty peer_comparison -- --nocapture`
-(50 ns input edges at 0.3 V); Monte Carlo: `skaff mc dfr_1 --vdd 0.3 --runs 200 --seed 7`
-(and `--peer sg13g2_dfrbp_1`); function: `cargo test -p skaff --test function -- --nocapture`.
+Delay, energy and leakage: the benches of tests/cases/report/ (its README gives the stimulus).
+Monte Carlo: the bench of `skaff mc` (`skaff mc dfr_1 --runs 200 --seed 7`, and `--peer sg13g2_dfrbp_1 --runs 30`);
+CI's Monte Carlo gate judges these same runs. Function: the extracted-function bench at the spec's
+slow corner.
 
 ## What it shows
-- At 0.3 V the fall is a third faster than the kit's and the rise a quarter slower: Q rises
-  when the slave node n3 falls, which waits for clkp (two inverters) to open the NMOS of the
-  slave gate, since a PMOS passes a low poorly in subthreshold; Q falls through the PMOS,
-  opened by clkn after one inverter. Sizing the slave gate, the clock inverters and the output
-  at twice the unit took the extracted rise from 1009 to 651 ns (function bench).
-- Leakage is half the kit's: 26 devices against 34, no Q_N stage, no keepers fighting.
+- At 0.3 V the fall is faster than the kit's and the rise slower: Q rises when the slave node n3 falls,
+  which waits for clkp (two inverters) to open the NMOS of the slave gate, since a PMOS passes a
+  low poorly in subthreshold; Q falls through the PMOS, opened by clkn after one inverter. The
+  slave gate, the clock inverters and the output are drawn at twice the unit width for the rise.
+- Leakage at 0.3 V is 0.52 of the kit's: 26 devices against 34, no Q_N stage, no keepers fighting.
 - The stacks drawn by the method carry more current than the unit device they should match
-  (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and
-  current per um grows with width at 0.3 V.
-- No Monte Carlo run failed; sigma/mean is 13% (rise) and 15% (fall), the kit's 16% / 13%.
+  (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and current per um
+  grows with width at 0.3 V.
+- No Monte Carlo run failed; sigma/mean is 12% (rise) and 16% (fall), the kit's 13% / 15%.
 - Grid-safe: no Metal2 or above within the power grid's band around any rail (template
   [grid_band]); clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD rail.
   An array with the platform's via stack at each of the 17 site offsets is clean in the kit's
   DRC and LVS, and the routed block puts one flop under a VDD stripe and one under a VSS stripe.
-- The routed 4-bit block (four skaff_dfr_1, kit glue) meets timing at 1.2 V, is clean in the
-  kit's DRC and LVS, and shifts the spec's 16-bit pattern at 0.3 V after extraction.
+- The routed block skaff_shift4 (skaff_dfr_1 flops, kit glue) meets timing at 1.2 V, is clean in the kit's
+  DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after extraction.

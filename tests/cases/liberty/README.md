@@ -16,6 +16,5 @@ reference instance's clk-to-Q and Q ends right; removal passes when Q stays belo
 | mpw_0p30.sp | min_pulse_width CLK high, CLK low, RESET_B low (both CLK levels) at slew index 1 |
 | walk_0p30.sp, leakage_0p30.sp, leakage_1p20.sp | pin capacitances (rise, fall); leakage of four states, held 40 us |
 | power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 |
-| peer_0p30.sp, peer_1p20.sp, peer_leak_*.sp | skaff_dfr_1 beside the kit's sg13g2_dfrbp_1 on the same bench (report figures: clk-to-Q, energy per clock, leakage of the held states) |
 | path.v, sta.tcl | OpenSTA times a register-to-register path through skaff_dfr_1 |
 | tb_dfr_1.v | Icarus run of the Verilog model |
