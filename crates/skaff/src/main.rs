@@ -149,6 +149,10 @@ struct McArgs {
     /// The cell's GDS [default: drawn now from its layout source].
     #[arg(long, value_name = "FILE")]
     gds: Option<PathBuf>,
+    /// Compare with a Verilog model written from the cell's function statement instead of its
+    /// committed view (for a cell whose view is not committed yet).
+    #[arg(long, conflicts_with = "peer")]
+    function_model: bool,
 }
 
 #[derive(Args)]
@@ -347,13 +351,15 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
     };
     let dir = root.join("build/mc").join(&top);
     let extracted = extract::extract_for_bench(&spec, &kit, &gds, &top, &dir.join("extract"))?;
-    let model = if args.peer.is_some() {
-        VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?
+    let (function, model) = if args.peer.is_some() {
+        (skaff::report::kit_peer_function(&top)?, VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?)
     } else {
-        VerilogModel::cell_view(&spec, cell, &profile)?
+        let function = skaff::cells::function(cell)?;
+        let model = if args.function_model { VerilogModel::from_function(&function, &top, &dir.join("verilog"))? } else { VerilogModel::cell_view(&spec, cell, &profile)? };
+        (function, model)
     };
     let corner = mc::corner(&spec, vdd);
-    let result = match mc::run(&kit, &extracted, &model, &corner, &opts, &dir.join("runs")) {
+    let result = match mc::run(&kit, &extracted, &function, &model, &corner, &opts, &dir.join("runs")) {
         Err(Error::NoKitMismatch(s)) if std::env::var("CI").as_deref() != Ok("true") => {
             println!("nokit-mismatch: {s}");
             return Ok(());

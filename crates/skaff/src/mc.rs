@@ -1,6 +1,8 @@
 //! Monte Carlo of an extracted cell under the kit's MOS mismatch (spec [mc]): per run the
-//! clk-to-Q rise and fall, a failed capture (Q wrong after a clock edge) and lost state (Q
-//! moving while it must hold), on the bench of the extracted-function check.
+//! clk-to-Q rise and fall, a failed capture (an output wrong after a clock edge) and lost state
+//! (an output moving while it must hold), on the bench of the extracted-function check with
+//! the Monte Carlo stimulus derived from the cell's function statement
+//! (function::Stimulus::monte_carlo: captures through every synchronous input, held state).
 //!
 //! Run i draws with its own seed, derived from the base seed and i (`.option seed=N` fixes the
 //! draws; `set rndseed` does not). Runs are split over workers, one run folder and one ngspice
@@ -8,6 +10,7 @@
 //! run leaves its deck and its ngspice output (.out) in its worker's folder.
 
 use crate::error::{Error, Result};
+use crate::ff::Function;
 use crate::kit::Kit;
 use crate::progress::Progress;
 use crate::signoff::extract::Extracted;
@@ -162,9 +165,10 @@ pub fn corner(spec: &Spec, vdd: f64) -> BenchCorner {
     }
 }
 
-/// Runs the Monte Carlo of an extracted cell in `dir` (one folder a worker). Errors with
+/// Runs the Monte Carlo of an extracted cell in `dir` (one folder a worker): the stimulus from
+/// the cell's function `statement`, the reference from `model` in Icarus. Errors with
 /// nokit-mismatch when the kit has no mismatch section for the corner's models.
-pub fn run(kit: &Kit, cell: &Extracted, model: &VerilogModel, corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<McResult> {
+pub fn run(kit: &Kit, cell: &Extracted, statement: &Function, model: &VerilogModel, corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<McResult> {
     if !kit.has_mismatch(&corner.models) {
         return Err(Error::NoKitMismatch(format!(
             "{} has no section {} with mismatch parameters; Monte Carlo of {} skipped",
@@ -173,11 +177,11 @@ pub fn run(kit: &Kit, cell: &Extracted, model: &VerilogModel, corner: &BenchCorn
             cell.cell
         )));
     }
-    cell.require_pins(&function::bench_pins())?;
+    cell.require_pins(&function::bench_pins(statement))?;
     if opts.runs == 0 || opts.workers == 0 {
         return Err(Error::Input(format!("mc {}: runs and workers must be at least 1", cell.cell)));
     }
-    let stim = Stimulus::monte_carlo();
+    let stim = Stimulus::monte_carlo(statement).map_err(function::naming(&cell.cell))?;
     // The model's trace is in slots, the same for every period.
     let reference = model.reference(&stim, corner.period_us * 1e3, &dir.join("icarus"))?;
 
@@ -225,7 +229,7 @@ fn one_run(
     corner: &BenchCorner,
     opts: &McOptions,
     stim: &Stimulus,
-    reference: &[Option<bool>],
+    reference: &[Vec<Option<bool>>],
     i: usize,
     folder: &Path,
 ) -> Result<McRun> {

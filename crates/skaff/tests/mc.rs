@@ -1,12 +1,13 @@
-//! Monte Carlo (issue 2, item 10): a planted failing run that must fail the gate, results
-//! independent of the number of workers, mean and sigma against a hand-written bench
-//! (tests/cases/mc/dfr_tcq.sp) on the same draws, nokit-mismatch, and the command line. The gate
-//! at the spec's 200 runs and the kit peer's 30 runs are the runs of reports/dfr_1.md, judged in
-//! tests/report.rs.
+//! Monte Carlo (issue 2, item 10; issue 7): a planted failing run that must fail the gate,
+//! results independent of the number of workers, mean and sigma against a hand-written bench
+//! (tests/cases/mc/dfr_tcq.sp) on the same draws, dfre_1 on the stimulus derived from its
+//! function statement, nokit-mismatch, and the command line. The gate at the spec's 200 runs and
+//! the kit peer's 30 runs are the runs of reports/dfr_1.md, judged in tests/report.rs.
 
 mod common;
 
 use skaff::error::Error;
+use skaff::ff::Function;
 use skaff::kit::Kit;
 use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, Stats};
 use skaff::signoff::extract::{self, Extracted};
@@ -32,37 +33,41 @@ fn build(dir: &str) -> PathBuf {
     repo_root().join("build/mc-tests").join(dir)
 }
 
-/// The extracted (RC) kit peer of dfr_1 and its Verilog model, extracted once for all tests.
-fn kit_peer(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
-    static PEER: OnceLock<(Extracted, VerilogModel)> = OnceLock::new();
+/// A cell under test: extracted, its function statement and its Verilog model.
+type Dut = (Extracted, Function, VerilogModel);
+
+/// The extracted kit peer of dfr_1 and its Verilog model, extracted once for all tests.
+fn kit_peer(spec: &Spec, kit: &Kit) -> Dut {
+    static PEER: OnceLock<Dut> = OnceLock::new();
     PEER.get_or_init(|| {
         let peer = &spec.cell("dfr_1").unwrap().kit_peer[0];
         let dir = build(peer);
         let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir.join("extract"), extract::BENCH_RC).unwrap();
         let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
-        (ex, model)
+        (ex, skaff::report::kit_peer_function(peer).unwrap(), model)
     })
     .clone()
 }
 
-/// The cell under test: skaff_dfr_1 of sensor-0v3, drawn from its layout source and extracted,
-/// once for all tests.
-fn dut(spec: &Spec, kit: &Kit) -> (Extracted, VerilogModel) {
-    static DUT: OnceLock<(Extracted, VerilogModel)> = OnceLock::new();
-    DUT.get_or_init(|| {
-        let dir = build("skaff_dfr_1");
-        let profile = "sensor-0v3";
-        let drawn = skaff::layout::draw_cell(spec, kit, "dfr_1", profile, &dir.join("sizing")).unwrap();
-        let gds = skaff::layout::write_gds(spec, &drawn, &dir.join("gds")).unwrap();
-        let ex = extract::extract(spec, kit, &gds, &spec.cell_name("dfr_1"), &dir.join("extract"), extract::BENCH_RC).unwrap();
-        let model = VerilogModel::cell_view(spec, "dfr_1", profile).unwrap();
-        (ex, model)
-    })
-    .clone()
+const PROFILE: &str = "sensor-0v3";
+
+/// A cell of sensor-0v3, drawn from its layout source and extracted.
+fn drawn(spec: &Spec, kit: &Kit, cell: &str) -> Extracted {
+    let top = spec.cell_name(cell);
+    let dir = build(&top);
+    let drawn = skaff::layout::draw_cell(spec, kit, cell, PROFILE, &dir.join("sizing")).unwrap();
+    let gds = skaff::layout::write_gds(spec, &drawn, &dir.join("gds")).unwrap();
+    extract::extract(spec, kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC).unwrap()
 }
 
-fn run(spec: &Spec, kit: &Kit, cell: &(Extracted, VerilogModel), opts: &McOptions, dir: &str) -> Result<McResult, Error> {
-    mc::run(kit, &cell.0, &cell.1, &mc::corner(spec, spec.mc.vdd), opts, &build(dir))
+/// The cell under test: skaff_dfr_1 with its committed Verilog view, once for all tests.
+fn dut(spec: &Spec, kit: &Kit) -> Dut {
+    static DUT: OnceLock<Dut> = OnceLock::new();
+    DUT.get_or_init(|| (drawn(spec, kit, "dfr_1"), skaff::cells::function("dfr_1").unwrap(), VerilogModel::cell_view(spec, "dfr_1", PROFILE).unwrap())).clone()
+}
+
+fn run(spec: &Spec, kit: &Kit, cell: &Dut, opts: &McOptions, dir: &str) -> Result<McResult, Error> {
+    mc::run(kit, &cell.0, &cell.1, &cell.2, &mc::corner(spec, spec.mc.vdd), opts, &build(dir))
 }
 
 fn opts(spec: &Spec, runs: usize) -> McOptions {
@@ -94,6 +99,8 @@ fn one_planted_failure_fails_the_gate() {
     assert_eq!(r.failures(), 1);
     assert_eq!(r.failed_captures(), 1);
     assert!(r.runs[2].failure.is_some());
+    // A capture that came wrong gives no clk-to-Q: the plant is not averaged in.
+    assert_eq!((r.rise().n, r.runs[2].tcq_rise_ns), (3, None));
     let e = r.gate(spec.mc.failures_allowed).unwrap_err().to_string();
     assert!(e.contains("1 failing runs"), "{e}");
     // The same runs without the plant pass.
@@ -116,6 +123,29 @@ fn workers_do_not_change_the_results() {
     }
     // Different seeds draw different devices.
     assert_ne!(a.runs[0].tcq_rise_ns, a.runs[1].tcq_rise_ns);
+}
+
+/// skaff_dfre_1 on the Monte Carlo stimulus its function statement gives (captures through D
+/// and through DE, DE = 0 holding against D), against a model written from the statement (its
+/// Verilog view is not committed yet): the runs pass, and one run planted with a clock period
+/// too short to capture fails the gate as a failed capture.
+#[test]
+fn dfre_1_runs_on_its_own_stimulus() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let ex = drawn(&spec, &kit, "dfre_1");
+    let f = skaff::cells::function("dfre_1").unwrap();
+    let model = VerilogModel::from_function(&f, &ex.cell, &build(&ex.cell).join("model")).unwrap();
+    let cell = (ex, f, model);
+    let mut o = opts(&spec, 3);
+    o.plant = Some(PlantedShortPeriod { run: 1, period_us: spec.mc.period_us / 50.0 });
+    let Some(r) = or_skip(run(&spec, &kit, &cell, &o, "dfre_1")) else { return };
+    println!("{}", r.summary());
+    assert_eq!((r.failures(), r.failed_captures()), (1, 1));
+    assert!(r.runs[1].failure.is_some() && r.runs[0].failure.is_none() && r.runs[2].failure.is_none());
+    assert_eq!(r.rise().n, 2, "the planted run gives no clk-to-Q");
+    assert!(r.runs[0].tcq_rise_ns.is_some() && r.runs[0].tcq_fall_ns.is_some());
+    assert!(r.gate(spec.mc.failures_allowed).is_err());
 }
 
 /// The hand-written bench on the draws of the first runs: per run within 2%, mean within 2%,

@@ -17,6 +17,7 @@
 pub mod text;
 
 use crate::error::{Error, Result};
+use crate::ff::Function;
 use crate::kit::Kit;
 use crate::mc::{self, McOptions, McResult};
 use crate::netlist::Mos;
@@ -115,8 +116,9 @@ pub fn measure(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize
         return Err(Error::Input(format!("{top}: width {} nm is not a multiple of the site's {} nm", drawn.width, site.width)));
     }
 
-    let ours_ex = extracted(spec, kit, &gds, &top, &dir.join(&top))?;
-    let peer_ex = extracted(spec, kit, &kit.stdcell_gds(), &peer_name, &dir.join(&peer_name))?;
+    let (ours_fn, peer_fn) = (crate::cells::function(cell)?, kit_peer_function(&peer_name)?);
+    let ours_ex = extracted(spec, kit, &gds, &top, &ours_fn, &dir.join(&top))?;
+    let peer_ex = extracted(spec, kit, &kit.stdcell_gds(), &peer_name, &peer_fn, &dir.join(&peer_name))?;
     let benches = run_benches(kit, &ours_ex, &peer_ex, dir)?;
     let lef = std::fs::read_to_string(kit.stdcell_lef()).map_err(|e| Error::NoKit(format!("{}: {e}", kit.stdcell_lef().display())))?;
     let (peer_w, peer_h) = crate::block::stripes::macro_size_um(&lef, &peer_name)?;
@@ -124,29 +126,44 @@ pub fn measure(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize
     let ours_model = VerilogModel::cell_view(spec, cell, profile)?;
     let peer_model = VerilogModel::kit_cell(kit, &peer_name, &dir.join(&peer_name).join("verilog"))?;
     let slow = function::functional_corners(spec, profile)?.remove(1);
-    let side = |ex: Extracted, model: &VerilogModel, runs: usize, bench: Vec<BenchFigures>, (w, h): (f64, f64)| -> Result<Side> {
+    let side = |ex: Extracted, f: &Function, model: &VerilogModel, runs: usize, bench: Vec<BenchFigures>, (w, h): (f64, f64)| -> Result<Side> {
         let mc_dir = dir.join("mc").join(&ex.cell);
         // Outputs of an earlier run with more runs must not sit beside these.
         if mc_dir.exists() {
             std::fs::remove_dir_all(&mc_dir)?;
         }
         let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
-        let mc = mc::run(kit, &ex, model, &mc::corner(spec, spec.mc.vdd), &opts, &mc_dir)?;
-        let slow = function::check(kit, &ex, model, &slow, &dir.join(format!("function_{}_{}", ex.cell, slow.name)))?;
+        let mc = mc::run(kit, &ex, f, model, &mc::corner(spec, spec.mc.vdd), &opts, &mc_dir)?;
+        let slow = function::check(kit, &ex, f, model, &slow, &dir.join(format!("function_{}_{}", ex.cell, slow.name)))?;
         Ok(Side { name: ex.cell.clone(), width_um: w, height_um: h, extracted: ex, benches: bench, mc, mc_dir, slow })
     };
     let (ours_b, peer_b): (Vec<_>, Vec<_>) = benches.into_iter().unzip();
-    let ours = side(ours_ex, &ours_model, spec.mc.runs as usize, ours_b, (geom::um(drawn.width), geom::um(site.height)))?;
-    let peer = side(peer_ex, &peer_model, PEER_MC_RUNS, peer_b, (peer_w, peer_h))?;
+    let ours = side(ours_ex, &ours_fn, &ours_model, spec.mc.runs as usize, ours_b, (geom::um(drawn.width), geom::um(site.height)))?;
+    let peer = side(peer_ex, &peer_fn, &peer_model, PEER_MC_RUNS, peer_b, (peer_w, peer_h))?;
     let sites = (drawn.width / site.width) as usize;
     Ok(Measured { cell: cell.to_string(), profile: profile.to_string(), ours, peer, sites, sizing, stacks, per_um })
 }
 
-/// The benches' netlist of `top` (extract::extract_for_bench), with the pins they need.
-fn extracted(spec: &Spec, kit: &Kit, gds: &Path, top: &str, dir: &Path) -> Result<Extracted> {
+/// The benches' netlist of `top` (extract::extract_for_bench), with the pins its function
+/// statement names.
+fn extracted(spec: &Spec, kit: &Kit, gds: &Path, top: &str, f: &Function, dir: &Path) -> Result<Extracted> {
     let ex = extract::extract_for_bench(spec, kit, gds, top, &dir.join("extract"))?;
-    ex.require_pins(&function::bench_pins())?;
+    ex.require_pins(&function::bench_pins(f))?;
     Ok(ex)
+}
+
+/// A kit peer's function statement, as the kit's Liberty states it (ff (IQ, IQN), clocked_on
+/// CLK, next_state D, clear !RESET_B; Q = IQ and Q_N = IQN): the benches derive the peer's
+/// stimulus from it as from a SKAFF cell's. A kit cell not stated here is an error naming it.
+pub fn kit_peer_function(peer: &str) -> Result<Function> {
+    let dfrbpq = Function::ff("D", "CLK").clear("!RESET_B").inputs(&["CLK", "D", "RESET_B"]).output("Q", "IQ");
+    let f = match peer {
+        "sg13g2_dfrbp_1" => dfrbpq.output("Q_N", "IQN"),
+        "sg13g2_dfrbpq_1" => dfrbpq,
+        _ => return Err(Error::Input(format!("kit cell {peer}: no function statement (skaff::report::kit_peer_function states sg13g2_dfrbp_1 and sg13g2_dfrbpq_1)"))),
+    };
+    f.check(peer)?;
+    Ok(f)
 }
 
 /// `.subckt <name> <ports>` around an extracted cell, its pins connected by name.

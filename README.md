@@ -27,7 +27,7 @@ SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming t
 | views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [-o DIR]` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N]` (the Liberty on stdout) | crates/skaff/src/characterization/ |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
-| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_CELL] [--gds FILE]` | crates/skaff/src/mc.rs |
+| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_CELL] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [--not-met] [--workers N]`: reports/dfr_1.md on stdout, every figure measured now (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
 | block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
