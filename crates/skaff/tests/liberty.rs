@@ -303,11 +303,28 @@ fn resim_ok(spec: &Spec, table_ns: f64, sim_ns: f64) -> bool {
     d <= spec.gates.arc_resim_rel * sim_ns.abs() || d <= spec.gates.arc_resim_abs_ns
 }
 
-/// CLK->Q bench at one corner: (cell_rise, cell_fall, rise_tr, fall_tr) in ns and whether Q
-/// moved both ways on a rising CLK and not on a falling one.
-fn clk_q_bench(kit: &Kit, corner: &str) -> ([f64; 4], bool) {
-    let deck = if corner == LOW { "clk_q_0p30.sp" } else { "clk_q_1p20.sp" };
-    let o = run_case(kit, deck, &format!("clk_q_{corner}"), &[]);
+/// Deck `<stem>_0p30.sp` or `<stem>_1p20.sp`: the hand-written bench of a corner.
+fn deck(stem: &str, corner: &str) -> String {
+    format!("{stem}_{}.sp", if corner == LOW { "0p30" } else { "1p20" })
+}
+
+/// The 0-100% ramp (s) of a linear input whose slew between the spec's slew thresholds is
+/// `slew_ns`: the benches' inputs are such ramps.
+fn ramp_s(slew_ns: f64) -> f64 {
+    let l = spec().liberty;
+    slew_ns * NS * 100.0 / (l.slew_upper_pct - l.slew_lower_pct)
+}
+
+/// The two points of the 7x7 delay tables each delay, transition, clear and energy bench
+/// runs at: a middle point and a corner (input slew index, load index).
+const DELAY_POINTS: [(usize, usize); 2] = [(3, 3), (0, 0)];
+
+/// CLK->Q bench at one corner and delay table point: (cell_rise, cell_fall, rise_tr, fall_tr)
+/// in ns and whether a falling CLK left Q as it was.
+fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
+    let axes = spec().corner_axes(corner).unwrap();
+    let p = [("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
+    let o = run_case(kit, &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
     let v = [m(&o, "cq_rise"), m(&o, "cq_fall"), m(&o, "tr_rise"), m(&o, "tr_fall")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let clk_fall_quiet = (m(&o, "q_before_clk_fall") - m(&o, "q_after_clk_fall")).abs() < 0.05 * vdd;
@@ -320,7 +337,7 @@ fn arc_resimulated_by_an_independent_bench() {
     let spec = spec();
     for corner in [LOW, HIGH] {
         let lib = committed(corner);
-        let (sim, _) = clk_q_bench(&kit, corner);
+        let (sim, _) = clk_q_bench(&kit, corner, (3, 3));
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
         let table = value(arc, "cell_rise", 3, 3);
         println!("{corner}: CLK->Q cell_rise (3,3): Liberty {table} ns, bench {} ns ({:+.2}%)", sim[0], 100.0 * (table - sim[0]) / sim[0]);
@@ -335,39 +352,66 @@ fn arc_resimulated_by_an_independent_bench() {
 // ---------------------------------------------------------------------------------------
 // 4. Independent checks of every entry type
 
-/// Delay, transition and unateness figures of a Liberty against the benches; the misses.
-fn delay_misses(lib: &Group, corner: &str, clk_q: &([f64; 4], bool), clear: Option<&[f64; 4]>) -> Vec<String> {
+/// What the CLK->Q and clear benches measured at one delay table point (slew, load), in ns.
+#[derive(Clone, Copy)]
+struct ArcBench {
+    at: (usize, usize),
+    /// cell_rise, cell_fall, rise_transition, fall_transition of CLK->Q.
+    clk_q: [f64; 4],
+    /// A falling CLK left Q as it was.
+    clk_fall_quiet: bool,
+    /// Clear delay with CLK low, with CLK high; fall transition with CLK low, with CLK high.
+    clear: [f64; 4],
+    /// A rising RESET_B left Q as it was.
+    rb_rise_quiet: bool,
+}
+
+fn arc_bench(kit: &Kit, corner: &str, at: (usize, usize)) -> ArcBench {
+    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, corner, at);
+    let (i, j) = at;
+    let axes = spec().corner_axes(corner).unwrap();
+    let p = [("rb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
+    let o = run_case(kit, &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
+    let clear = [m(&o, "clear_clk_low"), m(&o, "clear_clk_high"), m(&o, "tf_clk_low"), m(&o, "tf_clk_high")].map(|x| x / NS);
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let rb_rise_quiet = (m(&o, "q_before_rb_rise") - m(&o, "q_after_rb_rise")).abs() < 0.05 * vdd;
+    ArcBench { at, clk_q, clk_fall_quiet, clear, rb_rise_quiet }
+}
+
+/// Delay, transition and unateness figures of a Liberty against the benches at their table
+/// points (within 5%); the misses.
+fn delay_misses(lib: &Group, corner: &str, benches: &[ArcBench]) -> Vec<String> {
     let mut miss = Vec::new();
     let tol = 0.05;
     let arc = timing(lib, "Q", "CLK", "rising_edge");
-    for (k, t) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().enumerate() {
-        let l = value(arc, t, 3, 3);
-        if !close(l, clk_q.0[k], tol) {
-            miss.push(format!("{corner} CLK->Q {t}(3,3): Liberty {l}, bench {}", clk_q.0[k]));
+    let clear = timing(lib, "Q", "RESET_B", "clear");
+    for b in benches {
+        let (i, j) = b.at;
+        for (k, t) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().enumerate() {
+            let l = value(arc, t, i, j);
+            if !close(l, b.clk_q[k], tol) {
+                miss.push(format!("{corner} CLK->Q {t}({i},{j}): Liberty {l}, bench {}", b.clk_q[k]));
+            }
         }
-    }
-    // A rising CLK moved Q both ways (the bench captured 1 then 0) and a falling CLK did not:
-    // non_unate, related to the rising edge.
-    if arc.attr("timing_sense") != Some("non_unate") || !clk_q.1 {
-        miss.push(format!("{corner} CLK->Q timing_sense {:?}, the bench shows non_unate", arc.attr("timing_sense")));
-    }
-    if let Some(c) = clear {
-        let arc = timing(lib, "Q", "RESET_B", "clear");
         // Liberty holds the worse of CLK low and CLK high.
-        let (d, tf) = (c[0].max(c[1]), c[2].max(c[3]));
-        if !close(value(arc, "cell_fall", 3, 3), d, tol) {
-            miss.push(format!("{corner} clear cell_fall(3,3): Liberty {}, bench worst {d}", value(arc, "cell_fall", 3, 3)));
+        for (t, worst) in [("cell_fall", b.clear[0].max(b.clear[1])), ("fall_transition", b.clear[2].max(b.clear[3]))] {
+            let l = value(clear, t, i, j);
+            if !close(l, worst, tol) {
+                miss.push(format!("{corner} clear {t}({i},{j}): Liberty {l}, bench worst of the CLK states {worst}"));
+            }
         }
-        if !close(value(arc, "fall_transition", 3, 3), tf, tol) {
-            miss.push(format!("{corner} clear fall_transition(3,3): Liberty {}, bench worst {tf}", value(arc, "fall_transition", 3, 3)));
+        // A rising CLK moved Q both ways (the bench captured 1 then 0) and a falling CLK did
+        // not: non_unate, related to the rising edge.
+        if arc.attr("timing_sense") != Some("non_unate") || !b.clk_fall_quiet {
+            miss.push(format!("{corner} CLK->Q timing_sense {:?}, the bench at ({i},{j}) shows non_unate", arc.attr("timing_sense")));
         }
         // RESET_B falling made Q fall and RESET_B rising left it: positive_unate.
-        if arc.attr("timing_sense") != Some("positive_unate") {
-            miss.push(format!("{corner} clear timing_sense {:?}, the bench shows positive_unate", arc.attr("timing_sense")));
+        if clear.attr("timing_sense") != Some("positive_unate") || !b.rb_rise_quiet {
+            miss.push(format!("{corner} clear timing_sense {:?}, the bench at ({i},{j}) shows positive_unate", clear.attr("timing_sense")));
         }
-        if arc.groups_of("cell_rise").next().is_some() {
-            miss.push(format!("{corner} clear arc has a cell_rise: the bench never sees Q rise on RESET_B"));
-        }
+    }
+    if clear.groups_of("cell_rise").next().is_some() {
+        miss.push(format!("{corner} clear arc has a cell_rise: the bench never sees Q rise on RESET_B"));
     }
     miss
 }
@@ -399,118 +443,316 @@ fn set_attr(lib: &Group, pin_name: &str, related: &str, ty: &str, attr: &str, v:
 #[test]
 fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let clk_low = clk_q_bench(&kit, LOW);
-    let clk_high = clk_q_bench(&kit, HIGH);
-    let o = run_case(&kit, "clear_0p30.sp", "clear", &[]);
-    let clear = [m(&o, "clear_clk_low"), m(&o, "clear_clk_high"), m(&o, "tf_clk_low"), m(&o, "tf_clk_high")].map(|x| x / NS);
-    assert!((m(&o, "q_before_rb_rise") - m(&o, "q_after_rb_rise")).abs() < 0.015, "RESET_B rising moved Q");
-    println!("bench 0.3 V: CLK->Q {:?} ns, clear (CLK low, CLK high, tf low, tf high) {clear:?} ns", clk_low.0);
-    println!("bench 1.2 V: CLK->Q {:?} ns", clk_high.0);
-    let low = committed(LOW);
-    let high = committed(HIGH);
-    let miss = [delay_misses(&low, LOW, &clk_low, Some(&clear)), delay_misses(&high, HIGH, &clk_high, None)].concat();
-    assert!(miss.is_empty(), "{}", miss.join("\n"));
-    // Planted: factor 2 and half, swapped rise and fall, swapped unateness, the better
-    // clear state (min) instead of the worse (max).
-    let fails = |g: &Group, what: &str| assert!(!delay_misses(g, LOW, &clk_low, Some(&clear)).is_empty(), "planted {what} passed");
-    let rise = figure_path(&low, "Q", "rising_edge", "cell_rise", 3, 3);
-    fails(&planted(&low, &rise, &|x| 2.0 * x), "cell_rise x2");
-    fails(&planted(&low, &rise, &|x| 0.5 * x), "cell_rise x0.5");
-    let tr = figure_path(&low, "Q", "rising_edge", "fall_transition", 3, 3);
-    fails(&planted(&low, &tr, &|x| 2.0 * x), "fall_transition x2");
-    fails(&swap_tables(&low, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), "cell_rise/cell_fall swapped");
-    fails(&swap_tables(&low, "Q", "CLK", "rising_edge", "rise_transition", "fall_transition"), "transitions swapped");
-    fails(&set_attr(&low, "Q", "RESET_B", "clear", "timing_sense", "negative_unate"), "clear negative_unate");
-    fails(&set_attr(&low, "Q", "CLK", "rising_edge", "timing_sense", "positive_unate"), "CLK->Q positive_unate");
-    let cl = figure_path(&low, "Q", "clear", "cell_fall", 3, 3);
-    fails(&planted(&low, &cl, &|x| 0.5 * x), "clear x0.5");
-    let better = clear[0].min(clear[1]);
-    if (clear[0] - clear[1]).abs() > 0.06 * clear[0].max(clear[1]) {
-        fails(&planted(&low, &cl, &|_| better), "clear min of the CLK states");
-    } else {
-        println!("clear with CLK low and high differ by less than the 5% tolerance: min for max is not distinguishable");
+    let runs: Vec<(&str, (usize, usize))> = [LOW, HIGH].iter().flat_map(|c| DELAY_POINTS.iter().map(move |p| (*c, *p))).collect();
+    let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
+    for corner in [LOW, HIGH] {
+        let lib = committed(corner);
+        let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
+        for b in &all {
+            println!("bench {corner} at {:?}: CLK->Q (rise, fall, rise_tr, fall_tr) {:?} ns, clear (CLK low, CLK high, tf low, tf high) {:?} ns", b.at, b.clk_q, b.clear);
+        }
+        let miss = delay_misses(&lib, corner, &all);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted, each caught by the bench of each table point alone: a factor of 2 and of
+        // one half on every figure, rise and fall swapped (delays, transitions), the better
+        // clear state (min) instead of the worse (max), and the unateness swapped.
+        for b in &all {
+            let (i, j) = b.at;
+            let only = std::slice::from_ref(b);
+            let fails = |g: &Group, what: &str| assert!(!delay_misses(g, corner, only).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            for (group, t) in [
+                ("rising_edge", "cell_rise"),
+                ("rising_edge", "cell_fall"),
+                ("rising_edge", "rise_transition"),
+                ("rising_edge", "fall_transition"),
+                ("clear", "cell_fall"),
+                ("clear", "fall_transition"),
+            ] {
+                let p = figure_path(&lib, "Q", group, t, i, j);
+                fails(&planted(&lib, &p, &|x| 2.0 * x), &format!("{group} {t} x2"));
+                fails(&planted(&lib, &p, &|x| 0.5 * x), &format!("{group} {t} x0.5"));
+            }
+            fails(&swap_tables(&lib, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), "cell_rise/cell_fall swapped");
+            fails(&swap_tables(&lib, "Q", "CLK", "rising_edge", "rise_transition", "fall_transition"), "transitions swapped");
+            let cl = figure_path(&lib, "Q", "clear", "cell_fall", i, j);
+            let (better, worse) = (b.clear[0].min(b.clear[1]), b.clear[0].max(b.clear[1]));
+            if !close(better, worse, 0.05) {
+                fails(&planted(&lib, &cl, &|_| better), "clear: min of the CLK states for the max");
+            } else {
+                println!("{corner} ({i},{j}): clear with CLK low and high within the 5% tolerance: min for max is not distinguishable");
+            }
+            fails(&set_attr(&lib, "Q", "RESET_B", "clear", "timing_sense", "negative_unate"), "clear negative_unate");
+            fails(&set_attr(&lib, "Q", "CLK", "rising_edge", "timing_sense", "positive_unate"), "CLK->Q positive_unate");
+        }
     }
-    let high_rise = figure_path(&high, "Q", "rising_edge", "cell_rise", 3, 3);
-    assert!(!delay_misses(&planted(&high, &high_rise, &|x| 2.0 * x), HIGH, &clk_high, None).is_empty(), "1.2 V cell_rise x2 passed");
-    assert!(!delay_misses(&swap_tables(&high, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), HIGH, &clk_high, None).is_empty(), "1.2 V swapped passed");
 }
 
-/// The constraint benches: for value L (ns) of the Liberty, the bench at L + margin must pass
-/// and at L - margin fail. Returns None when it does, else what went wrong.
-fn constraint_check(kit: &Kit, deck: &str, run: &str, l_ns: f64, margin_ns: f64, vdd: f64) -> Option<String> {
-    let (pass, fail) = ((l_ns + margin_ns) * NS, (l_ns - margin_ns) * NS);
-    let o = run_case(kit, deck, run, &[("off_pass", pass), ("off_fail", fail)]);
-    if deck.starts_with("removal") {
-        let (pp, pf) = (m(&o, "peak_pass"), m(&o, "peak_fail"));
-        let ok_pass = pp < 0.1 * vdd;
-        let ok_fail = pf >= 0.1 * vdd;
-        return if ok_pass && ok_fail { None } else { Some(format!("{deck} L={l_ns}: Q peak at L+m {pp} V (must stay < 10%), at L-m {pf} V (must rise)")) };
+#[test]
+fn internal_power_at_1p2v_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let lib = committed(HIGH);
+    let axes = spec().corner_axes(HIGH).unwrap();
+    let vdd = spec().corner(HIGH).unwrap().vdd;
+    // Internal energy (pJ) at each delay point: Q rise, Q fall (at (slew, load)), CLK rise and
+    // CLK fall with Q unchanged (at the slew), as power_1p20.sp's header defines them.
+    let energies = parallel(&DELAY_POINTS, |&(i, j)| {
+        let c_load = axes.delay_load_pf[j] * 1e-12;
+        let o = run_case(&kit, "power_1p20.sp", &format!("power_1p20_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
+        assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "power_1p20.sp ({i},{j}): Q did not settle in its windows");
+        let w = 3.5e-9;
+        let i_ = |n: &str| -m(&o, n);
+        let e = |q: &str, pre: f64, post: f64, load: bool| -> f64 {
+            let supply = vdd * -m(&o, q);
+            let leak = vdd * (pre + post) / 2.0 * w;
+            (supply - leak - if load { c_load * vdd * vdd } else { 0.0 }) / 1e-12
+        };
+        let rise = e("qs1", i_("i_pre1"), i_("i_end1"), true);
+        let fall = e("qs3", i_("i_pre3"), i_("i_end3"), false);
+        let clk_fall = (e("qs2", i_("i_end1"), i_("i_end2"), false) + e("qs4", i_("i_end3"), i_("i_end4"), false)) / 2.0;
+        let clk_rise = e("qs5", i_("i_end4"), i_("i_end5"), false);
+        ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12)
+    });
+    // At 1.2 V the bench agrees with the table within about 1%: 5% tells rise from fall (they
+    // differ by 10-12%).
+    let tol = 0.05;
+    let misses = |lib: &Group, at: &[((usize, usize), [f64; 4], f64)]| -> Vec<String> {
+        let mut miss = Vec::new();
+        let q = pin(lib, "Q").groups_of("internal_power").next().unwrap();
+        let c = pin(lib, "CLK").groups_of("internal_power").next().unwrap();
+        for ((i, j), b, _) in at {
+            for (what, l, b) in [
+                (format!("Q rise_power({i},{j})"), value(q, "rise_power", *i, *j), b[0]),
+                (format!("Q fall_power({i},{j})"), value(q, "fall_power", *i, *j), b[1]),
+                (format!("CLK rise_power[{i}]"), value(c, "rise_power", *i, 0), b[2]),
+                (format!("CLK fall_power[{i}]"), value(c, "fall_power", *i, 0), b[3]),
+            ] {
+                if !close(l, b, tol) {
+                    miss.push(format!("{HIGH} {what}: Liberty {l}, bench {b}"));
+                }
+            }
+        }
+        miss
+    };
+    for (at, b, _) in &energies {
+        println!("bench {HIGH} internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
     }
-    let rising = !(deck.starts_with("setup_fall") || deck.starts_with("hold_rise"));
-    let t_clk = 4e-6;
-    let tref = m(&o, "t_ref") - t_clk;
-    let judge = |t: &str, end: &str| -> bool {
-        let in_time = o.measures.get(t).map(|x| x - t_clk <= 1.1 * tref).unwrap_or(false);
+    let miss = misses(&lib, &energies);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+    // Planted, each caught at each point alone: x2 and x0.5, rise and fall swapped, the clock
+    // pin's energy x2, the clock energy in place of the arc's, the load's C V^2 counted as
+    // internal (where it is larger than the tolerance).
+    let swapped = {
+        let mut g = lib.clone();
+        let c = g.groups.iter_mut().find(|x| x.kind == "cell").unwrap();
+        let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == "Q").unwrap();
+        for t in p.groups.iter_mut().filter(|x| x.kind == "internal_power").flat_map(|x| x.groups.iter_mut()) {
+            t.kind = if t.kind == "rise_power" { "fall_power".into() } else { "rise_power".into() };
+        }
+        g
+    };
+    for e in &energies {
+        let ((i, j), b, cv2) = *e;
+        let only = std::slice::from_ref(e);
+        let fails = |g: &Group, what: &str| assert!(!misses(g, only).is_empty(), "{HIGH} ({i},{j}): planted {what} passed");
+        let qr = figure_path(&lib, "Q", "internal_power", "rise_power", i, j);
+        let qf = figure_path(&lib, "Q", "internal_power", "fall_power", i, j);
+        fails(&planted(&lib, &qr, &|x| 2.0 * x), "rise_power x2");
+        fails(&planted(&lib, &qr, &|x| 0.5 * x), "rise_power x0.5");
+        fails(&planted(&lib, &qf, &|x| 2.0 * x), "fall_power x2");
+        fails(&planted(&lib, &qf, &|x| 0.5 * x), "fall_power x0.5");
+        fails(&swapped, "rise_power/fall_power swapped");
+        let cr = figure_path(&lib, "CLK", "internal_power", "rise_power", i, 0);
+        fails(&planted(&lib, &cr, &|x| 2.0 * x), "clock rise_power x2");
+        fails(&planted(&lib, &qr, &|_| b[2]), "clock energy for the CLK->Q energy");
+        if cv2 > 2.0 * tol * b[0] {
+            fails(&planted(&lib, &qr, &|x| x + cv2), "the load's C V^2 counted as internal");
+        }
+    }
+}
+
+/// One constraint bench: the deck stem (tests/cases/liberty/<stem>_0p30.sp, _1p20.sp), the
+/// constrained pin, its timing group and table, and the table point (CLK slew index,
+/// constrained pin slew index).
+#[derive(Clone, Copy, Debug)]
+struct ConstraintCase {
+    stem: &'static str,
+    pin: &'static str,
+    ty: &'static str,
+    table: &'static str,
+    at: (usize, usize),
+}
+
+/// Every constraint entry at two points of its 4x4 table: the corner (0,3) (fast CLK, slow
+/// constrained pin; off the diagonal, so that a transposed table shows) and the middle point
+/// (1,1); for recovery (2,1), where the figure is large enough (-100 ns at 0.3 V, 5.6 ns at
+/// (1,1)) to tell a factor of 2 and far enough from removal's to tell the two apart.
+fn constraint_cases() -> Vec<ConstraintCase> {
+    let entries = [
+        ("setup_rise", "D", "setup_rising", "rise_constraint"),
+        ("setup_fall", "D", "setup_rising", "fall_constraint"),
+        ("hold_rise", "D", "hold_rising", "rise_constraint"),
+        ("hold_fall", "D", "hold_rising", "fall_constraint"),
+        ("recovery", "RESET_B", "recovery_rising", "rise_constraint"),
+        ("removal", "RESET_B", "removal_rising", "rise_constraint"),
+    ];
+    let mut cases = Vec::new();
+    for (stem, pin, ty, table) in entries {
+        let middle = if stem == "recovery" { (2, 1) } else { (1, 1) };
+        for at in [(0, 3), middle] {
+            cases.push(ConstraintCase { stem, pin, ty, table, at });
+        }
+    }
+    cases
+}
+
+/// The constraint gate: within 10% of the figure, plus 1% of the corner's fastest clk-to-Q
+/// for the numerical differences between two benches of a figure near zero.
+fn constraint_margin(tcq_ns: f64, l_ns: f64) -> f64 {
+    0.10 * l_ns.abs() + 0.01 * tcq_ns
+}
+
+/// The figure of `case` in `lib` (ns).
+fn constraint_figure(lib: &Group, case: &ConstraintCase) -> f64 {
+    value(timing(lib, case.pin, "CLK", case.ty), case.table, case.at.0, case.at.1)
+}
+
+/// The bench of `case` at the Liberty's own figure L: at L + margin it must pass and at
+/// L - margin fail, as the characterizer's definition says (README.md). None when it does,
+/// else what went wrong.
+fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group, tcq_ns: f64, run: &str) -> Option<String> {
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let axes = spec().corner_axes(corner).unwrap();
+    let (i, j) = case.at;
+    let l = constraint_figure(lib, case);
+    let margin = constraint_margin(tcq_ns, l);
+    let deck = deck(case.stem, corner);
+    let p = [
+        ("off_pass", (l + margin) * NS),
+        ("off_fail", (l - margin) * NS),
+        ("clk_ramp", ramp_s(axes.constraint_slew_ns[i])),
+        ("pin_ramp", ramp_s(axes.constraint_slew_ns[j])),
+    ];
+    let o = run_case(kit, &deck, run, &p);
+    let what = format!("{deck} at ({i},{j}), L={l} ns, margin {margin} ns");
+    if case.stem == "removal" {
+        let (pp, pf) = (m(&o, "peak_pass"), m(&o, "peak_fail"));
+        return if pp < 0.1 * vdd && pf >= 0.1 * vdd { None } else { Some(format!("{what}: Q peak at L+m {pp} V (must stay below 10% of VDD), at L-m {pf} V (must rise)")) };
+    }
+    if let Some(&q) = o.measures.get("q_set") {
+        assert!(q > 0.9 * vdd, "{what}: Q not set to 1 before the checked edge ({q} V)");
+    }
+    // Q rises at the checked edge, except when it captures 0 (setup fall, hold rise).
+    let rising = !(case.stem == "setup_fall" || case.stem == "hold_rise");
+    let cq_ref = m(&o, "cq_ref");
+    let judge = |cq: &str, end: &str| -> bool {
+        let in_time = o.measures.get(cq).map(|&t| t <= 1.1 * cq_ref).unwrap_or(false);
         let end_ok = o.measures.get(end).map(|&q| if rising { q > 0.5 * vdd } else { q < 0.5 * vdd }).unwrap_or(false);
         in_time && end_ok
     };
-    let (p, f) = (judge("t_pass", "end_pass"), judge("t_fail", "end_fail"));
+    let (p, f) = (judge("cq_pass", "end_pass"), judge("cq_fail", "end_fail"));
     if p && !f {
         None
     } else {
-        Some(format!("{deck} L={l_ns} ns, margin {margin_ns} ns: at L+m passes={p} (must pass), at L-m passes={f} (must fail)"))
+        Some(format!("{what}: at L+m passes={p} (must pass), at L-m passes={f} (must fail)"))
     }
+}
+
+/// A copy of `lib` with the recovery and removal groups of RESET_B swapped (the sense of the
+/// check: RESET_B before or after CLK).
+fn swap_recovery_removal(lib: &Group) -> Group {
+    let mut g = lib.clone();
+    let c = g.groups.iter_mut().find(|x| x.kind == "cell").unwrap();
+    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == "RESET_B").unwrap();
+    for t in p.groups.iter_mut().filter(|x| x.kind == "timing") {
+        for a in t.attrs.iter_mut().filter(|a| a.0 == "timing_type") {
+            let v = match a.1[0].as_str() {
+                "recovery_rising" => "removal_rising",
+                "removal_rising" => "recovery_rising",
+                x => x,
+            };
+            a.1 = vec![v.to_string()];
+        }
+    }
+    g
+}
+
+/// A copy of `lib` with the table of `case` transposed: CLK slew and constrained pin slew
+/// swapped.
+fn transposed(lib: &Group, case: &ConstraintCase) -> Group {
+    let t = timing(lib, case.pin, "CLK", case.ty);
+    let n = t.groups_of(case.table).next().unwrap().numbers("index_1").unwrap().len();
+    let mut g = lib.clone();
+    for a in 0..n {
+        for b in 0..n {
+            let v = value(t, case.table, b, a);
+            assert!(liberty::map_figure(&mut g, &figure_path(lib, case.pin, case.ty, case.table, a, b), &|_| v));
+        }
+    }
+    g
 }
 
 #[test]
 fn constraints_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let lib = committed(LOW);
-    let vdd = 0.3;
-    let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
-    // Margin: a quarter of the figure plus 1% of clk-to-Q (numerical differences between the
-    // benches): a factor of 2 either way, or the other direction's figure, lies outside it.
-    let margin = |l: f64| 0.25 * l.abs() + 0.01 * tcq;
-    // Each bench at one table point (CLK slew index, constrained pin slew index): (1,1) but
-    // recovery at (1,2), where the figure is large enough to tell a factor of 2.
-    let cases = [
-        ("setup_rise_0p30.sp", "D", "setup_rising", "rise_constraint", "fall_constraint", 1),
-        ("setup_fall_0p30.sp", "D", "setup_rising", "fall_constraint", "rise_constraint", 1),
-        ("hold_rise_0p30.sp", "D", "hold_rising", "rise_constraint", "fall_constraint", 1),
-        ("hold_fall_0p30.sp", "D", "hold_rising", "fall_constraint", "rise_constraint", 1),
-        ("recovery_0p30.sp", "RESET_B", "recovery_rising", "rise_constraint", "", 2),
-        ("removal_0p30.sp", "RESET_B", "removal_rising", "rise_constraint", "", 1),
-    ];
-    let results: Vec<Vec<String>> = parallel(&cases, |&(deck, p, ty, table, other, j)| {
-                let (kit, lib) = (&kit, &lib);
-                {
-                    let t = timing(lib, p, "CLK", ty);
-                    let l = value(t, table, 1, j);
-                    let mut out = Vec::new();
-                    let stem = deck.trim_end_matches(".sp");
-                    if let Some(e) = constraint_check(kit, deck, stem, l, margin(l), vdd) {
-                        out.push(format!("committed: {e}"));
-                    }
-                    // Planted: x2, x0.5 and the other direction's figure must fail.
-                    let mut planted = vec![(2.0 * l, "x2"), (0.5 * l, "x0.5")];
-                    if !other.is_empty() {
-                        let o = value(t, other, 1, j);
-                        if (o - l).abs() > 2.0 * margin(l) {
-                            planted.push((o, "rise/fall swapped"));
-                        } else {
-                            println!("{deck}: rise and fall within the margin, a swap is not distinguishable");
-                        }
-                    }
-                    for (k, (x, what)) in planted.into_iter().enumerate() {
-                        if constraint_check(kit, deck, &format!("{stem}_planted{k}"), x, margin(x), vdd).is_none() {
-                            out.push(format!("planted {what} ({x} ns) passed {deck}"));
-                        }
-                    }
-                    println!("{deck}: Liberty {l} ns at (1,{j}), margin {} ns", margin(l));
-                    out
+    // Jobs: each case at each corner with the committed Liberty (must pass) and with planted
+    // copies (each must fail): its figure x2 and x0.5, rise and fall swapped (setup, hold) or
+    // recovery and removal swapped, and the table transposed (off the diagonal). A plant whose
+    // figure lies within the two margins of the committed one cannot be told by a bench within
+    // 10%: it is named and left out.
+    struct Job {
+        corner: &'static str,
+        case: ConstraintCase,
+        tcq: f64,
+        plant: Option<String>,
+        lib: Group,
+        run: String,
+    }
+    let mut jobs = Vec::new();
+    for corner in [LOW, HIGH] {
+        let lib = committed(corner);
+        let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
+        for case in constraint_cases() {
+            let (i, j) = case.at;
+            let l = constraint_figure(&lib, &case);
+            println!("{corner} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.ty, case.table, constraint_margin(tcq, l));
+            let path = figure_path(&lib, case.pin, case.ty, case.table, i, j);
+            let mut plants = vec![("x2", planted(&lib, &path, &|x| 2.0 * x)), ("x0.5", planted(&lib, &path, &|x| 0.5 * x))];
+            if case.pin == "D" {
+                plants.push(("rise/fall swapped", swap_tables(&lib, "D", "CLK", case.ty, "rise_constraint", "fall_constraint")));
+            } else {
+                plants.push(("recovery/removal swapped", swap_recovery_removal(&lib)));
+            }
+            if i != j {
+                plants.push(("table transposed", transposed(&lib, &case)));
+            }
+            let run = |k: usize| format!("{}_{corner}_{i}{j}_{k}", case.stem);
+            jobs.push(Job { corner, case, tcq, plant: None, lib: lib.clone(), run: run(0) });
+            for (k, (what, g)) in plants.into_iter().enumerate() {
+                let x = constraint_figure(&g, &case);
+                if (x - l).abs() <= constraint_margin(tcq, l) + constraint_margin(tcq, x) {
+                    println!("{corner} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.ty, case.table);
+                    continue;
                 }
-    });
-    let miss: Vec<String> = results.concat();
+                jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1) });
+            }
+        }
+    }
+    let results = parallel(&jobs, |job| constraint_check(&kit, job.corner, &job.case, &job.lib, job.tcq, &job.run));
+    let mut miss = Vec::new();
+    let mut planted_runs = 0;
+    for (job, r) in jobs.iter().zip(results) {
+        let (i, j) = job.case.at;
+        match (&job.plant, r) {
+            (None, Some(e)) => miss.push(format!("{} committed: {e}", job.corner)),
+            (Some(what), None) => miss.push(format!("{} {} {}({i},{j}): planted {what} passed {}", job.corner, job.case.ty, job.case.table, deck(job.case.stem, job.corner))),
+            (Some(what), Some(e)) => {
+                println!("{} planted {what} caught: {e}", job.corner);
+                planted_runs += 1
+            }
+            (None, None) => {}
+        }
+    }
+    println!("{} constraint bench runs: {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -568,12 +810,20 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let vdd = 0.3;
     let high = committed(HIGH);
     let oh = run_case(&kit, "leakage_1p20.sp", "leakage_1p20", &[]);
-    let cap = |names: &[&str]| names.iter().map(|n| m(&o, n).abs() / vdd).sum::<f64>() / names.len() as f64 / 1e-12;
-    let bench = [
-        ("D", cap(&["qd1", "qd6", "qd9", "qd14"]), cap(&["qd3", "qd7", "qd12"])),
-        ("CLK", cap(&["qclk2", "qclk8", "qclk11"]), cap(&["qclk4", "qclk10", "qclk13"])),
-        ("RESET_B", cap(&["qrb5"]), cap(&["qrb15"])),
-    ];
+    let ow = run_case(&kit, "walk_1p20.sp", "walk_1p20", &[]);
+    // Pin capacitances (pF, rise, fall) of the walk: the charge each input source gives over
+    // its slot, over VDD, averaged over the pin's transitions of one direction.
+    let walk_caps = |o: &RunOutput, vdd: f64| -> Vec<(&'static str, f64, f64)> {
+        let cap = |names: &[&str]| names.iter().map(|n| m(o, n).abs() / vdd).sum::<f64>() / names.len() as f64 / 1e-12;
+        vec![
+            ("D", cap(&["qd1", "qd6", "qd9", "qd14"]), cap(&["qd3", "qd7", "qd12"])),
+            ("CLK", cap(&["qclk2", "qclk8", "qclk11"]), cap(&["qclk4", "qclk10", "qclk13"])),
+            ("RESET_B", cap(&["qrb5"]), cap(&["qrb15"])),
+        ]
+    };
+    let bench = walk_caps(&o, vdd);
+    let bench_high = walk_caps(&ow, 1.2);
+    println!("bench pin caps at 1.2 V (pF, rise/fall): {bench_high:?}");
     let states = ["!CLK&!D&!RESET_B&!Q", "CLK&!D&RESET_B&!Q", "CLK&D&RESET_B&Q", "!CLK&!D&RESET_B&Q"];
     let bench_leak = |o: &RunOutput, vdd: f64| -> Vec<(&str, f64)> {
         for (k, high) in [("a", false), ("b", false), ("c", true), ("d", true)] {
@@ -605,27 +855,38 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
         }
         miss
     };
-    let miss = leak_misses(&high, &leak_high, HIGH);
-    assert!(miss.is_empty(), "{}", miss.join("\n"));
-    println!("bench pin caps (pF, rise/fall): {bench:?}; leakage (pW): {leak:?}");
-    let misses = |lib: &Group| -> Vec<String> {
+    let cap_misses = |lib: &Group, bench: &[(&str, f64, f64)], corner: &str| -> Vec<String> {
         let mut miss = Vec::new();
-        for (p, r, f) in &bench {
+        for (p, r, f) in bench {
             let g = pin(lib, p);
             for (what, b) in [("rise_capacitance", r), ("fall_capacitance", f)] {
                 let l = g.attr_f64(what).unwrap();
                 if !close(l, *b, 0.07) {
-                    miss.push(format!("{p} {what}: Liberty {l}, bench {b}"));
+                    miss.push(format!("{corner} {p} {what}: Liberty {l}, bench {b}"));
                 }
             }
             let c = g.attr_f64("capacitance").unwrap();
             if !close(c, (r + f) / 2.0, 0.07) {
-                miss.push(format!("{p} capacitance: Liberty {c}, bench mean {}", (r + f) / 2.0));
+                miss.push(format!("{corner} {p} capacitance: Liberty {c}, bench mean {}", (r + f) / 2.0));
             }
         }
-        miss.extend(leak_misses(lib, &leak, LOW));
         miss
     };
+    let miss = [leak_misses(&high, &leak_high, HIGH), cap_misses(&high, &bench_high, HIGH)].concat();
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+    // Planted at 1.2 V: D rise and fall swapped, CLK and RESET_B capacitance x2 and x0.5.
+    let path_high = |needle: &str| liberty::figures(&high).into_iter().find(|f| f.0.contains(needle)).unwrap().0;
+    let (dr, df) = (pin(&high, "D").attr_f64("rise_capacitance").unwrap(), pin(&high, "D").attr_f64("fall_capacitance").unwrap());
+    let mut s = planted(&high, &path_high("/pin(D)/rise_capacitance"), &|_| df);
+    liberty::map_figure(&mut s, &path_high("/pin(D)/fall_capacitance"), &|_| dr);
+    assert!(!cap_misses(&s, &bench_high, HIGH).is_empty(), "planted 1.2 V D rise/fall capacitance swap passed");
+    for p in ["/pin(CLK)/capacitance", "/pin(RESET_B)/rise_capacitance"] {
+        for f in [2.0, 0.5] {
+            assert!(!cap_misses(&planted(&high, &path_high(p), &|x| f * x), &bench_high, HIGH).is_empty(), "planted 1.2 V {p} x{f} passed");
+        }
+    }
+    println!("bench pin caps (pF, rise/fall): {bench:?}; leakage (pW): {leak:?}");
+    let misses = |lib: &Group| -> Vec<String> { [cap_misses(lib, &bench, LOW), leak_misses(lib, &leak, LOW)].concat() };
     let miss = misses(&lib);
     assert!(miss.is_empty(), "{}", miss.join("\n"));
     // Planted: D rise and fall swapped, a capacitance x2, a leakage x2 and x0.5, the cell

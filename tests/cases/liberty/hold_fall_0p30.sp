@@ -1,27 +1,28 @@
-* Independent bench: hold_rising, fall_constraint (D falls after CLK) at 0.3 V tt 25 C,
-* CLK slew 50 ns, D slew 50 ns, 1 fF. D = 1, the edge at 4 us captures 1 (Q rises); then D
-* falls at 4us + off. XR: D stays 1.
+* Independent bench: hold_rising, fall_constraint (D falls after CLK) at 0.3 V tt 25 C, 1 fF.
+* D = 1; the checked edge (ramp clk_ramp) at t_clk captures 1 (Q rises). XR: D stays 1;
+* XP, XF: D falls (ramp pin_ramp, 50%) off_pass, off_fail after t_clk (before it if negative).
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
+.param t_clk=3u
 VDD vdd 0 0.3
 VRB rb 0 PWL(0 0 0.5u 0 0.51u 0.3)
-VCLK clk 0 PWL(0 0 3.958333u 0 4.041667u 0.3)
+VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.3)
 VDR dr 0 0.3
-VDP dp 0 PWL(0 0.3 {4u+off_pass-41.6667n} 0.3 {4u+off_pass+41.6667n} 0)
-VDF df 0 PWL(0 0.3 {4u+off_fail-41.6667n} 0.3 {4u+off_fail+41.6667n} 0)
+VDP dp 0 PWL(0 0.3 {t_clk+off_pass-pin_ramp/2} 0.3 {t_clk+off_pass+pin_ramp/2} 0)
+VDF df 0 PWL(0 0.3 {t_clk+off_fail-pin_ramp/2} 0.3 {t_clk+off_fail+pin_ramp/2} 0)
 XR qr clk dr rb vdd 0 dut
 XP qp clk dp rb vdd 0 dut
 XF qf clk df rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 2n 7u
-.meas tran t_ref when v(qr)=0.15 rise=1 td=3.9u
-.meas tran t_pass when v(qp)=0.15 rise=1 td=3.9u
-.meas tran t_fail when v(qf)=0.15 rise=1 td=3.9u
-.meas tran end_pass find v(qp) at=7u
-.meas tran end_fail find v(qf) at=7u
+.tran 2n 6u 0 10n
+.meas tran cq_ref trig v(clk) val=0.15 rise=1 targ v(qr) val=0.15 rise=1
+.meas tran cq_pass trig v(clk) val=0.15 rise=1 targ v(qp) val=0.15 rise=1
+.meas tran cq_fail trig v(clk) val=0.15 rise=1 targ v(qf) val=0.15 rise=1
+.meas tran end_pass find v(qp) at=6u
+.meas tran end_fail find v(qf) at=6u
 .end

@@ -1,21 +1,23 @@
-* Independent bench: removal_rising (RESET_B rises after CLK) at 0.3 V tt 25 C,
-* CLK slew 50 ns, RESET_B slew 50 ns, 1 fF, D = 1. RESET_B held long enough after the edge at
-* 4 us keeps Q low (peak below 10% of VDD); released too early, the edge is taken and Q rises.
+* Independent bench: removal_rising (RESET_B rises after CLK) at 0.3 V tt 25 C, 1 fF, D = 1.
+* RESET_B is low from the start; the CLK edge (ramp clk_ramp) is at t_clk. XP, XF: RESET_B
+* rises (ramp pin_ramp, 50%) off_pass, off_fail after t_clk (before it if negative). Held long
+* enough, Q stays below 10% of VDD (the edge is not taken); released too early, Q rises.
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
+.param t_clk=3u
 VDD vdd 0 0.3
 VD d 0 0.3
-VCLK clk 0 PWL(0 0 3.958333u 0 4.041667u 0.3)
-VRP rp 0 PWL(0 0 {4u+off_pass-41.6667n} 0 {4u+off_pass+41.6667n} 0.3)
-VRF rf 0 PWL(0 0 {4u+off_fail-41.6667n} 0 {4u+off_fail+41.6667n} 0.3)
+VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.3)
+VRP rp 0 PWL(0 0 {t_clk+off_pass-pin_ramp/2} 0 {t_clk+off_pass+pin_ramp/2} 0.3)
+VRF rf 0 PWL(0 0 {t_clk+off_fail-pin_ramp/2} 0 {t_clk+off_fail+pin_ramp/2} 0.3)
 XP qp clk d rp vdd 0 dut
 XF qf clk d rf vdd 0 dut
 CP qp 0 1f
 CF qf 0 1f
-.tran 2n 7u
-.meas tran peak_pass max v(qp) from=3.9u to=7u
-.meas tran peak_fail max v(qf) from=3.9u to=7u
+.tran 2n 6u 0 10n
+.meas tran peak_pass max v(qp) from=0 to=6u
+.meas tran peak_fail max v(qf) from=0 to=6u
 .end

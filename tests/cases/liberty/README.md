@@ -2,20 +2,27 @@
 
 Each deck includes `dut.spice`, which the test writes: `.subckt dut Q CLK D RESET_B VDD VSS`
 around the characterized netlist (the same single netlist input as the characterizer), and
-where a deck needs offsets taken from the Liberty, `params.spice` with `.param` lines.
+`params.spice` with `.param` lines: the table point (input ramps, load) and, where a deck
+needs them, offsets taken from the Liberty.
 Thresholds: 50% delay, 20/80% slew; a slew s is a linear ramp of s/0.6 from 0 to 100%.
 Constraint benches use 1 fF on Q (the first delay load, as the Liberty states) and judge an
 offset as the characterizer's definition says: it passes when clk-to-Q is at most 1.1x the
 reference instance's clk-to-Q and Q ends right; removal passes when Q stays below 10% of VDD.
+A constraint figure L passes when the bench passes at L + m and fails at L - m, with
+m = 10% of |L| + 1% of the corner's fastest clk-to-Q: the bench's own figure is within 10% of L.
+Each 0.3 V deck has a 1.2 V twin (`_1p20`) with the same stimulus on a 1000x shorter time scale.
+Steps: at most 10 ns (0.3 V) and 10 ps (1.2 V; 5 ps for delays and energies);
+a finer step moves no figure by more than 0.5%.
 
 | deck | checks |
 |---|---|
-| clk_q_0p30.sp, clk_q_1p20.sp | CLK->Q cell_rise, cell_fall, transitions at table point (3,3); the re-simulation gate; non_unate |
-| clear_0p30.sp | RESET_B->Q clear with CLK low and high (Liberty holds the worse), fall transition, positive_unate |
-| setup_rise_0p30.sp ... removal_0p30.sp | setup, hold (rise and fall), recovery, removal at point (1,1): Liberty +- margin pass / fail |
+| clk_q_0p30.sp, clk_q_1p20.sp | CLK->Q cell_rise, cell_fall, transitions at delay points (3,3) and (0,0); the re-simulation gate at (3,3); non_unate |
+| clear_0p30.sp, clear_1p20.sp | RESET_B->Q clear with CLK low and high (Liberty holds the worse), fall transition, at (3,3) and (0,0); positive_unate |
+| setup_rise_*.sp ... removal_*.sp | setup, hold (rise and fall), recovery, removal at constraint points (0,3) and (1,1) (recovery (2,1)): Liberty +- margin pass / fail |
 | mpw_0p30.sp | min_pulse_width CLK high, CLK low, RESET_B low (both CLK levels) at slew index 1 |
-| walk_0p30.sp, leakage_0p30.sp, leakage_1p20.sp | pin capacitances (rise, fall); leakage of four states, held 40 us |
+| walk_0p30.sp, walk_1p20.sp, leakage_0p30.sp, leakage_1p20.sp | pin capacitances (rise, fall); leakage of four states, held 40 us |
 | power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 |
+| power_1p20.sp | the same at 1.2 V, at (3,3) and (0,0) (clock-pin energy at slew index 3 and 0) |
 | peer_0p30.sp, peer_1p20.sp, peer_leak_*.sp | skaff_dfr_1 beside the kit's sg13g2_dfrbp_1 on the same bench (report figures: clk-to-Q, energy per clock, leakage of the held states) |
 | path.v, sta.tcl | OpenSTA times a register-to-register path through skaff_dfr_1 |
 | tb_dfr_1.v | Icarus run of the Verilog model |
