@@ -23,9 +23,9 @@ module skaff_dfr_1 (Q, CLK, D, RESET_B);
     $hold(posedge CLK, D, 156.048);
     $recovery(posedge RESET_B, posedge CLK, 5.629);
     $removal(posedge RESET_B, posedge CLK, 149.902);
-    $width(posedge CLK, 368.487);
-    $width(negedge CLK, 443.664);
-    $width(negedge RESET_B, 557.725);
+    $width(posedge CLK, 434.752);
+    $width(negedge CLK, 665.474);
+    $width(negedge RESET_B, 575.447);
   endspecify
 endmodule
 `endcelldefine

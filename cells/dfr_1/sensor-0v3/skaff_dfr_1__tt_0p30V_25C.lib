@@ -250,11 +250,11 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("365.481, 368.487, 437.923, 1334.11");
+          values ("435.253, 434.752, 487.555, 1175.97");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("447.232, 443.664, 450.434, 1334.11");
+          values ("671.758, 665.474, 652.207, 1073.85");
         }
       }
       internal_power () {
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("530.636, 557.725, 698.646, 1371.96");
+          values ("549.771, 575.447, 711.552, 1371.41");
         }
       }
     }

@@ -250,11 +250,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.0987765, 0.860842, 2.10531, 4.17937");
+          values ("0.156414, 0.303564, 0.429943, 0.517383");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.190303, 0.860842, 2.10531, 4.17937");
+          values ("0.339482, 0.438834, 0.656445, 0.923799");
         }
       }
       internal_power () {
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.271829, 0.860842, 2.10531, 4.17937");
+          values ("0.271966, 0.673632, 1.10204, 1.63121");
         }
       }
     }

@@ -291,6 +291,67 @@ fn liberty_regenerates_within_the_gate() {
             assert_eq!(f(&planted(&new, &small, &|x| x + 0.00051)), 1, "a small time 0.51 ps off passed");
             assert_eq!(f(&planted(&new, &small, &|x| x + 0.00049)), 0, "a small time 0.49 ps off failed");
         }
+        // Planted: each word flipped fails, naming it; the same words spelt otherwise pass.
+        let miss = word_plant_misses(&text);
+        assert!(miss.is_empty(), "{}: {}", ch.corner, miss.join("\n"));
+    }
+}
+
+/// The words the regeneration gate must compare, each flipped in the Liberty text: (from,
+/// to, the attribute the miss must name). The clear arc's sense and the first related_pin
+/// and direction of the file are flipped.
+const WORD_PLANTS: [(&str, &str, &str); 12] = [
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "/timing_type:"),
+    ("timing_type : clear;", "timing_type : preset;", "/timing_type:"),
+    ("timing_sense : non_unate;", "timing_sense : positive_unate;", "/timing_sense:"),
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "/timing_sense:"),
+    ("related_pin : \"RESET_B\";", "related_pin : \"CLK\";", "/related_pin:"),
+    ("function : \"IQ\";", "function : \"IQN\";", "/function:"),
+    ("next_state : \"D\";", "next_state : \"!D\";", "/next_state:"),
+    ("clocked_on : \"CLK\";", "clocked_on : \"!CLK\";", "/clocked_on:"),
+    ("clear : \"!RESET_B\";", "clear : \"RESET_B\";", "/clear:"),
+    ("ff (IQ,IQN)", "ff (IQN,IQ)", "/ff#0/(arguments):"),
+    ("direction : input;", "direction : output;", "/direction:"),
+    ("clock : true;", "clock : false;", "/clock:"),
+];
+
+/// Each word of WORD_PLANTS flipped in `text` must fail the regeneration comparison with a miss
+/// naming it; the file written back by the reader (other quoting and layout) and a quoted
+/// keyword must pass. Returns what went wrong.
+fn word_plant_misses(text: &str) -> Vec<String> {
+    let spec = spec();
+    let g = &spec.gates;
+    let reference = liberty::parse(text).unwrap();
+    let cmp = |t: &str| liberty::compare(&reference, &liberty::parse(t).unwrap(), g.liberty_rel, g.liberty_abs_ns);
+    let mut out = Vec::new();
+    for (from, to, names) in WORD_PLANTS {
+        if !text.contains(from) {
+            out.push(format!("cannot plant: the file has no `{from}`"));
+            continue;
+        }
+        let miss = cmp(&text.replacen(from, to, 1));
+        if !miss.iter().any(|m| m.contains(names)) {
+            out.push(format!("`{from}` -> `{to}` passed or was not named ({names}): {miss:?}"));
+        }
+    }
+    for (what, t) in [
+        ("the reader's own writing", liberty::to_text(&reference)),
+        ("a quoted timing_type", text.replacen("timing_type : rising_edge;", "timing_type : \"rising_edge\";", 1)),
+    ] {
+        let miss = cmp(&t);
+        if !miss.is_empty() {
+            out.push(format!("{what} failed: {miss:?}"));
+        }
+    }
+    out
+}
+
+#[test]
+fn liberty_comparison_names_every_changed_word() {
+    for corner in [LOW, HIGH] {
+        let text = std::fs::read_to_string(committed_path(corner)).unwrap();
+        let miss = word_plant_misses(&text);
+        assert!(miss.is_empty(), "{corner}: {}", miss.join("\n"));
     }
 }
 
@@ -514,49 +575,93 @@ fn constraints_match_independent_benches() {
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
+/// The pulse-width bench (mpw_0p30.sp, mpw_1p20.sp) at one corner and slew index, for widths
+/// w (ns) of CLK high, CLK low and RESET_B low: each must pass at w + 10% and fail at w - 10%.
+/// A CLK pulse passes when it captures a 1 and a 0 (Q moves within 1.1x the reference clk-to-Q
+/// and ends right), a RESET_B pulse when it clears a held 1 with CLK high and with CLK low.
+/// Returns the misses, one for each width that is not within 10% of the bench.
+fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str) -> Vec<String> {
+    let lib = committed(corner);
+    let (deck, vdd, unit) = if corner == LOW { ("mpw_0p30.sp", 0.3, 1e-6) } else { ("mpw_1p20.sp", 1.2, 1e-9) };
+    // The slew of the table point (ns); a slew s is a ramp of s / 0.6 (20-80%).
+    let slew = timing(&lib, "CLK", "CLK", "min_pulse_width").groups_of("rise_constraint").next().unwrap().numbers("index_1").unwrap()[slew_index];
+    let (pass, fail) = (1.1, 0.9);
+    let mut p: Vec<(String, f64)> = vec![("ramp".into(), slew / 0.6 * NS)];
+    for (k, width) in [("h1", w[0]), ("h0", w[0]), ("l1", w[1]), ("l0", w[1]), ("rb", w[2])] {
+        p.push((format!("w_{k}_p"), pass * width * NS));
+        p.push((format!("w_{k}_f"), fail * width * NS));
+    }
+    let params: Vec<(&str, f64)> = p.iter().map(|(k, v)| (k.as_str(), *v)).collect();
+    let o = run_case(kit, deck, run, &params);
+    // Every instance must have reached its state before its pulse: Q low to capture a 1, high
+    // to capture a 0 or to be cleared.
+    for (k, high) in [("h1", false), ("l1", false), ("h0", true), ("l0", true), ("b1", true), ("b0", true)] {
+        for pf in ["p", "f"] {
+            let q = m(&o, &format!("pre_{k}{pf}"));
+            assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "{deck}: instance {k}{pf} not in its state before the pulse (Q {q} V)");
+        }
+    }
+    let t0 = 4.0 * unit;
+    let (ref_rise, ref_fall) = (m(&o, "ref_rise") - t0, m(&o, "ref_fall") - t0);
+    let captures = |k: &str, pf: &str, width: f64| -> bool {
+        let rise = k.ends_with('1');
+        // The capturing edge: the start of a high pulse, the end of a low one.
+        let edge = t0 + if k.starts_with('l') { width * NS } else { 0.0 };
+        let limit = 1.1 * if rise { ref_rise } else { ref_fall };
+        let in_time = o.measures.get(&format!("t_{k}{pf}")).map(|t| t - edge <= limit).unwrap_or(false);
+        let end = m(&o, &format!("end_{k}{pf}"));
+        in_time && if rise { end > 0.5 * vdd } else { end < 0.5 * vdd }
+    };
+    let cleared = |pf: &str| m(&o, &format!("end_b1{pf}")) < 0.5 * vdd && m(&o, &format!("end_b0{pf}")) < 0.5 * vdd;
+    let verdicts = [
+        ("CLK high", w[0], captures("h1", "p", pass * w[0]) && captures("h0", "p", pass * w[0]), captures("h1", "f", fail * w[0]) && captures("h0", "f", fail * w[0])),
+        ("CLK low", w[1], captures("l1", "p", pass * w[1]) && captures("l0", "p", pass * w[1]), captures("l1", "f", fail * w[1]) && captures("l0", "f", fail * w[1])),
+        ("RESET_B low", w[2], cleared("p"), cleared("f")),
+    ];
+    verdicts
+        .iter()
+        .filter(|v| !v.2 || v.3)
+        .map(|(what, width, p, f)| format!("{corner} slew index {slew_index}: {what} {width} ns: passes at +10% {p} (must), at -10% {f} (must not)"))
+        .collect()
+}
+
 #[test]
 fn min_pulse_widths_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let lib = committed(LOW);
-    let vdd = 0.3;
-    let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
-    let rb = timing(&lib, "RESET_B", "RESET_B", "min_pulse_width");
-    let l = [value(clk, "rise_constraint", 1, 0), value(clk, "fall_constraint", 1, 0), value(rb, "fall_constraint", 1, 0)];
-    // Runs the bench at widths w (ns) x (1 +- 25%); None when every pass instance passes and
-    // every fail instance fails.
-    let check = |run: &str, w: [f64; 3]| -> Option<String> {
-        let p: Vec<(&str, f64)> = vec![
-            ("w_hi_pass", 1.25 * w[0] * NS),
-            ("w_hi_fail", 0.75 * w[0] * NS),
-            ("w_lo_pass", 1.25 * w[1] * NS),
-            ("w_lo_fail", 0.75 * w[1] * NS),
-            ("w_rb_pass", 1.25 * w[2] * NS),
-            ("w_rb_fail", 0.75 * w[2] * NS),
-        ];
-        let o = run_case(&kit, "mpw_0p30.sp", run, &p);
-        let tref = m(&o, "t_ref") - 2e-6;
-        let cap = |t: &str, end: &str, t_edge: f64| {
-            o.measures.get(t).map(|x| x - t_edge <= 1.1 * tref).unwrap_or(false) && o.measures.get(end).map(|&q| q > 0.5 * vdd).unwrap_or(false)
-        };
-        let low_end = |n: &str| o.measures.get(n).map(|&q| q < 0.5 * vdd).unwrap_or(false);
-        assert!(m(&o, "q1_before_rb_pulse") > 0.9 * vdd && m(&o, "q0_before_rb_pulse") > 0.9 * vdd, "mpw bench: Q not set before the reset pulse");
-        let got = [
-            cap("t_hi_pass", "end_hi_pass", 2e-6),
-            !cap("t_hi_fail", "end_hi_fail", 2e-6),
-            cap("t_lo_pass", "end_lo_pass", 2e-6 + 1.25 * w[1] * NS),
-            !cap("t_lo_fail", "end_lo_fail", 2e-6 + 0.75 * w[1] * NS),
-            low_end("end_rb1_pass") && low_end("end_rb0_pass"),
-            !(low_end("end_rb1_fail") && low_end("end_rb0_fail")),
-        ];
-        if got.iter().all(|g| *g) { None } else { Some(format!("mpw widths {w:?} ns: [CLK high pass, fail, CLK low pass, fail, RESET_B pass, fail] as expected: {got:?}")) }
-    };
-    let e = check("mpw", l);
-    assert!(e.is_none(), "committed: {}", e.unwrap());
-    println!("mpw at slew index 1: CLK high {} ns, CLK low {} ns, RESET_B low {} ns", l[0], l[1], l[2]);
-    for (k, f) in [2.0, 0.5].iter().enumerate() {
-        let w = l.map(|x| x * f);
-        assert!(check(&format!("mpw_planted{k}"), w).is_some(), "planted mpw x{f} passed");
+    // A corner (slew index 0) and a middle point (index 1) of each table, at 0.3 V and 1.2 V:
+    // the committed widths within 10% of the bench; planted widths 15% off either way fail
+    // (each of the three), 5% off pass.
+    let mut cases = Vec::new();
+    for corner in [LOW, HIGH] {
+        for index in [0, 1] {
+            for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
+                cases.push((corner, index, factor));
+            }
+        }
     }
+    let results = parallel(&cases, |&(corner, index, factor)| {
+        let lib = committed(corner);
+        let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
+        let rb = timing(&lib, "RESET_B", "RESET_B", "min_pulse_width");
+        let l = [value(clk, "rise_constraint", index, 0), value(clk, "fall_constraint", index, 0), value(rb, "fall_constraint", index, 0)];
+        let w = l.map(|x| x * factor);
+        let miss = mpw_misses(&kit, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"));
+        (corner, index, factor, l, miss)
+    });
+    let mut wrong = Vec::new();
+    for (corner, index, factor, l, miss) in results {
+        if factor == 1.0 {
+            println!("{corner} slew index {index}: CLK high {} ns, CLK low {} ns, RESET_B low {} ns: {}", l[0], l[1], l[2], if miss.is_empty() { "within 10% of the bench" } else { "NOT within 10%" });
+        }
+        let must_fail = (factor - 1.0f64).abs() > 0.1;
+        if !must_fail && !miss.is_empty() {
+            wrong.push(format!("x{factor}: {}", miss.join("; ")));
+        }
+        if must_fail && miss.len() != 3 {
+            wrong.push(format!("{corner} slew index {index}: planted widths x{factor} passed the bench for {} of 3 pulses", 3 - miss.len()));
+        }
+    }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
 }
 
 #[test]
@@ -660,7 +765,9 @@ fn internal_power_matches_an_independent_bench() {
     let clk_fall = (e("qs2", i("i_end1"), i("i_end2"), false) + e("qs4", i("i_end3"), i("i_end4"), false)) / 2.0;
     let clk_rise = e("qs5", i("i_end4"), i("i_end5"), false);
     println!("bench internal energy (pJ): Q rise {rise}, Q fall {fall}, CLK rise {clk_rise}, CLK fall {clk_fall}");
-    let tol = 0.10;
+    // 3%: the bench and the tables agree within 1%, and Q's rise and fall energies differ by
+    // 11%, the clock's by 28%, so that a rise/fall swap lies well outside.
+    let tol = 0.03;
     let misses = |lib: &Group| -> Vec<String> {
         let mut miss = Vec::new();
         let q = pin(lib, "Q").groups_of("internal_power").next().unwrap();
@@ -687,9 +794,39 @@ fn internal_power_matches_an_independent_bench() {
     assert!(!misses(&planted(&lib, &cr, &|x| 2.0 * x)).is_empty(), "planted clock rise_power x2 passed");
     // The clock rise (Q unchanged) in place of the Q rise: a clock pin figure for an arc figure.
     assert!(!misses(&planted(&lib, &qr, &|_| clk_rise)).is_empty(), "planted clock energy for CLK->Q energy passed");
-    if (rise - fall).abs() <= tol * rise.max(fall) {
-        println!("Q rise and fall energies within {:.0}%: a rise/fall swap is not distinguishable (and immaterial)", 100.0 * tol);
+    // Rise and fall tables swapped, on Q and on CLK: each must fail, naming the swapped figures.
+    for (p, names) in [("Q", "Q rise_power(3,3)"), ("CLK", "CLK rise_power[3]")] {
+        let miss = misses(&swap_power_tables(&lib, p));
+        assert!(miss.iter().any(|m| m.starts_with(names)), "planted {p} rise/fall power swap passed: {miss:?}");
     }
+    // Just past the tolerance either way fails; just inside passes.
+    let qf = path("/pin(Q)/internal_power(CLK,,)/fall_power(power_7x7)/values[24]");
+    for (k, f) in [1.031, 0.969].iter().enumerate() {
+        let (p, b) = if k == 0 { (&qr, rise) } else { (&qf, fall) };
+        assert!(!misses(&planted(&lib, p, &|_| b * f)).is_empty(), "planted bench x{f} passed");
+    }
+    for (k, f) in [1.029, 0.971].iter().enumerate() {
+        let (p, b) = if k == 0 { (&qr, rise) } else { (&qf, fall) };
+        let miss = misses(&planted(&lib, p, &|_| b * f));
+        assert!(miss.is_empty(), "planted bench x{f} failed: {miss:?}");
+    }
+}
+
+/// The Liberty with a pin's internal_power rise_power and fall_power tables swapped.
+fn swap_power_tables(lib: &Group, pin_name: &str) -> Group {
+    let mut g = lib.clone();
+    let c = g.groups.iter_mut().find(|x| x.kind == "cell").unwrap();
+    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == pin_name).unwrap();
+    for ip in p.groups.iter_mut().filter(|x| x.kind == "internal_power") {
+        for t in ip.groups.iter_mut() {
+            t.kind = match t.kind.as_str() {
+                "rise_power" => "fall_power".into(),
+                "fall_power" => "rise_power".into(),
+                k => k.into(),
+            };
+        }
+    }
+    g
 }
 
 // ---------------------------------------------------------------------------------------

@@ -49,6 +49,48 @@ impl Pwl {
         self.points.push((t1, to));
         Ok(())
     }
+    /// A pulse to `to` and back whose ramps (each `full` seconds 0-100%) cross 50% at `t50`
+    /// and `t50 + width`. A pulse narrower than its ramp is a triangle that turns back before
+    /// it reaches `to`, with the same slopes and the same 50% crossings.
+    pub fn pulse(&mut self, t50: f64, width: f64, to: f64, full: f64) -> Result<()> {
+        if width <= 0.0 {
+            return Err(Error::Tool(format!("bench: pulse at {t50:e} s has width {width:e} s")));
+        }
+        let t0 = t50 - full / 2.0;
+        let last = self.points.last().map(|p| p.0).unwrap_or(0.0);
+        if t0 < last || t0 < 0.0 {
+            return Err(Error::Tool(format!("bench: pulse at {t50:e} s starts before the previous ramp ends ({last:e} s)")));
+        }
+        let from = self.level();
+        self.points.push((t0, from));
+        if width >= full {
+            self.points.push((t50 + full / 2.0, to));
+            self.points.push((t50 + width - full / 2.0, to));
+        } else {
+            self.points.push((t50 + width / 2.0, from + (to - from) * (0.5 + width / (2.0 * full))));
+        }
+        self.points.push((t50 + width + full / 2.0, from));
+        Ok(())
+    }
+    /// The level at time t (linear between points, the last level after them).
+    pub fn level_at(&self, t: f64) -> f64 {
+        let mut level = self.points.first().map(|p| p.1).unwrap_or(0.0);
+        for w in self.points.windows(2) {
+            let ((t0, v0), (t1, v1)) = (w[0], w[1]);
+            if t >= t1 {
+                level = v1;
+            } else if t > t0 {
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+            } else {
+                return v0;
+            }
+        }
+        level
+    }
+    /// The segments where the level moves: (start, end, rising).
+    fn moves(&self) -> Vec<(f64, f64, bool)> {
+        self.points.windows(2).filter(|w| w[0].1 != w[1].1).map(|w| (w[0].0, w[1].0, w[1].1 > w[0].1)).collect()
+    }
     pub fn spice(&self) -> String {
         let mut s = String::from("PWL(");
         for (i, (t, v)) in self.points.iter().enumerate() {
@@ -60,6 +102,15 @@ impl Pwl {
         s.push(')');
         s
     }
+}
+
+/// An input edge of a bench: where `pin`'s source starts and ends moving, and which way.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Edge {
+    pub pin: String,
+    pub start: f64,
+    pub end: f64,
+    pub rising: bool,
 }
 
 /// One transient: sources on the named input pins, a capacitive load on the output.
@@ -83,6 +134,19 @@ impl Bench {
     }
     pub fn ramp(&mut self, pin: &str, t50: f64, to: f64, full: f64) -> Result<()> {
         self.inputs.get_mut(pin).ok_or_else(|| Error::Tool(format!("bench: no input {pin}")))?.ramp(t50, to, full)
+    }
+    pub fn pulse(&mut self, pin: &str, t50: f64, width: f64, to: f64, full: f64) -> Result<()> {
+        self.inputs.get_mut(pin).ok_or_else(|| Error::Tool(format!("bench: no input {pin}")))?.pulse(t50, width, to, full)
+    }
+    /// Every input edge of the bench, in time order.
+    pub fn edges(&self) -> Vec<Edge> {
+        let mut v: Vec<Edge> = self
+            .inputs
+            .iter()
+            .flat_map(|(pin, w)| w.moves().into_iter().map(move |(start, end, rising)| Edge { pin: pin.clone(), start, end, rising }))
+            .collect();
+        v.sort_by(|a, b| a.start.total_cmp(&b.start));
+        v
     }
     /// Time at which the output crosses `v` in direction `rise` (first crossing after `after`).
     pub fn meas_cross(&mut self, name: &str, v: f64, rise: bool, after: f64) {

@@ -15,9 +15,13 @@
 //! - Setup, hold, recovery: the offset at which clk-to-Q (1 fF, the first delay load) grows by
 //!   `constraint_pushout` over the reference with the input settled long before; Q must also
 //!   end on the captured value. Removal: the offset beyond which the edge is not taken, Q
-//!   staying below `constraint_pushout` x VDD. Minimum pulse widths: the narrowest pulse that
-//!   still captures within the pushout (CLK), or still leaves Q low (RESET_B, both CLK levels).
-//!   Each is a bisection of exactly `bisection_steps` runs; the smallest passing offset is kept.
+//!   staying below `constraint_pushout` x VDD. Minimum pulse widths (50% to 50%; a pulse
+//!   narrower than its ramp is a triangle): the narrowest CLK pulse that still captures within
+//!   the pushout, the worse of capturing a 1 and a 0; the narrowest RESET_B pulse that clears
+//!   a held 1 for good, the worse of CLK low and high. Each is a bisection of exactly
+//!   `bisection_steps` runs; the smallest passing offset is kept.
+//! - Timing types and senses: from what Q did on every input edge of the delay benches
+//!   (`derive_arcs`), not from the pin names.
 //! - Pin capacitance: charge drawn from the input's source over its transition, less its
 //!   settled current, over VDD; the mean over the walk's transitions of that direction.
 //! - Leakage: VDD x the settled supply current in each of the twelve states (RESET_B, CLK,
@@ -128,6 +132,11 @@ pub struct Characterization {
     pub constraint_load: f64,
     /// ngspice runs (transients and the leakage's DC point).
     pub simulations: usize,
+    /// The arcs to Q as the delay benches showed them (their timing types and senses), and
+    /// Q after a clock edge as a function of D.
+    pub clock_arc: TimingArc,
+    pub async_arc: TimingArc,
+    pub next_state: String,
 }
 
 impl Characterization {
@@ -174,6 +183,10 @@ impl Scale {
 const LEAD: f64 = 0.02;
 /// Slots are this many estimated delays long beyond their ramp: the output settles inside.
 const SLOT_DELAYS: f64 = 3.0;
+/// A pulse-width step is judged this many reference clk-to-Q after its pulse: a RESET_B pulse
+/// 3% too short lets Q fall to 0.05 V and climb back over 3 to 6 clk-to-Q (0.3 V), so an
+/// early look passes pulses that do not clear the flop.
+const PULSE_SETTLE_DELAYS: f64 = 10.0;
 /// Slots of the leakage walk, in slots of the fastest delay point.
 const WALK_SLOT_DELAYS: f64 = 25.0;
 /// Time points a slot: the step is bounded by slot/STEPS_PER_SLOT (T/100).
@@ -239,7 +252,7 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             }
         }
     }
-    for kind in [Kind::MpwClkHigh, Kind::MpwClkLow, Kind::MpwResetLowClk0, Kind::MpwResetLowClk1] {
+    for kind in [Kind::MpwClkHigh1, Kind::MpwClkHigh0, Kind::MpwClkLow1, Kind::MpwClkLow0, Kind::MpwResetLowClk0, Kind::MpwResetLowClk1] {
         for a in 0..cn {
             searches.push(Search { kind, rel: a, con: a });
         }
@@ -344,7 +357,11 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
 
     let slews = ctx.slews.clone();
     let loads = ctx.loads.clone();
-    let mpw_reset_low = cvec(Kind::MpwResetLowClk0).iter().zip(cvec(Kind::MpwResetLowClk1)).map(|(a, b)| a.max(b)).collect();
+    let responses: Vec<Response> = points.iter().flatten().flat_map(|p| p.clone().unwrap().responses).collect();
+    let (clock_arc, async_arc, next_state) = derive_arcs(&ctx.pins, &responses)?;
+    // Each pulse width is the worse of its two searches: capturing a 1 and a 0 (CLK), with
+    // CLK low and high (RESET_B).
+    let worst = |a: Kind, b: Kind| -> Vec<f64> { cvec(a).iter().zip(cvec(b)).map(|(x, y)| x.max(y)).collect() };
     Ok(Characterization {
         cell: spec.cell_name(cell),
         corner: corner.into(),
@@ -368,14 +385,17 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         hold_fall: ctab(Kind::HoldFall),
         recovery_rise: ctab(Kind::Recovery),
         removal_rise: ctab(Kind::Removal),
-        mpw_clk_high: cvec(Kind::MpwClkHigh),
-        mpw_clk_low: cvec(Kind::MpwClkLow),
-        mpw_reset_low,
+        mpw_clk_high: worst(Kind::MpwClkHigh1, Kind::MpwClkHigh0),
+        mpw_clk_low: worst(Kind::MpwClkLow1, Kind::MpwClkLow0),
+        mpw_reset_low: worst(Kind::MpwResetLowClk0, Kind::MpwResetLowClk1),
         constraint_slews: ctx.cslews.clone(),
         pin_caps: walk.caps.clone(),
         leakage: walk.leakage.clone(),
         constraint_load: ctx.loads[0],
         simulations: ctx.progress.done(),
+        clock_arc,
+        async_arc,
+        next_state,
     })
 }
 
@@ -425,6 +445,7 @@ struct DelayPoint {
     clear_tr: f64,
     clk_rise_energy: f64,
     clk_fall_energy: f64,
+    responses: Vec<Response>,
 }
 
 /// The opening of the delay and reference benches: RESET_B released in slot 0, Q captures 1
@@ -482,7 +503,21 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, walk: &Walk) -> Result
     }
     b.tstop = 13.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
+    // Q just before each input edge starts and just before the next one (or the end): what
+    // Q did on that edge, from which the arcs' types and senses are derived.
+    let edges = b.edges();
+    for (k, e) in edges.iter().enumerate() {
+        let next = edges.get(k + 1).map(|n| n.start).unwrap_or(b.tstop);
+        b.meas_at(&format!("qb{k}"), "v(out)", e.start);
+        b.meas_at(&format!("qa{k}"), "v(out)", next);
+    }
     let o = ctx.run(dir, &format!("delay_{i}_{j}.sp"), &b)?;
+    let mut responses = Vec::new();
+    for (k, e) in edges.iter().enumerate() {
+        let d = b.inputs.get(&p.d).map(|w| w.level_at(e.start) > v / 2.0).unwrap_or(false);
+        let (qb, qa) = (o.get(&format!("qb{k}"))?, o.get(&format!("qa{k}"))?);
+        responses.push(Response { pin: e.pin.clone(), rising: e.rising, q_before: qb > v / 2.0, q_after: qa > v / 2.0, d });
+    }
     // Every slot must end settled, or the slot was too short and the figures are wrong.
     for (k, high) in [(1, true), (3, false), (9, false), (12, false)] {
         let e = o.get(&format!("end{k}"))?;
@@ -520,7 +555,91 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, walk: &Walk) -> Result
         clear_tr: tran(9, false)?.max(tran(12, false)?),
         clk_rise_energy: energy(5, st(t_, f_, f_, f_), st(t_, t_, f_, f_), false)?,
         clk_fall_energy: (energy(4, st(t_, t_, f_, f_), st(t_, f_, f_, f_), false)? + energy(8, st(t_, t_, t_, t_), st(t_, f_, t_, t_), false)?) / 2.0,
+        responses,
     })
+}
+
+/// What Q did on one input edge of a delay bench, and D's level at that edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Response {
+    pub pin: String,
+    pub rising: bool,
+    pub q_before: bool,
+    pub q_after: bool,
+    pub d: bool,
+}
+
+/// A timing arc to Q as simulated: the pin, the edge of it that moves Q, the ways Q moved.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingArc {
+    pub pin: String,
+    pub rising: bool,
+    pub q_rises: bool,
+    pub q_falls: bool,
+}
+
+impl TimingArc {
+    /// Q moved both ways on one edge: an edge arc; one way only: asynchronous clear or preset.
+    pub fn timing_type(&self) -> &'static str {
+        match (self.q_rises && self.q_falls, self.rising, self.q_falls) {
+            (true, true, _) => "rising_edge",
+            (true, false, _) => "falling_edge",
+            (false, _, true) => "clear",
+            (false, _, false) => "preset",
+        }
+    }
+    /// non_unate when Q moved both ways; else positive_unate when Q moves the way the pin does.
+    pub fn timing_sense(&self) -> &'static str {
+        if self.q_rises && self.q_falls {
+            "non_unate"
+        } else if self.q_rises == self.rising {
+            "positive_unate"
+        } else {
+            "negative_unate"
+        }
+    }
+    /// The pin as Liberty's ff group names its acting edge or level: CLK (rising, high) or !CLK.
+    pub fn active(&self) -> String {
+        if self.rising {
+            self.pin.clone()
+        } else {
+            format!("!{}", self.pin)
+        }
+    }
+}
+
+/// The clock arc, the asynchronous arc and the next state (D or !D) from what Q did on every
+/// input edge. A pin that moves Q on both its edges, D moving Q, a clock that does not move Q
+/// both ways, or a reset that does, is not the flop the pins name: an error saying what was seen.
+pub fn derive_arcs(pins: &FlopPins, seen: &[Response]) -> Result<(TimingArc, TimingArc, String)> {
+    let arc_of = |pin: &str| -> Result<Option<TimingArc>> {
+        let moved: Vec<&Response> = seen.iter().filter(|r| r.pin == pin && r.q_before != r.q_after).collect();
+        let Some(first) = moved.first() else { return Ok(None) };
+        if moved.iter().any(|r| r.rising != first.rising) {
+            return Err(Error::Tool(format!("delay benches: Q changed on both the rising and the falling edges of {pin}")));
+        }
+        Ok(Some(TimingArc { pin: pin.into(), rising: first.rising, q_rises: moved.iter().any(|r| r.q_after), q_falls: moved.iter().any(|r| !r.q_after) }))
+    };
+    if let Some(a) = arc_of(&pins.d)? {
+        return Err(Error::Tool(format!("delay benches: an edge of {} moved Q ({a:?}): it is not only sampled by the clock", pins.d)));
+    }
+    let clock = match arc_of(&pins.clk)? {
+        Some(a) if a.q_rises && a.q_falls => a,
+        other => return Err(Error::Tool(format!("delay benches: {} did not move Q both ways on one of its edges ({other:?}): no clock arc", pins.clk))),
+    };
+    let reset = match arc_of(&pins.reset_b)? {
+        Some(a) if a.q_rises != a.q_falls => a,
+        other => return Err(Error::Tool(format!("delay benches: {} did not move Q one way only ({other:?}): no clear or preset arc", pins.reset_b))),
+    };
+    let captures: Vec<&Response> = seen.iter().filter(|r| r.pin == pins.clk && r.rising == clock.rising).collect();
+    let next_state = if captures.iter().all(|r| r.q_after == r.d) {
+        pins.d.clone()
+    } else if captures.iter().all(|r| r.q_after != r.d) {
+        format!("!{}", pins.d)
+    } else {
+        return Err(Error::Tool(format!("delay benches: Q after the {} edges is neither {} nor its inverse", pins.clk, pins.d)));
+    };
+    Ok((clock, reset, next_state))
 }
 
 /// CLK->Q rise and fall at the constraint load with D settled long before: the figures the
@@ -814,8 +933,13 @@ enum Kind {
     HoldFall,
     Recovery,
     Removal,
-    MpwClkHigh,
-    MpwClkLow,
+    /// CLK high pulse capturing a 1 (Q low before) and a 0 (Q high before).
+    MpwClkHigh1,
+    MpwClkHigh0,
+    /// CLK low pulse (CLK high before and after) capturing a 1 and a 0 at its rising edge.
+    MpwClkLow1,
+    MpwClkLow0,
+    /// RESET_B low pulse with CLK low and with CLK high, Q high before.
     MpwResetLowClk0,
     MpwResetLowClk1,
 }
@@ -840,17 +964,17 @@ enum Judge {
 }
 
 /// Bisection on the offset (larger always passes) with exactly `steps` simulations; the
-/// result is the smallest passing offset seen. A search that never passes, or never fails
-/// where the range allows a failure, did not bracket the constraint: an error.
+/// result is the smallest passing offset seen. A search that never passes, or never fails,
+/// did not bracket the constraint: an error.
 fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Result<f64> {
     let (srel, scon) = (ctx.cslews[s.rel], ctx.cslews[s.con]);
     let (fc, fd) = (ctx.ramp(srel), ctx.ramp(scon));
     let r = reference.0.max(reference.1);
-    let (lo, hi, lo_may_pass) = match s.kind {
-        Kind::SetupRise | Kind::SetupFall | Kind::Recovery => (-(fc + fd) / 2.0 - r, (fc + fd) / 2.0 + 2.0 * r, false),
-        Kind::HoldRise | Kind::HoldFall | Kind::Removal => (-(fc + fd) / 2.0 - 2.0 * r, (fc + fd) / 2.0 + r, false),
-        // A pulse cannot be shorter than its own ramps: there the search may end passing.
-        Kind::MpwClkHigh | Kind::MpwClkLow | Kind::MpwResetLowClk0 | Kind::MpwResetLowClk1 => (fd, fd + 3.0 * r, true),
+    let (lo, hi) = match s.kind {
+        Kind::SetupRise | Kind::SetupFall | Kind::Recovery => (-(fc + fd) / 2.0 - r, (fc + fd) / 2.0 + 2.0 * r),
+        Kind::HoldRise | Kind::HoldFall | Kind::Removal => (-(fc + fd) / 2.0 - 2.0 * r, (fc + fd) / 2.0 + r),
+        // A pulse narrower than its ramp is a triangle (Pwl::pulse): widths start at zero.
+        _ => (0.0, fd + 3.0 * r),
     };
     let (mut fail, mut pass) = (lo, hi);
     let (mut passed, mut failed) = (false, false);
@@ -864,7 +988,7 @@ fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Result<f6
             failed = true;
         }
     }
-    if !passed || (!failed && !lo_may_pass) {
+    if !passed || !failed {
         return Err(Error::Tool(format!(
             "{:?} search (CLK slew {srel:e} s, pin slew {scon:e} s) did not bracket the constraint in [{lo:e}, {hi:e}] s (run folder {})",
             s.kind,
@@ -892,7 +1016,7 @@ fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), ref
     // Initial levels (DC with RESET_B low: a defined state) and the precondition slots.
     let (d0, c0) = match s.kind {
         Kind::SetupRise => (0.0, 0.0),
-        Kind::MpwClkLow => (v, v),
+        Kind::MpwClkLow1 => (v, v),
         _ => (v, 0.0),
     };
     b.input(&p.reset_b, 0.0);
@@ -911,6 +1035,9 @@ fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), ref
     };
     let judge;
     let tstop;
+    // Q's level before a pulse (time, high): the search needs it, so a bench that did not reach
+    // it is an error, not a failing step.
+    let mut before: Option<(f64, bool)> = None;
     match s.kind {
         Kind::SetupRise | Kind::SetupFall | Kind::Recovery => {
             let rise = s.kind != Kind::SetupFall;
@@ -963,24 +1090,41 @@ fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), ref
             };
             tstop = t_clk + (x + fd / 2.0).max(fc / 2.0) + SLOT_DELAYS * r;
         }
-        Kind::MpwClkHigh | Kind::MpwClkLow => {
+        Kind::MpwClkHigh1 | Kind::MpwClkHigh0 | Kind::MpwClkLow1 | Kind::MpwClkLow0 => {
             release_reset(&mut b)?;
-            let t1 = tp + lead + fc / 2.0;
-            let high = s.kind == Kind::MpwClkHigh;
-            b.ramp(&p.clk, t1, if high { v } else { 0.0 }, fc)?;
-            b.ramp(&p.clk, t1 + x, if high { 0.0 } else { v }, fc)?;
+            let high = matches!(s.kind, Kind::MpwClkHigh1 | Kind::MpwClkHigh0);
+            let one = matches!(s.kind, Kind::MpwClkHigh1 | Kind::MpwClkLow1);
+            // Q before the pulse is the other value: 0 from the reset (MpwClkLow1 starts with
+            // CLK high), or 1 captured by a fast edge, then D lowered while the clock holds Q.
+            let base = match s.kind {
+                Kind::MpwClkHigh0 => {
+                    let end = capture_one(&mut b, true)?;
+                    b.ramp(&p.d, 2.5 * tp, 0.0, ff)?;
+                    end
+                }
+                Kind::MpwClkLow0 => {
+                    let end = capture_one(&mut b, false)?;
+                    b.ramp(&p.d, 1.5 * tp, 0.0, ff)?;
+                    end
+                }
+                _ => tp,
+            };
+            let t1 = base + lead + fc / 2.0;
+            b.pulse(&p.clk, t1, x, if high { v } else { 0.0 }, fc)?;
+            // The capturing edge: the pulse's rising one.
             let t_clk = if high { t1 } else { t1 + x };
-            judge = Judge::Capture { rise: true, t_clk, limit: limit_r };
-            tstop = t1 + x + fc / 2.0 + SLOT_DELAYS * r;
+            judge = Judge::Capture { rise: one, t_clk, limit: if one { limit_r } else { limit_f } };
+            before = Some((t1 - fc / 2.0, !one));
+            tstop = t1 + x + fc / 2.0 + PULSE_SETTLE_DELAYS * r;
         }
         Kind::MpwResetLowClk0 | Kind::MpwResetLowClk1 => {
             release_reset(&mut b)?;
             let base = capture_one(&mut b, s.kind == Kind::MpwResetLowClk0)?;
             let t1 = base + lead + fd / 2.0;
-            b.ramp(&p.reset_b, t1, 0.0, fd)?;
-            b.ramp(&p.reset_b, t1 + x, v, fd)?;
+            b.pulse(&p.reset_b, t1, x, 0.0, fd)?;
             judge = Judge::EndsLow;
-            tstop = t1 + x + fd / 2.0 + SLOT_DELAYS * r;
+            before = Some((t1 - fd / 2.0, true));
+            tstop = t1 + x + fd / 2.0 + PULSE_SETTLE_DELAYS * r;
         }
     }
     b.tstop = tstop;
@@ -993,9 +1137,18 @@ fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), ref
         Judge::StaysLow { from } => b.meas_max("qmax", "v(out)", *from, tstop),
         Judge::EndsLow => b.meas_at("qend", "v(out)", tstop),
     }
+    if let Some((t, _)) = before {
+        b.meas_at("qbefore", "v(out)", t);
+    }
     let _ = hi;
     let name = format!("{:?}_{}_{}.sp", s.kind, s.rel, s.con).to_lowercase();
     let o = ctx.run(dir, &name, &b)?;
+    if let Some((_, high)) = before {
+        let q = o.get("qbefore")?;
+        if (q > 0.5 * v) != high {
+            return Err(Error::Tool(format!("{}: Q is {q} V before the pulse; the {:?} search needs it {}", o.deck.display(), s.kind, if high { "high" } else { "low" })));
+        }
+    }
     Ok(match judge {
         Judge::Capture { rise, t_clk, limit } => {
             let end_ok = o.measures.get("qend").map(|&q| if rise { q > 0.5 * v } else { q < 0.5 * v }).unwrap_or(false);
@@ -1012,4 +1165,73 @@ fn release_reset_if(b: &mut Bench, yes: bool, pin: &str, t50: f64, v: f64, full:
         b.ramp(pin, t50, v, full)?;
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// What Q did on the edges of the delay bench of a rising-edge flop with active-low clear:
+    /// (pin, rising, Q before, Q after, D).
+    fn dfr_seen() -> Vec<Response> {
+        let r = |pin: &str, rising: bool, q_before: bool, q_after: bool, d: bool| Response { pin: pin.into(), rising, q_before, q_after, d };
+        vec![
+            r("RESET_B", true, false, false, true),
+            r("CLK", true, false, true, true),
+            r("CLK", false, true, true, true),
+            r("D", false, true, true, true),
+            r("CLK", true, true, false, false),
+            r("CLK", false, false, false, false),
+            r("CLK", true, false, false, false),
+            r("CLK", false, false, false, false),
+            r("D", true, false, false, false),
+            r("CLK", true, false, true, true),
+            r("CLK", false, true, true, true),
+            r("RESET_B", false, true, false, true),
+            r("RESET_B", true, false, false, true),
+            r("CLK", true, false, true, true),
+            r("RESET_B", false, true, false, true),
+        ]
+    }
+
+    fn kinds(seen: &[Response]) -> Result<[String; 7]> {
+        let (c, a, n) = derive_arcs(&FlopPins::dfr(), seen)?;
+        Ok([c.timing_type(), c.timing_sense(), &c.active(), a.timing_type(), a.timing_sense(), &a.active(), &n].map(|s| s.to_string()))
+    }
+
+    #[test]
+    fn arcs_follow_what_q_did() {
+        assert_eq!(kinds(&dfr_seen()).unwrap(), ["rising_edge", "non_unate", "CLK", "clear", "positive_unate", "!RESET_B", "D"]);
+        // Planted: every CLK edge flipped (a falling-edge flop).
+        let flip = |v: Vec<Response>, pin: &str| -> Vec<Response> { v.into_iter().map(|mut x| { if x.pin == pin { x.rising = !x.rising; } x }).collect() };
+        assert_eq!(kinds(&flip(dfr_seen(), "CLK")).unwrap()[..3], ["falling_edge", "non_unate", "!CLK"]);
+        // An active-high clear: RESET_B's edges flipped.
+        assert_eq!(kinds(&flip(dfr_seen(), "RESET_B")).unwrap()[3..6], ["clear", "negative_unate", "RESET_B"]);
+        // A preset: Q rises where it fell on RESET_B.
+        let preset: Vec<Response> = dfr_seen().into_iter().map(|mut x| { if x.pin == "RESET_B" && !x.rising { x.q_before = false; x.q_after = true; } x }).collect();
+        assert_eq!(kinds(&preset).unwrap()[3..6], ["preset", "negative_unate", "!RESET_B"]);
+        // Q the inverse of D after every clock edge.
+        let inverse: Vec<Response> = dfr_seen().into_iter().map(|mut x| { if x.pin == "CLK" && x.rising { x.d = !x.q_after; } x }).collect();
+        assert_eq!(kinds(&inverse).unwrap()[6], "!D");
+    }
+
+    #[test]
+    fn arcs_refuse_what_is_not_the_flop() {
+        let mut seen = dfr_seen();
+        // Q moved on a falling CLK edge as well (a latch): an error naming CLK.
+        seen[2].q_after = false;
+        let e = derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string();
+        assert!(e.contains("CLK") && e.contains("both the rising and the falling"), "{e}");
+        // D moved Q.
+        let mut seen = dfr_seen();
+        seen[3].q_after = false;
+        assert!(derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string().contains("D"));
+        // RESET_B did nothing: no clear arc.
+        let seen: Vec<Response> = dfr_seen().into_iter().filter(|x| x.pin != "RESET_B").collect();
+        assert!(derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string().contains("no clear or preset arc"));
+        // Q after a clock edge neither D nor its inverse.
+        let mut seen = dfr_seen();
+        seen[6].d = true;
+        assert!(derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string().contains("neither"));
+    }
 }

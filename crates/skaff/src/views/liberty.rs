@@ -141,19 +141,32 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     for (when, w) in &ch.leakage {
         let _ = writeln!(o, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n    }}", num(w / PW));
     }
-    let _ = writeln!(o, "    ff (IQ,IQN) {{\n      next_state : \"{}\";\n      clocked_on : \"{}\";\n      clear : \"!{}\";\n    }}", p.d, p.clk, p.reset_b);
+    // The ff group and the arcs' types and senses as the delay benches showed them.
+    let (clock, reset) = (&ch.clock_arc, &ch.async_arc);
+    let _ = writeln!(
+        o,
+        "    ff (IQ,IQN) {{\n      next_state : \"{}\";\n      clocked_on : \"{}\";\n      {} : \"{}\";\n    }}",
+        ch.next_state,
+        clock.active(),
+        reset.timing_type(),
+        reset.active()
+    );
     // Q
     let i6 = "        ";
     let _ = writeln!(o, "    pin ({}) {{\n      direction : output;\n      function : \"IQ\";\n      max_capacitance : {};", p.q, num(max_cap));
-    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;", p.clk);
+    let arc_head = |o: &mut String, a: &crate::characterization::TimingArc| {
+        let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : {};\n        timing_type : {};", a.pin, a.timing_sense(), a.timing_type());
+    };
+    arc_head(&mut o, clock);
     table(&mut o, i6, "cell_rise", "delay_7x7", &ch.cell_rise, [NS, PF, NS]);
     table(&mut o, i6, "rise_transition", "delay_7x7", &ch.rise_transition, [NS, PF, NS]);
     table(&mut o, i6, "cell_fall", "delay_7x7", &ch.cell_fall, [NS, PF, NS]);
     table(&mut o, i6, "fall_transition", "delay_7x7", &ch.fall_transition, [NS, PF, NS]);
     let _ = writeln!(o, "      }}");
-    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : positive_unate;\n        timing_type : clear;", p.reset_b);
-    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.clear_fall, [NS, PF, NS]);
-    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.clear_fall_transition, [NS, PF, NS]);
+    arc_head(&mut o, reset);
+    let (cell_t, tran_t) = if reset.q_falls { ("cell_fall", "fall_transition") } else { ("cell_rise", "rise_transition") };
+    table(&mut o, i6, cell_t, "delay_7x7", &ch.clear_fall, [NS, PF, NS]);
+    table(&mut o, i6, tran_t, "delay_7x7", &ch.clear_fall_transition, [NS, PF, NS]);
     let _ = writeln!(o, "      }}");
     let _ = writeln!(o, "      internal_power () {{\n        related_pin : \"{}\";", p.clk);
     table(&mut o, i6, "rise_power", "power_7x7", &ch.rise_energy, [NS, PF, PJ]);
@@ -455,10 +468,70 @@ fn collect(g: &Group, prefix: &str, out: &mut Vec<(String, f64)>) {
     }
 }
 
-/// Compares every figure of `new` with `old`: same paths, and each pair within `rel` of the
-/// smaller of the two (so 1.01% off either way fails, whichever file is the reference) or, for
-/// times inside timing groups (ns), within `abs_ns`. Returns the misses.
+/// Every word of a Liberty file that is not a number, with a path naming where it is: each
+/// group's arguments and each attribute whose value is not all numbers (timing_type,
+/// timing_sense, related_pin, function, direction, the ff group's next_state ...). Groups are
+/// named by kind and position among their siblings of that kind, not by their contents, so
+/// that a changed word is reported as that word: `library#0/cell#0/pin#1/timing#0/timing_sense`.
+pub fn words(g: &Group) -> Vec<(String, String)> {
+    let mut out = Vec::new();
+    collect_words(g, &format!("{}#0", g.kind), &mut out);
+    out
+}
+
+/// A value of numbers only (index_1, values, area ...); an empty value is a word.
+fn is_number_list(vals: &[String]) -> bool {
+    let parts: Vec<&str> = vals.iter().flat_map(|s| s.split(',')).map(|p| p.trim()).filter(|p| !p.is_empty()).collect();
+    !parts.is_empty() && parts.iter().all(|p| p.parse::<f64>().is_ok())
+}
+
+fn collect_words(g: &Group, path: &str, out: &mut Vec<(String, String)>) {
+    out.push((format!("{path}/(arguments)"), g.args.join(",")));
+    for (name, vals) in &g.attrs {
+        if !is_number_list(vals) {
+            out.push((format!("{path}/{name}"), vals.join(",")));
+        }
+    }
+    let mut seen: std::collections::BTreeMap<&str, usize> = std::collections::BTreeMap::new();
+    for sub in &g.groups {
+        let k = seen.entry(sub.kind.as_str()).or_insert(0);
+        collect_words(sub, &format!("{path}/{}#{k}", sub.kind), out);
+        *k += 1;
+    }
+}
+
+/// Compares every word of `new` with `old` (see `words`): each must be the same. Returns the misses.
+pub fn compare_words(old: &Group, new: &Group) -> Vec<String> {
+    let (a, b) = (words(old), words(new));
+    let amap: std::collections::BTreeMap<&str, &str> = a.iter().map(|(p, w)| (p.as_str(), w.as_str())).collect();
+    let bmap: std::collections::BTreeMap<&str, &str> = b.iter().map(|(p, w)| (p.as_str(), w.as_str())).collect();
+    let mut miss = Vec::new();
+    for (p, w) in &a {
+        match bmap.get(p.as_str()) {
+            None => miss.push(format!("{p}: '{w}' missing in the new file")),
+            Some(x) if x != w => miss.push(format!("{p}: committed '{w}', regenerated '{x}'")),
+            _ => {}
+        }
+    }
+    for (p, w) in &b {
+        if !amap.contains_key(p.as_str()) {
+            miss.push(format!("{p}: '{w}' not in the committed file"));
+        }
+    }
+    miss
+}
+
+/// Compares `new` with `old`: every word the same (`compare_words`), and every figure with
+/// the same path and each pair within `rel` of the smaller of the two (so 1.01% off either way
+/// fails, whichever file is the reference) or, for times inside timing groups (ns), within
+/// `abs_ns`. Returns the misses.
 pub fn compare(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
+    let mut miss = compare_words(old, new);
+    miss.extend(compare_figures(old, new, rel, abs_ns));
+    miss
+}
+
+fn compare_figures(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
     let a = figures(old);
     let b = figures(new);
     let mut miss = Vec::new();

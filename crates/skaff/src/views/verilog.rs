@@ -29,6 +29,20 @@ pub fn write(spec: &Spec, cell: &str, profile: &str, chars: &[Characterization])
     let home = spec.profile(profile)?.home_corners.first().cloned().unwrap_or_default();
     let ch = chars.iter().find(|c| c.corner == home).ok_or_else(|| Error::Input(format!("verilog {name}: no characterization at {home}")))?;
     let p = &ch.pins;
+    // The model below is a rising-edge flop with D as next state and an active-low clear:
+    // what the characterization simulated must be that flop.
+    let (clock, reset) = (&ch.clock_arc, &ch.async_arc);
+    if clock.timing_type() != "rising_edge" || reset.timing_type() != "clear" || reset.rising || ch.next_state != p.d {
+        return Err(Error::Tool(format!(
+            "verilog {name}: the model is a rising-edge flop (next state {}) with an active-low clear; the characterization at {home} shows {} on {}, {} on {}, next state {}",
+            p.d,
+            clock.timing_type(),
+            clock.active(),
+            reset.timing_type(),
+            reset.active(),
+            ch.next_state
+        )));
+    }
     let (i, j) = DELAY_POINT;
     let (a, b) = CONSTRAINT_POINT;
     let slew = ch.cell_rise.index_1[i];

@@ -42,7 +42,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
 | like-for-like peer of dfr_1 | sg13g2_dfrbpq_1 (Q only) beside sg13g2_dfrbp_1 in reports/dfr_1.md | 7 |
 | function statement | one a cell, driving the Verilog, Liberty arcs, extracted-function and MC benches (which name dfr_1's pins today) | 7 |
-| CLK minimum pulse width | worst of capturing a 1 and a 0 (the search judges Q rising only; issue 6 finds the committed widths too small) | 6 |
 | figures from CI | every figure of reports/*.md and FIGURES.md printed by a CI command and compared with the committed text | 6 |
 | converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
 | characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

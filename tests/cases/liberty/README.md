@@ -13,9 +13,9 @@ reference instance's clk-to-Q and Q ends right; removal passes when Q stays belo
 | clk_q_0p30.sp, clk_q_1p20.sp | CLK->Q cell_rise, cell_fall, transitions at table point (3,3); the re-simulation gate; non_unate |
 | clear_0p30.sp | RESET_B->Q clear with CLK low and high (Liberty holds the worse), fall transition, positive_unate |
 | setup_rise_0p30.sp ... removal_0p30.sp | setup, hold (rise and fall), recovery, removal at point (1,1): Liberty +- margin pass / fail |
-| mpw_0p30.sp | min_pulse_width CLK high, CLK low, RESET_B low (both CLK levels) at slew index 1 |
+| mpw_0p30.sp, mpw_1p20.sp | min_pulse_width at slew index 0 and 1 (`ramp` and widths from params.spice): CLK high and CLK low each capturing a 1 and a 0, RESET_B low clearing a held 1 with CLK high and low; the Liberty's width +10% passes, -10% fails |
 | walk_0p30.sp, leakage_0p30.sp, leakage_1p20.sp | pin capacitances (rise, fall); leakage of four states, held 40 us |
-| power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 |
+| power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 (within 3%: a rise/fall swap fails) |
 | peer_0p30.sp, peer_1p20.sp, peer_leak_*.sp | skaff_dfr_1 beside the kit's sg13g2_dfrbp_1 on the same bench (report figures: clk-to-Q, energy per clock, leakage of the held states) |
 | path.v, sta.tcl | OpenSTA times a register-to-register path through skaff_dfr_1 |
 | tb_dfr_1.v | Icarus run of the Verilog model |
