@@ -19,55 +19,23 @@ use crate::netlist::{nmos, pmos, Circuit, VDD, VSS};
 pub const UNIT_NMOS_UM: f64 = 0.38;
 
 pub fn circuit() -> Circuit {
+    let mut devices = vec![
+        // Enable inverter, unit: den drives two transmission-gate gates in one row.
+        nmos("MN_DE", "den", "DE", VSS),
+        pmos("MP_DE", "den", "DE", VDD),
+        // Mux: TGa passes D while DE = 1, TGb passes n4 (= Q) while DE = 0. Unit strength:
+        // in series with TG1 they only slow the write of n1, which nothing fights.
+        nmos("MN_TGA", "m", "DE", "D"),
+        pmos("MP_TGA", "m", "den", "D"),
+        nmos("MN_TGB", "m", "den", "n4"),
+        pmos("MP_TGB", "m", "DE", "n4"),
+    ];
+    // dfr_1's master and slave, TG1 passing m; n4 (the slave inverter's output) also feeds TGb.
+    devices.extend(crate::cells::dfr_1::circuit::master_slave("m"));
     Circuit {
         name: "dfre_1".into(),
         inputs: vec!["CLK".into(), "D".into(), "DE".into(), "RESET_B".into()],
         outputs: vec!["Q".into()],
-        devices: vec![
-            // Clock inverters, twice the unit, as dfr_1.
-            nmos("MN_CK0", "clkn", "CLK", VSS).x(2.0),
-            pmos("MP_CK0", "clkn", "CLK", VDD).x(2.0),
-            nmos("MN_CK1", "clkp", "clkn", VSS).x(2.0),
-            pmos("MP_CK1", "clkp", "clkn", VDD).x(2.0),
-            // Enable inverter, unit: den drives two transmission-gate gates in one row.
-            nmos("MN_DE", "den", "DE", VSS),
-            pmos("MP_DE", "den", "DE", VDD),
-            // Mux: TGa passes D while DE = 1, TGb passes n4 (= Q) while DE = 0. Unit strength:
-            // in series with TG1 they only slow the write of n1, which nothing fights.
-            nmos("MN_TGA", "m", "DE", "D"),
-            pmos("MP_TGA", "m", "den", "D"),
-            nmos("MN_TGB", "m", "den", "n4"),
-            pmos("MP_TGB", "m", "DE", "n4"),
-            // Master input transmission gate, now from the mux.
-            nmos("MN_TG1", "n1", "clkn", "m"),
-            pmos("MP_TG1", "n1", "clkp", "m"),
-            // Master NAND with reset; MN_NA1 is the reset-stack NMOS at the rail.
-            nmos("MN_NA0", "n2", "n1", "nax"),
-            nmos("MN_NA1", "nax", "RESET_B", VSS),
-            pmos("MP_NA0", "n2", "n1", VDD),
-            pmos("MP_NA1", "n2", "RESET_B", VDD),
-            // Master clocked feedback inverter.
-            nmos("MN_FB0", "n1", "clkp", "fbn"),
-            nmos("MN_FB1", "fbn", "n2", VSS),
-            pmos("MP_FB0", "n1", "clkn", "fbp"),
-            pmos("MP_FB1", "fbp", "n2", VDD),
-            // Slave input transmission gate.
-            nmos("MN_TG2", "n3", "clkp", "n2").x(2.0),
-            pmos("MP_TG2", "n3", "clkn", "n2").x(2.0),
-            // Slave inverter: n4 also feeds TGb.
-            nmos("MN_SL", "n4", "n3", VSS),
-            pmos("MP_SL", "n4", "n3", VDD),
-            // Slave NAND with reset.
-            nmos("MN_NB0", "n5", "n4", "nbx"),
-            nmos("MN_NB1", "nbx", "RESET_B", VSS),
-            pmos("MP_NB0", "n5", "n4", VDD),
-            pmos("MP_NB1", "n5", "RESET_B", VDD),
-            // Slave feedback transmission gate.
-            nmos("MN_TG3", "n3", "clkn", "n5"),
-            pmos("MP_TG3", "n3", "clkp", "n5"),
-            // Output inverter, twice the unit: the cell's drive, as dfr_1.
-            nmos("MN_Q", "Q", "n3", VSS).x(2.0),
-            pmos("MP_Q", "Q", "n3", VDD).x(2.0),
-        ],
+        devices,
     }
 }

@@ -7,16 +7,16 @@
 
 .SUBCKT skaff_dfre_1 Q CLK D DE RESET_B VDD VSS
 *.PININFO CLK:I D:I DE:I RESET_B:I Q:O VDD:B VSS:B
-MN_CK0 clkn CLK VSS VSS sg13_lv_nmos m=1 w=760.00n l=130.00n ng=1
-MP_CK0 clkn CLK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
-MN_CK1 clkp clkn VSS VSS sg13_lv_nmos m=1 w=760.00n l=130.00n ng=1
-MP_CK1 clkp clkn VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MN_DE den DE VSS VSS sg13_lv_nmos m=1 w=380.00n l=130.00n ng=1
 MP_DE den DE VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN_TGA m DE D VSS sg13_lv_nmos m=1 w=380.00n l=130.00n ng=1
 MP_TGA m den D VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN_TGB m den n4 VSS sg13_lv_nmos m=1 w=380.00n l=130.00n ng=1
 MP_TGB m DE n4 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN_CK0 clkn CLK VSS VSS sg13_lv_nmos m=1 w=760.00n l=130.00n ng=1
+MP_CK0 clkn CLK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MN_CK1 clkp clkn VSS VSS sg13_lv_nmos m=1 w=760.00n l=130.00n ng=1
+MP_CK1 clkp clkn VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MN_TG1 n1 clkn m VSS sg13_lv_nmos m=1 w=380.00n l=130.00n ng=1
 MP_TG1 n1 clkp m VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN_NA0 n2 n1 nax VSS sg13_lv_nmos m=1 w=1.055u l=130.00n ng=1
