@@ -90,6 +90,7 @@ const R1_CLKP_PAD: Nm = 2400; // row 1: pad on the clkp P gate at k7
 const R1_CLKN_JOG: Nm = 1900; // row 1: clkn poly jog from k9 to TG3's N gate at k7
 const R1_N2_PAD: Nm = 1700; // row 1: pad on the n2 crossing at k11
 const Q_ACCESS: (Nm, Nm) = (1600, 2050); // row 1: Q strap widened where a router's Via1 lands
+const D_TAB: (Nm, Nm) = (2250, 2700); // row 0: D's tab to its grid line, clear of the Metal2 tracks
 /// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
 const CROSSINGS: [Nm; 4] = [7, 9, 11, 17];
 
@@ -165,11 +166,12 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345, RB_PIN.1);
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
-        // Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um.
+        // Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um, above
+        // the clkp track so that a router's Via1 there keeps M2.b from it.
         let clk = Rect::new(795, clk_y - M1_PAD_H / 2, 1065, clk_y + M1_PAD_H / 2);
         c.cell.rect(l.metal1, clk);
         pins.entry("CLK".into()).or_default().push(clk);
-        let dtab = Rect::new(2775, 1350, x(6) + M1_W / 2, 1800);
+        let dtab = Rect::new(2775, D_TAB.0, x(6) + M1_W / 2, D_TAB.1);
         c.cell.rect(l.metal1, dtab);
         pins.entry("D".into()).or_default().push(dtab);
         pins.entry("D".into()).or_default().push(Rect::new(x(6) - M1_W / 2, nb + CONT, x(6) + M1_W / 2, pt - CONT));

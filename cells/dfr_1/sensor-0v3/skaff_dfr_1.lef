@@ -32,7 +32,7 @@ MACRO skaff_dfr_1
         RECT 2.920 0.500 3.080 0.760 ;
         RECT 2.920 3.020 3.080 3.280 ;
         RECT 2.920 0.640 3.080 3.140 ;
-        RECT 2.775 1.350 3.080 1.800 ;
+        RECT 2.775 2.250 3.080 2.700 ;
     END
   END D
   PIN RESET_B

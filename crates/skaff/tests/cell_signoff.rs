@@ -11,7 +11,7 @@ mod common;
 
 use geom::{Cell, Rect};
 use skaff::kit::Kit;
-use skaff::layout::{self, grid_band, template::Template, Drawn};
+use skaff::layout::{self, grid_band, pin_access, template::Template, Drawn};
 use skaff::signoff::klayout as ko;
 use skaff::sizing::{self, Method, Sizing};
 use skaff::spec::{repo_root, Spec};
@@ -411,6 +411,64 @@ fn grid_band_catches_metal2_5nm_inside_and_passes_it_5nm_outside() {
         let v = grid_band::check(&t, &l, &rules, &d.cell).unwrap();
         let named = v.iter().any(|v| v.layer == "Metal2" && v.shape == shape && v.rail.as_ref().is_some_and(|r| r.0 == "VDD"));
         assert_eq!(named, inside, "Metal2 ending at y {top_y} (VDD band from {edge}): {v:#?}");
+    }
+}
+
+/// The site grid of the pins' access points (spec [template] pin_grid_x_um), nm.
+fn pin_grid(f: &Fixture) -> i64 {
+    (f.spec.template.pin_grid_x_um * 1000.0).round() as i64
+}
+
+#[test]
+fn every_pin_has_an_access_point_on_the_grid() {
+    let Some(f) = fixture() else { return };
+    let rules = f.kit.drc_rules().unwrap();
+    let mut bad = Vec::new();
+    for cell in skaff::cells::CELLS {
+        let d = layout::draw_cell(&f.spec, &f.kit, cell, PROFILE, &dir("access").join(cell)).expect("draw");
+        for (pin, at) in pin_access::access_points(&d, &layers(), &rules, pin_grid(f)).unwrap() {
+            match at {
+                Some((x, y)) => println!("{} {pin}: Via1 at ({x}, {y})", d.cell.name),
+                None => bad.push(format!("{} {pin}", d.cell.name)),
+            }
+        }
+    }
+    assert!(bad.is_empty(), "pins with no access point on the {} nm grid where a Via1's Metal2 keeps M2.b from the cell's Metal2: {bad:?}", pin_grid(f));
+}
+
+#[test]
+fn pin_access_catches_metal2_5nm_too_close_and_passes_it_at_the_rule() {
+    let Some(f) = fixture() else { return };
+    let rules = f.kit.drc_rules().unwrap();
+    let space = rules.nm("Mn_b").unwrap();
+    // Planted: Metal2 round every access point of CLK, 5 nm closer than M2.b to each landing;
+    // at exactly M2.b from the first one found, that one stays.
+    let d = draw(&f.spec, &f.widths, None);
+    let grid = pin_grid(f);
+    let clk = |d: &Drawn| pin_access::access_points(d, &layers(), &rules, grid).unwrap().into_iter().find(|p| p.0 == "CLK").unwrap().1;
+    let (x, y) = clk(&d).expect("CLK has an access point");
+    for (gap, reachable) in [(space - 5, false), (space, true)] {
+        let mut p = draw(&f.spec, &f.widths, None);
+        // A Metal2 frame round the CLK pin whose inner edge is `gap` from the landing at (x, y).
+        let h = 145 + gap;
+        let frame = Rect::new(x - h - 200, y - h - 200, x + h + 200, y + h + 200);
+        for r in [
+            Rect::new(frame.x0, frame.y0, frame.x1, y - h),
+            Rect::new(frame.x0, y + h, frame.x1, frame.y1),
+            Rect::new(frame.x0, y - h, x - h, y + h),
+            Rect::new(x + h, y - h, frame.x1, y + h),
+        ] {
+            p.cell.rect(layers().metal2, r);
+        }
+        // Every other grid point of the pin covered outright.
+        for r in &p.pins["CLK"].clone() {
+            for k in (r.x0 / grid)..=(r.x1 / grid + 1) {
+                if k * grid != x {
+                    p.cell.rect(layers().metal2, Rect::new(k * grid - 100, r.y0 - 300, k * grid + 100, r.y1 + 300));
+                }
+            }
+        }
+        assert_eq!(clk(&p).is_some(), reachable, "CLK with Metal2 {gap} nm from its landing at ({x}, {y})");
     }
 }
 

@@ -3,6 +3,7 @@
 
 pub mod canvas;
 pub mod grid_band;
+pub mod pin_access;
 pub mod template;
 
 use crate::error::{Error, Result};
