@@ -1,11 +1,12 @@
-//! Cell sign-off of skaff_dfr_1 (sensor-0v3): the kit's DRC (full rule set, --no_density),
+//! Cell sign-off of every cell of the library (sensor-0v3), each through every gate: the kit's DRC (full rule set, --no_density),
 //! the abutment array, the kit's LVS against the CDL of the sizing model, the sizing audit
 //! on the devices that LVS extracts from the GDS (its plants drawn and LVS'd against a CDL of the
 //! planted widths, so that LVS matches and only the audit fails), the XOR against every kit cell, the LEF
 //! against the GDS (its OBS covering every layer above Metal1), and the power grid: the band
 //! rule on every drawn cell (layout/grid_band.rs) and the grid array (signoff/grid.py) through
-//! the kit's DRC and LVS. Every gate has a planted case that must fail. Without the kit a test
-//! prints `nokit`, and fails when CI=true.
+//! the kit's DRC and LVS, and a pin access point on the site grid. Every gate has a planted case
+//! that must fail, on dfr_1 (and an input pin cut from its devices on every cell). Without the
+//! kit a test prints `nokit`, and fails when CI=true.
 
 mod common;
 
@@ -80,6 +81,43 @@ fn layers() -> skaff::layout::template::Layers {
     skaff::layout::template::Layers::load().unwrap()
 }
 
+/// One cell of the library, sized and drawn once, for the gates every cell must pass (the
+/// planted cases run on dfr_1, the fixture above).
+struct CellUnderTest {
+    cell: &'static str,
+    top: String,
+    sizing: Sizing,
+    gds: PathBuf,
+    cdl: PathBuf,
+}
+
+fn every_cell() -> Option<&'static [CellUnderTest]> {
+    static C: OnceLock<Option<Vec<CellUnderTest>>> = OnceLock::new();
+    C.get_or_init(|| {
+        let f = fixture()?;
+        let cells = skaff::cells::CELLS
+            .iter()
+            .map(|&cell| {
+                let sizing = sizing::size(&f.spec, &f.kit, cell, PROFILE, &dir("every").join(cell).join("size")).expect("size");
+                let drawn = layout::draw_cell(&f.spec, &f.kit, cell, PROFILE, &dir("every").join(cell).join("draw")).expect("draw");
+                let gds = layout::write_gds(&f.spec, &drawn, &dir("every").join(cell).join("gds")).expect("write gds");
+                let top = f.spec.cell_name(cell);
+                let cdl = skaff::views::view_dir(cell, PROFILE).join(format!("{top}.cdl"));
+                CellUnderTest { cell, top, sizing, gds, cdl }
+            })
+            .collect();
+        Some(cells)
+    })
+    .as_deref()
+}
+
+/// Runs `gate` on every cell and fails naming each cell whose gate failed.
+fn on_every_cell(gate: impl Fn(&Fixture, &CellUnderTest) -> Result<(), String>) {
+    let (Some(f), Some(cells)) = (fixture(), every_cell()) else { return };
+    let failed: Vec<String> = cells.iter().filter_map(|c| gate(f, c).err().map(|e| format!("{}: {e}", c.top))).collect();
+    assert!(failed.is_empty(), "{}", failed.join("\n"));
+}
+
 #[test]
 fn klayout_reads_our_gds() {
     let Some(f) = fixture() else { return };
@@ -93,9 +131,11 @@ fn klayout_reads_our_gds() {
 
 #[test]
 fn drc_clean_with_the_full_rule_set() {
-    let Some(f) = fixture() else { return };
-    let r = ko::drc(&f.kit, &f.gds, &top(f), &dir("drc")).unwrap();
-    assert_eq!(r.errors as u32, f.spec.gates.drc_errors, "DRC markers: {:#?}", r.markers);
+    on_every_cell(|f, c| {
+        let r = ko::drc(&f.kit, &c.gds, &c.top, &dir("drc").join(c.cell)).unwrap();
+        println!("{}: {} DRC markers", c.top, r.errors);
+        if r.errors as u32 == f.spec.gates.drc_errors { Ok(()) } else { Err(format!("DRC markers: {:#?}", r.markers)) }
+    });
 }
 
 /// The CLK pin pad stretched to the left until it is `space` nm from the Metal1 strap beside it
@@ -132,10 +172,12 @@ const GRID_STEP: i64 = 5;
 
 #[test]
 fn abutment_array_is_clean_and_a_gap_is_caught() {
+    on_every_cell(|f, c| {
+        let arr = ko::abutment_array(&f.kit, &c.gds, &c.top, &dir("abut").join(c.cell).join("abut.gds"), 0).unwrap();
+        let r = ko::drc(&f.kit, &arr.gds, "skaff_abut", &dir("abut_drc").join(c.cell)).unwrap();
+        if r.errors == 0 { Ok(()) } else { Err(format!("abutment markers: {:#?}", r.markers)) }
+    });
     let Some(f) = fixture() else { return };
-    let arr = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut").join("abut.gds"), 0).unwrap();
-    let r = ko::drc(&f.kit, &arr.gds, "skaff_abut", &dir("abut_drc")).unwrap();
-    assert_eq!(r.errors, 0, "abutment markers: {:#?}", r.markers);
     // Planted: one grid step between our first copy and the kit cell on its left. Their middle
     // rails then stand 5 nm apart: an M1.b marker whose two edges are the two sides of the gap.
     let arr = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut_gap").join("abut.gds"), GRID_STEP).unwrap();
@@ -148,12 +190,51 @@ fn abutment_array_is_clean_and_a_gap_is_caught() {
 
 #[test]
 fn lvs_matches_the_sizing_model_cdl_and_the_audit_passes() {
-    let Some(f) = fixture() else { return };
-    let r = ko::lvs(&f.kit, &f.gds, &cdl(), &top(f), &dir("lvs")).unwrap();
-    assert!(r.matched, "LVS: {}", r.report);
-    let drawn: Vec<(String, f64)> = r.devices.iter().map(|(n, w, _)| (n.clone(), *w)).collect();
-    assert_eq!(drawn.len(), f.sizing.devices.len(), "devices paired by LVS");
-    sizing::audit(&f.sizing, &drawn).unwrap();
+    on_every_cell(|f, c| {
+        let r = ko::lvs(&f.kit, &c.gds, &c.cdl, &c.top, &dir("lvs").join(c.cell)).unwrap();
+        if !r.matched {
+            return Err(format!("LVS: {}", r.report));
+        }
+        let drawn: Vec<(String, f64)> = r.devices.iter().map(|(n, w, _)| (n.clone(), *w)).collect();
+        if drawn.len() != c.sizing.devices.len() {
+            return Err(format!("LVS paired {} devices of {}", drawn.len(), c.sizing.devices.len()));
+        }
+        sizing::audit(&c.sizing, &drawn).map_err(|e| e.to_string())
+    });
+}
+
+#[test]
+fn lvs_catches_every_input_pin_cut_from_its_devices() {
+    // Planted, on every cell and each input in turn: the contacts and vias under the pin's
+    // Metal1 removed, so that the pin reaches no device.
+    on_every_cell(|f, c| {
+        let circuit = skaff::cells::circuit(c.cell).unwrap();
+        let mut passed = Vec::new();
+        for pin in &circuit.inputs {
+            let mut d = layout::draw_cell(&f.spec, &f.kit, c.cell, PROFILE, &dir("every").join(c.cell).join("draw")).unwrap();
+            // The pin's Metal1 island: every Metal1 shape joined to its pin shapes.
+            let m1 = d.cell.layer_rects(layers().metal1);
+            let mut island = d.pins[pin].clone();
+            while let Some(r) = m1.iter().find(|r| !island.contains(r) && island.iter().any(|s| s.touches(r))) {
+                island.push(*r);
+            }
+            let mut removed = 0;
+            for layer in [layers().cont, layers().via1] {
+                let v = d.cell.rects.get_mut(&layer).unwrap();
+                let before = v.len();
+                v.retain(|r| !island.iter().any(|s| s.overlaps(r)));
+                removed += before - v.len();
+            }
+            assert!(removed > 0, "{}: no contact or via under pin {pin}", c.top);
+            let gds = layout::write_gds(&f.spec, &d, &dir("lvs_cut").join(c.cell).join(pin)).unwrap();
+            let r = ko::lvs(&f.kit, &gds, &c.cdl, &c.top, &dir("lvs_cut").join(c.cell).join(pin)).unwrap();
+            println!("{} with {pin} cut: {}", c.top, if r.matched { "match" } else { "mismatch" });
+            if r.matched {
+                passed.push(pin.clone());
+            }
+        }
+        if passed.is_empty() { Ok(()) } else { Err(format!("LVS matched with these pins cut from their devices: {passed:?}")) }
+    });
 }
 
 #[test]
@@ -273,9 +354,11 @@ ly.write(sys.argv[2])";
 
 #[test]
 fn xor_finds_no_kit_cell_equal_and_a_copy_is_caught() {
+    on_every_cell(|f, c| {
+        let equal = ko::xor_equal_kit_cells(&f.kit, &c.gds, &c.top).unwrap();
+        if equal.is_empty() { Ok(()) } else { Err(format!("equal to kit cells: {equal:?}")) }
+    });
     let Some(f) = fixture() else { return };
-    let equal = ko::xor_equal_kit_cells(&f.kit, &f.gds, &top(f)).unwrap();
-    assert!(equal.is_empty(), "equal to kit cells: {equal:?}");
     // Planted: the kit's sg13g2_dfrbp_1 under our name, moved by (1.23, 0.48) um and mirrored,
     // must be found equal to sg13g2_dfrbp_1 (ours mirrored back).
     let copy = dir("xor_copy").join("copy.gds");
@@ -304,18 +387,23 @@ fn lef_check(kit: &Kit, lef: &Path, gds: &Path, top: &str) -> (bool, String) {
 
 #[test]
 fn lef_is_regenerated_equal_and_matches_the_gds() {
+    on_every_cell(|f, c| {
+        let out = dir("views").join(c.cell);
+        skaff::views::write_layout_views(&f.spec, &f.kit, c.cell, PROFILE, &out).unwrap();
+        for ext in ["lef", "cdl"] {
+            let fresh = std::fs::read_to_string(out.join(format!("{}.{ext}", c.top))).unwrap();
+            let committed = std::fs::read_to_string(skaff::views::view_dir(c.cell, PROFILE).join(format!("{}.{ext}", c.top))).unwrap();
+            if fresh != committed {
+                return Err(format!("regenerated {ext} differs from the committed one: run skaff views"));
+            }
+        }
+        let (ok, s) = lef_check(&f.kit, &out.join(format!("{}.lef", c.top)), &c.gds, &c.top);
+        if ok { Ok(()) } else { Err(s) }
+    });
+    // The planted cases, on dfr_1.
     let Some(f) = fixture() else { return };
-    let out = dir("views");
-    skaff::views::write_layout_views(&f.spec, &f.kit, CELL, PROFILE, &out).unwrap();
     let name = top(f);
-    for ext in ["lef", "cdl"] {
-        let fresh = std::fs::read_to_string(out.join(format!("{name}.{ext}"))).unwrap();
-        let committed = std::fs::read_to_string(skaff::views::view_dir(CELL, PROFILE).join(format!("{name}.{ext}"))).unwrap();
-        assert!(fresh == committed, "regenerated {ext} differs from the committed one: run skaff views");
-    }
-    let lef = out.join(format!("{name}.lef"));
-    let (ok, s) = lef_check(&f.kit, &lef, &f.gds, &name);
-    assert!(ok, "{s}");
+    let lef = dir("views").join(CELL).join(format!("{name}.lef"));
     let text = std::fs::read_to_string(&lef).unwrap();
     let planted = |file: &str, lef_text: &str| -> (bool, String) {
         assert_ne!(lef_text, text, "{file}: nothing planted");
@@ -501,12 +589,18 @@ fn lef_obs_covers_every_layer_above_metal1() {
 
 #[test]
 fn grid_array_passes_the_kit_drc_and_lvs() {
-    let Some(f) = fixture() else { return };
-    let g = ko::grid_array(&f.kit, &Template::load().unwrap(), &f.gds, &top(f), &cdl(), &dir("grid")).unwrap();
-    let lvs = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_lvs")).unwrap();
-    let drc = ko::drc(&f.kit, &g.gds, &g.top, &dir("grid_drc")).unwrap();
-    assert!(lvs.matched, "grid LVS: the power grid's via stacks join cell nets to a rail ('lvs joined'):\n{}", lvs.report);
-    assert_eq!(drc.errors, 0, "grid DRC markers: {:#?}", drc.markers);
+    on_every_cell(|f, c| {
+        let g = ko::grid_array(&f.kit, &Template::load().unwrap(), &c.gds, &c.top, &c.cdl, &dir("grid").join(c.cell)).unwrap();
+        let lvs = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_lvs").join(c.cell)).unwrap();
+        let drc = ko::drc(&f.kit, &g.gds, &g.top, &dir("grid_drc").join(c.cell)).unwrap();
+        if !lvs.matched {
+            return Err(format!("grid LVS: the power grid's via stacks join cell nets to a rail ('lvs joined'):\n{}", lvs.report));
+        }
+        if drc.errors != 0 {
+            return Err(format!("grid DRC markers: {:#?}", drc.markers));
+        }
+        Ok(())
+    });
 }
 
 #[test]
