@@ -143,7 +143,8 @@ struct McArgs {
     /// Parallel ngspice runs [default: SKAFF_WORKERS, else 2].
     #[arg(long, value_name = "W", value_parser = positive_count)]
     workers: Option<usize>,
-    /// Run the kit peer instead of the cell.
+    /// Run a kit column of the cell's report instead of the cell: its named peer or its
+    /// like-for-like equivalent (kit cells wired as one are named a+b, as the report names them).
     #[arg(long, value_name = "KIT_CELL")]
     peer: Option<String>,
     /// The cell's GDS [default: drawn now from its layout source].
@@ -165,6 +166,10 @@ struct ReportArgs {
     /// Print the cell's rows of FIGURES.md's "Figures not yet met" instead of the report.
     #[arg(long)]
     not_met: bool,
+    /// Compare the cell with a Verilog model written from its function statement instead of its
+    /// committed view (for a cell whose view is not committed yet).
+    #[arg(long)]
+    function_model: bool,
     /// Parallel ngspice runs of the Monte Carlo [default: SKAFF_WORKERS, else the machine's cores].
     #[arg(long, value_name = "N", value_parser = positive_count)]
     workers: Option<usize>,
@@ -319,11 +324,14 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
     let cell = args.cell.as_str();
     spec.cell(cell)?;
     let (profile, vdd) = profile_and_vdd(&spec, args.profile.as_deref(), args.vdd)?;
-    if let Some(peer) = &args.peer
-        && !spec.cell(cell)?.kit_peer.iter().any(|p| p == peer)
-    {
-        return Err(Error::Input(format!("--peer {peer}: not a kit peer of {cell}")));
-    }
+    let peer = match &args.peer {
+        Some(name) => {
+            let columns = skaff::report::kit::comparisons(&spec, cell)?;
+            let names: Vec<String> = columns.iter().map(|c| c.name.clone()).collect();
+            Some(columns.into_iter().find(|c| c.name == *name).ok_or_else(|| Error::Input(format!("--peer {name}: not a kit column of {cell}'s report ({})", names.join(", "))))?)
+        }
+        None => None,
+    };
     let workers_default = std::env::var("SKAFF_WORKERS").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
     let opts = mc::McOptions {
         runs: args.runs.unwrap_or(spec.mc.runs as usize),
@@ -333,30 +341,28 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
     };
     let kit = Kit::find(&spec)?;
     let root = spec::repo_root();
-    let (top, gds) = match &args.peer {
-        Some(peer) => (peer.clone(), kit.stdcell_gds()),
+    let (extracted, function, model, dir) = match peer {
+        Some(c) => {
+            let dir = root.join("build/mc").join(&c.name);
+            let (ex, model) = skaff::report::kit::extract_circuit(&spec, &kit, &c, &dir.join("kit"))?;
+            (ex, c.function, model, dir)
+        }
         None => {
             let top = spec.cell_name(cell);
+            let dir = root.join("build/mc").join(&top);
             let gds = match &args.gds {
                 Some(g) => g.clone(),
                 // The layout as its source draws it now.
                 None => {
-                    let dir = root.join("build/mc").join(&top);
                     let drawn = skaff::layout::draw_cell(&spec, &kit, cell, &profile, &dir.join("sizing"))?;
                     skaff::layout::write_gds(&spec, &drawn, &dir.join("gds"))?
                 }
             };
-            (top, gds)
+            let extracted = extract::extract_for_bench(&spec, &kit, &gds, &top, &dir.join("extract"))?;
+            let function = skaff::cells::function(cell)?;
+            let model = if args.function_model { VerilogModel::from_function(&function, &top, &dir.join("verilog"))? } else { VerilogModel::cell_view(&spec, cell, &profile)? };
+            (extracted, function, model, dir)
         }
-    };
-    let dir = root.join("build/mc").join(&top);
-    let extracted = extract::extract_for_bench(&spec, &kit, &gds, &top, &dir.join("extract"))?;
-    let (function, model) = if args.peer.is_some() {
-        (skaff::report::kit_peer_function(&top)?, VerilogModel::kit_cell(&kit, &top, &dir.join("verilog"))?)
-    } else {
-        let function = skaff::cells::function(cell)?;
-        let model = if args.function_model { VerilogModel::from_function(&function, &top, &dir.join("verilog"))? } else { VerilogModel::cell_view(&spec, cell, &profile)? };
-        (function, model)
     };
     let corner = mc::corner(&spec, vdd);
     let result = match mc::run(&kit, &extracted, &function, &model, &corner, &opts, &dir.join("runs")) {
@@ -382,7 +388,8 @@ fn cmd_report(args: &ReportArgs) -> Result<()> {
     spec.profile(profile)?;
     let kit = skaff::kit::Kit::find(&spec)?;
     let dir = skaff::spec::repo_root().join("build/report").join(cell);
-    let m = skaff::report::measure(&spec, &kit, cell, profile, workers_or_default(args.workers), &dir)?;
+    let model = if args.function_model { skaff::report::CellModel::FromFunction } else { skaff::report::CellModel::View };
+    let m = skaff::report::measure_with(&spec, &kit, cell, profile, workers_or_default(args.workers), model, &dir)?;
     if args.not_met {
         print!("{}", skaff::report::rows_text(&skaff::report::not_met(&m)).render());
     } else {

@@ -1,16 +1,19 @@
 //! reports/*.md and the rows of FIGURES.md's "Figures not yet met" against a fresh run of
-//! `skaff report` (in-process: skaff::report::measure, then the texts it prints): every figure
-//! within the Liberty gate (spec [gates] liberty_rel; twice that for a ratio), every count
-//! exact, every other word as printed. The same run is CI's Monte Carlo gate at the spec's runs,
-//! and its mean and sigma are compared with numpy on the raw output of each run
-//! (tests/cases/report/mc_stats.py). Each comparison has plants just past its limit that must
-//! fail, and just inside it that must pass.
+//! `skaff report` (in-process: skaff::report::measure, then the texts it prints), for every cell
+//! with a report: every figure within the Liberty gate (spec [gates] liberty_rel; twice that for
+//! a ratio), every count exact, every other word as printed. The same run is CI's Monte Carlo
+//! gate of each cell at the spec's runs, and the mean and sigma of every column's Monte Carlo
+//! are compared with numpy on the raw output of each run (tests/cases/report/mc_stats.py). Each
+//! comparison has plants just past its limit that must fail, and just inside it that must pass.
+//! The like-for-like kit circuit of kit cells wired as one is checked in Icarus against its
+//! function statement, with a miswired copy that must differ.
 
 mod common;
 
 use skaff::error::Error;
 use skaff::report::text::{Kind, Text};
 use skaff::report::{self, Measured, Side};
+use skaff::signoff::function::{Stimulus, VerilogModel};
 use skaff::spec::{repo_root, Spec};
 use std::collections::BTreeMap;
 
@@ -74,7 +77,7 @@ fn committed_figures_match_a_fresh_run() {
 /// The Monte Carlo gate on the report's own run of the cell: the spec's runs, every run
 /// measured, failures within the spec's allowance.
 fn monte_carlo_gate(spec: &Spec, m: &Measured) {
-    let r = &m.ours.mc;
+    let r = &m.ours().mc;
     println!("{}", r.summary());
     assert_eq!(r.runs.len(), spec.mc.runs as usize);
     r.gate(spec.mc.failures_allowed).unwrap();
@@ -119,7 +122,8 @@ fn committed_text_within_the_gate(fresh: &Text, committed: &str, rel: f64, what:
 fn numpy_stats(side: &Side) -> BTreeMap<String, (usize, f64, f64, f64)> {
     let py = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
     let script = repo_root().join("tests/cases/report/mc_stats.py");
-    let out = std::process::Command::new(&py).arg(&script).arg(&side.mc_dir).arg(&side.name).arg(side.mc.runs.len().to_string()).output().unwrap();
+    // The runs' files carry the netlist's name (a kit circuit's wrapper .subckt).
+    let out = std::process::Command::new(&py).arg(&script).arg(&side.mc_dir).arg(&side.extracted.cell).arg(side.mc.runs.len().to_string()).output().unwrap();
     assert!(out.status.success(), "{}: {}", script.display(), String::from_utf8_lossy(&out.stderr));
     String::from_utf8_lossy(&out.stdout)
         .lines()
@@ -143,7 +147,7 @@ fn mean_and_sigma_match_numpy(m: &Measured, fresh: &Text) {
         let (p, half_unit) = printed(name);
         (p - v).abs() <= half_unit
     };
-    for side in [&m.ours, &m.peer] {
+    for side in &m.sides {
         let runs = side.mc.runs.len();
         assert!(runs >= MIN_CHECKED_RUNS, "{}: {runs} Monte Carlo runs, at least {MIN_CHECKED_RUNS} checked", side.name);
         let stats = numpy_stats(side);
@@ -158,4 +162,36 @@ fn mean_and_sigma_match_numpy(m: &Measured, fresh: &Text) {
             assert!(!agrees(&mean_name, mean + 3.0 * sample / (n as f64).sqrt()), "{mean_name}: a mean 3 sigma/sqrt(n) off passes");
         }
     }
+}
+
+/// The like-for-like circuit of kit cells (sg13g2_mux2_1 in front of sg13g2_dfrbpq_1, for
+/// dfre_1) behaves as its function statement: the kit's Verilog models wired as report::kit
+/// wires them give, in Icarus, the trace of a model written from the statement on the function
+/// check's stimulus. Plant: the mux's A0 and A1 swapped must differ.
+#[test]
+fn kit_circuit_of_two_cells_is_its_function_statement() {
+    let Some((spec, kit)) = common::spec_and_kit() else { return };
+    let dir = repo_root().join("build/tests/report/kit_circuit");
+    let mut checked = 0;
+    for cell in skaff::cells::CELLS {
+        let c = report::kit::like_for_like(cell, &skaff::cells::function(cell).unwrap()).unwrap();
+        if c.parts.len() < 2 {
+            continue;
+        }
+        let stim = Stimulus::function_check(&c.function).unwrap();
+        let statement = VerilogModel::from_function(&c.function, "statement", &dir.join("statement")).unwrap();
+        let expected = statement.reference(&stim, 10.0, &dir.join("statement")).unwrap();
+        let (_, wired) = report::kit::extract_circuit(&spec, &kit, &c, &dir.join(&c.name)).unwrap();
+        assert_eq!(wired.reference(&stim, 10.0, &dir.join("wired")).unwrap(), expected, "{}: the kit models wired differ from next_state {}", c.name, c.function.next_state);
+        // Plant: the first cell's first two wired pins swapped (the mux's A0 and A1).
+        let mut swapped = c.clone();
+        let nets = &mut swapped.parts[0].nets;
+        let (a, b) = (nets[0].1.clone(), nets[1].1.clone());
+        nets[0].1 = b;
+        nets[1].1 = a;
+        let (_, miswired) = report::kit::extract_circuit(&spec, &kit, &swapped, &dir.join("swapped")).unwrap();
+        assert_ne!(miswired.reference(&stim, 10.0, &dir.join("swapped_run")).unwrap(), expected, "{}: a miswired copy passes", c.name);
+        checked += 1;
+    }
+    assert!(checked > 0, "no like-for-like circuit of two kit cells among {:?}", skaff::cells::CELLS);
 }

@@ -4,18 +4,31 @@
 //! figure within the Liberty gate (spec [gates] liberty_rel), each count exactly, every other
 //! word as printed.
 //!
-//! Measured for the cell and its kit peer, both extracted by Magic the same way:
-//! - area: the drawn width and the template's height; the peer's SIZE in the kit's LEF;
-//! - clk-to-Q, energy per clock and leakage at 0.3 V and 1.2 V on the benches of
-//!   tests/cases/report/ (both cells in one deck, each on its own supply);
+//! Measured for the cell and its kit columns (report::kit: its named peer and its like-for-like
+//! equivalent, kit cells wired as one where synthesis needs two), all extracted by Magic the same
+//! way, on benches written from each one's function statement (report::bench):
+//! - area: the drawn width and the template's height; a kit cell's SIZE in the kit's LEF, the sum
+//!   of its cells' widths for cells wired as one;
+//! - clk-to-Q, energy per clock and leakage at the profile's supply and at 1.2 V (every column in
+//!   one deck, each on its own supply);
+//! - setup on each synchronous input, both edges, at the profile's supply: a push-out search at
+//!   one table point, the same for every column;
 //! - Monte Carlo at the spec's [mc] corner (crate::mc): the cell at the spec's runs (the run
-//!   the Monte Carlo gate judges in CI) and the peer at PEER_MC_RUNS;
+//!   the Monte Carlo gate judges in CI) and each kit column at PEER_MC_RUNS;
 //! - the extracted function at the spec's slow corner (crate::signoff::function);
 //! - the stacks' equivalent widths (crate::sizing::measure, as `skaff size` prints them) and the
 //!   NMOS current per um at a few widths.
+//!
+//! A figure not met (FIGURES.md): a stack off the method's width by over STACK_MATCH_REL, and a
+//! clk-to-Q or setup of the cell slower or longer than a kit column's. report::notes holds what
+//! the texts say in words about each cell.
 
+pub mod bench;
+pub mod kit;
+pub mod notes;
 pub mod text;
 
+use crate::characterization::pool::Pool;
 use crate::error::{Error, Result};
 use crate::ff::Function;
 use crate::kit::Kit;
@@ -23,21 +36,16 @@ use crate::mc::{self, McOptions, McResult};
 use crate::netlist::Mos;
 use crate::signoff::extract::{self, Extracted};
 use crate::signoff::function::{self, BenchCorner, FunctionReport, VerilogModel};
-use crate::sizing::{self, bench, Sizing, StackMeasure};
-use crate::spec::{repo_root, Spec};
-use crate::spice;
+use crate::sizing::{self, bench as sizing_bench, Sizing, StackMeasure};
+use crate::spec::Spec;
+pub use bench::BenchFigures;
+use bench::{Drive, OnBench, Setup, SetupPoint};
+pub use kit::{kit_peer_function, KitCircuit};
 use std::path::{Path, PathBuf};
 use text::{decimals_for, Figure, Text};
 
-/// Runs of the kit peer's Monte Carlo: a reference beside the cell, not a gate.
+/// Runs of a kit column's Monte Carlo: a reference beside the cell, not a gate.
 pub const PEER_MC_RUNS: usize = 30;
-
-/// The benches of tests/cases/report/: (delay and energy deck, leakage deck, their supply in V).
-const BENCHES: [(&str, &str, f64); 2] = [("peer_0p30.sp", "peer_leak_0p30.sp", 0.3), ("peer_1p20.sp", "peer_leak_1p20.sp", 1.2)];
-
-/// The ports of the wrappers the benches instantiate: dut.spice (the cell), peer.spice (the kit's).
-const DUT_PORTS: [&str; 6] = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"];
-const PEER_PORTS: [&str; 7] = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"];
 
 /// A stack is listed as not met when its equivalent width is further than this from the one
 /// the method predicts. The spec sets no limit; 5% keeps rounding of the unit widths out.
@@ -49,61 +57,104 @@ const PER_UM_WIDTHS: [f64; 2] = [0.3, 2.0];
 /// The FIGURES.md heading of the figures not met.
 pub const NOT_MET: &str = "Figures not yet met";
 
-/// One cell on one bench supply.
-#[derive(Clone, Debug)]
-pub struct BenchFigures {
-    pub vdd: f64,
-    pub rise_s: f64,
-    pub fall_s: f64,
-    /// Mean of the two held states (Q = 0, Q = 1).
-    pub leakage_w: f64,
-    /// Energy per clock from VDD with D = 0 (Q holds) and with Q toggling each clock.
-    pub energy_idle_j: f64,
-    pub energy_toggle_j: f64,
+/// What a column is.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    /// The cell drawn here.
+    Ours,
+    /// The spec's kit_peer.
+    Peer,
+    /// What synthesis builds from kit cells for the same function (report::kit).
+    LikeForLike,
 }
 
-/// One cell: the one drawn here or its kit peer.
+/// One column of the report: the cell or a kit circuit.
 #[derive(Clone, Debug)]
 pub struct Side {
     pub name: String,
-    pub width_um: f64,
+    pub role: Role,
+    /// Widths of its cells (one for a single cell), um, and their height.
+    pub widths_um: Vec<f64>,
     pub height_um: f64,
     pub extracted: Extracted,
-    /// One a supply of BENCHES.
+    pub function: Function,
+    /// One a supply of bench::supplies.
     pub benches: Vec<BenchFigures>,
+    /// One a synchronous input and edge (bench::setup_searches), at the profile's supply.
+    pub setups: Vec<Setup>,
     pub mc: McResult,
     /// The Monte Carlo's folder: w<k>/ holds each run's deck and its ngspice output.
     pub mc_dir: PathBuf,
     pub slow: FunctionReport,
 }
 
+impl Side {
+    pub fn width_um(&self) -> f64 {
+        self.widths_um.iter().sum()
+    }
+    pub fn area_um2(&self) -> f64 {
+        self.width_um() * self.height_um
+    }
+    /// The setup of `pin` on an edge, s (None: the side has no such input).
+    pub fn setup_s(&self, pin: &str, rising: bool) -> Option<f64> {
+        self.setups.iter().find(|s| s.search.pin == pin && s.search.rising == rising).map(|s| s.setup_s)
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Measured {
     pub cell: String,
     pub profile: String,
-    pub ours: Side,
-    pub peer: Side,
+    /// The cell first, then its named peer and its like-for-like equivalent.
+    pub sides: Vec<Side>,
+    /// The kit circuits of the kit columns, in their order.
+    pub kit: Vec<KitCircuit>,
     /// Sites of the drawn cell.
     pub sites: usize,
     pub sizing: Sizing,
     pub stacks: Vec<StackMeasure>,
     /// (width um, NMOS current per um over a 1 um device's), tt at the profile's VDD.
     pub per_um: Vec<(f64, f64)>,
+    pub setup_point: SetupPoint,
+    /// ngspice runs of the report (Monte Carlo, function checks, benches, setups; the sizing's
+    /// not counted).
+    pub simulations: usize,
 }
 
-/// Measures every figure of the cell's report and rows, in `dir`; `workers` parallel ngspice
-/// runs for the Monte Carlo. Errors name the cell, the profile, the deck or the tool at fault.
-pub fn measure(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path) -> Result<Measured> {
-    let circuit = crate::cells::circuit(cell)?;
-    let vdd = spec.profile(profile)?.vdd;
-    if (vdd - BENCHES[0].2).abs() > 1e-9 {
-        return Err(Error::Input(format!(
-            "report of {cell}: the benches of tests/cases/report/ run at {} V and {} V; profile {profile} is at {vdd} V",
-            BENCHES[0].2, BENCHES[1].2
-        )));
+impl Measured {
+    pub fn ours(&self) -> &Side {
+        &self.sides[0]
     }
-    let peer_name = spec.cell(cell)?.kit_peer.first().cloned().ok_or_else(|| Error::Input(format!("spec: cell {cell} has no kit_peer")))?;
+    /// The kit columns.
+    pub fn kits(&self) -> &[Side] {
+        &self.sides[1..]
+    }
+}
+
+/// Which Verilog model the cell's function check and Monte Carlo compare with.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CellModel {
+    /// The committed view, cells/<cell>/<profile>/<name>.v.
+    View,
+    /// A model written from the function statement (a cell whose view is not committed yet).
+    FromFunction,
+}
+
+/// Measures every figure of the cell's report and rows, in `dir`, the cell's model its committed
+/// Verilog view; `workers` parallel ngspice runs. Errors name the cell, the profile, the deck
+/// or the tool at fault.
+pub fn measure(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path) -> Result<Measured> {
+    measure_with(spec, kit, cell, profile, workers, CellModel::View, dir)
+}
+
+/// `measure` with the cell's model chosen.
+pub fn measure_with(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, model: CellModel, dir: &Path) -> Result<Measured> {
+    let circuit = crate::cells::circuit(cell)?;
+    let ours_fn = crate::cells::function(cell)?;
+    let supplies = bench::supplies(spec, profile)?;
+    let comparisons = kit::comparisons(spec, cell)?;
     let top = spec.cell_name(cell);
+    let vdd = spec.profile(profile)?.vdd;
 
     let sizing = sizing::size(spec, kit, cell, profile, &dir.join("sizing"))?;
     let stacks = sizing::measure(spec, kit, &sizing, &dir.join("sizing/measure"))?;
@@ -116,110 +167,78 @@ pub fn measure(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize
         return Err(Error::Input(format!("{top}: width {} nm is not a multiple of the site's {} nm", drawn.width, site.width)));
     }
 
-    let (ours_fn, peer_fn) = (crate::cells::function(cell)?, kit_peer_function(&peer_name)?);
-    let ours_ex = extracted(spec, kit, &gds, &top, &ours_fn, &dir.join(&top))?;
-    let peer_ex = extracted(spec, kit, &kit.stdcell_gds(), &peer_name, &peer_fn, &dir.join(&peer_name))?;
-    let benches = run_benches(kit, &ours_ex, &peer_ex, dir)?;
-    let lef = std::fs::read_to_string(kit.stdcell_lef()).map_err(|e| Error::NoKit(format!("{}: {e}", kit.stdcell_lef().display())))?;
-    let (peer_w, peer_h) = crate::block::stripes::macro_size_um(&lef, &peer_name)?;
+    // Every column: (name, role, widths, height, extracted, function, model).
+    let ours_ex = extract::extract_for_bench(spec, kit, &gds, &top, &dir.join(&top).join("extract"))?;
+    ours_ex.require_pins(&function::bench_pins(&ours_fn))?;
+    let ours_model = match model {
+        CellModel::View => VerilogModel::cell_view(spec, cell, profile)?,
+        CellModel::FromFunction => VerilogModel::from_function(&ours_fn, &top, &dir.join(&top).join("verilog"))?,
+    };
+    let mut columns = vec![(top.clone(), Role::Ours, vec![geom::um(drawn.width)], geom::um(site.height), ours_ex, ours_fn, ours_model)];
+    for (k, c) in comparisons.iter().enumerate() {
+        let (ex, model) = kit::extract_circuit(spec, kit, c, &dir.join("kit").join(&c.name))?;
+        let (part_widths, height) = kit::sizes_um(kit, c)?;
+        let role = if k == 0 { Role::Peer } else { Role::LikeForLike };
+        columns.push((c.name.clone(), role, part_widths, height, ex, c.function.clone(), model));
+    }
+    let drives: Vec<Drive> = columns.iter().map(|c| Drive::of(&c.0, &c.5)).collect::<Result<_>>()?;
+    let tags = ["a", "b", "c", "d", "e"];
+    let on_bench: Vec<OnBench> = columns.iter().zip(&drives).zip(tags).map(|((c, d), tag)| OnBench { tag: tag.to_string(), cell: &c.4, drive: d }).collect();
 
-    let ours_model = VerilogModel::cell_view(spec, cell, profile)?;
-    let peer_model = VerilogModel::kit_cell(kit, &peer_name, &dir.join(&peer_name).join("verilog"))?;
+    let pool = Pool::new(kit, &dir.join("runs"), workers)?;
+    let mut simulations = 0;
+    // Delay, energy and leakage: one job a supply.
+    let figures = pool.run(&supplies, |d, s| bench::run(kit, &on_bench, s, &d.join(&s.corner.name)))?;
+    simulations += 2 * supplies.len();
+
+    // Setup at the profile's supply: one job a column and search.
+    let point = SetupPoint::at(spec, &supplies[0])?;
+    let mut jobs = Vec::new();
+    for (k, c) in columns.iter().enumerate() {
+        for s in bench::setup_searches(&c.5)? {
+            jobs.push((k, s));
+        }
+    }
+    let found = pool.run(&jobs, |d, (k, s)| {
+        let b = &figures[0][*k];
+        bench::setup(kit, &on_bench[*k], &point, b.rise_s.max(b.fall_s), s, d)
+    })?;
+    simulations += found.iter().map(|s| s.runs).sum::<usize>();
+
+    // The function at the spec's slow corner, one job a column.
     let slow = function::functional_corners(spec, profile)?.remove(1);
-    let side = |ex: Extracted, f: &Function, model: &VerilogModel, runs: usize, bench: Vec<BenchFigures>, (w, h): (f64, f64)| -> Result<Side> {
+    let indices: Vec<usize> = (0..columns.len()).collect();
+    let slow_reports = pool.run(&indices, |_, &k| {
+        let c = &columns[k];
+        function::check(kit, &c.4, &c.5, &c.6, &slow, &dir.join(format!("function_{}_{}", c.4.cell, slow.name)))
+    })?;
+    simulations += columns.len();
+
+    // Monte Carlo: the cell at the spec's runs, each kit column at PEER_MC_RUNS.
+    let mut sides = Vec::new();
+    for (k, ((name, role, widths_um, height_um, ex, f, model), slow)) in columns.into_iter().zip(slow_reports).enumerate() {
         let mc_dir = dir.join("mc").join(&ex.cell);
         // Outputs of an earlier run with more runs must not sit beside these.
         if mc_dir.exists() {
             std::fs::remove_dir_all(&mc_dir)?;
         }
+        let runs = if role == Role::Ours { spec.mc.runs as usize } else { PEER_MC_RUNS };
         let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
-        let mc = mc::run(kit, &ex, f, model, &mc::corner(spec, spec.mc.vdd), &opts, &mc_dir)?;
-        let slow = function::check(kit, &ex, f, model, &slow, &dir.join(format!("function_{}_{}", ex.cell, slow.name)))?;
-        Ok(Side { name: ex.cell.clone(), width_um: w, height_um: h, extracted: ex, benches: bench, mc, mc_dir, slow })
-    };
-    let (ours_b, peer_b): (Vec<_>, Vec<_>) = benches.into_iter().unzip();
-    let ours = side(ours_ex, &ours_fn, &ours_model, spec.mc.runs as usize, ours_b, (geom::um(drawn.width), geom::um(site.height)))?;
-    let peer = side(peer_ex, &peer_fn, &peer_model, PEER_MC_RUNS, peer_b, (peer_w, peer_h))?;
+        let mc = mc::run(kit, &ex, &f, &model, &mc::corner(spec, spec.mc.vdd), &opts, &mc_dir)?;
+        simulations += runs;
+        let benches = figures.iter().map(|per_supply| per_supply[k].clone()).collect();
+        let setups = jobs.iter().zip(&found).filter(|((j, _), _)| *j == k).map(|(_, s)| s.clone()).collect();
+        sides.push(Side { name, role, widths_um, height_um, extracted: ex, function: f, benches, setups, mc, mc_dir, slow });
+    }
     let sites = (drawn.width / site.width) as usize;
-    Ok(Measured { cell: cell.to_string(), profile: profile.to_string(), ours, peer, sites, sizing, stacks, per_um })
-}
-
-/// The benches' netlist of `top` (extract::extract_for_bench), with the pins its function
-/// statement names.
-fn extracted(spec: &Spec, kit: &Kit, gds: &Path, top: &str, f: &Function, dir: &Path) -> Result<Extracted> {
-    let ex = extract::extract_for_bench(spec, kit, gds, top, &dir.join("extract"))?;
-    ex.require_pins(&function::bench_pins(f))?;
-    Ok(ex)
-}
-
-/// A kit peer's function statement, as the kit's Liberty states it (ff (IQ, IQN), clocked_on
-/// CLK, next_state D, clear !RESET_B; Q = IQ and Q_N = IQN): the benches derive the peer's
-/// stimulus from it as from a SKAFF cell's. A kit cell not stated here is an error naming it.
-pub fn kit_peer_function(peer: &str) -> Result<Function> {
-    let dfrbpq = Function::ff("D", "CLK").clear("!RESET_B").inputs(&["CLK", "D", "RESET_B"]).output("Q", "IQ");
-    let f = match peer {
-        "sg13g2_dfrbp_1" => dfrbpq.output("Q_N", "IQN"),
-        "sg13g2_dfrbpq_1" => dfrbpq,
-        _ => return Err(Error::Input(format!("kit cell {peer}: no function statement (skaff::report::kit_peer_function states sg13g2_dfrbp_1 and sg13g2_dfrbpq_1)"))),
-    };
-    f.check(peer)?;
-    Ok(f)
-}
-
-/// `.subckt <name> <ports>` around an extracted cell, its pins connected by name.
-fn wrapper(ex: &Extracted, name: &str, ports: &[&str]) -> Result<String> {
-    ex.require_pins(&ports.iter().map(|p| p.to_string()).collect::<Vec<_>>())?;
-    Ok(format!(".include {}\n.subckt {name} {}\n{}.ends\n", ex.spice.display(), ports.join(" "), ex.instance("1", |p| p.to_string())))
-}
-
-/// Runs one deck of tests/cases/report/ in `dir` with the two wrappers beside it.
-fn run_deck(kit: &Kit, dir: &Path, deck: &str, wrappers: &[(&str, &str)]) -> Result<spice::RunOutput> {
-    let path = repo_root().join("tests/cases/report").join(deck);
-    let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("{}: {e}", path.display())))?;
-    spice::prepare(kit, dir)?;
-    for (file, body) in wrappers {
-        std::fs::write(dir.join(file), body)?;
-    }
-    spice::run(kit, dir, deck, &text)
-}
-
-/// Each bench supply: (the cell's figures, the peer's).
-fn run_benches(kit: &Kit, ours: &Extracted, peer: &Extracted, dir: &Path) -> Result<Vec<(BenchFigures, BenchFigures)>> {
-    let wrappers = [("dut.spice", wrapper(ours, "dut", &DUT_PORTS)?), ("peer.spice", wrapper(peer, "peer", &PEER_PORTS)?)];
-    let wrappers: Vec<(&str, &str)> = wrappers.iter().map(|(f, b)| (*f, b.as_str())).collect();
-    let mut out = Vec::new();
-    for (deck, leak_deck, vdd) in BENCHES {
-        let o = run_deck(kit, &dir.join("benches").join(deck.trim_end_matches(".sp")), deck, &wrappers)?;
-        let l = run_deck(kit, &dir.join("benches").join(leak_deck.trim_end_matches(".sp")), leak_deck, &wrappers)?;
-        let figures = |c: &str, cell: &str| -> Result<BenchFigures> {
-            let g = |n: &str| o.get(&format!("{n}_{c}"));
-            let gl = |n: &str| l.get(&format!("{n}_{c}"));
-            if !(gl("q_end0")? < 0.1 * vdd && gl("q_end1")? > 0.9 * vdd) {
-                return Err(Error::Tool(format!("{}: {cell} is not in its held states (Q {} and {} V)", l.deck.display(), gl("q_end0")?, gl("q_end1")?)));
-            }
-            if g("q_end")? >= 0.1 * vdd {
-                return Err(Error::Tool(format!("{}: {cell}'s Q did not end low ({} V)", o.deck.display(), g("q_end")?)));
-            }
-            Ok(BenchFigures {
-                vdd,
-                rise_s: g("cq_rise")?,
-                fall_s: g("cq_fall")?,
-                leakage_w: -(gl("i_q0")? + gl("i_q1")?) / 2.0 * vdd,
-                // Each window holds two clocks; the charge is drawn from VDD (negative current).
-                energy_idle_j: -g("q_idle")? * vdd / 2.0,
-                energy_toggle_j: -g("q_toggle")? * vdd / 2.0,
-            })
-        };
-        out.push((figures("a", &ours.cell)?, figures("b", &peer.cell)?));
-    }
-    Ok(out)
+    Ok(Measured { cell: cell.to_string(), profile: profile.to_string(), sides, kit: comparisons, sites, sizing, stacks, per_um, setup_point: point, simulations })
 }
 
 /// NMOS current per um at PER_UM_WIDTHS over that of a 1 um device (the sizing bench).
 fn current_per_um(spec: &Spec, kit: &Kit, vdd: f64, dir: &Path) -> Result<Vec<(f64, f64)>> {
     let widths: Vec<f64> = std::iter::once(1.0).chain(PER_UM_WIDTHS).collect();
-    let chains: Vec<bench::Chain> = widths.iter().map(|&w| bench::Chain::single(Mos::N, w)).collect();
-    let i = bench::chain_currents(spec, kit, dir, "per_um", &bench::Bias::typical(vdd), &chains)?;
+    let chains: Vec<sizing_bench::Chain> = widths.iter().map(|&w| sizing_bench::Chain::single(Mos::N, w)).collect();
+    let i = sizing_bench::chain_currents(spec, kit, dir, "per_um", &sizing_bench::Bias::typical(vdd), &chains)?;
     Ok(widths.iter().zip(&i).skip(1).map(|(&w, &c)| (w, c / w / i[0])).collect())
 }
 
@@ -265,104 +284,224 @@ fn stack_groups(m: &Measured) -> Vec<(Mos, usize, usize, usize)> {
     groups
 }
 
-/// Q's time to change after CLK rises, each edge: (edge, the cell's, the peer's), s.
-fn clk_q(b: (&BenchFigures, &BenchFigures)) -> [(&'static str, f64, f64); 2] {
-    [("rise", b.0.rise_s, b.1.rise_s), ("fall", b.0.fall_s, b.1.fall_s)]
+/// A ratio of ours over a kit column's, or "-" where either is missing or not positive.
+fn ratio_or_dash(name: String, a: Option<f64>, b: Option<f64>) -> (String, Vec<Figure>) {
+    match (a, b) {
+        (Some(x), Some(y)) if x > 0.0 && y > 0.0 => ("@".into(), vec![Figure::ratio(name, x, y)]),
+        _ => ("-".into(), vec![]),
+    }
+}
+
+/// One table row: the label, then each cell's template and figures.
+fn row(t: &mut Text, label: &str, cells: Vec<(String, Vec<Figure>)>) {
+    let mut template = format!("| {label} |");
+    let mut figures = Vec::new();
+    for (c, f) in cells {
+        template += &if c.is_empty() { " |".to_string() } else { format!(" {c} |") };
+        figures.extend(f);
+    }
+    t.line(&template, figures);
+}
+
+/// "a and b", "a, b and c".
+fn and_list(items: &[String]) -> String {
+    match items {
+        [] => String::new(),
+        [a] => a.clone(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+/// How a kit circuit is built, in words: "sg13g2_mux2_1 (A0 on Q, A1 on D, S on DE, X on
+/// mux_x) and sg13g2_dfrbpq_1 (D on mux_x)".
+fn built_from(c: &KitCircuit) -> String {
+    let parts: Vec<String> = c
+        .parts
+        .iter()
+        .map(|p| if p.nets.is_empty() { p.cell.clone() } else { format!("{} ({})", p.cell, p.nets.iter().map(|(pin, net)| format!("{pin} on {net}")).collect::<Vec<_>>().join(", ")) })
+        .collect();
+    and_list(&parts)
+}
+
+/// The synchronous inputs of the cell, in pin order.
+fn sync_pins(m: &Measured) -> Vec<String> {
+    m.ours().function.sync_pins().unwrap_or_default()
+}
+
+/// Where the new value of `pin` keeps the state (the setup is judged on Q staying).
+fn keeps_state(f: &Function, pin: &str, rising: bool) -> bool {
+    f.constraint_setting(pin, rising, true).map(|s| (if rising { s.next_if_high } else { s.next_if_low }) == s.iq).unwrap_or(false)
 }
 
 /// reports/<cell>.md.
 pub fn report(spec: &Spec, m: &Measured) -> Text {
-    let (a, b) = (&m.ours, &m.peer);
-    let (an, bn) = (a.name.as_str(), b.name.as_str());
+    let a = m.ours();
+    let kits = m.kits();
+    let an = a.name.as_str();
+    let names: Vec<String> = kits.iter().map(|k| k.name.clone()).collect();
     let mut t = Text::default();
-    t.text(&format!("# {an} ({}) beside the kit's {bn}\n\n", m.profile));
+    t.text(&format!("# {an} ({}) beside the kit's {}\n\n", m.profile, and_list(&names)));
     t.text(&format!(
         "Printed by `skaff report {}`; tests/report.rs runs it in CI and fails when a figure here is more\n\
          than {}% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,\n\
-         or any other word. Both cells extracted by Magic (parasitic {}) and run on the same benches, tt,\n\
-         25 C, Q loaded with {} fF.\n\n",
+         or any other word. Every column is extracted by Magic (parasitic {}) and run on the same benches,\n\
+         tt, 25 C, Q loaded with {} fF:\n",
         m.cell,
         pct(spec.gates.liberty_rel),
         if a.extracted.rc { "R and C" } else { "C" },
         function::LOAD_FF
     ));
-    t.text(&format!("| figure | {an} | {bn} | ratio |\n|---|---|---|---|\n"));
-    let area = |s: &Side| s.width_um * s.height_um;
-    let also_qn = if b.extracted.pins.iter().any(|p| p == "Q_N") { " (also has Q_N)" } else { "" };
-    t.line(
-        &format!("| area | @ x @ = @ um2 (@ sites, double height) | @ x @ = @ um2{also_qn} | @ |"),
-        [
-            Figure::measured(format!("width, {an}"), a.width_um, 2),
+    for (k, c) in kits.iter().zip(&m.kit) {
+        let outputs: Vec<String> = c.function.outputs.iter().map(|(o, _)| o.clone()).collect();
+        match k.role {
+            Role::Peer => t.text(&format!("- {}, the cell's named peer (spec kit_peer);\n", k.name)),
+            _ if c.parts.len() == 1 => t.text(&format!(
+                "- {}, its like-for-like equivalent: what a synthesis tool takes from the kit for next_state\n  {} ({} only, as the cell).\n",
+                k.name,
+                c.function.next_state,
+                outputs.join(", ")
+            )),
+            _ => t.text(&format!(
+                "- {}, its like-for-like equivalent: what a synthesis tool builds from kit cells for\n  \
+                 next_state {}: {},\n  \
+                 each extracted, wired as one cell and measured as one, so that setup on {} counts the path\n  \
+                 through {}; its area is the sum of its cells'.\n",
+                k.name,
+                c.function.next_state,
+                built_from(c),
+                and_list(&sync_pins(m)),
+                c.parts[0].cell
+            )),
+        };
+    }
+    t.text("\n");
+    let header: Vec<String> = std::iter::once(an.to_string()).chain(names.iter().cloned()).chain(names.iter().map(|n| format!("ratio to {n}"))).collect();
+    t.text(&format!("| figure | {} |\n|---|{}\n", header.join(" | "), "---|".repeat(header.len())));
+    let blank = || (String::new(), vec![]);
+
+    // Area.
+    let mut cells = vec![(
+        "@ x @ = @ um2 (@ sites, double height)".to_string(),
+        vec![
+            Figure::measured(format!("width, {an}"), a.width_um(), 2),
             Figure::measured(format!("height, {an}"), a.height_um, 2),
-            Figure::measured(format!("area, {an}"), area(a), 1),
+            Figure::measured(format!("area, {an}"), a.area_um2(), 1),
             Figure::count(format!("sites, {an}"), m.sites),
-            Figure::measured(format!("width, {bn}"), b.width_um, 2),
-            Figure::measured(format!("height, {bn}"), b.height_um, 2),
-            Figure::measured(format!("area, {bn}"), area(b), 1),
-            Figure::ratio("area ratio", area(a), area(b)),
         ],
-    );
-    let benches: Vec<(&BenchFigures, &BenchFigures)> = a.benches.iter().zip(&b.benches).collect();
-    for &(x, y) in &benches {
+    )];
+    for k in kits {
+        let extra: Vec<String> = k.function.outputs.iter().map(|(o, _)| o.clone()).filter(|o| !a.function.outputs.iter().any(|(p, _)| p == o)).collect();
+        let also = if extra.is_empty() { String::new() } else { format!(" (also has {})", extra.join(", ")) };
+        let mut figs: Vec<Figure> = k.widths_um.iter().enumerate().map(|(i, w)| Figure::measured(format!("width {i}, {}", k.name), *w, 2)).collect();
+        let widths = if k.widths_um.len() == 1 { "@".to_string() } else { format!("({})", vec!["@"; k.widths_um.len()].join(" + ")) };
+        figs.push(Figure::measured(format!("height, {}", k.name), k.height_um, 2));
+        figs.push(Figure::measured(format!("area, {}", k.name), k.area_um2(), 1));
+        cells.push((format!("{widths} x @ = @ um2{also}"), figs));
+    }
+    for k in kits {
+        cells.push(("@".into(), vec![Figure::ratio(format!("area ratio to {}", k.name), a.area_um2(), k.area_um2())]));
+    }
+    row(&mut t, "area", cells);
+
+    // clk-to-Q.
+    for (i, x) in a.benches.iter().enumerate() {
         let (unit, scale) = delay_unit(x);
         let v = x.vdd;
-        let mut figs = vec![];
-        for (s, who) in [(x, an), (y, bn)] {
-            figs.push(Figure::measured(format!("clk-to-Q rise {v} V, {who}"), s.rise_s * scale, 1));
-            figs.push(Figure::measured(format!("clk-to-Q fall {v} V, {who}"), s.fall_s * scale, 1));
+        let mut cells = vec![];
+        for s in &m.sides {
+            let b = &s.benches[i];
+            cells.push((format!("@ / @ {unit}"), vec![Figure::measured(format!("clk-to-Q rise {v} V, {}", s.name), b.rise_s * scale, 1), Figure::measured(format!("clk-to-Q fall {v} V, {}", s.name), b.fall_s * scale, 1)]));
         }
-        figs.push(Figure::ratio(format!("clk-to-Q rise ratio {v} V"), x.rise_s, y.rise_s));
-        figs.push(Figure::ratio(format!("clk-to-Q fall ratio {v} V"), x.fall_s, y.fall_s));
-        t.line(&format!("| clk-to-Q rise / fall, {v} V | @ / @ {unit} | @ / @ {unit} | @ / @ |"), figs);
+        for k in kits {
+            let y = &k.benches[i];
+            cells.push(("@ / @".into(), vec![Figure::ratio(format!("clk-to-Q rise ratio {v} V to {}", k.name), x.rise_s, y.rise_s), Figure::ratio(format!("clk-to-Q fall ratio {v} V to {}", k.name), x.fall_s, y.fall_s)]));
+        }
+        row(&mut t, &format!("clk-to-Q rise / fall, {v} V"), cells);
     }
-    for (i, &(x, y)) in benches.iter().enumerate() {
+
+    // Setup, at the profile's supply.
+    let p = &m.setup_point;
+    let (unit, scale) = delay_unit(&a.benches[0]);
+    for pin in sync_pins(m) {
+        let v = p.corner.vdd;
+        let mut cells = vec![];
+        for s in &m.sides {
+            match (s.setup_s(&pin, true), s.setup_s(&pin, false)) {
+                (Some(r), Some(f)) => cells.push((
+                    format!("@ / @ {unit}"),
+                    vec![Figure::measured(format!("setup {pin} rise {v} V, {}", s.name), r * scale, 1), Figure::measured(format!("setup {pin} fall {v} V, {}", s.name), f * scale, 1)],
+                )),
+                _ => cells.push(("-".into(), vec![])),
+            }
+        }
+        for k in kits {
+            let (r, rf) = ratio_or_dash(format!("setup {pin} rise ratio {v} V to {}", k.name), a.setup_s(&pin, true), k.setup_s(&pin, true));
+            let (f, ff) = ratio_or_dash(format!("setup {pin} fall ratio {v} V to {}", k.name), a.setup_s(&pin, false), k.setup_s(&pin, false));
+            cells.push((if r == "-" && f == "-" { "-".into() } else { format!("{r} / {f}") }, rf.into_iter().chain(ff).collect()));
+        }
+        row(&mut t, &format!("setup on {pin} rise / fall, {v} V"), cells);
+    }
+
+    // Leakage and energy.
+    for (i, x) in a.benches.iter().enumerate() {
         let v = x.vdd;
         let held = if i == 0 { " (mean of held states)" } else { "" };
-        t.line(
-            &format!("| leakage, {v} V{held} | @ pW | @ pW | @ |"),
-            [sig3(format!("leakage {v} V, {an}"), x.leakage_w * 1e12), sig3(format!("leakage {v} V, {bn}"), y.leakage_w * 1e12), Figure::ratio(format!("leakage ratio {v} V"), x.leakage_w, y.leakage_w)],
-        );
+        let mut cells: Vec<(String, Vec<Figure>)> = m.sides.iter().map(|s| ("@ pW".to_string(), vec![sig3(format!("leakage {v} V, {}", s.name), s.benches[i].leakage_w * 1e12)])).collect();
+        cells.extend(kits.iter().map(|k| ("@".to_string(), vec![Figure::ratio(format!("leakage ratio {v} V to {}", k.name), x.leakage_w, k.benches[i].leakage_w)])));
+        row(&mut t, &format!("leakage, {v} V{held}"), cells);
     }
-    for &(x, y) in &benches {
+    for (i, x) in a.benches.iter().enumerate() {
         let v = x.vdd;
-        t.line(
-            &format!("| energy per clock, {v} V, D = 0 / Q toggling | @ / @ fJ | @ / @ fJ | @ / @ |"),
-            [
-                sig3(format!("energy per clock D = 0 {v} V, {an}"), x.energy_idle_j * 1e15),
-                sig3(format!("energy per clock Q toggling {v} V, {an}"), x.energy_toggle_j * 1e15),
-                sig3(format!("energy per clock D = 0 {v} V, {bn}"), y.energy_idle_j * 1e15),
-                sig3(format!("energy per clock Q toggling {v} V, {bn}"), y.energy_toggle_j * 1e15),
-                Figure::ratio(format!("energy per clock D = 0 ratio {v} V"), x.energy_idle_j, y.energy_idle_j),
-                Figure::ratio(format!("energy per clock Q toggling ratio {v} V"), x.energy_toggle_j, y.energy_toggle_j),
-            ],
-        );
+        let mut cells: Vec<(String, Vec<Figure>)> = m
+            .sides
+            .iter()
+            .map(|s| {
+                let b = &s.benches[i];
+                ("@ / @ fJ".to_string(), vec![sig3(format!("energy per clock Q held {v} V, {}", s.name), b.energy_idle_j * 1e15), sig3(format!("energy per clock Q toggling {v} V, {}", s.name), b.energy_toggle_j * 1e15)])
+            })
+            .collect();
+        for k in kits {
+            let y = &k.benches[i];
+            cells.push((
+                "@ / @".to_string(),
+                vec![Figure::ratio(format!("energy per clock Q held ratio {v} V to {}", k.name), x.energy_idle_j, y.energy_idle_j), Figure::ratio(format!("energy per clock Q toggling ratio {v} V to {}", k.name), x.energy_toggle_j, y.energy_toggle_j)],
+            ));
+        }
+        row(&mut t, &format!("energy per clock, {v} V, Q held / Q toggling"), cells);
     }
+
+    // Monte Carlo.
     let mc_v = spec.mc.vdd;
     for (k, edge) in ["rise", "fall"].iter().enumerate() {
         let label = if k == 0 { format!("Monte Carlo {mc_v} V ({}, seed {}): clk-to-Q {edge}", spec.mc.models, spec.mc.seed) } else { format!("Monte Carlo {mc_v} V: clk-to-Q {edge}") };
-        let mut figs = vec![];
-        for s in [a, b] {
+        let mut cells = vec![];
+        for s in &m.sides {
             let st = if k == 0 { s.mc.rise() } else { s.mc.fall() };
-            figs.push(Figure::measured(mc_name("mean", edge, &s.name), st.mean, 1));
-            figs.push(Figure::measured(mc_name("sigma", edge, &s.name), st.sigma, 1));
+            let mut figs = vec![Figure::measured(mc_name("mean", edge, &s.name), st.mean, 1), Figure::measured(mc_name("sigma", edge, &s.name), st.sigma, 1)];
             if k == 0 {
                 figs.push(Figure::count(format!("Monte Carlo runs with a clk-to-Q {edge}, {}", s.name), st.n));
             }
+            cells.push((format!("@ +- @ ns{}", if k == 0 { " (@ runs)" } else { "" }), figs));
         }
-        let runs = if k == 0 { " (@ runs)" } else { "" };
-        t.line(&format!("| {label} | @ +- @ ns{runs} | @ +- @ ns{runs} | |"), figs);
+        cells.extend(kits.iter().map(|_| blank()));
+        row(&mut t, &label, cells);
     }
-    t.line(
-        &format!("| Monte Carlo {mc_v} V: failing runs (failed captures, lost states, failed resets) | @ of @ | @ of @ | gate: {} |", spec.mc.failures_allowed),
-        [a, b].iter().flat_map(|s| [Figure::count(format!("Monte Carlo failing runs, {}", s.name), s.mc.failures()), Figure::count(format!("Monte Carlo runs, {}", s.name), s.mc.runs.len())]).collect::<Vec<_>>(),
-    );
+    let mut cells: Vec<(String, Vec<Figure>)> = m
+        .sides
+        .iter()
+        .map(|s| ("@ of @".to_string(), vec![Figure::count(format!("Monte Carlo failing runs, {}", s.name), s.mc.failures()), Figure::count(format!("Monte Carlo runs, {}", s.name), s.mc.runs.len())]))
+        .collect();
+    cells.push((format!("gate: {}", spec.mc.failures_allowed), vec![]));
+    cells.extend(kits.iter().skip(1).map(|_| blank()));
+    row(&mut t, &format!("Monte Carlo {mc_v} V: failing runs (failed captures, lost states, failed resets)"), cells);
+
+    // The function at the slow corner.
     let c = &a.slow.corner;
-    let mut figs = vec![];
-    let mut cols = vec![];
-    for s in [a, b] {
+    let mut cells = vec![];
+    for s in &m.sides {
         let e = &s.slow.evaluation;
-        let verdict = if s.slow.passed() { "pass" } else { "FAIL" };
-        let mut col = verdict.to_string();
+        let mut col = if s.slow.passed() { "pass".to_string() } else { "FAIL".to_string() };
+        let mut figs = vec![];
         for (edge, v) in [("rise", e.tcq_rise_ns), ("fall", e.tcq_fall_ns)] {
             col += if edge == "rise" { ", " } else { " / " };
             match v {
@@ -373,36 +512,82 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
                 None => col += "-",
             }
         }
-        cols.push(format!("{col} us"));
+        cells.push((format!("{col} us"), figs));
     }
-    t.line(&format!("| function, {} {} V {} C (T = {}) | {} | {} | |", c.models.trim_start_matches("mos_"), c.vdd, c.temp_c, period(c), cols[0], cols[1]), figs);
+    cells.extend(kits.iter().map(|_| blank()));
+    row(&mut t, &format!("function, {} {} V {} C (T = {})", c.models.trim_start_matches("mos_"), c.vdd, c.temp_c, period(c)), cells);
 
+    // How each figure was measured.
+    t.text(
+        "\nDelay, energy and leakage: benches written from each column's function statement, every column in\n\
+         one deck on its own supply (skaff::report::bench; tests/cases/report/ holds the hand-written decks\n\
+         they reproduce for skaff_dfr_1 and sg13g2_dfrbp_1). Q held: two clocks with the inputs still at a\n\
+         setting that keeps Q at 0; Q toggling: two clocks that capture 1 and then 0.\n",
+    );
+    t.line(
+        &format!(
+            "Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q grows by {}% over the\n\
+             input settled long before, Q ending on the new value, as the Liberty measures it: {} V, clock and\n\
+             input slew @ {unit} (the constraint axis' (1,1) point), {} bisection steps.",
+            p.pushout * 100.0,
+            p.corner.vdd,
+            p.steps
+        ),
+        [Figure::measured("setup clock and input slew", p.clock_slew_s * scale, 0)],
+    );
+    let mut held = Vec::new();
+    for pin in sync_pins(m) {
+        for rising in [true, false] {
+            if keeps_state(&a.function, &pin, rising) {
+                held.push(format!("{pin} {}", if rising { "rising" } else { "falling" }));
+            }
+        }
+    }
+    if !held.is_empty() {
+        t.text(&format!("Where the new value keeps Q ({}), Q must instead stay within {}% of VDD of its level.\n", and_list(&held), p.pushout * 100.0));
+    }
     t.text(&format!(
-        "\nDelay, energy and leakage: the benches of tests/cases/report/ (its README gives the stimulus).\n\
-         Monte Carlo: the bench of `skaff mc` (`skaff mc {cell} --runs {} --seed {}`, and `--peer {bn} --runs {PEER_MC_RUNS}`);\n\
-         CI's Monte Carlo gate judges these same runs. Function: the extracted-function bench at the spec's\n\
-         slow corner.\n",
+        "Monte Carlo: the bench of `skaff mc` (`skaff mc {cell} --runs {} --seed {}`; each kit column with\n\
+         `--peer <column> --runs {PEER_MC_RUNS}`); CI's Monte Carlo gate judges these same runs. Function: the\n\
+         extracted-function bench at the spec's slow corner.\n",
         spec.mc.runs,
         spec.mc.seed,
         cell = m.cell
     ));
 
     t.text("\n## What it shows\n");
-    let low = benches[0];
-    let [(_, ar, br), (_, af, bf)] = clk_q(low);
-    t.text(&format!(
-        "- At {} V the fall is {} than the kit's and the rise {}: Q rises when the slave node n3 falls,\n  \
-         which waits for clkp (two inverters) to open the NMOS of the slave gate, since a PMOS passes a\n  \
-         low poorly in subthreshold; Q falls through the PMOS, opened by clkn after one inverter. The\n  \
-         slave gate, the clock inverters and the output are drawn at twice the unit width for the rise.\n",
-        low.0.vdd,
-        faster_or_slower(af, bf),
-        faster_or_slower(ar, br)
-    ));
-    t.line(
-        &format!("- Leakage at {} V is @ of the kit's: @ devices against @, no Q_N stage, no keepers fighting.", low.0.vdd),
-        [Figure::ratio(format!("leakage ratio {} V", low.0.vdd), low.0.leakage_w, low.1.leakage_w), Figure::count(format!("devices, {an}"), a.extracted.devices), Figure::count(format!("devices, {bn}"), b.extracted.devices)],
-    );
+    let low = 0;
+    let v = a.benches[low].vdd;
+    // Each edge against every kit column: "faster", "slower", or which is which.
+    let cmp = |f: fn(&BenchFigures) -> f64| -> (Option<&'static str>, String) {
+        let faster: Vec<String> = kits.iter().filter(|k| f(&a.benches[low]) < f(&k.benches[low])).map(|k| format!("{}'s", k.name)).collect();
+        let slower: Vec<String> = kits.iter().filter(|k| f(&a.benches[low]) >= f(&k.benches[low])).map(|k| format!("{}'s", k.name)).collect();
+        match (faster.is_empty(), slower.is_empty()) {
+            (false, true) => (Some("faster"), String::new()),
+            (true, false) => (Some("slower"), String::new()),
+            _ => (None, format!("faster than {} and slower than {}", and_list(&faster), and_list(&slower))),
+        }
+    };
+    let verdict = match (cmp(|b| b.rise_s), cmp(|b| b.fall_s)) {
+        ((Some(r), _), (Some(f), _)) => format!("the rise is {r} and the fall {f} than every kit column's"),
+        ((r, rw), (f, fw)) => format!("the rise is {} and the fall {}", r.map(|x| format!("{x} than every kit column's")).unwrap_or(rw), f.map(|x| format!("{x} than every kit column's")).unwrap_or(fw)),
+    };
+    let why = notes::clk_to_q(&m.cell).map(|w| format!(":\n  {w}")).unwrap_or_else(|| ".".into());
+    t.text(&format!("- At {v} V {verdict}{why}\n"));
+    let mut figs = vec![];
+    let mut words = vec![];
+    for k in kits {
+        words.push(format!("@ of {}'s", k.name));
+        figs.push(Figure::ratio(format!("leakage ratio {v} V to {}", k.name), a.benches[low].leakage_w, k.benches[low].leakage_w));
+    }
+    let mut devices = vec![];
+    figs.push(Figure::count(format!("devices, {an}"), a.extracted.devices));
+    for k in kits {
+        devices.push("@".to_string());
+        figs.push(Figure::count(format!("devices, {}", k.name), k.extracted.devices));
+    }
+    let leak_why = notes::leakage(&m.cell).map(|w| format!(", {w}")).unwrap_or_default();
+    t.line(&format!("- Leakage at {v} V is {}: @ devices against {}{leak_why}.", and_list(&words), and_list(&devices)), figs);
     let groups = stack_groups(m);
     let widths: Vec<String> = groups.iter().map(|g| format!("@% {}", group_label(&groups, g))).collect();
     t.line(
@@ -415,26 +600,27 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         ),
         groups.iter().map(|g| stack_percent(m, g)).collect::<Vec<_>>(),
     );
-    let none_failed = if a.mc.failures() == 0 && b.mc.failures() == 0 { "No Monte Carlo run failed; s" } else { "S" };
-    t.line(
-        &format!("- {none_failed}igma/mean is @% (rise) and @% (fall), the kit's @% / @%."),
-        [a, b].iter().flat_map(|s| {
-            let (r, f) = (s.mc.rise(), s.mc.fall());
-            [Figure::percent_of(format!("Monte Carlo sigma/mean rise, {}", s.name), r.sigma, r.mean), Figure::percent_of(format!("Monte Carlo sigma/mean fall, {}", s.name), f.sigma, f.mean)]
-        })
-        .collect::<Vec<_>>(),
-    );
-    t.line(
-        "- Grid-safe: no Metal2 or above within the power grid's band around any rail (template\n  \
-         [grid_band]); clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD rail.\n  \
-         An array with the platform's via stack at each of the @ site offsets is clean in the kit's\n  \
-         DRC and LVS, and the routed block puts one flop under a VDD stripe and one under a VSS stripe.",
-        [Figure::count(format!("site offsets, {an}"), m.sites)],
-    );
-    t.text(&format!(
-        "- The routed block skaff_shift4 ({an} flops, kit glue) meets timing at 1.2 V, is clean in the kit's\n  \
-         DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after extraction.\n"
-    ));
+    let none_failed = if m.sides.iter().all(|s| s.mc.failures() == 0) { "No Monte Carlo run failed; s" } else { "S" };
+    let mut figs = vec![];
+    let mut words = vec![];
+    for s in &m.sides {
+        let (r, f) = (s.mc.rise(), s.mc.fall());
+        figs.push(Figure::percent_of(format!("Monte Carlo sigma/mean rise, {}", s.name), r.sigma, r.mean));
+        figs.push(Figure::percent_of(format!("Monte Carlo sigma/mean fall, {}", s.name), f.sigma, f.mean));
+        if s.role != Role::Ours {
+            words.push(format!("{}'s @% / @%", s.name));
+        }
+    }
+    t.line(&format!("- {none_failed}igma/mean is @% (rise) and @% (fall); {}.", and_list(&words)), figs);
+    for (template, counts) in notes::more(&m.cell) {
+        let figs: Vec<Figure> = counts
+            .iter()
+            .map(|c| match *c {
+                notes::Count::Sites => Figure::count(format!("site offsets, {an}"), m.sites),
+            })
+            .collect();
+        t.line(&format!("- {template}"), figs);
+    }
     t
 }
 
@@ -445,10 +631,6 @@ fn mc_name(what: &str, edge: &str, cell: &str) -> String {
 /// The figure names of the Monte Carlo mean and sigma of `edge` ("rise" or "fall") of `cell`.
 pub fn mc_figure_names(edge: &str, cell: &str) -> (String, String) {
     (mc_name("mean", edge, cell), mc_name("sigma", edge, cell))
-}
-
-fn faster_or_slower(ours: f64, peer: f64) -> &'static str {
-    if ours < peer { "faster" } else { "slower" }
 }
 
 /// 2000 us as "2 ms", 10 us as "10 us".
@@ -464,13 +646,53 @@ fn group_label(groups: &[(Mos, usize, usize, usize)], g: &(Mos, usize, usize, us
 /// The group's worst stack: its measured equivalent width over the predicted, percent.
 fn stack_percent(m: &Measured, g: &(Mos, usize, usize, usize)) -> Figure {
     let k = g.3;
-    Figure::percent_over(format!("equivalent width over predicted, {} {}-stack of {}", mos_name(g.0), g.1, m.ours.name), m.stacks[k].measured_weq_um, m.sizing.stacks[k].predicted_weq_um)
+    Figure::percent_over(format!("equivalent width over predicted, {} {}-stack of {}", mos_name(g.0), g.1, m.ours().name), m.stacks[k].measured_weq_um, m.sizing.stacks[k].predicted_weq_um)
 }
 
-/// The cell's rows of FIGURES.md's "Figures not yet met", one text a row (no line end).
+/// A timing figure of the cell (`what` at `vdd`: "clk-to-Q rise", "setup on D fall") against the
+/// kit columns that have it: the row of FIGURES.md when the cell is slower (longer) than any.
+#[allow(clippy::too_many_arguments)]
+fn timing_row(m: &Measured, what: &str, vdd: f64, key: &str, unit: &str, scale: f64, ours: f64, kits: &[(&str, f64)]) -> Option<Text> {
+    let worse: Vec<&(&str, f64)> = kits.iter().filter(|(_, k)| ours > *k).collect();
+    if worse.is_empty() {
+        return None;
+    }
+    let an = &m.ours().name;
+    let names: Vec<String> = worse.iter().map(|(n, _)| n.to_string()).collect();
+    let targets: Vec<String> = worse.iter().map(|(n, _)| format!("{n} @ {unit}")).collect();
+    let mut figs: Vec<Figure> = worse.iter().map(|(n, k)| Figure::measured(format!("{what} {vdd} V, {n}"), k * scale, 1)).collect();
+    figs.push(Figure::measured(format!("{what} {vdd} V, {an}"), ours * scale, 1));
+    let mut over = vec![];
+    for (n, k) in &worse {
+        if *k > 0.0 {
+            over.push(format!("@% over {n}"));
+            figs.push(Figure::percent_over(format!("{what} {vdd} V over {n}"), ours, *k));
+        } else {
+            over.push(format!("{n}'s at or below 0"));
+        }
+    }
+    let why = notes::short(&m.cell, key).unwrap_or("not analysed yet.");
+    let mut r = Text::default();
+    r.push(
+        &format!(
+            "| {what} of {an} at {vdd} V tt, beside the kit's {} on the same bench (extracted, {} fF) | `skaff report {}` | no {} than the kit's: {} | @ {unit} ({}) | {why} |",
+            and_list(&names),
+            function::LOAD_FF,
+            m.cell,
+            if key.starts_with("setup") { "longer" } else { "slower" },
+            targets.join(", "),
+            over.join(", ")
+        ),
+        figs,
+    );
+    Some(r)
+}
+
+/// The cell's rows of FIGURES.md's "Figures not yet met", one text a row (no line end): its
+/// stacks against the method, and each clk-to-Q and setup slower than a kit column's.
 pub fn not_met(m: &Measured) -> Vec<Text> {
     let mut rows = Vec::new();
-    let (an, bn) = (m.ours.name.as_str(), m.peer.name.as_str());
+    let an = m.ours().name.as_str();
     let (cell, profile, vdd) = (m.cell.as_str(), m.profile.as_str(), m.sizing.vdd);
 
     let groups = stack_groups(m);
@@ -504,31 +726,21 @@ pub fn not_met(m: &Measured) -> Vec<Text> {
         rows.push(r);
     }
 
-    for (x, y) in m.ours.benches.iter().zip(&m.peer.benches) {
+    let a = m.ours();
+    for (i, x) in a.benches.iter().enumerate() {
         let (unit, scale) = delay_unit(x);
-        for (edge, ours, peer) in clk_q((x, y)) {
-            if ours <= peer {
-                continue;
-            }
-            let why = if edge == "rise" {
-                "Q rises when the slave node falls, which waits for clkp (two inverters) to open the NMOS of the slave gate; a larger clkp driver or slave gate would close it at some area."
-            } else {
-                "not analysed yet."
-            };
-            let mut r = Text::default();
-            r.push(
-                &format!(
-                    "| clk-to-Q {edge} of {an} at {} V tt, beside the kit's {bn} on the same bench (extracted, {} fF) | `skaff report {cell}` | no slower than the kit's @ {unit} | @ {unit} (@%) | {why} |",
-                    x.vdd,
-                    function::LOAD_FF
-                ),
-                [
-                    Figure::measured(format!("clk-to-Q {edge} {} V, {bn}", x.vdd), peer * scale, 1),
-                    Figure::measured(format!("clk-to-Q {edge} {} V, {an}", x.vdd), ours * scale, 1),
-                    Figure::percent_over(format!("clk-to-Q {edge} {} V over the kit's", x.vdd), ours, peer),
-                ],
-            );
-            rows.push(r);
+        for (edge, get) in [("rise", (|b: &BenchFigures| b.rise_s) as fn(&BenchFigures) -> f64), ("fall", |b: &BenchFigures| b.fall_s)] {
+            let kits: Vec<(&str, f64)> = m.kits().iter().map(|k| (k.name.as_str(), get(&k.benches[i]))).collect();
+            rows.extend(timing_row(m, &format!("clk-to-Q {edge}"), x.vdd, &format!("clk-to-Q {edge} {} V", x.vdd), unit, scale, get(x), &kits));
+        }
+    }
+    let (unit, scale) = delay_unit(&a.benches[0]);
+    let v = m.setup_point.corner.vdd;
+    for pin in sync_pins(m) {
+        for (edge, rising) in [("rise", true), ("fall", false)] {
+            let Some(ours) = a.setup_s(&pin, rising) else { continue };
+            let kits: Vec<(&str, f64)> = m.kits().iter().filter_map(|k| k.setup_s(&pin, rising).map(|s| (k.name.as_str(), s))).collect();
+            rows.extend(timing_row(m, &format!("setup on {pin} {edge}"), v, &format!("setup {pin} {edge} {v} V"), unit, scale, ours, &kits));
         }
     }
     rows

@@ -7,7 +7,14 @@ short. No release is cut while this table holds a row. The rows are printed by
 | figure | where | target | measured | what is short |
 |---|---|---|---|---|
 | stack equivalent width of skaff_dfr_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size dfr_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stack 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn NMOS are 0.380-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
-| clk-to-Q rise of skaff_dfr_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 on the same bench (extracted, 5 fF) | `skaff report dfr_1` | no slower than the kit's 560.6 ns | 681.0 ns (+21%) | Q rises when the slave node falls, which waits for clkp (two inverters) to open the NMOS of the slave gate; a larger clkp driver or slave gate would close it at some area. |
+| clk-to-Q rise of skaff_dfr_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfr_1` | no slower than the kit's: sg13g2_dfrbp_1 560.6 ns, sg13g2_dfrbpq_1 502.7 ns | 680.9 ns (+21% over sg13g2_dfrbp_1, +35% over sg13g2_dfrbpq_1) | Q rises when the slave node falls, which waits for clkp behind two inverters; the first, CK0, drives clkn into CK1, TG1, TG2, TG3 and FB0. A wider CK0 would close it at some area and clock power (in the schematic a wider clkp driver or slave gate only loads clkn more and slows the rise). |
+| clk-to-Q rise of skaff_dfr_1 at 1.2 V tt, beside the kit's sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfr_1` | no slower than the kit's: sg13g2_dfrbpq_1 290.1 ps | 320.6 ps (+11% over sg13g2_dfrbpq_1) | Q rises when the slave node falls, which waits for clkp behind two inverters; the first, CK0, drives clkn into CK1, TG1, TG2, TG3 and FB0. A wider CK0 would close it at some area and clock power (in the schematic a wider clkp driver or slave gate only loads clkn more and slows the rise). |
+| setup on D fall of skaff_dfr_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfr_1` | no longer than the kit's: sg13g2_dfrbp_1 312.8 ns, sg13g2_dfrbpq_1 317.1 ns | 497.5 ns (+59% over sg13g2_dfrbp_1, +57% over sg13g2_dfrbpq_1) | A falling D must pull n1 low through TG1's NMOS, which clkn closes one inverter after CLK rises, and raise n2 through the master NAND's unit PMOS; a rising D is still written through TG1's PMOS until clkp closes it. A wider TG1 NMOS or NAND PMOS would close it at some area and D capacitance (each shortens it in the schematic). |
+| stack equivalent width of skaff_dfre_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size dfre_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stack 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn NMOS are 0.380-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
+| clk-to-Q rise of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no slower than the kit's: sg13g2_dfrbp_1 560.6 ns, sg13g2_mux2_1+sg13g2_dfrbpq_1 512.1 ns | 677.7 ns (+21% over sg13g2_dfrbp_1, +32% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | Q rises when the slave node falls, which waits for clkp behind two inverters; the first, CK0, drives clkn into CK1, TG1, TG2, TG3 and FB0. A wider CK0 would close it at some area and clock power (in the schematic a wider clkp driver or slave gate only loads clkn more and slows the rise). |
+| clk-to-Q rise of skaff_dfre_1 at 1.2 V tt, beside the kit's sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no slower than the kit's: sg13g2_mux2_1+sg13g2_dfrbpq_1 296.8 ps | 321.7 ps (+8% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | Q rises when the slave node falls, which waits for clkp behind two inverters; the first, CK0, drives clkn into CK1, TG1, TG2, TG3 and FB0. A wider CK0 would close it at some area and clock power (in the schematic a wider clkp driver or slave gate only loads clkn more and slows the rise). |
+| setup on D fall of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no longer than the kit's: sg13g2_dfrbp_1 312.8 ns, sg13g2_mux2_1+sg13g2_dfrbpq_1 587.2 ns | 899.0 ns (+187% over sg13g2_dfrbp_1, +53% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | D reaches n1 through the mux's transmission gate in series with TG1, both of unit width, and a falling D must then raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS; the kit's mux drives the flop from a buffered output. A wider mux gate would close it at some area (in the schematic it shortens it most, before TG1 and the NAND PMOS). |
+| setup on DE rise of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no longer than the kit's: sg13g2_mux2_1+sg13g2_dfrbpq_1 745.5 ns | 946.7 ns (+27% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | DE rising opens the mux's NMOS at once, and D = 0 must then reach n1 through it and TG1, both of unit width, and raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS. A wider mux gate would close it at some area (the enable inverter does not count: the low passes through the NMOS). |
 
 # Not built yet
 
@@ -41,7 +48,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | D/SE swap fault | sdfr_1 with D and SE swapped (circuit, CDL, layout) must fail a named gate | 9 |
 | Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | none |
 | MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
-| like-for-like peer of dfr_1 | sg13g2_dfrbpq_1 (Q only) beside sg13g2_dfrbp_1 in reports/dfr_1.md | 7 |
 | function statement | one a cell, driving the Verilog, Liberty arcs, extracted-function and MC benches (which name dfr_1's pins today) | 7 |
 | converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
 | characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

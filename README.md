@@ -27,8 +27,8 @@ SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming t
 | views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [-o DIR]` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N]` (the Liberty on stdout) | crates/skaff/src/characterization/ |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
-| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_CELL] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
-| reports | `skaff report dfr_1 [--not-met] [--workers N]`: reports/dfr_1.md on stdout, every figure measured now (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
+| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --peer runs a kit column of the cell's report instead, a wired pair named a+b; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
+| reports | `skaff report dfr_1 [--not-met] [--workers N] [--function-model]`: reports/dfr_1.md on stdout, every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
 | block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
@@ -45,7 +45,8 @@ spec; template/ holds the site, rails, ties, well edges and the layer map.
 
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
 order, after the unit tests of every crate and binary); hand-written SPICE benches and other inputs the project writes in tests/cases/.
-reports/ compares each cell with its kit peer. Figures the library does not meet yet are
+reports/ compares each cell with its named kit peer and with what synthesis builds from kit cells for
+the same function (reports/dfre_1.md: sg13g2_mux2_1 in front of sg13g2_dfrbpq_1). Figures the library does not meet yet are
 listed in FIGURES.md, with everything of the spec not built yet. `skaff report` prints both
 (the report, and FIGURES.md's rows of figures not met); tests/report.rs compares the committed
 text with a fresh run in CI, each figure within the Liberty gate.

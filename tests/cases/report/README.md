@@ -1,9 +1,14 @@
-# Benches of the reports (reports/<cell>.md), hand-written
+# Benches of the reports (reports/<cell>.md)
 
-`skaff report <cell>` (crates/skaff/src/report/) runs these decks with two wrappers it writes
-beside each: `dut.spice`, `.subckt dut Q CLK D RESET_B VDD VSS` around the cell extracted by
-Magic, and `peer.spice`, `.subckt peer Q Q_N CLK D RESET_B VDD VSS` around its kit peer
-extracted the same way. Both cells sit in one deck, each on its own supply, Q loaded with 5 fF.
+`skaff report <cell>` (crates/skaff/src/report/) writes its benches from each column's function
+statement (skaff::report::bench): every column (the cell, its named kit peer, its like-for-like
+kit equivalent) in one deck, each on its own supply, Q loaded with 5 fF. The decks here are the
+hand-written ones those benches were first measured on, skaff_dfr_1 (`dut.spice`,
+`.subckt dut Q CLK D RESET_B VDD VSS`) beside sg13g2_dfrbp_1 (`peer.spice`,
+`.subckt peer Q Q_N CLK D RESET_B VDD VSS`): the unit test
+report::bench::tests::written_decks_are_the_hand_written_ones requires the written decks to
+drive the same waveform on every input of every instance, with the same measurement windows,
+run length, step and models, and catches a D edge moved by one ramp and a window cut short.
 
 | deck | measures |
 |---|---|
