@@ -527,10 +527,11 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
     t.line(
         &format!(
             "Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q grows by {}% over the\n\
-             input settled long before, Q ending on the new value, as the Liberty measures it: {} V, clock and\n\
-             input slew @ {unit} (the constraint axis' (1,1) point), {} bisection steps.",
+             input settled long before, Q ending on the new value, as the Liberty defines it: {} V, clock and\n\
+             input slew @ {unit} (the constraint axis' (1,1) point), {} fF on Q, {} bisection steps.",
             p.pushout * 100.0,
             p.corner.vdd,
+            function::LOAD_FF,
             p.steps
         ),
         [Figure::measured("setup clock and input slew", p.clock_slew_s * scale, 0)],

@@ -28,8 +28,8 @@ one deck on its own supply (skaff::report::bench; tests/cases/report/ holds the 
 they reproduce for skaff_dfr_1 and sg13g2_dfrbp_1). Q held: two clocks with the inputs still at a
 setting that keeps Q at 0; Q toggling: two clocks that capture 1 and then 0.
 Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q grows by 10% over the
-input settled long before, Q ending on the new value, as the Liberty measures it: 0.3 V, clock and
-input slew 50 ns (the constraint axis' (1,1) point), 12 bisection steps.
+input settled long before, Q ending on the new value, as the Liberty defines it: 0.3 V, clock and
+input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection steps.
 Monte Carlo: the bench of `skaff mc` (`skaff mc dfr_1 --runs 200 --seed 7`; each kit column with
 `--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
 extracted-function bench at the spec's slow corner.
