@@ -424,6 +424,67 @@ impl Function {
         Err(Error::Input(format!("function: no input setting captures {}", value as u8)))
     }
 
+    /// The state the asserted asynchronous inputs force with every input at `levels`, or None
+    /// when none is asserted.
+    pub fn forced(&self, levels: &BTreeMap<String, bool>) -> Result<Option<bool>> {
+        let asyncs = self.async_pins()?;
+        let mut on = Vec::new();
+        for a in &asyncs {
+            let level = *levels.get(&a.pin).ok_or_else(|| Error::Input(format!("function: no level for {}", a.pin)))?;
+            if level == a.asserted() {
+                on.push(a);
+            }
+        }
+        match on.as_slice() {
+            [] => Ok(None),
+            [a] => Ok(Some(a.forces())),
+            _ => self.both_asserted_state(),
+        }
+    }
+
+    /// The state after `pin` moves to `level` (every input at `levels` before the move) from
+    /// the state `iq` (None: not known): an asserted asynchronous input forces it, the clock's
+    /// active edge captures next_state while none is asserted, anything else keeps it.
+    pub fn respond(&self, levels: &BTreeMap<String, bool>, pin: &str, level: bool, iq: Option<bool>) -> Result<Option<bool>> {
+        let mut after = levels.clone();
+        let before = after.insert(pin.to_string(), level).ok_or_else(|| Error::Input(format!("function: no level for {pin}")))?;
+        if let Some(v) = self.forced(&after)? {
+            return Ok(Some(v));
+        }
+        let (clock, rising) = self.clock()?;
+        if pin == clock && before != level && level == rising {
+            let syncs: BTreeMap<String, bool> = self.sync_pins()?.into_iter().map(|p| (p.clone(), after[&p])).collect();
+            return Ok(match iq {
+                Some(q) => Some(self.next(&syncs, q)?),
+                None => {
+                    let (low, high) = (self.next(&syncs, false)?, self.next(&syncs, true)?);
+                    (low == high).then_some(low)
+                }
+            });
+        }
+        Ok(iq)
+    }
+
+    /// Liberty's nextstate_type of a synchronous input: `load` where one of its levels keeps
+    /// the state whatever the other inputs (an enable), else `data`.
+    pub fn nextstate_type(&self, pin: &str) -> Result<&'static str> {
+        let others: Vec<String> = self.sync_pins()?.into_iter().filter(|p| p != pin).collect();
+        for level in [false, true] {
+            let mut holds = true;
+            for bits in 0..(1u32 << others.len()) {
+                let mut env: BTreeMap<String, bool> = others.iter().enumerate().map(|(i, p)| (p.clone(), bits >> i & 1 == 1)).collect();
+                env.insert(pin.to_string(), level);
+                for iq in [false, true] {
+                    holds &= self.next(&env, iq)? == iq;
+                }
+            }
+            if holds {
+                return Ok("load");
+            }
+        }
+        Ok("data")
+    }
+
     /// The behavioural Verilog module body (ports, state, clocking, async behaviour, outputs);
     /// the caller adds the specify block before `endmodule`.
     pub fn verilog_body(&self, module: &str) -> Result<String> {
@@ -536,6 +597,26 @@ mod tests {
         let (inputs, pin) = f.capture_setting(true).unwrap();
         assert_eq!(pin, "D");
         assert!(inputs["DE"] && inputs["D"]);
+    }
+
+    #[test]
+    fn responds_to_each_input_as_the_statement_says() {
+        let f = dfre();
+        let lv = |d, de, clk, r| -> BTreeMap<String, bool> { [("D", d), ("DE", de), ("CLK", clk), ("RESET_B", r)].into_iter().map(|(k, v)| (k.to_string(), v)).collect() };
+        // Reset asserted forces 0; a clock edge then does nothing.
+        assert_eq!(f.respond(&lv(true, true, false, false), "CLK", true, Some(false)).unwrap(), Some(false));
+        // Released: the rising edge captures D with DE = 1, keeps the state with DE = 0.
+        assert_eq!(f.respond(&lv(true, true, false, true), "CLK", true, Some(false)).unwrap(), Some(true));
+        assert_eq!(f.respond(&lv(true, false, false, true), "CLK", true, Some(false)).unwrap(), Some(false));
+        assert_eq!(f.respond(&lv(true, false, false, true), "CLK", true, None).unwrap(), None);
+        // The falling edge and a data change keep it; asserting the reset clears it.
+        assert_eq!(f.respond(&lv(false, true, true, true), "CLK", false, Some(true)).unwrap(), Some(true));
+        assert_eq!(f.respond(&lv(false, true, true, true), "D", true, Some(true)).unwrap(), Some(true));
+        assert_eq!(f.respond(&lv(false, true, true, true), "RESET_B", false, Some(true)).unwrap(), Some(false));
+        assert_eq!(f.nextstate_type("D").unwrap(), "data");
+        assert_eq!(f.nextstate_type("DE").unwrap(), "load");
+        let scan = Function::ff("(SE&SI)|(!SE&D)", "CLK").inputs(&["D", "SI", "SE", "CLK"]).output("Q", "IQ");
+        assert_eq!(scan.nextstate_type("SE").unwrap(), "data");
     }
 
     #[test]

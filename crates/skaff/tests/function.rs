@@ -57,16 +57,14 @@ fn dfr_1(spec: &Spec, kit: &Kit) -> Dut {
     .clone()
 }
 
-/// The extracted skaff_dfre_1. Its Verilog view is not committed yet (it comes with its
-/// Liberty): the test writes a model from its function statement into the run folder.
+/// The extracted skaff_dfre_1 and its committed Verilog view.
 fn dfre_1(spec: &Spec, kit: &Kit) -> Dut {
     static DUT: OnceLock<Dut> = OnceLock::new();
     DUT.get_or_init(|| {
         let top = spec.cell_name("dfre_1");
         let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, "dfre_1"), &top, &build(&top), extract::BENCH_RC).unwrap();
-        let f = skaff::cells::function("dfre_1").unwrap();
-        let model = VerilogModel::from_function(&f, &top, &build(&top).join("model")).unwrap();
-        Dut { ex, f, model }
+        let model = VerilogModel::cell_view(spec, "dfre_1", PROFILE).unwrap();
+        Dut { ex, f: skaff::cells::function("dfre_1").unwrap(), model }
     })
     .clone()
 }

@@ -1,20 +1,28 @@
-//! Liberty and Verilog views of skaff_dfr_1 (sensor-0v3): the committed files against the
-//! spec, against a regeneration, against independent hand-written SPICE benches
-//! (tests/cases/liberty/), read by OpenSTA, and the Verilog model run in Icarus. Every gate
-//! has planted cases just past its limit that must fail.
+//! Liberty and Verilog views of every cell of skaff::cells::CELLS (sensor-0v3): the committed
+//! files against the spec, against a regeneration, read by OpenSTA on a path through the cell,
+//! and the Verilog model run in Icarus against the function statement; and against
+//! independent hand-written SPICE benches (tests/cases/liberty/): every entry type of dfr_1,
+//! setup and hold on DE of dfre_1 (the entry type dfre_1 adds). Every gate has planted cases
+//! just past its limit that must fail.
 
 mod common;
 
-use skaff::characterization::{self, netlist_source};
+use skaff::characterization::{self, netlist_source, Roles};
+use skaff::cells::CELLS;
+use skaff::ff::Function;
 use skaff::kit::Kit;
 use skaff::spec::{repo_root, Spec};
 use skaff::spice::{self, RunOutput};
 use skaff::views::liberty::{self, Group};
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::process::Command;
-use std::sync::OnceLock;
+use std::sync::Mutex;
 
-const CELL: &str = "dfr_1";
+/// The cell of the hand benches of every entry type.
+const DFR: &str = "dfr_1";
+/// The cell of the hand benches of setup and hold on DE.
+const DFRE: &str = "dfre_1";
 const PROFILE: &str = "sensor-0v3";
 const LOW: &str = "tt_0p30V_25C";
 const HIGH: &str = "tt_1p20V_25C";
@@ -29,18 +37,27 @@ fn kit() -> Option<Kit> {
     common::kit_or_nokit(&spec())
 }
 
-fn committed_path(corner: &str) -> PathBuf {
-    repo_root().join("cells").join(CELL).join(PROFILE).join(format!("skaff_{CELL}__{corner}.lib"))
+fn function(cell: &str) -> Function {
+    skaff::cells::function(cell).unwrap()
 }
 
-fn committed(corner: &str) -> Group {
-    let p = committed_path(corner);
+fn roles(cell: &str) -> Roles {
+    Roles::of(&function(cell)).unwrap()
+}
+
+fn committed_path(cell: &str, corner: &str) -> PathBuf {
+    repo_root().join("cells").join(cell).join(PROFILE).join(format!("skaff_{cell}__{corner}.lib"))
+}
+
+fn committed(cell: &str, corner: &str) -> Group {
+    let p = committed_path(cell, corner);
     let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
     liberty::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
+/// The library's one cell group.
 fn cell(lib: &Group) -> &Group {
-    lib.group("cell", &format!("skaff_{CELL}")).expect("cell group")
+    lib.groups_of("cell").next().expect("cell group")
 }
 
 fn pin<'a>(lib: &'a Group, name: &str) -> &'a Group {
@@ -81,25 +98,39 @@ fn planted(lib: &Group, path: &str, f: &dyn Fn(f64) -> f64) -> Group {
     g
 }
 
+/// The clock's edge in timing types: "rising" or "falling".
+fn clock_edge(cell: &str) -> &'static str {
+    if roles(cell).rising { "rising" } else { "falling" }
+}
+
 // ---------------------------------------------------------------------------------------
 // Running the hand-written benches
 
-fn netlist() -> &'static netlist_source::CellNetlist {
-    static N: OnceLock<netlist_source::CellNetlist> = OnceLock::new();
-    N.get_or_init(|| {
-        let kit = Kit::find(&spec()).expect("kit");
-        netlist_source::for_cell(&spec(), &kit, CELL, PROFILE, &repo_root().join("build/tests/liberty/netlist")).expect("netlist")
-    })
+fn netlist(cell: &str) -> netlist_source::CellNetlist {
+    static N: Mutex<BTreeMap<String, netlist_source::CellNetlist>> = Mutex::new(BTreeMap::new());
+    let mut done = N.lock().unwrap();
+    if let Some(n) = done.get(cell) {
+        return n.clone();
+    }
+    let kit = Kit::find(&spec()).expect("kit");
+    let n = netlist_source::for_cell(&spec(), &kit, cell, PROFILE, &repo_root().join("build/tests/liberty/netlist")).expect("netlist");
+    done.insert(cell.to_string(), n.clone());
+    n
 }
 
-/// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper and
-/// `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
-fn run_case(kit: &Kit, deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
+/// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper of `cell`
+/// and `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
+/// The wrapper's ports: the outputs, the clock, the synchronous inputs, the asynchronous inputs
+/// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`.
+fn run_case(kit: &Kit, cell: &str, deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
     let dir = repo_root().join("build/tests/liberty").join(run);
     spice::prepare(kit, &dir).unwrap();
-    let n = netlist();
+    let n = netlist(cell);
+    let r = roles(cell);
+    let ports: Vec<String> = r.outputs.iter().map(|o| o.0.clone()).chain(r.inputs.iter().cloned()).chain(["VDD".to_string(), "VSS".to_string()]).collect();
     let wrapper = format!(
-        "* DUT wrapper: the characterized netlist with ports Q CLK D RESET_B VDD VSS\n.include {}\n.subckt dut Q CLK D RESET_B VDD VSS\nX1 {} {}\n.ends\n",
+        "* DUT wrapper: the characterized netlist with ports {0}\n.include {1}\n.subckt dut {0}\nX1 {2} {3}\n.ends\n",
+        ports.join(" "),
         n.path.display(),
         n.pins.join(" "),
         n.subckt
@@ -235,27 +266,31 @@ fn spec_misses(spec: &Spec, lib: &Group, corner: &str) -> Vec<String> {
 #[test]
 fn liberty_axes_and_limits_equal_the_spec() {
     let spec = spec();
-    for corner in [LOW, HIGH] {
-        let lib = committed(corner);
-        let miss = spec_misses(&spec, &lib, corner);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
-        // Planted: max_transition of D set to the first slew (min for max), one axis value
-        // one step off, the nominal voltage of another corner.
-        let axes = spec.corner_axes(corner).unwrap();
-        let mut a = lib.clone();
-        let p = liberty::figures(&a).into_iter().find(|f| f.0.contains("/pin(D)/max_transition")).unwrap().0;
-        liberty::map_figure(&mut a, &p, &|_| axes.delay_slew_ns[0]);
-        assert!(!spec_misses(&spec, &a, corner).is_empty(), "planted min-for-max max_transition passed");
-        let p = liberty::figures(&lib).into_iter().find(|f| f.0.contains("lu_table_template(delay_7x7)/index_2[3]")).unwrap().0;
-        let b = planted(&lib, &p, &|_| axes.delay_load_pf[4]);
-        assert!(!spec_misses(&spec, &b, corner).is_empty(), "planted axis value passed");
-        let p = liberty::figures(&lib).into_iter().find(|f| f.0.ends_with("/cell_rise(delay_7x7)/index_1[0]")).unwrap().0;
-        let b = planted(&lib, &p, &|x| x * 1.01);
-        assert!(!spec_misses(&spec, &b, corner).is_empty(), "planted table index passed");
-        let mut c = lib.clone();
-        let p = liberty::figures(&c).into_iter().find(|f| f.0.ends_with("/nom_voltage[0]")).unwrap().0;
-        liberty::map_figure(&mut c, &p, &|v| if v > 1.0 { 0.3 } else { 1.2 });
-        assert!(!spec_misses(&spec, &c, corner).is_empty(), "planted nom_voltage passed");
+    for c in CELLS {
+        // A synchronous input of the cell, for the planted max_transition.
+        let data = &roles(c).syncs[0];
+        for corner in [LOW, HIGH] {
+            let lib = committed(c, corner);
+            let miss = spec_misses(&spec, &lib, corner);
+            assert!(miss.is_empty(), "{c}: {}", miss.join("\n"));
+            // Planted: max_transition of a data input set to the first slew (min for max), one
+            // axis value one step off, the nominal voltage of another corner.
+            let axes = spec.corner_axes(corner).unwrap();
+            let mut a = lib.clone();
+            let p = liberty::figures(&a).into_iter().find(|f| f.0.contains(&format!("/pin({data})/max_transition"))).unwrap().0;
+            liberty::map_figure(&mut a, &p, &|_| axes.delay_slew_ns[0]);
+            assert!(!spec_misses(&spec, &a, corner).is_empty(), "{c}: planted min-for-max max_transition passed");
+            let p = liberty::figures(&lib).into_iter().find(|f| f.0.contains("lu_table_template(delay_7x7)/index_2[3]")).unwrap().0;
+            let b = planted(&lib, &p, &|_| axes.delay_load_pf[4]);
+            assert!(!spec_misses(&spec, &b, corner).is_empty(), "{c}: planted axis value passed");
+            let p = liberty::figures(&lib).into_iter().find(|f| f.0.ends_with("/cell_rise(delay_7x7)/index_1[0]")).unwrap().0;
+            let b = planted(&lib, &p, &|x| x * 1.01);
+            assert!(!spec_misses(&spec, &b, corner).is_empty(), "{c}: planted table index passed");
+            let mut d = lib.clone();
+            let p = liberty::figures(&d).into_iter().find(|f| f.0.ends_with("/nom_voltage[0]")).unwrap().0;
+            liberty::map_figure(&mut d, &p, &|v| if v > 1.0 { 0.3 } else { 1.2 });
+            assert!(!spec_misses(&spec, &d, corner).is_empty(), "{c}: planted nom_voltage passed");
+        }
     }
 }
 
@@ -267,76 +302,110 @@ fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let g = &spec.gates;
-    let t0 = std::time::Instant::now();
-    let chars = skaff::views::characterize_all(&spec, &kit, CELL, PROFILE, characterization::default_workers(), &repo_root().join("build/tests/liberty/regen")).unwrap();
-    println!("regeneration of {} corners: {:.1} s", chars.len(), t0.elapsed().as_secs_f64());
-    for ch in &chars {
-        let text = liberty::write(&spec, ch).unwrap();
-        let old_text = std::fs::read_to_string(committed_path(&ch.corner)).unwrap();
-        println!("{}: byte-identical to the committed file: {}", ch.corner, text == old_text);
-        let new = liberty::parse(&text).unwrap();
-        let old = liberty::parse(&old_text).unwrap();
-        let miss = liberty::compare(&old, &new, g.liberty_rel, g.liberty_abs_ns);
-        assert!(miss.is_empty(), "{}: regenerated Liberty differs from the committed one:\n{}", ch.corner, miss.join("\n"));
-        // Planted: one figure 1.01% high and one 1.01% low of the regenerated value fail;
-        // 0.9% passes; a small time 0.51 ps off fails, 0.49 ps passes.
-        let big = figure_path(&new, "Q", "rising_edge", "cell_rise", 6, 6);
-        let other = figure_path(&new, "Q", "rising_edge", "cell_fall", 5, 5);
-        let f = |p: &Group| liberty::compare(p, &new, g.liberty_rel, g.liberty_abs_ns).len();
-        assert_eq!(f(&planted(&new, &big, &|x| x * 1.0101)), 1, "a figure 1.01% high passed");
-        assert_eq!(f(&planted(&new, &other, &|x| x * 0.9899)), 1, "a figure 1.01% low passed");
-        assert_eq!(f(&planted(&new, &big, &|x| x * 1.009)), 0, "a figure 0.9% high failed");
-        let small = liberty::figures(&new).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
-        if let Some(small) = small {
-            assert_eq!(f(&planted(&new, &small, &|x| x + 0.00051)), 1, "a small time 0.51 ps off passed");
-            assert_eq!(f(&planted(&new, &small, &|x| x + 0.00049)), 0, "a small time 0.49 ps off failed");
+    for c in CELLS {
+        let r = roles(c);
+        let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
+        let chars = skaff::views::characterize_all(&spec, &kit, c, PROFILE, characterization::default_workers(), &repo_root().join("build/tests/liberty/regen")).unwrap();
+        let runs: Vec<usize> = chars.iter().map(|ch| ch.simulations).collect();
+        println!("regeneration of {c} at {} corners: {:.1} s, {runs:?} ngspice runs, {:.0} CPU-s in child processes", chars.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+        for ch in &chars {
+            let text = liberty::write(&spec, ch).unwrap();
+            let old_text = std::fs::read_to_string(committed_path(c, &ch.corner)).unwrap();
+            println!("{c} {}: byte-identical to the committed file: {}", ch.corner, text == old_text);
+            let new = liberty::parse(&text).unwrap();
+            let old = liberty::parse(&old_text).unwrap();
+            let miss = liberty::compare(&old, &new, g.liberty_rel, g.liberty_abs_ns);
+            assert!(miss.is_empty(), "{c} {}: regenerated Liberty differs from the committed one:\n{}", ch.corner, miss.join("\n"));
+            // Planted: one figure 1.01% high and one 1.01% low of the regenerated value fail;
+            // 0.9% passes; a small time 0.51 ps off fails, 0.49 ps passes.
+            let (q, edge) = (&r.outputs[0].0, format!("{}_edge", clock_edge(c)));
+            let big = figure_path(&new, q, &edge, "cell_rise", 6, 6);
+            let other = figure_path(&new, q, &edge, "cell_fall", 5, 5);
+            let f = |p: &Group| liberty::compare(p, &new, g.liberty_rel, g.liberty_abs_ns).len();
+            assert_eq!(f(&planted(&new, &big, &|x| x * 1.0101)), 1, "{c}: a figure 1.01% high passed");
+            assert_eq!(f(&planted(&new, &other, &|x| x * 0.9899)), 1, "{c}: a figure 1.01% low passed");
+            assert_eq!(f(&planted(&new, &big, &|x| x * 1.009)), 0, "{c}: a figure 0.9% high failed");
+            let small = liberty::figures(&new).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
+            if let Some(small) = small {
+                assert_eq!(f(&planted(&new, &small, &|x| x + 0.00051)), 1, "{c}: a small time 0.51 ps off passed");
+                assert_eq!(f(&planted(&new, &small, &|x| x + 0.00049)), 0, "{c}: a small time 0.49 ps off failed");
+            }
+            // Planted: each word flipped fails, naming it; the same words spelt otherwise pass.
+            let miss = word_plant_misses(c, &text);
+            assert!(miss.is_empty(), "{c} {}: {}", ch.corner, miss.join("\n"));
         }
-        // Planted: each word flipped fails, naming it; the same words spelt otherwise pass.
-        let miss = word_plant_misses(&text);
-        assert!(miss.is_empty(), "{}: {}", ch.corner, miss.join("\n"));
     }
 }
 
-/// The words the regeneration gate must compare, each flipped in the Liberty text: (from,
-/// to, the attribute the miss must name). The clear arc's sense and the first related_pin
-/// and direction of the file are flipped.
-const WORD_PLANTS: [(&str, &str, &str); 12] = [
-    ("timing_type : rising_edge;", "timing_type : falling_edge;", "/timing_type:"),
-    ("timing_type : clear;", "timing_type : preset;", "/timing_type:"),
-    ("timing_sense : non_unate;", "timing_sense : positive_unate;", "/timing_sense:"),
-    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "/timing_sense:"),
-    ("related_pin : \"RESET_B\";", "related_pin : \"CLK\";", "/related_pin:"),
-    ("function : \"IQ\";", "function : \"IQN\";", "/function:"),
-    ("next_state : \"D\";", "next_state : \"!D\";", "/next_state:"),
-    ("clocked_on : \"CLK\";", "clocked_on : \"!CLK\";", "/clocked_on:"),
-    ("clear : \"!RESET_B\";", "clear : \"RESET_B\";", "/clear:"),
-    ("ff (IQ,IQN)", "ff (IQN,IQ)", "/ff#0/(arguments):"),
-    ("direction : input;", "direction : output;", "/direction:"),
-    ("clock : true;", "clock : false;", "/clock:"),
-];
+/// CPU seconds of the finished child processes of this test binary (ngspice, Magic ...), from
+/// /proc/self/stat (cutime + cstime, in clock ticks of 1/100 s).
+fn children_cpu_s() -> f64 {
+    let stat = std::fs::read_to_string("/proc/self/stat").unwrap_or_default();
+    let fields: Vec<&str> = stat.rsplit(')').next().unwrap_or("").split_whitespace().collect();
+    // After the command name: state is field 3, cutime field 16, cstime field 17.
+    let tick = |k: usize| fields.get(k - 3).and_then(|f| f.parse::<f64>().ok()).unwrap_or(0.0);
+    (tick(16) + tick(17)) / 100.0
+}
 
-/// Each word of WORD_PLANTS flipped in `text` must fail the regeneration comparison with a miss
-/// naming it; the file written back by the reader (other quoting and layout) and a quoted
+/// The words the regeneration gate must compare, each flipped in the Liberty text of `cell`:
+/// (from, to, the attribute the miss must name). The first of each that the file has is
+/// flipped: the clock arc's type and sense, an asynchronous arc's type and sense, an
+/// asynchronous related_pin, an output's function, the ff group's words, a pin's direction,
+/// the clock attribute, a nextstate_type.
+fn word_plants(cell: &str) -> Vec<(String, String, &'static str)> {
+    let f = function(cell);
+    let r = roles(cell);
+    let edge = clock_edge(cell);
+    let other_edge = if edge == "rising" { "falling" } else { "rising" };
+    let q = |s: &str| format!("\"{s}\"");
+    let mut v: Vec<(String, String, &'static str)> = vec![
+        (format!("timing_type : {edge}_edge;"), format!("timing_type : {other_edge}_edge;"), "/timing_type:"),
+        ("timing_sense : non_unate;".into(), "timing_sense : positive_unate;".into(), "/timing_sense:"),
+        (format!("function : {};", q(&f.outputs[0].1)), format!("function : {};", q(&format!("!{}", f.outputs[0].1))), "/function:"),
+        (format!("next_state : {};", q(&f.next_state)), format!("next_state : {};", q(&format!("!({})", f.next_state))), "/next_state:"),
+        (format!("clocked_on : {};", q(&f.clocked_on)), format!("clocked_on : {};", q(&format!("!{}", f.clocked_on))), "/clocked_on:"),
+        (format!("ff ({},{})", f.state.0, f.state.1), format!("ff ({},{})", f.state.1, f.state.0), "/ff#0/(arguments):"),
+        ("direction : input;".into(), "direction : output;".into(), "/direction:"),
+        ("clock : true;".into(), "clock : false;".into(), "/clock:"),
+        ("nextstate_type : data;".into(), "nextstate_type : load;".into(), "/nextstate_type:"),
+    ];
+    if let Some(a) = r.asyncs.first() {
+        v.push(("timing_type : clear;".into(), "timing_type : preset;".into(), "/timing_type:"));
+        v.push(("timing_sense : positive_unate;".into(), "timing_sense : negative_unate;".into(), "/timing_sense:"));
+        v.push((format!("related_pin : {};", q(&a.pin)), format!("related_pin : {};", q(&r.clock)), "/related_pin:"));
+    }
+    for (name, e) in [("clear", &f.clear), ("preset", &f.preset)] {
+        if let Some(e) = e {
+            v.push((format!("{name} : {};", q(e)), format!("{name} : {};", q(&format!("!({e})"))), "/clear:"));
+        }
+    }
+    v
+}
+
+/// Each word of `word_plants` flipped in `text` must fail the regeneration comparison with a
+/// miss naming it; the file written back by the reader (other quoting and layout) and a quoted
 /// keyword must pass. Returns what went wrong.
-fn word_plant_misses(text: &str) -> Vec<String> {
+fn word_plant_misses(cell: &str, text: &str) -> Vec<String> {
     let spec = spec();
     let g = &spec.gates;
     let reference = liberty::parse(text).unwrap();
     let cmp = |t: &str| liberty::compare(&reference, &liberty::parse(t).unwrap(), g.liberty_rel, g.liberty_abs_ns);
     let mut out = Vec::new();
-    for (from, to, names) in WORD_PLANTS {
-        if !text.contains(from) {
+    for (from, to, names) in word_plants(cell) {
+        let names = if from.starts_with("preset :") { "/preset:" } else { names };
+        if !text.contains(&from) {
             out.push(format!("cannot plant: the file has no `{from}`"));
             continue;
         }
-        let miss = cmp(&text.replacen(from, to, 1));
+        let miss = cmp(&text.replacen(&from, &to, 1));
         if !miss.iter().any(|m| m.contains(names)) {
             out.push(format!("`{from}` -> `{to}` passed or was not named ({names}): {miss:?}"));
         }
     }
+    let edge = clock_edge(cell);
     for (what, t) in [
         ("the reader's own writing", liberty::to_text(&reference)),
-        ("a quoted timing_type", text.replacen("timing_type : rising_edge;", "timing_type : \"rising_edge\";", 1)),
+        ("a quoted timing_type", text.replacen(&format!("timing_type : {edge}_edge;"), &format!("timing_type : \"{edge}_edge\";"), 1)),
     ] {
         let miss = cmp(&t);
         if !miss.is_empty() {
@@ -348,10 +417,12 @@ fn word_plant_misses(text: &str) -> Vec<String> {
 
 #[test]
 fn liberty_comparison_names_every_changed_word() {
-    for corner in [LOW, HIGH] {
-        let text = std::fs::read_to_string(committed_path(corner)).unwrap();
-        let miss = word_plant_misses(&text);
-        assert!(miss.is_empty(), "{corner}: {}", miss.join("\n"));
+    for c in CELLS {
+        for corner in [LOW, HIGH] {
+            let text = std::fs::read_to_string(committed_path(c, corner)).unwrap();
+            let miss = word_plant_misses(c, &text);
+            assert!(miss.is_empty(), "{c} {corner}: {}", miss.join("\n"));
+        }
     }
 }
 
@@ -385,7 +456,7 @@ const DELAY_POINTS: [(usize, usize); 2] = [(3, 3), (0, 0)];
 fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case(kit, &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
+    let o = run_case(kit, DFR, &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
     let v = [m(&o, "cq_rise"), m(&o, "cq_fall"), m(&o, "tr_rise"), m(&o, "tr_fall")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let clk_fall_quiet = (m(&o, "q_before_clk_fall") - m(&o, "q_after_clk_fall")).abs() < 0.05 * vdd;
@@ -397,7 +468,7 @@ fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     for corner in [LOW, HIGH] {
-        let lib = committed(corner);
+        let lib = committed(DFR, corner);
         let (sim, _) = clk_q_bench(&kit, corner, (3, 3));
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
         let table = value(arc, "cell_rise", 3, 3);
@@ -432,7 +503,7 @@ fn arc_bench(kit: &Kit, corner: &str, at: (usize, usize)) -> ArcBench {
     let (i, j) = at;
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("rb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case(kit, &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
+    let o = run_case(kit, DFR, &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
     let clear = [m(&o, "clear_clk_low"), m(&o, "clear_clk_high"), m(&o, "tf_clk_low"), m(&o, "tf_clk_high")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let rb_rise_quiet = (m(&o, "q_before_rb_rise") - m(&o, "q_after_rb_rise")).abs() < 0.05 * vdd;
@@ -507,7 +578,7 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let runs: Vec<(&str, (usize, usize))> = [LOW, HIGH].iter().flat_map(|c| DELAY_POINTS.iter().map(move |p| (*c, *p))).collect();
     let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
     for corner in [LOW, HIGH] {
-        let lib = committed(corner);
+        let lib = committed(DFR, corner);
         let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
             println!("bench {corner} at {:?}: CLK->Q (rise, fall, rise_tr, fall_tr) {:?} ns, clear (CLK low, CLK high, tf low, tf high) {:?} ns", b.at, b.clk_q, b.clear);
@@ -551,14 +622,14 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
 #[test]
 fn internal_power_at_1p2v_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let lib = committed(HIGH);
+    let lib = committed(DFR, HIGH);
     let axes = spec().corner_axes(HIGH).unwrap();
     let vdd = spec().corner(HIGH).unwrap().vdd;
     // Internal energy (pJ) at each delay point: Q rise, Q fall (at (slew, load)), CLK rise and
     // CLK fall with Q unchanged (at the slew), as power_1p20.sp's header defines them.
     let energies = parallel(&DELAY_POINTS, |&(i, j)| {
         let c_load = axes.delay_load_pf[j] * 1e-12;
-        let o = run_case(&kit, "power_1p20.sp", &format!("power_1p20_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
+        let o = run_case(&kit, DFR, "power_1p20.sp", &format!("power_1p20_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
         assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "power_1p20.sp ({i},{j}): Q did not settle in its windows");
         let w = 3.5e-9;
         let i_ = |n: &str| -m(&o, n);
@@ -631,36 +702,59 @@ fn internal_power_at_1p2v_matches_an_independent_bench() {
     }
 }
 
-/// One constraint bench: the deck stem (tests/cases/liberty/<stem>_0p30.sp, _1p20.sp), the
-/// constrained pin, its timing group and table, and the table point (CLK slew index,
-/// constrained pin slew index).
+/// How a constraint bench judges its instances at L + m (must pass) and L - m (must fail).
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Judged {
+    /// Q moves to this level (true: rises) within 1.1x the reference instance's clk-to-Q and
+    /// ends there (`cq_ref`, `cq_pass`, `cq_fail`, `end_pass`, `end_fail`).
+    Captures(bool),
+    /// Q stays below 10% of VDD (`peak_pass`, `peak_fail`): removal.
+    StaysLow,
+    /// Q stays above 90% of VDD (`trough_pass`, `trough_fail`): the edge keeps the state.
+    StaysHigh,
+}
+
+/// One constraint bench: the cell, the deck stem (tests/cases/liberty/<stem>_0p30.sp,
+/// _1p20.sp), the constrained pin, its timing group and table, the table point (CLK slew
+/// index, constrained pin slew index), and how the bench judges.
 #[derive(Clone, Copy, Debug)]
 struct ConstraintCase {
+    cell: &'static str,
     stem: &'static str,
     pin: &'static str,
     ty: &'static str,
     table: &'static str,
     at: (usize, usize),
+    judged: Judged,
 }
 
-/// Every constraint entry at two points of its 4x4 table: the corner (0,3) (fast CLK, slow
-/// constrained pin; off the diagonal, so that a transposed table shows) and the middle point
-/// (1,1); for recovery (2,1), where the figure is large enough (-100 ns at 0.3 V, 5.6 ns at
-/// (1,1)) to tell a factor of 2 and far enough from removal's to tell the two apart.
+/// Every constraint entry of dfr_1 and setup and hold on DE of dfre_1, at two points of its
+/// 4x4 table: the corner (0,3) (fast CLK, slow constrained pin; off the diagonal, so that a
+/// transposed table shows) and the middle point (1,1); for recovery (2,1), where the figure is
+/// large enough (-100 ns at 0.3 V, 5.6 ns at (1,1)) to tell a factor of 2 and far enough from
+/// removal's to tell the two apart.
 fn constraint_cases() -> Vec<ConstraintCase> {
+    use Judged::*;
     let entries = [
-        ("setup_rise", "D", "setup_rising", "rise_constraint"),
-        ("setup_fall", "D", "setup_rising", "fall_constraint"),
-        ("hold_rise", "D", "hold_rising", "rise_constraint"),
-        ("hold_fall", "D", "hold_rising", "fall_constraint"),
-        ("recovery", "RESET_B", "recovery_rising", "rise_constraint"),
-        ("removal", "RESET_B", "removal_rising", "rise_constraint"),
+        (DFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true)),
+        (DFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false)),
+        (DFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false)),
+        (DFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true)),
+        (DFR, "recovery", "RESET_B", "recovery_rising", "rise_constraint", Captures(true)),
+        (DFR, "removal", "RESET_B", "removal_rising", "rise_constraint", StaysLow),
+        // DE of dfre_1 with D = 0 and Q = 1: DE rising before the edge makes it capture D
+        // (Q falls); DE falling before it keeps Q; DE rising after it must leave Q as DE = 0
+        // kept it; DE falling after it must leave the capture of D (Q falls).
+        (DFRE, "de_setup_rise", "DE", "setup_rising", "rise_constraint", Captures(false)),
+        (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh),
+        (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh),
+        (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false)),
     ];
     let mut cases = Vec::new();
-    for (stem, pin, ty, table) in entries {
+    for (cell, stem, pin, ty, table, judged) in entries {
         let middle = if stem == "recovery" { (2, 1) } else { (1, 1) };
         for at in [(0, 3), middle] {
-            cases.push(ConstraintCase { stem, pin, ty, table, at });
+            cases.push(ConstraintCase { cell, stem, pin, ty, table, at, judged });
         }
     }
     cases
@@ -693,17 +787,22 @@ fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group,
         ("clk_ramp", ramp_s(axes.constraint_slew_ns[i])),
         ("pin_ramp", ramp_s(axes.constraint_slew_ns[j])),
     ];
-    let o = run_case(kit, &deck, run, &p);
+    let o = run_case(kit, case.cell, &deck, run, &p);
     let what = format!("{deck} at ({i},{j}), L={l} ns, margin {margin} ns");
-    if case.stem == "removal" {
-        let (pp, pf) = (m(&o, "peak_pass"), m(&o, "peak_fail"));
-        return if pp < 0.1 * vdd && pf >= 0.1 * vdd { None } else { Some(format!("{what}: Q peak at L+m {pp} V (must stay below 10% of VDD), at L-m {pf} V (must rise)")) };
-    }
     if let Some(&q) = o.measures.get("q_set") {
         assert!(q > 0.9 * vdd, "{what}: Q not set to 1 before the checked edge ({q} V)");
     }
-    // Q rises at the checked edge, except when it captures 0 (setup fall, hold rise).
-    let rising = !(case.stem == "setup_fall" || case.stem == "hold_rise");
+    let rising = match case.judged {
+        Judged::StaysLow => {
+            let (pp, pf) = (m(&o, "peak_pass"), m(&o, "peak_fail"));
+            return if pp < 0.1 * vdd && pf >= 0.1 * vdd { None } else { Some(format!("{what}: Q peak at L+m {pp} V (must stay below 10% of VDD), at L-m {pf} V (must rise)")) };
+        }
+        Judged::StaysHigh => {
+            let (tp, tf) = (m(&o, "trough_pass"), m(&o, "trough_fail"));
+            return if tp > 0.9 * vdd && tf <= 0.9 * vdd { None } else { Some(format!("{what}: Q trough at L+m {tp} V (must stay above 90% of VDD), at L-m {tf} V (must fall)")) };
+        }
+        Judged::Captures(rising) => rising,
+    };
     let cq_ref = m(&o, "cq_ref");
     let judge = |cq: &str, end: &str| -> bool {
         let in_time = o.measures.get(cq).map(|&t| t <= 1.1 * cq_ref).unwrap_or(false);
@@ -752,14 +851,12 @@ fn transposed(lib: &Group, case: &ConstraintCase) -> Group {
     g
 }
 
-#[test]
-fn constraints_match_independent_benches() {
-    let Some(kit) = kit() else { return };
-    // Jobs: each case at each corner with the committed Liberty (must pass) and with planted
-    // copies (each must fail): its figure x2 and x0.5, rise and fall swapped (setup, hold) or
-    // recovery and removal swapped, and the table transposed (off the diagonal). A plant whose
-    // figure lies within the two margins of the committed one cannot be told by a bench within
-    // 10%: it is named and left out.
+/// Runs the constraint cases of `cells` at both corners, with the committed Liberty (must
+/// pass) and with planted copies (each must fail): its figure x2 and x0.5, rise and fall
+/// swapped (setup, hold) or recovery and removal swapped, and the table transposed (off the
+/// diagonal). A plant whose figure lies within the two margins of the committed one cannot be
+/// told by a bench within 10%: it is named and left out. Returns the misses.
+fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
     struct Job {
         corner: &'static str,
         case: ConstraintCase,
@@ -770,16 +867,16 @@ fn constraints_match_independent_benches() {
     }
     let mut jobs = Vec::new();
     for corner in [LOW, HIGH] {
-        let lib = committed(corner);
-        let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
-        for case in constraint_cases() {
+        for case in constraint_cases().into_iter().filter(|c| cells.contains(&c.cell)) {
+            let lib = committed(case.cell, corner);
+            let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
             let (i, j) = case.at;
             let l = constraint_figure(&lib, &case);
-            println!("{corner} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.ty, case.table, constraint_margin(tcq, l));
+            println!("{} {corner} {} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.cell, case.pin, case.ty, case.table, constraint_margin(tcq, l));
             let path = figure_path(&lib, case.pin, case.ty, case.table, i, j);
             let mut plants = vec![("x2", planted(&lib, &path, &|x| 2.0 * x)), ("x0.5", planted(&lib, &path, &|x| 0.5 * x))];
-            if case.pin == "D" {
-                plants.push(("rise/fall swapped", swap_tables(&lib, "D", "CLK", case.ty, "rise_constraint", "fall_constraint")));
+            if case.ty.starts_with("setup") || case.ty.starts_with("hold") {
+                plants.push(("rise/fall swapped", swap_tables(&lib, case.pin, "CLK", case.ty, "rise_constraint", "fall_constraint")));
             } else {
                 plants.push(("recovery/removal swapped", swap_recovery_removal(&lib)));
             }
@@ -791,29 +888,47 @@ fn constraints_match_independent_benches() {
             for (k, (what, g)) in plants.into_iter().enumerate() {
                 let x = constraint_figure(&g, &case);
                 if (x - l).abs() <= constraint_margin(tcq, l) + constraint_margin(tcq, x) {
-                    println!("{corner} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.ty, case.table);
+                    println!("{} {corner} {} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.cell, case.pin, case.ty, case.table);
                     continue;
                 }
                 jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1) });
             }
         }
     }
-    let results = parallel(&jobs, |job| constraint_check(&kit, job.corner, &job.case, &job.lib, job.tcq, &job.run));
+    let results = parallel(&jobs, |job| constraint_check(kit, job.corner, &job.case, &job.lib, job.tcq, &job.run));
     let mut miss = Vec::new();
     let mut planted_runs = 0;
     for (job, r) in jobs.iter().zip(results) {
         let (i, j) = job.case.at;
+        let name = format!("{} {} {} {} {}({i},{j})", job.case.cell, job.corner, job.case.pin, job.case.ty, job.case.table);
         match (&job.plant, r) {
-            (None, Some(e)) => miss.push(format!("{} committed: {e}", job.corner)),
-            (Some(what), None) => miss.push(format!("{} {} {}({i},{j}): planted {what} passed {}", job.corner, job.case.ty, job.case.table, deck(job.case.stem, job.corner))),
+            (None, Some(e)) => miss.push(format!("{name} committed: {e}")),
+            (Some(what), None) => miss.push(format!("{name}: planted {what} passed {}", deck(job.case.stem, job.corner))),
             (Some(what), Some(e)) => {
-                println!("{} planted {what} caught: {e}", job.corner);
+                println!("{name}: planted {what} caught: {e}");
                 planted_runs += 1
             }
             (None, None) => {}
         }
     }
-    println!("{} constraint bench runs: {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
+    println!("{} constraint bench runs of {cells:?}: {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
+    miss
+}
+
+#[test]
+fn constraints_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches(&kit, &[DFR]);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The entry type dfre_1 adds: setup and hold on DE (rise and fall), by hand-written benches
+/// of their own stimulus and measurement (tests/cases/liberty/de_*.sp), at two table points,
+/// 0.3 V and 1.2 V, with the plants x2, x0.5 and rise/fall swapped failing.
+#[test]
+fn setup_and_hold_on_de_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches(&kit, &[DFRE]);
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -823,7 +938,7 @@ fn constraints_match_independent_benches() {
 /// and ends right), a RESET_B pulse when it clears a held 1 with CLK high and with CLK low.
 /// Returns the misses, one for each width that is not within 10% of the bench.
 fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str) -> Vec<String> {
-    let lib = committed(corner);
+    let lib = committed(DFR, corner);
     let (deck, vdd, unit) = if corner == LOW { ("mpw_0p30.sp", 0.3, 1e-6) } else { ("mpw_1p20.sp", 1.2, 1e-9) };
     // The slew of the table point (ns); a slew s is a ramp of s / 0.6 (20-80%).
     let slew = timing(&lib, "CLK", "CLK", "min_pulse_width").groups_of("rise_constraint").next().unwrap().numbers("index_1").unwrap()[slew_index];
@@ -834,7 +949,7 @@ fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str
         p.push((format!("w_{k}_f"), fail * width * NS));
     }
     let params: Vec<(&str, f64)> = p.iter().map(|(k, v)| (k.as_str(), *v)).collect();
-    let o = run_case(kit, deck, run, &params);
+    let o = run_case(kit, DFR, deck, run, &params);
     // Every instance must have reached its state before its pulse: Q low to capture a 1, high
     // to capture a 0 or to be cleared.
     for (k, high) in [("h1", false), ("l1", false), ("h0", true), ("l0", true), ("b1", true), ("b0", true)] {
@@ -882,7 +997,7 @@ fn min_pulse_widths_match_an_independent_bench() {
         }
     }
     let results = parallel(&cases, |&(corner, index, factor)| {
-        let lib = committed(corner);
+        let lib = committed(DFR, corner);
         let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
         let rb = timing(&lib, "RESET_B", "RESET_B", "min_pulse_width");
         let l = [value(clk, "rise_constraint", index, 0), value(clk, "fall_constraint", index, 0), value(rb, "fall_constraint", index, 0)];
@@ -909,13 +1024,13 @@ fn min_pulse_widths_match_an_independent_bench() {
 #[test]
 fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let lib = committed(LOW);
-    let o = run_case(&kit, "walk_0p30.sp", "walk", &[]);
-    let ol = run_case(&kit, "leakage_0p30.sp", "leakage", &[]);
+    let lib = committed(DFR, LOW);
+    let o = run_case(&kit, DFR, "walk_0p30.sp", "walk", &[]);
+    let ol = run_case(&kit, DFR, "leakage_0p30.sp", "leakage", &[]);
     let vdd = 0.3;
-    let high = committed(HIGH);
-    let oh = run_case(&kit, "leakage_1p20.sp", "leakage_1p20", &[]);
-    let ow = run_case(&kit, "walk_1p20.sp", "walk_1p20", &[]);
+    let high = committed(DFR, HIGH);
+    let oh = run_case(&kit, DFR, "leakage_1p20.sp", "leakage_1p20", &[]);
+    let ow = run_case(&kit, DFR, "walk_1p20.sp", "walk_1p20", &[]);
     // Pin capacitances (pF, rise, fall) of the walk: the charge each input source gives over
     // its slot, over VDD, averaged over the pin's transitions of one direction.
     let walk_caps = |o: &RunOutput, vdd: f64| -> Vec<(&'static str, f64, f64)> {
@@ -1012,8 +1127,8 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
 #[test]
 fn internal_power_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let lib = committed(LOW);
-    let o = run_case(&kit, "power_0p30.sp", "power", &[]);
+    let lib = committed(DFR, LOW);
+    let o = run_case(&kit, DFR, "power_0p30.sp", "power", &[]);
     let (vdd, c_load, w) = (0.3, 8e-15, 3.5e-6);
     let i = |n: &str| -m(&o, n);
     let e = |q: &str, pre: f64, post: f64, load: bool| -> f64 {
@@ -1093,40 +1208,99 @@ fn swap_power_tables(lib: &Group, pin_name: &str) -> Group {
 // ---------------------------------------------------------------------------------------
 // 5. OpenSTA reads each Liberty and times a path through the cell
 
-fn sta(lib_path: &std::path::Path, corner: &str, run: &str) -> String {
+/// The Verilog of the path OpenSTA times, from the cell's function statement: two registers
+/// din -> r1 -> r2 -> dout on one clock, the data input that captures (ff::capture_setting)
+/// in the chain, every other input of both from a port of its own (named as the pin, lower
+/// case), the first output of r2 to dout.
+fn path_verilog(cell: &str) -> String {
+    let f = function(cell);
+    let r = roles(cell);
+    let data = f.capture_setting(true).unwrap().1;
+    let q = &r.outputs[0].0;
+    let others: Vec<&String> = r.inputs.iter().filter(|p| **p != r.clock && **p != data).collect();
+    let ports: Vec<String> = ["clk", "din", "dout"].iter().map(|s| s.to_string()).chain(others.iter().map(|p| p.to_lowercase())).collect();
+    let inputs: Vec<String> = ports.iter().filter(|p| *p != "dout").cloned().collect();
+    let inst = |name: &str, out: &str, din: &str| {
+        let mut c = vec![format!(".{q}({out})"), format!(".{}(clk)", r.clock), format!(".{data}({din})")];
+        c.extend(others.iter().map(|p| format!(".{p}({})", p.to_lowercase())));
+        format!("  skaff_{cell} {name} ({});\n", c.join(", "))
+    };
+    format!(
+        "// Two skaff_{cell} registers: din -> r1 -> r2 -> dout, one clock. Written by tests/liberty.rs.\nmodule path ({});\n  input {};\n  output dout;\n  wire q1;\n{}{}endmodule\n",
+        ports.join(", "),
+        inputs.join(", "),
+        inst("r1", "q1", "din"),
+        inst("r2", "dout", "q1")
+    )
+}
+
+/// The checks OpenSTA reports for `cell`: setup and hold (max and min) at each synchronous
+/// input of r2 (the data input from r1/CLK), recovery at each asynchronous input of r2.
+fn sta_checks(cell: &str) -> String {
+    let f = function(cell);
+    let r = roles(cell);
+    let data = f.capture_setting(true).unwrap().1;
+    let mut t = String::new();
+    for p in &r.syncs {
+        let from = if *p == data { format!("-from [get_pins r1/{}] ", r.clock) } else { String::new() };
+        for delay in ["max", "min"] {
+            t.push_str(&format!("report_checks -path_delay {delay} {from}-to [get_pins r2/{p}] -format full -digits 4\n"));
+        }
+    }
+    for a in &r.asyncs {
+        t.push_str(&format!("report_checks -path_delay max -to [get_pins r2/{}] -format full -digits 4\n", a.pin));
+    }
+    t
+}
+
+fn sta(cell: &str, lib_path: &std::path::Path, corner: &str, run: &str) -> String {
     let spec = spec();
     let axes = spec.corner_axes(corner).unwrap();
     let dir = repo_root().join("build/tests/liberty").join(run);
     std::fs::create_dir_all(&dir).unwrap();
-    let cases = repo_root().join("tests/cases/liberty");
-    std::fs::copy(cases.join("path.v"), dir.join("path.v")).unwrap();
+    std::fs::write(dir.join("path.v"), path_verilog(cell)).unwrap();
+    let r = roles(cell);
+    let inputs: Vec<String> = ["din".to_string()].into_iter().chain(r.inputs.iter().filter(|p| **p != r.clock && **p != function(cell).capture_setting(true).unwrap().1).map(|p| p.to_lowercase())).collect();
     let period = if spec.corner(corner).unwrap().vdd < 0.6 { 20000.0 } else { 10.0 };
-    let tcl = std::fs::read_to_string(cases.join("sta.tcl"))
+    let tcl = std::fs::read_to_string(repo_root().join("tests/cases/liberty/sta.tcl"))
         .unwrap()
         .replace("@LIB@", &lib_path.display().to_string())
         .replace("@PERIOD@", &period.to_string())
         .replace("@SLEW@", &axes.delay_slew_ns[3].to_string())
-        .replace("@LOAD@", &axes.delay_load_pf[2].to_string());
+        .replace("@LOAD@", &axes.delay_load_pf[2].to_string())
+        .replace("@INPUTS@", &inputs.join(" "))
+        .replace("@CHECKS@\n", &sta_checks(cell));
     std::fs::write(dir.join("sta.tcl"), tcl).unwrap();
     let out = Command::new("sta").arg("-no_init").arg("-exit").arg("sta.tcl").current_dir(&dir).output().expect("sta on PATH");
     format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr))
 }
 
-/// What a report must show: the CLK->Q arc of r1, the setup check at r2/D, the hold check,
-/// the recovery check at r2/RESET_B, and no warning about the library.
-fn sta_misses(report: &str) -> Vec<String> {
+/// What a report must show: the clock-to-output arc of r1, a setup and a hold check at each
+/// synchronous input of r2, a recovery check at each asynchronous one, each made at the active
+/// edge of r2's clock, and no warning about the library.
+fn sta_misses(cell: &str, report: &str) -> Vec<String> {
+    let r = roles(cell);
+    let name = format!("skaff_{cell}");
+    let edge = if r.rising { "^" } else { "v" };
     let mut miss = Vec::new();
-    for needle in ["^ r1/CLK (skaff_dfr_1)", "r1/Q (skaff_dfr_1)", "r2/D (skaff_dfr_1)", "library setup time", "library hold time", "library recovery time", "slack (MET)"] {
-        if !report.contains(needle) {
+    let mut needles = vec![format!("{edge} r1/{} ({name})", r.clock), format!("r1/{} ({name})", r.outputs[0].0), "slack (MET)".to_string()];
+    needles.extend(r.inputs.iter().filter(|p| **p != r.clock).map(|p| format!("r2/{p} ({name})")));
+    for needle in &needles {
+        if !report.contains(needle.as_str()) {
             miss.push(format!("report lacks '{needle}'"));
         }
     }
-    // Each check is made at the rising edge of r2's clock: the line before it is "^ r2/CLK".
+    // Each check is made at the active edge of r2's clock: the line before it is "^ r2/CLK".
     let lines: Vec<&str> = report.lines().collect();
-    for check in ["library setup time", "library hold time", "library recovery time"] {
-        let ok = lines.iter().enumerate().any(|(k, l)| l.contains(check) && k > 0 && lines[k - 1].contains("^ r2/CLK (skaff_dfr_1)"));
-        if !ok {
-            miss.push(format!("'{check}' is not checked at the rising edge of r2/CLK"));
+    let clock_line = format!("{edge} r2/{} ({name})", r.clock);
+    let mut checks = vec![("library setup time", r.syncs.len()), ("library hold time", r.syncs.len())];
+    if !r.asyncs.is_empty() {
+        checks.push(("library recovery time", r.asyncs.len()));
+    }
+    for (check, want) in checks {
+        let at_edge = lines.iter().enumerate().filter(|(k, l)| l.contains(check) && *k > 0 && lines[k - 1].contains(&clock_line)).count();
+        if at_edge < want {
+            miss.push(format!("'{check}' is checked {at_edge} times at the active edge of r2/{}, {want} expected", r.clock));
         }
     }
     for bad in ["Error", "Warning", "unconstrained", "No paths found"] {
@@ -1139,19 +1313,23 @@ fn sta_misses(report: &str) -> Vec<String> {
 
 #[test]
 fn opensta_times_a_path_through_the_cell() {
-    for corner in [LOW, HIGH] {
-        let report = sta(&committed_path(corner), corner, &format!("sta_{corner}"));
-        let miss = sta_misses(&report);
-        assert!(miss.is_empty(), "{corner}:\n{}\n{report}", miss.join("\n"));
-        // The CLK->Q delay in the report is the table's (checked loosely: the arc was used).
-        println!("{corner}: OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
-        // Planted: the Liberty without its CLK->Q arc, and without the setup check.
-        let text = std::fs::read_to_string(committed_path(corner)).unwrap();
-        for (k, (from, to)) in [("timing_type : rising_edge;", "timing_type : falling_edge;"), ("timing_type : setup_rising;", "timing_type : setup_falling;")].iter().enumerate() {
-            let bad = repo_root().join("build/tests/liberty").join(format!("sta_planted_{corner}_{k}.lib"));
-            std::fs::write(&bad, text.replace(from, to)).unwrap();
-            let r = sta(&bad, corner, &format!("sta_planted_{corner}_{k}"));
-            assert!(!sta_misses(&r).is_empty(), "{corner}: planted Liberty ({to}) passed the OpenSTA check");
+    for c in CELLS {
+        let edge = clock_edge(c);
+        for corner in [LOW, HIGH] {
+            let report = sta(c, &committed_path(c, corner), corner, &format!("sta_{c}_{corner}"));
+            let miss = sta_misses(c, &report);
+            assert!(miss.is_empty(), "{c} {corner}:\n{}\n{report}", miss.join("\n"));
+            // The clock-to-output delay in the report is the table's (checked loosely: the arc was used).
+            println!("{c} {corner}: OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
+            // Planted: the Liberty without its clock-to-output arc, and without the setup checks.
+            let text = std::fs::read_to_string(committed_path(c, corner)).unwrap();
+            let other = if edge == "rising" { "falling" } else { "rising" };
+            for (k, (from, to)) in [(format!("timing_type : {edge}_edge;"), format!("timing_type : {other}_edge;")), (format!("timing_type : setup_{edge};"), format!("timing_type : setup_{other};"))].iter().enumerate() {
+                let bad = repo_root().join("build/tests/liberty").join(format!("sta_planted_{c}_{corner}_{k}.lib"));
+                std::fs::write(&bad, text.replace(from.as_str(), to)).unwrap();
+                let r = sta(c, &bad, corner, &format!("sta_planted_{c}_{corner}_{k}"));
+                assert!(!sta_misses(c, &r).is_empty(), "{c} {corner}: planted Liberty ({to}) passed the OpenSTA check");
+            }
         }
     }
 }
@@ -1159,30 +1337,81 @@ fn opensta_times_a_path_through_the_cell() {
 // ---------------------------------------------------------------------------------------
 // 6. The Verilog model
 
-/// The specify numbers of the model against the Liberty at the stated points; the misses.
-fn verilog_misses(v: &str, lib: &Group) -> Vec<String> {
+/// The specify lines the model must have, each derived from the Liberty's groups at the
+/// stated table points (and the asserting edge of each asynchronous input from the function
+/// statement): `(edge CLK => (Q ...)) = (rise, fall);` per clock arc, `(edge R => (Q +: 1'bV))
+/// = (d, d);` per asynchronous arc, $setup and $hold (worse of rise and fall) on every
+/// synchronous input, $recovery and $removal on every asynchronous one, $width of every pulse.
+/// Returns the misses.
+fn verilog_misses(cell: &str, v: &str, lib: &Group) -> Vec<String> {
     use skaff::views::verilog::{CONSTRAINT_POINT, DELAY_POINT};
     let (i, j) = DELAY_POINT;
     let (a, b) = CONSTRAINT_POINT;
-    let arc = timing(lib, "Q", "CLK", "rising_edge");
-    let clear = timing(lib, "Q", "RESET_B", "clear");
-    let su = timing(lib, "D", "CLK", "setup_rising");
-    let ho = timing(lib, "D", "CLK", "hold_rising");
-    let r = |x: f64| format!("{:.3}", x.max(0.0));
-    let want = [
-        format!("(posedge CLK => (Q +: D)) = ({}, {});", r(value(arc, "cell_rise", i, j)), r(value(arc, "cell_fall", i, j))),
-        format!("(negedge RESET_B => (Q +: 1'b0)) = ({0}, {0});", r(value(clear, "cell_fall", i, j))),
-        format!("$setup(D, posedge CLK, {});", r(value(su, "rise_constraint", a, b).max(value(su, "fall_constraint", a, b)))),
-        format!("$hold(posedge CLK, D, {});", r(value(ho, "rise_constraint", a, b).max(value(ho, "fall_constraint", a, b)))),
-        format!("$recovery(posedge RESET_B, posedge CLK, {});", r(value(timing(lib, "RESET_B", "CLK", "recovery_rising"), "rise_constraint", a, b))),
-        format!("$removal(posedge RESET_B, posedge CLK, {});", r(value(timing(lib, "RESET_B", "CLK", "removal_rising"), "rise_constraint", a, b))),
-        format!("$width(posedge CLK, {});", r(value(timing(lib, "CLK", "CLK", "min_pulse_width"), "rise_constraint", a, 0))),
-        format!("$width(negedge CLK, {});", r(value(timing(lib, "CLK", "CLK", "min_pulse_width"), "fall_constraint", a, 0))),
-        format!("$width(negedge RESET_B, {});", r(value(timing(lib, "RESET_B", "RESET_B", "min_pulse_width"), "fall_constraint", a, 0))),
-    ];
-    want.iter().filter(|w| !v.contains(w.as_str())).map(|w| format!("model lacks `{w}`")).collect()
+    let r = roles(cell);
+    let r3 = |x: f64| format!("{:.3}", x.max(0.0));
+    let pos = |rising: bool| if rising { "posedge" } else { "negedge" };
+    let clk = pos(r.rising);
+    let has = |g: &Group, t: &str| g.groups_of(t).next().is_some();
+    let mut want: Vec<(String, String)> = Vec::new();
+    for p in cell_groups(lib, "pin") {
+        let name = &p.args[0];
+        for t in p.groups_of("timing") {
+            let related = t.attr("related_pin").unwrap_or("");
+            let ty = t.attr("timing_type").unwrap_or("");
+            match ty {
+                "rising_edge" | "falling_edge" => {
+                    let e = pos(ty == "rising_edge");
+                    want.push((format!("({e} {related} => ({name} "), format!(" = ({}, {});", r3(value(t, "cell_rise", i, j)), r3(value(t, "cell_fall", i, j)))));
+                }
+                "clear" | "preset" => {
+                    let asserted = r.asyncs.iter().find(|x| x.pin == related).map(|x| x.asserted()).unwrap_or(false);
+                    let (table, level) = if has(t, "cell_rise") { ("cell_rise", 1) } else { ("cell_fall", 0) };
+                    let d = r3(value(t, table, i, j));
+                    want.push((format!("({} {related} => ({name} +: 1'b{level})) = ({d}, {d});", pos(asserted)), String::new()));
+                }
+                "min_pulse_width" => {
+                    for (table, e) in [("rise_constraint", "posedge"), ("fall_constraint", "negedge")] {
+                        if has(t, table) {
+                            want.push((format!("$width({e} {name}, {});", r3(value(t, table, a, 0))), String::new()));
+                        }
+                    }
+                }
+                _ => {
+                    let worse = ["rise_constraint", "fall_constraint"].iter().filter(|x| has(t, x)).map(|x| value(t, x, a, b)).fold(f64::NEG_INFINITY, f64::max);
+                    let release = pos(has(t, "rise_constraint"));
+                    let line = match ty.split('_').next().unwrap_or("") {
+                        "setup" => format!("$setup({name}, {clk} {related}, {});", r3(worse)),
+                        "hold" => format!("$hold({clk} {related}, {name}, {});", r3(worse)),
+                        "recovery" => format!("$recovery({release} {name}, {clk} {related}, {});", r3(worse)),
+                        "removal" => format!("$removal({release} {name}, {clk} {related}, {});", r3(worse)),
+                        other => panic!("{cell}: timing_type {other} unknown to the test"),
+                    };
+                    want.push((line, String::new()));
+                }
+            }
+        }
+    }
+    let mut miss = Vec::new();
+    if want.is_empty() {
+        miss.push("the Liberty has no timing groups".into());
+    }
+    for (start, end) in want {
+        if !v.lines().any(|l| l.trim().starts_with(&start) && l.trim().ends_with(&end)) {
+            miss.push(format!("model lacks `{start}...{end}`"));
+        }
+    }
+    miss
 }
 
+fn cell_groups<'a>(lib: &'a Group, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+    cell(lib).groups_of(kind)
+}
+
+fn model_path(cell: &str) -> PathBuf {
+    repo_root().join("cells").join(cell).join(PROFILE).join(format!("skaff_{cell}.v"))
+}
+
+/// dfr_1's hand-written Icarus testbench (tests/cases/liberty/tb_dfr_1.v) on a model.
 fn icarus(model: &std::path::Path, run: &str, specify: bool) -> String {
     let dir = repo_root().join("build/tests/liberty").join(run);
     std::fs::create_dir_all(&dir).unwrap();
@@ -1197,26 +1426,103 @@ fn icarus(model: &std::path::Path, run: &str, specify: bool) -> String {
     String::from_utf8_lossy(&out.stdout).to_string()
 }
 
+/// Each output at each slot of `stim` as the function statement gives it (ff::Function::respond
+/// on the stimulus' events), None where the state is not known.
+fn statement_trace(f: &Function, stim: &skaff::signoff::function::Stimulus) -> Vec<Vec<Option<bool>>> {
+    let mut levels: BTreeMap<String, bool> = stim.initial.iter().cloned().collect();
+    let mut iq = f.forced(&levels).unwrap();
+    let mut out: Vec<Vec<Option<bool>>> = vec![Vec::new(); f.outputs.len()];
+    let mut events = stim.events.iter().peekable();
+    for s in 0..stim.slots() {
+        while let Some(e) = events.next_if(|e| e.slot == s) {
+            iq = f.respond(&levels, &e.pin, e.high, iq).unwrap();
+            levels.insert(e.pin.clone(), e.high);
+        }
+        for (trace, (o, _)) in out.iter_mut().zip(&f.outputs) {
+            let follows = f.output_follows_state(o).unwrap();
+            trace.push(iq.map(|q| q == follows));
+        }
+    }
+    out
+}
+
+/// The model of `cell` at `path` in Icarus (zero delay, and with the specify delays) on the
+/// function-check stimulus derived from its statement, against the statement's own trace at
+/// every slot from the first where the state is known. Returns the misses.
+fn model_misses(cell: &str, path: &std::path::Path, run: &str) -> Vec<String> {
+    use skaff::signoff::function::{BenchCorner, Stimulus, VerilogModel};
+    let f = function(cell);
+    let stim = Stimulus::function_check(&f).unwrap();
+    let want = statement_trace(&f, &stim);
+    let corner = BenchCorner::typical_at(&spec(), LOW).unwrap();
+    let model = VerilogModel { files: vec![path.to_path_buf()], module: format!("skaff_{cell}") };
+    let mut miss = Vec::new();
+    for specify in [false, true] {
+        let dir = repo_root().join("build/tests/liberty").join(format!("{run}_{}", if specify { "specify" } else { "zero_delay" }));
+        let got = match model.reference_with(&stim, corner.period_us * 1e3, &dir, specify) {
+            Ok(g) => g,
+            Err(e) => {
+                miss.push(format!("specify {specify}: {e}"));
+                continue;
+            }
+        };
+        let (mut compared, before) = (0, miss.len());
+        for (k, (o, _)) in f.outputs.iter().enumerate() {
+            for s in stim.known_from..stim.slots() {
+                if want[k][s].is_some() {
+                    compared += 1;
+                    if got[k][s] != want[k][s] {
+                        miss.push(format!("specify {specify}: {o} at slot {s} is {:?}, the statement gives {:?}", got[k][s], want[k][s]));
+                    }
+                }
+            }
+        }
+        println!("{cell} model {} in Icarus (specify {specify}): {compared} samples against the statement, {} differ", path.display(), miss.len() - before);
+        if compared == 0 {
+            miss.push(format!("specify {specify}: no sample compared"));
+        }
+    }
+    miss
+}
+
 #[test]
 fn verilog_model_takes_its_delays_from_the_liberty_and_runs_in_icarus() {
-    let model = repo_root().join("cells").join(CELL).join(PROFILE).join(format!("skaff_{CELL}.v"));
+    for c in CELLS {
+        let model = model_path(c);
+        let v = std::fs::read_to_string(&model).unwrap();
+        let lib = committed(c, LOW);
+        let miss = verilog_misses(c, &v, &lib);
+        assert!(miss.is_empty(), "{c}: {}", miss.join("\n"));
+        assert!(v.contains("`timescale 1ns/1ps"), "{c}: no timescale");
+        let miss = model_misses(c, &model, &format!("icarus_{c}"));
+        assert!(miss.is_empty(), "{c}: the model against its function statement:\n{}", miss.join("\n"));
+        // Planted: a model whose clock-to-output rise delay is twice the Liberty's; a model that
+        // captures the inverse of next_state.
+        let r = roles(c);
+        let arc = timing(&lib, &r.outputs[0].0, &r.clock, &format!("{}_edge", clock_edge(c)));
+        let (i, j) = skaff::views::verilog::DELAY_POINT;
+        let rise = format!("{:.3}", value(arc, "cell_rise", i, j));
+        let bad = v.replace(&format!("= ({rise},"), &format!("= ({:.3},", 2.0 * value(arc, "cell_rise", i, j)));
+        assert!(!verilog_misses(c, &bad, &lib).is_empty(), "{c}: planted model delay x2 passed");
+        let f = function(c);
+        let body = skaff::ff::Expr::parse(&f.next_state).unwrap().verilog();
+        let inverted = repo_root().join(format!("build/tests/liberty/inverted_{c}.v"));
+        let text = v.replacen(&format!("{} <= {body};", f.state.0), &format!("{} <= ~({body});", f.state.0), 1);
+        assert_ne!(text, v, "{c}: cannot plant an inverted capture");
+        std::fs::write(&inverted, text).unwrap();
+        assert!(!model_misses(c, &inverted, &format!("icarus_inverted_{c}")).is_empty(), "{c}: planted model capturing !next_state passed");
+    }
+    // dfr_1's hand-written testbench, with and without delays; planted: a model without reset.
+    let model = model_path(DFR);
     let v = std::fs::read_to_string(&model).unwrap();
-    let lib = committed(LOW);
-    let miss = verilog_misses(&v, &lib);
-    assert!(miss.is_empty(), "{}", miss.join("\n"));
-    assert!(v.contains("`timescale 1ns/1ps"), "no timescale");
     for specify in [false, true] {
         let out = icarus(&model, if specify { "icarus_specify" } else { "icarus" }, specify);
         assert!(out.contains("PASS") && !out.contains("FAIL"), "Icarus run (specify {specify}):\n{out}");
     }
-    // Planted: a model whose CLK->Q rise delay is twice the Liberty's; a model without reset.
-    let arc = timing(&lib, "Q", "CLK", "rising_edge");
-    let (i, j) = skaff::views::verilog::DELAY_POINT;
-    let rise = format!("{:.3}", value(arc, "cell_rise", i, j));
-    let bad = v.replace(&format!("= ({rise},"), &format!("= ({:.3},", 2.0 * value(arc, "cell_rise", i, j)));
-    assert!(!verilog_misses(&bad, &lib).is_empty(), "planted model delay x2 passed");
     let no_reset = repo_root().join("build/tests/liberty/no_reset.v");
-    std::fs::write(&no_reset, v.replace("if (!RESET_B) IQ <= 1'b0;\n    else IQ <= D;", "IQ <= D;")).unwrap();
+    let text = v.replacen("    if (!RESET_B) IQ <= 1'b0;\n", "    ;\n", 1);
+    assert_ne!(text, v, "cannot plant a model without reset");
+    std::fs::write(&no_reset, text).unwrap();
     let out = icarus(&no_reset, "icarus_planted", false);
     assert!(out.contains("FAIL"), "planted model without reset passed the Icarus run:\n{out}");
 }
@@ -1231,10 +1537,10 @@ fn views_command_rejects_bad_input_and_writes_nothing() {
     let o = out_dir.to_str().unwrap();
     for (args, named) in [
         (vec!["views", "no_such_cell", "--profile", PROFILE, "-o", o], "no_such_cell"),
-        (vec!["views", CELL, "--profile", "no_such_profile", "-o", o], "no_such_profile"),
-        (vec!["views", CELL, "--profile", PROFILE, "--only", "nonsense", "-o", o], "nonsense"),
-        (vec!["views", CELL, "--profile", PROFILE, "--only", "timing", "--workers", "0", "-o", o], "--workers"),
-        (vec!["characterize", CELL, "--corner", "no_such_corner"], "no_such_corner"),
+        (vec!["views", DFR, "--profile", "no_such_profile", "-o", o], "no_such_profile"),
+        (vec!["views", DFR, "--profile", PROFILE, "--only", "nonsense", "-o", o], "nonsense"),
+        (vec!["views", DFR, "--profile", PROFILE, "--only", "timing", "--workers", "0", "-o", o], "--workers"),
+        (vec!["characterize", DFR, "--corner", "no_such_corner"], "no_such_corner"),
     ] {
         let r = Command::new(env!("CARGO_BIN_EXE_skaff")).args(&args).output().unwrap();
         let err = String::from_utf8_lossy(&r.stderr);

@@ -126,16 +126,16 @@ fn workers_do_not_change_the_results() {
 }
 
 /// skaff_dfre_1 on the Monte Carlo stimulus its function statement gives (captures through D
-/// and through DE, DE = 0 holding against D), against a model written from the statement (its
-/// Verilog view is not committed yet): the runs pass, and one run planted with a clock period
-/// too short to capture fails the gate as a failed capture.
+/// and through DE, DE = 0 holding against D), against its committed Verilog view: the runs
+/// pass, and one run planted with a clock period too short to capture fails the gate as a
+/// failed capture.
 #[test]
 fn dfre_1_runs_on_its_own_stimulus() {
     let Some((spec, kit)) = kit() else { return };
     let _turn = HEAVY.lock();
     let ex = drawn(&spec, &kit, "dfre_1");
     let f = skaff::cells::function("dfre_1").unwrap();
-    let model = VerilogModel::from_function(&f, &ex.cell, &build(&ex.cell).join("model")).unwrap();
+    let model = VerilogModel::cell_view(&spec, "dfre_1", PROFILE).unwrap();
     let cell = (ex, f, model);
     let mut o = opts(&spec, 3);
     o.plant = Some(PlantedShortPeriod { run: 1, period_us: spec.mc.period_us / 50.0 });

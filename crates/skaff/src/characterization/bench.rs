@@ -1,5 +1,5 @@
-//! One ngspice transient of the cell: piecewise-linear ramps on the inputs, a load on Q,
-//! the corner's models, supply and temperature, and .meas lines. Times in seconds here;
+//! One ngspice transient of the cell: piecewise-linear ramps on the inputs, a load on each
+//! output, the corner's models, supply and temperature, and .meas lines. Times in seconds here;
 //! the Liberty writer converts to its units.
 
 use super::netlist_source::CellNetlist;
@@ -36,6 +36,10 @@ impl Pwl {
     }
     pub fn level(&self) -> f64 {
         self.points.last().map(|p| p.1).unwrap_or(0.0)
+    }
+    /// The level at t = 0.
+    pub fn initial(&self) -> f64 {
+        self.points.first().map(|p| p.1).unwrap_or(0.0)
     }
     /// Ramps to `to` over `full` seconds, centred on `t50`.
     pub fn ramp(&mut self, t50: f64, to: f64, full: f64) -> Result<()> {
@@ -113,12 +117,12 @@ pub struct Edge {
     pub rising: bool,
 }
 
-/// One transient: sources on the named input pins, a capacitive load on the output.
+/// One transient: sources on the named input pins, a capacitive load on each output.
 #[derive(Debug, Clone)]
 pub struct Bench {
     pub title: String,
     pub inputs: BTreeMap<String, Pwl>,
-    pub output: String,
+    pub outputs: Vec<String>,
     pub load_f: f64,
     pub tstop: f64,
     pub tmax: f64,
@@ -126,8 +130,20 @@ pub struct Bench {
 }
 
 impl Bench {
-    pub fn new(title: &str, output: &str, load_f: f64) -> Bench {
-        Bench { title: title.into(), inputs: BTreeMap::new(), output: output.into(), load_f, tstop: 0.0, tmax: 0.0, meas: Vec::new() }
+    pub fn new(title: &str, outputs: &[String], load_f: f64) -> Bench {
+        Bench { title: title.into(), inputs: BTreeMap::new(), outputs: outputs.to_vec(), load_f, tstop: 0.0, tmax: 0.0, meas: Vec::new() }
+    }
+    /// The net of an output pin (its load hangs on it through a 0 V source, `load_source`).
+    pub fn out(pin: &str) -> String {
+        format!("out_{}", pin.to_lowercase())
+    }
+    /// `v(net)` of an output pin.
+    pub fn v_out(pin: &str) -> String {
+        format!("v({})", Bench::out(pin))
+    }
+    /// The 0 V source the output's load current flows through: `i(vload_<pin>)`.
+    pub fn load_current(pin: &str) -> String {
+        format!("i(vload_{})", pin.to_lowercase())
     }
     pub fn input(&mut self, pin: &str, v0: f64) {
         self.inputs.insert(pin.into(), Pwl::new(v0));
@@ -148,16 +164,19 @@ impl Bench {
         v.sort_by(|a, b| a.start.total_cmp(&b.start));
         v
     }
-    /// Time at which the output crosses `v` in direction `rise` (first crossing after `after`).
-    pub fn meas_cross(&mut self, name: &str, v: f64, rise: bool, after: f64) {
+    /// Time at which output `pin` crosses `v` in direction `rise` (first crossing after `after`).
+    pub fn meas_cross(&mut self, name: &str, pin: &str, v: f64, rise: bool, after: f64) {
         let dir = if rise { "rise" } else { "fall" };
-        self.meas.push(format!(".meas tran {name} when v(out)={v:e} {dir}=1 td={after:e}"));
+        self.meas.push(format!(".meas tran {name} when {}={v:e} {dir}=1 td={after:e}", Bench::v_out(pin)));
     }
     pub fn meas_at(&mut self, name: &str, node: &str, t: f64) {
         self.meas.push(format!(".meas tran {name} find {node} at={t:e}"));
     }
     pub fn meas_max(&mut self, name: &str, node: &str, from: f64, to: f64) {
         self.meas.push(format!(".meas tran {name} max {node} from={from:e} to={to:e}"));
+    }
+    pub fn meas_min(&mut self, name: &str, node: &str, from: f64, to: f64) {
+        self.meas.push(format!(".meas tran {name} min {node} from={from:e} to={to:e}"));
     }
     pub fn meas_integ(&mut self, name: &str, node: &str, from: f64, to: f64) {
         self.meas.push(format!(".meas tran {name} integ {node} from={from:e} to={to:e}"));
@@ -177,7 +196,8 @@ impl Bench {
         d
     }
 
-    /// The deck: sources named V<pin> on nets in<pin> (lower case), the supply VVDD, load on `out`.
+    /// The deck: sources named V<pin> on nets in<pin> (lower case), the supply VVDD, a load on
+    /// each output's net out_<pin>.
     pub fn deck(&self, s: &Setting) -> Result<String> {
         let mut d = Bench::head(s, &self.title);
         d.push_str(&format!("VVDD vdd 0 {:e}\nVVSS vss 0 0\n", s.vdd));
@@ -186,7 +206,7 @@ impl Bench {
             let net = match pin.as_str() {
                 "VDD" => "vdd".to_string(),
                 "VSS" => "vss".to_string(),
-                p if p == self.output => "out".to_string(),
+                p if self.outputs.iter().any(|o| o == p) => Bench::out(p),
                 p if self.inputs.contains_key(p) => format!("in{}", p.to_lowercase()),
                 p => return Err(Error::Tool(format!("bench {}: pin {p} of {} has no source", self.title, s.netlist.subckt))),
             };
@@ -196,8 +216,11 @@ impl Bench {
             d.push_str(&format!("V{} in{} 0 {}\n", pin.to_lowercase(), pin.to_lowercase(), w.spice()));
         }
         d.push_str(&format!("XDUT {} {}\n", conns.join(" "), s.netlist.subckt));
-        // The load hangs on a 0 V source, so that the charge it takes can be measured (i(vload)).
-        d.push_str(&format!("VLOAD out outl 0\nCLOAD outl 0 {:e}\n", self.load_f));
+        // Each load hangs on a 0 V source, so that the charge it takes can be measured.
+        for o in &self.outputs {
+            let p = o.to_lowercase();
+            d.push_str(&format!("VLOAD_{p} out_{p} outl_{p} 0\nCLOAD_{p} outl_{p} 0 {:e}\n", self.load_f));
+        }
         // A little past tstop, so that a measurement at tstop lies inside the run.
         d.push_str(&format!(".tran {:e} {:e} 0 {:e}\n", self.tmax, self.tstop + self.tmax, self.tmax));
         for m in &self.meas {

@@ -1,59 +1,124 @@
-//! Characterization of a flip-flop cell at one corner with ngspice: the CLK->Q and clear
-//! arcs on the delay axes, setup/hold/recovery/removal by bisection on the constraint axes,
-//! minimum pulse widths, pin capacitances, leakage per state and internal energy.
+//! Characterization of a flip-flop cell at one corner with ngspice, every bench derived from
+//! the cell's function statement (crate::ff::Function): the clock pin and its active edge, the
+//! outputs and their polarity, the synchronous inputs, the asynchronous inputs with their
+//! asserted level and what they force. No pin is named here.
+//!
+//! What is measured: clock-to-output of every output and the asynchronous arcs on the delay
+//! axes; setup and hold of every synchronous input for both data edges, recovery and removal
+//! of every asynchronous input, by bisection on the constraint axes; minimum pulse widths of
+//! the clock (high and low) and of each asynchronous input (asserted); pin capacitance of every
+//! input; leakage of every reachable state; internal energy of the clock edges.
 //!
 //! Cost is a design goal: one delay transient measures every arc of one (slew, load) point
-//! (Q rise and fall, clock energy, the clear arc with CLK low and high); constraint searches
-//! simulate only the window around one edge; runs go to parallel workers, each with its
-//! own folder and one ngspice thread. Every limit is a count (bisection steps), never a time.
-//! The same inputs give the same numbers: no run depends on which worker ran it.
+//! (clock to each output rising and falling, clock energy, each asynchronous arc with the clock
+//! at rest and active); constraint searches simulate only the window around one edge; runs go
+//! to parallel workers, each with its own folder and one ngspice thread. Every limit is a count
+//! (bisection steps), never a time. The same inputs give the same numbers: no run depends on
+//! which worker ran it.
 //!
 //! Definitions (the independent benches in tests/cases/liberty/ follow them):
 //! - Inputs are linear ramps; a slew s (lower-upper threshold) is a 0-100% ramp of s/0.6.
 //!   Delays 50% to 50%, transitions 20-80%.
-//! - Clear (RESET_B->Q): the worse of CLK low and CLK high.
-//! - Setup, hold, recovery: the offset at which clk-to-Q (1 fF, the first delay load) grows by
-//!   `constraint_pushout` over the reference with the input settled long before; Q must also
-//!   end on the captured value. Removal: the offset beyond which the edge is not taken, Q
-//!   staying below `constraint_pushout` x VDD. Minimum pulse widths (50% to 50%; a pulse
-//!   narrower than its ramp is a triangle): the narrowest CLK pulse that still captures within
-//!   the pushout, the worse of capturing a 1 and a 0; the narrowest RESET_B pulse that clears
-//!   a held 1 for good, the worse of CLK low and high. Each is a bisection of exactly
+//! - Clock to output: the synchronous inputs set to capture 1, then 0 (ff::capture_setting).
+//!   Asynchronous arcs: the worse of the clock at rest and active, from the state the input
+//!   does not force.
+//! - Setup and hold of a synchronous input for a data edge: in the setting of the other inputs
+//!   and the state that ff::constraint_setting gives. Where the captured value differs from the
+//!   state, the offset at which clk-to-output (1 fF, the first delay load, first output) grows
+//!   by `constraint_pushout` over the reference with the input settled long before, the output
+//!   ending on the captured value; where it keeps the state (dfre_1: DE falling), the offset
+//!   beyond which the output stays within `constraint_pushout` x VDD of its level. Recovery:
+//!   the push-out as for setup, capturing the state the input does not force. Removal: the
+//!   offset beyond which the edge is not taken, the output staying within `constraint_pushout`
+//!   x VDD of the forced level. Minimum pulse widths (50% to 50%; a pulse narrower than its ramp
+//!   is a triangle): the narrowest clock pulse that still captures within the push-out, the
+//!   worse of capturing a 1 and a 0; the narrowest asynchronous pulse that forces the state
+//!   for good, the worse of the clock at rest and active. Each is a bisection of exactly
 //!   `bisection_steps` runs; the smallest passing offset is kept.
-//! - Timing types and senses: from what Q did on every input edge of the delay benches
-//!   (`derive_arcs`), not from the pin names.
+//! - Timing types and senses: from what each output did on every input edge of the delay
+//!   benches (arcs::derive_arcs), checked against the statement.
 //! - Pin capacitance: charge drawn from the input's source over its transition, less its
 //!   settled current, over VDD; the mean over the walk's transitions of that direction.
-//! - Leakage: VDD x the settled supply current in each of the twelve states (RESET_B, CLK,
-//!   D, Q): a DC point from the state a transient reached; cell_leakage_power is their mean.
+//! - Leakage: VDD x the settled supply current in each state the walk visits: a DC point from
+//!   the state a transient reached; cell_leakage_power is their mean.
 //! - Internal energy: VDD x supply charge over the event's slot, less the settled leakage of
-//!   the states before and after, less the load's charge on a rising Q (C V^2).
+//!   the states before and after, less each rising output's load charge (C V^2). It is given
+//!   on the first output (the clock edges that make it rise and fall) and on the clock pin
+//!   (edges that keep the state): the energy of an edge is counted once.
 
+pub mod arcs;
 pub mod bench;
 pub mod netlist_source;
 pub mod pool;
+pub mod search;
+pub mod walk;
 
 use crate::error::{Error, Result};
+use crate::ff::{AsyncPin, Function};
 use crate::kit::Kit;
 use crate::progress::Progress;
 use crate::spec::Spec;
+use arcs::{Response, TimingArc};
 use bench::{Bench, Setting};
 use netlist_source::CellNetlist;
 use pool::Pool;
+use search::{Check, Search};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use walk::{State, Walk};
 
-/// Pin roles of a D flip-flop with asynchronous active-low clear.
+/// The cell's pins in their roles, from its function statement.
 #[derive(Debug, Clone)]
-pub struct FlopPins {
-    pub d: String,
-    pub clk: String,
-    pub reset_b: String,
-    pub q: String,
+pub struct Roles {
+    pub function: Function,
+    pub clock: String,
+    /// The clock's active edge rises.
+    pub rising: bool,
+    pub syncs: Vec<String>,
+    pub asyncs: Vec<AsyncPin>,
+    /// (output, whether it follows the state: Q = IQ).
+    pub outputs: Vec<(String, bool)>,
+    /// The inputs in the order of the Liberty's pins and `when` strings: the clock, the
+    /// synchronous inputs, the asynchronous inputs (each group in pin order).
+    pub inputs: Vec<String>,
+    /// Settings of the synchronous inputs that capture 0 and 1 (ff::capture_setting).
+    captures: [BTreeMap<String, bool>; 2],
 }
 
-impl FlopPins {
-    pub fn dfr() -> FlopPins {
-        FlopPins { d: "D".into(), clk: "CLK".into(), reset_b: "RESET_B".into(), q: "Q".into() }
+impl Roles {
+    pub fn of(f: &Function) -> Result<Roles> {
+        let (clock, rising) = f.clock()?;
+        let syncs = f.sync_pins()?;
+        let asyncs = f.async_pins()?;
+        let mut outputs = Vec::new();
+        for (o, _) in &f.outputs {
+            outputs.push((o.clone(), f.output_follows_state(o)?));
+        }
+        if outputs.is_empty() {
+            return Err(Error::Input("function: no output".into()));
+        }
+        let mut inputs = vec![clock.clone()];
+        inputs.extend(syncs.iter().cloned());
+        inputs.extend(asyncs.iter().map(|a| a.pin.clone()));
+        let captures = [f.capture_setting(false)?.0, f.capture_setting(true)?.0];
+        Ok(Roles { function: f.clone(), clock, rising, syncs, asyncs, outputs, inputs, captures })
+    }
+    /// The clock's level in its active phase (true) or at rest.
+    pub fn clock_level(&self, active: bool) -> bool {
+        active == self.rising
+    }
+    /// The synchronous inputs that capture `v`.
+    pub fn capture(&self, v: bool) -> &BTreeMap<String, bool> {
+        &self.captures[v as usize]
+    }
+    /// Output k's level in state `iq`.
+    pub fn out_level(&self, k: usize, iq: bool) -> bool {
+        iq == self.outputs[k].1
+    }
+    /// The state with every asynchronous input asserted (None without one).
+    pub fn forced_all(&self) -> Result<Option<bool>> {
+        let levels = self.inputs.iter().map(|p| (p.clone(), self.asyncs.iter().find(|a| a.pin == *p).map(|a| a.asserted()).unwrap_or(false))).collect();
+        self.function.forced(&levels)
     }
 }
 
@@ -89,6 +154,50 @@ impl Table {
     }
 }
 
+/// A delay arc to an output: index_1 the related pin's slew, index_2 the load. `rise` and
+/// `fall` are (delay, transition) of the output rising and falling, where it does.
+#[derive(Debug, Clone)]
+pub struct DelayArc {
+    pub output: String,
+    pub related: String,
+    /// rising_edge, falling_edge, clear, preset; and non_unate, positive_unate,
+    /// negative_unate: as the delay benches showed them.
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub rise: Option<(Table, Table)>,
+    pub fall: Option<(Table, Table)>,
+}
+
+/// A constraint arc on an input: index_1 the related (clock) pin's slew, index_2 the
+/// constrained pin's. `rise` and `fall` are the constrained pin rising and falling.
+#[derive(Debug, Clone)]
+pub struct ConstraintArc {
+    pub pin: String,
+    pub related: String,
+    /// setup_rising, hold_rising, recovery_rising, removal_rising (or _falling).
+    pub timing_type: String,
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
+}
+
+/// Minimum pulse widths of a pin by its own slew (s): high and low pulses, where it has them.
+#[derive(Debug, Clone)]
+pub struct PulseWidth {
+    pub pin: String,
+    pub high: Option<Vec<f64>>,
+    pub low: Option<Vec<f64>>,
+}
+
+/// Internal energy (J) of the related pin's edges that make the output rise and fall:
+/// index_1 the related pin's slew, index_2 the load.
+#[derive(Debug, Clone)]
+pub struct PowerArc {
+    pub output: String,
+    pub related: String,
+    pub rise: Table,
+    pub fall: Table,
+}
+
 /// Everything the Liberty of one cell at one corner says, in SI units.
 #[derive(Debug, Clone)]
 pub struct Characterization {
@@ -97,33 +206,22 @@ pub struct Characterization {
     pub vdd: f64,
     pub temp_c: f64,
     pub netlist_origin: String,
-    pub pins: FlopPins,
-    /// CLK -> Q, rising_edge: index_1 CLK slew, index_2 load.
-    pub cell_rise: Table,
-    pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
-    /// Internal energy of the CLK edge that makes Q rise / fall (J), load energy excluded.
-    pub rise_energy: Table,
-    pub fall_energy: Table,
-    /// RESET_B -> Q clear (worst of CLK low and CLK high): index_1 RESET_B slew, index_2 load.
-    pub clear_fall: Table,
-    pub clear_fall_transition: Table,
-    /// Internal energy of a CLK edge that leaves Q as it is, by CLK slew (J).
-    pub clk_rise_energy: Vec<f64>,
-    pub clk_fall_energy: Vec<f64>,
-    /// Constraints: index_1 CLK slew, index_2 constrained pin slew (s).
-    pub setup_rise: Table,
-    pub setup_fall: Table,
-    pub hold_rise: Table,
-    pub hold_fall: Table,
-    pub recovery_rise: Table,
-    pub removal_rise: Table,
-    /// Minimum pulse widths by the pin's own slew (s).
-    pub mpw_clk_high: Vec<f64>,
-    pub mpw_clk_low: Vec<f64>,
-    pub mpw_reset_low: Vec<f64>,
+    /// The function statement the benches were derived from (the Liberty's ff group).
+    pub function: Function,
+    pub roles: Roles,
+    pub delay_slews: Vec<f64>,
+    pub delay_loads: Vec<f64>,
     pub constraint_slews: Vec<f64>,
+    /// Each output's arcs: from the clock, then from each asynchronous input.
+    pub delay_arcs: Vec<DelayArc>,
+    /// Setup and hold of each synchronous input, recovery and removal of each asynchronous one.
+    pub constraint_arcs: Vec<ConstraintArc>,
+    /// The clock's, then each asynchronous input's.
+    pub pulse_widths: Vec<PulseWidth>,
+    pub output_power: Vec<PowerArc>,
+    /// Internal energy of a clock edge that leaves the state as it is, by clock slew (J):
+    /// (pin, rising edge, falling edge).
+    pub clock_power: (String, Vec<f64>, Vec<f64>),
     /// (pin, rise capacitance, fall capacitance) in F.
     pub pin_caps: Vec<(String, f64, f64)>,
     /// (Liberty `when`, leakage power in W).
@@ -132,24 +230,30 @@ pub struct Characterization {
     pub constraint_load: f64,
     /// ngspice runs (transients and the leakage's DC point).
     pub simulations: usize,
-    /// The arcs to Q as the delay benches showed them (their timing types and senses), and
-    /// Q after a clock edge as a function of D.
-    pub clock_arc: TimingArc,
-    pub async_arc: TimingArc,
-    pub next_state: String,
 }
 
 impl Characterization {
     pub fn cell_leakage(&self) -> f64 {
         self.leakage.iter().map(|l| l.1).sum::<f64>() / self.leakage.len().max(1) as f64
     }
+    /// The delay arc of `output` from `related`.
+    pub fn delay_arc(&self, output: &str, related: &str) -> Option<&DelayArc> {
+        self.delay_arcs.iter().find(|a| a.output == output && a.related == related)
+    }
+    /// The constraint arc of `pin` whose timing type starts with `kind` (setup, hold, recovery, removal).
+    pub fn constraint_arc(&self, pin: &str, kind: &str) -> Option<&ConstraintArc> {
+        self.constraint_arcs.iter().find(|a| a.pin == pin && a.timing_type.starts_with(kind))
+    }
+    pub fn pulse_width(&self, pin: &str) -> Option<&PulseWidth> {
+        self.pulse_widths.iter().find(|p| p.pin == pin)
+    }
 }
 
 /// The corner's settings, axes and time scale shared by every bench.
-struct Ctx<'a> {
+pub struct Ctx<'a> {
     kit: &'a Kit,
     set: Setting,
-    pins: FlopPins,
+    pub roles: Roles,
     slews: Vec<f64>,
     loads: Vec<f64>,
     cslews: Vec<f64>,
@@ -162,8 +266,8 @@ struct Ctx<'a> {
     progress: Progress,
 }
 
-/// Time scale of the cell at the corner from three probes: a linear model of (CLK->Q delay
-/// plus output transition) in input slew and load, used only to size windows and steps.
+/// Time scale of the cell at the corner from three probes: a linear model of (clock->output
+/// delay plus output transition) in input slew and load, used only to size windows and steps.
 #[derive(Debug, Clone, Copy)]
 struct Scale {
     s0: f64,
@@ -205,6 +309,9 @@ impl<'a> Ctx<'a> {
     fn vdd(&self) -> f64 {
         self.set.vdd
     }
+    fn volts(&self, high: bool) -> f64 {
+        if high { self.set.vdd } else { 0.0 }
+    }
     /// Runs a bench; a .meas that finds no crossing is left unset (searches ask "did Q
     /// switch?"), and RunOutput::get names it where a figure needs it.
     fn run(&self, dir: &Path, name: &str, b: &Bench) -> Result<crate::spice::RunOutput> {
@@ -217,12 +324,15 @@ impl<'a> Ctx<'a> {
         out
     }
     fn new_bench(&self, title: &str, load: f64) -> Bench {
-        Bench::new(title, &self.pins.q, load)
+        let outputs: Vec<String> = self.roles.outputs.iter().map(|o| o.0.clone()).collect();
+        Bench::new(title, &outputs, load)
     }
 }
 
-/// Characterizes `netlist` (a cell with FlopPins roles) at `corner`.
+/// Characterizes `netlist` of `cell` (its function statement from crate::cells) at `corner`.
 pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, corner: &str, opts: &Options) -> Result<Characterization> {
+    let function = crate::cells::function(cell)?;
+    let roles = Roles::of(&function)?;
     let c = spec.corner(corner)?;
     let axes = spec.corner_axes(corner)?;
     let lib = &spec.liberty;
@@ -235,26 +345,43 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         ramp_per_slew: 100.0 / (lib.slew_upper_pct - lib.slew_lower_pct),
         netlist: netlist.clone(),
     };
-    let pins = FlopPins::dfr();
-    for p in [&pins.d, &pins.clk, &pins.reset_b, &pins.q] {
+    for p in roles.inputs.iter().chain(roles.outputs.iter().map(|o| &o.0)) {
         if !netlist.pins.contains(p) {
-            return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p}", netlist.path.display(), netlist.subckt)));
+            return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p} (function statement of {cell})", netlist.path.display(), netlist.subckt)));
         }
     }
     // The searches of step 3, listed first: with them the runs of the corner are known.
     let cn = axes.constraint_slew_ns.len();
-    let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall, Kind::Recovery, Kind::Removal];
-    let mut searches = Vec::new();
-    for kind in kinds {
-        for a in 0..cn {
-            for b in 0..cn {
-                searches.push(Search { kind, rel: a, con: b });
+    let mut tables = Vec::new();
+    for p in &roles.syncs {
+        for setup in [true, false] {
+            for to in [true, false] {
+                let pin = p.clone();
+                tables.push(if setup { Check::Setup { pin, to } } else { Check::Hold { pin, to } });
             }
         }
     }
-    for kind in [Kind::MpwClkHigh1, Kind::MpwClkHigh0, Kind::MpwClkLow1, Kind::MpwClkLow0, Kind::MpwResetLowClk0, Kind::MpwResetLowClk1] {
-        for a in 0..cn {
-            searches.push(Search { kind, rel: a, con: a });
+    for a in 0..roles.asyncs.len() {
+        tables.push(Check::Recovery { a });
+        tables.push(Check::Removal { a });
+    }
+    let mut searches = Vec::new();
+    for check in &tables {
+        for rel in 0..cn {
+            for con in 0..cn {
+                searches.push(Search { check: check.clone(), rel, con });
+            }
+        }
+    }
+    let mut pulses: Vec<Check> = [(true, true), (true, false), (false, true), (false, false)].into_iter().map(|(high, value)| Check::ClockPulse { high, value }).collect();
+    for a in 0..roles.asyncs.len() {
+        for clock_active in [false, true] {
+            pulses.push(Check::AsyncPulse { a, clock_active });
+        }
+    }
+    for check in &pulses {
+        for k in 0..cn {
+            searches.push(Search { check: check.clone(), rel: k, con: k });
         }
     }
     // 3 probes; the capacitance walk and one reference a constraint slew; the leakage's
@@ -263,7 +390,7 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
     let mut ctx = Ctx {
         kit,
         set,
-        pins,
+        roles,
         slews: axes.delay_slew_ns.iter().map(|v| v * ns).collect(),
         loads: axes.delay_load_pf.iter().map(|v| v * pf).collect(),
         cslews: axes.constraint_slew_ns.iter().map(|v| v * ns).collect(),
@@ -297,7 +424,7 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
     }
     let outs = pool.run(&walk_and_refs, |dir, &k| {
         if k == 0 {
-            capacitance_walk(&ctx, dir).map(|(c, s)| Out2::Walk(c, s))
+            walk::capacitance_walk(&ctx, dir).map(|(c, s)| Out2::Walk(c, s))
         } else {
             reference(&ctx, dir, ctx.cslews[k - 1]).map(|(r, f)| Out2::Reference(r, f))
         }
@@ -314,8 +441,8 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             Out2::Reference(r, f) => refs.push((r, f)),
         }
     }
-    let mut walk = pool.run(&[()], |dir, _| held_leakage(&ctx, dir, &states))?.remove(0);
-    walk.caps = caps;
+    let mut held = pool.run(&[()], |dir, _| walk::held_leakage(&ctx, dir, &states))?.remove(0);
+    held.caps = caps;
 
     // 3. Constraint searches and delay points in one pool, searches (the longer jobs) first.
     #[derive(Clone, Copy)]
@@ -325,7 +452,7 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
     }
     enum Out {
         Search(f64),
-        Delay(DelayPoint),
+        Delay(Box<DelayPoint>),
     }
     let mut jobs: Vec<Job> = (0..searches.len()).map(Job::Search).collect();
     for i in (0..ctx.slews.len()).rev() {
@@ -334,533 +461,424 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         }
     }
     let outs = pool.run(&jobs, |dir, job| match *job {
-        Job::Search(k) => search(&ctx, dir, &searches[k], refs[searches[k].rel]).map(Out::Search),
-        Job::Delay(i, j) => delay_point(&ctx, dir, i, j, &walk).map(Out::Delay),
+        Job::Search(k) => search::search(&ctx, dir, &searches[k], refs[searches[k].rel]).map(Out::Search),
+        Job::Delay(i, j) => delay_point(&ctx, dir, i, j, &held).map(|p| Out::Delay(Box::new(p))),
     })?;
     let n = ctx.slews.len();
     let m = ctx.loads.len();
-    let mut points = vec![vec![None; m]; n];
+    let mut points: Vec<Vec<Option<DelayPoint>>> = vec![vec![None; m]; n];
     let mut results = vec![0.0; searches.len()];
     for (job, out) in jobs.iter().zip(outs) {
         match (job, out) {
-            (Job::Delay(i, j), Out::Delay(p)) => points[*i][*j] = Some(p),
+            (Job::Delay(i, j), Out::Delay(p)) => points[*i][*j] = Some(*p),
             (Job::Search(k), Out::Search(x)) => results[*k] = x,
             _ => unreachable!(),
         }
     }
-    let pt = |i: usize, j: usize| points[i][j].clone().unwrap();
-    let found = |kind: Kind, a: usize, b: usize| -> f64 {
-        searches.iter().zip(&results).find(|(s, _)| s.kind == kind && s.rel == a && s.con == b).map(|(_, r)| *r).unwrap()
+    let pt = |i: usize, j: usize| points[i][j].as_ref().unwrap();
+    let found = |check: &Check, a: usize, b: usize| -> f64 {
+        searches.iter().zip(&results).find(|(s, _)| s.check == *check && s.rel == a && s.con == b).map(|(_, r)| *r).unwrap()
     };
-    let ctab = |kind: Kind| Table::filled(&ctx.cslews, &ctx.cslews, |a, b| found(kind, a, b));
-    let cvec = |kind: Kind| (0..cn).map(|a| found(kind, a, a)).collect::<Vec<f64>>();
-
+    let ctab = |check: Check| Table::filled(&ctx.cslews, &ctx.cslews, |a, b| found(&check, a, b));
+    // Each pulse width is the worse of its two searches: capturing a 1 and a 0 (clock), with
+    // the clock at rest and active (asynchronous inputs).
+    let worst = |x: Check, y: Check| -> Vec<f64> { (0..cn).map(|k| found(&x, k, k).max(found(&y, k, k))).collect() };
     let slews = ctx.slews.clone();
     let loads = ctx.loads.clone();
-    let responses: Vec<Response> = points.iter().flatten().flat_map(|p| p.clone().unwrap().responses).collect();
-    let (clock_arc, async_arc, next_state) = derive_arcs(&ctx.pins, &responses)?;
-    // Each pulse width is the worse of its two searches: capturing a 1 and a 0 (CLK), with
-    // CLK low and high (RESET_B).
-    let worst = |a: Kind, b: Kind| -> Vec<f64> { cvec(a).iter().zip(cvec(b)).map(|(x, y)| x.max(y)).collect() };
+    let delay_table = |f: &dyn Fn(&DelayPoint) -> f64| Table::filled(&slews, &loads, |i, j| f(pt(i, j)));
+
+    let responses: Vec<Response> = points.iter().flatten().flat_map(|p| p.as_ref().unwrap().responses.clone()).collect();
+    let measured = arcs::derive_arcs(&ctx.roles, &responses)?;
+    let r = &ctx.roles;
+    let arc_of = |output: &str, pin: &str| -> &TimingArc { measured.iter().find(|a| a.output == output && a.pin == pin).expect("derive_arcs gives every arc") };
+    let mut delay_arcs = Vec::new();
+    for (k, (output, _)) in r.outputs.iter().enumerate() {
+        let a = arc_of(output, &r.clock);
+        delay_arcs.push(DelayArc {
+            output: output.clone(),
+            related: r.clock.clone(),
+            timing_type: a.timing_type().into(),
+            timing_sense: a.timing_sense().into(),
+            rise: Some((delay_table(&|p| p.clock[k][0]), delay_table(&|p| p.clock[k][2]))),
+            fall: Some((delay_table(&|p| p.clock[k][1]), delay_table(&|p| p.clock[k][3]))),
+        });
+        for (n, ap) in r.asyncs.iter().enumerate() {
+            let a = arc_of(output, &ap.pin);
+            let tables = (delay_table(&|p| p.asyncs[k][n].0), delay_table(&|p| p.asyncs[k][n].1));
+            let rises = r.out_level(k, ap.forces());
+            delay_arcs.push(DelayArc {
+                output: output.clone(),
+                related: ap.pin.clone(),
+                timing_type: a.timing_type().into(),
+                timing_sense: a.timing_sense().into(),
+                rise: rises.then(|| tables.clone()),
+                fall: (!rises).then_some(tables),
+            });
+        }
+    }
+    let edge = if r.rising { "rising" } else { "falling" };
+    let mut constraint_arcs = Vec::new();
+    for p in &r.syncs {
+        for (kind, setup) in [("setup", true), ("hold", false)] {
+            let check = |to: bool| if setup { Check::Setup { pin: p.clone(), to } } else { Check::Hold { pin: p.clone(), to } };
+            constraint_arcs.push(ConstraintArc { pin: p.clone(), related: r.clock.clone(), timing_type: format!("{kind}_{edge}"), rise: Some(ctab(check(true))), fall: Some(ctab(check(false))) });
+        }
+    }
+    for (n, ap) in r.asyncs.iter().enumerate() {
+        // The constraint is on the releasing edge: rising for an active-low input.
+        let releases_rising = !ap.asserted();
+        for (kind, check) in [("recovery", Check::Recovery { a: n }), ("removal", Check::Removal { a: n })] {
+            let t = ctab(check);
+            constraint_arcs.push(ConstraintArc {
+                pin: ap.pin.clone(),
+                related: r.clock.clone(),
+                timing_type: format!("{kind}_{edge}"),
+                rise: releases_rising.then(|| t.clone()),
+                fall: (!releases_rising).then_some(t),
+            });
+        }
+    }
+    let mut pulse_widths = vec![PulseWidth {
+        pin: r.clock.clone(),
+        high: Some(worst(Check::ClockPulse { high: true, value: true }, Check::ClockPulse { high: true, value: false })),
+        low: Some(worst(Check::ClockPulse { high: false, value: true }, Check::ClockPulse { high: false, value: false })),
+    }];
+    for (n, ap) in r.asyncs.iter().enumerate() {
+        let w = worst(Check::AsyncPulse { a: n, clock_active: false }, Check::AsyncPulse { a: n, clock_active: true });
+        let high = ap.asserted();
+        pulse_widths.push(PulseWidth { pin: ap.pin.clone(), high: high.then(|| w.clone()), low: (!high).then_some(w) });
+    }
+    // The first output's internal power: the clock edges that make it rise and fall.
+    let (first, follows) = &r.outputs[0];
+    let (state_rise, state_fall) = (delay_table(&|p| p.state_rise_energy), delay_table(&|p| p.state_fall_energy));
+    let output_power = vec![PowerArc {
+        output: first.clone(),
+        related: r.clock.clone(),
+        rise: if *follows { state_rise.clone() } else { state_fall.clone() },
+        fall: if *follows { state_fall } else { state_rise },
+    }];
+    let clock_power = (r.clock.clone(), (0..n).map(|i| pt(i, 0).clk_rise_energy).collect(), (0..n).map(|i| pt(i, 0).clk_fall_energy).collect());
     Ok(Characterization {
         cell: spec.cell_name(cell),
         corner: corner.into(),
         vdd: c.vdd,
         temp_c: c.temp_c,
         netlist_origin: netlist.origin.clone(),
-        pins: ctx.pins.clone(),
-        cell_rise: Table::filled(&slews, &loads, |i, j| pt(i, j).rise),
-        cell_fall: Table::filled(&slews, &loads, |i, j| pt(i, j).fall),
-        rise_transition: Table::filled(&slews, &loads, |i, j| pt(i, j).rise_tr),
-        fall_transition: Table::filled(&slews, &loads, |i, j| pt(i, j).fall_tr),
-        rise_energy: Table::filled(&slews, &loads, |i, j| pt(i, j).rise_energy),
-        fall_energy: Table::filled(&slews, &loads, |i, j| pt(i, j).fall_energy),
-        clear_fall: Table::filled(&slews, &loads, |i, j| pt(i, j).clear),
-        clear_fall_transition: Table::filled(&slews, &loads, |i, j| pt(i, j).clear_tr),
-        clk_rise_energy: (0..n).map(|i| pt(i, 0).clk_rise_energy).collect(),
-        clk_fall_energy: (0..n).map(|i| pt(i, 0).clk_fall_energy).collect(),
-        setup_rise: ctab(Kind::SetupRise),
-        setup_fall: ctab(Kind::SetupFall),
-        hold_rise: ctab(Kind::HoldRise),
-        hold_fall: ctab(Kind::HoldFall),
-        recovery_rise: ctab(Kind::Recovery),
-        removal_rise: ctab(Kind::Removal),
-        mpw_clk_high: worst(Kind::MpwClkHigh1, Kind::MpwClkHigh0),
-        mpw_clk_low: worst(Kind::MpwClkLow1, Kind::MpwClkLow0),
-        mpw_reset_low: worst(Kind::MpwResetLowClk0, Kind::MpwResetLowClk1),
+        function,
+        roles: ctx.roles.clone(),
+        delay_slews: slews.clone(),
+        delay_loads: loads.clone(),
         constraint_slews: ctx.cslews.clone(),
-        pin_caps: walk.caps.clone(),
-        leakage: walk.leakage.clone(),
+        delay_arcs,
+        constraint_arcs,
+        pulse_widths,
+        output_power,
+        clock_power,
+        pin_caps: held.caps.clone(),
+        leakage: held.leakage.clone(),
         constraint_load: ctx.loads[0],
         simulations: ctx.progress.done(),
-        clock_arc,
-        async_arc,
-        next_state,
     })
 }
 
-/// Probe: Q rises then falls at one (slew, load) with slots long enough for any cell the
-/// corner's axes were made for (ten times the last slew). Returns max(delay + transition).
+/// Moves the synchronous inputs that differ from `from` to their level in `to`.
+fn set_syncs(ctx: &Ctx, b: &mut Bench, from: &BTreeMap<String, bool>, to: &BTreeMap<String, bool>, t50: f64, full: f64) -> Result<()> {
+    for p in &ctx.roles.syncs {
+        if from[p] != to[p] {
+            b.ramp(p, t50, ctx.volts(to[p]), full)?;
+        }
+    }
+    Ok(())
+}
+
+/// The opening of the delay, reference and probe benches, in slots t long (f and ff the full
+/// ramps of the slew under test and of a fast edge): every asynchronous input asserted from
+/// t = 0 and released in slot 0 (fast), the synchronous inputs set to capture 1; the clock's
+/// active edge in slot 1 (the state rises), back at rest in slot 2 with the synchronous inputs
+/// set to capture 0 at 2.5 slots, active again in slot 3 (the state falls). A cell without
+/// an asynchronous input captures 0 by a fast clock pulse in slot 0 first.
+fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -> Result<Bench> {
+    let r = &ctx.roles;
+    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let (active, rest) = (ctx.volts(r.clock_level(true)), ctx.volts(r.clock_level(false)));
+    let mut b = ctx.new_bench(title, load);
+    for a in &r.asyncs {
+        b.input(&a.pin, ctx.volts(a.asserted()));
+        b.ramp(&a.pin, LEAD * t + ff / 2.0, ctx.volts(!a.asserted()), ff)?;
+    }
+    b.input(&r.clock, rest);
+    if r.asyncs.is_empty() {
+        for p in &r.syncs {
+            b.input(p, ctx.volts(r.capture(false)[p]));
+        }
+        b.pulse(&r.clock, LEAD * t + ff / 2.0, 0.4 * t, active, ff)?;
+        set_syncs(ctx, &mut b, r.capture(false), r.capture(true), 0.75 * t, ff)?;
+    } else {
+        for p in &r.syncs {
+            b.input(p, ctx.volts(r.capture(true)[p]));
+        }
+    }
+    b.ramp(&r.clock, ev(1.0), active, f)?;
+    b.ramp(&r.clock, ev(2.0), rest, f)?;
+    set_syncs(ctx, &mut b, r.capture(true), r.capture(false), 2.5 * t, ff)?;
+    b.ramp(&r.clock, ev(3.0), active, f)?;
+    Ok(b)
+}
+
+/// The slots of the opening where the first output rises and falls.
+fn first_output_slots(ctx: &Ctx) -> (usize, usize) {
+    if ctx.roles.outputs[0].1 { (1, 3) } else { (3, 1) }
+}
+
+/// Probe: the first output rises and falls at one (slew, load) with slots long enough for any
+/// cell the corner's axes were made for (ten times the last slew). Returns max(delay +
+/// transition).
 fn probe(ctx: &Ctx, dir: &Path, s: f64, load: f64) -> Result<f64> {
     let t = ctx.ramp(s) + 10.0 * ctx.slews.last().unwrap();
-    let mut b = ctx.new_bench("probe", load);
-    let p = ctx.pins.clone();
     let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
     let v = ctx.vdd();
-    b.input(&p.reset_b, 0.0);
-    b.input(&p.clk, 0.0);
-    b.input(&p.d, v);
-    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
-    let e1 = t + LEAD * t + f / 2.0;
-    b.ramp(&p.clk, e1, v, f)?;
-    b.ramp(&p.clk, 2.0 * t + LEAD * t + f / 2.0, 0.0, f)?;
-    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
-    let e3 = 3.0 * t + LEAD * t + f / 2.0;
-    b.ramp(&p.clk, e3, v, f)?;
-    b.meas_cross("dr", v / 2.0, true, t);
-    b.meas_cross("hr", ctx.vhi, true, t);
-    b.meas_cross("df", v / 2.0, false, 3.0 * t);
-    b.meas_cross("lf", ctx.vlo, false, 3.0 * t);
+    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
+    let mut b = capture_opening(ctx, "probe", load, t, f, ff)?;
+    let q = ctx.roles.outputs[0].0.clone();
+    let (kr, kf) = first_output_slots(ctx);
+    b.meas_cross("dr", &q, v / 2.0, true, kr as f64 * t);
+    b.meas_cross("hr", &q, ctx.vhi, true, kr as f64 * t);
+    b.meas_cross("df", &q, v / 2.0, false, kf as f64 * t);
+    b.meas_cross("lf", &q, ctx.vlo, false, kf as f64 * t);
     b.tstop = 4.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
     let o = ctx.run(dir, &format!("probe_{}.sp", (load * 1e18).round()), &b)?;
     let (Some(hr), Some(lf)) = (o.measures.get("hr"), o.measures.get("lf")) else {
         return Err(Error::Tool(format!(
-            "{}: Q did not switch within {t:e} s at slew {s:e} s, load {load:e} F: the cell is slower than the corner's axes assume",
+            "{}: {q} did not switch within {t:e} s at slew {s:e} s, load {load:e} F: the cell is slower than the corner's axes assume",
             o.deck.display()
         )));
     };
-    Ok((hr - e1).max(lf - e3))
+    Ok((hr - ev(kr)).max(lf - ev(kf)))
 }
 
 #[derive(Debug, Clone)]
 struct DelayPoint {
-    rise: f64,
-    fall: f64,
-    rise_tr: f64,
-    fall_tr: f64,
-    rise_energy: f64,
-    fall_energy: f64,
-    clear: f64,
-    clear_tr: f64,
+    /// Each output's clock arc: delay rising, delay falling, transition rising, falling.
+    clock: Vec<[f64; 4]>,
+    /// [output][asynchronous input]: (delay, transition), the worse of the clock at rest and active.
+    asyncs: Vec<Vec<(f64, f64)>>,
+    /// Internal energy of the clock edge that makes the state rise / fall (J), loads excluded.
+    state_rise_energy: f64,
+    state_fall_energy: f64,
+    /// Internal energy of a clock edge that leaves the state as it is.
     clk_rise_energy: f64,
     clk_fall_energy: f64,
     responses: Vec<Response>,
 }
 
-/// The opening of the delay and reference benches: RESET_B released in slot 0, Q captures 1
-/// at the clock edge of slot 1 and, with D lowered at 2.5 slots, 0 at slot 3. Slots are t
-/// long; f and ff are the full ramps of the slew under test and of a fast edge.
-fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -> Result<Bench> {
-    let (v, p) = (ctx.vdd(), &ctx.pins);
-    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
-    let mut b = ctx.new_bench(title, load);
-    b.input(&p.reset_b, 0.0);
-    b.input(&p.clk, 0.0);
-    b.input(&p.d, v);
-    b.ramp(&p.reset_b, LEAD * t + ff / 2.0, v, ff)?;
-    b.ramp(&p.clk, ev(1.0), v, f)?;
-    b.ramp(&p.clk, ev(2.0), 0.0, f)?;
-    b.ramp(&p.d, 2.5 * t, 0.0, ff)?;
-    b.ramp(&p.clk, ev(3.0), v, f)?;
-    Ok(b)
+/// (time, every input's level in Roles::inputs order, state) after each input edge.
+type Timeline = Vec<(f64, Vec<bool>, Option<bool>)>;
+
+/// The state the statement gives after each input edge of `b` (at its 50% time).
+fn logic(ctx: &Ctx, b: &Bench) -> Result<Timeline> {
+    let r = &ctx.roles;
+    let v = ctx.vdd();
+    let mut levels: BTreeMap<String, bool> = BTreeMap::new();
+    for p in &r.inputs {
+        let w = b.inputs.get(p).ok_or_else(|| Error::Tool(format!("bench {}: no source on {p}", b.title)))?;
+        levels.insert(p.clone(), w.initial() > v / 2.0);
+    }
+    let as_vec = |l: &BTreeMap<String, bool>| r.inputs.iter().map(|p| l[p]).collect::<Vec<bool>>();
+    let mut iq = r.function.forced(&levels)?;
+    let mut out = vec![(f64::NEG_INFINITY, as_vec(&levels), iq)];
+    let mut edges = b.edges();
+    edges.sort_by(|x, y| (x.start + x.end).total_cmp(&(y.start + y.end)));
+    for e in edges {
+        iq = r.function.respond(&levels, &e.pin, e.rising, iq)?;
+        levels.insert(e.pin.clone(), e.rising);
+        out.push(((e.start + e.end) / 2.0, as_vec(&levels), iq));
+    }
+    Ok(out)
 }
 
 /// One transient for delay point (slew i, load j). Slots of length T, each one event:
-///  0 RESET_B up (fast) | 1 CLK up, Q rises | 2 CLK down, D down at mid | 3 CLK up, Q falls
-///  4 CLK down (clock energy, Q=0) | 5 CLK up, Q stays 0 (clock energy) | 6 CLK down, D up at mid
-///  7 CLK up, Q rises | 8 CLK down (clock energy, Q=1) | 9 RESET_B down with CLK low: clear
-///  10 RESET_B up (fast) | 11 CLK up, Q rises | 12 RESET_B down with CLK high: clear.
-fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, walk: &Walk) -> Result<DelayPoint> {
+///  0-3 the opening (capture_opening): the state rises in slot 1, falls in slot 3
+///  4 clock to rest (clock energy, state 0) | 5 clock active, the state stays 0 (clock energy)
+///  6 clock to rest, the synchronous inputs set to capture 1 at mid | 7 clock active, state 1
+///  8 clock to rest (clock energy, state 1)
+///  then for each asynchronous input, from the state it does not force: asserted with the
+///  clock at rest (an arc) | released (fast) | clock active | asserted with the clock active
+///  (an arc); a second one first releases the first and brings the clock to rest, and sets
+///  the synchronous inputs and the state it needs. dfr_1: 9 RESET_B down, 10 up, 11 CLK up,
+///  12 RESET_B down.
+fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, held: &Walk) -> Result<DelayPoint> {
+    let r = &ctx.roles;
     let (s, load) = (ctx.slews[i], ctx.loads[j]);
     let t = ctx.slot(s, load);
     let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
     let v = ctx.vdd();
-    let p = ctx.pins.clone();
-    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
+    let fast_ev = |k: usize| k as f64 * t + LEAD * t + ff / 2.0;
+    let (active, rest) = (ctx.volts(r.clock_level(true)), ctx.volts(r.clock_level(false)));
     let mut b = capture_opening(ctx, &format!("delay point slew {s:e} load {load:e}"), load, t, f, ff)?;
-    b.ramp(&p.clk, ev(4.0), 0.0, f)?;
-    b.ramp(&p.clk, ev(5.0), v, f)?;
-    b.ramp(&p.clk, ev(6.0), 0.0, f)?;
-    b.ramp(&p.d, 6.5 * t, v, ff)?;
-    b.ramp(&p.clk, ev(7.0), v, f)?;
-    b.ramp(&p.clk, ev(8.0), 0.0, f)?;
-    b.ramp(&p.reset_b, ev(9.0), 0.0, f)?;
-    b.ramp(&p.reset_b, 10.0 * t + LEAD * t + ff / 2.0, v, ff)?;
-    b.ramp(&p.clk, ev(11.0), v, f)?;
-    b.ramp(&p.reset_b, ev(12.0), 0.0, f)?;
-    for (k, rise) in [(1, true), (3, false), (9, false), (12, false)] {
-        let from = k as f64 * t;
-        b.meas_cross(&format!("d{k}"), v / 2.0, rise, from);
-        b.meas_cross(&format!("lo{k}"), ctx.vlo, rise, from);
-        b.meas_cross(&format!("hi{k}"), ctx.vhi, rise, from);
-        b.meas_at(&format!("end{k}"), "v(out)", from + t);
+    b.ramp(&r.clock, ev(4), rest, f)?;
+    b.ramp(&r.clock, ev(5), active, f)?;
+    b.ramp(&r.clock, ev(6), rest, f)?;
+    set_syncs(ctx, &mut b, r.capture(false), r.capture(true), 6.5 * t, ff)?;
+    b.ramp(&r.clock, ev(7), active, f)?;
+    b.ramp(&r.clock, ev(8), rest, f)?;
+    let mut k = 9;
+    let (mut state, mut syncs) = (true, r.capture(true).clone());
+    let mut async_slots = Vec::new();
+    for (n, a) in r.asyncs.iter().enumerate() {
+        if n > 0 {
+            let prev = &r.asyncs[n - 1];
+            b.ramp(&prev.pin, fast_ev(k), ctx.volts(!prev.asserted()), ff)?;
+            b.ramp(&r.clock, ev(k + 1), rest, f)?;
+            k += 2;
+        }
+        let from = !a.forces();
+        if syncs != *r.capture(from) {
+            set_syncs(ctx, &mut b, &syncs, r.capture(from), fast_ev(k), ff)?;
+            syncs = r.capture(from).clone();
+            k += 1;
+        }
+        if state != from {
+            b.ramp(&r.clock, ev(k), active, f)?;
+            b.ramp(&r.clock, ev(k + 1), rest, f)?;
+            k += 2;
+        }
+        b.ramp(&a.pin, ev(k), ctx.volts(a.asserted()), f)?;
+        b.ramp(&a.pin, fast_ev(k + 1), ctx.volts(!a.asserted()), ff)?;
+        b.ramp(&r.clock, ev(k + 2), active, f)?;
+        b.ramp(&a.pin, ev(k + 3), ctx.volts(a.asserted()), f)?;
+        async_slots.push([k, k + 3]);
+        k += 4;
+        state = a.forces();
     }
-    for k in [1, 3, 4, 5, 8] {
-        let from = k as f64 * t;
-        b.meas_integ(&format!("q{k}"), "i(vvdd)", from, from + t);
-        b.meas_integ(&format!("ql{k}"), "i(vload)", from, from + t);
+    // Measured slots of each output: (slot, rises).
+    let mut settled: Vec<(usize, usize, bool)> = Vec::new();
+    for (o, (pin, follows)) in r.outputs.iter().enumerate() {
+        let mut slots = vec![(1, *follows), (3, !*follows)];
+        for (n, a) in r.asyncs.iter().enumerate() {
+            for slot in async_slots[n] {
+                slots.push((slot, r.out_level(o, a.forces())));
+            }
+        }
+        for (slot, rise) in slots {
+            let from = slot as f64 * t;
+            b.meas_cross(&format!("d{slot}_{o}"), pin, v / 2.0, rise, from);
+            b.meas_cross(&format!("lo{slot}_{o}"), pin, ctx.vlo, rise, from);
+            b.meas_cross(&format!("hi{slot}_{o}"), pin, ctx.vhi, rise, from);
+            b.meas_at(&format!("end{slot}_{o}"), &Bench::v_out(pin), from + t);
+            settled.push((o, slot, rise));
+        }
     }
-    b.tstop = 13.0 * t;
+    for slot in [1, 3, 4, 5, 8] {
+        let from = slot as f64 * t;
+        b.meas_integ(&format!("q{slot}"), "i(vvdd)", from, from + t);
+    }
+    for slot in [1, 3] {
+        let from = slot as f64 * t;
+        for (o, (pin, _)) in r.outputs.iter().enumerate() {
+            b.meas_integ(&format!("ql{slot}_{o}"), &Bench::load_current(pin), from, from + t);
+        }
+    }
+    b.tstop = k as f64 * t;
     b.tmax = t / STEPS_PER_SLOT;
-    // Q just before each input edge starts and just before the next one (or the end): what
-    // Q did on that edge, from which the arcs' types and senses are derived.
+    // Each output just before each input edge starts and just before the next one (or the
+    // end): what it did on that edge, from which the arcs' types and senses are derived.
     let edges = b.edges();
-    for (k, e) in edges.iter().enumerate() {
-        let next = edges.get(k + 1).map(|n| n.start).unwrap_or(b.tstop);
-        b.meas_at(&format!("qb{k}"), "v(out)", e.start);
-        b.meas_at(&format!("qa{k}"), "v(out)", next);
+    for (e_k, e) in edges.iter().enumerate() {
+        let next = edges.get(e_k + 1).map(|n| n.start).unwrap_or(b.tstop);
+        for (o, (pin, _)) in r.outputs.iter().enumerate() {
+            b.meas_at(&format!("qb{e_k}_{o}"), &Bench::v_out(pin), e.start);
+            b.meas_at(&format!("qa{e_k}_{o}"), &Bench::v_out(pin), next);
+        }
     }
     let o = ctx.run(dir, &format!("delay_{i}_{j}.sp"), &b)?;
     let mut responses = Vec::new();
-    for (k, e) in edges.iter().enumerate() {
-        let d = b.inputs.get(&p.d).map(|w| w.level_at(e.start) > v / 2.0).unwrap_or(false);
-        let (qb, qa) = (o.get(&format!("qb{k}"))?, o.get(&format!("qa{k}"))?);
-        responses.push(Response { pin: e.pin.clone(), rising: e.rising, q_before: qb > v / 2.0, q_after: qa > v / 2.0, d });
+    for (e_k, e) in edges.iter().enumerate() {
+        let levels = r.inputs.iter().map(|p| (p.clone(), b.inputs[p].level_at(e.start) > v / 2.0)).collect();
+        let (mut before, mut after) = (Vec::new(), Vec::new());
+        for out in 0..r.outputs.len() {
+            before.push(o.get(&format!("qb{e_k}_{out}"))? > v / 2.0);
+            after.push(o.get(&format!("qa{e_k}_{out}"))? > v / 2.0);
+        }
+        responses.push(Response { pin: e.pin.clone(), rising: e.rising, levels, before, after });
     }
-    // Every slot must end settled, or the slot was too short and the figures are wrong.
-    for (k, high) in [(1, true), (3, false), (9, false), (12, false)] {
-        let e = o.get(&format!("end{k}"))?;
+    // Every measured slot must end settled, or the slot was too short and the figures are wrong.
+    for &(out, slot, high) in &settled {
+        let e = o.get(&format!("end{slot}_{out}"))?;
         if (high && e < 0.95 * v) || (!high && e > 0.05 * v) {
-            return Err(Error::Tool(format!("{}: Q not settled at the end of slot {k} ({e} V)", o.deck.display())));
+            return Err(Error::Tool(format!("{}: {} not settled at the end of slot {slot} ({e} V)", o.deck.display(), r.outputs[out].0)));
         }
     }
-    let delay = |k: usize| -> Result<f64> { Ok(o.get(&format!("d{k}"))? - ev(k as f64)) };
-    let tran = |k: usize, rise: bool| -> Result<f64> {
-        let (lo, hi) = (o.get(&format!("lo{k}"))?, o.get(&format!("hi{k}"))?);
+    let delay = |slot: usize, out: usize| -> Result<f64> { Ok(o.get(&format!("d{slot}_{out}"))? - ev(slot)) };
+    let tran = |slot: usize, out: usize, rise: bool| -> Result<f64> {
+        let (lo, hi) = (o.get(&format!("lo{slot}_{out}"))?, o.get(&format!("hi{slot}_{out}"))?);
         Ok(if rise { hi - lo } else { lo - hi })
     };
     // Internal energy of slot k: supply energy less the leakage over the slot (the mean of
     // the settled leakage of the states before and after, from the walk) and less the charge
-    // the load took from the supply on a rising Q (measured in the same run, so that
+    // the loads of the rising outputs took from the supply (measured in the same run, so that
     // integration errors cancel: at 1.2 V and 0.3 pF, C V^2 is thirty times the internal energy).
-    let energy = |k: usize, before: State, after: State, load_charged: bool| -> Result<f64> {
-        let q = -o.get(&format!("q{k}"))?;
-        let leak = (walk.current(before)? + walk.current(after)?) / 2.0 * t;
-        let ql = if load_charged { o.get(&format!("ql{k}"))? } else { 0.0 };
+    let states = logic(ctx, &b)?;
+    let state_at = |time: f64| -> Result<State> {
+        let (_, levels, iq) = states.iter().rev().find(|s| s.0 <= time).expect("the first entry is at -inf");
+        let iq = iq.ok_or_else(|| Error::Tool(format!("delay bench: the state is not known at {time:e} s")))?;
+        Ok(State { levels: levels.clone(), iq })
+    };
+    let energy = |slot: usize, rising_loads: &[usize]| -> Result<f64> {
+        let from = slot as f64 * t;
+        let q = -o.get(&format!("q{slot}"))?;
+        let leak = (held.current(&state_at(from)?)? + held.current(&state_at(from + t)?)?) / 2.0 * t;
+        let mut ql = 0.0;
+        for out in rising_loads {
+            ql += o.get(&format!("ql{slot}_{out}"))?;
+        }
         Ok(v * (q - leak - ql))
     };
-    // States (RESET_B, CLK, D, Q) around the measured slots.
-    let st = |r: bool, c: bool, d: bool, q: bool| State { r, c, d, q };
-    let (t_, f_) = (true, false);
-    let (ca, cb) = (delay(9)?, delay(12)?);
+    let rising_with = |state_rises: bool| -> Vec<usize> { (0..r.outputs.len()).filter(|&out| r.outputs[out].1 == state_rises).collect() };
+    let mut clock = Vec::new();
+    let mut asyncs = Vec::new();
+    for (out, (_, follows)) in r.outputs.iter().enumerate() {
+        let (kr, kf) = if *follows { (1, 3) } else { (3, 1) };
+        clock.push([delay(kr, out)?, delay(kf, out)?, tran(kr, out, true)?, tran(kf, out, false)?]);
+        let mut per = Vec::new();
+        for (n, a) in r.asyncs.iter().enumerate() {
+            let rise = r.out_level(out, a.forces());
+            let [lo_clk, hi_clk] = async_slots[n];
+            per.push((delay(lo_clk, out)?.max(delay(hi_clk, out)?), tran(lo_clk, out, rise)?.max(tran(hi_clk, out, rise)?)));
+        }
+        asyncs.push(per);
+    }
     Ok(DelayPoint {
-        rise: delay(1)?,
-        fall: delay(3)?,
-        rise_tr: tran(1, true)?,
-        fall_tr: tran(3, false)?,
-        rise_energy: energy(1, st(t_, f_, t_, f_), st(t_, t_, t_, t_), true)?,
-        fall_energy: energy(3, st(t_, f_, f_, t_), st(t_, t_, f_, f_), false)?,
-        clear: ca.max(cb),
-        clear_tr: tran(9, false)?.max(tran(12, false)?),
-        clk_rise_energy: energy(5, st(t_, f_, f_, f_), st(t_, t_, f_, f_), false)?,
-        clk_fall_energy: (energy(4, st(t_, t_, f_, f_), st(t_, f_, f_, f_), false)? + energy(8, st(t_, t_, t_, t_), st(t_, f_, t_, t_), false)?) / 2.0,
+        clock,
+        asyncs,
+        state_rise_energy: energy(1, &rising_with(true))?,
+        state_fall_energy: energy(3, &rising_with(false))?,
+        clk_rise_energy: energy(5, &[])?,
+        clk_fall_energy: (energy(4, &[])? + energy(8, &[])?) / 2.0,
         responses,
     })
 }
 
-/// What Q did on one input edge of a delay bench, and D's level at that edge.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Response {
-    pub pin: String,
-    pub rising: bool,
-    pub q_before: bool,
-    pub q_after: bool,
-    pub d: bool,
-}
-
-/// A timing arc to Q as simulated: the pin, the edge of it that moves Q, the ways Q moved.
-#[derive(Debug, Clone, PartialEq)]
-pub struct TimingArc {
-    pub pin: String,
-    pub rising: bool,
-    pub q_rises: bool,
-    pub q_falls: bool,
-}
-
-impl TimingArc {
-    /// Q moved both ways on one edge: an edge arc; one way only: asynchronous clear or preset.
-    pub fn timing_type(&self) -> &'static str {
-        match (self.q_rises && self.q_falls, self.rising, self.q_falls) {
-            (true, true, _) => "rising_edge",
-            (true, false, _) => "falling_edge",
-            (false, _, true) => "clear",
-            (false, _, false) => "preset",
-        }
-    }
-    /// non_unate when Q moved both ways; else positive_unate when Q moves the way the pin does.
-    pub fn timing_sense(&self) -> &'static str {
-        if self.q_rises && self.q_falls {
-            "non_unate"
-        } else if self.q_rises == self.rising {
-            "positive_unate"
-        } else {
-            "negative_unate"
-        }
-    }
-    /// The pin as Liberty's ff group names its acting edge or level: CLK (rising, high) or !CLK.
-    pub fn active(&self) -> String {
-        if self.rising {
-            self.pin.clone()
-        } else {
-            format!("!{}", self.pin)
-        }
-    }
-}
-
-/// The clock arc, the asynchronous arc and the next state (D or !D) from what Q did on every
-/// input edge. A pin that moves Q on both its edges, D moving Q, a clock that does not move Q
-/// both ways, or a reset that does, is not the flop the pins name: an error saying what was seen.
-pub fn derive_arcs(pins: &FlopPins, seen: &[Response]) -> Result<(TimingArc, TimingArc, String)> {
-    let arc_of = |pin: &str| -> Result<Option<TimingArc>> {
-        let moved: Vec<&Response> = seen.iter().filter(|r| r.pin == pin && r.q_before != r.q_after).collect();
-        let Some(first) = moved.first() else { return Ok(None) };
-        if moved.iter().any(|r| r.rising != first.rising) {
-            return Err(Error::Tool(format!("delay benches: Q changed on both the rising and the falling edges of {pin}")));
-        }
-        Ok(Some(TimingArc { pin: pin.into(), rising: first.rising, q_rises: moved.iter().any(|r| r.q_after), q_falls: moved.iter().any(|r| !r.q_after) }))
-    };
-    if let Some(a) = arc_of(&pins.d)? {
-        return Err(Error::Tool(format!("delay benches: an edge of {} moved Q ({a:?}): it is not only sampled by the clock", pins.d)));
-    }
-    let clock = match arc_of(&pins.clk)? {
-        Some(a) if a.q_rises && a.q_falls => a,
-        other => return Err(Error::Tool(format!("delay benches: {} did not move Q both ways on one of its edges ({other:?}): no clock arc", pins.clk))),
-    };
-    let reset = match arc_of(&pins.reset_b)? {
-        Some(a) if a.q_rises != a.q_falls => a,
-        other => return Err(Error::Tool(format!("delay benches: {} did not move Q one way only ({other:?}): no clear or preset arc", pins.reset_b))),
-    };
-    let captures: Vec<&Response> = seen.iter().filter(|r| r.pin == pins.clk && r.rising == clock.rising).collect();
-    let next_state = if captures.iter().all(|r| r.q_after == r.d) {
-        pins.d.clone()
-    } else if captures.iter().all(|r| r.q_after != r.d) {
-        format!("!{}", pins.d)
-    } else {
-        return Err(Error::Tool(format!("delay benches: Q after the {} edges is neither {} nor its inverse", pins.clk, pins.d)));
-    };
-    Ok((clock, reset, next_state))
-}
-
-/// CLK->Q rise and fall at the constraint load with D settled long before: the figures the
-/// constraint searches push out by `constraint_pushout`.
+/// Clock to the first output, rising and falling, at the constraint load with the inputs
+/// settled long before: the figures the constraint searches push out by `constraint_pushout`.
 fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
     let load = ctx.loads[0];
     let t = ctx.slot(s, load);
     let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
     let v = ctx.vdd();
-    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
     let mut b = capture_opening(ctx, &format!("constraint reference slew {s:e}"), load, t, f, ff)?;
-    b.meas_cross("dr", v / 2.0, true, t);
-    b.meas_cross("df", v / 2.0, false, 3.0 * t);
+    let q = ctx.roles.outputs[0].0.clone();
+    let (kr, kf) = first_output_slots(ctx);
+    b.meas_cross("dr", &q, v / 2.0, true, kr as f64 * t);
+    b.meas_cross("df", &q, v / 2.0, false, kf as f64 * t);
     b.tstop = 4.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
     let o = ctx.run(dir, &format!("reference_{}.sp", (s * 1e15).round()), &b)?;
-    Ok((o.get("dr")? - ev(1.0), o.get("df")? - ev(3.0)))
+    Ok((o.get("dr")? - ev(kr), o.get("df")? - ev(kf)))
 }
 
-/// Walks the twelve states (RESET_B, CLK, D, Q), measuring the charge each input transition
-/// draws from its source; returns the capacitances and the states in the order visited.
-#[allow(clippy::type_complexity)]
-fn capacitance_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64, f64)>, Vec<State>)> {
-    let p = ctx.pins.clone();
-    let s = ctx.fast();
-    let load = ctx.loads[0];
-    // Long slots: subthreshold nodes settle slowly after a transition (at 0.3 V the supply
-    // current is still 20% high three clk-to-Q after an edge, within 1% after thirty). The
-    // step stays that of a short slot, so that the input charges are integrated finely.
-    let short = 3.0 * ctx.slot(s, load);
-    let t = WALK_SLOT_DELAYS / 3.0 * short;
-    let f = ctx.ramp(s);
-    let v = ctx.vdd();
-    // (pin to move, to level) per slot; slot 0 moves nothing.
-    let (r, c, d) = (p.reset_b.as_str(), p.clk.as_str(), p.d.as_str());
-    let walk: [(&str, bool); 16] = [
-        ("", false),
-        (d, true),
-        (c, true),
-        (d, false),
-        (c, false),
-        (r, true),
-        (d, true),
-        (d, false),
-        (c, true),
-        (d, true),
-        (c, false),
-        (c, true),
-        (d, false),
-        (c, false),
-        (d, true),
-        (r, false),
-    ];
-    let mut b = ctx.new_bench("leakage and pin capacitance walk", load);
-    for pin in [r, c, d] {
-        b.input(pin, 0.0);
-    }
-    let (mut lr, mut lc, mut ld, mut lq) = (false, false, false, false);
-    let mut seen: Vec<(bool, bool, bool, bool)> = Vec::new();
-    let mut states = Vec::new();
-    let mut charges: Vec<(String, bool, usize)> = Vec::new();
-    for (k, (pin, to)) in walk.iter().enumerate() {
-        let t0 = k as f64 * t;
-        if !pin.is_empty() {
-            b.ramp(pin, t0 + LEAD * t + f / 2.0, if *to { v } else { 0.0 }, f)?;
-            // The charge of the transition: over a short window, less the source's settled
-            // (leakage) current over that window: a pin that drives a transparent latch
-            // carries a steady current that is not capacitance.
-            let src = format!("i(v{})", pin.to_lowercase());
-            b.meas_integ(&format!("c{k}"), &src, t0, t0 + short);
-            b.meas_avg(&format!("cl{k}"), &src, t0 + 0.9 * t, t0 + t);
-            charges.push((pin.to_string(), *to, k));
-            // The flop's own logic: the state after this slot.
-            match *pin {
-                x if x == r => lr = *to,
-                x if x == c => {
-                    if *to && lr {
-                        lq = ld;
-                    }
-                    lc = *to
-                }
-                _ => ld = *to,
-            }
-            if !lr {
-                lq = false;
-            }
-        }
-        let state = (lr, lc, ld, lq);
-        if !seen.contains(&state) {
-            seen.push(state);
-            b.meas_at(&format!("q{k}"), "v(out)", t0 + t);
-            states.push((k, state));
-        }
-    }
-    b.tstop = walk.len() as f64 * t;
-    b.tmax = short / STEPS_PER_SLOT;
-    let o = ctx.run(dir, "walk.sp", &b)?;
-    let mut visited = Vec::new();
-    for (k, (lr, lc, ld, lq)) in &states {
-        let qv = o.get(&format!("q{k}"))?;
-        if (*lq && qv < 0.9 * v) || (!*lq && qv > 0.1 * v) {
-            return Err(Error::Tool(format!("{}: Q is {qv} V in state slot {k}, expected {}", o.deck.display(), *lq as u8)));
-        }
-        visited.push(State { r: *lr, c: *lc, d: *ld, q: *lq });
-    }
-    let mut caps = Vec::new();
-    for pin in [d, c, r] {
-        let mean = |rise: bool| -> Result<f64> {
-            let ks: Vec<usize> = charges.iter().filter(|x| x.0 == pin && x.1 == rise).map(|x| x.2).collect();
-            let mut sum = 0.0;
-            for k in &ks {
-                sum += (o.get(&format!("c{k}"))? - o.get(&format!("cl{k}"))? * short).abs() / v;
-            }
-            Ok(sum / ks.len() as f64)
-        };
-        caps.push((pin.to_string(), mean(true)?, mean(false)?));
-    }
-    Ok((caps, visited))
-}
-
-/// Slots of the leakage run that bring each flop into its state (a few edges, then quiet).
-const HOLD_SLOTS: f64 = 30.0;
-
-/// Leakage of each state: one flop per state, each with its own supply, brought into its
-/// state by a few edges in a transient; then a DC operating point from the transient's last
-/// node voltages (.nodeset on every node of the cell) with the inputs at the state's levels.
-/// Why DC: after an edge the supply current settles slowly and not in proportion to the delays
-/// (at 1.2 V still 13% high 2 us after it, within 0.1% of DC only after 40 us), and a long
-/// transient's last digits follow its step; the DC point is the settled state itself.
-fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
-    let p = ctx.pins.clone();
-    // Flop k's nets: its own supply and inputs, a shared VSS.
-    let net_of = |pin: &str, k: usize| -> String {
-        match pin {
-            "VDD" => format!("vdd{k}"),
-            "VSS" => "vss".to_string(),
-            x if x == p.q => format!("q{k}"),
-            x if x == p.clk => format!("c{k}"),
-            x if x == p.d => format!("d{k}"),
-            x if x == p.reset_b => format!("r{k}"),
-            x => format!("unconnected_{x}_{k}"),
-        }
-    };
-    let v = ctx.vdd();
-    let load = ctx.loads[0];
-    let slot = ctx.slot(ctx.fast(), load);
-    let f = ctx.ramp(ctx.fast());
-    let ev = |k: f64| k * slot + LEAD * slot + f / 2.0;
-    let t_end = HOLD_SLOTS * slot;
-    let mut d = Bench::head(&ctx.set, "leakage of the held states");
-    d.push_str("VVSS vss 0 0\n");
-    for (k, st) in states.iter().enumerate() {
-        // Reset low from the start sets Q = 0 in the DC solution; Q = 1 needs one capture
-        // of D = 1, then CLK and D go to the state's levels.
-        let capture = st.r && st.q;
-        let level = |b: bool| if b { v } else { 0.0 };
-        let (mut r, mut c, mut dd) = (bench::Pwl::new(0.0), bench::Pwl::new(level(st.c && !capture)), bench::Pwl::new(level(st.d || capture)));
-        if st.r {
-            r.ramp(ev(0.0), v, f)?;
-        }
-        if capture {
-            c.ramp(ev(1.0), v, f)?;
-            if !st.c {
-                c.ramp(ev(2.0), 0.0, f)?;
-            }
-            if !st.d {
-                dd.ramp(ev(3.0), 0.0, f)?;
-            }
-        }
-        d.push_str(&format!("VVDD{k} vdd{k} 0 {v:e}\nVR{k} r{k} 0 {}\nVC{k} c{k} 0 {}\nVD{k} d{k} 0 {}\n", r.spice(), c.spice(), dd.spice()));
-        let nets: Vec<String> = ctx.set.netlist.pins.iter().map(|pin| net_of(pin, k)).collect();
-        d.push_str(&format!("X{k} {} {}\nCL{k} q{k} 0 {load:e}\n", nets.join(" "), ctx.set.netlist.subckt));
-    }
-    let tmax = slot / STEPS_PER_SLOT;
-    d.push_str(&format!(".tran {tmax:e} {:e} 0 {tmax:e}\n", t_end + tmax));
-    let inner = inner_nodes(&ctx.set.netlist)?;
-    for k in 0..states.len() {
-        d.push_str(&format!(".meas tran q{k} find v(q{k}) at={t_end:e}\n"));
-        for (j, n) in inner.iter().enumerate() {
-            d.push_str(&format!(".meas tran n{k}_{j} find v(x{k}.{n}) at={t_end:e}\n"));
-        }
-    }
-    d.push_str(".end\n");
-    let o = ctx.spice(dir, "leakage_reach.sp", &d)?;
-    // The DC deck: the same flops, inputs at their final levels, every node set to where the
-    // transient left it.
-    let mut dc = Bench::head(&ctx.set, "leakage of the held states: DC from the reached states");
-    dc.push_str("VVSS vss 0 0\n");
-    let level = |b: bool| if b { v } else { 0.0 };
-    for (k, st) in states.iter().enumerate() {
-        dc.push_str(&format!("VVDD{k} vdd{k} 0 {v:e}\nVR{k} r{k} 0 {:e}\nVC{k} c{k} 0 {:e}\nVD{k} d{k} 0 {:e}\n", level(st.r), level(st.c), level(st.d)));
-        let nets: Vec<String> = ctx.set.netlist.pins.iter().map(|pin| net_of(pin, k)).collect();
-        dc.push_str(&format!("X{k} {} {}\nCL{k} q{k} 0 {load:e}\n", nets.join(" "), ctx.set.netlist.subckt));
-        dc.push_str(&format!(".nodeset v(q{k})={:e}\n", o.get(&format!("q{k}"))?));
-        for (j, n) in inner.iter().enumerate() {
-            dc.push_str(&format!(".nodeset v(x{k}.{n})={:e}\n", o.get(&format!("n{k}_{j}"))?));
-        }
-    }
-    dc.push_str(".control\nop\n");
-    for k in 0..states.len() {
-        dc.push_str(&format!("let l{k} = i(vvdd{k})\nlet q{k} = v(q{k})\nprint l{k} q{k}\n"));
-    }
-    dc.push_str(".endc\n.end\n");
-    let o = ctx.spice(dir, "leakage_dc.sp", &dc)?;
-    let mut leak = Vec::new();
-    let mut currents = Vec::new();
-    for (k, st) in states.iter().enumerate() {
-        let qv = o.get(&format!("q{k}"))?;
-        if (st.q && qv < 0.9 * v) || (!st.q && qv > 0.1 * v) {
-            return Err(Error::Tool(format!("{}: flop {k} did not reach its state (Q {qv} V)", o.deck.display())));
-        }
-        let bang = |b: bool, n: &str| if b { n.to_string() } else { format!("!{n}") };
-        let when = [bang(st.c, &p.clk), bang(st.d, &p.d), bang(st.r, &p.reset_b), bang(st.q, &p.q)].join("&");
-        let i = -o.get(&format!("l{k}"))?;
-        leak.push((when, i * v));
-        currents.push((*st, i));
-    }
-    Ok(Walk { leakage: leak, caps: Vec::new(), currents })
-}
-
-/// The nodes inside a flat subckt (not its pins): from the element lines of its body.
 fn inner_nodes(n: &CellNetlist) -> Result<Vec<String>> {
     let text = std::fs::read_to_string(&n.path).map_err(|e| Error::Input(format!("netlist {}: {e}", n.path.display())))?;
     let mut inside = false;
@@ -900,338 +918,4 @@ fn inner_nodes(n: &CellNetlist) -> Result<Vec<String>> {
         return Err(Error::Input(format!("netlist {}: no inner nodes found in .subckt {}", n.path.display(), n.subckt)));
     }
     Ok(nodes)
-}
-
-/// A static state of the flop: RESET_B, CLK, D, Q.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-struct State {
-    r: bool,
-    c: bool,
-    d: bool,
-    q: bool,
-}
-
-/// What the leakage walk found: Liberty leakage by state, pin capacitances, supply currents.
-#[derive(Debug, Clone)]
-struct Walk {
-    leakage: Vec<(String, f64)>,
-    caps: Vec<(String, f64, f64)>,
-    currents: Vec<(State, f64)>,
-}
-
-impl Walk {
-    fn current(&self, s: State) -> Result<f64> {
-        self.currents.iter().find(|c| c.0 == s).map(|c| c.1).ok_or_else(|| Error::Tool(format!("leakage walk: state {s:?} not visited")))
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-enum Kind {
-    SetupRise,
-    SetupFall,
-    HoldRise,
-    HoldFall,
-    Recovery,
-    Removal,
-    /// CLK high pulse capturing a 1 (Q low before) and a 0 (Q high before).
-    MpwClkHigh1,
-    MpwClkHigh0,
-    /// CLK low pulse (CLK high before and after) capturing a 1 and a 0 at its rising edge.
-    MpwClkLow1,
-    MpwClkLow0,
-    /// RESET_B low pulse with CLK low and with CLK high, Q high before.
-    MpwResetLowClk0,
-    MpwResetLowClk1,
-}
-
-/// One constraint search: `rel` indexes the CLK slew, `con` the constrained pin's slew.
-#[derive(Debug, Clone, Copy)]
-struct Search {
-    kind: Kind,
-    rel: usize,
-    con: usize,
-}
-
-/// How one search step is judged.
-enum Judge {
-    /// Q must cross 50% in direction `rise` within (1+pushout) x reference after `t_clk`
-    /// and end on that side.
-    Capture { rise: bool, t_clk: f64, limit: f64 },
-    /// Q must stay below pushout x VDD (the edge is not taken).
-    StaysLow { from: f64 },
-    /// Q must end low.
-    EndsLow,
-}
-
-/// Bisection on the offset (larger always passes) with exactly `steps` simulations; the
-/// result is the smallest passing offset seen. A search that never passes, or never fails,
-/// did not bracket the constraint: an error.
-fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Result<f64> {
-    let (srel, scon) = (ctx.cslews[s.rel], ctx.cslews[s.con]);
-    let (fc, fd) = (ctx.ramp(srel), ctx.ramp(scon));
-    let r = reference.0.max(reference.1);
-    let (lo, hi) = match s.kind {
-        Kind::SetupRise | Kind::SetupFall | Kind::Recovery => (-(fc + fd) / 2.0 - r, (fc + fd) / 2.0 + 2.0 * r),
-        Kind::HoldRise | Kind::HoldFall | Kind::Removal => (-(fc + fd) / 2.0 - 2.0 * r, (fc + fd) / 2.0 + r),
-        // A pulse narrower than its ramp is a triangle (Pwl::pulse): widths start at zero.
-        _ => (0.0, fd + 3.0 * r),
-    };
-    let (mut fail, mut pass) = (lo, hi);
-    let (mut passed, mut failed) = (false, false);
-    for step in 0..ctx.steps {
-        let x = (fail + pass) / 2.0;
-        if step_passes(ctx, dir, s, x, (lo, hi), reference, step)? {
-            pass = x;
-            passed = true;
-        } else {
-            fail = x;
-            failed = true;
-        }
-    }
-    if !passed || !failed {
-        return Err(Error::Tool(format!(
-            "{:?} search (CLK slew {srel:e} s, pin slew {scon:e} s) did not bracket the constraint in [{lo:e}, {hi:e}] s (run folder {})",
-            s.kind,
-            dir.display()
-        )));
-    }
-    Ok(pass)
-}
-
-/// Builds and runs one step of a search at offset `x`.
-fn step_passes(ctx: &Ctx, dir: &Path, s: &Search, x: f64, range: (f64, f64), reference: (f64, f64), step: u32) -> Result<bool> {
-    let p = ctx.pins.clone();
-    let v = ctx.vdd();
-    let load = ctx.loads[0];
-    let (srel, scon) = (ctx.cslews[s.rel], ctx.cslews[s.con]);
-    let (fc, fd, ff) = (ctx.ramp(srel), ctx.ramp(scon), ctx.ramp(ctx.fast()));
-    let r = reference.0.max(reference.1);
-    let tp = ctx.slot(ctx.fast(), load);
-    let te = ctx.ramp(srel.max(scon)) + SLOT_DELAYS * ctx.scale.est(srel, load);
-    let (lo, hi) = range;
-    let mut b = ctx.new_bench(&format!("{:?} step {step} offset {x:e}", s.kind), load);
-    let limit_r = (1.0 + ctx.pushout) * reference.0;
-    let limit_f = (1.0 + ctx.pushout) * reference.1;
-    let lead = LEAD * tp;
-    // Initial levels (DC with RESET_B low: a defined state) and the precondition slots.
-    let (d0, c0) = match s.kind {
-        Kind::SetupRise => (0.0, 0.0),
-        Kind::MpwClkLow1 => (v, v),
-        _ => (v, 0.0),
-    };
-    b.input(&p.reset_b, 0.0);
-    b.input(&p.clk, c0);
-    b.input(&p.d, d0);
-    let release_reset = |b: &mut Bench| b.ramp(&p.reset_b, lead + ff / 2.0, v, ff);
-    // Q = 1 by one fast clock edge, then CLK low again; returns the time the slots end.
-    let capture_one = |b: &mut Bench, clk_low_after: bool| -> Result<f64> {
-        b.ramp(&p.clk, tp + lead + ff / 2.0, v, ff)?;
-        if clk_low_after {
-            b.ramp(&p.clk, 2.0 * tp + lead + ff / 2.0, 0.0, ff)?;
-            Ok(3.0 * tp)
-        } else {
-            Ok(2.0 * tp)
-        }
-    };
-    let judge;
-    let tstop;
-    // Q's level before a pulse (time, high): the search needs it, so a bench that did not reach
-    // it is an error, not a failing step.
-    let mut before: Option<(f64, bool)> = None;
-    match s.kind {
-        Kind::SetupRise | Kind::SetupFall | Kind::Recovery => {
-            let rise = s.kind != Kind::SetupFall;
-            let base = match s.kind {
-                Kind::SetupRise => {
-                    release_reset(&mut b)?;
-                    tp
-                }
-                Kind::SetupFall => {
-                    release_reset(&mut b)?;
-                    capture_one(&mut b, true)?
-                }
-                _ => 0.0,
-            };
-            let t_clk = base + lead + hi + (fc + fd) / 2.0;
-            let (pin, to) = match s.kind {
-                Kind::Recovery => (&p.reset_b, v),
-                Kind::SetupRise => (&p.d, v),
-                _ => (&p.d, 0.0),
-            };
-            b.ramp(pin, t_clk - x, to, fd)?;
-            b.ramp(&p.clk, t_clk, v, fc)?;
-            judge = Judge::Capture { rise, t_clk, limit: if rise { limit_r } else { limit_f } };
-            tstop = t_clk + fc / 2.0 + SLOT_DELAYS * r;
-        }
-        Kind::HoldRise | Kind::HoldFall | Kind::Removal => {
-            release_reset_if(&mut b, s.kind != Kind::Removal, &p.reset_b, lead + ff / 2.0, v, ff)?;
-            let base = match s.kind {
-                Kind::HoldRise => {
-                    // Q = 1, then D = 0 long before the edge that captures it.
-                    let end = capture_one(&mut b, true)?;
-                    b.ramp(&p.d, 2.5 * tp, 0.0, ff)?;
-                    end
-                }
-                Kind::HoldFall => tp,
-                _ => 0.0,
-            };
-            let t_clk = base + lead + (-lo).max(0.0) + (fc + fd) / 2.0;
-            b.ramp(&p.clk, t_clk, v, fc)?;
-            let (pin, to) = match s.kind {
-                Kind::Removal => (&p.reset_b, v),
-                Kind::HoldRise => (&p.d, v),
-                _ => (&p.d, 0.0),
-            };
-            b.ramp(pin, t_clk + x, to, fd)?;
-            judge = match s.kind {
-                Kind::HoldRise => Judge::Capture { rise: false, t_clk, limit: limit_f },
-                Kind::HoldFall => Judge::Capture { rise: true, t_clk, limit: limit_r },
-                _ => Judge::StaysLow { from: t_clk - fc / 2.0 },
-            };
-            tstop = t_clk + (x + fd / 2.0).max(fc / 2.0) + SLOT_DELAYS * r;
-        }
-        Kind::MpwClkHigh1 | Kind::MpwClkHigh0 | Kind::MpwClkLow1 | Kind::MpwClkLow0 => {
-            release_reset(&mut b)?;
-            let high = matches!(s.kind, Kind::MpwClkHigh1 | Kind::MpwClkHigh0);
-            let one = matches!(s.kind, Kind::MpwClkHigh1 | Kind::MpwClkLow1);
-            // Q before the pulse is the other value: 0 from the reset (MpwClkLow1 starts with
-            // CLK high), or 1 captured by a fast edge, then D lowered while the clock holds Q.
-            let base = match s.kind {
-                Kind::MpwClkHigh0 => {
-                    let end = capture_one(&mut b, true)?;
-                    b.ramp(&p.d, 2.5 * tp, 0.0, ff)?;
-                    end
-                }
-                Kind::MpwClkLow0 => {
-                    let end = capture_one(&mut b, false)?;
-                    b.ramp(&p.d, 1.5 * tp, 0.0, ff)?;
-                    end
-                }
-                _ => tp,
-            };
-            let t1 = base + lead + fc / 2.0;
-            b.pulse(&p.clk, t1, x, if high { v } else { 0.0 }, fc)?;
-            // The capturing edge: the pulse's rising one.
-            let t_clk = if high { t1 } else { t1 + x };
-            judge = Judge::Capture { rise: one, t_clk, limit: if one { limit_r } else { limit_f } };
-            before = Some((t1 - fc / 2.0, !one));
-            tstop = t1 + x + fc / 2.0 + PULSE_SETTLE_DELAYS * r;
-        }
-        Kind::MpwResetLowClk0 | Kind::MpwResetLowClk1 => {
-            release_reset(&mut b)?;
-            let base = capture_one(&mut b, s.kind == Kind::MpwResetLowClk0)?;
-            let t1 = base + lead + fd / 2.0;
-            b.pulse(&p.reset_b, t1, x, 0.0, fd)?;
-            judge = Judge::EndsLow;
-            before = Some((t1 - fd / 2.0, true));
-            tstop = t1 + x + fd / 2.0 + PULSE_SETTLE_DELAYS * r;
-        }
-    }
-    b.tstop = tstop;
-    b.tmax = te / STEPS_PER_SLOT;
-    match &judge {
-        Judge::Capture { rise, t_clk, .. } => {
-            b.meas_cross("tq", v / 2.0, *rise, t_clk - fc / 2.0);
-            b.meas_at("qend", "v(out)", tstop);
-        }
-        Judge::StaysLow { from } => b.meas_max("qmax", "v(out)", *from, tstop),
-        Judge::EndsLow => b.meas_at("qend", "v(out)", tstop),
-    }
-    if let Some((t, _)) = before {
-        b.meas_at("qbefore", "v(out)", t);
-    }
-    let _ = hi;
-    let name = format!("{:?}_{}_{}.sp", s.kind, s.rel, s.con).to_lowercase();
-    let o = ctx.run(dir, &name, &b)?;
-    if let Some((_, high)) = before {
-        let q = o.get("qbefore")?;
-        if (q > 0.5 * v) != high {
-            return Err(Error::Tool(format!("{}: Q is {q} V before the pulse; the {:?} search needs it {}", o.deck.display(), s.kind, if high { "high" } else { "low" })));
-        }
-    }
-    Ok(match judge {
-        Judge::Capture { rise, t_clk, limit } => {
-            let end_ok = o.measures.get("qend").map(|&q| if rise { q > 0.5 * v } else { q < 0.5 * v }).unwrap_or(false);
-            let in_time = o.measures.get("tq").map(|&tq| tq - t_clk <= limit).unwrap_or(false);
-            end_ok && in_time
-        }
-        Judge::StaysLow { .. } => o.get("qmax")? < ctx.pushout * v,
-        Judge::EndsLow => o.get("qend")? < 0.5 * v,
-    })
-}
-
-fn release_reset_if(b: &mut Bench, yes: bool, pin: &str, t50: f64, v: f64, full: f64) -> Result<()> {
-    if yes {
-        b.ramp(pin, t50, v, full)?;
-    }
-    Ok(())
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    /// What Q did on the edges of the delay bench of a rising-edge flop with active-low clear:
-    /// (pin, rising, Q before, Q after, D).
-    fn dfr_seen() -> Vec<Response> {
-        let r = |pin: &str, rising: bool, q_before: bool, q_after: bool, d: bool| Response { pin: pin.into(), rising, q_before, q_after, d };
-        vec![
-            r("RESET_B", true, false, false, true),
-            r("CLK", true, false, true, true),
-            r("CLK", false, true, true, true),
-            r("D", false, true, true, true),
-            r("CLK", true, true, false, false),
-            r("CLK", false, false, false, false),
-            r("CLK", true, false, false, false),
-            r("CLK", false, false, false, false),
-            r("D", true, false, false, false),
-            r("CLK", true, false, true, true),
-            r("CLK", false, true, true, true),
-            r("RESET_B", false, true, false, true),
-            r("RESET_B", true, false, false, true),
-            r("CLK", true, false, true, true),
-            r("RESET_B", false, true, false, true),
-        ]
-    }
-
-    fn kinds(seen: &[Response]) -> Result<[String; 7]> {
-        let (c, a, n) = derive_arcs(&FlopPins::dfr(), seen)?;
-        Ok([c.timing_type(), c.timing_sense(), &c.active(), a.timing_type(), a.timing_sense(), &a.active(), &n].map(|s| s.to_string()))
-    }
-
-    #[test]
-    fn arcs_follow_what_q_did() {
-        assert_eq!(kinds(&dfr_seen()).unwrap(), ["rising_edge", "non_unate", "CLK", "clear", "positive_unate", "!RESET_B", "D"]);
-        // Planted: every CLK edge flipped (a falling-edge flop).
-        let flip = |v: Vec<Response>, pin: &str| -> Vec<Response> { v.into_iter().map(|mut x| { if x.pin == pin { x.rising = !x.rising; } x }).collect() };
-        assert_eq!(kinds(&flip(dfr_seen(), "CLK")).unwrap()[..3], ["falling_edge", "non_unate", "!CLK"]);
-        // An active-high clear: RESET_B's edges flipped.
-        assert_eq!(kinds(&flip(dfr_seen(), "RESET_B")).unwrap()[3..6], ["clear", "negative_unate", "RESET_B"]);
-        // A preset: Q rises where it fell on RESET_B.
-        let preset: Vec<Response> = dfr_seen().into_iter().map(|mut x| { if x.pin == "RESET_B" && !x.rising { x.q_before = false; x.q_after = true; } x }).collect();
-        assert_eq!(kinds(&preset).unwrap()[3..6], ["preset", "negative_unate", "!RESET_B"]);
-        // Q the inverse of D after every clock edge.
-        let inverse: Vec<Response> = dfr_seen().into_iter().map(|mut x| { if x.pin == "CLK" && x.rising { x.d = !x.q_after; } x }).collect();
-        assert_eq!(kinds(&inverse).unwrap()[6], "!D");
-    }
-
-    #[test]
-    fn arcs_refuse_what_is_not_the_flop() {
-        let mut seen = dfr_seen();
-        // Q moved on a falling CLK edge as well (a latch): an error naming CLK.
-        seen[2].q_after = false;
-        let e = derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string();
-        assert!(e.contains("CLK") && e.contains("both the rising and the falling"), "{e}");
-        // D moved Q.
-        let mut seen = dfr_seen();
-        seen[3].q_after = false;
-        assert!(derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string().contains("D"));
-        // RESET_B did nothing: no clear arc.
-        let seen: Vec<Response> = dfr_seen().into_iter().filter(|x| x.pin != "RESET_B").collect();
-        assert!(derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string().contains("no clear or preset arc"));
-        // Q after a clock edge neither D nor its inverse.
-        let mut seen = dfr_seen();
-        seen[6].d = true;
-        assert!(derive_arcs(&FlopPins::dfr(), &seen).unwrap_err().to_string().contains("neither"));
-    }
 }

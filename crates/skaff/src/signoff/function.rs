@@ -928,13 +928,18 @@ impl VerilogModel {
     /// Runs the stimulus through the model in Icarus (iverilog -g2012, zero delay: the specify
     /// block is not compiled) and returns each output's value at each slot's sample time.
     pub fn reference(&self, stim: &Stimulus, period_ns: f64, dir: &Path) -> Result<Vec<Vec<Option<bool>>>> {
+        self.reference_with(stim, period_ns, dir, false)
+    }
+
+    /// As `reference`; with `specify`, Icarus applies the specify block's delays (-gspecify).
+    pub fn reference_with(&self, stim: &Stimulus, period_ns: f64, dir: &Path, specify: bool) -> Result<Vec<Vec<Option<bool>>>> {
         std::fs::create_dir_all(dir)?;
         let tb = dir.join("skaff_function_tb.v");
         std::fs::write(&tb, testbench(&self.module, stim, period_ns))?;
         let sim = dir.join("skaff_function_tb.vvp");
         let what = format!("Icarus run of {} ({})", self.module, tb.display());
         let out = Command::new("iverilog")
-            .args(["-g2012", "-o"])
+            .args(if specify { &["-g2012", "-gspecify", "-o"][..] } else { &["-g2012", "-o"][..] })
             .arg(&sim)
             .arg(&tb)
             .args(&self.files)

@@ -91,7 +91,6 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     }
     let max_tran = *axes.delay_slew_ns.last().unwrap();
     let max_cap = *axes.delay_load_pf.last().unwrap();
-    let p = &ch.pins;
     let mut o = String::new();
     let _ = writeln!(o, "/* {} at {}: characterized by skaff with ngspice ({}, {} V, {} C), netlist: {}. */", ch.cell, ch.corner, corner.models, num(ch.vdd), num(ch.temp_c), ch.netlist_origin);
     let _ = writeln!(o, "library ({name}) {{");
@@ -141,78 +140,97 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     for (when, w) in &ch.leakage {
         let _ = writeln!(o, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n    }}", num(w / PW));
     }
-    // The ff group and the arcs' types and senses as the delay benches showed them.
-    let (clock, reset) = (&ch.clock_arc, &ch.async_arc);
-    let _ = writeln!(
-        o,
-        "    ff (IQ,IQN) {{\n      next_state : \"{}\";\n      clocked_on : \"{}\";\n      {} : \"{}\";\n    }}",
-        ch.next_state,
-        clock.active(),
-        reset.timing_type(),
-        reset.active()
-    );
-    // Q
-    let i6 = "        ";
-    let _ = writeln!(o, "    pin ({}) {{\n      direction : output;\n      function : \"IQ\";\n      max_capacitance : {};", p.q, num(max_cap));
-    let arc_head = |o: &mut String, a: &crate::characterization::TimingArc| {
-        let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : {};\n        timing_type : {};", a.pin, a.timing_sense(), a.timing_type());
-    };
-    arc_head(&mut o, clock);
-    table(&mut o, i6, "cell_rise", "delay_7x7", &ch.cell_rise, [NS, PF, NS]);
-    table(&mut o, i6, "rise_transition", "delay_7x7", &ch.rise_transition, [NS, PF, NS]);
-    table(&mut o, i6, "cell_fall", "delay_7x7", &ch.cell_fall, [NS, PF, NS]);
-    table(&mut o, i6, "fall_transition", "delay_7x7", &ch.fall_transition, [NS, PF, NS]);
-    let _ = writeln!(o, "      }}");
-    arc_head(&mut o, reset);
-    let (cell_t, tran_t) = if reset.q_falls { ("cell_fall", "fall_transition") } else { ("cell_rise", "rise_transition") };
-    table(&mut o, i6, cell_t, "delay_7x7", &ch.clear_fall, [NS, PF, NS]);
-    table(&mut o, i6, tran_t, "delay_7x7", &ch.clear_fall_transition, [NS, PF, NS]);
-    let _ = writeln!(o, "      }}");
-    let _ = writeln!(o, "      internal_power () {{\n        related_pin : \"{}\";", p.clk);
-    table(&mut o, i6, "rise_power", "power_7x7", &ch.rise_energy, [NS, PF, PJ]);
-    table(&mut o, i6, "fall_power", "power_7x7", &ch.fall_energy, [NS, PF, PJ]);
-    let _ = writeln!(o, "      }}\n    }}");
-    // Inputs.
-    let cap = |pin: &str| ch.pin_caps.iter().find(|c| c.0 == pin).map(|c| (c.1, c.2)).unwrap_or((0.0, 0.0));
-    let input_head = |o: &mut String, pin: &str, extra: &str| {
-        let (r, f) = cap(pin);
-        let _ = writeln!(
-            o,
-            "    pin ({pin}) {{\n      direction : input;\n{extra}      capacitance : {};\n      rise_capacitance : {};\n      fall_capacitance : {};\n      max_transition : {};",
-            num((r + f) / 2.0 / PF),
-            num(r / PF),
-            num(f / PF),
-            num(max_tran)
-        );
-    };
-    let cslews = &ch.constraint_slews;
-    input_head(&mut o, &p.clk, "      clock : true;\n");
-    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", p.clk);
-    vector(&mut o, i6, "rise_constraint", "mpw_4", (cslews, NS), (&ch.mpw_clk_high, NS));
-    vector(&mut o, i6, "fall_constraint", "mpw_4", (cslews, NS), (&ch.mpw_clk_low, NS));
-    let _ = writeln!(o, "      }}");
-    let slews = &ch.cell_rise.index_1;
-    let _ = writeln!(o, "      internal_power () {{");
-    vector(&mut o, i6, "rise_power", "passive_power_7", (slews, NS), (&ch.clk_rise_energy, PJ));
-    vector(&mut o, i6, "fall_power", "passive_power_7", (slews, NS), (&ch.clk_fall_energy, PJ));
-    let _ = writeln!(o, "      }}\n    }}");
-    input_head(&mut o, &p.d, "      nextstate_type : data;\n");
-    for (ty, r, f) in [("setup_rising", &ch.setup_rise, &ch.setup_fall), ("hold_rising", &ch.hold_rise, &ch.hold_fall)] {
-        let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {ty};", p.clk);
-        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, [NS, NS, NS]);
-        table(&mut o, i6, "fall_constraint", "constraint_4x4", f, [NS, NS, NS]);
-        let _ = writeln!(o, "      }}");
+    // The ff group from the function statement.
+    let f = &ch.function;
+    let _ = writeln!(o, "    ff ({},{}) {{", f.state.0, f.state.1);
+    let _ = writeln!(o, "      next_state : \"{}\";", f.next_state);
+    let _ = writeln!(o, "      clocked_on : \"{}\";", f.clocked_on);
+    for (name, v) in [("clear", &f.clear), ("preset", &f.preset)] {
+        if let Some(v) = v {
+            let _ = writeln!(o, "      {name} : \"{v}\";");
+        }
+    }
+    for (name, v) in [("clear_preset_var1", f.clear_preset_var1), ("clear_preset_var2", f.clear_preset_var2)] {
+        if let Some(v) = v {
+            let _ = writeln!(o, "      {name} : {v};");
+        }
     }
     let _ = writeln!(o, "    }}");
-    input_head(&mut o, &p.reset_b, "");
-    for (ty, r) in [("recovery_rising", &ch.recovery_rise), ("removal_rising", &ch.removal_rise)] {
-        let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {ty};", p.clk);
-        table(&mut o, i6, "rise_constraint", "constraint_4x4", r, [NS, NS, NS]);
-        let _ = writeln!(o, "      }}");
+    let i6 = "        ";
+    let delay_units = [NS, PF, NS];
+    // Outputs: the function, one timing group per arc (types and senses as the delay benches
+    // showed them), internal power.
+    for (pin, function) in &f.outputs {
+        let _ = writeln!(o, "    pin ({pin}) {{\n      direction : output;\n      function : \"{function}\";\n      max_capacitance : {};", num(max_cap));
+        for a in ch.delay_arcs.iter().filter(|a| a.output == *pin) {
+            let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : {};\n        timing_type : {};", a.related, a.timing_sense, a.timing_type);
+            if let Some((d, t)) = &a.rise {
+                table(&mut o, i6, "cell_rise", "delay_7x7", d, delay_units);
+                table(&mut o, i6, "rise_transition", "delay_7x7", t, delay_units);
+            }
+            if let Some((d, t)) = &a.fall {
+                table(&mut o, i6, "cell_fall", "delay_7x7", d, delay_units);
+                table(&mut o, i6, "fall_transition", "delay_7x7", t, delay_units);
+            }
+            let _ = writeln!(o, "      }}");
+        }
+        for p in ch.output_power.iter().filter(|p| p.output == *pin) {
+            let _ = writeln!(o, "      internal_power () {{\n        related_pin : \"{}\";", p.related);
+            table(&mut o, i6, "rise_power", "power_7x7", &p.rise, [NS, PF, PJ]);
+            table(&mut o, i6, "fall_power", "power_7x7", &p.fall, [NS, PF, PJ]);
+            let _ = writeln!(o, "      }}");
+        }
+        let _ = writeln!(o, "    }}");
     }
-    let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", p.reset_b);
-    vector(&mut o, i6, "fall_constraint", "mpw_4", (cslews, NS), (&ch.mpw_reset_low, NS));
-    let _ = writeln!(o, "      }}\n    }}");
+    // Inputs: the clock, the synchronous inputs, the asynchronous inputs (Roles::inputs).
+    let cap = |pin: &str| ch.pin_caps.iter().find(|c| c.0 == pin).map(|c| (c.1, c.2)).unwrap_or((0.0, 0.0));
+    let cslews = &ch.constraint_slews;
+    let r = &ch.roles;
+    for pin in &r.inputs {
+        let (rc, fc) = cap(pin);
+        let _ = writeln!(o, "    pin ({pin}) {{\n      direction : input;");
+        if *pin == r.clock {
+            let _ = writeln!(o, "      clock : true;");
+        }
+        if r.syncs.contains(pin) {
+            let _ = writeln!(o, "      nextstate_type : {};", f.nextstate_type(pin)?);
+        }
+        let _ = writeln!(
+            o,
+            "      capacitance : {};\n      rise_capacitance : {};\n      fall_capacitance : {};\n      max_transition : {};",
+            num((rc + fc) / 2.0 / PF),
+            num(rc / PF),
+            num(fc / PF),
+            num(max_tran)
+        );
+        for a in ch.constraint_arcs.iter().filter(|a| a.pin == *pin) {
+            let _ = writeln!(o, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {};", a.related, a.timing_type);
+            if let Some(t) = &a.rise {
+                table(&mut o, i6, "rise_constraint", "constraint_4x4", t, [NS, NS, NS]);
+            }
+            if let Some(t) = &a.fall {
+                table(&mut o, i6, "fall_constraint", "constraint_4x4", t, [NS, NS, NS]);
+            }
+            let _ = writeln!(o, "      }}");
+        }
+        if let Some(w) = ch.pulse_width(pin) {
+            let _ = writeln!(o, "      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;");
+            if let Some(h) = &w.high {
+                vector(&mut o, i6, "rise_constraint", "mpw_4", (cslews, NS), (h, NS));
+            }
+            if let Some(l) = &w.low {
+                vector(&mut o, i6, "fall_constraint", "mpw_4", (cslews, NS), (l, NS));
+            }
+            let _ = writeln!(o, "      }}");
+        }
+        if ch.clock_power.0 == *pin {
+            let _ = writeln!(o, "      internal_power () {{");
+            vector(&mut o, i6, "rise_power", "passive_power_7", (&ch.delay_slews, NS), (&ch.clock_power.1, PJ));
+            vector(&mut o, i6, "fall_power", "passive_power_7", (&ch.delay_slews, NS), (&ch.clock_power.2, PJ));
+            let _ = writeln!(o, "      }}");
+        }
+        let _ = writeln!(o, "    }}");
+    }
     let _ = writeln!(o, "  }}\n}}");
     Ok(o)
 }

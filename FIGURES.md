@@ -26,10 +26,10 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); dfr_1 does not fit its floorplan (MP_CK0 1370 nm in a 1090 nm PMOS strip) | none |
 | deep-0v2 | 0.2 V: no layout or views of any cell (dfr_1's 240 nm PMOS are under the 300 nm a contacted diffusion needs), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
-| ss_0p27V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
-| ff_0p33V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
-| ss_1p08V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
-| ff_1p32V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
+| ss_0p27V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
+| ff_0p33V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
+| ss_1p08V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
+| ff_1p32V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | none |
 | skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits, dfr_1, kit muxes) | 10 |
 | block scan chain | scan input SI and scan enable SE through sdfr_1; skaff_shift4 has no scan | 10 |
@@ -42,6 +42,5 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | none |
 | MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
 | like-for-like peer of dfr_1 | sg13g2_dfrbpq_1 (Q only) beside sg13g2_dfrbp_1 in reports/dfr_1.md | 7 |
-| function statement | one a cell, driving the Verilog, Liberty arcs, extracted-function and MC benches (which name dfr_1's pins today) | 7 |
 | converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
 | characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

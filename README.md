@@ -39,8 +39,10 @@ profile, corner or file at fault), 2 a wrong option or missing argument, 3 the k
 (nokit). views, characterize and mc print their progress on stderr as runs done of runs to do
 ("characterize dfr_1 tt_0p30V_25C: 213/1403 runs"), a line every 5% of the runs.
 
-Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs)
-and one folder of views per profile. spec/skaff.toml is the project's copy of the shared
+Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs),
+its function statement in the Liberty ff group's terms (function.rs: next_state, clocked_on,
+clear, preset, the outputs) and one folder of views per profile. Every bench, the Liberty's
+ff group and arcs and the Verilog model are derived from the function statement (crate::ff). spec/skaff.toml is the project's copy of the shared
 spec; template/ holds the site, rails, ties, well edges and the layer map.
 
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
