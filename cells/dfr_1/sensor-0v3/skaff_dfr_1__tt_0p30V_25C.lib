@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "563.729, 581.431, 610.746, 658.487, 738.087, 865.089, 1090.78", \
-            "571.914, 589.426, 618.201, 664.152, 743.572, 872.294, 1098.51", \
-            "589.893, 607.526, 636.751, 683.671, 763.092, 887.703, 1115.72", \
-            "620.789, 638.372, 667.807, 715.407, 794.888, 921.339, 1143.87", \
-            "683.251, 700.854, 729.999, 777.879, 857.26, 984.321, 1209.36", \
-            "808.385, 825.878, 855.513, 903.243, 982.814, 1110.33, 1336.17", \
-            "1054.7, 1072.99, 1101.68, 1149.89, 1229.49, 1357.21, 1582.92" \
+            "563.729, 581.433, 610.752, 658.489, 738.083, 865.092, 1090.8", \
+            "571.914, 589.428, 618.196, 664.164, 743.568, 872.297, 1098.5", \
+            "589.893, 607.527, 636.746, 683.683, 763.088, 887.746, 1115.72", \
+            "620.789, 638.383, 667.812, 715.409, 794.894, 921.352, 1143.95", \
+            "683.251, 700.845, 729.994, 777.871, 857.266, 984.324, 1209.39", \
+            "808.385, 825.88, 855.508, 903.245, 982.81, 1110.33, 1336.18", \
+            "1054.7, 1072.99, 1101.69, 1149.89, 1229.5, 1357.19, 1582.86" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "92.18, 103.49, 124.8, 165.78, 236.42, 365.54, 637.97", \
-            "92.24, 103.51, 125.02, 166.12, 236.39, 365.36, 638.13", \
-            "92.39, 103.68, 125.28, 165.92, 236.53, 365.48, 638.2", \
-            "92.21, 103.96, 125.13, 166.27, 236.64, 365.7, 638.38", \
-            "92.56, 104.03, 125.17, 166.37, 236.87, 365.54, 638.19", \
-            "95.08, 104.36, 125.67, 166.55, 237.31, 365.69, 638.72", \
-            "97.5, 107.91, 127.94, 168.61, 238.72, 366.68, 638.4" \
+            "92.18, 103.49, 124.8, 165.76, 236.44, 365.52, 637.94", \
+            "92.24, 103.52, 125.02, 166.12, 236.39, 365.4, 638.1", \
+            "92.39, 103.67, 125.27, 165.94, 236.52, 365.51, 638.13", \
+            "92.21, 103.95, 125.13, 166.26, 236.64, 365.69, 638.38", \
+            "92.56, 104.03, 125.18, 166.39, 236.87, 365.59, 638.16", \
+            "95.08, 104.36, 125.67, 166.55, 237.32, 365.65, 638.66", \
+            "97.5, 107.91, 127.94, 168.6, 238.7, 366.7, 638.37" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "412.222, 433.141, 467.81, 523.638, 614.623, 759.294, 1009.63", \
-            "420.177, 440.996, 475.335, 529.633, 620.348, 766.508, 1017.35", \
-            "437.896, 458.945, 493.634, 548.692, 639.487, 782.238, 1034.58", \
-            "469.011, 489.621, 524.61, 580.497, 671.642, 816.153, 1062.89", \
-            "532.312, 553.211, 587.8, 643.948, 735.113, 880.284, 1129.92", \
-            "659.134, 680.263, 715.122, 771.339, 862.975, 1008.55, 1259.49", \
-            "903.957, 924.886, 959.645, 1016.06, 1108.3, 1255.07, 1507.11" \
+            "407.832, 428.522, 462.953, 518.623, 609.635, 754.647, 1005.77", \
+            "415.997, 436.597, 470.687, 524.808, 615.519, 762.062, 1013.59", \
+            "434.096, 454.886, 489.356, 544.257, 635.008, 778.091, 1031.32", \
+            "465.701, 486.121, 520.862, 576.572, 667.664, 812.307, 1059.63", \
+            "529.682, 550.442, 584.833, 640.803, 731.775, 877.137, 1127.06", \
+            "657.334, 678.294, 713.014, 769.155, 860.636, 1006.4, 1257.22", \
+            "903.057, 923.817, 958.437, 1014.78, 1106.86, 1253.62, 1505.55" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "112.18, 128.34, 157.02, 208.59, 295.56, 453.29, 788.2", \
-            "112.1, 128.16, 156.98, 208.61, 295.37, 453.48, 788.2", \
-            "112.11, 128.06, 156.83, 208.53, 295.47, 453.5, 788.4", \
-            "112.04, 128.12, 156.79, 208.43, 295.5, 453.4, 788.3", \
-            "112.4, 127.84, 157.3, 208.71, 295.6, 453.6, 788.6", \
-            "113.7, 128.5, 158.1, 208.7, 296.2, 453.8, 788.9", \
-            "114.7, 132.4, 159.8, 211.3, 296.9, 454.7, 789.4" \
+            "110.38, 126.57, 155.78, 207.76, 295.03, 453.21, 788.1", \
+            "110.59, 126.68, 155.51, 207.72, 294.87, 453.32, 788.3", \
+            "110.37, 126.64, 155.62, 207.62, 295.05, 453.4, 788.3", \
+            "110.8, 126.62, 155.57, 207.75, 295.03, 453.3, 788.3", \
+            "111.03, 127.07, 156.35, 208.1, 295.4, 453.6, 788.5", \
+            "112.8, 127.9, 157.3, 208.5, 295.8, 453.8, 788.8", \
+            "114.2, 132, 159.5, 211, 296.7, 454.7, 789.3" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "672.512, 696.317, 736.127, 799.948, 892.189, 1031.27, 1281.33", \
-            "679.481, 703.186, 742.596, 804.617, 896.758, 1037.54, 1287.9", \
-            "696.418, 720.223, 760.034, 823.054, 914.995, 1051.58, 1303.54", \
-            "725.981, 749.486, 789.596, 853.317, 945.358, 1083.64, 1329.5", \
-            "785.806, 809.411, 849.121, 912.942, 1004.88, 1143.66, 1391.53", \
-            "905.656, 929.361, 969.172, 1032.79, 1125.23, 1264.01, 1512.38", \
-            "1147.06, 1170.96, 1210.67, 1273.99, 1366.83, 1505.82, 1754.88" \
+            "672.512, 696.234, 736.177, 799.963, 892.236, 1031.28, 1281.37", \
+            "679.481, 703.202, 742.546, 804.632, 896.805, 1037.55, 1287.84", \
+            "696.418, 720.24, 760.083, 823.07, 915.042, 1051.59, 1303.58", \
+            "725.981, 749.503, 789.546, 853.332, 945.305, 1083.65, 1329.64", \
+            "785.806, 809.428, 849.071, 912.957, 1004.93, 1143.68, 1391.57", \
+            "905.656, 929.278, 969.121, 1032.71, 1125.28, 1264.03, 1512.52", \
+            "1147.06, 1170.98, 1210.62, 1274.01, 1366.78, 1505.83, 1754.92" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "139.5, 155.4, 186.5, 244.9, 335.8, 479.1, 793.7", \
-            "139.5, 155.8, 186.4, 245, 335.8, 479.1, 793.9", \
-            "139.7, 155.8, 186.4, 245.1, 335.7, 479.2, 794", \
-            "139.7, 156, 186.9, 245.2, 335.7, 479.2, 794.3", \
+            "139.5, 155.5, 186.6, 244.9, 335.7, 479.1, 793.8", \
+            "139.5, 155.8, 186.5, 245, 335.7, 479.2, 793.8", \
+            "139.7, 155.8, 186.4, 245.1, 335.8, 479.3, 794", \
+            "139.7, 156.1, 186.9, 245.3, 335.7, 479.2, 794.2", \
             "140.2, 155.8, 187.3, 245.5, 336.2, 479.4, 794.4", \
-            "141, 157.5, 187.3, 246, 336.7, 480, 794.6", \
-            "143.9, 159.2, 188.3, 247.8, 337.8, 481.3, 795.4" \
+            "141, 157.4, 187.3, 246.1, 336.7, 480, 794.5", \
+            "143.9, 159.2, 188.3, 247.8, 337.9, 481.2, 795.3" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.0018147, 0.00181653, 0.00181917, 0.00182144, 0.00182547, 0.00182773, 0.00183256", \
-            "0.0018112, 0.00181284, 0.00181418, 0.00181654, 0.00182101, 0.00182597, 0.00183149", \
-            "0.00180443, 0.0018052, 0.00180723, 0.0018091, 0.00181525, 0.00181363, 0.00182682", \
-            "0.00179804, 0.0017986, 0.0018021, 0.00180217, 0.00180956, 0.00180413, 0.00180999", \
-            "0.00178836, 0.00179112, 0.00179273, 0.00179704, 0.00179527, 0.00181056, 0.00179637", \
-            "0.0017879, 0.00179034, 0.00179341, 0.00179139, 0.00179266, 0.0017904, 0.00180253", \
-            "0.00178671, 0.00178685, 0.00178424, 0.00178738, 0.00178214, 0.00177533, 0.00177948" \
+            "0.0018147, 0.00181653, 0.00181916, 0.00182145, 0.0018255, 0.00182765, 0.00183246", \
+            "0.0018112, 0.00181283, 0.00181419, 0.00181654, 0.00182104, 0.0018259, 0.00183134", \
+            "0.00180443, 0.00180519, 0.00180724, 0.00180912, 0.00181526, 0.0018138, 0.00182663", \
+            "0.00179804, 0.00179863, 0.00180211, 0.0018022, 0.00180954, 0.0018041, 0.00181028", \
+            "0.00178836, 0.0017906, 0.00179273, 0.00179724, 0.00179533, 0.0018104, 0.00179625", \
+            "0.0017879, 0.00179034, 0.00179342, 0.0017914, 0.00179272, 0.00179052, 0.00180241", \
+            "0.00178671, 0.00178685, 0.0017842, 0.00178758, 0.00178233, 0.00177461, 0.00177972" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00162483, 0.00162756, 0.00163132, 0.00163465, 0.00163981, 0.00164523, 0.00165194", \
-            "0.00162132, 0.00162339, 0.00162646, 0.00163126, 0.00163635, 0.0016415, 0.00164746", \
-            "0.00161451, 0.00161653, 0.00162039, 0.00162331, 0.00162938, 0.0016293, 0.00163863", \
-            "0.00160764, 0.00160979, 0.00161392, 0.00161745, 0.00162481, 0.00161699, 0.00161649", \
-            "0.00159794, 0.0016005, 0.00160447, 0.00160821, 0.00160793, 0.00162449, 0.00161438", \
-            "0.00159287, 0.00159409, 0.00159701, 0.00160193, 0.00159972, 0.00159944, 0.00162124", \
-            "0.00156727, 0.00156782, 0.00157082, 0.00156947, 0.00157778, 0.00156311, 0.00155914" \
+            "0.00162107, 0.00162385, 0.00162761, 0.00163103, 0.00163653, 0.00164148, 0.00164829", \
+            "0.00161765, 0.00161977, 0.00162281, 0.00162755, 0.00163312, 0.00163791, 0.00164404", \
+            "0.00161103, 0.00161308, 0.00161695, 0.00161977, 0.00162605, 0.00162619, 0.00163679", \
+            "0.00160446, 0.00160669, 0.00161111, 0.00161419, 0.00162151, 0.00161374, 0.00161395", \
+            "0.00159517, 0.00159789, 0.00160174, 0.00160561, 0.00160528, 0.00162147, 0.00161192", \
+            "0.00159066, 0.00159185, 0.00159492, 0.00159981, 0.00159777, 0.00159792, 0.00161925", \
+            "0.00156561, 0.00156624, 0.00156922, 0.00157211, 0.0015762, 0.00156143, 0.00155737" \
           );
         }
       }
@@ -250,21 +250,21 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("435.253, 434.752, 487.555, 1175.97");
+          values ("429.859, 429.776, 485.81, 1174.87");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("671.758, 665.474, 652.207, 1073.85");
+          values ("683.376, 675.427, 658.607, 1074.95");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000724925, 0.000721556, 0.000714945, 0.000708454, 0.00070057, 0.000698478, 0.00068777");
+          values ("0.000724904, 0.000721535, 0.000714927, 0.000708439, 0.000700561, 0.000698472, 0.000687767");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000926347, 0.000925197, 0.000918763, 0.000911124, 0.000905857, 0.000892829, 0.000887539");
+          values ("0.000926344, 0.000925194, 0.000918759, 0.000911119, 0.000905852, 0.000892823, 0.000887538");
         }
       }
     }
@@ -292,10 +292,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "505.77, 516.473, 593.046, 959.369", \
-            "473.992, 484.988, 561.301, 925.837", \
-            "369.066, 379.561, 457.02, 822.51", \
-            "250.141, 253.355, 292.653, 608.493" \
+            "517.445, 528.225, 604.461, 970.476", \
+            "483.535, 494.916, 571.442, 935.172", \
+            "374.905, 384.981, 462.326, 827.954", \
+            "250.141, 254.473, 292.653, 609.916" \
           );
         }
       }
@@ -306,10 +306,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "153.438, 131.639, 148.429, 542.248", \
-            "179.024, 156.048, 172.107, 550.649", \
-            "269.074, 247.883, 245.959, 622.865", \
-            "617.793, 597.712, 527.022, 733.895" \
+            "155.106, 133.815, 151.407, 551.874", \
+            "179.933, 158.412, 173.709, 558.428", \
+            "269.658, 248.485, 247.949, 628.309", \
+            "618.893, 597.712, 528.201, 736.742" \
           );
         }
         fall_constraint (constraint_4x4) {

@@ -154,26 +154,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.158264, 0.268636, 0.318317, 0.387744, 0.489537, 0.648325, 0.905438", \
-            "0.190453, 0.301665, 0.351186, 0.419823, 0.520866, 0.678154, 0.936167", \
-            "0.217576, 0.329008, 0.379019, 0.448296, 0.549799, 0.707287, 0.9624", \
-            "0.257919, 0.36852, 0.418491, 0.487549, 0.589861, 0.749949, 0.999463", \
-            "0.313479, 0.422891, 0.473001, 0.542069, 0.644382, 0.80387, 1.06008", \
+            "0.157254, 0.268326, 0.318287, 0.387374, 0.489437, 0.648225, 0.905238", \
+            "0.190423, 0.301645, 0.351276, 0.419783, 0.520766, 0.678154, 0.935467", \
+            "0.217576, 0.328988, 0.378989, 0.448256, 0.549699, 0.707187, 0.9623", \
+            "0.257919, 0.36851, 0.418471, 0.487449, 0.589861, 0.750049, 0.999363", \
+            "0.313469, 0.422891, 0.473001, 0.542069, 0.644382, 0.80387, 1.06008", \
             "0.384914, 0.492306, 0.542446, 0.611414, 0.713827, 0.872614, 1.12843", \
-            "0.458704, 0.570795, 0.621036, 0.690204, 0.791816, 0.950004, 1.20722" \
+            "0.458704, 0.570795, 0.621036, 0.690204, 0.791816, 0.950104, 1.20732" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03991, 0.13422, 0.17691, 0.24336, 0.3557, 0.5523, 0.89", \
-            "0.03971, 0.13417, 0.1771, 0.24301, 0.3562, 0.5521, 0.89", \
-            "0.03982, 0.13419, 0.17698, 0.24299, 0.3564, 0.5514, 0.8897", \
-            "0.03958, 0.1341, 0.17704, 0.2436, 0.3561, 0.5526, 0.8889", \
-            "0.04105, 0.13341, 0.1766, 0.2428, 0.3572, 0.5514, 0.89", \
+            "0.03975, 0.13422, 0.1769, 0.24293, 0.3558, 0.5523, 0.89", \
+            "0.03971, 0.13416, 0.17712, 0.243, 0.3562, 0.5521, 0.8901", \
+            "0.03983, 0.13418, 0.17698, 0.24299, 0.3564, 0.5513, 0.8897", \
+            "0.03958, 0.1341, 0.17703, 0.2436, 0.3561, 0.5527, 0.8889", \
+            "0.04218, 0.13341, 0.1766, 0.2428, 0.3572, 0.5514, 0.89", \
             "0.0478, 0.1342, 0.1775, 0.245, 0.3578, 0.5521, 0.8909", \
-            "0.0632, 0.1356, 0.1783, 0.2453, 0.3608, 0.5535, 0.8918" \
+            "0.0631, 0.1355, 0.1783, 0.2453, 0.3608, 0.5534, 0.8919" \
           );
         }
       }
@@ -198,7 +198,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0809, 0.1515, 0.1815, 0.2366, 0.345, 0.543, 0.8843", \
+            "0.0809, 0.1515, 0.1815, 0.2365, 0.3452, 0.543, 0.8843", \
             "0.081, 0.1516, 0.1818, 0.237, 0.3451, 0.5434, 0.8849", \
             "0.081, 0.1516, 0.1821, 0.237, 0.3453, 0.5425, 0.8846", \
             "0.0814, 0.1523, 0.1821, 0.2371, 0.3461, 0.5438, 0.884", \
@@ -227,13 +227,13 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0267793, 0.0269973, 0.0270329, 0.0269775, 0.0268719, 0.0272235, 0.0272694", \
-            "0.0261874, 0.0264444, 0.0265622, 0.0266527, 0.0262642, 0.0269217, 0.0271107", \
-            "0.0260527, 0.0263873, 0.0264637, 0.0263713, 0.025739, 0.0258415, 0.0266921", \
-            "0.0260969, 0.0264072, 0.0264835, 0.0265843, 0.0264663, 0.0263643, 0.0256343", \
-            "0.0265982, 0.0268531, 0.0269724, 0.0269291, 0.0272571, 0.0267259, 0.0268284", \
-            "0.0279994, 0.0283778, 0.0286941, 0.0276725, 0.0283775, 0.0280466, 0.0284007", \
-            "0.0313739, 0.031574, 0.0320261, 0.0315185, 0.0318633, 0.0319362, 0.0321897" \
+            "0.026541, 0.026952, 0.0270252, 0.0269714, 0.0268787, 0.0272428, 0.0272207", \
+            "0.026143, 0.026439, 0.0264551, 0.0266617, 0.0262626, 0.0268372, 0.0267955", \
+            "0.0260428, 0.0263883, 0.0264551, 0.0263636, 0.0257665, 0.0258201, 0.0266686", \
+            "0.0260955, 0.0264078, 0.0264907, 0.0265777, 0.02645, 0.0262788, 0.0255694", \
+            "0.0265815, 0.0268594, 0.0269631, 0.0269345, 0.0272838, 0.0267224, 0.0268208", \
+            "0.0280018, 0.0283801, 0.028696, 0.0276969, 0.0283514, 0.0280343, 0.028412", \
+            "0.0313858, 0.0315811, 0.0320326, 0.0315237, 0.031869, 0.0319658, 0.0321548" \
           );
         }
       }
@@ -250,21 +250,21 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.156414, 0.303564, 0.429943, 0.517383");
+          values ("0.155095, 0.303564, 0.429943, 0.517383");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.339482, 0.438834, 0.656445, 0.923799");
+          values ("0.343143, 0.438834, 0.656445, 0.923799");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0118922, 0.011505, 0.0114258, 0.0115086, 0.0120127, 0.0133746, 0.0166277");
+          values ("0.0118938, 0.011505, 0.0114258, 0.0115086, 0.0120127, 0.0133746, 0.0166277");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0154535, 0.0151262, 0.0150392, 0.0151318, 0.0156953, 0.0170562, 0.0204081");
+          values ("0.015453, 0.0151262, 0.0150392, 0.0151318, 0.0156953, 0.0170562, 0.0204081");
         }
       }
     }
@@ -292,7 +292,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.228351, 0.448166, 0.778957, 1.2067", \
+            "0.232047, 0.451375, 0.78358, 1.22303", \
             "0.0876733, 0.313812, 0.636974, 1.01514", \
             "0.048524, 0.2714, 0.587297, 0.971132", \
             "0.0621386, 0.290347, 0.5983, 0.99188" \
@@ -306,9 +306,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0270192, 0.17974, 0.447351, 0.929566", \
-            "0.140474, 0.127422, 0.272335, 0.50171", \
-            "0.208321, 0.131764, 0.201865, 0.411799", \
+            "0.0276352, 0.190437, 0.4982, 0.986735", \
+            "0.140474, 0.127422, 0.271368, 0.50171", \
+            "0.208321, 0.131764, 0.201865, 0.409955", \
             "0.260026, 0.163256, 0.20012, 0.380309" \
           );
         }

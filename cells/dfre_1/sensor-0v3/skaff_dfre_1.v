@@ -19,16 +19,16 @@ module skaff_dfre_1 (Q, D, DE, CLK, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (710.176, 607.073);
-    (negedge RESET_B => (Q +: 1'b0)) = (849.665, 849.665);
-    $setup(D, posedge CLK, 872.169);
-    $hold(posedge CLK, D, 58.599);
-    $setup(DE, posedge CLK, 920.288);
+    (posedge CLK => (Q +: D)) = (710.174, 600.474);
+    (negedge RESET_B => (Q +: 1'b0)) = (849.586, 849.586);
+    $setup(D, posedge CLK, 895.757);
+    $hold(posedge CLK, D, 64.732);
+    $setup(DE, posedge CLK, 943.876);
     $hold(posedge CLK, DE, 0.000);
     $recovery(posedge RESET_B, posedge CLK, 61.226);
     $removal(posedge RESET_B, posedge CLK, 153.893);
-    $width(posedge CLK, 515.959);
-    $width(negedge CLK, 892.885);
+    $width(posedge CLK, 498.354);
+    $width(negedge CLK, 916.358);
     $width(negedge RESET_B, 659.958);
   endspecify
 endmodule

@@ -176,52 +176,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "562.6, 579.713, 607.83, 653.342, 729.307, 860.936, 1090.05", \
-            "570.498, 587.521, 615.198, 658.46, 736.675, 868.224, 1097.72", \
-            "588.544, 605.867, 633.904, 678.266, 754.481, 882.59, 1114.83", \
-            "619.574, 636.557, 664.923, 710.176, 786.101, 916.93, 1142.29", \
-            "681.974, 699.307, 727.203, 772.846, 848.601, 980.05, 1208.31", \
-            "807.124, 824.457, 852.873, 898.456, 974.59, 1106.26, 1335.64", \
-            "1053.88, 1071.81, 1099.3, 1145.38, 1221.57, 1353.41, 1582.77" \
+            "562.6, 579.709, 607.826, 653.34, 729.308, 860.935, 1090.04", \
+            "570.498, 587.517, 615.204, 658.488, 734.576, 868.223, 1097.74", \
+            "588.544, 605.863, 633.9, 678.274, 754.472, 882.689, 1114.83", \
+            "619.574, 636.553, 664.93, 710.174, 786.102, 916.958, 1142.17", \
+            "681.974, 699.313, 727.2, 772.844, 848.602, 980.068, 1208.22", \
+            "807.124, 824.452, 852.869, 898.454, 974.582, 1106.27, 1335.61", \
+            "1053.88, 1071.8, 1099.3, 1145.39, 1221.58, 1353.14, 1582.79" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "90.8, 101.3, 120.98, 159.38, 234.5, 370.91, 645.89", \
-            "90.68, 100.92, 121.03, 159.56, 234.58, 371.25, 645.95", \
-            "90.87, 101.39, 120.92, 159.74, 234.31, 371.1, 645.87", \
-            "91.07, 101.67, 120.98, 159.61, 234.71, 371.04, 645.97", \
-            "91.93, 101.1, 121.45, 159.56, 234.81, 371.25, 646.16", \
-            "91.72, 102.77, 121.97, 160.45, 234.7, 371.68, 646.53", \
-            "96.36, 105.46, 124.61, 163.08, 236.68, 371.92, 646.52" \
+            "90.8, 101.29, 121, 159.37, 234.49, 370.91, 645.93", \
+            "90.68, 100.93, 121.02, 159.56, 234.58, 371.25, 645.9", \
+            "90.87, 101.39, 120.92, 159.73, 234.35, 371.07, 645.94", \
+            "91.07, 101.68, 120.99, 159.6, 234.7, 371.01, 645.92", \
+            "91.93, 101.09, 121.44, 159.57, 234.81, 371.2, 645.97", \
+            "91.72, 102.76, 121.96, 160.45, 234.74, 371.65, 646.52", \
+            "96.36, 105.46, 124.61, 163.07, 236.68, 372.42, 646.45" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "460.824, 478.549, 507.321, 555.713, 640.048, 787.528, 1041.11", \
-            "459.513, 478.888, 509.989, 559.202, 645.207, 794.547, 1048.93", \
-            "469.2, 490.316, 524.237, 576.66, 663.635, 808.585, 1065.47", \
-            "496.644, 518.109, 553.09, 607.073, 694.388, 842.248, 1092.53", \
-            "558.07, 579.555, 614.257, 668.899, 756.284, 905.274, 1158.85", \
-            "682.902, 704.658, 739.669, 794.591, 882.737, 1032.33, 1287.21", \
-            "925.507, 946.762, 981.974, 1037.1, 1126.14, 1277.13, 1533.61" \
+            "434.334, 455.629, 490.161, 544.334, 631.641, 780.494, 1035.6", \
+            "442.043, 463.238, 497.31, 549.453, 637.21, 787.713, 1043.12", \
+            "459.71, 481.106, 515.538, 568.731, 656.348, 802.251, 1060.46", \
+            "490.404, 511.779, 546.411, 600.474, 688.021, 836.614, 1087.52", \
+            "553.44, 574.816, 609.457, 663.81, 751.287, 900.64, 1155.05", \
+            "680.002, 701.518, 736.449, 791.213, 879.339, 1028.99, 1284.4", \
+            "924.007, 945.122, 980.254, 1035.22, 1124.14, 1274.7, 1531.9" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "126.46, 138.2, 160.91, 205.97, 295.63, 460.4, 798.7", \
-            "123.99, 136.82, 160.37, 205.73, 295.5, 460.3, 798.6", \
-            "121.7, 135.06, 159.43, 205.49, 295.56, 460.4, 798.7", \
-            "120.35, 134.18, 158.89, 205.55, 295.55, 460.3, 798.6", \
-            "120.23, 133.91, 158.9, 205.59, 295.5, 460.2, 798.8", \
-            "121.1, 134.9, 159.3, 206.5, 295.7, 460.4, 798.9", \
-            "123.7, 135.4, 162.3, 207.4, 297.4, 460.8, 799.3" \
+            "118.52, 132.3, 157.85, 204.48, 294.97, 460.11, 798.6", \
+            "118.52, 132.54, 157.52, 204.59, 295.19, 460.1, 798.5", \
+            "118.02, 132.29, 157.54, 204.35, 295.18, 460.2, 798.7", \
+            "118.23, 132.52, 157.35, 204.58, 295.03, 460.1, 798.5", \
+            "118.24, 132.74, 157.4, 204.97, 295.3, 459.9, 798.7", \
+            "120.1, 134, 158.4, 206, 295.7, 460.2, 799", \
+            "123, 135.1, 161.8, 206.9, 297, 461.2, 799.3" \
           );
         }
       }
@@ -233,26 +233,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "673.754, 696.731, 735.285, 796.693, 886.31, 1027.74, 1281.51", \
-            "680.602, 703.479, 741.433, 800.741, 890.958, 1033.99, 1288.26", \
-            "697.598, 720.675, 759.029, 819.238, 909.154, 1046.99, 1303.55", \
-            "726.925, 750.002, 788.657, 849.665, 939.281, 1079.71, 1330.98", \
-            "786.78, 809.757, 848.011, 909.319, 998.636, 1139.57, 1391.63", \
-            "906.489, 929.566, 968.02, 1029.33, 1119.14, 1259.88, 1512.64", \
-            "1148.01, 1171.18, 1209.54, 1270.45, 1360.66, 1502, 1755.06" \
+            "673.754, 696.762, 735.28, 796.714, 886.284, 1027.72, 1281.5", \
+            "680.602, 703.411, 741.428, 800.763, 890.932, 1033.97, 1288.25", \
+            "697.598, 720.607, 759.024, 819.259, 909.128, 1047.07, 1303.55", \
+            "726.925, 750.034, 788.651, 849.586, 939.256, 1079.79, 1328.57", \
+            "786.78, 809.689, 848.206, 909.341, 998.71, 1139.55, 1391.13", \
+            "906.489, 929.597, 968.015, 1029.35, 1119.12, 1259.96, 1512.74", \
+            "1148.01, 1171.22, 1209.53, 1270.47, 1360.74, 1501.68, 1755.05" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "135.9, 150.3, 177.5, 231.1, 333.4, 495.6, 815.5", \
-            "135.5, 150, 177.4, 231.1, 333.5, 495.7, 815.6", \
-            "135.8, 150.4, 177.7, 231.3, 333.4, 495.6, 815.5", \
-            "136.2, 150.6, 177.6, 231.2, 333.3, 495.8, 815.6", \
-            "136.6, 151, 177.8, 231.6, 333.7, 496.1, 815.9", \
-            "137.6, 151.2, 179, 232, 333.8, 496.5, 816", \
-            "140.5, 153.1, 181, 233.8, 335.1, 497, 816.5" \
+            "135.9, 150.3, 177.6, 231.1, 333.3, 495.7, 815.6", \
+            "135.5, 150, 177.5, 231.1, 333.4, 495.7, 815.6", \
+            "135.8, 150.3, 177.7, 231.3, 333.3, 495.7, 815.4", \
+            "136.2, 150.5, 177.6, 231.2, 333.4, 495.7, 815.8", \
+            "136.6, 151, 177.8, 231.5, 333.7, 496, 815.6", \
+            "137.6, 151.3, 179, 232.1, 333.8, 496.4, 815.9", \
+            "140.5, 153.1, 181.1, 233.8, 335.1, 497.4, 816.6" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00197773, 0.00197915, 0.00198117, 0.00198362, 0.00198669, 0.00199145, 0.00199776", \
-            "0.00197361, 0.00197497, 0.0019764, 0.00197988, 0.00198017, 0.00198751, 0.00199299", \
-            "0.00196701, 0.0019677, 0.00196928, 0.0019702, 0.00197685, 0.00197739, 0.00198445", \
-            "0.00196032, 0.00196352, 0.00196348, 0.00196348, 0.00197112, 0.0019645, 0.00197916", \
-            "0.00195107, 0.00195239, 0.00195697, 0.00195927, 0.00195634, 0.00197209, 0.00195844", \
-            "0.00194995, 0.00195193, 0.00195316, 0.00195624, 0.00195291, 0.00195377, 0.00196672", \
-            "0.00194441, 0.0019434, 0.00194006, 0.00194985, 0.00194759, 0.00194607, 0.00194001" \
+            "0.00197773, 0.00197915, 0.00198117, 0.00198362, 0.00198671, 0.00199145, 0.00199801", \
+            "0.00197361, 0.00197497, 0.00197642, 0.00197991, 0.00198162, 0.00198764, 0.0019932", \
+            "0.00196701, 0.0019677, 0.00196927, 0.00197023, 0.00197688, 0.00197667, 0.00198476", \
+            "0.00196032, 0.00196353, 0.00196349, 0.00196352, 0.00197108, 0.00196464, 0.00196609", \
+            "0.00195107, 0.00195336, 0.00195692, 0.00195914, 0.00195653, 0.00197219, 0.00196232", \
+            "0.00194995, 0.00195193, 0.00194402, 0.00195623, 0.00195286, 0.00195356, 0.00196703", \
+            "0.00194441, 0.0019434, 0.00194008, 0.00194977, 0.00194767, 0.00193839, 0.00193957" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00176712, 0.00175367, 0.00173399, 0.00171863, 0.00171598, 0.00172051, 0.00172188", \
-            "0.00174381, 0.00173336, 0.00171964, 0.00171272, 0.0017118, 0.001717, 0.00171102", \
-            "0.00171063, 0.00170694, 0.00170361, 0.00170074, 0.00170633, 0.00170584, 0.00170943", \
-            "0.00168883, 0.00169177, 0.00169077, 0.00169547, 0.00170143, 0.00169191, 0.00170351", \
-            "0.00167656, 0.00167856, 0.00168269, 0.00168475, 0.00168281, 0.00170002, 0.00168309", \
-            "0.00167003, 0.00167338, 0.00167549, 0.00167815, 0.00167617, 0.00167818, 0.00169286", \
-            "0.0016425, 0.00164475, 0.00164956, 0.00164921, 0.00165103, 0.00164677, 0.0016419" \
+            "0.00169743, 0.00169986, 0.00170298, 0.00170686, 0.00171009, 0.00171581, 0.00171756", \
+            "0.00169383, 0.00169555, 0.00169806, 0.00170332, 0.00170624, 0.00171223, 0.00171311", \
+            "0.00168695, 0.00168882, 0.00169213, 0.00169412, 0.00170112, 0.0017004, 0.00170585", \
+            "0.00168014, 0.00168241, 0.00168593, 0.00168704, 0.00169684, 0.00168747, 0.00168855", \
+            "0.00167224, 0.00167419, 0.00167665, 0.00168062, 0.00167905, 0.00169607, 0.00168083", \
+            "0.00166703, 0.00167013, 0.0016723, 0.00167534, 0.00167335, 0.00167734, 0.00169009", \
+            "0.00164042, 0.00164263, 0.00164362, 0.00165175, 0.00164885, 0.00164072, 0.00163996" \
           );
         }
       }
@@ -298,21 +298,21 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("529.214, 515.959, 529.175, 1166.54");
+          values ("499.813, 498.354, 523.947, 1165.45");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("863.803, 892.885, 887.574, 1100.7");
+          values ("923.018, 916.358, 898.61, 1101.8");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000710132, 0.000706568, 0.000699616, 0.000693335, 0.000686238, 0.000684248, 0.000676483");
+          values ("0.00071006, 0.000706517, 0.000699586, 0.000693314, 0.000686223, 0.000684239, 0.00067648");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.00092588, 0.000924553, 0.000917781, 0.000910057, 0.000906035, 0.000894274, 0.000892316");
+          values ("0.000925871, 0.000924544, 0.000917773, 0.000910049, 0.000906026, 0.000894268, 0.000892312");
         }
       }
     }
@@ -340,10 +340,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "859.721, 869.098, 932.85, 1270.17", \
-            "862.435, 872.169, 935.216, 1271.65", \
-            "765.927, 775.066, 839.664, 1176.68", \
-            "514.848, 524.706, 587.06, 923.939" \
+            "918.395, 927.747, 991.317, 1328.6", \
+            "886.014, 895.757, 958.659, 1293.4", \
+            "777.002, 785.888, 850.26, 1188.47", \
+            "517.047, 526.942, 589.417, 926.785" \
           );
         }
       }
@@ -354,10 +354,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "16.6488, 21.0703, 41.7499, 392.49", \
-            "52.1577, 58.599, 102.122, 459.349", \
-            "142.826, 143.595, 176.233, 545.466", \
-            "476.849, 470.094, 420.804, 619.939" \
+            "33.294, 38.4479, 92.7838, 487.901", \
+            "57.5991, 64.7317, 115.975, 488.872", \
+            "145.158, 145.398, 182.193, 559.968", \
+            "476.849, 470.094, 420.804, 625.631" \
           );
         }
         fall_constraint (constraint_4x4) {
@@ -386,20 +386,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "890.93, 916.886, 1010.14, 1372.23", \
-            "894.176, 920.288, 1012.47, 1373.43", \
-            "797.404, 822.563, 917.147, 1279.1", \
-            "547.831, 570.534, 664.86, 1029.24" \
+            "950.021, 975.97, 1069.11, 1430.66", \
+            "917.302, 943.876, 1036.98, 1395.18", \
+            "808.479, 833.385, 927.743, 1289.98", \
+            "550.03, 572.77, 666.039, 1032.08" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "458.988, 474.192, 550.839, 860.42", \
-            "433.025, 448.064, 526.035, 838.899", \
-            "340.987, 355.416, 432.378, 740.707", \
-            "-0.790755, 12.7752, 88.4324, 396.032" \
+            "462.733, 478.536, 554.307, 862.638", \
+            "436.653, 451.838, 529.232, 840.453", \
+            "343.902, 358.422, 434.365, 742.519", \
+            "0.308687, 13.893, 89.6112, 396.032" \
           );
         }
       }
@@ -412,7 +412,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           values ( \
             "-623.359, -649.271, -742.588, -1105.97", \
             "-591.73, -618.838, -712.511, -1080.52", \
-            "-500.704, -525.561, -619.796, -984.527", \
+            "-500.704, -526.162, -619.796, -984.527", \
             "-353.23, -378.281, -471.539, -827.18" \
           );
         }
@@ -420,10 +420,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-63.2482, -80.1543, -158.918, -380.409", \
-            "-25.3809, -39.5256, -120.05, -326.903", \
-            "55.39, 39.584, -35.6883, -239.471", \
-            "343.817, 330.375, 253.416, -27.4936" \
+            "-41.6094, -58.8667, -136.621, -307.187", \
+            "-19.0327, -33.3928, -112.591, -302.818", \
+            "58.3046, 41.9888, -32.3771, -228.594", \
+            "343.817, 331.493, 253.416, -26.0707" \
           );
         }
       }

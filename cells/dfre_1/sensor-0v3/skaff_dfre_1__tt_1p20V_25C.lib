@@ -202,24 +202,24 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.162622, 0.267416, 0.318682, 0.389066, 0.49185, 0.650975, 0.907916", \
-            "0.19217, 0.300264, 0.35156, 0.420993, 0.522768, 0.681093, 0.937034", \
-            "0.219254, 0.327658, 0.379234, 0.449467, 0.551612, 0.709637, 0.964978", \
-            "0.259386, 0.36711, 0.418505, 0.488479, 0.591774, 0.751999, 1.00144", \
-            "0.314443, 0.421148, 0.472473, 0.542677, 0.646172, 0.805696, 1.06264", \
+            "0.159072, 0.267086, 0.318652, 0.388716, 0.49175, 0.650775, 0.908616", \
+            "0.19206, 0.300244, 0.35153, 0.420953, 0.522768, 0.680993, 0.939234", \
+            "0.219244, 0.327638, 0.379204, 0.449427, 0.551612, 0.707737, 0.964878", \
+            "0.259386, 0.36709, 0.418485, 0.488479, 0.591674, 0.751999, 1.00134", \
+            "0.314443, 0.421148, 0.472473, 0.542677, 0.645872, 0.805696, 1.06264", \
             "0.383665, 0.489699, 0.540894, 0.610898, 0.714293, 0.874218, 1.13066", \
-            "0.459408, 0.566242, 0.617337, 0.687641, 0.790836, 0.949261, 1.206" \
+            "0.459408, 0.566142, 0.617337, 0.687641, 0.790836, 0.949261, 1.2061" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04061, 0.13413, 0.17884, 0.24672, 0.3582, 0.5531, 0.8901", \
-            "0.03973, 0.13407, 0.17899, 0.24652, 0.3586, 0.5536, 0.8907", \
-            "0.03971, 0.13408, 0.1788, 0.24638, 0.359, 0.5538, 0.8907", \
-            "0.03937, 0.13398, 0.17889, 0.2469, 0.3586, 0.5533, 0.8906", \
-            "0.04198, 0.13371, 0.1785, 0.2462, 0.3594, 0.5541, 0.8902", \
+            "0.03974, 0.13413, 0.17883, 0.24639, 0.3582, 0.5532, 0.8906", \
+            "0.03971, 0.13407, 0.17899, 0.24651, 0.3585, 0.5536, 0.8902", \
+            "0.0397, 0.13407, 0.1788, 0.24638, 0.3589, 0.5537, 0.8908", \
+            "0.03937, 0.13397, 0.17889, 0.2469, 0.3587, 0.5533, 0.8907", \
+            "0.04198, 0.13371, 0.1785, 0.2462, 0.3591, 0.5541, 0.8901", \
             "0.0476, 0.1337, 0.1792, 0.2464, 0.3609, 0.5537, 0.8916", \
             "0.0606, 0.1343, 0.1807, 0.2495, 0.3624, 0.5578, 0.8901" \
           );
@@ -246,8 +246,8 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.08012, 0.1559, 0.1912, 0.2462, 0.3508, 0.5449, 0.8856", \
-            "0.0802, 0.1559, 0.1912, 0.2464, 0.3502, 0.5448, 0.8859", \
+            "0.08012, 0.1559, 0.1912, 0.2467, 0.3508, 0.545, 0.8856", \
+            "0.0802, 0.1559, 0.1912, 0.2464, 0.3502, 0.5448, 0.8858", \
             "0.0804, 0.1559, 0.1911, 0.2466, 0.3505, 0.5451, 0.8859", \
             "0.0806, 0.1563, 0.1917, 0.2469, 0.3517, 0.5456, 0.8859", \
             "0.0829, 0.1576, 0.1924, 0.2476, 0.3526, 0.5457, 0.8855", \
@@ -275,13 +275,13 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028608, 0.0282635, 0.0283126, 0.028299, 0.0282352, 0.0279761, 0.0283739", \
-            "0.0275822, 0.027709, 0.0277811, 0.0278438, 0.0276318, 0.0277153, 0.0285062", \
-            "0.0273579, 0.0276655, 0.0277521, 0.0276608, 0.0271515, 0.0266117, 0.0277759", \
-            "0.027396, 0.0276831, 0.0278597, 0.0278434, 0.0277741, 0.0275019, 0.0268849", \
-            "0.0278652, 0.028126, 0.0282898, 0.0283382, 0.0289316, 0.0278625, 0.0282071", \
-            "0.0292862, 0.0296322, 0.0298781, 0.0294402, 0.0298132, 0.0292133, 0.0296757", \
-            "0.032469, 0.0330172, 0.033052, 0.0329771, 0.0330842, 0.0329427, 0.0333291" \
+            "0.0277693, 0.0282156, 0.0283018, 0.0281987, 0.0282346, 0.0279413, 0.0284773", \
+            "0.0274144, 0.027703, 0.0277447, 0.0278641, 0.0276323, 0.0277207, 0.0281888", \
+            "0.0273242, 0.0276639, 0.0277544, 0.0276653, 0.0271563, 0.0266234, 0.0277275", \
+            "0.0273919, 0.0276782, 0.0278629, 0.0278432, 0.0277813, 0.0274882, 0.0268856", \
+            "0.0278633, 0.0281454, 0.0282854, 0.0283406, 0.0287241, 0.0278602, 0.0282083", \
+            "0.0292872, 0.0296292, 0.0299047, 0.0294147, 0.0298143, 0.0292106, 0.0296876", \
+            "0.0324768, 0.0330253, 0.0330591, 0.032977, 0.0330847, 0.0329644, 0.033284" \
           );
         }
       }
@@ -298,21 +298,21 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.177291, 0.301322, 0.428296, 0.506857");
+          values ("0.172567, 0.301322, 0.428296, 0.506857");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.358862, 0.446772, 0.654799, 0.916508");
+          values ("0.370819, 0.446772, 0.654799, 0.916508");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0116654, 0.0113265, 0.0112624, 0.011363, 0.0118712, 0.0132745, 0.0169537");
+          values ("0.0116651, 0.0113265, 0.0112624, 0.011363, 0.0118712, 0.0132745, 0.0169537");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0155117, 0.0151681, 0.015099, 0.0152177, 0.0157897, 0.0171043, 0.0204107");
+          values ("0.0155103, 0.0151681, 0.015099, 0.0152177, 0.0157897, 0.0171043, 0.0204107");
         }
       }
     }
@@ -340,7 +340,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.285092, 0.504847, 0.84645, 1.29035", \
+            "0.297197, 0.515937, 0.864312, 1.33356", \
             "0.151152, 0.372819, 0.717102, 1.12654", \
             "0.110865, 0.32929, 0.666214, 1.09468", \
             "0.117447, 0.339415, 0.67195, 1.10424" \
@@ -354,9 +354,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0155313, 0.130833, 0.389959, 0.841034", \
-            "0.0787296, 0.0794989, 0.253798, 0.4986", \
-            "0.13933, 0.0645698, 0.180463, 0.461585", \
+            "-0.00916856, 0.173402, 0.497789, 1.02439", \
+            "0.0787296, 0.0788357, 0.252831, 0.4986", \
+            "0.13933, 0.0645698, 0.180463, 0.459741", \
             "0.186928, 0.0826561, 0.138542, 0.324246" \
           );
         }
@@ -386,7 +386,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.295645, 0.473367, 0.628805, 0.791666", \
+            "0.308215, 0.48553, 0.643359, 0.804513", \
             "0.162208, 0.340321, 0.495651, 0.650635", \
             "0.122502, 0.294143, 0.442841, 0.600507", \
             "0.130013, 0.299446, 0.44174, 0.59114" \
@@ -396,7 +396,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.227673, 0.411838, 0.611605, 0.832542", \
+            "0.227828, 0.412196, 0.611605, 0.832542", \
             "0.107387, 0.292569, 0.496618, 0.731671", \
             "0.0410434, 0.224881, 0.428127, 0.661356", \
             "-0.00542004, 0.177941, 0.382761, 0.617638" \
@@ -410,7 +410,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.156286, -0.335285, -0.487237, -0.636338", \
+            "-0.156442, -0.335285, -0.487237, -0.636338", \
             "-0.0820491, -0.252113, -0.394113, -0.538659", \
             "-0.074292, -0.240387, -0.374625, -0.512", \
             "-0.0923151, -0.25628, -0.386566, -0.518873" \
@@ -420,8 +420,8 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0923491, -0.240845, -0.369484, -0.51371", \
-            "-0.0212388, -0.193749, -0.34963, -0.535712", \
+            "-0.0768303, -0.217593, -0.337068, -0.466995", \
+            "-0.0212388, -0.193749, -0.350597, -0.535712", \
             "0.0329346, -0.142181, -0.310422, -0.493561", \
             "0.0794195, -0.099602, -0.268607, -0.45865" \
           );

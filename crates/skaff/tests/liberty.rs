@@ -732,7 +732,10 @@ struct ConstraintCase {
 /// 4x4 table: the corner (0,3) (fast CLK, slow constrained pin; off the diagonal, so that a
 /// transposed table shows) and the middle point (1,1); for recovery (2,1), where the figure is
 /// large enough (-100 ns at 0.3 V, 5.6 ns at (1,1)) to tell a factor of 2 and far enough from
-/// removal's to tell the two apart.
+/// removal's to tell the two apart. Setup on DE also at (3,1) (slow CLK): at 1.2 V its rise and
+/// fall lie within the bench's margins of each other at (0,3) and (1,1) (0.80 / 0.83 ns, 0.34 /
+/// 0.29 ns), at (3,1) they do not (0.30 / 0.18 ns), so a swap shows there. (At (3,0) the fall
+/// is -5 ps, below the characterizer's step at that point: no bench can place it within 10%.)
 fn constraint_cases() -> Vec<ConstraintCase> {
     use Judged::*;
     let entries = [
@@ -753,7 +756,11 @@ fn constraint_cases() -> Vec<ConstraintCase> {
     let mut cases = Vec::new();
     for (cell, stem, pin, ty, table, judged) in entries {
         let middle = if stem == "recovery" { (2, 1) } else { (1, 1) };
-        for at in [(0, 3), middle] {
+        let mut points = vec![(0, 3), middle];
+        if stem.starts_with("de_setup") {
+            points.push((3, 1));
+        }
+        for at in points {
             cases.push(ConstraintCase { cell, stem, pin, ty, table, at, judged });
         }
     }
@@ -923,8 +930,9 @@ fn constraints_match_independent_benches() {
 }
 
 /// The entry type dfre_1 adds: setup and hold on DE (rise and fall), by hand-written benches
-/// of their own stimulus and measurement (tests/cases/liberty/de_*.sp), at two table points,
-/// 0.3 V and 1.2 V, with the plants x2, x0.5 and rise/fall swapped failing.
+/// of their own stimulus and measurement (tests/cases/liberty/de_*.sp), at two table points
+/// (three for setup), 0.3 V and 1.2 V, with the plants x2, x0.5, rise/fall swapped and the
+/// table transposed failing.
 #[test]
 fn setup_and_hold_on_de_match_independent_benches() {
     let Some(kit) = kit() else { return };

@@ -595,8 +595,11 @@ fn set_syncs(ctx: &Ctx, b: &mut Bench, from: &BTreeMap<String, bool>, to: &BTree
 /// ramps of the slew under test and of a fast edge): every asynchronous input asserted from
 /// t = 0 and released in slot 0 (fast), the synchronous inputs set to capture 1; the clock's
 /// active edge in slot 1 (the state rises), back at rest in slot 2 with the synchronous inputs
-/// set to capture 0 at 2.5 slots, active again in slot 3 (the state falls). A cell without
-/// an asynchronous input captures 0 by a fast clock pulse in slot 0 first.
+/// set to capture 0 as it goes (the same 50% time), active again in slot 3 (the state falls).
+/// The inputs change a whole slot before the edge that captures them: at half a slot, dfre_1's
+/// clk-to-Q at 0.3 V was 6% long (its D passes the enable's mux; setup about 870 ns) and
+/// dfr_1's 0.9%. A cell without an asynchronous input captures 0 by a fast clock pulse in
+/// slot 0 first.
 fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -> Result<Bench> {
     let r = &ctx.roles;
     let ev = |k: f64| k * t + LEAD * t + f / 2.0;
@@ -620,7 +623,7 @@ fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -
     }
     b.ramp(&r.clock, ev(1.0), active, f)?;
     b.ramp(&r.clock, ev(2.0), rest, f)?;
-    set_syncs(ctx, &mut b, r.capture(true), r.capture(false), 2.5 * t, ff)?;
+    set_syncs(ctx, &mut b, r.capture(true), r.capture(false), ev(2.0), ff)?;
     b.ramp(&r.clock, ev(3.0), active, f)?;
     Ok(b)
 }
@@ -700,7 +703,7 @@ fn logic(ctx: &Ctx, b: &Bench) -> Result<Timeline> {
 /// One transient for delay point (slew i, load j). Slots of length T, each one event:
 ///  0-3 the opening (capture_opening): the state rises in slot 1, falls in slot 3
 ///  4 clock to rest (clock energy, state 0) | 5 clock active, the state stays 0 (clock energy)
-///  6 clock to rest, the synchronous inputs set to capture 1 at mid | 7 clock active, state 1
+///  6 clock to rest, the synchronous inputs set to capture 1 with it | 7 clock active, state 1
 ///  8 clock to rest (clock energy, state 1)
 ///  then for each asynchronous input, from the state it does not force: asserted with the
 ///  clock at rest (an arc) | released (fast) | clock active | asserted with the clock active
@@ -720,7 +723,7 @@ fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, held: &Walk) -> Result
     b.ramp(&r.clock, ev(4), rest, f)?;
     b.ramp(&r.clock, ev(5), active, f)?;
     b.ramp(&r.clock, ev(6), rest, f)?;
-    set_syncs(ctx, &mut b, r.capture(false), r.capture(true), 6.5 * t, ff)?;
+    set_syncs(ctx, &mut b, r.capture(false), r.capture(true), ev(6), ff)?;
     b.ramp(&r.clock, ev(7), active, f)?;
     b.ramp(&r.clock, ev(8), rest, f)?;
     let mut k = 9;

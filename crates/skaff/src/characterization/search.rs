@@ -108,8 +108,9 @@ pub fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Resul
 /// Brings the cell to state `iq` with the synchronous inputs at `pre` and the clock at rest
 /// (or at its active level), every input's source created on `b`: every asynchronous input
 /// asserted at t = 0 and released in slot 0; where that does not leave the state at `iq`, the
-/// synchronous inputs capture it by a fast clock edge in slot 1 and then go to `pre` (half a
-/// slot after the clock is back at rest, or half a slot after the edge when it stays active).
+/// synchronous inputs capture it by a fast clock edge in slot 1 and then go to `pre` (as the
+/// clock returns to rest, a slot before anything is tested; or half a slot after the edge when
+/// it stays active, where the tested low pulse opens the latch that takes them).
 /// Returns the time the preparing slots end.
 fn prepare(ctx: &Ctx, b: &mut Bench, iq: bool, pre: &BTreeMap<String, bool>, clock_active: bool, tp: f64) -> Result<f64> {
     let r = &ctx.roles;
@@ -135,8 +136,9 @@ fn prepare(ctx: &Ctx, b: &mut Bench, iq: bool, pre: &BTreeMap<String, bool>, clo
     let (t_set, end) = if clock_active {
         (1.5 * tp, 2.0 * tp)
     } else {
-        b.ramp(&r.clock, 2.0 * tp + lead + ff / 2.0, volts(r.clock_level(false)), ff)?;
-        (2.5 * tp, 3.0 * tp)
+        let t_rest = 2.0 * tp + lead + ff / 2.0;
+        b.ramp(&r.clock, t_rest, volts(r.clock_level(false)), ff)?;
+        (t_rest, 3.0 * tp)
     };
     for p in &r.syncs {
         if pre[p] != r.capture(iq)[p] {
