@@ -20,7 +20,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | item | what is missing | issue |
 |---|---|---|
 | dfrs_1 | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout, views, gates; reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
-| dfre_1 | skaff_dfre_1 (D, DE, CLK, RESET_B, Q), release 1: the same; reports/dfre_1.md beside sg13g2_dfrbp_1 and sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 7 |
 | sdfr_1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: the same; reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
