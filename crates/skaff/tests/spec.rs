@@ -126,14 +126,16 @@ fn figures_without_a_cell_row_fails_naming_the_cell() {
 #[test]
 fn figures_without_a_corner_row_fails_naming_the_corner() {
     // Planted: the ss_0p27V_m40C row removed; dfr_1 (sensor-0v3) has no Liberty there.
+    // One miss for each built cell, each naming the corner.
+    let built = skaff::cells::CELLS.len();
     let misses = figures_misses(&without_row(&figures_text(), "ss_0p27V_m40C"));
     println!("planted, ss_0p27V_m40C row removed: {misses:?}");
-    assert!(misses.len() == 1 && misses[0].contains("corner ss_0p27V_m40C") && misses[0].contains("dfr_1"), "{misses:?}");
+    assert!(misses.len() == built && misses.iter().all(|m| m.contains("corner ss_0p27V_m40C")) && misses.iter().any(|m| m.contains("dfr_1 ")), "{misses:?}");
     // The 1.2 V corners belong to every profile: the ss_1p08V_125C row removed fails as well.
     let misses = figures_misses(&without_row(&figures_text(), "ss_1p08V_125C"));
-    assert!(misses.len() == 1 && misses[0].contains("corner ss_1p08V_125C") && misses[0].contains("sensor-0v3"), "{misses:?}");
-    // The corner row must name the cell: the same row naming another cell does not count.
-    let other = figures_text().replace("| ss_0p27V_m40C | Liberty of dfr_1 (sensor-0v3) |", "| ss_0p27V_m40C | Liberty of dfre_1 (sensor-0v3) |");
+    assert!(misses.len() == built && misses.iter().all(|m| m.contains("corner ss_1p08V_125C") && m.contains("sensor-0v3")), "{misses:?}");
+    // The corner row must name the cell: the same row naming only another cell does not count.
+    let other = figures_text().replace("| ss_0p27V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) |", "| ss_0p27V_m40C | Liberty of dfre_1 (sensor-0v3) |");
     assert_ne!(other, figures_text());
     let misses = figures_misses(&other);
     assert!(misses.len() == 1 && misses[0].contains("corner ss_0p27V_m40C"), "{misses:?}");
@@ -174,19 +176,22 @@ fn figures_unreadable_table_is_an_error() {
 
 #[test]
 fn figures_a_cell_without_its_lef_is_not_built() {
-    // Planted: a copy of cells/dfr_1 without its LEF is not built, and dfr_1 is not listed.
+    // Planted: a copy of cells/ with dfr_1's LEF left out: dfr_1 is not built, and not listed.
     let spec = Spec::load().unwrap();
     let cells = repo_root().join("build/tests/figures/cells");
     let _ = std::fs::remove_dir_all(&cells);
-    let (from, to) = (repo_root().join("cells/dfr_1"), cells.join("dfr_1"));
-    std::fs::create_dir_all(to.join("sensor-0v3")).unwrap();
-    for f in ["circuit.rs", "layout.rs"] {
-        std::fs::copy(from.join(f), to.join(f)).unwrap();
+    for cell in skaff::cells::CELLS {
+        let (from, to) = (repo_root().join("cells").join(cell), cells.join(cell));
+        std::fs::create_dir_all(to.join("sensor-0v3")).unwrap();
+        for f in ["circuit.rs", "layout.rs"] {
+            std::fs::copy(from.join(f), to.join(f)).unwrap();
+        }
+        for e in std::fs::read_dir(from.join("sensor-0v3")).unwrap() {
+            let p = e.unwrap().path();
+            std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
+        }
     }
-    for e in std::fs::read_dir(from.join("sensor-0v3")).unwrap() {
-        let p = e.unwrap().path();
-        std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
-    }
+    let to = cells.join("dfr_1");
     let text = figures_text();
     // Just inside: the whole copy passes.
     let misses = skaff::figures::unlisted(&spec, &cells, &text).unwrap();
