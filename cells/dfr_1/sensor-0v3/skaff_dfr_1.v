@@ -19,15 +19,15 @@ module skaff_dfr_1 (Q, D, CLK, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (715.409, 576.572);
-    (negedge RESET_B => (Q +: 1'b0)) = (853.332, 853.332);
-    $setup(D, posedge CLK, 494.916);
-    $hold(posedge CLK, D, 158.412);
-    $recovery(posedge RESET_B, posedge CLK, 5.629);
-    $removal(posedge RESET_B, posedge CLK, 149.902);
-    $width(posedge CLK, 429.776);
-    $width(negedge CLK, 675.427);
-    $width(negedge RESET_B, 575.447);
+    (posedge CLK => (Q +: D)) = (715.380, 576.552);
+    (negedge RESET_B => (Q +: 1'b0)) = (853.264, 853.264);
+    $setup(D, posedge CLK, 494.889);
+    $hold(posedge CLK, D, 158.405);
+    $recovery(posedge RESET_B, posedge CLK, 5.628);
+    $removal(posedge RESET_B, posedge CLK, 149.896);
+    $width(posedge CLK, 429.753);
+    $width(negedge CLK, 675.390);
+    $width(negedge RESET_B, 575.416);
   endspecify
 endmodule
 `endcelldefine

@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "563.729, 581.433, 610.752, 658.489, 738.083, 865.092, 1090.8", \
-            "571.914, 589.428, 618.196, 664.164, 743.568, 872.297, 1098.5", \
-            "589.893, 607.527, 636.746, 683.683, 763.088, 887.746, 1115.72", \
-            "620.789, 638.383, 667.812, 715.409, 794.894, 921.352, 1143.95", \
-            "683.251, 700.845, 729.994, 777.871, 857.266, 984.324, 1209.39", \
-            "808.385, 825.88, 855.508, 903.245, 982.81, 1110.33, 1336.18", \
-            "1054.7, 1072.99, 1101.69, 1149.89, 1229.5, 1357.19, 1582.86" \
+            "563.701, 581.403, 610.719, 658.46, 738.053, 865.059, 1090.77", \
+            "571.884, 589.396, 618.172, 664.143, 743.536, 872.262, 1098.47", \
+            "589.86, 607.503, 636.718, 683.65, 763.052, 887.718, 1115.69", \
+            "620.76, 638.353, 667.779, 715.38, 794.863, 921.328, 1143.92", \
+            "683.22, 700.823, 729.969, 777.85, 857.233, 984.298, 1209.36", \
+            "808.351, 825.854, 855.48, 903.221, 982.784, 1110.3, 1336.14", \
+            "1054.67, 1072.96, 1101.65, 1149.85, 1229.47, 1357.15, 1582.83" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "92.18, 103.49, 124.8, 165.76, 236.44, 365.52, 637.94", \
-            "92.24, 103.52, 125.02, 166.12, 236.39, 365.4, 638.1", \
-            "92.39, 103.67, 125.27, 165.94, 236.52, 365.51, 638.13", \
-            "92.21, 103.95, 125.13, 166.26, 236.64, 365.69, 638.38", \
-            "92.56, 104.03, 125.18, 166.39, 236.87, 365.59, 638.16", \
-            "95.08, 104.36, 125.67, 166.55, 237.32, 365.65, 638.66", \
-            "97.5, 107.91, 127.94, 168.6, 238.7, 366.7, 638.37" \
+            "92.18, 103.49, 124.81, 165.76, 236.44, 365.52, 637.95", \
+            "92.24, 103.51, 125.02, 166.12, 236.38, 365.41, 638.1", \
+            "92.38, 103.68, 125.27, 165.93, 236.51, 365.5, 638.13", \
+            "92.2, 103.94, 125.13, 166.26, 236.64, 365.69, 638.38", \
+            "92.57, 104.03, 125.18, 166.39, 236.87, 365.58, 638.16", \
+            "95.09, 104.37, 125.67, 166.55, 237.32, 365.65, 638.67", \
+            "97.51, 107.91, 127.93, 168.61, 238.71, 366.7, 638.37" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "407.832, 428.522, 462.953, 518.623, 609.635, 754.647, 1005.77", \
-            "415.997, 436.597, 470.687, 524.808, 615.519, 762.062, 1013.59", \
-            "434.096, 454.886, 489.356, 544.257, 635.008, 778.091, 1031.32", \
-            "465.701, 486.121, 520.862, 576.572, 667.664, 812.307, 1059.63", \
-            "529.682, 550.442, 584.833, 640.803, 731.775, 877.137, 1127.06", \
-            "657.334, 678.294, 713.014, 769.155, 860.636, 1006.4, 1257.22", \
-            "903.057, 923.817, 958.437, 1014.78, 1106.86, 1253.62, 1505.55" \
+            "407.804, 428.5, 462.921, 518.595, 609.602, 754.585, 1005.67", \
+            "415.963, 436.579, 470.661, 524.774, 615.501, 761.995, 1013.58", \
+            "434.072, 454.858, 489.33, 544.233, 634.99, 778.014, 1031.3", \
+            "465.681, 486.086, 520.838, 576.552, 667.628, 812.312, 1059.6", \
+            "529.657, 550.413, 584.815, 640.778, 731.815, 877.109, 1127.1", \
+            "657.27, 678.326, 713.038, 769.161, 860.608, 1006.3, 1257.29", \
+            "902.957, 923.813, 958.424, 1014.75, 1106.89, 1253.59, 1505.58" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "110.38, 126.57, 155.78, 207.76, 295.03, 453.21, 788.1", \
-            "110.59, 126.68, 155.51, 207.72, 294.87, 453.32, 788.3", \
-            "110.37, 126.64, 155.62, 207.62, 295.05, 453.4, 788.3", \
-            "110.8, 126.62, 155.57, 207.75, 295.03, 453.3, 788.3", \
-            "111.03, 127.07, 156.35, 208.1, 295.4, 453.6, 788.5", \
-            "112.8, 127.9, 157.3, 208.5, 295.8, 453.8, 788.8", \
-            "114.2, 132, 159.5, 211, 296.7, 454.7, 789.3" \
+            "110.38, 126.57, 155.78, 207.76, 295.03, 453.18, 788", \
+            "110.6, 126.68, 155.51, 207.73, 294.87, 453.28, 788.2", \
+            "110.37, 126.64, 155.62, 207.62, 295.05, 453.3, 788.4", \
+            "110.8, 126.63, 155.57, 207.75, 295.03, 453.4, 788.3", \
+            "111.03, 127.06, 156.34, 208.1, 295.4, 453.6, 788.6", \
+            "112.9, 127.8, 157.4, 208.5, 295.8, 453.7, 788.8", \
+            "114.3, 132, 159.5, 211, 296.8, 454.7, 789.4" \
           );
         }
       }
@@ -185,24 +185,24 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "672.512, 696.234, 736.177, 799.963, 892.236, 1031.28, 1281.37", \
-            "679.481, 703.202, 742.546, 804.632, 896.805, 1037.55, 1287.84", \
-            "696.418, 720.24, 760.083, 823.07, 915.042, 1051.59, 1303.58", \
-            "725.981, 749.503, 789.546, 853.332, 945.305, 1083.65, 1329.64", \
-            "785.806, 809.428, 849.071, 912.957, 1004.93, 1143.68, 1391.57", \
-            "905.656, 929.278, 969.121, 1032.71, 1125.28, 1264.03, 1512.52", \
-            "1147.06, 1170.98, 1210.62, 1274.01, 1366.78, 1505.83, 1754.92" \
+            "672.494, 696.298, 736.107, 799.925, 892.16, 1031.23, 1281.37", \
+            "679.542, 703.147, 742.555, 804.673, 896.709, 1037.58, 1287.92", \
+            "696.439, 720.243, 760.052, 823.07, 915.005, 1051.58, 1303.52", \
+            "726.033, 749.538, 789.547, 853.264, 945.3, 1083.67, 1329.61", \
+            "785.722, 809.427, 849.036, 912.953, 1004.89, 1143.66, 1391.6", \
+            "905.701, 929.305, 969.214, 1032.73, 1125.27, 1264.04, 1512.48", \
+            "1147.06, 1170.96, 1210.67, 1273.99, 1366.82, 1505.79, 1754.84" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "139.5, 155.5, 186.6, 244.9, 335.7, 479.1, 793.8", \
-            "139.5, 155.8, 186.5, 245, 335.7, 479.2, 793.8", \
-            "139.7, 155.8, 186.4, 245.1, 335.8, 479.3, 794", \
+            "139.5, 155.5, 186.5, 244.9, 335.7, 479.1, 793.8", \
+            "139.5, 155.7, 186.5, 245, 335.7, 479.2, 793.9", \
+            "139.7, 155.8, 186.4, 245.1, 335.7, 479.3, 794", \
             "139.7, 156.1, 186.9, 245.3, 335.7, 479.2, 794.2", \
-            "140.2, 155.8, 187.3, 245.5, 336.2, 479.4, 794.4", \
+            "140.2, 155.8, 187.2, 245.4, 336.1, 479.4, 794.4", \
             "141, 157.4, 187.3, 246.1, 336.7, 480, 794.5", \
             "143.9, 159.2, 188.3, 247.8, 337.9, 481.2, 795.3" \
           );
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.0018147, 0.00181653, 0.00181916, 0.00182145, 0.0018255, 0.00182765, 0.00183246", \
-            "0.0018112, 0.00181283, 0.00181419, 0.00181654, 0.00182104, 0.0018259, 0.00183134", \
-            "0.00180443, 0.00180519, 0.00180724, 0.00180912, 0.00181526, 0.0018138, 0.00182663", \
-            "0.00179804, 0.00179863, 0.00180211, 0.0018022, 0.00180954, 0.0018041, 0.00181028", \
-            "0.00178836, 0.0017906, 0.00179273, 0.00179724, 0.00179533, 0.0018104, 0.00179625", \
-            "0.0017879, 0.00179034, 0.00179342, 0.0017914, 0.00179272, 0.00179052, 0.00180241", \
-            "0.00178671, 0.00178685, 0.0017842, 0.00178758, 0.00178233, 0.00177461, 0.00177972" \
+            "0.0018148, 0.00181662, 0.00181926, 0.00182153, 0.00182559, 0.00182774, 0.00183258", \
+            "0.00181129, 0.00181293, 0.00181429, 0.00181663, 0.00182113, 0.00182599, 0.0018314", \
+            "0.00180452, 0.00180529, 0.00180733, 0.00180922, 0.00181535, 0.00181389, 0.00182675", \
+            "0.00179714, 0.00179874, 0.0018022, 0.00180229, 0.00180925, 0.00180419, 0.00181037", \
+            "0.00178847, 0.00179121, 0.00179282, 0.00179712, 0.00179542, 0.00181052, 0.00179637", \
+            "0.001788, 0.00179043, 0.0017935, 0.00179148, 0.00179281, 0.00179058, 0.00180295", \
+            "0.00178679, 0.00178696, 0.00178433, 0.00178749, 0.00178216, 0.00177557, 0.00177977" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00162107, 0.00162385, 0.00162761, 0.00163103, 0.00163653, 0.00164148, 0.00164829", \
-            "0.00161765, 0.00161977, 0.00162281, 0.00162755, 0.00163312, 0.00163791, 0.00164404", \
-            "0.00161103, 0.00161308, 0.00161695, 0.00161977, 0.00162605, 0.00162619, 0.00163679", \
-            "0.00160446, 0.00160669, 0.00161111, 0.00161419, 0.00162151, 0.00161374, 0.00161395", \
-            "0.00159517, 0.00159789, 0.00160174, 0.00160561, 0.00160528, 0.00162147, 0.00161192", \
-            "0.00159066, 0.00159185, 0.00159492, 0.00159981, 0.00159777, 0.00159792, 0.00161925", \
-            "0.00156561, 0.00156624, 0.00156922, 0.00157211, 0.0015762, 0.00156143, 0.00155737" \
+            "0.00162121, 0.00162399, 0.00162775, 0.00163117, 0.00163667, 0.00164161, 0.00164844", \
+            "0.00161779, 0.0016199, 0.00162295, 0.00162768, 0.00163326, 0.00163805, 0.00164407", \
+            "0.00161116, 0.00161322, 0.00161711, 0.00161991, 0.00162619, 0.00162632, 0.00163693", \
+            "0.00160446, 0.00160658, 0.00161124, 0.00161292, 0.00162165, 0.00161387, 0.00161401", \
+            "0.00159531, 0.00159803, 0.00160188, 0.00160574, 0.00160542, 0.00162161, 0.00161206", \
+            "0.00159079, 0.00159198, 0.00159505, 0.00159994, 0.00159776, 0.00159802, 0.00161938", \
+            "0.00156573, 0.00156613, 0.00156588, 0.00156817, 0.00157632, 0.00156155, 0.00155749" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00287288;
-      rise_capacitance : 0.00288581;
-      fall_capacitance : 0.00285995;
+      capacitance : 0.00287286;
+      rise_capacitance : 0.00288579;
+      fall_capacitance : 0.00285993;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("429.859, 429.776, 485.81, 1174.87");
+          values ("429.838, 429.753, 485.791, 1175.94");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("683.376, 675.427, 658.607, 1074.95");
+          values ("683.342, 675.39, 658.582, 1074.93");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000724904, 0.000721535, 0.000714927, 0.000708439, 0.000700561, 0.000698472, 0.000687767");
+          values ("0.000725023, 0.000721651, 0.000715043, 0.000708555, 0.000700679, 0.000698587, 0.000687866");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000926344, 0.000925194, 0.000918759, 0.000911119, 0.000905852, 0.000892823, 0.000887538");
+          values ("0.00092606, 0.0009246, 0.00091848, 0.000910839, 0.000905568, 0.000892535, 0.000887251");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00486456;
-      rise_capacitance : 0.00612964;
-      fall_capacitance : 0.00359948;
+      capacitance : 0.00486287;
+      rise_capacitance : 0.00612782;
+      fall_capacitance : 0.00359792;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "160.113, 171.742, 248.612, 603.216", \
-            "130.443, 142.724, 219.15, 572.663", \
-            "16.4251, 27.9037, 112.162, 470.466", \
-            "-320.782, -309.177, -243.969, 94.5987" \
+            "160.105, 172.168, 248.599, 603.193", \
+            "130.435, 142.715, 219.137, 572.637", \
+            "16.4223, 27.9, 112.155, 470.448", \
+            "-320.78, -309.175, -243.969, 94.5904" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "517.445, 528.225, 604.461, 970.476", \
-            "483.535, 494.916, 571.442, 935.172", \
-            "374.905, 384.981, 462.326, 827.954", \
-            "250.141, 254.473, 292.653, 609.916" \
+            "517.419, 528.2, 604.433, 970.443", \
+            "483.508, 494.889, 571.413, 935.135", \
+            "374.888, 384.964, 462.306, 827.927", \
+            "250.131, 253.345, 292.643, 609.9" \
           );
         }
       }
@@ -306,20 +306,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "155.106, 133.815, 151.407, 551.874", \
-            "179.933, 158.412, 173.709, 558.428", \
-            "269.658, 248.485, 247.949, 628.309", \
-            "618.893, 597.712, 528.201, 736.742" \
+            "155.098, 133.81, 151.403, 552.605", \
+            "179.924, 158.405, 173.704, 558.418", \
+            "269.65, 248.478, 247.944, 628.301", \
+            "618.885, 597.705, 528.197, 736.738" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-62.9623, -73.3716, -151.337, -395.893", \
-            "-46.8277, -55.267, -130.544, -391.408", \
-            "-15.2575, -21.8822, -74.3606, -324.386", \
-            "118.374, 112.347, 61.1634, -181.434" \
+            "-62.9591, -73.3674, -151.328, -395.875", \
+            "-46.8243, -55.2627, -130.534, -391.388", \
+            "-15.2547, -21.8787, -74.3543, -324.371", \
+            "118.376, 112.349, 62.3468, -181.424" \
           );
         }
       }
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "7.09019, 35.5034, 124.537, 457.349", \
-            "-22.7001, 5.62924, 94.7806, 427.192", \
-            "-125.449, -99.7528, -8.53795, 324.386", \
-            "-516.589, -493.705, -405.545, -73.3778" \
+            "7.0897, 35.5009, 124.529, 457.33", \
+            "-22.6997, 5.62751, 94.7731, 427.172", \
+            "-125.446, -99.7517, -8.54143, 324.371", \
+            "-516.583, -493.7, -405.543, -73.3835" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "149.685, 123.804, 50.1617, -265.575", \
-            "176.752, 149.902, 76.0277, -242.826", \
-            "270.242, 245.474, 171.019, -145.642", \
-            "638.694, 613.369, 535.278, 222.848" \
+            "149.678, 123.799, 50.1619, -265.561", \
+            "175.834, 149.896, 76.0274, -242.811", \
+            "270.233, 245.467, 170.354, -145.632", \
+            "638.686, 613.362, 535.273, 222.852" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("549.771, 575.447, 711.552, 1371.41");
+          values ("549.744, 575.416, 711.524, 1371.39");
         }
       }
     }

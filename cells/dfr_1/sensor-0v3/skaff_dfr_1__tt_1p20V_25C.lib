@@ -128,13 +128,13 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.189626, 0.318745, 0.400117, 0.532837, 0.75347, 1.12041, 1.73244", \
-            "0.223494, 0.352595, 0.434317, 0.566587, 0.78595, 1.15228, 1.76459", \
-            "0.251786, 0.381326, 0.463248, 0.596018, 0.815751, 1.18222, 1.79859", \
-            "0.293347, 0.422888, 0.50454, 0.63729, 0.858463, 1.22668, 1.83354", \
-            "0.350619, 0.48034, 0.562062, 0.694621, 0.916015, 1.28437, 1.89449", \
-            "0.422884, 0.551614, 0.633226, 0.765626, 0.98635, 1.35316, 1.96245", \
-            "0.500834, 0.628364, 0.709486, 0.841956, 1.06111, 1.42677, 2.03956" \
+            "0.189619, 0.318735, 0.400117, 0.532837, 0.75346, 1.1204, 1.73244", \
+            "0.223484, 0.352585, 0.434307, 0.566587, 0.78595, 1.15227, 1.76459", \
+            "0.251776, 0.381316, 0.463238, 0.596008, 0.815741, 1.18221, 1.79859", \
+            "0.293327, 0.422878, 0.50453, 0.63727, 0.858453, 1.22666, 1.83354", \
+            "0.350599, 0.48032, 0.562042, 0.694601, 0.915995, 1.28435, 1.89449", \
+            "0.422434, 0.551594, 0.633196, 0.765586, 0.98632, 1.35306, 1.96245", \
+            "0.500794, 0.628324, 0.709436, 0.841856, 1.06111, 1.42677, 2.03946" \
           );
         }
         rise_transition (delay_7x7) {
@@ -142,38 +142,38 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.034498, 0.19408, 0.30645, 0.49469, 0.81054, 1.33937, 2.2212", \
-            "0.03517, 0.19428, 0.30641, 0.49461, 0.81067, 1.33921, 2.2213", \
-            "0.03516, 0.1943, 0.30657, 0.49476, 0.81061, 1.33949, 2.221", \
-            "0.03574, 0.19446, 0.30673, 0.49475, 0.81087, 1.33944, 2.2211", \
-            "0.03841, 0.19481, 0.3067, 0.49494, 0.8106, 1.33961, 2.2212", \
-            "0.04596, 0.19468, 0.30729, 0.49493, 0.81098, 1.3401, 2.2216", \
-            "0.05887, 0.19768, 0.30754, 0.4969, 0.8125, 1.3403, 2.2216" \
+            "0.03517, 0.19428, 0.30641, 0.49461, 0.81068, 1.33921, 2.2213", \
+            "0.03516, 0.19431, 0.30657, 0.49475, 0.8106, 1.33949, 2.221", \
+            "0.03575, 0.19446, 0.30674, 0.49475, 0.81088, 1.33944, 2.2211", \
+            "0.03842, 0.19481, 0.3067, 0.49494, 0.8106, 1.33961, 2.2212", \
+            "0.04574, 0.1947, 0.30729, 0.49493, 0.81098, 1.3401, 2.2217", \
+            "0.05891, 0.19767, 0.30757, 0.4968, 0.8125, 1.3404, 2.2216" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.157254, 0.268326, 0.318287, 0.387374, 0.489437, 0.648225, 0.905238", \
-            "0.190423, 0.301645, 0.351276, 0.419783, 0.520766, 0.678154, 0.935467", \
-            "0.217576, 0.328988, 0.378989, 0.448256, 0.549699, 0.707187, 0.9623", \
-            "0.257919, 0.36851, 0.418471, 0.487449, 0.589861, 0.750049, 0.999363", \
-            "0.313469, 0.422891, 0.473001, 0.542069, 0.644382, 0.80387, 1.06008", \
-            "0.384914, 0.492306, 0.542446, 0.611414, 0.713827, 0.872614, 1.12843", \
-            "0.458704, 0.570795, 0.621036, 0.690204, 0.791816, 0.950104, 1.20732" \
+            "0.157244, 0.268316, 0.318277, 0.387364, 0.489437, 0.648225, 0.905238", \
+            "0.190413, 0.301645, 0.351266, 0.419773, 0.520766, 0.678254, 0.935567", \
+            "0.217566, 0.328978, 0.378989, 0.448246, 0.549699, 0.707187, 0.9623", \
+            "0.257909, 0.3685, 0.418461, 0.487449, 0.589861, 0.748849, 0.999363", \
+            "0.313449, 0.422871, 0.472901, 0.542069, 0.644382, 0.80387, 1.05998", \
+            "0.384914, 0.492306, 0.542346, 0.611414, 0.713827, 0.872614, 1.12843", \
+            "0.458604, 0.570695, 0.620936, 0.690204, 0.791716, 0.950004, 1.20732" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03975, 0.13422, 0.1769, 0.24293, 0.3558, 0.5523, 0.89", \
-            "0.03971, 0.13416, 0.17712, 0.243, 0.3562, 0.5521, 0.8901", \
-            "0.03983, 0.13418, 0.17698, 0.24299, 0.3564, 0.5513, 0.8897", \
-            "0.03958, 0.1341, 0.17703, 0.2436, 0.3561, 0.5527, 0.8889", \
+            "0.03975, 0.13421, 0.1769, 0.24293, 0.3558, 0.5523, 0.89", \
+            "0.0397, 0.13417, 0.17712, 0.243, 0.3562, 0.5521, 0.89", \
+            "0.03983, 0.13418, 0.17698, 0.24298, 0.3564, 0.5513, 0.8897", \
+            "0.03959, 0.1341, 0.17702, 0.2437, 0.356, 0.552, 0.8889", \
             "0.04218, 0.13341, 0.1766, 0.2428, 0.3572, 0.5514, 0.89", \
-            "0.0478, 0.1342, 0.1775, 0.245, 0.3578, 0.5521, 0.8909", \
-            "0.0631, 0.1355, 0.1783, 0.2453, 0.3608, 0.5534, 0.8919" \
+            "0.0479, 0.1342, 0.1775, 0.2451, 0.3578, 0.5521, 0.8909", \
+            "0.0631, 0.1356, 0.1782, 0.2454, 0.3609, 0.5535, 0.8919" \
           );
         }
       }
@@ -185,7 +185,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.342134, 0.457921, 0.502621, 0.564517, 0.659347, 0.815231, 1.06664", \
+            "0.342134, 0.457921, 0.502621, 0.564517, 0.659247, 0.815231, 1.06664", \
             "0.373307, 0.490205, 0.533905, 0.595301, 0.690231, 0.843315, 1.09692", \
             "0.407335, 0.524332, 0.568232, 0.629728, 0.724958, 0.876942, 1.12845", \
             "0.478246, 0.595243, 0.639043, 0.700939, 0.796069, 0.949453, 1.20426", \
@@ -198,7 +198,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0809, 0.1515, 0.1815, 0.2365, 0.3452, 0.543, 0.8843", \
+            "0.0809, 0.1515, 0.1815, 0.2365, 0.3452, 0.5432, 0.8843", \
             "0.081, 0.1516, 0.1818, 0.237, 0.3451, 0.5434, 0.8849", \
             "0.081, 0.1516, 0.1821, 0.237, 0.3453, 0.5425, 0.8846", \
             "0.0814, 0.1523, 0.1821, 0.2371, 0.3461, 0.5438, 0.884", \
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0298556, 0.0301761, 0.0302627, 0.0301827, 0.030426, 0.0304386, 0.0304795", \
-            "0.0294707, 0.02967, 0.0298465, 0.0299549, 0.02991, 0.0302118, 0.0305131", \
-            "0.0294476, 0.0297487, 0.0298983, 0.029774, 0.0294671, 0.0292721, 0.0307194", \
-            "0.0296427, 0.0299239, 0.0300886, 0.0302955, 0.029929, 0.0301888, 0.0293573", \
-            "0.0303225, 0.0307356, 0.0307732, 0.0308902, 0.0311312, 0.0303386, 0.0299259", \
-            "0.0324549, 0.0322671, 0.0324064, 0.0325679, 0.0325888, 0.0322738, 0.0325775", \
-            "0.0355084, 0.0359019, 0.0360838, 0.0360557, 0.0360872, 0.0363074, 0.0359859" \
+            "0.0298625, 0.0301775, 0.0302643, 0.0301839, 0.0304272, 0.0304278, 0.0304951", \
+            "0.0294722, 0.0296713, 0.029848, 0.0299561, 0.0299112, 0.030213, 0.0305323", \
+            "0.029449, 0.0297502, 0.0298999, 0.0297765, 0.0294695, 0.0292733, 0.0307206", \
+            "0.0296442, 0.0299252, 0.030103, 0.0302967, 0.0299866, 0.0301912, 0.0294221", \
+            "0.0303239, 0.0307368, 0.0307742, 0.0308915, 0.0311324, 0.0303398, 0.0299283", \
+            "0.0324729, 0.0322686, 0.0324078, 0.0325693, 0.03259, 0.032275, 0.0325787", \
+            "0.0355092, 0.0359037, 0.0360857, 0.036057, 0.0360884, 0.0363086, 0.0359883" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026541, 0.026952, 0.0270252, 0.0269714, 0.0268787, 0.0272428, 0.0272207", \
-            "0.026143, 0.026439, 0.0264551, 0.0266617, 0.0262626, 0.0268372, 0.0267955", \
-            "0.0260428, 0.0263883, 0.0264551, 0.0263636, 0.0257665, 0.0258201, 0.0266686", \
-            "0.0260955, 0.0264078, 0.0264907, 0.0265777, 0.02645, 0.0262788, 0.0255694", \
-            "0.0265815, 0.0268594, 0.0269631, 0.0269345, 0.0272838, 0.0267224, 0.0268208", \
-            "0.0280018, 0.0283801, 0.028696, 0.0276969, 0.0283514, 0.0280343, 0.028412", \
-            "0.0313858, 0.0315811, 0.0320326, 0.0315237, 0.031869, 0.0319658, 0.0321548" \
+            "0.0265432, 0.0269542, 0.0270274, 0.0269737, 0.0268809, 0.0272448, 0.0272226", \
+            "0.0261452, 0.0264411, 0.0264572, 0.0266638, 0.0262646, 0.026824, 0.0267695", \
+            "0.0260449, 0.0263904, 0.0264572, 0.0263659, 0.0257683, 0.0258222, 0.0267269", \
+            "0.0260976, 0.02641, 0.0264928, 0.0265799, 0.026452, 0.0259328, 0.0255709", \
+            "0.0265836, 0.0268616, 0.0269654, 0.0269367, 0.0272863, 0.026725, 0.0268232", \
+            "0.028004, 0.0283829, 0.0286959, 0.0276997, 0.0283536, 0.0280359, 0.0284143", \
+            "0.0313882, 0.0315832, 0.0320348, 0.0315268, 0.031871, 0.0319687, 0.0321569" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00332863;
+      capacitance : 0.00333096;
       rise_capacitance : 0.00331951;
-      fall_capacitance : 0.00333774;
+      fall_capacitance : 0.00334241;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.155095, 0.303564, 0.429943, 0.517383");
+          values ("0.15509, 0.303554, 0.429771, 0.517372");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.343143, 0.438834, 0.656445, 0.923799");
+          values ("0.343131, 0.438819, 0.656183, 0.923779");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0118938, 0.011505, 0.0114258, 0.0115086, 0.0120127, 0.0133746, 0.0166277");
+          values ("0.011894, 0.0115068, 0.0114276, 0.0115104, 0.0120145, 0.0133767, 0.0166297");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.015453, 0.0151262, 0.0150392, 0.0151318, 0.0156953, 0.0170562, 0.0204081");
+          values ("0.0154485, 0.0151217, 0.0150347, 0.0151273, 0.0156909, 0.0170517, 0.0204036");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00494227;
-      rise_capacitance : 0.00622713;
-      fall_capacitance : 0.00365741;
+      capacitance : 0.00494066;
+      rise_capacitance : 0.00622532;
+      fall_capacitance : 0.003656;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0458337, 0.226384, 0.342452, 0.415661", \
-            "-0.083897, 0.0991576, 0.210826, 0.25966", \
-            "-0.157617, 0.0336364, 0.16864, 0.213286", \
-            "-0.211214, -0.0179116, 0.147763, 0.221529" \
+            "0.0458318, 0.226379, 0.342447, 0.414489", \
+            "-0.083899, 0.0991491, 0.210815, 0.259649", \
+            "-0.157696, 0.0334681, 0.169763, 0.21306", \
+            "-0.211224, -0.0179266, 0.147744, 0.221509" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.232047, 0.451375, 0.78358, 1.22303", \
-            "0.0876733, 0.313812, 0.636974, 1.01514", \
-            "0.048524, 0.2714, 0.587297, 0.971132", \
-            "0.0621386, 0.290347, 0.5983, 0.99188" \
+            "0.232039, 0.451366, 0.783571, 1.22302", \
+            "0.0876658, 0.313799, 0.636957, 1.01512", \
+            "0.0500254, 0.271155, 0.586979, 0.972615", \
+            "0.0621225, 0.290326, 0.600176, 0.991851" \
           );
         }
       }
@@ -306,28 +306,28 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0276352, 0.190437, 0.4982, 0.986735", \
-            "0.140474, 0.127422, 0.271368, 0.50171", \
-            "0.208321, 0.131764, 0.201865, 0.409955", \
-            "0.260026, 0.163256, 0.20012, 0.380309" \
+            "0.0276347, 0.190436, 0.498199, 0.986734", \
+            "0.140474, 0.127425, 0.272338, 0.501714", \
+            "0.20838, 0.13188, 0.201988, 0.410069", \
+            "0.260036, 0.163268, 0.200134, 0.380321" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0282751, -0.179675, -0.300188, -0.456496", \
-            "0.00662134, -0.166734, -0.31229, -0.504123", \
-            "0.00799852, -0.192834, -0.367937, -0.583912", \
-            "-0.0133257, -0.229653, -0.451923, -0.690962" \
+            "-0.0281198, -0.17967, -0.300844, -0.456491", \
+            "0.00662586, -0.166724, -0.312278, -0.50411", \
+            "0.00813651, -0.192615, -0.367673, -0.58362", \
+            "-0.0133107, -0.229634, -0.4519, -0.690936" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00789809;
-      rise_capacitance : 0.00741463;
+      capacitance : 0.00793335;
+      rise_capacitance : 0.00748514;
       fall_capacitance : 0.00838155;
       max_transition : 2.5074;
       timing () {
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0156215, 0.10444, 0.253962, 0.617503", \
-            "-0.174052, -0.0565329, 0.0571809, 0.274386", \
-            "-0.269, -0.152439, -0.0493826, 0.0786804", \
-            "-0.3451, -0.231935, -0.125981, -0.0216136" \
+            "-0.0156213, 0.104437, 0.253958, 0.617497", \
+            "-0.174051, -0.056538, 0.0571726, 0.274375", \
+            "-0.269034, -0.152548, -0.0482061, 0.0803228", \
+            "-0.345108, -0.230349, -0.125996, -0.0216303" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0605962, -0.0356237, -0.0868886, -0.100647", \
-            "0.20027, 0.100921, 0.0471818, 0.0334014", \
-            "0.288949, 0.187587, 0.130974, 0.116774", \
-            "0.361836, 0.260685, 0.202021, 0.185313" \
+            "0.0605945, -0.0356211, -0.0868851, -0.100643", \
+            "0.200269, 0.100925, 0.0471886, 0.0334094", \
+            "0.288975, 0.187684, 0.131114, 0.11694", \
+            "0.361843, 0.260695, 0.202035, 0.185328" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.271966, 0.673632, 1.10204, 1.63121");
+          values ("0.271957, 0.67361, 1.1016, 1.63256");
         }
       }
     }
