@@ -3,79 +3,70 @@
 # runs every step; each step is a target of its own and stops make on a miss:
 #   spec     the SDC and corner-RC copies equal spec/skaff.toml ([block])
 #   flow     ORFS: synthesis, floorplan, placement, CTS, routing, merged GDS (at 1.2 V)
-#   stripes  the routed DEF has a flop under a TopMetal1 stripe of the grid (issue 5; the flow
-#            places one under VDD and one under VSS, scripts/flops_under_stripes.tcl)
+#   stripes  the routed DEF has a flop of each flop cell under a TopMetal1 stripe of the grid
+#            (issue 5; the flow places one of each under VDD and one under VSS,
+#            scripts/flops_under_stripes.tcl)
 #   sta      OpenSTA on the routed netlist and its SPEF at tt 1.2 V: no violation
 #   drc      the kit's DRC of the merged GDS (full rule set, --no_density): zero markers
 #   lvs      the kit's LVS of the merged GDS against the routed Verilog written as CDL
 #   extract  Magic: the merged GDS (kit cells as transistors) with parasitic C
 #   shift    ngspice at 0.3 V, tt, 25 C: the pattern in and out, every bit checked
-# FLOP=skaff (default) builds with skaff_dfr_1 on its double-height site; FLOP=kit with the
-# kit's sg13g2_dfrbp_1 (single height), the stand-in used while the SKAFF cell was drawn.
-# SKAFF_LIB and SKAFF_LEF (make variables or environment) replace the committed Liberty and
-# LEF of skaff_dfr_1, e.g. with views under work; with CI=true they stop make (switches.mk).
-FLOP ?= skaff
+# The flip-flop cells and their views come from cells.mk: FLOP=skaff (default) builds with
+# skaff_dfre_1 and skaff_dfr_1 on their double-height site; FLOP=kit with the kit's
+# sg13g2_dfrbpq_1 (single height) on every bit. SKAFF_LIB_<cell> and SKAFF_LEF_<cell> (make
+# variables or environment) replace a SKAFF cell's committed Liberty or LEF, e.g. with views
+# under build/; with CI=true they stop make (switches.mk).
+# `make views` prints the flop cells, their LEFs and the STA Liberty files as chosen.
 REPO := $(abspath ..)
 BLOCK := $(abspath .)
-include $(BLOCK)/switches.mk
+PDK_ROOT ?= /opt/pdk
+include $(BLOCK)/cells.mk
 RUN := $(BLOCK)/run/$(FLOP)
 TOP := skaff_shift4
 SKAFF ?= $(REPO)/target/release/skaff
 PYTHON_EXE ?= python3
 FLOW_HOME ?= /opt/orfs/flow
-PDK_ROOT ?= /opt/pdk
 NUM_CORES ?= $(shell nproc)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 RESULTS := $(RUN)/results/ihp-sg13g2/$(TOP)/base
 
-ifeq ($(FLOP),kit)
-  FLOP_CELL := sg13g2_dfrbp_1
-  FLOP_LEF := $(STDCELL)/lef/sg13g2_stdcell.lef
-  FLOP_LIBS :=
-  FLOP_CDL :=
-  FLOP_VIEWS :=
-else ifeq ($(FLOP),skaff)
-  CELL_DIR := $(REPO)/cells/dfr_1/sensor-0v3
-  SKAFF_LIB ?= $(CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
-  FLOP_LIBS := $(SKAFF_LIB)
-  FLOP_CDL := $(CELL_DIR)/skaff_dfr_1.cdl
-  FLOP_GDS := $(REPO)/build/gds/skaff_dfr_1.gds
-  SKAFF_LEF ?= $(CELL_DIR)/skaff_dfr_1.lef
-  FLOP_CELL := skaff_dfr_1
-  FLOP_LEF := $(SKAFF_LEF)
-  FLOP_VIEWS := $(FLOP_LIBS) $(SKAFF_LEF) $(FLOP_GDS)
-else
-  $(error FLOP must be skaff or kit, not '$(FLOP)')
-endif
-
 # Timing sign-off Liberty: the kit's own typ corner (not the platform's copy) and ours.
 STA_LIBS := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(FLOP_LIBS)
-CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDL)
-FLOW_INPUTS := config.mk src/$(TOP).v constraint.sdc rc_corners.tcl scripts/flops_under_stripes.tcl $(FLOP_VIEWS)
+CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDLS)
+FLOW_INPUTS := config.mk cells.mk src/$(TOP).v constraint.sdc rc_corners.tcl scripts/flops_under_stripes.tcl \
+  $(FLOP_LIBS) $(FLOP_LEFS) $(FLOP_GDS)
 
-.PHONY: all spec draw flow stripes sta drc lvs extract shift clean
+.PHONY: all spec views draw flow stripes sta drc lvs extract shift clean
 all: spec flow stripes sta drc lvs shift
+
+views:
+	@echo 'cells $(FLOP_CELLS)'
+	@echo 'lefs $(FLOP_LEFS)'
+	@echo 'sta_libs $(STA_LIBS)'
 
 spec:
 	$(SKAFF) block check-spec --dir $(BLOCK)
 
-# The cell's GDS as `skaff draw` writes it now (the drawing depends on more than one source
-# file); build/gds is touched only when the drawing changed, so the flow reruns only then.
+# Each SKAFF cell's GDS as `skaff draw` writes it now (the drawing depends on more than one
+# source file); build/gds is touched only when a drawing changed, so the flow reruns only then.
 # Only `flow` draws: `skaff draw` sizes in fixed folders, so two draws must not run side by side
 # (the later steps, which the tests run side by side, take the GDS as it is).
 draw:
 ifeq ($(FLOP),skaff)
-	mkdir -p $(RUN)/draw $(dir $(FLOP_GDS))
-	$(SKAFF) draw dfr_1 --profile sensor-0v3 -o $(RUN)/draw > /dev/null
-	cmp -s $(RUN)/draw/skaff_dfr_1.gds $(FLOP_GDS) || cp $(RUN)/draw/skaff_dfr_1.gds $(FLOP_GDS)
+	mkdir -p $(RUN)/draw $(SKAFF_GDS_DIR)
+	for c in $(SKAFF_CELLS); do \
+	  $(SKAFF) draw $$c --profile $(SKAFF_PROFILE) -o $(RUN)/draw > /dev/null || exit 1; \
+	  cmp -s $(RUN)/draw/skaff_$$c.gds $(SKAFF_GDS_DIR)/skaff_$$c.gds \
+	    || cp $(RUN)/draw/skaff_$$c.gds $(SKAFF_GDS_DIR)/skaff_$$c.gds || exit 1; \
+	done
 $(FLOP_GDS):
 	$(MAKE) --no-print-directory draw
 endif
 
 # ORFS from a clean run folder: its own make does not notice a changed config.
 # flow.vars holds the variables that choose the inputs, so that a change of them reruns the flow.
-FLOW_VARS = FLOP=$(FLOP) SKAFF_LIB=$(SKAFF_LIB) SKAFF_LEF=$(SKAFF_LEF)
+FLOW_VARS = FLOP=$(FLOP) LIBS=$(FLOP_LIBS) LEFS=$(FLOP_LEFS)
 flow: draw
 	mkdir -p $(RUN)
 	echo '$(FLOW_VARS)' | cmp -s - $(RUN)/flow.vars || echo '$(FLOW_VARS)' > $(RUN)/flow.vars
@@ -93,7 +84,7 @@ $(RUN)/flow.ok: $(FLOW_INPUTS) $(RUN)/flow.vars
 	touch $@
 
 stripes: $(RUN)/flow.ok
-	$(SKAFF) block under-stripe --def $(RESULTS)/6_final.def --lef $(FLOP_LEF) --cell $(FLOP_CELL)
+	$(SKAFF) block under-stripe --def $(RESULTS)/6_final.def $(addprefix --lef ,$(FLOP_LEFS)) $(addprefix --cell ,$(FLOP_CELLS))
 
 sta: $(RUN)/flow.ok
 	mkdir -p $(RUN)/sta

@@ -1,9 +1,8 @@
 # ORFS configuration of the block (run by Makefile: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this>).
-# FLOP selects the flip-flop: skaff (skaff_dfr_1, double height) or kit (sg13g2_dfrbp_1, single height).
+# FLOP selects the flip-flops (cells.mk): skaff (skaff_dfr_1 and skaff_dfre_1, double height) or
+# kit (sg13g2_dfrbpq_1, single height).
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
-REPO_DIR := $(abspath $(BLOCK_DIR)/..)
-FLOP ?= skaff
-include $(BLOCK_DIR)/switches.mk
+include $(BLOCK_DIR)/cells.mk
 
 export DESIGN_NAME = skaff_shift4
 export PLATFORM = ihp-sg13g2
@@ -13,27 +12,19 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # Platform RC times the corner's scale (spec [block] corner_rc).
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/rc_corners.tcl
 
-ifeq ($(FLOP),kit)
-  export VERILOG_DEFINES = -DFLOP_CELL=sg13g2_dfrbp_1
-  export SKAFF_FLOP_CELL = sg13g2_dfrbp_1
-else ifeq ($(FLOP),skaff)
-  # The SKAFF cell on its own double-height site (SYMMETRY Y); PLACE_SITE stays CoreSite.
-  SKAFF_CELL_DIR ?= $(REPO_DIR)/cells/dfr_1/sensor-0v3
-  SKAFF_GDS_DIR ?= $(REPO_DIR)/build/gds
-  SKAFF_LIB ?= $(SKAFF_CELL_DIR)/skaff_dfr_1__tt_1p20V_25C.lib
-  SKAFF_LEF ?= $(SKAFF_CELL_DIR)/skaff_dfr_1.lef
-  export VERILOG_DEFINES = -DFLOP_CELL=skaff_dfr_1
-  export SKAFF_FLOP_CELL = skaff_dfr_1
+export VERILOG_DEFINES = $(FLOP_DEFINES)
+export SKAFF_FLOP_CELLS = $(FLOP_CELLS)
+ifeq ($(FLOP),skaff)
+  # The SKAFF cells on their own double-height site (SYMMETRY Y); PLACE_SITE stays CoreSite.
   export ADDITIONAL_SITES = skaff_dh_site
-  export ADDITIONAL_LEFS = $(SKAFF_LEF)
-  export ADDITIONAL_TYP_LIBS = $(SKAFF_LIB)
-  export ADDITIONAL_GDS = $(SKAFF_GDS_DIR)/skaff_dfr_1.gds
-else
-  $(error FLOP must be skaff or kit, not '$(FLOP)')
+  export ADDITIONAL_LEFS = $(FLOP_LEFS)
+  export ADDITIONAL_TYP_LIBS = $(FLOP_LIBS)
+  export ADDITIONAL_GDS = $(FLOP_GDS)
 endif
 
-# One flop under a TopMetal1 stripe of VDD and one under VSS, placed from the grid after PDN and
-# kept FIRM by every placer (issue 5: the grid's via stacks land on the rails under the stripes).
+# Each flop cell under a TopMetal1 stripe of VDD and under one of VSS, placed from the grid after
+# PDN and kept FIRM by every placer (issue 5: the grid's via stacks land on the rails under the
+# stripes).
 export POST_PDN_TCL = $(BLOCK_DIR)/scripts/flops_under_stripes.tcl
 
 # Fill cells only: the kit's decaps break M1.b beside other cells.

@@ -1,14 +1,14 @@
-//! Environment switches that replace a committed input: the Liberty or LEF of the block's flop
-//! (SKAFF_LIB, SKAFF_LEF), the block's flop itself (SKAFF_BLOCK_FLOP), the shared spec
-//! (SKAFF_SHARED) and the repository (SKAFF_ROOT). They serve work by hand; CI judges the
-//! committed inputs only, so with CI=true a set switch is an error naming it. Every reader of
-//! these variables goes through `input_switch`; block/Makefile refuses SKAFF_LIB and SKAFF_LEF
-//! the same way with make's $(error).
+//! Environment switches that replace a committed input: the block's flops (SKAFF_BLOCK_FLOP),
+//! the shared spec (SKAFF_SHARED) and the repository (SKAFF_ROOT). They serve work by hand; CI
+//! judges the committed inputs only, so with CI=true a set switch is an error naming it. Every
+//! reader of these variables goes through `input_switch`. The Liberty or LEF of a SKAFF cell of
+//! the block (SKAFF_LIB_<cell>, SKAFF_LEF_<cell>) is read by make alone: block/switches.mk
+//! refuses them the same way with make's $(error).
 
 use crate::error::{Error, Result};
 
 /// Every environment variable that replaces a committed input.
-pub const INPUT_SWITCHES: [&str; 5] = ["SKAFF_LIB", "SKAFF_LEF", "SKAFF_BLOCK_FLOP", "SKAFF_SHARED", "SKAFF_ROOT"];
+pub const INPUT_SWITCHES: [&str; 3] = ["SKAFF_BLOCK_FLOP", "SKAFF_SHARED", "SKAFF_ROOT"];
 
 /// The value of the input switch `name` (None when it is not set); an error naming it when it is
 /// set and CI=true.

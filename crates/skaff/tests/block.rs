@@ -1,9 +1,12 @@
-//! The routed block (block/, `make block`): a 4-bit shift register of skaff_dfr_1 and kit glue,
-//! built by ORFS at 1.2 V, timed by OpenSTA, checked by the kit's DRC and LVS, extracted by
-//! Magic and shifted at 0.3 V in ngspice. Each step is checked here, and each gate has a planted
-//! case that must fail. The constraint copies are compared with the spec first (no tools).
-//! Without the kit a test prints `nokit`, and fails when CI=true.
-//! SKAFF_BLOCK_FLOP=kit runs the same steps with the kit's sg13g2_dfrbp_1 (the stand-in).
+//! The routed block (block/, `make block`): a 4-bit shift register of skaff_dfre_1 (bits 0, 2)
+//! and skaff_dfr_1 behind kit muxes (bits 1, 3), built by ORFS at 1.2 V, timed by OpenSTA,
+//! checked by the kit's DRC and LVS, extracted by Magic and shifted at 0.3 V in ngspice. Each
+//! step is checked here, and each gate has a planted case that must fail. The constraint copies
+//! are compared with the spec first (no tools). Without the kit a test prints `nokit`, and fails
+//! when CI=true. SKAFF_BLOCK_FLOP=kit runs the same steps with the kit's sg13g2_dfrbpq_1 behind a
+//! kit mux on every bit (the stand-in). The flop cells and their views are block/cells.mk's,
+//! asked of make (`make views`), so that a switch SKAFF_LIB_<cell> reaches the tests as it
+//! reaches the flow.
 
 mod common;
 
@@ -29,6 +32,46 @@ fn flop() -> String {
 
 fn block_dir() -> PathBuf {
     repo_root().join("block")
+}
+
+/// The SKAFF cells of the block (block/cells.mk SKAFF_CELLS), as the tests expect them.
+const SKAFF_CELLS: [&str; 2] = ["dfr_1", "dfre_1"];
+
+/// Each bit's flop and whether a kit mux holds it (block/src/skaff_shift4.v): in the SKAFF build
+/// the enable flop takes en on DE with no mux, and skaff_dfr_1 sits behind a mux.
+fn bits() -> [(&'static str, bool); BITS] {
+    if flop() == "skaff" {
+        [("skaff_dfre_1", false), ("skaff_dfr_1", true), ("skaff_dfre_1", false), ("skaff_dfr_1", true)]
+    } else {
+        [("sg13g2_dfrbpq_1", true); BITS]
+    }
+}
+
+/// The flop cells, their LEFs and the STA Liberty files, as block/Makefile chooses them.
+struct Views {
+    cells: Vec<String>,
+    lefs: Vec<PathBuf>,
+    sta_libs: Vec<PathBuf>,
+}
+
+fn views() -> &'static Views {
+    static VIEWS: OnceLock<Views> = OnceLock::new();
+    VIEWS.get_or_init(|| {
+        let (ok, text) = make("views");
+        assert!(ok, "make views failed:\n{text}");
+        let field = |name: &str| -> Vec<String> {
+            let line = text.lines().find_map(|l| l.strip_prefix(&format!("{name} "))).unwrap_or_else(|| panic!("make views: no {name} line in\n{text}"));
+            line.split_whitespace().map(String::from).collect()
+        };
+        Views { cells: field("cells"), lefs: field("lefs").into_iter().map(PathBuf::from).collect(), sta_libs: field("sta_libs").into_iter().map(PathBuf::from).collect() }
+    })
+}
+
+/// The flop cells with their sizes from their LEFs.
+fn cell_sizes() -> Vec<(String, (f64, f64))> {
+    let v = views();
+    let lefs: Vec<(String, String)> = v.lefs.iter().map(|p| (p.display().to_string(), read(p))).collect();
+    v.cells.iter().map(|c| (c.clone(), stripes::macro_size_in(&lefs, c).unwrap())).collect()
 }
 
 /// The block's run folder (block/run/<flop>, git-ignored).
@@ -62,12 +105,32 @@ fn flop_is_skaff_or_kit() {
     assert!(f == "skaff" || f == "kit", "SKAFF_BLOCK_FLOP={f}: skaff or kit");
 }
 
+/// block/cells.mk lists both SKAFF cells, with the committed LEFs unless a switch replaces one.
+#[test]
+fn the_block_lists_both_skaff_cells() {
+    let v = views();
+    let mut cells = v.cells.clone();
+    cells.sort();
+    let mut want: Vec<String> = if flop() == "skaff" { SKAFF_CELLS.iter().map(|c| format!("skaff_{c}")).collect() } else { vec!["sg13g2_dfrbpq_1".into()] };
+    want.sort();
+    assert_eq!(cells, want, "make views FLOP={}", flop());
+    let mut used: Vec<&str> = bits().iter().map(|b| b.0).collect();
+    used.sort();
+    used.dedup();
+    assert_eq!(used, want.iter().map(String::as_str).collect::<Vec<_>>(), "the bits use every listed cell");
+}
+
+/// The make switches of the block's SKAFF cells (block/switches.mk), set in the environment.
+fn make_switches_in_env() -> Vec<String> {
+    std::env::vars().map(|(k, _)| k).filter(|k| k.starts_with("SKAFF_LIB_") || k.starts_with("SKAFF_LEF_")).collect()
+}
+
 /// block/Makefile parsed (`make -n spec`: nothing runs) with CI=true when `ci`, no input switch
 /// in the environment but `env`, and `args` on the command line.
 fn make_parse(ci: bool, env: &[(&str, &str)], args: &[&str]) -> (bool, String) {
     let mut c = Command::new("make");
     c.arg("-C").arg(block_dir()).args(["-n", "spec", "FLOP=skaff"]).arg(format!("SKAFF={}", env!("CARGO_BIN_EXE_skaff"))).args(args);
-    for name in skaff::switches::INPUT_SWITCHES {
+    for name in skaff::switches::INPUT_SWITCHES.iter().map(|s| s.to_string()).chain(make_switches_in_env()) {
         c.env_remove(name);
     }
     if ci {
@@ -80,8 +143,8 @@ fn make_parse(ci: bool, env: &[(&str, &str)], args: &[&str]) -> (bool, String) {
 }
 
 /// The block's input switches: with CI=true each one set fails naming it (SKAFF_BLOCK_FLOP in
-/// this binary, SKAFF_LIB and SKAFF_LEF in block/Makefile from the environment or make's command
-/// line); unset in CI, or set outside CI, they pass.
+/// this binary, SKAFF_LIB_<cell> and SKAFF_LEF_<cell> of each SKAFF cell in block/Makefile from
+/// the environment or make's command line); unset in CI, or set outside CI, they pass.
 #[test]
 fn input_switches_are_refused_in_ci() {
     let (ok, text) = common::rerun_test("flop_is_skaff_or_kit", true, &[("SKAFF_BLOCK_FLOP", "kit")]);
@@ -91,16 +154,20 @@ fn input_switches_are_refused_in_ci() {
 
     let (ok, text) = make_parse(true, &[], &[]);
     assert!(ok, "make -n spec in CI without a switch: {text}");
-    let lib = repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib").display().to_string();
-    let lef = repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.lef").display().to_string();
-    for (var, value) in [("SKAFF_LIB", &lib), ("SKAFF_LEF", &lef)] {
-        let refused = format!("{var}={value} is set with CI=true");
-        let (ok, text) = make_parse(true, &[(var, value)], &[]);
-        assert!(!ok && text.contains(&refused), "{var} in the environment: {text}");
-        let (ok, text) = make_parse(true, &[], &[&format!("{var}={value}")]);
-        assert!(!ok && text.contains(&refused), "{var} on the command line: {text}");
-        let (ok, text) = make_parse(false, &[(var, value)], &[]);
-        assert!(ok, "{var} outside CI: {text}");
+    for cell in SKAFF_CELLS {
+        let dir = repo_root().join("cells").join(cell).join("sensor-0v3");
+        let lib = dir.join(format!("skaff_{cell}__tt_1p20V_25C.lib")).display().to_string();
+        let lef = dir.join(format!("skaff_{cell}.lef")).display().to_string();
+        for (var, value) in [(format!("SKAFF_LIB_{cell}"), lib), (format!("SKAFF_LEF_{cell}"), lef)] {
+            let (var, value) = (var.as_str(), value.as_str());
+            let refused = format!("{var}={value} is set with CI=true");
+            let (ok, text) = make_parse(true, &[(var, value)], &[]);
+            assert!(!ok && text.contains(&refused), "{var} in the environment: {text}");
+            let (ok, text) = make_parse(true, &[], &[&format!("{var}={value}")]);
+            assert!(!ok && text.contains(&refused), "{var} on the command line: {text}");
+            let (ok, text) = make_parse(false, &[(var, value)], &[]);
+            assert!(ok, "{var} outside CI: {text}");
+        }
     }
 }
 
@@ -203,12 +270,12 @@ fn flops_sit_on_double_rows_with_vss_at_both_edges() {
         .filter_map(|l| l.split_whitespace().nth(4).and_then(|y| y.parse::<f64>().ok()))
         .fold(f64::INFINITY, f64::min);
     let row_h = spec.template.row_height_um * dbu;
-    let cell = if flop() == "skaff" { spec.cell_name("dfr_1") } else { "sg13g2_dfrbp_1".to_string() };
+    let cells = &views().cells;
     let mut flops = 0;
     for l in def.lines() {
         let w: Vec<&str> = l.split_whitespace().collect();
         // FIXED: the flops that the flow puts under the grid's stripes (scripts/flops_under_stripes.tcl).
-        if w.len() >= 9 && w[0] == "-" && w[2] == cell && (w[4] == "PLACED" || w[4] == "FIXED") {
+        if w.len() >= 9 && w[0] == "-" && cells.iter().any(|c| c == w[2]) && (w[4] == "PLACED" || w[4] == "FIXED") {
             let y: f64 = w[7].parse().unwrap();
             let rows = (y - row0) / row_h;
             assert!((rows - rows.round()).abs() < 1e-6, "{}: y {y} off the rows", w[1]);
@@ -218,36 +285,27 @@ fn flops_sit_on_double_rows_with_vss_at_both_edges() {
             flops += 1;
         }
     }
-    assert_eq!(flops, BITS, "{cell} instances in the DEF");
+    assert_eq!(flops, BITS, "{cells:?} instances in the DEF");
 }
 
 // ---- 1b. Flops under the grid's TopMetal1 stripes (issue 5) --------------------------------------
 
-/// The flop's master and its LEF, as block/Makefile chooses them.
-fn flop_cell_and_lef(kit: &Kit) -> (String, PathBuf) {
-    if flop() == "skaff" {
-        let lef = switch("SKAFF_LEF").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.lef"));
-        ("skaff_dfr_1".into(), lef)
-    } else {
-        ("sg13g2_dfrbp_1".into(), kit.stdcell().join("lef/sg13g2_stdcell.lef"))
-    }
-}
-
-/// The routed block has a flop under a TopMetal1 stripe of VDD and one under VSS: the flow puts
-/// them there (POST_PDN_TCL), and this reads where they ended up in 6_final.def.
+/// The routed block has a flop of each flop cell under a TopMetal1 stripe of VDD and one under
+/// VSS: the flow puts them there (POST_PDN_TCL), and this reads where they ended up in
+/// 6_final.def.
 #[test]
-fn a_flop_sits_under_a_power_stripe() {
-    let Some(kit) = flow() else { return };
+fn each_flop_cell_sits_under_a_power_stripe() {
+    let Some(_) = flow() else { return };
     let (ok, text) = make("stripes");
     assert!(ok, "make stripes failed:\n{text}");
-    let (cell, lef) = flop_cell_and_lef(kit);
-    let size = stripes::macro_size_um(&read(&lef), &cell).unwrap();
-    let check = stripes::check_def(&read(&results().join("6_final.def")), &cell, size).unwrap();
-    println!("{}", check.summary());
-    println!("flops under stripes: {} under VDD, {} under VSS", check.flops_under("VDD"), check.flops_under("VSS"));
-    assert_eq!(check.flops.len(), BITS, "{cell} instances in the DEF");
-    check.require_flop_under_stripe().unwrap();
-    assert!(check.flops_under("VDD") >= 1 && check.flops_under("VSS") >= 1, "the flow places a flop under each supply's stripe:\n{}", check.summary());
+    let checks = stripes::check_cells(&read(&results().join("6_final.def")), &cell_sizes()).unwrap();
+    for check in &checks {
+        println!("{}", check.summary());
+        println!("{}: {} under VDD, {} under VSS", check.cell, check.flops_under("VDD"), check.flops_under("VSS"));
+        assert!(check.flops_under("VDD") >= 1 && check.flops_under("VSS") >= 1, "the flow places a {} under each supply's stripe:\n{}", check.cell, check.summary());
+    }
+    assert_eq!(checks.iter().map(|c| c.flops.len()).sum::<usize>(), BITS, "flops in the DEF");
+    stripes::require_each_cell_under_stripe(&checks).unwrap();
 }
 
 /// Planted DEFs (tests/cases/block): every flop just beside a stripe must fail; the same with
@@ -277,6 +335,22 @@ fn planted_def_flop_beside_a_stripe_fails_and_one_site_under_passes() {
     assert!((u.overlap_um - 0.48).abs() < 1e-9 && u.stripe_x_um == (68.54, 70.74), "{u:?}");
     assert_eq!((one.flops_under("VDD"), one.flops_under("VSS")), (1, 0));
     one.require_flop_under_stripe().unwrap();
+
+    // Two cells: ff1 as skaff_dfre_1 (its left edge meets the VSS stripe's right edge) must fail
+    // naming skaff_dfre_1 alone; one site (0.48 um) to the left it sits under the stripe and passes.
+    let dfre_size = stripes::macro_size_um(&read(&cases.join("skaff_dfre_1_size.lef")), "skaff_dfre_1").unwrap();
+    let cells = [("skaff_dfr_1".to_string(), size), ("skaff_dfre_1".to_string(), dfre_size)];
+    let ff1 = "- ff1 skaff_dfr_1 + FIXED ( 32940 49140 ) N ;";
+    assert!(one_site.contains(ff1));
+    let beside_dfre = one_site.replace(ff1, "- ff1 skaff_dfre_1 + FIXED ( 32940 49140 ) N ;");
+    let checks = stripes::check_cells(&beside_dfre, &cells).unwrap();
+    let e = stripes::require_each_cell_under_stripe(&checks).unwrap_err().to_string();
+    assert!(e.contains("no skaff_dfre_1 sits under a TopMetal1 stripe") && !e.contains("no skaff_dfr_1 sits"), "{e}");
+    let under_dfre = one_site.replace(ff1, "- ff1 skaff_dfre_1 + FIXED ( 32460 49140 ) N ;");
+    let checks = stripes::check_cells(&under_dfre, &cells).unwrap();
+    stripes::require_each_cell_under_stripe(&checks).unwrap();
+    let u = &checks[1].under;
+    assert!(u.len() == 1 && u[0].flop == "ff1" && u[0].net == "VSS" && (u[0].overlap_um - 0.48).abs() < 1e-9, "{u:?}");
 
     // Bad input names the thing: no such flop, no DEF units.
     let e = stripes::check_def(&beside, "nokit_dff", size).unwrap_err().to_string();
@@ -336,12 +410,9 @@ fn corner_rc_tcl_scales_every_platform_rc_value() {
 
 /// Runs block/scripts/sta.tcl on the routed block with `sdc`; returns the summary.
 fn sta_with(kit: &Kit, sdc: &Path, name: &str) -> sta::StaSummary {
-    let mut libs = vec![kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib")];
-    if flop() == "skaff" {
-        // As block/Makefile: SKAFF_LIB, or the committed Liberty.
-        libs.push(switch("SKAFF_LIB").map(PathBuf::from).unwrap_or_else(|| repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1__tt_1p20V_25C.lib")));
-    }
-    let libs: Vec<String> = libs.iter().map(|p| p.display().to_string()).collect();
+    // As block/Makefile: the kit's typ Liberty and each SKAFF cell's (committed, or a switch's).
+    let libs: Vec<String> = views().sta_libs.iter().map(|p| p.display().to_string()).collect();
+    assert!(libs[0] == kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib").display().to_string(), "{libs:?}");
     let out = Command::new("sta")
         .args(["-no_init", "-exit"])
         .arg(block_dir().join("scripts/sta.tcl"))
@@ -462,25 +533,66 @@ fn merged_gds_matches_the_routed_verilog_in_kit_lvs() {
     let cdl_path = run_dir().join(format!("lvs/{TOP}.cdl"));
     let cdl = read(&cdl_path);
     let verilog = skaff::block::schematic::parse_verilog(&read(&results().join("6_final.v"))).unwrap();
-    let flops = verilog.instances.iter().filter(|i| i.cell.contains("df")).count();
+    let flops = verilog.instances.iter().filter(|i| views().cells.contains(&i.cell)).count();
     assert_eq!(flops, BITS, "flops in the routed Verilog");
     for i in &verilog.instances {
         assert!(cdl.contains(&format!("\nX{} ", i.name)), "instance {} missing from the schematic", i.name);
     }
 
-    // Planted: one flop's D taken off its net in the schematic must fail.
-    let line = cdl.lines().find(|l| l.starts_with("Xff1 ")).expect("Xff1 in the schematic").to_string();
-    let cell = line.split_whitespace().last().unwrap();
-    let pins = skaff::block::schematic::cdl_subckts(&cdl)[cell].0.clone();
-    let at = pins.iter().position(|p| p == "D").unwrap();
-    let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
-    words[1 + at] = "planted_cut".into();
-    let planted = cdl.replace(&line, &words.join(" "));
-    let d = planted_dir("lvs");
-    let path = d.join(format!("{TOP}.cdl"));
-    std::fs::write(&path, planted).unwrap();
-    let (ok, text) = lvs(kit, &path, &d.join("run"));
-    assert!(!ok && text.contains("lvs mismatch"), "planted schematic must not match:\n{text}");
+    // Planted: ff1's D taken off its net in the schematic must fail; in the SKAFF build also
+    // the DE of the enable flop ff0.
+    let mut cuts = vec![("ff1", "D")];
+    if flop() == "skaff" {
+        cuts.push(("ff0", "DE"));
+    }
+    for (inst, pin) in cuts {
+        let line = cdl.lines().find(|l| l.starts_with(&format!("X{inst} "))).unwrap_or_else(|| panic!("X{inst} in the schematic")).to_string();
+        let cell = line.split_whitespace().last().unwrap();
+        let pins = skaff::block::schematic::cdl_subckts(&cdl)[cell].0.clone();
+        let at = pins.iter().position(|p| p == pin).unwrap_or_else(|| panic!("{cell} has no pin {pin}"));
+        let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        words[1 + at] = "planted_cut".into();
+        let planted = cdl.replace(&line, &words.join(" "));
+        let d = planted_dir(&format!("lvs_{inst}_{pin}"));
+        let path = d.join(format!("{TOP}.cdl"));
+        std::fs::write(&path, planted).unwrap();
+        let (ok, text) = lvs(kit, &path, &d.join("run"));
+        assert!(!ok && text.contains("lvs mismatch"), "planted schematic ({inst} {pin} cut) must not match:\n{text}");
+        println!("planted LVS, {inst} ({cell}) {pin} cut: {}", text.lines().find(|l| l.contains("lvs mismatch")).unwrap_or(""));
+    }
+}
+
+/// The routed netlist holds each bit's flop as the Verilog states it: in the SKAFF build both
+/// cells (skaff_dfre_1 on bits 0 and 2 with DE connected and no mux, skaff_dfr_1 behind a kit
+/// mux on bits 1 and 3); with FLOP=kit sg13g2_dfrbpq_1 behind a kit mux on every bit.
+#[test]
+fn routed_netlist_uses_each_flop_cell() {
+    let Some(_) = flow() else { return };
+    let verilog = skaff::block::schematic::parse_verilog(&read(&results().join("6_final.v"))).unwrap();
+    let find = |name: &str| verilog.instances.iter().find(|i| i.name == name);
+    for (bit, (cell, muxed)) in bits().iter().enumerate() {
+        let ff = find(&format!("ff{bit}")).unwrap_or_else(|| panic!("no ff{bit} in the routed netlist"));
+        assert_eq!(ff.cell, *cell, "ff{bit}");
+        let net = |pin: &str| ff.pins.iter().find(|(p, _)| p == pin).map(|(_, n)| n.clone()).unwrap_or_default();
+        let mux = find(&format!("hold{bit}"));
+        if *muxed {
+            let mux = mux.unwrap_or_else(|| panic!("no kit mux hold{bit} before ff{bit}"));
+            assert!(mux.cell.starts_with("sg13g2_mux2_"), "hold{bit} is {}", mux.cell);
+            let x = mux.pins.iter().find(|(p, _)| p == "X").map(|(_, n)| n.clone()).unwrap_or_default();
+            assert!(!x.is_empty() && x == net("D"), "hold{bit}.X ({x}) drives ff{bit}.D ({})", net("D"));
+        } else {
+            assert!(mux.is_none(), "ff{bit} ({cell}) must take en on DE, not through a mux");
+            assert!(!net("DE").is_empty() && !net("D").is_empty(), "ff{bit}: D and DE connected: {:?}", ff.pins);
+        }
+    }
+    let mut used: Vec<&str> = verilog.instances.iter().map(|i| i.cell.as_str()).filter(|c| views().cells.iter().any(|v| v == c)).collect();
+    used.sort();
+    let count = |c: &str| used.iter().filter(|u| **u == c).count();
+    for c in &views().cells {
+        let want = bits().iter().filter(|b| b.0 == c).count();
+        assert!(want >= 1 && count(c) == want, "{c}: {} in the routed netlist, want {want}", count(c));
+    }
+    println!("routed flops: {used:?}");
 }
 
 // ---- 5. Magic extraction and the 0.3 V shift in ngspice -----------------------------------------
@@ -510,13 +622,19 @@ fn extracted_block_shifts_the_pattern_at_0v3() {
         assert!(showing >= 1 && r.failures.len() == showing, "expectation of bit {bit} inverted: {:?}", r.failures);
     }
 
-    // Planted: one flop's D cut from its net in the extracted netlist must fail.
-    let cell = if flop() == "skaff" { "skaff_dfr_1" } else { "sg13g2_dfrbp_1" };
-    let d = planted_dir("shift_cut");
-    let cut = shift::cut_instance_pin(&read(&netlist), TOP, cell, "D", 1).unwrap();
-    let cut_path = d.join(format!("{TOP}_cut.spice"));
-    std::fs::write(&cut_path, cut).unwrap();
-    let r = shift::run(kit, &sh, &cut_path, TOP, BITS, &d, None).unwrap();
-    assert!(!r.failures.is_empty(), "the shift with a cut D must fail");
-    println!("cut D: {} wrong output samples", r.failures.len());
+    // Planted: the D of one flop of each cell, and the DE of an enable flop, cut from its net in
+    // the extracted netlist: each must fail.
+    let mut cuts: Vec<(String, &str)> = views().cells.iter().map(|c| (c.clone(), "D")).collect();
+    if flop() == "skaff" {
+        cuts.push(("skaff_dfre_1".into(), "DE"));
+    }
+    for (cell, pin) in cuts {
+        let d = planted_dir(&format!("shift_cut_{cell}_{pin}"));
+        let cut = shift::cut_instance_pin(&read(&netlist), TOP, &cell, pin, 1).unwrap();
+        let cut_path = d.join(format!("{TOP}_cut.spice"));
+        std::fs::write(&cut_path, cut).unwrap();
+        let r = shift::run(kit, &sh, &cut_path, TOP, BITS, &d, None).unwrap();
+        assert!(!r.failures.is_empty(), "the shift with {cell} {pin} cut must fail");
+        println!("cut {pin} of {cell}: {} wrong output samples", r.failures.len());
+    }
 }

@@ -46,17 +46,18 @@ pub enum Step {
         /// The report (report_checks, report_check_types) to read.
         report: PathBuf,
     },
-    /// The routed block's flops under the power grid's TopMetal1 stripes (at least one required).
+    /// The routed block's flops under the power grid's TopMetal1 stripes (at least one of each
+    /// flop cell required).
     UnderStripe {
         /// The routed DEF (ORFS 6_final.def).
         #[arg(long, value_name = "6_final.def")]
         def: PathBuf,
-        /// The flop's LEF (its SIZE).
-        #[arg(long, value_name = "CELL.lef")]
-        lef: PathBuf,
-        /// The flop's cell name.
-        #[arg(long, value_name = "CELL")]
-        cell: String,
+        /// A LEF defining flop cells (their SIZE); repeat for several.
+        #[arg(long, value_name = "CELL.lef", required = true)]
+        lef: Vec<PathBuf>,
+        /// A flop cell of the block; repeat for each.
+        #[arg(long, value_name = "CELL", required = true)]
+        cell: Vec<String>,
     },
     /// The extracted block shifting its pattern in ngspice at 0.3 V ([block.shift_0v3]).
     Shift {
@@ -120,9 +121,13 @@ pub fn cli(step: &Step) -> Result<()> {
             Ok(())
         }
         Step::UnderStripe { def, lef, cell } => {
-            let check = stripes::check_def(&read(def)?, cell, stripes::macro_size_um(&read(lef)?, cell)?)?;
-            println!("{}", check.summary());
-            check.require_flop_under_stripe()
+            let lefs = lef.iter().map(|p| Ok((p.display().to_string(), read(p)?))).collect::<Result<Vec<_>>>()?;
+            let cells = cell.iter().map(|c| Ok((c.clone(), stripes::macro_size_in(&lefs, c)?))).collect::<Result<Vec<_>>>()?;
+            let checks = stripes::check_cells(&read(def)?, &cells)?;
+            for check in &checks {
+                println!("{}", check.summary());
+            }
+            stripes::require_each_cell_under_stripe(&checks)
         }
         Step::Shift { netlist, dir, cut_d_of, flip_expected_bit } => {
             let kit = Kit::find(&spec)?;

@@ -3,7 +3,8 @@
 //! so a flop is only proven safe there if the block puts one there: this reads the routed DEF
 //! (6_final.def), finds every instance of the flop and every TopMetal1 stripe of the special
 //! nets, and pairs them where both the x ranges and the y ranges overlap (by more than zero).
-//! The gate fails when no flop sits under a stripe.
+//! The gate fails when no flop of a cell sits under a stripe; a block of several flop cells
+//! needs one of each (`check_cells`, `require_each_cell_under_stripe`).
 
 use crate::error::{Error, Result};
 
@@ -116,6 +117,36 @@ pub fn macro_size_um(lef: &str, cell: &str) -> Result<(f64, f64)> {
         }
     }
     Err(Error::Input(format!("LEF has no MACRO {cell} with a SIZE")))
+}
+
+/// The SIZE of `cell` from the first of `lefs` (a name for errors, the text) that defines it.
+pub fn macro_size_in(lefs: &[(String, String)], cell: &str) -> Result<(f64, f64)> {
+    for (_, text) in lefs {
+        if let Ok(size) = macro_size_um(text, cell) {
+            return Ok(size);
+        }
+    }
+    let names: Vec<&str> = lefs.iter().map(|(n, _)| n.as_str()).collect();
+    Err(Error::Input(format!("no MACRO {cell} with a SIZE in the LEF(s) {}", names.join(", "))))
+}
+
+/// `check_def` for each of `cells` (name, size in um) in one DEF.
+pub fn check_cells(def: &str, cells: &[(String, (f64, f64))]) -> Result<Vec<StripeCheck>> {
+    if cells.is_empty() {
+        return Err(Error::Input("stripe check: no flop cell given".into()));
+    }
+    cells.iter().map(|(cell, size)| check_def(def, cell, *size)).collect()
+}
+
+/// The gate of a block of several flop cells: each cell has a flop under a stripe. The error
+/// names every cell without one.
+pub fn require_each_cell_under_stripe(checks: &[StripeCheck]) -> Result<()> {
+    let missing: Vec<String> = checks.iter().filter_map(|c| c.require_flop_under_stripe().err()).map(|e| e.to_string()).collect();
+    if missing.is_empty() {
+        Ok(())
+    } else {
+        Err(Error::Tool(missing.join("; ")))
+    }
 }
 
 /// DEF words, with `;`, `(` and `)` as words of their own.
@@ -333,5 +364,24 @@ SPECIALNETS 1 ;\n    - VDD ( * VDD ) + USE POWER\n      + ROUTED TopMetal1 2000 
         assert!(check_def(&DEF.replace("SHAPE STRIPE ( 7000 -100 )", "SHAPE RING ( 7000 -100 )"), "fl", (3.0, 2.0)).unwrap_err().to_string().contains("no TopMetal1 stripe"));
         assert!(macro_size_um("MACRO fl\n  SIZE 3 BY 2 ;\nEND fl\n", "fl").unwrap() == (3.0, 2.0));
         assert!(macro_size_um("MACRO fl\nEND fl\n", "fl").is_err());
+        let lefs = [("a.lef".to_string(), "MACRO x\n  SIZE 1 BY 2 ;\nEND x\n".to_string()), ("b.lef".to_string(), "MACRO fl\n  SIZE 3 BY 2 ;\nEND fl\n".to_string())];
+        assert_eq!(macro_size_in(&lefs, "fl").unwrap(), (3.0, 2.0));
+        let e = macro_size_in(&lefs, "nokit_dff").unwrap_err().to_string();
+        assert!(e.contains("nokit_dff") && e.contains("a.lef, b.lef"), "{e}");
+        assert!(check_cells(DEF, &[]).is_err());
+    }
+
+    #[test]
+    fn each_cell_needs_a_flop_under_a_stripe() {
+        // Two cells: fl (b under VDD) and gl (c, beside the stripe: its left edge meets the stripe's right edge).
+        let two = DEF.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;").replace("END COMPONENTS", "    - c gl + PLACED ( 8000 0 ) N ;\nEND COMPONENTS");
+        let cells = [("fl".to_string(), (3.0, 2.0)), ("gl".to_string(), (1.0, 2.0))];
+        let checks = check_cells(&two, &cells).unwrap();
+        let e = require_each_cell_under_stripe(&checks).unwrap_err().to_string();
+        assert!(e.contains("no gl sits under") && !e.contains("no fl sits under"), "{e}");
+        // One dbu to the left: c under the stripe, both cells pass.
+        let checks = check_cells(&two.replace("( 8000 0 )", "( 7999 0 )"), &cells).unwrap();
+        require_each_cell_under_stripe(&checks).unwrap();
+        assert_eq!(checks[1].flops_under("VDD"), 1);
     }
 }

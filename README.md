@@ -15,8 +15,9 @@ Needs PDK_ROOT (the kit at $PDK_ROOT/ihp-sg13g2), PYTHON_EXE (a Python with klay
 ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLOW_HOME).
 `.ci/run` sets the defaults of this machine, installs what is missing and runs `make test`
 with CI=true: then a missing kit fails every test that needs it, and the switches that replace a
-committed input for work by hand (SKAFF_LIB, SKAFF_LEF, SKAFF_BLOCK_FLOP, SKAFF_SHARED,
-SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming themselves.
+committed input for work by hand (SKAFF_BLOCK_FLOP, SKAFF_SHARED, SKAFF_ROOT,
+crates/skaff/src/switches.rs; SKAFF_LIB_<cell>, SKAFF_LEF_<cell>, block/switches.mk) are errors
+naming themselves.
 
 ## The flow, and where it lives
 
@@ -29,7 +30,7 @@ SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming t
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_CELL] [--gds FILE]` | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [--not-met] [--workers N]`: reports/dfr_1.md on stdout, every figure measured now (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
-| block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
+| block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
 `skaff --help` and `skaff <command> --help` show every option. --profile is one of the spec's
