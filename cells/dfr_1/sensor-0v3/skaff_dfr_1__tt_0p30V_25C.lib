@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "563.729, 581.431, 610.746, 658.487, 738.087, 865.089, 1090.78", \
-            "571.914, 589.426, 618.201, 664.152, 743.572, 872.294, 1098.51", \
-            "589.893, 607.526, 636.751, 683.671, 763.092, 887.703, 1115.72", \
-            "620.789, 638.372, 667.807, 715.407, 794.888, 921.339, 1143.87", \
-            "683.251, 700.854, 729.999, 777.879, 857.26, 984.321, 1209.36", \
-            "808.385, 825.878, 855.513, 903.243, 982.814, 1110.33, 1336.17", \
-            "1054.7, 1072.99, 1101.68, 1149.89, 1229.49, 1357.21, 1582.92" \
+            "563.701, 581.403, 610.719, 658.46, 738.053, 865.059, 1090.77", \
+            "571.884, 589.396, 618.172, 664.143, 743.536, 872.262, 1098.47", \
+            "589.86, 607.503, 636.718, 683.65, 763.052, 887.718, 1115.69", \
+            "620.76, 638.353, 667.779, 715.38, 794.863, 921.328, 1143.92", \
+            "683.22, 700.823, 729.969, 777.85, 857.233, 984.298, 1209.36", \
+            "808.351, 825.854, 855.48, 903.221, 982.784, 1110.3, 1336.14", \
+            "1054.67, 1072.96, 1101.65, 1149.85, 1229.47, 1357.15, 1582.83" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "92.18, 103.49, 124.8, 165.78, 236.42, 365.54, 637.97", \
-            "92.24, 103.51, 125.02, 166.12, 236.39, 365.36, 638.13", \
-            "92.39, 103.68, 125.28, 165.92, 236.53, 365.48, 638.2", \
-            "92.21, 103.96, 125.13, 166.27, 236.64, 365.7, 638.38", \
-            "92.56, 104.03, 125.17, 166.37, 236.87, 365.54, 638.19", \
-            "95.08, 104.36, 125.67, 166.55, 237.31, 365.69, 638.72", \
-            "97.5, 107.91, 127.94, 168.61, 238.72, 366.68, 638.4" \
+            "92.18, 103.49, 124.81, 165.76, 236.44, 365.52, 637.95", \
+            "92.24, 103.51, 125.02, 166.12, 236.38, 365.41, 638.1", \
+            "92.38, 103.68, 125.27, 165.93, 236.51, 365.5, 638.13", \
+            "92.2, 103.94, 125.13, 166.26, 236.64, 365.69, 638.38", \
+            "92.57, 104.03, 125.18, 166.39, 236.87, 365.58, 638.16", \
+            "95.09, 104.37, 125.67, 166.55, 237.32, 365.65, 638.67", \
+            "97.51, 107.91, 127.93, 168.61, 238.71, 366.7, 638.37" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "412.222, 433.141, 467.81, 523.638, 614.623, 759.294, 1009.63", \
-            "420.177, 440.996, 475.335, 529.633, 620.348, 766.508, 1017.35", \
-            "437.896, 458.945, 493.634, 548.692, 639.487, 782.238, 1034.58", \
-            "469.011, 489.621, 524.61, 580.497, 671.642, 816.153, 1062.89", \
-            "532.312, 553.211, 587.8, 643.948, 735.113, 880.284, 1129.92", \
-            "659.134, 680.263, 715.122, 771.339, 862.975, 1008.55, 1259.49", \
-            "903.957, 924.886, 959.645, 1016.06, 1108.3, 1255.07, 1507.11" \
+            "407.804, 428.5, 462.921, 518.595, 609.602, 754.585, 1005.67", \
+            "415.963, 436.579, 470.661, 524.774, 615.501, 761.995, 1013.58", \
+            "434.072, 454.858, 489.33, 544.233, 634.99, 778.014, 1031.3", \
+            "465.681, 486.086, 520.838, 576.552, 667.628, 812.312, 1059.6", \
+            "529.657, 550.413, 584.815, 640.778, 731.815, 877.109, 1127.1", \
+            "657.27, 678.326, 713.038, 769.161, 860.608, 1006.3, 1257.29", \
+            "902.957, 923.813, 958.424, 1014.75, 1106.89, 1253.59, 1505.58" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "112.18, 128.34, 157.02, 208.59, 295.56, 453.29, 788.2", \
-            "112.1, 128.16, 156.98, 208.61, 295.37, 453.48, 788.2", \
-            "112.11, 128.06, 156.83, 208.53, 295.47, 453.5, 788.4", \
-            "112.04, 128.12, 156.79, 208.43, 295.5, 453.4, 788.3", \
-            "112.4, 127.84, 157.3, 208.71, 295.6, 453.6, 788.6", \
-            "113.7, 128.5, 158.1, 208.7, 296.2, 453.8, 788.9", \
-            "114.7, 132.4, 159.8, 211.3, 296.9, 454.7, 789.4" \
+            "110.38, 126.57, 155.78, 207.76, 295.03, 453.18, 788", \
+            "110.6, 126.68, 155.51, 207.73, 294.87, 453.28, 788.2", \
+            "110.37, 126.64, 155.62, 207.62, 295.05, 453.3, 788.4", \
+            "110.8, 126.63, 155.57, 207.75, 295.03, 453.4, 788.3", \
+            "111.03, 127.06, 156.34, 208.1, 295.4, 453.6, 788.6", \
+            "112.9, 127.8, 157.4, 208.5, 295.8, 453.7, 788.8", \
+            "114.3, 132, 159.5, 211, 296.8, 454.7, 789.4" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "672.512, 696.317, 736.127, 799.948, 892.189, 1031.27, 1281.33", \
-            "679.481, 703.186, 742.596, 804.617, 896.758, 1037.54, 1287.9", \
-            "696.418, 720.223, 760.034, 823.054, 914.995, 1051.58, 1303.54", \
-            "725.981, 749.486, 789.596, 853.317, 945.358, 1083.64, 1329.5", \
-            "785.806, 809.411, 849.121, 912.942, 1004.88, 1143.66, 1391.53", \
-            "905.656, 929.361, 969.172, 1032.79, 1125.23, 1264.01, 1512.38", \
-            "1147.06, 1170.96, 1210.67, 1273.99, 1366.83, 1505.82, 1754.88" \
+            "672.494, 696.298, 736.107, 799.925, 892.16, 1031.23, 1281.37", \
+            "679.542, 703.147, 742.555, 804.673, 896.709, 1037.58, 1287.92", \
+            "696.439, 720.243, 760.052, 823.07, 915.005, 1051.58, 1303.52", \
+            "726.033, 749.538, 789.547, 853.264, 945.3, 1083.67, 1329.61", \
+            "785.722, 809.427, 849.036, 912.953, 1004.89, 1143.66, 1391.6", \
+            "905.701, 929.305, 969.214, 1032.73, 1125.27, 1264.04, 1512.48", \
+            "1147.06, 1170.96, 1210.67, 1273.99, 1366.82, 1505.79, 1754.84" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "139.5, 155.4, 186.5, 244.9, 335.8, 479.1, 793.7", \
-            "139.5, 155.8, 186.4, 245, 335.8, 479.1, 793.9", \
-            "139.7, 155.8, 186.4, 245.1, 335.7, 479.2, 794", \
-            "139.7, 156, 186.9, 245.2, 335.7, 479.2, 794.3", \
-            "140.2, 155.8, 187.3, 245.5, 336.2, 479.4, 794.4", \
-            "141, 157.5, 187.3, 246, 336.7, 480, 794.6", \
-            "143.9, 159.2, 188.3, 247.8, 337.8, 481.3, 795.4" \
+            "139.5, 155.5, 186.5, 244.9, 335.7, 479.1, 793.8", \
+            "139.5, 155.7, 186.5, 245, 335.7, 479.2, 793.9", \
+            "139.7, 155.8, 186.4, 245.1, 335.7, 479.3, 794", \
+            "139.7, 156.1, 186.9, 245.3, 335.7, 479.2, 794.2", \
+            "140.2, 155.8, 187.2, 245.4, 336.1, 479.4, 794.4", \
+            "141, 157.4, 187.3, 246.1, 336.7, 480, 794.5", \
+            "143.9, 159.2, 188.3, 247.8, 337.9, 481.2, 795.3" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.0018147, 0.00181653, 0.00181917, 0.00182144, 0.00182547, 0.00182773, 0.00183256", \
-            "0.0018112, 0.00181284, 0.00181418, 0.00181654, 0.00182101, 0.00182597, 0.00183149", \
-            "0.00180443, 0.0018052, 0.00180723, 0.0018091, 0.00181525, 0.00181363, 0.00182682", \
-            "0.00179804, 0.0017986, 0.0018021, 0.00180217, 0.00180956, 0.00180413, 0.00180999", \
-            "0.00178836, 0.00179112, 0.00179273, 0.00179704, 0.00179527, 0.00181056, 0.00179637", \
-            "0.0017879, 0.00179034, 0.00179341, 0.00179139, 0.00179266, 0.0017904, 0.00180253", \
-            "0.00178671, 0.00178685, 0.00178424, 0.00178738, 0.00178214, 0.00177533, 0.00177948" \
+            "0.0018148, 0.00181662, 0.00181926, 0.00182153, 0.00182559, 0.00182774, 0.00183258", \
+            "0.00181129, 0.00181293, 0.00181429, 0.00181663, 0.00182113, 0.00182599, 0.0018314", \
+            "0.00180452, 0.00180529, 0.00180733, 0.00180922, 0.00181535, 0.00181389, 0.00182675", \
+            "0.00179714, 0.00179874, 0.0018022, 0.00180229, 0.00180925, 0.00180419, 0.00181037", \
+            "0.00178847, 0.00179121, 0.00179282, 0.00179712, 0.00179542, 0.00181052, 0.00179637", \
+            "0.001788, 0.00179043, 0.0017935, 0.00179148, 0.00179281, 0.00179058, 0.00180295", \
+            "0.00178679, 0.00178696, 0.00178433, 0.00178749, 0.00178216, 0.00177557, 0.00177977" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00162483, 0.00162756, 0.00163132, 0.00163465, 0.00163981, 0.00164523, 0.00165194", \
-            "0.00162132, 0.00162339, 0.00162646, 0.00163126, 0.00163635, 0.0016415, 0.00164746", \
-            "0.00161451, 0.00161653, 0.00162039, 0.00162331, 0.00162938, 0.0016293, 0.00163863", \
-            "0.00160764, 0.00160979, 0.00161392, 0.00161745, 0.00162481, 0.00161699, 0.00161649", \
-            "0.00159794, 0.0016005, 0.00160447, 0.00160821, 0.00160793, 0.00162449, 0.00161438", \
-            "0.00159287, 0.00159409, 0.00159701, 0.00160193, 0.00159972, 0.00159944, 0.00162124", \
-            "0.00156727, 0.00156782, 0.00157082, 0.00156947, 0.00157778, 0.00156311, 0.00155914" \
+            "0.00162121, 0.00162399, 0.00162775, 0.00163117, 0.00163667, 0.00164161, 0.00164844", \
+            "0.00161779, 0.0016199, 0.00162295, 0.00162768, 0.00163326, 0.00163805, 0.00164407", \
+            "0.00161116, 0.00161322, 0.00161711, 0.00161991, 0.00162619, 0.00162632, 0.00163693", \
+            "0.00160446, 0.00160658, 0.00161124, 0.00161292, 0.00162165, 0.00161387, 0.00161401", \
+            "0.00159531, 0.00159803, 0.00160188, 0.00160574, 0.00160542, 0.00162161, 0.00161206", \
+            "0.00159079, 0.00159198, 0.00159505, 0.00159994, 0.00159776, 0.00159802, 0.00161938", \
+            "0.00156573, 0.00156613, 0.00156588, 0.00156817, 0.00157632, 0.00156155, 0.00155749" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00287288;
-      rise_capacitance : 0.00288581;
-      fall_capacitance : 0.00285995;
+      capacitance : 0.00287286;
+      rise_capacitance : 0.00288579;
+      fall_capacitance : 0.00285993;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("435.253, 434.752, 487.555, 1175.97");
+          values ("429.838, 429.753, 485.791, 1175.94");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("671.758, 665.474, 652.207, 1073.85");
+          values ("683.342, 675.39, 658.582, 1074.93");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000724925, 0.000721556, 0.000714945, 0.000708454, 0.00070057, 0.000698478, 0.00068777");
+          values ("0.000725023, 0.000721651, 0.000715043, 0.000708555, 0.000700679, 0.000698587, 0.000687866");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000926347, 0.000925197, 0.000918763, 0.000911124, 0.000905857, 0.000892829, 0.000887539");
+          values ("0.00092606, 0.0009246, 0.00091848, 0.000910839, 0.000905568, 0.000892535, 0.000887251");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00486456;
-      rise_capacitance : 0.00612964;
-      fall_capacitance : 0.00359948;
+      capacitance : 0.00486287;
+      rise_capacitance : 0.00612782;
+      fall_capacitance : 0.00359792;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "160.113, 171.742, 248.612, 603.216", \
-            "130.443, 142.724, 219.15, 572.663", \
-            "16.4251, 27.9037, 112.162, 470.466", \
-            "-320.782, -309.177, -243.969, 94.5987" \
+            "160.105, 172.168, 248.599, 603.193", \
+            "130.435, 142.715, 219.137, 572.637", \
+            "16.4223, 27.9, 112.155, 470.448", \
+            "-320.78, -309.175, -243.969, 94.5904" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "505.77, 516.473, 593.046, 959.369", \
-            "473.992, 484.988, 561.301, 925.837", \
-            "369.066, 379.561, 457.02, 822.51", \
-            "250.141, 253.355, 292.653, 608.493" \
+            "517.419, 528.2, 604.433, 970.443", \
+            "483.508, 494.889, 571.413, 935.135", \
+            "374.888, 384.964, 462.306, 827.927", \
+            "250.131, 253.345, 292.643, 609.9" \
           );
         }
       }
@@ -306,20 +306,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "153.438, 131.639, 148.429, 542.248", \
-            "179.024, 156.048, 172.107, 550.649", \
-            "269.074, 247.883, 245.959, 622.865", \
-            "617.793, 597.712, 527.022, 733.895" \
+            "155.098, 133.81, 151.403, 552.605", \
+            "179.924, 158.405, 173.704, 558.418", \
+            "269.65, 248.478, 247.944, 628.301", \
+            "618.885, 597.705, 528.197, 736.738" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-62.9623, -73.3716, -151.337, -395.893", \
-            "-46.8277, -55.267, -130.544, -391.408", \
-            "-15.2575, -21.8822, -74.3606, -324.386", \
-            "118.374, 112.347, 61.1634, -181.434" \
+            "-62.9591, -73.3674, -151.328, -395.875", \
+            "-46.8243, -55.2627, -130.534, -391.388", \
+            "-15.2547, -21.8787, -74.3543, -324.371", \
+            "118.376, 112.349, 62.3468, -181.424" \
           );
         }
       }
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "7.09019, 35.5034, 124.537, 457.349", \
-            "-22.7001, 5.62924, 94.7806, 427.192", \
-            "-125.449, -99.7528, -8.53795, 324.386", \
-            "-516.589, -493.705, -405.545, -73.3778" \
+            "7.0897, 35.5009, 124.529, 457.33", \
+            "-22.6997, 5.62751, 94.7731, 427.172", \
+            "-125.446, -99.7517, -8.54143, 324.371", \
+            "-516.583, -493.7, -405.543, -73.3835" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "149.685, 123.804, 50.1617, -265.575", \
-            "176.752, 149.902, 76.0277, -242.826", \
-            "270.242, 245.474, 171.019, -145.642", \
-            "638.694, 613.369, 535.278, 222.848" \
+            "149.678, 123.799, 50.1619, -265.561", \
+            "175.834, 149.896, 76.0274, -242.811", \
+            "270.233, 245.467, 170.354, -145.632", \
+            "638.686, 613.362, 535.273, 222.852" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("549.771, 575.447, 711.552, 1371.41");
+          values ("549.744, 575.416, 711.524, 1371.39");
         }
       }
     }

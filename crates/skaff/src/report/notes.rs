@@ -57,6 +57,11 @@ pub fn short(cell: &str, key: &str) -> Option<&'static str> {
     }
 }
 
+/// The routed block, as block/ builds it from both cells.
+const BLOCK: &str = "The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at\n  \
+     1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after\n  \
+     extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.";
+
 /// Further sentences of "What it shows", each with the counts of its `@`.
 pub fn more(cell: &str) -> Vec<(&'static str, Vec<Count>)> {
     match cell {
@@ -65,14 +70,10 @@ pub fn more(cell: &str) -> Vec<(&'static str, Vec<Count>)> {
                 "Grid-safe: no Metal2 or above within the power grid's band around any rail (template\n  \
                  [grid_band]); clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD rail.\n  \
                  An array with the platform's via stack at each of the @ site offsets is clean in the kit's\n  \
-                 DRC and LVS, and the routed block puts one flop under a VDD stripe and one under a VSS stripe.",
+                 DRC and LVS.",
                 vec![Count::Sites],
             ),
-            (
-                "The routed block skaff_shift4 (skaff_dfr_1 flops, kit glue) meets timing at 1.2 V, is clean in the kit's\n  \
-                 DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after extraction.",
-                vec![],
-            ),
+            (BLOCK, vec![]),
         ],
         "dfre_1" => vec![
             (
@@ -89,6 +90,7 @@ pub fn more(cell: &str) -> Vec<(&'static str, Vec<Count>)> {
                  kit's DRC and LVS.",
                 vec![Count::Sites],
             ),
+            (BLOCK, vec![]),
         ],
         _ => vec![],
     }

@@ -27,16 +27,15 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | item | what is missing | issue |
 |---|---|---|
 | dfrs_1 | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout, views, gates; reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
-| dfre_1 | skaff_dfre_1 (D, DE, CLK, RESET_B, Q), release 1: the same; reports/dfre_1.md beside sg13g2_dfrbp_1 and sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 7 |
 | sdfr_1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: the same; reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); dfr_1 does not fit its floorplan (MP_CK0 1370 nm in a 1090 nm PMOS strip) | none |
 | deep-0v2 | 0.2 V: no layout or views of any cell (dfr_1's 240 nm PMOS are under the 300 nm a contacted diffusion needs), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
-| ss_0p27V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
-| ff_0p33V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
-| ss_1p08V_125C | Liberty of dfr_1 (sensor-0v3) | 8 |
-| ff_1p32V_m40C | Liberty of dfr_1 (sensor-0v3) | 8 |
+| ss_0p27V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
+| ff_0p33V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
+| ss_1p08V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
+| ff_1p32V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | none |
 | skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits, dfr_1, kit muxes) | 10 |
 | block scan chain | scan input SI and scan enable SE through sdfr_1; skaff_shift4 has no scan | 10 |
@@ -48,6 +47,5 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | D/SE swap fault | sdfr_1 with D and SE swapped (circuit, CDL, layout) must fail a named gate | 9 |
 | Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | none |
 | MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
-| function statement | one a cell, driving the Verilog, Liberty arcs, extracted-function and MC benches (which name dfr_1's pins today) | 7 |
 | converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
 | characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

@@ -15,8 +15,9 @@ Needs PDK_ROOT (the kit at $PDK_ROOT/ihp-sg13g2), PYTHON_EXE (a Python with klay
 ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLOW_HOME).
 `.ci/run` sets the defaults of this machine, installs what is missing and runs `make test`
 with CI=true: then a missing kit fails every test that needs it, and the switches that replace a
-committed input for work by hand (SKAFF_LIB, SKAFF_LEF, SKAFF_BLOCK_FLOP, SKAFF_SHARED,
-SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming themselves.
+committed input for work by hand (SKAFF_BLOCK_FLOP, SKAFF_SHARED, SKAFF_ROOT,
+crates/skaff/src/switches.rs; SKAFF_LIB_<cell>, SKAFF_LEF_<cell>, block/switches.mk) are errors
+naming themselves.
 
 ## The flow, and where it lives
 
@@ -29,7 +30,7 @@ SKAFF_ROOT; crates/skaff/src/switches.rs, block/switches.mk) are errors naming t
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --peer runs a kit column of the cell's report instead, a wired pair named a+b; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [--not-met] [--workers N] [--function-model]`: reports/dfr_1.md on stdout, every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
-| block | `make block`: a 4-bit shift register through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
+| block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
 `skaff --help` and `skaff <command> --help` show every option. --profile is one of the spec's
@@ -39,8 +40,10 @@ profile, corner or file at fault), 2 a wrong option or missing argument, 3 the k
 (nokit). views, characterize and mc print their progress on stderr as runs done of runs to do
 ("characterize dfr_1 tt_0p30V_25C: 213/1403 runs"), a line every 5% of the runs.
 
-Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs)
-and one folder of views per profile. spec/skaff.toml is the project's copy of the shared
+Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs),
+its function statement in the Liberty ff group's terms (function.rs: next_state, clocked_on,
+clear, preset, the outputs) and one folder of views per profile. Every bench, the Liberty's
+ff group and arcs and the Verilog model are derived from the function statement (crate::ff). spec/skaff.toml is the project's copy of the shared
 spec; template/ holds the site, rails, ties, well edges and the layer map.
 
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's

@@ -49,6 +49,7 @@ extracted-function bench at the spec's slow corner.
 - Grid-safe: no Metal2 or above within the power grid's band around any rail (template
   [grid_band]); clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD rail.
   An array with the platform's via stack at each of the 17 site offsets is clean in the kit's
-  DRC and LVS, and the routed block puts one flop under a VDD stripe and one under a VSS stripe.
-- The routed block skaff_shift4 (skaff_dfr_1 flops, kit glue) meets timing at 1.2 V, is clean in the kit's
-  DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after extraction.
+  DRC and LVS.
+- The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at
+  1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after
+  extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.

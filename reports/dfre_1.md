@@ -58,3 +58,6 @@ extracted-function bench at the spec's slow corner.
   [grid_band]); n4, clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD
   rail. An array with the platform's via stack at each of the 20 site offsets is clean in the
   kit's DRC and LVS.
+- The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at
+  1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after
+  extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.
