@@ -30,16 +30,16 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | sdfr_1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: the same; reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
-| nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); dfr_1 does not fit its floorplan (MP_CK0 1370 nm in a 1090 nm PMOS strip) | none |
-| deep-0v2 | 0.2 V: no layout or views of any cell (dfr_1's 240 nm PMOS are under the 300 nm a contacted diffusion needs), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
+| nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | none |
+| deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | ss_0p27V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | ff_0p33V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | ss_1p08V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | ff_1p32V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | none |
-| skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits, dfr_1, kit muxes) | 10 |
+| skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits: dfre_1, and dfr_1 behind kit muxes) | 10 |
 | block scan chain | scan input SI and scan enable SE through sdfr_1; skaff_shift4 has no scan | 10 |
-| block enable and async reset | in skaff_shift16 through the release cells (dfre_1 enable, dfrs_1 preset bit); skaff_shift4 has them with kit muxes and dfr_1 | 10 |
+| block enable and async reset | in skaff_shift16 through the release cells (dfre_1 enable, dfrs_1 preset bit); skaff_shift4 has them through dfre_1, and dfr_1 behind kit muxes | 10 |
 | block three-corner STA | OpenSTA of the routed block at ss_1p08V_125C and ff_1p32V_m40C with their RC pairs; today tt_1p20V_25C only | 10 |
 | block 0.3 V scan shift | the spec's pattern through the scan input of the extracted skaff_shift16 and out; skaff_shift4 shifts it through its serial input | 10 |
 | reports/block.md | area, WNS/TNS per corner, 0.3 V shift, beside the same block with kit flops | 10 |
