@@ -83,11 +83,24 @@ pub fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Resul
     } else {
         (-(fc + fd) / 2.0 - 2.0 * r, (fc + fd) / 2.0 + r)
     };
+    bisect(lo, hi, ctx.steps, |step, x| step_passes(ctx, dir, s, x, (lo, hi), reference, step))?.ok_or_else(|| {
+        Error::Tool(format!(
+            "{} search (clock slew {srel:e} s, pin slew {scon:e} s) did not bracket the constraint in [{lo:e}, {hi:e}] s (run folder {})",
+            s.check.tag(ctx),
+            dir.display()
+        ))
+    })
+}
+
+/// Bisection of [lo, hi] (larger always passes) with exactly `steps` calls of `passes(step, x)`:
+/// the smallest passing x seen, or None where the steps never passed or never failed (the
+/// interval did not bracket the limit). The one search of the characterizer and the report.
+pub fn bisect(lo: f64, hi: f64, steps: u32, mut passes: impl FnMut(u32, f64) -> Result<bool>) -> Result<Option<f64>> {
     let (mut fail, mut pass) = (lo, hi);
     let (mut passed, mut failed) = (false, false);
-    for step in 0..ctx.steps {
+    for step in 0..steps {
         let x = (fail + pass) / 2.0;
-        if step_passes(ctx, dir, s, x, (lo, hi), reference, step)? {
+        if passes(step, x)? {
             pass = x;
             passed = true;
         } else {
@@ -95,14 +108,7 @@ pub fn search(ctx: &Ctx, dir: &Path, s: &Search, reference: (f64, f64)) -> Resul
             failed = true;
         }
     }
-    if !passed || !failed {
-        return Err(Error::Tool(format!(
-            "{} search (clock slew {srel:e} s, pin slew {scon:e} s) did not bracket the constraint in [{lo:e}, {hi:e}] s (run folder {})",
-            s.check.tag(ctx),
-            dir.display()
-        )));
-    }
-    Ok(pass)
+    Ok(if passed && failed { Some(pass) } else { None })
 }
 
 /// Brings the cell to state `iq` with the synchronous inputs at `pre` and the clock at rest
