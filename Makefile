@@ -3,6 +3,10 @@
 PROFILE ?= sensor-0v3
 CELLS   ?= dfr_1
 SKAFF   := target/release/skaff
+# bash, for its `time`: each test step prints its wall time and the CPU seconds of every
+# process it ran (user + system), so that CI shows where its time goes.
+SHELL   := bash
+STEP_TIME = TIMEFORMAT="== step $(1): %R s wall, %U s user + %S s system CPU"
 
 .PHONY: all build gds views test block clean
 
@@ -24,9 +28,11 @@ views: gds
 TEST_ORDER = spec sizing cli cell_signoff extract function block liberty mc report
 
 test:
-	cargo test --workspace --lib --bins -- --test-threads=4
-	cargo test -p geom -p gds
-	for t in $(TEST_ORDER); do cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; done
+	$(call STEP_TIME,unit tests); time cargo test --workspace --lib --bins -- --test-threads=4
+	$(call STEP_TIME,geom and gds); time cargo test -p geom -p gds
+	rm -f build/tests/liberty/cost.txt
+	for t in $(TEST_ORDER); do $(call STEP_TIME,$$t); time cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; \
+	  if [ $$t = liberty ]; then echo "== characterization cost of the corners the liberty step ran"; cat build/tests/liberty/cost.txt; fi; done
 
 # The routed block (block/Makefile): ORFS, STA, DRC, LVS, extraction, the 0.3 V shift.
 block: build

@@ -19,15 +19,15 @@ module skaff_dfr_1 (Q, D, CLK, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (715.380, 576.552);
-    (negedge RESET_B => (Q +: 1'b0)) = (853.264, 853.264);
-    $setup(D, posedge CLK, 494.889);
-    $hold(posedge CLK, D, 158.405);
-    $recovery(posedge RESET_B, posedge CLK, 5.628);
-    $removal(posedge RESET_B, posedge CLK, 149.896);
-    $width(posedge CLK, 429.753);
-    $width(negedge CLK, 675.390);
-    $width(negedge RESET_B, 575.416);
+    (posedge CLK => (Q +: D)) = (713.105, 570.870);
+    (negedge RESET_B => (Q +: 1'b0)) = (857.694, 857.694);
+    $setup(D, posedge CLK, 510.323);
+    $hold(posedge CLK, D, 161.551);
+    $recovery(posedge RESET_B, posedge CLK, 10.701);
+    $removal(posedge RESET_B, posedge CLK, 150.729);
+    $width(posedge CLK, 418.456);
+    $width(negedge CLK, 698.479);
+    $width(negedge RESET_B, 578.083);
   endspecify
 endmodule
 `endcelldefine

@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "563.701, 581.403, 610.719, 658.46, 738.053, 865.059, 1090.77", \
-            "571.884, 589.396, 618.172, 664.143, 743.536, 872.262, 1098.47", \
-            "589.86, 607.503, 636.718, 683.65, 763.052, 887.718, 1115.69", \
-            "620.76, 638.353, 667.779, 715.38, 794.863, 921.328, 1143.92", \
-            "683.22, 700.823, 729.969, 777.85, 857.233, 984.298, 1209.36", \
-            "808.351, 825.854, 855.48, 903.221, 982.784, 1110.3, 1336.14", \
-            "1054.67, 1072.96, 1101.65, 1149.85, 1229.47, 1357.15, 1582.83" \
+            "560.08, 577.685, 606.836, 654.55, 733.824, 861.088, 1088.01", \
+            "569.433, 586.997, 616.015, 663.771, 743.541, 870.585, 1096.07", \
+            "587.882, 605.455, 634.544, 682.256, 762.061, 889.184, 1115.29", \
+            "618.722, 636.296, 665.402, 713.105, 792.936, 920.103, 1146.47", \
+            "680.817, 698.385, 727.495, 775.21, 855.055, 982.252, 1208.72", \
+            "805.917, 823.49, 852.605, 900.331, 980.188, 1107.41, 1333.92", \
+            "1053.47, 1071.05, 1100.18, 1147.91, 1227.77, 1355.01, 1581.52" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "92.18, 103.49, 124.81, 165.76, 236.44, 365.52, 637.95", \
-            "92.24, 103.51, 125.02, 166.12, 236.38, 365.41, 638.1", \
-            "92.38, 103.68, 125.27, 165.93, 236.51, 365.5, 638.13", \
-            "92.2, 103.94, 125.13, 166.26, 236.64, 365.69, 638.38", \
-            "92.57, 104.03, 125.18, 166.39, 236.87, 365.58, 638.16", \
-            "95.09, 104.37, 125.67, 166.55, 237.32, 365.65, 638.67", \
-            "97.51, 107.91, 127.93, 168.61, 238.71, 366.7, 638.37" \
+            "90.2942, 101.681, 123.366, 164.834, 235.439, 364.731, 637.238", \
+            "90.2838, 101.678, 123.386, 164.83, 235.434, 364.741, 637.217", \
+            "90.2896, 101.676, 123.377, 164.834, 235.43, 364.728, 637.233", \
+            "90.2927, 101.691, 123.37, 164.833, 235.43, 364.738, 637.24", \
+            "90.3098, 101.697, 123.372, 164.84, 235.443, 364.75, 637.25", \
+            "90.363, 101.716, 123.401, 164.87, 235.448, 364.761, 637.241", \
+            "90.391, 101.768, 123.488, 164.883, 235.49, 364.781, 637.247" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "407.804, 428.5, 462.921, 518.595, 609.602, 754.585, 1005.67", \
-            "415.963, 436.579, 470.661, 524.774, 615.501, 761.995, 1013.58", \
-            "434.072, 454.858, 489.33, 544.233, 634.99, 778.014, 1031.3", \
-            "465.681, 486.086, 520.838, 576.552, 667.628, 812.312, 1059.6", \
-            "529.657, 550.413, 584.815, 640.778, 731.815, 877.109, 1127.1", \
-            "657.27, 678.326, 713.038, 769.161, 860.608, 1006.3, 1257.29", \
-            "902.957, 923.813, 958.424, 1014.75, 1106.89, 1253.59, 1505.58" \
+            "400.103, 420.461, 454.647, 510.437, 601.918, 748.507, 1001.85", \
+            "409.408, 429.727, 463.792, 519.616, 611.472, 757.916, 1010.08", \
+            "428.407, 448.759, 482.901, 538.702, 630.597, 777.105, 1029.77", \
+            "460.421, 480.819, 515.039, 570.87, 662.809, 809.351, 1062.26", \
+            "524.869, 545.379, 579.715, 635.644, 727.642, 874.212, 1127.22", \
+            "653.45, 674.132, 708.65, 764.727, 856.796, 1003.4, 1256.47", \
+            "900.918, 921.725, 956.391, 1012.58, 1104.68, 1251.29, 1504.4" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "110.38, 126.57, 155.78, 207.76, 295.03, 453.18, 788", \
-            "110.6, 126.68, 155.51, 207.73, 294.87, 453.28, 788.2", \
-            "110.37, 126.64, 155.62, 207.62, 295.05, 453.3, 788.4", \
-            "110.8, 126.63, 155.57, 207.75, 295.03, 453.4, 788.3", \
-            "111.03, 127.06, 156.34, 208.1, 295.4, 453.6, 788.6", \
-            "112.9, 127.8, 157.4, 208.5, 295.8, 453.7, 788.8", \
-            "114.3, 132, 159.5, 211, 296.8, 454.7, 789.4" \
+            "106.54, 123.077, 152.635, 205.568, 293.844, 452.647, 787.602", \
+            "106.483, 123.029, 152.591, 205.547, 293.809, 452.643, 787.607", \
+            "106.628, 123.16, 152.7, 205.598, 293.839, 452.657, 787.613", \
+            "107.002, 123.495, 152.954, 205.769, 293.931, 452.669, 787.608", \
+            "107.793, 124.192, 153.512, 206.131, 294.109, 452.741, 787.626", \
+            "109.032, 125.294, 154.364, 206.696, 294.387, 452.848, 787.631", \
+            "110.121, 126.329, 155.323, 207.424, 294.761, 452.943, 787.636" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "672.494, 696.298, 736.107, 799.925, 892.16, 1031.23, 1281.37", \
-            "679.542, 703.147, 742.555, 804.673, 896.709, 1037.58, 1287.92", \
-            "696.439, 720.243, 760.052, 823.07, 915.005, 1051.58, 1303.52", \
-            "726.033, 749.538, 789.547, 853.264, 945.3, 1083.67, 1329.61", \
-            "785.722, 809.427, 849.036, 912.953, 1004.89, 1143.66, 1391.6", \
-            "905.701, 929.305, 969.214, 1032.73, 1125.27, 1264.04, 1512.48", \
-            "1147.06, 1170.96, 1210.67, 1273.99, 1366.82, 1505.79, 1754.84" \
+            "675.24, 698.993, 738.958, 803.205, 895.28, 1033.78, 1283.15", \
+            "683.515, 707.238, 747.094, 811.39, 903.92, 1042.17, 1290.22", \
+            "700.654, 724.393, 764.305, 828.571, 921.141, 1059.51, 1308.18", \
+            "729.768, 753.503, 793.436, 857.694, 950.29, 1088.71, 1337.68", \
+            "788.783, 812.516, 852.45, 916.707, 1009.31, 1147.75, 1396.85", \
+            "908.217, 931.949, 971.885, 1036.13, 1128.72, 1267.13, 1516.27", \
+            "1149.06, 1172.79, 1212.7, 1276.9, 1369.49, 1507.85, 1756.96" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "139.5, 155.5, 186.5, 244.9, 335.7, 479.1, 793.8", \
-            "139.5, 155.7, 186.5, 245, 335.7, 479.2, 793.9", \
-            "139.7, 155.8, 186.4, 245.1, 335.7, 479.3, 794", \
-            "139.7, 156.1, 186.9, 245.3, 335.7, 479.2, 794.2", \
-            "140.2, 155.8, 187.2, 245.4, 336.1, 479.4, 794.4", \
-            "141, 157.4, 187.3, 246.1, 336.7, 480, 794.5", \
-            "143.9, 159.2, 188.3, 247.8, 337.9, 481.2, 795.3" \
+            "138.815, 155.048, 186.073, 244.678, 335.411, 478.716, 792.895", \
+            "138.831, 155.043, 186.072, 244.682, 335.41, 478.7, 792.878", \
+            "138.829, 155.064, 186.077, 244.68, 335.407, 478.679, 792.852", \
+            "138.832, 155.07, 186.078, 244.688, 335.412, 478.67, 792.825", \
+            "138.877, 155.076, 186.102, 244.71, 335.453, 478.723, 792.853", \
+            "138.945, 155.188, 186.198, 244.838, 335.71, 478.973, 792.969", \
+            "139.239, 155.452, 186.569, 245.28, 336.471, 479.679, 793.372" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.0018148, 0.00181662, 0.00181926, 0.00182153, 0.00182559, 0.00182774, 0.00183258", \
-            "0.00181129, 0.00181293, 0.00181429, 0.00181663, 0.00182113, 0.00182599, 0.0018314", \
-            "0.00180452, 0.00180529, 0.00180733, 0.00180922, 0.00181535, 0.00181389, 0.00182675", \
-            "0.00179714, 0.00179874, 0.0018022, 0.00180229, 0.00180925, 0.00180419, 0.00181037", \
-            "0.00178847, 0.00179121, 0.00179282, 0.00179712, 0.00179542, 0.00181052, 0.00179637", \
-            "0.001788, 0.00179043, 0.0017935, 0.00179148, 0.00179281, 0.00179058, 0.00180295", \
-            "0.00178679, 0.00178696, 0.00178433, 0.00178749, 0.00178216, 0.00177557, 0.00177977" \
+            "0.0018044, 0.0018062, 0.00180904, 0.00181285, 0.00181726, 0.00182301, 0.00182822", \
+            "0.00180164, 0.00180334, 0.00180593, 0.00180992, 0.00181483, 0.00181917, 0.0018247", \
+            "0.00179711, 0.00179893, 0.00180183, 0.00180543, 0.00180987, 0.00181492, 0.00181995", \
+            "0.00179147, 0.0017932, 0.00179598, 0.00179969, 0.00180398, 0.00180882, 0.00181322", \
+            "0.00178406, 0.00178579, 0.00178847, 0.00179212, 0.00179638, 0.00180101, 0.00180547", \
+            "0.001779, 0.00178069, 0.00178336, 0.00178686, 0.0017909, 0.00179532, 0.00179956", \
+            "0.00179288, 0.00179455, 0.00179709, 0.00180045, 0.00180421, 0.00180809, 0.00181152" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00162121, 0.00162399, 0.00162775, 0.00163117, 0.00163667, 0.00164161, 0.00164844", \
-            "0.00161779, 0.0016199, 0.00162295, 0.00162768, 0.00163326, 0.00163805, 0.00164407", \
-            "0.00161116, 0.00161322, 0.00161711, 0.00161991, 0.00162619, 0.00162632, 0.00163693", \
-            "0.00160446, 0.00160658, 0.00161124, 0.00161292, 0.00162165, 0.00161387, 0.00161401", \
-            "0.00159531, 0.00159803, 0.00160188, 0.00160574, 0.00160542, 0.00162161, 0.00161206", \
-            "0.00159079, 0.00159198, 0.00159505, 0.00159994, 0.00159776, 0.00159802, 0.00161938", \
-            "0.00156573, 0.00156613, 0.00156588, 0.00156817, 0.00157632, 0.00156155, 0.00155749" \
+            "0.00161679, 0.00161947, 0.0016235, 0.00162858, 0.00163356, 0.00163825, 0.00164066", \
+            "0.00161435, 0.00161694, 0.00162074, 0.001626, 0.00163146, 0.00163484, 0.0016374", \
+            "0.00160998, 0.00161269, 0.00161678, 0.00162169, 0.00162673, 0.00163082, 0.00163298", \
+            "0.00160384, 0.00160644, 0.00161043, 0.00161546, 0.00162039, 0.00162426, 0.00162584", \
+            "0.00159432, 0.0015969, 0.0016008, 0.00160577, 0.00161069, 0.00161443, 0.0016162", \
+            "0.00158351, 0.00158605, 0.00158991, 0.00159472, 0.0015994, 0.00160302, 0.0016049", \
+            "0.00157814, 0.00158052, 0.00158404, 0.00158838, 0.00159261, 0.00159598, 0.00159794" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00287286;
-      rise_capacitance : 0.00288579;
-      fall_capacitance : 0.00285993;
+      capacitance : 0.00291816;
+      rise_capacitance : 0.00291814;
+      fall_capacitance : 0.00291818;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("429.838, 429.753, 485.791, 1175.94");
+          values ("418.845, 418.456, 482.001, 1176.09");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("683.342, 675.39, 658.582, 1074.93");
+          values ("711.13, 698.479, 674.57, 1077.36");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000725023, 0.000721651, 0.000715043, 0.000708555, 0.000700679, 0.000698587, 0.000687866");
+          values ("0.000745303, 0.000742469, 0.000737845, 0.000731987, 0.00072377, 0.000715339, 0.000713053");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.00092606, 0.0009246, 0.00091848, 0.000910839, 0.000905568, 0.000892535, 0.000887251");
+          values ("0.000927108, 0.000924653, 0.000921223, 0.000916313, 0.000907544, 0.000895591, 0.000887546");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00486287;
-      rise_capacitance : 0.00612782;
-      fall_capacitance : 0.00359792;
+      capacitance : 0.00490231;
+      rise_capacitance : 0.00616344;
+      fall_capacitance : 0.00364117;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "160.105, 172.168, 248.599, 603.193", \
-            "130.435, 142.715, 219.137, 572.637", \
-            "16.4223, 27.9, 112.155, 470.448", \
-            "-320.78, -309.175, -243.969, 94.5904" \
+            "165.969, 179.13, 254.58, 608.295", \
+            "134.629, 146.879, 222.95, 577.018", \
+            "20.5061, 34.5958, 117.032, 475.805", \
+            "-321.512, -308.524, -243.327, 94.599" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "517.419, 528.2, 604.433, 970.443", \
-            "483.508, 494.889, 571.413, 935.135", \
-            "374.888, 384.964, 462.306, 827.927", \
-            "250.131, 253.345, 292.643, 609.9" \
+            "536.169, 548.28, 624.252, 990.574", \
+            "497.761, 510.323, 585.956, 952.402", \
+            "386.865, 398.37, 474.328, 840.895", \
+            "254.67, 258.185, 298.792, 614.626" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "155.098, 133.81, 151.403, 552.605", \
-            "179.924, 158.405, 173.704, 558.418", \
-            "269.65, 248.478, 247.944, 628.301", \
-            "618.885, 597.705, 528.197, 736.738" \
+            "157.234, 136.08, 154.861, 566.093", \
+            "183.444, 161.551, 179.534, 590.17", \
+            "271.284, 248.95, 251.864, 641.932", \
+            "620.827, 597.546, 529.986, 743.588" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-62.9591, -73.3674, -151.328, -395.875", \
-            "-46.8243, -55.2627, -130.534, -391.388", \
-            "-15.2547, -21.8787, -74.3543, -324.371", \
-            "118.376, 112.349, 62.3468, -181.424" \
+            "-66.2052, -77.993, -153.35, -399.362", \
+            "-46.2751, -55.7932, -128.588, -374.239", \
+            "-18.3447, -25.8036, -76.4306, -326.961", \
+            "111.991, 106.398, 56.1203, -186.756" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00687437;
-      rise_capacitance : 0.00630558;
-      fall_capacitance : 0.00744316;
+      capacitance : 0.00692939;
+      rise_capacitance : 0.00636112;
+      fall_capacitance : 0.00749765;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "7.0897, 35.5009, 124.529, 457.33", \
-            "-22.6997, 5.62751, 94.7731, 427.172", \
-            "-125.446, -99.7517, -8.54143, 324.371", \
-            "-516.583, -493.7, -405.543, -73.3835" \
+            "12.6129, 41.7523, 130.754, 463.649", \
+            "-19.1064, 10.7009, 99.7015, 432.176", \
+            "-122.147, -93.9891, -4.77305, 328.365", \
+            "-516.067, -489.871, -403.232, -72.1607" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "149.678, 123.799, 50.1619, -265.561", \
-            "175.834, 149.896, 76.0274, -242.811", \
-            "270.233, 245.467, 170.354, -145.632", \
-            "638.686, 613.362, 535.273, 222.852" \
+            "150.638, 123.438, 50.9188, -265.048", \
+            "179.026, 150.729, 78.4313, -236.639", \
+            "271.284, 243.455, 170.66, -144.416", \
+            "641.405, 610.769, 535.837, 225.755" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("549.744, 575.416, 711.524, 1371.39");
+          values ("551.589, 578.083, 714.012, 1377.96");
         }
       }
     }

@@ -77,7 +77,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 296.746;
+      value : 296.745;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
@@ -93,11 +93,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 334.877;
+      value : 334.876;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 322.565;
+      value : 322.564;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
@@ -128,52 +128,52 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.189619, 0.318735, 0.400117, 0.532837, 0.75346, 1.1204, 1.73244", \
-            "0.223484, 0.352585, 0.434307, 0.566587, 0.78595, 1.15227, 1.76459", \
-            "0.251776, 0.381316, 0.463238, 0.596008, 0.815741, 1.18221, 1.79859", \
-            "0.293327, 0.422878, 0.50453, 0.63727, 0.858453, 1.22666, 1.83354", \
-            "0.350599, 0.48032, 0.562042, 0.694601, 0.915995, 1.28435, 1.89449", \
-            "0.422434, 0.551594, 0.633196, 0.765586, 0.98632, 1.35306, 1.96245", \
-            "0.500794, 0.628324, 0.709436, 0.841856, 1.06111, 1.42677, 2.03946" \
+            "0.189864, 0.318857, 0.400399, 0.532692, 0.753156, 1.12014, 1.73201", \
+            "0.223438, 0.352475, 0.434051, 0.566424, 0.787058, 1.1542, 1.7657", \
+            "0.251505, 0.380563, 0.462134, 0.594522, 0.815222, 1.1826, 1.79472", \
+            "0.293072, 0.422152, 0.503712, 0.636078, 0.856751, 1.22408, 1.83587", \
+            "0.349772, 0.478905, 0.560446, 0.692796, 0.913482, 1.28086, 1.89294", \
+            "0.421104, 0.550308, 0.631847, 0.764168, 0.984835, 1.35219, 1.96421", \
+            "0.498826, 0.628113, 0.709649, 0.841948, 1.06258, 1.42989, 2.04182" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.034498, 0.19408, 0.30645, 0.49469, 0.81054, 1.33937, 2.2212", \
-            "0.03517, 0.19428, 0.30641, 0.49461, 0.81068, 1.33921, 2.2213", \
-            "0.03516, 0.19431, 0.30657, 0.49475, 0.8106, 1.33949, 2.221", \
-            "0.03575, 0.19446, 0.30674, 0.49475, 0.81088, 1.33944, 2.2211", \
-            "0.03842, 0.19481, 0.3067, 0.49494, 0.8106, 1.33961, 2.2212", \
-            "0.04574, 0.1947, 0.30729, 0.49493, 0.81098, 1.3401, 2.2217", \
-            "0.05891, 0.19767, 0.30757, 0.4968, 0.8125, 1.3404, 2.2216" \
+            "0.0341374, 0.193913, 0.306204, 0.494478, 0.810401, 1.33908, 2.22063", \
+            "0.0341358, 0.193912, 0.306208, 0.494488, 0.810401, 1.33907, 2.22064", \
+            "0.0341329, 0.193911, 0.306205, 0.494487, 0.810395, 1.33909, 2.22063", \
+            "0.0341399, 0.193917, 0.306212, 0.494488, 0.810404, 1.33907, 2.22061", \
+            "0.034181, 0.193929, 0.30622, 0.494491, 0.810396, 1.33908, 2.22063", \
+            "0.034285, 0.193962, 0.306242, 0.494514, 0.810406, 1.33909, 2.22062", \
+            "0.034594, 0.194068, 0.306307, 0.494541, 0.810412, 1.33909, 2.22064" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.157244, 0.268316, 0.318277, 0.387364, 0.489437, 0.648225, 0.905238", \
-            "0.190413, 0.301645, 0.351266, 0.419773, 0.520766, 0.678254, 0.935567", \
-            "0.217566, 0.328978, 0.378989, 0.448246, 0.549699, 0.707187, 0.9623", \
-            "0.257909, 0.3685, 0.418461, 0.487449, 0.589861, 0.748849, 0.999363", \
-            "0.313449, 0.422871, 0.472901, 0.542069, 0.644382, 0.80387, 1.05998", \
-            "0.384914, 0.492306, 0.542346, 0.611414, 0.713827, 0.872614, 1.12843", \
-            "0.458604, 0.570695, 0.620936, 0.690204, 0.791716, 0.950004, 1.20732" \
+            "0.156168, 0.267003, 0.316652, 0.385329, 0.48708, 0.645227, 0.902477", \
+            "0.18921, 0.300021, 0.349702, 0.41845, 0.520332, 0.678579, 0.935194", \
+            "0.216247, 0.326748, 0.376407, 0.445164, 0.54712, 0.70565, 0.963092", \
+            "0.256657, 0.366598, 0.416188, 0.484903, 0.58683, 0.745326, 1.00265", \
+            "0.312324, 0.421377, 0.470862, 0.539525, 0.641445, 0.799941, 1.05727", \
+            "0.383359, 0.491495, 0.540788, 0.609369, 0.711246, 0.869722, 1.12704", \
+            "0.461786, 0.571401, 0.620561, 0.68912, 0.791037, 0.949531, 1.20683" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03975, 0.13421, 0.1769, 0.24293, 0.3558, 0.5523, 0.89", \
-            "0.0397, 0.13417, 0.17712, 0.243, 0.3562, 0.5521, 0.89", \
-            "0.03983, 0.13418, 0.17698, 0.24298, 0.3564, 0.5513, 0.8897", \
-            "0.03959, 0.1341, 0.17702, 0.2437, 0.356, 0.552, 0.8889", \
-            "0.04218, 0.13341, 0.1766, 0.2428, 0.3572, 0.5514, 0.89", \
-            "0.0479, 0.1342, 0.1775, 0.2451, 0.3578, 0.5521, 0.8909", \
-            "0.0631, 0.1356, 0.1782, 0.2454, 0.3609, 0.5535, 0.8919" \
+            "0.0387025, 0.133213, 0.176184, 0.24189, 0.35491, 0.550644, 0.887939", \
+            "0.0386903, 0.133208, 0.176169, 0.241872, 0.354881, 0.550666, 0.887893", \
+            "0.0384768, 0.133025, 0.176035, 0.241803, 0.354851, 0.550644, 0.887871", \
+            "0.0383232, 0.132676, 0.17575, 0.241618, 0.354745, 0.550596, 0.887906", \
+            "0.0383154, 0.132118, 0.175346, 0.241379, 0.35465, 0.550575, 0.887927", \
+            "0.039594, 0.131401, 0.174732, 0.241021, 0.354481, 0.550524, 0.887878", \
+            "0.044962, 0.131941, 0.174907, 0.241107, 0.354692, 0.550662, 0.888023" \
           );
         }
       }
@@ -185,26 +185,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.342134, 0.457921, 0.502621, 0.564517, 0.659247, 0.815231, 1.06664", \
-            "0.373307, 0.490205, 0.533905, 0.595301, 0.690231, 0.843315, 1.09692", \
-            "0.407335, 0.524332, 0.568232, 0.629728, 0.724958, 0.876942, 1.12845", \
-            "0.478246, 0.595243, 0.639043, 0.700939, 0.796069, 0.949453, 1.20426", \
-            "0.620324, 0.737621, 0.781721, 0.843917, 0.938747, 1.09313, 1.34664", \
-            "0.862724, 0.990221, 1.03552, 1.09802, 1.19295, 1.34733, 1.59364", \
-            "1.21652, 1.36212, 1.40972, 1.47472, 1.56995, 1.71633, 1.96264" \
+            "0.344862, 0.462608, 0.506171, 0.567564, 0.662476, 0.815815, 1.07215", \
+            "0.375751, 0.493502, 0.537116, 0.598614, 0.69373, 0.84786, 1.10326", \
+            "0.409812, 0.527526, 0.571151, 0.632668, 0.727811, 0.882, 1.13754", \
+            "0.480555, 0.598212, 0.641848, 0.703389, 0.798563, 0.952802, 1.20845", \
+            "0.622874, 0.740617, 0.78424, 0.845796, 0.940999, 1.09527, 1.35093", \
+            "0.867208, 0.99418, 1.0383, 1.10017, 1.19545, 1.34969, 1.60535", \
+            "1.22538, 1.37003, 1.4156, 1.47859, 1.57467, 1.72929, 1.9852" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0809, 0.1515, 0.1815, 0.2365, 0.3452, 0.5432, 0.8843", \
-            "0.081, 0.1516, 0.1818, 0.237, 0.3451, 0.5434, 0.8849", \
-            "0.081, 0.1516, 0.1821, 0.237, 0.3453, 0.5425, 0.8846", \
-            "0.0814, 0.1523, 0.1821, 0.2371, 0.3461, 0.5438, 0.884", \
-            "0.0837, 0.154, 0.184, 0.2382, 0.3465, 0.5438, 0.8852", \
-            "0.1109, 0.1673, 0.1933, 0.243, 0.3509, 0.5463, 0.886", \
-            "0.1485, 0.192, 0.2076, 0.2559, 0.3571, 0.548, 0.888" \
+            "0.08177, 0.151129, 0.180941, 0.235197, 0.343922, 0.541845, 0.883422", \
+            "0.0817616, 0.15112, 0.180905, 0.235181, 0.343927, 0.541895, 0.883411", \
+            "0.0817536, 0.151154, 0.180926, 0.235175, 0.343919, 0.541865, 0.883448", \
+            "0.0817545, 0.151373, 0.181077, 0.235241, 0.343931, 0.541882, 0.883425", \
+            "0.083516, 0.152257, 0.181525, 0.235449, 0.344002, 0.5419, 0.883438", \
+            "0.109794, 0.165211, 0.189292, 0.239244, 0.345769, 0.542562, 0.883605", \
+            "0.151615, 0.187649, 0.202787, 0.245998, 0.349426, 0.544712, 0.884974" \
           );
         }
       }
@@ -214,26 +214,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0298625, 0.0301775, 0.0302643, 0.0301839, 0.0304272, 0.0304278, 0.0304951", \
-            "0.0294722, 0.0296713, 0.029848, 0.0299561, 0.0299112, 0.030213, 0.0305323", \
-            "0.029449, 0.0297502, 0.0298999, 0.0297765, 0.0294695, 0.0292733, 0.0307206", \
-            "0.0296442, 0.0299252, 0.030103, 0.0302967, 0.0299866, 0.0301912, 0.0294221", \
-            "0.0303239, 0.0307368, 0.0307742, 0.0308915, 0.0311324, 0.0303398, 0.0299283", \
-            "0.0324729, 0.0322686, 0.0324078, 0.0325693, 0.03259, 0.032275, 0.0325787", \
-            "0.0355092, 0.0359037, 0.0360857, 0.036057, 0.0360884, 0.0363086, 0.0359883" \
+            "0.0294845, 0.0297655, 0.0298614, 0.0299424, 0.0300244, 0.0301806, 0.030192", \
+            "0.0290924, 0.0293752, 0.0294678, 0.02956, 0.02965, 0.0296993, 0.0297707", \
+            "0.0290384, 0.0293224, 0.0294146, 0.0295105, 0.0295995, 0.02968, 0.0296242", \
+            "0.0292222, 0.0295036, 0.0295924, 0.0296871, 0.0297662, 0.0298755, 0.0299433", \
+            "0.0299093, 0.0301864, 0.0302714, 0.0303592, 0.0304536, 0.0305569, 0.0306595", \
+            "0.0316083, 0.0318783, 0.031956, 0.0320361, 0.0321151, 0.0321668, 0.0323114", \
+            "0.03536, 0.0356185, 0.0356922, 0.0357669, 0.0358546, 0.0359507, 0.0359405" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0265432, 0.0269542, 0.0270274, 0.0269737, 0.0268809, 0.0272448, 0.0272226", \
-            "0.0261452, 0.0264411, 0.0264572, 0.0266638, 0.0262646, 0.026824, 0.0267695", \
-            "0.0260449, 0.0263904, 0.0264572, 0.0263659, 0.0257683, 0.0258222, 0.0267269", \
-            "0.0260976, 0.02641, 0.0264928, 0.0265799, 0.026452, 0.0259328, 0.0255709", \
-            "0.0265836, 0.0268616, 0.0269654, 0.0269367, 0.0272863, 0.026725, 0.0268232", \
-            "0.028004, 0.0283829, 0.0286959, 0.0276997, 0.0283536, 0.0280359, 0.0284143", \
-            "0.0313882, 0.0315832, 0.0320348, 0.0315268, 0.031871, 0.0319687, 0.0321569" \
+            "0.0264522, 0.026774, 0.0268234, 0.0268424, 0.0268649, 0.0269383, 0.0268063", \
+            "0.0260159, 0.0263333, 0.0263796, 0.02641, 0.0264293, 0.0264179, 0.0264433", \
+            "0.0258647, 0.026179, 0.026229, 0.0262676, 0.026298, 0.0263204, 0.026227", \
+            "0.0258843, 0.0261867, 0.0262401, 0.0262809, 0.0263151, 0.0263497, 0.0264662", \
+            "0.0263364, 0.0266167, 0.0266745, 0.0267199, 0.0267563, 0.0267862, 0.0268465", \
+            "0.0277581, 0.0279911, 0.028054, 0.0281052, 0.0281459, 0.0281798, 0.0282465", \
+            "0.0312839, 0.031421, 0.0314851, 0.0315406, 0.0315862, 0.0316221, 0.0316364" \
           );
         }
       }
@@ -241,39 +241,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00333096;
-      rise_capacitance : 0.00331951;
-      fall_capacitance : 0.00334241;
+      capacitance : 0.00334637;
+      rise_capacitance : 0.00334624;
+      fall_capacitance : 0.00334651;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.15509, 0.303554, 0.429771, 0.517372");
+          values ("0.152934, 0.304885, 0.433375, 0.515449");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.343131, 0.438819, 0.656183, 0.923779");
+          values ("0.351323, 0.439938, 0.657052, 0.924206");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.011894, 0.0115068, 0.0114276, 0.0115104, 0.0120145, 0.0133767, 0.0166297");
+          values ("0.0122347, 0.0118579, 0.011758, 0.0118389, 0.0123498, 0.0137917, 0.0172093");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0154485, 0.0151217, 0.0150347, 0.0151273, 0.0156909, 0.0170517, 0.0204036");
+          values ("0.0154251, 0.0150863, 0.0149996, 0.0150948, 0.0156173, 0.0170451, 0.0204039");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00494066;
-      rise_capacitance : 0.00622532;
-      fall_capacitance : 0.003656;
+      capacitance : 0.00500034;
+      rise_capacitance : 0.00628387;
+      fall_capacitance : 0.00371681;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -282,20 +282,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0458318, 0.226379, 0.342447, 0.414489", \
-            "-0.083899, 0.0991491, 0.210815, 0.259649", \
-            "-0.157696, 0.0334681, 0.169763, 0.21306", \
-            "-0.211224, -0.0179266, 0.147744, 0.221509" \
+            "0.0455812, 0.225561, 0.338591, 0.397511", \
+            "-0.0829561, 0.0994717, 0.211527, 0.261289", \
+            "-0.15717, 0.0335917, 0.169468, 0.214606", \
+            "-0.211621, -0.016935, 0.147771, 0.221705" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.232039, 0.451366, 0.783571, 1.22302", \
-            "0.0876658, 0.313799, 0.636957, 1.01512", \
-            "0.0500254, 0.271155, 0.586979, 0.972615", \
-            "0.0621225, 0.290326, 0.600176, 0.991851" \
+            "0.23268, 0.453132, 0.789568, 1.24377", \
+            "0.088045, 0.312665, 0.635244, 1.02552", \
+            "0.0511453, 0.270927, 0.585574, 0.969618", \
+            "0.0627108, 0.285071, 0.593953, 0.986565" \
           );
         }
       }
@@ -306,29 +306,29 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0276347, 0.190436, 0.498199, 0.986734", \
-            "0.140474, 0.127425, 0.272338, 0.501714", \
-            "0.20838, 0.13188, 0.201988, 0.410069", \
-            "0.260036, 0.163268, 0.200134, 0.380321" \
+            "0.0265603, 0.182975, 0.474608, 0.961987", \
+            "0.139022, 0.112819, 0.24237, 0.501228", \
+            "0.208396, 0.123291, 0.174271, 0.366173", \
+            "0.262619, 0.152249, 0.151194, 0.296516" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0281198, -0.17967, -0.300844, -0.456491", \
-            "0.00662586, -0.166724, -0.312278, -0.50411", \
-            "0.00813651, -0.192615, -0.367673, -0.58362", \
-            "-0.0133107, -0.229634, -0.4519, -0.690936" \
+            "-0.029452, -0.18441, -0.318601, -0.490233", \
+            "0.0044638, -0.169031, -0.316551, -0.511462", \
+            "0.00577153, -0.193156, -0.368475, -0.584583", \
+            "-0.0152303, -0.230161, -0.451265, -0.690043" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00793335;
-      rise_capacitance : 0.00748514;
-      fall_capacitance : 0.00838155;
+      capacitance : 0.00783724;
+      rise_capacitance : 0.00725675;
+      fall_capacitance : 0.00841774;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,10 +337,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0156213, 0.104437, 0.253958, 0.617497", \
-            "-0.174051, -0.056538, 0.0571726, 0.274375", \
-            "-0.269034, -0.152548, -0.0482061, 0.0803228", \
-            "-0.345108, -0.230349, -0.125996, -0.0216303" \
+            "-0.016003, 0.104091, 0.247436, 0.572508", \
+            "-0.172662, -0.0559068, 0.0570085, 0.21331", \
+            "-0.267589, -0.15279, -0.0476302, 0.0661846", \
+            "-0.343511, -0.230692, -0.13081, -0.0277062" \
           );
         }
       }
@@ -351,10 +351,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0605945, -0.0356211, -0.0868851, -0.100643", \
-            "0.200269, 0.100925, 0.0471886, 0.0334094", \
-            "0.288975, 0.187684, 0.131114, 0.11694", \
-            "0.361843, 0.260695, 0.202035, 0.185328" \
+            "0.0605782, -0.0346796, -0.086715, -0.0997533", \
+            "0.199293, 0.101075, 0.0468083, 0.0317232", \
+            "0.288079, 0.187653, 0.131509, 0.114502", \
+            "0.361097, 0.26207, 0.201021, 0.182895" \
           );
         }
       }
@@ -363,7 +363,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.271957, 0.67361, 1.1016, 1.63256");
+          values ("0.272143, 0.677974, 1.10852, 1.64057");
         }
       }
     }

@@ -19,17 +19,17 @@ module skaff_dfre_1 (Q, D, DE, CLK, RESET_B);
   initial #0 if (RESET_B === 1'b0) IQ = 1'b0;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (710.174, 600.474);
-    (negedge RESET_B => (Q +: 1'b0)) = (849.586, 849.586);
-    $setup(D, posedge CLK, 895.757);
-    $hold(posedge CLK, D, 64.732);
-    $setup(DE, posedge CLK, 943.876);
+    (posedge CLK => (Q +: D)) = (708.259, 593.424);
+    (negedge RESET_B => (Q +: 1'b0)) = (854.158, 854.158);
+    $setup(D, posedge CLK, 917.433);
+    $hold(posedge CLK, D, 67.699);
+    $setup(DE, posedge CLK, 966.059);
     $hold(posedge CLK, DE, 0.000);
-    $recovery(posedge RESET_B, posedge CLK, 61.226);
-    $removal(posedge RESET_B, posedge CLK, 153.893);
-    $width(posedge CLK, 498.354);
-    $width(negedge CLK, 916.358);
-    $width(negedge RESET_B, 659.958);
+    $recovery(posedge RESET_B, posedge CLK, 64.672);
+    $removal(posedge RESET_B, posedge CLK, 155.047);
+    $width(posedge CLK, 484.912);
+    $width(negedge CLK, 947.762);
+    $width(negedge RESET_B, 662.308);
   endspecify
 endmodule
 `endcelldefine

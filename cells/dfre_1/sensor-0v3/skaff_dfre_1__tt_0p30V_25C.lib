@@ -93,7 +93,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&!DE&!RESET_B&!Q";
-      value : 18.1694;
+      value : 18.1695;
     }
     leakage_power () {
       when : "!CLK&!D&!DE&RESET_B&!Q";
@@ -125,7 +125,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&!DE&RESET_B&!Q";
-      value : 21.7454;
+      value : 21.7453;
     }
     leakage_power () {
       when : "CLK&D&DE&RESET_B&Q";
@@ -133,7 +133,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&DE&RESET_B&Q";
-      value : 25.87;
+      value : 25.8699;
     }
     leakage_power () {
       when : "CLK&!D&!DE&RESET_B&Q";
@@ -145,7 +145,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     leakage_power () {
       when : "!CLK&D&!DE&RESET_B&Q";
-      value : 18.0373;
+      value : 18.0374;
     }
     leakage_power () {
       when : "!CLK&!D&!DE&RESET_B&Q";
@@ -176,52 +176,52 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "562.6, 579.709, 607.826, 653.34, 729.308, 860.935, 1090.04", \
-            "570.498, 587.517, 615.204, 658.488, 734.576, 868.223, 1097.74", \
-            "588.544, 605.863, 633.9, 678.274, 754.472, 882.689, 1114.83", \
-            "619.574, 636.553, 664.93, 710.174, 786.102, 916.958, 1142.17", \
-            "681.974, 699.313, 727.2, 772.844, 848.602, 980.068, 1208.22", \
-            "807.124, 824.452, 852.869, 898.454, 974.582, 1106.27, 1335.61", \
-            "1053.88, 1071.8, 1099.3, 1145.39, 1221.58, 1353.14, 1582.79" \
+            "559.18, 576.249, 604.303, 649.678, 725, 857.341, 1087.39", \
+            "568.51, 585.527, 613.424, 658.907, 734.886, 866.727, 1095.59", \
+            "586.954, 604.002, 632.009, 677.393, 753.382, 885.357, 1114.76", \
+            "617.819, 634.853, 662.872, 708.259, 784.285, 916.314, 1145.85", \
+            "679.986, 697.023, 725.044, 770.444, 846.488, 978.546, 1208.18", \
+            "805.251, 822.299, 850.322, 895.736, 971.798, 1103.87, 1333.56", \
+            "1053.04, 1070.08, 1098.12, 1143.54, 1219.61, 1351.69, 1581.4" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "90.8, 101.29, 121, 159.37, 234.49, 370.91, 645.93", \
-            "90.68, 100.93, 121.02, 159.56, 234.58, 371.25, 645.9", \
-            "90.87, 101.39, 120.92, 159.73, 234.35, 371.07, 645.94", \
-            "91.07, 101.68, 120.99, 159.6, 234.7, 371.01, 645.92", \
-            "91.93, 101.09, 121.44, 159.57, 234.81, 371.2, 645.97", \
-            "91.72, 102.76, 121.96, 160.45, 234.74, 371.65, 646.52", \
-            "96.36, 105.46, 124.61, 163.07, 236.68, 372.42, 646.45" \
+            "88.8965, 99.4123, 119.34, 158.059, 233.536, 370.442, 645.163", \
+            "88.8898, 99.4204, 119.363, 158.039, 233.542, 370.447, 645.164", \
+            "88.8852, 99.414, 119.345, 158.043, 233.54, 370.439, 645.164", \
+            "88.9053, 99.4229, 119.373, 158.049, 233.534, 370.442, 645.172", \
+            "88.8905, 99.445, 119.353, 158.063, 233.551, 370.457, 645.172", \
+            "88.944, 99.443, 119.375, 158.09, 233.548, 370.456, 645.179", \
+            "89.008, 99.531, 119.441, 158.131, 233.569, 370.494, 645.19" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "434.334, 455.629, 490.161, 544.334, 631.641, 780.494, 1035.6", \
-            "442.043, 463.238, 497.31, 549.453, 637.21, 787.713, 1043.12", \
-            "459.71, 481.106, 515.538, 568.731, 656.348, 802.251, 1060.46", \
-            "490.404, 511.779, 546.411, 600.474, 688.021, 836.614, 1087.52", \
-            "553.44, 574.816, 609.457, 663.81, 751.287, 900.64, 1155.05", \
-            "680.002, 701.518, 736.449, 791.213, 879.339, 1028.99, 1284.4", \
-            "924.007, 945.122, 980.254, 1035.22, 1124.14, 1274.7, 1531.9" \
+            "424.417, 445.482, 479.889, 534.391, 622.268, 773.614, 1031.56", \
+            "433.623, 454.626, 488.869, 543.462, 631.935, 782.836, 1039.68", \
+            "452.152, 473.174, 507.504, 561.991, 650.467, 801.492, 1058.85", \
+            "483.546, 504.577, 538.927, 593.424, 681.94, 833.014, 1090.49", \
+            "547.334, 568.429, 602.85, 657.417, 745.966, 897.066, 1154.64", \
+            "675.329, 696.553, 731.121, 785.795, 874.4, 1025.52, 1283.16", \
+            "921.704, 943.077, 977.832, 1032.64, 1121.31, 1272.43, 1530.1" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "118.52, 132.3, 157.85, 204.48, 294.97, 460.11, 798.6", \
-            "118.52, 132.54, 157.52, 204.59, 295.19, 460.1, 798.5", \
-            "118.02, 132.29, 157.54, 204.35, 295.18, 460.2, 798.7", \
-            "118.23, 132.52, 157.35, 204.58, 295.03, 460.1, 798.5", \
-            "118.24, 132.74, 157.4, 204.97, 295.3, 459.9, 798.7", \
-            "120.1, 134, 158.4, 206, 295.7, 460.2, 799", \
-            "123, 135.1, 161.8, 206.9, 297, 461.2, 799.3" \
+            "114.007, 128.533, 154.443, 202.283, 293.892, 459.535, 798.245", \
+            "113.916, 128.445, 154.378, 202.215, 293.849, 459.531, 798.25", \
+            "113.858, 128.386, 154.317, 202.2, 293.826, 459.512, 798.243", \
+            "113.993, 128.503, 154.408, 202.236, 293.868, 459.529, 798.244", \
+            "114.512, 128.96, 154.743, 202.477, 293.966, 459.564, 798.26", \
+            "115.555, 129.867, 155.47, 202.929, 294.207, 459.653, 798.268", \
+            "116.661, 131.011, 156.546, 203.776, 294.636, 459.762, 798.251" \
           );
         }
       }
@@ -233,26 +233,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "673.754, 696.762, 735.28, 796.714, 886.284, 1027.72, 1281.5", \
-            "680.602, 703.411, 741.428, 800.763, 890.932, 1033.97, 1288.25", \
-            "697.598, 720.607, 759.024, 819.259, 909.128, 1047.07, 1303.55", \
-            "726.925, 750.034, 788.651, 849.586, 939.256, 1079.79, 1328.57", \
-            "786.78, 809.689, 848.206, 909.341, 998.71, 1139.55, 1391.13", \
-            "906.489, 929.597, 968.015, 1029.35, 1119.12, 1259.96, 1512.74", \
-            "1148.01, 1171.22, 1209.53, 1270.47, 1360.74, 1501.68, 1755.05" \
+            "676.386, 699.438, 738.005, 799.744, 889.027, 1030.16, 1283.34", \
+            "684.622, 707.631, 746.071, 807.918, 897.796, 1038.43, 1290.5", \
+            "701.738, 724.776, 763.309, 825.074, 914.975, 1055.78, 1308.39", \
+            "730.82, 753.851, 792.394, 854.158, 944.098, 1084.97, 1337.76", \
+            "789.793, 812.826, 851.37, 913.147, 1003.09, 1143.97, 1396.9", \
+            "909.198, 932.236, 970.777, 1032.54, 1122.49, 1263.34, 1516.32", \
+            "1150.06, 1173.08, 1211.61, 1273.34, 1363.28, 1504.06, 1757.01" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "135.9, 150.3, 177.6, 231.1, 333.3, 495.7, 815.6", \
-            "135.5, 150, 177.5, 231.1, 333.4, 495.7, 815.6", \
-            "135.8, 150.3, 177.7, 231.3, 333.3, 495.7, 815.4", \
-            "136.2, 150.5, 177.6, 231.2, 333.4, 495.7, 815.8", \
-            "136.6, 151, 177.8, 231.5, 333.7, 496, 815.6", \
-            "137.6, 151.3, 179, 232.1, 333.8, 496.4, 815.9", \
-            "140.5, 153.1, 181.1, 233.8, 335.1, 497.4, 816.6" \
+            "135.174, 149.513, 177.002, 230.677, 333.193, 495.321, 815.075", \
+            "135.172, 149.503, 177.003, 230.674, 333.19, 495.299, 815.071", \
+            "135.183, 149.528, 177, 230.682, 333.188, 495.292, 815.039", \
+            "135.174, 149.529, 177.014, 230.677, 333.188, 495.296, 815.03", \
+            "135.218, 149.534, 177.045, 230.703, 333.224, 495.342, 815.042", \
+            "135.302, 149.634, 177.117, 230.815, 333.359, 495.568, 815.207", \
+            "135.546, 149.863, 177.369, 231.108, 333.748, 496.095, 815.593" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00197773, 0.00197915, 0.00198117, 0.00198362, 0.00198671, 0.00199145, 0.00199801", \
-            "0.00197361, 0.00197497, 0.00197642, 0.00197991, 0.00198162, 0.00198764, 0.0019932", \
-            "0.00196701, 0.0019677, 0.00196927, 0.00197023, 0.00197688, 0.00197667, 0.00198476", \
-            "0.00196032, 0.00196353, 0.00196349, 0.00196352, 0.00197108, 0.00196464, 0.00196609", \
-            "0.00195107, 0.00195336, 0.00195692, 0.00195914, 0.00195653, 0.00197219, 0.00196232", \
-            "0.00194995, 0.00195193, 0.00194402, 0.00195623, 0.00195286, 0.00195356, 0.00196703", \
-            "0.00194441, 0.0019434, 0.00194008, 0.00194977, 0.00194767, 0.00193839, 0.00193957" \
+            "0.00196704, 0.00196862, 0.00197117, 0.00197486, 0.00198052, 0.0019851, 0.0019903", \
+            "0.00196424, 0.00196572, 0.00196848, 0.00197187, 0.00197687, 0.00198107, 0.00198682", \
+            "0.00195979, 0.0019613, 0.00196391, 0.00196739, 0.00197175, 0.00197693, 0.00198152", \
+            "0.00195409, 0.00195567, 0.00195809, 0.0019617, 0.00196609, 0.00197082, 0.00197547", \
+            "0.001947, 0.00194853, 0.0019509, 0.00195448, 0.00195874, 0.00196341, 0.00196789", \
+            "0.00194231, 0.00194378, 0.00194616, 0.00194958, 0.00195368, 0.00195814, 0.00196235", \
+            "0.00195515, 0.0019566, 0.00195884, 0.00196212, 0.00196598, 0.00196991, 0.00197323" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ( \
-            "0.00169743, 0.00169986, 0.00170298, 0.00170686, 0.00171009, 0.00171581, 0.00171756", \
-            "0.00169383, 0.00169555, 0.00169806, 0.00170332, 0.00170624, 0.00171223, 0.00171311", \
-            "0.00168695, 0.00168882, 0.00169213, 0.00169412, 0.00170112, 0.0017004, 0.00170585", \
-            "0.00168014, 0.00168241, 0.00168593, 0.00168704, 0.00169684, 0.00168747, 0.00168855", \
-            "0.00167224, 0.00167419, 0.00167665, 0.00168062, 0.00167905, 0.00169607, 0.00168083", \
-            "0.00166703, 0.00167013, 0.0016723, 0.00167534, 0.00167335, 0.00167734, 0.00169009", \
-            "0.00164042, 0.00164263, 0.00164362, 0.00165175, 0.00164885, 0.00164072, 0.00163996" \
+            "0.00169466, 0.00169713, 0.0017008, 0.00170565, 0.00171178, 0.00171542, 0.00171786", \
+            "0.00169226, 0.00169463, 0.00169852, 0.0017031, 0.00170866, 0.00171193, 0.00171473", \
+            "0.001688, 0.0016904, 0.00169417, 0.00169882, 0.0017038, 0.00170804, 0.00170983", \
+            "0.00168178, 0.00168424, 0.00168783, 0.00169264, 0.00169766, 0.00170151, 0.00170343", \
+            "0.00167272, 0.00167511, 0.00167866, 0.00168342, 0.00168835, 0.00169219, 0.00169408", \
+            "0.00166313, 0.00166545, 0.00166899, 0.00167359, 0.00167831, 0.00168203, 0.00168397", \
+            "0.00165945, 0.00166163, 0.00166483, 0.00166897, 0.00167323, 0.00167668, 0.00167854" \
           );
         }
       }
@@ -289,39 +289,39 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00287153;
-      rise_capacitance : 0.00288345;
-      fall_capacitance : 0.00285961;
+      capacitance : 0.00291825;
+      rise_capacitance : 0.00291823;
+      fall_capacitance : 0.00291827;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("499.813, 498.354, 523.947, 1165.45");
+          values ("486.088, 484.912, 515.681, 1165.88");
         }
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("923.018, 916.358, 898.61, 1101.8");
+          values ("959.417, 947.762, 920.694, 1105.56");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.00071006, 0.000706517, 0.000699586, 0.000693314, 0.000686223, 0.000684239, 0.00067648");
+          values ("0.000730585, 0.000727656, 0.000723036, 0.000717058, 0.000709324, 0.000702136, 0.0007015");
         }
         fall_power (passive_power_7) {
           index_1 ("5, 20, 50, 100, 200, 400, 800");
-          values ("0.000925871, 0.000924544, 0.000917773, 0.000910049, 0.000906026, 0.000894268, 0.000892312");
+          values ("0.000926802, 0.000924201, 0.000921049, 0.000916204, 0.000908258, 0.000898098, 0.000892185");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00432818;
-      rise_capacitance : 0.00367891;
-      fall_capacitance : 0.00497744;
+      capacitance : 0.00440898;
+      rise_capacitance : 0.003764;
+      fall_capacitance : 0.00505396;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -330,20 +330,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "487.284, 492.438, 556.289, 891.483", \
-            "458.418, 464.103, 527.633, 862.207", \
-            "354.977, 359.625, 423.769, 758.835", \
-            "-37.0724, -31.9349, 31.8506, 371.842" \
+            "491.68, 497.751, 560.985, 895.154", \
+            "460.803, 467.19, 530.225, 864.257", \
+            "357.219, 363.82, 427.361, 761.359", \
+            "-37.2257, -30.9052, 33.4817, 370.834" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "918.395, 927.747, 991.317, 1328.6", \
-            "886.014, 895.757, 958.659, 1293.4", \
-            "777.002, 785.888, 850.26, 1188.47", \
-            "517.047, 526.942, 589.417, 926.785" \
+            "946.075, 957.206, 1019.47, 1358.41", \
+            "907.184, 917.433, 980.217, 1318.79", \
+            "791.174, 801.842, 864.241, 1203.3", \
+            "521.93, 533.726, 596.868, 930.195" \
           );
         }
       }
@@ -354,20 +354,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "33.294, 38.4479, 92.7838, 487.901", \
-            "57.5991, 64.7317, 115.975, 488.872", \
-            "145.158, 145.398, 182.193, 559.968", \
-            "476.849, 470.094, 420.804, 625.631" \
+            "37.6258, 42.486, 103.274, 512.953", \
+            "63.2093, 67.6993, 128.418, 534.312", \
+            "147.981, 148.852, 189.139, 581.288", \
+            "482.307, 472.79, 422.686, 633.823" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-266.319, -276.087, -338.28, -672.557", \
-            "-242.126, -252.286, -317.182, -645.444", \
-            "-186.517, -196.695, -258.205, -586.62", \
-            "-46.4853, -54.1321, -109.651, -410.261" \
+            "-271.89, -282.33, -343.476, -676.14", \
+            "-244.67, -255.575, -316.767, -649.649", \
+            "-189.899, -200.248, -261.647, -588.793", \
+            "-52.5385, -61.6263, -115.358, -416.899" \
           );
         }
       }
@@ -375,9 +375,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00360175;
-      rise_capacitance : 0.003529;
-      fall_capacitance : 0.00367451;
+      capacitance : 0.00368503;
+      rise_capacitance : 0.00361576;
+      fall_capacitance : 0.0037543;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -386,20 +386,20 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "950.021, 975.97, 1069.11, 1430.66", \
-            "917.302, 943.876, 1036.98, 1395.18", \
-            "808.479, 833.385, 927.743, 1289.98", \
-            "550.03, 572.77, 666.039, 1032.08" \
+            "977.356, 1005.17, 1097.09, 1460.46", \
+            "938.06, 966.059, 1058.1, 1420.07", \
+            "822.479, 850.145, 941.883, 1304.31", \
+            "553.722, 582.824, 674.845, 1035.49" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "462.733, 478.536, 554.307, 862.638", \
-            "436.653, 451.838, 529.232, 840.453", \
-            "343.902, 358.422, 434.365, 742.519", \
-            "0.308687, 13.893, 89.6112, 396.032" \
+            "471.1, 487.654, 561.888, 866.487", \
+            "442.277, 458.185, 533.109, 837.732", \
+            "348.583, 364.918, 438.949, 744.523", \
+            "0.176034, 16.3048, 91.9647, 394.963" \
           );
         }
       }
@@ -410,29 +410,29 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-623.359, -649.271, -742.588, -1105.97", \
-            "-591.73, -618.838, -712.511, -1080.52", \
-            "-500.704, -526.162, -619.796, -984.527", \
-            "-353.23, -378.281, -471.539, -827.18" \
+            "-603.632, -632.39, -724.343, -1086.65", \
+            "-571.957, -599.561, -691.76, -1053.55", \
+            "-486.758, -514.219, -606.98, -968.999", \
+            "-344.272, -373.212, -466.256, -818.323" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "-41.6094, -58.8667, -136.621, -307.187", \
-            "-19.0327, -33.3928, -112.591, -302.818", \
-            "58.3046, 41.9888, -32.3771, -228.594", \
-            "343.817, 331.493, 253.416, -26.0707" \
+            "-37.2837, -56.81, -131.383, -285.127", \
+            "-13.54, -30.4537, -105.232, -263.837", \
+            "61.6222, 43.4632, -28.7216, -211.393", \
+            "349.53, 331.16, 256.984, -22.0556" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00723659;
-      rise_capacitance : 0.00683184;
-      fall_capacitance : 0.00764133;
+      capacitance : 0.00729959;
+      rise_capacitance : 0.00689358;
+      fall_capacitance : 0.00770561;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -441,10 +441,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "59.503, 88.4087, 177.25, 489.132", \
-            "31.7291, 61.2263, 148.821, 458.204", \
-            "-72.2943, -43.7925, 44.9599, 353.677", \
-            "-482.347, -456.681, -371.295, -59.305" \
+            "64.4487, 95.5186, 182.827, 494.967", \
+            "33.83, 64.6722, 152.347, 462.771", \
+            "-69.1786, -37.9742, 48.4218, 357.302", \
+            "-482.307, -453.906, -370.051, -59.1066" \
           );
         }
       }
@@ -455,10 +455,10 @@ library (skaff_sg13g2_tt_0p30V_25C) {
           index_1 ("5, 50, 200, 800");
           index_2 ("5, 50, 200, 800");
           values ( \
-            "153.139, 127.508, 45.7137, -273.904", \
-            "179.575, 153.893, 72.286, -251.541", \
-            "273.98, 248.808, 168.286, -153.364", \
-            "651.661, 625.462, 541.04, 224.365" \
+            "155.341, 127.477, 46.415, -272.514", \
+            "182.303, 155.047, 75.5341, -244.546", \
+            "275.361, 247.654, 169.439, -151.065", \
+            "652.485, 621.974, 541.601, 225.818" \
           );
         }
       }
@@ -467,7 +467,7 @@ library (skaff_sg13g2_tt_0p30V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("5, 50, 200, 800");
-          values ("637.707, 659.958, 787.083, 1418.95");
+          values ("639.2, 662.308, 789.746, 1420.34");
         }
       }
     }

@@ -89,7 +89,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&D&!DE&!RESET_B&!Q";
-      value : 319.019;
+      value : 319.018;
     }
     leakage_power () {
       when : "CLK&!D&!DE&!RESET_B&!Q";
@@ -97,7 +97,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D&!DE&RESET_B&!Q";
-      value : 328.847;
+      value : 328.846;
     }
     leakage_power () {
       when : "!CLK&D&!DE&RESET_B&!Q";
@@ -105,11 +105,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&D&DE&RESET_B&!Q";
-      value : 324.834;
+      value : 324.835;
     }
     leakage_power () {
       when : "!CLK&!D&DE&RESET_B&!Q";
-      value : 322.094;
+      value : 322.095;
     }
     leakage_power () {
       when : "CLK&!D&DE&RESET_B&!Q";
@@ -153,7 +153,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D&DE&RESET_B&Q";
-      value : 396.391;
+      value : 396.392;
     }
     leakage_power () {
       when : "!CLK&D&DE&RESET_B&Q";
@@ -176,52 +176,52 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.191216, 0.319544, 0.401247, 0.534519, 0.754848, 1.12229, 1.73372", \
-            "0.225123, 0.353755, 0.435478, 0.568169, 0.787749, 1.15407, 1.76722", \
-            "0.253442, 0.382524, 0.464407, 0.597689, 0.817458, 1.18403, 1.80208", \
-            "0.294802, 0.423804, 0.505437, 0.638699, 0.859828, 1.22772, 1.83464", \
-            "0.351783, 0.480856, 0.562408, 0.6955, 0.917089, 1.28617, 1.8963", \
-            "0.422885, 0.551537, 0.63265, 0.765561, 0.987031, 1.35374, 1.96248", \
-            "0.502968, 0.62716, 0.707652, 0.841054, 1.06072, 1.42651, 2.03764" \
+            "0.191426, 0.319946, 0.401495, 0.534284, 0.754808, 1.12182, 1.73374", \
+            "0.225079, 0.35364, 0.435221, 0.568085, 0.788783, 1.15593, 1.76739", \
+            "0.253139, 0.38172, 0.463295, 0.596176, 0.816932, 1.18432, 1.79643", \
+            "0.294506, 0.423104, 0.504666, 0.637525, 0.858247, 1.22558, 1.83734", \
+            "0.350726, 0.479367, 0.560914, 0.693758, 0.914492, 1.28188, 1.89396", \
+            "0.421212, 0.549911, 0.631452, 0.76427, 0.984991, 1.35236, 1.96438", \
+            "0.497851, 0.626623, 0.708162, 0.840953, 1.06164, 1.42897, 2.04089" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.034988, 0.19463, 0.30732, 0.49544, 0.81145, 1.33964, 2.2211", \
-            "0.03529, 0.1947, 0.30727, 0.49543, 0.81151, 1.33977, 2.2212", \
-            "0.03518, 0.19473, 0.30742, 0.49554, 0.81148, 1.33941, 2.2217", \
-            "0.03597, 0.19486, 0.30758, 0.49557, 0.8115, 1.33947, 2.2216", \
-            "0.0395, 0.19518, 0.30758, 0.49576, 0.81145, 1.34005, 2.2219", \
-            "0.04619, 0.1952, 0.30789, 0.49567, 0.8118, 1.34, 2.2218", \
-            "0.06886, 0.19542, 0.31043, 0.4974, 0.8122, 1.3405, 2.2215" \
+            "0.0342471, 0.194367, 0.307074, 0.495244, 0.811101, 1.33931, 2.22079", \
+            "0.0342409, 0.194366, 0.307076, 0.49525, 0.811103, 1.33932, 2.22085", \
+            "0.034231, 0.194363, 0.307077, 0.495245, 0.811089, 1.33932, 2.22083", \
+            "0.0342215, 0.194365, 0.307077, 0.495252, 0.811101, 1.33932, 2.22084", \
+            "0.0342685, 0.194375, 0.307082, 0.495251, 0.811104, 1.33933, 2.22083", \
+            "0.034356, 0.194404, 0.307103, 0.495266, 0.811106, 1.33933, 2.22085", \
+            "0.034646, 0.194491, 0.307142, 0.495295, 0.811114, 1.33933, 2.22085" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.159072, 0.267086, 0.318652, 0.388716, 0.49175, 0.650775, 0.908616", \
-            "0.19206, 0.300244, 0.35153, 0.420953, 0.522768, 0.680993, 0.939234", \
-            "0.219244, 0.327638, 0.379204, 0.449427, 0.551612, 0.707737, 0.964878", \
-            "0.259386, 0.36709, 0.418485, 0.488479, 0.591674, 0.751999, 1.00134", \
-            "0.314443, 0.421148, 0.472473, 0.542677, 0.645872, 0.805696, 1.06264", \
-            "0.383665, 0.489699, 0.540894, 0.610898, 0.714293, 0.874218, 1.13066", \
-            "0.459408, 0.566142, 0.617337, 0.687641, 0.790836, 0.949261, 1.2061" \
+            "0.15794, 0.265698, 0.317018, 0.386618, 0.489227, 0.64779, 0.905115", \
+            "0.19083, 0.298492, 0.349832, 0.419499, 0.522259, 0.680926, 0.93766", \
+            "0.217888, 0.325251, 0.376568, 0.44624, 0.549068, 0.708027, 0.965581", \
+            "0.258159, 0.36499, 0.416233, 0.485861, 0.588656, 0.747581, 1.005", \
+            "0.313396, 0.419352, 0.470477, 0.540044, 0.642833, 0.80175, 1.05918", \
+            "0.383494, 0.488415, 0.539318, 0.608776, 0.711522, 0.870432, 1.12785", \
+            "0.460489, 0.566257, 0.616977, 0.686354, 0.789135, 0.948074, 1.20545" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03974, 0.13413, 0.17883, 0.24639, 0.3582, 0.5532, 0.8906", \
-            "0.03971, 0.13407, 0.17899, 0.24651, 0.3585, 0.5536, 0.8902", \
-            "0.0397, 0.13407, 0.1788, 0.24638, 0.3589, 0.5537, 0.8908", \
-            "0.03937, 0.13397, 0.17889, 0.2469, 0.3587, 0.5533, 0.8907", \
-            "0.04198, 0.13371, 0.1785, 0.2462, 0.3591, 0.5541, 0.8901", \
-            "0.0476, 0.1337, 0.1792, 0.2464, 0.3609, 0.5537, 0.8916", \
-            "0.0606, 0.1343, 0.1807, 0.2495, 0.3624, 0.5578, 0.8901" \
+            "0.0386959, 0.133094, 0.178053, 0.245413, 0.357211, 0.552144, 0.888556", \
+            "0.0386292, 0.133031, 0.178005, 0.24539, 0.357174, 0.552152, 0.888518", \
+            "0.0384178, 0.132849, 0.17787, 0.2453, 0.357129, 0.55211, 0.888497", \
+            "0.0382406, 0.132501, 0.177583, 0.245091, 0.357015, 0.55208, 0.888531", \
+            "0.0381183, 0.131947, 0.177168, 0.244833, 0.356918, 0.55205, 0.888546", \
+            "0.03905, 0.131172, 0.176498, 0.244398, 0.356724, 0.552012, 0.888509", \
+            "0.043704, 0.131374, 0.176411, 0.244371, 0.356784, 0.552153, 0.888619" \
           );
         }
       }
@@ -233,26 +233,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.341402, 0.454316, 0.500753, 0.563726, 0.659037, 0.813054, 1.06722", \
-            "0.372517, 0.486711, 0.531849, 0.594421, 0.689832, 0.842349, 1.09931", \
-            "0.406542, 0.520837, 0.566174, 0.628947, 0.724557, 0.876674, 1.12774", \
-            "0.477363, 0.591757, 0.637094, 0.700167, 0.795677, 0.949195, 1.20426", \
-            "0.619773, 0.734568, 0.779905, 0.843278, 0.939188, 1.09291, 1.34597", \
-            "0.861325, 0.987519, 1.03346, 1.09693, 1.19224, 1.34836, 1.59372", \
-            "1.21303, 1.35942, 1.40766, 1.47223, 1.56684, 1.71286, 1.96522" \
+            "0.344127, 0.459067, 0.504264, 0.56678, 0.66211, 0.815528, 1.07187", \
+            "0.374933, 0.489889, 0.535139, 0.597765, 0.693302, 0.847515, 1.10291", \
+            "0.408998, 0.52394, 0.569201, 0.631844, 0.727407, 0.881687, 1.13722", \
+            "0.479799, 0.594706, 0.639968, 0.702628, 0.798217, 0.952546, 1.20819", \
+            "0.622449, 0.73732, 0.782523, 0.845165, 0.94077, 1.09513, 1.35079", \
+            "0.866554, 0.990703, 1.03643, 1.09937, 1.19504, 1.34937, 1.60503", \
+            "1.22396, 1.36576, 1.41303, 1.47721, 1.57375, 1.72849, 1.98443" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.08012, 0.1559, 0.1912, 0.2467, 0.3508, 0.545, 0.8856", \
-            "0.0802, 0.1559, 0.1912, 0.2464, 0.3502, 0.5448, 0.8858", \
-            "0.0804, 0.1559, 0.1911, 0.2466, 0.3505, 0.5451, 0.8859", \
-            "0.0806, 0.1563, 0.1917, 0.2469, 0.3517, 0.5456, 0.8859", \
-            "0.0829, 0.1576, 0.1924, 0.2476, 0.3526, 0.5457, 0.8855", \
-            "0.1088, 0.1733, 0.2033, 0.2546, 0.3572, 0.5478, 0.886", \
-            "0.1522, 0.2013, 0.2255, 0.2683, 0.3637, 0.555, 0.889" \
+            "0.0809628, 0.155512, 0.190527, 0.245379, 0.348977, 0.543623, 0.883944", \
+            "0.0809789, 0.155507, 0.190512, 0.245361, 0.34894, 0.543652, 0.883952", \
+            "0.0809967, 0.155508, 0.19049, 0.245324, 0.34895, 0.543638, 0.883923", \
+            "0.0810074, 0.155549, 0.190479, 0.245307, 0.348921, 0.543612, 0.883945", \
+            "0.082528, 0.156208, 0.19062, 0.245223, 0.348861, 0.543602, 0.883948", \
+            "0.108434, 0.170647, 0.200454, 0.250225, 0.350879, 0.544332, 0.884023", \
+            "0.149611, 0.197957, 0.219875, 0.260733, 0.355877, 0.546978, 0.885586" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0325476, 0.0328632, 0.0329619, 0.0329379, 0.033234, 0.0331553, 0.0332598", \
-            "0.0321972, 0.0324193, 0.0325278, 0.03267, 0.0329159, 0.0329261, 0.0330929", \
-            "0.0321666, 0.0324668, 0.0326205, 0.0327359, 0.0322007, 0.0319924, 0.0328505", \
-            "0.0323442, 0.032535, 0.0327322, 0.0329882, 0.0326182, 0.0328971, 0.03196", \
-            "0.0330832, 0.0333933, 0.0335751, 0.0338454, 0.0338252, 0.0345685, 0.0327002", \
-            "0.0348078, 0.0349929, 0.0349806, 0.0352482, 0.0353487, 0.0348393, 0.0352401", \
-            "0.0383116, 0.0386411, 0.038645, 0.0387894, 0.0388675, 0.0390648, 0.0385945" \
+            "0.0321823, 0.032456, 0.032552, 0.0326325, 0.0327111, 0.0328708, 0.0328029", \
+            "0.0318129, 0.0320879, 0.0321807, 0.032273, 0.0323619, 0.0324243, 0.0324056", \
+            "0.0317669, 0.0320431, 0.0321354, 0.0322307, 0.0323198, 0.0324063, 0.0325916", \
+            "0.0319479, 0.032222, 0.0323107, 0.0324028, 0.0324949, 0.0325826, 0.0326059", \
+            "0.0326204, 0.0328904, 0.0329751, 0.0330639, 0.0331535, 0.0332399, 0.0332608", \
+            "0.034299, 0.0345625, 0.0346411, 0.0347248, 0.0348054, 0.0348918, 0.0349655", \
+            "0.0380328, 0.0382856, 0.0383574, 0.0384306, 0.0385088, 0.0385653, 0.0386522" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0277693, 0.0282156, 0.0283018, 0.0281987, 0.0282346, 0.0279413, 0.0284773", \
-            "0.0274144, 0.027703, 0.0277447, 0.0278641, 0.0276323, 0.0277207, 0.0281888", \
-            "0.0273242, 0.0276639, 0.0277544, 0.0276653, 0.0271563, 0.0266234, 0.0277275", \
-            "0.0273919, 0.0276782, 0.0278629, 0.0278432, 0.0277813, 0.0274882, 0.0268856", \
-            "0.0278633, 0.0281454, 0.0282854, 0.0283406, 0.0287241, 0.0278602, 0.0282083", \
-            "0.0292872, 0.0296292, 0.0299047, 0.0294147, 0.0298143, 0.0292106, 0.0296876", \
-            "0.0324768, 0.0330253, 0.0330591, 0.032977, 0.0330847, 0.0329644, 0.033284" \
+            "0.0277116, 0.0280244, 0.0280737, 0.028092, 0.0281121, 0.0281955, 0.0280994", \
+            "0.0272851, 0.0275945, 0.027641, 0.0276722, 0.0276915, 0.0276829, 0.0276849", \
+            "0.0271446, 0.0274501, 0.0275002, 0.0275387, 0.027569, 0.0275968, 0.0276799", \
+            "0.0271737, 0.0274673, 0.0275205, 0.0275618, 0.0275948, 0.0276266, 0.0277118", \
+            "0.0276305, 0.0279022, 0.0279601, 0.0280057, 0.0280416, 0.0280779, 0.0281235", \
+            "0.0290467, 0.0292736, 0.0293364, 0.0293875, 0.0294286, 0.0294643, 0.0295136", \
+            "0.0325472, 0.0326848, 0.0327491, 0.032805, 0.0328506, 0.0328873, 0.0329321" \
           );
         }
       }
@@ -289,39 +289,39 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00329252;
-      rise_capacitance : 0.00329721;
-      fall_capacitance : 0.00328783;
+      capacitance : 0.00334233;
+      rise_capacitance : 0.00334184;
+      fall_capacitance : 0.00334283;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.172567, 0.301322, 0.428296, 0.506857");
+          values ("0.170087, 0.302283, 0.428481, 0.509644");
         }
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.370819, 0.446772, 0.654799, 0.916508");
+          values ("0.379481, 0.448447, 0.655469, 0.916805");
         }
       }
       internal_power () {
         rise_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0116651, 0.0113265, 0.0112624, 0.011363, 0.0118712, 0.0132745, 0.0169537");
+          values ("0.0120363, 0.0116784, 0.0115953, 0.011694, 0.0122203, 0.0136738, 0.0170981");
         }
         fall_power (passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0155103, 0.0151681, 0.015099, 0.0152177, 0.0157897, 0.0171043, 0.0204107");
+          values ("0.0154606, 0.0151319, 0.0150635, 0.0151779, 0.015714, 0.0171454, 0.0204934");
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00445299;
-      rise_capacitance : 0.0037843;
-      fall_capacitance : 0.00512169;
+      capacitance : 0.00448218;
+      rise_capacitance : 0.00380851;
+      fall_capacitance : 0.00515585;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -330,20 +330,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.165753, 0.344586, 0.520975, 0.645681", \
-            "0.0281491, 0.214309, 0.38541, 0.476777", \
-            "-0.0454029, 0.141147, 0.335836, 0.412429", \
-            "-0.103155, 0.0852132, 0.304756, 0.408063" \
+            "0.165714, 0.344338, 0.517797, 0.625762", \
+            "0.0288985, 0.215129, 0.385372, 0.478481", \
+            "-0.0455708, 0.140936, 0.33568, 0.416909", \
+            "-0.103078, 0.0843673, 0.305459, 0.411989" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.297197, 0.515937, 0.864312, 1.33356", \
-            "0.151152, 0.372819, 0.717102, 1.12654", \
-            "0.110865, 0.32929, 0.666214, 1.09468", \
-            "0.117447, 0.339415, 0.67195, 1.10424" \
+            "0.298414, 0.519166, 0.869828, 1.35314", \
+            "0.151836, 0.372606, 0.715388, 1.13883", \
+            "0.111541, 0.32868, 0.664648, 1.08163", \
+            "0.120075, 0.337162, 0.667612, 1.09336" \
           );
         }
       }
@@ -354,20 +354,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.00916856, 0.173402, 0.497789, 1.02439", \
-            "0.0787296, 0.0788357, 0.252831, 0.4986", \
-            "0.13933, 0.0645698, 0.180463, 0.459741", \
-            "0.186928, 0.0826561, 0.138542, 0.324246" \
+            "-0.0117341, 0.164207, 0.478155, 1.00169", \
+            "0.0757741, 0.052763, 0.213008, 0.499181", \
+            "0.137789, 0.0454678, 0.12981, 0.357519", \
+            "0.189177, 0.0724046, 0.0951726, 0.288771" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0813308, -0.275544, -0.448868, -0.649184", \
-            "-0.0419696, -0.241501, -0.438596, -0.669789", \
-            "-0.0410434, -0.249691, -0.47628, -0.731425", \
-            "-0.0629946, -0.275465, -0.546381, -0.824805" \
+            "-0.0835518, -0.279089, -0.463268, -0.675476", \
+            "-0.0443536, -0.243185, -0.442188, -0.674013", \
+            "-0.0432317, -0.249559, -0.477136, -0.730983", \
+            "-0.0656042, -0.274453, -0.543122, -0.82192" \
           );
         }
       }
@@ -375,9 +375,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00388952;
-      rise_capacitance : 0.00379416;
-      fall_capacitance : 0.00398488;
+      capacitance : 0.0039317;
+      rise_capacitance : 0.00385172;
+      fall_capacitance : 0.00401168;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -386,20 +386,20 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.308215, 0.48553, 0.643359, 0.804513", \
-            "0.162208, 0.340321, 0.495651, 0.650635", \
-            "0.122502, 0.294143, 0.442841, 0.600507", \
-            "0.130013, 0.299446, 0.44174, 0.59114" \
+            "0.309645, 0.487787, 0.644496, 0.8063", \
+            "0.163076, 0.340024, 0.494168, 0.655146", \
+            "0.122926, 0.292472, 0.44095, 0.595458", \
+            "0.132374, 0.297969, 0.439003, 0.586487" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.227828, 0.412196, 0.611605, 0.832542", \
-            "0.107387, 0.292569, 0.496618, 0.731671", \
-            "0.0410434, 0.224881, 0.428127, 0.661356", \
-            "-0.00542004, 0.177941, 0.382761, 0.617638" \
+            "0.237236, 0.420047, 0.620439, 0.841622", \
+            "0.117414, 0.301108, 0.506257, 0.73576", \
+            "0.0489242, 0.232126, 0.43766, 0.672901", \
+            "-0.00116592, 0.18235, 0.386944, 0.625264" \
           );
         }
       }
@@ -410,29 +410,29 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.156442, -0.335285, -0.487237, -0.636338", \
-            "-0.0820491, -0.252113, -0.394113, -0.538659", \
-            "-0.074292, -0.240387, -0.374625, -0.512", \
-            "-0.0923151, -0.25628, -0.386566, -0.518873" \
+            "-0.15271, -0.330392, -0.482514, -0.630995", \
+            "-0.0815861, -0.24952, -0.390207, -0.531652", \
+            "-0.0751095, -0.238831, -0.371866, -0.507259", \
+            "-0.093718, -0.254857, -0.38468, -0.517242" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0768303, -0.217593, -0.337068, -0.466995", \
-            "-0.0212388, -0.193749, -0.350597, -0.535712", \
-            "0.0329346, -0.142181, -0.310422, -0.493561", \
-            "0.0794195, -0.099602, -0.268607, -0.45865" \
+            "-0.0823697, -0.220315, -0.336569, -0.47139", \
+            "-0.028196, -0.201553, -0.358777, -0.531652", \
+            "0.0273549, -0.147641, -0.319231, -0.50941", \
+            "0.0767216, -0.0980848, -0.273771, -0.472925" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00827401;
-      rise_capacitance : 0.00797525;
-      fall_capacitance : 0.00857276;
+      capacitance : 0.00819564;
+      rise_capacitance : 0.00777778;
+      fall_capacitance : 0.00861349;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -441,10 +441,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.00541906, 0.107771, 0.256361, 0.666703", \
-            "-0.170406, -0.0523068, 0.0624212, 0.298498", \
-            "-0.269831, -0.149338, -0.0426944, 0.0860565", \
-            "-0.348889, -0.23134, -0.127126, -0.0183143" \
+            "-0.00540756, 0.10725, 0.249964, 0.576049", \
+            "-0.169207, -0.051858, 0.0614007, 0.228062", \
+            "-0.268716, -0.148727, -0.0426337, 0.0770213", \
+            "-0.347316, -0.229176, -0.124598, -0.0173306" \
           );
         }
       }
@@ -455,10 +455,10 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0598899, -0.0398027, -0.0909773, -0.103783", \
-            "0.203114, 0.0993956, 0.0439523, 0.0300659", \
-            "0.294767, 0.189654, 0.129636, 0.113086", \
-            "0.368436, 0.268112, 0.203229, 0.18212" \
+            "0.0597881, -0.0390121, -0.0911895, -0.103774", \
+            "0.202927, 0.0998251, 0.0437691, 0.0292173", \
+            "0.293762, 0.190299, 0.12981, 0.110132", \
+            "0.368402, 0.268369, 0.203819, 0.180749" \
           );
         }
       }
@@ -467,7 +467,7 @@ library (skaff_sg13g2_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.310443, 0.672424, 1.10039, 1.62888");
+          values ("0.310619, 0.67697, 1.10698, 1.63834");
         }
       }
     }

@@ -107,6 +107,10 @@ struct ViewsArgs {
     /// Folder of the views [default: cells/<cell>/<profile>].
     #[arg(short = 'o', value_name = "DIR")]
     out: Option<PathBuf>,
+    /// Search every constraint from scratch instead of starting at the figures of the Liberty
+    /// files already in the folder (the same figures, at several times the cost).
+    #[arg(long)]
+    fresh: bool,
 }
 
 #[derive(Args)]
@@ -122,6 +126,21 @@ struct CharacterizeArgs {
     /// Parallel ngspice runs [default: SKAFF_WORKERS, else the machine's cores].
     #[arg(long, value_name = "N", value_parser = positive_count)]
     workers: Option<usize>,
+    /// Search every constraint from scratch instead of starting at the committed Liberty's
+    /// figures (cells/<cell>/<profile>/): the benchmark of a fresh corner.
+    #[arg(long)]
+    fresh: bool,
+    /// Every bench's time step times this (the convergence check runs 0.5).
+    #[arg(long, value_name = "X", default_value_t = 1.0, value_parser = positive_scale)]
+    step_scale: f64,
+    /// Every settling window times this (the convergence check runs 2).
+    #[arg(long, value_name = "X", default_value_t = 1.0, value_parser = positive_scale)]
+    settle_scale: f64,
+}
+
+/// A scale factor: a number above 0.
+fn positive_scale(s: &str) -> std::result::Result<f64, String> {
+    s.parse().ok().filter(|x: &f64| *x > 0.0 && x.is_finite()).ok_or_else(|| "not a number above 0".to_string())
 }
 
 #[derive(Args)]
@@ -290,7 +309,8 @@ fn cmd_views(args: &ViewsArgs) -> Result<()> {
         }
     }
     if args.only != Only::Layout {
-        for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out)? {
+        let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(out.clone()) };
+        for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out, &searches)? {
             println!("wrote {}", p.display());
         }
     }
@@ -308,11 +328,12 @@ fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
     let kit = skaff::kit::Kit::find(&spec)?;
     let root = skaff::spec::repo_root().join("build/characterization");
     let netlist = skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?;
-    let opts = skaff::characterization::Options { workers: workers_or_default(args.workers), run_dir: root.join(cell).join(corner) };
-    let t0 = std::time::Instant::now();
-    let ch = skaff::characterization::characterize(&spec, &kit, cell, &netlist, corner, &opts)?;
+    let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(skaff::views::view_dir(cell, profile)) };
+    let accuracy = skaff::characterization::Accuracy { step: args.step_scale, settle: args.settle_scale };
+    let ch = skaff::views::characterize_corner(&spec, &kit, cell, &netlist, corner, workers_or_default(args.workers), &root, &searches, accuracy)?;
     print!("{}", skaff::views::liberty::write(&spec, &ch)?);
-    eprintln!("{cell} at {corner}: {} simulations in {:.1} s on {} workers", ch.simulations, t0.elapsed().as_secs_f64(), opts.workers);
+    // The benchmark: what the corner cost (README: "characterization cost").
+    eprintln!("{}", ch.cost_line());
     Ok(())
 }
 

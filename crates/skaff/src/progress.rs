@@ -36,6 +36,15 @@ impl Progress {
         }
     }
 
+    /// Prints the count at the end of a step whose total was an upper bound (searches that
+    /// close their bracket early), unless the last line already gave it.
+    pub fn finish(&self) {
+        let done = self.done();
+        if done < self.total {
+            eprintln!("{}: {done} runs, done ({} at most)", self.label, self.total);
+        }
+    }
+
     /// Runs counted so far.
     pub fn done(&self) -> usize {
         *self.done.lock().unwrap_or_else(|e| e.into_inner())
@@ -52,7 +61,12 @@ impl Progress {
     }
 
     fn line(&self, done: usize) -> String {
-        format!("{}: {done}/{} runs", self.label, self.total)
+        if done <= self.total {
+            format!("{}: {done}/{} runs", self.label, self.total)
+        } else {
+            // Searches that had to search on from a committed figure ran more than estimated.
+            format!("{}: {done} runs ({} estimated)", self.label, self.total)
+        }
     }
 }
 

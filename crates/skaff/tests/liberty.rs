@@ -269,7 +269,8 @@ fn liberty_axes_and_limits_equal_the_spec() {
     for c in CELLS {
         // A synchronous input of the cell, for the planted max_transition.
         let data = &roles(c).syncs[0];
-        for corner in [LOW, HIGH] {
+        for corner in corners() {
+            let corner = corner.as_str();
             let lib = committed(c, corner);
             let miss = spec_misses(&spec, &lib, corner);
             assert!(miss.is_empty(), "{c}: {}", miss.join("\n"));
@@ -295,7 +296,29 @@ fn liberty_axes_and_limits_equal_the_spec() {
 }
 
 // ---------------------------------------------------------------------------------------
-// 2. Regeneration within 1% or 0.5 ps
+// 2. Regeneration within 1% or 0.5 ps, at every corner of the profile; a regeneration from
+//    the committed figures equals a fresh run; the committed figures are converged.
+
+/// The corners every cell's Liberty is committed for.
+fn corners() -> Vec<String> {
+    skaff::views::liberty_corners(&spec(), PROFILE).unwrap()
+}
+
+/// Prints a corner's cost line and keeps it in build/tests/liberty/cost.txt, which `make test`
+/// prints after this step (the benchmark of README.md: CI shows what each corner cost).
+fn record_cost(line: &str) {
+    use std::io::Write;
+    println!("{line}");
+    let path = repo_root().join("build/tests/liberty/cost.txt");
+    std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+    let mut f = std::fs::OpenOptions::new().create(true).append(true).open(&path).unwrap();
+    writeln!(f, "{line}").unwrap();
+}
+
+/// The folder of the committed views of `cell`.
+fn view_dir(cell: &str) -> PathBuf {
+    skaff::views::view_dir(cell, PROFILE)
+}
 
 #[test]
 fn liberty_regenerates_within_the_gate() {
@@ -305,10 +328,12 @@ fn liberty_regenerates_within_the_gate() {
     for c in CELLS {
         let r = roles(c);
         let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
-        let chars = skaff::views::characterize_all(&spec, &kit, c, PROFILE, characterization::default_workers(), &repo_root().join("build/tests/liberty/regen")).unwrap();
-        let runs: Vec<usize> = chars.iter().map(|ch| ch.simulations).collect();
-        println!("regeneration of {c} at {} corners: {:.1} s, {runs:?} ngspice runs, {:.0} CPU-s in child processes", chars.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+        let searches = skaff::views::Searches::From(view_dir(c));
+        let chars = skaff::views::characterize_all(&spec, &kit, c, PROFILE, characterization::default_workers(), &repo_root().join("build/tests/liberty/regen"), &searches).unwrap();
+        println!("regeneration of {c} at {} corners: {:.1} s wall, {:.0} CPU-s in child processes", chars.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+        assert_eq!(chars.iter().map(|ch| ch.corner.clone()).collect::<Vec<_>>(), corners(), "{c}: the corners regenerated");
         for ch in &chars {
+            record_cost(&ch.cost_line());
             let text = liberty::write(&spec, ch).unwrap();
             let old_text = std::fs::read_to_string(committed_path(c, &ch.corner)).unwrap();
             println!("{c} {}: byte-identical to the committed file: {}", ch.corner, text == old_text);
@@ -335,6 +360,155 @@ fn liberty_regenerates_within_the_gate() {
             assert!(miss.is_empty(), "{c} {}: {}", ch.corner, miss.join("\n"));
         }
     }
+}
+
+/// The cell, corner and search of the regeneration plants: dfr_1's setup on D rising at
+/// (1, 2) is moved one step of its grid, its hold on D falling at (2, 1) halved.
+const FRESH_CORNER: &str = LOW;
+
+#[test]
+fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
+    use characterization::search::{Check, Search};
+    let Some(kit) = kit() else { return };
+    let spec = spec();
+    let n = netlist(DFR);
+    let workers = characterization::default_workers();
+    let root = repo_root().join("build/tests/liberty/fresh");
+    let acc = characterization::Accuracy::default();
+    // The benchmark of a fresh corner: every search from scratch.
+    let fresh = skaff::views::characterize_corner(&spec, &kit, DFR, &n, FRESH_CORNER, workers, &root, &skaff::views::Searches::Fresh, acc).unwrap();
+    record_cost(&fresh.cost_line());
+    let fresh_text = liberty::write(&spec, &fresh).unwrap();
+    let committed_text = std::fs::read_to_string(committed_path(DFR, FRESH_CORNER)).unwrap();
+    assert!(fresh_text == committed_text, "{DFR} {FRESH_CORNER}: a fresh run differs from the committed Liberty:\n{}", liberty::compare(&liberty::parse(&committed_text).unwrap(), &liberty::parse(&fresh_text).unwrap(), 0.0, 0.0).join("\n"));
+    // Planted committed figures: one moved one step of its search's grid, one halved.
+    let r = roles(DFR);
+    let moved = Search { check: Check::Setup { pin: "D".into(), to: true }, rel: 1, con: 2 };
+    let halved = Search { check: Check::Hold { pin: "D".into(), to: false }, rel: 2, con: 1 };
+    let h = fresh.grid_step(&moved).expect("the moved search's grid");
+    let lib = liberty::parse(&committed_text).unwrap();
+    let path_of = |s: &Search, group: &str, table: &str| figure_path(&lib, "D", group, table, s.rel, s.con);
+    let mut plants = lib.clone();
+    let moved_path = path_of(&moved, &format!("setup_{}", clock_edge(DFR)), "rise_constraint");
+    let halved_path = path_of(&halved, &format!("hold_{}", clock_edge(DFR)), "fall_constraint");
+    assert!(liberty::map_figure(&mut plants, &moved_path, &|x| x + h / NS));
+    assert!(liberty::map_figure(&mut plants, &halved_path, &|x| x / 2.0));
+    assert_eq!(liberty::search_figure(&plants, &r, &moved).map(|x| (x - liberty::search_figure(&lib, &r, &moved).unwrap()) / h).map(|k| k.round()), Some(1.0));
+    let planted_dir = repo_root().join("build/tests/liberty/planted_committed");
+    std::fs::create_dir_all(&planted_dir).unwrap();
+    std::fs::write(planted_dir.join(liberty::liberty_file(&format!("skaff_{DFR}"), FRESH_CORNER)), liberty::to_text(&plants)).unwrap();
+    let regen = skaff::views::characterize_corner(&spec, &kit, DFR, &n, FRESH_CORNER, workers, &root, &skaff::views::Searches::From(planted_dir), acc).unwrap();
+    record_cost(&regen.cost_line());
+    let regen_text = liberty::write(&spec, &regen).unwrap();
+    // The moved figure is found again and corrected, the halved one too: the same Liberty as
+    // the fresh run, byte for byte.
+    assert!(regen_text == fresh_text, "a regeneration from planted figures differs from the fresh run:\n{}", liberty::compare(&liberty::parse(&fresh_text).unwrap(), &liberty::parse(&regen_text).unwrap(), 0.0, 0.0).join("\n"));
+    // The gate catches the halved figure (and only it: a step of the grid is within 1%).
+    let miss = liberty::compare(&plants, &liberty::parse(&regen_text).unwrap(), spec.gates.liberty_rel, spec.gates.liberty_abs_ns);
+    assert_eq!(miss.len(), 1, "the regeneration gate against the planted figures: {miss:?}");
+    assert!(miss[0].contains("hold_rising") && miss[0].contains("fall_constraint"), "the gate names another figure: {}", miss[0]);
+    // A regeneration costs its searches about two runs each (a pulse width three).
+    assert!(regen.searches.1 < fresh.searches.1 / 2, "the regeneration ran {} search steps, the fresh run {}", regen.searches.1, fresh.searches.1);
+}
+
+/// The convergence gate: halving every step and doubling every settling window move no
+/// figure by more than 0.5%, a time (ns) by no more than 0.5 ps where that is more, and a
+/// constraint or pulse width by no more than two steps of its search's grid (the resolution the
+/// spec's bisection_steps give it) where that is more. `time`: the figure is a time;
+/// `grid_step_ns`: its search's grid step.
+fn converged(v0: f64, v: f64, time: bool, grid_step_ns: Option<f64>) -> bool {
+    let mut tol = 0.005 * v0.abs();
+    if time {
+        tol = tol.max(0.0005).max(2.0 * grid_step_ns.unwrap_or(0.0));
+    }
+    (v - v0).abs() <= tol
+}
+
+/// A figure path of a time: a delay, transition, constraint or pulse-width table.
+fn is_time(path: &str) -> bool {
+    ["/cell_rise(", "/cell_fall(", "/rise_transition(", "/fall_transition(", "_constraint("].iter().any(|t| path.contains(t))
+}
+
+/// The sample of the convergence check: for dfr_1 (every entry type) three delay points (a
+/// slow input into the lightest load, where the step matters most, the middle, a fast input
+/// into the heaviest load), two points of
+/// every constraint table (off the diagonal) and two slews of every pulse width; for another
+/// cell one delay point and one point of every constraint table (dfre_1: setup and hold on DE,
+/// the entry type it adds). Every pin capacitance and leakage.
+fn convergence_sample(cell: &str) -> characterization::Sample {
+    if cell == DFR {
+        characterization::Sample { delay: vec![(6, 0), (3, 3), (0, 6)], constraint: vec![(0, 3), (3, 0)], pulse: vec![0, 3] }
+    } else {
+        characterization::Sample { delay: vec![(3, 3)], constraint: vec![(0, 3)], pulse: Vec::new() }
+    }
+}
+
+/// The figures of `ch` at the sample's points, by Liberty path, with each search figure's grid
+/// step (ns).
+fn sampled(spec: &Spec, ch: &characterization::Characterization) -> Vec<(String, f64, Option<f64>)> {
+    let lib = liberty::parse(&liberty::write(spec, ch).unwrap()).unwrap();
+    let steps: BTreeMap<String, f64> = ch.grids.iter().filter_map(|(s, g)| liberty::search_path(&lib, &ch.roles, s).map(|p| (p, g.h() / NS))).collect();
+    liberty::figures(&lib)
+        .into_iter()
+        .filter(|(p, x)| x.is_finite() && (p.contains("/values[") || p.contains("capacitance") || p.contains("leakage")))
+        .map(|(p, x)| {
+            let h = steps.get(&p).copied();
+            (p, x, h)
+        })
+        .collect()
+}
+
+#[test]
+fn committed_figures_are_converged() {
+    let Some(kit) = kit() else { return };
+    let spec = spec();
+    let workers = characterization::default_workers();
+    for c in CELLS {
+        let n = netlist(c);
+        let r = roles(c);
+        for corner in [LOW, HIGH] {
+            let lib = committed(c, corner);
+            let hint = |s: &characterization::search::Search| liberty::search_figure(&lib, &r, s);
+            let run = |acc: characterization::Accuracy, tag: &str| {
+                let mut opts = characterization::Options::new(workers, repo_root().join(format!("build/tests/liberty/converged/{c}/{corner}/{tag}")));
+                opts.accuracy = acc;
+                opts.hints = Some(&hint);
+                opts.sample = Some(convergence_sample(c));
+                let ch = characterization::characterize(&spec, &kit, c, &n, corner, &opts).unwrap();
+                println!("{tag}: {}", ch.cost_line());
+                ch
+            };
+            let committed_figs: BTreeMap<String, f64> = liberty::figures(&lib).into_iter().collect();
+            for (tag, acc) in [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })] {
+                let ch = run(acc, &tag.replace(' ', "_"));
+                let figs = sampled(&spec, &ch);
+                let mut misses = Vec::new();
+                let mut changes: Vec<(f64, String)> = Vec::new();
+                for (path, v, h) in &figs {
+                    let v0 = committed_figs[path];
+                    if !converged(v0, *v, is_time(path), *h) {
+                        misses.push(format!("{path}: committed {v0}, {tag} {v}"));
+                    }
+                    changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
+                }
+                changes.sort_by(|a, b| b.0.total_cmp(&a.0));
+                println!("{c} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
+                for (rel, what) in changes.iter().take(5) {
+                    println!("  {:.3}% {what}", 100.0 * rel);
+                }
+                assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {corner}: only {} figures sampled", figs.len());
+                assert!(misses.is_empty(), "{c} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
+            }
+        }
+    }
+    // Planted, just past the gate: 0.6% off fails, 0.4% passes; a constraint a little more than
+    // two grid steps off fails, a little less passes; a time near zero 0.4 ps off passes, 0.6 ps
+    // fails; an energy or a capacitance near zero has no such floor (0.6% fails).
+    assert!(!converged(100.0, 100.6, true, None) && converged(100.0, 100.4, true, None));
+    assert!(!converged(10.0, 10.0 + 0.91, true, Some(0.45)) && converged(10.0, 10.0 + 0.89, true, Some(0.45)));
+    assert!(converged(0.01, 0.0104, true, None) && !converged(0.01, 0.0106, true, None));
+    assert!(!converged(0.01, 0.01006, false, None) && converged(0.01, 0.01004, false, None));
+    assert!(is_time("x/timing(CLK,setup_rising,)/rise_constraint(constraint_4x4)/values[3]") && !is_time("x/internal_power(CLK,,)/rise_power(power_7x7)/values[6]") && !is_time("x/pin(D)/capacitance[0]"));
 }
 
 /// CPU seconds of the finished child processes of this test binary (ngspice, Magic ...), from
@@ -435,9 +609,35 @@ fn resim_ok(spec: &Spec, table_ns: f64, sim_ns: f64) -> bool {
     d <= spec.gates.arc_resim_rel * sim_ns.abs() || d <= spec.gates.arc_resim_abs_ns
 }
 
-/// Deck `<stem>_0p30.sp` or `<stem>_1p20.sp`: the hand-written bench of a corner.
+/// The slow corner of the hand benches (cold is the slow corner in subthreshold) and the fast
+/// one (the kit's fast corner at 1.2 V), besides tt at LOW and HIGH.
+const SLOW: &str = "ss_0p27V_m40C";
+const FAST: &str = "ff_1p32V_m40C";
+/// Every corner the hand benches run at.
+const BENCH_CORNERS: [&str; 4] = [LOW, HIGH, SLOW, FAST];
+
+/// A corner's twin of each hand bench, `<stem>_<suffix>.sp`, and the time unit its stimulus
+/// is laid out in (s): the 0.3 V layout in us at tt and 600x longer at ss (delays there are
+/// 500-640x those at tt 0.3 V, slews 300x), the 1.2 V layout in ns at tt and ff.
+fn twin(corner: &str) -> (&'static str, f64) {
+    match corner {
+        LOW => ("0p30", 1e-6),
+        HIGH => ("1p20", 1e-9),
+        SLOW => ("ss0p27", 600e-6),
+        FAST => ("ff1p32", 1e-9),
+        _ => panic!("no hand benches at {corner}"),
+    }
+}
+
+/// Deck `<stem>_<twin>.sp`: the hand-written bench of a corner.
 fn deck(stem: &str, corner: &str) -> String {
-    format!("{stem}_{}.sp", if corner == LOW { "0p30" } else { "1p20" })
+    format!("{stem}_{}.sp", twin(corner).0)
+}
+
+/// Whether a corner is one of the tt corners, where the benches run at more table points
+/// than at the slow and the fast corner (which keep CI's cost down: one point an entry).
+fn is_tt(corner: &str) -> bool {
+    corner == LOW || corner == HIGH
 }
 
 /// The 0-100% ramp (s) of a linear input whose slew between the spec's slew thresholds is
@@ -450,6 +650,15 @@ fn ramp_s(slew_ns: f64) -> f64 {
 /// The two points of the 7x7 delay tables each delay, transition, clear and energy bench
 /// runs at: a middle point and a corner (input slew index, load index).
 const DELAY_POINTS: [(usize, usize); 2] = [(3, 3), (0, 0)];
+
+/// The delay table points of a corner's benches: both at tt; at the slow and the fast corner
+/// the middle point alone, where CLK->Q rise and fall differ by 20-30% (delays) and 38-94%
+/// (transitions), clear with CLK low and high by 8-10%, the arc energies by 10-13% and the
+/// clock pin's by 26-27%: a rise/fall swap and min for max lie outside the tolerances there,
+/// as x2 and x0.5 do.
+fn delay_points(corner: &str) -> &'static [(usize, usize)] {
+    if is_tt(corner) { &DELAY_POINTS } else { &DELAY_POINTS[..1] }
+}
 
 /// CLK->Q bench at one corner and delay table point: (cell_rise, cell_fall, rise_tr, fall_tr)
 /// in ns and whether a falling CLK left Q as it was.
@@ -467,9 +676,9 @@ fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bo
 fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
-    for corner in [LOW, HIGH] {
+    let sims = parallel(&BENCH_CORNERS, |corner| clk_q_bench(&kit, corner, (3, 3)));
+    for (corner, (sim, _)) in BENCH_CORNERS.into_iter().zip(sims) {
         let lib = committed(DFR, corner);
-        let (sim, _) = clk_q_bench(&kit, corner, (3, 3));
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
         let table = value(arc, "cell_rise", 3, 3);
         println!("{corner}: CLK->Q cell_rise (3,3): Liberty {table} ns, bench {} ns ({:+.2}%)", sim[0], 100.0 * (table - sim[0]) / sim[0]);
@@ -575,9 +784,9 @@ fn set_attr(lib: &Group, pin_name: &str, related: &str, ty: &str, attr: &str, v:
 #[test]
 fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, (usize, usize))> = [LOW, HIGH].iter().flat_map(|c| DELAY_POINTS.iter().map(move |p| (*c, *p))).collect();
+    let runs: Vec<(&str, (usize, usize))> = BENCH_CORNERS.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
     let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
-    for corner in [LOW, HIGH] {
+    for corner in BENCH_CORNERS {
         let lib = committed(DFR, corner);
         let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
@@ -619,85 +828,98 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
     }
 }
 
-#[test]
-fn internal_power_at_1p2v_matches_an_independent_bench() {
-    let Some(kit) = kit() else { return };
-    let lib = committed(DFR, HIGH);
-    let axes = spec().corner_axes(HIGH).unwrap();
-    let vdd = spec().corner(HIGH).unwrap().vdd;
-    // Internal energy (pJ) at each delay point: Q rise, Q fall (at (slew, load)), CLK rise and
-    // CLK fall with Q unchanged (at the slew), as power_1p20.sp's header defines them.
-    let energies = parallel(&DELAY_POINTS, |&(i, j)| {
-        let c_load = axes.delay_load_pf[j] * 1e-12;
-        let o = run_case(&kit, DFR, "power_1p20.sp", &format!("power_1p20_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
-        assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "power_1p20.sp ({i},{j}): Q did not settle in its windows");
-        let w = 3.5e-9;
-        let i_ = |n: &str| -m(&o, n);
-        let e = |q: &str, pre: f64, post: f64, load: bool| -> f64 {
-            let supply = vdd * -m(&o, q);
-            let leak = vdd * (pre + post) / 2.0 * w;
-            (supply - leak - if load { c_load * vdd * vdd } else { 0.0 }) / 1e-12
-        };
-        let rise = e("qs1", i_("i_pre1"), i_("i_end1"), true);
-        let fall = e("qs3", i_("i_pre3"), i_("i_end3"), false);
-        let clk_fall = (e("qs2", i_("i_end1"), i_("i_end2"), false) + e("qs4", i_("i_end3"), i_("i_end4"), false)) / 2.0;
-        let clk_rise = e("qs5", i_("i_end4"), i_("i_end5"), false);
-        ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12)
-    });
-    // At 1.2 V the bench agrees with the table within about 1%: 5% tells rise from fall (they
-    // differ by 10-12%).
-    let tol = 0.05;
-    let misses = |lib: &Group, at: &[((usize, usize), [f64; 4], f64)]| -> Vec<String> {
-        let mut miss = Vec::new();
-        let q = pin(lib, "Q").groups_of("internal_power").next().unwrap();
-        let c = pin(lib, "CLK").groups_of("internal_power").next().unwrap();
-        for ((i, j), b, _) in at {
-            for (what, l, b) in [
-                (format!("Q rise_power({i},{j})"), value(q, "rise_power", *i, *j), b[0]),
-                (format!("Q fall_power({i},{j})"), value(q, "fall_power", *i, *j), b[1]),
-                (format!("CLK rise_power[{i}]"), value(c, "rise_power", *i, 0), b[2]),
-                (format!("CLK fall_power[{i}]"), value(c, "fall_power", *i, 0), b[3]),
-            ] {
-                if !close(l, b, tol) {
-                    miss.push(format!("{HIGH} {what}: Liberty {l}, bench {b}"));
-                }
+/// The internal energies (pJ) the power bench of a corner (power_1p20.sp and its slow and
+/// fast twins; its header defines them) measures at one delay table point: Q rise, Q fall (at
+/// (slew, load)), CLK rise and CLK fall with Q unchanged (at the slew); and the load's C V^2.
+type Energies = ((usize, usize), [f64; 4], f64);
+
+fn power_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> Energies {
+    let axes = spec().corner_axes(corner).unwrap();
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let (_, unit) = twin(corner);
+    let c_load = axes.delay_load_pf[j] * 1e-12;
+    let deck = deck("power", corner);
+    let o = run_case(kit, DFR, &deck, &format!("power_{corner}_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
+    assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "{deck} ({i},{j}): Q did not settle in its windows");
+    // The windows are 3.5 time units long.
+    let w = 3.5 * unit;
+    let i_ = |n: &str| -m(&o, n);
+    let e = |q: &str, pre: f64, post: f64, load: bool| -> f64 {
+        let supply = vdd * -m(&o, q);
+        let leak = vdd * (pre + post) / 2.0 * w;
+        (supply - leak - if load { c_load * vdd * vdd } else { 0.0 }) / 1e-12
+    };
+    let rise = e("qs1", i_("i_pre1"), i_("i_end1"), true);
+    let fall = e("qs3", i_("i_pre3"), i_("i_end3"), false);
+    let clk_fall = (e("qs2", i_("i_end1"), i_("i_end2"), false) + e("qs4", i_("i_end3"), i_("i_end4"), false)) / 2.0;
+    let clk_rise = e("qs5", i_("i_end4"), i_("i_end5"), false);
+    ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12)
+}
+
+/// The internal power figures of a Liberty against the power bench at its table points
+/// (within `tol`); the misses.
+fn power_misses(lib: &Group, corner: &str, at: &[Energies], tol: f64) -> Vec<String> {
+    let mut miss = Vec::new();
+    let q = pin(lib, "Q").groups_of("internal_power").next().unwrap();
+    let c = pin(lib, "CLK").groups_of("internal_power").next().unwrap();
+    for ((i, j), b, _) in at {
+        for (what, l, b) in [
+            (format!("Q rise_power({i},{j})"), value(q, "rise_power", *i, *j), b[0]),
+            (format!("Q fall_power({i},{j})"), value(q, "fall_power", *i, *j), b[1]),
+            (format!("CLK rise_power[{i}]"), value(c, "rise_power", *i, 0), b[2]),
+            (format!("CLK fall_power[{i}]"), value(c, "fall_power", *i, 0), b[3]),
+        ] {
+            if !close(l, b, tol) {
+                miss.push(format!("{corner} {what}: Liberty {l}, bench {b}"));
             }
         }
-        miss
-    };
-    for (at, b, _) in &energies {
-        println!("bench {HIGH} internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
     }
-    let miss = misses(&lib, &energies);
-    assert!(miss.is_empty(), "{}", miss.join("\n"));
-    // Planted, each caught at each point alone: x2 and x0.5, rise and fall swapped, the clock
-    // pin's energy x2, the clock energy in place of the arc's, the load's C V^2 counted as
-    // internal (where it is larger than the tolerance).
-    let swapped = {
-        let mut g = lib.clone();
-        let c = g.groups.iter_mut().find(|x| x.kind == "cell").unwrap();
-        let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == "Q").unwrap();
-        for t in p.groups.iter_mut().filter(|x| x.kind == "internal_power").flat_map(|x| x.groups.iter_mut()) {
-            t.kind = if t.kind == "rise_power" { "fall_power".into() } else { "rise_power".into() };
+    miss
+}
+
+/// Internal power at the delay table points of each corner with a power bench that takes the
+/// point (power_0p30.sp runs at one fixed point: internal_power_matches_an_independent_bench).
+#[test]
+fn internal_power_at_table_points_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let runs: Vec<(&str, (usize, usize))> = [HIGH, SLOW, FAST].iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let energies = parallel(&runs, |&(corner, at)| power_bench(&kit, corner, at));
+    // 5%: the bench agrees with the table within about 1% at 1.2 V, 3% at ss and ff, and it
+    // tells rise from fall (the arc's differ by 10-14%, the clock pin's by 26-31% at every
+    // corner here).
+    let tol = 0.05;
+    for corner in [HIGH, SLOW, FAST] {
+        let lib = committed(DFR, corner);
+        let all: Vec<Energies> = runs.iter().zip(&energies).filter(|(r, _)| r.0 == corner).map(|(_, e)| *e).collect();
+        for (at, b, _) in &all {
+            println!("bench {corner} internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
         }
-        g
-    };
-    for e in &energies {
-        let ((i, j), b, cv2) = *e;
-        let only = std::slice::from_ref(e);
-        let fails = |g: &Group, what: &str| assert!(!misses(g, only).is_empty(), "{HIGH} ({i},{j}): planted {what} passed");
-        let qr = figure_path(&lib, "Q", "internal_power", "rise_power", i, j);
-        let qf = figure_path(&lib, "Q", "internal_power", "fall_power", i, j);
-        fails(&planted(&lib, &qr, &|x| 2.0 * x), "rise_power x2");
-        fails(&planted(&lib, &qr, &|x| 0.5 * x), "rise_power x0.5");
-        fails(&planted(&lib, &qf, &|x| 2.0 * x), "fall_power x2");
-        fails(&planted(&lib, &qf, &|x| 0.5 * x), "fall_power x0.5");
-        fails(&swapped, "rise_power/fall_power swapped");
-        let cr = figure_path(&lib, "CLK", "internal_power", "rise_power", i, 0);
-        fails(&planted(&lib, &cr, &|x| 2.0 * x), "clock rise_power x2");
-        fails(&planted(&lib, &qr, &|_| b[2]), "clock energy for the CLK->Q energy");
-        if cv2 > 2.0 * tol * b[0] {
-            fails(&planted(&lib, &qr, &|x| x + cv2), "the load's C V^2 counted as internal");
+        let miss = power_misses(&lib, corner, &all, tol);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted, each caught at each point alone: x2 and x0.5, rise and fall swapped, the
+        // clock pin's energy x2, the clock energy in place of the arc's, the load's C V^2
+        // counted as internal (where it is larger than the tolerance).
+        let swapped = swap_power_tables(&lib, "Q");
+        for e in &all {
+            let ((i, j), b, cv2) = *e;
+            let only = std::slice::from_ref(e);
+            let fails = |g: &Group, what: &str| assert!(!power_misses(g, corner, only, tol).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            let qr = figure_path(&lib, "Q", "internal_power", "rise_power", i, j);
+            let qf = figure_path(&lib, "Q", "internal_power", "fall_power", i, j);
+            fails(&planted(&lib, &qr, &|x| 2.0 * x), "rise_power x2");
+            fails(&planted(&lib, &qr, &|x| 0.5 * x), "rise_power x0.5");
+            fails(&planted(&lib, &qf, &|x| 2.0 * x), "fall_power x2");
+            fails(&planted(&lib, &qf, &|x| 0.5 * x), "fall_power x0.5");
+            fails(&swapped, "rise_power/fall_power swapped");
+            fails(&swap_power_tables(&lib, "CLK"), "clock rise_power/fall_power swapped");
+            let cr = figure_path(&lib, "CLK", "internal_power", "rise_power", i, 0);
+            fails(&planted(&lib, &cr, &|x| 2.0 * x), "clock rise_power x2");
+            fails(&planted(&lib, &qr, &|_| b[2]), "clock energy for the CLK->Q energy");
+            if cv2 > 2.0 * tol * b[0] {
+                fails(&planted(&lib, &qr, &|x| x + cv2), "the load's C V^2 counted as internal");
+            } else {
+                println!("{corner} ({i},{j}): the load's C V^2 ({cv2} pJ) lies within the tolerance of Q rise ({} pJ): not distinguishable", b[0]);
+            }
         }
     }
 }
@@ -714,9 +936,9 @@ enum Judged {
     StaysHigh,
 }
 
-/// One constraint bench: the cell, the deck stem (tests/cases/liberty/<stem>_0p30.sp,
-/// _1p20.sp), the constrained pin, its timing group and table, the table point (CLK slew
-/// index, constrained pin slew index), and how the bench judges.
+/// One constraint bench: the cell, the deck stem (tests/cases/liberty/<stem>_<twin>.sp), the
+/// constrained pin, its timing group and table, the table point (CLK slew index, constrained
+/// pin slew index), and how the bench judges.
 #[derive(Clone, Copy, Debug)]
 struct ConstraintCase {
     cell: &'static str,
@@ -736,29 +958,41 @@ struct ConstraintCase {
 /// fall lie within the bench's margins of each other at (0,3) and (1,1) (0.80 / 0.83 ns, 0.34 /
 /// 0.29 ns), at (3,1) they do not (0.30 / 0.18 ns), so a swap shows there. (At (3,0) the fall
 /// is -5 ps, below the characterizer's step at that point: no bench can place it within 10%.)
-fn constraint_cases() -> Vec<ConstraintCase> {
+///
+/// At the slow and the fast corner one point an entry, off the diagonal (a transposed table
+/// shows) and where x2, x0.5, the rise/fall (recovery/removal) swap and the transposed table
+/// each lie at least twice the two margins away from the figure at both corners (the worst of
+/// the four, in sums of the two margins, ss / ff): setup on D (0,3) 2.8 / 3.0 (rise),
+/// 3.1 / 3.3 (fall); hold on D rise (0,2) 2.0 / 3.2, fall (0,3) 2.7 / 3.2; recovery (0,3)
+/// 2.6 / 3.2; removal (3,0) 2.9 / 3.1; on DE setup rise (3,0) 2.7 / 3.0, setup fall (3,1)
+/// 2.6 / 2.0, hold rise (3,0) 2.9 / 2.9, hold fall (3,1) 2.4 / 2.8.
+fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     use Judged::*;
+    // The last column: the one point at the slow and the fast corner.
     let entries = [
-        (DFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true)),
-        (DFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false)),
-        (DFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false)),
-        (DFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true)),
-        (DFR, "recovery", "RESET_B", "recovery_rising", "rise_constraint", Captures(true)),
-        (DFR, "removal", "RESET_B", "removal_rising", "rise_constraint", StaysLow),
+        (DFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true), (0, 3)),
+        (DFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false), (0, 3)),
+        (DFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false), (0, 2)),
+        (DFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true), (0, 3)),
+        (DFR, "recovery", "RESET_B", "recovery_rising", "rise_constraint", Captures(true), (0, 3)),
+        (DFR, "removal", "RESET_B", "removal_rising", "rise_constraint", StaysLow, (3, 0)),
         // DE of dfre_1 with D = 0 and Q = 1: DE rising before the edge makes it capture D
         // (Q falls); DE falling before it keeps Q; DE rising after it must leave Q as DE = 0
         // kept it; DE falling after it must leave the capture of D (Q falls).
-        (DFRE, "de_setup_rise", "DE", "setup_rising", "rise_constraint", Captures(false)),
-        (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh),
-        (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh),
-        (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false)),
+        (DFRE, "de_setup_rise", "DE", "setup_rising", "rise_constraint", Captures(false), (3, 0)),
+        (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh, (3, 1)),
+        (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh, (3, 0)),
+        (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false), (3, 1)),
     ];
     let mut cases = Vec::new();
-    for (cell, stem, pin, ty, table, judged) in entries {
+    for (cell, stem, pin, ty, table, judged, one) in entries {
         let middle = if stem == "recovery" { (2, 1) } else { (1, 1) };
         let mut points = vec![(0, 3), middle];
         if stem.starts_with("de_setup") {
             points.push((3, 1));
+        }
+        if !is_tt(corner) {
+            points = vec![one];
         }
         for at in points {
             cases.push(ConstraintCase { cell, stem, pin, ty, table, at, judged });
@@ -858,10 +1092,10 @@ fn transposed(lib: &Group, case: &ConstraintCase) -> Group {
     g
 }
 
-/// Runs the constraint cases of `cells` at both corners, with the committed Liberty (must
-/// pass) and with planted copies (each must fail): its figure x2 and x0.5, rise and fall
-/// swapped (setup, hold) or recovery and removal swapped, and the table transposed (off the
-/// diagonal). A plant whose figure lies within the two margins of the committed one cannot be
+/// Runs the constraint cases of `cells` at every corner of the hand benches, with the
+/// committed Liberty (must pass) and with planted copies (each must fail): its figure x2 and
+/// x0.5, rise and fall swapped (setup, hold) or recovery and removal swapped, and the table
+/// transposed (off the diagonal). A plant whose figure lies within the two margins of the committed one cannot be
 /// told by a bench within 10%: it is named and left out. Returns the misses.
 fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
     struct Job {
@@ -873,8 +1107,8 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
         run: String,
     }
     let mut jobs = Vec::new();
-    for corner in [LOW, HIGH] {
-        for case in constraint_cases().into_iter().filter(|c| cells.contains(&c.cell)) {
+    for corner in BENCH_CORNERS {
+        for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell)) {
             let lib = committed(case.cell, corner);
             let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
             let (i, j) = case.at;
@@ -931,8 +1165,8 @@ fn constraints_match_independent_benches() {
 
 /// The entry type dfre_1 adds: setup and hold on DE (rise and fall), by hand-written benches
 /// of their own stimulus and measurement (tests/cases/liberty/de_*.sp), at two table points
-/// (three for setup), 0.3 V and 1.2 V, with the plants x2, x0.5, rise/fall swapped and the
-/// table transposed failing.
+/// (three for setup) at 0.3 V and 1.2 V tt and one at the slow and the fast corner, with the
+/// plants x2, x0.5, rise/fall swapped and the table transposed failing.
 #[test]
 fn setup_and_hold_on_de_match_independent_benches() {
     let Some(kit) = kit() else { return };
@@ -940,14 +1174,55 @@ fn setup_and_hold_on_de_match_independent_benches() {
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
-/// The pulse-width bench (mpw_0p30.sp, mpw_1p20.sp) at one corner and slew index, for widths
+/// Where the pulse-width bench's pulses cross 50% (s): 4 time units in the twins; 1 at ss,
+/// whose instances start from settled DC states (mpw_states_ss0p27.sp, mpw_ss0p27.sp).
+fn mpw_t0(corner: &str) -> f64 {
+    twin(corner).1 * if corner == SLOW { 1.0 } else { 4.0 }
+}
+
+/// The node voltages of the last point of an ASCII rawfile of ngspice (`write` with
+/// filetype=ascii): (name, volts or amperes) in the file's order.
+fn last_point_of_raw(raw: &str) -> Vec<(String, f64)> {
+    let lines: Vec<&str> = raw.lines().collect();
+    let at = |head: &str| lines.iter().position(|l| l.starts_with(head)).unwrap_or_else(|| panic!("rawfile without {head}"));
+    let (vars, vals) = (at("Variables:"), at("Values:"));
+    let names: Vec<&str> = lines[vars + 1..vals].iter().map(|l| l.split_whitespace().nth(1).expect("variable name")).collect();
+    // Each point: its index and the first variable (time) on one line, then one value a line.
+    let values: Vec<f64> = lines[vals + 1..].iter().filter_map(|l| l.split_whitespace().last()).map(|v| v.parse().expect("value")).collect();
+    assert!(!values.is_empty() && values.len() % names.len() == 0, "rawfile: {} values for {} variables", values.len(), names.len());
+    names.iter().map(|n| n.to_string()).zip(values[values.len() - names.len()..].iter().copied()).collect()
+}
+
+/// The settled states the ss pulse-width bench starts from: mpw_states_ss0p27.sp run once, a
+/// .nodeset of each net inside its flops at its end (named `v(<instance>.x1.<net>)`, as in
+/// mpw_ss0p27.sp; nodes inside the MOS models, `v(n.<...>)`, are the models' own).
+fn mpw_settled_states(kit: &Kit, corner: &str) -> String {
+    let o = run_case(kit, DFR, &deck("mpw_states", corner), &format!("mpw_states_{corner}"), &[]);
+    let raw = std::fs::read_to_string(o.deck.with_file_name("states.raw")).unwrap_or_else(|e| panic!("{}: states.raw: {e}", o.deck.display()));
+    let nets: Vec<String> = last_point_of_raw(&raw)
+        .into_iter()
+        .filter(|(n, _)| n.starts_with("v(x") && n.contains('.'))
+        .map(|(n, v)| format!(".nodeset {n}={v:e}\n"))
+        .collect();
+    assert!(nets.len() >= 14, "{}: {} nets inside the flops", o.deck.display(), nets.len());
+    nets.concat()
+}
+
+/// The pulse-width bench (mpw_<twin>.sp) at one corner and slew index, for widths
 /// w (ns) of CLK high, CLK low and RESET_B low: each must pass at w + 10% and fail at w - 10%.
 /// A CLK pulse passes when it captures a 1 and a 0 (Q moves within 1.1x the reference clk-to-Q
 /// and ends right), a RESET_B pulse when it clears a held 1 with CLK high and with CLK low.
-/// Returns the misses, one for each width that is not within 10% of the bench.
-fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str) -> Vec<String> {
+/// `states`: the .nodeset lines a settled start needs (at ss). Returns the misses, one for each
+/// width that is not within 10% of the bench.
+fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str, states: Option<&str>) -> Vec<String> {
     let lib = committed(DFR, corner);
-    let (deck, vdd, unit) = if corner == LOW { ("mpw_0p30.sp", 0.3, 1e-6) } else { ("mpw_1p20.sp", 1.2, 1e-9) };
+    let (deck, vdd) = (deck("mpw", corner), spec().corner(corner).unwrap().vdd);
+    let deck = deck.as_str();
+    if let Some(s) = states {
+        let dir = repo_root().join("build/tests/liberty").join(run);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("states.spice"), s).unwrap();
+    }
     // The slew of the table point (ns); a slew s is a ramp of s / 0.6 (20-80%).
     let slew = timing(&lib, "CLK", "CLK", "min_pulse_width").groups_of("rise_constraint").next().unwrap().numbers("index_1").unwrap()[slew_index];
     let (pass, fail) = (1.1, 0.9);
@@ -966,7 +1241,7 @@ fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str
             assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "{deck}: instance {k}{pf} not in its state before the pulse (Q {q} V)");
         }
     }
-    let t0 = 4.0 * unit;
+    let t0 = mpw_t0(corner);
     let (ref_rise, ref_fall) = (m(&o, "ref_rise") - t0, m(&o, "ref_fall") - t0);
     let captures = |k: &str, pf: &str, width: f64| -> bool {
         let rise = k.ends_with('1');
@@ -993,24 +1268,27 @@ fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str
 #[test]
 fn min_pulse_widths_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    // A corner (slew index 0) and a middle point (index 1) of each table, at 0.3 V and 1.2 V:
-    // the committed widths within 10% of the bench; planted widths 15% off either way fail
-    // (each of the three), 5% off pass.
+    // A corner (slew index 0) and a middle point (index 1) of each table at 0.3 V and 1.2 V
+    // tt; slew index 2 alone at the slow and the fast corner, where the bench's widths lie
+    // within 2% of the Liberty's (ss: up to 3% at index 0 and 1; a plant 15% off is told only
+    // while the bench is within 3.5%): the committed widths within 10% of the bench; planted
+    // widths 15% off either way fail (each of the three), 5% off pass.
     let mut cases = Vec::new();
-    for corner in [LOW, HIGH] {
-        for index in [0, 1] {
+    for corner in BENCH_CORNERS {
+        for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
             }
         }
     }
+    let states: BTreeMap<&str, String> = [SLOW].into_iter().map(|c| (c, mpw_settled_states(&kit, c))).collect();
     let results = parallel(&cases, |&(corner, index, factor)| {
         let lib = committed(DFR, corner);
         let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
         let rb = timing(&lib, "RESET_B", "RESET_B", "min_pulse_width");
         let l = [value(clk, "rise_constraint", index, 0), value(clk, "fall_constraint", index, 0), value(rb, "fall_constraint", index, 0)];
         let w = l.map(|x| x * factor);
-        let miss = mpw_misses(&kit, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"));
+        let miss = mpw_misses(&kit, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"), states.get(corner).map(|s| s.as_str()));
         (corner, index, factor, l, miss)
     });
     let mut wrong = Vec::new();
@@ -1029,107 +1307,100 @@ fn min_pulse_widths_match_an_independent_bench() {
     assert!(wrong.is_empty(), "{}", wrong.join("\n"));
 }
 
+/// Pin capacitances (pF: pin, rise, fall) of the walk bench: the charge each input source
+/// gives over its slot, over VDD, averaged over the pin's transitions of one direction.
+fn walk_caps(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64, f64)> {
+    let cap = |names: &[&str]| names.iter().map(|n| m(o, n).abs() / vdd).sum::<f64>() / names.len() as f64 / 1e-12;
+    vec![
+        ("D", cap(&["qd1", "qd6", "qd9", "qd14"]), cap(&["qd3", "qd7", "qd12"])),
+        ("CLK", cap(&["qclk2", "qclk8", "qclk11"]), cap(&["qclk4", "qclk10", "qclk13"])),
+        ("RESET_B", cap(&["qrb5"]), cap(&["qrb15"])),
+    ]
+}
+
+/// Leakage (pW) of the leakage bench's four states, each flop checked in its state first.
+fn bench_leakage(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64)> {
+    let states = ["!CLK&!D&!RESET_B&!Q", "CLK&!D&RESET_B&!Q", "CLK&D&RESET_B&Q", "!CLK&!D&RESET_B&Q"];
+    for (k, high) in [("a", false), ("b", false), ("c", true), ("d", true)] {
+        let q = m(o, &format!("q_end_{k}"));
+        assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "leakage bench {}: flop {k} not in its state (Q = {q} V)", o.deck.display());
+    }
+    states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
+}
+
+/// The leakage of a Liberty against the bench's states (within 5%), its 12 states and the
+/// cell leakage as their mean; the misses.
+fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String> {
+    let c = cell(lib);
+    let entries: Vec<(String, f64)> = c.groups_of("leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap())).collect();
+    let mut miss = Vec::new();
+    for (when, b) in leak {
+        match entries.iter().find(|e| e.0 == *when) {
+            Some((_, l)) if close(*l, *b, 0.05) => {}
+            e => miss.push(format!("{corner} leakage {when}: Liberty {e:?}, bench {b}")),
+        }
+    }
+    if entries.len() != 12 {
+        miss.push(format!("{corner}: {} leakage states, the flop has 12", entries.len()));
+    }
+    let mean = entries.iter().map(|e| e.1).sum::<f64>() / entries.len() as f64;
+    let cl = c.attr_f64("cell_leakage_power").unwrap();
+    if !close(cl, mean, 1e-3) {
+        miss.push(format!("{corner} cell_leakage_power {cl}, mean of the states {mean}"));
+    }
+    miss
+}
+
+/// The pin capacitances of a Liberty against the walk bench (within 7%); the misses.
+fn capacitance_misses(lib: &Group, bench: &[(&str, f64, f64)], corner: &str) -> Vec<String> {
+    let mut miss = Vec::new();
+    for (p, r, f) in bench {
+        let g = pin(lib, p);
+        for (what, b) in [("rise_capacitance", r), ("fall_capacitance", f)] {
+            let l = g.attr_f64(what).unwrap();
+            if !close(l, *b, 0.07) {
+                miss.push(format!("{corner} {p} {what}: Liberty {l}, bench {b}"));
+            }
+        }
+        let c = g.attr_f64("capacitance").unwrap();
+        if !close(c, (r + f) / 2.0, 0.07) {
+            miss.push(format!("{corner} {p} capacitance: Liberty {c}, bench mean {}", (r + f) / 2.0));
+        }
+    }
+    miss
+}
+
 #[test]
 fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let lib = committed(DFR, LOW);
-    let o = run_case(&kit, DFR, "walk_0p30.sp", "walk", &[]);
-    let ol = run_case(&kit, DFR, "leakage_0p30.sp", "leakage", &[]);
-    let vdd = 0.3;
-    let high = committed(DFR, HIGH);
-    let oh = run_case(&kit, DFR, "leakage_1p20.sp", "leakage_1p20", &[]);
-    let ow = run_case(&kit, DFR, "walk_1p20.sp", "walk_1p20", &[]);
-    // Pin capacitances (pF, rise, fall) of the walk: the charge each input source gives over
-    // its slot, over VDD, averaged over the pin's transitions of one direction.
-    let walk_caps = |o: &RunOutput, vdd: f64| -> Vec<(&'static str, f64, f64)> {
-        let cap = |names: &[&str]| names.iter().map(|n| m(o, n).abs() / vdd).sum::<f64>() / names.len() as f64 / 1e-12;
-        vec![
-            ("D", cap(&["qd1", "qd6", "qd9", "qd14"]), cap(&["qd3", "qd7", "qd12"])),
-            ("CLK", cap(&["qclk2", "qclk8", "qclk11"]), cap(&["qclk4", "qclk10", "qclk13"])),
-            ("RESET_B", cap(&["qrb5"]), cap(&["qrb15"])),
-        ]
-    };
-    let bench = walk_caps(&o, vdd);
-    let bench_high = walk_caps(&ow, 1.2);
-    println!("bench pin caps at 1.2 V (pF, rise/fall): {bench_high:?}");
-    let states = ["!CLK&!D&!RESET_B&!Q", "CLK&!D&RESET_B&!Q", "CLK&D&RESET_B&Q", "!CLK&!D&RESET_B&Q"];
-    let bench_leak = |o: &RunOutput, vdd: f64| -> Vec<(&str, f64)> {
-        for (k, high) in [("a", false), ("b", false), ("c", true), ("d", true)] {
-            let q = m(o, &format!("q_end_{k}"));
-            assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "leakage bench {}: flop {k} not in its state (Q = {q} V)", o.deck.display());
-        }
-        states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
-    };
-    let leak = bench_leak(&ol, vdd);
-    let leak_high = bench_leak(&oh, 1.2);
-    println!("bench leakage at 1.2 V (pW): {leak_high:?}");
-    let leak_misses = |lib: &Group, leak: &[(&str, f64)], corner: &str| -> Vec<String> {
-        let c = cell(lib);
-        let entries: Vec<(String, f64)> = c.groups_of("leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap())).collect();
-        let mut miss = Vec::new();
-        for (when, b) in leak {
-            match entries.iter().find(|e| e.0 == *when) {
-                Some((_, l)) if close(*l, *b, 0.05) => {}
-                e => miss.push(format!("{corner} leakage {when}: Liberty {e:?}, bench {b}")),
+    let runs: Vec<(&str, &str)> = BENCH_CORNERS.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
+    let outs = parallel(&runs, |&(stem, corner)| run_case(&kit, DFR, &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
+    for (k, corner) in BENCH_CORNERS.into_iter().enumerate() {
+        let lib = committed(DFR, corner);
+        let vdd = spec().corner(corner).unwrap().vdd;
+        let caps = walk_caps(&outs[2 * k], vdd);
+        let leak = bench_leakage(&outs[2 * k + 1], vdd);
+        println!("bench {corner}: pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
+        let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner)].concat() };
+        let miss = misses(&lib);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted: D rise and fall capacitance swapped (they differ by 40-50%), the CLK and
+        // the RESET_B capacitance x2 and x0.5, a leakage state x2 and x0.5, the cell leakage
+        // as the largest state (max for mean).
+        let path = |needle: &str| liberty::figures(&lib).into_iter().find(|f| f.0.contains(needle)).unwrap().0;
+        let fails = |g: &Group, what: &str| assert!(!misses(g).is_empty(), "{corner}: planted {what} passed");
+        let (dr, df) = (pin(&lib, "D").attr_f64("rise_capacitance").unwrap(), pin(&lib, "D").attr_f64("fall_capacitance").unwrap());
+        let mut s = planted(&lib, &path("/pin(D)/rise_capacitance"), &|_| df);
+        liberty::map_figure(&mut s, &path("/pin(D)/fall_capacitance"), &|_| dr);
+        fails(&s, "D rise/fall capacitance swap");
+        for p in ["/pin(CLK)/capacitance", "/pin(RESET_B)/rise_capacitance", "leakage_power(CLK&D&RESET_B&Q)/value"] {
+            for f in [2.0, 0.5] {
+                fails(&planted(&lib, &path(p), &|x| f * x), &format!("{p} x{f}"));
             }
         }
-        if entries.len() != 12 {
-            miss.push(format!("{corner}: {} leakage states, the flop has 12", entries.len()));
-        }
-        let mean = entries.iter().map(|e| e.1).sum::<f64>() / entries.len() as f64;
-        let cl = c.attr_f64("cell_leakage_power").unwrap();
-        if !close(cl, mean, 1e-3) {
-            miss.push(format!("{corner} cell_leakage_power {cl}, mean of the states {mean}"));
-        }
-        miss
-    };
-    let cap_misses = |lib: &Group, bench: &[(&str, f64, f64)], corner: &str| -> Vec<String> {
-        let mut miss = Vec::new();
-        for (p, r, f) in bench {
-            let g = pin(lib, p);
-            for (what, b) in [("rise_capacitance", r), ("fall_capacitance", f)] {
-                let l = g.attr_f64(what).unwrap();
-                if !close(l, *b, 0.07) {
-                    miss.push(format!("{corner} {p} {what}: Liberty {l}, bench {b}"));
-                }
-            }
-            let c = g.attr_f64("capacitance").unwrap();
-            if !close(c, (r + f) / 2.0, 0.07) {
-                miss.push(format!("{corner} {p} capacitance: Liberty {c}, bench mean {}", (r + f) / 2.0));
-            }
-        }
-        miss
-    };
-    let miss = [leak_misses(&high, &leak_high, HIGH), cap_misses(&high, &bench_high, HIGH)].concat();
-    assert!(miss.is_empty(), "{}", miss.join("\n"));
-    // Planted at 1.2 V: D rise and fall swapped, CLK and RESET_B capacitance x2 and x0.5.
-    let path_high = |needle: &str| liberty::figures(&high).into_iter().find(|f| f.0.contains(needle)).unwrap().0;
-    let (dr, df) = (pin(&high, "D").attr_f64("rise_capacitance").unwrap(), pin(&high, "D").attr_f64("fall_capacitance").unwrap());
-    let mut s = planted(&high, &path_high("/pin(D)/rise_capacitance"), &|_| df);
-    liberty::map_figure(&mut s, &path_high("/pin(D)/fall_capacitance"), &|_| dr);
-    assert!(!cap_misses(&s, &bench_high, HIGH).is_empty(), "planted 1.2 V D rise/fall capacitance swap passed");
-    for p in ["/pin(CLK)/capacitance", "/pin(RESET_B)/rise_capacitance"] {
-        for f in [2.0, 0.5] {
-            assert!(!cap_misses(&planted(&high, &path_high(p), &|x| f * x), &bench_high, HIGH).is_empty(), "planted 1.2 V {p} x{f} passed");
-        }
+        let max = cell(&lib).groups_of("leakage_power").map(|g| g.attr_f64("value").unwrap()).fold(0.0, f64::max);
+        fails(&planted(&lib, &path("/cell_leakage_power"), &|_| max), "cell leakage = max of the states");
     }
-    println!("bench pin caps (pF, rise/fall): {bench:?}; leakage (pW): {leak:?}");
-    let misses = |lib: &Group| -> Vec<String> { [cap_misses(lib, &bench, LOW), leak_misses(lib, &leak, LOW)].concat() };
-    let miss = misses(&lib);
-    assert!(miss.is_empty(), "{}", miss.join("\n"));
-    // Planted: D rise and fall swapped, a capacitance x2, a leakage x2 and x0.5, the cell
-    // leakage as the largest state (max for mean).
-    let path = |needle: &str| liberty::figures(&lib).into_iter().find(|f| f.0.contains(needle)).unwrap().0;
-    let (dr, df) = (pin(&lib, "D").attr_f64("rise_capacitance").unwrap(), pin(&lib, "D").attr_f64("fall_capacitance").unwrap());
-    let mut s = planted(&lib, &path("/pin(D)/rise_capacitance"), &|_| df);
-    liberty::map_figure(&mut s, &path("/pin(D)/fall_capacitance"), &|_| dr);
-    assert!(!misses(&s).is_empty(), "planted D rise/fall capacitance swap passed");
-    assert!(!misses(&planted(&lib, &path("/pin(CLK)/capacitance"), &|x| 2.0 * x)).is_empty(), "planted CLK capacitance x2 passed");
-    let lk = path("leakage_power(CLK&D&RESET_B&Q)/value");
-    assert!(!misses(&planted(&lib, &lk, &|x| 2.0 * x)).is_empty(), "planted leakage x2 passed");
-    assert!(!misses(&planted(&lib, &lk, &|x| 0.5 * x)).is_empty(), "planted leakage x0.5 passed");
-    let max = cell(&lib).groups_of("leakage_power").map(|g| g.attr_f64("value").unwrap()).fold(0.0, f64::max);
-    assert!(!misses(&planted(&lib, &path("/cell_leakage_power"), &|_| max)).is_empty(), "planted cell leakage = max passed");
 }
 
 #[test]
@@ -1269,7 +1540,10 @@ fn sta(cell: &str, lib_path: &std::path::Path, corner: &str, run: &str) -> Strin
     std::fs::write(dir.join("path.v"), path_verilog(cell)).unwrap();
     let r = roles(cell);
     let inputs: Vec<String> = ["din".to_string()].into_iter().chain(r.inputs.iter().filter(|p| **p != r.clock && **p != function(cell).capture_setting(true).unwrap().1).map(|p| p.to_lowercase())).collect();
-    let period = if spec.corner(corner).unwrap().vdd < 0.6 { 20000.0 } else { 10.0 };
+    // Ten times the longest clk-to-Q the corner's axes were made for: 20 us at 0.3 V tt, the
+    // sub axes scaled per corner (6 ms at ss 0.27 V -40 C), 10 ns on the kit's axes.
+    let c = spec.corner(corner).unwrap();
+    let period = if c.vdd < 0.6 { 20000.0 * c.axes_scale.unwrap_or(1.0) } else { 10.0 };
     let tcl = std::fs::read_to_string(repo_root().join("tests/cases/liberty/sta.tcl"))
         .unwrap()
         .replace("@LIB@", &lib_path.display().to_string())
@@ -1323,7 +1597,8 @@ fn sta_misses(cell: &str, report: &str) -> Vec<String> {
 fn opensta_times_a_path_through_the_cell() {
     for c in CELLS {
         let edge = clock_edge(c);
-        for corner in [LOW, HIGH] {
+        for corner in corners() {
+            let corner = corner.as_str();
             let report = sta(c, &committed_path(c, corner), corner, &format!("sta_{c}_{corner}"));
             let miss = sta_misses(c, &report);
             assert!(miss.is_empty(), "{c} {corner}:\n{}\n{report}", miss.join("\n"));

@@ -123,22 +123,45 @@ fn figures_without_a_cell_row_fails_naming_the_cell() {
     assert!(misses.len() == 1 && misses[0].contains("cell dfrs_1") && misses[0].contains("not built"), "{misses:?}");
 }
 
+/// A copy of cells/ (circuit, layout and every view of each cell) in build/tests/figures/<name>.
+fn cells_copy(name: &str) -> std::path::PathBuf {
+    let cells = repo_root().join("build/tests/figures").join(name);
+    let _ = std::fs::remove_dir_all(&cells);
+    for cell in skaff::cells::CELLS {
+        let (from, to) = (repo_root().join("cells").join(cell), cells.join(cell));
+        std::fs::create_dir_all(to.join("sensor-0v3")).unwrap();
+        for f in ["circuit.rs", "layout.rs"] {
+            std::fs::copy(from.join(f), to.join(f)).unwrap();
+        }
+        for e in std::fs::read_dir(from.join("sensor-0v3")).unwrap() {
+            let p = e.unwrap().path();
+            std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
+        }
+    }
+    cells
+}
+
 #[test]
 fn figures_without_a_corner_row_fails_naming_the_corner() {
-    // Planted: the ss_0p27V_m40C row removed; dfr_1 (sensor-0v3) has no Liberty there.
-    // One miss for each built cell, each naming the corner.
-    let built = skaff::cells::CELLS.len();
-    let misses = figures_misses(&without_row(&figures_text(), "ss_0p27V_m40C"));
-    println!("planted, ss_0p27V_m40C row removed: {misses:?}");
-    assert!(misses.len() == built && misses.iter().all(|m| m.contains("corner ss_0p27V_m40C")) && misses.iter().any(|m| m.contains("dfr_1 ")), "{misses:?}");
-    // The 1.2 V corners belong to every profile: the ss_1p08V_125C row removed fails as well.
-    let misses = figures_misses(&without_row(&figures_text(), "ss_1p08V_125C"));
-    assert!(misses.len() == built && misses.iter().all(|m| m.contains("corner ss_1p08V_125C") && m.contains("sensor-0v3")), "{misses:?}");
-    // The corner row must name the cell: the same row naming only another cell does not count.
-    let other = figures_text().replace("| ss_0p27V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) |", "| ss_0p27V_m40C | Liberty of dfre_1 (sensor-0v3) |");
-    assert_ne!(other, figures_text());
-    let misses = figures_misses(&other);
-    assert!(misses.len() == 1 && misses[0].contains("corner ss_0p27V_m40C"), "{misses:?}");
+    // Planted: a copy of cells/ without dfr_1's Liberty at ss_0p27V_m40C, and then at
+    // ss_1p08V_125C (the 1.2 V corners belong to every profile): each is one miss naming the
+    // corner, dfr_1 and sensor-0v3, until a row names them; a row naming another cell only
+    // does not count.
+    let spec = Spec::load().unwrap();
+    let text = figures_text();
+    for corner in ["ss_0p27V_m40C", "ss_1p08V_125C"] {
+        let cells = cells_copy(&format!("no_{corner}"));
+        assert!(skaff::figures::unlisted(&spec, &cells, &text).unwrap().is_empty(), "the whole copy of cells/ fails");
+        std::fs::remove_file(cells.join(format!("dfr_1/sensor-0v3/skaff_dfr_1__{corner}.lib"))).unwrap();
+        let misses = skaff::figures::unlisted(&spec, &cells, &text).unwrap();
+        println!("planted, dfr_1 without its Liberty at {corner}: {misses:?}");
+        assert!(misses.len() == 1 && misses[0].contains(&format!("corner {corner}")) && misses[0].contains("dfr_1") && misses[0].contains("sensor-0v3"), "{misses:?}");
+        let listed = with_row(&text, &format!("| {corner} | Liberty of dfr_1 (sensor-0v3) | 8 |"));
+        assert!(skaff::figures::unlisted(&spec, &cells, &listed).unwrap().is_empty(), "{corner}: the row naming dfr_1 does not count");
+        let other = with_row(&text, &format!("| {corner} | Liberty of dfre_1 (sensor-0v3) | 8 |"));
+        let misses = skaff::figures::unlisted(&spec, &cells, &other).unwrap();
+        assert!(misses.iter().any(|m| m.contains(&format!("corner {corner}")) && m.contains("dfr_1")), "{corner}: a row naming only dfre_1 counted: {misses:?}");
+    }
 }
 
 #[test]
@@ -178,19 +201,7 @@ fn figures_unreadable_table_is_an_error() {
 fn figures_a_cell_without_its_lef_is_not_built() {
     // Planted: a copy of cells/ with dfr_1's LEF left out: dfr_1 is not built, and not listed.
     let spec = Spec::load().unwrap();
-    let cells = repo_root().join("build/tests/figures/cells");
-    let _ = std::fs::remove_dir_all(&cells);
-    for cell in skaff::cells::CELLS {
-        let (from, to) = (repo_root().join("cells").join(cell), cells.join(cell));
-        std::fs::create_dir_all(to.join("sensor-0v3")).unwrap();
-        for f in ["circuit.rs", "layout.rs"] {
-            std::fs::copy(from.join(f), to.join(f)).unwrap();
-        }
-        for e in std::fs::read_dir(from.join("sensor-0v3")).unwrap() {
-            let p = e.unwrap().path();
-            std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
-        }
-    }
+    let cells = cells_copy("cells");
     let to = cells.join("dfr_1");
     let text = figures_text();
     // Just inside: the whole copy passes.

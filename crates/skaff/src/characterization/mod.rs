@@ -5,49 +5,64 @@
 //!
 //! What is measured: clock-to-output of every output and the asynchronous arcs on the delay
 //! axes; setup and hold of every synchronous input for both data edges, recovery and removal
-//! of every asynchronous input, by bisection on the constraint axes; minimum pulse widths of
-//! the clock (high and low) and of each asynchronous input (asserted); pin capacitance of every
-//! input; leakage of every reachable state; internal energy of the clock edges.
+//! of every asynchronous input, on the constraint axes; minimum pulse widths of the clock (high
+//! and low) and of each asynchronous input (asserted); pin capacitance of every input; leakage
+//! of every reachable state; internal energy of the clock edges.
 //!
-//! Cost is a design goal: one delay transient measures every arc of one (slew, load) point
-//! (clock to each output rising and falling, clock energy, each asynchronous arc with the clock
-//! at rest and active); constraint searches simulate only the window around one edge; runs go
-//! to parallel workers, each with its own folder and one ngspice thread. Every limit is a count
-//! (bisection steps), never a time. The same inputs give the same numbers: no run depends on
-//! which worker ran it.
+//! Converged figures: every bench but the probes starts from the settled state it needs (a DC
+//! operating point of that state, .nodeset at its DC solution from the leakage walk,
+//! walk::Walk::solutions) and simulates one event: no figure depends on how long a simulated
+//! history settled. The step bounds (tmax) and settling windows below are chosen so that
+//! halving every step and doubling every settling window moves no figure by more than 0.5% (a
+//! time: or 0.5 ps; a search's figure: or two steps of its grid) (tests/liberty.rs checks a
+//! sample at 0.3 V and 1.2 V; `skaff characterize --step-scale 0.5 --settle-scale 2` runs a
+//! whole corner so).
+//!
+//! Cost: runs go to parallel workers, each with its own folder and one ngspice kept running
+//! (spice::Session): a circuit (and the kit's model library) is read once a worker and start
+//! state, and each run only alters its sources and loads. Constraint and pulse-width searches
+//! land on the grid of `bisection_steps` bisection steps in fewer runs (grid.rs: regula falsi
+//! with the Illinois rule on a log-scaled slack, each search started near its table
+//! neighbours); a regeneration starts each at the committed figure and checks its grid bracket
+//! (two runs). Every limit is a count, never a time. The same inputs give the same numbers: no
+//! run depends on which worker ran it or what it ran before.
 //!
 //! Definitions (the independent benches in tests/cases/liberty/ follow them):
 //! - Inputs are linear ramps; a slew s (lower-upper threshold) is a 0-100% ramp of s/0.6.
 //!   Delays 50% to 50%, transitions 20-80%.
-//! - Clock to output: the synchronous inputs set to capture 1, then 0 (ff::capture_setting).
-//!   Asynchronous arcs: the worse of the clock at rest and active, from the state the input
-//!   does not force.
+//! - Clock to output: from the settled state with the synchronous inputs set to capture 1 (then
+//!   0, ff::capture_setting) and the other state, the clock's active edge. Asynchronous arcs:
+//!   the worse of the clock at rest and active, from the state the input does not force.
 //! - Setup and hold of a synchronous input for a data edge: in the setting of the other inputs
 //!   and the state that ff::constraint_setting gives. Where the captured value differs from the
 //!   state, the offset at which clk-to-output (1 fF, the first delay load, first output) grows
-//!   by `constraint_pushout` over the reference with the input settled long before, the output
-//!   ending on the captured value; where it keeps the state (dfre_1: DE falling), the offset
-//!   beyond which the output stays within `constraint_pushout` x VDD of its level. Recovery:
-//!   the push-out as for setup, capturing the state the input does not force. Removal: the
-//!   offset beyond which the edge is not taken, the output staying within `constraint_pushout`
-//!   x VDD of the forced level. Minimum pulse widths (50% to 50%; a pulse narrower than its ramp
-//!   is a triangle): the narrowest clock pulse that still captures within the push-out, the
-//!   worse of capturing a 1 and a 0; the narrowest asynchronous pulse that forces the state
-//!   for good, the worse of the clock at rest and active. Each is a bisection of exactly
-//!   `bisection_steps` runs; the smallest passing offset is kept.
+//!   by `constraint_pushout` over the reference (the input settled before the edge, a DC
+//!   start), the output ending on the captured value; where it keeps the state (dfre_1: DE
+//!   falling), the offset beyond which the output stays within `constraint_pushout` x VDD of
+//!   its level. Recovery: the push-out as for setup, capturing the state the input does not
+//!   force. Removal: the offset beyond which the edge is not taken, the output staying within
+//!   `constraint_pushout` x VDD of the forced level. Minimum pulse widths (50% to 50%; a pulse
+//!   narrower than its ramp is a triangle): the narrowest clock pulse that still captures within
+//!   the push-out, the worse of capturing a 1 and a 0; the narrowest asynchronous pulse that
+//!   forces the state for good, the worse of the clock at rest and active. Each is the smallest
+//!   passing point of the grid that `bisection_steps` bisection steps of its offset window walk
+//!   on, its lower neighbour failing (what the bisection finds).
 //! - Timing types and senses: from what each output did on every input edge of the delay
 //!   benches (arcs::derive_arcs), checked against the statement.
-//! - Pin capacitance: charge drawn from the input's source over its transition, less its
-//!   settled current, over VDD; the mean over the walk's transitions of that direction.
+//! - Pin capacitance: for each input move of the leakage walk, from the settled state before
+//!   it, the charge drawn from the input's source over three slots of the fastest delay point,
+//!   less the settled (DC) current of the state after it over that window, over VDD; the mean
+//!   over the moves of that direction.
 //! - Leakage: VDD x the settled supply current in each state the walk visits: a DC point from
 //!   the state a transient reached; cell_leakage_power is their mean.
 //! - Internal energy: VDD x supply charge over the event's slot, less the settled leakage of
-//!   the states before and after, less each rising output's load charge (C V^2). It is given
-//!   on the first output (the clock edges that make it rise and fall) and on the clock pin
-//!   (edges that keep the state): the energy of an edge is counted once.
+//!   the state before the edge (up to its 50% time) and after it, less each rising output's
+//!   load charge (C V^2). It is given on the first output (the clock edges that make it rise
+//!   and fall) and on the clock pin (edges that keep the state): an edge is counted once.
 
 pub mod arcs;
 pub mod bench;
+pub mod grid;
 pub mod netlist_source;
 pub mod pool;
 pub mod search;
@@ -58,13 +73,14 @@ use crate::ff::{AsyncPin, Function};
 use crate::kit::Kit;
 use crate::progress::Progress;
 use crate::spec::Spec;
+use crate::spice::{Run, Session};
 use arcs::{Response, TimingArc};
-use bench::{Bench, Setting};
+use bench::{Bench, Setting, Start};
 use netlist_source::CellNetlist;
 use pool::Pool;
-use search::{Check, Search};
+use search::{Check, Row, Search};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use walk::{State, Walk};
 
 /// The cell's pins in their roles, from its function statement.
@@ -122,12 +138,48 @@ impl Roles {
     }
 }
 
-#[derive(Debug, Clone)]
-pub struct Options {
+/// How fine the benches are: the time step bound and the settling windows, each as a factor
+/// of the characterizer's own (1, 1). The convergence check runs a step of 0.5 and a settling
+/// of 2 beside (1, 1): no figure may move by more than the gate.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Accuracy {
+    pub step: f64,
+    pub settle: f64,
+}
+
+impl Default for Accuracy {
+    fn default() -> Self {
+        Accuracy { step: 1.0, settle: 1.0 }
+    }
+}
+
+/// A part of a corner's tables: the delay points (slew, load), the constraint points
+/// (clock slew, pin slew) of every constraint table and the slews of every pulse width.
+/// Figures outside it are NaN.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Sample {
+    pub delay: Vec<(usize, usize)>,
+    pub constraint: Vec<(usize, usize)>,
+    pub pulse: Vec<usize>,
+}
+
+pub struct Options<'a> {
     /// Parallel ngspice runs (one thread each).
     pub workers: usize,
     /// Folder of the run folders (build/characterization/<cell>/<corner>).
     pub run_dir: PathBuf,
+    pub accuracy: Accuracy,
+    /// Where each constraint and pulse-width search starts: the committed figure (s), for a
+    /// regeneration (None: searches start cold or near their neighbours).
+    pub hints: Option<search::Hints<'a>>,
+    /// Only these points (the convergence check); None: every point.
+    pub sample: Option<Sample>,
+}
+
+impl<'a> Options<'a> {
+    pub fn new(workers: usize, run_dir: PathBuf) -> Options<'a> {
+        Options { workers, run_dir, accuracy: Accuracy::default(), hints: None, sample: None }
+    }
 }
 
 /// Number of workers: SKAFF_WORKERS, else the machine's cores.
@@ -228,17 +280,52 @@ pub struct Characterization {
     pub leakage: Vec<(String, f64)>,
     /// The load the constraint searches drive (F).
     pub constraint_load: f64,
-    /// ngspice runs (transients and the leakage's DC point).
-    pub simulations: usize,
+    /// What the corner cost: ngspice processes, circuits read, transients, Newton iterations,
+    /// time points, CPU seconds.
+    pub counts: crate::spice::Counts,
+    /// Constraint and pulse-width searches made, and the transients they ran.
+    pub searches: (usize, u32),
+    /// The grid of every search (its figure's resolution): a constraint table's point, a pulse
+    /// width's slew (a pulse width: the grid of its first check).
+    pub grids: Vec<(Search, grid::Grid)>,
+    /// Whether the searches started at committed figures (a regeneration).
+    pub from_committed: bool,
+    /// Wall time of the corner (s) and the workers it ran on.
+    pub wall_s: f64,
+    pub workers: usize,
 }
 
 impl Characterization {
+    /// The benchmark line of a corner: what it cost, in counts and CPU seconds.
+    pub fn cost_line(&self) -> String {
+        let c = &self.counts;
+        format!(
+            "cost {} {} ({}): {} ngspice processes, {} circuits read, {} transients ({} searches in {} runs), {} Newton iterations, {} time points, {:.1} CPU-s, {:.1} s wall on {} workers",
+            self.cell,
+            self.corner,
+            if self.from_committed { "regeneration from the committed Liberty" } else { "fresh" },
+            c.processes,
+            c.circuits,
+            c.transients,
+            self.searches.0,
+            self.searches.1,
+            c.iterations,
+            c.time_points,
+            c.cpu_s,
+            self.wall_s,
+            self.workers
+        )
+    }
     pub fn cell_leakage(&self) -> f64 {
         self.leakage.iter().map(|l| l.1).sum::<f64>() / self.leakage.len().max(1) as f64
     }
     /// The delay arc of `output` from `related`.
     pub fn delay_arc(&self, output: &str, related: &str) -> Option<&DelayArc> {
         self.delay_arcs.iter().find(|a| a.output == output && a.related == related)
+    }
+    /// The grid step of a search: the resolution of its figure (s).
+    pub fn grid_step(&self, s: &Search) -> Option<f64> {
+        self.grids.iter().find(|g| g.0 == *s).map(|g| g.1.h())
     }
     /// The constraint arc of `pin` whose timing type starts with `kind` (setup, hold, recovery, removal).
     pub fn constraint_arc(&self, pin: &str, kind: &str) -> Option<&ConstraintArc> {
@@ -250,8 +337,7 @@ impl Characterization {
 }
 
 /// The corner's settings, axes and time scale shared by every bench.
-pub struct Ctx<'a> {
-    kit: &'a Kit,
+pub struct Ctx {
     set: Setting,
     pub roles: Roles,
     slews: Vec<f64>,
@@ -262,12 +348,17 @@ pub struct Ctx<'a> {
     vlo: f64,
     vhi: f64,
     scale: Scale,
-    /// Counts every ngspice run of the corner (progress on stderr, `simulations`).
+    accuracy: Accuracy,
+    /// The settled states of the cell (after step 2): every bench but the probes and the
+    /// walk starts from one of them.
+    held: Option<Walk>,
+    /// Counts every ngspice run of the corner (progress on stderr).
     progress: Progress,
 }
 
 /// Time scale of the cell at the corner from three probes: a linear model of (clock->output
-/// delay plus output transition) in input slew and load, used only to size windows and steps.
+/// delay plus output transition) in input slew and load, and of the output transition in load,
+/// used only to size windows and steps.
 #[derive(Debug, Clone, Copy)]
 struct Scale {
     s0: f64,
@@ -275,36 +366,77 @@ struct Scale {
     d00: f64,
     per_s: f64,
     per_c: f64,
+    tr0: f64,
+    tr_per_c: f64,
 }
 
 impl Scale {
     fn est(&self, s: f64, c: f64) -> f64 {
         (self.d00 + self.per_s * (s - self.s0) + self.per_c * (c - self.c0)).max(self.d00)
     }
+    fn transition(&self, c: f64) -> f64 {
+        (self.tr0 + self.tr_per_c * (c - self.c0)).max(self.tr0)
+    }
 }
 
 /// A small lead so a ramp never starts exactly at a slot boundary.
 const LEAD: f64 = 0.02;
-/// Slots are this many estimated delays long beyond their ramp: the output settles inside.
+/// A slot as the leads and the pin capacitances' windows see it: the ramp and this many
+/// estimated delays.
 const SLOT_DELAYS: f64 = 3.0;
-/// A pulse-width step is judged this many reference clk-to-Q after its pulse: a RESET_B pulse
-/// 3% too short lets Q fall to 0.05 V and climb back over 3 to 6 clk-to-Q (0.3 V), so an
-/// early look passes pulses that do not clear the flop.
+/// An event of a delay point (and a constraint reference) lasts its ramp and this many
+/// estimated delays: the output settles, and the supply current nearly (at 0.3 V the energy
+/// of an edge still grew by 0.7% from three delays to six).
+const EVENT_DELAYS: f64 = 5.0;
+/// A search step judged on a capture is looked at this many reference clk-to-Q after its
+/// last ramp (the output must have crossed within the push-out and stay there).
+const CAPTURE_SETTLE_DELAYS: f64 = 2.0;
+/// A step judged on the output staying put (removal, an enable that keeps the state) or on a
+/// clock pulse's capture is looked at this many reference clk-to-Q after its last ramp: a
+/// removal glitch near the limit peaks late (the figure moved by 1.2 ns from three clk-to-Q to
+/// six), and a late capture can be lost again (a CLK-high width moved 6% from two to four).
+const KEEP_SETTLE_DELAYS: f64 = 6.0;
+/// ... and one judged on where an asynchronous pulse leaves the output, this many: a RESET_B
+/// pulse 3% too short lets Q fall to 0.05 V and climb back over 3 to 6 clk-to-Q (0.3 V).
 const PULSE_SETTLE_DELAYS: f64 = 10.0;
-/// Slots of the leakage walk, in slots of the fastest delay point.
-const WALK_SLOT_DELAYS: f64 = 25.0;
 /// Time points a slot: the step is bounded by slot/STEPS_PER_SLOT (T/100).
 const STEPS_PER_SLOT: f64 = 100.0;
+/// Time points an estimated delay at least in a delay point's events and a pin capacitance's
+/// move: halving the step moves none of their figures by more than 0.5% (at 1.2 V and 0.3 pF
+/// the internal energy is a twelfth of the load's C V^2; with a hundred a delay it moved 0.6%).
+const STEPS_PER_DELAY: f64 = 150.0;
+/// Time points an output transition (20-80%) at least, in a delay point's events: at a slow
+/// input into a light load the delay is long and the transition short (at 0.3 V, slew 800 ns
+/// and 1 fF, a step of a hundredth of the slot, 47 ns, measured a 91 ns transition 7% long; at
+/// 1.2 V, with ten a transition, halving the step moved one by 0.56%).
+const STEPS_PER_TRANSITION: f64 = 15.0;
+/// Time points the input's ramp at least in a pin capacitance's move (and a hundredth of a
+/// delay): the charge flows during the ramp, a hundredth of a delay at 0.3 V and the fastest
+/// slew; with two or three points in it, the charge moved by 0.5% with where the steps fell.
+const CAP_STEPS_PER_RAMP: f64 = 10.0;
+/// Time points an estimated delay (at the clock's slew) at least in a constraint or pulse-width
+/// search and its reference: a search turns an error of clk-to-Q into one of the constraint
+/// (at 0.3 V, with fifty a delay, halving the step moved constraints by 2 ns, four grid steps).
+const SEARCH_STEPS_PER_DELAY: f64 = 150.0;
+/// ... or this many steps of the search's grid where that is the longer step: the grid step
+/// grows with the ramps, and with it the precision a figure can have (at 1.32 V a slow
+/// constrained pin's grid step is ten times a fast one's; six of them moved a figure by 13 ps).
+const SEARCH_STEP_GRID_STEPS: f64 = 2.0;
 
-impl<'a> Ctx<'a> {
+impl Ctx {
     fn ramp(&self, s: f64) -> f64 {
         self.set.ramp(s)
     }
     fn fast(&self) -> f64 {
         self.slews[0]
     }
-    fn slot(&self, s: f64, c: f64) -> f64 {
+    /// A slot as the step and the leads see it: the ramp and three estimated delays.
+    fn base_slot(&self, s: f64, c: f64) -> f64 {
         self.ramp(s) + SLOT_DELAYS * self.scale.est(s, c)
+    }
+    /// An event's slot: the ramp and the settling after it.
+    fn slot(&self, s: f64, c: f64) -> f64 {
+        self.ramp(s) + EVENT_DELAYS * self.accuracy.settle * self.scale.est(s, c)
     }
     fn vdd(&self) -> f64 {
         self.set.vdd
@@ -312,20 +444,58 @@ impl<'a> Ctx<'a> {
     fn volts(&self, high: bool) -> f64 {
         if high { self.set.vdd } else { 0.0 }
     }
-    /// Runs a bench; a .meas that finds no crossing is left unset (searches ask "did Q
-    /// switch?"), and RunOutput::get names it where a figure needs it.
-    fn run(&self, dir: &Path, name: &str, b: &Bench) -> Result<crate::spice::RunOutput> {
-        self.spice(dir, name, &b.deck(&self.set)?)
+    /// Runs a bench on the worker's ngspice; a .meas that finds no crossing is left unset
+    /// (searches ask "did Q switch?"), and RunOutput::get names it where a figure needs it.
+    fn run(&self, session: &mut Session, name: &str, b: &Bench) -> Result<crate::spice::RunOutput> {
+        let (circuit, commands, deck) = (b.circuit(&self.set)?, b.commands(), b.deck(&self.set)?);
+        let out = session.run(name, &Run { circuit: &circuit, commands: &commands, deck: &deck });
+        self.progress.advance(1);
+        out
     }
-    /// Every ngspice run of a corner goes through here, to be counted.
-    fn spice(&self, dir: &Path, name: &str, deck: &str) -> Result<crate::spice::RunOutput> {
-        let out = crate::spice::run(self.kit, dir, name, deck);
+    /// Runs a whole deck once (the walk, the leakage's transient and DC point).
+    fn run_deck(&self, session: &mut Session, name: &str, deck: &str) -> Result<crate::spice::RunOutput> {
+        let out = session.run_deck(name, deck);
         self.progress.advance(1);
         out
     }
     fn new_bench(&self, title: &str, load: f64) -> Bench {
         let outputs: Vec<String> = self.roles.outputs.iter().map(|o| o.0.clone()).collect();
         Bench::new(title, &outputs, load)
+    }
+    /// A bench that starts from the settled `state`: every input's source at its level, every
+    /// node of the cell at its DC solution.
+    fn bench_at(&self, title: &str, load: f64, state: &State) -> Result<Bench> {
+        let held = self.held.as_ref().ok_or_else(|| Error::Tool("characterization: a bench asked for a settled state before the walk".into()))?;
+        let mut b = self.new_bench(title, load);
+        for (pin, level) in self.roles.inputs.iter().zip(&state.levels) {
+            b.input(pin, self.volts(*level));
+        }
+        let nodeset = held
+            .solution(state)?
+            .iter()
+            .map(|(n, v)| (if self.roles.outputs.iter().any(|o| o.0 == *n) { Bench::out(n) } else { format!("xdut.{n}") }, *v))
+            .collect();
+        b.start = Some(Start { when: state.when(&self.roles), nodeset });
+        Ok(b)
+    }
+    /// The settled state with the asynchronous inputs released, the clock at rest, the
+    /// synchronous inputs set to capture `capture` and the state `iq`.
+    fn released(&self, capture: bool, iq: bool) -> State {
+        let r = &self.roles;
+        let levels = r
+            .inputs
+            .iter()
+            .map(|p| {
+                if *p == r.clock {
+                    r.clock_level(false)
+                } else if let Some(a) = r.asyncs.iter().find(|a| a.pin == *p) {
+                    !a.asserted()
+                } else {
+                    r.capture(capture)[p]
+                }
+            })
+            .collect();
+        State { levels, iq }
     }
 }
 
@@ -350,45 +520,58 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p} (function statement of {cell})", netlist.path.display(), netlist.subckt)));
         }
     }
-    // The searches of step 3, listed first: with them the runs of the corner are known.
+    // The searches of step 4, listed first: with them the runs of the corner are known.
     let cn = axes.constraint_slew_ns.len();
-    let mut tables = Vec::new();
+    let mut checks = Vec::new();
     for p in &roles.syncs {
         for setup in [true, false] {
             for to in [true, false] {
                 let pin = p.clone();
-                tables.push(if setup { Check::Setup { pin, to } } else { Check::Hold { pin, to } });
+                checks.push(if setup { Check::Setup { pin, to } } else { Check::Hold { pin, to } });
             }
         }
     }
     for a in 0..roles.asyncs.len() {
-        tables.push(Check::Recovery { a });
-        tables.push(Check::Removal { a });
+        checks.push(Check::Recovery { a });
+        checks.push(Check::Removal { a });
     }
-    let mut searches = Vec::new();
-    for check in &tables {
-        for rel in 0..cn {
-            for con in 0..cn {
-                searches.push(Search { check: check.clone(), rel, con });
-            }
-        }
-    }
-    let mut pulses: Vec<Check> = [(true, true), (true, false), (false, true), (false, false)].into_iter().map(|(high, value)| Check::ClockPulse { high, value }).collect();
+    // Each pulse width is the worse of two searches: capturing a 1 and a 0 (clock), with the
+    // clock at rest and active (asynchronous inputs).
+    let mut pulses: Vec<(Check, Check)> = [true, false].into_iter().map(|high| (Check::ClockPulse { high, value: true }, Check::ClockPulse { high, value: false })).collect();
     for a in 0..roles.asyncs.len() {
-        for clock_active in [false, true] {
-            pulses.push(Check::AsyncPulse { a, clock_active });
+        pulses.push((Check::AsyncPulse { a, clock_active: false }, Check::AsyncPulse { a, clock_active: true }));
+    }
+    let sample = opts.sample.as_ref();
+    let mut rows = Vec::new();
+    for check in &checks {
+        let searches: Vec<Search> = (0..cn)
+            .flat_map(|rel| (0..cn).map(move |con| (rel, con)))
+            .filter(|p| sample.is_none_or(|s| s.constraint.contains(p)))
+            .map(|(rel, con)| Search { check: check.clone(), rel, con })
+            .collect();
+        if !searches.is_empty() {
+            rows.push(Row { searches, partner: None });
         }
     }
-    for check in &pulses {
-        for k in 0..cn {
-            searches.push(Search { check: check.clone(), rel: k, con: k });
+    for (check, partner) in &pulses {
+        let searches: Vec<Search> = (0..cn).filter(|&k| sample.is_none_or(|s| s.pulse.contains(&k))).map(|k| Search { check: check.clone(), rel: k, con: k }).collect();
+        if !searches.is_empty() {
+            rows.push(Row { searches, partner: Some(partner.clone()) });
         }
     }
-    // 3 probes; the capacitance walk and one reference a constraint slew; the leakage's
-    // transient and DC point; each search's bisection steps; each delay point.
-    let runs = 3 + 1 + cn + 2 + searches.len() * lib.bisection_steps as usize + axes.delay_slew_ns.len() * axes.delay_load_pf.len();
+    let (n, m) = (axes.delay_slew_ns.len(), axes.delay_load_pf.len());
+    let delay_points: Vec<(usize, usize)> = (0..n).rev().flat_map(|i| (0..m).rev().map(move |j| (i, j))).filter(|p| sample.is_none_or(|s| s.delay.contains(p))).collect();
+    // Runs: 3 probes; the walk, the leakage's transient and DC point; two references a
+    // constraint slew; each search at most its bisection's steps (two where it starts at a
+    // committed figure); each delay point.
+    // (A search from a committed figure: two runs, a pulse width three; from scratch: at most
+    // its bisection's steps where its start is good. The count is what the progress lines
+    // show; the searches' own limit is grid::search's.)
+    let per_search = |r: &Row| if opts.hints.is_none() { lib.bisection_steps as usize } else if r.partner.is_some() { 3 } else { 2 };
+    let search_runs_est: usize = rows.iter().map(|r| r.searches.len() * per_search(r)).sum();
+    let events: usize = delay_points.iter().map(|&(_, j)| 2 + 2 * roles.asyncs.len() + if j == 0 { 3 } else { 0 }).sum();
+    let runs = 3 + 2 + 2 * cn + search_runs_est + events + walk::moves(&roles)?.len();
     let mut ctx = Ctx {
-        kit,
         set,
         roles,
         slews: axes.delay_slew_ns.iter().map(|v| v * ns).collect(),
@@ -398,96 +581,89 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         steps: lib.bisection_steps,
         vlo: c.vdd * lib.slew_lower_pct / 100.0,
         vhi: c.vdd * lib.slew_upper_pct / 100.0,
-        scale: Scale { s0: 0.0, c0: 0.0, d00: 0.0, per_s: 0.0, per_c: 0.0 },
+        scale: Scale { s0: 0.0, c0: 0.0, d00: 0.0, per_s: 0.0, per_c: 0.0, tr0: 0.0, tr_per_c: 0.0 },
+        accuracy: opts.accuracy,
+        held: None,
         progress: Progress::start(format!("characterize {cell} {corner}"), runs),
     };
+    let t0 = std::time::Instant::now();
     let pool = Pool::new(kit, &opts.run_dir, opts.workers)?;
 
     // 1. Probes: the time scale.
     let (s0, smax) = (ctx.slews[0], *ctx.slews.last().unwrap());
     let (c0, cmax) = (ctx.loads[0], *ctx.loads.last().unwrap());
-    let probes = pool.run(&[(s0, c0), (smax, c0), (s0, cmax)], |dir, &(s, l)| probe(&ctx, dir, s, l))?;
+    let probes = pool.run(&[(s0, c0), (smax, c0), (s0, cmax)], |w, &(s, l)| probe(&ctx, w, s, l))?;
     ctx.scale = Scale {
         s0,
         c0,
-        d00: probes[0],
-        per_s: ((probes[1] - probes[0]) / (smax - s0)).max(0.0),
-        per_c: ((probes[2] - probes[0]) / (cmax - c0)).max(0.0),
+        d00: probes[0].0,
+        per_s: ((probes[1].0 - probes[0].0) / (smax - s0)).max(0.0),
+        per_c: ((probes[2].0 - probes[0].0) / (cmax - c0)).max(0.0),
+        tr0: probes[0].1,
+        tr_per_c: ((probes[2].1 - probes[0].1) / (cmax - c0)).max(0.0),
     };
 
-    // 2. The capacitance walk and the constraint references, then the leakage of the states
-    //    the walk visited (its currents are subtracted from the energies).
-    let walk_and_refs: Vec<usize> = (0..=ctx.cslews.len()).collect();
-    enum Out2 {
-        Walk(Vec<(String, f64, f64)>, Vec<State>),
-        Reference(f64, f64),
-    }
-    let outs = pool.run(&walk_and_refs, |dir, &k| {
-        if k == 0 {
-            walk::capacitance_walk(&ctx, dir).map(|(c, s)| Out2::Walk(c, s))
-        } else {
-            reference(&ctx, dir, ctx.cslews[k - 1]).map(|(r, f)| Out2::Reference(r, f))
-        }
-    })?;
-    let mut refs = Vec::new();
-    let mut caps = Vec::new();
-    let mut states = Vec::new();
-    for o in outs {
-        match o {
-            Out2::Walk(c, s) => {
-                caps = c;
-                states = s;
-            }
-            Out2::Reference(r, f) => refs.push((r, f)),
-        }
-    }
-    let mut held = pool.run(&[()], |dir, _| walk::held_leakage(&ctx, dir, &states))?.remove(0);
-    held.caps = caps;
+    // 2. The settled states the walk visits: their leakage (subtracted from the energies), DC
+    //    solutions (every later bench starts from one) and input currents.
+    let states: Vec<State> = walk::visited(&ctx.roles, &walk::plan(&ctx.roles)?)?.into_iter().map(|v| v.1).collect();
+    ctx.held = Some(pool.run(&[()], |w, _| walk::held_leakage(&ctx, w, &states))?.remove(0));
 
-    // 3. Constraint searches and delay points in one pool, searches (the longer jobs) first.
+    // 3. The constraint references: clk-to-output rising and falling at each constraint slew.
+    let ref_jobs: Vec<(usize, bool)> = (0..cn).flat_map(|k| [(k, true), (k, false)]).collect();
+    let ref_out = pool.run(&ref_jobs, |w, &(k, rise)| reference(&ctx, w, ctx.cslews[k], rise))?;
+    let refs: Vec<(f64, f64)> = (0..cn).map(|k| (ref_out[2 * k], ref_out[2 * k + 1])).collect();
+
+    // 4. Constraint searches (a table a job), delay points and the pin capacitances' moves
+    //    in one pool, searches (the longer jobs) first.
+    let moves = walk::moves(&ctx.roles)?;
     #[derive(Clone, Copy)]
     enum Job {
-        Search(usize),
+        Row(usize),
         Delay(usize, usize),
+        Move(usize),
     }
     enum Out {
-        Search(f64),
+        Row(Vec<(f64, u32)>),
         Delay(Box<DelayPoint>),
+        Charge(f64),
     }
-    let mut jobs: Vec<Job> = (0..searches.len()).map(Job::Search).collect();
-    for i in (0..ctx.slews.len()).rev() {
-        for j in (0..ctx.loads.len()).rev() {
-            jobs.push(Job::Delay(i, j));
-        }
-    }
-    let outs = pool.run(&jobs, |dir, job| match *job {
-        Job::Search(k) => search::search(&ctx, dir, &searches[k], refs[searches[k].rel]).map(Out::Search),
-        Job::Delay(i, j) => delay_point(&ctx, dir, i, j, &held).map(|p| Out::Delay(Box::new(p))),
+    let mut jobs: Vec<Job> = (0..rows.len()).map(Job::Row).collect();
+    jobs.extend(delay_points.iter().map(|&(i, j)| Job::Delay(i, j)));
+    jobs.extend((0..moves.len()).map(Job::Move));
+    let outs = pool.run(&jobs, |w, job| match *job {
+        Job::Row(k) => search::run_row(&ctx, w, &rows[k], &refs, opts.hints).map(Out::Row),
+        Job::Delay(i, j) => delay_point(&ctx, w, i, j).map(|p| Out::Delay(Box::new(p))),
+        Job::Move(k) => walk::move_charge(&ctx, w, &moves[k], k).map(Out::Charge),
     })?;
-    let n = ctx.slews.len();
-    let m = ctx.loads.len();
+    let counts = pool.close();
+    ctx.progress.finish();
     let mut points: Vec<Vec<Option<DelayPoint>>> = vec![vec![None; m]; n];
-    let mut results = vec![0.0; searches.len()];
+    let mut results: Vec<(Search, f64)> = Vec::new();
+    let mut charges = Vec::new();
+    let mut search_runs = 0;
     for (job, out) in jobs.iter().zip(outs) {
         match (job, out) {
             (Job::Delay(i, j), Out::Delay(p)) => points[*i][*j] = Some(*p),
-            (Job::Search(k), Out::Search(x)) => results[*k] = x,
+            (Job::Row(k), Out::Row(found)) => {
+                for (s, (x, runs)) in rows[*k].searches.iter().zip(found) {
+                    results.push((s.clone(), x));
+                    search_runs += runs;
+                }
+            }
+            (Job::Move(_), Out::Charge(q)) => charges.push(q),
             _ => unreachable!(),
         }
     }
-    let pt = |i: usize, j: usize| points[i][j].as_ref().unwrap();
-    let found = |check: &Check, a: usize, b: usize| -> f64 {
-        searches.iter().zip(&results).find(|(s, _)| s.check == *check && s.rel == a && s.con == b).map(|(_, r)| *r).unwrap()
-    };
+    let caps = walk::capacitances(&ctx, &moves, &charges);
+    let found = |check: &Check, a: usize, b: usize| -> f64 { results.iter().find(|(s, _)| s.check == *check && s.rel == a && s.con == b).map(|(_, r)| *r).unwrap_or(f64::NAN) };
     let ctab = |check: Check| Table::filled(&ctx.cslews, &ctx.cslews, |a, b| found(&check, a, b));
-    // Each pulse width is the worse of its two searches: capturing a 1 and a 0 (clock), with
-    // the clock at rest and active (asynchronous inputs).
-    let worst = |x: Check, y: Check| -> Vec<f64> { (0..cn).map(|k| found(&x, k, k).max(found(&y, k, k))).collect() };
+    // Each pulse width: the worse of its two searches (Row::partner).
+    let width = |x: Check| -> Vec<f64> { (0..cn).map(|k| found(&x, k, k)).collect() };
     let slews = ctx.slews.clone();
     let loads = ctx.loads.clone();
-    let delay_table = |f: &dyn Fn(&DelayPoint) -> f64| Table::filled(&slews, &loads, |i, j| f(pt(i, j)));
+    let delay_table = |f: &dyn Fn(&DelayPoint) -> f64| Table::filled(&slews, &loads, |i, j| points[i][j].as_ref().map(f).unwrap_or(f64::NAN));
 
-    let responses: Vec<Response> = points.iter().flatten().flat_map(|p| p.as_ref().unwrap().responses.clone()).collect();
+    let responses: Vec<Response> = points.iter().flatten().flatten().flat_map(|p| p.responses.clone()).collect();
     let measured = arcs::derive_arcs(&ctx.roles, &responses)?;
     let r = &ctx.roles;
     let arc_of = |output: &str, pin: &str| -> &TimingArc { measured.iter().find(|a| a.output == output && a.pin == pin).expect("derive_arcs gives every arc") };
@@ -538,13 +714,9 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
             });
         }
     }
-    let mut pulse_widths = vec![PulseWidth {
-        pin: r.clock.clone(),
-        high: Some(worst(Check::ClockPulse { high: true, value: true }, Check::ClockPulse { high: true, value: false })),
-        low: Some(worst(Check::ClockPulse { high: false, value: true }, Check::ClockPulse { high: false, value: false })),
-    }];
+    let mut pulse_widths = vec![PulseWidth { pin: r.clock.clone(), high: Some(width(Check::ClockPulse { high: true, value: true })), low: Some(width(Check::ClockPulse { high: false, value: true })) }];
     for (n, ap) in r.asyncs.iter().enumerate() {
-        let w = worst(Check::AsyncPulse { a: n, clock_active: false }, Check::AsyncPulse { a: n, clock_active: true });
+        let w = width(Check::AsyncPulse { a: n, clock_active: false });
         let high = ap.asserted();
         pulse_widths.push(PulseWidth { pin: ap.pin.clone(), high: high.then(|| w.clone()), low: (!high).then_some(w) });
     }
@@ -557,7 +729,9 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         rise: if *follows { state_rise.clone() } else { state_fall.clone() },
         fall: if *follows { state_fall } else { state_rise },
     }];
-    let clock_power = (r.clock.clone(), (0..n).map(|i| pt(i, 0).clk_rise_energy).collect(), (0..n).map(|i| pt(i, 0).clk_fall_energy).collect());
+    let at_first_load = |f: &dyn Fn(&DelayPoint) -> f64| -> Vec<f64> { (0..n).map(|i| points[i][0].as_ref().map(f).unwrap_or(f64::NAN)).collect() };
+    let clock_power = (r.clock.clone(), at_first_load(&|p| p.clk_rise_energy), at_first_load(&|p| p.clk_fall_energy));
+    let held = ctx.held.as_ref().expect("step 2 ran");
     Ok(Characterization {
         cell: spec.cell_name(cell),
         corner: corner.into(),
@@ -574,10 +748,15 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         pulse_widths,
         output_power,
         clock_power,
-        pin_caps: held.caps.clone(),
+        pin_caps: caps,
         leakage: held.leakage.clone(),
         constraint_load: ctx.loads[0],
-        simulations: ctx.progress.done(),
+        counts,
+        searches: (results.len(), search_runs),
+        grids: results.iter().map(|(s, _)| (s.clone(), search::grid_of(&ctx, s, refs[s.rel]))).collect(),
+        from_committed: opts.hints.is_some(),
+        wall_s: t0.elapsed().as_secs_f64(),
+        workers: opts.workers,
     })
 }
 
@@ -591,20 +770,20 @@ fn set_syncs(ctx: &Ctx, b: &mut Bench, from: &BTreeMap<String, bool>, to: &BTree
     Ok(())
 }
 
-/// The opening of the delay, reference and probe benches, in slots t long (f and ff the full
-/// ramps of the slew under test and of a fast edge): every asynchronous input asserted from
-/// t = 0 and released in slot 0 (fast), the synchronous inputs set to capture 1; the clock's
-/// active edge in slot 1 (the state rises), back at rest in slot 2 with the synchronous inputs
-/// set to capture 0 as it goes (the same 50% time), active again in slot 3 (the state falls).
-/// The inputs change a whole slot before the edge that captures them: at half a slot, dfre_1's
-/// clk-to-Q at 0.3 V was 6% long (its D passes the enable's mux; setup about 870 ns) and
-/// dfr_1's 0.9%. A cell without an asynchronous input captures 0 by a fast clock pulse in
-/// slot 0 first.
-fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -> Result<Bench> {
+/// Probe: the first output rises and falls at one (slew, load) with slots long enough for any
+/// cell the corner's axes were made for (ten times the last slew), before any settled state is
+/// known: every asynchronous input asserted from t = 0 and released in slot 0 (a cell without
+/// one captures 0 by a fast clock pulse there), the synchronous inputs set to capture 1; the
+/// clock's active edge in slot 1, back at rest in slot 2 with the synchronous inputs set to
+/// capture 0, active again in slot 3. Returns max(delay + transition) and the larger output
+/// transition.
+fn probe(ctx: &Ctx, session: &mut Session, s: f64, load: f64) -> Result<(f64, f64)> {
     let r = &ctx.roles;
-    let ev = |k: f64| k * t + LEAD * t + f / 2.0;
+    let t = ctx.ramp(s) + 10.0 * ctx.slews.last().unwrap();
+    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
+    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
     let (active, rest) = (ctx.volts(r.clock_level(true)), ctx.volts(r.clock_level(false)));
-    let mut b = ctx.new_bench(title, load);
+    let mut b = ctx.new_bench("probe", load);
     for a in &r.asyncs {
         b.input(&a.pin, ctx.volts(a.asserted()));
         b.ramp(&a.pin, LEAD * t + ff / 2.0, ctx.volts(!a.asserted()), ff)?;
@@ -621,43 +800,27 @@ fn capture_opening(ctx: &Ctx, title: &str, load: f64, t: f64, f: f64, ff: f64) -
             b.input(p, ctx.volts(r.capture(true)[p]));
         }
     }
-    b.ramp(&r.clock, ev(1.0), active, f)?;
-    b.ramp(&r.clock, ev(2.0), rest, f)?;
-    set_syncs(ctx, &mut b, r.capture(true), r.capture(false), ev(2.0), ff)?;
-    b.ramp(&r.clock, ev(3.0), active, f)?;
-    Ok(b)
-}
-
-/// The slots of the opening where the first output rises and falls.
-fn first_output_slots(ctx: &Ctx) -> (usize, usize) {
-    if ctx.roles.outputs[0].1 { (1, 3) } else { (3, 1) }
-}
-
-/// Probe: the first output rises and falls at one (slew, load) with slots long enough for any
-/// cell the corner's axes were made for (ten times the last slew). Returns max(delay +
-/// transition).
-fn probe(ctx: &Ctx, dir: &Path, s: f64, load: f64) -> Result<f64> {
-    let t = ctx.ramp(s) + 10.0 * ctx.slews.last().unwrap();
-    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
-    let v = ctx.vdd();
-    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
-    let mut b = capture_opening(ctx, "probe", load, t, f, ff)?;
-    let q = ctx.roles.outputs[0].0.clone();
-    let (kr, kf) = first_output_slots(ctx);
-    b.meas_cross("dr", &q, v / 2.0, true, kr as f64 * t);
+    b.ramp(&r.clock, ev(1), active, f)?;
+    b.ramp(&r.clock, ev(2), rest, f)?;
+    set_syncs(ctx, &mut b, r.capture(true), r.capture(false), ev(2), ff)?;
+    b.ramp(&r.clock, ev(3), active, f)?;
+    let q = r.outputs[0].0.clone();
+    let (kr, kf) = if r.outputs[0].1 { (1, 3) } else { (3, 1) };
+    b.meas_cross("lr", &q, ctx.vlo, true, kr as f64 * t);
     b.meas_cross("hr", &q, ctx.vhi, true, kr as f64 * t);
-    b.meas_cross("df", &q, v / 2.0, false, kf as f64 * t);
+    b.meas_cross("hf", &q, ctx.vhi, false, kf as f64 * t);
     b.meas_cross("lf", &q, ctx.vlo, false, kf as f64 * t);
     b.tstop = 4.0 * t;
     b.tmax = t / STEPS_PER_SLOT;
-    let o = ctx.run(dir, &format!("probe_{}.sp", (load * 1e18).round()), &b)?;
-    let (Some(hr), Some(lf)) = (o.measures.get("hr"), o.measures.get("lf")) else {
+    let o = ctx.run(session, &format!("probe_{}.sp", (load * 1e18).round()), &b)?;
+    let m = |k: &str| o.measures.get(k).copied();
+    let (Some(lr), Some(hr), Some(hf), Some(lf)) = (m("lr"), m("hr"), m("hf"), m("lf")) else {
         return Err(Error::Tool(format!(
             "{}: {q} did not switch within {t:e} s at slew {s:e} s, load {load:e} F: the cell is slower than the corner's axes assume",
             o.deck.display()
         )));
     };
-    Ok((hr - ev(kr)).max(lf - ev(kf)))
+    Ok(((hr - ev(kr)).max(lf - ev(kf)), (hr - lr).max(lf - hf)))
 }
 
 #[derive(Debug, Clone)]
@@ -675,211 +838,173 @@ struct DelayPoint {
     responses: Vec<Response>,
 }
 
-/// (time, every input's level in Roles::inputs order, state) after each input edge.
-type Timeline = Vec<(f64, Vec<bool>, Option<bool>)>;
-
-/// The state the statement gives after each input edge of `b` (at its 50% time).
-fn logic(ctx: &Ctx, b: &Bench) -> Result<Timeline> {
-    let r = &ctx.roles;
-    let v = ctx.vdd();
-    let mut levels: BTreeMap<String, bool> = BTreeMap::new();
-    for p in &r.inputs {
-        let w = b.inputs.get(p).ok_or_else(|| Error::Tool(format!("bench {}: no source on {p}", b.title)))?;
-        levels.insert(p.clone(), w.initial() > v / 2.0);
-    }
-    let as_vec = |l: &BTreeMap<String, bool>| r.inputs.iter().map(|p| l[p]).collect::<Vec<bool>>();
-    let mut iq = r.function.forced(&levels)?;
-    let mut out = vec![(f64::NEG_INFINITY, as_vec(&levels), iq)];
-    let mut edges = b.edges();
-    edges.sort_by(|x, y| (x.start + x.end).total_cmp(&(y.start + y.end)));
-    for e in edges {
-        iq = r.function.respond(&levels, &e.pin, e.rising, iq)?;
-        levels.insert(e.pin.clone(), e.rising);
-        out.push(((e.start + e.end) / 2.0, as_vec(&levels), iq));
-    }
-    Ok(out)
+/// What one event of a delay point does: from a settled state, one input edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Event {
+    /// The clock's active edge captures `value` from the state !value (a clock arc, and the
+    /// energy of the edge that makes the state rise or fall).
+    Capture { value: bool },
+    /// Asynchronous input `a` asserted from the state it does not force, the clock at rest or
+    /// active (an arc).
+    Assert { a: usize, clock_active: bool },
+    /// The clock to its active level (`to_active`) or to rest, the state `iq` staying (the
+    /// clock pin's energy).
+    Clock { to_active: bool, iq: bool },
 }
 
-/// One transient for delay point (slew i, load j). Slots of length T, each one event:
-///  0-3 the opening (capture_opening): the state rises in slot 1, falls in slot 3
-///  4 clock to rest (clock energy, state 0) | 5 clock active, the state stays 0 (clock energy)
-///  6 clock to rest, the synchronous inputs set to capture 1 with it | 7 clock active, state 1
-///  8 clock to rest (clock energy, state 1)
-///  then for each asynchronous input, from the state it does not force: asserted with the
-///  clock at rest (an arc) | released (fast) | clock active | asserted with the clock active
-///  (an arc); a second one first releases the first and brings the clock to rest, and sets
-///  the synchronous inputs and the state it needs. dfr_1: 9 RESET_B down, 10 up, 11 CLK up,
-///  12 RESET_B down.
-fn delay_point(ctx: &Ctx, dir: &Path, i: usize, j: usize, held: &Walk) -> Result<DelayPoint> {
+/// What an event measured: each output's (delay, transition) where it switched, the
+/// internal energy of the edge (J), what each output did on the edge.
+struct EventOut {
+    arcs: Vec<Option<(f64, f64)>>,
+    energy: f64,
+    response: Response,
+}
+
+/// One event: a transient from the settled state the event starts from, one slot long (the
+/// ramp and the settling after it), the edge at its start.
+fn event(ctx: &Ctx, session: &mut Session, i: usize, j: usize, e: Event) -> Result<EventOut> {
     let r = &ctx.roles;
+    let held = ctx.held.as_ref().expect("the settled states are known before the delay points");
     let (s, load) = (ctx.slews[i], ctx.loads[j]);
-    let t = ctx.slot(s, load);
-    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
+    // An event with an energy lasts a slot (the supply current settles); an asynchronous arc's
+    // output settles within the base slot.
+    let t = if matches!(e, Event::Assert { .. }) { ctx.ramp(s) + SLOT_DELAYS * ctx.accuracy.settle * ctx.scale.est(s, load) } else { ctx.slot(s, load) };
+    let f = ctx.ramp(s);
     let v = ctx.vdd();
-    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
-    let fast_ev = |k: usize| k as f64 * t + LEAD * t + ff / 2.0;
-    let (active, rest) = (ctx.volts(r.clock_level(true)), ctx.volts(r.clock_level(false)));
-    let mut b = capture_opening(ctx, &format!("delay point slew {s:e} load {load:e}"), load, t, f, ff)?;
-    b.ramp(&r.clock, ev(4), rest, f)?;
-    b.ramp(&r.clock, ev(5), active, f)?;
-    b.ramp(&r.clock, ev(6), rest, f)?;
-    set_syncs(ctx, &mut b, r.capture(false), r.capture(true), ev(6), ff)?;
-    b.ramp(&r.clock, ev(7), active, f)?;
-    b.ramp(&r.clock, ev(8), rest, f)?;
-    let mut k = 9;
-    let (mut state, mut syncs) = (true, r.capture(true).clone());
-    let mut async_slots = Vec::new();
-    for (n, a) in r.asyncs.iter().enumerate() {
-        if n > 0 {
-            let prev = &r.asyncs[n - 1];
-            b.ramp(&prev.pin, fast_ev(k), ctx.volts(!prev.asserted()), ff)?;
-            b.ramp(&r.clock, ev(k + 1), rest, f)?;
-            k += 2;
+    let ev = LEAD * ctx.base_slot(s, load) + f / 2.0;
+    let (start, pin, to, after_iq, tag) = match e {
+        Event::Capture { value } => (ctx.released(value, !value), r.clock.clone(), r.clock_level(true), value, format!("capture{}", value as u8)),
+        Event::Assert { a, clock_active } => {
+            let ap = &r.asyncs[a];
+            let from = !ap.forces();
+            let mut st = ctx.released(from, from);
+            let k = r.inputs.iter().position(|p| *p == r.clock).expect("the clock is an input");
+            st.levels[k] = r.clock_level(clock_active);
+            (st, ap.pin.clone(), ap.asserted(), ap.forces(), format!("{}_{}", ap.pin.to_lowercase(), if clock_active { "active" } else { "rest" }))
         }
-        let from = !a.forces();
-        if syncs != *r.capture(from) {
-            set_syncs(ctx, &mut b, &syncs, r.capture(from), fast_ev(k), ff)?;
-            syncs = r.capture(from).clone();
-            k += 1;
+        Event::Clock { to_active, iq } => {
+            let mut st = ctx.released(iq, iq);
+            let k = r.inputs.iter().position(|p| *p == r.clock).expect("the clock is an input");
+            st.levels[k] = r.clock_level(!to_active);
+            (st, r.clock.clone(), r.clock_level(to_active), iq, format!("clock{}_{}", to_active as u8, iq as u8))
         }
-        if state != from {
-            b.ramp(&r.clock, ev(k), active, f)?;
-            b.ramp(&r.clock, ev(k + 1), rest, f)?;
-            k += 2;
+    };
+    let mut b = ctx.bench_at(&format!("delay point slew {s:e} load {load:e}: {tag}"), load, &start)?;
+    b.ramp(&pin, ev, ctx.volts(to), f)?;
+    let switched: Vec<Option<bool>> = (0..r.outputs.len()).map(|o| (r.out_level(o, start.iq) != r.out_level(o, after_iq)).then_some(r.out_level(o, after_iq))).collect();
+    for (o, (name, _)) in r.outputs.iter().enumerate() {
+        if let Some(rise) = switched[o] {
+            b.meas_cross(&format!("d_{o}"), name, v / 2.0, rise, 0.0);
+            b.meas_cross(&format!("lo_{o}"), name, ctx.vlo, rise, 0.0);
+            b.meas_cross(&format!("hi_{o}"), name, ctx.vhi, rise, 0.0);
+            b.meas_integ(&format!("ql_{o}"), &Bench::load_current(name), 0.0, t);
         }
-        b.ramp(&a.pin, ev(k), ctx.volts(a.asserted()), f)?;
-        b.ramp(&a.pin, fast_ev(k + 1), ctx.volts(!a.asserted()), ff)?;
-        b.ramp(&r.clock, ev(k + 2), active, f)?;
-        b.ramp(&a.pin, ev(k + 3), ctx.volts(a.asserted()), f)?;
-        async_slots.push([k, k + 3]);
-        k += 4;
-        state = a.forces();
+        b.meas_at(&format!("qb_{o}"), &Bench::v_out(name), ev - f / 2.0);
+        b.meas_at(&format!("qa_{o}"), &Bench::v_out(name), t);
     }
-    // Measured slots of each output: (slot, rises).
-    let mut settled: Vec<(usize, usize, bool)> = Vec::new();
-    for (o, (pin, follows)) in r.outputs.iter().enumerate() {
-        let mut slots = vec![(1, *follows), (3, !*follows)];
-        for (n, a) in r.asyncs.iter().enumerate() {
-            for slot in async_slots[n] {
-                slots.push((slot, r.out_level(o, a.forces())));
+    b.meas_integ("q", "i(vvdd)", 0.0, t);
+    b.tstop = t;
+    b.tmax = ctx.accuracy.step * (ctx.scale.est(s, load) / STEPS_PER_DELAY).min(ctx.scale.transition(load) / STEPS_PER_TRANSITION);
+    let o = ctx.run(session, &format!("delay_{i}_{j}_{tag}.sp"), &b)?;
+    let level = |name: &str| -> Result<bool> { Ok(o.get(name)? > v / 2.0) };
+    let mut arcs = Vec::new();
+    let (mut before, mut after) = (Vec::new(), Vec::new());
+    let mut ql = 0.0;
+    for (o_k, (name, _)) in r.outputs.iter().enumerate() {
+        before.push(level(&format!("qb_{o_k}"))?);
+        let end = o.get(&format!("qa_{o_k}"))?;
+        after.push(end > v / 2.0);
+        arcs.push(match switched[o_k] {
+            Some(rise) => {
+                // The slot must end settled, or it was too short and the figures are wrong.
+                if (rise && end < 0.95 * v) || (!rise && end > 0.05 * v) {
+                    return Err(Error::Tool(format!("{}: {name} not settled at the end of its slot ({end} V)", o.deck.display())));
+                }
+                let (lo, hi) = (o.get(&format!("lo_{o_k}"))?, o.get(&format!("hi_{o_k}"))?);
+                if rise {
+                    ql += o.get(&format!("ql_{o_k}"))?;
+                }
+                Some((o.get(&format!("d_{o_k}"))? - ev, if rise { hi - lo } else { lo - hi }))
             }
-        }
-        for (slot, rise) in slots {
-            let from = slot as f64 * t;
-            b.meas_cross(&format!("d{slot}_{o}"), pin, v / 2.0, rise, from);
-            b.meas_cross(&format!("lo{slot}_{o}"), pin, ctx.vlo, rise, from);
-            b.meas_cross(&format!("hi{slot}_{o}"), pin, ctx.vhi, rise, from);
-            b.meas_at(&format!("end{slot}_{o}"), &Bench::v_out(pin), from + t);
-            settled.push((o, slot, rise));
-        }
+            None => None,
+        });
     }
-    for slot in [1, 3, 4, 5, 8] {
-        let from = slot as f64 * t;
-        b.meas_integ(&format!("q{slot}"), "i(vvdd)", from, from + t);
-    }
-    for slot in [1, 3] {
-        let from = slot as f64 * t;
-        for (o, (pin, _)) in r.outputs.iter().enumerate() {
-            b.meas_integ(&format!("ql{slot}_{o}"), &Bench::load_current(pin), from, from + t);
-        }
-    }
-    b.tstop = k as f64 * t;
-    b.tmax = t / STEPS_PER_SLOT;
-    // Each output just before each input edge starts and just before the next one (or the
-    // end): what it did on that edge, from which the arcs' types and senses are derived.
-    let edges = b.edges();
-    for (e_k, e) in edges.iter().enumerate() {
-        let next = edges.get(e_k + 1).map(|n| n.start).unwrap_or(b.tstop);
-        for (o, (pin, _)) in r.outputs.iter().enumerate() {
-            b.meas_at(&format!("qb{e_k}_{o}"), &Bench::v_out(pin), e.start);
-            b.meas_at(&format!("qa{e_k}_{o}"), &Bench::v_out(pin), next);
-        }
-    }
-    let o = ctx.run(dir, &format!("delay_{i}_{j}.sp"), &b)?;
-    let mut responses = Vec::new();
-    for (e_k, e) in edges.iter().enumerate() {
-        let levels = r.inputs.iter().map(|p| (p.clone(), b.inputs[p].level_at(e.start) > v / 2.0)).collect();
-        let (mut before, mut after) = (Vec::new(), Vec::new());
-        for out in 0..r.outputs.len() {
-            before.push(o.get(&format!("qb{e_k}_{out}"))? > v / 2.0);
-            after.push(o.get(&format!("qa{e_k}_{out}"))? > v / 2.0);
-        }
-        responses.push(Response { pin: e.pin.clone(), rising: e.rising, levels, before, after });
-    }
-    // Every measured slot must end settled, or the slot was too short and the figures are wrong.
-    for &(out, slot, high) in &settled {
-        let e = o.get(&format!("end{slot}_{out}"))?;
-        if (high && e < 0.95 * v) || (!high && e > 0.05 * v) {
-            return Err(Error::Tool(format!("{}: {} not settled at the end of slot {slot} ({e} V)", o.deck.display(), r.outputs[out].0)));
-        }
-    }
-    let delay = |slot: usize, out: usize| -> Result<f64> { Ok(o.get(&format!("d{slot}_{out}"))? - ev(slot)) };
-    let tran = |slot: usize, out: usize, rise: bool| -> Result<f64> {
-        let (lo, hi) = (o.get(&format!("lo{slot}_{out}"))?, o.get(&format!("hi{slot}_{out}"))?);
-        Ok(if rise { hi - lo } else { lo - hi })
-    };
-    // Internal energy of slot k: supply energy less the leakage over the slot (the mean of
-    // the settled leakage of the states before and after, from the walk) and less the charge
-    // the loads of the rising outputs took from the supply (measured in the same run, so that
-    // integration errors cancel: at 1.2 V and 0.3 pF, C V^2 is thirty times the internal energy).
-    let states = logic(ctx, &b)?;
-    let state_at = |time: f64| -> Result<State> {
-        let (_, levels, iq) = states.iter().rev().find(|s| s.0 <= time).expect("the first entry is at -inf");
-        let iq = iq.ok_or_else(|| Error::Tool(format!("delay bench: the state is not known at {time:e} s")))?;
-        Ok(State { levels: levels.clone(), iq })
-    };
-    let energy = |slot: usize, rising_loads: &[usize]| -> Result<f64> {
-        let from = slot as f64 * t;
-        let q = -o.get(&format!("q{slot}"))?;
-        let leak = (held.current(&state_at(from)?)? + held.current(&state_at(from + t)?)?) / 2.0 * t;
-        let mut ql = 0.0;
-        for out in rising_loads {
-            ql += o.get(&format!("ql{slot}_{out}"))?;
-        }
-        Ok(v * (q - leak - ql))
-    };
-    let rising_with = |state_rises: bool| -> Vec<usize> { (0..r.outputs.len()).filter(|&out| r.outputs[out].1 == state_rises).collect() };
-    let mut clock = Vec::new();
-    let mut asyncs = Vec::new();
-    for (out, (_, follows)) in r.outputs.iter().enumerate() {
-        let (kr, kf) = if *follows { (1, 3) } else { (3, 1) };
-        clock.push([delay(kr, out)?, delay(kf, out)?, tran(kr, out, true)?, tran(kf, out, false)?]);
-        let mut per = Vec::new();
-        for (n, a) in r.asyncs.iter().enumerate() {
-            let rise = r.out_level(out, a.forces());
-            let [lo_clk, hi_clk] = async_slots[n];
-            per.push((delay(lo_clk, out)?.max(delay(hi_clk, out)?), tran(lo_clk, out, rise)?.max(tran(hi_clk, out, rise)?)));
-        }
-        asyncs.push(per);
-    }
-    Ok(DelayPoint {
-        clock,
-        asyncs,
-        state_rise_energy: energy(1, &rising_with(true))?,
-        state_fall_energy: energy(3, &rising_with(false))?,
-        clk_rise_energy: energy(5, &[])?,
-        clk_fall_energy: (energy(4, &[])? + energy(8, &[])?) / 2.0,
-        responses,
-    })
+    // Internal energy: supply energy less the leakage over the slot (the settled leakage of
+    // the state before up to the edge's 50% time, of the state after from there on) and less
+    // the charge the loads of the rising outputs took from the supply (measured in the same
+    // run, so that integration errors cancel: at 1.2 V and 0.3 pF, C V^2 is thirty times the
+    // internal energy).
+    let mut end_state = start.clone();
+    let k = r.inputs.iter().position(|p| *p == pin).expect("an input");
+    end_state.levels[k] = to;
+    end_state.iq = after_iq;
+    let leak = held.current(&start)? * ev + held.current(&end_state)? * (t - ev);
+    let energy = v * (-o.get("q")? - leak - ql);
+    let response = Response { pin: pin.clone(), rising: to, levels: start.level_map(r), before, after };
+    Ok(EventOut { arcs, energy, response })
 }
 
-/// Clock to the first output, rising and falling, at the constraint load with the inputs
-/// settled long before: the figures the constraint searches push out by `constraint_pushout`.
-fn reference(ctx: &Ctx, dir: &Path, s: f64) -> Result<(f64, f64)> {
+/// The events of delay point (slew i, load j), each from its own settled state: the clock
+/// capturing 1 and 0 (clock arcs and the output's energy), each asynchronous input asserted
+/// with the clock at rest and active; at the first load also the clock edges that keep the
+/// state (the clock pin's energy: active keeping 0; to rest keeping 0 and keeping 1).
+fn delay_point(ctx: &Ctx, session: &mut Session, i: usize, j: usize) -> Result<DelayPoint> {
+    let r = &ctx.roles;
+    let rise = event(ctx, session, i, j, Event::Capture { value: true })?;
+    let fall = event(ctx, session, i, j, Event::Capture { value: false })?;
+    let mut responses = vec![rise.response.clone(), fall.response.clone()];
+    let mut clock = Vec::new();
+    for (out, (name, follows)) in r.outputs.iter().enumerate() {
+        let (up, down) = if *follows { (&rise, &fall) } else { (&fall, &rise) };
+        let missing = || Error::Tool(format!("delay point ({i}, {j}): {name} did not switch on the clock"));
+        let (dr, tr) = up.arcs[out].ok_or_else(missing)?;
+        let (df, tf) = down.arcs[out].ok_or_else(missing)?;
+        clock.push([dr, df, tr, tf]);
+    }
+    let mut asyncs = vec![Vec::new(); r.outputs.len()];
+    for a in 0..r.asyncs.len() {
+        let rest = event(ctx, session, i, j, Event::Assert { a, clock_active: false })?;
+        let active = event(ctx, session, i, j, Event::Assert { a, clock_active: true })?;
+        for (out, per) in asyncs.iter_mut().enumerate() {
+            let missing = || Error::Tool(format!("delay point ({i}, {j}): {} did not switch on {}", r.outputs[out].0, r.asyncs[a].pin));
+            let (d0, t0) = rest.arcs[out].ok_or_else(missing)?;
+            let (d1, t1) = active.arcs[out].ok_or_else(missing)?;
+            per.push((d0.max(d1), t0.max(t1)));
+        }
+        responses.push(rest.response);
+        responses.push(active.response);
+    }
+    let (mut clk_rise_energy, mut clk_fall_energy) = (f64::NAN, f64::NAN);
+    if j == 0 {
+        let up = event(ctx, session, i, j, Event::Clock { to_active: true, iq: false })?;
+        let down0 = event(ctx, session, i, j, Event::Clock { to_active: false, iq: false })?;
+        let down1 = event(ctx, session, i, j, Event::Clock { to_active: false, iq: true })?;
+        (clk_rise_energy, clk_fall_energy) = (up.energy, (down0.energy + down1.energy) / 2.0);
+        responses.extend([up.response, down0.response, down1.response]);
+    }
+    let (state_rise_energy, state_fall_energy) = (rise.energy, fall.energy);
+    Ok(DelayPoint { clock, asyncs, state_rise_energy, state_fall_energy, clk_rise_energy, clk_fall_energy, responses })
+}
+
+/// Clock to the first output rising (`rise`) or falling at the constraint load and slew `s`,
+/// from the settled state before the capture: the figures the constraint searches push out
+/// by `constraint_pushout`.
+fn reference(ctx: &Ctx, session: &mut Session, s: f64, rise: bool) -> Result<f64> {
+    let r = &ctx.roles;
     let load = ctx.loads[0];
     let t = ctx.slot(s, load);
-    let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
-    let v = ctx.vdd();
-    let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
-    let mut b = capture_opening(ctx, &format!("constraint reference slew {s:e}"), load, t, f, ff)?;
-    let q = ctx.roles.outputs[0].0.clone();
-    let (kr, kf) = first_output_slots(ctx);
-    b.meas_cross("dr", &q, v / 2.0, true, kr as f64 * t);
-    b.meas_cross("df", &q, v / 2.0, false, kf as f64 * t);
-    b.tstop = 4.0 * t;
-    b.tmax = t / STEPS_PER_SLOT;
-    let o = ctx.run(dir, &format!("reference_{}.sp", (s * 1e15).round()), &b)?;
-    Ok((o.get("dr")? - ev(kr), o.get("df")? - ev(kf)))
+    let f = ctx.ramp(s);
+    // The state that makes the first output rise (or fall) when the clock captures it.
+    let captured = rise == r.outputs[0].1;
+    let ev = LEAD * t + f / 2.0;
+    let mut b = ctx.bench_at(&format!("constraint reference slew {s:e}"), load, &ctx.released(captured, !captured))?;
+    b.ramp(&r.clock, ev, ctx.volts(r.clock_level(true)), f)?;
+    let q = r.outputs[0].0.clone();
+    b.meas_cross("d", &q, ctx.vdd() / 2.0, rise, 0.0);
+    b.tstop = t;
+    b.tmax = ctx.accuracy.step * ctx.scale.est(s, load) / SEARCH_STEPS_PER_DELAY;
+    let o = ctx.run(session, &format!("reference_{}_{}.sp", (s * 1e15).round(), if rise { "rise" } else { "fall" }), &b)?;
+    Ok(o.get("d")? - ev)
 }
 
 fn inner_nodes(n: &CellNetlist) -> Result<Vec<String>> {

@@ -1,47 +1,52 @@
-//! Workers: each owns one run folder and runs one ngspice (one thread) at a time. Jobs are
-//! taken in order from a shared counter; results land at their job's index, so the outcome
-//! does not depend on which worker ran what.
+//! Workers: each owns one run folder and one running ngspice (one thread, spice::Session),
+//! which keeps the circuits it has read for the next jobs. Jobs are taken in order from a
+//! shared counter; results land at their job's index, so the outcome does not depend on which
+//! worker ran what (a job's runs depend only on the job: a run gives the same figures after
+//! any other run on its worker; tests/liberty.rs compares a fresh corner, a regeneration and the
+//! committed Liberty byte for byte, each run on other workers after other runs).
 
 use crate::error::Result;
 use crate::kit::Kit;
-use std::path::{Path, PathBuf};
+use crate::spice::{Counts, Session};
+use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 pub struct Pool {
-    pub dirs: Vec<PathBuf>,
+    workers: Vec<Mutex<Session>>,
 }
 
 impl Pool {
-    /// `workers` run folders under `root` (w0, w1 ...), each with the kit's .spiceinit.
+    /// `workers` run folders under `root` (w0, w1 ...), an ngspice running in each.
     pub fn new(kit: &Kit, root: &Path, workers: usize) -> Result<Pool> {
-        let mut dirs = Vec::new();
+        let mut v = Vec::new();
         for k in 0..workers.max(1) {
-            let d = root.join(format!("w{k}"));
-            crate::spice::prepare(kit, &d)?;
-            dirs.push(d);
+            v.push(Mutex::new(Session::start(kit, &root.join(format!("w{k}")))?));
         }
-        Ok(Pool { dirs })
+        Ok(Pool { workers: v })
     }
 
-    /// Runs `f(dir, job)` for every job; the first failing job (by index) is the error.
-    pub fn run<J: Sync, T: Send>(&self, jobs: &[J], f: impl Fn(&Path, &J) -> Result<T> + Sync) -> Result<Vec<T>> {
+    /// Runs `f(session, job)` for every job; the first failing job (by index) is the error.
+    pub fn run<J: Sync, T: Send>(&self, jobs: &[J], f: impl Fn(&mut Session, &J) -> Result<T> + Sync) -> Result<Vec<T>> {
         let next = AtomicUsize::new(0);
         let slots: Vec<Mutex<Option<Result<T>>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
         std::thread::scope(|scope| {
-            for dir in &self.dirs {
+            for worker in &self.workers {
                 let (next, slots, f) = (&next, &slots, &f);
-                scope.spawn(move || loop {
-                    let i = next.fetch_add(1, Ordering::SeqCst);
-                    if i >= jobs.len() {
-                        break;
-                    }
-                    let r = f(dir, &jobs[i]);
-                    let failed = r.is_err();
-                    *slots[i].lock().unwrap() = Some(r);
-                    if failed {
-                        // Stop handing out work; the others finish their current job.
-                        next.store(jobs.len(), Ordering::SeqCst);
+                scope.spawn(move || {
+                    let mut session = worker.lock().unwrap_or_else(|e| e.into_inner());
+                    loop {
+                        let i = next.fetch_add(1, Ordering::SeqCst);
+                        if i >= jobs.len() {
+                            break;
+                        }
+                        let r = f(&mut session, &jobs[i]);
+                        let failed = r.is_err();
+                        *slots[i].lock().unwrap() = Some(r);
+                        if failed {
+                            // Stop handing out work; the others finish their current job.
+                            next.store(jobs.len(), Ordering::SeqCst);
+                        }
                     }
                 });
             }
@@ -60,5 +65,14 @@ impl Pool {
             Some(e) => Err(e),
             None => Ok(out),
         }
+    }
+
+    /// Ends every worker's ngspice; what they cost together.
+    pub fn close(self) -> Counts {
+        let mut c = Counts::default();
+        for w in self.workers {
+            c.add(&w.into_inner().unwrap_or_else(|e| e.into_inner()).close());
+        }
+        c
     }
 }

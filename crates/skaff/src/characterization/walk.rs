@@ -1,6 +1,8 @@
-//! The leakage walk: one transient that moves one input a slot through every state the cell
-//! can reach (every input's level and the state), measuring the charge each input transition
-//! draws (pin capacitance); then the leakage of each state it visited, from a DC point.
+//! The leakage walk: the states the cell can reach (every input's level and the state), and
+//! the input moves between them, planned from the function statement. Each state's leakage
+//! and DC solution come from one DC deck (every later bench starts from such a solution); each
+//! move's input charge (pin capacitance) from a transient that starts from the settled state
+//! before it.
 //!
 //! The walk is planned from the function statement: from the state with every asynchronous
 //! input asserted, the clock at rest and the synchronous inputs low, it goes each time to the
@@ -12,11 +14,11 @@
 //! (tests/cases/liberty/walk_0p30.sp) repeats.
 
 use super::bench::{Bench, Pwl};
-use super::{inner_nodes, Ctx, Roles, LEAD, STEPS_PER_SLOT, WALK_SLOT_DELAYS};
+use super::{inner_nodes, Ctx, Roles, CAP_STEPS_PER_RAMP, LEAD, STEPS_PER_DELAY, STEPS_PER_SLOT};
 use crate::error::{Error, Result};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
-use std::path::Path;
+use crate::spice::Session;
 
 /// A static state of the cell: every input's level (in Roles::inputs order) and the state.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -157,94 +159,115 @@ pub fn plan(roles: &Roles) -> Result<Plan> {
     Ok(Plan { start, start_iq, moves })
 }
 
-/// What the walk found: leakage by state, pin capacitances, supply currents.
+/// What the walk found: leakage by state, pin capacitances, supply currents, and the DC
+/// solution of every state (the settled state every other bench starts from).
 #[derive(Debug, Clone)]
 pub struct Walk {
     pub leakage: Vec<(String, f64)>,
-    pub caps: Vec<(String, f64, f64)>,
     pub currents: Vec<(State, f64)>,
+    /// Each state's node voltages: the outputs (by pin name) and the cell's inner nodes.
+    pub solutions: Vec<(State, Vec<(String, f64)>)>,
+    /// Each state's settled current out of every input's source (A), by pin.
+    pub pin_currents: Vec<(State, Vec<(String, f64)>)>,
 }
 
 impl Walk {
     pub fn current(&self, s: &State) -> Result<f64> {
         self.currents.iter().find(|c| c.0 == *s).map(|c| c.1).ok_or_else(|| Error::Tool(format!("leakage walk: state {s:?} not visited")))
     }
+    pub fn pin_current(&self, s: &State, pin: &str) -> Result<f64> {
+        let c = self.pin_currents.iter().find(|c| c.0 == *s).ok_or_else(|| Error::Tool(format!("leakage walk: state {s:?} not visited")))?;
+        c.1.iter().find(|p| p.0 == pin).map(|p| p.1).ok_or_else(|| Error::Tool(format!("leakage walk: no current of {pin}")))
+    }
+    pub fn solution(&self, s: &State) -> Result<&[(String, f64)]> {
+        self.solutions.iter().find(|c| c.0 == *s).map(|c| c.1.as_slice()).ok_or_else(|| Error::Tool(format!("leakage walk: state {s:?} not visited, no settled state to start from")))
+    }
 }
 
-/// Runs the walk, measuring the charge each input transition draws from its source; returns
-/// the capacitances (pin, rise, fall) and the states in the order first visited.
-#[allow(clippy::type_complexity)]
-pub fn capacitance_walk(ctx: &Ctx, dir: &Path) -> Result<(Vec<(String, f64, f64)>, Vec<State>)> {
-    let roles = &ctx.roles;
-    let plan = plan(roles)?;
-    let s = ctx.fast();
-    let load = ctx.loads[0];
-    // Long slots: subthreshold nodes settle slowly after a transition (at 0.3 V the supply
-    // current is still 20% high three clk-to-Q after an edge, within 1% after thirty). The
-    // step stays that of a short slot, so that the input charges are integrated finely.
-    let short = 3.0 * ctx.slot(s, load);
-    let t = WALK_SLOT_DELAYS / 3.0 * short;
-    let f = ctx.ramp(s);
-    let v = ctx.vdd();
-    let volts = |b: bool| if b { v } else { 0.0 };
-    let mut b = ctx.new_bench("leakage and pin capacitance walk", load);
-    for (pin, l) in roles.inputs.iter().zip(&plan.start) {
-        b.input(pin, volts(*l));
-    }
+/// The states of the walk in the order first visited, with the slot that reaches each.
+pub fn visited(roles: &Roles, plan: &Plan) -> Result<Vec<(usize, State)>> {
     let mut cur = (plan.start.clone(), plan.start_iq);
     let mut states: Vec<(usize, State)> = Vec::new();
     if let Some(q) = plan.start_iq {
         states.push((0, State { levels: plan.start.clone(), iq: q }));
-        b.meas_at("q0", &Bench::v_out(&roles.outputs[0].0), t);
     }
-    let mut charges: Vec<(usize, bool, usize)> = Vec::new();
     for (m, &(k, to)) in plan.moves.iter().enumerate() {
-        let slot = m + 1;
-        let t0 = slot as f64 * t;
         let pin = &roles.inputs[k];
-        b.ramp(pin, t0 + LEAD * t + f / 2.0, volts(to), f)?;
-        // The charge of the transition: over a short window, less the source's settled
-        // (leakage) current over that window: a pin that drives a transparent latch carries a
-        // steady current that is not capacitance.
-        let src = format!("i(v{})", pin.to_lowercase());
-        b.meas_integ(&format!("c{slot}"), &src, t0, t0 + short);
-        b.meas_avg(&format!("cl{slot}"), &src, t0 + 0.9 * t, t0 + t);
-        charges.push((k, to, slot));
         let levels: BTreeMap<String, bool> = roles.inputs.iter().cloned().zip(cur.0.iter().copied()).collect();
         cur.1 = roles.function.respond(&levels, pin, to, cur.1)?;
         cur.0[k] = to;
         let q = cur.1.ok_or_else(|| Error::Tool(format!("leakage walk: the state is not known after moving {pin}")))?;
         let state = State { levels: cur.0.clone(), iq: q };
         if !states.iter().any(|(_, s)| *s == state) {
-            b.meas_at(&format!("q{slot}"), &Bench::v_out(&roles.outputs[0].0), t0 + t);
-            states.push((slot, state));
+            states.push((m + 1, state));
         }
     }
-    b.tstop = (plan.moves.len() + 1) as f64 * t;
-    b.tmax = short / STEPS_PER_SLOT;
-    let o = ctx.run(dir, "walk.sp", &b)?;
-    let mut visited = Vec::new();
-    for (slot, st) in &states {
-        let qv = o.get(&format!("q{slot}"))?;
-        let high = roles.out_level(0, st.iq);
-        if (high && qv < 0.9 * v) || (!high && qv > 0.1 * v) {
-            return Err(Error::Tool(format!("{}: {} is {qv} V in state slot {slot}, expected {}", o.deck.display(), roles.outputs[0].0, high as u8)));
+    Ok(states)
+}
+
+/// The input moves of the walk, each from the settled state before it: (state before, index
+/// into Roles::inputs, level moved to, state after).
+pub fn moves(roles: &Roles) -> Result<Vec<(State, usize, bool, State)>> {
+    let plan = plan(roles)?;
+    let mut cur = (plan.start.clone(), plan.start_iq);
+    let mut out = Vec::new();
+    for &(k, to) in &plan.moves {
+        let pin = &roles.inputs[k];
+        let levels: BTreeMap<String, bool> = roles.inputs.iter().cloned().zip(cur.0.iter().copied()).collect();
+        let next = roles.function.respond(&levels, pin, to, cur.1)?;
+        let mut after = cur.0.clone();
+        after[k] = to;
+        // A move from a state not known yet (a flop without asynchronous inputs, before its
+        // first capture) is not measured; the walk makes every move again later.
+        if let (Some(q0), Some(q1)) = (cur.1, next) {
+            out.push((State { levels: cur.0.clone(), iq: q0 }, k, to, State { levels: after.clone(), iq: q1 }));
         }
-        visited.push(st.clone());
+        cur = (after, next);
     }
-    let mut caps = Vec::new();
-    for (k, pin) in roles.inputs.iter().enumerate() {
-        let mean = |rise: bool| -> Result<f64> {
-            let ks: Vec<usize> = charges.iter().filter(|x| x.0 == k && x.1 == rise).map(|x| x.2).collect();
-            let mut sum = 0.0;
-            for s in &ks {
-                sum += (o.get(&format!("c{s}"))? - o.get(&format!("cl{s}"))? * short).abs() / v;
-            }
-            Ok(sum / ks.len().max(1) as f64)
-        };
-        caps.push((pin.clone(), mean(true)?, mean(false)?));
+    Ok(out)
+}
+
+/// The charge one input move draws from its source (C): from the settled state before it,
+/// the pin ramps at the fastest slew, and its source's current is integrated over three slots
+/// of the fastest delay point (times the settling factor), less the settled current of the
+/// state after it (DC, from `held`) over that window: a pin that drives a transparent latch
+/// carries a steady current that is not capacitance.
+pub fn move_charge(ctx: &Ctx, session: &mut Session, m: &(State, usize, bool, State), n: usize) -> Result<f64> {
+    let roles = &ctx.roles;
+    let held = ctx.held.as_ref().expect("the settled states are known before the pin capacitances");
+    let (before, k, to, after) = m;
+    let s = ctx.fast();
+    let load = ctx.loads[0];
+    let base = 3.0 * ctx.base_slot(s, load);
+    let window = base * ctx.accuracy.settle;
+    let f = ctx.ramp(s);
+    let pin = &roles.inputs[*k];
+    let mut b = ctx.bench_at(&format!("pin capacitance: {pin} to {}", *to as u8), load, before)?;
+    b.ramp(pin, LEAD * base + f / 2.0, ctx.volts(*to), f)?;
+    let src = format!("i(v{})", pin.to_lowercase());
+    b.meas_integ("c", &src, 0.0, window);
+    b.meas_at("q", &Bench::v_out(&roles.outputs[0].0), window);
+    b.tstop = window;
+    b.tmax = ctx.accuracy.step * (ctx.scale.est(s, load) / STEPS_PER_DELAY).min(f / CAP_STEPS_PER_RAMP);
+    let o = ctx.run(session, &format!("cap_{n}_{}_{}.sp", pin.to_lowercase(), *to as u8), &b)?;
+    let v = ctx.vdd();
+    let qv = o.get("q")?;
+    let high = roles.out_level(0, after.iq);
+    if (high && qv < 0.9 * v) || (!high && qv > 0.1 * v) {
+        return Err(Error::Tool(format!("{}: {} is {qv} V after moving {pin}, expected {}", o.deck.display(), roles.outputs[0].0, high as u8)));
     }
-    Ok((caps, visited))
+    Ok(o.get("c")? - held.pin_current(after, pin)? * window)
+}
+
+/// Pin capacitances (pin, rise, fall) from the charges of the walk's moves: |charge| / VDD,
+/// the mean over the moves of each pin and direction.
+pub fn capacitances(ctx: &Ctx, moves: &[(State, usize, bool, State)], charges: &[f64]) -> Vec<(String, f64, f64)> {
+    let v = ctx.vdd();
+    let mean = |k: usize, rise: bool| -> f64 {
+        let q: Vec<f64> = moves.iter().zip(charges).filter(|(m, _)| m.1 == k && m.2 == rise).map(|(_, c)| c.abs() / v).collect();
+        q.iter().sum::<f64>() / q.len().max(1) as f64
+    };
+    ctx.roles.inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), mean(k, true), mean(k, false))).collect()
 }
 
 /// Slots of the leakage run that bring each flop into its state (a few edges, then quiet).
@@ -256,7 +279,7 @@ const HOLD_SLOTS: f64 = 30.0;
 /// Why DC: after an edge the supply current settles slowly and not in proportion to the delays
 /// (at 1.2 V still 13% high 2 us after it, within 0.1% of DC only after 40 us), and a long
 /// transient's last digits follow its step; the DC point is the settled state itself.
-pub fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
+pub fn held_leakage(ctx: &Ctx, session: &mut Session, states: &[State]) -> Result<Walk> {
     let roles = &ctx.roles;
     // Flop k's nets: its own supply, inputs and outputs, a shared VSS.
     let net_of = |pin: &str, k: usize| -> String {
@@ -270,7 +293,7 @@ pub fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
     let v = ctx.vdd();
     let volts = |b: bool| if b { v } else { 0.0 };
     let load = ctx.loads[0];
-    let slot = ctx.slot(ctx.fast(), load);
+    let slot = ctx.base_slot(ctx.fast(), load);
     let f = ctx.ramp(ctx.fast());
     let ev = |k: f64| k * slot + LEAD * slot + f / 2.0;
     let t_end = HOLD_SLOTS * slot;
@@ -332,7 +355,7 @@ pub fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
         }
     }
     d.push_str(".end\n");
-    let o = ctx.spice(dir, "leakage_reach.sp", &d)?;
+    let o = ctx.run_deck(session, "leakage_reach.sp", &d)?;
     // The DC deck: the same flops, inputs at their final levels, every node set to where the
     // transient left it.
     let mut dc = Bench::head(&ctx.set, "leakage of the held states: DC from the reached states");
@@ -354,15 +377,40 @@ pub fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
             dc.push_str(&format!(".nodeset v(x{k}.{n})={:e}\n", o.get(&format!("n{k}_{j}"))?));
         }
     }
-    dc.push_str(".control\nop\n");
+    // Every node of every flop printed with ten digits: the settled states the benches start from.
+    dc.push_str(".control\nset numdgt=10\nop\n");
     for k in 0..states.len() {
         dc.push_str(&format!("let l{k} = i(vvdd{k})\nlet q{k} = v({first}{k})\nprint l{k} q{k}\n"));
+        for (o, _) in &roles.outputs {
+            dc.push_str(&format!("let o{k}_{0} = v({0}{k})\nprint o{k}_{0}\n", o.to_lowercase()));
+        }
+        for j in 0..inner.len() {
+            dc.push_str(&format!("let n{k}_{j} = v(x{k}.{})\nprint n{k}_{j}\n", inner[j]));
+        }
+        for (j, pin) in roles.inputs.iter().enumerate() {
+            dc.push_str(&format!("let i{k}_{j} = i(v{}{k})\nprint i{k}_{j}\n", pin.to_lowercase()));
+        }
     }
-    dc.push_str(".endc\n.end\n");
-    let o = ctx.spice(dir, "leakage_dc.sp", &dc)?;
+    dc.push_str("set numdgt=6\n.endc\n.end\n");
+    let o = ctx.run_deck(session, "leakage_dc.sp", &dc)?;
     let mut leak = Vec::new();
     let mut currents = Vec::new();
+    let mut solutions = Vec::new();
+    let mut pin_currents = Vec::new();
     for (k, st) in states.iter().enumerate() {
+        let mut nodes = Vec::new();
+        for (out, _) in &roles.outputs {
+            nodes.push((out.clone(), o.get(&format!("o{k}_{}", out.to_lowercase()))?));
+        }
+        for (j, n) in inner.iter().enumerate() {
+            nodes.push((n.clone(), o.get(&format!("n{k}_{j}"))?));
+        }
+        solutions.push((st.clone(), nodes));
+        let mut pins = Vec::new();
+        for (j, pin) in roles.inputs.iter().enumerate() {
+            pins.push((pin.clone(), o.get(&format!("i{k}_{j}"))?));
+        }
+        pin_currents.push((st.clone(), pins));
         let qv = o.get(&format!("q{k}"))?;
         let high = roles.out_level(0, st.iq);
         if (high && qv < 0.9 * v) || (!high && qv > 0.1 * v) {
@@ -372,7 +420,7 @@ pub fn held_leakage(ctx: &Ctx, dir: &Path, states: &[State]) -> Result<Walk> {
         leak.push((st.when(roles), i * v));
         currents.push((st.clone(), i));
     }
-    Ok(Walk { leakage: leak, caps: Vec::new(), currents })
+    Ok(Walk { leakage: leak, currents, solutions, pin_currents })
 }
 
 #[cfg(test)]

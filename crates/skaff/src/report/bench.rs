@@ -543,7 +543,7 @@ pub fn setup(kit: &Kit, c: &OnBench, p: &SetupPoint, r: f64, s: &SetupSearch, di
     if !ok {
         return Err(Error::Tool(format!("{what}: the reference (input settled long before) fails, folder {}", dir.display())));
     }
-    let pass = crate::characterization::search::bisect(t.lo, t.hi, p.steps, |step, x| Ok(judge(Some(x), &format!("{stem}_{step}.sp"), reference)?.0))?
+    let pass = crate::characterization::grid::bisect(t.lo, t.hi, p.steps, |step, x| Ok(judge(Some(x), &format!("{stem}_{step}.sp"), reference)?.0))?
         .ok_or_else(|| Error::Tool(format!("{what}: the search did not bracket the setup in [{:e}, {:e}] s (folder {})", t.lo, t.hi, dir.display())))?;
     Ok(Setup { search: s.clone(), setup_s: pass, reference_s: reference, runs: 1 + p.steps as usize })
 }

@@ -188,7 +188,7 @@ pub fn measure_with(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: 
     let pool = Pool::new(kit, &dir.join("runs"), workers)?;
     let mut simulations = 0;
     // Delay, energy and leakage: one job a supply.
-    let figures = pool.run(&supplies, |d, s| bench::run(kit, &on_bench, s, &d.join(&s.corner.name)))?;
+    let figures = pool.run(&supplies, |w, s| bench::run(kit, &on_bench, s, &w.dir().join(&s.corner.name)))?;
     simulations += 2 * supplies.len();
 
     // Setup at the profile's supply: one job a column and search.
@@ -199,9 +199,9 @@ pub fn measure_with(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: 
             jobs.push((k, s));
         }
     }
-    let found = pool.run(&jobs, |d, (k, s)| {
+    let found = pool.run(&jobs, |w, (k, s)| {
         let b = &figures[0][*k];
-        bench::setup(kit, &on_bench[*k], &point, b.rise_s.max(b.fall_s), s, d)
+        bench::setup(kit, &on_bench[*k], &point, b.rise_s.max(b.fall_s), s, w.dir())
     })?;
     simulations += found.iter().map(|s| s.runs).sum::<usize>();
 

@@ -2,7 +2,8 @@
 //! skaff_sg13g2_<corner>, units and thresholds from the spec. Also a small Liberty reader,
 //! so that tests can compare committed and regenerated files figure by figure.
 
-use crate::characterization::{Characterization, Table};
+use crate::characterization::search::{Check, Search};
+use crate::characterization::{Characterization, Roles, Table};
 use crate::error::{Error, Result};
 use crate::spec::Spec;
 use std::fmt::Write;
@@ -29,6 +30,10 @@ pub fn library_name(spec: &Spec, corner: &str) -> String {
 /// Six significant digits, no exponent, trailing zeros dropped: the same figure always
 /// prints the same way.
 pub fn num(x: f64) -> String {
+    // A figure not measured (a sample of the tables) shows as NaN, never as a number.
+    if x.is_nan() {
+        return "NaN".into();
+    }
     if x == 0.0 || !x.is_finite() {
         return "0".into();
     }
@@ -484,6 +489,41 @@ fn collect(g: &Group, prefix: &str, out: &mut Vec<(String, f64)>) {
     for sub in &g.groups {
         collect(sub, &path, out);
     }
+}
+
+/// The figure a Liberty gives for a search of the characterizer (s), for a regeneration to
+/// start from: the constraint table of the search's pin, type and edge at its point, or the
+/// pin's minimum pulse width at its slew (the worse of the two searches of a width). None
+/// where the file has no such figure.
+pub fn search_figure(lib: &Group, roles: &Roles, s: &Search) -> Option<f64> {
+    let path = search_path(lib, roles, s)?;
+    figures(lib).into_iter().find(|f| f.0 == path).map(|f| f.1 * NS)
+}
+
+/// The path (`figures`) of the figure a search of the characterizer gives.
+pub fn search_path(lib: &Group, roles: &Roles, s: &Search) -> Option<String> {
+    let edge = if roles.rising { "rising" } else { "falling" };
+    let (pin, kind, table) = match &s.check {
+        Check::Setup { pin, to } => (pin.as_str(), format!("setup_{edge}"), if *to { "rise_constraint" } else { "fall_constraint" }),
+        Check::Hold { pin, to } => (pin.as_str(), format!("hold_{edge}"), if *to { "rise_constraint" } else { "fall_constraint" }),
+        Check::Recovery { a } | Check::Removal { a } => {
+            let ap = roles.asyncs.get(*a)?;
+            let kind = if matches!(s.check, Check::Recovery { .. }) { "recovery" } else { "removal" };
+            // The constraint is on the releasing edge: rising for an active-low input.
+            (ap.pin.as_str(), format!("{kind}_{edge}"), if ap.asserted() { "fall_constraint" } else { "rise_constraint" })
+        }
+        Check::ClockPulse { high, .. } => (roles.clock.as_str(), "min_pulse_width".to_string(), if *high { "rise_constraint" } else { "fall_constraint" }),
+        Check::AsyncPulse { a, .. } => {
+            let ap = roles.asyncs.get(*a)?;
+            (ap.pin.as_str(), "min_pulse_width".to_string(), if ap.asserted() { "rise_constraint" } else { "fall_constraint" })
+        }
+    };
+    let figs = figures(lib);
+    let table_of = |p: &str| p.contains(&format!("/pin({pin})/timing(")) && p.contains(&format!(",{kind},")) && p.contains(&format!("/{table}("));
+    // The table's width: the number of its index_2 entries (a pulse width's table has none).
+    let cols = figs.iter().filter(|f| table_of(&f.0) && f.0.contains("/index_2[")).count();
+    let k = if s.check.is_pulse() { s.con } else { s.rel * cols + s.con };
+    figs.into_iter().map(|f| f.0).find(|p| table_of(p) && p.ends_with(&format!("/values[{k}]")))
 }
 
 /// Every word of a Liberty file that is not a number, with a path naming where it is: each

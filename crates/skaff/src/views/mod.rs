@@ -47,36 +47,62 @@ pub fn write_layout_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, out
     Ok(vec![cdl, lef])
 }
 
-/// The corners a profile's Liberty files are made for in this release.
+/// The corners a profile's Liberty files are made for: its home corners, then the 1.2 V
+/// corners at which a block with kit glue is timed (Spec::profile_corners).
 pub fn liberty_corners(spec: &Spec, profile: &str) -> Result<Vec<String>> {
-    let p = spec.profile(profile)?;
-    // The profile's typical corner and the 1.2 V typical corner (kit glue is timed there).
-    let mut v = vec![p.home_corners.first().cloned().ok_or_else(|| Error::Input(format!("profile {profile}: no home corner")))?];
-    if !v.contains(&"tt_1p20V_25C".to_string()) {
-        v.push("tt_1p20V_25C".into());
+    spec.profile_corners(profile)
+}
+
+/// Where a characterization's searches start: from scratch, or at the figures of Liberty
+/// files already written (a regeneration: each search first checks its committed figure's
+/// grid bracket, two runs, and searches on only where it does not hold).
+#[derive(Debug, Clone)]
+pub enum Searches {
+    Fresh,
+    From(PathBuf),
+}
+
+/// Characterizes `cell` at one corner (build/characterization/<cell>/<corner>), its searches
+/// starting as `searches` says (a corner without a file in that folder starts fresh).
+pub fn characterize_corner(spec: &Spec, kit: &Kit, cell: &str, netlist: &characterization::netlist_source::CellNetlist, corner: &str, workers: usize, out_root: &Path, searches: &Searches, accuracy: characterization::Accuracy) -> Result<Characterization> {
+    let committed = match searches {
+        Searches::Fresh => None,
+        Searches::From(dir) => {
+            let path = dir.join(liberty::liberty_file(&spec.cell_name(cell), corner));
+            match std::fs::read_to_string(&path) {
+                Ok(text) => Some(liberty::parse(&text).map_err(|e| Error::Input(format!("{}: {e}", path.display())))?),
+                Err(_) => None,
+            }
+        }
+    };
+    let roles = characterization::Roles::of(&crate::cells::function(cell)?)?;
+    let hint = |s: &characterization::search::Search| committed.as_ref().and_then(|lib| liberty::search_figure(lib, &roles, s));
+    let mut opts = Options::new(workers, out_root.join(cell).join(corner));
+    opts.accuracy = accuracy;
+    if committed.is_some() {
+        opts.hints = Some(&hint);
     }
-    for c in &v {
-        spec.corner(c)?;
-    }
-    Ok(v)
+    characterization::characterize(spec, kit, cell, netlist, corner, &opts)
 }
 
 /// Characterizes `cell` at every Liberty corner of `profile` (build/characterization/...).
-pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path) -> Result<Vec<Characterization>> {
+pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path, searches: &Searches) -> Result<Vec<Characterization>> {
     spec.cell(cell)?;
     let netlist = characterization::netlist_source::for_cell(spec, kit, cell, profile, &out_root.join(cell))?;
     let mut chars = Vec::new();
     for corner in liberty_corners(spec, profile)? {
-        let opts = Options { workers, run_dir: out_root.join(cell).join(&corner) };
-        chars.push(characterization::characterize(spec, kit, cell, &netlist, &corner, &opts)?);
+        let ch = characterize_corner(spec, kit, cell, &netlist, &corner, workers, out_root, searches, characterization::Accuracy::default())?;
+        eprintln!("{}", ch.cost_line());
+        chars.push(ch);
     }
     Ok(chars)
 }
 
 /// The Liberty files (one a corner) and the Verilog model, written into `dir`. Everything is
-/// characterized before the first write.
-pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path) -> Result<Vec<PathBuf>> {
-    let chars = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"))?;
+/// characterized before the first write; the searches start at the figures of the files
+/// already in `dir` (`searches`).
+pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path, searches: &Searches) -> Result<Vec<PathBuf>> {
+    let chars = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"), searches)?;
     let mut files: Vec<(PathBuf, String)> = Vec::new();
     for ch in &chars {
         files.push((dir.join(liberty::file_name(ch)), liberty::write(spec, ch)?));

@@ -8,6 +8,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+pub mod session;
+pub use session::{Counts, Run, Session};
+
 /// The .lib line for a corner's model section (mos_tt, mos_ss, mos_tt_mismatch ...).
 pub fn models_line(section: &str) -> String {
     format!(".lib cornerMOSlv.lib {section}")
@@ -56,18 +59,21 @@ pub fn run(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
     let all = format!("{stdout}\n{stderr}");
-    // A measurement that finds no crossing is not a failed run: it is left unset, and
-    // RunOutput::get names it.
-    let failed_measure = |l: &str| l.trim_start().starts_with("Error: measure");
-    for bad in ["Timestep too small", "singular matrix", "Could not find library file", "Error on line", "no such vector", "simulation(s) aborted", "doAnalyses: TRAN:  Timestep", "Error: "] {
-        if let Some(line) = all.lines().find(|l| l.contains(bad) && !failed_measure(l)) {
-            return Err(Error::Tool(format!("ngspice {} failed: {}", path.display(), line.trim())));
-        }
+    if let Some(line) = all.lines().find(|l| failed_run_line(l)) {
+        return Err(Error::Tool(format!("ngspice {} failed: {}", path.display(), line.trim())));
     }
     if !out.status.success() {
         return Err(Error::Tool(format!("ngspice {} exited with {}: {}", path.display(), out.status, stderr.lines().last().unwrap_or(""))));
     }
     Ok(RunOutput { deck: path, measures: parse_measures(&stdout), stdout })
+}
+
+/// A line of ngspice's output that means the run failed. A measurement that finds no crossing
+/// is not a failed run: it is left unset, and RunOutput::get names it.
+pub fn failed_run_line(l: &str) -> bool {
+    let failed_measure = l.trim_start().starts_with("Error: measure");
+    let bad = ["Timestep too small", "singular matrix", "Could not find library file", "Error on line", "no such vector", "simulation(s) aborted", "doAnalyses: TRAN:  Timestep", "Nodeset on non-existent node", "Error: "];
+    !failed_measure && bad.iter().any(|b| l.contains(b))
 }
 
 /// `name = value` lines of .meas (and of `print` of scalars); failed measurements are left out.

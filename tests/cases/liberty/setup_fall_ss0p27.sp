@@ -1,0 +1,32 @@
+* Independent bench: setup_rising, fall_constraint (D falls before CLK) at 0.27 V ss -40 C, 1 fF.
+* Q is set to 1 by a fast CLK edge at 0.6 ms; CLK falls at 1.08 ms; the checked edge (ramp
+* clk_ramp) is at t_clk. XR: D falls at 1.14 ms; XP, XF: D falls (ramp pin_ramp, 50%)
+* off_pass, off_fail before t_clk. Q must fall.
+* The stimulus of setup_fall_0p30.sp on a 600x longer time scale (ss delays are 500-640x those at
+* tt 0.3 V, slews 300x).
+.lib cornerMOSlv.lib mos_ss
+.temp -40
+.option reltol=1e-4
+.include dut.spice
+.include params.spice
+.param t_clk=3000u
+VDD vdd 0 0.27
+VRB rb 0 PWL(0 0 300u 0 306u 0.27)
+VCLK clk 0 PWL(0 0 597u 0 603u 0.27 1077u 0.27 1083u 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.27)
+VDR dr 0 PWL(0 0.27 1137u 0.27 1143u 0)
+VDP dp 0 PWL(0 0.27 {t_clk-off_pass-pin_ramp/2} 0.27 {t_clk-off_pass+pin_ramp/2} 0)
+VDF df 0 PWL(0 0.27 {t_clk-off_fail-pin_ramp/2} 0.27 {t_clk-off_fail+pin_ramp/2} 0)
+XR qr clk dr rb vdd 0 dut
+XP qp clk dp rb vdd 0 dut
+XF qf clk df rb vdd 0 dut
+CR qr 0 1f
+CP qp 0 1f
+CF qf 0 1f
+.tran 1.2u 4800u 0 6u
+.meas tran q_set find v(qr) at=1080u
+.meas tran cq_ref trig v(clk) val=0.135 rise=2 targ v(qr) val=0.135 fall=1
+.meas tran cq_pass trig v(clk) val=0.135 rise=2 targ v(qp) val=0.135 fall=1
+.meas tran cq_fail trig v(clk) val=0.135 rise=2 targ v(qf) val=0.135 fall=1
+.meas tran end_pass find v(qp) at=4800u
+.meas tran end_fail find v(qf) at=4800u
+.end

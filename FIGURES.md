@@ -16,6 +16,16 @@ short. No release is cut while this table holds a row. The rows are printed by
 | setup on D fall of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no longer than the kit's: sg13g2_dfrbp_1 312.8 ns, sg13g2_mux2_1+sg13g2_dfrbpq_1 587.2 ns | 899.0 ns (+187% over sg13g2_dfrbp_1, +53% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | D reaches n1 through the mux's transmission gate in series with TG1, both of unit width, and a falling D must then raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS; the kit's mux drives the flop from a buffered output. A wider mux gate would close it at some area (in the schematic it shortens it most, before TG1 and the NAND PMOS). |
 | setup on DE rise of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no longer than the kit's: sg13g2_mux2_1+sg13g2_dfrbpq_1 745.5 ns | 946.7 ns (+27% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | DE rising opens the mux's NMOS at once, and D = 0 must then reach n1 through it and TG1, both of unit width, and raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS. A wider mux gate would close it at some area (the enable inverter does not count: the low passes through the NMOS). |
 
+# Cost and CI time
+
+One row a cost target of the spec or an open issue that is not met, measured on this machine
+(8 cores; `skaff characterize` prints a corner's counts and CPU seconds, `make test` each
+step's wall time and CPU seconds, and the Liberty step the cost of every corner it ran).
+
+| figure | where | target | measured | what is short |
+|---|---|---|---|---|
+@@COST@@
+
 # Not built yet
 
 One row a cell, profile, corner, view, block feature, report or planted fault of the spec, the
@@ -32,10 +42,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | none |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
-| ss_0p27V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
-| ff_0p33V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
-| ss_1p08V_125C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
-| ff_1p32V_m40C | Liberty of dfr_1 and dfre_1 (sensor-0v3) | 8 |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | none |
 | skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits: dfre_1, and dfr_1 behind kit muxes) | 10 |
 | block scan chain | scan input SI and scan enable SE through sdfr_1; skaff_shift4 has no scan | 10 |
@@ -47,5 +53,3 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | D/SE swap fault | sdfr_1 with D and SE swapped (circuit, CDL, layout) must fail a named gate | 9 |
 | Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | none |
 | MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
-| converged characterization | halved step and doubled settling move no committed figure by over 0.5%, checked in CI | 8 |
-| characterization cost | fresh 0.3 V corner <= 100 CPU-s, regeneration <= 60 CPU-s, counts printed; projected CI time of the core library | 8 |

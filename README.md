@@ -25,8 +25,8 @@ naming themselves.
 |---|---|---|
 | sizing | `skaff alpha --device sg13_lv_nmos [--vdd V or --profile P] [--corner tt]`, `skaff size dfr_1 [--profile P] [--cdl FILE]` | crates/skaff/src/sizing/ |
 | layout | `skaff draw dfr_1 [--profile P] -o build/gds` (or `draw all`) | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
-| views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [-o DIR]` (CDL, LEF, Liberty, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
-| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N]` (the Liberty on stdout) | crates/skaff/src/characterization/ |
+| views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
+| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --peer runs a kit column of the cell's report instead, a wired pair named a+b; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [--not-met] [--workers N] [--function-model]`: reports/dfr_1.md on stdout, every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
@@ -39,6 +39,20 @@ profiles (nominal, sensor-0v3, deep-0v2) and defaults to sensor-0v3; `mc` and `a
 profile, corner or file at fault), 2 a wrong option or missing argument, 3 the kit is missing
 (nokit). views, characterize and mc print their progress on stderr as runs done of runs to do
 ("characterize dfr_1 tt_0p30V_25C: 213/1403 runs"), a line every 5% of the runs.
+
+Characterization runs one ngspice a worker, kept running (pipe mode): each circuit is read
+once and every run only alters its sources. Every bench starts from the settled DC state it
+needs, and steps and settling windows are chosen so that halving every step and doubling every
+settling window moves no committed figure by more than 0.5% (a time: or 0.5 ps; a constraint or
+pulse width: or two steps of its search's grid, the resolution 12 bisection steps give it); `--step-scale 0.5` and `--settle-scale 2` run a corner so, and
+tests/liberty.rs checks a sample at 0.3 V and 1.2 V. Constraint and pulse-width searches land
+on the grid of the spec's 12 bisection steps in fewer runs; `skaff views` and `skaff
+characterize` start each search at the figure of the Liberty already in the cell's folder and
+check its grid bracket (two runs), searching on only where it does not hold; `--fresh` searches
+from scratch (the same figures). A corner's cost is printed as `cost <cell> <corner> (...): N
+ngspice processes, circuits read, transients, searches and their runs, Newton iterations, time
+points, CPU-s, wall`; the Liberty test prints it for every corner CI regenerates, and `make test`
+prints each step's wall time and CPU seconds.
 
 Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs),
 its function statement in the Liberty ff group's terms (function.rs: next_state, clocked_on,

@@ -13,19 +13,65 @@ and an edge that must keep Q high (DE falling before CLK, DE rising after it) wh
 above 90% of VDD.
 A constraint figure L passes when the bench passes at L + m and fails at L - m, with
 m = 10% of |L| + 1% of the corner's fastest clk-to-Q: the bench's own figure is within 10% of L.
-Each 0.3 V deck has a 1.2 V twin (`_1p20`) with the same stimulus on a 1000x shorter time scale.
+
+Corners: every deck has a twin for each corner the tests run it at.
+
+| twin | corner | stimulus | table points |
+|---|---|---|---|
+| `_0p30` | tt_0p30V_25C | times in us | two or three a table (below) |
+| `_1p20` | tt_1p20V_25C | the 0.3 V stimulus on a 1000x shorter time scale (ns) | as at 0.3 V |
+| `_ss0p27` | ss_0p27V_m40C: mos_ss, 0.27 V, -40 C | the 0.3 V twin's on a 600x longer time scale: delays are 500-640x those at tt 0.3 V (the slews of the table, 300x) | one an entry type |
+| `_ff1p32` | ff_1p32V_m40C: mos_ff, 1.32 V, -40 C | the 1.2 V twin's on the same time scale (delays 0.6-0.9x) | one an entry type |
+
+At the slow and the fast corner each entry type runs at one table point (CI's cost, measured
+on a shared machine: about 115 CPU-s at ss and 210 at ff; 530 for the two tt corners), chosen
+where every plant of the entry is told apart at both corners: delays, transitions, clear and
+energies at (3,3), where CLK->Q rise and fall differ by 20-30% (transitions by 38-94%), clear
+with CLK low and high by 8-10%, the arc energies by 10-13% and the clock pin's by 26-27%;
+constraints off the diagonal (a transposed table shows) where x2, x0.5, the rise/fall
+(recovery/removal) swap and the transposed table each lie at least twice the two margins from
+the figure (liberty.rs, constraint_cases); pulse widths at slew index 2, where the bench lies
+within 2% of the Liberty (a width 15% off is told only while the bench is within 3.5%).
+
 Steps: at most 10 ns (0.3 V) and 10 ps (1.2 V; 5 ps for delays and energies);
-a finer step moves no figure by more than 0.5%.
+a finer step moves no figure by more than 0.5%. At ss at most 6 us (3 us for energies, pulse
+widths and the walk; 12 us in the leakage hold), at ff 5 ps (20 ns in the leakage hold):
+halving the step moves no figure of the new corners by more than 0.5%: delays, transitions,
+energies, capacitances and leakage by at most 0.3%, the constraint each bench places (where it
+flips from fail to pass, searched to 0.03%) by at most 0.3% (ss) and 0.4% (ff), the pulse
+widths by less than the 0.5% a search resolves. (At ff with 10 ps the hold rise moved 2.4%:
+the ff constraint decks use 5 ps.)
+
+Settling at ss -40 C: a flop's state settles through off-currents over tens of ms, while its
+delays are 0.2-0.7 ms. The 600x stimulus leaves about 1-2 ms between the last precondition edge
+and the checked one: clk-to-Q fall comes out up to 2.5% slower than from a settled state (the
+Liberty's), within every gate. The pulse widths are the exception: with 0.9 ms a CLK-high pulse
+needed 6-10% more width to capture a 0 than the Liberty's, a CLK-low pulse 6-10% less (2-4% more
+and 0-2% less with 7 ms), so that a plant 15% off could not be told. The ss pulse-width bench
+therefore starts each flop from its settled state: `mpw_states_ss0p27.sp` brings the 14 flops
+into their states and writes every node's voltage (`states.raw`), the test writes a `.nodeset`
+of each net inside the flops (`states.spice`), and `mpw_ss0p27.sp` starts from that DC point
+(ngspice solves the settled state), its pulses at 0.6 ms. Its references then agree with the
+Liberty's clk-to-Q within 0.2%.
 
 | deck | checks |
 |---|---|
-| clk_q_0p30.sp, clk_q_1p20.sp | CLK->Q cell_rise, cell_fall, transitions at delay points (3,3) and (0,0); the re-simulation gate at (3,3); non_unate |
-| clear_0p30.sp, clear_1p20.sp | RESET_B->Q clear with CLK low and high (Liberty holds the worse), fall transition, at (3,3) and (0,0); positive_unate |
-| setup_rise_*.sp ... removal_*.sp | setup, hold (rise and fall), recovery, removal at constraint points (0,3) and (1,1) (recovery (2,1)): Liberty +- margin pass / fail |
-| mpw_0p30.sp, mpw_1p20.sp | min_pulse_width at slew index 0 and 1 (`ramp` and widths from params.spice): CLK high and CLK low each capturing a 1 and a 0, RESET_B low clearing a held 1 with CLK high and low; the Liberty's width +10% passes, -10% fails |
-| walk_0p30.sp, walk_1p20.sp, leakage_0p30.sp, leakage_1p20.sp | pin capacitances (rise, fall); leakage of four states, held 40 us |
+| clk_q_*.sp | CLK->Q cell_rise, cell_fall, transitions at delay points (3,3) and (0,0) (ss, ff: (3,3)); the re-simulation gate at (3,3); non_unate |
+| clear_*.sp | RESET_B->Q clear with CLK low and high (Liberty holds the worse), fall transition, at (3,3) and (0,0) (ss, ff: (3,3)); positive_unate |
+| setup_rise_*.sp ... removal_*.sp | setup, hold (rise and fall), recovery, removal at constraint points (0,3) and (1,1) (recovery (2,1)); ss and ff: setup (0,3), hold rise (0,2), hold fall (0,3), recovery (0,3), removal (3,0): Liberty +- margin pass / fail |
+| mpw_0p30.sp, mpw_1p20.sp, mpw_ff1p32.sp | min_pulse_width at slew index 0 and 1 (ff: 2) (`ramp` and widths from params.spice): CLK high and CLK low each capturing a 1 and a 0, RESET_B low clearing a held 1 with CLK high and low; the Liberty's width +10% passes, -10% fails |
+| mpw_states_ss0p27.sp, mpw_ss0p27.sp | the same at ss, slew index 2, from settled states (above) |
+| walk_*.sp, leakage_*.sp | pin capacitances (rise, fall); leakage of four states, held 40 us (ss: 24 ms) |
 | power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 (within 3%: a rise/fall swap fails) |
-| power_1p20.sp | the same at 1.2 V, at (3,3) and (0,0) (clock-pin energy at slew index 3 and 0) |
-| de_setup_rise_*.sp ... de_hold_fall_*.sp | dfre_1: setup and hold on DE (rise and fall) at constraint points (0,3) and (1,1) (setup also (3,1), where a 1.2 V rise/fall swap shows), D = 0 and Q = 1: DE rising before CLK captures D (Q falls within 1.1x the reference), DE falling before it keeps Q (above 90% of VDD), DE rising after it must leave Q as DE = 0 kept it, DE falling after it must leave the capture of D; Liberty +- margin pass / fail, x2, x0.5 and rise/fall swapped fail |
+| power_1p20.sp, power_ss0p27.sp, power_ff1p32.sp | the same with the table point from params.spice: 1.2 V at (3,3) and (0,0) (clock-pin energy at slew index 3 and 0), ss and ff at (3,3); within 5% |
+| de_setup_rise_*.sp ... de_hold_fall_*.sp | dfre_1: setup and hold on DE (rise and fall) at constraint points (0,3) and (1,1) (setup also (3,1), where a 1.2 V rise/fall swap shows); ss and ff: setup rise and hold rise (3,0), setup fall and hold fall (3,1); D = 0 and Q = 1: DE rising before CLK captures D (Q falls within 1.1x the reference), DE falling before it keeps Q (above 90% of VDD), DE rising after it must leave Q as DE = 0 kept it, DE falling after it must leave the capture of D; Liberty +- margin pass / fail, x2, x0.5 and rise/fall swapped fail |
 | sta.tcl | OpenSTA times a register-to-register path through each cell (the test writes path.v and the checks from the cell's function statement) |
 | tb_dfr_1.v | Icarus run of the Verilog model |
+
+The plants at every corner: delays and transitions x2 and x0.5, rise/fall swapped, clear min
+for max, the unatenesses swapped; constraints x2, x0.5, rise/fall (recovery/removal) swapped,
+the table transposed (each left out, and named, where it lies within the margins); pulse widths
+15% off either way; the D rise/fall capacitance swap, CLK and RESET_B capacitance x2 and x0.5,
+a leakage state x2 and x0.5, the cell leakage as the largest state; energies x2 and x0.5, rise
+and fall swapped (Q and CLK), the clock energy for the arc's, the load's C V^2 counted as
+internal.
