@@ -128,12 +128,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.189864, 0.318857, 0.400399, 0.532692, 0.753156, 1.12014, 1.73201", \
-            "0.223438, 0.352475, 0.434051, 0.566424, 0.787058, 1.1542, 1.7657", \
-            "0.251505, 0.380563, 0.462134, 0.594522, 0.815222, 1.1826, 1.79472", \
-            "0.293072, 0.422152, 0.503712, 0.636078, 0.856751, 1.22408, 1.83587", \
-            "0.349772, 0.478905, 0.560446, 0.692796, 0.913482, 1.28086, 1.89294", \
-            "0.421104, 0.550308, 0.631847, 0.764168, 0.984835, 1.35219, 1.96421", \
+            "0.189864, 0.318857, 0.400399, 0.532692, 0.753156, 1.12014, 1.73173", \
+            "0.223438, 0.352475, 0.434051, 0.566424, 0.787058, 1.15422, 1.76581", \
+            "0.251505, 0.380563, 0.462134, 0.594522, 0.815222, 1.18257, 1.79416", \
+            "0.293072, 0.422152, 0.503712, 0.636078, 0.856751, 1.22408, 1.83567", \
+            "0.349772, 0.478905, 0.560446, 0.692796, 0.913482, 1.28086, 1.89255", \
+            "0.421104, 0.550308, 0.631847, 0.764168, 0.984835, 1.35219, 1.96405", \
             "0.498826, 0.628113, 0.709649, 0.841948, 1.06258, 1.42989, 2.04182" \
           );
         }
@@ -141,11 +141,11 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0341374, 0.193913, 0.306204, 0.494478, 0.810401, 1.33908, 2.22063", \
-            "0.0341358, 0.193912, 0.306208, 0.494488, 0.810401, 1.33907, 2.22064", \
-            "0.0341329, 0.193911, 0.306205, 0.494487, 0.810395, 1.33909, 2.22063", \
+            "0.0341374, 0.193913, 0.306204, 0.494478, 0.810401, 1.33907, 2.22059", \
+            "0.0341358, 0.193912, 0.306208, 0.494488, 0.810401, 1.33907, 2.2206", \
+            "0.0341329, 0.193911, 0.306205, 0.494487, 0.810395, 1.33908, 2.22061", \
             "0.0341399, 0.193917, 0.306212, 0.494488, 0.810404, 1.33907, 2.22061", \
-            "0.034181, 0.193929, 0.30622, 0.494491, 0.810396, 1.33908, 2.22063", \
+            "0.034181, 0.193929, 0.30622, 0.494491, 0.810396, 1.33908, 2.22061", \
             "0.034285, 0.193962, 0.306242, 0.494514, 0.810406, 1.33909, 2.22062", \
             "0.034594, 0.194068, 0.306307, 0.494541, 0.810412, 1.33909, 2.22064" \
           );
@@ -154,12 +154,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.156168, 0.267003, 0.316652, 0.385329, 0.48708, 0.645227, 0.902477", \
-            "0.18921, 0.300021, 0.349702, 0.41845, 0.520332, 0.678579, 0.935194", \
-            "0.216247, 0.326748, 0.376407, 0.445164, 0.54712, 0.70565, 0.963092", \
-            "0.256657, 0.366598, 0.416188, 0.484903, 0.58683, 0.745326, 1.00265", \
-            "0.312324, 0.421377, 0.470862, 0.539525, 0.641445, 0.799941, 1.05727", \
-            "0.383359, 0.491495, 0.540788, 0.609369, 0.711246, 0.869722, 1.12704", \
+            "0.156168, 0.267003, 0.316652, 0.385329, 0.48708, 0.645288, 0.902456", \
+            "0.18921, 0.300021, 0.349702, 0.41845, 0.520332, 0.678641, 0.935816", \
+            "0.216247, 0.326748, 0.376407, 0.445164, 0.54712, 0.705634, 0.962807", \
+            "0.256657, 0.366598, 0.416188, 0.484903, 0.58683, 0.745326, 1.0025", \
+            "0.312324, 0.421377, 0.470862, 0.539525, 0.641445, 0.799941, 1.05715", \
+            "0.383359, 0.491495, 0.540788, 0.609369, 0.711246, 0.869722, 1.127", \
             "0.461786, 0.571401, 0.620561, 0.68912, 0.791037, 0.949531, 1.20683" \
           );
         }
@@ -167,12 +167,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0387025, 0.133213, 0.176184, 0.24189, 0.35491, 0.550644, 0.887939", \
-            "0.0386903, 0.133208, 0.176169, 0.241872, 0.354881, 0.550666, 0.887893", \
-            "0.0384768, 0.133025, 0.176035, 0.241803, 0.354851, 0.550644, 0.887871", \
-            "0.0383232, 0.132676, 0.17575, 0.241618, 0.354745, 0.550596, 0.887906", \
-            "0.0383154, 0.132118, 0.175346, 0.241379, 0.35465, 0.550575, 0.887927", \
-            "0.039594, 0.131401, 0.174732, 0.241021, 0.354481, 0.550524, 0.887878", \
+            "0.0387025, 0.133213, 0.176184, 0.24189, 0.35491, 0.550662, 0.887876", \
+            "0.0386903, 0.133208, 0.176169, 0.241872, 0.354881, 0.55064, 0.88786", \
+            "0.0384768, 0.133025, 0.176035, 0.241803, 0.354851, 0.550644, 0.887858", \
+            "0.0383232, 0.132676, 0.17575, 0.241618, 0.354745, 0.550596, 0.887864", \
+            "0.0383154, 0.132118, 0.175346, 0.241379, 0.35465, 0.550575, 0.887878", \
+            "0.039594, 0.131401, 0.174732, 0.241021, 0.354481, 0.550524, 0.887893", \
             "0.044962, 0.131941, 0.174907, 0.241107, 0.354692, 0.550662, 0.888023" \
           );
         }
@@ -185,12 +185,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.344862, 0.462608, 0.506171, 0.567564, 0.662476, 0.815815, 1.07215", \
-            "0.375751, 0.493502, 0.537116, 0.598614, 0.69373, 0.84786, 1.10326", \
-            "0.409812, 0.527526, 0.571151, 0.632668, 0.727811, 0.882, 1.13754", \
-            "0.480555, 0.598212, 0.641848, 0.703389, 0.798563, 0.952802, 1.20845", \
-            "0.622874, 0.740617, 0.78424, 0.845796, 0.940999, 1.09527, 1.35093", \
-            "0.867208, 0.99418, 1.0383, 1.10017, 1.19545, 1.34969, 1.60535", \
+            "0.344862, 0.462608, 0.506171, 0.567564, 0.662476, 0.816139, 1.07178", \
+            "0.375751, 0.493502, 0.537116, 0.598614, 0.69373, 0.847883, 1.10352", \
+            "0.409812, 0.527526, 0.571151, 0.632668, 0.727811, 0.882006, 1.13764", \
+            "0.480555, 0.598212, 0.641848, 0.703389, 0.798563, 0.952802, 1.20844", \
+            "0.622874, 0.740617, 0.78424, 0.845796, 0.940999, 1.09527, 1.35092", \
+            "0.867208, 0.99418, 1.0383, 1.10017, 1.19545, 1.34969, 1.60532", \
             "1.22538, 1.37003, 1.4156, 1.47859, 1.57467, 1.72929, 1.9852" \
           );
         }
@@ -198,12 +198,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.08177, 0.151129, 0.180941, 0.235197, 0.343922, 0.541845, 0.883422", \
-            "0.0817616, 0.15112, 0.180905, 0.235181, 0.343927, 0.541895, 0.883411", \
-            "0.0817536, 0.151154, 0.180926, 0.235175, 0.343919, 0.541865, 0.883448", \
-            "0.0817545, 0.151373, 0.181077, 0.235241, 0.343931, 0.541882, 0.883425", \
-            "0.083516, 0.152257, 0.181525, 0.235449, 0.344002, 0.5419, 0.883438", \
-            "0.109794, 0.165211, 0.189292, 0.239244, 0.345769, 0.542562, 0.883605", \
+            "0.08177, 0.151129, 0.180941, 0.235197, 0.343922, 0.541863, 0.883386", \
+            "0.0817616, 0.15112, 0.180905, 0.235181, 0.343927, 0.541873, 0.883405", \
+            "0.0817536, 0.151154, 0.180926, 0.235175, 0.343919, 0.541866, 0.883405", \
+            "0.0817545, 0.151373, 0.181077, 0.235241, 0.343931, 0.541882, 0.883396", \
+            "0.083516, 0.152257, 0.181525, 0.235449, 0.344002, 0.5419, 0.883417", \
+            "0.109794, 0.165211, 0.189292, 0.239244, 0.345769, 0.542562, 0.883581", \
             "0.151615, 0.187649, 0.202787, 0.245998, 0.349426, 0.544712, 0.884974" \
           );
         }
@@ -214,12 +214,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0294845, 0.0297655, 0.0298614, 0.0299424, 0.0300244, 0.0301806, 0.030192", \
-            "0.0290924, 0.0293752, 0.0294678, 0.02956, 0.02965, 0.0296993, 0.0297707", \
-            "0.0290384, 0.0293224, 0.0294146, 0.0295105, 0.0295995, 0.02968, 0.0296242", \
-            "0.0292222, 0.0295036, 0.0295924, 0.0296871, 0.0297662, 0.0298755, 0.0299433", \
-            "0.0299093, 0.0301864, 0.0302714, 0.0303592, 0.0304536, 0.0305569, 0.0306595", \
-            "0.0316083, 0.0318783, 0.031956, 0.0320361, 0.0321151, 0.0321668, 0.0323114", \
+            "0.0294845, 0.0297655, 0.0298614, 0.0299424, 0.0300244, 0.0301386, 0.0302028", \
+            "0.0290924, 0.0293752, 0.0294678, 0.02956, 0.02965, 0.0297089, 0.0297683", \
+            "0.0290384, 0.0293224, 0.0294146, 0.0295105, 0.0295995, 0.029674, 0.0297334", \
+            "0.0292222, 0.0295036, 0.0295924, 0.0296871, 0.0297662, 0.0298755, 0.0299385", \
+            "0.0299093, 0.0301864, 0.0302714, 0.0303592, 0.0304536, 0.0305569, 0.0306259", \
+            "0.0316083, 0.0318783, 0.031956, 0.0320361, 0.0321151, 0.0321668, 0.0323258", \
             "0.03536, 0.0356185, 0.0356922, 0.0357669, 0.0358546, 0.0359507, 0.0359405" \
           );
         }
@@ -227,12 +227,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0264522, 0.026774, 0.0268234, 0.0268424, 0.0268649, 0.0269383, 0.0268063", \
-            "0.0260159, 0.0263333, 0.0263796, 0.02641, 0.0264293, 0.0264179, 0.0264433", \
-            "0.0258647, 0.026179, 0.026229, 0.0262676, 0.026298, 0.0263204, 0.026227", \
-            "0.0258843, 0.0261867, 0.0262401, 0.0262809, 0.0263151, 0.0263497, 0.0264662", \
-            "0.0263364, 0.0266167, 0.0266745, 0.0267199, 0.0267563, 0.0267862, 0.0268465", \
-            "0.0277581, 0.0279911, 0.028054, 0.0281052, 0.0281459, 0.0281798, 0.0282465", \
+            "0.0264522, 0.026774, 0.0268234, 0.0268424, 0.0268649, 0.0269303, 0.0269521", \
+            "0.0260159, 0.0263333, 0.0263796, 0.02641, 0.0264293, 0.0264235, 0.0264417", \
+            "0.0258647, 0.026179, 0.026229, 0.0262676, 0.026298, 0.0263291, 0.0263474", \
+            "0.0258843, 0.0261867, 0.0262401, 0.0262809, 0.0263151, 0.0263497, 0.0263674", \
+            "0.0263364, 0.0266167, 0.0266745, 0.0267199, 0.0267563, 0.0267862, 0.0268148", \
+            "0.0277581, 0.0279911, 0.028054, 0.0281052, 0.0281459, 0.0281798, 0.0282308", \
             "0.0312839, 0.031421, 0.0314851, 0.0315406, 0.0315862, 0.0316221, 0.0316364" \
           );
         }

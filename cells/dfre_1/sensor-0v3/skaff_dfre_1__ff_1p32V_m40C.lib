@@ -176,12 +176,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126666, 0.210302, 0.262199, 0.346384, 0.485896, 0.717934, 1.10445", \
-            "0.155755, 0.239418, 0.291322, 0.375534, 0.515135, 0.747349, 1.13422", \
-            "0.175615, 0.259292, 0.311188, 0.395395, 0.534996, 0.767221, 1.15404", \
-            "0.202629, 0.286324, 0.338205, 0.422401, 0.561991, 0.794217, 1.18108", \
-            "0.236573, 0.320296, 0.372176, 0.456359, 0.595934, 0.828149, 1.21498", \
-            "0.273212, 0.35695, 0.408824, 0.492985, 0.632548, 0.864742, 1.25152", \
+            "0.126666, 0.210302, 0.262199, 0.346384, 0.485896, 0.71796, 1.10452", \
+            "0.155755, 0.239418, 0.291322, 0.375534, 0.515135, 0.747329, 1.13389", \
+            "0.175615, 0.259292, 0.311188, 0.395395, 0.534996, 0.767208, 1.15377", \
+            "0.202629, 0.286324, 0.338205, 0.422401, 0.561991, 0.794217, 1.18079", \
+            "0.236573, 0.320296, 0.372176, 0.456359, 0.595934, 0.828149, 1.21477", \
+            "0.273212, 0.35695, 0.408824, 0.492985, 0.632548, 0.864742, 1.25144", \
             "0.299757, 0.383459, 0.435331, 0.519474, 0.659009, 0.891173, 1.2779" \
           );
         }
@@ -189,12 +189,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0231644, 0.125276, 0.196844, 0.31662, 0.517974, 0.85501, 1.4177", \
-            "0.0231585, 0.125276, 0.196849, 0.316625, 0.517972, 0.855009, 1.4177", \
-            "0.0231613, 0.125279, 0.196848, 0.316626, 0.517981, 0.855006, 1.41771", \
+            "0.0231644, 0.125276, 0.196844, 0.31662, 0.517974, 0.855, 1.41769", \
+            "0.0231585, 0.125276, 0.196849, 0.316625, 0.517972, 0.855003, 1.41769", \
+            "0.0231613, 0.125279, 0.196848, 0.316626, 0.517981, 0.855002, 1.41769", \
             "0.0231685, 0.125277, 0.196848, 0.316624, 0.517982, 0.855011, 1.41769", \
-            "0.0231841, 0.125295, 0.196861, 0.316636, 0.51798, 0.855004, 1.4177", \
-            "0.023263, 0.125327, 0.196879, 0.316644, 0.517982, 0.855009, 1.4177", \
+            "0.0231841, 0.125295, 0.196861, 0.316636, 0.51798, 0.855004, 1.41769", \
+            "0.023263, 0.125327, 0.196879, 0.316644, 0.517982, 0.855009, 1.41769", \
             "0.023509, 0.125379, 0.196901, 0.316659, 0.517962, 0.854991, 1.41768" \
           );
         }
@@ -202,12 +202,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10301, 0.172527, 0.205954, 0.252032, 0.320344, 0.426145, 0.597658", \
-            "0.131194, 0.200477, 0.233888, 0.279983, 0.348371, 0.454351, 0.626267", \
-            "0.150508, 0.219497, 0.252869, 0.298937, 0.367313, 0.473288, 0.645133", \
-            "0.177031, 0.245573, 0.278886, 0.324936, 0.3933, 0.499272, 0.671115", \
-            "0.210743, 0.278713, 0.311914, 0.357894, 0.426236, 0.532199, 0.704041", \
-            "0.247546, 0.31556, 0.348649, 0.394586, 0.462946, 0.568928, 0.740724", \
+            "0.10301, 0.172527, 0.205954, 0.252032, 0.320344, 0.426185, 0.597907", \
+            "0.131194, 0.200477, 0.233888, 0.279983, 0.348371, 0.454346, 0.626067", \
+            "0.150508, 0.219497, 0.252869, 0.298937, 0.367313, 0.473285, 0.645003", \
+            "0.177031, 0.245573, 0.278886, 0.324936, 0.3933, 0.499272, 0.670998", \
+            "0.210743, 0.278713, 0.311914, 0.357894, 0.426236, 0.532199, 0.70396", \
+            "0.247546, 0.31556, 0.348649, 0.394586, 0.462946, 0.568928, 0.740707", \
             "0.274716, 0.345196, 0.378394, 0.424445, 0.492956, 0.599039, 0.770892" \
           );
         }
@@ -215,12 +215,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0245277, 0.0870056, 0.117939, 0.164701, 0.242346, 0.376699, 0.607804", \
-            "0.024372, 0.0868579, 0.117823, 0.164628, 0.242298, 0.376679, 0.607828", \
-            "0.0243091, 0.0866679, 0.117673, 0.164519, 0.242245, 0.376646, 0.607812", \
-            "0.024255, 0.0864053, 0.117473, 0.164403, 0.242196, 0.376635, 0.607778", \
-            "0.0246767, 0.0860165, 0.117123, 0.164178, 0.242072, 0.376625, 0.607777", \
-            "0.026737, 0.085978, 0.117009, 0.164107, 0.24213, 0.376675, 0.607855", \
+            "0.0245277, 0.0870056, 0.117939, 0.164701, 0.242346, 0.376703, 0.607787", \
+            "0.024372, 0.0868579, 0.117823, 0.164628, 0.242298, 0.376682, 0.607778", \
+            "0.0243091, 0.0866679, 0.117673, 0.164519, 0.242245, 0.376657, 0.607781", \
+            "0.024255, 0.0864053, 0.117473, 0.164403, 0.242196, 0.376635, 0.607774", \
+            "0.0246767, 0.0860165, 0.117123, 0.164178, 0.242072, 0.376625, 0.607776", \
+            "0.026737, 0.085978, 0.117009, 0.164107, 0.24213, 0.376675, 0.607847", \
             "0.031505, 0.087717, 0.118157, 0.16497, 0.242792, 0.377195, 0.608132" \
           );
         }
@@ -233,12 +233,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.210533, 0.288656, 0.31852, 0.360105, 0.423741, 0.526499, 0.696291", \
-            "0.240907, 0.319018, 0.348907, 0.390531, 0.45425, 0.557215, 0.727782", \
-            "0.273876, 0.351972, 0.381865, 0.4235, 0.487237, 0.590226, 0.760856", \
-            "0.341386, 0.419378, 0.449244, 0.490874, 0.554624, 0.65764, 0.828313", \
-            "0.461153, 0.543702, 0.573639, 0.615254, 0.678965, 0.781932, 0.95256", \
-            "0.639693, 0.732481, 0.763331, 0.805641, 0.869785, 0.972969, 1.14372", \
+            "0.210533, 0.288656, 0.31852, 0.360105, 0.423741, 0.526557, 0.697176", \
+            "0.240907, 0.319018, 0.348907, 0.390531, 0.45425, 0.55722, 0.727834", \
+            "0.273876, 0.351972, 0.381865, 0.4235, 0.487237, 0.590224, 0.760841", \
+            "0.341386, 0.419378, 0.449244, 0.490874, 0.554624, 0.65764, 0.828263", \
+            "0.461153, 0.543702, 0.573639, 0.615254, 0.678965, 0.781932, 0.952525", \
+            "0.639693, 0.732481, 0.763331, 0.805641, 0.869785, 0.972969, 1.14371", \
             "0.918577, 1.02096, 1.05256, 1.09543, 1.15986, 1.26301, 1.43359" \
           );
         }
@@ -246,12 +246,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0544516, 0.100903, 0.125166, 0.164032, 0.236801, 0.371212, 0.604886", \
-            "0.054475, 0.100901, 0.125135, 0.164022, 0.236798, 0.371212, 0.604888", \
-            "0.0544771, 0.100923, 0.125128, 0.164008, 0.236771, 0.371192, 0.604875", \
-            "0.054805, 0.101244, 0.125241, 0.164015, 0.236776, 0.371205, 0.604868", \
-            "0.0669515, 0.10767, 0.129304, 0.165892, 0.23745, 0.371391, 0.604923", \
-            "0.086622, 0.120552, 0.138458, 0.171043, 0.240064, 0.372844, 0.605601", \
+            "0.0544516, 0.100903, 0.125166, 0.164032, 0.236801, 0.371208, 0.604844", \
+            "0.054475, 0.100901, 0.125135, 0.164022, 0.236798, 0.371208, 0.604837", \
+            "0.0544771, 0.100923, 0.125128, 0.164008, 0.236771, 0.371189, 0.604834", \
+            "0.054805, 0.101244, 0.125241, 0.164015, 0.236776, 0.371205, 0.604846", \
+            "0.0669515, 0.10767, 0.129304, 0.165892, 0.23745, 0.371391, 0.604886", \
+            "0.086622, 0.120552, 0.138458, 0.171043, 0.240064, 0.372844, 0.60559", \
             "0.108183, 0.137433, 0.149748, 0.176753, 0.242639, 0.373946, 0.606208" \
           );
         }
@@ -262,12 +262,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0395585, 0.0398313, 0.0399444, 0.0400566, 0.0401592, 0.0402288, 0.0402762", \
-            "0.0392403, 0.0395164, 0.0396271, 0.0397472, 0.0398634, 0.0399502, 0.0401309", \
-            "0.03953, 0.0398059, 0.0399148, 0.0400301, 0.0401445, 0.0402378, 0.0404172", \
-            "0.0405156, 0.0407892, 0.0408942, 0.0410036, 0.0411039, 0.0411775, 0.0412618", \
-            "0.042994, 0.0432629, 0.0433619, 0.0434677, 0.0435653, 0.0436784, 0.0437113", \
-            "0.0485197, 0.0487766, 0.0488685, 0.0489644, 0.0490675, 0.0491688, 0.0492755", \
+            "0.0395585, 0.0398313, 0.0399444, 0.0400566, 0.0401592, 0.0402354, 0.0402999", \
+            "0.0392403, 0.0395164, 0.0396271, 0.0397472, 0.0398634, 0.0399581, 0.0400253", \
+            "0.03953, 0.0398059, 0.0399148, 0.0400301, 0.0401445, 0.0402444, 0.0403116", \
+            "0.0405156, 0.0407892, 0.0408942, 0.0410036, 0.0411039, 0.0411775, 0.041242", \
+            "0.042994, 0.0432629, 0.0433619, 0.0434677, 0.0435653, 0.0436784, 0.0437627", \
+            "0.0485197, 0.0487766, 0.0488685, 0.0489644, 0.0490675, 0.0491688, 0.0492821", \
             "0.0601903, 0.0604238, 0.0605091, 0.0606004, 0.060687, 0.0608042, 0.0608132" \
           );
         }
@@ -275,12 +275,12 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0340474, 0.0342775, 0.034327, 0.0343599, 0.0343851, 0.0343875, 0.0344159", \
-            "0.0335743, 0.0337982, 0.03385, 0.0338932, 0.0339299, 0.0339758, 0.0340545", \
-            "0.0337139, 0.0339257, 0.0339818, 0.034027, 0.0340646, 0.034102, 0.0342171", \
-            "0.0344925, 0.0346799, 0.0347412, 0.0347895, 0.0348281, 0.0348609, 0.0349124", \
-            "0.0367277, 0.0368586, 0.0369247, 0.0369798, 0.0370231, 0.0370646, 0.0370974", \
-            "0.0420767, 0.0420811, 0.0421461, 0.0422042, 0.0422531, 0.0422956, 0.0423461", \
+            "0.0340474, 0.0342775, 0.034327, 0.0343599, 0.0343851, 0.0343934, 0.0344102", \
+            "0.0335743, 0.0337982, 0.03385, 0.0338932, 0.0339299, 0.033953, 0.0339701", \
+            "0.0337139, 0.0339257, 0.0339818, 0.034027, 0.0340646, 0.0341073, 0.0341264", \
+            "0.0344925, 0.0346799, 0.0347412, 0.0347895, 0.0348281, 0.0348609, 0.0348792", \
+            "0.0367277, 0.0368586, 0.0369247, 0.0369798, 0.0370231, 0.0370646, 0.0370928", \
+            "0.0420767, 0.0420811, 0.0421461, 0.0422042, 0.0422531, 0.0422956, 0.0423368", \
             "0.0538115, 0.0535846, 0.0536355, 0.0536896, 0.0537387, 0.0537839, 0.0538208" \
           );
         }

@@ -176,12 +176,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.30558, 0.507338, 0.635253, 0.843712, 1.1899, 1.76584, 2.72774", \
-            "0.340745, 0.542604, 0.670619, 0.87933, 1.22595, 1.80274, 2.76322", \
-            "0.375037, 0.576906, 0.704905, 0.913583, 1.26017, 1.83692, 2.79729", \
-            "0.432591, 0.634487, 0.762485, 0.971176, 1.31783, 1.89481, 2.85612", \
-            "0.516074, 0.717996, 0.84597, 1.05464, 1.40126, 1.97821, 2.93945", \
-            "0.628793, 0.830785, 0.958739, 1.16737, 1.51398, 2.09094, 3.05222", \
+            "0.30558, 0.507338, 0.635253, 0.843712, 1.1899, 1.76626, 2.72679", \
+            "0.340745, 0.542604, 0.670619, 0.87933, 1.22595, 1.80276, 2.76329", \
+            "0.375037, 0.576906, 0.704905, 0.913583, 1.26017, 1.83679, 2.79732", \
+            "0.432591, 0.634487, 0.762485, 0.971176, 1.31783, 1.89481, 2.85538", \
+            "0.516074, 0.717996, 0.84597, 1.05464, 1.40126, 1.97821, 2.93893", \
+            "0.628793, 0.830785, 0.958739, 1.16737, 1.51398, 2.09094, 3.05199", \
             "0.768534, 0.970642, 1.09858, 1.30718, 1.65376, 2.23068, 3.19185" \
           );
         }
@@ -189,12 +189,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0541353, 0.303054, 0.477928, 0.769601, 1.25971, 2.07921, 3.44699", \
-            "0.054141, 0.30305, 0.477926, 0.769597, 1.2597, 2.07923, 3.44699", \
-            "0.0541448, 0.303056, 0.477919, 0.769605, 1.25972, 2.07922, 3.44695", \
-            "0.0541469, 0.303058, 0.477935, 0.769613, 1.25971, 2.07921, 3.44696", \
-            "0.054168, 0.303059, 0.477945, 0.769599, 1.25972, 2.07922, 3.44699", \
-            "0.054253, 0.303088, 0.477946, 0.769625, 1.25972, 2.07923, 3.44698", \
+            "0.0541353, 0.303054, 0.477928, 0.769601, 1.25971, 2.07922, 3.44691", \
+            "0.054141, 0.30305, 0.477926, 0.769597, 1.2597, 2.07922, 3.44694", \
+            "0.0541448, 0.303056, 0.477919, 0.769605, 1.25972, 2.07923, 3.44694", \
+            "0.0541469, 0.303058, 0.477935, 0.769613, 1.25971, 2.07921, 3.44695", \
+            "0.054168, 0.303059, 0.477945, 0.769599, 1.25972, 2.07922, 3.44694", \
+            "0.054253, 0.303088, 0.477946, 0.769625, 1.25972, 2.07923, 3.44697", \
             "0.05453, 0.303171, 0.477994, 0.769657, 1.25973, 2.07919, 3.44694" \
           );
         }
@@ -202,12 +202,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.252651, 0.427981, 0.511897, 0.625667, 0.794362, 1.05704, 1.48748", \
-            "0.287532, 0.462951, 0.546969, 0.66098, 0.830065, 1.09339, 1.5219", \
-            "0.320793, 0.496052, 0.580049, 0.694036, 0.863086, 1.12638, 1.55473", \
-            "0.376251, 0.550922, 0.634873, 0.748861, 0.917992, 1.18153, 1.611", \
-            "0.457494, 0.631103, 0.714929, 0.828838, 0.997914, 1.26141, 1.69079", \
-            "0.568145, 0.739955, 0.823532, 0.937331, 1.10639, 1.36991, 1.79927", \
+            "0.252651, 0.427981, 0.511897, 0.625667, 0.794362, 1.05748, 1.48661", \
+            "0.287532, 0.462951, 0.546969, 0.66098, 0.830065, 1.09345, 1.52258", \
+            "0.320793, 0.496052, 0.580049, 0.694036, 0.863086, 1.12627, 1.5554", \
+            "0.376251, 0.550922, 0.634873, 0.748861, 0.917992, 1.18153, 1.6107", \
+            "0.457494, 0.631103, 0.714929, 0.828838, 0.997914, 1.26141, 1.69061", \
+            "0.568145, 0.739955, 0.823532, 0.937331, 1.10639, 1.36991, 1.79921", \
             "0.706856, 0.877139, 0.960313, 1.07391, 1.24295, 1.50646, 1.93579" \
           );
         }
@@ -215,12 +215,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0642385, 0.21752, 0.290596, 0.401008, 0.585693, 0.910067, 1.4699", \
-            "0.0642657, 0.217541, 0.290603, 0.40101, 0.585661, 0.910084, 1.46985", \
-            "0.0641537, 0.217458, 0.290532, 0.400982, 0.585681, 0.910039, 1.46991", \
-            "0.0636896, 0.217115, 0.290289, 0.40078, 0.585563, 0.909985, 1.46985", \
-            "0.063342, 0.216481, 0.289799, 0.400486, 0.58543, 0.909951, 1.46991", \
-            "0.063252, 0.21531, 0.288921, 0.399941, 0.585235, 0.909921, 1.46993", \
+            "0.0642385, 0.21752, 0.290596, 0.401008, 0.585693, 0.910037, 1.46984", \
+            "0.0642657, 0.217541, 0.290603, 0.40101, 0.585661, 0.910063, 1.46984", \
+            "0.0641537, 0.217458, 0.290532, 0.400982, 0.585681, 0.91006, 1.46984", \
+            "0.0636896, 0.217115, 0.290289, 0.40078, 0.585563, 0.909985, 1.46984", \
+            "0.063342, 0.216481, 0.289799, 0.400486, 0.58543, 0.909951, 1.46982", \
+            "0.063252, 0.21531, 0.288921, 0.399941, 0.585235, 0.909921, 1.46988", \
             "0.066409, 0.213998, 0.287803, 0.399263, 0.58493, 0.909847, 1.46986" \
           );
         }
@@ -233,12 +233,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.561346, 0.742234, 0.815809, 0.918358, 1.07598, 1.33333, 1.76069", \
-            "0.59179, 0.772797, 0.846498, 0.949394, 1.10763, 1.3647, 1.79117", \
-            "0.626234, 0.807227, 0.88095, 0.983881, 1.14218, 1.39939, 1.82625", \
-            "0.69872, 0.87969, 0.953429, 1.0564, 1.21475, 1.47205, 1.89914", \
-            "0.848136, 1.02902, 1.10275, 1.20574, 1.36414, 1.62153, 2.04878", \
-            "1.14482, 1.32575, 1.39934, 1.50226, 1.6607, 1.91819, 2.34572", \
+            "0.561346, 0.742234, 0.815809, 0.918358, 1.07598, 1.33358, 1.76084", \
+            "0.59179, 0.772797, 0.846498, 0.949394, 1.10763, 1.36476, 1.79202", \
+            "0.626234, 0.807227, 0.88095, 0.983881, 1.14218, 1.39942, 1.82666", \
+            "0.69872, 0.87969, 0.953429, 1.0564, 1.21475, 1.47205, 1.89929", \
+            "0.848136, 1.02902, 1.10275, 1.20574, 1.36414, 1.62153, 2.04879", \
+            "1.14482, 1.32575, 1.39934, 1.50226, 1.6607, 1.91819, 2.34563", \
             "1.63493, 1.83491, 1.90994, 2.01382, 2.17276, 2.43019, 2.85742" \
           );
         }
@@ -246,12 +246,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.124923, 0.253054, 0.311523, 0.402918, 0.574677, 0.89842, 1.46401", \
-            "0.124926, 0.253049, 0.311488, 0.402908, 0.574644, 0.898476, 1.464", \
-            "0.124945, 0.253031, 0.311475, 0.402876, 0.574668, 0.89844, 1.46403", \
-            "0.12497, 0.253067, 0.311469, 0.402824, 0.574664, 0.898398, 1.46405", \
-            "0.125016, 0.253214, 0.311491, 0.402779, 0.574626, 0.89842, 1.46395", \
-            "0.131061, 0.255626, 0.312335, 0.402877, 0.57457, 0.898453, 1.46399", \
+            "0.124923, 0.253054, 0.311523, 0.402918, 0.574677, 0.898446, 1.46394", \
+            "0.124926, 0.253049, 0.311488, 0.402908, 0.574644, 0.898464, 1.46395", \
+            "0.124945, 0.253031, 0.311475, 0.402876, 0.574668, 0.898444, 1.46396", \
+            "0.12497, 0.253067, 0.311469, 0.402824, 0.574664, 0.898398, 1.46395", \
+            "0.125016, 0.253214, 0.311491, 0.402779, 0.574626, 0.89842, 1.46397", \
+            "0.131061, 0.255626, 0.312335, 0.402877, 0.57457, 0.898453, 1.464", \
             "0.182178, 0.287953, 0.335676, 0.415541, 0.579914, 0.900373, 1.4645" \
           );
         }
@@ -262,12 +262,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0259444, 0.0261756, 0.0262439, 0.0263153, 0.0264155, 0.0264962, 0.0265123", \
-            "0.025716, 0.0259487, 0.0260252, 0.0261031, 0.02617, 0.0262388, 0.0262885", \
-            "0.0256012, 0.0258326, 0.0259069, 0.0259789, 0.0260519, 0.0260733, 0.0261553", \
-            "0.0255858, 0.0258155, 0.0258884, 0.0259651, 0.026034, 0.0261148, 0.0262259", \
-            "0.025784, 0.026009, 0.0260781, 0.0261513, 0.0262239, 0.0262938, 0.0263812", \
-            "0.0264086, 0.026627, 0.0266915, 0.0267574, 0.0268261, 0.0268896, 0.0269673", \
+            "0.0259444, 0.0261756, 0.0262439, 0.0263153, 0.0264155, 0.0264941, 0.0265415", \
+            "0.025716, 0.0259487, 0.0260252, 0.0261031, 0.02617, 0.0262345, 0.0262852", \
+            "0.0256012, 0.0258326, 0.0259069, 0.0259789, 0.0260519, 0.0261046, 0.0261553", \
+            "0.0255858, 0.0258155, 0.0258884, 0.0259651, 0.026034, 0.0261148, 0.0261752", \
+            "0.025784, 0.026009, 0.0260781, 0.0261513, 0.0262239, 0.0262938, 0.026337", \
+            "0.0264086, 0.026627, 0.0266915, 0.0267574, 0.0268261, 0.0268896, 0.0269457", \
             "0.027876, 0.0280857, 0.0281446, 0.0282064, 0.0282649, 0.0283284, 0.0283553" \
           );
         }
@@ -275,12 +275,12 @@ library (skaff_sg13g2_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223858, 0.0226519, 0.0226846, 0.0227083, 0.0227555, 0.0228023, 0.0227531", \
-            "0.0221438, 0.0224094, 0.0224504, 0.0224817, 0.0225053, 0.0225174, 0.0225003", \
-            "0.0219878, 0.0222503, 0.0222895, 0.0223144, 0.0223385, 0.0223295, 0.0223901", \
-            "0.0218751, 0.022132, 0.0221736, 0.0222061, 0.0222322, 0.0222583, 0.0222985", \
-            "0.0219212, 0.0221654, 0.0222097, 0.0222446, 0.0222732, 0.0223038, 0.02234", \
-            "0.0223338, 0.0225557, 0.0226041, 0.0226429, 0.0226752, 0.0227, 0.0227336", \
+            "0.0223858, 0.0226519, 0.0226846, 0.0227083, 0.0227555, 0.0227887, 0.0228082", \
+            "0.0221438, 0.0224094, 0.0224504, 0.0224817, 0.0225053, 0.0225277, 0.0225425", \
+            "0.0219878, 0.0222503, 0.0222895, 0.0223144, 0.0223385, 0.0223453, 0.0223627", \
+            "0.0218751, 0.022132, 0.0221736, 0.0222061, 0.0222322, 0.0222583, 0.0222728", \
+            "0.0219212, 0.0221654, 0.0222097, 0.0222446, 0.0222732, 0.0223038, 0.022333", \
+            "0.0223338, 0.0225557, 0.0226041, 0.0226429, 0.0226752, 0.0227, 0.022713", \
             "0.0235572, 0.0237364, 0.0237882, 0.0238319, 0.0238674, 0.0238952, 0.0239161" \
           );
         }

@@ -176,12 +176,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.191426, 0.319946, 0.401495, 0.534284, 0.754808, 1.12182, 1.73374", \
-            "0.225079, 0.35364, 0.435221, 0.568085, 0.788783, 1.15593, 1.76739", \
-            "0.253139, 0.38172, 0.463295, 0.596176, 0.816932, 1.18432, 1.79643", \
-            "0.294506, 0.423104, 0.504666, 0.637525, 0.858247, 1.22558, 1.83734", \
-            "0.350726, 0.479367, 0.560914, 0.693758, 0.914492, 1.28188, 1.89396", \
-            "0.421212, 0.549911, 0.631452, 0.76427, 0.984991, 1.35236, 1.96438", \
+            "0.191426, 0.319946, 0.401495, 0.534284, 0.754808, 1.12179, 1.7334", \
+            "0.225079, 0.35364, 0.435221, 0.568085, 0.788783, 1.15592, 1.76752", \
+            "0.253139, 0.38172, 0.463295, 0.596176, 0.816932, 1.18429, 1.79589", \
+            "0.294506, 0.423104, 0.504666, 0.637525, 0.858247, 1.22558, 1.83717", \
+            "0.350726, 0.479367, 0.560914, 0.693758, 0.914492, 1.28188, 1.89358", \
+            "0.421212, 0.549911, 0.631452, 0.76427, 0.984991, 1.35236, 1.96425", \
             "0.497851, 0.626623, 0.708162, 0.840953, 1.06164, 1.42897, 2.04089" \
           );
         }
@@ -189,12 +189,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0342471, 0.194367, 0.307074, 0.495244, 0.811101, 1.33931, 2.22079", \
-            "0.0342409, 0.194366, 0.307076, 0.49525, 0.811103, 1.33932, 2.22085", \
-            "0.034231, 0.194363, 0.307077, 0.495245, 0.811089, 1.33932, 2.22083", \
-            "0.0342215, 0.194365, 0.307077, 0.495252, 0.811101, 1.33932, 2.22084", \
+            "0.0342471, 0.194367, 0.307074, 0.495244, 0.811101, 1.33931, 2.22081", \
+            "0.0342409, 0.194366, 0.307076, 0.49525, 0.811103, 1.33932, 2.22082", \
+            "0.034231, 0.194363, 0.307077, 0.495245, 0.811089, 1.33931, 2.22082", \
+            "0.0342215, 0.194365, 0.307077, 0.495252, 0.811101, 1.33932, 2.22082", \
             "0.0342685, 0.194375, 0.307082, 0.495251, 0.811104, 1.33933, 2.22083", \
-            "0.034356, 0.194404, 0.307103, 0.495266, 0.811106, 1.33933, 2.22085", \
+            "0.034356, 0.194404, 0.307103, 0.495266, 0.811106, 1.33933, 2.22081", \
             "0.034646, 0.194491, 0.307142, 0.495295, 0.811114, 1.33933, 2.22085" \
           );
         }
@@ -202,12 +202,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15794, 0.265698, 0.317018, 0.386618, 0.489227, 0.64779, 0.905115", \
-            "0.19083, 0.298492, 0.349832, 0.419499, 0.522259, 0.680926, 0.93766", \
-            "0.217888, 0.325251, 0.376568, 0.44624, 0.549068, 0.708027, 0.965581", \
-            "0.258159, 0.36499, 0.416233, 0.485861, 0.588656, 0.747581, 1.005", \
-            "0.313396, 0.419352, 0.470477, 0.540044, 0.642833, 0.80175, 1.05918", \
-            "0.383494, 0.488415, 0.539318, 0.608776, 0.711522, 0.870432, 1.12785", \
+            "0.15794, 0.265698, 0.317018, 0.386618, 0.489227, 0.647808, 0.905117", \
+            "0.19083, 0.298492, 0.349832, 0.419499, 0.522259, 0.680969, 0.938244", \
+            "0.217888, 0.325251, 0.376568, 0.44624, 0.549068, 0.708007, 0.965273", \
+            "0.258159, 0.36499, 0.416233, 0.485861, 0.588656, 0.747581, 1.00485", \
+            "0.313396, 0.419352, 0.470477, 0.540044, 0.642833, 0.80175, 1.05907", \
+            "0.383494, 0.488415, 0.539318, 0.608776, 0.711522, 0.870432, 1.12781", \
             "0.460489, 0.566257, 0.616977, 0.686354, 0.789135, 0.948074, 1.20545" \
           );
         }
@@ -215,12 +215,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0386959, 0.133094, 0.178053, 0.245413, 0.357211, 0.552144, 0.888556", \
-            "0.0386292, 0.133031, 0.178005, 0.24539, 0.357174, 0.552152, 0.888518", \
-            "0.0384178, 0.132849, 0.17787, 0.2453, 0.357129, 0.55211, 0.888497", \
-            "0.0382406, 0.132501, 0.177583, 0.245091, 0.357015, 0.55208, 0.888531", \
-            "0.0381183, 0.131947, 0.177168, 0.244833, 0.356918, 0.55205, 0.888546", \
-            "0.03905, 0.131172, 0.176498, 0.244398, 0.356724, 0.552012, 0.888509", \
+            "0.0386959, 0.133094, 0.178053, 0.245413, 0.357211, 0.552121, 0.8885", \
+            "0.0386292, 0.133031, 0.178005, 0.24539, 0.357174, 0.552148, 0.888492", \
+            "0.0384178, 0.132849, 0.17787, 0.2453, 0.357129, 0.552085, 0.888481", \
+            "0.0382406, 0.132501, 0.177583, 0.245091, 0.357015, 0.55208, 0.888475", \
+            "0.0381183, 0.131947, 0.177168, 0.244833, 0.356918, 0.55205, 0.888495", \
+            "0.03905, 0.131172, 0.176498, 0.244398, 0.356724, 0.552012, 0.888476", \
             "0.043704, 0.131374, 0.176411, 0.244371, 0.356784, 0.552153, 0.888619" \
           );
         }
@@ -233,12 +233,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.344127, 0.459067, 0.504264, 0.56678, 0.66211, 0.815528, 1.07187", \
-            "0.374933, 0.489889, 0.535139, 0.597765, 0.693302, 0.847515, 1.10291", \
-            "0.408998, 0.52394, 0.569201, 0.631844, 0.727407, 0.881687, 1.13722", \
-            "0.479799, 0.594706, 0.639968, 0.702628, 0.798217, 0.952546, 1.20819", \
-            "0.622449, 0.73732, 0.782523, 0.845165, 0.94077, 1.09513, 1.35079", \
-            "0.866554, 0.990703, 1.03643, 1.09937, 1.19504, 1.34937, 1.60503", \
+            "0.344127, 0.459067, 0.504264, 0.56678, 0.66211, 0.815881, 1.07169", \
+            "0.374933, 0.489889, 0.535139, 0.597765, 0.693302, 0.847548, 1.10318", \
+            "0.408998, 0.52394, 0.569201, 0.631844, 0.727407, 0.881684, 1.13732", \
+            "0.479799, 0.594706, 0.639968, 0.702628, 0.798217, 0.952546, 1.20818", \
+            "0.622449, 0.73732, 0.782523, 0.845165, 0.94077, 1.09513, 1.35077", \
+            "0.866554, 0.990703, 1.03643, 1.09937, 1.19504, 1.34937, 1.60501", \
             "1.22396, 1.36576, 1.41303, 1.47721, 1.57375, 1.72849, 1.98443" \
           );
         }
@@ -246,12 +246,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0809628, 0.155512, 0.190527, 0.245379, 0.348977, 0.543623, 0.883944", \
-            "0.0809789, 0.155507, 0.190512, 0.245361, 0.34894, 0.543652, 0.883952", \
-            "0.0809967, 0.155508, 0.19049, 0.245324, 0.34895, 0.543638, 0.883923", \
-            "0.0810074, 0.155549, 0.190479, 0.245307, 0.348921, 0.543612, 0.883945", \
-            "0.082528, 0.156208, 0.19062, 0.245223, 0.348861, 0.543602, 0.883948", \
-            "0.108434, 0.170647, 0.200454, 0.250225, 0.350879, 0.544332, 0.884023", \
+            "0.0809628, 0.155512, 0.190527, 0.245379, 0.348977, 0.543618, 0.883876", \
+            "0.0809789, 0.155507, 0.190512, 0.245361, 0.34894, 0.543632, 0.883886", \
+            "0.0809967, 0.155508, 0.19049, 0.245324, 0.34895, 0.54362, 0.88389", \
+            "0.0810074, 0.155549, 0.190479, 0.245307, 0.348921, 0.543612, 0.88389", \
+            "0.082528, 0.156208, 0.19062, 0.245223, 0.348861, 0.543602, 0.883866", \
+            "0.108434, 0.170647, 0.200454, 0.250225, 0.350879, 0.544332, 0.884048", \
             "0.149611, 0.197957, 0.219875, 0.260733, 0.355877, 0.546978, 0.885586" \
           );
         }
@@ -262,12 +262,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0321823, 0.032456, 0.032552, 0.0326325, 0.0327111, 0.0328708, 0.0328029", \
-            "0.0318129, 0.0320879, 0.0321807, 0.032273, 0.0323619, 0.0324243, 0.0324056", \
-            "0.0317669, 0.0320431, 0.0321354, 0.0322307, 0.0323198, 0.0324063, 0.0325916", \
-            "0.0319479, 0.032222, 0.0323107, 0.0324028, 0.0324949, 0.0325826, 0.0326059", \
-            "0.0326204, 0.0328904, 0.0329751, 0.0330639, 0.0331535, 0.0332399, 0.0332608", \
-            "0.034299, 0.0345625, 0.0346411, 0.0347248, 0.0348054, 0.0348918, 0.0349655", \
+            "0.0321823, 0.032456, 0.032552, 0.0326325, 0.0327111, 0.0328396, 0.0329037", \
+            "0.0318129, 0.0320879, 0.0321807, 0.032273, 0.0323619, 0.0324159, 0.0324764", \
+            "0.0317669, 0.0320431, 0.0321354, 0.0322307, 0.0323198, 0.0323955, 0.032456", \
+            "0.0319479, 0.032222, 0.0323107, 0.0324028, 0.0324949, 0.0325826, 0.0326347", \
+            "0.0326204, 0.0328904, 0.0329751, 0.0330639, 0.0331535, 0.0332399, 0.0332788", \
+            "0.034299, 0.0345625, 0.0346411, 0.0347248, 0.0348054, 0.0348918, 0.0349883", \
             "0.0380328, 0.0382856, 0.0383574, 0.0384306, 0.0385088, 0.0385653, 0.0386522" \
           );
         }
@@ -275,12 +275,12 @@ library (skaff_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0277116, 0.0280244, 0.0280737, 0.028092, 0.0281121, 0.0281955, 0.0280994", \
-            "0.0272851, 0.0275945, 0.027641, 0.0276722, 0.0276915, 0.0276829, 0.0276849", \
-            "0.0271446, 0.0274501, 0.0275002, 0.0275387, 0.027569, 0.0275968, 0.0276799", \
-            "0.0271737, 0.0274673, 0.0275205, 0.0275618, 0.0275948, 0.0276266, 0.0277118", \
-            "0.0276305, 0.0279022, 0.0279601, 0.0280057, 0.0280416, 0.0280779, 0.0281235", \
-            "0.0290467, 0.0292736, 0.0293364, 0.0293875, 0.0294286, 0.0294643, 0.0295136", \
+            "0.0277116, 0.0280244, 0.0280737, 0.028092, 0.0281121, 0.0281812, 0.0282048", \
+            "0.0272851, 0.0275945, 0.027641, 0.0276722, 0.0276915, 0.0276849, 0.0277031", \
+            "0.0271446, 0.0274501, 0.0275002, 0.0275387, 0.027569, 0.0276012, 0.02762", \
+            "0.0271737, 0.0274673, 0.0275205, 0.0275618, 0.0275948, 0.0276266, 0.027651", \
+            "0.0276305, 0.0279022, 0.0279601, 0.0280057, 0.0280416, 0.0280779, 0.0281043", \
+            "0.0290467, 0.0292736, 0.0293364, 0.0293875, 0.0294286, 0.0294643, 0.0294912", \
             "0.0325472, 0.0326848, 0.0327491, 0.032805, 0.0328506, 0.0328873, 0.0329321" \
           );
         }

@@ -1,13 +1,15 @@
 * Independent bench: hold_rising, rise_constraint (D rises after CLK) at 1.2 V tt 25 C, 1 fF.
 * Q is set to 1 by a fast CLK edge at 1.5 ns; CLK falls at 3 ns and D falls at 3.5 ns; the
-* checked edge (ramp clk_ramp) at t_clk captures 0 (Q falls). XR: D stays 0; XP, XF: D rises
+* checked edge (ramp clk_ramp) at t_clk = 300 ns captures 0 (Q falls): D held low that long
+* settles the master (from 10 ns the reference clk-to-Q is 0.1% slower and the pushed-out one
+* 0.8%, enough to move the 10% push-out point past the margin at (1,1)). XR: D stays 0; XP, XF: D rises
 * again (ramp pin_ramp, 50%) off_pass, off_fail after t_clk.
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
-.param t_clk=10n
+.param t_clk=300n
 VDD vdd 0 1.2
 VRB rb 0 PWL(0 0 0.5n 0 0.52n 1.2)
 VCLK clk 0 PWL(0 0 1.49n 0 1.51n 1.2 2.99n 1.2 3.01n 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 1.2)
@@ -20,11 +22,11 @@ XF qf clk df rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 2p 18n 0 10p
+.tran 2p 308n 0 10p
 .meas tran q_set find v(qr) at=2.9n
 .meas tran cq_ref trig v(clk) val=0.6 rise=2 targ v(qr) val=0.6 fall=1
 .meas tran cq_pass trig v(clk) val=0.6 rise=2 targ v(qp) val=0.6 fall=1
 .meas tran cq_fail trig v(clk) val=0.6 rise=2 targ v(qf) val=0.6 fall=1
-.meas tran end_pass find v(qp) at=18n
-.meas tran end_fail find v(qf) at=18n
+.meas tran end_pass find v(qp) at=308n
+.meas tran end_fail find v(qf) at=308n
 .end

@@ -410,6 +410,11 @@ const STEPS_PER_DELAY: f64 = 150.0;
 /// and 1 fF, a step of a hundredth of the slot, 47 ns, measured a 91 ns transition 7% long; at
 /// 1.2 V, with ten a transition, halving the step moved one by 0.56%).
 const STEPS_PER_TRANSITION: f64 = 15.0;
+/// ... and this many the estimated delay into the lightest load: the cell's own nodes switch
+/// on that time scale whatever the load, and the supply current with them (at 1.2 V, the
+/// fastest slew and 0.3 pF, a step of a hundred-and-fiftieth of the loaded delay, 20 ps, left
+/// the internal energy of Q falling 0.45% short; 10 ps, 0.07%).
+const STEPS_PER_UNLOADED_DELAY: f64 = 20.0;
 /// Time points the input's ramp at least in a pin capacitance's move (and a hundredth of a
 /// delay): the charge flows during the ramp, a hundredth of a delay at 0.3 V and the fastest
 /// slew; with two or three points in it, the charge moved by 0.5% with where the steps fell.
@@ -904,7 +909,8 @@ fn event(ctx: &Ctx, session: &mut Session, i: usize, j: usize, e: Event) -> Resu
     }
     b.meas_integ("q", "i(vvdd)", 0.0, t);
     b.tstop = t;
-    b.tmax = ctx.accuracy.step * (ctx.scale.est(s, load) / STEPS_PER_DELAY).min(ctx.scale.transition(load) / STEPS_PER_TRANSITION);
+    let unloaded = ctx.scale.est(s, ctx.loads[0]) / STEPS_PER_UNLOADED_DELAY;
+    b.tmax = ctx.accuracy.step * (ctx.scale.est(s, load) / STEPS_PER_DELAY).min(ctx.scale.transition(load) / STEPS_PER_TRANSITION).min(unloaded);
     let o = ctx.run(session, &format!("delay_{i}_{j}_{tag}.sp"), &b)?;
     let level = |name: &str| -> Result<bool> { Ok(o.get(name)? > v / 2.0) };
     let mut arcs = Vec::new();

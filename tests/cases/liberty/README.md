@@ -42,6 +42,12 @@ flips from fail to pass, searched to 0.03%) by at most 0.3% (ss) and 0.4% (ff), 
 widths by less than the 0.5% a search resolves. (At ff with 10 ps the hold rise moved 2.4%:
 the ff constraint decks use 5 ps.)
 
+Settling at 1.2 V: the hold-rise decks (`hold_rise_1p20.sp`, `hold_rise_ff1p32.sp`) hold D
+low for 300 ns before the checked edge. With 6.5 ns, as first written, the master had not
+settled (the Liberty starts from the settled state): the pushed-out clk-to-Q at (1,1) came out
+0.8% slower than with 300 ns (0.25% with 100 ns), and the Liberty's L + m failed the 1.1x
+push-out by 0.2%; with 300 ns it passes by 0.5%. The bench was wrong, not the figure.
+
 Settling at ss -40 C: a flop's state settles through off-currents over tens of ms, while its
 delays are 0.2-0.7 ms. The 600x stimulus leaves about 1-2 ms between the last precondition edge
 and the checked one: clk-to-Q fall comes out up to 2.5% slower than from a settled state (the
