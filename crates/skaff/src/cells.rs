@@ -8,14 +8,20 @@ use crate::netlist::Circuit;
 pub mod dfr_1;
 #[path = "../../../cells/dfre_1/mod.rs"]
 pub mod dfre_1;
+#[path = "../../../cells/dfrs_1/mod.rs"]
+pub mod dfrs_1;
+#[path = "../../../cells/sdfr_1/mod.rs"]
+pub mod sdfr_1;
 
 /// Cells the tool can size, draw and characterize (the CLI name, without the prefix).
-pub const CELLS: &[&str] = &["dfr_1", "dfre_1"];
+pub const CELLS: &[&str] = &["dfr_1", "dfre_1", "dfrs_1", "sdfr_1"];
 
 pub fn circuit(cell: &str) -> Result<Circuit> {
     match cell {
         "dfr_1" => Ok(dfr_1::circuit::circuit()),
         "dfre_1" => Ok(dfre_1::circuit::circuit()),
+        "dfrs_1" => Ok(dfrs_1::circuit::circuit()),
+        "sdfr_1" => Ok(sdfr_1::circuit::circuit()),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }
@@ -25,6 +31,8 @@ pub fn function(cell: &str) -> Result<crate::ff::Function> {
     let f = match cell {
         "dfr_1" => dfr_1::function::function(),
         "dfre_1" => dfre_1::function::function(),
+        "dfrs_1" => dfrs_1::function::function(),
+        "sdfr_1" => sdfr_1::function::function(),
         _ => return Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     };
     f.check(cell)?;
@@ -36,6 +44,8 @@ pub fn unit_nmos_um(cell: &str) -> Result<f64> {
     match cell {
         "dfr_1" => Ok(dfr_1::circuit::UNIT_NMOS_UM),
         "dfre_1" => Ok(dfre_1::circuit::UNIT_NMOS_UM),
+        "dfrs_1" => Ok(dfrs_1::circuit::UNIT_NMOS_UM),
+        "sdfr_1" => Ok(sdfr_1::circuit::UNIT_NMOS_UM),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }
@@ -45,6 +55,8 @@ pub fn width_sites(cell: &str) -> Result<i64> {
     match cell {
         "dfr_1" => Ok(dfr_1::layout::SITES),
         "dfre_1" => Ok(dfre_1::layout::SITES),
+        "dfrs_1" => Ok(dfrs_1::layout::SITES),
+        "sdfr_1" => Ok(sdfr_1::layout::SITES),
         _ => Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
     }
 }

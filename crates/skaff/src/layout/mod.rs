@@ -47,6 +47,8 @@ pub fn draw_with_template(
     match cell {
         "dfr_1" => crate::cells::dfr_1::layout::draw(circuit, widths, &name, t, l),
         "dfre_1" => crate::cells::dfre_1::layout::draw(circuit, widths, &name, t, l),
+        "dfrs_1" => crate::cells::dfrs_1::layout::draw(circuit, widths, &name, t, l),
+        "sdfr_1" => crate::cells::sdfr_1::layout::draw(circuit, widths, &name, t, l),
         _ => Err(Error::Input(format!("unknown cell '{cell}': no layout source"))),
     }
 }
