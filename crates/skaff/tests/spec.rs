@@ -76,7 +76,11 @@ fn committed_cdl_names_the_spec_pins() {
         if !skaff::cells::CELLS.contains(&cell.as_str()) {
             continue;
         }
-        let text = std::fs::read_to_string(&path).unwrap();
+        // A cell without views yet must be listed as not built (the figures tests judge that row).
+        if !path.exists() && figures_text().contains(&format!("\n| {cell} |")) {
+            continue;
+        }
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
         let sub = text.lines().find(|l| l.starts_with(".SUBCKT")).unwrap();
         for p in &c.pins {
             assert!(sub.split_whitespace().any(|w| w == p), "{cell}: pin {p} missing from {sub}");
@@ -133,7 +137,9 @@ fn cells_copy(name: &str) -> std::path::PathBuf {
         for f in ["circuit.rs", "layout.rs"] {
             std::fs::copy(from.join(f), to.join(f)).unwrap();
         }
-        for e in std::fs::read_dir(from.join("sensor-0v3")).unwrap() {
+        // A cell not built yet has no views to copy.
+        let Ok(views) = std::fs::read_dir(from.join("sensor-0v3")) else { continue };
+        for e in views {
             let p = e.unwrap().path();
             std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
         }
