@@ -35,12 +35,17 @@ pub const SITES: Nm = 17;
 const X0: Nm = 480;
 const PITCH: Nm = 420;
 
-fn x(k: Nm) -> Nm {
+/// Column k's x (nm); dfrs_1 keeps dfr_1's columns.
+pub fn x(k: Nm) -> Nm {
     X0 + PITCH * k
 }
 
+/// The clock inverters, row 0 k0..k4 (dfrs_1 draws them the same).
+pub const CLOCK_N: Chain = Chain { row: 0, mos: Mos::N, k0: 0, devices: &["MN_CK0", "MN_CK1"], nets: &["clkn", "VSS", "clkp"] };
+pub const CLOCK_P: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["MP_CK0", "MP_CK1"], nets: &["clkn", "VDD", "clkp"] };
+
 const CHAINS: &[Chain] = &[
-    Chain { row: 0, mos: Mos::N, k0: 0, devices: &["MN_CK0", "MN_CK1"], nets: &["clkn", "VSS", "clkp"] },
+    CLOCK_N,
     Chain {
         row: 0,
         mos: Mos::N,
@@ -48,7 +53,7 @@ const CHAINS: &[Chain] = &[
         devices: &["MN_TG1", "MN_FB0", "MN_FB1", "MN_NA1", "MN_NA0"],
         nets: &["D", "n1", "fbn", "VSS", "nax", "n2"],
     },
-    Chain { row: 0, mos: Mos::P, k0: 0, devices: &["MP_CK0", "MP_CK1"], nets: &["clkn", "VDD", "clkp"] },
+    CLOCK_P,
     Chain {
         row: 0,
         mos: Mos::P,
@@ -74,18 +79,19 @@ const CHAINS: &[Chain] = &[
     Chain { row: 1, mos: Mos::P, k0: 12, devices: &["MP_SL", "MP_Q"], nets: &["n4", "VDD", "Q"] },
 ];
 
-// Metal2 track heights and pad positions (row-local y).
+// Metal2 track heights and pad positions (row-local y). Those marked pub are the master front's
+// and the slave's clock swap, which dfrs_1 draws with the functions below.
 const A_CLKN: Nm = 1100; // row 0: clkn
 const B_CLKP: Nm = 1760; // row 0: clkp
-const D_N2: Nm = 2220; // row 0: n2
-const C_N1: Nm = 2640; // row 0: n1
+pub const D_N2: Nm = 2220; // row 0: n2, FB1's gate (k11) to the latch output
+pub const C_N1: Nm = 2640; // row 0: n1, k8 strap to the latch gate
 const RB_R0: Nm = 1760; // row 0: RESET_B, NA1's gate (k13) to the crossing at k17
 const RB_PIN: (Nm, Nm) = (1000, 1450); // row 0: RESET_B pin below its track, free of Metal2
 const R1_RB: Nm = 1760; // row 1: pad of NB1's gate (k3)
 const R1_RB_TRACK: Nm = 1100; // row 1: RESET_B, k3 to the crossing at k17
 const R1_N4: Nm = 2000; // row 1: n4
 const R1_N35: Nm = 2450; // row 1: n3 and n5
-const R1_CLKP_TRACK: Nm = 2870; // row 1: clkp jumper, k7 to k9
+pub const R1_CLKP_TRACK: Nm = 2870; // row 1: clkp jumper, k7 to k9
 const R1_CLKP_PAD: Nm = 2400; // row 1: pad on the clkp P gate at k7
 const R1_CLKN_JOG: Nm = 1900; // row 1: clkn poly jog from k9 to TG3's N gate at k7
 const R1_N2_PAD: Nm = 1700; // row 1: pad on the n2 crossing at k11
@@ -93,6 +99,109 @@ const Q_ACCESS: (Nm, Nm) = (1600, 2050); // row 1: Q strap widened where a route
 const D_TAB: (Nm, Nm) = (2250, 2700); // row 0: D's tab to its grid line, clear of the Metal2 tracks
 /// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
 const CROSSINGS: [Nm; 4] = [7, 9, 11, 17];
+
+/// Row 0's front, k0..k11: the clock inverters, TG1 and the clocked feedback FB0/FB1, with the
+/// CLK and D pins. dfr_1 and dfrs_1 draw it alike, in three steps (gates and pads; vias and
+/// tracks; pins) between which each cell draws its own latch gate.
+pub struct MasterFront {
+    /// FB1's n2 pad (k11), where the n2 crossing starts.
+    pub n11: Nm,
+    /// FB0's clkp pad (k9).
+    n9: Nm,
+}
+
+impl MasterFront {
+    /// Straps, gates and poly pads of k0..k11.
+    pub fn gates(c: &mut Canvas, edges: &StripEdges) -> MasterFront {
+        let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
+        let above_n = |k| edges.above_n(0, k);
+        // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1).
+        for k in [0, 4, 6, 8] {
+            let (yn, yp) = (nb + CONT, pt - CONT);
+            c.m1_v(x(k), yn, yp);
+        }
+        // CLK pad (pin) and clkn pad of CK1.
+        c.gate_with_pad(x(1), CLK_Y);
+        c.gate_with_pad(x(3), A_CLKN.max(above_n(3)));
+        // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1).
+        c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
+        c.poly_pad(x(7), A_CLKN.max(above_n(7)));
+        c.poly_pad(x(7), B_CLKP);
+        // k9: N gate clkp (pad on track B); P gate clkn jogs right to a pad at k10.
+        let n9 = B_CLKP.max(above_n(9));
+        c.poly_v(x(9), nb - GATE_ENDCAP, n9);
+        c.poly_pad(x(9), n9);
+        let p10 = k9_jog(edges);
+        c.poly(x(9) - POLY_W / 2, p10 + 20, x(10), p10 + 150);
+        c.poly_pad(x(10), p10);
+        c.m1_v(x(10), A_CLKN, p10);
+        // k11: n2 gate, pad low (clear of the k10 pad) with Metal1 up to track D.
+        let n11 = above_n(11) + 120;
+        c.gate_with_pad(x(11), n11);
+        c.m1(x(11) - M1_VIA_W / 2, n11, x(11) + M1_VIA_W / 2, D_N2 + VIA / 2 + VIA_ENDCAP);
+        MasterFront { n11, n9 }
+    }
+
+    /// Vias of k0..k11 (and k8's onto the n1 track) and the tracks clkn, clkp, n2 (k11 to the
+    /// latch output at k16) and n1 (k8 to the latch gate at k15).
+    pub fn wires(&self, c: &mut Canvas) {
+        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, B_CLKP), (9, self.n9), (11, D_N2), (8, C_N1)] {
+            c.via1(x(k), y);
+        }
+        c.m2_track(A_CLKN, x(0), x(10));
+        c.m2_track(B_CLKP, x(4), x(9));
+        c.m2_track(D_N2, x(11), x(16));
+        c.m2_track(C_N1, x(8), x(15));
+    }
+
+    /// Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um, above
+    /// the clkp track so that a router's Via1 there keeps M2.b from it.
+    pub fn pins(c: &mut Canvas, pins: &mut BTreeMap<String, Vec<Rect>>) {
+        let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
+        let clk = Rect::new(795, CLK_Y - M1_PAD_H / 2, 1065, CLK_Y + M1_PAD_H / 2);
+        c.cell.rect(c.l.metal1, clk);
+        pins.entry("CLK".into()).or_default().push(clk);
+        let dtab = Rect::new(2775, D_TAB.0, x(6) + M1_W / 2, D_TAB.1);
+        c.cell.rect(c.l.metal1, dtab);
+        pins.entry("D".into()).or_default().push(dtab);
+        pins.entry("D".into()).or_default().push(Rect::new(x(6) - M1_W / 2, nb + CONT, x(6) + M1_W / 2, pt - CONT));
+    }
+
+    /// The crossings under the VDD rail that the front and the slave's clock swap share:
+    /// (column, row-0 y, row-1 y) of k7 clkp, k9 clkn and k11 n2.
+    pub fn crossings(&self, edges: &StripEdges) -> [(Nm, Nm, Nm); 3] {
+        [(7, B_CLKP, R1_CLKP_PAD), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
+    }
+}
+
+/// CLK's pad (k1, row 0).
+const CLK_Y: Nm = 1600;
+
+/// The pad of the clkn P gate at k9 (row 0), jogged to k10 below FB0 and FB1's PMOS.
+fn k9_jog(edges: &StripEdges) -> Nm {
+    edges.below_p(0, 9).min(edges.below_p(0, 11))
+}
+
+/// Row 1's clock swap at k7 and k9 (TG3 N clkn, P clkp; TG2 N clkp, P clkn) and the n2
+/// crossing's pad at k11, joined to TG2's n2 strap at k10; dfr_1 and dfrs_1 draw it alike.
+/// Its jumper vias sit on R1_CLKP_TRACK at k7 and k9.
+pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges) {
+    let nb = c.t.devices.nmos_bottom;
+    // k7, k9: the TG N gates. TG3's (clkn, k7) rises to the poly jog from the clkn P gate at
+    // k9; TG2's (clkp, k9) has a pad, and Metal1 up to the jumper from the clkp pad at k7.
+    c.poly_v(x(7), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
+    c.poly(x(7) - POLY_W / 2, R1_CLKN_JOG - POLY_W / 2, x(9) + POLY_W / 2, R1_CLKN_JOG + POLY_W / 2);
+    let n9 = edges.above_n(1, 9);
+    c.poly_v(x(9), nb - GATE_ENDCAP, n9);
+    c.poly_pad(x(9), n9);
+    // Metal1 at via width, so that no notch opens between pad and via (M1.b).
+    c.m1(x(9) - M1_VIA_W / 2, n9, x(9) + M1_VIA_W / 2, R1_CLKP_TRACK);
+    c.poly_pad(x(7), R1_CLKP_PAD);
+    c.m1(x(7) - M1_VIA_W / 2, R1_CLKP_PAD, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
+    // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10.
+    c.poly_pad(x(11), R1_N2_PAD);
+    c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
+}
 
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
     let width = SITES * t.site.width;
@@ -103,62 +212,31 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     let pt = t.devices.pmos_top;
 
     // Poly crosses under the VDD rail at the crossing columns: cut the NWell tie there.
-    let gap = POLY_W / 2 + 70; // Gat.d
     // The k17 cut runs on to the right edge: the 405 nm of tie beyond it would be under the
     // minimum Activ area (Act.d 0.122 um2), and a neighbour's tie continues from the edge.
-    let gaps: Vec<(Nm, Nm)> = CROSSINGS.iter().map(|&k| (x(k) - gap, if k == 17 { width } else { x(k) + gap })).collect();
-    template::draw(&mut cell, t, &l, width, &gaps);
+    template::draw(&mut cell, t, &l, width, &tie_cuts(&CROSSINGS.map(x), Some(x(17)), width));
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let edges = strips.draw(&mut cell, t, l, circuit, widths)?;
     let above_n = |row, k| edges.above_n(row, k);
-    let below_p = |row, k| edges.below_p(row, k);
 
-    // Row-0 pads that the crossings start from: RESET_B (k13, k17) and n2 (k11).
+    // Row-0 pads that the crossings start from: RESET_B (k13, k17).
     let rb0 = RB_R0.max(above_n(0, 13));
-    let n11 = above_n(0, 11) + 120;
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    let front;
     {
         // ---------------- Row 0 ----------------
         let mut c = Canvas::new(&mut cell, t, l, 0);
-        // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1).
-        for k in [0, 4, 6, 8] {
-            let (yn, yp) = (nb + CONT, pt - CONT);
-            c.m1_v(x(k), yn, yp);
-        }
-        // CLK pad (pin) and clkn pad of CK1.
-        let clk_y = 1600;
-        c.gate_with_pad(x(1), clk_y);
-        c.gate_with_pad(x(3), A_CLKN.max(above_n(0, 3)));
-        // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1).
-        c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
-        c.poly_pad(x(7), A_CLKN.max(above_n(0, 7)));
-        let p7 = B_CLKP;
-        c.poly_pad(x(7), p7);
-        // k9: N gate clkp (pad on track B); P gate clkn jogs right to a pad at k10.
-        let n9 = B_CLKP.max(above_n(0, 9));
-        c.poly_v(x(9), nb - GATE_ENDCAP, n9);
-        c.poly_pad(x(9), n9);
-        let p10 = below_p(0, 9).min(below_p(0, 11));
-        c.poly(x(9) - POLY_W / 2, p10 + 20, x(10), p10 + 150);
-        c.poly_pad(x(10), p10);
-        c.m1_v(x(10), A_CLKN, p10);
-        // k11: n2 gate, pad low (clear of the k10 pad) with Metal1 up to track D.
-        c.gate_with_pad(x(11), n11);
-        c.m1(x(11) - M1_VIA_W / 2, n11, x(11) + M1_VIA_W / 2, D_N2 + VIA / 2 + VIA_ENDCAP);
+        front = MasterFront::gates(&mut c, &edges);
         // k13: RESET_B, on its track to the crossing at k17; k15: n1.
         c.gate_with_pad(x(13), rb0);
         c.gate_with_pad(x(15), C_N1);
         // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
         c.poly_pad(x(17), rb0);
-        // Vias onto the tracks.
-        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, p7), (9, n9), (11, D_N2), (8, C_N1), (15, C_N1), (13, rb0), (17, rb0)] {
+        front.wires(&mut c);
+        for (k, y) in [(15, C_N1), (13, rb0), (17, rb0)] {
             c.via1(x(k), y);
         }
-        c.m2_track(A_CLKN, x(0), x(10));
-        c.m2_track(B_CLKP, x(4), x(9));
-        c.m2_track(D_N2, x(11), x(16));
-        c.m2_track(C_N1, x(8), x(15));
         c.m2_track(rb0, x(13), x(17));
         // RESET_B pin: the k13 pad stretched down and a tab to the 6.24 um grid line, below
         // its Metal2 track.
@@ -166,15 +244,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345, RB_PIN.1);
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
-        // Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um, above
-        // the clkp track so that a router's Via1 there keeps M2.b from it.
-        let clk = Rect::new(795, clk_y - M1_PAD_H / 2, 1065, clk_y + M1_PAD_H / 2);
-        c.cell.rect(l.metal1, clk);
-        pins.entry("CLK".into()).or_default().push(clk);
-        let dtab = Rect::new(2775, D_TAB.0, x(6) + M1_W / 2, D_TAB.1);
-        c.cell.rect(l.metal1, dtab);
-        pins.entry("D".into()).or_default().push(dtab);
-        pins.entry("D".into()).or_default().push(Rect::new(x(6) - M1_W / 2, nb + CONT, x(6) + M1_W / 2, pt - CONT));
+        MasterFront::pins(&mut c, &mut pins);
     }
     {
         // ---------------- Row 1 (mirrored) ----------------
@@ -187,20 +257,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.gate_with_pad(x(3), rb1);
         c.m1(x(3) - M1_VIA_W / 2, R1_RB_TRACK, x(3) + M1_VIA_W / 2, rb1);
         c.gate_with_pad(x(5), R1_N4.max(above_n(1, 5)));
-        // k7, k9: the TG N gates. TG3's (clkn, k7) rises to the poly jog from the clkn P gate at
-        // k9; TG2's (clkp, k9) has a pad, and Metal1 up to the jumper from the clkp pad at k7.
-        c.poly_v(x(7), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
-        c.poly(x(7) - POLY_W / 2, R1_CLKN_JOG - POLY_W / 2, x(9) + POLY_W / 2, R1_CLKN_JOG + POLY_W / 2);
-        let n9 = above_n(1, 9);
-        c.poly_v(x(9), nb - GATE_ENDCAP, n9);
-        c.poly_pad(x(9), n9);
-        // Metal1 at via width, so that no notch opens between pad and via (M1.b).
-        c.m1(x(9) - M1_VIA_W / 2, n9, x(9) + M1_VIA_W / 2, R1_CLKP_TRACK);
-        c.poly_pad(x(7), R1_CLKP_PAD);
-        c.m1(x(7) - M1_VIA_W / 2, R1_CLKP_PAD, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
-        // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10.
-        c.poly_pad(x(11), R1_N2_PAD);
-        c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
+        slave_clock_swap(&mut c, &edges);
         // k17: the RESET_B crossing's pad, on the track to k3.
         c.poly_pad(x(17), R1_RB_TRACK);
         c.gate_with_pad(x(13), R1_N35);
@@ -232,17 +289,10 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         pins.entry("Q".into()).or_default().push(qa);
     }
 
-    // Poly under the VDD rail (cell y), each line from its row-0 end to its row-1 end:
-    // k7 clkp from its row-0 pad to the row-1 pad; k9 clkn from below row 0's PMOS to the jog;
-    // k11 n2 from FB1's pad; k17 RESET_B between its two pads.
-    let h = t.site.height;
-    for (k, from, to) in [
-        (7, B_CLKP, h - R1_CLKP_PAD),
-        (9, below_p(0, 9).min(below_p(0, 11)) + 20, h - R1_CLKN_JOG + POLY_W / 2),
-        (11, n11, h - R1_N2_PAD),
-        (17, rb0, h - R1_RB_TRACK),
-    ] {
-        cell.rect(l.gatpoly, Rect::new(x(k) - POLY_W / 2, from, x(k) + POLY_W / 2, to));
+    // Poly under the VDD rail, each line from its row-0 end to its row-1 end: k7 clkp, k9
+    // clkn, k11 n2 (MasterFront::crossings); k17 RESET_B between its two pads.
+    for (k, from, to) in front.crossings(&edges).into_iter().chain([(17, rb0, R1_RB_TRACK)]) {
+        poly_crossing(&mut cell, t, l, x(k), from, to);
     }
 
     // Pin shapes on the pin layer and their labels, as the kit labels pins.

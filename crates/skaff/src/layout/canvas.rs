@@ -293,3 +293,21 @@ pub fn draw_pins(cell: &mut Cell, l: Layers, pins: &BTreeMap<String, Vec<Rect>>)
         cell.text(l.metal1_text, r.centre(), name);
     }
 }
+
+// ---------------- Crossings under the VDD rail ----------------
+//
+// A net that joins the two rows crosses under the middle (VDD) rail as a vertical poly line,
+// where the NWell tie is cut.
+
+/// Where the NWell tie is cut for poly lines crossing at `xs` (Gat.d 70 nm from the poly on both
+/// sides); the cut at `to_edge` (if any) runs on to the cell's right edge, for a crossing too
+/// near it to leave a tie piece of the minimum Activ area (Act.d) beyond.
+pub fn tie_cuts(xs: &[Nm], to_edge: Option<Nm>, width: Nm) -> Vec<(Nm, Nm)> {
+    let gap = POLY_W / 2 + 70; // Gat.d
+    xs.iter().map(|&x| (x - gap, if Some(x) == to_edge { width } else { x + gap })).collect()
+}
+
+/// A crossing's poly line at x, from row-local `row0_y` in row 0 to row-local `row1_y` in row 1.
+pub fn poly_crossing(cell: &mut Cell, t: &Template, l: Layers, x: Nm, row0_y: Nm, row1_y: Nm) {
+    cell.rect(l.gatpoly, Rect::new(x - POLY_W / 2, row0_y, x + POLY_W / 2, t.row_y(1, row1_y)));
+}
