@@ -90,6 +90,8 @@ enum Only {
     Layout,
     /// Liberty and Verilog (characterization, minutes).
     Timing,
+    /// CDL, LEF and the Verilog model without delays (before characterization).
+    Untimed,
 }
 
 #[derive(Args)]
@@ -308,7 +310,10 @@ fn cmd_views(args: &ViewsArgs) -> Result<()> {
             println!("wrote {}", p.display());
         }
     }
-    if args.only != Only::Layout {
+    if args.only == Only::Untimed {
+        println!("wrote {}", skaff::views::write_untimed_verilog(&spec, cell, &out)?.display());
+    }
+    if matches!(args.only, Only::All | Only::Timing) {
         let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(out.clone()) };
         for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out, &searches)? {
             println!("wrote {}", p.display());

@@ -921,7 +921,7 @@ impl VerilogModel {
     pub fn from_function(f: &Function, module: &str, dir: &Path) -> Result<VerilogModel> {
         std::fs::create_dir_all(dir)?;
         let path = dir.join(format!("{module}.v"));
-        std::fs::write(&path, format!("// Written from the function statement (next_state {}), no delays.\n`timescale 1ns/1ps\n{}endmodule\n", f.next_state, f.verilog_body(module)?))?;
+        std::fs::write(&path, crate::views::verilog::untimed(f, module)?)?;
         Ok(VerilogModel { files: vec![path], module: module.to_string() })
     }
 

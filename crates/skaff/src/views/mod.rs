@@ -47,6 +47,15 @@ pub fn write_layout_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, out
     Ok(vec![cdl, lef])
 }
 
+/// Writes the Verilog model without delays (verilog::untimed) as the cell's view in `out`:
+/// before its characterization, for the function check. Returns the file written.
+pub fn write_untimed_verilog(spec: &Spec, cell: &str, out: &Path) -> Result<PathBuf> {
+    let name = spec.cell_name(cell);
+    let path = out.join(format!("{name}.v"));
+    write_atomic(&path, &verilog::untimed(&crate::cells::function(cell)?, &name)?)?;
+    Ok(path)
+}
+
 /// The corners a profile's Liberty files are made for: its home corners, then the 1.2 V
 /// corners at which a block with kit glue is timed (Spec::profile_corners).
 pub fn liberty_corners(spec: &Spec, profile: &str) -> Result<Vec<String>> {

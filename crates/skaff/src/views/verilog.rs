@@ -6,6 +6,7 @@
 
 use crate::characterization::Characterization;
 use crate::error::{Error, Result};
+use crate::ff::Function;
 use crate::spec::Spec;
 use std::fmt::Write;
 
@@ -28,6 +29,22 @@ fn check(x: f64) -> String {
 
 fn edge(rising: bool) -> &'static str {
     if rising { "posedge" } else { "negedge" }
+}
+
+/// The model from the function statement alone, without a specify block: a cell's view before
+/// its characterization (`skaff views --only untimed`; `--only timing` rewrites it with its
+/// delays), and the models the function tests plant.
+pub fn untimed(f: &Function, module: &str) -> Result<String> {
+    let mut o = String::new();
+    let _ = writeln!(o, "// {module}: written from the function statement (next_state {}), no delays: no specify block.", f.next_state);
+    let _ = writeln!(o, "// Behavioural model for simulation (Icarus: iverilog -g2012). `skaff views --only timing` writes the");
+    let _ = writeln!(o, "// model with the delays and timing checks of the characterized cell.");
+    let _ = writeln!(o, "`timescale 1ns/1ps");
+    let _ = writeln!(o, "`celldefine");
+    o.push_str(&f.verilog_body(module)?);
+    let _ = writeln!(o, "endmodule");
+    let _ = writeln!(o, "`endcelldefine");
+    Ok(o)
 }
 
 pub fn write(spec: &Spec, cell: &str, profile: &str, chars: &[Characterization]) -> Result<String> {
