@@ -25,7 +25,7 @@ naming themselves.
 |---|---|---|
 | sizing | `skaff alpha --device sg13_lv_nmos [--vdd V or --profile P] [--corner tt]`, `skaff size dfr_1 [--profile P] [--cdl FILE]` | crates/skaff/src/sizing/ |
 | layout | `skaff draw dfr_1 [--profile P] -o build/gds` (or `draw all`) | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
-| views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
+| views | `skaff views dfr_1 [--profile P] [--only layout, timing or untimed] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog; untimed: CDL, LEF and a Verilog model without delays, before characterization) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --peer runs a kit column of the cell's report instead, a wired pair named a+b; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
