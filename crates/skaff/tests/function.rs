@@ -10,7 +10,6 @@ use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::{self, Failure, VerilogModel};
 use skaff::spec::{repo_root, Spec};
 use std::path::PathBuf;
-use std::sync::OnceLock;
 
 /// The spec and the kit, or None after printing nokit (a failure when CI=true).
 fn kit() -> Option<(Spec, Kit)> {
@@ -45,28 +44,31 @@ struct Dut {
     model: VerilogModel,
 }
 
-/// The extracted skaff_dfr_1 and its committed Verilog view.
-fn dfr_1(spec: &Spec, kit: &Kit) -> Dut {
-    static DUT: OnceLock<Dut> = OnceLock::new();
-    DUT.get_or_init(|| {
-        let top = spec.cell_name("dfr_1");
-        let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, "dfr_1"), &top, &build(&top), extract::BENCH_RC).unwrap();
-        let model = VerilogModel::cell_view(spec, "dfr_1", PROFILE).unwrap();
-        Dut { ex, f: skaff::cells::function("dfr_1").unwrap(), model }
-    })
-    .clone()
+/// A cell extracted from its drawn layout, with its committed Verilog view (once a cell for the
+/// tests of this file).
+fn committed(spec: &Spec, kit: &Kit, cell: &str) -> Dut {
+    static DUTS: std::sync::Mutex<Vec<(String, Dut)>> = std::sync::Mutex::new(Vec::new());
+    if let Some((_, d)) = DUTS.lock().unwrap().iter().find(|(c, _)| c == cell) {
+        return d.clone();
+    }
+    let top = spec.cell_name(cell);
+    let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, cell), &top, &build(&top), extract::BENCH_RC).unwrap();
+    let model = VerilogModel::cell_view(spec, cell, PROFILE).unwrap();
+    let d = Dut { ex, f: skaff::cells::function(cell).unwrap(), model };
+    DUTS.lock().unwrap().push((cell.to_string(), d.clone()));
+    d
 }
 
-/// The extracted skaff_dfre_1 and its committed Verilog view.
+fn dfr_1(spec: &Spec, kit: &Kit) -> Dut {
+    committed(spec, kit, "dfr_1")
+}
+
 fn dfre_1(spec: &Spec, kit: &Kit) -> Dut {
-    static DUT: OnceLock<Dut> = OnceLock::new();
-    DUT.get_or_init(|| {
-        let top = spec.cell_name("dfre_1");
-        let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, "dfre_1"), &top, &build(&top), extract::BENCH_RC).unwrap();
-        let model = VerilogModel::cell_view(spec, "dfre_1", PROFILE).unwrap();
-        Dut { ex, f: skaff::cells::function("dfre_1").unwrap(), model }
-    })
-    .clone()
+    committed(spec, kit, "dfre_1")
+}
+
+fn dfrs_1(spec: &Spec, kit: &Kit) -> Dut {
+    committed(spec, kit, "dfrs_1")
 }
 
 /// The Verilog model is the committed view or nothing: a profile with no view is an error naming
@@ -106,6 +108,57 @@ fn dfr_1_function_at_both_corners() {
 fn dfre_1_function_at_both_corners() {
     let Some((spec, kit)) = kit() else { return };
     check_both_corners(&spec, &kit, &dfre_1(&spec, &kit));
+}
+
+/// dfrs_1 at both corners. The stimulus compares Q with SET_B and RESET_B both asserted (the
+/// model: 1, the set wins), after SET_B is released with RESET_B held (0) and after RESET_B is
+/// released with SET_B held (1): the check passing means the extracted cell showed each.
+#[test]
+fn dfrs_1_function_at_both_corners() {
+    let Some((spec, kit)) = kit() else { return };
+    let d = dfrs_1(&spec, &kit);
+    let stim = function::Stimulus::function_check(&d.f).unwrap();
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    let reference = d.model.reference(&stim, corner.period_us * 1e3, &build("dfrs_1_reference")).unwrap();
+    // The inputs' levels in each slot, from the stimulus' events.
+    let mut level: std::collections::BTreeMap<&str, bool> = stim.initial.iter().map(|(p, v)| (p.as_str(), *v)).collect();
+    let mut levels = Vec::new();
+    for slot in 0..stim.slots() {
+        for e in stim.events.iter().filter(|e| e.slot == slot) {
+            level.insert(e.pin.as_str(), e.high);
+        }
+        levels.push((level["SET_B"], level["RESET_B"]));
+    }
+    let q = stim.outputs.iter().position(|o| o == "Q").unwrap();
+    // Each compared slot follows one clock or asynchronous event: (SET_B, RESET_B) there, at
+    // the compared slot before, and the model's Q.
+    let compared = stim.compared_slots();
+    let seen = |now: (bool, bool), before: Option<(bool, bool)>, want: bool| {
+        compared.windows(2).any(|w| levels[w[1]] == now && before.is_none_or(|b| levels[w[0]] == b) && reference[q][w[1]] == Some(want))
+    };
+    assert!(seen((false, false), None, true), "no compared slot with both asserted and Q = 1");
+    assert!(seen((true, false), Some((false, false)), false), "no compared slot after SET_B's release with RESET_B held, Q = 0");
+    assert!(seen((false, true), Some((false, false)), true), "no compared slot after RESET_B's release with SET_B held, Q = 1");
+    check_both_corners(&spec, &kit, &d);
+}
+
+/// dfrs_1 against a model in which the clear wins (clear_preset_var1 L) must fail, on an
+/// asynchronous event: the state with both asserted, or what follows the release of one.
+#[test]
+fn dfrs_1_against_a_clear_winning_model_fails() {
+    let Some((spec, kit)) = kit() else { return };
+    let d = dfrs_1(&spec, &kit);
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    let wrong = d.f.clone().clear_preset_vars('L', 'H');
+    let dir = build(&format!("{}_clear_wins", d.ex.cell));
+    let model = VerilogModel::from_function(&wrong, &d.ex.cell, &dir.join("model")).unwrap();
+    let r = function::check(&kit, &d.ex, &d.f, &model, corner, &dir).unwrap();
+    println!("clear wins: {}", r.summary());
+    for m in r.evaluation.mismatches.iter().take(3) {
+        println!("  {}", m.what);
+    }
+    assert!(!r.passed(), "dfrs_1 passed against a model in which the clear wins");
+    assert_eq!(r.evaluation.first_failure(), Some(Failure::FailedReset));
 }
 
 /// dfre_1 against models whose DE is wrong must fail at the typical corner: DE's effect
@@ -210,6 +263,12 @@ fn an_inner_node_cut_fails_the_function_check() {
 fn an_inner_node_cut_of_dfre_1_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
     an_inner_node_cut_fails(&spec, &kit, &dfre_1(&spec, &kit), "dfre_1");
+}
+
+#[test]
+fn an_inner_node_cut_of_dfrs_1_fails_the_function_check() {
+    let Some((spec, kit)) = kit() else { return };
+    an_inner_node_cut_fails(&spec, &kit, &dfrs_1(&spec, &kit), "dfrs_1");
 }
 
 /// A run that fails in ngspice is an error naming the deck.
