@@ -117,10 +117,10 @@ fn figures_lists_every_unbuilt_cell_profile_and_corner() {
 
 #[test]
 fn figures_without_a_cell_row_fails_naming_the_cell() {
-    // Planted: the dfrs_1 row removed; dfrs_1 is in the spec and not built.
-    let misses = figures_misses(&without_row(&figures_text(), "dfrs_1"));
-    println!("planted, dfrs_1 row removed: {misses:?}");
-    assert!(misses.len() == 1 && misses[0].contains("cell dfrs_1") && misses[0].contains("not built"), "{misses:?}");
+    // Planted: the sdfr_1 row removed; sdfr_1 is in the spec and not built.
+    let misses = figures_misses(&without_row(&figures_text(), "sdfr_1"));
+    println!("planted, sdfr_1 row removed: {misses:?}");
+    assert!(misses.len() == 1 && misses[0].contains("cell sdfr_1") && misses[0].contains("not built"), "{misses:?}");
 }
 
 /// A copy of cells/ (circuit, layout and every view of each cell) in build/tests/figures/<name>.

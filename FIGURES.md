@@ -39,7 +39,13 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 
 | item | what is missing | issue |
 |---|---|---|
-| dfrs_1 | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout, views, gates; reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
+| reports/dfrs_1.md | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout (21 sites), CDL, LEF, an untimed Verilog model and the cell sign-off, extraction and function gates are in; missing: its Liberty (the six rows below), the Verilog model with delays, its Monte Carlo, and reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
+| tt_0p30V_25C | Liberty of dfrs_1 (sensor-0v3) | 9 |
+| ss_0p27V_m40C | Liberty of dfrs_1 (sensor-0v3) | 9 |
+| ff_0p33V_125C | Liberty of dfrs_1 (sensor-0v3) | 9 |
+| tt_1p20V_25C | Liberty of dfrs_1 (sensor-0v3) | 9 |
+| ss_1p08V_125C | Liberty of dfrs_1 (sensor-0v3) | 9 |
+| ff_1p32V_m40C | Liberty of dfrs_1 (sensor-0v3) | 9 |
 | sdfr_1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: the same; reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
