@@ -47,15 +47,17 @@ struct Dut {
 /// A cell extracted from its drawn layout, with its committed Verilog view (once a cell for the
 /// tests of this file).
 fn committed(spec: &Spec, kit: &Kit, cell: &str) -> Dut {
+    // The lock is held through the extraction: two tests must not extract into one folder.
     static DUTS: std::sync::Mutex<Vec<(String, Dut)>> = std::sync::Mutex::new(Vec::new());
-    if let Some((_, d)) = DUTS.lock().unwrap().iter().find(|(c, _)| c == cell) {
+    let mut done = DUTS.lock().unwrap();
+    if let Some((_, d)) = done.iter().find(|(c, _)| c == cell) {
         return d.clone();
     }
     let top = spec.cell_name(cell);
     let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, cell), &top, &build(&top), extract::BENCH_RC).unwrap();
     let model = VerilogModel::cell_view(spec, cell, PROFILE).unwrap();
     let d = Dut { ex, f: skaff::cells::function(cell).unwrap(), model };
-    DUTS.lock().unwrap().push((cell.to_string(), d.clone()));
+    done.push((cell.to_string(), d.clone()));
     d
 }
 
