@@ -47,44 +47,88 @@ fn x(k: Nm) -> Nm {
     X0 + PITCH * k
 }
 
-const CHAINS: &[Chain] = &[
-    Chain { row: 0, mos: Mos::N, k0: 0, devices: &["MN_DE"], nets: &["VSS", "den"] },
-    Chain { row: 0, mos: Mos::N, k0: 4, devices: &["MN_TGA", "MN_TGB"], nets: &["D", "m", "n4"] },
-    Chain {
-        row: 0,
-        mos: Mos::N,
-        k0: 10,
-        devices: &["MN_TG1", "MN_FB0", "MN_FB1", "MN_NA1", "MN_NA0"],
-        nets: &["m", "n1", "fbn", "VSS", "nax", "n2"],
-    },
-    Chain { row: 0, mos: Mos::P, k0: 0, devices: &["MP_DE"], nets: &["VDD", "den"] },
-    Chain { row: 0, mos: Mos::P, k0: 4, devices: &["MP_TGA", "MP_TGB"], nets: &["D", "m", "n4"] },
-    Chain {
-        row: 0,
-        mos: Mos::P,
-        k0: 10,
-        devices: &["MP_TG1", "MP_FB0", "MP_FB1", "MP_NA1", "MP_NA0"],
-        nets: &["m", "n1", "fbp", "VDD", "n2", "VDD"],
-    },
-    Chain { row: 1, mos: Mos::N, k0: 0, devices: &["MN_CK0", "MN_CK1"], nets: &["clkn", "VSS", "clkp"] },
-    Chain {
-        row: 1,
-        mos: Mos::N,
-        k0: 6,
-        devices: &["MN_NB1", "MN_NB0", "MN_TG3", "MN_TG2"],
-        nets: &["VSS", "nbx", "n5", "n3", "n2"],
-    },
-    Chain { row: 1, mos: Mos::N, k0: 16, devices: &["MN_SL", "MN_Q"], nets: &["n4", "VSS", "Q"] },
-    Chain { row: 1, mos: Mos::P, k0: 0, devices: &["MP_CK0", "MP_CK1"], nets: &["clkn", "VDD", "clkp"] },
-    Chain {
-        row: 1,
-        mos: Mos::P,
-        k0: 6,
-        devices: &["MP_NB1", "MP_NB0", "MP_TG3", "MP_TG2"],
-        nets: &["n5", "VDD", "n5", "n3", "n2"],
-    },
-    Chain { row: 1, mos: Mos::P, k0: 16, devices: &["MP_SL", "MP_Q"], nets: &["n4", "VDD", "Q"] },
-];
+/// What differs between the cells drawn on this floorplan: skaff_dfre_1 (an enable mux whose TGb
+/// reloads the state n4) and skaff_sdfr_1 (a scan mux whose TGb passes D). The devices keep
+/// their names (MN_TGA ... ); the select inverter, its output and the mux's inputs are named here.
+pub struct Mux {
+    /// The cell's name in the strips' errors.
+    pub cell: &'static str,
+    /// The select input: the inverter's gate at k1, a pin (DE, SE).
+    pub select: &'static str,
+    /// The select inverter's NMOS and PMOS (MN_DE, MP_DE), and the nets of their strips: a rail
+    /// at k0 and the inverted select at k2 (den, sen).
+    pub inverter: [[&'static str; 1]; 2],
+    pub inverter_nets: [[&'static str; 2]; 2],
+    /// The mux strips' nets at k4, k6, k8: TGa's input (a pin on the k4 strap: D, SI), m, and
+    /// TGb's input at k8.
+    pub mux_nets: [&'static str; 3],
+    /// Where TGb's input at k8 comes from.
+    pub tgb: Tgb,
+}
+
+/// TGb's input, on the k8 strap.
+pub enum Tgb {
+    /// The slave node n4, crossing under the VDD rail in GatPoly at k9 from NB0's gate in row 1
+    /// (dfre_1: DE = 0 reloads the state).
+    State,
+    /// An input pin drawn on the k8 strap, which is on the 0.48 um site grid (sdfr_1's D).
+    Pin,
+}
+
+/// skaff_dfre_1's mux: DE selects D (TGa) or the state n4 (TGb).
+pub static DFRE_1: Mux = Mux {
+    cell: "dfre_1",
+    select: "DE",
+    inverter: [["MN_DE"], ["MP_DE"]],
+    inverter_nets: [["VSS", "den"], ["VDD", "den"]],
+    mux_nets: ["D", "m", "n4"],
+    tgb: Tgb::State,
+};
+
+/// The strips of both rows for the mux `v` (the select inverter and the mux at k0..k8, as named
+/// by `v`; the rest is dfre_1's, the same for every cell of this floorplan). The order is the
+/// drawing order, which fixes the GDS.
+fn chains(v: &'static Mux) -> Vec<Chain> {
+    const MUX_DEVICES: [[&str; 2]; 2] = [["MN_TGA", "MN_TGB"], ["MP_TGA", "MP_TGB"]];
+    vec![
+        Chain { row: 0, mos: Mos::N, k0: 0, devices: &v.inverter[0], nets: &v.inverter_nets[0] },
+        Chain { row: 0, mos: Mos::N, k0: 4, devices: &MUX_DEVICES[0], nets: &v.mux_nets },
+        Chain {
+            row: 0,
+            mos: Mos::N,
+            k0: 10,
+            devices: &["MN_TG1", "MN_FB0", "MN_FB1", "MN_NA1", "MN_NA0"],
+            nets: &["m", "n1", "fbn", "VSS", "nax", "n2"],
+        },
+        Chain { row: 0, mos: Mos::P, k0: 0, devices: &v.inverter[1], nets: &v.inverter_nets[1] },
+        Chain { row: 0, mos: Mos::P, k0: 4, devices: &MUX_DEVICES[1], nets: &v.mux_nets },
+        Chain {
+            row: 0,
+            mos: Mos::P,
+            k0: 10,
+            devices: &["MP_TG1", "MP_FB0", "MP_FB1", "MP_NA1", "MP_NA0"],
+            nets: &["m", "n1", "fbp", "VDD", "n2", "VDD"],
+        },
+        Chain { row: 1, mos: Mos::N, k0: 0, devices: &["MN_CK0", "MN_CK1"], nets: &["clkn", "VSS", "clkp"] },
+        Chain {
+            row: 1,
+            mos: Mos::N,
+            k0: 6,
+            devices: &["MN_NB1", "MN_NB0", "MN_TG3", "MN_TG2"],
+            nets: &["VSS", "nbx", "n5", "n3", "n2"],
+        },
+        Chain { row: 1, mos: Mos::N, k0: 16, devices: &["MN_SL", "MN_Q"], nets: &["n4", "VSS", "Q"] },
+        Chain { row: 1, mos: Mos::P, k0: 0, devices: &["MP_CK0", "MP_CK1"], nets: &["clkn", "VDD", "clkp"] },
+        Chain {
+            row: 1,
+            mos: Mos::P,
+            k0: 6,
+            devices: &["MP_NB1", "MP_NB0", "MP_TG3", "MP_TG2"],
+            nets: &["n5", "VDD", "n5", "n3", "n2"],
+        },
+        Chain { row: 1, mos: Mos::P, k0: 16, devices: &["MP_SL", "MP_Q"], nets: &["n4", "VDD", "Q"] },
+    ]
+}
 
 // Row 0: Metal2 tracks, poly lines and pads (row-local y).
 const DE_PIN: Nm = 1600; // the enable inverter's gate pad (k1), the DE pin
@@ -93,6 +137,7 @@ const DEN_LINE: Nm = 1900; // den: pad at k3, poly line through k5's P gate to k
 const D_TAB: (Nm, Nm) = (1600, 2000); // D pin: tab from the k4 strap to the 2.40 um grid line
 const M_TRACK: Nm = 2640; // m: mux output (k6) to TG1 (k10)
 const N4_PAD: Nm = 2200; // n4 crossing's pad at k9, Metal1 to the k8 strap
+const K8_PIN: (Nm, Nm) = (1600, 2000); // a pin on the k8 strap (Tgb::Pin): a pad below m's track
 const CLKP_JUMPER: Nm = 1755; // clkp: k11's P gate pad to FB0's N gate (k13)
 const CLKN_JOG: Nm = 2250; // clkn: poly jog from FB0's P gate (k13) to TG1's N gate (k11)
 const N2_TRACK: Nm = 2220; // n2: FB1's gate (k15), NA's P (k18) and N (k20)
@@ -115,13 +160,24 @@ const Q_TAB: (Nm, Nm) = (2100, 2500); // Q pin: tab from the k20 strap to the 9.
 const Q_GRID: Nm = 9120;
 /// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
 const CROSSINGS: [Nm; 5] = [9, 11, 13, 15, 21];
+/// The n4 crossing (Tgb::State only).
+const N4_CROSSING: Nm = 9;
 /// The last crossing, whose tie cut runs on to the right edge.
 const EDGE_CROSSING: Nm = 21;
 
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
+    draw_mux(&DFRE_1, circuit, widths, name, t, l)
+}
+
+/// Draws a cell of this floorplan with the mux `v` (dfre_1's, or sdfr_1's from its layout.rs).
+pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
     let width = SITES * t.site.width;
     let mut cell = Cell::new(name);
-    let strips = Strips { cell: "dfre_1", x, role: diff_role, chains: CHAINS };
+    let chains = chains(v);
+    let strips = Strips { cell: v.cell, x, role: diff_role, chains: &chains };
+    // n4 crosses at k9 only where TGb reloads the state.
+    let state = matches!(v.tgb, Tgb::State);
+    let crossings: Vec<Nm> = CROSSINGS.into_iter().filter(|&k| k != N4_CROSSING || state).collect();
     strips.check(widths, t)?;
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
@@ -130,7 +186,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     // cut runs on to the right edge: the tie beyond it would be under the minimum Activ area
     // (Act.d 0.122 um2), and a neighbour's tie continues from the edge.
     let gap = POLY_W / 2 + 70; // Gat.d
-    let gaps: Vec<(Nm, Nm)> = CROSSINGS.iter().map(|&k| (x(k) - gap, if k == EDGE_CROSSING { width } else { x(k) + gap })).collect();
+    let gaps: Vec<(Nm, Nm)> = crossings.iter().map(|&k| (x(k) - gap, if k == EDGE_CROSSING { width } else { x(k) + gap })).collect();
     template::draw(&mut cell, t, &l, width, &gaps);
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
@@ -145,11 +201,11 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     {
         // ---------------- Row 0 ----------------
         let mut c = Canvas::new(&mut cell, t, l, 0);
-        // Straps joining N and P of the same net (den, D, m, n4, m, n1).
+        // Straps joining N and P of the same net (den, D, m, n4, m, n1 in dfre_1).
         for k in [2, 4, 6, 8, 10, 12] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
-        // k1: the enable inverter's gate, pad and DE pin; a poly line on to k5's N gate.
+        // k1: the select inverter's gate, pad and DE (SE) pin; a poly line on to k5's N gate.
         c.gate_with_pad(x(1), DE_PIN);
         c.poly(x(1) - POLY_W / 2, DE_LINE - POLY_W / 2, x(5), DE_LINE + POLY_W / 2);
         // k3: den's pad (Metal1 from the k2 strap) on a poly line through k5 to k7.
@@ -167,8 +223,10 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.poly_pad(x(7), p7);
         c.m1(x(7) - M1_VIA_W / 2, DE_LINE, x(7) + M1_VIA_W / 2, p7);
         // k9: the n4 crossing's pad, Metal1 across to the mux's n4 strap at k8.
-        c.poly_pad(x(9), N4_PAD);
-        c.m1(x(8) - M1_W / 2, N4_PAD - M1_W / 2, x(9), N4_PAD + M1_W / 2);
+        if state {
+            c.poly_pad(x(9), N4_PAD);
+            c.m1(x(8) - M1_W / 2, N4_PAD - M1_W / 2, x(9), N4_PAD + M1_W / 2);
+        }
         // k11, k13: the clock swap. TG1's N gate (clkn, k11) rises to the jog from FB0's P gate
         // (k13); FB0's N gate (clkp) has a pad on the jumper from the pad of TG1's P gate.
         c.poly_v(x(11), nb - GATE_ENDCAP, CLKN_JOG + POLY_W / 2);
@@ -206,15 +264,25 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.m2_track(N2_TRACK, x(15), x(20));
         c.m2_track(N1_TRACK, x(12), x(19));
         c.m2_track(rb0, x(17), x(21));
-        // Pins. DE: the k1 pad with a tab to the 0.48 um grid line over the rail column k0.
+        // Pins. DE (SE): the k1 pad with a tab to the 0.48 um grid line over the rail column k0.
         let de = Rect::new(X0 - M1_VIA_W / 2, DE_PIN - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, DE_PIN + M1_PAD_H / 2);
         c.cell.rect(l.metal1, de);
-        pins.entry("DE".into()).or_default().push(de);
-        // D: the k4 strap with a tab to the 2.40 um grid line.
+        pins.entry(v.select.into()).or_default().push(de);
+        // D (SI), TGa's input: the k4 strap with a tab to the 2.40 um grid line.
+        let a = v.mux_nets[0];
         let dtab = Rect::new(x(4) - M1_W / 2, D_TAB.0, 2400 + M1_VIA_W / 2, D_TAB.1);
         c.cell.rect(l.metal1, dtab);
-        pins.entry("D".into()).or_default().push(dtab);
-        pins.entry("D".into()).or_default().push(Rect::new(x(4) - M1_W / 2, nb + CONT, x(4) + M1_W / 2, pt - CONT));
+        pins.entry(a.into()).or_default().push(dtab);
+        pins.entry(a.into()).or_default().push(Rect::new(x(4) - M1_W / 2, nb + CONT, x(4) + M1_W / 2, pt - CONT));
+        // TGb's input as a pin (sdfr_1's D): a pad on the k8 strap, which sits on the 3.84 um
+        // grid line, between DE's jumper and m's track, whose Metal2 a Via1 there clears.
+        if !state {
+            let b = v.mux_nets[2];
+            let pad = Rect::new(x(8) - M1_VIA_W / 2, K8_PIN.0, x(8) + M1_VIA_W / 2, K8_PIN.1);
+            c.cell.rect(l.metal1, pad);
+            pins.entry(b.into()).or_default().push(pad);
+            pins.entry(b.into()).or_default().push(Rect::new(x(8) - M1_W / 2, nb + CONT, x(8) + M1_W / 2, pt - CONT));
+        }
         // RESET_B: the k17 pad stretched down and a tab to its grid line, below the track.
         c.m1(x(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, rb0);
         let rb = Rect::new(x(17) - M1_VIA_W / 2, RB_PIN.0, RB_GRID + M1_VIA_W / 2, RB_PIN.1);
@@ -300,6 +368,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         (15, n15, h - R1_N2_PAD),
         (21, rb0, h - R1_RB_TRACK),
     ] {
+        if !crossings.contains(&k) {
+            continue;
+        }
         cell.rect(l.gatpoly, Rect::new(x(k) - POLY_W / 2, from, x(k) + POLY_W / 2, to));
     }
 
