@@ -26,6 +26,9 @@
 //! Wiring: Metal1 vertical (straps, stubs, pads), Metal2 horizontal tracks inside each row.
 //! Pins on Metal1: DE, D, RESET_B (row 0), CLK, Q (row 1), each with Metal2 free above its access
 //! point so that a router's Via1 lands there.
+//! skaff_sdfr_1 is drawn from this source too (cells/sdfr_1/layout.rs): a Mux names the select
+//! inverter, its nets and the mux's inputs (SE, sen, SI at k4, D at k8); its D is a pin on the k8
+//! strap, so the n4 crossing at k9 and its pad are not drawn and the NWell tie stays whole there.
 //! Width: 20 sites (dfr_1's 17 and three more gate columns). The column k21 at the right edge
 //! holds the RESET_B crossing and keeps NA0's wide NMOS (k19) 0.33 um from the NWell that a kit
 //! cell beside it reaches 0.24 um past its own edge (NW.d 0.31 um).

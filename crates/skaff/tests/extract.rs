@@ -57,19 +57,18 @@ fn errors_name_the_cell_and_the_step() {
     assert!(!build("missing/c/no_such_cell.spice").exists());
 }
 
-/// skaff_dfr_1 drawn from its layout source: its pins and devices as the circuit gives them, and
+/// A cell drawn from its layout source: its pins and devices as the circuit gives them, and
 /// capacitance totals within sane bounds (C-only 0.2 to 2 fF a device, as the kit cell's 0.49).
-#[test]
-fn dfr_1_totals_and_pins() {
+fn totals_and_pins(cell: &str) {
     let Some((spec, kit)) = kit() else { return };
-    let dir = build("skaff_dfr_1");
-    let drawn = skaff::layout::draw_cell(&spec, &kit, "dfr_1", "sensor-0v3", &dir.join("sizing")).unwrap();
+    let top = spec.cell_name(cell);
+    let dir = build(&top);
+    let drawn = skaff::layout::draw_cell(&spec, &kit, cell, "sensor-0v3", &dir.join("sizing")).unwrap();
     let gds = skaff::layout::write_gds(&spec, &drawn, &dir.join("gds")).unwrap();
-    let top = spec.cell_name("dfr_1");
     let c = extract::extract(&spec, &kit, &gds, &top, &dir, false).unwrap();
     let rc = extract::extract(&spec, &kit, &gds, &top, &dir, true).unwrap();
     println!("{top}: C-only {:.2} fF ({} capacitors), RC {:.2} fF ({} capacitors, {} resistors), {} devices", c.total_cap_ff, c.capacitors, rc.total_cap_ff, rc.capacitors, rc.resistors, c.devices);
-    let circuit = skaff::cells::circuit("dfr_1").unwrap();
+    let circuit = skaff::cells::circuit(cell).unwrap();
     assert_eq!(c.devices, circuit.devices.len());
     let mut pins = c.pins.clone();
     pins.sort();
@@ -79,4 +78,16 @@ fn dfr_1_totals_and_pins() {
     let per_device = c.total_cap_ff / c.devices as f64;
     assert!((0.2..2.0).contains(&per_device), "C-only {per_device} fF a device");
     assert!(rc.resistors > 0 && rc.total_cap_ff > c.total_cap_ff);
+}
+
+/// skaff_dfr_1 drawn from its layout source.
+#[test]
+fn dfr_1_totals_and_pins() {
+    totals_and_pins("dfr_1");
+}
+
+/// skaff_sdfr_1, drawn on dfre_1's floorplan: its pins D, SI, SE as well.
+#[test]
+fn sdfr_1_totals_and_pins() {
+    totals_and_pins("sdfr_1");
 }

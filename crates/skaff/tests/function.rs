@@ -8,6 +8,7 @@ use skaff::ff::Function;
 use skaff::kit::Kit;
 use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::{self, Failure, VerilogModel};
+use skaff::signoff::klayout as ko;
 use skaff::spec::{repo_root, Spec};
 use std::path::PathBuf;
 use std::sync::OnceLock;
@@ -65,6 +66,18 @@ fn dfre_1(spec: &Spec, kit: &Kit) -> Dut {
         let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, "dfre_1"), &top, &build(&top), extract::BENCH_RC).unwrap();
         let model = VerilogModel::cell_view(spec, "dfre_1", PROFILE).unwrap();
         Dut { ex, f: skaff::cells::function("dfre_1").unwrap(), model }
+    })
+    .clone()
+}
+
+/// The extracted skaff_sdfr_1 and its committed Verilog view.
+fn sdfr_1(spec: &Spec, kit: &Kit) -> Dut {
+    static DUT: OnceLock<Dut> = OnceLock::new();
+    DUT.get_or_init(|| {
+        let top = spec.cell_name("sdfr_1");
+        let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, "sdfr_1"), &top, &build(&top), extract::BENCH_RC).unwrap();
+        let model = VerilogModel::cell_view(spec, "sdfr_1", PROFILE).unwrap();
+        Dut { ex, f: skaff::cells::function("sdfr_1").unwrap(), model }
     })
     .clone()
 }
@@ -129,6 +142,96 @@ fn dfre_1_against_a_wrong_de_fails() {
         assert!(!r.passed(), "dfre_1 passed against a model with next_state {next_state}");
         assert_eq!(r.evaluation.first_failure(), Some(Failure::FailedCapture), "{plant}");
     }
+}
+
+#[test]
+fn sdfr_1_function_at_both_corners() {
+    let Some((spec, kit)) = kit() else { return };
+    check_both_corners(&spec, &kit, &sdfr_1(&spec, &kit));
+}
+
+/// sdfr_1 against models whose SE or SI is wrong must fail at the typical corner: SE's effect
+/// inverted (D shifted, SI captured), SE ignored (Q = D at every edge: only the shifts with
+/// SE = 1 and SI != D can tell), and SI inverted. Each fails on a capture.
+#[test]
+fn sdfr_1_against_a_wrong_se_or_si_fails() {
+    let Some((spec, kit)) = kit() else { return };
+    let d = sdfr_1(&spec, &kit);
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    for (plant, next_state) in [("se_inverted", "(!SE&SI)|(SE&D)"), ("se_ignored", "D"), ("si_inverted", "(SE&!SI)|(!SE&D)")] {
+        let mut wrong = d.f.clone();
+        wrong.next_state = next_state.into();
+        let dir = build(&format!("{}_{plant}", d.ex.cell));
+        let model = VerilogModel::from_function(&wrong, &d.ex.cell, &dir.join("model")).unwrap();
+        let r = function::check(&kit, &d.ex, &d.f, &model, corner, &dir).unwrap();
+        println!("{plant} ({next_state}): {}", r.summary());
+        for m in r.evaluation.mismatches.iter().take(3) {
+            println!("  {}", m.what);
+        }
+        assert!(!r.passed(), "sdfr_1 passed against a model with next_state {next_state}");
+        assert_eq!(r.evaluation.first_failure(), Some(Failure::FailedCapture), "{plant}");
+    }
+}
+
+/// The planted fault of issue 9: skaff_sdfr_1 with D and SE swapped alike in the circuit (so in
+/// its CDL, written by the sizing model's CDL writer) and in the layout (the two pin labels
+/// exchanged). LVS compares the layout with the CDL only, and both are swapped: it matches (and,
+/// as a check that it would see a one-sided swap, the same layout against the committed CDL does
+/// not). The catch is the extracted function's: the cell computes (D&SI)|(!D&SE) where its
+/// statement says (SE&SI)|(!SE&D), so Q is wrong after a clock edge (a failed capture); the reset
+/// still clears it.
+#[test]
+fn sdfr_1_with_d_and_se_swapped_matches_lvs_and_fails_the_function_check() {
+    let Some((spec, kit)) = kit() else { return };
+    let cell = "sdfr_1";
+    let top = spec.cell_name(cell);
+    let dir = build(&format!("{top}_d_se_swapped"));
+    let swap = |n: &str| match n {
+        "D" => "SE".to_string(),
+        "SE" => "D".to_string(),
+        _ => n.to_string(),
+    };
+    // The circuit with D and SE swapped on every device terminal, and its CDL.
+    let mut circuit = skaff::cells::circuit(cell).unwrap();
+    for dev in &mut circuit.devices {
+        (dev.d, dev.g, dev.s) = (swap(&dev.d), swap(&dev.g), swap(&dev.s));
+    }
+    assert_ne!(circuit, skaff::cells::circuit(cell).unwrap());
+    let sizing = skaff::sizing::size(&spec, &kit, cell, PROFILE, &dir.join("sizing")).unwrap();
+    let cdl = dir.join(format!("{top}_d_se_swapped.cdl"));
+    skaff::views::write_atomic(&cdl, &skaff::views::cdl::write_cdl(&spec, &circuit, &sizing)).unwrap();
+    // The layout with the labels of D and SE exchanged.
+    let mut drawn = skaff::layout::draw_cell(&spec, &kit, cell, PROFILE, &dir.join("sizing")).unwrap();
+    let l = skaff::layout::template::Layers::load().unwrap();
+    let mut swapped = 0;
+    for t in drawn.cell.texts.get_mut(&l.metal1_text).unwrap() {
+        if t.text == "D" || t.text == "SE" {
+            t.text = swap(&t.text);
+            swapped += 1;
+        }
+    }
+    assert_eq!(swapped, 2, "the labels of D and SE");
+    let gds = skaff::layout::write_gds(&spec, &drawn, &dir.join("gds")).unwrap();
+
+    let lvs = ko::lvs(&kit, &gds, &cdl, &top, &dir.join("lvs")).unwrap();
+    println!("LVS of the swapped layout against the swapped CDL: {}", if lvs.matched { "match" } else { "mismatch" });
+    assert!(lvs.matched, "LVS of the swapped pair must match (CDL and layout are swapped alike): {}", lvs.report);
+    let committed = skaff::views::view_dir(cell, PROFILE).join(format!("{top}.cdl"));
+    let one_sided = ko::lvs(&kit, &gds, &committed, &top, &dir.join("lvs_committed")).unwrap();
+    assert!(!one_sided.matched, "LVS of the swapped layout against the committed CDL matched");
+
+    let ex = extract::extract(&spec, &kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC).unwrap();
+    let d = sdfr_1(&spec, &kit);
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    let r = function::check(&kit, &ex, &d.f, &d.model, corner, &dir.join("run")).unwrap();
+    println!("{}", r.summary());
+    for m in r.evaluation.mismatches.iter().take(5) {
+        println!("  {}", m.what);
+    }
+    assert!(!r.passed(), "sdfr_1 with D and SE swapped passed the function check");
+    let first = r.evaluation.mismatches.iter().min_by_key(|m| m.slot).unwrap();
+    assert_eq!((first.failure, first.output.as_str()), (Failure::FailedCapture, "Q"), "{}", first.what);
+    assert!(!r.evaluation.mismatches.iter().any(|m| m.failure == Failure::FailedReset), "the reset does not involve D or SE");
 }
 
 fn kit_peer(spec: &Spec, kit: &Kit) -> Dut {
@@ -210,6 +313,12 @@ fn an_inner_node_cut_fails_the_function_check() {
 fn an_inner_node_cut_of_dfre_1_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
     an_inner_node_cut_fails(&spec, &kit, &dfre_1(&spec, &kit), "dfre_1");
+}
+
+#[test]
+fn an_inner_node_cut_of_sdfr_1_fails_the_function_check() {
+    let Some((spec, kit)) = kit() else { return };
+    an_inner_node_cut_fails(&spec, &kit, &sdfr_1(&spec, &kit), "sdfr_1");
 }
 
 /// A run that fails in ngspice is an error naming the deck.
