@@ -89,3 +89,9 @@ fn dfr_1_totals_and_pins() {
 fn dfrs_1_totals_and_pins() {
     drawn_totals_and_pins("dfrs_1");
 }
+
+/// skaff_sdfr_1, drawn on dfre_1's floorplan: its pins D, SI, SE as well.
+#[test]
+fn sdfr_1_totals_and_pins() {
+    drawn_totals_and_pins("sdfr_1");
+}
