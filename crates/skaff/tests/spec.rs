@@ -121,10 +121,17 @@ fn figures_lists_every_unbuilt_cell_profile_and_corner() {
 
 #[test]
 fn figures_without_a_cell_row_fails_naming_the_cell() {
-    // Planted: the sdfr_1 row removed; sdfr_1 is in the spec and not built.
-    let misses = figures_misses(&without_row(&figures_text(), "sdfr_1"));
-    println!("planted, sdfr_1 row removed: {misses:?}");
+    // Planted: a copy of cells/ without sdfr_1's views: sdfr_1 is in the spec and not built, and
+    // no row names it; a row naming it passes.
+    let spec = Spec::load().unwrap();
+    let cells = cells_copy("no_sdfr_1");
+    std::fs::remove_dir_all(cells.join("sdfr_1/sensor-0v3")).unwrap();
+    let text = figures_text();
+    let misses = skaff::figures::unlisted(&spec, &cells, &text).unwrap();
+    println!("planted, sdfr_1 not built and not listed: {misses:?}");
     assert!(misses.len() == 1 && misses[0].contains("cell sdfr_1") && misses[0].contains("not built"), "{misses:?}");
+    let listed = with_row(&text, "| sdfr_1 | planted | 9 |");
+    assert!(skaff::figures::unlisted(&spec, &cells, &listed).unwrap().is_empty());
 }
 
 /// A copy of cells/ (circuit, layout and every view of each cell) in build/tests/figures/<name>.
