@@ -92,6 +92,8 @@ enum Only {
     Timing,
     /// CDL, LEF and the Verilog model without delays (before characterization).
     Untimed,
+    /// The Verilog model with delays alone (characterizes the profile's home corner only).
+    Verilog,
 }
 
 #[derive(Args)]
@@ -305,7 +307,8 @@ fn cmd_views(args: &ViewsArgs) -> Result<()> {
     let workers = workers_or_default(args.workers);
     let kit = skaff::kit::Kit::find(&spec)?;
     let t0 = std::time::Instant::now();
-    if args.only != Only::Timing {
+    let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(out.clone()) };
+    if matches!(args.only, Only::All | Only::Layout | Only::Untimed) {
         for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
             println!("wrote {}", p.display());
         }
@@ -313,8 +316,10 @@ fn cmd_views(args: &ViewsArgs) -> Result<()> {
     if args.only == Only::Untimed {
         println!("wrote {}", skaff::views::write_untimed_verilog(&spec, cell, &out)?.display());
     }
+    if args.only == Only::Verilog {
+        println!("wrote {}", skaff::views::write_timed_verilog(&spec, &kit, cell, profile, workers, &out, &searches)?.display());
+    }
     if matches!(args.only, Only::All | Only::Timing) {
-        let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(out.clone()) };
         for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out, &searches)? {
             println!("wrote {}", p.display());
         }

@@ -107,6 +107,20 @@ pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, worke
     Ok(chars)
 }
 
+/// The Verilog model alone, written into `dir`: it takes its delays and checks from the
+/// profile's home corner, so only that corner is characterized (its searches starting as
+/// `searches` says). For a cell whose Liberty was characterized corner by corner.
+pub fn write_timed_verilog(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path, searches: &Searches) -> Result<PathBuf> {
+    let out_root = repo_root().join("build/characterization");
+    let netlist = characterization::netlist_source::for_cell(spec, kit, cell, profile, &out_root.join(cell))?;
+    let home = spec.profile(profile)?.home_corners.first().cloned().ok_or_else(|| Error::Input(format!("profile {profile}: no home corner")))?;
+    let ch = characterize_corner(spec, kit, cell, &netlist, &home, workers, &out_root, searches, characterization::Accuracy::default())?;
+    eprintln!("{}", ch.cost_line());
+    let path = dir.join(format!("{}.v", spec.cell_name(cell)));
+    write_atomic(&path, &verilog::write(spec, cell, profile, std::slice::from_ref(&ch))?)?;
+    Ok(path)
+}
+
 /// The Liberty files (one a corner) and the Verilog model, written into `dir`. Everything is
 /// characterized before the first write; the searches start at the figures of the files
 /// already in `dir` (`searches`).
