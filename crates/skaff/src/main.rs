@@ -136,6 +136,10 @@ struct CharacterizeArgs {
     /// Every settling window times this (the convergence check runs 2).
     #[arg(long, value_name = "X", default_value_t = 1.0, value_parser = positive_scale)]
     settle_scale: f64,
+    /// Characterize the schematic with the sizing model's widths instead of the extracted
+    /// cell: a cell whose layout is not drawn yet (the Liberty's comment names the netlist).
+    #[arg(long)]
+    schematic: bool,
 }
 
 /// A scale factor: a number above 0.
@@ -327,7 +331,11 @@ fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
     spec.profile(profile)?;
     let kit = skaff::kit::Kit::find(&spec)?;
     let root = skaff::spec::repo_root().join("build/characterization");
-    let netlist = skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?;
+    let netlist = if args.schematic {
+        skaff::characterization::netlist_source::sized_schematic(&spec, &kit, cell, profile, &root.join(cell))?
+    } else {
+        skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?
+    };
     let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(skaff::views::view_dir(cell, profile)) };
     let accuracy = skaff::characterization::Accuracy { step: args.step_scale, settle: args.settle_scale };
     let ch = skaff::views::characterize_corner(&spec, &kit, cell, &netlist, corner, workers_or_default(args.workers), &root, &searches, accuracy)?;

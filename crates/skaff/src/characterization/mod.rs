@@ -133,8 +133,23 @@ impl Roles {
     }
     /// The state with every asynchronous input asserted (None without one).
     pub fn forced_all(&self) -> Result<Option<bool>> {
-        let levels = self.inputs.iter().map(|p| (p.clone(), self.asyncs.iter().find(|a| a.pin == *p).map(|a| a.asserted()).unwrap_or(false))).collect();
-        self.function.forced(&levels)
+        self.function.forced(&self.all_asserted())
+    }
+    /// The state after every asynchronous input, all asserted, is released one at a time in
+    /// pin order (None without one): with both clear and preset, releasing them at once would
+    /// leave the state to a race the statement does not decide.
+    pub fn released_in_order(&self) -> Result<Option<bool>> {
+        let mut levels = self.all_asserted();
+        let mut iq = self.forced_all()?;
+        for a in &self.asyncs {
+            iq = self.function.respond(&levels, &a.pin, !a.asserted(), iq)?;
+            levels.insert(a.pin.clone(), !a.asserted());
+        }
+        Ok(iq)
+    }
+    /// Every input low but the asynchronous ones, which are asserted.
+    fn all_asserted(&self) -> BTreeMap<String, bool> {
+        self.inputs.iter().map(|p| (p.clone(), self.asyncs.iter().find(|a| a.pin == *p).map(|a| a.asserted()).unwrap_or(false))).collect()
     }
 }
 
@@ -381,6 +396,9 @@ impl Scale {
 
 /// A small lead so a ramp never starts exactly at a slot boundary.
 const LEAD: f64 = 0.02;
+/// Asynchronous inputs released one after the other (the probe, the leakage runs) are this
+/// many slots apart: the state settles before the next one moves.
+const RELEASE_GAP: f64 = 0.3;
 /// A slot as the leads and the pin capacitances' windows see it: the ramp and this many
 /// estimated delays.
 const SLOT_DELAYS: f64 = 3.0;
@@ -777,21 +795,24 @@ fn set_syncs(ctx: &Ctx, b: &mut Bench, from: &BTreeMap<String, bool>, to: &BTree
 
 /// Probe: the first output rises and falls at one (slew, load) with slots long enough for any
 /// cell the corner's axes were made for (ten times the last slew), before any settled state is
-/// known: every asynchronous input asserted from t = 0 and released in slot 0 (a cell without
-/// one captures 0 by a fast clock pulse there), the synchronous inputs set to capture 1; the
-/// clock's active edge in slot 1, back at rest in slot 2 with the synchronous inputs set to
-/// capture 0, active again in slot 3. Returns max(delay + transition) and the larger output
-/// transition.
+/// known: every asynchronous input asserted from t = 0 and released in slot 0, one after the
+/// other in pin order (`RELEASE_GAP` slots apart; a cell without one captures 0 by a fast clock
+/// pulse there), the synchronous inputs set to capture the other state than the one that
+/// leaves; the clock's active edge in slot 1, back at rest in slot 2 with the synchronous
+/// inputs set to capture the first state again, active again in slot 3. Returns max(delay +
+/// transition) and the larger output transition.
 fn probe(ctx: &Ctx, session: &mut Session, s: f64, load: f64) -> Result<(f64, f64)> {
     let r = &ctx.roles;
     let t = ctx.ramp(s) + 10.0 * ctx.slews.last().unwrap();
     let (f, ff) = (ctx.ramp(s), ctx.ramp(ctx.fast()));
     let ev = |k: usize| k as f64 * t + LEAD * t + f / 2.0;
     let (active, rest) = (ctx.volts(r.clock_level(true)), ctx.volts(r.clock_level(false)));
+    // The state slot 0 leaves: what the releases leave, or the 0 the clock pulse captures.
+    let first = r.released_in_order()?.unwrap_or(false);
     let mut b = ctx.new_bench("probe", load);
-    for a in &r.asyncs {
+    for (k, a) in r.asyncs.iter().enumerate() {
         b.input(&a.pin, ctx.volts(a.asserted()));
-        b.ramp(&a.pin, LEAD * t + ff / 2.0, ctx.volts(!a.asserted()), ff)?;
+        b.ramp(&a.pin, (LEAD + RELEASE_GAP * k as f64) * t + ff / 2.0, ctx.volts(!a.asserted()), ff)?;
     }
     b.input(&r.clock, rest);
     if r.asyncs.is_empty() {
@@ -802,15 +823,15 @@ fn probe(ctx: &Ctx, session: &mut Session, s: f64, load: f64) -> Result<(f64, f6
         set_syncs(ctx, &mut b, r.capture(false), r.capture(true), 0.75 * t, ff)?;
     } else {
         for p in &r.syncs {
-            b.input(p, ctx.volts(r.capture(true)[p]));
+            b.input(p, ctx.volts(r.capture(!first)[p]));
         }
     }
     b.ramp(&r.clock, ev(1), active, f)?;
     b.ramp(&r.clock, ev(2), rest, f)?;
-    set_syncs(ctx, &mut b, r.capture(true), r.capture(false), ev(2), ff)?;
+    set_syncs(ctx, &mut b, r.capture(!first), r.capture(first), ev(2), ff)?;
     b.ramp(&r.clock, ev(3), active, f)?;
     let q = r.outputs[0].0.clone();
-    let (kr, kf) = if r.outputs[0].1 { (1, 3) } else { (3, 1) };
+    let (kr, kf) = if r.out_level(0, !first) { (1, 3) } else { (3, 1) };
     b.meas_cross("lr", &q, ctx.vlo, true, kr as f64 * t);
     b.meas_cross("hr", &q, ctx.vhi, true, kr as f64 * t);
     b.meas_cross("hf", &q, ctx.vhi, false, kf as f64 * t);

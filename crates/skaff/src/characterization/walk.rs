@@ -14,7 +14,7 @@
 //! (tests/cases/liberty/walk_0p30.sp) repeats.
 
 use super::bench::{Bench, Pwl};
-use super::{inner_nodes, Ctx, Roles, CAP_STEPS_PER_RAMP, LEAD, STEPS_PER_DELAY, STEPS_PER_SLOT};
+use super::{inner_nodes, Ctx, Roles, CAP_STEPS_PER_RAMP, LEAD, RELEASE_GAP, STEPS_PER_DELAY, STEPS_PER_SLOT};
 use crate::error::{Error, Result};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
@@ -297,7 +297,7 @@ pub fn held_leakage(ctx: &Ctx, session: &mut Session, states: &[State]) -> Resul
     let f = ctx.ramp(ctx.fast());
     let ev = |k: f64| k * slot + LEAD * slot + f / 2.0;
     let t_end = HOLD_SLOTS * slot;
-    let forced_all = roles.forced_all()?;
+    let released = roles.released_in_order()?;
     let first = roles.outputs[0].0.to_lowercase();
     let loads = |k: usize| -> String { roles.outputs.iter().map(|(o, _)| format!("CL{k}_{0} {0}{k} 0 {load:e}\n", o.to_lowercase())).collect() };
     let mut d = Bench::head(&ctx.set, "leakage of the held states");
@@ -305,17 +305,20 @@ pub fn held_leakage(ctx: &Ctx, session: &mut Session, states: &[State]) -> Resul
     for (k, st) in states.iter().enumerate() {
         let level = st.level_map(roles);
         // Every asynchronous input asserted from the start (a defined DC state), those the
-        // state has released released in slot 0. A state the asynchronous inputs do not force
-        // and that differs from the reset state is captured in slot 1 (the synchronous inputs
-        // set to capture it), then the clock and the synchronous inputs go to its levels.
+        // state has released released in slot 0, one after the other in pin order. A state
+        // the asynchronous inputs do not force and that differs from the state their release
+        // leaves is captured in slot 1 (the synchronous inputs set to capture it), then the
+        // clock and the synchronous inputs go to its levels.
         let forced_here = roles.function.forced(&level)?;
-        let capture = forced_here.is_none() && forced_all != Some(st.iq);
+        let capture = forced_here.is_none() && released != Some(st.iq);
         // Sources in the order asynchronous inputs, clock, synchronous inputs.
         let mut src: Vec<(&str, Pwl)> = Vec::new();
+        let mut releases = 0.0;
         for a in &roles.asyncs {
             let mut w = Pwl::new(volts(a.asserted()));
             if level[&a.pin] != a.asserted() {
-                w.ramp(ev(0.0), volts(level[&a.pin]), f)?;
+                w.ramp(ev(RELEASE_GAP * releases), volts(level[&a.pin]), f)?;
+                releases += 1.0;
             }
             src.push((&a.pin, w));
         }

@@ -157,7 +157,8 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     }
     for (name, v) in [("clear_preset_var1", f.clear_preset_var1), ("clear_preset_var2", f.clear_preset_var2)] {
         if let Some(v) = v {
-            let _ = writeln!(o, "      {name} : {v};");
+            // Quoted, as the kit's sg13g2_sdfbbp_1 writes them.
+            let _ = writeln!(o, "      {name} : \"{v}\";");
         }
     }
     let _ = writeln!(o, "    }}");
