@@ -1529,6 +1529,14 @@ fn sta_checks(cell: &str) -> String {
     for a in &r.asyncs {
         t.push_str(&format!("report_checks -path_delay max -to [get_pins r2/{}] -format full -digits 4\n", a.pin));
     }
+    // The asynchronous arcs (clear, preset) of r1 into r2's data input: OpenSTA times them only
+    // with this variable set.
+    if !r.asyncs.is_empty() {
+        t.push_str("set sta_preset_clear_arcs_enabled 1\n");
+    }
+    for a in &r.asyncs {
+        t.push_str(&format!("report_checks -path_delay max -through [get_pins r1/{}] -to [get_pins r2/{data}] -format full -digits 4\n", a.pin));
+    }
     t
 }
 
@@ -1583,6 +1591,14 @@ fn sta_misses(cell: &str, report: &str) -> Vec<String> {
         let at_edge = lines.iter().enumerate().filter(|(k, l)| l.contains(check) && *k > 0 && lines[k - 1].contains(&clock_line)).count();
         if at_edge < want {
             miss.push(format!("'{check}' is checked {at_edge} times at the active edge of r2/{}, {want} expected", r.clock));
+        }
+    }
+    // Each asynchronous arc of r1: the input's asserting edge moves Q to the level it forces.
+    let edge_of = |rising: bool| if rising { "^" } else { "v" };
+    for a in &r.asyncs {
+        let (from, to) = (format!("{} {} (in)", edge_of(a.asserted()), a.pin.to_lowercase()), format!("{} r1/{} ({name})", edge_of(r.out_level(0, a.forces())), r.outputs[0].0));
+        if !lines.windows(2).any(|w| w[0].contains(&from) && w[1].contains(&to)) {
+            miss.push(format!("report lacks the {:?} arc: '{from}' then '{to}'", a.action));
         }
     }
     for bad in ["Error", "Warning", "unconstrained", "No paths found"] {
@@ -1832,4 +1848,298 @@ fn views_command_rejects_bad_input_and_writes_nothing() {
     }
     let written = std::fs::read_dir(&out_dir).map(|d| d.count()).unwrap_or(0);
     assert_eq!(written, 0, "bad input left files in {}", out_dir.display());
+}
+
+// ---------------------------------------------------------------------------------------
+// 9. The cells whose layouts are not drawn yet: dfrs_1 (clear and preset) and sdfr_1 (a scan
+//    mux, SE a select), characterized on the sized schematic at a sample of every table at
+//    0.3 V and 1.2 V. Each group's form against the kit's like cell, the leakage of every state
+//    the cell can hold, the sampled figures, and OpenSTA timing a path through the cell.
+
+const DFRS: &str = "dfrs_1";
+const SDFR: &str = "sdfr_1";
+
+/// The sample of the schematic runs: one delay point, one point of every constraint table off
+/// the diagonal, one slew of every pulse width (every pin capacitance and leakage).
+fn schematic_sample() -> characterization::Sample {
+    characterization::Sample { delay: vec![(3, 3)], constraint: vec![(1, 2)], pulse: vec![1] }
+}
+
+/// The kit cell whose Liberty gives each group's form, and the kit's names of our pins where
+/// they differ.
+fn kit_like(cell: &str) -> (&'static str, &'static [(&'static str, &'static str)]) {
+    match cell {
+        DFRS => ("sg13g2_sdfbbp_1", &[]),
+        SDFR => ("sg13g2_sdfrbpq_1", &[("SI", "SCD"), ("SE", "SCE")]),
+        other => panic!("no kit cell named for {other}"),
+    }
+}
+
+/// The kit's cell group `name` (its typical 1.2 V Liberty) in a library of its own.
+fn kit_cell(kit: &Kit, name: &str) -> Group {
+    let path = kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let start = text.find(&format!("cell ({name})")).unwrap_or_else(|| panic!("{}: no cell {name}", path.display()));
+    let mut depth = 0;
+    let mut end = start;
+    for (k, ch) in text[start..].char_indices() {
+        match ch {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    end = start + k + 1;
+                    break;
+                }
+            }
+            _ => {}
+        }
+    }
+    liberty::parse(&format!("library (kit) {{\n{}\n}}\n", &text[start..end])).unwrap_or_else(|e| panic!("{}: cell {name}: {e}", path.display()))
+}
+
+/// Every timing group of a pin as (related pin, timing_type, timing_sense, its tables), the
+/// related pin renamed by `rename`; groups with a `when` are left out (the kit repeats an arc
+/// under a condition of its scan enable).
+fn timing_forms(pin: &Group, rename: &dyn Fn(&str) -> String) -> std::collections::BTreeSet<String> {
+    pin.groups_of("timing")
+        .filter(|t| t.attr("when").is_none())
+        .map(|t| {
+            let mut tables: Vec<&str> = t.groups.iter().map(|g| g.kind.as_str()).collect();
+            tables.sort();
+            format!(
+                "related_pin {} timing_type {} timing_sense {} tables {}",
+                rename(t.attr("related_pin").unwrap_or("")),
+                t.attr("timing_type").unwrap_or(""),
+                t.attr("timing_sense").unwrap_or("-"),
+                tables.join(",")
+            )
+        })
+        .collect()
+}
+
+/// The kit's timing types SKAFF does not characterize: the non-sequential checks between its
+/// two asynchronous inputs (SET_B against RESET_B).
+const NOT_CHARACTERIZED: &[&str] = &["non_seq_setup_rising", "non_seq_hold_rising"];
+
+/// Each group's form of `ours` against the kit's like cell: the ff group's clear, preset and
+/// clear_preset_var1/2, and for every pin its direction and every timing group (related pin,
+/// type, sense, tables), both ways. Returns the misses.
+fn form_misses(cell_name: &str, ours: &Group, kit: &Group) -> Vec<String> {
+    let (kit_name, names) = kit_like(cell_name);
+    let to_kit = |p: &str| names.iter().find(|n| n.0 == p).map(|n| n.1).unwrap_or(p).to_string();
+    let to_ours = |p: &str| names.iter().find(|n| n.1 == p).map(|n| n.0).unwrap_or(p).to_string();
+    let mut miss = Vec::new();
+    let ff_of = |lib: &Group| cell(lib).groups_of("ff").next().cloned().expect("an ff group");
+    let (ff, kit_ff) = (ff_of(ours), ff_of(kit));
+    for attr in ["clear", "preset", "clear_preset_var1", "clear_preset_var2"] {
+        if ff.attr(attr) != kit_ff.attr(attr) {
+            miss.push(format!("ff {attr}: {:?}, {kit_name} {:?}", ff.attr(attr), kit_ff.attr(attr)));
+        }
+    }
+    for p in cell(ours).groups_of("pin") {
+        let name = &p.args[0];
+        let Some(k) = cell(kit).group("pin", &to_kit(name)) else {
+            miss.push(format!("pin {name}: {kit_name} has no pin {}", to_kit(name)));
+            continue;
+        };
+        if p.attr("direction") != k.attr("direction") {
+            miss.push(format!("pin {name} direction {:?}, {kit_name} {:?}", p.attr("direction"), k.attr("direction")));
+        }
+        let (a, b) = (timing_forms(p, &|x| x.to_string()), timing_forms(k, &to_ours));
+        for f in a.difference(&b) {
+            miss.push(format!("pin {name}: {f}; {kit_name} has no such group"));
+        }
+        for f in b.difference(&a).filter(|f| !NOT_CHARACTERIZED.iter().any(|t| f.contains(&format!("timing_type {t} ")))) {
+            miss.push(format!("pin {name}: no group {f} as {kit_name} has"));
+        }
+    }
+    miss
+}
+
+/// Every state the cell holds with its inputs still, as Liberty `when` strings (inputs in the
+/// Liberty's order, then Q), enumerated from the file's ff group, not from the characterizer's
+/// walk: with clear or preset asserted the state it forces, with both clear_preset_var1, with
+/// neither 0 and 1.
+fn held_states(cell: &str, lib: &Group) -> std::collections::BTreeSet<String> {
+    use skaff::ff::Expr;
+    let r = roles(cell);
+    let ff = cell_groups(lib, "ff").next().expect("an ff group");
+    let on = |attr: &str, env: &BTreeMap<String, bool>| ff.attr(attr).map(|e| Expr::parse(e).unwrap().eval(env).unwrap()).unwrap_or(false);
+    let q = &r.outputs[0].0;
+    let mut out = std::collections::BTreeSet::new();
+    for bits in 0..1u32 << r.inputs.len() {
+        let env: BTreeMap<String, bool> = r.inputs.iter().enumerate().map(|(k, p)| (p.clone(), bits >> k & 1 == 1)).collect();
+        let states = match (on("clear", &env), on("preset", &env)) {
+            (true, true) => vec![ff.attr("clear_preset_var1") == Some("H")],
+            (true, false) => vec![false],
+            (false, true) => vec![true],
+            (false, false) => vec![false, true],
+        };
+        let levels: Vec<String> = r.inputs.iter().map(|p| if env[p] { p.clone() } else { format!("!{p}") }).collect();
+        for s in states {
+            out.insert(format!("{}&{}{q}", levels.join("&"), if s { "" } else { "!" }));
+        }
+    }
+    out
+}
+
+/// The leakage groups of `lib` against `held_states`: the same set of states, each a finite
+/// positive figure. Returns the misses.
+fn held_state_misses(cell: &str, lib: &Group) -> Vec<String> {
+    let want = held_states(cell, lib);
+    let got: BTreeMap<String, f64> = cell_groups(lib, "leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap_or(f64::NAN))).collect();
+    let mut miss: Vec<String> = want.iter().filter(|w| !got.contains_key(*w)).map(|w| format!("no leakage of the state {w}")).collect();
+    miss.extend(got.iter().filter(|(w, _)| !want.contains(*w)).map(|(w, _)| format!("leakage of {w}, a state the cell cannot hold")));
+    miss.extend(got.iter().filter(|(_, v)| !(v.is_finite() && **v > 0.0)).map(|(w, v)| format!("leakage of {w} is {v}")));
+    miss
+}
+
+/// The figures a sample must have: every delay, transition and constraint table at the
+/// sample's point, every pulse width at its slew, finite (delays, transitions and widths
+/// positive); every pin capacitance positive. Returns the misses.
+fn sampled_misses(lib: &Group, s: &characterization::Sample) -> Vec<String> {
+    let mut miss = Vec::new();
+    let ((di, dj), (ci, cj), pk) = (s.delay[0], s.constraint[0], s.pulse[0]);
+    for p in cell_groups(lib, "pin") {
+        let name = &p.args[0];
+        if p.attr("direction") == Some("input") {
+            for c in ["rise_capacitance", "fall_capacitance"] {
+                if !p.attr_f64(c).is_some_and(|x| x > 0.0) {
+                    miss.push(format!("pin {name} {c} {:?}", p.attr(c)));
+                }
+            }
+        }
+        for t in p.groups_of("timing") {
+            let ty = t.attr("timing_type").unwrap_or("");
+            for table in &t.groups {
+                let (x, positive) = match table.kind.as_str() {
+                    "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" => (value(t, &table.kind, di, dj), true),
+                    _ if ty == "min_pulse_width" => (value(t, &table.kind, pk, 0), true),
+                    _ => (value(t, &table.kind, ci, cj), false),
+                };
+                if !x.is_finite() || (positive && x <= 0.0) {
+                    miss.push(format!("pin {name} {ty} from {}: {} is {x}", t.attr("related_pin").unwrap_or(""), table.kind));
+                }
+            }
+        }
+    }
+    miss
+}
+
+/// The Liberty text OpenSTA is given for a sample: every figure outside the sample (NaN) set to
+/// its table's sampled figure (0 in a table without one), so that it can time the path; what
+/// it checks is the groups (arcs, checks), the figures are checked by `sampled_misses`.
+fn sample_for_sta(text: &str) -> String {
+    let mut out = Vec::new();
+    let mut rows: Vec<String> = Vec::new();
+    let flush = |rows: &mut Vec<String>, out: &mut Vec<String>| {
+        let first = rows.iter().flat_map(|r| r.split(['"', ',', ' ', '\\'])).find_map(|w| w.parse::<f64>().ok().filter(|x| x.is_finite())).unwrap_or(0.0);
+        out.extend(rows.drain(..).map(|r| r.replace("NaN", &format!("{first}"))));
+    };
+    for line in text.lines() {
+        let in_values = !rows.is_empty();
+        if line.trim_start().starts_with("values (") || in_values {
+            rows.push(line.to_string());
+            if line.trim_end().ends_with(");") {
+                flush(&mut rows, &mut out);
+            }
+        } else {
+            out.push(line.to_string());
+        }
+    }
+    out.join("\n") + "\n"
+}
+
+/// `lib` with `edit` applied to the timing groups of `pin_name` (a planted Liberty).
+fn edited_timing(lib: &Group, pin_name: &str, edit: &dyn Fn(&mut Vec<Group>)) -> Group {
+    let mut g = lib.clone();
+    let c = g.groups.iter_mut().find(|x| x.kind == "cell").expect("a cell group");
+    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == pin_name).unwrap_or_else(|| panic!("no pin {pin_name}"));
+    let before = liberty::to_text(p);
+    edit(&mut p.groups);
+    assert_ne!(liberty::to_text(p), before, "the edit of pin {pin_name} changed nothing");
+    g
+}
+
+#[test]
+fn two_asynchronous_inputs_and_a_scan_mux_on_the_schematic() {
+    let Some(kit) = kit() else { return };
+    let spec = spec();
+    let sample = schematic_sample();
+    for c in [DFRS, SDFR] {
+        let n = netlist_source::sized_schematic(&spec, &kit, c, PROFILE, &repo_root().join("build/tests/liberty/schematic").join(c)).unwrap();
+        let kit_lib = kit_cell(&kit, kit_like(c).0);
+        for corner in [LOW, HIGH] {
+            let mut opts = characterization::Options::new(characterization::default_workers(), repo_root().join(format!("build/tests/liberty/schematic/{c}/{corner}")));
+            opts.sample = Some(sample.clone());
+            let ch = characterization::characterize(&spec, &kit, c, &n, corner, &opts).unwrap();
+            record_cost(&format!("{} (sample of the sized schematic)", ch.cost_line()));
+            let text = liberty::write(&spec, &ch).unwrap();
+            let path = repo_root().join(format!("build/tests/liberty/schematic/{c}/{}", liberty::file_name(&ch)));
+            std::fs::write(&path, &text).unwrap();
+            let lib = liberty::parse(&text).unwrap();
+            let mut miss = spec_misses(&spec, &lib, corner);
+            miss.extend(form_misses(c, &lib, &kit_lib));
+            miss.extend(held_state_misses(c, &lib));
+            miss.extend(sampled_misses(&lib, &sample));
+            let for_sta = path.with_extension("sta.lib");
+            std::fs::write(&for_sta, sample_for_sta(&text)).unwrap();
+            let report = sta(c, &for_sta, corner, &format!("schematic_sta_{c}_{corner}"));
+            miss.extend(sta_misses(c, &report));
+            assert!(miss.is_empty(), "{c} {corner} ({}):\n{}", path.display(), miss.join("\n"));
+            println!("{c} {corner}: {} groups of the kit's {} form, {} held states, OpenSTA:\n{}", timing_forms(pin(&lib, "Q"), &|x| x.to_string()).len(), kit_like(c).0, held_states(c, &lib).len(), report.lines().filter(|l| l.contains("r1/Q") || l.contains("library")).collect::<Vec<_>>().join("\n"));
+
+            // Planted: each must fail, naming what it planted.
+            let fails = |what: &str, bad: &Group, named: &str| {
+                let mut m = form_misses(c, bad, &kit_lib);
+                m.extend(held_state_misses(c, bad));
+                m.extend(sampled_misses(bad, &sample));
+                assert!(m.iter().any(|x| x.contains(named)), "{c} {corner}: planted {what} passed or was not named ('{named}'): {m:?}");
+            };
+            let reworded = |from: &str, to: &str| -> Group {
+                assert!(text.contains(from), "{c}: cannot plant, no `{from}`");
+                liberty::parse(&text.replacen(from, to, 1)).unwrap()
+            };
+            let timing_type = |ty: &'static str| move |t: &Group| t.kind == "timing" && t.attr("timing_type") == Some(ty);
+            if c == DFRS {
+                fails("preset arc positive_unate", &reworded("timing_sense : negative_unate;\n        timing_type : preset;", "timing_sense : positive_unate;\n        timing_type : preset;"), "timing_type preset timing_sense positive_unate");
+                fails("preset arc with a fall table", &reworded("timing_type : preset;\n        cell_rise (delay_7x7)", "timing_type : preset;\n        cell_fall (delay_7x7)"), "tables cell_fall,rise_transition");
+                fails("clear_preset_var1 L", &reworded("clear_preset_var1 : \"H\";", "clear_preset_var1 : \"L\";"), "clear_preset_var1");
+                // With both asserted Q = 0 (the reset winning) is a state the cell cannot hold.
+                fails("Q = 0 with both asserted", &reworded("!RESET_B&!SET_B&Q\"", "!RESET_B&!SET_B&!Q\""), "!RESET_B&!SET_B&Q");
+                let falling_removal = edited_timing(&lib, "SET_B", &|g| {
+                    for t in g.iter_mut().filter(|t| timing_type("removal_rising")(t)) {
+                        t.groups[0].kind = "fall_constraint".into();
+                    }
+                });
+                fails("SET_B removal on its falling edge", &falling_removal, "pin SET_B: related_pin CLK timing_type removal_rising timing_sense - tables fall_constraint");
+                let no_recovery = edited_timing(&lib, "SET_B", &|g| g.retain(|t| !timing_type("recovery_rising")(t)));
+                fails("no SET_B recovery", &no_recovery, "pin SET_B: no group related_pin CLK timing_type recovery_rising");
+                let no_preset = edited_timing(&lib, "Q", &|g| g.retain(|t| !timing_type("preset")(t)));
+                fails("no preset arc", &no_preset, "timing_type preset");
+                let planted_path = path.with_extension("no_preset.lib");
+                std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_preset))).unwrap();
+                let r = sta(c, &planted_path, corner, &format!("schematic_sta_no_preset_{c}_{corner}"));
+                assert!(sta_misses(c, &r).iter().any(|m| m.contains("Preset")), "{c} {corner}: OpenSTA on a Liberty without the preset arc passed");
+                let nan_width = planted(&lib, &figure_path(&lib, "SET_B", "min_pulse_width", "fall_constraint", sample.pulse[0], 0), &|_| f64::NAN);
+                fails("SET_B pulse width not measured", &nan_width, "pin SET_B min_pulse_width from SET_B: fall_constraint is NaN");
+            } else {
+                let no_fall = edited_timing(&lib, "SE", &|g| {
+                    for t in g.iter_mut().filter(|t| timing_type("setup_rising")(t)) {
+                        t.groups.retain(|x| x.kind != "fall_constraint");
+                    }
+                });
+                fails("setup on SE without its fall table", &no_fall, "pin SE: no group related_pin CLK timing_type setup_rising timing_sense - tables fall_constraint,rise_constraint");
+                let nan_hold = planted(&lib, &figure_path(&lib, "SI", "hold_rising", "rise_constraint", sample.constraint[0].0, sample.constraint[0].1), &|_| f64::NAN);
+                fails("hold on SI not measured", &nan_hold, "pin SI hold_rising from CLK: rise_constraint is NaN");
+                let no_hold = edited_timing(&lib, "SE", &|g| g.retain(|t| !timing_type("hold_rising")(t)));
+                fails("no hold on SE", &no_hold, "pin SE: no group related_pin CLK timing_type hold_rising");
+                let planted_path = path.with_extension("no_hold_se.lib");
+                std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_hold))).unwrap();
+                let r = sta(c, &planted_path, corner, &format!("schematic_sta_no_hold_se_{c}_{corner}"));
+                assert!(sta_misses(c, &r).iter().any(|m| m.contains("library hold time")), "{c} {corner}: OpenSTA on a Liberty without hold on SE passed");
+            }
+        }
+    }
 }

@@ -473,6 +473,32 @@ mod tests {
         }
     }
 
+    /// The states a plan visits, from its start.
+    fn seen(roles: &Roles, p: &Plan) -> BTreeSet<State> {
+        visited(roles, p).unwrap().into_iter().map(|v| v.1).collect()
+    }
+
+    #[test]
+    fn dfrs_1_visits_both_asserted_in_the_state_clear_preset_var1_gives() {
+        let f = Function::ff("D", "CLK").clear("!RESET_B").preset("!SET_B").clear_preset_vars('H', 'L').inputs(&["D", "CLK", "SET_B", "RESET_B"]).output("Q", "IQ");
+        let (roles, p) = walk_of(&f);
+        assert_eq!(roles.inputs, ["CLK", "D", "RESET_B", "SET_B"]);
+        // Released one at a time in pin order: RESET_B first (SET_B still sets), then SET_B.
+        assert_eq!(roles.released_in_order().unwrap(), Some(true));
+        let states = seen(&roles, &p);
+        // Released: 4 settings of CLK and D x 2 states; RESET_B alone: Q = 0; SET_B alone and
+        // both: Q = 1.
+        assert_eq!(states.len(), 20);
+        let both: Vec<&State> = states.iter().filter(|s| !s.levels[2] && !s.levels[3]).collect();
+        assert_eq!(both.len(), 4);
+        assert!(both.iter().all(|s| s.iq), "{both:?}");
+        // Planted: the reset winning (clear_preset_var1 L) gives Q = 0 there; the releases in
+        // pin order still end with SET_B setting Q.
+        let (roles, p) = walk_of(&f.clear_preset_vars('L', 'H'));
+        assert!(seen(&roles, &p).iter().filter(|s| !s.levels[2] && !s.levels[3]).all(|s| !s.iq));
+        assert_eq!(roles.released_in_order().unwrap(), Some(true));
+    }
+
     #[test]
     fn a_flop_without_asynchronous_inputs_starts_with_a_capture() {
         let (roles, p) = walk_of(&Function::ff("D", "CLK").inputs(&["D", "CLK"]).output("Q", "IQ"));
