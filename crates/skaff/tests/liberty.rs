@@ -51,6 +51,9 @@ fn committed_path(cell: &str, corner: &str) -> PathBuf {
 
 fn committed(cell: &str, corner: &str) -> Group {
     let p = committed_path(cell, corner);
+    if !p.exists() {
+        panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {PROFILE}` once its layout is drawn)", p.display());
+    }
     let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
     liberty::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
@@ -966,6 +969,10 @@ struct ConstraintCase {
 /// 3.1 / 3.3 (fall); hold on D rise (0,2) 2.0 / 3.2, fall (0,3) 2.7 / 3.2; recovery (0,3)
 /// 2.6 / 3.2; removal (3,0) 2.9 / 3.1; on DE setup rise (3,0) 2.7 / 3.0, setup fall (3,1)
 /// 2.6 / 2.0, hold rise (3,0) 2.9 / 2.9, hold fall (3,1) 2.4 / 2.8.
+///
+/// Recovery and removal of SET_B (dfrs_1) at (0,3) and (1,1), (0,3) alone at the slow and the
+/// fast corner: on the sized schematic at 0.3 V they are 846 / -667 ns at (0,3), whose swap and
+/// transposed table (-35 / 243 ns) lie far outside the margins, and 342 / -173 ns at (1,1).
 fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     use Judged::*;
     // The last column: the one point at the slow and the fast corner.
@@ -983,6 +990,10 @@ fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
         (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh, (3, 1)),
         (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh, (3, 0)),
         (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false), (3, 1)),
+        // SET_B of dfrs_1 with D = 0 and RESET_B high: released before the edge it lets the
+        // edge capture 0 (Q falls); held past the edge, the edge is not taken (Q stays high).
+        (DFRS, "set_recovery", "SET_B", "recovery_rising", "rise_constraint", Captures(false), (0, 3)),
+        (DFRS, "set_removal", "SET_B", "removal_rising", "rise_constraint", StaysHigh, (0, 3)),
     ];
     let mut cases = Vec::new();
     for (cell, stem, pin, ty, table, judged, one) in entries {
@@ -1058,12 +1069,12 @@ fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group,
     }
 }
 
-/// A copy of `lib` with the recovery and removal groups of RESET_B swapped (the sense of the
-/// check: RESET_B before or after CLK).
-fn swap_recovery_removal(lib: &Group) -> Group {
+/// A copy of `lib` with the recovery and removal groups of `pin_name` swapped (the sense of the
+/// check: the pin released before or after CLK).
+fn swap_recovery_removal(lib: &Group, pin_name: &str) -> Group {
     let mut g = lib.clone();
     let c = g.groups.iter_mut().find(|x| x.kind == "cell").unwrap();
-    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == "RESET_B").unwrap();
+    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == pin_name).unwrap();
     for t in p.groups.iter_mut().filter(|x| x.kind == "timing") {
         for a in t.attrs.iter_mut().filter(|a| a.0 == "timing_type") {
             let v = match a.1[0].as_str() {
@@ -1119,7 +1130,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
             if case.ty.starts_with("setup") || case.ty.starts_with("hold") {
                 plants.push(("rise/fall swapped", swap_tables(&lib, case.pin, "CLK", case.ty, "rise_constraint", "fall_constraint")));
             } else {
-                plants.push(("recovery/removal swapped", swap_recovery_removal(&lib)));
+                plants.push(("recovery/removal swapped", swap_recovery_removal(&lib, case.pin)));
             }
             if i != j {
                 plants.push(("table transposed", transposed(&lib, &case)));
@@ -1328,9 +1339,9 @@ fn bench_leakage(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64)> {
     states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
 }
 
-/// The leakage of a Liberty against the bench's states (within 5%), its 12 states and the
-/// cell leakage as their mean; the misses.
-fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String> {
+/// The leakage of a Liberty against the bench's states (within 5%), its `states` states (dfr_1
+/// 12) and the cell leakage as their mean; the misses.
+fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str, states: usize) -> Vec<String> {
     let c = cell(lib);
     let entries: Vec<(String, f64)> = c.groups_of("leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap())).collect();
     let mut miss = Vec::new();
@@ -1340,8 +1351,8 @@ fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String
             e => miss.push(format!("{corner} leakage {when}: Liberty {e:?}, bench {b}")),
         }
     }
-    if entries.len() != 12 {
-        miss.push(format!("{corner}: {} leakage states, the flop has 12", entries.len()));
+    if entries.len() != states {
+        miss.push(format!("{corner}: {} leakage states, the flop has {states}", entries.len()));
     }
     let mean = entries.iter().map(|e| e.1).sum::<f64>() / entries.len() as f64;
     let cl = c.attr_f64("cell_leakage_power").unwrap();
@@ -1381,7 +1392,7 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
         let caps = walk_caps(&outs[2 * k], vdd);
         let leak = bench_leakage(&outs[2 * k + 1], vdd);
         println!("bench {corner}: pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
-        let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner)].concat() };
+        let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner, 12)].concat() };
         let miss = misses(&lib);
         assert!(miss.is_empty(), "{}", miss.join("\n"));
         // Planted: D rise and fall capacitance swapped (they differ by 40-50%), the CLK and
@@ -2141,5 +2152,225 @@ fn two_asynchronous_inputs_and_a_scan_mux_on_the_schematic() {
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("library hold time")), "{c} {corner}: OpenSTA on a Liberty without hold on SE passed");
             }
         }
+    }
+}
+
+// ---------------------------------------------------------------------------------------
+// 10. The entry types dfrs_1 adds, by hand-written benches (tests/cases/liberty/preset_*,
+//     set_recovery_*, set_removal_*, set_mpw_*, set_leakage_*): the preset arc, recovery and
+//     removal of SET_B, its minimum pulse width, and the leakage with SET_B and RESET_B both
+//     asserted, where Q = 1 (clear_preset_var1 H). Each judges the committed Liberty of dfrs_1
+//     and fails naming the missing file until it is committed.
+
+/// What the preset bench measured at one delay table point (ns): SET_B->Q delay with CLK low,
+/// with CLK high, rise transition with CLK low, with CLK high; and whether SET_B rising left Q.
+#[derive(Clone, Copy)]
+struct PresetBench {
+    at: (usize, usize),
+    preset: [f64; 4],
+    sb_rise_quiet: bool,
+}
+
+fn preset_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> PresetBench {
+    let axes = spec().corner_axes(corner).unwrap();
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let p = [("sb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
+    let deck = deck("preset", corner);
+    let o = run_case(kit, DFRS, &deck, &format!("preset_{corner}_{i}{j}"), &p);
+    // The states the stimulus sets up: Q cleared before the first preset, set after it, 0
+    // again after CLK captured D = 0 before the second.
+    for (name, high) in [("q_cleared", false), ("q_before_sb_rise", true), ("q_captured_0", false)] {
+        let q = m(&o, name);
+        assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "{deck} ({i},{j}): {name} is {q} V");
+    }
+    let preset = [m(&o, "preset_clk_low"), m(&o, "preset_clk_high"), m(&o, "tr_clk_low"), m(&o, "tr_clk_high")].map(|x| x / NS);
+    let sb_rise_quiet = (m(&o, "q_before_sb_rise") - m(&o, "q_after_sb_rise")).abs() < 0.05 * vdd;
+    PresetBench { at: (i, j), preset, sb_rise_quiet }
+}
+
+/// A table's value (i, j), None where the group has no such table.
+fn table_value(g: &Group, table: &str, i: usize, j: usize) -> Option<f64> {
+    g.groups_of(table).next().map(|_| value(g, table, i, j))
+}
+
+/// The preset arc of a Liberty against the benches (within 5%): cell_rise and rise_transition
+/// the worse of CLK low and high, preset and negative_unate (SET_B falling made Q rise, rising
+/// left it), no fall tables. The misses.
+fn preset_misses(lib: &Group, corner: &str, benches: &[PresetBench]) -> Vec<String> {
+    let mut miss = Vec::new();
+    let Some(arc) = pin(lib, "Q").groups_of("timing").find(|t| t.attr("related_pin") == Some("SET_B")) else {
+        return vec![format!("{corner}: no timing group of Q related to SET_B")];
+    };
+    if arc.attr("timing_type") != Some("preset") {
+        miss.push(format!("{corner} SET_B->Q timing_type {:?}, the bench shows preset (Q only rises)", arc.attr("timing_type")));
+    }
+    for b in benches {
+        let (i, j) = b.at;
+        for (t, worst) in [("cell_rise", b.preset[0].max(b.preset[1])), ("rise_transition", b.preset[2].max(b.preset[3]))] {
+            match table_value(arc, t, i, j) {
+                Some(l) if close(l, worst, 0.05) => {}
+                l => miss.push(format!("{corner} preset {t}({i},{j}): Liberty {l:?}, bench worst of the CLK states {worst}")),
+            }
+        }
+        if arc.attr("timing_sense") != Some("negative_unate") || !b.sb_rise_quiet {
+            miss.push(format!("{corner} preset timing_sense {:?}, the bench at ({i},{j}) shows negative_unate", arc.attr("timing_sense")));
+        }
+    }
+    for t in ["cell_fall", "fall_transition"] {
+        if arc.groups_of(t).next().is_some() {
+            miss.push(format!("{corner} preset arc has a {t}: the bench never sees Q fall on SET_B"));
+        }
+    }
+    miss
+}
+
+#[test]
+fn preset_arc_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let libs: Vec<Group> = BENCH_CORNERS.iter().map(|c| committed(DFRS, c)).collect();
+    let runs: Vec<(&str, (usize, usize))> = BENCH_CORNERS.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let benches = parallel(&runs, |&(corner, at)| preset_bench(&kit, corner, at));
+    for (corner, lib) in BENCH_CORNERS.into_iter().zip(&libs) {
+        let all: Vec<PresetBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
+        for b in &all {
+            println!("bench {corner} at {:?}: SET_B->Q (CLK low, CLK high, tr low, tr high) {:?} ns", b.at, b.preset);
+        }
+        let miss = preset_misses(lib, corner, &all);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted, each caught by the bench of each table point alone: the delay and the
+        // transition x2 and halved, rise and fall swapped, the better CLK state (min) for the
+        // worse, positive_unate.
+        for b in &all {
+            let (i, j) = b.at;
+            let only = std::slice::from_ref(b);
+            let fails = |g: &Group, what: &str| assert!(!preset_misses(g, corner, only).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            for t in ["cell_rise", "rise_transition"] {
+                let p = figure_path(lib, "Q", "preset", t, i, j);
+                fails(&planted(lib, &p, &|x| 2.0 * x), &format!("preset {t} x2"));
+                fails(&planted(lib, &p, &|x| 0.5 * x), &format!("preset {t} halved"));
+            }
+            let swapped = swap_tables(&swap_tables(lib, "Q", "SET_B", "preset", "cell_rise", "cell_fall"), "Q", "SET_B", "preset", "rise_transition", "fall_transition");
+            fails(&swapped, "preset rise and fall swapped");
+            let (better, worse) = (b.preset[0].min(b.preset[1]), b.preset[0].max(b.preset[1]));
+            if !close(better, worse, 0.05) {
+                fails(&planted(lib, &figure_path(lib, "Q", "preset", "cell_rise", i, j), &|_| better), "preset: min of the CLK states for the max");
+            } else {
+                println!("{corner} ({i},{j}): preset with CLK low and high within the 5% tolerance: min for max is not distinguishable");
+            }
+            fails(&set_attr(lib, "Q", "SET_B", "preset", "timing_sense", "positive_unate"), "preset positive_unate");
+        }
+    }
+}
+
+/// Recovery and removal of SET_B by their hand benches at every corner, with the plants of
+/// `constraint_benches` (x2, x0.5, recovery and removal swapped, the table transposed).
+#[test]
+fn set_b_recovery_and_removal_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches(&kit, &[DFRS]);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The SET_B pulse-width bench (set_mpw_<twin>.sp) at one corner and slew index for the width
+/// w (ns): the pulse must set a held 0 for good with CLK high and with CLK low at w + 10% and
+/// fail to with one of them at w - 10%. The miss, if any.
+fn set_mpw_miss(kit: &Kit, corner: &str, slew_index: usize, w: f64, run: &str) -> Option<String> {
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let slew = spec().corner_axes(corner).unwrap().constraint_slew_ns[slew_index];
+    let (pass, fail) = (1.1, 0.9);
+    let deck = deck("set_mpw", corner);
+    let o = run_case(kit, DFRS, &deck, run, &[("ramp", ramp_s(slew)), ("w_sb_p", pass * w * NS), ("w_sb_f", fail * w * NS)]);
+    for k in ["s1p", "s1f", "s0p", "s0f"] {
+        let q = m(&o, &format!("pre_{k}"));
+        assert!(q < 0.1 * vdd, "{deck}: instance {k} not at Q = 0 before the pulse ({q} V)");
+    }
+    let set = |pf: &str| m(&o, &format!("end_s1{pf}")) > 0.5 * vdd && m(&o, &format!("end_s0{pf}")) > 0.5 * vdd;
+    let (p, f) = (set("p"), set("f"));
+    (!p || f).then(|| format!("{corner} slew index {slew_index}: SET_B low {w} ns: sets Q at +10% {p} (must), at -10% {f} (must not)"))
+}
+
+#[test]
+fn set_b_min_pulse_width_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    // As the other pulse widths: slew index 0 and 1 at tt, 2 at the slow and the fast corner;
+    // the committed width within 10% of the bench, planted widths 15% off either way fail, 5%
+    // off pass.
+    let libs: BTreeMap<&str, Group> = BENCH_CORNERS.iter().map(|c| (*c, committed(DFRS, c))).collect();
+    let mut cases = Vec::new();
+    for corner in BENCH_CORNERS {
+        for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
+            for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
+                cases.push((corner, index, factor));
+            }
+        }
+    }
+    let results = parallel(&cases, |&(corner, index, factor)| {
+        let l = value(timing(&libs[corner], "SET_B", "SET_B", "min_pulse_width"), "fall_constraint", index, 0);
+        (corner, index, factor, l, set_mpw_miss(&kit, corner, index, l * factor, &format!("set_mpw_{corner}_{index}_{factor}")))
+    });
+    let mut wrong = Vec::new();
+    for (corner, index, factor, l, miss) in results {
+        if factor == 1.0 {
+            println!("{corner} slew index {index}: SET_B low {l} ns: {}", if miss.is_none() { "within 10% of the bench" } else { "NOT within 10%" });
+        }
+        match (miss, (factor - 1.0f64).abs() > 0.1) {
+            (Some(m), false) => wrong.push(format!("x{factor}: {m}")),
+            (None, true) => wrong.push(format!("{corner} slew index {index}: planted SET_B width x{factor} passed the bench")),
+            _ => {}
+        }
+    }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+}
+
+/// Leakage (pW) of the set_leakage bench's four states, each flop checked in its state first:
+/// with SET_B and RESET_B both asserted Q must be 1 (the set wins).
+fn set_bench_leakage(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64)> {
+    let states = ["!CLK&!D&!RESET_B&!SET_B&Q", "CLK&D&!RESET_B&!SET_B&Q", "!CLK&!D&RESET_B&!SET_B&Q", "!CLK&!D&!RESET_B&SET_B&!Q"];
+    for (k, high) in [("a", true), ("b", true), ("c", true), ("d", false)] {
+        let q = m(o, &format!("q_end_{k}"));
+        assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "leakage bench {}: flop {k} not in its state {} (Q = {q} V)", o.deck.display(), states[(k.as_bytes()[0] - b'a') as usize]);
+    }
+    states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
+}
+
+/// The reachable states of dfrs_1: CLK and D free with both released (x 2 states) and with each
+/// asynchronous input asserted alone or both (one state each).
+const DFRS_STATES: usize = 20;
+
+/// The leakage misses of dfrs_1, and its ff group against the bench: Q = 1 with both asserted
+/// is clear_preset_var1 H.
+fn set_leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String> {
+    let mut miss = leakage_misses(lib, leak, corner, DFRS_STATES);
+    let ff = cell_groups(lib, "ff").next();
+    if ff.and_then(|f| f.attr("clear_preset_var1")) != Some("H") || ff.and_then(|f| f.attr("clear_preset_var2")) != Some("L") {
+        miss.push(format!("{corner} ff clear_preset_var1/2 {:?}/{:?}: the bench holds Q = 1 with SET_B and RESET_B both low (H, L)", ff.and_then(|f| f.attr("clear_preset_var1")), ff.and_then(|f| f.attr("clear_preset_var2"))));
+    }
+    miss
+}
+
+#[test]
+fn leakage_with_set_and_reset_asserted_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let libs: Vec<Group> = BENCH_CORNERS.iter().map(|c| committed(DFRS, c)).collect();
+    let outs = parallel(&BENCH_CORNERS, |corner| run_case(&kit, DFRS, &deck("set_leakage", corner), &format!("set_leakage_{corner}"), &[]));
+    for ((corner, lib), o) in BENCH_CORNERS.into_iter().zip(&libs).zip(&outs) {
+        let leak = set_bench_leakage(o, spec().corner(corner).unwrap().vdd);
+        println!("bench {corner}: leakage (pW) {leak:?}");
+        let miss = set_leakage_misses(lib, &leak, corner);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted: a state with both asserted x2 and x0.5, that state with Q = 0 (the reset
+        // winning) and clear_preset_var1 L.
+        let both = "leakage_power(!CLK&!D&!RESET_B&!SET_B&Q)/value";
+        let path = liberty::figures(lib).into_iter().find(|f| f.0.contains(both)).unwrap_or_else(|| panic!("{corner}: no {both}")).0;
+        let fails = |g: &Group, what: &str| assert!(!set_leakage_misses(g, &leak, corner).is_empty(), "{corner}: planted {what} passed");
+        fails(&planted(lib, &path, &|x| 2.0 * x), "both-asserted leakage x2");
+        fails(&planted(lib, &path, &|x| 0.5 * x), "both-asserted leakage x0.5");
+        let text = liberty::to_text(lib);
+        let reworded = |from: &str, to: &str| -> Group {
+            assert!(text.contains(from), "{corner}: cannot plant, no `{from}`");
+            liberty::parse(&text.replace(from, to)).unwrap()
+        };
+        fails(&reworded("!RESET_B&!SET_B&Q\"", "!RESET_B&!SET_B&!Q\""), "Q = 0 with both asserted");
+        fails(&reworded("clear_preset_var1 : \"H\"", "clear_preset_var1 : \"L\""), "clear_preset_var1 L");
     }
 }
