@@ -2,7 +2,8 @@
 
 Each deck includes `dut.spice`, which the test writes around the characterized netlist (the
 same single netlist input as the characterizer): `.subckt dut Q CLK D RESET_B VDD VSS` for
-dfr_1, `.subckt dut Q CLK D DE RESET_B VDD VSS` for dfre_1 (the de_* decks); and
+dfr_1, `.subckt dut Q CLK D DE RESET_B VDD VSS` for dfre_1 (the de_* decks),
+`.subckt dut Q CLK D RESET_B SET_B VDD VSS` for dfrs_1 (the preset_* and set_* decks); and
 `params.spice` with `.param` lines: the table point (input ramps, load) and, where a deck
 needs them, offsets taken from the Liberty.
 Thresholds: 50% delay, 20/80% slew; a slew s is a linear ramp of s/0.6 from 0 to 100%.
@@ -71,6 +72,10 @@ Liberty's clk-to-Q within 0.2%.
 | power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 (within 3%: a rise/fall swap fails) |
 | power_1p20.sp, power_ss0p27.sp, power_ff1p32.sp | the same with the table point from params.spice: 1.2 V at (3,3) and (0,0) (clock-pin energy at slew index 3 and 0), ss and ff at (3,3); within 5% |
 | de_setup_rise_*.sp ... de_hold_fall_*.sp | dfre_1: setup and hold on DE (rise and fall) at constraint points (0,3) and (1,1) (setup also (3,1), where a 1.2 V rise/fall swap shows); ss and ff: setup rise and hold rise (3,0), setup fall and hold fall (3,1); D = 0 and Q = 1: DE rising before CLK captures D (Q falls within 1.1x the reference), DE falling before it keeps Q (above 90% of VDD), DE rising after it must leave Q as DE = 0 kept it, DE falling after it must leave the capture of D; Liberty +- margin pass / fail, x2, x0.5 and rise/fall swapped fail |
+| preset_*.sp | dfrs_1: SET_B->Q preset with CLK low and high (Liberty holds the worse), rise transition, at (3,3) and (0,0) (ss, ff: (3,3)); SET_B rising must leave Q: negative_unate |
+| set_recovery_*.sp, set_removal_*.sp | dfrs_1, D = 0, RESET_B high, SET_B low from the start (Q = 1): released before CLK the edge must capture 0 (Q falls within 1.1x the reference); held past it, Q stays above 90% of VDD; at (0,3) and (1,1), ss and ff (0,3); Liberty +- margin pass / fail, x2, x0.5, recovery/removal swapped and the table transposed fail |
+| set_mpw_*.sp | dfrs_1: a SET_B low pulse sets a held 0 for good with CLK high and with CLK low; slew index 0 and 1 (ss, ff: 2); the Liberty's width +10% passes, -10% fails, 15% off fails |
+| set_leakage_*.sp | dfrs_1: leakage of four states, two with SET_B and RESET_B both low, where Q must be 1 (clear_preset_var1 H); held 40 us (ss: 24 ms) |
 | sta.tcl | OpenSTA times a register-to-register path through each cell (the test writes path.v and the checks from the cell's function statement) |
 | tb_dfr_1.v | Icarus run of the Verilog model |
 
@@ -81,3 +86,12 @@ the table transposed (each left out, and named, where it lies within the margins
 a leakage state x2 and x0.5, the cell leakage as the largest state; energies x2 and x0.5, rise
 and fall swapped (Q and CLK), the clock energy for the arc's, the load's C V^2 counted as
 internal.
+
+dfrs_1's decks (preset_*, set_*) lay their stimulus out in a time unit: 1 us at 0.3 V, 2 ns at
+1.2 V and ff (its slews reach 2.5 ns), 600 us at ss. Steps at most 10 ns (0.3 V), 5 ps (1.2 V
+preset and ff), 10 ps (1.2 V constraints and pulses), 6 us (ss); leakage 20 ns (12 us at ss).
+At ss the SET_B pulses come 12 units (7.2 ms) after the last precondition edge, as the settling
+note above asks. Until the Liberty of the extracted dfrs_1 is committed
+(cells/dfrs_1/sensor-0v3/skaff_dfrs_1__<corner>.lib) their tests fail naming the missing file;
+they were checked against Liberty files of the sized schematic (the full 0.3 V corner, and
+samples at the decks' table points at 1.2 V, ss and ff), each plant failing.
