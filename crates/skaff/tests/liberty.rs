@@ -51,6 +51,9 @@ fn committed_path(cell: &str, corner: &str) -> PathBuf {
 
 fn committed(cell: &str, corner: &str) -> Group {
     let p = committed_path(cell, corner);
+    if !p.exists() {
+        panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {PROFILE}` once its layout is drawn)", p.display());
+    }
     let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
     liberty::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
@@ -966,6 +969,10 @@ struct ConstraintCase {
 /// 3.1 / 3.3 (fall); hold on D rise (0,2) 2.0 / 3.2, fall (0,3) 2.7 / 3.2; recovery (0,3)
 /// 2.6 / 3.2; removal (3,0) 2.9 / 3.1; on DE setup rise (3,0) 2.7 / 3.0, setup fall (3,1)
 /// 2.6 / 2.0, hold rise (3,0) 2.9 / 2.9, hold fall (3,1) 2.4 / 2.8.
+///
+/// Recovery and removal of SET_B (dfrs_1) at (0,3) and (1,1), (0,3) alone at the slow and the
+/// fast corner: on the sized schematic at 0.3 V they are 846 / -667 ns at (0,3), whose swap and
+/// transposed table (-35 / 243 ns) lie far outside the margins, and 342 / -173 ns at (1,1).
 fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     use Judged::*;
     // The last column: the one point at the slow and the fast corner.
@@ -983,6 +990,10 @@ fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
         (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh, (3, 1)),
         (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh, (3, 0)),
         (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false), (3, 1)),
+        // SET_B of dfrs_1 with D = 0 and RESET_B high: released before the edge it lets the
+        // edge capture 0 (Q falls); held past the edge, the edge is not taken (Q stays high).
+        (DFRS, "set_recovery", "SET_B", "recovery_rising", "rise_constraint", Captures(false), (0, 3)),
+        (DFRS, "set_removal", "SET_B", "removal_rising", "rise_constraint", StaysHigh, (0, 3)),
     ];
     let mut cases = Vec::new();
     for (cell, stem, pin, ty, table, judged, one) in entries {
@@ -1058,12 +1069,12 @@ fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group,
     }
 }
 
-/// A copy of `lib` with the recovery and removal groups of RESET_B swapped (the sense of the
-/// check: RESET_B before or after CLK).
-fn swap_recovery_removal(lib: &Group) -> Group {
+/// A copy of `lib` with the recovery and removal groups of `pin_name` swapped (the sense of the
+/// check: the pin released before or after CLK).
+fn swap_recovery_removal(lib: &Group, pin_name: &str) -> Group {
     let mut g = lib.clone();
     let c = g.groups.iter_mut().find(|x| x.kind == "cell").unwrap();
-    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == "RESET_B").unwrap();
+    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == pin_name).unwrap();
     for t in p.groups.iter_mut().filter(|x| x.kind == "timing") {
         for a in t.attrs.iter_mut().filter(|a| a.0 == "timing_type") {
             let v = match a.1[0].as_str() {
@@ -1119,7 +1130,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
             if case.ty.starts_with("setup") || case.ty.starts_with("hold") {
                 plants.push(("rise/fall swapped", swap_tables(&lib, case.pin, "CLK", case.ty, "rise_constraint", "fall_constraint")));
             } else {
-                plants.push(("recovery/removal swapped", swap_recovery_removal(&lib)));
+                plants.push(("recovery/removal swapped", swap_recovery_removal(&lib, case.pin)));
             }
             if i != j {
                 plants.push(("table transposed", transposed(&lib, &case)));
@@ -1328,9 +1339,9 @@ fn bench_leakage(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64)> {
     states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
 }
 
-/// The leakage of a Liberty against the bench's states (within 5%), its 12 states and the
-/// cell leakage as their mean; the misses.
-fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String> {
+/// The leakage of a Liberty against the bench's states (within 5%), its `states` states (dfr_1
+/// 12) and the cell leakage as their mean; the misses.
+fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str, states: usize) -> Vec<String> {
     let c = cell(lib);
     let entries: Vec<(String, f64)> = c.groups_of("leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap())).collect();
     let mut miss = Vec::new();
@@ -1340,8 +1351,8 @@ fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String
             e => miss.push(format!("{corner} leakage {when}: Liberty {e:?}, bench {b}")),
         }
     }
-    if entries.len() != 12 {
-        miss.push(format!("{corner}: {} leakage states, the flop has 12", entries.len()));
+    if entries.len() != states {
+        miss.push(format!("{corner}: {} leakage states, the flop has {states}", entries.len()));
     }
     let mean = entries.iter().map(|e| e.1).sum::<f64>() / entries.len() as f64;
     let cl = c.attr_f64("cell_leakage_power").unwrap();
@@ -1381,7 +1392,7 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
         let caps = walk_caps(&outs[2 * k], vdd);
         let leak = bench_leakage(&outs[2 * k + 1], vdd);
         println!("bench {corner}: pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
-        let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner)].concat() };
+        let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner, 12)].concat() };
         let miss = misses(&lib);
         assert!(miss.is_empty(), "{}", miss.join("\n"));
         // Planted: D rise and fall capacitance swapped (they differ by 40-50%), the CLK and
@@ -1529,6 +1540,14 @@ fn sta_checks(cell: &str) -> String {
     for a in &r.asyncs {
         t.push_str(&format!("report_checks -path_delay max -to [get_pins r2/{}] -format full -digits 4\n", a.pin));
     }
+    // The asynchronous arcs (clear, preset) of r1 into r2's data input: OpenSTA times them only
+    // with this variable set.
+    if !r.asyncs.is_empty() {
+        t.push_str("set sta_preset_clear_arcs_enabled 1\n");
+    }
+    for a in &r.asyncs {
+        t.push_str(&format!("report_checks -path_delay max -through [get_pins r1/{}] -to [get_pins r2/{data}] -format full -digits 4\n", a.pin));
+    }
     t
 }
 
@@ -1583,6 +1602,14 @@ fn sta_misses(cell: &str, report: &str) -> Vec<String> {
         let at_edge = lines.iter().enumerate().filter(|(k, l)| l.contains(check) && *k > 0 && lines[k - 1].contains(&clock_line)).count();
         if at_edge < want {
             miss.push(format!("'{check}' is checked {at_edge} times at the active edge of r2/{}, {want} expected", r.clock));
+        }
+    }
+    // Each asynchronous arc of r1: the input's asserting edge moves Q to the level it forces.
+    let edge_of = |rising: bool| if rising { "^" } else { "v" };
+    for a in &r.asyncs {
+        let (from, to) = (format!("{} {} (in)", edge_of(a.asserted()), a.pin.to_lowercase()), format!("{} r1/{} ({name})", edge_of(r.out_level(0, a.forces())), r.outputs[0].0));
+        if !lines.windows(2).any(|w| w[0].contains(&from) && w[1].contains(&to)) {
+            miss.push(format!("report lacks the {:?} arc: '{from}' then '{to}'", a.action));
         }
     }
     for bad in ["Error", "Warning", "unconstrained", "No paths found"] {
@@ -1832,4 +1859,518 @@ fn views_command_rejects_bad_input_and_writes_nothing() {
     }
     let written = std::fs::read_dir(&out_dir).map(|d| d.count()).unwrap_or(0);
     assert_eq!(written, 0, "bad input left files in {}", out_dir.display());
+}
+
+// ---------------------------------------------------------------------------------------
+// 9. The cells whose layouts are not drawn yet: dfrs_1 (clear and preset) and sdfr_1 (a scan
+//    mux, SE a select), characterized on the sized schematic at a sample of every table at
+//    0.3 V and 1.2 V. Each group's form against the kit's like cell, the leakage of every state
+//    the cell can hold, the sampled figures, and OpenSTA timing a path through the cell.
+
+const DFRS: &str = "dfrs_1";
+const SDFR: &str = "sdfr_1";
+
+/// The sample of the schematic runs: one delay point, one point of every constraint table off
+/// the diagonal, one slew of every pulse width (every pin capacitance and leakage).
+fn schematic_sample() -> characterization::Sample {
+    characterization::Sample { delay: vec![(3, 3)], constraint: vec![(1, 2)], pulse: vec![1] }
+}
+
+/// The kit cell whose Liberty gives each group's form, and the kit's names of our pins where
+/// they differ.
+fn kit_like(cell: &str) -> (&'static str, &'static [(&'static str, &'static str)]) {
+    match cell {
+        DFRS => ("sg13g2_sdfbbp_1", &[]),
+        SDFR => ("sg13g2_sdfrbpq_1", &[("SI", "SCD"), ("SE", "SCE")]),
+        other => panic!("no kit cell named for {other}"),
+    }
+}
+
+/// The kit's cell group `name` (its typical 1.2 V Liberty) in a library of its own.
+fn kit_cell(kit: &Kit, name: &str) -> Group {
+    let path = kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let start = text.find(&format!("cell ({name})")).unwrap_or_else(|| panic!("{}: no cell {name}", path.display()));
+    let mut depth = 0;
+    let mut end = start;
+    for (k, ch) in text[start..].char_indices() {
+        match ch {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    end = start + k + 1;
+                    break;
+                }
+            }
+            _ => {}
+        }
+    }
+    liberty::parse(&format!("library (kit) {{\n{}\n}}\n", &text[start..end])).unwrap_or_else(|e| panic!("{}: cell {name}: {e}", path.display()))
+}
+
+/// Every timing group of a pin as (related pin, timing_type, timing_sense, its tables), the
+/// related pin renamed by `rename`; groups with a `when` are left out (the kit repeats an arc
+/// under a condition of its scan enable).
+fn timing_forms(pin: &Group, rename: &dyn Fn(&str) -> String) -> std::collections::BTreeSet<String> {
+    pin.groups_of("timing")
+        .filter(|t| t.attr("when").is_none())
+        .map(|t| {
+            let mut tables: Vec<&str> = t.groups.iter().map(|g| g.kind.as_str()).collect();
+            tables.sort();
+            format!(
+                "related_pin {} timing_type {} timing_sense {} tables {}",
+                rename(t.attr("related_pin").unwrap_or("")),
+                t.attr("timing_type").unwrap_or(""),
+                t.attr("timing_sense").unwrap_or("-"),
+                tables.join(",")
+            )
+        })
+        .collect()
+}
+
+/// The kit's timing types SKAFF does not characterize: the non-sequential checks between its
+/// two asynchronous inputs (SET_B against RESET_B).
+const NOT_CHARACTERIZED: &[&str] = &["non_seq_setup_rising", "non_seq_hold_rising"];
+
+/// Each group's form of `ours` against the kit's like cell: the ff group's clear, preset and
+/// clear_preset_var1/2, and for every pin its direction and every timing group (related pin,
+/// type, sense, tables), both ways. Returns the misses.
+fn form_misses(cell_name: &str, ours: &Group, kit: &Group) -> Vec<String> {
+    let (kit_name, names) = kit_like(cell_name);
+    let to_kit = |p: &str| names.iter().find(|n| n.0 == p).map(|n| n.1).unwrap_or(p).to_string();
+    let to_ours = |p: &str| names.iter().find(|n| n.1 == p).map(|n| n.0).unwrap_or(p).to_string();
+    let mut miss = Vec::new();
+    let ff_of = |lib: &Group| cell(lib).groups_of("ff").next().cloned().expect("an ff group");
+    let (ff, kit_ff) = (ff_of(ours), ff_of(kit));
+    for attr in ["clear", "preset", "clear_preset_var1", "clear_preset_var2"] {
+        if ff.attr(attr) != kit_ff.attr(attr) {
+            miss.push(format!("ff {attr}: {:?}, {kit_name} {:?}", ff.attr(attr), kit_ff.attr(attr)));
+        }
+    }
+    for p in cell(ours).groups_of("pin") {
+        let name = &p.args[0];
+        let Some(k) = cell(kit).group("pin", &to_kit(name)) else {
+            miss.push(format!("pin {name}: {kit_name} has no pin {}", to_kit(name)));
+            continue;
+        };
+        if p.attr("direction") != k.attr("direction") {
+            miss.push(format!("pin {name} direction {:?}, {kit_name} {:?}", p.attr("direction"), k.attr("direction")));
+        }
+        let (a, b) = (timing_forms(p, &|x| x.to_string()), timing_forms(k, &to_ours));
+        for f in a.difference(&b) {
+            miss.push(format!("pin {name}: {f}; {kit_name} has no such group"));
+        }
+        for f in b.difference(&a).filter(|f| !NOT_CHARACTERIZED.iter().any(|t| f.contains(&format!("timing_type {t} ")))) {
+            miss.push(format!("pin {name}: no group {f} as {kit_name} has"));
+        }
+    }
+    miss
+}
+
+/// Every state the cell holds with its inputs still, as Liberty `when` strings (inputs in the
+/// Liberty's order, then Q), enumerated from the file's ff group, not from the characterizer's
+/// walk: with clear or preset asserted the state it forces, with both clear_preset_var1, with
+/// neither 0 and 1.
+fn held_states(cell: &str, lib: &Group) -> std::collections::BTreeSet<String> {
+    use skaff::ff::Expr;
+    let r = roles(cell);
+    let ff = cell_groups(lib, "ff").next().expect("an ff group");
+    let on = |attr: &str, env: &BTreeMap<String, bool>| ff.attr(attr).map(|e| Expr::parse(e).unwrap().eval(env).unwrap()).unwrap_or(false);
+    let q = &r.outputs[0].0;
+    let mut out = std::collections::BTreeSet::new();
+    for bits in 0..1u32 << r.inputs.len() {
+        let env: BTreeMap<String, bool> = r.inputs.iter().enumerate().map(|(k, p)| (p.clone(), bits >> k & 1 == 1)).collect();
+        let states = match (on("clear", &env), on("preset", &env)) {
+            (true, true) => vec![ff.attr("clear_preset_var1") == Some("H")],
+            (true, false) => vec![false],
+            (false, true) => vec![true],
+            (false, false) => vec![false, true],
+        };
+        let levels: Vec<String> = r.inputs.iter().map(|p| if env[p] { p.clone() } else { format!("!{p}") }).collect();
+        for s in states {
+            out.insert(format!("{}&{}{q}", levels.join("&"), if s { "" } else { "!" }));
+        }
+    }
+    out
+}
+
+/// The leakage groups of `lib` against `held_states`: the same set of states, each a finite
+/// positive figure. Returns the misses.
+fn held_state_misses(cell: &str, lib: &Group) -> Vec<String> {
+    let want = held_states(cell, lib);
+    let got: BTreeMap<String, f64> = cell_groups(lib, "leakage_power").map(|g| (g.attr("when").unwrap_or("").to_string(), g.attr_f64("value").unwrap_or(f64::NAN))).collect();
+    let mut miss: Vec<String> = want.iter().filter(|w| !got.contains_key(*w)).map(|w| format!("no leakage of the state {w}")).collect();
+    miss.extend(got.iter().filter(|(w, _)| !want.contains(*w)).map(|(w, _)| format!("leakage of {w}, a state the cell cannot hold")));
+    miss.extend(got.iter().filter(|(_, v)| !(v.is_finite() && **v > 0.0)).map(|(w, v)| format!("leakage of {w} is {v}")));
+    miss
+}
+
+/// The figures a sample must have: every delay, transition and constraint table at the
+/// sample's point, every pulse width at its slew, finite (delays, transitions and widths
+/// positive); every pin capacitance positive. Returns the misses.
+fn sampled_misses(lib: &Group, s: &characterization::Sample) -> Vec<String> {
+    let mut miss = Vec::new();
+    let ((di, dj), (ci, cj), pk) = (s.delay[0], s.constraint[0], s.pulse[0]);
+    for p in cell_groups(lib, "pin") {
+        let name = &p.args[0];
+        if p.attr("direction") == Some("input") {
+            for c in ["rise_capacitance", "fall_capacitance"] {
+                if !p.attr_f64(c).is_some_and(|x| x > 0.0) {
+                    miss.push(format!("pin {name} {c} {:?}", p.attr(c)));
+                }
+            }
+        }
+        for t in p.groups_of("timing") {
+            let ty = t.attr("timing_type").unwrap_or("");
+            for table in &t.groups {
+                let (x, positive) = match table.kind.as_str() {
+                    "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" => (value(t, &table.kind, di, dj), true),
+                    _ if ty == "min_pulse_width" => (value(t, &table.kind, pk, 0), true),
+                    _ => (value(t, &table.kind, ci, cj), false),
+                };
+                if !x.is_finite() || (positive && x <= 0.0) {
+                    miss.push(format!("pin {name} {ty} from {}: {} is {x}", t.attr("related_pin").unwrap_or(""), table.kind));
+                }
+            }
+        }
+    }
+    miss
+}
+
+/// The Liberty text OpenSTA is given for a sample: every figure outside the sample (NaN) set to
+/// its table's sampled figure (0 in a table without one), so that it can time the path; what
+/// it checks is the groups (arcs, checks), the figures are checked by `sampled_misses`.
+fn sample_for_sta(text: &str) -> String {
+    let mut out = Vec::new();
+    let mut rows: Vec<String> = Vec::new();
+    let flush = |rows: &mut Vec<String>, out: &mut Vec<String>| {
+        let first = rows.iter().flat_map(|r| r.split(['"', ',', ' ', '\\'])).find_map(|w| w.parse::<f64>().ok().filter(|x| x.is_finite())).unwrap_or(0.0);
+        out.extend(rows.drain(..).map(|r| r.replace("NaN", &format!("{first}"))));
+    };
+    for line in text.lines() {
+        let in_values = !rows.is_empty();
+        if line.trim_start().starts_with("values (") || in_values {
+            rows.push(line.to_string());
+            if line.trim_end().ends_with(");") {
+                flush(&mut rows, &mut out);
+            }
+        } else {
+            out.push(line.to_string());
+        }
+    }
+    out.join("\n") + "\n"
+}
+
+/// `lib` with `edit` applied to the timing groups of `pin_name` (a planted Liberty).
+fn edited_timing(lib: &Group, pin_name: &str, edit: &dyn Fn(&mut Vec<Group>)) -> Group {
+    let mut g = lib.clone();
+    let c = g.groups.iter_mut().find(|x| x.kind == "cell").expect("a cell group");
+    let p = c.groups.iter_mut().find(|x| x.kind == "pin" && x.args[0] == pin_name).unwrap_or_else(|| panic!("no pin {pin_name}"));
+    let before = liberty::to_text(p);
+    edit(&mut p.groups);
+    assert_ne!(liberty::to_text(p), before, "the edit of pin {pin_name} changed nothing");
+    g
+}
+
+#[test]
+fn two_asynchronous_inputs_and_a_scan_mux_on_the_schematic() {
+    let Some(kit) = kit() else { return };
+    let spec = spec();
+    let sample = schematic_sample();
+    for c in [DFRS, SDFR] {
+        let n = netlist_source::sized_schematic(&spec, &kit, c, PROFILE, &repo_root().join("build/tests/liberty/schematic").join(c)).unwrap();
+        let kit_lib = kit_cell(&kit, kit_like(c).0);
+        for corner in [LOW, HIGH] {
+            let mut opts = characterization::Options::new(characterization::default_workers(), repo_root().join(format!("build/tests/liberty/schematic/{c}/{corner}")));
+            opts.sample = Some(sample.clone());
+            let ch = characterization::characterize(&spec, &kit, c, &n, corner, &opts).unwrap();
+            record_cost(&format!("{} (sample of the sized schematic)", ch.cost_line()));
+            let text = liberty::write(&spec, &ch).unwrap();
+            let path = repo_root().join(format!("build/tests/liberty/schematic/{c}/{}", liberty::file_name(&ch)));
+            std::fs::write(&path, &text).unwrap();
+            let lib = liberty::parse(&text).unwrap();
+            let mut miss = spec_misses(&spec, &lib, corner);
+            miss.extend(form_misses(c, &lib, &kit_lib));
+            miss.extend(held_state_misses(c, &lib));
+            miss.extend(sampled_misses(&lib, &sample));
+            let for_sta = path.with_extension("sta.lib");
+            std::fs::write(&for_sta, sample_for_sta(&text)).unwrap();
+            let report = sta(c, &for_sta, corner, &format!("schematic_sta_{c}_{corner}"));
+            miss.extend(sta_misses(c, &report));
+            assert!(miss.is_empty(), "{c} {corner} ({}):\n{}", path.display(), miss.join("\n"));
+            println!("{c} {corner}: {} groups of the kit's {} form, {} held states, OpenSTA:\n{}", timing_forms(pin(&lib, "Q"), &|x| x.to_string()).len(), kit_like(c).0, held_states(c, &lib).len(), report.lines().filter(|l| l.contains("r1/Q") || l.contains("library")).collect::<Vec<_>>().join("\n"));
+
+            // Planted: each must fail, naming what it planted.
+            let fails = |what: &str, bad: &Group, named: &str| {
+                let mut m = form_misses(c, bad, &kit_lib);
+                m.extend(held_state_misses(c, bad));
+                m.extend(sampled_misses(bad, &sample));
+                assert!(m.iter().any(|x| x.contains(named)), "{c} {corner}: planted {what} passed or was not named ('{named}'): {m:?}");
+            };
+            let reworded = |from: &str, to: &str| -> Group {
+                assert!(text.contains(from), "{c}: cannot plant, no `{from}`");
+                liberty::parse(&text.replacen(from, to, 1)).unwrap()
+            };
+            let timing_type = |ty: &'static str| move |t: &Group| t.kind == "timing" && t.attr("timing_type") == Some(ty);
+            if c == DFRS {
+                fails("preset arc positive_unate", &reworded("timing_sense : negative_unate;\n        timing_type : preset;", "timing_sense : positive_unate;\n        timing_type : preset;"), "timing_type preset timing_sense positive_unate");
+                fails("preset arc with a fall table", &reworded("timing_type : preset;\n        cell_rise (delay_7x7)", "timing_type : preset;\n        cell_fall (delay_7x7)"), "tables cell_fall,rise_transition");
+                fails("clear_preset_var1 L", &reworded("clear_preset_var1 : \"H\";", "clear_preset_var1 : \"L\";"), "clear_preset_var1");
+                // With both asserted Q = 0 (the reset winning) is a state the cell cannot hold.
+                fails("Q = 0 with both asserted", &reworded("!RESET_B&!SET_B&Q\"", "!RESET_B&!SET_B&!Q\""), "!RESET_B&!SET_B&Q");
+                let falling_removal = edited_timing(&lib, "SET_B", &|g| {
+                    for t in g.iter_mut().filter(|t| timing_type("removal_rising")(t)) {
+                        t.groups[0].kind = "fall_constraint".into();
+                    }
+                });
+                fails("SET_B removal on its falling edge", &falling_removal, "pin SET_B: related_pin CLK timing_type removal_rising timing_sense - tables fall_constraint");
+                let no_recovery = edited_timing(&lib, "SET_B", &|g| g.retain(|t| !timing_type("recovery_rising")(t)));
+                fails("no SET_B recovery", &no_recovery, "pin SET_B: no group related_pin CLK timing_type recovery_rising");
+                let no_preset = edited_timing(&lib, "Q", &|g| g.retain(|t| !timing_type("preset")(t)));
+                fails("no preset arc", &no_preset, "timing_type preset");
+                let planted_path = path.with_extension("no_preset.lib");
+                std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_preset))).unwrap();
+                let r = sta(c, &planted_path, corner, &format!("schematic_sta_no_preset_{c}_{corner}"));
+                assert!(sta_misses(c, &r).iter().any(|m| m.contains("Preset")), "{c} {corner}: OpenSTA on a Liberty without the preset arc passed");
+                let nan_width = planted(&lib, &figure_path(&lib, "SET_B", "min_pulse_width", "fall_constraint", sample.pulse[0], 0), &|_| f64::NAN);
+                fails("SET_B pulse width not measured", &nan_width, "pin SET_B min_pulse_width from SET_B: fall_constraint is NaN");
+            } else {
+                let no_fall = edited_timing(&lib, "SE", &|g| {
+                    for t in g.iter_mut().filter(|t| timing_type("setup_rising")(t)) {
+                        t.groups.retain(|x| x.kind != "fall_constraint");
+                    }
+                });
+                fails("setup on SE without its fall table", &no_fall, "pin SE: no group related_pin CLK timing_type setup_rising timing_sense - tables fall_constraint,rise_constraint");
+                let nan_hold = planted(&lib, &figure_path(&lib, "SI", "hold_rising", "rise_constraint", sample.constraint[0].0, sample.constraint[0].1), &|_| f64::NAN);
+                fails("hold on SI not measured", &nan_hold, "pin SI hold_rising from CLK: rise_constraint is NaN");
+                let no_hold = edited_timing(&lib, "SE", &|g| g.retain(|t| !timing_type("hold_rising")(t)));
+                fails("no hold on SE", &no_hold, "pin SE: no group related_pin CLK timing_type hold_rising");
+                let planted_path = path.with_extension("no_hold_se.lib");
+                std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_hold))).unwrap();
+                let r = sta(c, &planted_path, corner, &format!("schematic_sta_no_hold_se_{c}_{corner}"));
+                assert!(sta_misses(c, &r).iter().any(|m| m.contains("library hold time")), "{c} {corner}: OpenSTA on a Liberty without hold on SE passed");
+            }
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------------------
+// 10. The entry types dfrs_1 adds, by hand-written benches (tests/cases/liberty/preset_*,
+//     set_recovery_*, set_removal_*, set_mpw_*, set_leakage_*): the preset arc, recovery and
+//     removal of SET_B, its minimum pulse width, and the leakage with SET_B and RESET_B both
+//     asserted, where Q = 1 (clear_preset_var1 H). Each judges the committed Liberty of dfrs_1
+//     and fails naming the missing file until it is committed.
+
+/// What the preset bench measured at one delay table point (ns): SET_B->Q delay with CLK low,
+/// with CLK high, rise transition with CLK low, with CLK high; and whether SET_B rising left Q.
+#[derive(Clone, Copy)]
+struct PresetBench {
+    at: (usize, usize),
+    preset: [f64; 4],
+    sb_rise_quiet: bool,
+}
+
+fn preset_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> PresetBench {
+    let axes = spec().corner_axes(corner).unwrap();
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let p = [("sb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
+    let deck = deck("preset", corner);
+    let o = run_case(kit, DFRS, &deck, &format!("preset_{corner}_{i}{j}"), &p);
+    // The states the stimulus sets up: Q cleared before the first preset, set after it, 0
+    // again after CLK captured D = 0 before the second.
+    for (name, high) in [("q_cleared", false), ("q_before_sb_rise", true), ("q_captured_0", false)] {
+        let q = m(&o, name);
+        assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "{deck} ({i},{j}): {name} is {q} V");
+    }
+    let preset = [m(&o, "preset_clk_low"), m(&o, "preset_clk_high"), m(&o, "tr_clk_low"), m(&o, "tr_clk_high")].map(|x| x / NS);
+    let sb_rise_quiet = (m(&o, "q_before_sb_rise") - m(&o, "q_after_sb_rise")).abs() < 0.05 * vdd;
+    PresetBench { at: (i, j), preset, sb_rise_quiet }
+}
+
+/// A table's value (i, j), None where the group has no such table.
+fn table_value(g: &Group, table: &str, i: usize, j: usize) -> Option<f64> {
+    g.groups_of(table).next().map(|_| value(g, table, i, j))
+}
+
+/// The preset arc of a Liberty against the benches (within 5%): cell_rise and rise_transition
+/// the worse of CLK low and high, preset and negative_unate (SET_B falling made Q rise, rising
+/// left it), no fall tables. The misses.
+fn preset_misses(lib: &Group, corner: &str, benches: &[PresetBench]) -> Vec<String> {
+    let mut miss = Vec::new();
+    let Some(arc) = pin(lib, "Q").groups_of("timing").find(|t| t.attr("related_pin") == Some("SET_B")) else {
+        return vec![format!("{corner}: no timing group of Q related to SET_B")];
+    };
+    if arc.attr("timing_type") != Some("preset") {
+        miss.push(format!("{corner} SET_B->Q timing_type {:?}, the bench shows preset (Q only rises)", arc.attr("timing_type")));
+    }
+    for b in benches {
+        let (i, j) = b.at;
+        for (t, worst) in [("cell_rise", b.preset[0].max(b.preset[1])), ("rise_transition", b.preset[2].max(b.preset[3]))] {
+            match table_value(arc, t, i, j) {
+                Some(l) if close(l, worst, 0.05) => {}
+                l => miss.push(format!("{corner} preset {t}({i},{j}): Liberty {l:?}, bench worst of the CLK states {worst}")),
+            }
+        }
+        if arc.attr("timing_sense") != Some("negative_unate") || !b.sb_rise_quiet {
+            miss.push(format!("{corner} preset timing_sense {:?}, the bench at ({i},{j}) shows negative_unate", arc.attr("timing_sense")));
+        }
+    }
+    for t in ["cell_fall", "fall_transition"] {
+        if arc.groups_of(t).next().is_some() {
+            miss.push(format!("{corner} preset arc has a {t}: the bench never sees Q fall on SET_B"));
+        }
+    }
+    miss
+}
+
+#[test]
+fn preset_arc_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let libs: Vec<Group> = BENCH_CORNERS.iter().map(|c| committed(DFRS, c)).collect();
+    let runs: Vec<(&str, (usize, usize))> = BENCH_CORNERS.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let benches = parallel(&runs, |&(corner, at)| preset_bench(&kit, corner, at));
+    for (corner, lib) in BENCH_CORNERS.into_iter().zip(&libs) {
+        let all: Vec<PresetBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
+        for b in &all {
+            println!("bench {corner} at {:?}: SET_B->Q (CLK low, CLK high, tr low, tr high) {:?} ns", b.at, b.preset);
+        }
+        let miss = preset_misses(lib, corner, &all);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted, each caught by the bench of each table point alone: the delay and the
+        // transition x2 and halved, rise and fall swapped, the better CLK state (min) for the
+        // worse, positive_unate.
+        for b in &all {
+            let (i, j) = b.at;
+            let only = std::slice::from_ref(b);
+            let fails = |g: &Group, what: &str| assert!(!preset_misses(g, corner, only).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            for t in ["cell_rise", "rise_transition"] {
+                let p = figure_path(lib, "Q", "preset", t, i, j);
+                fails(&planted(lib, &p, &|x| 2.0 * x), &format!("preset {t} x2"));
+                fails(&planted(lib, &p, &|x| 0.5 * x), &format!("preset {t} halved"));
+            }
+            let swapped = swap_tables(&swap_tables(lib, "Q", "SET_B", "preset", "cell_rise", "cell_fall"), "Q", "SET_B", "preset", "rise_transition", "fall_transition");
+            fails(&swapped, "preset rise and fall swapped");
+            let (better, worse) = (b.preset[0].min(b.preset[1]), b.preset[0].max(b.preset[1]));
+            if !close(better, worse, 0.05) {
+                fails(&planted(lib, &figure_path(lib, "Q", "preset", "cell_rise", i, j), &|_| better), "preset: min of the CLK states for the max");
+            } else {
+                println!("{corner} ({i},{j}): preset with CLK low and high within the 5% tolerance: min for max is not distinguishable");
+            }
+            fails(&set_attr(lib, "Q", "SET_B", "preset", "timing_sense", "positive_unate"), "preset positive_unate");
+        }
+    }
+}
+
+/// Recovery and removal of SET_B by their hand benches at every corner, with the plants of
+/// `constraint_benches` (x2, x0.5, recovery and removal swapped, the table transposed).
+#[test]
+fn set_b_recovery_and_removal_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches(&kit, &[DFRS]);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The SET_B pulse-width bench (set_mpw_<twin>.sp) at one corner and slew index for the width
+/// w (ns): the pulse must set a held 0 for good with CLK high and with CLK low at w + 10% and
+/// fail to with one of them at w - 10%. The miss, if any.
+fn set_mpw_miss(kit: &Kit, corner: &str, slew_index: usize, w: f64, run: &str) -> Option<String> {
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let slew = spec().corner_axes(corner).unwrap().constraint_slew_ns[slew_index];
+    let (pass, fail) = (1.1, 0.9);
+    let deck = deck("set_mpw", corner);
+    let o = run_case(kit, DFRS, &deck, run, &[("ramp", ramp_s(slew)), ("w_sb_p", pass * w * NS), ("w_sb_f", fail * w * NS)]);
+    for k in ["s1p", "s1f", "s0p", "s0f"] {
+        let q = m(&o, &format!("pre_{k}"));
+        assert!(q < 0.1 * vdd, "{deck}: instance {k} not at Q = 0 before the pulse ({q} V)");
+    }
+    let set = |pf: &str| m(&o, &format!("end_s1{pf}")) > 0.5 * vdd && m(&o, &format!("end_s0{pf}")) > 0.5 * vdd;
+    let (p, f) = (set("p"), set("f"));
+    (!p || f).then(|| format!("{corner} slew index {slew_index}: SET_B low {w} ns: sets Q at +10% {p} (must), at -10% {f} (must not)"))
+}
+
+#[test]
+fn set_b_min_pulse_width_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    // As the other pulse widths: slew index 0 and 1 at tt, 2 at the slow and the fast corner;
+    // the committed width within 10% of the bench, planted widths 15% off either way fail, 5%
+    // off pass.
+    let libs: BTreeMap<&str, Group> = BENCH_CORNERS.iter().map(|c| (*c, committed(DFRS, c))).collect();
+    let mut cases = Vec::new();
+    for corner in BENCH_CORNERS {
+        for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
+            for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
+                cases.push((corner, index, factor));
+            }
+        }
+    }
+    let results = parallel(&cases, |&(corner, index, factor)| {
+        let l = value(timing(&libs[corner], "SET_B", "SET_B", "min_pulse_width"), "fall_constraint", index, 0);
+        (corner, index, factor, l, set_mpw_miss(&kit, corner, index, l * factor, &format!("set_mpw_{corner}_{index}_{factor}")))
+    });
+    let mut wrong = Vec::new();
+    for (corner, index, factor, l, miss) in results {
+        if factor == 1.0 {
+            println!("{corner} slew index {index}: SET_B low {l} ns: {}", if miss.is_none() { "within 10% of the bench" } else { "NOT within 10%" });
+        }
+        match (miss, (factor - 1.0f64).abs() > 0.1) {
+            (Some(m), false) => wrong.push(format!("x{factor}: {m}")),
+            (None, true) => wrong.push(format!("{corner} slew index {index}: planted SET_B width x{factor} passed the bench")),
+            _ => {}
+        }
+    }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+}
+
+/// Leakage (pW) of the set_leakage bench's four states, each flop checked in its state first:
+/// with SET_B and RESET_B both asserted Q must be 1 (the set wins).
+fn set_bench_leakage(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64)> {
+    let states = ["!CLK&!D&!RESET_B&!SET_B&Q", "CLK&D&!RESET_B&!SET_B&Q", "!CLK&!D&RESET_B&!SET_B&Q", "!CLK&!D&!RESET_B&SET_B&!Q"];
+    for (k, high) in [("a", true), ("b", true), ("c", true), ("d", false)] {
+        let q = m(o, &format!("q_end_{k}"));
+        assert!(if high { q > 0.9 * vdd } else { q < 0.1 * vdd }, "leakage bench {}: flop {k} not in its state {} (Q = {q} V)", o.deck.display(), states[(k.as_bytes()[0] - b'a') as usize]);
+    }
+    states.iter().zip(["ia", "ib", "ic", "id"]).map(|(w, n)| (*w, -m(o, n) * vdd / 1e-12)).collect()
+}
+
+/// The reachable states of dfrs_1: CLK and D free with both released (x 2 states) and with each
+/// asynchronous input asserted alone or both (one state each).
+const DFRS_STATES: usize = 20;
+
+/// The leakage misses of dfrs_1, and its ff group against the bench: Q = 1 with both asserted
+/// is clear_preset_var1 H.
+fn set_leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<String> {
+    let mut miss = leakage_misses(lib, leak, corner, DFRS_STATES);
+    let ff = cell_groups(lib, "ff").next();
+    if ff.and_then(|f| f.attr("clear_preset_var1")) != Some("H") || ff.and_then(|f| f.attr("clear_preset_var2")) != Some("L") {
+        miss.push(format!("{corner} ff clear_preset_var1/2 {:?}/{:?}: the bench holds Q = 1 with SET_B and RESET_B both low (H, L)", ff.and_then(|f| f.attr("clear_preset_var1")), ff.and_then(|f| f.attr("clear_preset_var2"))));
+    }
+    miss
+}
+
+#[test]
+fn leakage_with_set_and_reset_asserted_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let libs: Vec<Group> = BENCH_CORNERS.iter().map(|c| committed(DFRS, c)).collect();
+    let outs = parallel(&BENCH_CORNERS, |corner| run_case(&kit, DFRS, &deck("set_leakage", corner), &format!("set_leakage_{corner}"), &[]));
+    for ((corner, lib), o) in BENCH_CORNERS.into_iter().zip(&libs).zip(&outs) {
+        let leak = set_bench_leakage(o, spec().corner(corner).unwrap().vdd);
+        println!("bench {corner}: leakage (pW) {leak:?}");
+        let miss = set_leakage_misses(lib, &leak, corner);
+        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        // Planted: a state with both asserted x2 and x0.5, that state with Q = 0 (the reset
+        // winning) and clear_preset_var1 L.
+        let both = "leakage_power(!CLK&!D&!RESET_B&!SET_B&Q)/value";
+        let path = liberty::figures(lib).into_iter().find(|f| f.0.contains(both)).unwrap_or_else(|| panic!("{corner}: no {both}")).0;
+        let fails = |g: &Group, what: &str| assert!(!set_leakage_misses(g, &leak, corner).is_empty(), "{corner}: planted {what} passed");
+        fails(&planted(lib, &path, &|x| 2.0 * x), "both-asserted leakage x2");
+        fails(&planted(lib, &path, &|x| 0.5 * x), "both-asserted leakage x0.5");
+        let text = liberty::to_text(lib);
+        let reworded = |from: &str, to: &str| -> Group {
+            assert!(text.contains(from), "{corner}: cannot plant, no `{from}`");
+            liberty::parse(&text.replace(from, to)).unwrap()
+        };
+        fails(&reworded("!RESET_B&!SET_B&Q\"", "!RESET_B&!SET_B&!Q\""), "Q = 0 with both asserted");
+        fails(&reworded("clear_preset_var1 : \"H\"", "clear_preset_var1 : \"L\""), "clear_preset_var1 L");
+    }
 }
