@@ -50,6 +50,12 @@ fn item(row: &[String]) -> &str {
     row.first().map(|c| c.trim_matches('`').trim()).unwrap_or("")
 }
 
+/// Whether a row of the "Not built yet" table lists `corner` of `cell` in `profile` (its Liberty
+/// not characterized yet): the row's item is the corner and it names the cell and the profile.
+pub fn lists_corner(rows: &[Vec<String>], corner: &str, cell: &str, profile: &str) -> bool {
+    rows.iter().any(|r| item(r) == corner && row_names(r, cell) && row_names(r, profile))
+}
+
 /// What cells/<cell>/ holds: the profiles with a complete set of views (CDL, LEF, Verilog), or
 /// why the cell is not built.
 fn built_profiles(spec: &Spec, cells_dir: &Path, cell: &str) -> std::result::Result<Vec<String>, String> {
@@ -110,7 +116,7 @@ pub fn unlisted(spec: &Spec, cells_dir: &Path, figures: &str) -> Result<Vec<Stri
         for profile in profiles {
             for corner in spec.profile_corners(profile)? {
                 let lib = cells_dir.join(cell).join(profile).join(crate::views::liberty::liberty_file(&spec.cell_name(cell), &corner));
-                let row = rows.iter().any(|r| item(r) == corner && row_names(r, cell) && row_names(r, profile));
+                let row = lists_corner(&rows, &corner, cell, profile);
                 match (lib.is_file(), row) {
                     (false, false) => misses.push(format!("corner {corner}: no {} and no row '{corner}' naming {cell} and {profile} in '{NOT_BUILT}'", lib.display())),
                     (true, true) => misses.push(format!("corner {corner}: its row names {cell} and {profile}, but {} exists", lib.display())),

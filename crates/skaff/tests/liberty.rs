@@ -318,6 +318,29 @@ fn record_cost(line: &str) {
     writeln!(f, "{line}").unwrap();
 }
 
+/// A corner of `cell` without its committed Liberty must be a row of FIGURES.md's "Not built
+/// yet" table naming the cell and the profile (tests/spec.rs judges the table as a whole).
+fn assert_listed_as_not_built(cell: &str, corner: &str) {
+    let text = std::fs::read_to_string(repo_root().join("FIGURES.md")).unwrap();
+    let rows = skaff::figures::table(&text, skaff::figures::NOT_BUILT).unwrap();
+    assert!(skaff::figures::lists_corner(&rows, corner, cell, PROFILE), "{cell} {corner}: no committed Liberty and no row of FIGURES.md naming it");
+    println!("{cell} {corner}: not characterized yet (FIGURES.md lists it)");
+}
+
+/// The corners of `cell` whose Liberty is committed, each missing one listed in FIGURES.md.
+fn committed_corners(cell: &str) -> Vec<String> {
+    corners()
+        .into_iter()
+        .filter(|corner| {
+            let there = committed_path(cell, corner).exists();
+            if !there {
+                assert_listed_as_not_built(cell, corner);
+            }
+            there
+        })
+        .collect()
+}
+
 /// The folder of the committed views of `cell`.
 fn view_dir(cell: &str) -> PathBuf {
     skaff::views::view_dir(cell, PROFILE)
@@ -1862,17 +1885,18 @@ fn views_command_rejects_bad_input_and_writes_nothing() {
 }
 
 // ---------------------------------------------------------------------------------------
-// 9. The cells whose layouts are not drawn yet: dfrs_1 (clear and preset) and sdfr_1 (a scan
-//    mux, SE a select), characterized on the sized schematic at a sample of every table at
-//    0.3 V and 1.2 V. Each group's form against the kit's like cell, the leakage of every state
-//    the cell can hold, the sampled figures, and OpenSTA timing a path through the cell.
+// 9. The groups dfrs_1 (clear and preset) and sdfr_1 (a scan mux, SE a select) add, in their
+//    committed Liberty at 0.3 V and 1.2 V: each group's form against the kit's like cell, the
+//    leakage of every state the cell can hold, the figures at a sample of every table, and
+//    OpenSTA timing a path through the cell. (`skaff characterize <cell> --schematic` runs the
+//    same on the sized schematic, before a layout exists.)
 
 const DFRS: &str = "dfrs_1";
 const SDFR: &str = "sdfr_1";
 
-/// The sample of the schematic runs: one delay point, one point of every constraint table off
-/// the diagonal, one slew of every pulse width (every pin capacitance and leakage).
-fn schematic_sample() -> characterization::Sample {
+/// The sample whose figures are checked: one delay point, one point of every constraint table
+/// off the diagonal, one slew of every pulse width (every pin capacitance and leakage).
+fn form_sample() -> characterization::Sample {
     characterization::Sample { delay: vec![(3, 3)], constraint: vec![(1, 2)], pulse: vec![1] }
 }
 
@@ -2073,30 +2097,36 @@ fn edited_timing(lib: &Group, pin_name: &str, edit: &dyn Fn(&mut Vec<Group>)) ->
     g
 }
 
+/// The groups the two new kinds of cell add, in their committed Liberty at 0.3 V and 1.2 V tt
+/// (each corner committed; a corner not yet characterized is a row of FIGURES.md, judged by
+/// tests/spec.rs): the form of every group against the kit's like cell, every held state's
+/// leakage (Q = 1 with both asserted), the sample's figures, OpenSTA with the clear and preset
+/// arcs; and plants that must fail.
 #[test]
-fn two_asynchronous_inputs_and_a_scan_mux_on_the_schematic() {
+fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
     let Some(kit) = kit() else { return };
     let spec = spec();
-    let sample = schematic_sample();
+    let sample = form_sample();
     for c in [DFRS, SDFR] {
-        let n = netlist_source::sized_schematic(&spec, &kit, c, PROFILE, &repo_root().join("build/tests/liberty/schematic").join(c)).unwrap();
         let kit_lib = kit_cell(&kit, kit_like(c).0);
         for corner in [LOW, HIGH] {
-            let mut opts = characterization::Options::new(characterization::default_workers(), repo_root().join(format!("build/tests/liberty/schematic/{c}/{corner}")));
-            opts.sample = Some(sample.clone());
-            let ch = characterization::characterize(&spec, &kit, c, &n, corner, &opts).unwrap();
-            record_cost(&format!("{} (sample of the sized schematic)", ch.cost_line()));
-            let text = liberty::write(&spec, &ch).unwrap();
-            let path = repo_root().join(format!("build/tests/liberty/schematic/{c}/{}", liberty::file_name(&ch)));
-            std::fs::write(&path, &text).unwrap();
+            let path = committed_path(c, corner);
+            if !path.exists() {
+                assert_listed_as_not_built(c, corner);
+                continue;
+            }
+            let text = std::fs::read_to_string(&path).unwrap();
             let lib = liberty::parse(&text).unwrap();
+            let dir = repo_root().join(format!("build/tests/liberty/committed_forms/{c}"));
+            std::fs::create_dir_all(&dir).unwrap();
+            let path = dir.join(path.file_name().unwrap());
             let mut miss = spec_misses(&spec, &lib, corner);
             miss.extend(form_misses(c, &lib, &kit_lib));
             miss.extend(held_state_misses(c, &lib));
             miss.extend(sampled_misses(&lib, &sample));
             let for_sta = path.with_extension("sta.lib");
             std::fs::write(&for_sta, sample_for_sta(&text)).unwrap();
-            let report = sta(c, &for_sta, corner, &format!("schematic_sta_{c}_{corner}"));
+            let report = sta(c, &for_sta, corner, &format!("committed_sta_{c}_{corner}"));
             miss.extend(sta_misses(c, &report));
             assert!(miss.is_empty(), "{c} {corner} ({}):\n{}", path.display(), miss.join("\n"));
             println!("{c} {corner}: {} groups of the kit's {} form, {} held states, OpenSTA:\n{}", timing_forms(pin(&lib, "Q"), &|x| x.to_string()).len(), kit_like(c).0, held_states(c, &lib).len(), report.lines().filter(|l| l.contains("r1/Q") || l.contains("library")).collect::<Vec<_>>().join("\n"));
@@ -2131,7 +2161,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_on_the_schematic() {
                 fails("no preset arc", &no_preset, "timing_type preset");
                 let planted_path = path.with_extension("no_preset.lib");
                 std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_preset))).unwrap();
-                let r = sta(c, &planted_path, corner, &format!("schematic_sta_no_preset_{c}_{corner}"));
+                let r = sta(c, &planted_path, corner, &format!("committed_sta_no_preset_{c}_{corner}"));
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("Preset")), "{c} {corner}: OpenSTA on a Liberty without the preset arc passed");
                 let nan_width = planted(&lib, &figure_path(&lib, "SET_B", "min_pulse_width", "fall_constraint", sample.pulse[0], 0), &|_| f64::NAN);
                 fails("SET_B pulse width not measured", &nan_width, "pin SET_B min_pulse_width from SET_B: fall_constraint is NaN");
@@ -2148,7 +2178,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_on_the_schematic() {
                 fails("no hold on SE", &no_hold, "pin SE: no group related_pin CLK timing_type hold_rising");
                 let planted_path = path.with_extension("no_hold_se.lib");
                 std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_hold))).unwrap();
-                let r = sta(c, &planted_path, corner, &format!("schematic_sta_no_hold_se_{c}_{corner}"));
+                let r = sta(c, &planted_path, corner, &format!("committed_sta_no_hold_se_{c}_{corner}"));
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("library hold time")), "{c} {corner}: OpenSTA on a Liberty without hold on SE passed");
             }
         }
