@@ -2,8 +2,10 @@
 //! files against the spec, against a regeneration, read by OpenSTA on a path through the cell,
 //! and the Verilog model run in Icarus against the function statement; and against
 //! independent hand-written SPICE benches (tests/cases/liberty/): every entry type of dfr_1,
-//! setup and hold on DE of dfre_1 (the entry type dfre_1 adds). Every gate has planted cases
-//! just past its limit that must fail.
+//! setup and hold on DE of dfre_1 (the entry type dfre_1 adds), the preset arc, SET_B's
+//! recovery, removal and pulse width and the leakage with both asynchronous inputs asserted of
+//! dfrs_1; dfrs_1 and sdfr_1 on the sized schematic before their layouts exist. Every gate has
+//! planted cases just past its limit that must fail.
 
 mod common;
 
