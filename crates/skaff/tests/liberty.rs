@@ -51,13 +51,18 @@ fn committed_path(cell: &str, corner: &str) -> PathBuf {
     repo_root().join("cells").join(cell).join(PROFILE).join(format!("skaff_{cell}__{corner}.lib"))
 }
 
-fn committed(cell: &str, corner: &str) -> Group {
+/// The committed Liberty text, or a panic naming the missing file.
+fn committed_text(cell: &str, corner: &str) -> String {
     let p = committed_path(cell, corner);
     if !p.exists() {
         panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {PROFILE}` once its layout is drawn)", p.display());
     }
-    let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
-    liberty::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+}
+
+fn committed(cell: &str, corner: &str) -> Group {
+    let p = committed_path(cell, corner);
+    liberty::parse(&committed_text(cell, corner)).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
 /// The library's one cell group.
@@ -340,7 +345,7 @@ fn liberty_regenerates_within_the_gate() {
         for ch in &chars {
             record_cost(&ch.cost_line());
             let text = liberty::write(&spec, ch).unwrap();
-            let old_text = std::fs::read_to_string(committed_path(c, &ch.corner)).unwrap();
+            let old_text = committed_text(c, &ch.corner);
             println!("{c} {}: byte-identical to the committed file: {}", ch.corner, text == old_text);
             let new = liberty::parse(&text).unwrap();
             let old = liberty::parse(&old_text).unwrap();
@@ -384,7 +389,7 @@ fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     let fresh = skaff::views::characterize_corner(&spec, &kit, DFR, &n, FRESH_CORNER, workers, &root, &skaff::views::Searches::Fresh, acc).unwrap();
     record_cost(&fresh.cost_line());
     let fresh_text = liberty::write(&spec, &fresh).unwrap();
-    let committed_text = std::fs::read_to_string(committed_path(DFR, FRESH_CORNER)).unwrap();
+    let committed_text = committed_text(DFR, FRESH_CORNER);
     assert!(fresh_text == committed_text, "{DFR} {FRESH_CORNER}: a fresh run differs from the committed Liberty:\n{}", liberty::compare(&liberty::parse(&committed_text).unwrap(), &liberty::parse(&fresh_text).unwrap(), 0.0, 0.0).join("\n"));
     // Planted committed figures: one moved one step of its search's grid, one halved.
     let r = roles(DFR);
@@ -598,7 +603,7 @@ fn word_plant_misses(cell: &str, text: &str) -> Vec<String> {
 fn liberty_comparison_names_every_changed_word() {
     for c in CELLS {
         for corner in [LOW, HIGH] {
-            let text = std::fs::read_to_string(committed_path(c, corner)).unwrap();
+            let text = committed_text(c, corner);
             let miss = word_plant_misses(c, &text);
             assert!(miss.is_empty(), "{c} {corner}: {}", miss.join("\n"));
         }
@@ -1628,13 +1633,13 @@ fn opensta_times_a_path_through_the_cell() {
         let edge = clock_edge(c);
         for corner in corners() {
             let corner = corner.as_str();
+            let text = committed_text(c, corner);
             let report = sta(c, &committed_path(c, corner), corner, &format!("sta_{c}_{corner}"));
             let miss = sta_misses(c, &report);
             assert!(miss.is_empty(), "{c} {corner}:\n{}\n{report}", miss.join("\n"));
             // The clock-to-output delay in the report is the table's (checked loosely: the arc was used).
             println!("{c} {corner}: OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
             // Planted: the Liberty without its clock-to-output arc, and without the setup checks.
-            let text = std::fs::read_to_string(committed_path(c, corner)).unwrap();
             let other = if edge == "rising" { "falling" } else { "rising" };
             for (k, (from, to)) in [(format!("timing_type : {edge}_edge;"), format!("timing_type : {other}_edge;")), (format!("timing_type : setup_{edge};"), format!("timing_type : setup_{other};"))].iter().enumerate() {
                 let bad = repo_root().join("build/tests/liberty").join(format!("sta_planted_{c}_{corner}_{k}.lib"));
