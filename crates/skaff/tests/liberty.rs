@@ -563,6 +563,10 @@ fn word_plants(cell: &str) -> Vec<(String, String, &'static str)> {
             v.push((format!("{name} : {};", q(e)), format!("{name} : {};", q(&format!("!({e})"))), "/clear:"));
         }
     }
+    if let Some(var) = f.clear_preset_var1 {
+        let other = if var == 'H' { "L" } else { "H" };
+        v.push((format!("clear_preset_var1 : {};", q(&var.to_string())), format!("clear_preset_var1 : {};", q(other)), "/clear_preset_var1:"));
+    }
     v
 }
 
