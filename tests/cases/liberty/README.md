@@ -90,6 +90,7 @@ internal.
 dfrs_1's decks (preset_*, set_*) lay their stimulus out in a time unit: 1 us at 0.3 V, 2 ns at
 1.2 V and ff (its slews reach 2.5 ns), 600 us at ss. Steps at most 10 ns (0.3 V), 5 ps (1.2 V
 preset and ff), 10 ps (1.2 V constraints and pulses), 6 us (ss); leakage 20 ns (12 us at ss).
+Halving the step moved the preset figures at (3,3) by at most 0.12% (0.3 V, 1.2 V, ss).
 At ss the SET_B pulses come 12 units (7.2 ms) after the last precondition edge, as the settling
 note above asks. Until the Liberty of the extracted dfrs_1 is committed
 (cells/dfrs_1/sensor-0v3/skaff_dfrs_1__<corner>.lib) their tests fail naming the missing file;
