@@ -39,8 +39,8 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 
 | item | what is missing | issue |
 |---|---|---|
-| reports/dfrs_1.md | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout (21 sites), CDL, LEF, an untimed Verilog model and the cell sign-off, extraction and function gates are in; missing: its Liberty (the six rows below), the Verilog model with delays, its Monte Carlo, and reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
-| reports/sdfr_1.md | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: circuit, layout, CDL, LEF, Verilog and the cell gates are in; no Liberty (the corner rows below) and no report beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
+| reports/dfrs_1.md | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q): circuit, layout (21 sites), every view (Liberty at the six sensor-0v3 corners, the timed Verilog) and the cell gates are in; missing: reports/dfrs_1.md beside sg13g2_sdfbbp_1 (its Monte Carlo runs there) | 9 |
+| reports/sdfr_1.md | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q): circuit, layout (20 sites), every view (Liberty at the six sensor-0v3 corners) and the cell gates are in; missing: reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 (its Monte Carlo runs there) | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | none |
