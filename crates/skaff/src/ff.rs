@@ -92,6 +92,52 @@ impl Expr {
         }
     }
 
+    /// The expression with each name replaced by `f(name)`, constants folded away (`0&X` is 0,
+    /// `1&X` is X, `!1` is 0 ...): a kit cell's statement with pins tied to a supply.
+    pub fn substitute(&self, f: &impl Fn(&str) -> Expr) -> Expr {
+        use Expr::*;
+        match self {
+            Const(v) => Const(*v),
+            Var(n) => f(n),
+            Not(a) => match a.substitute(f) {
+                Const(v) => Const(!v),
+                a => Not(Box::new(a)),
+            },
+            And(a, b) => match (a.substitute(f), b.substitute(f)) {
+                (Const(false), _) | (_, Const(false)) => Const(false),
+                (Const(true), x) | (x, Const(true)) => x,
+                (a, b) => And(Box::new(a), Box::new(b)),
+            },
+            Or(a, b) => match (a.substitute(f), b.substitute(f)) {
+                (Const(true), _) | (_, Const(true)) => Const(true),
+                (Const(false), x) | (x, Const(false)) => x,
+                (a, b) => Or(Box::new(a), Box::new(b)),
+            },
+            Xor(a, b) => match (a.substitute(f), b.substitute(f)) {
+                (Const(c), Const(d)) => Const(c ^ d),
+                (Const(c), x) | (x, Const(c)) => if c { Not(Box::new(x)) } else { x },
+                (a, b) => Xor(Box::new(a), Box::new(b)),
+            },
+        }
+    }
+
+    /// Liberty function text (`!`, `&`, `|`, `^`), each operand of a binary operator that is
+    /// itself one in parentheses: `(SE&SI)|(!SE&D)`.
+    pub fn liberty(&self) -> String {
+        let atom = |e: &Expr| match e {
+            Expr::Const(_) | Expr::Var(_) | Expr::Not(_) => e.liberty(),
+            _ => format!("({})", e.liberty()),
+        };
+        match self {
+            Expr::Const(v) => (if *v { "1" } else { "0" }).into(),
+            Expr::Var(n) => n.clone(),
+            Expr::Not(a) => format!("!{}", atom(a)),
+            Expr::And(a, b) => format!("{}&{}", atom(a), atom(b)),
+            Expr::Or(a, b) => format!("{}|{}", atom(a), atom(b)),
+            Expr::Xor(a, b) => format!("{}^{}", atom(a), atom(b)),
+        }
+    }
+
     fn verilog_atom(&self) -> String {
         match self {
             Expr::Const(_) | Expr::Var(_) | Expr::Not(_) => self.verilog(),
@@ -575,6 +621,25 @@ mod tests {
         assert_eq!(e.vars(), vec!["A", "B", "C", "D"]);
         for bad in ["A&", "(A", "A)", "A $ B", ""] {
             assert!(Expr::parse(bad).is_err(), "{bad} parsed");
+        }
+    }
+
+    #[test]
+    fn substitutes_pins_and_folds_ties() {
+        let e = Expr::parse("(SCE&SCD)|(!SCE&D)").unwrap();
+        let renamed = |n: &str| Expr::Var(match n { "SCE" => "SE", "SCD" => "SI", n => n }.to_string());
+        assert_eq!(e.substitute(&renamed).liberty(), "(SE&SI)|(!SE&D)");
+        let tied_low = |n: &str| if n.starts_with("SC") { Expr::Const(false) } else { Expr::Var(n.into()) };
+        assert_eq!(e.substitute(&tied_low).liberty(), "D");
+        let tied_high = |n: &str| if n.starts_with("SC") { Expr::Const(true) } else { Expr::Var(n.into()) };
+        assert_eq!(e.substitute(&tied_high).liberty(), "1");
+        let x = Expr::parse("A^B").unwrap();
+        assert_eq!(x.substitute(&|n: &str| if n == "A" { Expr::Const(true) } else { Expr::Var(n.into()) }).liberty(), "!B");
+        assert_eq!(x.substitute(&|_: &str| Expr::Const(true)), Expr::Const(false));
+        // Printed text parses back to the same expression.
+        for t in ["A|B&!C^D", "!(A|B)&C", "(DE&D)|(!DE&IQ)"] {
+            let e = Expr::parse(t).unwrap();
+            assert_eq!(Expr::parse(&e.liberty()).unwrap(), e, "{t}");
         }
     }
 

@@ -136,7 +136,7 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> Dut {
     let dir = build(peer);
     let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir, extract::BENCH_RC).unwrap();
     let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
-    Dut { ex, f: skaff::report::kit_peer_function(peer).unwrap(), model }
+    Dut { ex, f: skaff::report::kit_cell_function(peer).unwrap(), model }
 }
 
 /// The kit peer passes at the typical corner, both outputs compared: a check of the bench on a
@@ -155,7 +155,7 @@ fn kit_peer_passes_at_the_typical_corner() {
     }
     assert!(r.passed(), "{}", r.summary());
     // A kit cell with no function statement is an error naming it.
-    let e = skaff::report::kit_peer_function("sg13g2_inv_1").unwrap_err().to_string();
+    let e = skaff::report::kit_cell_function("sg13g2_inv_1").unwrap_err().to_string();
     assert!(e.contains("sg13g2_inv_1"), "{e}");
 }
 

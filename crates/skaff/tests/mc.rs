@@ -44,7 +44,7 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> Dut {
         let dir = build(peer);
         let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir.join("extract"), extract::BENCH_RC).unwrap();
         let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
-        (ex, skaff::report::kit_peer_function(peer).unwrap(), model)
+        (ex, skaff::report::kit_cell_function(peer).unwrap(), model)
     })
     .clone()
 }

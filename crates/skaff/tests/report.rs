@@ -1,12 +1,13 @@
 //! reports/*.md and the rows of FIGURES.md's "Figures not yet met" against a fresh run of
-//! `skaff report` (in-process: skaff::report::measure, then the texts it prints), for every cell
-//! with a report: every figure within the Liberty gate (spec [gates] liberty_rel; twice that for
-//! a ratio), every count exact, every other word as printed. The same run is CI's Monte Carlo
-//! gate of each cell at the spec's runs, and the mean and sigma of every column's Monte Carlo
-//! are compared with numpy on the raw output of each run (tests/cases/report/mc_stats.py). Each
-//! comparison has plants just past its limit that must fail, and just inside it that must pass.
-//! The like-for-like kit circuit of kit cells wired as one is checked in Icarus against its
-//! function statement, with a miswired copy that must differ.
+//! `skaff report` (in-process: skaff::report::measure_cells on every cell with a report at
+//! once, then the texts it prints), for every cell with a report: every figure within the
+//! Liberty gate (spec [gates] liberty_rel; twice that for a ratio), every count exact, every
+//! other word as printed. The same run is CI's Monte Carlo gate of each cell at the spec's runs,
+//! and the mean and sigma of every column's Monte Carlo are compared with numpy on the raw
+//! output of each run (tests/cases/report/mc_stats.py). Each comparison has plants just past its
+//! limit that must fail, and just inside it that must pass. The like-for-like kit circuit of kit
+//! cells wired as one is checked in Icarus against its function statement, with a miswired copy
+//! that must differ.
 
 mod common;
 
@@ -49,24 +50,26 @@ fn committed_figures_match_a_fresh_run() {
     let Some((spec, kit)) = common::spec_and_kit() else { return };
     let rel = spec.gates.liberty_rel;
     let workers = skaff::characterization::default_workers();
+    let cells = reported_cells(&spec);
+    // Every cell in one run: their jobs share the workers, and a kit circuit beside several
+    // cells is measured once where its figures depend on it alone.
+    let measured = match report::measure_cells(&spec, &kit, &cells, PROFILE, workers, report::CellModel::View, &repo_root().join("build/tests/report")) {
+        Err(Error::NoKitMismatch(s)) => {
+            assert_ne!(std::env::var("CI").as_deref(), Ok("true"), "nokit-mismatch in CI: {s}");
+            println!("nokit-mismatch: {s}");
+            return;
+        }
+        r => r.unwrap_or_else(|e| panic!("skaff report {}: {e}", cells.join(", "))),
+    };
     let mut rows = Vec::new();
-    for cell in reported_cells(&spec) {
-        let dir = repo_root().join("build/tests/report").join(&cell);
-        let m = match report::measure(&spec, &kit, &cell, PROFILE, workers, &dir) {
-            Err(Error::NoKitMismatch(s)) => {
-                assert_ne!(std::env::var("CI").as_deref(), Ok("true"), "nokit-mismatch in CI: {s}");
-                println!("nokit-mismatch: {s}");
-                return;
-            }
-            r => r.unwrap_or_else(|e| panic!("skaff report {cell}: {e}")),
-        };
-        monte_carlo_gate(&spec, &m);
-        let fresh = report::report(&spec, &m);
+    for (cell, m) in cells.iter().zip(&measured) {
+        monte_carlo_gate(&spec, m);
+        let fresh = report::report(&spec, m);
         println!("{}", fresh.render());
         let path = format!("reports/{cell}.md");
         committed_text_within_the_gate(&fresh, &read(&path), rel, &path);
-        mean_and_sigma_match_numpy(&m, &fresh);
-        rows.extend(report::not_met(&m));
+        mean_and_sigma_match_numpy(m, &fresh);
+        rows.extend(report::not_met(m));
     }
     let fresh = report::rows_text(&rows);
     println!("{}", fresh.render());
@@ -164,34 +167,48 @@ fn mean_and_sigma_match_numpy(m: &Measured, fresh: &Text) {
     }
 }
 
-/// The like-for-like circuit of kit cells (sg13g2_mux2_1 in front of sg13g2_dfrbpq_1, for
-/// dfre_1) behaves as its function statement: the kit's Verilog models wired as report::kit
-/// wires them give, in Icarus, the trace of a model written from the statement on the function
-/// check's stimulus. Plant: the mux's A0 and A1 swapped must differ.
+/// Every kit circuit wired (kit cells wired as one, as sg13g2_mux2_1 in front of
+/// sg13g2_dfrbpq_1 for dfre_1; a kit cell with pins tied or renamed, as sg13g2_sdfbbp_1 beside
+/// dfrs_1 and sdfr_1) behaves as its function statement: the kit's Verilog models wired as
+/// report::kit wires them give, in Icarus, the trace of a model written from the statement on
+/// the function check's stimulus. Plant: the first part's first two nets swapped and every tie
+/// to a supply flipped must differ.
 #[test]
-fn kit_circuit_of_two_cells_is_its_function_statement() {
+fn wired_kit_circuits_are_their_function_statements() {
     let Some((spec, kit)) = common::spec_and_kit() else { return };
     let dir = repo_root().join("build/tests/report/kit_circuit");
-    let mut checked = 0;
+    let mut checked = Vec::new();
     for cell in skaff::cells::CELLS {
-        let c = report::kit::like_for_like(cell, &skaff::cells::function(cell).unwrap()).unwrap();
-        if c.parts.len() < 2 {
-            continue;
+        for c in report::kit::comparisons(&spec, cell).unwrap() {
+            if c.parts.iter().all(|p| p.nets.is_empty()) || checked.iter().any(|(_, p): &(String, Vec<report::kit::Part>)| *p == c.parts) {
+                continue;
+            }
+            let dir = dir.join(format!("{cell}_{}", c.name));
+            let stim = Stimulus::function_check(&c.function).unwrap();
+            let statement = VerilogModel::from_function(&c.function, "statement", &dir.join("statement")).unwrap();
+            let expected = statement.reference(&stim, 10.0, &dir.join("statement")).unwrap();
+            let (_, wired) = report::kit::extract_circuit(&spec, &kit, &c, &dir.join("wired")).unwrap();
+            assert_eq!(wired.reference(&stim, 10.0, &dir.join("wired_run")).unwrap(), expected, "{cell}, {}: the kit models wired differ from next_state {}", c.name, c.function.next_state);
+            let mut miswired = c.clone();
+            let nets = &mut miswired.parts[0].nets;
+            if nets.len() > 1 {
+                let (a, b) = (nets[0].1.clone(), nets[1].1.clone());
+                nets[0].1 = b;
+                nets[1].1 = a;
+            }
+            for (_, n) in nets.iter_mut() {
+                *n = match n.as_str() {
+                    "VSS" => "VDD".into(),
+                    "VDD" => "VSS".into(),
+                    x => x.into(),
+                };
+            }
+            let (_, planted) = report::kit::extract_circuit(&spec, &kit, &miswired, &dir.join("miswired")).unwrap();
+            assert_ne!(planted.reference(&stim, 10.0, &dir.join("miswired_run")).unwrap(), expected, "{cell}, {}: a miswired copy ({:?}) passes", c.name, miswired.parts[0].nets);
+            println!("{cell}, {} ({:?}): the wired kit models give next_state {}; miswired they differ", c.name, c.parts.iter().map(|p| &p.nets).collect::<Vec<_>>(), c.function.next_state);
+            checked.push((cell.to_string(), c.parts.clone()));
         }
-        let stim = Stimulus::function_check(&c.function).unwrap();
-        let statement = VerilogModel::from_function(&c.function, "statement", &dir.join("statement")).unwrap();
-        let expected = statement.reference(&stim, 10.0, &dir.join("statement")).unwrap();
-        let (_, wired) = report::kit::extract_circuit(&spec, &kit, &c, &dir.join(&c.name)).unwrap();
-        assert_eq!(wired.reference(&stim, 10.0, &dir.join("wired")).unwrap(), expected, "{}: the kit models wired differ from next_state {}", c.name, c.function.next_state);
-        // Plant: the first cell's first two wired pins swapped (the mux's A0 and A1).
-        let mut swapped = c.clone();
-        let nets = &mut swapped.parts[0].nets;
-        let (a, b) = (nets[0].1.clone(), nets[1].1.clone());
-        nets[0].1 = b;
-        nets[1].1 = a;
-        let (_, miswired) = report::kit::extract_circuit(&spec, &kit, &swapped, &dir.join("swapped")).unwrap();
-        assert_ne!(miswired.reference(&stim, 10.0, &dir.join("swapped_run")).unwrap(), expected, "{}: a miswired copy passes", c.name);
-        checked += 1;
     }
-    assert!(checked > 0, "no like-for-like circuit of two kit cells among {:?}", skaff::cells::CELLS);
+    // The mux in front of dfrbpq_1 (dfre_1), sdfbbp_1 tied for dfrs_1 and wired for sdfr_1, sdfrbpq_1 wired for sdfr_1.
+    assert_eq!(checked.len(), 4, "{checked:?}");
 }

@@ -10,6 +10,10 @@
 //!   force and edge 2 the forced one back (clk-to-Q of both output edges, 50% to 50%); edges 3-4
 //!   keep the forced state with the inputs still (energy per clock, activity 0, over [2T, 4T]);
 //!   edges 5-6 capture the other state and back (energy per clock, activity 1, over [4T, 6T]).
+//!   The other asynchronous inputs are held released until then; each that forces the other
+//!   state (dfrs_1's set) then gets a period of its own, the clock still: asserted at 0.1 T
+//!   (its arc: input 50% to output 50%), released at 0.5 T, the first one pulsed at 0.6-0.8 T
+//!   to force the state back.
 //! - Leakage, one deck a supply: each cell twice, each on a supply of its own, held in the
 //!   forced state and in the other (captured by one clock pulse), the clock at its inactive
 //!   level; the supply current averaged over the last tenth of the hold.
@@ -26,7 +30,7 @@
 //! (skaff_dfr_1 beside sg13g2_dfrbp_1); a test compares the written decks' sources with them.
 
 use crate::error::{Error, Result};
-use crate::ff::Function;
+use crate::ff::{AsyncPin, Function};
 use crate::kit::Kit;
 use crate::signoff::extract::Extracted;
 use crate::signoff::function::{self, BenchCorner};
@@ -44,6 +48,10 @@ const SETTINGS: [(f64, f64, f64, f64); 2] = [(0.3, 5e-9, 1e-6, 200e-6), (1.2, 5e
 /// the period after the clock's inactive edge, and the first asynchronous input is released at it.
 const RAMP_OF_PERIOD: f64 = 1e-3;
 const AFTER_EDGE_OF_PERIOD: f64 = 0.1;
+
+/// The times of an asynchronous arc's period, fractions of it: the input asserted, released,
+/// then the first asynchronous input asserted and released.
+const ARC_TIMES: [f64; 4] = [0.1, 0.5, 0.6, 0.8];
 
 /// The index of the delay axis whose slew drives the clock (its middle).
 const CLOCK_SLEW_INDEX: usize = 3;
@@ -107,6 +115,8 @@ pub struct Drive {
     pub forced: bool,
     /// Other asynchronous inputs, held at their released level.
     pub released: Levels,
+    /// Those of them that force the other state: each one's arc to the output is measured.
+    pub arcs: Vec<AsyncPin>,
     /// Synchronous inputs: a setting that captures the other state from the forced one
     /// (`away`), one that captures the forced state from the other (`back`), one that keeps the
     /// forced state (`keep`).
@@ -129,6 +139,7 @@ impl Drive {
         let first = asyncs.first().ok_or_else(|| Error::Input(format!("{cell}: the report's benches start from an asynchronous input's state; the function has none")))?;
         let forced = first.forces();
         let released = asyncs[1..].iter().map(|a| (a.pin.clone(), !a.asserted())).collect();
+        let arcs = asyncs[1..].iter().filter(|a| a.forces() != forced).cloned().collect();
         let (away, _) = f.capture_setting(!forced).map_err(&naming)?;
         let (back, _) = f.capture_setting(forced).map_err(&naming)?;
         let keep = if f.next(&back, forced)? == forced {
@@ -142,7 +153,7 @@ impl Drive {
         };
         let (output, _) = f.outputs.first().cloned().ok_or_else(|| Error::Input(format!("{cell}: function has no output")))?;
         let follows = f.output_follows_state(&output)?;
-        Ok(Drive { clock, rising, reset: first.pin.clone(), reset_asserted: first.asserted(), forced, released, away, back, keep, output, follows, function: f.clone() })
+        Ok(Drive { clock, rising, reset: first.pin.clone(), reset_asserted: first.asserted(), forced, released, arcs, away, back, keep, output, follows, function: f.clone() })
     }
 
     /// The measured output's level for a state.
@@ -243,6 +254,18 @@ pub fn delay_deck(cells: &[OnBench], s: &Supply) -> String {
         }
         let mut reset = Wave::new(volts(dr.reset_asserted, v));
         reset.ramp_centred(AFTER_EDGE_OF_PERIOD * t, ramp, volts(!dr.reset_asserted, v));
+        // After edge 6, one period an arc: its input asserted and released, then the first
+        // asynchronous input pulsed to force the state back.
+        let mut arc_waves = BTreeMap::new();
+        for (j, a) in dr.arcs.iter().enumerate() {
+            let t0 = (6 + j) as f64 * t;
+            let mut w = Wave::new(volts(!a.asserted(), v));
+            w.ramp_centred(t0 + ARC_TIMES[0] * t, ramp, volts(a.asserted(), v));
+            w.ramp_centred(t0 + ARC_TIMES[1] * t, ramp, volts(!a.asserted(), v));
+            reset.ramp_centred(t0 + ARC_TIMES[2] * t, ramp, volts(dr.reset_asserted, v));
+            reset.ramp_centred(t0 + ARC_TIMES[3] * t, ramp, volts(!dr.reset_asserted, v));
+            arc_waves.insert(a.pin.clone(), w);
+        }
         // The settings in place before edges 1 to 6.
         let settings = [&dr.away, &dr.back, &dr.keep, &dr.keep, &dr.away, &dr.back];
         for pin in dr.function.inputs.iter() {
@@ -251,6 +274,8 @@ pub fn delay_deck(cells: &[OnBench], s: &Supply) -> String {
                 &clock
             } else if *pin == dr.reset {
                 &reset
+            } else if let Some(w) = arc_waves.get(pin) {
+                w
             } else if let Some(&l) = dr.released.get(pin) {
                 d += &Wave::new(volts(l, v)).spice(&net, &net);
                 continue;
@@ -267,7 +292,8 @@ pub fn delay_deck(cells: &[OnBench], s: &Supply) -> String {
         d += &instance(c.cell, &dr.function, tag);
         let _ = writeln!(d, "C{tag} {tag}_{} 0 {}f", dr.output.to_lowercase(), function::LOAD_FF);
     }
-    let _ = writeln!(d, ".tran {:e} {:e}", s.step_s, 6.0 * t);
+    let arcs = cells.iter().map(|c| c.drive.arcs.len()).max().unwrap_or(0);
+    let _ = writeln!(d, ".tran {:e} {:e}", s.step_s, (6 + arcs) as f64 * t);
     for c in cells {
         let (tag, dr) = (&c.tag, c.drive);
         let (clk, q) = (format!("{tag}_{}", dr.clock.to_lowercase()), format!("{tag}_{}", dr.output.to_lowercase()));
@@ -279,6 +305,11 @@ pub fn delay_deck(cells: &[OnBench], s: &Supply) -> String {
         let _ = writeln!(d, ".meas tran q_idle_{tag} integ i(vdd_{tag}) from={:e} to={:e}", 2.0 * t, 4.0 * t);
         let _ = writeln!(d, ".meas tran q_toggle_{tag} integ i(vdd_{tag}) from={:e} to={:e}", 4.0 * t, 6.0 * t);
         let _ = writeln!(d, ".meas tran q_end_{tag} find v({q}) at={:e}", 5.9 * t);
+        for (j, a) in dr.arcs.iter().enumerate() {
+            let input = format!("{tag}_{}", a.pin.to_lowercase());
+            let (from, to) = (if a.asserted() { "rise" } else { "fall" }, if dr.out(a.forces()) { "rise" } else { "fall" });
+            let _ = writeln!(d, ".meas tran arc{j}_{tag} trig v({input}) val={} {from}=1 targ v({q}) val={} {to}=1 td={:e}", v / 2.0, v / 2.0, (6 + j) as f64 * t);
+        }
     }
     d.push_str(".end\n");
     d
@@ -343,6 +374,8 @@ pub struct BenchFigures {
     /// the state toggling each clock.
     pub energy_idle_j: f64,
     pub energy_toggle_j: f64,
+    /// Each arc of Drive::arcs: its input and the delay from its 50% to the output's, s.
+    pub arcs: Vec<(String, f64)>,
 }
 
 /// Runs both decks of one supply in `dir` and reads every cell's figures; a cell whose output
@@ -375,6 +408,7 @@ pub fn run(kit: &Kit, cells: &[OnBench], s: &Supply, dir: &Path) -> Result<Vec<B
             // Each window holds two clocks; the charge is drawn from the supply (negative current).
             energy_idle_j: -g("q_idle")? * v / 2.0,
             energy_toggle_j: -g("q_toggle")? * v / 2.0,
+            arcs: dr.arcs.iter().enumerate().map(|(j, a)| Ok((a.pin.clone(), g(&format!("arc{j}"))?))).collect::<Result<_>>()?,
         });
     }
     Ok(out)
@@ -672,7 +706,7 @@ mod tests {
     fn written_decks_are_the_hand_written_ones() {
         let spec = Spec::load().unwrap();
         let ours = crate::cells::function("dfr_1").unwrap();
-        let peer = crate::report::kit_peer_function("sg13g2_dfrbp_1").unwrap();
+        let peer = crate::report::kit_cell_function("sg13g2_dfrbp_1").unwrap();
         // Netlists as the benches see them (pins in Magic's order); no file is read.
         let fake = |cell: &str, pins: &[&str]| Extracted {
             cell: cell.into(),

@@ -40,7 +40,7 @@ use crate::sizing::{self, bench as sizing_bench, Sizing, StackMeasure};
 use crate::spec::Spec;
 pub use bench::BenchFigures;
 use bench::{Drive, OnBench, Setup, SetupPoint};
-pub use kit::{kit_peer_function, KitCircuit};
+pub use kit::{kit_cell_function, KitCircuit};
 use std::path::{Path, PathBuf};
 use text::{decimals_for, Figure, Text};
 
@@ -66,6 +66,8 @@ pub enum Role {
     Peer,
     /// What synthesis builds from kit cells for the same function (report::kit).
     LikeForLike,
+    /// Both: the named peer, wired as synthesis would wire it (report::kit).
+    PeerAndLikeForLike,
 }
 
 /// One column of the report: the cell or a kit circuit.
@@ -149,89 +151,213 @@ pub fn measure(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize
 
 /// `measure` with the cell's model chosen.
 pub fn measure_with(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, model: CellModel, dir: &Path) -> Result<Measured> {
-    let circuit = crate::cells::circuit(cell)?;
-    let ours_fn = crate::cells::function(cell)?;
+    Ok(measure_cells(spec, kit, &[cell.to_string()], profile, workers, model, dir)?.remove(0))
+}
+
+/// A cell of a run, drawn, sized and extracted.
+struct Drawn {
+    cell: String,
+    function: Function,
+    sizing: Sizing,
+    stacks: Vec<StackMeasure>,
+    width_nm: i64,
+    extracted: Extracted,
+    model: VerilogModel,
+    kit: Vec<KitCircuit>,
+}
+
+/// A kit circuit of a run, extracted once for every cell that compares with it.
+struct KitColumn {
+    circuit: KitCircuit,
+    dir: PathBuf,
+    widths_um: Vec<f64>,
+    height_um: f64,
+    extracted: Extracted,
+    model: VerilogModel,
+}
+
+/// One column of a cell's benches: its netlist and drive.
+struct Column<'a> {
+    extracted: &'a Extracted,
+    drive: Drive,
+}
+
+/// The folder of a kit circuit under a run's kit/ folder: its name, and each wired pin and net
+/// (the same kit cell is wired one way beside one cell and another way beside another).
+fn kit_folder(c: &KitCircuit) -> String {
+    let nets: Vec<String> = c.parts.iter().flat_map(|p| p.nets.iter().map(|(pin, net)| format!("-{pin}_{net}"))).collect();
+    format!("{}{}", c.name, nets.concat())
+}
+
+/// Measures the reports of several cells together in `root` (root/<cell>/ for each cell,
+/// root/kit/<circuit>/ for the kit circuits), `workers` ngspice runs in all, each step's jobs
+/// of every cell sharing them. A kit circuit beside several cells (the same kit cells wired the
+/// same way) is extracted, checked at the slow corner and run in Monte Carlo once: those depend
+/// on the circuit alone. Each cell's delay, energy and leakage decks hold the cell and its own
+/// kit columns, and its kit columns' setup windows come from them, so that a cell's figures do
+/// not depend on which cells are measured with it.
+pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, workers: usize, model: CellModel, root: &Path) -> Result<Vec<Measured>> {
     let supplies = bench::supplies(spec, profile)?;
-    let comparisons = kit::comparisons(spec, cell)?;
-    let top = spec.cell_name(cell);
     let vdd = spec.profile(profile)?.vdd;
-
-    let sizing = sizing::size(spec, kit, cell, profile, &dir.join("sizing"))?;
-    let stacks = sizing::measure(spec, kit, &sizing, &dir.join("sizing/measure"))?;
-    let per_um = current_per_um(spec, kit, vdd, &dir.join("per_um"))?;
-    let widths = sizing.widths().into_iter().collect();
-    let drawn = crate::layout::draw_with_widths(spec, cell, &circuit, &widths)?;
-    let gds = crate::layout::write_gds(spec, &drawn, &dir.join("gds"))?;
     let site = crate::layout::template::Template::load()?.site;
-    if drawn.width % site.width != 0 {
-        return Err(Error::Input(format!("{top}: width {} nm is not a multiple of the site's {} nm", drawn.width, site.width)));
-    }
+    let pool = Pool::new(kit, &root.join("runs"), workers)?;
 
-    // Every column: (name, role, widths, height, extracted, function, model).
-    let ours_ex = extract::extract_for_bench(spec, kit, &gds, &top, &dir.join(&top).join("extract"))?;
-    ours_ex.require_pins(&function::bench_pins(&ours_fn))?;
-    let ours_model = match model {
-        CellModel::View => VerilogModel::cell_view(spec, cell, profile)?,
-        CellModel::FromFunction => VerilogModel::from_function(&ours_fn, &top, &dir.join(&top).join("verilog"))?,
-    };
-    let mut columns = vec![(top.clone(), Role::Ours, vec![geom::um(drawn.width)], geom::um(site.height), ours_ex, ours_fn, ours_model)];
-    for (k, c) in comparisons.iter().enumerate() {
-        let (ex, model) = kit::extract_circuit(spec, kit, c, &dir.join("kit").join(&c.name))?;
-        let (part_widths, height) = kit::sizes_um(kit, c)?;
-        let role = if k == 0 { Role::Peer } else { Role::LikeForLike };
-        columns.push((c.name.clone(), role, part_widths, height, ex, c.function.clone(), model));
+    // Each cell sized, drawn and extracted: one job a cell.
+    let drawn = pool.run(cells, |_, cell| {
+        let dir = root.join(cell);
+        let circuit = crate::cells::circuit(cell)?;
+        let function = crate::cells::function(cell)?;
+        let top = spec.cell_name(cell);
+        let kit_circuits = kit::comparisons(spec, cell)?;
+        let sizing = sizing::size(spec, kit, cell, profile, &dir.join("sizing"))?;
+        let stacks = sizing::measure(spec, kit, &sizing, &dir.join("sizing/measure"))?;
+        let widths = sizing.widths().into_iter().collect();
+        let layout = crate::layout::draw_with_widths(spec, cell, &circuit, &widths)?;
+        if layout.width % site.width != 0 {
+            return Err(Error::Input(format!("{top}: width {} nm is not a multiple of the site's {} nm", layout.width, site.width)));
+        }
+        let gds = crate::layout::write_gds(spec, &layout, &dir.join("gds"))?;
+        let extracted = extract::extract_for_bench(spec, kit, &gds, &top, &dir.join(&top).join("extract"))?;
+        extracted.require_pins(&function::bench_pins(&function))?;
+        let model = match model {
+            CellModel::View => VerilogModel::cell_view(spec, cell, profile)?,
+            CellModel::FromFunction => VerilogModel::from_function(&function, &top, &dir.join(&top).join("verilog"))?,
+        };
+        Ok(Drawn { cell: cell.clone(), function, sizing, stacks, width_nm: layout.width, extracted, model, kit: kit_circuits })
+    })?;
+    let per_um = current_per_um(spec, kit, vdd, &root.join("per_um"))?;
+
+    // The kit circuits of the run, each once.
+    let mut circuits: Vec<KitCircuit> = Vec::new();
+    for c in drawn.iter().flat_map(|d| &d.kit) {
+        if !circuits.iter().any(|x| x.parts == c.parts) {
+            circuits.push(c.clone());
+        }
     }
-    let drives: Vec<Drive> = columns.iter().map(|c| Drive::of(&c.0, &c.5)).collect::<Result<_>>()?;
+    let kits = pool.run(&circuits, |_, c| {
+        let dir = root.join("kit").join(kit_folder(c));
+        let (extracted, model) = kit::extract_circuit(spec, kit, c, &dir)?;
+        let (widths_um, height_um) = kit::sizes_um(kit, c)?;
+        Ok(KitColumn { circuit: c.clone(), dir, widths_um, height_um, extracted, model })
+    })?;
+    let kit_of = |c: &KitCircuit| kits.iter().position(|k| k.circuit.parts == c.parts).expect("every kit circuit of the run is extracted");
+
+    // Every cell's columns: the cell first, then its kit circuits in report::kit's order.
     let tags = ["a", "b", "c", "d", "e"];
-    let on_bench: Vec<OnBench> = columns.iter().zip(&drives).zip(tags).map(|((c, d), tag)| OnBench { tag: tag.to_string(), cell: &c.4, drive: d }).collect();
+    let mut columns: Vec<Vec<Column>> = Vec::new();
+    for d in &drawn {
+        let mut v = vec![Column { extracted: &d.extracted, drive: Drive::of(&d.extracted.cell, &d.function)? }];
+        for c in &d.kit {
+            let k = &kits[kit_of(c)];
+            v.push(Column { extracted: &k.extracted, drive: Drive::of(&c.name, &c.function)? });
+        }
+        columns.push(v);
+    }
+    let on_bench: Vec<Vec<OnBench>> = columns.iter().map(|cols| cols.iter().zip(tags).map(|(c, tag)| OnBench { tag: tag.to_string(), cell: c.extracted, drive: &c.drive }).collect()).collect();
 
-    let pool = Pool::new(kit, &dir.join("runs"), workers)?;
-    let mut simulations = 0;
-    // Delay, energy and leakage: one job a supply.
-    let figures = pool.run(&supplies, |w, s| bench::run(kit, &on_bench, s, &w.dir().join(&s.corner.name)))?;
-    simulations += 2 * supplies.len();
+    // Delay, energy and leakage: one job a cell and supply.
+    let jobs: Vec<(usize, usize)> = (0..cells.len()).flat_map(|i| (0..supplies.len()).map(move |s| (i, s))).collect();
+    let figures = pool.run(&jobs, |w, &(i, s)| bench::run(kit, &on_bench[i], &supplies[s], &w.dir().join(&cells[i]).join(&supplies[s].corner.name)))?;
+    // figures[i][s][column]
+    let figures: Vec<Vec<Vec<BenchFigures>>> = (0..cells.len()).map(|i| jobs.iter().zip(&figures).filter(|((j, _), _)| *j == i).map(|(_, f)| f.clone()).collect()).collect();
 
-    // Setup at the profile's supply: one job a column and search.
+    // Setup at the profile's supply: one job a cell, column and search.
     let point = SetupPoint::at(spec, &supplies[0])?;
     let mut jobs = Vec::new();
-    for (k, c) in columns.iter().enumerate() {
-        for s in bench::setup_searches(&c.5)? {
-            jobs.push((k, s));
+    for (i, cols) in columns.iter().enumerate() {
+        for (k, c) in cols.iter().enumerate() {
+            for s in bench::setup_searches(&c.drive.function)? {
+                jobs.push((i, k, s));
+            }
         }
     }
-    let found = pool.run(&jobs, |w, (k, s)| {
-        let b = &figures[0][*k];
-        bench::setup(kit, &on_bench[*k], &point, b.rise_s.max(b.fall_s), s, w.dir())
+    let found = pool.run(&jobs, |w, (i, k, s)| {
+        let b = &figures[*i][0][*k];
+        bench::setup(kit, &on_bench[*i][*k], &point, b.rise_s.max(b.fall_s), s, &w.dir().join(&cells[*i]))
     })?;
-    simulations += found.iter().map(|s| s.runs).sum::<usize>();
 
-    // The function at the spec's slow corner, one job a column.
+    // The function at the spec's slow corner: one job each cell and each kit circuit.
     let slow = function::functional_corners(spec, profile)?.remove(1);
-    let indices: Vec<usize> = (0..columns.len()).collect();
-    let slow_reports = pool.run(&indices, |_, &k| {
-        let c = &columns[k];
-        function::check(kit, &c.4, &c.5, &c.6, &slow, &dir.join(format!("function_{}_{}", c.4.cell, slow.name)))
-    })?;
-    simulations += columns.len();
+    let checks: Vec<(&Extracted, &Function, &VerilogModel, PathBuf)> = drawn
+        .iter()
+        .map(|d| (&d.extracted, &d.function, &d.model, root.join(&d.cell).join(format!("function_{}_{}", d.extracted.cell, slow.name))))
+        .chain(kits.iter().map(|k| (&k.extracted, &k.circuit.function, &k.model, k.dir.join(format!("function_{}", slow.name)))))
+        .collect();
+    let slow_reports = pool.run(&checks, |_, (ex, f, model, dir)| function::check(kit, ex, f, model, &slow, dir))?;
 
-    // Monte Carlo: the cell at the spec's runs, each kit column at PEER_MC_RUNS.
-    let mut sides = Vec::new();
-    for (k, ((name, role, widths_um, height_um, ex, f, model), slow)) in columns.into_iter().zip(slow_reports).enumerate() {
-        let mc_dir = dir.join("mc").join(&ex.cell);
+    // Monte Carlo: each cell at the spec's runs, each kit circuit at PEER_MC_RUNS.
+    let mc_one = |ex: &Extracted, f: &Function, model: &VerilogModel, runs: usize, mc_dir: &Path| -> Result<McResult> {
         // Outputs of an earlier run with more runs must not sit beside these.
         if mc_dir.exists() {
-            std::fs::remove_dir_all(&mc_dir)?;
+            std::fs::remove_dir_all(mc_dir)?;
         }
-        let runs = if role == Role::Ours { spec.mc.runs as usize } else { PEER_MC_RUNS };
         let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
-        let mc = mc::run(kit, &ex, &f, &model, &mc::corner(spec, spec.mc.vdd), &opts, &mc_dir)?;
-        simulations += runs;
-        let benches = figures.iter().map(|per_supply| per_supply[k].clone()).collect();
-        let setups = jobs.iter().zip(&found).filter(|((j, _), _)| *j == k).map(|(_, s)| s.clone()).collect();
-        sides.push(Side { name, role, widths_um, height_um, extracted: ex, function: f, benches, setups, mc, mc_dir, slow });
+        mc::run(kit, ex, f, model, &mc::corner(spec, spec.mc.vdd), &opts, mc_dir)
+    };
+    let mut ours_mc = Vec::new();
+    for d in &drawn {
+        let mc_dir = root.join(&d.cell).join("mc").join(&d.extracted.cell);
+        ours_mc.push((mc_one(&d.extracted, &d.function, &d.model, spec.mc.runs as usize, &mc_dir)?, mc_dir));
     }
-    let sites = (drawn.width / site.width) as usize;
-    Ok(Measured { cell: cell.to_string(), profile: profile.to_string(), sides, kit: comparisons, sites, sizing, stacks, per_um, setup_point: point, simulations })
+    let mut kit_mc = Vec::new();
+    for k in &kits {
+        let mc_dir = k.dir.join("mc");
+        kit_mc.push((mc_one(&k.extracted, &k.circuit.function, &k.model, PEER_MC_RUNS, &mc_dir)?, mc_dir));
+    }
+
+    let mut out = Vec::new();
+    for (i, d) in drawn.iter().enumerate() {
+        let setups_of = |k: usize| jobs.iter().zip(&found).filter(|((j, c, _), _)| *j == i && *c == k).map(|(_, s)| s.clone()).collect::<Vec<_>>();
+        let benches_of = |k: usize| figures[i].iter().map(|per_supply| per_supply[k].clone()).collect::<Vec<_>>();
+        let (mc, mc_dir) = ours_mc[i].clone();
+        let mut sides = vec![Side {
+            name: d.extracted.cell.clone(),
+            role: Role::Ours,
+            widths_um: vec![geom::um(d.width_nm)],
+            height_um: geom::um(site.height),
+            extracted: d.extracted.clone(),
+            function: d.function.clone(),
+            benches: benches_of(0),
+            setups: setups_of(0),
+            mc,
+            mc_dir,
+            slow: slow_reports[i].clone(),
+        }];
+        for (k, c) in d.kit.iter().enumerate() {
+            let x = kit_of(c);
+            let kc = &kits[x];
+            let (mc, mc_dir) = kit_mc[x].clone();
+            sides.push(Side {
+                name: c.name.clone(),
+                role: c.role,
+                widths_um: kc.widths_um.clone(),
+                height_um: kc.height_um,
+                extracted: kc.extracted.clone(),
+                function: c.function.clone(),
+                benches: benches_of(k + 1),
+                setups: setups_of(k + 1),
+                mc,
+                mc_dir,
+                slow: slow_reports[cells.len() + x].clone(),
+            });
+        }
+        // ngspice runs behind the cell's figures, a shared kit circuit's counted for each cell.
+        let simulations = 2 * supplies.len() + sides.iter().map(|s| s.setups.iter().map(|x| x.runs).sum::<usize>() + 1 + s.mc.runs.len()).sum::<usize>();
+        let sites = (d.width_nm / site.width) as usize;
+        out.push(Measured {
+            cell: d.cell.clone(),
+            profile: profile.to_string(),
+            sides,
+            kit: d.kit.clone(),
+            sites,
+            sizing: d.sizing.clone(),
+            stacks: d.stacks.clone(),
+            per_um: per_um.clone(),
+            setup_point: point.clone(),
+            simulations,
+        });
+    }
+    Ok(out)
 }
 
 /// NMOS current per um at PER_UM_WIDTHS over that of a 1 um device (the sizing bench).
@@ -318,9 +444,18 @@ fn built_from(c: &KitCircuit) -> String {
     let parts: Vec<String> = c
         .parts
         .iter()
-        .map(|p| if p.nets.is_empty() { p.cell.clone() } else { format!("{} ({})", p.cell, p.nets.iter().map(|(pin, net)| format!("{pin} on {net}")).collect::<Vec<_>>().join(", ")) })
+        .map(|p| if p.nets.is_empty() { p.cell.clone() } else { format!("{} ({})", p.cell, p.nets.iter().map(|(pin, net)| net_words(pin, net)).collect::<Vec<_>>().join(", ")) })
         .collect();
     and_list(&parts)
+}
+
+/// A kit pin's net in words: "A0 on Q", "SCE tied low".
+fn net_words(pin: &str, net: &str) -> String {
+    match net {
+        "VSS" => format!("{pin} tied low"),
+        "VDD" => format!("{pin} tied high"),
+        _ => format!("{pin} on {net}"),
+    }
 }
 
 /// The synchronous inputs of the cell, in pin order.
@@ -353,13 +488,25 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
     ));
     for (k, c) in kits.iter().zip(&m.kit) {
         let outputs: Vec<String> = c.function.outputs.iter().map(|(o, _)| o.clone()).collect();
+        let extra: Vec<String> = outputs.iter().filter(|o| !a.function.outputs.iter().any(|(p, _)| p == *o)).cloned().collect();
+        let only = if extra.is_empty() { format!("{} only, as the cell", outputs.join(", ")) } else { format!("also has {}", extra.join(", ")) };
+        let wired = |c: &KitCircuit| c.parts.iter().flat_map(|p| p.nets.iter().map(|(pin, net)| net_words(pin, net))).collect::<Vec<_>>();
         match k.role {
-            Role::Peer => t.text(&format!("- {}, the cell's named peer (spec kit_peer);\n", k.name)),
+            Role::Peer if wired(c).is_empty() => t.text(&format!("- {}, the cell's named peer (spec kit_peer);\n", k.name)),
+            Role::Peer => t.text(&format!("- {}, the cell's named peer (spec kit_peer), wired to do what the cell does:\n  {};\n", k.name, and_list(&wired(c)))),
+            Role::PeerAndLikeForLike => t.text(&format!(
+                "- {}, the cell's named peer (spec kit_peer) and also its like-for-like equivalent: what a\n  \
+                 synthesis tool takes from the kit for next_state {} ({only}), {}. The same\n  \
+                 kit circuit is both, so it is one column, not two.\n",
+                k.name,
+                a.function.next_state,
+                and_list(&wired(c))
+            )),
             _ if c.parts.len() == 1 => t.text(&format!(
-                "- {}, its like-for-like equivalent: what a synthesis tool takes from the kit for next_state\n  {} ({} only, as the cell).\n",
+                "- {}, its like-for-like equivalent: what a synthesis tool takes from the kit for next_state\n  {} ({only}){}.\n",
                 k.name,
                 c.function.next_state,
-                outputs.join(", ")
+                if wired(c).is_empty() { String::new() } else { format!(", {}", and_list(&wired(c))) }
             )),
             _ => t.text(&format!(
                 "- {}, its like-for-like equivalent: what a synthesis tool builds from kit cells for\n  \
@@ -417,6 +564,27 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
             cells.push(("@ / @".into(), vec![Figure::ratio(format!("clk-to-Q rise ratio {v} V to {}", k.name), x.rise_s, y.rise_s), Figure::ratio(format!("clk-to-Q fall ratio {v} V to {}", k.name), x.fall_s, y.fall_s)]));
         }
         row(&mut t, &format!("clk-to-Q rise / fall, {v} V"), cells);
+    }
+
+    // The other asynchronous inputs' arcs (dfrs_1's set), each supply.
+    for (i, x) in a.benches.iter().enumerate() {
+        let (unit, scale) = delay_unit(x);
+        let v = x.vdd;
+        for (pin, ours) in &x.arcs {
+            let what = arc_name(a, pin);
+            let kit_arc = |k: &Side| k.benches[i].arcs.iter().find(|(p, _)| p == pin).map(|(_, d)| *d);
+            let mut cells = vec![(format!("@ {unit}"), vec![Figure::measured(format!("{what} {v} V, {an}"), ours * scale, 1)])];
+            for k in kits {
+                cells.push(match kit_arc(k) {
+                    Some(d) => (format!("@ {unit}"), vec![Figure::measured(format!("{what} {v} V, {}", k.name), d * scale, 1)]),
+                    None => ("-".into(), vec![]),
+                });
+            }
+            for k in kits {
+                cells.push(ratio_or_dash(format!("{what} ratio {v} V to {}", k.name), Some(*ours), kit_arc(k)));
+            }
+            row(&mut t, &format!("{what}, {v} V"), cells);
+        }
     }
 
     // Setup, at the profile's supply.
@@ -524,6 +692,15 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
          they reproduce for skaff_dfr_1 and sg13g2_dfrbp_1). Q held: two clocks with the inputs still at a\n\
          setting that keeps Q at 0; Q toggling: two clocks that capture 1 and then 0.\n",
     );
+    for (pin, _) in &a.benches[0].arcs {
+        t.text(&format!(
+            "{}: after those clocks, the clock still and {} released, {pin} asserted from its released level,\n\
+             {pin}'s 50% to {}'s; clk-to-Q, setup and energy with {pin} released.\n",
+            arc_name(a, pin),
+            a.function.async_pins().ok().and_then(|v| v.first().map(|f| f.pin.clone())).unwrap_or_default(),
+            a.function.outputs[0].0
+        ));
+    }
     t.line(
         &format!(
             "Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q grows by {}% over the\n\
@@ -623,6 +800,14 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         t.line(&format!("- {template}"), figs);
     }
     t
+}
+
+/// An asynchronous input's arc in words, from the side's statement: "SET_B to Q rise".
+fn arc_name(s: &Side, pin: &str) -> String {
+    let output = s.function.outputs.first().map(|(o, _)| o.clone()).unwrap_or_default();
+    let forces = s.function.async_pins().unwrap_or_default().iter().find(|a| a.pin == pin).is_some_and(|a| a.forces());
+    let rises = s.function.output_follows_state(&output).is_ok_and(|follows| follows == forces);
+    format!("{pin} to {output} {}", if rises { "rise" } else { "fall" })
 }
 
 fn mc_name(what: &str, edge: &str, cell: &str) -> String {
@@ -733,6 +918,11 @@ pub fn not_met(m: &Measured) -> Vec<Text> {
         for (edge, get) in [("rise", (|b: &BenchFigures| b.rise_s) as fn(&BenchFigures) -> f64), ("fall", |b: &BenchFigures| b.fall_s)] {
             let kits: Vec<(&str, f64)> = m.kits().iter().map(|k| (k.name.as_str(), get(&k.benches[i]))).collect();
             rows.extend(timing_row(m, &format!("clk-to-Q {edge}"), x.vdd, &format!("clk-to-Q {edge} {} V", x.vdd), unit, scale, get(x), &kits));
+        }
+        for (pin, ours) in &x.arcs {
+            let what = arc_name(a, pin);
+            let kits: Vec<(&str, f64)> = m.kits().iter().filter_map(|k| k.benches[i].arcs.iter().find(|(p, _)| p == pin).map(|(_, d)| (k.name.as_str(), *d))).collect();
+            rows.extend(timing_row(m, &what, x.vdd, &format!("{what} {} V", x.vdd), unit, scale, *ours, &kits));
         }
     }
     let (unit, scale) = delay_unit(&a.benches[0]);
