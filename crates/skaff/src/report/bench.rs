@@ -758,4 +758,51 @@ mod tests {
             assert!(d.len() == 1 && d[0].contains("q_idle_b"), "{delay}: a window cut short: {d:#?}");
         }
     }
+
+    /// dfrs_1 beside its kit column (sg13g2_sdfbbp_1, scan tied low): after the six clocks each
+    /// gets a period for its set, SET_B asserted (falling) at 0.1 T and released at 0.5 T with
+    /// the clock still, RESET_B pulsed at 0.6-0.8 T; the arc is measured from SET_B falling to Q
+    /// rising after 6 T, and the run is one period longer. A cell without a preset adds nothing.
+    #[test]
+    fn a_set_gets_a_period_of_its_own() {
+        let spec = Spec::load().unwrap();
+        let s = &supplies(&spec, "sensor-0v3").unwrap()[0];
+        let (t, v) = (s.period_s(), s.vdd());
+        let ours = crate::cells::function("dfrs_1").unwrap();
+        let kit = crate::report::kit::comparisons(&spec, "dfrs_1").unwrap().remove(0);
+        let fake = |cell: &str, f: &Function| Extracted {
+            cell: cell.into(),
+            spice: PathBuf::from(format!("{cell}.spice")),
+            pins: crate::signoff::function::bench_pins(f),
+            rc: false,
+            devices: 1,
+            resistors: 0,
+            capacitors: 1,
+            total_cap_ff: 1.0,
+        };
+        let (a, b) = (fake("skaff_dfrs_1", &ours), fake("kit_sdfbbp_1", &kit.function));
+        let (da, db) = (Drive::of("dfrs_1", &ours).unwrap(), Drive::of(&kit.name, &kit.function).unwrap());
+        assert_eq!((da.reset.as_str(), da.arcs.len(), da.arcs[0].pin.as_str()), ("RESET_B", 1, "SET_B"));
+        let cells = [OnBench { tag: "a".into(), cell: &a, drive: &da }, OnBench { tag: "b".into(), cell: &b, drive: &db }];
+        let deck = delay_deck(&cells, s);
+        let ports: BTreeMap<String, Vec<String>> = [(a.cell.clone(), a.pins.clone()), (b.cell.clone(), b.pins.clone())].into_iter().collect();
+        let r = read(&deck, &ports);
+        assert!((r.tran[1] - 7.0 * t).abs() < 1e-6 * t, "{:?}", r.tran);
+        for tag in ["a", "b"] {
+            let set = &r.waves[&format!("{tag}_set_b")];
+            let reset = &r.waves[&format!("{tag}_reset_b")];
+            for (time, set_level, reset_level) in [(5.9, v, v), (6.2, 0.0, v), (6.55, v, v), (6.7, v, 0.0), (6.9, v, v)] {
+                assert!((at(set, time * t) - set_level).abs() < 1e-9 && (at(reset, time * t) - reset_level).abs() < 1e-9, "{tag} at {time} T");
+            }
+            let arc = &r.meas[&format!("arc0_{tag}")];
+            assert_eq!(arc.iter().map(|(k, _)| k.as_str()).collect::<Vec<_>>(), ["fall", "rise", "td"], "{tag}");
+            assert!((arc[2].1 - 6.0 * t).abs() < 1e-6 * t);
+        }
+        // dfr_1 has no other asynchronous input: no arc, six periods.
+        let dfr = Drive::of("dfr_1", &crate::cells::function("dfr_1").unwrap()).unwrap();
+        let c = fake("skaff_dfr_1", &dfr.function);
+        let only = [OnBench { tag: "a".into(), cell: &c, drive: &dfr }];
+        let r = read(&delay_deck(&only, s), &[(c.cell.clone(), c.pins.clone())].into_iter().collect());
+        assert!(dfr.arcs.is_empty() && (r.tran[1] - 6.0 * t).abs() < 1e-6 * t && !r.meas.keys().any(|k| k.starts_with("arc")));
+    }
 }
