@@ -28,7 +28,7 @@ naming themselves.
 | views | `skaff views dfr_1 [--profile P] [--only layout or timing] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
-| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --peer runs a kit column of the cell's report instead, a wired pair named a+b; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
+| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [--not-met] [--workers N] [--function-model]`: reports/dfr_1.md on stdout, every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
 | block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
@@ -63,7 +63,11 @@ spec; template/ holds the site, rails, ties, well edges and the layer map.
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
 order, after the unit tests of every crate and binary); hand-written SPICE benches and other inputs the project writes in tests/cases/.
 reports/ compares each cell with its named kit peer and with what synthesis builds from kit cells for
-the same function (reports/dfre_1.md: sg13g2_mux2_1 in front of sg13g2_dfrbpq_1). Figures the library does not meet yet are
+the same function (reports/dfre_1.md: sg13g2_mux2_1 in front of sg13g2_dfrbpq_1); a kit cell with
+pins the cell lacks is wired to the cell's function (sg13g2_sdfbbp_1 beside skaff_sdfr_1: SCD on
+SI, SCE on SE, SET_B tied high). Figures the library does not meet yet are
 listed in FIGURES.md, with everything of the spec not built yet. `skaff report` prints both
 (the report, and FIGURES.md's rows of figures not met); tests/report.rs compares the committed
-text with a fresh run in CI, each figure within the Liberty gate.
+text with a fresh run in CI, each figure within the Liberty gate, every reported cell in one run
+(skaff::report::measure_cells: a kit circuit beside several cells is extracted, checked and run in
+Monte Carlo once).
