@@ -69,6 +69,7 @@ fn committed_figures_match_a_fresh_run() {
         let path = format!("reports/{cell}.md");
         committed_text_within_the_gate(&fresh, &read(&path), rel, &path);
         mean_and_sigma_match_numpy(m, &fresh);
+        arcs_match_hand_written_benches(&kit, m);
         rows.extend(report::not_met(m));
     }
     let fresh = report::rows_text(&rows);
@@ -118,6 +119,42 @@ fn committed_text_within_the_gate(fresh: &Text, committed: &str, rel: f64, what:
         }
     }
     println!("{what}: {} figures within the gate; each fails at 1.01 x its gate, passes at 0.9 x", found.len());
+}
+
+/// An asynchronous arc the report prints against its hand-written bench: at most this far.
+const ARC_REL: f64 = 0.03;
+
+/// Each asynchronous arc the report prints (dfrs_1's set, for the cell and each kit column)
+/// against a hand-written bench run on the same extracted netlist (tests/cases/report/
+/// set_0p30.sp and set_1p20.sp: Q cleared, then SET_B falling with the clock still), within
+/// ARC_REL. Plants: the printed figure doubled or halved must fail.
+fn arcs_match_hand_written_benches(kit: &skaff::kit::Kit, m: &Measured) {
+    for side in &m.sides {
+        for b in &side.benches {
+            for (pin, delay) in &b.arcs {
+                assert_eq!(pin, "SET_B", "{}: no hand-written bench for the arc of {pin}", side.name);
+                let vdd = b.vdd;
+                let deck = read(&format!("tests/cases/report/set_{}.sp", if vdd < 1.0 { "0p30" } else { "1p20" }));
+                let dir = repo_root().join("build/tests/report/hand").join(&side.extracted.cell).join(format!("{vdd}"));
+                skaff::spice::prepare(kit, &dir).unwrap();
+                // The deck's dut: the extracted netlist, its pins by name.
+                let ex = &side.extracted;
+                let dut = format!(
+                    ".include {}\n.subckt dut Q CLK D RESET_B SET_B VDD VSS\n{}.ends\n",
+                    ex.spice.display(),
+                    ex.instance("1", |p| if ["Q", "CLK", "D", "RESET_B", "SET_B", "VDD", "VSS"].contains(&p) { p.to_string() } else { format!("nc_{p}") })
+                );
+                std::fs::write(dir.join("dut.spice"), dut).unwrap();
+                let o = skaff::spice::run(kit, &dir, "set.sp", &deck).unwrap();
+                let (cleared, set, hand) = (o.get("q_cleared").unwrap(), o.get("q_set").unwrap(), o.get("set_rise").unwrap());
+                assert!(cleared < 0.1 * vdd && set > 0.9 * vdd, "{}: Q {cleared} V before the set and {set} V after ({})", side.name, o.deck.display());
+                let within = |x: f64| (x / hand - 1.0).abs() <= ARC_REL;
+                println!("{}: {pin} to Q at {vdd} V: report {delay:e} s, hand-written bench {hand:e} s", side.name);
+                assert!(within(*delay), "{}: {pin} to Q at {vdd} V: the report's {delay:e} s against the hand-written bench's {hand:e} s", side.name);
+                assert!(!within(2.0 * delay) && !within(0.5 * delay), "{}: a factor of 2 passes", side.name);
+            }
+        }
+    }
 }
 
 /// numpy's figures of one Monte Carlo, from the runs' raw outputs: name -> (runs, mean,

@@ -15,3 +15,4 @@ run length, step and models, and catches a D edge moved by one ramp and a window
 | peer_0p30.sp, peer_1p20.sp | clk-to-Q rise and fall (50%), energy per clock with D = 0 and with Q toggling each clock (charge from each supply over two clocks); CLK slew 100 ns at 0.3 V, 0.3294 ns at 1.2 V (20-80%) |
 | peer_leak_0p30.sp, peer_leak_1p20.sp | leakage: supply current of each cell held with Q = 0 and with Q = 1, CLK low, averaged over the last tenth of the hold (200 us at 0.3 V, 10 us at 1.2 V) |
 | mc_stats.py | mean and sigma (n - 1) of clk-to-Q over a Monte Carlo's runs, with numpy, from the raw ngspice output each run leaves beside its deck: the independent check of the printed Monte Carlo figures (tests/report.rs) |
+| set_0p30.sp, set_1p20.sp | the set arc of a flop with set and reset (reports/dfrs_1.md: the cell and its kit column), SET_B's 50% to Q's 50% with Q cleared by RESET_B, the clock low and D low; tests/report.rs writes `dut.spice` around the extracted netlist (`.subckt dut Q CLK D RESET_B SET_B VDD VSS`, pins by name) and requires the report's figure within 3% |
