@@ -273,7 +273,7 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
     }
     let found = pool.run(&jobs, |w, (i, k, s)| {
         let b = &figures[*i][0][*k];
-        bench::setup(kit, &on_bench[*i][*k], &point, b.rise_s.max(b.fall_s), s, &w.dir().join(&cells[*i]))
+        bench::setup(kit, &on_bench[*i][*k], &point, b.rise_s.max(b.fall_s), s, w.dir())
     })?;
 
     // The function at the spec's slow corner: one job each cell and each kit circuit.
@@ -496,8 +496,8 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
             Role::Peer => t.text(&format!("- {}, the cell's named peer (spec kit_peer), wired to do what the cell does:\n  {};\n", k.name, and_list(&wired(c)))),
             Role::PeerAndLikeForLike => t.text(&format!(
                 "- {}, the cell's named peer (spec kit_peer) and also its like-for-like equivalent: what a\n  \
-                 synthesis tool takes from the kit for next_state {} ({only}), {}. The same\n  \
-                 kit circuit is both, so it is one column, not two.\n",
+                 synthesis tool takes from the kit for next_state {} ({only}),\n  \
+                 {}. The same kit circuit is both, so it is one column, not two.\n",
                 k.name,
                 a.function.next_state,
                 and_list(&wired(c))
@@ -694,8 +694,8 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
     );
     for (pin, _) in &a.benches[0].arcs {
         t.text(&format!(
-            "{}: after those clocks, the clock still and {} released, {pin} asserted from its released level,\n\
-             {pin}'s 50% to {}'s; clk-to-Q, setup and energy with {pin} released.\n",
+            "{}: after those clocks, with the clock still and {} released, {pin} is asserted; from\n\
+             {pin}'s 50% to {}'s. Clock-to-Q, setup and energy are measured with {pin} released.\n",
             arc_name(a, pin),
             a.function.async_pins().ok().and_then(|v| v.first().map(|f| f.pin.clone())).unwrap_or_default(),
             a.function.outputs[0].0

@@ -36,14 +36,20 @@ pub fn leakage(cell: &str) -> Option<&'static str> {
     match cell {
         "dfr_1" => Some("no Q_N stage, no keepers fighting"),
         "dfre_1" => Some("no Q_N stage, no keepers fighting; its mux is two transmission gates and an inverter"),
+        "dfrs_1" => Some("no Q_N stage, no keepers fighting; set and reset each act through one static gate a latch"),
+        "sdfr_1" => Some("no Q_N stage, no keepers fighting; its scan mux is two transmission gates and an inverter"),
         _ => None,
     }
 }
+
+/// dfrs_1's set, at both supplies.
+const SET_WAITS: &str = "SET_B reaches Q through four stages: the unit set inverter drives sn into the gates of both latches' AOIs (each AOI's sn NMOS and the sn PMOS at the rail end of both its pull-up stacks), sn pulls n5 low through the slave AOI's unit NMOS, TG3 passes that low to n3, and the output inverter raises Q. The kit's sg13g2_sdfbbp_1 gates SET_B straight onto its slave node through a PMOS, one stage from Q. A wider set inverter, or SET_B on the slave directly, would shorten it (not yet tried on the schematic).";
 
 /// Why a figure of FIGURES.md is short: `key` is "clk-to-Q rise 0.3 V", "setup D fall 0.3 V" ...
 pub fn short(cell: &str, key: &str) -> Option<&'static str> {
     match (cell, key) {
         ("dfr_1" | "dfre_1", "clk-to-Q rise 0.3 V" | "clk-to-Q rise 1.2 V") => Some(RISE_WAITS),
+        ("dfrs_1", "SET_B to Q rise 0.3 V" | "SET_B to Q rise 1.2 V") => Some(SET_WAITS),
         ("dfr_1", "setup D fall 0.3 V") => Some(
             "A falling D must pull n1 low through TG1's NMOS, which clkn closes one inverter after CLK rises, and raise n2 through the master NAND's unit PMOS; a rising D is still written through TG1's PMOS until clkp closes it. A wider TG1 NMOS or NAND PMOS would close it at some area and D capacitance (each shortens it in the schematic).",
         ),
