@@ -61,21 +61,31 @@ fn committed_figures_match_a_fresh_run() {
         }
         r => r.unwrap_or_else(|e| panic!("skaff report {}: {e}", cells.join(", "))),
     };
-    let mut rows = Vec::new();
-    for (cell, m) in cells.iter().zip(&measured) {
-        monte_carlo_gate(&spec, m);
-        let fresh = report::report(&spec, m);
-        println!("{}", fresh.render());
-        let path = format!("reports/{cell}.md");
-        committed_text_within_the_gate(&fresh, &read(&path), rel, &path);
-        mean_and_sigma_match_numpy(m, &fresh);
-        arcs_match_hand_written_benches(&kit, m);
-        rows.extend(report::not_met(m));
+    // Every fresh text first, printed and in build/tests/report/fresh/ (what `skaff report`
+    // and `--not-met` print), so that one run shows all of them whatever fails below.
+    let texts: Vec<Text> = measured.iter().map(|m| report::report(&spec, m)).collect();
+    let rows = report::rows_text(&measured.iter().flat_map(report::not_met).collect::<Vec<_>>());
+    let fresh_dir = repo_root().join("build/tests/report/fresh");
+    std::fs::create_dir_all(&fresh_dir).unwrap();
+    for (cell, t) in cells.iter().zip(&texts) {
+        println!("{}", t.render());
+        std::fs::write(fresh_dir.join(format!("{cell}.md")), t.render()).unwrap();
     }
-    let fresh = report::rows_text(&rows);
-    println!("{}", fresh.render());
+    println!("{}", rows.render());
+    std::fs::write(fresh_dir.join("not_met_rows.md"), rows.render()).unwrap();
+
+    // The measurements' own checks, then the committed texts.
+    for (m, fresh) in measured.iter().zip(&texts) {
+        monte_carlo_gate(&spec, m);
+        mean_and_sigma_match_numpy(m, fresh);
+        arcs_match_hand_written_benches(&kit, m);
+    }
+    for (cell, fresh) in cells.iter().zip(&texts) {
+        let path = format!("reports/{cell}.md");
+        committed_text_within_the_gate(fresh, &read(&path), rel, &path);
+    }
     let committed = report::committed_rows(&read("FIGURES.md")).unwrap();
-    committed_text_within_the_gate(&fresh, &committed, rel, &format!("FIGURES.md, '# {}'", report::NOT_MET));
+    committed_text_within_the_gate(&rows, &committed, rel, &format!("FIGURES.md, '# {}'", report::NOT_MET));
 }
 
 /// The Monte Carlo gate on the report's own run of the cell: the spec's runs, every run

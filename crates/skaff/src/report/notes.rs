@@ -14,7 +14,7 @@ pub enum Count {
     Sites,
 }
 
-/// dfr_1 and dfre_1 share the clock inverters and the slave.
+/// dfr_1, dfre_1 and sdfr_1 share the clock inverters and the slave.
 const RISE_WAITS: &str = "Q rises when the slave node falls, which waits for clkp behind two inverters; the first, CK0, drives clkn into CK1, TG1, TG2, TG3 and FB0. A wider CK0 would close it at some area and clock power (in the schematic a wider clkp driver or slave gate only loads clkn more and slows the rise).";
 
 /// Why the output's rise and fall at the profile's supply compare with the kit's as they do.
@@ -45,10 +45,18 @@ pub fn leakage(cell: &str) -> Option<&'static str> {
 /// dfrs_1's set, at both supplies.
 const SET_WAITS: &str = "SET_B reaches Q through four stages: the unit set inverter drives sn into the gates of both latches' AOIs (each AOI's sn NMOS and the sn PMOS at the rail end of both its pull-up stacks), sn pulls n5 low through the slave AOI's unit NMOS, TG3 passes that low to n3, and the output inverter raises Q. The kit's sg13g2_sdfbbp_1 gates SET_B straight onto its slave node through a PMOS, one stage from Q. A wider set inverter, or SET_B on the slave directly, would shorten it (not yet tried on the schematic).";
 
+/// sdfr_1's setups: its scan mux is dfre_1's (two unit transmission gates before TG1).
+const SCAN_DATA_FALL: &str = "The falling input reaches n1 through the scan mux's unit transmission gate in series with TG1, and must then raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS, as dfre_1's D through its enable mux. A wider mux gate would shorten it (on dfre_1's schematic it shortens it most; not yet tried on sdfr_1's).";
+const SCAN_DATA_RISE: &str = "The rising input reaches n1 through the scan mux's unit transmission gate in series with TG1, and is written through TG1's PMOS until clkp closes it, two inverters after CLK rises. A wider mux gate would shorten it (not yet tried on the schematic).";
+const SCAN_ENABLE: &str = "SE opens one of the mux's gates at once but the other only after the scan-enable inverter has moved sen, and the newly selected input must then pass the mux's unit gate and TG1 before clkn closes TG1. A wider mux gate or scan-enable inverter would shorten it (not yet tried on the schematic).";
+
 /// Why a figure of FIGURES.md is short: `key` is "clk-to-Q rise 0.3 V", "setup D fall 0.3 V" ...
 pub fn short(cell: &str, key: &str) -> Option<&'static str> {
     match (cell, key) {
-        ("dfr_1" | "dfre_1", "clk-to-Q rise 0.3 V" | "clk-to-Q rise 1.2 V") => Some(RISE_WAITS),
+        ("dfr_1" | "dfre_1" | "sdfr_1", "clk-to-Q rise 0.3 V" | "clk-to-Q rise 1.2 V") => Some(RISE_WAITS),
+        ("sdfr_1", "setup D fall 0.3 V" | "setup SI fall 0.3 V") => Some(SCAN_DATA_FALL),
+        ("sdfr_1", "setup D rise 0.3 V" | "setup SI rise 0.3 V") => Some(SCAN_DATA_RISE),
+        ("sdfr_1", "setup SE rise 0.3 V" | "setup SE fall 0.3 V") => Some(SCAN_ENABLE),
         ("dfrs_1", "SET_B to Q rise 0.3 V" | "SET_B to Q rise 1.2 V") => Some(SET_WAITS),
         ("dfr_1", "setup D fall 0.3 V") => Some(
             "A falling D must pull n1 low through TG1's NMOS, which clkn closes one inverter after CLK rises, and raise n2 through the master NAND's unit PMOS; a rising D is still written through TG1's PMOS until clkp closes it. A wider TG1 NMOS or NAND PMOS would close it at some area and D capacitance (each shortens it in the schematic).",
