@@ -39,14 +39,14 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 
 | item | what is missing | issue |
 |---|---|---|
-| reports/dfrs_1.md | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout (21 sites), CDL, LEF, an untimed Verilog model and the cell sign-off, extraction and function gates are in; missing: its Liberty (the six rows below), the Verilog model with delays, its Monte Carlo, and reports/dfrs_1.md beside sg13g2_sdfbbp_1 | 9 |
+| skaff_dfrs_1 release 1 | skaff_dfrs_1 (D, CLK, SET_B, RESET_B, Q), release 1: circuit, layout (21 sites), CDL, LEF, an untimed Verilog model, the cell sign-off, extraction and function gates, its Monte Carlo gate and reports/dfrs_1.md are in; missing: its Liberty (the six rows below) and the Verilog model with delays | 9 |
 | tt_0p30V_25C | Liberty of dfrs_1 (sensor-0v3) | 9 |
 | ss_0p27V_m40C | Liberty of dfrs_1 (sensor-0v3) | 9 |
 | ff_0p33V_125C | Liberty of dfrs_1 (sensor-0v3) | 9 |
 | tt_1p20V_25C | Liberty of dfrs_1 (sensor-0v3) | 9 |
 | ss_1p08V_125C | Liberty of dfrs_1 (sensor-0v3) | 9 |
 | ff_1p32V_m40C | Liberty of dfrs_1 (sensor-0v3) | 9 |
-| reports/sdfr_1.md | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: circuit, layout, CDL, LEF, Verilog and the cell gates are in; no Liberty (the corner rows below) and no report beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 | 9 |
+| skaff_sdfr_1 release 1 | skaff_sdfr_1 (D, SI, SE, CLK, RESET_B, Q), release 1: circuit, layout, CDL, LEF, Verilog, the cell gates, its Monte Carlo gate and reports/sdfr_1.md beside sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 are in; no Liberty (the corner rows below) | 9 |
 | tt_0p30V_25C | Liberty of sdfr_1 (sensor-0v3) | 9 |
 | ss_0p27V_m40C | Liberty of sdfr_1 (sensor-0v3) | 9 |
 | ff_0p33V_125C | Liberty of sdfr_1 (sensor-0v3) | 9 |
