@@ -15,6 +15,13 @@ short. No release is cut while this table holds a row. The rows are printed by
 | clk-to-Q rise of skaff_dfre_1 at 1.2 V tt, beside the kit's sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no slower than the kit's: sg13g2_mux2_1+sg13g2_dfrbpq_1 296.8 ps | 321.7 ps (+8% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | Q rises when the slave node falls, which waits for clkp behind two inverters; the first, CK0, drives clkn into CK1, TG1, TG2, TG3 and FB0. A wider CK0 would close it at some area and clock power (in the schematic a wider clkp driver or slave gate only loads clkn more and slows the rise). |
 | setup on D fall of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no longer than the kit's: sg13g2_dfrbp_1 312.8 ns, sg13g2_mux2_1+sg13g2_dfrbpq_1 587.2 ns | 899.0 ns (+187% over sg13g2_dfrbp_1, +53% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | D reaches n1 through the mux's transmission gate in series with TG1, both of unit width, and a falling D must then raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS; the kit's mux drives the flop from a buffered output. A wider mux gate would close it at some area (in the schematic it shortens it most, before TG1 and the NAND PMOS). |
 | setup on DE rise of skaff_dfre_1 at 0.3 V tt, beside the kit's sg13g2_mux2_1+sg13g2_dfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report dfre_1` | no longer than the kit's: sg13g2_mux2_1+sg13g2_dfrbpq_1 745.5 ns | 946.7 ns (+27% over sg13g2_mux2_1+sg13g2_dfrbpq_1) | DE rising opens the mux's NMOS at once, and D = 0 must then reach n1 through it and TG1, both of unit width, and raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS. A wider mux gate would close it at some area (the enable inverter does not count: the low passes through the NMOS). |
+| stack equivalent width of skaff_dfrs_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size dfrs_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stacks 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn NMOS are 0.380-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
+| SET_B to Q rise of skaff_dfrs_1 at 0.3 V tt, beside the kit's sg13g2_sdfbbp_1 on the same bench (extracted, 5 fF) | `skaff report dfrs_1` | no slower than the kit's: sg13g2_sdfbbp_1 282.4 ns | 1075.4 ns (+281% over sg13g2_sdfbbp_1) | SET_B reaches Q through four stages: the unit set inverter drives sn into the gates of both latches' AOIs (each AOI's sn NMOS and the sn PMOS at the rail end of both its pull-up stacks), sn pulls n5 low through the slave AOI's unit NMOS, TG3 passes that low to n3, and the output inverter raises Q. The kit's sg13g2_sdfbbp_1 gates SET_B straight onto its slave node through a PMOS, one stage from Q. A wider set inverter, or SET_B on the slave directly, would shorten it (not yet tried on the schematic). |
+| SET_B to Q rise of skaff_dfrs_1 at 1.2 V tt, beside the kit's sg13g2_sdfbbp_1 on the same bench (extracted, 5 fF) | `skaff report dfrs_1` | no slower than the kit's: sg13g2_sdfbbp_1 148.9 ps | 371.1 ps (+149% over sg13g2_sdfbbp_1) | SET_B reaches Q through four stages: the unit set inverter drives sn into the gates of both latches' AOIs (each AOI's sn NMOS and the sn PMOS at the rail end of both its pull-up stacks), sn pulls n5 low through the slave AOI's unit NMOS, TG3 passes that low to n3, and the output inverter raises Q. The kit's sg13g2_sdfbbp_1 gates SET_B straight onto its slave node through a PMOS, one stage from Q. A wider set inverter, or SET_B on the slave directly, would shorten it (not yet tried on the schematic). |
+| stack equivalent width of skaff_sdfr_1 at sensor-0v3 (the method sizes each stack to carry the unit device's current) | `skaff size sdfr_1 --profile sensor-0v3` | N 2-stacks 0.380 um, P 2-stack 0.301 um (the unit widths) | N 0.470 um (+23%), P 0.345 um (+15%), ngspice | alpha is fitted on 1 um devices while the drawn NMOS are 0.380-1.055 um, and current per um grows with width at 0.3 V (0.78 at 0.3 um, 1.27 at 2 um): the paper's factor oversizes narrow stacks. Fitting alpha at the drawn widths would close it. |
+| setup on D fall of skaff_sdfr_1 at 0.3 V tt, beside the kit's sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report sdfr_1` | no longer than the kit's: sg13g2_sdfbbp_1 508.9 ns, sg13g2_sdfrbpq_1 566.3 ns | 907.1 ns (+78% over sg13g2_sdfbbp_1, +60% over sg13g2_sdfrbpq_1) | The falling input reaches n1 through the scan mux's unit transmission gate in series with TG1, and must then raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS, as dfre_1's D through its enable mux. A wider mux gate would shorten it (on dfre_1's schematic it shortens it most; not yet tried on sdfr_1's). |
+| setup on SI fall of skaff_sdfr_1 at 0.3 V tt, beside the kit's sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report sdfr_1` | no longer than the kit's: sg13g2_sdfbbp_1 557.3 ns, sg13g2_sdfrbpq_1 577.0 ns | 895.2 ns (+61% over sg13g2_sdfbbp_1, +55% over sg13g2_sdfrbpq_1) | The falling input reaches n1 through the scan mux's unit transmission gate in series with TG1, and must then raise n2 through the master NAND's unit PMOS before clkn closes TG1's NMOS, as dfre_1's D through its enable mux. A wider mux gate would shorten it (on dfre_1's schematic it shortens it most; not yet tried on sdfr_1's). |
+| setup on SE fall of skaff_sdfr_1 at 0.3 V tt, beside the kit's sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 on the same bench (extracted, 5 fF) | `skaff report sdfr_1` | no longer than the kit's: sg13g2_sdfbbp_1 494.6 ns, sg13g2_sdfrbpq_1 555.6 ns | 1009.3 ns (+104% over sg13g2_sdfbbp_1, +82% over sg13g2_sdfrbpq_1) | SE opens one of the mux's gates at once but the other only after the scan-enable inverter has moved sen, and the newly selected input must then pass the mux's unit gate and TG1 before clkn closes TG1. A wider mux gate or scan-enable inverter would shorten it (not yet tried on the schematic). |
 
 # Cost and CI time
 
