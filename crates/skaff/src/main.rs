@@ -159,6 +159,12 @@ struct McArgs {
     /// Base seed; run i draws with a seed derived from it [default: spec [mc] seed].
     #[arg(long, value_name = "S")]
     seed: Option<u64>,
+    /// Draws of the setup and hold spread (the seeds of the first runs; at least 50).
+    #[arg(long, value_name = "N", default_value_t = skaff::mc::MIN_SPREAD_RUNS)]
+    setup_hold_runs: usize,
+    /// Only clk-to-Q and the gate: no setup and hold spread.
+    #[arg(long)]
+    no_setup_hold: bool,
     /// Parallel ngspice runs [default: SKAFF_WORKERS, else 2].
     #[arg(long, value_name = "W", value_parser = positive_count)]
     workers: Option<usize>,
@@ -360,6 +366,11 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
         workers: args.workers.unwrap_or(workers_default),
         plant: None,
     };
+    // The spread is of the release cell (a kit column has no Liberty of ours to start from).
+    let spread = !args.no_setup_hold && peer.is_none();
+    if spread {
+        mc::check_spread_runs(args.setup_hold_runs)?;
+    }
     let kit = Kit::find(&spec)?;
     let root = spec::repo_root();
     let (extracted, function, model, dir) = match peer {
@@ -394,6 +405,11 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
         r => r?,
     };
     println!("{}", result.summary());
+    if spread {
+        let o = mc::SpreadOptions { runs: args.setup_hold_runs, seed: opts.seed, workers: opts.workers };
+        let s = mc::setup_hold_spread(&spec, &kit, cell, &profile, &extracted, &corner, &o, &dir.join("setup_hold"))?;
+        println!("{}", s.summary());
+    }
     result.gate(spec.mc.failures_allowed)?;
     println!("  gate: {} failures, {} allowed: pass", result.failures(), spec.mc.failures_allowed);
     Ok(())

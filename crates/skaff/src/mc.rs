@@ -4,11 +4,18 @@
 //! the Monte Carlo stimulus derived from the cell's function statement
 //! (function::Stimulus::monte_carlo: captures through every synchronous input, held state).
 //!
+//! Beside clk-to-Q, the spread of setup and hold (`setup_hold_spread`): the characterizer's own
+//! searches (the 10% push-out of clk-to-Q, on the grid of its bisection) at one constraint table
+//! point, the cell drawn with the seeds of the first runs.
+//!
 //! Run i draws with its own seed, derived from the base seed and i (`.option seed=N` fixes the
 //! draws; `set rndseed` does not). Runs are split over workers, one run folder and one ngspice
 //! thread each; a run's deck does not depend on the worker, so neither do the results. Each
 //! run leaves its deck and its ngspice output (.out) in its worker's folder.
 
+use crate::characterization::netlist_source::CellNetlist;
+use crate::characterization::search::{Check, Search};
+use crate::characterization::{self, Draws, Roles};
 use crate::error::{Error, Result};
 use crate::ff::Function;
 use crate::kit::Kit;
@@ -252,6 +259,195 @@ fn one_run(
         failure: e.first_failure(),
         first_mismatch: first.map(|m| m.what.clone()),
         deck: out.deck,
+    })
+}
+
+/// The fewest draws a setup and hold spread is reported from.
+pub const MIN_SPREAD_RUNS: usize = 50;
+
+/// The constraint table point of the spread: (clock slew, data slew) indices of the axes.
+pub const SPREAD_POINT: (usize, usize) = (1, 1);
+
+#[derive(Clone, Debug)]
+pub struct SpreadOptions {
+    pub runs: usize,
+    pub seed: u64,
+    pub workers: usize,
+}
+
+/// One constraint over the draws.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SpreadCheck {
+    pub setup: bool,
+    /// The data input rising.
+    pub rising: bool,
+    /// Each draw's figure, s.
+    pub figures_s: Vec<f64>,
+    /// The committed Liberty's figure at the point, s (None: no Liberty committed).
+    pub nominal_s: Option<f64>,
+    /// The largest step of the draws' grids, s: the resolution of a figure.
+    pub grid_step_s: f64,
+}
+
+impl SpreadCheck {
+    pub fn name(&self) -> String {
+        format!("{} {}", if self.setup { "setup" } else { "hold" }, if self.rising { "rise" } else { "fall" })
+    }
+    /// Mean and sigma, ns.
+    pub fn stats_ns(&self) -> Stats {
+        Stats::of(&self.figures_s.iter().map(|x| x * 1e9).collect::<Vec<_>>())
+    }
+}
+
+/// The setup and hold spread of the data input at one table point.
+#[derive(Clone, Debug)]
+pub struct Spread {
+    pub cell: String,
+    /// The Liberty corner whose nominal models the draws vary, and its point's slews (s).
+    pub corner: String,
+    pub clock_slew_s: f64,
+    pub pin_slew_s: f64,
+    /// The data input: the synchronous input through which the clock captures
+    /// (ff::Function::capture_setting).
+    pub pin: String,
+    pub seeds: Vec<u64>,
+    /// Setup rise, setup fall, hold rise, hold fall.
+    pub checks: Vec<SpreadCheck>,
+    pub search_runs: u32,
+    pub cpu_s: f64,
+    pub wall_s: f64,
+    pub workers: usize,
+}
+
+impl Spread {
+    pub fn check(&self, setup: bool, rising: bool) -> &SpreadCheck {
+        self.checks.iter().find(|c| c.setup == setup && c.rising == rising).expect("a spread holds all four checks")
+    }
+
+    pub fn summary(&self) -> String {
+        let mut s = format!(
+            "  setup and hold of {} at {} (clock slew {} ns, {} slew {} ns), {} draws (the seeds of runs 0..{}):",
+            self.pin,
+            self.corner,
+            self.clock_slew_s * 1e9,
+            self.pin,
+            self.pin_slew_s * 1e9,
+            self.seeds.len(),
+            self.seeds.len()
+        );
+        for c in &self.checks {
+            let st = c.stats_ns();
+            let nominal = c.nominal_s.map(|x| format!("{:.1} ns", x * 1e9)).unwrap_or_else(|| "none committed".into());
+            s += &format!("\n  {} {}: mean {:.1} ns, sigma {:.1} ns (Liberty {nominal}; grid step {:.2} ns)", self.pin, c.name(), st.mean, st.sigma, c.grid_step_s * 1e9);
+        }
+        s += &format!("\n  setup/hold cost: {} search runs, {:.1} CPU-s, {:.1} s wall on {} workers", self.search_runs, self.cpu_s, self.wall_s, self.workers);
+        s
+    }
+
+    /// Each mean against the committed Liberty's figure: within 3 sigma/sqrt(n) (the mean's
+    /// own spread), two grid steps (the resolution of the figures) and `allowance_s` (the shift
+    /// of the mean that mismatch itself causes). The error names the check and the figures.
+    pub fn compare_with_liberty(&self, allowance_s: f64) -> Result<()> {
+        for c in &self.checks {
+            let nominal = c.nominal_s.ok_or_else(|| Error::Input(format!("{}: no committed Liberty figure of {} {} at {}", self.cell, self.pin, c.name(), self.corner)))?;
+            let st = Stats::of(&c.figures_s);
+            let tolerance = 3.0 * st.sigma / (st.n as f64).sqrt() + 2.0 * c.grid_step_s + allowance_s;
+            if (st.mean - nominal).abs() > tolerance || st.sigma.is_nan() {
+                return Err(Error::Tool(format!(
+                    "{} {} {}: Monte Carlo mean {:.2} ns is {:.2} ns from the committed Liberty's {:.2} ns at {} (tolerance {:.2} ns: 3 sigma/sqrt({}) + 2 grid steps + {:.2} ns allowance)",
+                    self.cell,
+                    self.pin,
+                    c.name(),
+                    st.mean * 1e9,
+                    (st.mean - nominal).abs() * 1e9,
+                    nominal * 1e9,
+                    self.corner,
+                    tolerance * 1e9,
+                    st.n,
+                    allowance_s * 1e9
+                )));
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The runs of a spread: at least MIN_SPREAD_RUNS.
+pub fn check_spread_runs(runs: usize) -> Result<()> {
+    if runs < MIN_SPREAD_RUNS {
+        return Err(Error::Input(format!("--setup-hold-runs {runs}: the setup and hold spread needs at least {MIN_SPREAD_RUNS} runs")));
+    }
+    Ok(())
+}
+
+/// The Liberty corner of a Monte Carlo corner: the spec's corner with its models section
+/// without mismatch, its supply and its temperature.
+pub fn liberty_corner(spec: &Spec, corner: &BenchCorner) -> Result<String> {
+    let nominal = corner.models.trim_end_matches("_mismatch");
+    spec.corners
+        .iter()
+        .find(|(_, c)| c.models == nominal && (c.vdd - corner.vdd).abs() < 1e-9 && (c.temp_c - corner.temp_c).abs() < 1e-9)
+        .map(|(name, _)| name.clone())
+        .ok_or_else(|| Error::Input(format!("no corner of the spec has models {nominal} at {} V and {} C: the Monte Carlo corner {} has no Liberty to compare with", corner.vdd, corner.temp_c, corner.name)))
+}
+
+/// The setup and hold spread of release cell `cell` (its extracted netlist `ex`, the same file
+/// the clk-to-Q runs read, so that run i's seed draws the same devices): the data input's setup
+/// and hold, both edges, at SPREAD_POINT of the Liberty corner of `corner`, by the
+/// characterizer's own searches, each started at the committed figure of the profile's Liberty
+/// (where there is one) as its regeneration starts. At least MIN_SPREAD_RUNS draws.
+pub fn setup_hold_spread(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: &Extracted, corner: &BenchCorner, opts: &SpreadOptions, dir: &Path) -> Result<Spread> {
+    check_spread_runs(opts.runs)?;
+    if !kit.has_mismatch(&corner.models) {
+        return Err(Error::NoKitMismatch(format!(
+            "{} has no section {} with mismatch parameters; setup and hold spread of {} skipped",
+            kit.models_dir().join("cornerMOSlv.lib").display(),
+            corner.models,
+            ex.cell
+        )));
+    }
+    let function = crate::cells::function(cell)?;
+    let roles = Roles::of(&function)?;
+    let lib_corner = liberty_corner(spec, corner)?;
+    let (_, pin) = function.capture_setting(true)?;
+    let path = crate::views::view_dir(cell, profile).join(crate::views::liberty::liberty_file(&ex.cell, &lib_corner));
+    let committed = match std::fs::read_to_string(&path) {
+        Ok(text) => Some(crate::views::liberty::parse(&text).map_err(|e| Error::Input(format!("{}: {e}", path.display())))?),
+        Err(_) => None,
+    };
+    let hint = |s: &Search| committed.as_ref().and_then(|lib| crate::views::liberty::search_figure(lib, &roles, s));
+    let kinds = [(true, true), (true, false), (false, true), (false, false)];
+    let checks: Vec<Check> = kinds.iter().map(|&(setup, to)| if setup { Check::Setup { pin: pin.clone(), to } } else { Check::Hold { pin: pin.clone(), to } }).collect();
+    let seeds: Vec<u64> = (0..opts.runs).map(|i| run_seed(opts.seed, i)).collect();
+    let (rel, con) = SPREAD_POINT;
+    let draws = Draws { models: &corner.models, seeds: &seeds, checks: &checks, point: SPREAD_POINT, hints: committed.as_ref().map(|_| &hint as characterization::search::Hints) };
+    let netlist = CellNetlist { path: ex.spice.clone(), subckt: ex.cell.clone(), pins: ex.pins.clone(), origin: "extracted, as the Monte Carlo runs".into() };
+    let found = characterization::constraints_under_draws(spec, kit, &function, &netlist, &lib_corner, &draws, opts.workers, dir)?;
+    let spread_checks = checks
+        .iter()
+        .zip(kinds)
+        .enumerate()
+        .map(|(k, (check, (setup, rising)))| SpreadCheck {
+            setup,
+            rising,
+            figures_s: found.figures.iter().map(|d| d[k].0).collect(),
+            nominal_s: hint(&Search { check: check.clone(), rel, con }),
+            grid_step_s: found.figures.iter().map(|d| d[k].1).fold(0.0, f64::max),
+        })
+        .collect();
+    let slews = &spec.corner_axes(&lib_corner)?.constraint_slew_ns;
+    Ok(Spread {
+        cell: ex.cell.clone(),
+        corner: lib_corner.clone(),
+        clock_slew_s: slews[rel] * 1e-9,
+        pin_slew_s: slews[con] * 1e-9,
+        pin,
+        seeds,
+        checks: spread_checks,
+        search_runs: found.search_runs,
+        cpu_s: found.counts.cpu_s,
+        wall_s: found.wall_s,
+        workers: opts.workers,
     })
 }
 

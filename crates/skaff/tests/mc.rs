@@ -235,3 +235,33 @@ fn skaff_mc_command() {
         assert!(!out.status.success() && err.contains(want), "{args:?}: {err}");
     }
 }
+
+#[test]
+#[ignore]
+fn explore_draws() {
+    use skaff::characterization::{self, netlist_source::CellNetlist, search::Check, Draws};
+    let Some((spec, kit)) = kit() else { return };
+    let cell = std::env::var("EXPLORE_CELL").unwrap_or("dfr_1".into());
+    let ex = drawn(&spec, &kit, &cell);
+    let f = skaff::cells::function(&cell).unwrap();
+    let pin = f.capture_setting(true).unwrap().1;
+    let checks: Vec<Check> = [(true, true), (true, false), (false, true), (false, false)].iter().map(|&(s, to)| if s { Check::Setup { pin: pin.clone(), to } } else { Check::Hold { pin: pin.clone(), to } }).collect();
+    let netlist = CellNetlist { path: ex.spice.clone(), subckt: ex.cell.clone(), pins: ex.pins.clone(), origin: "x".into() };
+    let n: usize = std::env::var("EXPLORE_N").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
+    let models = std::env::var("EXPLORE_MODELS").unwrap_or("mos_tt_mismatch".into());
+    let seeds: Vec<u64> = (0..n).map(|i| mc::run_seed(7, i)).collect();
+    let text = std::fs::read_to_string(repo_root().join(format!("cells/{cell}/sensor-0v3/skaff_{cell}__tt_0p30V_25C.lib"))).unwrap();
+    let lib = skaff::views::liberty::parse(&text).unwrap();
+    let roles = skaff::characterization::Roles::of(&f).unwrap();
+    let hint = |s: &skaff::characterization::search::Search| skaff::views::liberty::search_figure(&lib, &roles, s);
+    let hints: Option<skaff::characterization::search::Hints> = if std::env::var("EXPLORE_COLD").is_ok() { None } else { Some(&hint) };
+    let draws = Draws { models: &models, seeds: &seeds, checks: &checks, point: (1, 1), hints };
+    let t = std::time::Instant::now();
+    let r = characterization::constraints_under_draws(&spec, &kit, &f, &netlist, "tt_0p30V_25C", &draws, workers(), &build(&format!("explore/{cell}"))).unwrap();
+    for (s, (d, refs)) in seeds.iter().zip(r.figures.iter().zip(&r.references)) {
+        println!("seed {s}: refs {:.2} {:.2} ns; {}", refs.0 * 1e9, refs.1 * 1e9, d.iter().map(|(x, h)| format!("{:.2} (h {:.3})", x * 1e9, h * 1e9)).collect::<Vec<_>>().join(", "));
+    }
+    println!("nominal {:?}", r.nominal);
+    println!("{:?}", r.counts);
+    println!("search runs {}, cpu {:.1} s, wall {:.1} s ({:?})", r.search_runs, r.counts.cpu_s, r.wall_s, t.elapsed());
+}

@@ -14,8 +14,10 @@ pub struct Setting {
     pub temp_c: f64,
     /// Full ramp time over the 20-80% slew (1/0.6 for the spec's thresholds).
     pub ramp_per_slew: f64,
-
     pub netlist: CellNetlist,
+    /// The mismatch draw (`.option seed=N`: the draws of a models section with mismatch
+    /// depend only on it and the netlist's device order); None for a corner without one.
+    pub seed: Option<u64>,
 }
 
 impl Setting {
@@ -208,6 +210,9 @@ impl Bench {
         // the truncation error never sets it, and a chgtol below the charges made steps
         // collapse at ramp corners (1.32 V, "timestep too small").
         d.push_str(".option reltol=1e-4\n");
+        if let Some(seed) = s.seed {
+            d.push_str(&format!(".option seed={seed}\n"));
+        }
         d
     }
 
@@ -296,7 +301,7 @@ mod tests {
 
     fn setting() -> Setting {
         let netlist = CellNetlist { path: "cell.spice".into(), subckt: "skaff_x".into(), pins: ["VSS", "VDD", "CLK", "D", "Q"].map(String::from).to_vec(), origin: "test".into() };
-        Setting { models: "mos_tt".into(), vdd: 0.3, temp_c: 25.0, ramp_per_slew: 1.0 / 0.6, netlist }
+        Setting { models: "mos_tt".into(), vdd: 0.3, temp_c: 25.0, ramp_per_slew: 1.0 / 0.6, netlist, seed: None }
     }
 
     /// The circuit a running ngspice reads holds only the start: its sources at their level at

@@ -80,7 +80,8 @@ use netlist_source::CellNetlist;
 use pool::Pool;
 use search::{Check, Row, Search};
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::sync::Arc;
 use walk::{State, Walk};
 
 /// The cell's pins in their roles, from its function statement.
@@ -337,6 +338,7 @@ impl Characterization {
 }
 
 /// The corner's settings, axes and time scale shared by every bench.
+#[derive(Clone)]
 pub struct Ctx {
     set: Setting,
     pub roles: Roles,
@@ -352,8 +354,8 @@ pub struct Ctx {
     /// The settled states of the cell (after step 2): every bench but the probes and the
     /// walk starts from one of them.
     held: Option<Walk>,
-    /// Counts every ngspice run of the corner (progress on stderr).
-    progress: Progress,
+    /// Counts every ngspice run of the corner (progress on stderr), shared by its draws.
+    progress: Arc<Progress>,
 }
 
 /// Time scale of the cell at the corner from three probes: a linear model of (clock->output
@@ -451,9 +453,14 @@ impl Ctx {
     }
     /// Runs a bench on the worker's ngspice; a .meas that finds no crossing is left unset
     /// (searches ask "did Q switch?"), and RunOutput::get names it where a figure needs it.
+    /// A mismatch draw's decks carry its seed in their names.
     fn run(&self, session: &mut Session, name: &str, b: &Bench) -> Result<crate::spice::RunOutput> {
         let (circuit, commands, deck) = (b.circuit(&self.set)?, b.commands(), b.deck(&self.set)?);
-        let out = session.run(name, &Run { circuit: &circuit, commands: &commands, deck: &deck });
+        let name = match self.set.seed {
+            Some(seed) => format!("seed{seed}_{name}"),
+            None => name.to_string(),
+        };
+        let out = session.run(&name, &Run { circuit: &circuit, commands: &commands, deck: &deck });
         self.progress.advance(1);
         out
     }
@@ -504,6 +511,61 @@ impl Ctx {
     }
 }
 
+/// The corner's context for `netlist` of a cell with `function`: its settings and axes; the
+/// time scale (`measure_scale`) and the settled states are not known yet.
+fn context(spec: &Spec, function: &Function, netlist: &CellNetlist, corner: &str, accuracy: Accuracy, progress: Progress) -> Result<Ctx> {
+    let roles = Roles::of(function)?;
+    let c = spec.corner(corner)?;
+    let axes = spec.corner_axes(corner)?;
+    let lib = &spec.liberty;
+    for p in roles.inputs.iter().chain(roles.outputs.iter().map(|o| &o.0)) {
+        if !netlist.pins.contains(p) {
+            return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p} (its function statement names it)", netlist.path.display(), netlist.subckt)));
+        }
+    }
+    let set = Setting {
+        models: c.models.clone(),
+        vdd: c.vdd,
+        temp_c: c.temp_c,
+        ramp_per_slew: 100.0 / (lib.slew_upper_pct - lib.slew_lower_pct),
+        netlist: netlist.clone(),
+        seed: None,
+    };
+    let (ns, pf) = (1e-9, 1e-12);
+    Ok(Ctx {
+        set,
+        roles,
+        slews: axes.delay_slew_ns.iter().map(|v| v * ns).collect(),
+        loads: axes.delay_load_pf.iter().map(|v| v * pf).collect(),
+        cslews: axes.constraint_slew_ns.iter().map(|v| v * ns).collect(),
+        pushout: lib.constraint_pushout,
+        steps: lib.bisection_steps,
+        vlo: c.vdd * lib.slew_lower_pct / 100.0,
+        vhi: c.vdd * lib.slew_upper_pct / 100.0,
+        scale: Scale { s0: 0.0, c0: 0.0, d00: 0.0, per_s: 0.0, per_c: 0.0, tr0: 0.0, tr_per_c: 0.0 },
+        accuracy,
+        held: None,
+        progress: Arc::new(progress),
+    })
+}
+
+/// Step 1 of a corner: the time scale from three probes (the fastest and the slowest slew at
+/// the lightest load, the fastest slew at the heaviest).
+fn measure_scale(ctx: &Ctx, pool: &Pool) -> Result<Scale> {
+    let (s0, smax) = (ctx.slews[0], *ctx.slews.last().unwrap());
+    let (c0, cmax) = (ctx.loads[0], *ctx.loads.last().unwrap());
+    let probes = pool.run(&[(s0, c0), (smax, c0), (s0, cmax)], |w, &(s, l)| probe(ctx, w, s, l))?;
+    Ok(Scale {
+        s0,
+        c0,
+        d00: probes[0].0,
+        per_s: ((probes[1].0 - probes[0].0) / (smax - s0)).max(0.0),
+        per_c: ((probes[2].0 - probes[0].0) / (cmax - c0)).max(0.0),
+        tr0: probes[0].1,
+        tr_per_c: ((probes[2].1 - probes[0].1) / (cmax - c0)).max(0.0),
+    })
+}
+
 /// Characterizes `netlist` of `cell` (its function statement from crate::cells) at `corner`.
 pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, corner: &str, opts: &Options) -> Result<Characterization> {
     let function = crate::cells::function(cell)?;
@@ -511,20 +573,6 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
     let c = spec.corner(corner)?;
     let axes = spec.corner_axes(corner)?;
     let lib = &spec.liberty;
-    let ns = 1e-9;
-    let pf = 1e-12;
-    let set = Setting {
-        models: c.models.clone(),
-        vdd: c.vdd,
-        temp_c: c.temp_c,
-        ramp_per_slew: 100.0 / (lib.slew_upper_pct - lib.slew_lower_pct),
-        netlist: netlist.clone(),
-    };
-    for p in roles.inputs.iter().chain(roles.outputs.iter().map(|o| &o.0)) {
-        if !netlist.pins.contains(p) {
-            return Err(Error::Input(format!("netlist {}: subckt {} has no pin {p} (function statement of {cell})", netlist.path.display(), netlist.subckt)));
-        }
-    }
     // The searches of step 4, listed first: with them the runs of the corner are known.
     let cn = axes.constraint_slew_ns.len();
     let mut checks = Vec::new();
@@ -576,37 +624,12 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
     let search_runs_est: usize = rows.iter().map(|r| r.searches.len() * per_search(r)).sum();
     let events: usize = delay_points.iter().map(|&(_, j)| 2 + 2 * roles.asyncs.len() + if j == 0 { 3 } else { 0 }).sum();
     let runs = 3 + 2 + 2 * cn + search_runs_est + events + walk::moves(&roles)?.len();
-    let mut ctx = Ctx {
-        set,
-        roles,
-        slews: axes.delay_slew_ns.iter().map(|v| v * ns).collect(),
-        loads: axes.delay_load_pf.iter().map(|v| v * pf).collect(),
-        cslews: axes.constraint_slew_ns.iter().map(|v| v * ns).collect(),
-        pushout: lib.constraint_pushout,
-        steps: lib.bisection_steps,
-        vlo: c.vdd * lib.slew_lower_pct / 100.0,
-        vhi: c.vdd * lib.slew_upper_pct / 100.0,
-        scale: Scale { s0: 0.0, c0: 0.0, d00: 0.0, per_s: 0.0, per_c: 0.0, tr0: 0.0, tr_per_c: 0.0 },
-        accuracy: opts.accuracy,
-        held: None,
-        progress: Progress::start(format!("characterize {cell} {corner}"), runs),
-    };
+    let mut ctx = context(spec, &function, netlist, corner, opts.accuracy, Progress::start(format!("characterize {cell} {corner}"), runs))?;
     let t0 = std::time::Instant::now();
     let pool = Pool::new(kit, &opts.run_dir, opts.workers)?;
 
     // 1. Probes: the time scale.
-    let (s0, smax) = (ctx.slews[0], *ctx.slews.last().unwrap());
-    let (c0, cmax) = (ctx.loads[0], *ctx.loads.last().unwrap());
-    let probes = pool.run(&[(s0, c0), (smax, c0), (s0, cmax)], |w, &(s, l)| probe(&ctx, w, s, l))?;
-    ctx.scale = Scale {
-        s0,
-        c0,
-        d00: probes[0].0,
-        per_s: ((probes[1].0 - probes[0].0) / (smax - s0)).max(0.0),
-        per_c: ((probes[2].0 - probes[0].0) / (cmax - c0)).max(0.0),
-        tr0: probes[0].1,
-        tr_per_c: ((probes[2].1 - probes[0].1) / (cmax - c0)).max(0.0),
-    };
+    ctx.scale = measure_scale(&ctx, &pool)?;
 
     // 2. The settled states the walk visits: their leakage (subtracted from the energies), DC
     //    solutions (every later bench starts from one) and input currents.
@@ -762,6 +785,122 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         from_committed: opts.hints.is_some(),
         wall_s: t0.elapsed().as_secs_f64(),
         workers: opts.workers,
+    })
+}
+
+/// Constraint searches at one table point under mismatch draws (crate::mc's setup and hold
+/// spread): `checks` at constraint point `point` (clock slew, pin slew indices), the cell
+/// drawn with each seed of `models` (a models section with mismatch).
+pub struct Draws<'a> {
+    pub models: &'a str,
+    pub seeds: &'a [u64],
+    pub checks: &'a [Check],
+    pub point: (usize, usize),
+    /// Where each nominal search starts (the committed figure, as a regeneration starts);
+    /// None: cold.
+    pub hints: Option<search::Hints<'a>>,
+}
+
+/// What the draws found.
+#[derive(Debug, Clone)]
+pub struct DrawnConstraints {
+    /// [check]: the figure on the nominal models (s) and its grid step (s).
+    pub nominal: Vec<(f64, f64)>,
+    /// [draw][check]: the figure (s) and the step of the grid it lies on (s).
+    pub figures: Vec<Vec<(f64, f64)>>,
+    /// The references of each draw: clk-to-Q rising and falling at the point's clock slew (s).
+    pub references: Vec<(f64, f64)>,
+    /// Transients the searches ran.
+    pub search_runs: u32,
+    pub counts: crate::spice::Counts,
+    pub wall_s: f64,
+}
+
+/// Runs `draws` on the characterizer's own benches, definitions and grid searches at `corner`
+/// (the corner whose nominal models the draws vary). What every draw shares is measured once
+/// on the nominal models: the time scale (the probes), the settled states the benches start
+/// from (DC solutions; a draw's own operating point is found from them, .nodeset), and each
+/// check's nominal figure (its search started at the hint, as a regeneration starts) and the
+/// slope of its slack there. Each draw, one job, then measures its own references (the
+/// clk-to-Q its push-out is measured from) and its searches, each started at the nominal
+/// figure with the nominal slope: where a search starts changes only how many runs it takes,
+/// not the grid point it ends on. A draw's figures depend only on its seed, not on the worker
+/// or the other draws.
+pub fn constraints_under_draws(spec: &Spec, kit: &Kit, function: &Function, netlist: &CellNetlist, corner: &str, draws: &Draws, workers: usize, run_dir: &Path) -> Result<DrawnConstraints> {
+    let (rel, con) = draws.point;
+    let cn = spec.corner_axes(corner)?.constraint_slew_ns.len();
+    if rel >= cn || con >= cn {
+        return Err(Error::Input(format!("constraint point ({rel}, {con}): the constraint axes of {corner} have {cn} slews")));
+    }
+    if let Some(c) = draws.checks.iter().find(|c| c.is_pulse()) {
+        return Err(Error::Input(format!("draws at a constraint point: {c:?} is a pulse width")));
+    }
+    // Runs: 3 probes, the walk's two decks; the nominal and each draw: 2 references and at
+    // most a bisection a search.
+    let runs = 5 + (1 + draws.seeds.len()) * (2 + draws.checks.len() * spec.liberty.bisection_steps as usize);
+    let progress = Progress::start(format!("constraints of {} at {corner} under {} draws of {}", netlist.subckt, draws.seeds.len(), draws.models), runs);
+    let mut ctx = context(spec, function, netlist, corner, Accuracy::default(), progress)?;
+    let t0 = std::time::Instant::now();
+    let pool = Pool::new(kit, run_dir, workers)?;
+    ctx.scale = measure_scale(&ctx, &pool)?;
+    // The settled states the references and the searches start from.
+    let r = &ctx.roles;
+    let mut states: Vec<State> = [true, false].iter().map(|&rise| ctx.released(rise == r.outputs[0].1, rise != r.outputs[0].1)).collect();
+    for c in draws.checks {
+        let s = c.start_state(&ctx)?;
+        if !states.contains(&s) {
+            states.push(s);
+        }
+    }
+    ctx.held = Some(pool.run(&[()], |w, _| walk::held_leakage(&ctx, w, &states))?.remove(0));
+
+    // One draw (or the nominal, seed None): its references, then each check's search from
+    // `start` on its grid. Gives each check's (figure, grid step, slope per s), the
+    // references and the runs.
+    type Drawn = (Vec<(f64, f64, Option<f64>)>, (f64, f64), u32);
+    let draw = |w: &mut Session, seed: Option<u64>, start: &dyn Fn(usize, grid::Grid) -> grid::Start| -> Result<Drawn> {
+        let mut d = ctx.clone();
+        if let Some(seed) = seed {
+            d.set.models = draws.models.to_string();
+            d.set.seed = Some(seed);
+        }
+        let s = d.cslews[rel];
+        let refs = (reference(&d, w, s, true)?, reference(&d, w, s, false)?);
+        let mut figures = Vec::new();
+        let mut runs = 0;
+        for (k, check) in draws.checks.iter().enumerate() {
+            let search = Search { check: check.clone(), rel, con };
+            let g = search::grid_of(&d, &search, refs);
+            let (i, n, slope) = search::find(&d, w, &search, g, refs, start(k, g))?;
+            figures.push((g.x(i), g.h(), slope.map(|m| m / g.h())));
+            runs += n;
+        }
+        Ok((figures, refs, runs))
+    };
+    let nominal = pool
+        .run(&[()], |w, _| {
+            draw(w, None, &|k, g| {
+                let hint = draws.hints.and_then(|h| h(&Search { check: draws.checks[k].clone(), rel, con }));
+                hint.map(|x| grid::Start::At(g.index(x))).unwrap_or(grid::Start::Cold)
+            })
+        })?
+        .remove(0);
+    let per_draw = pool.run(draws.seeds, |w, &seed| {
+        draw(w, Some(seed), &|k, g| {
+            let (x, _, slope) = nominal.0[k];
+            grid::Start::Near { k: g.index(x), slope: slope.map(|m| m * g.h()) }
+        })
+    })?;
+    let counts = pool.close();
+    ctx.progress.finish();
+    let figures = |d: &Drawn| d.0.iter().map(|f| (f.0, f.1)).collect::<Vec<_>>();
+    Ok(DrawnConstraints {
+        nominal: figures(&nominal),
+        figures: per_draw.iter().map(figures).collect(),
+        references: per_draw.iter().map(|d| d.1).collect(),
+        search_runs: nominal.2 + per_draw.iter().map(|d| d.2).sum::<u32>(),
+        counts,
+        wall_s: t0.elapsed().as_secs_f64(),
     })
 }
 

@@ -184,7 +184,7 @@ pub fn run_row(ctx: &Ctx, session: &mut Session, row: &Row, refs: &[(f64, f64)],
 }
 
 /// One grid search: the smallest passing index, the runs, the slack's slope per step.
-fn find(ctx: &Ctx, session: &mut Session, s: &Search, g: Grid, reference: (f64, f64), start: Start) -> Result<(i64, u32, Option<f64>)> {
+pub(super) fn find(ctx: &Ctx, session: &mut Session, s: &Search, g: Grid, reference: (f64, f64), start: Start) -> Result<(i64, u32, Option<f64>)> {
     let found = grid::search(g, start, |run, k| step(ctx, session, s, g.x(k), reference, run))?;
     let k = found.k.ok_or_else(|| {
         Error::Tool(format!(
