@@ -297,6 +297,13 @@ impl SpreadCheck {
     pub fn stats_ns(&self) -> Stats {
         Stats::of(&self.figures_s.iter().map(|x| x * 1e9).collect::<Vec<_>>())
     }
+    /// How far the mean may lie from the nominal figure (s): 3 sigma/sqrt(n) (the mean's own
+    /// spread), two grid steps (the figures' resolution) and `shift_sigmas` sigma (the shift of
+    /// the mean that mismatch itself causes, which grows with the spread).
+    pub fn tolerance_s(&self, shift_sigmas: f64) -> f64 {
+        let st = Stats::of(&self.figures_s);
+        (3.0 / (st.n as f64).sqrt() + shift_sigmas) * st.sigma + 2.0 * self.grid_step_s
+    }
 }
 
 /// The setup and hold spread of the data input at one table point.
@@ -313,6 +320,9 @@ pub struct Spread {
     pub seeds: Vec<u64>,
     /// Setup rise, setup fall, hold rise, hold fall.
     pub checks: Vec<SpreadCheck>,
+    /// Each draw's clk-to-Q rising and falling at the point's clock slew (s): the references
+    /// of its push-out.
+    pub references_s: Vec<(f64, f64)>,
     pub search_runs: u32,
     pub cpu_s: f64,
     pub wall_s: f64,
@@ -344,27 +354,27 @@ impl Spread {
         s
     }
 
-    /// Each mean against the committed Liberty's figure: within 3 sigma/sqrt(n) (the mean's
-    /// own spread), two grid steps (the resolution of the figures) and `allowance_s` (the shift
-    /// of the mean that mismatch itself causes). The error names the check and the figures.
-    pub fn compare_with_liberty(&self, allowance_s: f64) -> Result<()> {
+    /// Each mean against the committed Liberty's figure, within SpreadCheck::tolerance_s; the
+    /// error names the check and the figures.
+    pub fn compare_with_liberty(&self, shift_sigmas: f64) -> Result<()> {
         for c in &self.checks {
             let nominal = c.nominal_s.ok_or_else(|| Error::Input(format!("{}: no committed Liberty figure of {} {} at {}", self.cell, self.pin, c.name(), self.corner)))?;
             let st = Stats::of(&c.figures_s);
-            let tolerance = 3.0 * st.sigma / (st.n as f64).sqrt() + 2.0 * c.grid_step_s + allowance_s;
-            if (st.mean - nominal).abs() > tolerance || st.sigma.is_nan() {
+            let tolerance = c.tolerance_s(shift_sigmas);
+            if !(st.sigma > 0.0) || (st.mean - nominal).abs() > tolerance {
                 return Err(Error::Tool(format!(
-                    "{} {} {}: Monte Carlo mean {:.2} ns is {:.2} ns from the committed Liberty's {:.2} ns at {} (tolerance {:.2} ns: 3 sigma/sqrt({}) + 2 grid steps + {:.2} ns allowance)",
+                    "{} {} {}: Monte Carlo mean {:.2} ns (sigma {:.2} ns, {} draws) is {:.2} ns from the committed Liberty's {:.2} ns at {} (tolerance {:.2} ns: 3 sigma/sqrt(n) + 2 grid steps + {} sigma of shift)",
                     self.cell,
                     self.pin,
                     c.name(),
                     st.mean * 1e9,
+                    st.sigma * 1e9,
+                    st.n,
                     (st.mean - nominal).abs() * 1e9,
                     nominal * 1e9,
                     self.corner,
                     tolerance * 1e9,
-                    st.n,
-                    allowance_s * 1e9
+                    shift_sigmas
                 )));
             }
         }
@@ -398,6 +408,13 @@ pub fn liberty_corner(spec: &Spec, corner: &BenchCorner) -> Result<String> {
 /// (where there is one) as its regeneration starts. At least MIN_SPREAD_RUNS draws.
 pub fn setup_hold_spread(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: &Extracted, corner: &BenchCorner, opts: &SpreadOptions, dir: &Path) -> Result<Spread> {
     check_spread_runs(opts.runs)?;
+    let seeds: Vec<u64> = (0..opts.runs).map(|i| run_seed(opts.seed, i)).collect();
+    setup_hold_draws(spec, kit, cell, profile, ex, corner, &seeds, opts.workers, dir)
+}
+
+/// `setup_hold_spread` on the draws of `seeds`, however few (a part of a spread, for a test).
+#[allow(clippy::too_many_arguments)]
+pub fn setup_hold_draws(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: &Extracted, corner: &BenchCorner, seeds: &[u64], workers: usize, dir: &Path) -> Result<Spread> {
     if !kit.has_mismatch(&corner.models) {
         return Err(Error::NoKitMismatch(format!(
             "{} has no section {} with mismatch parameters; setup and hold spread of {} skipped",
@@ -418,11 +435,10 @@ pub fn setup_hold_spread(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: 
     let hint = |s: &Search| committed.as_ref().and_then(|lib| crate::views::liberty::search_figure(lib, &roles, s));
     let kinds = [(true, true), (true, false), (false, true), (false, false)];
     let checks: Vec<Check> = kinds.iter().map(|&(setup, to)| if setup { Check::Setup { pin: pin.clone(), to } } else { Check::Hold { pin: pin.clone(), to } }).collect();
-    let seeds: Vec<u64> = (0..opts.runs).map(|i| run_seed(opts.seed, i)).collect();
     let (rel, con) = SPREAD_POINT;
-    let draws = Draws { models: &corner.models, seeds: &seeds, checks: &checks, point: SPREAD_POINT, hints: committed.as_ref().map(|_| &hint as characterization::search::Hints) };
+    let draws = Draws { models: &corner.models, seeds, checks: &checks, point: SPREAD_POINT, hints: committed.as_ref().map(|_| &hint as characterization::search::Hints) };
     let netlist = CellNetlist { path: ex.spice.clone(), subckt: ex.cell.clone(), pins: ex.pins.clone(), origin: "extracted, as the Monte Carlo runs".into() };
-    let found = characterization::constraints_under_draws(spec, kit, &function, &netlist, &lib_corner, &draws, opts.workers, dir)?;
+    let found = characterization::constraints_under_draws(spec, kit, &function, &netlist, &lib_corner, &draws, workers, dir)?;
     let spread_checks = checks
         .iter()
         .zip(kinds)
@@ -442,12 +458,13 @@ pub fn setup_hold_spread(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: 
         clock_slew_s: slews[rel] * 1e-9,
         pin_slew_s: slews[con] * 1e-9,
         pin,
-        seeds,
+        seeds: seeds.to_vec(),
         checks: spread_checks,
+        references_s: found.references,
         search_runs: found.search_runs,
         cpu_s: found.counts.cpu_s,
         wall_s: found.wall_s,
-        workers: opts.workers,
+        workers,
     })
 }
 

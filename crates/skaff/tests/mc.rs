@@ -1,7 +1,10 @@
 //! Monte Carlo (issue 2, item 10; issue 7): a planted failing run that must fail the gate,
 //! results independent of the number of workers, mean and sigma against a hand-written bench
 //! (tests/cases/mc/dfr_tcq.sp) on the same draws, dfre_1 on the stimulus derived from its
-//! function statement, nokit-mismatch, and the command line. The gate at the spec's 200 runs and
+//! function statement, nokit-mismatch, and the command line. The setup and hold spread (issue
+//! 9, item 6) of dfr_1 and dfre_1: each mean against the committed Liberty, sigma above zero,
+//! planted nominal figures that must fail, fewer than 50 runs an error, the same figures on
+//! another number of workers, and the draws of the clk-to-Q runs. The gate at the spec's 200 runs and
 //! the kit peer's 30 runs are the runs of reports/dfr_1.md, judged in tests/report.rs.
 
 mod common;
@@ -9,12 +12,13 @@ mod common;
 use skaff::error::Error;
 use skaff::ff::Function;
 use skaff::kit::Kit;
-use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, Stats};
+use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, Spread, SpreadOptions, Stats};
 use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::VerilogModel;
 use skaff::spec::{repo_root, Spec};
 use skaff::spice;
 use std::path::PathBuf;
+use std::collections::BTreeMap;
 use std::sync::{Mutex, OnceLock};
 
 /// Tests of this file take turns: each already runs its ngspice in parallel workers.
@@ -222,46 +226,137 @@ fn skaff_mc_command() {
     let Some((_spec, _kit)) = kit() else { return };
     let _turn = HEAVY.lock();
     let skaff = env!("CARGO_BIN_EXE_skaff");
-    let out = std::process::Command::new(skaff).args(["mc", "dfr_1", "--vdd", "0.3", "--runs", "3", "--seed", "7", "--workers", "3"]).output().unwrap();
+    let out = std::process::Command::new(skaff).args(["mc", "dfr_1", "--vdd", "0.3", "--runs", "3", "--seed", "7", "--workers", "3", "--no-setup-hold"]).output().unwrap();
     let text = String::from_utf8_lossy(&out.stdout);
     println!("{text}{}", String::from_utf8_lossy(&out.stderr));
     assert!(out.status.success());
     for want in ["mc skaff_dfr_1", "clk-to-Q rise: mean", "clk-to-Q fall: mean", "failed captures 0, lost states 0", "gate: 0 failures, 0 allowed: pass"] {
         assert!(text.contains(want), "missing '{want}'");
     }
-    for (args, want) in [(vec!["mc", "dfr_9", "--vdd", "0.3"], "unknown cell 'dfr_9'"), (vec!["mc", "dfr_1", "--vdd", "0.5"], "--vdd 0.5: no profile"), (vec!["mc", "dfr_1", "--vdd", "0.3", "--peer", "sg13g2_inv_1"], "not a kit column")] {
+    for (args, want) in [(vec!["mc", "dfr_1", "--vdd", "0.3", "--setup-hold-runs", "49"], "needs at least 50 runs"), (vec!["mc", "dfr_9", "--vdd", "0.3"], "unknown cell 'dfr_9'"), (vec!["mc", "dfr_1", "--vdd", "0.5"], "--vdd 0.5: no profile"), (vec!["mc", "dfr_1", "--vdd", "0.3", "--peer", "sg13g2_inv_1"], "not a kit column")] {
         let out = std::process::Command::new(skaff).args(&args).output().unwrap();
         let err = String::from_utf8_lossy(&out.stderr);
         assert!(!out.status.success() && err.contains(want), "{args:?}: {err}");
     }
 }
 
+
+/// The shift of a setup or hold mean that mismatch itself causes, in sigmas of its spread:
+/// ALLOWANCE_TEXT
+const MEAN_SHIFT_SIGMAS: f64 = 0.5;
+
+/// The spread of a cell at the reported runs (mc::MIN_SPREAD_RUNS), once for all tests.
+fn spread(spec: &Spec, kit: &Kit, cell: &str) -> Option<Spread> {
+    static SPREADS: Mutex<BTreeMap<String, Option<Spread>>> = Mutex::new(BTreeMap::new());
+    let mut done = SPREADS.lock().unwrap_or_else(|e| e.into_inner());
+    done.entry(cell.to_string())
+        .or_insert_with(|| {
+            let ex = if cell == "dfr_1" { dut(spec, kit).0 } else { drawn(spec, kit, cell) };
+            let o = SpreadOptions { runs: mc::MIN_SPREAD_RUNS, seed: spec.mc.seed, workers: workers() };
+            let s = match mc::setup_hold_spread(spec, kit, cell, PROFILE, &ex, &mc::corner(spec, spec.mc.vdd), &o, &build(&format!("spread/{cell}"))) {
+                Err(Error::NoKitMismatch(s)) => {
+                    assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit-mismatch in CI: {s}");
+                    println!("nokit-mismatch: {s}");
+                    return None;
+                }
+                r => r.unwrap(),
+            };
+            println!("{}", s.summary());
+            Some(s)
+        })
+        .clone()
+}
+
+/// Each mean of the spread within 3 sigma/sqrt(n) + 2 grid steps + MEAN_SHIFT_SIGMAS sigma of
+/// the committed Liberty's figure, every sigma above zero; a nominal figure just past the
+/// tolerance, doubled, or setup given for hold, fails naming the check; just inside, passes.
 #[test]
-#[ignore]
-fn explore_draws() {
-    use skaff::characterization::{self, netlist_source::CellNetlist, search::Check, Draws};
+fn spread_means_match_the_liberty() {
     let Some((spec, kit)) = kit() else { return };
-    let cell = std::env::var("EXPLORE_CELL").unwrap_or("dfr_1".into());
-    let ex = drawn(&spec, &kit, &cell);
-    let f = skaff::cells::function(&cell).unwrap();
-    let pin = f.capture_setting(true).unwrap().1;
-    let checks: Vec<Check> = [(true, true), (true, false), (false, true), (false, false)].iter().map(|&(s, to)| if s { Check::Setup { pin: pin.clone(), to } } else { Check::Hold { pin: pin.clone(), to } }).collect();
-    let netlist = CellNetlist { path: ex.spice.clone(), subckt: ex.cell.clone(), pins: ex.pins.clone(), origin: "x".into() };
-    let n: usize = std::env::var("EXPLORE_N").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
-    let models = std::env::var("EXPLORE_MODELS").unwrap_or("mos_tt_mismatch".into());
-    let seeds: Vec<u64> = (0..n).map(|i| mc::run_seed(7, i)).collect();
-    let text = std::fs::read_to_string(repo_root().join(format!("cells/{cell}/sensor-0v3/skaff_{cell}__tt_0p30V_25C.lib"))).unwrap();
-    let lib = skaff::views::liberty::parse(&text).unwrap();
-    let roles = skaff::characterization::Roles::of(&f).unwrap();
-    let hint = |s: &skaff::characterization::search::Search| skaff::views::liberty::search_figure(&lib, &roles, s);
-    let hints: Option<skaff::characterization::search::Hints> = if std::env::var("EXPLORE_COLD").is_ok() { None } else { Some(&hint) };
-    let draws = Draws { models: &models, seeds: &seeds, checks: &checks, point: (1, 1), hints };
-    let t = std::time::Instant::now();
-    let r = characterization::constraints_under_draws(&spec, &kit, &f, &netlist, "tt_0p30V_25C", &draws, workers(), &build(&format!("explore/{cell}"))).unwrap();
-    for (s, (d, refs)) in seeds.iter().zip(r.figures.iter().zip(&r.references)) {
-        println!("seed {s}: refs {:.2} {:.2} ns; {}", refs.0 * 1e9, refs.1 * 1e9, d.iter().map(|(x, h)| format!("{:.2} (h {:.3})", x * 1e9, h * 1e9)).collect::<Vec<_>>().join(", "));
+    let _turn = HEAVY.lock();
+    for cell in ["dfr_1", "dfre_1"] {
+        let Some(s) = spread(&spec, &kit, cell) else { return };
+        assert_eq!(s.seeds.len(), 50);
+        assert_eq!(s.pin, "D", "the data input of {cell}");
+        for c in &s.checks {
+            let st = c.stats_ns();
+            assert!(st.sigma > 0.0 && st.n == 50 && c.figures_s.iter().all(|x| x.is_finite()), "{cell} {}: {st:?}", c.name());
+        }
+        s.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap();
+        for k in 0..4 {
+            let name = s.checks[k].name();
+            let mean = Stats::of(&s.checks[k].figures_s).mean;
+            let tol = s.checks[k].tolerance_s(MEAN_SHIFT_SIGMAS);
+            let planted = |nominal: f64| {
+                let mut p = s.clone();
+                p.checks[k].nominal_s = Some(nominal);
+                p.compare_with_liberty(MEAN_SHIFT_SIGMAS)
+            };
+            for (what, nominal) in [("just past the tolerance", mean + 1.01 * tol), ("just past below", mean - 1.01 * tol), ("doubled", 2.0 * s.checks[k].nominal_s.unwrap())] {
+                let e = planted(nominal).expect_err(&format!("{cell} {name}: a nominal figure {what} must fail")).to_string();
+                assert!(e.contains(&format!("D {name}: Monte Carlo mean")), "{cell} {name} {what}: {e}");
+            }
+            planted(mean + 0.99 * tol).unwrap();
+            planted(mean - 0.99 * tol).unwrap();
+        }
+        // Setup given for hold (and hold for setup): the figures of the other check.
+        let mut swapped = s.clone();
+        for k in 0..2 {
+            let (a, b) = (s.checks[k].nominal_s, s.checks[k + 2].nominal_s);
+            swapped.checks[k].nominal_s = b;
+            swapped.checks[k + 2].nominal_s = a;
+        }
+        let e = swapped.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap_err().to_string();
+        assert!(e.contains("D setup fall: Monte Carlo mean"), "{cell}, setup for hold: {e}");
     }
-    println!("nominal {:?}", r.nominal);
-    println!("{:?}", r.counts);
-    println!("search runs {}, cpu {:.1} s, wall {:.1} s ({:?})", r.search_runs, r.counts.cpu_s, r.wall_s, t.elapsed());
+}
+
+/// Fewer than mc::MIN_SPREAD_RUNS runs: an error naming the option, before any simulation.
+#[test]
+fn a_spread_of_fewer_than_50_runs_is_an_error() {
+    let Some((spec, kit)) = kit() else { return };
+    let ex = Extracted { cell: "skaff_dfr_1".into(), spice: build("none.spice"), pins: vec![], rc: false, devices: 0, resistors: 0, capacitors: 0, total_cap_ff: 0.0 };
+    let o = SpreadOptions { runs: 49, seed: spec.mc.seed, workers: 1 };
+    let e = mc::setup_hold_spread(&spec, &kit, "dfr_1", PROFILE, &ex, &mc::corner(&spec, spec.mc.vdd), &o, &build("spread/too-few")).unwrap_err();
+    assert!(matches!(e, Error::Input(_)) && e.to_string().contains("--setup-hold-runs 49: the setup and hold spread needs at least 50 runs"), "{e}");
+    assert!(!build("spread/too-few").exists(), "nothing written");
+}
+
+/// The first draws of dfr_1's spread again on one worker, alone: the same figures, bit for
+/// bit (the spread ran on SKAFF_WORKERS workers, each draw after other draws in its ngspice).
+#[test]
+fn spread_draws_do_not_depend_on_workers() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let Some(s) = spread(&spec, &kit, "dfr_1") else { return };
+    let part = mc::setup_hold_draws(&spec, &kit, "dfr_1", PROFILE, &dut(&spec, &kit).0, &mc::corner(&spec, spec.mc.vdd), &s.seeds[..2], 1, &build("spread/one-worker")).unwrap();
+    for (k, c) in part.checks.iter().enumerate() {
+        assert_eq!(c.figures_s[..], s.checks[k].figures_s[..2], "{}", c.name());
+        assert_eq!(c.nominal_s, s.checks[k].nominal_s);
+    }
+    assert_eq!(part.references_s[..], s.references_s[..2]);
+}
+
+/// Run i of the spread draws the devices of clk-to-Q run i: the spread's clk-to-Q references
+/// (Liberty bench, 1 fF) follow the Monte Carlo's clk-to-Q (function bench, 5 fF) run by run,
+/// and do not follow them one run off.
+#[test]
+fn spread_uses_the_draws_of_the_clk_to_q_runs() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let Some(s) = spread(&spec, &kit, "dfr_1") else { return };
+    let cell = dut(&spec, &kit);
+    let runs = 20;
+    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, runs), "spread-draws")) else { return };
+    let tcq: Vec<f64> = r.runs.iter().map(|x| x.tcq_rise_ns.unwrap()).collect();
+    let refs: Vec<f64> = s.references_s[..runs].iter().map(|x| x.0 * 1e9).collect();
+    let same = correlation(&tcq, &refs);
+    let shifted = correlation(&tcq[1..], &refs[..runs - 1]);
+    println!("clk-to-Q rise against the spread's reference: correlation {same:.3} on the same seeds, {shifted:.3} one run off");
+    assert!(same > 0.9 && shifted.abs() < 0.6, "{same} {shifted}");
+}
+
+fn correlation(a: &[f64], b: &[f64]) -> f64 {
+    let (sa, sb) = (Stats::of(a), Stats::of(b));
+    a.iter().zip(b).map(|(x, y)| (x - sa.mean) * (y - sb.mean)).sum::<f64>() / ((a.len() - 1) as f64 * sa.sigma * sb.sigma)
 }

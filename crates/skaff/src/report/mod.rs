@@ -14,7 +14,8 @@
 //! - setup on each synchronous input, both edges, at the profile's supply: a push-out search at
 //!   one table point, the same for every column;
 //! - Monte Carlo at the spec's [mc] corner (crate::mc): the cell at the spec's runs (the run
-//!   the Monte Carlo gate judges in CI) and each kit column at PEER_MC_RUNS;
+//!   the Monte Carlo gate judges in CI) and each kit column at PEER_MC_RUNS; the cell's setup
+//!   and hold spread (mc::setup_hold_spread) at mc::MIN_SPREAD_RUNS draws;
 //! - the extracted function at the spec's slow corner (crate::signoff::function);
 //! - the stacks' equivalent widths (crate::sizing::measure, as `skaff size` prints them) and the
 //!   NMOS current per um at a few widths.
@@ -32,7 +33,7 @@ use crate::characterization::pool::Pool;
 use crate::error::{Error, Result};
 use crate::ff::Function;
 use crate::kit::Kit;
-use crate::mc::{self, McOptions, McResult};
+use crate::mc::{self, McOptions, McResult, Spread, SpreadOptions};
 use crate::netlist::Mos;
 use crate::signoff::extract::{self, Extracted};
 use crate::signoff::function::{self, BenchCorner, FunctionReport, VerilogModel};
@@ -85,6 +86,8 @@ pub struct Side {
     pub mc: McResult,
     /// The Monte Carlo's folder: w<k>/ holds each run's deck and its ngspice output.
     pub mc_dir: PathBuf,
+    /// The setup and hold spread under the same draws (the cell only).
+    pub spread: Option<Spread>,
     pub slow: FunctionReport,
 }
 
@@ -224,11 +227,21 @@ pub fn measure_with(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: 
         }
         let runs = if role == Role::Ours { spec.mc.runs as usize } else { PEER_MC_RUNS };
         let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
-        let mc = mc::run(kit, &ex, &f, &model, &mc::corner(spec, spec.mc.vdd), &opts, &mc_dir)?;
+        let mc_corner = mc::corner(spec, spec.mc.vdd);
+        let mc = mc::run(kit, &ex, &f, &model, &mc_corner, &opts, &mc_dir)?;
         simulations += runs;
+        let spread = match role {
+            Role::Ours => {
+                let o = SpreadOptions { runs: mc::MIN_SPREAD_RUNS, seed: spec.mc.seed, workers };
+                let s = mc::setup_hold_spread(spec, kit, cell, profile, &ex, &mc_corner, &o, &dir.join("mc_setup_hold").join(&ex.cell))?;
+                simulations += s.search_runs as usize;
+                Some(s)
+            }
+            _ => None,
+        };
         let benches = figures.iter().map(|per_supply| per_supply[k].clone()).collect();
         let setups = jobs.iter().zip(&found).filter(|((j, _), _)| *j == k).map(|(_, s)| s.clone()).collect();
-        sides.push(Side { name, role, widths_um, height_um, extracted: ex, function: f, benches, setups, mc, mc_dir, slow });
+        sides.push(Side { name, role, widths_um, height_um, extracted: ex, function: f, benches, setups, mc, mc_dir, spread, slow });
     }
     let sites = (drawn.width / site.width) as usize;
     Ok(Measured { cell: cell.to_string(), profile: profile.to_string(), sides, kit: comparisons, sites, sizing, stacks, per_um, setup_point: point, simulations })
@@ -486,6 +499,28 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         cells.extend(kits.iter().map(|_| blank()));
         row(&mut t, &label, cells);
     }
+    // The setup and hold spread, the cell's only.
+    if let Some(sp) = &a.spread {
+        for setup in [true, false] {
+            let kind = if setup { "setup" } else { "hold" };
+            let mut figs = vec![];
+            for rising in [true, false] {
+                let c = sp.check(setup, rising);
+                let st = c.stats_ns();
+                figs.push(Figure::measured(format!("Monte Carlo {} mean, {an}", c.name()), st.mean, 1));
+                figs.push(Figure::measured(format!("Monte Carlo {} sigma, {an}", c.name()), st.sigma, 1));
+            }
+            let runs = if setup {
+                figs.push(Figure::count(format!("Monte Carlo setup and hold runs, {an}"), sp.seeds.len()));
+                " (@ runs)"
+            } else {
+                ""
+            };
+            let mut cells = vec![(format!("@ +- @ / @ +- @ ns{runs}"), figs)];
+            cells.extend(m.sides.iter().skip(1).chain(kits).map(|_| blank()));
+            row(&mut t, &format!("Monte Carlo {mc_v} V: {kind} on {} rise / fall (Liberty bench)", sp.pin), cells);
+        }
+    }
     let mut cells: Vec<(String, Vec<Figure>)> = m
         .sides
         .iter()
@@ -555,7 +590,26 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         spec.mc.seed,
         cell = m.cell
     ));
-
+    if let Some(sp) = &a.spread {
+        let head = format!(
+            "Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each\n\
+             draw pushed out by {}%), at {}'s constraint point (1,1), on the seeds of the first @\n\
+             runs",
+            spec.liberty.constraint_pushout * 100.0,
+            sp.corner
+        );
+        let nominal: Option<Vec<f64>> = [(true, true), (true, false), (false, true), (false, false)].iter().map(|&(setup, rising)| sp.check(setup, rising).nominal_s).collect();
+        let mut figs = vec![Figure::count(format!("Monte Carlo setup and hold runs, {an}"), sp.seeds.len())];
+        match nominal {
+            Some(x) => {
+                figs.extend(["setup rise", "setup fall", "hold rise", "hold fall"].iter().zip(x).map(|(name, v)| Figure::measured(format!("Liberty {name}, {an}"), v * 1e9, 1)));
+                t.line(&format!("{head}; the committed Liberty has setup @ / @ ns and hold @ / @ ns there."), figs);
+            }
+            None => {
+                t.line(&format!("{head}; no Liberty of the cell is committed at {} yet.", sp.corner), figs);
+            }
+        }
+    }
     t.text("\n## What it shows\n");
     let low = 0;
     let v = a.benches[low].vdd;
