@@ -336,7 +336,7 @@ impl Spread {
 
     pub fn summary(&self) -> String {
         let mut s = format!(
-            "  setup and hold of {} at {} (clock slew {} ns, {} slew {} ns), {} draws (the seeds of runs 0..{}):",
+            "  setup and hold of {} at {} (clock slew {:.1} ns, {} slew {:.1} ns), {} draws (the seeds of runs 0..{}):",
             self.pin,
             self.corner,
             self.clock_slew_s * 1e9,
@@ -361,7 +361,7 @@ impl Spread {
             let nominal = c.nominal_s.ok_or_else(|| Error::Input(format!("{}: no committed Liberty figure of {} {} at {}", self.cell, self.pin, c.name(), self.corner)))?;
             let st = Stats::of(&c.figures_s);
             let tolerance = c.tolerance_s(shift_sigmas);
-            if !(st.sigma > 0.0) || (st.mean - nominal).abs() > tolerance {
+            if st.sigma.is_nan() || st.sigma <= 0.0 || (st.mean - nominal).abs() > tolerance {
                 return Err(Error::Tool(format!(
                     "{} {} {}: Monte Carlo mean {:.2} ns (sigma {:.2} ns, {} draws) is {:.2} ns from the committed Liberty's {:.2} ns at {} (tolerance {:.2} ns: 3 sigma/sqrt(n) + 2 grid steps + {} sigma of shift)",
                     self.cell,
@@ -406,6 +406,7 @@ pub fn liberty_corner(spec: &Spec, corner: &BenchCorner) -> Result<String> {
 /// and hold, both edges, at SPREAD_POINT of the Liberty corner of `corner`, by the
 /// characterizer's own searches, each started at the committed figure of the profile's Liberty
 /// (where there is one) as its regeneration starts. At least MIN_SPREAD_RUNS draws.
+#[allow(clippy::too_many_arguments)]
 pub fn setup_hold_spread(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: &Extracted, corner: &BenchCorner, opts: &SpreadOptions, dir: &Path) -> Result<Spread> {
     check_spread_runs(opts.runs)?;
     let seeds: Vec<u64> = (0..opts.runs).map(|i| run_seed(opts.seed, i)).collect();

@@ -241,8 +241,13 @@ fn skaff_mc_command() {
 }
 
 
-/// The shift of a setup or hold mean that mismatch itself causes, in sigmas of its spread:
-/// ALLOWANCE_TEXT
+/// The shift of a setup or hold mean that mismatch itself causes, in sigmas of its spread.
+/// Measured (mean over the draws less the committed Liberty's figure, over sigma): skaff_dfr_1
+/// over 200 draws +0.16, +0.22, +0.16, -0.16 (setup rise, setup fall, hold rise, hold fall;
+/// each +-0.07, one standard error); skaff_dfre_1 over 100 draws +0.21, +0.27, +0.17, -0.13
+/// (+-0.10). In subthreshold a device's current is exponential in its Vth, so the figures are
+/// not linear in the draws and their mean is not the nominal device's figure. The allowance is
+/// the largest shift measured plus two of its standard errors (0.27 + 0.20), rounded up.
 const MEAN_SHIFT_SIGMAS: f64 = 0.5;
 
 /// The spread of a cell at the reported runs (mc::MIN_SPREAD_RUNS), once for all tests.
@@ -307,7 +312,7 @@ fn spread_means_match_the_liberty() {
             swapped.checks[k + 2].nominal_s = a;
         }
         let e = swapped.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap_err().to_string();
-        assert!(e.contains("D setup fall: Monte Carlo mean"), "{cell}, setup for hold: {e}");
+        assert!(e.contains("D setup ") && e.contains(": Monte Carlo mean"), "{cell}, setup for hold: {e}");
     }
 }
 

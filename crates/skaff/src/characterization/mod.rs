@@ -826,6 +826,7 @@ pub struct DrawnConstraints {
 /// figure with the nominal slope: where a search starts changes only how many runs it takes,
 /// not the grid point it ends on. A draw's figures depend only on its seed, not on the worker
 /// or the other draws.
+#[allow(clippy::too_many_arguments)]
 pub fn constraints_under_draws(spec: &Spec, kit: &Kit, function: &Function, netlist: &CellNetlist, corner: &str, draws: &Draws, workers: usize, run_dir: &Path) -> Result<DrawnConstraints> {
     let (rel, con) = draws.point;
     let cn = spec.corner_axes(corner)?.constraint_slew_ns.len();
