@@ -20,6 +20,8 @@ tt, 25 C, Q loaded with 5 fF:
 | energy per clock, 1.2 V, Q held / Q toggling | 27.5 / 53.6 fJ | 26.9 / 68.3 fJ | 26.9 / 64.0 fJ | 1.02 / 0.78 | 1.02 / 0.84 |
 | Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 669.0 +- 77.8 ns (200 runs) | 537.1 +- 69.8 ns (30 runs) | 485.8 +- 67.5 ns (30 runs) | | |
 | Monte Carlo 0.3 V: clk-to-Q fall | 507.5 +- 78.9 ns | 806.1 +- 119.4 ns | 701.1 +- 107.8 ns | | |
+| Monte Carlo 0.3 V: setup on D rise / fall (Liberty bench) | 159.7 +- 118.2 / 581.7 +- 168.9 ns (50 runs) | | | | |
+| Monte Carlo 0.3 V: hold on D rise / fall (Liberty bench) | 171.8 +- 52.6 / -63.2 +- 36.4 ns | | | | |
 | Monte Carlo 0.3 V: failing runs (failed captures, lost states, failed resets) | 0 of 200 | 0 of 30 | 0 of 30 | gate: 0 | |
 | function, ss 0.27 V -40 C (T = 2 ms) | pass, 320 / 262 us | pass, 263 / 401 us | pass, 234 / 341 us | | |
 
@@ -33,6 +35,9 @@ input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection ste
 Monte Carlo: the bench of `skaff mc` (`skaff mc dfr_1 --runs 200 --seed 7`; each kit column with
 `--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
 extracted-function bench at the spec's slow corner.
+Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
+draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
+runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns there.
 
 ## What it shows
 - At 0.3 V the rise is slower and the fall faster than every kit column's:
