@@ -55,13 +55,14 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> Dut {
 
 const PROFILE: &str = "sensor-0v3";
 
-/// A cell of sensor-0v3, drawn from its layout source and extracted.
+/// A cell of sensor-0v3, drawn from its layout source and extracted as `skaff mc` and the
+/// report extract it (its devices in a fixed order, so that a seed draws what it draws there).
 fn drawn(spec: &Spec, kit: &Kit, cell: &str) -> Extracted {
     let top = spec.cell_name(cell);
     let dir = build(&top);
     let drawn = skaff::layout::draw_cell(spec, kit, cell, PROFILE, &dir.join("sizing")).unwrap();
     let gds = skaff::layout::write_gds(spec, &drawn, &dir.join("gds")).unwrap();
-    extract::extract(spec, kit, &gds, &top, &dir.join("extract"), extract::BENCH_RC).unwrap()
+    extract::extract_for_bench(spec, kit, &gds, &top, &dir.join("extract")).unwrap()
 }
 
 /// The cell under test: skaff_dfr_1 with its committed Verilog view, once for all tests.

@@ -23,6 +23,8 @@ tt, 25 C, Q loaded with 5 fF:
 | energy per clock, 1.2 V, Q held / Q toggling | 27.7 / 55.7 fJ | 26.9 / 68.3 fJ | 26.9 / 79.1 fJ | 1.03 / 0.81 | 1.03 / 0.70 |
 | Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 660.8 +- 76.8 ns (200 runs) | 537.1 +- 69.8 ns (30 runs) | 516.5 +- 91.1 ns (30 runs) | | |
 | Monte Carlo 0.3 V: clk-to-Q fall | 532.2 +- 83.5 ns | 806.1 +- 119.4 ns | 760.1 +- 116.4 ns | | |
+| Monte Carlo 0.3 V: setup on D rise / fall (Liberty bench) | 499.5 +- 145.4 / 1031.1 +- 285.4 ns (50 runs) | | | | |
+| Monte Carlo 0.3 V: hold on D rise / fall (Liberty bench) | 75.8 +- 38.8 / -275.9 +- 98.2 ns | | | | |
 | Monte Carlo 0.3 V: failing runs (failed captures, lost states, failed resets) | 0 of 200 | 0 of 30 | 0 of 30 | gate: 0 | |
 | function, ss 0.27 V -40 C (T = 2 ms) | pass, 319 / 283 us | pass, 263 / 401 us | pass, 239 / 350 us | | |
 
@@ -37,6 +39,9 @@ Where the new value keeps Q (DE falling), Q must instead stay within 10% of VDD 
 Monte Carlo: the bench of `skaff mc` (`skaff mc dfre_1 --runs 200 --seed 7`; each kit column with
 `--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
 extracted-function bench at the spec's slow corner.
+Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
+draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
+runs; the committed Liberty has setup 467.2 / 917.4 ns and hold 67.7 / -255.6 ns there.
 
 ## What it shows
 - At 0.3 V the rise is slower and the fall faster than every kit column's:
