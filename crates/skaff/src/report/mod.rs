@@ -14,7 +14,8 @@
 //! - setup on each synchronous input, both edges, at the profile's supply: a push-out search at
 //!   one table point, the same for every column;
 //! - Monte Carlo at the spec's [mc] corner (crate::mc): the cell at the spec's runs (the run
-//!   the Monte Carlo gate judges in CI) and each kit column at PEER_MC_RUNS;
+//!   the Monte Carlo gate judges in CI) and each kit column at PEER_MC_RUNS; the cell's setup
+//!   and hold spread (mc::setup_hold_spread) at mc::MIN_SPREAD_RUNS draws;
 //! - the extracted function at the spec's slow corner (crate::signoff::function);
 //! - the stacks' equivalent widths (crate::sizing::measure, as `skaff size` prints them) and the
 //!   NMOS current per um at a few widths.
@@ -32,7 +33,7 @@ use crate::characterization::pool::Pool;
 use crate::error::{Error, Result};
 use crate::ff::Function;
 use crate::kit::Kit;
-use crate::mc::{self, McOptions, McResult};
+use crate::mc::{self, McOptions, McResult, Spread, SpreadOptions};
 use crate::netlist::Mos;
 use crate::signoff::extract::{self, Extracted};
 use crate::signoff::function::{self, BenchCorner, FunctionReport, VerilogModel};
@@ -87,6 +88,8 @@ pub struct Side {
     pub mc: McResult,
     /// The Monte Carlo's folder: w<k>/ holds each run's deck and its ngspice output.
     pub mc_dir: PathBuf,
+    /// The setup and hold spread under the same draws (the cell only).
+    pub spread: Option<Spread>,
     pub slow: FunctionReport,
 }
 
@@ -294,10 +297,14 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
         let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
         mc::run(kit, ex, f, model, &mc::corner(spec, spec.mc.vdd), &opts, mc_dir)
     };
+    // Each cell at the spec's runs, with the spread of its setup and hold under the same draws.
     let mut ours_mc = Vec::new();
     for d in &drawn {
         let mc_dir = root.join(&d.cell).join("mc").join(&d.extracted.cell);
-        ours_mc.push((mc_one(&d.extracted, &d.function, &d.model, spec.mc.runs as usize, &mc_dir)?, mc_dir));
+        let mc = mc_one(&d.extracted, &d.function, &d.model, spec.mc.runs as usize, &mc_dir)?;
+        let o = SpreadOptions { runs: mc::MIN_SPREAD_RUNS, seed: spec.mc.seed, workers };
+        let spread = mc::setup_hold_spread(spec, kit, &d.cell, profile, &d.extracted, &mc::corner(spec, spec.mc.vdd), &o, &root.join(&d.cell).join("mc_setup_hold").join(&d.extracted.cell))?;
+        ours_mc.push((mc, mc_dir, spread));
     }
     let mut kit_mc = Vec::new();
     for k in &kits {
@@ -309,7 +316,8 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
     for (i, d) in drawn.iter().enumerate() {
         let setups_of = |k: usize| jobs.iter().zip(&found).filter(|((j, c, _), _)| *j == i && *c == k).map(|(_, s)| s.clone()).collect::<Vec<_>>();
         let benches_of = |k: usize| figures[i].iter().map(|per_supply| per_supply[k].clone()).collect::<Vec<_>>();
-        let (mc, mc_dir) = ours_mc[i].clone();
+        let (mc, mc_dir, spread) = ours_mc[i].clone();
+        let spread_runs = spread.search_runs as usize;
         let mut sides = vec![Side {
             name: d.extracted.cell.clone(),
             role: Role::Ours,
@@ -321,6 +329,7 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
             setups: setups_of(0),
             mc,
             mc_dir,
+            spread: Some(spread),
             slow: slow_reports[i].clone(),
         }];
         for (k, c) in d.kit.iter().enumerate() {
@@ -338,11 +347,12 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
                 setups: setups_of(k + 1),
                 mc,
                 mc_dir,
+                spread: None,
                 slow: slow_reports[cells.len() + x].clone(),
             });
         }
         // ngspice runs behind the cell's figures, a shared kit circuit's counted for each cell.
-        let simulations = 2 * supplies.len() + sides.iter().map(|s| s.setups.iter().map(|x| x.runs).sum::<usize>() + 1 + s.mc.runs.len()).sum::<usize>();
+        let simulations = 2 * supplies.len() + spread_runs + sides.iter().map(|s| s.setups.iter().map(|x| x.runs).sum::<usize>() + 1 + s.mc.runs.len()).sum::<usize>();
         let sites = (d.width_nm / site.width) as usize;
         out.push(Measured {
             cell: d.cell.clone(),
@@ -654,6 +664,28 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         cells.extend(kits.iter().map(|_| blank()));
         row(&mut t, &label, cells);
     }
+    // The setup and hold spread, the cell's only.
+    if let Some(sp) = &a.spread {
+        for setup in [true, false] {
+            let kind = if setup { "setup" } else { "hold" };
+            let mut figs = vec![];
+            for rising in [true, false] {
+                let c = sp.check(setup, rising);
+                let st = c.stats_ns();
+                figs.push(Figure::measured(format!("Monte Carlo {} mean, {an}", c.name()), st.mean, 1));
+                figs.push(Figure::measured(format!("Monte Carlo {} sigma, {an}", c.name()), st.sigma, 1));
+            }
+            let runs = if setup {
+                figs.push(Figure::count(format!("Monte Carlo setup and hold runs, {an}"), sp.seeds.len()));
+                " (@ runs)"
+            } else {
+                ""
+            };
+            let mut cells = vec![(format!("@ +- @ / @ +- @ ns{runs}"), figs)];
+            cells.extend(m.sides.iter().skip(1).chain(kits).map(|_| blank()));
+            row(&mut t, &format!("Monte Carlo {mc_v} V: {kind} on {} rise / fall (Liberty bench)", sp.pin), cells);
+        }
+    }
     let mut cells: Vec<(String, Vec<Figure>)> = m
         .sides
         .iter()
@@ -732,7 +764,26 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         spec.mc.seed,
         cell = m.cell
     ));
-
+    if let Some(sp) = &a.spread {
+        let head = format!(
+            "Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each\n\
+             draw pushed out by {}%), at {}'s constraint point (1,1), on the seeds of the first @\n\
+             runs",
+            spec.liberty.constraint_pushout * 100.0,
+            sp.corner
+        );
+        let nominal: Option<Vec<f64>> = [(true, true), (true, false), (false, true), (false, false)].iter().map(|&(setup, rising)| sp.check(setup, rising).nominal_s).collect();
+        let mut figs = vec![Figure::count(format!("Monte Carlo setup and hold runs, {an}"), sp.seeds.len())];
+        match nominal {
+            Some(x) => {
+                figs.extend(["setup rise", "setup fall", "hold rise", "hold fall"].iter().zip(x).map(|(name, v)| Figure::measured(format!("Liberty {name}, {an}"), v * 1e9, 1)));
+                t.line(&format!("{head}; the committed Liberty has setup @ / @ ns and hold @ / @ ns there."), figs);
+            }
+            None => {
+                t.line(&format!("{head}; no Liberty of the cell is committed at {} yet.", sp.corner), figs);
+            }
+        }
+    }
     t.text("\n## What it shows\n");
     let low = 0;
     let v = a.benches[low].vdd;
