@@ -92,6 +92,8 @@ enum Only {
     Timing,
     /// CDL, LEF and the Verilog model without delays (before characterization).
     Untimed,
+    /// The Verilog model with delays alone (characterizes the profile's home corner only).
+    Verilog,
 }
 
 #[derive(Args)]
@@ -138,6 +140,10 @@ struct CharacterizeArgs {
     /// Every settling window times this (the convergence check runs 2).
     #[arg(long, value_name = "X", default_value_t = 1.0, value_parser = positive_scale)]
     settle_scale: f64,
+    /// Characterize the schematic with the sizing model's widths instead of the extracted
+    /// cell: a cell whose layout is not drawn yet (the Liberty's comment names the netlist).
+    #[arg(long)]
+    schematic: bool,
 }
 
 /// A scale factor: a number above 0.
@@ -305,7 +311,8 @@ fn cmd_views(args: &ViewsArgs) -> Result<()> {
     let workers = workers_or_default(args.workers);
     let kit = skaff::kit::Kit::find(&spec)?;
     let t0 = std::time::Instant::now();
-    if args.only != Only::Timing {
+    let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(out.clone()) };
+    if matches!(args.only, Only::All | Only::Layout | Only::Untimed) {
         for p in skaff::views::write_layout_views(&spec, &kit, cell, profile, &out)? {
             println!("wrote {}", p.display());
         }
@@ -313,8 +320,10 @@ fn cmd_views(args: &ViewsArgs) -> Result<()> {
     if args.only == Only::Untimed {
         println!("wrote {}", skaff::views::write_untimed_verilog(&spec, cell, &out)?.display());
     }
+    if args.only == Only::Verilog {
+        println!("wrote {}", skaff::views::write_timed_verilog(&spec, &kit, cell, profile, workers, &out, &searches)?.display());
+    }
     if matches!(args.only, Only::All | Only::Timing) {
-        let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(out.clone()) };
         for p in skaff::views::write_timing_views(&spec, &kit, cell, profile, workers, &out, &searches)? {
             println!("wrote {}", p.display());
         }
@@ -332,7 +341,11 @@ fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
     spec.profile(profile)?;
     let kit = skaff::kit::Kit::find(&spec)?;
     let root = skaff::spec::repo_root().join("build/characterization");
-    let netlist = skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?;
+    let netlist = if args.schematic {
+        skaff::characterization::netlist_source::sized_schematic(&spec, &kit, cell, profile, &root.join(cell))?
+    } else {
+        skaff::characterization::netlist_source::for_cell(&spec, &kit, cell, profile, &root.join(cell))?
+    };
     let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(skaff::views::view_dir(cell, profile)) };
     let accuracy = skaff::characterization::Accuracy { step: args.step_scale, settle: args.settle_scale };
     let ch = skaff::views::characterize_corner(&spec, &kit, cell, &netlist, corner, workers_or_default(args.workers), &root, &searches, accuracy)?;

@@ -14,7 +14,7 @@
 //! (tests/cases/liberty/walk_0p30.sp) repeats.
 
 use super::bench::{Bench, Pwl};
-use super::{inner_nodes, Ctx, Roles, CAP_STEPS_PER_RAMP, LEAD, STEPS_PER_DELAY, STEPS_PER_SLOT};
+use super::{inner_nodes, Ctx, Roles, CAP_STEPS_PER_RAMP, LEAD, RELEASE_GAP, STEPS_PER_DELAY, STEPS_PER_SLOT};
 use crate::error::{Error, Result};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
@@ -297,7 +297,7 @@ pub fn held_leakage(ctx: &Ctx, session: &mut Session, states: &[State]) -> Resul
     let f = ctx.ramp(ctx.fast());
     let ev = |k: f64| k * slot + LEAD * slot + f / 2.0;
     let t_end = HOLD_SLOTS * slot;
-    let forced_all = roles.forced_all()?;
+    let released = roles.released_in_order()?;
     let first = roles.outputs[0].0.to_lowercase();
     let loads = |k: usize| -> String { roles.outputs.iter().map(|(o, _)| format!("CL{k}_{0} {0}{k} 0 {load:e}\n", o.to_lowercase())).collect() };
     let mut d = Bench::head(&ctx.set, "leakage of the held states");
@@ -305,17 +305,20 @@ pub fn held_leakage(ctx: &Ctx, session: &mut Session, states: &[State]) -> Resul
     for (k, st) in states.iter().enumerate() {
         let level = st.level_map(roles);
         // Every asynchronous input asserted from the start (a defined DC state), those the
-        // state has released released in slot 0. A state the asynchronous inputs do not force
-        // and that differs from the reset state is captured in slot 1 (the synchronous inputs
-        // set to capture it), then the clock and the synchronous inputs go to its levels.
+        // state has released released in slot 0, one after the other in pin order. A state
+        // the asynchronous inputs do not force and that differs from the state their release
+        // leaves is captured in slot 1 (the synchronous inputs set to capture it), then the
+        // clock and the synchronous inputs go to its levels.
         let forced_here = roles.function.forced(&level)?;
-        let capture = forced_here.is_none() && forced_all != Some(st.iq);
+        let capture = forced_here.is_none() && released != Some(st.iq);
         // Sources in the order asynchronous inputs, clock, synchronous inputs.
         let mut src: Vec<(&str, Pwl)> = Vec::new();
+        let mut releases = 0.0;
         for a in &roles.asyncs {
             let mut w = Pwl::new(volts(a.asserted()));
             if level[&a.pin] != a.asserted() {
-                w.ramp(ev(0.0), volts(level[&a.pin]), f)?;
+                w.ramp(ev(RELEASE_GAP * releases), volts(level[&a.pin]), f)?;
+                releases += 1.0;
             }
             src.push((&a.pin, w));
         }
@@ -468,6 +471,32 @@ mod tests {
             }
             levels[k] = l;
         }
+    }
+
+    /// The states a plan visits, from its start.
+    fn seen(roles: &Roles, p: &Plan) -> BTreeSet<State> {
+        visited(roles, p).unwrap().into_iter().map(|v| v.1).collect()
+    }
+
+    #[test]
+    fn dfrs_1_visits_both_asserted_in_the_state_clear_preset_var1_gives() {
+        let f = Function::ff("D", "CLK").clear("!RESET_B").preset("!SET_B").clear_preset_vars('H', 'L').inputs(&["D", "CLK", "SET_B", "RESET_B"]).output("Q", "IQ");
+        let (roles, p) = walk_of(&f);
+        assert_eq!(roles.inputs, ["CLK", "D", "RESET_B", "SET_B"]);
+        // Released one at a time in pin order: RESET_B first (SET_B still sets), then SET_B.
+        assert_eq!(roles.released_in_order().unwrap(), Some(true));
+        let states = seen(&roles, &p);
+        // Released: 4 settings of CLK and D x 2 states; RESET_B alone: Q = 0; SET_B alone and
+        // both: Q = 1.
+        assert_eq!(states.len(), 20);
+        let both: Vec<&State> = states.iter().filter(|s| !s.levels[2] && !s.levels[3]).collect();
+        assert_eq!(both.len(), 4);
+        assert!(both.iter().all(|s| s.iq), "{both:?}");
+        // Planted: the reset winning (clear_preset_var1 L) gives Q = 0 there; the releases in
+        // pin order still end with SET_B setting Q.
+        let (roles, p) = walk_of(&f.clear_preset_vars('L', 'H'));
+        assert!(seen(&roles, &p).iter().filter(|s| !s.levels[2] && !s.levels[3]).all(|s| !s.iq));
+        assert_eq!(roles.released_in_order().unwrap(), Some(true));
     }
 
     #[test]
