@@ -23,6 +23,8 @@ tt, 25 C, Q loaded with 5 fF:
 | energy per clock, 1.2 V, Q held / Q toggling | 27.7 / 54.3 fJ | 28.7 / 72.6 fJ | 27.2 / 71.5 fJ | 0.97 / 0.75 | 1.02 / 0.76 |
 | Monte Carlo 0.3 V (mos_tt_mismatch, seed 7): clk-to-Q rise | 657.7 +- 89.2 ns (200 runs) | 1131.2 +- 164.1 ns (30 runs) | 830.1 +- 199.7 ns (30 runs) | | |
 | Monte Carlo 0.3 V: clk-to-Q fall | 529.7 +- 85.3 ns | 1018.9 +- 167.0 ns | 701.6 +- 105.5 ns | | |
+| Monte Carlo 0.3 V: setup on D rise / fall (Liberty bench) | 464.7 +- 121.5 / 1003.4 +- 270.4 ns (50 runs) | | | | |
+| Monte Carlo 0.3 V: hold on D rise / fall (Liberty bench) | 85.9 +- 41.5 / -283.0 +- 90.4 ns | | | | |
 | Monte Carlo 0.3 V: failing runs (failed captures, lost states, failed resets) | 0 of 200 | 0 of 30 | 0 of 30 | gate: 0 | |
 | function, ss 0.27 V -40 C (T = 2 ms) | pass, 320 / 284 us | pass, 565 / 502 us | pass, 444 / 349 us | | |
 
@@ -36,6 +38,9 @@ input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection ste
 Monte Carlo: the bench of `skaff mc` (`skaff mc sdfr_1 --runs 200 --seed 7`; each kit column with
 `--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
 extracted-function bench at the spec's slow corner.
+Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
+draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
+runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns there.
 
 ## What it shows
 - At 0.3 V the rise is faster and the fall faster than every kit column's.
