@@ -23,6 +23,8 @@ use std::sync::Mutex;
 const DFR: &str = "dfr_1";
 /// The cell of the hand benches of setup and hold on DE.
 const DFRE: &str = "dfre_1";
+/// The cell of the hand benches of setup and hold on SE and SI.
+const SDFR: &str = "sdfr_1";
 const PROFILE: &str = "sensor-0v3";
 const LOW: &str = "tt_0p30V_25C";
 const HIGH: &str = "tt_1p20V_25C";
@@ -121,18 +123,26 @@ fn netlist(cell: &str) -> netlist_source::CellNetlist {
 /// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper of `cell`
 /// and `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
 /// The wrapper's ports: the outputs, the clock, the synchronous inputs, the asynchronous inputs
-/// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`.
+/// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`,
+/// sdfr_1 `Q CLK D SI SE RESET_B VDD VSS`.
 fn run_case(kit: &Kit, cell: &str, deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
+    run_case_tied(kit, cell, &[], deck, run, params)
+}
+
+/// run_case with the input pins `tied` held at VSS inside the wrapper and left out of its
+/// ports: sdfr_1 with SI and SE tied is `Q CLK D RESET_B VDD VSS`, so that dfr_1's decks run on it.
+fn run_case_tied(kit: &Kit, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
     let dir = repo_root().join("build/tests/liberty").join(run);
     spice::prepare(kit, &dir).unwrap();
     let n = netlist(cell);
     let r = roles(cell);
-    let ports: Vec<String> = r.outputs.iter().map(|o| o.0.clone()).chain(r.inputs.iter().cloned()).chain(["VDD".to_string(), "VSS".to_string()]).collect();
+    let ports: Vec<String> = r.outputs.iter().map(|o| o.0.clone()).chain(r.inputs.iter().filter(|p| !tied.contains(&p.as_str())).cloned()).chain(["VDD".to_string(), "VSS".to_string()]).collect();
+    let pins: Vec<&str> = n.pins.iter().map(|p| if tied.contains(&p.as_str()) { "VSS" } else { p.as_str() }).collect();
     let wrapper = format!(
         "* DUT wrapper: the characterized netlist with ports {0}\n.include {1}\n.subckt dut {0}\nX1 {2} {3}\n.ends\n",
         ports.join(" "),
         n.path.display(),
-        n.pins.join(" "),
+        pins.join(" "),
         n.subckt
     );
     std::fs::write(dir.join("dut.spice"), wrapper).unwrap();
@@ -936,12 +946,13 @@ enum Judged {
     StaysHigh,
 }
 
-/// One constraint bench: the cell, the deck stem (tests/cases/liberty/<stem>_<twin>.sp), the
-/// constrained pin, its timing group and table, the table point (CLK slew index, constrained
-/// pin slew index), and how the bench judges.
+/// One constraint bench: the cell, the input pins tied to VSS in its wrapper, the deck stem
+/// (tests/cases/liberty/<stem>_<twin>.sp), the constrained pin, its timing group and table,
+/// the table point (CLK slew index, constrained pin slew index), and how the bench judges.
 #[derive(Clone, Copy, Debug)]
 struct ConstraintCase {
     cell: &'static str,
+    tied: &'static [&'static str],
     stem: &'static str,
     pin: &'static str,
     ty: &'static str,
@@ -968,34 +979,52 @@ struct ConstraintCase {
 /// 2.6 / 2.0, hold rise (3,0) 2.9 / 2.9, hold fall (3,1) 2.4 / 2.8.
 fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     use Judged::*;
-    // The last column: the one point at the slow and the fast corner.
-    let entries = [
-        (DFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true), (0, 3)),
-        (DFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false), (0, 3)),
-        (DFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false), (0, 2)),
-        (DFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true), (0, 3)),
-        (DFR, "recovery", "RESET_B", "recovery_rising", "rise_constraint", Captures(true), (0, 3)),
-        (DFR, "removal", "RESET_B", "removal_rising", "rise_constraint", StaysLow, (3, 0)),
+    const TT: &[(usize, usize)] = &[(0, 3), (1, 1)];
+    // (cell, deck stem, pin, timing type, table, judged, points at LOW, at HIGH, at SLOW and FAST)
+    let entries: [(&str, &str, &str, &str, &str, Judged, &[(usize, usize)], &[(usize, usize)], &[(usize, usize)]); 22] = [
+        (DFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        (DFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false), TT, TT, &[(0, 3)]),
+        (DFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false), TT, TT, &[(0, 2)]),
+        (DFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        (DFR, "recovery", "RESET_B", "recovery_rising", "rise_constraint", Captures(true), &[(0, 3), (2, 1)], &[(0, 3), (2, 1)], &[(0, 3)]),
+        (DFR, "removal", "RESET_B", "removal_rising", "rise_constraint", StaysLow, TT, TT, &[(3, 0)]),
         // DE of dfre_1 with D = 0 and Q = 1: DE rising before the edge makes it capture D
         // (Q falls); DE falling before it keeps Q; DE rising after it must leave Q as DE = 0
         // kept it; DE falling after it must leave the capture of D (Q falls).
-        (DFRE, "de_setup_rise", "DE", "setup_rising", "rise_constraint", Captures(false), (3, 0)),
-        (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh, (3, 1)),
-        (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh, (3, 0)),
-        (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false), (3, 1)),
+        (DFRE, "de_setup_rise", "DE", "setup_rising", "rise_constraint", Captures(false), &[(0, 3), (1, 1), (3, 1)], &[(0, 3), (1, 1), (3, 1)], &[(3, 0)]),
+        (DFRE, "de_setup_fall", "DE", "setup_rising", "fall_constraint", StaysHigh, &[(0, 3), (1, 1), (3, 1)], &[(0, 3), (1, 1), (3, 1)], &[(3, 1)]),
+        (DFRE, "de_hold_rise", "DE", "hold_rising", "rise_constraint", StaysHigh, TT, TT, &[(3, 0)]),
+        (DFRE, "de_hold_fall", "DE", "hold_rising", "fall_constraint", Captures(false), TT, TT, &[(3, 1)]),
+        // SE and SI of sdfr_1 with D = 0, SI = 1 (SE) and D = 0, SE = 1 (SI), as
+        // ff::Function::constraint_setting picks them: every edge makes Q switch. SE rising
+        // before the edge captures SI (Q rises from 0), falling before it D (Q falls from 1);
+        // SE rising after it must leave the capture of D (Q falls), falling after it the
+        // capture of SI (Q rises). SI as D of dfr_1.
+        (SDFR, "se_setup_rise", "SE", "setup_rising", "rise_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        (SDFR, "se_setup_fall", "SE", "setup_rising", "fall_constraint", Captures(false), TT, TT, &[(0, 3)]),
+        (SDFR, "se_hold_rise", "SE", "hold_rising", "rise_constraint", Captures(false), TT, TT, &[(0, 3)]),
+        (SDFR, "se_hold_fall", "SE", "hold_rising", "fall_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        (SDFR, "si_setup_rise", "SI", "setup_rising", "rise_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        (SDFR, "si_setup_fall", "SI", "setup_rising", "fall_constraint", Captures(false), TT, TT, &[(0, 3)]),
+        (SDFR, "si_hold_rise", "SI", "hold_rising", "rise_constraint", Captures(false), TT, TT, &[(0, 3)]),
+        (SDFR, "si_hold_fall", "SI", "hold_rising", "fall_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        // D of sdfr_1 through the mux (SE = SI = 0, constraint_setting's setting for D): the
+        // entry type of dfr_1's D, by dfr_1's decks with SI and SE tied low, at one point at LOW.
+        (SDFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true), &[(0, 3)], &[], &[]),
+        (SDFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false), &[(0, 3)], &[], &[]),
+        (SDFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false), &[(0, 3)], &[], &[]),
+        (SDFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true), &[(0, 3)], &[], &[]),
     ];
     let mut cases = Vec::new();
-    for (cell, stem, pin, ty, table, judged, one) in entries {
-        let middle = if stem == "recovery" { (2, 1) } else { (1, 1) };
-        let mut points = vec![(0, 3), middle];
-        if stem.starts_with("de_setup") {
-            points.push((3, 1));
-        }
-        if !is_tt(corner) {
-            points = vec![one];
-        }
-        for at in points {
-            cases.push(ConstraintCase { cell, stem, pin, ty, table, at, judged });
+    for (cell, stem, pin, ty, table, judged, low, high, slow_fast) in entries {
+        let tied: &[&str] = if cell == SDFR && pin == "D" { &["SI", "SE"] } else { &[] };
+        let points = match corner {
+            LOW => low,
+            HIGH => high,
+            _ => slow_fast,
+        };
+        for &at in points {
+            cases.push(ConstraintCase { cell, tied, stem, pin, ty, table, at, judged });
         }
     }
     cases
@@ -1028,8 +1057,8 @@ fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group,
         ("clk_ramp", ramp_s(axes.constraint_slew_ns[i])),
         ("pin_ramp", ramp_s(axes.constraint_slew_ns[j])),
     ];
-    let o = run_case(kit, case.cell, &deck, run, &p);
-    let what = format!("{deck} at ({i},{j}), L={l} ns, margin {margin} ns");
+    let o = run_case_tied(kit, case.cell, case.tied, &deck, run, &p);
+    let what = format!("{} {deck} at ({i},{j}), L={l} ns, margin {margin} ns", case.cell);
     if let Some(&q) = o.measures.get("q_set") {
         assert!(q > 0.9 * vdd, "{what}: Q not set to 1 before the checked edge ({q} V)");
     }
@@ -1124,7 +1153,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
             if i != j {
                 plants.push(("table transposed", transposed(&lib, &case)));
             }
-            let run = |k: usize| format!("{}_{corner}_{i}{j}_{k}", case.stem);
+            let run = |k: usize| format!("{}_{}_{corner}_{i}{j}_{k}", case.cell, case.stem);
             jobs.push(Job { corner, case, tcq, plant: None, lib: lib.clone(), run: run(0) });
             for (k, (what, g)) in plants.into_iter().enumerate() {
                 let x = constraint_figure(&g, &case);
@@ -1171,6 +1200,18 @@ fn constraints_match_independent_benches() {
 fn setup_and_hold_on_de_match_independent_benches() {
     let Some(kit) = kit() else { return };
     let miss = constraint_benches(&kit, &[DFRE]);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The entry types sdfr_1 adds: setup and hold on SE and SI (rise and fall), by hand-written
+/// benches of their own stimulus and measurement (tests/cases/liberty/se_*.sp, si_*.sp), with
+/// the plants x2, x0.5, rise/fall swapped and the table transposed failing; and its D through
+/// the scan mux by dfr_1's decks with SI and SE tied low, at one point at LOW. The table points
+/// and why: constraint_cases.
+#[test]
+fn setup_and_hold_on_se_and_si_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches(&kit, &[SDFR]);
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 

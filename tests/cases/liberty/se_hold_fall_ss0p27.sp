@@ -1,0 +1,34 @@
+* Independent bench: hold_rising, fall_constraint on SE (SE falls after CLK) of sdfr_1
+* at 0.27 V ss -40 C, 1 fF.
+* Q = 0 (reset); D = 0, SI = 1, SE = 1: the checked edge at t_clk (ramp clk_ramp) captures SI = 1
+* (Q rises). XR: SE stays 1; XP, XF: SE falls (ramp pin_ramp, 50%) off_pass, off_fail after
+* t_clk (before it if negative): too early, the edge captures D = 0.
+* The stimulus of the 0.3 V twin on a 600x longer time scale (ss delays are 500-640x those at
+* tt 0.3 V, slews 300x).
+.lib cornerMOSlv.lib mos_ss
+.temp -40
+.option reltol=1e-4
+.include dut.spice
+.include params.spice
+.param t_clk=4800u
+VDD vdd 0 0.27
+VRB rb 0 PWL(0 0 300u 0 306u 0.27)
+VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.27)
+VD d 0 0
+VSI si 0 0.27
+VSER ser 0 0.27
+VSEP sep 0 PWL(0 0.27 {t_clk+off_pass-pin_ramp/2} 0.27 {t_clk+off_pass+pin_ramp/2} 0)
+VSEF sef 0 PWL(0 0.27 {t_clk+off_fail-pin_ramp/2} 0.27 {t_clk+off_fail+pin_ramp/2} 0)
+XR qr clk d si ser rb vdd 0 dut
+XP qp clk d si sep rb vdd 0 dut
+XF qf clk d si sef rb vdd 0 dut
+CR qr 0 1f
+CP qp 0 1f
+CF qf 0 1f
+.tran 1.2u 7200u 0 6u
+.meas tran cq_ref trig v(clk) val=0.135 rise=1 targ v(qr) val=0.135 rise=1
+.meas tran cq_pass trig v(clk) val=0.135 rise=1 targ v(qp) val=0.135 rise=1
+.meas tran cq_fail trig v(clk) val=0.135 rise=1 targ v(qf) val=0.135 rise=1
+.meas tran end_pass find v(qp) at=7200u
+.meas tran end_fail find v(qf) at=7200u
+.end

@@ -1,0 +1,35 @@
+* Independent bench: hold_rising, rise_constraint on SE (SE rises after CLK) of sdfr_1
+* at 1.32 V ff -40 C, 1 fF.
+* Q is set to 1 by a fast CLK edge at 1 ns with SE = SI = 1 (D = 0); CLK falls at 2 ns; SE falls
+* at 2.1 ns. The checked edge at t_clk (ramp clk_ramp) captures D = 0 (Q falls). XR: SE stays 0;
+* XP, XF: SE rises again (ramp pin_ramp, 50%) off_pass, off_fail after t_clk (before it if
+* negative): too early, the edge captures SI = 1.
+* The stimulus of the 1.2 V twin on the same time scale (ff delays are 0.6-0.9x those at tt).
+.lib cornerMOSlv.lib mos_ff
+.temp -40
+.option reltol=1e-4
+.include dut.spice
+.include params.spice
+.param t_clk=8n
+VDD vdd 0 1.32
+VRB rb 0 PWL(0 0 500p 0 510p 1.32)
+VCLK clk 0 PWL(0 0 995p 0 1.005n 1.32 1.995n 1.32 2.005n 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 1.32)
+VD d 0 0
+VSI si 0 1.32
+VSER ser 0 PWL(0 1.32 2.095n 1.32 2.105n 0)
+VSEP sep 0 PWL(0 1.32 2.095n 1.32 2.105n 0 {t_clk+off_pass-pin_ramp/2} 0 {t_clk+off_pass+pin_ramp/2} 1.32)
+VSEF sef 0 PWL(0 1.32 2.095n 1.32 2.105n 0 {t_clk+off_fail-pin_ramp/2} 0 {t_clk+off_fail+pin_ramp/2} 1.32)
+XR qr clk d si ser rb vdd 0 dut
+XP qp clk d si sep rb vdd 0 dut
+XF qf clk d si sef rb vdd 0 dut
+CR qr 0 1f
+CP qp 0 1f
+CF qf 0 1f
+.tran 2p 12n 0 5p
+.meas tran q_set find v(qr) at=1.9n
+.meas tran cq_ref trig v(clk) val=0.66 rise=2 targ v(qr) val=0.66 fall=1
+.meas tran cq_pass trig v(clk) val=0.66 rise=2 targ v(qp) val=0.66 fall=1
+.meas tran cq_fail trig v(clk) val=0.66 rise=2 targ v(qf) val=0.66 fall=1
+.meas tran end_pass find v(qp) at=12n
+.meas tran end_fail find v(qf) at=12n
+.end

@@ -1,0 +1,32 @@
+* Independent bench: setup_rising, rise_constraint on SI (SI rises before CLK) of sdfr_1
+* at 0.3 V tt 25 C, 1 fF.
+* Q = 0 (reset); D = 0, SE = 1. XR: SI rises at 2.1 us (settled: the reference clk-to-Q);
+* XP, XF: SI rises (ramp pin_ramp, 50%) off_pass, off_fail before the checked edge at t_clk
+* (ramp clk_ramp). Q must rise.
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.option reltol=1e-4
+.include dut.spice
+.include params.spice
+.param t_clk=8u
+VDD vdd 0 0.3
+VRB rb 0 PWL(0 0 500n 0 510n 0.3)
+VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.3)
+VD d 0 0
+VSE se 0 0.3
+VSIR sir 0 PWL(0 0 2.095u 0 2.105u 0.3)
+VSIP sip 0 PWL(0 0 {t_clk-off_pass-pin_ramp/2} 0 {t_clk-off_pass+pin_ramp/2} 0.3)
+VSIF sif 0 PWL(0 0 {t_clk-off_fail-pin_ramp/2} 0 {t_clk-off_fail+pin_ramp/2} 0.3)
+XR qr clk d sir se rb vdd 0 dut
+XP qp clk d sip se rb vdd 0 dut
+XF qf clk d sif se rb vdd 0 dut
+CR qr 0 1f
+CP qp 0 1f
+CF qf 0 1f
+.tran 2n 12u 0 10n
+.meas tran cq_ref trig v(clk) val=0.15 rise=1 targ v(qr) val=0.15 rise=1
+.meas tran cq_pass trig v(clk) val=0.15 rise=1 targ v(qp) val=0.15 rise=1
+.meas tran cq_fail trig v(clk) val=0.15 rise=1 targ v(qf) val=0.15 rise=1
+.meas tran end_pass find v(qp) at=12u
+.meas tran end_fail find v(qf) at=12u
+.end
