@@ -2,8 +2,8 @@
 //! files against the spec, against a regeneration, read by OpenSTA on a path through the cell,
 //! and the Verilog model run in Icarus against the function statement; and against
 //! independent hand-written SPICE benches (tests/cases/liberty/): every entry type of dfr_1,
-//! setup and hold on DE of dfre_1 (the entry type dfre_1 adds). Every gate has planted cases
-//! just past its limit that must fail.
+//! setup and hold on DE of dfre_1 and on SE and SI of sdfr_1 (the entry types they add). Every
+//! gate has planted cases just past its limit that must fail.
 
 mod common;
 
@@ -977,6 +977,24 @@ struct ConstraintCase {
 /// 3.1 / 3.3 (fall); hold on D rise (0,2) 2.0 / 3.2, fall (0,3) 2.7 / 3.2; recovery (0,3)
 /// 2.6 / 3.2; removal (3,0) 2.9 / 3.1; on DE setup rise (3,0) 2.7 / 3.0, setup fall (3,1)
 /// 2.6 / 2.0, hold rise (3,0) 2.9 / 2.9, hold fall (3,1) 2.4 / 2.8.
+///
+/// sdfr_1 (the cost of CI: the fewest points that tell every plant): one point an entry at
+/// every corner, off the diagonal, where each plant lies outside the two margins, the worst of
+/// the four in sums of the two margins (LOW / HIGH / SLOW / FAST, taken on the Liberty of the
+/// laid-out cell): on SE setup rise (3,2) at tt, (3,1) at ss and ff: 2.3 / 2.8 / 2.8 / 2.6;
+/// setup fall (3,0) 3.0 / 2.9 / 2.5 / 3.0; hold rise (0,3) 2.8 / 3.1 / 2.7 / 3.0; hold fall
+/// (0,3) 3.0 / 3.2 / 3.0 / 3.2; on SI setup rise (0,3) 2.0 / 3.2 / 2.7 / 3.1; setup fall (3,0)
+/// 2.9 / 2.7 / 2.5 / 2.9; hold fall (0,3) 3.0 / 3.2 / 3.0 / 3.2; hold rise (2,3) at LOW, (2,0)
+/// elsewhere, 1.4 / 2.8 / 1.2 / 2.8: its table is nearly symmetric at 0.3 V, so that no point
+/// puts the transposed table further away. Each bench's own figure (where it flips from fail
+/// to pass, searched to 0.1 margins) lies within 0.25 margins of the Liberty's at these
+/// points, within 0.1 for hold rise on SI at LOW and SLOW, which tells the transposed table
+/// there. At 1.2 V hold rise on SI is not benched at (2,3): the push-out hardly changes with
+/// the offset there (1.111x the reference at L + m, 1.129x at L - m, with SI's 4.2 ns ramp),
+/// so that the 1% a master settled for a few ns (not from DC, as in the Liberty) adds to
+/// clk-to-Q moves the bench 2.4 margins; at (2,0) it lies within 0.15 margins.
+/// sdfr_1's D (dfr_1's entry type through the scan mux) at LOW only: setup rise (0,2) 2.2,
+/// setup fall (3,1) 2.9, hold rise (0,2) 1.6, hold fall (0,3) 3.0.
 fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     use Judged::*;
     const TT: &[(usize, usize)] = &[(0, 3), (1, 1)];
@@ -1000,19 +1018,19 @@ fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
         // before the edge captures SI (Q rises from 0), falling before it D (Q falls from 1);
         // SE rising after it must leave the capture of D (Q falls), falling after it the
         // capture of SI (Q rises). SI as D of dfr_1.
-        (SDFR, "se_setup_rise", "SE", "setup_rising", "rise_constraint", Captures(true), TT, TT, &[(0, 3)]),
-        (SDFR, "se_setup_fall", "SE", "setup_rising", "fall_constraint", Captures(false), TT, TT, &[(0, 3)]),
-        (SDFR, "se_hold_rise", "SE", "hold_rising", "rise_constraint", Captures(false), TT, TT, &[(0, 3)]),
-        (SDFR, "se_hold_fall", "SE", "hold_rising", "fall_constraint", Captures(true), TT, TT, &[(0, 3)]),
-        (SDFR, "si_setup_rise", "SI", "setup_rising", "rise_constraint", Captures(true), TT, TT, &[(0, 3)]),
-        (SDFR, "si_setup_fall", "SI", "setup_rising", "fall_constraint", Captures(false), TT, TT, &[(0, 3)]),
-        (SDFR, "si_hold_rise", "SI", "hold_rising", "rise_constraint", Captures(false), TT, TT, &[(0, 3)]),
-        (SDFR, "si_hold_fall", "SI", "hold_rising", "fall_constraint", Captures(true), TT, TT, &[(0, 3)]),
+        (SDFR, "se_setup_rise", "SE", "setup_rising", "rise_constraint", Captures(true), &[(3, 2)], &[(3, 2)], &[(3, 1)]),
+        (SDFR, "se_setup_fall", "SE", "setup_rising", "fall_constraint", Captures(false), &[(3, 0)], &[(3, 0)], &[(3, 0)]),
+        (SDFR, "se_hold_rise", "SE", "hold_rising", "rise_constraint", Captures(false), &[(0, 3)], &[(0, 3)], &[(0, 3)]),
+        (SDFR, "se_hold_fall", "SE", "hold_rising", "fall_constraint", Captures(true), &[(0, 3)], &[(0, 3)], &[(0, 3)]),
+        (SDFR, "si_setup_rise", "SI", "setup_rising", "rise_constraint", Captures(true), &[(0, 3)], &[(0, 3)], &[(0, 3)]),
+        (SDFR, "si_setup_fall", "SI", "setup_rising", "fall_constraint", Captures(false), &[(3, 0)], &[(3, 0)], &[(3, 0)]),
+        (SDFR, "si_hold_rise", "SI", "hold_rising", "rise_constraint", Captures(false), &[(2, 3)], &[(2, 0)], &[(2, 0)]),
+        (SDFR, "si_hold_fall", "SI", "hold_rising", "fall_constraint", Captures(true), &[(0, 3)], &[(0, 3)], &[(0, 3)]),
         // D of sdfr_1 through the mux (SE = SI = 0, constraint_setting's setting for D): the
         // entry type of dfr_1's D, by dfr_1's decks with SI and SE tied low, at one point at LOW.
-        (SDFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true), &[(0, 3)], &[], &[]),
-        (SDFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false), &[(0, 3)], &[], &[]),
-        (SDFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false), &[(0, 3)], &[], &[]),
+        (SDFR, "setup_rise", "D", "setup_rising", "rise_constraint", Captures(true), &[(0, 2)], &[], &[]),
+        (SDFR, "setup_fall", "D", "setup_rising", "fall_constraint", Captures(false), &[(3, 1)], &[], &[]),
+        (SDFR, "hold_rise", "D", "hold_rising", "rise_constraint", Captures(false), &[(0, 2)], &[], &[]),
         (SDFR, "hold_fall", "D", "hold_rising", "fall_constraint", Captures(true), &[(0, 3)], &[], &[]),
     ];
     let mut cases = Vec::new();
@@ -1210,6 +1228,17 @@ fn setup_and_hold_on_de_match_independent_benches() {
 /// and why: constraint_cases.
 #[test]
 fn setup_and_hold_on_se_and_si_match_independent_benches() {
+    // The decks hold the other inputs and Q where ff::Function::constraint_setting puts them
+    // (what the characterizer simulates): Q = 1 before the edge exactly when the new level is
+    // the one the edge must not take (setup fall, hold rise).
+    let f = function(SDFR);
+    for (pin, others) in [("SE", [("D", false), ("SI", true)]), ("SI", [("D", false), ("SE", true)]), ("D", [("SI", false), ("SE", false)])] {
+        let want: BTreeMap<String, bool> = others.iter().map(|(p, v)| (p.to_string(), *v)).collect();
+        for (to, setup) in [(true, true), (false, true), (true, false), (false, false)] {
+            let s = f.constraint_setting(pin, to, setup).unwrap();
+            assert!(s.others == want && s.iq == (to != setup), "{pin} to {to}, setup {setup}: constraint_setting gives {s:?}; the decks hold {want:?} and Q = {}", to != setup);
+        }
+    }
     let Some(kit) = kit() else { return };
     let miss = constraint_benches(&kit, &[SDFR]);
     assert!(miss.is_empty(), "{}", miss.join("\n"));

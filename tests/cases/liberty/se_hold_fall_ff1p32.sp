@@ -9,7 +9,7 @@
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
-.param t_clk=8n
+.param t_clk=6n
 VDD vdd 0 1.32
 VRB rb 0 PWL(0 0 500p 0 510p 1.32)
 VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 1.32)
@@ -24,10 +24,10 @@ XF qf clk d si sef rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 2p 12n 0 5p
+.tran 2p 9n 0 5p
 .meas tran cq_ref trig v(clk) val=0.66 rise=1 targ v(qr) val=0.66 rise=1
 .meas tran cq_pass trig v(clk) val=0.66 rise=1 targ v(qp) val=0.66 rise=1
 .meas tran cq_fail trig v(clk) val=0.66 rise=1 targ v(qf) val=0.66 rise=1
-.meas tran end_pass find v(qp) at=12n
-.meas tran end_fail find v(qf) at=12n
+.meas tran end_pass find v(qp) at=9n
+.meas tran end_fail find v(qf) at=9n
 .end

@@ -10,7 +10,7 @@
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
-.param t_clk=8n
+.param t_clk=6n
 VDD vdd 0 1.2
 VRB rb 0 PWL(0 0 500p 0 510p 1.2)
 VCLK clk 0 PWL(0 0 995p 0 1.005n 1.2 1.995n 1.2 2.005n 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 1.2)
@@ -25,11 +25,11 @@ XF qf clk d si sef rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 2p 12n 0 10p
+.tran 2p 9n 0 10p
 .meas tran q_set find v(qr) at=1.9n
 .meas tran cq_ref trig v(clk) val=0.6 rise=2 targ v(qr) val=0.6 fall=1
 .meas tran cq_pass trig v(clk) val=0.6 rise=2 targ v(qp) val=0.6 fall=1
 .meas tran cq_fail trig v(clk) val=0.6 rise=2 targ v(qf) val=0.6 fall=1
-.meas tran end_pass find v(qp) at=12n
-.meas tran end_fail find v(qf) at=12n
+.meas tran end_pass find v(qp) at=9n
+.meas tran end_fail find v(qf) at=9n
 .end

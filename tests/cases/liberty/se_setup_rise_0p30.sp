@@ -8,7 +8,7 @@
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
-.param t_clk=8u
+.param t_clk=6u
 VDD vdd 0 0.3
 VRB rb 0 PWL(0 0 500n 0 510n 0.3)
 VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.3)
@@ -23,10 +23,10 @@ XF qf clk d si sef rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 2n 12u 0 10n
+.tran 2n 9u 0 10n
 .meas tran cq_ref trig v(clk) val=0.15 rise=1 targ v(qr) val=0.15 rise=1
 .meas tran cq_pass trig v(clk) val=0.15 rise=1 targ v(qp) val=0.15 rise=1
 .meas tran cq_fail trig v(clk) val=0.15 rise=1 targ v(qf) val=0.15 rise=1
-.meas tran end_pass find v(qp) at=12u
-.meas tran end_fail find v(qf) at=12u
+.meas tran end_pass find v(qp) at=9u
+.meas tran end_fail find v(qf) at=9u
 .end

@@ -8,7 +8,7 @@
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
-.param t_clk=8u
+.param t_clk=6u
 VDD vdd 0 0.3
 VRB rb 0 PWL(0 0 500n 0 510n 0.3)
 VCLK clk 0 PWL(0 0 995n 0 1.005u 0.3 1.995u 0.3 2.005u 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.3)
@@ -23,11 +23,11 @@ XF qf clk d sif se rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 2n 12u 0 10n
+.tran 2n 9u 0 10n
 .meas tran q_set find v(qr) at=1.9u
 .meas tran cq_ref trig v(clk) val=0.15 rise=2 targ v(qr) val=0.15 fall=1
 .meas tran cq_pass trig v(clk) val=0.15 rise=2 targ v(qp) val=0.15 fall=1
 .meas tran cq_fail trig v(clk) val=0.15 rise=2 targ v(qf) val=0.15 fall=1
-.meas tran end_pass find v(qp) at=12u
-.meas tran end_fail find v(qf) at=12u
+.meas tran end_pass find v(qp) at=9u
+.meas tran end_fail find v(qf) at=9u
 .end

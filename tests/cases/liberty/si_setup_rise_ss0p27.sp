@@ -10,7 +10,7 @@
 .option reltol=1e-4
 .include dut.spice
 .include params.spice
-.param t_clk=4800u
+.param t_clk=3600u
 VDD vdd 0 0.27
 VRB rb 0 PWL(0 0 300u 0 306u 0.27)
 VCLK clk 0 PWL(0 0 {t_clk-clk_ramp/2} 0 {t_clk+clk_ramp/2} 0.27)
@@ -25,10 +25,10 @@ XF qf clk d sif se rb vdd 0 dut
 CR qr 0 1f
 CP qp 0 1f
 CF qf 0 1f
-.tran 1.2u 7200u 0 6u
+.tran 1.2u 5400u 0 6u
 .meas tran cq_ref trig v(clk) val=0.135 rise=1 targ v(qr) val=0.135 rise=1
 .meas tran cq_pass trig v(clk) val=0.135 rise=1 targ v(qp) val=0.135 rise=1
 .meas tran cq_fail trig v(clk) val=0.135 rise=1 targ v(qf) val=0.135 rise=1
-.meas tran end_pass find v(qp) at=7200u
-.meas tran end_fail find v(qf) at=7200u
+.meas tran end_pass find v(qp) at=5400u
+.meas tran end_fail find v(qf) at=5400u
 .end

@@ -2,7 +2,10 @@
 
 Each deck includes `dut.spice`, which the test writes around the characterized netlist (the
 same single netlist input as the characterizer): `.subckt dut Q CLK D RESET_B VDD VSS` for
-dfr_1, `.subckt dut Q CLK D DE RESET_B VDD VSS` for dfre_1 (the de_* decks); and
+dfr_1, `.subckt dut Q CLK D DE RESET_B VDD VSS` for dfre_1 (the de_* decks),
+`.subckt dut Q CLK D SI SE RESET_B VDD VSS` for sdfr_1 (the se_* and si_* decks), and for
+sdfr_1's D `.subckt dut Q CLK D RESET_B VDD VSS` with SI and SE tied to VSS inside the
+wrapper, so that dfr_1's setup and hold decks run on it unchanged; and
 `params.spice` with `.param` lines: the table point (input ramps, load) and, where a deck
 needs them, offsets taken from the Liberty.
 Thresholds: 50% delay, 20/80% slew; a slew s is a linear ramp of s/0.6 from 0 to 100%.
@@ -71,6 +74,8 @@ Liberty's clk-to-Q within 0.2%.
 | power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 (within 3%: a rise/fall swap fails) |
 | power_1p20.sp, power_ss0p27.sp, power_ff1p32.sp | the same with the table point from params.spice: 1.2 V at (3,3) and (0,0) (clock-pin energy at slew index 3 and 0), ss and ff at (3,3); within 5% |
 | de_setup_rise_*.sp ... de_hold_fall_*.sp | dfre_1: setup and hold on DE (rise and fall) at constraint points (0,3) and (1,1) (setup also (3,1), where a 1.2 V rise/fall swap shows); ss and ff: setup rise and hold rise (3,0), setup fall and hold fall (3,1); D = 0 and Q = 1: DE rising before CLK captures D (Q falls within 1.1x the reference), DE falling before it keeps Q (above 90% of VDD), DE rising after it must leave Q as DE = 0 kept it, DE falling after it must leave the capture of D; Liberty +- margin pass / fail, x2, x0.5 and rise/fall swapped fail |
+| se_setup_rise_*.sp ... si_hold_fall_*.sp | sdfr_1: setup and hold on SE and SI (rise and fall), one constraint point an entry at every corner (liberty.rs, constraint_cases): SE setup rise (3,2) at tt, (3,1) at ss and ff; SE setup fall (3,0); SE hold rise and fall (0,3); SI setup rise (0,3), setup fall (3,0), hold rise (2,3) at tt 0.3 V, (2,0) elsewhere, hold fall (0,3). The settings are ff::Function::constraint_setting's, so that every checked edge makes Q switch (within 1.1x the reference's clk-to-Q): SE with D = 0 and SI = 1: SE rising before CLK captures SI (Q rises from the reset 0), falling before it captures D (Q falls from a 1 set by a first CLK edge), rising after it must leave the capture of D (Q falls), falling after it the capture of SI (Q rises); SI with D = 0 and SE = 1, as D of dfr_1. Liberty +- margin pass / fail; x2, x0.5, rise/fall swapped and the table transposed fail |
+| setup_rise_0p30.sp ... hold_fall_0p30.sp on sdfr_1 | sdfr_1's D through the scan mux, with SI and SE tied low in the wrapper (constraint_setting's setting for D), at tt 0.3 V only: setup rise (0,2), setup fall (3,1), hold rise (0,2), hold fall (0,3); the same plants fail |
 | sta.tcl | OpenSTA times a register-to-register path through each cell (the test writes path.v and the checks from the cell's function statement) |
 | tb_dfr_1.v | Icarus run of the Verilog model |
 
