@@ -25,8 +25,8 @@ naming themselves.
 |---|---|---|
 | sizing | `skaff alpha --device sg13_lv_nmos [--vdd V or --profile P] [--corner tt]`, `skaff size dfr_1 [--profile P] [--cdl FILE]` | crates/skaff/src/sizing/ |
 | layout | `skaff draw dfr_1 [--profile P] -o build/gds` (or `draw all`) | template/, crates/skaff/src/layout/, cells/dfr_1/layout.rs |
-| views | `skaff views dfr_1 [--profile P] [--only layout, timing or untimed] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog; untimed: CDL, LEF and a Verilog model without delays, before characterization) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
-| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
+| views | `skaff views dfr_1 [--profile P] [--only layout, timing, untimed or verilog] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog; untimed: CDL, LEF and a Verilog model without delays, before characterization; verilog: the timed model alone, from the home corner, for a cell characterized corner by corner) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
+| characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--schematic] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [--not-met] [--workers N] [--function-model]`: reports/dfr_1.md on stdout, every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
