@@ -174,19 +174,24 @@ fn dfrs_1_against_a_clear_winning_model_fails() {
 #[test]
 fn dfre_1_against_a_wrong_de_fails() {
     let Some((spec, kit)) = kit() else { return };
-    let d = dfre_1(&spec, &kit);
-    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
-    for (plant, next_state) in [("de_inverted", "(!DE&D)|(DE&IQ)"), ("de_ignored", "D")] {
+    wrong_next_states_fail_on_a_capture(&spec, &kit, &dfre_1(&spec, &kit), &[("de_inverted", "(!DE&D)|(DE&IQ)"), ("de_ignored", "D")]);
+}
+
+/// The extracted cell against models whose next_state is each of `plants` (name, next_state):
+/// each must fail at the typical corner, first on a capture.
+fn wrong_next_states_fail_on_a_capture(spec: &Spec, kit: &Kit, d: &Dut, plants: &[(&str, &str)]) {
+    let corner = &function::functional_corners(spec, PROFILE).unwrap()[0];
+    for &(plant, next_state) in plants {
         let mut wrong = d.f.clone();
         wrong.next_state = next_state.into();
         let dir = build(&format!("{}_{plant}", d.ex.cell));
         let model = VerilogModel::from_function(&wrong, &d.ex.cell, &dir.join("model")).unwrap();
-        let r = function::check(&kit, &d.ex, &d.f, &model, corner, &dir).unwrap();
+        let r = function::check(kit, &d.ex, &d.f, &model, corner, &dir).unwrap();
         println!("{plant} ({next_state}): {}", r.summary());
         for m in r.evaluation.mismatches.iter().take(3) {
             println!("  {}", m.what);
         }
-        assert!(!r.passed(), "dfre_1 passed against a model with next_state {next_state}");
+        assert!(!r.passed(), "{} passed against a model with next_state {next_state}", d.ex.cell);
         assert_eq!(r.evaluation.first_failure(), Some(Failure::FailedCapture), "{plant}");
     }
 }
@@ -203,21 +208,8 @@ fn sdfr_1_function_at_both_corners() {
 #[test]
 fn sdfr_1_against_a_wrong_se_or_si_fails() {
     let Some((spec, kit)) = kit() else { return };
-    let d = sdfr_1(&spec, &kit);
-    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
-    for (plant, next_state) in [("se_inverted", "(!SE&SI)|(SE&D)"), ("se_ignored", "D"), ("si_inverted", "(SE&!SI)|(!SE&D)")] {
-        let mut wrong = d.f.clone();
-        wrong.next_state = next_state.into();
-        let dir = build(&format!("{}_{plant}", d.ex.cell));
-        let model = VerilogModel::from_function(&wrong, &d.ex.cell, &dir.join("model")).unwrap();
-        let r = function::check(&kit, &d.ex, &d.f, &model, corner, &dir).unwrap();
-        println!("{plant} ({next_state}): {}", r.summary());
-        for m in r.evaluation.mismatches.iter().take(3) {
-            println!("  {}", m.what);
-        }
-        assert!(!r.passed(), "sdfr_1 passed against a model with next_state {next_state}");
-        assert_eq!(r.evaluation.first_failure(), Some(Failure::FailedCapture), "{plant}");
-    }
+    let plants = [("se_inverted", "(!SE&SI)|(SE&D)"), ("se_ignored", "D"), ("si_inverted", "(SE&!SI)|(!SE&D)")];
+    wrong_next_states_fail_on_a_capture(&spec, &kit, &sdfr_1(&spec, &kit), &plants);
 }
 
 /// The planted fault of issue 9: skaff_sdfr_1 with D and SE swapped alike in the circuit (so in
