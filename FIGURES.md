@@ -47,6 +47,7 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 
 | item | what is missing | issue |
 |---|---|---|
+| converged pin capacitance of dfrs_1 | tests/liberty.rs committed_figures_are_converged fails on skaff_dfrs_1 tt_0p30V_25C: RESET_B's rise and fall capacitance move 1.9% and 1.2% when every settling window is doubled (gate 0.5%; every other sampled figure of dfrs_1 moves 0.37% or less). The charge a RESET_B move draws keeps growing with the window, about 1% a doubling from 5.6 to 89 us (a slow relaxation, not a steady current): a window of three slots does not define it. A definition that does not depend on a window (the small-signal capacitance at each settled state, or the charge to the DC state after the move) for every cell, and the Liberty regenerated, would close it | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | none |
