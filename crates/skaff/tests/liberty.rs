@@ -374,11 +374,18 @@ fn liberty_regenerates_within_the_gate() {
         let searches = skaff::views::Searches::From(view_dir(c));
         let root = repo_root().join("build/tests/liberty/regen");
         let n = netlist_source::for_cell(&spec, &kit, c, PROFILE, &root.join(c)).unwrap();
-        // Every committed corner (a corner not characterized yet is a row of FIGURES.md).
-        let chars: Vec<_> = committed_corners(c)
-            .iter()
-            .map(|corner| skaff::views::characterize_corner(&spec, &kit, c, &n, corner, characterization::default_workers(), &root, &searches, characterization::Accuracy::default()).unwrap())
-            .collect();
+        // Every committed corner (a corner not characterized yet is a row of FIGURES.md), all
+        // at once, each on half the workers: a corner alone keeps only 2-4 of 8 busy (its
+        // searches wait on their neighbours), and its figures do not depend on its workers.
+        let corners = committed_corners(c);
+        let workers = (characterization::default_workers() / 2).max(1);
+        let chars: Vec<_> = std::thread::scope(|s| {
+            let runs: Vec<_> = corners
+                .iter()
+                .map(|corner| s.spawn(|| skaff::views::characterize_corner(&spec, &kit, c, &n, corner, workers, &root, &searches, characterization::Accuracy::default())))
+                .collect();
+            runs.into_iter().zip(&corners).map(|(h, corner)| h.join().unwrap().unwrap_or_else(|e| panic!("{c} {corner}: {e}"))).collect()
+        });
         println!("regeneration of {c} at {} corners: {:.1} s wall, {:.0} CPU-s in child processes", chars.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
         for ch in &chars {
             record_cost(&ch.cost_line());

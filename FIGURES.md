@@ -35,7 +35,7 @@ step's wall time and CPU seconds, and the Liberty step the cost of every corner 
 | a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 192 CPU-s on 2 workers, 213 on 8 (41 s wall) (3.2x the target): 472 transients (108 searches in 228 runs), 915 k Newton iterations, 410 k time points; skaff_dfre_1: 363 CPU-s (613 transients, 172 searches in 356 runs) | Each search now takes two runs (its committed bracket), but the delay points, pin capacitances and leakage have no bracket to check and run in full: 244 of the 472 transients and more than half the points. |
 | CI time of the core library (about 18 flops x 2 profiles x 6 corners, each corner regenerated from its committed Liberty) | projected from the regenerations CI's Liberty step prints | within 60 minutes on 8 and on 2 cores | 216 corners at 260 CPU-s (skaff_dfr_1's mean over its six corners) to 460 (skaff_dfre_1's), about 78,000 CPU-s: about 160 minutes on 8 cores and 650 on 2 (2.7x and 11x the gate), before the other steps | A regeneration costs 5-8x what the gate allows a corner (60 minutes x 8 cores / 216 corners = 133 CPU-s, 33 on 2 cores); cheaper delay points (above) and a split of CI (a cell's corners regenerated only where its netlist or the characterizer changed) are what would close it. |
 | the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1` (and CI's report step, once a cell; tests/mc.rs for dfr_1 and dfre_1) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); about 2,000 CPU-s for four cells in the report step and 1,050 more in tests/mc.rs | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a search starts at the nominal figure with the nominal slope of its slack (4.6-5.1 runs against 5.4 from the committed bracket alone and about 9 cold), but a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). tests/mc.rs and the report each run the spreads of dfr_1 and dfre_1: comparing the report's spreads with the Liberty instead would save the 1,050. |
-| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | not yet measured as a whole; from its parts about 80-90 minutes on 8 cores (CI's limit is 120) and over 5 hours on 2: two cells took 46 minutes (2,782 s, the last landing); the new cells add 12 regenerations (measured: skaff_dfrs_1 510-560 CPU-s at 0.3 V, skaff_sdfr_1 630-790; fresh 1.2 V corners took 1,650-2,600 CPU-s, so about 1,000-1,300 a regeneration), their hand benches (dfrs_1 430 CPU-s), their reports with 200 Monte Carlo runs and 50 setup/hold draws each, and their sign-off | A regeneration of a new cell costs 4-10x what the gate allows a corner; the Liberty step, about 22,000 CPU-s, is two thirds of CI. Cheaper delay points and searches (above), the spread compared once (tests/mc.rs repeats dfr_1's and dfre_1's, 910 CPU-s) and a split of CI are what would close it. |
+| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | not measured as a whole yet (the last run stopped at the convergence row above). Measured parts on 8 cores: unit to block 9.5 minutes; the 24 regenerations alone 35 minutes wall and 15,500 CPU-s with a cell's corners run at once (skaff_dfr_1 2,090, skaff_dfre_1 3,860, skaff_dfrs_1 4,540, skaff_sdfr_1 4,990; 635-950 CPU-s a corner of a new cell, the 1.2 V corners the dearest); one corner after another, as before, they ran about three times as long. With the hand benches, the convergence sample, the fresh corner, the Monte Carlo and the four reports, about 70-80 minutes on 8 cores (CI's limit is 120) and about 5 hours on 2 | A regeneration of a new cell costs 5-7x what the gate allows a corner, and the Liberty step is about two thirds of CI. What would close it: cheaper delay points and searches (above), the setup/hold spread compared once (tests/mc.rs repeats dfr_1's and dfre_1's, 910 CPU-s), and a split of CI. |
 
 # Not built yet
 
