@@ -48,6 +48,10 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | item | what is missing | issue |
 |---|---|---|
 | converged pin capacitance of dfrs_1 | tests/liberty.rs committed_figures_are_converged fails on skaff_dfrs_1 tt_0p30V_25C: RESET_B's rise and fall capacitance move 1.9% and 1.2% when every settling window is doubled (gate 0.5%; every other sampled figure of dfrs_1 moves 0.37% or less). The charge a RESET_B move draws keeps growing with the window, about 1% a doubling from 5.6 to 89 us (a slow relaxation, not a steady current): a window of three slots does not define it. A definition that does not depend on a window (the small-signal capacitance at each settled state, or the charge to the DC state after the move) for every cell, and the Liberty regenerated, would close it | 9 |
+| non_seq checks of dfrs_1 | the kit's sg13g2_sdfbbp_1 states non_seq_setup_rising / non_seq_hold_rising between SET_B and RESET_B (which release wins); skaff_dfrs_1's Liberty has no such group: the characterizer measures no check between two asynchronous inputs | 9 |
+| scan attributes of sdfr_1 | skaff_sdfr_1's Liberty writes nextstate_type data for SI and SE where the kit writes scan_in and scan_enable, and has no test_cell group (a DFT tool cannot see it as a scan flop) | 9 |
+| SET_B pin capacitance bench | the pin capacitance of skaff_dfrs_1's SET_B is judged only by the Liberty tests' generic checks and the convergence sample, not by a hand-written bench of its own (dfr_1's pins have one) | 9 |
+| sdfr_1 beside sg13g2_sdfrbp_1 | spec [cells.sdfr_1] kit_peer names sg13g2_sdfrbp_1 after sg13g2_sdfbbp_1; reports/sdfr_1.md has the first and the like-for-like sg13g2_sdfrbpq_1, not sg13g2_sdfrbp_1 (the report takes the first kit_peer only) | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | none |
