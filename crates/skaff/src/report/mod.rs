@@ -289,13 +289,14 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
     let slow_reports = pool.run(&checks, |_, (ex, f, model, dir)| function::check(kit, ex, f, model, &slow, dir))?;
 
     // Monte Carlo: each cell at the spec's runs, each kit circuit at PEER_MC_RUNS.
+    let mc_corner = mc::corner(spec, spec.mc.vdd);
     let mc_one = |ex: &Extracted, f: &Function, model: &VerilogModel, runs: usize, mc_dir: &Path| -> Result<McResult> {
         // Outputs of an earlier run with more runs must not sit beside these.
         if mc_dir.exists() {
             std::fs::remove_dir_all(mc_dir)?;
         }
         let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
-        mc::run(kit, ex, f, model, &mc::corner(spec, spec.mc.vdd), &opts, mc_dir)
+        mc::run(kit, ex, f, model, &mc_corner, &opts, mc_dir)
     };
     // Each cell at the spec's runs, with the spread of its setup and hold under the same draws.
     let mut ours_mc = Vec::new();
@@ -303,7 +304,7 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
         let mc_dir = root.join(&d.cell).join("mc").join(&d.extracted.cell);
         let mc = mc_one(&d.extracted, &d.function, &d.model, spec.mc.runs as usize, &mc_dir)?;
         let o = SpreadOptions { runs: mc::MIN_SPREAD_RUNS, seed: spec.mc.seed, workers };
-        let spread = mc::setup_hold_spread(spec, kit, &d.cell, profile, &d.extracted, &mc::corner(spec, spec.mc.vdd), &o, &root.join(&d.cell).join("mc_setup_hold").join(&d.extracted.cell))?;
+        let spread = mc::setup_hold_spread(spec, kit, &d.cell, profile, &d.extracted, &mc_corner, &o, &root.join(&d.cell).join("mc_setup_hold").join(&d.extracted.cell))?;
         ours_mc.push((mc, mc_dir, spread));
     }
     let mut kit_mc = Vec::new();
