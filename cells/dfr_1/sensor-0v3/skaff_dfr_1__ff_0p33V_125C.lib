@@ -241,9 +241,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00302656;
-      rise_capacitance : 0.00302651;
-      fall_capacitance : 0.00302661;
+      capacitance : 0.00205852;
+      rise_capacitance : 0.002059;
+      fall_capacitance : 0.00205804;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00496311;
-      rise_capacitance : 0.00625322;
-      fall_capacitance : 0.003673;
+      capacitance : 0.00160058;
+      rise_capacitance : 0.00171807;
+      fall_capacitance : 0.00148308;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00710297;
-      rise_capacitance : 0.00655548;
-      fall_capacitance : 0.00765047;
+      capacitance : 0.0060397;
+      rise_capacitance : 0.00601433;
+      fall_capacitance : 0.00606506;
       max_transition : 40;
       timing () {
         related_pin : "CLK";

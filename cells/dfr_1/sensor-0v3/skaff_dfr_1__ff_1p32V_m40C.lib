@@ -241,9 +241,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00349918;
-      rise_capacitance : 0.00349874;
-      fall_capacitance : 0.00349961;
+      capacitance : 0.00264091;
+      rise_capacitance : 0.00268702;
+      fall_capacitance : 0.0025948;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00502365;
-      rise_capacitance : 0.00631924;
-      fall_capacitance : 0.00372806;
+      capacitance : 0.00244234;
+      rise_capacitance : 0.00297072;
+      fall_capacitance : 0.00191396;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00813641;
-      rise_capacitance : 0.00754155;
-      fall_capacitance : 0.00873127;
+      capacitance : 0.00734517;
+      rise_capacitance : 0.00741414;
+      fall_capacitance : 0.00727621;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

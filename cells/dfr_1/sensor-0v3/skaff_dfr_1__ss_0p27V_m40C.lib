@@ -241,9 +241,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00286623;
-      rise_capacitance : 0.00286647;
-      fall_capacitance : 0.00286599;
+      capacitance : 0.00188982;
+      rise_capacitance : 0.00188934;
+      fall_capacitance : 0.00189029;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00487056;
-      rise_capacitance : 0.00611083;
-      fall_capacitance : 0.00363028;
+      capacitance : 0.00133099;
+      rise_capacitance : 0.00134656;
+      fall_capacitance : 0.00131541;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00680776;
-      rise_capacitance : 0.00627257;
-      fall_capacitance : 0.00734295;
+      capacitance : 0.00561861;
+      rise_capacitance : 0.00556235;
+      fall_capacitance : 0.00567486;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";

@@ -241,9 +241,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00319834;
-      rise_capacitance : 0.00319819;
-      fall_capacitance : 0.00319849;
+      capacitance : 0.00225946;
+      rise_capacitance : 0.0022694;
+      fall_capacitance : 0.00224952;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00501281;
-      rise_capacitance : 0.00629393;
-      fall_capacitance : 0.00373168;
+      capacitance : 0.00192141;
+      rise_capacitance : 0.0022544;
+      fall_capacitance : 0.00158842;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00755408;
-      rise_capacitance : 0.0069794;
-      fall_capacitance : 0.00812876;
+      capacitance : 0.00664793;
+      rise_capacitance : 0.00672878;
+      fall_capacitance : 0.00656708;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -241,9 +241,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00291816;
-      rise_capacitance : 0.00291814;
-      fall_capacitance : 0.00291818;
+      capacitance : 0.00193753;
+      rise_capacitance : 0.00193714;
+      fall_capacitance : 0.00193792;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00490231;
-      rise_capacitance : 0.00616344;
-      fall_capacitance : 0.00364117;
+      capacitance : 0.0013748;
+      rise_capacitance : 0.00140914;
+      fall_capacitance : 0.00134047;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00692939;
-      rise_capacitance : 0.00636112;
-      fall_capacitance : 0.00749765;
+      capacitance : 0.00573895;
+      rise_capacitance : 0.00568463;
+      fall_capacitance : 0.00579326;
       max_transition : 800;
       timing () {
         related_pin : "CLK";

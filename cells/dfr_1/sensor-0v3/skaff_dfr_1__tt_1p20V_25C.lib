@@ -241,9 +241,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00334637;
-      rise_capacitance : 0.00334624;
-      fall_capacitance : 0.00334651;
+      capacitance : 0.00242853;
+      rise_capacitance : 0.00245469;
+      fall_capacitance : 0.00240237;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -271,9 +271,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00500034;
-      rise_capacitance : 0.00628387;
-      fall_capacitance : 0.00371681;
+      capacitance : 0.00215867;
+      rise_capacitance : 0.00260065;
+      fall_capacitance : 0.00171669;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -326,9 +326,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00783724;
-      rise_capacitance : 0.00725675;
-      fall_capacitance : 0.00841774;
+      capacitance : 0.00698999;
+      rise_capacitance : 0.00709057;
+      fall_capacitance : 0.00688942;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -289,9 +289,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0030257;
-      rise_capacitance : 0.00302569;
-      fall_capacitance : 0.00302572;
+      capacitance : 0.00204793;
+      rise_capacitance : 0.00204819;
+      fall_capacitance : 0.00204768;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -319,9 +319,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00439195;
-      rise_capacitance : 0.00374672;
-      fall_capacitance : 0.00503718;
+      capacitance : 0.00152895;
+      rise_capacitance : 0.00147008;
+      fall_capacitance : 0.00158782;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -375,9 +375,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00376373;
-      rise_capacitance : 0.00369284;
-      fall_capacitance : 0.00383462;
+      capacitance : 0.00324734;
+      rise_capacitance : 0.00324174;
+      fall_capacitance : 0.00325295;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -430,9 +430,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00747216;
-      rise_capacitance : 0.00708536;
-      fall_capacitance : 0.00785896;
+      capacitance : 0.00647485;
+      rise_capacitance : 0.00646054;
+      fall_capacitance : 0.00648915;
       max_transition : 40;
       timing () {
         related_pin : "CLK";

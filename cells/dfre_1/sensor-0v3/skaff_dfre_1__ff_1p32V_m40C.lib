@@ -289,9 +289,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00349883;
-      rise_capacitance : 0.0034984;
-      fall_capacitance : 0.00349926;
+      capacitance : 0.00263752;
+      rise_capacitance : 0.00268264;
+      fall_capacitance : 0.00259241;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -319,9 +319,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.0044673;
-      rise_capacitance : 0.00379051;
-      fall_capacitance : 0.00514408;
+      capacitance : 0.00215217;
+      rise_capacitance : 0.00205059;
+      fall_capacitance : 0.00225375;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -375,9 +375,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00403943;
-      rise_capacitance : 0.00395643;
-      fall_capacitance : 0.00412244;
+      capacitance : 0.00379068;
+      rise_capacitance : 0.00384731;
+      fall_capacitance : 0.00373405;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -430,9 +430,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00850616;
-      rise_capacitance : 0.00807333;
-      fall_capacitance : 0.00893899;
+      capacitance : 0.00783848;
+      rise_capacitance : 0.00791764;
+      fall_capacitance : 0.00775932;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

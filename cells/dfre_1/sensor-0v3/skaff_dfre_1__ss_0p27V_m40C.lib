@@ -289,9 +289,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00286585;
-      rise_capacitance : 0.00286609;
-      fall_capacitance : 0.00286562;
+      capacitance : 0.00189012;
+      rise_capacitance : 0.0018896;
+      fall_capacitance : 0.00189064;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -319,9 +319,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00442199;
-      rise_capacitance : 0.00377351;
-      fall_capacitance : 0.00507046;
+      capacitance : 0.00132779;
+      rise_capacitance : 0.00130738;
+      fall_capacitance : 0.0013482;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -375,9 +375,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00364543;
-      rise_capacitance : 0.00357693;
-      fall_capacitance : 0.00371394;
+      capacitance : 0.00305095;
+      rise_capacitance : 0.00303873;
+      fall_capacitance : 0.00306317;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -430,9 +430,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00717547;
-      rise_capacitance : 0.00680339;
-      fall_capacitance : 0.00754756;
+      capacitance : 0.00606049;
+      rise_capacitance : 0.00601565;
+      fall_capacitance : 0.00610534;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";

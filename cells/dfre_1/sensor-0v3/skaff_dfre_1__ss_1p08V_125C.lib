@@ -289,9 +289,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00319792;
-      rise_capacitance : 0.00319777;
-      fall_capacitance : 0.00319807;
+      capacitance : 0.00225806;
+      rise_capacitance : 0.00226755;
+      fall_capacitance : 0.00224856;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -319,9 +319,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.0045377;
-      rise_capacitance : 0.00386177;
-      fall_capacitance : 0.00521364;
+      capacitance : 0.00175104;
+      rise_capacitance : 0.00173786;
+      fall_capacitance : 0.00176421;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -375,9 +375,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00383251;
-      rise_capacitance : 0.0037554;
-      fall_capacitance : 0.00390963;
+      capacitance : 0.00339248;
+      rise_capacitance : 0.0034168;
+      fall_capacitance : 0.00336816;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -430,9 +430,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00792297;
-      rise_capacitance : 0.00751102;
-      fall_capacitance : 0.00833492;
+      capacitance : 0.00711809;
+      rise_capacitance : 0.00721118;
+      fall_capacitance : 0.007025;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -289,9 +289,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00291825;
-      rise_capacitance : 0.00291823;
-      fall_capacitance : 0.00291827;
+      capacitance : 0.00192808;
+      rise_capacitance : 0.00192758;
+      fall_capacitance : 0.00192857;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -319,9 +319,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00440898;
-      rise_capacitance : 0.003764;
-      fall_capacitance : 0.00505396;
+      capacitance : 0.00135508;
+      rise_capacitance : 0.00132574;
+      fall_capacitance : 0.00138441;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -375,9 +375,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.00368503;
-      rise_capacitance : 0.00361576;
-      fall_capacitance : 0.0037543;
+      capacitance : 0.00310175;
+      rise_capacitance : 0.00308987;
+      fall_capacitance : 0.00311362;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -430,9 +430,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00729959;
-      rise_capacitance : 0.00689358;
-      fall_capacitance : 0.00770561;
+      capacitance : 0.00615781;
+      rise_capacitance : 0.00611613;
+      fall_capacitance : 0.0061995;
       max_transition : 800;
       timing () {
         related_pin : "CLK";

@@ -289,9 +289,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00334233;
-      rise_capacitance : 0.00334184;
-      fall_capacitance : 0.00334283;
+      capacitance : 0.00242614;
+      rise_capacitance : 0.00245162;
+      fall_capacitance : 0.00240065;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -319,9 +319,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00448218;
-      rise_capacitance : 0.00380851;
-      fall_capacitance : 0.00515585;
+      capacitance : 0.00192422;
+      rise_capacitance : 0.00188213;
+      fall_capacitance : 0.00196631;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -375,9 +375,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (DE) {
       direction : input;
       nextstate_type : load;
-      capacitance : 0.0039317;
-      rise_capacitance : 0.00385172;
-      fall_capacitance : 0.00401168;
+      capacitance : 0.00357078;
+      rise_capacitance : 0.00361261;
+      fall_capacitance : 0.00352896;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -430,9 +430,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00819564;
-      rise_capacitance : 0.00777778;
-      fall_capacitance : 0.00861349;
+      capacitance : 0.00747105;
+      rise_capacitance : 0.00758441;
+      fall_capacitance : 0.00735769;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -307,9 +307,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00302717;
-      rise_capacitance : 0.00302665;
-      fall_capacitance : 0.00302769;
+      capacitance : 0.00206007;
+      rise_capacitance : 0.00206072;
+      fall_capacitance : 0.00205941;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -337,9 +337,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00462429;
-      rise_capacitance : 0.00639354;
-      fall_capacitance : 0.00285505;
+      capacitance : 0.0015773;
+      rise_capacitance : 0.00175405;
+      fall_capacitance : 0.00140056;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -392,9 +392,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00500426;
-      rise_capacitance : 0.0046345;
-      fall_capacitance : 0.00537403;
+      capacitance : 0.00470604;
+      rise_capacitance : 0.00460315;
+      fall_capacitance : 0.00480894;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -435,9 +435,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.00182375;
-      rise_capacitance : 0.00182776;
-      fall_capacitance : 0.00181975;
+      capacitance : 0.00128625;
+      rise_capacitance : 0.00128441;
+      fall_capacitance : 0.00128809;
       max_transition : 40;
       timing () {
         related_pin : "CLK";

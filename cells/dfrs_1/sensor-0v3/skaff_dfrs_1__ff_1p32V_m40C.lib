@@ -307,9 +307,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00350003;
-      rise_capacitance : 0.00349913;
-      fall_capacitance : 0.00350092;
+      capacitance : 0.00264025;
+      rise_capacitance : 0.00268459;
+      fall_capacitance : 0.0025959;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,9 +337,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00476278;
-      rise_capacitance : 0.00664225;
-      fall_capacitance : 0.0028833;
+      capacitance : 0.00239126;
+      rise_capacitance : 0.00315028;
+      fall_capacitance : 0.00163223;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -392,9 +392,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00601853;
-      rise_capacitance : 0.00568556;
-      fall_capacitance : 0.0063515;
+      capacitance : 0.00590224;
+      rise_capacitance : 0.00559192;
+      fall_capacitance : 0.00621255;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -435,9 +435,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.00205785;
-      rise_capacitance : 0.00206168;
-      fall_capacitance : 0.00205402;
+      capacitance : 0.00153968;
+      rise_capacitance : 0.00154842;
+      fall_capacitance : 0.00153094;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

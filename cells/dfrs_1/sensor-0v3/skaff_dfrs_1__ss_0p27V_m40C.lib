@@ -307,9 +307,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00286693;
-      rise_capacitance : 0.00286666;
-      fall_capacitance : 0.0028672;
+      capacitance : 0.00189142;
+      rise_capacitance : 0.00189096;
+      fall_capacitance : 0.00189188;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -337,9 +337,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00458051;
-      rise_capacitance : 0.00632426;
-      fall_capacitance : 0.00283676;
+      capacitance : 0.00132636;
+      rise_capacitance : 0.00135244;
+      fall_capacitance : 0.00130028;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -392,9 +392,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00471306;
-      rise_capacitance : 0.00468219;
-      fall_capacitance : 0.00474394;
+      capacitance : 0.00430045;
+      rise_capacitance : 0.00423567;
+      fall_capacitance : 0.00436522;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -435,9 +435,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.00174087;
-      rise_capacitance : 0.00174514;
-      fall_capacitance : 0.00173661;
+      capacitance : 0.0012053;
+      rise_capacitance : 0.00120421;
+      fall_capacitance : 0.0012064;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";

@@ -307,9 +307,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0031991;
-      rise_capacitance : 0.00319846;
-      fall_capacitance : 0.00319975;
+      capacitance : 0.00226069;
+      rise_capacitance : 0.00227056;
+      fall_capacitance : 0.00225082;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,9 +337,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00474461;
-      rise_capacitance : 0.00658677;
-      fall_capacitance : 0.00290245;
+      capacitance : 0.00190015;
+      rise_capacitance : 0.00234085;
+      fall_capacitance : 0.00145944;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -392,9 +392,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00543257;
-      rise_capacitance : 0.00519357;
-      fall_capacitance : 0.00567156;
+      capacitance : 0.005243;
+      rise_capacitance : 0.005031;
+      fall_capacitance : 0.005455;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -435,9 +435,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.00190421;
-      rise_capacitance : 0.00190816;
-      fall_capacitance : 0.00190026;
+      capacitance : 0.00137221;
+      rise_capacitance : 0.00136829;
+      fall_capacitance : 0.00137614;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

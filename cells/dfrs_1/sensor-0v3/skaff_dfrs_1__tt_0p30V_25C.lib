@@ -307,9 +307,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00291936;
-      rise_capacitance : 0.00291885;
-      fall_capacitance : 0.00291987;
+      capacitance : 0.00193905;
+      rise_capacitance : 0.00193868;
+      fall_capacitance : 0.00193942;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -337,9 +337,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00459001;
-      rise_capacitance : 0.00633924;
-      fall_capacitance : 0.00284078;
+      capacitance : 0.00136687;
+      rise_capacitance : 0.00142068;
+      fall_capacitance : 0.00131307;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -392,9 +392,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00482434;
-      rise_capacitance : 0.00464831;
-      fall_capacitance : 0.00500037;
+      capacitance : 0.00442476;
+      rise_capacitance : 0.0043516;
+      fall_capacitance : 0.00449792;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -435,9 +435,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.00176825;
-      rise_capacitance : 0.00177222;
-      fall_capacitance : 0.00176428;
+      capacitance : 0.0012299;
+      rise_capacitance : 0.00122867;
+      fall_capacitance : 0.00123112;
       max_transition : 800;
       timing () {
         related_pin : "CLK";

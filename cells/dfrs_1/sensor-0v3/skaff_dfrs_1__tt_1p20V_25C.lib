@@ -307,9 +307,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00334679;
-      rise_capacitance : 0.00334599;
-      fall_capacitance : 0.00334759;
+      capacitance : 0.00242905;
+      rise_capacitance : 0.00245445;
+      fall_capacitance : 0.00240364;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -337,9 +337,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00473705;
-      rise_capacitance : 0.00659076;
-      fall_capacitance : 0.00288333;
+      capacitance : 0.002127;
+      rise_capacitance : 0.00273188;
+      fall_capacitance : 0.00152213;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -392,9 +392,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00570945;
-      rise_capacitance : 0.00543238;
-      fall_capacitance : 0.00598651;
+      capacitance : 0.00556308;
+      rise_capacitance : 0.005315;
+      fall_capacitance : 0.00581117;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -435,9 +435,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.00198001;
-      rise_capacitance : 0.00198389;
-      fall_capacitance : 0.00197614;
+      capacitance : 0.00144729;
+      rise_capacitance : 0.00144865;
+      fall_capacitance : 0.00144593;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -385,9 +385,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00302621;
-      rise_capacitance : 0.00302616;
-      fall_capacitance : 0.00302626;
+      capacitance : 0.00205778;
+      rise_capacitance : 0.00205814;
+      fall_capacitance : 0.00205741;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -415,9 +415,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00459201;
-      rise_capacitance : 0.00458841;
-      fall_capacitance : 0.00459561;
+      capacitance : 0.00164731;
+      rise_capacitance : 0.00167381;
+      fall_capacitance : 0.00162081;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -471,9 +471,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (SI) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.0045682;
-      rise_capacitance : 0.00412948;
-      fall_capacitance : 0.00500693;
+      capacitance : 0.00155153;
+      rise_capacitance : 0.00150976;
+      fall_capacitance : 0.00159331;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -527,9 +527,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     pin (SE) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00355984;
-      rise_capacitance : 0.00355988;
-      fall_capacitance : 0.00355979;
+      capacitance : 0.00333189;
+      rise_capacitance : 0.00331945;
+      fall_capacitance : 0.00334432;
       max_transition : 40;
       timing () {
         related_pin : "CLK";
@@ -582,9 +582,9 @@ library (skaff_sg13g2_ff_0p33V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0074711;
-      rise_capacitance : 0.00708563;
-      fall_capacitance : 0.00785656;
+      capacitance : 0.0064833;
+      rise_capacitance : 0.00646706;
+      fall_capacitance : 0.00649954;
       max_transition : 40;
       timing () {
         related_pin : "CLK";

@@ -385,9 +385,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00349882;
-      rise_capacitance : 0.00349839;
-      fall_capacitance : 0.00349926;
+      capacitance : 0.0026374;
+      rise_capacitance : 0.0026826;
+      fall_capacitance : 0.00259221;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -415,9 +415,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00467308;
-      rise_capacitance : 0.00466263;
-      fall_capacitance : 0.00468353;
+      capacitance : 0.00230712;
+      rise_capacitance : 0.00245046;
+      fall_capacitance : 0.00216379;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -471,9 +471,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (SI) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00465372;
-      rise_capacitance : 0.00419186;
-      fall_capacitance : 0.00511559;
+      capacitance : 0.00221824;
+      rise_capacitance : 0.00218687;
+      fall_capacitance : 0.00224961;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -527,9 +527,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     pin (SE) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00378921;
-      rise_capacitance : 0.00378887;
-      fall_capacitance : 0.00378956;
+      capacitance : 0.00374823;
+      rise_capacitance : 0.00379335;
+      fall_capacitance : 0.0037031;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -582,9 +582,9 @@ library (skaff_sg13g2_ff_1p32V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00850484;
-      rise_capacitance : 0.00807326;
-      fall_capacitance : 0.00893642;
+      capacitance : 0.00783988;
+      rise_capacitance : 0.00792083;
+      fall_capacitance : 0.00775894;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

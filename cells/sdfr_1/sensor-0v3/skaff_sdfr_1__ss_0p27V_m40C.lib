@@ -385,9 +385,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00286584;
-      rise_capacitance : 0.00286608;
-      fall_capacitance : 0.0028656;
+      capacitance : 0.00189015;
+      rise_capacitance : 0.00188961;
+      fall_capacitance : 0.00189069;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -415,9 +415,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00462042;
-      rise_capacitance : 0.00461791;
-      fall_capacitance : 0.00462293;
+      capacitance : 0.00142773;
+      rise_capacitance : 0.00143411;
+      fall_capacitance : 0.00142135;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -471,9 +471,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (SI) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00459729;
-      rise_capacitance : 0.00415262;
-      fall_capacitance : 0.00504197;
+      capacitance : 0.00133013;
+      rise_capacitance : 0.001312;
+      fall_capacitance : 0.00134826;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -527,9 +527,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     pin (SE) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00344761;
-      rise_capacitance : 0.00344785;
-      fall_capacitance : 0.00344738;
+      capacitance : 0.00313384;
+      rise_capacitance : 0.00311937;
+      fall_capacitance : 0.00314831;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";
@@ -582,9 +582,9 @@ library (skaff_sg13g2_ss_0p27V_m40C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00717564;
-      rise_capacitance : 0.0068031;
-      fall_capacitance : 0.00754817;
+      capacitance : 0.00600598;
+      rise_capacitance : 0.00596054;
+      fall_capacitance : 0.00605142;
       max_transition : 240000;
       timing () {
         related_pin : "CLK";

@@ -385,9 +385,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00319792;
-      rise_capacitance : 0.00319777;
-      fall_capacitance : 0.00319806;
+      capacitance : 0.0022581;
+      rise_capacitance : 0.00226756;
+      fall_capacitance : 0.00224864;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -415,9 +415,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00474544;
-      rise_capacitance : 0.0047383;
-      fall_capacitance : 0.00475258;
+      capacitance : 0.00189305;
+      rise_capacitance : 0.00202811;
+      fall_capacitance : 0.00175799;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -471,9 +471,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (SI) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00472351;
-      rise_capacitance : 0.00426186;
-      fall_capacitance : 0.00518516;
+      capacitance : 0.00178868;
+      rise_capacitance : 0.00181452;
+      fall_capacitance : 0.00176283;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -527,9 +527,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     pin (SE) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00360484;
-      rise_capacitance : 0.00360447;
-      fall_capacitance : 0.0036052;
+      capacitance : 0.00341239;
+      rise_capacitance : 0.00343141;
+      fall_capacitance : 0.00339336;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -582,9 +582,9 @@ library (skaff_sg13g2_ss_1p08V_125C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00792247;
-      rise_capacitance : 0.00751118;
-      fall_capacitance : 0.00833376;
+      capacitance : 0.00710904;
+      rise_capacitance : 0.00721204;
+      fall_capacitance : 0.00700605;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

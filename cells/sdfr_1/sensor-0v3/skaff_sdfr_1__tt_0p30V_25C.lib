@@ -385,9 +385,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00291781;
-      rise_capacitance : 0.00291779;
-      fall_capacitance : 0.00291782;
+      capacitance : 0.00193763;
+      rise_capacitance : 0.00193713;
+      fall_capacitance : 0.00193813;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -415,9 +415,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00460531;
-      rise_capacitance : 0.00460431;
-      fall_capacitance : 0.00460631;
+      capacitance : 0.00146197;
+      rise_capacitance : 0.00147424;
+      fall_capacitance : 0.0014497;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -471,9 +471,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (SI) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00458449;
-      rise_capacitance : 0.00414434;
-      fall_capacitance : 0.00502464;
+      capacitance : 0.00136614;
+      rise_capacitance : 0.00134168;
+      fall_capacitance : 0.00139059;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -527,9 +527,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     pin (SE) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00348489;
-      rise_capacitance : 0.00348496;
-      fall_capacitance : 0.00348481;
+      capacitance : 0.00320212;
+      rise_capacitance : 0.00318586;
+      fall_capacitance : 0.00321838;
       max_transition : 800;
       timing () {
         related_pin : "CLK";
@@ -582,9 +582,9 @@ library (skaff_sg13g2_tt_0p30V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00729724;
-      rise_capacitance : 0.00689145;
-      fall_capacitance : 0.00770302;
+      capacitance : 0.00614095;
+      rise_capacitance : 0.0060967;
+      fall_capacitance : 0.0061852;
       max_transition : 800;
       timing () {
         related_pin : "CLK";

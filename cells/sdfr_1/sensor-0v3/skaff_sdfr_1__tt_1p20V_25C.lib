@@ -385,9 +385,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00334234;
-      rise_capacitance : 0.00334185;
-      fall_capacitance : 0.00334283;
+      capacitance : 0.00242612;
+      rise_capacitance : 0.0024516;
+      fall_capacitance : 0.00240063;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -415,9 +415,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00468816;
-      rise_capacitance : 0.0046795;
-      fall_capacitance : 0.00469682;
+      capacitance : 0.00207384;
+      rise_capacitance : 0.00222998;
+      fall_capacitance : 0.00191771;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -471,9 +471,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (SI) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00466732;
-      rise_capacitance : 0.00420724;
-      fall_capacitance : 0.00512739;
+      capacitance : 0.00197571;
+      rise_capacitance : 0.00198762;
+      fall_capacitance : 0.0019638;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -527,9 +527,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     pin (SE) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00369326;
-      rise_capacitance : 0.00369286;
-      fall_capacitance : 0.00369365;
+      capacitance : 0.00356258;
+      rise_capacitance : 0.00359184;
+      fall_capacitance : 0.00353333;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -582,9 +582,9 @@ library (skaff_sg13g2_tt_1p20V_25C) {
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00819489;
-      rise_capacitance : 0.0077778;
-      fall_capacitance : 0.00861199;
+      capacitance : 0.00746892;
+      rise_capacitance : 0.00758927;
+      fall_capacitance : 0.00734857;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -1,7 +1,9 @@
-* Independent bench: pin capacitance at 0.27 V ss -40 C; input slew 3 us (ramp 5 us), 1 fF.
+* Independent bench: pin capacitance at 0.27 V ss -40 C; input slew 1.5 us (ramp 2.5 us), 1 fF.
 * Sixteen 2.4 ms slots; in slot k one input moves at 2.4k+0.06 ms. The charge each input source
-* gives over its slot, over VDD, is that transition's capacitance; a pin's rise (fall) capacitance is
-* the mean over its rising (falling) transitions. Slots: 1 D+ 2 CLK+ 3 D- 4 CLK- 5 RESET_B+
+* gives over its ramp (0 to 100%), over VDD, is that transition's
+* capacitance (the charge the driver moves while it switches); a pin's rise (fall) capacitance
+* is the mean over its rising (falling) transitions. The step is at most 1/20 of a ramp.
+* Slots: 1 D+ 2 CLK+ 3 D- 4 CLK- 5 RESET_B+
 * 6 D+ 7 D- 8 CLK+ (captures 0) 9 D+ 10 CLK- 11 CLK+ (captures 1) 12 D- 13 CLK- 14 D+ 15 RESET_B-.
 * The stimulus of walk_0p30.sp on a 600x longer time scale (ss delays are 500-640x those at
 * tt 0.3 V, slews 300x).
@@ -10,25 +12,32 @@
 .option reltol=1e-4
 .include dut.spice
 VDD vdd 0 0.27
-VD d 0 PWL(0 0 2457.5u 0 2462.5u 0.27 7257.5u 0.27 7262.5u 0 14457.5u 0 14462.5u 0.27 16857.5u 0.27 16862.5u 0 21657.5u 0 21662.5u 0.27 28857.5u 0.27 28862.5u 0 33657.5u 0 33662.5u 0.27)
-VCLK clk 0 PWL(0 0 4857.5u 0 4862.5u 0.27 9657.5u 0.27 9662.5u 0 19257.5u 0 19262.5u 0.27 24057.5u 0.27 24062.5u 0 26457.5u 0 26462.5u 0.27 31257.5u 0.27 31262.5u 0)
-VRB rb 0 PWL(0 0 12057.5u 0 12062.5u 0.27 36057.5u 0.27 36062.5u 0)
+VD d 0 PWL(0 0 2458.75u 0 2461.25u 0.27 7258.75u 0.27 7261.25u 0 14458.75u 0 14461.25u 0.27 16858.75u 0.27 16861.25u 0 21658.75u 0 21661.25u 0.27 28858.75u 0.27 28861.25u 0 33658.75u 0 33661.25u 0.27)
+VCLK clk 0 PWL(0 0 4858.75u 0 4861.25u 0.27 9658.75u 0.27 9661.25u 0 19258.75u 0 19261.25u 0.27 24058.75u 0.27 24061.25u 0 26458.75u 0 26461.25u 0.27 31258.75u 0.27 31261.25u 0)
+VRB rb 0 PWL(0 0 12058.75u 0 12061.25u 0.27 36058.75u 0.27 36061.25u 0)
 X1 q clk d rb vdd 0 dut
 CL q 0 1f
-.tran 3u 38400u 0 3u
-.meas tran qd1 integ i(vd) from=2400u to=4800u
-.meas tran qd3 integ i(vd) from=7200u to=9600u
-.meas tran qd6 integ i(vd) from=14400u to=16800u
-.meas tran qd7 integ i(vd) from=16800u to=19200u
-.meas tran qd9 integ i(vd) from=21600u to=24000u
-.meas tran qd12 integ i(vd) from=28800u to=31200u
-.meas tran qd14 integ i(vd) from=33600u to=36000u
-.meas tran qclk2 integ i(vclk) from=4800u to=7200u
-.meas tran qclk4 integ i(vclk) from=9600u to=12000u
-.meas tran qclk8 integ i(vclk) from=19200u to=21600u
-.meas tran qclk10 integ i(vclk) from=24000u to=26400u
-.meas tran qclk11 integ i(vclk) from=26400u to=28800u
-.meas tran qclk13 integ i(vclk) from=31200u to=33600u
-.meas tran qrb5 integ i(vrb) from=12000u to=14400u
-.meas tran qrb15 integ i(vrb) from=36000u to=38400u
+* RESET_B's rise is measured on a second flop, from the operating point: X2's RESET_B rises
+* in slot 1 with CLK and D low (the state of slot 5, settled, as the Liberty defines a move's
+* start). In slot 5 an inner node of the reset stack has not settled since the clock fell
+* (at 1.2 V the charge differs 2.7%, and moves further with slots 10x longer).
+X2 q2 0 0 rb2 vdd 0 dut
+CL2 q2 0 1f
+VRB2 rb2 0 PWL(0 0 2458.75u 0 2461.25u 0.27)
+.tran 0.125u 38400u 0 0.125u
+.meas tran qd1 integ i(vd) from=2458.75u to=2461.25u
+.meas tran qd3 integ i(vd) from=7258.75u to=7261.25u
+.meas tran qd6 integ i(vd) from=14458.75u to=14461.25u
+.meas tran qd7 integ i(vd) from=16858.75u to=16861.25u
+.meas tran qd9 integ i(vd) from=21658.75u to=21661.25u
+.meas tran qd12 integ i(vd) from=28858.75u to=28861.25u
+.meas tran qd14 integ i(vd) from=33658.75u to=33661.25u
+.meas tran qclk2 integ i(vclk) from=4858.75u to=4861.25u
+.meas tran qclk4 integ i(vclk) from=9658.75u to=9661.25u
+.meas tran qclk8 integ i(vclk) from=19258.75u to=19261.25u
+.meas tran qclk10 integ i(vclk) from=24058.75u to=24061.25u
+.meas tran qclk11 integ i(vclk) from=26458.75u to=26461.25u
+.meas tran qclk13 integ i(vclk) from=31258.75u to=31261.25u
+.meas tran qrb1 integ i(vrb2) from=2458.75u to=2461.25u
+.meas tran qrb15 integ i(vrb) from=36058.75u to=36061.25u
 .end

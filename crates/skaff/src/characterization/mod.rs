@@ -435,10 +435,10 @@ const STEPS_PER_TRANSITION: f64 = 15.0;
 /// fastest slew and 0.3 pF, a step of a hundred-and-fiftieth of the loaded delay, 20 ps, left
 /// the internal energy of Q falling 0.45% short; 10 ps, 0.07%).
 const STEPS_PER_UNLOADED_DELAY: f64 = 20.0;
-/// Time points the input's ramp at least in a pin capacitance's move (and a hundredth of a
-/// delay): the charge flows during the ramp, a hundredth of a delay at 0.3 V and the fastest
-/// slew; with two or three points in it, the charge moved by 0.5% with where the steps fell.
-const CAP_STEPS_PER_RAMP: f64 = 10.0;
+/// Time points the input's ramp at least in a pin capacitance's move: the charge is
+/// integrated over the ramp, and its first step after the ramp's corner is half lost to the
+/// trapezoid (10 points: halving the step moved dfrs_1's capacitances 0.23% at 0.3 V).
+const CAP_STEPS_PER_RAMP: f64 = 20.0;
 /// Time points an estimated delay (at the clock's slew) at least in a constraint or pulse-width
 /// search and its reference: a search turns an error of clk-to-Q into one of the constraint
 /// (at 0.3 V, with fifty a delay, halving the step moved constraints by 2 ns, four grid steps).

@@ -228,35 +228,33 @@ pub fn moves(roles: &Roles) -> Result<Vec<(State, usize, bool, State)>> {
 }
 
 /// The charge one input move draws from its source (C): from the settled state before it,
-/// the pin ramps at the fastest slew, and its source's current is integrated over three slots
-/// of the fastest delay point (times the settling factor), less the settled current of the
-/// state after it (DC, from `held`) over that window: a pin that drives a transparent latch
-/// carries a steady current that is not capacitance.
+/// the pin ramps at the fastest slew, and its source's current is integrated over the ramp
+/// itself (0 to 100%), less the settled current of the state after it (DC, from `held`) over
+/// the ramp: a pin that drives a transparent latch carries a steady current that is not
+/// capacitance. Why the ramp: that is the charge the driving stage moves while it switches,
+/// which is what its delay sees; after the ramp the driver holds a rail. A longer window is not
+/// a definition at 0.3 V: inner nodes discharged through subthreshold devices relax
+/// logarithmically, and their coupling to the pin grows a window's charge about 1% for every
+/// doubling (dfrs_1's RESET_B: 1.50 fF over 5.6 us, 1.57 fF over 89 us). The bench stops half a
+/// ramp after it: the state the move reaches is the DC state `held` checked, and the delay
+/// points and the extracted function check see the cell respond.
 pub fn move_charge(ctx: &Ctx, session: &mut Session, m: &(State, usize, bool, State), n: usize) -> Result<f64> {
     let roles = &ctx.roles;
     let held = ctx.held.as_ref().expect("the settled states are known before the pin capacitances");
     let (before, k, to, after) = m;
     let s = ctx.fast();
     let load = ctx.loads[0];
-    let base = 3.0 * ctx.base_slot(s, load);
-    let window = base * ctx.accuracy.settle;
     let f = ctx.ramp(s);
     let pin = &roles.inputs[*k];
     let mut b = ctx.bench_at(&format!("pin capacitance: {pin} to {}", *to as u8), load, before)?;
-    b.ramp(pin, LEAD * base + f / 2.0, ctx.volts(*to), f)?;
+    let start = LEAD * 3.0 * ctx.base_slot(s, load);
+    b.ramp(pin, start + f / 2.0, ctx.volts(*to), f)?;
     let src = format!("i(v{})", pin.to_lowercase());
-    b.meas_integ("c", &src, 0.0, window);
-    b.meas_at("q", &Bench::v_out(&roles.outputs[0].0), window);
-    b.tstop = window;
+    b.meas_integ("c", &src, start, start + f);
+    b.tstop = start + 1.5 * f;
     b.tmax = ctx.accuracy.step * (ctx.scale.est(s, load) / STEPS_PER_DELAY).min(f / CAP_STEPS_PER_RAMP);
     let o = ctx.run(session, &format!("cap_{n}_{}_{}.sp", pin.to_lowercase(), *to as u8), &b)?;
-    let v = ctx.vdd();
-    let qv = o.get("q")?;
-    let high = roles.out_level(0, after.iq);
-    if (high && qv < 0.9 * v) || (!high && qv > 0.1 * v) {
-        return Err(Error::Tool(format!("{}: {} is {qv} V after moving {pin}, expected {}", o.deck.display(), roles.outputs[0].0, high as u8)));
-    }
-    Ok(o.get("c")? - held.pin_current(after, pin)? * window)
+    Ok(o.get("c")? - held.pin_current(after, pin)? * f)
 }
 
 /// Pin capacitances (pin, rise, fall) from the charges of the walk's moves: |charge| / VDD,

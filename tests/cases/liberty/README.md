@@ -37,9 +37,11 @@ constraints off the diagonal (a transposed table shows) where x2, x0.5, the rise
 the figure (liberty.rs, constraint_cases); pulse widths at slew index 2, where the bench lies
 within 2% of the Liberty (a width 15% off is told only while the bench is within 3.5%).
 
-Steps: at most 10 ns (0.3 V) and 10 ps (1.2 V; 5 ps for delays and energies);
+Steps: at most 10 ns (0.3 V) and 10 ps (1.2 V; 5 ps for delays and energies; the walk a twentieth
+of its ramp, 0.4 ns and 1.5 ps);
 a finer step moves no figure by more than 0.5%. At ss at most 6 us (3 us for energies, pulse
-widths and the walk; 12 us in the leakage hold), at ff 5 ps (20 ns in the leakage hold):
+widths; the walk a twentieth of its ramp; 12 us in the leakage hold), at ff 5 ps (the walk 1.5 ps;
+20 ns in the leakage hold):
 halving the step moves no figure of the new corners by more than 0.5%: delays, transitions,
 energies, capacitances and leakage by at most 0.3%, the constraint each bench places (where it
 flips from fail to pass, searched to 0.03%) by at most 0.3% (ss) and 0.4% (ff), the pulse
@@ -71,7 +73,7 @@ Liberty's clk-to-Q within 0.2%.
 | setup_rise_*.sp ... removal_*.sp | setup, hold (rise and fall), recovery, removal at constraint points (0,3) and (1,1) (recovery (2,1)); ss and ff: setup (0,3), hold rise (0,2), hold fall (0,3), recovery (0,3), removal (3,0): Liberty +- margin pass / fail |
 | mpw_0p30.sp, mpw_1p20.sp, mpw_ff1p32.sp | min_pulse_width at slew index 0 and 1 (ff: 2) (`ramp` and widths from params.spice): CLK high and CLK low each capturing a 1 and a 0, RESET_B low clearing a held 1 with CLK high and low; the Liberty's width +10% passes, -10% fails |
 | mpw_states_ss0p27.sp, mpw_ss0p27.sp | the same at ss, slew index 2, from settled states (above) |
-| walk_*.sp, leakage_*.sp | pin capacitances (rise, fall); leakage of four states, held 40 us (ss: 24 ms) |
+| walk_*.sp, leakage_*.sp | pin capacitances (rise, fall): the charge each input source gives over its ramp at the fastest slew (ss: 2.5 us), the step a twentieth of the ramp, RESET_B's rise on a second flop from the operating point; within 1% (the bench lies within 0.5%); leakage of four states, held 40 us (ss: 24 ms) |
 | power_0p30.sp | internal energy of the CLK->Q rise and fall at (3,3), clock-pin energy at slew index 3 (within 3%: a rise/fall swap fails) |
 | power_1p20.sp, power_ss0p27.sp, power_ff1p32.sp | the same with the table point from params.spice: 1.2 V at (3,3) and (0,0) (clock-pin energy at slew index 3 and 0), ss and ff at (3,3); within 5% |
 | de_setup_rise_*.sp ... de_hold_fall_*.sp | dfre_1: setup and hold on DE (rise and fall) at constraint points (0,3) and (1,1) (setup also (3,1), where a 1.2 V rise/fall swap shows); ss and ff: setup rise and hold rise (3,0), setup fall and hold fall (3,1); D = 0 and Q = 1: DE rising before CLK captures D (Q falls within 1.1x the reference), DE falling before it keeps Q (above 90% of VDD), DE rising after it must leave Q as DE = 0 kept it, DE falling after it must leave the capture of D; Liberty +- margin pass / fail, x2, x0.5 and rise/fall swapped fail |
