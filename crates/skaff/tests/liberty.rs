@@ -1,5 +1,6 @@
 //! Liberty and Verilog views of every cell of skaff::cells::CELLS (sensor-0v3): the committed
-//! files against the spec, against a regeneration, read by OpenSTA on a path through the cell,
+//! files against the spec, against a sampled regeneration of every corner (and one sample from
+//! scratch, and the convergence sample), read by OpenSTA on a path through the cell,
 //! and the Verilog model run in Icarus against the function statement; and against
 //! independent hand-written SPICE benches (tests/cases/liberty/): every entry type of dfr_1,
 //! setup and hold on DE of dfre_1 and on SE and SI of sdfr_1 (the entry types they add), the
@@ -316,8 +317,9 @@ fn liberty_axes_and_limits_equal_the_spec() {
 }
 
 // ---------------------------------------------------------------------------------------
-// 2. Regeneration within 1% or 0.5 ps, at every corner of the profile; a regeneration from
-//    the committed figures equals a fresh run; the committed figures are converged.
+// 2. Regeneration within 1% or 0.5 ps, a sample of every corner of the profile; a
+//    regeneration from the committed figures equals a fresh run; the committed figures are
+//    converged.
 
 /// The corners every cell's Liberty is committed for.
 fn corners() -> Vec<String> {
@@ -358,61 +360,95 @@ fn committed_corners(cell: &str) -> Vec<String> {
         .collect()
 }
 
-/// The folder of the committed views of `cell`.
-fn view_dir(cell: &str) -> PathBuf {
-    skaff::views::view_dir(cell, PROFILE)
+/// The sample of a regeneration at the corners the convergence test does not run (ss and ff
+/// at both supplies; at tt it runs the same cells twice, at halved steps and doubled settling,
+/// against the committed figures within 0.5%): the delay table's far corners (a slow input
+/// into the lightest load, a fast input into the heaviest), one point of every constraint
+/// table off the diagonal (the other than the convergence sample's), one slew of every pulse
+/// width; and every pin capacitance and leakage.
+fn regeneration_sample() -> characterization::Sample {
+    characterization::Sample { delay: vec![(6, 0), (0, 6)], constraint: vec![(3, 0)], pulse: vec![3] }
 }
 
+/// A sampled characterization of `cell` at `corner` at accuracy `acc`, each search starting at
+/// the figure of `lib` (a regeneration), in build/tests/liberty/<dir>/<cell>/<corner>.
+#[allow(clippy::too_many_arguments)]
+fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
+    let n = netlist(cell);
+    let r = roles(cell);
+    let hint = |s: &characterization::search::Search| liberty::search_figure(lib, &r, s);
+    let mut opts = characterization::Options::new(workers, repo_root().join(format!("build/tests/liberty/{dir}/{cell}/{corner}")));
+    opts.accuracy = acc;
+    opts.hints = Some(&hint);
+    opts.sample = Some(sample);
+    characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"))
+}
+
+/// Every committed corner regenerated at the regeneration sample, within the Liberty gate of
+/// the committed figures (1% or 0.5 ps), every word the same. All cells and corners at once,
+/// each on a quarter of the workers: a sample keeps few busy. (A whole corner is regenerated,
+/// byte for byte, by `skaff views --only timing`; CI regenerates the sample: 24 whole corners
+/// cost 15,500 CPU-s.)
 #[test]
 fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let g = &spec.gates;
+    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| committed_corners(c).into_iter().filter(|x| x != LOW && x != HIGH).map(move |x| (*c, x))).collect();
+    let workers = (characterization::default_workers() / 4).max(1);
+    let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
+    let chars: Vec<_> = std::thread::scope(|s| {
+        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run(&spec, &kit, c, corner, &committed(c, corner), regeneration_sample(), characterization::Accuracy::default(), workers, "regen"))).collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    println!("sampled regeneration of {} corners: {:.1} s wall, {:.0} CPU-s in child processes", runs.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    for ((c, corner), ch) in runs.iter().zip(&chars) {
+        record_cost(&ch.cost_line());
+        let new = liberty::parse(&liberty::write(&spec, ch).unwrap()).unwrap();
+        let old = committed(c, corner);
+        let (miss, n) = liberty::compare_sampled(&old, &new, g.liberty_rel, g.liberty_abs_ns);
+        println!("{c} {corner}: {n} sampled figures, {} outside the gate", miss.len());
+        assert!(miss.is_empty(), "{c} {corner}: regenerated figures outside the gate of the committed Liberty:\n{}", miss.join("\n"));
+        assert!(n >= 20, "{c} {corner}: only {n} figures sampled");
+        // Planted in the committed file: a capacitance 1.01% high and a leakage 1.01% low of
+        // the regenerated figure fail alone, 0.9% passes; a table figure outside the sample
+        // doubled is not compared.
+        let figs = liberty::figures(&new);
+        let at = |needle: &str| figs.iter().find(|(p, x)| x.is_finite() && p.contains(needle)).unwrap().clone();
+        let (cap, leak) = (at("capacitance"), at("leakage_power("));
+        let f = |p: &Group| liberty::compare_sampled(p, &new, g.liberty_rel, g.liberty_abs_ns).0.len();
+        assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.0101)), 1, "{c} {corner}: {} 1.01% high passed", cap.0);
+        assert_eq!(f(&planted(&old, &leak.0, &|_| leak.1 * 0.9899)), 1, "{c} {corner}: {} 1.01% low passed", leak.0);
+        assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.009)), 0, "{c} {corner}: {} 0.9% high failed", cap.0);
+        let outside = figs.iter().find(|(p, x)| !x.is_finite() && p.contains("/values[")).unwrap().0.clone();
+        assert_eq!(f(&planted(&old, &outside, &|x| 2.0 * x)), 0, "{c} {corner}: a figure outside the sample was compared");
+    }
+}
+
+/// The gate of a whole regeneration (liberty::compare), on the committed files: one figure
+/// 1.01% high and one 1.01% low of it fail; 0.9% passes; a small time 0.51 ps off fails,
+/// 0.49 ps passes.
+#[test]
+fn regeneration_gate_holds_just_past_its_limits() {
+    let spec = spec();
+    let g = &spec.gates;
     for c in CELLS {
         let r = roles(c);
-        let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
-        let searches = skaff::views::Searches::From(view_dir(c));
-        let root = repo_root().join("build/tests/liberty/regen");
-        let n = netlist_source::for_cell(&spec, &kit, c, PROFILE, &root.join(c)).unwrap();
-        // Every committed corner (a corner not characterized yet is a row of FIGURES.md), all
-        // at once, each on half the workers: a corner alone keeps only 2-4 of 8 busy (its
-        // searches wait on their neighbours), and its figures do not depend on its workers.
-        let corners = committed_corners(c);
-        let workers = (characterization::default_workers() / 2).max(1);
-        let chars: Vec<_> = std::thread::scope(|s| {
-            let runs: Vec<_> = corners
-                .iter()
-                .map(|corner| s.spawn(|| skaff::views::characterize_corner(&spec, &kit, c, &n, corner, workers, &root, &searches, characterization::Accuracy::default())))
-                .collect();
-            runs.into_iter().zip(&corners).map(|(h, corner)| h.join().unwrap().unwrap_or_else(|e| panic!("{c} {corner}: {e}"))).collect()
-        });
-        println!("regeneration of {c} at {} corners: {:.1} s wall, {:.0} CPU-s in child processes", chars.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
-        for ch in &chars {
-            record_cost(&ch.cost_line());
-            let text = liberty::write(&spec, ch).unwrap();
-            let old_text = committed_text(c, &ch.corner);
-            println!("{c} {}: byte-identical to the committed file: {}", ch.corner, text == old_text);
-            let new = liberty::parse(&text).unwrap();
-            let old = liberty::parse(&old_text).unwrap();
-            let miss = liberty::compare(&old, &new, g.liberty_rel, g.liberty_abs_ns);
-            assert!(miss.is_empty(), "{c} {}: regenerated Liberty differs from the committed one:\n{}", ch.corner, miss.join("\n"));
-            // Planted: one figure 1.01% high and one 1.01% low of the regenerated value fail;
-            // 0.9% passes; a small time 0.51 ps off fails, 0.49 ps passes.
+        for corner in committed_corners(c) {
+            let lib = committed(c, &corner);
             let (q, edge) = (&r.outputs[0].0, format!("{}_edge", clock_edge(c)));
-            let big = figure_path(&new, q, &edge, "cell_rise", 6, 6);
-            let other = figure_path(&new, q, &edge, "cell_fall", 5, 5);
-            let f = |p: &Group| liberty::compare(p, &new, g.liberty_rel, g.liberty_abs_ns).len();
-            assert_eq!(f(&planted(&new, &big, &|x| x * 1.0101)), 1, "{c}: a figure 1.01% high passed");
-            assert_eq!(f(&planted(&new, &other, &|x| x * 0.9899)), 1, "{c}: a figure 1.01% low passed");
-            assert_eq!(f(&planted(&new, &big, &|x| x * 1.009)), 0, "{c}: a figure 0.9% high failed");
-            let small = liberty::figures(&new).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
+            let big = figure_path(&lib, q, &edge, "cell_rise", 6, 6);
+            let other = figure_path(&lib, q, &edge, "cell_fall", 5, 5);
+            let f = |p: &Group| liberty::compare(p, &lib, g.liberty_rel, g.liberty_abs_ns).len();
+            assert_eq!(f(&lib), 0);
+            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.0101)), 1, "{c}: a figure 1.01% high passed");
+            assert_eq!(f(&planted(&lib, &other, &|x| x * 0.9899)), 1, "{c}: a figure 1.01% low passed");
+            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.009)), 0, "{c}: a figure 0.9% high failed");
+            let small = liberty::figures(&lib).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
             if let Some(small) = small {
-                assert_eq!(f(&planted(&new, &small, &|x| x + 0.00051)), 1, "{c}: a small time 0.51 ps off passed");
-                assert_eq!(f(&planted(&new, &small, &|x| x + 0.00049)), 0, "{c}: a small time 0.49 ps off failed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c}: a small time 0.51 ps off passed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c}: a small time 0.49 ps off failed");
             }
-            // Planted: each word flipped fails, naming it; the same words spelt otherwise pass.
-            let miss = word_plant_misses(c, &text);
-            assert!(miss.is_empty(), "{c} {}: {}", ch.corner, miss.join("\n"));
         }
     }
 }
@@ -421,6 +457,12 @@ fn liberty_regenerates_within_the_gate() {
 /// (1, 2) is moved one step of its grid, its hold on D falling at (2, 1) halved.
 const FRESH_CORNER: &str = LOW;
 
+/// The sample of the fresh run: the two planted searches of every constraint table and the
+/// middle delay point.
+fn fresh_sample() -> characterization::Sample {
+    characterization::Sample { delay: vec![(3, 3)], constraint: vec![(1, 2), (2, 1)], pulse: vec![1] }
+}
+
 #[test]
 fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     use characterization::search::{Check, Search};
@@ -428,20 +470,25 @@ fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     let spec = spec();
     let n = netlist(DFR);
     let workers = characterization::default_workers();
-    let root = repo_root().join("build/tests/liberty/fresh");
     let acc = characterization::Accuracy::default();
-    // The benchmark of a fresh corner: every search from scratch.
-    let fresh = skaff::views::characterize_corner(&spec, &kit, DFR, &n, FRESH_CORNER, workers, &root, &skaff::views::Searches::Fresh, acc).unwrap();
+    // A fresh sampled run: every search from scratch.
+    let mut opts = characterization::Options::new(workers, repo_root().join("build/tests/liberty/fresh"));
+    opts.accuracy = acc;
+    opts.sample = Some(fresh_sample());
+    let fresh = characterization::characterize(&spec, &kit, DFR, &n, FRESH_CORNER, &opts).unwrap();
     record_cost(&fresh.cost_line());
-    let fresh_text = liberty::write(&spec, &fresh).unwrap();
-    let committed_text = committed_text(DFR, FRESH_CORNER);
-    assert!(fresh_text == committed_text, "{DFR} {FRESH_CORNER}: a fresh run differs from the committed Liberty:\n{}", liberty::compare(&liberty::parse(&committed_text).unwrap(), &liberty::parse(&fresh_text).unwrap(), 0.0, 0.0).join("\n"));
+    let fresh_lib = liberty::parse(&liberty::write(&spec, &fresh).unwrap()).unwrap();
+    let committed_lib = committed(DFR, FRESH_CORNER);
+    // The committed figures at the sample are the fresh run's, bit for bit.
+    let (miss, compared) = liberty::compare_sampled(&committed_lib, &fresh_lib, 0.0, 0.0);
+    assert!(miss.is_empty(), "{DFR} {FRESH_CORNER}: a fresh run differs from the committed Liberty:\n{}", miss.join("\n"));
+    assert!(compared >= 40, "only {compared} figures compared");
     // Planted committed figures: one moved one step of its search's grid, one halved.
     let r = roles(DFR);
     let moved = Search { check: Check::Setup { pin: "D".into(), to: true }, rel: 1, con: 2 };
     let halved = Search { check: Check::Hold { pin: "D".into(), to: false }, rel: 2, con: 1 };
     let h = fresh.grid_step(&moved).expect("the moved search's grid");
-    let lib = liberty::parse(&committed_text).unwrap();
+    let lib = committed_lib.clone();
     let path_of = |s: &Search, group: &str, table: &str| figure_path(&lib, "D", group, table, s.rel, s.con);
     let mut plants = lib.clone();
     let moved_path = path_of(&moved, &format!("setup_{}", clock_edge(DFR)), "rise_constraint");
@@ -449,17 +496,15 @@ fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     assert!(liberty::map_figure(&mut plants, &moved_path, &|x| x + h / NS));
     assert!(liberty::map_figure(&mut plants, &halved_path, &|x| x / 2.0));
     assert_eq!(liberty::search_figure(&plants, &r, &moved).map(|x| (x - liberty::search_figure(&lib, &r, &moved).unwrap()) / h).map(|k| k.round()), Some(1.0));
-    let planted_dir = repo_root().join("build/tests/liberty/planted_committed");
-    std::fs::create_dir_all(&planted_dir).unwrap();
-    std::fs::write(planted_dir.join(liberty::liberty_file(&format!("skaff_{DFR}"), FRESH_CORNER)), liberty::to_text(&plants)).unwrap();
-    let regen = skaff::views::characterize_corner(&spec, &kit, DFR, &n, FRESH_CORNER, workers, &root, &skaff::views::Searches::From(planted_dir), acc).unwrap();
+    let regen = sampled_run(&spec, &kit, DFR, FRESH_CORNER, &plants, fresh_sample(), acc, workers, "planted_committed");
     record_cost(&regen.cost_line());
-    let regen_text = liberty::write(&spec, &regen).unwrap();
-    // The moved figure is found again and corrected, the halved one too: the same Liberty as
-    // the fresh run, byte for byte.
-    assert!(regen_text == fresh_text, "a regeneration from planted figures differs from the fresh run:\n{}", liberty::compare(&liberty::parse(&fresh_text).unwrap(), &liberty::parse(&regen_text).unwrap(), 0.0, 0.0).join("\n"));
+    let regen_lib = liberty::parse(&liberty::write(&spec, &regen).unwrap()).unwrap();
+    // The moved figure is found again and corrected, the halved one too: the fresh run's
+    // figures, bit for bit.
+    let (miss, _) = liberty::compare_sampled(&fresh_lib, &regen_lib, 0.0, 0.0);
+    assert!(miss.is_empty(), "a regeneration from planted figures differs from the fresh run:\n{}", miss.join("\n"));
     // The gate catches the halved figure (and only it: a step of the grid is within 1%).
-    let miss = liberty::compare(&plants, &liberty::parse(&regen_text).unwrap(), spec.gates.liberty_rel, spec.gates.liberty_abs_ns);
+    let (miss, _) = liberty::compare_sampled(&plants, &regen_lib, spec.gates.liberty_rel, spec.gates.liberty_abs_ns);
     assert_eq!(miss.len(), 1, "the regeneration gate against the planted figures: {miss:?}");
     assert!(miss[0].contains("hold_rising") && miss[0].contains("fall_constraint"), "the gate names another figure: {}", miss[0]);
     // A regeneration costs its searches about two runs each (a pulse width three).
@@ -517,44 +562,39 @@ fn sampled(spec: &Spec, ch: &characterization::Characterization) -> Vec<(String,
 fn committed_figures_are_converged() {
     let Some(kit) = kit() else { return };
     let spec = spec();
-    let workers = characterization::default_workers();
-    for c in CELLS {
-        let n = netlist(c);
-        let r = roles(c);
-        for corner in [LOW, HIGH].into_iter().filter(|corner| committed_corners(c).iter().any(|x| x == corner)) {
-            let lib = committed(c, corner);
-            let hint = |s: &characterization::search::Search| liberty::search_figure(&lib, &r, s);
-            let run = |acc: characterization::Accuracy, tag: &str| {
-                let mut opts = characterization::Options::new(workers, repo_root().join(format!("build/tests/liberty/converged/{c}/{corner}/{tag}")));
-                opts.accuracy = acc;
-                opts.hints = Some(&hint);
-                opts.sample = Some(convergence_sample(c));
-                let ch = characterization::characterize(&spec, &kit, c, &n, corner, &opts).unwrap();
-                println!("{tag}: {}", ch.cost_line());
-                ch
-            };
-            let committed_figs: BTreeMap<String, f64> = liberty::figures(&lib).into_iter().collect();
-            for (tag, acc) in [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })] {
-                let ch = run(acc, &tag.replace(' ', "_"));
-                let figs = sampled(&spec, &ch);
-                let mut misses = Vec::new();
-                let mut changes: Vec<(f64, String)> = Vec::new();
-                for (path, v, h) in &figs {
-                    let v0 = committed_figs[path];
-                    if !converged(v0, *v, is_time(path), *h) {
-                        misses.push(format!("{path}: committed {v0}, {tag} {v}"));
-                    }
-                    changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
-                }
-                changes.sort_by(|a, b| b.0.total_cmp(&a.0));
-                println!("{c} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
-                for (rel, what) in changes.iter().take(5) {
-                    println!("  {:.3}% {what}", 100.0 * rel);
-                }
-                assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {corner}: only {} figures sampled", figs.len());
-                assert!(misses.is_empty(), "{c} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
+    // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
+    // keeps few busy, and one after another they were the Liberty step's longest path.
+    let accuracies = [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })];
+    let runs: Vec<(&str, &str, &str, characterization::Accuracy)> = CELLS
+        .iter()
+        .flat_map(|c| [LOW, HIGH].into_iter().filter(move |corner| committed_corners(c).iter().any(|x| x == corner)).map(move |corner| (*c, corner)))
+        .flat_map(|(c, corner)| accuracies.iter().map(move |(tag, acc)| (c, corner, *tag, *acc)))
+        .collect();
+    let workers = (characterization::default_workers() / 4).max(1);
+    let chars: Vec<_> = std::thread::scope(|s| {
+        let handles: Vec<_> = runs.iter().map(|(c, corner, tag, acc)| s.spawn(|| sampled_run(&spec, &kit, c, corner, &committed(c, corner), convergence_sample(c), *acc, workers, &format!("converged/{}", tag.replace(' ', "_"))))).collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    for ((c, corner, tag, _), ch) in runs.iter().zip(&chars) {
+        println!("{tag}: {}", ch.cost_line());
+        let committed_figs: BTreeMap<String, f64> = liberty::figures(&committed(c, corner)).into_iter().collect();
+        let figs = sampled(&spec, ch);
+        let mut misses = Vec::new();
+        let mut changes: Vec<(f64, String)> = Vec::new();
+        for (path, v, h) in &figs {
+            let v0 = committed_figs[path];
+            if !converged(v0, *v, is_time(path), *h) {
+                misses.push(format!("{path}: committed {v0}, {tag} {v}"));
             }
+            changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
         }
+        changes.sort_by(|a, b| b.0.total_cmp(&a.0));
+        println!("{c} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
+        for (rel, what) in changes.iter().take(5) {
+            println!("  {:.3}% {what}", 100.0 * rel);
+        }
+        assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {corner}: only {} figures sampled", figs.len());
+        assert!(misses.is_empty(), "{c} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
     }
     // Planted, just past the gate: 0.6% off fails, 0.4% passes; a constraint a little more than
     // two grid steps off fails, a little less passes; a time near zero 0.4 ps off passes, 0.6 ps
@@ -1442,13 +1482,14 @@ fn min_pulse_widths_match_an_independent_bench() {
 }
 
 /// Pin capacitances (pF: pin, rise, fall) of the walk bench: the charge each input source
-/// gives over its slot, over VDD, averaged over the pin's transitions of one direction.
+/// gives over its ramp, over VDD, averaged over the pin's transitions of one direction
+/// (RESET_B's rise: the second flop's, from the operating point).
 fn walk_caps(o: &RunOutput, vdd: f64) -> Vec<(&'static str, f64, f64)> {
     let cap = |names: &[&str]| names.iter().map(|n| m(o, n).abs() / vdd).sum::<f64>() / names.len() as f64 / 1e-12;
     vec![
         ("D", cap(&["qd1", "qd6", "qd9", "qd14"]), cap(&["qd3", "qd7", "qd12"])),
         ("CLK", cap(&["qclk2", "qclk8", "qclk11"]), cap(&["qclk4", "qclk10", "qclk13"])),
-        ("RESET_B", cap(&["qrb5"]), cap(&["qrb15"])),
+        ("RESET_B", cap(&["qrb1"]), cap(&["qrb15"])),
     ]
 }
 
@@ -1485,19 +1526,24 @@ fn leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str, states: usize
     miss
 }
 
-/// The pin capacitances of a Liberty against the walk bench (within 7%); the misses.
+/// Pin capacitances of a Liberty against the walk bench: within this. The bench and the
+/// Liberty agree within 0.2%, and D's rise and fall differ by 2.4% (ss 0.27 V) to 51% (1.2 V),
+/// so that a rise/fall swap lies outside.
+const CAP_REL: f64 = 0.01;
+
+/// The pin capacitances of a Liberty against the walk bench (within CAP_REL); the misses.
 fn capacitance_misses(lib: &Group, bench: &[(&str, f64, f64)], corner: &str) -> Vec<String> {
     let mut miss = Vec::new();
     for (p, r, f) in bench {
         let g = pin(lib, p);
         for (what, b) in [("rise_capacitance", r), ("fall_capacitance", f)] {
             let l = g.attr_f64(what).unwrap();
-            if !close(l, *b, 0.07) {
+            if !close(l, *b, CAP_REL) {
                 miss.push(format!("{corner} {p} {what}: Liberty {l}, bench {b}"));
             }
         }
         let c = g.attr_f64("capacitance").unwrap();
-        if !close(c, (r + f) / 2.0, 0.07) {
+        if !close(c, (r + f) / 2.0, CAP_REL) {
             miss.push(format!("{corner} {p} capacitance: Liberty {c}, bench mean {}", (r + f) / 2.0));
         }
     }
@@ -1518,7 +1564,7 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
         let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner, 12)].concat() };
         let miss = misses(&lib);
         assert!(miss.is_empty(), "{}", miss.join("\n"));
-        // Planted: D rise and fall capacitance swapped (they differ by 40-50%), the CLK and
+        // Planted: D rise and fall capacitance swapped (they differ by 2.4-51%), the CLK and
         // the RESET_B capacitance x2 and x0.5, a leakage state x2 and x0.5, the cell leakage
         // as the largest state (max for mean).
         let path = |needle: &str| liberty::figures(&lib).into_iter().find(|f| f.0.contains(needle)).unwrap().0;

@@ -1,24 +1,22 @@
 //! Monte Carlo (issue 2, item 10; issue 7): a planted failing run that must fail the gate,
 //! results independent of the number of workers, mean and sigma against a hand-written bench
 //! (tests/cases/mc/dfr_tcq.sp) on the same draws, dfre_1 on the stimulus derived from its
-//! function statement, nokit-mismatch, and the command line. The setup and hold spread (issue
-//! 9, item 6) of dfr_1 and dfre_1: each mean against the committed Liberty, sigma above zero,
-//! planted nominal figures that must fail, fewer than 50 runs an error, the same figures on
-//! another number of workers, and the draws of the clk-to-Q runs. The gate at the spec's 200 runs and
-//! the kit peer's 30 runs are the runs of reports/dfr_1.md, judged in tests/report.rs.
+//! function statement, nokit-mismatch, the command line, and a setup and hold spread of fewer
+//! than 50 runs an error. The gate at the spec's 200 runs, the kit peers' 30 runs and the setup
+//! and hold spread of every cell (issue 9, item 6) are the runs of reports/*.md, judged in
+//! tests/report.rs: one run of each, which no test here repeats.
 
 mod common;
 
 use skaff::error::Error;
 use skaff::ff::Function;
 use skaff::kit::Kit;
-use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, Spread, SpreadOptions, Stats};
+use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, SpreadOptions, Stats};
 use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::VerilogModel;
 use skaff::spec::{repo_root, Spec};
 use skaff::spice;
 use std::path::PathBuf;
-use std::collections::BTreeMap;
 use std::sync::{Mutex, OnceLock};
 
 /// Tests of this file take turns: each already runs its ngspice in parallel workers.
@@ -242,81 +240,6 @@ fn skaff_mc_command() {
 }
 
 
-/// The shift of a setup or hold mean that mismatch itself causes, in sigmas of its spread.
-/// Measured (mean over the draws less the committed Liberty's figure, over sigma): skaff_dfr_1
-/// over 200 draws +0.16, +0.22, +0.16, -0.16 (setup rise, setup fall, hold rise, hold fall;
-/// each +-0.07, one standard error); skaff_dfre_1 over 100 draws +0.21, +0.27, +0.17, -0.13
-/// (+-0.10). In subthreshold a device's current is exponential in its Vth, so the figures are
-/// not linear in the draws and their mean is not the nominal device's figure. The allowance is
-/// the largest shift measured plus two of its standard errors (0.27 + 0.20), rounded up.
-const MEAN_SHIFT_SIGMAS: f64 = 0.5;
-
-/// The spread of a cell at the reported runs (mc::MIN_SPREAD_RUNS), once for all tests.
-fn spread(spec: &Spec, kit: &Kit, cell: &str) -> Option<Spread> {
-    static SPREADS: Mutex<BTreeMap<String, Option<Spread>>> = Mutex::new(BTreeMap::new());
-    let mut done = SPREADS.lock().unwrap_or_else(|e| e.into_inner());
-    done.entry(cell.to_string())
-        .or_insert_with(|| {
-            let ex = if cell == "dfr_1" { dut(spec, kit).0 } else { drawn(spec, kit, cell) };
-            let o = SpreadOptions { runs: mc::MIN_SPREAD_RUNS, seed: spec.mc.seed, workers: workers() };
-            let s = match mc::setup_hold_spread(spec, kit, cell, PROFILE, &ex, &mc::corner(spec, spec.mc.vdd), &o, &build(&format!("spread/{cell}"))) {
-                Err(Error::NoKitMismatch(s)) => {
-                    assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit-mismatch in CI: {s}");
-                    println!("nokit-mismatch: {s}");
-                    return None;
-                }
-                r => r.unwrap(),
-            };
-            println!("{}", s.summary());
-            Some(s)
-        })
-        .clone()
-}
-
-/// Each mean of the spread within 3 sigma/sqrt(n) + 2 grid steps + MEAN_SHIFT_SIGMAS sigma of
-/// the committed Liberty's figure, every sigma above zero; a nominal figure just past the
-/// tolerance, doubled, or setup given for hold, fails naming the check; just inside, passes.
-#[test]
-fn spread_means_match_the_liberty() {
-    let Some((spec, kit)) = kit() else { return };
-    let _turn = HEAVY.lock();
-    for cell in ["dfr_1", "dfre_1"] {
-        let Some(s) = spread(&spec, &kit, cell) else { return };
-        assert_eq!(s.seeds.len(), 50);
-        assert_eq!(s.pin, "D", "the data input of {cell}");
-        for c in &s.checks {
-            let st = c.stats_ns();
-            assert!(st.sigma > 0.0 && st.n == 50 && c.figures_s.iter().all(|x| x.is_finite()), "{cell} {}: {st:?}", c.name());
-        }
-        s.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap();
-        for k in 0..4 {
-            let name = s.checks[k].name();
-            let mean = Stats::of(&s.checks[k].figures_s).mean;
-            let tol = s.checks[k].tolerance_s(MEAN_SHIFT_SIGMAS);
-            let planted = |nominal: f64| {
-                let mut p = s.clone();
-                p.checks[k].nominal_s = Some(nominal);
-                p.compare_with_liberty(MEAN_SHIFT_SIGMAS)
-            };
-            for (what, nominal) in [("just past the tolerance", mean + 1.01 * tol), ("just past below", mean - 1.01 * tol), ("doubled", 2.0 * s.checks[k].nominal_s.unwrap())] {
-                let e = planted(nominal).expect_err(&format!("{cell} {name}: a nominal figure {what} must fail")).to_string();
-                assert!(e.contains(&format!("D {name}: Monte Carlo mean")), "{cell} {name} {what}: {e}");
-            }
-            planted(mean + 0.99 * tol).unwrap();
-            planted(mean - 0.99 * tol).unwrap();
-        }
-        // Setup given for hold (and hold for setup): the figures of the other check.
-        let mut swapped = s.clone();
-        for k in 0..2 {
-            let (a, b) = (s.checks[k].nominal_s, s.checks[k + 2].nominal_s);
-            swapped.checks[k].nominal_s = b;
-            swapped.checks[k + 2].nominal_s = a;
-        }
-        let e = swapped.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap_err().to_string();
-        assert!(e.contains("D setup ") && e.contains(": Monte Carlo mean"), "{cell}, setup for hold: {e}");
-    }
-}
-
 /// Fewer than mc::MIN_SPREAD_RUNS runs: an error naming the option, before any simulation.
 #[test]
 fn a_spread_of_fewer_than_50_runs_is_an_error() {
@@ -326,43 +249,4 @@ fn a_spread_of_fewer_than_50_runs_is_an_error() {
     let e = mc::setup_hold_spread(&spec, &kit, "dfr_1", PROFILE, &ex, &mc::corner(&spec, spec.mc.vdd), &o, &build("spread/too-few")).unwrap_err();
     assert!(matches!(e, Error::Input(_)) && e.to_string().contains("--setup-hold-runs 49: the setup and hold spread needs at least 50 runs"), "{e}");
     assert!(!build("spread/too-few").exists(), "nothing written");
-}
-
-/// The first draws of dfr_1's spread again on one worker, alone: the same figures, bit for
-/// bit (the spread ran on SKAFF_WORKERS workers, each draw after other draws in its ngspice).
-#[test]
-fn spread_draws_do_not_depend_on_workers() {
-    let Some((spec, kit)) = kit() else { return };
-    let _turn = HEAVY.lock();
-    let Some(s) = spread(&spec, &kit, "dfr_1") else { return };
-    let part = mc::setup_hold_draws(&spec, &kit, "dfr_1", PROFILE, &dut(&spec, &kit).0, &mc::corner(&spec, spec.mc.vdd), &s.seeds[..2], 1, &build("spread/one-worker")).unwrap();
-    for (k, c) in part.checks.iter().enumerate() {
-        assert_eq!(c.figures_s[..], s.checks[k].figures_s[..2], "{}", c.name());
-        assert_eq!(c.nominal_s, s.checks[k].nominal_s);
-    }
-    assert_eq!(part.references_s[..], s.references_s[..2]);
-}
-
-/// Run i of the spread draws the devices of clk-to-Q run i: the spread's clk-to-Q references
-/// (Liberty bench, 1 fF) follow the Monte Carlo's clk-to-Q (function bench, 5 fF) run by run,
-/// and do not follow them one run off.
-#[test]
-fn spread_uses_the_draws_of_the_clk_to_q_runs() {
-    let Some((spec, kit)) = kit() else { return };
-    let _turn = HEAVY.lock();
-    let Some(s) = spread(&spec, &kit, "dfr_1") else { return };
-    let cell = dut(&spec, &kit);
-    let runs = 20;
-    let Some(r) = or_skip(run(&spec, &kit, &cell, &opts(&spec, runs), "spread-draws")) else { return };
-    let tcq: Vec<f64> = r.runs.iter().map(|x| x.tcq_rise_ns.unwrap()).collect();
-    let refs: Vec<f64> = s.references_s[..runs].iter().map(|x| x.0 * 1e9).collect();
-    let same = correlation(&tcq, &refs);
-    let shifted = correlation(&tcq[1..], &refs[..runs - 1]);
-    println!("clk-to-Q rise against the spread's reference: correlation {same:.3} on the same seeds, {shifted:.3} one run off");
-    assert!(same > 0.9 && shifted.abs() < 0.6, "{same} {shifted}");
-}
-
-fn correlation(a: &[f64], b: &[f64]) -> f64 {
-    let (sa, sb) = (Stats::of(a), Stats::of(b));
-    a.iter().zip(b).map(|(x, y)| (x - sa.mean) * (y - sb.mean)).sum::<f64>() / ((a.len() - 1) as f64 * sa.sigma * sb.sigma)
 }

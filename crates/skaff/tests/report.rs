@@ -7,7 +7,9 @@
 //! output of each run (tests/cases/report/mc_stats.py). Each comparison has plants just past its
 //! limit that must fail, and just inside it that must pass. The like-for-like kit circuit of kit
 //! cells wired as one is checked in Icarus against its function statement, with a miswired copy
-//! that must differ.
+//! that must differ. The setup and hold spread of each cell (issue 9, item 6), from the same
+//! run: each mean against the committed Liberty, planted nominal figures that must fail, the
+//! draws of the clk-to-Q runs, and two draws again on one worker bit for bit.
 
 mod common;
 
@@ -79,7 +81,10 @@ fn committed_figures_match_a_fresh_run() {
         monte_carlo_gate(&spec, m);
         mean_and_sigma_match_numpy(m, fresh);
         arcs_match_hand_written_benches(&kit, m);
+        spread_means_match_the_liberty(m);
+        spread_uses_the_draws_of_the_clk_to_q_runs(m);
     }
+    spread_draws_do_not_depend_on_workers(&spec, &kit, measured.iter().find(|m| m.cell == "dfr_1").expect("reports/dfr_1.md"));
     for (cell, fresh) in cells.iter().zip(&texts) {
         let path = format!("reports/{cell}.md");
         committed_text_within_the_gate(fresh, &read(&path), rel, &path);
@@ -258,4 +263,87 @@ fn wired_kit_circuits_are_their_function_statements() {
     }
     // The mux in front of dfrbpq_1 (dfre_1), sdfbbp_1 tied for dfrs_1 and wired for sdfr_1, sdfrbpq_1 wired for sdfr_1.
     assert_eq!(checked.len(), 4, "{checked:?}");
+}
+
+/// The shift of a setup or hold mean that mismatch itself causes, in sigmas of its spread.
+/// Measured (mean over the draws less the committed Liberty's figure, over sigma): skaff_dfr_1
+/// over 200 draws +0.16, +0.22, +0.16, -0.16 (setup rise, setup fall, hold rise, hold fall;
+/// each +-0.07, one standard error); skaff_dfre_1 over 100 draws +0.21, +0.27, +0.17, -0.13
+/// (+-0.10). In subthreshold a device's current is exponential in its Vth, so the figures are
+/// not linear in the draws and their mean is not the nominal device's figure. The allowance is
+/// the largest shift measured plus two of its standard errors (0.27 + 0.20), rounded up.
+const MEAN_SHIFT_SIGMAS: f64 = 0.5;
+
+/// Each mean of the cell's spread within 3 sigma/sqrt(n) + 2 grid steps + MEAN_SHIFT_SIGMAS
+/// sigma of the committed Liberty's figure, every sigma above zero; a nominal figure just past
+/// the tolerance, doubled, or setup given for hold, fails naming the check; just inside, passes.
+fn spread_means_match_the_liberty(m: &Measured) {
+    let cell = &m.cell;
+    let s = m.ours().spread.as_ref().unwrap_or_else(|| panic!("{cell}: no setup and hold spread"));
+    assert_eq!(s.seeds.len(), skaff::mc::MIN_SPREAD_RUNS);
+    let pin = s.pin.clone();
+    for c in &s.checks {
+        let st = c.stats_ns();
+        assert!(st.sigma > 0.0 && st.n == s.seeds.len() && c.figures_s.iter().all(|x| x.is_finite()), "{cell} {}: {st:?}", c.name());
+    }
+    s.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap();
+    for k in 0..4 {
+        let name = s.checks[k].name();
+        let mean = skaff::mc::Stats::of(&s.checks[k].figures_s).mean;
+        let tol = s.checks[k].tolerance_s(MEAN_SHIFT_SIGMAS);
+        let planted = |nominal: f64| {
+            let mut p = s.clone();
+            p.checks[k].nominal_s = Some(nominal);
+            p.compare_with_liberty(MEAN_SHIFT_SIGMAS)
+        };
+        for (what, nominal) in [("just past the tolerance", mean + 1.01 * tol), ("just past below", mean - 1.01 * tol), ("doubled", 2.0 * s.checks[k].nominal_s.unwrap())] {
+            let e = planted(nominal).expect_err(&format!("{cell} {name}: a nominal figure {what} must fail")).to_string();
+            assert!(e.contains(&format!("{pin} {name}: Monte Carlo mean")), "{cell} {name} {what}: {e}");
+        }
+        planted(mean + 0.99 * tol).unwrap();
+        planted(mean - 0.99 * tol).unwrap();
+    }
+    // Setup given for hold (and hold for setup): the figures of the other check.
+    let mut swapped = s.clone();
+    for k in 0..2 {
+        let (a, b) = (s.checks[k].nominal_s, s.checks[k + 2].nominal_s);
+        swapped.checks[k].nominal_s = b;
+        swapped.checks[k + 2].nominal_s = a;
+    }
+    let e = swapped.compare_with_liberty(MEAN_SHIFT_SIGMAS).unwrap_err().to_string();
+    assert!(e.contains(&format!("{pin} setup ")) && e.contains(": Monte Carlo mean"), "{cell}, setup for hold: {e}");
+    println!("{cell}: setup and hold spread means within the committed Liberty's figures; every plant fails");
+}
+
+/// Draw i of the spread is the devices of clk-to-Q run i: the spread's clk-to-Q references
+/// (Liberty bench, 1 fF) follow the Monte Carlo's clk-to-Q (function bench, 5 fF) run by run,
+/// and do not follow them one run off.
+fn spread_uses_the_draws_of_the_clk_to_q_runs(m: &Measured) {
+    let s = m.ours().spread.as_ref().unwrap();
+    let runs = s.seeds.len();
+    let tcq: Vec<f64> = m.ours().mc.runs[..runs].iter().map(|x| x.tcq_rise_ns.unwrap()).collect();
+    let refs: Vec<f64> = s.references_s.iter().map(|x| x.0 * 1e9).collect();
+    let same = correlation(&tcq, &refs);
+    let shifted = correlation(&tcq[1..], &refs[..runs - 1]);
+    println!("{}: clk-to-Q rise against the spread's reference: correlation {same:.3} on the same seeds, {shifted:.3} one run off", m.cell);
+    assert!(same > 0.9 && shifted.abs() < 0.6, "{}: {same} {shifted}", m.cell);
+}
+
+fn correlation(a: &[f64], b: &[f64]) -> f64 {
+    let (sa, sb) = (skaff::mc::Stats::of(a), skaff::mc::Stats::of(b));
+    a.iter().zip(b).map(|(x, y)| (x - sa.mean) * (y - sb.mean)).sum::<f64>() / ((a.len() - 1) as f64 * sa.sigma * sb.sigma)
+}
+
+/// The first two draws of dfr_1's spread again on one worker, alone: the same figures, bit for
+/// bit (the report's spread ran on every worker, each draw after other draws in its ngspice).
+fn spread_draws_do_not_depend_on_workers(spec: &Spec, kit: &skaff::kit::Kit, m: &Measured) {
+    let s = m.ours().spread.as_ref().unwrap();
+    let dir = repo_root().join("build/tests/report/spread-one-worker");
+    let part = skaff::mc::setup_hold_draws(spec, kit, &m.cell, PROFILE, &m.ours().extracted, &skaff::mc::corner(spec, spec.mc.vdd), &s.seeds[..2], 1, &dir).unwrap();
+    for (k, c) in part.checks.iter().enumerate() {
+        assert_eq!(c.figures_s[..], s.checks[k].figures_s[..2], "{}", c.name());
+        assert_eq!(c.nominal_s, s.checks[k].nominal_s);
+    }
+    assert_eq!(part.references_s[..], s.references_s[..2]);
+    println!("{}: two draws of the spread on one worker equal the report's, bit for bit", m.cell);
 }

@@ -590,6 +590,17 @@ pub fn compare(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
     miss
 }
 
+/// One figure pair against the gate of `compare`: the miss, or None.
+fn figure_miss(p: &str, x: f64, y: f64, rel: f64, abs_ns: f64) -> Option<String> {
+    let d = (x - y).abs();
+    let abs = if p.contains("/timing(") { abs_ns } else { 0.0 };
+    // A NaN on either side (a figure one file has and the other not) is a miss too.
+    if !(d <= abs || d <= rel * x.abs().min(y.abs())) {
+        return Some(format!("{p}: committed {x}, regenerated {y} ({:+.3}%)", 100.0 * (y - x) / x.abs().max(1e-300)));
+    }
+    None
+}
+
 fn compare_figures(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<String> {
     let a = figures(old);
     let b = figures(new);
@@ -599,13 +610,7 @@ fn compare_figures(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<Strin
     for (p, x) in &a {
         match bmap.get(p.as_str()) {
             None => miss.push(format!("{p}: missing in the new file")),
-            Some(y) => {
-                let d = (x - y).abs();
-                let abs = if p.contains("/timing(") { abs_ns } else { 0.0 };
-                if d > abs && d > rel * x.abs().min(y.abs()) {
-                    miss.push(format!("{p}: committed {x}, regenerated {y} ({:+.3}%)", 100.0 * (y - x) / x.abs().max(1e-300)));
-                }
-            }
+            Some(y) => miss.extend(figure_miss(p, *x, *y, rel, abs_ns)),
         }
     }
     for (p, _) in &b {
@@ -614,6 +619,23 @@ fn compare_figures(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> Vec<Strin
         }
     }
     miss
+}
+
+/// `compare` against a sampled regeneration (characterization::Sample: NaN outside the
+/// sample): every word, and each figure `new` has, by the same gate. Returns the misses and
+/// the number of figures compared.
+pub fn compare_sampled(old: &Group, new: &Group, rel: f64, abs_ns: f64) -> (Vec<String>, usize) {
+    let mut miss = compare_words(old, new);
+    let amap: std::collections::BTreeMap<String, f64> = figures(old).into_iter().collect();
+    let mut n = 0;
+    for (p, y) in figures(new).into_iter().filter(|(_, y)| y.is_finite()) {
+        n += 1;
+        match amap.get(&p) {
+            None => miss.push(format!("{p}: not in the committed file")),
+            Some(x) => miss.extend(figure_miss(&p, *x, y, rel, abs_ns)),
+        }
+    }
+    (miss, n)
 }
 
 /// Changes the figure at `path` (as `figures` names it) to `f(old)`; false when no such figure.

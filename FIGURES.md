@@ -31,11 +31,11 @@ step's wall time and CPU seconds, and the Liberty step the cost of every corner 
 
 | figure | where | target | measured | what is short |
 |---|---|---|---|---|
-| a fresh 0.3 V corner (skaff_dfr_1, tt_0p30V_25C, every search from scratch) | `skaff characterize dfr_1 --corner tt_0p30V_25C --fresh` | at most 100 CPU-s (issue 8; 557 before it) | 385 CPU-s, 74 s wall on 8 workers (3.8x the target): 8 ngspice processes (1400 before), 49 circuits read, 942 transients (108 searches in 698 runs, 12 a search before), 1.83 M Newton iterations, 813 k time points; 450 CPU-s inside CI's Liberty step, which runs four tests at once | The process start-ups and the deck parsing are gone and a search takes 6.5 runs instead of 12, but converging the figures (150 time points a delay, events of five delays, a step of a twentieth of the unloaded delay) doubled the time points a run, and PSP evaluation of the extracted netlist costs 0.47 ms a point. What is left is the 49 delay points' 200 event runs and the searches' 698: fewer points need fewer runs a figure (every load of a slew in one transient, several instances a circuit), not a faster step. |
-| a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 192 CPU-s on 2 workers, 213 on 8 (41 s wall) (3.2x the target): 472 transients (108 searches in 228 runs), 915 k Newton iterations, 410 k time points; skaff_dfre_1: 363 CPU-s (613 transients, 172 searches in 356 runs) | Each search now takes two runs (its committed bracket), but the delay points, pin capacitances and leakage have no bracket to check and run in full: 244 of the 472 transients and more than half the points. |
-| CI time of the core library (about 18 flops x 2 profiles x 6 corners, each corner regenerated from its committed Liberty) | projected from the regenerations CI's Liberty step prints | within 60 minutes on 8 and on 2 cores | 216 corners at 260 CPU-s (skaff_dfr_1's mean over its six corners) to 460 (skaff_dfre_1's), about 78,000 CPU-s: about 160 minutes on 8 cores and 650 on 2 (2.7x and 11x the gate), before the other steps | A regeneration costs 5-8x what the gate allows a corner (60 minutes x 8 cores / 216 corners = 133 CPU-s, 33 on 2 cores); cheaper delay points (above) and a split of CI (a cell's corners regenerated only where its netlist or the characterizer changed) are what would close it. |
-| the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1` (and CI's report step, once a cell; tests/mc.rs for dfr_1 and dfre_1) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); about 2,000 CPU-s for four cells in the report step and 1,050 more in tests/mc.rs | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a search starts at the nominal figure with the nominal slope of its slack (4.6-5.1 runs against 5.4 from the committed bracket alone and about 9 cold), but a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). tests/mc.rs and the report each run the spreads of dfr_1 and dfre_1: comparing the report's spreads with the Liberty instead would save the 1,050. |
-| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | not measured as a whole yet (the last run stopped at the convergence row above). Measured parts on 8 cores: unit to block 9.5 minutes; the 24 regenerations alone 35 minutes wall and 15,500 CPU-s with a cell's corners run at once (skaff_dfr_1 2,090, skaff_dfre_1 3,860, skaff_dfrs_1 4,540, skaff_sdfr_1 4,990; 635-950 CPU-s a corner of a new cell, the 1.2 V corners the dearest); one corner after another, as before, they ran about three times as long. With the hand benches, the convergence sample, the fresh corner, the Monte Carlo and the four reports, about 70-80 minutes on 8 cores (CI's limit is 120) and about 5 hours on 2 | A regeneration of a new cell costs 5-7x what the gate allows a corner, and the Liberty step is about two thirds of CI. What would close it: cheaper delay points and searches (above), the setup/hold spread compared once (tests/mc.rs repeats dfr_1's and dfre_1's, 910 CPU-s), and a split of CI. |
+| a fresh 0.3 V corner (skaff_dfr_1, tt_0p30V_25C, every search from scratch) | `skaff characterize dfr_1 --corner tt_0p30V_25C --fresh` | at most 100 CPU-s (issue 8; 557 before it) | 457 CPU-s, 101 s wall on 8 workers (4.6x the target), byte for byte the committed file: 8 ngspice processes (1400 before issue 8), 47 circuits read, 942 transients (108 searches in 698 runs), 1.64 M Newton iterations, 718 k time points | Converging the figures (150 time points a delay, events of five delays, a step of a twentieth of the unloaded delay) doubled the time points a run, and PSP evaluation of the extracted netlist costs about 0.5 ms a point. What is left is the 49 delay points' 200 event runs and the searches' 698: fewer points need fewer runs a figure (every load of a slew in one transient, several instances a circuit), not a faster step. |
+| a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 255 CPU-s, 58 s wall on 8 workers (4.2x the target), byte for byte the committed file: 60 circuits read, 472 transients (108 searches in 228 runs), 725 k Newton iterations, 315 k time points; on one worker 232 CPU-s (skaff_dfre_1 419, skaff_dfrs_1 459, skaff_sdfr_1 563; a 1.2 V corner 1.5-1.9x its 0.3 V one) | Each search takes two runs (its committed bracket), and a pin capacitance one ramp, but the delay points and the leakage walk (one transient and one DC point with a flop in each state) have no bracket to check and run in full. |
+| CI time of the core library (about 18 flops x 2 profiles x 6 corners) | projected from the sampled regenerations CI's Liberty step prints | within 60 minutes on 8 and on 2 cores | a corner's sample (the delay table's far corners, a point of every constraint table and pulse width, every capacitance and leakage) costs 61-97 CPU-s for skaff_dfr_1 and 235-309 for skaff_sdfr_1, and a tt corner's convergence sample twice that: for 216 corners about 35,000 CPU-s, about 75 minutes on 8 cores and 300 on 2, before the other steps | A sample still runs the whole leakage walk (a flop in each state, 20-48 of them in one circuit) and reads 40-60 circuits; sharing the walk between corners of one supply, or a split of CI (a cell's corners sampled only where its netlist or the characterizer changed), would close it. |
+| the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1` (and CI's report step, once a cell) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); about 2,000 CPU-s for four cells in the report step, which is CI's only run of them (tests/report.rs judges each mean against the Liberty, the draws and the workers on the report's own spreads) | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a search starts at the nominal figure with the nominal slope of its slack (4.6-5.1 runs against 5.4 from the committed bracket alone and about 9 cold), but a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). |
+| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | measured in steps on 8 cores (a shared machine): unit tests to block 9.5 minutes; Liberty 9,900 CPU-s (16 sampled regenerations 2,750, the convergence samples 2,850, the fresh sample 200, the hand benches, OpenSTA and Icarus the rest), 7 minutes for its convergence test once it ran its 16 samples at once; Monte Carlo 43 s; the reports 7,200 CPU-s (four cells at 200 runs, three kit circuits at 30, four setup and hold spreads of 50 draws). About 50 minutes on 8 cores; about 19,000 CPU-s in all, some 160 minutes on 2 cores | On 2 cores the Liberty step and the reports alone take over two hours: the sampled regenerations (above), the Monte Carlo of four cells at the spec's 200 runs and their spreads are what is left; a split of CI (a cell's corners and reports run again only where its netlist or the characterizer changed) would close it. |
 
 # Not built yet
 
@@ -47,7 +47,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 
 | item | what is missing | issue |
 |---|---|---|
-| converged pin capacitance of dfrs_1 | tests/liberty.rs committed_figures_are_converged fails on skaff_dfrs_1 tt_0p30V_25C: RESET_B's rise and fall capacitance move 1.9% and 1.2% when every settling window is doubled (gate 0.5%; every other sampled figure of dfrs_1 moves 0.37% or less). The charge a RESET_B move draws keeps growing with the window, about 1% a doubling from 5.6 to 89 us (a slow relaxation, not a steady current): a window of three slots does not define it. A definition that does not depend on a window (the small-signal capacitance at each settled state, or the charge to the DC state after the move) for every cell, and the Liberty regenerated, would close it | 9 |
 | non_seq checks of dfrs_1 | the kit's sg13g2_sdfbbp_1 states non_seq_setup_rising / non_seq_hold_rising between SET_B and RESET_B (which release wins); skaff_dfrs_1's Liberty has no such group: the characterizer measures no check between two asynchronous inputs | 9 |
 | scan attributes of sdfr_1 | skaff_sdfr_1's Liberty writes nextstate_type data for SI and SE where the kit writes scan_in and scan_enable, and has no test_cell group (a DFT tool cannot see it as a scan flop) | 9 |
 | SET_B pin capacitance bench | the pin capacitance of skaff_dfrs_1's SET_B is judged only by the Liberty tests' generic checks and the convergence sample, not by a hand-written bench of its own (dfr_1's pins have one) | 9 |

@@ -54,6 +54,15 @@ ngspice processes, circuits read, transients, searches and their runs, Newton it
 points, CPU-s, wall`; the Liberty test prints it for every corner CI regenerates, and `make test`
 prints each step's wall time and CPU seconds.
 
+What CI regenerates: a sample of every committed corner (the delay table's far corners, one
+point of every constraint table and pulse width, every pin capacitance and leakage) within the
+Liberty gate (1% or 0.5 ps), every word the same; at 0.3 V and 1.2 V tt the sample at halved
+steps and doubled settling within 0.5% (the convergence check); and one sample from scratch
+equal, bit for bit, to the committed figures. A whole corner (`skaff views <cell> --only
+timing`, or `skaff characterize`) gives the committed file byte for byte; 24 of them cost
+about 15,500 CPU-s, too much for every CI run. A pin capacitance is the charge the pin's source
+gives during its ramp (the fastest slew, 0 to 100%), over VDD.
+
 Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs),
 its function statement in the Liberty ff group's terms (function.rs: next_state, clocked_on,
 clear, preset, the outputs) and one folder of views per profile. Every bench, the Liberty's
