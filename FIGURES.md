@@ -35,7 +35,7 @@ step's wall time and CPU seconds, and the Liberty step the cost of every corner 
 | a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 255 CPU-s, 58 s wall on 8 workers (4.2x the target), byte for byte the committed file: 60 circuits read, 472 transients (108 searches in 228 runs), 725 k Newton iterations, 315 k time points; on one worker 232 CPU-s (skaff_dfre_1 419, skaff_dfrs_1 459, skaff_sdfr_1 563; a 1.2 V corner 1.5-1.9x its 0.3 V one) | Each search takes two runs (its committed bracket), and a pin capacitance one ramp, but the delay points and the leakage walk (one transient and one DC point with a flop in each state) have no bracket to check and run in full. |
 | CI time of the core library (about 18 flops x 2 profiles x 6 corners) | projected from the sampled regenerations CI's Liberty step prints | within 60 minutes on 8 and on 2 cores | a corner's sample (the delay table's far corners, a point of every constraint table and pulse width, every capacitance and leakage) costs 61-97 CPU-s for skaff_dfr_1 and 235-309 for skaff_sdfr_1, and a tt corner's convergence sample twice that: for 216 corners about 35,000 CPU-s, about 75 minutes on 8 cores and 300 on 2, before the other steps | A sample still runs the whole leakage walk (a flop in each state, 20-48 of them in one circuit) and reads 40-60 circuits; sharing the walk between corners of one supply, or a split of CI (a cell's corners sampled only where its netlist or the characterizer changed), would close it. |
 | the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1` (and CI's report step, once a cell) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); about 2,000 CPU-s for four cells in the report step, which is CI's only run of them (tests/report.rs judges each mean against the Liberty, the draws and the workers on the report's own spreads) | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a search starts at the nominal figure with the nominal slope of its slack (4.6-5.1 runs against 5.4 from the committed bracket alone and about 9 cold), but a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). |
-| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | measured in steps on 8 cores (a shared machine): unit tests to block 9.5 minutes; Liberty 9,900 CPU-s (16 sampled regenerations 2,750, the convergence samples 2,850, the fresh sample 200, the hand benches, OpenSTA and Icarus the rest), 7 minutes for its convergence test once it ran its 16 samples at once; Monte Carlo 43 s; the reports 7,200 CPU-s (four cells at 200 runs, three kit circuits at 30, four setup and hold spreads of 50 draws). About 50 minutes on 8 cores; about 19,000 CPU-s in all, some 160 minutes on 2 cores | On 2 cores the Liberty step and the reports alone take over two hours: the sampled regenerations (above), the Monte Carlo of four cells at the spec's 200 runs and their spreads are what is left; a split of CI (a cell's corners and reports run again only where its netlist or the characterizer changed) would close it. |
+| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | on 8 cores (a fresh clone of e3e2b45): 56.3 minutes and 20,600 CPU-s, green: unit tests to block 10.3 minutes (1,640 CPU-s), Liberty 27.1 minutes (11,580 CPU-s: 16 sampled regenerations about 2,750, the 16 convergence samples about 2,850, the hand benches, OpenSTA and Icarus the rest), Monte Carlo 0.7 (74), reports 18.2 (7,300: four cells at 200 runs, three kit circuits at 30, four setup and hold spreads of 50 draws). On 2 cores about 175 minutes: 2.9x the gate, over CI's 120 | The Liberty step and the reports are 93% of the CPU. What is left there: a corner's sample still runs the whole leakage walk (a flop in each state, up to 48 in one circuit) and reads 40-60 circuits; the Monte Carlo of four cells at the spec's 200 runs and their spreads. Sharing the walk between corners of one supply, or a CI that reruns a cell's corners and reports only where its netlist or the characterizer changed, would close it. |
 
 # Not built yet
 
