@@ -384,8 +384,8 @@ fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sa
     characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"))
 }
 
-/// Every committed corner regenerated at the regeneration sample, within the Liberty gate of
-/// the committed figures (1% or 0.5 ps), every word the same. All cells and corners at once,
+/// Every committed ss and ff corner regenerated at the regeneration sample, within the Liberty
+/// gate of the committed figures (1% or 0.5 ps), every word the same. All cells and corners at once,
 /// each on a quarter of the workers: a sample keeps few busy. (A whole corner is regenerated,
 /// byte for byte, by `skaff views --only timing`; CI regenerates the sample: 24 whole corners
 /// cost 15,500 CPU-s.)
@@ -410,12 +410,12 @@ fn liberty_regenerates_within_the_gate() {
         println!("{c} {corner}: {n} sampled figures, {} outside the gate", miss.len());
         assert!(miss.is_empty(), "{c} {corner}: regenerated figures outside the gate of the committed Liberty:\n{}", miss.join("\n"));
         assert!(n >= 20, "{c} {corner}: only {n} figures sampled");
-        // Planted in the committed file: a capacitance 1.01% high and a leakage 1.01% low of
+        // Planted in the committed file: a pin capacitance 1.01% high and a leakage 1.01% low of
         // the regenerated figure fail alone, 0.9% passes; a table figure outside the sample
         // doubled is not compared.
         let figs = liberty::figures(&new);
         let at = |needle: &str| figs.iter().find(|(p, x)| x.is_finite() && p.contains(needle)).unwrap().clone();
-        let (cap, leak) = (at("capacitance"), at("leakage_power("));
+        let (cap, leak) = (at("/rise_capacitance"), at("leakage_power("));
         let f = |p: &Group| liberty::compare_sampled(p, &new, g.liberty_rel, g.liberty_abs_ns).0.len();
         assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.0101)), 1, "{c} {corner}: {} 1.01% high passed", cap.0);
         assert_eq!(f(&planted(&old, &leak.0, &|_| leak.1 * 0.9899)), 1, "{c} {corner}: {} 1.01% low passed", leak.0);
