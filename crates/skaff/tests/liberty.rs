@@ -488,14 +488,14 @@ fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     let moved = Search { check: Check::Setup { pin: "D".into(), to: true }, rel: 1, con: 2 };
     let halved = Search { check: Check::Hold { pin: "D".into(), to: false }, rel: 2, con: 1 };
     let h = fresh.grid_step(&moved).expect("the moved search's grid");
-    let lib = committed_lib.clone();
+    let lib = &committed_lib;
     let path_of = |s: &Search, group: &str, table: &str| figure_path(&lib, "D", group, table, s.rel, s.con);
     let mut plants = lib.clone();
     let moved_path = path_of(&moved, &format!("setup_{}", clock_edge(DFR)), "rise_constraint");
     let halved_path = path_of(&halved, &format!("hold_{}", clock_edge(DFR)), "fall_constraint");
     assert!(liberty::map_figure(&mut plants, &moved_path, &|x| x + h / NS));
     assert!(liberty::map_figure(&mut plants, &halved_path, &|x| x / 2.0));
-    assert_eq!(liberty::search_figure(&plants, &r, &moved).map(|x| (x - liberty::search_figure(&lib, &r, &moved).unwrap()) / h).map(|k| k.round()), Some(1.0));
+    assert_eq!(liberty::search_figure(&plants, &r, &moved).map(|x| (x - liberty::search_figure(lib, &r, &moved).unwrap()) / h).map(|k| k.round()), Some(1.0));
     let regen = sampled_run(&spec, &kit, DFR, FRESH_CORNER, &plants, fresh_sample(), acc, workers, "planted_committed");
     record_cost(&regen.cost_line());
     let regen_lib = liberty::parse(&liberty::write(&spec, &regen).unwrap()).unwrap();

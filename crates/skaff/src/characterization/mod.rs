@@ -436,8 +436,8 @@ const STEPS_PER_TRANSITION: f64 = 15.0;
 /// the internal energy of Q falling 0.45% short; 10 ps, 0.07%).
 const STEPS_PER_UNLOADED_DELAY: f64 = 20.0;
 /// Time points the input's ramp at least in a pin capacitance's move: the charge is
-/// integrated over the ramp, and its first step after the ramp's corner is half lost to the
-/// trapezoid (10 points: halving the step moved dfrs_1's capacitances 0.23% at 0.3 V).
+/// integrated over the ramp alone, so the ramp sets the step (with 20, halving the step moves
+/// a capacitance at most 0.375%, dfre_1's CLK at 0.3 V; dfrs_1's 0.13%).
 const CAP_STEPS_PER_RAMP: f64 = 20.0;
 /// Time points an estimated delay (at the clock's slew) at least in a constraint or pulse-width
 /// search and its reference: a search turns an error of clk-to-Q into one of the constraint
