@@ -12,6 +12,7 @@ pub mod layout;
 pub mod mc;
 pub mod netlist;
 pub mod progress;
+pub mod provenance;
 pub mod report;
 pub mod signoff;
 pub mod sizing;

@@ -10,7 +10,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 /// The profile of every command that takes --profile and is given none.
-const DEFAULT_PROFILE: &str = "sensor-0v3";
+use skaff::spec::DEFAULT_PROFILE;
 
 #[derive(Parser)]
 #[command(name = "skaff", version, about = "SKAFF: subthreshold flip-flops for IHP SG13G2. Each command is one step of the flow.")]
@@ -191,14 +191,19 @@ struct McArgs {
 
 #[derive(Args)]
 struct ReportArgs {
-    /// Cell, as dfr_1.
-    cell: String,
+    /// Cells, as dfr_1 (several: measured in one run, kit columns shared).
+    #[arg(required = true)]
+    cells: Vec<String>,
     /// Profile whose cell is reported (the report's benches run at its vdd and at 1.2 V).
     #[arg(long, default_value = DEFAULT_PROFILE)]
     profile: String,
     /// Print the cell's rows of FIGURES.md's "Figures not yet met" instead of the report.
-    #[arg(long)]
+    #[arg(long, conflicts_with = "write")]
     not_met: bool,
+    /// Write reports/<cell>.md with its provenance line and the cell's rows into FIGURES.md,
+    /// every file after every cell is measured (the command that regenerates them).
+    #[arg(long)]
+    write: bool,
     /// Compare the cell with a Verilog model written from its function statement instead of its
     /// committed view (for a cell whose view is not committed yet).
     #[arg(long)]
@@ -355,7 +360,9 @@ fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
     let searches = if args.fresh { skaff::views::Searches::Fresh } else { skaff::views::Searches::From(skaff::views::view_dir(cell, profile)) };
     let accuracy = skaff::characterization::Accuracy { step: args.step_scale, settle: args.settle_scale };
     let ch = skaff::views::characterize_corner(&spec, &kit, cell, &netlist, corner, workers_or_default(args.workers), &root, &searches, accuracy)?;
-    print!("{}", skaff::views::liberty::write(&spec, &ch)?);
+    // With its provenance: the netlist characterized and the settings, whichever they were.
+    let subject = skaff::provenance::Subject::liberty(cell, profile, corner);
+    print!("{}", skaff::views::stamped(&spec, &kit, &subject, &netlist, accuracy, &skaff::views::liberty::write(&spec, &ch)?)?);
     // The benchmark: what the corner cost (README: "characterization cost").
     eprintln!("{}", ch.cost_line());
     Ok(())
@@ -434,21 +441,52 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
 }
 
 /// `skaff report`: every figure of reports/<cell>.md measured now, the report on stdout (or
-/// the cell's rows of FIGURES.md's "Figures not yet met" with --not-met).
+/// the cell's rows of FIGURES.md's "Figures not yet met" with --not-met; or both written, each
+/// with its provenance, with --write).
 fn cmd_report(args: &ReportArgs) -> Result<()> {
     let spec = Spec::load()?;
-    let (cell, profile) = (args.cell.as_str(), args.profile.as_str());
-    skaff::cells::circuit(cell)?;
-    spec.cell(cell)?;
+    let profile = args.profile.as_str();
+    for cell in &args.cells {
+        skaff::cells::circuit(cell)?;
+        spec.cell(cell)?;
+    }
     spec.profile(profile)?;
+    if args.write && args.function_model {
+        return Err(Error::Input("--write reports the committed Verilog view; --function-model is for a cell without one".into()));
+    }
     let kit = skaff::kit::Kit::find(&spec)?;
-    let dir = skaff::spec::repo_root().join("build/report").join(cell);
+    let root = skaff::spec::repo_root();
+    let dir = if args.cells.len() == 1 { root.join("build/report").join(&args.cells[0]) } else { root.join("build/report/cells") };
     let model = if args.function_model { skaff::report::CellModel::FromFunction } else { skaff::report::CellModel::View };
-    let m = skaff::report::measure_with(&spec, &kit, cell, profile, workers_or_default(args.workers), model, &dir)?;
-    if args.not_met {
-        print!("{}", skaff::report::rows_text(&skaff::report::not_met(&m)).render());
-    } else {
-        print!("{}", skaff::report::report(&spec, &m).render());
+    let measured = skaff::report::measure_cells(&spec, &kit, &args.cells, profile, workers_or_default(args.workers), model, &dir)?;
+    if !args.write {
+        for m in &measured {
+            if args.not_met {
+                print!("{}", skaff::report::rows_text(&skaff::report::not_met(m)).render());
+            } else {
+                print!("{}", skaff::report::report(&spec, m).render());
+            }
+        }
+        return Ok(());
+    }
+    // Every text first, then the files: an error leaves no file half-written.
+    let figures_path = root.join("FIGURES.md");
+    let mut figures = std::fs::read_to_string(&figures_path).map_err(|e| Error::Input(format!("{}: {e}", figures_path.display())))?;
+    let mut files = Vec::new();
+    for m in &measured {
+        let subject = skaff::provenance::Subject::report(&m.cell, profile);
+        let netlist = std::fs::read_to_string(&m.ours().extracted.spice)?;
+        let src = skaff::provenance::Sources { root: &root, spec: &spec, kit: &kit, netlist: &netlist, accuracy: Default::default() };
+        let inputs = skaff::provenance::inputs(&src, &subject)?;
+        let rows = skaff::report::rows_text(&skaff::report::not_met(m)).render();
+        let text = skaff::provenance::stamp(&subject, &skaff::report::report(&spec, m).render(), &inputs, Some(&rows))?;
+        figures = skaff::provenance::replace_rows(&figures, &m.cell, &rows)?;
+        files.push((root.join(subject.rel_path(&spec)), text));
+    }
+    files.push((figures_path, figures));
+    for (path, text) in files {
+        skaff::views::write_atomic(&path, &text)?;
+        println!("wrote {}", path.display());
     }
     Ok(())
 }

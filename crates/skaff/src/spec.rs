@@ -138,6 +138,9 @@ pub struct CornerAxes {
     pub constraint_slew_ns: Vec<f64>,
 }
 
+/// The profile every command takes when given none (the brief's default).
+pub const DEFAULT_PROFILE: &str = "sensor-0v3";
+
 /// The repository's top folder: SKAFF_ROOT (an input switch: an error in CI), or the folder
 /// this crate was built in.
 pub fn root() -> Result<PathBuf> {

@@ -47,8 +47,13 @@ fn reported_cells(spec: &Spec) -> Vec<String> {
     cells
 }
 
+/// The release check's run (`make release-check`): CI checks the committed reports by their
+/// provenance digests (tests/provenance.rs) and runs the Monte Carlo gate in tests/mc.rs.
 #[test]
 fn committed_figures_match_a_fresh_run() {
+    if common::release_check_only("every report measured anew against the committed text") {
+        return;
+    }
     let Some((spec, kit)) = common::spec_and_kit() else { return };
     let rel = spec.gates.liberty_rel;
     let workers = skaff::characterization::default_workers();
@@ -87,7 +92,11 @@ fn committed_figures_match_a_fresh_run() {
     spread_draws_do_not_depend_on_workers(&spec, &kit, measured.iter().find(|m| m.cell == "dfr_1").expect("reports/dfr_1.md"));
     for (cell, fresh) in cells.iter().zip(&texts) {
         let path = format!("reports/{cell}.md");
-        committed_text_within_the_gate(fresh, &read(&path), rel, &path);
+        // The committed text without its provenance line (tests/provenance.rs judges that).
+        let subject = skaff::provenance::Subject::report(cell, PROFILE);
+        let (body, record) = skaff::provenance::read_record(&read(&path), &subject, &path).unwrap();
+        assert!(record.is_some(), "{path}: no provenance line");
+        committed_text_within_the_gate(fresh, &body, rel, &path);
     }
     let committed = report::committed_rows(&read("FIGURES.md")).unwrap();
     committed_text_within_the_gate(&rows, &committed, rel, &format!("FIGURES.md, '# {}'", report::NOT_MET));

@@ -8,6 +8,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+pub mod ledger;
 pub mod session;
 pub use session::{Counts, Run, Session};
 
@@ -43,10 +44,13 @@ impl RunOutput {
     }
 }
 
-/// Writes deck `name` in `dir` and runs it in batch mode. The folder must be prepared.
+/// Writes deck `name` in `dir` and runs it in batch mode. The folder must be prepared. The
+/// deck is written with `.option acct` after its title line, so that ngspice prints its
+/// transient time points (ledger.rs counts them; nothing else reads those lines).
 pub fn run(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
     let path = dir.join(name);
-    std::fs::write(&path, deck)?;
+    let (title, rest) = deck.split_once('\n').unwrap_or((deck, ""));
+    std::fs::write(&path, format!("{title}\n.option acct\n{rest}"))?;
     let out = Command::new("ngspice")
         .arg("-b")
         .arg(name)
@@ -65,6 +69,8 @@ pub fn run(kit: &Kit, dir: &Path, name: &str, deck: &str) -> Result<RunOutput> {
     if !out.status.success() {
         return Err(Error::Tool(format!("ngspice {} exited with {}: {}", path.display(), out.status, stderr.lines().last().unwrap_or(""))));
     }
+    let transients = deck.lines().filter(|l| l.trim_start().to_lowercase().starts_with(".tran")).count() as u64;
+    ledger::record(1, transients, ledger::count(&stdout, "Transient timepoints").unwrap_or(0))?;
     Ok(RunOutput { deck: path, measures: parse_measures(&stdout), stdout })
 }
 

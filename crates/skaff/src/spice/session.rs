@@ -89,6 +89,7 @@ impl Session {
         let out = BufReader::new(child.stdout.take().expect("piped stdout"));
         let mut s = Session { child, stdin, out, dir: dir.to_path_buf(), circuits: Vec::new(), current: None, marker: 0, counts: Counts { processes: 1, ..Counts::default() }, closed: false };
         s.exchange(&["set numdgt=7".to_string()], "start")?;
+        super::ledger::record(1, 0, 0)?;
         Ok(s)
     }
 
@@ -166,7 +167,9 @@ impl Session {
             c.1 = iters;
             c.2 = points;
         }
+        let (t0, p0) = (self.counts.transients, self.counts.time_points);
         self.counts.transients += run.commands.iter().filter(|c| c.starts_with("tran ")).count();
+        super::ledger::record(0, (self.counts.transients - t0) as u64, self.counts.time_points - p0)?;
         Ok(RunOutput { deck, measures: parse_measures(&printed), stdout: printed })
     }
 
@@ -188,8 +191,10 @@ impl Session {
         check(&printed, &path)?;
         let count = |key: &str| printed.lines().rev().find_map(|l| l.trim().strip_prefix(key).and_then(|v| v.trim_start_matches([' ', '=']).trim().parse::<u64>().ok()));
         self.counts.iterations += count("Total iterations").unwrap_or(0);
-        self.counts.time_points += count("Transient timepoints").unwrap_or(0);
+        let points = count("Transient timepoints").unwrap_or(0);
+        self.counts.time_points += points;
         self.counts.transients += tran as usize;
+        super::ledger::record(0, tran as u64, points)?;
         Ok(RunOutput { deck: path, measures: parse_measures(&printed), stdout: printed })
     }
 

@@ -94,8 +94,9 @@ pub fn characterize_corner(spec: &Spec, kit: &Kit, cell: &str, netlist: &charact
     characterization::characterize(spec, kit, cell, netlist, corner, &opts)
 }
 
-/// Characterizes `cell` at every Liberty corner of `profile` (build/characterization/...).
-pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path, searches: &Searches) -> Result<Vec<Characterization>> {
+/// Characterizes `cell` at every Liberty corner of `profile` (build/characterization/...);
+/// with the netlist characterized.
+pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path, searches: &Searches) -> Result<(characterization::netlist_source::CellNetlist, Vec<Characterization>)> {
     spec.cell(cell)?;
     let netlist = characterization::netlist_source::for_cell(spec, kit, cell, profile, &out_root.join(cell))?;
     let mut chars = Vec::new();
@@ -104,7 +105,18 @@ pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, worke
         eprintln!("{}", ch.cost_line());
         chars.push(ch);
     }
-    Ok(chars)
+    Ok((netlist, chars))
+}
+
+/// `text` of a view of `cell` with its provenance line (crate::provenance): the digests of
+/// the netlist characterized, the committed CDL, the code, the kit's models, the spec entries
+/// and the settings (`accuracy`), and of the text itself.
+pub fn stamped(spec: &Spec, kit: &Kit, subject: &crate::provenance::Subject, netlist: &characterization::netlist_source::CellNetlist, accuracy: characterization::Accuracy, text: &str) -> Result<String> {
+    let netlist_text = std::fs::read_to_string(&netlist.path).map_err(|e| Error::Input(format!("netlist {}: {e}", netlist.path.display())))?;
+    let root = repo_root();
+    let src = crate::provenance::Sources { root: &root, spec, kit, netlist: &netlist_text, accuracy };
+    let inputs = crate::provenance::inputs(&src, subject)?;
+    crate::provenance::stamp(subject, text, &inputs, None)
 }
 
 /// The Verilog model alone, written into `dir`: it takes its delays and checks from the
@@ -117,20 +129,26 @@ pub fn write_timed_verilog(spec: &Spec, kit: &Kit, cell: &str, profile: &str, wo
     let ch = characterize_corner(spec, kit, cell, &netlist, &home, workers, &out_root, searches, characterization::Accuracy::default())?;
     eprintln!("{}", ch.cost_line());
     let path = dir.join(format!("{}.v", spec.cell_name(cell)));
-    write_atomic(&path, &verilog::write(spec, cell, profile, std::slice::from_ref(&ch))?)?;
+    let subject = crate::provenance::Subject::verilog(cell, profile);
+    let text = stamped(spec, kit, &subject, &netlist, characterization::Accuracy::default(), &verilog::write(spec, cell, profile, std::slice::from_ref(&ch))?)?;
+    write_atomic(&path, &text)?;
     Ok(path)
 }
 
-/// The Liberty files (one a corner) and the Verilog model, written into `dir`. Everything is
-/// characterized before the first write; the searches start at the figures of the files
-/// already in `dir` (`searches`).
+/// The Liberty files (one a corner) and the Verilog model, written into `dir`, each with its
+/// provenance line. Everything is characterized before the first write; the searches start at
+/// the figures of the files already in `dir` (`searches`).
 pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path, searches: &Searches) -> Result<Vec<PathBuf>> {
-    let chars = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"), searches)?;
+    use crate::provenance::Subject;
+    let (netlist, chars) = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"), searches)?;
+    let acc = characterization::Accuracy::default();
     let mut files: Vec<(PathBuf, String)> = Vec::new();
     for ch in &chars {
-        files.push((dir.join(liberty::file_name(ch)), liberty::write(spec, ch)?));
+        let subject = Subject::liberty(cell, profile, &ch.corner);
+        files.push((dir.join(liberty::file_name(ch)), stamped(spec, kit, &subject, &netlist, acc, &liberty::write(spec, ch)?)?));
     }
-    files.push((dir.join(format!("{}.v", spec.cell_name(cell))), verilog::write(spec, cell, profile, &chars)?));
+    let v = verilog::write(spec, cell, profile, &chars)?;
+    files.push((dir.join(format!("{}.v", spec.cell_name(cell))), stamped(spec, kit, &Subject::verilog(cell, profile), &netlist, acc, &v)?));
     let mut written = Vec::new();
     for (path, text) in files {
         write_atomic(&path, &text)?;

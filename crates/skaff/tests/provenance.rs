@@ -1,0 +1,307 @@
+//! Every committed view against the inputs it was made from (skaff::provenance): each Liberty
+//! corner, Verilog model and report (with its rows of FIGURES.md) carries the digests of its
+//! netlist, CDL, code, kit models, spec entries and settings and of its own figures, and CI
+//! recomputes them all on every landing. An unchanged input and an unedited file need no new
+//! simulation (the characterizer gives the committed file byte for byte); `make release-check`
+//! regenerates them.
+//!
+//! Plants, each on a copy of the tree (build/tests/provenance/<plant>/) with every other file
+//! intact, each failing for its own reason and only in the files it touches: a device width
+//! of one cell's CDL moved one 5 nm grid step; one line of the characterizer's source changed;
+//! one line of the Verilog writer changed; a corner's temperature changed in the spec; one
+//! figure of one corner edited by 1%; a report figure and a row of FIGURES.md edited; the
+//! provenance line removed, garbled or doubled; the extracted netlist of one cell changed; a
+//! kit model file changed; a generated file the check does not know.
+
+mod common;
+
+use skaff::cells::CELLS;
+use skaff::kit::Kit;
+use skaff::provenance::{self, TreeCheck};
+use skaff::spec::{repo_root, Spec, DEFAULT_PROFILE};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+
+/// The cell, profile and corner the one-file plants touch.
+const CELL: &str = "dfr_1";
+const CORNER: &str = "tt_0p30V_25C";
+
+/// Every cell's extracted netlist in canonical form (drawn, written and extracted by Magic
+/// now), by (cell, profile), for every profile with committed views.
+fn netlists() -> Option<&'static BTreeMap<(String, String), String>> {
+    static N: OnceLock<Option<BTreeMap<(String, String), String>>> = OnceLock::new();
+    N.get_or_init(|| {
+        let (spec, kit) = common::spec_and_kit()?;
+        let mut out = BTreeMap::new();
+        for cell in CELLS {
+            for profile in spec.profiles.keys() {
+                if !repo_root().join("cells").join(cell).join(profile).is_dir() {
+                    continue;
+                }
+                let dir = repo_root().join("build/tests/provenance/extract").join(cell).join(profile);
+                let text = provenance::extracted_netlist(&spec, &kit, cell, profile, &dir).unwrap_or_else(|e| panic!("{cell} ({profile}): {e}"));
+                out.insert((cell.to_string(), profile.clone()), text);
+            }
+        }
+        Some(out)
+    })
+    .as_ref()
+}
+
+fn spec_kit() -> Option<(Spec, Kit)> {
+    common::spec_and_kit()
+}
+
+/// The files of the tree the digests read: spec, cells (sources and views), the product's
+/// source, the reports and FIGURES.md.
+const TREE: &[&str] = &["spec", "cells", "crates/skaff/src", "reports", "FIGURES.md"];
+
+fn copy_dir(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap() {
+        let p = e.unwrap().path();
+        let dst = to.join(p.file_name().unwrap());
+        if p.is_dir() {
+            copy_dir(&p, &dst);
+        } else {
+            std::fs::copy(&p, &dst).unwrap();
+        }
+    }
+}
+
+/// A fresh copy of the tree's digested files in build/tests/provenance/<name>.
+fn copy_tree(name: &str) -> PathBuf {
+    let dst = repo_root().join("build/tests/provenance/plants").join(name);
+    let _ = std::fs::remove_dir_all(&dst);
+    for part in TREE {
+        let src = repo_root().join(part);
+        if src.is_dir() {
+            copy_dir(&src, &dst.join(part));
+        } else {
+            std::fs::create_dir_all(dst.join(part).parent().unwrap()).unwrap();
+            std::fs::copy(&src, dst.join(part)).unwrap();
+        }
+    }
+    dst
+}
+
+/// Applies a deliberate test bug to `rel` in the copy at `root`: `old` (which must be there)
+/// replaced by `new`, once.
+fn patch(root: &Path, rel: &str, old: &str, new: &str) {
+    let p = root.join(rel);
+    let text = std::fs::read_to_string(&p).unwrap();
+    assert!(text.contains(old), "{rel}: no '{old}' to plant on");
+    std::fs::write(&p, text.replacen(old, new, 1)).unwrap();
+}
+
+fn check(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(String, String), String>) -> TreeCheck {
+    provenance::check_tree(root, spec, kit, netlists).unwrap_or_else(|e| panic!("{}: {e}", root.display()))
+}
+
+/// The committed views, by path relative to the top folder.
+fn committed_files(spec: &Spec) -> Vec<String> {
+    check(&repo_root(), spec, &Kit::find(spec).unwrap(), netlists().unwrap()).checked.iter().map(|p| p.display().to_string()).collect()
+}
+
+/// The files the misses name (the path before the first ':').
+fn missed_files(c: &TreeCheck) -> Vec<String> {
+    let mut f: Vec<String> = c.misses.iter().map(|m| m.split(':').next().unwrap().to_string()).collect();
+    f.sort();
+    f.dedup();
+    f
+}
+
+/// The plant's misses: exactly the files `expected` selects, each for `reason`, each naming
+/// the command that regenerates it.
+fn assert_caught(name: &str, c: &TreeCheck, all: &[String], expected: impl Fn(&str) -> bool, reason: &str) {
+    let want: Vec<String> = all.iter().filter(|f| expected(f)).cloned().collect();
+    assert!(!want.is_empty(), "{name}: the plant selects no committed file");
+    assert_eq!(missed_files(c), want, "{name}: the misses name other files than the plant touched:\n{}", c.misses.join("\n"));
+    for m in &c.misses {
+        assert!(m.contains(reason), "{name}: a miss for another reason than '{reason}': {m}");
+        assert!(m.contains("regenerate it with `skaff "), "{name}: a miss without the command that regenerates the file: {m}");
+    }
+    println!("{name}: {} files fail, each for '{reason}'", want.len());
+}
+
+fn liberty_rel(spec: &Spec, cell: &str, corner: &str) -> String {
+    provenance::Subject::liberty(cell, DEFAULT_PROFILE, corner).rel_path(spec).display().to_string()
+}
+
+#[test]
+fn every_committed_view_carries_the_digests_of_its_inputs() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let c = check(&repo_root(), &spec, &kit, netlists().unwrap());
+    for f in &c.checked {
+        println!("{}: digests match", f.display());
+    }
+    assert!(c.misses.is_empty(), "committed views whose inputs or figures changed since they were written:\n{}", c.misses.join("\n"));
+    // Every cell's every committed corner, its Verilog model and its report were checked.
+    for cell in CELLS {
+        let dir = repo_root().join("cells").join(cell).join(DEFAULT_PROFILE);
+        let views = std::fs::read_dir(&dir).unwrap().filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "lib" || x == "v")).count();
+        let checked = c.checked.iter().filter(|p| p.starts_with(Path::new("cells").join(cell))).count();
+        assert_eq!(checked, views, "{cell}: {views} Liberty and Verilog files, {checked} checked");
+        assert!(c.checked.iter().any(|p| *p == Path::new("reports").join(format!("{cell}.md"))), "reports/{cell}.md not checked");
+    }
+}
+
+#[test]
+fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let root = copy_tree("cdl_width");
+    let cdl = format!("cells/{CELL}/{DEFAULT_PROFILE}/skaff_{CELL}.cdl");
+    // A deliberate test bug: the first device's width one 5 nm grid step wider.
+    let text = std::fs::read_to_string(root.join(&cdl)).unwrap();
+    let line = text.lines().find(|l| l.starts_with('M') && l.contains(" w=")).expect("a MOS line with w=").to_string();
+    let w = line.split_whitespace().find_map(|t| t.strip_prefix("w=")).unwrap().to_string();
+    let nm: f64 = w.strip_suffix('n').and_then(|x| x.parse().ok()).unwrap_or_else(|| panic!("{cdl}: w={w} is not in nm"));
+    patch(&root, &cdl, &line, &line.replace(&format!("w={w}"), &format!("w={:.2}n", nm + 5.0)));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("CDL width +5 nm", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/")) || f == format!("reports/{CELL}.md"), "input cdl changed");
+}
+
+#[test]
+fn a_changed_line_of_the_characterizer_fails_every_view() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let root = copy_tree("characterizer_line");
+    // A deliberate test bug: one line of the characterizer's source changed.
+    let rel = "crates/skaff/src/characterization/search.rs";
+    let text = std::fs::read_to_string(root.join(rel)).unwrap();
+    let line = text.lines().find(|l| l.contains("fn ")).unwrap().to_string();
+    patch(&root, rel, &line, &format!("{line} "));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("characterizer line", &c, &all, |_| true, "input code changed");
+    // The Verilog writer is code of the Verilog models alone.
+    let root = copy_tree("verilog_writer_line");
+    let rel = "crates/skaff/src/views/verilog.rs";
+    let text = std::fs::read_to_string(root.join(rel)).unwrap();
+    let line = text.lines().find(|l| l.contains("fn ")).unwrap().to_string();
+    patch(&root, rel, &line, &format!("{line} "));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("Verilog writer line", &c, &all, |f| f.ends_with(".v"), "input code changed");
+}
+
+#[test]
+fn a_corner_temperature_changed_in_the_spec_fails_that_corner_alone() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let root = copy_tree("corner_temperature");
+    // A deliberate test bug: the slow 0.3 V corner one degree warmer.
+    patch(&root, "spec/skaff.toml", "[corners.ss_0p27V_m40C]\nmodels = \"mos_ss\"\nvdd = 0.27\ntemp_c = -40", "[corners.ss_0p27V_m40C]\nmodels = \"mos_ss\"\nvdd = 0.27\ntemp_c = -39");
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("ss_0p27V_m40C at -39 C", &c, &all, |f| f.ends_with("__ss_0p27V_m40C.lib"), "input spec changed");
+}
+
+#[test]
+fn an_edited_figure_fails_its_file_alone() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let lib = liberty_rel(&spec, CELL, CORNER);
+    // A deliberate test bug: the first delay table value of one corner 1% larger.
+    let root = copy_tree("liberty_figure");
+    let text = std::fs::read_to_string(root.join(&lib)).unwrap();
+    let at = text.find("cell_rise").expect("a cell_rise table");
+    let line = text[at..].lines().find(|l| l.trim_start().starts_with('"')).unwrap().to_string();
+    let first: String = line.split('"').nth(1).unwrap().split(',').next().unwrap().trim().to_string();
+    let v: f64 = first.parse().unwrap();
+    patch(&root, &lib, &line, &line.replacen(&first, &format!("{}", v * 1.01), 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("Liberty figure x1.01", &c, &all, |f| f == lib, "figures edited");
+    // A report figure and a row of FIGURES.md edited.
+    let root = copy_tree("report_figure");
+    let rep = format!("reports/{CELL}.md");
+    let text = std::fs::read_to_string(root.join(&rep)).unwrap();
+    let area = text.lines().find(|l| l.starts_with("| area |")).expect("an area row").to_string();
+    patch(&root, &rep, &area, &area.replacen("61.7 um2", "62.3 um2", 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("report figure", &c, &all, |f| f == rep, "figures edited");
+    let root = copy_tree("figures_row");
+    let row = provenance::rows_of_cell(&std::fs::read_to_string(root.join("FIGURES.md")).unwrap(), CELL).unwrap().lines().next().expect("a row of dfr_1").to_string();
+    patch(&root, "FIGURES.md", &row, &row.replacen("ns", "ns ", 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("FIGURES.md row", &c, &all, |f| f == rep, "figures edited");
+}
+
+#[test]
+fn a_removed_garbled_or_doubled_provenance_line_fails() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let lib = liberty_rel(&spec, CELL, CORNER);
+    let text = std::fs::read_to_string(repo_root().join(&lib)).unwrap();
+    let line = text.lines().find(|l| l.starts_with("/* provenance ")).unwrap_or_else(|| panic!("{lib}: no provenance line")).to_string();
+    let cases = [
+        ("removed", String::new(), "no provenance line"),
+        ("garbled digest", line.replacen("figures=", "figures=x", 1), "not a 16-digit digest"),
+        ("garbled word", line.replacen(" code=", " code:", 1), "not name=digest"),
+        ("digest dropped", line.split(' ').filter(|w| !w.starts_with("netlist=")).collect::<Vec<_>>().join(" "), "no netlist digest"),
+        ("doubled", format!("{line}\n{line}"), "more than one provenance line"),
+    ];
+    for (name, new, reason) in cases {
+        // A deliberate test bug: the provenance line of one corner damaged.
+        let root = copy_tree(&format!("line_{}", name.replace(' ', "_")));
+        let (old, new) = if new.is_empty() { (format!("{line}\n"), String::new()) } else { (line.clone(), new) };
+        patch(&root, &lib, &old, &new);
+        let c = check(&root, &spec, &kit, netlists().unwrap());
+        assert_caught(&format!("provenance line {name}"), &c, &all, |f| f == lib, reason);
+    }
+}
+
+#[test]
+fn a_changed_netlist_or_kit_model_fails() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    // A deliberate test bug: one device of the cell's extracted netlist 5 nm wider.
+    let mut n = netlists().unwrap().clone();
+    let key = (CELL.to_string(), DEFAULT_PROFILE.to_string());
+    let text = n[&key].clone();
+    let line = text.lines().find(|l| l.starts_with('X') && l.contains(" w=")).unwrap().to_string();
+    let w = line.split_whitespace().find_map(|t| t.strip_prefix("w=")).unwrap().to_string();
+    let um: f64 = w.trim_end_matches('u').parse().unwrap();
+    n.insert(key, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
+    let c = check(&repo_root(), &spec, &kit, &n);
+    assert_caught("extracted netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/")) || f == format!("reports/{CELL}.md"), "input netlist changed");
+    // A deliberate test bug: a kit whose MOS parameter library differs by one line (a copy of
+    // the kit's ngspice folder with a comment line added, every other kit file linked).
+    let fake = repo_root().join("build/tests/provenance/plants/kit");
+    let _ = std::fs::remove_dir_all(&fake);
+    let files = provenance::model_files(&kit, &provenance::View::Report).unwrap();
+    for f in &files {
+        let rel = f.strip_prefix(&kit.dir).unwrap();
+        std::fs::create_dir_all(fake.join(rel).parent().unwrap()).unwrap();
+        if f.file_name().unwrap() == "sg13g2_moslv_parm.lib" {
+            std::fs::write(fake.join(rel), format!("{}* one more line\n", std::fs::read_to_string(f).unwrap())).unwrap();
+        } else {
+            std::os::unix::fs::symlink(f, fake.join(rel)).unwrap();
+        }
+    }
+    let fake_kit = Kit { root: fake.parent().unwrap().to_path_buf(), dir: fake.clone() };
+    let c = check(&repo_root(), &spec, &fake_kit, netlists().unwrap());
+    assert_caught("kit MOS parameters", &c, &all, |_| true, "input models changed");
+}
+
+#[test]
+fn a_generated_file_the_check_does_not_know_fails() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    // A deliberate test bug: a Liberty file of a corner of no profile beside the views.
+    let root = copy_tree("unknown_view");
+    let dir = root.join("cells").join(CELL).join(DEFAULT_PROFILE);
+    std::fs::copy(root.join(liberty_rel(&spec, CELL, CORNER)), dir.join(format!("skaff_{CELL}__tt_0p31V_25C.lib"))).unwrap();
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert!(c.misses.len() == 1 && c.misses[0].contains("a Liberty file of no corner"), "{:?}", c.misses);
+    // A row of the table no report writes.
+    let root = copy_tree("orphan_row");
+    let md = std::fs::read_to_string(root.join("FIGURES.md")).unwrap();
+    let row = provenance::rows_of_cell(&md, CELL).unwrap().lines().next().unwrap().to_string();
+    patch(&root, "FIGURES.md", &row, &format!("{row}\n{}", row.replace(&format!("skaff report {CELL}`"), "skaff report nocell`").replace(&format!("skaff size {CELL} "), "skaff size nocell ")));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert!(c.misses.len() == 1 && c.misses[0].contains("that no report writes"), "{:?}", c.misses);
+    // A cell without its netlist is not passed over.
+    let mut n = netlists().unwrap().clone();
+    n.remove(&(CELL.to_string(), DEFAULT_PROFILE.to_string()));
+    let c = check(&repo_root(), &spec, &kit, &n);
+    assert!(!c.misses.is_empty() && c.misses.iter().all(|m| m.contains("no extracted netlist of dfr_1")), "{:?}", c.misses);
+}

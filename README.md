@@ -11,6 +11,9 @@ the kit's own DRC, LVS, ngspice models and OpenROAD flow.
     make all     # builds skaff, sizes and draws dfr_1 (sensor-0v3), writes its views
     make test    # the tests, in CI's order (.ci/run calls this)
 
+`make release-check` runs what CI does not repeat on every landing (below); it must pass before
+a release is cut.
+
 Needs PDK_ROOT (the kit at $PDK_ROOT/ihp-sg13g2), PYTHON_EXE (a Python with klayout),
 ngspice, Magic, KLayout, Icarus Verilog, OpenSTA and OpenROAD-flow-scripts ($FLOW_HOME).
 `.ci/run` sets the defaults of this machine, installs what is missing and runs `make test`
@@ -29,7 +32,7 @@ naming themselves.
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--schematic] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
-| reports | `skaff report dfr_1 [--not-met] [--workers N] [--function-model]`: reports/dfr_1.md on stdout, every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
+| reports | `skaff report dfr_1 [more cells] [--not-met or --write] [--workers N] [--function-model]`: reports/dfr_1.md on stdout (with --write: written, with its provenance line, and the cell's rows put into FIGURES.md), every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
 | block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
@@ -54,14 +57,48 @@ ngspice processes, circuits read, transients, searches and their runs, Newton it
 points, CPU-s, wall`; the Liberty test prints it for every corner CI regenerates, and `make test`
 prints each step's wall time and CPU seconds.
 
-What CI regenerates: a sample of every committed corner (the delay table's far corners, one
-point of every constraint table and pulse width, every pin capacitance and leakage) within the
-Liberty gate (1% or 0.5 ps), every word the same; at 0.3 V and 1.2 V tt the sample at halved
-steps and doubled settling within 0.5% (the convergence check); and one sample from scratch
-equal, bit for bit, to the committed figures. A whole corner (`skaff views <cell> --only
-timing`, or `skaff characterize`) gives the committed file byte for byte; 24 of them cost
-about 15,500 CPU-s, too much for every CI run. A pin capacitance is the charge the pin's source
-gives during its ramp (the fastest slew, 0 to 100%), over VDD.
+A whole corner (`skaff views <cell> --only timing`, or `skaff characterize`) gives the
+committed file byte for byte. A pin capacitance is the charge the pin's source gives during its
+ramp (the fastest slew, 0 to 100%), over VDD.
+
+### Provenance: what every committed figure was made from
+
+Each generated file carries one provenance line (crates/skaff/src/provenance.rs), written by
+the command that writes the file: the digests (SHA-256, 16 hex digits) of the cell's extracted
+netlist in canonical form, its committed CDL, the source files of the code that wrote it, the
+kit files ngspice read, the spec entries of its cell, profile and corner(s), and its settings
+(steps, settling, seeds, run counts), and a digest of its own figures:
+
+| file | provenance line | written by |
+|---|---|---|
+| cells/<cell>/<profile>/skaff_<cell>__<corner>.lib | second line, `/* provenance cdl=… code=… models=… netlist=… settings=… spec=… figures=… */` | `skaff views <cell> --only timing` (every corner), `skaff characterize` (one, on stdout) |
+| cells/<cell>/<profile>/skaff_<cell>.v | `// provenance …` before `timescale | `skaff views <cell> --only timing` (or `--only verilog`) |
+| reports/<cell>.md, with the cell's rows of FIGURES.md's "Figures not yet met" | last line, `<!-- provenance … views=… figures=… -->` (views: the figures digests of the Verilog model and home-corner Liberty it reads) | `skaff report <cell>... --write` |
+
+The characterizer is deterministic, so a file whose inputs still have their recorded digests
+needs no new simulation: on every landing CI recomputes every digest of every committed file
+(tests/provenance.rs); a changed input or an edited figure fails, naming the file and the
+command that regenerates it. `make release-check` regenerates every file.
+
+### What CI runs, and what only the release check runs
+
+| on every landing (.ci/run, `make test`) | only in `make release-check` (before a release is cut) |
+|---|---|
+| unit tests; spec, sizing and CLI checks | |
+| every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function) | |
+| the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
+| the routed block: ORFS, STA, DRC, LVS, the 0.3 V extracted shift (block) | |
+| for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the convergence check (step x0.5, settling x2, within 0.5%) on a fixed sample of each entry type; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
+| the Monte Carlo gate: 200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs (mc) | the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
+| the kit circuits of the reports' columns against their function statements in Icarus (report) | |
+
+Why: the committed figures are covered on every landing by their digests, and what a digest
+cannot see (that the simulation still gives them) is the fixed sample above at the two tt
+corners, where every entry type has its hand bench. Regenerating every corner and report costs
+about 20,000 CPU-s with four cells, more than a 2-core machine gives CI in an hour.
+Each step of `make test` prints its wall time, CPU seconds and what ngspice simulated (processes,
+transients, time points; crates/skaff/src/spice/ledger.rs); FIGURES.md's cost table projects
+CI for the core library from them.
 
 Each cell lives in cells/<name>/: its topology (circuit.rs), its layout source (layout.rs),
 its function statement in the Liberty ff group's terms (function.rs: next_state, clocked_on,
