@@ -14,7 +14,7 @@
 //! - setup on each synchronous input, both edges, at the profile's supply: a push-out search at
 //!   one table point, the same for every column;
 //! - Monte Carlo at the spec's [mc] corner (crate::mc): the cell at the spec's runs (the run
-//!   the Monte Carlo gate judges in CI) and each kit column at PEER_MC_RUNS; the cell's setup
+//!   whose seeds CI's Monte Carlo gate draws again on its own stimulus) and each kit column at PEER_MC_RUNS; the cell's setup
 //!   and hold spread (mc::setup_hold_spread) at mc::MIN_SPREAD_RUNS draws;
 //! - the extracted function at the spec's slow corner (crate::signoff::function);
 //! - the stacks' equivalent widths (crate::sizing::measure, as `skaff size` prints them) and the
@@ -488,9 +488,10 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
     let mut t = Text::default();
     t.text(&format!("# {an} ({}) beside the kit's {}\n\n", m.profile, and_list(&names)));
     t.text(&format!(
-        "Printed by `skaff report {}`; tests/report.rs runs it in CI and fails when a figure here is more\n\
-         than {}% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,\n\
-         or any other word. Every column is extracted by Magic (parasitic {}) and run on the same benches,\n\
+        "Written by `skaff report {} --write`. CI checks it by its provenance line (tests/provenance.rs:\n\
+         its inputs and figures unchanged); `make release-check` runs it anew and fails when a figure here\n\
+         is more than {}% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count\n\
+         differs, or any other word. Every column is extracted by Magic (parasitic {}) and run on the same benches,\n\
          tt, 25 C, Q loaded with {} fF:\n",
         m.cell,
         pct(spec.gates.liberty_rel),
@@ -759,8 +760,9 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
     }
     t.text(&format!(
         "Monte Carlo: the bench of `skaff mc` (`skaff mc {cell} --runs {} --seed {}`; each kit column with\n\
-         `--peer <column> --runs {PEER_MC_RUNS}`); CI's Monte Carlo gate judges these same runs. Function: the\n\
-         extracted-function bench at the spec's slow corner.\n",
+         `--peer <column> --runs {PEER_MC_RUNS}`); CI's Monte Carlo gate runs the same draws on a stimulus of\n\
+         the events its verdict needs (tests/mc.rs). Function: the extracted-function bench at the spec's\n\
+         slow corner.\n",
         spec.mc.runs,
         spec.mc.seed,
         cell = m.cell
