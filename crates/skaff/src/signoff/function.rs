@@ -59,6 +59,9 @@ const LOW: f64 = 0.2;
 const HOLD_PERIODS: usize = 8;
 /// The same for each hold of a Monte Carlo run.
 const MC_HOLD_PERIODS: usize = 2;
+/// Slots a hold of the Monte Carlo gate stays quiet after its last input change: half a
+/// period, as every compared output gets (see Stimulus::mc_gate for why that is enough).
+const GATE_SETTLE_SLOTS: usize = 2;
 /// Cycles of pseudo-random synchronous inputs in the function check.
 const RANDOM_CYCLES: usize = 24;
 /// Flips of a synchronous input, one a capture, in each setting where it does not decide
@@ -464,6 +467,97 @@ impl Builder {
         Ok(p.rises)
     }
 
+    /// The state once the capture pending is taken (see `plan`).
+    fn pending_state(&self) -> Result<bool> {
+        let pending = self.table[index(&self.sync)];
+        match self.q {
+            Some(q0) => Ok(pending[q0 as usize]),
+            None if pending[0] == pending[1] => Ok(pending[0]),
+            None => Err(Error::Input("function: the state is unknown where the captures start".into())),
+        }
+    }
+
+    /// The Monte Carlo gate's captures, after the capture pending: for each synchronous input
+    /// in pin order and each value it can capture from the opposite state, the first setting of
+    /// the others where it decides (ff::Function::sensitizations' order): a capture with it at
+    /// the value that keeps the state, then at the value that changes it, so that its flip
+    /// alone moves the state. No flips where it does not decide: `plan` has those.
+    fn plan_gate(&self) -> Result<Vec<Setting>> {
+        let q = self.pending_state()?;
+        let mut p = Plan { b: self, q, setting: self.sync.clone(), before: self.q, rises: vec![] };
+        for k in 0..self.syncs.len() {
+            for v in [true, false] {
+                let Some((s, iq)) = self.decides[k].iter().find(|(_, iq)| *iq != v) else { continue };
+                p.reach(*iq)?;
+                let stay = self.next(s, *iq) != *iq;
+                let mut s = s.clone();
+                s[k] = stay;
+                p.push(s.clone());
+                s[k] = !stay;
+                p.push(s);
+            }
+        }
+        Ok(p.rises)
+    }
+
+    /// A hold of the Monte Carlo gate, the clock stopped where it is: each synchronous input
+    /// flips once, one a slot (the disturbance a held latch must withstand: the open latch
+    /// follows it, the closed one must not), then they go to `end` (if given); the window
+    /// ends GATE_SETTLE_SLOTS after the slot of the last change.
+    fn gate_hold(&mut self, end: Option<&[bool]>) {
+        let from = self.slot();
+        for k in 0..self.syncs.len() {
+            let (pin, v) = (self.syncs[k].clone(), !self.sync[k]);
+            self.drive(&pin, v);
+            self.s.kinds.push(SlotKind::Hold);
+        }
+        let mut last = self.slot().saturating_sub(1).max(from);
+        if let Some(Act::Set(changes)) = end.map(|e| self.to(e)) {
+            last = self.slot();
+            for (pin, v) in changes {
+                self.drive(&pin, v);
+            }
+        }
+        while self.slot() < last + GATE_SETTLE_SLOTS {
+            self.s.kinds.push(SlotKind::Hold);
+        }
+        self.s.holds.push((from, self.slot()));
+    }
+
+    /// Cycles capturing the pending setting and then `rises` in turn (as `captures`, and the
+    /// last one captured too). The first capture that raises the state and the first that
+    /// lowers it are each followed by a gate hold with the clock stopped at its active level,
+    /// the other edge, and a gate hold at its inactive level that ends at the next setting:
+    /// held state of 1 and of 0 at both clock levels, at no more cost than the holds.
+    fn gate_captures(&mut self, first: Act, rises: &[Setting]) {
+        let mut first = Some(first);
+        let mut held = [false, false];
+        for r in rises.iter().map(Some).chain([None]) {
+            self.act(first.take().unwrap_or(Act::None));
+            let before = self.q;
+            self.capture();
+            let next = r.cloned().unwrap_or_else(|| self.sync.clone());
+            match self.q.filter(|v| before.is_some() && before != Some(*v) && !held[*v as usize]) {
+                Some(v) => {
+                    held[v as usize] = true;
+                    // The capture settles for a slot before the window opens.
+                    self.act(Act::None);
+                    // The inputs stay flipped at the other edge (which captures nothing), so
+                    // that the open latch presents the opposite of the state to the closed one
+                    // through the inactive-level hold.
+                    self.gate_hold(None);
+                    self.other_edge();
+                    self.gate_hold(Some(&next));
+                }
+                None => {
+                    let act = self.to(&next);
+                    self.act(act);
+                    self.other_edge();
+                }
+            }
+        }
+    }
+
     fn finish(mut self) -> Stimulus {
         // One quiet slot at the end so that the last event is sampled too.
         self.s.kinds.push(SlotKind::Idle);
@@ -575,6 +669,134 @@ impl Stimulus {
         b.hold_both_levels(MC_HOLD_PERIODS, true, false)?;
         b.hold_both_levels(MC_HOLD_PERIODS, false, true)?;
         Ok(b.finish())
+    }
+
+    /// The Monte Carlo gate of CI: only the events its verdict needs. The release of the
+    /// first asynchronous input; a capture of 1 and of 0 through each synchronous input (the
+    /// input's flip alone moves the state: `plan_gate`); held state of 1 and of 0 with the
+    /// clock stopped at each level, right after the captures that first raise and lower the
+    /// state; each asynchronous input asserted once, from the opposite of the state it forces,
+    /// in the active phase, and released in the inactive phase with the synchronous inputs
+    /// capturing that opposite again, so that the next edge shows the release.
+    ///
+    /// How long a hold needs: the cells are static (each latch node is driven by one stage at
+    /// a time, and a closed latch keeps its state by feedback), so a state a draw cannot keep
+    /// is lost by the latch's own regeneration, driven by on-currents as a capture is, not by
+    /// leakage drifting a floating node. It shows within a few clk-to-Q (0.3 V tt: about
+    /// 0.5 us, its sigma over draws about 15%, so under 1 us for a draw of 200), well inside
+    /// the half period (GATE_SETTLE_SLOTS) every window leaves after its last input change,
+    /// which the hold window's extremes watch at every time point. A hold longer than that
+    /// adds simulated time, not evidence: `monte_carlo` holds two periods a level for the
+    /// report, and the function check eight.
+    pub fn mc_gate(f: &Function) -> Result<Stimulus> {
+        let mut b = Builder::new(f)?;
+        let rises = b.plan_gate()?;
+        b.gate_captures(b.first_release(), &rises);
+        for a in b.asyncs.clone() {
+            let opposite = b.settle(!a.forces())?;
+            if b.sync != opposite {
+                let act = b.to(&opposite);
+                b.cycle(Act::None, act);
+            }
+            // The edge before the assertion captures the opposite of what it forces.
+            b.cycle(Act::None, Act::Async(a.pin.clone(), true));
+            b.cycle(Act::Async(a.pin.clone(), false), Act::None);
+        }
+        Ok(b.finish())
+    }
+
+    /// Whether the stimulus holds every event the Monte Carlo gate's verdict needs, replayed
+    /// on the function statement apart from the builder: for each synchronous input and each
+    /// value it can capture from the opposite state, two consecutive captures differing in
+    /// that input alone, the second moving the state to the value; a hold of 1 and of 0 with
+    /// the clock stopped at each level, every synchronous input flipping in it and the window
+    /// lasting GATE_SETTLE_SLOTS after its last change; each asynchronous input asserted alone
+    /// from the opposite of the state it forces, released, and the next capture moving the
+    /// state. The error names the first event missing.
+    pub fn check_gate(&self, f: &Function) -> Result<()> {
+        let (clock, rising) = f.clock()?;
+        let syncs = f.sync_pins()?;
+        let asyncs = f.async_pins()?;
+        let missing = |what: String| Err(Error::Input(format!("Monte Carlo gate stimulus: {what}")));
+        let mut lv: std::collections::BTreeMap<String, bool> = self.initial.iter().cloned().collect();
+        let on = |lv: &std::collections::BTreeMap<String, bool>| asyncs.iter().filter(|a| lv[&a.pin] == a.asserted()).map(|a| a.forces()).collect::<Vec<_>>();
+        let forced = |lv: &std::collections::BTreeMap<String, bool>| -> Result<Option<bool>> {
+            Ok(match on(lv).as_slice() {
+                [] => None,
+                [v] => Some(*v),
+                _ => f.both_asserted_state()?,
+            })
+        };
+        let mut q = forced(&lv)?;
+        // Captures: (slot, synchronous inputs, before, after, asynchronous events so far).
+        let mut caps: Vec<(usize, Vec<bool>, Option<bool>, Option<bool>, usize)> = vec![];
+        // Asynchronous events: (slot, pin, asserted, state before, state after, others asserted).
+        let mut async_events: Vec<(usize, String, bool, Option<bool>, Option<bool>, usize)> = vec![];
+        // The state and the clock's level at each slot.
+        let mut trace = vec![];
+        for slot in 0..self.slots() {
+            for e in self.events.iter().filter(|e| e.slot == slot) {
+                lv.insert(e.pin.clone(), e.high);
+                if e.pin == clock && e.high == rising && forced(&lv)?.is_none() {
+                    let inputs: std::collections::BTreeMap<String, bool> = syncs.iter().map(|p| (p.clone(), lv[p])).collect();
+                    let (n0, n1) = (f.next(&inputs, false)?, f.next(&inputs, true)?);
+                    let after = match q {
+                        Some(v) => Some(if v { n1 } else { n0 }),
+                        None => (n0 == n1).then_some(n0),
+                    };
+                    caps.push((slot, syncs.iter().map(|p| lv[p]).collect(), q, after, async_events.len()));
+                    q = after;
+                }
+                if let Some(a) = asyncs.iter().find(|a| a.pin == e.pin) {
+                    let before = q;
+                    q = forced(&lv)?.or(q);
+                    let others = on(&lv).len() - (e.high == a.asserted()) as usize;
+                    async_events.push((slot, a.pin.clone(), e.high == a.asserted(), before, q, others));
+                }
+            }
+            trace.push((q, lv[&clock] == rising));
+        }
+        for (k, pin) in syncs.iter().enumerate() {
+            for v in [true, false] {
+                if !f.sensitizations(pin)?.iter().any(|s| s.iq != v) {
+                    continue;
+                }
+                let through = caps.windows(2).any(|w| {
+                    let alone = (0..syncs.len()).all(|j| (w[0].1[j] != w[1].1[j]) == (j == k));
+                    alone && w[0].4 == w[1].4 && w[1].2 == Some(!v) && w[1].3 == Some(v)
+                });
+                if !through {
+                    return missing(format!("no capture of {} through {pin} (consecutive captures differing in {pin} alone, the second moving the state to {})", v as u8, v as u8));
+                }
+            }
+        }
+        for v in [true, false] {
+            for active in [true, false] {
+                let found = self.holds.iter().any(|&(from, to)| {
+                    let window = &trace[from..to];
+                    let last = self.events.iter().filter(|e| e.slot >= from && e.slot < to).map(|e| e.slot).max().unwrap_or(from);
+                    let flipped = syncs.iter().all(|p| self.events.iter().any(|e| e.slot >= from && e.slot < to && e.pin == *p));
+                    let quiet = !self.events.iter().any(|e| e.slot >= from && e.slot < to && (e.pin == clock || asyncs.iter().any(|a| a.pin == e.pin)));
+                    window.iter().all(|&(s, level)| s == Some(v) && level == active) && flipped && quiet && to - last >= GATE_SETTLE_SLOTS
+                });
+                if !found {
+                    return missing(format!("no hold of {} with the clock stopped at its {} level, every synchronous input flipping and {GATE_SETTLE_SLOTS} slots quiet at its end", v as u8, if active { "active" } else { "inactive" }));
+                }
+            }
+        }
+        for a in &asyncs {
+            let checked = async_events.iter().enumerate().any(|(i, e)| {
+                let asserted = e.1 == a.pin && e.2 && e.3 == Some(!a.forces()) && e.5 == 0;
+                // Its release, then the first capture before any other asynchronous event moves the state.
+                let released = async_events.get(i + 1).is_some_and(|r| r.1 == a.pin && !r.2 && r.5 == 0);
+                let shown = caps.iter().find(|c| c.4 == i + 2).is_some_and(|c| c.2 != c.3);
+                asserted && released && shown
+            });
+            if !checked {
+                return missing(format!("{} is not asserted alone from state {} (what it forces seen), released, and then a capture moving the state", a.pin, !a.forces() as u8));
+            }
+        }
+        Ok(())
     }
 
     /// Whether a slot holds a clock or asynchronous event (what an output is compared after).
@@ -1252,7 +1474,7 @@ mod tests {
         for (name, f) in [("dfr", dfr()), ("dfre", dfre()), ("dfrs", dfrs()), ("dfe", dfe_no_reset())] {
             let dir = crate::spec::repo_root().join("build/unit/function").join(name);
             let model = VerilogModel::from_function(&f, &format!("m_{name}"), &dir).unwrap();
-            for s in [Stimulus::function_check(&f).unwrap(), Stimulus::monte_carlo(&f).unwrap()] {
+            for s in [Stimulus::function_check(&f).unwrap(), Stimulus::monte_carlo(&f).unwrap(), Stimulus::mc_gate(&f).unwrap()] {
                 let traces = model.reference(&s, 10.0, &dir).unwrap();
                 let trace = replay(&f, &s).trace;
                 assert!(s.first_rise_capture.is_some() && s.first_fall_capture.is_some(), "{name}");
@@ -1262,6 +1484,77 @@ mod tests {
                         assert_eq!(got[slot], trace[slot].map(|q| q == follows), "{name}: {o} at slot {slot}");
                     }
                 }
+            }
+        }
+    }
+
+    /// The Monte Carlo gate's stimulus of every cell (and of the made-up statements) holds
+    /// every event of its verdict, in fewer slots than the report's Monte Carlo run.
+    #[test]
+    fn mc_gate_holds_every_event_of_the_verdict() {
+        let cells: Vec<(String, Function)> = crate::cells::CELLS.iter().map(|c| (c.to_string(), crate::cells::function(c).unwrap())).chain([("dfrs".to_string(), dfrs()), ("dfe".to_string(), dfe_no_reset())]).collect();
+        for (name, f) in cells {
+            let (gate, report) = (Stimulus::mc_gate(&f).unwrap(), Stimulus::monte_carlo(&f).unwrap());
+            gate.check_gate(&f).unwrap_or_else(|e| panic!("{name}: {e}"));
+            let caps = replay(&f, &gate).caps.len();
+            println!("{name}: gate {} slots ({} captures, {} holds), report run {} slots", gate.slots(), caps, gate.holds.len(), report.slots());
+            assert!(gate.slots() < report.slots(), "{name}");
+        }
+        // dfr_1's: the release, D captured 1 and 0 (each followed by holds at both clock
+        // levels), RESET_B asserted from Q = 1 and released with D = 1 in place.
+        assert_eq!(Stimulus::mc_gate(&dfr()).unwrap().slots(), 44);
+    }
+
+    /// Every capture of `v` through `pin` taken out of a copy: each flip of `pin` that moved
+    /// the state to `v` between captures differing in it alone is removed until none is left.
+    fn without_captures(f: &Function, s: &Stimulus, pin: &str, v: bool) -> Stimulus {
+        let mut s = s.clone();
+        let syncs = f.sync_pins().unwrap();
+        loop {
+            let caps = replay(f, &s).caps;
+            let pair = caps.windows(2).find(|w| {
+                let alone = syncs.iter().all(|p| (w[0].inputs[p] != w[1].inputs[p]) == (p == pin));
+                alone && w[1].before == Some(!v) && w[1].after == Some(v)
+            });
+            let Some(w) = pair else { return s };
+            let k = s.events.iter().rposition(|e| e.pin == pin && e.slot > w[0].slot && e.slot < w[1].slot).unwrap();
+            s.events.remove(k);
+        }
+    }
+
+    /// Planted gate stimuli: a copy missing a capture of 0 or of 1 through an input, an
+    /// asynchronous input's assertion, a hold window, or the settling at a hold's end, is
+    /// rejected by check_gate naming what is missing.
+    #[test]
+    fn a_gate_stimulus_missing_an_event_is_rejected() {
+        for c in crate::cells::CELLS {
+            let f = crate::cells::function(c).unwrap();
+            let gate = Stimulus::mc_gate(&f).unwrap();
+            for pin in f.sync_pins().unwrap() {
+                for v in [false, true] {
+                    // Deliberate test bug: every capture of v through pin removed from a copy.
+                    let planted = without_captures(&f, &gate, &pin, v);
+                    let e = planted.check_gate(&f).unwrap_err().to_string();
+                    assert!(e.contains(&format!("no capture of {} through {pin} ", v as u8)), "{c}: {e}");
+                }
+            }
+            for a in f.async_pins().unwrap() {
+                // Deliberate test bug: the asynchronous input's assertions removed from a copy.
+                let mut planted = gate.clone();
+                planted.events.retain(|e| !(e.pin == a.pin && e.high == a.asserted()));
+                let e = planted.check_gate(&f).unwrap_err().to_string();
+                assert!(e.contains(&format!("{} is not asserted alone", a.pin)), "{c}: {e}");
+            }
+            for k in 0..gate.holds.len() {
+                // Deliberate test bug: one hold window left unwatched, then one cut short.
+                let mut planted = gate.clone();
+                planted.holds.remove(k);
+                let e = planted.check_gate(&f).unwrap_err().to_string();
+                assert!(e.contains("no hold of"), "{c}: {e}");
+                let mut planted = gate.clone();
+                planted.holds[k].1 -= 1;
+                let e = planted.check_gate(&f).unwrap_err().to_string();
+                assert!(e.contains("no hold of"), "{c}: {e}");
             }
         }
     }
