@@ -383,6 +383,7 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
         seed: args.seed.unwrap_or(spec.mc.seed),
         workers: args.workers.unwrap_or(workers_default),
         plant: None,
+        stimulus: mc::McStimulus::Report,
     };
     // The spread is of the release cell (a kit column has no Liberty of ours to start from).
     let spread = !args.no_setup_hold && peer.is_none();

@@ -23,7 +23,7 @@ use crate::progress::Progress;
 use crate::signoff::extract::Extracted;
 use crate::signoff::function::{self, BenchCorner, Failure, Stimulus, VerilogModel};
 use crate::spec::Spec;
-use crate::spice;
+use crate::spice::{self, Counts, Session};
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
@@ -36,12 +36,24 @@ pub struct PlantedShortPeriod {
     pub period_us: f64,
 }
 
+/// The stimulus of the runs.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum McStimulus {
+    /// function::Stimulus::monte_carlo, each run a new ngspice (`skaff mc`, the report).
+    #[default]
+    Report,
+    /// function::Stimulus::mc_gate, checked to hold every event of the verdict
+    /// (Stimulus::check_gate), one ngspice a worker (CI's gate).
+    Gate,
+}
+
 #[derive(Clone, Debug)]
 pub struct McOptions {
     pub runs: usize,
     pub seed: u64,
     pub workers: usize,
     pub plant: Option<PlantedShortPeriod>,
+    pub stimulus: McStimulus,
 }
 
 /// The outcome of one run.
@@ -81,6 +93,9 @@ pub struct McResult {
     pub seed: u64,
     pub workers: usize,
     pub runs: Vec<McRun>,
+    /// What the runs' ngspice sessions cost (McStimulus::Gate; of all cells of a run_cells,
+    /// given with the first); None for batch runs.
+    pub counts: Option<Counts>,
 }
 
 impl McResult {
@@ -176,6 +191,31 @@ pub fn corner(spec: &Spec, vdd: f64) -> BenchCorner {
 /// the cell's function `statement`, the reference from `model` in Icarus. Errors with
 /// nokit-mismatch when the kit has no mismatch section for the corner's models.
 pub fn run(kit: &Kit, cell: &Extracted, statement: &Function, model: &VerilogModel, corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<McResult> {
+    let job = job(kit, cell, statement, model, corner, opts, &dir.join("icarus"))?;
+    Ok(run_jobs(kit, vec![job], corner, opts, dir)?.remove(0))
+}
+
+/// One cell of a Monte Carlo run over several cells: extracted, its function statement and
+/// its Verilog model.
+pub type McCell<'a> = (&'a Extracted, &'a Function, &'a VerilogModel);
+
+/// The Monte Carlo of several cells, each at `opts.runs` runs with the same seeds, all runs
+/// sharing the workers (one queue; the worker folders `dir`/w<k>, each cell's Icarus run in
+/// `dir`/<cell>/icarus). A plant applies to that run of every cell. The results in the
+/// order of `cells`.
+pub fn run_cells(kit: &Kit, cells: &[McCell], corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<Vec<McResult>> {
+    let jobs = cells.iter().map(|(ex, f, m)| job(kit, ex, f, m, corner, opts, &dir.join(&ex.cell).join("icarus"))).collect::<Result<Vec<_>>>()?;
+    run_jobs(kit, jobs, corner, opts, dir)
+}
+
+/// A cell's runs, ready to simulate: its stimulus and the model's trace.
+struct Job<'a> {
+    cell: &'a Extracted,
+    stim: Stimulus,
+    reference: Vec<Vec<Option<bool>>>,
+}
+
+fn job<'a>(kit: &Kit, cell: &'a Extracted, statement: &Function, model: &VerilogModel, corner: &BenchCorner, opts: &McOptions, icarus: &Path) -> Result<Job<'a>> {
     if !kit.has_mismatch(&corner.models) {
         return Err(Error::NoKitMismatch(format!(
             "{} has no section {} with mismatch parameters; Monte Carlo of {} skipped",
@@ -188,34 +228,62 @@ pub fn run(kit: &Kit, cell: &Extracted, statement: &Function, model: &VerilogMod
     if opts.runs == 0 || opts.workers == 0 {
         return Err(Error::Input(format!("mc {}: runs and workers must be at least 1", cell.cell)));
     }
-    let stim = Stimulus::monte_carlo(statement).map_err(function::naming(&cell.cell))?;
+    let stim = match opts.stimulus {
+        McStimulus::Report => Stimulus::monte_carlo(statement),
+        McStimulus::Gate => Stimulus::mc_gate(statement).and_then(|s| s.check_gate(statement).map(|_| s)),
+    }
+    .map_err(function::naming(&cell.cell))?;
     // The model's trace is in slots, the same for every period.
-    let reference = model.reference(&stim, corner.period_us * 1e3, &dir.join("icarus"))?;
+    let reference = model.reference(&stim, corner.period_us * 1e3, icarus)?;
+    Ok(Job { cell, stim, reference })
+}
 
+/// Where a worker runs its decks: a new ngspice each (batch), or one kept running (a session).
+enum Runner {
+    Batch,
+    Session(Session),
+}
+
+fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<Vec<McResult>> {
+    let total = jobs.len() * opts.runs;
     let next = AtomicUsize::new(0);
     let stop = AtomicBool::new(false);
-    let results: Mutex<Vec<Option<McRun>>> = Mutex::new(vec![None; opts.runs]);
+    let results: Mutex<Vec<Option<McRun>>> = Mutex::new(vec![None; total]);
+    let counts: Mutex<Counts> = Mutex::new(Counts::default());
     let first_error: Mutex<Option<Error>> = Mutex::new(None);
-    let workers = opts.workers.min(opts.runs);
-    let progress = Progress::start(format!("mc {}", cell.cell), opts.runs);
+    let workers = opts.workers.min(total);
+    let names: Vec<&str> = jobs.iter().map(|j| j.cell.cell.as_str()).collect();
+    let progress = Progress::start(format!("mc {}", names.join(", ")), total);
     std::thread::scope(|scope| {
         for w in 0..workers {
-            let (next, stop, results, first_error, stim, reference, progress) = (&next, &stop, &results, &first_error, &stim, &reference, &progress);
+            let (next, stop, results, counts, first_error, jobs, progress) = (&next, &stop, &results, &counts, &first_error, &jobs, &progress);
             scope.spawn(move || {
                 let folder = dir.join(format!("w{w}"));
-                let work = || -> Result<()> {
-                    spice::prepare(kit, &folder)?;
+                let mut runner = None;
+                let mut work = || -> Result<()> {
+                    let runner = runner.insert(match opts.stimulus {
+                        McStimulus::Report => {
+                            spice::prepare(kit, &folder)?;
+                            Runner::Batch
+                        }
+                        McStimulus::Gate => Runner::Session(Session::start(kit, &folder)?),
+                    });
                     loop {
-                        let i = next.fetch_add(1, Ordering::SeqCst);
-                        if i >= opts.runs || stop.load(Ordering::SeqCst) {
+                        let k = next.fetch_add(1, Ordering::SeqCst);
+                        if k >= total || stop.load(Ordering::SeqCst) {
                             return Ok(());
                         }
-                        let r = one_run(kit, cell, corner, opts, stim, reference, i, &folder)?;
-                        results.lock().unwrap()[i] = Some(r);
+                        let job = &jobs[k / opts.runs];
+                        let r = one_run(kit, runner, job, corner, opts, k % opts.runs, &folder)?;
+                        results.lock().unwrap()[k] = Some(r);
                         progress.advance(1);
                     }
                 };
-                if let Err(e) = work() {
+                let done = work();
+                if let Some(Runner::Session(s)) = runner {
+                    counts.lock().unwrap().add(&s.close());
+                }
+                if let Err(e) = done {
                     stop.store(true, Ordering::SeqCst);
                     first_error.lock().unwrap().get_or_insert(e);
                 }
@@ -225,31 +293,38 @@ pub fn run(kit: &Kit, cell: &Extracted, statement: &Function, model: &VerilogMod
     if let Some(e) = first_error.into_inner().unwrap() {
         return Err(e);
     }
-    let runs = results.into_inner().unwrap().into_iter().map(|r| r.expect("every run done")).collect();
-    Ok(McResult { cell: cell.cell.clone(), corner: corner.clone(), seed: opts.seed, workers, runs })
+    let mut runs = results.into_inner().unwrap().into_iter().map(|r| r.expect("every run done"));
+    let counts = (opts.stimulus == McStimulus::Gate).then(|| counts.into_inner().unwrap());
+    Ok(jobs
+        .iter()
+        .enumerate()
+        .map(|(c, j)| McResult {
+            cell: j.cell.cell.clone(),
+            corner: corner.clone(),
+            seed: opts.seed,
+            workers,
+            runs: runs.by_ref().take(opts.runs).collect(),
+            // The sessions' cost is of all cells together: given with the first.
+            counts: if c == 0 { counts } else { None },
+        })
+        .collect())
 }
 
-#[allow(clippy::too_many_arguments)]
-fn one_run(
-    kit: &Kit,
-    cell: &Extracted,
-    corner: &BenchCorner,
-    opts: &McOptions,
-    stim: &Stimulus,
-    reference: &[Vec<Option<bool>>],
-    i: usize,
-    folder: &Path,
-) -> Result<McRun> {
+fn one_run(kit: &Kit, runner: &mut Runner, job: &Job, corner: &BenchCorner, opts: &McOptions, i: usize, folder: &Path) -> Result<McRun> {
     let seed = run_seed(opts.seed, i);
     let mut c = corner.clone();
     if let Some(p) = opts.plant.filter(|p| p.run == i) {
         c.period_us = p.period_us;
     }
-    let name = format!("mc_{}_run{i}.sp", cell.cell);
-    let out = spice::run(kit, folder, &name, &function::deck(cell, stim, &c, Some(seed)))?;
+    let name = format!("mc_{}_run{i}.sp", job.cell.cell);
+    let deck = function::deck(job.cell, &job.stim, &c, Some(seed));
+    let out = match runner {
+        Runner::Batch => spice::run(kit, folder, &name, &deck)?,
+        Runner::Session(s) => s.run_deck(&name, &deck)?,
+    };
     // The raw output beside the deck: what an independent check of the figures reads.
     std::fs::write(out.deck.with_extension("out"), &out.stdout)?;
-    let e = function::evaluate(stim, reference, &out, c.vdd)?;
+    let e = function::evaluate(&job.stim, &job.reference, &out, c.vdd)?;
     let first = e.mismatches.iter().min_by_key(|m| m.slot);
     Ok(McRun {
         index: i,

@@ -295,7 +295,7 @@ pub fn measure_cells(spec: &Spec, kit: &Kit, cells: &[String], profile: &str, wo
         if mc_dir.exists() {
             std::fs::remove_dir_all(mc_dir)?;
         }
-        let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None };
+        let opts = McOptions { runs, seed: spec.mc.seed, workers, plant: None, stimulus: Default::default() };
         mc::run(kit, ex, f, model, &mc_corner, &opts, mc_dir)
     };
     // Each cell at the spec's runs, with the spread of its setup and hold under the same draws.
