@@ -93,8 +93,8 @@ pub struct McResult {
     pub seed: u64,
     pub workers: usize,
     pub runs: Vec<McRun>,
-    /// What the runs' ngspice sessions cost (McStimulus::Gate; of all cells of a run_cells,
-    /// given with the first); None for batch runs.
+    /// What the runs cost in their ngspice sessions (McStimulus::Gate: CPU, transients, time
+    /// points, read from the session around each run); None for batch runs.
     pub counts: Option<Counts>,
 }
 
@@ -249,7 +249,7 @@ fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, d
     let next = AtomicUsize::new(0);
     let stop = AtomicBool::new(false);
     let results: Mutex<Vec<Option<McRun>>> = Mutex::new(vec![None; total]);
-    let counts: Mutex<Counts> = Mutex::new(Counts::default());
+    let counts: Vec<Mutex<Counts>> = jobs.iter().map(|_| Mutex::new(Counts::default())).collect();
     let first_error: Mutex<Option<Error>> = Mutex::new(None);
     let workers = opts.workers.min(total);
     let names: Vec<&str> = jobs.iter().map(|j| j.cell.cell.as_str()).collect();
@@ -259,9 +259,8 @@ fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, d
             let (next, stop, results, counts, first_error, jobs, progress) = (&next, &stop, &results, &counts, &first_error, &jobs, &progress);
             scope.spawn(move || {
                 let folder = dir.join(format!("w{w}"));
-                let mut runner = None;
-                let mut work = || -> Result<()> {
-                    let runner = runner.insert(match opts.stimulus {
+                let work = || -> Result<()> {
+                    let runner = &mut (match opts.stimulus {
                         McStimulus::Report => {
                             spice::prepare(kit, &folder)?;
                             Runner::Batch
@@ -274,16 +273,16 @@ fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, d
                             return Ok(());
                         }
                         let job = &jobs[k / opts.runs];
+                        let before = session_counts(runner);
                         let r = one_run(kit, runner, job, corner, opts, k % opts.runs, &folder)?;
+                        if let (Some(b), Some(a)) = (before, session_counts(runner)) {
+                            counts[k / opts.runs].lock().unwrap().add(&difference(&a, &b));
+                        }
                         results.lock().unwrap()[k] = Some(r);
                         progress.advance(1);
                     }
                 };
-                let done = work();
-                if let Some(Runner::Session(s)) = runner {
-                    counts.lock().unwrap().add(&s.close());
-                }
-                if let Err(e) = done {
+                if let Err(e) = work() {
                     stop.store(true, Ordering::SeqCst);
                     first_error.lock().unwrap().get_or_insert(e);
                 }
@@ -294,20 +293,37 @@ fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, d
         return Err(e);
     }
     let mut runs = results.into_inner().unwrap().into_iter().map(|r| r.expect("every run done"));
-    let counts = (opts.stimulus == McStimulus::Gate).then(|| counts.into_inner().unwrap());
     Ok(jobs
         .iter()
-        .enumerate()
-        .map(|(c, j)| McResult {
+        .zip(counts)
+        .map(|(j, c)| McResult {
             cell: j.cell.cell.clone(),
             corner: corner.clone(),
             seed: opts.seed,
             workers,
             runs: runs.by_ref().take(opts.runs).collect(),
-            // The sessions' cost is of all cells together: given with the first.
-            counts: if c == 0 { counts } else { None },
+            counts: (opts.stimulus == McStimulus::Gate).then(|| c.into_inner().unwrap()),
         })
         .collect())
+}
+
+/// A session's counts now; None for batch runs.
+fn session_counts(runner: &Runner) -> Option<Counts> {
+    match runner {
+        Runner::Batch => None,
+        Runner::Session(s) => Some(s.counts()),
+    }
+}
+
+fn difference(a: &Counts, b: &Counts) -> Counts {
+    Counts {
+        processes: a.processes - b.processes,
+        circuits: a.circuits - b.circuits,
+        transients: a.transients - b.transients,
+        iterations: a.iterations - b.iterations,
+        time_points: a.time_points - b.time_points,
+        cpu_s: a.cpu_s - b.cpu_s,
+    }
 }
 
 fn one_run(kit: &Kit, runner: &mut Runner, job: &Job, corner: &BenchCorner, opts: &McOptions, i: usize, folder: &Path) -> Result<McRun> {

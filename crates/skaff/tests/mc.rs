@@ -11,7 +11,7 @@ mod common;
 use skaff::error::Error;
 use skaff::ff::Function;
 use skaff::kit::Kit;
-use skaff::mc::{self, McOptions, McResult, PlantedShortPeriod, SpreadOptions, Stats};
+use skaff::mc::{self, McOptions, McResult, McStimulus, PlantedShortPeriod, SpreadOptions, Stats};
 use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::VerilogModel;
 use skaff::spec::{repo_root, Spec};
@@ -74,7 +74,7 @@ fn run(spec: &Spec, kit: &Kit, cell: &Dut, opts: &McOptions, dir: &str) -> Resul
 }
 
 fn opts(spec: &Spec, runs: usize) -> McOptions {
-    McOptions { runs, seed: spec.mc.seed, workers: workers(), plant: None }
+    McOptions { runs, seed: spec.mc.seed, workers: workers(), plant: None, stimulus: McStimulus::Report }
 }
 
 /// A result, or None after printing nokit-mismatch (a failure when CI=true).
@@ -249,4 +249,104 @@ fn a_spread_of_fewer_than_50_runs_is_an_error() {
     let e = mc::setup_hold_spread(&spec, &kit, "dfr_1", PROFILE, &ex, &mc::corner(&spec, spec.mc.vdd), &o, &build("spread/too-few")).unwrap_err();
     assert!(matches!(e, Error::Input(_)) && e.to_string().contains("--setup-hold-runs 49: the setup and hold spread needs at least 50 runs"), "{e}");
     assert!(!build("spread/too-few").exists(), "nothing written");
+}
+
+/// Every cell of sensor-0v3, drawn and extracted as `dut` draws dfr_1, with its function
+/// statement and committed Verilog view.
+fn every_cell(spec: &Spec, kit: &Kit) -> Vec<Dut> {
+    skaff::cells::CELLS.iter().map(|c| (drawn(spec, kit, c), skaff::cells::function(c).unwrap(), VerilogModel::cell_view(spec, c, PROFILE).unwrap())).collect()
+}
+
+fn gate_opts(spec: &Spec, runs: usize) -> McOptions {
+    McOptions { runs, seed: spec.mc.seed, workers: skaff::characterization::default_workers(), plant: None, stimulus: McStimulus::Gate }
+}
+
+fn run_cells(spec: &Spec, kit: &Kit, cells: &[Dut], opts: &McOptions, dir: &str) -> Result<Vec<McResult>, Error> {
+    let cells: Vec<mc::McCell> = cells.iter().map(|(ex, f, m)| (ex, f, m)).collect();
+    // Outputs of an earlier run must not sit beside these.
+    let _ = std::fs::remove_dir_all(build(dir));
+    mc::run_cells(kit, &cells, &mc::corner(spec, spec.mc.vdd), opts, &build(dir))
+}
+
+/// The Monte Carlo gate of CI: every cell at the spec's [mc] corner, runs and seed, on the
+/// gate stimulus (Stimulus::mc_gate: only the events of the verdict), all cells' runs on one
+/// queue of workers, one ngspice a worker. Every run measured (clk-to-Q rise and fall), and
+/// no more failing runs than spec.mc.failures_allowed. Prints what it cost.
+#[test]
+fn monte_carlo_gate_of_every_cell() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cells = every_cell(&spec, &kit);
+    let start = std::time::Instant::now();
+    let Some(results) = or_skip_all(run_cells(&spec, &kit, &cells, &gate_opts(&spec, spec.mc.runs as usize), "gate")) else { return };
+    let wall = start.elapsed().as_secs_f64();
+    let mut total = skaff::spice::Counts::default();
+    for r in &results {
+        let c = r.counts.expect("a gate run counts its sessions");
+        println!("{}", r.summary());
+        println!("  gate cost: {:.1} CPU-s ({:.2} a run), {} transients, {} time points", c.cpu_s, c.cpu_s / r.runs.len() as f64, c.transients, c.time_points);
+        total.add(&c);
+        assert_eq!(r.runs.len(), spec.mc.runs as usize);
+        assert_eq!(c.transients, r.runs.len(), "{}: one transient a run", r.cell);
+        for run in &r.runs {
+            assert!(run.tcq_rise_ns.is_some() && run.tcq_fall_ns.is_some(), "{} run {} (seed {}) not measured: {:?}", r.cell, run.index, run.seed, run.first_mismatch);
+        }
+        r.gate(spec.mc.failures_allowed).unwrap();
+    }
+    println!("gate of {} cells x {} runs: {:.1} CPU-s, {} transients, {} time points, {wall:.1} s wall on {} workers", results.len(), spec.mc.runs, total.cpu_s, total.transients, total.time_points, results[0].workers);
+}
+
+/// Every cell's gate with one run planted with a clock period too short to capture among
+/// passing runs: the gate fails, and the summary names that run.
+#[test]
+fn the_gate_fails_on_one_planted_run_of_every_cell() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cells = every_cell(&spec, &kit);
+    let mut o = gate_opts(&spec, 3);
+    o.plant = Some(PlantedShortPeriod { run: 1, period_us: spec.mc.period_us / 50.0 });
+    let Some(results) = or_skip_all(run_cells(&spec, &kit, &cells, &o, "gate-planted")) else { return };
+    for r in &results {
+        println!("{}", r.summary());
+        assert_eq!(r.failures(), 1, "{}", r.cell);
+        assert!(r.runs[1].failure.is_some() && r.runs[0].failure.is_none() && r.runs[2].failure.is_none(), "{}", r.cell);
+        let e = r.gate(spec.mc.failures_allowed).unwrap_err().to_string();
+        assert!(e.contains("1 failing runs"), "{e}");
+        assert!(r.summary().contains(&format!("run 1 (seed {})", r.runs[1].seed)), "{}", r.summary());
+    }
+}
+
+/// One ngspice a worker gives the figures of a new ngspice a run: the gate's decks run again
+/// in batch give the same measurements, digit for digit.
+#[test]
+fn a_gate_session_gives_the_batch_figures() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let cells = vec![dut(&spec, &kit)];
+    let Some(results) = or_skip_all(run_cells(&spec, &kit, &cells, &gate_opts(&spec, 3), "gate-session")) else { return };
+    let dir = build("gate-session/batch");
+    spice::prepare(&kit, &dir).unwrap();
+    for run in &results[0].runs {
+        let deck = std::fs::read_to_string(&run.deck).unwrap();
+        let session = spice::parse_measures(&std::fs::read_to_string(run.deck.with_extension("out")).unwrap());
+        let batch = spice::run(&kit, &dir, run.deck.file_name().unwrap().to_str().unwrap(), &deck).unwrap();
+        // Every .meas of the deck, as both print it (batch prints more: its run statistics).
+        let measured: Vec<String> = deck.lines().filter_map(|l| l.strip_prefix(".meas tran ")).map(|l| l.split_whitespace().next().unwrap().to_lowercase()).collect();
+        assert!(measured.len() > 10);
+        for m in &measured {
+            assert_eq!(session.get(m), batch.measures.get(m), "run {} (seed {}): {m}", run.index, run.seed);
+            assert!(session.contains_key(m), "run {}: {m} not measured", run.index);
+        }
+    }
+}
+
+fn or_skip_all(r: Result<Vec<McResult>, Error>) -> Option<Vec<McResult>> {
+    match r {
+        Err(Error::NoKitMismatch(s)) => {
+            assert!(std::env::var("CI").as_deref() != Ok("true"), "nokit-mismatch in CI: {s}");
+            println!("nokit-mismatch: {s}");
+            None
+        }
+        r => Some(r.unwrap()),
+    }
 }

@@ -526,10 +526,12 @@ impl Builder {
 
     /// Cycles capturing the pending setting and then `rises` in turn (as `captures`, and the
     /// last one captured too). The first capture that raises the state and the first that
-    /// lowers it are each followed by a gate hold with the clock stopped at its active level,
-    /// the other edge, and a gate hold at its inactive level that ends at the next setting:
-    /// held state of 1 and of 0 at both clock levels, at no more cost than the holds.
-    fn gate_captures(&mut self, first: Act, rises: &[Setting]) {
+    /// lowers it are each followed by a capture that keeps it, a gate hold with the clock
+    /// stopped at its active level, the other edge, and a gate hold at its inactive level that
+    /// ends at the next setting: held state of 1 and of 0 at both clock levels. The keeping
+    /// capture comes first so that the raise or fall is compared before a window opens: a
+    /// wrong output in a window is then a lost state, never a failed capture.
+    fn gate_captures(&mut self, first: Act, rises: &[Setting]) -> Result<()> {
         let mut first = Some(first);
         let mut held = [false, false];
         for r in rises.iter().map(Some).chain([None]) {
@@ -540,6 +542,12 @@ impl Builder {
             match self.q.filter(|v| before.is_some() && before != Some(*v) && !held[*v as usize]) {
                 Some(v) => {
                     held[v as usize] = true;
+                    let keep = if self.next(&self.sync, v) == v { self.sync.clone() } else { self.settle(v)? };
+                    let act = self.to(&keep);
+                    self.act(act);
+                    self.other_edge();
+                    self.act(Act::None);
+                    self.capture();
                     // The capture settles for a slot before the window opens.
                     self.act(Act::None);
                     // The inputs stay flipped at the other edge (which captures nothing), so
@@ -556,6 +564,7 @@ impl Builder {
                 }
             }
         }
+        Ok(())
     }
 
     fn finish(mut self) -> Stimulus {
@@ -691,7 +700,7 @@ impl Stimulus {
     pub fn mc_gate(f: &Function) -> Result<Stimulus> {
         let mut b = Builder::new(f)?;
         let rises = b.plan_gate()?;
-        b.gate_captures(b.first_release(), &rises);
+        b.gate_captures(b.first_release(), &rises)?;
         for a in b.asyncs.clone() {
             let opposite = b.settle(!a.forces())?;
             if b.sync != opposite {
@@ -777,10 +786,12 @@ impl Stimulus {
                     let last = self.events.iter().filter(|e| e.slot >= from && e.slot < to).map(|e| e.slot).max().unwrap_or(from);
                     let flipped = syncs.iter().all(|p| self.events.iter().any(|e| e.slot >= from && e.slot < to && e.pin == *p));
                     let quiet = !self.events.iter().any(|e| e.slot >= from && e.slot < to && (e.pin == clock || asyncs.iter().any(|a| a.pin == e.pin)));
-                    window.iter().all(|&(s, level)| s == Some(v) && level == active) && flipped && quiet && to - last >= GATE_SETTLE_SLOTS
+                    // The capture before the window kept the state: a wrong output in it is lost state.
+                    let kept = caps.iter().rfind(|c| c.0 < from).is_some_and(|c| c.2 == Some(v) && c.3 == Some(v));
+                    window.iter().all(|&(s, level)| s == Some(v) && level == active) && flipped && quiet && kept && to - last >= GATE_SETTLE_SLOTS
                 });
                 if !found {
-                    return missing(format!("no hold of {} with the clock stopped at its {} level, every synchronous input flipping and {GATE_SETTLE_SLOTS} slots quiet at its end", v as u8, if active { "active" } else { "inactive" }));
+                    return missing(format!("no hold of {} with the clock stopped at its {} level after a capture that keeps it, every synchronous input flipping and {GATE_SETTLE_SLOTS} slots quiet at its end", v as u8, if active { "active" } else { "inactive" }));
                 }
             }
         }
@@ -1500,9 +1511,9 @@ mod tests {
             println!("{name}: gate {} slots ({} captures, {} holds), report run {} slots", gate.slots(), caps, gate.holds.len(), report.slots());
             assert!(gate.slots() < report.slots(), "{name}");
         }
-        // dfr_1's: the release, D captured 1 and 0 (each followed by holds at both clock
-        // levels), RESET_B asserted from Q = 1 and released with D = 1 in place.
-        assert_eq!(Stimulus::mc_gate(&dfr()).unwrap().slots(), 44);
+        // dfr_1's: the release, D captured 1 and 0 (each kept by the next capture, then held at
+        // both clock levels), RESET_B asserted from Q = 1 and released with D = 1 in place.
+        assert_eq!(Stimulus::mc_gate(&dfr()).unwrap().slots(), 52);
     }
 
     /// Every capture of `v` through `pin` taken out of a copy: each flip of `pin` that moved
