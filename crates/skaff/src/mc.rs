@@ -3,6 +3,9 @@
 //! (an output moving while it must hold), on the bench of the extracted-function check with
 //! the Monte Carlo stimulus derived from the cell's function statement
 //! (function::Stimulus::monte_carlo: captures through every synchronous input, held state).
+//! CI's gate runs the stimulus of its verdict alone (McStimulus::Gate, Stimulus::mc_gate), every
+//! cell's runs on one queue (run_cells), each worker keeping one ngspice (spice::Session: the
+//! model library is parsed once a worker, not once a run; the measurements are the same digits).
 //!
 //! Beside clk-to-Q, the spread of setup and hold (`setup_hold_spread`): the characterizer's own
 //! searches (the 10% push-out of clk-to-Q, on the grid of its bisection) at one constraint table

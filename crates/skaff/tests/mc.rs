@@ -2,9 +2,12 @@
 //! results independent of the number of workers, mean and sigma against a hand-written bench
 //! (tests/cases/mc/dfr_tcq.sp) on the same draws, dfre_1 on the stimulus derived from its
 //! function statement, nokit-mismatch, the command line, and a setup and hold spread of fewer
-//! than 50 runs an error. The gate at the spec's 200 runs, the kit peers' 30 runs and the setup
-//! and hold spread of every cell (issue 9, item 6) are the runs of reports/*.md, judged in
-//! tests/report.rs: one run of each, which no test here repeats.
+//! than 50 runs an error. The Monte Carlo gate of CI (issue 16): every cell at the spec's 200
+//! runs on the gate stimulus (Stimulus::mc_gate), all cells' runs on one queue of workers, one
+//! ngspice a worker; one planted run of every cell fails it; the session gives the batch
+//! figures. The report's runs on the report stimulus, the kit peers' 30 runs and the setup and
+//! hold spread of every cell (issue 9, item 6) are the runs of reports/*.md, judged in
+//! tests/report.rs.
 
 mod common;
 

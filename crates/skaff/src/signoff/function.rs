@@ -525,46 +525,55 @@ impl Builder {
     }
 
     /// Cycles capturing the pending setting and then `rises` in turn (as `captures`, and the
-    /// last one captured too). The first capture that raises the state and the first that
-    /// lowers it are each followed by a capture that keeps it, a gate hold with the clock
-    /// stopped at its active level, the other edge, and a gate hold at its inactive level that
-    /// ends at the next setting: held state of 1 and of 0 at both clock levels. The keeping
-    /// capture comes first so that the raise or fall is compared before a window opens: a
-    /// wrong output in a window is then a lost state, never a failed capture.
+    /// last one captured too), each capture through `gate_capture`; a state none of them keeps
+    /// is then brought in and kept by captures of its own.
     fn gate_captures(&mut self, first: Act, rises: &[Setting]) -> Result<()> {
         let mut first = Some(first);
         let mut held = [false, false];
         for r in rises.iter().map(Some).chain([None]) {
             self.act(first.take().unwrap_or(Act::None));
-            let before = self.q;
-            self.capture();
             let next = r.cloned().unwrap_or_else(|| self.sync.clone());
-            match self.q.filter(|v| before.is_some() && before != Some(*v) && !held[*v as usize]) {
-                Some(v) => {
-                    held[v as usize] = true;
-                    let keep = if self.next(&self.sync, v) == v { self.sync.clone() } else { self.settle(v)? };
-                    let act = self.to(&keep);
-                    self.act(act);
-                    self.other_edge();
-                    self.act(Act::None);
-                    self.capture();
-                    // The capture settles for a slot before the window opens.
-                    self.act(Act::None);
-                    // The inputs stay flipped at the other edge (which captures nothing), so
-                    // that the open latch presents the opposite of the state to the closed one
-                    // through the inactive-level hold.
-                    self.gate_hold(None);
-                    self.other_edge();
-                    self.gate_hold(Some(&next));
-                }
-                None => {
-                    let act = self.to(&next);
-                    self.act(act);
-                    self.other_edge();
-                }
+            self.gate_capture(&mut held, &next);
+        }
+        for v in [true, false] {
+            if !held[v as usize] {
+                let keep = self.settle(v)?;
+                let act = self.to(&keep);
+                self.cycle(Act::None, act);
+                self.cycle(Act::None, Act::None);
+                self.act(Act::None);
+                self.gate_capture(&mut held, &keep);
             }
         }
         Ok(())
+    }
+
+    /// An active edge; its active phase brings in `next` by the inactive edge. After the first
+    /// capture that keeps a state (1 or 0), that state is held instead: a gate hold with the
+    /// clock stopped at its active level, the other edge, and a gate hold at its inactive level
+    /// that ends at `next`. A capture that keeps the state is compared before nothing but the
+    /// hold, so a wrong output in a window is lost state, never a failed capture.
+    fn gate_capture(&mut self, held: &mut [bool; 2], next: &[bool]) {
+        let before = self.q;
+        self.capture();
+        match self.q.filter(|v| before == Some(*v) && !held[*v as usize]) {
+            Some(v) => {
+                held[v as usize] = true;
+                // The capture settles for a slot before the window opens.
+                self.act(Act::None);
+                // The inputs stay flipped at the other edge (which captures nothing), so that
+                // the open latch presents the opposite of the state to the closed one through
+                // the inactive-level hold.
+                self.gate_hold(None);
+                self.other_edge();
+                self.gate_hold(Some(next));
+            }
+            None => {
+                let act = self.to(next);
+                self.act(act);
+                self.other_edge();
+            }
+        }
     }
 
     fn finish(mut self) -> Stimulus {
@@ -683,8 +692,7 @@ impl Stimulus {
     /// The Monte Carlo gate of CI: only the events its verdict needs. The release of the
     /// first asynchronous input; a capture of 1 and of 0 through each synchronous input (the
     /// input's flip alone moves the state: `plan_gate`); held state of 1 and of 0 with the
-    /// clock stopped at each level, right after the captures that first raise and lower the
-    /// state; each asynchronous input asserted once, from the opposite of the state it forces,
+    /// clock stopped at each level, after the first capture that keeps each; each asynchronous input asserted once, from the opposite of the state it forces,
     /// in the active phase, and released in the inactive phase with the synchronous inputs
     /// capturing that opposite again, so that the next edge shows the release.
     ///
@@ -701,9 +709,13 @@ impl Stimulus {
         let mut b = Builder::new(f)?;
         let rises = b.plan_gate()?;
         b.gate_captures(b.first_release(), &rises)?;
-        for a in b.asyncs.clone() {
+        // An input whose opposite the inputs in place capture already goes first: it needs no
+        // cycle to bring them in.
+        let mut asyncs = b.asyncs.clone();
+        asyncs.sort_by_key(|a| b.table[index(&b.sync)] != [!a.forces(); 2]);
+        for a in asyncs {
             let opposite = b.settle(!a.forces())?;
-            if b.sync != opposite {
+            if b.table[index(&b.sync)] != [!a.forces(); 2] {
                 let act = b.to(&opposite);
                 b.cycle(Act::None, act);
             }
@@ -1511,9 +1523,9 @@ mod tests {
             println!("{name}: gate {} slots ({} captures, {} holds), report run {} slots", gate.slots(), caps, gate.holds.len(), report.slots());
             assert!(gate.slots() < report.slots(), "{name}");
         }
-        // dfr_1's: the release, D captured 1 and 0 (each kept by the next capture, then held at
-        // both clock levels), RESET_B asserted from Q = 1 and released with D = 1 in place.
-        assert_eq!(Stimulus::mc_gate(&dfr()).unwrap().slots(), 52);
+        // dfr_1's: the release, 0 kept and held at both clock levels, D captured 1 (kept and
+        // held) and 0, RESET_B asserted from Q = 1 and released with D = 1 in place.
+        assert_eq!(Stimulus::mc_gate(&dfr()).unwrap().slots(), 46);
     }
 
     /// Every capture of `v` through `pin` taken out of a copy: each flip of `pin` that moved
