@@ -244,7 +244,7 @@ fn job<'a>(kit: &Kit, cell: &'a Extracted, statement: &Function, model: &Verilog
 /// Where a worker runs its decks: a new ngspice each (batch), or one kept running (a session).
 enum Runner {
     Batch,
-    Session(Session),
+    Session(Box<Session>),
 }
 
 fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, dir: &Path) -> Result<Vec<McResult>> {
@@ -268,7 +268,7 @@ fn run_jobs(kit: &Kit, jobs: Vec<Job>, corner: &BenchCorner, opts: &McOptions, d
                             spice::prepare(kit, &folder)?;
                             Runner::Batch
                         }
-                        McStimulus::Gate => Runner::Session(Session::start(kit, &folder)?),
+                        McStimulus::Gate => Runner::Session(Box::new(Session::start(kit, &folder)?)),
                     });
                     loop {
                         let k = next.fetch_add(1, Ordering::SeqCst);

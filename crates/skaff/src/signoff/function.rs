@@ -750,9 +750,11 @@ impl Stimulus {
         };
         let mut q = forced(&lv)?;
         // Captures: (slot, synchronous inputs, before, after, asynchronous events so far).
-        let mut caps: Vec<(usize, Vec<bool>, Option<bool>, Option<bool>, usize)> = vec![];
+        type Capture = (usize, Vec<bool>, Option<bool>, Option<bool>, usize);
         // Asynchronous events: (slot, pin, asserted, state before, state after, others asserted).
-        let mut async_events: Vec<(usize, String, bool, Option<bool>, Option<bool>, usize)> = vec![];
+        type AsyncEvent = (usize, String, bool, Option<bool>, Option<bool>, usize);
+        let mut caps: Vec<Capture> = vec![];
+        let mut async_events: Vec<AsyncEvent> = vec![];
         // The state and the clock's level at each slot.
         let mut trace = vec![];
         for slot in 0..self.slots() {
