@@ -1,12 +1,20 @@
 //! Liberty and Verilog views of every cell of skaff::cells::CELLS (sensor-0v3): the committed
-//! files against the spec, against a sampled regeneration of every corner (and one sample from
-//! scratch, and the convergence sample), read by OpenSTA on a path through the cell,
-//! and the Verilog model run in Icarus against the function statement; and against
-//! independent hand-written SPICE benches (tests/cases/liberty/): every entry type of dfr_1,
-//! setup and hold on DE of dfre_1 and on SE and SI of sdfr_1 (the entry types they add), the
-//! preset arc, SET_B's recovery, removal and pulse width and the leakage with both
-//! asynchronous inputs asserted of dfrs_1. Every gate has planted cases just past its limit
-//! that must fail.
+//! files against the spec, against a sampled regeneration (and the convergence sample), read
+//! by OpenSTA on a path through the cell, and the Verilog model run in Icarus against the
+//! function statement; and against independent hand-written SPICE benches
+//! (tests/cases/liberty/): every entry type of dfr_1, setup and hold on DE of dfre_1 and on SE
+//! and SI of sdfr_1 (the entry types they add), the preset arc, SET_B's recovery, removal and
+//! pulse width and the leakage with both asynchronous inputs asserted of dfrs_1. Every gate has
+//! planted cases just past its limit that must fail.
+//!
+//! Two scopes (common::release_check). CI's, a fixed list: the sampled regeneration and the
+//! hand benches at tt 0.3 V and 1.2 V, the convergence sample, and every check that simulates
+//! nothing (at every corner); CI judges the ss and ff figures by their provenance digests. The
+//! release check (SKAFF_RELEASE_CHECK=1, `make release-check`) adds the sampled regeneration
+//! and the hand benches at the ss and ff corners, the run from scratch, and the whole
+//! regeneration of every committed corner, Liberty and Verilog byte for byte. A test of the
+//! release check alone prints "release check only: <what>, run by make release-check" in CI's
+//! scope.
 
 mod common;
 
@@ -360,12 +368,10 @@ fn committed_corners(cell: &str) -> Vec<String> {
         .collect()
 }
 
-/// The sample of a regeneration at the corners the convergence test does not run (ss and ff
-/// at both supplies; at tt it runs the same cells twice, at halved steps and doubled settling,
-/// against the committed figures within 0.5%): the delay table's far corners (a slow input
-/// into the lightest load, a fast input into the heaviest), one point of every constraint
-/// table off the diagonal (the other than the convergence sample's), one slew of every pulse
-/// width; and every pin capacitance and leakage.
+/// The sample of a regeneration: the delay table's far corners (a slow input into the
+/// lightest load, a fast input into the heaviest), one point of every constraint table off the
+/// diagonal (the other than the convergence sample's), one slew of every pulse width; and
+/// every pin capacitance and leakage.
 fn regeneration_sample() -> characterization::Sample {
     characterization::Sample { delay: vec![(6, 0), (0, 6)], constraint: vec![(3, 0)], pulse: vec![3] }
 }
@@ -384,17 +390,25 @@ fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sa
     characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"))
 }
 
-/// Every committed ss and ff corner regenerated at the regeneration sample, within the Liberty
-/// gate of the committed figures (1% or 0.5 ps), every word the same. All cells and corners at once,
-/// each on a quarter of the workers: a sample keeps few busy. (A whole corner is regenerated,
-/// byte for byte, by `skaff views --only timing`; CI regenerates the sample: 24 whole corners
-/// cost 15,500 CPU-s.)
+/// The corners the sampled regeneration runs at in this scope: every cell's tt 0.3 V (the home
+/// corner) and tt 1.2 V in CI; every committed corner in the release check (CI judges the ss
+/// and ff figures by their provenance digests).
+fn regeneration_corners(cell: &str) -> Vec<String> {
+    let release = common::release_check();
+    committed_corners(cell).into_iter().filter(|x| release || x == LOW || x == HIGH).collect()
+}
+
+/// Every cell regenerated at the regeneration sample at the corners of this scope
+/// (regeneration_corners), within the Liberty gate of the committed figures (1% or 0.5 ps),
+/// every word the same. All cells and corners at once, each on a quarter of the workers: a
+/// sample keeps few busy. (The release check also regenerates every corner whole, byte for
+/// byte: every_committed_corner_regenerates_byte_for_byte.)
 #[test]
 fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let g = &spec.gates;
-    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| committed_corners(c).into_iter().filter(|x| x != LOW && x != HIGH).map(move |x| (*c, x))).collect();
+    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
     let workers = (characterization::default_workers() / 4).max(1);
     let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
     let chars: Vec<_> = std::thread::scope(|s| {
@@ -463,9 +477,15 @@ fn fresh_sample() -> characterization::Sample {
     characterization::Sample { delay: vec![(3, 3)], constraint: vec![(1, 2), (2, 1)], pulse: vec![1] }
 }
 
+/// A sampled run from scratch gives the committed figures bit for bit, and a regeneration from
+/// planted committed figures (one moved a step of its grid, one halved) finds the fresh run's
+/// figures again. The release check's: CI regenerates from the committed figures only.
 #[test]
 fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     use characterization::search::{Check, Search};
+    if common::release_check_only("a sampled run from scratch equals the committed figures and a regeneration from planted ones") {
+        return;
+    }
     let Some(kit) = kit() else { return };
     let spec = spec();
     let n = netlist(DFR);
@@ -712,14 +732,21 @@ fn resim_ok(spec: &Spec, table_ns: f64, sim_ns: f64) -> bool {
 /// one (the kit's fast corner at 1.2 V), besides tt at LOW and HIGH.
 const SLOW: &str = "ss_0p27V_m40C";
 const FAST: &str = "ff_1p32V_m40C";
-/// Every corner the hand benches run at.
+/// Every corner the hand benches have a twin for.
 const BENCH_CORNERS: [&str; 4] = [LOW, HIGH, SLOW, FAST];
 
-/// The bench corners at which `cell`'s Liberty is committed (a corner not characterized yet is
-/// a row of FIGURES.md).
+/// The corners the hand benches run at in this scope: tt 0.3 V and 1.2 V in CI; the slow and
+/// the fast corner too in the release check (common::release_check), where the ss and ff
+/// figures are re-simulated (CI judges them by their provenance digests).
+fn scoped_bench_corners() -> Vec<&'static str> {
+    if common::release_check() { BENCH_CORNERS.to_vec() } else { vec![LOW, HIGH] }
+}
+
+/// The bench corners of this scope at which `cell`'s Liberty is committed (a corner not
+/// characterized yet is a row of FIGURES.md).
 fn bench_corners(cell: &str) -> Vec<&'static str> {
     let committed = committed_corners(cell);
-    BENCH_CORNERS.into_iter().filter(|c| committed.iter().any(|x| x == c)).collect()
+    scoped_bench_corners().into_iter().filter(|c| committed.iter().any(|x| x == c)).collect()
 }
 
 /// A corner's twin of each hand bench, `<stem>_<suffix>.sp`, and the time unit its stimulus
@@ -782,8 +809,9 @@ fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bo
 fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
-    let sims = parallel(&BENCH_CORNERS, |corner| clk_q_bench(&kit, corner, (3, 3)));
-    for (corner, (sim, _)) in BENCH_CORNERS.into_iter().zip(sims) {
+    let corners = scoped_bench_corners();
+    let sims = parallel(&corners, |corner| clk_q_bench(&kit, corner, (3, 3)));
+    for (corner, (sim, _)) in corners.into_iter().zip(sims) {
         let lib = committed(DFR, corner);
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
         let table = value(arc, "cell_rise", 3, 3);
@@ -890,9 +918,10 @@ fn set_attr(lib: &Group, pin_name: &str, related: &str, ty: &str, attr: &str, v:
 #[test]
 fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, (usize, usize))> = BENCH_CORNERS.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let corners = scoped_bench_corners();
+    let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
     let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
-    for corner in BENCH_CORNERS {
+    for corner in corners {
         let lib = committed(DFR, corner);
         let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
@@ -988,13 +1017,14 @@ fn power_misses(lib: &Group, corner: &str, at: &[Energies], tol: f64) -> Vec<Str
 #[test]
 fn internal_power_at_table_points_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, (usize, usize))> = [HIGH, SLOW, FAST].iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let corners: Vec<&str> = scoped_bench_corners().into_iter().filter(|c| *c != LOW).collect();
+    let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
     let energies = parallel(&runs, |&(corner, at)| power_bench(&kit, corner, at));
     // 5%: the bench agrees with the table within about 1% at 1.2 V, 3% at ss and ff, and it
     // tells rise from fall (the arc's differ by 10-14%, the clock pin's by 26-31% at every
     // corner here).
     let tol = 0.05;
-    for corner in [HIGH, SLOW, FAST] {
+    for corner in corners {
         let lib = committed(DFR, corner);
         let all: Vec<Energies> = runs.iter().zip(&energies).filter(|(r, _)| r.0 == corner).map(|(_, e)| *e).collect();
         for (at, b, _) in &all {
@@ -1258,7 +1288,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
         run: String,
     }
     let mut jobs = Vec::new();
-    for corner in BENCH_CORNERS {
+    for corner in scoped_bench_corners() {
         for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && bench_corners(c.cell).contains(&corner)) {
             let lib = committed(case.cell, corner);
             let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
@@ -1448,14 +1478,15 @@ fn min_pulse_widths_match_an_independent_bench() {
     // while the bench is within 3.5%): the committed widths within 10% of the bench; planted
     // widths 15% off either way fail (each of the three), 5% off pass.
     let mut cases = Vec::new();
-    for corner in BENCH_CORNERS {
+    let corners = scoped_bench_corners();
+    for &corner in &corners {
         for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
             }
         }
     }
-    let states: BTreeMap<&str, String> = [SLOW].into_iter().map(|c| (c, mpw_settled_states(&kit, c))).collect();
+    let states: BTreeMap<&str, String> = corners.iter().filter(|c| **c == SLOW).map(|&c| (c, mpw_settled_states(&kit, c))).collect();
     let results = parallel(&cases, |&(corner, index, factor)| {
         let lib = committed(DFR, corner);
         let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
@@ -1553,9 +1584,10 @@ fn capacitance_misses(lib: &Group, bench: &[(&str, f64, f64)], corner: &str) -> 
 #[test]
 fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, &str)> = BENCH_CORNERS.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
+    let corners = scoped_bench_corners();
+    let runs: Vec<(&str, &str)> = corners.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
     let outs = parallel(&runs, |&(stem, corner)| run_case(&kit, DFR, &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
-    for (k, corner) in BENCH_CORNERS.into_iter().enumerate() {
+    for (k, corner) in corners.into_iter().enumerate() {
         let lib = committed(DFR, corner);
         let vdd = spec().corner(corner).unwrap().vdd;
         let caps = walk_caps(&outs[2 * k], vdd);

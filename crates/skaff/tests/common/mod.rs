@@ -45,3 +45,27 @@ pub fn rerun_test(test: &str, ci: bool, env: &[(&str, &str)]) -> (bool, String) 
     assert!(text.contains("running 1 test"), "{test} is not one test of this binary:\n{text}");
     (out.status.success(), text)
 }
+
+/// Whether this run is the release check (`make release-check`: SKAFF_RELEASE_CHECK=1), which
+/// adds to CI's fixed list what CI no longer re-simulates on every landing: the ss and ff
+/// corners, the whole regeneration of every committed corner, the run from scratch. Unset is
+/// CI's scope; any other value is an error naming it (a garbled switch never picks a scope).
+pub fn release_check() -> bool {
+    match std::env::var("SKAFF_RELEASE_CHECK") {
+        Err(std::env::VarError::NotPresent) => false,
+        Ok(v) if v == "1" => true,
+        Ok(v) => panic!("SKAFF_RELEASE_CHECK={v:?}: the release check is SKAFF_RELEASE_CHECK=1, CI's scope leaves it unset"),
+        Err(e) => panic!("SKAFF_RELEASE_CHECK: {e}"),
+    }
+}
+
+/// For a test that belongs to the release check alone: in CI's scope prints
+/// "release check only: <what>, run by make release-check" and returns true (the caller
+/// returns; CI's fixed list does not hold the test); in the release check returns false.
+pub fn release_check_only(what: &str) -> bool {
+    if release_check() {
+        return false;
+    }
+    println!("release check only: {what}, run by make release-check");
+    true
+}

@@ -18,7 +18,9 @@ above 90% of VDD.
 A constraint figure L passes when the bench passes at L + m and fails at L - m, with
 m = 10% of |L| + 1% of the corner's fastest clk-to-Q: the bench's own figure is within 10% of L.
 
-Corners: every deck has a twin for each corner the tests run it at.
+Corners: every deck has a twin for each corner the tests run it at. CI runs the tt twins
+(`_0p30`, `_1p20`); the release check (`SKAFF_RELEASE_CHECK=1`, `make release-check`) runs
+the ss and ff twins too (tests/liberty.rs, scoped_bench_corners).
 
 | twin | corner | stimulus | table points |
 |---|---|---|---|
@@ -27,7 +29,7 @@ Corners: every deck has a twin for each corner the tests run it at.
 | `_ss0p27` | ss_0p27V_m40C: mos_ss, 0.27 V, -40 C | the 0.3 V twin's on a 600x longer time scale: delays are 500-640x those at tt 0.3 V (the slews of the table, 300x) | one an entry type |
 | `_ff1p32` | ff_1p32V_m40C: mos_ff, 1.32 V, -40 C | the 1.2 V twin's on the same time scale (delays 0.6-0.9x) | one an entry type |
 
-At the slow and the fast corner each entry type runs at one table point (CI's cost, measured
+At the slow and the fast corner each entry type runs at one table point (the release check's cost, measured
 on a shared machine: about 115 CPU-s at ss and 210 at ff; 530 for the two tt corners), chosen
 where every plant of the entry is told apart at both corners: delays, transitions, clear and
 energies at (3,3), where CLK->Q rise and fall differ by 20-30% (transitions by 38-94%), clear
