@@ -626,6 +626,137 @@ fn committed_figures_are_converged() {
     assert!(is_time("x/timing(CLK,setup_rising,)/rise_constraint(constraint_4x4)/values[3]") && !is_time("x/internal_power(CLK,,)/rise_power(power_7x7)/values[6]") && !is_time("x/pin(D)/capacitance[0]"));
 }
 
+// ---------------------------------------------------------------------------------------
+// 2b. The release check: every committed corner regenerated whole, byte for byte
+
+/// `text` without its provenance line: a line starting with `marker` (`/* provenance` in a
+/// Liberty file, `// provenance` in a Verilog model), which names the digests of the inputs a
+/// view was made from, not what characterization wrote. At most one such line; more are an
+/// error.
+fn without_provenance(text: &str, marker: &str) -> Result<String, String> {
+    let n = text.lines().filter(|l| l.starts_with(marker)).count();
+    if n > 1 {
+        return Err(format!("{n} lines start with `{marker}`, a view has at most one"));
+    }
+    Ok(text.split_inclusive('\n').filter(|l| !l.starts_with(marker)).collect())
+}
+
+/// A written view against the committed one, byte for byte but the provenance line of each
+/// (without_provenance): None when equal, else the first line that differs.
+fn byte_for_byte_miss(committed: &str, written: &str, marker: &str) -> Option<String> {
+    let (a, b) = match (without_provenance(committed, marker), without_provenance(written, marker)) {
+        (Ok(a), Ok(b)) => (a, b),
+        (Err(e), _) => return Some(format!("the committed file: {e}")),
+        (_, Err(e)) => return Some(format!("the written file: {e}")),
+    };
+    if a == b {
+        return None;
+    }
+    let (la, lb): (Vec<&str>, Vec<&str>) = (a.split_inclusive('\n').collect(), b.split_inclusive('\n').collect());
+    let k = la.iter().zip(&lb).position(|(x, y)| x != y).unwrap_or(la.len().min(lb.len()));
+    Some(format!("line {} (without the provenance line) differs: committed {:?}, written {:?}", k + 1, la.get(k), lb.get(k)))
+}
+
+/// The byte-for-byte gate of the whole regeneration, on the committed views of every cell (its
+/// home corner's Liberty and its Verilog model): a file equals itself, and with a provenance
+/// line added as its second line or changed; one digit changed, a space added at a line's end,
+/// the last newline removed, a line turned into a provenance line, two provenance lines, and a
+/// Liberty's provenance marker in a Verilog model each fail.
+#[test]
+fn byte_for_byte_comparison_tells_every_changed_byte() {
+    for c in CELLS {
+        for (path, marker, other) in [(committed_path(c, LOW), "/* provenance", "// provenance"), (model_path(c), "// provenance", "/* provenance")] {
+            let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+            let name = path.display();
+            let second = |line: &str| -> String {
+                let (first, rest) = text.split_once('\n').expect("more than one line");
+                format!("{first}\n{line}\n{rest}")
+            };
+            let provenance = |d: &str| format!("{marker} of {c}: inputs {d} */");
+            let same = |a: &str, b: &str, what: &str| assert_eq!(byte_for_byte_miss(a, b, marker), None, "{name}: {what} failed");
+            let differs = |a: &str, b: &str, what: &str| assert!(byte_for_byte_miss(a, b, marker).is_some(), "{name}: planted {what} passed");
+            same(&text, &text, "the file against itself");
+            same(&second(&provenance("0123")), &text, "a provenance line on one side");
+            same(&second(&provenance("0123")), &second(&provenance("4567")), "another provenance line");
+            let digits: Vec<usize> = text.char_indices().filter(|(_, ch)| ch.is_ascii_digit()).map(|d| d.0).collect();
+            let digit = digits[digits.len() / 2];
+            let bumped = format!("{}{}{}", &text[..digit], if &text[digit..digit + 1] == "9" { "8" } else { "9" }, &text[digit + 1..]);
+            assert_ne!(bumped, text);
+            differs(&text, &bumped, "one digit changed");
+            differs(&text, &text.replacen('\n', " \n", 1), "a space at a line's end");
+            differs(&text, text.strip_suffix('\n').expect("a final newline"), "the last newline removed");
+            let (first, rest) = text.split_once('\n').unwrap();
+            differs(&text, &format!("{marker} {first}\n{rest}"), "the first line turned into a provenance line");
+            differs(&second(&format!("{}\n{}", provenance("0123"), provenance("4567"))), &text, "two provenance lines");
+            differs(&second(&format!("{other} of {c} */")), &text, "the other kind's provenance marker");
+        }
+    }
+}
+
+/// Every committed corner of `cell` in `corners` characterized whole, as `skaff views <cell>
+/// --only timing` does (views::characterize_corner, its searches starting at the committed
+/// figures; liberty::write), into build/tests/liberty/full/<cell>/: each Liberty equal to the
+/// committed file byte for byte but the provenance line; and at the profile's home corner the
+/// Verilog model (views::verilog::write from that characterization) equal to the committed
+/// one likewise. Returns the misses.
+fn whole_regeneration_misses(spec: &Spec, kit: &Kit, cell: &str, corners: &[String]) -> Vec<String> {
+    let home = spec.profile(PROFILE).unwrap().home_corners[0].clone();
+    let n = netlist(cell);
+    let out = repo_root().join("build/tests/liberty/full");
+    let searches = skaff::views::Searches::From(skaff::views::view_dir(cell, PROFILE));
+    let workers = characterization::default_workers();
+    let mut miss = Vec::new();
+    for corner in corners {
+        let ch = skaff::views::characterize_corner(spec, kit, cell, &n, corner, workers, &out, &searches, characterization::Accuracy::default()).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"));
+        record_cost(&ch.cost_line());
+        let text = liberty::write(spec, &ch).unwrap();
+        let written = out.join(cell).join(liberty::file_name(&ch));
+        std::fs::write(&written, &text).unwrap();
+        let m = byte_for_byte_miss(&committed_text(cell, corner), &text, "/* provenance");
+        println!("{cell} {corner}: the whole regeneration ({}) {}", written.display(), if m.is_none() { "equals the committed Liberty byte for byte" } else { "DIFFERS from the committed Liberty" });
+        miss.extend(m.map(|m| format!("{}: {m}", committed_path(cell, corner).display())));
+        if *corner == home {
+            let v = skaff::views::verilog::write(spec, cell, PROFILE, std::slice::from_ref(&ch)).unwrap();
+            let written = out.join(cell).join(format!("skaff_{cell}.v"));
+            std::fs::write(&written, &v).unwrap();
+            let committed = std::fs::read_to_string(model_path(cell)).unwrap_or_else(|e| panic!("{}: {e}", model_path(cell).display()));
+            let m = byte_for_byte_miss(&committed, &v, "// provenance");
+            println!("{cell}: the Verilog model from {home} ({}) {}", written.display(), if m.is_none() { "equals the committed model byte for byte" } else { "DIFFERS from the committed model" });
+            miss.extend(m.map(|m| format!("{}: {m}", model_path(cell).display())));
+        }
+    }
+    if !corners.contains(&home) {
+        miss.push(format!("{cell}: the home corner {home} is not among {corners:?}: the Verilog model was not compared"));
+    }
+    miss
+}
+
+/// The release check's whole regeneration: every committed corner of every cell, byte for
+/// byte (whole_regeneration_misses). CI re-simulates samples (liberty_regenerates_within_the_gate)
+/// and judges the rest by the provenance digests; a whole corner costs 230-560 CPU-s.
+#[test]
+fn every_committed_corner_regenerates_byte_for_byte() {
+    if common::release_check_only("every committed corner of every cell regenerated whole, Liberty and Verilog byte for byte") {
+        return;
+    }
+    let Some(kit) = kit() else { return };
+    let spec = spec();
+    let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
+    let miss: Vec<String> = CELLS.iter().flat_map(|c| whole_regeneration_misses(&spec, &kit, c, &committed_corners(c))).collect();
+    println!("whole regeneration of every committed corner: {:.1} s wall, {:.0} CPU-s in child processes", t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    assert!(miss.is_empty(), "whole regeneration differs from the committed views:\n{}", miss.join("\n"));
+}
+
+/// The release check's switch is read in one place (common::release_check): a value other than
+/// 1 is an error naming it, never a scope (a release-only test, run again with it, fails).
+#[test]
+fn a_garbled_release_check_switch_fails() {
+    for v in ["yes", "0", "", "true"] {
+        let (ok, out) = common::rerun_test("a_regeneration_from_committed_figures_equals_a_fresh_run", true, &[("SKAFF_RELEASE_CHECK", v)]);
+        assert!(!ok && out.contains(&format!("SKAFF_RELEASE_CHECK={v:?}")), "SKAFF_RELEASE_CHECK={v:?} did not fail naming itself:\n{out}");
+    }
+}
+
 /// CPU seconds of the finished child processes of this test binary (ngspice, Magic ...), from
 /// /proc/self/stat (cutime + cstime, in clock ticks of 1/100 s).
 fn children_cpu_s() -> f64 {
