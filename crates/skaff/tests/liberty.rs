@@ -553,13 +553,15 @@ fn is_time(path: &str) -> bool {
 /// slow input into the lightest load, where the step matters most, the middle, a fast input
 /// into the heaviest load), two points of
 /// every constraint table (off the diagonal) and two slews of every pulse width; for another
-/// cell one delay point and one point of every constraint table (dfre_1: setup and hold on DE,
-/// the entry type it adds). Every pin capacitance and leakage.
+/// cell one delay point and one point of every constraint table (the entry types it adds:
+/// setup and hold on DE, SE and SI, the preset arc and SET_B's recovery and removal), and for
+/// dfrs_1 one slew of every pulse width (SET_B's, the pulse width it adds). Every pin
+/// capacitance and leakage.
 fn convergence_sample(cell: &str) -> characterization::Sample {
     if cell == DFR {
         characterization::Sample { delay: vec![(6, 0), (3, 3), (0, 6)], constraint: vec![(0, 3), (3, 0)], pulse: vec![0, 3] }
     } else {
-        characterization::Sample { delay: vec![(3, 3)], constraint: vec![(0, 3)], pulse: Vec::new() }
+        characterization::Sample { delay: vec![(3, 3)], constraint: vec![(0, 3)], pulse: if cell == DFRS { vec![0] } else { Vec::new() } }
     }
 }
 
