@@ -1,12 +1,20 @@
 //! Liberty and Verilog views of every cell of skaff::cells::CELLS (sensor-0v3): the committed
-//! files against the spec, against a sampled regeneration of every corner (and one sample from
-//! scratch, and the convergence sample), read by OpenSTA on a path through the cell,
-//! and the Verilog model run in Icarus against the function statement; and against
-//! independent hand-written SPICE benches (tests/cases/liberty/): every entry type of dfr_1,
-//! setup and hold on DE of dfre_1 and on SE and SI of sdfr_1 (the entry types they add), the
-//! preset arc, SET_B's recovery, removal and pulse width and the leakage with both
-//! asynchronous inputs asserted of dfrs_1. Every gate has planted cases just past its limit
-//! that must fail.
+//! files against the spec, against a sampled regeneration (and the convergence sample), read
+//! by OpenSTA on a path through the cell, and the Verilog model run in Icarus against the
+//! function statement; and against independent hand-written SPICE benches
+//! (tests/cases/liberty/): every entry type of dfr_1, setup and hold on DE of dfre_1 and on SE
+//! and SI of sdfr_1 (the entry types they add), the preset arc, SET_B's recovery, removal and
+//! pulse width and the leakage with both asynchronous inputs asserted of dfrs_1. Every gate has
+//! planted cases just past its limit that must fail.
+//!
+//! Two scopes (common::release_check). CI's, a fixed list: the sampled regeneration and the
+//! hand benches at tt 0.3 V and 1.2 V, the convergence sample, and every check that simulates
+//! nothing (at every corner); CI judges the ss and ff figures by their provenance digests. The
+//! release check (SKAFF_RELEASE_CHECK=1, `make release-check`) adds the sampled regeneration
+//! and the hand benches at the ss and ff corners, the run from scratch, and the whole
+//! regeneration of every committed corner, Liberty and Verilog byte for byte. A test of the
+//! release check alone prints "release check only: <what>, run by make release-check" in CI's
+//! scope.
 
 mod common;
 
@@ -360,12 +368,10 @@ fn committed_corners(cell: &str) -> Vec<String> {
         .collect()
 }
 
-/// The sample of a regeneration at the corners the convergence test does not run (ss and ff
-/// at both supplies; at tt it runs the same cells twice, at halved steps and doubled settling,
-/// against the committed figures within 0.5%): the delay table's far corners (a slow input
-/// into the lightest load, a fast input into the heaviest), one point of every constraint
-/// table off the diagonal (the other than the convergence sample's), one slew of every pulse
-/// width; and every pin capacitance and leakage.
+/// The sample of a regeneration: the delay table's far corners (a slow input into the
+/// lightest load, a fast input into the heaviest), one point of every constraint table off the
+/// diagonal (the other than the convergence sample's), one slew of every pulse width; and
+/// every pin capacitance and leakage.
 fn regeneration_sample() -> characterization::Sample {
     characterization::Sample { delay: vec![(6, 0), (0, 6)], constraint: vec![(3, 0)], pulse: vec![3] }
 }
@@ -384,17 +390,25 @@ fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sa
     characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"))
 }
 
-/// Every committed ss and ff corner regenerated at the regeneration sample, within the Liberty
-/// gate of the committed figures (1% or 0.5 ps), every word the same. All cells and corners at once,
-/// each on a quarter of the workers: a sample keeps few busy. (A whole corner is regenerated,
-/// byte for byte, by `skaff views --only timing`; CI regenerates the sample: 24 whole corners
-/// cost 15,500 CPU-s.)
+/// The corners the sampled regeneration runs at in this scope: every cell's tt 0.3 V (the home
+/// corner) and tt 1.2 V in CI; every committed corner in the release check (CI judges the ss
+/// and ff figures by their provenance digests).
+fn regeneration_corners(cell: &str) -> Vec<String> {
+    let release = common::release_check();
+    committed_corners(cell).into_iter().filter(|x| release || x == LOW || x == HIGH).collect()
+}
+
+/// Every cell regenerated at the regeneration sample at the corners of this scope
+/// (regeneration_corners), within the Liberty gate of the committed figures (1% or 0.5 ps),
+/// every word the same. All cells and corners at once, each on a quarter of the workers: a
+/// sample keeps few busy. (The release check also regenerates every corner whole, byte for
+/// byte: every_committed_corner_regenerates_byte_for_byte.)
 #[test]
 fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let g = &spec.gates;
-    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| committed_corners(c).into_iter().filter(|x| x != LOW && x != HIGH).map(move |x| (*c, x))).collect();
+    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
     let workers = (characterization::default_workers() / 4).max(1);
     let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
     let chars: Vec<_> = std::thread::scope(|s| {
@@ -463,9 +477,15 @@ fn fresh_sample() -> characterization::Sample {
     characterization::Sample { delay: vec![(3, 3)], constraint: vec![(1, 2), (2, 1)], pulse: vec![1] }
 }
 
+/// A sampled run from scratch gives the committed figures bit for bit, and a regeneration from
+/// planted committed figures (one moved a step of its grid, one halved) finds the fresh run's
+/// figures again. The release check's: CI regenerates from the committed figures only.
 #[test]
 fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     use characterization::search::{Check, Search};
+    if common::release_check_only("a sampled run from scratch equals the committed figures and a regeneration from planted ones") {
+        return;
+    }
     let Some(kit) = kit() else { return };
     let spec = spec();
     let n = netlist(DFR);
@@ -533,13 +553,15 @@ fn is_time(path: &str) -> bool {
 /// slow input into the lightest load, where the step matters most, the middle, a fast input
 /// into the heaviest load), two points of
 /// every constraint table (off the diagonal) and two slews of every pulse width; for another
-/// cell one delay point and one point of every constraint table (dfre_1: setup and hold on DE,
-/// the entry type it adds). Every pin capacitance and leakage.
+/// cell one delay point and one point of every constraint table (the entry types it adds:
+/// setup and hold on DE, SE and SI, the preset arc and SET_B's recovery and removal), and for
+/// dfrs_1 one slew of every pulse width (SET_B's, the pulse width it adds). Every pin
+/// capacitance and leakage.
 fn convergence_sample(cell: &str) -> characterization::Sample {
     if cell == DFR {
         characterization::Sample { delay: vec![(6, 0), (3, 3), (0, 6)], constraint: vec![(0, 3), (3, 0)], pulse: vec![0, 3] }
     } else {
-        characterization::Sample { delay: vec![(3, 3)], constraint: vec![(0, 3)], pulse: Vec::new() }
+        characterization::Sample { delay: vec![(3, 3)], constraint: vec![(0, 3)], pulse: if cell == DFRS { vec![0] } else { Vec::new() } }
     }
 }
 
@@ -604,6 +626,137 @@ fn committed_figures_are_converged() {
     assert!(converged(0.01, 0.0104, true, None) && !converged(0.01, 0.0106, true, None));
     assert!(!converged(0.01, 0.01006, false, None) && converged(0.01, 0.01004, false, None));
     assert!(is_time("x/timing(CLK,setup_rising,)/rise_constraint(constraint_4x4)/values[3]") && !is_time("x/internal_power(CLK,,)/rise_power(power_7x7)/values[6]") && !is_time("x/pin(D)/capacitance[0]"));
+}
+
+// ---------------------------------------------------------------------------------------
+// 2b. The release check: every committed corner regenerated whole, byte for byte
+
+/// `text` without its provenance line: a line starting with `marker` (`/* provenance` in a
+/// Liberty file, `// provenance` in a Verilog model), which names the digests of the inputs a
+/// view was made from, not what characterization wrote. At most one such line; more are an
+/// error.
+fn without_provenance(text: &str, marker: &str) -> Result<String, String> {
+    let n = text.lines().filter(|l| l.starts_with(marker)).count();
+    if n > 1 {
+        return Err(format!("{n} lines start with `{marker}`, a view has at most one"));
+    }
+    Ok(text.split_inclusive('\n').filter(|l| !l.starts_with(marker)).collect())
+}
+
+/// A written view against the committed one, byte for byte but the provenance line of each
+/// (without_provenance): None when equal, else the first line that differs.
+fn byte_for_byte_miss(committed: &str, written: &str, marker: &str) -> Option<String> {
+    let (a, b) = match (without_provenance(committed, marker), without_provenance(written, marker)) {
+        (Ok(a), Ok(b)) => (a, b),
+        (Err(e), _) => return Some(format!("the committed file: {e}")),
+        (_, Err(e)) => return Some(format!("the written file: {e}")),
+    };
+    if a == b {
+        return None;
+    }
+    let (la, lb): (Vec<&str>, Vec<&str>) = (a.split_inclusive('\n').collect(), b.split_inclusive('\n').collect());
+    let k = la.iter().zip(&lb).position(|(x, y)| x != y).unwrap_or(la.len().min(lb.len()));
+    Some(format!("line {} (without the provenance line) differs: committed {:?}, written {:?}", k + 1, la.get(k), lb.get(k)))
+}
+
+/// The byte-for-byte gate of the whole regeneration, on the committed views of every cell (its
+/// home corner's Liberty and its Verilog model): a file equals itself, and with a provenance
+/// line added as its second line or changed; one digit changed, a space added at a line's end,
+/// the last newline removed, a line turned into a provenance line, two provenance lines, and a
+/// Liberty's provenance marker in a Verilog model each fail.
+#[test]
+fn byte_for_byte_comparison_tells_every_changed_byte() {
+    for c in CELLS {
+        for (path, marker, other) in [(committed_path(c, LOW), "/* provenance", "// provenance"), (model_path(c), "// provenance", "/* provenance")] {
+            let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+            let name = path.display();
+            let second = |line: &str| -> String {
+                let (first, rest) = text.split_once('\n').expect("more than one line");
+                format!("{first}\n{line}\n{rest}")
+            };
+            let provenance = |d: &str| format!("{marker} of {c}: inputs {d} */");
+            let same = |a: &str, b: &str, what: &str| assert_eq!(byte_for_byte_miss(a, b, marker), None, "{name}: {what} failed");
+            let differs = |a: &str, b: &str, what: &str| assert!(byte_for_byte_miss(a, b, marker).is_some(), "{name}: planted {what} passed");
+            same(&text, &text, "the file against itself");
+            same(&second(&provenance("0123")), &text, "a provenance line on one side");
+            same(&second(&provenance("0123")), &second(&provenance("4567")), "another provenance line");
+            let digits: Vec<usize> = text.char_indices().filter(|(_, ch)| ch.is_ascii_digit()).map(|d| d.0).collect();
+            let digit = digits[digits.len() / 2];
+            let bumped = format!("{}{}{}", &text[..digit], if &text[digit..digit + 1] == "9" { "8" } else { "9" }, &text[digit + 1..]);
+            assert_ne!(bumped, text);
+            differs(&text, &bumped, "one digit changed");
+            differs(&text, &text.replacen('\n', " \n", 1), "a space at a line's end");
+            differs(&text, text.strip_suffix('\n').expect("a final newline"), "the last newline removed");
+            let (first, rest) = text.split_once('\n').unwrap();
+            differs(&text, &format!("{marker} {first}\n{rest}"), "the first line turned into a provenance line");
+            differs(&second(&format!("{}\n{}", provenance("0123"), provenance("4567"))), &text, "two provenance lines");
+            differs(&second(&format!("{other} of {c} */")), &text, "the other kind's provenance marker");
+        }
+    }
+}
+
+/// Every committed corner of `cell` in `corners` characterized whole, as `skaff views <cell>
+/// --only timing` does (views::characterize_corner, its searches starting at the committed
+/// figures; liberty::write), into build/tests/liberty/full/<cell>/: each Liberty equal to the
+/// committed file byte for byte but the provenance line; and at the profile's home corner the
+/// Verilog model (views::verilog::write from that characterization) equal to the committed
+/// one likewise. Returns the misses.
+fn whole_regeneration_misses(spec: &Spec, kit: &Kit, cell: &str, corners: &[String]) -> Vec<String> {
+    let home = spec.profile(PROFILE).unwrap().home_corners[0].clone();
+    let n = netlist(cell);
+    let out = repo_root().join("build/tests/liberty/full");
+    let searches = skaff::views::Searches::From(skaff::views::view_dir(cell, PROFILE));
+    let workers = characterization::default_workers();
+    let mut miss = Vec::new();
+    for corner in corners {
+        let ch = skaff::views::characterize_corner(spec, kit, cell, &n, corner, workers, &out, &searches, characterization::Accuracy::default()).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"));
+        record_cost(&ch.cost_line());
+        let text = liberty::write(spec, &ch).unwrap();
+        let written = out.join(cell).join(liberty::file_name(&ch));
+        std::fs::write(&written, &text).unwrap();
+        let m = byte_for_byte_miss(&committed_text(cell, corner), &text, "/* provenance");
+        println!("{cell} {corner}: the whole regeneration ({}) {}", written.display(), if m.is_none() { "equals the committed Liberty byte for byte" } else { "DIFFERS from the committed Liberty" });
+        miss.extend(m.map(|m| format!("{}: {m}", committed_path(cell, corner).display())));
+        if *corner == home {
+            let v = skaff::views::verilog::write(spec, cell, PROFILE, std::slice::from_ref(&ch)).unwrap();
+            let written = out.join(cell).join(format!("skaff_{cell}.v"));
+            std::fs::write(&written, &v).unwrap();
+            let committed = std::fs::read_to_string(model_path(cell)).unwrap_or_else(|e| panic!("{}: {e}", model_path(cell).display()));
+            let m = byte_for_byte_miss(&committed, &v, "// provenance");
+            println!("{cell}: the Verilog model from {home} ({}) {}", written.display(), if m.is_none() { "equals the committed model byte for byte" } else { "DIFFERS from the committed model" });
+            miss.extend(m.map(|m| format!("{}: {m}", model_path(cell).display())));
+        }
+    }
+    if !corners.contains(&home) {
+        miss.push(format!("{cell}: the home corner {home} is not among {corners:?}: the Verilog model was not compared"));
+    }
+    miss
+}
+
+/// The release check's whole regeneration: every committed corner of every cell, byte for
+/// byte (whole_regeneration_misses). CI re-simulates samples (liberty_regenerates_within_the_gate)
+/// and judges the rest by the provenance digests; a whole corner costs 230-560 CPU-s.
+#[test]
+fn every_committed_corner_regenerates_byte_for_byte() {
+    if common::release_check_only("every committed corner of every cell regenerated whole, Liberty and Verilog byte for byte") {
+        return;
+    }
+    let Some(kit) = kit() else { return };
+    let spec = spec();
+    let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
+    let miss: Vec<String> = CELLS.iter().flat_map(|c| whole_regeneration_misses(&spec, &kit, c, &committed_corners(c))).collect();
+    println!("whole regeneration of every committed corner: {:.1} s wall, {:.0} CPU-s in child processes", t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    assert!(miss.is_empty(), "whole regeneration differs from the committed views:\n{}", miss.join("\n"));
+}
+
+/// The release check's switch is read in one place (common::release_check): a value other than
+/// 1 is an error naming it, never a scope (a release-only test, run again with it, fails).
+#[test]
+fn a_garbled_release_check_switch_fails() {
+    for v in ["yes", "0", "", "true"] {
+        let (ok, out) = common::rerun_test("a_regeneration_from_committed_figures_equals_a_fresh_run", true, &[("SKAFF_RELEASE_CHECK", v)]);
+        assert!(!ok && out.contains(&format!("SKAFF_RELEASE_CHECK={v:?}")), "SKAFF_RELEASE_CHECK={v:?} did not fail naming itself:\n{out}");
+    }
 }
 
 /// CPU seconds of the finished child processes of this test binary (ngspice, Magic ...), from
@@ -712,14 +865,21 @@ fn resim_ok(spec: &Spec, table_ns: f64, sim_ns: f64) -> bool {
 /// one (the kit's fast corner at 1.2 V), besides tt at LOW and HIGH.
 const SLOW: &str = "ss_0p27V_m40C";
 const FAST: &str = "ff_1p32V_m40C";
-/// Every corner the hand benches run at.
+/// Every corner the hand benches have a twin for.
 const BENCH_CORNERS: [&str; 4] = [LOW, HIGH, SLOW, FAST];
 
-/// The bench corners at which `cell`'s Liberty is committed (a corner not characterized yet is
-/// a row of FIGURES.md).
+/// The corners the hand benches run at in this scope: tt 0.3 V and 1.2 V in CI; the slow and
+/// the fast corner too in the release check (common::release_check), where the ss and ff
+/// figures are re-simulated (CI judges them by their provenance digests).
+fn scoped_bench_corners() -> Vec<&'static str> {
+    if common::release_check() { BENCH_CORNERS.to_vec() } else { vec![LOW, HIGH] }
+}
+
+/// The bench corners of this scope at which `cell`'s Liberty is committed (a corner not
+/// characterized yet is a row of FIGURES.md).
 fn bench_corners(cell: &str) -> Vec<&'static str> {
     let committed = committed_corners(cell);
-    BENCH_CORNERS.into_iter().filter(|c| committed.iter().any(|x| x == c)).collect()
+    scoped_bench_corners().into_iter().filter(|c| committed.iter().any(|x| x == c)).collect()
 }
 
 /// A corner's twin of each hand bench, `<stem>_<suffix>.sp`, and the time unit its stimulus
@@ -782,8 +942,9 @@ fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bo
 fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
-    let sims = parallel(&BENCH_CORNERS, |corner| clk_q_bench(&kit, corner, (3, 3)));
-    for (corner, (sim, _)) in BENCH_CORNERS.into_iter().zip(sims) {
+    let corners = scoped_bench_corners();
+    let sims = parallel(&corners, |corner| clk_q_bench(&kit, corner, (3, 3)));
+    for (corner, (sim, _)) in corners.into_iter().zip(sims) {
         let lib = committed(DFR, corner);
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
         let table = value(arc, "cell_rise", 3, 3);
@@ -890,9 +1051,10 @@ fn set_attr(lib: &Group, pin_name: &str, related: &str, ty: &str, attr: &str, v:
 #[test]
 fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, (usize, usize))> = BENCH_CORNERS.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let corners = scoped_bench_corners();
+    let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
     let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
-    for corner in BENCH_CORNERS {
+    for corner in corners {
         let lib = committed(DFR, corner);
         let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
@@ -988,13 +1150,14 @@ fn power_misses(lib: &Group, corner: &str, at: &[Energies], tol: f64) -> Vec<Str
 #[test]
 fn internal_power_at_table_points_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, (usize, usize))> = [HIGH, SLOW, FAST].iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let corners: Vec<&str> = scoped_bench_corners().into_iter().filter(|c| *c != LOW).collect();
+    let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
     let energies = parallel(&runs, |&(corner, at)| power_bench(&kit, corner, at));
     // 5%: the bench agrees with the table within about 1% at 1.2 V, 3% at ss and ff, and it
     // tells rise from fall (the arc's differ by 10-14%, the clock pin's by 26-31% at every
     // corner here).
     let tol = 0.05;
-    for corner in [HIGH, SLOW, FAST] {
+    for corner in corners {
         let lib = committed(DFR, corner);
         let all: Vec<Energies> = runs.iter().zip(&energies).filter(|(r, _)| r.0 == corner).map(|(_, e)| *e).collect();
         for (at, b, _) in &all {
@@ -1258,7 +1421,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
         run: String,
     }
     let mut jobs = Vec::new();
-    for corner in BENCH_CORNERS {
+    for corner in scoped_bench_corners() {
         for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && bench_corners(c.cell).contains(&corner)) {
             let lib = committed(case.cell, corner);
             let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
@@ -1448,14 +1611,15 @@ fn min_pulse_widths_match_an_independent_bench() {
     // while the bench is within 3.5%): the committed widths within 10% of the bench; planted
     // widths 15% off either way fail (each of the three), 5% off pass.
     let mut cases = Vec::new();
-    for corner in BENCH_CORNERS {
+    let corners = scoped_bench_corners();
+    for &corner in &corners {
         for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
             }
         }
     }
-    let states: BTreeMap<&str, String> = [SLOW].into_iter().map(|c| (c, mpw_settled_states(&kit, c))).collect();
+    let states: BTreeMap<&str, String> = corners.iter().filter(|c| **c == SLOW).map(|&c| (c, mpw_settled_states(&kit, c))).collect();
     let results = parallel(&cases, |&(corner, index, factor)| {
         let lib = committed(DFR, corner);
         let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
@@ -1553,9 +1717,10 @@ fn capacitance_misses(lib: &Group, bench: &[(&str, f64, f64)], corner: &str) -> 
 #[test]
 fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let runs: Vec<(&str, &str)> = BENCH_CORNERS.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
+    let corners = scoped_bench_corners();
+    let runs: Vec<(&str, &str)> = corners.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
     let outs = parallel(&runs, |&(stem, corner)| run_case(&kit, DFR, &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
-    for (k, corner) in BENCH_CORNERS.into_iter().enumerate() {
+    for (k, corner) in corners.into_iter().enumerate() {
         let lib = committed(DFR, corner);
         let vdd = spec().corner(corner).unwrap().vdd;
         let caps = walk_caps(&outs[2 * k], vdd);

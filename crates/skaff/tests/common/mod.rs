@@ -46,7 +46,6 @@ pub fn rerun_test(test: &str, ci: bool, env: &[(&str, &str)]) -> (bool, String) 
     (out.status.success(), text)
 }
 
-
 /// Whether this run is the release check (`make release-check`: SKAFF_RELEASE_CHECK=1), which
 /// adds to CI's fixed list what CI no longer re-simulates on every landing: the ss and ff
 /// corners, the whole regeneration of every committed corner, the run from scratch. Unset is
