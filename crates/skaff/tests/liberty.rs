@@ -565,6 +565,21 @@ fn convergence_sample(cell: &str) -> characterization::Sample {
     }
 }
 
+/// The cells whose convergence sample CI runs: every entry type and every definition of a
+/// figure on the cell that brings it: dfr_1 (every entry type of a flop with clear), dfre_1
+/// (setup and hold of DE where the new value keeps Q: the output held within the push-out, the
+/// one search of another definition) and dfrs_1 (the preset arc, SET_B's recovery, removal and
+/// pulse width). sdfr_1's SE and SI searches are push-out captures as D's: its sample runs in
+/// the release check, with every other cell's.
+fn convergence_cells() -> Vec<&'static str> {
+    if common::release_check() {
+        CELLS.to_vec()
+    } else {
+        println!("release check only: the convergence sample of {SDFR} (its SE and SI searches are push-out captures, as dfr_1's D), run by make release-check");
+        vec![DFR, DFRE, DFRS]
+    }
+}
+
 /// The figures of `ch` at the sample's points, by Liberty path, with each search figure's grid
 /// step (ns).
 fn sampled(spec: &Spec, ch: &characterization::Characterization) -> Vec<(String, f64, Option<f64>)> {
@@ -587,7 +602,8 @@ fn committed_figures_are_converged() {
     // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
     // keeps few busy, and one after another they were the Liberty step's longest path.
     let accuracies = [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })];
-    let runs: Vec<(&str, &str, &str, characterization::Accuracy)> = CELLS
+    let cells = convergence_cells();
+    let runs: Vec<(&str, &str, &str, characterization::Accuracy)> = cells
         .iter()
         .flat_map(|c| [LOW, HIGH].into_iter().filter(move |corner| committed_corners(c).iter().any(|x| x == corner)).map(move |corner| (*c, corner)))
         .flat_map(|(c, corner)| accuracies.iter().map(move |(tag, acc)| (c, corner, *tag, *acc)))
@@ -717,6 +733,13 @@ fn whole_regeneration_misses(spec: &Spec, kit: &Kit, cell: &str, corners: &[Stri
         let m = byte_for_byte_miss(&committed_text(cell, corner), &text, "/* provenance");
         println!("{cell} {corner}: the whole regeneration ({}) {}", written.display(), if m.is_none() { "equals the committed Liberty byte for byte" } else { "DIFFERS from the committed Liberty" });
         miss.extend(m.map(|m| format!("{}: {m}", committed_path(cell, corner).display())));
+        // And its provenance line: the regenerated text stamped with the inputs of this run is
+        // the committed file whole, line for line.
+        let subject = skaff::provenance::Subject::liberty(cell, PROFILE, corner);
+        let stamped = skaff::views::stamped(spec, kit, &subject, &n, characterization::Accuracy::default(), &text).unwrap();
+        if stamped != committed_text(cell, corner) {
+            miss.push(format!("{}: the provenance line of the regeneration differs from the committed one", committed_path(cell, corner).display()));
+        }
         if *corner == home {
             let v = skaff::views::verilog::write(spec, cell, PROFILE, std::slice::from_ref(&ch)).unwrap();
             let written = out.join(cell).join(format!("skaff_{cell}.v"));
@@ -725,6 +748,10 @@ fn whole_regeneration_misses(spec: &Spec, kit: &Kit, cell: &str, corners: &[Stri
             let m = byte_for_byte_miss(&committed, &v, "// provenance");
             println!("{cell}: the Verilog model from {home} ({}) {}", written.display(), if m.is_none() { "equals the committed model byte for byte" } else { "DIFFERS from the committed model" });
             miss.extend(m.map(|m| format!("{}: {m}", model_path(cell).display())));
+            let stamped = skaff::views::stamped(spec, kit, &skaff::provenance::Subject::verilog(cell, PROFILE), &n, characterization::Accuracy::default(), &v).unwrap();
+            if stamped != committed {
+                miss.push(format!("{}: the provenance line of the regeneration differs from the committed one", model_path(cell).display()));
+            }
         }
     }
     if !corners.contains(&home) {
