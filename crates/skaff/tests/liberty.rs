@@ -684,7 +684,9 @@ fn byte_for_byte_miss(committed: &str, written: &str, marker: &str) -> Option<St
 fn byte_for_byte_comparison_tells_every_changed_byte() {
     for c in CELLS {
         for (path, marker, other) in [(committed_path(c, LOW), "/* provenance", "// provenance"), (model_path(c), "// provenance", "/* provenance")] {
-            let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+            // The committed file without its own provenance line: the plants add their own.
+            let stamped = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+            let text = without_provenance(&stamped, marker).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
             let name = path.display();
             let second = |line: &str| -> String {
                 let (first, rest) = text.split_once('\n').expect("more than one line");
@@ -694,6 +696,7 @@ fn byte_for_byte_comparison_tells_every_changed_byte() {
             let same = |a: &str, b: &str, what: &str| assert_eq!(byte_for_byte_miss(a, b, marker), None, "{name}: {what} failed");
             let differs = |a: &str, b: &str, what: &str| assert!(byte_for_byte_miss(a, b, marker).is_some(), "{name}: planted {what} passed");
             same(&text, &text, "the file against itself");
+            same(&stamped, &text, "the committed file against itself without its provenance line");
             same(&second(&provenance("0123")), &text, "a provenance line on one side");
             same(&second(&provenance("0123")), &second(&provenance("4567")), "another provenance line");
             let digits: Vec<usize> = text.char_indices().filter(|(_, ch)| ch.is_ascii_digit()).map(|d| d.0).collect();

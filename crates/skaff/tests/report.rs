@@ -2,14 +2,18 @@
 //! `skaff report` (in-process: skaff::report::measure_cells on every cell with a report at
 //! once, then the texts it prints), for every cell with a report: every figure within the
 //! Liberty gate (spec [gates] liberty_rel; twice that for a ratio), every count exact, every
-//! other word as printed. The same run is CI's Monte Carlo gate of each cell at the spec's runs,
-//! and the mean and sigma of every column's Monte Carlo are compared with numpy on the raw
-//! output of each run (tests/cases/report/mc_stats.py). Each comparison has plants just past its
-//! limit that must fail, and just inside it that must pass. The like-for-like kit circuit of kit
-//! cells wired as one is checked in Icarus against its function statement, with a miswired copy
-//! that must differ. The setup and hold spread of each cell (issue 9, item 6), from the same
-//! run: each mean against the committed Liberty, planted nominal figures that must fail, the
-//! draws of the clk-to-Q runs, and two draws again on one worker bit for bit.
+//! other word as printed; the Monte Carlo of that run within the gate, and the mean and sigma of
+//! every column's Monte Carlo compared with numpy on the raw output of each run
+//! (tests/cases/report/mc_stats.py). Each comparison has plants just past its limit that must
+//! fail, and just inside it that must pass. The setup and hold spread of each cell (issue 9,
+//! item 6), from the same run: each mean against the committed Liberty, planted nominal figures
+//! that must fail, the draws of the clk-to-Q runs, and two draws again on one worker bit for bit.
+//! That run is the release check's (`make release-check`, about 7,300 CPU-s): on every landing
+//! CI checks the committed reports by their provenance digests (tests/provenance.rs) and runs
+//! the Monte Carlo gate on the same draws (tests/mc.rs).
+//!
+//! On every landing: the like-for-like kit circuit of kit cells wired as one is checked in Icarus
+//! against its function statement, with a miswired copy that must differ.
 
 mod common;
 

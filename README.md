@@ -113,7 +113,8 @@ the same function (reports/dfre_1.md: sg13g2_mux2_1 in front of sg13g2_dfrbpq_1)
 pins the cell lacks is wired to the cell's function (sg13g2_sdfbbp_1 beside skaff_sdfr_1: SCD on
 SI, SCE on SE, SET_B tied high). Figures the library does not meet yet are
 listed in FIGURES.md, with everything of the spec not built yet. `skaff report` prints both
-(the report, and FIGURES.md's rows of figures not met); tests/report.rs compares the committed
-text with a fresh run in CI, each figure within the Liberty gate, every reported cell in one run
+(the report, and FIGURES.md's rows of figures not met) and `--write` writes both; CI checks them
+by their provenance (tests/provenance.rs), and `make release-check` compares them with a fresh
+run (tests/report.rs), each figure within the Liberty gate, every reported cell in one run
 (skaff::report::measure_cells: a kit circuit beside several cells is extracted, checked and run in
 Monte Carlo once).
