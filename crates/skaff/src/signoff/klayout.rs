@@ -1,4 +1,4 @@
-//! Runs the KLayout scripts of signoff/ (drc.py, lvs.py, xor.py, abut.py, grid.py) and reads their output.
+//! Runs the KLayout scripts of signoff/ (drc.py, lvs.py, xor.py, abut.py, grid.py, library.py) and reads their output.
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
@@ -147,4 +147,162 @@ pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, ou
         }
     }
     Ok(GridArray { gds: out_gds, cdl: out_cdl, top: top_name })
+}
+
+/// Empty layout between neighbouring placements of a library DRC run (nm). No rule of the decks
+/// the product runs (main and maximal; density and antenna are off) reaches this far: the
+/// longest distance of the kit's rule table is LBE.d, 150 um (on LBE, which no cell draws), the
+/// hard-coded lengths of the maximal deck stop at 150 um (Passiv pads), and on the layers our
+/// cells and the kit's draw the widest reach is latch-up's 20 um (LU.a, LU.b: ties grown 20 um),
+/// 40 um if two placements each grew toward the other. 200 um leaves 50 um above the longest.
+pub const LIBRARY_SPACE_NM: i64 = 200_000;
+
+/// One layout of a library DRC run: a name for reports (no spaces), its GDS and top cell.
+pub struct Placement {
+    pub name: String,
+    pub gds: PathBuf,
+    pub cell: String,
+}
+
+/// Where a placement landed in the library (nm, top-cell coordinates) and the markers inside it.
+pub struct Placed {
+    pub name: String,
+    /// Translation of the placement's own coordinates into the library's.
+    pub offset: (i64, i64),
+    pub bbox: [i64; 4],
+    pub markers: Vec<Marker>,
+}
+
+/// A DRC marker in top-cell coordinates: its rule, bounding box (nm) and shapes as reported.
+#[derive(Clone, Debug)]
+pub struct Marker {
+    pub rule: String,
+    pub bbox: [i64; 4],
+    pub text: String,
+}
+
+/// One kit DRC run over a library of placements, each marker attributed to the placement whose
+/// bounding box holds it. A marker in no placement (between placements, across two, or in a
+/// report cell with no path to the top) is kept in `outside`: it fails every judgement.
+pub struct LibraryDrc {
+    pub placed: Vec<Placed>,
+    pub outside: Vec<String>,
+}
+
+impl LibraryDrc {
+    pub fn placement(&self, name: &str) -> &Placed {
+        self.placed.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("no placement {name} in the library"))
+    }
+
+    /// The gate over the named placements: each clean, and no marker outside every placement.
+    /// A failure names each placement with markers (and each marker outside all of them).
+    pub fn judge(&self, names: &[&str]) -> std::result::Result<(), String> {
+        let mut failed: Vec<String> = names
+            .iter()
+            .map(|n| self.placement(n))
+            .filter(|p| !p.markers.is_empty())
+            .map(|p| format!("{}: {} DRC markers: {:#?}", p.name, p.markers.len(), p.markers.iter().map(|m| &m.text).collect::<Vec<_>>()))
+            .collect();
+        failed.extend(self.outside.iter().map(|m| format!("marker outside every placement: {m}")));
+        if failed.is_empty() { Ok(()) } else { Err(failed.join("\n")) }
+    }
+}
+
+/// Writes the library of `placements` as `run_dir`/skaff_library.gds and runs the kit's DRC over it
+/// once (the same options as drc(), markers in top-cell coordinates).
+pub fn drc_library(kit: &Kit, placements: &[Placement], run_dir: &Path) -> Result<LibraryDrc> {
+    std::fs::create_dir_all(run_dir)?;
+    let (gds, top) = (run_dir.join("skaff_library.gds"), "skaff_library");
+    let _ = std::fs::remove_file(&gds);
+    let mut args = vec![s(&gds), top.to_string(), LIBRARY_SPACE_NM.to_string()];
+    for p in placements {
+        args.extend([p.name.clone(), s(&p.gds), p.cell.clone()]);
+    }
+    let r = script(kit, "library.py", &args.iter().map(String::as_str).collect::<Vec<_>>())?;
+    if r.code != 0 {
+        return Err(Error::Tool(format!("library.py: {}", r.stdout.trim())));
+    }
+    let placed = parse_placements(&r.stdout, placements)?;
+    let d = script(kit, "drc.py", &[&s(&gds), top, &s(&run_dir.join("drc")), "--top"])?;
+    attribute(placed, &d.stdout)
+}
+
+fn parse_placements(stdout: &str, placements: &[Placement]) -> Result<Vec<Placed>> {
+    let placed: Vec<Placed> = stdout
+        .lines()
+        .filter_map(|l| l.strip_prefix("placement "))
+        .filter_map(|l| {
+            let v: Vec<&str> = l.split_whitespace().collect();
+            let n: Vec<i64> = v.get(1..7)?.iter().map(|x| x.parse().ok()).collect::<Option<_>>()?;
+            Some(Placed { name: v[0].to_string(), offset: (n[0], n[1]), bbox: [n[2], n[3], n[4], n[5]], markers: vec![] })
+        })
+        .collect();
+    let asked: Vec<&str> = placements.iter().map(|p| p.name.as_str()).collect();
+    if placed.iter().map(|p| p.name.as_str()).collect::<Vec<_>>() != asked {
+        return Err(Error::Tool(format!("library.py placed other layouts than asked ({asked:?}): {stdout}")));
+    }
+    Ok(placed)
+}
+
+/// Each marker of drc.py --top to the placement holding it, or to `outside`. The markers read
+/// must add up to drc.py's count, or the report was not read whole.
+fn attribute(mut placed: Vec<Placed>, stdout: &str) -> Result<LibraryDrc> {
+    let count: usize = stdout
+        .lines()
+        .find_map(|l| l.strip_prefix("drc_errors ").and_then(|v| v.trim().parse().ok()))
+        .ok_or_else(|| Error::Tool("drc.py on the library: no count".into()))?;
+    let mut outside: Vec<String> = stdout.lines().filter(|l| l.starts_with("unplaced ")).map(String::from).collect();
+    let mut read = outside.len();
+    for line in stdout.lines().filter_map(|l| l.strip_prefix("marker ")) {
+        let v: Vec<&str> = line.splitn(6, ' ').collect();
+        let b: Option<Vec<i64>> = v.get(1..5).and_then(|b| b.iter().map(|x| x.parse().ok()).collect());
+        let (Some(b), Some(rule)) = (b, v.first()) else {
+            return Err(Error::Tool(format!("drc.py on the library: unread marker line: {line}")));
+        };
+        let m = Marker { rule: rule.to_string(), bbox: [b[0], b[1], b[2], b[3]], text: line.to_string() };
+        read += 1;
+        let inside = |p: &Placed| p.bbox[0] <= m.bbox[0] && p.bbox[1] <= m.bbox[1] && m.bbox[2] <= p.bbox[2] && m.bbox[3] <= p.bbox[3];
+        match placed.iter_mut().find(|p| inside(p)) {
+            Some(p) => p.markers.push(m),
+            None => outside.push(line.to_string()),
+        }
+    }
+    if read != count {
+        return Err(Error::Tool(format!("drc.py on the library counts {count} markers, {read} read")));
+    }
+    Ok(LibraryDrc { placed, outside })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn two() -> Vec<Placed> {
+        let p = |name: &str, x0| Placed { name: name.into(), offset: (x0, 0), bbox: [x0, 0, x0 + 10_000, 8_000], markers: vec![] };
+        vec![p("a", 0), p("b", 210_000)]
+    }
+
+    #[test]
+    fn markers_go_to_the_placement_holding_them_and_the_rest_fail_outside() {
+        let out = "marker M1.b 211000 100 211005 900 (x)\nmarker NW.b1 9995 0 10000 10 (edge)\nmarker Act.b 100000 0 100100 10 (between)\ndrc_errors 3\n";
+        let lib = attribute(two(), out).unwrap();
+        assert!(lib.placement("a").markers.len() == 1 && lib.placement("b").markers.len() == 1);
+        assert_eq!(lib.outside.len(), 1);
+        let e = lib.judge(&["a"]).unwrap_err();
+        assert!(e.contains("a: 1 DRC markers") && e.contains("marker outside every placement: Act.b 100000"), "{e}");
+        // Without the marker between them, only the placement with a marker fails, by name.
+        let lib = attribute(two(), "marker M1.b 211000 100 211005 900 (x)\ndrc_errors 1\n").unwrap();
+        assert!(lib.judge(&["a"]).is_ok());
+        let e = lib.judge(&["a", "b"]).unwrap_err();
+        assert!(e.starts_with("b: 1 DRC markers") && !e.contains("a:"), "{e}");
+    }
+
+    #[test]
+    fn an_unplaced_marker_or_a_count_unlike_the_markers_fails() {
+        let lib = attribute(two(), "unplaced M1.b in cell X: (x)\ndrc_errors 1\n").unwrap();
+        assert!(lib.judge(&[]).unwrap_err().contains("unplaced M1.b"));
+        assert!(attribute(two(), "marker M1.b 0 0 5 5 (x)\ndrc_errors 2\n").is_err());
+        assert!(attribute(two(), "marker M1.b 0 0 5 (x)\ndrc_errors 1\n").is_err());
+        assert!(attribute(two(), "marker M1.b 0 0 5 5 (x)\n").is_err());
+    }
 }
