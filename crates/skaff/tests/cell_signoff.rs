@@ -5,8 +5,10 @@
 //! against the GDS (its OBS covering every layer above Metal1), and the power grid: the band
 //! rule on every drawn cell (layout/grid_band.rs) and the grid array (signoff/grid.py) through
 //! the kit's DRC and LVS, and a pin access point on the site grid. Every gate has a planted case
-//! that must fail, on dfr_1 (and an input pin cut from its devices on every cell). Without the
-//! kit a test prints `nokit`, and fails when CI=true.
+//! that must fail, on dfr_1 (and an input pin cut from its devices on every cell). The kit's DRC
+//! runs once for the binary, over one library layout of every cell alone, every abutment and
+//! grid array and the DRC plants (library()). Without the kit a test prints `nokit`, and fails
+//! when CI=true.
 
 mod common;
 
@@ -129,19 +131,83 @@ fn klayout_reads_our_gds() {
     assert!(s.trim_end().ends_with(" 0.001"), "dbu: {s}");
 }
 
+/// One kit DRC run for this test binary over one library layout (signoff/library.py), each
+/// placement 200 um from the next (ko::LIBRARY_SPACE_NM: beyond the reach of every rule, so that
+/// each is checked as if alone): every cell alone, its abutment array and its grid array, and the
+/// planted layouts of the DRC gates, each in a placement of its own. A marker belongs to the
+/// placement that holds it; one in no placement fails every gate (LibraryDrc::judge).
+struct Library {
+    drc: ko::LibraryDrc,
+    /// The grid array of each cell of every_cell(), in its order (for the grid LVS).
+    grids: Vec<ko::GridArray>,
+    /// The kit's M1.b (nm) and where the planted 5 nm gap opens in its array's own coordinates.
+    m1_b: i64,
+    gap_x: i64,
+}
+
+fn alone(c: &CellUnderTest) -> String {
+    format!("{}/alone", c.top)
+}
+fn abutment(c: &CellUnderTest) -> String {
+    format!("{}/abutment", c.top)
+}
+fn grid(c: &CellUnderTest) -> String {
+    format!("{}/grid", c.top)
+}
+const PLANT_UNDER: &str = "skaff_dfr_1/alone/planted-M1.b-5nm-under";
+const PLANT_AT: &str = "skaff_dfr_1/alone/planted-M1.b-at";
+const PLANT_GAP: &str = "skaff_dfr_1/abutment/planted-5nm-gap";
+
+fn library() -> Option<&'static Library> {
+    static L: OnceLock<Option<Library>> = OnceLock::new();
+    L.get_or_init(|| {
+        let (f, cells) = (fixture()?, every_cell()?);
+        let t = Template::load().unwrap();
+        let place = |name: String, gds: &Path, cell: &str| ko::Placement { name, gds: gds.to_path_buf(), cell: cell.to_string() };
+        let mut placements = Vec::new();
+        let mut grids = Vec::new();
+        for c in cells {
+            let arr = ko::abutment_array(&f.kit, &c.gds, &c.top, &dir("abut").join(c.cell).join("abut.gds"), 0).unwrap();
+            let g = ko::grid_array(&f.kit, &t, &c.gds, &c.top, &c.cdl, &dir("grid").join(c.cell)).unwrap();
+            placements.push(place(alone(c), &c.gds, &c.top));
+            placements.push(place(abutment(c), &arr.gds, "skaff_abut"));
+            placements.push(place(grid(c), &g.gds, &g.top));
+            grids.push(g);
+        }
+        // The plants, each a placement of its own beside the clean ones: the CLK pad 5 nm under
+        // M1.b and exactly at it, and dfr_1's abutment array with a 5 nm gap.
+        let m1_b = f.kit.drc_rules().unwrap().nm("M1_b").unwrap();
+        assert_eq!(m1_b, 180, "the kit's M1.b");
+        placements.push(place(PLANT_UNDER.into(), &clk_pad_at_space(f, "drc_space_under", m1_b - 5), &top(f)));
+        placements.push(place(PLANT_AT.into(), &clk_pad_at_space(f, "drc_space_at", m1_b), &top(f)));
+        let gap = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut_gap").join("abut.gds"), GRID_STEP).unwrap();
+        placements.push(place(PLANT_GAP.into(), &gap.gds, "skaff_abut"));
+        let drc = ko::drc_library(&f.kit, &placements, &dir("library")).unwrap();
+        for p in &drc.placed {
+            println!("library placement {} at {:?}: {} DRC markers", p.name, p.bbox, p.markers.len());
+        }
+        Some(Library { drc, grids, m1_b, gap_x: gap.gap_x })
+    })
+    .as_ref()
+}
+
+/// The library's names of the given role for every cell.
+fn names(role: fn(&CellUnderTest) -> String) -> Vec<String> {
+    every_cell().unwrap().iter().map(role).collect()
+}
+
 #[test]
 fn drc_clean_with_the_full_rule_set() {
-    on_every_cell(|f, c| {
-        let r = ko::drc(&f.kit, &c.gds, &c.top, &dir("drc").join(c.cell)).unwrap();
-        println!("{}: {} DRC markers", c.top, r.errors);
-        if r.errors as u32 == f.spec.gates.drc_errors { Ok(()) } else { Err(format!("DRC markers: {:#?}", r.markers)) }
-    });
+    let (Some(f), Some(lib)) = (fixture(), library()) else { return };
+    assert_eq!(f.spec.gates.drc_errors, 0, "the library judgement holds each placement to zero markers");
+    let alone = names(alone);
+    lib.drc.judge(&alone.iter().map(String::as_str).collect::<Vec<_>>()).unwrap_or_else(|e| panic!("cells alone, kit DRC:\n{e}"));
 }
 
 /// The CLK pin pad stretched to the left until it is `space` nm from the Metal1 strap beside it
-/// (the nearest Metal1 on the left that faces it), drawn and run through the kit's DRC.
-fn clk_pad_at_space(f: &Fixture, name: &str, space: i64) -> ko::Drc {
-    let gds = damaged(f, name, |c| {
+/// (the nearest Metal1 on the left that faces it), drawn as its own GDS for the kit's DRC.
+fn clk_pad_at_space(f: &Fixture, name: &str, space: i64) -> PathBuf {
+    damaged(f, name, |c| {
         let m1 = layers().metal1;
         let v = c.rects.get_mut(&m1).unwrap();
         let i = v.iter().position(|r| *r == Rect::new(795, 1385, 1065, 1815)).expect("CLK pin pad");
@@ -149,22 +215,34 @@ fn clk_pad_at_space(f: &Fixture, name: &str, space: i64) -> ko::Drc {
         let facing = v.iter().filter(|r| r.x1 <= pad.x0 && r.y0 < pad.y1 && r.y1 > pad.y0).map(|r| r.x1).max().expect("Metal1 left of the CLK pad");
         v[i].x0 = facing + space;
         assert!(v[i].x0 < pad.x0, "the pad is {} nm from its neighbour: not stretched", pad.x0 - facing);
-    });
-    ko::drc(&f.kit, &gds, &top(f), &dir(name)).unwrap()
+    })
 }
 
 #[test]
 fn drc_catches_a_spacing_cut_below_its_rule() {
-    let Some(f) = fixture() else { return };
-    let rule = f.kit.drc_rules().unwrap().nm("M1_b").unwrap();
-    assert_eq!(rule, 180, "the kit's M1.b");
+    let Some(lib) = library() else { return };
     // Planted: Metal1 space 5 nm under M1.b: only M1.b markers, at least one.
-    let r = clk_pad_at_space(f, "drc_space_under", rule - 5);
-    println!("planted, Metal1 space {} nm: {:?}", rule - 5, r.markers);
-    assert!(r.errors >= 1 && r.markers.iter().all(|m| m.starts_with("M1.b ")), "a Metal1 space of {} nm: {:?}", rule - 5, r.markers);
+    let under = &lib.drc.placement(PLANT_UNDER).markers;
+    println!("planted, Metal1 space {} nm: {under:?}", lib.m1_b - 5);
+    assert!(!under.is_empty() && under.iter().all(|m| m.rule == "M1.b"), "a Metal1 space of {} nm: {under:?}", lib.m1_b - 5);
     // Just inside: exactly the rule passes with no marker.
-    let r = clk_pad_at_space(f, "drc_space_at", rule);
-    assert_eq!(r.errors, 0, "a Metal1 space of exactly {rule} nm: {:?}", r.markers);
+    lib.drc.judge(&[PLANT_AT]).unwrap_or_else(|e| panic!("a Metal1 space of exactly {} nm:\n{e}", lib.m1_b));
+}
+
+#[test]
+fn library_drc_names_only_the_placement_with_a_fault() {
+    let Some(lib) = library() else { return };
+    // Planted: the library with dfr_1 alone swapped for its copy with Metal1 5 nm under M1.b;
+    // every other placement clean. The judgement must fail naming that placement only.
+    let mut set: Vec<String> = [names(alone), names(abutment), names(grid)].concat();
+    let i = set.iter().position(|n| n == "skaff_dfr_1/alone").expect("dfr_1 alone in the library");
+    set[i] = PLANT_UNDER.into();
+    let set: Vec<&str> = set.iter().map(String::as_str).collect();
+    let e = lib.drc.judge(&set).expect_err("a library with a fault in one placement passed");
+    let failing: Vec<&str> = set.iter().copied().filter(|n| !lib.drc.placement(n).markers.is_empty()).collect();
+    println!("planted fault in one placement: failing {failing:?}");
+    assert_eq!(failing, [PLANT_UNDER], "{e}");
+    assert!(e.starts_with(&format!("{PLANT_UNDER}: ")) && lib.drc.outside.is_empty(), "{e}");
 }
 
 /// The kit's manufacturing grid, nm: the smallest step a shape or a placement can be off by.
@@ -172,20 +250,16 @@ const GRID_STEP: i64 = 5;
 
 #[test]
 fn abutment_array_is_clean_and_a_gap_is_caught() {
-    on_every_cell(|f, c| {
-        let arr = ko::abutment_array(&f.kit, &c.gds, &c.top, &dir("abut").join(c.cell).join("abut.gds"), 0).unwrap();
-        let r = ko::drc(&f.kit, &arr.gds, "skaff_abut", &dir("abut_drc").join(c.cell)).unwrap();
-        if r.errors == 0 { Ok(()) } else { Err(format!("abutment markers: {:#?}", r.markers)) }
-    });
-    let Some(f) = fixture() else { return };
+    let Some(lib) = library() else { return };
+    let arrays = names(abutment);
+    lib.drc.judge(&arrays.iter().map(String::as_str).collect::<Vec<_>>()).unwrap_or_else(|e| panic!("abutment arrays, kit DRC:\n{e}"));
     // Planted: one grid step between our first copy and the kit cell on its left. Their middle
-    // rails then stand 5 nm apart: an M1.b marker whose two edges are the two sides of the gap.
-    let arr = ko::abutment_array(&f.kit, &f.gds, &top(f), &dir("abut_gap").join("abut.gds"), GRID_STEP).unwrap();
-    let r = ko::drc(&f.kit, &arr.gds, "skaff_abut", &dir("abut_gap_drc")).unwrap();
-    let sides = [arr.gap_x, arr.gap_x + GRID_STEP].map(|x| format!("({},", x as f64 / 1000.0));
-    let at_gap: Vec<&String> = r.markers.iter().filter(|m| m.starts_with("M1.b ") && sides.iter().all(|s| m.contains(s.as_str()))).collect();
-    println!("planted, {GRID_STEP} nm gap at x {} nm: {} markers, M1.b at the gap: {at_gap:?}", arr.gap_x, r.errors);
-    assert!(!at_gap.is_empty(), "a {GRID_STEP} nm gap at x {} nm gave no M1.b marker across it: {:?}", arr.gap_x, r.markers);
+    // rails then stand 5 nm apart: an M1.b marker spanning the gap, its two edges the two sides.
+    let p = lib.drc.placement(PLANT_GAP);
+    let x = lib.gap_x + p.offset.0;
+    let at_gap: Vec<&ko::Marker> = p.markers.iter().filter(|m| m.rule == "M1.b" && m.bbox[0] == x && m.bbox[2] == x + GRID_STEP).collect();
+    println!("planted, {GRID_STEP} nm gap at x {} nm: {} markers, M1.b at the gap: {at_gap:?}", lib.gap_x, p.markers.len());
+    assert!(!at_gap.is_empty(), "a {GRID_STEP} nm gap at x {} nm gave no M1.b marker across it: {:?}", lib.gap_x, p.markers);
 }
 
 #[test]
@@ -589,17 +663,15 @@ fn lef_obs_covers_every_layer_above_metal1() {
 
 #[test]
 fn grid_array_passes_the_kit_drc_and_lvs() {
+    let Some(lib) = library() else { return };
     on_every_cell(|f, c| {
-        let g = ko::grid_array(&f.kit, &Template::load().unwrap(), &c.gds, &c.top, &c.cdl, &dir("grid").join(c.cell)).unwrap();
+        let i = every_cell().unwrap().iter().position(|x| x.cell == c.cell).unwrap();
+        let g = &lib.grids[i];
         let lvs = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_lvs").join(c.cell)).unwrap();
-        let drc = ko::drc(&f.kit, &g.gds, &g.top, &dir("grid_drc").join(c.cell)).unwrap();
         if !lvs.matched {
             return Err(format!("grid LVS: the power grid's via stacks join cell nets to a rail ('lvs joined'):\n{}", lvs.report));
         }
-        if drc.errors != 0 {
-            return Err(format!("grid DRC markers: {:#?}", drc.markers));
-        }
-        Ok(())
+        lib.drc.judge(&[&grid(c)]).map_err(|e| format!("grid DRC:\n{e}"))
     });
 }
 
