@@ -1,8 +1,9 @@
 # skaff_dfr_1 (sensor-0v3) beside the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1
 
-Printed by `skaff report dfr_1`; tests/report.rs runs it in CI and fails when a figure here is more
-than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,
-or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
+Written by `skaff report dfr_1 --write`. CI checks it by its provenance line (tests/provenance.rs:
+its inputs and figures unchanged); `make release-check` runs it anew and fails when a figure here
+is more than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count
+differs, or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
 tt, 25 C, Q loaded with 5 fF:
 - sg13g2_dfrbp_1, the cell's named peer (spec kit_peer);
 - sg13g2_dfrbpq_1, its like-for-like equivalent: what a synthesis tool takes from the kit for next_state
@@ -33,8 +34,9 @@ Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q gr
 input settled long before, Q ending on the new value, as the Liberty defines it: 0.3 V, clock and
 input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection steps.
 Monte Carlo: the bench of `skaff mc` (`skaff mc dfr_1 --runs 200 --seed 7`; each kit column with
-`--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
-extracted-function bench at the spec's slow corner.
+`--peer <column> --runs 30`); CI's Monte Carlo gate runs the same draws on a stimulus of
+the events its verdict needs (tests/mc.rs). Function: the extracted-function bench at the spec's
+slow corner.
 Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
 draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
 runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns there.
@@ -58,3 +60,4 @@ runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns
 - The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at
   1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after
   extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.
+<!-- provenance cdl=dc04729eebbe8b9d code=c5cddd116479d616 models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=aba9d06222bfcd4f -->

@@ -1,8 +1,9 @@
 # skaff_dfre_1 (sensor-0v3) beside the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1+sg13g2_dfrbpq_1
 
-Printed by `skaff report dfre_1`; tests/report.rs runs it in CI and fails when a figure here is more
-than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,
-or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
+Written by `skaff report dfre_1 --write`. CI checks it by its provenance line (tests/provenance.rs:
+its inputs and figures unchanged); `make release-check` runs it anew and fails when a figure here
+is more than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count
+differs, or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
 tt, 25 C, Q loaded with 5 fF:
 - sg13g2_dfrbp_1, the cell's named peer (spec kit_peer);
 - sg13g2_mux2_1+sg13g2_dfrbpq_1, its like-for-like equivalent: what a synthesis tool builds from kit cells for
@@ -37,8 +38,9 @@ input settled long before, Q ending on the new value, as the Liberty defines it:
 input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection steps.
 Where the new value keeps Q (DE falling), Q must instead stay within 10% of VDD of its level.
 Monte Carlo: the bench of `skaff mc` (`skaff mc dfre_1 --runs 200 --seed 7`; each kit column with
-`--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
-extracted-function bench at the spec's slow corner.
+`--peer <column> --runs 30`); CI's Monte Carlo gate runs the same draws on a stimulus of
+the events its verdict needs (tests/mc.rs). Function: the extracted-function bench at the spec's
+slow corner.
 Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
 draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
 runs; the committed Liberty has setup 467.2 / 917.4 ns and hold 67.7 / -255.6 ns there.
@@ -66,3 +68,4 @@ runs; the committed Liberty has setup 467.2 / 917.4 ns and hold 67.7 / -255.6 ns
 - The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at
   1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after
   extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.
+<!-- provenance cdl=bb3c88218b0e95fa code=7e5fda7717128771 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=5657803e8168d975 -->

@@ -1,8 +1,9 @@
 # skaff_dfrs_1 (sensor-0v3) beside the kit's sg13g2_sdfbbp_1
 
-Printed by `skaff report dfrs_1`; tests/report.rs runs it in CI and fails when a figure here is more
-than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,
-or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
+Written by `skaff report dfrs_1 --write`. CI checks it by its provenance line (tests/provenance.rs:
+its inputs and figures unchanged); `make release-check` runs it anew and fails when a figure here
+is more than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count
+differs, or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
 tt, 25 C, Q loaded with 5 fF:
 - sg13g2_sdfbbp_1, the cell's named peer (spec kit_peer) and also its like-for-like equivalent: what a
   synthesis tool takes from the kit for next_state D (also has Q_N),
@@ -37,8 +38,9 @@ Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q gr
 input settled long before, Q ending on the new value, as the Liberty defines it: 0.3 V, clock and
 input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection steps.
 Monte Carlo: the bench of `skaff mc` (`skaff mc dfrs_1 --runs 200 --seed 7`; each kit column with
-`--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
-extracted-function bench at the spec's slow corner.
+`--peer <column> --runs 30`); CI's Monte Carlo gate runs the same draws on a stimulus of
+the events its verdict needs (tests/mc.rs). Function: the extracted-function bench at the spec's
+slow corner.
 Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
 draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
 runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns there.
@@ -50,3 +52,4 @@ runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns
   (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and current per um
   grows with width at 0.3 V.
 - No Monte Carlo run failed; sigma/mean is 12% (rise) and 16% (fall); sg13g2_sdfbbp_1's 15% / 16%.
+<!-- provenance cdl=3474c7a3edc779a4 code=9041d4af660878b2 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=9de1675b6353f106 -->

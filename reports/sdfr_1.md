@@ -1,8 +1,9 @@
 # skaff_sdfr_1 (sensor-0v3) beside the kit's sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1
 
-Printed by `skaff report sdfr_1`; tests/report.rs runs it in CI and fails when a figure here is more
-than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count differs,
-or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
+Written by `skaff report sdfr_1 --write`. CI checks it by its provenance line (tests/provenance.rs:
+its inputs and figures unchanged); `make release-check` runs it anew and fails when a figure here
+is more than 1% from the fresh run (spec [gates] liberty_rel; twice that for a ratio), a count
+differs, or any other word. Every column is extracted by Magic (parasitic C) and run on the same benches,
 tt, 25 C, Q loaded with 5 fF:
 - sg13g2_sdfbbp_1, the cell's named peer (spec kit_peer), wired to do what the cell does:
   SCD on SI, SCE on SE and SET_B tied high;
@@ -36,8 +37,9 @@ Setup: the offset of the input's 50% before the clock's 50% at which clk-to-Q gr
 input settled long before, Q ending on the new value, as the Liberty defines it: 0.3 V, clock and
 input slew 50 ns (the constraint axis' (1,1) point), 5 fF on Q, 12 bisection steps.
 Monte Carlo: the bench of `skaff mc` (`skaff mc sdfr_1 --runs 200 --seed 7`; each kit column with
-`--peer <column> --runs 30`); CI's Monte Carlo gate judges these same runs. Function: the
-extracted-function bench at the spec's slow corner.
+`--peer <column> --runs 30`); CI's Monte Carlo gate runs the same draws on a stimulus of
+the events its verdict needs (tests/mc.rs). Function: the extracted-function bench at the spec's
+slow corner.
 Setup and hold spread: the characterizer's own searches (its bench, 1 fF on Q, clk-to-Q of each
 draw pushed out by 10%), at tt_0p30V_25C's constraint point (1,1), on the seeds of the first 50
 runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns there.
@@ -49,3 +51,4 @@ runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns
   (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and current per um
   grows with width at 0.3 V.
 - No Monte Carlo run failed; sigma/mean is 14% (rise) and 16% (fall); sg13g2_sdfbbp_1's 15% / 16% and sg13g2_sdfrbpq_1's 24% / 15%.
+<!-- provenance cdl=e5a697a2f49c13ba code=c2ec6fa0419efe3a models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=50ed4065a8da0207 -->
