@@ -431,7 +431,9 @@ pub fn check(subject: &Subject, spec: &Spec, text: &str, inputs: &BTreeMap<Strin
     let again = format!("regenerate it with `{}`", subject.regenerate_command());
     let (body, record) = match read_record(text, subject, &file) {
         Ok(r) => r,
-        Err(e) => return vec![format!("{e}; {again}")],
+        // The message names the file first (read_record's `what`).
+        Err(Error::Input(e)) => return vec![format!("{e}; {again}")],
+        Err(e) => return vec![format!("{file}: {e}; {again}")],
     };
     let Some(record) = record else {
         return vec![format!("{file}: no provenance line; {again}")];
@@ -587,7 +589,15 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
         };
         let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
         let src = Sources { root, spec, kit, netlist, accuracy: Accuracy::default() };
-        let inputs = inputs(&src, &subject)?;
+        // An input that cannot be read (a view a report reads, with a garbled provenance line)
+        // is a miss of this file too, and the check goes on with the others.
+        let inputs = match inputs(&src, &subject) {
+            Ok(i) => i,
+            Err(e) => {
+                out.misses.push(format!("{}: its inputs cannot be read ({e}); regenerate it with `{}` once they can", rel.display(), subject.regenerate_command()));
+                continue;
+            }
+        };
         let rows = match subject.view {
             View::Report => Some(rows_of_cell(&figures_md, &subject.cell)?),
             _ => None,

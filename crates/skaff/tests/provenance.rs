@@ -23,9 +23,11 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
-/// The cell, profile and corner the one-file plants touch.
+/// The cell and corner the one-file plants touch (a corner no report reads), and the home
+/// corner, whose Liberty the cell's report reads (its `views` input).
 const CELL: &str = "dfr_1";
-const CORNER: &str = "tt_0p30V_25C";
+const CORNER: &str = "ss_0p27V_m40C";
+const HOME: &str = "tt_0p30V_25C";
 
 /// Every cell's extracted netlist in canonical form (drawn, written and extracted by Magic
 /// now), by (cell, profile), for every profile with committed views.
@@ -211,9 +213,22 @@ fn an_edited_figure_fails_its_file_alone() {
     patch(&root, &lib, &line, &line.replacen(&first, &format!("{}", v * 1.01), 1));
     let c = check(&root, &spec, &kit, netlists().unwrap());
     assert_caught("Liberty figure x1.01", &c, &all, |f| f == lib, "figures edited");
+    // The same at the home corner: the cell's report reads that Liberty, and fails too.
+    let home = liberty_rel(&spec, CELL, HOME);
+    let root = copy_tree("home_liberty_figure");
+    let text = std::fs::read_to_string(root.join(&home)).unwrap();
+    let at = text.find("cell_rise").expect("a cell_rise table");
+    let line = text[at..].lines().find(|l| l.trim_start().starts_with('"')).unwrap().to_string();
+    let first: String = line.split('"').nth(1).unwrap().split(',').next().unwrap().trim().to_string();
+    let v: f64 = first.parse().unwrap();
+    patch(&root, &home, &line, &line.replacen(&first, &format!("{}", v * 1.01), 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    let rep = format!("reports/{CELL}.md");
+    assert_eq!(missed_files(&c), vec![home.clone(), rep.clone()], "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.starts_with(&home) && m.contains("figures edited")), "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.starts_with(&rep) && m.contains("input views changed")), "{:?}", c.misses);
     // A report figure and a row of FIGURES.md edited.
     let root = copy_tree("report_figure");
-    let rep = format!("reports/{CELL}.md");
     let text = std::fs::read_to_string(root.join(&rep)).unwrap();
     let area = text.lines().find(|l| l.starts_with("| area |")).expect("an area row").to_string();
     patch(&root, &rep, &area, &area.replacen("61.7 um2", "62.3 um2", 1));
@@ -248,6 +263,17 @@ fn a_removed_garbled_or_doubled_provenance_line_fails() {
         let c = check(&root, &spec, &kit, netlists().unwrap());
         assert_caught(&format!("provenance line {name}"), &c, &all, |f| f == lib, reason);
     }
+    // A garbled line in the Liberty a report reads fails the report as well: its views input
+    // cannot be read.
+    let home = liberty_rel(&spec, CELL, HOME);
+    let text = std::fs::read_to_string(repo_root().join(&home)).unwrap();
+    let line = text.lines().find(|l| l.starts_with("/* provenance ")).unwrap().to_string();
+    let root = copy_tree("home_line_garbled");
+    patch(&root, &home, &line, &line.replacen("figures=", "figures=x", 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    let rep = format!("reports/{CELL}.md");
+    assert_eq!(missed_files(&c), vec![home.clone(), rep.clone()], "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.starts_with(&rep) && m.contains("inputs cannot be read")), "{:?}", c.misses);
 }
 
 #[test]
