@@ -477,7 +477,7 @@ fn cmd_report(args: &ReportArgs) -> Result<()> {
     for m in &measured {
         let subject = skaff::provenance::Subject::report(&m.cell, profile);
         let netlist = std::fs::read_to_string(&m.ours().extracted.spice)?;
-        let src = skaff::provenance::Sources { root: &root, spec: &spec, kit: &kit, netlist: &netlist, accuracy: Default::default() };
+        let src = skaff::provenance::Sources { root: &root, spec: &spec, kit: &kit, netlist: &netlist, accuracy: Default::default(), models_memo: None };
         let inputs = skaff::provenance::inputs(&src, &subject)?;
         let rows = skaff::report::rows_text(&skaff::report::not_met(m)).render();
         let text = skaff::provenance::stamp(&subject, &skaff::report::report(&spec, m).render(), &inputs, Some(&rows))?;

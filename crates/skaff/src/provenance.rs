@@ -365,6 +365,9 @@ pub struct Sources<'a> {
     pub netlist: &'a str,
     /// The steps and settling of the run (the committed files: Accuracy::default()).
     pub accuracy: Accuracy,
+    /// Where the kit files' digests are kept once computed (a report's and the other views'),
+    /// for the next file of one check: the kit does not change while it runs (None: none kept).
+    pub models_memo: Option<&'a std::cell::RefCell<BTreeMap<u8, String>>>,
 }
 
 /// The input digests of `subject`, by part name.
@@ -374,7 +377,16 @@ pub fn inputs(src: &Sources, subject: &Subject) -> Result<BTreeMap<String, Strin
     let cdl = src.root.join("cells").join(&subject.cell).join(&subject.profile).join(format!("{}.cdl", src.spec.cell_name(&subject.cell)));
     d.insert("cdl".into(), digest(&read_bytes(&cdl)?));
     d.insert("code".into(), code_digest(src.root, &subject.code())?);
-    d.insert("models".into(), models_digest(src.kit, &subject.view)?);
+    let kind = u8::from(subject.view == View::Report);
+    let memo = src.models_memo.and_then(|m| m.borrow().get(&kind).cloned());
+    let models = match memo {
+        Some(m) => m,
+        None => models_digest(src.kit, &subject.view)?,
+    };
+    if let Some(m) = src.models_memo {
+        m.borrow_mut().insert(kind, models.clone());
+    }
+    d.insert("models".into(), models);
     d.insert("spec".into(), spec_digest(src.root, src.spec, subject)?);
     d.insert("settings".into(), digest(settings(src.spec, &subject.view, src.accuracy).as_bytes()));
     if subject.view == View::Report {
@@ -525,6 +537,7 @@ pub struct TreeCheck {
 /// or a cell and profile without its netlist is a miss too: nothing committed goes unchecked.
 pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(String, String), String>) -> Result<TreeCheck> {
     let mut out = TreeCheck::default();
+    let memo = std::cell::RefCell::new(BTreeMap::new());
     let figures_md = std::fs::read_to_string(root.join("FIGURES.md")).map_err(|e| Error::Input(format!("provenance: {}: {e}", root.join("FIGURES.md").display())))?;
     let mut subjects: Vec<Subject> = Vec::new();
     for cell in crate::cells::CELLS {
@@ -588,7 +601,7 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
             continue;
         };
         let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
-        let src = Sources { root, spec, kit, netlist, accuracy: Accuracy::default() };
+        let src = Sources { root, spec, kit, netlist, accuracy: Accuracy::default(), models_memo: Some(&memo) };
         // An input that cannot be read (a view a report reads, with a garbled provenance line)
         // is a miss of this file too, and the check goes on with the others.
         let inputs = match inputs(&src, &subject) {

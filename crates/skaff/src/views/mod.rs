@@ -114,7 +114,7 @@ pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, worke
 pub fn stamped(spec: &Spec, kit: &Kit, subject: &crate::provenance::Subject, netlist: &characterization::netlist_source::CellNetlist, accuracy: characterization::Accuracy, text: &str) -> Result<String> {
     let netlist_text = std::fs::read_to_string(&netlist.path).map_err(|e| Error::Input(format!("netlist {}: {e}", netlist.path.display())))?;
     let root = repo_root();
-    let src = crate::provenance::Sources { root: &root, spec, kit, netlist: &netlist_text, accuracy };
+    let src = crate::provenance::Sources { root: &root, spec, kit, netlist: &netlist_text, accuracy, models_memo: None };
     let inputs = crate::provenance::inputs(&src, subject)?;
     crate::provenance::stamp(subject, text, &inputs, None)
 }
