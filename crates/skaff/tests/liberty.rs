@@ -1250,7 +1250,8 @@ struct ConstraintCase {
     judged: Judged,
 }
 
-/// Every constraint entry of dfr_1 and setup and hold on DE of dfre_1, at two points of its
+/// In CI's scope one point an entry at tt (ci_point), where every plant is told apart. In the
+/// release check every constraint entry of dfr_1 and setup and hold on DE of dfre_1, at two points of its
 /// 4x4 table: the corner (0,3) (fast CLK, slow constrained pin; off the diagonal, so that a
 /// transposed table shows) and the middle point (1,1); for recovery (2,1), where the figure is
 /// large enough (-100 ns at 0.3 V, 5.6 ns at (1,1)) to tell a factor of 2 and far enough from
@@ -1338,11 +1339,30 @@ fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
             HIGH => high,
             _ => slow_fast,
         };
+        // CI's scope: one point an entry at tt (ci_point), where every plant is told apart.
+        let ci = [ci_point(cell, stem, corner)];
+        let points: &[(usize, usize)] = if is_tt(corner) && points.len() > 1 && !common::release_check() { &ci } else { points };
         for &at in points {
             cases.push(ConstraintCase { cell, tied, stem, pin, ty, table, at, judged });
         }
     }
     cases
+}
+
+/// The one point of a constraint entry that CI's scope benches at tt: a point off the diagonal
+/// where every plant (x2, x0.5, rise/fall or recovery/removal swapped, the table transposed)
+/// lies outside the bench's margins of the committed figure, so that each must fail
+/// (constraint_benches asserts it). (0,3) for every entry but dfr_1's hold on D rising at
+/// 0.3 V, whose transposed table lies within the margins there ((0,2) instead), and DE's setup
+/// at 1.2 V ((3,1): at (0,3) a swapped or halved table lies within them). An entry benched at
+/// one point anyway (sdfr_1's) keeps it. The release check benches every point of
+/// constraint_cases.
+fn ci_point(cell: &str, stem: &str, corner: &str) -> (usize, usize) {
+    match (cell, stem, corner) {
+        (DFR, "hold_rise", LOW) => (0, 2),
+        (DFRE, "de_setup_rise" | "de_setup_fall", HIGH) => (3, 1),
+        _ => (0, 3),
+    }
 }
 
 /// The constraint gate: within 10% of the figure, plus 1% of the corner's fastest clk-to-Q
@@ -1474,6 +1494,8 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
                 let x = constraint_figure(&g, &case);
                 if (x - l).abs() <= constraint_margin(tcq, l) + constraint_margin(tcq, x) {
                     println!("{} {corner} {} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.cell, case.pin, case.ty, case.table);
+                    // CI's one point at tt is chosen where every plant is told apart (ci_point).
+                    assert!(!is_tt(corner) || common::release_check(), "{} {corner} {} {} {}({i},{j}): CI's point does not tell planted {what} from the committed figure", case.cell, case.pin, case.ty, case.table);
                     continue;
                 }
                 jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1) });
@@ -2748,3 +2770,4 @@ fn leakage_with_set_and_reset_asserted_matches_an_independent_bench() {
         fails(&reworded("clear_preset_var1 : \"H\"", "clear_preset_var1 : \"L\""), "clear_preset_var1 L");
     }
 }
+
