@@ -1657,15 +1657,17 @@ fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str
 #[test]
 fn min_pulse_widths_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    // A corner (slew index 0) and a middle point (index 1) of each table at 0.3 V and 1.2 V
-    // tt; slew index 2 alone at the slow and the fast corner, where the bench's widths lie
-    // within 2% of the Liberty's (ss: up to 3% at index 0 and 1; a plant 15% off is told only
-    // while the bench is within 3.5%): the committed widths within 10% of the bench; planted
-    // widths 15% off either way fail (each of the three), 5% off pass.
+    // A corner (slew index 0) of each table at 0.3 V and 1.2 V tt, and in the release check a
+    // middle point (index 1) there too; slew index 2 alone at the slow and the fast corner
+    // (release check), where the bench's widths lie within 2% of the Liberty's (ss: up to 3% at
+    // index 0 and 1; a plant 15% off is told only while the bench is within 3.5%): the
+    // committed widths within 10% of the bench; planted widths 15% off either way fail (each
+    // of the three), 5% off pass.
     let mut cases = Vec::new();
     let corners = scoped_bench_corners();
+    let tt_indices = if common::release_check() { vec![0, 1] } else { vec![0] };
     for &corner in &corners {
-        for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
+        for index in if is_tt(corner) { tt_indices.clone() } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
             }
