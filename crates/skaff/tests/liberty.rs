@@ -565,19 +565,19 @@ fn convergence_sample(cell: &str) -> characterization::Sample {
     }
 }
 
-/// The cells whose convergence sample CI runs: every entry type and every definition of a
-/// figure on the cell that brings it: dfr_1 (every entry type of a flop with clear), dfre_1
-/// (setup and hold of DE where the new value keeps Q: the output held within the push-out, the
-/// one search of another definition) and dfrs_1 (the preset arc, SET_B's recovery, removal and
-/// pulse width). sdfr_1's SE and SI searches are push-out captures as D's: its sample runs in
-/// the release check, with every other cell's.
-fn convergence_cells() -> Vec<&'static str> {
+/// The cells and corners whose convergence sample CI runs: every entry type and every
+/// definition of a figure on the cell that brings it, at the profile's home corner, and the
+/// entry types of a flop with clear at 1.2 V too: dfr_1 at tt 0.3 V and 1.2 V (every entry type
+/// of a flop with clear), dfre_1 at tt 0.3 V (setup and hold of DE where the new value keeps Q:
+/// the output held within the push-out, the one search of another definition) and dfrs_1 at
+/// tt 0.3 V (the preset arc, SET_B's recovery, removal and pulse width). The release check runs
+/// every cell at both (sdfr_1's SE and SI searches are push-out captures, as dfr_1's D).
+fn convergence_runs() -> Vec<(&'static str, &'static str)> {
     if common::release_check() {
-        CELLS.to_vec()
-    } else {
-        println!("release check only: the convergence sample of {SDFR} (its SE and SI searches are push-out captures, as dfr_1's D), run by make release-check");
-        vec![DFR, DFRE, DFRS]
+        return CELLS.iter().flat_map(|c| [(*c, LOW), (*c, HIGH)]).collect();
     }
+    println!("release check only: the convergence sample of {DFRE} and {DFRS} at {HIGH} and of {SDFR} at both tt corners, run by make release-check");
+    vec![(DFR, LOW), (DFR, HIGH), (DFRE, LOW), (DFRS, LOW)]
 }
 
 /// The figures of `ch` at the sample's points, by Liberty path, with each search figure's grid
@@ -602,10 +602,9 @@ fn committed_figures_are_converged() {
     // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
     // keeps few busy, and one after another they were the Liberty step's longest path.
     let accuracies = [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })];
-    let cells = convergence_cells();
-    let runs: Vec<(&str, &str, &str, characterization::Accuracy)> = cells
-        .iter()
-        .flat_map(|c| [LOW, HIGH].into_iter().filter(move |corner| committed_corners(c).iter().any(|x| x == corner)).map(move |corner| (*c, corner)))
+    let runs: Vec<(&str, &str, &str, characterization::Accuracy)> = convergence_runs()
+        .into_iter()
+        .filter(|(c, corner)| committed_corners(c).iter().any(|x| x == corner))
         .flat_map(|(c, corner)| accuracies.iter().map(move |(tag, acc)| (c, corner, *tag, *acc)))
         .collect();
     let workers = (characterization::default_workers() / 4).max(1);

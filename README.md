@@ -88,7 +88,7 @@ command that regenerates it. `make release-check` regenerates every file.
 | every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function) | |
 | the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
 | the routed block: ORFS, STA, DRC, LVS, the 0.3 V extracted shift (block) | |
-| for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the convergence check (step x0.5, settling x2, within 0.5%) on a fixed sample of each entry type; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
+| for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the convergence check (step x0.5, then settling x2, each within 0.5%) on a fixed sample of every entry type and definition on the cell that brings it: dfr_1 at both tt corners, dfre_1 (DE) and dfrs_1 (preset, SET_B) at tt 0.3 V; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check of every cell at both tt corners; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
 | the Monte Carlo gate: 200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs (mc) | the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
 | the kit circuits of the reports' columns against their function statements in Icarus (report) | |
 
