@@ -47,20 +47,14 @@ const CODE_LIBERTY: &[&str] = &[
 const CODE_VERILOG: &[&str] = &["crates/skaff/src/views/verilog.rs"];
 
 /// A report: its benches, texts and kit columns, the Monte Carlo, the function bench, the
-/// extraction, the sizing model's stack measure, the characterizer (the setup and hold spread
-/// runs its searches) and the Liberty reader.
+/// extraction and the sizing model's stack measure; then the Liberty's code (the setup and
+/// hold spread runs the characterizer's searches; the report reads the Liberty).
 const CODE_REPORT: &[&str] = &[
     "crates/skaff/src/report/",
     "crates/skaff/src/mc.rs",
     "crates/skaff/src/signoff/function.rs",
     "crates/skaff/src/signoff/extract.rs",
     "crates/skaff/src/sizing/",
-    "crates/skaff/src/characterization/",
-    "crates/skaff/src/spice/",
-    "crates/skaff/src/views/liberty.rs",
-    "crates/skaff/src/ff.rs",
-    "cells/{cell}/function.rs",
-    "cells/{cell}/layout.rs",
 ];
 
 /// What a committed file is.
@@ -125,7 +119,7 @@ impl Subject {
         let sets: Vec<&[&str]> = match self.view {
             View::Liberty(_) => vec![CODE_LIBERTY],
             View::Verilog => vec![CODE_LIBERTY, CODE_VERILOG],
-            View::Report => vec![CODE_REPORT],
+            View::Report => vec![CODE_REPORT, CODE_LIBERTY],
         };
         sets.concat().iter().map(|p| p.replace("{cell}", &self.cell)).collect()
     }

@@ -198,30 +198,30 @@ fn a_corner_temperature_changed_in_the_spec_fails_that_corner_alone() {
     assert_caught("ss_0p27V_m40C at -39 C", &c, &all, |f| f.ends_with("__ss_0p27V_m40C.lib"), "input spec changed");
 }
 
+/// A deliberate test bug: the first value of the first cell_rise table of the Liberty file
+/// `rel` in the copy at `root` 1% larger.
+fn first_delay_up_1pct(root: &Path, rel: &str) {
+    let text = std::fs::read_to_string(root.join(rel)).unwrap();
+    let at = text.find("cell_rise").expect("a cell_rise table");
+    let line = text[at..].lines().find(|l| l.trim_start().starts_with('"')).unwrap().to_string();
+    let first: String = line.split('"').nth(1).unwrap().split(',').next().unwrap().trim().to_string();
+    let v: f64 = first.parse().unwrap();
+    patch(root, rel, &line, &line.replacen(&first, &format!("{}", v * 1.01), 1));
+}
+
 #[test]
 fn an_edited_figure_fails_its_file_alone() {
     let Some((spec, kit)) = spec_kit() else { return };
     let all = committed_files(&spec);
     let lib = liberty_rel(&spec, CELL, CORNER);
-    // A deliberate test bug: the first delay table value of one corner 1% larger.
     let root = copy_tree("liberty_figure");
-    let text = std::fs::read_to_string(root.join(&lib)).unwrap();
-    let at = text.find("cell_rise").expect("a cell_rise table");
-    let line = text[at..].lines().find(|l| l.trim_start().starts_with('"')).unwrap().to_string();
-    let first: String = line.split('"').nth(1).unwrap().split(',').next().unwrap().trim().to_string();
-    let v: f64 = first.parse().unwrap();
-    patch(&root, &lib, &line, &line.replacen(&first, &format!("{}", v * 1.01), 1));
+    first_delay_up_1pct(&root, &lib);
     let c = check(&root, &spec, &kit, netlists().unwrap());
     assert_caught("Liberty figure x1.01", &c, &all, |f| f == lib, "figures edited");
     // The same at the home corner: the cell's report reads that Liberty, and fails too.
     let home = liberty_rel(&spec, CELL, HOME);
     let root = copy_tree("home_liberty_figure");
-    let text = std::fs::read_to_string(root.join(&home)).unwrap();
-    let at = text.find("cell_rise").expect("a cell_rise table");
-    let line = text[at..].lines().find(|l| l.trim_start().starts_with('"')).unwrap().to_string();
-    let first: String = line.split('"').nth(1).unwrap().split(',').next().unwrap().trim().to_string();
-    let v: f64 = first.parse().unwrap();
-    patch(&root, &home, &line, &line.replacen(&first, &format!("{}", v * 1.01), 1));
+    first_delay_up_1pct(&root, &home);
     let c = check(&root, &spec, &kit, netlists().unwrap());
     let rep = format!("reports/{CELL}.md");
     assert_eq!(missed_files(&c), vec![home.clone(), rep.clone()], "{:?}", c.misses);
