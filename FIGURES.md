@@ -27,15 +27,23 @@ short. No release is cut while this table holds a row. The rows are printed by
 
 One row a cost target of the spec or an open issue that is not met, measured on this machine
 (8 cores, shared; `skaff characterize` prints a corner's counts and CPU seconds, `make test` each
-step's wall time and CPU seconds, and the Liberty step the cost of every corner it ran).
+step's wall time, CPU seconds and ngspice's processes, transients and time points, and the
+Liberty step the cost of every corner it ran).
+
+The last green `make release-check` (every corner of every cell regenerated whole, byte for
+byte with its provenance line; the ss and ff samples and hand benches; every cell's convergence
+sample; the reports measured anew): commit a86c3fb, 2026-12-18, 84.6 minutes on 6 cores, 23,094
+CPU-s (liberty 17,812, report 5,059). CI on a fresh clone of b99e904 with an empty HOME: green
+in 48.8 minutes on 2 cores (`taskset -c 0,1`), 5,534 CPU-s: build and unit tests 1.5 minutes,
+spec, sizing, CLI, sign-off, extraction and function 6.5, provenance 0.2, the block 2.6, Liberty 21.5 (2,579 CPU-s),
+Monte Carlo gate 16.2 (1,907), reports 0.1.
 
 | figure | where | target | measured | what is short |
 |---|---|---|---|---|
 | a fresh 0.3 V corner (skaff_dfr_1, tt_0p30V_25C, every search from scratch) | `skaff characterize dfr_1 --corner tt_0p30V_25C --fresh` | at most 100 CPU-s (issue 8; 557 before it) | 457 CPU-s, 101 s wall on 8 workers (4.6x the target), byte for byte the committed file: 8 ngspice processes (1400 before issue 8), 47 circuits read, 942 transients (108 searches in 698 runs), 1.64 M Newton iterations, 718 k time points | Converging the figures (150 time points a delay, events of five delays, a step of a twentieth of the unloaded delay) doubled the time points a run, and PSP evaluation of the extracted netlist costs about 0.5 ms a point. What is left is the 49 delay points' 200 event runs and the searches' 698: fewer points need fewer runs a figure (every load of a slew in one transient, several instances a circuit), not a faster step. |
 | a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 255 CPU-s, 58 s wall on 8 workers (4.2x the target), byte for byte the committed file: 60 circuits read, 472 transients (108 searches in 228 runs), 725 k Newton iterations, 315 k time points; on one worker 232 CPU-s (skaff_dfre_1 419, skaff_dfrs_1 459, skaff_sdfr_1 563; a 1.2 V corner 1.5-1.9x its 0.3 V one) | Each search takes two runs (its committed bracket), and a pin capacitance one ramp, but the delay points and the leakage walk (one transient and one DC point with a flop in each state) have no bracket to check and run in full. |
-| CI time of the core library (about 18 flops x 2 profiles x 6 corners) | projected from the sampled regenerations CI's Liberty step prints | within 60 minutes on 8 and on 2 cores | a corner's sample (the delay table's far corners, a point of every constraint table and pulse width, every capacitance and leakage) costs 61-97 CPU-s for skaff_dfr_1 and 235-309 for skaff_sdfr_1, and a tt corner's convergence sample twice that: for 216 corners about 35,000 CPU-s, about 75 minutes on 8 cores and 300 on 2, before the other steps | A sample still runs the whole leakage walk (a flop in each state, 20-48 of them in one circuit) and reads 40-60 circuits; sharing the walk between corners of one supply, or a split of CI (a cell's corners sampled only where its netlist or the characterizer changed), would close it. |
-| the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1` (and CI's report step, once a cell) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); about 2,000 CPU-s for four cells in the report step, which is CI's only run of them (tests/report.rs judges each mean against the Liberty, the draws and the workers on the report's own spreads) | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a search starts at the nominal figure with the nominal slope of its slack (4.6-5.1 runs against 5.4 from the committed bracket alone and about 9 cold), but a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). |
-| CI time today (four cells, 24 corners) | `.ci/run` prints each step's wall time and CPU seconds | within 60 minutes on 8 and on 2 cores (issue 9) | on 8 cores (a fresh clone of e3e2b45): 56.3 minutes and 20,600 CPU-s, green: unit tests to block 10.3 minutes (1,640 CPU-s), Liberty 27.1 minutes (11,580 CPU-s: 16 sampled regenerations about 2,750, the 16 convergence samples about 2,850, the hand benches, OpenSTA and Icarus the rest), Monte Carlo 0.7 (74), reports 18.2 (7,300: four cells at 200 runs, three kit circuits at 30, four setup and hold spreads of 50 draws). On 2 cores about 175 minutes: 2.9x the gate, over CI's 120 | The Liberty step and the reports are 93% of the CPU. What is left there: a corner's sample still runs the whole leakage walk (a flop in each state, up to 48 in one circuit) and reads 40-60 circuits; the Monte Carlo of four cells at the spec's 200 runs and their spreads. Sharing the walk between corners of one supply, or a CI that reruns a cell's corners and reports only where its netlist or the characterizer changed, would close it. |
+| CI time of the core library (about 18 flops x 2 profiles, the block) | projected from the per-cell counts of CI on 2 cores (a fresh clone of b99e904, `taskset -c 0,1 bash .ci/run`, 48.8 minutes, 5,534 CPU-s) | within 60 minutes on 8 and on 2 cores | per cell and profile: sign-off 71 CPU-s (cell_signoff 284 for four cells), extracted function 74, provenance 4, the two tt regeneration samples 194 (skaff_dfr_1 87, skaff_sdfr_1 327); per sensor-0v3 cell the Monte Carlo gate 464 (200 runs; 1,894 for four); fixed: build and unit tests 230, the block 244, the hand benches, the convergence samples and the checks that simulate nothing 1,805. For 36 cell-profiles (18 sensor-0v3 cells in the gate) and half again as many entry types and definitions: about 24,000 CPU-s, some 200 minutes on 2 cores and 50 on 8 if every step kept 8 busy | The Monte Carlo gate (35%: 200 runs a cell at 0.3 V, about 1.2 ms a time point, 2,000 points a run) and the per-cell tt regeneration samples (30%; the leakage walk, one serial transient through every reachable state, is half of each) grow with the cells. What would close it: the walk reached by DC points instead of a transient (about half of every sample), several Monte Carlo draws of one cell in one deck, and CI re-simulating per landing only the cells whose inputs changed (the digests already say which). |
+| the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1`; `make release-check` (tests/report.rs) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); the release check's report step of a86c3fb, which runs the four spreads with the reports, took 5,059 CPU-s in all | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). CI no longer runs them: it checks the committed spreads by the reports' provenance lines, and the release check measures them anew. |
 
 # Not built yet
 

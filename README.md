@@ -94,8 +94,9 @@ command that regenerates it. `make release-check` regenerates every file.
 
 Why: the committed figures are covered on every landing by their digests, and what a digest
 cannot see (that the simulation still gives them) is the fixed sample above at the two tt
-corners, where every entry type has its hand bench. Regenerating every corner and report costs
-about 20,000 CPU-s with four cells, more than a 2-core machine gives CI in an hour.
+corners, where every entry type has its hand bench. The release check, which regenerates every corner and
+report, took 23,094 CPU-s with four cells (FIGURES.md), more than three times what a 2-core
+machine gives CI in an hour.
 Each step of `make test` prints its wall time, CPU seconds and what ngspice simulated (processes,
 transients, time points; crates/skaff/src/spice/ledger.rs); FIGURES.md's cost table projects
 CI for the core library from them.
