@@ -36,7 +36,8 @@ sample; the reports measured anew): commit a86c3fb, 2026-12-18, 84.6 minutes on 
 CPU-s (liberty 17,812, report 5,059). CI on a fresh clone of b99e904 with an empty HOME: green
 in 48.8 minutes on 2 cores (`taskset -c 0,1`), 5,534 CPU-s: build and unit tests 1.5 minutes,
 spec, sizing, CLI, sign-off, extraction and function 6.5, provenance 0.2, the block 2.6, Liberty 21.5 (2,579 CPU-s),
-Monte Carlo gate 16.2 (1,907), reports 0.1.
+Monte Carlo gate 16.2 (1,907), reports 0.1. On 8 cores (a fresh clone of 524a63d, empty HOME):
+green in 19.5 minutes, 5,613 CPU-s (Liberty 8.4 minutes, Monte Carlo gate 4.0).
 
 | figure | where | target | measured | what is short |
 |---|---|---|---|---|
