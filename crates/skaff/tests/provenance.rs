@@ -169,22 +169,17 @@ fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
 fn a_changed_line_of_the_characterizer_fails_every_view() {
     let Some((spec, kit)) = spec_kit() else { return };
     let all = committed_files(&spec);
-    let root = copy_tree("characterizer_line");
-    // A deliberate test bug: one line of the characterizer's source changed.
-    let rel = "crates/skaff/src/characterization/search.rs";
-    let text = std::fs::read_to_string(root.join(rel)).unwrap();
-    let line = text.lines().find(|l| l.contains("fn ")).unwrap().to_string();
-    patch(&root, rel, &line, &format!("{line} "));
-    let c = check(&root, &spec, &kit, netlists().unwrap());
-    assert_caught("characterizer line", &c, &all, |_| true, "input code changed");
-    // The Verilog writer is code of the Verilog models alone.
-    let root = copy_tree("verilog_writer_line");
-    let rel = "crates/skaff/src/views/verilog.rs";
-    let text = std::fs::read_to_string(root.join(rel)).unwrap();
-    let line = text.lines().find(|l| l.contains("fn ")).unwrap().to_string();
-    patch(&root, rel, &line, &format!("{line} "));
-    let c = check(&root, &spec, &kit, netlists().unwrap());
-    assert_caught("Verilog writer line", &c, &all, |f| f.ends_with(".v"), "input code changed");
+    // The characterizer is code of every view; the Verilog writer of the Verilog models alone.
+    let plants: [(&str, &str, fn(&str) -> bool); 2] = [("characterizer line", "crates/skaff/src/characterization/search.rs", |_| true), ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v"))];
+    for (name, rel, touched) in plants {
+        // A deliberate test bug: one line of the source changed.
+        let root = copy_tree(&name.replace(' ', "_"));
+        let text = std::fs::read_to_string(root.join(rel)).unwrap();
+        let line = text.lines().find(|l| l.contains("fn ")).unwrap().to_string();
+        patch(&root, rel, &line, &format!("{line} "));
+        let c = check(&root, &spec, &kit, netlists().unwrap());
+        assert_caught(name, &c, &all, touched, "input code changed");
+    }
 }
 
 #[test]
