@@ -170,7 +170,8 @@ fn a_changed_line_of_the_characterizer_fails_every_view() {
     let Some((spec, kit)) = spec_kit() else { return };
     let all = committed_files(&spec);
     // The characterizer is code of every view; the Verilog writer of the Verilog models alone.
-    let plants: [(&str, &str, fn(&str) -> bool); 2] = [("characterizer line", "crates/skaff/src/characterization/search.rs", |_| true), ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v"))];
+    type Plant = (&'static str, &'static str, fn(&str) -> bool);
+    let plants: [Plant; 2] = [("characterizer line", "crates/skaff/src/characterization/search.rs", |_| true), ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v"))];
     for (name, rel, touched) in plants {
         // A deliberate test bug: one line of the source changed.
         let root = copy_tree(&name.replace(' ', "_"));
