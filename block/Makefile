@@ -1,4 +1,4 @@
-# The block: a 4-bit shift register of four flops and kit glue, from Verilog to an extracted
+# The block: skaff_shift16, a 16-bit scan shift register of the four release flops and kit glue, from Verilog to an extracted
 # netlist that shifts the spec's pattern at 0.3 V. `make -C block` (top Makefile: `make block`)
 # runs every step; each step is a target of its own and stops make on a miss:
 #   spec     the SDC and corner-RC copies equal spec/skaff.toml ([block])
@@ -22,7 +22,7 @@ BLOCK := $(abspath .)
 PDK_ROOT ?= /opt/pdk
 include $(BLOCK)/cells.mk
 RUN := $(BLOCK)/run/$(FLOP)
-TOP := skaff_shift4
+TOP := skaff_shift16
 SKAFF ?= $(REPO)/target/release/skaff
 PYTHON_EXE ?= python3
 FLOW_HOME ?= /opt/orfs/flow

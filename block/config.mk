@@ -1,13 +1,13 @@
 # ORFS configuration of the block (run by Makefile: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this>).
-# FLOP selects the flip-flops (cells.mk): skaff (skaff_dfr_1 and skaff_dfre_1, double height) or
-# kit (sg13g2_dfrbpq_1, single height).
+# FLOP selects the flip-flops (cells.mk): skaff (the four release cells, double height) or kit
+# (sg13g2_sdfrbpq_1, single height).
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 include $(BLOCK_DIR)/cells.mk
 
-export DESIGN_NAME = skaff_shift4
+export DESIGN_NAME = skaff_shift16
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(BLOCK_DIR)/src/skaff_shift4.v
+export VERILOG_FILES = $(BLOCK_DIR)/src/skaff_shift16.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # Platform RC times the corner's scale (spec [block] corner_rc).
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/rc_corners.tcl
@@ -35,7 +35,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export DIE_AREA = 0 0 94.08 98.28
 export CORE_AREA = 18.24 18.9 75.84 79.38
 export PLACE_DENSITY = 0.60
-# Twenty cells in a core sized by the PDN: Nesterov global placement took 21-36 s of a 79 s
+# Some sixty cells in a core sized by the PDN: Nesterov global placement took 21-36 s of a 79 s
 # flow for nothing; the initial placement alone, legalized by detailed placement, serves
 # (timing is repaired after placement and signed off by STA).
 export GPL_TIMING_DRIVEN = 0

@@ -1,6 +1,6 @@
 # Constraints of the block. Every number is a copy of ../spec/skaff.toml [block];
 # crates/skaff/tests/block.rs reads the spec and compares each value here with it.
-current_design skaff_shift4
+current_design skaff_shift16
 
 set clk_port_name clk
 set clk_period 10.0

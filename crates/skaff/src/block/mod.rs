@@ -15,10 +15,10 @@ use crate::kit::Kit;
 use crate::spec::Spec;
 use std::path::{Path, PathBuf};
 
-/// Flops in the block (block/src/skaff_shift4.v).
-pub const BITS: usize = 4;
+/// Flops in the block (block/src/skaff_shift16.v).
+pub const BITS: usize = 16;
 /// The block's top module.
-pub const TOP: &str = "skaff_shift4";
+pub const TOP: &str = "skaff_shift16";
 
 /// `skaff block <step>`: what block/Makefile asks of Rust.
 #[derive(clap::Subcommand, Debug)]
