@@ -154,7 +154,7 @@ pub fn digest(bytes: &[u8]) -> String {
 
 /// Digest of named parts, each part's name and length before its bytes (no two lists of parts
 /// give the same stream).
-fn digest_parts(parts: &[(String, Vec<u8>)]) -> String {
+pub fn digest_parts(parts: &[(String, Vec<u8>)]) -> String {
     let mut h = Sha256::new();
     for (name, bytes) in parts {
         h.update(format!("{}\0{}\0", name, bytes.len()).as_bytes());

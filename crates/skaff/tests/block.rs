@@ -35,16 +35,25 @@ fn block_dir() -> PathBuf {
 }
 
 /// The SKAFF cells of the block (block/cells.mk SKAFF_CELLS), as the tests expect them.
-const SKAFF_CELLS: [&str; 2] = ["dfr_1", "dfre_1"];
+const SKAFF_CELLS: [&str; 4] = ["sdfr_1", "dfre_1", "dfr_1", "dfrs_1"];
 
-/// Each bit's flop and whether a kit mux holds it (block/src/skaff_shift4.v): in the SKAFF build
-/// the enable flop takes en on DE with no mux, and skaff_dfr_1 sits behind a mux.
-fn bits() -> [(&'static str, bool); BITS] {
-    if flop() == "skaff" {
-        [("skaff_dfre_1", false), ("skaff_dfr_1", true), ("skaff_dfre_1", false), ("skaff_dfr_1", true)]
-    } else {
-        [("sg13g2_dfrbpq_1", true); BITS]
-    }
+/// Each bit's flop and the kit glue before its D, in order (block/src/skaff_shift16.v): in the
+/// SKAFF build bit i takes sdfr_1 (hold mux), dfre_1 (scan mux; it holds on DE), dfr_1 and
+/// dfrs_1 (hold mux, then scan mux) by i mod 4; with FLOP=kit sg13g2_sdfrbpq_1 behind a hold mux
+/// on every bit, a preset bit with an inverter after it (dinv).
+fn bits() -> Vec<(&'static str, &'static [&'static str])> {
+    (0..BITS)
+        .map(|i| -> (&'static str, &'static [&'static str]) {
+            match (flop() == "skaff", i % 4) {
+                (true, 0) => ("skaff_sdfr_1", &["hold"]),
+                (true, 1) => ("skaff_dfre_1", &["scan"]),
+                (true, 2) => ("skaff_dfr_1", &["hold", "scan"]),
+                (true, _) => ("skaff_dfrs_1", &["hold", "scan"]),
+                (false, 3) => ("sg13g2_sdfrbpq_1", &["hold", "dinv"]),
+                (false, _) => ("sg13g2_sdfrbpq_1", &["hold"]),
+            }
+        })
+        .collect()
 }
 
 /// The flop cells, their LEFs and the STA Liberty files, as block/Makefile chooses them.
@@ -105,19 +114,42 @@ fn flop_is_skaff_or_kit() {
     assert!(f == "skaff" || f == "kit", "SKAFF_BLOCK_FLOP={f}: skaff or kit");
 }
 
-/// block/cells.mk lists both SKAFF cells, with the committed LEFs unless a switch replaces one.
+/// block/cells.mk lists every release cell of the spec (the SKAFF build) or the kit's scan flop,
+/// with the committed LEFs unless a switch replaces one, and the bits use every listed cell.
 #[test]
-fn the_block_lists_both_skaff_cells() {
+fn the_block_lists_the_release_cells() {
+    let spec = Spec::load().unwrap();
     let v = views();
     let mut cells = v.cells.clone();
     cells.sort();
-    let mut want: Vec<String> = if flop() == "skaff" { SKAFF_CELLS.iter().map(|c| format!("skaff_{c}")).collect() } else { vec!["sg13g2_dfrbpq_1".into()] };
+    let mut want: Vec<String> =
+        if flop() == "skaff" { spec.cells.iter().filter(|(_, c)| c.release == 1).map(|(n, _)| format!("skaff_{n}")).collect() } else { vec!["sg13g2_sdfrbpq_1".into()] };
     want.sort();
     assert_eq!(cells, want, "make views FLOP={}", flop());
+    if flop() == "skaff" {
+        let mut listed: Vec<String> = SKAFF_CELLS.iter().map(|c| format!("skaff_{c}")).collect();
+        listed.sort();
+        assert_eq!(listed, want, "the tests' SKAFF_CELLS");
+    }
     let mut used: Vec<&str> = bits().iter().map(|b| b.0).collect();
     used.sort();
     used.dedup();
     assert_eq!(used, want.iter().map(String::as_str).collect::<Vec<_>>(), "the bits use every listed cell");
+}
+
+/// The block's name, bit count and clock port are the spec's ([block]); its reset value sets
+/// exactly the skaff_dfrs_1 bits.
+#[test]
+fn the_block_is_the_specs() {
+    let spec = Spec::load().unwrap();
+    assert_eq!(spec.block_str("name").unwrap(), TOP);
+    assert_eq!(spec.block_f64("bits").unwrap(), BITS as f64);
+    assert_eq!(spec.block_str("clock_port").unwrap(), shift::INPUTS[0]);
+    let rtl = read(&block_dir().join("src").join(format!("{TOP}.v")));
+    assert!(rtl.contains(&format!("module {TOP} (")), "block/src/{TOP}.v declares {TOP}");
+    let reset = skaff::block::reset_value();
+    let dfrs: Vec<usize> = (0..BITS).filter(|&i| rtl.contains(&format!("skaff_dfrs_1 ff{i} ("))).collect();
+    assert_eq!(dfrs, (0..BITS).filter(|&i| reset[i]).collect::<Vec<_>>(), "preset bits");
 }
 
 /// The make switches of the block's SKAFF cells (block/switches.mk), set in the environment.
@@ -539,11 +571,12 @@ fn merged_gds_matches_the_routed_verilog_in_kit_lvs() {
         assert!(cdl.contains(&format!("\nX{} ", i.name)), "instance {} missing from the schematic", i.name);
     }
 
-    // Planted: ff1's D taken off its net in the schematic must fail; in the SKAFF build also
-    // the DE of the enable flop ff0.
-    let mut cuts = vec![("ff1", "D")];
+    // Planted: ff2's D taken off its net in the schematic must fail; in the SKAFF build also
+    // the DE of the enable flop ff1, the SI of the scan flop ff0 and the SET_B of the preset
+    // flop ff3.
+    let mut cuts = vec![("ff2", "D")];
     if flop() == "skaff" {
-        cuts.push(("ff0", "DE"));
+        cuts.extend([("ff1", "DE"), ("ff0", "SI"), ("ff3", "SET_B")]);
     }
     for (inst, pin) in cuts {
         let line = cdl.lines().find(|l| l.starts_with(&format!("X{inst} "))).unwrap_or_else(|| panic!("X{inst} in the schematic")).to_string();
@@ -562,79 +595,154 @@ fn merged_gds_matches_the_routed_verilog_in_kit_lvs() {
     }
 }
 
-/// The routed netlist holds each bit's flop as the Verilog states it: in the SKAFF build both
-/// cells (skaff_dfre_1 on bits 0 and 2 with DE connected and no mux, skaff_dfr_1 behind a kit
-/// mux on bits 1 and 3); with FLOP=kit sg13g2_dfrbpq_1 behind a kit mux on every bit.
+/// The routed netlist is the spec's block: its module and ports (the bench's inputs, so and
+/// q[0..bits]), one flop a bit with the glue the Verilog states before its D (bits()), and
+/// every release cell of the spec in use (FLOP=skaff).
 #[test]
-fn routed_netlist_uses_each_flop_cell() {
+fn routed_netlist_is_the_specs_block() {
     let Some(_) = flow() else { return };
+    let spec = Spec::load().unwrap();
     let verilog = skaff::block::schematic::parse_verilog(&read(&results().join("6_final.v"))).unwrap();
+    assert_eq!(verilog.name, spec.block_str("name").unwrap());
+    let mut ports = verilog.ports.clone();
+    ports.sort();
+    let mut want: Vec<String> = shift::INPUTS.iter().map(|p| p.to_string()).chain(std::iter::once("so".into())).chain((0..BITS).map(|i| format!("q[{i}]"))).collect();
+    want.sort();
+    assert_eq!(ports, want, "ports of the routed netlist");
     let find = |name: &str| verilog.instances.iter().find(|i| i.name == name);
-    for (bit, (cell, muxed)) in bits().iter().enumerate() {
+    let net = |inst: &skaff::block::schematic::Instance, pin: &str| inst.pins.iter().find(|(p, _)| p == pin).map(|(_, n)| n.clone()).unwrap_or_default();
+    for (bit, (cell, glue)) in bits().iter().enumerate() {
         let ff = find(&format!("ff{bit}")).unwrap_or_else(|| panic!("no ff{bit} in the routed netlist"));
         assert_eq!(ff.cell, *cell, "ff{bit}");
-        let net = |pin: &str| ff.pins.iter().find(|(p, _)| p == pin).map(|(_, n)| n.clone()).unwrap_or_default();
-        let mux = find(&format!("hold{bit}"));
-        if *muxed {
-            let mux = mux.unwrap_or_else(|| panic!("no kit mux hold{bit} before ff{bit}"));
-            assert!(mux.cell.starts_with("sg13g2_mux2_"), "hold{bit} is {}", mux.cell);
-            let x = mux.pins.iter().find(|(p, _)| p == "X").map(|(_, n)| n.clone()).unwrap_or_default();
-            assert!(!x.is_empty() && x == net("D"), "hold{bit}.X ({x}) drives ff{bit}.D ({})", net("D"));
-        } else {
-            assert!(mux.is_none(), "ff{bit} ({cell}) must take en on DE, not through a mux");
-            assert!(!net("DE").is_empty() && !net("D").is_empty(), "ff{bit}: D and DE connected: {:?}", ff.pins);
+        // The chain of glue ends on the flop's D; each stage feeds the next.
+        let mut feeds = None;
+        for g in glue.iter() {
+            let inst = find(&format!("{g}{bit}")).unwrap_or_else(|| panic!("no {g}{bit} before ff{bit}"));
+            let (input, output) = if *g == "dinv" { ("A", "Y") } else { ("A0", "X") };
+            assert!(inst.cell.starts_with(if *g == "dinv" { "sg13g2_inv_" } else { "sg13g2_mux2_" }), "{g}{bit} is {}", inst.cell);
+            if let Some(prev) = &feeds {
+                assert_eq!(&net(inst, input), prev, "{g}{bit}.{input}");
+            }
+            feeds = Some(net(inst, output));
         }
+        let d = net(ff, "D");
+        assert!(!d.is_empty() && feeds.as_ref() == Some(&d), "ff{bit}.D ({d}) from its glue {glue:?} ({feeds:?})");
     }
-    let mut used: Vec<&str> = verilog.instances.iter().map(|i| i.cell.as_str()).filter(|c| views().cells.iter().any(|v| v == c)).collect();
-    used.sort();
-    let count = |c: &str| used.iter().filter(|u| **u == c).count();
+    let used = |c: &str| verilog.instances.iter().filter(|i| i.cell == c).count();
     for c in &views().cells {
         let want = bits().iter().filter(|b| b.0 == c).count();
-        assert!(want >= 1 && count(c) == want, "{c}: {} in the routed netlist, want {want}", count(c));
+        assert!(want >= 1 && used(c) == want, "{c}: {} in the routed netlist, want {want}", used(c));
     }
-    println!("routed flops: {used:?}");
+    assert_eq!(views().cells.iter().map(|c| used(c)).sum::<usize>(), spec.block_f64("bits").unwrap() as usize, "flops in the routed netlist");
+    if flop() == "skaff" {
+        for (name, cell) in spec.cells.iter().filter(|(_, c)| c.release == 1) {
+            let _ = cell;
+            assert!(used(&format!("skaff_{name}")) >= 1, "release cell skaff_{name} missing from the routed block");
+        }
+    }
+}
+
+/// The cell-use check fails when a release cell is missing: the routed netlist with every
+/// skaff_dfrs_1 renamed to skaff_dfr_1 (a copy) leaves dfrs_1 unused.
+#[test]
+fn a_missing_release_cell_is_named() {
+    let Some(_) = flow() else { return };
+    if flop() != "skaff" {
+        return;
+    }
+    let spec = Spec::load().unwrap();
+    let routed = read(&results().join("6_final.v"));
+    let planted = routed.replace("skaff_dfrs_1 ", "skaff_dfr_1 ");
+    assert_ne!(planted, routed);
+    let v = skaff::block::schematic::parse_verilog(&planted).unwrap();
+    let missing: Vec<String> = spec.cells.iter().filter(|(_, c)| c.release == 1).map(|(n, _)| format!("skaff_{n}")).filter(|c| !v.instances.iter().any(|i| &i.cell == c)).collect();
+    assert_eq!(missing, vec!["skaff_dfrs_1".to_string()]);
 }
 
 // ---- 5. Magic extraction and the 0.3 V shift in ngspice -----------------------------------------
 
+/// `make shift` once for this test binary (Magic's extraction, then the shift at 0.3 V); the
+/// cut plants read its extracted netlist. A failed step is kept as the error.
+fn shifted() -> Option<&'static Kit> {
+    static SHIFT: OnceLock<Result<(), String>> = OnceLock::new();
+    let kit = flow()?;
+    let r = SHIFT.get_or_init(|| {
+        let t = std::time::Instant::now();
+        let (ok, text) = make("shift");
+        println!("extract + shift: {:.0} s\n{}", t.elapsed().as_secs_f64(), text.lines().filter(|l| l.starts_with("shift")).collect::<Vec<_>>().join("\n"));
+        if ok { Ok(()) } else { Err(format!("make shift failed:\n{text}")) }
+    });
+    if let Err(e) = r {
+        panic!("{e}");
+    }
+    Some(kit)
+}
+
 #[test]
 fn extracted_block_shifts_the_pattern_at_0v3() {
-    let Some(kit) = flow() else { return };
+    let Some(_) = shifted() else { return };
     let spec = Spec::load().unwrap();
     let sh = spec.block_shift("shift_0v3").unwrap();
-    let t = std::time::Instant::now();
-    let (ok, text) = make("shift");
-    assert!(ok, "make shift failed:\n{text}");
-    println!("extract + shift: {:.0} s\n{}", t.elapsed().as_secs_f64(), text.lines().filter(|l| l.starts_with("shift")).collect::<Vec<_>>().join("\n"));
 
-    // The same run judged again: all 16 bits seen at so, and each bit's expectation inverted
-    // in turn must fail at exactly the samples that show that bit (two for the held bit).
+    // The same run judged again: all 16 pattern bits seen at so, and each bit's expectation
+    // inverted in turn must fail at exactly the samples that show that bit.
     let netlist = run_dir().join(format!("extract/{TOP}.spice"));
-    let bench = shift::bench_for(&sh, &netlist, TOP, BITS).unwrap();
+    let bench = shift::bench_for(&sh, &netlist, TOP, &skaff::block::reset_value()).unwrap();
     let out = read(&run_dir().join("shift/shift.out"));
     let r = shift::judge_output(&bench, &out, sh.vdd, sh.pattern.len(), None).unwrap();
     assert!(r.failures.is_empty(), "{:?}", r.failures);
     assert_eq!(r.so_bits_checked.len(), 16);
-    assert!(bench.expect.iter().any(|e| e.what.contains("hold")) && bench.expect.iter().any(|e| e.what.contains("reset asserted")));
+    for what in ["scan", "shift", "hold", "reset asserted"] {
+        assert!(bench.expect.iter().any(|e| e.what.contains(what)), "the bench samples after a {what} edge");
+    }
     for bit in 0..sh.pattern.len() {
         let r = shift::judge_output(&bench, &out, sh.vdd, sh.pattern.len(), Some(bit)).unwrap();
         let showing = bench.expect.iter().filter(|e| e.so_bit == Some(bit)).count();
         assert!(showing >= 1 && r.failures.len() == showing, "expectation of bit {bit} inverted: {:?}", r.failures);
     }
+    // A missing measurement is an error, not a pass.
+    let first = out.lines().find(|l| l.trim_start().starts_with("v_0_so")).expect("v_0_so in the output").to_string();
+    assert!(shift::judge_output(&bench, &out.replace(&first, ""), sh.vdd, sh.pattern.len(), None).is_err());
+}
 
-    // Planted: the D of one flop of each cell, and the DE of an enable flop, cut from its net in
-    // the extracted netlist: each must fail.
-    let mut cuts: Vec<(String, &str)> = views().cells.iter().map(|c| (c.clone(), "D")).collect();
+/// Planted: one pin of the second flop of a cell cut from its net in a copy of the extracted
+/// netlist (held at VSS through 1 GOhm); the shift must fail. The stimulus makes every flop take
+/// both values through each path (shift::coverage_gaps), so any instance would show the cut.
+fn shift_fails_with_cut(cell: &str, pin: &str) {
+    let Some(kit) = shifted() else { return };
+    let spec = Spec::load().unwrap();
+    let sh = spec.block_shift("shift_0v3").unwrap();
+    let netlist = run_dir().join(format!("extract/{TOP}.spice"));
+    let d = planted_dir(&format!("shift_cut_{cell}_{pin}"));
+    let cut = shift::cut_instance_pin(&read(&netlist), TOP, cell, pin, 1).unwrap();
+    let cut_path = d.join(format!("{TOP}_cut.spice"));
+    std::fs::write(&cut_path, cut).unwrap();
+    let r = shift::run(kit, &sh, &cut_path, TOP, &skaff::block::reset_value(), &d, None).unwrap();
+    assert!(!r.failures.is_empty(), "the shift with {pin} of a {cell} cut must fail");
+    println!("{pin} of a {cell} cut: {} wrong output samples, the first {}", r.failures.len(), r.failures[0]);
+}
+
+// Each cut its own test, so that the harness runs them side by side.
+#[test]
+fn shift_fails_with_the_scan_input_of_a_scan_flop_cut() {
+    if flop() == "skaff" { shift_fails_with_cut("skaff_sdfr_1", "SI") } else { shift_fails_with_cut("sg13g2_sdfrbpq_1", "SCD") }
+}
+
+#[test]
+fn shift_fails_with_d_of_a_flop_cut() {
+    if flop() == "skaff" { shift_fails_with_cut("skaff_dfr_1", "D") } else { shift_fails_with_cut("sg13g2_sdfrbpq_1", "D") }
+}
+
+#[test]
+fn shift_fails_with_de_of_an_enable_flop_cut() {
     if flop() == "skaff" {
-        cuts.push(("skaff_dfre_1".into(), "DE"));
+        shift_fails_with_cut("skaff_dfre_1", "DE")
     }
-    for (cell, pin) in cuts {
-        let d = planted_dir(&format!("shift_cut_{cell}_{pin}"));
-        let cut = shift::cut_instance_pin(&read(&netlist), TOP, &cell, pin, 1).unwrap();
-        let cut_path = d.join(format!("{TOP}_cut.spice"));
-        std::fs::write(&cut_path, cut).unwrap();
-        let r = shift::run(kit, &sh, &cut_path, TOP, BITS, &d, None).unwrap();
-        assert!(!r.failures.is_empty(), "the shift with {cell} {pin} cut must fail");
-        println!("cut {pin} of {cell}: {} wrong output samples", r.failures.len());
+}
+
+#[test]
+fn shift_fails_with_set_b_of_a_preset_flop_cut() {
+    if flop() == "skaff" {
+        shift_fails_with_cut("skaff_dfrs_1", "SET_B")
     }
 }

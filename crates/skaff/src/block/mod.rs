@@ -5,6 +5,7 @@
 //! shift bench.
 
 pub mod constraints;
+pub mod report;
 pub mod schematic;
 pub mod shift;
 pub mod sta;
@@ -19,6 +20,13 @@ use std::path::{Path, PathBuf};
 pub const BITS: usize = 16;
 /// The block's top module.
 pub const TOP: &str = "skaff_shift16";
+/// The register's reset value: the skaff_dfrs_1 bits (i mod 4 = 3) preset, the others cleared.
+pub const RESET_VALUE: u32 = 0x8888;
+
+/// The reset value, bit i at index i.
+pub fn reset_value() -> Vec<bool> {
+    (0..BITS).map(|i| RESET_VALUE >> i & 1 == 1).collect()
+}
 
 /// `skaff block <step>`: what block/Makefile asks of Rust.
 #[derive(clap::Subcommand, Debug)]
@@ -73,6 +81,38 @@ pub enum Step {
         /// Planted fault: expect bit N of the pattern flipped (the check must then fail).
         #[arg(long, value_name = "N")]
         flip_expected_bit: Option<usize>,
+    },
+    /// One build's figures for reports/block.md (area, WNS/TNS per corner, the 0.3 V shift),
+    /// written as `name<TAB>value` lines.
+    Figures {
+        /// The routed DEF (ORFS 6_final.def).
+        #[arg(long, value_name = "6_final.def")]
+        def: PathBuf,
+        /// A LEF defining masters of the block (their SIZE, the core site); repeat for several.
+        #[arg(long, value_name = "CELL.lef", required = true)]
+        lef: Vec<PathBuf>,
+        /// A flop cell of the block; repeat for each.
+        #[arg(long, value_name = "CELL", required = true)]
+        cell: Vec<String>,
+        /// A corner's OpenSTA report, as corner=file; repeat for each corner, in order.
+        #[arg(long, value_name = "CORNER=FILE", required = true)]
+        report: Vec<String>,
+        /// The extracted netlist the shift ran on.
+        #[arg(long, value_name = "X.spice")]
+        netlist: PathBuf,
+        /// ngspice's output of the shift (shift.out).
+        #[arg(long, value_name = "shift.out")]
+        shift_out: PathBuf,
+        /// The figures written.
+        #[arg(short = 'o', value_name = "FIGURES.txt")]
+        out: PathBuf,
+    },
+    /// reports/block.md from both builds' figures (block/run/skaff and block/run/kit,
+    /// `make -C block figures [FLOP=kit]`): printed, or written with --write.
+    Report {
+        /// Write reports/block.md (else print it).
+        #[arg(long)]
+        write: bool,
     },
 }
 
@@ -129,6 +169,25 @@ pub fn cli(step: &Step) -> Result<()> {
             }
             stripes::require_each_cell_under_stripe(&checks)
         }
+        Step::Figures { def, lef, cell, report: reports, netlist, shift_out, out } => {
+            let rows = figures(&spec, def, lef, cell, reports, netlist, shift_out)?;
+            write_atomic(out, &rows.iter().map(|(a, b)| format!("{a}\t{b}\n")).collect::<String>())?;
+            println!("{}: {} figures", out.display(), rows.len());
+            Ok(())
+        }
+        Step::Report { write } => {
+            let root = crate::spec::repo_root();
+            let builds = report::BUILDS.iter().map(|b| read_figures(&root.join("block/run").join(b).join("figures.txt"))).collect::<Result<Vec<_>>>()?;
+            let text = report::render(&builds[0], &builds[1], spec.block_shift("shift_0v3")?.clock_hz)?;
+            let text = report::stamp(&text, &report::inputs_digest(&root, &spec)?);
+            if *write {
+                write_atomic(&root.join(report::REPORT), &text)?;
+                println!("{}: written", report::REPORT);
+            } else {
+                print!("{text}");
+            }
+            Ok(())
+        }
         Step::Shift { netlist, dir, cut_d_of, flip_expected_bit } => {
             let kit = Kit::find(&spec)?;
             let shift = spec.block_shift("shift_0v3")?;
@@ -140,7 +199,7 @@ pub fn cli(step: &Step) -> Result<()> {
                 netlist = dir.join(format!("{TOP}_cut.spice"));
                 write_atomic(&netlist, &cut)?;
             }
-            let r = shift::run(&kit, &shift, &netlist, TOP, BITS, dir, *flip_expected_bit)?;
+            let r = shift::run(&kit, &shift, &netlist, TOP, &reset_value(), dir, *flip_expected_bit)?;
             println!("shift at {} V: {} samples, {} pattern bits checked at so, {} failures", shift.vdd, r.samples, r.so_bits_checked.len(), r.failures.len());
             for f in &r.failures {
                 println!("  {f}");
@@ -151,6 +210,31 @@ pub fn cli(step: &Step) -> Result<()> {
             Ok(())
         }
     }
+}
+
+/// One build's figures (`skaff block figures`).
+fn figures(spec: &Spec, def: &Path, lefs: &[PathBuf], cells: &[String], reports: &[String], netlist: &Path, shift_out: &Path) -> Result<Vec<(String, String)>> {
+    let lefs = lefs.iter().map(|p| Ok((p.display().to_string(), read(p)?))).collect::<Result<Vec<_>>>()?;
+    let area = report::area(&read(def)?, &lefs, cells, "CoreSite", &["sg13g2_fill_"])?;
+    let mut timing = Vec::new();
+    for r in reports {
+        let (corner, file) = r.split_once('=').ok_or_else(|| Error::Input(format!("--report {r}: want corner=file")))?;
+        let s = sta::parse(&read(Path::new(file))?).map_err(|e| Error::Tool(format!("{file}: {e}")))?;
+        timing.push((corner.to_string(), [s.setup_wns_ns, s.setup_tns_ns, s.hold_wns_ns, s.hold_tns_ns]));
+    }
+    let sh = spec.block_shift("shift_0v3")?;
+    let bench = shift::bench_for(&sh, netlist, TOP, &reset_value())?;
+    let r = shift::judge_output(&bench, &read(shift_out)?, sh.vdd, sh.pattern.len(), None)?;
+    let cycles = bench.expect.iter().filter(|e| e.what.starts_with("edge ")).count();
+    Ok(report::rows(&report::Build { area, timing, shift: [cycles, r.samples, bench.outputs.len(), r.so_bits_checked.len(), r.failures.len()] }))
+}
+
+/// `name<TAB>value` lines of a figures file.
+fn read_figures(path: &Path) -> Result<Vec<(String, String)>> {
+    read(path)?
+        .lines()
+        .map(|l| l.split_once('\t').map(|(a, b)| (a.to_string(), b.to_string())).ok_or_else(|| Error::Input(format!("{}: unparsed line '{l}'", path.display()))))
+        .collect()
 }
 
 /// A file the step reads; the error names it.

@@ -1,8 +1,11 @@
-//! The extracted block in ngspice ([block.shift_0v3]): the spec's pattern is shifted in through
-//! the serial input with enable high, one cycle holds with enable low (the serial input showing
-//! the wrong bit), the pattern is shifted out, and an asynchronous reset clears the register.
-//! After every clock edge the serial and parallel outputs are sampled and compared with a
-//! reference model of the register; every pattern bit is checked at the serial output.
+//! The extracted block in ngspice ([block.shift_0v3]). After the initial reset the spec's pattern
+//! is shifted in through the scan input with se high (en toggling, din showing noise: scan
+//! ignores both) and out at the scan output, every pattern bit checked there; the scan-out fill
+//! leaves the register alternating, so that the functional shifts that follow (se low, en high,
+//! din) make every flop capture a 0 and a 1 through D, and the hold cycles (en low) keep every
+//! flop against a different input; an asynchronous reset then sets the register to its reset
+//! value. After every clock edge the scan and parallel outputs are sampled and compared with a
+//! reference model of the register (block/src/skaff_shift16.v).
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
@@ -14,34 +17,67 @@ use std::path::Path;
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Cycle {
     pub en: bool,
+    pub se: bool,
     pub si: bool,
+    pub din: bool,
     /// Reset asserted (mid-cycle, before this edge) and held through the edge.
     pub reset: bool,
-    /// The pattern bit this cycle shifts in, if any.
+    /// The pattern bit that si carries in this cycle, if any.
     pub bit: Option<usize>,
 }
 
-/// The stimulus: the pattern in, with one hold cycle in its middle (si showing the wrong bit),
-/// then ones until the last pattern bit has reached the serial output, then a reset cycle.
-pub fn cycles(pattern: &[bool], bits: usize) -> Vec<Cycle> {
-    let half = pattern.len() / 2;
+/// How a flop took its value at an edge (the model's record, for the coverage of the stimulus).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Capture {
+    Scan,
+    Function,
+    /// en and se low, with the functional input differing from the flop's state.
+    HoldAgainst,
+    Reset,
+}
+
+/// The stimulus for a register that resets to `reset` (bit i at index i; its length is the bit
+/// count), with n functional shifts (n >= 4: a flop sees a period of the reset value pass):
+/// 1. scan: the pattern in through si (se high, en toggling, din the inverse of si), then a fill
+///    until the last pattern bit is at so. The fill leaves the chain in the state F that n
+///    functional shifts turn into the inverse of the reset value, F[j] = !reset[j + n], so that
+///    the reset drives every flop;
+/// 2. function: n shifts (se low, en high, din the bits that end in q[0..n] inverted from the
+///    reset value), each followed by a hold (en low, din and si the other value of q[0]);
+/// 3. an asynchronous reset.
+pub fn cycles(pattern: &[bool], reset: &[bool]) -> Result<Vec<Cycle>> {
+    let bits = reset.len();
+    let last = *pattern.last().ok_or_else(|| Error::Input("block shift: empty pattern".into()))?;
+    if pattern.len() < bits {
+        return Err(Error::Input(format!("block shift: a pattern of {} bits does not fill the {bits}-bit chain", pattern.len())));
+    }
+    // F[0] is the last pattern bit: n is the first count from 4 with !reset[n] equal to it.
+    let n = (4..bits).find(|&n| !reset[n] == last).ok_or_else(|| Error::Input(format!("block shift: no shift count brings pattern bit {} to the inverse of the reset value", last as u8)))?;
+    let target = |j: usize| !reset[(j + n) % bits];
     let mut c = Vec::new();
     for (i, &b) in pattern.iter().enumerate() {
-        if i == half {
-            c.push(Cycle { en: false, si: !b, reset: false, bit: None });
-        }
-        c.push(Cycle { en: true, si: b, reset: false, bit: Some(i) });
+        c.push(Cycle { en: i % 2 == 1, se: true, si: b, din: !b, reset: false, bit: Some(i) });
     }
-    for _ in 0..bits - 1 {
-        c.push(Cycle { en: true, si: true, reset: false, bit: None });
+    for j in 1..bits {
+        let fill = target(j);
+        c.push(Cycle { en: j % 2 == 0, se: true, si: fill, din: !fill, reset: false, bit: None });
     }
-    c.push(Cycle { en: true, si: true, reset: true, bit: None });
-    c
+    let mut q0 = last;
+    for k in 1..=n {
+        let din = !reset[n - k];
+        c.push(Cycle { en: true, se: false, si: !din, din, reset: false, bit: None });
+        q0 = din;
+        c.push(Cycle { en: false, se: false, si: !q0, din: !q0, reset: false, bit: None });
+    }
+    c.push(Cycle { en: true, se: false, si: !q0, din: !q0, reset: true, bit: None });
+    Ok(c)
 }
 
 /// Rising clock edges at k*T (k = 1..); inputs change at the falling edges (k*T + T/2);
-/// outputs are sampled at k*T + 0.45 T; a reset falls at 0.6 T into the cycle before its edge
-/// and is sampled at 0.9 T.
+/// outputs are sampled at k*T + 0.45 T; a reset falls with the inputs, at the falling edge
+/// before its rising edge, and is sampled 0.45 T later, before the rising edge: at 0.3 V the
+/// kit's input and fanout buffers of rst_n take microseconds (the routed skaff_shift16 missed
+/// a sample 0.3 T after the fall, measured 2026-12-18).
 #[derive(Debug, Clone, Copy)]
 pub struct Timing {
     pub period_s: f64,
@@ -55,10 +91,10 @@ impl Timing {
         self.edge(k) + 0.45 * self.period_s
     }
     pub fn reset_fall_before(&self, k: usize) -> f64 {
-        self.edge(k - 1) + 0.6 * self.period_s
+        self.edge(k - 1) + 0.5 * self.period_s
     }
     pub fn reset_sample_before(&self, k: usize) -> f64 {
-        self.edge(k - 1) + 0.9 * self.period_s
+        self.edge(k - 1) + 0.95 * self.period_s
     }
     /// The initial reset is released at T/2, before the first edge.
     pub fn initial_reset_release(&self) -> f64 {
@@ -73,43 +109,90 @@ pub struct Expect {
     pub what: String,
     /// so, then q[0], q[1], ...
     pub outputs: Vec<bool>,
-    /// The pattern bit that the serial output shows at this sample, if any.
+    /// The pattern bit that the scan output shows at this sample, if any.
     pub so_bit: Option<usize>,
 }
 
-/// The reference model: a `bits`-long shift register with hold and asynchronous reset. The
-/// samples the outputs must match: after the initial reset, after every edge, and after each
-/// reset assertion before its edge.
-pub fn expected(cycles: &[Cycle], bits: usize, timing: Timing) -> Vec<Expect> {
-    let mut state: Vec<(bool, Option<usize>)> = vec![(false, None); bits];
+/// The reference model of block/src/skaff_shift16.v: `reset` is the register's reset value
+/// (bit i at index i); so is q[0]. Se high shifts the chain toward bit 0 (q[i] <= q[i+1],
+/// q[last] <= si), else en high shifts q[i] <= q[i-1], q[0] <= din, else the register holds.
+/// The samples the outputs must match: after the initial reset, after every edge, and after
+/// each reset assertion before its edge; and each flop's capture record (flop, path, value).
+pub fn model(cycles: &[Cycle], reset: &[bool], timing: Timing) -> (Vec<Expect>, Vec<(usize, Capture, bool)>) {
+    let bits = reset.len();
+    let reset_state: Vec<(bool, Option<usize>)> = reset.iter().map(|&b| (b, None)).collect();
+    let mut state = reset_state.clone();
     let snap = |state: &[(bool, Option<usize>)], t_s: f64, what: String| Expect {
         t_s,
         what,
-        outputs: std::iter::once(state[bits - 1].0).chain(state.iter().map(|s| s.0)).collect(),
-        so_bit: state[bits - 1].1,
+        outputs: std::iter::once(state[0].0).chain(state.iter().map(|s| s.0)).collect(),
+        so_bit: state[0].1,
     };
     let mut out = vec![snap(&state, 0.45 * timing.period_s, "initial reset".into())];
+    let mut captures = Vec::new();
     let mut in_reset = false;
     for (i, c) in cycles.iter().enumerate() {
         let k = i + 1;
+        let old = state.clone();
         if c.reset {
-            state = vec![(false, None); bits];
+            state = reset_state.clone();
+            for (f, s) in state.iter().enumerate() {
+                if s.0 != old[f].0 {
+                    captures.push((f, Capture::Reset, s.0));
+                }
+            }
             if !in_reset {
                 out.push(snap(&state, timing.reset_sample_before(k), format!("reset asserted before edge {k}")));
             }
+        } else if c.se {
+            for f in 0..bits {
+                state[f] = if f + 1 < bits { old[f + 1] } else { (c.si, c.bit) };
+                captures.push((f, Capture::Scan, state[f].0));
+            }
         } else if c.en {
-            state.rotate_right(1);
-            state[0] = (c.si, c.bit);
+            for f in 0..bits {
+                state[f] = if f == 0 { (c.din, None) } else { old[f - 1] };
+                captures.push((f, Capture::Function, state[f].0));
+            }
+        } else {
+            for f in 0..bits {
+                let input = if f == 0 { c.din } else { old[f - 1].0 };
+                if input != old[f].0 {
+                    captures.push((f, Capture::HoldAgainst, old[f].0));
+                }
+            }
         }
         in_reset = c.reset;
-        let what = match (c.reset, c.en) {
-            (true, _) => format!("edge {k} in reset"),
-            (false, false) => format!("edge {k}, hold (en low)"),
-            (false, true) => format!("edge {k}, shift"),
+        let what = match (c.reset, c.se, c.en) {
+            (true, _, _) => format!("edge {k} in reset"),
+            (false, true, _) => format!("edge {k}, scan"),
+            (false, false, false) => format!("edge {k}, hold (en low)"),
+            (false, false, true) => format!("edge {k}, shift"),
         };
         out.push(snap(&state, timing.sample_after(k), what));
     }
-    out
+    (out, captures)
+}
+
+/// What the stimulus fails to make a flop do: each flop must take a 0 and a 1 through the scan
+/// path and through the functional path, hold a 0 and a 1 against a differing input, and be
+/// driven to its reset value by the asynchronous reset from the other value. Empty: full cover.
+pub fn coverage_gaps(captures: &[(usize, Capture, bool)], reset: &[bool]) -> Vec<String> {
+    let mut gaps = Vec::new();
+    for (f, &r) in reset.iter().enumerate() {
+        let mut want = vec![];
+        for path in [Capture::Scan, Capture::Function, Capture::HoldAgainst] {
+            want.push((path, false));
+            want.push((path, true));
+        }
+        want.push((Capture::Reset, r));
+        for (path, value) in want {
+            if !captures.contains(&(f, path, value)) {
+                gaps.push(format!("q[{f}] never takes {} by {path:?}", value as u8));
+            }
+        }
+    }
+    gaps
 }
 
 /// A PWL source: `levels[i]` holds from `times[i]` on, edges `tr` long.
@@ -196,8 +279,11 @@ pub struct Bench {
     pub outputs: Vec<String>,
 }
 
-/// Port names of the block: clk, rst_n, en, si in; so and q[0..bits] out; VDD, VSS.
-pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &str, bits: usize) -> Result<Bench> {
+/// The block's inputs (block/src/skaff_shift16.v); its outputs are so and q[0..bits].
+pub const INPUTS: [&str; 6] = ["clk", "rst_n", "en", "se", "si", "din"];
+
+/// The bench of the block whose reset value is `reset` (bit i at index i).
+pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &str, reset: &[bool]) -> Result<Bench> {
     let pattern: Vec<bool> = shift
         .pattern
         .chars()
@@ -208,10 +294,11 @@ pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &st
         })
         .collect::<Result<_>>()?;
     let t = Timing { period_s: 1.0 / shift.clock_hz };
-    let cyc = cycles(&pattern, bits);
-    let expect = expected(&cyc, bits, t);
+    let bits = reset.len();
+    let cyc = cycles(&pattern, reset)?;
+    let (expect, _) = model(&cyc, reset, t);
     let outputs: Vec<String> = std::iter::once("so".to_string()).chain((0..bits).map(|i| format!("q[{i}]"))).collect();
-    for p in ["clk", "rst_n", "en", "si", "VDD", "VSS"].iter().map(|s| s.to_string()).chain(outputs.iter().cloned()) {
+    for p in INPUTS.iter().chain(&["VDD", "VSS"]).map(|s| s.to_string()).chain(outputs.iter().cloned()) {
         if !ports.contains(&p) {
             return Err(Error::Input(format!("{top} in {} has no port {p} (ports: {})", netlist_path.display(), ports.join(" "))));
         }
@@ -229,6 +316,10 @@ pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &st
     d.push_str(&format!(".include {}\n", netlist_path.display()));
     // Gear integration: with the trapezoidal rule the routed block stopped on "Timestep too
     // small" at an output while en and the clock switched together (measured 2026-12-16).
+    // reltol 1e-4: at ngspice's default 1e-3 (1,944 time points, 74 s) skaff_shift16 stopped on
+    // "Timestep too small" at the rst_n fanout buffer's output, as it did with itl4=100, a
+    // 0.5 us step limit or rshunt=1e9; at 1e-4 it runs through (6,743 points, 205 s; measured
+    // 2026-12-18).
     d.push_str(&format!(".temp {}\n.option reltol=1e-4 method=gear\n", shift.temp_c));
     d.push_str(&format!("Vdd VDD 0 {vdd}\n"));
     let call: Vec<String> = ports.iter().map(|p| node(p)).collect();
@@ -245,10 +336,11 @@ pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &st
     d.push_str(&pwl("clk", "clk", vdd, false, &clk, tr));
     // Data for edge k from the falling edge before it (from t = 0 for the first).
     let change = |k: usize| if k == 1 { 0.0 } else { t.edge(k - 1) + 0.5 * t.period_s };
-    let en: Vec<(f64, bool)> = cyc.iter().enumerate().map(|(i, c)| (change(i + 1), c.en)).collect();
-    let si: Vec<(f64, bool)> = cyc.iter().enumerate().map(|(i, c)| (change(i + 1), c.si)).collect();
-    d.push_str(&pwl("en", "en", vdd, cyc[0].en, &en, tr));
-    d.push_str(&pwl("si", "si", vdd, cyc[0].si, &si, tr));
+    let input: [(&str, fn(&Cycle) -> bool); 4] = [("en", |c| c.en), ("se", |c| c.se), ("si", |c| c.si), ("din", |c| c.din)];
+    for (name, level) in input {
+        let changes: Vec<(f64, bool)> = cyc.iter().enumerate().map(|(i, c)| (change(i + 1), level(c))).collect();
+        d.push_str(&pwl(name, name, vdd, level(&cyc[0]), &changes, tr));
+    }
     let mut rst = vec![(t.initial_reset_release(), true)];
     for (i, c) in cyc.iter().enumerate() {
         let k = i + 1;
@@ -313,11 +405,11 @@ pub fn judge(bench: &Bench, measured: &dyn Fn(&str) -> Result<f64>, vdd: f64, fl
 }
 
 /// Builds the bench for an extracted netlist (the same bench for every run of that netlist).
-pub fn bench_for(shift: &BlockShift, netlist_path: &Path, top: &str, bits: usize) -> Result<Bench> {
+pub fn bench_for(shift: &BlockShift, netlist_path: &Path, top: &str, reset: &[bool]) -> Result<Bench> {
     let netlist = std::fs::read_to_string(netlist_path).map_err(|e| Error::Input(format!("{}: {e}", netlist_path.display())))?;
     let ports = subckt_ports(&netlist, top)?;
     let netlist_path = netlist_path.canonicalize()?;
-    bench(shift, &netlist_path, &ports, top, bits)
+    bench(shift, &netlist_path, &ports, top, reset)
 }
 
 /// Judges ngspice's printed output of a bench (its .meas lines).
@@ -333,8 +425,8 @@ pub fn judge_output(bench: &Bench, stdout: &str, vdd: f64, n_bits: usize, flip_e
 
 /// Runs the shift on an extracted netlist in `dir` through the spice runner; ngspice's output
 /// is kept as dir/shift.out so that the result can be judged again.
-pub fn run(kit: &Kit, shift: &BlockShift, netlist_path: &Path, top: &str, bits: usize, dir: &Path, flip_expected_bit: Option<usize>) -> Result<ShiftResult> {
-    let b = bench_for(shift, netlist_path, top, bits)?;
+pub fn run(kit: &Kit, shift: &BlockShift, netlist_path: &Path, top: &str, reset: &[bool], dir: &Path, flip_expected_bit: Option<usize>) -> Result<ShiftResult> {
+    let b = bench_for(shift, netlist_path, top, reset)?;
     spice::prepare(kit, dir)?;
     let out = spice::run(kit, dir, "shift.sp", &b.deck)?;
     std::fs::write(dir.join("shift.out"), &out.stdout)?;
@@ -345,12 +437,23 @@ pub fn run(kit: &Kit, shift: &BlockShift, netlist_path: &Path, top: &str, bits: 
 mod tests {
     use super::*;
 
+    fn bits(s: &str) -> Vec<bool> {
+        s.chars().map(|c| c == '1').collect()
+    }
+
+    /// The block's reset value 16'h8888, bit i at index i.
+    fn reset() -> Vec<bool> {
+        (0..16).map(|i| i % 4 == 3).collect()
+    }
+
     #[test]
-    fn model_shows_every_bit_at_so_holds_and_resets() {
-        let p: Vec<bool> = "1010010111000011".chars().map(|c| c == '1').collect();
-        let c = cycles(&p, 4);
-        assert_eq!(c.len(), 16 + 1 + 3 + 1);
-        let e = expected(&c, 4, Timing { period_s: 1e-5 });
+    fn model_shows_every_bit_at_so_and_covers_every_flop() {
+        let p = bits("1010010111000011");
+        let r = reset();
+        let c = cycles(&p, &r).unwrap();
+        // 16 in, 15 fill, 4 shifts with a hold each, the reset.
+        assert_eq!(c.len(), 16 + 15 + 8 + 1);
+        let (e, captures) = model(&c, &r, Timing { period_s: 1e-5 });
         let mut seen: Vec<usize> = e.iter().filter_map(|x| x.so_bit).collect();
         seen.dedup();
         assert_eq!(seen, (0..16).collect::<Vec<_>>());
@@ -359,13 +462,39 @@ mod tests {
                 assert_eq!(x.outputs[0], p[b]);
             }
         }
-        // The hold edge keeps the state of the edge before it.
+        // After 16 scan edges q shows the pattern, its first bit at q[0].
+        assert_eq!(&e[16].outputs[1..], &p[..], "{}", e[16].what);
+        // A hold edge keeps the state of the edge before it.
         let hold = e.iter().position(|x| x.what.contains("hold")).unwrap();
         assert_eq!(e[hold].outputs, e[hold - 1].outputs);
-        // Ones before the reset, zeros after it.
-        let r = e.iter().position(|x| x.what.contains("reset asserted")).unwrap();
-        assert!(e[r - 1].outputs.iter().all(|&b| b));
-        assert!(e[r].outputs.iter().all(|&b| !b) && e[r + 1].outputs.iter().all(|&b| !b));
+        // The reset: from the inverse of the reset value to it, before and at the edge.
+        let at = e.iter().position(|x| x.what.contains("reset asserted")).unwrap();
+        assert!(e[at - 1].outputs[1..].iter().zip(&r).all(|(q, r)| q != r), "{:?}", e[at - 1].outputs);
+        assert_eq!(&e[at].outputs[1..], &r[..]);
+        assert_eq!(&e[0].outputs[1..], &r[..], "initial reset");
+        let gaps = coverage_gaps(&captures, &r);
+        assert!(gaps.is_empty(), "{gaps:?}");
+    }
+
+    /// Each part of the stimulus is needed: without the holds, with the scan phase only, or
+    /// with the reset left out the cover has gaps; and a pattern shorter than the chain is refused.
+    #[test]
+    fn coverage_finds_each_missing_part() {
+        let p = bits("1010010111000011");
+        let r = reset();
+        let full = cycles(&p, &r).unwrap();
+        let t = Timing { period_s: 1e-5 };
+        let no_holds: Vec<Cycle> = full.iter().copied().filter(|c| c.se || c.en || c.reset).collect();
+        let scan_only: Vec<Cycle> = full.iter().copied().filter(|c| c.se).collect();
+        let no_reset: Vec<Cycle> = full.iter().copied().filter(|c| !c.reset).collect();
+        for (name, cyc, kind) in [("no holds", &no_holds, "HoldAgainst"), ("scan only", &scan_only, "Function"), ("no reset", &no_reset, "Reset")] {
+            let gaps = coverage_gaps(&model(cyc, &r, t).1, &r);
+            for f in 0..16 {
+                assert!(gaps.iter().any(|g| g.starts_with(&format!("q[{f}] ")) && g.contains(kind)), "{name}: q[{f}] {kind}: {gaps:?}");
+            }
+        }
+        assert!(cycles(&p[..15], &r).is_err());
+        assert!(cycles(&[], &r).is_err());
     }
 
     #[test]
