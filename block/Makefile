@@ -6,7 +6,9 @@
 #   stripes  the routed DEF has a flop of each flop cell under a TopMetal1 stripe of the grid
 #            (issue 5; the flow places one of each under VDD and one under VSS,
 #            scripts/flops_under_stripes.tcl)
-#   sta      OpenSTA on the routed netlist and its SPEF at tt 1.2 V: no violation
+#   sta      OpenSTA on the routed netlist at each timing corner (cells.mk STA_CORNERS: tt, ss, ff
+#            at 1.2 V), with the corner's Liberty and the routed SPEF times the corner's RC
+#            scale: no violation at any corner
 #   drc      the kit's DRC of the merged GDS (full rule set, --no_density): zero markers
 #   lvs      the kit's LVS of the merged GDS against the routed Verilog written as CDL
 #   extract  Magic: the merged GDS (kit cells as transistors) with parasitic C
@@ -16,11 +18,13 @@
 # sg13g2_dfrbpq_1 (single height) on every bit. SKAFF_LIB_<cell> and SKAFF_LEF_<cell> (make
 # variables or environment) replace a SKAFF cell's committed Liberty or LEF, e.g. with views
 # under build/; with CI=true they stop make (switches.mk).
-# `make views` prints the flop cells, their LEFs and the STA Liberty files as chosen.
+# `make views` prints the flop cells, their LEFs, the STA corners and each corner's Liberty files
+# as chosen.
 REPO := $(abspath ..)
 BLOCK := $(abspath .)
 PDK_ROOT ?= /opt/pdk
 include $(BLOCK)/cells.mk
+$(foreach c,$(STA_CORNERS),$(if $(KIT_LIB_$(c)),,$(error cells.mk: STA corner $(c) has no kit Liberty (KIT_LIB_$(c)))))
 RUN := $(BLOCK)/run/$(FLOP)
 TOP := skaff_shift16
 SKAFF ?= $(REPO)/target/release/skaff
@@ -31,8 +35,6 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 RESULTS := $(RUN)/results/ihp-sg13g2/$(TOP)/base
 
-# Timing sign-off Liberty: the kit's own typ corner (not the platform's copy) and ours.
-STA_LIBS := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(FLOP_LIBS)
 CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDLS)
 FLOW_INPUTS := config.mk cells.mk src/$(TOP).v constraint.sdc rc_corners.tcl scripts/flops_under_stripes.tcl \
   $(FLOP_LIBS) $(FLOP_LEFS) $(FLOP_GDS)
@@ -43,7 +45,8 @@ all: spec flow stripes sta drc lvs shift
 views:
 	@echo 'cells $(FLOP_CELLS)'
 	@echo 'lefs $(FLOP_LEFS)'
-	@echo 'sta_libs $(STA_LIBS)'
+	@echo 'sta_corners $(STA_CORNERS)'
+	@$(foreach c,$(STA_CORNERS),echo 'sta_libs $(c) $(call sta_libs_at,$(c))';)
 
 spec:
 	$(SKAFF) block check-spec --dir $(BLOCK)
@@ -86,12 +89,20 @@ $(RUN)/flow.ok: $(FLOW_INPUTS) $(RUN)/flow.vars
 stripes: $(RUN)/flow.ok
 	$(SKAFF) block under-stripe --def $(RESULTS)/6_final.def $(addprefix --lef ,$(FLOP_LEFS)) $(addprefix --cell ,$(FLOP_CELLS))
 
+# Per corner: the routed SPEF times the corner's RC scale (spec [block] corner_rc), then OpenSTA
+# with that corner's Liberty; the verdict judges all corners together and names each failing one.
+define sta_at
+	$(SKAFF) block spef --corner $(1) --spef $(RESULTS)/6_final.spef -o $(RUN)/sta/$(1).spef
+	STA_CORNER=$(1) STA_LIBS="$(call sta_libs_at,$(1))" STA_NETLIST=$(RESULTS)/6_final.v \
+	  STA_SDC=$(BLOCK)/constraint.sdc STA_SPEF=$(RUN)/sta/$(1).spef STA_TOP=$(TOP) \
+	  sta -no_init -exit $(BLOCK)/scripts/sta.tcl > $(RUN)/sta/$(1).txt 2>&1 \
+	  || { tail -5 $(RUN)/sta/$(1).txt; echo "error: OpenSTA failed at $(1), see $(RUN)/sta/$(1).txt"; exit 1; }
+
+endef
 sta: $(RUN)/flow.ok
-	mkdir -p $(RUN)/sta
-	STA_LIBS="$(STA_LIBS)" STA_NETLIST=$(RESULTS)/6_final.v STA_SDC=$(BLOCK)/constraint.sdc \
-	  STA_SPEF=$(RESULTS)/6_final.spef STA_TOP=$(TOP) \
-	  sta -no_init -exit $(BLOCK)/scripts/sta.tcl > $(RUN)/sta/report.txt 2>&1
-	$(SKAFF) block check-sta $(RUN)/sta/report.txt
+	rm -rf $(RUN)/sta && mkdir -p $(RUN)/sta
+	$(foreach c,$(STA_CORNERS),$(call sta_at,$(c)))
+	$(SKAFF) block check-sta $(foreach c,$(STA_CORNERS),--report $(c)=$(RUN)/sta/$(c).txt)
 
 drc: $(RUN)/flow.ok
 	$(PYTHON_EXE) $(REPO)/signoff/drc.py $(RUN)/$(TOP).gds $(TOP) $(RUN)/drc --flat > $(RUN)/drc.out; \

@@ -41,17 +41,21 @@ const SKAFF_CELLS: [&str; 2] = ["dfr_1", "dfre_1"];
 /// the enable flop takes en on DE with no mux, and skaff_dfr_1 sits behind a mux.
 fn bits() -> [(&'static str, bool); BITS] {
     if flop() == "skaff" {
-        [("skaff_dfre_1", false), ("skaff_dfr_1", true), ("skaff_dfre_1", false), ("skaff_dfr_1", true)]
+        // Only so that this file compiles with BITS = 16 (the cell-use tests are being rewritten
+        // for skaff_shift16): the cell by i mod 4, as block/src/skaff_shift16.v states.
+        std::array::from_fn(|i| (["skaff_sdfr_1", "skaff_dfre_1", "skaff_dfr_1", "skaff_dfrs_1"][i % 4], i % 4 != 1))
     } else {
         [("sg13g2_dfrbpq_1", true); BITS]
     }
 }
 
-/// The flop cells, their LEFs and the STA Liberty files, as block/Makefile chooses them.
+/// The flop cells, their LEFs, the STA corners and each corner's Liberty files, as
+/// block/Makefile chooses them.
 struct Views {
     cells: Vec<String>,
     lefs: Vec<PathBuf>,
-    sta_libs: Vec<PathBuf>,
+    sta_corners: Vec<String>,
+    sta_libs: Vec<(String, Vec<PathBuf>)>,
 }
 
 fn views() -> &'static Views {
@@ -63,7 +67,16 @@ fn views() -> &'static Views {
             let line = text.lines().find_map(|l| l.strip_prefix(&format!("{name} "))).unwrap_or_else(|| panic!("make views: no {name} line in\n{text}"));
             line.split_whitespace().map(String::from).collect()
         };
-        Views { cells: field("cells"), lefs: field("lefs").into_iter().map(PathBuf::from).collect(), sta_libs: field("sta_libs").into_iter().map(PathBuf::from).collect() }
+        // One `sta_libs <corner> <files>` line a corner.
+        let sta_libs = text
+            .lines()
+            .filter_map(|l| l.strip_prefix("sta_libs "))
+            .map(|l| {
+                let mut w = l.split_whitespace();
+                (w.next().unwrap_or_default().to_string(), w.map(PathBuf::from).collect())
+            })
+            .collect();
+        Views { cells: field("cells"), lefs: field("lefs").into_iter().map(PathBuf::from).collect(), sta_corners: field("sta_corners"), sta_libs }
     })
 }
 
@@ -406,43 +419,145 @@ fn corner_rc_tcl_scales_every_platform_rc_value() {
     }
 }
 
-// ---- 2. OpenSTA on the routed netlist at tt 1.2 V -----------------------------------------------
+// ---- 2. OpenSTA on the routed netlist at the three 1.2 V corners ------------------------------
 
-/// Runs block/scripts/sta.tcl on the routed block with `sdc`; returns the summary.
-fn sta_with(kit: &Kit, sdc: &Path, name: &str) -> sta::StaSummary {
-    // As block/Makefile: the kit's typ Liberty and each SKAFF cell's (committed, or a switch's).
-    let libs: Vec<String> = views().sta_libs.iter().map(|p| p.display().to_string()).collect();
-    assert!(libs[0] == kit.stdcell().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib").display().to_string(), "{libs:?}");
+/// The kit's Liberty of each timing corner, as issue 10 names them.
+const KIT_STA_LIB: [(&str, &str); 3] = [
+    ("tt_1p20V_25C", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    ("ss_1p08V_125C", "sg13g2_stdcell_slow_1p08V_125C.lib"),
+    ("ff_1p32V_m40C", "sg13g2_stdcell_fast_1p32V_m40C.lib"),
+];
+
+/// block/Makefile's STA corners are the spec's corner-RC pairs, each with the kit's Liberty of
+/// that corner and (FLOP=skaff) each SKAFF cell's of the same corner; a switch SKAFF_LIB_<cell>
+/// replaces a cell's Liberty at the flow corner (tt) alone.
+#[test]
+fn sta_corners_and_their_liberty_are_the_specs() {
+    let spec = Spec::load().unwrap();
+    let Some(kit) = kit(&spec) else { return };
+    let v = views();
+    let want: Vec<String> = spec.block_corner_rc().unwrap().into_keys().collect();
+    let mut got = v.sta_corners.clone();
+    got.sort();
+    assert_eq!(got, want, "make views sta_corners");
+    assert_eq!(v.sta_libs.iter().map(|(c, _)| c.clone()).collect::<Vec<_>>(), v.sta_corners, "one sta_libs line a corner");
+    for (corner, libs) in &v.sta_libs {
+        let kit_lib = KIT_STA_LIB.iter().find(|(c, _)| c == corner).unwrap_or_else(|| panic!("{corner}: not a 1.2 V corner")).1;
+        assert_eq!(libs[0], kit.stdcell().join("lib").join(kit_lib), "{corner}");
+        for lib in &libs[1..] {
+            assert!(lib.display().to_string().ends_with(&format!("__{corner}.lib")) && lib.exists(), "{corner}: {}", lib.display());
+        }
+        let flops = if flop() == "skaff" { v.cells.len() } else { 0 };
+        assert_eq!(libs.len(), 1 + flops, "{corner}: {libs:?}");
+    }
+    if flop() == "skaff" {
+        let out = Command::new("make").arg("-C").arg(block_dir()).args(["-s", "views", "FLOP=skaff", "SKAFF_LIB_dfr_1=/by/hand.lib"]).env_remove("CI").output().unwrap();
+        let text = String::from_utf8_lossy(&out.stdout);
+        for l in text.lines().filter(|l| l.starts_with("sta_libs ")) {
+            assert_eq!(l.contains("/by/hand.lib"), l.starts_with("sta_libs tt_1p20V_25C "), "{l}");
+        }
+    }
+}
+
+/// The corner's reports of a plant: STA at every corner, `sdc_at(corner)` as the constraints.
+fn sta_plant(kit: &Kit, name: &str, sdc_at: &dyn Fn(&str) -> PathBuf) -> Vec<(String, PathBuf)> {
+    let d = planted_dir(&format!("sta/{name}"));
+    views().sta_libs.iter().map(|(corner, libs)| (corner.clone(), sta_at(kit, corner, libs, &sdc_at(corner), &d))).collect()
+}
+
+/// block/scripts/sta.tcl at `corner`, as block/Makefile runs it, on the corner's SPEF of `make
+/// sta`; returns the report written in `dir`.
+fn sta_at(kit: &Kit, corner: &str, libs: &[PathBuf], sdc: &Path, dir: &Path) -> PathBuf {
+    let kit_lib = KIT_STA_LIB.iter().find(|(c, _)| *c == corner).unwrap().1;
+    assert_eq!(libs[0], kit.stdcell().join("lib").join(kit_lib), "{corner}");
+    let libs: Vec<String> = libs.iter().map(|p| p.display().to_string()).collect();
     let out = Command::new("sta")
         .args(["-no_init", "-exit"])
         .arg(block_dir().join("scripts/sta.tcl"))
+        .env("STA_CORNER", corner)
         .env("STA_LIBS", libs.join(" "))
         .env("STA_NETLIST", results().join("6_final.v"))
         .env("STA_SDC", sdc)
-        .env("STA_SPEF", results().join("6_final.spef"))
+        .env("STA_SPEF", run_dir().join(format!("sta/{corner}.spef")))
         .env("STA_TOP", TOP)
         .output()
         .expect("cannot run sta");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    std::fs::write(planted_dir("sta").join(format!("{name}.txt")), &text).unwrap();
-    sta::parse(&text).unwrap_or_else(|e| panic!("{name}: {e}\n{text}"))
+    let path = dir.join(format!("{corner}.txt"));
+    std::fs::write(&path, &text).unwrap();
+    assert!(out.status.success(), "sta at {corner} with {}:\n{text}", sdc.display());
+    path
+}
+
+/// `skaff block check-sta` over the reports: (passed, its output).
+fn check_sta(reports: &[(String, PathBuf)]) -> (bool, String) {
+    let mut c = Command::new(env!("CARGO_BIN_EXE_skaff"));
+    c.args(["block", "check-sta"]);
+    for (corner, path) in reports {
+        c.arg("--report").arg(format!("{corner}={}", path.display()));
+    }
+    let out = c.output().expect("cannot run skaff");
+    (out.status.success(), format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)))
+}
+
+fn read_reports(reports: &[(String, PathBuf)]) -> sta::Corners {
+    let texts: Vec<(String, String, String)> = reports.iter().map(|(c, p)| (c.clone(), p.display().to_string(), read(p))).collect();
+    sta::read_corners(&texts, &views().sta_corners).unwrap()
+}
+
+/// The D_NET totals of a SPEF, summed.
+fn spef_total_cap(path: &Path) -> f64 {
+    read(path).lines().filter_map(|l| l.strip_prefix("*D_NET ")).map(|l| l.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap()).sum()
 }
 
 #[test]
-fn routed_block_meets_timing_at_tt_1v2() {
+fn routed_block_meets_timing_at_three_corners() {
     let Some(kit) = flow() else { return };
     let spec = Spec::load().unwrap();
+    let t = std::time::Instant::now();
     let (ok, text) = make("sta");
+    let sta_s = t.elapsed().as_secs_f64();
     assert!(ok, "make sta failed:\n{text}");
-    let report = read(&run_dir().join("sta/report.txt"));
-    let s = sta::parse(&report).unwrap();
-    assert!(sta::violations(&s).is_empty(), "{:?}", sta::violations(&s));
-    println!("STA tt 1.2 V: setup WNS {:.4} ns, hold WNS {:.4} ns, {} endpoints", s.setup_wns_ns, s.hold_wns_ns, s.endpoints);
+    let real: Vec<(String, PathBuf)> = views().sta_corners.iter().map(|c| (c.clone(), run_dir().join(format!("sta/{c}.txt")))).collect();
+    let corners = read_reports(&real);
+    assert!(corners.violations().is_empty(), "{:?}", corners.violations());
+    println!("STA ({}), make sta {sta_s:.1} s:\n{}", flop(), corners.table());
 
-    // Planted, each just past its limit and just inside it (the SDC copy with one change):
-    // the period cut so that the worst setup slack is 10 ps below / above zero; a hold
-    // uncertainty 10 ps more / less than the hold slack allows; max transition, capacitance
-    // and fanout just below / at the design's worst value.
+    // Each corner's SPEF: the routed SPEF's totals times the corner's RC scale.
+    let routed = spef_total_cap(&results().join("6_final.spef"));
+    for (corner, scale) in spec.block_corner_rc().unwrap() {
+        let c = spef_total_cap(&run_dir().join(format!("sta/{corner}.spef")));
+        assert!((c - scale * routed).abs() <= 1e-9 * routed, "{corner}: total C {c}, want {scale} x {routed}");
+    }
+
+    // The verdict refuses a missing corner, a missing or swapped report and an unparsed one.
+    let (ok, out) = check_sta(&real[..2]);
+    assert!(!ok && out.contains(&format!("no STA report for corner(s) {}", real[2].0)), "{out}");
+    let d = planted_dir("sta/refused");
+    let missing = d.join("missing.txt");
+    let (ok, out) = check_sta(&[real[0].clone(), real[1].clone(), (real[2].0.clone(), missing.clone())]);
+    assert!(!ok && out.contains(&missing.display().to_string()), "{out}");
+    let (ok, out) = check_sta(&[real[0].clone(), (real[1].0.clone(), real[2].1.clone()), (real[2].0.clone(), real[1].1.clone())]);
+    assert!(!ok && out.contains("the report timed corner"), "{out}");
+    let cut = d.join("cut.txt");
+    std::fs::write(&cut, read(&real[1].1).lines().filter(|l| !l.starts_with("skaff_sta hold_tns")).collect::<Vec<_>>().join("\n")).unwrap();
+    let (ok, out) = check_sta(&[real[0].clone(), (real[1].0.clone(), cut), real[2].clone()]);
+    assert!(!ok && out.contains(&real[1].0) && out.contains("hold_tns"), "{out}");
+    // A garbled line of the SPEF is named, and no corner SPEF is written.
+    let garbled = d.join("garbled.spef");
+    let spef = read(&results().join("6_final.spef"));
+    let line = spef.lines().position(|l| l.starts_with("*RES")).unwrap() + 2;
+    std::fs::write(&garbled, spef.lines().enumerate().map(|(i, l)| if i + 1 == line { format!("{l} x") } else { l.to_string() }).collect::<Vec<_>>().join("\n")).unwrap();
+    let out_spef = d.join("out.spef");
+    let _ = std::fs::remove_file(&out_spef);
+    let o = Command::new(env!("CARGO_BIN_EXE_skaff")).args(["block", "spef", "--corner", "ss_1p08V_125C", "--spef"]).arg(&garbled).arg("-o").arg(&out_spef).output().unwrap();
+    let e = String::from_utf8_lossy(&o.stderr);
+    assert!(o.status.code() == Some(1) && e.contains(&format!("garbled.spef line {line}")) && !out_spef.exists(), "{e}");
+
+    // Planted SDC copies, one change each, the same at every corner: just past the worst corner's
+    // value and just inside it. Setup: the period cut 10 ps past / short of the worst setup WNS;
+    // hold: the hold uncertainty 10 ps past / short of the worst hold WNS; max transition and
+    // capacitance 0.99 / 1.01 of the worst corner's value; max fanout the same.
     let sdc = read(&block_dir().join("constraint.sdc"));
     let unc = spec.block_f64("clock_uncertainty_ns").unwrap();
     let period = spec.block_f64("period_ns").unwrap();
@@ -452,25 +567,69 @@ fn routed_block_meets_timing_at_tt_1v2() {
         p
     };
     let append = |line: String| format!("{sdc}\n{line}\n");
-    let cases: Vec<(&str, String, bool)> = vec![
-        ("setup_short", set("set clk_period 10.0", format!("set clk_period {:.4}", period - s.setup_wns_ns - 0.01)), false),
-        ("setup_enough", set("set clk_period 10.0", format!("set clk_period {:.4}", period - s.setup_wns_ns + 0.01)), true),
-        ("hold_short", append(format!("set_clock_uncertainty -hold {:.4} [get_clocks clk]", unc + s.hold_wns_ns + 0.01)), false),
-        ("hold_enough", append(format!("set_clock_uncertainty -hold {:.4} [get_clocks clk]", unc + s.hold_wns_ns - 0.01)), true),
-        ("slew_short", set("set_max_transition 2.5074", format!("set_max_transition {:.4}", s.worst_slew_ns * 0.99)), false),
-        ("slew_enough", set("set_max_transition 2.5074", format!("set_max_transition {:.4}", s.worst_slew_ns * 1.01)), true),
-        ("cap_short", set("set_max_capacitance 0.3", format!("set_max_capacitance {:.5}", s.worst_capacitance_pf * 0.99)), false),
-        ("cap_enough", set("set_max_capacitance 0.3", format!("set_max_capacitance {:.5}", s.worst_capacitance_pf * 1.01)), true),
-        ("fanout_short", set("set_max_fanout 8", format!("set_max_fanout {}", s.worst_fanout - 1.0)), false),
-        ("fanout_enough", set("set_max_fanout 8", format!("set_max_fanout {}", s.worst_fanout)), true),
-    ];
-    for (name, planted, must_pass) in cases {
+    let setup = corners.least(|s| s.setup_wns_ns);
+    let hold = corners.least(|s| s.hold_wns_ns);
+    let slew = corners.most(|s| s.worst_slew_ns);
+    let cap = corners.most(|s| s.worst_capacitance_pf);
+    let fanout = corners.most(|s| s.worst_fanout);
+    let num = |s: String| s.parse::<f64>().unwrap();
+    // (name, SDC, the corners whose own figure is past the planted value)
+    type Crosses = Box<dyn Fn(&sta::StaSummary) -> bool>;
+    let mut cases: Vec<(&str, String, Crosses)> = Vec::new();
+    for (past, dt) in [(true, 0.01), (false, -0.01)] {
+        let p = num(format!("{:.4}", period - setup.value - dt));
+        cases.push((if past { "setup_past" } else { "setup_inside" }, set("set clk_period 10.0", format!("set clk_period {p}")), Box::new(move |s| s.setup_wns_ns < period - p)));
+        let h = num(format!("{:.4}", unc + hold.value + dt));
+        cases.push((if past { "hold_past" } else { "hold_inside" }, append(format!("set_clock_uncertainty -hold {h} [get_clocks clk]")), Box::new(move |s| s.hold_wns_ns < h - unc)));
+    }
+    for (past, k) in [(true, 0.99), (false, 1.01)] {
+        let l = num(format!("{:.4}", slew.value * k));
+        cases.push((if past { "slew_past" } else { "slew_inside" }, set("set_max_transition 2.5074", format!("set_max_transition {l}")), Box::new(move |s| s.worst_slew_ns > l)));
+        let l = num(format!("{:.5}", cap.value * k));
+        cases.push((if past { "cap_past" } else { "cap_inside" }, set("set_max_capacitance 0.3", format!("set_max_capacitance {l}")), Box::new(move |s| s.worst_capacitance_pf > l)));
+        let l = num(format!("{:.2}", fanout.value * k));
+        cases.push((if past { "fanout_past" } else { "fanout_inside" }, set("set_max_fanout 8", format!("set_max_fanout {l}")), Box::new(move |s| s.worst_fanout > l)));
+    }
+    let t = std::time::Instant::now();
+    for (name, planted, crosses) in &cases {
         let path = planted_dir("sta").join(format!("{name}.sdc"));
         std::fs::write(&path, planted).unwrap();
-        let p = sta_with(kit, &path, name);
-        let v = sta::violations(&p);
-        assert_eq!(v.is_empty(), must_pass, "{name}: setup {:.4} ns, hold {:.4} ns, {v:?}", p.setup_wns_ns, p.hold_wns_ns);
+        let want: Vec<&str> = corners.runs.iter().filter(|s| crosses(s)).map(|s| s.corner.as_str()).collect();
+        // Past the limit: the worst corner, and (the margins allowing) it alone; fanout is the
+        // netlist's, the same at every corner, so its plant fails all three (below: one corner).
+        if name.ends_with("_past") {
+            let n = if name.starts_with("fanout") { 3 } else { 1 };
+            assert_eq!(want.len(), n, "{name}: the corners past the plant {want:?} (margins between corners:\n{})", corners.table());
+        } else {
+            assert!(want.is_empty(), "{name}: {want:?}");
+        }
+        let reports = sta_plant(kit, name, &|_| path.clone());
+        let (ok, out) = check_sta(&reports);
+        let got = read_reports(&reports);
+        assert_eq!(got.failing(), want, "{name}: {:?}\n{}", got.violations(), got.table());
+        assert_eq!(ok, want.is_empty(), "{name}:\n{out}");
+        // TNS is read in the units of WNS: negative exactly where WNS is, and no greater.
+        for s in &got.runs {
+            for (wns, tns) in [(s.setup_wns_ns, s.setup_tns_ns), (s.hold_wns_ns, s.hold_tns_ns)] {
+                assert!((wns < 0.0) == (tns < 0.0) && (wns >= 0.0 || tns <= wns + 1e-9), "{name} {}: WNS {wns}, TNS {tns}", s.corner);
+            }
+        }
+        if !ok {
+            assert!(out.contains(&format!("STA fails at {}:", want.join(", "))), "{name}:\n{out}");
+            let named: Vec<&str> = out.lines().filter_map(|l| l.strip_prefix("  ")).filter_map(|l| l.split(':').next()).collect();
+            assert!(!named.is_empty() && named.iter().all(|c| want.contains(c)), "{name}: {named:?}\n{out}");
+        }
+        println!("{name}: fails at {want:?}; WNS/TNS setup, hold: {}", got.runs.iter().map(|s| format!("{} {:.4}/{:.4}, {:.4}/{:.4}", s.corner, s.setup_wns_ns, s.setup_tns_ns, s.hold_wns_ns, s.hold_tns_ns)).collect::<Vec<_>>().join("; "));
     }
+    // Fanout at one corner: all corners tie, so the past plant goes to the tt run alone.
+    assert!(corners.runs.iter().all(|s| s.worst_fanout == fanout.value), "fanout differs between corners:\n{}", corners.table());
+    let one = &corners.runs[0].corner;
+    let past = planted_dir("sta").join("fanout_past.sdc");
+    let reports = sta_plant(kit, "fanout_one_corner", &|c| if c == one { past.clone() } else { block_dir().join("constraint.sdc") });
+    let (ok, out) = check_sta(&reports);
+    assert!(!ok && out.contains(&format!("STA fails at {one}:")), "{out}");
+    assert_eq!(read_reports(&reports).failing(), vec![one.as_str()]);
+    println!("plants: {:.1} s ({} STA runs)", t.elapsed().as_secs_f64(), 3 * (cases.len() + 1));
 }
 
 // ---- 3. The kit's DRC of the merged GDS ---------------------------------------------------------

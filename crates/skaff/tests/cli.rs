@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const COMMANDS: &[&str] = &["alpha", "size", "draw", "views", "characterize", "mc", "report"];
-const BLOCK_STEPS: &[&str] = &["check-spec", "cdl", "check-sta", "shift"];
+const BLOCK_STEPS: &[&str] = &["check-spec", "cdl", "spef", "check-sta", "shift"];
 
 struct Run {
     args: Vec<String>,
@@ -145,7 +145,8 @@ fn help_of_every_command_and_usage_errors() {
     skaff(&["alpha", "--vdd", "0.3"]).expect(2, "--device");
     skaff(&["block"]).expect(2, "Usage");
     skaff(&["block", "shift", "--dir", "x"]).expect(2, "--netlist");
-    skaff(&["block", "check-sta"]).expect(2, "<REPORT>");
+    skaff(&["block", "check-sta"]).expect(2, "--report <CORNER=REPORT>");
+    skaff(&["block", "spef", "--corner", "tt_1p20V_25C", "--spef", "x.spef"]).expect(2, "-o <OUT.spef>");
 }
 
 /// Without the kit every command stops at the kit (nokit, exit 3) whatever the profile, once
@@ -220,7 +221,10 @@ fn bad_input_is_named_for_every_profile() {
     // The block's steps name the file they cannot read.
     let missing = out.join("missing.txt");
     let m = missing.to_str().unwrap();
-    skaff(&["block", "check-sta", m]).expect(1, m);
+    skaff(&["block", "check-sta", "--report", &format!("tt_1p20V_25C={m}")]).expect(1, m);
+    skaff(&["block", "check-sta", "--report", m]).expect(1, "not CORNER=REPORT");
+    skaff(&["block", "spef", "--corner", "tt_1p20V_25C", "--spef", m, "-o", &format!("{o}/x.spef")]).expect(1, m);
+    skaff(&["block", "spef", "--corner", "tt_0p30V_25C", "--spef", m, "-o", &format!("{o}/x.spef")]).expect(1, "corner 'tt_0p30V_25C' has no RC scale");
     skaff(&["block", "cdl", "--verilog", m, "--masters", m, "-o", &format!("{o}/x.cdl")]).expect(1, m);
     skaff(&["block", "check-spec", "--dir", o]).expect(1, o);
     assert_eq!(files_in(&out), 0, "bad input left files in {o}");

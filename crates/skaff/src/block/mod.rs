@@ -7,6 +7,7 @@
 pub mod constraints;
 pub mod schematic;
 pub mod shift;
+pub mod spef;
 pub mod sta;
 pub mod stripes;
 
@@ -41,10 +42,25 @@ pub enum Step {
         #[arg(short = 'o', value_name = "OUT.cdl")]
         out: PathBuf,
     },
-    /// The STA verdict of an OpenSTA report: WNS and slew, capacitance, fanout violations.
+    /// A timing corner's SPEF: every resistance and capacitance of the routed SPEF times the
+    /// corner's RC scale (spec [block] corner_rc).
+    Spef {
+        /// The timing corner, e.g. ss_1p08V_125C.
+        #[arg(long, value_name = "CORNER")]
+        corner: String,
+        /// The routed SPEF (ORFS 6_final.spef).
+        #[arg(long, value_name = "IN.spef")]
+        spef: PathBuf,
+        /// The SPEF written.
+        #[arg(short = 'o', value_name = "OUT.spef")]
+        out: PathBuf,
+    },
+    /// The STA verdict over the timing corners: WNS and TNS, slew, capacitance, fanout violations,
+    /// each naming its corner. Every corner of spec [block] corner_rc needs one report.
     CheckSta {
-        /// The report (report_checks, report_check_types) to read.
-        report: PathBuf,
+        /// A corner's OpenSTA report (block/scripts/sta.tcl); repeat for each corner.
+        #[arg(long, value_name = "CORNER=REPORT", required = true)]
+        report: Vec<String>,
     },
     /// The routed block's flops under the power grid's TopMetal1 stripes (at least one of each
     /// flop cell required).
@@ -108,16 +124,27 @@ pub fn cli(step: &Step) -> Result<()> {
             println!("{}: {} instances", out.display(), module.instances.len());
             Ok(())
         }
+        Step::Spef { corner, spef: input, out } => {
+            let scale = spef::corner_scale(&spec, corner)?;
+            let s = spef::scale(&read(input)?, scale, &input.display().to_string())?;
+            write_atomic(out, &s.text)?;
+            println!("{}: {corner}, R and C x {scale}, {} nets, total C {:.6} -> {:.6}", out.display(), s.nets, s.total_cap_in, s.total_cap_out);
+            Ok(())
+        }
         Step::CheckSta { report } => {
-            let path = report.display();
-            let text = read(report)?;
-            let s = sta::parse(&text)?;
-            println!("STA: setup WNS {:.4} ns, hold WNS {:.4} ns, {} endpoints; violations: slew {}, cap {}, fanout {}",
-                s.setup_wns_ns, s.hold_wns_ns, s.endpoints, s.max_slew_violations, s.max_capacitance_violations, s.max_fanout_violations);
-            let v = sta::violations(&s);
-            if !v.is_empty() {
-                return Err(Error::Tool(format!("STA {path}: {}", v.join("; "))));
+            let mut reports = Vec::new();
+            for r in report {
+                let (corner, path) = r.split_once('=').ok_or_else(|| Error::Input(format!("--report {r}: not CORNER=REPORT")))?;
+                reports.push((corner.to_string(), path.to_string(), read(Path::new(path))?));
             }
+            let want: Vec<String> = spec.block_corner_rc()?.into_keys().collect();
+            let corners = sta::read_corners(&reports, &want)?;
+            print!("{}", corners.table());
+            let v = corners.violations();
+            if !v.is_empty() {
+                return Err(Error::Tool(format!("STA fails at {}:\n  {}", corners.failing().join(", "), v.join("\n  "))));
+            }
+            println!("STA: every corner meets setup, hold and the limits ({})", want.join(", "));
             Ok(())
         }
         Step::UnderStripe { def, lef, cell } => {

@@ -33,7 +33,7 @@ naming themselves.
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [more cells] [--not-met or --write] [--workers N] [--function-model]`: reports/dfr_1.md on stdout (with --write: written, with its provenance line, and the cell's rows put into FIGURES.md), every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
-| block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `check-sta`, `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
+| block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `spef` (a corner's RC), `check-sta` (tt, ss, ff at 1.2 V), `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
 `skaff --help` and `skaff <command> --help` show every option. --profile is one of the spec's
