@@ -1,5 +1,5 @@
-# The block: skaff_shift16, a 16-bit scan shift register of the four release flops and kit glue, from Verilog to an extracted
-# netlist that shifts the spec's pattern at 0.3 V. `make -C block` (top Makefile: `make block`)
+# The block: skaff_shift16, a 16-bit scan shift register of the four release flops and kit glue,
+# from Verilog to an extracted netlist that shifts the spec's pattern at 0.3 V. `make -C block` (top Makefile: `make block`)
 # runs every step; each step is a target of its own and stops make on a miss:
 #   spec     the SDC and corner-RC copies equal spec/skaff.toml ([block])
 #   flow     ORFS: synthesis, floorplan, placement, CTS, routing, merged GDS (at 1.2 V)
@@ -11,11 +11,14 @@
 #            scale: no violation at any corner
 #   drc      the kit's DRC of the merged GDS (full rule set, --no_density): zero markers
 #   lvs      the kit's LVS of the merged GDS against the routed Verilog written as CDL
-#   extract  Magic: the merged GDS (kit cells as transistors) with parasitic C
-#   shift    ngspice at 0.3 V, tt, 25 C: the pattern in and out, every bit checked
-# The flip-flop cells and their views come from cells.mk: FLOP=skaff (default) builds with
-# skaff_dfre_1 and skaff_dfr_1 on their double-height site; FLOP=kit with the kit's
-# sg13g2_dfrbpq_1 (single height) on every bit. SKAFF_LIB_<cell> and SKAFF_LEF_<cell> (make
+#   extract  Magic: the merged GDS (kit cells as transistors) with parasitic C to ground
+#   shift    ngspice at 0.3 V, tt, 25 C: the pattern in and out through the scan chain, every
+#            bit checked, then functional shifts, holds (en low) and the asynchronous reset
+#   figures  this build's figures for reports/block.md (`skaff block report --write` writes it
+#            from block/run/skaff and block/run/kit)
+# The flip-flop cells and their views come from cells.mk: FLOP=skaff (default) builds with the
+# four release cells on their double-height site; FLOP=kit with the kit's sg13g2_sdfrbpq_1
+# (single height) on every bit. SKAFF_LIB_<cell> and SKAFF_LEF_<cell> (make
 # variables or environment) replace a SKAFF cell's committed Liberty or LEF, e.g. with views
 # under build/; with CI=true they stop make (switches.mk).
 # `make views` prints the flop cells, their LEFs, the STA corners and each corner's Liberty files
@@ -39,8 +42,8 @@ CDL_MASTERS := $(STDCELL)/cdl/sg13g2_stdcell.cdl $(FLOP_CDLS)
 FLOW_INPUTS := config.mk cells.mk src/$(TOP).v constraint.sdc rc_corners.tcl scripts/flops_under_stripes.tcl \
   $(FLOP_LIBS) $(FLOP_LEFS) $(FLOP_GDS)
 
-.PHONY: all spec views draw flow stripes sta drc lvs extract shift clean
-all: spec flow stripes sta drc lvs shift
+.PHONY: all spec views draw flow stripes sta drc lvs extract shift figures clean
+all: spec flow stripes sta drc lvs shift figures
 
 views:
 	@echo 'cells $(FLOP_CELLS)'
@@ -125,6 +128,14 @@ $(RUN)/extract/$(TOP).spice: $(RUN)/flow.ok $(BLOCK)/scripts/extract.tcl
 
 shift: $(RUN)/extract/$(TOP).spice
 	$(SKAFF) block shift --netlist $(RUN)/extract/$(TOP).spice --dir $(RUN)/shift
+
+# This build's figures for reports/block.md (skaff block report) from the outputs of sta and
+# shift, which `all` runs first: area from the routed DEF and the LEFs, WNS/TNS per corner, the
+# shift's verdict.
+figures:
+	$(SKAFF) block figures --def $(RESULTS)/6_final.def $(addprefix --lef ,$(sort $(STDCELL)/lef/sg13g2_stdcell.lef $(FLOP_LEFS))) \
+	  $(addprefix --cell ,$(FLOP_CELLS)) $(foreach c,$(STA_CORNERS),--report $(c)=$(RUN)/sta/$(c).txt) \
+	  --netlist $(RUN)/extract/$(TOP).spice --shift-out $(RUN)/shift/shift.out -o $(RUN)/figures.txt
 
 clean:
 	rm -rf $(BLOCK)/run

@@ -572,6 +572,13 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
         files.sort();
         for f in files {
             let cell = f.file_stem().and_then(|n| n.to_str()).unwrap_or_default().to_string();
+            // The block's report: its figures against the runs in tests/block.rs, its inputs here.
+            if f.strip_prefix(root).is_ok_and(|r| r == Path::new(crate::block::report::REPORT)) {
+                let text = std::fs::read_to_string(&f).map_err(|e| Error::Input(format!("provenance: {}: {e}", f.display())))?;
+                out.misses.extend(crate::block::report::check(&text, &crate::block::report::inputs_digest(root, spec)?));
+                out.checked.push(PathBuf::from(crate::block::report::REPORT));
+                continue;
+            }
             if !crate::cells::CELLS.contains(&cell.as_str()) {
                 out.misses.push(format!("{}: a report of no cell of the library", f.strip_prefix(root).unwrap_or(&f).display()));
                 continue;

@@ -540,14 +540,23 @@ fn spef_total_cap(path: &Path) -> f64 {
     read(path).lines().filter_map(|l| l.strip_prefix("*D_NET ")).map(|l| l.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap()).sum()
 }
 
+/// `make sta` once for this test binary (the timing test and the report's figures read its
+/// reports); returns its wall time, s. A failed run is kept as the error.
+fn sta_done() -> f64 {
+    static STA: OnceLock<Result<f64, String>> = OnceLock::new();
+    let r = STA.get_or_init(|| {
+        let t = std::time::Instant::now();
+        let (ok, text) = make("sta");
+        if ok { Ok(t.elapsed().as_secs_f64()) } else { Err(format!("make sta failed:\n{text}")) }
+    });
+    r.clone().unwrap_or_else(|e| panic!("{e}"))
+}
+
 #[test]
 fn routed_block_meets_timing_at_three_corners() {
     let Some(kit) = flow() else { return };
     let spec = Spec::load().unwrap();
-    let t = std::time::Instant::now();
-    let (ok, text) = make("sta");
-    let sta_s = t.elapsed().as_secs_f64();
-    assert!(ok, "make sta failed:\n{text}");
+    let sta_s = sta_done();
     let real: Vec<(String, PathBuf)> = views().sta_corners.iter().map(|c| (c.clone(), run_dir().join(format!("sta/{c}.txt")))).collect();
     let corners = read_reports(&real);
     assert!(corners.violations().is_empty(), "{:?}", corners.violations());
@@ -902,4 +911,70 @@ fn shift_fails_with_set_b_of_a_preset_flop_cut() {
     if flop() == "skaff" {
         shift_fails_with_cut("skaff_dfrs_1", "SET_B")
     }
+}
+
+// ---- 6. reports/block.md ------------------------------------------------------------------------
+
+/// The value of a JSON number field `"key": value` in ORFS's metrics (the last one written).
+fn metric(json: &str, key: &str) -> f64 {
+    json.lines()
+        .filter_map(|l| l.trim().strip_prefix(&format!("\"{key}\":")))
+        .last()
+        .and_then(|v| v.trim().trim_end_matches(',').parse().ok())
+        .unwrap_or_else(|| panic!("ORFS metrics: no {key}"))
+}
+
+/// reports/block.md's column of this build equals this run's figures (`make figures`): counts
+/// and areas exactly as written, WNS and TNS within the spec's gates for a committed figure
+/// against a regenerated one ([gates] liberty_rel, liberty_abs_ns). Each figure is also checked
+/// against a second source: the areas and the cell count against ORFS's own metrics, the tt WNS
+/// of setup and hold against ORFS's final STA (its platform Liberty copies: within 5% and 50 ps),
+/// the shift's counts against the bench.
+#[test]
+fn block_report_column_matches_this_run() {
+    let Some(_) = shifted() else { return };
+    sta_done();
+    let spec = Spec::load().unwrap();
+    let (ok, text) = make("figures");
+    assert!(ok, "make figures failed:\n{text}");
+    let figures: Vec<(String, String)> = read(&run_dir().join("figures.txt")).lines().map(|l| l.split_once('\t').map(|(a, b)| (a.to_string(), b.to_string())).unwrap()).collect();
+    let col = skaff::block::report::BUILDS.iter().position(|b| *b == flop()).unwrap();
+    let committed = skaff::block::report::table(&read(&repo_root().join(skaff::block::report::REPORT))).unwrap();
+    let rel = spec.gates.liberty_rel;
+    let abs = spec.gates.liberty_abs_ns;
+    let mut misses = Vec::new();
+    for (name, now) in &figures {
+        let Some(row) = committed.get(name) else {
+            misses.push(format!("{name}: not in the report"));
+            continue;
+        };
+        let was = &row[col];
+        let same = if name.ends_with("(ns)") {
+            let (a, b): (f64, f64) = (was.parse().unwrap(), now.parse().unwrap());
+            (a - b).abs() <= abs.max(rel * b.abs())
+        } else {
+            was == now
+        };
+        if !same {
+            misses.push(format!("{name}: reported {was}, this run {now}"));
+        }
+    }
+    assert_eq!(figures.len(), committed.len(), "rows of this run and of the report");
+    assert!(misses.is_empty(), "reports/block.md ({} column) against this run: {misses:?}; regenerate it with `make -C block all`, `make -C block all FLOP=kit` and `skaff block report --write`", flop());
+
+    // Second sources.
+    let get = |name: &str| -> f64 { figures.iter().find(|f| f.0 == name).unwrap_or_else(|| panic!("{name}")).1.trim_end_matches('%').parse().unwrap() };
+    let json = read(&run_dir().join(format!("logs/ihp-sg13g2/{TOP}/base/6_report.json")));
+    for (row, key) in [("die area (um^2)", "finish__design__die__area"), ("core area (um^2)", "finish__design__core__area"), ("cell area, no fill (um^2)", "finish__design__instance__area__stdcell")] {
+        assert!((get(row) - metric(&json, key)).abs() <= 0.01, "{row} {} against ORFS {key} {}", get(row), metric(&json, key));
+    }
+    assert_eq!(get("cells, no fill"), metric(&json, "finish__design__instance__count__stdcell"));
+    assert_eq!(get("flops"), BITS as f64);
+    for (row, key) in [("tt_1p20V_25C setup WNS (ns)", "finish__timing__setup__ws"), ("tt_1p20V_25C hold WNS (ns)", "finish__timing__hold__ws")] {
+        let (ours, orfs) = (get(row), metric(&json, key));
+        assert!((ours - orfs).abs() <= 0.05 + 0.05 * orfs.abs(), "{row} {ours} against ORFS {key} {orfs}");
+    }
+    let sh = spec.block_shift("shift_0v3").unwrap();
+    assert_eq!(get("0.3 V shift: pattern bits seen at so"), sh.pattern.len() as f64);
+    assert_eq!(get("0.3 V shift: wrong output samples"), 0.0);
 }
