@@ -449,6 +449,16 @@ fn sta_corners_and_their_liberty_are_the_specs() {
         }
         let flops = if flop() == "skaff" { v.cells.len() } else { 0 };
         assert_eq!(libs.len(), 1 + flops, "{corner}: {libs:?}");
+        // Every file is of the corner's voltage and temperature (spec [corners]).
+        let c = spec.corner(corner).unwrap();
+        for lib in libs {
+            let text = read(lib);
+            let nom = |key: &str| -> f64 {
+                let v = text.lines().find_map(|l| l.trim().strip_prefix(key)).unwrap_or_else(|| panic!("{}: no {key}", lib.display()));
+                v.trim_start_matches([' ', ':']).trim_end_matches(';').trim().parse().unwrap()
+            };
+            assert_eq!((nom("nom_voltage"), nom("nom_temperature")), (c.vdd, c.temp_c), "{corner}: {}", lib.display());
+        }
     }
     if flop() == "skaff" {
         let out = Command::new("make").arg("-C").arg(block_dir()).args(["-s", "views", "FLOP=skaff", "SKAFF_LIB_dfr_1=/by/hand.lib"]).env_remove("CI").output().unwrap();
