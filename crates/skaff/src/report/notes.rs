@@ -71,10 +71,12 @@ pub fn short(cell: &str, key: &str) -> Option<&'static str> {
     }
 }
 
-/// The routed block, as block/ builds it from both cells.
-const BLOCK: &str = "The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at\n  \
-     1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after\n  \
-     extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.";
+/// The routed block, as block/ builds it from the four release cells (reports/block.md).
+const BLOCK: &str = "The routed block skaff_shift16 (reports/block.md: a 16-bit scan shift register of\n  \
+     skaff_sdfr_1, skaff_dfre_1, skaff_dfr_1 and skaff_dfrs_1 with kit glue) meets setup and hold at\n  \
+     the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's\n  \
+     pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a\n  \
+     VDD stripe and one under a VSS stripe.";
 
 /// Further sentences of "What it shows", each with the counts of its `@`.
 pub fn more(cell: &str) -> Vec<(&'static str, Vec<Count>)> {
@@ -106,6 +108,7 @@ pub fn more(cell: &str) -> Vec<(&'static str, Vec<Count>)> {
             ),
             (BLOCK, vec![]),
         ],
+        "dfrs_1" | "sdfr_1" => vec![(BLOCK, vec![])],
         _ => vec![],
     }
 }

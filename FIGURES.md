@@ -65,11 +65,5 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | none |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | none |
-| skaff_shift16 | the spec's 16-bit block using all four release cells; today's block is skaff_shift4 (4 bits: dfre_1, and dfr_1 behind kit muxes) | 10 |
-| block scan chain | scan input SI and scan enable SE through sdfr_1; skaff_shift4 has no scan | 10 |
-| block enable and async reset | in skaff_shift16 through the release cells (dfre_1 enable, dfrs_1 preset bit); skaff_shift4 has them through dfre_1, and dfr_1 behind kit muxes | 10 |
-| block three-corner STA | OpenSTA of the routed block at ss_1p08V_125C and ff_1p32V_m40C with their RC pairs; today tt_1p20V_25C only | 10 |
-| block 0.3 V scan shift | the spec's pattern through the scan input of the extracted skaff_shift16 and out; skaff_shift4 shifts it through its serial input | 10 |
-| reports/block.md | area, WNS/TNS per corner, 0.3 V shift, beside the same block with kit flops | 10 |
 | Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | none |
 | MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | none |
