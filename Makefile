@@ -41,13 +41,16 @@ test:
 
 # Everything CI does not repeat on every landing: every corner of every cell regenerated in
 # full (byte for byte the committed file), every hand bench at every corner, the reports
-# measured anew with their kit columns and setup and hold spreads. It must pass before a
+# measured anew with their kit columns and setup and hold spreads, the block's cut plants and the
+# block built with the kit's flops (the kit column of reports/block.md). It must pass before a
 # release is cut; FIGURES.md's cost table names its last green run.
 RELEASE_TESTS = liberty report
 
 release-check: build
 	for t in $(RELEASE_TESTS); do rm -f $(LEDGER); $(call STEP_TIME,release $$t); time SKAFF_RELEASE_CHECK=1 cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; \
 	  $(call STEP_NGSPICE,release-$$t); done
+	for f in skaff kit; do rm -f $(LEDGER); $(call STEP_TIME,release block $$f); time SKAFF_RELEASE_CHECK=1 SKAFF_BLOCK_FLOP=$$f cargo test -p skaff --test block -- --test-threads=4 || exit 1; \
+	  $(call STEP_NGSPICE,release-block-$$f); done
 
 # The routed block (block/Makefile): ORFS, STA, DRC, LVS, extraction, the 0.3 V shift.
 block: build

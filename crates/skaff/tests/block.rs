@@ -1,10 +1,12 @@
-//! The routed block (block/, `make block`): a 4-bit shift register of skaff_dfre_1 (bits 0, 2)
-//! and skaff_dfr_1 behind kit muxes (bits 1, 3), built by ORFS at 1.2 V, timed by OpenSTA,
-//! checked by the kit's DRC and LVS, extracted by Magic and shifted at 0.3 V in ngspice. Each
-//! step is checked here, and each gate has a planted case that must fail. The constraint copies
-//! are compared with the spec first (no tools). Without the kit a test prints `nokit`, and fails
-//! when CI=true. SKAFF_BLOCK_FLOP=kit runs the same steps with the kit's sg13g2_dfrbpq_1 behind a
-//! kit mux on every bit (the stand-in). The flop cells and their views are block/cells.mk's,
+//! The routed block (block/, `make block`): skaff_shift16, the spec's 16-bit scan shift register
+//! with enable and asynchronous reset, of the four release cells (bit i: sdfr_1, dfre_1, dfr_1,
+//! dfrs_1 by i mod 4) and kit glue, built by ORFS at 1.2 V, timed by OpenSTA at the three 1.2 V
+//! corners, checked by the kit's DRC and LVS, extracted by Magic and shifted at 0.3 V in ngspice;
+//! reports/block.md's column of the build against this run. Each step is checked here, and each
+//! gate has a planted case that must fail. The constraint copies are compared with the spec first
+//! (no tools). Without the kit a test prints `nokit`, and fails when CI=true.
+//! SKAFF_BLOCK_FLOP=kit runs the same steps with the kit's sg13g2_sdfrbpq_1 behind a kit mux on
+//! every bit (the report's kit column). The flop cells and their views are block/cells.mk's,
 //! asked of make (`make views`), so that a switch SKAFF_LIB_<cell> reaches the tests as it
 //! reaches the flow.
 
@@ -837,15 +839,29 @@ fn a_missing_release_cell_is_named() {
 
 // ---- 5. Magic extraction and the 0.3 V shift in ngspice -----------------------------------------
 
-/// `make shift` once for this test binary (Magic's extraction, then the shift at 0.3 V); the
-/// cut plants read its extracted netlist. A failed step is kept as the error.
+/// `make extract` once for this test binary (Magic's extraction of the merged GDS); the shift
+/// and the cut plants read its netlist, side by side. A failed step is kept as the error.
+fn extracted() -> Option<&'static Kit> {
+    static EXTRACT: OnceLock<Result<(), String>> = OnceLock::new();
+    let kit = flow()?;
+    let r = EXTRACT.get_or_init(|| {
+        let (ok, text) = make("extract");
+        if ok { Ok(()) } else { Err(format!("make extract failed:\n{text}")) }
+    });
+    if let Err(e) = r {
+        panic!("{e}");
+    }
+    Some(kit)
+}
+
+/// `make shift` once for this test binary (the shift at 0.3 V on the extracted block).
 fn shifted() -> Option<&'static Kit> {
     static SHIFT: OnceLock<Result<(), String>> = OnceLock::new();
-    let kit = flow()?;
+    let kit = extracted()?;
     let r = SHIFT.get_or_init(|| {
         let t = std::time::Instant::now();
         let (ok, text) = make("shift");
-        println!("extract + shift: {:.0} s\n{}", t.elapsed().as_secs_f64(), text.lines().filter(|l| l.starts_with("shift")).collect::<Vec<_>>().join("\n"));
+        println!("shift: {:.0} s\n{}", t.elapsed().as_secs_f64(), text.lines().filter(|l| l.starts_with("shift")).collect::<Vec<_>>().join("\n"));
         if ok { Ok(()) } else { Err(format!("make shift failed:\n{text}")) }
     });
     if let Err(e) = r {
@@ -885,7 +901,7 @@ fn extracted_block_shifts_the_pattern_at_0v3() {
 /// netlist (held at VSS through 1 GOhm); the shift must fail. The stimulus makes every flop take
 /// both values through each path (shift::coverage_gaps), so any instance would show the cut.
 fn shift_fails_with_cut(cell: &str, pin: &str) {
-    let Some(kit) = shifted() else { return };
+    let Some(kit) = extracted() else { return };
     let spec = Spec::load().unwrap();
     let sh = spec.block_shift("shift_0v3").unwrap();
     let netlist = run_dir().join(format!("extract/{TOP}.spice"));
@@ -898,7 +914,9 @@ fn shift_fails_with_cut(cell: &str, pin: &str) {
     println!("{pin} of a {cell} cut: {} wrong output samples, the first {}", r.failures.len(), r.failures[0]);
 }
 
-// Each cut its own test, so that the harness runs them side by side.
+// Each cut its own test, so that the harness runs it beside the shift. CI's fixed list holds
+// the scan input's cut (the pattern's path); the release check adds D, DE and SET_B (each run is
+// a whole 0.3 V shift, 205 s).
 #[test]
 fn shift_fails_with_the_scan_input_of_a_scan_flop_cut() {
     if flop() == "skaff" { shift_fails_with_cut("skaff_sdfr_1", "SI") } else { shift_fails_with_cut("sg13g2_sdfrbpq_1", "SCD") }
@@ -906,11 +924,17 @@ fn shift_fails_with_the_scan_input_of_a_scan_flop_cut() {
 
 #[test]
 fn shift_fails_with_d_of_a_flop_cut() {
+    if common::release_check_only("the block's shift with a flop's D cut") {
+        return;
+    }
     if flop() == "skaff" { shift_fails_with_cut("skaff_dfr_1", "D") } else { shift_fails_with_cut("sg13g2_sdfrbpq_1", "D") }
 }
 
 #[test]
 fn shift_fails_with_de_of_an_enable_flop_cut() {
+    if common::release_check_only("the block's shift with an enable flop's DE cut") {
+        return;
+    }
     if flop() == "skaff" {
         shift_fails_with_cut("skaff_dfre_1", "DE")
     }
@@ -918,6 +942,9 @@ fn shift_fails_with_de_of_an_enable_flop_cut() {
 
 #[test]
 fn shift_fails_with_set_b_of_a_preset_flop_cut() {
+    if common::release_check_only("the block's shift with a preset flop's SET_B cut") {
+        return;
+    }
     if flop() == "skaff" {
         shift_fails_with_cut("skaff_dfrs_1", "SET_B")
     }
@@ -928,8 +955,8 @@ fn shift_fails_with_set_b_of_a_preset_flop_cut() {
 /// The value of a JSON number field `"key": value` in ORFS's metrics (the last one written).
 fn metric(json: &str, key: &str) -> f64 {
     json.lines()
-        .filter_map(|l| l.trim().strip_prefix(&format!("\"{key}\":")))
-        .last()
+        .rev()
+        .find_map(|l| l.trim().strip_prefix(&format!("\"{key}\":")))
         .and_then(|v| v.trim().trim_end_matches(',').parse().ok())
         .unwrap_or_else(|| panic!("ORFS metrics: no {key}"))
 }

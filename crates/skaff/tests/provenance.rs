@@ -57,13 +57,17 @@ fn spec_kit() -> Option<(Spec, Kit)> {
 
 /// The files of the tree the digests read: spec, cells (sources and views), the product's
 /// source, the reports and FIGURES.md.
-const TREE: &[&str] = &["spec", "cells", "crates/skaff/src", "reports", "FIGURES.md"];
+const TREE: &[&str] = &["spec", "cells", "crates/skaff/src", "reports", "FIGURES.md", "block"];
 
 fn copy_dir(from: &Path, to: &Path) {
     std::fs::create_dir_all(to).unwrap();
     for e in std::fs::read_dir(from).unwrap() {
         let p = e.unwrap().path();
         let dst = to.join(p.file_name().unwrap());
+        // The block's run folders (git-ignored, ORFS output) are no input of a digest.
+        if p == repo_root().join("block/run") {
+            continue;
+        }
         if p.is_dir() {
             copy_dir(&p, &dst);
         } else {
@@ -326,4 +330,22 @@ fn a_generated_file_the_check_does_not_know_fails() {
     n.remove(&(CELL.to_string(), DEFAULT_PROFILE.to_string()));
     let c = check(&repo_root(), &spec, &kit, &n);
     assert!(!c.misses.is_empty() && c.misses.iter().all(|m| m.contains("no extracted netlist of dfr_1")), "{:?}", c.misses);
+}
+
+/// reports/block.md: a changed source of the block (its SDC) fails the block report alone, for its
+/// inputs; an edited figure of it fails it for its figures.
+#[test]
+fn a_changed_block_input_or_figure_fails_the_block_report_alone() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let report = skaff::block::report::REPORT;
+    for (name, rel, old, new, reason) in [
+        ("block_sdc", "block/constraint.sdc", "set_max_fanout 8", "set_max_fanout 9", "the block's inputs changed"),
+        ("block_figure", report, "| flops | 16 |", "| flops | 17 |", "figures edited"),
+    ] {
+        let root = copy_tree(name);
+        patch(&root, rel, old, new);
+        let c = check(&root, &spec, &kit, netlists().unwrap());
+        assert_eq!(missed_files(&c), vec![report.to_string()], "{name}:\n{}", c.misses.join("\n"));
+        assert!(c.misses.len() == 1 && c.misses[0].contains(reason) && c.misses[0].contains("skaff block report --write"), "{name}: {:?}", c.misses);
+    }
 }

@@ -1,8 +1,8 @@
-//! The block: a small shift register of SKAFF flops and kit glue, built by ORFS (block/), timed,
-//! checked by the kit's DRC and LVS, extracted and run in ngspice. This module holds what the
+//! The block: skaff_shift16, a 16-bit scan shift register of SKAFF flops and kit glue, built by
+//! ORFS (block/), timed, checked by the kit's DRC and LVS, extracted and run in ngspice. This module holds what the
 //! block's Makefile and tests ask of Rust: the spec comparison of the block's constraint files,
 //! the LVS schematic, each timing corner's SPEF, the STA verdict over the corners, the flops
-//! under the grid's stripes and the extracted shift bench.
+//! under the grid's stripes, the extracted shift bench and reports/block.md.
 
 pub mod constraints;
 pub mod report;

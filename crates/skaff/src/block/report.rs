@@ -46,7 +46,7 @@ fn components(def: &str) -> Result<Vec<(String, String)>> {
     let end = def[start..].find("\nEND COMPONENTS").ok_or_else(|| Error::Input("DEF: COMPONENTS without END".into()))? + start;
     let mut out = Vec::new();
     // Each component starts with "- name master" and ends with ';' (possibly lines later).
-    for stmt in def[start..end].split(';').skip(0) {
+    for stmt in def[start..end].split(';') {
         let w: Vec<&str> = stmt.split_whitespace().collect();
         if let Some(i) = w.iter().position(|x| *x == "-") {
             match (w.get(i + 1), w.get(i + 2)) {

@@ -52,7 +52,7 @@ pub fn cycles(pattern: &[bool], reset: &[bool]) -> Result<Vec<Cycle>> {
         return Err(Error::Input(format!("block shift: a pattern of {} bits does not fill the {bits}-bit chain", pattern.len())));
     }
     // F[0] is the last pattern bit: n is the first count from 4 with !reset[n] equal to it.
-    let n = (4..bits).find(|&n| !reset[n] == last).ok_or_else(|| Error::Input(format!("block shift: no shift count brings pattern bit {} to the inverse of the reset value", last as u8)))?;
+    let n = (4..bits).find(|&n| reset[n] != last).ok_or_else(|| Error::Input(format!("block shift: no shift count brings pattern bit {} to the inverse of the reset value", last as u8)))?;
     let target = |j: usize| !reset[(j + n) % bits];
     let mut c = Vec::new();
     for (i, &b) in pattern.iter().enumerate() {
@@ -336,7 +336,8 @@ pub fn bench(shift: &BlockShift, netlist_path: &Path, ports: &[String], top: &st
     d.push_str(&pwl("clk", "clk", vdd, false, &clk, tr));
     // Data for edge k from the falling edge before it (from t = 0 for the first).
     let change = |k: usize| if k == 1 { 0.0 } else { t.edge(k - 1) + 0.5 * t.period_s };
-    let input: [(&str, fn(&Cycle) -> bool); 4] = [("en", |c| c.en), ("se", |c| c.se), ("si", |c| c.si), ("din", |c| c.din)];
+    type Level = fn(&Cycle) -> bool;
+    let input: [(&str, Level); 4] = [("en", |c| c.en), ("se", |c| c.se), ("si", |c| c.si), ("din", |c| c.din)];
     for (name, level) in input {
         let changes: Vec<(f64, bool)> = cyc.iter().enumerate().map(|(i, c)| (change(i + 1), level(c))).collect();
         d.push_str(&pwl(name, name, vdd, level(&cyc[0]), &changes, tr));

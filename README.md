@@ -33,7 +33,7 @@ naming themselves.
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [more cells] [--not-met or --write] [--workers N] [--function-model]`: reports/dfr_1.md on stdout (with --write: written, with its provenance line, and the cell's rows put into FIGURES.md), every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
-| block | `make block`: a 4-bit shift register of skaff_dfre_1 and skaff_dfr_1 (block/cells.mk) through ORFS, STA, DRC, LVS, and a 0.3 V extracted shift; its steps are `skaff block check-spec`, `cdl`, `spef` (a corner's RC), `check-sta` (tt, ss, ff at 1.2 V), `under-stripe`, `shift`; one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
+| block | `make block`: skaff_shift16, the spec's 16-bit scan shift register with enable and asynchronous reset, of the four release cells and kit glue (block/src/skaff_shift16.v, block/cells.mk), through ORFS, STA at the three 1.2 V corners, DRC, LVS, and a 0.3 V extracted shift of the spec's pattern through the scan chain; its steps are `skaff block check-spec`, `cdl`, `spef` (a corner's RC), `check-sta` (tt, ss, ff at 1.2 V), `under-stripe`, `shift`, `figures`, and `report --write` (reports/block.md, beside the same block with the kit's sg13g2_sdfrbpq_1, `make -C block all FLOP=kit`); one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
 `skaff --help` and `skaff <command> --help` show every option. --profile is one of the spec's
@@ -87,7 +87,7 @@ command that regenerates it. `make release-check` regenerates every file.
 | unit tests; spec, sizing and CLI checks | |
 | every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function) | |
 | the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
-| the routed block: ORFS, STA, DRC, LVS, the 0.3 V extracted shift (block) | |
+| the routed block skaff_shift16: ORFS; STA at tt, ss and ff 1.2 V with a plant past and inside each limit, one corner failing alone; DRC with a planted marker; LVS with four cut pins; the 0.3 V extracted shift with the scan input of a flop cut; the SKAFF column of reports/block.md against this run (block) | the block's shift with a flop's D, an enable flop's DE and a preset flop's SET_B cut; the same block with the kit's flops through every step, the kit column of reports/block.md against its run (block, `SKAFF_BLOCK_FLOP=kit`) |
 | for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the convergence check (step x0.5, then settling x2, each within 0.5%) on a fixed sample of every entry type and definition on the cell that brings it: dfr_1 at both tt corners, dfre_1 (DE) and dfrs_1 (preset, SET_B) at tt 0.3 V; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check of every cell at both tt corners; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
 | the Monte Carlo gate: 200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs (mc) | the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
 | the kit circuits of the reports' columns against their function statements in Icarus (report) | |
