@@ -1,11 +1,12 @@
 //! The extracted block in ngspice ([block.shift_0v3]). After the initial reset the spec's pattern
 //! is shifted in through the scan input with se high (en toggling, din showing noise: scan
 //! ignores both) and out at the scan output, every pattern bit checked there; the scan-out fill
-//! leaves the register alternating, so that the functional shifts that follow (se low, en high,
-//! din) make every flop capture a 0 and a 1 through D, and the hold cycles (en low) keep every
-//! flop against a different input; an asynchronous reset then sets the register to its reset
-//! value. After every clock edge the scan and parallel outputs are sampled and compared with a
-//! reference model of the register (block/src/skaff_shift16.v).
+//! leaves the register in a state from which the functional shifts that follow (se low, en high,
+//! din) make every flop capture a 0 and a 1 through D, the hold cycles (en low) keep every flop
+//! against a different input, and the register ends at the inverse of its reset value; an
+//! asynchronous reset then drives every flop to the reset value. After every clock edge the scan
+//! and parallel outputs are sampled and compared with a reference model of the register
+//! (block/src/skaff_shift16.v); coverage_gaps shows that the stimulus does all of this.
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
