@@ -57,7 +57,9 @@ runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns
   [grid_band]); clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD rail.
   An array with the platform's via stack at each of the 17 site offsets is clean in the kit's
   DRC and LVS.
-- The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at
-  1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after
-  extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=dc04729eebbe8b9d code=c5cddd116479d616 models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=aba9d06222bfcd4f -->
+- The routed block skaff_shift16 (reports/block.md: a 16-bit scan shift register of
+  skaff_sdfr_1, skaff_dfre_1, skaff_dfr_1 and skaff_dfrs_1 with kit glue) meets setup and hold at
+  the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
+  pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
+  VDD stripe and one under a VSS stripe.
+<!-- provenance cdl=dc04729eebbe8b9d code=e883190cd3b1df1c models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->

@@ -65,7 +65,9 @@ runs; the committed Liberty has setup 467.2 / 917.4 ns and hold 67.7 / -255.6 ns
   [grid_band]); n4, clkp, clkn, n2 and RESET_B cross from row to row in GatPoly under the VDD
   rail. An array with the platform's via stack at each of the 20 site offsets is clean in the
   kit's DRC and LVS.
-- The routed block skaff_shift4 (skaff_dfre_1 and skaff_dfr_1 flops, kit glue) meets timing at
-  1.2 V, is clean in the kit's DRC and LVS, and shifts the spec's pattern ([block.shift_0v3]) after
-  extraction, with one flop of each cell under a VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=bb3c88218b0e95fa code=7e5fda7717128771 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=5657803e8168d975 -->
+- The routed block skaff_shift16 (reports/block.md: a 16-bit scan shift register of
+  skaff_sdfr_1, skaff_dfre_1, skaff_dfr_1 and skaff_dfrs_1 with kit glue) meets setup and hold at
+  the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
+  pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
+  VDD stripe and one under a VSS stripe.
+<!-- provenance cdl=bb3c88218b0e95fa code=2371a49ffbe30cf1 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=fa3a52d8732f829d -->

@@ -52,4 +52,9 @@ runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns
   (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and current per um
   grows with width at 0.3 V.
 - No Monte Carlo run failed; sigma/mean is 12% (rise) and 16% (fall); sg13g2_sdfbbp_1's 15% / 16%.
-<!-- provenance cdl=3474c7a3edc779a4 code=9041d4af660878b2 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=9de1675b6353f106 -->
+- The routed block skaff_shift16 (reports/block.md: a 16-bit scan shift register of
+  skaff_sdfr_1, skaff_dfre_1, skaff_dfr_1 and skaff_dfrs_1 with kit glue) meets setup and hold at
+  the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
+  pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
+  VDD stripe and one under a VSS stripe.
+<!-- provenance cdl=3474c7a3edc779a4 code=a5a5c92d0535bf62 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->

@@ -51,4 +51,9 @@ runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns
   (equivalent width +23% N, +15% P, see FIGURES.md): alpha is fitted on 1 um devices and current per um
   grows with width at 0.3 V.
 - No Monte Carlo run failed; sigma/mean is 14% (rise) and 16% (fall); sg13g2_sdfbbp_1's 15% / 16% and sg13g2_sdfrbpq_1's 24% / 15%.
-<!-- provenance cdl=e5a697a2f49c13ba code=c2ec6fa0419efe3a models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=50ed4065a8da0207 -->
+- The routed block skaff_shift16 (reports/block.md: a 16-bit scan shift register of
+  skaff_sdfr_1, skaff_dfre_1, skaff_dfr_1 and skaff_dfrs_1 with kit glue) meets setup and hold at
+  the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
+  pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
+  VDD stripe and one under a VSS stripe.
+<!-- provenance cdl=e5a697a2f49c13ba code=db7d838495f2f511 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=e5a5cd8674832e9e -->
