@@ -575,7 +575,10 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
             // The block's report: its figures against the runs in tests/block.rs, its inputs here.
             if f.strip_prefix(root).is_ok_and(|r| r == Path::new(crate::block::report::REPORT)) {
                 let text = std::fs::read_to_string(&f).map_err(|e| Error::Input(format!("provenance: {}: {e}", f.display())))?;
-                out.misses.extend(crate::block::report::check(&text, &crate::block::report::inputs_digest(root, spec)?));
+                match crate::block::report::inputs_digest(root, spec, kit) {
+                    Ok(now) => out.misses.extend(crate::block::report::check(&text, &now)),
+                    Err(e) => out.misses.push(format!("{}: its inputs cannot be read ({e}); regenerate it once they can", crate::block::report::REPORT)),
+                }
                 out.checked.push(PathBuf::from(crate::block::report::REPORT));
                 continue;
             }

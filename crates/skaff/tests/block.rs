@@ -36,8 +36,7 @@ fn block_dir() -> PathBuf {
     repo_root().join("block")
 }
 
-/// The SKAFF cells of the block (block/cells.mk SKAFF_CELLS), as the tests expect them.
-const SKAFF_CELLS: [&str; 4] = ["sdfr_1", "dfre_1", "dfr_1", "dfrs_1"];
+use skaff::block::SKAFF_CELLS;
 
 /// Each bit's flop and the kit glue before its D, in order (block/src/skaff_shift16.v): in the
 /// SKAFF build bit i takes sdfr_1 (hold mux), dfre_1 (scan mux; it holds on DE), dfr_1 and

@@ -11,7 +11,9 @@
 //! one line of the Verilog writer changed; a corner's temperature changed in the spec; one
 //! figure of one corner edited by 1%; a report figure and a row of FIGURES.md edited; the
 //! provenance line removed, garbled or doubled; the extracted netlist of one cell changed; a
-//! kit model file changed; a generated file the check does not know.
+//! kit model file changed; a generated file the check does not know; a source of the block and a
+//! figure of reports/block.md changed (the block's report fails with each plant on its inputs, a
+//! flop's CDL and the kit's files, and with no other).
 
 mod common;
 
@@ -105,17 +107,30 @@ fn check(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(String, Strin
     provenance::check_tree(root, spec, kit, netlists).unwrap_or_else(|e| panic!("{}: {e}", root.display()))
 }
 
-/// The committed views, by path relative to the top folder.
+/// The committed views and cell reports, by path relative to the top folder (the block's report,
+/// whose inputs are the block's, is judged apart: block_missed).
 fn committed_files(spec: &Spec) -> Vec<String> {
-    check(&repo_root(), spec, &Kit::find(spec).unwrap(), netlists().unwrap()).checked.iter().map(|p| p.display().to_string()).collect()
+    let c = check(&repo_root(), spec, &Kit::find(spec).unwrap(), netlists().unwrap());
+    assert!(c.checked.iter().any(|p| p == Path::new(BLOCK_REPORT)), "{BLOCK_REPORT} not checked");
+    c.checked.iter().map(|p| p.display().to_string()).filter(|p| p != BLOCK_REPORT).collect()
 }
 
-/// The files the misses name (the path before the first ':').
+const BLOCK_REPORT: &str = skaff::block::report::REPORT;
+
+/// The files the misses name (the path before the first ':'), the block's report apart.
 fn missed_files(c: &TreeCheck) -> Vec<String> {
-    let mut f: Vec<String> = c.misses.iter().map(|m| m.split(':').next().unwrap().to_string()).collect();
+    let mut f: Vec<String> = c.misses.iter().map(|m| m.split(':').next().unwrap().to_string()).filter(|f| f != BLOCK_REPORT).collect();
     f.sort();
     f.dedup();
     f
+}
+
+/// Whether the block's report missed, for `reason`: a plant on one of its inputs (a SKAFF flop's
+/// CDL, LEF or 1.2 V Liberty, the kit's files) must fail it too, any other must leave it alone.
+fn block_missed(name: &str, c: &TreeCheck, reason: &str) -> bool {
+    let m: Vec<&String> = c.misses.iter().filter(|m| m.starts_with(&format!("{BLOCK_REPORT}:"))).collect();
+    assert!(m.len() <= 1 && m.iter().all(|m| m.contains(reason)), "{name}: {BLOCK_REPORT} missed for another reason than '{reason}': {m:?}");
+    !m.is_empty()
 }
 
 /// The plant's misses: exactly the files `expected` selects, each for `reason`, each naming
@@ -124,7 +139,7 @@ fn assert_caught(name: &str, c: &TreeCheck, all: &[String], expected: impl Fn(&s
     let want: Vec<String> = all.iter().filter(|f| expected(f)).cloned().collect();
     assert!(!want.is_empty(), "{name}: the plant selects no committed file");
     assert_eq!(missed_files(c), want, "{name}: the misses name other files than the plant touched:\n{}", c.misses.join("\n"));
-    for m in &c.misses {
+    for m in c.misses.iter().filter(|m| !m.starts_with(&format!("{BLOCK_REPORT}:"))) {
         assert!(m.contains(reason), "{name}: a miss for another reason than '{reason}': {m}");
         assert!(m.contains("regenerate it with `skaff "), "{name}: a miss without the command that regenerates the file: {m}");
     }
@@ -167,6 +182,7 @@ fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
     patch(&root, &cdl, &line, &line.replace(&format!("w={w}"), &format!("w={:.2}n", nm + 5.0)));
     let c = check(&root, &spec, &kit, netlists().unwrap());
     assert_caught("CDL width +5 nm", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/")) || f == format!("reports/{CELL}.md"), "input cdl changed");
+    assert!(block_missed("CDL width +5 nm", &c, "the block's inputs changed"), "a flop's CDL is an input of the block's LVS");
 }
 
 #[test]
@@ -184,6 +200,7 @@ fn a_changed_line_of_the_characterizer_fails_every_view() {
         patch(&root, rel, &line, &format!("{line} "));
         let c = check(&root, &spec, &kit, netlists().unwrap());
         assert_caught(name, &c, &all, touched, "input code changed");
+        assert!(!block_missed(name, &c, ""), "{name}: the block does not read this code");
     }
 }
 
@@ -196,6 +213,7 @@ fn a_corner_temperature_changed_in_the_spec_fails_that_corner_alone() {
     patch(&root, "spec/skaff.toml", "[corners.ss_0p27V_m40C]\nmodels = \"mos_ss\"\nvdd = 0.27\ntemp_c = -40", "[corners.ss_0p27V_m40C]\nmodels = \"mos_ss\"\nvdd = 0.27\ntemp_c = -39");
     let c = check(&root, &spec, &kit, netlists().unwrap());
     assert_caught("ss_0p27V_m40C at -39 C", &c, &all, |f| f.ends_with("__ss_0p27V_m40C.lib"), "input spec changed");
+    assert!(!block_missed("ss_0p27V_m40C at -39 C", &c, ""), "the block reads no 0.3 V corner");
 }
 
 /// A deliberate test bug: the first value of the first cell_rise table of the Liberty file
@@ -307,6 +325,8 @@ fn a_changed_netlist_or_kit_model_fails() {
     let fake_kit = Kit { root: fake.parent().unwrap().to_path_buf(), dir: fake.clone() };
     let c = check(&repo_root(), &spec, &fake_kit, netlists().unwrap());
     assert_caught("kit MOS parameters", &c, &all, |_| true, "input models changed");
+    // The plant's kit holds the model files alone: the block's kit Liberty files cannot be read.
+    assert!(block_missed("kit MOS parameters", &c, "its inputs cannot be read"), "the block's shift reads the kit's models");
 }
 
 #[test]
@@ -345,7 +365,7 @@ fn a_changed_block_input_or_figure_fails_the_block_report_alone() {
         let root = copy_tree(name);
         patch(&root, rel, old, new);
         let c = check(&root, &spec, &kit, netlists().unwrap());
-        assert_eq!(missed_files(&c), vec![report.to_string()], "{name}:\n{}", c.misses.join("\n"));
-        assert!(c.misses.len() == 1 && c.misses[0].contains(reason) && c.misses[0].contains("skaff block report --write"), "{name}: {:?}", c.misses);
+        assert!(missed_files(&c).is_empty(), "{name}: no other file reads it:\n{}", c.misses.join("\n"));
+        assert!(block_missed(name, &c, reason) && c.misses[0].contains("skaff block report --write"), "{name}: {:?}", c.misses);
     }
 }

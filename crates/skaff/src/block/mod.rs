@@ -21,6 +21,8 @@ use std::path::{Path, PathBuf};
 pub const BITS: usize = 16;
 /// The block's top module.
 pub const TOP: &str = "skaff_shift16";
+/// The SKAFF cells of the block (block/cells.mk SKAFF_CELLS; tests/block.rs compares the two).
+pub const SKAFF_CELLS: [&str; 4] = ["sdfr_1", "dfre_1", "dfr_1", "dfrs_1"];
 /// The register's reset value: the skaff_dfrs_1 bits (i mod 4 = 3) preset, the others cleared.
 pub const RESET_VALUE: u32 = 0x8888;
 
@@ -206,7 +208,7 @@ pub fn cli(step: &Step) -> Result<()> {
             let root = crate::spec::repo_root();
             let builds = report::BUILDS.iter().map(|b| read_figures(&root.join("block/run").join(b).join("figures.txt"))).collect::<Result<Vec<_>>>()?;
             let text = report::render(&builds[0], &builds[1], spec.block_shift("shift_0v3")?.clock_hz)?;
-            let text = report::stamp(&text, &report::inputs_digest(&root, &spec)?);
+            let text = report::stamp(&text, &report::inputs_digest(&root, &spec, &Kit::find(&spec)?)?);
             if *write {
                 write_atomic(&root.join(report::REPORT), &text)?;
                 println!("{}: written", report::REPORT);

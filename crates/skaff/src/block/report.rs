@@ -229,9 +229,11 @@ pub fn render(skaff: &[(String, String)], kit: &[(String, String)], shift_clock_
     Ok(s)
 }
 
-/// The files the report's figures come from besides the runs: the block's sources, the SKAFF
-/// flops' views and the code that measures and writes, under `root`.
-pub fn input_files(root: &Path) -> Result<Vec<PathBuf>> {
+/// The files the report's figures come from besides the runs, under `root`: the block's sources
+/// (block/, its src/ and scripts/), the code that measures and writes (crates/skaff/src/block/),
+/// and of each SKAFF flop the views the block reads: LEF, CDL and the Liberty of every timing
+/// corner of the block (spec [block] corner_rc).
+pub fn input_files(root: &Path, spec: &crate::spec::Spec) -> Result<Vec<PathBuf>> {
     let mut files = Vec::new();
     for dir in ["block", "block/src", "block/scripts", "crates/skaff/src/block"] {
         let rd = std::fs::read_dir(root.join(dir)).map_err(|e| Error::Input(format!("block report: {}: {e}", root.join(dir).display())))?;
@@ -242,25 +244,41 @@ pub fn input_files(root: &Path) -> Result<Vec<PathBuf>> {
             }
         }
     }
-    for cell in ["sdfr_1", "dfre_1", "dfr_1", "dfrs_1"] {
+    let corners = spec.block_corner_rc()?;
+    for cell in super::SKAFF_CELLS {
         let dir = root.join("cells").join(cell).join(crate::spec::DEFAULT_PROFILE);
-        let rd = std::fs::read_dir(&dir).map_err(|e| Error::Input(format!("block report: {}: {e}", dir.display())))?;
-        for e in rd {
-            files.push(e?.path());
+        let name = spec.cell_name(cell);
+        files.push(dir.join(format!("{name}.lef")));
+        files.push(dir.join(format!("{name}.cdl")));
+        for corner in corners.keys() {
+            files.push(dir.join(format!("{name}__{corner}.lib")));
         }
     }
     files.sort();
     Ok(files)
 }
 
-/// Digest of the report's inputs: its files (relative names and contents) and the spec's [block].
-pub fn inputs_digest(root: &Path, spec: &crate::spec::Spec) -> Result<String> {
+/// The kit files the block reads: its standard cells' Liberty at the block's corners, LEF, CDL
+/// and GDS, and the model files of the 0.3 V shift (provenance::model_files).
+pub fn kit_files(kit: &crate::kit::Kit) -> Result<Vec<PathBuf>> {
+    let lib = kit.stdcell().join("lib");
+    let mut files: Vec<PathBuf> = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"].iter().map(|c| lib.join(format!("sg13g2_stdcell_{c}.lib"))).collect();
+    files.extend([kit.stdcell_lef(), kit.stdcell_cdl(), kit.stdcell_gds()]);
+    files.extend(crate::provenance::model_files(kit, &crate::provenance::View::Liberty(String::new()))?);
+    Ok(files)
+}
+
+/// Digest of the report's inputs: its files (relative names and contents), the kit's files
+/// (their names and contents) and the spec's [block].
+pub fn inputs_digest(root: &Path, spec: &crate::spec::Spec, kit: &crate::kit::Kit) -> Result<String> {
     let block = toml::to_string(&spec.block).map_err(|e| Error::Input(format!("spec [block]: {e}")))?;
     let mut parts = vec![("spec [block]".to_string(), block.into_bytes())];
-    for f in input_files(root)? {
-        let rel = f.strip_prefix(root).unwrap_or(&f).to_string_lossy().to_string();
-        let bytes = std::fs::read(&f).map_err(|e| Error::Input(format!("block report: {}: {e}", f.display())))?;
-        parts.push((rel, bytes));
+    let read = |f: &Path| std::fs::read(f).map_err(|e| Error::Input(format!("block report: {}: {e}", f.display())));
+    for f in input_files(root, spec)? {
+        parts.push((f.strip_prefix(root).unwrap_or(&f).to_string_lossy().to_string(), read(&f)?));
+    }
+    for f in kit_files(kit)? {
+        parts.push((f.file_name().unwrap_or_default().to_string_lossy().to_string(), read(&f)?));
     }
     Ok(crate::provenance::digest_parts(&parts))
 }
