@@ -31,6 +31,22 @@ pub fn reset_value() -> Vec<bool> {
     (0..BITS).map(|i| RESET_VALUE >> i & 1 == 1).collect()
 }
 
+/// The routed block's placement and the masters it needs: its DEF, the LEFs defining them, its
+/// flop cells.
+#[derive(clap::Args, Debug)]
+pub struct Routed {
+    /// The routed DEF (ORFS 6_final.def).
+    #[arg(long, value_name = "6_final.def")]
+    def: PathBuf,
+    /// A LEF defining masters of the block (their SIZE; for figures also the glue and the core
+    /// site); repeat for several.
+    #[arg(long, value_name = "CELL.lef", required = true)]
+    lef: Vec<PathBuf>,
+    /// A flop cell of the block; repeat for each.
+    #[arg(long, value_name = "CELL", required = true)]
+    cell: Vec<String>,
+}
+
 /// `skaff block <step>`: what block/Makefile asks of Rust.
 #[derive(clap::Subcommand, Debug)]
 pub enum Step {
@@ -75,15 +91,8 @@ pub enum Step {
     /// The routed block's flops under the power grid's TopMetal1 stripes (at least one of each
     /// flop cell required).
     UnderStripe {
-        /// The routed DEF (ORFS 6_final.def).
-        #[arg(long, value_name = "6_final.def")]
-        def: PathBuf,
-        /// A LEF defining flop cells (their SIZE); repeat for several.
-        #[arg(long, value_name = "CELL.lef", required = true)]
-        lef: Vec<PathBuf>,
-        /// A flop cell of the block; repeat for each.
-        #[arg(long, value_name = "CELL", required = true)]
-        cell: Vec<String>,
+        #[command(flatten)]
+        routed: Routed,
     },
     /// The extracted block shifting its pattern in ngspice at 0.3 V ([block.shift_0v3]).
     Shift {
@@ -103,15 +112,8 @@ pub enum Step {
     /// One build's figures for reports/block.md (area, WNS/TNS per corner, the 0.3 V shift),
     /// written as `name<TAB>value` lines.
     Figures {
-        /// The routed DEF (ORFS 6_final.def).
-        #[arg(long, value_name = "6_final.def")]
-        def: PathBuf,
-        /// A LEF defining masters of the block (their SIZE, the core site); repeat for several.
-        #[arg(long, value_name = "CELL.lef", required = true)]
-        lef: Vec<PathBuf>,
-        /// A flop cell of the block; repeat for each.
-        #[arg(long, value_name = "CELL", required = true)]
-        cell: Vec<String>,
+        #[command(flatten)]
+        routed: Routed,
         /// A corner's OpenSTA report, as corner=file; repeat for each corner, in order.
         #[arg(long, value_name = "CORNER=FILE", required = true)]
         report: Vec<String>,
@@ -189,7 +191,7 @@ pub fn cli(step: &Step) -> Result<()> {
             println!("STA: every corner meets setup, hold and the limits ({})", want.join(", "));
             Ok(())
         }
-        Step::UnderStripe { def, lef, cell } => {
+        Step::UnderStripe { routed: Routed { def, lef, cell } } => {
             let lefs = lef.iter().map(|p| Ok((p.display().to_string(), read(p)?))).collect::<Result<Vec<_>>>()?;
             let cells = cell.iter().map(|c| Ok((c.clone(), stripes::macro_size_in(&lefs, c)?))).collect::<Result<Vec<_>>>()?;
             let checks = stripes::check_cells(&read(def)?, &cells)?;
@@ -198,7 +200,7 @@ pub fn cli(step: &Step) -> Result<()> {
             }
             stripes::require_each_cell_under_stripe(&checks)
         }
-        Step::Figures { def, lef, cell, report: reports, netlist, shift_out, out } => {
+        Step::Figures { routed: Routed { def, lef, cell }, report: reports, netlist, shift_out, out } => {
             let rows = figures(&spec, def, lef, cell, reports, netlist, shift_out)?;
             write_atomic(out, &rows.iter().map(|(a, b)| format!("{a}\t{b}\n")).collect::<String>())?;
             println!("{}: {} figures", out.display(), rows.len());

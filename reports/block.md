@@ -39,4 +39,4 @@ the 0.3 V clock is 100 kHz.
 | 0.3 V shift: pattern bits seen at so | 16 | 16 |
 | 0.3 V shift: wrong output samples | 0 | 0 |
 
-<!-- provenance block inputs=1e04b2233e52cb1f figures=48d681954aa93267 -->
+<!-- provenance block inputs=f6049cc49140b1bb figures=48d681954aa93267 -->
