@@ -222,6 +222,19 @@ pub fn render(skaff: &[(String, String)], kit: &[(String, String)], shift_clock_
          the 0.3 V clock is {:.0} kHz.\n\n",
         shift_clock_hz / 1e3
     ));
+    // The ratios a reader asks first, from the rows below.
+    let value = |rows: &[(String, String)], name: &str| -> Result<f64> {
+        rows.iter().find(|r| r.0 == name).and_then(|r| r.1.parse().ok()).ok_or_else(|| Error::Input(format!("block report: no number in row '{name}'")))
+    };
+    let ratio = |name: &str| -> Result<f64> { Ok(100.0 * value(a, name)? / value(b, name)?) };
+    s.push_str(&format!(
+        "The SKAFF build's cells take {:.0}% of the kit build's area (flops {:.0}%, glue {:.0}%: bits with\n\
+         dfre_1, dfr_1 and dfrs_1 take their scan path through a kit mux, where sg13g2_sdfrbpq_1 holds it\n\
+         inside).\n\n",
+        ratio("cell area, no fill (um^2)")?,
+        ratio("flop area (um^2)")?,
+        ratio("glue area (um^2)")?
+    ));
     s.push_str("| figure | SKAFF flops | kit flops |\n|---|---:|---:|\n");
     for ((name, x), (_, y)) in a.iter().zip(b) {
         s.push_str(&format!("| {name} | {x} | {y} |\n"));

@@ -12,6 +12,10 @@ cells as transistors) in ngspice at tt 0.3 V, 25 C.
 Made by `make -C block all` and `make -C block all FLOP=kit`, then `skaff block report --write`;
 the 0.3 V clock is 100 kHz.
 
+The SKAFF build's cells take 116% of the kit build's area (flops 111%, glue 124%: bits with
+dfre_1, dfr_1 and dfrs_1 take their scan path through a kit mux, where sg13g2_sdfrbpq_1 holds it
+inside).
+
 | figure | SKAFF flops | kit flops |
 |---|---:|---:|
 | die area (um^2) | 9246.18 | 9246.18 |
@@ -39,4 +43,4 @@ the 0.3 V clock is 100 kHz.
 | 0.3 V shift: pattern bits seen at so | 16 | 16 |
 | 0.3 V shift: wrong output samples | 0 | 0 |
 
-<!-- provenance block inputs=f6049cc49140b1bb figures=48d681954aa93267 -->
+<!-- provenance block inputs=923d09161d14da80 figures=44dc7b3efa53127a -->
