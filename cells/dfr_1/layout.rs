@@ -32,13 +32,9 @@ use std::collections::BTreeMap;
 
 /// Cell width in sites of 480 nm.
 pub const SITES: Nm = 17;
-const X0: Nm = 480;
-const PITCH: Nm = 420;
-
-/// Column k's x (nm); dfrs_1 keeps dfr_1's columns.
-pub fn x(k: Nm) -> Nm {
-    X0 + PITCH * k
-}
+/// Where columns lie (x = 480 + 420 k with no fold); dfrs_1 keeps dfr_1's columns.
+pub const X0: Nm = 480;
+pub const PITCH: Nm = 420;
 
 /// The clock inverters, row 0 k0..k4 (dfrs_1 draws them the same).
 pub const CLOCK_N: Chain = Chain { row: 0, mos: Mos::N, k0: 0, devices: &["MN_CK0", "MN_CK1"], nets: &["clkn", "VSS", "clkp"] };
@@ -108,11 +104,15 @@ pub struct MasterFront {
     pub n11: Nm,
     /// FB0's clkp pad (k9).
     n9: Nm,
+    /// FB0's second P finger, where a fold of FB0/FB1 puts it (the clkn track runs on to it).
+    fb0: Option<Nm>,
 }
 
 impl MasterFront {
     /// Straps, gates and poly pads of k0..k11.
     pub fn gates(c: &mut Canvas, edges: &StripEdges) -> MasterFront {
+        let cols = c.cols;
+        let x = |k: Nm| cols.x(k);
         let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
         let above_n = |k| edges.above_n(0, k);
         // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1).
@@ -139,16 +139,25 @@ impl MasterFront {
         let n11 = above_n(11) + 120;
         c.gate_with_pad(x(11), n11);
         c.m1(x(11) - M1_VIA_W / 2, n11, x(11) + M1_VIA_W / 2, D_N2 + VIA / 2 + VIA_ENDCAP);
-        MasterFront { n11, n9 }
+        // A fold of FB0/FB1 (nominal) leaves FB0's second P finger right of the k12 rail, beyond
+        // FB1's: a pad above the NMOS there (the k13 gate's, whose Activ reaches back to k12)
+        // and a via onto the clkn track.
+        let fb0 = edges.loose_fingers(0, Mos::P, "MP_FB0").first().copied();
+        if let Some((xf, inner)) = fb0 {
+            c.finger_to_track(xf, inner, above_n(13), A_CLKN);
+        }
+        MasterFront { n11, n9, fb0: fb0.map(|f| f.0) }
     }
 
     /// Vias of k0..k11 (and k8's onto the n1 track) and the tracks clkn, clkp, n2 (k11 to the
     /// latch output at k16) and n1 (k8 to the latch gate at k15).
     pub fn wires(&self, c: &mut Canvas) {
+        let cols = c.cols;
+        let x = |k: Nm| cols.x(k);
         for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, B_CLKP), (9, self.n9), (11, D_N2), (8, C_N1)] {
             c.via1(x(k), y);
         }
-        c.m2_track(A_CLKN, x(0), x(10));
+        c.m2_track(A_CLKN, x(0), self.fb0.unwrap_or(x(10)).max(x(10)));
         c.m2_track(B_CLKP, x(4), x(9));
         c.m2_track(D_N2, x(11), x(16));
         c.m2_track(C_N1, x(8), x(15));
@@ -157,11 +166,13 @@ impl MasterFront {
     /// Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um, above
     /// the clkp track so that a router's Via1 there keeps M2.b from it.
     pub fn pins(c: &mut Canvas, pins: &mut BTreeMap<String, Vec<Rect>>) {
+        let cols = c.cols;
+        let x = |k: Nm| cols.x(k);
         let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
-        let clk = Rect::new(795, CLK_Y - M1_PAD_H / 2, 1065, CLK_Y + M1_PAD_H / 2);
+        let clk = Rect::new(795 + cols.shift(1), CLK_Y - M1_PAD_H / 2, 1065 + cols.shift(1), CLK_Y + M1_PAD_H / 2);
         c.cell.rect(c.l.metal1, clk);
         pins.entry("CLK".into()).or_default().push(clk);
-        let dtab = Rect::new(2775, D_TAB.0, x(6) + M1_W / 2, D_TAB.1);
+        let dtab = Rect::new(2775 + cols.shift(6), D_TAB.0, x(6) + M1_W / 2, D_TAB.1);
         c.cell.rect(c.l.metal1, dtab);
         pins.entry("D".into()).or_default().push(dtab);
         pins.entry("D".into()).or_default().push(Rect::new(x(6) - M1_W / 2, nb + CONT, x(6) + M1_W / 2, pt - CONT));
@@ -170,7 +181,7 @@ impl MasterFront {
     /// The crossings under the VDD rail that the front and the slave's clock swap share:
     /// (column, row-0 y, row-1 y) of k7 clkp, k9 clkn and k11 n2.
     pub fn crossings(&self, edges: &StripEdges) -> [(Nm, Nm, Nm); 3] {
-        [(7, B_CLKP, R1_CLKP_PAD), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
+        [(7, B_CLKP, r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
     }
 }
 
@@ -182,10 +193,17 @@ fn k9_jog(edges: &StripEdges) -> Nm {
     edges.below_p(0, 9).min(edges.below_p(0, 11))
 }
 
+/// Row 1's pad on the clkp P gate at k7: below TG3's PMOS however wide it is.
+fn r1_clkp_pad(edges: &StripEdges) -> Nm {
+    R1_CLKP_PAD.min(edges.below_p(1, 7))
+}
+
 /// Row 1's clock swap at k7 and k9 (TG3 N clkn, P clkp; TG2 N clkp, P clkn) and the n2
 /// crossing's pad at k11, joined to TG2's n2 strap at k10; dfr_1 and dfrs_1 draw it alike.
 /// Its jumper vias sit on R1_CLKP_TRACK at k7 and k9.
 pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges) {
+    let cols = c.cols;
+    let x = |k: Nm| cols.x(k);
     let nb = c.t.devices.nmos_bottom;
     // k7, k9: the TG N gates. TG3's (clkn, k7) rises to the poly jog from the clkn P gate at
     // k9; TG2's (clkp, k9) has a pad, and Metal1 up to the jumper from the clkp pad at k7.
@@ -196,18 +214,21 @@ pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges) {
     c.poly_pad(x(9), n9);
     // Metal1 at via width, so that no notch opens between pad and via (M1.b).
     c.m1(x(9) - M1_VIA_W / 2, n9, x(9) + M1_VIA_W / 2, R1_CLKP_TRACK);
-    c.poly_pad(x(7), R1_CLKP_PAD);
-    c.m1(x(7) - M1_VIA_W / 2, R1_CLKP_PAD, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
+    let p7 = r1_clkp_pad(edges);
+    c.poly_pad(x(7), p7);
+    c.m1(x(7) - M1_VIA_W / 2, p7, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
     // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10.
     c.poly_pad(x(11), R1_N2_PAD);
     c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
 }
 
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
-    let width = SITES * t.site.width;
     let mut cell = Cell::new(name);
-    let strips = Strips { cell: "dfr_1", x, role: diff_role, chains: CHAINS };
-    strips.check(widths, t)?;
+    let strips = Strips { cell: "dfr_1", x0: X0, pitch: PITCH, role: diff_role, copy_role, chains: CHAINS };
+    let plan = strips.plan(widths, t)?;
+    let cols = &plan.cols;
+    let x = |k: Nm| cols.x(k);
+    let width = SITES * t.site.width + cols.added_width();
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
 
@@ -217,7 +238,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     template::draw(&mut cell, t, &l, width, &tie_cuts(&CROSSINGS.map(x), Some(x(17)), width));
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
-    let edges = strips.draw(&mut cell, t, l, circuit, widths)?;
+    let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
     let above_n = |row, k| edges.above_n(row, k);
 
     // Row-0 pads that the crossings start from: RESET_B (k13, k17).
@@ -226,11 +247,12 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     let front;
     {
         // ---------------- Row 0 ----------------
-        let mut c = Canvas::new(&mut cell, t, l, 0);
+        let mut c = Canvas::new(&mut cell, t, l, 0, cols);
         front = MasterFront::gates(&mut c, &edges);
         // k13: RESET_B, on its track to the crossing at k17; k15: n1.
         c.gate_with_pad(x(13), rb0);
-        c.gate_with_pad(x(15), C_N1);
+        // Pads below the PMOS however wide it is; the vias stay on the tracks.
+        c.gate_with_pad(x(15), C_N1.min(edges.below_p(0, 15)));
         // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
         c.poly_pad(x(17), rb0);
         front.wires(&mut c);
@@ -241,14 +263,14 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         // RESET_B pin: the k13 pad stretched down and a tab to the 6.24 um grid line, below
         // its Metal2 track.
         c.m1(x(13) - M1_VIA_W / 2, RB_PIN.0, x(13) + M1_VIA_W / 2, rb0);
-        let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345, RB_PIN.1);
+        let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345 + cols.shift(13), RB_PIN.1);
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
         MasterFront::pins(&mut c, &mut pins);
     }
     {
         // ---------------- Row 1 (mirrored) ----------------
-        let mut c = Canvas::new(&mut cell, t, l, 1);
+        let mut c = Canvas::new(&mut cell, t, l, 1, cols);
         for k in [6, 8, 10, 12, 16] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
@@ -260,8 +282,8 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         slave_clock_swap(&mut c, &edges);
         // k17: the RESET_B crossing's pad, on the track to k3.
         c.poly_pad(x(17), R1_RB_TRACK);
-        c.gate_with_pad(x(13), R1_N35);
-        c.gate_with_pad(x(15), R1_N35);
+        c.gate_with_pad(x(13), R1_N35.min(edges.below_p(1, 13)));
+        c.gate_with_pad(x(15), R1_N35.min(edges.below_p(1, 15)));
         for (k, y) in [
             (3, R1_RB_TRACK),
             (17, R1_RB_TRACK),
@@ -297,7 +319,19 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
 
     // Pin shapes on the pin layer and their labels, as the kit labels pins.
     draw_pins(&mut cell, l, &pins);
-    Ok(Drawn { cell, width, pins })
+    edges.expect_joined("dfr_1", &["MP_FB0"])?;
+    Ok(Drawn { cell, width, pins, fingers: plan.fingers() })
+}
+
+/// How a copy of a signal net that a fold adds is wired (nominal: FB0/FB1 fold right of the
+/// k12 rail and copy n1, TG2 folds past the slave strip's end and copies n3): a stub to the
+/// net's own track, which runs over the fold.
+fn copy_role(row: usize, mos: Mos, net: &str) -> Option<Diff> {
+    match (row, mos, net) {
+        (0, Mos::P, "n1") => Some(Diff::Stub(C_N1)),
+        (1, Mos::P, "n3") => Some(Diff::Stub(R1_N35)),
+        _ => None,
+    }
 }
 
 /// How each diffusion column is wired (see the floorplan at the top).

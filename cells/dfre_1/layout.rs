@@ -46,10 +46,6 @@ pub const SITES: Nm = 20;
 const X0: Nm = 480;
 const PITCH: Nm = 420;
 
-fn x(k: Nm) -> Nm {
-    X0 + PITCH * k
-}
-
 /// What differs between the cells drawn on this floorplan: skaff_dfre_1 (an enable mux whose TGb
 /// reloads the state n4) and skaff_sdfr_1 (a scan mux whose TGb passes D). The devices keep
 /// their names (MN_TGA ... ); the select inverter, its output and the mux's inputs are named here.
@@ -174,14 +170,16 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
 
 /// Draws a cell of this floorplan with the mux `v` (dfre_1's, or sdfr_1's from its layout.rs).
 pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
-    let width = SITES * t.site.width;
     let mut cell = Cell::new(name);
     let chains = chains(v);
-    let strips = Strips { cell: v.cell, x, role: diff_role, chains: &chains };
+    let strips = Strips { cell: v.cell, x0: X0, pitch: PITCH, role: diff_role, copy_role, chains: &chains };
+    let plan = strips.plan(widths, t)?;
+    let cols = &plan.cols;
+    let x = |k: Nm| cols.x(k);
+    let width = SITES * t.site.width + cols.added_width();
     // n4 crosses at k9 only where TGb reloads the state.
     let state = matches!(v.tgb, Tgb::State);
     let crossings: Vec<Nm> = CROSSINGS.into_iter().filter(|&k| k != N4_CROSSING || state).collect();
-    strips.check(widths, t)?;
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
 
@@ -193,17 +191,22 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
     template::draw(&mut cell, t, &l, width, &gaps);
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
-    let edges = strips.draw(&mut cell, t, l, circuit, widths)?;
+    let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
     let (above_n, below_p) = (|row, k| edges.above_n(row, k), |row, k| edges.below_p(row, k));
 
     // Row-0 pads that the crossings start from.
     let p11 = below_p(0, 11); // clkp, TG1's P gate
+    let below = |y: Nm| y - (CONT / 2 + POLY_ENC_CONT) - 180 - POLY_W / 2; // Gat.b 180
+    let jog = CLKN_JOG.min(below(p11)); // clkn: k13's P gate to TG1's N gate (k11)
+    let jumper = CLKP_JUMPER.min(below(jog)); // clkp: k11's P gate pad to FB0's N gate (k13)
+    let fb0 = edges.loose_fingers(0, Mos::P, "MP_FB0").first();
+    let r1_p11 = R1_CLKP_PAD.min(below_p(1, 11)); // clkp, TG3's P gate, below its PMOS however wide
     let n15 = above_n(0, 15); // n2, FB1's gate
     let rb0 = RB_TRACK.max(above_n(0, 17)); // RESET_B, NA1's gate and the k21 crossing
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     {
         // ---------------- Row 0 ----------------
-        let mut c = Canvas::new(&mut cell, t, l, 0);
+        let mut c = Canvas::new(&mut cell, t, l, 0, cols);
         // Straps joining N and P of the same net (den, D, m, n4, m, n1 in dfre_1).
         for k in [2, 4, 6, 8, 10, 12] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
@@ -232,18 +235,35 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         }
         // k11, k13: the clock swap. TG1's N gate (clkn, k11) rises to the jog from FB0's P gate
         // (k13); FB0's N gate (clkp) has a pad on the jumper from the pad of TG1's P gate.
-        c.poly_v(x(11), nb - GATE_ENDCAP, CLKN_JOG + POLY_W / 2);
-        c.poly(x(11) - POLY_W / 2, CLKN_JOG - POLY_W / 2, x(13) + POLY_W / 2, CLKN_JOG + POLY_W / 2);
+        // Under a wide TG1 PMOS (nominal) the jog and the jumper move down, each a pad's half,
+        // Gat.b and a line's half below the one above it.
+        c.poly_v(x(11), nb - GATE_ENDCAP, jog + POLY_W / 2);
+        c.poly(x(11) - POLY_W / 2, jog - POLY_W / 2, x(13) + POLY_W / 2, jog + POLY_W / 2);
         c.poly_pad(x(11), p11);
-        c.m1(x(11) - M1_VIA_W / 2, CLKP_JUMPER, x(11) + M1_VIA_W / 2, p11);
-        let n13 = CLKP_JUMPER.max(above_n(0, 13));
+        c.m1(x(11) - M1_VIA_W / 2, jumper, x(11) + M1_VIA_W / 2, p11);
+        let n13 = jumper.max(above_n(0, 13));
         c.poly_v(x(13), nb - GATE_ENDCAP, n13);
         c.poly_pad(x(13), n13);
+        // A fold of FB0/FB1 (nominal) leaves FB0's second P finger right of the k16 rail, beyond
+        // FB1's. It joins clkn on a Metal2 track from a pad low on TG1's clkn N gate (k11), its
+        // Metal1 square (M1.d) to clear the clkp Metal1 above it and the k10 strap beside it, to
+        // a pad above the NMOS at the finger (NA1's, whose Activ reaches back to k16).
+        if let Some(&(xf, inner)) = fb0 {
+            let y = above_n(0, 11);
+            let p = CONT / 2 + POLY_ENC_CONT;
+            c.poly(x(11) - p, y - p, x(11) + p, y + p);
+            c.cont(x(11), y);
+            c.m1(x(11) - 150, y - 150, x(11) + 150, y + 150);
+            c.via1(x(11), y);
+            c.finger_to_track(xf, inner, above_n(0, 17), y);
+            c.m2_track(y, x(11), xf);
+        }
         // k15: n2 gate, Metal1 up to its track. k17: RESET_B, on its track to the crossing at k21.
         c.gate_with_pad(x(15), n15);
         c.m1(x(15) - M1_VIA_W / 2, n15, x(15) + M1_VIA_W / 2, N2_TRACK + VIA / 2 + VIA_ENDCAP);
         c.gate_with_pad(x(17), rb0);
-        c.gate_with_pad(x(19), N1_TRACK);
+        // Pads below the PMOS however wide it is; the vias stay on the tracks.
+        c.gate_with_pad(x(19), N1_TRACK.min(below_p(0, 19)));
         c.poly_pad(x(21), rb0);
         // Vias onto the tracks.
         for (k, y) in [
@@ -251,8 +271,8 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
             (7, DE_LINE),
             (6, M_TRACK),
             (10, M_TRACK),
-            (11, CLKP_JUMPER),
-            (13, CLKP_JUMPER),
+            (11, jumper),
+            (13, jumper),
             (15, N2_TRACK),
             (12, N1_TRACK),
             (19, N1_TRACK),
@@ -263,17 +283,17 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         }
         c.m2_track(DE_LINE, x(5), x(7));
         c.m2_track(M_TRACK, x(6), x(10));
-        c.m2_track(CLKP_JUMPER, x(11), x(13));
+        c.m2_track(jumper, x(11), x(13));
         c.m2_track(N2_TRACK, x(15), x(20));
         c.m2_track(N1_TRACK, x(12), x(19));
         c.m2_track(rb0, x(17), x(21));
         // Pins. DE (SE): the k1 pad with a tab to the 0.48 um grid line over the rail column k0.
-        let de = Rect::new(X0 - M1_VIA_W / 2, DE_PIN - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, DE_PIN + M1_PAD_H / 2);
+        let de = Rect::new(x(0) - M1_VIA_W / 2, DE_PIN - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, DE_PIN + M1_PAD_H / 2);
         c.cell.rect(l.metal1, de);
         pins.entry(v.select.into()).or_default().push(de);
         // D (SI), TGa's input: the k4 strap with a tab to the 2.40 um grid line.
         let a = v.mux_nets[0];
-        let dtab = Rect::new(x(4) - M1_W / 2, D_TAB.0, 2400 + M1_VIA_W / 2, D_TAB.1);
+        let dtab = Rect::new(x(4) - M1_W / 2, D_TAB.0, 2400 + cols.shift(4) + M1_VIA_W / 2, D_TAB.1);
         c.cell.rect(l.metal1, dtab);
         pins.entry(a.into()).or_default().push(dtab);
         pins.entry(a.into()).or_default().push(Rect::new(x(4) - M1_W / 2, nb + CONT, x(4) + M1_W / 2, pt - CONT));
@@ -288,13 +308,13 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         }
         // RESET_B: the k17 pad stretched down and a tab to its grid line, below the track.
         c.m1(x(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, rb0);
-        let rb = Rect::new(x(17) - M1_VIA_W / 2, RB_PIN.0, RB_GRID + M1_VIA_W / 2, RB_PIN.1);
+        let rb = Rect::new(x(17) - M1_VIA_W / 2, RB_PIN.0, RB_GRID + cols.shift(17) + M1_VIA_W / 2, RB_PIN.1);
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
     }
     {
         // ---------------- Row 1 (mirrored) ----------------
-        let mut c = Canvas::new(&mut cell, t, l, 1);
+        let mut c = Canvas::new(&mut cell, t, l, 1, cols);
         // Straps (clkn, clkp, n5, n3, n2, n4, Q).
         for k in [0, 4, 10, 12, 14, 16, 20] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
@@ -313,8 +333,8 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.poly_v(x(11), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
         c.poly(x(11) - POLY_W / 2, R1_CLKN_JOG - POLY_W / 2, x(13) + POLY_W / 2, R1_CLKN_JOG + POLY_W / 2);
         c.poly_pad(x(11), R1_CLKN.max(above_n(1, 11)));
-        c.poly_pad(x(11), R1_CLKP_PAD);
-        c.m1(x(11) - M1_VIA_W / 2, R1_CLKP_PAD, x(11) + M1_VIA_W / 2, R1_CLKP);
+        c.poly_pad(x(11), r1_p11);
+        c.m1(x(11) - M1_VIA_W / 2, r1_p11, x(11) + M1_VIA_W / 2, R1_CLKP);
         let n13 = above_n(1, 13);
         c.poly_v(x(13), nb - GATE_ENDCAP, n13);
         c.poly_pad(x(13), n13);
@@ -324,8 +344,8 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.poly_pad(x(15), R1_N2_PAD);
         c.m1(x(14) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(15), R1_N2_PAD + M1_W / 2);
         // k17, k19: the n3 gates of SL and Q. k21: the RESET_B crossing's pad.
-        c.gate_with_pad(x(17), R1_N35);
-        c.gate_with_pad(x(19), R1_N35);
+        c.gate_with_pad(x(17), R1_N35.min(below_p(1, 17)));
+        c.gate_with_pad(x(19), R1_N35.min(below_p(1, 19)));
         c.poly_pad(x(21), R1_RB_TRACK);
         for (k, y) in [
             (0, R1_CLKN),
@@ -352,12 +372,12 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.m2_track(R1_N35, x(6), x(10));
         c.m2_track(R1_N35, x(12), x(19));
         // Pins. CLK: the pad widened to the 0.96 um grid line.
-        let clk = Rect::new(x(1) - M1_VIA_W / 2, c.y(CLK_PIN + M1_PAD_H / 2), 960 + M1_VIA_W / 2, c.y(CLK_PIN - M1_PAD_H / 2));
+        let clk = Rect::new(x(1) - M1_VIA_W / 2, c.y(CLK_PIN + M1_PAD_H / 2), 960 + cols.shift(1) + M1_VIA_W / 2, c.y(CLK_PIN - M1_PAD_H / 2));
         c.cell.rect(l.metal1, clk);
         pins.entry("CLK".into()).or_default().push(clk);
         // Q: the k20 strap with a tab to its grid line.
         pins.entry("Q".into()).or_default().push(Rect::new(x(20) - M1_W / 2, c.y(pt - CONT), x(20) + M1_W / 2, c.y(nb + CONT)));
-        let qtab = Rect::new(x(20) - M1_W / 2, c.y(Q_TAB.1), Q_GRID + M1_VIA_W / 2, c.y(Q_TAB.0));
+        let qtab = Rect::new(x(20) - M1_W / 2, c.y(Q_TAB.1), Q_GRID + cols.shift(20) + M1_VIA_W / 2, c.y(Q_TAB.0));
         c.cell.rect(l.metal1, qtab);
         pins.entry("Q".into()).or_default().push(qtab);
     }
@@ -366,8 +386,8 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
     let h = t.site.height;
     for (k, from, to) in [
         (9, N4_PAD, h - R1_N4),
-        (11, p11, h - R1_CLKP_PAD),
-        (13, CLKN_JOG - POLY_W / 2, h - R1_CLKN_JOG + POLY_W / 2),
+        (11, p11, h - r1_p11),
+        (13, jog - POLY_W / 2, h - R1_CLKN_JOG + POLY_W / 2),
         (15, n15, h - R1_N2_PAD),
         (21, rb0, h - R1_RB_TRACK),
     ] {
@@ -378,7 +398,19 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
     }
 
     draw_pins(&mut cell, l, &pins);
-    Ok(Drawn { cell, width, pins })
+    edges.expect_joined(v.cell, &["MP_FB0"])?;
+    Ok(Drawn { cell, width, pins, fingers: plan.fingers() })
+}
+
+/// How a copy of a signal net that a fold adds is wired (nominal: FB0/FB1 fold right of the
+/// k16 rail and copy n1, TG2 folds past the slave strip's end and copies n3): a stub to the
+/// net's own track, which runs over the fold.
+fn copy_role(row: usize, mos: Mos, net: &str) -> Option<Diff> {
+    match (row, mos, net) {
+        (0, Mos::P, "n1") => Some(Diff::Stub(N1_TRACK)),
+        (1, Mos::P, "n3") => Some(Diff::Stub(R1_N35)),
+        _ => None,
+    }
 }
 
 /// How each diffusion column is wired (see the floorplan at the top).

@@ -27,7 +27,7 @@
 //! inverter, the one gate more, takes k21 (its VDD shares k20 with NBS1) and its output k22,
 //! whose Activ ends 210 nm (Act.b) from the right edge.
 
-use crate::cells::dfr_1::layout::{slave_clock_swap, x, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, R1_CLKP_TRACK};
+use crate::cells::dfr_1::layout::{slave_clock_swap, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
 use crate::error::Result;
 use crate::layout::canvas::*;
 use crate::layout::template::{self, Layers, Template};
@@ -74,6 +74,7 @@ const CHAINS: &[Chain] = &[
 // Row 0 (row-local y): the front's tracks are dfr_1's (n2 on D_N2, n1 on C_N1).
 const RB_PIN: (Nm, Nm) = (1000, 1450); // RESET_B pin: NA1's pad stretched down, a tab below the n2 track
 const RB_GRID: Nm = 7200; // the grid line the RESET_B tab reaches
+const NA1_RB: Nm = 1600; // RESET_B to NA1's second finger, where a fold puts it (nominal)
 // Row 1.
 const R1_SN: Nm = 1100; // sn: the inverter's output (k22) to the pads of k19 and k13
 const R1_N5: Nm = 1520; // n5: the AOI's output (N k14, P k16) to TG3 (k6)
@@ -86,22 +87,24 @@ const Q_ACCESS: (Nm, Nm) = (1450, 1900); // Q strap (k0) widened where a router'
 const CROSSINGS: [Nm; 6] = [7, 9, 11, 13, 17, 19];
 
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
-    let width = SITES * t.site.width;
     let mut cell = Cell::new(name);
-    let strips = Strips { cell: "dfrs_1", x, role: diff_role, chains: CHAINS };
-    strips.check(widths, t)?;
+    let strips = Strips { cell: "dfrs_1", x0: X0, pitch: PITCH, role: diff_role, copy_role, chains: CHAINS };
+    let plan = strips.plan(widths, t)?;
+    let cols = &plan.cols;
+    let x = |k: Nm| cols.x(k);
+    let width = SITES * t.site.width + cols.added_width();
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
 
     template::draw(&mut cell, t, &l, width, &tie_cuts(&CROSSINGS.map(x), None, width));
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
-    let edges = strips.draw(&mut cell, t, l, circuit, widths)?;
+    let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     let front;
     {
         // ---------------- Row 0 ----------------
-        let mut c = Canvas::new(&mut cell, t, l, 0);
+        let mut c = Canvas::new(&mut cell, t, l, 0, cols);
         front = MasterFront::gates(&mut c, &edges);
         // k13 and k19: sn gates (k19 PMOS only), fed from row 1 through their crossings.
         c.poly_v(x(13), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
@@ -115,21 +118,38 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.via1(x(15), C_N1);
         // RESET_B pin: the pad stretched down and a tab to its grid line, below the n2 track.
         c.m1(x(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, rb);
-        let rbtab = Rect::new(RB_GRID - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, RB_PIN.1);
+        let rbtab = Rect::new(RB_GRID + cols.shift(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, RB_PIN.1);
         c.cell.rect(l.metal1, rbtab);
         pins.entry("RESET_B".into()).or_default().push(rbtab);
         MasterFront::pins(&mut c, &mut pins);
+        // Nominal folds. NA1/NAS1 past the strip's end: the n2 track on to n2's copy, and NA1's
+        // second finger on a RESET_B track from its pad at k17. NAS0/NA0 left of the k12 rail's
+        // copy: NA0's second finger to the n1 track above it.
+        if plan.folded("MP_NA1") {
+            c.m2_track(D_N2, x(16), cols.inserted_x(20, 4));
+        }
+        for &(xf, inner) in edges.loose_fingers(0, Mos::P, "MP_NA1") {
+            // Above the RESET_B pin's tab, clear of a router's via on it (M2.b).
+            c.m1(x(17) - M1_VIA_W / 2, rb, x(17) + M1_VIA_W / 2, NA1_RB + VIA / 2 + VIA_ENDCAP);
+            c.via1(x(17), NA1_RB);
+            c.finger_to_track(xf, inner, NA1_RB, NA1_RB);
+            c.m2_track(NA1_RB, x(17), xf);
+        }
+        for &(xf, inner) in edges.loose_fingers(0, Mos::P, "MP_NA0") {
+            c.finger_to_track(xf, inner, inner - 140 - CONT / 2, C_N1);
+        }
     }
     {
         // ---------------- Row 1 (mirrored) ----------------
-        let mut c = Canvas::new(&mut cell, t, l, 1);
+        let mut c = Canvas::new(&mut cell, t, l, 1, cols);
         // Straps: Q, n4, n5, n3, n2, sn.
         for k in [0, 4, 6, 8, 10, 22] {
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
         // k1, k3: the n3 gates of Q and SL.
-        c.gate_with_pad(x(1), R1_N3);
-        c.gate_with_pad(x(3), R1_N3);
+        // Pads below the PMOS however wide it is; the vias stay on the n3 track.
+        c.gate_with_pad(x(1), R1_N3.min(edges.below_p(1, 1)));
+        c.gate_with_pad(x(3), R1_N3.min(edges.below_p(1, 3)));
         slave_clock_swap(&mut c, &edges);
         // The AOI: k13 sn and k15 n4 with pads; k17 RESET_B (no pad: its pin is row 0's);
         // k19 sn, PMOS only, its poly down to a pad on the sn track.
@@ -155,18 +175,33 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         ] {
             c.via1(x(k), y);
         }
-        c.m2_track(R1_N3, x(1), x(8));
+        // Nominal folds carry n3 and n5 past their tracks' ends: TG2's copy of n3 after k10,
+        // NB1/NBS1's copy of n5 right of the k20 rail.
+        let n3_end = if plan.folded("MP_TG2") { cols.inserted_x(10, 2) } else { x(8) };
+        let n5_end = if plan.folded("MP_NB1") { cols.inserted_x(20, 4) } else { x(16) };
+        c.m2_track(R1_N3, x(1), n3_end);
         c.m2_track(R1_CLKP_TRACK, x(7), x(9));
         c.m2_track(R1_N4, x(4), x(15));
-        c.m2_track(R1_N5, x(6), x(16));
+        c.m2_track(R1_N5, x(6), n5_end);
         c.m2_track(R1_SN, x(13), x(22));
+        // NB0's second finger (before the strip's start) to the n4 track over it; NB1's (right of
+        // the k20 rail) on a RESET_B track from a pad on the k17 line, which has none in this row.
+        for &(xf, inner) in edges.loose_fingers(1, Mos::P, "MP_NB0") {
+            c.finger_to_track(xf, inner, inner - 140 - CONT / 2, R1_N4);
+        }
+        for &(xf, inner) in edges.loose_fingers(1, Mos::P, "MP_NB1") {
+            c.poly_pad(x(17), R1_N4);
+            c.via1(x(17), R1_N4);
+            c.finger_to_track(xf, inner, inner - 140 - CONT / 2, R1_N4);
+            c.m2_track(R1_N4, x(17), xf);
+        }
         // Pins. Q: the k0 strap, widened where a router's Via1 lands on the 0.48 um grid line.
         pins.entry("Q".into()).or_default().push(Rect::new(x(0) - M1_W / 2, c.y(pt - CONT), x(0) + M1_W / 2, c.y(nb + CONT)));
         let qa = Rect::new(x(0) - M1_VIA_W / 2, c.y(Q_ACCESS.1), x(0) + M1_VIA_W / 2, c.y(Q_ACCESS.0));
         c.cell.rect(l.metal1, qa);
         pins.entry("Q".into()).or_default().push(qa);
         // SET_B: the k21 pad widened to its grid line.
-        let setb = Rect::new(SET_B_GRID - M1_VIA_W / 2, c.y(SET_B_Y + M1_PAD_H / 2), x(21) + M1_VIA_W / 2, c.y(SET_B_Y - M1_PAD_H / 2));
+        let setb = Rect::new(SET_B_GRID + cols.shift(21) - M1_VIA_W / 2, c.y(SET_B_Y + M1_PAD_H / 2), x(21) + M1_VIA_W / 2, c.y(SET_B_Y - M1_PAD_H / 2));
         c.cell.rect(l.metal1, setb);
         pins.entry("SET_B".into()).or_default().push(setb);
     }
@@ -179,7 +214,23 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     }
 
     draw_pins(&mut cell, l, &pins);
-    Ok(Drawn { cell, width, pins })
+    edges.expect_joined("dfrs_1", &["MP_FB0", "MP_NA0", "MP_NA1", "MP_NB0", "MP_NB1"])?;
+    Ok(Drawn { cell, width, pins, fingers: plan.fingers() })
+}
+
+/// How a copy of a signal net that a fold adds is wired (nominal): a stub to the net's own
+/// track, which runs over the copy or is drawn on to it. Row 0: FB0/FB1 right of the k12 rail
+/// copy n1, NAS0/NA0 left of its copy and NA1/NAS1 past the strip's end copy n2; row 1: TG2 past
+/// its strip's end copies n3, NBS0/NB0 before the strip's start and NB1/NBS1 right of the k20
+/// rail copy n5.
+fn copy_role(row: usize, mos: Mos, net: &str) -> Option<Diff> {
+    match (row, mos, net) {
+        (0, Mos::P, "n1") => Some(Diff::Stub(C_N1)),
+        (0, Mos::P, "n2") => Some(Diff::Stub(D_N2)),
+        (1, Mos::P, "n3") => Some(Diff::Stub(R1_N3)),
+        (1, Mos::P, "n5") => Some(Diff::Stub(R1_N5)),
+        _ => None,
+    }
 }
 
 /// How each diffusion column is wired (see the floorplan at the top).

@@ -286,7 +286,8 @@ fn cmd_size(args: &SizeArgs) -> Result<()> {
     let measures = skaff::sizing::measure(&spec, &kit, &sizing, &dir.join("measure"))?;
     print!("{}", sizing.table(&measures));
     if let Some(path) = &args.cdl {
-        let text = skaff::views::cdl::write_cdl(&spec, &circuit, &sizing);
+        let t = skaff::layout::template::Template::load()?;
+        let text = skaff::views::cdl::write_cdl(&spec, &circuit, &sizing, &t);
         skaff::views::write_atomic(path, &text)?;
         println!("wrote {}", path.display());
     }
@@ -351,7 +352,7 @@ fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
     spec.corner(corner)?;
     spec.profile(profile)?;
     let kit = skaff::kit::Kit::find(&spec)?;
-    let root = skaff::spec::repo_root().join("build/characterization");
+    let root = skaff::views::characterization_root(profile);
     let netlist = if args.schematic {
         skaff::characterization::netlist_source::sized_schematic(&spec, &kit, cell, profile, &root.join(cell))?
     } else {

@@ -532,7 +532,7 @@ pub fn setup_hold_draws(spec: &Spec, kit: &Kit, cell: &str, profile: &str, ex: &
     let checks: Vec<Check> = kinds.iter().map(|&(setup, to)| if setup { Check::Setup { pin: pin.clone(), to } } else { Check::Hold { pin: pin.clone(), to } }).collect();
     let (rel, con) = SPREAD_POINT;
     let draws = Draws { models: &corner.models, seeds, checks: &checks, point: SPREAD_POINT, hints: committed.as_ref().map(|_| &hint as characterization::search::Hints) };
-    let netlist = CellNetlist { path: ex.spice.clone(), subckt: ex.cell.clone(), pins: ex.pins.clone(), origin: "extracted, as the Monte Carlo runs".into() };
+    let netlist = CellNetlist { path: ex.spice.clone(), subckt: ex.cell.clone(), pins: ex.pins.clone(), origin: "extracted, as the Monte Carlo runs".into(), width_nm: None };
     let found = characterization::constraints_under_draws(spec, kit, &function, &netlist, &lib_corner, &draws, workers, dir)?;
     let spread_checks = checks
         .iter()

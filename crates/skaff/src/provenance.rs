@@ -31,15 +31,18 @@ use std::path::{Path, PathBuf};
 pub const WORD: &str = "provenance";
 
 /// The code that writes a Liberty corner: the characterizer, its ngspice session, the benches
-/// and the Liberty writer, the function statement and what it means (ff.rs), and the cell's
-/// layout source (its area). `{cell}` is the cell's folder. A folder counts every .rs under it.
+/// and the Liberty writer, the function statement and what it means (ff.rs), and what draws the
+/// cell (its area: the strips and folds of layout/, and every layout source the cell is drawn
+/// from, `{layout}`: crate::cells::layout_sources). `{cell}` is the cell's folder. A folder
+/// counts every .rs under it.
 const CODE_LIBERTY: &[&str] = &[
     "crates/skaff/src/characterization/",
     "crates/skaff/src/spice/",
     "crates/skaff/src/views/liberty.rs",
     "crates/skaff/src/ff.rs",
+    "crates/skaff/src/layout/",
     "cells/{cell}/function.rs",
-    "cells/{cell}/layout.rs",
+    "{layout}",
 ];
 
 /// The Verilog model: the Liberty's code (it takes its delays from the home corner's
@@ -115,13 +118,21 @@ impl Subject {
         }
     }
 
-    fn code(&self) -> Vec<String> {
+    fn code(&self) -> Result<Vec<String>> {
         let sets: Vec<&[&str]> = match self.view {
             View::Liberty(_) => vec![CODE_LIBERTY],
             View::Verilog => vec![CODE_LIBERTY, CODE_VERILOG],
             View::Report => vec![CODE_REPORT, CODE_LIBERTY],
         };
-        sets.concat().iter().map(|p| p.replace("{cell}", &self.cell)).collect()
+        let mut files = Vec::new();
+        for p in sets.concat() {
+            if p == "{layout}" {
+                files.extend(crate::cells::layout_sources(&self.cell)?);
+            } else {
+                files.push(p.replace("{cell}", &self.cell));
+            }
+        }
+        Ok(files)
     }
 
     /// The corners whose spec entries the file depends on.
@@ -370,7 +381,7 @@ pub fn inputs(src: &Sources, subject: &Subject) -> Result<BTreeMap<String, Strin
     d.insert("netlist".to_string(), digest(src.netlist.as_bytes()));
     let cdl = src.root.join("cells").join(&subject.cell).join(&subject.profile).join(format!("{}.cdl", src.spec.cell_name(&subject.cell)));
     d.insert("cdl".into(), digest(&read_bytes(&cdl)?));
-    d.insert("code".into(), code_digest(src.root, &subject.code())?);
+    d.insert("code".into(), code_digest(src.root, &subject.code()?)?);
     let kind = u8::from(subject.view == View::Report);
     let memo = src.models_memo.and_then(|m| m.borrow().get(&kind).cloned());
     let models = match memo {

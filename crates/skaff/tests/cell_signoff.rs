@@ -1,4 +1,5 @@
-//! Cell sign-off of every cell of the library (sensor-0v3), each through every gate: the kit's DRC (full rule set, --no_density),
+//! Cell sign-off of every cell of the library in every profile it is built for (its views in
+//! cells/<cell>/<profile>/: sensor-0v3, nominal), each through every gate: the kit's DRC (full rule set, --no_density),
 //! the abutment array, the kit's LVS against the CDL of the sizing model, the sizing audit
 //! on the devices that LVS extracts from the GDS (its plants drawn and LVS'd against a CDL of the
 //! planted widths, so that LVS matches and only the audit fails), the XOR against every kit cell, the LEF
@@ -83,29 +84,48 @@ fn layers() -> skaff::layout::template::Layers {
     skaff::layout::template::Layers::load().unwrap()
 }
 
-/// One cell of the library, sized and drawn once, for the gates every cell must pass (the
-/// planted cases run on dfr_1, the fixture above).
+/// One cell of the library in one profile, sized and drawn once, for the gates every cell must
+/// pass (the planted cases run on dfr_1 in sensor-0v3, the fixture above).
 struct CellUnderTest {
     cell: &'static str,
+    profile: String,
+    /// The cell and profile, as `skaff_dfr_1.nominal`: its folders and library placements.
+    label: String,
     top: String,
     sizing: Sizing,
     gds: PathBuf,
     cdl: PathBuf,
 }
 
+/// Every cell with every profile it is built for: its committed CDL in cells/<cell>/<profile>/
+/// (FIGURES.md lists each profile that is not built, tests/spec.rs).
+fn built(spec: &Spec) -> Vec<(&'static str, String)> {
+    let mut v = Vec::new();
+    for &cell in skaff::cells::CELLS {
+        for profile in spec.profiles.keys() {
+            if skaff::views::view_dir(cell, profile).join(format!("{}.cdl", spec.cell_name(cell))).is_file() {
+                v.push((cell, profile.clone()));
+            }
+        }
+    }
+    v
+}
+
 fn every_cell() -> Option<&'static [CellUnderTest]> {
     static C: OnceLock<Option<Vec<CellUnderTest>>> = OnceLock::new();
     C.get_or_init(|| {
         let f = fixture()?;
-        let cells = skaff::cells::CELLS
-            .iter()
-            .map(|&cell| {
-                let sizing = sizing::size(&f.spec, &f.kit, cell, PROFILE, &dir("every").join(cell).join("size")).expect("size");
-                let drawn = layout::draw_cell(&f.spec, &f.kit, cell, PROFILE, &dir("every").join(cell).join("draw")).expect("draw");
-                let gds = layout::write_gds(&f.spec, &drawn, &dir("every").join(cell).join("gds")).expect("write gds");
+        let cells = built(&f.spec)
+            .into_iter()
+            .map(|(cell, profile)| {
                 let top = f.spec.cell_name(cell);
-                let cdl = skaff::views::view_dir(cell, PROFILE).join(format!("{top}.cdl"));
-                CellUnderTest { cell, top, sizing, gds, cdl }
+                let label = format!("{top}.{profile}");
+                let d = dir("every").join(&label);
+                let sizing = sizing::size(&f.spec, &f.kit, cell, &profile, &d.join("size")).expect("size");
+                let drawn = layout::draw_cell(&f.spec, &f.kit, cell, &profile, &d.join("draw")).expect("draw");
+                let gds = layout::write_gds(&f.spec, &drawn, &d.join("gds")).expect("write gds");
+                let cdl = skaff::views::view_dir(cell, &profile).join(format!("{top}.cdl"));
+                CellUnderTest { cell, profile, label, top, sizing, gds, cdl }
             })
             .collect();
         Some(cells)
@@ -116,7 +136,7 @@ fn every_cell() -> Option<&'static [CellUnderTest]> {
 /// Runs `gate` on every cell and fails naming each cell whose gate failed.
 fn on_every_cell(gate: impl Fn(&Fixture, &CellUnderTest) -> Result<(), String>) {
     let (Some(f), Some(cells)) = (fixture(), every_cell()) else { return };
-    let failed: Vec<String> = cells.iter().filter_map(|c| gate(f, c).err().map(|e| format!("{}: {e}", c.top))).collect();
+    let failed: Vec<String> = cells.iter().filter_map(|c| gate(f, c).err().map(|e| format!("{}: {e}", c.label))).collect();
     assert!(failed.is_empty(), "{}", failed.join("\n"));
 }
 
@@ -146,17 +166,17 @@ struct Library {
 }
 
 fn alone(c: &CellUnderTest) -> String {
-    format!("{}/alone", c.top)
+    format!("{}/alone", c.label)
 }
 fn abutment(c: &CellUnderTest) -> String {
-    format!("{}/abutment", c.top)
+    format!("{}/abutment", c.label)
 }
 fn grid(c: &CellUnderTest) -> String {
-    format!("{}/grid", c.top)
+    format!("{}/grid", c.label)
 }
-const PLANT_UNDER: &str = "skaff_dfr_1/alone/planted-M1.b-5nm-under";
-const PLANT_AT: &str = "skaff_dfr_1/alone/planted-M1.b-at";
-const PLANT_GAP: &str = "skaff_dfr_1/abutment/planted-5nm-gap";
+const PLANT_UNDER: &str = "skaff_dfr_1.sensor-0v3/alone/planted-M1.b-5nm-under";
+const PLANT_AT: &str = "skaff_dfr_1.sensor-0v3/alone/planted-M1.b-at";
+const PLANT_GAP: &str = "skaff_dfr_1.sensor-0v3/abutment/planted-5nm-gap";
 
 fn library() -> Option<&'static Library> {
     static L: OnceLock<Option<Library>> = OnceLock::new();
@@ -167,8 +187,8 @@ fn library() -> Option<&'static Library> {
         let mut placements = Vec::new();
         let mut grids = Vec::new();
         for c in cells {
-            let arr = ko::abutment_array(&f.kit, &c.gds, &c.top, &dir("abut").join(c.cell).join("abut.gds"), 0).unwrap();
-            let g = ko::grid_array(&f.kit, &t, &c.gds, &c.top, &c.cdl, &dir("grid").join(c.cell)).unwrap();
+            let arr = ko::abutment_array(&f.kit, &c.gds, &c.top, &dir("abut").join(&c.label).join("abut.gds"), 0).unwrap();
+            let g = ko::grid_array(&f.kit, &t, &c.gds, &c.top, &c.cdl, &dir("grid").join(&c.label)).unwrap();
             placements.push(place(alone(c), &c.gds, &c.top));
             placements.push(place(abutment(c), &arr.gds, "skaff_abut"));
             placements.push(place(grid(c), &g.gds, &g.top));
@@ -235,7 +255,7 @@ fn library_drc_names_only_the_placement_with_a_fault() {
     // Planted: the library with dfr_1 alone swapped for its copy with Metal1 5 nm under M1.b;
     // every other placement clean. The judgement must fail naming that placement only.
     let mut set: Vec<String> = [names(alone), names(abutment), names(grid)].concat();
-    let i = set.iter().position(|n| n == "skaff_dfr_1/alone").expect("dfr_1 alone in the library");
+    let i = set.iter().position(|n| n == "skaff_dfr_1.sensor-0v3/alone").expect("dfr_1 alone in the library");
     set[i] = PLANT_UNDER.into();
     let set: Vec<&str> = set.iter().map(String::as_str).collect();
     let e = lib.drc.judge(&set).expect_err("a library with a fault in one placement passed");
@@ -265,7 +285,7 @@ fn abutment_array_is_clean_and_a_gap_is_caught() {
 #[test]
 fn lvs_matches_the_sizing_model_cdl_and_the_audit_passes() {
     on_every_cell(|f, c| {
-        let r = ko::lvs(&f.kit, &c.gds, &c.cdl, &c.top, &dir("lvs").join(c.cell)).unwrap();
+        let r = ko::lvs(&f.kit, &c.gds, &c.cdl, &c.top, &dir("lvs").join(&c.label)).unwrap();
         if !r.matched {
             return Err(format!("LVS: {}", r.report));
         }
@@ -285,7 +305,7 @@ fn lvs_catches_every_input_pin_cut_from_its_devices() {
         let circuit = skaff::cells::circuit(c.cell).unwrap();
         let mut passed = Vec::new();
         for pin in &circuit.inputs {
-            let mut d = layout::draw_cell(&f.spec, &f.kit, c.cell, PROFILE, &dir("every").join(c.cell).join("draw")).unwrap();
+            let mut d = layout::draw_cell(&f.spec, &f.kit, c.cell, &c.profile, &dir("every").join(&c.label).join("draw")).unwrap();
             // The pin's Metal1 island: every Metal1 shape joined to its pin shapes.
             let m1 = d.cell.layer_rects(layers().metal1);
             let mut island = d.pins[pin].clone();
@@ -299,10 +319,10 @@ fn lvs_catches_every_input_pin_cut_from_its_devices() {
                 v.retain(|r| !island.iter().any(|s| s.overlaps(r)));
                 removed += before - v.len();
             }
-            assert!(removed > 0, "{}: no contact or via under pin {pin}", c.top);
-            let gds = layout::write_gds(&f.spec, &d, &dir("lvs_cut").join(c.cell).join(pin)).unwrap();
-            let r = ko::lvs(&f.kit, &gds, &c.cdl, &c.top, &dir("lvs_cut").join(c.cell).join(pin)).unwrap();
-            println!("{} with {pin} cut: {}", c.top, if r.matched { "match" } else { "mismatch" });
+            assert!(removed > 0, "{}: no contact or via under pin {pin}", c.label);
+            let gds = layout::write_gds(&f.spec, &d, &dir("lvs_cut").join(&c.label).join(pin)).unwrap();
+            let r = ko::lvs(&f.kit, &gds, &c.cdl, &c.top, &dir("lvs_cut").join(&c.label).join(pin)).unwrap();
+            println!("{} with {pin} cut: {}", c.label, if r.matched { "match" } else { "mismatch" });
             if r.matched {
                 passed.push(pin.clone());
             }
@@ -349,7 +369,7 @@ fn drawn_with_matching_lvs(f: &Fixture, name: &str, widths: &BTreeMap<String, f6
     }
     let circuit = skaff::cells::circuit(CELL).unwrap();
     let cdl_path = dir(name).join(format!("{}_planted.cdl", top(f)));
-    skaff::views::write_atomic(&cdl_path, &skaff::views::cdl::write_cdl(&f.spec, &circuit, &planted)).unwrap();
+    skaff::views::write_atomic(&cdl_path, &skaff::views::cdl::write_cdl(&f.spec, &circuit, &planted, &skaff::layout::template::Template::load().unwrap())).unwrap();
     let r = ko::lvs(&f.kit, &gds, &cdl_path, &top(f), &dir(name)).unwrap();
     assert!(r.matched, "{name}: LVS against the CDL of the planted widths ({}) must match: {}", cdl_path.display(), r.report);
     assert_eq!(r.devices.len(), widths.len(), "{name}: devices paired by LVS");
@@ -459,14 +479,49 @@ fn lef_check(kit: &Kit, lef: &Path, gds: &Path, top: &str) -> (bool, String) {
     (out.status.success(), s)
 }
 
+/// The ng of each M line of a CDL (the kit's count of fingers), by device.
+fn cdl_fingers(cdl: &str) -> BTreeMap<String, usize> {
+    cdl.lines()
+        .filter(|l| l.starts_with('M'))
+        .map(|l| {
+            let ng = l.split_whitespace().find_map(|w| w.strip_prefix("ng=")).unwrap_or_else(|| panic!("CDL line without ng: {l}"));
+            (l.split_whitespace().next().unwrap().to_string(), ng.parse().unwrap_or_else(|_| panic!("CDL ng '{ng}': {l}")))
+        })
+        .collect()
+}
+
+/// Each device's ng in the committed CDL is the number of fingers its layout draws (a nominal
+/// PMOS of 1.37 um is folded in two); a CDL with one ng changed is caught.
+#[test]
+fn cdl_fingers_are_the_drawn_fingers() {
+    on_every_cell(|f, c| {
+        let widths: BTreeMap<String, f64> = c.sizing.widths().into_iter().collect();
+        let circuit = skaff::cells::circuit(c.cell).unwrap();
+        let drawn = layout::draw_with_widths(&f.spec, c.cell, &circuit, &widths).map_err(|e| e.to_string())?;
+        let cdl = cdl_fingers(&std::fs::read_to_string(&c.cdl).unwrap());
+        let want: BTreeMap<String, usize> = drawn.fingers.clone();
+        if cdl != want {
+            return Err(format!("CDL ng {cdl:?}, drawn fingers {want:?}"));
+        }
+        // Planted: the first device's ng one more.
+        let mut planted = cdl.clone();
+        *planted.values_mut().next().unwrap() += 1;
+        if planted == want {
+            return Err("a CDL with one ng changed passed".into());
+        }
+        println!("{}: fingers {:?}", c.label, want.iter().filter(|&(_, &n)| n > 1).collect::<Vec<_>>());
+        Ok(())
+    });
+}
+
 #[test]
 fn lef_is_regenerated_equal_and_matches_the_gds() {
     on_every_cell(|f, c| {
-        let out = dir("views").join(c.cell);
-        skaff::views::write_layout_views(&f.spec, &f.kit, c.cell, PROFILE, &out).unwrap();
+        let out = dir("views").join(&c.label);
+        skaff::views::write_layout_views(&f.spec, &f.kit, c.cell, &c.profile, &out).unwrap();
         for ext in ["lef", "cdl"] {
             let fresh = std::fs::read_to_string(out.join(format!("{}.{ext}", c.top))).unwrap();
-            let committed = std::fs::read_to_string(skaff::views::view_dir(c.cell, PROFILE).join(format!("{}.{ext}", c.top))).unwrap();
+            let committed = std::fs::read_to_string(skaff::views::view_dir(c.cell, &c.profile).join(format!("{}.{ext}", c.top))).unwrap();
             if fresh != committed {
                 return Err(format!("regenerated {ext} differs from the committed one: run skaff views"));
             }
@@ -551,10 +606,10 @@ fn grid_band_holds_on_every_drawn_cell() {
     let Some(f) = fixture() else { return };
     let (t, l, rules) = (Template::load().unwrap(), layers(), f.kit.drc_rules().unwrap());
     let mut bad = Vec::new();
-    for cell in skaff::cells::CELLS {
-        let d = layout::draw_cell(&f.spec, &f.kit, cell, PROFILE, &dir("band").join(cell)).expect("draw");
+    for (cell, profile) in built(&f.spec) {
+        let d = layout::draw_cell(&f.spec, &f.kit, cell, &profile, &dir("band").join(cell).join(&profile)).expect("draw");
         for v in grid_band::check(&t, &l, &rules, &d.cell).unwrap() {
-            bad.push(format!("{}: {v}", d.cell.name));
+            bad.push(format!("{} ({profile}): {v}", d.cell.name));
         }
     }
     assert!(bad.is_empty(), "shapes where the power grid's via stacks land (they short to the rail):\n{}", bad.join("\n"));
@@ -586,12 +641,12 @@ fn every_pin_has_an_access_point_on_the_grid() {
     let Some(f) = fixture() else { return };
     let rules = f.kit.drc_rules().unwrap();
     let mut bad = Vec::new();
-    for cell in skaff::cells::CELLS {
-        let d = layout::draw_cell(&f.spec, &f.kit, cell, PROFILE, &dir("access").join(cell)).expect("draw");
+    for (cell, profile) in built(&f.spec) {
+        let d = layout::draw_cell(&f.spec, &f.kit, cell, &profile, &dir("access").join(cell).join(&profile)).expect("draw");
         for (pin, at) in pin_access::access_points(&d, &layers(), &rules, pin_grid(f)).unwrap() {
             match at {
-                Some((x, y)) => println!("{} {pin}: Via1 at ({x}, {y})", d.cell.name),
-                None => bad.push(format!("{} {pin}", d.cell.name)),
+                Some((x, y)) => println!("{} ({profile}) {pin}: Via1 at ({x}, {y})", d.cell.name),
+                None => bad.push(format!("{} ({profile}) {pin}", d.cell.name)),
             }
         }
     }
@@ -665,9 +720,9 @@ fn lef_obs_covers_every_layer_above_metal1() {
 fn grid_array_passes_the_kit_drc_and_lvs() {
     let Some(lib) = library() else { return };
     on_every_cell(|f, c| {
-        let i = every_cell().unwrap().iter().position(|x| x.cell == c.cell).unwrap();
+        let i = every_cell().unwrap().iter().position(|x| x.label == c.label).unwrap();
         let g = &lib.grids[i];
-        let lvs = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_lvs").join(c.cell)).unwrap();
+        let lvs = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_lvs").join(&c.label)).unwrap();
         if !lvs.matched {
             return Err(format!("grid LVS: the power grid's via stacks join cell nets to a rail ('lvs joined'):\n{}", lvs.report));
         }

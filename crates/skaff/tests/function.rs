@@ -238,7 +238,7 @@ fn sdfr_1_with_d_and_se_swapped_matches_lvs_and_fails_the_function_check() {
     assert_ne!(circuit, skaff::cells::circuit(cell).unwrap());
     let sizing = skaff::sizing::size(&spec, &kit, cell, PROFILE, &dir.join("sizing")).unwrap();
     let cdl = dir.join(format!("{top}_d_se_swapped.cdl"));
-    skaff::views::write_atomic(&cdl, &skaff::views::cdl::write_cdl(&spec, &circuit, &sizing)).unwrap();
+    skaff::views::write_atomic(&cdl, &skaff::views::cdl::write_cdl(&spec, &circuit, &sizing, &skaff::layout::template::Template::load().unwrap())).unwrap();
     // The layout with the labels of D and SE exchanged.
     let mut drawn = skaff::layout::draw_cell(&spec, &kit, cell, PROFILE, &dir.join("sizing")).unwrap();
     let l = skaff::layout::template::Layers::load().unwrap();

@@ -324,6 +324,55 @@ fn liberty_axes_and_limits_equal_the_spec() {
     }
 }
 
+/// The MACRO's SIZE (width, height in um) of a LEF (the SITE's SIZE comes first and is skipped).
+fn lef_macro_size(lef: &str) -> (f64, f64) {
+    let body = &lef[lef.find("MACRO ").expect("LEF without MACRO")..];
+    let line = body.lines().find(|l| l.trim_start().starts_with("SIZE ")).expect("MACRO without SIZE");
+    let w: Vec<&str> = line.split_whitespace().collect();
+    (w[1].parse().expect("SIZE width"), w[3].parse().expect("SIZE height"))
+}
+
+/// Whether a Liberty's cell area is the LEF's width x height (to 1e-4 um^2, the writer's digits).
+fn area_is_the_lefs(lib: &Group, lef: (f64, f64)) -> bool {
+    cell(lib).attr_f64("area").is_some_and(|a| (a - lef.0 * lef.1).abs() < 1e-4)
+}
+
+/// Every committed Liberty of every profile a cell is built for (nominal too): its units, axes
+/// and limits are the spec's, and its area is the committed LEF's (a fold widens a nominal cell
+/// past its floorplan's sites). Planted: the area of the floorplan's sites for a folded cell.
+#[test]
+fn every_profiles_liberty_has_the_specs_axes_and_its_lefs_area() {
+    let spec = spec();
+    let mut checked = 0;
+    for c in CELLS {
+        for profile in spec.profiles.keys() {
+            let dir = skaff::views::view_dir(c, profile);
+            let name = spec.cell_name(c);
+            let Ok(lef) = std::fs::read_to_string(dir.join(format!("{name}.lef"))) else { continue };
+            let size = lef_macro_size(&lef);
+            for corner in skaff::views::liberty_corners(&spec, profile).unwrap() {
+                let path = dir.join(liberty::liberty_file(&name, &corner));
+                let Ok(text) = std::fs::read_to_string(&path) else { continue };
+                let lib = liberty::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+                let miss = spec_misses(&spec, &lib, &corner);
+                assert!(miss.is_empty(), "{}: {}", path.display(), miss.join("\n"));
+                assert!(area_is_the_lefs(&lib, size), "{}: area {:?}, LEF {} x {} um", path.display(), cell(&lib).attr("area"), size.0, size.1);
+                checked += 1;
+            }
+        }
+    }
+    println!("{checked} committed Liberty files: the spec's axes and their LEF's area");
+    // Planted: a nominal cell's Liberty with the area of its floorplan's sites.
+    let floorplan = skaff::cells::width_sites("dfr_1").unwrap() as f64 * spec.template.site_width_um;
+    let dir = skaff::views::view_dir("dfr_1", "nominal");
+    let size = lef_macro_size(&std::fs::read_to_string(dir.join("skaff_dfr_1.lef")).unwrap());
+    assert!(size.0 > floorplan + 1.0, "nominal dfr_1 is no wider than its floorplan: nothing folds");
+    let lib = committed("dfr_1", &corners()[0]);
+    let p = liberty::figures(&lib).into_iter().find(|f| f.0.ends_with("/area")).expect("an area figure").0;
+    let at_floorplan = planted(&lib, &p, &|_| floorplan * spec.template.cell_height_um);
+    assert!(!area_is_the_lefs(&at_floorplan, size), "the floorplan's area passed for nominal dfr_1's LEF");
+}
+
 // ---------------------------------------------------------------------------------------
 // 2. Regeneration within 1% or 0.5 ps, a sample of every corner of the profile; a
 //    regeneration from the committed figures equals a fresh run; the committed figures are

@@ -215,34 +215,25 @@ fn hand_weq(text: &str) -> std::collections::BTreeMap<(char, usize, i64), f64> {
         .collect()
 }
 
-/// The Weq column of `skaff size dfr_1` against the hand deck tests/cases/sizing/dfr_1_weq_0v3.sp
-/// (its own ngspice run and a numpy least-squares fit of a width ladder per row), every row within
-/// 1%. Planted, each must fail: the figure x2 and x0.5; the hand figure of the other device type;
-/// the tool's own measurement with every stack one device deeper or shallower (wrong depth) and,
-/// for the 2-stacks, with the other device type (a single device's Weq is its width either way).
-#[test]
-fn size_weq_column_matches_hand_deck() {
+/// The Weq column of `skaff size dfr_1 --profile PROFILE` against a hand deck (its own ngspice
+/// run and a numpy least-squares fit of a width ladder per row), every row within 1%, and each
+/// row's figure x2 and x0.5 and the hand figure of the other device type failing. Returns the
+/// printed rows, the hand figures and the limit.
+fn weq_rows_match_hand_deck(kit: &Kit, profile: &str, deck: &str) -> (Vec<SizeRow>, std::collections::BTreeMap<(char, usize, i64), f64>, f64) {
     let spec = spec();
-    let Some(kit) = kit(&spec) else { return };
-    let vdd = spec.profile(PROFILE).unwrap().vdd;
-    let table = skaff_prints(&["size", "dfr_1", "--profile", PROFILE]);
-    assert!(table.starts_with(&format!("size dfr_1 profile {PROFILE} VDD {vdd:.3} V")), "{table}");
+    let vdd = spec.profile(profile).unwrap().vdd;
+    let table = skaff_prints(&["size", "dfr_1", "--profile", profile]);
+    assert!(table.starts_with(&format!("size dfr_1 profile {profile} VDD {vdd:.3} V")), "{table}");
     let rows = size_rows(&table);
-    let text = hand_figures(&kit, "weq", "sizing/dfr_1_weq_0v3.sp", "hand_weq");
-    assert_eq!(hand_values(&text)["vdd_deck"], vdd, "dfr_1_weq_0v3.sp is not at {PROFILE}'s VDD: update the deck");
+    let text = hand_figures(kit, "weq", deck, &format!("hand_weq_{profile}"));
+    assert_eq!(hand_values(&text)["vdd_deck"], vdd, "{deck} is not at {profile}'s VDD: update the deck");
     let hand = hand_weq(&text);
-    let s = sensor_sizing(&spec, &kit);
-    assert_eq!(rows.len(), s.stacks.len(), "rows of skaff size");
-    let key = |r: &SizeRow| (r.mos, r.n, (r.w_um * 1000.0).round() as i64);
-    let reference = |r: &SizeRow| -> f64 {
-        *hand.get(&key(r)).unwrap_or_else(|| {
-            panic!("skaff size row {} ({} n {} W {} um) has no stack in tests/cases/sizing/dfr_1_weq_0v3.sp: add it", r.devices, r.mos, r.n, r.w_um)
-        })
-    };
     const LIMIT: f64 = 0.01;
     for r in &rows {
-        let h = reference(r);
-        let what = format!("Weq of {}", r.devices);
+        let h = *hand.get(&(r.mos, r.n, (r.w_um * 1000.0).round() as i64)).unwrap_or_else(|| {
+            panic!("skaff size row {} ({} n {} W {} um) has no stack in tests/cases/{deck}: add it", r.devices, r.mos, r.n, r.w_um)
+        });
+        let what = format!("Weq of {} ({profile})", r.devices);
         println!("{what} ({} n {} W {:.3}): skaff size {:.4} um, hand deck {h:.5} um ({:+.3}%)", r.mos, r.n, r.w_um, r.weq_sim_um, (r.weq_sim_um / h - 1.0) * 100.0);
         sizing::within_rel(&what, r.weq_sim_um, h, LIMIT).unwrap();
         for planted in [2.0, 0.5] {
@@ -252,6 +243,22 @@ fn size_weq_column_matches_hand_deck() {
             assert!(sizing::within_rel(&what, r.weq_sim_um, other, LIMIT).is_err(), "{what} passed against the hand figure of {t} n {n} W {w} nm");
         }
     }
+    (rows, hand, LIMIT)
+}
+
+/// The Weq column of `skaff size dfr_1` (sensor-0v3) against the hand deck
+/// tests/cases/sizing/dfr_1_weq_0v3.sp, every row within 1%. Planted, each must fail: the figure
+/// x2 and x0.5; the hand figure of the other device type; the tool's own measurement with every
+/// stack one device deeper or shallower (wrong depth) and, for the 2-stacks, with the other
+/// device type (a single device's Weq is its width either way).
+#[test]
+fn size_weq_column_matches_hand_deck() {
+    let spec = spec();
+    let Some(kit) = kit(&spec) else { return };
+    let (rows, hand, limit) = weq_rows_match_hand_deck(&kit, PROFILE, "sizing/dfr_1_weq_0v3.sp");
+    let s = sensor_sizing(&spec, &kit);
+    assert_eq!(rows.len(), s.stacks.len(), "rows of skaff size");
+    let reference = |r: &SizeRow| hand[&(r.mos, r.n, (r.w_um * 1000.0).round() as i64)];
     // The tool's measurement, planted (one run of the bench for both plants): each stack one
     // device deeper (singles) or shallower (2-stacks), and the 2-stacks with the other type.
     let mut planted = s.clone();
@@ -277,8 +284,19 @@ fn size_weq_column_matches_hand_deck() {
         let row = rows.iter().find(|r| r.devices == st.devices.join(",")).unwrap();
         let h = reference(row);
         println!("planted {plant}: {} measured {:.4} um, hand deck {h:.4} um", row.devices, m.measured_weq_um);
-        assert!(sizing::within_rel(&row.devices, m.measured_weq_um, h, LIMIT).is_err(), "planted {plant} of {} passed", row.devices);
+        assert!(sizing::within_rel(&row.devices, m.measured_weq_um, h, limit).is_err(), "planted {plant} of {} passed", row.devices);
     }
+}
+
+/// `skaff size dfr_1 --profile nominal` prints its predicted and measured equivalent widths as for
+/// sensor-0v3, each measured one within 1% of the hand deck tests/cases/sizing/dfr_1_weq_1v2.sp
+/// at 1.2 V (and failing it x2, x0.5 and against the other device type).
+#[test]
+fn size_weq_column_of_the_nominal_profile_matches_hand_deck() {
+    let spec = spec();
+    let Some(kit) = kit(&spec) else { return };
+    let (rows, _, _) = weq_rows_match_hand_deck(&kit, "nominal", "sizing/dfr_1_weq_1v2.sp");
+    assert!(rows.iter().any(|r| r.n == 2 && r.mos == 'N') && rows.iter().any(|r| r.n == 2 && r.mos == 'P'), "no 2-stack rows");
 }
 
 /// The committed CDL equals the one written from the sizing model, and its widths pass the audit.
@@ -290,7 +308,7 @@ fn cdl_is_regenerated_and_passes_the_audit() {
     let circuit = cells::circuit("dfr_1").unwrap();
     let path = repo_root().join("cells/dfr_1/sensor-0v3/skaff_dfr_1.cdl");
     let committed = std::fs::read_to_string(&path).unwrap();
-    let written = cdl::write_cdl(&spec, &circuit, &s);
+    let written = cdl::write_cdl(&spec, &circuit, &s, &skaff::layout::template::Template::load().unwrap());
     if written != committed {
         let out = run_dir("cdl").join("skaff_dfr_1.cdl");
         std::fs::create_dir_all(out.parent().unwrap()).unwrap();

@@ -121,11 +121,13 @@ fn figures_lists_every_unbuilt_cell_profile_and_corner() {
 
 #[test]
 fn figures_without_a_cell_row_fails_naming_the_cell() {
-    // Planted: a copy of cells/ without sdfr_1's views: sdfr_1 is in the spec and not built, and
-    // no row names it; a row naming it passes.
+    // Planted: a copy of cells/ without sdfr_1's views in any profile: sdfr_1 is in the spec and
+    // not built, and no row names it; a row naming it passes.
     let spec = Spec::load().unwrap();
     let cells = cells_copy("no_sdfr_1");
-    std::fs::remove_dir_all(cells.join("sdfr_1/sensor-0v3")).unwrap();
+    for profile in spec.profiles.keys() {
+        let _ = std::fs::remove_dir_all(cells.join("sdfr_1").join(profile));
+    }
     let text = figures_text();
     let misses = skaff::figures::unlisted(&spec, &cells, &text).unwrap();
     println!("planted, sdfr_1 not built and not listed: {misses:?}");
@@ -138,17 +140,21 @@ fn figures_without_a_cell_row_fails_naming_the_cell() {
 fn cells_copy(name: &str) -> std::path::PathBuf {
     let cells = repo_root().join("build/tests/figures").join(name);
     let _ = std::fs::remove_dir_all(&cells);
+    let spec = Spec::load().unwrap();
     for cell in skaff::cells::CELLS {
         let (from, to) = (repo_root().join("cells").join(cell), cells.join(cell));
-        std::fs::create_dir_all(to.join("sensor-0v3")).unwrap();
+        std::fs::create_dir_all(&to).unwrap();
         for f in ["circuit.rs", "layout.rs"] {
             std::fs::copy(from.join(f), to.join(f)).unwrap();
         }
-        // A cell not built yet has no views to copy.
-        let Ok(views) = std::fs::read_dir(from.join("sensor-0v3")) else { continue };
-        for e in views {
-            let p = e.unwrap().path();
-            std::fs::copy(&p, to.join("sensor-0v3").join(p.file_name().unwrap())).unwrap();
+        // The views of every profile it is built for; a profile not built has none to copy.
+        for profile in spec.profiles.keys() {
+            let Ok(views) = std::fs::read_dir(from.join(profile)) else { continue };
+            std::fs::create_dir_all(to.join(profile)).unwrap();
+            for e in views {
+                let p = e.unwrap().path();
+                std::fs::copy(&p, to.join(profile).join(p.file_name().unwrap())).unwrap();
+            }
         }
     }
     cells

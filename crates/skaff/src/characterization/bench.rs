@@ -300,7 +300,7 @@ mod tests {
     use super::*;
 
     fn setting() -> Setting {
-        let netlist = CellNetlist { path: "cell.spice".into(), subckt: "skaff_x".into(), pins: ["VSS", "VDD", "CLK", "D", "Q"].map(String::from).to_vec(), origin: "test".into() };
+        let netlist = CellNetlist { path: "cell.spice".into(), subckt: "skaff_x".into(), pins: ["VSS", "VDD", "CLK", "D", "Q"].map(String::from).to_vec(), origin: "test".into(), width_nm: None };
         Setting { models: "mos_tt".into(), vdd: 0.3, temp_c: 25.0, ramp_per_slew: 1.0 / 0.6, netlist, seed: None }
     }
 

@@ -274,6 +274,8 @@ pub struct Characterization {
     pub vdd: f64,
     pub temp_c: f64,
     pub netlist_origin: String,
+    /// The drawn width of the cell characterized (nm; CellNetlist::width_nm), for its area.
+    pub width_nm: Option<i64>,
     /// The function statement the benches were derived from (the Liberty's ff group).
     pub function: Function,
     pub roles: Roles,
@@ -784,6 +786,7 @@ pub fn characterize(spec: &Spec, kit: &Kit, cell: &str, netlist: &CellNetlist, c
         vdd: c.vdd,
         temp_c: c.temp_c,
         netlist_origin: netlist.origin.clone(),
+        width_nm: netlist.width_nm,
         function,
         roles: ctx.roles.clone(),
         delay_slews: slews.clone(),

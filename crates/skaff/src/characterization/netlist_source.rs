@@ -15,6 +15,8 @@ pub struct CellNetlist {
     pub pins: Vec<String>,
     /// What it is, for the Liberty comment ("provisional schematic", "extracted").
     pub origin: String,
+    /// The drawn cell's width (nm) where the netlist was extracted from it: the Liberty's area.
+    pub width_nm: Option<i64>,
 }
 
 impl CellNetlist {
@@ -36,7 +38,7 @@ impl CellNetlist {
             let words: Vec<&str> = line.split_whitespace().collect();
             if words.len() > 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == subckt {
                 let pins = words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect();
-                return Ok(CellNetlist { path: path.to_path_buf(), subckt: subckt.into(), pins, origin: origin.into() });
+                return Ok(CellNetlist { path: path.to_path_buf(), subckt: subckt.into(), pins, origin: origin.into(), width_nm: None });
             }
         }
         Err(Error::Input(format!("netlist {}: no .subckt {subckt}", path.display())))
@@ -60,7 +62,7 @@ pub fn extracted(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_dir: &
     ex.require_pins(&crate::cells::circuit(cell)?.pins())?;
     let origin = format!("Magic extraction ({}) of the drawn cell, sized for {profile}", if ex.rc { "RC" } else { "C" });
     let path = canonical(&ex.spice, &build_dir.join(format!("{top}.extracted.spice")))?;
-    Ok(CellNetlist { path, subckt: ex.cell, pins: ex.pins, origin })
+    Ok(CellNetlist { path, subckt: ex.cell, pins: ex.pins, origin, width_nm: Some(drawn.width) })
 }
 
 /// A copy of an extracted netlist with its devices and capacitors each in a fixed order (sorted
@@ -109,7 +111,7 @@ pub fn kit_cell_extracted(spec: &Spec, kit: &Kit, kit_cell: &str, build_dir: &Pa
     let ex = extract::extract(spec, kit, &kit.stdcell_gds(), kit_cell, &build_dir.join("extract"), extract::BENCH_RC)?;
     let origin = format!("Magic extraction ({}) of the kit's {kit_cell}", if ex.rc { "RC" } else { "C" });
     let path = canonical(&ex.spice, &build_dir.join(format!("{kit_cell}.extracted.spice")))?;
-    Ok(CellNetlist { path, subckt: ex.cell, pins: ex.pins, origin })
+    Ok(CellNetlist { path, subckt: ex.cell, pins: ex.pins, origin, width_nm: None })
 }
 
 /// The schematic with the sizing model's widths (the netlist the CDL describes).
@@ -120,5 +122,5 @@ pub fn sized_schematic(spec: &Spec, kit: &Kit, cell: &str, profile: &str, build_
     let name = spec.cell_name(cell);
     let path = build_dir.join(format!("{name}.{profile}.sized.spice"));
     crate::views::write_atomic(&path, &text)?;
-    Ok(CellNetlist { path, subckt: name, pins: circuit.pins(), origin: format!("schematic sized for {profile} (not extracted)") })
+    Ok(CellNetlist { path, subckt: name, pins: circuit.pins(), origin: format!("schematic sized for {profile} (not extracted)"), width_nm: None })
 }

@@ -29,11 +29,16 @@ pub struct Canvas<'a> {
     pub t: &'a Template,
     pub l: Layers,
     pub row: usize,
+    pub cols: &'a Columns,
 }
 
 impl<'a> Canvas<'a> {
-    pub fn new(cell: &'a mut Cell, t: &'a Template, l: Layers, row: usize) -> Self {
-        Canvas { cell, t, l, row }
+    pub fn new(cell: &'a mut Cell, t: &'a Template, l: Layers, row: usize, cols: &'a Columns) -> Self {
+        Canvas { cell, t, l, row, cols }
+    }
+    /// Logical column k's x (Columns::x).
+    pub fn x(&self, k: Nm) -> Nm {
+        self.cols.x(k)
     }
     /// Row-local y to cell y.
     pub fn y(&self, y: Nm) -> Nm {
@@ -105,6 +110,15 @@ impl<'a> Canvas<'a> {
 }
 
 impl Canvas<'_> {
+    /// A fold's second finger joined to its gate net's Metal2 track at row-local `track_y`: its
+    /// poly on from the Activ edge `inner` (StripEdges::loose_fingers) to a poly contact at
+    /// `pad_y`, Metal1 to a Via1 on the track. The track's reach is the caller's.
+    pub fn finger_to_track(&mut self, x: Nm, inner: Nm, pad_y: Nm, track_y: Nm) {
+        self.poly_v(x, pad_y.min(inner), pad_y.max(inner));
+        self.poly_pad(x, pad_y);
+        self.m1(x - M1_VIA_W / 2, pad_y.min(track_y), x + M1_VIA_W / 2, pad_y.max(track_y));
+        self.via1(x, track_y);
+    }
     /// A gate column across both strips of the row (endcaps past both), with a poly contact at y.
     pub fn gate_with_pad(&mut self, x: Nm, y: Nm) {
         self.poly_v(x, self.t.devices.nmos_bottom - GATE_ENDCAP, self.t.devices.pmos_top + GATE_ENDCAP);
@@ -114,8 +128,10 @@ impl Canvas<'_> {
 
 // ---------------- Device strips, shared by the cells' layout sources ----------------
 //
-// A cell's layout places its devices in columns k (x = x0 + pitch k): gates at odd k, diffusion
-// contacts at even k, one strip (Chain) of neighbouring devices sharing their diffusions.
+// A cell's layout places its devices in columns k (Columns::x: gates at odd k, diffusion
+// contacts at even k), one strip (Chain) of neighbouring devices sharing their diffusions. A
+// device wider than its strip is folded: drawn as fingers in columns that the fold inserts
+// (Fold), which move every later column right by whole sites.
 
 /// One diffusion strip: devices at gates k0+1, k0+3, ... and the net of each diffusion
 /// column k0, k0+2, ... between them (checked against the circuit when drawn).
@@ -129,21 +145,130 @@ pub struct Chain {
 
 /// Where a diffusion column is wired to: a rail, a Metal1 strap joining N and P of the same
 /// net, or a stub to a Metal2 track at a row-local y; Internal = stack node, no contact.
-#[derive(Clone, Copy, PartialEq)]
+/// Joined: the stack node of a folded 2-stack, which has two diffusions (one a finger pair):
+/// each contacted and joined by a Metal2 jumper along the strip's outer edge (the kit's LVS
+/// joins no split stack nodes by itself).
+#[derive(Clone, Copy, PartialEq, Debug)]
 pub enum Diff {
     Rail,
     Strap,
     Stub(Nm),
     Internal,
+    Joined,
 }
 
-/// What a cell's layout source tells the strip drawing: its name (for errors), its column
-/// positions and the wiring of each diffusion column.
+/// How many fingers a device of width `w` (nm) is drawn in: one if it fits its strip, else as
+/// many as share it out within the strip's room (a fold draws two at most). The CDL's ng.
+pub fn fingers(w: Nm, mos: Mos, t: &Template) -> Nm {
+    let room = if mos == Mos::N { t.devices.nmos_top_max - t.devices.nmos_bottom } else { t.devices.pmos_top - t.devices.pmos_bottom_min };
+    ((w + room - 1) / room).max(1)
+}
+
+/// Where a cell's columns lie: logical column k (the floorplan's numbering) at x0 + pitch k,
+/// moved right by a site's width for every column a fold inserts before it (an inserted column
+/// takes a whole site, so that whatever lies right of a fold, pins and their grid lines with it,
+/// moves by whole sites). With no fold, the floorplan's own positions.
+#[derive(Clone, Debug)]
+pub struct Columns {
+    x0: Nm,
+    pitch: Nm,
+    /// The pitch of an inserted column: the template's site width.
+    site: Nm,
+    /// Columns inserted right of logical column c (c = k0 - 1: before a strip's first column).
+    inserted: BTreeMap<Nm, Nm>,
+}
+
+impl Columns {
+    pub fn new(x0: Nm, pitch: Nm, site: Nm) -> Self {
+        Columns { x0, pitch, site, inserted: BTreeMap::new() }
+    }
+    /// How far logical column k moves right for the folds left of it.
+    pub fn shift(&self, k: Nm) -> Nm {
+        self.site * self.inserted.range(..k).map(|(_, n)| n).sum::<Nm>()
+    }
+    pub fn x(&self, k: Nm) -> Nm {
+        self.x0 + self.pitch * k + self.shift(k)
+    }
+    /// The i-th column (from 1) inserted right of logical column c.
+    pub fn inserted_x(&self, c: Nm, i: Nm) -> Nm {
+        self.x(c) + self.site * i
+    }
+    /// The width the folds add to the cell (whole sites).
+    pub fn added_width(&self) -> Nm {
+        self.site * self.inserted.values().sum::<Nm>()
+    }
+    fn insert(&mut self, after: Nm, n: Nm) {
+        let e = self.inserted.entry(after).or_insert(0);
+        *e = (*e).max(n);
+    }
+}
+
+/// What a cell's layout source tells the strip drawing: its name (for errors), where its
+/// columns lie, the wiring of each diffusion column, and of each diffusion a fold adds.
 pub struct Strips<'a> {
     pub cell: &'a str,
-    pub x: fn(Nm) -> Nm,
+    pub x0: Nm,
+    pub pitch: Nm,
     pub role: fn(usize, Mos, Nm, &str) -> Diff,
+    /// The wiring of a copy of a signal net (not a rail, not a stack node) that a fold adds in
+    /// (row, strip); None where the floorplan has none.
+    pub copy_role: fn(usize, Mos, &str) -> Option<Diff>,
     pub chains: &'a [Chain],
+}
+
+/// Where a run of devices too wide for its strip (a device, or a stack joined by internal
+/// diffusions) gets its second fingers, mirrored: beyond the strip's right or left end, or on
+/// either side of a break that splits the strip at a rail diffusion next to the run (a copy of
+/// the rail starts the strip's second part).
+#[derive(Clone, Copy, PartialEq, Debug)]
+enum FoldAt {
+    Right,
+    Left,
+    /// The run ends at a rail inside the strip: its fingers right of the rail, before the break.
+    LeftOfRail,
+    /// The run starts at a rail inside the strip: its fingers after the break, before the copy.
+    RightOfRail,
+}
+
+/// One element of a strip as drawn.
+#[derive(Clone, Debug)]
+enum Piece {
+    Diff { x: Nm, net: String, role: Diff },
+    /// A gate: its device, the finger's width, its logical column (None for a fold's finger).
+    Gate { x: Nm, device: String, w: Nm, k: Option<Nm> },
+}
+
+/// A strip as drawn: diffusion, gate, diffusion, ... between two Activ ends.
+#[derive(Clone, Debug)]
+struct Segment {
+    row: usize,
+    mos: Mos,
+    pieces: Vec<Piece>,
+}
+
+/// The strips of a cell as drawn: its columns and every strip's pieces, folds included.
+pub struct Plan {
+    pub cols: Columns,
+    segments: Vec<Segment>,
+}
+
+impl Plan {
+    /// Whether a fold draws `device` in two fingers.
+    pub fn folded(&self, device: &str) -> bool {
+        self.fingers().get(device).is_some_and(|&n| n > 1)
+    }
+    /// How many fingers each device is drawn in.
+    pub fn fingers(&self) -> BTreeMap<String, usize> {
+        let mut f = BTreeMap::new();
+        for s in &self.segments {
+            for p in &s.pieces {
+                if let Piece::Gate { device, .. } = p {
+                    *f.entry(device.clone()).or_insert(0) += 1;
+                }
+            }
+        }
+        f
+    }
 }
 
 impl Strips<'_> {
@@ -152,42 +277,234 @@ impl Strips<'_> {
         widths.get(d).map(|v| nm(*v)).ok_or_else(|| Error::Input(format!("{} layout: no width for {d}", self.cell)))
     }
 
-    /// Every device must fit its strip, and every contacted column its contact, before anything
-    /// is drawn.
-    pub fn check(&self, widths: &BTreeMap<String, f64>, t: &Template) -> Result<()> {
-        let w = |d: &str| self.width(widths, d);
-        let nb = t.devices.nmos_bottom;
-        let pt = t.devices.pmos_top;
-        for ch in self.chains {
-            for dname in ch.devices {
-                let wd = w(dname)?;
-                let (room, strip) = if ch.mos == Mos::N {
-                    (t.devices.nmos_top_max - nb, format!("NMOS strip {nb}..{} nm", t.devices.nmos_top_max))
-                } else {
-                    (pt - t.devices.pmos_bottom_min, format!("PMOS strip {}..{pt} nm", t.devices.pmos_bottom_min))
-                };
-                if wd > room {
-                    return Err(Error::Input(format!("{} layout: {dname} is {wd} nm wide and does not fit its {strip} (room {room} nm)", self.cell)));
-                }
-            }
-            // A contacted diffusion column takes its contacts in the wider neighbour, which must hold
-            // one (Cnt.a plus Cnt.c on both sides).
-            let need = CONT + 2 * ACTIV_ENC_CONT;
-            for j in 0..=ch.devices.len() {
-                let kd = ch.k0 + 2 * j as Nm;
-                if (self.role)(ch.row, ch.mos, kd, ch.nets[j]) == Diff::Internal {
+    fn room(mos: Mos, t: &Template) -> (Nm, String) {
+        let (nb, pt) = (t.devices.nmos_bottom, t.devices.pmos_top);
+        if mos == Mos::N {
+            (t.devices.nmos_top_max - nb, format!("NMOS strip {nb}..{} nm", t.devices.nmos_top_max))
+        } else {
+            (pt - t.devices.pmos_bottom_min, format!("PMOS strip {}..{pt} nm", t.devices.pmos_bottom_min))
+        }
+    }
+
+    /// Plans every strip: which runs fold and where, the columns that moves, and each strip's
+    /// pieces. Every finger must fit its strip and every contacted column its contact, before
+    /// anything is drawn.
+    pub fn plan(&self, widths: &BTreeMap<String, f64>, t: &Template) -> Result<Plan> {
+        let mut cols = Columns::new(self.x0, self.pitch, t.site.width);
+        let mut folds: Vec<(usize, usize, usize, FoldAt)> = Vec::new();
+        for (ci, ch) in self.chains.iter().enumerate() {
+            let (room, strip) = Self::room(ch.mos, t);
+            let n = ch.devices.len();
+            let fingers = |d: &str| -> Result<Nm> { Ok(fingers(self.width(widths, d)?, ch.mos, t)) };
+            // Runs: devices joined by internal (uncontacted) diffusions fold together.
+            let mut first = 0;
+            for i in 0..n {
+                let joined = i + 1 < n && (self.role)(ch.row, ch.mos, ch.k0 + 2 * (i as Nm + 1), ch.nets[i + 1]) == Diff::Internal;
+                if joined {
                     continue;
                 }
-                let around: Vec<&str> = [j.checked_sub(1), Some(j).filter(|&i| i < ch.devices.len())].into_iter().flatten().map(|i| ch.devices[i]).collect();
-                let widest = around.iter().map(|d| w(d)).collect::<Result<Vec<Nm>>>()?.into_iter().max().unwrap_or(0);
+                let run = first..=i;
+                first = i + 1;
+                let mut nf = 1;
+                for j in run.clone() {
+                    let d = ch.devices[j];
+                    let f = fingers(d)?;
+                    if f > 2 {
+                        return Err(Error::Input(format!(
+                            "{} layout: {d} is {} nm wide, more than two fingers of its {strip} (room {room} nm); folds of more than two fingers are not drawn",
+                            self.cell,
+                            self.width(widths, d)?
+                        )));
+                    }
+                    nf = nf.max(f);
+                }
+                if nf == 1 {
+                    continue;
+                }
+                let (a, b) = (*run.start(), *run.end());
+                if b > a + 1 {
+                    return Err(Error::Input(format!(
+                        "{} layout: the stack {} is too wide for its {strip} (room {room} nm); folds of stacks of more than two devices are not drawn",
+                        self.cell,
+                        ch.devices[a..=b].join("-")
+                    )));
+                }
+                let rail = |j: usize| (self.role)(ch.row, ch.mos, ch.k0 + 2 * j as Nm, ch.nets[j]) == Diff::Rail;
+                let at = if b == n - 1 {
+                    FoldAt::Right
+                } else if a == 0 {
+                    FoldAt::Left
+                } else if rail(b + 1) {
+                    FoldAt::LeftOfRail
+                } else if rail(a) {
+                    FoldAt::RightOfRail
+                } else {
+                    return Err(Error::Input(format!(
+                        "{} layout: {} is too wide for its {strip} (room {room} nm) and lies between {} and {} inside its strip, next to no rail: a fold there is not drawn",
+                        self.cell,
+                        ch.devices[a],
+                        ch.nets[a],
+                        ch.nets[b + 1]
+                    )));
+                };
+                folds.push((ci, a, b, at));
+            }
+            // The columns each fold inserts: its fingers and copies; at a split, the break and the
+            // rail's copy besides.
+            let l = |f: &(usize, usize, usize, FoldAt)| 2 * (f.2 - f.1 + 1) as Nm;
+            let mut at_rail: BTreeMap<Nm, Nm> = BTreeMap::new();
+            for f in folds.iter().filter(|f| f.0 == ci) {
+                match f.3 {
+                    FoldAt::Right => cols.insert(ch.k0 + 2 * n as Nm, l(f)),
+                    FoldAt::Left => cols.insert(ch.k0 - 1, l(f)),
+                    FoldAt::LeftOfRail => *at_rail.entry(ch.k0 + 2 * (f.2 as Nm + 1)).or_insert(2) += l(f),
+                    FoldAt::RightOfRail => *at_rail.entry(ch.k0 + 2 * f.1 as Nm).or_insert(2) += l(f),
+                }
+            }
+            for (c, n) in at_rail {
+                cols.insert(c, n);
+            }
+        }
+        let mut segments = Vec::new();
+        for (ci, ch) in self.chains.iter().enumerate() {
+            let mine: Vec<(usize, usize, FoldAt)> = folds.iter().filter(|f| f.0 == ci).map(|f| (f.1, f.2, f.3)).collect();
+            segments.extend(self.pieces(ch, &mine, &cols, widths)?);
+        }
+        let plan = Plan { cols, segments };
+        self.check(&plan)?;
+        Ok(plan)
+    }
+
+    /// The segments of one strip with its folds (runs first..=last and where each folds).
+    fn pieces(&self, ch: &Chain, folds: &[(usize, usize, FoldAt)], cols: &Columns, widths: &BTreeMap<String, f64>) -> Result<Vec<Segment>> {
+        let n = ch.devices.len();
+        let folded = |i: usize| folds.iter().any(|f| (f.0..=f.1).contains(&i));
+        // A folded device's two fingers: the logical one takes what the grid leaves over.
+        let finger_w = |i: usize| -> Result<(Nm, Nm)> {
+            let w = self.width(widths, ch.devices[i])?;
+            if !folded(i) {
+                return Ok((w, 0));
+            }
+            let half = w / 2 / 5 * 5;
+            Ok((w - half, half))
+        };
+        // The stack node inside a folded run is joined to its copy.
+        let joined = |j: usize| folds.iter().any(|f| j > f.0 && j <= f.1);
+        let diff = |j: usize| -> Piece {
+            let k = ch.k0 + 2 * j as Nm;
+            let role = if joined(j) { Diff::Joined } else { (self.role)(ch.row, ch.mos, k, ch.nets[j]) };
+            Piece::Diff { x: cols.x(k), net: ch.nets[j].to_string(), role }
+        };
+        let copy = |j: usize, x: Nm, ends_run: bool| -> Result<Piece> {
+            let net = ch.nets[j];
+            let role = if net == "VDD" || net == "VSS" {
+                Diff::Rail
+            } else if !ends_run {
+                Diff::Joined
+            } else {
+                (self.copy_role)(ch.row, ch.mos, net).ok_or_else(|| {
+                    Error::Input(format!("{} layout: a fold copies net {net} in row {} ({:?}), and the layout source gives it no wiring", self.cell, ch.row, ch.mos))
+                })?
+            };
+            Ok(Piece::Diff { x, net: net.to_string(), role })
+        };
+        let gate = |i: usize, x: Nm, logical: bool| -> Result<Piece> {
+            let (w0, w1) = finger_w(i)?;
+            let k = ch.k0 + 2 * i as Nm + 1;
+            Ok(Piece::Gate { x, device: ch.devices[i].to_string(), w: if logical { w0 } else { w1 }, k: logical.then_some(k) })
+        };
+        // The strip as drawn from its floorplan, then each fold's fingers.
+        let mut left: Vec<Piece> = Vec::new();
+        let mut segs: Vec<Vec<Piece>> = vec![Vec::new()];
+        // Left folds: mirrored fingers before the first diffusion.
+        for &(a, b, _) in folds.iter().filter(|f| f.2 == FoldAt::Left) {
+            let c = ch.k0 - 1;
+            let mut i = 1;
+            left.push(copy(b + 1, cols.inserted_x(c, i), true)?);
+            for d in (a..=b).rev() {
+                i += 1;
+                left.push(gate(d, cols.inserted_x(c, i), false)?);
+                i += 1;
+                if d > a {
+                    left.push(copy(d, cols.inserted_x(c, i), false)?);
+                } else {
+                    i -= 1;
+                }
+            }
+        }
+        segs[0].extend(left);
+        for j in 0..=n {
+            if j > 0 {
+                let i = j - 1;
+                segs.last_mut().unwrap().push(gate(i, cols.x(ch.k0 + 2 * i as Nm + 1), true)?);
+            }
+            segs.last_mut().unwrap().push(diff(j));
+            // Folds after this diffusion: at the strip's end (Right), or a split at this rail.
+            let c = ch.k0 + 2 * j as Nm;
+            let mut i = 0;
+            let before = folds.iter().find(|f| f.2 == FoldAt::LeftOfRail && f.1 + 1 == j);
+            let after = folds.iter().find(|f| f.2 == FoldAt::RightOfRail && f.0 == j);
+            let end = folds.iter().find(|f| f.2 == FoldAt::Right && j == n);
+            for &(a, b, _) in end.into_iter().chain(before) {
+                for d in (a..=b).rev() {
+                    i += 1;
+                    segs.last_mut().unwrap().push(gate(d, cols.inserted_x(c, i), false)?);
+                    i += 1;
+                    segs.last_mut().unwrap().push(copy(d, cols.inserted_x(c, i), d == a)?);
+                }
+            }
+            if before.is_some() || after.is_some() {
+                // The break (one empty column); the fingers of the run right of the rail, from a
+                // copy of its far net; then the strip goes on from a copy of the rail.
+                i += 1;
+                segs.push(Vec::new());
+                if let Some(&(a, b, _)) = after {
+                    i += 1;
+                    segs.last_mut().unwrap().push(copy(b + 1, cols.inserted_x(c, i), true)?);
+                    for d in (a..=b).rev() {
+                        i += 1;
+                        segs.last_mut().unwrap().push(gate(d, cols.inserted_x(c, i), false)?);
+                        if d > a {
+                            i += 1;
+                            segs.last_mut().unwrap().push(copy(d, cols.inserted_x(c, i), false)?);
+                        }
+                    }
+                }
+                i += 1;
+                segs.last_mut().unwrap().push(copy(j, cols.inserted_x(c, i), true)?);
+            }
+        }
+        Ok(segs.into_iter().map(|pieces| Segment { row: ch.row, mos: ch.mos, pieces }).collect())
+    }
+
+    /// Every finger must fit its strip (the plan makes sure), and every contacted column hold its
+    /// contact in the wider of its neighbours (Cnt.a plus Cnt.c on both sides).
+    fn check(&self, plan: &Plan) -> Result<()> {
+        let need = CONT + 2 * ACTIV_ENC_CONT;
+        for s in &plan.segments {
+            for (j, p) in s.pieces.iter().enumerate() {
+                let Piece::Diff { net, role, .. } = p else { continue };
+                if *role == Diff::Internal {
+                    continue;
+                }
+                let around: Vec<(&str, Nm)> = [j.checked_sub(1), Some(j + 1)]
+                    .into_iter()
+                    .flatten()
+                    .filter_map(|i| match s.pieces.get(i) {
+                        Some(Piece::Gate { device, w, .. }) => Some((device.as_str(), *w)),
+                        _ => None,
+                    })
+                    .collect();
+                let widest = around.iter().map(|a| a.1).max().unwrap_or(0);
                 if widest < need {
+                    let names: Vec<&str> = around.iter().map(|a| a.0).collect();
                     return Err(Error::Input(format!(
                         "{} layout: {} {} nm wide, too narrow for the contact of net {} in row {} (needs {need} nm)",
                         self.cell,
-                        around.join(" and "),
+                        names.join(" and "),
                         widest,
-                        ch.nets[j],
-                        ch.row
+                        net,
+                        s.row
                     )));
                 }
             }
@@ -196,82 +513,147 @@ impl Strips<'_> {
     }
 
     /// Draws every strip: Activ, diffusion contacts and their wiring, each device checked against
-    /// the circuit (type, and the nets of its source and drain). Returns where each gate's Activ
-    /// ends towards the middle of its row.
-    pub fn draw(&self, cell: &mut Cell, t: &Template, l: Layers, circuit: &Circuit, widths: &BTreeMap<String, f64>) -> Result<StripEdges> {
-        let w = |d: &str| self.width(widths, d);
-        let x = self.x;
+    /// the circuit (type, and the nets of its source and drain), and the poly of each fold's
+    /// second fingers, joined to the first finger by a bar beyond the strip's outer edge where only
+    /// a diffusion lies between them. Returns where each gate's Activ ends towards the middle of
+    /// its row, and where the fingers that the layout source must join lie.
+    pub fn draw(&self, cell: &mut Cell, t: &Template, l: Layers, circuit: &Circuit, plan: &Plan) -> Result<StripEdges> {
         let nb = t.devices.nmos_bottom;
         let pt = t.devices.pmos_top;
         let mut top_of = BTreeMap::new();
-        for ch in self.chains {
-            let mut c = Canvas::new(cell, t, l, ch.row);
-            let n = ch.devices.len() as Nm;
-            for (i, dname) in ch.devices.iter().enumerate() {
-                let dev = circuit.device(dname).ok_or_else(|| Error::Input(format!("{} layout: {dname} not in circuit", self.cell)))?;
-                if dev.mos != ch.mos {
-                    return Err(Error::Input(format!("{} layout: {dname} in the wrong strip", self.cell)));
+        let mut loose = BTreeMap::new();
+        for s in &plan.segments {
+            let mut c = Canvas::new(cell, t, l, s.row, &plan.cols);
+            let ps = &s.pieces;
+            let gates: Vec<usize> = (0..ps.len()).filter(|&i| matches!(ps[i], Piece::Gate { .. })).collect();
+            let xat = |i: usize| match &ps[i] {
+                Piece::Diff { x, .. } | Piece::Gate { x, .. } => *x,
+            };
+            let wat = |i: usize| match &ps[i] {
+                Piece::Gate { w, .. } => *w,
+                _ => 0,
+            };
+            for &i in &gates {
+                let Piece::Gate { device, w, k, .. } = &ps[i] else { unreachable!() };
+                let dev = circuit.device(device).ok_or_else(|| Error::Input(format!("{} layout: {device} not in circuit", self.cell)))?;
+                if dev.mos != s.mos {
+                    return Err(Error::Input(format!("{} layout: {device} in the wrong strip", self.cell)));
                 }
-                let k = ch.k0 + 1 + 2 * i as Nm;
-                let wd = w(dname)?;
-                let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wd) } else { (pt - wd, pt) };
-                // Activ from the contact column left to the one right. Chain ends, and the wider of
-                // two neighbours, reach past the column so that its contacts sit inside one device.
+                let wd = *w;
+                let (y0, y1) = if s.mos == Mos::N { (nb, nb + wd) } else { (pt - wd, pt) };
+                // Activ from the contact column left to the one right. Segment ends, and the wider
+                // of two neighbours, reach past the column so that its contacts sit inside one device.
                 let ext = CONT / 2 + ACTIV_ENC_CONT;
-                let wider_than = |j: usize| -> Result<bool> { Ok(wd > w(ch.devices[j])?) };
-                let xl = if i == 0 || wider_than(i - 1)? { x(k - 1) - ext } else { x(k - 1) };
-                let xr = if i as Nm == n - 1 || wider_than(i + 1)? { x(k + 1) + ext } else { x(k + 1) };
+                let xl = if i < 2 || wd > wat(i - 2) { xat(i - 1) - ext } else { xat(i - 1) };
+                let xr = if i + 2 >= ps.len() || wd > wat(i + 2) { xat(i + 1) + ext } else { xat(i + 1) };
                 c.activ(xl, xr, y0, y1);
-                top_of.insert((ch.row, ch.mos, k), if ch.mos == Mos::N { y1 } else { y0 });
+                match k {
+                    Some(k) => {
+                        top_of.insert((s.row, s.mos, *k), if s.mos == Mos::N { y1 } else { y0 });
+                    }
+                    None => {}
+                }
             }
             // Each device must sit between the two nets of its source and drain.
-            for (i, dname) in ch.devices.iter().enumerate() {
-                let d = circuit.device(dname).unwrap();
-                let (a, b) = (ch.nets[i], ch.nets[i + 1]);
+            for &i in &gates {
+                let Piece::Gate { device, .. } = &ps[i] else { unreachable!() };
+                let d = circuit.device(device).unwrap();
+                let net = |i: usize| match &ps[i] {
+                    Piece::Diff { net, .. } => net.as_str(),
+                    _ => "",
+                };
+                let (a, b) = (net(i - 1), net(i + 1));
                 if !(d.d == a && d.s == b || d.d == b && d.s == a) {
-                    return Err(Error::Input(format!("{} layout: {dname} drawn between {a} and {b}, circuit has {} and {}", self.cell, d.d, d.s)));
+                    return Err(Error::Input(format!("{} layout: {device} drawn between {a} and {b}, circuit has {} and {}", self.cell, d.d, d.s)));
                 }
             }
             // Diffusion columns: contacts and their wiring.
-            for j in 0..=n {
-                let kd = ch.k0 + 2 * j;
-                let devs: Vec<&crate::netlist::Device> = ch.devices.iter().filter_map(|d| circuit.device(d)).collect();
-                let left = if j > 0 { Some(devs[j as usize - 1]) } else { None };
-                let right = if j < n { Some(devs[j as usize]) } else { None };
-                let net = ch.nets[j as usize];
+            let mut jumpers: BTreeMap<&str, (Nm, Nm)> = BTreeMap::new();
+            for (j, p) in ps.iter().enumerate() {
+                let Piece::Diff { x: xd, role, net } = p else { continue };
                 // Contacts fill the wider neighbour, whose Activ covers the whole column.
-                let ws: Vec<Nm> = [left, right].iter().flatten().map(|d| w(&d.name)).collect::<Result<_>>()?;
-                let wmax = *ws.iter().max().unwrap();
-                let (y0, y1) = if ch.mos == Mos::N { (nb, nb + wmax) } else { (pt - wmax, pt) };
-                let xd = x(kd);
-                match (self.role)(ch.row, ch.mos, kd, net) {
+                let wmax = [j.checked_sub(1), Some(j + 1)].into_iter().flatten().filter(|&i| i < ps.len()).map(wat).max().unwrap_or(0);
+                let (y0, y1) = if s.mos == Mos::N { (nb, nb + wmax) } else { (pt - wmax, pt) };
+                let xd = *xd;
+                match role {
                     Diff::Internal => {}
                     Diff::Rail => {
-                        let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
-                        let rail = if ch.mos == Mos::N { 0 } else { t.site.row_height };
-                        if ch.mos == Mos::N { c.m1_v(xd, rail, tp) } else { c.m1_v(xd, b, rail) }
+                        let (b, tp) = c.diff_contacts(xd, y0, y1, s.mos == Mos::P)?;
+                        let rail = if s.mos == Mos::N { 0 } else { t.site.row_height };
+                        if s.mos == Mos::N { c.m1_v(xd, rail, tp) } else { c.m1_v(xd, b, rail) }
                     }
                     Diff::Strap => {
-                        c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
+                        c.diff_contacts(xd, y0, y1, s.mos == Mos::P)?;
                     }
                     Diff::Stub(ty) => {
-                        let (b, tp) = c.diff_contacts(xd, y0, y1, ch.mos == Mos::P)?;
-                        if ch.mos == Mos::N { c.m1_v(xd, b, ty) } else { c.m1_v(xd, ty, tp) }
-                        c.via1(xd, ty);
+                        let (b, tp) = c.diff_contacts(xd, y0, y1, s.mos == Mos::P)?;
+                        if s.mos == Mos::N { c.m1_v(xd, b, *ty) } else { c.m1_v(xd, *ty, tp) }
+                        c.via1(xd, *ty);
+                    }
+                    Diff::Joined => {
+                        // One contact at the outer edge, under the jumper's via: the rest of the
+                        // column stays free for the floorplan's pads (as for an Internal node).
+                        let yj = jumper_y(s.mos, t);
+                        c.cont(xd, yj);
+                        c.via1(xd, yj);
+                        // Metal1 of the minimum area (M1.d) over the via, on towards the strip.
+                        let h = VIA / 2 + VIA_ENDCAP;
+                        let (m0, m1) = if s.mos == Mos::P { (yj + h - M1_PAD_H, yj + h) } else { (yj - h, yj - h + M1_PAD_H) };
+                        c.m1(xd - M1_VIA_W / 2, m0, xd + M1_VIA_W / 2, m1);
+                        let e = jumpers.entry(net.as_str()).or_insert((xd, xd));
+                        *e = (e.0.min(xd), e.1.max(xd));
+                    }
+                }
+            }
+            for (_, (x0, x1)) in jumpers {
+                c.m2_track(jumper_y(s.mos, t), x0, x1);
+            }
+            // The second fingers' poly: across the strip, and on to a bar beyond its outer edge
+            // (Gat.d from the Activ) that joins it to the first finger two columns away.
+            for &i in &gates {
+                let Piece::Gate { device, w, k: None, x } = &ps[i] else { continue };
+                let first = gates.iter().find_map(|&g| match &ps[g] {
+                    Piece::Gate { device: d, k: Some(_), x: xg, .. } if d == device && (g as isize - i as isize).abs() == 2 => Some(*xg),
+                    _ => None,
+                });
+                let (bar0, bar1) = if s.mos == Mos::N { (nb - FINGER_BAR.1, nb - FINGER_BAR.0) } else { (pt + FINGER_BAR.0, pt + FINGER_BAR.1) };
+                let (y0, y1) = if s.mos == Mos::N { (nb - GATE_ENDCAP, nb + w + GATE_ENDCAP) } else { (pt - w - GATE_ENDCAP, pt + GATE_ENDCAP) };
+                match first {
+                    Some(xg) => {
+                        c.poly_v(*x, y0.min(bar0), y1.max(bar1));
+                        c.poly((*x).min(xg) - POLY_W / 2, bar0, (*x).max(xg) + POLY_W / 2, bar1);
+                    }
+                    None => {
+                        c.poly_v(*x, y0, y1);
+                        let inner = if s.mos == Mos::N { nb + w } else { pt - w };
+                        loose.entry((s.row, s.mos, device.clone())).or_insert_with(Vec::new).push((*x, inner));
                     }
                 }
             }
         }
-        Ok(StripEdges(top_of))
+        Ok(StripEdges { top_of, loose })
     }
 }
 
-/// For each gate column (row, mos, k), the edge of its Activ towards the middle of the row.
-pub struct StripEdges(BTreeMap<(usize, Mos, Nm), Nm>);
+/// A finger bar's span beyond its strip's outer edge (nm): Gat.d 70 from the Activ, Gat.a 130 wide.
+const FINGER_BAR: (Nm, Nm) = (70, 200);
+
+/// The row-local y of a stack node's jumper: on the contact nearest the strip's outer edge.
+fn jumper_y(mos: Mos, t: &Template) -> Nm {
+    if mos == Mos::N { t.devices.nmos_bottom + ACTIV_ENC_CONT + CONT / 2 } else { t.devices.pmos_top - ACTIV_ENC_CONT - CONT / 2 }
+}
+
+/// For each gate column (row, mos, k), the edge of its Activ towards the middle of the row; and
+/// for each device whose second finger the strip drawing could not join (its fingers lie apart),
+/// that finger's x, for the layout source to join.
+pub struct StripEdges {
+    top_of: BTreeMap<(usize, Mos, Nm), Nm>,
+    loose: BTreeMap<(usize, Mos, String), Vec<(Nm, Nm)>>,
+}
 
 impl StripEdges {
     pub fn edge(&self, row: usize, mos: Mos, k: Nm) -> Nm {
-        self.0[&(row, mos, k)]
+        self.top_of[&(row, mos, k)]
     }
     /// Lowest poly-contact centre above the NMOS of gate column k (Cnt.e 140 from Activ).
     pub fn above_n(&self, row: usize, k: Nm) -> Nm {
@@ -280,6 +662,20 @@ impl StripEdges {
     /// Highest poly-contact centre below the PMOS of gate column k.
     pub fn below_p(&self, row: usize, k: Nm) -> Nm {
         self.edge(row, Mos::P, k) - 140 - CONT / 2
+    }
+    /// Each second finger of `device` that the layout source must join to its gate: its x and
+    /// the row-local y of its Activ's edge towards the middle of the row.
+    pub fn loose_fingers(&self, row: usize, mos: Mos, device: &str) -> &[(Nm, Nm)] {
+        self.loose.get(&(row, mos, device.to_string())).map(|v| v.as_slice()).unwrap_or(&[])
+    }
+    /// Fails on a finger that the layout source does not join (`joined`: the devices it joins).
+    pub fn expect_joined(&self, cell: &str, joined: &[&str]) -> Result<()> {
+        match self.loose.keys().find(|k| !joined.contains(&k.2.as_str())) {
+            None => Ok(()),
+            Some((row, mos, d)) => Err(Error::Input(format!(
+                "{cell} layout: the second finger of {d} (row {row}, {mos:?}) lies apart from the first, and the layout source does not join it"
+            ))),
+        }
     }
 }
 
@@ -310,4 +706,155 @@ pub fn tie_cuts(xs: &[Nm], to_edge: Option<Nm>, width: Nm) -> Vec<(Nm, Nm)> {
 /// A crossing's poly line at x, from row-local `row0_y` in row 0 to row-local `row1_y` in row 1.
 pub fn poly_crossing(cell: &mut Cell, t: &Template, l: Layers, x: Nm, row0_y: Nm, row1_y: Nm) {
     cell.rect(l.gatpoly, Rect::new(x - POLY_W / 2, row0_y, x + POLY_W / 2, t.row_y(1, row1_y)));
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn t() -> Template {
+        Template::load().unwrap()
+    }
+
+    fn no_copy(_: usize, _: Mos, _: &str) -> Option<Diff> {
+        None
+    }
+    fn stub_copy(_: usize, _: Mos, _: &str) -> Option<Diff> {
+        Some(Diff::Stub(2000))
+    }
+    fn role(_: usize, _: Mos, _: Nm, net: &str) -> Diff {
+        match net {
+            "VDD" | "VSS" => Diff::Rail,
+            "x" | "y" => Diff::Internal,
+            _ => Diff::Strap,
+        }
+    }
+
+    /// A PMOS strip (room 1090 nm) of an inverter A, a 2-stack B-C from VDD to b, and a device D.
+    const P: Chain = Chain { row: 0, mos: Mos::P, k0: 2, devices: &["A", "B", "C", "D"], nets: &["a", "VDD", "x", "b", "d"] };
+
+    fn strips<'a>(chains: &'a [Chain], copy_role: fn(usize, Mos, &str) -> Option<Diff>) -> Strips<'a> {
+        Strips { cell: "test", x0: 480, pitch: 420, role, copy_role, chains }
+    }
+
+    fn widths(w: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        w.iter().map(|(d, v)| (d.to_string(), *v)).collect()
+    }
+
+    /// The strip's pieces as (x, net or device) in drawing order, segments apart.
+    fn drawn(plan: &Plan) -> Vec<Vec<(Nm, String)>> {
+        plan.segments
+            .iter()
+            .map(|s| {
+                s.pieces
+                    .iter()
+                    .map(|p| match p {
+                        Piece::Diff { x, net, .. } => (*x, net.clone()),
+                        Piece::Gate { x, device, k, .. } => (*x, format!("{device}{}", if k.is_some() { "" } else { "'" })),
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+
+    #[test]
+    fn fingers_count_the_strip_room() {
+        let t = t();
+        assert_eq!(fingers(1090, Mos::P, &t), 1);
+        assert_eq!(fingers(1095, Mos::P, &t), 2);
+        assert_eq!(fingers(2180, Mos::P, &t), 2);
+        assert_eq!(fingers(2185, Mos::P, &t), 3);
+        assert_eq!(fingers(1060, Mos::N, &t), 1);
+        assert_eq!(fingers(1065, Mos::N, &t), 2);
+    }
+
+    #[test]
+    fn columns_move_by_whole_sites_right_of_a_fold() {
+        let mut c = Columns::new(480, 420, 480);
+        assert_eq!((c.x(0), c.x(5), c.added_width()), (480, 2580, 0));
+        c.insert(2, 2);
+        c.insert(2, 1); // the larger insertion at one column stands
+        c.insert(-1, 4);
+        assert_eq!(c.shift(0), 4 * 480);
+        assert_eq!(c.shift(2), 4 * 480);
+        assert_eq!(c.shift(3), 6 * 480);
+        assert_eq!(c.x(3), 480 + 3 * 420 + 6 * 480);
+        assert_eq!(c.inserted_x(2, 1), c.x(2) + 480);
+        assert_eq!(c.inserted_x(-1, 4) + 420, c.x(0));
+        assert_eq!(c.added_width(), 6 * 480);
+    }
+
+    #[test]
+    fn a_strip_that_fits_is_drawn_at_its_floorplan_columns() {
+        let w = widths(&[("A", 0.685), ("B", 1.09), ("C", 1.09), ("D", 0.5)]);
+        let plan = strips(&[P], no_copy).plan(&w, &t()).unwrap();
+        let x = |k: Nm| 480 + 420 * k;
+        let want: Vec<(Nm, String)> = vec![(x(2), "a"), (x(3), "A"), (x(4), "VDD"), (x(5), "B"), (x(6), "x"), (x(7), "C"), (x(8), "b"), (x(9), "D"), (x(10), "d")]
+            .into_iter()
+            .map(|(x, s)| (x, s.to_string()))
+            .collect();
+        assert_eq!(drawn(&plan), vec![want]);
+        assert_eq!(plan.cols.added_width(), 0);
+        assert!(plan.fingers().values().all(|&n| n == 1));
+    }
+
+    #[test]
+    fn a_device_at_the_strips_end_folds_past_it_and_keeps_its_width() {
+        let w = widths(&[("A", 0.685), ("B", 1.09), ("C", 1.09), ("D", 1.375)]);
+        let plan = strips(&[P], stub_copy).plan(&w, &t()).unwrap();
+        let s = &drawn(&plan)[0];
+        let names: Vec<&str> = s.iter().map(|p| p.1.as_str()).collect();
+        assert_eq!(names, ["a", "A", "VDD", "B", "x", "C", "b", "D", "d", "D'", "b"]);
+        // Two columns inserted after the strip's last (k10), a site each.
+        assert_eq!(plan.cols.added_width(), 2 * 480);
+        assert_eq!(s[9].0, s[8].0 + 480);
+        assert_eq!(s[10].0, s[8].0 + 960);
+        let ws: Vec<Nm> = plan.segments[0].pieces.iter().filter_map(|p| if let Piece::Gate { device, w, .. } = p { (device == "D").then_some(*w) } else { None }).collect();
+        assert_eq!(ws, [690, 685], "the fingers share 1375 nm on the 5 nm grid");
+        assert_eq!(plan.fingers()["D"], 2);
+        // The copy of b needs the source's wiring: without it the plan fails naming the net.
+        let e = strips(&[P], no_copy).plan(&w, &t()).err().unwrap().to_string();
+        assert!(e.contains("copies net b"), "{e}");
+    }
+
+    #[test]
+    fn a_device_at_the_strips_start_folds_before_it() {
+        let w = widths(&[("A", 1.2), ("B", 1.09), ("C", 1.09), ("D", 0.5)]);
+        let plan = strips(&[P], no_copy).plan(&w, &t()).unwrap();
+        let names: Vec<String> = drawn(&plan)[0].iter().map(|p| p.1.clone()).collect();
+        assert_eq!(names, ["VDD", "A'", "a", "A", "VDD", "B", "x", "C", "b", "D", "d"]);
+        assert_eq!(plan.cols.shift(2), 2 * 480);
+    }
+
+    #[test]
+    fn a_stack_next_to_a_rail_inside_the_strip_folds_across_a_break() {
+        // B-C is too wide: it folds right of the VDD rail at k4, after a break, from a copy of b,
+        // and the strip goes on from a copy of the rail; its stack node is joined to its copy.
+        let w = widths(&[("A", 0.685), ("B", 1.37), ("C", 1.37), ("D", 0.5)]);
+        let plan = strips(&[P], stub_copy).plan(&w, &t()).unwrap();
+        let d = drawn(&plan);
+        let names: Vec<Vec<&str>> = d.iter().map(|s| s.iter().map(|p| p.1.as_str()).collect()).collect();
+        assert_eq!(names, vec![vec!["a", "A", "VDD"], vec!["b", "C'", "x", "B'", "VDD", "B", "x", "C", "b", "D", "d"]]);
+        // Inserted after k4: the break, four columns of fingers and copies, the rail's copy.
+        assert_eq!(plan.cols.added_width(), 6 * 480);
+        let roles: Vec<Diff> = plan.segments[1].pieces.iter().filter_map(|p| if let Piece::Diff { role, net, .. } = p { (net == "x").then_some(*role) } else { None }).collect();
+        assert_eq!(roles, [Diff::Joined, Diff::Joined]);
+    }
+
+    #[test]
+    fn folds_that_are_not_drawn_fail_naming_the_device() {
+        let t = t();
+        let e = |w: &[(&str, f64)], chains: &[Chain]| strips(chains, stub_copy).plan(&widths(w), &t).err().map(|e| e.to_string()).unwrap_or_default();
+        // Three fingers.
+        let three = e(&[("A", 2.2), ("B", 1.0), ("C", 1.0), ("D", 0.5)], &[P]);
+        assert!(three.contains("A is 2200 nm wide, more than two fingers"), "{three}");
+        // A device inside its strip next to no rail: C between x and b... as a strip a|A|b|D|d.
+        const MID: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["A", "D", "B"], nets: &["a", "b", "d", "e"] };
+        let mid = e(&[("A", 0.5), ("D", 1.2), ("B", 0.5)], &[MID]);
+        assert!(mid.contains("D is too wide") && mid.contains("next to no rail"), "{mid}");
+        // A stack of three.
+        const THREE: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["A", "B", "C"], nets: &["a", "x", "y", "VDD"] };
+        let stack = e(&[("A", 1.2), ("B", 1.2), ("C", 1.2)], &[THREE]);
+        assert!(stack.contains("the stack A-B-C is too wide"), "{stack}");
+    }
 }

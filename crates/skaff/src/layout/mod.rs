@@ -13,11 +13,13 @@ use geom::{Cell, Library, Nm, Rect};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// A drawn cell: the GDS cell, its width and its signal pin shapes on Metal1 (for the LEF).
+/// A drawn cell: the GDS cell, its width, its signal pin shapes on Metal1 (for the LEF) and
+/// the fingers each device is drawn in (the CDL's ng).
 pub struct Drawn {
     pub cell: Cell,
     pub width: Nm,
     pub pins: BTreeMap<String, Vec<Rect>>,
+    pub fingers: BTreeMap<String, usize>,
 }
 
 /// Sizes the cell for the profile and draws it from its layout source.

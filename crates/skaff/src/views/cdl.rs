@@ -2,6 +2,8 @@
 //! kit's CDL style (libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl); and the same netlist as an
 //! ngspice subcircuit of X calls to the kit's MOS models, for simulation benches.
 
+use crate::layout::canvas::fingers;
+use crate::layout::template::Template;
 use crate::netlist::{Circuit, VDD, VSS};
 use crate::sizing::bench::model;
 use crate::sizing::stacks::rail as bulk;
@@ -19,8 +21,10 @@ fn width(sizing: &Sizing, device: &str) -> f64 {
     sizing.device(device).map(|d| d.w_um).unwrap_or_else(|| panic!("device {device} has no width in the sizing"))
 }
 
-/// The cell's CDL: .SUBCKT with the pins in the kit's order, *.PININFO, one M line a device.
-pub fn write_cdl(spec: &Spec, circuit: &Circuit, sizing: &Sizing) -> String {
+/// The cell's CDL: .SUBCKT with the pins in the kit's order, *.PININFO, one M line a device,
+/// w its whole width and ng its fingers as the kit writes them (layout::canvas::fingers: the
+/// strips of template `t` fold a device wider than their room).
+pub fn write_cdl(spec: &Spec, circuit: &Circuit, sizing: &Sizing, t: &Template) -> String {
     let name = spec.cell_name(&circuit.name);
     let mut s = String::new();
     s += "************************************************************************\n";
@@ -40,7 +44,7 @@ pub fn write_cdl(spec: &Spec, circuit: &Circuit, sizing: &Sizing) -> String {
     s += &format!("*.PININFO {}\n", info.join(" "));
     for d in &circuit.devices {
         s += &format!(
-            "{} {} {} {} {} {} m=1 w={} l={} ng=1\n",
+            "{} {} {} {} {} {} m=1 w={} l={} ng={}\n",
             d.name,
             d.d,
             d.g,
@@ -48,7 +52,8 @@ pub fn write_cdl(spec: &Spec, circuit: &Circuit, sizing: &Sizing) -> String {
             bulk(d.mos),
             model(spec, d.mos),
             cdl_length(width(sizing, &d.name)),
-            cdl_length(spec.kit.l_um)
+            cdl_length(spec.kit.l_um),
+            fingers(geom::nm(width(sizing, &d.name)), d.mos, t)
         );
     }
     s += ".ENDS\n";

@@ -88,8 +88,13 @@ pub fn write(spec: &Spec, ch: &Characterization) -> Result<String> {
     let corner = spec.corner(&ch.corner)?;
     let axes = spec.corner_axes(&ch.corner)?;
     let cell_short = ch.cell.strip_prefix(&spec.library.cell_prefix).unwrap_or(&ch.cell);
-    // Area from the layout source: cell height x sites x site width.
-    let area = spec.template.cell_height_um * crate::cells::width_sites(cell_short)? as f64 * spec.template.site_width_um;
+    // Area: cell height x the drawn width (a fold widens a cell), or for a schematic netlist
+    // the floorplan's sites x site width.
+    let width_um = match ch.width_nm {
+        Some(w) => w as f64 / 1000.0,
+        None => crate::cells::width_sites(cell_short)? as f64 * spec.template.site_width_um,
+    };
+    let area = spec.template.cell_height_um * width_um;
     let name = library_name(spec, &ch.corner);
     if lib.time_unit != "1ns" || lib.cap_unit != "1pf" || lib.leakage_unit != "1pW" {
         return Err(Error::Input(format!("spec [liberty]: units {} {} {} are not the writer's 1ns 1pf 1pW", lib.time_unit, lib.cap_unit, lib.leakage_unit)));

@@ -41,7 +41,7 @@ pub fn write_layout_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, out
     let l = crate::layout::template::Layers::load()?;
     let name = spec.cell_name(cell);
     let cdl = out.join(format!("{name}.cdl"));
-    write_atomic(&cdl, &cdl::write_cdl(spec, &circuit, &sizing))?;
+    write_atomic(&cdl, &cdl::write_cdl(spec, &circuit, &sizing, &t))?;
     let lef = out.join(format!("{name}.lef"));
     write_atomic(&lef, &lef::write_lef(&t, &l, &drawn, &circuit.inputs, &circuit.outputs))?;
     Ok(vec![cdl, lef])
@@ -71,7 +71,13 @@ pub enum Searches {
     From(PathBuf),
 }
 
-/// Characterizes `cell` at one corner (build/characterization/<cell>/<corner>), its searches
+/// The run folders of a profile's characterization: build/characterization/<profile> (the
+/// 1.2 V corners belong to every profile, so a cell's folders are the profile's own).
+pub fn characterization_root(profile: &str) -> PathBuf {
+    repo_root().join("build/characterization").join(profile)
+}
+
+/// Characterizes `cell` at one corner (<out_root>/<cell>/<corner>), its searches
 /// starting as `searches` says (a corner without a file in that folder starts fresh).
 pub fn characterize_corner(spec: &Spec, kit: &Kit, cell: &str, netlist: &characterization::netlist_source::CellNetlist, corner: &str, workers: usize, out_root: &Path, searches: &Searches, accuracy: characterization::Accuracy) -> Result<Characterization> {
     let committed = match searches {
@@ -94,7 +100,7 @@ pub fn characterize_corner(spec: &Spec, kit: &Kit, cell: &str, netlist: &charact
     characterization::characterize(spec, kit, cell, netlist, corner, &opts)
 }
 
-/// Characterizes `cell` at every Liberty corner of `profile` (build/characterization/...);
+/// Characterizes `cell` at every Liberty corner of `profile` (<out_root>/<cell>/...);
 /// with the netlist characterized.
 pub fn characterize_all(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, out_root: &Path, searches: &Searches) -> Result<(characterization::netlist_source::CellNetlist, Vec<Characterization>)> {
     spec.cell(cell)?;
@@ -123,7 +129,7 @@ pub fn stamped(spec: &Spec, kit: &Kit, subject: &crate::provenance::Subject, net
 /// profile's home corner, so only that corner is characterized (its searches starting as
 /// `searches` says). For a cell whose Liberty was characterized corner by corner.
 pub fn write_timed_verilog(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path, searches: &Searches) -> Result<PathBuf> {
-    let out_root = repo_root().join("build/characterization");
+    let out_root = characterization_root(profile);
     let netlist = characterization::netlist_source::for_cell(spec, kit, cell, profile, &out_root.join(cell))?;
     let home = spec.profile(profile)?.home_corners.first().cloned().ok_or_else(|| Error::Input(format!("profile {profile}: no home corner")))?;
     let ch = characterize_corner(spec, kit, cell, &netlist, &home, workers, &out_root, searches, characterization::Accuracy::default())?;
@@ -140,7 +146,7 @@ pub fn write_timed_verilog(spec: &Spec, kit: &Kit, cell: &str, profile: &str, wo
 /// the figures of the files already in `dir` (`searches`).
 pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, workers: usize, dir: &Path, searches: &Searches) -> Result<Vec<PathBuf>> {
     use crate::provenance::Subject;
-    let (netlist, chars) = characterize_all(spec, kit, cell, profile, workers, &repo_root().join("build/characterization"), searches)?;
+    let (netlist, chars) = characterize_all(spec, kit, cell, profile, workers, &characterization_root(profile), searches)?;
     let acc = characterization::Accuracy::default();
     let mut files: Vec<(PathBuf, String)> = Vec::new();
     for ch in &chars {
@@ -155,4 +161,16 @@ pub fn write_timing_views(spec: &Spec, kit: &Kit, cell: &str, profile: &str, wor
         written.push(path);
     }
     Ok(written)
+}
+
+#[cfg(test)]
+mod tests {
+    /// Two profiles characterize the same 1.2 V corners of a cell: each in its own folders (a
+    /// nominal run once overwrote the sensor-0v3 extraction that a regeneration was reading).
+    #[test]
+    fn profiles_characterize_in_folders_of_their_own() {
+        let (a, b) = (super::characterization_root("sensor-0v3"), super::characterization_root("nominal"));
+        assert_ne!(a, b);
+        assert!(a.ends_with("build/characterization/sensor-0v3") && b.ends_with("build/characterization/nominal"), "{a:?} {b:?}");
+    }
 }

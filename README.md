@@ -106,6 +106,15 @@ its function statement in the Liberty ff group's terms (function.rs: next_state,
 clear, preset, the outputs) and one folder of views per profile. Every bench, the Liberty's
 ff group and arcs and the Verilog model are derived from the function statement (crate::ff). spec/skaff.toml is the project's copy of the shared
 spec; template/ holds the site, rails, ties, well edges and the layer map.
+A layout source places its devices in strips of shared diffusions, on numbered columns
+(crates/skaff/src/layout/canvas.rs). A device wider than its strip is drawn as two fingers,
+mirrored into columns that the fold inserts, each a whole site, so that everything right of it
+moves by whole sites with its pins: past the strip's end, before its start, or across a break
+at a rail diffusion beside it; a folded 2-stack's inner node is contacted and joined to its copy
+in Metal2 (the kit's LVS joins no split stack nodes), and a finger that lies apart from its
+first is joined by the layout source. The CDL writes each device's whole width with ng, its
+fingers, as the kit does; LVS adds the fingers' widths. The nominal profile's PMOS of 1.37 um
+fold so (cells/*/nominal/); sensor-0v3 folds nothing and draws as before.
 
 Tests live in crates/*/tests (one binary a step of the flow, run by `make test` in CI's
 order, after the unit tests of every crate and binary); hand-written SPICE benches and other inputs the project writes in tests/cases/.
