@@ -332,9 +332,10 @@ fn lef_macro_size(lef: &str) -> (f64, f64) {
     (w[1].parse().expect("SIZE width"), w[3].parse().expect("SIZE height"))
 }
 
-/// Whether a Liberty's cell area is the LEF's width x height (to 1e-4 um^2, the writer's digits).
+/// Whether a Liberty's cell area is the LEF's width x height (to the writer's six significant
+/// digits: 112.493 for 14.88 x 7.56 um).
 fn area_is_the_lefs(lib: &Group, lef: (f64, f64)) -> bool {
-    cell(lib).attr_f64("area").is_some_and(|a| (a - lef.0 * lef.1).abs() < 1e-4)
+    cell(lib).attr_f64("area").is_some_and(|a| (a / (lef.0 * lef.1) - 1.0).abs() < 1e-5)
 }
 
 /// Every committed Liberty of every profile a cell is built for (nominal too): its units, axes

@@ -189,9 +189,18 @@ fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
 fn a_changed_line_of_the_characterizer_fails_every_view() {
     let Some((spec, kit)) = spec_kit() else { return };
     let all = committed_files(&spec);
-    // The characterizer is code of every view; the Verilog writer of the Verilog models alone.
+    // The characterizer is code of every view; the Verilog writer of the Verilog models alone;
+    // the strips and folds (layout/) of every view; dfre_1's layout source of the views of the
+    // two cells drawn from it, dfre_1 and sdfr_1, in every profile.
     type Plant = (&'static str, &'static str, fn(&str) -> bool);
-    let plants: [Plant; 2] = [("characterizer line", "crates/skaff/src/characterization/search.rs", |_| true), ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v"))];
+    let plants: [Plant; 4] = [
+        ("characterizer line", "crates/skaff/src/characterization/search.rs", |_| true),
+        ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v")),
+        ("strip drawing line", "crates/skaff/src/layout/canvas.rs", |_| true),
+        ("dfre_1 layout source line", "cells/dfre_1/layout.rs", |f| {
+            ["cells/dfre_1/", "cells/sdfr_1/", "reports/dfre_1.md", "reports/sdfr_1.md"].iter().any(|p| f.starts_with(p))
+        }),
+    ];
     for (name, rel, touched) in plants {
         // A deliberate test bug: one line of the source changed.
         let root = copy_tree(&name.replace(' ', "_"));

@@ -62,4 +62,4 @@ runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns
   the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
   pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
   VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=dc04729eebbe8b9d code=e883190cd3b1df1c models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->
+<!-- provenance cdl=dc04729eebbe8b9d code=78fae612f3d44571 models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->

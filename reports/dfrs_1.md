@@ -57,4 +57,4 @@ runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns
   the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
   pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
   VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=3474c7a3edc779a4 code=a5a5c92d0535bf62 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->
+<!-- provenance cdl=3474c7a3edc779a4 code=7150e4d493e2ce73 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->
