@@ -368,9 +368,11 @@ fn every_profiles_liberty_has_the_specs_axes_and_its_lefs_area() {
     let dir = skaff::views::view_dir("dfr_1", "nominal");
     let size = lef_macro_size(&std::fs::read_to_string(dir.join("skaff_dfr_1.lef")).unwrap());
     assert!(size.0 > floorplan + 1.0, "nominal dfr_1 is no wider than its floorplan: nothing folds");
-    let lib = committed("dfr_1", &corners()[0]);
-    let p = liberty::figures(&lib).into_iter().find(|f| f.0.ends_with("/area")).expect("an area figure").0;
-    let at_floorplan = planted(&lib, &p, &|_| floorplan * spec.template.cell_height_um);
+    // A deliberate test bug: the area line of nominal dfr_1's tt Liberty set to the floorplan's.
+    let text = std::fs::read_to_string(dir.join(liberty::liberty_file("skaff_dfr_1", "tt_1p20V_25C"))).unwrap();
+    let line = text.lines().find(|l| l.trim_start().starts_with("area :")).expect("an area line").to_string();
+    let text = text.replace(&line, &format!("    area : {};", floorplan * spec.template.cell_height_um));
+    let at_floorplan = liberty::parse(&text).unwrap();
     assert!(!area_is_the_lefs(&at_floorplan, size), "the floorplan's area passed for nominal dfr_1's LEF");
 }
 

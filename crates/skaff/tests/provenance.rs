@@ -158,10 +158,14 @@ fn every_committed_view_carries_the_digests_of_its_inputs() {
         println!("{}: digests match", f.display());
     }
     assert!(c.misses.is_empty(), "committed views whose inputs or figures changed since they were written:\n{}", c.misses.join("\n"));
-    // Every cell's every committed corner, its Verilog model and its report were checked.
+    // Every cell's every committed corner and Verilog model, in every profile it is built for,
+    // and its report were checked.
     for cell in CELLS {
-        let dir = repo_root().join("cells").join(cell).join(DEFAULT_PROFILE);
-        let views = std::fs::read_dir(&dir).unwrap().filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "lib" || x == "v")).count();
+        let mut views = 0;
+        for profile in spec.profiles.keys() {
+            let Ok(rd) = std::fs::read_dir(repo_root().join("cells").join(cell).join(profile)) else { continue };
+            views += rd.filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "lib" || x == "v")).count();
+        }
         let checked = c.checked.iter().filter(|p| p.starts_with(Path::new("cells").join(cell))).count();
         assert_eq!(checked, views, "{cell}: {views} Liberty and Verilog files, {checked} checked");
         assert!(c.checked.iter().any(|p| *p == Path::new("reports").join(format!("{cell}.md"))), "reports/{cell}.md not checked");

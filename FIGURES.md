@@ -39,6 +39,8 @@ SKAFF_BLOCK_FLOP=skaff cargo test --release -p skaff --test block` (all four cut
 report column) green in 11.7 minutes on 2 cores, 1,281 CPU-s, and the same with
 `SKAFF_BLOCK_FLOP=kit` green in 8.3 minutes on 2 other cores, 876 CPU-s, the two at once. CI on
 a fresh clone of
+3563cfa with an empty HOME: green in 42.8 minutes on 2 cores, 4,870 CPU-s (cell_signoff 2.6
+minutes, the block 5.2, Liberty 18.8, Monte Carlo gate 13.1); before it, on a fresh clone of
 53c7cad with an empty HOME: green in 52.7 minutes on 2 cores (`taskset -c 0,1`), 5,969 CPU-s:
 build and unit tests 1.4 minutes, spec, sizing, CLI, sign-off, extraction and function 5.6,
 provenance 0.2, the block skaff_shift16 6.6 (674 CPU-s; before it, the 4-bit block took 2.6),
@@ -69,7 +71,8 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | sdfr_1 beside sg13g2_sdfrbp_1 | spec [cells.sdfr_1] kit_peer names sg13g2_sdfrbp_1 after sg13g2_sdfbbp_1; reports/sdfr_1.md has the first and the like-for-like sg13g2_sdfrbpq_1, not sg13g2_sdfrbp_1 (the report takes the first kit_peer only) | 9 |
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
-| nominal | strong inversion, 1.2 V: no layout or views of any cell (no cells/*/nominal/); `skaff draw dfr_1 --profile nominal` stops on a PMOS too wide for its strip | 17 |
+| nominal gates | the nominal cells pass the sign-off gates of tests/cell_signoff.rs (kit DRC, abutment, grid array, LVS against the sizing model's CDL with its audit, input pins cut, CDL ng against the drawn fingers, XOR, LEF against GDS, pin access, grid band), and their Liberty is checked by its provenance and against the spec's axes and its LEF's area (tests/liberty.rs); not yet the extracted function at tt and slow, the Liberty's regeneration sample, hand benches and OpenSTA, the planted cases of those steps, nor the nominal cells' Monte Carlo and reports | 17 |
+| fold stress test | issue 17 item 1's test, every cell drawn with each device at 1x, 2x and 3x its strip through kit DRC and LVS: a fold draws two fingers at most, a run inside its strip folds only next to a rail diffusion, a folded stack has two devices at most, and each floorplan places its pads and tracks for the widths of sensor-0v3 and nominal (the planner's unit tests in layout/canvas.rs cover each kind of fold and each refusal) | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
 | Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | 17 |
