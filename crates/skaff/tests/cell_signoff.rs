@@ -532,7 +532,8 @@ fn lef_is_regenerated_equal_and_matches_the_gds() {
     // The planted cases, on dfr_1.
     let Some(f) = fixture() else { return };
     let name = top(f);
-    let lef = dir("views").join(CELL).join(format!("{name}.lef"));
+    // The views the gate above wrote for dfr_1 in sensor-0v3 (its label's folder).
+    let lef = dir("views").join(format!("{name}.{PROFILE}")).join(format!("{name}.lef"));
     let text = std::fs::read_to_string(&lef).unwrap();
     let planted = |file: &str, lef_text: &str| -> (bool, String) {
         assert_ne!(lef_text, text, "{file}: nothing planted");
