@@ -185,7 +185,7 @@ fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
     let nm: f64 = w.strip_suffix('n').and_then(|x| x.parse().ok()).unwrap_or_else(|| panic!("{cdl}: w={w} is not in nm"));
     patch(&root, &cdl, &line, &line.replace(&format!("w={w}"), &format!("w={:.2}n", nm + 5.0)));
     let c = check(&root, &spec, &kit, netlists().unwrap());
-    assert_caught("CDL width +5 nm", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/")) || f == format!("reports/{CELL}.md"), "input cdl changed");
+    assert_caught("CDL width +5 nm", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md"), "input cdl changed");
     assert!(block_missed("CDL width +5 nm", &c, "the block's inputs changed"), "a flop's CDL is an input of the block's LVS");
 }
 
@@ -320,7 +320,7 @@ fn a_changed_netlist_or_kit_model_fails() {
     let um: f64 = w.trim_end_matches('u').parse().unwrap();
     n.insert(key, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
     let c = check(&repo_root(), &spec, &kit, &n);
-    assert_caught("extracted netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/")) || f == format!("reports/{CELL}.md"), "input netlist changed");
+    assert_caught("extracted netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md"), "input netlist changed");
     // A deliberate test bug: a kit whose MOS parameter library differs by one line (a copy of
     // the kit's ngspice folder with a comment line added, every other kit file linked).
     let fake = repo_root().join("build/tests/provenance/plants/kit");
