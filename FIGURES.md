@@ -38,9 +38,12 @@ run alone at 9a83dac, not yet within a whole `make release-check`: `SKAFF_RELEAS
 SKAFF_BLOCK_FLOP=skaff cargo test --release -p skaff --test block` (all four cut plants and the
 report column) green in 11.7 minutes on 2 cores, 1,281 CPU-s, and the same with
 `SKAFF_BLOCK_FLOP=kit` green in 8.3 minutes on 2 other cores, 876 CPU-s, the two at once. CI on
-a fresh clone of
-3563cfa with an empty HOME: green in 42.8 minutes on 2 cores, 4,870 CPU-s (cell_signoff 2.6
-minutes, the block 5.2, Liberty 18.8, Monte Carlo gate 13.1); before it, on a fresh clone of
+a fresh clone of c37f532 with an empty HOME, eight cell-profiles (the four cells in sensor-0v3 and
+nominal) through the cell sign-off: green in 52.2 minutes on 2 cores (`taskset -c 0,1`), 5,797
+CPU-s: cell_signoff 6.5 minutes (522 CPU-s; 2.6 and 213 with four), function 1.7, provenance
+0.3, the block 5.7, Liberty 19.5 (2,334 CPU-s), Monte Carlo gate 16.2 (1,911; run beside other
+work on the machine's other cores). On a fresh clone of 3563cfa, four cell-profiles: green in
+42.8 minutes on 2 cores, 4,870 CPU-s. Before it, on a fresh clone of
 53c7cad with an empty HOME: green in 52.7 minutes on 2 cores (`taskset -c 0,1`), 5,969 CPU-s:
 build and unit tests 1.4 minutes, spec, sizing, CLI, sign-off, extraction and function 5.6,
 provenance 0.2, the block skaff_shift16 6.6 (674 CPU-s; before it, the 4-bit block took 2.6),
@@ -52,7 +55,7 @@ clone of 524a63d, before skaff_shift16, empty HOME): green in 19.5 minutes, 5,61
 |---|---|---|---|---|
 | a fresh 0.3 V corner (skaff_dfr_1, tt_0p30V_25C, every search from scratch) | `skaff characterize dfr_1 --corner tt_0p30V_25C --fresh` | at most 100 CPU-s (issue 8; 557 before it) | 457 CPU-s, 101 s wall on 8 workers (4.6x the target), byte for byte the committed file: 8 ngspice processes (1400 before issue 8), 47 circuits read, 942 transients (108 searches in 698 runs), 1.64 M Newton iterations, 718 k time points | Converging the figures (150 time points a delay, events of five delays, a step of a twentieth of the unloaded delay) doubled the time points a run, and PSP evaluation of the extracted netlist costs about 0.5 ms a point. What is left is the 49 delay points' 200 event runs and the searches' 698: fewer points need fewer runs a figure (every load of a slew in one transient, several instances a circuit), not a faster step. |
 | a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 255 CPU-s, 58 s wall on 8 workers (4.2x the target), byte for byte the committed file: 60 circuits read, 472 transients (108 searches in 228 runs), 725 k Newton iterations, 315 k time points; on one worker 232 CPU-s (skaff_dfre_1 419, skaff_dfrs_1 459, skaff_sdfr_1 563; a 1.2 V corner 1.5-1.9x its 0.3 V one) | Each search takes two runs (its committed bracket), and a pin capacitance one ramp, but the delay points and the leakage walk (one transient and one DC point with a flop in each state) have no bracket to check and run in full. |
-| CI time of the core library (about 18 flops x 2 profiles, the block) | projected from the per-cell counts of CI on 2 cores (a fresh clone of b99e904, `taskset -c 0,1 bash .ci/run`, 48.8 minutes, 5,534 CPU-s) | within 60 minutes on 8 and on 2 cores | per cell and profile: sign-off 71 CPU-s (cell_signoff 284 for four cells), extracted function 74, provenance 4, the two tt regeneration samples 194 (skaff_dfr_1 87, skaff_sdfr_1 327); per sensor-0v3 cell the Monte Carlo gate 464 (200 runs; 1,894 for four); fixed: build and unit tests 230, the block 674 (skaff_shift16, 53c7cad; two 0.3 V shifts of 205 CPU-s each), the hand benches, the convergence samples and the checks that simulate nothing 1,805. For 36 cell-profiles (18 sensor-0v3 cells in the gate) and half again as many entry types and definitions: about 24,500 CPU-s, some 200 minutes on 2 cores and 50 on 8 if every step kept 8 busy | The Monte Carlo gate (35%: 200 runs a cell at 0.3 V, about 1.2 ms a time point, 2,000 points a run) and the per-cell tt regeneration samples (30%; the leakage walk, one serial transient through every reachable state, is half of each) grow with the cells. What would close it: the walk reached by DC points instead of a transient (about half of every sample), several Monte Carlo draws of one cell in one deck, and CI re-simulating per landing only the cells whose inputs changed (the digests already say which). |
+| CI time of the core library (about 18 flops x 2 profiles, the block) | projected from the per-cell counts of CI on 2 cores (a fresh clone of b99e904, `taskset -c 0,1 bash .ci/run`, 48.8 minutes, 5,534 CPU-s) | within 60 minutes on 8 and on 2 cores | per cell and profile: sign-off 65 CPU-s (cell_signoff 522 for eight cell-profiles, c37f532), extracted function 74, provenance 4, the two tt regeneration samples 194 (skaff_dfr_1 87, skaff_sdfr_1 327); per sensor-0v3 cell the Monte Carlo gate 464 (200 runs; 1,894 for four); fixed: build and unit tests 230, the block 674 (skaff_shift16, 53c7cad; two 0.3 V shifts of 205 CPU-s each), the hand benches, the convergence samples and the checks that simulate nothing 1,805. For 36 cell-profiles (18 sensor-0v3 cells in the gate) and half again as many entry types and definitions: about 24,500 CPU-s, some 200 minutes on 2 cores and 50 on 8 if every step kept 8 busy | The Monte Carlo gate (35%: 200 runs a cell at 0.3 V, about 1.2 ms a time point, 2,000 points a run) and the per-cell tt regeneration samples (30%; the leakage walk, one serial transient through every reachable state, is half of each) grow with the cells. What would close it: the walk reached by DC points instead of a transient (about half of every sample), several Monte Carlo draws of one cell in one deck, and CI re-simulating per landing only the cells whose inputs changed (the digests already say which). |
 | the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1`; `make release-check` (tests/report.rs) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); the release check's report step of a86c3fb, which runs the four spreads with the reports, took 5,059 CPU-s in all | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). CI no longer runs them: it checks the committed spreads by the reports' provenance lines, and the release check measures them anew. |
 
 # Not built yet
@@ -75,5 +78,5 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | fold stress test | issue 17 item 1's test, every cell drawn with each device at 1x, 2x and 3x its strip through kit DRC and LVS: a fold draws two fingers at most, a run inside its strip folds only next to a rail diffusion, a folded stack has two devices at most, and each floorplan places its pads and tracks for the widths of sensor-0v3 and nominal (the planner's unit tests in layout/canvas.rs cover each kind of fold and each refusal) | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
-| Keane speedup | clk-to-Q at 0.3 V of a cell sized by sensor-0v3 against the same cell sized by the nominal method, measured | 17 |
-| MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles; only sensor-0v3 is run | 17 |
+| Keane speedup | issue 17 item 3: each release cell's sensor-0v3 twin against its nominal twin after extraction on one bench (clk-to-Q rise, fall and worst edge, setup and hold of D, energy per clock, leakage, at 0.3 V tt and 1.2 V tt, with area) in reports/<cell>.md, and reports/sizing.md's summary beside the paper's 4.4-33.1%: the nominal cells are drawn and characterized, but no report measures them yet | 17 |
+| MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles (issue 17 item 4: 200 runs at 0.3 V tt of each nominal cell beside its sensor-0v3 twin, failed captures, lost state, clk-to-Q mean and sigma); only sensor-0v3 is run | 17 |
