@@ -1,6 +1,8 @@
-//! Extracted function (issue 2, item 7; issue 7): the Magic-extracted cell in ngspice against its
-//! Verilog model in Icarus, at the typical and the slow corner, with the stimulus derived from
-//! the cell's function statement; a damaged layout and wrong models that must fail.
+//! Extracted function (issue 2, item 7; issue 7; issue 17, item 2): the Magic-extracted cell in
+//! ngspice against its Verilog model in Icarus, at the typical and the slow corner, with the
+//! stimulus derived from the cell's function statement; a damaged layout and wrong models that
+//! must fail. Every cell of sensor-0v3 and of nominal; each profile runs in its own folders
+//! (build/function/<profile>/...).
 
 mod common;
 
@@ -17,49 +19,64 @@ fn kit() -> Option<(Spec, Kit)> {
     common::spec_and_kit()
 }
 
+/// A run folder of one profile: build/function/<profile>/<dir> (no folder is shared between
+/// profiles).
+fn build_in(profile: &str, dir: &str) -> PathBuf {
+    repo_root().join("build/function").join(profile).join(dir)
+}
+
+/// A run folder of sensor-0v3 (and of the kit peer, which its tests run beside).
 fn build(dir: &str) -> PathBuf {
-    repo_root().join("build/function").join(dir)
+    build_in(PROFILE, dir)
 }
 
 const PROFILE: &str = "sensor-0v3";
+const NOMINAL: &str = "nominal";
 
-/// A cell of sensor-0v3 drawn from its layout source (once a cell for the tests of this file).
-fn drawn_gds(spec: &Spec, kit: &Kit, cell: &str) -> PathBuf {
-    static GDS: std::sync::Mutex<Vec<(String, PathBuf)>> = std::sync::Mutex::new(Vec::new());
+/// A cell of a profile drawn from its layout source (once a cell and profile for the tests of
+/// this file).
+fn drawn_gds(spec: &Spec, kit: &Kit, cell: &str, profile: &str) -> PathBuf {
+    static GDS: std::sync::Mutex<Vec<(String, String, PathBuf)>> = std::sync::Mutex::new(Vec::new());
     let mut done = GDS.lock().unwrap();
-    if let Some((_, p)) = done.iter().find(|(c, _)| c == cell) {
+    if let Some((_, _, p)) = done.iter().find(|(c, q, _)| c == cell && q == profile) {
         return p.clone();
     }
-    let dir = build(&format!("gds_{cell}"));
-    let drawn = skaff::layout::draw_cell(spec, kit, cell, PROFILE, &dir.join("sizing")).unwrap();
+    let dir = build_in(profile, &format!("gds_{cell}"));
+    let drawn = skaff::layout::draw_cell(spec, kit, cell, profile, &dir.join("sizing")).unwrap();
     let gds = skaff::layout::write_gds(spec, &drawn, &dir).unwrap();
-    done.push((cell.to_string(), gds.clone()));
+    done.push((cell.to_string(), profile.to_string(), gds.clone()));
     gds
 }
 
-/// A cell under test: extracted, its function statement and its Verilog model.
+/// A cell under test: its profile, extracted, its function statement and its Verilog model.
 #[derive(Clone)]
 struct Dut {
+    profile: &'static str,
     ex: Extracted,
     f: Function,
     model: VerilogModel,
 }
 
-/// A cell extracted from its drawn layout, with its committed Verilog view (once a cell for the
-/// tests of this file).
-fn committed(spec: &Spec, kit: &Kit, cell: &str) -> Dut {
+/// A cell of a profile extracted from its drawn layout, with the profile's committed Verilog
+/// view (once a cell and profile for the tests of this file).
+fn committed_in(spec: &Spec, kit: &Kit, cell: &str, profile: &'static str) -> Dut {
     // The lock is held through the extraction: two tests must not extract into one folder.
     static DUTS: std::sync::Mutex<Vec<(String, Dut)>> = std::sync::Mutex::new(Vec::new());
     let mut done = DUTS.lock().unwrap();
-    if let Some((_, d)) = done.iter().find(|(c, _)| c == cell) {
+    if let Some((_, d)) = done.iter().find(|(c, d)| c == cell && d.profile == profile) {
         return d.clone();
     }
     let top = spec.cell_name(cell);
-    let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, cell), &top, &build(&top), extract::BENCH_RC).unwrap();
-    let model = VerilogModel::cell_view(spec, cell, PROFILE).unwrap();
-    let d = Dut { ex, f: skaff::cells::function(cell).unwrap(), model };
+    let ex = extract::extract(spec, kit, &drawn_gds(spec, kit, cell, profile), &top, &build_in(profile, &top), extract::BENCH_RC).unwrap();
+    let model = VerilogModel::cell_view(spec, cell, profile).unwrap();
+    let d = Dut { profile, ex, f: skaff::cells::function(cell).unwrap(), model };
     done.push((cell.to_string(), d.clone()));
     d
+}
+
+/// A cell of sensor-0v3.
+fn committed(spec: &Spec, kit: &Kit, cell: &str) -> Dut {
+    committed_in(spec, kit, cell, PROFILE)
 }
 
 fn dfr_1(spec: &Spec, kit: &Kit) -> Dut {
@@ -94,8 +111,14 @@ fn a_missing_verilog_view_is_an_error_naming_the_file() {
 }
 
 fn check_both_corners(spec: &Spec, kit: &Kit, d: &Dut) {
-    for corner in function::functional_corners(spec, PROFILE).unwrap() {
-        let r = function::check(kit, &d.ex, &d.f, &d.model, &corner, &build(&format!("{}_{}", d.ex.cell, corner.name))).unwrap();
+    check_at(kit, d, &function::functional_corners(spec, d.profile).unwrap());
+}
+
+/// The function check of `d` at each of `corners`, each in its own folder of d's profile: every
+/// one must pass with both clk-to-Q delays measured.
+fn check_at(kit: &Kit, d: &Dut, corners: &[function::BenchCorner]) {
+    for corner in corners {
+        let r = function::check(kit, &d.ex, &d.f, &d.model, corner, &build_in(d.profile, &format!("{}_{}", d.ex.cell, corner.name))).unwrap();
         println!("{}", r.summary());
         for m in &r.evaluation.mismatches {
             println!("  {}", m.what);
@@ -278,7 +301,8 @@ fn kit_peer(spec: &Spec, kit: &Kit) -> Dut {
     let dir = build(peer);
     let ex = extract::extract(spec, kit, &kit.stdcell_gds(), peer, &dir, extract::BENCH_RC).unwrap();
     let model = VerilogModel::kit_cell(kit, peer, &dir.join("verilog")).unwrap();
-    Dut { ex, f: skaff::report::kit_cell_function(peer).unwrap(), model }
+    // The kit peer runs in the folders of sensor-0v3, beside whose cells it is checked.
+    Dut { profile: PROFILE, ex, f: skaff::report::kit_cell_function(peer).unwrap(), model }
 }
 
 /// The kit peer passes at the typical corner, both outputs compared: a check of the bench on a
@@ -307,14 +331,52 @@ fn device_nets(ex: &Extracted) -> std::collections::BTreeSet<String> {
     text.lines().filter(|l| l.starts_with('X') && l.contains("sg13_lv_")).flat_map(|l| l.split_whitespace().skip(1).take(3).map(String::from).collect::<Vec<_>>()).collect()
 }
 
+/// Nets of a C-only extracted netlist that reach MOS gates alone (no drain or source: nothing
+/// drives them), the cell's pins left out, with the number of gates each.
+fn undriven_nets(ex: &Extracted) -> std::collections::BTreeMap<String, usize> {
+    let text = std::fs::read_to_string(&ex.spice).unwrap();
+    let terminals: Vec<Vec<&str>> = text.lines().filter(|l| l.starts_with('X') && l.contains("sg13_lv_")).map(|l| l.split_whitespace().skip(1).take(3).collect()).collect();
+    let driven: std::collections::BTreeSet<&str> = terminals.iter().flat_map(|t| [t[0], t[2]]).collect();
+    let mut gates = std::collections::BTreeMap::new();
+    for t in &terminals {
+        if !driven.contains(t[1]) && !ex.pins.iter().any(|p| p == t[1]) {
+            *gates.entry(t[1].to_string()).or_insert(0) += 1;
+        }
+    }
+    gates
+}
+
+/// Gate fingers (ng x m) on `net` in a CDL: the MOS lines whose gate is `net`.
+fn gate_fingers(cdl: &std::path::Path, net: &str) -> usize {
+    let text = std::fs::read_to_string(cdl).unwrap_or_else(|e| panic!("{}: {e}", cdl.display()));
+    let param = |f: &[&str], key: &str| -> usize {
+        let v = f.iter().find_map(|x| x.strip_prefix(key)).unwrap_or_else(|| panic!("{}: no {key} in {}", cdl.display(), f.join(" ")));
+        v.parse().unwrap_or_else(|e| panic!("{}: {key}{v}: {e}", cdl.display()))
+    };
+    text.lines()
+        .filter(|l| l.starts_with('M'))
+        .map(|l| l.split_whitespace().collect::<Vec<_>>())
+        .filter(|f| f.len() > 2 && f[2] == net)
+        .map(|f| param(&f, "ng=") * param(&f, "m="))
+        .sum()
+}
+
 /// A damaged copy of the layout (tests/cases/function/cut_layer.py with the box of
-/// tests/cases/function/<cell>.cut) must split one inner net, and the function check must fail.
-fn an_inner_node_cut_fails(spec: &Spec, kit: &Kit, d: &Dut, cell_name: &str) {
-    let (cell, gds) = (d.ex.cell.clone(), drawn_gds(spec, kit, cell_name));
-    let dir = build(&format!("{cell}_cut"));
+/// tests/cases/function/<cell>.cut for sensor-0v3, tests/cases/function/<profile>/<cell>.cut
+/// for another profile: layer, datatype, x1 y1 x2 y2 in um, and the net of the profile's
+/// committed CDL that the cut takes from the gates it drives) must split that one inner net and
+/// leave every gate of it, and nothing else, undriven; the function check must then fail at
+/// the typical corner `corner`.
+fn an_inner_node_cut_fails(spec: &Spec, kit: &Kit, d: &Dut, cell_name: &str, corner: &function::BenchCorner) {
+    let (cell, gds) = (d.ex.cell.clone(), drawn_gds(spec, kit, cell_name, d.profile));
+    let dir = build_in(d.profile, &format!("{cell}_cut"));
     std::fs::create_dir_all(&dir).unwrap();
-    let cut = std::fs::read_to_string(repo_root().join(format!("tests/cases/function/{cell}.cut"))).unwrap();
-    let args: Vec<&str> = cut.lines().find(|l| !l.trim().is_empty() && !l.starts_with('#')).unwrap().split_whitespace().collect();
+    let cases = repo_root().join("tests/cases/function");
+    let cut_file = if d.profile == PROFILE { cases } else { cases.join(d.profile) }.join(format!("{cell}.cut"));
+    let cut = std::fs::read_to_string(&cut_file).unwrap_or_else(|e| panic!("{}: {e}", cut_file.display()));
+    let fields: Vec<&str> = cut.lines().find(|l| !l.trim().is_empty() && !l.starts_with('#')).unwrap().split_whitespace().collect();
+    let [layer, datatype, x1, y1, x2, y2, net] = fields[..] else { panic!("{}: want layer datatype x1 y1 x2 y2 net, got {fields:?}", cut_file.display()) };
+    let args = [layer, datatype, x1, y1, x2, y2];
     let damaged = dir.join(format!("{cell}_cut.gds"));
     let py = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
     let out = std::process::Command::new(py)
@@ -331,39 +393,57 @@ fn an_inner_node_cut_fails(spec: &Spec, kit: &Kit, d: &Dut, cell_name: &str) {
     let whole = extract::extract(spec, kit, &gds, &cell, &dir.join("whole"), false).unwrap();
     let cut_c = extract::extract(spec, kit, &damaged, &cell, &dir.join("damaged"), false).unwrap();
     assert_eq!(whole.devices, cut_c.devices);
-    assert_eq!(device_nets(&cut_c).len(), device_nets(&whole).len() + 1, "the cut in tests/cases/function/{cell}.cut must split one inner net");
+    assert_eq!(device_nets(&cut_c).len(), device_nets(&whole).len() + 1, "the cut in {} must split one inner net", cut_file.display());
+    // The part split off is the gates of `net`: every one of them and nothing else is left
+    // undriven (in the whole cell every inner net is driven).
+    let cdl = skaff::views::view_dir(cell_name, d.profile).join(format!("{cell}.cdl"));
+    let gates = gate_fingers(&cdl, net);
+    assert!(gates > 0, "{}: no gate on {net}", cdl.display());
+    assert_eq!(undriven_nets(&whole), Default::default(), "{cell} ({}) has undriven nets", d.profile);
+    let undriven = undriven_nets(&cut_c);
+    println!("{cell} ({}) cut: undriven {undriven:?}, {gates} gates on {net} in {}", d.profile, cdl.display());
+    assert!(undriven.len() == 1 && undriven.values().all(|&n| n == gates), "the cut in {} must leave the {gates} gates of {net} undriven, and nothing else: {undriven:?}", cut_file.display());
 
-    let corner = &function::functional_corners(spec, PROFILE).unwrap()[0];
     let r = function::check(kit, &cut_c, &d.f, &d.model, corner, &dir.join("run")).unwrap();
     println!("{}", r.summary());
     for m in r.evaluation.mismatches.iter().take(5) {
         println!("  {}", m.what);
     }
     assert!(!r.passed(), "the damaged layout of {cell} passed the function check");
+    // With its gates cut from the transmission gates that write it, Q no longer follows the
+    // state: the first wrong output follows a capture, and Q stays at one level (every
+    // mismatch is Q where the model has the other).
+    assert_eq!(r.evaluation.first_failure(), Some(Failure::FailedCapture), "{}", r.summary());
+    let first = &r.evaluation.mismatches[0];
+    assert!(r.evaluation.mismatches.iter().all(|m| m.output == "Q" && m.expected.is_some() && m.expected == first.expected), "Q of the damaged {cell} is not stuck at one level");
 }
 
 #[test]
 fn an_inner_node_cut_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
-    an_inner_node_cut_fails(&spec, &kit, &dfr_1(&spec, &kit), "dfr_1");
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    an_inner_node_cut_fails(&spec, &kit, &dfr_1(&spec, &kit), "dfr_1", corner);
 }
 
 #[test]
 fn an_inner_node_cut_of_dfre_1_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
-    an_inner_node_cut_fails(&spec, &kit, &dfre_1(&spec, &kit), "dfre_1");
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    an_inner_node_cut_fails(&spec, &kit, &dfre_1(&spec, &kit), "dfre_1", corner);
 }
 
 #[test]
 fn an_inner_node_cut_of_dfrs_1_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
-    an_inner_node_cut_fails(&spec, &kit, &dfrs_1(&spec, &kit), "dfrs_1");
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    an_inner_node_cut_fails(&spec, &kit, &dfrs_1(&spec, &kit), "dfrs_1", corner);
 }
 
 #[test]
 fn an_inner_node_cut_of_sdfr_1_fails_the_function_check() {
     let Some((spec, kit)) = kit() else { return };
-    an_inner_node_cut_fails(&spec, &kit, &sdfr_1(&spec, &kit), "sdfr_1");
+    let corner = &function::functional_corners(&spec, PROFILE).unwrap()[0];
+    an_inner_node_cut_fails(&spec, &kit, &sdfr_1(&spec, &kit), "sdfr_1", corner);
 }
 
 /// A run that fails in ngspice is an error naming the deck.
@@ -407,4 +487,99 @@ fn function_at_1v2_beside_the_kit_peer() {
         println!("{}", r.summary());
         assert!(r.passed(), "{}", r.summary());
     }
+}
+
+// Nominal (1.2 V, strong inversion, folded layouts): issue 17, item 2.
+
+/// A cell of nominal.
+fn nominal(spec: &Spec, kit: &Kit, cell: &str) -> Dut {
+    committed_in(spec, kit, cell, NOMINAL)
+}
+
+/// The [functional] corners of a profile as the spec words them: typical (the profile's home
+/// corner with the typical models at its VDD, the typical period) and slow (the slow_corner's
+/// models at the profile's VDD x 0.9 and its temperature, the slow period), named as the spec
+/// names corners. functional_corners takes the slow corner from the profile's home corners:
+/// for sensor-0v3 it is ss_0p27V_m40C, the same corner (checked below); nominal's home ss
+/// corner is ss_1p08V_125C, so functional_corners(spec, "nominal") finds no slow corner
+/// ("profile nominal: no home corner with mos_ss m40C") and the nominal cells are checked at
+/// ss_1p08V_m40C as built here. At 1.08 V with the ss models, skaff_dfr_1's clk-to-Q is the
+/// longer at -40 C (0.406/0.370 ns rise/fall against 0.384/0.348 at 125 C).
+fn spec_corners(spec: &Spec, profile: &str) -> Vec<function::BenchCorner> {
+    let p = spec.profile(profile).unwrap();
+    let typ_models = format!("mos_{}", spec.functional.typ_corner);
+    let typ = p.home_corners.iter().find(|c| spec.corner(c).unwrap().models == typ_models).unwrap_or_else(|| panic!("{profile}: no home corner with {typ_models}"));
+    let typical = function::BenchCorner::typical_at(spec, typ).unwrap();
+    let (models, temp) = spec.functional.slow_corner.split_once('_').unwrap();
+    let temp_c: f64 = temp.strip_suffix('C').unwrap().replace('m', "-").parse().unwrap();
+    let vdd = (0.9 * p.vdd * 1e3).round() / 1e3;
+    let period_us = spec.functional.period_slow_us[&format!("{}", p.vdd)];
+    let name = format!("{models}_{}V_{temp}", format!("{vdd:.2}").replace('.', "p"));
+    vec![typical, function::BenchCorner { name, models: format!("mos_{models}"), vdd, temp_c, period_us }]
+}
+
+/// The corners built from the spec's words are functional_corners' where it finds them
+/// (sensor-0v3): one definition of the gate's corners for both profiles.
+#[test]
+fn spec_corners_are_functional_corners_for_sensor_0v3() {
+    let spec = Spec::load().unwrap();
+    let show = |cs: &[function::BenchCorner]| cs.iter().map(|c| format!("{} ({})", c.name, c.conditions())).collect::<Vec<_>>().join(", ");
+    let (built, found) = (spec_corners(&spec, PROFILE), function::functional_corners(&spec, PROFILE).unwrap());
+    println!("{PROFILE}: {}; {NOMINAL}: {}", show(&built), show(&spec_corners(&spec, NOMINAL)));
+    assert_eq!(show(&built), show(&found));
+    assert!(built.iter().zip(&found).all(|(b, f)| (b.vdd - f.vdd).abs() < 1e-12 && b.temp_c == f.temp_c && b.period_us == f.period_us));
+}
+
+fn nominal_function_at_tt_and_slow(cell: &str) {
+    let Some((spec, kit)) = kit() else { return };
+    let corners = spec_corners(&spec, NOMINAL);
+    check_at(&kit, &nominal(&spec, &kit, cell), &corners);
+}
+
+#[test]
+fn nominal_dfr_1_function_at_tt_and_slow() {
+    nominal_function_at_tt_and_slow("dfr_1");
+}
+
+#[test]
+fn nominal_dfre_1_function_at_tt_and_slow() {
+    nominal_function_at_tt_and_slow("dfre_1");
+}
+
+#[test]
+fn nominal_dfrs_1_function_at_tt_and_slow() {
+    nominal_function_at_tt_and_slow("dfrs_1");
+}
+
+#[test]
+fn nominal_sdfr_1_function_at_tt_and_slow() {
+    nominal_function_at_tt_and_slow("sdfr_1");
+}
+
+/// The planted inner-node cut of each nominal cell (tests/cases/function/nominal/<cell>.cut)
+/// fails at the typical corner.
+fn nominal_inner_node_cut_fails(cell: &str) {
+    let Some((spec, kit)) = kit() else { return };
+    let corner = &spec_corners(&spec, NOMINAL)[0];
+    an_inner_node_cut_fails(&spec, &kit, &nominal(&spec, &kit, cell), cell, corner);
+}
+
+#[test]
+fn an_inner_node_cut_of_nominal_dfr_1_fails_the_function_check() {
+    nominal_inner_node_cut_fails("dfr_1");
+}
+
+#[test]
+fn an_inner_node_cut_of_nominal_dfre_1_fails_the_function_check() {
+    nominal_inner_node_cut_fails("dfre_1");
+}
+
+#[test]
+fn an_inner_node_cut_of_nominal_dfrs_1_fails_the_function_check() {
+    nominal_inner_node_cut_fails("dfrs_1");
+}
+
+#[test]
+fn an_inner_node_cut_of_nominal_sdfr_1_fails_the_function_check() {
+    nominal_inner_node_cut_fails("sdfr_1");
 }
