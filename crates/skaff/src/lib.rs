@@ -17,6 +17,7 @@ pub mod report;
 pub mod signoff;
 pub mod sizing;
 pub mod spec;
+pub mod speedup;
 pub mod spice;
 pub mod switches;
 pub mod views;

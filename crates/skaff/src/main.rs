@@ -208,6 +208,11 @@ struct ReportArgs {
     /// committed view (for a cell whose view is not committed yet).
     #[arg(long)]
     function_model: bool,
+    /// The sizing method's speedup instead: each cell sized, drawn and extracted in both profiles
+    /// of spec [mc] compare_profiles, on one bench (reports/sizing.md; with --write, every cell
+    /// built in both profiles at once).
+    #[arg(long, conflicts_with_all = ["not_met", "function_model", "profile"])]
+    speedup: bool,
     /// Parallel ngspice runs of the Monte Carlo [default: SKAFF_WORKERS, else the machine's cores].
     #[arg(long, value_name = "N", value_parser = positive_count)]
     workers: Option<usize>,
@@ -446,6 +451,9 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
 /// the cell's rows of FIGURES.md's "Figures not yet met" with --not-met; or both written, each
 /// with its provenance, with --write).
 fn cmd_report(args: &ReportArgs) -> Result<()> {
+    if args.speedup {
+        return cmd_speedup(args);
+    }
     let spec = Spec::load()?;
     let profile = args.profile.as_str();
     for cell in &args.cells {
@@ -487,6 +495,53 @@ fn cmd_report(args: &ReportArgs) -> Result<()> {
     }
     files.push((figures_path, figures));
     for (path, text) in files {
+        skaff::views::write_atomic(&path, &text)?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+/// `skaff report --speedup`: reports/sizing.md measured now, on stdout (or written with its
+/// provenance and its rows of FIGURES.md with --write).
+fn cmd_speedup(args: &ReportArgs) -> Result<()> {
+    let spec = Spec::load()?;
+    for cell in &args.cells {
+        skaff::cells::circuit(cell)?;
+        spec.cell(cell)?;
+    }
+    let (_, method) = skaff::speedup::profiles(&spec)?;
+    let root = skaff::spec::repo_root();
+    if args.write {
+        let all = skaff::speedup::compared_cells(&root, &spec)?;
+        if args.cells != all {
+            return Err(Error::Input(format!("--speedup --write writes {} for every cell built in both compared profiles, in this order: {} (given: {})", skaff::speedup::REPORT, all.join(" "), args.cells.join(" "))));
+        }
+    }
+    let kit = skaff::kit::Kit::find(&spec)?;
+    let measured = skaff::speedup::measure(&spec, &kit, &args.cells, workers_or_default(args.workers), &skaff::speedup::run_dir(&root))?;
+    let text = skaff::speedup::report(&spec, &measured)?.render();
+    let rows = skaff::report::rows_text(&skaff::speedup::not_met(&spec, &measured)?).render();
+    if !args.write {
+        print!("{text}");
+        if !rows.is_empty() {
+            print!("\nRows of FIGURES.md:\n{rows}");
+        }
+        return Ok(());
+    }
+    // Every text first, then the files: an error leaves no file half-written.
+    let mut netlists = std::collections::BTreeMap::new();
+    for m in &measured {
+        for t in &m.twins {
+            netlists.insert((m.cell.clone(), t.profile.clone()), std::fs::read_to_string(&t.extracted.spice)?);
+        }
+    }
+    let subject = skaff::provenance::Subject::speedup(&args.cells, &method);
+    let inputs = skaff::provenance::speedup_inputs(&root, &spec, &kit, &subject, &netlists)?;
+    let stamped = skaff::provenance::stamp(&subject, &text, &inputs, Some(&rows))?;
+    let figures_path = root.join("FIGURES.md");
+    let figures = std::fs::read_to_string(&figures_path).map_err(|e| Error::Input(format!("{}: {e}", figures_path.display())))?;
+    let figures = skaff::provenance::replace_rows(&figures, skaff::speedup::ROWS_KEY, &rows)?;
+    for (path, text) in [(root.join(skaff::speedup::REPORT), stamped), (figures_path, figures)] {
         skaff::views::write_atomic(&path, &text)?;
         println!("wrote {}", path.display());
     }

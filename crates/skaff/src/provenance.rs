@@ -60,6 +60,11 @@ const CODE_REPORT: &[&str] = &[
     "crates/skaff/src/sizing/",
 ];
 
+/// reports/sizing.md: the comparison's own code, then a report's (its benches, the Monte
+/// Carlo, the extraction, the sizing) and the Liberty's (the characterizer's searches, the cells'
+/// drawing).
+const CODE_SPEEDUP: &[&str] = &["crates/skaff/src/speedup.rs"];
+
 /// What a committed file is.
 #[derive(Debug, Clone, PartialEq)]
 pub enum View {
@@ -69,6 +74,9 @@ pub enum View {
     Verilog,
     /// reports/<cell>.md with the cell's rows of FIGURES.md's "Figures not yet met".
     Report,
+    /// reports/sizing.md (crate::speedup), with its rows of FIGURES.md: every cell it names in
+    /// both compared profiles (Subject::speedup; its inputs: speedup_inputs).
+    Speedup,
 }
 
 /// One committed file of a cell and profile.
@@ -89,6 +97,11 @@ impl Subject {
     pub fn report(cell: &str, profile: &str) -> Subject {
         Subject { cell: cell.into(), profile: profile.into(), view: View::Report }
     }
+    /// reports/sizing.md: its cells, space-separated, stand in `cell`; the method's profile in
+    /// `profile`.
+    pub fn speedup(cells: &[String], profile: &str) -> Subject {
+        Subject { cell: cells.join(" "), profile: profile.into(), view: View::Speedup }
+    }
 
     /// The committed file, relative to the repository's top folder.
     pub fn rel_path(&self, spec: &Spec) -> PathBuf {
@@ -98,6 +111,7 @@ impl Subject {
             View::Liberty(corner) => dir.join(crate::views::liberty::liberty_file(&name, corner)),
             View::Verilog => dir.join(format!("{name}.v")),
             View::Report => PathBuf::from("reports").join(format!("{}.md", self.cell)),
+            View::Speedup => PathBuf::from(crate::speedup::REPORT),
         }
     }
 
@@ -106,6 +120,7 @@ impl Subject {
         match &self.view {
             View::Liberty(_) | View::Verilog => format!("skaff views {} --profile {} --only timing", self.cell, self.profile),
             View::Report => format!("skaff report {} --profile {} --write", self.cell, self.profile),
+            View::Speedup => format!("skaff report --speedup {} --write", self.cell),
         }
     }
 
@@ -114,7 +129,7 @@ impl Subject {
         match self.view {
             View::Liberty(_) => ("/* ", " */"),
             View::Verilog => ("// ", ""),
-            View::Report => ("<!-- ", " -->"),
+            View::Report | View::Speedup => ("<!-- ", " -->"),
         }
     }
 
@@ -123,11 +138,22 @@ impl Subject {
             View::Liberty(_) => vec![CODE_LIBERTY],
             View::Verilog => vec![CODE_LIBERTY, CODE_VERILOG],
             View::Report => vec![CODE_REPORT, CODE_LIBERTY],
+            View::Speedup => vec![CODE_SPEEDUP, CODE_REPORT, CODE_LIBERTY],
         };
         let mut files = Vec::new();
         for p in sets.concat() {
             if p == "{layout}" {
-                files.extend(crate::cells::layout_sources(&self.cell)?);
+                for cell in self.cell.split_whitespace() {
+                    for f in crate::cells::layout_sources(cell)? {
+                        if !files.contains(&f) {
+                            files.push(f);
+                        }
+                    }
+                }
+            } else if p.contains("{cell}") {
+                for cell in self.cell.split_whitespace() {
+                    files.push(p.replace("{cell}", cell));
+                }
             } else {
                 files.push(p.replace("{cell}", &self.cell));
             }
@@ -154,6 +180,8 @@ impl Subject {
                 }
                 c
             }
+            // Both supplies of the method's profile's report benches, as a report's.
+            View::Speedup => Subject::report("", &self.profile).corners(spec)?,
         })
     }
 }
@@ -309,6 +337,7 @@ pub fn settings(spec: &Spec, view: &View, acc: Accuracy) -> String {
     let ch = format!("characterization: step x{}, settling x{}, {} bisection steps", acc.step, acc.settle, spec.liberty.bisection_steps);
     match view {
         View::Liberty(_) | View::Verilog => ch,
+        View::Speedup => format!("{ch}; Monte Carlo: {} runs of each cell, seed {}; constraints at point {:?}", spec.mc.runs, spec.mc.seed, crate::mc::SPREAD_POINT),
         View::Report => format!(
             "{ch}; Monte Carlo: {} runs of the cell, {} of each kit column, seed {}, setup and hold spread on {} draws at constraint point {:?}",
             spec.mc.runs,
@@ -415,6 +444,43 @@ fn report_views_digest(src: &Sources, subject: &Subject) -> Result<String> {
     Ok(digest_parts(&parts))
 }
 
+/// The inputs of reports/sizing.md (crate::speedup): every cell's extracted netlist in each
+/// compared profile (`netlists` by (cell, profile), canonical form) and its CDL, the code, the
+/// kit's models and cells (as a report's), the spec entries of every cell, profile and corner
+/// it reads with the functional, Monte Carlo and gates entries, the settings, and the figures
+/// digests of the Verilog views the Monte Carlo compares with.
+pub fn speedup_inputs(root: &Path, spec: &Spec, kit: &Kit, subject: &Subject, netlists: &BTreeMap<(String, String), String>) -> Result<BTreeMap<String, String>> {
+    let (reference, method) = crate::speedup::profiles(spec)?;
+    let cells: Vec<String> = subject.cell.split_whitespace().map(String::from).collect();
+    let (mut nets, mut cdls, mut views) = (Vec::new(), Vec::new(), Vec::new());
+    for cell in &cells {
+        for profile in [&reference, &method] {
+            let netlist = netlists.get(&(cell.clone(), profile.clone())).ok_or_else(|| Error::Input(format!("provenance: no extracted netlist of {cell} ({profile})")))?;
+            nets.push((format!("{cell} {profile}"), netlist.as_bytes().to_vec()));
+            let cdl = root.join("cells").join(cell).join(profile).join(format!("{}.cdl", spec.cell_name(cell)));
+            cdls.push((format!("{cell} {profile}"), read_bytes(&cdl)?));
+            let v = Subject::verilog(cell, profile);
+            let path = root.join(v.rel_path(spec));
+            let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
+            let (body, _) = read_record(&text, &v, &path.display().to_string())?;
+            views.push((v.rel_path(spec).to_string_lossy().to_string(), figures_digest(&body, None).into_bytes()));
+        }
+    }
+    let mut d = BTreeMap::new();
+    d.insert("netlist".to_string(), digest_parts(&nets));
+    d.insert("cdl".into(), digest_parts(&cdls));
+    d.insert("code".into(), code_digest(root, &subject.code()?)?);
+    d.insert("models".into(), models_digest(kit, &View::Report)?);
+    let mut spec_parts = Vec::new();
+    for cell in &cells {
+        spec_parts.push(spec_digest(root, spec, &Subject::report(cell, &method))?.into_bytes());
+    }
+    d.insert("spec".into(), digest_parts(&cells.iter().cloned().zip(spec_parts).collect::<Vec<_>>()));
+    d.insert("settings".into(), digest(format!("{}; compared profiles {reference}, {method}", settings(spec, &View::Speedup, Accuracy::default())).as_bytes()));
+    d.insert("views".into(), digest_parts(&views));
+    Ok(d)
+}
+
 /// `text` with its provenance line: the inputs and the digest of the text itself (and of the
 /// report's `rows`). A Liberty file carries it as its second line, after the header comment;
 /// the Verilog model before `timescale; a report as its last line.
@@ -432,9 +498,9 @@ pub fn stamp(subject: &Subject, text: &str, inputs: &BTreeMap<String, String>, r
     let at = match subject.view {
         View::Liberty(_) => body.find('\n').map(|i| i + 1).ok_or_else(|| Error::Input("a Liberty text of one line".into()))?,
         View::Verilog => body.find("`timescale").ok_or_else(|| Error::Input("a Verilog model without `timescale".into()))?,
-        View::Report => body.len(),
+        View::Report | View::Speedup => body.len(),
     };
-    if subject.view == View::Report && !body.ends_with('\n') {
+    if matches!(subject.view, View::Report | View::Speedup) && !body.ends_with('\n') {
         return Err(Error::Input("a report text without a final line end".into()));
     }
     Ok(format!("{}{line}{}", &body[..at], &body[at..]))
@@ -591,6 +657,19 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
                     Err(e) => out.misses.push(format!("{}: its inputs cannot be read ({e}); regenerate it once they can", crate::block::report::REPORT)),
                 }
                 out.checked.push(PathBuf::from(crate::block::report::REPORT));
+                continue;
+            }
+            // The sizing method's speedup: every cell built in both compared profiles.
+            if f.strip_prefix(root).is_ok_and(|r| r == Path::new(crate::speedup::REPORT)) {
+                let text = std::fs::read_to_string(&f).map_err(|e| Error::Input(format!("provenance: {}: {e}", f.display())))?;
+                let subject = Subject::speedup(&crate::speedup::compared_cells(root, spec)?, &crate::speedup::profiles(spec)?.1);
+                let rows = rows_of_cell(&figures_md, crate::speedup::ROWS_KEY)?;
+                match speedup_inputs(root, spec, kit, &subject, netlists) {
+                    Ok(inputs) => out.misses.extend(check(&subject, spec, &text, &inputs, Some(&rows))),
+                    Err(e) => out.misses.push(format!("{}: its inputs cannot be read ({e}); regenerate it with `{}` once they can", crate::speedup::REPORT, subject.regenerate_command())),
+                }
+                out.checked.push(PathBuf::from(crate::speedup::REPORT));
+                reported.push(crate::speedup::ROWS_KEY.to_string());
                 continue;
             }
             if !crate::cells::CELLS.contains(&cell.as_str()) {

@@ -217,6 +217,11 @@ fn bad_input_is_named_for_every_profile() {
         named(&["alpha", "--device", "sg13_lv_nmos", "--corner", "sf"], "unknown corner 'sf'");
     }
     skaff(&["mc", "dfr_1", "--vdd", "0.5"]).expect(1, "--vdd 0.5: no profile");
+    // The speedup: an unknown cell, and a written report of other cells than every cell built
+    // in both compared profiles, are named before anything runs; it takes no profile.
+    skaff(&["report", "--speedup", "dfr_9"]).expect(1, "unknown cell 'dfr_9'");
+    skaff(&["report", "--speedup", "dfr_1", "--write"]).expect(1, "every cell built in both compared profiles, in this order: dfr_1 dfre_1 dfrs_1 sdfr_1 (given: dfr_1)");
+    skaff(&["report", "--speedup", "dfr_1", "--profile", "nominal"]).expect(2, "--profile");
     skaff(&["draw", "all", "--profile", "sensor-0v4", "-o", o]).expect(1, "unknown profile 'sensor-0v4'");
     // The block's steps name the file they cannot read.
     let missing = out.join("missing.txt");

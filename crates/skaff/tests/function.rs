@@ -496,44 +496,12 @@ fn nominal(spec: &Spec, kit: &Kit, cell: &str) -> Dut {
     committed_in(spec, kit, cell, NOMINAL)
 }
 
-/// The [functional] corners of a profile as the spec words them: typical (the profile's home
-/// corner with the typical models at its VDD, the typical period) and slow (the slow_corner's
-/// models at the profile's VDD x 0.9 and its temperature, the slow period), named as the spec
-/// names corners. functional_corners takes the slow corner from the profile's home corners:
-/// for sensor-0v3 it is ss_0p27V_m40C, the same corner (checked below); nominal's home ss
-/// corner is ss_1p08V_125C, so functional_corners(spec, "nominal") finds no slow corner
-/// ("profile nominal: no home corner with mos_ss m40C") and the nominal cells are checked at
-/// ss_1p08V_m40C as built here. At 1.08 V with the ss models, skaff_dfr_1's clk-to-Q is the
-/// longer at -40 C (0.406/0.370 ns rise/fall against 0.384/0.348 at 125 C).
-fn spec_corners(spec: &Spec, profile: &str) -> Vec<function::BenchCorner> {
-    let p = spec.profile(profile).unwrap();
-    let typ_models = format!("mos_{}", spec.functional.typ_corner);
-    let typ = p.home_corners.iter().find(|c| spec.corner(c).unwrap().models == typ_models).unwrap_or_else(|| panic!("{profile}: no home corner with {typ_models}"));
-    let typical = function::BenchCorner::typical_at(spec, typ).unwrap();
-    let (models, temp) = spec.functional.slow_corner.split_once('_').unwrap();
-    let temp_c: f64 = temp.strip_suffix('C').unwrap().replace('m', "-").parse().unwrap();
-    let vdd = (0.9 * p.vdd * 1e3).round() / 1e3;
-    let period_us = spec.functional.period_slow_us[&format!("{}", p.vdd)];
-    let name = format!("{models}_{}V_{temp}", format!("{vdd:.2}").replace('.', "p"));
-    vec![typical, function::BenchCorner { name, models: format!("mos_{models}"), vdd, temp_c, period_us }]
-}
-
-/// The corners built from the spec's words are functional_corners' where it finds them
-/// (sensor-0v3): one definition of the gate's corners for both profiles.
-#[test]
-fn spec_corners_are_functional_corners_for_sensor_0v3() {
-    let spec = Spec::load().unwrap();
-    let show = |cs: &[function::BenchCorner]| cs.iter().map(|c| format!("{} ({})", c.name, c.conditions())).collect::<Vec<_>>().join(", ");
-    let (built, found) = (spec_corners(&spec, PROFILE), function::functional_corners(&spec, PROFILE).unwrap());
-    println!("{PROFILE}: {}; {NOMINAL}: {}", show(&built), show(&spec_corners(&spec, NOMINAL)));
-    assert_eq!(show(&built), show(&found));
-    assert!(built.iter().zip(&found).all(|(b, f)| (b.vdd - f.vdd).abs() < 1e-12 && b.temp_c == f.temp_c && b.period_us == f.period_us));
-}
-
 fn nominal_function_at_tt_and_slow(cell: &str) {
     let Some((spec, kit)) = kit() else { return };
-    let corners = spec_corners(&spec, NOMINAL);
-    check_at(&kit, &nominal(&spec, &kit, cell), &corners);
+    // nominal's home ss corner is hot (ss_1p08V_125C): functional_corners gives the spec's
+    // definition, ss_1p08V_m40C, where clk-to-Q is the longer (skaff_dfr_1: 0.406/0.370 ns
+    // rise/fall against 0.384/0.348 at 125 C).
+    check_both_corners(&spec, &kit, &nominal(&spec, &kit, cell));
 }
 
 #[test]
@@ -560,7 +528,7 @@ fn nominal_sdfr_1_function_at_tt_and_slow() {
 /// fails at the typical corner.
 fn nominal_inner_node_cut_fails(cell: &str) {
     let Some((spec, kit)) = kit() else { return };
-    let corner = &spec_corners(&spec, NOMINAL)[0];
+    let corner = &function::functional_corners(&spec, NOMINAL).unwrap()[0];
     an_inner_node_cut_fails(&spec, &kit, &nominal(&spec, &kit, cell), cell, corner);
 }
 

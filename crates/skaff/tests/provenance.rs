@@ -117,6 +117,9 @@ fn committed_files(spec: &Spec) -> Vec<String> {
 
 const BLOCK_REPORT: &str = skaff::block::report::REPORT;
 
+/// The sizing method's speedup (skaff::speedup): every cell in both compared profiles.
+const SIZING_REPORT: &str = skaff::speedup::REPORT;
+
 /// The files the misses name (the path before the first ':'), the block's report apart.
 fn missed_files(c: &TreeCheck) -> Vec<String> {
     let mut f: Vec<String> = c.misses.iter().map(|m| m.split(':').next().unwrap().to_string()).filter(|f| f != BLOCK_REPORT).collect();
@@ -170,6 +173,46 @@ fn every_committed_view_carries_the_digests_of_its_inputs() {
         assert_eq!(checked, views, "{cell}: {views} Liberty and Verilog files, {checked} checked");
         assert!(c.checked.iter().any(|p| *p == Path::new("reports").join(format!("{cell}.md"))), "reports/{cell}.md not checked");
     }
+    assert!(c.checked.iter().any(|p| p == Path::new(SIZING_REPORT)), "{SIZING_REPORT} not checked");
+}
+
+/// reports/sizing.md: an edited figure fails it alone, and so does a nominal cell's changed
+/// netlist (the reference of the comparison) or Verilog view (the Monte Carlo's model).
+#[test]
+fn an_edited_speedup_figure_or_a_changed_nominal_input_fails_the_sizing_report() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let root = copy_tree("speedup_figure");
+    let text = std::fs::read_to_string(root.join(SIZING_REPORT)).unwrap();
+    let row = text.lines().find(|l| l.starts_with("| skaff_dfr_1 |")).expect("a summary row of skaff_dfr_1").to_string();
+    // A deliberate test bug: the first figure of the row one digit off.
+    let figure = row.split('|').nth(2).unwrap().trim().to_string();
+    let digit = figure.chars().next().unwrap();
+    let other = if digit == '9' { '8' } else { char::from(digit as u8 + 1) };
+    patch(&root, SIZING_REPORT, &row, &row.replacen(&figure, &figure.replacen(digit, &other.to_string(), 1), 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("speedup figure", &c, &all, |f| f == SIZING_REPORT, "figures edited");
+    // A deliberate test bug: one device of the nominal cell's extracted netlist 5 nm wider.
+    let mut n = netlists().unwrap().clone();
+    let key = (CELL.to_string(), "nominal".to_string());
+    let text = n[&key].clone();
+    let line = text.lines().find(|l| l.starts_with('X') && l.contains(" w=")).unwrap().to_string();
+    let w = line.split_whitespace().find_map(|t| t.strip_prefix("w=")).unwrap().to_string();
+    let um: f64 = w.trim_end_matches('u').parse().unwrap();
+    n.insert(key, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
+    let c = check(&repo_root(), &spec, &kit, &n);
+    assert_caught("nominal netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/nominal/")) || f == SIZING_REPORT, "input netlist changed");
+    // A deliberate test bug: the nominal Verilog view's first delay edited and restamped as
+    // written (its own check passes; the report's views input changes).
+    let v = provenance::Subject::verilog(CELL, "nominal");
+    let rel = v.rel_path(&spec).display().to_string();
+    let root = copy_tree("speedup_view");
+    let text = std::fs::read_to_string(root.join(&rel)).unwrap();
+    let line = text.lines().find(|l| l.contains("specify")).expect("a specify block").to_string();
+    patch(&root, &rel, &line, &format!("{line} "));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_eq!(missed_files(&c), vec![rel.clone(), SIZING_REPORT.to_string()], "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.starts_with(SIZING_REPORT) && m.contains("input views changed")), "{:?}", c.misses);
 }
 
 #[test]
@@ -185,7 +228,7 @@ fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
     let nm: f64 = w.strip_suffix('n').and_then(|x| x.parse().ok()).unwrap_or_else(|| panic!("{cdl}: w={w} is not in nm"));
     patch(&root, &cdl, &line, &line.replace(&format!("w={w}"), &format!("w={:.2}n", nm + 5.0)));
     let c = check(&root, &spec, &kit, netlists().unwrap());
-    assert_caught("CDL width +5 nm", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md"), "input cdl changed");
+    assert_caught("CDL width +5 nm", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md") || f == SIZING_REPORT, "input cdl changed");
     assert!(block_missed("CDL width +5 nm", &c, "the block's inputs changed"), "a flop's CDL is an input of the block's LVS");
 }
 
@@ -202,7 +245,7 @@ fn a_changed_line_of_the_characterizer_fails_every_view() {
         ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v")),
         ("strip drawing line", "crates/skaff/src/layout/canvas.rs", |_| true),
         ("dfre_1 layout source line", "cells/dfre_1/layout.rs", |f| {
-            ["cells/dfre_1/", "cells/sdfr_1/", "reports/dfre_1.md", "reports/sdfr_1.md"].iter().any(|p| f.starts_with(p))
+            ["cells/dfre_1/", "cells/sdfr_1/", "reports/dfre_1.md", "reports/sdfr_1.md", SIZING_REPORT].iter().any(|p| f.starts_with(p))
         }),
     ];
     for (name, rel, touched) in plants {
@@ -320,7 +363,7 @@ fn a_changed_netlist_or_kit_model_fails() {
     let um: f64 = w.trim_end_matches('u').parse().unwrap();
     n.insert(key, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
     let c = check(&repo_root(), &spec, &kit, &n);
-    assert_caught("extracted netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md"), "input netlist changed");
+    assert_caught("extracted netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md") || f == SIZING_REPORT, "input netlist changed");
     // A deliberate test bug: a kit whose MOS parameter library differs by one line (a copy of
     // the kit's ngspice folder with a comment line added, every other kit file linked).
     let fake = repo_root().join("build/tests/provenance/plants/kit");

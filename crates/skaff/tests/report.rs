@@ -102,8 +102,174 @@ fn committed_figures_match_a_fresh_run() {
         assert!(record.is_some(), "{path}: no provenance line");
         committed_text_within_the_gate(fresh, &body, rel, &path);
     }
-    let committed = report::committed_rows(&read("FIGURES.md")).unwrap();
+    // The cells' rows of the table (reports/sizing.md's rows are its own: speedup_figures_match_a_fresh_run).
+    let md = read("FIGURES.md");
+    let committed: String = cells.iter().map(|c| skaff::provenance::rows_of_cell(&md, c).unwrap()).collect();
     committed_text_within_the_gate(&rows, &committed, rel, &format!("FIGURES.md, '# {}'", report::NOT_MET));
+}
+
+/// reports/sizing.md and its rows of FIGURES.md against a fresh `skaff report --speedup` of
+/// every cell built in both compared profiles (the release check's, about 2,000 CPU-s): every
+/// figure within the Liberty gate, every count exact, every other word as printed; each
+/// Monte Carlo with every run measured.
+#[test]
+fn speedup_figures_match_a_fresh_run() {
+    if common::release_check_only("reports/sizing.md measured anew against the committed text") {
+        return;
+    }
+    let Some((spec, kit)) = common::spec_and_kit() else { return };
+    let cells = skaff::speedup::compared_cells(&repo_root(), &spec).unwrap();
+    let workers = skaff::characterization::default_workers();
+    let measured = skaff::speedup::measure(&spec, &kit, &cells, workers, &repo_root().join("build/tests/report/speedup")).unwrap();
+    let text = skaff::speedup::report(&spec, &measured).unwrap();
+    let rows = report::rows_text(&skaff::speedup::not_met(&spec, &measured).unwrap());
+    println!("{}\n{}", text.render(), rows.render());
+    for m in &measured {
+        for t in &m.twins {
+            assert_eq!(t.mc.runs.len(), spec.mc.runs as usize, "{} ({})", m.name, t.profile);
+            let measured_runs = t.mc.runs.iter().filter(|r| r.failure.is_none()).count();
+            assert_eq!((t.mc.rise().n, t.mc.fall().n), (measured_runs, measured_runs), "{} ({}): every run that captured measured both edges", m.name, t.profile);
+        }
+    }
+    let path = skaff::speedup::REPORT;
+    let subject = skaff::provenance::Subject::speedup(&cells, &skaff::speedup::profiles(&spec).unwrap().1);
+    let (body, record) = skaff::provenance::read_record(&read(path), &subject, path).unwrap();
+    assert!(record.is_some(), "{path}: no provenance line");
+    committed_text_within_the_gate(&text, &body, spec.gates.liberty_rel, path);
+    let committed = skaff::provenance::rows_of_cell(&read("FIGURES.md"), skaff::speedup::ROWS_KEY).unwrap();
+    if rows.render().is_empty() {
+        assert!(committed.is_empty(), "FIGURES.md holds rows of {path} that a fresh run does not write:\n{committed}");
+    } else {
+        committed_text_within_the_gate(&rows, &committed, spec.gates.liberty_rel, &format!("FIGURES.md, rows of {path}"));
+    }
+}
+
+/// The extracted netlist of `cell` in `profile` (drawn and extracted now), renamed and wrapped as
+/// `.subckt <name> Q CLK D RESET_B VDD VSS`: an enable held on, a set and a scan enable held off.
+fn dut_wrapper(spec: &Spec, kit: &skaff::kit::Kit, cell: &str, profile: &str, name: &str) -> String {
+    let n = skaff::characterization::netlist_source::extracted(spec, kit, cell, profile, &repo_root().join("build/tests/report/speedup_bench/extract").join(cell).join(profile)).unwrap();
+    let nets: Vec<&str> = n
+        .pins
+        .iter()
+        .map(|p| match p.as_str() {
+            "Q" | "CLK" | "D" | "RESET_B" | "VDD" | "VSS" => p.as_str(),
+            "DE" | "SET_B" => "VDD",
+            "SE" | "SI" => "VSS",
+            other => panic!("{cell}: pin {other} has no place on the speedup bench"),
+        })
+        .collect();
+    // Both profiles' netlists define the same subckt: each is copied in under a name of its own.
+    let text = std::fs::read_to_string(&n.path).unwrap();
+    let own = format!("{name}_cell");
+    let renamed: String = text
+        .lines()
+        .map(|l| {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            if matches!(w.first().map(|x| x.to_ascii_lowercase()).as_deref(), Some(".subckt") | Some(".ends")) && w.get(1) == Some(&n.subckt.as_str()) {
+                format!("{} {own}{}\n", w[0], l.splitn(3, char::is_whitespace).nth(2).map(|r| format!(" {r}")).unwrap_or_default())
+            } else {
+                format!("{l}\n")
+            }
+        })
+        .collect();
+    assert!(renamed.contains(&format!(".subckt {own} ")), "{}: no .subckt {}", n.path.display(), n.subckt);
+    format!("{renamed}.subckt {name} Q CLK D RESET_B VDD VSS\nX1 {} {own}\n.ends\n", nets.join(" "))
+}
+
+/// The clk-to-Q row of `supply` ("0.3 V") of a cell's table in reports/sizing.md: (reference,
+/// method), each (rise, fall, worst edge), in the printed unit.
+fn committed_clk_q(text: &str, name: &str, supply: &str) -> ([f64; 3], [f64; 3]) {
+    let section = text.split(&format!("## {name}\n")).nth(1).unwrap_or_else(|| panic!("{}: no section {name}", skaff::speedup::REPORT));
+    let row = section.lines().find(|l| l.starts_with(&format!("| clk-to-Q rise / fall / worst edge, {supply},"))).unwrap_or_else(|| panic!("{name}: no clk-to-Q row at {supply}"));
+    let cols: Vec<&str> = row.split('|').map(str::trim).collect();
+    let three = |c: &str| -> [f64; 3] {
+        let v: Vec<f64> = c.split('/').map(|x| x.trim().parse().unwrap_or_else(|_| panic!("{name}: '{c}' is not three figures"))).collect();
+        [v[0], v[1], v[2]]
+    };
+    (three(cols[2]), three(cols[3]))
+}
+
+/// Printed figures as far from a bench's as this are the same figure (rounding to three
+/// digits, the bench's own time step and stimulus).
+const SPEEDUP_BENCH_REL: f64 = 0.03;
+
+/// reports/sizing.md's clk-to-Q of every cell, both profiles, both supplies, against a bench of
+/// its own (tests/cases/speedup/clkq.sp: another stimulus, period, step and measurement, the
+/// netlists extracted now): each rise and fall within SPEEDUP_BENCH_REL, the worst edge the
+/// longer of the two, the method's percentage over the reference within 2 x that. Plants: a
+/// figure doubled or halved, rise and fall swapped, the shorter edge given as the worst, and the
+/// reference and the method swapped must fail.
+#[test]
+fn committed_speedup_matches_an_independent_bench() {
+    let Some((spec, kit)) = common::spec_and_kit() else { return };
+    let cells = skaff::speedup::compared_cells(&repo_root(), &spec).unwrap();
+    let (reference, method) = skaff::speedup::profiles(&spec).unwrap();
+    let text = read(skaff::speedup::REPORT);
+    let deck = read("tests/cases/speedup/clkq.sp");
+    let supplies = skaff::report::bench::supplies(&spec, &method).unwrap();
+    for cell in &cells {
+        let name = spec.cell_name(cell);
+        let dir = repo_root().join("build/tests/report/speedup_bench").join(cell);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("dut_a.spice"), dut_wrapper(&spec, &kit, cell, &reference, "dut_a")).unwrap();
+        std::fs::write(dir.join("dut_b.spice"), dut_wrapper(&spec, &kit, cell, &method, "dut_b")).unwrap();
+        for s in &supplies {
+            let vdd = s.vdd();
+            let (unit, scale, per) = if vdd < 0.6 { ("ns", 1e9, 20e-6) } else { ("ps", 1e12, 20e-9) };
+            let run = dir.join(&s.corner.name);
+            skaff::spice::prepare(&kit, &run).unwrap();
+            for f in ["dut_a.spice", "dut_b.spice"] {
+                std::fs::copy(dir.join(f), run.join(f)).unwrap();
+            }
+            std::fs::write(run.join("params.spice"), format!(".param vdd={vdd} per={per:e} r={:e}\n", s.clock_slew_s * s.ramp_per_slew)).unwrap();
+            let o = skaff::spice::run(&kit, &run, "clkq.sp", &deck).unwrap();
+            let bench = |tag: &str| -> [f64; 2] {
+                let end = o.get(&format!("q_end_{tag}")).unwrap();
+                assert!(end < 0.1 * vdd, "{name} ({tag}) at {vdd} V: Q ends at {end} V, not low ({})", o.deck.display());
+                [o.get(&format!("cq_rise_{tag}")).unwrap() * scale, o.get(&format!("cq_fall_{tag}")).unwrap() * scale]
+            };
+            let (ba, bb) = (bench("a"), bench("b"));
+            let supply = format!("{vdd} V");
+            let (ca, cb) = committed_clk_q(&text, &name, &supply);
+            // The judgement: each edge within the tolerance, the worst edge the longer.
+            let misses = |ca: &[f64; 3], cb: &[f64; 3]| -> Vec<String> {
+                let mut m = Vec::new();
+                for (who, c, b) in [(&reference, ca, ba), (&method, cb, bb)] {
+                    for (k, edge) in ["rise", "fall"].iter().enumerate() {
+                        if (c[k] / b[k] - 1.0).abs() > SPEEDUP_BENCH_REL {
+                            m.push(format!("{name} {who} clk-to-Q {edge} at {supply}: {} {unit} printed, {:.1} {unit} on the bench", c[k], b[k]));
+                        }
+                    }
+                    let worst = b[0].max(b[1]);
+                    if (c[2] / worst - 1.0).abs() > SPEEDUP_BENCH_REL {
+                        m.push(format!("{name} {who} worst edge at {supply}: {} {unit} printed, the bench's longer edge {worst:.1} {unit}", c[2]));
+                    }
+                }
+                let pct = |a: &[f64; 3], b: &[f64; 3]| (b[2] / a[2] - 1.0) * 100.0;
+                let bench_pct = (bb[0].max(bb[1]) / ba[0].max(ba[1]) - 1.0) * 100.0;
+                if (pct(ca, cb) - bench_pct).abs() > 2.0 * SPEEDUP_BENCH_REL * 100.0 {
+                    m.push(format!("{name} {method} over {reference} at {supply}: {:.1}% printed, {bench_pct:.1}% on the bench", pct(ca, cb)));
+                }
+                m
+            };
+            let found = misses(&ca, &cb);
+            assert!(found.is_empty(), "{}", found.join("\n"));
+            println!("{name} at {supply}: {reference} {ba:?} {unit}, {method} {bb:?} {unit} on the bench; printed {ca:?} and {cb:?}");
+            // Plants: each must fail.
+            let differ = |x: f64, y: f64| (x / y - 1.0).abs() > 2.0 * SPEEDUP_BENCH_REL;
+            let mut plants: Vec<(&str, [f64; 3], [f64; 3])> = vec![("method doubled", ca, cb.map(|x| 2.0 * x)), ("reference halved", ca.map(|x| 0.5 * x), cb)];
+            if differ(cb[0], cb[1]) {
+                plants.push(("rise and fall swapped", ca, [cb[1], cb[0], cb[2]]));
+                plants.push(("the shorter edge as the worst", ca, [cb[0], cb[1], cb[0].min(cb[1])]));
+            }
+            if differ(ca[2], cb[2]) {
+                plants.push(("reference and method swapped", cb, ca));
+            }
+            for (what, pa, pb) in plants {
+                assert!(!misses(&pa, &pb).is_empty(), "{name} at {supply}: the plant '{what}' passes");
+            }
+        }
+    }
 }
 
 /// The Monte Carlo gate on the report's own run of the cell: the spec's runs, every run

@@ -948,7 +948,21 @@ pub fn functional_corners(spec: &Spec, profile: &str) -> Result<Vec<BenchCorner>
         Err(Error::Input(format!("profile {profile}: no home corner with {models} {}", temp_tag.unwrap_or(""))))
     };
     let (typ_name, typ_vdd, typ_temp) = found(&typ_models, None)?;
-    let (slow_name, slow_vdd, slow_temp_c) = found(&slow_models, Some(slow_temp))?;
+    // A profile whose home corners hold no such corner (nominal: its ss corner is hot) gets the
+    // spec's definition itself, named as the spec names corners (ss_1p08V_m40C).
+    let (slow_name, slow_vdd, slow_temp_c) = match found(&slow_models, Some(slow_temp)) {
+        Ok(c) => c,
+        Err(_) => {
+            let temp_c: f64 = slow_temp
+                .strip_suffix('C')
+                .map(|t| t.replacen('m', "-", 1))
+                .and_then(|t| t.parse().ok())
+                .ok_or_else(|| Error::Input(format!("spec [functional] slow_corner '{}': the temperature '{slow_temp}' is not as m40C or 25C", spec.functional.slow_corner)))?;
+            let vdd = (0.9 * p.vdd * 1e6).round() / 1e6;
+            let volts = format!("{vdd:.2}").replace('.', "p");
+            (format!("{}_{volts}V_{slow_temp}", slow_models.trim_start_matches("mos_")), vdd, temp_c)
+        }
+    };
     // The spec defines the slow corner as VDD x 0.9: its home corner must say the same.
     if (slow_vdd - 0.9 * p.vdd).abs() > 1e-9 || (typ_vdd - p.vdd).abs() > 1e-9 {
         return Err(Error::Input(format!("profile {profile}: corners {typ_name}/{slow_name} do not sit at VDD / VDD x 0.9")));
@@ -1582,5 +1596,17 @@ mod tests {
                 assert!(e.contains("no hold of"), "{c}: {e}");
             }
         }
+    }
+
+    #[test]
+    fn the_slow_corner_is_a_home_corner_or_the_specs_definition() {
+        let mut spec = Spec::load().unwrap();
+        let names = |p: &str, spec: &Spec| functional_corners(spec, p).unwrap().into_iter().map(|c| (c.name, c.models, c.vdd, c.temp_c, c.period_us)).collect::<Vec<_>>();
+        assert_eq!(names("sensor-0v3", &spec), vec![("tt_0p30V_25C".to_string(), "mos_tt".to_string(), 0.3, 25.0, 10.0), ("ss_0p27V_m40C".to_string(), "mos_ss".to_string(), 0.27, -40.0, 2000.0)]);
+        // nominal's ss home corner is at 125 C: the spec's definition, 1.08 V and -40 C.
+        assert_eq!(names("nominal", &spec), vec![("tt_1p20V_25C".to_string(), "mos_tt".to_string(), 1.2, 25.0, 0.02), ("ss_1p08V_m40C".to_string(), "mos_ss".to_string(), 1.08, -40.0, 0.05)]);
+        spec.functional.slow_corner = "ss_cold".into();
+        let e = functional_corners(&spec, "nominal").unwrap_err().to_string();
+        assert!(e.contains("ss_cold") && e.contains("cold"), "{e}");
     }
 }
