@@ -1,0 +1,404 @@
+//! Fold stress (issue 17, item 1): every cell of the library drawn with every device at 1x, 2x
+//! and 3x the room of its strip (layout/canvas.rs: an NMOS strip nmos_bottom..nmos_top_max, a
+//! PMOS strip pmos_bottom_min..pmos_top of the template), all devices at once, on the 5 nm grid.
+//! Each case: the sizing model's sensor-0v3 devices with those widths, drawn from the cell's
+//! layout source (a refusal is an error naming the device, never a panic), its GDS, a CDL of
+//! those widths whose ng is each device's drawn fingers, the kit's DRC (full rule set,
+//! --no_density) and the kit's LVS against that CDL (matched, every device paired at its whole
+//! width). One run folder a case: build/tests/fold_stress/<cell>_<factor>x.
+//!
+//! The verdict holds a fixed list of the cases that fail today (EXPECTED_MISSES: cell, factor and
+//! the words of the reason): every other case must pass, and every listed case must still fail for
+//! its listed reason, so that a case that starts passing, or fails for another reason, fails the
+//! test. Planted: a 2x fold that passes LVS (PLANT: no case of the twelve draws at 2x today),
+//! copied with one finger's poly cut from its gate, must fail LVS; its CDL with one ng changed
+//! must fail the fingers check. Without the kit a test prints `nokit`, and fails when CI=true.
+
+mod common;
+
+use geom::Rect;
+use skaff::kit::Kit;
+use skaff::layout::{self, template::Template};
+use skaff::netlist::Mos;
+use skaff::signoff::klayout as ko;
+use skaff::sizing::{self, Sizing};
+use skaff::spec::{repo_root, Spec};
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Mutex, OnceLock};
+
+const PROFILE: &str = "sensor-0v3";
+const FACTORS: [i64; 3] = [1, 2, 3];
+/// Worker threads for the cases (the test runs on 2 cores); one run folder a case.
+const WORKERS: usize = 2;
+
+/// The cases that fail today, with the phrases their failure must hold (each of them, anywhere in
+/// it). The stage opens each failure: "draw:", "cdl:", "drc:" (the rules violated, all of them),
+/// "lvs:"; a case that draws gives its DRC and its LVS both.
+/// Measured on this floorplan and canvas.rs: no case passes. At 1x no device folds, and the pads
+/// and tracks that the floorplans place for the sensor-0v3 and nominal widths collide with the
+/// wider devices (DRC) and short or cut nets (LVS); at 2x the first run the planner cannot fold
+/// refuses (a device inside its strip next to no rail, or a fold's copy of a net that the layout
+/// source gives no wiring, whose refusal names the net and no device); at 3x every device needs
+/// three fingers, and a fold draws two at most.
+const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
+    ("dfr_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("dfr_1", 2, &["draw: error: dfr_1 layout: MN_TG3 is too wide for its NMOS strip", "next to no rail"]),
+    ("dfr_1", 3, &["draw: error: dfr_1 layout: MN_CK0 is 3180 nm wide, more than two fingers"]),
+    ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("dfre_1", 2, &["draw: error: dfre_1 layout: MN_TG3 is too wide for its NMOS strip", "next to no rail"]),
+    ("dfre_1", 3, &["draw: error: dfre_1 layout: MN_DE is 3180 nm wide, more than two fingers"]),
+    ("dfrs_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a fold copies net n1 in row 0 (N), and the layout source gives it no wiring", NAMES_NO_DEVICE]),
+    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: MN_CK0 is 3180 nm wide, more than two fingers"]),
+    ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("sdfr_1", 2, &["draw: error: sdfr_1 layout: MN_TG3 is too wide for its NMOS strip", "next to no rail"]),
+    ("sdfr_1", 3, &["draw: error: sdfr_1 layout: MN_SE is 3180 nm wide, more than two fingers"]),
+];
+
+fn dir(name: &str) -> PathBuf {
+    repo_root().join("build/tests/fold_stress").join(name)
+}
+
+fn case_name(cell: &str, factor: i64) -> String {
+    format!("{cell}_{factor}x")
+}
+
+/// The room of a strip (nm): the NMOS's for an NMOS, the PMOS's for a PMOS (the template's edges,
+/// as layout::canvas::fingers counts them).
+fn room(mos: Mos, t: &Template) -> i64 {
+    match mos {
+        Mos::N => t.devices.nmos_top_max - t.devices.nmos_bottom,
+        Mos::P => t.devices.pmos_top - t.devices.pmos_bottom_min,
+    }
+}
+
+/// One case as run: its widths and sizing for the CDL, and how far it got.
+struct Case {
+    cell: &'static str,
+    factor: i64,
+    /// The sizing model's devices at factor x their strip's room (um).
+    sizing: Sizing,
+    widths: BTreeMap<String, f64>,
+    /// The fingers of each device where drawing succeeded.
+    fingers: BTreeMap<String, usize>,
+    /// None: drawn, DRC clean and LVS matched. Some: why not, "<stage>: <why>" (a refusal to draw,
+    /// or the CDL's ng against the fingers; else DRC and LVS both, " | " between).
+    miss: Option<String>,
+}
+
+/// The spec, the kit and each cell's sensor-0v3 sizing (its devices and the CDL's header figures),
+/// once for the binary.
+struct Fixture {
+    spec: Spec,
+    kit: Kit,
+    /// In skaff::cells::CELLS order.
+    bases: Vec<Sizing>,
+}
+
+/// The ng of each M line of a CDL (the kit's count of fingers), by device.
+fn cdl_fingers(cdl: &str) -> Result<BTreeMap<String, usize>, String> {
+    cdl.lines()
+        .filter(|l| l.starts_with('M'))
+        .map(|l| {
+            let name = l.split_whitespace().next().unwrap_or_default().to_string();
+            let ng = l.split_whitespace().find_map(|w| w.strip_prefix("ng=")).ok_or_else(|| format!("CDL line without ng: {l}"))?;
+            Ok((name, ng.parse().map_err(|_| format!("CDL ng '{ng}': {l}"))?))
+        })
+        .collect()
+}
+
+/// The cell's devices with every width at `factor` x its strip's room.
+fn scaled(base: &Sizing, cell: &str, factor: i64, t: &Template) -> Sizing {
+    let circuit = skaff::cells::circuit(cell).expect("circuit");
+    let mut s = base.clone();
+    for d in &mut s.devices {
+        let mos = circuit.device(&d.name).unwrap_or_else(|| panic!("{cell}: sized device {} not in the circuit", d.name)).mos;
+        let w = factor * room(mos, t);
+        assert_eq!(w % 5, 0, "{cell} {}: {w} nm is off the 5 nm grid", d.name);
+        d.w_um = w as f64 / 1000.0;
+    }
+    s
+}
+
+/// What a refusal to draw carries when it names no device of the cell (the requirement: a
+/// refusal names the device); a listed miss must list these words to stand.
+const NAMES_NO_DEVICE: &str = "[the refusal names no device of the cell]";
+
+/// Runs one case: draw (a panic is caught and reported as one), GDS, CDL, fingers, then the kit's
+/// DRC and LVS both (each result in the miss, so that a listed miss names both).
+fn run_case(spec: &Spec, kit: &Kit, t: &Template, base: &Sizing, cell: &'static str, factor: i64) -> Case {
+    let run = dir(&case_name(cell, factor));
+    let _ = std::fs::remove_dir_all(&run);
+    std::fs::create_dir_all(&run).expect("run folder");
+    let circuit = skaff::cells::circuit(cell).expect("circuit");
+    let sizing = scaled(base, cell, factor, t);
+    let widths: BTreeMap<String, f64> = sizing.widths().into_iter().collect();
+    let top = spec.cell_name(cell);
+    let mut case = Case { cell, factor, sizing, widths, fingers: BTreeMap::new(), miss: None };
+    let drawn = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| layout::draw_with_widths(spec, cell, &circuit, &case.widths)));
+    let drawn = match drawn {
+        Ok(Ok(d)) => d,
+        Ok(Err(e)) => {
+            let e = e.to_string();
+            let named = circuit.devices.iter().any(|d| e.contains(&d.name));
+            case.miss = Some(format!("draw: {e}{}", if named { String::new() } else { format!(" {NAMES_NO_DEVICE}") }));
+            return case;
+        }
+        Err(p) => {
+            let m = p.downcast_ref::<String>().cloned().or_else(|| p.downcast_ref::<&str>().map(|s| s.to_string())).unwrap_or_default();
+            case.miss = Some(format!("panic: drawing panicked: {m}"));
+            return case;
+        }
+    };
+    case.fingers = drawn.fingers.clone();
+    let gds = layout::write_gds(spec, &drawn, &run.join("gds")).expect("write gds");
+    let text = skaff::views::cdl::write_cdl(spec, &circuit, &case.sizing, t);
+    let cdl = run.join(format!("{top}.cdl"));
+    skaff::views::write_atomic(&cdl, &text).expect("write cdl");
+    // The CDL's ng (layout::canvas::fingers, what the CDL writer counts) against the fingers drawn.
+    if let Err(e) = fingers_agree(&text, &drawn.fingers) {
+        case.miss = Some(format!("cdl: {e}"));
+        return case;
+    }
+    let mut misses = Vec::new();
+    let drc = ko::drc(kit, &gds, &top, &run.join("drc")).expect("kit DRC ran");
+    if drc.errors as u32 > spec.gates.drc_errors {
+        let rules: std::collections::BTreeSet<&str> = drc.markers.iter().map(|m| m.split_whitespace().next().unwrap_or("?")).collect();
+        misses.push(format!("drc: rules {}; {} markers, the first {}", rules.into_iter().collect::<Vec<_>>().join(" "), drc.errors, drc.markers[0]));
+    }
+    let lvs = ko::lvs(kit, &gds, &cdl, &top, &run.join("lvs")).expect("kit LVS ran");
+    if !lvs.matched {
+        misses.push(format!("lvs: mismatch: {}", lvs.report));
+    } else {
+        // Every device paired, at its whole width (its fingers summed).
+        let mut bad = Vec::new();
+        for d in &circuit.devices {
+            match lvs.devices.iter().find(|x| x.0 == d.name) {
+                None => bad.push(format!("{} not paired", d.name)),
+                Some((_, w, _)) if (w - case.widths[&d.name]).abs() > 0.0005 => bad.push(format!("{} drawn {w:.3} um, CDL {:.3} um", d.name, case.widths[&d.name])),
+                Some(_) => {}
+            }
+        }
+        if !bad.is_empty() || lvs.devices.len() != circuit.devices.len() {
+            misses.push(format!("lvs: matched, but {} devices paired of {}: {}", lvs.devices.len(), circuit.devices.len(), bad.join("; ")));
+        } else if !misses.is_empty() {
+            misses.push("lvs: match".into());
+        }
+    }
+    if !misses.is_empty() {
+        case.miss = Some(misses.join(" | "));
+    }
+    case
+}
+
+/// The CDL's ng of every device equals its drawn fingers, or an error naming each that differs.
+fn fingers_agree(cdl: &str, drawn: &BTreeMap<String, usize>) -> Result<(), String> {
+    let ng = cdl_fingers(cdl)?;
+    if ng == *drawn {
+        return Ok(());
+    }
+    let names: std::collections::BTreeSet<&String> = ng.keys().chain(drawn.keys()).collect();
+    let differ: Vec<String> = names.into_iter().filter(|d| ng.get(*d) != drawn.get(*d)).map(|d| format!("{d} ng {:?}, drawn {:?}", ng.get(d), drawn.get(d))).collect();
+    Err(format!("ng differs from the drawn fingers: {}", differ.join(", ")))
+}
+
+fn fixture() -> Option<&'static Fixture> {
+    static F: OnceLock<Option<Fixture>> = OnceLock::new();
+    F.get_or_init(|| {
+        let (spec, kit) = common::spec_and_kit()?;
+        let bases = skaff::cells::CELLS
+            .iter()
+            .map(|&c| sizing::size(&spec, &kit, c, PROFILE, &dir("size").join(c)).unwrap_or_else(|e| panic!("size {c} at {PROFILE}: {e}")))
+            .collect();
+        Some(Fixture { spec, kit, bases })
+    })
+    .as_ref()
+}
+
+/// Every case, on WORKERS threads, in the order of CELLS and FACTORS.
+fn run_cases(f: &Fixture) -> Vec<Case> {
+    let t = Template::load().expect("template");
+    let cells = skaff::cells::CELLS;
+    let jobs: Vec<(usize, i64)> = (0..cells.len()).flat_map(|i| FACTORS.iter().map(move |&k| (i, k))).collect();
+    let next = AtomicUsize::new(0);
+    let done: Mutex<Vec<(usize, Case)>> = Mutex::new(Vec::new());
+    std::thread::scope(|s| {
+        for _ in 0..WORKERS {
+            s.spawn(|| loop {
+                let j = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&(i, k)) = jobs.get(j) else { break };
+                let c = run_case(&f.spec, &f.kit, &t, &f.bases[i], cells[i], k);
+                done.lock().unwrap().push((j, c));
+            });
+        }
+    });
+    let mut done = done.into_inner().unwrap();
+    done.sort_by_key(|(j, _)| *j);
+    let cases: Vec<Case> = done.into_iter().map(|(_, c)| c).collect();
+    assert_eq!(cases.len(), jobs.len(), "every case ran");
+    for c in &cases {
+        let folded: Vec<String> = c.fingers.iter().filter(|&(_, &n)| n > 1).map(|(d, n)| format!("{d}:{n}")).collect();
+        println!("{} {}x: {} | folded {}", c.cell, c.factor, c.miss.as_deref().unwrap_or("pass"), folded.join(" "));
+    }
+    cases
+}
+
+/// A list of expected misses: (cell, factor, the phrases of the reason).
+type Misses<'a> = &'a [(&'a str, i64, &'a [&'a str])];
+
+/// The verdict over (cell, factor, miss) against the listed misses: one line for each case that
+/// fails it. Every case passes but the listed ones, each of which fails for its listed reason; no
+/// case panics, and a refusal to draw names a device of the cell (or is listed as naming none).
+fn judge(cases: &[(&str, i64, Option<&str>)], listed: Misses) -> Vec<String> {
+    let mut bad = Vec::new();
+    for (cell, factor, words) in listed {
+        if !cases.iter().any(|c| c.0 == *cell && c.1 == *factor) {
+            bad.push(format!("listed miss {cell} {factor}x is no case"));
+        }
+        if words.is_empty() {
+            bad.push(format!("listed miss {cell} {factor}x gives no reason"));
+        }
+    }
+    for &(cell, factor, miss) in cases {
+        let name = case_name(cell, factor);
+        let words = listed.iter().find(|m| m.0 == cell && m.1 == factor).map(|m| m.2);
+        match (miss, words) {
+            (None, None) => {}
+            (None, Some(_)) => bad.push(format!("{name}: listed as a miss, and passes now: take it off EXPECTED_MISSES")),
+            (Some(m), _) if m.starts_with("panic:") => bad.push(format!("{name}: {m}")),
+            (Some(m), None) => bad.push(format!("{name}: {m}")),
+            (Some(m), Some(words)) => {
+                let missing: Vec<&&str> = words.iter().filter(|w| !m.contains(**w)).collect();
+                if !missing.is_empty() {
+                    bad.push(format!("{name}: fails for another reason than listed (not found: {missing:?}): {m}"));
+                } else if m.contains(NAMES_NO_DEVICE) && !words.contains(&NAMES_NO_DEVICE) {
+                    bad.push(format!("{name}: a refusal to draw that names no device of the cell: {m}"));
+                }
+            }
+        }
+    }
+    bad
+}
+
+#[test]
+fn every_cell_at_1x_2x_3x_its_strip_passes_drc_and_lvs_but_the_listed_misses() {
+    let Some(f) = fixture() else { return };
+    let cases = run_cases(f);
+    let rows: Vec<(&str, i64, Option<&str>)> = cases.iter().map(|c| (c.cell, c.factor, c.miss.as_deref())).collect();
+    let bad = judge(&rows, EXPECTED_MISSES);
+    assert!(bad.is_empty(), "fold stress:\n{}", bad.join("\n"));
+}
+
+/// The verdict on made-up cases, no tool run: each way a case can leave its listing fails, naming it.
+#[test]
+fn the_verdict_fails_a_case_that_leaves_its_listing() {
+    let no_device = format!("draw: error: x layout: a fold copies net n1 {NAMES_NO_DEVICE}");
+    let listed: Misses = &[
+        ("a", 1, &["drc: rules M1.b;", "lvs: mismatch"]),
+        ("a", 2, &["draw: error: x layout: MN_A is too wide"]),
+        ("a", 3, &["draw: error: x layout: a fold copies net n1", NAMES_NO_DEVICE]),
+    ];
+    let ok: Vec<(&str, i64, Option<&str>)> = vec![
+        ("a", 1, Some("drc: rules M1.b; 2 markers | lvs: mismatch: ...")),
+        ("a", 2, Some("draw: error: x layout: MN_A is too wide for its NMOS strip")),
+        ("a", 3, Some(no_device.as_str())),
+        ("b", 1, None),
+    ];
+    assert_eq!(judge(&ok, listed), Vec::<String>::new());
+    let one = |i: usize, miss: Option<&str>, listed: Misses| {
+        let mut c = ok.clone();
+        c[i].2 = miss;
+        judge(&c, listed)
+    };
+    // A listed case that passes; one that fails with a rule more; one whose LVS now matches.
+    let e = one(1, None, listed);
+    assert!(e.len() == 1 && e[0].starts_with("a_2x: listed as a miss, and passes now"), "{e:?}");
+    let e = one(0, Some("drc: rules M1.b M1.d; 3 markers | lvs: mismatch: ..."), listed);
+    assert!(e.len() == 1 && e[0].starts_with("a_1x: fails for another reason than listed"), "{e:?}");
+    let e = one(0, Some("drc: rules M1.b; 2 markers | lvs: match"), listed);
+    assert!(e.len() == 1 && e[0].contains("\"lvs: mismatch\""), "{e:?}");
+    // An unlisted case that fails; a panic, listed or not.
+    let e = one(3, Some("lvs: mismatch: ..."), listed);
+    assert!(e.len() == 1 && e[0] == "b_1x: lvs: mismatch: ...", "{e:?}");
+    let e = one(1, Some("panic: drawing panicked: index out of bounds"), listed);
+    assert!(e.len() == 1 && e[0].starts_with("a_2x: panic:"), "{e:?}");
+    // A refusal that names no device, where the listing does not say so.
+    let quiet: Misses = &[listed[0], listed[1], ("a", 3, &["draw: error: x layout: a fold copies net n1"])];
+    let e = judge(&ok, quiet);
+    assert!(e.len() == 1 && e[0].starts_with("a_3x: a refusal to draw that names no device"), "{e:?}");
+    // A listing of no case, and one with no reason.
+    let extra: Misses = &[listed[0], listed[1], listed[2], ("c", 1, &[])];
+    let e = judge(&ok, extra);
+    assert_eq!(e, ["listed miss c 1x is no case", "listed miss c 1x gives no reason"]);
+}
+
+/// The horizontal poly bars that join a fold's finger to its first finger beyond the strip's outer
+/// edge (canvas.rs FINGER_BAR: 70..200 nm past the Activ), in cell coordinates, both rows.
+fn finger_bars(t: &Template, poly: &[Rect]) -> Vec<Rect> {
+    let (nb, pt, h) = (t.devices.nmos_bottom, t.devices.pmos_top, t.site.row_height);
+    let spans = [(nb - 200, nb - 70), (pt + 70, pt + 200)];
+    let spans: Vec<(i64, i64)> = spans.iter().flat_map(|&(a, b)| [(a, b), (2 * h - b, 2 * h - a)]).collect();
+    poly.iter().copied().filter(|r| r.x1 - r.x0 > 130 && spans.contains(&(r.y0, r.y1))).collect()
+}
+
+/// The plant's layout: no case of the twelve draws at 2x today (EXPECTED_MISSES), so the plant
+/// folds one device at 2x its room, every other at its sensor-0v3 width: dfr_1's MN_Q, at the end
+/// of the slave's NMOS strip, folded past it (its second finger joined by a poly bar), which
+/// draws DRC clean and matches the kit's LVS.
+const PLANT: (&str, &str) = ("dfr_1", "MN_Q");
+
+/// Planted: one finger's poly cut from its gate (the bar joining the fold's second finger to its
+/// first split in the middle, a 200 nm gap), written as its own GDS: the kit's LVS against the
+/// CDL of those widths must fail, where the same layout uncut matches. The same CDL with the
+/// folded device's ng one less than its drawn fingers must fail the fingers check of the verdict:
+/// the kit's LVS does not hold ng (run against the uncut fold, a CDL with MN_Q ng=1 matched), so
+/// the count of fingers is held by that check alone.
+#[test]
+fn lvs_catches_one_finger_cut_from_its_gate_in_a_2x_fold() {
+    let Some(f) = fixture() else { return };
+    let t = Template::load().unwrap();
+    let l = layout::template::Layers::load().unwrap();
+    let (cell, dev) = PLANT;
+    let i = skaff::cells::CELLS.iter().position(|c| *c == cell).unwrap();
+    let circuit = skaff::cells::circuit(cell).unwrap();
+    let mut sizing = f.bases[i].clone();
+    let d = sizing.devices.iter_mut().find(|d| d.name == dev).unwrap();
+    d.w_um = (2 * room(d.mos, &t)) as f64 / 1000.0;
+    let widths: BTreeMap<String, f64> = sizing.widths().into_iter().collect();
+    let top = f.spec.cell_name(cell);
+    let run = dir(&format!("{cell}_{dev}_2x_plant"));
+    let _ = std::fs::remove_dir_all(&run);
+    let cdl = run.join(format!("{top}.cdl"));
+    let text = skaff::views::cdl::write_cdl(&f.spec, &circuit, &sizing, &t);
+    skaff::views::write_atomic(&cdl, &text).unwrap();
+    let drawn = layout::draw_with_widths(&f.spec, cell, &circuit, &widths).unwrap();
+    assert_eq!(drawn.fingers.iter().filter(|(_, n)| **n > 1).collect::<Vec<_>>(), [(&dev.to_string(), &2)], "the plant folds {dev} alone");
+    fingers_agree(&text, &drawn.fingers).unwrap();
+    // Uncut, the fold matches: the plant changes nothing else.
+    let gds = layout::write_gds(&f.spec, &drawn, &run.join("uncut")).unwrap();
+    let r = ko::lvs(&f.kit, &gds, &cdl, &top, &run.join("uncut_lvs")).unwrap();
+    assert!(r.matched, "{cell} with {dev} folded at 2x, uncut: {}", r.report);
+    // Cut.
+    let mut cut = drawn;
+    let bars = finger_bars(&t, &cut.cell.layer_rects(l.gatpoly));
+    assert_eq!(bars.len(), 1, "one fold, one finger bar: {bars:?}");
+    let bar = bars[0];
+    let v = cut.cell.rects.get_mut(&l.gatpoly).unwrap();
+    v.retain(|r| *r != bar);
+    let xm = (bar.x0 + bar.x1) / 2;
+    v.push(Rect::new(bar.x0, bar.y0, xm - 100, bar.y1));
+    v.push(Rect::new(xm + 100, bar.y0, bar.x1, bar.y1));
+    let gds = layout::write_gds(&f.spec, &cut, &run.join("cut")).unwrap();
+    skaff::views::write_atomic(&run.join("cut").join("PLANTED.txt"), &format!("DELIBERATE TEST BUG (tests/fold_stress.rs): {} is {top} with {dev}'s finger bar cut at x {xm} nm.\n", gds.display())).unwrap();
+    let r = ko::lvs(&f.kit, &gds, &cdl, &top, &run.join("cut_lvs")).unwrap();
+    println!("planted, {dev}'s finger bar cut at x {xm} nm: {}", r.report);
+    assert!(!r.matched, "LVS matched with {dev}'s second finger cut from its gate: {}", r.report);
+    // Planted: the CDL with the folded device's ng one less than its drawn fingers.
+    let line = text.lines().find(|l| l.split_whitespace().next() == Some(dev)).unwrap();
+    let planted = format!("* DELIBERATE TEST BUG (tests/fold_stress.rs): {dev} ng=1 against 2 drawn fingers\n{}", text.replace(line, &line.replace("ng=2", "ng=1")));
+    assert_ne!(planted, text, "nothing planted");
+    let e = fingers_agree(&planted, &cut.fingers).expect_err("a CDL with ng=1 against 2 drawn fingers passed the fingers check");
+    assert!(e.contains(&format!("{dev} ng Some(1), drawn Some(2)")), "{e}");
+}
