@@ -29,7 +29,7 @@ views: gds
 # routed block, the Liberty arcs, the Monte Carlo gate and the rest. Each step is one test
 # binary; make stops at the first that fails. What CI runs and what only the release check
 # runs: README.md, "What CI runs".
-TEST_ORDER = spec sizing cli cell_signoff extract function provenance block liberty mc report
+TEST_ORDER = spec sizing cli cell_signoff fold_stress extract function provenance block liberty mc report
 
 test:
 	rm -f $(LEDGER); $(call STEP_TIME,unit tests); time cargo test --workspace --lib --bins -- --test-threads=4 || exit 1; $(call STEP_NGSPICE,unit-tests)

@@ -139,7 +139,8 @@ fn block_missed(name: &str, c: &TreeCheck, reason: &str) -> bool {
 /// The plant's misses: exactly the files `expected` selects, each for `reason`, each naming
 /// the command that regenerates it.
 fn assert_caught(name: &str, c: &TreeCheck, all: &[String], expected: impl Fn(&str) -> bool, reason: &str) {
-    let want: Vec<String> = all.iter().filter(|f| expected(f)).cloned().collect();
+    let mut want: Vec<String> = all.iter().filter(|f| expected(f)).cloned().collect();
+    want.sort();
     assert!(!want.is_empty(), "{name}: the plant selects no committed file");
     assert_eq!(missed_files(c), want, "{name}: the misses name other files than the plant touched:\n{}", c.misses.join("\n"));
     for m in c.misses.iter().filter(|m| !m.starts_with(&format!("{BLOCK_REPORT}:"))) {
@@ -192,15 +193,7 @@ fn an_edited_speedup_figure_or_a_changed_nominal_input_fails_the_sizing_report()
     patch(&root, SIZING_REPORT, &row, &row.replacen(&figure, &figure.replacen(digit, &other.to_string(), 1), 1));
     let c = check(&root, &spec, &kit, netlists().unwrap());
     assert_caught("speedup figure", &c, &all, |f| f == SIZING_REPORT, "figures edited");
-    // A deliberate test bug: one device of the nominal cell's extracted netlist 5 nm wider.
-    let mut n = netlists().unwrap().clone();
-    let key = (CELL.to_string(), "nominal".to_string());
-    let text = n[&key].clone();
-    let line = text.lines().find(|l| l.starts_with('X') && l.contains(" w=")).unwrap().to_string();
-    let w = line.split_whitespace().find_map(|t| t.strip_prefix("w=")).unwrap().to_string();
-    let um: f64 = w.trim_end_matches('u').parse().unwrap();
-    n.insert(key, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
-    let c = check(&repo_root(), &spec, &kit, &n);
+    let c = check(&repo_root(), &spec, &kit, &netlists_with_a_wider_device("nominal"));
     assert_caught("nominal netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/nominal/")) || f == SIZING_REPORT, "input netlist changed");
     // A deliberate test bug: the nominal Verilog view's first delay edited and restamped as
     // written (its own check passes; the report's views input changes).
@@ -350,19 +343,23 @@ fn a_removed_garbled_or_doubled_provenance_line_fails() {
     assert!(c.misses.iter().any(|m| m.starts_with(&rep) && m.contains("inputs cannot be read")), "{:?}", c.misses);
 }
 
-#[test]
-fn a_changed_netlist_or_kit_model_fails() {
-    let Some((spec, kit)) = spec_kit() else { return };
-    let all = committed_files(&spec);
-    // A deliberate test bug: one device of the cell's extracted netlist 5 nm wider.
+/// A deliberate test bug: one device of CELL's extracted netlist in `profile` 5 nm wider.
+fn netlists_with_a_wider_device(profile: &str) -> BTreeMap<(String, String), String> {
     let mut n = netlists().unwrap().clone();
-    let key = (CELL.to_string(), DEFAULT_PROFILE.to_string());
+    let key = (CELL.to_string(), profile.to_string());
     let text = n[&key].clone();
     let line = text.lines().find(|l| l.starts_with('X') && l.contains(" w=")).unwrap().to_string();
     let w = line.split_whitespace().find_map(|t| t.strip_prefix("w=")).unwrap().to_string();
     let um: f64 = w.trim_end_matches('u').parse().unwrap();
     n.insert(key, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
-    let c = check(&repo_root(), &spec, &kit, &n);
+    n
+}
+
+#[test]
+fn a_changed_netlist_or_kit_model_fails() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let c = check(&repo_root(), &spec, &kit, &netlists_with_a_wider_device(DEFAULT_PROFILE));
     assert_caught("extracted netlist", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md") || f == SIZING_REPORT, "input netlist changed");
     // A deliberate test bug: a kit whose MOS parameter library differs by one line (a copy of
     // the kit's ngspice folder with a comment line added, every other kit file linked).

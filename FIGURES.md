@@ -75,7 +75,7 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal gates | the nominal cells pass the sign-off gates of tests/cell_signoff.rs (kit DRC, abutment, grid array, LVS against the sizing model's CDL with its audit, input pins cut, CDL ng against the drawn fingers, XOR, LEF against GDS, pin access, grid band), and their Liberty is checked by its provenance and against the spec's axes and its LEF's area (tests/liberty.rs); not yet the extracted function at tt and slow, the Liberty's regeneration sample, hand benches and OpenSTA, the planted cases of those steps, nor the nominal cells' Monte Carlo and reports | 17 |
-| fold stress test | issue 17 item 1's test, every cell drawn with each device at 1x, 2x and 3x its strip through kit DRC and LVS: a fold draws two fingers at most, a run inside its strip folds only next to a rail diffusion, a folded stack has two devices at most, and each floorplan places its pads and tracks for the widths of sensor-0v3 and nominal (the planner's unit tests in layout/canvas.rs cover each kind of fold and each refusal) | 17 |
+| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x: a run inside its strip folds only next to a rail (MN_TG3 between n5 and n3), a fold copies a signal net that the floorplan gives no wiring (n1, n2, n3, n5, m; that refusal names the net, not the device), and a loose second finger of MN_NA1 is not joined. 3x: a fold draws two fingers at most. The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
 | Keane speedup | issue 17 item 3: each release cell's sensor-0v3 twin against its nominal twin after extraction on one bench (clk-to-Q rise, fall and worst edge, setup and hold of D, energy per clock, leakage, at 0.3 V tt and 1.2 V tt, with area) in reports/<cell>.md, and reports/sizing.md's summary beside the paper's 4.4-33.1%: the nominal cells are drawn and characterized, but no report measures them yet | 17 |

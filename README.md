@@ -33,6 +33,7 @@ naming themselves.
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [more cells] [--not-met or --write] [--workers N] [--function-model]`: reports/dfr_1.md on stdout (with --write: written, with its provenance line, and the cell's rows put into FIGURES.md), every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
+| sizing speedup | `skaff report --speedup dfr_1 [more cells] [--write] [--workers N]`: reports/sizing.md, each cell sized by both profiles of spec [mc] compare_profiles (nominal's strong-inversion sizing, sensor-0v3's subthreshold stack sizing), drawn, extracted and put on one bench: clk-to-Q rise, fall and worst edge, setup and hold of the captured input, energy per clock and leakage at 0.3 V and 1.2 V tt, area, and a 200-run Monte Carlo of both at 0.3 V; a summary of every cell's worst edge beside the paper's range (with --write: every cell built in both profiles, with its provenance line, and a row in FIGURES.md for a cell whose sensor-0v3 worst edge at 0.3 V is not the shorter) | crates/skaff/src/speedup.rs, tests/cases/speedup/ |
 | block | `make block`: skaff_shift16, the spec's 16-bit scan shift register with enable and asynchronous reset, of the four release cells and kit glue (block/src/skaff_shift16.v, block/cells.mk), through ORFS, STA at the three 1.2 V corners, DRC, LVS, and a 0.3 V extracted shift of the spec's pattern through the scan chain; its steps are `skaff block check-spec`, `cdl`, `spef` (a corner's RC), `check-sta` (tt, ss, ff at 1.2 V), `under-stripe`, `shift`, `figures`, and `report --write` (reports/block.md, beside the same block with the kit's sg13g2_sdfrbpq_1, `make -C block all FLOP=kit`); one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 
@@ -74,6 +75,7 @@ kit files ngspice read, the spec entries of its cell, profile and corner(s), and
 | cells/<cell>/<profile>/skaff_<cell>__<corner>.lib | second line, `/* provenance cdl=… code=… models=… netlist=… settings=… spec=… figures=… */` | `skaff views <cell> --only timing` (every corner), `skaff characterize` (one, on stdout) |
 | cells/<cell>/<profile>/skaff_<cell>.v | `// provenance …` before `timescale | `skaff views <cell> --only timing` (or `--only verilog`) |
 | reports/<cell>.md, with the cell's rows of FIGURES.md's "Figures not yet met" | last line, `<!-- provenance … views=… figures=… -->` (views: the figures digests of the Verilog model and home-corner Liberty it reads) | `skaff report <cell>... --write` |
+| reports/sizing.md, with its rows of FIGURES.md | last line, as a report's: every cell's netlists and CDLs in both compared profiles, the code, the kit, the spec entries, the settings, and the figures digests of the Verilog models its Monte Carlo compares with | `skaff report --speedup <every cell built in both profiles> --write` |
 
 The characterizer is deterministic, so a file whose inputs still have their recorded digests
 needs no new simulation: on every landing CI recomputes every digest of every committed file
@@ -90,7 +92,7 @@ command that regenerates it. `make release-check` regenerates every file.
 | the routed block skaff_shift16: ORFS; STA at tt, ss and ff 1.2 V with a plant past and inside each limit, one corner failing alone; DRC with a planted marker; LVS with four cut pins; the 0.3 V extracted shift with the scan input of a flop cut; the SKAFF column of reports/block.md against this run (block) | the block's shift with a flop's D, an enable flop's DE and a preset flop's SET_B cut; the same block with the kit's flops through every step, the kit column of reports/block.md against its run (block, `SKAFF_BLOCK_FLOP=kit`) |
 | for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the convergence check (step x0.5, then settling x2, each within 0.5%) on a fixed sample of every entry type and definition on the cell that brings it: dfr_1 at both tt corners, dfre_1 (DE) and dfrs_1 (preset, SET_B) at tt 0.3 V; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check of every cell at both tt corners; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
 | the Monte Carlo gate: 200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs (mc) | the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
-| the kit circuits of the reports' columns against their function statements in Icarus (report) | |
+| the kit circuits of the reports' columns against their function statements in Icarus; reports/sizing.md's clk-to-Q of every cell in both profiles at both supplies against a bench of its own (tests/cases/speedup/clkq.sp), each within 3%, its plants failing (report) | reports/sizing.md measured anew, every figure within the Liberty gate, every Monte Carlo run measured (report) |
 
 Why: the committed figures are covered on every landing by their digests, and what a digest
 cannot see (that the simulation still gives them) is the fixed sample above at the two tt

@@ -62,4 +62,9 @@ runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns
   the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
   pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
   VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=dc04729eebbe8b9d code=78fae612f3d44571 models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->
+
+## Beside its nominal sizing
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
+one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
+both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfr_1.
+<!-- provenance cdl=dc04729eebbe8b9d code=31f6296a415b18e7 models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=711f2f37468a727f -->

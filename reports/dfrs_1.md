@@ -57,4 +57,9 @@ runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns
   the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
   pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
   VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=3474c7a3edc779a4 code=7150e4d493e2ce73 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->
+
+## Beside its nominal sizing
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
+one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
+both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfrs_1.
+<!-- provenance cdl=3474c7a3edc779a4 code=80ec7dc47720f255 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=2cf00014a44af1a8 -->

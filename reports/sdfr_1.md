@@ -56,4 +56,9 @@ runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns
   the three 1.2 V corners, is clean in the kit's DRC and LVS, and after extraction shifts the spec's
   pattern ([block.shift_0v3]) through its scan chain at 0.3 V, with one flop of each cell under a
   VDD stripe and one under a VSS stripe.
-<!-- provenance cdl=e5a697a2f49c13ba code=02ee75df0ef0bff9 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=e5a5cd8674832e9e -->
+
+## Beside its nominal sizing
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
+one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
+both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_sdfr_1.
+<!-- provenance cdl=e5a697a2f49c13ba code=01642b29855fcba5 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=c6896ccd0f2b1d6d -->
