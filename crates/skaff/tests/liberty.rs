@@ -37,6 +37,9 @@ const DFRE: &str = "dfre_1";
 /// The cell of the hand benches of setup and hold on SE and SI.
 const SDFR: &str = "sdfr_1";
 const PROFILE: &str = "sensor-0v3";
+/// The profile of 1.2 V strong-inversion sizing and folded layouts (its Liberty at
+/// tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C).
+const NOMINAL: &str = "nominal";
 const LOW: &str = "tt_0p30V_25C";
 const HIGH: &str = "tt_1p20V_25C";
 const NS: f64 = 1e-9;
@@ -59,21 +62,34 @@ fn roles(cell: &str) -> Roles {
 }
 
 fn committed_path(cell: &str, corner: &str) -> PathBuf {
-    repo_root().join("cells").join(cell).join(PROFILE).join(format!("skaff_{cell}__{corner}.lib"))
+    committed_path_in(PROFILE, cell, corner)
+}
+
+/// The committed Liberty of `cell` at `corner` in `profile`: cells/<cell>/<profile>/.
+fn committed_path_in(profile: &str, cell: &str, corner: &str) -> PathBuf {
+    skaff::views::view_dir(cell, profile).join(format!("skaff_{cell}__{corner}.lib"))
 }
 
 /// The committed Liberty text, or a panic naming the missing file.
 fn committed_text(cell: &str, corner: &str) -> String {
-    let p = committed_path(cell, corner);
+    committed_text_in(PROFILE, cell, corner)
+}
+
+fn committed_text_in(profile: &str, cell: &str, corner: &str) -> String {
+    let p = committed_path_in(profile, cell, corner);
     if !p.exists() {
-        panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {PROFILE}` once its layout is drawn)", p.display());
+        panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {profile}` once its layout is drawn)", p.display());
     }
     std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
 fn committed(cell: &str, corner: &str) -> Group {
-    let p = committed_path(cell, corner);
-    liberty::parse(&committed_text(cell, corner)).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    committed_in(PROFILE, cell, corner)
+}
+
+fn committed_in(profile: &str, cell: &str, corner: &str) -> Group {
+    let p = committed_path_in(profile, cell, corner);
+    liberty::parse(&committed_text_in(profile, cell, corner)).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
 /// The library's one cell group.
@@ -128,14 +144,29 @@ fn clock_edge(cell: &str) -> &'static str {
 // Running the hand-written benches
 
 fn netlist(cell: &str) -> netlist_source::CellNetlist {
-    static N: Mutex<BTreeMap<String, netlist_source::CellNetlist>> = Mutex::new(BTreeMap::new());
+    netlist_in(PROFILE, cell)
+}
+
+/// The run folders of a profile's tests: build/tests/liberty for sensor-0v3 (the profile the
+/// tests judged first), build/tests/liberty/<profile> for another: the 1.2 V corners belong to
+/// every profile, so that a run of one cell at one corner is the profile's own.
+fn run_root(profile: &str) -> PathBuf {
+    let root = repo_root().join("build/tests/liberty");
+    if profile == PROFILE { root } else { root.join(profile) }
+}
+
+/// The netlist the characterizer takes for `cell` in `profile` (netlist_source::for_cell: the
+/// cell drawn with the profile's sizing and extracted), in <run_root>/netlist; one a process.
+fn netlist_in(profile: &str, cell: &str) -> netlist_source::CellNetlist {
+    static N: Mutex<BTreeMap<(String, String), netlist_source::CellNetlist>> = Mutex::new(BTreeMap::new());
+    let key = (profile.to_string(), cell.to_string());
     let mut done = N.lock().unwrap();
-    if let Some(n) = done.get(cell) {
+    if let Some(n) = done.get(&key) {
         return n.clone();
     }
     let kit = Kit::find(&spec()).expect("kit");
-    let n = netlist_source::for_cell(&spec(), &kit, cell, PROFILE, &repo_root().join("build/tests/liberty/netlist")).expect("netlist");
-    done.insert(cell.to_string(), n.clone());
+    let n = netlist_source::for_cell(&spec(), &kit, cell, profile, &run_root(profile).join("netlist")).unwrap_or_else(|e| panic!("{cell} ({profile}) netlist: {e}"));
+    done.insert(key, n.clone());
     n
 }
 
@@ -145,15 +176,20 @@ fn netlist(cell: &str) -> netlist_source::CellNetlist {
 /// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`,
 /// sdfr_1 `Q CLK D SI SE RESET_B VDD VSS`.
 fn run_case(kit: &Kit, cell: &str, deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
-    run_case_tied(kit, cell, &[], deck, run, params)
+    run_case_in(kit, PROFILE, cell, &[], deck, run, params)
 }
 
 /// run_case with the input pins `tied` held at VSS inside the wrapper and left out of its
 /// ports: sdfr_1 with SI and SE tied is `Q CLK D RESET_B VDD VSS`, so that dfr_1's decks run on it.
 fn run_case_tied(kit: &Kit, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
-    let dir = repo_root().join("build/tests/liberty").join(run);
+    run_case_in(kit, PROFILE, cell, tied, deck, run, params)
+}
+
+/// run_case_tied on the netlist of `cell` in `profile`, in <run_root(profile)>/<run>/.
+fn run_case_in(kit: &Kit, profile: &str, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
+    let dir = run_root(profile).join(run);
     spice::prepare(kit, &dir).unwrap();
-    let n = netlist(cell);
+    let n = netlist_in(profile, cell);
     let r = roles(cell);
     let ports: Vec<String> = r.outputs.iter().map(|o| o.0.clone()).chain(r.inputs.iter().filter(|p| !tied.contains(&p.as_str())).cloned()).chain(["VDD".to_string(), "VSS".to_string()]).collect();
     let pins: Vec<&str> = n.pins.iter().map(|p| if tied.contains(&p.as_str()) { "VSS" } else { p.as_str() }).collect();
@@ -168,7 +204,7 @@ fn run_case_tied(kit: &Kit, cell: &str, tied: &[&str], deck: &str, run: &str, pa
     let p: String = params.iter().map(|(k, v)| format!(".param {k}={v:e}\n")).collect();
     std::fs::write(dir.join("params.spice"), p).unwrap();
     let text = std::fs::read_to_string(repo_root().join("tests/cases/liberty").join(deck)).unwrap();
-    spice::run(kit, &dir, deck, &text).unwrap_or_else(|e| panic!("{deck}: {e}"))
+    spice::run(kit, &dir, deck, &text).unwrap_or_else(|e| panic!("{deck} ({profile}): {e}"))
 }
 
 fn m(o: &RunOutput, name: &str) -> f64 {
@@ -381,11 +417,6 @@ fn every_profiles_liberty_has_the_specs_axes_and_its_lefs_area() {
 //    regeneration from the committed figures equals a fresh run; the committed figures are
 //    converged.
 
-/// The corners every cell's Liberty is committed for.
-fn corners() -> Vec<String> {
-    skaff::views::liberty_corners(&spec(), PROFILE).unwrap()
-}
-
 /// Prints a corner's cost line and keeps it in build/tests/liberty/cost.txt, which `make test`
 /// prints after this step (the benchmark of README.md: CI shows what each corner cost).
 fn record_cost(line: &str) {
@@ -399,21 +430,27 @@ fn record_cost(line: &str) {
 
 /// A corner of `cell` without its committed Liberty must be a row of FIGURES.md's "Not built
 /// yet" table naming the cell and the profile (tests/spec.rs judges the table as a whole).
-fn assert_listed_as_not_built(cell: &str, corner: &str) {
+fn assert_listed_as_not_built(profile: &str, cell: &str, corner: &str) {
     let text = std::fs::read_to_string(repo_root().join("FIGURES.md")).unwrap();
     let rows = skaff::figures::table(&text, skaff::figures::NOT_BUILT).unwrap();
-    assert!(skaff::figures::lists_corner(&rows, corner, cell, PROFILE), "{cell} {corner}: no committed Liberty and no row of FIGURES.md naming it");
-    println!("{cell} {corner}: not characterized yet (FIGURES.md lists it)");
+    assert!(skaff::figures::lists_corner(&rows, corner, cell, profile), "{cell} {corner} ({profile}): no committed Liberty and no row of FIGURES.md naming it");
+    println!("{cell} {corner} ({profile}): not characterized yet (FIGURES.md lists it)");
 }
 
 /// The corners of `cell` whose Liberty is committed, each missing one listed in FIGURES.md.
 fn committed_corners(cell: &str) -> Vec<String> {
-    corners()
+    committed_corners_in(PROFILE, cell)
+}
+
+/// The same in `profile`: of its Liberty corners (views::liberty_corners).
+fn committed_corners_in(profile: &str, cell: &str) -> Vec<String> {
+    skaff::views::liberty_corners(&spec(), profile)
+        .unwrap()
         .into_iter()
         .filter(|corner| {
-            let there = committed_path(cell, corner).exists();
+            let there = committed_path_in(profile, cell, corner).exists();
             if !there {
-                assert_listed_as_not_built(cell, corner);
+                assert_listed_as_not_built(profile, cell, corner);
             }
             there
         })
@@ -1990,10 +2027,12 @@ fn sta_checks(cell: &str) -> String {
     t
 }
 
-fn sta(cell: &str, lib_path: &std::path::Path, corner: &str, run: &str) -> String {
+/// OpenSTA on the path through `cell` with the Liberty `lib_path` at `corner`, in
+/// <run_root(profile)>/<run>/: its report.
+fn sta(profile: &str, cell: &str, lib_path: &std::path::Path, corner: &str, run: &str) -> String {
     let spec = spec();
     let axes = spec.corner_axes(corner).unwrap();
-    let dir = repo_root().join("build/tests/liberty").join(run);
+    let dir = run_root(profile).join(run);
     std::fs::create_dir_all(&dir).unwrap();
     std::fs::write(dir.join("path.v"), path_verilog(cell)).unwrap();
     let r = roles(cell);
@@ -2061,26 +2100,54 @@ fn sta_misses(cell: &str, report: &str) -> Vec<String> {
 
 #[test]
 fn opensta_times_a_path_through_the_cell() {
+    let n = sta_gate(PROFILE);
+    println!("{n} committed {PROFILE} Liberty files timed by OpenSTA");
+}
+
+/// OpenSTA times the path through every cell at every committed corner of `profile`, each
+/// report as sta_misses asks, and planted copies of each Liberty fail: the clock-to-output
+/// arc on the other clock edge, the setup checks on the other clock edge. Returns the number
+/// of Liberty files timed.
+fn sta_gate(profile: &str) -> usize {
+    let mut timed = 0;
     for c in CELLS {
         let edge = clock_edge(c);
-        for corner in committed_corners(c) {
+        for corner in committed_corners_in(profile, c) {
             let corner = corner.as_str();
-            let text = committed_text(c, corner);
-            let report = sta(c, &committed_path(c, corner), corner, &format!("sta_{c}_{corner}"));
+            let text = committed_text_in(profile, c, corner);
+            let report = sta(profile, c, &committed_path_in(profile, c, corner), corner, &format!("sta_{c}_{corner}"));
             let miss = sta_misses(c, &report);
-            assert!(miss.is_empty(), "{c} {corner}:\n{}\n{report}", miss.join("\n"));
+            assert!(miss.is_empty(), "{c} {corner} ({profile}):\n{}\n{report}", miss.join("\n"));
             // The clock-to-output delay in the report is the table's (checked loosely: the arc was used).
-            println!("{c} {corner}: OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
+            println!("{c} {corner} ({profile}): OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
             // Planted: the Liberty without its clock-to-output arc, and without the setup checks.
             let other = if edge == "rising" { "falling" } else { "rising" };
             for (k, (from, to)) in [(format!("timing_type : {edge}_edge;"), format!("timing_type : {other}_edge;")), (format!("timing_type : setup_{edge};"), format!("timing_type : setup_{other};"))].iter().enumerate() {
-                let bad = repo_root().join("build/tests/liberty").join(format!("sta_planted_{c}_{corner}_{k}.lib"));
+                assert!(text.contains(from.as_str()), "{c} {corner} ({profile}): cannot plant: the Liberty has no `{from}`");
+                let bad = run_root(profile).join(format!("sta_planted_{c}_{corner}_{k}.lib"));
+                std::fs::create_dir_all(bad.parent().unwrap()).unwrap();
                 std::fs::write(&bad, text.replace(from.as_str(), to)).unwrap();
-                let r = sta(c, &bad, corner, &format!("sta_planted_{c}_{corner}_{k}"));
-                assert!(!sta_misses(c, &r).is_empty(), "{c} {corner}: planted Liberty ({to}) passed the OpenSTA check");
+                let r = sta(profile, c, &bad, corner, &format!("sta_planted_{c}_{corner}_{k}"));
+                let planted_miss = sta_misses(c, &r);
+                assert!(!planted_miss.is_empty(), "{c} {corner} ({profile}): planted Liberty ({to}) passed the OpenSTA check");
+                println!("{c} {corner} ({profile}): planted `{to}` caught: {}", planted_miss[0]);
             }
+            timed += 1;
         }
     }
+    timed
+}
+
+/// The nominal profile's Liberty (1.2 V strong-inversion sizing, folded layouts) read by
+/// OpenSTA on the path through every cell at each of its corners, as sensor-0v3's
+/// (sta_gate): every corner committed, its plants failing.
+#[test]
+fn opensta_times_a_path_through_every_nominal_cell() {
+    let spec = spec();
+    let corners = skaff::views::liberty_corners(&spec, NOMINAL).unwrap();
+    let n = sta_gate(NOMINAL);
+    println!("{n} committed {NOMINAL} Liberty files timed by OpenSTA");
+    assert_eq!(n, CELLS.len() * corners.len(), "{NOMINAL}: {n} Liberty files timed, {} cells at {} corners ({corners:?})", CELLS.len(), corners.len());
 }
 
 // ---------------------------------------------------------------------------------------
@@ -2528,7 +2595,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
         for corner in [LOW, HIGH] {
             let path = committed_path(c, corner);
             if !path.exists() {
-                assert_listed_as_not_built(c, corner);
+                assert_listed_as_not_built(PROFILE, c, corner);
                 continue;
             }
             let text = std::fs::read_to_string(&path).unwrap();
@@ -2542,7 +2609,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
             miss.extend(sampled_misses(&lib, &sample));
             let for_sta = path.with_extension("sta.lib");
             std::fs::write(&for_sta, sample_for_sta(&text)).unwrap();
-            let report = sta(c, &for_sta, corner, &format!("committed_sta_{c}_{corner}"));
+            let report = sta(PROFILE, c, &for_sta, corner, &format!("committed_sta_{c}_{corner}"));
             miss.extend(sta_misses(c, &report));
             assert!(miss.is_empty(), "{c} {corner} ({}):\n{}", path.display(), miss.join("\n"));
             println!("{c} {corner}: {} groups of the kit's {} form, {} held states, OpenSTA:\n{}", timing_forms(pin(&lib, "Q"), &|x| x.to_string()).len(), kit_like(c).0, held_states(c, &lib).len(), report.lines().filter(|l| l.contains("r1/Q") || l.contains("library")).collect::<Vec<_>>().join("\n"));
@@ -2577,7 +2644,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
                 fails("no preset arc", &no_preset, "timing_type preset");
                 let planted_path = path.with_extension("no_preset.lib");
                 std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_preset))).unwrap();
-                let r = sta(c, &planted_path, corner, &format!("committed_sta_no_preset_{c}_{corner}"));
+                let r = sta(PROFILE, c, &planted_path, corner, &format!("committed_sta_no_preset_{c}_{corner}"));
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("Preset")), "{c} {corner}: OpenSTA on a Liberty without the preset arc passed");
                 let nan_width = planted(&lib, &figure_path(&lib, "SET_B", "min_pulse_width", "fall_constraint", sample.pulse[0], 0), &|_| f64::NAN);
                 fails("SET_B pulse width not measured", &nan_width, "pin SET_B min_pulse_width from SET_B: fall_constraint is NaN");
@@ -2594,7 +2661,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
                 fails("no hold on SE", &no_hold, "pin SE: no group related_pin CLK timing_type hold_rising");
                 let planted_path = path.with_extension("no_hold_se.lib");
                 std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_hold))).unwrap();
-                let r = sta(c, &planted_path, corner, &format!("committed_sta_no_hold_se_{c}_{corner}"));
+                let r = sta(PROFILE, c, &planted_path, corner, &format!("committed_sta_no_hold_se_{c}_{corner}"));
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("library hold time")), "{c} {corner}: OpenSTA on a Liberty without hold on SE passed");
             }
         }
