@@ -469,14 +469,20 @@ fn regeneration_sample() -> characterization::Sample {
 /// the figure of `lib` (a regeneration), in build/tests/liberty/<dir>/<cell>/<corner>.
 #[allow(clippy::too_many_arguments)]
 fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
-    let n = netlist(cell);
+    sampled_run_in(spec, kit, PROFILE, cell, corner, lib, sample, acc, workers, dir)
+}
+
+/// sampled_run on the netlist of `cell` in `profile`, in <run_root(profile)>/<dir>/<cell>/<corner>.
+#[allow(clippy::too_many_arguments)]
+fn sampled_run_in(spec: &Spec, kit: &Kit, profile: &str, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
+    let n = netlist_in(profile, cell);
     let r = roles(cell);
     let hint = |s: &characterization::search::Search| liberty::search_figure(lib, &r, s);
-    let mut opts = characterization::Options::new(workers, repo_root().join(format!("build/tests/liberty/{dir}/{cell}/{corner}")));
+    let mut opts = characterization::Options::new(workers, run_root(profile).join(dir).join(cell).join(corner));
     opts.accuracy = acc;
     opts.hints = Some(&hint);
     opts.sample = Some(sample);
-    characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"))
+    characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner} ({profile}): {e}"))
 }
 
 /// The corners the sampled regeneration runs at in this scope: every cell's tt 0.3 V (the home
@@ -495,37 +501,91 @@ fn regeneration_corners(cell: &str) -> Vec<String> {
 #[test]
 fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
+    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
+    let miss = regeneration_misses(&kit, PROFILE, &runs);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The sampled regeneration of `runs` (cell, corner) of `profile`, each from its committed
+/// Liberty, against the Liberty gate of the committed figures (1% or 0.5 ps), every word the
+/// same: the misses, every run judged. All at once, each on a quarter of the workers: a sample
+/// keeps few busy. Each run's cost line is recorded (record_cost); the planted cases (a pin
+/// capacitance 1.01% high and a leakage 1.01% low of the regenerated figure fail alone, 0.9%
+/// passes, a figure outside the sample is not compared) are asserted on each.
+fn regeneration_misses(kit: &Kit, profile: &str, runs: &[(&str, String)]) -> Vec<String> {
     let spec = spec();
     let g = &spec.gates;
-    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
     let workers = (characterization::default_workers() / 4).max(1);
     let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
     let chars: Vec<_> = std::thread::scope(|s| {
-        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run(&spec, &kit, c, corner, &committed(c, corner), regeneration_sample(), characterization::Accuracy::default(), workers, "regen"))).collect();
+        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run_in(&spec, kit, profile, c, corner, &committed_in(profile, c, corner), regeneration_sample(), characterization::Accuracy::default(), workers, "regen"))).collect();
         handles.into_iter().map(|h| h.join().unwrap()).collect()
     });
-    println!("sampled regeneration of {} corners: {:.1} s wall, {:.0} CPU-s in child processes", runs.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    println!("{profile}: sampled regeneration of {} corners: {:.1} s wall, {:.0} CPU-s in child processes", runs.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    let mut miss = Vec::new();
     for ((c, corner), ch) in runs.iter().zip(&chars) {
-        record_cost(&ch.cost_line());
+        record_cost(&if profile == PROFILE { ch.cost_line() } else { format!("{profile}: {}", ch.cost_line()) });
         let new = liberty::parse(&liberty::write(&spec, ch).unwrap()).unwrap();
-        let old = committed(c, corner);
-        let (miss, n) = liberty::compare_sampled(&old, &new, g.liberty_rel, g.liberty_abs_ns);
-        println!("{c} {corner}: {n} sampled figures, {} outside the gate", miss.len());
-        assert!(miss.is_empty(), "{c} {corner}: regenerated figures outside the gate of the committed Liberty:\n{}", miss.join("\n"));
-        assert!(n >= 20, "{c} {corner}: only {n} figures sampled");
+        let old = committed_in(profile, c, corner);
+        let (m, n) = liberty::compare_sampled(&old, &new, g.liberty_rel, g.liberty_abs_ns);
+        println!("{c} {corner} ({profile}): {n} sampled figures, {} outside the gate", m.len());
+        if !m.is_empty() {
+            miss.push(format!("{c} {corner} ({profile}): regenerated figures outside the gate of the committed Liberty:\n{}", m.join("\n")));
+        }
+        if n < 20 {
+            miss.push(format!("{c} {corner} ({profile}): only {n} figures sampled"));
+        }
         // Planted in the committed file: a pin capacitance 1.01% high and a leakage 1.01% low of
         // the regenerated figure fail alone, 0.9% passes; a table figure outside the sample
         // doubled is not compared.
         let figs = liberty::figures(&new);
         let at = |needle: &str| figs.iter().find(|(p, x)| x.is_finite() && p.contains(needle)).unwrap().clone();
         let (cap, leak) = (at("/rise_capacitance"), at("leakage_power("));
-        let f = |p: &Group| liberty::compare_sampled(p, &new, g.liberty_rel, g.liberty_abs_ns).0.len();
-        assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.0101)), 1, "{c} {corner}: {} 1.01% high passed", cap.0);
-        assert_eq!(f(&planted(&old, &leak.0, &|_| leak.1 * 0.9899)), 1, "{c} {corner}: {} 1.01% low passed", leak.0);
-        assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.009)), 0, "{c} {corner}: {} 0.9% high failed", cap.0);
+        // Each plant is judged by the misses that name its figure, the others as they were
+        // (where the committed file already misses the gate, its misses stay).
+        let misses = |p: &Group| liberty::compare_sampled(p, &new, g.liberty_rel, g.liberty_abs_ns).0;
+        let names = |m: &[String], path: &str| m.iter().filter(|x| x.starts_with(&format!("{path}:"))).count();
+        let others = |m: &[String], path: &str| m.len() - names(m, path);
+        let m0 = misses(&old);
+        for (path, f, must_fail, what) in [
+            (&cap.0, cap.1 * 1.0101, true, "1.01% high"),
+            (&leak.0, leak.1 * 0.9899, true, "1.01% low"),
+            (&cap.0, cap.1 * 1.009, false, "0.9% high"),
+        ] {
+            let m = misses(&planted(&old, path, &|_| f));
+            assert_eq!(names(&m, path), usize::from(must_fail), "{c} {corner} ({profile}): {path} {what} {}", if must_fail { "passed" } else { "failed" });
+            assert_eq!(others(&m, path), others(&m0, path), "{c} {corner} ({profile}): {path} {what} changed the other misses");
+        }
         let outside = figs.iter().find(|(p, x)| !x.is_finite() && p.contains("/values[")).unwrap().0.clone();
-        assert_eq!(f(&planted(&old, &outside, &|x| 2.0 * x)), 0, "{c} {corner}: a figure outside the sample was compared");
+        assert_eq!(misses(&planted(&old, &outside, &|x| 2.0 * x)), m0, "{c} {corner} ({profile}): a figure outside the sample was compared");
     }
+    miss
+}
+
+/// The nominal profile's regeneration sample: every cell at tt_1p20V_25C (the profile's home
+/// corner) regenerated from its committed Liberty at the regeneration sample, on the netlist
+/// the characterizer takes for the nominal cell (drawn with the nominal sizing, folded, and
+/// extracted), within the Liberty gate (1% or 0.5 ps), every word the same; the planted cases
+/// of liberty_regenerates_within_the_gate failing. Run folders: build/tests/liberty/nominal/.
+/// Prints what each cell's netlist and sample cost.
+#[test]
+fn nominal_liberty_regenerates_within_the_gate() {
+    let Some(kit) = kit() else { return };
+    let home = spec().profile(NOMINAL).unwrap().home_corners[0].clone();
+    assert_eq!(home, HIGH, "the nominal home corner");
+    // The netlists first, one cell after another, each one's cost alone.
+    for c in CELLS {
+        let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
+        let n = netlist_in(NOMINAL, c);
+        println!("{c} ({NOMINAL}): netlist {} ({}): {:.1} s wall, {:.1} CPU-s in child processes", n.path.display(), n.origin, t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+        assert!(n.origin.contains(&format!("sized for {NOMINAL}")), "{c}: the netlist is not the nominal cell's: {}", n.origin);
+    }
+    let runs: Vec<(&str, String)> = CELLS.iter().map(|c| {
+        assert!(committed_corners_in(NOMINAL, c).contains(&home), "{c} ({NOMINAL}): no committed Liberty at {home}");
+        (*c, home.clone())
+    }).collect();
+    let miss = regeneration_misses(&kit, NOMINAL, &runs);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
 /// The gate of a whole regeneration (liberty::compare), on the committed files: one figure
@@ -533,27 +593,45 @@ fn liberty_regenerates_within_the_gate() {
 /// 0.49 ps passes.
 #[test]
 fn regeneration_gate_holds_just_past_its_limits() {
+    regeneration_gate_plants(PROFILE);
+}
+
+/// regeneration_gate_holds_just_past_its_limits on every committed Liberty of `profile`;
+/// returns how many of them had a small time (under 40 ps) for the 0.5 ps plants.
+fn regeneration_gate_plants(profile: &str) -> usize {
     let spec = spec();
     let g = &spec.gates;
+    let mut with_small = 0;
     for c in CELLS {
         let r = roles(c);
-        for corner in committed_corners(c) {
-            let lib = committed(c, &corner);
+        for corner in committed_corners_in(profile, c) {
+            let lib = committed_in(profile, c, &corner);
             let (q, edge) = (&r.outputs[0].0, format!("{}_edge", clock_edge(c)));
             let big = figure_path(&lib, q, &edge, "cell_rise", 6, 6);
             let other = figure_path(&lib, q, &edge, "cell_fall", 5, 5);
             let f = |p: &Group| liberty::compare(p, &lib, g.liberty_rel, g.liberty_abs_ns).len();
             assert_eq!(f(&lib), 0);
-            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.0101)), 1, "{c}: a figure 1.01% high passed");
-            assert_eq!(f(&planted(&lib, &other, &|x| x * 0.9899)), 1, "{c}: a figure 1.01% low passed");
-            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.009)), 0, "{c}: a figure 0.9% high failed");
+            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.0101)), 1, "{c} ({profile} {corner}): a figure 1.01% high passed");
+            assert_eq!(f(&planted(&lib, &other, &|x| x * 0.9899)), 1, "{c} ({profile} {corner}): a figure 1.01% low passed");
+            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.009)), 0, "{c} ({profile} {corner}): a figure 0.9% high failed");
             let small = liberty::figures(&lib).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
             if let Some(small) = small {
-                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c}: a small time 0.51 ps off passed");
-                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c}: a small time 0.49 ps off failed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c} ({profile} {corner}): a small time 0.51 ps off passed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c} ({profile} {corner}): a small time 0.49 ps off failed");
+                with_small += 1;
             }
         }
     }
+    with_small
+}
+
+/// The regeneration gate's plants (regeneration_gate_holds_just_past_its_limits) on every
+/// committed nominal Liberty, each of which has a time under 40 ps for the 0.5 ps plants.
+#[test]
+fn nominal_regeneration_gate_holds_just_past_its_limits() {
+    let corners = skaff::views::liberty_corners(&spec(), NOMINAL).unwrap();
+    let n = regeneration_gate_plants(NOMINAL);
+    assert_eq!(n, CELLS.len() * corners.len(), "{NOMINAL}: {n} Liberty files with a time under 40 ps, {} cells at {corners:?}", CELLS.len());
 }
 
 /// The cell, corner and search of the regeneration plants: dfr_1's setup on D rising at
@@ -967,6 +1045,16 @@ fn liberty_comparison_names_every_changed_word() {
             let miss = word_plant_misses(c, &text);
             assert!(miss.is_empty(), "{c} {corner}: {}", miss.join("\n"));
         }
+    }
+}
+
+/// liberty_comparison_names_every_changed_word on the nominal Liberty at its home corner.
+#[test]
+fn nominal_liberty_comparison_names_every_changed_word() {
+    for c in CELLS {
+        let text = committed_text_in(NOMINAL, c, HIGH);
+        let miss = word_plant_misses(c, &text);
+        assert!(miss.is_empty(), "{c} {HIGH} ({NOMINAL}): {}", miss.join("\n"));
     }
 }
 
