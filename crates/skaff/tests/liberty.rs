@@ -7,6 +7,14 @@
 //! pulse width and the leakage with both asynchronous inputs asserted of dfrs_1. Every gate has
 //! planted cases just past its limit that must fail.
 //!
+//! The nominal profile (1.2 V strong-inversion sizing, folded layouts; tests named `nominal_*`
+//! and opensta_times_a_path_through_every_nominal_cell), in build/tests/liberty/nominal/: OpenSTA
+//! on the path through every cell at each of its corners, the regeneration sample of every cell
+//! at tt_1p20V_25C on its nominal netlist, the regeneration gate's and the word comparison's
+//! plants, and the hand benches of every entry type of dfr_1 at tt_1p20V_25C (the `_1p20`
+//! decks, and settled-start twins where the nominal cell's floating inner nodes move a figure:
+//! tests/cases/liberty/README.md), each with its plants.
+//!
 //! Two scopes (common::release_check). CI's, a fixed list: the sampled regeneration and the
 //! hand benches at tt 0.3 V and 1.2 V, the convergence sample, and every check that simulates
 //! nothing (at every corner); CI judges the ss and ff figures by their provenance digests. The
@@ -171,7 +179,7 @@ fn netlist_in(profile: &str, cell: &str) -> netlist_source::CellNetlist {
 }
 
 /// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper of `cell`
-/// and `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
+/// (its sensor-0v3 netlist) and `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
 /// The wrapper's ports: the outputs, the clock, the synchronous inputs, the asynchronous inputs
 /// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`,
 /// sdfr_1 `Q CLK D SI SE RESET_B VDD VSS`.
@@ -179,13 +187,9 @@ fn run_case(kit: &Kit, cell: &str, deck: &str, run: &str, params: &[(&str, f64)]
     run_case_in(kit, PROFILE, cell, &[], deck, run, params)
 }
 
-/// run_case with the input pins `tied` held at VSS inside the wrapper and left out of its
-/// ports: sdfr_1 with SI and SE tied is `Q CLK D RESET_B VDD VSS`, so that dfr_1's decks run on it.
-fn run_case_tied(kit: &Kit, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
-    run_case_in(kit, PROFILE, cell, tied, deck, run, params)
-}
-
-/// run_case_tied on the netlist of `cell` in `profile`, in <run_root(profile)>/<run>/.
+/// run_case on the netlist of `cell` in `profile`, in <run_root(profile)>/<run>/, with the input
+/// pins `tied` held at VSS inside the wrapper and left out of its ports: sdfr_1 with SI and SE
+/// tied is `Q CLK D RESET_B VDD VSS`, so that dfr_1's decks run on it.
 fn run_case_in(kit: &Kit, profile: &str, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
     let dir = run_root(profile).join(run);
     spice::prepare(kit, &dir).unwrap();
@@ -1134,10 +1138,10 @@ fn delay_points(corner: &str) -> &'static [(usize, usize)] {
 
 /// CLK->Q bench at one corner and delay table point: (cell_rise, cell_fall, rise_tr, fall_tr)
 /// in ns and whether a falling CLK left Q as it was.
-fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
+fn clk_q_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case(kit, DFR, &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
+    let o = run_case_in(kit, profile, DFR, &[], &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
     let v = [m(&o, "cq_rise"), m(&o, "cq_fall"), m(&o, "tr_rise"), m(&o, "tr_fall")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let clk_fall_quiet = (m(&o, "q_before_clk_fall") - m(&o, "q_after_clk_fall")).abs() < 0.05 * vdd;
@@ -1149,7 +1153,7 @@ fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let corners = scoped_bench_corners();
-    let sims = parallel(&corners, |corner| clk_q_bench(&kit, corner, (3, 3)));
+    let sims = parallel(&corners, |corner| clk_q_bench(&kit, PROFILE, corner, (3, 3)));
     for (corner, (sim, _)) in corners.into_iter().zip(sims) {
         let lib = committed(DFR, corner);
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
@@ -1180,12 +1184,12 @@ struct ArcBench {
     rb_rise_quiet: bool,
 }
 
-fn arc_bench(kit: &Kit, corner: &str, at: (usize, usize)) -> ArcBench {
-    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, corner, at);
+fn arc_bench(kit: &Kit, profile: &str, corner: &str, at: (usize, usize)) -> ArcBench {
+    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, profile, corner, at);
     let (i, j) = at;
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("rb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case(kit, DFR, &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
+    let o = run_case_in(kit, profile, DFR, &[], &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
     let clear = [m(&o, "clear_clk_low"), m(&o, "clear_clk_high"), m(&o, "tf_clk_low"), m(&o, "tf_clk_high")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let rb_rise_quiet = (m(&o, "q_before_rb_rise") - m(&o, "q_after_rb_rise")).abs() < 0.05 * vdd;
@@ -1257,24 +1261,58 @@ fn set_attr(lib: &Group, pin_name: &str, related: &str, ty: &str, attr: &str, v:
 #[test]
 fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let corners = scoped_bench_corners();
+    let miss = delay_benches(&kit, PROFILE, &scoped_bench_corners());
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The CLK->Q and clear benches of dfr_1 in `profile` at `corners` (their delay_points)
+/// against the committed Liberty: the misses (every corner judged). Each plant (x2 and x0.5 on
+/// every figure, rise and fall swapped, the better clear state for the worse, the unatenesses
+/// swapped) must fail at each table point alone (asserted). In a profile other than sensor-0v3
+/// (whose arc_resimulated_by_an_independent_bench runs a bench of its own) the re-simulation
+/// gate of the CLK->Q cell_rise at (3,3) too, on the same bench, with its plants (5.1% high and
+/// low, halved).
+fn delay_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
+    let spec = spec();
     let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
-    let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
-    for corner in corners {
-        let lib = committed(DFR, corner);
+    let benches = parallel(&runs, |&(corner, at)| arc_bench(kit, profile, corner, at));
+    let mut misses = Vec::new();
+    for &corner in corners {
+        let lib = committed_in(profile, DFR, corner);
         let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
-            println!("bench {corner} at {:?}: CLK->Q (rise, fall, rise_tr, fall_tr) {:?} ns, clear (CLK low, CLK high, tf low, tf high) {:?} ns", b.at, b.clk_q, b.clear);
+            println!("bench {corner} ({profile}) at {:?}: CLK->Q (rise, fall, rise_tr, fall_tr) {:?} ns, clear (CLK low, CLK high, tf low, tf high) {:?} ns", b.at, b.clk_q, b.clear);
         }
-        let miss = delay_misses(&lib, corner, &all);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        misses.extend(delay_misses(&lib, corner, &all).into_iter().map(|m| format!("{profile}: {m}")));
+        if profile != PROFILE {
+            // The re-simulation gate (arc_resimulated_by_an_independent_bench) on the bench at
+            // (3,3): the table within 5% or 2 ps of it; its plants fail.
+            let b = all.iter().find(|b| b.at == (3, 3)).expect("the bench at (3,3)");
+            let table = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 3, 3);
+            let sim = b.clk_q[0];
+            println!("{corner} ({profile}): CLK->Q cell_rise (3,3): Liberty {table} ns, bench {sim} ns ({:+.2}%)", 100.0 * (table - sim) / sim);
+            if !resim_ok(&spec, table, sim) {
+                misses.push(format!("{profile} {corner}: re-simulated CLK->Q {sim} ns against table {table} ns"));
+            }
+            assert!(!resim_ok(&spec, sim * 1.051, sim), "table 5.1% high passed");
+            assert!(!resim_ok(&spec, sim * 0.949, sim), "table 5.1% low passed");
+            assert!(!resim_ok(&spec, table * 0.5, sim), "halved delay passed");
+        }
         // Planted, each caught by the bench of each table point alone: a factor of 2 and of
         // one half on every figure, rise and fall swapped (delays, transitions), the better
-        // clear state (min) instead of the worse (max), and the unateness swapped.
+        // clear state (min) instead of the worse (max), and the unateness swapped. A swap or
+        // the min for max where the bench's two figures lie within the 5% tolerance of each
+        // other (the nominal cell's CLK->Q rise and fall at (3,3): 1.7% apart) cannot be told
+        // at that point: it is named, and must be caught at another point of the corner.
+        let swaps = [
+            ("cell_rise/cell_fall swapped", swap_tables(&lib, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), 0, 1),
+            ("transitions swapped", swap_tables(&lib, "Q", "CLK", "rising_edge", "rise_transition", "fall_transition"), 2, 3),
+        ];
+        let mut told = [0; 2];
         for b in &all {
             let (i, j) = b.at;
             let only = std::slice::from_ref(b);
-            let fails = |g: &Group, what: &str| assert!(!delay_misses(g, corner, only).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            let fails = |g: &Group, what: &str| assert!(!delay_misses(g, corner, only).is_empty(), "{corner} ({profile}) ({i},{j}): planted {what} passed");
             for (group, t) in [
                 ("rising_edge", "cell_rise"),
                 ("rising_edge", "cell_fall"),
@@ -1287,19 +1325,29 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
                 fails(&planted(&lib, &p, &|x| 2.0 * x), &format!("{group} {t} x2"));
                 fails(&planted(&lib, &p, &|x| 0.5 * x), &format!("{group} {t} x0.5"));
             }
-            fails(&swap_tables(&lib, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), "cell_rise/cell_fall swapped");
-            fails(&swap_tables(&lib, "Q", "CLK", "rising_edge", "rise_transition", "fall_transition"), "transitions swapped");
+            for (k, (what, g, rise, fall)) in swaps.iter().enumerate() {
+                if !close(b.clk_q[*rise], b.clk_q[*fall], 0.05) && !close(b.clk_q[*fall], b.clk_q[*rise], 0.05) {
+                    fails(g, what);
+                    told[k] += 1;
+                } else {
+                    println!("{corner} ({profile}) ({i},{j}): the bench's {what:?} figures {} and {} ns lie within the 5% tolerance of each other: not distinguishable at this point", b.clk_q[*rise], b.clk_q[*fall]);
+                }
+            }
             let cl = figure_path(&lib, "Q", "clear", "cell_fall", i, j);
             let (better, worse) = (b.clear[0].min(b.clear[1]), b.clear[0].max(b.clear[1]));
             if !close(better, worse, 0.05) {
                 fails(&planted(&lib, &cl, &|_| better), "clear: min of the CLK states for the max");
             } else {
-                println!("{corner} ({i},{j}): clear with CLK low and high within the 5% tolerance: min for max is not distinguishable");
+                println!("{corner} ({profile}) ({i},{j}): clear with CLK low and high within the 5% tolerance: min for max is not distinguishable");
             }
             fails(&set_attr(&lib, "Q", "RESET_B", "clear", "timing_sense", "negative_unate"), "clear negative_unate");
             fails(&set_attr(&lib, "Q", "CLK", "rising_edge", "timing_sense", "positive_unate"), "CLK->Q positive_unate");
         }
+        for (k, (what, g, _, _)) in swaps.iter().enumerate() {
+            assert!(told[k] > 0 && !delay_misses(g, corner, &all).is_empty(), "{corner} ({profile}): planted {what} is told at no table point of the benches");
+        }
     }
+    misses
 }
 
 /// The internal energies (pJ) the power bench of a corner (power_1p20.sp and its slow and
@@ -1307,14 +1355,14 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
 /// (slew, load)), CLK rise and CLK fall with Q unchanged (at the slew); and the load's C V^2.
 type Energies = ((usize, usize), [f64; 4], f64);
 
-fn power_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> Energies {
+fn power_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize)) -> Energies {
     let axes = spec().corner_axes(corner).unwrap();
     let vdd = spec().corner(corner).unwrap().vdd;
     let (_, unit) = twin(corner);
     let c_load = axes.delay_load_pf[j] * 1e-12;
     let deck = deck("power", corner);
-    let o = run_case(kit, DFR, &deck, &format!("power_{corner}_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
-    assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "{deck} ({i},{j}): Q did not settle in its windows");
+    let o = run_case_in(kit, profile, DFR, &[], &deck, &format!("power_{corner}_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
+    assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "{deck} ({profile}) ({i},{j}): Q did not settle in its windows");
     // The windows are 3.5 time units long.
     let w = 3.5 * unit;
     let i_ = |n: &str| -m(&o, n);
@@ -1327,7 +1375,51 @@ fn power_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> Energies {
     let fall = e("qs3", i_("i_pre3"), i_("i_end3"), false);
     let clk_fall = (e("qs2", i_("i_end1"), i_("i_end2"), false) + e("qs4", i_("i_end3"), i_("i_end4"), false)) / 2.0;
     let clk_rise = e("qs5", i_("i_end4"), i_("i_end5"), false);
-    ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12)
+    if !clock_energy_from_settled_states(profile) {
+        return ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12);
+    }
+    let [settled_rise, settled_fall] = settled_clock_energies(kit, profile, corner, i);
+    println!("bench {corner} ({profile}) clock pin energy at slew index {i} (pJ): CLK rise {settled_rise}, CLK fall {settled_fall} from settled states; {clk_rise} and {clk_fall} after power_{}.sp's edges ({:+.1}%, {:+.1}%)", twin(corner).0, 100.0 * (clk_rise / settled_rise - 1.0), 100.0 * (clk_fall / settled_fall - 1.0));
+    ((i, j), [rise, fall, settled_rise, settled_fall], c_load * vdd * vdd / 1e-12)
+}
+
+/// Whether the power bench takes the clock pin's energies of `profile` from settled states
+/// (power_clock_settled_<twin>.sp) rather than from power_<twin>.sp's windows. The nominal
+/// dfr_1 has an inner node that floats while CLK is low: after power_1p20.sp's CLK fall it sits at
+/// 0.63 V (3.5 ns and 300 ns later alike), at the operating point at 1.16 V, so that the CLK rise
+/// of its window W5 draws 1.2 fC less (about -9%) than from the settled state the Liberty's
+/// energies start from. sensor-0v3's clock energies agree with the Liberty within 1% from
+/// either start.
+fn clock_energy_from_settled_states(profile: &str) -> bool {
+    profile == NOMINAL
+}
+
+/// The clock pin's internal energies (pJ) of dfr_1 in `profile` at `corner` and slew index `i`,
+/// each edge from a settled state (power_clock_states_<twin>.sp, then
+/// power_clock_settled_<twin>.sp; their headers define them): CLK rise keeping Q = 0, and the
+/// mean of CLK fall keeping Q = 0 and keeping Q = 1.
+fn settled_clock_energies(kit: &Kit, profile: &str, corner: &str, i: usize) -> [f64; 2] {
+    let axes = spec().corner_axes(corner).unwrap();
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let states = settled_states(kit, profile, &deck("power_clock_states", corner), &format!("power_clock_states_{corner}_{i}"), 30);
+    let run = format!("power_clock_settled_{corner}_{i}");
+    let dir = run_root(profile).join(&run);
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join("states.spice"), states).unwrap();
+    let deck = deck("power_clock_settled", corner);
+    let o = run_case_in(kit, profile, DFR, &[], &deck, &run, &[("clk_ramp", ramp_s(axes.delay_slew_ns[i]))]);
+    // Each flop kept its state: A and B Q = 0, C Q = 1, from the start to the window's end.
+    for (k, high) in [("a", false), ("b", false), ("c", true)] {
+        for at in ["start", "end"] {
+            let q = m(&o, &format!("q_{at}_{k}"));
+            assert!(if high { q > 0.95 * vdd } else { q < 0.05 * vdd }, "{deck} ({profile}) slew index {i}: flop {k} not in its state at the {at} (Q = {q} V)");
+        }
+    }
+    // The window is 3.5 ns long; its leakage the mean of the current before the edge and at
+    // the window's end.
+    let w = 3.5e-9;
+    let e = |k: &str| (vdd * -m(&o, &format!("qs_{k}")) - vdd * (-m(&o, &format!("i_pre_{k}")) - m(&o, &format!("i_end_{k}"))) / 2.0 * w) / 1e-12;
+    [e("a"), (e("b") + e("c")) / 2.0]
 }
 
 /// The internal power figures of a Liberty against the power bench at its table points
@@ -1357,20 +1449,28 @@ fn power_misses(lib: &Group, corner: &str, at: &[Energies], tol: f64) -> Vec<Str
 fn internal_power_at_table_points_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let corners: Vec<&str> = scoped_bench_corners().into_iter().filter(|c| *c != LOW).collect();
+    let miss = power_benches(&kit, PROFILE, &corners);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The power benches of dfr_1 in `profile` at `corners` (their delay_points) against the
+/// committed Liberty: the misses (every corner judged); each plant must fail at each point
+/// alone (asserted).
+fn power_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
-    let energies = parallel(&runs, |&(corner, at)| power_bench(&kit, corner, at));
+    let energies = parallel(&runs, |&(corner, at)| power_bench(kit, profile, corner, at));
     // 5%: the bench agrees with the table within about 1% at 1.2 V, 3% at ss and ff, and it
     // tells rise from fall (the arc's differ by 10-14%, the clock pin's by 26-31% at every
     // corner here).
     let tol = 0.05;
-    for corner in corners {
-        let lib = committed(DFR, corner);
+    let mut misses = Vec::new();
+    for &corner in corners {
+        let lib = committed_in(profile, DFR, corner);
         let all: Vec<Energies> = runs.iter().zip(&energies).filter(|(r, _)| r.0 == corner).map(|(_, e)| *e).collect();
         for (at, b, _) in &all {
-            println!("bench {corner} internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
+            println!("bench {corner} ({profile}) internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
         }
-        let miss = power_misses(&lib, corner, &all, tol);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        misses.extend(power_misses(&lib, corner, &all, tol).into_iter().map(|m| format!("{profile}: {m}")));
         // Planted, each caught at each point alone: x2 and x0.5, rise and fall swapped, the
         // clock pin's energy x2, the clock energy in place of the arc's, the load's C V^2
         // counted as internal (where it is larger than the tolerance).
@@ -1378,7 +1478,7 @@ fn internal_power_at_table_points_matches_an_independent_bench() {
         for e in &all {
             let ((i, j), b, cv2) = *e;
             let only = std::slice::from_ref(e);
-            let fails = |g: &Group, what: &str| assert!(!power_misses(g, corner, only, tol).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            let fails = |g: &Group, what: &str| assert!(!power_misses(g, corner, only, tol).is_empty(), "{corner} ({profile}) ({i},{j}): planted {what} passed");
             let qr = figure_path(&lib, "Q", "internal_power", "rise_power", i, j);
             let qf = figure_path(&lib, "Q", "internal_power", "fall_power", i, j);
             fails(&planted(&lib, &qr, &|x| 2.0 * x), "rise_power x2");
@@ -1393,10 +1493,11 @@ fn internal_power_at_table_points_matches_an_independent_bench() {
             if cv2 > 2.0 * tol * b[0] {
                 fails(&planted(&lib, &qr, &|x| x + cv2), "the load's C V^2 counted as internal");
             } else {
-                println!("{corner} ({i},{j}): the load's C V^2 ({cv2} pJ) lies within the tolerance of Q rise ({} pJ): not distinguishable", b[0]);
+                println!("{corner} ({profile}) ({i},{j}): the load's C V^2 ({cv2} pJ) lies within the tolerance of Q rise ({} pJ): not distinguishable", b[0]);
             }
         }
     }
+    misses
 }
 
 /// How a constraint bench judges its instances at L + m (must pass) and L - m (must fail).
@@ -1555,21 +1656,29 @@ fn constraint_figure(lib: &Group, case: &ConstraintCase) -> f64 {
 /// The bench of `case` at the Liberty's own figure L: at L + margin it must pass and at
 /// L - margin fail, as the characterizer's definition says (README.md). None when it does,
 /// else what went wrong.
-fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group, tcq_ns: f64, run: &str) -> Option<String> {
+/// With `states` (the .nodeset lines of the case's settled states) the deck is the case's
+/// settled-start twin, <stem>_settled_<twin>.sp, with states.spice in its run folder.
+#[allow(clippy::too_many_arguments)]
+fn constraint_check(kit: &Kit, profile: &str, corner: &str, case: &ConstraintCase, lib: &Group, tcq_ns: f64, run: &str, states: Option<&str>) -> Option<String> {
     let vdd = spec().corner(corner).unwrap().vdd;
     let axes = spec().corner_axes(corner).unwrap();
     let (i, j) = case.at;
     let l = constraint_figure(lib, case);
     let margin = constraint_margin(tcq_ns, l);
-    let deck = deck(case.stem, corner);
+    let deck = constraint_deck(case.stem, corner, states.is_some());
+    if let Some(states) = states {
+        let dir = run_root(profile).join(run);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("states.spice"), states).unwrap();
+    }
     let p = [
         ("off_pass", (l + margin) * NS),
         ("off_fail", (l - margin) * NS),
         ("clk_ramp", ramp_s(axes.constraint_slew_ns[i])),
         ("pin_ramp", ramp_s(axes.constraint_slew_ns[j])),
     ];
-    let o = run_case_tied(kit, case.cell, case.tied, &deck, run, &p);
-    let what = format!("{} {deck} at ({i},{j}), L={l} ns, margin {margin} ns", case.cell);
+    let o = run_case_in(kit, profile, case.cell, case.tied, &deck, run, &p);
+    let what = format!("{} ({profile}) {deck} at ({i},{j}), L={l} ns, margin {margin} ns", case.cell);
     if let Some(&q) = o.measures.get("q_set") {
         assert!(q > 0.9 * vdd, "{what}: Q not set to 1 before the checked edge ({q} V)");
     }
@@ -1596,6 +1705,48 @@ fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group,
     } else {
         Some(format!("{what}: at L+m passes={p} (must pass), at L-m passes={f} (must fail)"))
     }
+}
+
+/// The deck of a constraint case: <stem>_<twin>.sp, or its settled-start twin
+/// <stem>_settled_<twin>.sp.
+fn constraint_deck(stem: &str, corner: &str, settled: bool) -> String {
+    if settled { deck(&format!("{stem}_settled"), corner) } else { deck(stem, corner) }
+}
+
+/// Whether the constraint benches of `profile` start every flop from a settled state (the
+/// settled-start twins, SETTLED_CONSTRAINT_DECKS) where the Liberty's searches start from one.
+/// The nominal dfr_1 has inner nodes that float: 7.4 ns after RESET_B rises one sits at
+/// -0.13 V (0.05 V at the operating point), after a CLK fall another at 0.63 V (1.16 V), and its
+/// push-out is flat near the 10% point, so that the _1p20 decks' reset and capture preambles move
+/// a figure: hold_fall_1p20.sp's own figure at (0,3) is -31 ps, from the settled state -61 ps
+/// (the Liberty's -60 ps, margin 8 ps). sensor-0v3's benches keep their decks.
+fn constraint_from_settled_states(profile: &str) -> bool {
+    profile == NOMINAL
+}
+
+/// The settled-start twins of the constraint decks: the stem, and each of its instances with
+/// the flop of constraint_states_<twin>.sp whose settled state it starts from (an instance not
+/// named starts from the operating point its inputs set: RESET_B low). Removal's flops start
+/// with RESET_B low in removal_<twin>.sp already.
+const SETTLED_CONSTRAINT_DECKS: [(&str, &[(&str, &str)]); 5] = [
+    ("setup_rise", &[("xr", "xs3"), ("xp", "xs0"), ("xf", "xs0")]),
+    ("setup_fall", &[("xr", "xs2"), ("xp", "xs1"), ("xf", "xs1")]),
+    ("hold_rise", &[("xr", "xs2"), ("xp", "xs2"), ("xf", "xs2")]),
+    ("hold_fall", &[("xr", "xs3"), ("xp", "xs3"), ("xf", "xs3")]),
+    ("recovery", &[("xr", "xs3")]),
+];
+
+/// The .nodeset lines of `states` (constraint_states' flops) for the instances of `map`: each
+/// line of the flop `from` renamed to the instance (v(xs3.x1.<net>) -> v(xr.x1.<net>)).
+fn states_for(states: &str, map: &[(&str, &str)]) -> String {
+    let mut out = String::new();
+    for (inst, from) in map {
+        let (pre, to) = (format!("v({from}."), format!("v({inst}."));
+        let lines: Vec<String> = states.lines().filter(|l| l.contains(&pre)).map(|l| format!("{}\n", l.replace(&pre, &to))).collect();
+        assert!(lines.len() >= 8, "states of {from}: {} nets", lines.len());
+        out.extend(lines);
+    }
+    out
 }
 
 /// A copy of `lib` with the recovery and removal groups of `pin_name` swapped (the sense of the
@@ -1638,6 +1789,11 @@ fn transposed(lib: &Group, case: &ConstraintCase) -> Group {
 /// transposed (off the diagonal). A plant whose figure lies within the two margins of the committed one cannot be
 /// told by a bench within 10%: it is named and left out. Returns the misses.
 fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
+    constraint_benches_in(kit, PROFILE, cells, &scoped_bench_corners())
+}
+
+/// constraint_benches on the netlists and the committed Liberty of `profile` at `corners`.
+fn constraint_benches_in(kit: &Kit, profile: &str, cells: &[&str], corners: &[&'static str]) -> Vec<String> {
     struct Job {
         corner: &'static str,
         case: ConstraintCase,
@@ -1645,15 +1801,19 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
         plant: Option<String>,
         lib: Group,
         run: String,
+        states: Option<String>,
     }
+    // The settled states of each corner, where the profile's benches start from them.
+    let settled = constraint_from_settled_states(profile);
+    let states: BTreeMap<&str, String> = if settled { corners.iter().map(|&c| (c, settled_states(kit, profile, &deck("constraint_states", c), &format!("constraint_states_{c}"), 40))).collect() } else { BTreeMap::new() };
     let mut jobs = Vec::new();
-    for corner in scoped_bench_corners() {
-        for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && bench_corners(c.cell).contains(&corner)) {
-            let lib = committed(case.cell, corner);
+    for &corner in corners {
+        for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && committed_corners_in(profile, c.cell).iter().any(|x| x == corner)) {
+            let lib = committed_in(profile, case.cell, corner);
             let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
             let (i, j) = case.at;
             let l = constraint_figure(&lib, &case);
-            println!("{} {corner} {} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.cell, case.pin, case.ty, case.table, constraint_margin(tcq, l));
+            println!("{} {corner} ({profile}) {} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.cell, case.pin, case.ty, case.table, constraint_margin(tcq, l));
             let path = figure_path(&lib, case.pin, case.ty, case.table, i, j);
             let mut plants = vec![("x2", planted(&lib, &path, &|x| 2.0 * x)), ("x0.5", planted(&lib, &path, &|x| 0.5 * x))];
             if case.ty.starts_with("setup") || case.ty.starts_with("hold") {
@@ -1665,28 +1825,29 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
                 plants.push(("table transposed", transposed(&lib, &case)));
             }
             let run = |k: usize| format!("{}_{}_{corner}_{i}{j}_{k}", case.cell, case.stem);
-            jobs.push(Job { corner, case, tcq, plant: None, lib: lib.clone(), run: run(0) });
+            let case_states = states.get(corner).and_then(|st| SETTLED_CONSTRAINT_DECKS.iter().find(|d| d.0 == case.stem).map(|d| states_for(st, d.1)));
+            jobs.push(Job { corner, case, tcq, plant: None, lib: lib.clone(), run: run(0), states: case_states.clone() });
             for (k, (what, g)) in plants.into_iter().enumerate() {
                 let x = constraint_figure(&g, &case);
                 if (x - l).abs() <= constraint_margin(tcq, l) + constraint_margin(tcq, x) {
-                    println!("{} {corner} {} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.cell, case.pin, case.ty, case.table);
+                    println!("{} {corner} ({profile}) {} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.cell, case.pin, case.ty, case.table);
                     // CI's one point at tt is chosen where every plant is told apart (ci_point).
-                    assert!(!is_tt(corner) || common::release_check(), "{} {corner} {} {} {}({i},{j}): CI's point does not tell planted {what} from the committed figure", case.cell, case.pin, case.ty, case.table);
+                    assert!(!is_tt(corner) || common::release_check(), "{} {corner} ({profile}) {} {} {}({i},{j}): CI's point does not tell planted {what} from the committed figure", case.cell, case.pin, case.ty, case.table);
                     continue;
                 }
-                jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1) });
+                jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1), states: case_states.clone() });
             }
         }
     }
-    let results = parallel(&jobs, |job| constraint_check(kit, job.corner, &job.case, &job.lib, job.tcq, &job.run));
+    let results = parallel(&jobs, |job| constraint_check(kit, profile, job.corner, &job.case, &job.lib, job.tcq, &job.run, job.states.as_deref()));
     let mut miss = Vec::new();
     let mut planted_runs = 0;
     for (job, r) in jobs.iter().zip(results) {
         let (i, j) = job.case.at;
-        let name = format!("{} {} {} {} {}({i},{j})", job.case.cell, job.corner, job.case.pin, job.case.ty, job.case.table);
+        let name = format!("{} {} ({profile}) {} {} {}({i},{j})", job.case.cell, job.corner, job.case.pin, job.case.ty, job.case.table);
         match (&job.plant, r) {
             (None, Some(e)) => miss.push(format!("{name} committed: {e}")),
-            (Some(what), None) => miss.push(format!("{name}: planted {what} passed {}", deck(job.case.stem, job.corner))),
+            (Some(what), None) => miss.push(format!("{name}: planted {what} passed {}", constraint_deck(job.case.stem, job.corner, job.states.is_some()))),
             (Some(what), Some(e)) => {
                 println!("{name}: planted {what} caught: {e}");
                 planted_runs += 1
@@ -1694,7 +1855,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
             (None, None) => {}
         }
     }
-    println!("{} constraint bench runs of {cells:?}: {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
+    println!("{} constraint bench runs of {cells:?} ({profile}): {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
     miss
 }
 
@@ -1762,14 +1923,22 @@ fn last_point_of_raw(raw: &str) -> Vec<(String, f64)> {
 /// .nodeset of each net inside its flops at its end (named `v(<instance>.x1.<net>)`, as in
 /// mpw_ss0p27.sp; nodes inside the MOS models, `v(n.<...>)`, are the models' own).
 fn mpw_settled_states(kit: &Kit, corner: &str) -> String {
-    let o = run_case(kit, DFR, &deck("mpw_states", corner), &format!("mpw_states_{corner}"), &[]);
+    settled_states(kit, PROFILE, &deck("mpw_states", corner), &format!("mpw_states_{corner}"), 14)
+}
+
+/// The settled states a step-2 bench starts from: `deck` (step 1, dfr_1 of `profile`) run once
+/// in <run_root(profile)>/<run>/, a .nodeset of each net inside its flops at its end (named
+/// `v(<instance>.x1.<net>)`; nodes inside the MOS models, `v(n.<...>)`, are the models' own),
+/// at least `min_nets` of them.
+fn settled_states(kit: &Kit, profile: &str, deck: &str, run: &str, min_nets: usize) -> String {
+    let o = run_case_in(kit, profile, DFR, &[], deck, run, &[]);
     let raw = std::fs::read_to_string(o.deck.with_file_name("states.raw")).unwrap_or_else(|e| panic!("{}: states.raw: {e}", o.deck.display()));
     let nets: Vec<String> = last_point_of_raw(&raw)
         .into_iter()
         .filter(|(n, _)| n.starts_with("v(x") && n.contains('.'))
         .map(|(n, v)| format!(".nodeset {n}={v:e}\n"))
         .collect();
-    assert!(nets.len() >= 14, "{}: {} nets inside the flops", o.deck.display(), nets.len());
+    assert!(nets.len() >= min_nets, "{}: {} nets inside the flops", o.deck.display(), nets.len());
     nets.concat()
 }
 
@@ -1779,12 +1948,13 @@ fn mpw_settled_states(kit: &Kit, corner: &str) -> String {
 /// and ends right), a RESET_B pulse when it clears a held 1 with CLK high and with CLK low.
 /// `states`: the .nodeset lines a settled start needs (at ss). Returns the misses, one for each
 /// width that is not within 10% of the bench.
-fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str, states: Option<&str>) -> Vec<String> {
-    let lib = committed(DFR, corner);
+#[allow(clippy::too_many_arguments)]
+fn mpw_misses(kit: &Kit, profile: &str, corner: &str, slew_index: usize, w: [f64; 3], run: &str, states: Option<&str>) -> Vec<String> {
+    let lib = committed_in(profile, DFR, corner);
     let (deck, vdd) = (deck("mpw", corner), spec().corner(corner).unwrap().vdd);
     let deck = deck.as_str();
     if let Some(s) = states {
-        let dir = repo_root().join("build/tests/liberty").join(run);
+        let dir = run_root(profile).join(run);
         std::fs::create_dir_all(&dir).unwrap();
         std::fs::write(dir.join("states.spice"), s).unwrap();
     }
@@ -1797,7 +1967,7 @@ fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str
         p.push((format!("w_{k}_f"), fail * width * NS));
     }
     let params: Vec<(&str, f64)> = p.iter().map(|(k, v)| (k.as_str(), *v)).collect();
-    let o = run_case(kit, DFR, deck, run, &params);
+    let o = run_case_in(kit, profile, DFR, &[], deck, run, &params);
     // Every instance must have reached its state before its pulse: Q low to capture a 1, high
     // to capture a 0 or to be cleared.
     for (k, high) in [("h1", false), ("l1", false), ("h0", true), ("l0", true), ("b1", true), ("b0", true)] {
@@ -1839,40 +2009,48 @@ fn min_pulse_widths_match_an_independent_bench() {
     // index 0 and 1; a plant 15% off is told only while the bench is within 3.5%): the
     // committed widths within 10% of the bench; planted widths 15% off either way fail (each
     // of the three), 5% off pass.
+    let miss = mpw_benches(&kit, PROFILE, &scoped_bench_corners());
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The pulse-width bench of dfr_1 in `profile` at `corners` (the slew indices of
+/// min_pulse_widths_match_an_independent_bench): the committed widths within 10% of the bench,
+/// planted widths 15% off either way failing for each of the three pulses, 5% off passing.
+/// Returns what went wrong.
+fn mpw_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let mut cases = Vec::new();
-    let corners = scoped_bench_corners();
     let tt_indices = if common::release_check() { vec![0, 1] } else { vec![0] };
-    for &corner in &corners {
+    for &corner in corners {
         for index in if is_tt(corner) { tt_indices.clone() } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
             }
         }
     }
-    let states: BTreeMap<&str, String> = corners.iter().filter(|c| **c == SLOW).map(|&c| (c, mpw_settled_states(&kit, c))).collect();
+    let states: BTreeMap<&str, String> = corners.iter().filter(|c| **c == SLOW).map(|&c| (c, mpw_settled_states(kit, c))).collect();
     let results = parallel(&cases, |&(corner, index, factor)| {
-        let lib = committed(DFR, corner);
+        let lib = committed_in(profile, DFR, corner);
         let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
         let rb = timing(&lib, "RESET_B", "RESET_B", "min_pulse_width");
         let l = [value(clk, "rise_constraint", index, 0), value(clk, "fall_constraint", index, 0), value(rb, "fall_constraint", index, 0)];
         let w = l.map(|x| x * factor);
-        let miss = mpw_misses(&kit, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"), states.get(corner).map(|s| s.as_str()));
+        let miss = mpw_misses(kit, profile, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"), states.get(corner).map(|s| s.as_str()));
         (corner, index, factor, l, miss)
     });
     let mut wrong = Vec::new();
     for (corner, index, factor, l, miss) in results {
         if factor == 1.0 {
-            println!("{corner} slew index {index}: CLK high {} ns, CLK low {} ns, RESET_B low {} ns: {}", l[0], l[1], l[2], if miss.is_empty() { "within 10% of the bench" } else { "NOT within 10%" });
+            println!("{corner} ({profile}) slew index {index}: CLK high {} ns, CLK low {} ns, RESET_B low {} ns: {}", l[0], l[1], l[2], if miss.is_empty() { "within 10% of the bench" } else { "NOT within 10%" });
         }
         let must_fail = (factor - 1.0f64).abs() > 0.1;
         if !must_fail && !miss.is_empty() {
-            wrong.push(format!("x{factor}: {}", miss.join("; ")));
+            wrong.push(format!("{profile} x{factor}: {}", miss.join("; ")));
         }
         if must_fail && miss.len() != 3 {
-            wrong.push(format!("{corner} slew index {index}: planted widths x{factor} passed the bench for {} of 3 pulses", 3 - miss.len()));
+            wrong.push(format!("{corner} ({profile}) slew index {index}: planted widths x{factor} passed the bench for {} of 3 pulses", 3 - miss.len()));
         }
     }
-    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+    wrong
 }
 
 /// Pin capacitances (pF: pin, rise, fall) of the walk bench: the charge each input source
@@ -1947,23 +2125,29 @@ fn capacitance_misses(lib: &Group, bench: &[(&str, f64, f64)], corner: &str) -> 
 #[test]
 fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let corners = scoped_bench_corners();
+    let miss = capacitance_and_leakage_benches(&kit, PROFILE, &scoped_bench_corners());
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The walk and the leakage bench of dfr_1 in `profile` at `corners` against the committed
+/// Liberty: the misses (every corner judged); each plant must fail (asserted).
+fn capacitance_and_leakage_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let runs: Vec<(&str, &str)> = corners.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
-    let outs = parallel(&runs, |&(stem, corner)| run_case(&kit, DFR, &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
-    for (k, corner) in corners.into_iter().enumerate() {
-        let lib = committed(DFR, corner);
+    let outs = parallel(&runs, |&(stem, corner)| run_case_in(kit, profile, DFR, &[], &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
+    let mut all = Vec::new();
+    for (k, &corner) in corners.iter().enumerate() {
+        let lib = committed_in(profile, DFR, corner);
         let vdd = spec().corner(corner).unwrap().vdd;
         let caps = walk_caps(&outs[2 * k], vdd);
         let leak = bench_leakage(&outs[2 * k + 1], vdd);
-        println!("bench {corner}: pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
+        println!("bench {corner} ({profile}): pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
         let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner, 12)].concat() };
-        let miss = misses(&lib);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
-        // Planted: D rise and fall capacitance swapped (they differ by 2.4-51%), the CLK and
-        // the RESET_B capacitance x2 and x0.5, a leakage state x2 and x0.5, the cell leakage
-        // as the largest state (max for mean).
+        all.extend(misses(&lib).into_iter().map(|m| format!("{profile}: {m}")));
+        // Planted: D rise and fall capacitance swapped (they differ by 2.4-51% in sensor-0v3,
+        // 44% in nominal at 1.2 V), the CLK and the RESET_B capacitance x2 and x0.5, a leakage
+        // state x2 and x0.5, the cell leakage as the largest state (max for mean).
         let path = |needle: &str| liberty::figures(&lib).into_iter().find(|f| f.0.contains(needle)).unwrap().0;
-        let fails = |g: &Group, what: &str| assert!(!misses(g).is_empty(), "{corner}: planted {what} passed");
+        let fails = |g: &Group, what: &str| assert!(!misses(g).is_empty(), "{corner} ({profile}): planted {what} passed");
         let (dr, df) = (pin(&lib, "D").attr_f64("rise_capacitance").unwrap(), pin(&lib, "D").attr_f64("fall_capacitance").unwrap());
         let mut s = planted(&lib, &path("/pin(D)/rise_capacitance"), &|_| df);
         liberty::map_figure(&mut s, &path("/pin(D)/fall_capacitance"), &|_| dr);
@@ -1976,6 +2160,7 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
         let max = cell(&lib).groups_of("leakage_power").map(|g| g.attr_f64("value").unwrap()).fold(0.0, f64::max);
         fails(&planted(&lib, &path("/cell_leakage_power"), &|_| max), "cell leakage = max of the states");
     }
+    all
 }
 
 #[test]
@@ -2057,6 +2242,65 @@ fn swap_power_tables(lib: &Group, pin_name: &str) -> Group {
         }
     }
     g
+}
+
+// ---------------------------------------------------------------------------------------
+// 4n. The nominal dfr_1 by the same hand benches: every entry type at tt_1p20V_25C (the
+//     profile's home corner), the benches' `_1p20` twins on the nominal netlist (the cell drawn
+//     with the nominal sizing, folded, and extracted: netlist_in), run in
+//     build/tests/liberty/nominal/.
+
+/// The corners the nominal hand benches run at: tt 1.2 V, in both scopes.
+const NOMINAL_BENCH_CORNERS: [&str; 1] = [HIGH];
+
+/// CLK->Q and clear delays, transitions and unateness of the nominal dfr_1 at (3,3) and (0,0),
+/// and the re-simulation gate (5% or 2 ps) of its CLK->Q cell_rise at (3,3), with the plants of
+/// delays_transitions_clear_and_unateness_match_independent_benches and
+/// arc_resimulated_by_an_independent_bench.
+#[test]
+fn nominal_delays_transitions_clear_and_unateness_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = delay_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Internal power of the nominal dfr_1 (Q rise and fall, the clock pin's) at (3,3) and (0,0)
+/// within 5% of power_1p20.sp, with the plants of
+/// internal_power_at_table_points_matches_an_independent_bench.
+#[test]
+fn nominal_internal_power_at_table_points_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let miss = power_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Setup and hold on D (rise and fall), recovery and removal of RESET_B of the nominal dfr_1,
+/// one point an entry (constraint_cases), with the plants x2, x0.5, rise/fall (recovery/removal)
+/// swapped and the table transposed failing.
+#[test]
+fn nominal_constraints_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches_in(&kit, NOMINAL, &[DFR], &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Minimum pulse widths (CLK high, CLK low, RESET_B low) of the nominal dfr_1 at slew index 0
+/// (and 1 in the release check): within 10% of mpw_1p20.sp, 15% off failing, 5% off passing.
+#[test]
+fn nominal_min_pulse_widths_match_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let miss = mpw_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Pin capacitances (within 1% of walk_1p20.sp) and the leakage of four states (within 5% of
+/// leakage_1p20.sp; twelve states, the cell leakage their mean) of the nominal dfr_1, with the
+/// plants of pin_capacitance_and_leakage_match_an_independent_bench.
+#[test]
+fn nominal_pin_capacitance_and_leakage_match_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let miss = capacitance_and_leakage_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
 // ---------------------------------------------------------------------------------------

@@ -96,6 +96,41 @@ a leakage state x2 and x0.5, the cell leakage as the largest state; energies x2 
 and fall swapped (Q and CLK), the clock energy for the arc's, the load's C V^2 counted as
 internal.
 
+## The nominal dfr_1 (tests/liberty.rs, `nominal_*`)
+
+The `_1p20` decks also judge the nominal profile's dfr_1 (1.2 V strong-inversion sizing, folded
+layout) at tt_1p20V_25C, on its own netlist (the cell drawn with the nominal sizing and extracted,
+as the characterizer takes it), in build/tests/liberty/nominal/: CLK->Q and clear at (3,3) and
+(0,0) with the re-simulation gate at (3,3), the power bench at (3,3) and (0,0), one constraint
+point an entry ((0,3)), the pulse widths at slew index 0, the walk and the leakage.
+
+The nominal cell has inner nodes that float, whose transient-reached voltage is not the settled
+one the Liberty's figures start from: 7.4 ns after RESET_B rises one sits at -0.13 V (0.05 V at
+the operating point); after a CLK fall another sits at 0.63 V, 3.5 ns and 300 ns later alike
+(1.16 V at the operating point). Two entry types depend on it beyond their tolerance:
+
+- The clock pin's energy: power_1p20.sp's CLK rise (window W5, after W4's CLK fall) draws 1.2 fC
+  less than from the settled state, 9% below the Liberty (slew index 3: 15.01 fJ against
+  16.49). `power_clock_states_1p20.sp` brings three flops into their states and writes
+  states.raw; the test writes a .nodeset of each net inside them (states.spice), and
+  `power_clock_settled_1p20.sp` measures CLK rise keeping Q = 0 and CLK fall keeping Q = 0 and
+  Q = 1 from the settled DC state: 16.50 and 20.63 fJ at slew index 3 (the Liberty 16.49 and
+  20.62), 16.86 and 21.08 at index 0 (16.83 and 21.08). The arc energies stay power_1p20.sp's.
+- Setup and hold on D: the push-out is flat near its 10% point (at (0,3) 1.5% of clk-to-Q over
+  60 ps of offset), so that the reset and capture preambles move a figure: hold_fall_1p20.sp's own
+  figure at (0,3) is -31 ps, from the settled state -61 ps; the Liberty's -60 ps (margin 8 ps).
+  `constraint_states_1p20.sp` brings one flop into each state (XS0 Q = 0, D = 0; XS1 Q = 1, D = 1;
+  XS2 Q = 1, D = 0; XS3 Q = 0, D = 1; CLK low, RESET_B high); the test renames each flop's
+  .nodeset lines to the instances that start from it (liberty.rs, SETTLED_CONSTRAINT_DECKS), and
+  `setup_rise_settled_1p20.sp`, `setup_fall_settled_1p20.sp`, `hold_rise_settled_1p20.sp`,
+  `hold_fall_settled_1p20.sp` and `recovery_settled_1p20.sp` start there, the checked edge at
+  6 ns, at most 5 ps a step (10 ps moved hold_fall's own figure by 5 ps, 5 ps by 0.7 ps against
+  2 ps). Removal starts from RESET_B low (a state the inputs set) in removal_1p20.sp as before.
+
+The delay decks' rise and fall lie within 5% of each other at (3,3) for the nominal cell
+(CLK->Q 0.488 / 0.479 ns, transitions 0.235 / 0.225 ns): a rise/fall swap is told at (0,0)
+(0.182 / 0.162 ns, 0.033 / 0.037 ns), and the test names it as not distinguishable at (3,3).
+
 dfrs_1's decks (preset_*, set_*) lay their stimulus out in a time unit: 1 us at 0.3 V, 2 ns at
 1.2 V and ff (its slews reach 2.5 ns), 600 us at ss. Steps at most 10 ns (0.3 V), 5 ps (1.2 V
 preset and ff), 10 ps (1.2 V constraints and pulses), 6 us (ss); leakage 20 ns (12 us at ss).
