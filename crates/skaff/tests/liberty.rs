@@ -179,7 +179,8 @@ fn netlist_in(profile: &str, cell: &str) -> netlist_source::CellNetlist {
 }
 
 /// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper of `cell`
-/// (its sensor-0v3 netlist) and `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
+/// (its sensor-0v3 netlist) and `.param` lines; failed .meas are left out of the result (a
+/// failing instance may not switch).
 /// The wrapper's ports: the outputs, the clock, the synchronous inputs, the asynchronous inputs
 /// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`,
 /// sdfr_1 `Q CLK D SI SE RESET_B VDD VSS`.
