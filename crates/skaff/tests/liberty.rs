@@ -7,6 +7,14 @@
 //! pulse width and the leakage with both asynchronous inputs asserted of dfrs_1. Every gate has
 //! planted cases just past its limit that must fail.
 //!
+//! The nominal profile (1.2 V strong-inversion sizing, folded layouts; tests named `nominal_*`
+//! and opensta_times_a_path_through_every_nominal_cell), in build/tests/liberty/nominal/: OpenSTA
+//! on the path through every cell at each of its corners, the regeneration sample of every cell
+//! at tt_1p20V_25C on its nominal netlist, the regeneration gate's and the word comparison's
+//! plants, and the hand benches of every entry type of dfr_1 at tt_1p20V_25C (the `_1p20`
+//! decks, and settled-start twins where the nominal cell's floating inner nodes move a figure:
+//! tests/cases/liberty/README.md), each with its plants.
+//!
 //! Two scopes (common::release_check). CI's, a fixed list: the sampled regeneration and the
 //! hand benches at tt 0.3 V and 1.2 V, the convergence sample, and every check that simulates
 //! nothing (at every corner); CI judges the ss and ff figures by their provenance digests. The
@@ -37,6 +45,9 @@ const DFRE: &str = "dfre_1";
 /// The cell of the hand benches of setup and hold on SE and SI.
 const SDFR: &str = "sdfr_1";
 const PROFILE: &str = "sensor-0v3";
+/// The profile of 1.2 V strong-inversion sizing and folded layouts (its Liberty at
+/// tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C).
+const NOMINAL: &str = "nominal";
 const LOW: &str = "tt_0p30V_25C";
 const HIGH: &str = "tt_1p20V_25C";
 const NS: f64 = 1e-9;
@@ -59,21 +70,34 @@ fn roles(cell: &str) -> Roles {
 }
 
 fn committed_path(cell: &str, corner: &str) -> PathBuf {
-    repo_root().join("cells").join(cell).join(PROFILE).join(format!("skaff_{cell}__{corner}.lib"))
+    committed_path_in(PROFILE, cell, corner)
+}
+
+/// The committed Liberty of `cell` at `corner` in `profile`: cells/<cell>/<profile>/.
+fn committed_path_in(profile: &str, cell: &str, corner: &str) -> PathBuf {
+    skaff::views::view_dir(cell, profile).join(format!("skaff_{cell}__{corner}.lib"))
 }
 
 /// The committed Liberty text, or a panic naming the missing file.
 fn committed_text(cell: &str, corner: &str) -> String {
-    let p = committed_path(cell, corner);
+    committed_text_in(PROFILE, cell, corner)
+}
+
+fn committed_text_in(profile: &str, cell: &str, corner: &str) -> String {
+    let p = committed_path_in(profile, cell, corner);
     if !p.exists() {
-        panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {PROFILE}` once its layout is drawn)", p.display());
+        panic!("{}: no committed Liberty of {cell} at {corner}: the tests judge the Liberty of the extracted cell (`skaff views {cell} --profile {profile}` once its layout is drawn)", p.display());
     }
     std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
 fn committed(cell: &str, corner: &str) -> Group {
-    let p = committed_path(cell, corner);
-    liberty::parse(&committed_text(cell, corner)).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    committed_in(PROFILE, cell, corner)
+}
+
+fn committed_in(profile: &str, cell: &str, corner: &str) -> Group {
+    let p = committed_path_in(profile, cell, corner);
+    liberty::parse(&committed_text_in(profile, cell, corner)).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
 /// The library's one cell group.
@@ -128,32 +152,49 @@ fn clock_edge(cell: &str) -> &'static str {
 // Running the hand-written benches
 
 fn netlist(cell: &str) -> netlist_source::CellNetlist {
-    static N: Mutex<BTreeMap<String, netlist_source::CellNetlist>> = Mutex::new(BTreeMap::new());
+    netlist_in(PROFILE, cell)
+}
+
+/// The run folders of a profile's tests: build/tests/liberty for sensor-0v3 (the profile the
+/// tests judged first), build/tests/liberty/<profile> for another: the 1.2 V corners belong to
+/// every profile, so that a run of one cell at one corner is the profile's own.
+fn run_root(profile: &str) -> PathBuf {
+    let root = repo_root().join("build/tests/liberty");
+    if profile == PROFILE { root } else { root.join(profile) }
+}
+
+/// The netlist the characterizer takes for `cell` in `profile` (netlist_source::for_cell: the
+/// cell drawn with the profile's sizing and extracted), in <run_root>/netlist; one a process.
+fn netlist_in(profile: &str, cell: &str) -> netlist_source::CellNetlist {
+    static N: Mutex<BTreeMap<(String, String), netlist_source::CellNetlist>> = Mutex::new(BTreeMap::new());
+    let key = (profile.to_string(), cell.to_string());
     let mut done = N.lock().unwrap();
-    if let Some(n) = done.get(cell) {
+    if let Some(n) = done.get(&key) {
         return n.clone();
     }
     let kit = Kit::find(&spec()).expect("kit");
-    let n = netlist_source::for_cell(&spec(), &kit, cell, PROFILE, &repo_root().join("build/tests/liberty/netlist")).expect("netlist");
-    done.insert(cell.to_string(), n.clone());
+    let n = netlist_source::for_cell(&spec(), &kit, cell, profile, &run_root(profile).join("netlist")).unwrap_or_else(|e| panic!("{cell} ({profile}) netlist: {e}"));
+    done.insert(key, n.clone());
     n
 }
 
 /// Runs tests/cases/liberty/<deck> in build/tests/liberty/<run>/ with the DUT wrapper of `cell`
-/// and `.param` lines; failed .meas are left out of the result (a failing instance may not switch).
+/// (its sensor-0v3 netlist) and `.param` lines; failed .meas are left out of the result (a
+/// failing instance may not switch).
 /// The wrapper's ports: the outputs, the clock, the synchronous inputs, the asynchronous inputs
 /// (each in pin order), VDD, VSS: dfr_1 `Q CLK D RESET_B VDD VSS`, dfre_1 `Q CLK D DE RESET_B VDD VSS`,
 /// sdfr_1 `Q CLK D SI SE RESET_B VDD VSS`.
 fn run_case(kit: &Kit, cell: &str, deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
-    run_case_tied(kit, cell, &[], deck, run, params)
+    run_case_in(kit, PROFILE, cell, &[], deck, run, params)
 }
 
-/// run_case with the input pins `tied` held at VSS inside the wrapper and left out of its
-/// ports: sdfr_1 with SI and SE tied is `Q CLK D RESET_B VDD VSS`, so that dfr_1's decks run on it.
-fn run_case_tied(kit: &Kit, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
-    let dir = repo_root().join("build/tests/liberty").join(run);
+/// run_case on the netlist of `cell` in `profile`, in <run_root(profile)>/<run>/, with the input
+/// pins `tied` held at VSS inside the wrapper and left out of its ports: sdfr_1 with SI and SE
+/// tied is `Q CLK D RESET_B VDD VSS`, so that dfr_1's decks run on it.
+fn run_case_in(kit: &Kit, profile: &str, cell: &str, tied: &[&str], deck: &str, run: &str, params: &[(&str, f64)]) -> RunOutput {
+    let dir = run_root(profile).join(run);
     spice::prepare(kit, &dir).unwrap();
-    let n = netlist(cell);
+    let n = netlist_in(profile, cell);
     let r = roles(cell);
     let ports: Vec<String> = r.outputs.iter().map(|o| o.0.clone()).chain(r.inputs.iter().filter(|p| !tied.contains(&p.as_str())).cloned()).chain(["VDD".to_string(), "VSS".to_string()]).collect();
     let pins: Vec<&str> = n.pins.iter().map(|p| if tied.contains(&p.as_str()) { "VSS" } else { p.as_str() }).collect();
@@ -168,7 +209,7 @@ fn run_case_tied(kit: &Kit, cell: &str, tied: &[&str], deck: &str, run: &str, pa
     let p: String = params.iter().map(|(k, v)| format!(".param {k}={v:e}\n")).collect();
     std::fs::write(dir.join("params.spice"), p).unwrap();
     let text = std::fs::read_to_string(repo_root().join("tests/cases/liberty").join(deck)).unwrap();
-    spice::run(kit, &dir, deck, &text).unwrap_or_else(|e| panic!("{deck}: {e}"))
+    spice::run(kit, &dir, deck, &text).unwrap_or_else(|e| panic!("{deck} ({profile}): {e}"))
 }
 
 fn m(o: &RunOutput, name: &str) -> f64 {
@@ -381,11 +422,6 @@ fn every_profiles_liberty_has_the_specs_axes_and_its_lefs_area() {
 //    regeneration from the committed figures equals a fresh run; the committed figures are
 //    converged.
 
-/// The corners every cell's Liberty is committed for.
-fn corners() -> Vec<String> {
-    skaff::views::liberty_corners(&spec(), PROFILE).unwrap()
-}
-
 /// Prints a corner's cost line and keeps it in build/tests/liberty/cost.txt, which `make test`
 /// prints after this step (the benchmark of README.md: CI shows what each corner cost).
 fn record_cost(line: &str) {
@@ -399,21 +435,27 @@ fn record_cost(line: &str) {
 
 /// A corner of `cell` without its committed Liberty must be a row of FIGURES.md's "Not built
 /// yet" table naming the cell and the profile (tests/spec.rs judges the table as a whole).
-fn assert_listed_as_not_built(cell: &str, corner: &str) {
+fn assert_listed_as_not_built(profile: &str, cell: &str, corner: &str) {
     let text = std::fs::read_to_string(repo_root().join("FIGURES.md")).unwrap();
     let rows = skaff::figures::table(&text, skaff::figures::NOT_BUILT).unwrap();
-    assert!(skaff::figures::lists_corner(&rows, corner, cell, PROFILE), "{cell} {corner}: no committed Liberty and no row of FIGURES.md naming it");
-    println!("{cell} {corner}: not characterized yet (FIGURES.md lists it)");
+    assert!(skaff::figures::lists_corner(&rows, corner, cell, profile), "{cell} {corner} ({profile}): no committed Liberty and no row of FIGURES.md naming it");
+    println!("{cell} {corner} ({profile}): not characterized yet (FIGURES.md lists it)");
 }
 
 /// The corners of `cell` whose Liberty is committed, each missing one listed in FIGURES.md.
 fn committed_corners(cell: &str) -> Vec<String> {
-    corners()
+    committed_corners_in(PROFILE, cell)
+}
+
+/// The same in `profile`: of its Liberty corners (views::liberty_corners).
+fn committed_corners_in(profile: &str, cell: &str) -> Vec<String> {
+    skaff::views::liberty_corners(&spec(), profile)
+        .unwrap()
         .into_iter()
         .filter(|corner| {
-            let there = committed_path(cell, corner).exists();
+            let there = committed_path_in(profile, cell, corner).exists();
             if !there {
-                assert_listed_as_not_built(cell, corner);
+                assert_listed_as_not_built(profile, cell, corner);
             }
             there
         })
@@ -432,14 +474,20 @@ fn regeneration_sample() -> characterization::Sample {
 /// the figure of `lib` (a regeneration), in build/tests/liberty/<dir>/<cell>/<corner>.
 #[allow(clippy::too_many_arguments)]
 fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
-    let n = netlist(cell);
+    sampled_run_in(spec, kit, PROFILE, cell, corner, lib, sample, acc, workers, dir)
+}
+
+/// sampled_run on the netlist of `cell` in `profile`, in <run_root(profile)>/<dir>/<cell>/<corner>.
+#[allow(clippy::too_many_arguments)]
+fn sampled_run_in(spec: &Spec, kit: &Kit, profile: &str, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
+    let n = netlist_in(profile, cell);
     let r = roles(cell);
     let hint = |s: &characterization::search::Search| liberty::search_figure(lib, &r, s);
-    let mut opts = characterization::Options::new(workers, repo_root().join(format!("build/tests/liberty/{dir}/{cell}/{corner}")));
+    let mut opts = characterization::Options::new(workers, run_root(profile).join(dir).join(cell).join(corner));
     opts.accuracy = acc;
     opts.hints = Some(&hint);
     opts.sample = Some(sample);
-    characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner}: {e}"))
+    characterization::characterize(spec, kit, cell, &n, corner, &opts).unwrap_or_else(|e| panic!("{cell} {corner} ({profile}): {e}"))
 }
 
 /// The corners the sampled regeneration runs at in this scope: every cell's tt 0.3 V (the home
@@ -458,37 +506,91 @@ fn regeneration_corners(cell: &str) -> Vec<String> {
 #[test]
 fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
+    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
+    let miss = regeneration_misses(&kit, PROFILE, &runs);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The sampled regeneration of `runs` (cell, corner) of `profile`, each from its committed
+/// Liberty, against the Liberty gate of the committed figures (1% or 0.5 ps), every word the
+/// same: the misses, every run judged. All at once, each on a quarter of the workers: a sample
+/// keeps few busy. Each run's cost line is recorded (record_cost); the planted cases (a pin
+/// capacitance 1.01% high and a leakage 1.01% low of the regenerated figure fail alone, 0.9%
+/// passes, a figure outside the sample is not compared) are asserted on each.
+fn regeneration_misses(kit: &Kit, profile: &str, runs: &[(&str, String)]) -> Vec<String> {
     let spec = spec();
     let g = &spec.gates;
-    let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
     let workers = (characterization::default_workers() / 4).max(1);
     let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
     let chars: Vec<_> = std::thread::scope(|s| {
-        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run(&spec, &kit, c, corner, &committed(c, corner), regeneration_sample(), characterization::Accuracy::default(), workers, "regen"))).collect();
+        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run_in(&spec, kit, profile, c, corner, &committed_in(profile, c, corner), regeneration_sample(), characterization::Accuracy::default(), workers, "regen"))).collect();
         handles.into_iter().map(|h| h.join().unwrap()).collect()
     });
-    println!("sampled regeneration of {} corners: {:.1} s wall, {:.0} CPU-s in child processes", runs.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    println!("{profile}: sampled regeneration of {} corners: {:.1} s wall, {:.0} CPU-s in child processes", runs.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+    let mut miss = Vec::new();
     for ((c, corner), ch) in runs.iter().zip(&chars) {
-        record_cost(&ch.cost_line());
+        record_cost(&if profile == PROFILE { ch.cost_line() } else { format!("{profile}: {}", ch.cost_line()) });
         let new = liberty::parse(&liberty::write(&spec, ch).unwrap()).unwrap();
-        let old = committed(c, corner);
-        let (miss, n) = liberty::compare_sampled(&old, &new, g.liberty_rel, g.liberty_abs_ns);
-        println!("{c} {corner}: {n} sampled figures, {} outside the gate", miss.len());
-        assert!(miss.is_empty(), "{c} {corner}: regenerated figures outside the gate of the committed Liberty:\n{}", miss.join("\n"));
-        assert!(n >= 20, "{c} {corner}: only {n} figures sampled");
+        let old = committed_in(profile, c, corner);
+        let (m, n) = liberty::compare_sampled(&old, &new, g.liberty_rel, g.liberty_abs_ns);
+        println!("{c} {corner} ({profile}): {n} sampled figures, {} outside the gate", m.len());
+        if !m.is_empty() {
+            miss.push(format!("{c} {corner} ({profile}): regenerated figures outside the gate of the committed Liberty:\n{}", m.join("\n")));
+        }
+        if n < 20 {
+            miss.push(format!("{c} {corner} ({profile}): only {n} figures sampled"));
+        }
         // Planted in the committed file: a pin capacitance 1.01% high and a leakage 1.01% low of
         // the regenerated figure fail alone, 0.9% passes; a table figure outside the sample
         // doubled is not compared.
         let figs = liberty::figures(&new);
         let at = |needle: &str| figs.iter().find(|(p, x)| x.is_finite() && p.contains(needle)).unwrap().clone();
         let (cap, leak) = (at("/rise_capacitance"), at("leakage_power("));
-        let f = |p: &Group| liberty::compare_sampled(p, &new, g.liberty_rel, g.liberty_abs_ns).0.len();
-        assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.0101)), 1, "{c} {corner}: {} 1.01% high passed", cap.0);
-        assert_eq!(f(&planted(&old, &leak.0, &|_| leak.1 * 0.9899)), 1, "{c} {corner}: {} 1.01% low passed", leak.0);
-        assert_eq!(f(&planted(&old, &cap.0, &|_| cap.1 * 1.009)), 0, "{c} {corner}: {} 0.9% high failed", cap.0);
+        // Each plant is judged by the misses that name its figure, the others as they were
+        // (where the committed file already misses the gate, its misses stay).
+        let misses = |p: &Group| liberty::compare_sampled(p, &new, g.liberty_rel, g.liberty_abs_ns).0;
+        let names = |m: &[String], path: &str| m.iter().filter(|x| x.starts_with(&format!("{path}:"))).count();
+        let others = |m: &[String], path: &str| m.len() - names(m, path);
+        let m0 = misses(&old);
+        for (path, f, must_fail, what) in [
+            (&cap.0, cap.1 * 1.0101, true, "1.01% high"),
+            (&leak.0, leak.1 * 0.9899, true, "1.01% low"),
+            (&cap.0, cap.1 * 1.009, false, "0.9% high"),
+        ] {
+            let m = misses(&planted(&old, path, &|_| f));
+            assert_eq!(names(&m, path), usize::from(must_fail), "{c} {corner} ({profile}): {path} {what} {}", if must_fail { "passed" } else { "failed" });
+            assert_eq!(others(&m, path), others(&m0, path), "{c} {corner} ({profile}): {path} {what} changed the other misses");
+        }
         let outside = figs.iter().find(|(p, x)| !x.is_finite() && p.contains("/values[")).unwrap().0.clone();
-        assert_eq!(f(&planted(&old, &outside, &|x| 2.0 * x)), 0, "{c} {corner}: a figure outside the sample was compared");
+        assert_eq!(misses(&planted(&old, &outside, &|x| 2.0 * x)), m0, "{c} {corner} ({profile}): a figure outside the sample was compared");
     }
+    miss
+}
+
+/// The nominal profile's regeneration sample: every cell at tt_1p20V_25C (the profile's home
+/// corner) regenerated from its committed Liberty at the regeneration sample, on the netlist
+/// the characterizer takes for the nominal cell (drawn with the nominal sizing, folded, and
+/// extracted), within the Liberty gate (1% or 0.5 ps), every word the same; the planted cases
+/// of liberty_regenerates_within_the_gate failing. Run folders: build/tests/liberty/nominal/.
+/// Prints what each cell's netlist and sample cost.
+#[test]
+fn nominal_liberty_regenerates_within_the_gate() {
+    let Some(kit) = kit() else { return };
+    let home = spec().profile(NOMINAL).unwrap().home_corners[0].clone();
+    assert_eq!(home, HIGH, "the nominal home corner");
+    // The netlists first, one cell after another, each one's cost alone.
+    for c in CELLS {
+        let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
+        let n = netlist_in(NOMINAL, c);
+        println!("{c} ({NOMINAL}): netlist {} ({}): {:.1} s wall, {:.1} CPU-s in child processes", n.path.display(), n.origin, t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
+        assert!(n.origin.contains(&format!("sized for {NOMINAL}")), "{c}: the netlist is not the nominal cell's: {}", n.origin);
+    }
+    let runs: Vec<(&str, String)> = CELLS.iter().map(|c| {
+        assert!(committed_corners_in(NOMINAL, c).contains(&home), "{c} ({NOMINAL}): no committed Liberty at {home}");
+        (*c, home.clone())
+    }).collect();
+    let miss = regeneration_misses(&kit, NOMINAL, &runs);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
 /// The gate of a whole regeneration (liberty::compare), on the committed files: one figure
@@ -496,27 +598,45 @@ fn liberty_regenerates_within_the_gate() {
 /// 0.49 ps passes.
 #[test]
 fn regeneration_gate_holds_just_past_its_limits() {
+    regeneration_gate_plants(PROFILE);
+}
+
+/// regeneration_gate_holds_just_past_its_limits on every committed Liberty of `profile`;
+/// returns how many of them had a small time (under 40 ps) for the 0.5 ps plants.
+fn regeneration_gate_plants(profile: &str) -> usize {
     let spec = spec();
     let g = &spec.gates;
+    let mut with_small = 0;
     for c in CELLS {
         let r = roles(c);
-        for corner in committed_corners(c) {
-            let lib = committed(c, &corner);
+        for corner in committed_corners_in(profile, c) {
+            let lib = committed_in(profile, c, &corner);
             let (q, edge) = (&r.outputs[0].0, format!("{}_edge", clock_edge(c)));
             let big = figure_path(&lib, q, &edge, "cell_rise", 6, 6);
             let other = figure_path(&lib, q, &edge, "cell_fall", 5, 5);
             let f = |p: &Group| liberty::compare(p, &lib, g.liberty_rel, g.liberty_abs_ns).len();
             assert_eq!(f(&lib), 0);
-            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.0101)), 1, "{c}: a figure 1.01% high passed");
-            assert_eq!(f(&planted(&lib, &other, &|x| x * 0.9899)), 1, "{c}: a figure 1.01% low passed");
-            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.009)), 0, "{c}: a figure 0.9% high failed");
+            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.0101)), 1, "{c} ({profile} {corner}): a figure 1.01% high passed");
+            assert_eq!(f(&planted(&lib, &other, &|x| x * 0.9899)), 1, "{c} ({profile} {corner}): a figure 1.01% low passed");
+            assert_eq!(f(&planted(&lib, &big, &|x| x * 1.009)), 0, "{c} ({profile} {corner}): a figure 0.9% high failed");
             let small = liberty::figures(&lib).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
             if let Some(small) = small {
-                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c}: a small time 0.51 ps off passed");
-                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c}: a small time 0.49 ps off failed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c} ({profile} {corner}): a small time 0.51 ps off passed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c} ({profile} {corner}): a small time 0.49 ps off failed");
+                with_small += 1;
             }
         }
     }
+    with_small
+}
+
+/// The regeneration gate's plants (regeneration_gate_holds_just_past_its_limits) on every
+/// committed nominal Liberty, each of which has a time under 40 ps for the 0.5 ps plants.
+#[test]
+fn nominal_regeneration_gate_holds_just_past_its_limits() {
+    let corners = skaff::views::liberty_corners(&spec(), NOMINAL).unwrap();
+    let n = regeneration_gate_plants(NOMINAL);
+    assert_eq!(n, CELLS.len() * corners.len(), "{NOMINAL}: {n} Liberty files with a time under 40 ps, {} cells at {corners:?}", CELLS.len());
 }
 
 /// The cell, corner and search of the regeneration plants: dfr_1's setup on D rising at
@@ -933,6 +1053,16 @@ fn liberty_comparison_names_every_changed_word() {
     }
 }
 
+/// liberty_comparison_names_every_changed_word on the nominal Liberty at its home corner.
+#[test]
+fn nominal_liberty_comparison_names_every_changed_word() {
+    for c in CELLS {
+        let text = committed_text_in(NOMINAL, c, HIGH);
+        let miss = word_plant_misses(c, &text);
+        assert!(miss.is_empty(), "{c} {HIGH} ({NOMINAL}): {}", miss.join("\n"));
+    }
+}
+
 // ---------------------------------------------------------------------------------------
 // 3. One arc re-simulated: within 5% or 2 ps of its table
 
@@ -1009,10 +1139,10 @@ fn delay_points(corner: &str) -> &'static [(usize, usize)] {
 
 /// CLK->Q bench at one corner and delay table point: (cell_rise, cell_fall, rise_tr, fall_tr)
 /// in ns and whether a falling CLK left Q as it was.
-fn clk_q_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
+fn clk_q_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case(kit, DFR, &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
+    let o = run_case_in(kit, profile, DFR, &[], &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
     let v = [m(&o, "cq_rise"), m(&o, "cq_fall"), m(&o, "tr_rise"), m(&o, "tr_fall")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let clk_fall_quiet = (m(&o, "q_before_clk_fall") - m(&o, "q_after_clk_fall")).abs() < 0.05 * vdd;
@@ -1024,7 +1154,7 @@ fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let corners = scoped_bench_corners();
-    let sims = parallel(&corners, |corner| clk_q_bench(&kit, corner, (3, 3)));
+    let sims = parallel(&corners, |corner| clk_q_bench(&kit, PROFILE, corner, (3, 3)));
     for (corner, (sim, _)) in corners.into_iter().zip(sims) {
         let lib = committed(DFR, corner);
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
@@ -1055,12 +1185,12 @@ struct ArcBench {
     rb_rise_quiet: bool,
 }
 
-fn arc_bench(kit: &Kit, corner: &str, at: (usize, usize)) -> ArcBench {
-    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, corner, at);
+fn arc_bench(kit: &Kit, profile: &str, corner: &str, at: (usize, usize)) -> ArcBench {
+    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, profile, corner, at);
     let (i, j) = at;
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("rb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case(kit, DFR, &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
+    let o = run_case_in(kit, profile, DFR, &[], &deck("clear", corner), &format!("clear_{corner}_{i}{j}"), &p);
     let clear = [m(&o, "clear_clk_low"), m(&o, "clear_clk_high"), m(&o, "tf_clk_low"), m(&o, "tf_clk_high")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let rb_rise_quiet = (m(&o, "q_before_rb_rise") - m(&o, "q_after_rb_rise")).abs() < 0.05 * vdd;
@@ -1132,24 +1262,58 @@ fn set_attr(lib: &Group, pin_name: &str, related: &str, ty: &str, attr: &str, v:
 #[test]
 fn delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let corners = scoped_bench_corners();
+    let miss = delay_benches(&kit, PROFILE, &scoped_bench_corners());
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The CLK->Q and clear benches of dfr_1 in `profile` at `corners` (their delay_points)
+/// against the committed Liberty: the misses (every corner judged). Each plant (x2 and x0.5 on
+/// every figure, rise and fall swapped, the better clear state for the worse, the unatenesses
+/// swapped) must fail at each table point alone (asserted). In a profile other than sensor-0v3
+/// (whose arc_resimulated_by_an_independent_bench runs a bench of its own) the re-simulation
+/// gate of the CLK->Q cell_rise at (3,3) too, on the same bench, with its plants (5.1% high and
+/// low, halved).
+fn delay_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
+    let spec = spec();
     let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
-    let benches = parallel(&runs, |&(corner, at)| arc_bench(&kit, corner, at));
-    for corner in corners {
-        let lib = committed(DFR, corner);
+    let benches = parallel(&runs, |&(corner, at)| arc_bench(kit, profile, corner, at));
+    let mut misses = Vec::new();
+    for &corner in corners {
+        let lib = committed_in(profile, DFR, corner);
         let all: Vec<ArcBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
-            println!("bench {corner} at {:?}: CLK->Q (rise, fall, rise_tr, fall_tr) {:?} ns, clear (CLK low, CLK high, tf low, tf high) {:?} ns", b.at, b.clk_q, b.clear);
+            println!("bench {corner} ({profile}) at {:?}: CLK->Q (rise, fall, rise_tr, fall_tr) {:?} ns, clear (CLK low, CLK high, tf low, tf high) {:?} ns", b.at, b.clk_q, b.clear);
         }
-        let miss = delay_misses(&lib, corner, &all);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        misses.extend(delay_misses(&lib, corner, &all).into_iter().map(|m| format!("{profile}: {m}")));
+        if profile != PROFILE {
+            // The re-simulation gate (arc_resimulated_by_an_independent_bench) on the bench at
+            // (3,3): the table within 5% or 2 ps of it; its plants fail.
+            let b = all.iter().find(|b| b.at == (3, 3)).expect("the bench at (3,3)");
+            let table = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 3, 3);
+            let sim = b.clk_q[0];
+            println!("{corner} ({profile}): CLK->Q cell_rise (3,3): Liberty {table} ns, bench {sim} ns ({:+.2}%)", 100.0 * (table - sim) / sim);
+            if !resim_ok(&spec, table, sim) {
+                misses.push(format!("{profile} {corner}: re-simulated CLK->Q {sim} ns against table {table} ns"));
+            }
+            assert!(!resim_ok(&spec, sim * 1.051, sim), "table 5.1% high passed");
+            assert!(!resim_ok(&spec, sim * 0.949, sim), "table 5.1% low passed");
+            assert!(!resim_ok(&spec, table * 0.5, sim), "halved delay passed");
+        }
         // Planted, each caught by the bench of each table point alone: a factor of 2 and of
         // one half on every figure, rise and fall swapped (delays, transitions), the better
-        // clear state (min) instead of the worse (max), and the unateness swapped.
+        // clear state (min) instead of the worse (max), and the unateness swapped. A swap or
+        // the min for max where the bench's two figures lie within the 5% tolerance of each
+        // other (the nominal cell's CLK->Q rise and fall at (3,3): 1.7% apart) cannot be told
+        // at that point: it is named, and must be caught at another point of the corner.
+        let swaps = [
+            ("cell_rise/cell_fall swapped", swap_tables(&lib, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), 0, 1),
+            ("transitions swapped", swap_tables(&lib, "Q", "CLK", "rising_edge", "rise_transition", "fall_transition"), 2, 3),
+        ];
+        let mut told = [0; 2];
         for b in &all {
             let (i, j) = b.at;
             let only = std::slice::from_ref(b);
-            let fails = |g: &Group, what: &str| assert!(!delay_misses(g, corner, only).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            let fails = |g: &Group, what: &str| assert!(!delay_misses(g, corner, only).is_empty(), "{corner} ({profile}) ({i},{j}): planted {what} passed");
             for (group, t) in [
                 ("rising_edge", "cell_rise"),
                 ("rising_edge", "cell_fall"),
@@ -1162,19 +1326,29 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
                 fails(&planted(&lib, &p, &|x| 2.0 * x), &format!("{group} {t} x2"));
                 fails(&planted(&lib, &p, &|x| 0.5 * x), &format!("{group} {t} x0.5"));
             }
-            fails(&swap_tables(&lib, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"), "cell_rise/cell_fall swapped");
-            fails(&swap_tables(&lib, "Q", "CLK", "rising_edge", "rise_transition", "fall_transition"), "transitions swapped");
+            for (k, (what, g, rise, fall)) in swaps.iter().enumerate() {
+                if !close(b.clk_q[*rise], b.clk_q[*fall], 0.05) && !close(b.clk_q[*fall], b.clk_q[*rise], 0.05) {
+                    fails(g, what);
+                    told[k] += 1;
+                } else {
+                    println!("{corner} ({profile}) ({i},{j}): the bench's {what:?} figures {} and {} ns lie within the 5% tolerance of each other: not distinguishable at this point", b.clk_q[*rise], b.clk_q[*fall]);
+                }
+            }
             let cl = figure_path(&lib, "Q", "clear", "cell_fall", i, j);
             let (better, worse) = (b.clear[0].min(b.clear[1]), b.clear[0].max(b.clear[1]));
             if !close(better, worse, 0.05) {
                 fails(&planted(&lib, &cl, &|_| better), "clear: min of the CLK states for the max");
             } else {
-                println!("{corner} ({i},{j}): clear with CLK low and high within the 5% tolerance: min for max is not distinguishable");
+                println!("{corner} ({profile}) ({i},{j}): clear with CLK low and high within the 5% tolerance: min for max is not distinguishable");
             }
             fails(&set_attr(&lib, "Q", "RESET_B", "clear", "timing_sense", "negative_unate"), "clear negative_unate");
             fails(&set_attr(&lib, "Q", "CLK", "rising_edge", "timing_sense", "positive_unate"), "CLK->Q positive_unate");
         }
+        for (k, (what, g, _, _)) in swaps.iter().enumerate() {
+            assert!(told[k] > 0 && !delay_misses(g, corner, &all).is_empty(), "{corner} ({profile}): planted {what} is told at no table point of the benches");
+        }
     }
+    misses
 }
 
 /// The internal energies (pJ) the power bench of a corner (power_1p20.sp and its slow and
@@ -1182,14 +1356,14 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
 /// (slew, load)), CLK rise and CLK fall with Q unchanged (at the slew); and the load's C V^2.
 type Energies = ((usize, usize), [f64; 4], f64);
 
-fn power_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> Energies {
+fn power_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize)) -> Energies {
     let axes = spec().corner_axes(corner).unwrap();
     let vdd = spec().corner(corner).unwrap().vdd;
     let (_, unit) = twin(corner);
     let c_load = axes.delay_load_pf[j] * 1e-12;
     let deck = deck("power", corner);
-    let o = run_case(kit, DFR, &deck, &format!("power_{corner}_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
-    assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "{deck} ({i},{j}): Q did not settle in its windows");
+    let o = run_case_in(kit, profile, DFR, &[], &deck, &format!("power_{corner}_{i}{j}"), &[("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", c_load)]);
+    assert!(m(&o, "q_end1") > 0.95 * vdd && m(&o, "q_end3") < 0.05 * vdd, "{deck} ({profile}) ({i},{j}): Q did not settle in its windows");
     // The windows are 3.5 time units long.
     let w = 3.5 * unit;
     let i_ = |n: &str| -m(&o, n);
@@ -1202,7 +1376,51 @@ fn power_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> Energies {
     let fall = e("qs3", i_("i_pre3"), i_("i_end3"), false);
     let clk_fall = (e("qs2", i_("i_end1"), i_("i_end2"), false) + e("qs4", i_("i_end3"), i_("i_end4"), false)) / 2.0;
     let clk_rise = e("qs5", i_("i_end4"), i_("i_end5"), false);
-    ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12)
+    if !clock_energy_from_settled_states(profile) {
+        return ((i, j), [rise, fall, clk_rise, clk_fall], c_load * vdd * vdd / 1e-12);
+    }
+    let [settled_rise, settled_fall] = settled_clock_energies(kit, profile, corner, i);
+    println!("bench {corner} ({profile}) clock pin energy at slew index {i} (pJ): CLK rise {settled_rise}, CLK fall {settled_fall} from settled states; {clk_rise} and {clk_fall} after power_{}.sp's edges ({:+.1}%, {:+.1}%)", twin(corner).0, 100.0 * (clk_rise / settled_rise - 1.0), 100.0 * (clk_fall / settled_fall - 1.0));
+    ((i, j), [rise, fall, settled_rise, settled_fall], c_load * vdd * vdd / 1e-12)
+}
+
+/// Whether the power bench takes the clock pin's energies of `profile` from settled states
+/// (power_clock_settled_<twin>.sp) rather than from power_<twin>.sp's windows. The nominal
+/// dfr_1 has an inner node that floats while CLK is low: after power_1p20.sp's CLK fall it sits at
+/// 0.63 V (3.5 ns and 300 ns later alike), at the operating point at 1.16 V, so that the CLK rise
+/// of its window W5 draws 1.2 fC less (about -9%) than from the settled state the Liberty's
+/// energies start from. sensor-0v3's clock energies agree with the Liberty within 1% from
+/// either start.
+fn clock_energy_from_settled_states(profile: &str) -> bool {
+    profile == NOMINAL
+}
+
+/// The clock pin's internal energies (pJ) of dfr_1 in `profile` at `corner` and slew index `i`,
+/// each edge from a settled state (power_clock_states_<twin>.sp, then
+/// power_clock_settled_<twin>.sp; their headers define them): CLK rise keeping Q = 0, and the
+/// mean of CLK fall keeping Q = 0 and keeping Q = 1.
+fn settled_clock_energies(kit: &Kit, profile: &str, corner: &str, i: usize) -> [f64; 2] {
+    let axes = spec().corner_axes(corner).unwrap();
+    let vdd = spec().corner(corner).unwrap().vdd;
+    let states = settled_states(kit, profile, &deck("power_clock_states", corner), &format!("power_clock_states_{corner}_{i}"), 30);
+    let run = format!("power_clock_settled_{corner}_{i}");
+    let dir = run_root(profile).join(&run);
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join("states.spice"), states).unwrap();
+    let deck = deck("power_clock_settled", corner);
+    let o = run_case_in(kit, profile, DFR, &[], &deck, &run, &[("clk_ramp", ramp_s(axes.delay_slew_ns[i]))]);
+    // Each flop kept its state: A and B Q = 0, C Q = 1, from the start to the window's end.
+    for (k, high) in [("a", false), ("b", false), ("c", true)] {
+        for at in ["start", "end"] {
+            let q = m(&o, &format!("q_{at}_{k}"));
+            assert!(if high { q > 0.95 * vdd } else { q < 0.05 * vdd }, "{deck} ({profile}) slew index {i}: flop {k} not in its state at the {at} (Q = {q} V)");
+        }
+    }
+    // The window is 3.5 ns long; its leakage the mean of the current before the edge and at
+    // the window's end.
+    let w = 3.5e-9;
+    let e = |k: &str| (vdd * -m(&o, &format!("qs_{k}")) - vdd * (-m(&o, &format!("i_pre_{k}")) - m(&o, &format!("i_end_{k}"))) / 2.0 * w) / 1e-12;
+    [e("a"), (e("b") + e("c")) / 2.0]
 }
 
 /// The internal power figures of a Liberty against the power bench at its table points
@@ -1232,20 +1450,28 @@ fn power_misses(lib: &Group, corner: &str, at: &[Energies], tol: f64) -> Vec<Str
 fn internal_power_at_table_points_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let corners: Vec<&str> = scoped_bench_corners().into_iter().filter(|c| *c != LOW).collect();
+    let miss = power_benches(&kit, PROFILE, &corners);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The power benches of dfr_1 in `profile` at `corners` (their delay_points) against the
+/// committed Liberty: the misses (every corner judged); each plant must fail at each point
+/// alone (asserted).
+fn power_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
-    let energies = parallel(&runs, |&(corner, at)| power_bench(&kit, corner, at));
+    let energies = parallel(&runs, |&(corner, at)| power_bench(kit, profile, corner, at));
     // 5%: the bench agrees with the table within about 1% at 1.2 V, 3% at ss and ff, and it
     // tells rise from fall (the arc's differ by 10-14%, the clock pin's by 26-31% at every
     // corner here).
     let tol = 0.05;
-    for corner in corners {
-        let lib = committed(DFR, corner);
+    let mut misses = Vec::new();
+    for &corner in corners {
+        let lib = committed_in(profile, DFR, corner);
         let all: Vec<Energies> = runs.iter().zip(&energies).filter(|(r, _)| r.0 == corner).map(|(_, e)| *e).collect();
         for (at, b, _) in &all {
-            println!("bench {corner} internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
+            println!("bench {corner} ({profile}) internal energy at {at:?} (pJ): Q rise {}, Q fall {}, CLK rise {}, CLK fall {}", b[0], b[1], b[2], b[3]);
         }
-        let miss = power_misses(&lib, corner, &all, tol);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        misses.extend(power_misses(&lib, corner, &all, tol).into_iter().map(|m| format!("{profile}: {m}")));
         // Planted, each caught at each point alone: x2 and x0.5, rise and fall swapped, the
         // clock pin's energy x2, the clock energy in place of the arc's, the load's C V^2
         // counted as internal (where it is larger than the tolerance).
@@ -1253,7 +1479,7 @@ fn internal_power_at_table_points_matches_an_independent_bench() {
         for e in &all {
             let ((i, j), b, cv2) = *e;
             let only = std::slice::from_ref(e);
-            let fails = |g: &Group, what: &str| assert!(!power_misses(g, corner, only, tol).is_empty(), "{corner} ({i},{j}): planted {what} passed");
+            let fails = |g: &Group, what: &str| assert!(!power_misses(g, corner, only, tol).is_empty(), "{corner} ({profile}) ({i},{j}): planted {what} passed");
             let qr = figure_path(&lib, "Q", "internal_power", "rise_power", i, j);
             let qf = figure_path(&lib, "Q", "internal_power", "fall_power", i, j);
             fails(&planted(&lib, &qr, &|x| 2.0 * x), "rise_power x2");
@@ -1268,10 +1494,11 @@ fn internal_power_at_table_points_matches_an_independent_bench() {
             if cv2 > 2.0 * tol * b[0] {
                 fails(&planted(&lib, &qr, &|x| x + cv2), "the load's C V^2 counted as internal");
             } else {
-                println!("{corner} ({i},{j}): the load's C V^2 ({cv2} pJ) lies within the tolerance of Q rise ({} pJ): not distinguishable", b[0]);
+                println!("{corner} ({profile}) ({i},{j}): the load's C V^2 ({cv2} pJ) lies within the tolerance of Q rise ({} pJ): not distinguishable", b[0]);
             }
         }
     }
+    misses
 }
 
 /// How a constraint bench judges its instances at L + m (must pass) and L - m (must fail).
@@ -1430,21 +1657,29 @@ fn constraint_figure(lib: &Group, case: &ConstraintCase) -> f64 {
 /// The bench of `case` at the Liberty's own figure L: at L + margin it must pass and at
 /// L - margin fail, as the characterizer's definition says (README.md). None when it does,
 /// else what went wrong.
-fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group, tcq_ns: f64, run: &str) -> Option<String> {
+/// With `states` (the .nodeset lines of the case's settled states) the deck is the case's
+/// settled-start twin, <stem>_settled_<twin>.sp, with states.spice in its run folder.
+#[allow(clippy::too_many_arguments)]
+fn constraint_check(kit: &Kit, profile: &str, corner: &str, case: &ConstraintCase, lib: &Group, tcq_ns: f64, run: &str, states: Option<&str>) -> Option<String> {
     let vdd = spec().corner(corner).unwrap().vdd;
     let axes = spec().corner_axes(corner).unwrap();
     let (i, j) = case.at;
     let l = constraint_figure(lib, case);
     let margin = constraint_margin(tcq_ns, l);
-    let deck = deck(case.stem, corner);
+    let deck = constraint_deck(case.stem, corner, states.is_some());
+    if let Some(states) = states {
+        let dir = run_root(profile).join(run);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("states.spice"), states).unwrap();
+    }
     let p = [
         ("off_pass", (l + margin) * NS),
         ("off_fail", (l - margin) * NS),
         ("clk_ramp", ramp_s(axes.constraint_slew_ns[i])),
         ("pin_ramp", ramp_s(axes.constraint_slew_ns[j])),
     ];
-    let o = run_case_tied(kit, case.cell, case.tied, &deck, run, &p);
-    let what = format!("{} {deck} at ({i},{j}), L={l} ns, margin {margin} ns", case.cell);
+    let o = run_case_in(kit, profile, case.cell, case.tied, &deck, run, &p);
+    let what = format!("{} ({profile}) {deck} at ({i},{j}), L={l} ns, margin {margin} ns", case.cell);
     if let Some(&q) = o.measures.get("q_set") {
         assert!(q > 0.9 * vdd, "{what}: Q not set to 1 before the checked edge ({q} V)");
     }
@@ -1471,6 +1706,48 @@ fn constraint_check(kit: &Kit, corner: &str, case: &ConstraintCase, lib: &Group,
     } else {
         Some(format!("{what}: at L+m passes={p} (must pass), at L-m passes={f} (must fail)"))
     }
+}
+
+/// The deck of a constraint case: <stem>_<twin>.sp, or its settled-start twin
+/// <stem>_settled_<twin>.sp.
+fn constraint_deck(stem: &str, corner: &str, settled: bool) -> String {
+    if settled { deck(&format!("{stem}_settled"), corner) } else { deck(stem, corner) }
+}
+
+/// Whether the constraint benches of `profile` start every flop from a settled state (the
+/// settled-start twins, SETTLED_CONSTRAINT_DECKS) where the Liberty's searches start from one.
+/// The nominal dfr_1 has inner nodes that float: 7.4 ns after RESET_B rises one sits at
+/// -0.13 V (0.05 V at the operating point), after a CLK fall another at 0.63 V (1.16 V), and its
+/// push-out is flat near the 10% point, so that the _1p20 decks' reset and capture preambles move
+/// a figure: hold_fall_1p20.sp's own figure at (0,3) is -31 ps, from the settled state -61 ps
+/// (the Liberty's -60 ps, margin 8 ps). sensor-0v3's benches keep their decks.
+fn constraint_from_settled_states(profile: &str) -> bool {
+    profile == NOMINAL
+}
+
+/// The settled-start twins of the constraint decks: the stem, and each of its instances with
+/// the flop of constraint_states_<twin>.sp whose settled state it starts from (an instance not
+/// named starts from the operating point its inputs set: RESET_B low). Removal's flops start
+/// with RESET_B low in removal_<twin>.sp already.
+const SETTLED_CONSTRAINT_DECKS: [(&str, &[(&str, &str)]); 5] = [
+    ("setup_rise", &[("xr", "xs3"), ("xp", "xs0"), ("xf", "xs0")]),
+    ("setup_fall", &[("xr", "xs2"), ("xp", "xs1"), ("xf", "xs1")]),
+    ("hold_rise", &[("xr", "xs2"), ("xp", "xs2"), ("xf", "xs2")]),
+    ("hold_fall", &[("xr", "xs3"), ("xp", "xs3"), ("xf", "xs3")]),
+    ("recovery", &[("xr", "xs3")]),
+];
+
+/// The .nodeset lines of `states` (constraint_states' flops) for the instances of `map`: each
+/// line of the flop `from` renamed to the instance (v(xs3.x1.<net>) -> v(xr.x1.<net>)).
+fn states_for(states: &str, map: &[(&str, &str)]) -> String {
+    let mut out = String::new();
+    for (inst, from) in map {
+        let (pre, to) = (format!("v({from}."), format!("v({inst}."));
+        let lines: Vec<String> = states.lines().filter(|l| l.contains(&pre)).map(|l| format!("{}\n", l.replace(&pre, &to))).collect();
+        assert!(lines.len() >= 8, "states of {from}: {} nets", lines.len());
+        out.extend(lines);
+    }
+    out
 }
 
 /// A copy of `lib` with the recovery and removal groups of `pin_name` swapped (the sense of the
@@ -1513,6 +1790,11 @@ fn transposed(lib: &Group, case: &ConstraintCase) -> Group {
 /// transposed (off the diagonal). A plant whose figure lies within the two margins of the committed one cannot be
 /// told by a bench within 10%: it is named and left out. Returns the misses.
 fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
+    constraint_benches_in(kit, PROFILE, cells, &scoped_bench_corners())
+}
+
+/// constraint_benches on the netlists and the committed Liberty of `profile` at `corners`.
+fn constraint_benches_in(kit: &Kit, profile: &str, cells: &[&str], corners: &[&'static str]) -> Vec<String> {
     struct Job {
         corner: &'static str,
         case: ConstraintCase,
@@ -1520,15 +1802,19 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
         plant: Option<String>,
         lib: Group,
         run: String,
+        states: Option<String>,
     }
+    // The settled states of each corner, where the profile's benches start from them.
+    let settled = constraint_from_settled_states(profile);
+    let states: BTreeMap<&str, String> = if settled { corners.iter().map(|&c| (c, settled_states(kit, profile, &deck("constraint_states", c), &format!("constraint_states_{c}"), 40))).collect() } else { BTreeMap::new() };
     let mut jobs = Vec::new();
-    for corner in scoped_bench_corners() {
-        for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && bench_corners(c.cell).contains(&corner)) {
-            let lib = committed(case.cell, corner);
+    for &corner in corners {
+        for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && committed_corners_in(profile, c.cell).iter().any(|x| x == corner)) {
+            let lib = committed_in(profile, case.cell, corner);
             let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
             let (i, j) = case.at;
             let l = constraint_figure(&lib, &case);
-            println!("{} {corner} {} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.cell, case.pin, case.ty, case.table, constraint_margin(tcq, l));
+            println!("{} {corner} ({profile}) {} {} {}({i},{j}): Liberty {l} ns, margin {} ns", case.cell, case.pin, case.ty, case.table, constraint_margin(tcq, l));
             let path = figure_path(&lib, case.pin, case.ty, case.table, i, j);
             let mut plants = vec![("x2", planted(&lib, &path, &|x| 2.0 * x)), ("x0.5", planted(&lib, &path, &|x| 0.5 * x))];
             if case.ty.starts_with("setup") || case.ty.starts_with("hold") {
@@ -1540,28 +1826,29 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
                 plants.push(("table transposed", transposed(&lib, &case)));
             }
             let run = |k: usize| format!("{}_{}_{corner}_{i}{j}_{k}", case.cell, case.stem);
-            jobs.push(Job { corner, case, tcq, plant: None, lib: lib.clone(), run: run(0) });
+            let case_states = states.get(corner).and_then(|st| SETTLED_CONSTRAINT_DECKS.iter().find(|d| d.0 == case.stem).map(|d| states_for(st, d.1)));
+            jobs.push(Job { corner, case, tcq, plant: None, lib: lib.clone(), run: run(0), states: case_states.clone() });
             for (k, (what, g)) in plants.into_iter().enumerate() {
                 let x = constraint_figure(&g, &case);
                 if (x - l).abs() <= constraint_margin(tcq, l) + constraint_margin(tcq, x) {
-                    println!("{} {corner} {} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.cell, case.pin, case.ty, case.table);
+                    println!("{} {corner} ({profile}) {} {} {}({i},{j}): planted {what} ({x} ns) lies within the margins of {l} ns: not distinguishable", case.cell, case.pin, case.ty, case.table);
                     // CI's one point at tt is chosen where every plant is told apart (ci_point).
-                    assert!(!is_tt(corner) || common::release_check(), "{} {corner} {} {} {}({i},{j}): CI's point does not tell planted {what} from the committed figure", case.cell, case.pin, case.ty, case.table);
+                    assert!(!is_tt(corner) || common::release_check(), "{} {corner} ({profile}) {} {} {}({i},{j}): CI's point does not tell planted {what} from the committed figure", case.cell, case.pin, case.ty, case.table);
                     continue;
                 }
-                jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1) });
+                jobs.push(Job { corner, case, tcq, plant: Some(format!("{what} ({x} ns)")), lib: g, run: run(k + 1), states: case_states.clone() });
             }
         }
     }
-    let results = parallel(&jobs, |job| constraint_check(kit, job.corner, &job.case, &job.lib, job.tcq, &job.run));
+    let results = parallel(&jobs, |job| constraint_check(kit, profile, job.corner, &job.case, &job.lib, job.tcq, &job.run, job.states.as_deref()));
     let mut miss = Vec::new();
     let mut planted_runs = 0;
     for (job, r) in jobs.iter().zip(results) {
         let (i, j) = job.case.at;
-        let name = format!("{} {} {} {} {}({i},{j})", job.case.cell, job.corner, job.case.pin, job.case.ty, job.case.table);
+        let name = format!("{} {} ({profile}) {} {} {}({i},{j})", job.case.cell, job.corner, job.case.pin, job.case.ty, job.case.table);
         match (&job.plant, r) {
             (None, Some(e)) => miss.push(format!("{name} committed: {e}")),
-            (Some(what), None) => miss.push(format!("{name}: planted {what} passed {}", deck(job.case.stem, job.corner))),
+            (Some(what), None) => miss.push(format!("{name}: planted {what} passed {}", constraint_deck(job.case.stem, job.corner, job.states.is_some()))),
             (Some(what), Some(e)) => {
                 println!("{name}: planted {what} caught: {e}");
                 planted_runs += 1
@@ -1569,7 +1856,7 @@ fn constraint_benches(kit: &Kit, cells: &[&str]) -> Vec<String> {
             (None, None) => {}
         }
     }
-    println!("{} constraint bench runs of {cells:?}: {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
+    println!("{} constraint bench runs of {cells:?} ({profile}): {} committed, {planted_runs} planted caught", jobs.len(), jobs.iter().filter(|j| j.plant.is_none()).count());
     miss
 }
 
@@ -1637,14 +1924,22 @@ fn last_point_of_raw(raw: &str) -> Vec<(String, f64)> {
 /// .nodeset of each net inside its flops at its end (named `v(<instance>.x1.<net>)`, as in
 /// mpw_ss0p27.sp; nodes inside the MOS models, `v(n.<...>)`, are the models' own).
 fn mpw_settled_states(kit: &Kit, corner: &str) -> String {
-    let o = run_case(kit, DFR, &deck("mpw_states", corner), &format!("mpw_states_{corner}"), &[]);
+    settled_states(kit, PROFILE, &deck("mpw_states", corner), &format!("mpw_states_{corner}"), 14)
+}
+
+/// The settled states a step-2 bench starts from: `deck` (step 1, dfr_1 of `profile`) run once
+/// in <run_root(profile)>/<run>/, a .nodeset of each net inside its flops at its end (named
+/// `v(<instance>.x1.<net>)`; nodes inside the MOS models, `v(n.<...>)`, are the models' own),
+/// at least `min_nets` of them.
+fn settled_states(kit: &Kit, profile: &str, deck: &str, run: &str, min_nets: usize) -> String {
+    let o = run_case_in(kit, profile, DFR, &[], deck, run, &[]);
     let raw = std::fs::read_to_string(o.deck.with_file_name("states.raw")).unwrap_or_else(|e| panic!("{}: states.raw: {e}", o.deck.display()));
     let nets: Vec<String> = last_point_of_raw(&raw)
         .into_iter()
         .filter(|(n, _)| n.starts_with("v(x") && n.contains('.'))
         .map(|(n, v)| format!(".nodeset {n}={v:e}\n"))
         .collect();
-    assert!(nets.len() >= 14, "{}: {} nets inside the flops", o.deck.display(), nets.len());
+    assert!(nets.len() >= min_nets, "{}: {} nets inside the flops", o.deck.display(), nets.len());
     nets.concat()
 }
 
@@ -1654,12 +1949,13 @@ fn mpw_settled_states(kit: &Kit, corner: &str) -> String {
 /// and ends right), a RESET_B pulse when it clears a held 1 with CLK high and with CLK low.
 /// `states`: the .nodeset lines a settled start needs (at ss). Returns the misses, one for each
 /// width that is not within 10% of the bench.
-fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str, states: Option<&str>) -> Vec<String> {
-    let lib = committed(DFR, corner);
+#[allow(clippy::too_many_arguments)]
+fn mpw_misses(kit: &Kit, profile: &str, corner: &str, slew_index: usize, w: [f64; 3], run: &str, states: Option<&str>) -> Vec<String> {
+    let lib = committed_in(profile, DFR, corner);
     let (deck, vdd) = (deck("mpw", corner), spec().corner(corner).unwrap().vdd);
     let deck = deck.as_str();
     if let Some(s) = states {
-        let dir = repo_root().join("build/tests/liberty").join(run);
+        let dir = run_root(profile).join(run);
         std::fs::create_dir_all(&dir).unwrap();
         std::fs::write(dir.join("states.spice"), s).unwrap();
     }
@@ -1672,7 +1968,7 @@ fn mpw_misses(kit: &Kit, corner: &str, slew_index: usize, w: [f64; 3], run: &str
         p.push((format!("w_{k}_f"), fail * width * NS));
     }
     let params: Vec<(&str, f64)> = p.iter().map(|(k, v)| (k.as_str(), *v)).collect();
-    let o = run_case(kit, DFR, deck, run, &params);
+    let o = run_case_in(kit, profile, DFR, &[], deck, run, &params);
     // Every instance must have reached its state before its pulse: Q low to capture a 1, high
     // to capture a 0 or to be cleared.
     for (k, high) in [("h1", false), ("l1", false), ("h0", true), ("l0", true), ("b1", true), ("b0", true)] {
@@ -1714,40 +2010,48 @@ fn min_pulse_widths_match_an_independent_bench() {
     // index 0 and 1; a plant 15% off is told only while the bench is within 3.5%): the
     // committed widths within 10% of the bench; planted widths 15% off either way fail (each
     // of the three), 5% off pass.
+    let miss = mpw_benches(&kit, PROFILE, &scoped_bench_corners());
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The pulse-width bench of dfr_1 in `profile` at `corners` (the slew indices of
+/// min_pulse_widths_match_an_independent_bench): the committed widths within 10% of the bench,
+/// planted widths 15% off either way failing for each of the three pulses, 5% off passing.
+/// Returns what went wrong.
+fn mpw_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let mut cases = Vec::new();
-    let corners = scoped_bench_corners();
     let tt_indices = if common::release_check() { vec![0, 1] } else { vec![0] };
-    for &corner in &corners {
+    for &corner in corners {
         for index in if is_tt(corner) { tt_indices.clone() } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
             }
         }
     }
-    let states: BTreeMap<&str, String> = corners.iter().filter(|c| **c == SLOW).map(|&c| (c, mpw_settled_states(&kit, c))).collect();
+    let states: BTreeMap<&str, String> = corners.iter().filter(|c| **c == SLOW).map(|&c| (c, mpw_settled_states(kit, c))).collect();
     let results = parallel(&cases, |&(corner, index, factor)| {
-        let lib = committed(DFR, corner);
+        let lib = committed_in(profile, DFR, corner);
         let clk = timing(&lib, "CLK", "CLK", "min_pulse_width");
         let rb = timing(&lib, "RESET_B", "RESET_B", "min_pulse_width");
         let l = [value(clk, "rise_constraint", index, 0), value(clk, "fall_constraint", index, 0), value(rb, "fall_constraint", index, 0)];
         let w = l.map(|x| x * factor);
-        let miss = mpw_misses(&kit, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"), states.get(corner).map(|s| s.as_str()));
+        let miss = mpw_misses(kit, profile, corner, index, w, &format!("mpw_{corner}_{index}_{factor}"), states.get(corner).map(|s| s.as_str()));
         (corner, index, factor, l, miss)
     });
     let mut wrong = Vec::new();
     for (corner, index, factor, l, miss) in results {
         if factor == 1.0 {
-            println!("{corner} slew index {index}: CLK high {} ns, CLK low {} ns, RESET_B low {} ns: {}", l[0], l[1], l[2], if miss.is_empty() { "within 10% of the bench" } else { "NOT within 10%" });
+            println!("{corner} ({profile}) slew index {index}: CLK high {} ns, CLK low {} ns, RESET_B low {} ns: {}", l[0], l[1], l[2], if miss.is_empty() { "within 10% of the bench" } else { "NOT within 10%" });
         }
         let must_fail = (factor - 1.0f64).abs() > 0.1;
         if !must_fail && !miss.is_empty() {
-            wrong.push(format!("x{factor}: {}", miss.join("; ")));
+            wrong.push(format!("{profile} x{factor}: {}", miss.join("; ")));
         }
         if must_fail && miss.len() != 3 {
-            wrong.push(format!("{corner} slew index {index}: planted widths x{factor} passed the bench for {} of 3 pulses", 3 - miss.len()));
+            wrong.push(format!("{corner} ({profile}) slew index {index}: planted widths x{factor} passed the bench for {} of 3 pulses", 3 - miss.len()));
         }
     }
-    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+    wrong
 }
 
 /// Pin capacitances (pF: pin, rise, fall) of the walk bench: the charge each input source
@@ -1822,23 +2126,29 @@ fn capacitance_misses(lib: &Group, bench: &[(&str, f64, f64)], corner: &str) -> 
 #[test]
 fn pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let corners = scoped_bench_corners();
+    let miss = capacitance_and_leakage_benches(&kit, PROFILE, &scoped_bench_corners());
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The walk and the leakage bench of dfr_1 in `profile` at `corners` against the committed
+/// Liberty: the misses (every corner judged); each plant must fail (asserted).
+fn capacitance_and_leakage_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let runs: Vec<(&str, &str)> = corners.iter().flat_map(|c| [("walk", *c), ("leakage", *c)]).collect();
-    let outs = parallel(&runs, |&(stem, corner)| run_case(&kit, DFR, &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
-    for (k, corner) in corners.into_iter().enumerate() {
-        let lib = committed(DFR, corner);
+    let outs = parallel(&runs, |&(stem, corner)| run_case_in(kit, profile, DFR, &[], &deck(stem, corner), &format!("{stem}_{corner}"), &[]));
+    let mut all = Vec::new();
+    for (k, &corner) in corners.iter().enumerate() {
+        let lib = committed_in(profile, DFR, corner);
         let vdd = spec().corner(corner).unwrap().vdd;
         let caps = walk_caps(&outs[2 * k], vdd);
         let leak = bench_leakage(&outs[2 * k + 1], vdd);
-        println!("bench {corner}: pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
+        println!("bench {corner} ({profile}): pin caps (pF, rise/fall) {caps:?}; leakage (pW) {leak:?}");
         let misses = |lib: &Group| -> Vec<String> { [capacitance_misses(lib, &caps, corner), leakage_misses(lib, &leak, corner, 12)].concat() };
-        let miss = misses(&lib);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
-        // Planted: D rise and fall capacitance swapped (they differ by 2.4-51%), the CLK and
-        // the RESET_B capacitance x2 and x0.5, a leakage state x2 and x0.5, the cell leakage
-        // as the largest state (max for mean).
+        all.extend(misses(&lib).into_iter().map(|m| format!("{profile}: {m}")));
+        // Planted: D rise and fall capacitance swapped (they differ by 2.4-51% in sensor-0v3,
+        // 44% in nominal at 1.2 V), the CLK and the RESET_B capacitance x2 and x0.5, a leakage
+        // state x2 and x0.5, the cell leakage as the largest state (max for mean).
         let path = |needle: &str| liberty::figures(&lib).into_iter().find(|f| f.0.contains(needle)).unwrap().0;
-        let fails = |g: &Group, what: &str| assert!(!misses(g).is_empty(), "{corner}: planted {what} passed");
+        let fails = |g: &Group, what: &str| assert!(!misses(g).is_empty(), "{corner} ({profile}): planted {what} passed");
         let (dr, df) = (pin(&lib, "D").attr_f64("rise_capacitance").unwrap(), pin(&lib, "D").attr_f64("fall_capacitance").unwrap());
         let mut s = planted(&lib, &path("/pin(D)/rise_capacitance"), &|_| df);
         liberty::map_figure(&mut s, &path("/pin(D)/fall_capacitance"), &|_| dr);
@@ -1851,6 +2161,7 @@ fn pin_capacitance_and_leakage_match_an_independent_bench() {
         let max = cell(&lib).groups_of("leakage_power").map(|g| g.attr_f64("value").unwrap()).fold(0.0, f64::max);
         fails(&planted(&lib, &path("/cell_leakage_power"), &|_| max), "cell leakage = max of the states");
     }
+    all
 }
 
 #[test]
@@ -1935,6 +2246,65 @@ fn swap_power_tables(lib: &Group, pin_name: &str) -> Group {
 }
 
 // ---------------------------------------------------------------------------------------
+// 4n. The nominal dfr_1 by the same hand benches: every entry type at tt_1p20V_25C (the
+//     profile's home corner), the benches' `_1p20` twins on the nominal netlist (the cell drawn
+//     with the nominal sizing, folded, and extracted: netlist_in), run in
+//     build/tests/liberty/nominal/.
+
+/// The corners the nominal hand benches run at: tt 1.2 V, in both scopes.
+const NOMINAL_BENCH_CORNERS: [&str; 1] = [HIGH];
+
+/// CLK->Q and clear delays, transitions and unateness of the nominal dfr_1 at (3,3) and (0,0),
+/// and the re-simulation gate (5% or 2 ps) of its CLK->Q cell_rise at (3,3), with the plants of
+/// delays_transitions_clear_and_unateness_match_independent_benches and
+/// arc_resimulated_by_an_independent_bench.
+#[test]
+fn nominal_delays_transitions_clear_and_unateness_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = delay_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Internal power of the nominal dfr_1 (Q rise and fall, the clock pin's) at (3,3) and (0,0)
+/// within 5% of power_1p20.sp, with the plants of
+/// internal_power_at_table_points_matches_an_independent_bench.
+#[test]
+fn nominal_internal_power_at_table_points_matches_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let miss = power_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Setup and hold on D (rise and fall), recovery and removal of RESET_B of the nominal dfr_1,
+/// one point an entry (constraint_cases), with the plants x2, x0.5, rise/fall (recovery/removal)
+/// swapped and the table transposed failing.
+#[test]
+fn nominal_constraints_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches_in(&kit, NOMINAL, &[DFR], &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Minimum pulse widths (CLK high, CLK low, RESET_B low) of the nominal dfr_1 at slew index 0
+/// (and 1 in the release check): within 10% of mpw_1p20.sp, 15% off failing, 5% off passing.
+#[test]
+fn nominal_min_pulse_widths_match_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let miss = mpw_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// Pin capacitances (within 1% of walk_1p20.sp) and the leakage of four states (within 5% of
+/// leakage_1p20.sp; twelve states, the cell leakage their mean) of the nominal dfr_1, with the
+/// plants of pin_capacitance_and_leakage_match_an_independent_bench.
+#[test]
+fn nominal_pin_capacitance_and_leakage_match_an_independent_bench() {
+    let Some(kit) = kit() else { return };
+    let miss = capacitance_and_leakage_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+// ---------------------------------------------------------------------------------------
 // 5. OpenSTA reads each Liberty and times a path through the cell
 
 /// The Verilog of the path OpenSTA times, from the cell's function statement: two registers
@@ -1990,10 +2360,12 @@ fn sta_checks(cell: &str) -> String {
     t
 }
 
-fn sta(cell: &str, lib_path: &std::path::Path, corner: &str, run: &str) -> String {
+/// OpenSTA on the path through `cell` with the Liberty `lib_path` at `corner`, in
+/// <run_root(profile)>/<run>/: its report.
+fn sta(profile: &str, cell: &str, lib_path: &std::path::Path, corner: &str, run: &str) -> String {
     let spec = spec();
     let axes = spec.corner_axes(corner).unwrap();
-    let dir = repo_root().join("build/tests/liberty").join(run);
+    let dir = run_root(profile).join(run);
     std::fs::create_dir_all(&dir).unwrap();
     std::fs::write(dir.join("path.v"), path_verilog(cell)).unwrap();
     let r = roles(cell);
@@ -2061,26 +2433,54 @@ fn sta_misses(cell: &str, report: &str) -> Vec<String> {
 
 #[test]
 fn opensta_times_a_path_through_the_cell() {
+    let n = sta_gate(PROFILE);
+    println!("{n} committed {PROFILE} Liberty files timed by OpenSTA");
+}
+
+/// OpenSTA times the path through every cell at every committed corner of `profile`, each
+/// report as sta_misses asks, and planted copies of each Liberty fail: the clock-to-output
+/// arc on the other clock edge, the setup checks on the other clock edge. Returns the number
+/// of Liberty files timed.
+fn sta_gate(profile: &str) -> usize {
+    let mut timed = 0;
     for c in CELLS {
         let edge = clock_edge(c);
-        for corner in committed_corners(c) {
+        for corner in committed_corners_in(profile, c) {
             let corner = corner.as_str();
-            let text = committed_text(c, corner);
-            let report = sta(c, &committed_path(c, corner), corner, &format!("sta_{c}_{corner}"));
+            let text = committed_text_in(profile, c, corner);
+            let report = sta(profile, c, &committed_path_in(profile, c, corner), corner, &format!("sta_{c}_{corner}"));
             let miss = sta_misses(c, &report);
-            assert!(miss.is_empty(), "{c} {corner}:\n{}\n{report}", miss.join("\n"));
+            assert!(miss.is_empty(), "{c} {corner} ({profile}):\n{}\n{report}", miss.join("\n"));
             // The clock-to-output delay in the report is the table's (checked loosely: the arc was used).
-            println!("{c} {corner}: OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
+            println!("{c} {corner} ({profile}): OpenSTA report\n{}", report.lines().filter(|l| l.contains("r1/Q") || l.contains("slack") || l.contains("library")).collect::<Vec<_>>().join("\n"));
             // Planted: the Liberty without its clock-to-output arc, and without the setup checks.
             let other = if edge == "rising" { "falling" } else { "rising" };
             for (k, (from, to)) in [(format!("timing_type : {edge}_edge;"), format!("timing_type : {other}_edge;")), (format!("timing_type : setup_{edge};"), format!("timing_type : setup_{other};"))].iter().enumerate() {
-                let bad = repo_root().join("build/tests/liberty").join(format!("sta_planted_{c}_{corner}_{k}.lib"));
+                assert!(text.contains(from.as_str()), "{c} {corner} ({profile}): cannot plant: the Liberty has no `{from}`");
+                let bad = run_root(profile).join(format!("sta_planted_{c}_{corner}_{k}.lib"));
+                std::fs::create_dir_all(bad.parent().unwrap()).unwrap();
                 std::fs::write(&bad, text.replace(from.as_str(), to)).unwrap();
-                let r = sta(c, &bad, corner, &format!("sta_planted_{c}_{corner}_{k}"));
-                assert!(!sta_misses(c, &r).is_empty(), "{c} {corner}: planted Liberty ({to}) passed the OpenSTA check");
+                let r = sta(profile, c, &bad, corner, &format!("sta_planted_{c}_{corner}_{k}"));
+                let planted_miss = sta_misses(c, &r);
+                assert!(!planted_miss.is_empty(), "{c} {corner} ({profile}): planted Liberty ({to}) passed the OpenSTA check");
+                println!("{c} {corner} ({profile}): planted `{to}` caught: {}", planted_miss[0]);
             }
+            timed += 1;
         }
     }
+    timed
+}
+
+/// The nominal profile's Liberty (1.2 V strong-inversion sizing, folded layouts) read by
+/// OpenSTA on the path through every cell at each of its corners, as sensor-0v3's
+/// (sta_gate): every corner committed, its plants failing.
+#[test]
+fn opensta_times_a_path_through_every_nominal_cell() {
+    let spec = spec();
+    let corners = skaff::views::liberty_corners(&spec, NOMINAL).unwrap();
+    let n = sta_gate(NOMINAL);
+    println!("{n} committed {NOMINAL} Liberty files timed by OpenSTA");
+    assert_eq!(n, CELLS.len() * corners.len(), "{NOMINAL}: {n} Liberty files timed, {} cells at {} corners ({corners:?})", CELLS.len(), corners.len());
 }
 
 // ---------------------------------------------------------------------------------------
@@ -2528,7 +2928,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
         for corner in [LOW, HIGH] {
             let path = committed_path(c, corner);
             if !path.exists() {
-                assert_listed_as_not_built(c, corner);
+                assert_listed_as_not_built(PROFILE, c, corner);
                 continue;
             }
             let text = std::fs::read_to_string(&path).unwrap();
@@ -2542,7 +2942,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
             miss.extend(sampled_misses(&lib, &sample));
             let for_sta = path.with_extension("sta.lib");
             std::fs::write(&for_sta, sample_for_sta(&text)).unwrap();
-            let report = sta(c, &for_sta, corner, &format!("committed_sta_{c}_{corner}"));
+            let report = sta(PROFILE, c, &for_sta, corner, &format!("committed_sta_{c}_{corner}"));
             miss.extend(sta_misses(c, &report));
             assert!(miss.is_empty(), "{c} {corner} ({}):\n{}", path.display(), miss.join("\n"));
             println!("{c} {corner}: {} groups of the kit's {} form, {} held states, OpenSTA:\n{}", timing_forms(pin(&lib, "Q"), &|x| x.to_string()).len(), kit_like(c).0, held_states(c, &lib).len(), report.lines().filter(|l| l.contains("r1/Q") || l.contains("library")).collect::<Vec<_>>().join("\n"));
@@ -2577,7 +2977,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
                 fails("no preset arc", &no_preset, "timing_type preset");
                 let planted_path = path.with_extension("no_preset.lib");
                 std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_preset))).unwrap();
-                let r = sta(c, &planted_path, corner, &format!("committed_sta_no_preset_{c}_{corner}"));
+                let r = sta(PROFILE, c, &planted_path, corner, &format!("committed_sta_no_preset_{c}_{corner}"));
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("Preset")), "{c} {corner}: OpenSTA on a Liberty without the preset arc passed");
                 let nan_width = planted(&lib, &figure_path(&lib, "SET_B", "min_pulse_width", "fall_constraint", sample.pulse[0], 0), &|_| f64::NAN);
                 fails("SET_B pulse width not measured", &nan_width, "pin SET_B min_pulse_width from SET_B: fall_constraint is NaN");
@@ -2594,7 +2994,7 @@ fn two_asynchronous_inputs_and_a_scan_mux_in_the_committed_liberty() {
                 fails("no hold on SE", &no_hold, "pin SE: no group related_pin CLK timing_type hold_rising");
                 let planted_path = path.with_extension("no_hold_se.lib");
                 std::fs::write(&planted_path, sample_for_sta(&liberty::to_text(&no_hold))).unwrap();
-                let r = sta(c, &planted_path, corner, &format!("committed_sta_no_hold_se_{c}_{corner}"));
+                let r = sta(PROFILE, c, &planted_path, corner, &format!("committed_sta_no_hold_se_{c}_{corner}"));
                 assert!(sta_misses(c, &r).iter().any(|m| m.contains("library hold time")), "{c} {corner}: OpenSTA on a Liberty without hold on SE passed");
             }
         }
