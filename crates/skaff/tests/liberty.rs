@@ -891,11 +891,11 @@ fn byte_for_byte_comparison_tells_every_changed_byte() {
 /// committed file byte for byte but the provenance line; and at the profile's home corner the
 /// Verilog model (views::verilog::write from that characterization) equal to the committed
 /// one likewise. Returns the misses.
-fn whole_regeneration_misses(spec: &Spec, kit: &Kit, cell: &str, corners: &[String]) -> Vec<String> {
-    let home = spec.profile(PROFILE).unwrap().home_corners[0].clone();
-    let n = netlist(cell);
-    let out = repo_root().join("build/tests/liberty/full");
-    let searches = skaff::views::Searches::From(skaff::views::view_dir(cell, PROFILE));
+fn whole_regeneration_misses(spec: &Spec, kit: &Kit, profile: &str, cell: &str, corners: &[String]) -> Vec<String> {
+    let home = spec.profile(profile).unwrap().home_corners[0].clone();
+    let n = netlist_in(profile, cell);
+    let out = repo_root().join("build/tests/liberty/full").join(profile);
+    let searches = skaff::views::Searches::From(skaff::views::view_dir(cell, profile));
     let workers = characterization::default_workers();
     let mut miss = Vec::new();
     for corner in corners {
@@ -904,27 +904,27 @@ fn whole_regeneration_misses(spec: &Spec, kit: &Kit, cell: &str, corners: &[Stri
         let text = liberty::write(spec, &ch).unwrap();
         let written = out.join(cell).join(liberty::file_name(&ch));
         std::fs::write(&written, &text).unwrap();
-        let m = byte_for_byte_miss(&committed_text(cell, corner), &text, "/* provenance");
+        let m = byte_for_byte_miss(&committed_text_in(profile, cell, corner), &text, "/* provenance");
         println!("{cell} {corner}: the whole regeneration ({}) {}", written.display(), if m.is_none() { "equals the committed Liberty byte for byte" } else { "DIFFERS from the committed Liberty" });
-        miss.extend(m.map(|m| format!("{}: {m}", committed_path(cell, corner).display())));
+        miss.extend(m.map(|m| format!("{}: {m}", committed_path_in(profile, cell, corner).display())));
         // And its provenance line: the regenerated text stamped with the inputs of this run is
         // the committed file whole, line for line.
-        let subject = skaff::provenance::Subject::liberty(cell, PROFILE, corner);
+        let subject = skaff::provenance::Subject::liberty(cell, profile, corner);
         let stamped = skaff::views::stamped(spec, kit, &subject, &n, characterization::Accuracy::default(), &text).unwrap();
-        if stamped != committed_text(cell, corner) {
-            miss.push(format!("{}: the provenance line of the regeneration differs from the committed one", committed_path(cell, corner).display()));
+        if stamped != committed_text_in(profile, cell, corner) {
+            miss.push(format!("{}: the provenance line of the regeneration differs from the committed one", committed_path_in(profile, cell, corner).display()));
         }
         if *corner == home {
-            let v = skaff::views::verilog::write(spec, cell, PROFILE, std::slice::from_ref(&ch)).unwrap();
+            let v = skaff::views::verilog::write(spec, cell, profile, std::slice::from_ref(&ch)).unwrap();
             let written = out.join(cell).join(format!("skaff_{cell}.v"));
             std::fs::write(&written, &v).unwrap();
-            let committed = std::fs::read_to_string(model_path(cell)).unwrap_or_else(|e| panic!("{}: {e}", model_path(cell).display()));
+            let committed = std::fs::read_to_string(model_path_in(profile, cell)).unwrap_or_else(|e| panic!("{}: {e}", model_path_in(profile, cell).display()));
             let m = byte_for_byte_miss(&committed, &v, "// provenance");
             println!("{cell}: the Verilog model from {home} ({}) {}", written.display(), if m.is_none() { "equals the committed model byte for byte" } else { "DIFFERS from the committed model" });
-            miss.extend(m.map(|m| format!("{}: {m}", model_path(cell).display())));
-            let stamped = skaff::views::stamped(spec, kit, &skaff::provenance::Subject::verilog(cell, PROFILE), &n, characterization::Accuracy::default(), &v).unwrap();
+            miss.extend(m.map(|m| format!("{}: {m}", model_path_in(profile, cell).display())));
+            let stamped = skaff::views::stamped(spec, kit, &skaff::provenance::Subject::verilog(cell, profile), &n, characterization::Accuracy::default(), &v).unwrap();
             if stamped != committed {
-                miss.push(format!("{}: the provenance line of the regeneration differs from the committed one", model_path(cell).display()));
+                miss.push(format!("{}: the provenance line of the regeneration differs from the committed one", model_path_in(profile, cell).display()));
             }
         }
     }
@@ -945,7 +945,13 @@ fn every_committed_corner_regenerates_byte_for_byte() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
-    let miss: Vec<String> = CELLS.iter().flat_map(|c| whole_regeneration_misses(&spec, &kit, c, &committed_corners(c))).collect();
+    // Every profile the cell is built for (its CDL committed), each corner of it.
+    let mut miss = Vec::new();
+    for profile in spec.profiles.keys() {
+        for c in CELLS.iter().filter(|c| skaff::views::view_dir(c, profile).join(format!("skaff_{c}.cdl")).exists()) {
+            miss.extend(whole_regeneration_misses(&spec, &kit, profile, c, &committed_corners_in(profile, c)));
+        }
+    }
     println!("whole regeneration of every committed corner: {:.1} s wall, {:.0} CPU-s in child processes", t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
     assert!(miss.is_empty(), "whole regeneration differs from the committed views:\n{}", miss.join("\n"));
 }
@@ -2557,7 +2563,11 @@ fn cell_groups<'a>(lib: &'a Group, kind: &'a str) -> impl Iterator<Item = &'a Gr
 }
 
 fn model_path(cell: &str) -> PathBuf {
-    repo_root().join("cells").join(cell).join(PROFILE).join(format!("skaff_{cell}.v"))
+    model_path_in(PROFILE, cell)
+}
+
+fn model_path_in(profile: &str, cell: &str) -> PathBuf {
+    repo_root().join("cells").join(cell).join(profile).join(format!("skaff_{cell}.v"))
 }
 
 /// dfr_1's hand-written Icarus testbench (tests/cases/liberty/tb_dfr_1.v) on a model.
