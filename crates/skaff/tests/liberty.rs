@@ -737,19 +737,118 @@ fn convergence_sample(cell: &str) -> characterization::Sample {
     }
 }
 
-/// The cells and corners whose convergence sample CI runs: every entry type and every
-/// definition of a figure on the cell that brings it, at the profile's home corner, and the
-/// entry types of a flop with clear at 1.2 V too: dfr_1 at tt 0.3 V and 1.2 V (every entry type
-/// of a flop with clear), dfre_1 at tt 0.3 V (setup and hold of DE where the new value keeps Q:
-/// the output held within the push-out, the one search of another definition) and dfrs_1 at
-/// tt 0.3 V (the preset arc, SET_B's recovery, removal and pulse width). The release check runs
-/// every cell at both (sdfr_1's SE and SI searches are push-out captures, as dfr_1's D).
+/// The cells and corners of the convergence check: every cell at both tt corners (every entry
+/// type and every definition of a figure on the cell that brings it: dfr_1 a flop with clear,
+/// dfre_1's DE held against D within the push-out, dfrs_1's preset arc and SET_B's checks,
+/// sdfr_1's SE and SI).
 fn convergence_runs() -> Vec<(&'static str, &'static str)> {
-    if common::release_check() {
-        return CELLS.iter().flat_map(|c| [(*c, LOW), (*c, HIGH)]).collect();
+    CELLS.iter().flat_map(|c| [(*c, LOW), (*c, HIGH)]).collect()
+}
+
+/// The convergence check's two runs of each sample: every step halved, every settling window
+/// doubled.
+const CONVERGENCE_ACCURACIES: [(&str, characterization::Accuracy); 2] = [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })];
+
+/// The record of the last convergence run: the digest of its inputs, then one line a cell,
+/// corner and accuracy (the figures sampled, the largest change). Written by the release
+/// check's run (build/tests/liberty/convergence.txt), committed here.
+const CONVERGENCE_RECORD: &str = "tests/cases/liberty/convergence.txt";
+
+/// The source of this file's items that decide the convergence verdict (the sample, the runs,
+/// the accuracies, the criterion, how a run is set up and read), each from its first line to
+/// its end.
+fn convergence_code() -> String {
+    let text = std::fs::read_to_string(repo_root().join("crates/skaff/tests/liberty.rs")).unwrap();
+    let mut out = String::new();
+    for head in ["fn convergence_sample(", "fn convergence_runs(", "const CONVERGENCE_ACCURACIES", "fn converged(", "fn is_time(", "fn sampled(", "fn sampled_run_in(", "fn convergence_results("] {
+        let at = text.find(&format!("\n{head}")).unwrap_or_else(|| panic!("tests/liberty.rs: no item '{head}'")) + 1;
+        let end = if head.starts_with("const") { text[at..].find(";\n").unwrap() + 2 } else { text[at..].find("\n}\n").unwrap() + 3 };
+        out.push_str(&text[at..at + end]);
     }
-    println!("release check only: the convergence sample of {DFRE} and {DFRS} at {HIGH} and of {SDFR} at both tt corners, run by make release-check");
-    vec![(DFR, LOW), (DFR, HIGH), (DFRE, LOW), (DFRS, LOW)]
+    out
+}
+
+/// The digest of what the convergence verdict depends on: the committed Liberty of every
+/// sampled corner, whole (its provenance line names the netlist, code, models, spec and
+/// settings it was made from, which tests/provenance.rs holds to the inputs now), and
+/// convergence_code.
+fn convergence_inputs(runs: &[(&str, &str)]) -> String {
+    let mut parts = Vec::new();
+    for (c, corner) in runs {
+        let path = committed_path(c, corner);
+        parts.push((path.display().to_string(), std::fs::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))));
+    }
+    parts.push(("convergence code".to_string(), convergence_code().into_bytes()));
+    skaff::provenance::digest_parts(&parts)
+}
+
+/// What is wrong with a committed record against the inputs now (`inputs`): no or a garbled
+/// inputs line, other inputs, no line of a run, or a line that is not one; empty when it holds.
+fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str)]) -> Vec<String> {
+    let mut misses = Vec::new();
+    let again = format!("run `SKAFF_RELEASE_CHECK=1 cargo test --release -p skaff --test liberty committed_figures_are_converged` and commit build/tests/liberty/convergence.txt as {CONVERGENCE_RECORD}");
+    let body: Vec<&str> = record.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()).collect();
+    match body.first().and_then(|l| l.strip_prefix("inputs ")) {
+        None => misses.push(format!("{CONVERGENCE_RECORD}: no inputs line; {again}")),
+        Some(d) if d.len() != 16 || !d.chars().all(|c| c.is_ascii_hexdigit()) => misses.push(format!("{CONVERGENCE_RECORD}: inputs '{d}' is not a 16-digit digest; {again}")),
+        Some(d) if d != inputs => misses.push(format!("{CONVERGENCE_RECORD}: the inputs changed since the convergence run (recorded {d}, now {inputs}): the committed Liberty of a sampled corner or the check's code; {again}")),
+        _ => {}
+    }
+    for (c, corner) in runs {
+        for (tag, _) in CONVERGENCE_ACCURACIES {
+            let head = format!("skaff_{c} {corner} {tag}: ");
+            match body.iter().filter(|l| l.starts_with(&head)).count() {
+                1 => {}
+                0 => misses.push(format!("{CONVERGENCE_RECORD}: no line of skaff_{c} {corner} {tag}; {again}")),
+                n => misses.push(format!("{CONVERGENCE_RECORD}: {n} lines of skaff_{c} {corner} {tag}; {again}")),
+            }
+        }
+    }
+    for l in body.iter().skip(1) {
+        let known = runs.iter().any(|(c, corner)| CONVERGENCE_ACCURACIES.iter().any(|(tag, _)| l.starts_with(&format!("skaff_{c} {corner} {tag}: ")) && l.contains(" sampled figures, converged; largest change ")));
+        if !known {
+            misses.push(format!("{CONVERGENCE_RECORD}: a line that is no run of the check: '{l}'"));
+        }
+    }
+    misses
+}
+
+/// Runs the convergence sample of every run at both accuracies: the record's lines (one a
+/// cell, corner and accuracy), each figure judged against the committed Liberty.
+fn convergence_results(spec: &Spec, kit: &Kit, runs: &[(&str, &str)]) -> Vec<String> {
+    // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
+    // keeps few busy, and one after another they were the Liberty step's longest path.
+    let all: Vec<(&str, &str, &str, characterization::Accuracy)> = runs.iter().flat_map(|&(c, corner)| CONVERGENCE_ACCURACIES.iter().map(move |(tag, acc)| (c, corner, *tag, *acc))).collect();
+    let workers = (characterization::default_workers() / 4).max(1);
+    let chars: Vec<_> = std::thread::scope(|s| {
+        let handles: Vec<_> = all.iter().map(|(c, corner, tag, acc)| s.spawn(|| sampled_run(spec, kit, c, corner, &committed(c, corner), convergence_sample(c), *acc, workers, &format!("converged/{}", tag.replace(' ', "_"))))).collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let mut lines = Vec::new();
+    for ((c, corner, tag, _), ch) in all.iter().zip(&chars) {
+        println!("{tag}: {}", ch.cost_line());
+        let committed_figs: BTreeMap<String, f64> = liberty::figures(&committed(c, corner)).into_iter().collect();
+        let figs = sampled(spec, ch);
+        let mut misses = Vec::new();
+        let mut changes: Vec<(f64, String)> = Vec::new();
+        for (path, v, h) in &figs {
+            let v0 = committed_figs[path];
+            if !converged(v0, *v, is_time(path), *h) {
+                misses.push(format!("{path}: committed {v0}, {tag} {v}"));
+            }
+            changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
+        }
+        changes.sort_by(|a, b| b.0.total_cmp(&a.0));
+        println!("{c} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
+        for (rel, what) in changes.iter().take(5) {
+            println!("  {:.3}% {what}", 100.0 * rel);
+        }
+        assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {corner}: only {} figures sampled", figs.len());
+        assert!(misses.is_empty(), "{c} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
+        let (rel, what) = &changes[0];
+        lines.push(format!("skaff_{c} {corner} {tag}: {} sampled figures, converged; largest change {:.3}% ({what})", figs.len(), 100.0 * rel));
+    }
+    lines
 }
 
 /// The figures of `ch` at the sample's points, by Liberty path, with each search figure's grid
@@ -767,44 +866,34 @@ fn sampled(spec: &Spec, ch: &characterization::Characterization) -> Vec<(String,
         .collect()
 }
 
+/// The committed Liberty's figures are converged: a sample of every cell at both tt corners,
+/// run with every step halved and with every settling window doubled, each figure within 0.5%
+/// (a time: or 0.5 ps; a constraint or pulse width: or two steps of its search's grid) of the
+/// committed one. The characterizer is deterministic, so the verdict is a function of its
+/// inputs (convergence_inputs): on every landing CI holds the committed record of the last run
+/// (tests/cases/liberty/convergence.txt) to the inputs now and simulates nothing; the release
+/// check runs the samples again and its record must equal the committed one byte for byte.
 #[test]
 fn committed_figures_are_converged() {
-    let Some(kit) = kit() else { return };
-    let spec = spec();
-    // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
-    // keeps few busy, and one after another they were the Liberty step's longest path.
-    let accuracies = [("step x0.5", characterization::Accuracy { step: 0.5, settle: 1.0 }), ("settling x2", characterization::Accuracy { step: 1.0, settle: 2.0 })];
-    let runs: Vec<(&str, &str, &str, characterization::Accuracy)> = convergence_runs()
-        .into_iter()
-        .filter(|(c, corner)| committed_corners(c).iter().any(|x| x == corner))
-        .flat_map(|(c, corner)| accuracies.iter().map(move |(tag, acc)| (c, corner, *tag, *acc)))
-        .collect();
-    let workers = (characterization::default_workers() / 4).max(1);
-    let chars: Vec<_> = std::thread::scope(|s| {
-        let handles: Vec<_> = runs.iter().map(|(c, corner, tag, acc)| s.spawn(|| sampled_run(&spec, &kit, c, corner, &committed(c, corner), convergence_sample(c), *acc, workers, &format!("converged/{}", tag.replace(' ', "_"))))).collect();
-        handles.into_iter().map(|h| h.join().unwrap()).collect()
-    });
-    for ((c, corner, tag, _), ch) in runs.iter().zip(&chars) {
-        println!("{tag}: {}", ch.cost_line());
-        let committed_figs: BTreeMap<String, f64> = liberty::figures(&committed(c, corner)).into_iter().collect();
-        let figs = sampled(&spec, ch);
-        let mut misses = Vec::new();
-        let mut changes: Vec<(f64, String)> = Vec::new();
-        for (path, v, h) in &figs {
-            let v0 = committed_figs[path];
-            if !converged(v0, *v, is_time(path), *h) {
-                misses.push(format!("{path}: committed {v0}, {tag} {v}"));
-            }
-            changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
-        }
-        changes.sort_by(|a, b| b.0.total_cmp(&a.0));
-        println!("{c} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
-        for (rel, what) in changes.iter().take(5) {
-            println!("  {:.3}% {what}", 100.0 * rel);
-        }
-        assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {corner}: only {} figures sampled", figs.len());
-        assert!(misses.is_empty(), "{c} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
+    let runs = convergence_runs();
+    let inputs = convergence_inputs(&runs);
+    let committed_record = std::fs::read_to_string(repo_root().join(CONVERGENCE_RECORD)).unwrap_or_else(|e| panic!("{CONVERGENCE_RECORD}: {e}"));
+    let misses = convergence_record_misses(&committed_record, &inputs, &runs);
+    if common::release_check() {
+        let Some(kit) = kit() else { return };
+        let fresh = format!(
+            "# The convergence check of the committed Liberty (tests/liberty.rs, committed_figures_are_converged):\n\
+             # each line a cell, corner and accuracy of the check's sample.\ninputs {inputs}\n{}\n",
+            convergence_results(&spec(), &kit, &runs).join("\n")
+        );
+        let out = repo_root().join("build/tests/liberty/convergence.txt");
+        std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+        std::fs::write(&out, &fresh).unwrap();
+        assert!(fresh == committed_record, "{}: the convergence run differs from {CONVERGENCE_RECORD}; commit it as that file once it is judged:\n{fresh}", out.display());
+    } else {
+        println!("{}", committed_record.trim_end());
     }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
     // Planted, just past the gate: 0.6% off fails, 0.4% passes; a constraint a little more than
     // two grid steps off fails, a little less passes; a time near zero 0.4 ps off passes, 0.6 ps
     // fails; an energy or a capacitance near zero has no such floor (0.6% fails).
@@ -813,6 +902,42 @@ fn committed_figures_are_converged() {
     assert!(converged(0.01, 0.0104, true, None) && !converged(0.01, 0.0106, true, None));
     assert!(!converged(0.01, 0.01006, false, None) && converged(0.01, 0.01004, false, None));
     assert!(is_time("x/timing(CLK,setup_rising,)/rise_constraint(constraint_4x4)/values[3]") && !is_time("x/internal_power(CLK,,)/rise_power(power_7x7)/values[6]") && !is_time("x/pin(D)/capacitance[0]"));
+}
+
+/// The record's judgement: the committed record passes; a record without its inputs line, with
+/// a garbled or another digest (a sampled corner's Liberty changed by one byte), without a
+/// run's line, with a line doubled or with a line of no run fails, naming what.
+#[test]
+fn a_convergence_record_of_other_inputs_fails() {
+    let runs = convergence_runs();
+    let inputs = convergence_inputs(&runs);
+    let record = std::fs::read_to_string(repo_root().join(CONVERGENCE_RECORD)).unwrap();
+    assert!(convergence_record_misses(&record, &inputs, &runs).is_empty(), "{:?}", convergence_record_misses(&record, &inputs, &runs));
+    let line = record.lines().find(|l| l.starts_with("inputs ")).unwrap().to_string();
+    let first_run = record.lines().find(|l| l.starts_with("skaff_")).unwrap().to_string();
+    // A deliberate test bug each: the record damaged.
+    let cases = [
+        ("no inputs line", record.replacen(&format!("{line}\n"), "", 1), "no inputs line"),
+        ("garbled digest", record.replacen(&line, &format!("{line}x"), 1), "not a 16-digit digest"),
+        ("no run line", record.replacen(&format!("{first_run}\n"), "", 1), "no line of skaff_dfr_1 tt_0p30V_25C step x0.5"),
+        ("a run line doubled", record.replacen(&first_run, &format!("{first_run}\n{first_run}"), 1), "2 lines of skaff_dfr_1"),
+        ("a line of no run", format!("{record}skaff_dfr_1 tt_0p31V_25C step x0.5: 1 sampled figures, converged; largest change 0.000% (x)\n"), "a line that is no run"),
+    ];
+    for (name, text, reason) in cases {
+        let m = convergence_record_misses(&text, &inputs, &runs);
+        assert!(m.len() == 1 && m[0].contains(reason), "{name}: {m:?}");
+    }
+    // A deliberate test bug: one sampled corner's committed Liberty one byte longer.
+    let path = committed_path(DFRS, HIGH);
+    let mut parts: Vec<(String, Vec<u8>)> = runs.iter().map(|(c, corner)| (committed_path(c, corner).display().to_string(), std::fs::read(committed_path(c, corner)).unwrap())).collect();
+    parts.iter_mut().find(|(p, _)| *p == path.display().to_string()).unwrap().1.push(b' ');
+    parts.push(("convergence code".to_string(), convergence_code().into_bytes()));
+    let other = skaff::provenance::digest_parts(&parts);
+    assert_ne!(other, inputs);
+    let m = convergence_record_misses(&record, &other, &runs);
+    assert!(m.len() == 1 && m[0].contains("the inputs changed since the convergence run"), "{m:?}");
+    // The code of the check is an input: a changed criterion changes the digest.
+    assert!(convergence_code().contains("fn converged(") && convergence_code().contains("CONVERGENCE_ACCURACIES"));
 }
 
 // ---------------------------------------------------------------------------------------

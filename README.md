@@ -88,9 +88,9 @@ command that regenerates it. `make release-check` regenerates every file.
 |---|---|
 | unit tests; spec, sizing and CLI checks | |
 | every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function) | |
-| the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
+| the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell, in every profile it is built for, regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
 | the routed block skaff_shift16: ORFS; STA at tt, ss and ff 1.2 V with a plant past and inside each limit, one corner failing alone; DRC with a planted marker; LVS with four cut pins; the 0.3 V extracted shift with the scan input of a flop cut; the SKAFF column of reports/block.md against this run (block) | the block's shift with a flop's D, an enable flop's DE and a preset flop's SET_B cut; the same block with the kit's flops through every step, the kit column of reports/block.md against its run (block, `SKAFF_BLOCK_FLOP=kit`) |
-| for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the convergence check (step x0.5, then settling x2, each within 0.5%) on a fixed sample of every entry type and definition on the cell that brings it: dfr_1 at both tt corners, dfre_1 (DE) and dfrs_1 (preset, SET_B) at tt 0.3 V; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check of every cell at both tt corners; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
+| for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the record of the convergence check (tests/cases/liberty/convergence.txt: step x0.5, then settling x2, every figure of a sample of every cell at both tt corners within 0.5%) held to its inputs, the sampled corners' committed Liberty and the check's code (the characterizer is deterministic: the same inputs give the same verdict); the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check run anew, its record equal to the committed one byte for byte; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
 | the Monte Carlo gate: 200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs (mc) | the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
 | the kit circuits of the reports' columns against their function statements in Icarus; reports/sizing.md's clk-to-Q of every cell in both profiles at both supplies against a bench of its own (tests/cases/speedup/clkq.sp), each within 3%, its plants failing (report) | reports/sizing.md measured anew, every figure within the Liberty gate, every Monte Carlo run measured (report) |
 
