@@ -87,7 +87,7 @@ command that regenerates it. `make release-check` regenerates every file.
 | on every landing (.ci/run, `make test`) | only in `make release-check` (before a release is cut) |
 |---|---|
 | unit tests; spec, sizing and CLI checks | |
-| every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function) | |
+| every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function); every cell with every device at 1x, 2x and 3x its strip's room through kit DRC and LVS, against its fixed list of the cases that fail today (fold_stress) | |
 | the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell, in every profile it is built for, regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
 | the routed block skaff_shift16: ORFS; STA at tt, ss and ff 1.2 V with a plant past and inside each limit, one corner failing alone; DRC with a planted marker; LVS with four cut pins; the 0.3 V extracted shift with the scan input of a flop cut; the SKAFF column of reports/block.md against this run (block) | the block's shift with a flop's D, an enable flop's DE and a preset flop's SET_B cut; the same block with the kit's flops through every step, the kit column of reports/block.md against its run (block, `SKAFF_BLOCK_FLOP=kit`) |
 | for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the record of the convergence check (tests/cases/liberty/convergence.txt: step x0.5, then settling x2, every figure of a sample of every cell at both tt corners within 0.5%) held to its inputs, the sampled corners' committed Liberty and the check's code (the characterizer is deterministic: the same inputs give the same verdict); the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check run anew, its record equal to the committed one byte for byte; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
