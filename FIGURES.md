@@ -38,6 +38,14 @@ run alone at 9a83dac, not yet within a whole `make release-check`: `SKAFF_RELEAS
 SKAFF_BLOCK_FLOP=skaff cargo test --release -p skaff --test block` (all four cut plants and the
 report column) green in 11.7 minutes on 2 cores, 1,281 CPU-s, and the same with
 `SKAFF_BLOCK_FLOP=kit` green in 8.3 minutes on 2 other cores, 876 CPU-s, the two at once. CI on
+a fresh clone of 482713d (the nominal cells through the extracted function, the fold stress test,
+the speedup's independent bench; not yet the nominal Liberty gates nor the convergence record), on
+2 cores while another CI and a helper's tests loaded the other six: green in 64.3 minutes, 7,102
+CPU-s; Liberty 2,769 and Monte Carlo 2,433 CPU-s against 2,334 and 1,911 on a quieter machine
+(the load costs every step 20-27% more CPU-s); function 3.0 minutes (344 CPU-s), fold stress 0.9
+(96), the report step 2.2 (144). The convergence check alone took 920 CPU-s of the Liberty
+step; it is now held by its record (tests/cases/liberty/convergence.txt) and run anew in the
+release check (2,220 CPU-s for every cell at both tt corners). CI on
 a fresh clone of c37f532 with an empty HOME, eight cell-profiles (the four cells in sensor-0v3 and
 nominal) through the cell sign-off: green in 52.2 minutes on 2 cores (`taskset -c 0,1`), 5,797
 CPU-s: cell_signoff 6.5 minutes (522 CPU-s; 2.6 and 213 with four), function 1.7, provenance
