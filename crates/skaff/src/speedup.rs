@@ -10,6 +10,7 @@
 //! - Monte Carlo at spec [mc] (0.3 V tt with mismatch, its runs and seed): failed captures, lost
 //!   states, failed resets, clk-to-Q mean and sigma (reported; the gate is tests/mc.rs's, on the
 //!   sensor-0v3 cells only).
+//!
 //! reports/sizing.md holds the table of each cell and a summary of every cell's worst edge, with
 //! the range Keane et al. report as context; a cell whose sensor-0v3 worst edge at 0.3 V is not
 //! shorter than its nominal twin's is a row of FIGURES.md.
@@ -330,10 +331,8 @@ pub fn report(spec: &Spec, all: &[Speedup]) -> Result<Text> {
     let mut head = String::from("| cell |");
     let mut rule = String::from("|---|");
     for (_, v) in supplies {
-        let (u, _) = time_unit(*v);
         head.push_str(&format!(" {reference}, {v} V | {method}, {v} V | {method} over {reference}, {v} V |"));
         rule.push_str("---|---|---|");
-        let _ = u;
     }
     head.push_str(&format!(" area {reference} / {method} |\n"));
     rule.push_str("---|\n");
@@ -420,11 +419,10 @@ pub fn not_met(spec: &Spec, all: &[Speedup]) -> Result<Vec<Text>> {
     Ok(rows)
 }
 
-/// Why a cell's method worst edge is not shorter than its reference's (FIGURES.md's row).
-fn reason(cell: &str) -> &'static str {
-    match cell {
-        _ => "not yet analysed: the two cells' edges have not been compared stage by stage",
-    }
+/// Why a cell's method worst edge is not shorter than its reference's (FIGURES.md's row): no
+/// cell has such a row today (reports/sizing.md), so none has been traced stage by stage.
+fn reason(_cell: &str) -> &'static str {
+    "not yet traced: the two cells' edges have not been compared stage by stage"
 }
 
 /// The folder a speedup run measures in.
