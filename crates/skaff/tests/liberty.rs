@@ -773,13 +773,20 @@ fn convergence_code() -> String {
 /// settings it was made from, which tests/provenance.rs holds to the inputs now), and
 /// convergence_code.
 fn convergence_inputs(runs: &[(&str, &str)]) -> String {
+    skaff::provenance::digest_parts(&convergence_parts(runs))
+}
+
+/// The parts of convergence_inputs, each named by its path relative to the repository's top
+/// folder (the digest must not depend on where the repository is checked out).
+fn convergence_parts(runs: &[(&str, &str)]) -> Vec<(String, Vec<u8>)> {
     let mut parts = Vec::new();
     for (c, corner) in runs {
         let path = committed_path(c, corner);
-        parts.push((path.display().to_string(), std::fs::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))));
+        let rel = path.strip_prefix(repo_root()).unwrap_or(&path).display().to_string();
+        parts.push((rel, std::fs::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))));
     }
     parts.push(("convergence code".to_string(), convergence_code().into_bytes()));
-    skaff::provenance::digest_parts(&parts)
+    parts
 }
 
 /// What is wrong with a committed record against the inputs now (`inputs`): no or a garbled
@@ -928,10 +935,9 @@ fn a_convergence_record_of_other_inputs_fails() {
         assert!(m.len() == 1 && m[0].contains(reason), "{name}: {m:?}");
     }
     // A deliberate test bug: one sampled corner's committed Liberty one byte longer.
-    let path = committed_path(DFRS, HIGH);
-    let mut parts: Vec<(String, Vec<u8>)> = runs.iter().map(|(c, corner)| (committed_path(c, corner).display().to_string(), std::fs::read(committed_path(c, corner)).unwrap())).collect();
-    parts.iter_mut().find(|(p, _)| *p == path.display().to_string()).unwrap().1.push(b' ');
-    parts.push(("convergence code".to_string(), convergence_code().into_bytes()));
+    let planted = committed_path(DFRS, HIGH).strip_prefix(repo_root()).unwrap().display().to_string();
+    let mut parts = convergence_parts(&runs);
+    parts.iter_mut().find(|(p, _)| *p == planted).unwrap().1.push(b' ');
     let other = skaff::provenance::digest_parts(&parts);
     assert_ne!(other, inputs);
     let m = convergence_record_misses(&record, &other, &runs);

@@ -45,7 +45,14 @@ CPU-s; Liberty 2,769 and Monte Carlo 2,433 CPU-s against 2,334 and 1,911 on a qu
 (the load costs every step 20-27% more CPU-s); function 3.0 minutes (344 CPU-s), fold stress 0.9
 (96), the report step 2.2 (144). The convergence check alone took 920 CPU-s of the Liberty
 step; it is now held by its record (tests/cases/liberty/convergence.txt) and run anew in the
-release check (2,220 CPU-s for every cell at both tt corners). CI on
+release check (2,220 CPU-s for every cell at both tt corners). CI on a fresh clone of d4930b2
+(everything above with the nominal Liberty gates and the record), on 2 cores with the machine
+otherwise nearly idle: red after 43.8 minutes, at the Liberty step: the record's digest named
+each Liberty file by its absolute path, which differs in a fresh clone (mended: paths relative
+to the repository). Its steps to there took 2,629 s wall and 4,739 CPU-s (cell_signoff 7.2
+minutes, fold stress 1.1, function 3.5, the block 6.8, Liberty 23.0 with 2,754 CPU-s); with the
+Monte Carlo gate (16-21 minutes) and the report step (2.3) CI on 2 cores takes some 62-67
+minutes: past the 60 of the gate. CI on
 a fresh clone of c37f532 with an empty HOME, eight cell-profiles (the four cells in sensor-0v3 and
 nominal) through the cell sign-off: green in 52.2 minutes on 2 cores (`taskset -c 0,1`), 5,797
 CPU-s: cell_signoff 6.5 minutes (522 CPU-s; 2.6 and 213 with four), function 1.7, provenance
