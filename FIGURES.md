@@ -70,6 +70,7 @@ clone of 524a63d, before skaff_shift16, empty HOME): green in 19.5 minutes, 5,61
 |---|---|---|---|---|
 | a fresh 0.3 V corner (skaff_dfr_1, tt_0p30V_25C, every search from scratch) | `skaff characterize dfr_1 --corner tt_0p30V_25C --fresh` | at most 100 CPU-s (issue 8; 557 before it) | 457 CPU-s, 101 s wall on 8 workers (4.6x the target), byte for byte the committed file: 8 ngspice processes (1400 before issue 8), 47 circuits read, 942 transients (108 searches in 698 runs), 1.64 M Newton iterations, 718 k time points | Converging the figures (150 time points a delay, events of five delays, a step of a twentieth of the unloaded delay) doubled the time points a run, and PSP evaluation of the extracted netlist costs about 0.5 ms a point. What is left is the 49 delay points' 200 event runs and the searches' 698: fewer points need fewer runs a figure (every load of a slew in one transient, several instances a circuit), not a faster step. |
 | a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 255 CPU-s, 58 s wall on 8 workers (4.2x the target), byte for byte the committed file: 60 circuits read, 472 transients (108 searches in 228 runs), 725 k Newton iterations, 315 k time points; on one worker 232 CPU-s (skaff_dfre_1 419, skaff_dfrs_1 459, skaff_sdfr_1 563; a 1.2 V corner 1.5-1.9x its 0.3 V one) | Each search takes two runs (its committed bracket), and a pin capacitance one ramp, but the delay points and the leakage walk (one transient and one DC point with a flop in each state) have no bracket to check and run in full. |
+| CI time today: eight cell-profiles, the nominal gates, the speedup bench, the fold stress test | `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME | within 60 minutes on 2 cores (the brief, issue 17) | d4930b2 on 2 cores: the steps up to the Liberty step 43.8 minutes (it went red there on the record's path; mended in 7a37cad), the Monte Carlo gate 16-21 and the report step 2.3 more (measured in the run of 482713d): some 62-67 minutes | Since c37f532 (52.2 minutes) CI gained the nominal cells' function (1.5 minutes), their Liberty sample, benches and OpenSTA (about 6), the fold stress test (1.1) and the speedup's own bench (2.3), and lost the convergence samples (about 7.5, now held by their record). What would close it: cell_signoff keeps 1.3 of its 2 cores busy (7.2 minutes for 565 CPU-s); the nominal regeneration samples (490 CPU-s) and the leakage walk in every sample (half of each) are the largest parts left. |
 | CI time of the core library (about 18 flops x 2 profiles, the block) | projected from the per-cell counts of CI on 2 cores (a fresh clone of b99e904, `taskset -c 0,1 bash .ci/run`, 48.8 minutes, 5,534 CPU-s) | within 60 minutes on 8 and on 2 cores | per cell and profile: sign-off 65 CPU-s (cell_signoff 522 for eight cell-profiles, c37f532), extracted function 74, provenance 4, the two tt regeneration samples 194 (skaff_dfr_1 87, skaff_sdfr_1 327); per sensor-0v3 cell the Monte Carlo gate 464 (200 runs; 1,894 for four); fixed: build and unit tests 230, the block 674 (skaff_shift16, 53c7cad; two 0.3 V shifts of 205 CPU-s each), the hand benches, the convergence samples and the checks that simulate nothing 1,805. For 36 cell-profiles (18 sensor-0v3 cells in the gate) and half again as many entry types and definitions: about 24,500 CPU-s, some 200 minutes on 2 cores and 50 on 8 if every step kept 8 busy | The Monte Carlo gate (35%: 200 runs a cell at 0.3 V, about 1.2 ms a time point, 2,000 points a run) and the per-cell tt regeneration samples (30%; the leakage walk, one serial transient through every reachable state, is half of each) grow with the cells. What would close it: the walk reached by DC points instead of a transient (about half of every sample), several Monte Carlo draws of one cell in one deck, and CI re-simulating per landing only the cells whose inputs changed (the digests already say which). |
 | the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1`; `make release-check` (tests/report.rs) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); the release check's report step of a86c3fb, which runs the four spreads with the reports, took 5,059 CPU-s in all | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). CI no longer runs them: it checks the committed spreads by the reports' provenance lines, and the release check measures them anew. |
 
