@@ -94,5 +94,4 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x: a run inside its strip folds only next to a rail (MN_TG3 between n5 and n3), a fold copies a signal net that the floorplan gives no wiring (n1, n2, n3, n5, m; that refusal names the net, not the device), and a loose second finger of MN_NA1 is not joined. 3x: a fold draws two fingers at most. The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
-| Keane speedup | issue 17 item 3: each release cell's sensor-0v3 twin against its nominal twin after extraction on one bench (clk-to-Q rise, fall and worst edge, setup and hold of D, energy per clock, leakage, at 0.3 V tt and 1.2 V tt, with area) in reports/<cell>.md, and reports/sizing.md's summary beside the paper's 4.4-33.1%: the nominal cells are drawn and characterized, but no report measures them yet | 17 |
-| MC nominal beside sensor-0v3 | the spec's [mc] compare_profiles (issue 17 item 4: 200 runs at 0.3 V tt of each nominal cell beside its sensor-0v3 twin, failed captures, lost state, clk-to-Q mean and sigma); only sensor-0v3 is run | 17 |
+| speedup table in reports/<cell>.md | issue 17 item 3 asks the per-cell speedup in reports/<cell>.md: it is measured and printed once, in reports/sizing.md's section of each cell (`skaff report --speedup`), and reports/<cell>.md only points to that section | 17 |
