@@ -88,7 +88,20 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | scan attributes of sdfr_1 | skaff_sdfr_1's Liberty writes nextstate_type data for SI and SE where the kit writes scan_in and scan_enable, and has no test_cell group (a DFT tool cannot see it as a scan flop) | 9 |
 | SET_B pin capacitance bench | the pin capacitance of skaff_dfrs_1's SET_B is judged only by the Liberty tests' generic checks and the convergence sample, not by a hand-written bench of its own (dfr_1's pins have one) | 9 |
 | sdfr_1 beside sg13g2_sdfrbp_1 | spec [cells.sdfr_1] kit_peer names sg13g2_sdfrbp_1 after sg13g2_sdfbbp_1; reports/sdfr_1.md has the first and the like-for-like sg13g2_sdfrbpq_1, not sg13g2_sdfrbp_1 (the report takes the first kit_peer only) | 9 |
-| core cells | about 14 more flops: drive 2, QN output, negative edge, scan with enable, scan with set/reset | none |
+| dfr_2 | spec [cells.dfr_2], release 2: drive 2 of dfr_1 (D, CLK, RESET_B, Q), beside sg13g2_dfrbp_2; no circuit, layout or views yet | 27 |
+| dfre_2 | spec [cells.dfre_2], release 2: drive 2 of dfre_1 (D, DE, CLK, RESET_B, Q), beside sg13g2_dfrbp_2; no circuit, layout or views yet | 27 |
+| dfrs_2 | spec [cells.dfrs_2], release 2: drive 2 of dfrs_1 (D, CLK, SET_B, RESET_B, Q), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 27 |
+| sdfr_2 | spec [cells.sdfr_2], release 2: drive 2 of sdfr_1 (D, SI, SE, CLK, RESET_B, Q), beside sg13g2_sdfrbp_2; no circuit, layout or views yet | 27 |
+| dfrb_1 | spec [cells.dfrb_1], release 2: Q and Q_N outputs (D, CLK, RESET_B, Q, Q_N), beside sg13g2_dfrbp_1; no circuit, layout or views yet | 28 |
+| dfrb_2 | spec [cells.dfrb_2], release 2: Q and Q_N outputs at drive 2, beside sg13g2_dfrbp_2; no circuit, layout or views yet | 28 |
+| sdfrb_1 | spec [cells.sdfrb_1], release 2: scan with Q and Q_N (D, SI, SE, CLK, RESET_B, Q, Q_N), beside sg13g2_sdfrbp_1; no circuit, layout or views yet | 28 |
+| dfrsb_1 | spec [cells.dfrsb_1], release 2: set and reset with Q and Q_N (D, CLK, SET_B, RESET_B, Q, Q_N), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 28 |
+| dfnr_1 | spec [cells.dfnr_1], release 2: negative edge (D, CLK_N, RESET_B, Q); the kit has no negative-edge flop, its report starts from sg13g2_dfrbp_1; no circuit, layout or views yet | 29 |
+| dfnrb_1 | spec [cells.dfnrb_1], release 2: negative edge with Q and Q_N (D, CLK_N, RESET_B, Q, Q_N), report from sg13g2_dfrbp_1; no circuit, layout or views yet | 29 |
+| sdfre_1 | spec [cells.sdfre_1], release 2: scan with enable (D, DE, SI, SE, CLK, RESET_B, Q), beside sg13g2_sdfrbp_1; no circuit, layout or views yet | 29 |
+| sdfre_2 | spec [cells.sdfre_2], release 2: scan with enable at drive 2, beside sg13g2_sdfrbp_2; no circuit, layout or views yet | 29 |
+| sdfrs_1 | spec [cells.sdfrs_1], release 2: scan with set and reset (D, SI, SE, CLK, SET_B, RESET_B, Q), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 29 |
+| sdfrsb_1 | spec [cells.sdfrsb_1], release 2: scan with set and reset, Q and Q_N (D, SI, SE, CLK, SET_B, RESET_B, Q, Q_N), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 29 |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal gates | the nominal cells pass every sign-off gate of tests/cell_signoff.rs, the extracted function at tt_1p20V_25C and the spec's slow corner (ss_1p08V_m40C) with an inner-node cut of each failing (tests/function.rs), a regeneration sample of every cell at tt_1p20V_25C, OpenSTA on every corner and the hand benches of every entry type of dfr_1 at tt_1p20V_25C (tests/liberty.rs); not yet hand benches of the entry types the other cells bring (DE, SE and SI, SET_B) on their nominal netlists, nor any nominal hand bench at ss_1p08V_125C or ff_1p32V_m40C, nor the convergence check (step x0.5, settling x2) or the sample from scratch on a nominal cell. The nominal dfr_1 holds inner nodes that float after a clock or reset edge (one at 0.63 V against 1.16 V at the operating point, 300 ns on): its clock-pin internal power and hold on D at (0,3), defined from the settled state, are benched from settled starts (tests/cases/liberty/*_settled_1p20.sp); from the transient lead-in the CLK rise internal power is 9% below the Liberty's and the hold on D falling 29 ps above it | 17 |
 | fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x: a run inside its strip folds only next to a rail (MN_TG3 between n5 and n3), a fold copies a signal net that the floorplan gives no wiring (n1, n2, n3, n5, m; that refusal names the net, not the device), and a loose second finger of MN_NA1 is not joined. 3x: a fold draws two fingers at most. The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
