@@ -50,19 +50,6 @@ pub fn unit_nmos_um(cell: &str) -> Result<f64> {
     }
 }
 
-/// The layout sources a cell is drawn from (repository paths): its own, and those whose
-/// floorplan it shares (dfrs_1 draws dfr_1's master front and clock swap; sdfr_1 is drawn on
-/// dfre_1's floorplan).
-pub fn layout_sources(cell: &str) -> Result<Vec<String>> {
-    let shared: &[&str] = match cell {
-        "dfr_1" | "dfre_1" => &[],
-        "dfrs_1" => &["dfr_1"],
-        "sdfr_1" => &["dfre_1"],
-        _ => return Err(Error::Input(format!("unknown cell '{cell}' (known: {})", CELLS.join(", ")))),
-    };
-    Ok(std::iter::once(cell).chain(shared.iter().copied()).map(|c| format!("cells/{c}/layout.rs")).collect())
-}
-
 /// The cell's width in sites, as its layout source draws it (area = sites x site width x height).
 pub fn width_sites(cell: &str) -> Result<i64> {
     match cell {

@@ -2,10 +2,12 @@
 //! a report with its rows of FIGURES.md) records the digests of everything it was made from and
 //! a digest of its own figures, in one comment line that the writer adds:
 //!
-//! `provenance cdl=… code=… models=… netlist=… settings=… spec=… [views=…] figures=…`
+//! `provenance cdl=… code=… lef=… models=… netlist=… settings=… spec=… [views=…] figures=…`
 //!
 //! - netlist: the cell's extracted netlist in canonical form (netlist_source::extracted);
 //! - cdl: the cell's committed CDL (the sizing model's view);
+//! - lef: the cell's committed LEF, whose SIZE is the drawn width (the area of the Liberty and
+//!   the reports; tests/cell_signoff.rs holds the LEF to the drawn GDS);
 //! - code: the source files of the code that wrote it (CODE_* below, read from the tree);
 //! - models: the kit files ngspice and the benches read (MOS model libraries, OSDI models,
 //!   .spiceinit; for a report also the kit cells' GDS, netlists, LEF and Verilog);
@@ -31,18 +33,17 @@ use std::path::{Path, PathBuf};
 pub const WORD: &str = "provenance";
 
 /// The code that writes a Liberty corner: the characterizer, its ngspice session, the benches
-/// and the Liberty writer, the function statement and what it means (ff.rs), and what draws the
-/// cell (its area: the strips and folds of layout/, and every layout source the cell is drawn
-/// from, `{layout}`: crate::cells::layout_sources). `{cell}` is the cell's folder. A folder
-/// counts every .rs under it.
+/// and the Liberty writer, the function statement and what it means (ff.rs). `{cell}` is the
+/// cell's folder. A folder counts every .rs under it. What draws the cell is not code of the
+/// view: the drawing reaches a figure only through the extracted netlist (`netlist`) and the
+/// drawn width, the area (`lef`: the committed LEF's SIZE, which tests/cell_signoff.rs holds
+/// to the drawn GDS), and both are inputs of their own.
 const CODE_LIBERTY: &[&str] = &[
     "crates/skaff/src/characterization/",
     "crates/skaff/src/spice/",
     "crates/skaff/src/views/liberty.rs",
     "crates/skaff/src/ff.rs",
-    "crates/skaff/src/layout/",
     "cells/{cell}/function.rs",
-    "{layout}",
 ];
 
 /// The Verilog model: the Liberty's code (it takes its delays from the home corner's
@@ -142,15 +143,7 @@ impl Subject {
         };
         let mut files = Vec::new();
         for p in sets.concat() {
-            if p == "{layout}" {
-                for cell in self.cell.split_whitespace() {
-                    for f in crate::cells::layout_sources(cell)? {
-                        if !files.contains(&f) {
-                            files.push(f);
-                        }
-                    }
-                }
-            } else if p.contains("{cell}") {
+            if p.contains("{cell}") {
                 for cell in self.cell.split_whitespace() {
                     files.push(p.replace("{cell}", cell));
                 }
@@ -233,7 +226,7 @@ fn code_files(root: &Path, entry: &str) -> Result<Vec<PathBuf>> {
 }
 
 /// Digest of the source files of `entries` (relative paths and contents).
-fn code_digest(root: &Path, entries: &[String]) -> Result<String> {
+pub fn code_digest(root: &Path, entries: &[String]) -> Result<String> {
     let mut parts = Vec::new();
     for entry in entries {
         for f in code_files(root, entry)? {
@@ -277,13 +270,32 @@ pub fn model_files(kit: &Kit, view: &View) -> Result<Vec<PathBuf>> {
     Ok(files)
 }
 
-fn models_digest(kit: &Kit, view: &View) -> Result<String> {
+pub fn models_digest(kit: &Kit, view: &View) -> Result<String> {
     let mut parts = Vec::new();
     for f in model_files(kit, view)? {
         let rel = f.strip_prefix(&kit.dir).unwrap_or(&f).to_string_lossy().to_string();
         parts.push((rel, read_bytes(&f).map_err(|e| Error::NoKit(e.to_string()))?));
     }
     Ok(digest_parts(&parts))
+}
+
+/// The digest of the spec entries named by `keys` (each a path of table keys, as
+/// ["cells", "dfr_1"]), as TOML text in the order given; a missing entry is an error.
+pub fn spec_entries_digest(root: &Path, keys: &[Vec<String>]) -> Result<String> {
+    let path = root.join("spec/skaff.toml");
+    let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
+    let value: toml::Table = text.parse().map_err(|e| Error::Input(format!("provenance: {}: malformed: {e}", path.display())))?;
+    let mut doc = String::new();
+    for k in keys {
+        let mut v = toml::Value::Table(value.clone());
+        for part in k {
+            v = v.get(part).cloned().ok_or_else(|| Error::Input(format!("provenance: {}: no entry {}", path.display(), k.join("."))))?;
+        }
+        let mut t = toml::Table::new();
+        t.insert(k.join("."), v);
+        doc.push_str(&toml::to_string(&t).map_err(|e| Error::Input(format!("provenance: spec entry {}: {e}", k.join("."))))?);
+    }
+    Ok(digest(doc.as_bytes()))
 }
 
 /// The spec entries a file depends on, as TOML text in key order: the kit, the library, the
@@ -410,6 +422,7 @@ pub fn inputs(src: &Sources, subject: &Subject) -> Result<BTreeMap<String, Strin
     d.insert("netlist".to_string(), digest(src.netlist.as_bytes()));
     let cdl = src.root.join("cells").join(&subject.cell).join(&subject.profile).join(format!("{}.cdl", src.spec.cell_name(&subject.cell)));
     d.insert("cdl".into(), digest(&read_bytes(&cdl)?));
+    d.insert("lef".into(), digest(&read_bytes(&cdl.with_extension("lef"))?));
     d.insert("code".into(), code_digest(src.root, &subject.code()?)?);
     let kind = u8::from(subject.view == View::Report);
     let memo = src.models_memo.and_then(|m| m.borrow().get(&kind).cloned());
@@ -452,13 +465,14 @@ fn report_views_digest(src: &Sources, subject: &Subject) -> Result<String> {
 pub fn speedup_inputs(root: &Path, spec: &Spec, kit: &Kit, subject: &Subject, netlists: &BTreeMap<(String, String), String>) -> Result<BTreeMap<String, String>> {
     let (reference, method) = crate::speedup::profiles(spec)?;
     let cells: Vec<String> = subject.cell.split_whitespace().map(String::from).collect();
-    let (mut nets, mut cdls, mut views) = (Vec::new(), Vec::new(), Vec::new());
+    let (mut nets, mut cdls, mut lefs, mut views) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     for cell in &cells {
         for profile in [&reference, &method] {
             let netlist = netlists.get(&(cell.clone(), profile.clone())).ok_or_else(|| Error::Input(format!("provenance: no extracted netlist of {cell} ({profile})")))?;
             nets.push((format!("{cell} {profile}"), netlist.as_bytes().to_vec()));
             let cdl = root.join("cells").join(cell).join(profile).join(format!("{}.cdl", spec.cell_name(cell)));
             cdls.push((format!("{cell} {profile}"), read_bytes(&cdl)?));
+            lefs.push((format!("{cell} {profile}"), read_bytes(&cdl.with_extension("lef"))?));
             let v = Subject::verilog(cell, profile);
             let path = root.join(v.rel_path(spec));
             let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
@@ -469,6 +483,7 @@ pub fn speedup_inputs(root: &Path, spec: &Spec, kit: &Kit, subject: &Subject, ne
     let mut d = BTreeMap::new();
     d.insert("netlist".to_string(), digest_parts(&nets));
     d.insert("cdl".into(), digest_parts(&cdls));
+    d.insert("lef".into(), digest_parts(&lefs));
     d.insert("code".into(), code_digest(root, &subject.code()?)?);
     d.insert("models".into(), models_digest(kit, &View::Report)?);
     let mut spec_parts = Vec::new();

@@ -229,17 +229,13 @@ fn a_changed_cdl_width_fails_every_view_of_that_cell_alone() {
 fn a_changed_line_of_the_characterizer_fails_every_view() {
     let Some((spec, kit)) = spec_kit() else { return };
     let all = committed_files(&spec);
-    // The characterizer is code of every view; the Verilog writer of the Verilog models alone;
-    // the strips and folds (layout/) of every view; dfre_1's layout source of the views of the
-    // two cells drawn from it, dfre_1 and sdfr_1, in every profile.
+    // The characterizer is code of every view; the Verilog writer of the Verilog models alone.
+    // What draws a cell is no view's code: the drawing reaches a view through the extracted
+    // netlist and the LEF (a_changed_lef_size_fails_every_view_of_that_cell_alone).
     type Plant = (&'static str, &'static str, fn(&str) -> bool);
-    let plants: [Plant; 4] = [
+    let plants: [Plant; 2] = [
         ("characterizer line", "crates/skaff/src/characterization/search.rs", |_| true),
         ("Verilog writer line", "crates/skaff/src/views/verilog.rs", |f| f.ends_with(".v")),
-        ("strip drawing line", "crates/skaff/src/layout/canvas.rs", |_| true),
-        ("dfre_1 layout source line", "cells/dfre_1/layout.rs", |f| {
-            ["cells/dfre_1/", "cells/sdfr_1/", "reports/dfre_1.md", "reports/sdfr_1.md", SIZING_REPORT].iter().any(|p| f.starts_with(p))
-        }),
     ];
     for (name, rel, touched) in plants {
         // A deliberate test bug: one line of the source changed.
@@ -251,6 +247,35 @@ fn a_changed_line_of_the_characterizer_fails_every_view() {
         assert_caught(name, &c, &all, touched, "input code changed");
         assert!(!block_missed(name, &c, ""), "{name}: the block does not read this code");
     }
+    // A layout source is no view's code: a changed line of the strips and folds leaves every
+    // view standing (its effect, if any, shows in the netlist or the LEF).
+    let root = copy_tree("strip_drawing_line");
+    let rel = "crates/skaff/src/layout/canvas.rs";
+    let text = std::fs::read_to_string(root.join(rel)).unwrap();
+    let line = text.lines().find(|l| l.contains("fn ")).unwrap().to_string();
+    patch(&root, rel, &line, &format!("{line} "));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert!(c.misses.is_empty(), "a layout source line is not an input of any view: {:?}", c.misses);
+}
+
+/// The LEF's SIZE is the drawn width, the area each Liberty and report states: a LEF one site
+/// wider fails that cell's views in that profile, its report, the sizing report and the block
+/// (which places the cell by its LEF), and nothing else.
+#[test]
+fn a_changed_lef_size_fails_every_view_of_that_cell_alone() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let root = copy_tree("lef_size");
+    let lef = format!("cells/{CELL}/{DEFAULT_PROFILE}/skaff_{CELL}.lef");
+    let text = std::fs::read_to_string(root.join(&lef)).unwrap();
+    // The macro's SIZE, the last (the first is the site's).
+    let line = text.lines().filter(|l| l.trim_start().starts_with("SIZE ")).last().unwrap_or_else(|| panic!("{lef}: no SIZE line")).to_string();
+    let w: f64 = line.split_whitespace().nth(1).and_then(|x| x.parse().ok()).unwrap_or_else(|| panic!("{lef}: SIZE line '{line}'"));
+    // A deliberate test bug: the cell one site (0.48 um) wider in its LEF.
+    patch(&root, &lef, &line, &line.replacen(&format!("{}", line.split_whitespace().nth(1).unwrap()), &format!("{:.3}", w + 0.48), 1));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("LEF one site wider", &c, &all, |f| f.starts_with(&format!("cells/{CELL}/{DEFAULT_PROFILE}/")) || f == format!("reports/{CELL}.md") || f == SIZING_REPORT, "input lef changed");
+    assert!(block_missed("LEF one site wider", &c, "the block's inputs changed"), "a flop's LEF is an input of the block");
 }
 
 #[test]

@@ -288,12 +288,23 @@ pub fn inputs_digest(root: &Path, spec: &crate::spec::Spec, kit: &crate::kit::Ki
     let mut parts = vec![("spec [block]".to_string(), block.into_bytes())];
     let read = |f: &Path| std::fs::read(f).map_err(|e| Error::Input(format!("block report: {}: {e}", f.display())));
     for f in input_files(root, spec)? {
-        parts.push((f.strip_prefix(root).unwrap_or(&f).to_string_lossy().to_string(), read(&f)?));
+        parts.push((f.strip_prefix(root).unwrap_or(&f).to_string_lossy().to_string(), liberty_figures(&f, read(&f)?)));
     }
     for f in kit_files(kit)? {
         parts.push((f.file_name().unwrap_or_default().to_string_lossy().to_string(), read(&f)?));
     }
     Ok(crate::provenance::digest_parts(&parts))
+}
+
+/// A Liberty file's figures: its text without its provenance line, which names what the figures
+/// were made from (tests/provenance.rs holds it) and moves no figure of the block. Other files
+/// whole.
+fn liberty_figures(path: &Path, bytes: Vec<u8>) -> Vec<u8> {
+    if path.extension().is_none_or(|x| x != "lib") {
+        return bytes;
+    }
+    let text = String::from_utf8_lossy(&bytes);
+    text.split_inclusive('\n').filter(|l| !l.starts_with("/* provenance ")).collect::<String>().into_bytes()
 }
 
 const MARK: &str = "<!-- provenance block inputs=";

@@ -43,4 +43,4 @@ inside).
 | 0.3 V shift: pattern bits seen at so | 16 | 16 |
 | 0.3 V shift: wrong output samples | 0 | 0 |
 
-<!-- provenance block inputs=61525e66a7dabbfc figures=44dc7b3efa53127a -->
+<!-- provenance block inputs=c36de4be150f2e44 figures=44dc7b3efa53127a -->
