@@ -11,7 +11,7 @@ STEP_TIME = TIMEFORMAT="== step $(1): %R s wall, %U s user + %S s system CPU"
 LEDGER  := build/cost/ngspice.tsv
 STEP_NGSPICE = awk -F'\t' -v step=$(1) '{p+=$$1; t+=$$2; n+=$$3} END {printf "== step %s: ngspice %d processes, %d transients, %d time points\n", step, p, t, n}' $(LEDGER) 2>/dev/null || echo "== step $(1): ngspice 0 processes, 0 transients, 0 time points"
 
-.PHONY: all build gds views test release-check block clean
+.PHONY: all build gds views records test release-check block clean
 
 all: views
 
@@ -23,6 +23,13 @@ gds: build
 
 views: gds
 	for c in $(CELLS); do $(SKAFF) views $$c --profile $(PROFILE) || exit 1; done
+
+# The Monte Carlo gate's record of one cell (crates/skaff/src/mc/record.rs): every run of spec
+# [mc] simulated, tests/cases/mc/gate/skaff_<cell>__<profile>.txt written whole. CI checks the
+# record and simulates its first runs again; release-check simulates them all.
+records: build
+	@test -n "$(CELL)" || { echo "make records: name the cell, as CELL=dfr_1 PROFILE=sensor-0v3"; exit 1; }
+	$(SKAFF) mc $(CELL) --profile $(PROFILE) --record
 
 # CI's order: the unit tests of every crate and of the binaries, then the central cell's
 # sign-off, the provenance of every committed view (its digests against the inputs now), the
@@ -40,11 +47,12 @@ test:
 	  if [ $$t = liberty ]; then echo "== characterization cost of the corners the liberty step ran"; cat build/tests/liberty/cost.txt; fi; done
 
 # Everything CI does not repeat on every landing: every corner of every cell regenerated in
-# full (byte for byte the committed file), every hand bench at every corner, the reports
+# full (byte for byte the committed file), every hand bench at every corner, every run of the
+# Monte Carlo gate records (byte for byte the committed records), the reports
 # measured anew with their kit columns and setup and hold spreads, the block's cut plants and the
 # block built with the kit's flops (the kit column of reports/block.md). It must pass before a
 # release is cut; FIGURES.md's cost table names its last green run.
-RELEASE_TESTS = liberty report
+RELEASE_TESTS = liberty mc report
 
 release-check: build
 	for t in $(RELEASE_TESTS); do rm -f $(LEDGER); $(call STEP_TIME,release $$t); time SKAFF_RELEASE_CHECK=1 cargo test -p skaff --test $$t -- --test-threads=4 || exit 1; \

@@ -187,6 +187,11 @@ struct McArgs {
     /// committed view (for a cell whose view is not committed yet).
     #[arg(long, conflicts_with = "peer")]
     function_model: bool,
+    /// Run the gate of CI (spec [mc] runs and seed on the gate stimulus, the cell drawn now,
+    /// its committed Verilog view) and write its record, tests/cases/mc/gate/<cell>__<profile>.txt
+    /// (`make records CELL=… PROFILE=…`).
+    #[arg(long, conflicts_with_all = ["peer", "gds", "function_model", "runs", "seed", "no_setup_hold"])]
+    record: bool,
 }
 
 #[derive(Args)]
@@ -375,6 +380,25 @@ fn cmd_characterize(args: &CharacterizeArgs) -> Result<()> {
 }
 
 /// `skaff mc`: Monte Carlo of the extracted cell (or of its kit peer with --peer) under mismatch.
+/// `skaff mc <cell> --record`: the gate's runs, its record written whole (or not at all), and
+/// the gate's verdict as the exit status.
+#[allow(clippy::too_many_arguments)]
+fn write_mc_record(spec: &Spec, kit: &skaff::kit::Kit, cell: &str, profile: &str, ex: &skaff::signoff::extract::Extracted, f: &skaff::ff::Function, model: &skaff::signoff::function::VerilogModel, opts: &skaff::mc::McOptions, dir: &std::path::Path) -> Result<()> {
+    use skaff::mc::{self, record};
+    let root = skaff::spec::repo_root();
+    let netlist = std::fs::read_to_string(&ex.spice).map_err(|e| Error::Input(format!("{}: {e}", ex.spice.display())))?;
+    let inputs = record::inputs(&root, spec, kit, cell, profile, &netlist)?;
+    let o = mc::McOptions { runs: spec.mc.runs as usize, seed: spec.mc.seed, stimulus: mc::McStimulus::Gate, ..opts.clone() };
+    let result = mc::run(kit, ex, f, model, &mc::corner(spec, spec.mc.vdd), &o, dir)?;
+    let path = root.join(record::rel_path(spec, cell, profile));
+    skaff::views::write_atomic(&path, &record::write(spec, cell, profile, &result, &inputs))?;
+    println!("{}
+  record: {}", result.summary(), path.display());
+    result.gate(spec.mc.failures_allowed)?;
+    println!("  gate: {} failures, {} allowed: pass", result.failures(), spec.mc.failures_allowed);
+    Ok(())
+}
+
 fn cmd_mc(args: &McArgs) -> Result<()> {
     use skaff::signoff::{extract, function::VerilogModel};
     use skaff::{kit::Kit, mc, spec};
@@ -382,6 +406,10 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
     let cell = args.cell.as_str();
     spec.cell(cell)?;
     let (profile, vdd) = profile_and_vdd(&spec, args.profile.as_deref(), args.vdd)?;
+    let gate_profile = mc::record::gate_profile(&spec)?;
+    if args.record && profile != gate_profile {
+        return Err(Error::Input(format!("--record: the gate holds the cells of {gate_profile} (spec [mc] vdd), not {profile}")));
+    }
     let peer = match &args.peer {
         Some(name) => {
             let columns = skaff::report::kit::comparisons(&spec, cell)?;
@@ -429,6 +457,9 @@ fn cmd_mc(args: &McArgs) -> Result<()> {
         }
     };
     let corner = mc::corner(&spec, vdd);
+    if args.record {
+        return write_mc_record(&spec, &kit, cell, &profile, &extracted, &function, &model, &opts, &dir.join("record"));
+    }
     let result = match mc::run(&kit, &extracted, &function, &model, &corner, &opts, &dir.join("runs")) {
         Err(Error::NoKitMismatch(s)) if std::env::var("CI").as_deref() != Ok("true") => {
             println!("nokit-mismatch: {s}");

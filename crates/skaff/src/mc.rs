@@ -16,6 +16,8 @@
 //! thread each; a run's deck does not depend on the worker, so neither do the results. Each
 //! run leaves its deck and its ngspice output (.out) in its worker's folder.
 
+pub mod record;
+
 use crate::characterization::netlist_source::CellNetlist;
 use crate::characterization::search::{Check, Search};
 use crate::characterization::{self, Draws, Roles};

@@ -14,11 +14,12 @@ mod common;
 use skaff::error::Error;
 use skaff::ff::Function;
 use skaff::kit::Kit;
-use skaff::mc::{self, McOptions, McResult, McStimulus, PlantedShortPeriod, SpreadOptions, Stats};
+use skaff::mc::{self, record, McOptions, McResult, McStimulus, PlantedShortPeriod, SpreadOptions, Stats};
 use skaff::signoff::extract::{self, Extracted};
 use skaff::signoff::function::VerilogModel;
 use skaff::spec::{repo_root, Spec};
 use skaff::spice;
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::sync::{Mutex, OnceLock};
 
@@ -235,7 +236,7 @@ fn skaff_mc_command() {
     for want in ["mc skaff_dfr_1", "clk-to-Q rise: mean", "clk-to-Q fall: mean", "failed captures 0, lost states 0", "gate: 0 failures, 0 allowed: pass"] {
         assert!(text.contains(want), "missing '{want}'");
     }
-    for (args, want) in [(vec!["mc", "dfr_1", "--vdd", "0.3", "--setup-hold-runs", "49"], "needs at least 50 runs"), (vec!["mc", "dfr_9", "--vdd", "0.3"], "unknown cell 'dfr_9'"), (vec!["mc", "dfr_1", "--vdd", "0.5"], "--vdd 0.5: no profile"), (vec!["mc", "dfr_1", "--vdd", "0.3", "--peer", "sg13g2_inv_1"], "not a kit column")] {
+    for (args, want) in [(vec!["mc", "dfr_1", "--vdd", "0.3", "--setup-hold-runs", "49"], "needs at least 50 runs"), (vec!["mc", "dfr_9", "--vdd", "0.3"], "unknown cell 'dfr_9'"), (vec!["mc", "dfr_1", "--vdd", "0.5"], "--vdd 0.5: no profile"), (vec!["mc", "dfr_1", "--vdd", "0.3", "--peer", "sg13g2_inv_1"], "not a kit column"), (vec!["mc", "dfr_1", "--profile", "nominal", "--record"], "--record: the gate holds the cells of sensor-0v3 (spec [mc] vdd), not nominal"), (vec!["mc", "dfr_1", "--record", "--runs", "3"], "cannot be used with")] {
         let out = std::process::Command::new(skaff).args(&args).output().unwrap();
         let err = String::from_utf8_lossy(&out.stderr);
         assert!(!out.status.success() && err.contains(want), "{args:?}: {err}");
@@ -271,32 +272,189 @@ fn run_cells(spec: &Spec, kit: &Kit, cells: &[Dut], opts: &McOptions, dir: &str)
     mc::run_cells(kit, &cells, &mc::corner(spec, spec.mc.vdd), opts, &build(dir))
 }
 
-/// The Monte Carlo gate of CI: every cell at the spec's [mc] corner, runs and seed, on the
-/// gate stimulus (Stimulus::mc_gate: only the events of the verdict), all cells' runs on one
-/// queue of workers, one ngspice a worker. Every run measured (clk-to-Q rise and fall), and
-/// no more failing runs than spec.mc.failures_allowed. Prints what it cost.
+/// The runs of the Monte Carlo gate that this landing simulates: every cell's first
+/// record::RESIMULATED runs in CI, all spec [mc] runs in the release check, at the spec's [mc]
+/// corner and seed on the gate stimulus (Stimulus::mc_gate: only the events of the verdict),
+/// all cells' runs on one queue of workers, one ngspice a worker. Simulated once for the tests
+/// below; prints what it cost.
+fn gate_runs(spec: &Spec, kit: &Kit) -> Option<&'static (Vec<Dut>, Vec<McResult>)> {
+    static RUNS: OnceLock<Option<(Vec<Dut>, Vec<McResult>)>> = OnceLock::new();
+    RUNS.get_or_init(|| {
+        let cells = every_cell(spec, kit);
+        let runs = if release_check() { spec.mc.runs as usize } else { record::RESIMULATED };
+        let start = std::time::Instant::now();
+        let results = or_skip_all(run_cells(spec, kit, &cells, &gate_opts(spec, runs), "gate"))?;
+        let wall = start.elapsed().as_secs_f64();
+        let mut total = skaff::spice::Counts::default();
+        for r in &results {
+            let c = r.counts.expect("a gate run counts its sessions");
+            println!("{}", r.summary());
+            println!("  gate cost: {:.1} CPU-s ({:.2} a run), {} transients, {} time points", c.cpu_s, c.cpu_s / r.runs.len() as f64, c.transients, c.time_points);
+            total.add(&c);
+            assert_eq!(r.runs.len(), runs);
+            assert_eq!(c.transients, r.runs.len(), "{}: one transient a run", r.cell);
+        }
+        println!("gate runs of {} cells x {runs}: {:.1} CPU-s, {} transients, {} time points, {wall:.1} s wall on {} workers", results.len(), total.cpu_s, total.transients, total.time_points, results[0].workers);
+        Some((cells, results))
+    })
+    .as_ref()
+}
+
+fn release_check() -> bool {
+    std::env::var("SKAFF_RELEASE_CHECK").is_ok_and(|v| v == "1")
+}
+
+/// Every cell's simulated netlist, by cell name (the text the runs read).
+fn gate_netlists(cells: &[Dut]) -> BTreeMap<String, String> {
+    cells.iter().map(|(ex, _, _)| (ex.cell.clone(), std::fs::read_to_string(&ex.spice).unwrap())).collect()
+}
+
+/// Judges every cell's gate record under `records_root` (the repository or a planted copy)
+/// against the inputs now (`netlists`: each cell's simulated netlist) and the runs simulated
+/// now: every miss, each naming its record.
+fn judge_records(spec: &Spec, kit: &Kit, records_root: &std::path::Path, netlists: &BTreeMap<String, String>, results: &[McResult]) -> Vec<String> {
+    let profile = record::gate_profile(spec).unwrap();
+    let mut misses = Vec::new();
+    for (cell, result) in skaff::cells::CELLS.iter().zip(results) {
+        assert_eq!(result.cell, spec.cell_name(cell));
+        let rel = record::rel_path(spec, cell, &profile);
+        let what = rel.display().to_string();
+        let text = match std::fs::read_to_string(records_root.join(&rel)) {
+            Ok(t) => t,
+            Err(e) => {
+                misses.push(format!("{what}: cannot be read ({e}); run `{}`", record::command(cell, &profile)));
+                continue;
+            }
+        };
+        let rec = match record::parse(&text, &what) {
+            Ok(r) => r,
+            Err(e) => {
+                misses.push(format!("{what}: unreadable ({e}); run `{}`", record::command(cell, &profile)));
+                continue;
+            }
+        };
+        let inputs = record::inputs(&repo_root(), spec, kit, cell, &profile, &netlists[&result.cell]).unwrap();
+        misses.extend(record::check(spec, cell, &profile, &rec, &inputs, &what));
+        misses.extend(record::compare_runs(&rec, &result.runs, &what));
+        if result.runs.len() == spec.mc.runs as usize {
+            // The release check: every run again, the record byte for byte.
+            let written = record::write(spec, cell, &profile, result, &inputs);
+            if written != text {
+                let again = build("gate/records").join(rel.file_name().unwrap());
+                std::fs::create_dir_all(again.parent().unwrap()).unwrap();
+                std::fs::write(&again, &written).unwrap();
+                misses.push(format!("{what}: every run simulated again gives {} instead (diff them)", again.display()));
+            }
+        }
+    }
+    misses
+}
+
+/// The Monte Carlo gate of CI (spec [mc]: 200 runs at 0.3 V tt, zero failing, every
+/// sensor-0v3 cell), held by each cell's record (skaff::mc::record): its digests against the
+/// inputs now, its verdict recomputed from its runs and judged against the spec, its first runs
+/// simulated again and every run in the release check.
 #[test]
-fn monte_carlo_gate_of_every_cell() {
+fn monte_carlo_gate_records_hold_and_their_runs_come_out_as_written() {
     let Some((spec, kit)) = kit() else { return };
     let _turn = HEAVY.lock();
-    let cells = every_cell(&spec, &kit);
-    let start = std::time::Instant::now();
-    let Some(results) = or_skip_all(run_cells(&spec, &kit, &cells, &gate_opts(&spec, spec.mc.runs as usize), "gate")) else { return };
-    let wall = start.elapsed().as_secs_f64();
-    let mut total = skaff::spice::Counts::default();
-    for r in &results {
-        let c = r.counts.expect("a gate run counts its sessions");
-        println!("{}", r.summary());
-        println!("  gate cost: {:.1} CPU-s ({:.2} a run), {} transients, {} time points", c.cpu_s, c.cpu_s / r.runs.len() as f64, c.transients, c.time_points);
-        total.add(&c);
-        assert_eq!(r.runs.len(), spec.mc.runs as usize);
-        assert_eq!(c.transients, r.runs.len(), "{}: one transient a run", r.cell);
+    let Some((cells, results)) = gate_runs(&spec, &kit) else { return };
+    for r in results {
         for run in &r.runs {
             assert!(run.tcq_rise_ns.is_some() && run.tcq_fall_ns.is_some(), "{} run {} (seed {}) not measured: {:?}", r.cell, run.index, run.seed, run.first_mismatch);
         }
-        r.gate(spec.mc.failures_allowed).unwrap();
     }
-    println!("gate of {} cells x {} runs: {:.1} CPU-s, {} transients, {} time points, {wall:.1} s wall on {} workers", results.len(), spec.mc.runs, total.cpu_s, total.transients, total.time_points, results[0].workers);
+    let misses = judge_records(&spec, &kit, &repo_root(), &gate_netlists(cells), results);
+    assert!(misses.is_empty(), "the Monte Carlo gate's records:\n{}", misses.join("\n"));
+    println!("{} records hold; runs 0-{} of each simulated again, as written", results.len(), results[0].runs.len() - 1);
+}
+
+/// A copy of the committed records in build/mc-tests/plants/<name>, for a plant to edit.
+fn records_copy(name: &str) -> PathBuf {
+    let root = build("plants").join(name);
+    let _ = std::fs::remove_dir_all(&root);
+    let dir = root.join(record::DIR);
+    std::fs::create_dir_all(&dir).unwrap();
+    for e in std::fs::read_dir(repo_root().join(record::DIR)).unwrap() {
+        let p = e.unwrap().path();
+        std::fs::copy(&p, dir.join(p.file_name().unwrap())).unwrap();
+    }
+    root
+}
+
+/// In the copy at `root`, `cell`'s record with `edit` applied to its text.
+fn plant_record(spec: &Spec, root: &std::path::Path, cell: &str, edit: impl Fn(&str) -> String) {
+    let p = root.join(record::rel_path(spec, cell, &record::gate_profile(spec).unwrap()));
+    let text = std::fs::read_to_string(&p).unwrap();
+    let edited = edit(&text);
+    assert_ne!(edited, text, "{cell}: the plant changed nothing");
+    std::fs::write(&p, edited).unwrap();
+}
+
+/// The misses of a plant: at least one, every one naming `cell`'s record and `reason`.
+fn assert_only(spec: &Spec, name: &str, misses: &[String], cell: &str, reason: &str) {
+    let rel = record::rel_path(spec, cell, &record::gate_profile(spec).unwrap()).display().to_string();
+    assert!(!misses.is_empty(), "{name}: no miss");
+    for m in misses {
+        assert!(m.starts_with(&rel) && m.contains(reason), "{name}: a miss for another record or reason than {rel}, '{reason}': {m}");
+    }
+    println!("{name}: {} miss(es), each of {rel} for '{reason}'", misses.len());
+}
+
+/// Each way a record can be wrong, planted on one cell while the others stay as committed:
+/// one run failing (the gate fails for that cell alone), a verdict that does not follow from
+/// the runs, a run outcome edited (the digests as they are now), an input changed (a device of
+/// the netlist 5 nm wider), the record removed, a line garbled.
+#[test]
+fn each_planted_record_fault_fails_its_cell_alone() {
+    let Some((spec, kit)) = kit() else { return };
+    let _turn = HEAVY.lock();
+    let Some((cells, results)) = gate_runs(&spec, &kit) else { return };
+    let netlists = gate_netlists(cells);
+    let judge = |root: &std::path::Path, n: &BTreeMap<String, String>| judge_records(&spec, &kit, root, n, results);
+    let beyond = record::RESIMULATED + 40;
+    // A deliberate test bug: sdfr_1's run past the re-simulated ones failing, its verdict as the
+    // runs give it (fail).
+    let root = records_copy("one_failing");
+    plant_record(&spec, &root, "sdfr_1", |t| {
+        let line = t.lines().find(|l| l.starts_with(&format!("run {beyond} "))).unwrap();
+        let v = t.lines().last().unwrap();
+        t.replace(line, &line.replace(", pass", ", failed capture (planted)")).replace(v, &v.replace("failed captures 0", "failed captures 1").replace("; 0 failing", "; 1 failing").replace(": pass", ": fail"))
+    });
+    assert_only(&spec, "one failing run", &judge(&root, &netlists), "sdfr_1", &format!("the gate fails: 1 failing runs of 200, spec [mc] allows 0: run {beyond}"));
+    // A deliberate test bug: dfre_1's verdict says a run failed that its runs do not show.
+    let root = records_copy("verdict");
+    plant_record(&spec, &root, "dfre_1", |t| t.replace("failed captures 0", "failed captures 1").replace("; 0 failing", "; 1 failing").replace(": pass", ": fail"));
+    assert_only(&spec, "verdict edited", &judge(&root, &netlists), "dfre_1", "the verdict does not follow from the runs");
+    // A deliberate test bug: dfr_1's run 3 with its rise one digit off.
+    let root = records_copy("outcome");
+    plant_record(&spec, &root, "dfr_1", |t| {
+        let line = t.lines().find(|l| l.starts_with("run 3 ")).unwrap();
+        let rise = line.split("rise ").nth(1).unwrap().split(' ').next().unwrap();
+        let d = rise.chars().next().unwrap();
+        let other = if d == '9' { '8' } else { char::from(d as u8 + 1) };
+        t.replace(line, &line.replacen(&format!("rise {rise}"), &format!("rise {}", rise.replacen(d, &other.to_string(), 1)), 1))
+    });
+    assert_only(&spec, "run 3 edited", &judge(&root, &netlists), "dfr_1", "run 3 simulated now gives");
+    // A deliberate test bug: one device of dfrs_1's netlist 5 nm wider.
+    let mut wider = netlists.clone();
+    let name = spec.cell_name("dfrs_1");
+    let text = wider[&name].clone();
+    let line = text.lines().find(|l| l.starts_with('X') && l.contains(" w=")).unwrap().to_string();
+    let w = line.split_whitespace().find_map(|t| t.strip_prefix("w=")).unwrap().to_string();
+    let um: f64 = w.trim_end_matches('u').parse().unwrap();
+    wider.insert(name, text.replacen(&line, &line.replace(&format!("w={w}"), &format!("w={}u", um + 0.005)), 1));
+    assert_only(&spec, "netlist changed", &judge(&repo_root(), &wider), "dfrs_1", "input netlist changed since the record was written; run `make records CELL=dfrs_1 PROFILE=sensor-0v3`");
+    // A deliberate test bug: sdfr_1's record removed; then dfr_1's with a run line cut short.
+    let root = records_copy("removed");
+    std::fs::remove_file(root.join(record::rel_path(&spec, "sdfr_1", "sensor-0v3"))).unwrap();
+    assert_only(&spec, "record removed", &judge(&root, &netlists), "sdfr_1", "cannot be read");
+    let root = records_copy("garbled");
+    plant_record(&spec, &root, "dfr_1", |t| {
+        let line = t.lines().find(|l| l.starts_with("run 120 ")).unwrap();
+        t.replace(line, &line[..line.len() / 2])
+    });
+    assert_only(&spec, "run line cut short", &judge(&root, &netlists), "dfr_1", "line 124: not a run line");
 }
 
 /// Every cell's gate with one run planted with a clock period too short to capture among

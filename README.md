@@ -31,7 +31,7 @@ naming themselves.
 | views | `skaff views dfr_1 [--profile P] [--only layout, timing, untimed or verilog] [--workers N] [--fresh] [-o DIR]` (CDL, LEF, Liberty at every corner of the profile, Verilog; untimed: CDL, LEF and a Verilog model without delays, before characterization; verilog: the timed model alone, from the home corner, for a cell characterized corner by corner) | crates/skaff/src/views/, cells/dfr_1/<profile>/ |
 | characterization | `skaff characterize dfr_1 --corner tt_0p30V_25C [--profile P] [--workers N] [--fresh] [--schematic] [--step-scale X] [--settle-scale X]` (the Liberty on stdout, its cost on stderr) | crates/skaff/src/characterization/, crates/skaff/src/spice/session.rs |
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
-| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model]` (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
+| Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model] [--record]` (--record: the gate's runs written as the cell's record, `make records`) (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [more cells] [--not-met or --write] [--workers N] [--function-model]`: reports/dfr_1.md on stdout (with --write: written, with its provenance line, and the cell's rows put into FIGURES.md), every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
 | sizing speedup | `skaff report --speedup dfr_1 [more cells] [--write] [--workers N]`: reports/sizing.md, each cell sized by both profiles of spec [mc] compare_profiles (nominal's strong-inversion sizing, sensor-0v3's subthreshold stack sizing), drawn, extracted and put on one bench: clk-to-Q rise, fall and worst edge, setup and hold of the captured input, energy per clock and leakage at 0.3 V and 1.2 V tt, area, and a 200-run Monte Carlo of both at 0.3 V; a summary of every cell's worst edge beside the paper's range (with --write: every cell built in both profiles, with its provenance line, and a row in FIGURES.md for a cell whose sensor-0v3 worst edge at 0.3 V is not the shorter) | crates/skaff/src/speedup.rs, tests/cases/speedup/ |
 | block | `make block`: skaff_shift16, the spec's 16-bit scan shift register with enable and asynchronous reset, of the four release cells and kit glue (block/src/skaff_shift16.v, block/cells.mk), through ORFS, STA at the three 1.2 V corners, DRC, LVS, and a 0.3 V extracted shift of the spec's pattern through the scan chain; its steps are `skaff block check-spec`, `cdl`, `spef` (a corner's RC), `check-sta` (tt, ss, ff at 1.2 V), `under-stripe`, `shift`, `figures`, and `report --write` (reports/block.md, beside the same block with the kit's sg13g2_sdfrbpq_1, `make -C block all FLOP=kit`); one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
@@ -93,7 +93,7 @@ command that regenerates it. `make release-check` regenerates every file.
 | the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell, in every profile it is built for, regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
 | the routed block skaff_shift16: ORFS; STA at tt, ss and ff 1.2 V with a plant past and inside each limit, one corner failing alone; DRC with a planted marker; LVS with four cut pins; the 0.3 V extracted shift with the scan input of a flop cut; the SKAFF column of reports/block.md against this run (block) | the block's shift with a flop's D, an enable flop's DE and a preset flop's SET_B cut; the same block with the kit's flops through every step, the kit column of reports/block.md against its run (block, `SKAFF_BLOCK_FLOP=kit`) |
 | for every cell a regeneration sample at tt_0p30V_25C and tt_1p20V_25C (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances) within the Liberty gate; the record of the convergence check (tests/cases/liberty/convergence.txt: step x0.5, then settling x2, every figure of a sample of every cell at both tt corners within 0.5%) held to its inputs, the sampled corners' committed Liberty and the check's code (the characterizer is deterministic: the same inputs give the same verdict); the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every ss and ff corner; the convergence check run anew, its record equal to the committed one byte for byte; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures (liberty) |
-| the Monte Carlo gate: 200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs (mc) | the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
+| the Monte Carlo gate (200 runs at 0.3 V tt of every sensor-0v3 cell, zero failures, on a stimulus with only the events the verdict needs) held by each cell's record, tests/cases/mc/gate/ (crates/skaff/src/mc/record.rs, written by `make records CELL=dfr_1 PROFILE=sensor-0v3`): its digests of every input (extracted netlist, CDL, Verilog view, the code that runs and judges it, the kit's models, ngspice's and Icarus's versions, the spec entries, seed and run count) against the inputs now, its verdict recomputed from its 200 runs, and runs 0-9 of every cell simulated again, each as written; a plant of each fault on one cell fails that cell alone (mc) | every run of every gate record simulated again: each record byte for byte (mc); the reports measured anew (every figure within the Liberty gate, kit columns, the Monte Carlo means and sigmas against numpy, setup and hold spreads; report) |
 | the kit circuits of the reports' columns against their function statements in Icarus; reports/sizing.md's clk-to-Q of every cell in both profiles at both supplies against a bench of its own (tests/cases/speedup/clkq.sp), each within 3%, its plants failing (report) | reports/sizing.md measured anew, every figure within the Liberty gate, every Monte Carlo run measured (report) |
 
 Why: the committed figures are covered on every landing by their digests, and what a digest
