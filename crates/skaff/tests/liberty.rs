@@ -1704,7 +1704,7 @@ struct ConstraintCase {
 /// clk-to-Q moves the bench 2.4 margins; at (2,0) it lies within 0.15 margins.
 /// sdfr_1's D (dfr_1's entry type through the scan mux) at LOW only: setup rise (0,2) 2.2,
 /// setup fall (3,1) 2.9, hold rise (0,2) 1.6, hold fall (0,3) 3.0.
-fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
+fn constraint_cases(profile: &str, corner: &str) -> Vec<ConstraintCase> {
     use Judged::*;
     const TT: &[(usize, usize)] = &[(0, 3), (1, 1)];
     // (cell, deck stem, pin, timing type, table, judged, points at LOW, at HIGH, at SLOW and FAST)
@@ -1749,7 +1749,9 @@ fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     let mut cases = Vec::new();
     for (cell, stem, pin, ty, table, judged, low, high, slow_fast) in entries {
         let tied: &[&str] = if cell == SDFR && pin == "D" { &["SI", "SE"] } else { &[] };
+        let nominal = NOMINAL_POINTS.iter().find(|(c, st, _)| *c == cell && *st == stem).map(|(_, _, at)| std::slice::from_ref(at));
         let points = match corner {
+            HIGH if profile == NOMINAL && nominal.is_some() => nominal.unwrap(),
             LOW => low,
             HIGH => high,
             _ => slow_fast,
@@ -1763,6 +1765,12 @@ fn constraint_cases(corner: &str) -> Vec<ConstraintCase> {
     }
     cases
 }
+
+/// The nominal cells' points at tt 1.2 V where sensor-0v3's lie within the margins of a plant
+/// on the nominal table (sdfr_1's SE setup fall at (3,0) is 2.7 ps, within the x2 plant's
+/// margins; its SE hold at (0,3) lies within those of the rise/fall swap): the nearest point
+/// where every plant is told apart.
+const NOMINAL_POINTS: &[(&str, &str, (usize, usize))] = &[(SDFR, "se_setup_fall", (3, 1)), (SDFR, "se_hold_rise", (2, 3)), (SDFR, "se_hold_fall", (2, 3))];
 
 /// The one point of a constraint entry that CI's scope benches at tt: a point off the diagonal
 /// where every plant (x2, x0.5, rise/fall or recovery/removal swapped, the table transposed)
@@ -1946,7 +1954,7 @@ fn constraint_benches_in(kit: &Kit, profile: &str, cells: &[&str], corners: &[&'
     let states: BTreeMap<&str, String> = if settled { corners.iter().map(|&c| (c, settled_states(kit, profile, &deck("constraint_states", c), &format!("constraint_states_{c}"), 40))).collect() } else { BTreeMap::new() };
     let mut jobs = Vec::new();
     for &corner in corners {
-        for case in constraint_cases(corner).into_iter().filter(|c| cells.contains(&c.cell) && committed_corners_in(profile, c.cell).iter().any(|x| x == corner)) {
+        for case in constraint_cases(profile, corner).into_iter().filter(|c| cells.contains(&c.cell) && committed_corners_in(profile, c.cell).iter().any(|x| x == corner)) {
             let lib = committed_in(profile, case.cell, corner);
             let tcq = value(timing(&lib, "Q", "CLK", "rising_edge"), "cell_rise", 0, 0);
             let (i, j) = case.at;
@@ -2421,6 +2429,55 @@ fn nominal_constraints_match_independent_benches() {
     let miss = constraint_benches_in(&kit, NOMINAL, &[DFR], &NOMINAL_BENCH_CORNERS);
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
+
+/// The entry types dfre_1 and sdfr_1 add, on their nominal netlists: setup and hold on DE, SE
+/// and SI (rise and fall) and sdfr_1's D through the scan mux, by the `_1p20` twins of
+/// setup_and_hold_on_de_match_independent_benches and
+/// setup_and_hold_on_se_and_si_match_independent_benches, with their plants.
+/// The committed figures these benches disagree with today stand as listed misses
+/// (NOMINAL_DE_SE_SI_MISSES): each must still fail for its listed reason, and every other case
+/// and plant must pass.
+#[test]
+fn nominal_setup_and_hold_on_de_se_and_si_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    let miss = constraint_benches_in(&kit, NOMINAL, &[DFRE, SDFR], &NOMINAL_BENCH_CORNERS);
+    let mut unlisted = Vec::new();
+    for m in &miss {
+        match NOMINAL_DE_SE_SI_MISSES.iter().find(|(case, _)| m.starts_with(case)) {
+            Some((_, reason)) if m.contains(reason) => println!("listed miss: {m}"),
+            _ => unlisted.push(m.clone()),
+        }
+    }
+    for (case, _) in NOMINAL_DE_SE_SI_MISSES {
+        assert!(miss.iter().any(|m| m.starts_with(case)), "{case}: listed as a miss, and it passes now (take it off the list and off FIGURES.md)");
+    }
+    assert!(unlisted.is_empty(), "{}", unlisted.join("\n"));
+}
+
+/// The entry types dfrs_1 adds, on its nominal netlist at tt 1.2 V: the preset arc, recovery
+/// and removal of SET_B, its minimum pulse width and the leakage with SET_B and RESET_B both
+/// asserted, by the `_1p20` twins of the sensor-0v3 benches, with their plants.
+#[test]
+fn nominal_set_b_entries_match_independent_benches() {
+    let Some(kit) = kit() else { return };
+    preset_arc_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    set_leakage_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    let mut miss = constraint_benches_in(&kit, NOMINAL, &[DFRS], &NOMINAL_BENCH_CORNERS);
+    miss.extend(set_mpw_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS));
+    assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+/// The nominal entries whose hand bench disagrees with the committed Liberty today (FIGURES.md,
+/// "nominal gates"): the case, and the words its miss must hold. DE setup fall: at L - margin
+/// Q dips to 1.15 V and holds, so the bench's own setup lies below the Liberty's by more than
+/// the margin; DE hold fall and SI hold fall: the bench fails at L + margin as at L - margin.
+/// dfr_1's nominal benches met the same on floating inner nodes (constraint_from_settled_states)
+/// and pass from settled starts; these decks have no settled-start twins yet.
+const NOMINAL_DE_SE_SI_MISSES: &[(&str, &str)] = &[
+    ("dfre_1 tt_1p20V_25C (nominal) DE setup_rising fall_constraint(3,1) committed", "at L-m 1.150653 V (must fall)"),
+    ("dfre_1 tt_1p20V_25C (nominal) DE hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)"),
+    ("sdfr_1 tt_1p20V_25C (nominal) SI hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)"),
+];
 
 /// Minimum pulse widths (CLK high, CLK low, RESET_B low) of the nominal dfr_1 at slew index 0
 /// (and 1 in the release check): within 10% of mpw_1p20.sp, 15% off failing, 5% off passing.
@@ -3158,12 +3215,12 @@ struct PresetBench {
     sb_rise_quiet: bool,
 }
 
-fn preset_bench(kit: &Kit, corner: &str, (i, j): (usize, usize)) -> PresetBench {
+fn preset_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize)) -> PresetBench {
     let axes = spec().corner_axes(corner).unwrap();
     let vdd = spec().corner(corner).unwrap().vdd;
     let p = [("sb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
     let deck = deck("preset", corner);
-    let o = run_case(kit, DFRS, &deck, &format!("preset_{corner}_{i}{j}"), &p);
+    let o = run_case_in(kit, profile, DFRS, &[], &deck, &format!("preset_{corner}_{i}{j}"), &p);
     // The states the stimulus sets up: Q cleared before the first preset, set after it, 0
     // again after CLK captured D = 0 before the second.
     for (name, high) in [("q_cleared", false), ("q_before_sb_rise", true), ("q_captured_0", false)] {
@@ -3214,17 +3271,22 @@ fn preset_misses(lib: &Group, corner: &str, benches: &[PresetBench]) -> Vec<Stri
 #[test]
 fn preset_arc_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let bench = bench_corners(DFRS);
-    let libs: Vec<Group> = bench.iter().map(|c| committed(DFRS, c)).collect();
+    preset_arc_benches(&kit, PROFILE, &bench_corners(DFRS));
+}
+
+/// The preset arc of dfrs_1 in `profile` at `bench` corners against preset_<twin>.sp, with its
+/// plants; panics naming the first miss.
+fn preset_arc_benches(kit: &Kit, profile: &str, bench: &[&'static str]) {
+    let libs: Vec<Group> = bench.iter().map(|c| committed_in(profile, DFRS, c)).collect();
     let runs: Vec<(&str, (usize, usize))> = bench.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
-    let benches = parallel(&runs, |&(corner, at)| preset_bench(&kit, corner, at));
+    let benches = parallel(&runs, |&(corner, at)| preset_bench(kit, profile, corner, at));
     for (corner, lib) in bench.iter().copied().zip(&libs) {
         let all: Vec<PresetBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();
         for b in &all {
             println!("bench {corner} at {:?}: SET_B->Q (CLK low, CLK high, tr low, tr high) {:?} ns", b.at, b.preset);
         }
         let miss = preset_misses(lib, corner, &all);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        assert!(miss.is_empty(), "{profile}: {}", miss.join("\n"));
         // Planted, each caught by the bench of each table point alone: the delay and the
         // transition x2 and halved, rise and fall swapped, the better CLK state (min) for the
         // worse, positive_unate.
@@ -3262,12 +3324,12 @@ fn set_b_recovery_and_removal_match_independent_benches() {
 /// The SET_B pulse-width bench (set_mpw_<twin>.sp) at one corner and slew index for the width
 /// w (ns): the pulse must set a held 0 for good with CLK high and with CLK low at w + 10% and
 /// fail to with one of them at w - 10%. The miss, if any.
-fn set_mpw_miss(kit: &Kit, corner: &str, slew_index: usize, w: f64, run: &str) -> Option<String> {
+fn set_mpw_miss(kit: &Kit, profile: &str, corner: &str, slew_index: usize, w: f64, run: &str) -> Option<String> {
     let vdd = spec().corner(corner).unwrap().vdd;
     let slew = spec().corner_axes(corner).unwrap().constraint_slew_ns[slew_index];
     let (pass, fail) = (1.1, 0.9);
     let deck = deck("set_mpw", corner);
-    let o = run_case(kit, DFRS, &deck, run, &[("ramp", ramp_s(slew)), ("w_sb_p", pass * w * NS), ("w_sb_f", fail * w * NS)]);
+    let o = run_case_in(kit, profile, DFRS, &[], &deck, run, &[("ramp", ramp_s(slew)), ("w_sb_p", pass * w * NS), ("w_sb_f", fail * w * NS)]);
     for k in ["s1p", "s1f", "s0p", "s0f"] {
         let q = m(&o, &format!("pre_{k}"));
         assert!(q < 0.1 * vdd, "{deck}: instance {k} not at Q = 0 before the pulse ({q} V)");
@@ -3280,13 +3342,18 @@ fn set_mpw_miss(kit: &Kit, corner: &str, slew_index: usize, w: f64, run: &str) -
 #[test]
 fn set_b_min_pulse_width_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let bench = bench_corners(DFRS);
+    let wrong = set_mpw_benches(&kit, PROFILE, &bench_corners(DFRS));
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+}
+
+/// The SET_B pulse width of dfrs_1 in `profile` at `bench` corners: the misses.
+fn set_mpw_benches(kit: &Kit, profile: &str, bench: &[&'static str]) -> Vec<String> {
     // As the other pulse widths: slew index 0 and 1 at tt, 2 at the slow and the fast corner;
     // the committed width within 10% of the bench, planted widths 15% off either way fail, 5%
     // off pass.
-    let libs: BTreeMap<&str, Group> = bench.iter().map(|c| (*c, committed(DFRS, c))).collect();
+    let libs: BTreeMap<&str, Group> = bench.iter().map(|c| (*c, committed_in(profile, DFRS, c))).collect();
     let mut cases = Vec::new();
-    for &corner in &bench {
+    for &corner in bench {
         for index in if is_tt(corner) { vec![0, 1] } else { vec![2] } {
             for factor in [1.0, 1.15, 0.85, 1.05, 0.95] {
                 cases.push((corner, index, factor));
@@ -3295,7 +3362,7 @@ fn set_b_min_pulse_width_matches_an_independent_bench() {
     }
     let results = parallel(&cases, |&(corner, index, factor)| {
         let l = value(timing(&libs[corner], "SET_B", "SET_B", "min_pulse_width"), "fall_constraint", index, 0);
-        (corner, index, factor, l, set_mpw_miss(&kit, corner, index, l * factor, &format!("set_mpw_{corner}_{index}_{factor}")))
+        (corner, index, factor, l, set_mpw_miss(kit, profile, corner, index, l * factor, &format!("set_mpw_{corner}_{index}_{factor}")))
     });
     let mut wrong = Vec::new();
     for (corner, index, factor, l, miss) in results {
@@ -3308,7 +3375,7 @@ fn set_b_min_pulse_width_matches_an_independent_bench() {
             _ => {}
         }
     }
-    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+    wrong
 }
 
 /// Leakage (pW) of the set_leakage bench's four states, each flop checked in its state first:
@@ -3340,14 +3407,19 @@ fn set_leakage_misses(lib: &Group, leak: &[(&str, f64)], corner: &str) -> Vec<St
 #[test]
 fn leakage_with_set_and_reset_asserted_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let bench = bench_corners(DFRS);
-    let libs: Vec<Group> = bench.iter().map(|c| committed(DFRS, c)).collect();
-    let outs = parallel(&bench, |corner| run_case(&kit, DFRS, &deck("set_leakage", corner), &format!("set_leakage_{corner}"), &[]));
+    set_leakage_benches(&kit, PROFILE, &bench_corners(DFRS));
+}
+
+/// The leakage of dfrs_1 in `profile` at `bench` corners against set_leakage_<twin>.sp, with
+/// its plants; panics naming the first miss.
+fn set_leakage_benches(kit: &Kit, profile: &str, bench: &[&'static str]) {
+    let libs: Vec<Group> = bench.iter().map(|c| committed_in(profile, DFRS, c)).collect();
+    let outs = parallel(bench, |corner| run_case_in(kit, profile, DFRS, &[], &deck("set_leakage", corner), &format!("set_leakage_{corner}"), &[]));
     for ((corner, lib), o) in bench.iter().copied().zip(&libs).zip(&outs) {
         let leak = set_bench_leakage(o, spec().corner(corner).unwrap().vdd);
         println!("bench {corner}: leakage (pW) {leak:?}");
         let miss = set_leakage_misses(lib, &leak, corner);
-        assert!(miss.is_empty(), "{}", miss.join("\n"));
+        assert!(miss.is_empty(), "{profile}: {}", miss.join("\n"));
         // Planted: a state with both asserted x2 and x0.5, that state with Q = 0 (the reset
         // winning) and clear_preset_var1 L.
         let both = "leakage_power(!CLK&!D&!RESET_B&!SET_B&Q)/value";
