@@ -67,4 +67,4 @@ runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns
 The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
 one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
 both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfr_1.
-<!-- provenance cdl=dc04729eebbe8b9d code=3235419f32b321d1 lef=6e89b8a48c36597b models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=711f2f37468a727f -->
+<!-- provenance cdl=dc04729eebbe8b9d code=61de0c6ab37566a6 lef=6e89b8a48c36597b models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=711f2f37468a727f -->

@@ -75,4 +75,4 @@ runs; the committed Liberty has setup 467.2 / 917.4 ns and hold 67.7 / -255.6 ns
 The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
 one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
 both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfre_1.
-<!-- provenance cdl=bb3c88218b0e95fa code=75dc624584c17811 lef=dc587471bdb36ad9 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=b672458081bb6914 -->
+<!-- provenance cdl=bb3c88218b0e95fa code=a6b96ebc05058430 lef=dc587471bdb36ad9 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=b672458081bb6914 -->

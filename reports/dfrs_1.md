@@ -62,4 +62,4 @@ runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns
 The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
 one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
 both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfrs_1.
-<!-- provenance cdl=3474c7a3edc779a4 code=db2cf7232a23675b lef=f458e218f48fcc13 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=2cf00014a44af1a8 -->
+<!-- provenance cdl=3474c7a3edc779a4 code=e3a5b70ea0075515 lef=f458e218f48fcc13 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=2cf00014a44af1a8 -->

@@ -61,4 +61,4 @@ runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns
 The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
 one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
 both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_sdfr_1.
-<!-- provenance cdl=e5a697a2f49c13ba code=35e07e3bfa75ebdd lef=ca9b61e5be66a250 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=c6896ccd0f2b1d6d -->
+<!-- provenance cdl=e5a697a2f49c13ba code=9ce7cee6d9c9e01f lef=ca9b61e5be66a250 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=c6896ccd0f2b1d6d -->
