@@ -12,7 +12,10 @@
 //! its listed reason, so that a case that starts passing, or fails for another reason, fails the
 //! test. Planted: a 2x fold that passes LVS (PLANT: no case of the twelve draws at 2x today),
 //! copied with one finger's poly cut from its gate, must fail LVS; its CDL with one ng changed
-//! must fail the fingers check. Without the kit a test prints `nokit`, and fails when CI=true.
+//! must fail the fingers check. Beside the twelve, each kind of fold the planner draws (fingers of
+//! any number at a strip's end, beside a rail, between two signal nets; a stack's) is drawn alone
+//! in one cell through the kit's DRC and LVS. Without the kit a test prints `nokit`, and fails
+//! when CI=true.
 
 mod common;
 
@@ -38,23 +41,25 @@ const WORKERS: usize = 2;
 /// "lvs:"; a case that draws gives its DRC and its LVS both.
 /// Measured on this floorplan and canvas.rs: no case passes. At 1x no device folds, and the pads
 /// and tracks that the floorplans place for the sensor-0v3 and nominal widths collide with the
-/// wider devices (DRC) and short or cut nets (LVS); at 2x the first run the planner cannot fold
-/// refuses (a device inside its strip next to no rail, or a fold's copy of a net that the layout
-/// source gives no wiring, whose refusal names the net and no device); at 3x every device needs
-/// three fingers, and a fold draws two at most.
+/// wider devices (DRC) and short or cut nets (LVS). At 2x and 3x the planner folds every device
+/// (fingers of any number, at a strip's end, beside a rail or between two signal nets: the kit's
+/// DRC and LVS pass them drawn alone, each_new_kind_of_fold_drawn_alone_passes_kit_drc_and_lvs),
+/// and the first fold that copies a signal net which the cell's layout source gives no wiring
+/// (copy_role) is refused, naming the device, its fingers and the net: the floorplans wire only
+/// the copies the nominal folds make.
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
     ("dfr_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfr_1", 2, &["draw: error: dfr_1 layout: MN_TG3 is too wide for its NMOS strip", "next to no rail"]),
-    ("dfr_1", 3, &["draw: error: dfr_1 layout: MN_CK0 is 3180 nm wide, more than two fingers"]),
+    ("dfr_1", 2, &["draw: error: dfr_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfr_1", 3, &["draw: error: dfr_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
     ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfre_1", 2, &["draw: error: dfre_1 layout: MN_TG3 is too wide for its NMOS strip", "next to no rail"]),
-    ("dfre_1", 3, &["draw: error: dfre_1 layout: MN_DE is 3180 nm wide, more than two fingers"]),
+    ("dfre_1", 2, &["draw: error: dfre_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfre_1", 3, &["draw: error: dfre_1 layout: a fold of MN_DE in 3 fingers copies net den in row 0 (N), and the layout source gives it no wiring"]),
     ("dfrs_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a fold copies net n1 in row 0 (N), and the layout source gives it no wiring", NAMES_NO_DEVICE]),
-    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: MN_CK0 is 3180 nm wide, more than two fingers"]),
+    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
     ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("sdfr_1", 2, &["draw: error: sdfr_1 layout: MN_TG3 is too wide for its NMOS strip", "next to no rail"]),
-    ("sdfr_1", 3, &["draw: error: sdfr_1 layout: MN_SE is 3180 nm wide, more than two fingers"]),
+    ("sdfr_1", 2, &["draw: error: sdfr_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
+    ("sdfr_1", 3, &["draw: error: sdfr_1 layout: a fold of MN_SE in 3 fingers copies net sen in row 0 (N), and the layout source gives it no wiring"]),
 ];
 
 fn dir(name: &str) -> PathBuf {
@@ -401,4 +406,186 @@ fn lvs_catches_one_finger_cut_from_its_gate_in_a_2x_fold() {
     assert_ne!(planted, text, "nothing planted");
     let e = fingers_agree(&planted, &cut.fingers).expect_err("a CDL with ng=1 against 2 drawn fingers passed the fingers check");
     assert!(e.contains(&format!("{dev} ng Some(1), drawn Some(2)")), "{e}");
+}
+
+/// The folds of three and more fingers and the folds inside a strip, each drawn alone, through the
+/// kit's DRC and LVS: the planner's own shapes (fingers sharing diffusions, their bars, the breaks
+/// and copies), apart from any cell's floorplan. One cell, skaff_fold_kinds, its copies of signal
+/// nets wired by stubs to a Metal2 track back to the net's strap, as a layout source wires them.
+///   row 0: inverters o1 = !g1 folded in 4 fingers before its strip's start, o2 = !g2 in 3 past
+///          its end (N and P alike); then a 2-stack (g6, g7) from the rail to t, in 3 fingers
+///          after the rail (ending on a copy of the rail: no break), its stack nodes (s, sp) joined
+///          to their copies, the fingers that lie apart from their gate joined over Metal2 tracks;
+///   row 1: p = !g3 (VSS/VDD..p), g4 between p and q inside the strip (N in 3 fingers, ending on
+///          a copy of q that the strip goes on from; P in 2, across a break), q = !g5.
+#[test]
+fn each_new_kind_of_fold_drawn_alone_passes_kit_drc_and_lvs() {
+    use layout::canvas::*;
+    use skaff::netlist::{nmos, pmos, Circuit};
+    let Some(f) = fixture() else { return };
+    let t = Template::load().unwrap();
+    let l = layout::template::Layers::load().unwrap();
+    const CHAINS: &[Chain] = &[
+        Chain { row: 0, mos: Mos::N, k0: 0, devices: &["MN1", "MN2"], nets: &["o1", "VSS", "o2"] },
+        Chain { row: 0, mos: Mos::P, k0: 0, devices: &["MP1", "MP2"], nets: &["o1", "VDD", "o2"] },
+        Chain { row: 0, mos: Mos::N, k0: 6, devices: &["MN9", "MN6", "MN7", "MN8"], nets: &["w", "VSS", "s", "t", "v"] },
+        Chain { row: 0, mos: Mos::P, k0: 6, devices: &["MP9", "MP6", "MP7", "MP8"], nets: &["w", "VDD", "sp", "t", "v"] },
+        Chain { row: 1, mos: Mos::N, k0: 0, devices: &["MN3", "MN4", "MN5"], nets: &["VSS", "p", "q", "VSS"] },
+        Chain { row: 1, mos: Mos::P, k0: 0, devices: &["MP3", "MP4", "MP5"], nets: &["VDD", "p", "q", "VDD"] },
+    ];
+    const O_Y: i64 = 1800; // row 0: the o1 and o2 tracks, and the gate pads
+    const P_Y: i64 = 1800; // row 1: the p track, and the gate pads
+    const Q_Y: i64 = 2250; // row 1: the q track
+    const G7_Y: i64 = 2250; // row 0: g7's track to its fingers apart (g6's on O_Y); pads on O_Y
+    const T_Y: i64 = 1100; // row 0: t to its copy
+    fn role(_: usize, _: Mos, _: i64, net: &str) -> Diff {
+        match net {
+            "VDD" | "VSS" => Diff::Rail,
+            "s" | "sp" => Diff::Internal,
+            _ => Diff::Strap,
+        }
+    }
+    fn copy_role(_: usize, _: Mos, net: &str) -> Option<Diff> {
+        match net {
+            "o1" | "o2" => Some(Diff::Stub(O_Y)),
+            "p" => Some(Diff::Stub(P_Y)),
+            "q" => Some(Diff::Stub(Q_Y)),
+            "t" => Some(Diff::Stub(T_Y)),
+            _ => None,
+        }
+    }
+    let devices = vec![
+        nmos("MN1", "o1", "g1", "VSS"),
+        pmos("MP1", "o1", "g1", "VDD"),
+        nmos("MN2", "o2", "g2", "VSS"),
+        pmos("MP2", "o2", "g2", "VDD"),
+        nmos("MN3", "p", "g3", "VSS"),
+        pmos("MP3", "p", "g3", "VDD"),
+        nmos("MN4", "q", "g4", "p"),
+        pmos("MP4", "q", "g4", "p"),
+        nmos("MN5", "q", "g5", "VSS"),
+        pmos("MP5", "q", "g5", "VDD"),
+        nmos("MN9", "w", "g9", "VSS"),
+        pmos("MP9", "w", "g9", "VDD"),
+        nmos("MN6", "s", "g6", "VSS"),
+        pmos("MP6", "sp", "g6", "VDD"),
+        nmos("MN7", "t", "g7", "s"),
+        pmos("MP7", "t", "g7", "sp"),
+        nmos("MN8", "v", "g8", "t"),
+        pmos("MP8", "v", "g8", "t"),
+    ];
+    let circuit = Circuit { name: "fold_kinds".into(), inputs: (1..=9).map(|i| format!("g{i}")).collect(), outputs: vec!["o1".into(), "o2".into()], devices };
+    let (rn, rp) = (room(Mos::N, &t), room(Mos::P, &t));
+    let mut w: BTreeMap<String, i64> = BTreeMap::new();
+    for (d, nm) in [("MN1", 4 * rn), ("MP1", 4 * rp), ("MN2", 3 * rn), ("MP2", 3 * rp), ("MN4", 3 * rn), ("MP4", 2 * rp), ("MN6", 3 * rn), ("MP6", 3 * rp), ("MN7", 3 * rn), ("MP7", 3 * rp)] {
+        w.insert(d.into(), nm);
+    }
+    for d in ["MN3", "MN5", "MP3", "MP5", "MN8", "MN9", "MP8", "MP9"] {
+        w.insert(d.into(), 500);
+    }
+    let widths: BTreeMap<String, f64> = w.iter().map(|(d, v)| (d.clone(), *v as f64 / 1000.0)).collect();
+    let strips = Strips { cell: "fold_kinds", x0: 480, pitch: 420, role, copy_role, chains: CHAINS };
+    let plan = strips.plan(&widths, &t).unwrap();
+    let fingers = plan.fingers();
+    let want: BTreeMap<String, usize> = [("MN1", 4), ("MP1", 4), ("MN2", 3), ("MP2", 3), ("MN3", 1), ("MP3", 1), ("MN4", 3), ("MP4", 2), ("MN5", 1), ("MP5", 1), ("MN6", 3), ("MP6", 3), ("MN7", 3), ("MP7", 3), ("MN8", 1), ("MP8", 1), ("MN9", 1), ("MP9", 1)].iter().map(|(d, n)| (d.to_string(), *n)).collect();
+    assert_eq!(fingers, want);
+    let cols = &plan.cols;
+    let x = |k: i64| cols.x(k);
+    // The right end: row 1's last diffusion (k6), its Activ's end and Act.b/2 to the edge.
+    let right = x(14) + 150 + 210;
+    let width = (right + 479) / 480 * 480;
+    let top = "skaff_fold_kinds";
+    let mut cell = geom::Cell::new(top);
+    layout::template::draw(&mut cell, &t, &l, width, &[]);
+    let edges = strips.draw(&mut cell, &t, l, &circuit, &plan).unwrap();
+    edges.expect_joined("fold_kinds", &["MN6", "MN7", "MP6", "MP7"]).unwrap();
+    let (nb, pt) = (t.devices.nmos_bottom, t.devices.pmos_top);
+    let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    let pad = |c: &Canvas, k: i64, y: i64| Rect::new(c.x(k) - M1_VIA_W / 2, c.y(y - M1_PAD_H / 2), c.x(k) + M1_VIA_W / 2, c.y(y + M1_PAD_H / 2));
+    // Each copy's x of a net in a row, from the drawn columns that a fold inserted (every
+    // inserted column whose stub via lands on the net's track).
+    let vias = |cell: &geom::Cell, row: usize, y: i64| -> Vec<i64> {
+        let cy = t.row_y(row, y);
+        cell.layer_rects(l.via1).iter().filter(|r| (r.y0 + r.y1) / 2 == cy).map(|r| (r.x0 + r.x1) / 2).collect()
+    };
+    {
+        let mut c = Canvas::new(&mut cell, &t, l, 0, cols);
+        for k in [0, 4] {
+            c.m1_v(x(k), nb + CONT, pt - CONT);
+        }
+        for (k, g) in [(1, "g1"), (3, "g2")] {
+            c.gate_with_pad(x(k), O_Y);
+            pins.entry(g.into()).or_default().push(pad(&c, k, O_Y));
+        }
+        let copies = vias(c.cell, 0, O_Y);
+        let (left, right): (Vec<i64>, Vec<i64>) = copies.iter().partition(|&&xc| xc < x(0));
+        let ts = vias(c.cell, 0, T_Y);
+        assert!(!ts.is_empty(), "copies of t");
+        // The stack: straps of w, t, v; gates with pads; t's copy on its track to the strap.
+        for k in [6, 12, 14] {
+            c.m1_v(x(k), nb + CONT, pt - CONT);
+        }
+        for (k, g) in [(7, "g9"), (9, "g6"), (11, "g7"), (13, "g8")] {
+            c.gate_with_pad(x(k), O_Y);
+            pins.entry(g.into()).or_default().push(pad(&c, k, O_Y));
+        }
+        c.m1(x(11) - M1_VIA_W / 2, O_Y, x(11) + M1_VIA_W / 2, G7_Y);
+        c.via1(x(12), T_Y);
+        c.m2_track(T_Y, *ts.iter().min().unwrap(), x(12));
+        // The fingers of g6 and g7 that lie apart from their gate: N and P at one x, one pad.
+        for (dev, k, y) in [("MN6", 9, O_Y), ("MP6", 9, O_Y), ("MN7", 11, G7_Y), ("MP7", 11, G7_Y)] {
+            let mos = if dev.starts_with("MN") { Mos::N } else { Mos::P };
+            let apart = edges.loose_fingers(0, mos, dev);
+            assert_eq!(apart.len(), 1, "{dev}: {apart:?}");
+            let (xf, inner) = apart[0];
+            c.finger_to_track(xf, inner, O_Y, y);
+            c.via1(x(k), y);
+            c.m2_track(y, xf, x(k));
+        }
+        assert!(!left.is_empty() && !right.is_empty(), "copies of o1 and o2: {copies:?}");
+        c.via1(x(0), O_Y);
+        c.via1(x(4), O_Y);
+        c.m2_track(O_Y, *left.iter().min().unwrap(), x(0));
+        c.m2_track(O_Y, x(4), *right.iter().max().unwrap());
+        pins.entry("o1".into()).or_default().push(Rect::new(x(0) - M1_W / 2, nb + CONT, x(0) + M1_W / 2, pt - CONT));
+        pins.entry("o2".into()).or_default().push(Rect::new(x(4) - M1_W / 2, nb + CONT, x(4) + M1_W / 2, pt - CONT));
+    }
+    {
+        let mut c = Canvas::new(&mut cell, &t, l, 1, cols);
+        for k in [2, 4] {
+            c.m1_v(x(k), nb + CONT, pt - CONT);
+        }
+        for (k, g) in [(1, "g3"), (3, "g4"), (5, "g5")] {
+            c.gate_with_pad(x(k), P_Y);
+            pins.entry(g.into()).or_default().push(pad(&c, k, P_Y));
+        }
+        let (ps, qs) = (vias(c.cell, 1, P_Y), vias(c.cell, 1, Q_Y));
+        assert!(!ps.is_empty() && !qs.is_empty(), "copies of p and q: {ps:?} {qs:?}");
+        c.via1(x(2), P_Y);
+        c.via1(x(4), Q_Y);
+        c.m2_track(P_Y, x(2), *ps.iter().max().unwrap());
+        c.m2_track(Q_Y, x(4), *qs.iter().max().unwrap());
+    }
+    draw_pins(&mut cell, l, &pins);
+    let drawn = layout::Drawn { cell, width, pins, fingers };
+    let run = dir("fold_kinds");
+    let _ = std::fs::remove_dir_all(&run);
+    let gds = layout::write_gds(&f.spec, &drawn, &run.join("gds")).unwrap();
+    let mut cdl = format!(".SUBCKT {top} g1 g2 g3 g4 g5 g6 g7 g8 g9 o1 o2 VDD VSS\n");
+    for d in &circuit.devices {
+        let (model, bulk) = if d.mos == Mos::N { ("sg13_lv_nmos", "VSS") } else { ("sg13_lv_pmos", "VDD") };
+        cdl += &format!("{} {} {} {} {bulk} {model} m=1 w={}n l=130.00n ng={}\n", d.name, d.d, d.g, d.s, w[&d.name], drawn.fingers[&d.name]);
+    }
+    cdl += ".ENDS\n";
+    let cdl_path = run.join(format!("{top}.cdl"));
+    skaff::views::write_atomic(&cdl_path, &cdl).unwrap();
+    let drc = ko::drc(&f.kit, &gds, top, &run.join("drc")).unwrap();
+    let lvs = ko::lvs(&f.kit, &gds, &cdl_path, top, &run.join("lvs")).unwrap();
+    println!("fold kinds: DRC {} markers {:?}; LVS matched {}: {}", drc.errors, drc.markers.iter().take(8).collect::<Vec<_>>(), lvs.matched, lvs.report);
+    assert_eq!(drc.errors, 0, "kit DRC of the folds: {:?}", drc.markers);
+    assert!(lvs.matched, "kit LVS of the folds: {}", lvs.report);
+    for d in &circuit.devices {
+        let got = lvs.devices.iter().find(|x| x.0 == d.name).map(|x| x.1);
+        assert!(got.is_some_and(|v| (v - w[&d.name] as f64 / 1000.0).abs() < 0.0005), "{}: paired at {got:?} um, drawn {} nm", d.name, w[&d.name]);
+    }
 }

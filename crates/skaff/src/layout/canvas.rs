@@ -110,7 +110,7 @@ impl<'a> Canvas<'a> {
 }
 
 impl Canvas<'_> {
-    /// A fold's second finger joined to its gate net's Metal2 track at row-local `track_y`: its
+    /// A fold's finger joined to its gate net's Metal2 track at row-local `track_y`: its
     /// poly on from the Activ edge `inner` (StripEdges::loose_fingers) to a poly contact at
     /// `pad_y`, Metal1 to a Via1 on the track. The track's reach is the caller's.
     pub fn finger_to_track(&mut self, x: Nm, inner: Nm, pad_y: Nm, track_y: Nm) {
@@ -145,7 +145,7 @@ pub struct Chain {
 
 /// Where a diffusion column is wired to: a rail, a Metal1 strap joining N and P of the same
 /// net, or a stub to a Metal2 track at a row-local y; Internal = stack node, no contact.
-/// Joined: the stack node of a folded 2-stack, which has two diffusions (one a finger pair):
+/// Joined: the stack node of a folded 2-stack, which has a diffusion in each pass of fingers:
 /// each contacted and joined by a Metal2 jumper along the strip's outer edge (the kit's LVS
 /// joins no split stack nodes by itself).
 #[derive(Clone, Copy, PartialEq, Debug)]
@@ -158,7 +158,7 @@ pub enum Diff {
 }
 
 /// How many fingers a device of width `w` (nm) is drawn in: one if it fits its strip, else as
-/// many as share it out within the strip's room (a fold draws two at most). The CDL's ng.
+/// many as share it out within the strip's room. The CDL's ng.
 pub fn fingers(w: Nm, mos: Mos, t: &Template) -> Nm {
     let room = if mos == Mos::N { t.devices.nmos_top_max - t.devices.nmos_bottom } else { t.devices.pmos_top - t.devices.pmos_bottom_min };
     ((w + room - 1) / room).max(1)
@@ -217,17 +217,87 @@ pub struct Strips<'a> {
 }
 
 /// Where a run of devices too wide for its strip (a device, or a stack joined by internal
-/// diffusions) gets its second fingers, mirrored: beyond the strip's right or left end, or on
-/// either side of a break that splits the strip at a rail diffusion next to the run (a copy of
-/// the rail starts the strip's second part).
+/// diffusions) gets its further fingers, mirrored (each pass of fingers reverses the run, so that
+/// neighbouring fingers share a diffusion): beyond the strip's right or left end, or on either
+/// side of a break that splits the strip at a diffusion next to the run (a copy of that
+/// diffusion's net starts the strip's second part, unless the fingers end on one).
 #[derive(Clone, Copy, PartialEq, Debug)]
 enum FoldAt {
     Right,
     Left,
-    /// The run ends at a rail inside the strip: its fingers right of the rail, before the break.
-    LeftOfRail,
+    /// The run ends inside the strip at a rail, or between two signal nets: its fingers right of
+    /// the diffusion it ends at (the anchor), before the break.
+    LeftOf,
     /// The run starts at a rail inside the strip: its fingers after the break, before the copy.
-    RightOfRail,
+    RightOf,
+}
+
+/// A fold: the run of devices a..=b of a chain, drawn in `nf` fingers each, and where.
+#[derive(Clone, Copy, PartialEq, Debug)]
+struct Fold {
+    a: usize,
+    b: usize,
+    nf: usize,
+    at: FoldAt,
+}
+
+/// One column a fold inserts: a finger of device d, a copy of the chain's net j (whether it
+/// ends the run: a copy inside a stack is its stack node, joined to the node), or a break.
+#[derive(Clone, Copy, PartialEq, Debug)]
+enum Slot {
+    Gate(usize),
+    Copy(usize, bool),
+    Break,
+}
+
+impl Fold {
+    /// The run's further fingers and the copies between them, outwards from the run's right end
+    /// (`right`) or its left end: each pass of the run mirrors the one before it.
+    fn outward(&self, right: bool) -> Vec<Slot> {
+        let (a, b) = (self.a, self.b);
+        let mut v = Vec::new();
+        let mut down = right;
+        for _ in 1..self.nf {
+            if down {
+                for d in (a..=b).rev() {
+                    v.push(Slot::Gate(d));
+                    v.push(Slot::Copy(d, d == a));
+                }
+            } else {
+                for d in a..=b {
+                    v.push(Slot::Gate(d));
+                    v.push(Slot::Copy(d + 1, d == b));
+                }
+            }
+            down = !down;
+        }
+        v
+    }
+
+    /// The same, in drawing order (left to right), left of the run's left end.
+    fn leftward(&self) -> Vec<Slot> {
+        let mut v = self.outward(false);
+        v.reverse();
+        v
+    }
+}
+
+/// The columns inserted right of diffusion j inside a strip, in drawing order: the fingers of the
+/// run ending at j (`before`), then those of the run starting at j (`after`) ending on a copy of
+/// j's net, which the strip goes on from. A break lies between the two parts unless the first
+/// ends on a copy of j's net where the second starts with one (then the two are one diffusion).
+fn anchored(j: usize, before: Option<&Fold>, after: Option<&Fold>) -> Vec<Slot> {
+    let mut v = before.map(|f| f.outward(true)).unwrap_or_default();
+    let open_on_j = v.last().is_none_or(|s| matches!(s, Slot::Copy(k, _) if *k == j));
+    let mut next = after.map(|f| f.leftward()).unwrap_or_default();
+    next.push(Slot::Copy(j, true));
+    if open_on_j && matches!(next[0], Slot::Copy(k, _) if k == j) {
+        next.remove(0);
+    } else {
+        v.push(Slot::Break);
+    }
+    v.extend(next);
+    v
 }
 
 /// One element of a strip as drawn.
@@ -253,7 +323,7 @@ pub struct Plan {
 }
 
 impl Plan {
-    /// Whether a fold draws `device` in two fingers.
+    /// Whether a fold draws `device` in two fingers or more.
     pub fn folded(&self, device: &str) -> bool {
         self.fingers().get(device).is_some_and(|&n| n > 1)
     }
@@ -291,11 +361,11 @@ impl Strips<'_> {
     /// anything is drawn.
     pub fn plan(&self, widths: &BTreeMap<String, f64>, t: &Template) -> Result<Plan> {
         let mut cols = Columns::new(self.x0, self.pitch, t.site.width);
-        let mut folds: Vec<(usize, usize, usize, FoldAt)> = Vec::new();
+        let mut folds: Vec<(usize, Fold)> = Vec::new();
         for (ci, ch) in self.chains.iter().enumerate() {
             let (room, strip) = Self::room(ch.mos, t);
             let n = ch.devices.len();
-            let fingers = |d: &str| -> Result<Nm> { Ok(fingers(self.width(widths, d)?, ch.mos, t)) };
+            let fingers = |d: &str| -> Result<usize> { Ok(fingers(self.width(widths, d)?, ch.mos, t) as usize) };
             // Runs: devices joined by internal (uncontacted) diffusions fold together.
             let mut first = 0;
             for i in 0..n {
@@ -307,16 +377,7 @@ impl Strips<'_> {
                 first = i + 1;
                 let mut nf = 1;
                 for j in run.clone() {
-                    let d = ch.devices[j];
-                    let f = fingers(d)?;
-                    if f > 2 {
-                        return Err(Error::Input(format!(
-                            "{} layout: {d} is {} nm wide, more than two fingers of its {strip} (room {room} nm); folds of more than two fingers are not drawn",
-                            self.cell,
-                            self.width(widths, d)?
-                        )));
-                    }
-                    nf = nf.max(f);
+                    nf = nf.max(fingers(ch.devices[j])?);
                 }
                 if nf == 1 {
                     continue;
@@ -330,72 +391,85 @@ impl Strips<'_> {
                     )));
                 }
                 let rail = |j: usize| (self.role)(ch.row, ch.mos, ch.k0 + 2 * j as Nm, ch.nets[j]) == Diff::Rail;
+                // Inside the strip, next to a rail or between two signal nets: the fingers go
+                // right of the run's right diffusion, unless only its left one is a rail.
                 let at = if b == n - 1 {
                     FoldAt::Right
                 } else if a == 0 {
                     FoldAt::Left
-                } else if rail(b + 1) {
-                    FoldAt::LeftOfRail
-                } else if rail(a) {
-                    FoldAt::RightOfRail
+                } else if rail(a) && !rail(b + 1) {
+                    FoldAt::RightOf
                 } else {
-                    return Err(Error::Input(format!(
-                        "{} layout: {} is too wide for its {strip} (room {room} nm) and lies between {} and {} inside its strip, next to no rail: a fold there is not drawn",
-                        self.cell,
-                        ch.devices[a],
-                        ch.nets[a],
-                        ch.nets[b + 1]
-                    )));
+                    FoldAt::LeftOf
                 };
-                folds.push((ci, a, b, at));
+                folds.push((ci, Fold { a, b, nf, at }));
             }
-            // The columns each fold inserts: its fingers and copies; at a split, the break and the
-            // rail's copy besides.
-            let l = |f: &(usize, usize, usize, FoldAt)| 2 * (f.2 - f.1 + 1) as Nm;
-            let mut at_rail: BTreeMap<Nm, Nm> = BTreeMap::new();
-            for f in folds.iter().filter(|f| f.0 == ci) {
-                match f.3 {
-                    FoldAt::Right => cols.insert(ch.k0 + 2 * n as Nm, l(f)),
-                    FoldAt::Left => cols.insert(ch.k0 - 1, l(f)),
-                    FoldAt::LeftOfRail => *at_rail.entry(ch.k0 + 2 * (f.2 as Nm + 1)).or_insert(2) += l(f),
-                    FoldAt::RightOfRail => *at_rail.entry(ch.k0 + 2 * f.1 as Nm).or_insert(2) += l(f),
+            // The columns each fold inserts: its fingers and copies; inside the strip, the break
+            // and the copy the strip goes on from besides.
+            let mine: Vec<&Fold> = folds.iter().filter(|f| f.0 == ci).map(|f| &f.1).collect();
+            for f in &mine {
+                match f.at {
+                    FoldAt::Right => cols.insert(ch.k0 + 2 * n as Nm, f.outward(true).len() as Nm),
+                    FoldAt::Left => cols.insert(ch.k0 - 1, f.outward(false).len() as Nm),
+                    _ => {}
                 }
             }
-            for (c, n) in at_rail {
-                cols.insert(c, n);
+            for j in 1..n {
+                let (before, after) = Self::at_anchor(&mine, j);
+                if before.is_some() || after.is_some() {
+                    cols.insert(ch.k0 + 2 * j as Nm, anchored(j, before, after).len() as Nm);
+                }
             }
         }
         let mut segments = Vec::new();
         for (ci, ch) in self.chains.iter().enumerate() {
-            let mine: Vec<(usize, usize, FoldAt)> = folds.iter().filter(|f| f.0 == ci).map(|f| (f.1, f.2, f.3)).collect();
-            segments.extend(self.pieces(ch, &mine, &cols, widths)?);
+            let mine: Vec<&Fold> = folds.iter().filter(|f| f.0 == ci).map(|f| &f.1).collect();
+            segments.extend(self.pieces(ch, &mine, &cols, widths, t)?);
         }
         let plan = Plan { cols, segments };
         self.check(&plan)?;
         Ok(plan)
     }
 
-    /// The segments of one strip with its folds (runs first..=last and where each folds).
-    fn pieces(&self, ch: &Chain, folds: &[(usize, usize, FoldAt)], cols: &Columns, widths: &BTreeMap<String, f64>) -> Result<Vec<Segment>> {
+    /// The folds anchored at diffusion j inside a strip: the run ending there whose fingers go
+    /// right of it, and the run starting there whose fingers go after a break.
+    fn at_anchor<'f>(folds: &[&'f Fold], j: usize) -> (Option<&'f Fold>, Option<&'f Fold>) {
+        let before = folds.iter().find(|f| f.at == FoldAt::LeftOf && f.b + 1 == j).copied();
+        let after = folds.iter().find(|f| f.at == FoldAt::RightOf && f.a == j).copied();
+        (before, after)
+    }
+
+    /// The segments of one strip with its folds.
+    fn pieces(&self, ch: &Chain, folds: &[&Fold], cols: &Columns, widths: &BTreeMap<String, f64>, t: &Template) -> Result<Vec<Segment>> {
         let n = ch.devices.len();
-        let folded = |i: usize| folds.iter().any(|f| (f.0..=f.1).contains(&i));
-        // A folded device's two fingers: the logical one takes what the grid leaves over.
-        let finger_w = |i: usize| -> Result<(Nm, Nm)> {
-            let w = self.width(widths, ch.devices[i])?;
-            if !folded(i) {
-                return Ok((w, 0));
+        let (room, strip) = Self::room(ch.mos, t);
+        let fold_of = |i: usize| folds.iter().find(|f| (f.a..=f.b).contains(&i)).copied();
+        // A device's width shared out on the 5 nm grid: the logical finger (0) takes the
+        // remainder's first 5 nm step and what lies off the grid, the next fingers one step each
+        // of what is left; every finger must fit the strip.
+        let finger_w = |i: usize, nth: usize| -> Result<Nm> {
+            let d = ch.devices[i];
+            let w = self.width(widths, d)?;
+            let Some(f) = fold_of(i) else { return Ok(w) };
+            let nf = f.nf as Nm;
+            let (u, r) = (w / 5, w % 5);
+            let (q, rr) = (u / nf, u % nf);
+            let nth = nth as Nm;
+            let fw = if nth == 0 { 5 * (q + (rr > 0) as Nm) + r } else { 5 * (q + (nth < rr) as Nm) };
+            if fw > room {
+                return Err(Error::Input(format!("{} layout: {d} is {w} nm wide, and its {} fingers do not fit its {strip} (room {room} nm): one takes {fw} nm", self.cell, f.nf)));
             }
-            let half = w / 2 / 5 * 5;
-            Ok((w - half, half))
+            Ok(fw)
         };
-        // The stack node inside a folded run is joined to its copy.
-        let joined = |j: usize| folds.iter().any(|f| j > f.0 && j <= f.1);
+        // The stack node inside a folded run is joined to its copies.
+        let joined = |j: usize| folds.iter().any(|f| j > f.a && j <= f.b);
         let diff = |j: usize| -> Piece {
             let k = ch.k0 + 2 * j as Nm;
             let role = if joined(j) { Diff::Joined } else { (self.role)(ch.row, ch.mos, k, ch.nets[j]) };
             Piece::Diff { x: cols.x(k), net: ch.nets[j].to_string(), role }
         };
-        let copy = |j: usize, x: Nm, ends_run: bool| -> Result<Piece> {
+        // A copy of net j beside a finger of device `by`.
+        let copy = |j: usize, x: Nm, ends_run: bool, by: usize| -> Result<Piece> {
             let net = ch.nets[j];
             let role = if net == "VDD" || net == "VSS" {
                 Diff::Rail
@@ -403,80 +477,73 @@ impl Strips<'_> {
                 Diff::Joined
             } else {
                 (self.copy_role)(ch.row, ch.mos, net).ok_or_else(|| {
-                    Error::Input(format!("{} layout: a fold copies net {net} in row {} ({:?}), and the layout source gives it no wiring", self.cell, ch.row, ch.mos))
+                    let f = fold_of(by).expect("a copy belongs to a fold");
+                    Error::Input(format!(
+                        "{} layout: a fold of {} in {} fingers copies net {net} in row {} ({:?}), and the layout source gives it no wiring",
+                        self.cell,
+                        ch.devices[f.a..=f.b].join("-"),
+                        f.nf,
+                        ch.row,
+                        ch.mos
+                    ))
                 })?
             };
             Ok(Piece::Diff { x, net: net.to_string(), role })
         };
-        let gate = |i: usize, x: Nm, logical: bool| -> Result<Piece> {
-            let (w0, w1) = finger_w(i)?;
-            let k = ch.k0 + 2 * i as Nm + 1;
-            Ok(Piece::Gate { x, device: ch.devices[i].to_string(), w: if logical { w0 } else { w1 }, k: logical.then_some(k) })
-        };
-        // The strip as drawn from its floorplan, then each fold's fingers.
-        let mut left: Vec<Piece> = Vec::new();
+        // How many fingers of each device are placed so far (the logical one is the 0th).
+        let mut nth = vec![0usize; n];
         let mut segs: Vec<Vec<Piece>> = vec![Vec::new()];
-        // Left folds: mirrored fingers before the first diffusion.
-        for &(a, b, _) in folds.iter().filter(|f| f.2 == FoldAt::Left) {
-            let c = ch.k0 - 1;
-            let mut i = 1;
-            left.push(copy(b + 1, cols.inserted_x(c, i), true)?);
-            for d in (a..=b).rev() {
-                i += 1;
-                left.push(gate(d, cols.inserted_x(c, i), false)?);
-                i += 1;
-                if d > a {
-                    left.push(copy(d, cols.inserted_x(c, i), false)?);
-                } else {
-                    i -= 1;
+        // Inserted columns right of logical column c, the i-th (from 1) at each slot.
+        let mut place = |segs: &mut Vec<Vec<Piece>>, c: Nm, slots: &[Slot]| -> Result<()> {
+            let mut last = None;
+            for (i, s) in slots.iter().enumerate() {
+                let x = cols.inserted_x(c, i as Nm + 1);
+                match *s {
+                    Slot::Break => segs.push(Vec::new()),
+                    Slot::Gate(d) => {
+                        nth[d] += 1;
+                        let k = nth[d];
+                        segs.last_mut().unwrap().push(Piece::Gate { x, device: ch.devices[d].to_string(), w: finger_w(d, k)?, k: None });
+                        last = Some(d);
+                    }
+                    Slot::Copy(j, ends) => {
+                        // Beside the finger before it, or (first in a part) the one after it.
+                        let by = last.or_else(|| slots[i..].iter().find_map(|s| if let Slot::Gate(d) = s { Some(*d) } else { None })).unwrap_or(0);
+                        segs.last_mut().unwrap().push(copy(j, x, ends, by)?);
+                    }
                 }
             }
+            Ok(())
+        };
+        // Left folds: mirrored fingers before the first diffusion.
+        if let Some(f) = folds.iter().find(|f| f.at == FoldAt::Left) {
+            place(&mut segs, ch.k0 - 1, &f.leftward())?;
         }
-        segs[0].extend(left);
         for j in 0..=n {
             if j > 0 {
                 let i = j - 1;
-                segs.last_mut().unwrap().push(gate(i, cols.x(ch.k0 + 2 * i as Nm + 1), true)?);
+                segs.last_mut().unwrap().push(Piece::Gate {
+                    x: cols.x(ch.k0 + 2 * i as Nm + 1),
+                    device: ch.devices[i].to_string(),
+                    w: finger_w(i, 0)?,
+                    k: Some(ch.k0 + 2 * i as Nm + 1),
+                });
             }
             segs.last_mut().unwrap().push(diff(j));
-            // Folds after this diffusion: at the strip's end (Right), or a split at this rail.
+            // Folds after this diffusion: at the strip's end (Right), or anchored at it.
             let c = ch.k0 + 2 * j as Nm;
-            let mut i = 0;
-            let before = folds.iter().find(|f| f.2 == FoldAt::LeftOfRail && f.1 + 1 == j);
-            let after = folds.iter().find(|f| f.2 == FoldAt::RightOfRail && f.0 == j);
-            let end = folds.iter().find(|f| f.2 == FoldAt::Right && j == n);
-            for &(a, b, _) in end.into_iter().chain(before) {
-                for d in (a..=b).rev() {
-                    i += 1;
-                    segs.last_mut().unwrap().push(gate(d, cols.inserted_x(c, i), false)?);
-                    i += 1;
-                    segs.last_mut().unwrap().push(copy(d, cols.inserted_x(c, i), d == a)?);
+            let slots = if j == n {
+                folds.iter().find(|f| f.at == FoldAt::Right).map(|f| f.outward(true)).unwrap_or_default()
+            } else {
+                match Self::at_anchor(folds, j) {
+                    (None, None) => Vec::new(),
+                    (before, after) => anchored(j, before, after),
                 }
-            }
-            if before.is_some() || after.is_some() {
-                // The break (one empty column); the fingers of the run right of the rail, from a
-                // copy of its far net; then the strip goes on from a copy of the rail.
-                i += 1;
-                segs.push(Vec::new());
-                if let Some(&(a, b, _)) = after {
-                    i += 1;
-                    segs.last_mut().unwrap().push(copy(b + 1, cols.inserted_x(c, i), true)?);
-                    for d in (a..=b).rev() {
-                        i += 1;
-                        segs.last_mut().unwrap().push(gate(d, cols.inserted_x(c, i), false)?);
-                        if d > a {
-                            i += 1;
-                            segs.last_mut().unwrap().push(copy(d, cols.inserted_x(c, i), false)?);
-                        }
-                    }
-                }
-                i += 1;
-                segs.last_mut().unwrap().push(copy(j, cols.inserted_x(c, i), true)?);
-            }
+            };
+            place(&mut segs, c, &slots)?;
         }
         Ok(segs.into_iter().map(|pieces| Segment { row: ch.row, mos: ch.mos, pieces }).collect())
     }
-
     /// Every finger must fit its strip (the plan makes sure), and every contacted column hold its
     /// contact in the wider of its neighbours (Cnt.a plus Cnt.c on both sides).
     fn check(&self, plan: &Plan) -> Result<()> {
@@ -514,8 +581,8 @@ impl Strips<'_> {
 
     /// Draws every strip: Activ, diffusion contacts and their wiring, each device checked against
     /// the circuit (type, and the nets of its source and drain), and the poly of each fold's
-    /// second fingers, joined to the first finger by a bar beyond the strip's outer edge where only
-    /// a diffusion lies between them. Returns where each gate's Activ ends towards the middle of
+    /// further fingers, joined to a finger of their device by a bar beyond the strip's outer edge
+    /// where only a diffusion lies between them. Returns where each gate's Activ ends towards the middle of
     /// its row, and where the fingers that the layout source must join lie.
     pub fn draw(&self, cell: &mut Cell, t: &Template, l: Layers, circuit: &Circuit, plan: &Plan) -> Result<StripEdges> {
         let nb = t.devices.nmos_bottom;
@@ -608,14 +675,27 @@ impl Strips<'_> {
             for (_, (x0, x1)) in jumpers {
                 c.m2_track(jumper_y(s.mos, t), x0, x1);
             }
-            // The second fingers' poly: across the strip, and on to a bar beyond its outer edge
-            // (Gat.d from the Activ) that joins it to the first finger two columns away.
+            // The further fingers' poly: across the strip, and on to a bar beyond its outer edge
+            // (Gat.d from the Activ) that joins it to a finger of its device two columns away:
+            // the one towards the logical finger where a row of fingers leads to it, else the one
+            // on its left; a finger with neither is left for the layout source to join.
+            let same = |g: isize, device: &str| g >= 0 && matches!(ps.get(g as usize), Some(Piece::Gate { device: d, .. }) if d == device);
             for &i in &gates {
                 let Piece::Gate { device, w, k: None, x } = &ps[i] else { continue };
-                let first = gates.iter().find_map(|&g| match &ps[g] {
-                    Piece::Gate { device: d, k: Some(_), x: xg, .. } if d == device && (g as isize - i as isize).abs() == 2 => Some(*xg),
-                    _ => None,
+                let logical = gates.iter().copied().find(|&g| matches!(&ps[g], Piece::Gate { device: d, k: Some(_), .. } if d == device));
+                let toward = logical.and_then(|l| {
+                    let step = if l > i { 2 } else { -2 };
+                    let mut g = i as isize + step;
+                    while same(g, device) {
+                        if g as usize == l {
+                            return Some(i as isize + step);
+                        }
+                        g += step;
+                    }
+                    None
                 });
+                let partner = toward.or_else(|| same(i as isize - 2, device).then_some(i as isize - 2));
+                let first = partner.map(|g| xat(g as usize));
                 let (bar0, bar1) = if s.mos == Mos::N { (nb - FINGER_BAR.1, nb - FINGER_BAR.0) } else { (pt + FINGER_BAR.0, pt + FINGER_BAR.1) };
                 let (y0, y1) = if s.mos == Mos::N { (nb - GATE_ENDCAP, nb + w + GATE_ENDCAP) } else { (pt - w - GATE_ENDCAP, pt + GATE_ENDCAP) };
                 match first {
@@ -644,8 +724,8 @@ fn jumper_y(mos: Mos, t: &Template) -> Nm {
 }
 
 /// For each gate column (row, mos, k), the edge of its Activ towards the middle of the row; and
-/// for each device whose second finger the strip drawing could not join (its fingers lie apart),
-/// that finger's x, for the layout source to join.
+/// for each device with fingers that the strip drawing could not join to its gate (they lie
+/// apart), one finger of each such group: its x, for the layout source to join.
 pub struct StripEdges {
     top_of: BTreeMap<(usize, Mos, Nm), Nm>,
     loose: BTreeMap<(usize, Mos, String), Vec<(Nm, Nm)>>,
@@ -663,8 +743,9 @@ impl StripEdges {
     pub fn below_p(&self, row: usize, k: Nm) -> Nm {
         self.edge(row, Mos::P, k) - 140 - CONT / 2
     }
-    /// Each second finger of `device` that the layout source must join to its gate: its x and
-    /// the row-local y of its Activ's edge towards the middle of the row.
+    /// Each finger of `device` that the layout source must join to its gate (one for each group of
+    /// fingers joined by bars apart from the gate): its x and the row-local y of its Activ's edge
+    /// towards the middle of the row.
     pub fn loose_fingers(&self, row: usize, mos: Mos, device: &str) -> &[(Nm, Nm)] {
         self.loose.get(&(row, mos, device.to_string())).map(|v| v.as_slice()).unwrap_or(&[])
     }
@@ -673,7 +754,7 @@ impl StripEdges {
         match self.loose.keys().find(|k| !joined.contains(&k.2.as_str())) {
             None => Ok(()),
             Some((row, mos, d)) => Err(Error::Input(format!(
-                "{cell} layout: the second finger of {d} (row {row}, {mos:?}) lies apart from the first, and the layout source does not join it"
+                "{cell} layout: a finger of {d} (row {row}, {mos:?}) lies apart from the first, and the layout source does not join it"
             ))),
         }
     }
@@ -841,20 +922,142 @@ mod tests {
         assert_eq!(roles, [Diff::Joined, Diff::Joined]);
     }
 
+    /// Each piece's name (a fold's fingers primed) and each segment's, for a plan's strips.
+    fn names(plan: &Plan) -> Vec<Vec<String>> {
+        drawn(plan).into_iter().map(|s| s.into_iter().map(|p| p.1).collect()).collect()
+    }
+
+    /// Each finger's width of device d, in drawing order.
+    fn finger_ws(plan: &Plan, d: &str) -> Vec<Nm> {
+        plan.segments.iter().flat_map(|s| s.pieces.iter()).filter_map(|p| if let Piece::Gate { device, w, .. } = p { (device == d).then_some(*w) } else { None }).collect()
+    }
+
+    /// The circuit of the test strips: P, A a..VDD, B VDD..x, C x..b, D b..d, E e..VDD, F d..f.
+    fn circuit() -> Circuit {
+        use crate::netlist::pmos;
+        let devices = vec![
+            pmos("A", "a", "ga", "VDD"),
+            pmos("B", "x", "gb", "VDD"),
+            pmos("C", "b", "gc", "x"),
+            pmos("D", "d", "gd", "b"),
+            pmos("E", "e", "ge", "VDD"),
+            pmos("F", "f", "gf", "d"),
+        ];
+        Circuit { name: "test".into(), inputs: vec![], outputs: vec![], devices }
+    }
+
+    /// The plan drawn: its poly bars beyond the PMOS strip's outer edge and the loose fingers.
+    fn bars_and_loose(plan: &Plan, chains: &[Chain]) -> (Vec<Rect>, Vec<(String, usize)>) {
+        let t = t();
+        let l = Layers::load().unwrap();
+        let mut cell = Cell::new("test");
+        let edges = strips(chains, stub_copy).draw(&mut cell, &t, l, &circuit(), plan).unwrap();
+        let pt = t.devices.pmos_top;
+        let bars = cell.layer_rects(l.gatpoly).into_iter().filter(|r| r.x1 - r.x0 > POLY_W && r.y0 == pt + FINGER_BAR.0).collect();
+        let loose = edges.loose.iter().map(|(k, v)| (k.2.clone(), v.len())).collect();
+        (bars, loose)
+    }
+
+    #[test]
+    fn a_device_at_the_strips_end_folds_in_three_fingers() {
+        // D (room 1090 nm) at 3175 nm: three fingers past the strip's end, mirrored, each sharing
+        // a diffusion with the next; the copy of d is the net's own, wired by the copy role.
+        let w = widths(&[("A", 0.685), ("B", 1.09), ("C", 1.09), ("D", 3.175)]);
+        let plan = strips(&[P], stub_copy).plan(&w, &t()).unwrap();
+        assert_eq!(names(&plan), [["a", "A", "VDD", "B", "x", "C", "b", "D", "d", "D'", "b", "D'", "d"]]);
+        assert_eq!(plan.cols.added_width(), 4 * 480);
+        assert_eq!(plan.fingers()["D"], 3);
+        assert_eq!(finger_ws(&plan, "D"), [1060, 1060, 1055], "3175 nm shared out on the 5 nm grid");
+        // Two bars join the three fingers in a row; none is left for the layout source.
+        let (bars, loose) = bars_and_loose(&plan, &[P]);
+        assert_eq!(bars.len(), 2, "{bars:?}");
+        assert!(loose.is_empty(), "{loose:?}");
+        // Without a wiring for the copies of b and d the plan fails naming the device and net.
+        let e = strips(&[P], no_copy).plan(&w, &t()).err().unwrap().to_string();
+        assert!(e.contains("a fold of D in 3 fingers copies net b"), "{e}");
+    }
+
+    #[test]
+    fn a_device_at_the_strips_start_folds_in_four_fingers() {
+        let w = widths(&[("A", 4.3), ("B", 1.09), ("C", 1.09), ("D", 0.5)]);
+        let plan = strips(&[P], stub_copy).plan(&w, &t()).unwrap();
+        assert_eq!(names(&plan), [["VDD", "A'", "a", "A'", "VDD", "A'", "a", "A", "VDD", "B", "x", "C", "b", "D", "d"]]);
+        assert_eq!(plan.cols.shift(2), 6 * 480);
+        assert_eq!(plan.fingers()["A"], 4);
+        assert_eq!(finger_ws(&plan, "A").iter().sum::<Nm>(), 4300);
+        let (bars, loose) = bars_and_loose(&plan, &[P]);
+        assert_eq!((bars.len(), loose.len()), (3, 0));
+        // The copy of a needs the source's wiring: without it the plan fails naming both.
+        let e = strips(&[P], no_copy).plan(&w, &t()).err().unwrap().to_string();
+        assert!(e.contains("a fold of A in 4 fingers copies net a in row 0 (P)"), "{e}");
+    }
+
+    #[test]
+    fn a_stack_right_of_a_rail_folds_in_three_fingers_and_needs_no_break() {
+        // B-C from the VDD rail at k4: its fingers after the rail, the last pass ending on a copy
+        // of the rail, which the strip goes on from (no break); the stack node joined to its copies.
+        let w = widths(&[("A", 0.685), ("B", 3.0), ("C", 3.0), ("D", 0.5)]);
+        let plan = strips(&[P], stub_copy).plan(&w, &t()).unwrap();
+        assert_eq!(names(&plan), [["a", "A", "VDD", "B'", "x", "C'", "b", "C'", "x", "B'", "VDD", "B", "x", "C", "b", "D", "d"]]);
+        assert_eq!(plan.cols.added_width(), 8 * 480);
+        assert_eq!((plan.fingers()["B"], plan.fingers()["C"]), (3, 3));
+        let roles: Vec<Diff> = plan.segments[0].pieces.iter().filter_map(|p| if let Piece::Diff { role, net, .. } = p { (net == "x").then_some(*role) } else { None }).collect();
+        assert_eq!(roles, [Diff::Joined; 3]);
+        // B' joins B over the rail's copy and C'' joins C' over b's copy; B'' and C'' (their pair
+        // apart from the logical fingers) are the layout source's to join, one finger each.
+        let (bars, loose) = bars_and_loose(&plan, &[P]);
+        assert_eq!(bars.len(), 2, "{bars:?}");
+        assert_eq!(loose, [("B".to_string(), 1), ("C".to_string(), 1)]);
+    }
+
+    /// A PMOS strip whose device E lies inside it, between e and the VDD rail.
+    const RAIL: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["A", "E", "D"], nets: &["a", "e", "VDD", "d"] };
+
+    #[test]
+    fn a_device_left_of_a_rail_folds_in_four_fingers_across_a_break() {
+        let w = widths(&[("A", 0.5), ("E", 4.36), ("D", 0.5)]);
+        let plan = strips(&[RAIL], stub_copy).plan(&w, &t()).unwrap();
+        assert_eq!(names(&plan), vec![vec!["a", "A", "e", "E", "VDD", "E'", "e", "E'", "VDD", "E'", "e"], vec!["VDD", "D", "d"]]);
+        // Six fingers and copies, the break, the rail's copy.
+        assert_eq!(plan.cols.added_width(), 8 * 480);
+        assert_eq!(finger_ws(&plan, "E"), [1090; 4]);
+    }
+
+    /// A PMOS strip whose device D lies inside it between two signal nets, b and d.
+    const MID: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["C", "D", "F"], nets: &["x", "b", "d", "f"] };
+
+    #[test]
+    fn a_device_between_two_signal_nets_folds_across_a_break() {
+        // Two fingers: right of d, then a break and a copy of d that the strip goes on from.
+        let w = widths(&[("C", 0.5), ("D", 2.0), ("F", 0.5)]);
+        let plan = strips(&[MID], stub_copy).plan(&w, &t()).unwrap();
+        assert_eq!(names(&plan), vec![vec!["x", "C", "b", "D", "d", "D'", "b"], vec!["d", "F", "f"]]);
+        assert_eq!(plan.cols.added_width(), 4 * 480);
+        // Three: the fingers end on a copy of d, and the strip goes on from it.
+        let w3 = widths(&[("C", 0.5), ("D", 3.0), ("F", 0.5)]);
+        let plan = strips(&[MID], stub_copy).plan(&w3, &t()).unwrap();
+        assert_eq!(names(&plan), [["x", "C", "b", "D", "d", "D'", "b", "D'", "d", "F", "f"]]);
+        assert_eq!(plan.cols.added_width(), 4 * 480);
+        let (bars, loose) = bars_and_loose(&plan, &[MID]);
+        assert_eq!((bars.len(), loose.len()), (2, 0));
+        // The copies of signal nets go through the copy role: without it, a refusal naming both.
+        let e = strips(&[MID], no_copy).plan(&w, &t()).err().unwrap().to_string();
+        assert!(e.contains("a fold of D in 2 fingers copies net b in row 0 (P)") && e.contains("no wiring"), "{e}");
+    }
+
     #[test]
     fn folds_that_are_not_drawn_fail_naming_the_device() {
         let t = t();
         let e = |w: &[(&str, f64)], chains: &[Chain]| strips(chains, stub_copy).plan(&widths(w), &t).err().map(|e| e.to_string()).unwrap_or_default();
-        // Three fingers.
-        let three = e(&[("A", 2.2), ("B", 1.0), ("C", 1.0), ("D", 0.5)], &[P]);
-        assert!(three.contains("A is 2200 nm wide, more than two fingers"), "{three}");
-        // A device inside its strip next to no rail: C between x and b... as a strip a|A|b|D|d.
-        const MID: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["A", "D", "B"], nets: &["a", "b", "d", "e"] };
-        let mid = e(&[("A", 0.5), ("D", 1.2), ("B", 0.5)], &[MID]);
-        assert!(mid.contains("D is too wide") && mid.contains("next to no rail"), "{mid}");
         // A stack of three.
         const THREE: Chain = Chain { row: 0, mos: Mos::P, k0: 0, devices: &["A", "B", "C"], nets: &["a", "x", "y", "VDD"] };
         let stack = e(&[("A", 1.2), ("B", 1.2), ("C", 1.2)], &[THREE]);
         assert!(stack.contains("the stack A-B-C is too wide"), "{stack}");
+        // A width off the 5 nm grid whose fingers cannot share it within the strip.
+        let off = e(&[("A", 2.178), ("B", 1.0), ("C", 1.0), ("D", 0.5)], &[P]);
+        assert!(off.contains("A is 2178 nm wide, and its 2 fingers do not fit its PMOS strip"), "{off}");
+        // No width at all.
+        let none = e(&[("A", 0.5), ("B", 1.0), ("C", 1.0)], &[P]);
+        assert!(none.contains("no width for D"), "{none}");
     }
 }
