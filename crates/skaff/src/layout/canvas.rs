@@ -477,14 +477,10 @@ impl Strips<'_> {
                 Diff::Joined
             } else {
                 (self.copy_role)(ch.row, ch.mos, net).ok_or_else(|| {
-                    let f = fold_of(by).expect("a copy belongs to a fold");
+                    let (run, nf) = fold_of(by).map_or((ch.devices[by].to_string(), 1), |f| (ch.devices[f.a..=f.b].join("-"), f.nf));
                     Error::Input(format!(
-                        "{} layout: a fold of {} in {} fingers copies net {net} in row {} ({:?}), and the layout source gives it no wiring",
-                        self.cell,
-                        ch.devices[f.a..=f.b].join("-"),
-                        f.nf,
-                        ch.row,
-                        ch.mos
+                        "{} layout: a fold of {run} in {nf} fingers copies net {net} in row {} ({:?}), and the layout source gives it no wiring",
+                        self.cell, ch.row, ch.mos
                     ))
                 })?
             };
