@@ -151,10 +151,6 @@ fn clock_edge(cell: &str) -> &'static str {
 // ---------------------------------------------------------------------------------------
 // Running the hand-written benches
 
-fn netlist(cell: &str) -> netlist_source::CellNetlist {
-    netlist_in(PROFILE, cell)
-}
-
 /// The run folders of a profile's tests: build/tests/liberty for sensor-0v3 (the profile the
 /// tests judged first), build/tests/liberty/<profile> for another: the 1.2 V corners belong to
 /// every profile, so that a run of one cell at one corner is the profile's own.
@@ -470,14 +466,9 @@ fn regeneration_sample() -> characterization::Sample {
     characterization::Sample { delay: vec![(6, 0), (0, 6)], constraint: vec![(3, 0)], pulse: vec![3] }
 }
 
-/// A sampled characterization of `cell` at `corner` at accuracy `acc`, each search starting at
-/// the figure of `lib` (a regeneration), in build/tests/liberty/<dir>/<cell>/<corner>.
-#[allow(clippy::too_many_arguments)]
-fn sampled_run(spec: &Spec, kit: &Kit, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
-    sampled_run_in(spec, kit, PROFILE, cell, corner, lib, sample, acc, workers, dir)
-}
-
-/// sampled_run on the netlist of `cell` in `profile`, in <run_root(profile)>/<dir>/<cell>/<corner>.
+/// A sampled characterization of `cell` in `profile` at `corner` at accuracy `acc`, each search
+/// starting at the figure of `lib` (a regeneration), on the netlist of `cell` in `profile`, in
+/// <run_root(profile)>/<dir>/<cell>/<corner>.
 #[allow(clippy::too_many_arguments)]
 fn sampled_run_in(spec: &Spec, kit: &Kit, profile: &str, cell: &str, corner: &str, lib: &Group, sample: characterization::Sample, acc: characterization::Accuracy, workers: usize, dir: &str) -> characterization::Characterization {
     let n = netlist_in(profile, cell);
@@ -651,29 +642,36 @@ fn fresh_sample() -> characterization::Sample {
 
 /// A sampled run from scratch gives the committed figures bit for bit, and a regeneration from
 /// planted committed figures (one moved a step of its grid, one halved) finds the fresh run's
-/// figures again. The release check's: CI regenerates from the committed figures only.
+/// figures again: dfr_1 of sensor-0v3 at its home corner, and of nominal at its (tt 1.2 V).
+/// The release check's: CI regenerates from the committed figures only.
 #[test]
 fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
-    use characterization::search::{Check, Search};
     if common::release_check_only("a sampled run from scratch equals the committed figures and a regeneration from planted ones") {
         return;
     }
     let Some(kit) = kit() else { return };
+    for (profile, corner) in [(PROFILE, FRESH_CORNER), (NOMINAL, HIGH)] {
+        fresh_run_equals_the_committed_figures(&kit, profile, corner);
+    }
+}
+
+fn fresh_run_equals_the_committed_figures(kit: &Kit, profile: &str, corner: &str) {
+    use characterization::search::{Check, Search};
     let spec = spec();
-    let n = netlist(DFR);
+    let n = netlist_in(profile, DFR);
     let workers = characterization::default_workers();
     let acc = characterization::Accuracy::default();
     // A fresh sampled run: every search from scratch.
-    let mut opts = characterization::Options::new(workers, repo_root().join("build/tests/liberty/fresh"));
+    let mut opts = characterization::Options::new(workers, run_root(profile).join("fresh"));
     opts.accuracy = acc;
     opts.sample = Some(fresh_sample());
-    let fresh = characterization::characterize(&spec, &kit, DFR, &n, FRESH_CORNER, &opts).unwrap();
+    let fresh = characterization::characterize(&spec, kit, DFR, &n, corner, &opts).unwrap();
     record_cost(&fresh.cost_line());
     let fresh_lib = liberty::parse(&liberty::write(&spec, &fresh).unwrap()).unwrap();
-    let committed_lib = committed(DFR, FRESH_CORNER);
+    let committed_lib = committed_in(profile, DFR, corner);
     // The committed figures at the sample are the fresh run's, bit for bit.
     let (miss, compared) = liberty::compare_sampled(&committed_lib, &fresh_lib, 0.0, 0.0);
-    assert!(miss.is_empty(), "{DFR} {FRESH_CORNER}: a fresh run differs from the committed Liberty:\n{}", miss.join("\n"));
+    assert!(miss.is_empty(), "{DFR} {corner} ({profile}): a fresh run differs from the committed Liberty:\n{}", miss.join("\n"));
     assert!(compared >= 40, "only {compared} figures compared");
     // Planted committed figures: one moved one step of its search's grid, one halved.
     let r = roles(DFR);
@@ -688,19 +686,19 @@ fn a_regeneration_from_committed_figures_equals_a_fresh_run() {
     assert!(liberty::map_figure(&mut plants, &moved_path, &|x| x + h / NS));
     assert!(liberty::map_figure(&mut plants, &halved_path, &|x| x / 2.0));
     assert_eq!(liberty::search_figure(&plants, &r, &moved).map(|x| (x - liberty::search_figure(lib, &r, &moved).unwrap()) / h).map(|k| k.round()), Some(1.0));
-    let regen = sampled_run(&spec, &kit, DFR, FRESH_CORNER, &plants, fresh_sample(), acc, workers, "planted_committed");
+    let regen = sampled_run_in(&spec, kit, profile, DFR, corner, &plants, fresh_sample(), acc, workers, "planted_committed");
     record_cost(&regen.cost_line());
     let regen_lib = liberty::parse(&liberty::write(&spec, &regen).unwrap()).unwrap();
     // The moved figure is found again and corrected, the halved one too: the fresh run's
     // figures, bit for bit.
     let (miss, _) = liberty::compare_sampled(&fresh_lib, &regen_lib, 0.0, 0.0);
-    assert!(miss.is_empty(), "a regeneration from planted figures differs from the fresh run:\n{}", miss.join("\n"));
+    assert!(miss.is_empty(), "{profile}: a regeneration from planted figures differs from the fresh run:\n{}", miss.join("\n"));
     // The gate catches the halved figure (and only it: a step of the grid is within 1%).
     let (miss, _) = liberty::compare_sampled(&plants, &regen_lib, spec.gates.liberty_rel, spec.gates.liberty_abs_ns);
-    assert_eq!(miss.len(), 1, "the regeneration gate against the planted figures: {miss:?}");
+    assert_eq!(miss.len(), 1, "{profile}: the regeneration gate against the planted figures: {miss:?}");
     assert!(miss[0].contains("hold_rising") && miss[0].contains("fall_constraint"), "the gate names another figure: {}", miss[0]);
     // A regeneration costs its searches about two runs each (a pulse width three).
-    assert!(regen.searches.1 < fresh.searches.1 / 2, "the regeneration ran {} search steps, the fresh run {}", regen.searches.1, fresh.searches.1);
+    assert!(regen.searches.1 < fresh.searches.1 / 2, "{profile}: the regeneration ran {} search steps, the fresh run {}", regen.searches.1, fresh.searches.1);
 }
 
 /// The convergence gate: halving every step and doubling every settling window move no
@@ -737,12 +735,14 @@ fn convergence_sample(cell: &str) -> characterization::Sample {
     }
 }
 
-/// The cells and corners of the convergence check: every cell at both tt corners (every entry
-/// type and every definition of a figure on the cell that brings it: dfr_1 a flop with clear,
-/// dfre_1's DE held against D within the push-out, dfrs_1's preset arc and SET_B's checks,
-/// sdfr_1's SE and SI).
-fn convergence_runs() -> Vec<(&'static str, &'static str)> {
-    CELLS.iter().flat_map(|c| [(*c, LOW), (*c, HIGH)]).collect()
+/// The profiles, cells and corners of the convergence check: every sensor-0v3 cell at both tt
+/// corners and every nominal cell at its tt corner, 1.2 V (every entry type and every
+/// definition of a figure on the cell that brings it: dfr_1 a flop with clear, dfre_1's DE held
+/// against D within the push-out, dfrs_1's preset arc and SET_B's checks, sdfr_1's SE and SI;
+/// in the nominal profile on the cells its sizing draws, with their folds).
+fn convergence_runs() -> Vec<(&'static str, &'static str, &'static str)> {
+    let sensor = CELLS.iter().flat_map(|c| [(PROFILE, *c, LOW), (PROFILE, *c, HIGH)]);
+    sensor.chain(CELLS.iter().map(|c| (NOMINAL, *c, HIGH))).collect()
 }
 
 /// The convergence check's two runs of each sample: every step halved, every settling window
@@ -772,16 +772,16 @@ fn convergence_code() -> String {
 /// sampled corner, whole (its provenance line names the netlist, code, models, spec and
 /// settings it was made from, which tests/provenance.rs holds to the inputs now), and
 /// convergence_code.
-fn convergence_inputs(runs: &[(&str, &str)]) -> String {
+fn convergence_inputs(runs: &[(&str, &str, &str)]) -> String {
     skaff::provenance::digest_parts(&convergence_parts(runs))
 }
 
 /// The parts of convergence_inputs, each named by its path relative to the repository's top
 /// folder (the digest must not depend on where the repository is checked out).
-fn convergence_parts(runs: &[(&str, &str)]) -> Vec<(String, Vec<u8>)> {
+fn convergence_parts(runs: &[(&str, &str, &str)]) -> Vec<(String, Vec<u8>)> {
     let mut parts = Vec::new();
-    for (c, corner) in runs {
-        let path = committed_path(c, corner);
+    for (profile, c, corner) in runs {
+        let path = committed_path_in(profile, c, corner);
         let rel = path.strip_prefix(repo_root()).unwrap_or(&path).display().to_string();
         parts.push((rel, std::fs::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))));
     }
@@ -791,7 +791,7 @@ fn convergence_parts(runs: &[(&str, &str)]) -> Vec<(String, Vec<u8>)> {
 
 /// What is wrong with a committed record against the inputs now (`inputs`): no or a garbled
 /// inputs line, other inputs, no line of a run, or a line that is not one; empty when it holds.
-fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str)]) -> Vec<String> {
+fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str, &str)]) -> Vec<String> {
     let mut misses = Vec::new();
     let again = format!("run `SKAFF_RELEASE_CHECK=1 cargo test --release -p skaff --test liberty committed_figures_are_converged` and commit build/tests/liberty/convergence.txt as {CONVERGENCE_RECORD}");
     let body: Vec<&str> = record.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()).collect();
@@ -801,18 +801,18 @@ fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str)]) 
         Some(d) if d != inputs => misses.push(format!("{CONVERGENCE_RECORD}: the inputs changed since the convergence run (recorded {d}, now {inputs}): the committed Liberty of a sampled corner or the check's code; {again}")),
         _ => {}
     }
-    for (c, corner) in runs {
+    for (profile, c, corner) in runs {
         for (tag, _) in CONVERGENCE_ACCURACIES {
-            let head = format!("skaff_{c} {corner} {tag}: ");
+            let head = format!("skaff_{c} {profile} {corner} {tag}: ");
             match body.iter().filter(|l| l.starts_with(&head)).count() {
                 1 => {}
-                0 => misses.push(format!("{CONVERGENCE_RECORD}: no line of skaff_{c} {corner} {tag}; {again}")),
-                n => misses.push(format!("{CONVERGENCE_RECORD}: {n} lines of skaff_{c} {corner} {tag}; {again}")),
+                0 => misses.push(format!("{CONVERGENCE_RECORD}: no line of skaff_{c} {profile} {corner} {tag}; {again}")),
+                n => misses.push(format!("{CONVERGENCE_RECORD}: {n} lines of skaff_{c} {profile} {corner} {tag}; {again}")),
             }
         }
     }
     for l in body.iter().skip(1) {
-        let known = runs.iter().any(|(c, corner)| CONVERGENCE_ACCURACIES.iter().any(|(tag, _)| l.starts_with(&format!("skaff_{c} {corner} {tag}: ")) && l.contains(" sampled figures, converged; largest change ")));
+        let known = runs.iter().any(|(profile, c, corner)| CONVERGENCE_ACCURACIES.iter().any(|(tag, _)| l.starts_with(&format!("skaff_{c} {profile} {corner} {tag}: ")) && l.contains(" sampled figures, converged; largest change ")));
         if !known {
             misses.push(format!("{CONVERGENCE_RECORD}: a line that is no run of the check: '{l}'"));
         }
@@ -822,19 +822,22 @@ fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str)]) 
 
 /// Runs the convergence sample of every run at both accuracies: the record's lines (one a
 /// cell, corner and accuracy), each figure judged against the committed Liberty.
-fn convergence_results(spec: &Spec, kit: &Kit, runs: &[(&str, &str)]) -> Vec<String> {
+fn convergence_results(spec: &Spec, kit: &Kit, runs: &[(&str, &str, &str)]) -> Vec<String> {
     // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
     // keeps few busy, and one after another they were the Liberty step's longest path.
-    let all: Vec<(&str, &str, &str, characterization::Accuracy)> = runs.iter().flat_map(|&(c, corner)| CONVERGENCE_ACCURACIES.iter().map(move |(tag, acc)| (c, corner, *tag, *acc))).collect();
+    let all: Vec<(&str, &str, &str, &str, characterization::Accuracy)> = runs.iter().flat_map(|&(profile, c, corner)| CONVERGENCE_ACCURACIES.iter().map(move |(tag, acc)| (profile, c, corner, *tag, *acc))).collect();
     let workers = (characterization::default_workers() / 4).max(1);
     let chars: Vec<_> = std::thread::scope(|s| {
-        let handles: Vec<_> = all.iter().map(|(c, corner, tag, acc)| s.spawn(|| sampled_run(spec, kit, c, corner, &committed(c, corner), convergence_sample(c), *acc, workers, &format!("converged/{}", tag.replace(' ', "_"))))).collect();
+        let handles: Vec<_> = all
+            .iter()
+            .map(|(profile, c, corner, tag, acc)| s.spawn(|| sampled_run_in(spec, kit, profile, c, corner, &committed_in(profile, c, corner), convergence_sample(c), *acc, workers, &format!("converged/{}", tag.replace(' ', "_")))))
+            .collect();
         handles.into_iter().map(|h| h.join().unwrap()).collect()
     });
     let mut lines = Vec::new();
-    for ((c, corner, tag, _), ch) in all.iter().zip(&chars) {
+    for ((profile, c, corner, tag, _), ch) in all.iter().zip(&chars) {
         println!("{tag}: {}", ch.cost_line());
-        let committed_figs: BTreeMap<String, f64> = liberty::figures(&committed(c, corner)).into_iter().collect();
+        let committed_figs: BTreeMap<String, f64> = liberty::figures(&committed_in(profile, c, corner)).into_iter().collect();
         let figs = sampled(spec, ch);
         let mut misses = Vec::new();
         let mut changes: Vec<(f64, String)> = Vec::new();
@@ -846,14 +849,14 @@ fn convergence_results(spec: &Spec, kit: &Kit, runs: &[(&str, &str)]) -> Vec<Str
             changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
         }
         changes.sort_by(|a, b| b.0.total_cmp(&a.0));
-        println!("{c} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
+        println!("{c} {profile} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
         for (rel, what) in changes.iter().take(5) {
             println!("  {:.3}% {what}", 100.0 * rel);
         }
-        assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {corner}: only {} figures sampled", figs.len());
-        assert!(misses.is_empty(), "{c} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
+        assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {profile} {corner}: only {} figures sampled", figs.len());
+        assert!(misses.is_empty(), "{c} {profile} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
         let (rel, what) = &changes[0];
-        lines.push(format!("skaff_{c} {corner} {tag}: {} sampled figures, converged; largest change {:.3}% ({what})", figs.len(), 100.0 * rel));
+        lines.push(format!("skaff_{c} {profile} {corner} {tag}: {} sampled figures, converged; largest change {:.3}% ({what})", figs.len(), 100.0 * rel));
     }
     lines
 }
@@ -926,9 +929,9 @@ fn a_convergence_record_of_other_inputs_fails() {
     let cases = [
         ("no inputs line", record.replacen(&format!("{line}\n"), "", 1), "no inputs line"),
         ("garbled digest", record.replacen(&line, &format!("{line}x"), 1), "not a 16-digit digest"),
-        ("no run line", record.replacen(&format!("{first_run}\n"), "", 1), "no line of skaff_dfr_1 tt_0p30V_25C step x0.5"),
+        ("no run line", record.replacen(&format!("{first_run}\n"), "", 1), "no line of skaff_dfr_1 sensor-0v3 tt_0p30V_25C step x0.5"),
         ("a run line doubled", record.replacen(&first_run, &format!("{first_run}\n{first_run}"), 1), "2 lines of skaff_dfr_1"),
-        ("a line of no run", format!("{record}skaff_dfr_1 tt_0p31V_25C step x0.5: 1 sampled figures, converged; largest change 0.000% (x)\n"), "a line that is no run"),
+        ("a line of no run", format!("{record}skaff_dfr_1 sensor-0v3 tt_0p31V_25C step x0.5: 1 sampled figures, converged; largest change 0.000% (x)\n"), "a line that is no run"),
     ];
     for (name, text, reason) in cases {
         let m = convergence_record_misses(&text, &inputs, &runs);
@@ -941,6 +944,12 @@ fn a_convergence_record_of_other_inputs_fails() {
     let other = skaff::provenance::digest_parts(&parts);
     assert_ne!(other, inputs);
     let m = convergence_record_misses(&record, &other, &runs);
+    assert!(m.len() == 1 && m[0].contains("the inputs changed since the convergence run"), "{m:?}");
+    // A deliberate test bug: a nominal cell's sampled Liberty one byte longer.
+    let planted = committed_path_in(NOMINAL, SDFR, HIGH).strip_prefix(repo_root()).unwrap().display().to_string();
+    let mut parts = convergence_parts(&runs);
+    parts.iter_mut().find(|(p, _)| *p == planted).unwrap_or_else(|| panic!("{planted} is not an input of the record")).1.push(b' ');
+    let m = convergence_record_misses(&record, &skaff::provenance::digest_parts(&parts), &runs);
     assert!(m.len() == 1 && m[0].contains("the inputs changed since the convergence run"), "{m:?}");
     // The code of the check is an input: a changed criterion changes the digest.
     assert!(convergence_code().contains("fn converged(") && convergence_code().contains("CONVERGENCE_ACCURACIES"));
@@ -1239,6 +1248,7 @@ fn twin(corner: &str) -> (&'static str, f64) {
         HIGH => ("1p20", 1e-9),
         SLOW => ("ss0p27", 600e-6),
         FAST => ("ff1p32", 1e-9),
+        NOMINAL_SLOW => ("ss1p08", 1e-9),
         _ => panic!("no hand benches at {corner}"),
     }
 }
@@ -1274,12 +1284,24 @@ fn delay_points(corner: &str) -> &'static [(usize, usize)] {
     if is_tt(corner) { &DELAY_POINTS } else { &DELAY_POINTS[..1] }
 }
 
+/// delay_points for `profile`: the nominal cell at its slow and fast corners at three points,
+/// where a rise/fall swap of each kind is told somewhere (its P:N by on-current makes rise and
+/// fall close): at the middle point its CLK->Q rise and fall lie within 3% (ff: 0.339 and
+/// 0.331 ns), at (0,0) 14-15% apart; its transitions lie within 1% at the middle point, and
+/// 21-32% apart at (6,0), the slowest input into the lightest load.
+fn delay_points_in(profile: &str, corner: &str) -> &'static [(usize, usize)] {
+    const NOMINAL_SLOW_FAST: [(usize, usize); 3] = [(3, 3), (0, 0), (6, 0)];
+    if profile == NOMINAL && !is_tt(corner) { &NOMINAL_SLOW_FAST } else { delay_points(corner) }
+}
+
 /// CLK->Q bench at one corner and delay table point: (cell_rise, cell_fall, rise_tr, fall_tr)
 /// in ns and whether a falling CLK left Q as it was.
-fn clk_q_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize)) -> ([f64; 4], bool) {
+/// `tag` names the caller in the run folder: two tests that bench the same point at once run in
+/// folders of their own.
+fn clk_q_bench(kit: &Kit, profile: &str, corner: &str, (i, j): (usize, usize), tag: &str) -> ([f64; 4], bool) {
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("clk_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
-    let o = run_case_in(kit, profile, DFR, &[], &deck("clk_q", corner), &format!("clk_q_{corner}_{i}{j}"), &p);
+    let o = run_case_in(kit, profile, DFR, &[], &deck("clk_q", corner), &format!("clk_q_{tag}_{corner}_{i}{j}"), &p);
     let v = [m(&o, "cq_rise"), m(&o, "cq_fall"), m(&o, "tr_rise"), m(&o, "tr_fall")].map(|x| x / NS);
     let vdd = spec().corner(corner).unwrap().vdd;
     let clk_fall_quiet = (m(&o, "q_before_clk_fall") - m(&o, "q_after_clk_fall")).abs() < 0.05 * vdd;
@@ -1291,7 +1313,7 @@ fn arc_resimulated_by_an_independent_bench() {
     let Some(kit) = kit() else { return };
     let spec = spec();
     let corners = scoped_bench_corners();
-    let sims = parallel(&corners, |corner| clk_q_bench(&kit, PROFILE, corner, (3, 3)));
+    let sims = parallel(&corners, |corner| clk_q_bench(&kit, PROFILE, corner, (3, 3), "resim"));
     for (corner, (sim, _)) in corners.into_iter().zip(sims) {
         let lib = committed(DFR, corner);
         let arc = timing(&lib, "Q", "CLK", "rising_edge");
@@ -1323,7 +1345,7 @@ struct ArcBench {
 }
 
 fn arc_bench(kit: &Kit, profile: &str, corner: &str, at: (usize, usize)) -> ArcBench {
-    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, profile, corner, at);
+    let (clk_q, clk_fall_quiet) = clk_q_bench(kit, profile, corner, at, "arc");
     let (i, j) = at;
     let axes = spec().corner_axes(corner).unwrap();
     let p = [("rb_ramp", ramp_s(axes.delay_slew_ns[i])), ("load", axes.delay_load_pf[j] * 1e-12)];
@@ -1412,7 +1434,7 @@ fn delays_transitions_clear_and_unateness_match_independent_benches() {
 /// low, halved).
 fn delay_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
     let spec = spec();
-    let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points_in(profile, c).iter().map(move |p| (*c, *p))).collect();
     let benches = parallel(&runs, |&(corner, at)| arc_bench(kit, profile, corner, at));
     let mut misses = Vec::new();
     for &corner in corners {
@@ -1595,6 +1617,8 @@ fn internal_power_at_table_points_matches_an_independent_bench() {
 /// committed Liberty: the misses (every corner judged); each plant must fail at each point
 /// alone (asserted).
 fn power_benches(kit: &Kit, profile: &str, corners: &[&'static str]) -> Vec<String> {
+    // delay_points, not delay_points_in: the power bench's windows of 3.5 ns (power_1p20.sp)
+    // do not hold the slowest input slew's ramp, so (6,0) is no point of it.
     let runs: Vec<(&str, (usize, usize))> = corners.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
     let energies = parallel(&runs, |&(corner, at)| power_bench(kit, profile, corner, at));
     // 5%: the bench agrees with the table within about 1% at 1.2 V, 3% at ss and ff, and it
@@ -1951,7 +1975,8 @@ fn constraint_benches_in(kit: &Kit, profile: &str, cells: &[&str], corners: &[&'
     }
     // The settled states of each corner, where the profile's benches start from them.
     let settled = constraint_from_settled_states(profile);
-    let states: BTreeMap<&str, String> = if settled { corners.iter().map(|&c| (c, settled_states(kit, profile, &deck("constraint_states", c), &format!("constraint_states_{c}"), 40))).collect() } else { BTreeMap::new() };
+    // (Run folders named by the cells too: the tests of several cells run at once.)
+    let states: BTreeMap<&str, String> = if settled { corners.iter().map(|&c| (c, settled_states(kit, profile, &deck("constraint_states", c), &format!("constraint_states_{}_{c}", cells.join("_")), 40))).collect() } else { BTreeMap::new() };
     let mut jobs = Vec::new();
     for &corner in corners {
         for case in constraint_cases(profile, corner).into_iter().filter(|c| cells.contains(&c.cell) && committed_corners_in(profile, c.cell).iter().any(|x| x == corner)) {
@@ -2396,8 +2421,15 @@ fn swap_power_tables(lib: &Group, pin_name: &str) -> Group {
 //     with the nominal sizing, folded, and extracted: netlist_in), run in
 //     build/tests/liberty/nominal/.
 
-/// The corners the nominal hand benches run at: tt 1.2 V, in both scopes.
-const NOMINAL_BENCH_CORNERS: [&str; 1] = [HIGH];
+/// The nominal profile's slow corner (hot is the slow corner in strong inversion), whose
+/// twins (`_ss1p08`) are the 1.2 V decks with every voltage scaled to 1.08 V.
+const NOMINAL_SLOW: &str = "ss_1p08V_125C";
+
+/// The corners the nominal hand benches run at: tt 1.2 V in CI; the profile's slow and fast
+/// corners too in the release check.
+fn nominal_bench_corners() -> Vec<&'static str> {
+    if common::release_check() { vec![HIGH, NOMINAL_SLOW, FAST] } else { vec![HIGH] }
+}
 
 /// CLK->Q and clear delays, transitions and unateness of the nominal dfr_1 at (3,3) and (0,0),
 /// and the re-simulation gate (5% or 2 ps) of its CLK->Q cell_rise at (3,3), with the plants of
@@ -2406,7 +2438,7 @@ const NOMINAL_BENCH_CORNERS: [&str; 1] = [HIGH];
 #[test]
 fn nominal_delays_transitions_clear_and_unateness_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let miss = delay_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    let miss = delay_benches(&kit, NOMINAL, &nominal_bench_corners());
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -2416,7 +2448,7 @@ fn nominal_delays_transitions_clear_and_unateness_match_independent_benches() {
 #[test]
 fn nominal_internal_power_at_table_points_matches_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let miss = power_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    let miss = power_benches(&kit, NOMINAL, &nominal_bench_corners());
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -2426,7 +2458,7 @@ fn nominal_internal_power_at_table_points_matches_an_independent_bench() {
 #[test]
 fn nominal_constraints_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let miss = constraint_benches_in(&kit, NOMINAL, &[DFR], &NOMINAL_BENCH_CORNERS);
+    let miss = constraint_benches_in(&kit, NOMINAL, &[DFR], &nominal_bench_corners());
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -2440,15 +2472,18 @@ fn nominal_constraints_match_independent_benches() {
 #[test]
 fn nominal_setup_and_hold_on_de_se_and_si_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    let miss = constraint_benches_in(&kit, NOMINAL, &[DFRE, SDFR], &NOMINAL_BENCH_CORNERS);
+    let miss = constraint_benches_in(&kit, NOMINAL, &[DFRE, SDFR], &nominal_bench_corners());
     let mut unlisted = Vec::new();
     for m in &miss {
-        match NOMINAL_DE_SE_SI_MISSES.iter().find(|(case, _)| m.starts_with(case)) {
-            Some((_, reason)) if m.contains(reason) => println!("listed miss: {m}"),
+        match NOMINAL_DE_SE_SI_MISSES.iter().find(|(case, _, _)| m.starts_with(case)) {
+            Some((_, reason, _)) if m.contains(reason) => println!("listed miss: {m}"),
             _ => unlisted.push(m.clone()),
         }
     }
-    for (case, _) in NOMINAL_DE_SE_SI_MISSES {
+    for (case, _, release_only) in NOMINAL_DE_SE_SI_MISSES {
+        if *release_only && !common::release_check() {
+            continue;
+        }
         assert!(miss.iter().any(|m| m.starts_with(case)), "{case}: listed as a miss, and it passes now (take it off the list and off FIGURES.md)");
     }
     assert!(unlisted.is_empty(), "{}", unlisted.join("\n"));
@@ -2460,10 +2495,10 @@ fn nominal_setup_and_hold_on_de_se_and_si_match_independent_benches() {
 #[test]
 fn nominal_set_b_entries_match_independent_benches() {
     let Some(kit) = kit() else { return };
-    preset_arc_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
-    set_leakage_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
-    let mut miss = constraint_benches_in(&kit, NOMINAL, &[DFRS], &NOMINAL_BENCH_CORNERS);
-    miss.extend(set_mpw_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS));
+    preset_arc_benches(&kit, NOMINAL, &nominal_bench_corners());
+    set_leakage_benches(&kit, NOMINAL, &nominal_bench_corners());
+    let mut miss = constraint_benches_in(&kit, NOMINAL, &[DFRS], &nominal_bench_corners());
+    miss.extend(set_mpw_benches(&kit, NOMINAL, &nominal_bench_corners()));
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -2472,11 +2507,15 @@ fn nominal_set_b_entries_match_independent_benches() {
 /// Q dips to 1.15 V and holds, so the bench's own setup lies below the Liberty's by more than
 /// the margin; DE hold fall and SI hold fall: the bench fails at L + margin as at L - margin.
 /// dfr_1's nominal benches met the same on floating inner nodes (constraint_from_settled_states)
-/// and pass from settled starts; these decks have no settled-start twins yet.
-const NOMINAL_DE_SE_SI_MISSES: &[(&str, &str)] = &[
-    ("dfre_1 tt_1p20V_25C (nominal) DE setup_rising fall_constraint(3,1) committed", "at L-m 1.150653 V (must fall)"),
-    ("dfre_1 tt_1p20V_25C (nominal) DE hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)"),
-    ("sdfr_1 tt_1p20V_25C (nominal) SI hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)"),
+/// and pass from settled starts; these decks have no settled-start twins yet. The third term:
+/// a point or corner the release check alone benches (the same two hold benches there).
+const NOMINAL_DE_SE_SI_MISSES: &[(&str, &str, bool)] = &[
+    ("dfre_1 tt_1p20V_25C (nominal) DE setup_rising fall_constraint(3,1) committed", "at L-m 1.150653 V (must fall)", false),
+    ("dfre_1 tt_1p20V_25C (nominal) DE hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)", false),
+    ("sdfr_1 tt_1p20V_25C (nominal) SI hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)", false),
+    ("dfre_1 tt_1p20V_25C (nominal) DE hold_rising fall_constraint(1,1) committed", "at L+m passes=false (must pass)", true),
+    ("sdfr_1 ff_1p32V_m40C (nominal) SI hold_rising fall_constraint(0,3) committed", "at L+m passes=false (must pass)", true),
+    ("dfre_1 ss_1p08V_125C (nominal) DE setup_rising fall_constraint(3,1) committed", "(must fall)", true),
 ];
 
 /// Minimum pulse widths (CLK high, CLK low, RESET_B low) of the nominal dfr_1 at slew index 0
@@ -2484,7 +2523,7 @@ const NOMINAL_DE_SE_SI_MISSES: &[(&str, &str)] = &[
 #[test]
 fn nominal_min_pulse_widths_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let miss = mpw_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    let miss = mpw_benches(&kit, NOMINAL, &nominal_bench_corners());
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -2494,7 +2533,7 @@ fn nominal_min_pulse_widths_match_an_independent_bench() {
 #[test]
 fn nominal_pin_capacitance_and_leakage_match_an_independent_bench() {
     let Some(kit) = kit() else { return };
-    let miss = capacitance_and_leakage_benches(&kit, NOMINAL, &NOMINAL_BENCH_CORNERS);
+    let miss = capacitance_and_leakage_benches(&kit, NOMINAL, &nominal_bench_corners());
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -3278,7 +3317,7 @@ fn preset_arc_matches_an_independent_bench() {
 /// plants; panics naming the first miss.
 fn preset_arc_benches(kit: &Kit, profile: &str, bench: &[&'static str]) {
     let libs: Vec<Group> = bench.iter().map(|c| committed_in(profile, DFRS, c)).collect();
-    let runs: Vec<(&str, (usize, usize))> = bench.iter().flat_map(|c| delay_points(c).iter().map(move |p| (*c, *p))).collect();
+    let runs: Vec<(&str, (usize, usize))> = bench.iter().flat_map(|c| delay_points_in(profile, c).iter().map(move |p| (*c, *p))).collect();
     let benches = parallel(&runs, |&(corner, at)| preset_bench(kit, profile, corner, at));
     for (corner, lib) in bench.iter().copied().zip(&libs) {
         let all: Vec<PresetBench> = runs.iter().zip(&benches).filter(|(r, _)| r.0 == corner).map(|(_, b)| *b).collect();

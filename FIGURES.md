@@ -103,8 +103,8 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | sdfrs_1 | spec [cells.sdfrs_1], release 2: scan with set and reset (D, SI, SE, CLK, SET_B, RESET_B, Q), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 29 |
 | sdfrsb_1 | spec [cells.sdfrsb_1], release 2: scan with set and reset, Q and Q_N (D, SI, SE, CLK, SET_B, RESET_B, Q, Q_N), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 29 |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
-| nominal gates | the nominal cells pass every sign-off gate of tests/cell_signoff.rs, the extracted function at tt_1p20V_25C and the spec's slow corner (ss_1p08V_m40C) with an inner-node cut of each failing (tests/function.rs), a regeneration sample of every cell at tt_1p20V_25C, OpenSTA on every corner, the hand benches of every entry type of dfr_1 at tt_1p20V_25C, and on the nominal netlists those of the entry types the other cells bring (tests/liberty.rs: dfrs_1's preset arc, SET_B recovery, removal, pulse width and both-asserted leakage all pass; dfre_1's and sdfr_1's setup and hold on DE, SE and SI pass but for three listed misses, NOMINAL_DE_SE_SI_MISSES: DE setup fall at (3,1), where the bench's Q dips to 1.15 V at L - margin and holds, and DE hold fall and SI hold fall at (0,3), where the bench fails at L + margin too; dfr_1's benches met the same on floating inner nodes and pass from settled starts, which these decks do not have yet). Not yet any nominal hand bench at ss_1p08V_125C or ff_1p32V_m40C (no twin decks of ss_1p08V_125C; dfr_1's settled-start decks exist at 1.2 V tt only), nor the convergence check (step x0.5, settling x2) or the sample from scratch on a nominal cell. The nominal dfr_1 holds inner nodes that float after a clock or reset edge (one at 0.63 V against 1.16 V at the operating point, 300 ns on): its clock-pin internal power and hold on D at (0,3), defined from the settled state, are benched from settled starts (tests/cases/liberty/*_settled_1p20.sp); from the transient lead-in the CLK rise internal power is 9% below the Liberty's and the hold on D falling 29 ps above it | 17 |
-| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x: a run inside its strip folds only next to a rail (MN_TG3 between n5 and n3), a fold copies a signal net that the floorplan gives no wiring (n1, n2, n3, n5, m; that refusal names the net, not the device), and a loose second finger of MN_NA1 is not joined. 3x: a fold draws two fingers at most. The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
+| nominal gates | built: the nominal cells pass every sign-off gate of tests/cell_signoff.rs, the extracted function at tt_1p20V_25C and the spec's slow corner with an inner-node cut of each failing (tests/function.rs), a regeneration sample of every cell at tt_1p20V_25C, OpenSTA on every corner, the convergence check of every cell at tt_1p20V_25C (tests/cases/liberty/convergence.txt), a sample of dfr_1 from scratch equal bit for bit to its committed figures (release check), and the hand benches of every entry type on the cell that brings it, on its nominal netlist, at tt_1p20V_25C in CI and at ss_1p08V_125C (the `_ss1p08` twins) and ff_1p32V_m40C in the release check (tests/liberty.rs). Short: three entries' benches disagree with the committed Liberty, six cases that stand as listed misses (NOMINAL_DE_SE_SI_MISSES): dfre_1's DE setup fall at (3,1) at tt and ss, where the bench's Q dips to 1.15 V (tt) at L - margin and holds, dfre_1's DE hold fall at (0,3) and (1,1) at tt and sdfr_1's SI hold fall at (0,3) at tt and ff, where the bench fails at L + margin too. dfr_1's nominal benches met the same on inner nodes that float after a clock or reset edge (one at 0.63 V against 1.16 V at the operating point, 300 ns on) and pass from settled starts (tests/cases/liberty/*_settled_*.sp; from the transient lead-in its CLK rise internal power is 9% below the Liberty's and its hold on D falling 29 ps above it); the DE and SI decks have no settled-start twins yet | 17 |
+| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog: at 1x k9 needs two pads, clkp's N gate and clkn's P jog, where one pad row fits between the strips; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x and 3x: the planner folds every device (any number of fingers, at a strip's end, beside a rail or between two signal nets; each kind drawn alone passes kit DRC and LVS in the same test), and the first fold that copies a signal net that the floorplan gives no wiring is refused, naming device, fingers and net (2x: MN_TG1 copies n1 in dfr_1 and dfrs_1, MN_TGA copies m in dfre_1 and sdfr_1; 3x: MN_CK0 copies clkn, MN_DE den, MN_SE sen). The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
 | speedup table in reports/<cell>.md | issue 17 item 3 asks the per-cell speedup in reports/<cell>.md: it is measured and printed once, in reports/sizing.md's section of each cell (`skaff report --speedup`), and reports/<cell>.md only points to that section | 17 |

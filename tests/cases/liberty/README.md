@@ -28,6 +28,14 @@ the ss and ff twins too (tests/liberty.rs, scoped_bench_corners).
 | `_1p20` | tt_1p20V_25C | the 0.3 V stimulus on a 1000x shorter time scale (ns) | as at 0.3 V |
 | `_ss0p27` | ss_0p27V_m40C: mos_ss, 0.27 V, -40 C | the 0.3 V twin's on a 600x longer time scale: delays are 500-640x those at tt 0.3 V (the slews of the table, 300x) | one an entry type |
 | `_ff1p32` | ff_1p32V_m40C: mos_ff, 1.32 V, -40 C | the 1.2 V twin's on the same time scale (delays 0.6-0.9x) | one an entry type |
+| `_ss1p08` | ss_1p08V_125C (the nominal profile's slow corner): mos_ss, 1.08 V, 125 C | the 1.2 V twin's, every voltage and threshold scaled by 1.08/1.2 | one an entry type |
+
+The nominal cells run the `_1p20` twins in CI and the `_ss1p08` and `_ff1p32` twins in the
+release check, on their nominal netlists; their delay benches at ss and ff run at (3,3), (0,0)
+and (6,0), where the nominal sizing's close rise and fall are told apart (liberty.rs,
+delay_points_in). The `_settled_` decks (and their first steps `constraint_states_*` and
+`power_clock_states_*`) start each flop from its settled DC state, for the nominal dfr_1,
+whose folded cell holds inner nodes that float after an edge.
 
 At the slow and the fast corner each entry type runs at one table point (the release check's cost, measured
 on a shared machine: about 115 CPU-s at ss and 210 at ff; 530 for the two tt corners), chosen
