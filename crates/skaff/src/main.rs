@@ -572,7 +572,16 @@ fn cmd_speedup(args: &ReportArgs) -> Result<()> {
     let figures_path = root.join("FIGURES.md");
     let figures = std::fs::read_to_string(&figures_path).map_err(|e| Error::Input(format!("{}: {e}", figures_path.display())))?;
     let figures = skaff::provenance::replace_rows(&figures, skaff::speedup::ROWS_KEY, &rows)?;
-    for (path, text) in [(root.join(skaff::speedup::REPORT), stamped), (figures_path, figures)] {
+    let mut files = vec![(root.join(skaff::speedup::REPORT), stamped), (figures_path, figures)];
+    // Each cell's report shows its table in its section beside the reference sizing (its own
+    // provenance leaves that section out).
+    for cell in &args.cells {
+        let path = root.join("reports").join(format!("{cell}.md"));
+        if let Ok(report) = std::fs::read_to_string(&path) {
+            files.push((path, skaff::speedup::replace_report_section(&spec, &report, &spec.cell_name(cell), &text)?));
+        }
+    }
+    for (path, text) in files {
         skaff::views::write_atomic(&path, &text)?;
         println!("wrote {}", path.display());
     }

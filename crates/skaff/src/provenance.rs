@@ -496,6 +496,16 @@ pub fn speedup_inputs(root: &Path, spec: &Spec, kit: &Kit, subject: &Subject, ne
     Ok(d)
 }
 
+/// The text a file's figures digest covers: a cell report's without its section beside the
+/// reference sizing, whose figures are reports/sizing.md's (check_tree holds the section to it);
+/// any other file's whole.
+fn own_figures(subject: &Subject, body: &str) -> String {
+    match subject.view {
+        View::Report => crate::speedup::without_report_section(body),
+        _ => body.to_string(),
+    }
+}
+
 /// `text` with its provenance line: the inputs and the digest of the text itself (and of the
 /// report's `rows`). A Liberty file carries it as its second line, after the header comment;
 /// the Verilog model before `timescale; a report as its last line.
@@ -509,7 +519,7 @@ pub fn stamp(subject: &Subject, text: &str, inputs: &BTreeMap<String, String>, r
     for (k, v) in inputs {
         line.push_str(&format!(" {k}={v}"));
     }
-    line.push_str(&format!(" figures={}{close}\n", figures_digest(&body, rows)));
+    line.push_str(&format!(" figures={}{close}\n", figures_digest(&own_figures(subject, &body), rows)));
     let at = match subject.view {
         View::Liberty(_) => body.find('\n').map(|i| i + 1).ok_or_else(|| Error::Input("a Liberty text of one line".into()))?,
         View::Verilog => body.find("`timescale").ok_or_else(|| Error::Input("a Verilog model without `timescale".into()))?,
@@ -547,7 +557,7 @@ pub fn check(subject: &Subject, spec: &Spec, text: &str, inputs: &BTreeMap<Strin
     for k in record.keys().filter(|k| *k != "figures" && !inputs.contains_key(*k)) {
         misses.push(format!("{file}: the provenance line names an unknown input {k}; {again}"));
     }
-    let now = figures_digest(&body, rows);
+    let now = figures_digest(&own_figures(subject, &body), rows);
     match record.get("figures") {
         None => misses.push(format!("{file}: the provenance line has no figures digest; {again}")),
         Some(r) if *r != now => misses.push(format!("{file}: figures edited since it was written (recorded {r}, now {now}); {again}")),
@@ -725,9 +735,39 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
             _ => None,
         };
         out.misses.extend(check(&subject, spec, &text, &inputs, rows.as_deref()));
+        if subject.view == View::Report {
+            out.misses.extend(speedup_section_misses(root, spec, &subject, &text));
+        }
         out.checked.push(rel);
     }
     Ok(out)
+}
+
+/// A cell report's section beside its reference sizing against reports/sizing.md's table of the
+/// cell (the figures there, whose provenance line holds them): the same text, or a miss naming
+/// the command that writes both.
+fn speedup_section_misses(root: &Path, spec: &Spec, subject: &Subject, text: &str) -> Vec<String> {
+    let file = subject.rel_path(spec).display().to_string();
+    match crate::speedup::profiles(spec) {
+        Ok((_, method)) if method == subject.profile => {}
+        // A report of another profile has no such section.
+        Ok(_) => return Vec::new(),
+        Err(e) => return vec![format!("{file}: {e}")],
+    }
+    let sizing = std::fs::read_to_string(root.join(crate::speedup::REPORT)).ok();
+    let want = match crate::speedup::report_section(spec, &spec.cell_name(&subject.cell), sizing.as_deref()) {
+        Ok(w) => w,
+        Err(e) => return vec![format!("{file}: its section beside the reference sizing cannot be written ({e})")],
+    };
+    let body = read_record(text, subject, &file).map(|r| r.0).unwrap_or_default();
+    match crate::speedup::committed_report_section(&body) {
+        Some(have) if have == want => Vec::new(),
+        Some(_) => {
+            let cells = crate::speedup::compared_cells(root, spec).map(|c| c.join(" ")).unwrap_or_else(|_| "<every compared cell>".into());
+            vec![format!("{file}: its section beside the reference sizing differs from {}'s table of the cell; regenerate it with `skaff report --speedup {cells} --write`", crate::speedup::REPORT)]
+        }
+        None => vec![format!("{file}: no section beside the reference sizing; regenerate it with `{}`", subject.regenerate_command())],
+    }
 }
 
 /// The cell's extracted netlist in canonical form, as its views were characterized from

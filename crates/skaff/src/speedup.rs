@@ -38,6 +38,80 @@ pub const ROWS_KEY: &str = REPORT;
 /// Subthreshold Circuits", Section IV, Table III), %, as issue 17 quotes them.
 pub const PAPER_RANGE_PCT: (f64, f64) = (4.4, 33.1);
 
+/// The heading of the section of a cell's report (reports/<cell>.md) that shows the cell beside
+/// its `reference` sizing: its table, copied from this report's section of the cell.
+fn section_heading(reference: &str) -> String {
+    format!("## Beside its {reference} sizing")
+}
+
+/// The table of `cell_name` (as skaff_dfr_1) in the text of reports/sizing.md: the lines of its
+/// section that are table rows. None where the text has no such section or table.
+pub fn cell_table(sizing_md: &str, cell_name: &str) -> Option<String> {
+    let head = format!("## {cell_name}\n");
+    let at = sizing_md.find(&head)? + head.len();
+    let rest = &sizing_md[at..];
+    let section = &rest[..rest.find("\n## ").map_or(rest.len(), |i| i + 1)];
+    let table: String = section.lines().filter(|l| l.starts_with('|')).map(|l| format!("{l}\n")).collect();
+    (!table.is_empty()).then_some(table)
+}
+
+/// The section of `cell_name`'s report that shows it beside its reference sizing, from the text
+/// of reports/sizing.md (`sizing_md`; None or no section of the cell: not measured yet). Its
+/// figures are this report's, held by its provenance line: a cell report's own provenance
+/// leaves the section out (without_report_section), and the provenance check holds the section
+/// to this report's table (provenance::check_tree).
+pub fn report_section(spec: &Spec, cell_name: &str, sizing_md: Option<&str>) -> Result<String> {
+    let (reference, method) = profiles(spec)?;
+    let intro = format!(
+        "\n{}\nThe same cell sized by the {reference} profile's method, drawn and extracted, beside this one\n\
+         on one bench, as {REPORT} measures it (`skaff report --speedup`, which writes this section\n\
+         too): a percentage is the {method} cell's figure over the {reference} cell's, less 1.\n",
+        section_heading(&reference)
+    );
+    Ok(match sizing_md.and_then(|t| cell_table(t, cell_name)) {
+        Some(table) => format!("{intro}\n{table}"),
+        None => format!("{intro}\nNot measured yet: {REPORT} has no section {cell_name}.\n"),
+    })
+}
+
+/// Where a cell report's section beside its reference sizing lies in `body`: from the line
+/// end before its heading (`## Beside its <profile> sizing`) to the next `## ` heading or the
+/// end. None where it has none.
+fn section_span(body: &str) -> Option<(usize, usize)> {
+    let mut from = 0;
+    while let Some(i) = body[from..].find("\n## Beside its ") {
+        let at = from + i;
+        let line_end = body[at + 1..].find('\n').map_or(body.len(), |j| at + 1 + j);
+        if body[at + 1..line_end].ends_with(" sizing") {
+            let end = body[line_end..].find("\n## ").map_or(body.len(), |j| line_end + j);
+            return Some((at, end));
+        }
+        from = at + 1;
+    }
+    None
+}
+
+/// A cell report's text without its section beside the reference sizing: what the report's
+/// own provenance covers (the section's figures are this report's).
+pub fn without_report_section(body: &str) -> String {
+    match section_span(body) {
+        Some((a, b)) => format!("{}{}", &body[..a], &body[b..]),
+        None => body.to_string(),
+    }
+}
+
+/// The section beside the reference sizing as a cell report's text holds it (None: none).
+pub fn committed_report_section(body: &str) -> Option<&str> {
+    section_span(body).map(|(a, b)| &body[a..b])
+}
+
+/// A cell report's text with its section beside the reference sizing replaced by
+/// report_section's from `sizing_md` (the section must be there, as report::report writes it).
+pub fn replace_report_section(spec: &Spec, body: &str, cell_name: &str, sizing_md: &str) -> Result<String> {
+    let (a, b) = section_span(body).ok_or_else(|| Error::Input(format!("the report of {cell_name} has no section beside its reference sizing")))?;
+    Ok(format!("{}{}{}", &body[..a], report_section(spec, cell_name, Some(sizing_md))?, &body[b..]))
+}
+
 /// One profile's cell of a comparison.
 #[derive(Clone, Debug)]
 pub struct Twin {
@@ -478,5 +552,28 @@ mod tests {
         let r = renamed(&ex, "skaff_dfr_1_nominal", &dir.join("out")).unwrap();
         assert_eq!(std::fs::read_to_string(&r.spice).unwrap(), ".subckt skaff_dfr_1_nominal A B\nM1 A B 0 0 n\n.ends skaff_dfr_1_nominal\n");
         let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    /// A cell report's section: its table copied from the sizing report's section of the cell
+    /// (another cell's table and the text around it left out), cut out whole for the report's
+    /// own digest, and replaced whole; no section, or a heading that is not one, is left alone.
+    #[test]
+    fn a_report_section_holds_its_cells_table_and_is_cut_and_replaced_whole() {
+        let spec = Spec::load().unwrap();
+        let sizing = "# x\n\n## skaff_a\n\n| figure | n | s |\n|---|---|---|\n| area | 1 | 2 |\n\n## skaff_b\n\n| figure | n | s |\n| area | 3 | 4 |\n";
+        assert_eq!(cell_table(sizing, "skaff_a").unwrap(), "| figure | n | s |\n|---|---|---|\n| area | 1 | 2 |\n");
+        assert_eq!(cell_table(sizing, "skaff_b").unwrap(), "| figure | n | s |\n| area | 3 | 4 |\n");
+        assert!(cell_table(sizing, "skaff_c").is_none());
+        let section = report_section(&spec, "skaff_a", Some(sizing)).unwrap();
+        assert!(section.starts_with("\n## Beside its nominal sizing\n") && section.ends_with("| area | 1 | 2 |\n"), "{section}");
+        let body = format!("# r\n\n## Beside its kit peer\nx\n{}", report_section(&spec, "skaff_a", None).unwrap());
+        assert!(body.contains("Not measured yet"));
+        assert_eq!(without_report_section(&body), "# r\n\n## Beside its kit peer\nx\n");
+        let replaced = replace_report_section(&spec, &body, "skaff_a", sizing).unwrap();
+        assert_eq!(replaced, format!("# r\n\n## Beside its kit peer\nx\n{section}"));
+        assert_eq!(committed_report_section(&replaced), Some(section.as_str()));
+        let later = format!("{replaced}\n## After\ny\n");
+        assert_eq!(without_report_section(&later), "# r\n\n## Beside its kit peer\nx\n\n## After\ny\n");
+        assert!(replace_report_section(&spec, "# r\n", "skaff_a", sizing).is_err());
     }
 }

@@ -177,6 +177,43 @@ fn every_committed_view_carries_the_digests_of_its_inputs() {
     assert!(c.checked.iter().any(|p| p == Path::new(SIZING_REPORT)), "{SIZING_REPORT} not checked");
 }
 
+/// A cell report's section beside its nominal sizing is reports/sizing.md's table of the cell:
+/// a figure edited there fails that report alone (its own provenance leaves the section out);
+/// the same figure edited in reports/sizing.md's section of the cell fails the sizing report
+/// (figures edited) and the cell's report (its section no longer its table), nothing else.
+#[test]
+fn an_edited_speedup_table_fails_the_report_that_shows_it() {
+    let Some((spec, kit)) = spec_kit() else { return };
+    let all = committed_files(&spec);
+    let report = format!("reports/{CELL}.md");
+    let row_of = |text: &str| text.lines().find(|l| l.starts_with("| clk-to-Q rise / fall / worst edge, 0.3 V, ns |")).expect("the 0.3 V clk-to-Q row").to_string();
+    let bump = |row: &str| {
+        // The first digit of the row's sensor-0v3 figure one up (the third cell of the row).
+        let figure = row.split('|').nth(3).unwrap().trim().to_string();
+        let d = figure.chars().next().unwrap();
+        let other = if d == '9' { '8' } else { char::from(d as u8 + 1) };
+        row.replacen(&figure, &figure.replacen(d, &other.to_string(), 1), 1)
+    };
+    // A deliberate test bug: the row edited in the cell report's section.
+    let root = copy_tree("speedup_section");
+    let text = std::fs::read_to_string(root.join(&report)).unwrap();
+    let row = row_of(&text);
+    patch(&root, &report, &row, &bump(&row));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_caught("section row edited", &c, &all, |f| f == report, "differs from reports/sizing.md's table of the cell");
+    // A deliberate test bug: the same row edited in reports/sizing.md's section of the cell.
+    let root = copy_tree("speedup_table");
+    let text = std::fs::read_to_string(root.join(SIZING_REPORT)).unwrap();
+    let at = text.find(&format!("## skaff_{CELL}\n")).expect("a section of the cell");
+    let row = row_of(&text[at..]);
+    patch(&root, SIZING_REPORT, &row, &bump(&row));
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert_eq!(missed_files(&c), vec![report.clone(), SIZING_REPORT.to_string()], "{}", c.misses.join("\n"));
+    assert!(c.misses.iter().any(|m| m.starts_with(&format!("{SIZING_REPORT}:")) && m.contains("figures edited")), "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.starts_with(&format!("{report}:")) && m.contains("differs from")), "{:?}", c.misses);
+    assert!(!block_missed("speedup table", &c, ""));
+}
+
 /// reports/sizing.md: an edited figure fails it alone, and so does a nominal cell's changed
 /// netlist (the reference of the comparison) or Verilog view (the Monte Carlo's model).
 #[test]

@@ -854,17 +854,15 @@ pub fn report(spec: &Spec, m: &Measured) -> Text {
         t.line(&format!("- {template}"), figs);
     }
     // The comparison with the strong-inversion sizing of the same cell is measured once, for
-    // every cell built in both compared profiles, in one report of its own.
-    if let [reference, method] = spec.mc.compare_profiles.as_slice() {
+    // every cell built in both compared profiles, in reports/sizing.md: its table of this cell,
+    // copied from the committed report (crate::speedup::report_section).
+    if let [_, method] = spec.mc.compare_profiles.as_slice() {
         if m.profile == *method {
-            t.text(&format!(
-                "\n## Beside its {reference} sizing\n\
-                 The same cell sized by the {reference} profile's method, drawn and extracted, beside this one on\n\
-                 one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at\n\
-                 both supplies, area, Monte Carlo at {} V): {}, section {an}.\n",
-                spec.mc.vdd,
-                crate::speedup::REPORT
-            ));
+            let sizing = std::fs::read_to_string(crate::spec::repo_root().join(crate::speedup::REPORT)).ok();
+            match crate::speedup::report_section(spec, an, sizing.as_deref()) {
+                Ok(section) => t.text(&section),
+                Err(e) => t.text(&format!("\nNo comparison with the reference sizing: {e}\n")),
+            };
         }
     }
     t

@@ -107,4 +107,3 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog: at 1x k9 needs two pads, clkp's N gate and clkn's P jog, where one pad row fits between the strips; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x and 3x: the planner folds every device (any number of fingers, at a strip's end, beside a rail or between two signal nets; each kind drawn alone passes kit DRC and LVS in the same test), and the first fold that copies a signal net that the floorplan gives no wiring is refused, naming device, fingers and net (2x: MN_TG1 copies n1 in dfr_1 and dfrs_1, MN_TGA copies m in dfre_1 and sdfr_1; 3x: MN_CK0 copies clkn, MN_DE den, MN_SE sen). The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
-| speedup table in reports/<cell>.md | issue 17 item 3 asks the per-cell speedup in reports/<cell>.md: it is measured and printed once, in reports/sizing.md's section of each cell (`skaff report --speedup`), and reports/<cell>.md only points to that section | 17 |

@@ -33,7 +33,7 @@ naming themselves.
 | sign-off | kit DRC, LVS, XOR, abutment, LEF against GDS, the power grid (no Metal2+ where its via stacks land on the rails; a grid array through DRC and LVS); Magic extraction, extracted function against the Verilog model | signoff/, crates/skaff/src/signoff/ |
 | Monte Carlo | `skaff mc dfr_1 [--profile P or --vdd V] [--runs 200] [--seed 7] [--workers W] [--setup-hold-runs 50 or --no-setup-hold] [--peer KIT_COLUMN] [--gds FILE] [--function-model] [--record]` (--record: the gate's runs written as the cell's record, `make records`) (the stimulus from the cell's function statement; beside clk-to-Q, the mean and sigma of the data input's setup and hold, both edges, at the constraint point (1,1) of the Liberty corner, by the characterizer's own searches on the seeds of the first runs, at least 50; --peer runs a kit column of the cell's report instead, a wired pair named a+b, a kit cell wired to the cell's pins by its own name; --function-model compares with a model written from it where no Verilog view is committed) | crates/skaff/src/mc.rs |
 | reports | `skaff report dfr_1 [more cells] [--not-met or --write] [--workers N] [--function-model]`: reports/dfr_1.md on stdout (with --write: written, with its provenance line, and the cell's rows put into FIGURES.md), every figure measured now beside the cell's named kit peer and its like-for-like kit equivalent, on benches written from each one's function statement (with --not-met, the cell's rows of FIGURES.md's figures not met) | crates/skaff/src/report/, tests/cases/report/ |
-| sizing speedup | `skaff report --speedup dfr_1 [more cells] [--write] [--workers N]`: reports/sizing.md, each cell sized by both profiles of spec [mc] compare_profiles (nominal's strong-inversion sizing, sensor-0v3's subthreshold stack sizing), drawn, extracted and put on one bench: clk-to-Q rise, fall and worst edge, setup and hold of the captured input, energy per clock and leakage at 0.3 V and 1.2 V tt, area, and a 200-run Monte Carlo of both at 0.3 V; a summary of every cell's worst edge beside the paper's range (with --write: every cell built in both profiles, with its provenance line, and a row in FIGURES.md for a cell whose sensor-0v3 worst edge at 0.3 V is not the shorter) | crates/skaff/src/speedup.rs, tests/cases/speedup/ |
+| sizing speedup | `skaff report --speedup dfr_1 [more cells] [--write] [--workers N]`: reports/sizing.md, each cell sized by both profiles of spec [mc] compare_profiles (nominal's strong-inversion sizing, sensor-0v3's subthreshold stack sizing), drawn, extracted and put on one bench: clk-to-Q rise, fall and worst edge, setup and hold of the captured input, energy per clock and leakage at 0.3 V and 1.2 V tt, area, and a 200-run Monte Carlo of both at 0.3 V; a summary of every cell's worst edge beside the paper's range (with --write: every cell built in both profiles, with its provenance line, and a row in FIGURES.md for a cell whose sensor-0v3 worst edge at 0.3 V is not the shorter; each cell's table also goes into reports/<cell>.md's section "Beside its nominal sizing", which that report's own provenance leaves out and the provenance check holds to reports/sizing.md) | crates/skaff/src/speedup.rs, tests/cases/speedup/ |
 | block | `make block`: skaff_shift16, the spec's 16-bit scan shift register with enable and asynchronous reset, of the four release cells and kit glue (block/src/skaff_shift16.v, block/cells.mk), through ORFS, STA at the three 1.2 V corners, DRC, LVS, and a 0.3 V extracted shift of the spec's pattern through the scan chain; its steps are `skaff block check-spec`, `cdl`, `spef` (a corner's RC), `check-sta` (tt, ss, ff at 1.2 V), `under-stripe`, `shift`, `figures`, and `report --write` (reports/block.md, beside the same block with the kit's sg13g2_sdfrbpq_1, `make -C block all FLOP=kit`); one flop of each cell sits under a VDD stripe and one under a VSS stripe | block/, crates/skaff/src/block/ |
 | geometry, GDS | | crates/geom, crates/gds |
 

@@ -64,7 +64,24 @@ runs; the committed Liberty has setup 146.9 / 510.3 ns and hold 161.6 / -55.8 ns
   VDD stripe and one under a VSS stripe.
 
 ## Beside its nominal sizing
-The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
-one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
-both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfr_1.
-<!-- provenance cdl=dc04729eebbe8b9d code=61de0c6ab37566a6 lef=6e89b8a48c36597b models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=711f2f37468a727f -->
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one
+on one bench, as reports/sizing.md measures it (`skaff report --speedup`, which writes this section
+too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less 1.
+
+| figure | nominal | sensor-0v3 | sensor-0v3 over nominal |
+|---|---|---|---|
+| area | 112.5 um2 (31 sites) | 61.7 um2 (17 sites) | -45% |
+| clk-to-Q rise / fall / worst edge, 0.3 V, ns | 844 / 535 / 844 | 681 / 533 / 681 | -19 / -0 / -19 |
+| setup on D rise / fall, 0.3 V | 292.3 / 440.2 ns | 146.9 / 510.3 ns | -145.4 / +70.1 ns (difference) |
+| hold on D rise / fall, 0.3 V | 201.8 / -17.8 ns | 161.6 / -55.8 ns | -40.3 / -38.0 ns (difference) |
+| energy per clock, Q held / Q toggling, 0.3 V, fJ | 2.54 / 4.85 | 1.87 / 3.49 | -26 / -28 |
+| leakage (mean of held states), 0.3 V, pW | 29.6 | 17.4 | -41 |
+| clk-to-Q rise / fall / worst edge, 1.2 V, ps | 321 / 302 / 321 | 321 / 285 / 321 | -0 / -6 / -0 |
+| setup on D rise / fall, 1.2 V | 94.3 / 231.1 ps | 99.5 / 312.7 ps | +5.1 / +81.5 ps (difference) |
+| hold on D rise / fall, 1.2 V | 141.1 / -93.4 ps | 112.8 / -169.0 ps | -28.3 / -75.6 ps (difference) |
+| energy per clock, Q held / Q toggling, 1.2 V, fJ | 36.6 / 73.1 | 27.5 / 53.6 | -25 / -27 |
+| leakage (mean of held states), 1.2 V, pW | 420 | 281 | -33 |
+| Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 830.2 +- 127.2 ns | 669.0 +- 77.8 ns | -19% |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 502.6 +- 95.1 ns | 507.5 +- 78.9 ns | +1% |
+<!-- provenance cdl=dc04729eebbe8b9d code=11729ee854f476b0 lef=6e89b8a48c36597b models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->

@@ -72,7 +72,24 @@ runs; the committed Liberty has setup 467.2 / 917.4 ns and hold 67.7 / -255.6 ns
   VDD stripe and one under a VSS stripe.
 
 ## Beside its nominal sizing
-The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
-one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
-both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfre_1.
-<!-- provenance cdl=bb3c88218b0e95fa code=a6b96ebc05058430 lef=dc587471bdb36ad9 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=b672458081bb6914 -->
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one
+on one bench, as reports/sizing.md measures it (`skaff report --speedup`, which writes this section
+too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less 1.
+
+| figure | nominal | sensor-0v3 | sensor-0v3 over nominal |
+|---|---|---|---|
+| area | 123.4 um2 (34 sites) | 72.6 um2 (20 sites) | -41% |
+| clk-to-Q rise / fall / worst edge, 0.3 V, ns | 853 / 553 / 853 | 678 / 558 / 678 | -21 / +1 / -21 |
+| setup on D rise / fall, 0.3 V | 446.3 / 981.0 ns | 467.2 / 917.4 ns | +20.9 / -63.5 ns (difference) |
+| hold on D rise / fall, 0.3 V | 139.4 / -160.3 ns | 67.7 / -255.6 ns | -71.7 / -95.3 ns (difference) |
+| energy per clock, Q held / Q toggling, 0.3 V, fJ | 2.66 / 5.10 | 1.90 / 3.62 | -29 / -29 |
+| leakage (mean of held states), 0.3 V, pW | 33.6 | 19.3 | -43 |
+| clk-to-Q rise / fall / worst edge, 1.2 V, ps | 326 / 306 / 326 | 322 / 286 / 322 | -1 / -7 / -1 |
+| setup on D rise / fall, 1.2 V | 185.9 / 299.5 ps | 215.1 / 372.6 ps | +29.2 / +73.2 ps (difference) |
+| hold on D rise / fall, 1.2 V | 63.8 / -175.6 ps | 52.8 / -243.2 ps | -11.0 / -67.6 ps (difference) |
+| energy per clock, Q held / Q toggling, 1.2 V, fJ | 37.9 / 76.5 | 27.7 / 55.7 | -27 / -27 |
+| leakage (mean of held states), 1.2 V, pW | 457 | 297 | -35 |
+| Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 841.9 +- 120.7 ns | 660.8 +- 76.8 ns | -22% |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 519.3 +- 95.1 ns | 532.2 +- 83.5 ns | +2% |
+<!-- provenance cdl=bb3c88218b0e95fa code=a864d8be74e212ba lef=dc587471bdb36ad9 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=fa3a52d8732f829d -->

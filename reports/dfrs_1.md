@@ -59,7 +59,24 @@ runs; the committed Liberty has setup 185.2 / 401.2 ns and hold 144.2 / -47.5 ns
   VDD stripe and one under a VSS stripe.
 
 ## Beside its nominal sizing
-The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
-one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
-both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_dfrs_1.
-<!-- provenance cdl=3474c7a3edc779a4 code=e3a5b70ea0075515 lef=f458e218f48fcc13 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=2cf00014a44af1a8 -->
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one
+on one bench, as reports/sizing.md measures it (`skaff report --speedup`, which writes this section
+too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less 1.
+
+| figure | nominal | sensor-0v3 | sensor-0v3 over nominal |
+|---|---|---|---|
+| area | 170.6 um2 (47 sites) | 76.2 um2 (21 sites) | -55% |
+| clk-to-Q rise / fall / worst edge, 0.3 V, ns | 853 / 529 / 853 | 679 / 495 / 679 | -20 / -6 / -20 |
+| setup on D rise / fall, 0.3 V | 504.4 / 513.4 ns | 185.2 / 401.2 ns | -319.2 / -112.2 ns (difference) |
+| hold on D rise / fall, 0.3 V | 184.7 / -18.0 ns | 144.2 / -47.5 ns | -40.5 / -29.5 ns (difference) |
+| energy per clock, Q held / Q toggling, 0.3 V, fJ | 2.63 / 5.71 | 1.91 / 3.78 | -27 / -34 |
+| leakage (mean of held states), 0.3 V, pW | 42.9 | 24.6 | -43 |
+| clk-to-Q rise / fall / worst edge, 1.2 V, ps | 323 / 295 / 323 | 320 / 279 / 320 | -1 / -5 / -1 |
+| setup on D rise / fall, 1.2 V | 147.6 / 259.6 ps | 116.2 / 289.4 ps | -31.4 / +29.9 ps (difference) |
+| hold on D rise / fall, 1.2 V | 82.9 / -89.7 ps | 61.6 / -158.6 ps | -21.3 / -68.8 ps (difference) |
+| energy per clock, Q held / Q toggling, 1.2 V, fJ | 37.0 / 85.0 | 27.5 / 57.2 | -26 / -33 |
+| leakage (mean of held states), 1.2 V, pW | 648 | 403 | -38 |
+| Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 815.8 +- 113.8 ns | 663.8 +- 79.3 ns | -19% |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 506.5 +- 94.0 ns | 470.4 +- 73.6 ns | -7% |
+<!-- provenance cdl=3474c7a3edc779a4 code=a607886e4baaf1e4 lef=f458e218f48fcc13 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->

@@ -58,7 +58,24 @@ runs; the committed Liberty has setup 450.3 / 926.9 ns and hold 75.8 / -265.6 ns
   VDD stripe and one under a VSS stripe.
 
 ## Beside its nominal sizing
-The same cell sized by the nominal profile's method, drawn and extracted, beside this one on
-one bench (clk-to-Q rise, fall and worst edge, setup and hold, energy per clock and leakage at
-both supplies, area, Monte Carlo at 0.3 V): reports/sizing.md, section skaff_sdfr_1.
-<!-- provenance cdl=e5a697a2f49c13ba code=9ce7cee6d9c9e01f lef=ca9b61e5be66a250 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=c6896ccd0f2b1d6d -->
+The same cell sized by the nominal profile's method, drawn and extracted, beside this one
+on one bench, as reports/sizing.md measures it (`skaff report --speedup`, which writes this section
+too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less 1.
+
+| figure | nominal | sensor-0v3 | sensor-0v3 over nominal |
+|---|---|---|---|
+| area | 123.4 um2 (34 sites) | 72.6 um2 (20 sites) | -41% |
+| clk-to-Q rise / fall / worst edge, 0.3 V, ns | 854 / 553 / 854 | 680 / 560 / 680 | -20 / +1 / -20 |
+| setup on D rise / fall, 0.3 V | 422.7 / 984.8 ns | 450.3 / 926.9 ns | +27.6 / -57.9 ns (difference) |
+| hold on D rise / fall, 0.3 V | 159.9 / -167.2 ns | 75.8 / -265.6 ns | -84.1 / -98.5 ns (difference) |
+| energy per clock, Q held / Q toggling, 0.3 V, fJ | 2.63 / 4.96 | 1.89 / 3.52 | -28 / -29 |
+| leakage (mean of held states), 0.3 V, pW | 30.5 | 18.3 | -40 |
+| clk-to-Q rise / fall / worst edge, 1.2 V, ps | 326 / 307 / 326 | 322 / 287 / 322 | -1 / -6 / -1 |
+| setup on D rise / fall, 1.2 V | 183.1 / 299.5 ps | 211.6 / 373.6 ps | +28.5 / +74.1 ps (difference) |
+| hold on D rise / fall, 1.2 V | 68.5 / -175.6 ps | 59.1 / -245.1 ps | -9.4 / -69.5 ps (difference) |
+| energy per clock, Q held / Q toggling, 1.2 V, fJ | 38.0 / 74.9 | 27.7 / 54.3 | -27 / -28 |
+| leakage (mean of held states), 1.2 V, pW | 447 | 299 | -33 |
+| Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 835.6 +- 114.5 ns | 657.7 +- 89.2 ns | -21% |
+| Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 515.1 +- 89.3 ns | 529.7 +- 85.3 ns | +3% |
+<!-- provenance cdl=e5a697a2f49c13ba code=a43041b58ad67972 lef=ca9b61e5be66a250 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=e5a5cd8674832e9e -->
