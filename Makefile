@@ -26,7 +26,9 @@ views: gds
 
 # The Monte Carlo gate's record of one cell (crates/skaff/src/mc/record.rs): every run of spec
 # [mc] simulated, tests/cases/mc/gate/skaff_<cell>__<profile>.txt written whole. CI checks the
-# record and simulates its first runs again; release-check simulates them all.
+# record and simulates its first runs again; release-check simulates them all. The records of
+# the Liberty's regeneration sample (tests/cases/liberty/regen/) and convergence sample are
+# written by the release check's Liberty step (build/tests/liberty/, committed once judged).
 records: build
 	@test -n "$(CELL)" || { echo "make records: name the cell, as CELL=dfr_1 PROFILE=sensor-0v3"; exit 1; }
 	$(SKAFF) mc $(CELL) --profile $(PROFILE) --record

@@ -11,16 +11,19 @@
 //! and opensta_times_a_path_through_every_nominal_cell), in build/tests/liberty/nominal/: OpenSTA
 //! on the path through every cell at each of its corners, the regeneration sample of every cell
 //! at tt_1p20V_25C on its nominal netlist, the regeneration gate's and the word comparison's
-//! plants, and the hand benches of every entry type of dfr_1 at tt_1p20V_25C (the `_1p20`
-//! decks, and settled-start twins where the nominal cell's floating inner nodes move a figure:
-//! tests/cases/liberty/README.md), each with its plants.
+//! plants, and the hand benches of every entry type on the cell that brings it at
+//! tt_1p20V_25C (the `_1p20` decks, and settled-start twins where the nominal cell's floating
+//! inner nodes move a figure: tests/cases/liberty/README.md), each with its plants.
 //!
-//! Two scopes (common::release_check). CI's, a fixed list: the sampled regeneration and the
-//! hand benches at tt 0.3 V and 1.2 V, the convergence sample, and every check that simulates
-//! nothing (at every corner); CI judges the ss and ff figures by their provenance digests. The
-//! release check (SKAFF_RELEASE_CHECK=1, `make release-check`) adds the sampled regeneration
-//! and the hand benches at the ss and ff corners, the run from scratch, and the whole
-//! regeneration of every committed corner, Liberty and Verilog byte for byte. A test of the
+//! Two scopes (common::release_check). CI's, a fixed list: the records of the sampled
+//! regeneration at tt 0.3 V and 1.2 V (tests/cases/liberty/regen/: digests and verdicts
+//! recomputed, a fixed subset of each simulated again) and of the convergence sample, the hand
+//! benches at tt 0.3 V and 1.2 V, and every check that simulates nothing (at every corner); CI
+//! judges the ss and ff figures by their provenance digests. The release check
+//! (SKAFF_RELEASE_CHECK=1, `make release-check`) runs the whole regeneration sample at every
+//! corner (its tt records byte for byte), the convergence samples, the hand benches at the ss
+//! and ff corners, the runs from scratch, and the whole regeneration of every committed corner,
+//! Liberty and Verilog byte for byte. A test of the
 //! release check alone prints "release check only: <what>, run by make release-check" in CI's
 //! scope.
 
@@ -498,8 +501,267 @@ fn regeneration_corners(cell: &str) -> Vec<String> {
 fn liberty_regenerates_within_the_gate() {
     let Some(kit) = kit() else { return };
     let runs: Vec<(&str, String)> = CELLS.iter().flat_map(|c| regeneration_corners(c).into_iter().map(move |x| (*c, x))).collect();
-    let miss = regeneration_misses(&kit, PROFILE, &runs);
+    let miss = regeneration_gate(&kit, PROFILE, &runs);
     assert!(miss.is_empty(), "{}", miss.join("\n"));
+}
+
+// ---------------------------------------------------------------------------------------
+// 2a. The regeneration records: the sampled regeneration at the tt corners, held by a record a
+//     cell and profile (tests/cases/liberty/regen/), as the Monte Carlo gate is (issue 25)
+
+/// The folder of the regeneration records.
+const REGEN_RECORDS: &str = "tests/cases/liberty/regen";
+
+/// The record of `cell` in `profile`, relative to the repository's top.
+fn regen_record_rel(profile: &str, cell: &str) -> String {
+    format!("{REGEN_RECORDS}/skaff_{cell}__{profile}.txt")
+}
+
+/// The corners a record holds: the tt corners of the profile that the cell is committed at.
+fn regen_record_corners(profile: &str, cell: &str) -> Vec<String> {
+    committed_corners_in(profile, cell).into_iter().filter(|x| x == LOW || x == HIGH).collect()
+}
+
+/// The part of the regeneration sample that CI simulates again on every landing, the same for
+/// every commit: one delay point (a slow input into the lightest load), and with it every pin
+/// capacitance and leakage (a sample always holds them). Its figures must come out as the
+/// record holds them, digit for digit.
+fn regen_subset() -> characterization::Sample {
+    characterization::Sample { delay: vec![(6, 0)], constraint: Vec::new(), pulse: Vec::new() }
+}
+
+/// The sampled figures of a run (finite: those of its sample), by Liberty path.
+fn regen_outcomes(spec: &Spec, ch: &characterization::Characterization) -> Vec<(String, f64)> {
+    let lib = liberty::parse(&liberty::write(spec, ch).unwrap()).unwrap();
+    liberty::figures(&lib).into_iter().filter(|(_, x)| x.is_finite()).collect()
+}
+
+/// The committed Liberty with the recorded `outcomes` in place of its figures and every other
+/// figure NaN: what the sampled regeneration wrote, for the Liberty gate (compare_sampled).
+fn regen_group(committed: &Group, outcomes: &[(String, f64)]) -> Group {
+    let by_path: BTreeMap<&str, f64> = outcomes.iter().map(|(p, y)| (p.as_str(), *y)).collect();
+    let mut g = committed.clone();
+    for (p, _) in liberty::figures(committed) {
+        let y = by_path.get(p.as_str()).copied().unwrap_or(f64::NAN);
+        assert!(liberty::map_figure(&mut g, &p, &|_| y), "{p}");
+    }
+    g
+}
+
+/// A corner's verdict line: the Liberty gate of the committed figures (1% or 0.5 ps) over the
+/// recorded outcomes.
+fn regen_verdict_line(spec: &Spec, committed: &Group, corner: &str, outcomes: &[(String, f64)]) -> String {
+    let g = &spec.gates;
+    let (m, n) = liberty::compare_sampled(committed, &regen_group(committed, outcomes), g.liberty_rel, g.liberty_abs_ns);
+    let verdict = if m.is_empty() && n >= 20 { "pass" } else { "fail" };
+    format!("verdict {corner}: {n} sampled figures, {} outside the gate of the committed Liberty: {verdict}", m.len())
+}
+
+/// The source of this file's items that decide a regeneration record (the sample, the subset,
+/// how a run is set up and read, the verdict), each from its first line to its end.
+fn regen_code() -> String {
+    items_code(&["fn regeneration_sample(", "fn regen_subset(", "fn sampled_run_in(", "fn regen_outcomes(", "fn regen_group(", "fn regen_verdict_line(", "fn regen_record_text("])
+}
+
+/// What ngspice says it is (`ngspice -v`): a record's simulator.
+fn ngspice_version() -> String {
+    let out = std::process::Command::new("ngspice").arg("-v").output().unwrap_or_else(|e| panic!("ngspice -v: {e}"));
+    let v = String::from_utf8_lossy(&out.stdout).to_string();
+    assert!(v.contains("ngspice-"), "ngspice -v printed no version: {v}");
+    v
+}
+
+/// The digest of what a record depends on: the committed Liberty of each corner it holds,
+/// whole (its provenance line names the netlist, code, models, spec and settings it was made
+/// from, which tests/provenance.rs holds to the inputs now), regen_code and ngspice's version.
+fn regen_inputs(profile: &str, cell: &str) -> String {
+    let mut parts = Vec::new();
+    for corner in regen_record_corners(profile, cell) {
+        let path = committed_path_in(profile, cell, &corner);
+        let rel = path.strip_prefix(repo_root()).unwrap_or(&path).display().to_string();
+        parts.push((rel, std::fs::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))));
+    }
+    parts.push(("regeneration code".to_string(), regen_code().into_bytes()));
+    parts.push(("ngspice".to_string(), ngspice_version().into_bytes()));
+    skaff::provenance::digest_parts(&parts)
+}
+
+/// A record's text: its inputs, each corner's outcomes (`<corner> <path> = <value>`, the value
+/// as the shortest text that reads back as the same number) and its verdict.
+fn regen_record_text(spec: &Spec, profile: &str, cell: &str, inputs: &str, runs: &[(String, Vec<(String, f64)>)]) -> String {
+    let mut t = format!(
+        "# The sampled regeneration of skaff_{cell} ({profile}) from its committed Liberty (tests/liberty.rs, regeneration_sample),\n\
+         # written by `SKAFF_RELEASE_CHECK=1 cargo test --release -p skaff --test liberty regenerates_within_the_gate`.\n\
+         # CI recomputes the inputs digest and each verdict, and simulates regen_subset again; the release check every figure.\n\
+         inputs {inputs}\n"
+    );
+    for (corner, outcomes) in runs {
+        for (p, y) in outcomes {
+            t += &format!("{corner} {p} = {y}\n");
+        }
+        t += &regen_verdict_line(spec, &committed_in(profile, cell, corner), corner, outcomes);
+        t.push('\n');
+    }
+    t
+}
+
+/// What is wrong with the record of `cell` in `profile` (its text, None: missing) against the
+/// inputs now (`inputs`), its verdicts recomputed from its outcomes, and `subset` (per corner,
+/// the outcomes of regen_subset simulated now, which must be recorded digit for digit): empty
+/// when it holds.
+fn regen_record_misses(spec: &Spec, profile: &str, cell: &str, text: Option<&str>, inputs: &str, subset: &[(String, Vec<(String, f64)>)]) -> Vec<String> {
+    let rel = regen_record_rel(profile, cell);
+    let again = format!("run `SKAFF_RELEASE_CHECK=1 cargo test --release -p skaff --test liberty regenerates_within_the_gate` and commit build/{rel} as {rel}");
+    let Some(text) = text else { return vec![format!("{rel}: missing; {again}")] };
+    let mut misses = Vec::new();
+    let mut recorded: BTreeMap<String, Vec<(String, f64)>> = BTreeMap::new();
+    let mut verdicts: BTreeMap<String, String> = BTreeMap::new();
+    let mut digest = None;
+    let corners = regen_record_corners(profile, cell);
+    for (n, l) in text.lines().enumerate() {
+        if l.starts_with('#') {
+            continue;
+        }
+        if let Some(d) = l.strip_prefix("inputs ") {
+            if digest.replace(d.to_string()).is_some() {
+                misses.push(format!("{rel}: line {}: a second inputs line", n + 1));
+            }
+        } else if let Some(v) = l.strip_prefix("verdict ") {
+            let corner = v.split(':').next().unwrap_or_default().to_string();
+            if verdicts.insert(corner.clone(), l.to_string()).is_some() {
+                misses.push(format!("{rel}: line {}: a second verdict of {corner}", n + 1));
+            }
+        } else {
+            let parsed = l.split_once(' ').and_then(|(corner, rest)| rest.rsplit_once(" = ").map(|(p, y)| (corner, p, y.parse::<f64>())));
+            match parsed {
+                Some((corner, p, Ok(y))) if corners.iter().any(|c| c == corner) && !verdicts.contains_key(corner) => recorded.entry(corner.to_string()).or_default().push((p.to_string(), y)),
+                _ => misses.push(format!("{rel}: line {}: not a line of the record: '{l}'", n + 1)),
+            }
+        }
+    }
+    match digest.as_deref() {
+        None => misses.push(format!("{rel}: no inputs line; {again}")),
+        Some(d) if d != inputs => misses.push(format!("{rel}: the inputs changed since the record was written (recorded {d}, now {inputs}): a committed Liberty of its corners, the regeneration code or ngspice; {again}")),
+        _ => {}
+    }
+    for corner in &corners {
+        let outcomes = recorded.get(corner).cloned().unwrap_or_default();
+        let now = regen_verdict_line(spec, &committed_in(profile, cell, corner), corner, &outcomes);
+        match verdicts.get(corner) {
+            None => misses.push(format!("{rel}: no verdict of {corner}; {again}")),
+            Some(v) if *v != now => misses.push(format!("{rel}: the verdict of {corner} does not follow from its outcomes: written '{v}', the outcomes give '{now}'")),
+            _ => {}
+        }
+        if !now.ends_with(": pass") {
+            misses.push(format!("{rel}: the regeneration of {corner} fails the Liberty gate: {now}"));
+        }
+        // The subset simulated now: each of its figures recorded with the same value.
+        if let Some((_, sub)) = subset.iter().find(|(c, _)| c == corner) {
+            let by_path: BTreeMap<&str, f64> = outcomes.iter().map(|(p, y)| (p.as_str(), *y)).collect();
+            for (p, y) in sub {
+                match by_path.get(p.as_str()) {
+                    Some(r) if r.to_bits() == y.to_bits() => {}
+                    Some(r) => misses.push(format!("{rel}: {corner} {p} simulated now gives {y}, the record {r}")),
+                    None => misses.push(format!("{rel}: {corner} {p} simulated now has no line in the record")),
+                }
+            }
+        }
+    }
+    misses
+}
+
+/// Each way a regeneration record can be wrong, planted on one cell's record while the others
+/// stay as committed (no simulation: the subset simulated now is stood in for by the record's
+/// own figures): an outcome 1.01% off the committed figure under a passing verdict (the verdict
+/// does not follow, and the gate fails), the same with its verdict as the outcomes give (the
+/// gate fails), a verdict of fail over passing outcomes, a figure simulated now one digit off
+/// the record, other inputs, the record removed, a garbled line, no verdict. Just inside: 0.9%
+/// off with its verdict as the outcomes give passes.
+#[test]
+fn each_planted_regeneration_record_fault_fails_its_cell_alone() {
+    let spec = spec();
+    let records: Vec<(&str, String, String)> = CELLS.iter().map(|c| (*c, std::fs::read_to_string(repo_root().join(regen_record_rel(PROFILE, c))).unwrap(), regen_inputs(PROFILE, c))).collect();
+    // The figures of a record, per corner, as a subset simulated now would give them.
+    let own = |text: &str| -> Vec<(String, Vec<(String, f64)>)> {
+        regen_record_corners(PROFILE, DFR)
+            .into_iter()
+            .map(|corner| {
+                let o = text.lines().filter_map(|l| l.strip_prefix(&format!("{corner} "))).filter_map(|r| r.rsplit_once(" = ").map(|(p, y)| (p.to_string(), y.parse().unwrap()))).take(5).collect();
+                (corner, o)
+            })
+            .collect()
+    };
+    let judge = |planted: &str, text: Option<&str>, inputs: Option<&str>| -> Vec<String> {
+        let mut m = Vec::new();
+        for (c, t, i) in &records {
+            let t: Option<&str> = if *c == planted { text } else { Some(t.as_str()) };
+            let i = if *c == planted { inputs.unwrap_or(i) } else { i.as_str() };
+            m.extend(regen_record_misses(&spec, PROFILE, c, t, i, &t.map(own).unwrap_or_default()));
+        }
+        m
+    };
+    // (`planted` names no cell here: every record as committed.)
+    assert!(judge("", None, None).is_empty(), "{:?}", judge("", None, None));
+    let only = |name: &str, m: &[String], cell: &str, reasons: &[&str]| {
+        let rel = regen_record_rel(PROFILE, cell);
+        assert!(!m.is_empty() && m.iter().all(|x| x.starts_with(&rel)), "{name}: misses of other records: {m:?}");
+        for r in reasons {
+            assert!(m.iter().any(|x| x.contains(r)), "{name}: no miss for '{r}': {m:?}");
+        }
+        println!("{name}: {} miss(es), each of {rel}", m.len());
+    };
+    let text = &records[1].1;
+    let cell = records[1].0;
+    // The record's first figure that is a capacitance, x f (a deliberate test bug each).
+    let line = text.lines().find(|l| l.contains("/rise_capacitance") && l.starts_with(LOW)).unwrap().to_string();
+    let (head, y) = line.rsplit_once(" = ").unwrap();
+    let y: f64 = y.parse().unwrap();
+    let verdict = text.lines().find(|l| l.starts_with(&format!("verdict {LOW}:"))).unwrap().to_string();
+    let scaled = |f: f64| text.replace(&line, &format!("{head} = {}", y * f));
+    only("outcome 1.01% off, verdict pass", &judge(cell, Some(&scaled(1.0101)), None), cell, &["does not follow from its outcomes", "fails the Liberty gate"]);
+    let fails = verdict.replace(" 0 outside", " 1 outside").replace(": pass", ": fail");
+    only("outcome 1.01% off, verdict fail", &judge(cell, Some(&scaled(1.0101).replace(&verdict, &fails)), None), cell, &["fails the Liberty gate"]);
+    let m = judge(cell, Some(&scaled(1.009)), None);
+    assert!(m.iter().all(|x| x.contains("simulated now gives")), "0.9% off with its verdict: the gate and verdict hold: {m:?}");
+    only("verdict fail over passing outcomes", &judge(cell, Some(&text.replace(&verdict, &fails)), None), cell, &["does not follow from its outcomes"]);
+    only("other inputs", &judge(cell, Some(text), Some("0123456789abcdef")), cell, &["the inputs changed since the record was written"]);
+    only("record removed", &judge(cell, None, None), cell, &["missing"]);
+    only("garbled line", &judge(cell, Some(&text.replace(&line, &line.replace(" = ", " := "))), None), cell, &["not a line of the record"]);
+    only("no verdict", &judge(cell, Some(&text.replace(&format!("{verdict}\n"), "")), None), cell, &["no verdict of tt_0p30V_25C"]);
+    // A figure simulated now one digit off the record.
+    let mut sub = own(text);
+    sub[0].1[0].1 *= 1.000001;
+    let m = regen_record_misses(&spec, PROFILE, cell, Some(text), &records[1].2, &sub);
+    assert!(m.len() == 1 && m[0].contains("simulated now gives"), "{m:?}");
+}
+
+/// The regeneration gate of `runs` (cell, corner) of `profile`. CI: every cell's record holds
+/// (its digest, its verdicts recomputed from its outcomes) and regen_subset simulated now gives
+/// the recorded figures, the subset's own regeneration within the gate with its plants
+/// (regeneration_misses). The release check: the whole regeneration sample at every corner of
+/// `runs` within the gate, and each record written again, byte for byte the committed one.
+fn regeneration_gate(kit: &Kit, profile: &str, runs: &[(&str, String)]) -> Vec<String> {
+    let spec = spec();
+    let release = common::release_check();
+    let sample = if release { regeneration_sample() } else { regen_subset() };
+    let (mut miss, outcomes) = regeneration_misses(kit, profile, runs, sample);
+    for c in CELLS.iter().filter(|c| runs.iter().any(|r| r.0 == **c)) {
+        let rel = regen_record_rel(profile, c);
+        let committed = std::fs::read_to_string(repo_root().join(&rel)).ok();
+        let inputs = regen_inputs(profile, c);
+        let mine: Vec<(String, Vec<(String, f64)>)> = runs.iter().zip(&outcomes).filter(|(r, _)| r.0 == *c && (r.1 == LOW || r.1 == HIGH)).map(|(r, o)| (r.1.clone(), o.clone())).collect();
+        if release {
+            let fresh = regen_record_text(&spec, profile, c, &inputs, &mine);
+            if committed.as_deref() != Some(fresh.as_str()) {
+                let out = repo_root().join("build").join(&rel);
+                std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+                std::fs::write(&out, &fresh).unwrap();
+                miss.push(format!("{rel}: the regeneration run differs from it; commit {} as {rel} once it is judged", out.display()));
+            }
+        }
+        miss.extend(regen_record_misses(&spec, profile, c, committed.as_deref(), &inputs, &mine));
+    }
+    miss
 }
 
 /// The sampled regeneration of `runs` (cell, corner) of `profile`, each from its committed
@@ -508,17 +770,18 @@ fn liberty_regenerates_within_the_gate() {
 /// keeps few busy. Each run's cost line is recorded (record_cost); the planted cases (a pin
 /// capacitance 1.01% high and a leakage 1.01% low of the regenerated figure fail alone, 0.9%
 /// passes, a figure outside the sample is not compared) are asserted on each.
-fn regeneration_misses(kit: &Kit, profile: &str, runs: &[(&str, String)]) -> Vec<String> {
+fn regeneration_misses(kit: &Kit, profile: &str, runs: &[(&str, String)], sample: characterization::Sample) -> (Vec<String>, Vec<Vec<(String, f64)>>) {
     let spec = spec();
     let g = &spec.gates;
     let workers = (characterization::default_workers() / 4).max(1);
     let (t0, cpu0) = (std::time::Instant::now(), children_cpu_s());
     let chars: Vec<_> = std::thread::scope(|s| {
-        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run_in(&spec, kit, profile, c, corner, &committed_in(profile, c, corner), regeneration_sample(), characterization::Accuracy::default(), workers, "regen"))).collect();
+        let handles: Vec<_> = runs.iter().map(|(c, corner)| s.spawn(|| sampled_run_in(&spec, kit, profile, c, corner, &committed_in(profile, c, corner), sample.clone(), characterization::Accuracy::default(), workers, "regen"))).collect();
         handles.into_iter().map(|h| h.join().unwrap()).collect()
     });
     println!("{profile}: sampled regeneration of {} corners: {:.1} s wall, {:.0} CPU-s in child processes", runs.len(), t0.elapsed().as_secs_f64(), children_cpu_s() - cpu0);
     let mut miss = Vec::new();
+    let mut outcomes = Vec::new();
     for ((c, corner), ch) in runs.iter().zip(&chars) {
         record_cost(&if profile == PROFILE { ch.cost_line() } else { format!("{profile}: {}", ch.cost_line()) });
         let new = liberty::parse(&liberty::write(&spec, ch).unwrap()).unwrap();
@@ -531,6 +794,7 @@ fn regeneration_misses(kit: &Kit, profile: &str, runs: &[(&str, String)]) -> Vec
         if n < 20 {
             miss.push(format!("{c} {corner} ({profile}): only {n} figures sampled"));
         }
+        outcomes.push(regen_outcomes(&spec, ch));
         // Planted in the committed file: a pin capacitance 1.01% high and a leakage 1.01% low of
         // the regenerated figure fail alone, 0.9% passes; a table figure outside the sample
         // doubled is not compared.
@@ -555,7 +819,7 @@ fn regeneration_misses(kit: &Kit, profile: &str, runs: &[(&str, String)]) -> Vec
         let outside = figs.iter().find(|(p, x)| !x.is_finite() && p.contains("/values[")).unwrap().0.clone();
         assert_eq!(misses(&planted(&old, &outside, &|x| 2.0 * x)), m0, "{c} {corner} ({profile}): a figure outside the sample was compared");
     }
-    miss
+    (miss, outcomes)
 }
 
 /// The nominal profile's regeneration sample: every cell at tt_1p20V_25C (the profile's home
@@ -580,7 +844,7 @@ fn nominal_liberty_regenerates_within_the_gate() {
         assert!(committed_corners_in(NOMINAL, c).contains(&home), "{c} ({NOMINAL}): no committed Liberty at {home}");
         (*c, home.clone())
     }).collect();
-    let miss = regeneration_misses(&kit, NOMINAL, &runs);
+    let miss = regeneration_gate(&kit, NOMINAL, &runs);
     assert!(miss.is_empty(), "{}", miss.join("\n"));
 }
 
@@ -758,9 +1022,15 @@ const CONVERGENCE_RECORD: &str = "tests/cases/liberty/convergence.txt";
 /// the accuracies, the criterion, how a run is set up and read), each from its first line to
 /// its end.
 fn convergence_code() -> String {
+    items_code(&["fn convergence_sample(", "fn convergence_runs(", "const CONVERGENCE_ACCURACIES", "fn converged(", "fn is_time(", "fn sampled(", "fn sampled_run_in(", "fn convergence_results("])
+}
+
+/// The source of this file's items that start with `heads`, each from its first line to its
+/// end (a const to its `;`, a function to its closing brace), in that order.
+fn items_code(heads: &[&str]) -> String {
     let text = std::fs::read_to_string(repo_root().join("crates/skaff/tests/liberty.rs")).unwrap();
     let mut out = String::new();
-    for head in ["fn convergence_sample(", "fn convergence_runs(", "const CONVERGENCE_ACCURACIES", "fn converged(", "fn is_time(", "fn sampled(", "fn sampled_run_in(", "fn convergence_results("] {
+    for head in heads {
         let at = text.find(&format!("\n{head}")).unwrap_or_else(|| panic!("tests/liberty.rs: no item '{head}'")) + 1;
         let end = if head.starts_with("const") { text[at..].find(";\n").unwrap() + 2 } else { text[at..].find("\n}\n").unwrap() + 3 };
         out.push_str(&text[at..at + end]);
@@ -3475,4 +3745,3 @@ fn set_leakage_benches(kit: &Kit, profile: &str, bench: &[&'static str]) {
         fails(&reworded("clear_preset_var1 : \"H\"", "clear_preset_var1 : \"L\""), "clear_preset_var1 L");
     }
 }
-
