@@ -157,6 +157,17 @@ const R1_N35: Nm = 2450; // n5 (k6 to k10) and n3 (k12 to the gates at k17, k19)
 const R1_N2_PAD: Nm = 1700; // pad on the n2 crossing at k15
 const Q_TAB: (Nm, Nm) = (2100, 2500); // Q pin: tab from the k20 strap to the 9.12 um grid line
 const Q_GRID: Nm = 9120;
+// Copies of signal nets that folds add (copy_role): each on its net's copy track, the net's own
+// track where one runs over the fold, else a track of its own. Each y once in its row, so that
+// a copy is found by its Via1 there.
+const M_COPY: Nm = 2200; // m: its track moves here from M_TRACK, whose y n1's copies take
+const C0_DEN: Nm = 1100; // den (sen): k2 strap to its copies right of it
+const C0_D: Nm = 2660; // D: the k4 strap (dfre_1) or the k8 strap (sdfr_1) to its copies
+const C0_IN: Nm = 2680; // SI (k4, sdfr_1), n4 (k8, dfre_1): the strap to its copies
+const N4_HOP: Nm = 1700; // n4: k9 pad to the k8 strap in Metal2, over a fold of TGb
+const R1_N5C: Nm = 3235; // n5: k10 strap to its copies (row 1 has no free level over k10..k13)
+const R1_N2C: Nm = 1080; // n2: k14 strap to its copies past TG2
+const R1_QC: Nm = 700; // Q: k20 strap to its copies past MN_Q/MP_Q
 /// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
 const CROSSINGS: [Nm; 5] = [9, 11, 13, 15, 21];
 /// The n4 crossing (Tgb::State only).
@@ -193,6 +204,24 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
     let (above_n, below_p) = (|row, k| edges.above_n(row, k), |row, k| edges.below_p(row, k));
+    // The copies of each signal net (their x) on its copy track in a row: the Via1s the strips
+    // drew there off the logical columns (an inserted column lies between two of them).
+    let logical: Vec<Nm> = (0..=EDGE_CROSSING).map(x).collect();
+    let stubs = cell.layer_rects(l.via1);
+    let copies = |row: usize, net: &str| -> Vec<Nm> {
+        let Some(y) = copy_track(row, net) else { return Vec::new() };
+        let cy = t.row_y(row, y);
+        let mut v: Vec<Nm> = stubs.iter().filter(|r| (r.y0 + r.y1) / 2 == cy).map(|r| (r.x0 + r.x1) / 2).filter(|xc| !logical.contains(xc)).collect();
+        v.sort();
+        v.dedup();
+        v
+    };
+    let (a_net, b_net) = (v.mux_nets[0], v.mux_nets[2]);
+    let (den_c, a_c, b_c, m_c, n1_c, n2_c) = (copies(0, v.inverter_nets[0][1]), copies(0, a_net), copies(0, b_net), copies(0, "m"), copies(0, "n1"), copies(0, "n2"));
+    let m_y = if m_c.is_empty() { M_TRACK } else { M_COPY };
+    // A fold of TGb puts its copies between the k8 strap and the n4 pad at k9: n4 hops over them
+    // in Metal2, below m's track and clear of the end of n1's.
+    let n4_hop = state && (plan.folded("MN_TGB") || plan.folded("MP_TGB"));
 
     // Row-0 pads that the crossings start from.
     let p11 = below_p(0, 11); // clkp, TG1's P gate
@@ -231,7 +260,14 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         // k9: the n4 crossing's pad, Metal1 across to the mux's n4 strap at k8.
         if state {
             c.poly_pad(x(9), N4_PAD);
-            c.m1(x(8) - M1_W / 2, N4_PAD - M1_W / 2, x(9), N4_PAD + M1_W / 2);
+            if n4_hop {
+                c.m1(x(9) - M1_VIA_W / 2, N4_HOP, x(9) + M1_VIA_W / 2, N4_PAD);
+                c.via1(x(9), N4_HOP);
+                c.via1(x(8), N4_HOP);
+                c.m2_track(N4_HOP, x(8), x(9));
+            } else {
+                c.m1(x(8) - M1_W / 2, N4_PAD - M1_W / 2, x(9), N4_PAD + M1_W / 2);
+            }
         }
         // k11, k13: the clock swap. TG1's N gate (clkn, k11) rises to the jog from FB0's P gate
         // (k13); FB0's N gate (clkp) has a pad on the jumper from the pad of TG1's P gate.
@@ -269,8 +305,8 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         for (k, y) in [
             (5, DE_LINE),
             (7, DE_LINE),
-            (6, M_TRACK),
-            (10, M_TRACK),
+            (6, m_y),
+            (10, m_y),
             (11, jumper),
             (13, jumper),
             (15, N2_TRACK),
@@ -282,11 +318,27 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
             c.via1(x(k), y);
         }
         c.m2_track(DE_LINE, x(5), x(7));
-        c.m2_track(M_TRACK, x(6), x(10));
+        let (m0, m1) = over(x(6), x(10), &m_c);
+        c.m2_track(m_y, m0, m1);
         c.m2_track(jumper, x(11), x(13));
         c.m2_track(N2_TRACK, x(15), x(20));
         c.m2_track(N1_TRACK, x(12), x(19));
         c.m2_track(rb0, x(17), x(21));
+        // The copies of folds on their tracks: n1's and n2's tracks stretched over them; den's,
+        // and each mux input's, a track from its strap.
+        for (y, a, b, xs) in [(N1_TRACK, x(12), x(19), &n1_c), (N2_TRACK, x(15), x(20), &n2_c)] {
+            let (lo, hi) = over(a, b, xs);
+            if (lo, hi) != (a, b) {
+                c.m2_track(y, lo, hi);
+            }
+        }
+        for (k, net, xs) in [(2, v.inverter_nets[0][1], &den_c), (4, a_net, &a_c), (8, b_net, &b_c)] {
+            if let (false, Some(y)) = (xs.is_empty(), copy_track(0, net)) {
+                let (lo, hi) = over(x(k), x(k), xs);
+                c.via1(x(k), y);
+                c.m2_track(y, lo, hi);
+            }
+        }
         // Pins. DE (SE): the k1 pad with a tab to the 0.48 um grid line over the rail column k0.
         let de = Rect::new(x(0) - M1_VIA_W / 2, DE_PIN - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, DE_PIN + M1_PAD_H / 2);
         c.cell.rect(l.metal1, de);
@@ -371,6 +423,22 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.m2_track(R1_N4, x(9), x(16));
         c.m2_track(R1_N35, x(6), x(10));
         c.m2_track(R1_N35, x(12), x(19));
+        // The copies of folds: clkn's, clkp's, n4's and n3's tracks stretched over them; n5's,
+        // n2's and Q's, a track from their strap.
+        for (net, a, b) in [("clkn", x(0), x(11)), ("clkp", x(4), x(13)), ("n4", x(9), x(16)), ("n3", x(12), x(19))] {
+            let (lo, hi) = over(a, b, &copies(1, net));
+            if (lo, hi) != (a, b) {
+                c.m2_track(copy_track(1, net).unwrap_or_default(), lo, hi);
+            }
+        }
+        for (k, net) in [(10, "n5"), (14, "n2"), (20, "Q")] {
+            let xs = copies(1, net);
+            if let (false, Some(y)) = (xs.is_empty(), copy_track(1, net)) {
+                let (lo, hi) = over(x(k), x(k), &xs);
+                c.via1(x(k), y);
+                c.m2_track(y, lo, hi);
+            }
+        }
         // Pins. CLK: the pad widened to the 0.96 um grid line.
         let clk = Rect::new(x(1) - M1_VIA_W / 2, c.y(CLK_PIN + M1_PAD_H / 2), 960 + cols.shift(1) + M1_VIA_W / 2, c.y(CLK_PIN - M1_PAD_H / 2));
         c.cell.rect(l.metal1, clk);
@@ -404,13 +472,35 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
 
 /// How a copy of a signal net that a fold adds is wired (nominal: FB0/FB1 fold right of the
 /// k16 rail and copy n1, TG2 folds past the slave strip's end and copies n3): a stub to the
-/// net's own track, which runs over the fold.
-fn copy_role(row: usize, mos: Mos, net: &str) -> Option<Diff> {
-    match (row, mos, net) {
-        (0, Mos::P, "n1") => Some(Diff::Stub(N1_TRACK)),
-        (1, Mos::P, "n3") => Some(Diff::Stub(R1_N35)),
+/// net's copy track (copy_track).
+fn copy_role(row: usize, _: Mos, net: &str) -> Option<Diff> {
+    copy_track(row, net).map(Diff::Stub)
+}
+
+/// The copy track of a signal net in a row (row-local y), N and P alike; None for a net whose
+/// copies this floorplan does not wire.
+fn copy_track(row: usize, net: &str) -> Option<Nm> {
+    match (row, net) {
+        (0, "n1") => Some(N1_TRACK),
+        (0, "n2") => Some(N2_TRACK),
+        (0, "m") => Some(M_COPY),
+        (0, "den" | "sen") => Some(C0_DEN),
+        (0, "D") => Some(C0_D),
+        (0, "SI" | "n4") => Some(C0_IN),
+        (1, "n3") => Some(R1_N35),
+        (1, "clkn") => Some(R1_CLKN),
+        (1, "clkp") => Some(R1_CLKP),
+        (1, "n4") => Some(R1_N4),
+        (1, "n5") => Some(R1_N5C),
+        (1, "n2") => Some(R1_N2C),
+        (1, "Q") => Some(R1_QC),
         _ => None,
     }
+}
+
+/// The span from `a` to `b` stretched over `xs`.
+fn over(a: Nm, b: Nm, xs: &[Nm]) -> (Nm, Nm) {
+    xs.iter().fold((a, b), |(lo, hi), &x| (lo.min(x), hi.max(x)))
 }
 
 /// How each diffusion column is wired (see the floorplan at the top).
