@@ -232,6 +232,8 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
     let r1_p11 = R1_CLKP_PAD.min(below_p(1, 11)); // clkp, TG3's P gate, below its PMOS however wide
     let n15 = above_n(0, 15); // n2, FB1's gate
     let rb0 = RB_TRACK.max(above_n(0, 17)); // RESET_B, NA1's gate and the k21 crossing
+    // The DE (SE) and CLK pads above their NMOS however wide (Cnt.e), the pins with them.
+    let (de_pin, clk_pin) = (DE_PIN.max(above_n(0, 1)), CLK_PIN.max(above_n(1, 1)));
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     {
         // ---------------- Row 0 ----------------
@@ -241,7 +243,7 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
         // k1: the select inverter's gate, pad and DE (SE) pin; a poly line on to k5's N gate.
-        c.gate_with_pad(x(1), DE_PIN);
+        c.gate_with_pad(x(1), de_pin);
         c.poly(x(1) - POLY_W / 2, DE_LINE - POLY_W / 2, x(5), DE_LINE + POLY_W / 2);
         // k3: den's pad (Metal1 from the k2 strap) on a poly line through k5 to k7.
         c.poly_pad(x(3), DEN_LINE);
@@ -249,7 +251,9 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.poly(x(3), DEN_LINE - POLY_W / 2, x(7) + POLY_W / 2, DEN_LINE + POLY_W / 2);
         // k5: N gate DE with its pad; P gate den down to the den line.
         c.poly_v(x(5), nb - GATE_ENDCAP, DE_LINE);
-        c.poly_pad(x(5), DE_LINE.max(above_n(0, 5)));
+        let p5 = DE_LINE.max(above_n(0, 5));
+        c.poly_pad(x(5), p5);
+        bridge(&mut c, x(5), p5, DE_LINE);
         c.poly_v(x(5), DEN_LINE, pt + GATE_ENDCAP);
         // k7: N gate den up to the den line; P gate DE with a pad and Metal1 down to the jumper.
         c.poly_v(x(7), nb - GATE_ENDCAP, DEN_LINE);
@@ -280,6 +284,7 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         let n13 = jumper.max(above_n(0, 13));
         c.poly_v(x(13), nb - GATE_ENDCAP, n13);
         c.poly_pad(x(13), n13);
+        bridge(&mut c, x(13), n13, jumper);
         // A fold of FB0/FB1 (nominal) leaves FB0's second P finger right of the k16 rail, beyond
         // FB1's. It joins clkn on a Metal2 track from a pad low on TG1's clkn N gate (k11), its
         // Metal1 square (M1.d) to clear the clkp Metal1 above it and the k10 strap beside it, to
@@ -299,7 +304,9 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.m1(x(15) - M1_VIA_W / 2, n15, x(15) + M1_VIA_W / 2, N2_TRACK + VIA / 2 + VIA_ENDCAP);
         c.gate_with_pad(x(17), rb0);
         // Pads below the PMOS however wide it is; the vias stay on the tracks.
-        c.gate_with_pad(x(19), N1_TRACK.min(below_p(0, 19)));
+        let p19 = N1_TRACK.min(below_p(0, 19));
+        c.gate_with_pad(x(19), p19);
+        bridge(&mut c, x(19), p19, N1_TRACK);
         c.poly_pad(x(21), rb0);
         // Vias onto the tracks.
         for (k, y) in [
@@ -340,7 +347,7 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
             }
         }
         // Pins. DE (SE): the k1 pad with a tab to the 0.48 um grid line over the rail column k0.
-        let de = Rect::new(x(0) - M1_VIA_W / 2, DE_PIN - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, DE_PIN + M1_PAD_H / 2);
+        let de = Rect::new(x(0) - M1_VIA_W / 2, de_pin - M1_PAD_H / 2, x(1) + M1_VIA_W / 2, de_pin + M1_PAD_H / 2);
         c.cell.rect(l.metal1, de);
         pins.entry(v.select.into()).or_default().push(de);
         // D (SI), TGa's input: the k4 strap with a tab to the 2.40 um grid line.
@@ -372,19 +379,26 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
             c.m1_v(x(k), nb + CONT, pt - CONT);
         }
         // k1: CLK pad (pin); k3: clkn pad of CK1.
-        c.gate_with_pad(x(1), CLK_PIN);
-        c.gate_with_pad(x(3), R1_CLKN.max(above_n(1, 3)));
+        c.gate_with_pad(x(1), clk_pin);
+        let p3 = R1_CLKN.max(above_n(1, 3));
+        c.gate_with_pad(x(3), p3);
+        bridge(&mut c, x(3), p3, R1_CLKN);
         // k7: NB1's RESET_B pad, Metal1 down to the RESET_B track. k9: NB0's n4 pad.
         let rb1 = R1_RB.max(above_n(1, 7));
         c.gate_with_pad(x(7), rb1);
         c.m1(x(7) - M1_VIA_W / 2, R1_RB_TRACK, x(7) + M1_VIA_W / 2, rb1);
-        c.gate_with_pad(x(9), R1_N4.max(above_n(1, 9)));
+        // Below its PMOS too (Gat.d), where both strips take the row.
+        let p9 = R1_N4.max(above_n(1, 9)).min(below_p(1, 9));
+        c.gate_with_pad(x(9), p9);
+        bridge(&mut c, x(9), p9, R1_N4);
         // k11, k13: the clock swap as in row 0, fed from the clock inverters: TG3's N gate
         // (clkn) has a pad on the clkn track below the jog; the pads of the clkp P gate (k11)
         // and of TG2's N gate (k13) reach the clkp track in Metal1.
         c.poly_v(x(11), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
         c.poly(x(11) - POLY_W / 2, R1_CLKN_JOG - POLY_W / 2, x(13) + POLY_W / 2, R1_CLKN_JOG + POLY_W / 2);
-        c.poly_pad(x(11), R1_CLKN.max(above_n(1, 11)));
+        let n11 = R1_CLKN.max(above_n(1, 11));
+        c.poly_pad(x(11), n11);
+        bridge(&mut c, x(11), n11, R1_CLKN);
         c.poly_pad(x(11), r1_p11);
         c.m1(x(11) - M1_VIA_W / 2, r1_p11, x(11) + M1_VIA_W / 2, R1_CLKP);
         let n13 = above_n(1, 13);
@@ -396,8 +410,11 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
         c.poly_pad(x(15), R1_N2_PAD);
         c.m1(x(14) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(15), R1_N2_PAD + M1_W / 2);
         // k17, k19: the n3 gates of SL and Q. k21: the RESET_B crossing's pad.
-        c.gate_with_pad(x(17), R1_N35.min(below_p(1, 17)));
-        c.gate_with_pad(x(19), R1_N35.min(below_p(1, 19)));
+        for k in [17, 19] {
+            let p = R1_N35.min(below_p(1, k));
+            c.gate_with_pad(x(k), p);
+            bridge(&mut c, x(k), p, R1_N35);
+        }
         c.poly_pad(x(21), R1_RB_TRACK);
         for (k, y) in [
             (0, R1_CLKN),
@@ -440,7 +457,7 @@ pub fn draw_mux(v: &'static Mux, circuit: &Circuit, widths: &BTreeMap<String, f6
             }
         }
         // Pins. CLK: the pad widened to the 0.96 um grid line.
-        let clk = Rect::new(x(1) - M1_VIA_W / 2, c.y(CLK_PIN + M1_PAD_H / 2), 960 + cols.shift(1) + M1_VIA_W / 2, c.y(CLK_PIN - M1_PAD_H / 2));
+        let clk = Rect::new(x(1) - M1_VIA_W / 2, c.y(clk_pin + M1_PAD_H / 2), 960 + cols.shift(1) + M1_VIA_W / 2, c.y(clk_pin - M1_PAD_H / 2));
         c.cell.rect(l.metal1, clk);
         pins.entry("CLK".into()).or_default().push(clk);
         // Q: the k20 strap with a tab to its grid line.
@@ -495,6 +512,14 @@ fn copy_track(row: usize, net: &str) -> Option<Nm> {
         (1, "n2") => Some(R1_N2C),
         (1, "Q") => Some(R1_QC),
         _ => None,
+    }
+}
+
+/// Metal1 at via width from a gate pad that a wide device's edge moved off its track back to the
+/// track's Via1, where the pad's Metal1 no longer reaches it.
+fn bridge(c: &mut Canvas, x: Nm, pad: Nm, track: Nm) {
+    if (pad - track).abs() > M1_PAD_H / 2 + VIA / 2 + VIA_ENDCAP {
+        c.m1(x - M1_VIA_W / 2, pad.min(track), x + M1_VIA_W / 2, pad.max(track));
     }
 }
 

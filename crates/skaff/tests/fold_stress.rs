@@ -49,18 +49,21 @@ const WORKERS: usize = 2;
 /// the copies the nominal folds make. dfre_1 and sdfr_1 wire every copy (on its net's track or a
 /// copy track of its own); at 2x and 3x the FB0/FB1 fold then leaves a finger of MN_FB0 and one
 /// of MP_FB0 in one column apart from their gates, each to be joined by a poly contact in the
-/// gap between the full-height strips, which holds one.
+/// gap between the full-height strips, which holds one. At 1x their pads keep clear of the
+/// devices and reach their tracks; what is left are the columns whose N and P gates take two
+/// nets (the mux at k5 and k7, the clock swap at k11 and k13): a poly contact (300 nm), Gat.b
+/// and a poly line do not fit the 670 nm between two full-height strips less Gat.d on both sides.
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
     ("dfr_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("dfr_1", 2, &["draw: error: dfr_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
     ("dfr_1", 3, &["draw: error: dfr_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("dfre_1", 1, &["drc: rules Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b;", "lvs: mismatch"]),
     ("dfre_1", 2, &["draw: error: dfre_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfre_1", 3, &["draw: error: dfre_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfrs_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
     ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
-    ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b;", "lvs: mismatch"]),
     ("sdfr_1", 2, &["draw: error: sdfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 3, &["draw: error: sdfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
 ];
