@@ -636,6 +636,25 @@ pub fn check_tree(root: &Path, spec: &Spec, kit: &Kit, netlists: &BTreeMap<(Stri
     let memo = std::cell::RefCell::new(BTreeMap::new());
     let figures_md = std::fs::read_to_string(root.join("FIGURES.md")).map_err(|e| Error::Input(format!("provenance: {}: {e}", root.join("FIGURES.md").display())))?;
     let mut subjects: Vec<Subject> = Vec::new();
+    // A folder of a cell or a profile the library does not name would go unchecked: a miss.
+    let cells_dir = root.join("cells");
+    let mut cell_dirs: Vec<PathBuf> = std::fs::read_dir(&cells_dir).map_err(|e| Error::Input(format!("provenance: {}: {e}", cells_dir.display())))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.is_dir()).collect();
+    cell_dirs.sort();
+    for d in cell_dirs {
+        let cell = d.file_name().and_then(|n| n.to_str()).unwrap_or_default().to_string();
+        if !crate::cells::CELLS.contains(&cell.as_str()) {
+            out.misses.push(format!("cells/{cell}: a folder of no cell of the library (skaff::cells::CELLS)"));
+            continue;
+        }
+        let mut profile_dirs: Vec<PathBuf> = std::fs::read_dir(&d)?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.is_dir()).collect();
+        profile_dirs.sort();
+        for p in profile_dirs {
+            let profile = p.file_name().and_then(|n| n.to_str()).unwrap_or_default().to_string();
+            if !spec.profiles.contains_key(&profile) {
+                out.misses.push(format!("cells/{cell}/{profile}: a folder of no profile of spec/skaff.toml"));
+            }
+        }
+    }
     for cell in crate::cells::CELLS {
         for profile in spec.profiles.keys() {
             let dir = root.join("cells").join(cell).join(profile);

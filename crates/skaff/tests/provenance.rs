@@ -460,6 +460,18 @@ fn a_generated_file_the_check_does_not_know_fails() {
     patch(&root, "FIGURES.md", &row, &format!("{row}\n{}", row.replace(&format!("skaff report {CELL}`"), "skaff report nocell`").replace(&format!("skaff size {CELL} "), "skaff size nocell ")));
     let c = check(&root, &spec, &kit, netlists().unwrap());
     assert!(c.misses.len() == 1 && c.misses[0].contains("that no report writes"), "{:?}", c.misses);
+    // A deliberate test bug each: views in a folder of a profile the spec does not name, and of
+    // a cell the library does not name (issue 25: such a folder went unchecked).
+    let root = copy_tree("unknown_folders");
+    let views = root.join("cells").join(CELL).join(DEFAULT_PROFILE);
+    for folder in [root.join("cells").join(CELL).join("deep-0v25"), root.join("cells").join("dfq_9").join(DEFAULT_PROFILE)] {
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::copy(views.join(format!("skaff_{CELL}.v")), folder.join(format!("skaff_{CELL}.v"))).unwrap();
+    }
+    let c = check(&root, &spec, &kit, netlists().unwrap());
+    assert!(c.misses.len() == 2, "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.contains("cells/dfr_1/deep-0v25: a folder of no profile")), "{:?}", c.misses);
+    assert!(c.misses.iter().any(|m| m.contains("cells/dfq_9: a folder of no cell")), "{:?}", c.misses);
     // A cell without its netlist is not passed over.
     let mut n = netlists().unwrap().clone();
     n.remove(&(CELL.to_string(), DEFAULT_PROFILE.to_string()));

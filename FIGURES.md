@@ -104,6 +104,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | sdfrsb_1 | spec [cells.sdfrsb_1], release 2: scan with set and reset, Q and Q_N (D, SI, SE, CLK, SET_B, RESET_B, Q, Q_N), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 29 |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal gates | built: the nominal cells pass every sign-off gate of tests/cell_signoff.rs, the extracted function at tt_1p20V_25C and the spec's slow corner with an inner-node cut of each failing (tests/function.rs), a regeneration sample of every cell at tt_1p20V_25C, OpenSTA on every corner, the convergence check of every cell at tt_1p20V_25C (tests/cases/liberty/convergence.txt), a sample of dfr_1 from scratch equal bit for bit to its committed figures (release check), and the hand benches of every entry type on the cell that brings it, on its nominal netlist, at tt_1p20V_25C in CI and at ss_1p08V_125C (the `_ss1p08` twins) and ff_1p32V_m40C in the release check (tests/liberty.rs). Short: three entries' benches disagree with the committed Liberty, six cases that stand as listed misses (NOMINAL_DE_SE_SI_MISSES): dfre_1's DE setup fall at (3,1) at tt and ss, where the bench's Q dips to 1.15 V (tt) at L - margin and holds, dfre_1's DE hold fall at (0,3) and (1,1) at tt and sdfr_1's SI hold fall at (0,3) at tt and ff, where the bench fails at L + margin too. dfr_1's nominal benches met the same on inner nodes that float after a clock or reset edge (one at 0.63 V against 1.16 V at the operating point, 300 ns on) and pass from settled starts (tests/cases/liberty/*_settled_*.sp; from the transient lead-in its CLK rise internal power is 9% below the Liberty's and its hold on D falling 29 ps above it); the DE and SI decks have no settled-start twins yet | 17 |
-| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (dfr_1: CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog: at 1x k9 needs two pads, clkp's N gate and clkn's P jog, where one pad row fits between the strips; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch; dfre_1 and sdfr_1 also DE/SE on the NMOS gate and DE_LINE through MN_TGA). 2x and 3x: the planner folds every device (any number of fingers, at a strip's end, beside a rail or between two signal nets; each kind drawn alone passes kit DRC and LVS in the same test), and the first fold that copies a signal net that the floorplan gives no wiring is refused, naming device, fingers and net (2x: MN_TG1 copies n1 in dfr_1 and dfrs_1, MN_TGA copies m in dfre_1 and sdfr_1; 3x: MN_CK0 copies clkn, MN_DE den, MN_SE sen). The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
+| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. The planner folds every device (any number of fingers, at a strip's end, beside a rail or between two signal nets; each kind drawn alone passes kit DRC and LVS in the same test). dfr_1 and dfrs_1: 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (the CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog: at 1x k9 needs two pads, clkp's N gate and clkn's P jog, where one pad row fits between the strips; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch); 2x and 3x: the first fold that copies a signal net the floorplan gives no wiring is refused, naming device, fingers and net (2x: MN_TG1 copies n1; 3x: MN_CK0 copies clkn). dfre_1 and sdfr_1: every copy a fold adds is wired (a stub to its net's Metal2 track), and drawing stops at the FB0/FB1 fold, whose fingers of MN_FB0 and MP_FB0 share one column (one poly contact fits the gap); at 1x the pads follow the device edges and reach their tracks (DRC from 29 markers to 14: Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b; LVS mismatch). What is left in every cell are the columns whose N and P gates carry two nets (dfre_1's mux at k5/k7, the clock swap at k11/k13, dfr_1's k9): a poly contact, Gat.b and a poly line (610 nm) do not fit the 670 nm between two full-height strips less Gat.d on each side (530 nm), which needs a floorplan with those gates in separate columns. The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
