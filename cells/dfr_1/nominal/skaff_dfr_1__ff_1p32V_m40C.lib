@@ -1,5 +1,5 @@
 /* skaff_dfr_1 at ff_1p32V_m40C: characterized by skaff with ngspice (mos_ff, 1.32 V, -40 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=210bb4dbb420f7db code=d6875cf41cf869e3 lef=a13dcb38229a3f06 models=e96709918b854933 netlist=e634bed873600d29 settings=2e740ae609b9dc0a spec=f773185ce5733cef figures=a268f005b1c08cad */
+/* provenance cdl=210bb4dbb420f7db code=d6875cf41cf869e3 lef=a13dcb38229a3f06 models=e96709918b854933 netlist=e634bed873600d29 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=f773185ce5733cef figures=a268f005b1c08cad */
 library (skaff_sg13g2_ff_1p32V_m40C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

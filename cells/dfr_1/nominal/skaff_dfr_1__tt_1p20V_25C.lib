@@ -1,5 +1,5 @@
 /* skaff_dfr_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=210bb4dbb420f7db code=d6875cf41cf869e3 lef=a13dcb38229a3f06 models=e96709918b854933 netlist=e634bed873600d29 settings=2e740ae609b9dc0a spec=2e639b58b933dd14 figures=5e90a5c34d432949 */
+/* provenance cdl=210bb4dbb420f7db code=d6875cf41cf869e3 lef=a13dcb38229a3f06 models=e96709918b854933 netlist=e634bed873600d29 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=2e639b58b933dd14 figures=5e90a5c34d432949 */
 library (skaff_sg13g2_tt_1p20V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

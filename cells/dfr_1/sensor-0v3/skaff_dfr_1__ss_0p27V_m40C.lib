@@ -1,5 +1,5 @@
 /* skaff_dfr_1 at ss_0p27V_m40C: characterized by skaff with ngspice (mos_ss, 0.27 V, -40 C), netlist: Magic extraction (C) of the drawn cell, sized for sensor-0v3. */
-/* provenance cdl=dc04729eebbe8b9d code=d6875cf41cf869e3 lef=6e89b8a48c36597b models=e96709918b854933 netlist=274a30dbadb53e67 settings=2e740ae609b9dc0a spec=e917ed7b711157e5 figures=72d4396fc4de05db */
+/* provenance cdl=dc04729eebbe8b9d code=d6875cf41cf869e3 lef=6e89b8a48c36597b models=e96709918b854933 netlist=274a30dbadb53e67 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=e917ed7b711157e5 figures=72d4396fc4de05db */
 library (skaff_sg13g2_ss_0p27V_m40C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

@@ -1,5 +1,5 @@
 /* skaff_dfre_1 at ss_1p08V_125C: characterized by skaff with ngspice (mos_ss, 1.08 V, 125 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=80151eff38882174 code=312d0c207a5e6037 lef=9d0ab0e6a10ff656 models=e96709918b854933 netlist=cb83449e8ad16cf6 settings=2e740ae609b9dc0a spec=f69a7dd9c024407d figures=77c768b2832c89dc */
+/* provenance cdl=80151eff38882174 code=312d0c207a5e6037 lef=9d0ab0e6a10ff656 models=e96709918b854933 netlist=cb83449e8ad16cf6 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=f69a7dd9c024407d figures=77c768b2832c89dc */
 library (skaff_sg13g2_ss_1p08V_125C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

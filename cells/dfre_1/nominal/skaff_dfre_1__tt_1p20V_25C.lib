@@ -1,5 +1,5 @@
 /* skaff_dfre_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=80151eff38882174 code=312d0c207a5e6037 lef=9d0ab0e6a10ff656 models=e96709918b854933 netlist=cb83449e8ad16cf6 settings=2e740ae609b9dc0a spec=c78f9a27e2ef497c figures=9f1422b779dba072 */
+/* provenance cdl=80151eff38882174 code=312d0c207a5e6037 lef=9d0ab0e6a10ff656 models=e96709918b854933 netlist=cb83449e8ad16cf6 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=c78f9a27e2ef497c figures=9f1422b779dba072 */
 library (skaff_sg13g2_tt_1p20V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

@@ -1,5 +1,5 @@
 /* skaff_dfrs_1 at ss_1p08V_125C: characterized by skaff with ngspice (mos_ss, 1.08 V, 125 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=90599a26e0a27f35 code=20189e250f0ec5c0 lef=f9267fc29b81d5fd models=e96709918b854933 netlist=a26e878bbfa467f3 settings=2e740ae609b9dc0a spec=4b29fea34ad9e403 figures=039da854a74d89bc */
+/* provenance cdl=90599a26e0a27f35 code=20189e250f0ec5c0 lef=f9267fc29b81d5fd models=e96709918b854933 netlist=a26e878bbfa467f3 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=4b29fea34ad9e403 figures=039da854a74d89bc */
 library (skaff_sg13g2_ss_1p08V_125C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

@@ -1,5 +1,5 @@
 /* skaff_dfrs_1 at tt_1p20V_25C: characterized by skaff with ngspice (mos_tt, 1.2 V, 25 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=90599a26e0a27f35 code=20189e250f0ec5c0 lef=f9267fc29b81d5fd models=e96709918b854933 netlist=a26e878bbfa467f3 settings=2e740ae609b9dc0a spec=e63516b240c1393e figures=92be20f704ca3aa8 */
+/* provenance cdl=90599a26e0a27f35 code=20189e250f0ec5c0 lef=f9267fc29b81d5fd models=e96709918b854933 netlist=a26e878bbfa467f3 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=e63516b240c1393e figures=92be20f704ca3aa8 */
 library (skaff_sg13g2_tt_1p20V_25C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

@@ -1,5 +1,5 @@
 /* skaff_dfrs_1 at ff_0p33V_125C: characterized by skaff with ngspice (mos_ff, 0.33 V, 125 C), netlist: Magic extraction (C) of the drawn cell, sized for sensor-0v3. */
-/* provenance cdl=3474c7a3edc779a4 code=20189e250f0ec5c0 lef=f458e218f48fcc13 models=e96709918b854933 netlist=4ae418859faf1239 settings=2e740ae609b9dc0a spec=c7693404700a6474 figures=99f62c8ab8e3d667 */
+/* provenance cdl=3474c7a3edc779a4 code=20189e250f0ec5c0 lef=f458e218f48fcc13 models=e96709918b854933 netlist=4ae418859faf1239 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=c7693404700a6474 figures=99f62c8ab8e3d667 */
 library (skaff_sg13g2_ff_0p33V_125C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

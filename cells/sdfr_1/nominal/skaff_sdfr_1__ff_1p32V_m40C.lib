@@ -1,5 +1,5 @@
 /* skaff_sdfr_1 at ff_1p32V_m40C: characterized by skaff with ngspice (mos_ff, 1.32 V, -40 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=a346876e002c014f code=f156e3c0ceaf3dab lef=670fe8763ec3a5cf models=e96709918b854933 netlist=1ca4f4ffb763b369 settings=2e740ae609b9dc0a spec=8221082686285b43 figures=e20dd3e0b2853c65 */
+/* provenance cdl=a346876e002c014f code=f156e3c0ceaf3dab lef=670fe8763ec3a5cf models=e96709918b854933 netlist=1ca4f4ffb763b369 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=8221082686285b43 figures=e20dd3e0b2853c65 */
 library (skaff_sg13g2_ff_1p32V_m40C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

@@ -1,5 +1,5 @@
 /* skaff_sdfr_1 at ss_1p08V_125C: characterized by skaff with ngspice (mos_ss, 1.08 V, 125 C), netlist: Magic extraction (C) of the drawn cell, sized for nominal. */
-/* provenance cdl=a346876e002c014f code=f156e3c0ceaf3dab lef=670fe8763ec3a5cf models=e96709918b854933 netlist=1ca4f4ffb763b369 settings=2e740ae609b9dc0a spec=cf6ebd61870a79ed figures=155cf098ecd65a6a */
+/* provenance cdl=a346876e002c014f code=f156e3c0ceaf3dab lef=670fe8763ec3a5cf models=e96709918b854933 netlist=1ca4f4ffb763b369 settings=2e740ae609b9dc0a simulator=4ba45d2dac783167 spec=cf6ebd61870a79ed figures=155cf098ecd65a6a */
 library (skaff_sg13g2_ss_1p08V_125C) {
   comment : "SKAFF subthreshold flip-flop library for IHP SG13G2";
   delay_model : table_lookup;

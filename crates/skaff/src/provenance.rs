@@ -2,7 +2,7 @@
 //! a report with its rows of FIGURES.md) records the digests of everything it was made from and
 //! a digest of its own figures, in one comment line that the writer adds:
 //!
-//! `provenance cdl=… code=… lef=… models=… netlist=… settings=… spec=… [views=…] figures=…`
+//! `provenance cdl=… code=… lef=… models=… netlist=… settings=… simulator=… spec=… [views=…] figures=…`
 //!
 //! - netlist: the cell's extracted netlist in canonical form (netlist_source::extracted);
 //! - cdl: the cell's committed CDL (the sizing model's view);
@@ -11,6 +11,8 @@
 //! - code: the source files of the code that wrote it (CODE_* below, read from the tree);
 //! - models: the kit files ngspice and the benches read (MOS model libraries, OSDI models,
 //!   .spiceinit; for a report also the kit cells' GDS, netlists, LEF and Verilog);
+//! - simulator: what ngspice says it is (`ngspice -v`: its version and build), which runs every
+//!   circuit (another ngspice moves figures while every file above stays as it was);
 //! - spec: the spec entries of the cell, its profile and corner(s), axes and gates it uses;
 //! - settings: the run's steps, settling, seeds and run counts;
 //! - views: for a report, the figures digests of the committed views it reads;
@@ -416,6 +418,22 @@ pub struct Sources<'a> {
     pub models_memo: Option<&'a std::cell::RefCell<BTreeMap<u8, String>>>,
 }
 
+/// The digest of what ngspice says it is (`ngspice -v`), once a process: the simulator does not
+/// change while it runs. An ngspice that cannot be run is an error naming it.
+pub fn simulator_digest() -> Result<String> {
+    static D: std::sync::OnceLock<std::result::Result<String, String>> = std::sync::OnceLock::new();
+    D.get_or_init(|| {
+        let out = std::process::Command::new("ngspice").arg("-v").output().map_err(|e| format!("provenance: cannot run ngspice -v: {e}"))?;
+        let text = String::from_utf8_lossy(&out.stdout).to_string();
+        if !text.contains("ngspice-") {
+            return Err(format!("provenance: ngspice -v printed no version: {text}"));
+        }
+        Ok(digest(text.as_bytes()))
+    })
+    .clone()
+    .map_err(Error::Tool)
+}
+
 /// The input digests of `subject`, by part name.
 pub fn inputs(src: &Sources, subject: &Subject) -> Result<BTreeMap<String, String>> {
     let mut d = BTreeMap::new();
@@ -434,6 +452,7 @@ pub fn inputs(src: &Sources, subject: &Subject) -> Result<BTreeMap<String, Strin
         m.borrow_mut().insert(kind, models.clone());
     }
     d.insert("models".into(), models);
+    d.insert("simulator".into(), simulator_digest()?);
     d.insert("spec".into(), spec_digest(src.root, src.spec, subject)?);
     d.insert("settings".into(), digest(settings(src.spec, &subject.view, src.accuracy).as_bytes()));
     if subject.view == View::Report {
@@ -486,6 +505,7 @@ pub fn speedup_inputs(root: &Path, spec: &Spec, kit: &Kit, subject: &Subject, ne
     d.insert("lef".into(), digest_parts(&lefs));
     d.insert("code".into(), code_digest(root, &subject.code()?)?);
     d.insert("models".into(), models_digest(kit, &View::Report)?);
+    d.insert("simulator".into(), simulator_digest()?);
     let mut spec_parts = Vec::new();
     for cell in &cells {
         spec_parts.push(spec_digest(root, spec, &Subject::report(cell, &method))?.into_bytes());

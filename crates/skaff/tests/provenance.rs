@@ -177,6 +177,32 @@ fn every_committed_view_carries_the_digests_of_its_inputs() {
     assert!(c.checked.iter().any(|p| p == Path::new(SIZING_REPORT)), "{SIZING_REPORT} not checked");
 }
 
+/// Another ngspice (one whose `ngspice -v` names another version and build) fails every
+/// committed view for its simulator input, and nothing else: the check run again with a PATH
+/// whose first ngspice says so (a deliberate test bug: a wrapper that prints another version and
+/// otherwise runs the real one).
+#[test]
+fn another_ngspice_fails_every_view_for_its_simulator() {
+    let Some((_spec, _kit)) = spec_kit() else { return };
+    let dir = repo_root().join("build/tests/provenance/plants/other_ngspice");
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    let real = String::from_utf8(std::process::Command::new("sh").args(["-c", "command -v ngspice"]).output().unwrap().stdout).unwrap().trim().to_string();
+    assert!(!real.is_empty(), "no ngspice on PATH");
+    let wrapper = dir.join("ngspice");
+    std::fs::write(&wrapper, format!("#!/bin/sh\n# A deliberate test bug: an ngspice that names another version.\nif [ \"$1\" = -v ]; then echo '** ngspice-99 : Circuit level simulation program'; exit 0; fi\nexec {real} \"$@\"\n")).unwrap();
+    use std::os::unix::fs::PermissionsExt;
+    std::fs::set_permissions(&wrapper, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let path = format!("{}:{}", dir.display(), std::env::var("PATH").unwrap_or_default());
+    let (ok, text) = common::rerun_test("every_committed_view_carries_the_digests_of_its_inputs", true, &[("PATH", &path)]);
+    assert!(!ok, "the check passed with another ngspice:\n{text}");
+    let misses: Vec<&str> = text.lines().filter(|l| l.contains("changed since it was written")).collect();
+    assert!(!misses.is_empty() && misses.iter().all(|l| l.contains("input simulator changed")), "{text}");
+    // Every Liberty file, Verilog model and report (the sizing report too) names it.
+    let n = text.lines().filter(|l| l.contains("input simulator changed")).count();
+    assert!(n >= committed_files(&_spec).len(), "{n} files name the simulator:\n{text}");
+}
+
 /// A cell report's section beside its nominal sizing is reports/sizing.md's table of the cell:
 /// a figure edited there fails that report alone (its own provenance leaves the section out);
 /// the same figure edited in reports/sizing.md's section of the cell fails the sizing report

@@ -69,12 +69,13 @@ the command that writes the file: the digests (SHA-256, 16 hex digits) of the ce
 netlist in canonical form, its committed CDL and LEF (the LEF's SIZE is the drawn width, the
 area it states; tests/cell_signoff.rs holds the LEF to the GDS), the source files of the code
 that wrote it (the characterizer and the writers; the layout code is none of them: a drawing
-reaches a figure only through the netlist and the LEF), the kit files ngspice read, the spec entries of its cell, profile and corner(s), and its settings
+reaches a figure only through the netlist and the LEF), the kit files ngspice read, what
+ngspice says it is (`ngspice -v`), the spec entries of its cell, profile and corner(s), and its settings
 (steps, settling, seeds, run counts), and a digest of its own figures:
 
 | file | provenance line | written by |
 |---|---|---|
-| cells/<cell>/<profile>/skaff_<cell>__<corner>.lib | second line, `/* provenance cdl=… code=… lef=… models=… netlist=… settings=… spec=… figures=… */` | `skaff views <cell> --only timing` (every corner), `skaff characterize` (one, on stdout) |
+| cells/<cell>/<profile>/skaff_<cell>__<corner>.lib | second line, `/* provenance cdl=… code=… lef=… models=… simulator=… netlist=… settings=… spec=… figures=… */` | `skaff views <cell> --only timing` (every corner), `skaff characterize` (one, on stdout) |
 | cells/<cell>/<profile>/skaff_<cell>.v | `// provenance …` before `timescale | `skaff views <cell> --only timing` (or `--only verilog`) |
 | reports/<cell>.md, with the cell's rows of FIGURES.md's "Figures not yet met" | last line, `<!-- provenance … views=… figures=… -->` (views: the figures digests of the Verilog model and home-corner Liberty it reads) | `skaff report <cell>... --write` |
 | reports/sizing.md, with its rows of FIGURES.md | last line, as a report's: every cell's netlists, CDLs and LEFs in both compared profiles, the code, the kit, the spec entries, the settings, and the figures digests of the Verilog models its Monte Carlo compares with | `skaff report --speedup <every cell built in both profiles> --write` |

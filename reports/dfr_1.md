@@ -84,4 +84,4 @@ too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less
 | Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 830.2 +- 127.2 ns | 669.0 +- 77.8 ns | -19% |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 502.6 +- 95.1 ns | 507.5 +- 78.9 ns | +1% |
-<!-- provenance cdl=dc04729eebbe8b9d code=11729ee854f476b0 lef=6e89b8a48c36597b models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->
+<!-- provenance cdl=dc04729eebbe8b9d code=11729ee854f476b0 lef=6e89b8a48c36597b models=e20c7967af644daf netlist=274a30dbadb53e67 settings=d524b816ab3590af simulator=4ba45d2dac783167 spec=204889742d64ba7c views=4b290cebeff89b57 figures=1a4e591e0c9f8d15 -->

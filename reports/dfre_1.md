@@ -92,4 +92,4 @@ too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less
 | Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 841.9 +- 120.7 ns | 660.8 +- 76.8 ns | -22% |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 519.3 +- 95.1 ns | 532.2 +- 83.5 ns | +2% |
-<!-- provenance cdl=bb3c88218b0e95fa code=a864d8be74e212ba lef=dc587471bdb36ad9 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af spec=4704dad590d420db views=32995182be6b185c figures=fa3a52d8732f829d -->
+<!-- provenance cdl=bb3c88218b0e95fa code=a864d8be74e212ba lef=dc587471bdb36ad9 models=e20c7967af644daf netlist=906511a81cc69fb9 settings=d524b816ab3590af simulator=4ba45d2dac783167 spec=4704dad590d420db views=32995182be6b185c figures=fa3a52d8732f829d -->

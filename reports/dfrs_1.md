@@ -79,4 +79,4 @@ too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less
 | Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 815.8 +- 113.8 ns | 663.8 +- 79.3 ns | -19% |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 506.5 +- 94.0 ns | 470.4 +- 73.6 ns | -7% |
-<!-- provenance cdl=3474c7a3edc779a4 code=a607886e4baaf1e4 lef=f458e218f48fcc13 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->
+<!-- provenance cdl=3474c7a3edc779a4 code=a607886e4baaf1e4 lef=f458e218f48fcc13 models=e20c7967af644daf netlist=4ae418859faf1239 settings=d524b816ab3590af simulator=4ba45d2dac783167 spec=50ec4fa3eb2890c9 views=373c24eec415ca36 figures=fc9f219c523bd5df -->

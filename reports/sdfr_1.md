@@ -78,4 +78,4 @@ too): a percentage is the sensor-0v3 cell's figure over the nominal cell's, less
 | Monte Carlo 0.3 V (200 runs): failed captures / lost states / failed resets | 0 / 0 / 0 | 0 / 0 / 0 | |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 835.6 +- 114.5 ns | 657.7 +- 89.2 ns | -21% |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 515.1 +- 89.3 ns | 529.7 +- 85.3 ns | +3% |
-<!-- provenance cdl=e5a697a2f49c13ba code=a43041b58ad67972 lef=ca9b61e5be66a250 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=e5a5cd8674832e9e -->
+<!-- provenance cdl=e5a697a2f49c13ba code=a43041b58ad67972 lef=ca9b61e5be66a250 models=e20c7967af644daf netlist=c89ca95ccbb3db54 settings=d524b816ab3590af simulator=4ba45d2dac783167 spec=bb5fd313a1ba01bb views=137615a88e6308cc figures=e5a5cd8674832e9e -->

@@ -105,4 +105,4 @@ stacks; a flip-flop's clock-to-output path here holds inverters, transmission ga
 | Monte Carlo 0.3 V (200 runs): clk-to-Q rise, mean +- sigma | 835.6 +- 114.5 ns | 657.7 +- 89.2 ns | -21% |
 | Monte Carlo 0.3 V (200 runs): clk-to-Q fall, mean +- sigma | 515.1 +- 89.3 ns | 529.7 +- 85.3 ns | +3% |
 
-<!-- provenance cdl=724a3068568f84e4 code=d3e2116a812d6b18 lef=932ee8378a1c7da1 models=e20c7967af644daf netlist=28afd8f52369a1d7 settings=875d28dedfd435c4 spec=5a01f7a5a7c9ac6c views=de59f6bd14939428 figures=8e6580cdbed993cc -->
+<!-- provenance cdl=724a3068568f84e4 code=d3e2116a812d6b18 lef=932ee8378a1c7da1 models=e20c7967af644daf netlist=28afd8f52369a1d7 settings=875d28dedfd435c4 simulator=4ba45d2dac783167 spec=5a01f7a5a7c9ac6c views=de59f6bd14939428 figures=8e6580cdbed993cc -->
