@@ -335,6 +335,16 @@ fn spec_misses(spec: &Spec, lib: &Group, corner: &str) -> Vec<String> {
 #[test]
 fn liberty_axes_and_limits_equal_the_spec() {
     let spec = spec();
+    // The tool's reading of the axes (crate::spec) against the shared spec's own numbers, read
+    // here as TOML: spec_misses takes its reference from the tool's reading.
+    for corner in spec.corners.keys() {
+        let m = axes_misses(corner, &spec.corner_axes(corner).unwrap());
+        assert!(m.is_empty(), "{}", m.join("\n"));
+    }
+    // Planted: one slew of the tool's reading 1% off (a bug in corner_axes) fails.
+    let mut a = spec.corner_axes(LOW).unwrap();
+    a.delay_slew_ns[3] *= 1.01;
+    assert!(axes_misses(LOW, &a).iter().any(|m| m.contains("delay_slew_ns")), "a planted axes bug passed");
     for c in CELLS {
         // A synchronous input of the cell, for the planted max_transition.
         let data = &roles(c).syncs[0];
@@ -362,6 +372,26 @@ fn liberty_axes_and_limits_equal_the_spec() {
             assert!(!spec_misses(&spec, &d, corner).is_empty(), "{c}: planted nom_voltage passed");
         }
     }
+}
+
+/// `got` (the tool's axes of `corner`) against ../shared/spec/skaff.toml read as TOML here: the
+/// corner's axes table, its slews times the corner's axes_scale (1 where it has none). The
+/// misses. The shared spec must be there (tests/spec.rs holds spec/skaff.toml equal to it).
+fn axes_misses(corner: &str, got: &skaff::spec::CornerAxes) -> Vec<String> {
+    let path = repo_root().join("../shared/spec/skaff.toml");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let t: toml::Table = text.parse().unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let c = &t["corners"][corner];
+    let scale = c.get("axes_scale").map(|v| v.as_float().unwrap()).unwrap_or(1.0);
+    let axes = &t["axes"][c["axes"].as_str().unwrap()];
+    let list = |k: &str, s: f64| -> Vec<f64> { axes[k].as_array().unwrap().iter().map(|v| v.as_float().unwrap() * s).collect() };
+    let mut m = Vec::new();
+    for (k, want, have) in [("delay_slew_ns", list("delay_slew_ns", scale), &got.delay_slew_ns), ("delay_load_pf", list("delay_load_pf", 1.0), &got.delay_load_pf), ("constraint_slew_ns", list("constraint_slew_ns", scale), &got.constraint_slew_ns)] {
+        if want.len() != have.len() || want.iter().zip(have).any(|(w, h)| (w - h).abs() > 1e-12 * w.abs().max(1e-12)) {
+            m.push(format!("{corner} {k}: the tool reads {have:?}, the shared spec gives {want:?}"));
+        }
+    }
+    m
 }
 
 /// The MACRO's SIZE (width, height in um) of a LEF (the SITE's SIZE comes first and is skipped).
