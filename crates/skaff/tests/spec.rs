@@ -73,11 +73,10 @@ fn committed_cdl_names_the_spec_pins() {
     let spec = Spec::load().unwrap();
     for (cell, c) in &spec.cells {
         let path = repo_root().join(format!("cells/{cell}/sensor-0v3/{}.cdl", spec.cell_name(cell)));
+        // A cell of the spec that the library does not build yet has no views (the figures
+        // tests hold it to its row of FIGURES.md); every cell it builds has its CDL (issue 18,
+        // item 6: a missing CDL is no skip).
         if !skaff::cells::CELLS.contains(&cell.as_str()) {
-            continue;
-        }
-        // A cell without views yet must be listed as not built (the figures tests judge that row).
-        if !path.exists() && figures_text().contains(&format!("\n| {cell} |")) {
             continue;
         }
         let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
