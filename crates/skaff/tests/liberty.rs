@@ -883,15 +883,25 @@ fn nominal_liberty_regenerates_within_the_gate() {
 /// 0.49 ps passes.
 #[test]
 fn regeneration_gate_holds_just_past_its_limits() {
-    regeneration_gate_plants(PROFILE);
+    // The 0.5 ps plants run on every Liberty file that has a time under 40 ps: every 1.2 V
+    // corner's (a 0.3 V corner's times are ns); none is passed over (issue 18, item 6).
+    let spec = spec();
+    let corners = skaff::views::liberty_corners(&spec, PROFILE).unwrap();
+    let fast: Vec<&String> = corners.iter().filter(|c| spec.corner(c).unwrap().vdd > 1.0).collect();
+    let with_small = regeneration_gate_plants(PROFILE);
+    for c in CELLS {
+        for corner in &fast {
+            assert!(with_small.iter().any(|(x, y)| x == c && y == *corner), "{c} ({PROFILE} {corner}): no time under 40 ps for the 0.5 ps plants");
+        }
+    }
 }
 
 /// regeneration_gate_holds_just_past_its_limits on every committed Liberty of `profile`;
-/// returns how many of them had a small time (under 40 ps) for the 0.5 ps plants.
-fn regeneration_gate_plants(profile: &str) -> usize {
+/// returns the cells and corners whose file had a small time (under 40 ps) for the 0.5 ps plants.
+fn regeneration_gate_plants(profile: &str) -> Vec<(String, String)> {
     let spec = spec();
     let g = &spec.gates;
-    let mut with_small = 0;
+    let mut with_small = Vec::new();
     for c in CELLS {
         let r = roles(c);
         for corner in committed_corners_in(profile, c) {
@@ -908,7 +918,7 @@ fn regeneration_gate_plants(profile: &str) -> usize {
             if let Some(small) = small {
                 assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c} ({profile} {corner}): a small time 0.51 ps off passed");
                 assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c} ({profile} {corner}): a small time 0.49 ps off failed");
-                with_small += 1;
+                with_small.push((c.to_string(), corner.clone()));
             }
         }
     }
@@ -920,7 +930,7 @@ fn regeneration_gate_plants(profile: &str) -> usize {
 #[test]
 fn nominal_regeneration_gate_holds_just_past_its_limits() {
     let corners = skaff::views::liberty_corners(&spec(), NOMINAL).unwrap();
-    let n = regeneration_gate_plants(NOMINAL);
+    let n = regeneration_gate_plants(NOMINAL).len();
     assert_eq!(n, CELLS.len() * corners.len(), "{NOMINAL}: {n} Liberty files with a time under 40 ps, {} cells at {corners:?}", CELLS.len());
 }
 
@@ -1052,7 +1062,7 @@ const CONVERGENCE_RECORD: &str = "tests/cases/liberty/convergence.txt";
 /// the accuracies, the criterion, how a run is set up and read), each from its first line to
 /// its end.
 fn convergence_code() -> String {
-    items_code(&["fn convergence_sample(", "fn convergence_runs(", "const CONVERGENCE_ACCURACIES", "fn converged(", "fn is_time(", "fn sampled(", "fn sampled_run_in(", "fn convergence_results("])
+    items_code(&["fn convergence_sample(", "fn convergence_runs(", "const CONVERGENCE_ACCURACIES", "fn converged(", "fn is_time(", "fn sampled(", "fn sampled_run_in(", "fn convergence_lines(", "fn convergence_results(", "fn convergence_subset_misses("])
 }
 
 /// The source of this file's items that start with `heads`, each from its first line to its
@@ -1090,7 +1100,9 @@ fn convergence_parts(runs: &[(&str, &str, &str)]) -> Vec<(String, Vec<u8>)> {
 }
 
 /// What is wrong with a committed record against the inputs now (`inputs`): no or a garbled
-/// inputs line, other inputs, no line of a run, or a line that is not one; empty when it holds.
+/// inputs line, other inputs, no summary of a run or two, a line of no run, a figure line that
+/// cannot be read, a summary that does not follow from its figures (convergence_lines), or a
+/// run whose figures are not converged; empty when it holds.
 fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str, &str)]) -> Vec<String> {
     let mut misses = Vec::new();
     let again = format!("run `SKAFF_RELEASE_CHECK=1 cargo test --release -p skaff --test liberty committed_figures_are_converged` and commit build/tests/liberty/convergence.txt as {CONVERGENCE_RECORD}");
@@ -1101,27 +1113,102 @@ fn convergence_record_misses(record: &str, inputs: &str, runs: &[(&str, &str, &s
         Some(d) if d != inputs => misses.push(format!("{CONVERGENCE_RECORD}: the inputs changed since the convergence run (recorded {d}, now {inputs}): the committed Liberty of a sampled corner or the check's code; {again}")),
         _ => {}
     }
-    for (profile, c, corner) in runs {
-        for (tag, _) in CONVERGENCE_ACCURACIES {
-            let head = format!("skaff_{c} {profile} {corner} {tag}: ");
-            match body.iter().filter(|l| l.starts_with(&head)).count() {
-                1 => {}
-                0 => misses.push(format!("{CONVERGENCE_RECORD}: no line of skaff_{c} {profile} {corner} {tag}; {again}")),
-                n => misses.push(format!("{CONVERGENCE_RECORD}: {n} lines of skaff_{c} {profile} {corner} {tag}; {again}")),
+    let heads: Vec<(String, &str, &str, &str)> = runs.iter().flat_map(|&(profile, c, corner)| CONVERGENCE_ACCURACIES.iter().map(move |(tag, _)| (format!("skaff_{c} {profile} {corner} {tag}"), profile, c, corner))).collect();
+    let mut summaries: BTreeMap<&str, Vec<&str>> = BTreeMap::new();
+    let mut figures: BTreeMap<&str, Vec<(String, f64, Option<f64>)>> = BTreeMap::new();
+    for l in body.iter().skip(usize::from(body.first().is_some_and(|l| l.starts_with("inputs ")))) {
+        let figure = heads.iter().find_map(|(h, ..)| l.strip_prefix(&format!("{h} :: ")).map(|rest| (h.as_str(), rest)));
+        if let Some((h, rest)) = figure {
+            let parsed = rest.rsplit_once(" grid ").and_then(|(pv, g)| {
+                let (p, v) = pv.rsplit_once(" = ")?;
+                let g = if g == "none" { None } else { Some(g.parse::<f64>().ok()?) };
+                Some((p.to_string(), v.parse::<f64>().ok()?, g))
+            });
+            match parsed {
+                Some(f) => figures.entry(h).or_default().push(f),
+                None => misses.push(format!("{CONVERGENCE_RECORD}: a figure line that cannot be read: '{l}'")),
             }
+        } else if let Some((h, ..)) = heads.iter().find(|(h, ..)| l.starts_with(&format!("{h}: "))) {
+            summaries.entry(h.as_str()).or_default().push(l);
+        } else {
+            misses.push(format!("{CONVERGENCE_RECORD}: a line that is no run of the check: '{l}'"));
         }
     }
-    for l in body.iter().skip(1) {
-        let known = runs.iter().any(|(profile, c, corner)| CONVERGENCE_ACCURACIES.iter().any(|(tag, _)| l.starts_with(&format!("skaff_{c} {profile} {corner} {tag}: ")) && l.contains(" sampled figures, converged; largest change ")));
-        if !known {
-            misses.push(format!("{CONVERGENCE_RECORD}: a line that is no run of the check: '{l}'"));
+    for (h, profile, c, corner) in &heads {
+        let lines = summaries.get(h.as_str()).cloned().unwrap_or_default();
+        match lines.len() {
+            1 => {}
+            0 => {
+                misses.push(format!("{CONVERGENCE_RECORD}: no line of {h}; {again}"));
+                continue;
+            }
+            n => {
+                misses.push(format!("{CONVERGENCE_RECORD}: {n} lines of {h}; {again}"));
+                continue;
+            }
+        }
+        let figs = figures.get(h.as_str()).cloned().unwrap_or_default();
+        let now = convergence_lines(h, &committed_in(profile, c, corner), &figs).remove(0);
+        if lines[0] != now {
+            misses.push(format!("{CONVERGENCE_RECORD}: the summary of {h} does not follow from its figures: written '{}', the figures give '{now}'", lines[0]));
+        }
+        if !now.contains(" sampled figures, converged; ") || figs.len() < if *c == DFR { 60 } else { 20 } {
+            misses.push(format!("{CONVERGENCE_RECORD}: {h} is not converged: {now}"));
         }
     }
     misses
 }
 
-/// Runs the convergence sample of every run at both accuracies: the record's lines (one a
-/// cell, corner and accuracy), each figure judged against the committed Liberty.
+/// The record's lines of one run (`head`: "skaff_<cell> <profile> <corner> <accuracy>") from
+/// its figures (path, value, grid step), each judged against the committed Liberty: the
+/// summary line (how many figures, converged or not, the largest change), then one line a
+/// figure, `<head> :: <path> = <value> grid <step or none>`. The summary follows from the
+/// figures alone, so that CI recomputes it from the record.
+fn convergence_lines(head: &str, committed: &Group, figs: &[(String, f64, Option<f64>)]) -> Vec<String> {
+    let committed_figs: BTreeMap<String, f64> = liberty::figures(committed).into_iter().collect();
+    let mut unconverged = 0;
+    let mut changes: Vec<(f64, String)> = Vec::new();
+    for (path, v, h) in figs {
+        let v0 = committed_figs.get(path).copied().unwrap_or(f64::NAN);
+        if !converged(v0, *v, is_time(path), *h) {
+            unconverged += 1;
+        }
+        changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
+    }
+    changes.sort_by(|a, b| b.0.total_cmp(&a.0));
+    let verdict = if unconverged == 0 { "converged".to_string() } else { format!("NOT converged ({unconverged} figures)") };
+    let largest = changes.first().map_or("none".to_string(), |(rel, what)| format!("{:.3}% ({what})", 100.0 * rel));
+    let mut lines = vec![format!("{head}: {} sampled figures, {verdict}; largest change {largest}", figs.len())];
+    for (path, v, h) in figs {
+        lines.push(format!("{head} :: {path} = {v} grid {}", h.map_or("none".to_string(), |h| h.to_string())));
+    }
+    lines
+}
+
+/// The run of the convergence check that CI simulates again on every landing, the same for
+/// every commit: dfr_1 of sensor-0v3 at tt 0.3 V with every step halved, at regen_subset's
+/// points (a delay point, every pin capacitance and leakage).
+const CONVERGENCE_SUBSET: (&str, &str, &str, usize) = (PROFILE, DFR, LOW, 0);
+
+/// The figures of CONVERGENCE_SUBSET simulated now (`figs`) against the record's figures of that
+/// run: each recorded with the same value and grid step, bit for bit.
+fn convergence_subset_misses(record: &str, figs: &[(String, f64, Option<f64>)]) -> Vec<String> {
+    let (profile, c, corner, k) = CONVERGENCE_SUBSET;
+    let head = format!("skaff_{c} {profile} {corner} {}", CONVERGENCE_ACCURACIES[k].0);
+    let lines = convergence_lines(&head, &committed_in(profile, c, corner), figs);
+    let mut misses = Vec::new();
+    for l in &lines[1..] {
+        if !record.lines().any(|r| r == l) {
+            let path = l.split(" :: ").nth(1).and_then(|r| r.rsplit_once(" = ")).map(|x| x.0).unwrap_or(l);
+            let was = record.lines().find(|r| r.starts_with(&format!("{head} :: {path} = "))).unwrap_or("no line");
+            misses.push(format!("{CONVERGENCE_RECORD}: {head}: simulated now '{l}', the record '{was}'"));
+        }
+    }
+    misses
+}
+
+/// Runs the convergence sample of every run at both accuracies: the record's lines
+/// (convergence_lines, a run after another).
 fn convergence_results(spec: &Spec, kit: &Kit, runs: &[(&str, &str, &str)]) -> Vec<String> {
     // Every cell, corner and accuracy at once, each on a quarter of the workers: a sample
     // keeps few busy, and one after another they were the Liberty step's longest path.
@@ -1137,26 +1224,11 @@ fn convergence_results(spec: &Spec, kit: &Kit, runs: &[(&str, &str, &str)]) -> V
     let mut lines = Vec::new();
     for ((profile, c, corner, tag, _), ch) in all.iter().zip(&chars) {
         println!("{tag}: {}", ch.cost_line());
-        let committed_figs: BTreeMap<String, f64> = liberty::figures(&committed_in(profile, c, corner)).into_iter().collect();
         let figs = sampled(spec, ch);
-        let mut misses = Vec::new();
-        let mut changes: Vec<(f64, String)> = Vec::new();
-        for (path, v, h) in &figs {
-            let v0 = committed_figs[path];
-            if !converged(v0, *v, is_time(path), *h) {
-                misses.push(format!("{path}: committed {v0}, {tag} {v}"));
-            }
-            changes.push(((v - v0).abs() / v0.abs().max(1e-30), format!("{path}: {v0} -> {v}")));
-        }
-        changes.sort_by(|a, b| b.0.total_cmp(&a.0));
-        println!("{c} {profile} {corner} {tag}: {} sampled figures; the largest changes:", figs.len());
-        for (rel, what) in changes.iter().take(5) {
-            println!("  {:.3}% {what}", 100.0 * rel);
-        }
         assert!(figs.len() >= if *c == DFR { 60 } else { 20 }, "{c} {profile} {corner}: only {} figures sampled", figs.len());
-        assert!(misses.is_empty(), "{c} {profile} {corner}: figures not converged ({tag}):\n{}", misses.join("\n"));
-        let (rel, what) = &changes[0];
-        lines.push(format!("skaff_{c} {profile} {corner} {tag}: {} sampled figures, converged; largest change {:.3}% ({what})", figs.len(), 100.0 * rel));
+        let run = convergence_lines(&format!("skaff_{c} {profile} {corner} {tag}"), &committed_in(profile, c, corner), &figs);
+        println!("{}", run[0]);
+        lines.extend(run);
     }
     lines
 }
@@ -1188,12 +1260,22 @@ fn committed_figures_are_converged() {
     let runs = convergence_runs();
     let inputs = convergence_inputs(&runs);
     let committed_record = std::fs::read_to_string(repo_root().join(CONVERGENCE_RECORD)).unwrap_or_else(|e| panic!("{CONVERGENCE_RECORD}: {e}"));
-    let misses = convergence_record_misses(&committed_record, &inputs, &runs);
+    let mut misses = convergence_record_misses(&committed_record, &inputs, &runs);
+    if !common::release_check() {
+        // CI: the fixed run simulated again at regen_subset's points.
+        let Some(kit) = kit() else { return };
+        let (profile, c, corner, k) = CONVERGENCE_SUBSET;
+        let ch = sampled_run_in(&spec(), &kit, profile, c, corner, &committed_in(profile, c, corner), regen_subset(), CONVERGENCE_ACCURACIES[k].1, characterization::default_workers(), "converged/subset");
+        let figs = sampled(&spec(), &ch);
+        assert!(figs.len() >= 20, "the convergence subset sampled {} figures", figs.len());
+        println!("the convergence subset: {} figures simulated again ({})", figs.len(), ch.cost_line());
+        misses.extend(convergence_subset_misses(&committed_record, &figs));
+    }
     if common::release_check() {
         let Some(kit) = kit() else { return };
         let fresh = format!(
             "# The convergence check of the committed Liberty (tests/liberty.rs, committed_figures_are_converged):\n\
-             # each line a cell, corner and accuracy of the check's sample.\ninputs {inputs}\n{}\n",
+             # a summary line a cell, corner and accuracy of the check's sample, then a line a figure of it.\ninputs {inputs}\n{}\n",
             convergence_results(&spec(), &kit, &runs).join("\n")
         );
         let out = repo_root().join("build/tests/liberty/convergence.txt");
@@ -1237,6 +1319,42 @@ fn a_convergence_record_of_other_inputs_fails() {
         let m = convergence_record_misses(&text, &inputs, &runs);
         assert!(m.len() == 1 && m[0].contains(reason), "{name}: {m:?}");
     }
+    // A deliberate test bug each, on the figures the summaries follow from: the run's largest
+    // change doubled in its figure line (its summary no longer follows; 0.5% of the committed
+    // figure passes the criterion only for a time near zero: the criterion fails too where it
+    // moves a figure past it), a figure line garbled, and a figure of the run CI simulates again
+    // one digit off (its subset no longer matches, whatever the summary).
+    let head = format!("skaff_{DFR} {PROFILE} {LOW} step x0.5");
+    let summary = record.lines().find(|l| l.starts_with(&format!("{head}: "))).unwrap();
+    let largest = summary.split("largest change ").nth(1).and_then(|r| r.split(" (").nth(1)).and_then(|r| r.split(':').next()).unwrap().to_string();
+    let fig = record.lines().find(|l| l.starts_with(&format!("{head} :: {largest} = "))).unwrap().to_string();
+    let (pv, g) = fig.rsplit_once(" grid ").unwrap();
+    let (p, v) = pv.rsplit_once(" = ").unwrap();
+    let v: f64 = v.parse().unwrap();
+    let v0 = liberty::figures(&committed(DFR, LOW)).into_iter().find(|f| f.0 == p.split(" :: ").nth(1).unwrap()).unwrap().1;
+    let moved = format!("{p} = {} grid {g}", v0 + 2.0 * (v - v0));
+    let m = convergence_record_misses(&record.replacen(&fig, &moved, 1), &inputs, &runs);
+    assert!(m.iter().any(|x| x.contains(&format!("the summary of {head} does not follow from its figures"))), "{m:?}");
+    let m = convergence_record_misses(&record.replacen(&fig, &fig.replace(" = ", " := "), 1), &inputs, &runs);
+    assert!(m.iter().any(|x| x.contains("a figure line that cannot be read")), "{m:?}");
+    // The subset: the record's own figures of the run as if simulated now pass, one off fails.
+    let (sp, sc, scorner, sk) = CONVERGENCE_SUBSET;
+    let shead = format!("skaff_{sc} {sp} {scorner} {}", CONVERGENCE_ACCURACIES[sk].0);
+    let mut figs: Vec<(String, f64, Option<f64>)> = record
+        .lines()
+        .filter_map(|l| l.strip_prefix(&format!("{shead} :: ")))
+        .take(8)
+        .map(|r| {
+            let (pv, g) = r.rsplit_once(" grid ").unwrap();
+            let (p, v) = pv.rsplit_once(" = ").unwrap();
+            (p.to_string(), v.parse().unwrap(), if g == "none" { None } else { Some(g.parse().unwrap()) })
+        })
+        .collect();
+    assert!(convergence_subset_misses(&record, &figs).is_empty(), "{:?}", convergence_subset_misses(&record, &figs));
+    let k = figs.iter().position(|f| f.1 != 0.0).expect("a figure that is not zero");
+    figs[k].1 *= 1.000001;
+    let m = convergence_subset_misses(&record, &figs);
+    assert!(m.len() == 1 && m[0].contains("simulated now"), "{m:?}");
     // A deliberate test bug: one sampled corner's committed Liberty one byte longer.
     let planted = committed_path(DFRS, HIGH).strip_prefix(repo_root()).unwrap().display().to_string();
     let mut parts = convergence_parts(&runs);
