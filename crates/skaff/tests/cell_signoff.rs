@@ -632,6 +632,51 @@ fn grid_band_catches_metal2_5nm_inside_and_passes_it_5nm_outside() {
     }
 }
 
+/// Every band edge inside the cell on every band layer (Metal2..Metal5: the VSS rail's band at
+/// the bottom, its upper edge; the VDD rail's, both edges; the top VSS rail's, its lower edge),
+/// and every forbidden layer, each planted alone on a drawn cell whose own shapes pass: a
+/// 200 x 400 nm shape 5 nm inside the band is the one violation, naming its layer and rail; 5 nm
+/// outside there is none. Any shape on a forbidden layer is one violation naming the layer
+/// (issue 18, item 3).
+#[test]
+fn grid_band_catches_one_shape_5nm_inside_each_edge_of_each_layer() {
+    let Some(f) = fixture() else { return };
+    let (t, l, rules) = (Template::load().unwrap(), layers(), f.kit.drc_rules().unwrap());
+    let h = t.site.row_height;
+    let base = draw(&f.spec, &f.widths, None);
+    assert!(grid_band::check(&t, &l, &rules, &base.cell).unwrap().is_empty(), "the drawn cell enters a band");
+    let mut planted = 0;
+    for layer in ["Metal2", "Metal3", "Metal4", "Metal5"] {
+        let half = band_half(f, layer);
+        let lay = l.above_metal1_by_name(layer).unwrap();
+        // (rail, its centre, the edge, whether the band lies above the edge)
+        for (rail, y, edge, above) in [("VSS", 0, half, false), ("VDD", h, h - half, true), ("VDD", h, h + half, false), ("VSS", 2 * h, 2 * h - half, true)] {
+            for (d, inside) in [(5, true), (-5, false)] {
+                // A shape touching the edge from outside, moved `d` into the band.
+                let shape = if above { Rect::new(1000, edge - 400 + d, 1200, edge + d) } else { Rect::new(1000, edge - d, 1200, edge + 400 - d) };
+                let mut c = base.cell.clone();
+                c.rect(lay, shape);
+                let v = grid_band::check(&t, &l, &rules, &c).unwrap();
+                let want = usize::from(inside);
+                assert_eq!(v.len(), want, "{layer} {shape:?} {} nm {} the {rail} band's edge at {edge}: {v:#?}", d.abs(), if inside { "inside" } else { "outside" });
+                if inside {
+                    assert!(v[0].layer == layer && v[0].shape == shape && v[0].rail.as_ref().is_some_and(|r| r.0 == rail && (r.1 == y - half && r.2 == y + half)), "{layer}: {v:#?}");
+                }
+                planted += 1;
+            }
+        }
+    }
+    for layer in &t.grid_band.forbidden {
+        let mut c = base.cell.clone();
+        let shape = Rect::new(1000, h / 2, 1400, h / 2 + 400);
+        c.rect(l.above_metal1_by_name(layer).unwrap(), shape);
+        let v = grid_band::check(&t, &l, &rules, &c).unwrap();
+        assert!(v.len() == 1 && v[0].layer == *layer && v[0].rail.is_none(), "{layer} in the middle of a row: {v:#?}");
+        planted += 1;
+    }
+    assert_eq!(planted, 4 * 4 * 2 + 4);
+}
+
 /// The site grid of the pins' access points (spec [template] pin_grid_x_um), nm.
 fn pin_grid(f: &Fixture) -> i64 {
     (f.spec.template.pin_grid_x_um * 1000.0).round() as i64
