@@ -914,10 +914,13 @@ fn regeneration_gate_plants(profile: &str) -> Vec<(String, String)> {
             assert_eq!(f(&planted(&lib, &big, &|x| x * 1.0101)), 1, "{c} ({profile} {corner}): a figure 1.01% high passed");
             assert_eq!(f(&planted(&lib, &other, &|x| x * 0.9899)), 1, "{c} ({profile} {corner}): a figure 1.01% low passed");
             assert_eq!(f(&planted(&lib, &big, &|x| x * 1.009)), 0, "{c} ({profile} {corner}): a figure 0.9% high failed");
+            assert_eq!(f(&planted(&lib, &other, &|x| x * 0.991)), 0, "{c} ({profile} {corner}): a figure 0.9% low failed");
             let small = liberty::figures(&lib).into_iter().filter(|(p, x)| p.contains("/timing(") && p.contains("/values[") && x.abs() < 0.04 && x.abs() > 0.0).map(|f| f.0).next();
             if let Some(small) = small {
                 assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00051)), 1, "{c} ({profile} {corner}): a small time 0.51 ps off passed");
                 assert_eq!(f(&planted(&lib, &small, &|x| x + 0.00049)), 0, "{c} ({profile} {corner}): a small time 0.49 ps off failed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x - 0.00051)), 1, "{c} ({profile} {corner}): a small time 0.51 ps low passed");
+                assert_eq!(f(&planted(&lib, &small, &|x| x - 0.00049)), 0, "{c} ({profile} {corner}): a small time 0.49 ps low failed");
                 with_small.push((c.to_string(), corner.clone()));
             }
         }
