@@ -92,7 +92,15 @@ const R1_CLKP_PAD: Nm = 2400; // row 1: pad on the clkp P gate at k7
 const R1_CLKN_JOG: Nm = 1900; // row 1: clkn poly jog from k9 to TG3's N gate at k7
 const R1_N2_PAD: Nm = 1700; // row 1: pad on the n2 crossing at k11
 const Q_ACCESS: (Nm, Nm) = (1600, 2050); // row 1: Q strap widened where a router's Via1 lands
+/// Row 1, below the n4 track: n5's copies (NB1/NB0 folded before k2, TG3 right of k8) to the n5
+/// strap (k6); right of k10, n2's copies and the n2 link from k10 to the crossing's pad at k11
+/// when TG2's NMOS folds past k10 (its copies of n3 rise through the Metal1 link).
+const R1_LOW: Nm = 1550;
+/// Row 1: Q's copies (Q folded in three fingers and more) to the Q strap (k16).
+const R1_Q_COPY: Nm = 2870;
 const D_TAB: (Nm, Nm) = (2250, 2700); // row 0: D's tab to its grid line, clear of the Metal2 tracks
+/// Row 0: the track of D's copies (TG1 folded in three fingers and more) to the D strap.
+pub const D_COPY: Nm = 2220;
 /// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
 const CROSSINGS: [Nm; 4] = [7, 9, 11, 17];
 
@@ -198,10 +206,60 @@ fn r1_clkp_pad(edges: &StripEdges) -> Nm {
     R1_CLKP_PAD.min(edges.below_p(1, 7))
 }
 
+/// The x of each Via1 that the strip drawing put on row-local `y` of `row` within `lo..hi`: the
+/// stubs of the diffusions whose role is Stub(y), a fold's copies of a signal net among them.
+/// Read before the layout source draws its own vias.
+pub fn stubs_at(cell: &Cell, t: &Template, l: Layers, row: usize, y: Nm, lo: Nm, hi: Nm) -> Vec<Nm> {
+    let cy = t.row_y(row, y);
+    cell.layer_rects(l.via1).iter().filter(|r| (r.y0 + r.y1) / 2 == cy).map(|r| (r.x0 + r.x1) / 2).filter(|x| (lo..hi).contains(x)).collect()
+}
+
+/// A track drawn from x0 to x1 carried on to the stubs at `xs` that lie beyond its ends.
+pub fn reach(c: &mut Canvas, y: Nm, x0: Nm, x1: Nm, xs: &[Nm]) {
+    if let Some(&a) = xs.iter().min().filter(|&&a| a < x0) {
+        c.m2_track(y, a, x0);
+    }
+    if let Some(&b) = xs.iter().max().filter(|&&b| b > x1) {
+        c.m2_track(y, x1, b);
+    }
+}
+
+/// The copies of row 0's front nets that folds add (stubs on their tracks): clkn (CK0 folded
+/// before k0), clkp (CK1 past k4), n1 (TG1 before k6, FB0/FB1 right of k12) and D (TG1 in three
+/// fingers and more), each read with stubs_at before the front's vias are drawn.
+pub struct FrontCopies {
+    clkn: Vec<Nm>,
+    clkp: Vec<Nm>,
+    n1: Vec<Nm>,
+    d: Vec<Nm>,
+}
+
+impl FrontCopies {
+    pub fn read(cell: &Cell, t: &Template, l: Layers, cols: &Columns) -> FrontCopies {
+        let s = |y, lo, hi| stubs_at(cell, t, l, 0, y, lo, hi);
+        FrontCopies { clkn: s(A_CLKN, Nm::MIN, Nm::MAX), clkp: s(B_CLKP, Nm::MIN, cols.x(5)), n1: s(C_N1, Nm::MIN, Nm::MAX), d: s(D_COPY, Nm::MIN, cols.x(6)) }
+    }
+    /// The front's tracks carried on to the copies; D's copies on a track of their own to the
+    /// D strap (k6).
+    pub fn wire(&self, c: &mut Canvas) {
+        let cols = c.cols;
+        let x = |k: Nm| cols.x(k);
+        reach(c, A_CLKN, x(0), x(10), &self.clkn);
+        reach(c, B_CLKP, x(4), x(9), &self.clkp);
+        reach(c, C_N1, x(8), x(15), &self.n1);
+        if !self.d.is_empty() {
+            c.via1(x(6), D_COPY);
+            reach(c, D_COPY, x(6), x(6), &self.d);
+        }
+    }
+}
+
 /// Row 1's clock swap at k7 and k9 (TG3 N clkn, P clkp; TG2 N clkp, P clkn) and the n2
 /// crossing's pad at k11, joined to TG2's n2 strap at k10; dfr_1 and dfrs_1 draw it alike.
 /// Its jumper vias sit on R1_CLKP_TRACK at k7 and k9.
-pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges) {
+/// `n2_link`: where TG2's NMOS folds past k10 (the stubs of its copies of n3 then rise through
+/// the Metal1 link to k11), the row-local y of a Metal2 link from k10 to k11 instead.
+pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges, n2_link: Option<Nm>) {
     let cols = c.cols;
     let x = |k: Nm| cols.x(k);
     let nb = c.t.devices.nmos_bottom;
@@ -217,9 +275,16 @@ pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges) {
     let p7 = r1_clkp_pad(edges);
     c.poly_pad(x(7), p7);
     c.m1(x(7) - M1_VIA_W / 2, p7, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
-    // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10.
+    // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10 (or over n2_link).
     c.poly_pad(x(11), R1_N2_PAD);
-    c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
+    if let Some(y) = n2_link {
+        c.m1(x(11) - M1_VIA_W / 2, R1_N2_PAD.min(y), x(11) + M1_VIA_W / 2, R1_N2_PAD.max(y));
+        c.via1(x(10), y);
+        c.via1(x(11), y);
+        c.m2_track(y, x(10), x(11));
+    } else {
+        c.m1(x(10) - M1_W / 2, R1_N2_PAD - M1_W / 2, x(11), R1_N2_PAD + M1_W / 2);
+    }
 }
 
 pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &Template, l: Layers) -> Result<Drawn> {
@@ -240,6 +305,11 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
     let above_n = |row, k| edges.above_n(row, k);
+    let copies = FrontCopies::read(&cell, t, l, cols);
+    let n2_copies = stubs_at(&cell, t, l, 0, D_N2, x(11), Nm::MAX);
+    let n5_copies = stubs_at(&cell, t, l, 1, R1_LOW, Nm::MIN, x(10));
+    let r1_n2_copies = stubs_at(&cell, t, l, 1, R1_LOW, x(10), Nm::MAX);
+    let q_copies = stubs_at(&cell, t, l, 1, R1_Q_COPY, x(16) + 1, Nm::MAX);
 
     // Row-0 pads that the crossings start from: RESET_B (k13, k17).
     let rb0 = RB_R0.max(above_n(0, 13));
@@ -256,6 +326,8 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
         c.poly_pad(x(17), rb0);
         front.wires(&mut c);
+        copies.wire(&mut c);
+        reach(&mut c, D_N2, x(11), x(16), &n2_copies);
         for (k, y) in [(15, C_N1), (13, rb0), (17, rb0)] {
             c.via1(x(k), y);
         }
@@ -279,7 +351,16 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.gate_with_pad(x(3), rb1);
         c.m1(x(3) - M1_VIA_W / 2, R1_RB_TRACK, x(3) + M1_VIA_W / 2, rb1);
         c.gate_with_pad(x(5), R1_N4.max(above_n(1, 5)));
-        slave_clock_swap(&mut c, &edges);
+        slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_LOW));
+        reach(&mut c, R1_LOW, x(10), x(11), &r1_n2_copies);
+        if !n5_copies.is_empty() {
+            c.via1(x(6), R1_LOW);
+            reach(&mut c, R1_LOW, x(6), x(6), &n5_copies);
+        }
+        if !q_copies.is_empty() {
+            c.via1(x(16), R1_Q_COPY);
+            reach(&mut c, R1_Q_COPY, x(16), x(16), &q_copies);
+        }
         // k17: the RESET_B crossing's pad, on the track to k3.
         c.poly_pad(x(17), R1_RB_TRACK);
         c.gate_with_pad(x(13), R1_N35.min(edges.below_p(1, 13)));
@@ -323,13 +404,35 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     Ok(Drawn { cell, width, pins, fingers: plan.fingers() })
 }
 
-/// How a copy of a signal net that a fold adds is wired (nominal: FB0/FB1 fold right of the
-/// k12 rail and copy n1, TG2 folds past the slave strip's end and copies n3): a stub to the
-/// net's own track, which runs over the fold.
+/// How a copy of a signal net that a fold adds is wired: a stub to the net's own track, carried
+/// on to the copy where it lies beyond the track (reach). Nominal: FB0/FB1 fold right of the k12
+/// rail and copy n1, TG2 folds past the slave strip's end and copies n3. Wider: row 0's front
+/// nets (front_copy_role), n2 (NA1/NA0 past the strip's end, FB0/FB1's break at k12); row 1's
+/// n3, n5 and n2 (TG3 at k8, TG2 past k10, NB1/NB0 before k2, NB0 after the k4 rail), n4 and Q
+/// (SL before k12, Q past k16). N and P copies of a net at one x meet across the gap.
 fn copy_role(row: usize, mos: Mos, net: &str) -> Option<Diff> {
+    if let Some(d) = front_copy_role(row, net) {
+        return Some(d);
+    }
     match (row, mos, net) {
-        (0, Mos::P, "n1") => Some(Diff::Stub(C_N1)),
-        (1, Mos::P, "n3") => Some(Diff::Stub(R1_N35)),
+        (0, _, "n2") => Some(Diff::Stub(D_N2)),
+        (1, _, "n3") => Some(Diff::Stub(R1_N35)),
+        (1, _, "n5" | "n2") => Some(Diff::Stub(R1_LOW)),
+        (1, _, "n4") => Some(Diff::Stub(R1_N4)),
+        (1, _, "Q") => Some(Diff::Stub(R1_Q_COPY)),
+        _ => None,
+    }
+}
+
+/// The copies of row 0's front nets (FrontCopies), N and P alike: a stub to the net's track. A
+/// fold copies them in N and P at the same x (the two strips' folds mirror alike), so that the
+/// N stub and the P stub of a copy meet across the gap.
+pub fn front_copy_role(row: usize, net: &str) -> Option<Diff> {
+    match (row, net) {
+        (0, "n1") => Some(Diff::Stub(C_N1)),
+        (0, "clkn") => Some(Diff::Stub(A_CLKN)),
+        (0, "clkp") => Some(Diff::Stub(B_CLKP)),
+        (0, "D") => Some(Diff::Stub(D_COPY)),
         _ => None,
     }
 }

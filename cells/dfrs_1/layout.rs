@@ -27,7 +27,7 @@
 //! inverter, the one gate more, takes k21 (its VDD shares k20 with NBS1) and its output k22,
 //! whose Activ ends 210 nm (Act.b) from the right edge.
 
-use crate::cells::dfr_1::layout::{slave_clock_swap, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
+use crate::cells::dfr_1::layout::{front_copy_role, reach, slave_clock_swap, stubs_at, FrontCopies, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
 use crate::error::Result;
 use crate::layout::canvas::*;
 use crate::layout::template::{self, Layers, Template};
@@ -83,6 +83,10 @@ const R1_N3: Nm = 2450; // n3: TGs (k8) to the gates of Q (k1) and SL (k3)
 const SET_B_Y: Nm = 2000; // SET_B: the inverter's gate pad (k21), widened to its grid line
 const SET_B_GRID: Nm = 9120;
 const Q_ACCESS: (Nm, Nm) = (1450, 1900); // Q strap (k0) widened where a router's Via1 lands
+/// Above the n3 track, clear of the clkp jumper (k7..k9): left of k0, Q's copies to the Q strap
+/// (Q folded in three fingers and more); right of k10, n2's copies and the n2 link from k10 to
+/// the crossing's pad at k11 when TG2's NMOS folds past k10.
+const R1_HIGH: Nm = 2870;
 /// Columns where nets cross under the VDD rail in GatPoly (the NWell tie is cut there).
 const CROSSINGS: [Nm; 6] = [7, 9, 11, 13, 17, 19];
 
@@ -100,6 +104,14 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
+    // The copies of signal nets that folds add, on their tracks (read before any via is drawn).
+    let front_copies = FrontCopies::read(&cell, t, l, cols);
+    let n2_copies = stubs_at(&cell, t, l, 0, D_N2, x(11), Nm::MAX);
+    let n3_copies = stubs_at(&cell, t, l, 1, R1_N3, Nm::MIN, Nm::MAX);
+    let n5_copies = stubs_at(&cell, t, l, 1, R1_N5, Nm::MIN, Nm::MAX);
+    let sn_copies = stubs_at(&cell, t, l, 1, R1_SN, Nm::MIN, Nm::MAX);
+    let q_copies = stubs_at(&cell, t, l, 1, R1_HIGH, Nm::MIN, x(0));
+    let r1_n2_copies = stubs_at(&cell, t, l, 1, R1_HIGH, x(10), Nm::MAX);
     let mut pins: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     let front;
     {
@@ -115,6 +127,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rb = edges.above_n(0, 17);
         c.gate_with_pad(x(17), rb);
         front.wires(&mut c);
+        front_copies.wire(&mut c);
         c.via1(x(15), C_N1);
         // RESET_B pin: the pad stretched down and a tab to its grid line, below the n2 track.
         c.m1(x(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, rb);
@@ -125,9 +138,11 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         // Nominal folds. NA1/NAS1 past the strip's end: the n2 track on to n2's copy, and NA1's
         // second finger on a RESET_B track from its pad at k17. NAS0/NA0 left of the k12 rail's
         // copy: NA0's second finger to the n1 track above it.
+        let n2_end = if plan.folded("MP_NA1") { cols.inserted_x(20, 4) } else { x(16) };
         if plan.folded("MP_NA1") {
-            c.m2_track(D_N2, x(16), cols.inserted_x(20, 4));
+            c.m2_track(D_N2, x(16), n2_end);
         }
+        reach(&mut c, D_N2, x(11), n2_end, &n2_copies);
         for &(xf, inner) in edges.loose_fingers(0, Mos::P, "MP_NA1") {
             // Above the RESET_B pin's tab, clear of a router's via on it (M2.b).
             c.m1(x(17) - M1_VIA_W / 2, rb, x(17) + M1_VIA_W / 2, NA1_RB + VIA / 2 + VIA_ENDCAP);
@@ -150,7 +165,12 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         // Pads below the PMOS however wide it is; the vias stay on the n3 track.
         c.gate_with_pad(x(1), R1_N3.min(edges.below_p(1, 1)));
         c.gate_with_pad(x(3), R1_N3.min(edges.below_p(1, 3)));
-        slave_clock_swap(&mut c, &edges);
+        slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_HIGH));
+        reach(&mut c, R1_HIGH, x(10), x(11), &r1_n2_copies);
+        if !q_copies.is_empty() {
+            c.via1(x(0), R1_HIGH);
+            reach(&mut c, R1_HIGH, x(0), x(0), &q_copies);
+        }
         // The AOI: k13 sn and k15 n4 with pads; k17 RESET_B (no pad: its pin is row 0's);
         // k19 sn, PMOS only, its poly down to a pad on the sn track.
         c.gate_with_pad(x(13), R1_SN);
@@ -184,6 +204,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.m2_track(R1_N4, x(4), x(15));
         c.m2_track(R1_N5, x(6), n5_end);
         c.m2_track(R1_SN, x(13), x(22));
+        reach(&mut c, R1_N3, x(1), n3_end, &n3_copies);
+        reach(&mut c, R1_N5, x(6), n5_end, &n5_copies);
+        reach(&mut c, R1_SN, x(13), x(22), &sn_copies);
         // NB0's second finger (before the strip's start) to the n4 track over it; NB1's (right of
         // the k20 rail) on a RESET_B track from a pad on the k17 line, which has none in this row.
         for &(xf, inner) in edges.loose_fingers(1, Mos::P, "MP_NB0") {
@@ -218,17 +241,23 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     Ok(Drawn { cell, width, pins, fingers: plan.fingers() })
 }
 
-/// How a copy of a signal net that a fold adds is wired (nominal): a stub to the net's own
-/// track, which runs over the copy or is drawn on to it. Row 0: FB0/FB1 right of the k12 rail
+/// How a copy of a signal net that a fold adds is wired: a stub to the net's own track, which
+/// runs over the copy or is drawn on to it (reach). Nominal: row 0: FB0/FB1 right of the k12 rail
 /// copy n1, NAS0/NA0 left of its copy and NA1/NAS1 past the strip's end copy n2; row 1: TG2 past
 /// its strip's end copies n3, NBS0/NB0 before the strip's start and NB1/NBS1 right of the k20
-/// rail copy n5.
+/// rail copy n5. Wider: row 0's front nets as dfr_1 (front_copy_role); N and P alike, n2 in row 0
+/// and n3, n5, n4, sn, Q and n2 in row 1.
 fn copy_role(row: usize, mos: Mos, net: &str) -> Option<Diff> {
+    if let Some(d) = front_copy_role(row, net) {
+        return Some(d);
+    }
     match (row, mos, net) {
-        (0, Mos::P, "n1") => Some(Diff::Stub(C_N1)),
-        (0, Mos::P, "n2") => Some(Diff::Stub(D_N2)),
-        (1, Mos::P, "n3") => Some(Diff::Stub(R1_N3)),
-        (1, Mos::P, "n5") => Some(Diff::Stub(R1_N5)),
+        (0, _, "n2") => Some(Diff::Stub(D_N2)),
+        (1, _, "n3") => Some(Diff::Stub(R1_N3)),
+        (1, _, "n5") => Some(Diff::Stub(R1_N5)),
+        (1, _, "n4") => Some(Diff::Stub(R1_N4)),
+        (1, _, "sn") => Some(Diff::Stub(R1_SN)),
+        (1, _, "Q" | "n2") => Some(Diff::Stub(R1_HIGH)),
         _ => None,
     }
 }

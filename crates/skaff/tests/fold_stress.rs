@@ -46,17 +46,21 @@ const WORKERS: usize = 2;
 /// DRC and LVS pass them drawn alone, each_new_kind_of_fold_drawn_alone_passes_kit_drc_and_lvs),
 /// and the first fold that copies a signal net which the cell's layout source gives no wiring
 /// (copy_role) is refused, naming the device, its fingers and the net: the floorplans wire only
-/// the copies the nominal folds make.
+/// the copies the nominal folds make. dfr_1 and dfrs_1 wire every copy of a signal net (a stub to
+/// the net's track, carried on to it); at 2x and 3x they are refused at the first finger that
+/// lies apart from its gate and that the layout source does not join: FB0's second finger, N
+/// (clkp) and P (clkn) at one x beyond FB1's, full height, where a pad of each clock does not fit
+/// between the strips.
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
     ("dfr_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfr_1", 2, &["draw: error: dfr_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfr_1", 3, &["draw: error: dfr_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfr_1", 2, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
+    ("dfr_1", 3, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("dfre_1", 2, &["draw: error: dfre_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
     ("dfre_1", 3, &["draw: error: dfre_1 layout: a fold of MN_DE in 3 fingers copies net den in row 0 (N), and the layout source gives it no wiring"]),
     ("dfrs_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
+    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("sdfr_1", 2, &["draw: error: sdfr_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
     ("sdfr_1", 3, &["draw: error: sdfr_1 layout: a fold of MN_SE in 3 fingers copies net sen in row 0 (N), and the layout source gives it no wiring"]),
