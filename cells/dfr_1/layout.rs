@@ -114,6 +114,11 @@ pub struct MasterFront {
     n9: Nm,
     /// FB0's second P finger, where a fold of FB0/FB1 puts it (the clkn track runs on to it).
     fb0: Option<Nm>,
+    /// CLK's pad (k1), above MN_CK0 however wide it is.
+    clk_y: Nm,
+    /// Where TG1's NMOS reaches the clkn pad's place at k7: the bottom of the poly bar that
+    /// takes the clkp P gate to its pad at k5 (see k7_aside).
+    k7_aside: Option<Nm>,
 }
 
 impl MasterFront {
@@ -128,13 +133,21 @@ impl MasterFront {
             let (yn, yp) = (nb + CONT, pt - CONT);
             c.m1_v(x(k), yn, yp);
         }
-        // CLK pad (pin) and clkn pad of CK1.
-        c.gate_with_pad(x(1), CLK_Y);
-        c.gate_with_pad(x(3), A_CLKN.max(above_n(3)));
-        // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1).
-        c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
-        c.poly_pad(x(7), A_CLKN.max(above_n(7)));
-        c.poly_pad(x(7), B_CLKP);
+        // CLK pad (pin) and clkn pad of CK1, above the NMOS however wide it is; CK1's Metal1 on
+        // down to its via on the clkn track.
+        let clk_y = CLK_Y.max(above_n(1));
+        c.gate_with_pad(x(1), clk_y);
+        let p3 = A_CLKN.max(above_n(3));
+        c.gate_with_pad(x(3), p3);
+        join(c, x(3), A_CLKN, p3);
+        // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1);
+        // where TG1's NMOS leaves no room below track B, both pads at k5 (k7_aside).
+        let k7_aside = (above_n(7) > A_CLKN).then(|| k7_aside(c, edges));
+        if k7_aside.is_none() {
+            c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
+            c.poly_pad(x(7), A_CLKN.max(above_n(7)));
+            c.poly_pad(x(7), B_CLKP);
+        }
         // k9: N gate clkp (pad on track B); P gate clkn jogs right to a pad at k10.
         let n9 = B_CLKP.max(above_n(9));
         c.poly_v(x(9), nb - GATE_ENDCAP, n9);
@@ -154,7 +167,7 @@ impl MasterFront {
         if let Some((xf, inner)) = fb0 {
             c.finger_to_track(xf, inner, above_n(13), A_CLKN);
         }
-        MasterFront { n11, n9, fb0: fb0.map(|f| f.0) }
+        MasterFront { n11, n9, fb0: fb0.map(|f| f.0), clk_y, k7_aside }
     }
 
     /// Vias of k0..k11 (and k8's onto the n1 track) and the tracks clkn, clkp, n2 (k11 to the
@@ -162,7 +175,8 @@ impl MasterFront {
     pub fn wires(&self, c: &mut Canvas) {
         let cols = c.cols;
         let x = |k: Nm| cols.x(k);
-        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, B_CLKP), (9, self.n9), (11, D_N2), (8, C_N1)] {
+        let k7 = if self.k7_aside.is_some() { 5 } else { 7 };
+        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (k7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (k7, B_CLKP), (9, self.n9), (11, D_N2), (8, C_N1)] {
             c.via1(x(k), y);
         }
         c.m2_track(A_CLKN, x(0), self.fb0.unwrap_or(x(10)).max(x(10)));
@@ -173,11 +187,11 @@ impl MasterFront {
 
     /// Pins: CLK pad widened to the 0.96 um grid line; D strap with a tab to 2.88 um, above
     /// the clkp track so that a router's Via1 there keeps M2.b from it.
-    pub fn pins(c: &mut Canvas, pins: &mut BTreeMap<String, Vec<Rect>>) {
+    pub fn pins(&self, c: &mut Canvas, pins: &mut BTreeMap<String, Vec<Rect>>) {
         let cols = c.cols;
         let x = |k: Nm| cols.x(k);
         let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
-        let clk = Rect::new(795 + cols.shift(1), CLK_Y - M1_PAD_H / 2, 1065 + cols.shift(1), CLK_Y + M1_PAD_H / 2);
+        let clk = Rect::new(795 + cols.shift(1), self.clk_y - M1_PAD_H / 2, 1065 + cols.shift(1), self.clk_y + M1_PAD_H / 2);
         c.cell.rect(c.l.metal1, clk);
         pins.entry("CLK".into()).or_default().push(clk);
         let dtab = Rect::new(2775 + cols.shift(6), D_TAB.0, x(6) + M1_W / 2, D_TAB.1);
@@ -189,12 +203,44 @@ impl MasterFront {
     /// The crossings under the VDD rail that the front and the slave's clock swap share:
     /// (column, row-0 y, row-1 y) of k7 clkp, k9 clkn and k11 n2.
     pub fn crossings(&self, edges: &StripEdges) -> [(Nm, Nm, Nm); 3] {
-        [(7, B_CLKP, r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
+        [(7, self.k7_aside.unwrap_or(B_CLKP), r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
     }
 }
 
-/// CLK's pad (k1, row 0).
+/// k7's two gates where TG1 is as tall as its strips: a pad of either clock at k7 comes within
+/// Gat.b of the other gate's endcap, so both pads stand at k5, where no device is. The clkn N
+/// gate runs down past the NMOS (a bar where a fold's finger bars lie) to a pad on track A; the
+/// clkp P gate, on a bar under the PMOS (Gat.d from it), to a pad on track B (low enough to keep
+/// M1.b from D's tab). Returns that bar's bottom, where the k7 crossing starts.
+fn k7_aside(c: &mut Canvas, edges: &StripEdges) -> Nm {
+    let cols = c.cols;
+    let x = |k: Nm| cols.x(k);
+    let nb = c.t.devices.nmos_bottom;
+    let (x5, x7) = (x(5), x(7));
+    let (lo0, lo1) = (nb - 200, nb - 70);
+    c.poly_v(x7, lo0, edges.edge(0, Mos::N, 7) + GATE_ENDCAP);
+    c.poly(x5 - POLY_W / 2, lo0, x7 + POLY_W / 2, lo1);
+    c.poly_v(x5, lo0, A_CLKN);
+    c.poly_pad(x5, A_CLKN);
+    let (hi0, hi1) = (edges.edge(0, Mos::P, 7) - 200, edges.edge(0, Mos::P, 7) - 70);
+    c.poly(x5 - POLY_W / 2, hi0, x7 + POLY_W / 2, hi1);
+    // The pad's full width on up to the bar: no notch between them (Gat.b).
+    c.poly_pad(x5, B_CLKP);
+    let p = CONT / 2 + POLY_ENC_CONT;
+    c.poly(x5 - p, B_CLKP, x5 + p, hi1);
+    hi0
+}
+
+/// CLK's pad (k1, row 0), where MN_CK0 leaves room.
 const CLK_Y: Nm = 1600;
+
+/// Metal1 from a pad at `pad` to its via at `via` in column x, where a device moved the pad so far
+/// from the via that their Metal1 no longer meet.
+pub fn join(c: &mut Canvas, x: Nm, via: Nm, pad: Nm) {
+    if (pad - via).abs() > M1_PAD_H / 2 + VIA / 2 + VIA_ENDCAP {
+        c.m1(x - M1_VIA_W / 2, via.min(pad), x + M1_VIA_W / 2, via.max(pad));
+    }
+}
 
 /// The pad of the clkn P gate at k9 (row 0), jogged to k10 below FB0 and FB1's PMOS.
 fn k9_jog(edges: &StripEdges) -> Nm {
@@ -322,7 +368,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         // k13: RESET_B, on its track to the crossing at k17; k15: n1.
         c.gate_with_pad(x(13), rb0);
         // Pads below the PMOS however wide it is; the vias stay on the tracks.
-        c.gate_with_pad(x(15), C_N1.min(edges.below_p(0, 15)));
+        let p15 = C_N1.min(edges.below_p(0, 15));
+        c.gate_with_pad(x(15), p15);
+        join(&mut c, x(15), C_N1, p15);
         // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
         c.poly_pad(x(17), rb0);
         front.wires(&mut c);
@@ -338,7 +386,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rb = Rect::new(x(13) - M1_VIA_W / 2, RB_PIN.0, 6345 + cols.shift(13), RB_PIN.1);
         c.cell.rect(l.metal1, rb);
         pins.entry("RESET_B".into()).or_default().push(rb);
-        MasterFront::pins(&mut c, &mut pins);
+        front.pins(&mut c, &mut pins);
     }
     {
         // ---------------- Row 1 (mirrored) ----------------
@@ -350,7 +398,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rb1 = R1_RB.max(above_n(1, 3));
         c.gate_with_pad(x(3), rb1);
         c.m1(x(3) - M1_VIA_W / 2, R1_RB_TRACK, x(3) + M1_VIA_W / 2, rb1);
-        c.gate_with_pad(x(5), R1_N4.max(above_n(1, 5)));
+        c.gate_with_pad(x(5), R1_N4.max(above_n(1, 5)).min(edges.below_p(1, 5)));
         slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_LOW));
         reach(&mut c, R1_LOW, x(10), x(11), &r1_n2_copies);
         if !n5_copies.is_empty() {
@@ -363,8 +411,11 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         }
         // k17: the RESET_B crossing's pad, on the track to k3.
         c.poly_pad(x(17), R1_RB_TRACK);
-        c.gate_with_pad(x(13), R1_N35.min(edges.below_p(1, 13)));
-        c.gate_with_pad(x(15), R1_N35.min(edges.below_p(1, 15)));
+        for k in [13, 15] {
+            let p = R1_N35.min(edges.below_p(1, k));
+            c.gate_with_pad(x(k), p);
+            join(&mut c, x(k), R1_N35, p);
+        }
         for (k, y) in [
             (3, R1_RB_TRACK),
             (17, R1_RB_TRACK),

@@ -27,7 +27,7 @@
 //! inverter, the one gate more, takes k21 (its VDD shares k20 with NBS1) and its output k22,
 //! whose Activ ends 210 nm (Act.b) from the right edge.
 
-use crate::cells::dfr_1::layout::{front_copy_role, reach, slave_clock_swap, stubs_at, FrontCopies, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
+use crate::cells::dfr_1::layout::{front_copy_role, join, reach, slave_clock_swap, stubs_at, FrontCopies, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
 use crate::error::Result;
 use crate::layout::canvas::*;
 use crate::layout::template::{self, Layers, Template};
@@ -122,7 +122,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.poly_v(x(13), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
         c.poly_v(x(19), edges.edge(0, Mos::P, 19) - GATE_ENDCAP, pt + GATE_ENDCAP);
         // k15: n1, pad below the PMOS and its via above on the n1 track.
-        c.gate_with_pad(x(15), edges.below_p(0, 15));
+        let p15 = edges.below_p(0, 15);
+        c.gate_with_pad(x(15), p15);
+        join(&mut c, x(15), C_N1, p15);
         // k17: RESET_B, on to NB1 through its crossing; its pad is the pin.
         let rb = edges.above_n(0, 17);
         c.gate_with_pad(x(17), rb);
@@ -134,7 +136,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rbtab = Rect::new(RB_GRID + cols.shift(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, RB_PIN.1);
         c.cell.rect(l.metal1, rbtab);
         pins.entry("RESET_B".into()).or_default().push(rbtab);
-        MasterFront::pins(&mut c, &mut pins);
+        front.pins(&mut c, &mut pins);
         // Nominal folds. NA1/NAS1 past the strip's end: the n2 track on to n2's copy, and NA1's
         // second finger on a RESET_B track from its pad at k17. NAS0/NA0 left of the k12 rail's
         // copy: NA0's second finger to the n1 track above it.
@@ -163,8 +165,11 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         }
         // k1, k3: the n3 gates of Q and SL.
         // Pads below the PMOS however wide it is; the vias stay on the n3 track.
-        c.gate_with_pad(x(1), R1_N3.min(edges.below_p(1, 1)));
-        c.gate_with_pad(x(3), R1_N3.min(edges.below_p(1, 3)));
+        for k in [1, 3] {
+            let p = R1_N3.min(edges.below_p(1, k));
+            c.gate_with_pad(x(k), p);
+            join(&mut c, x(k), R1_N3, p);
+        }
         slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_HIGH));
         reach(&mut c, R1_HIGH, x(10), x(11), &r1_n2_copies);
         if !q_copies.is_empty() {
@@ -173,13 +178,19 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         }
         // The AOI: k13 sn and k15 n4 with pads; k17 RESET_B (no pad: its pin is row 0's);
         // k19 sn, PMOS only, its poly down to a pad on the sn track.
-        c.gate_with_pad(x(13), R1_SN);
-        c.gate_with_pad(x(15), R1_N4);
+        // Pads between the strips however wide the devices are; the vias stay on the tracks.
+        let p13 = R1_SN.max(edges.above_n(1, 13));
+        c.gate_with_pad(x(13), p13);
+        join(&mut c, x(13), R1_SN, p13);
+        c.gate_with_pad(x(15), R1_N4.max(edges.above_n(1, 15)).min(edges.below_p(1, 15)));
         c.poly_v(x(17), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
         c.poly_v(x(19), R1_SN, pt + GATE_ENDCAP);
         c.poly_pad(x(19), R1_SN);
-        // k21: the set inverter's gate, SET_B.
-        c.gate_with_pad(x(21), SET_B_Y);
+        // k21: the set inverter's gate, SET_B; where the devices leave it no room, its pad (and
+        // the pin's tab) midway between them.
+        let (an, bp) = (edges.above_n(1, 21), edges.below_p(1, 21));
+        let set_b = if (an..=bp).contains(&SET_B_Y) { SET_B_Y } else { (an + bp) / 10 * 5 };
+        c.gate_with_pad(x(21), set_b);
         for (k, y) in [
             (1, R1_N3),
             (3, R1_N3),
@@ -224,7 +235,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.cell.rect(l.metal1, qa);
         pins.entry("Q".into()).or_default().push(qa);
         // SET_B: the k21 pad widened to its grid line.
-        let setb = Rect::new(SET_B_GRID + cols.shift(21) - M1_VIA_W / 2, c.y(SET_B_Y + M1_PAD_H / 2), x(21) + M1_VIA_W / 2, c.y(SET_B_Y - M1_PAD_H / 2));
+        let setb = Rect::new(SET_B_GRID + cols.shift(21) - M1_VIA_W / 2, c.y(set_b + M1_PAD_H / 2), x(21) + M1_VIA_W / 2, c.y(set_b - M1_PAD_H / 2));
         c.cell.rect(l.metal1, setb);
         pins.entry("SET_B".into()).or_default().push(setb);
     }

@@ -50,15 +50,18 @@ const WORKERS: usize = 2;
 /// the net's track, carried on to it); at 2x and 3x they are refused at the first finger that
 /// lies apart from its gate and that the layout source does not join: FB0's second finger, N
 /// (clkp) and P (clkn) at one x beyond FB1's, full height, where a pad of each clock does not fit
-/// between the strips.
+/// between the strips. At 1x their pads and tracks follow the devices' heights (k7's pads aside
+/// at k5); what fails is FB0's own column k9, the same two clocks with one place for a pad at
+/// k10 (Gat.b between the k9, k10 and k11 pads), and row 1's clock swap at k7 and k9, whose poly
+/// jog meets the clkp pads (LVS).
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
-    ("dfr_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("dfr_1", 1, &["drc: rules Gat.b;", "lvs: mismatch"]),
     ("dfr_1", 2, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfr_1", 3, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("dfre_1", 2, &["draw: error: dfre_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
     ("dfre_1", 3, &["draw: error: dfre_1 layout: a fold of MN_DE in 3 fingers copies net den in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfrs_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
+    ("dfrs_1", 1, &["drc: rules Gat.b;", "lvs: mismatch"]),
     ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
