@@ -116,10 +116,31 @@ pub struct MasterFront {
     fb0: Option<Nm>,
     /// CLK's pad (k1), above MN_CK0 however wide it is.
     clk_y: Nm,
-    /// Where TG1's NMOS reaches the clkn pad's place at k7: the bottom of the poly bar that
-    /// takes the clkp P gate to its pad at k5 (see k7_aside).
-    k7_aside: Option<Nm>,
+    /// Where the devices leave no room between the strips for the pads of k7 and k9 (Tall).
+    tall: Option<Tall>,
 }
+
+/// The front where TG1's or FB0's devices leave one row of pads between the strips, where both
+/// k7 and k9 hold a gate of each clock: k7's pads aside at k5 (k7_aside); FB0's clkp N gate on a
+/// poly bar to a pad at k8 (k9_aside), whose n1 strap gives way to a Metal2 jumper from the NMOS
+/// to the n1 track; the clkn track low (A_CLKN_LOW), clear of the jumper.
+#[derive(Clone, Copy)]
+struct Tall {
+    /// The bottom of k7's clkp bar, where the k7 crossing starts.
+    k7: Nm,
+    /// The clkp pad at k8.
+    y8: Nm,
+}
+
+/// The clkn track where the front is Tall.
+const A_CLKN_LOW: Nm = 690;
+/// Where the front is Tall: the n1 jumper's via on k8's NMOS contacts.
+const N8_VIA: Nm = 1160;
+/// Where the front is Tall: the clkp via beside k7, left of the k7 gate (M2.b from the jumper).
+const K7_VIA_DX: Nm = -40;
+/// Gat.b, and M1.b.
+const GAT_SPACE: Nm = 180;
+const M1_SPACE: Nm = 180;
 
 impl MasterFront {
     /// Straps, gates and poly pads of k0..k11.
@@ -128,8 +149,15 @@ impl MasterFront {
         let x = |k: Nm| cols.x(k);
         let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
         let above_n = |k| edges.above_n(0, k);
-        // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1).
-        for k in [0, 4, 6, 8] {
+        // Tall: the k9 clkn jog within Gat.b of the clkp pad, or TG1's NMOS above track A.
+        let n9 = B_CLKP.max(above_n(9));
+        let p10 = k9_jog(edges);
+        let tall = above_n(7) > A_CLKN || p10 + 20 - (n9 + CONT / 2 + POLY_ENC_CONT) < GAT_SPACE;
+        let a = if tall { A_CLKN_LOW } else { A_CLKN };
+        // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1; Tall: n1 over
+        // the jumper).
+        let straps: &[Nm] = if tall { &[0, 4, 6] } else { &[0, 4, 6, 8] };
+        for &k in straps {
             let (yn, yp) = (nb + CONT, pt - CONT);
             c.m1_v(x(k), yn, yp);
         }
@@ -139,35 +167,40 @@ impl MasterFront {
         c.gate_with_pad(x(1), clk_y);
         let p3 = A_CLKN.max(above_n(3));
         c.gate_with_pad(x(3), p3);
-        join(c, x(3), A_CLKN, p3);
+        join(c, x(3), a, p3);
         // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1);
-        // where TG1's NMOS leaves no room below track B, both pads at k5 (k7_aside).
-        let k7_aside = (above_n(7) > A_CLKN).then(|| k7_aside(c, edges));
-        if k7_aside.is_none() {
+        // k9: N gate clkp (pad on track B). Tall: k7's pads at k5, k9's at k8.
+        let tall = tall.then(|| Tall { k7: k7_aside(c, edges, a), y8: k9_aside(c, edges) });
+        if tall.is_none() {
             c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
             c.poly_pad(x(7), A_CLKN.max(above_n(7)));
             c.poly_pad(x(7), B_CLKP);
+            c.poly_v(x(9), nb - GATE_ENDCAP, n9);
+            c.poly_pad(x(9), n9);
         }
-        // k9: N gate clkp (pad on track B); P gate clkn jogs right to a pad at k10.
-        let n9 = B_CLKP.max(above_n(9));
-        c.poly_v(x(9), nb - GATE_ENDCAP, n9);
-        c.poly_pad(x(9), n9);
-        let p10 = k9_jog(edges);
+        // k9: P gate clkn jogs right to a pad at k10.
         c.poly(x(9) - POLY_W / 2, p10 + 20, x(10), p10 + 150);
         c.poly_pad(x(10), p10);
-        c.m1_v(x(10), A_CLKN, p10);
-        // k11: n2 gate, pad low (clear of the k10 pad) with Metal1 up to track D.
+        c.m1_v(x(10), a, p10);
+        // k11: n2 gate, pad low (clear of the k10 pad) with Metal1 up to track D; Tall, where
+        // the k10 pad is as low, the pad moved right to keep Gat.b from it.
         let n11 = above_n(11) + 120;
-        c.gate_with_pad(x(11), n11);
+        if tall.is_some() {
+            c.poly_v(x(11), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
+            let p = CONT / 2 + POLY_ENC_CONT;
+            c.poly_pad(x(10) + 2 * p + GAT_SPACE, n11);
+        } else {
+            c.gate_with_pad(x(11), n11);
+        }
         c.m1(x(11) - M1_VIA_W / 2, n11, x(11) + M1_VIA_W / 2, D_N2 + VIA / 2 + VIA_ENDCAP);
         // A fold of FB0/FB1 (nominal) leaves FB0's second P finger right of the k12 rail, beyond
         // FB1's: a pad above the NMOS there (the k13 gate's, whose Activ reaches back to k12)
         // and a via onto the clkn track.
         let fb0 = edges.loose_fingers(0, Mos::P, "MP_FB0").first().copied();
         if let Some((xf, inner)) = fb0 {
-            c.finger_to_track(xf, inner, above_n(13), A_CLKN);
+            c.finger_to_track(xf, inner, above_n(13), a);
         }
-        MasterFront { n11, n9, fb0: fb0.map(|f| f.0), clk_y, k7_aside }
+        MasterFront { n11, n9, fb0: fb0.map(|f| f.0), clk_y, tall }
     }
 
     /// Vias of k0..k11 (and k8's onto the n1 track) and the tracks clkn, clkp, n2 (k11 to the
@@ -175,8 +208,27 @@ impl MasterFront {
     pub fn wires(&self, c: &mut Canvas) {
         let cols = c.cols;
         let x = |k: Nm| cols.x(k);
-        let k7 = if self.k7_aside.is_some() { 5 } else { 7 };
-        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (k7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (k7, B_CLKP), (9, self.n9), (11, D_N2), (8, C_N1)] {
+        if let Some(tall) = self.tall {
+            let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
+            for (k, y) in [(0, A_CLKN_LOW), (3, A_CLKN_LOW), (5, A_CLKN_LOW), (10, A_CLKN_LOW), (4, B_CLKP), (5, B_CLKP), (11, D_N2), (8, C_N1), (8, N8_VIA)] {
+                c.via1(x(k), y);
+            }
+            // clkp: the k8 pad's Metal1 on to a via beside k7.
+            let xv = x(7) + K7_VIA_DX;
+            c.via1(xv, B_CLKP);
+            c.m1(xv - M1_VIA_W / 2, tall.y8 - M1_PAD_H / 2, x(8) + M1_VIA_W / 2, tall.y8 + M1_PAD_H / 2);
+            // n1: k8's contacts, N and P, joined over a Metal2 jumper up to the n1 track.
+            c.m1_v(x(8), nb + CONT, N8_VIA + VIA / 2 + VIA_ENDCAP);
+            c.m1_v(x(8), C_N1 - VIA / 2 - VIA_ENDCAP, pt - CONT);
+            let e = VIA / 2 + VIA_ENDCAP;
+            c.rect(c.l.metal2, x(8) - MX_W / 2, N8_VIA - e, x(8) + MX_W / 2, C_N1 + e);
+            c.m2_track(A_CLKN_LOW, x(0), self.fb0.unwrap_or(x(10)).max(x(10)));
+            c.m2_track(B_CLKP, x(4), xv);
+            c.m2_track(D_N2, x(11), x(16));
+            c.m2_track(C_N1, x(8), x(15));
+            return;
+        }
+        for (k, y) in [(0, A_CLKN), (3, A_CLKN), (7, A_CLKN), (10, A_CLKN), (4, B_CLKP), (7, B_CLKP), (9, self.n9), (11, D_N2), (8, C_N1)] {
             c.via1(x(k), y);
         }
         c.m2_track(A_CLKN, x(0), self.fb0.unwrap_or(x(10)).max(x(10)));
@@ -203,7 +255,7 @@ impl MasterFront {
     /// The crossings under the VDD rail that the front and the slave's clock swap share:
     /// (column, row-0 y, row-1 y) of k7 clkp, k9 clkn and k11 n2.
     pub fn crossings(&self, edges: &StripEdges) -> [(Nm, Nm, Nm); 3] {
-        [(7, self.k7_aside.unwrap_or(B_CLKP), r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
+        [(7, self.tall.map_or(B_CLKP, |t| t.k7), r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
     }
 }
 
@@ -212,7 +264,7 @@ impl MasterFront {
 /// gate runs down past the NMOS (a bar where a fold's finger bars lie) to a pad on track A; the
 /// clkp P gate, on a bar under the PMOS (Gat.d from it), to a pad on track B (low enough to keep
 /// M1.b from D's tab). Returns that bar's bottom, where the k7 crossing starts.
-fn k7_aside(c: &mut Canvas, edges: &StripEdges) -> Nm {
+fn k7_aside(c: &mut Canvas, edges: &StripEdges, a: Nm) -> Nm {
     let cols = c.cols;
     let x = |k: Nm| cols.x(k);
     let nb = c.t.devices.nmos_bottom;
@@ -220,15 +272,45 @@ fn k7_aside(c: &mut Canvas, edges: &StripEdges) -> Nm {
     let (lo0, lo1) = (nb - 200, nb - 70);
     c.poly_v(x7, lo0, edges.edge(0, Mos::N, 7) + GATE_ENDCAP);
     c.poly(x5 - POLY_W / 2, lo0, x7 + POLY_W / 2, lo1);
-    c.poly_v(x5, lo0, A_CLKN);
-    c.poly_pad(x5, A_CLKN);
+    // Each pad's full width on to its bar: no notch between them (Gat.b).
+    let p = CONT / 2 + POLY_ENC_CONT;
+    c.poly(x5 - p, lo0, x5 + p, a);
+    c.poly_pad(x5, a);
     let (hi0, hi1) = (edges.edge(0, Mos::P, 7) - 200, edges.edge(0, Mos::P, 7) - 70);
     c.poly(x5 - POLY_W / 2, hi0, x7 + POLY_W / 2, hi1);
-    // The pad's full width on up to the bar: no notch between them (Gat.b).
     c.poly_pad(x5, B_CLKP);
-    let p = CONT / 2 + POLY_ENC_CONT;
     c.poly(x5 - p, B_CLKP, x5 + p, hi1);
     hi0
+}
+
+/// k9's clkp N gate where the front is Tall: a bar Gat.d above the NMOS of k7..k9 to a pad at
+/// k8 (its n1 strap drawn as a jumper, Tall), the pad as low as M1.b from k8's NMOS contacts
+/// leaves it. Returns the pad's y.
+fn k9_aside(c: &mut Canvas, edges: &StripEdges) -> Nm {
+    let cols = c.cols;
+    let x = |k: Nm| cols.x(k);
+    let nb = c.t.devices.nmos_bottom;
+    let (n_top, _) = diff_m1(c, x(8));
+    let an = edges.above_n(0, 7).max(edges.above_n(0, 9));
+    let y8 = an.max(n_top + M1_SPACE + M1_PAD_H / 2);
+    let edge = an - 140 - CONT / 2;
+    let (b0, b1) = (edge + 70, edge + 200);
+    c.poly_v(x(9), nb - GATE_ENDCAP, b1);
+    c.poly(x(8), b0, x(9) + POLY_W / 2, b1);
+    let p = CONT / 2 + POLY_ENC_CONT;
+    c.poly(x(8) - p, b0, x(8) + p, y8);
+    c.poly_pad(x(8), y8);
+    y8
+}
+
+/// The top of the NMOS contacts' Metal1 and the bottom of the PMOS contacts' Metal1 that the
+/// strip drawing put in diffusion column x of row 0.
+fn diff_m1(c: &Canvas, x: Nm) -> (Nm, Nm) {
+    let t = &c.t.devices;
+    let col: Vec<Rect> = c.cell.layer_rects(c.l.metal1).into_iter().filter(|r| r.x0 == x - M1_W / 2 && r.x1 == x + M1_W / 2).collect();
+    let n = col.iter().filter(|r| r.y1 <= t.nmos_top_max).map(|r| r.y1).max().unwrap_or(t.nmos_bottom);
+    let p = col.iter().filter(|r| r.y0 >= t.pmos_bottom_min).map(|r| r.y0).min().unwrap_or(t.pmos_top);
+    (n, p)
 }
 
 /// CLK's pad (k1, row 0), where MN_CK0 leaves room.
@@ -287,11 +369,20 @@ impl FrontCopies {
     }
     /// The front's tracks carried on to the copies; D's copies on a track of their own to the
     /// D strap (k6).
-    pub fn wire(&self, c: &mut Canvas) {
+    pub fn wire(&self, c: &mut Canvas, front: &MasterFront) {
         let cols = c.cols;
         let x = |k: Nm| cols.x(k);
-        reach(c, A_CLKN, x(0), x(10), &self.clkn);
-        reach(c, B_CLKP, x(4), x(9), &self.clkp);
+        // Tall: the clkn track is low; the copies' stubs on track A reach the k0 strap.
+        if front.tall.is_some() {
+            if !self.clkn.is_empty() {
+                c.via1(x(0), A_CLKN);
+            }
+            reach(c, A_CLKN, x(0), x(0), &self.clkn);
+            reach(c, B_CLKP, x(4), x(7) + K7_VIA_DX, &self.clkp);
+        } else {
+            reach(c, A_CLKN, x(0), x(10), &self.clkn);
+            reach(c, B_CLKP, x(4), x(9), &self.clkp);
+        }
         reach(c, C_N1, x(8), x(15), &self.n1);
         if !self.d.is_empty() {
             c.via1(x(6), D_COPY);
@@ -374,7 +465,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         // k17: RESET_B's pad on its crossing poly, at the end of the track from NA1's gate.
         c.poly_pad(x(17), rb0);
         front.wires(&mut c);
-        copies.wire(&mut c);
+        copies.wire(&mut c, &front);
         reach(&mut c, D_N2, x(11), x(16), &n2_copies);
         for (k, y) in [(15, C_N1), (13, rb0), (17, rb0)] {
             c.via1(x(k), y);

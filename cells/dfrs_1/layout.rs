@@ -129,7 +129,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let rb = edges.above_n(0, 17);
         c.gate_with_pad(x(17), rb);
         front.wires(&mut c);
-        front_copies.wire(&mut c);
+        front_copies.wire(&mut c, &front);
         c.via1(x(15), C_N1);
         // RESET_B pin: the pad stretched down and a tab to its grid line, below the n2 track.
         c.m1(x(17) - M1_VIA_W / 2, RB_PIN.0, x(17) + M1_VIA_W / 2, rb);

@@ -50,18 +50,20 @@ const WORKERS: usize = 2;
 /// the net's track, carried on to it); at 2x and 3x they are refused at the first finger that
 /// lies apart from its gate and that the layout source does not join: FB0's second finger, N
 /// (clkp) and P (clkn) at one x beyond FB1's, full height, where a pad of each clock does not fit
-/// between the strips. At 1x their pads and tracks follow the devices' heights (k7's pads aside
-/// at k5); what fails is FB0's own column k9, the same two clocks with one place for a pad at
-/// k10 (Gat.b between the k9, k10 and k11 pads), and row 1's clock swap at k7 and k9, whose poly
-/// jog meets the clkp pads (LVS).
+/// between the strips. At 1x their pads and tracks follow the devices' heights (the master's
+/// clock pads aside at k5 and k8, k8's n1 strap a Metal2 jumper) and both draw DRC clean; LVS
+/// fails at row 1's clock swap (TG3 and TG2 at k7 and k9, between the n5, n3 and n2 straps),
+/// whose clkn poly jog meets the clkp pads with one pad row between the strips (CLKP merged with
+/// clkn), and in dfr_1 besides at k16, where n2's NMOS stub up to the n2 track meets the contacts
+/// of the full-height PMOS's VDD diffusion (N2 merged with VDD).
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
-    ("dfr_1", 1, &["drc: rules Gat.b;", "lvs: mismatch"]),
+    ("dfr_1", 1, &["lvs: mismatch", "net CLKP has no partner", "net N2 has no partner"]),
     ("dfr_1", 2, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfr_1", 3, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("dfre_1", 2, &["draw: error: dfre_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
     ("dfre_1", 3, &["draw: error: dfre_1 layout: a fold of MN_DE in 3 fingers copies net den in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfrs_1", 1, &["drc: rules Gat.b;", "lvs: mismatch"]),
+    ("dfrs_1", 1, &["lvs: mismatch", "net CLKP has no partner"]),
     ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
