@@ -130,6 +130,12 @@ struct Tall {
     k7: Nm,
     /// The clkp pad at k8.
     y8: Nm,
+    /// clkn goes on up the k5 column to row 1 (a crossing where the cell's row 1 has no gate at
+    /// k5), and k7's clkp P gate to the k8 pad: row 1's clock swap then needs no pad
+    /// (slave_clock_swap).
+    k5_up: bool,
+    /// Row 1's bar below the NMOS (row-local), where the k5 crossing ends.
+    r1_bar: Nm,
 }
 
 /// The clkn track where the front is Tall.
@@ -142,9 +148,17 @@ const K7_VIA_DX: Nm = -40;
 const GAT_SPACE: Nm = 180;
 const M1_SPACE: Nm = 180;
 
+/// Whether the front is Tall: the k9 clkn jog within Gat.b of the clkp pad, or TG1's NMOS above
+/// track A.
+pub fn front_is_tall(edges: &StripEdges) -> bool {
+    let n9 = B_CLKP.max(edges.above_n(0, 9));
+    edges.above_n(0, 7) > A_CLKN || k9_jog(edges) + 20 - (n9 + CONT / 2 + POLY_ENC_CONT) < GAT_SPACE
+}
+
 impl MasterFront {
-    /// Straps, gates and poly pads of k0..k11.
-    pub fn gates(c: &mut Canvas, edges: &StripEdges) -> MasterFront {
+    /// Straps, gates and poly pads of k0..k11. `k5_up`: where the front is Tall, clkn goes on
+    /// up the k5 column to row 1 (Tall::k5_up; the cell cuts the NWell tie there).
+    pub fn gates(c: &mut Canvas, edges: &StripEdges, k5_up: bool) -> MasterFront {
         let cols = c.cols;
         let x = |k: Nm| cols.x(k);
         let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
@@ -152,7 +166,7 @@ impl MasterFront {
         // Tall: the k9 clkn jog within Gat.b of the clkp pad, or TG1's NMOS above track A.
         let n9 = B_CLKP.max(above_n(9));
         let p10 = k9_jog(edges);
-        let tall = above_n(7) > A_CLKN || p10 + 20 - (n9 + CONT / 2 + POLY_ENC_CONT) < GAT_SPACE;
+        let tall = front_is_tall(edges);
         let a = if tall { A_CLKN_LOW } else { A_CLKN };
         // Straps joining N and P of the same net (k0 clkn, k4 clkp, k6 D, k8 n1; Tall: n1 over
         // the jumper).
@@ -170,7 +184,7 @@ impl MasterFront {
         join(c, x(3), a, p3);
         // k7: N gate clkn (pad on track A), P gate clkp (pad on track B, poly goes on to row 1);
         // k9: N gate clkp (pad on track B). Tall: k7's pads at k5, k9's at k8.
-        let tall = tall.then(|| Tall { k7: k7_aside(c, edges, a), y8: k9_aside(c, edges) });
+        let tall = tall.then(|| Tall { k7: k7_aside(c, edges, a, k5_up), y8: k9_aside(c, edges, k5_up), k5_up, r1_bar: nb - 200 });
         if tall.is_none() {
             c.poly_v(x(7), nb - GATE_ENDCAP, A_CLKN + 150);
             c.poly_pad(x(7), A_CLKN.max(above_n(7)));
@@ -210,8 +224,11 @@ impl MasterFront {
         let x = |k: Nm| cols.x(k);
         if let Some(tall) = self.tall {
             let (nb, pt) = (c.t.devices.nmos_bottom, c.t.devices.pmos_top);
-            for (k, y) in [(0, A_CLKN_LOW), (3, A_CLKN_LOW), (5, A_CLKN_LOW), (10, A_CLKN_LOW), (4, B_CLKP), (5, B_CLKP), (11, D_N2), (8, C_N1), (8, N8_VIA)] {
+            for (k, y) in [(0, A_CLKN_LOW), (3, A_CLKN_LOW), (5, A_CLKN_LOW), (10, A_CLKN_LOW), (4, B_CLKP), (11, D_N2), (8, C_N1), (8, N8_VIA)] {
                 c.via1(x(k), y);
+            }
+            if !tall.k5_up {
+                c.via1(x(5), B_CLKP);
             }
             // clkp: the k8 pad's Metal1 on to a via beside k7.
             let xv = x(7) + K7_VIA_DX;
@@ -254,8 +271,23 @@ impl MasterFront {
 
     /// The crossings under the VDD rail that the front and the slave's clock swap share:
     /// (column, row-0 y, row-1 y) of k7 clkp, k9 clkn and k11 n2.
-    pub fn crossings(&self, edges: &StripEdges) -> [(Nm, Nm, Nm); 3] {
-        [(7, self.tall.map_or(B_CLKP, |t| t.k7), r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
+    /// Tall::k5_up: k7 and k9 end at row 1's clkp bar and TG2's PMOS, and k5 (clkn) runs from
+    /// its pad to row 1's bar below the NMOS.
+    pub fn crossings(&self, edges: &StripEdges) -> Vec<(Nm, Nm, Nm)> {
+        if let Some(t) = self.tall.filter(|t| t.k5_up) {
+            return vec![
+                (7, t.k7, r1_pe(edges) - 200),
+                (9, k9_jog(edges) + 20, edges.edge(1, Mos::P, 9) - GATE_ENDCAP),
+                (11, self.n11, R1_N2_PAD),
+                (5, A_CLKN_LOW, t.r1_bar),
+            ];
+        }
+        vec![(7, self.tall.map_or(B_CLKP, |t| t.k7), r1_clkp_pad(edges)), (9, k9_jog(edges) + 20, R1_CLKN_JOG - POLY_W / 2), (11, self.n11, R1_N2_PAD)]
+    }
+
+    /// Whether clkn goes up the k5 column to row 1 (Tall::k5_up).
+    pub fn k5_up(&self) -> bool {
+        self.tall.is_some_and(|t| t.k5_up)
     }
 }
 
@@ -264,7 +296,7 @@ impl MasterFront {
 /// gate runs down past the NMOS (a bar where a fold's finger bars lie) to a pad on track A; the
 /// clkp P gate, on a bar under the PMOS (Gat.d from it), to a pad on track B (low enough to keep
 /// M1.b from D's tab). Returns that bar's bottom, where the k7 crossing starts.
-fn k7_aside(c: &mut Canvas, edges: &StripEdges, a: Nm) -> Nm {
+fn k7_aside(c: &mut Canvas, edges: &StripEdges, a: Nm, k5_up: bool) -> Nm {
     let cols = c.cols;
     let x = |k: Nm| cols.x(k);
     let nb = c.t.devices.nmos_bottom;
@@ -276,6 +308,10 @@ fn k7_aside(c: &mut Canvas, edges: &StripEdges, a: Nm) -> Nm {
     let p = CONT / 2 + POLY_ENC_CONT;
     c.poly(x5 - p, lo0, x5 + p, a);
     c.poly_pad(x5, a);
+    if k5_up {
+        // The clkp P gate's bar runs to the k8 pad instead (k9_aside).
+        return row0_pe(edges) - 200;
+    }
     let (hi0, hi1) = (edges.edge(0, Mos::P, 7) - 200, edges.edge(0, Mos::P, 7) - 70);
     c.poly(x5 - POLY_W / 2, hi0, x7 + POLY_W / 2, hi1);
     c.poly_pad(x5, B_CLKP);
@@ -286,7 +322,7 @@ fn k7_aside(c: &mut Canvas, edges: &StripEdges, a: Nm) -> Nm {
 /// k9's clkp N gate where the front is Tall: a bar Gat.d above the NMOS of k7..k9 to a pad at
 /// k8 (its n1 strap drawn as a jumper, Tall), the pad as low as M1.b from k8's NMOS contacts
 /// leaves it. Returns the pad's y.
-fn k9_aside(c: &mut Canvas, edges: &StripEdges) -> Nm {
+fn k9_aside(c: &mut Canvas, edges: &StripEdges, k5_up: bool) -> Nm {
     let cols = c.cols;
     let x = |k: Nm| cols.x(k);
     let nb = c.t.devices.nmos_bottom;
@@ -298,9 +334,24 @@ fn k9_aside(c: &mut Canvas, edges: &StripEdges) -> Nm {
     c.poly_v(x(9), nb - GATE_ENDCAP, b1);
     c.poly(x(8), b0, x(9) + POLY_W / 2, b1);
     let p = CONT / 2 + POLY_ENC_CONT;
-    c.poly(x(8) - p, b0, x(8) + p, y8);
+    // Tall::k5_up: k7's clkp P gate on a bar under the PMOS of k7..k9 to the pad as well.
+    let top = if k5_up { row0_pe(edges) - 70 } else { y8 };
+    if k5_up {
+        c.poly(x(7) - POLY_W / 2, top - 130, x(8), top);
+    }
+    c.poly(x(8) - p, b0, x(8) + p, top);
     c.poly_pad(x(8), y8);
     y8
+}
+
+/// The lower of the PMOS edges of k7 and k9 (row 0): the bottom of k8's PMOS diffusion.
+fn row0_pe(edges: &StripEdges) -> Nm {
+    edges.edge(0, Mos::P, 7).min(edges.edge(0, Mos::P, 9))
+}
+
+/// The same in row 1.
+fn r1_pe(edges: &StripEdges) -> Nm {
+    edges.edge(1, Mos::P, 7).min(edges.edge(1, Mos::P, 9))
 }
 
 /// The top of the NMOS contacts' Metal1 and the bottom of the PMOS contacts' Metal1 that the
@@ -396,10 +447,25 @@ impl FrontCopies {
 /// Its jumper vias sit on R1_CLKP_TRACK at k7 and k9.
 /// `n2_link`: where TG2's NMOS folds past k10 (the stubs of its copies of n3 then rise through
 /// the Metal1 link to k11), the row-local y of a Metal2 link from k10 to k11 instead.
-pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges, n2_link: Option<Nm>) {
+/// `k5_up` (the front's MasterFront::k5_up): clkn comes up the k5 column to a bar below the NMOS
+/// to TG3's N gate; clkp, on the k7 line, runs on a bar under the PMOS to k8, down k8 between its
+/// diffusions and on a bar over the NMOS to TG2's N gate; no pad.
+pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges, n2_link: Option<Nm>, k5_up: bool) {
     let cols = c.cols;
     let x = |k: Nm| cols.x(k);
     let nb = c.t.devices.nmos_bottom;
+    if k5_up {
+        let ne = edges.edge(1, Mos::N, 7).max(edges.edge(1, Mos::N, 9));
+        let pe = r1_pe(edges);
+        c.poly_v(x(7), nb - 200, edges.edge(1, Mos::N, 7) + GATE_ENDCAP);
+        c.poly(x(5) - POLY_W / 2, nb - 200, x(7) + POLY_W / 2, nb - 70);
+        c.poly(x(7) - POLY_W / 2, pe - 200, x(8) + POLY_W / 2, pe - 70);
+        c.poly_v(x(8), ne + 70, pe - 70);
+        c.poly(x(8) - POLY_W / 2, ne + 70, x(9) + POLY_W / 2, ne + 200);
+        c.poly_v(x(9), nb - GATE_ENDCAP, ne + 200);
+        n2_to_k11(c, n2_link);
+        return;
+    }
     // k7, k9: the TG N gates. TG3's (clkn, k7) rises to the poly jog from the clkn P gate at
     // k9; TG2's (clkp, k9) has a pad, and Metal1 up to the jumper from the clkp pad at k7.
     c.poly_v(x(7), nb - GATE_ENDCAP, R1_CLKN_JOG + POLY_W / 2);
@@ -412,7 +478,13 @@ pub fn slave_clock_swap(c: &mut Canvas, edges: &StripEdges, n2_link: Option<Nm>)
     let p7 = r1_clkp_pad(edges);
     c.poly_pad(x(7), p7);
     c.m1(x(7) - M1_VIA_W / 2, p7, x(7) + M1_VIA_W / 2, R1_CLKP_TRACK);
-    // k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10 (or over n2_link).
+    n2_to_k11(c, n2_link);
+}
+
+/// Row 1's k11: the n2 crossing's pad, Metal1 across to TG2's n2 strap at k10 (or over n2_link).
+fn n2_to_k11(c: &mut Canvas, n2_link: Option<Nm>) {
+    let cols = c.cols;
+    let x = |k: Nm| cols.x(k);
     c.poly_pad(x(11), R1_N2_PAD);
     if let Some(y) = n2_link {
         c.m1(x(11) - M1_VIA_W / 2, R1_N2_PAD.min(y), x(11) + M1_VIA_W / 2, R1_N2_PAD.max(y));
@@ -455,7 +527,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     {
         // ---------------- Row 0 ----------------
         let mut c = Canvas::new(&mut cell, t, l, 0, cols);
-        front = MasterFront::gates(&mut c, &edges);
+        front = MasterFront::gates(&mut c, &edges, false);
         // k13: RESET_B, on its track to the crossing at k17; k15: n1.
         c.gate_with_pad(x(13), rb0);
         // Pads below the PMOS however wide it is; the vias stay on the tracks.
@@ -490,7 +562,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         c.gate_with_pad(x(3), rb1);
         c.m1(x(3) - M1_VIA_W / 2, R1_RB_TRACK, x(3) + M1_VIA_W / 2, rb1);
         c.gate_with_pad(x(5), R1_N4.max(above_n(1, 5)).min(edges.below_p(1, 5)));
-        slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_LOW));
+        slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_LOW), false);
         reach(&mut c, R1_LOW, x(10), x(11), &r1_n2_copies);
         if !n5_copies.is_empty() {
             c.via1(x(6), R1_LOW);

@@ -27,7 +27,7 @@
 //! inverter, the one gate more, takes k21 (its VDD shares k20 with NBS1) and its output k22,
 //! whose Activ ends 210 nm (Act.b) from the right edge.
 
-use crate::cells::dfr_1::layout::{front_copy_role, join, reach, slave_clock_swap, stubs_at, FrontCopies, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
+use crate::cells::dfr_1::layout::{front_copy_role, front_is_tall, join, reach, slave_clock_swap, stubs_at, FrontCopies, MasterFront, CLOCK_N, CLOCK_P, C_N1, D_N2, PITCH, R1_CLKP_TRACK, X0};
 use crate::error::Result;
 use crate::layout::canvas::*;
 use crate::layout::template::{self, Layers, Template};
@@ -100,7 +100,14 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     let nb = t.devices.nmos_bottom;
     let pt = t.devices.pmos_top;
 
-    template::draw(&mut cell, t, &l, width, &tie_cuts(&CROSSINGS.map(x), None, width));
+    // Where the front is Tall (dfr_1::layout::Tall), clkn crosses to row 1 at k5 as well, where
+    // row 1 has no gate: the strips' edges, from a drawing of the strips alone, decide it.
+    let k5_up = front_is_tall(&strips.draw(&mut Cell::new(name), t, l, circuit, &plan)?);
+    let mut cuts: Vec<Nm> = CROSSINGS.map(x).to_vec();
+    if k5_up {
+        cuts.push(x(5));
+    }
+    template::draw(&mut cell, t, &l, width, &tie_cuts(&cuts, None, width));
 
     // Device strips: Activ, gates and diffusion contacts, checked against the circuit.
     let edges = strips.draw(&mut cell, t, l, circuit, &plan)?;
@@ -117,7 +124,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
     {
         // ---------------- Row 0 ----------------
         let mut c = Canvas::new(&mut cell, t, l, 0, cols);
-        front = MasterFront::gates(&mut c, &edges);
+        front = MasterFront::gates(&mut c, &edges, k5_up);
         // k13 and k19: sn gates (k19 PMOS only), fed from row 1 through their crossings.
         c.poly_v(x(13), nb - GATE_ENDCAP, pt + GATE_ENDCAP);
         c.poly_v(x(19), edges.edge(0, Mos::P, 19) - GATE_ENDCAP, pt + GATE_ENDCAP);
@@ -170,7 +177,7 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
             c.gate_with_pad(x(k), p);
             join(&mut c, x(k), R1_N3, p);
         }
-        slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_HIGH));
+        slave_clock_swap(&mut c, &edges, plan.folded("MN_TG2").then_some(R1_HIGH), front.k5_up());
         reach(&mut c, R1_HIGH, x(10), x(11), &r1_n2_copies);
         if !q_copies.is_empty() {
             c.via1(x(0), R1_HIGH);
@@ -191,6 +198,8 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let (an, bp) = (edges.above_n(1, 21), edges.below_p(1, 21));
         let set_b = if (an..=bp).contains(&SET_B_Y) { SET_B_Y } else { (an + bp) / 10 * 5 };
         c.gate_with_pad(x(21), set_b);
+        // Tall::k5_up: no clkp jumper (the clock swap is all poly).
+        let jumper = !front.k5_up();
         for (k, y) in [
             (1, R1_N3),
             (3, R1_N3),
@@ -203,7 +212,10 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
             (13, R1_SN),
             (19, R1_SN),
             (22, R1_SN),
-        ] {
+        ]
+        .into_iter()
+        .filter(|&(_, y)| jumper || y != R1_CLKP_TRACK)
+        {
             c.via1(x(k), y);
         }
         // Nominal folds carry n3 and n5 past their tracks' ends: TG2's copy of n3 after k10,
@@ -211,7 +223,9 @@ pub fn draw(circuit: &Circuit, widths: &BTreeMap<String, f64>, name: &str, t: &T
         let n3_end = if plan.folded("MP_TG2") { cols.inserted_x(10, 2) } else { x(8) };
         let n5_end = if plan.folded("MP_NB1") { cols.inserted_x(20, 4) } else { x(16) };
         c.m2_track(R1_N3, x(1), n3_end);
-        c.m2_track(R1_CLKP_TRACK, x(7), x(9));
+        if jumper {
+            c.m2_track(R1_CLKP_TRACK, x(7), x(9));
+        }
         c.m2_track(R1_N4, x(4), x(15));
         c.m2_track(R1_N5, x(6), n5_end);
         c.m2_track(R1_SN, x(13), x(22));

@@ -39,7 +39,7 @@ const WORKERS: usize = 2;
 /// The cases that fail today, with the phrases their failure must hold (each of them, anywhere in
 /// it). The stage opens each failure: "draw:", "cdl:", "drc:" (the rules violated, all of them),
 /// "lvs:"; a case that draws gives its DRC and its LVS both.
-/// Measured on this floorplan and canvas.rs: no case passes. At 1x no device folds, and the pads
+/// Measured on this floorplan and canvas.rs: no case passes but dfrs_1's at 1x. At 1x no device folds, and the pads
 /// and tracks that the floorplans place for the sensor-0v3 and nominal widths collide with the
 /// wider devices (DRC) and short or cut nets (LVS). At 2x and 3x the planner folds every device
 /// (fingers of any number, at a strip's end, beside a rail or between two signal nets: the kit's
@@ -51,11 +51,12 @@ const WORKERS: usize = 2;
 /// lies apart from its gate and that the layout source does not join: FB0's second finger, N
 /// (clkp) and P (clkn) at one x beyond FB1's, full height, where a pad of each clock does not fit
 /// between the strips. At 1x their pads and tracks follow the devices' heights (the master's
-/// clock pads aside at k5 and k8, k8's n1 strap a Metal2 jumper) and both draw DRC clean; LVS
-/// fails at row 1's clock swap (TG3 and TG2 at k7 and k9, between the n5, n3 and n2 straps),
-/// whose clkn poly jog meets the clkp pads with one pad row between the strips (CLKP merged with
-/// clkn), and in dfr_1 besides at k16, where n2's NMOS stub up to the n2 track meets the contacts
-/// of the full-height PMOS's VDD diffusion (N2 merged with VDD).
+/// clock pads aside at k5 and k8, k8's n1 strap a Metal2 jumper, the clkn track low). dfrs_1,
+/// whose row 1 has no gate at k5, takes clkn up a crossing there and draws row 1's clock swap
+/// (TG3 and TG2 at k7 and k9) in poly alone: it passes. dfr_1 draws DRC clean and fails LVS: its
+/// row 1 holds NB0's gate at k5, and the clock swap's clkn poly jog meets the clkp pads, one pad
+/// row between the strips (CLKP merged with clkn); and at k16 n2's NMOS stub up to the n2 track
+/// meets the contacts of the full-height PMOS's VDD diffusion (N2 merged with VDD).
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
     ("dfr_1", 1, &["lvs: mismatch", "net CLKP has no partner", "net N2 has no partner"]),
     ("dfr_1", 2, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
@@ -63,7 +64,6 @@ const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
     ("dfre_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
     ("dfre_1", 2, &["draw: error: dfre_1 layout: a fold of MN_TGA in 2 fingers copies net m in row 0 (N), and the layout source gives it no wiring"]),
     ("dfre_1", 3, &["draw: error: dfre_1 layout: a fold of MN_DE in 3 fingers copies net den in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfrs_1", 1, &["lvs: mismatch", "net CLKP has no partner"]),
     ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.e Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
