@@ -39,14 +39,25 @@ const WORKERS: usize = 2;
 /// The cases that fail today, with the phrases their failure must hold (each of them, anywhere in
 /// it). The stage opens each failure: "draw:", "cdl:", "drc:" (the rules violated, all of them),
 /// "lvs:"; a case that draws gives its DRC and its LVS both.
-/// Measured on this floorplan and canvas.rs: no case passes. At 1x no device folds, and the pads
-/// and tracks that the floorplans place for the sensor-0v3 and nominal widths collide with the
-/// wider devices (DRC) and short or cut nets (LVS). At 2x and 3x the planner folds every device
-/// (fingers of any number, at a strip's end, beside a rail or between two signal nets: the kit's
-/// DRC and LVS pass them drawn alone, each_new_kind_of_fold_drawn_alone_passes_kit_drc_and_lvs),
-/// and the first fold that copies a signal net which the cell's layout source gives no wiring
-/// (copy_role) is refused, naming the device, its fingers and the net: the floorplans wire only
-/// the copies the nominal folds make. dfre_1 and sdfr_1 wire every copy (on its net's track or a
+/// Measured on these floorplans and canvas.rs: dfrs_1's case at 1x passes, no other. At 1x no
+/// device folds, and the pads and tracks that the floorplans place for the sensor-0v3 and
+/// nominal widths meet the full-height devices where a floorplan has not learnt to move them
+/// (DRC) and short or cut nets (LVS). At 2x and 3x the planner folds every device (fingers of
+/// any number, at a strip's end, beside a rail or between two signal nets: the kit's DRC and LVS
+/// pass them drawn alone, each_new_kind_of_fold_drawn_alone_passes_kit_drc_and_lvs), and every
+/// cell's layout source wires the copies of signal nets a fold adds (copy_role; a copy it did
+/// not wire would be refused naming device, fingers and net). dfr_1 and dfrs_1 wire every copy of a signal net (a stub to
+/// the net's track, carried on to it); at 2x and 3x they are refused at the first finger that
+/// lies apart from its gate and that the layout source does not join: FB0's second finger, N
+/// (clkp) and P (clkn) at one x beyond FB1's, full height, where a pad of each clock does not fit
+/// between the strips. At 1x their pads and tracks follow the devices' heights (the master's
+/// clock pads aside at k5 and k8, k8's n1 strap a Metal2 jumper, the clkn track low). dfrs_1,
+/// whose row 1 has no gate at k5, takes clkn up a crossing there and draws row 1's clock swap
+/// (TG3 and TG2 at k7 and k9) in poly alone: it passes. dfr_1 draws DRC clean and fails LVS: its
+/// row 1 holds NB0's gate at k5, and the clock swap's clkn poly jog meets the clkp pads, one pad
+/// row between the strips (CLKP merged with clkn); and at k16 n2's NMOS stub up to the n2 track
+/// meets the contacts of the full-height PMOS's VDD diffusion (N2 merged with VDD).
+/// dfre_1 and sdfr_1 wire every copy (on its net's track or a
 /// copy track of its own); at 2x and 3x the FB0/FB1 fold then leaves a finger of MN_FB0 and one
 /// of MP_FB0 in one column apart from their gates, each to be joined by a poly contact in the
 /// gap between the full-height strips, which holds one. At 1x their pads keep clear of the
@@ -54,15 +65,14 @@ const WORKERS: usize = 2;
 /// nets (the mux at k5 and k7, the clock swap at k11 and k13): a poly contact (300 nm), Gat.b
 /// and a poly line do not fit the 670 nm between two full-height strips less Gat.d on both sides.
 const EXPECTED_MISSES: &[(&str, i64, &[&str])] = &[
-    ("dfr_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfr_1", 2, &["draw: error: dfr_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfr_1", 3, &["draw: error: dfr_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfr_1", 1, &["lvs: mismatch", "net CLKP has no partner", "net N2 has no partner"]),
+    ("dfr_1", 2, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
+    ("dfr_1", 3, &["draw: error: dfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfre_1", 1, &["drc: rules Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b;", "lvs: mismatch"]),
     ("dfre_1", 2, &["draw: error: dfre_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("dfre_1", 3, &["draw: error: dfre_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
-    ("dfrs_1", 1, &["drc: rules Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d;", "lvs: mismatch"]),
-    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a fold of MN_TG1 in 2 fingers copies net n1 in row 0 (N), and the layout source gives it no wiring"]),
-    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a fold of MN_CK0 in 3 fingers copies net clkn in row 0 (N), and the layout source gives it no wiring"]),
+    ("dfrs_1", 2, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
+    ("dfrs_1", 3, &["draw: error: dfrs_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 1, &["drc: rules Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b;", "lvs: mismatch"]),
     ("sdfr_1", 2, &["draw: error: sdfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
     ("sdfr_1", 3, &["draw: error: sdfr_1 layout: a finger of MN_FB0 (row 0, N) lies apart from the first, and the layout source does not join it"]),
