@@ -29,7 +29,16 @@ def parse_lef(path, macro):
     if not m:
         raise SystemExit(f"error: {path} has no MACRO {macro}")
     body = m.group(1)
+    # A RECT or SIZE line that cannot be read is an error, not a shape left out.
+    for line in body.splitlines():
+        words = line.split()
+        if words[:1] == ["RECT"] and not re.fullmatch(r"\s*RECT -?[\d.]+ -?[\d.]+ -?[\d.]+ -?[\d.]+ ;\s*", line):
+            raise SystemExit(f"error: {path}: MACRO {macro}: a RECT line that cannot be read: '{line.strip()}'")
+        if words[:1] == ["SIZE"] and not re.fullmatch(r"\s*SIZE [\d.]+ BY [\d.]+ ;\s*", line):
+            raise SystemExit(f"error: {path}: MACRO {macro}: a SIZE line that cannot be read: '{line.strip()}'")
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
+    if not size:
+        raise SystemExit(f"error: {path}: MACRO {macro} has no SIZE")
     pins = {}
     for pm in re.finditer(r"PIN (\S+)(.*?)END \1\b", body, re.S):
         use = re.search(r"USE (\w+)", pm.group(2))

@@ -541,6 +541,14 @@ fn lef_is_regenerated_equal_and_matches_the_gds() {
         skaff::views::write_atomic(&bad, lef_text).unwrap();
         lef_check(&f.kit, &bad, &f.gds, &name)
     };
+    // A LEF the check cannot read: its exit status and everything it printed.
+    let planted_err = |file: &str, lef_text: &str| -> (bool, String) {
+        assert_ne!(lef_text, text, "{file}: nothing planted");
+        let bad = dir("lef_bad").join(file);
+        skaff::views::write_atomic(&bad, lef_text).unwrap();
+        let out = std::process::Command::new(f.kit.python()).arg(repo_root().join("signoff/lef_vs_gds.py")).args([&bad, &f.gds]).arg(&name).output().unwrap();
+        (out.status.success(), format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)))
+    };
     // Planted: the whole CLK pin moved 5 nm to the right, off its Metal1.
     let (ok, s) = planted("moved.lef", &with_pin_rects(&text, "CLK", |r| [r[0] + GRID_STEP, r[1], r[2] + GRID_STEP, r[3]]));
     println!("planted, CLK moved {GRID_STEP} nm:\n{s}");
@@ -556,6 +564,14 @@ fn lef_is_regenerated_equal_and_matches_the_gds() {
     let wide = text.replacen(&size, &format!("SIZE {:.2} BY 7.56 ;", w + 0.48), 1);
     let (ok, s) = planted("wide.lef", &wide);
     assert!(!ok && s.contains("mismatch SIZE "), "a LEF one site wider than the GDS: {s}");
+    // A RECT of a pin garbled (one number lost), and the SIZE removed: errors, never a shape or
+    // a size left out (issue 18 item 4).
+    let rect = text.lines().find(|l| l.trim_start().starts_with("RECT ")).unwrap().to_string();
+    let garbled = rect.rsplit_once(' ').map(|(a, _)| a.rsplit_once(' ').unwrap().0.to_string() + " ;").unwrap();
+    let (ok, s) = planted_err("garbled.lef", &text.replacen(&rect, &garbled, 1));
+    assert!(!ok && s.contains("a RECT line that cannot be read"), "a garbled RECT: {s}");
+    let (ok, s) = planted_err("nosize.lef", &text.replacen(&format!("{size}\n"), "", 1));
+    assert!(!ok && s.contains("has no SIZE"), "no SIZE: {s}");
 }
 
 /// The RECTs of one PIN of a LEF, nm.

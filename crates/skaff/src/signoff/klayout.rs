@@ -35,6 +35,7 @@ fn s(p: &Path) -> String {
 }
 
 /// The kit's full DRC (--no_density): markers de-duplicated, one line each.
+#[derive(Debug)]
 pub struct Drc {
     pub errors: usize,
     pub markers: Vec<String>,
@@ -42,16 +43,29 @@ pub struct Drc {
 
 pub fn drc(kit: &Kit, gds: &Path, top: &str, run_dir: &Path) -> Result<Drc> {
     let r = script(kit, "drc.py", &[&s(gds), top, &s(run_dir)])?;
-    let markers: Vec<String> = r.stdout.lines().filter_map(|l| l.strip_prefix("marker ")).map(String::from).collect();
-    let errors = r
-        .stdout
-        .lines()
-        .find_map(|l| l.strip_prefix("drc_errors ").and_then(|v| v.trim().parse().ok()))
-        .ok_or_else(|| Error::Tool(format!("drc.py on {top}: no count")))?;
+    parse_drc(&r.stdout, top)
+}
+
+/// drc.py's output: its markers and its one count, which must be a number and equal the markers
+/// (no count, a garbled one, two, or a count unlike the markers is an error naming the cell).
+fn parse_drc(stdout: &str, top: &str) -> Result<Drc> {
+    let markers: Vec<String> = stdout.lines().filter_map(|l| l.strip_prefix("marker ")).map(String::from).collect();
+    let counts: Vec<&str> = stdout.lines().filter_map(|l| l.strip_prefix("drc_errors ")).collect();
+    let errors: usize = match counts.as_slice() {
+        [c] => c.trim().parse().map_err(|_| Error::Tool(format!("drc.py on {top}: count '{c}' is not a number")))?,
+        [] => return Err(Error::Tool(format!("drc.py on {top}: no count"))),
+        _ => return Err(Error::Tool(format!("drc.py on {top}: {} count lines", counts.len()))),
+    };
+    // (drc.py --top prints a marker it cannot place as 'unplaced', counted as well.)
+    let unplaced = stdout.lines().filter(|l| l.starts_with("unplaced ")).count();
+    if errors != markers.len() + unplaced {
+        return Err(Error::Tool(format!("drc.py on {top}: count {errors}, {} markers", markers.len() + unplaced)));
+    }
     Ok(Drc { errors, markers })
 }
 
 /// The kit's LVS read strictly, with the layout width and length of each schematic device.
+#[derive(Debug)]
 pub struct Lvs {
     pub matched: bool,
     pub report: String,
@@ -60,17 +74,27 @@ pub struct Lvs {
 
 pub fn lvs(kit: &Kit, gds: &Path, cdl: &Path, top: &str, run_dir: &Path) -> Result<Lvs> {
     let r = script(kit, "lvs.py", &[&s(gds), &s(cdl), top, &s(run_dir)])?;
-    let devices = r
-        .stdout
-        .lines()
-        .filter_map(|l| l.strip_prefix("device "))
-        .filter_map(|l| {
-            let v: Vec<&str> = l.split_whitespace().collect();
-            Some((v.first()?.to_string(), v.get(1)?.parse().ok()?, v.get(2)?.parse().ok()?))
-        })
-        .collect();
-    let report = r.stdout.lines().filter(|l| l.starts_with("lvs ")).collect::<Vec<_>>().join("\n");
-    Ok(Lvs { matched: r.code == 0 && report.contains("lvs match"), report, devices })
+    parse_lvs(&r.stdout, r.code, top)
+}
+
+/// lvs.py's output: its verdict line and a `device NAME W L` line a matched device. A device
+/// line that cannot be read is an error naming it (a dropped line would hide a device), and so
+/// is an output with no verdict.
+fn parse_lvs(stdout: &str, code: i32, top: &str) -> Result<Lvs> {
+    let mut devices = Vec::new();
+    for l in stdout.lines().filter_map(|l| l.strip_prefix("device ")) {
+        let v: Vec<&str> = l.split_whitespace().collect();
+        let parsed = match v.as_slice() {
+            [n, w, len] => w.parse::<f64>().ok().zip(len.parse::<f64>().ok()).map(|(w, len)| (n.to_string(), w, len)),
+            _ => None,
+        };
+        devices.push(parsed.ok_or_else(|| Error::Tool(format!("lvs.py on {top}: a device line that cannot be read: 'device {l}'")))?);
+    }
+    let report = stdout.lines().filter(|l| l.starts_with("lvs ")).collect::<Vec<_>>().join("\n");
+    if report.is_empty() {
+        return Err(Error::Tool(format!("lvs.py on {top}: no verdict line")));
+    }
+    Ok(Lvs { matched: code == 0 && report.contains("lvs match"), report, devices })
 }
 
 /// Kit cells whose Activ, GatPoly and Metal1 equal our cell's in some orientation, wherever each
@@ -280,6 +304,25 @@ mod tests {
     fn two() -> Vec<Placed> {
         let p = |name: &str, x0| Placed { name: name.into(), offset: (x0, 0), bbox: [x0, 0, x0 + 10_000, 8_000], markers: vec![] };
         vec![p("a", 0), p("b", 210_000)]
+    }
+
+    /// drc.py's and lvs.py's outputs removed or garbled: each an error naming what (issue 18
+    /// item 4), never a pass or a zero.
+    #[test]
+    fn a_garbled_drc_or_lvs_output_is_an_error() {
+        let ok = parse_drc("marker M1.b (0,0;1,1)\ndrc_errors 1\n", "c").unwrap();
+        assert_eq!((ok.errors, ok.markers.len()), (1, 1));
+        for (out, want) in [("", "no count"), ("drc_errors x\n", "not a number"), ("drc_errors 0\ndrc_errors 0\n", "2 count lines"), ("marker a\ndrc_errors 0\n", "count 0, 1 markers")] {
+            let e = parse_drc(out, "c").unwrap_err().to_string();
+            assert!(e.contains(want), "{out:?}: {e}");
+        }
+        let ok = parse_lvs("device MN1 0.4200 0.1300\nlvs match\n", 0, "c").unwrap();
+        assert!(ok.matched && ok.devices == vec![("MN1".to_string(), 0.42, 0.13)]);
+        assert!(!parse_lvs("lvs mismatch: x\n", 1, "c").unwrap().matched);
+        for (out, want) in [("device MN1 0.42\nlvs match\n", "cannot be read"), ("device MN1 w 0.13\nlvs match\n", "cannot be read"), ("device MN1 0.42 0.13\n", "no verdict")] {
+            let e = parse_lvs(out, 0, "c").unwrap_err().to_string();
+            assert!(e.contains(want), "{out:?}: {e}");
+        }
     }
 
     #[test]

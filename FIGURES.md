@@ -26,52 +26,42 @@ short. No release is cut while this table holds a row. The rows are printed by
 # Cost and CI time
 
 One row a cost target of the spec or an open issue that is not met, measured on this machine
-(8 cores, shared; `skaff characterize` prints a corner's counts and CPU seconds, `make test` each
-step's wall time, CPU seconds and ngspice's processes, transients and time points, and the
-Liberty step the cost of every corner it ran).
+(8 cores, shared; `make test` prints each step's wall time, CPU seconds and what ngspice ran,
+`skaff characterize` a corner's counts, the Liberty step the cost of every sample it ran).
 
-The last green `make release-check` (every corner of every cell regenerated whole, byte for
-byte with its provenance line; the ss and ff samples and hand benches; every cell's convergence
-sample; the reports measured anew): commit a86c3fb, 2026-12-18, 84.6 minutes on 6 cores, 23,094
-CPU-s (liberty 17,812, report 5,059). Since then the release check has gained the block's steps,
-run alone at 9a83dac, not yet within a whole `make release-check`: `SKAFF_RELEASE_CHECK=1
-SKAFF_BLOCK_FLOP=skaff cargo test --release -p skaff --test block` (all four cut plants and the
-report column) green in 11.7 minutes on 2 cores, 1,281 CPU-s, and the same with
-`SKAFF_BLOCK_FLOP=kit` green in 8.3 minutes on 2 other cores, 876 CPU-s, the two at once. CI on
-a fresh clone of 482713d (the nominal cells through the extracted function, the fold stress test,
-the speedup's independent bench; not yet the nominal Liberty gates nor the convergence record), on
-2 cores while another CI and a helper's tests loaded the other six: green in 64.3 minutes, 7,102
-CPU-s; Liberty 2,769 and Monte Carlo 2,433 CPU-s against 2,334 and 1,911 on a quieter machine
-(the load costs every step 20-27% more CPU-s); function 3.0 minutes (344 CPU-s), fold stress 0.9
-(96), the report step 2.2 (144). The convergence check alone took 920 CPU-s of the Liberty
-step; it is now held by its record (tests/cases/liberty/convergence.txt) and run anew in the
-release check (2,220 CPU-s for every cell at both tt corners). CI on a fresh clone of d4930b2
-(everything above with the nominal Liberty gates and the record), on 2 cores with the machine
-otherwise nearly idle: red after 43.8 minutes, at the Liberty step: the record's digest named
-each Liberty file by its absolute path, which differs in a fresh clone (mended: paths relative
-to the repository). Its steps to there took 2,629 s wall and 4,739 CPU-s (cell_signoff 7.2
-minutes, fold stress 1.1, function 3.5, the block 6.8, Liberty 23.0 with 2,754 CPU-s); with the
-Monte Carlo gate (16-21 minutes) and the report step (2.3) CI on 2 cores takes some 62-67
-minutes: past the 60 of the gate. CI on
-a fresh clone of c37f532 with an empty HOME, eight cell-profiles (the four cells in sensor-0v3 and
-nominal) through the cell sign-off: green in 52.2 minutes on 2 cores (`taskset -c 0,1`), 5,797
-CPU-s: cell_signoff 6.5 minutes (522 CPU-s; 2.6 and 213 with four), function 1.7, provenance
-0.3, the block 5.7, Liberty 19.5 (2,334 CPU-s), Monte Carlo gate 16.2 (1,911; run beside other
-work on the machine's other cores). On a fresh clone of 3563cfa, four cell-profiles: green in
-42.8 minutes on 2 cores, 4,870 CPU-s. Before it, on a fresh clone of
-53c7cad with an empty HOME: green in 52.7 minutes on 2 cores (`taskset -c 0,1`), 5,969 CPU-s:
-build and unit tests 1.4 minutes, spec, sizing, CLI, sign-off, extraction and function 5.6,
-provenance 0.2, the block skaff_shift16 6.6 (674 CPU-s; before it, the 4-bit block took 2.6),
-Liberty 21.8 (2,613 CPU-s), Monte Carlo gate 17.0 (2,003), reports 0.2. On 8 cores (a fresh
-clone of 524a63d, before skaff_shift16, empty HOME): green in 19.5 minutes, 5,613 CPU-s (Liberty
-8.4 minutes, Monte Carlo gate 4.0).
+CI on a fresh clone of 16805ce with an empty HOME, `taskset -c 0,1 bash .ci/run`, the other six
+cores busy with other work: green in 46.0 minutes of tests (47 in all), 4,836 CPU-s. By step,
+and how each grows (per cell-profile: eight today, four cells in sensor-0v3 and nominal):
+
+| step | wall on 2 cores | CPU-s | grows with |
+|---|---|---|---|
+| build, unit tests, geom and gds | 1.3 min | 132 | fixed |
+| spec, sizing, cli | 0.5 min | 29 | fixed |
+| cell_signoff (kit DRC, abutment, grid array, LVS and its damaged copies, XOR, LEF) | 6.9 min | 517 | about 65 a cell-profile |
+| fold_stress (12 cases and the folds drawn alone) | 1.5 min | 165 | about 35 a cell, 25 fixed |
+| extract, function (tt and slow, cuts) | 2.8 min | 313 | about 38 a cell-profile |
+| provenance | 0.4 min | 27 | about 3 a cell-profile |
+| block (skaff_shift16: ORFS, STA, DRC, LVS, 0.3 V shift) | 6.2 min | 644 | fixed |
+| liberty: regeneration records' fixed part simulated again | (in the step) | 917 | about 115 a cell-profile (12 samples: 27-150 each) |
+| liberty: hand benches, OpenSTA, Icarus, plants | (in the step) | 1,794 | fixed, with the entry types |
+| liberty, whole step | 22.7 min | 2,711 | |
+| mc (the gate records' runs 0-9, plants, hand bench) | 1.5 min | 147 | about 20 a sensor-0v3 cell |
+| report | 2.4 min | 151 | fixed |
+
+Since 16805ce CI also simulates one fixed run of the convergence record again (about 20 CPU-s).
+The records that CI holds instead of simulating (the Monte Carlo gate's 200 runs a cell, the
+whole regeneration samples at tt, the convergence samples) are run anew, every one, by `make
+release-check`: the Monte Carlo records reproduced byte for byte in 3.6 minutes on 6 cores (960
+CPU-s, 2026-12-19), the convergence record in 17.7 minutes on 3 cores (3,099 CPU-s); the last
+whole `make release-check` that ran green is a86c3fb's (2026-12-18, 84.6 minutes on 6 cores,
+23,094 CPU-s), before the nominal views, the speedup report and the records.
 
 | figure | where | target | measured | what is short |
 |---|---|---|---|---|
 | a fresh 0.3 V corner (skaff_dfr_1, tt_0p30V_25C, every search from scratch) | `skaff characterize dfr_1 --corner tt_0p30V_25C --fresh` | at most 100 CPU-s (issue 8; 557 before it) | 457 CPU-s, 101 s wall on 8 workers (4.6x the target), byte for byte the committed file: 8 ngspice processes (1400 before issue 8), 47 circuits read, 942 transients (108 searches in 698 runs), 1.64 M Newton iterations, 718 k time points | Converging the figures (150 time points a delay, events of five delays, a step of a twentieth of the unloaded delay) doubled the time points a run, and PSP evaluation of the extracted netlist costs about 0.5 ms a point. What is left is the 49 delay points' 200 event runs and the searches' 698: fewer points need fewer runs a figure (every load of a slew in one transient, several instances a circuit), not a faster step. |
 | a regeneration of a 0.3 V corner from the committed Liberty (skaff_dfr_1, tt_0p30V_25C) | `skaff characterize dfr_1 --corner tt_0p30V_25C` | at most 60 CPU-s | 255 CPU-s, 58 s wall on 8 workers (4.2x the target), byte for byte the committed file: 60 circuits read, 472 transients (108 searches in 228 runs), 725 k Newton iterations, 315 k time points; on one worker 232 CPU-s (skaff_dfre_1 419, skaff_dfrs_1 459, skaff_sdfr_1 563; a 1.2 V corner 1.5-1.9x its 0.3 V one) | Each search takes two runs (its committed bracket), and a pin capacitance one ramp, but the delay points and the leakage walk (one transient and one DC point with a flop in each state) have no bracket to check and run in full. |
-| CI time today: eight cell-profiles, the nominal gates, the speedup bench, the fold stress test | `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME | within 60 minutes on 2 cores (the brief, issue 17) | d4930b2 on 2 cores: the steps up to the Liberty step 43.8 minutes (it went red there on the record's path; mended in 7a37cad), the Monte Carlo gate 16-21 and the report step 2.3 more (measured in the run of 482713d): some 62-67 minutes | Since c37f532 (52.2 minutes) CI gained the nominal cells' function (1.5 minutes), their Liberty sample, benches and OpenSTA (about 6), the fold stress test (1.1) and the speedup's own bench (2.3), and lost the convergence samples (about 7.5, now held by their record). What would close it: cell_signoff keeps 1.3 of its 2 cores busy (7.2 minutes for 565 CPU-s); the nominal regeneration samples (490 CPU-s) and the leakage walk in every sample (half of each) are the largest parts left. |
-| CI time of the core library (about 18 flops x 2 profiles, the block) | projected from the per-cell counts of CI on 2 cores (a fresh clone of b99e904, `taskset -c 0,1 bash .ci/run`, 48.8 minutes, 5,534 CPU-s) | within 60 minutes on 8 and on 2 cores | per cell and profile: sign-off 65 CPU-s (cell_signoff 522 for eight cell-profiles, c37f532), extracted function 74, provenance 4, the two tt regeneration samples 194 (skaff_dfr_1 87, skaff_sdfr_1 327); per sensor-0v3 cell the Monte Carlo gate 464 (200 runs; 1,894 for four); fixed: build and unit tests 230, the block 674 (skaff_shift16, 53c7cad; two 0.3 V shifts of 205 CPU-s each), the hand benches, the convergence samples and the checks that simulate nothing 1,805. For 36 cell-profiles (18 sensor-0v3 cells in the gate) and half again as many entry types and definitions: about 24,500 CPU-s, some 200 minutes on 2 cores and 50 on 8 if every step kept 8 busy | The Monte Carlo gate (35%: 200 runs a cell at 0.3 V, about 1.2 ms a time point, 2,000 points a run) and the per-cell tt regeneration samples (30%; the leakage walk, one serial transient through every reachable state, is half of each) grow with the cells. What would close it: the walk reached by DC points instead of a transient (about half of every sample), several Monte Carlo draws of one cell in one deck, and CI re-simulating per landing only the cells whose inputs changed (the digests already say which). |
+| CI time on 2 cores (issue 25) | `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME | within 30 minutes on 2 cores | 46.0 minutes of tests (16805ce, above) | The Liberty step (22.7 minutes) and the block (6.2) and cell sign-off (6.9) are two thirds of it. The regeneration records' fixed part still costs 917 CPU-s: each sample reads its circuits, runs its probes, references, walk and pin moves whatever its points, and a smaller fixed part needs the characterizer to skip them (a change of its code, every view's provenance). The hand benches (1,794 CPU-s) run every entry type at both tt corners on every landing. |
+| CI time of the core library (about 18 flops x 2 profiles, the block) | projected from the steps of CI on 2 cores of 16805ce (above) | within 45 minutes on 2 cores (issue 25) | per cell-profile about 221 CPU-s (sign-off 65, function 38, provenance 3, the regeneration record's fixed part 115), per sensor-0v3 cell 55 (fold stress 35, Monte Carlo 20), fixed about 3,700 (the hand benches with half again as many entry types, the block, the report, the build): for 36 cell-profiles about 12,600 CPU-s, some 120 minutes on 2 cores at the 1.75 cores CI keeps busy | The per-cell-profile part (8,000 CPU-s of it) is what grows: sign-off, the extracted function and the regeneration records' fixed part. What would close it: CI re-simulating only the cells whose inputs changed (the digests say which), one DRC and LVS run for the library, and a fixed part of the regeneration sample without the walk and references. |
 | the setup and hold spread of a release cell (issue 9, item 6: 50 draws, setup and hold of D on both edges at tt_0p30V_25C's constraint point (1,1)) | `skaff mc dfr_1`; `make release-check` (tests/report.rs) | cheap enough to run for four cells in CI | skaff_dfr_1 416 CPU-s (245 s wall on 2 workers; 1023 search runs, 5.1 a search), skaff_dfre_1 619 CPU-s (353 s); the release check's report step of a86c3fb, which runs the four spreads with the reports, took 5,059 CPU-s in all | Each draw runs its own two references and four searches of about 0.45 CPU-s a run; a draw's figure lies some hundred grid steps from the nominal one (sigma 37-270 ns on a 1.2 ns grid). CI no longer runs them: it checks the committed spreads by the reports' provenance lines, and the release check measures them anew. |
 
 # Not built yet
@@ -104,6 +94,6 @@ column; a corner row names each cell and profile that lacks its Liberty), or is 
 | sdfrsb_1 | spec [cells.sdfrsb_1], release 2: scan with set and reset, Q and Q_N (D, SI, SE, CLK, SET_B, RESET_B, Q, Q_N), beside sg13g2_sdfbbp_1; no circuit, layout or views yet | 29 |
 | drive 4 | the library of up to 40 cells with drive-4 flops, after deep-0v2 | none |
 | nominal gates | built: the nominal cells pass every sign-off gate of tests/cell_signoff.rs, the extracted function at tt_1p20V_25C and the spec's slow corner with an inner-node cut of each failing (tests/function.rs), a regeneration sample of every cell at tt_1p20V_25C, OpenSTA on every corner, the convergence check of every cell at tt_1p20V_25C (tests/cases/liberty/convergence.txt), a sample of dfr_1 from scratch equal bit for bit to its committed figures (release check), and the hand benches of every entry type on the cell that brings it, on its nominal netlist, at tt_1p20V_25C in CI and at ss_1p08V_125C (the `_ss1p08` twins) and ff_1p32V_m40C in the release check (tests/liberty.rs). Short: three entries' benches disagree with the committed Liberty, six cases that stand as listed misses (NOMINAL_DE_SE_SI_MISSES): dfre_1's DE setup fall at (3,1) at tt and ss, where the bench's Q dips to 1.15 V (tt) at L - margin and holds, dfre_1's DE hold fall at (0,3) and (1,1) at tt and sdfr_1's SI hold fall at (0,3) at tt and ff, where the bench fails at L + margin too. dfr_1's nominal benches met the same on inner nodes that float after a clock or reset edge (one at 0.63 V against 1.16 V at the operating point, 300 ns on) and pass from settled starts (tests/cases/liberty/*_settled_*.sp; from the transient lead-in its CLK rise internal power is 9% below the Liberty's and its hold on D falling 29 ps above it); the DE and SI decks have no settled-start twins yet | 17 |
-| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS; all twelve cases fail and stand as its listed misses. The planner folds every device (any number of fingers, at a strip's end, beside a rail or between two signal nets; each kind drawn alone passes kit DRC and LVS in the same test). dfr_1 and dfrs_1: 1x (no fold): the floorplans place pads and tracks for the widths of sensor-0v3 and nominal, and full-room devices meet them (the CLK pad on MN_CK0's gate, pads moved clear of a device leave their Via1 on the track, the row 1 n4 pad, the clkn jog: at 1x k9 needs two pads, clkp's N gate and clkn's P jog, where one pad row fits between the strips; DRC Cnt.e Cnt.j Gat.b Gat.d Gat.f M1.b M1.d, LVS mismatch); 2x and 3x: the first fold that copies a signal net the floorplan gives no wiring is refused, naming device, fingers and net (2x: MN_TG1 copies n1; 3x: MN_CK0 copies clkn). dfre_1 and sdfr_1: every copy a fold adds is wired (a stub to its net's Metal2 track), and drawing stops at the FB0/FB1 fold, whose fingers of MN_FB0 and MP_FB0 share one column (one poly contact fits the gap); at 1x the pads follow the device edges and reach their tracks (DRC from 29 markers to 14: Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b; LVS mismatch). What is left in every cell are the columns whose N and P gates carry two nets (dfre_1's mux at k5/k7, the clock swap at k11/k13, dfr_1's k9): a poly contact, Gat.b and a poly line (610 nm) do not fit the 670 nm between two full-height strips less Gat.d on each side (530 nm), which needs a floorplan with those gates in separate columns. The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
+| fold stress test | tests/fold_stress.rs draws every cell with every device at 1x, 2x and 3x its strip's room (all at once) through kit DRC and LVS: dfrs_1 at 1x passes (DRC clean, LVS matched, every device paired at its whole width); the other eleven cases fail and stand as its listed misses. The planner folds every device (any number of fingers, at a strip's end, beside a rail or between two signal nets; each kind drawn alone passes kit DRC and LVS in the same test), and every cell wires each copy of a signal net a fold adds (a stub to its net's Metal2 track). 1x: dfr_1 is DRC clean and fails LVS: NB0's gate at k5 of its row 1 leaves the clock swap's clkn poly jog meeting the clkp pads (CLKP merged with clkn), and n2's NMOS stub at k16 meets the full-height PMOS's VDD contacts (N2 merged with VDD); dfre_1 and sdfr_1 fail DRC (Cnt.b Cnt.f Cnt.j Gat.a Gat.a1 Gat.c Gat.f M1.b, 14 markers, from 29) and LVS at the columns whose N and P gates carry two nets (the mux at k5/k7, the clock swap at k11/k13): a poly contact, Gat.b and a poly line (610 nm) do not fit the 670 nm between two full-height strips less Gat.d on each side (530 nm). 2x and 3x, every cell: drawing stops at MN_FB0's second finger, N (clkp) and P (clkn) at one x, full height, with room between the strips for one pad, not one of each clock. What would close them: floorplans with those gates in separate columns (every layout of the real profiles stays byte for byte as it is: the cases move pads only where a device reaches them). The kit's LVS does not compare ng (a CDL with ng=1 against two drawn fingers matches): the test's own check holds the CDL's ng to the drawn fingers | 17 |
 | deep-0v2 | 0.2 V: no layout or views of any cell (`skaff draw dfr_1 --profile deep-0v2` stops on a PMOS narrower than a contacted diffusion), no Liberty at tt_0p20V_25C, ss_0p18V_m40C, ff_0p22V_125C; released only when its Monte Carlo passes | none |
 | datasheet | a datasheet of each cell (the views today: CDL, LEF, Verilog, Liberty) | 20 |
