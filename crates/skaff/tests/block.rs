@@ -298,6 +298,49 @@ fn sdc_and_corner_rc_equal_the_spec() {
     }
     let swapped_rc = rc.replace("ss_1p08V_125C 1.10", "ss_1p08V_125C 0.90").replace("ff_1p32V_m40C 0.90", "ff_1p32V_m40C 1.10");
     assert_eq!(constraints::compare(&spec, &sdc, &swapped_rc).unwrap().len(), 2);
+
+    // Planted, each alone (issue 18 item 3): a derate changed alone, each way; a corner added to
+    // and one dropped from rc_corners.tcl.
+    for (from, to, key) in [("-late 1.05", "-late 1.06", "derate_late"), ("-early 0.95", "-early 0.94", "derate_early")] {
+        let d = constraints::compare(&spec, &sdc.replace(from, to), &rc).unwrap();
+        assert!(d.len() == 1 && d[0].contains(key), "{to}: {d:?}");
+    }
+    let added = rc.replace("  tt_1p20V_25C  1.00 \\\n", "  tt_1p20V_25C  1.00 \\\n  tt_0p30V_25C  1.00 \\\n");
+    assert_ne!(added, rc, "no corner added");
+    let d = constraints::compare(&spec, &sdc, &added).unwrap();
+    assert!(d.len() == 1 && d[0].contains("has corner tt_0p30V_25C, the spec does not"), "{d:?}");
+    let dropped = rc.replace("  ss_1p08V_125C 1.10 \\\n", "");
+    assert_ne!(dropped, rc, "no corner dropped");
+    let d = constraints::compare(&spec, &sdc, &dropped).unwrap();
+    assert!(d.len() == 1 && d[0].contains("lacks corner ss_1p08V_125C"), "{d:?}");
+    // Just inside, each SDC key: the spec's value written another way (a trailing zero) passes.
+    for (from, to) in [
+        ("set clk_period 10.0", "set clk_period 10.00"),
+        ("set_clock_uncertainty 0.10", "set_clock_uncertainty 0.100"),
+        ("set_clock_transition 0.15", "set_clock_transition 0.150"),
+        ("set_input_delay 2.0", "set_input_delay 2.00"),
+        ("set_output_delay 2.0", "set_output_delay 2.00"),
+        ("set_input_transition 0.15", "set_input_transition 0.150"),
+        ("set_load 0.005", "set_load 0.0050"),
+        ("set_max_transition 2.5074", "set_max_transition 2.50740"),
+        ("set_max_capacitance 0.3", "set_max_capacitance 0.30"),
+        ("-late 1.05", "-late 1.050"),
+        ("-early 0.95", "-early 0.950"),
+    ] {
+        let same = sdc.replace(from, to);
+        assert_ne!(same, sdc, "{from}");
+        let d = constraints::compare(&spec, &same, &rc).unwrap();
+        assert!(d.is_empty(), "{to}: {d:?}");
+        // And each side of the comparison's tolerance (1e-9 of the value, or of 1 below it):
+        // half of it off passes, twice it fails.
+        let (head, v) = from.rsplit_once(' ').unwrap();
+        let v: f64 = v.parse().unwrap();
+        let tol = 1e-9 * v.abs().max(1.0);
+        for (off, pass) in [(0.5 * tol, true), (-0.5 * tol, true), (2.0 * tol, false), (-2.0 * tol, false)] {
+            let d = constraints::compare(&spec, &sdc.replace(from, &format!("{head} {}", v + off)), &rc).unwrap();
+            assert_eq!(d.is_empty(), pass, "{head} {v} + {off}: {d:?}");
+        }
+    }
 }
 
 #[test]
