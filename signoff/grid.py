@@ -13,7 +13,11 @@ Writes OUT_DIR/skaff_grid.gds and OUT_DIR/skaff_grid.cdl: the CDL holds the cell
 top circuit with one instance a copy; each copy's signal pins are labelled NAME_k in the top cell
 (NAME from the cell's Metal1 labels), so that LVS pairs them copy by copy.
 
-usage: $PYTHON_EXE signoff/grid.py CELL_GDS TOPCELL CELL_CDL OUT_DIR
+usage: $PYTHON_EXE signoff/grid.py CELL_GDS TOPCELL CELL_CDL OUT_DIR PORTS
+PORTS: the cell's port order, comma-separated, from the spec's pins and the function statement
+(skaff::cells::port_order), not from the CDL: each copy's instance lists its nets in that order,
+so that a CDL whose .SUBCKT line holds two ports swapped joins the wrong nets and LVS fails. It
+must name the same ports as the CDL's .SUBCKT line.
 Prints one 'landing LAYER WIDTH HEIGHT' line a layer (the tallest landing of the stack there,
 nm), which skaff compares with the template, and 'grid N copies' at the end.
 Exit: 0 written, 2 bad input (nothing written).
@@ -79,9 +83,10 @@ def fail(message):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: grid.py CELL_GDS TOPCELL CELL_CDL OUT_DIR")
+    if len(sys.argv) != 6:
+        fail("usage: grid.py CELL_GDS TOPCELL CELL_CDL OUT_DIR PORTS")
     gds, top, cdl, out_dir = sys.argv[1:5]
+    order = [p for p in sys.argv[5].split(",") if p]
     for path in (gds, cdl):
         if not os.path.isfile(path):
             fail(f"{path} does not exist")
@@ -101,6 +106,8 @@ def main():
         if s.is_text():
             labels.setdefault(s.text.string, db.Point(s.text.x, s.text.y))
     pins = cell_pins(cdl, top)
+    if sorted(order) != sorted(pins):
+        fail(f"{top}: the port order {' '.join(order)} does not name the ports of its CDL's .SUBCKT line ({' '.join(pins)})")
     signals = [p for p in pins if p not in POWER]
     missing = [p for p in signals if p not in labels]
     if missing:
@@ -131,12 +138,12 @@ def main():
     for name in sorted(landing):
         print(f"landing {name} {landing[name].width()} {landing[name].height()}")
 
-    # The schematic: the cell's CDL and one instance a copy, pins in the cell's order.
+    # The schematic: the cell's CDL and one instance a copy, its nets in the port order given.
     netlist = [f"* {TOP}: {copies} copies of {top}, written by signoff/grid.py", open(cdl).read().rstrip(), ""]
     ports = ["VDD", "VSS"] + [f"{p}_{k}" for k in range(copies) for p in signals]
     netlist.append(f".SUBCKT {TOP} " + " ".join(ports))
     for k in range(copies):
-        nets = [p if p in POWER else f"{p}_{k}" for p in pins]
+        nets = [p if p in POWER else f"{p}_{k}" for p in order]
         netlist.append(f"X{k} " + " ".join(nets) + f" {top}")
     netlist.append(".ENDS")
 

@@ -39,6 +39,24 @@ pub fn function(cell: &str) -> Result<crate::ff::Function> {
     Ok(f)
 }
 
+/// The cell's port order as the kit writes its CDL (outputs, then inputs in name order, then
+/// VDD and VSS), from the spec's pins and the function statement's outputs: a source of its own,
+/// beside the circuit the CDL is written from, for instances that list their nets by position
+/// (signoff/grid.py). A spec without the cell, or a function output the spec's pins lack, is an
+/// error naming it.
+pub fn port_order(spec: &crate::spec::Spec, cell: &str) -> Result<Vec<String>> {
+    let pins = &spec.cell(cell)?.pins;
+    let outputs: Vec<String> = function(cell)?.outputs.iter().map(|(o, _)| o.clone()).collect();
+    for o in &outputs {
+        if !pins.contains(o) {
+            return Err(Error::Input(format!("{cell}: output {o} of its function statement is not one of the spec's pins {pins:?}")));
+        }
+    }
+    let mut inputs: Vec<String> = pins.iter().filter(|p| !outputs.contains(p)).cloned().collect();
+    inputs.sort();
+    Ok(outputs.into_iter().chain(inputs).chain(["VDD".to_string(), "VSS".to_string()]).collect())
+}
+
 /// Width of a single NMOS of unit strength, um (each cell's circuit.rs sets it).
 pub fn unit_nmos_um(cell: &str) -> Result<f64> {
     match cell {

@@ -80,6 +80,11 @@ fn top(f: &Fixture) -> String {
     f.spec.cell_name(CELL)
 }
 
+/// dfr_1's port order from the spec and its function statement (skaff::cells::port_order).
+fn ports(f: &Fixture) -> Vec<String> {
+    skaff::cells::port_order(&f.spec, CELL).unwrap()
+}
+
 fn layers() -> skaff::layout::template::Layers {
     skaff::layout::template::Layers::load().unwrap()
 }
@@ -188,7 +193,8 @@ fn library() -> Option<&'static Library> {
         let mut grids = Vec::new();
         for c in cells {
             let arr = ko::abutment_array(&f.kit, &c.gds, &c.top, &dir("abut").join(&c.label).join("abut.gds"), 0).unwrap();
-            let g = ko::grid_array(&f.kit, &t, &c.gds, &c.top, &c.cdl, &dir("grid").join(&c.label)).unwrap();
+            let ports = skaff::cells::port_order(&f.spec, c.cell).unwrap();
+            let g = ko::grid_array(&f.kit, &t, &c.gds, &c.top, &c.cdl, &ports, &dir("grid").join(&c.label)).unwrap();
             placements.push(place(alone(c), &c.gds, &c.top));
             placements.push(place(abutment(c), &arr.gds, "skaff_abut"));
             placements.push(place(grid(c), &g.gds, &g.top));
@@ -294,6 +300,45 @@ fn lvs_matches_the_sizing_model_cdl_and_the_audit_passes() {
             return Err(format!("LVS paired {} devices of {}", drawn.len(), c.sizing.devices.len()));
         }
         sizing::audit(&c.sizing, &drawn).map_err(|e| e.to_string())
+    });
+}
+
+/// A copy of a CDL with the first device line's parameter `key` (w or l) scaled by `f`, and
+/// the value it had (nm).
+fn cdl_with_param(cdl: &str, key: &str, f: impl Fn(f64) -> f64) -> (String, f64) {
+    let line = cdl.lines().find(|l| l.starts_with('M')).expect("a device line").to_string();
+    let word = line.split_whitespace().find(|w| w.starts_with(&format!("{key}="))).unwrap_or_else(|| panic!("no {key}= in {line}")).to_string();
+    let nm: f64 = word[key.len() + 1..].strip_suffix('n').and_then(|v| v.parse().ok()).unwrap_or_else(|| panic!("{word} is not in nm"));
+    (cdl.replacen(&line, &line.replacen(&word, &format!("{key}={:.6}n", f(nm)), 1), 1), nm)
+}
+
+/// LVS alone fails a copy of each cell's CDL with one device's W, and one with one device's L,
+/// one 5 nm grid step off. The kit's LVS deck sets no parameter tolerance for its MOS classes,
+/// so KLayout's own compare applies; the tolerance found: a W 1e-9 of itself off still matches
+/// (the numbers' own noise; on the first cell), a 5 nm step does not (brief; issue 18 item 1).
+#[test]
+fn lvs_fails_one_device_w_or_l_one_grid_step_off() {
+    on_every_cell(|f, c| {
+        let cdl = std::fs::read_to_string(&c.cdl).map_err(|e| e.to_string())?;
+        let run = |name: &str, text: &str| -> Result<bool, String> {
+            let d = dir("lvs_param").join(&c.label).join(name);
+            let path = d.join(format!("{}.cdl", c.top));
+            skaff::views::write_atomic(&path, text).map_err(|e| e.to_string())?;
+            Ok(ko::lvs(&f.kit, &c.gds, &path, &c.top, &d).map_err(|e| e.to_string())?.matched)
+        };
+        if c.label == every_cell().unwrap()[0].label {
+            let (inside, w) = cdl_with_param(&cdl, "w", |x| x * (1.0 + 1e-9));
+            if !run("w_inside", &inside)? {
+                return Err(format!("a W of {w} nm x (1 + 1e-9) fails LVS: the tolerance is tighter than the numbers' noise"));
+            }
+        }
+        for (name, key, step) in [("w_up", "w", 5.0), ("l_up", "l", 5.0)] {
+            let (text, was) = cdl_with_param(&cdl, key, |x| x + step);
+            if run(name, &text)? {
+                return Err(format!("LVS matched a CDL whose first device's {key} is {was} {step:+} nm"));
+            }
+        }
+        Ok(())
     });
 }
 
@@ -808,7 +853,7 @@ fn grid_lvs_catches_metal2_from_q_into_the_vdd_band() {
         c.rect(l.via1, via);
         c.rect(l.metal2, line);
     });
-    let g = ko::grid_array(&f.kit, &t, &gds, &top(f), &cdl(), &dir("grid_plant")).unwrap();
+    let g = ko::grid_array(&f.kit, &t, &gds, &top(f), &cdl(), &ports(f), &dir("grid_plant")).unwrap();
     let r = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &dir("grid_plant_lvs")).unwrap();
     assert!(
         !r.matched && r.report.contains(&format!("lvs joined VDD: {} net Q ", top(f))),
@@ -817,18 +862,53 @@ fn grid_lvs_catches_metal2_from_q_into_the_vdd_band() {
     );
 }
 
+/// The grid array's instances list their nets in the port order of the spec and the function
+/// statement, which every committed CDL's .SUBCKT line follows; a copy of a cell's CDL with two
+/// ports swapped on that line (its body as it is) makes the array's LVS fail, in every cell
+/// (brief; issue 18 item 1: the cell's own LVS pairs pins by name and cannot see it). A port
+/// order that names other ports than the CDL is refused.
+#[test]
+fn grid_lvs_catches_two_ports_swapped_on_the_subckt_line() {
+    let t = Template::load().unwrap();
+    on_every_cell(|f, c| {
+        let cdl = std::fs::read_to_string(&c.cdl).map_err(|e| e.to_string())?;
+        let line = cdl.lines().find(|l| l.starts_with(".SUBCKT ")).ok_or("no .SUBCKT line")?.to_string();
+        let ports = skaff::cells::port_order(&f.spec, c.cell).map_err(|e| e.to_string())?;
+        if line != format!(".SUBCKT {} {}", c.top, ports.join(" ")) {
+            return Err(format!("the CDL's '{line}' is not the port order {ports:?}"));
+        }
+        // A deliberate test bug: the first two input ports swapped on the .SUBCKT line.
+        let (a, b) = (ports[1].clone(), ports[2].clone());
+        let swapped = line.replacen(&format!(" {a} {b} "), &format!(" {b} {a} "), 1);
+        let d = dir("grid_swap").join(&c.label);
+        let bad = d.join(format!("{}.cdl", c.top));
+        skaff::views::write_atomic(&bad, &cdl.replacen(&line, &swapped, 1)).map_err(|e| e.to_string())?;
+        let g = ko::grid_array(&f.kit, &t, &c.gds, &c.top, &bad, &ports, &d.join("grid")).map_err(|e| e.to_string())?;
+        let r = ko::lvs(&f.kit, &g.gds, &g.cdl, &g.top, &d.join("lvs")).map_err(|e| e.to_string())?;
+        if r.matched {
+            return Err(format!("the grid array's LVS matched a CDL with {a} and {b} swapped on its .SUBCKT line"));
+        }
+        Ok(())
+    });
+    let Some(f) = fixture() else { return };
+    let mut other = ports(f);
+    other[1] = "SI".into();
+    let e = ko::grid_array(&f.kit, &t, &f.gds, &top(f), &cdl(), &other, &dir("grid_swap").join("other")).err().expect("a port order of other ports passed").to_string();
+    assert!(e.contains("does not name the ports of its CDL"), "{e}");
+}
+
 #[test]
 fn grid_array_names_a_missing_cell_and_a_stack_unlike_the_template() {
     let Some(f) = fixture() else { return };
     let t = Template::load().unwrap();
     let out = dir("grid_bad");
-    let e = ko::grid_array(&f.kit, &t, &f.gds, "nokit_cell", &cdl(), &out).err().expect("a missing cell passed").to_string();
+    let e = ko::grid_array(&f.kit, &t, &f.gds, "nokit_cell", &cdl(), &ports(f), &out).err().expect("a missing cell passed").to_string();
     assert!(e.contains("no cell nokit_cell"), "{e}");
     assert!(!out.join("skaff_grid.gds").exists(), "a grid was written for a missing cell");
     // Planted: the template's Metal5 landing 20 nm lower than the stack that grid.py builds.
     let mut low = t.clone();
     *low.grid_band.landing_height.get_mut("Metal5").unwrap() -= 20;
-    let e = ko::grid_array(&f.kit, &low, &f.gds, &top(f), &cdl(), &out).err().expect("template and stack disagree, and passed").to_string();
+    let e = ko::grid_array(&f.kit, &low, &f.gds, &top(f), &cdl(), &ports(f), &out).err().expect("template and stack disagree, and passed").to_string();
     assert!(e.contains("Metal5") && e.contains("[grid_band]"), "{e}");
     assert!(!out.join("skaff_grid.gds").exists(), "a grid was left behind for a stack unlike the template");
 }

@@ -144,7 +144,10 @@ pub struct GridArray {
 /// cell, each with the platform's via stack on every rail at that offset, and the CDL that
 /// instantiates `cdl` once a copy. The stack grid.py builds must land what the template's
 /// [grid_band] records, or the band rule and this test would speak of different grids.
-pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, out_dir: &Path) -> Result<GridArray> {
+/// `ports`: the cell's port order from an independent source (crate::cells::port_order), in
+/// which each copy's instance lists its nets: a CDL with two ports swapped on its .SUBCKT line
+/// then joins the wrong nets and the array's LVS fails.
+pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, ports: &[String], out_dir: &Path) -> Result<GridArray> {
     let top_name = "skaff_grid".to_string();
     let (out_gds, out_cdl) = (out_dir.join(format!("{top_name}.gds")), out_dir.join(format!("{top_name}.cdl")));
     // No grid of an earlier run may stand in for this one, and a refused one is not left behind.
@@ -153,7 +156,7 @@ pub fn grid_array(kit: &Kit, t: &Template, gds: &Path, top: &str, cdl: &Path, ou
         let _ = std::fs::remove_file(&out_cdl);
     };
     remove();
-    let r = script(kit, "grid.py", &[&s(gds), top, &s(cdl), &s(out_dir)])?;
+    let r = script(kit, "grid.py", &[&s(gds), top, &s(cdl), &s(out_dir), &ports.join(",")])?;
     if r.code != 0 {
         return Err(Error::Tool(format!("grid.py on {top}: {}", r.stdout.trim())));
     }

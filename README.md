@@ -90,7 +90,7 @@ command that regenerates it. `make release-check` regenerates every file.
 | on every landing (.ci/run, `make test`) | only in `make release-check` (before a release is cut) |
 |---|---|
 | unit tests; spec, sizing and CLI checks | |
-| every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS, XOR, LEF, pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function); every cell with every device at 1x, 2x and 3x its strip's room through kit DRC and LVS, against its fixed list of the cases that fail today (fold_stress) | |
+| every sign-off gate of every cell and profile in full: kit DRC, abutment, grid array, LVS (and in every cell a copy of its CDL with one device's W, and one with its L, one 5 nm step off, each failing the kit's LVS; one with two ports swapped on its .SUBCKT line failing the grid array's LVS, whose instances take their port order from the spec's pins and the function statement, skaff::cells::port_order), XOR, LEF (a garbled RECT or no SIZE an error), pin access, extraction, extracted function at tt and slow (cell_signoff, extract, function); every cell with every device at 1x, 2x and 3x its strip's room through kit DRC and LVS, against its fixed list of the cases that fail today (fold_stress) | |
 | the digests of every committed Liberty file, Verilog model, report and row of FIGURES.md against their inputs now, with a plant of each input (provenance) | every corner of every cell, in every profile it is built for, regenerated in full: byte for byte the committed file, its provenance line included (liberty) |
 | the routed block skaff_shift16: ORFS; STA at tt, ss and ff 1.2 V with a plant past and inside each limit, one corner failing alone; DRC with a planted marker; LVS with four cut pins; the 0.3 V extracted shift with the scan input of a flop cut; the SKAFF column of reports/block.md against this run (block) | the block's shift with a flop's D, an enable flop's DE and a preset flop's SET_B cut; the same block with the kit's flops through every step, the kit column of reports/block.md against its run (block, `SKAFF_BLOCK_FLOP=kit`) |
 | for every cell the record of its regeneration sample at tt_0p30V_25C and tt_1p20V_25C (tests/cases/liberty/regen/: every figure of the sample (the delay table's far corners, one point of each constraint table and pulse width, the pin capacitances, the leakage) regenerated from the committed Liberty, and each corner's verdict) held to its inputs (the committed Liberty, the code that runs and judges it, ngspice's version), each verdict recomputed from its figures against the Liberty gate, and a fixed part of each sample (the delay point (6,0), every pin capacitance and leakage) simulated again, each figure as recorded, its own regeneration within the gate with its plants; a plant of each fault on one cell's record failing that record alone; the record of the convergence check (tests/cases/liberty/convergence.txt: step x0.5, then settling x2, every figure of a sample of every sensor-0v3 cell at both tt corners and of every nominal cell at tt 1.2 V within 0.5%, every sampled figure recorded) held to its inputs, the sampled corners' committed Liberty and the check's code (the characterizer is deterministic: the same inputs give the same verdict), each run's summary recomputed from its recorded figures, and one fixed run (dfr_1, sensor-0v3, tt 0.3 V, step x0.5) simulated again at the delay point (6,0) and every pin capacitance and leakage, each figure as recorded; the hand bench of every entry type at tt 0.3 V and tt 1.2 V on the cell that introduced it, and at tt 1.2 V on its nominal netlist (three nominal constraint entries stand as listed misses), each constraint at one table point where every plant is told apart, each pulse width at one slew; OpenSTA and Icarus on the views (liberty) | the sampled regeneration of every corner, the tt records written again byte for byte; the convergence check run anew, its record equal to the committed one byte for byte; the hand benches at ss_0p27V_m40C and ff_1p32V_m40C (the nominal ones at ff_1p32V_m40C) and at every table point of the tt benches; a sample from scratch equal, bit for bit, to the committed figures, of dfr_1 in sensor-0v3 at tt 0.3 V and in nominal at tt 1.2 V (liberty) |
