@@ -48,7 +48,11 @@ and how each grows (per cell-profile: eight today, four cells in sensor-0v3 and 
 | mc (the gate records' runs 0-9, plants, hand bench) | 1.5 min | 147 | about 20 a sensor-0v3 cell |
 | report | 2.4 min | 151 | fixed |
 
-Since 16805ce CI also simulates one fixed run of the convergence record again (about 20 CPU-s).
+Since 16805ce CI also simulates one fixed run of the convergence record again (about 20 CPU-s),
+and (dccba6a) one LVS of a W and of an L plant in every cell and a grid array with two ports
+swapped in every cell. CI of 469f362, run while `make release-check` loaded the other six
+cores: green in 53.8 minutes of tests, 5,442 CPU-s (the block 10.1 minutes, the Liberty step
+24.8: the load costs every step 10-60% more wall time).
 The records that CI holds instead of simulating (the Monte Carlo gate's 200 runs a cell, the
 whole regeneration samples at tt, the convergence samples) are run anew, every one, by `make
 release-check`: the Monte Carlo records reproduced byte for byte in 3.6 minutes on 6 cores (960
