@@ -281,67 +281,67 @@ pub fn models_digest(kit: &Kit, view: &View) -> Result<String> {
     Ok(digest_parts(&parts))
 }
 
-/// The digest of the spec entries named by `keys` (each a path of table keys, as
-/// ["cells", "dfr_1"]), as TOML text in the order given; a missing entry is an error.
-pub fn spec_entries_digest(root: &Path, keys: &[Vec<String>]) -> Result<String> {
+/// spec/skaff.toml under `root`, read as a TOML table, and its path (for errors).
+fn spec_table(root: &Path) -> Result<(PathBuf, toml::Table)> {
     let path = root.join("spec/skaff.toml");
     let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
     let value: toml::Table = text.parse().map_err(|e| Error::Input(format!("provenance: {}: malformed: {e}", path.display())))?;
+    Ok((path, value))
+}
+
+/// The entry of `table` at the path of keys `k` (as ["cells", "dfr_1"]); a missing one is an error.
+fn spec_entry(path: &Path, table: &toml::Table, k: &[String]) -> Result<toml::Value> {
+    let mut v = toml::Value::Table(table.clone());
+    for part in k {
+        v = v.get(part).cloned().ok_or_else(|| Error::Input(format!("provenance: {}: no entry {}", path.display(), k.join("."))))?;
+    }
+    Ok(v)
+}
+
+/// The digest of the entries of `table` named by `keys`, as TOML text in the order given, each
+/// under its dotted name.
+fn entries_digest(path: &Path, table: &toml::Table, keys: &[Vec<String>]) -> Result<String> {
     let mut doc = String::new();
     for k in keys {
-        let mut v = toml::Value::Table(value.clone());
-        for part in k {
-            v = v.get(part).cloned().ok_or_else(|| Error::Input(format!("provenance: {}: no entry {}", path.display(), k.join("."))))?;
-        }
         let mut t = toml::Table::new();
-        t.insert(k.join("."), v);
+        t.insert(k.join("."), spec_entry(path, table, k)?);
         doc.push_str(&toml::to_string(&t).map_err(|e| Error::Input(format!("provenance: spec entry {}: {e}", k.join("."))))?);
     }
     Ok(digest(doc.as_bytes()))
+}
+
+/// The digest of the spec entries named by `keys` (each a path of table keys, as
+/// ["cells", "dfr_1"]), as TOML text in the order given; a missing entry is an error.
+pub fn spec_entries_digest(root: &Path, keys: &[Vec<String>]) -> Result<String> {
+    let (path, table) = spec_table(root)?;
+    entries_digest(&path, &table, keys)
 }
 
 /// The spec entries a file depends on, as TOML text in key order: the kit, the library, the
 /// template, the cell, its profile, each corner it is made at with its axes, the Liberty
 /// conventions; a report also the function bench's, the Monte Carlo's and the gates' entries.
 fn spec_digest(root: &Path, spec: &Spec, subject: &Subject) -> Result<String> {
-    let path = root.join("spec/skaff.toml");
-    let text = std::fs::read_to_string(&path).map_err(|e| Error::Input(format!("provenance: {}: {e}", path.display())))?;
-    let value: toml::Table = text.parse().map_err(|e| Error::Input(format!("provenance: {}: malformed: {e}", path.display())))?;
-    let entry = |keys: &[&str]| -> Result<toml::Value> {
-        let mut v = toml::Value::Table(value.clone());
-        for k in keys {
-            v = v.get(k).cloned().ok_or_else(|| Error::Input(format!("provenance: {}: no entry {}", path.display(), keys.join("."))))?;
-        }
-        Ok(v)
-    };
-    let mut parts: Vec<(String, toml::Value)> = Vec::new();
-    for k in ["kit", "library", "template", "liberty"] {
-        parts.push((k.into(), entry(&[k])?));
-    }
-    parts.push((format!("cells.{}", subject.cell), entry(&["cells", &subject.cell])?));
+    let (path, table) = spec_table(root)?;
+    let key = |parts: &[&str]| -> Vec<String> { parts.iter().map(|p| p.to_string()).collect() };
+    let mut keys: Vec<Vec<String>> = ["kit", "library", "template", "liberty"].iter().map(|k| key(&[k])).collect();
+    keys.push(key(&["cells", &subject.cell]));
     // A report reads the 1.2 V profile too (its second supply): every profile.
     match subject.view {
-        View::Report => parts.push(("profiles".into(), entry(&["profiles"])?)),
-        _ => parts.push((format!("profiles.{}", subject.profile), entry(&["profiles", &subject.profile])?)),
+        View::Report => keys.push(key(&["profiles"])),
+        _ => keys.push(key(&["profiles", &subject.profile])),
     }
     for corner in subject.corners(spec)? {
-        let c = entry(&["corners", &corner])?;
+        let c = spec_entry(&path, &table, &key(&["corners", &corner]))?;
         let axes = c.get("axes").and_then(|a| a.as_str()).ok_or_else(|| Error::Input(format!("provenance: {}: corners.{corner} has no axes", path.display())))?.to_string();
-        parts.push((format!("corners.{corner}"), c));
-        parts.push((format!("axes.{axes}"), entry(&["axes", &axes])?));
+        keys.push(key(&["corners", &corner]));
+        keys.push(key(&["axes", &axes]));
     }
     if subject.view == View::Report {
         for k in ["functional", "mc", "gates"] {
-            parts.push((k.into(), entry(&[k])?));
+            keys.push(key(&[k]));
         }
     }
-    let mut doc = String::new();
-    for (name, v) in parts {
-        let mut t = toml::Table::new();
-        t.insert(name.clone(), v);
-        doc.push_str(&toml::to_string(&t).map_err(|e| Error::Input(format!("provenance: spec entry {name}: {e}")))?);
-    }
-    Ok(digest(doc.as_bytes()))
+    entries_digest(&path, &table, &keys)
 }
 
 /// The settings of the run that writes a file, in words: a Liberty corner and the Verilog

@@ -411,7 +411,11 @@ fn each_planted_record_fault_fails_its_cell_alone() {
     let _turn = HEAVY.lock();
     let Some((cells, results)) = gate_runs(&spec, &kit) else { return };
     let netlists = gate_netlists(cells);
-    let judge = |root: &std::path::Path, n: &BTreeMap<String, String>| judge_records(&spec, &kit, root, n, results);
+    // The plants are judged against CI's runs (the first record::RESIMULATED) in both scopes:
+    // in the release check every run is simulated, and a planted run past them would be named
+    // again as differing from the simulation.
+    let ci_runs: Vec<McResult> = results.iter().map(|r| McResult { runs: r.runs[..record::RESIMULATED].to_vec(), ..r.clone() }).collect();
+    let judge = |root: &std::path::Path, n: &BTreeMap<String, String>| judge_records(&spec, &kit, root, n, &ci_runs);
     let beyond = record::RESIMULATED + 40;
     // A deliberate test bug: sdfr_1's run past the re-simulated ones failing, its verdict as the
     // runs give it (fail).

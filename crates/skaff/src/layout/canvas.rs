@@ -886,8 +886,7 @@ mod tests {
         assert_eq!(plan.cols.added_width(), 2 * 480);
         assert_eq!(s[9].0, s[8].0 + 480);
         assert_eq!(s[10].0, s[8].0 + 960);
-        let ws: Vec<Nm> = plan.segments[0].pieces.iter().filter_map(|p| if let Piece::Gate { device, w, .. } = p { (device == "D").then_some(*w) } else { None }).collect();
-        assert_eq!(ws, [690, 685], "the fingers share 1375 nm on the 5 nm grid");
+        assert_eq!(finger_ws(&plan, "D"), [690, 685], "the fingers share 1375 nm on the 5 nm grid");
         assert_eq!(plan.fingers()["D"], 2);
         // The copy of b needs the source's wiring: without it the plan fails naming the net.
         let e = strips(&[P], no_copy).plan(&w, &t()).err().unwrap().to_string();
